@@ -1,0 +1,1 @@
+test-measure: ; $(PYTHON) -m pytest -q tests/test_measure.py tests/test_plots.py

@@ -1,0 +1,2 @@
+.PHONY: tables
+tables: ; $(PYTHON) -m tables.sweep
