@@ -1,0 +1,104 @@
+* charge pump with replica-matched bias and dump follower
+
+.subckt cp_bit up upb dn dnb vctrl dump code vbp vbnp vdd vss weight=1
+Nci codeb code vss vss nmos_lvt nfin=1 $ code inverter
+Ncp codeb code vdd vdd pmos_lvt nfin=1 $ code inverter
+
+* gate selection
+Ngpn vbp code gate_p vss nmos_slvt nfin=1 $ passes vbp, static, no current
+Ngpp vbp codeb gate_p vdd pmos_slvt nfin=1 $ passes vbp, static, no current
+Ngpu gate_p code vdd vdd pmos_lvt nfin=1 $ holds an unused source off
+Ngnn vbnp code gate_n vss nmos_slvt nfin=1 $ passes vbnp, static, no current
+Ngnp vbnp codeb gate_n vdd pmos_slvt nfin=1 $ passes vbnp, static, no current
+Ngnd gate_n codeb vss vss nmos_lvt nfin=1 $ holds an unused sink off
+
+* source and sink, 2 uA a unit
+Nsrc psum gate_p vdd vdd pmos_rvt nfin={4*weight} l=42n $ 0.5 uA a fin, 4 fins a unit, gds/id 0.65 /V at 0.2 V vsd, ss (tables/gmid_ss.csv); rvt for low off-cell leakage
+Nsnk nsum gate_n vss vss nmos_rvt nfin={2*weight} l=42n $ 1 uA a fin, 2 fins a unit, gds/id 0.27 /V at 0.35 V vds (tables/gmid_tt.csv); rvt for low off-cell leakage
+
+* steering
+Nupo vctrl upb psum vdd pmos_slvt nfin={2*weight} $ up on: source into vctrl
+Nupd dump up psum vdd pmos_slvt nfin={2*weight} $ up off: source into dump
+Ndno vctrl dn nsum vss nmos_slvt nfin={2*weight} $ dn on: sink from vctrl
+Ndnd dump dnb nsum vss nmos_slvt nfin={2*weight} $ dn off: sink from dump
+
+Cw_codeb codeb vss {cwire}
+Cw_gate_p gate_p vss {cwire}
+Cw_gate_n gate_n vss {cwire}
+Cw_psum psum vss {cwire}
+Cw_nsum nsum vss {cwire}
+.ends cp_bit
+
+.subckt cp up upb dn dnb vctrl ibias icp0 icp1 icp2 icp3 icp4 en vbn vdd vss
+Nei enb en vss vss nmos_lvt nfin=1 $ enable inverter
+Nep enb en vdd vdd pmos_lvt nfin=1 $ enable inverter
+
+* bias input; the 10 uA enters at ibias and leaves through the vbn diode
+Nbs ibias en vbn vss nmos_slvt nfin=2 $ passes ibias to the diode while en is high
+Nbsp ibias enb vbn vdd pmos_slvt nfin=2 $ pmos half of the enable gate
+Nbd vbn vbn vss vss nmos_lvt nfin=2 l=42n $ vbn interface diode, 10 uA, 5 uA a fin, vgs 0.37 V (tables/gmid_tt.csv)
+Nbo ibias enb vss vss nmos_lvt nfin=2 $ standby: takes ibias to vss
+Nbf vbn enb vss vss nmos_lvt nfin=1 $ standby: removes vbn
+
+* fixed pmos reference and nmos pump bias
+Nrm vbpr vbn vss vss nmos_lvt nfin=2 l=42n $ 10 uA copy of vbn
+Nrp vbpr vbpr vdd vdd pmos_lvt nfin=20 l=42n $ 0.5 uA a fin
+Nrc vbnp vbpr vdd vdd pmos_lvt nfin=21 l=42n $ 10.5 uA into the nmos pump diode; the extra fin trims the unit to 2 uA
+Nnd vbnp vbnp vss vss nmos_rvt nfin=11 l=42n $ 1 uA a fin
+Nrpu vbpr en vdd vdd pmos_lvt nfin=1 $ standby: pmos reference off
+Nndo vbnp enb vss vss nmos_lvt nfin=1 $ standby: nmos pump bias off
+
+* pmos pump bias, trimmed by the replica loop
+Npd vbp vbp vdd vdd pmos_rvt nfin=28 l=42n $ 14 uA nominal, 0.5 uA a fin like the sources
+Npf vbp vbnp vss vss nmos_rvt nfin=10 l=42n $ fixed 10 uA of the diode current
+Ncn vbp dump corr vss nmos_slvt nfin=4 l=42n $ trim pair, takes the rest of the diode current; slvt for headroom at 0.32 V
+Ncr vdd rep corr vss nmos_slvt nfin=4 l=42n $ trim pair, replica side
+Nct corr vbnp vss vss nmos_rvt nfin=8 l=42n $ 8 uA trim tail, +-4 uA range
+Npu vbp en vdd vdd pmos_lvt nfin=1 $ standby: pmos pump bias off
+
+* replica of two units, both switches on
+Nrs rsum vbp vdd vdd pmos_rvt nfin=8 l=42n $ replica source, two units
+Nrsw rep vss rsum vdd pmos_slvt nfin=4 $ replica of the up switch, on
+Nrnw rep vdd rnsum vss nmos_slvt nfin=4 $ replica of the dn switch, on
+Nrn rnsum vbnp vss vss nmos_rvt nfin=4 l=42n $ replica sink, two units
+Crep rep vss {40f*cscale} $ dominant pole of the trim loop
+Nrd rep enb vss vss nmos_lvt nfin=1 $ standby: replica node held low
+
+* dump follower, first stage
+Nft ftail vbnp vss vss nmos_rvt nfin=10 l=42n $ 10 uA tail
+Nfa fmirror dump ftail vss nmos_slvt nfin=8 l=42n $ feedback input, 0.6 uA a fin, vgs 0.21 V at ff leaves the tail its headroom at 0.32 V (tables/gmid_ff.csv)
+Nfb fout vctrl ftail vss nmos_slvt nfin=8 l=42n $ vctrl input, gm/id 28 (tables/gmid_tt.csv)
+Nfla fmirror fmirror vdd vdd pmos_lvt nfin=8 l=42n $ mirror load, 0.63 uA a fin like the output stage
+Nflb fout fmirror vdd vdd pmos_lvt nfin=8 l=42n $ mirror load
+Nfu fout en vdd vdd pmos_lvt nfin=1 $ standby: output stage off
+
+* dump follower, output stage
+Nfo dump fout vdd vdd pmos_lvt nfin=112 l=42n $ 70 uA idle, sources up to 130 uA at 0.2 V vsd
+Nfs dump vbnp vss vss nmos_rvt nfin=70 l=42n $ 70 uA sink, covers the 62 uA full-scale up current
+Cc fout fzero {1p*cscale} $ miller compensation
+Rz fzero dump {5k*rscale} $ moves the miller zero into the left half-plane
+Cdump dump vss {300f*cscale} $ holds dump through switching edges
+Nsn vctrl enb dump vss nmos_lvt nfin=1 $ standby: dump tied to vctrl, so the off vctrl switches see no drain-source voltage
+Nsp vctrl en dump vdd pmos_lvt nfin=1 $ standby: pmos half of the tie
+
+* binary-weighted cells
+Xb0 up upb dn dnb vctrl dump icp0 vbp vbnp vdd vss cp_bit weight=1
+Xb1 up upb dn dnb vctrl dump icp1 vbp vbnp vdd vss cp_bit weight=2
+Xb2 up upb dn dnb vctrl dump icp2 vbp vbnp vdd vss cp_bit weight=4
+Xb3 up upb dn dnb vctrl dump icp3 vbp vbnp vdd vss cp_bit weight=8
+Xb4 up upb dn dnb vctrl dump icp4 vbp vbnp vdd vss cp_bit weight=16
+
+Cw_enb enb vss {cwire}
+Cw_vbpr vbpr vss {cwire}
+Cw_vbnp vbnp vss {cwire}
+Cw_vbp vbp vss {cwire}
+Cw_corr corr vss {cwire}
+Cw_rsum rsum vss {cwire}
+Cw_rep rep vss {cwire}
+Cw_rnsum rnsum vss {cwire}
+Cw_ftail ftail vss {cwire}
+Cw_fmirror fmirror vss {cwire}
+Cw_fout fout vss {cwire}
+Cw_fzero fzero vss {cwire}
+Cw_dump dump vss {cwire}
+.ends cp
