@@ -1,0 +1,58 @@
+.subckt cmp inp inn clk swap outp outn vdd vss
+
+* input swap: plus is inp while swap is low, inn while swap is high
+Ninv_swap_n swapb swap vss vss nmos_lvt nfin=2 $ swapb is swap inverted
+Ninv_swap_p swapb swap vdd vdd pmos_lvt nfin=2 $ swapb is swap inverted
+Nswap_pp_n plus swapb inp vss nmos_slvt nfin=2 $ inp to plus, swap low; slvt gate pair for low resistance at 0.46 v
+Nswap_pp_p plus swap inp vdd pmos_slvt nfin=2 $ inp to plus, swap low
+Nswap_pn_n plus swap inn vss nmos_slvt nfin=2 $ inn to plus, swap high
+Nswap_pn_p plus swapb inn vdd pmos_slvt nfin=2 $ inn to plus, swap high
+Nswap_mn_n minus swapb inn vss nmos_slvt nfin=2 $ inn to minus, swap low
+Nswap_mn_p minus swap inn vdd pmos_slvt nfin=2 $ inn to minus, swap low
+Nswap_mp_n minus swap inp vss nmos_slvt nfin=2 $ inp to minus, swap high
+Nswap_mp_p minus swapb inp vdd pmos_slvt nfin=2 $ inp to minus, swap high
+
+* strongarm latch: clk high evaluates, clk low resets every node to vdd
+Ntail tail clk vss vss nmos_lvt nfin=4 $ evaluation switch, sized with the pair
+Ninput_plus drain_plus plus tail vss nmos_slvt nfin=4 $ slvt nmos pair, 8.5 uA a fin at 0.32 v vgs against 2.0 uA for a pmos slvt at its best 0.24 v vsg (tables/gmid_tt.csv); four fins keep the kickback small
+Ninput_minus drain_minus minus tail vss nmos_slvt nfin=4 $ matches ninput_plus
+Nlatch_n_low low high drain_plus vss nmos_lvt nfin=4 $ regenerative nmos pair
+Nlatch_n_high high low drain_minus vss nmos_lvt nfin=4 $ regenerative nmos pair
+Nlatch_p_low low high vdd vdd pmos_lvt nfin=4 $ regenerative pmos pair
+Nlatch_p_high high low vdd vdd pmos_lvt nfin=4 $ regenerative pmos pair
+Nreset_low low clk vdd vdd pmos_lvt nfin=2 $ reset
+Nreset_high high clk vdd vdd pmos_lvt nfin=2 $ reset
+Nreset_plus drain_plus clk vdd vdd pmos_lvt nfin=2 $ reset of the pair drains removes memory between decisions
+Nreset_minus drain_minus clk vdd vdd pmos_lvt nfin=2 $ reset of the pair drains removes memory between decisions
+
+* latch node inverters: each latch node sees one fixed gate load whatever the sr latch holds
+Ninv_low_n lowb low vss vss nmos_lvt nfin=2 $ lowb rises when plus is above minus
+Ninv_low_p lowb low vdd vdd pmos_lvt nfin=2 $ lowb rises when plus is above minus
+Ninv_high_n highb high vss vss nmos_lvt nfin=2 $ highb rises when minus is above plus
+Ninv_high_p highb high vdd vdd pmos_lvt nfin=2 $ highb rises when minus is above plus
+
+* sr latch of two nor gates: lowb clears outn, highb clears outp, reset holds both
+Nset_p_a set_stack highb vdd vdd pmos_lvt nfin=4 $ nor of highb and outn, series pmos
+Nset_p_b outp outn set_stack vdd pmos_lvt nfin=4 $ nor of highb and outn, series pmos
+Nset_n_a outp highb vss vss nmos_lvt nfin=2 $ nor of highb and outn
+Nset_n_b outp outn vss vss nmos_lvt nfin=2 $ nor of highb and outn
+Nclear_p_a clear_stack lowb vdd vdd pmos_lvt nfin=4 $ nor of lowb and outp, series pmos
+Nclear_p_b outn outp clear_stack vdd pmos_lvt nfin=4 $ nor of lowb and outp, series pmos
+Nclear_n_a outn lowb vss vss nmos_lvt nfin=2 $ nor of lowb and outp
+Nclear_n_b outn outp vss vss nmos_lvt nfin=2 $ nor of lowb and outp
+
+* wire load
+Cw_swapb swapb vss {cwire}
+Cw_plus plus vss {cwire}
+Cw_minus minus vss {cwire}
+Cw_tail tail vss {cwire}
+Cw_drain_plus drain_plus vss {cwire}
+Cw_drain_minus drain_minus vss {cwire}
+Cw_low low vss {cwire}
+Cw_high high vss {cwire}
+Cw_lowb lowb vss {cwire}
+Cw_highb highb vss {cwire}
+Cw_set_stack set_stack vss {cwire}
+Cw_clear_stack clear_stack vss {cwire}
+
+.ends cmp
