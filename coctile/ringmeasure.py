@@ -1,0 +1,94 @@
+import numpy as np
+
+from . import measure
+
+
+def _curve(vctrl, freq):
+    vctrl = np.asarray(vctrl, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != freq.shape or len(vctrl) < 2:
+        raise ValueError(f"a tuning curve needs matching one-dimensional vctrl and frequency, not {vctrl.shape} and {freq.shape}")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(freq))):
+        raise ValueError("a tuning curve holds a value that is not a finite number")
+    if np.any(np.diff(vctrl) <= 0):
+        raise ValueError("vctrl must rise at every point of a tuning curve")
+    if np.any(freq <= 0):
+        raise ValueError("a tuning curve holds a frequency that is not positive")
+    return vctrl, freq
+
+
+def slope(vctrl, freq, at):
+    """Frequency per volt at vctrl = at, from the second-order gradient of the sampled curve."""
+    vctrl, freq = _curve(vctrl, freq)
+    at = float(at)
+    if not vctrl[0] <= at <= vctrl[-1]:
+        raise ValueError(f"{at} V lies outside the curve, {vctrl[0]} to {vctrl[-1]} V")
+    return float(np.interp(at, vctrl, np.gradient(freq, vctrl)))
+
+
+def vctrl_at(vctrl, freq, target):
+    """The control voltage at which a rising tuning curve reaches target, or None if it never does."""
+    vctrl, freq = _curve(vctrl, freq)
+    if np.any(np.diff(freq) <= 0):
+        raise ValueError("frequency must rise with vctrl")
+    if not freq[0] <= target <= freq[-1]:
+        return None
+    return float(np.interp(target, freq, vctrl))
+
+
+def nearest_band(curves, target, middle):
+    """Index of the band whose vctrl for target lies nearest middle, and that vctrl; raises if no band reaches it."""
+    best = None
+    for band, (vctrl, freq) in enumerate(curves):
+        level = vctrl_at(vctrl, freq, target)
+        if level is not None and (best is None or abs(level - middle) < abs(best[1] - middle)):
+            best = (band, level)
+    if best is None:
+        raise ValueError(f"no band reaches {target}")
+    return best
+
+
+def tuning_figures(curves, targets, window):
+    """f_min, f_max, smallest adjacent overlap (% of the wider span) and aim margin (mV) of a band set.
+
+    The aim margin is minus infinity when some target lies outside every band."""
+    if len(curves) < 2:
+        raise ValueError(f"{len(curves)} bands; at least 2 are needed")
+    checked = [_curve(vctrl, freq) for vctrl, freq in curves]
+    spans = [(float(freq.min()), float(freq.max())) for _, freq in checked]
+    return {
+        "f_min": min(low for low, _ in spans),
+        "f_max": max(high for _, high in spans),
+        "overlap_pct": measure.overlap_pct(spans),
+        "aim_margin_mv": measure.aim_margin_mv(checked, targets, window),
+    }
+
+
+def duty_cycle(time, signal, level, start=0.0):
+    """Mean share of each whole cycle after start that signal spends above level."""
+    rises = measure.crossings(time, signal, level, rising=True)
+    falls = measure.crossings(time, signal, level, rising=False)
+    rises = rises[rises >= start]
+    if len(rises) < 3:
+        raise ValueError(f"{len(rises)} rising crossings after {start} s; at least 3 are needed")
+    shares = []
+    for first, second in zip(rises, rises[1:]):
+        inside = falls[(falls > first) & (falls < second)]
+        if len(inside) != 1:
+            raise ValueError(f"{len(inside)} falling crossings between rising edges at {first} and {second} s")
+        shares.append((inside[0] - first) / (second - first))
+    return float(np.mean(shares))
+
+
+def steady_frequency(time, signal, level, start, tolerance):
+    """Frequency from the rising crossings after start; raises if its two halves differ by more than tolerance."""
+    edges = measure.crossings(time, signal, level, rising=True)
+    edges = edges[edges >= start]
+    if len(edges) < 7:
+        raise ValueError(f"{len(edges)} rising crossings after {start} s; at least 7 are needed")
+    half = len(edges) // 2
+    early = (half - 1) / (edges[half - 1] - edges[0])
+    late = (len(edges) - half - 1) / (edges[-1] - edges[half])
+    if abs(late - early) > tolerance * late:
+        raise ValueError(f"frequency moves from {early:.6g} to {late:.6g} Hz after {start} s")
+    return (len(edges) - 1) / (edges[-1] - edges[0]), edges[0], edges[-1]
