@@ -1,0 +1,162 @@
+# Closed loop
+
+The loop is the architecture's integer-N charge-pump loop at N = 12: the PFD compares the 250 MHz reference with the divided clock, the pump drives the series R1-C1 filter with its shunt C2, the regulator copies VCTRL onto the ring rail, and the buffer feeds the tile clock and the divider. The loop values come from `coctile/loopcalc.py`, a behavioural deck (`benches/behavioural.py`) checks them in the time domain, and the signed-off bench `benches/loop.py` runs every block on transistors from the preset codes with a 500 ps phase error.
+
+## Loop values
+
+The open loop is
+
+G(s) = (Icp / 2π) · Z(s) · Hreg(s) · (2π Kvco / s) · (1 / N) · e^(−s Tref / 2)
+
+with Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2))) and Hreg(s) two coincident real poles placed so that |Hreg| is 3 dB down at the regulator's f−3dB. This form reproduces the architecture's table: with the calibrated gain held at 7.5 MHz within ±10% and R and C at ±20%, the worst phase margin at a 70 MHz regulator is 55.0° (table 54.8°) and the bandwidth spans 6.67 to 8.41 MHz (table 6.65 to 8.44 MHz). A second-order regulator with Q = 0.71 gives 54.1°, so the two-pole real form is the one that the table was computed with.
+
+The pump code follows the loop-gain calibration's rule. The crossover of Icp·R1·Kvco / (N ω) is put at 7.5 MHz, which gives Icp = 2π · 7.5 MHz · N / (R1 · Kvco), and the nearest code of 2 µA is taken (1 to 31).
+
+| case | Kvco (GHz/V) | pump code | Icp (µA) | Hreg f−3dB (MHz) | bandwidth (MHz) | phase margin (°) |
+|---|---|---|---|---|---|---|
+| architecture's starting point | 8.0 | 14 | 28 | 100 | 7.32 | 61.1 |
+| architecture's starting point | 8.0 | 14 | 28 | 70 | 7.30 | 58.8 |
+| ring's measured gain, band 1, tt | 13.8 | 8 | 16 | 100 | 7.22 | 61.2 |
+| ring's measured gain, band 1, tt | 13.8 | 8 | 16 | 70 | 7.20 | 59.0 |
+
+The figures are from the model (`coctile.loopcalc`, the open loop above). The ring's gain is the ring bench's figure near 3.0 GHz at tt (schematic). The measured gain is nearly twice the architecture's 8 GHz/V, and the pump code absorbs it, so the bandwidth stays near 7.2 MHz. Rounding to whole codes leaves the bandwidth 2 to 4% under 7.5 MHz at N = 12.
+
+## Behavioural loop
+
+The behavioural deck keeps the real filter (the `lf` block) and replaces the other blocks by ideal ones: an XSPICE PFD with a 50 ps reset delay, a pump current of Icp · (UP − DN), a follower of two coincident poles, and a VCO that integrates f = 3.0 GHz + Kvco · (VREG − V0) into a phase. The divider counts that phase from the release. The reference carries its 500 ps step from the first edge after the release, and VCTRL and `vc1` start at the preset level by initial condition. It is a design aid and is not signed off.
+
+`python3 -m benches.behavioural --corner tt` (Kvco = 8 GHz/V, code 14, Hreg 100 MHz, 800 ns, trap, 4 ps largest step):
+
+| figure | value |
+|---|---|
+| first phase error | −500.0 ps |
+| largest overshoot | about 75 ps (15% of the step) |
+| lock time (±25 ps of the final mean and ±0.1% period) | 180.5 ns |
+| static phase error | −0.58 ps |
+| largest gap to the continuous-time linear response of the same loop | 13.7% of the step |
+
+The overshoot matches a margin near 61°. The gap to the continuous-time response comes from the loop's sampling: the continuous model starts correcting at the release, the sampled loop only at the first comparison, so its error trails by about half a reference period through the first 40 ns.
+
+### Swaps to transistors
+
+The blocks were to be swapped in one at a time (`--stage pfd`, `cp`, `oscillator`, `div`), each stage keeping the swaps before it.
+
+| stage | blocks on transistors | result |
+|---|---|---|
+| ideal | none (filter only) | locks, 180.5 ns, −0.58 ps |
+| pfd | pfd | stopped at 85 ns with a time step too small at `xpfd.up_top`, 20 ns after the release |
+| cp | pfd, cp, lf | not run |
+| oscillator | pfd, cp, lf, reg, ring, buf | not run |
+| div | all but the DAC | not run |
+| loop deck | every block | locks, 128.5 ns, −6.98 ps (results below) |
+
+The PFD stage drives the PFD's `fb` input from a behavioural source (tanh edges of about 20 ps) and its `ref` and `rst` from ideal PWL sources. The failure has not been traced, and the transistor loop, which drives the PFD from the divider and kit buffers, was run instead.
+
+## Closed-loop bench
+
+`python3 -m benches.loop --corner C` first measures the blocks that the comparison needs, through the same header and netlist as the loop run, and then runs the whole loop.
+
+| step | run | result |
+|---|---|---|
+| ring gain | regulator, ring and buffer with the divider running at N = 12 and the tile-clock load, VCTRL at the taps of DAC codes 13 and 51, 25 ns settling and 10 ns of counting at each | frequency of each candidate band at both codes |
+| band and preset | the line through each band's two points | the band whose 3.0 GHz level lies nearest 0.39 V inside 0.32 to 0.46 V, its Kvco, and the nearest DAC code |
+| pump current | operating point of the pump at the code in use with VCTRL held at the lock level, UP on and DN on | Icp as the mean of both, and their mismatch |
+| pump code | the rule above with R1 at the corner's `rscale` and the measured unit current | the code for 7.5 MHz |
+| regulator | a 10 mV VCTRL step on the regulator loaded by the running ring | f−3dB from the 10 to 90% rise of VREG averaged over one output cycle (0.344 / t_rise for two coincident poles) |
+| loop | every block on transistors for 800 ns | lock time, static phase error, power |
+
+The pump code from measured Kvco and Icp stands in for the loop-gain calibration until the control logic exists. The logic measures Icp·R1 through the SAR, while the bench takes R1 at its nominal value times `rscale`.
+
+### Loop deck
+
+Every block is its transistor subcircuit, and nothing ideal stands in or between them.
+
+| item | bench element |
+|---|---|
+| supply | `{vdd}` for the nine blocks, ramped from zero over the first 0.5 ns; the kit cells of the bench on their own supply, so that the IP's power is read alone |
+| reference | PWL source with 20 ps edges through two kit `BUFx2_ASAP7_75t_R`, rising edges from 1 ns every 4 ns |
+| release | kit `DFFHQNx1_ASAP7_75t_R` clocked by the buffered reference; its QN drives `rst` of the PFD and the divider together, and its D rises at 62 ns through 1 kΩ, so both are released on the reference edge at 65 ns |
+| phase step | every reference edge after the release edge is 500 ps late, so the first comparison sees −500 ps |
+| preset | DAC `en` and `preset` high through 1 kΩ until 61 ns, DAC code from the band step, `presetc1` low; the DAC is off after the preset |
+| static codes | band, pump code, ratio (N = 12), pump and regulator `en` tied to the rails |
+| comparator | inputs `tap` and VCTRL, clock and swap low |
+| bias | 10 µA from `vdd` into `ibias` with 2 fF of wire, the IP's only ideal source |
+| tile clock load | kit `BUFx12f_ASAP7_75t_R` input and 10 fF × `cscale` of wire on `clkout` |
+| integration | trap, largest step 4 ps (at least 83 steps a 3.0 GHz cycle); the regulator's bias node stops runs above about 5 ps |
+
+The run has no operating point (see the design note on the loop's operating point). Lock time follows the architecture's definition from the release edge, measured at the PFD's `ref` and `fb` pins by `coctile.measure.lock_time`. The static phase error is the signed mean of the last 40 reference cycles (`static_phase_error_ps` prints its magnitude, `static_phase_error_signed_ps` the sign, positive when the feedback edge is late). Power is the mean supply current from `vdd`, including the 10 µA bias, times `vdd` over the last 100 ns.
+
+### Block measurements
+
+The bench's own block runs, from the schematic (`python3 -m benches.loop --corner C --cycles 120`, which runs the block measurements and then ten reference cycles of the loop):
+
+| figure | tt, 25 °C | ss, 125 °C |
+|---|---|---|
+| band 1 at DAC codes 13 and 51 (GHz) | 2.301, 3.476 | 1.795, 2.531 |
+| band 0 at DAC codes 13 and 51 (GHz) | 2.918, 4.182 | 2.383, 3.185 |
+| chosen band | 1 | 0 |
+| Kvco of the chosen band (GHz/V) | 13.91 | 10.00 |
+| 3.0 GHz level (V) and DAC preset code | 0.3992, 36 | 0.3932, 42 |
+| pump code and Icp (µA) | 8, 15.98 | 9, 18.10 |
+| UP−DN mismatch of Icp | −0.63% | −0.82% |
+| regulator f−3dB (MHz) | 502 (see below) | 127.6 |
+| model bandwidth and phase margin with these values | 7.28 MHz, 65.5° | 6.99 MHz, 63.1° |
+
+Both corners walked from band 1 and stopped once two bands bracketed 0.39 V. At tt the bench's own codes (band 1, DAC code 36, pump code 8) are the codes that the release and lock runs used. The tt run stopped in the regulator step, whose 10 to 90% crossings fell before the step time that the measurement then looked after: VREG at tt moves within one output cycle, so its cycle average starts to rise half a window early. The window was corrected and the figure above comes from that run's saved VREG with the corrected measurement. A rise that fast lies inside the one-cycle averaging window, so 502 MHz is a lower bound of the response rather than a measurement of it. The ten-cycle loop part of the tt run was not reached.
+
+## Run time
+
+Every figure below is CPU time of one ngspice process (one thread) on the shared machine, from the bench's own `sim_<name>_cpu_s` lines.
+
+| run | corner | simulated | output cycles | CPU s | CPU s per output cycle | projection to 800 ns |
+|---|---|---|---|---|---|---|
+| loop, preset only (`--codes 1 36 8 --cycles 60`) | tt | 20 ns | 60 | 142 | 2.37 | 95 min |
+| loop, release check (`make review-release`) | tt | 106 ns | 318 | 881 | 2.77 | 111 min |
+| loop, ten reference cycles (`--cycles 120`) | ss | 40 ns | 120 | 317 | 2.64 | 106 min |
+| loop, lock run (`--codes 1 36 8 --stop 500`) | tt | 500 ns | 1500 | 4189 | 2.79 | 112 min |
+| ring gain, one band (two levels) | ss | 70 ns | | 291 to 314 | | |
+| regulator step | ss | 45 ns | | 168 | | |
+| pump operating point | ss | | | 0.4 | | |
+
+`make review-timing` runs the bench with `--cycles 120` at tt and then at ss. Its ss line gave the row above. Its tt line stopped in the regulator step (see the block measurements), so the tt rate comes from the release run and the preset-only run, and the tt ring-gain runs at the shorter 2 ps step cost 506 to 513 CPU seconds a band.
+
+The 800 ns run needs five times the architecture's 20 CPU minutes and over three times the specification's 30 minutes at tt and ss, so both corners need the specification's two-run form (the design note on the loop's run time). The block measurements add about 13 CPU minutes at ss. The single 800 ns run stays in the bench, and `make` runs it at tt.
+
+## Release
+
+`make review-release` (`python3 -m benches.loop --corner tt --release`) runs the loop deck for ten reference cycles after the synchronous release without the phase step, from the schematic at tt, 25 °C. This run used band 1, DAC code 36 (0.400 V) and pump code 8, taken from the ring bench's tt results (band 1 reaches 3.0 GHz at 0.399 V with 13.8 GHz/V), not from the bench's own block runs.
+
+| reference cycle after the release | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| phase error (ps, feedback late positive) | 241.1 | 187.5 | 130.1 | 79.0 | 35.6 | −1.2 | −30.9 | −54.8 | −74.4 | −89.8 |
+
+The first UP pulse is 292.5 ps and the first DN pulse 55.5 ps, so the first PFD pulse is shorter than one output cycle (333.3 ps), as the design review's finding on the release asks. The margin is only 41 ps. The first feedback edge lands within one output cycle of its ideal place because the divider restarts on the first clock edge after its reset falls, whose phase is random within an output cycle, plus the flip-flop's and the divider's delays. The loop then corrects the error at the rate of its 7.2 MHz bandwidth and overshoots.
+
+## Results at tt
+
+The whole loop on transistors locks at tt. The run was the bench's loop deck for 500 ns instead of 800 ns, with the codes given (`python3 -m benches.loop --corner tt --codes 1 36 8 --stop 500`), from the schematic at tt, 0.70 V, 25 °C. These are the codes that the bench's own block runs choose at tt. The bench stopped after the lock figures, in the power window, whose end lay one rounding error past the last sample; that was corrected, and the power and plot below were taken from the same run's saved vectors by the corrected code.
+
+| figure | value | specification |
+|---|---|---|
+| first phase error after the release (the 500 ps step less the release offset) | −257.9 ps | |
+| lock time from the release edge | 128.5 ns | ≤ 600 ns |
+| static phase error, signed mean of the last 40 reference cycles | −6.98 ps (feedback early) | magnitude ≤ 20 ps |
+| supply power from `vdd` with the 10 µA bias, last 100 ns | 0.679 mW | ≤ 14 mW |
+| output frequency over the last 100 ns (12 × feedback) | 2.99992 GHz | |
+| CPU time of the 500 ns run | 4189 s (2.79 s per output cycle) | |
+
+![lock transient](../plots/lock_tt_500ns.png)
+
+The plot (`doc/plots/lock_tt_500ns.png`, from the run above, schematic, tt, 25 °C) shows the phase error at every reference edge and VCTRL. VCTRL dips to 0.35 V while the supplies ramp and the preset buffer brings it back to 0.400 V within 20 ns, long before the release at 65 ns. After the release the error decays without overshoot, from −258 ps to −25 ps in about 35 reference cycles and then slowly towards −7 ps. The behavioural loop with the architecture's values overshoots by 15% instead, so the transistor loop is more damped than the model values predict. The gap has not been traced (candidates are the pump's follower, the regulator's response and the gain of band 1 away from its two measured points). The power lies far under the architecture's 2.7 mW budget, and the DAC is off in this state.
+
+## Not run
+
+The following were not run, and no figure above stands for them.
+
+- The signed-off form of the 800 ns run (`make`, `python3 -m benches.loop --corner tt --plot doc/plots/lock_tt.png`) was not run to its end, because it projects to about 112 CPU minutes at tt. The lock figures above come from the 500 ns design run with fixed codes, so `doc/plots/lock_tt.png` does not exist yet.
+- No loop run at ss or ff beyond the ten-cycle timing run at ss, so `lock_every_corner`, `static_phase_error` and `power` have no figure at ss and ff.
+- The specification's two-run form (a settling run with behavioural oscillator and dividers fitted to their benches, and ten reference cycles on transistors started in lock) is not built.
+- The comparison with the phase-domain model (`model_error_pct`) is not built; the model is not in the repository yet.
+- The behavioural swaps after the PFD (pump and filter, oscillator, divider) were not run.
+- The regulator's f−3dB in the bench comes from a 10 mV step, which the regulator's own notes show overstates the small-signal bandwidth at light load; the model should take Hreg from the regulator's `.ac` run.
+- No mismatch, doubled-wire-load or ff run of the loop.
