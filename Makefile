@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SETUP := build/setup.done
 
-.PHONY: all loop test unit signoff pending
+.PHONY: all loop loop-transistors test unit signoff pending
 
 all: loop
 
@@ -10,7 +10,11 @@ $(SETUP): requirements.txt
 	@mkdir -p $(dir $@) && touch $@
 
 loop: $(SETUP)
-	$(PYTHON) -m benches.loop --corner tt --plot doc/plots/lock_tt.png
+	$(PYTHON) -m benches.settling --corner tt --plot doc/plots/lock_tt.png
+
+# the single 800 ns run with every block on transistors, about two CPU hours
+loop-transistors: $(SETUP)
+	$(PYTHON) -m benches.loop --corner tt --plot doc/plots/lock_tt_transistors.png
 
 test: unit pending signoff
 

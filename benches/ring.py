@@ -24,7 +24,7 @@ SETTLE = 4e-9
 SETTLED = 0.01
 KIT = ["BUFx12f_ASAP7_75t_R"]
 BLOCKS = ["reg", "ring", "buf"]
-RUNS = ROOT / "build" / "runs" / "ring"
+RUNS = ngspice.runs("ring")
 SIGNALS = ("clkout", "vreg", "pass", "buffer")
 
 

@@ -25,6 +25,13 @@ def under_signoff():
     return bool(os.environ.get("SIGNOFF_HEADER"))
 
 
+def runs(bench):
+    """Where a bench writes its runs: signoff's folder for the point when it runs the bench, else build/runs."""
+    if under_signoff() and os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / bench
+    return ROOT / "build" / "runs" / bench
+
+
 def header(corner):
     """Models, temperature and corner parameters; under signoff its own header, with the temperature of the point."""
     if under_signoff() and os.environ.get("SIGNOFF_CORNER") == corner.name:

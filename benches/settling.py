@@ -1,0 +1,464 @@
+import argparse
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from coctile import measure, ngspice
+from coctile.corners import corner
+from benches import loop as bench
+from benches.timeline import Timeline, lock_figures, pwl_clock, pwl_step
+
+FIT_OFFSETS = (-0.03, 0.0, 0.03)
+FIT_SETTLE = 4e-9
+FIT_MEASURE = 6e-9
+FIT_STEP = 2e-12
+RAIL_CAPACITANCE = "{145p*cscale}"
+# a 10 ps step stops at the pump's bias node at the release, as the ring and regulator benches found above 5 ps
+SETTLING_STEP = 4e-12
+# the kit buffer and the 10 ps RC that drive fb from the behavioural divider, taken off its delay
+FB_DRIVE_DELAY = 25e-12
+CYCLES = 10
+CYCLES_ERROR = 30e-12
+# the regulator's bias comes up through its 10 ns low-pass after a start from zero and VREG sags meanwhile,
+# so the release waits 32 ns
+CYCLES_TIMELINE = dict(first_edge=1e-9, preset_end=29e-9, request=30e-9, release=33e-9)
+SIGN_THRESHOLD = 5e-12
+
+
+def fit_curve(points, name="curve"):
+    """Polynomial coefficients, highest power first, through (volts, value) points: a line through two, a
+    parabola through three."""
+    try:
+        points = sorted((float(v), float(y)) for v, y in points)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} has a point that is not a (volts, value) pair: {error}") from None
+    if len(points) not in (2, 3):
+        raise ValueError(f"{name} needs two or three points, not {len(points)}")
+    volts = np.array([v for v, _ in points])
+    values = np.array([y for _, y in points])
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(values))):
+        raise ValueError(f"{name} has a point that is not finite: {points}")
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError(f"{name} has two points at one voltage")
+    if np.any(values <= 0) or np.any(np.diff(values) <= 0):
+        raise ValueError(f"{name} must be positive and rise with the voltage: {points}")
+    coefficients = np.polyfit(volts, values, len(points) - 1)
+    slope = np.polyval(np.polyder(coefficients), volts)
+    if np.any(slope <= 0):
+        raise ValueError(f"{name} turns over inside its points")
+    return [float(c) for c in coefficients]
+
+
+def evaluate(coefficients, volts):
+    return np.polyval(coefficients, volts)
+
+
+def expression(coefficients, node):
+    """The polynomial as a B-source expression of a node voltage."""
+    terms = []
+    power = len(coefficients) - 1
+    for index, value in enumerate(coefficients):
+        order = power - index
+        terms.append(f"{value:.9e}" + "".join(f"*v({node})" for _ in range(order)))
+    return "(" + "+".join(terms) + ")"
+
+
+def lock_level(coefficients, target=bench.TARGET, window=bench.WINDOW):
+    """The rail voltage inside the window at which the fitted curve reaches the target."""
+    roots = np.roots(np.polyadd(coefficients, [-target]))
+    found = sorted(float(r.real) for r in roots if abs(r.imag) < 1e-12 and window[0] <= r.real <= window[1])
+    if len(found) != 1:
+        raise ValueError(f"the fitted curve reaches {target / 1e9:g} GHz {len(found)} times inside {window} V")
+    return found[0]
+
+
+def cycle_counts(clock_edges, fb_edges):
+    """Clock edges from each feedback edge up to the next."""
+    clock = measure._edges(clock_edges, "clock edges")
+    fb = measure._edges(fb_edges, "feedback edges")
+    if len(fb) < 2:
+        raise ValueError(f"{len(fb)} feedback edges; at least two are needed to count a cycle")
+    if len(clock) == 0 or clock[0] > fb[0] or clock[-1] < fb[-1]:
+        raise ValueError("the clock edges do not span the feedback edges")
+    return [int(np.count_nonzero((clock >= start) & (clock < stop))) for start, stop in zip(fb[:-1], fb[1:])]
+
+
+def count_ok(counts, n):
+    counts = list(counts)
+    if not counts:
+        raise ValueError("no cycle was counted")
+    return all(count == n for count in counts)
+
+
+def cycle_charges(time, vctrl, vc1, ref_edges, c1, c2, period):
+    """Filter charge C1 vc1 + C2 vctrl added across each reference edge, from a quarter period before to a
+    quarter period after it."""
+    time, vctrl = measure._samples(time, vctrl, ("time", "vctrl"))
+    _, vc1 = measure._samples(time, vc1, ("time", "vc1"))
+    ref = measure._edges(ref_edges, "reference edges")
+    if len(ref) == 0:
+        raise ValueError("no reference edge")
+    before, after = ref - period / 4, ref + period / 4
+    if before[0] < time[0] or after[-1] > time[-1]:
+        raise ValueError("a reference edge lies within a quarter period of the end of the data")
+    charge = c1 * vc1 + c2 * vctrl
+    return np.interp(after, time, charge) - np.interp(before, time, charge)
+
+
+def correction_sign_ok(errors, charges, threshold=SIGN_THRESHOLD):
+    """True when every cycle whose phase error exceeds the threshold adds charge of the error's sign.
+
+    The error is fb minus reference, so a late feedback edge must add charge (VCTRL up, ring faster)."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or len(errors) == 0:
+        raise ValueError("errors and charges must be one-dimensional and of one non-zero length")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise ValueError("an error or a charge is not finite")
+    judged = np.abs(errors) >= threshold
+    if not np.any(judged):
+        raise ValueError(f"no cycle has a phase error of {threshold * 1e12:.1f} ps or more to judge the sign by")
+    return bool(np.all(np.sign(charges[judged]) == np.sign(errors[judged])))
+
+
+# oscillator fit
+
+def fit_deck(point, band, level, name="fit"):
+    """Ring, buffer and divider with their loads on a held rail, the divider running at N = 12."""
+    stop = FIT_SETTLE + FIT_MEASURE
+    oscillator = re.sub(r"(?m)^Xreg .*\n", "", bench.oscillator_lines(band, level))
+    # the rail is held through 1 ohm on the regulator's rail capacitance, so that its source reads the ring's
+    # own current; with a stepped rail or a 4 ps step the run stopped with a time step too small
+    return bench.header(point, f"ring fit, band {band}") + f"""Vdd vdd 0 {{vdd}}
+Vaux aux 0 {{vdd}}
+Vring rail_source 0 {level:.6f}
+Rring rail_source vreg 1
+Cring vreg 0 {RAIL_CAPACITANCE}
+{oscillator}
+.save v(clkdiv) v(fb) v(vreg) i(vring)
+.options method=trap
+.tran {FIT_STEP:.4e} {stop:.6e} 0 {FIT_STEP:.4e}
+.control
+run
+wrdata {name}.txt v(clkdiv) v(fb) v(vreg) i(vring)
+echo coctile_run_complete
+.endc
+.end
+"""
+
+
+def clock_to_fb_delay(time, clock, fb, level, start, stop):
+    """Mean delay from the last rising clock edge before each rising feedback edge to that edge."""
+    clock_edges = measure.crossings(time, clock, level)
+    fb_edges = measure.crossings(time, fb, level)
+    fb_edges = fb_edges[(fb_edges > start) & (fb_edges < stop)]
+    if len(fb_edges) == 0:
+        raise ValueError("no feedback edge in the window")
+    delays = []
+    for edge in fb_edges:
+        before = clock_edges[clock_edges < edge]
+        if len(before) == 0:
+            raise ValueError("a feedback edge has no clock edge before it")
+        delays.append(edge - before[-1])
+    return float(np.mean(delays))
+
+
+def measure_oscillator(point, simulations, band, level):
+    """The ring's frequency and rail current at three levels around the lock level, and the divider delay."""
+    frequency, current, delays = [], [], []
+    for index, offset in enumerate(FIT_OFFSETS):
+        name = f"fit{index}"
+        simulations.run(fit_deck(point, band, level + offset * point.vdd / 0.70, name), name)
+        columns = ngspice.read_columns(simulations.folder / f"{name}.txt", ["clkdiv", "fb", "vreg", "supply"])
+        vreg, hertz, amperes, delay = oscillator_point(columns, point.vdd)
+        frequency.append((vreg, hertz))
+        current.append((vreg, amperes))
+        delays.append(delay)
+        print(f"fit_vreg_{index}_v = {vreg:.4f}")
+        print(f"fit_frequency_{index}_ghz = {hertz / 1e9:.4f}")
+        print(f"fit_ring_current_{index}_ua = {amperes * 1e6:.2f}")
+    delay = float(np.mean(delays))
+    print(f"divider_delay_ps = {delay * 1e12:.2f}")
+    return frequency, current, delay
+
+
+def oscillator_point(columns, vdd):
+    """Mean rail, clock frequency, rail current and divider delay over the fit run's measuring window."""
+    time = columns["time"]
+    start, stop = FIT_SETTLE, FIT_SETTLE + FIT_MEASURE
+    if time[-1] < stop * (1 - 1e-9):
+        raise ValueError(f"the fit run ends at {time[-1]} s, before {stop} s")
+    vreg = measure.power(time, columns["vreg"], 1.0, start, time[-1])
+    hertz = bench.window_frequency(time, columns["clkdiv"], vdd / 2, start, stop)
+    amperes = measure.power(time, -columns["supply"], 1.0, start, time[-1])
+    delay = clock_to_fb_delay(time, columns["clkdiv"], columns["fb"], vdd / 2, start, stop)
+    return vreg, hertz, amperes, delay
+
+
+# settling run
+
+def behavioural_oscillator(frequency_points, current_points, divider_delay, level, start, clock_phase=0.5):
+    """VCO phase counted from the release of rst, divider edges from that phase, the ring's rail current.
+
+    The phase is in feedback cycles on a 1 F node. It starts behind by the divider delay and by the mean
+    phase of the first clock edge after the release, so that the first feedback edge comes N output cycles
+    after edge 0 plus the delay. It is held until start as well, because rst is low while the supply ramps."""
+    frequency = fit_curve(frequency_points, "VCO frequency")
+    current = fit_curve(current_points, "ring current")
+    centre = float(evaluate(frequency, level))
+    lead = (clock_phase / centre + divider_delay - FB_DRIVE_DELAY) * centre / bench.N
+    return f"""* behavioural ring, buffer and divider fitted at the corner
+Bring vreg 0 I=max({expression(current, 'vreg')}, 0)
+Bphase 0 phase I={expression(frequency, 'vreg')}/{bench.N}*0.5*(1-tanh(40*(v(rst)/{{vdd}}-0.5)))*u(time-{start:.6e})
+Cphase phase 0 1
+Bfb fb_source 0 V={{vdd}}/2*(1+tanh(60*sin(2*pi*v(phase))))*u(v(phase)-0.75)
+Rfb fb_source fb_smooth 1k
+Cfb fb_smooth 0 10f
+Xfb 0 aux fb_smooth fb BUFx2_ASAP7_75t_R
+.ic v(phase)={-lead:.6f}
+"""
+
+
+def settling_deck(point, band, dac_code, pump_code, frequency_points, current_points, divider_delay, timeline,
+                  step=SETTLING_STEP, clock_phase=0.5):
+    vdd = point.vdd
+    level = bench.tap(dac_code, vdd)
+    reference = pwl_clock(timeline.reference_edges(), timeline.period, timeline.stop, vdd)
+    preset = pwl_step(timeline.preset_end, vdd, 0.0, timeline.stop)
+    request = pwl_step(timeline.request, 0.0, vdd, timeline.stop)
+    oscillator = behavioural_oscillator(frequency_points, current_points, divider_delay, level, timeline.request,
+                                        clock_phase)
+    saved = "v(ref) v(fb) v(rst) v(vctrl) v(vreg)"
+    return bench.header(point, "settling, behavioural oscillator and divider") + f"""Vdd vdd 0 pwl(0 0 0.5n {{vdd}})
+Vaux aux 0 pwl(0 0 0.5n {{vdd}})
+Ibias vdd ibias {bench.IBIAS}
+Cibias ibias 0 2f
+
+* reference and synchronous release
+Vreference reference_source 0 pwl({reference})
+Xreference_first 0 aux reference_source reference_mid BUFx2_ASAP7_75t_R
+Xreference_second 0 aux reference_mid ref BUFx2_ASAP7_75t_R
+Vrequest request_source 0 pwl({request})
+Rrequest request_source request 1k
+Xrelease 0 aux ref request rst DFFHQNx1_ASAP7_75t_R
+
+* preset
+Vpreset preset_source 0 pwl({preset})
+Rpreset preset_source preset 1k
+
+* loop on transistors
+Xpfd ref fb rst up upb dn dnb vdd 0 pfd
+Xcp up upb dn dnb vctrl ibias {' '.join(bench.bits(pump_code, 5))} vdd vbn vdd 0 cp
+Xlf vctrl vc1 0 lf
+Xdac {' '.join(bench.bits(dac_code, 6))} preset preset 0 vctrl vc1 tap vdd 0 dac
+Xcmp tap vctrl 0 0 decision decisionb vdd 0 cmp
+Xreg vctrl vreg vbn vdd vdd 0 reg
+{oscillator}.ic v(vctrl)={level:.4f} v(vc1)={level:.4f} v(vreg)={level:.4f}
+.save {saved}
+.options method=trap
+.tran {step:.4e} {timeline.stop:.6e} 0 {step:.4e} uic
+.control
+run
+wrdata settling.txt {saved}
+echo coctile_run_complete
+.endc
+.end
+"""
+
+
+def settling_run(point, simulations, band, dac_code, pump_code, frequency_points, current_points, divider_delay,
+                 timeline=None, step=SETTLING_STEP, clock_phase=0.5):
+    """The 800 ns phase-step run with the oscillator and divider behavioural; prints and returns its figures."""
+    timeline = timeline or Timeline()
+    simulations.run(settling_deck(point, band, dac_code, pump_code, frequency_points, current_points,
+                                  divider_delay, timeline, step, clock_phase), "settling")
+    columns = ngspice.read_columns(simulations.folder / "settling.txt", ["ref", "fb", "rst", "vctrl", "vreg"])
+    return settling_figures(point, columns, timeline)
+
+
+def settling_figures(point, columns, timeline):
+    columns = increasing(columns)
+    figures = lock_figures(columns["time"], columns["ref"], columns["fb"], point.vdd, timeline)
+    fb_edges = measure.crossings(columns["time"], columns["fb"], point.vdd / 2)
+    first = float(fb_edges[fb_edges > timeline.release][0])
+    result = {"lock_time_ns": figures["lock_time"] * 1e9,
+              "static_phase_error_ps": abs(figures["static_phase_error"]) * 1e12,
+              "static_phase_error_signed_ps": figures["static_phase_error"] * 1e12,
+              "first_fb_after_release_ps": (first - timeline.release) * 1e12,
+              "first_error_ps": float(figures["errors"][0]) * 1e12,
+              "largest_error_ps": float(np.nanmax(np.abs(figures["errors"]))) * 1e12}
+    for name, value in result.items():
+        print(f"settling_{name} = {value:.3f}")
+    found = np.isfinite(figures["errors"])
+    result["transient"] = (figures["edges"][found], figures["errors"][found], columns["time"], columns["vctrl"])
+    return result
+
+
+# ten reference cycles on transistors
+
+def cycles_timeline(error=CYCLES_ERROR, cycles=CYCLES):
+    """Short preset, release, then the reference moved by error (positive: reference late, fb early)."""
+    release = CYCLES_TIMELINE["release"]
+    return Timeline(step=error, stop=release + (cycles + 1) * 4e-9 + 1e-9, **CYCLES_TIMELINE)
+
+
+CYCLES_PROBES = ["ref", "fb", "rst", "clkdiv", "vctrl", "vc1", "vreg"]
+
+
+def cycles_deck(point, band, dac_code, pump_code, level, timeline):
+    """The whole transistor loop with VCTRL, vc1 and VREG started at the lock level and the DAC's buffer off.
+
+    A short preset through the buffer pulled VCTRL and vc1 about 40 mV down while the buffer started with the
+    supply, so the filter starts at the level by initial condition instead."""
+    deck = bench.loop_deck(point, band, dac_code, pump_code, timeline, probes=CYCLES_PROBES)
+    deck, found = re.subn(r"(?m)^Vpreset preset_source 0 pwl\(.*\)$", "Vpreset preset_source 0 0", deck)
+    if found != 1:
+        raise ValueError("the loop deck has no preset source to turn off")
+    deck, found = re.subn(r"(?m)^\.ic v\(vctrl\)=\S+ v\(vc1\)=\S+ v\(vreg\)=\S+ ",
+                          f".ic v(vctrl)={level:.5f} v(vc1)={level:.5f} v(vreg)={level:.5f} ", deck)
+    if found != 1:
+        raise ValueError("the loop deck has no initial condition of the filter")
+    return deck
+
+
+def lock_cycles(point, simulations, band, dac_code, pump_code, level=None, error=CYCLES_ERROR, cycles=CYCLES):
+    """Every block on transistors from the lock level, released with a known phase error; prints the count of
+    each feedback cycle, the phase error and filter charge of each reference cycle, the sign check and the power.
+
+    level is the interpolated lock level of VCTRL; without it the tap of the DAC code is taken."""
+    timeline = cycles_timeline(error, cycles)
+    level = bench.tap(dac_code, point.vdd) if level is None else level
+    simulations.run(cycles_deck(point, band, dac_code, pump_code, level, timeline), "cycles")
+    columns = ngspice.read_columns(simulations.folder / "loop.txt", CYCLES_PROBES + ["supply"])
+    return cycles_figures(point, columns, timeline, cycles)
+
+
+def increasing(columns):
+    """The columns without samples that repeat the time before them, which wrdata writes at some breakpoints."""
+    time = np.asarray(columns["time"], dtype=float)
+    if time.ndim != 1 or len(time) < 2 or np.any(np.diff(time) < 0):
+        raise ValueError("time runs backwards in the data")
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    return {name: np.asarray(values)[keep] for name, values in columns.items()}
+
+
+def cycles_figures(point, columns, timeline, cycles=CYCLES):
+    columns = increasing(columns)
+    time, half = columns["time"], point.vdd / 2
+    release = timeline.release
+
+    ref_edges = measure.crossings(time, columns["ref"], half)
+    ref_edges = ref_edges[(ref_edges > release + timeline.period / 4) & (ref_edges < time[-1] - timeline.period / 4)]
+    fb_edges = measure.crossings(time, columns["fb"], half)
+    fb_edges = fb_edges[fb_edges > release]
+    clock_edges = measure.crossings(time, columns["clkdiv"], half)
+    if len(fb_edges) < cycles + 1:
+        raise ValueError(f"{len(fb_edges)} feedback edges after the release, fewer than {cycles + 1}")
+    fb_edges = fb_edges[:cycles + 1]
+    ref_edges = ref_edges[:cycles + 1]
+
+    counts = cycle_counts(clock_edges, fb_edges)
+    _, errors = measure.phase_errors(ref_edges, fb_edges, timeline.period)
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("a reference edge has no feedback edge within half a period")
+    charges = cycle_charges(time, columns["vctrl"], columns["vc1"], ref_edges, bench.C1 * point.cscale,
+                            bench.C2 * point.cscale, timeline.period)
+    sign = correction_sign_ok(errors, charges)
+    power = measure.power(time, -columns["supply"], point.vdd, release, release + cycles * timeline.period)
+
+    rst_fall = measure.crossings(time, columns["rst"], half, rising=False)
+    rst_fall = float(rst_fall[rst_fall > release - timeline.period / 4][0])
+    edge_zero = float(clock_edges[clock_edges > rst_fall][0])
+    before = (time > release - 3e-9) & (time < release)
+    ring = bench.window_frequency(time, columns["clkdiv"], half, release - 3e-9, release)
+    vreg = float(np.mean(columns["vreg"][before]))
+
+    for index, count in enumerate(counts):
+        print(f"cycles_count_{index + 1} = {count}")
+    for index, (phase, charge) in enumerate(zip(errors, charges)):
+        print(f"cycles_phase_error_{index + 1}_ps = {phase * 1e12:.2f}")
+        print(f"cycles_charge_{index + 1}_fc = {charge * 1e15:.4f}")
+    print(f"cycles_count_ok = {int(count_ok(counts, bench.N))}")
+    print(f"correction_sign_ok = {int(sign)}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"cycles_ring_frequency_ghz = {ring / 1e9:.5f}")
+    print(f"cycles_vreg_v = {vreg:.5f}")
+    print(f"cycles_first_fb_after_release_ps = {(fb_edges[0] - release) * 1e12:.2f}")
+    print(f"cycles_clock_phase = {(edge_zero - rst_fall) * ring:.3f}")
+    return {"counts": counts, "errors": errors, "charges": charges, "count_ok": count_ok(counts, bench.N),
+            "correction_sign_ok": sign, "power": power, "ring_frequency": ring, "vreg": vreg,
+            "first_fb": float(fb_edges[0]), "rst_fall": rst_fall, "edge_zero": edge_zero}
+
+
+def fit_check(frequency_points, divider_delay, cycles):
+    """Behavioural against transistor oscillator and divider in the ten-cycle deck; prints both gaps."""
+    behavioural = float(evaluate(fit_curve(frequency_points, "VCO frequency"), cycles["vreg"]))
+    gap = (behavioural - cycles["ring_frequency"]) / cycles["ring_frequency"] * 100
+    period = 1 / cycles["ring_frequency"]
+    # the behavioural divider's first edge from the same rst fall and the same edge 0
+    predicted = cycles["edge_zero"] + bench.N * period + divider_delay
+    edge_gap = (predicted - cycles["first_fb"]) * 1e12
+    mean_phase = cycles["rst_fall"] + 0.5 * period + bench.N * period + divider_delay
+    print(f"fit_vco_frequency_gap_pct = {gap:.3f}")
+    print(f"fit_first_fb_gap_ps = {edge_gap:.2f}")
+    print(f"fit_first_fb_gap_mean_phase_ps = {(mean_phase - cycles['first_fb']) * 1e12:.2f}")
+    return gap, edge_gap
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.settling")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--codes", type=int, nargs=3, metavar=("BAND", "DAC", "PUMP"), default=None,
+                        help="design runs only: skip the loop bench's block measurements and use these codes")
+    parser.add_argument("--level", type=float, default=None,
+                        help="VCTRL start of the ten-cycle run in volts; by default the fitted 3.0 GHz rail level")
+    parser.add_argument("--step", type=float, default=SETTLING_STEP * 1e12, help="largest step of the settling run, ps")
+    parser.add_argument("--plot", default=None, help="PNG of the settling run's lock transient")
+    args = parser.parse_args(argv)
+
+    point = corner(args.corner)
+    folder = ngspice.runs("settling") / point.name
+    if args.codes:
+        band, dac_code, pump_code = args.codes
+        print(f"band = {band}")
+        print(f"dac_code = {dac_code}")
+        print(f"pump_code = {pump_code}")
+    else:
+        band, dac_code, pump_code = bench.block_measurements(point, bench.Simulations(folder / "blocks"))
+
+    frequency_points, current_points, delay = measure_oscillator(point, bench.Simulations(folder / "fit"), band,
+                                                                 bench.tap(dac_code, point.vdd))
+    level = args.level if args.level is not None else lock_level(fit_curve(frequency_points, "VCO frequency"))
+    print(f"cycles_start_level_v = {level:.4f}")
+
+    # the two runs are independent, so they run side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        cycled = pool.submit(lock_cycles, point, bench.Simulations(folder / "cycles"), band, dac_code, pump_code,
+                             level)
+        settled = pool.submit(settling_run, point, bench.Simulations(folder / "settling"), band, dac_code,
+                              pump_code, frequency_points, current_points, delay, None, args.step * 1e-12)
+        cycles, settling = cycled.result(), settled.result()
+    fit_check(frequency_points, delay, cycles)
+
+    print(f"lock_time_ns = {settling['lock_time_ns']:.2f}")
+    print(f"static_phase_error_ps = {settling['static_phase_error_ps']:.3f}")
+    print(f"static_phase_error_signed_ps = {settling['static_phase_error_signed_ps']:.3f}")
+    print(f"count_ok = {int(cycles['count_ok'])}")
+    print(f"correction_sign_ok = {int(cycles['correction_sign_ok'])}")
+    print(f"power_mw = {cycles['power'] * 1e3:.4f}")
+    if args.plot:
+        from coctile import plots
+        edges, errors, time, vctrl = settling["transient"]
+        plots.lock_transient(edges, errors, time, vctrl, args.plot,
+                             f"settling run (behavioural ring and divider), {point.name}, {point.temp:g} C, N = {bench.N}")
+    return 0 if cycles["count_ok"] and cycles["correction_sign_ok"] else 1
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ValueError, ngspice.SimulationError) as error:
+        print(f"settling bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

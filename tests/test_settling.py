@@ -1,0 +1,164 @@
+import numpy as np
+import pytest
+
+from benches import settling
+
+
+def test_line_through_two_points():
+    coefficients = settling.fit_curve([(0.38, 2.8e9), (0.42, 3.2e9)])
+    assert len(coefficients) == 2
+    assert coefficients[0] == pytest.approx(10e9, rel=1e-9)
+    assert settling.evaluate(coefficients, 0.40) == pytest.approx(3.0e9, rel=1e-9)
+
+
+def test_parabola_through_three_points():
+    points = [(0.37, 2.7e9), (0.40, 3.0e9), (0.43, 3.4e9)]
+    coefficients = settling.fit_curve(points)
+    assert len(coefficients) == 3
+    for volts, hertz in points:
+        assert settling.evaluate(coefficients, volts) == pytest.approx(hertz, rel=1e-9)
+    assert coefficients[0] > 0
+
+
+def test_points_in_either_order_fit_alike():
+    points = [(0.37, 2.7e9), (0.40, 3.0e9), (0.43, 3.4e9)]
+    forward = settling.fit_curve(points)
+    backward = settling.fit_curve(points[::-1])
+    assert forward == pytest.approx(backward, rel=1e-9)
+    assert settling.evaluate(forward, 0.385) == pytest.approx(settling.evaluate(backward, 0.385), rel=1e-12)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.40, 3.0e9)],
+    [(0.38, 2.8e9), (0.40, float("nan"))],
+    [(0.38, 2.8e9), (0.38, 3.0e9)],
+    [(0.38, 2.8e9), ("garbled", 3.0e9)],
+    [(0.38, 2.8e9), (0.40,)],
+    [(0.38, 3.2e9), (0.42, 2.8e9)],
+    [(0.38, -1.0), (0.42, 2.8e9)],
+    [(0.36, 1.0e9), (0.38, 2.9e9), (0.40, 3.0e9), (0.42, 3.1e9)],
+])
+def test_missing_or_garbled_points_raise(points):
+    with pytest.raises(ValueError):
+        settling.fit_curve(points)
+
+
+def test_parabola_that_turns_over_raises():
+    with pytest.raises(ValueError):
+        settling.fit_curve([(0.30, 1.0e9), (0.40, 3.0e9), (0.42, 3.01e9)])
+
+
+def test_expression_evaluates_to_the_polynomial():
+    coefficients = [2.0, -3.0, 5.0]
+    text = settling.expression(coefficients, "vreg")
+    assert eval(text.replace("v(vreg)", "0.5")) == pytest.approx(4.0)
+
+
+def edge_train(cycles, n=12, clock_period=1 / 3.0e9, delay=30e-12, short=None):
+    clock = np.arange(cycles * n + 5) * clock_period
+    marks = list(range(0, cycles * n + 1, n))
+    if short is not None:
+        marks = marks[:short] + [mark - 1 for mark in marks[short:]]
+    return clock, clock[marks] + delay
+
+
+def test_count_of_a_locked_train_is_n():
+    clock, fb = edge_train(10)
+    counts = settling.cycle_counts(clock, fb)
+    assert counts == [12] * 10
+    assert settling.count_ok(counts, 12)
+
+
+def test_one_short_cycle_fails_the_count():
+    clock, fb = edge_train(10, short=4)
+    counts = settling.cycle_counts(clock, fb)
+    assert counts[3] == 11
+    assert not settling.count_ok(counts, 12)
+
+
+def test_count_needs_edges():
+    clock, fb = edge_train(10)
+    with pytest.raises(ValueError):
+        settling.cycle_counts(clock, fb[:1])
+    with pytest.raises(ValueError):
+        settling.cycle_counts(clock[20:], fb)
+    with pytest.raises(ValueError):
+        settling.count_ok([], 12)
+
+
+def test_correction_of_the_right_sign_passes():
+    errors = np.array([30e-12, 20e-12, -10e-12, 1e-12])
+    charges = np.array([0.5e-15, 0.3e-15, -0.2e-15, -0.01e-15])
+    assert settling.correction_sign_ok(errors, charges)
+
+
+def test_correction_of_the_wrong_sign_fails():
+    errors = np.array([-30e-12, -25e-12, -20e-12])
+    assert not settling.correction_sign_ok(errors, np.array([-0.5e-15, 0.4e-15, -0.3e-15]))
+    assert not settling.correction_sign_ok(errors, -np.array([-0.5e-15, -0.4e-15, -0.3e-15]))
+
+
+def test_correction_needs_a_cycle_to_judge():
+    with pytest.raises(ValueError):
+        settling.correction_sign_ok(np.array([1e-12, -2e-12]), np.array([1e-15, -1e-15]))
+    with pytest.raises(ValueError):
+        settling.correction_sign_ok(np.array([30e-12]), np.array([1e-15, 2e-15]))
+    with pytest.raises(ValueError):
+        settling.correction_sign_ok(np.array([30e-12]), np.array([np.nan]))
+
+
+def test_charge_across_each_edge():
+    period = 4e-9
+    time = np.linspace(0, 40e-9, 4001)
+    edges = np.array([5e-9, 9e-9, 13e-9])
+    # a pulse of 2 mV on vc1 at each edge, the second one negative
+    vc1 = np.zeros_like(time)
+    for index, edge in enumerate(edges):
+        vc1 += (1 if index != 1 else -1) * 2e-3 * (time > edge)
+    vctrl = vc1.copy()
+    charges = settling.cycle_charges(time, vctrl, vc1, edges, 40e-12, 1e-12, period)
+    assert charges == pytest.approx([82e-15, -82e-15, 82e-15], rel=1e-6)
+
+
+def test_charge_needs_data_around_the_edges():
+    time = np.linspace(0, 10e-9, 101)
+    flat = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        settling.cycle_charges(time, flat, flat, np.array([9.5e-9]), 40e-12, 1e-12, 4e-9)
+    with pytest.raises(ValueError):
+        settling.cycle_charges(time, flat, flat, np.array([]), 40e-12, 1e-12, 4e-9)
+
+
+def test_divider_delay_from_the_clock_edge_before():
+    time = np.linspace(0, 20e-9, 200001)
+    clock = (np.sin(2 * np.pi * 3e9 * time - np.pi / 2) > 0).astype(float)
+    fb = np.zeros_like(time)
+    for start in (4e-9 + 30e-12, 8e-9 + 30e-12, 12e-9 + 30e-12):
+        fb[(time > start) & (time < start + 2e-9)] = 1.0
+    rising = time[np.flatnonzero(np.diff(clock) > 0)[0]]
+    offset = ((4e-9 + 30e-12 - rising) % (1 / 3e9))
+    delay = settling.clock_to_fb_delay(time, clock, fb, 0.5, 0, 20e-9)
+    assert delay == pytest.approx(offset, abs=2e-13)
+    with pytest.raises(ValueError):
+        settling.clock_to_fb_delay(time, clock, np.zeros_like(time), 0.5, 0, 20e-9)
+
+
+def test_lock_level_on_line_and_parabola():
+    line = settling.fit_curve([(0.38, 2.8e9), (0.42, 3.2e9)])
+    assert settling.lock_level(line) == pytest.approx(0.40, abs=1e-9)
+    parabola = settling.fit_curve([(0.37, 2.7e9), (0.40, 3.0e9), (0.43, 3.4e9)])
+    assert settling.lock_level(parabola) == pytest.approx(0.40, abs=1e-9)
+
+
+def test_lock_level_outside_the_window_raises():
+    with pytest.raises(ValueError):
+        settling.lock_level(settling.fit_curve([(0.38, 3.8e9), (0.42, 4.2e9)]))
+
+
+def test_repeated_times_are_dropped_and_backward_time_raises():
+    columns = {"time": np.array([0.0, 1.0, 1.0, 2.0]), "fb": np.array([0.0, 0.1, 0.2, 0.3])}
+    kept = settling.increasing(columns)
+    assert list(kept["time"]) == [0.0, 1.0, 2.0]
+    assert list(kept["fb"]) == [0.0, 0.1, 0.3]
+    with pytest.raises(ValueError):
+        settling.increasing({"time": np.array([0.0, 2.0, 1.0]), "fb": np.zeros(3)})
