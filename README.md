@@ -27,8 +27,8 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | highest frequency of the fastest band, worst corner | 3.64 GHz (ss, 125 °C) | ≥ 3.0 GHz | the same |
 | smallest overlap of adjacent bands, of the wider span | 51% (ss, 125 °C) | ≥ 10% | the same |
 | worst aim margin of the seven targets | 11.2 mV (ff, 125 °C) | > 0 | `make ring-bench` |
-| lock time from a 500 ps phase error, tt | 148.5 ns | ≤ 600 ns | settling run of the two-run form (behavioural ring, buffer and divider fitted at tt), `make` |
-| static phase error, tt | 5.3 ps (feedback early) | ≤ 20 ps | the same settling run |
+| lock time from a 500 ps phase error, tt (ss) | 148.5 ns (208.5 ns) | ≤ 600 ns | settling run of the two-run form (behavioural ring, buffer and divider fitted at the corner), `signoff run signoff/coctile.toml`; ff has no figure yet |
+| static phase error, tt (ss) | 5.3 ps (14.6 ps), feedback early | ≤ 20 ps | the same settling run |
 | power at 3.0 GHz in lock, tt | 0.644 mW | ≤ 14 mW | ten reference cycles with every block on transistors, `make` |
 | counts and correction in lock, tt and ss | 12 output cycles in every reference cycle, correction of the right sign | | the same ten-cycle run |
 | lock time on transistors alone, tt | 128.5 ns, static phase error 7.0 ps, 0.679 mW | | whole loop on transistors for 500 ns, `python3 -m benches.loop --corner tt --codes 1 36 8 --stop 500` |
@@ -38,7 +38,7 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | DAC preset error of `vc1` at 60 ns, 0.12 V step | under 0.06 mV at tt, ss and ff | half an LSB, 1.1 mV | `make review-dac` |
 | divider count at 3.6 GHz, N = 6 to 12 and back | no wrong cycle at tt, ss or ff | | `make bench-div` |
 
-The lock transient of the settling run is `doc/plots/lock_tt.png`, written by `make`. The transient of the 500 ns run with every block on transistors is `doc/plots/lock_tt_500ns.png`, and the tuning curves at tt are `doc/plots/tuning_tt.png` (`make tuning-plot`). The whole 800 ns loop on transistors costs about 112 CPU minutes a corner, over the specification's 30 minutes, so the sign-off runs the specification's two-run form in its place (`doc/design/settling.md`); `make loop-transistors` runs the single 800 ns run.
+`make` writes the settling run's lock transient to `doc/plots/lock_tt.png`, which is not committed. The committed lock transient, `doc/plots/lock_tt_500ns.png`, is that of the 500 ns run with every block on transistors, and the tuning curves at tt are `doc/plots/tuning_tt.png` (`make tuning-plot`). The whole 800 ns loop on transistors costs about 112 CPU minutes a corner, over the specification's 30 minutes, so the sign-off runs the specification's two-run form in its place (`doc/design/settling.md`); `make loop-transistors` runs the single 800 ns run. The whole `.ci/run` took 89 minutes on an 8-core machine, most of it in the loop bench at ss (block measurements, then the settling run); on 2 cores it is expected to come close to CI's 120 minutes.
 
 ## Running it
 

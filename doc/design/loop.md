@@ -120,7 +120,7 @@ Every figure below is CPU time of one ngspice process (one thread) on the shared
 
 `make review-timing` runs the bench with `--cycles 120` at tt and then at ss. Its ss line gave the row above. Its tt line stopped in the regulator step (see the block measurements), so the tt rate comes from the release run and the preset-only run, and the tt ring-gain runs at the shorter 2 ps step cost 506 to 513 CPU seconds a band.
 
-The 800 ns run needs five times the architecture's 20 CPU minutes and over three times the specification's 30 minutes at tt and ss, so both corners need the specification's two-run form (the design note on the loop's run time). The block measurements add about 13 CPU minutes at ss. The single 800 ns run stays in the bench, and `make` runs it at tt.
+The 800 ns run needs five times the architecture's 20 CPU minutes and over three times the specification's 30 minutes at tt and ss, so both corners need the specification's two-run form (the design note on the loop's run time). The block measurements add about 13 CPU minutes at ss. The single 800 ns run stays in the bench as `make loop-transistors`.
 
 ## Release
 
@@ -153,9 +153,8 @@ The plot (`doc/plots/lock_tt_500ns.png`, from the run above, schematic, tt, 25 Â
 
 The following were not run, and no figure above stands for them.
 
-- The signed-off form of the 800 ns run (`make`, `python3 -m benches.loop --corner tt --plot doc/plots/lock_tt.png`) was not run to its end, because it projects to about 112 CPU minutes at tt. The lock figures above come from the 500 ns design run with fixed codes, so `doc/plots/lock_tt.png` does not exist yet.
-- No loop run at ss or ff beyond the ten-cycle timing run at ss, so `lock_every_corner`, `static_phase_error` and `power` have no figure at ss and ff.
-- The specification's two-run form (a settling run with behavioural oscillator and dividers fitted to their benches, and ten reference cycles on transistors started in lock) is not built.
+- The single 800 ns run (`make loop-transistors`, `python3 -m benches.loop --corner tt --plot doc/plots/lock_tt_transistors.png`) was not run to its end, because it projects to about 112 CPU minutes at tt. The lock figures above come from the 500 ns design run with fixed codes. The sign-off runs the specification's two-run form in its place (`doc/design/settling.md`), and `make` runs that form at tt.
+- No whole-loop transistor run at ss or ff beyond the ten-cycle timing run at ss.
 - The comparison with the phase-domain model (`model_error_pct`) is not built; the model is not in the repository yet.
 - The behavioural swaps after the PFD (pump and filter, oscillator, divider) were not run.
 - The regulator's fâˆ’3dB in the bench comes from a 10 mV step, which the regulator's own notes show overstates the small-signal bandwidth at light load; the model should take Hreg from the regulator's `.ac` run.

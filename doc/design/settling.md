@@ -117,6 +117,23 @@ The count check and `correction_sign_ok` are 1 and `power_mw` is 0.528. The ring
 
 The behavioural divider meets 20 ps only when it is given the phase of edge 0 from the transistor run. With edge 0 at its mean phase, half an output cycle after `rst` falls, the first edge can be off by up to half an output cycle (167 ps at 3.0 GHz), because that phase depends on where the ring stands when `rst` falls and no behavioural oscillator knows it. The settling run starts at the mean phase, so its first phase error carries that uncertainty on top of the 500 ps step.
 
+## Results in the sign-off run
+
+`signoff run signoff/coctile.toml` runs `python3 -m benches.settling` as the `loop` bench at every corner, with the loop bench's own block measurements. Schematic, with the ring, buffer and divider behavioural in the settling run only.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band, DAC code, pump code | 1, 36, 8 | 0, 42, 9 | no figure |
+| Kvco of the band (GHz/V) | 13.9 | 10.0 | |
+| loop bandwidth and phase margin (open-loop model with the measured Kvco and Icp) | 7.28 MHz, 65.5° | 7.01 MHz, 63.1° | |
+| `lock_time_ns` (settling run) | 148.53 | 208.54 | |
+| `static_phase_error_ps` (settling run, feedback early) | 5.29 | 14.58 | |
+| counts in the ten transistor cycles | 12 in every cycle | 12 in every cycle | |
+| `correction_sign_ok` | 1 | 1 | |
+| `power_mw` (ten transistor cycles) | 0.644 | 0.528 | |
+
+At ff the bench stops in its first ring-gain deck, which has no operating point (see the design note on the operating point at ff). At ss the ten-cycle run's first feedback edge came one output cycle late, because the release fell 0.03 of a cycle before a clock edge, so its phase error started near 495 ps instead of 30 ps. The count and the sign of the correction are right in every cycle.
+
 ## Not run
 
-The ff corner was not run. The settling run was made at tt only, and its 35 CPU minutes exceed the specification's 30. The loop bench's block measurements (`block_measurements`) were not run from this bench; the codes were given with `--codes`. The complete command `python3 -m benches.settling --corner tt` was not run as one process; its steps (fit, ten cycles, settling) were run one by one through the same functions with the same arguments. The ten-cycle run does not check the DAC's preset, which the settling run and the loop bench do. The 25 ps drive delay of the behavioural `fb` is an estimate and was not measured.
+The ff corner has no figure. The settling run takes 35 CPU minutes at tt, over the specification's 30. The ten-cycle run does not check the DAC's preset, which the settling run and the loop bench do. The 25 ps drive delay of the behavioural `fb` is an estimate and was not measured.
