@@ -347,17 +347,15 @@ def measure_regulator(point, simulations, band, level, code):
     return regulator_f3db(columns["time"], columns["vreg"], REG_SETTLE, 1 / TARGET, REG_STEP)
 
 
-def loop_deck(point, band, dac_code, pump_code, timeline, probes=("ref", "fb", "vctrl")):
-    """Every block on transistors, started from the preset codes, released on one reference edge."""
+def loop_front(point, dac_code, pump_code, timeline):
+    """Supplies, bias, reference, synchronous release, preset, and the blocks ahead of the regulator."""
     vdd = point.vdd
     reference = pwl_clock(timeline.reference_edges(), timeline.period, timeline.stop, vdd)
     preset = pwl_step(timeline.preset_end, vdd, 0.0, timeline.stop)
     request = pwl_step(timeline.request, 0.0, vdd, timeline.stop)
-    step = max_step()
-    saved = " ".join(f"v({name})" for name in probes)
     # the whole loop has no operating point that ngspice finds, so it powers up from zero with the
     # supplies ramped over the first 0.5 ns and the filter and rail started at the preset level
-    return header(point, "closed loop") + f"""Vdd vdd 0 pwl(0 0 0.5n {{vdd}})
+    return f"""Vdd vdd 0 pwl(0 0 0.5n {{vdd}})
 Vaux aux 0 pwl(0 0 0.5n {{vdd}})
 Ibias vdd ibias {IBIAS}
 Cibias ibias 0 2f
@@ -380,7 +378,15 @@ Xcp up upb dn dnb vctrl ibias {' '.join(bits(pump_code, 5))} vdd vbn vdd 0 cp
 Xlf vctrl vc1 0 lf
 Xdac {' '.join(bits(dac_code, 6))} preset preset 0 vctrl vc1 tap vdd 0 dac
 Xcmp tap vctrl 0 0 decision decisionb vdd 0 cmp
-{loop_oscillator(band, tap(dac_code, vdd))}
+"""
+
+
+def loop_deck(point, band, dac_code, pump_code, timeline, probes=("ref", "fb", "vctrl")):
+    """Every block on transistors, started from the preset codes, released on one reference edge."""
+    step = max_step()
+    saved = " ".join(f"v({name})" for name in probes)
+    return header(point, "closed loop") + loop_front(point, dac_code, pump_code, timeline) + f"""\
+{loop_oscillator(band, tap(dac_code, point.vdd))}
 .save {saved} i(vdd)
 .options method=trap
 .tran {step:.4e} {timeline.stop:.6e} 0 {step:.4e} uic

@@ -8,7 +8,7 @@ import numpy as np
 from coctile import measure, ngspice
 from coctile.corners import corner
 from benches import loop as bench
-from benches.timeline import Timeline, lock_figures, pwl_clock, pwl_step
+from benches.timeline import Timeline, lock_figures
 
 FIT_OFFSETS = (-0.03, 0.0, 0.03)
 FIT_SETTLE = 4e-9
@@ -225,35 +225,11 @@ def settling_deck(point, band, dac_code, pump_code, frequency_points, current_po
                   step=SETTLING_STEP, clock_phase=0.5):
     vdd = point.vdd
     level = bench.tap(dac_code, vdd)
-    reference = pwl_clock(timeline.reference_edges(), timeline.period, timeline.stop, vdd)
-    preset = pwl_step(timeline.preset_end, vdd, 0.0, timeline.stop)
-    request = pwl_step(timeline.request, 0.0, vdd, timeline.stop)
     oscillator = behavioural_oscillator(frequency_points, current_points, divider_delay, level, timeline.request,
                                         clock_phase)
     saved = "v(ref) v(fb) v(rst) v(vctrl) v(vreg)"
-    return bench.header(point, "settling, behavioural oscillator and divider") + f"""Vdd vdd 0 pwl(0 0 0.5n {{vdd}})
-Vaux aux 0 pwl(0 0 0.5n {{vdd}})
-Ibias vdd ibias {bench.IBIAS}
-Cibias ibias 0 2f
-
-* reference and synchronous release
-Vreference reference_source 0 pwl({reference})
-Xreference_first 0 aux reference_source reference_mid BUFx2_ASAP7_75t_R
-Xreference_second 0 aux reference_mid ref BUFx2_ASAP7_75t_R
-Vrequest request_source 0 pwl({request})
-Rrequest request_source request 1k
-Xrelease 0 aux ref request rst DFFHQNx1_ASAP7_75t_R
-
-* preset
-Vpreset preset_source 0 pwl({preset})
-Rpreset preset_source preset 1k
-
-* loop on transistors
-Xpfd ref fb rst up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb vctrl ibias {' '.join(bench.bits(pump_code, 5))} vdd vbn vdd 0 cp
-Xlf vctrl vc1 0 lf
-Xdac {' '.join(bench.bits(dac_code, 6))} preset preset 0 vctrl vc1 tap vdd 0 dac
-Xcmp tap vctrl 0 0 decision decisionb vdd 0 cmp
+    return bench.header(point, "settling, behavioural oscillator and divider") + bench.loop_front(
+        point, dac_code, pump_code, timeline) + f"""\
 Xreg vctrl vreg vbn vdd vdd 0 reg
 {oscillator}.ic v(vctrl)={level:.4f} v(vc1)={level:.4f} v(vreg)={level:.4f}
 .save {saved}
