@@ -1,0 +1,645 @@
+module sequencer (
+    input  logic            clock,
+    input  logic            reset_n,
+
+    input  logic            enable,
+    input  logic            standby,
+    input  logic [3:0]      ratio_request,
+    input  logic            override,
+    input  logic            request,
+    input  logic            start_calibration,
+
+    input  logic [6:0]      valid,
+    input  logic [6:0]      stale,
+    input  logic [6:0][2:0] band,
+    input  logic [6:0][5:0] dac,
+    input  logic [6:0][4:0] pump,
+    output logic            table_write,
+    output logic [6:0]      next_valid,
+    output logic [6:0]      next_stale,
+    output logic [6:0][2:0] next_band,
+    output logic [6:0][5:0] next_dac,
+    output logic [6:0][4:0] next_pump,
+
+    output logic            window_start,
+    output logic [8:0]      window_length,
+    input  logic            window_done,
+    input  logic [10:0]     window_count,
+    output logic            lock_run,
+    input  logic            lock,
+    input  logic            lost,
+    output logic            sar_start,
+    input  logic            sar_done,
+    input  logic [6:0]      sar_sum,
+    output logic            divide_start,
+    output logic [15:0]     dividend,
+    output logic [15:0]     divisor,
+    input  logic            divide_done,
+    input  logic [15:0]     quotient,
+    output logic            rule_start,
+    output logic [10:0]     kvco_counts,
+    output logic [7:0]      gain_half_lsb,
+    input  logic            rule_done,
+    input  logic [4:0]      rule_code,
+
+    output logic [2:0]      band_code,
+    output logic [5:0]      dac_code,
+    output logic [4:0]      icp,
+    output logic [3:0]      ratio,
+    output logic            dac_en,
+    output logic            preset,
+    output logic            presetc1,
+    output logic            cp_en,
+    output logic            pfd_rst,
+    output logic            div_rst,
+    output logic            reg_en,
+    output logic            ring_en,
+    output logic            locked,
+
+    output logic [3:0]      status_state,
+    output logic            set_loss_of_lock,
+    output logic            set_drift,
+    output logic            set_calibration_failed,
+    output logic            set_calibration_needed
+);
+    localparam int PRESET_CYCLES = 15;
+    localparam int STARTUP_CYCLES = 16;
+    localparam int SETTLE_CYCLES = 4;
+    localparam int GAIN_SETTLE_CYCLES = 8;
+    localparam int WATCHDOG_CYCLES = 500;
+    localparam int SLOT_CYCLES = 64;
+    localparam logic [5:0] MID_CODE = 6'd32;
+    localparam logic [5:0] LOW_CODE = 6'd13;
+    localparam logic [5:0] HIGH_CODE = 6'd51;
+    localparam logic [5:0] AIM_LOW = 6'd14;
+    localparam logic [5:0] AIM_HIGH = 6'd49;
+    localparam logic [5:0] EDGE_LOW = 6'd6;
+    localparam logic [5:0] EDGE_HIGH = 6'd58;
+    localparam logic [5:0] GAIN_C1_CODE = 6'd4;
+    localparam logic [4:0] GAIN_PUMP_CODE = 5'd12;
+    localparam logic [8:0] SEARCH_WINDOW = 9'd32;
+    localparam logic [8:0] KVCO_WINDOW = 9'd256;
+    localparam logic [10:0] STOPPED_COUNT = 11'd8;
+
+    typedef enum logic [4:0] {
+        OFF, STARTUP,
+        GAIN_PRESET, GAIN_SAMPLE, GAIN_SETTLE, GAIN_SAR,
+        SEARCH_PRESET, SEARCH_SETTLE, SEARCH_COUNT, KVCO_SETTLE, KVCO_COUNT,
+        INTERPOLATE, INTERPOLATE_WAIT, CHOOSE, RULE_WAIT, CALIBRATION_NEXT,
+        REQUEST, PRESET, LOCKING, LOCKED, CAPTURE, IDLE,
+        STANDBY_PUMP, STANDBY_DIVIDER, STANDBY, WAKE
+    } state_t;
+
+    typedef enum logic [1:0] {SLOT, HOP, SLEEP} reason_t;
+
+    state_t      state;
+    reason_t     reason;
+    logic [8:0]  timer;
+    logic [8:0]  watchdog;
+    logic [5:0]  slot;
+    logic        calibrating;
+    logic        calibration_pending;
+    logic [2:0]  index;
+    logic [2:0]  current;
+    logic [2:0]  kept;
+    logic [2:0]  trial;
+    logic [2:0]  step;
+    logic [2:0]  base;
+    logic        candidate;
+    logic        high_point;
+    logic [1:0][10:0] low_count;
+    logic [1:0][10:0] high_count;
+    logic [1:0][5:0]  level;
+    logic [1:0]  fits;
+    logic [2:0]  chosen_band;
+    logic [5:0]  chosen_code;
+    logic [7:0]  gain;
+    logic        capture_lost;
+    logic        started;
+
+    // requests
+    logic        ratio_legal;
+    logic [2:0]  requested;
+    assign ratio_legal = ratio_request >= 4'd6 && ratio_request <= 4'd12;
+    assign requested = 3'(ratio_request - 4'd6);
+
+    // a hop is asked by a CTRL write with a new ratio; a refused one leaves the loop as it is
+    logic        hop;
+    logic        asked;
+    logic        refused;
+    logic        needed;
+    assign hop = asked && ratio_request != ratio;
+    assign refused = !ratio_legal || !valid[requested];
+    assign needed = ratio_legal && valid[requested] && stale[requested];
+
+    // capture arithmetic
+    logic [8:0]  unused_quotient;
+    assign unused_quotient = quotient[15:7];
+
+    logic [5:0]  captured;
+    logic signed [7:0] drift_step;
+    assign captured = 6'((sar_sum + 7'd1) >> 1);
+    assign drift_step = $signed({2'b00, captured}) - $signed({2'b00, dac[current]});
+
+    // band-search candidates and their interpolated codes
+    logic        brackets;
+    logic [10:0] low_now;
+    logic [10:0] high_now;
+    assign low_now = low_count[candidate];
+    assign high_now = high_count[candidate];
+    assign brackets = high_now > low_now && low_now <= 11'(KVCO_WINDOW) && high_now >= 11'(KVCO_WINDOW);
+
+    logic [6:0]  distance0;
+    logic [6:0]  distance1;
+    assign distance0 = level[0] >= MID_CODE ? 7'(level[0] - MID_CODE) : 7'(MID_CODE - level[0]);
+    assign distance1 = level[1] >= MID_CODE ? 7'(level[1] - MID_CODE) : 7'(MID_CODE - level[1]);
+
+    // events shared by the state register and the table
+    logic stopped;
+    logic gain_failed;
+    logic calibrated;
+    logic unreachable;
+    logic expired;
+    logic stored;
+    assign stopped = (state == SEARCH_COUNT || state == KVCO_COUNT) && window_done && window_count < STOPPED_COUNT;
+    assign gain_failed = state == GAIN_SAR && sar_done && (sar_sum >= 7'd124 || sar_sum <= {GAIN_C1_CODE, 1'b0});
+    assign calibrated = state == RULE_WAIT && rule_done;
+    assign unreachable = state == CHOOSE && fits == 2'b00;
+    assign expired = state == LOCKING && !lock && watchdog == 9'(WATCHDOG_CYCLES - 1);
+    assign stored = state == CAPTURE && sar_done && !capture_lost && !lost;
+
+    logic signed [7:0] moved;
+    always_comb begin
+        moved = '0;
+        next_valid = valid;
+        next_stale = stale;
+        next_band = band;
+        next_dac = dac;
+        next_pump = pump;
+        table_write = 1'b0;
+        if (stopped || gain_failed) begin
+            table_write = 1'b1;
+            next_valid = '0;
+            next_stale = '0;
+        end
+        if (calibrated) begin
+            table_write = 1'b1;
+            next_valid[index] = 1'b1;
+            next_stale[index] = 1'b0;
+            next_band[index] = chosen_band;
+            next_dac[index] = chosen_code;
+            next_pump[index] = rule_code;
+        end
+        if (unreachable) begin
+            table_write = 1'b1;
+            next_valid[index] = 1'b0;
+            next_stale[index] = 1'b0;
+        end
+        if (expired) begin
+            table_write = 1'b1;
+            next_stale[current] = 1'b1;
+        end
+        if (stored) begin
+            table_write = 1'b1;
+            next_dac[current] = captured;
+            // calibration's own locks carry interpolation error, not drift, so they are not propagated
+            if (!calibrating) begin
+                for (int k = 0; k < 7; k++) begin
+                    if (k != int'(current) && valid[k]) begin
+                        moved = $signed({2'b00, dac[k]}) + drift_step;
+                        if (moved < $signed({2'b00, EDGE_LOW}) || moved > $signed({2'b00, EDGE_HIGH}))
+                            next_stale[k] = 1'b1;
+                        if (moved < 0) next_dac[k] = '0;
+                        else if (moved > 8'sd63) next_dac[k] = 6'd63;
+                        else next_dac[k] = moved[5:0];
+                    end
+                end
+            end
+        end
+    end
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            state <= OFF;
+            reason <= SLOT;
+            timer <= '0;
+            watchdog <= '0;
+            slot <= '0;
+            calibrating <= 1'b0;
+            calibration_pending <= 1'b1;
+            index <= '0;
+            current <= '0;
+            kept <= '0;
+            trial <= '0;
+            step <= '0;
+            base <= '0;
+            candidate <= 1'b0;
+            high_point <= 1'b0;
+            low_count <= '0;
+            high_count <= '0;
+            level <= '0;
+            fits <= '0;
+            chosen_band <= '0;
+            chosen_code <= '0;
+            gain <= '0;
+            capture_lost <= 1'b0;
+            started <= 1'b0;
+            asked <= 1'b0;
+            band_code <= '0;
+            dac_code <= '0;
+            icp <= '0;
+            ratio <= 4'd6;
+            window_start <= 1'b0;
+            window_length <= '0;
+            sar_start <= 1'b0;
+            divide_start <= 1'b0;
+            dividend <= '0;
+            divisor <= '0;
+            rule_start <= 1'b0;
+            kvco_counts <= '0;
+            gain_half_lsb <= '0;
+            set_loss_of_lock <= 1'b0;
+            set_drift <= 1'b0;
+            set_calibration_failed <= 1'b0;
+            set_calibration_needed <= 1'b0;
+        end else begin
+            window_start <= 1'b0;
+            sar_start <= 1'b0;
+            divide_start <= 1'b0;
+            rule_start <= 1'b0;
+            set_loss_of_lock <= 1'b0;
+            set_drift <= 1'b0;
+            set_calibration_failed <= 1'b0;
+            set_calibration_needed <= 1'b0;
+            timer <= timer + 1'b1;
+            if (start_calibration) calibration_pending <= 1'b1;
+            if (request) asked <= 1'b1;
+            else if (state == LOCKING || state == LOCKED || state == IDLE || state == REQUEST) asked <= 1'b0;
+
+            if (!enable) begin
+                state <= OFF;
+                calibrating <= 1'b0;
+            end else begin
+                case (state)
+                    OFF: begin
+                        state <= STARTUP;
+                        timer <= '0;
+                    end
+
+                    STARTUP: if (timer == 9'(STARTUP_CYCLES - 1)) begin
+                        if (calibration_pending && (!override || started)) begin
+                            state <= GAIN_PRESET;
+                            calibrating <= 1'b1;
+                            dac_code <= GAIN_C1_CODE;
+                            icp <= GAIN_PUMP_CODE;
+                            timer <= '0;
+                        end else begin
+                            state <= REQUEST;
+                        end
+                        calibration_pending <= 1'b0;
+                        started <= 1'b1;
+                    end
+
+                    // loop gain: vc1 held by the buffer, the divider in reset, so UP stays on
+                    GAIN_PRESET: if (timer == 9'(PRESET_CYCLES - 1)) state <= GAIN_SAMPLE;
+                    GAIN_SAMPLE: begin
+                        state <= GAIN_SETTLE;
+                        timer <= '0;
+                    end
+                    GAIN_SETTLE: if (timer == 9'(GAIN_SETTLE_CYCLES - 1)) begin
+                        state <= GAIN_SAR;
+                        sar_start <= 1'b1;
+                    end
+                    GAIN_SAR: if (sar_done) begin
+                        if (gain_failed) begin
+                            set_calibration_failed <= 1'b1;
+                            calibrating <= 1'b0;
+                            state <= IDLE;
+                        end else begin
+                            gain <= {1'b0, sar_sum} - {1'b0, GAIN_C1_CODE, 1'b0};
+                            index <= '0;
+                            state <= SEARCH_PRESET;
+                            kept <= '0;
+                            step <= 3'b100;
+                            trial <= 3'b100;
+                            band_code <= 3'b100;
+                            dac_code <= MID_CODE;
+                            ratio <= 4'd6;
+                            timer <= '0;
+                        end
+                    end
+
+                    // band search by cycle counting at mid-window
+                    SEARCH_PRESET: if (timer == 9'(PRESET_CYCLES - 1)) begin
+                        state <= SEARCH_SETTLE;
+                        timer <= '0;
+                    end
+                    SEARCH_SETTLE: if (timer == 9'(SETTLE_CYCLES - 1)) begin
+                        state <= SEARCH_COUNT;
+                        window_start <= 1'b1;
+                        window_length <= SEARCH_WINDOW;
+                    end
+                    SEARCH_COUNT: if (window_done) begin
+                        if (stopped) begin
+                            set_calibration_failed <= 1'b1;
+                            calibrating <= 1'b0;
+                            state <= IDLE;
+                        end else begin
+                            logic [2:0] decided;
+                            decided = window_count >= 11'(SEARCH_WINDOW) ? trial : kept;
+                            kept <= decided;
+                            timer <= '0;
+                            if (step != 3'b001) begin
+                                step <= step >> 1;
+                                trial <= decided | (step >> 1);
+                                band_code <= decided | (step >> 1);
+                                state <= SEARCH_SETTLE;
+                            end else begin
+                                base <= decided;
+                                candidate <= 1'b0;
+                                high_point <= 1'b0;
+                                band_code <= decided;
+                                dac_code <= LOW_CODE;
+                                state <= KVCO_SETTLE;
+                            end
+                        end
+                    end
+
+                    // the chosen band and its slower neighbour at codes 13 and 51
+                    KVCO_SETTLE: if (timer == 9'(PRESET_CYCLES - 1)) begin
+                        state <= KVCO_COUNT;
+                        window_start <= 1'b1;
+                        window_length <= KVCO_WINDOW;
+                    end
+                    KVCO_COUNT: if (window_done) begin
+                        timer <= '0;
+                        if (stopped) begin
+                            set_calibration_failed <= 1'b1;
+                            calibrating <= 1'b0;
+                            state <= IDLE;
+                        end else if (!high_point) begin
+                            low_count[candidate] <= window_count;
+                            high_point <= 1'b1;
+                            dac_code <= HIGH_CODE;
+                            state <= KVCO_SETTLE;
+                        end else begin
+                            high_count[candidate] <= window_count;
+                            if (!candidate && base != 3'd7) begin
+                                candidate <= 1'b1;
+                                high_point <= 1'b0;
+                                band_code <= base + 3'd1;
+                                dac_code <= LOW_CODE;
+                                state <= KVCO_SETTLE;
+                            end else begin
+                                if (!candidate) begin
+                                    low_count[1] <= '0;
+                                    high_count[1] <= '0;
+                                end
+                                candidate <= 1'b0;
+                                fits <= '0;
+                                dac_code <= MID_CODE;
+                                state <= INTERPOLATE;
+                            end
+                        end
+                    end
+
+                    INTERPOLATE: begin
+                        if (brackets) begin
+                            dividend <= 16'(11'(KVCO_WINDOW) - low_now) * 16'(HIGH_CODE - LOW_CODE)
+                                + (16'(high_now - low_now) >> 1);
+                            divisor <= 16'(high_now - low_now);
+                            divide_start <= 1'b1;
+                            state <= INTERPOLATE_WAIT;
+                        end else if (!candidate) begin
+                            candidate <= 1'b1;
+                        end else begin
+                            state <= CHOOSE;
+                        end
+                    end
+                    INTERPOLATE_WAIT: if (divide_done) begin
+                        logic [6:0] code;
+                        code = 7'(quotient) + 7'(LOW_CODE);
+                        level[candidate] <= code[5:0];
+                        fits[candidate] <= code >= 7'(AIM_LOW) && code <= 7'(AIM_HIGH);
+                        if (!candidate) begin
+                            candidate <= 1'b1;
+                            state <= INTERPOLATE;
+                        end else begin
+                            state <= CHOOSE;
+                        end
+                    end
+                    CHOOSE: begin
+                        if (fits == 2'b00) begin
+                            state <= CALIBRATION_NEXT;
+                        end else begin
+                            logic second;
+                            second = fits == 2'b10 || (fits == 2'b11 && distance1 < distance0);
+                            chosen_band <= base + {2'b00, second};
+                            chosen_code <= level[second];
+                            kvco_counts <= high_count[second] - low_count[second];
+                            gain_half_lsb <= gain;
+                            rule_start <= 1'b1;
+                            state <= RULE_WAIT;
+                        end
+                    end
+                    RULE_WAIT: if (rule_done) begin
+                        current <= index;
+                        band_code <= chosen_band;
+                        dac_code <= chosen_code;
+                        icp <= rule_code;
+                        state <= PRESET;
+                        timer <= '0;
+                    end
+                    CALIBRATION_NEXT: begin
+                        timer <= '0;
+                        if (index != 3'd6) begin
+                            index <= index + 3'd1;
+                            ratio <= ratio + 4'd1;
+                            kept <= '0;
+                            step <= 3'b100;
+                            trial <= 3'b100;
+                            band_code <= 3'b100;
+                            dac_code <= MID_CODE;
+                            state <= SEARCH_PRESET;
+                        end else begin
+                            calibrating <= 1'b0;
+                            state <= REQUEST;
+                        end
+                    end
+
+                    // a request loads its entry, presets the filter and releases the loop
+                    REQUEST: begin
+                        timer <= '0;
+                        if (!ratio_legal || !valid[requested]) begin
+                            set_calibration_failed <= 1'b1;
+                            state <= IDLE;
+                        end else if (stale[requested]) begin
+                            set_calibration_needed <= 1'b1;
+                            state <= IDLE;
+                        end else begin
+                            current <= requested;
+                            ratio <= ratio_request;
+                            band_code <= band[requested];
+                            dac_code <= dac[requested];
+                            icp <= pump[requested];
+                            if (standby) state <= STANDBY_PUMP;
+                            else if (reason == SLEEP) state <= WAKE;
+                            else state <= PRESET;
+                        end
+                    end
+                    PRESET: if (timer == 9'(PRESET_CYCLES - 1)) begin
+                        state <= LOCKING;
+                        watchdog <= '0;
+                    end
+
+                    LOCKING: begin
+                        watchdog <= watchdog + 1'b1;
+                        if (lock) begin
+                            slot <= '0;
+                            if (calibrating) begin
+                                state <= CAPTURE;
+                                capture_lost <= 1'b0;
+                                reason <= SLOT;
+                                sar_start <= 1'b1;
+                            end else begin
+                                state <= LOCKED;
+                            end
+                        end else if (expired) begin
+                            set_loss_of_lock <= 1'b1;
+                            if (calibrating) state <= CALIBRATION_NEXT;
+                            else state <= IDLE;
+                        end else if (!calibrating) begin
+                            if (calibration_pending) begin
+                                state <= STARTUP;
+                                timer <= 9'(STARTUP_CYCLES - 1);
+                            end else if (standby) begin
+                                state <= STANDBY_PUMP;
+                            end else if (hop && refused) begin
+                                set_calibration_failed <= 1'b1;
+                            end else if (hop && needed) begin
+                                set_calibration_needed <= 1'b1;
+                            end else if (hop) begin
+                                state <= REQUEST;
+                                reason <= HOP;
+                            end
+                        end
+                    end
+                    LOCKED: begin
+                        slot <= slot + 1'b1;
+                        if (lost) begin
+                            set_loss_of_lock <= 1'b1;
+                            state <= LOCKING;
+                            watchdog <= '0;
+                        end else if (calibration_pending) begin
+                            state <= STARTUP;
+                            timer <= 9'(STARTUP_CYCLES - 1);
+                        end else if (hop && refused) begin
+                            set_calibration_failed <= 1'b1;
+                        end else if (hop && needed) begin
+                            set_calibration_needed <= 1'b1;
+                        end else if (standby || hop || slot == 6'(SLOT_CYCLES - 1)) begin
+                            if (standby) reason <= SLEEP;
+                            else if (hop) reason <= HOP;
+                            else reason <= SLOT;
+                            capture_lost <= 1'b0;
+                            sar_start <= 1'b1;
+                            state <= CAPTURE;
+                        end
+                    end
+                    CAPTURE: begin
+                        slot <= slot + 1'b1;
+                        if (lost) begin
+                            capture_lost <= 1'b1;
+                            set_loss_of_lock <= 1'b1;
+                        end
+                        if (sar_done) begin
+                            if (stored && !calibrating
+                                && (sar_sum < {EDGE_LOW, 1'b0} || sar_sum > {EDGE_HIGH, 1'b0}))
+                                set_drift <= 1'b1;
+                            if (calibrating) state <= CALIBRATION_NEXT;
+                            else if (reason == HOP) state <= REQUEST;
+                            else if (reason == SLEEP) state <= STANDBY_PUMP;
+                            else if (capture_lost || lost) begin
+                                state <= LOCKING;
+                                watchdog <= '0;
+                            end else state <= LOCKED;
+                        end
+                    end
+
+                    IDLE: begin
+                        timer <= '0;
+                        if (calibration_pending) begin
+                            state <= STARTUP;
+                            timer <= 9'(STARTUP_CYCLES - 1);
+                        end else if (standby) begin
+                            state <= STANDBY_PUMP;
+                        end else if (asked) begin
+                            state <= REQUEST;
+                            reason <= HOP;
+                        end
+                    end
+
+                    // standby: pump off and detector reset first, then the divider, then the ring
+                    STANDBY_PUMP: state <= STANDBY_DIVIDER;
+                    STANDBY_DIVIDER: state <= STANDBY;
+                    STANDBY: if (!standby) begin
+                        timer <= '0;
+                        reason <= SLEEP;
+                        if (calibration_pending) begin
+                            state <= STARTUP;
+                        end else begin
+                            state <= REQUEST;
+                        end
+                    end
+                    WAKE: if (timer == 9'(STARTUP_CYCLES - 1)) begin
+                        state <= LOCKING;
+                        watchdog <= '0;
+                        reason <= SLOT;
+                    end
+
+                    default: state <= OFF;
+                endcase
+            end
+        end
+    end
+
+    // drive of the analog side, one register stage behind the state
+    logic [8:0] drive;
+    always_comb begin
+        // pfd_rst div_rst preset presetc1 cp_en reg_en ring_en dac_en lock_run
+        case (state)
+            OFF, STANDBY:                         drive = 9'b1100_0000_0;
+            STARTUP, REQUEST, IDLE, CALIBRATION_NEXT: drive = 9'b1100_1111_0;
+            GAIN_PRESET, PRESET, WAKE, SEARCH_PRESET: drive = 9'b1110_1111_0;
+            GAIN_SAMPLE:                          drive = 9'b1111_1111_0;
+            GAIN_SETTLE, GAIN_SAR:                drive = 9'b0101_1111_0;
+            SEARCH_SETTLE, SEARCH_COUNT, KVCO_SETTLE, KVCO_COUNT,
+            INTERPOLATE, INTERPOLATE_WAIT, CHOOSE, RULE_WAIT: drive = 9'b1010_1111_0;
+            LOCKING, LOCKED, CAPTURE:             drive = 9'b0000_1111_1;
+            STANDBY_PUMP:                         drive = 9'b1000_0111_0;
+            STANDBY_DIVIDER:                      drive = 9'b1100_0111_0;
+            default:                              drive = 9'b1100_0000_0;
+        endcase
+    end
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            {pfd_rst, div_rst, preset, presetc1, cp_en, reg_en, ring_en, dac_en, lock_run} <= 9'b1100_0000_0;
+            locked <= 1'b0;
+            status_state <= '0;
+        end else begin
+            {pfd_rst, div_rst, preset, presetc1, cp_en, reg_en, ring_en, dac_en, lock_run} <= drive;
+            locked <= (state == LOCKED || state == CAPTURE) && !calibrating && lock && !lost && !capture_lost;
+            case (state)
+                OFF:                                  status_state <= 4'd0;
+                STARTUP:                              status_state <= 4'd1;
+                PRESET, REQUEST, WAKE:                status_state <= 4'd3;
+                LOCKING:                              status_state <= calibrating ? 4'd2 : 4'd4;
+                LOCKED, CAPTURE:                      status_state <= calibrating ? 4'd2 : 4'd5;
+                IDLE:                                 status_state <= 4'd6;
+                STANDBY_PUMP, STANDBY_DIVIDER, STANDBY: status_state <= 4'd7;
+                default:                              status_state <= 4'd2;
+            endcase
+        end
+    end
+endmodule
