@@ -1,0 +1,301 @@
+import json
+import math
+from dataclasses import asdict, replace
+
+import numpy as np
+import pytest
+from scipy.linalg import expm
+
+from coctile import loopmodel as model
+from coctile.corners import ROOT
+
+CASES = ROOT / "tests" / "cases" / "model"
+KVCO = 14e9
+
+
+def linear_bands(kvco=KVCO, level=0.39, fref=250e6):
+    """Band b runs at (12 - b) x fref at the level with a slope of kvco, highest power first."""
+    return [[kvco, (12 - band) * fref - kvco * level] for band in range(8)]
+
+
+def parameters(**changes):
+    values = dict(corner="tt", temp=25.0, fref=250e6, bands=linear_bands(), icp_unit=2e-6, icp_mismatch=0.0,
+                  r1=2.5e3, c1=44e-12, c2=1.1e-12, hreg_poles_hz=[150e6, 400e6], dac_zero=0.32,
+                  dac_lsb=0.14 / 63, comparator_offset=0.0, release_delay=100e-12, pfd_reset=50e-12)
+    values.update(changes)
+    return model.Parameters(**values)
+
+
+# parameter files
+
+def test_json_round_trip(tmp_path):
+    original = parameters(pump_curve=[[0.32, 2.1e-6, 2.0e-6], [0.46, 1.9e-6, 2.0e-6]])
+    original.to_json(tmp_path / "p.json")
+    assert model.Parameters.from_json(tmp_path / "p.json") == original
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        model.Parameters.from_json(tmp_path / "none.json")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "p.json"
+    parameters().to_json(path)
+    path.write_text(path.read_text()[:-40])
+    with pytest.raises(ValueError):
+        model.Parameters.from_json(path)
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d.pop("r1"),
+    lambda d: d.update(unknown=1.0),
+    lambda d: d.update(bands=d["bands"][:7]),
+    lambda d: d.update(c1="44p"),
+    lambda d: d.update(icp_unit=-2e-6),
+    lambda d: d.update(hreg_poles_hz=[0.0]),
+    lambda d: d.update(bands=[None] * 8),
+    lambda d: d.update(dac_lsb=float("nan")),
+])
+def test_broken_parameter_fails(tmp_path, change):
+    data = asdict(parameters())
+    change(data)
+    path = tmp_path / "p.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        model.Parameters.from_json(path)
+
+
+def test_committed_parameter_files_load():
+    files = sorted(CASES.glob("*.json"))
+    for path in files:
+        loaded = model.Parameters.from_json(path)
+        assert loaded.corner in path.stem
+
+
+# open loop
+
+def type_two(icp, r1, c1, kvco, n):
+    """Crossover and margin of K (1 + s R1 C1) / (s^2 C1), K = Icp Kvco / N, solved by hand."""
+    k = icp * kvco / n
+    tau = r1 * c1
+    square = (k**2 * tau**2 + math.sqrt(k**4 * tau**4 + 4 * c1**2 * k**2)) / (2 * c1**2)
+    return math.sqrt(square) / (2 * math.pi), math.degrees(math.atan(math.sqrt(square) * tau))
+
+
+def test_crossover_of_a_type_two_loop_matches_hand_solution():
+    # no ripple capacitor, no regulator and no sampling delay
+    p = parameters(c2=1e-24, hreg_poles_hz=[])
+    bandwidth, margin = model.crossover(p, 12, 0, 14, delay=0.0)
+    frequency, hand = type_two(28e-6, 2.5e3, 44e-12, KVCO, 12)
+    assert bandwidth == pytest.approx(frequency, rel=1e-6)
+    assert margin == pytest.approx(hand, abs=1e-3)
+
+
+def test_delay_and_poles_take_their_phase():
+    p = parameters()
+    bandwidth, margin = model.crossover(p, 12, 0, 14)
+    bare = parameters(c2=1e-24, hreg_poles_hz=[])
+    _, hand = type_two(28e-6, 2.5e3, 44e-12, KVCO, 12)
+    lost = (math.degrees(2 * math.pi * bandwidth / 250e6 / 2) + sum(math.degrees(math.atan(bandwidth / f))
+            for f in (150e6, 400e6)) + math.degrees(math.atan(2 * math.pi * bandwidth * 2.5e3 * 44e-12 * 1.1e-12
+                                                                / 45.1e-12)))
+    reference, _ = model.crossover(bare, 12, 0, 14, delay=0.0)
+    assert margin < hand - 10
+    # the crossover moves a little, so the hand sum holds to a degree
+    assert margin == pytest.approx(math.degrees(math.atan(2 * math.pi * bandwidth * 110e-9)) - lost, abs=1.0)
+    assert bandwidth == pytest.approx(reference, rel=0.1)
+
+
+def test_doubled_pump_code_nearly_doubles_the_bandwidth():
+    p = parameters()
+    single, _ = model.crossover(p, 12, 0, 8)
+    double, _ = model.crossover(p, 12, 0, 16)
+    assert 1.8 < double / single < 2.1
+
+
+def test_local_gain_is_the_slope_at_the_lock_level():
+    bands = linear_bands()
+    bands[1] = [-20e9, bands[1][0] + 2 * 20e9 * 0.39, bands[1][1] - 20e9 * 0.39**2]
+    p = parameters(bands=bands)
+    assert model.lock_level(p, 1, 11 * 250e6) == pytest.approx(0.39, abs=1e-9)
+    assert p.kvco(1, 0.39) == pytest.approx(KVCO, rel=1e-9)
+    assert p.kvco(1, 0.42) == pytest.approx(KVCO - 2 * 20e9 * 0.03, rel=1e-9)
+
+
+# pump-code rule
+
+def test_pump_code_rule():
+    assert model.pump_code(8e9, 5e-3, 12, 7.5e6) == 14
+    assert model.pump_code(4e9, 5e-3, 12, 7.5e6) == 28
+    assert model.pump_code(8e9, 5e-3, 6, 7.5e6) == 7
+    assert model.pump_code(1e9, 5e-3, 12, 7.5e6) == 31
+    assert model.pump_code(200e9, 5e-3, 6, 7.5e6) == 1
+
+
+def test_pump_code_rounds_half_up():
+    exact = 2 * math.pi * 7.5e6 * 12 / (8e9 * 5e-3)
+    assert model.pump_code(8e9 * exact / 13.501, 5e-3, 12, 7.5e6) == 14
+    assert model.pump_code(8e9 * exact / 13.499, 5e-3, 12, 7.5e6) == 13
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 5e-3, 12), (8e9, -5e-3, 12), (8e9, 5e-3, float("inf")),
+                                       ("8e9", 5e-3, 12)])
+def test_pump_code_refuses_garbled_inputs(arguments):
+    with pytest.raises(ValueError):
+        model.pump_code(*arguments)
+
+
+def test_calibration_finds_the_band_and_code():
+    p = parameters()
+    entry = model.calibrate(p, 12)
+    assert entry.band == 0
+    assert entry.kvco == pytest.approx(KVCO, rel=0.02)
+    assert entry.icp_r1_per_code == pytest.approx(2e-6 * 2.5e3, rel=0.03)
+    assert entry.dac_code == p.code(0.39)
+    assert entry.pump_code == model.pump_code(entry.kvco, entry.icp_r1_per_code, 12)
+
+
+# propagation and the cycle loop
+
+def test_propagator_matches_the_matrix_exponential():
+    p = parameters()
+    state = np.array([0.40, 0.39, 0.385, 0.38, 5.0])
+    duration, current, offset, slope = 1.3e-9, 20e-6, 1e9, 1.4e10
+    poles = [2 * math.pi * f for f in p.hreg_poles_hz]
+    matrix = np.zeros((6, 6))
+    matrix[0, :2] = [-1 / (p.r1 * p.c2), 1 / (p.r1 * p.c2)]
+    matrix[1, :2] = [1 / (p.r1 * p.c1), -1 / (p.r1 * p.c1)]
+    matrix[2, 2], matrix[2, 0] = -poles[0], poles[0]
+    matrix[3, 3], matrix[3, 2] = -poles[1], poles[1]
+    matrix[4, 3], matrix[4, 5], matrix[0, 5] = slope, offset, current / p.c2
+    expected = (expm(matrix * duration) @ np.append(state, 1.0))[:5]
+    assert model.Propagator(p).advance(state, duration, current, offset, slope) == pytest.approx(expected, rel=1e-9)
+
+
+def test_fast_ring_gives_early_feedback_and_falling_vctrl():
+    p = parameters(release_delay=0.0)
+    loop = model.Loop(p, 12, 0, 0.40)
+    first = loop.step(8)
+    cycles = [loop.step(8) for _ in range(3)]
+    assert first.frequency == pytest.approx(3e9 + KVCO * 0.01, rel=1e-4)
+    # 140 MHz fast: each feedback period is 12 / 3.14 GHz, 178 ps short of the reference's
+    assert cycles[0].phase_error == pytest.approx(-(4e-9 - 12 / (3e9 + KVCO * 0.01)), rel=0.02)
+    assert cycles[1].phase_error < cycles[0].phase_error < 0
+    assert cycles[-1].vctrl < 0.40
+
+
+def test_slow_ring_gives_late_feedback_and_rising_vctrl():
+    p = parameters(release_delay=0.0)
+    loop = model.Loop(p, 12, 0, 0.38)
+    cycles = [loop.step(8) for _ in range(4)]
+    assert cycles[1].phase_error == pytest.approx(12 / (3e9 - KVCO * 0.01) - 4e-9, rel=0.02)
+    assert cycles[1].phase_error > 0
+    assert cycles[-1].vctrl > 0.38
+
+
+def test_reset_holds_the_filter_and_counts_run():
+    loop = model.Loop(parameters(), 12, 0, 0.40, vc1=0.40)
+    cycles = [loop.step(8, released=False) for _ in range(5)]
+    assert cycles[-1].vctrl == pytest.approx(0.40, abs=1e-12)
+    assert cycles[-1].fb_edges == pytest.approx((3e9 + KVCO * 0.01) * 4e-9 / 12, rel=1e-6)
+    assert all(cycle.phase_error == 0 for cycle in cycles)
+
+
+def test_held_up_reads_icp_r1():
+    loop = model.Loop(parameters(), 12, 0, 0.35)
+    for _ in range(10):
+        cycle = loop.hold_up(16, 0.35)
+    assert cycle.vctrl - cycle.vc1 == pytest.approx(32e-6 * 2.5e3, rel=1e-3)
+
+
+def test_static_offset_from_the_pump_mismatch():
+    # a mismatch of +10% puts (Iup - Idn) t_reset of extra charge in every cycle, so the feedback settles early
+    p = parameters(icp_mismatch=0.1, pfd_reset=60e-12, release_delay=0.0)
+    loop = model.Loop(p, 12, 0, 0.39)
+    cycles = [loop.step(8) for _ in range(400)]
+    assert cycles[-1].phase_error == pytest.approx(-0.1 * 60e-12, rel=0.1)
+
+
+# hops
+
+def test_preset_at_the_level_relocks_at_the_release():
+    lsb = 0.14 / 63
+    p = parameters(release_delay=0.0, dac_zero=0.39 - 31 * lsb)
+    entry = model.calibrate(p, 12)
+    assert p.tap(entry.dac_code) == pytest.approx(0.39, abs=1e-12)
+    seconds, _ = model.relock(p, entry, entry.dac_code)
+    assert seconds <= (model.PRESET_CYCLES + 5) / 250e6
+    far, cycles = model.relock(p, entry, 58)
+    # code 58 is 60 mV or 28% fast, so the loop slips cycles before it pulls in
+    assert cycles[model.PRESET_CYCLES].frequency == pytest.approx(3e9 + KVCO * 27 * lsb, rel=1e-3)
+    assert far > seconds + 150e-9
+    late, _ = model.relock(p, entry, entry.dac_code, phase=150e-12)
+    assert seconds < late < far
+
+
+def test_worst_is_found_in_both_orders():
+    assert model.worst({(6, 7): 300e-9, (7, 6): 200e-9}) == ((6, 7), 300e-9)
+    assert model.worst({(6, 7): 200e-9, (7, 6): 300e-9}) == ((7, 6), 300e-9)
+    with pytest.raises(ValueError):
+        model.worst({})
+    with pytest.raises(ValueError):
+        model.worst({(6, 7): float("nan")})
+
+
+# jitter
+
+def test_known_one_over_f_squared_profile_gives_its_jitter():
+    level = 1e3  # S_phi = 1e3 / f^2 rad^2/Hz, -77 dBc/Hz at 1 MHz
+    frequency = np.logspace(4, 8, 2001)
+    seconds = model.integrate(frequency, level / frequency**2, 1e4, 1e8, 3e9)
+    hand = math.sqrt(level * (1 / 1e4 - 1 / 1e8)) / (2 * math.pi * 3e9)
+    assert seconds == pytest.approx(hand, rel=1e-3)
+    assert model.integrate(frequency, 4 * level / frequency**2, 1e4, 1e8, 3e9) == pytest.approx(2 * hand, rel=1e-3)
+
+
+@pytest.mark.parametrize("frequency, density", [
+    (np.logspace(5, 8, 100), np.ones(100)),
+    (np.logspace(4, 8, 100), -np.ones(100)),
+    (np.logspace(4, 8, 100), np.ones(99)),
+    (np.logspace(4, 8, 100)[::-1], np.ones(100)),
+    (np.logspace(4, 8, 100), np.full(100, np.nan)),
+])
+def test_integration_refuses_garbled_input(frequency, density):
+    with pytest.raises(ValueError):
+        model.integrate(frequency, density, 1e4, 1e8, 3e9)
+
+
+def test_filter_resistor_alone_against_hand_answer():
+    # a loop far below the band (1 uA, big capacitor), no regulator and no ripple pole: above the
+    # crossover S_phi = 4kTR1 (Kvco / f)^2, so the jitter from 20 to 100 MHz has a closed form
+    p = parameters(c1=44e-9, c2=1e-20, hreg_poles_hz=[], icp_unit=1e-6)
+    result = model.jitter(p, 12, 0, 1, {}, f1=2e7, f2=1e8)
+    variance = 4 * model.BOLTZMANN * 298.15 * 2.5e3 * KVCO**2 * (1 / 2e7 - 1 / 1e8)
+    hand = math.sqrt(variance) / (2 * math.pi * 3e9) * 1e12
+    assert result["r1"] == pytest.approx(hand, rel=0.01)
+    assert result["total"] == pytest.approx(hand, rel=0.01)
+
+
+def test_vco_noise_is_high_passed_and_reference_low_passed():
+    p = parameters()
+    flat = model.Source("vco", lambda f: 1e3 / f**2)
+    reference = model.Source("reference", lambda f: np.full_like(f, 1e-15))
+    f = np.array([1e4, 1e8])
+    noise = model.output_noise(p, 12, 0, 14, {"ring": flat, "reference": reference}, f)
+    assert noise["ring"][0] < 1e-3 * 1e3 / 1e4**2
+    assert noise["ring"][1] == pytest.approx(1e3 / 1e8**2, rel=0.2)
+    assert noise["reference"][0] == pytest.approx(144e-15, rel=1e-3)
+    assert noise["reference"][1] < 1e-2 * 144e-15
+
+
+def test_sources_add_in_power():
+    p = parameters()
+    one = model.Source("vco", lambda f: 1e3 / f**2)
+    result = model.jitter(p, 12, 0, 14, {"a": one, "b": one})
+    assert result["total"] == pytest.approx(math.sqrt(2 * result["a"] ** 2 + result["r1"] ** 2), rel=1e-6)
+
+
+def test_unknown_source_kind_fails():
+    with pytest.raises(ValueError):
+        model.jitter(parameters(), 12, 0, 14, {"x": model.Source("ring", lambda f: f)})
