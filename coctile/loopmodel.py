@@ -17,9 +17,12 @@ MIDDLE = 0.39
 PUMP_CODES = (1, 31)
 DAC_CODES = (0, 63)
 KVCO_CODES = (13, 51)
+MID_CODE = 32
+AIM_CODES = (14, 49)
 COUNT_CYCLES = 256
-# pump code in use while the loop-gain calibration measures Icp R1
-CALIBRATION_PUMP_CODE = 16
+# the loop-gain reading holds vc1 at code 4 and runs pump code 12
+GAIN_C1_CODE = 4
+GAIN_PUMP_CODE = 12
 DRIFT_CODES = (6, 58)
 PRESET_CYCLES = 15
 RELOCK_TOLERANCE = 1e-3
@@ -31,6 +34,14 @@ BOLTZMANN = 1.380649e-23
 R1_NOMINAL = 2.5e3
 C1_NOMINAL = 44e-12
 C2_NOMINAL = 1.1e-12
+
+
+class MissingBand(ValueError):
+    """The calibration needs the curve of a band that the parameters do not hold."""
+
+    def __init__(self, band, parameters):
+        super().__init__(f"band {band} has no curve at {parameters.corner} {parameters.temp:g} C")
+        self.band = band
 
 
 @dataclass
@@ -138,7 +149,7 @@ class Parameters:
         if isinstance(band, bool) or int(band) != band or not 0 <= band < BANDS:
             raise ValueError(f"band {band} is not a code from 0 to {BANDS - 1}")
         if self.bands[band] is None:
-            raise ValueError(f"band {band} has no curve at {self.corner} {self.temp:g} C")
+            raise MissingBand(band, self)
         return np.array(self.bands[band], dtype=float)
 
 
@@ -180,41 +191,77 @@ class Entry:
     icp_r1_per_code: float
 
 
-def calibrate(parameters, ratio, target_hz=TARGET_BANDWIDTH_HZ, pump_in_use=CALIBRATION_PUMP_CODE):
-    """The table entry that the calibration writes: band from counts at codes 13 and 51, Kvco from the same counts,
-    Icp R1 from the SAR code difference with vc1 held and UP on, the pump code by the rule, and the DAC code
-    that the SAR captures after lock."""
-    target = ratio * parameters.fref
-    low, high = (parameters.tap(code) for code in KVCO_CODES)
-    best = None
-    for band, coefficients in enumerate(parameters.bands):
-        if coefficients is None:
-            continue
-        counts = [math.floor(parameters.frequency(band, level) * COUNT_CYCLES / (ratio * parameters.fref))
-                  for level in (low, high)]
-        if counts[1] <= counts[0]:
-            continue
-        level = low + (COUNT_CYCLES - counts[0]) / (counts[1] - counts[0]) * (high - low)
-        if not AIM[0] <= level <= AIM[1]:
-            continue
-        if best is None or abs(level - MIDDLE) < abs(best[1] - MIDDLE):
-            kvco = (counts[1] - counts[0]) * ratio * parameters.fref / COUNT_CYCLES / (high - low)
-            best = (band, level, kvco)
-    if best is None:
-        raise ValueError(f"no band brings {target / 1e9:.3f} GHz into the aim window at "
-                         f"{parameters.corner} {parameters.temp:g} C")
-    band, level, kvco = best
-    held = KVCO_CODES[0]
-    up, _ = parameters.pump(pump_in_use, parameters.tap(held))
-    up, _ = parameters.pump(pump_in_use, parameters.tap(held) + up * parameters.r1 / 2)
-    difference = parameters.code(parameters.tap(held) + up * parameters.r1) - held
-    if difference <= 0:
+def sar(parameters, level):
+    """Sum of the SAR's two conversions, comparator inputs swapped between them, in half LSBs: each keeps the
+    highest code whose tap lies below VCTRL plus the comparator's offset."""
+    total = 0
+    for offset in (parameters.comparator_offset, -parameters.comparator_offset):
+        code = math.floor((level + offset - parameters.dac_zero) / parameters.dac_lsb)
+        if parameters.tap(min(max(code, 0), 63)) >= level + offset:
+            code -= 1
+        total += min(max(code, 0), 63)
+    return total
+
+
+def captured(parameters, level):
+    """The DAC code that the SAR stores for a locked VCTRL."""
+    return (sar(parameters, level) + 1) >> 1
+
+
+def count(parameters, band, level, ratio):
+    """Divided-clock edges over the count window with VCTRL at level."""
+    if parameters.bands[band] is None:
+        raise MissingBand(band, parameters)
+    return math.floor(parameters.frequency(band, level) * COUNT_CYCLES / (ratio * parameters.fref))
+
+
+def loop_gain_reading(parameters):
+    """SAR rise in half LSBs with vc1 held at code 4, pump code 12 and UP on."""
+    held = parameters.tap(GAIN_C1_CODE)
+    level = held
+    for _ in range(4):
+        up, _ = parameters.pump(GAIN_PUMP_CODE, level)
+        level = held + up * parameters.r1
+    return sar(parameters, level) - 2 * GAIN_C1_CODE
+
+
+def calibrate(parameters, ratio, target_hz=TARGET_BANDWIDTH_HZ):
+    """The table entry that the calibration writes, step by step as the logic makes it: the loop-gain reading,
+    a binary band search by counts at code 32, counts of the found band and its slower neighbour at codes 13 and
+    51, the interpolated code nearest code 32 inside codes 14 to 49, the pump code by the rule, and the DAC code
+    that the SAR captures once the loop has locked. MissingBand names a band whose curve is needed."""
+    gain = loop_gain_reading(parameters)
+    if gain <= 0:
         raise ValueError("the SAR reads no Icp R1")
-    per_code = difference * parameters.dac_lsb / pump_in_use
-    code = pump_code(kvco, per_code, ratio, target_hz)
-    locked = lock_level(parameters, band, target)
-    captured = parameters.code(locked + parameters.comparator_offset)
-    return Entry(ratio, band, captured, code, kvco, per_code)
+    middle = parameters.tap(MID_CODE)
+    kept, step, trial = 0, 4, 4
+    while True:
+        decided = trial if count(parameters, trial, middle, ratio) >= COUNT_CYCLES else kept
+        kept = decided
+        if step == 1:
+            break
+        step >>= 1
+        trial = decided | step
+    low_tap, high_tap = (parameters.tap(code) for code in KVCO_CODES)
+    span = KVCO_CODES[1] - KVCO_CODES[0]
+    found = []
+    for band in (kept, kept + 1) if kept < BANDS - 1 else (kept,):
+        low, high = count(parameters, band, low_tap, ratio), count(parameters, band, high_tap, ratio)
+        if not (high > low and low <= COUNT_CYCLES <= high):
+            continue
+        code = KVCO_CODES[0] + ((COUNT_CYCLES - low) * span + (high - low) // 2) // (high - low)
+        if AIM_CODES[0] <= code <= AIM_CODES[1]:
+            found.append((abs(code - MID_CODE), band, code, high - low))
+    if not found:
+        raise ValueError(f"no band brings {ratio * parameters.fref / 1e9:.3f} GHz into the aim window at "
+                         f"{parameters.corner} {parameters.temp:g} C")
+    # the first candidate wins a tie, as in the logic
+    _, band, code, counts = min(found, key=lambda item: item[0])
+    kvco = counts * ratio * parameters.fref / COUNT_CYCLES / (high_tap - low_tap)
+    per_code = gain * parameters.dac_lsb / 2 / GAIN_PUMP_CODE
+    rule = pump_code(kvco, per_code, ratio, target_hz)
+    stored = captured(parameters, lock_level(parameters, band, ratio * parameters.fref))
+    return Entry(ratio, band, stored, rule, kvco, per_code)
 
 
 # open loop

@@ -151,9 +151,37 @@ def test_calibration_finds_the_band_and_code():
     entry = model.calibrate(p, 12)
     assert entry.band == 0
     assert entry.kvco == pytest.approx(KVCO, rel=0.02)
-    assert entry.icp_r1_per_code == pytest.approx(2e-6 * 2.5e3, rel=0.03)
-    assert entry.dac_code == p.code(0.39)
+    # the SAR keeps the code below VCTRL in both conversions, so it reads up to one LSB low
+    lsb = 0.14 / 63
+    assert 0 <= 24e-6 * 2.5e3 - entry.icp_r1_per_code * 12 <= lsb * 1.001
+    assert p.tap(entry.dac_code) <= 0.39 < p.tap(entry.dac_code) + lsb
     assert entry.pump_code == model.pump_code(entry.kvco, entry.icp_r1_per_code, 12)
+
+
+def test_calibration_takes_the_band_nearest_mid_window():
+    # at 2.75 GHz band 1 locks at 0.39 V and band 0 at 0.372 V, so band 1 wins; shifted, band 0 wins
+    p = parameters()
+    assert model.calibrate(p, 11).band == 1
+    bands = linear_bands()
+    bands[1][1] -= KVCO * 0.03
+    assert model.calibrate(parameters(bands=bands), 11).band == 0
+
+
+def test_calibration_asks_for_a_missing_band():
+    bands = linear_bands()
+    bands[4] = None
+    with pytest.raises(model.MissingBand) as raised:
+        model.calibrate(parameters(bands=bands), 12)
+    assert raised.value.band == 4
+
+
+def test_sar_capture_cancels_the_comparator_offset():
+    lsb = 0.14 / 63
+    level = 0.32 + 30.4 * lsb
+    assert model.captured(parameters(), level) == 30
+    assert model.captured(parameters(comparator_offset=0.3 * lsb), level) == 30
+    assert model.sar(parameters(comparator_offset=0.7 * lsb), level) == 60
+    assert model.sar(parameters(comparator_offset=0.3 * lsb), 0.32 + 30.8 * lsb) == 61
 
 
 # propagation and the cycle loop
@@ -223,14 +251,14 @@ def test_preset_at_the_level_relocks_at_the_release():
     lsb = 0.14 / 63
     p = parameters(release_delay=0.0, dac_zero=0.39 - 31 * lsb)
     entry = model.calibrate(p, 12)
-    assert p.tap(entry.dac_code) == pytest.approx(0.39, abs=1e-12)
-    seconds, _ = model.relock(p, entry, entry.dac_code)
+    assert p.tap(31) == pytest.approx(0.39, abs=1e-12)
+    seconds, _ = model.relock(p, entry, 31)
     assert seconds <= (model.PRESET_CYCLES + 5) / 250e6
     far, cycles = model.relock(p, entry, 58)
     # code 58 is 60 mV or 28% fast, so the loop slips cycles before it pulls in
     assert cycles[model.PRESET_CYCLES].frequency == pytest.approx(3e9 + KVCO * 27 * lsb, rel=1e-3)
     assert far > seconds + 150e-9
-    late, _ = model.relock(p, entry, entry.dac_code, phase=150e-12)
+    late, _ = model.relock(p, entry, 31, phase=150e-12)
     assert seconds < late < far
 
 
