@@ -42,6 +42,7 @@ class MissingBand(ValueError):
     def __init__(self, band, parameters):
         super().__init__(f"band {band} has no curve at {parameters.corner} {parameters.temp:g} C")
         self.band = band
+        self.parameters = parameters
 
 
 @dataclass
@@ -122,10 +123,24 @@ class Parameters:
         return cls(**data)
 
     def frequency(self, band, vctrl):
-        return float(np.polyval(self._band(band), vctrl))
+        value = 0.0
+        for coefficient in self._curve(band):
+            value = value * vctrl + coefficient
+        return value
 
     def kvco(self, band, vctrl):
-        return float(np.polyval(np.polyder(self._band(band)), vctrl))
+        coefficients = self._curve(band)
+        value, power = 0.0, len(coefficients) - 1
+        for coefficient in coefficients[:-1]:
+            value = value * vctrl + power * coefficient
+            power -= 1
+        return value
+
+    def _curve(self, band):
+        entry = self.bands[band] if isinstance(band, int) and 0 <= band < BANDS else None
+        if entry is None:
+            return tuple(self._band(band))
+        return tuple(entry)
 
     def tap(self, code):
         if isinstance(code, bool) or int(code) != code or not DAC_CODES[0] <= code <= DAC_CODES[1]:
@@ -544,26 +559,33 @@ class Propagator:
             source = 2 + index
         self.source = source
         values, vectors = np.linalg.eig(matrix)
-        self.values = values.real
-        self.vectors = vectors.real
-        self.inverse = np.linalg.inv(self.vectors)
-        self.drive = self.inverse @ np.eye(size)[0] / p.c2
-        self.output = self.vectors[source]
+        vectors = vectors.real
+        inverse = np.linalg.inv(vectors)
+        self.values = [float(v) for v in values.real]
+        self.vectors = vectors.tolist()
+        self.inverse = inverse.tolist()
+        self.drive = (inverse[:, 0] / p.c2).tolist()
+        self.output = vectors[source].tolist()
 
     def advance(self, state, duration, current, offset, slope):
-        x = self.values * duration
-        small = np.abs(x) < 1e-4
-        safe = np.where(small, 1.0, x)
-        first = np.where(small, 1 + x / 2 + x * x / 6, np.expm1(safe) / safe) * duration
-        second = np.where(small, 0.5 + x / 6 + x * x / 24, (np.expm1(safe) - safe) / safe**2) * duration**2
-        modal = self.inverse @ state[:-1]
-        drive = self.drive * current
-        moved = np.exp(x) * modal + first * drive
-        following = np.empty_like(state)
-        following[:-1] = self.vectors @ moved
-        integral = self.output @ (first * modal + second * drive)
-        following[-1] = state[-1] + offset * duration + slope * integral
-        return following
+        size = len(self.values)
+        modal = [sum(self.inverse[i][j] * state[j] for j in range(size)) for i in range(size)]
+        moved, integral = [0.0] * size, 0.0
+        for i, value in enumerate(self.values):
+            x = value * duration
+            if abs(x) < 1e-4:
+                first = (1 + x / 2 + x * x / 6) * duration
+                second = (0.5 + x / 6 + x * x / 24) * duration * duration
+            else:
+                grown = math.expm1(x)
+                first = grown / x * duration
+                second = (grown - x) / (x * x) * duration * duration
+            drive = self.drive[i] * current
+            moved[i] = (grown + 1 if abs(x) >= 1e-4 else math.exp(x)) * modal[i] + first * drive
+            integral += self.output[i] * (first * modal[i] + second * drive)
+        following = [sum(self.vectors[i][j] * moved[j] for j in range(size)) for i in range(size)]
+        following.append(state[-1] + offset * duration + slope * integral)
+        return np.array(following)
 
 
 # relock after a hop

@@ -1,0 +1,400 @@
+import argparse
+import os
+import sys
+import time as clock
+from dataclasses import asdict, replace
+from pathlib import Path
+
+import numpy as np
+
+from coctile import loopmodel as model
+from coctile import ngspice
+from coctile.corners import corner as find_corner
+
+RUNS = ngspice.runs("model")
+TEMPERATURE_ENDS = (-40.0, 125.0)
+# the band curves are quadratics through the taps of these codes: the calibration's two and mid-window
+LEVEL_CODES = (13, 32, 51)
+PUMP_LEVELS = (0.32, 0.39, 0.46)
+BOX = (0.8, 1.0, 1.2)
+GAIN_ERROR = (0.9, 1.0, 1.1)
+MOVE_CYCLES = 2500
+MOVE_STEPS = 25
+LOCK_CYCLES = 150
+JITTER_POINT = ("ss", 125.0)
+
+
+class Blocks:
+    """The block measurements of one corner and temperature, each run in the point's own folder and timed."""
+
+    def __init__(self, point):
+        self.point = point
+        self.cpu = {}
+        self.notes = []
+
+    def timed(self, name, function, *arguments):
+        before = os.times()
+        result = function(*arguments)
+        after = os.times()
+        used = after.children_user - before.children_user + after.children_system - before.children_system
+        self.cpu[name] = self.cpu.get(name, 0.0) + used
+        return result
+
+    def note(self, text):
+        if text not in self.notes:
+            self.notes.append(text)
+            print(f"# note: {text}", flush=True)
+
+    def taps(self):
+        from benches import dac
+        zero, top = dac.tap(0), dac.tap(63)
+        if not 0 < zero < top:
+            raise ngspice.SimulationError(f"the DAC's taps run from {zero} to {top} V")
+        return zero, (top - zero) / 63
+
+    def curve(self, band, levels):
+        from benches import ring
+        found = self.timed("ring", ring.curves, self.point, [band], list(levels))
+        samples = sorted(found[band])
+        if len(samples) != len(levels):
+            raise ngspice.SimulationError(f"band {band} gave {len(samples)} points for {len(levels)} levels")
+        volts = np.array([v for v, _ in samples])
+        hertz = np.array([f for _, f in samples])
+        if np.any(np.diff(hertz) <= 0):
+            raise ngspice.SimulationError(f"band {band} does not rise with VCTRL: {hertz}")
+        return [float(c) for c in np.polyfit(volts, hertz, len(levels) - 1)]
+
+    def pump(self, code):
+        """Rows of (vctrl, up A per code, down A per code) at the pump levels."""
+        from benches import cp
+        rows = []
+        for level in PUMP_LEVELS:
+            found = self.timed("pump", cp.pump_currents, self.point, [code], level)
+            up, down = found[code]
+            if up <= 0 or down <= 0:
+                raise ngspice.SimulationError(f"pump code {code} at {level} V gives {up} and {down} A")
+            rows.append([level, up / code, down / code])
+        return rows
+
+    def regulator(self, load, level):
+        from benches import reg
+        poles = self.timed("regulator", reg.hreg, self.point, load, level)
+        poles = [float(pole) for pole in poles]
+        if not poles or any(not np.isfinite(pole) or pole <= 0 for pole in poles):
+            raise ngspice.SimulationError(f"the regulator gave poles {poles}")
+        return poles
+
+    def release(self, ratio):
+        from benches import div
+        return float(self.timed("divider", div.release_delay, self.point, ratio))
+
+    def reset_pulse(self):
+        from benches import pfd
+        folder = RUNS / label(self.point) / "pfd"
+        text, cycles = pfd.deck(self.point)
+        self.timed("pfd", ngspice.run, text, folder, "pfd")
+        columns = ngspice.read_columns(folder / "waves.txt", pfd.OUTPUTS)
+        found = pfd.measure(columns, cycles, self.point.vdd)
+        return (found["reset_pulse_up_ps"] + found["reset_pulse_dn_ps"]) / 2 * 1e-12
+
+
+def label(point):
+    return f"{point.name}_{point.temp:g}C"
+
+
+def opposite(temp):
+    cold, hot = TEMPERATURE_ENDS
+    if temp not in TEMPERATURE_ENDS:
+        return None
+    return hot if temp == cold else cold
+
+
+def measure(point, all_bands=False):
+    """Parameters of the point from its own block runs, with the band curves that the calibration visits."""
+    blocks = Blocks(point)
+    zero, lsb = blocks.taps()
+    levels = [zero + code * lsb for code in LEVEL_CODES]
+    rows = blocks.pump(model.GAIN_PUMP_CODE)
+    middle = rows[1]
+    unit = (middle[1] + middle[2]) / 2
+    # the regulator's light load, the slowest band in use near 1.5 GHz, has its lowest poles
+    poles = blocks.regulator(LIGHT_LOAD_A, model.MIDDLE)
+    first = 4
+    bands = [None] * model.BANDS
+    bands[first] = blocks.curve(first, levels)
+    parameters = model.Parameters(
+        corner=point.name, temp=float(point.temp), fref=model.REFERENCE_HZ, bands=bands, icp_unit=unit,
+        icp_mismatch=(middle[1] - middle[2]) / unit, r1=model.R1_NOMINAL * point.rscale,
+        c1=model.C1_NOMINAL * point.cscale, c2=model.C2_NOMINAL * point.cscale, hreg_poles_hz=poles,
+        dac_zero=zero, dac_lsb=lsb, comparator_offset=0.0, release_delay=blocks.release(12),
+        pfd_reset=blocks.reset_pulse(), pump_curve=rows)
+    parameters.blocks = blocks
+    parameters.levels = levels
+    for band in range(model.BANDS) if all_bands else ():
+        fill(parameters, band)
+    for ratio in model.RATIOS:
+        with_bands(lambda: model.calibrate(parameters, ratio))
+    return parameters
+
+
+LIGHT_LOAD_A = 0.15e-3
+
+
+def fill(parameters, band):
+    if parameters.bands[band] is None:
+        parameters.bands[band] = parameters.blocks.curve(band, parameters.levels)
+
+
+def with_bands(function):
+    """Run function, measuring each band curve that it asks for on the way."""
+    for _ in range(4 * model.BANDS):
+        try:
+            return function()
+        except model.MissingBand as missing:
+            if not hasattr(missing.parameters, "blocks"):
+                raise
+            fill(missing.parameters, missing.band)
+    raise RuntimeError("the band curves did not settle")
+
+
+def boxed(parameters, rscale, cscale):
+    box = replace(parameters, r1=model.R1_NOMINAL * rscale, c1=model.C1_NOMINAL * cscale,
+                  c2=model.C2_NOMINAL * cscale, bands=parameters.bands)
+    for name in ("blocks", "levels"):
+        if hasattr(parameters, name):
+            setattr(box, name, getattr(parameters, name))
+    return box
+
+
+def dynamics(here, other=None):
+    """Bandwidth and margin over every ratio, the passive box, the calibration's error and, with other, the
+    pump code and band carried from the other temperature end. Returns the figures and the worst cases."""
+    cases = []
+    for rscale in BOX:
+        for cscale in BOX:
+            box = boxed(here, rscale, cscale)
+            away = boxed(other, rscale, cscale) if other is not None else None
+            for ratio in model.RATIOS:
+                entry = model.calibrate(box, ratio)
+                plans = [("calibrated here", entry.band, entry.pump_code)]
+                if away is not None:
+                    carried = model.calibrate(away, ratio)
+                    plans.append((f"carried from {other.temp:g} C", carried.band, carried.pump_code))
+                for source, band, code in plans:
+                    icp, kvco = model.loop_values(box, ratio, band, code)
+                    for error in GAIN_ERROR:
+                        bandwidth, margin = model.crossover(box, ratio, band, code, icp=icp * error)
+                        cases.append(dict(ratio=ratio, band=band, code=code, source=source, rscale=rscale,
+                                          cscale=cscale, error=error, kvco=kvco, icp=icp, bandwidth=bandwidth,
+                                          margin=margin))
+    return cases
+
+
+def hops(here, other=None):
+    """Relock of every ordered pair from this end's table and from the other end's table with the drift
+    correction, and of every target with its level at either edge of the drift window, as
+    {(scenario, from, to, phase): seconds}; then, apart, each target preset at the window's edge codes
+    wherever its level lies, {(code, to): seconds}."""
+    found, far = {}, {}
+    entries = {ratio: model.calibrate(here, ratio) for ratio in model.RATIOS}
+    levels = {ratio: model.lock_level(here, entry.band, ratio * here.fref) for ratio, entry in entries.items()}
+    cache = {}
+
+    def run(entry, code, start, phase=0.0, parameters=here):
+        key = (entry, code, round(start, 6), phase, id(parameters))
+        if key not in cache:
+            cache[key] = model.relock(parameters, entry, code, phase=phase, start=start)[0]
+        return cache[key]
+
+    for source in model.RATIOS:
+        for target in model.RATIOS:
+            if source == target:
+                continue
+            entry = entries[target]
+            period = 1 / (target * here.fref)
+            for phase in (0.0, period):
+                found[("here", source, target, phase)] = run(entry, entry.dac_code, levels[source], phase)
+    for target in model.RATIOS:
+        for code in model.DRIFT_CODES:
+            shifted = at_code(here, entries[target], code)
+            level = model.lock_level(shifted, entries[target].band, target * here.fref)
+            stored = model.captured(shifted, level)
+            found[(f"level at code {code}", None, target, 0.0)] = run(entries[target], stored, levels[target],
+                                                                   parameters=shifted)
+            far[(code, target)] = run(entries[target], code, levels[target])
+    if other is not None:
+        table = {ratio: model.calibrate(other, ratio) for ratio in model.RATIOS}
+        for source in model.RATIOS:
+            kept = table[source]
+            level = model.lock_level(here, kept.band, source * here.fref)
+            drift = model.captured(here, level) - kept.dac_code
+            for target in model.RATIOS:
+                if source == target:
+                    continue
+                entry = table[target]
+                moved = entry.dac_code + drift
+                if not model.DRIFT_CODES[0] <= moved <= model.DRIFT_CODES[1]:
+                    found[("stale", source, target, 0.0)] = float("nan")
+                    continue
+                found[(f"table from {other.temp:g} C", source, target, 0.0)] = run(entry, moved, level)
+    return found, far
+
+
+def at_code(parameters, entry, code):
+    """The parameters with the entry's band moved in frequency so that its target level is the tap of code, as a
+    temperature swing moves it to the edge of the drift window."""
+    target = entry.ratio * parameters.fref
+    bands = [list(c) if c is not None else None for c in parameters.bands]
+    bands[entry.band][-1] += target - parameters.frequency(entry.band, parameters.tap(code))
+    return replace(parameters, bands=bands)
+
+
+def between(first, second, share):
+    """Parameters a share of the way from first to second, for the bands that both hold."""
+    data = asdict(first)
+    other = asdict(second)
+    for name in ("temp", "icp_unit", "icp_mismatch", "release_delay", "pfd_reset"):
+        data[name] = (1 - share) * data[name] + share * other[name]
+    data["bands"] = [None if a is None or b is None else
+                     list((1 - share) * np.array(a) + share * np.array(b)) for a, b in zip(data["bands"],
+                                                                                           other["bands"])]
+    data["pump_curve"] = [[a[0], (1 - share) * a[1] + share * b[1], (1 - share) * a[2] + share * b[2]]
+                          for a, b in zip(data["pump_curve"], other["pump_curve"])]
+    poles = sorted(data["hreg_poles_hz"]), sorted(other["hreg_poles_hz"])
+    if len(poles[0]) == len(poles[1]):
+        data["hreg_poles_hz"] = [(1 - share) * a + share * b for a, b in zip(*poles)]
+    return model.Parameters(**data)
+
+
+def temperature_move(here, other, source, target):
+    """Locked at source with the other end's table while the temperature moves to here's, then the SAR's capture
+    at the hop request corrects the target's code; returns (relock seconds, drift in codes)."""
+    table = {ratio: model.calibrate(other, ratio) for ratio in (source, target)}
+    kept = table[source]
+    loop = model.Loop(other, source, kept.band, model.lock_level(other, kept.band, source * other.fref))
+    for _ in range(LOCK_CYCLES):
+        loop.step(kept.pump_code)
+    for index in range(1, MOVE_STEPS + 1):
+        loop.parameters = between(other, here, index / MOVE_STEPS)
+        for _ in range(MOVE_CYCLES // MOVE_STEPS):
+            loop.step(kept.pump_code)
+    loop.parameters = here
+    for _ in range(LOCK_CYCLES):
+        loop.step(kept.pump_code)
+    drift = model.captured(here, loop.vctrl) - kept.dac_code
+    entry = table[target]
+    seconds, _ = model.relock(here, entry, entry.dac_code + drift, start=loop.vctrl)
+    return seconds, drift
+
+
+def jitter(here):
+    from benches import noise as noise_bench
+    from coctile import noise
+    results = noise_bench.measure(here.blocks.point) if hasattr(here, "blocks") else None
+    if results is None:
+        raise ngspice.SimulationError("the noise runs need the block runs of the point")
+    sources = noise.sources(results)
+    entry = model.calibrate(here, 12)
+    return model.jitter(here, 12, entry.band, entry.pump_code, sources)
+
+
+def report(here, other, cases, relocks, far, moved, noise):
+    worst_bw_low = min(cases, key=lambda case: case["bandwidth"])
+    worst_bw_high = max(cases, key=lambda case: case["bandwidth"])
+    worst_pm = min(cases, key=lambda case: case["margin"])
+    for name, case in (("lowest bandwidth", worst_bw_low), ("highest bandwidth", worst_bw_high),
+                       ("lowest margin", worst_pm)):
+        print(f"# {name}: N = {case['ratio']}, band {case['band']}, pump code {case['code']} {case['source']}, "
+              f"R x {case['rscale']}, C x {case['cscale']}, gain x {case['error']}, "
+              f"{case['bandwidth'] / 1e6:.2f} MHz, {case['margin']:.1f} deg")
+    print(f"bw_min_mhz = {worst_bw_low['bandwidth'] / 1e6:.3f}")
+    print(f"bw_max_mhz = {worst_bw_high['bandwidth'] / 1e6:.3f}")
+    print(f"pm_min_deg = {worst_pm['margin']:.2f}")
+    settled = {key: value for key, value in relocks.items() if key[0] != "stale"}
+    if moved is not None:
+        settled[("temperature move",) + moved[0]] = moved[1]
+    key, seconds = model.worst(settled)
+    stale = sorted({(key[1], key[2]) for key in relocks if key[0] == "stale"})
+    for scenario in sorted({key[0] for key in settled}):
+        part = {k: v for k, v in settled.items() if k[0] == scenario}
+        k, v = model.worst(part)
+        print(f"# hop {scenario}: worst {v * 1e9:.1f} ns, from N = {k[1]} to N = {k[2]}")
+    if stale:
+        print(f"# stale after the drift correction (no hop): {stale}")
+    print(f"hops_stale = {len(stale)}")
+    (code, target), slowest = model.worst(far)
+    print(f"# preset at the window's edge code whatever the level: worst {slowest * 1e9:.1f} ns, code {code} "
+          f"to N = {target}")
+    print(f"hop_edge_preset_ns = {slowest * 1e9:.1f}")
+    print(f"hop_relock_ns = {seconds * 1e9:.1f}")
+    if noise is not None:
+        for name, value in noise.items():
+            if name != "total":
+                print(f"jitter_{name}_ps = {value:.3f}")
+        print(f"jitter_rms_ps = {noise['total']:.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="block runs at the corner, then the phase-domain model")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--temp", type=float, default=None)
+    parser.add_argument("--write", type=Path, help="write the measured parameters here and stop")
+    parser.add_argument("--all-bands", action="store_true", help="measure all eight band curves")
+    parser.add_argument("--from", dest="saved", type=Path, help="parameters file in place of the block runs")
+    parser.add_argument("--other", type=Path, help="the other temperature end's parameters file, with --from")
+    parser.add_argument("--jitter", action="store_true", help="the noise runs and jitter at any point")
+    args = parser.parse_args(argv)
+    started = os.times()
+
+    if args.saved:
+        here = model.Parameters.from_json(args.saved)
+        other = model.Parameters.from_json(args.other) if args.other else None
+    else:
+        point = find_corner(args.corner, args.temp)
+        folder = RUNS / label(point)
+        folder.mkdir(parents=True, exist_ok=True)
+        here = measure(point, args.all_bands)
+        here.to_json(folder / "parameters.json")
+        if args.write:
+            args.write.parent.mkdir(parents=True, exist_ok=True)
+            here.to_json(args.write)
+            print_cpu(here, None, started)
+            return 0
+        away = opposite(float(point.temp))
+        other = measure(point.at(temp=away)) if away is not None else None
+        if other is not None:
+            other.to_json(folder / "parameters_other.json")
+    print(f"# model {here.corner} {here.temp:g} C" + (f", other end {other.temp:g} C" if other else ""), flush=True)
+
+    cases = with_bands(lambda: dynamics(here, other))
+    relocks, far = with_bands(lambda: hops(here, other))
+    moved = None
+    if other is not None:
+        stale_free = {k: v for k, v in relocks.items() if k[0].startswith("table from")}
+        if stale_free:
+            (_, source, target, _), _ = model.worst(stale_free)
+            seconds, drift = with_bands(lambda: temperature_move(here, other, source, target))
+            print(f"# temperature move from {other.temp:g} C while locked at N = {source}: drift {drift} codes")
+            moved = ((source, target, 0.0), seconds)
+    noise = None
+    if args.jitter or (here.corner, here.temp) == JITTER_POINT:
+        noise = jitter(here)
+    report(here, other, cases, relocks, far, moved, noise)
+    print_cpu(here, other, started)
+    return 0
+
+
+def print_cpu(here, other, started):
+    now = os.times()
+    for parameters in (here, other):
+        if parameters is not None and hasattr(parameters, "blocks"):
+            for name, seconds in parameters.blocks.cpu.items():
+                print(f"# cpu {parameters.temp:g} C {name}: {seconds:.1f} s")
+    children = now.children_user - started.children_user + now.children_system - started.children_system
+    own = now.user - started.user + now.system - started.system
+    print(f"cpu_simulation_s = {children:.1f}")
+    print(f"cpu_model_s = {own:.1f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
