@@ -99,6 +99,7 @@ module sequencer (
     logic [5:0]  slot;
     logic        calibrating;
     logic        calibration_pending;
+    logic        commanded;
     logic [2:0]  index;
     logic [2:0]  current;
     logic [2:0]  kept;
@@ -115,7 +116,6 @@ module sequencer (
     logic [5:0]  chosen_code;
     logic [7:0]  gain;
     logic        capture_lost;
-    logic        started;
 
     // requests
     logic        ratio_legal;
@@ -227,6 +227,7 @@ module sequencer (
             slot <= '0;
             calibrating <= 1'b0;
             calibration_pending <= 1'b1;
+            commanded <= 1'b0;
             index <= '0;
             current <= '0;
             kept <= '0;
@@ -243,7 +244,6 @@ module sequencer (
             chosen_code <= '0;
             gain <= '0;
             capture_lost <= 1'b0;
-            started <= 1'b0;
             asked <= 1'b0;
             band_code <= '0;
             dac_code <= '0;
@@ -272,13 +272,16 @@ module sequencer (
             set_calibration_failed <= 1'b0;
             set_calibration_needed <= 1'b0;
             timer <= timer + 1'b1;
-            if (start_calibration) calibration_pending <= 1'b1;
+            if (start_calibration) commanded <= 1'b1;
             if (request) asked <= 1'b1;
             else if (state == LOCKING || state == LOCKED || state == IDLE || state == REQUEST) asked <= 1'b0;
 
+            // a disable stops the blocks in the order of standby entry
             if (!enable) begin
-                state <= OFF;
                 calibrating <= 1'b0;
+                if (state == STANDBY_PUMP) state <= STANDBY_DIVIDER;
+                else if (state == STANDBY_DIVIDER || state == STANDBY) state <= OFF;
+                else if (state != OFF) state <= STANDBY_PUMP;
             end else begin
                 case (state)
                     OFF: begin
@@ -287,7 +290,8 @@ module sequencer (
                     end
 
                     STARTUP: if (timer == 9'(STARTUP_CYCLES - 1)) begin
-                        if (calibration_pending && (!override || started)) begin
+                        // the calibration after reset is skipped under manual override, a commanded one never
+                        if (commanded || (calibration_pending && !override)) begin
                             state <= GAIN_PRESET;
                             calibrating <= 1'b1;
                             dac_code <= GAIN_C1_CODE;
@@ -297,7 +301,7 @@ module sequencer (
                             state <= REQUEST;
                         end
                         calibration_pending <= 1'b0;
-                        started <= 1'b1;
+                        commanded <= 1'b0;
                     end
 
                     // loop gain: vc1 held by the buffer, the divider in reset, so UP stays on
@@ -509,7 +513,7 @@ module sequencer (
                             if (calibrating) state <= CALIBRATION_NEXT;
                             else state <= IDLE;
                         end else if (!calibrating) begin
-                            if (calibration_pending) begin
+                            if (commanded) begin
                                 state <= STARTUP;
                                 timer <= 9'(STARTUP_CYCLES - 1);
                             end else if (standby) begin
@@ -530,7 +534,7 @@ module sequencer (
                             set_loss_of_lock <= 1'b1;
                             state <= LOCKING;
                             watchdog <= '0;
-                        end else if (calibration_pending) begin
+                        end else if (commanded) begin
                             state <= STARTUP;
                             timer <= 9'(STARTUP_CYCLES - 1);
                         end else if (hop && refused) begin
@@ -554,7 +558,7 @@ module sequencer (
                         end
                         if (sar_done) begin
                             if (stored && !calibrating
-                                && (sar_sum < {EDGE_LOW, 1'b0} || sar_sum > {EDGE_HIGH, 1'b0}))
+                                && (captured < EDGE_LOW || captured > EDGE_HIGH))
                                 set_drift <= 1'b1;
                             if (calibrating) state <= CALIBRATION_NEXT;
                             else if (reason == HOP) state <= REQUEST;
@@ -568,7 +572,7 @@ module sequencer (
 
                     IDLE: begin
                         timer <= '0;
-                        if (calibration_pending) begin
+                        if (commanded) begin
                             state <= STARTUP;
                             timer <= 9'(STARTUP_CYCLES - 1);
                         end else if (standby) begin
@@ -585,7 +589,7 @@ module sequencer (
                     STANDBY: if (!standby) begin
                         timer <= '0;
                         reason <= SLEEP;
-                        if (calibration_pending) begin
+                        if (commanded) begin
                             state <= STARTUP;
                         end else begin
                             state <= REQUEST;

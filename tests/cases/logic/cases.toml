@@ -1,0 +1,70 @@
+# Inputs of the logic bench's cases. Block parameters are files under tests/cases/; the ring-table files are
+# taken from the ring bench's table until the model's own parameter cases are written.
+
+[corners]
+tt = "logic/ring-table-tt.json"
+ss = "logic/ring-table-ss.json"
+ff = "logic/ring-table-ff.json"
+
+[calibration]
+corners = ["tt", "ss", "ff"]
+cycles = 16000
+
+# every band curve scaled down, so that 3.0 GHz lies above the aim window of the fastest band
+[unreachable]
+corner = "tt"
+scale = 0.70
+invalid = [12]
+cycles = 16000
+fallback = 11
+
+# start-up, the loop-gain measurement, one preset and one search window, with slack
+[dead_ring]
+corner = "tt"
+cycles = 160
+
+[hops]
+corner = "tt"
+first = 12
+lock_cycles = 450
+
+[drift]
+corner = "tt"
+ratio = 12
+shift_volts = 0.055
+cycles = 4000
+
+[loss_of_lock]
+corner = "tt"
+ratio = 12
+offsets = [0.002, 0.01, 0.03, -0.002, -0.01, -0.03]
+windows = 16
+
+[edge_sweep]
+corner = "tt"
+ratio = 12
+offsets_ps = [-100, -80, -60, -40, -20, -10, 0, 10, 20, 40, 60, 80, 100]
+cycles = 96
+
+# a dead pump and a preset far from the lock level: the loop can never lock
+[watchdog]
+corner = "tt"
+ratio = 9
+dac_offset = -14
+watchdog_cycles = 500
+
+[standby]
+corner = "tt"
+ratio = 12
+written = 8
+standby_cycles = 100
+lock_cycles = 450
+
+[registers]
+lockcfg = [0x0000_0210, 0x0000_0f80, 0x0000_0420]
+table = [0x001f_3f71, 0x0000_0000, 0x0015_2a53, 0x000a_1522, 0x0001_0101, 0x001e_3e60, 0x0011_1113]
+
+# kvco counts over 256 cycles and the SAR's rise in half LSBs, as first, last, step
+[pump_rule]
+counts = [20, 400, 13]
+gain = [10, 110, 5]

@@ -1,0 +1,379 @@
+from dataclasses import replace
+
+import cocotb
+from cocotb.triggers import RisingEdge
+
+from coctile.loopmodel import COUNT_CYCLES, KVCO_CODES, calibrate, lock_level, pump_code
+
+from .harness import CTRL, LOCKCFG, STATUS, TABLE, Bench, cases, ctrl, entry_word, parameters
+
+CASES = cases()
+
+
+def corner_parameters(name):
+    return parameters(CASES["corners"][name])
+
+
+def model_table(chosen):
+    table = {}
+    for ratio in range(6, 13):
+        entry = calibrate(chosen, ratio)
+        table[ratio] = (entry.band, entry.dac_code, entry.pump_code)
+    return table
+
+
+def every_ordered_hop(first):
+    """A walk through every ordered pair of ratios once, from first (an Euler circuit of the complete graph)."""
+    left = {ratio: [other for other in range(6, 13) if other != ratio] for ratio in range(6, 13)}
+    stack, walk = [first], []
+    while stack:
+        here = stack[-1]
+        if left[here]:
+            stack.append(left[here].pop())
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+async def begin(dut, chosen, table=None, ratio=12, ring_alive=True):
+    """Reset; with a table, software writes it under manual override and asks for ratio."""
+    bench = Bench(dut, chosen, ring_alive)
+    await bench.start()
+    if table is not None:
+        await bench.write(CTRL, ctrl(ratio=ratio, override=True))
+        await bench.load_table(table)
+        await bench.write(CTRL, ctrl(ratio=ratio, override=True))
+    return bench
+
+
+def locked_now(bench):
+    return bool(int(bench.dut.locked.value))
+
+
+async def lock(bench, limit):
+    spent = await bench.until(locked_now, limit)
+    assert spent is not None, f"no lock within {limit} cycles"
+    return spent
+
+
+def divided_rate(bench):
+    values, response = bench.record
+    return response.frequency / values["ratio"] / 250e6
+
+
+def pump_codes(chosen, entry):
+    """The model's pump code with the Kvco count one either way, since a window that opens at an arbitrary
+    divided-clock phase counts the floor or one more."""
+    span = chosen.tap(KVCO_CODES[1]) - chosen.tap(KVCO_CODES[0])
+    counts = round(entry.kvco * COUNT_CYCLES * span / (entry.ratio * chosen.fref))
+    return {pump_code(entry.kvco * (counts + step) / counts, entry.icp_r1_per_code, entry.ratio)
+            for step in (-1, 0, 1)}
+
+
+async def calibration_case(dut, name):
+    chosen = corner_parameters(name)
+    bench = await begin(dut, chosen)
+    await lock(bench, CASES["calibration"]["cycles"])
+    found = await bench.table()
+    expected = {ratio: calibrate(chosen, ratio) for ratio in range(6, 13)}
+    misses = []
+    for ratio, entry in expected.items():
+        got = found[ratio]
+        if not got["valid"] or got["stale"] or got["band"] != entry.band or got["pump"] not in pump_codes(chosen, entry) \
+                or abs(got["dac"] - entry.dac_code) > 1:
+            misses.append(f"N = {ratio}: logic {got}, model band {entry.band} dac {entry.dac_code} "
+                          f"pump {entry.pump_code}")
+    assert not misses, "; ".join(misses)
+    assert int(dut.ratio.value) == 12 and abs(divided_rate(bench) - 1) < 1e-3
+    status = await bench.status()
+    assert status["valid"] == 127 and not status["calibration_failed"] and not status["loss_of_lock"]
+    bench.check()
+
+
+@cocotb.test()
+async def calibration_tt(dut):
+    await calibration_case(dut, "tt")
+
+
+@cocotb.test()
+async def calibration_ss(dut):
+    await calibration_case(dut, "ss")
+
+
+@cocotb.test()
+async def calibration_ff(dut):
+    await calibration_case(dut, "ff")
+
+
+@cocotb.test()
+async def unreachable_ratio(dut):
+    case = CASES["unreachable"]
+    base = corner_parameters(case["corner"])
+    chosen = replace(base, bands=[[value * case["scale"] for value in band] for band in base.bands])
+    bench = await begin(dut, chosen)
+    finished = await bench.until(lambda b: int(b.dut.control.calibrating.value) == 0
+                                 and int(b.dut.control.calibration_pending.value) == 0, case["cycles"])
+    assert finished is not None, "calibration did not finish"
+    await bench.cycles(20)
+    found = await bench.table()
+    status = await bench.status()
+    for ratio in range(6, 13):
+        assert found[ratio]["valid"] == (ratio not in case["invalid"]), f"N = {ratio}: {found[ratio]}"
+    assert status["calibration_failed"], "the request for an invalid ratio was not refused"
+    assert not locked_now(bench) and int(dut.pfd_rst.value) and int(dut.div_rst.value)
+    await bench.write(STATUS, 1 << 7)
+    await bench.write(CTRL, ctrl(ratio=case["fallback"]))
+    await lock(bench, 600)
+    assert abs(divided_rate(bench) - 1) < 1e-3
+    bench.check()
+
+
+@cocotb.test()
+async def dead_ring(dut):
+    case = CASES["dead_ring"]
+    bench = await begin(dut, corner_parameters(case["corner"]), ring_alive=False)
+    failed = await bench.until(lambda b: int(b.dut.control.set_calibration_failed.value) == 1, case["cycles"])
+    assert failed is not None, f"no calibration failure within {case['cycles']} cycles"
+    await bench.cycles(40)
+    status = await bench.status()
+    assert status["calibration_failed"] and status["state"] == 6 and status["valid"] == 0
+    assert not locked_now(bench) and int(dut.pfd_rst.value) and int(dut.div_rst.value)
+    bench.check()
+
+
+@cocotb.test()
+async def every_hop(dut):
+    case = CASES["hops"]
+    chosen = corner_parameters(case["corner"])
+    table = model_table(chosen)
+    bench = await begin(dut, chosen, table, case["first"])
+    await lock(bench, case["lock_cycles"])
+    walk = every_ordered_hop(case["first"])
+    assert len(walk) == 43
+    slow = []
+    for target in walk[1:]:
+        await bench.write(CTRL, ctrl(ratio=target, override=True))
+        released = await bench.until(lambda b: b.record[1].mode != "released", 40)
+        assert released is not None, f"the hop to {target} never held the loop"
+        spent = await lock(bench, case["lock_cycles"])
+        assert int(dut.ratio.value) == target and int(dut.band.value) == table[target][0]
+        assert abs(divided_rate(bench) - 1) < 1e-3, f"locked at N = {target} off frequency"
+        slow.append(spent)
+    dut._log.info(f"hops: longest {max(slow)} cycles from the request to lock")
+    bench.check()
+
+
+@cocotb.test()
+async def drift_while_locked(dut):
+    case = CASES["drift"]
+    chosen = corner_parameters(case["corner"])
+    table = model_table(chosen)
+    bench = await begin(dut, chosen, table, case["ratio"])
+    await lock(bench, 600)
+    await bench.cycles(100)
+    before = await bench.table()
+    held = (int(dut.band.value), int(dut.icp.value), int(dut.ratio.value))
+    step = case["shift_volts"] / case["cycles"]
+    opened = []
+
+    def watch(b):
+        values, response = b.record
+        if not values["locked"] or response.mode != "released":
+            opened.append(b.cycle)
+        if (values["band"], values["icp"], values["ratio"]) != held:
+            opened.append(b.cycle)
+
+    bench.hooks.append(lambda b: b.plant.shift(step))
+    bench.hooks.append(watch)
+    await bench.cycles(case["cycles"])
+    bench.hooks.clear()
+    bench.hooks.append(watch)
+    await bench.cycles(200)
+    bench.hooks.clear()
+    status = await bench.status()
+    after = await bench.table()
+    assert status["drift"], "no drift flag after VCTRL crossed code 58"
+    assert not opened, f"the loop was opened or a code changed at cycles {opened[:5]}"
+    assert after[case["ratio"]]["band"] == before[case["ratio"]]["band"]
+    assert after[case["ratio"]]["pump"] == before[case["ratio"]]["pump"]
+    moved = after[case["ratio"]]["dac"] - before[case["ratio"]]["dac"]
+    assert moved > 15, f"the captured code moved only {moved}"
+    for ratio in range(6, 13):
+        if ratio == case["ratio"]:
+            continue
+        expected = before[ratio]["dac"] + moved
+        if 0 <= expected <= 63:
+            assert after[ratio]["dac"] == expected, f"N = {ratio}: {after[ratio]} against {expected}"
+        assert after[ratio]["stale"] == (not 6 <= expected <= 58), f"N = {ratio}: stale mark {after[ratio]}"
+    bench.check()
+
+
+@cocotb.test()
+async def loss_of_lock(dut):
+    case = CASES["loss_of_lock"]
+    chosen = corner_parameters(case["corner"])
+    table = model_table(chosen)
+    bench = await begin(dut, chosen, table, case["ratio"])
+    length = 32
+    misses = []
+    for share in case["offsets"]:
+        await lock(bench, 600)
+        await bench.cycles(50)
+        bench.plant.force_offset(share)
+        spent = await bench.until(lambda b: not locked_now(b), case["windows"] * length + 2)
+        if spent is None:
+            misses.append(f"{share:+.1%} not caught within {case['windows']} windows")
+        status = await bench.status()
+        if not status["loss_of_lock"]:
+            misses.append(f"{share:+.1%} left no loss-of-lock flag")
+        await bench.write(STATUS, 1 << 5)
+        # the forced clock ends at the next reset; ask for the ratio again to relock
+        await bench.write(CTRL, ctrl(ratio=6, override=True))
+        await lock(bench, 600)
+        await bench.write(CTRL, ctrl(ratio=case["ratio"], override=True))
+    assert not misses, "; ".join(misses)
+    bench.check()
+
+
+@cocotb.test()
+async def feedback_edge_sweep(dut):
+    case = CASES["edge_sweep"]
+    chosen = corner_parameters(case["corner"])
+    bench = await begin(dut, chosen, model_table(chosen), case["ratio"])
+    await lock(bench, 600)
+    misses = []
+    for offset in case["offsets_ps"]:
+        bench.plant.force_edge(offset * 1e-12)
+        await bench.cycles(3)
+        deltas = []
+        for _ in range(case["cycles"]):
+            await RisingEdge(dut.ref_clock)
+            deltas.append(int(dut.sampler.delta.value))
+            if not int(dut.locked.value) or int(dut.detector.lost.value):
+                misses.append(f"{offset} ps lost lock")
+                break
+        if any(value != 1 for value in deltas):
+            misses.append(f"{offset} ps read counts {sorted(set(deltas))}")
+    assert not misses, "; ".join(misses)
+    bench.check()
+
+
+@cocotb.test()
+async def watchdog(dut):
+    case = CASES["watchdog"]
+    chosen = corner_parameters(case["corner"])
+    table = model_table(chosen)
+    band, code, pump = table[case["ratio"]]
+    table[case["ratio"]] = (band, code + case["dac_offset"], pump)
+    bench = await begin(dut, chosen, table, 12)
+    await lock(bench, 600)
+    bench.plant.pump_dead = True
+    await bench.write(CTRL, ctrl(ratio=case["ratio"], override=True))
+    start = await bench.until(lambda b: b.record[1].mode == "released" and b.record[0]["ratio"] == case["ratio"], 80)
+    assert start is not None
+    flagged = await bench.until(lambda b: int(b.dut.control.set_loss_of_lock.value) == 1,
+                                case["watchdog_cycles"] + 10)
+    assert flagged is not None, "the watchdog never fired"
+    assert flagged >= case["watchdog_cycles"] - 10, f"the watchdog fired after {flagged} cycles"
+    await bench.cycles(5)
+    status = await bench.status()
+    found = await bench.table()
+    assert status["loss_of_lock"] and status["state"] == 6
+    assert found[case["ratio"]]["stale"] and found[case["ratio"]]["valid"]
+    assert int(dut.pfd_rst.value) and int(dut.div_rst.value) and not locked_now(bench)
+    # asking for it again returns calibration needed and leaves the loop held
+    bench.plant.pump_dead = False
+    await bench.write(CTRL, ctrl(ratio=case["ratio"], override=True))
+    await bench.cycles(40)
+    status = await bench.status()
+    assert status["calibration_needed"] and int(dut.div_rst.value) and not locked_now(bench)
+    bench.check()
+
+
+@cocotb.test()
+async def ratio_written_in_standby(dut):
+    case = CASES["standby"]
+    chosen = corner_parameters(case["corner"])
+    table = model_table(chosen)
+    bench = await begin(dut, chosen, table, case["ratio"])
+    await lock(bench, 600)
+    await bench.cycles(100)
+
+    # unchanged ratio: the wake preset is the code captured at standby entry
+    await bench.write(CTRL, ctrl(ratio=case["ratio"], standby=True, override=True))
+    await bench.until(lambda b: int(b.dut.ring_en.value) == 0, 40)
+    values = bench.record[0]
+    assert not values["cp_en"] and not values["reg_en"] and not values["dac_en"]
+    captured = (await bench.table())[case["ratio"]]
+    level = lock_level(chosen, captured["band"], case["ratio"] * chosen.fref)
+    assert abs(chosen.tap(captured["dac"]) - level) < 1.5 * chosen.dac_lsb, "the standby capture missed VCTRL"
+    await bench.cycles(case["standby_cycles"])
+    await bench.write(CTRL, ctrl(ratio=case["ratio"], override=True))
+    preset = await bench.until(lambda b: int(b.dut.preset.value) == 1, 40)
+    assert preset is not None
+    assert int(dut.dac.value) == captured["dac"] and int(dut.band.value) == captured["band"]
+    await lock(bench, case["lock_cycles"])
+
+    # a new ratio written during standby: the wake preset is that ratio's entry
+    await bench.write(CTRL, ctrl(ratio=case["ratio"], standby=True, override=True))
+    await bench.until(lambda b: int(b.dut.ring_en.value) == 0, 40)
+    await bench.write(CTRL, ctrl(ratio=case["written"], standby=True, override=True))
+    await bench.cycles(case["standby_cycles"])
+    assert int(dut.ring_en.value) == 0, "a ratio written in standby woke the loop"
+    wanted = (await bench.table())[case["written"]]
+    await bench.write(CTRL, ctrl(ratio=case["written"], override=True))
+    preset = await bench.until(lambda b: int(b.dut.preset.value) == 1, 40)
+    assert preset is not None
+    assert (int(dut.ratio.value), int(dut.band.value), int(dut.dac.value), int(dut.icp.value)) == \
+        (case["written"], wanted["band"], wanted["dac"], wanted["pump"])
+    await lock(bench, case["lock_cycles"])
+    assert abs(divided_rate(bench) - 1) < 1e-3
+    bench.check()
+
+
+@cocotb.test()
+async def registers(dut):
+    case = CASES["registers"]
+    bench = await begin(dut, corner_parameters("tt"))
+    await bench.write(CTRL, ctrl(enable=False, ratio=9, override=True))
+    misses = []
+    for word in (ctrl(enable=False, standby=True, ratio=7, override=True), ctrl(enable=False, ratio=12),
+                 ctrl(enable=False, standby=True, ratio=15, override=False)):
+        await bench.write(CTRL, word)
+        got = await bench.read(CTRL)
+        if got != word:
+            misses.append(f"CTRL wrote {word:#x} read {got:#x}")
+    for word in case["lockcfg"]:
+        await bench.write(LOCKCFG, word)
+        got = await bench.read(LOCKCFG)
+        if got != word & 0xfff:
+            misses.append(f"LOCKCFG wrote {word:#x} read {got:#x}")
+    words = case["table"]
+    for index, word in enumerate(words):
+        await bench.write(TABLE + 4 * index, word)
+    for index, word in enumerate(words):
+        got = await bench.read(TABLE + 4 * index)
+        if got != word & 0x1f3f73:
+            misses.append(f"TABLE[{index + 6}] wrote {word:#x} read {got:#x}")
+    status = await bench.read(STATUS)
+    valid = sum(1 << index for index, word in enumerate(words) if word & 1)
+    if status >> 9 & 127 != valid:
+        misses.append(f"STATUS valid bits {status >> 9 & 127:#x} against {valid:#x}")
+    # STATUS is read-only but for its sticky flags, which a one clears
+    await bench.write(STATUS, 0xffff_ffff)
+    if (await bench.read(STATUS)) != status:
+        misses.append("a write changed STATUS")
+    await bench.write(CTRL, ctrl(enable=True, ratio=12, override=True))
+    bench.plant.ring_alive = False
+    await bench.write(CTRL, ctrl(enable=True, ratio=12, start=True, override=True))
+    failed = await bench.until(lambda b: int(b.dut.control.set_calibration_failed.value) == 1, 400)
+    await bench.cycles(4)
+    if failed is None or not (await bench.status())["calibration_failed"]:
+        misses.append("no calibration failure to clear")
+    await bench.write(STATUS, 1 << 7)
+    if (await bench.status())["calibration_failed"]:
+        misses.append("writing one did not clear calibration failed")
+    if (await bench.read(0x40)) != 0:
+        misses.append("an unmapped address reads non-zero")
+    assert not misses, "; ".join(misses)
+    bench.check()
