@@ -22,6 +22,10 @@ MOVE_CYCLES = 2500
 MOVE_STEPS = 25
 LOCK_CYCLES = 150
 JITTER_POINT = ("ss", 125.0)
+MARGIN_DEG = 50.0
+SPARE_DEG = 3.0
+BANDWIDTH_HZ = (5e6, 12e6)
+SWEEP_HZ = tuple(float(f) for f in np.arange(5e6, 14.01e6, 0.5e6))
 
 
 class Blocks:
@@ -69,16 +73,31 @@ class Blocks:
         from benches import cp
         rows = []
         for level in PUMP_LEVELS:
-            found = self.timed("pump", cp.pump_currents, self.point, [code], level)
-            up, down = found[code]
+            if hasattr(cp, "pump_currents"):
+                found = self.timed("pump", cp.pump_currents, self.point, [code], level)
+                up, down = found[code]
+            else:
+                from benches import loop
+                self.note("benches.cp has no pump_currents; the pump is measured by benches.loop.measure_pump")
+                runs = loop.Simulations(RUNS / label(self.point) / "pump")
+                up, down = self.timed("pump", loop.measure_pump, self.point, runs, code, level)
             if up <= 0 or down <= 0:
                 raise ngspice.SimulationError(f"pump code {code} at {level} V gives {up} and {down} A")
             rows.append([level, up / code, down / code])
         return rows
 
-    def regulator(self, load, level):
+    def regulator(self, load, level, band, code):
         from benches import reg
-        poles = self.timed("regulator", reg.hreg, self.point, load, level)
+        if hasattr(reg, "hreg"):
+            poles = self.timed("regulator", reg.hreg, self.point, load, level)
+        else:
+            from benches import loop
+            self.note("benches.reg has no hreg; the regulator is measured by benches.loop.measure_regulator, a "
+                      "10 mV step with the ring running, as two coincident poles")
+            runs = loop.Simulations(RUNS / label(self.point) / "regulator")
+            corner = self.timed("regulator", loop.measure_regulator, self.point, runs, band, level, code)
+            # two coincident real poles are 3 dB down at 0.6436 of their frequency
+            poles = [corner / 0.6436] * 2
         poles = [float(pole) for pole in poles]
         if not poles or any(not np.isfinite(pole) or pole <= 0 for pole in poles):
             raise ngspice.SimulationError(f"the regulator gave poles {poles}")
@@ -117,11 +136,11 @@ def measure(point, all_bands=False):
     rows = blocks.pump(model.GAIN_PUMP_CODE)
     middle = rows[1]
     unit = (middle[1] + middle[2]) / 2
-    # the regulator's light load, the slowest band in use near 1.5 GHz, has its lowest poles
-    poles = blocks.regulator(LIGHT_LOAD_A, model.MIDDLE)
     first = 4
     bands = [None] * model.BANDS
     bands[first] = blocks.curve(first, levels)
+    # the regulator's light load, the slowest band in use near 1.5 GHz, has its lowest poles
+    poles = blocks.regulator(LIGHT_LOAD_A, model.MIDDLE, first, model.GAIN_PUMP_CODE)
     parameters = model.Parameters(
         corner=point.name, temp=float(point.temp), fref=model.REFERENCE_HZ, bands=bands, icp_unit=unit,
         icp_mismatch=(middle[1] - middle[2]) / unit, r1=model.R1_NOMINAL * point.rscale,
@@ -166,19 +185,20 @@ def boxed(parameters, rscale, cscale):
     return box
 
 
-def dynamics(here, other=None):
+def dynamics(here, other=None, target=None):
     """Bandwidth and margin over every ratio, the passive box, the calibration's error and, with other, the
-    pump code and band carried from the other temperature end. Returns the figures and the worst cases."""
+    pump code and band carried from the other temperature end, as a list of cases."""
+    target = model.TARGET_BANDWIDTH_HZ if target is None else target
     cases = []
     for rscale in BOX:
         for cscale in BOX:
             box = boxed(here, rscale, cscale)
             away = boxed(other, rscale, cscale) if other is not None else None
             for ratio in model.RATIOS:
-                entry = model.calibrate(box, ratio)
+                entry = model.calibrate(box, ratio, target)
                 plans = [("calibrated here", entry.band, entry.pump_code)]
                 if away is not None:
-                    carried = model.calibrate(away, ratio)
+                    carried = model.calibrate(away, ratio, target)
                     plans.append((f"carried from {other.temp:g} C", carried.band, carried.pump_code))
                 for source, band, code in plans:
                     icp, kvco = model.loop_values(box, ratio, band, code)
@@ -287,15 +307,89 @@ def temperature_move(here, other, source, target):
     return seconds, drift
 
 
-def jitter(here):
+def noise_sources(here):
+    """The noise part's sources from its impulse and .noise runs at the point."""
     from benches import noise as noise_bench
     from coctile import noise
-    results = noise_bench.measure(here.blocks.point) if hasattr(here, "blocks") else None
-    if results is None:
-        raise ngspice.SimulationError("the noise runs need the block runs of the point")
-    sources = noise.sources(results)
+    if not hasattr(here, "blocks"):
+        raise ngspice.SimulationError("the noise runs need the block runs of the point, not a parameters file")
+    results = here.blocks.timed("noise", noise_bench.measure, here.blocks.point)
+    return noise.sources(results)
+
+
+def jitter(here, sources):
     entry = model.calibrate(here, 12)
     return model.jitter(here, 12, entry.band, entry.pump_code, sources)
+
+
+def sweep(here, other, targets, sources=None):
+    """For each bandwidth target: the spread of bandwidth and margin, and with sources the jitter at N = 12."""
+    rows = []
+    for target in targets:
+        cases = with_bands(lambda: dynamics(here, other, target))
+        row = dict(target=target, bw_min=min(c["bandwidth"] for c in cases),
+                   bw_max=max(c["bandwidth"] for c in cases), pm_min=min(c["margin"] for c in cases))
+        if sources is not None:
+            entry = model.calibrate(here, 12, target)
+            row["jitter"] = model.jitter(here, 12, entry.band, entry.pump_code, sources)
+        rows.append(row)
+    return rows
+
+
+def choose(rows, spare=SPARE_DEG):
+    """The highest target whose whole spread holds the margin with spare degrees and 5 to 12 MHz."""
+    fitting = [row for row in rows if row["pm_min"] >= MARGIN_DEG + spare and row["bw_min"] >= BANDWIDTH_HZ[0]
+               and row["bw_max"] <= BANDWIDTH_HZ[1]]
+    if not fitting:
+        raise ValueError("no bandwidth target holds the margin and the bandwidth window over the spread")
+    return max(fitting, key=lambda row: row["target"])
+
+
+def plot_sweep(rows, chosen, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    targets = np.array([row["target"] for row in rows]) / 1e6
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(8, 6), sharex=True)
+    names = [name for name in rows[0]["jitter"] if name != "total"]
+    for name in names:
+        upper.plot(targets, [row["jitter"][name] for row in rows], marker=".", linewidth=0.8, label=name)
+    upper.plot(targets, [row["jitter"]["total"] for row in rows], color="k", linewidth=1.6, label="total")
+    upper.set_ylabel("rms jitter at 3.0 GHz (ps), estimate")
+    upper.legend(fontsize="small", ncol=3)
+    lower.plot(targets, [row["pm_min"] for row in rows], marker=".", label="lowest margin over the spread")
+    lower.axhline(MARGIN_DEG, color="0.4", linestyle="--", linewidth=0.8)
+    lower.set_ylabel("phase margin (deg)")
+    lower.set_xlabel("bandwidth target of the calibration (MHz)")
+    for axes in (upper, lower):
+        axes.axvline(chosen["target"] / 1e6, color="0.5", linestyle=":", linewidth=1.0)
+        axes.grid(True, alpha=0.3)
+    upper.set_title(title, fontsize="medium")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def plot_phase_noise(here, entry, sources, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    grid = np.logspace(4, 8, 401)
+    densities = model.output_noise(here, 12, entry.band, entry.pump_code, sources, grid)
+    figure, axes = plt.subplots(figsize=(8, 5))
+    for name, density in densities.items():
+        axes.semilogx(grid, 10 * np.log10(np.maximum(density, 1e-300) / 2), linewidth=0.9, label=name)
+    total = sum(densities.values())
+    axes.semilogx(grid, 10 * np.log10(total / 2), color="k", linewidth=1.6, label="total")
+    axes.set_xlabel("offset from 3.0 GHz (Hz)")
+    axes.set_ylabel("closed-loop phase noise (dBc/Hz), estimate")
+    axes.set_ylim(bottom=max(10 * np.log10(total.min() / 2) - 40, -200))
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize="small", ncol=2)
+    axes.set_title(title, fontsize="medium")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
 
 
 def report(here, other, cases, relocks, far, moved, noise):
@@ -343,6 +437,8 @@ def main(argv=None):
     parser.add_argument("--from", dest="saved", type=Path, help="parameters file in place of the block runs")
     parser.add_argument("--other", type=Path, help="the other temperature end's parameters file, with --from")
     parser.add_argument("--jitter", action="store_true", help="the noise runs and jitter at any point")
+    parser.add_argument("--sweep", action="store_true", help="jitter and margin against the bandwidth target")
+    parser.add_argument("--plots", type=Path, help="folder for the sweep's plots")
     args = parser.parse_args(argv)
     started = os.times()
 
@@ -376,10 +472,25 @@ def main(argv=None):
             seconds, drift = with_bands(lambda: temperature_move(here, other, source, target))
             print(f"# temperature move from {other.temp:g} C while locked at N = {source}: drift {drift} codes")
             moved = ((source, target, 0.0), seconds)
-    noise = None
-    if args.jitter or (here.corner, here.temp) == JITTER_POINT:
-        noise = jitter(here)
+    noise, sources = None, None
+    if args.jitter or args.sweep or (here.corner, here.temp) == JITTER_POINT:
+        sources = noise_sources(here)
+        noise = jitter(here, sources)
     report(here, other, cases, relocks, far, moved, noise)
+    if args.sweep:
+        rows = sweep(here, other, SWEEP_HZ, sources)
+        chosen = choose(rows)
+        for row in rows:
+            print(f"# target {row['target'] / 1e6:.1f} MHz: bandwidth {row['bw_min'] / 1e6:.2f} to "
+                  f"{row['bw_max'] / 1e6:.2f} MHz, margin {row['pm_min']:.1f} deg, jitter "
+                  f"{row['jitter']['total']:.3f} ps")
+        print(f"target_choice_mhz = {chosen['target'] / 1e6:.1f}")
+        if args.plots:
+            title = f"{here.corner}, {here.temp:g} C, N = 12, model estimate from simulated sensitivities and noise"
+            plot_sweep(rows, chosen, args.plots / "jitter_bandwidth.png", title)
+            entry = model.calibrate(here, 12)
+            plot_phase_noise(here, entry, sources, args.plots / f"phase_noise_{here.corner}.png",
+                             f"{title}, target {model.TARGET_BANDWIDTH_HZ / 1e6:g} MHz")
     print_cpu(here, other, started)
     return 0
 
