@@ -25,6 +25,9 @@ GAIN_C1_CODE = 4
 GAIN_PUMP_CODE = 12
 DRIFT_CODES = (6, 58)
 PRESET_CYCLES = 15
+# reference cycles from a hop request in lock to the first preset cycle: the SAR's start, its two conversions
+# of six bits at two cycles a bit, its done, and the load of the entry
+CAPTURE_CYCLES = 27
 RELOCK_TOLERANCE = 1e-3
 # a hop run stops once this many cycles in a row lie within a quarter of the tolerance
 SETTLED_CYCLES = 40
@@ -590,11 +593,13 @@ class Propagator:
 
 # relock after a hop
 
-def relock(parameters, entry, preset_code, pump_code=None, horizon=1.5e-6, phase=0.0, start=None):
-    """Time from the hop request to within 0.1% of the target for good, in s: 60 ns of preset at preset_code
-    with the PFD and divider in reset, then release. phase adds to the release delay (the divider's restart),
-    start is VCTRL before the request (the old ratio's level), from which the regulator follows the preset.
-    Returns (seconds, cycles), with the horizon when the loop has not settled by then."""
+def relock(parameters, entry, preset_code, pump_code=None, horizon=1.5e-6, phase=0.0, start=None,
+           latency=CAPTURE_CYCLES):
+    """Time from the hop request to within 0.1% of the target for good, in s: latency reference cycles at the old
+    ratio while the SAR captures VCTRL, 60 ns of preset at preset_code with the PFD and divider in reset, then
+    release. phase adds to the release delay (the divider's restart), start is VCTRL before the request (the old
+    ratio's level), from which the regulator follows the preset. Returns (seconds, cycles from the preset on),
+    with the horizon when the loop has not settled by then."""
     code = entry.pump_code if pump_code is None else pump_code
     target = entry.ratio * parameters.fref
     if phase:
@@ -610,14 +615,12 @@ def relock(parameters, entry, preset_code, pump_code=None, horizon=1.5e-6, phase
         cycles.append(loop.step(code, released=True))
         inside = abs(cycles[-1].frequency - target) <= RELOCK_TOLERANCE * target / 4
         settled = settled + 1 if inside else 0
+    waited = latency / parameters.fref
     outside = [index for index, cycle in enumerate(cycles)
                if abs(cycle.frequency - target) > RELOCK_TOLERANCE * target]
-    if not outside:
-        return 0.0, cycles
-    last = outside[-1]
     if settled < SETTLED_CYCLES:
-        return horizon, cycles
-    return cycles[last].time, cycles
+        return waited + horizon, cycles
+    return waited + (cycles[outside[-1]].time if outside else 0.0), cycles
 
 
 def _with(parameters, **changes):

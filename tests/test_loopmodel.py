@@ -252,13 +252,15 @@ def test_preset_at_the_level_relocks_at_the_release():
     p = parameters(release_delay=0.0, dac_zero=0.39 - 31 * lsb)
     entry = model.calibrate(p, 12)
     assert p.tap(31) == pytest.approx(0.39, abs=1e-12)
-    seconds, _ = model.relock(p, entry, 31)
+    seconds, _ = model.relock(p, entry, 31, latency=0)
     assert seconds <= (model.PRESET_CYCLES + 5) / 250e6
-    far, cycles = model.relock(p, entry, 58)
+    waited, _ = model.relock(p, entry, 31)
+    assert waited == pytest.approx(seconds + model.CAPTURE_CYCLES * 4e-9, rel=1e-9)
+    far, cycles = model.relock(p, entry, 58, latency=0)
     # code 58 is 60 mV or 28% fast, so the loop slips cycles before it pulls in
     assert cycles[model.PRESET_CYCLES].frequency == pytest.approx(3e9 + KVCO * 27 * lsb, rel=1e-3)
     assert far > seconds + 150e-9
-    late, _ = model.relock(p, entry, 31, phase=150e-12)
+    late, _ = model.relock(p, entry, 31, phase=150e-12, latency=0)
     assert seconds < late < far
 
 
