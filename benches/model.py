@@ -307,6 +307,50 @@ def temperature_move(here, other, source, target):
     return seconds, drift
 
 
+def step_response(parameters, ratio, band, code, preset, first_error, cycles=150):
+    """Phase error of every reference cycle after a release from preset (VCTRL and vc1) whose first comparison
+    sees first_error, as in the transistor loop run: [seconds, ...] from the first comparison on."""
+    period = 1 / parameters.fref
+    delay = first_error - (ratio / parameters.frequency(band, preset) - period)
+    loop = model.Loop(replace(parameters, release_delay=delay), ratio, band, preset)
+    errors = [loop.step(code).phase_error for _ in range(cycles + 1)]
+    return errors[1:]
+
+
+def overshoot(errors):
+    """Largest excursion past zero after the first crossing, as a share of the first error."""
+    first = errors[0]
+    past = [-error / first for error in errors if error * first < 0]
+    return max(past) if past else 0.0
+
+
+def step_cases(parameters, band, code, dac_code, first_error, ratio=12):
+    """The transistor run's phase step in the model, with the candidates for the overshoot gap moved one at a
+    time: {name: (overshoot share, cycles to within 25 ps of the end)}."""
+    level = model.lock_level(parameters, band, ratio * parameters.fref)
+    preset = parameters.tap(dac_code)
+    low, high = (parameters.tap(c) for c in model.KVCO_CODES)
+    secant = (parameters.frequency(band, high) - parameters.frequency(band, low)) / (high - low)
+    straight = [list(c) if c is not None else None for c in parameters.bands]
+    straight[band] = [secant, ratio * parameters.fref - secant * level]
+    cases = {
+        "preset at the lock level": (parameters, level),
+        "preset at the DAC code, as on transistors": (parameters, preset),
+        "the DAC code, mid-window secant for the local gain": (replace(parameters, bands=straight), preset),
+        "the DAC code, no PFD reset pulse": (replace(parameters, pfd_reset=0.0), preset),
+        "the DAC code, regulator at 100 MHz (two poles)": (replace(parameters, hreg_poles_hz=[155.4e6] * 2),
+                                                           preset),
+        "lock level, regulator at 100 MHz (two poles)": (replace(parameters, hreg_poles_hz=[155.4e6] * 2), level),
+    }
+    found = {}
+    for name, (case, start) in cases.items():
+        errors = step_response(case, ratio, band, code, start, first_error)
+        end = errors[-1]
+        settled = next(i for i in range(len(errors)) if all(abs(e - end) <= 25e-12 for e in errors[i:]))
+        found[name] = (overshoot(errors), settled, errors)
+    return found
+
+
 def noise_sources(here):
     """The noise part's sources from its impulse and .noise runs at the point."""
     from benches import noise as noise_bench
@@ -439,8 +483,21 @@ def main(argv=None):
     parser.add_argument("--jitter", action="store_true", help="the noise runs and jitter at any point")
     parser.add_argument("--sweep", action="store_true", help="jitter and margin against the bandwidth target")
     parser.add_argument("--plots", type=Path, help="folder for the sweep's plots")
+    parser.add_argument("--step", nargs=4, type=float, metavar=("BAND", "PUMP", "DAC", "FIRST_PS"),
+                        help="with --from, the transistor run's phase step at N = 12 and the overshoot candidates")
     args = parser.parse_args(argv)
     started = os.times()
+    if args.step:
+        if not args.saved:
+            parser.error("--step needs --from")
+        band, code, dac_code, first = args.step
+        here = model.Parameters.from_json(args.saved)
+        for name, (share, settled, errors) in step_cases(here, int(band), int(code), int(dac_code),
+                                                         first * 1e-12).items():
+            shown = " ".join(f"{error * 1e12:.0f}" for error in errors[:60:5])
+            print(f"# {name}: overshoot {share * 100:.1f}%, within 25 ps of the end after {settled} cycles; "
+                  f"every fifth cycle (ps) {shown}")
+        return 0
 
     if args.saved:
         here = model.Parameters.from_json(args.saved)
