@@ -329,3 +329,52 @@ def test_sources_add_in_power():
 def test_unknown_source_kind_fails():
     with pytest.raises(ValueError):
         model.jitter(parameters(), 12, 0, 14, {"x": model.Source("ring", lambda f: f)})
+
+
+# bench functions
+
+def rows(*values):
+    return [dict(target=t, bw_min=low, bw_max=high, pm_min=margin) for t, low, high, margin in values]
+
+
+def test_target_choice_takes_the_highest_that_holds_in_both_orders():
+    from benches import model as bench
+    table = rows((7.5e6, 6e6, 9e6, 58.0), (10e6, 8e6, 11.5e6, 54.0), (11e6, 9e6, 12.5e6, 55.0),
+                 (9e6, 7e6, 10.5e6, 52.9))
+    assert bench.choose(table)["target"] == 10e6
+    assert bench.choose(table[::-1])["target"] == 10e6
+    with pytest.raises(ValueError):
+        bench.choose(rows((5e6, 4.9e6, 7e6, 60.0), (12e6, 9e6, 14e6, 60.0)))
+
+
+def test_overshoot_of_a_known_trajectory():
+    from benches import model as bench
+    assert bench.overshoot([-100e-12, -50e-12, 10e-12, 15e-12, 5e-12]) == pytest.approx(0.15)
+    assert bench.overshoot([100e-12, 20e-12, -30e-12, -10e-12]) == pytest.approx(0.30)
+    assert bench.overshoot([-100e-12, -50e-12, -1e-12]) == 0.0
+
+
+def test_phase_step_in_the_model_starts_at_its_first_error():
+    from benches import model as bench
+    p = parameters()
+    errors = bench.step_response(p, 12, 0, 8, 0.39, -250e-12, cycles=20)
+    assert errors[0] == pytest.approx(-250e-12, abs=1e-13)
+    assert errors[-1] > errors[0]
+
+
+def test_level_moved_to_a_window_code():
+    from benches import model as bench
+    p = parameters()
+    entry = model.calibrate(p, 12)
+    moved = bench.at_code(p, entry, 58)
+    assert model.lock_level(moved, entry.band, 3e9) == pytest.approx(p.tap(58), abs=1e-9)
+    assert p.bands[entry.band] != moved.bands[entry.band]
+
+
+def test_parameters_between_two_ends():
+    from benches import model as bench
+    cold, hot = parameters(temp=-40.0, icp_unit=1.6e-6), parameters(temp=125.0, icp_unit=2.4e-6)
+    middle = bench.between(cold, hot, 0.5)
+    assert middle.temp == pytest.approx(42.5)
+    assert middle.icp_unit == pytest.approx(2.0e-6)
+    assert bench.between(cold, hot, 0.0) == cold
