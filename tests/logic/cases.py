@@ -183,7 +183,7 @@ async def drift_while_locked(dut):
         if (values["band"], values["icp"], values["ratio"]) != held:
             opened.append(b.cycle)
 
-    bench.hooks.append(lambda b: b.plant.shift(step))
+    bench.hooks.append(lambda b: b.plant.shift(step * case["every"]) if b.cycle % case["every"] == 0 else None)
     bench.hooks.append(watch)
     await bench.cycles(case["cycles"])
     bench.hooks.clear()
@@ -216,8 +216,14 @@ async def loss_of_lock(dut):
     bench = await begin(dut, chosen, table, case["ratio"])
     length = 32
     misses = []
-    for share in case["offsets"]:
-        await lock(bench, 600)
+    await lock(bench, 600)
+    for index, share in enumerate(case["offsets"]):
+        if index:
+            # the forced clock ends at the hop's reset; each offset starts from a fresh lock
+            ratio = case["ratio"] - index % 2
+            await bench.write(CTRL, ctrl(ratio=ratio, override=True))
+            await bench.until(lambda b: not locked_now(b), 60)
+            await lock(bench, 600)
         await bench.cycles(50)
         bench.plant.force_offset(share)
         spent = await bench.until(lambda b: not locked_now(b), case["windows"] * length + 2)
@@ -227,10 +233,7 @@ async def loss_of_lock(dut):
         if not status["loss_of_lock"]:
             misses.append(f"{share:+.1%} left no loss-of-lock flag")
         await bench.write(STATUS, 1 << 5)
-        # the forced clock ends at the next reset; ask for the ratio again to relock
-        await bench.write(CTRL, ctrl(ratio=6, override=True))
-        await lock(bench, 600)
-        await bench.write(CTRL, ctrl(ratio=case["ratio"], override=True))
+        dut._log.info(f"loss of lock at {share:+.1%}: {spent} cycles")
     assert not misses, "; ".join(misses)
     bench.check()
 

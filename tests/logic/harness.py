@@ -57,6 +57,8 @@ class Bench:
         self.errors = []
         self.released_at = None
         self.hooks = []
+        # four windows of 32 cycles, LOCKCFG's reset values, are the least time from a release to lock
+        self.lock_cycles = 4 * 32
 
     def fail(self, text):
         if len(self.errors) < 20:
@@ -99,6 +101,7 @@ class Bench:
                                 cmp_clk=bool(values["cmp_clk"]), cmp_swap=bool(values["cmp_swap"]),
                                 reg_en=bool(values["reg_en"]), ring_en=bool(values["ring_en"]))
             response = self.plant.cycle(controls)
+            values["calibrating"] = int(str(dut.control.calibrating.value) == "1")
             self._check(values, response)
             self.previous = (values, response)
             self.record = (values, response)
@@ -139,6 +142,10 @@ class Bench:
             self.released_at = self.cycle
         if response.mode != "released":
             self.released_at = None
+        if values["locked"] and self.released_at is not None and self.cycle - self.released_at < self.lock_cycles:
+            self.fail(f"locked rose {self.cycle - self.released_at} cycles after a release")
+        if values["locked"] and values["calibrating"]:
+            self.fail("locked is high during calibration")
         # standby entry: pump off with the detector in reset, then the divider, then the ring
         if before["cp_en"] and not values["cp_en"] and not values["pfd_rst"]:
             self.fail("the pump was turned off with the detector out of reset")

@@ -33,6 +33,8 @@ corner = "tt"
 ratio = 12
 shift_volts = 0.055
 cycles = 4000
+# cycles between steps of the shift, each 40 times the shift a cycle
+every = 40
 
 [loss_of_lock]
 corner = "tt"

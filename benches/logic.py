@@ -1,0 +1,103 @@
+import argparse
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from coctile import ngspice
+from coctile.corners import ROOT
+
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+TOP = "coctile_logic"
+RESET_TEST = ROOT / "tests" / "logic" / "reset_test.sv"
+BENCHES = [("tests.logic.cases", TOP), ("tests.logic.pump_rule_cases", "pump_rule")]
+WARNING = re.compile(r"^%(Warning|Error)", re.M)
+RESET_RESULT = re.compile(r"^reset failures = (\d+)\s*$", re.M)
+
+
+def lint():
+    """Verilator's warnings and errors under -Wall; a run that fails without one counts as one."""
+    result = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", TOP, *map(str, RTL)],
+                            capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    found = [line for line in text.splitlines() if WARNING.match(line) and "Exiting due to" not in line]
+    if result.returncode != 0 and not found:
+        found = [text.strip() or f"verilator exited with {result.returncode}"]
+    return found
+
+
+def reset_test(folder):
+    """Unknown outputs after reset with the divided clock stopped, in Icarus."""
+    image = folder / "reset_test.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "reset_test", "-o", str(image), str(RESET_TEST),
+                               *map(str, RTL)], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        return [f"iverilog: {(compiled.stdout + compiled.stderr).strip()[:400]}"]
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    found = RESET_RESULT.findall(result.stdout)
+    if result.returncode != 0 or len(found) != 1:
+        return [f"the reset test did not finish: {(result.stdout + result.stderr).strip()[-400:]}"]
+    count = int(found[0])
+    return [line for line in result.stdout.splitlines() if line.startswith(("unknown", "the loop"))][:count] \
+        + [f"{count} unknown output samples"] * (count > 0)
+
+
+def names(module):
+    """The cocotb tests that a bench module defines, so that one that never ran counts as failed."""
+    path = ROOT / Path(*module.split(".")).with_suffix(".py")
+    return re.findall(r"^@cocotb\.test\(\)\s*\nasync def (\w+)", path.read_text(), re.M)
+
+
+def cocotb_benches(folder, only=None):
+    from tests.logic.runner import run
+
+    misses, failures = [], 0
+    for module, top in BENCHES:
+        wanted = names(module)
+        if not wanted:
+            failures += 1
+            misses.append(f"{module}: no tests found")
+            continue
+        if only:
+            wanted = [name for name in wanted if name in only]
+            if not wanted:
+                continue
+        try:
+            count, messages = run(module, top, folder / top, wanted, only=wanted if only else None)
+        except Exception as error:
+            count, messages = len(wanted), [f"{module}: {type(error).__name__}: {error}"]
+        failures += count
+        misses += messages
+    return failures, misses
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Lint, cocotb bench around the loop model and reset test "
+                                                 "of the control logic; prints failures = N")
+    parser.add_argument("--only", nargs="*", help="run only these cocotb tests (while working)")
+    arguments = parser.parse_args()
+    folder = ngspice.runs("logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    sys.path.insert(0, str(ROOT))
+    start = time.process_time()
+    failures = 0
+    for part, check in (("lint", lint), ("reset test", lambda: reset_test(folder))):
+        try:
+            found = check()
+        except FileNotFoundError as error:
+            found = [f"missing tool: {error.filename}"]
+        failures += len(found)
+        print(f"{part}: {len(found)} failed" + "".join(f"\n  {line}" for line in found))
+    count, misses = cocotb_benches(folder, arguments.only)
+    failures += count
+    print(f"cocotb bench: {count} failed" + "".join(f"\n  {line}" for line in misses))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    children = used.ru_utime + used.ru_stime
+    print(f"cpu: {time.process_time() - start + children:.1f} s")
+    print(f"failures = {failures}")
+
+
+if __name__ == "__main__":
+    main()
