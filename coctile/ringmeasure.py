@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 from . import measure
@@ -80,15 +82,102 @@ def duty_cycle(time, signal, level, start=0.0):
     return float(np.mean(shares))
 
 
-def steady_frequency(time, signal, level, start, tolerance):
+def steady_frequency(time, signal, level, start, tolerance, least=7):
     """Frequency from the rising crossings after start; raises if its two halves differ by more than tolerance."""
+    if least < 5:
+        raise ValueError(f"{least} rising crossings cannot show two halves of at least two cycles each")
     edges = measure.crossings(time, signal, level, rising=True)
     edges = edges[edges >= start]
-    if len(edges) < 7:
-        raise ValueError(f"{len(edges)} rising crossings after {start} s; at least 7 are needed")
+    if len(edges) < least:
+        raise ValueError(f"{len(edges)} rising crossings after {start} s; at least {least} are needed")
     half = len(edges) // 2
     early = (half - 1) / (edges[half - 1] - edges[0])
     late = (len(edges) - half - 1) / (edges[-1] - edges[half])
     if abs(late - early) > tolerance * late:
         raise ValueError(f"frequency moves from {early:.6g} to {late:.6g} Hz after {start} s")
     return (len(edges) - 1) / (edges[-1] - edges[0]), edges[0], edges[-1]
+
+
+def fit(vctrl, freq):
+    """Coefficients, highest power first, of the quadratic through a rising tuning curve (a line for two samples).
+
+    Raises if the fit misses a sample by more than 1% or does not rise over the whole curve."""
+    vctrl, freq = _curve(vctrl, freq)
+    if np.any(np.diff(freq) <= 0):
+        raise ValueError("frequency must rise with vctrl")
+    coefficients = np.polyfit(vctrl, freq, min(2, len(vctrl) - 1))
+    if np.any(np.abs(np.polyval(coefficients, vctrl) - freq) > 0.01 * freq):
+        raise ValueError("a quadratic misses the tuning curve by more than 1%")
+    gain = np.polyder(coefficients)
+    if np.any(np.polyval(gain, vctrl[[0, -1]]) <= 0):
+        raise ValueError("the fitted tuning curve does not rise over the whole window")
+    return coefficients, (float(vctrl[0]), float(vctrl[-1]))
+
+
+def level_at(vctrl, freq, target):
+    """Control voltage at which the fitted curve reaches target, or None outside the sampled levels."""
+    coefficients, (low, high) = fit(vctrl, freq)
+    target = float(target)
+    if not np.polyval(coefficients, low) <= target <= np.polyval(coefficients, high):
+        return None
+    shifted = np.array(coefficients, dtype=float)
+    shifted[-1] -= target
+    roots = np.roots(shifted)
+    roots = roots[np.abs(roots.imag) < 1e-12].real
+    inside = roots[(roots >= low - 1e-12) & (roots <= high + 1e-12)]
+    if len(inside) != 1:
+        raise ValueError(f"{len(inside)} levels reach {target} on the fitted curve")
+    return float(np.clip(inside[0], low, high))
+
+
+def gain_at(vctrl, freq, level):
+    """Slope of the fitted curve at level, in frequency per volt."""
+    coefficients, (low, high) = fit(vctrl, freq)
+    if not low <= level <= high:
+        raise ValueError(f"{level} V lies outside the curve, {low} to {high} V")
+    return float(np.polyval(np.polyder(coefficients), level))
+
+
+def choose_band(curves, target, middle):
+    """(band, level) of the band whose fitted level for target lies nearest middle, or None if none reaches it."""
+    best = None
+    for band, (vctrl, freq) in enumerate(curves):
+        level = level_at(vctrl, freq, target)
+        if level is not None and (best is None or abs(level - middle) < abs(best[1] - middle)):
+            best = (band, level)
+    return best
+
+
+def carried_margin_mv(chooser, checker, targets, aim, window, middle):
+    """Worst over targets of the band chosen on chooser: min of its distance inside aim there and inside window
+    on checker, in mV; minus infinity when a target is reached by no band, or by the chosen band not at all on checker."""
+    aim, window = _window(aim, "aim window"), _window(window, "code window")
+    if len(chooser) != len(checker):
+        raise ValueError(f"{len(chooser)} bands at one end and {len(checker)} at the other")
+    if not len(targets):
+        raise ValueError("no target frequencies")
+    worst = math.inf
+    for target in targets:
+        chosen = choose_band(chooser, target, middle)
+        if chosen is None:
+            return -math.inf
+        band, level = chosen
+        carried = level_at(*checker[band], target)
+        if carried is None:
+            return -math.inf
+        inside = min(level - aim[0], aim[1] - level, carried - window[0], window[1] - carried)
+        worst = min(worst, inside * 1e3)
+    return worst
+
+
+def temperature_margin_mv(cold, hot, targets, aim, window, middle):
+    """carried_margin_mv with the band chosen at each end and held at the other, the worst of the two."""
+    return min(carried_margin_mv(cold, hot, targets, aim, window, middle),
+               carried_margin_mv(hot, cold, targets, aim, window, middle))
+
+
+def _window(window, name):
+    low, high = (float(value) for value in window)
+    if not (math.isfinite(low) and math.isfinite(high)) or low >= high:
+        raise ValueError(f"{name} {low} to {high} is empty")
+    return low, high

@@ -1,0 +1,74 @@
+ring bench, one band at one control level
+* benches/ring.py puts the corner's header, the blocks and the kit cells after this title and sets the parameters below
+
+.param level=0.39 bit0=0 bit1=0 bit2=0
+.param tstep=4p tstop=10n tstart=2n powerup=0.2n prepare=0
+.csparam tstep={tstep}
+.csparam tstop={tstop}
+.csparam tstart={tstart}
+.csparam prepare={prepare}
+
+* supplies, the buffer and the divider on their own so that their power can be read
+Vsupply vdd 0 {vdd}
+Vbuffer vdd_buffer 0 {vdd}
+* the divider's supply rises after the operating point, where its clock sits at the buffer's mid-supply bias and no
+* solution was found with it powered
+Vdivider vdd_divider 0 pwl(0 0 {powerup} {vdd})
+
+* vbn as the pump makes it: the 10 uA ibias input into its diode, with its 1 pF of decoupling
+Iibias vdd vbn 10u
+Nbias_diode vbn vbn 0 0 nmos_lvt nfin=2 l=42n
+Cbias vbn 0 {1p*cscale}
+
+* control voltage held as the preset buffer holds it, on the loop filter
+Vcontrol control_source 0 {level}
+Rcontrol control_source vctrl {100*rscale}
+Xfilter vctrl vc1 0 lf
+
+* band bits from the logic, static full-supply levels
+Vband0 band0_source 0 {bit0*vdd}
+Rband0 band0_source band0 1k
+Vband1 band1_source 0 {bit1*vdd}
+Rband1 band1_source band1 1k
+Vband2 band2_source 0 {bit2*vdd}
+Rband2 band2_source band2 1k
+
+Xreg vctrl vreg vbn vdd vdd 0 reg
+Xring vreg band0 band1 band2 outp outn 0 ring
+Xbuf outp outn clkout clkdiv vdd_buffer 0 buf
+
+* tile clock load, a BUFx12f input and 10 fF of wire
+Xtile 0 vdd clkout tile BUFx12f_ASAP7_75t_R
+Cwire_tile clkout 0 {10f*cscale}
+Ctile tile 0 20f
+
+* divider at N = 12 held in reset, as in the loop-gain calibration, with every clocked gate on clkdiv; counting,
+* its dynamic nodes stop trap integration at steps above 4 ps, and the clock load is the same
+Xdivider clkdiv reset ratio0 ratio1 ratio2 ratio3 fb vdd_divider 0 div
+Rreset reset vdd 1k
+Rratio0 ratio0 0 1k
+Rratio1 ratio1 0 1k
+Rratio2 ratio2 vdd 1k
+Rratio3 ratio3 vdd 1k
+* fb goes to the detector's edge cell, about a 2-fin gate and its wire
+Cfb fb 0 {1f*cscale}
+
+* start from the ring's mid level with one stage kicked, so that the buffer's coupling
+* capacitors begin near their running charge; the initial conditions hold only for the operating point
+.ic v(outp)={level/2} v(outn)={level/2} v(xring.p1)=0
+.option method=trap
+
+.control
+save v(clkout) v(vreg) @n.xreg.npass[ids] i(vbuffer) i(vdivider)
+if prepare > 0
+  * the kicked operating point alone, which the script gives the later runs as their starting guess
+  tran 1e-15 1e-15
+  wrnodev start.txt
+else
+  tran $&tstep $&tstop $&tstart $&tstep
+  wrdata point.txt v(clkout) v(vreg) @n.xreg.npass[ids] i(vbuffer) i(vdivider)
+end
+rusage totiter traniter tranpoints
+echo coctile_run_complete
+.endc
+.end
