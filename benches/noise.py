@@ -1,0 +1,348 @@
+import argparse
+import json
+import math
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from coctile import measure as edges_of, ngspice, noise
+from coctile.corners import ROOT, corner as find_corner
+
+BENCHES = ROOT / "benches"
+RUNS = ngspice.runs("noise")
+KIT = ["BUFx12f_ASAP7_75t_R"]
+CARRIER = 3.0e9
+REFERENCE = 250e6
+PHASES = 16
+# a run further than this from 3.0 GHz no longer stands for the locked ring
+CARRIER_TOLERANCE = 0.1
+
+# lock point at 3.0 GHz: band and level from the ring bench, pump code from the loop bench, reset pulse from
+# the pfd bench and static offset from the settling run, each at the corner's own temperature
+OPERATING = {
+    "ss": {"band": 0, "level": 0.392, "period": 333.65e-12, "code": 9, "reset": 73.6e-12, "offset": 14.6e-12},
+    "tt": {"band": 1, "level": 0.399, "period": 333.33e-12, "code": 8, "reset": 54.0e-12, "offset": 5.3e-12},
+    "ff": {"band": 2, "level": 0.385, "period": 333.33e-12, "code": 8, "reset": 41.5e-12, "offset": 0.0},
+}
+
+# the SoC's reference clock, a stated input: -140 dBc/Hz at 10 kHz falling at 10 dB a decade to a -155 dBc/Hz floor
+REFERENCE_CORNER_DBC = -140.0
+REFERENCE_FLOOR_DBC = -155.0
+
+ISF_SIGNALS = ("outp", "outn", "p1", "n1", "p2", "n2", "p3", "n3", "vreg", "amp_p", "pass", "bleed",
+               "kick_p", "kick_n", "kick_double", "kick_rail", "control")
+NODE_SIGNALS = {"p1": "p1", "n1": "n1", "p2": "p2", "n2": "n2", "p3": "p3", "n3": "n3", "p4": "outp", "n4": "outn"}
+DEVICES = {"main_n": "nmain_n2", "main_p": "nmain_p2", "latch_n": "nlatch_n2", "latch_p": "nlatch_p2"}
+NODE_KICKS = {"p": "kick_p", "n": "kick_n"}
+AFFECTED, CLEAN = 2, 2
+RAIL_AFFECTED, RAIL_CLEAN = 8, 2
+# kick pulses are 1 ps rise, 1 ps top and 1 ps fall; the node is read at the end of the pulse
+KICK_LENGTH = 3e-12
+DIVIDER_STAGES = 3
+LINEARITY_SHARE = 0.5
+
+
+def deck(path, corner, blocks, kit=(), parameters=None):
+    """A bench deck with the corner's header, the blocks and the kit cells placed after its title line, and
+    the given parameters set on their own .param lines."""
+    text = Path(path).read_text()
+    title, _, body = text.partition("\n")
+    if not title.strip() or title.startswith((".", "*")):
+        raise ngspice.SimulationError(f"{path} does not begin with a title line")
+    for name, value in (parameters or {}).items():
+        body, count = re.subn(rf"(?m)^\.param {re.escape(name)}=.*$", f".param {name}={value:.8g}", body)
+        if count != 1:
+            raise ngspice.SimulationError(f"{path} has {count} lines '.param {name}=', not one")
+    parts = [title, ngspice.header(corner).rstrip(), ngspice.netlist(list(blocks)).rstrip()]
+    if kit:
+        parts.append(ngspice.kit_cells(list(kit)).rstrip())
+    return "\n".join(parts + [body])
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def operating(corner):
+    if corner.name not in OPERATING:
+        raise ngspice.SimulationError(f"no lock point is recorded for corner {corner.name}")
+    return OPERATING[corner.name]
+
+
+# impulse run
+
+def isf_run(corner, point, folder):
+    parameters = {"band": point["band"], "level": point["level"], "period": point["period"]}
+    ngspice.run(deck(BENCHES / "isf_ring.sp", corner, ["reg", "ring", "buf"], KIT, parameters), folder, "isf")
+    return ngspice.read_columns(folder / "isf.txt", ISF_SIGNALS)
+
+
+def pulses(time, current):
+    """Start times and charges of the current pulses in a saved kick source's current."""
+    current = np.asarray(current, dtype=float)
+    peak = np.max(np.abs(current))
+    if not peak > 0:
+        raise ngspice.SimulationError("a kick source carried no current")
+    high = np.abs(current) > peak / 2
+    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    falls = np.flatnonzero(high[:-1] & ~high[1:]) + 1
+    if len(rises) != len(falls) or len(rises) == 0:
+        raise ngspice.SimulationError("a kick source's pulses could not be told apart")
+    starts, charges = [], []
+    for rise, fall in zip(rises, falls):
+        first = rise - 1
+        while first > 0 and current[first] != 0:
+            first -= 1
+        last = fall
+        while last < len(current) - 1 and current[last] != 0:
+            last += 1
+        starts.append(time[first])
+        charges.append(np.trapezoid(current[first:last + 1], time[first:last + 1]))
+    # a source from ground into the node reports its pulse as positive, and its charge raises the node
+    return np.array(starts), np.array(charges)
+
+
+def node_capacitance(time, wave, starts, charges, period):
+    """Node capacitance from the jump a kick leaves, against the same point one period earlier."""
+    jumps = np.interp(starts + KICK_LENGTH, time, wave) - np.interp(starts + KICK_LENGTH - period, time, wave)
+    if np.any(jumps * charges <= 0):
+        raise ngspice.SimulationError("a kick moved its node against its charge")
+    return float(np.median(charges / jumps))
+
+
+def rail_gain(time, vreg, edges, starts):
+    """Frequency per volt of the rail from each rail kick: extra cycles over the area of the rail's excursion."""
+    periods = np.diff(edges)
+    area = np.interp(edges, time, np.concatenate([[0], np.cumsum(0.5 * (vreg[1:] + vreg[:-1]) * np.diff(time))]))
+    means = np.diff(area) / periods
+    gains, phases = [], []
+    for start in starts:
+        index = np.searchsorted(edges, start, side="right") - 1
+        span = np.arange(index, index + RAIL_AFFECTED)
+        reference = np.concatenate([np.arange(index - RAIL_CLEAN, index),
+                                    np.arange(index + RAIL_AFFECTED, index + RAIL_AFFECTED + RAIL_CLEAN)])
+        if reference[0] < 0 or reference[-1] >= len(periods):
+            raise ngspice.SimulationError("a rail kick lies too near the end of the run to be read")
+        expected_period = np.polyval(np.polyfit(reference, periods[reference], 1), span)
+        expected_level = np.polyval(np.polyfit(reference, means[reference], 1), span)
+        cycles = -np.sum(periods[span] - expected_period) / np.mean(expected_period)
+        excursion = np.sum((means[span] - expected_level) * periods[span])
+        gains.append(cycles / excursion)
+        phases.append((start - edges[index]) / periods[index])
+    return np.array(phases), np.array(gains)
+
+
+def step_gain(time, columns, edges, start, settle, window):
+    """Rail gain and the ring's current slope from the control step at the end of the run."""
+    before = edges[(edges > start - window) & (edges < start)]
+    after = edges[edges > start + settle]
+    if len(before) < 3 or len(after) < 3:
+        raise ngspice.SimulationError("the control step left too few edges either side to be read")
+    found = {}
+    for name, chosen in (("before", before), ("after", after)):
+        inside = (time >= chosen[0]) & (time <= chosen[-1])
+        found[name] = ((len(chosen) - 1) / (chosen[-1] - chosen[0]), float(np.mean(columns["vreg"][inside])),
+                       float(np.mean(np.abs(columns["pass"][inside]) - np.abs(columns["bleed"][inside]))))
+    (f0, v0, i0), (f1, v1, i1) = found["before"], found["after"]
+    if abs(v1 - v0) < 1e-4:
+        raise ngspice.SimulationError("the control step did not move the rail")
+    gain = (f1 - f0) / (v1 - v0)
+    # the rail capacitor's charging current hides the ring's own current step, so its slope is taken from the
+    # ring's switched charge, current proportional to rail times frequency
+    return {"gain": gain, "current": i0, "current_slope": 1 + v0 * gain / f0, "level": v0}
+
+
+def impulse(columns):
+    """Sensitivities, linearity, rail gain and the cycle's bias points from the impulse run's columns."""
+    time = columns["time"]
+    threshold = 0.5 * float(np.mean(columns["vreg"]))
+    edges = edges_of.crossings(time, columns["outp"], threshold)
+    if len(edges) < 20:
+        raise ngspice.SimulationError(f"the ring gave {len(edges)} edges in the impulse run")
+
+    kicks = {name: pulses(time, columns[name]) for name in ("kick_p", "kick_n", "kick_double", "kick_rail")}
+    first = kicks["kick_p"][0][0]
+    steady = edges[edges < first]
+    if len(steady) < 4:
+        raise ngspice.SimulationError("no kick-free cycles before the first kick")
+    period = float(np.mean(np.diff(steady[-3:])))
+    results = {"frequency": 1 / period, "period": period, "edges_before_kicks": len(steady)}
+
+    # sensitivity of each node kind, rad per coulomb
+    for kind, source in NODE_KICKS.items():
+        starts, charges = kicks[source]
+        phases, shifts = noise.kick_shifts(edges, starts, AFFECTED, CLEAN)
+        sensitivity = noise.phase_shift(shifts, period) / charges
+        node = "p2" if kind == "p" else "n2"
+        cycle = (time >= steady[-2]) & (time <= steady[-1])
+        swing = float(np.ptp(columns[node][cycle]))
+        capacitance = node_capacitance(time, columns[node], starts, charges, period)
+        results[f"isf_{kind}"] = {"phase": phases.tolist(), "sensitivity": sensitivity.tolist(),
+                                  "charge": float(np.mean(charges)), "capacitance": capacitance, "swing": swing,
+                                  "qmax": capacitance * swing}
+
+    # twice the charge at the same phases of node p2
+    starts, charges = kicks["kick_double"]
+    phases, shifts = noise.kick_shifts(edges, starts, AFFECTED, CLEAN)
+    single = results["isf_p"]
+    grid, curve = noise.resample(single["phase"], np.array(single["sensitivity"]) * single["charge"])
+    expected = np.interp(phases % 1.0, grid, curve, period=1.0)
+    doubled = noise.phase_shift(shifts, period)
+    strong = np.abs(expected) >= LINEARITY_SHARE * np.max(np.abs(curve))
+    if not np.any(strong):
+        raise ngspice.SimulationError("no doubled kick fell where the ISF is strong")
+    ratios = doubled[strong] / expected[strong]
+    results["linearity"] = {"ratios": ratios.tolist(), "mean": float(np.mean(ratios)),
+                            "charge_ratio": float(np.mean(charges) / single["charge"])}
+
+    # rail: gain per kick and from the control step
+    rail_phases, gains = rail_gain(time, columns["vreg"], edges, kicks["kick_rail"][0])
+    control = columns["control"]
+    moved = np.flatnonzero(control > 0.5 * (control[0] + control.max()))
+    if len(moved) == 0 or control.max() - control[0] < 1e-3:
+        raise ngspice.SimulationError("the control step is missing from the impulse run")
+    step = step_gain(time, columns, edges, time[moved[0]], 4e-9, 3 * period)
+    results["rail"] = {"phase": rail_phases.tolist(), "kick_gain": gains.tolist(),
+                       "charge": float(np.mean(kicks["kick_rail"][1])), **step}
+
+    # node voltages at the phases of the last kick-free cycle, for the noise runs
+    start, stop = steady[-2], steady[-1]
+    instants = start + (stop - start) * np.arange(PHASES) / PHASES
+    results["bias"] = {node: np.interp(instants, time, columns[signal]).tolist() for node, signal in NODE_SIGNALS.items()}
+    results["bias"]["rail"] = float(np.mean(columns["vreg"][(time >= start) & (time <= stop)]))
+    results["bias"]["phase"] = (np.arange(PHASES) / PHASES).tolist()
+
+    settled = time >= steady[0]
+    return results, (time[settled], columns["amp_p"][settled])
+
+
+# noise runs
+
+def ring_noise(corner, point, bias, folder):
+    """Current densities of the devices on nodes p2 and n2 at each phase of the cycle."""
+    found = {}
+    for index in range(PHASES):
+        parameters = {"band": point["band"], "rail": bias["rail"]}
+        parameters.update({node: bias[node][index] for node in NODE_SIGNALS})
+        log = ngspice.run(deck(BENCHES / "noise_ring.sp", corner, ["ring"], (), parameters), folder, f"phase{index:02d}")
+        found[index] = noise.device_spectra(log, ("p2", "n2"), [f"{device}{side}" for device in DEVICES.values()
+                                                                for side in "pn"])
+    table = {}
+    for side, node in (("p", "p2"), ("n", "n2")):
+        for kind, device in DEVICES.items():
+            white, coefficient, exponent = [], [], []
+            for index in range(PHASES):
+                frequency, total, flicker = found[index][(node, device + side)]
+                white.append(float(total[-1] - flicker[-1]))
+                coefficient.append(float(flicker[0] * frequency[0]))
+                exponent.append(float(-np.polyfit(np.log10(frequency), np.log10(np.maximum(flicker, 1e-300)), 1)[0]))
+            table[f"{side}:{kind}"] = {"white": white, "flicker": coefficient, "exponent": float(np.median(exponent))}
+    return table
+
+
+def regulator_noise(corner, point, rail, folder):
+    parameters = {"level": point["level"], "load": rail["current"], "load_slope": rail["current_slope"]}
+    log = ngspice.run(deck(BENCHES / "noise_reg.sp", corner, ["reg"], (), parameters), folder, "regulator")
+    frequency, density = noise.spectrum_lines(log, "rail_noise")
+    return {"frequency": frequency.tolist(), "density": density.tolist()}
+
+
+def pump_noise(corner, point, folder):
+    parameters = {"level": point["level"], "code": point["code"]}
+    log = ngspice.run(deck(BENCHES / "noise_cp.sp", corner, ["cp"], (), parameters), folder, "pump")
+    frequency, density = noise.spectrum_lines(log, "pump_noise")
+    on_time = point["reset"] + abs(point["offset"])
+    return {"frequency": frequency.tolist(), "density": density.tolist(), "on_time": on_time,
+            "duty": on_time * REFERENCE}
+
+
+def buffer_noise(corner, point, wave, folder):
+    log = ngspice.run(deck(BENCHES / "noise_buf.sp", corner, ["buf"], KIT, {"level": point["level"]}), folder, "buffer")
+    found = ngspice.values(log)
+    for name in ("buffer_trip", "buffer_noise_rms"):
+        if name not in found:
+            raise ngspice.SimulationError(f"the buffer noise run printed no {name}; see {folder}")
+    time, amp = wave
+    crossings = edges_of.crossings(time, amp, found["buffer_trip"])
+    if len(crossings) < 3:
+        raise ngspice.SimulationError("the buffer's first stage does not cross its trip point in the impulse run")
+    slope = float(np.median(np.interp(crossings, time, np.gradient(amp, time))))
+    return {"trip": found["buffer_trip"], "noise_rms": found["buffer_noise_rms"], "slope": slope,
+            "sigma": found["buffer_noise_rms"] / slope}
+
+
+def measure(corner):
+    """Impulse sensitivity and device noise of the 3.0 GHz lock point at the corner, as plain numbers."""
+    point = operating(corner)
+    folder = RUNS / corner.name / f"{corner.temp:g}C"
+    spent = children_cpu()
+    results = {"corner": corner.name, "temp": corner.temp, "carrier": CARRIER, "reference": REFERENCE,
+               "operating": point}
+    found, wave = impulse(isf_run(corner, point, folder / "isf"))
+    results.update(found)
+    if abs(results["frequency"] / CARRIER - 1) > CARRIER_TOLERANCE:
+        raise ngspice.SimulationError(f"the ring ran at {results['frequency'] / 1e9:.3f} GHz, not near 3.0 GHz, "
+                                      f"at band {point['band']} and {point['level']} V")
+    results["isf_cpu_s"] = children_cpu() - spent
+    results["devices"] = ring_noise(corner, point, results["bias"], folder / "ring")
+    results["regulator"] = regulator_noise(corner, point, results["rail"], folder / "regulator")
+    results["pump"] = pump_noise(corner, point, folder / "pump")
+    results["buffer"] = buffer_noise(corner, point, wave, folder / "buffer")
+    results["divider"] = {"stages": DIVIDER_STAGES, "sigma": math.sqrt(DIVIDER_STAGES) * results["buffer"]["sigma"]}
+    results["reference_clock"] = {"corner_dbc": REFERENCE_CORNER_DBC, "floor_dbc": REFERENCE_FLOOR_DBC}
+    results["cpu_s"] = children_cpu() - spent
+    return results
+
+
+def figures(results):
+    lines = {"frequency_ghz": results["frequency"] / 1e9}
+    for kind in ("p", "n"):
+        node = results[f"isf_{kind}"]
+        grid, isf = noise.resample(node["phase"], np.array(node["sensitivity"]) * node["qmax"])
+        lines[f"isf_{kind}_rms"] = noise.rms(isf)
+        lines[f"isf_{kind}_dc"] = noise.dc(isf)
+        lines[f"isf_{kind}_peak"] = float(np.max(np.abs(isf)))
+        lines[f"node_{kind}_capacitance_ff"] = node["capacitance"] * 1e15
+        lines[f"node_{kind}_qmax_fc"] = node["qmax"] * 1e15
+        lines[f"kick_{kind}_charge_ac"] = node["charge"] * 1e18
+        for device, entry in results["devices"].items():
+            if not device.startswith(kind + ":"):
+                continue
+            white = noise.resample(results["bias"]["phase"], entry["white"], len(grid))[1]
+            flicker = noise.resample(results["bias"]["phase"], entry["flicker"], len(grid))[1]
+            name = device.replace(":", "_")
+            effective_white = noise.effective(isf, white)[0]
+            effective_flicker = noise.effective(isf, flicker)[0]
+            lines[f"isf_eff_{name}_rms"] = noise.rms(effective_white)
+            lines[f"isf_eff_{name}_dc"] = noise.dc(effective_flicker)
+    lines["kick_linearity_ratio"] = results["linearity"]["mean"] / results["linearity"]["charge_ratio"]
+    lines["kick_linearity_worst_pct"] = 100 * max(abs(r / results["linearity"]["charge_ratio"] - 1)
+                                                  for r in results["linearity"]["ratios"])
+    lines["rail_gain_ghz_per_v"] = results["rail"]["gain"] / 1e9
+    lines["rail_kick_gain_mean_ghz_per_v"] = float(np.mean(results["rail"]["kick_gain"])) / 1e9
+    lines["rail_kick_gain_spread_pct"] = 100 * float(np.ptp(results["rail"]["kick_gain"]) / np.mean(results["rail"]["kick_gain"]))
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description="impulse sensitivity and device noise of the 3.0 GHz lock point")
+    parser.add_argument("--corner")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--json", help="write the results to this file")
+    arguments = parser.parse_args()
+    corner = find_corner(arguments.corner, arguments.temp)
+    print(f"# {corner.name} {corner.vdd:g} V {corner.temp:g} C, schematic; phase noise and jitter are estimates")
+    results = measure(corner)
+    for name, value in figures(results).items():
+        print(f"{name} = {value:.6g}")
+    if arguments.json:
+        Path(arguments.json).write_text(json.dumps(results, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
