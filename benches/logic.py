@@ -18,30 +18,39 @@ RESET_RESULT = re.compile(r"^reset failures = (\d+)\s*$", re.M)
 
 
 def lint():
-    """Verilator's warnings and errors under -Wall; a run that fails without one counts as one."""
+    """Verilator's warnings and errors under -Wall, each one a failure."""
     result = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", TOP, *map(str, RTL)],
                             capture_output=True, text=True)
-    text = result.stdout + result.stderr
+    return lint_findings(result.stdout + result.stderr, result.returncode)
+
+
+def lint_findings(text, returncode):
     found = [line for line in text.splitlines() if WARNING.match(line) and "Exiting due to" not in line]
-    if result.returncode != 0 and not found:
-        found = [text.strip() or f"verilator exited with {result.returncode}"]
+    if returncode != 0 and not found:
+        found = [text.strip()[:400] or f"verilator exited with {returncode}"]
     return found
 
 
 def reset_test(folder):
-    """Unknown outputs after reset with the divided clock stopped, in Icarus."""
+    """The Icarus reset test with the divided clock stopped: one failure for any unknown output, or for a run
+    that did not finish."""
     image = folder / "reset_test.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-s", "reset_test", "-o", str(image), str(RESET_TEST),
                                *map(str, RTL)], capture_output=True, text=True)
     if compiled.returncode != 0:
         return [f"iverilog: {(compiled.stdout + compiled.stderr).strip()[:400]}"]
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
-    found = RESET_RESULT.findall(result.stdout)
-    if result.returncode != 0 or len(found) != 1:
-        return [f"the reset test did not finish: {(result.stdout + result.stderr).strip()[-400:]}"]
-    count = int(found[0])
-    return [line for line in result.stdout.splitlines() if line.startswith(("unknown", "the loop"))][:count] \
-        + [f"{count} unknown output samples"] * (count > 0)
+    return reset_findings(result.stdout + result.stderr, result.returncode)
+
+
+def reset_findings(text, returncode):
+    found = RESET_RESULT.findall(text)
+    if returncode != 0 or len(found) != 1:
+        return [f"the reset test did not finish: {text.strip()[-400:]}"]
+    if int(found[0]):
+        details = [line for line in text.splitlines() if line.startswith(("unknown", "the loop"))]
+        return [f"{found[0]} failed samples after reset; " + "; ".join(details[:3])]
+    return []
 
 
 def names(module):

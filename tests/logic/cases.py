@@ -1,11 +1,13 @@
+import random
 from dataclasses import replace
 
 import cocotb
-from cocotb.triggers import RisingEdge
+from cocotb.triggers import RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from coctile.loopmodel import COUNT_CYCLES, KVCO_CODES, calibrate, lock_level, pump_code
 
-from .harness import CTRL, LOCKCFG, STATUS, TABLE, Bench, cases, ctrl, entry_word, parameters
+from .harness import CTRL, LOCKCFG, PERIOD_PS, STATUS, TABLE, Bench, cases, ctrl, parameters
 
 CASES = cases()
 
@@ -73,7 +75,8 @@ def pump_codes(chosen, entry):
 async def calibration_case(dut, name):
     chosen = corner_parameters(name)
     bench = await begin(dut, chosen)
-    await lock(bench, CASES["calibration"]["cycles"])
+    spent = await lock(bench, CASES["calibration"]["cycles"])
+    dut._log.info(f"calibration at {name}: {spent} cycles from reset to lock at N = 12")
     found = await bench.table()
     expected = {ratio: calibrate(chosen, ratio) for ratio in range(6, 13)}
     misses = []
@@ -85,6 +88,8 @@ async def calibration_case(dut, name):
                           f"pump {entry.pump_code}")
     assert not misses, "; ".join(misses)
     assert int(dut.ratio.value) == 12 and abs(divided_rate(bench) - 1) < 1e-3
+    for ratio in range(6, 13):
+        dut._log.info(f"entry {name} N = {ratio}: {found[ratio]}")
     status = await bench.status()
     assert status["valid"] == 127 and not status["calibration_failed"] and not status["loss_of_lock"]
     bench.check()
@@ -134,6 +139,7 @@ async def dead_ring(dut):
     bench = await begin(dut, corner_parameters(case["corner"]), ring_alive=False)
     failed = await bench.until(lambda b: int(b.dut.control.set_calibration_failed.value) == 1, case["cycles"])
     assert failed is not None, f"no calibration failure within {case['cycles']} cycles"
+    dut._log.info(f"dead ring: calibration failed {failed} cycles after reset")
     await bench.cycles(40)
     status = await bench.status()
     assert status["calibration_failed"] and status["state"] == 6 and status["valid"] == 0
@@ -192,6 +198,8 @@ async def drift_while_locked(dut):
     bench.hooks.clear()
     status = await bench.status()
     after = await bench.table()
+    dut._log.info(f"drift: captured code {before[case['ratio']]['dac']} to {after[case['ratio']]['dac']}, "
+                  f"VCTRL {bench.record[1].vctrl:.4f} V")
     assert status["drift"], "no drift flag after VCTRL crossed code 58"
     assert not opened, f"the loop was opened or a code changed at cycles {opened[:5]}"
     assert after[case["ratio"]]["band"] == before[case["ratio"]]["band"]
@@ -278,6 +286,7 @@ async def watchdog(dut):
                                 case["watchdog_cycles"] + 10)
     assert flagged is not None, "the watchdog never fired"
     assert flagged >= case["watchdog_cycles"] - 10, f"the watchdog fired after {flagged} cycles"
+    dut._log.info(f"watchdog: loss of lock {flagged} cycles after the release")
     await bench.cycles(5)
     status = await bench.status()
     found = await bench.table()
@@ -315,7 +324,8 @@ async def ratio_written_in_standby(dut):
     preset = await bench.until(lambda b: int(b.dut.preset.value) == 1, 40)
     assert preset is not None
     assert int(dut.dac.value) == captured["dac"] and int(dut.band.value) == captured["band"]
-    await lock(bench, case["lock_cycles"])
+    spent = await lock(bench, case["lock_cycles"])
+    dut._log.info(f"wake at the same ratio: lock {spent + preset} cycles after the wake request")
 
     # a new ratio written during standby: the wake preset is that ratio's entry
     await bench.write(CTRL, ctrl(ratio=case["ratio"], standby=True, override=True))
@@ -329,7 +339,8 @@ async def ratio_written_in_standby(dut):
     assert preset is not None
     assert (int(dut.ratio.value), int(dut.band.value), int(dut.dac.value), int(dut.icp.value)) == \
         (case["written"], wanted["band"], wanted["dac"], wanted["pump"])
-    await lock(bench, case["lock_cycles"])
+    spent = await lock(bench, case["lock_cycles"])
+    dut._log.info(f"wake at a ratio written in standby: lock {spent + preset} cycles after the wake request")
     assert abs(divided_rate(bench) - 1) < 1e-3
     bench.check()
 
@@ -380,3 +391,40 @@ async def registers(dut):
         misses.append("an unmapped address reads non-zero")
     assert not misses, "; ".join(misses)
     bench.check()
+
+
+@cocotb.test()
+async def fast_clock_at_random_phase(dut):
+    case = CASES["fast_clock"]
+    bench = Bench(dut, corner_parameters("tt"), ring_alive=False)
+    await bench.start()
+    generator = random.Random(case["seed"])
+    period = 1e12 / case["frequency_hz"]
+    driven = []
+
+    async def drive():
+        moment = get_sim_time(unit="ps") + generator.uniform(0, period)
+        while True:
+            edge = moment + generator.uniform(-case["jitter_ps"], case["jitter_ps"])
+            await Timer(max(1, round(edge - get_sim_time(unit="ps"))), unit="ps")
+            dut.divided_clock.value = 1
+            driven.append(get_sim_time(unit="ps"))
+            await Timer(round(period / 2), unit="ps")
+            dut.divided_clock.value = 0
+            moment += period
+
+    await bench.cycles(4)
+    cocotb.start_soon(drive())
+    total = 0
+    misses = []
+    for cycle in range(case["cycles"]):
+        await RisingEdge(dut.ref_clock)
+        now = get_sim_time(unit="ps")
+        total += int(dut.sampler.delta.value)
+        # read before this edge's update, the delta holds the edges up to the falling edge 2.5 periods back:
+        # two sampling flops and the register of the difference
+        sampled = sum(1 for t in driven if t < now - 2.5 * PERIOD_PS)
+        if abs(total - sampled) > 1:
+            misses.append(f"cycle {cycle}: counted {total}, driven {sampled}")
+    assert len(driven) > case["cycles"] * 2, "the fast clock did not run"
+    assert not misses, "; ".join(misses[:5])

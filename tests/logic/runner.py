@@ -1,7 +1,7 @@
 import os
 from pathlib import Path
 
-from cocotb_tools.runner import get_results, get_runner
+from cocotb_tools.runner import get_runner
 
 from coctile.corners import ROOT
 
@@ -30,13 +30,18 @@ def outcome(results, names):
 
     if not Path(results).exists():
         return len(names), [f"no results: the bench did not run ({results})"]
+    try:
+        root = tree.parse(results).getroot()
+    except tree.ParseError as error:
+        return len(names), [f"unreadable results {results}: {error}"]
     cases = {}
-    for case in tree.parse(results).getroot().iter("testcase"):
-        failed = case.find("failure") is not None or case.find("error") is not None
-        message = ""
+    # a skipped test never counts as a pass
+    for case in root.iter("testcase"):
+        failed, message = False, ""
         for child in case:
-            if child.tag in ("failure", "error"):
-                message = (child.get("message") or child.text or "").strip()
+            if child.tag in ("failure", "error", "skipped"):
+                failed = True
+                message = (child.get("message") or child.text or child.tag).strip()
         cases[case.get("name")] = (failed, message)
     messages = []
     failures = 0
@@ -47,7 +52,4 @@ def outcome(results, names):
         elif cases[name][0]:
             failures += 1
             messages.append(f"{name}: {cases[name][1][:400]}")
-    total, failed = get_results(Path(results))
-    if failed > failures:
-        failures = failed
     return failures, messages

@@ -70,3 +70,10 @@ table = [0x001f_3f71, 0x0000_0000, 0x0015_2a53, 0x000a_1522, 0x0001_0101, 0x001e
 [pump_rule]
 counts = [20, 400, 13]
 gain = [10, 110, 5]
+
+# a divided clock of 700 MHz, each edge moved at random, counted against the reference
+[fast_clock]
+frequency_hz = 700e6
+jitter_ps = 200
+cycles = 1500
+seed = 7
