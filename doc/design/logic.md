@@ -1,0 +1,157 @@
+# Control logic
+
+The control logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `coctile_logic` at the top. Every flop runs on the 250 MHz reference except the 8-bit Gray counter of the divided clock, which runs on the divider's output and is read in the reference domain through two flip-flops on the falling reference edge. The logic starts the bias and the regulator, calibrates every ratio with the loop open, keeps the per-ratio table, releases the loop on one reference edge after each preset, detects lock and loss of lock, watches VCTRL for drift, captures it by successive approximation and carries the drift to the other entries, and handles standby and wake. Software reaches it through an APB register block on the reference clock.
+
+| module | function |
+|---|---|
+| `coctile_logic` | top: instances and the SAR's ownership of the DAC code while it converts |
+| `sequencer` | start-up, calibration, requests, presets and releases, lock states, capture and propagation, standby |
+| `apb_registers` | CTRL, STATUS, LOCKCFG and TABLE[6..12], sticky flags |
+| `edge_counter` | 8-bit Gray counter on the divided clock, asynchronous reset |
+| `edge_sampler` | two flip-flops on the falling reference edge, Gray to binary, edges gained each reference cycle |
+| `window_counter` | divided edges over a window of 32 or 256 reference cycles for band search and Kvco |
+| `lock_detect` | back-to-back windows of the LOCKCFG length, lock after the set number of exact windows, loss on the first window that is not exact |
+| `sar` | two 6-bit conversions, the second with the comparator's inputs swapped, and their sum in half LSBs |
+| `divider` | restoring divider, one quotient bit a cycle |
+| `pump_rule` | the pump code from the Kvco count and the loop-gain reading |
+
+## Ports
+
+| port | direction | width | function |
+|---|---|---|---|
+| `ref_clock` | in | 1 | 250 MHz reference |
+| `reset_n` | in | 1 | asynchronous reset, active low, released by the SoC on a reference edge |
+| `divided_clock` | in | 1 | the divider's output `fb` |
+| `psel`, `penable`, `pwrite`, `paddr`, `pwdata` | in | 1, 1, 1, 8, 32 | APB, sampled on `ref_clock` |
+| `prdata`, `pready`, `pslverr` | out | 32, 1, 1 | APB read data; `pready` is always high and `pslverr` always low |
+| `band` | out | 3 | ring band code, 0 the fastest |
+| `dac` | out | 6 | DAC code; the SAR's trial code while it converts |
+| `dac_en` | out | 1 | DAC string and preset buffer on |
+| `preset` | out | 1 | buffer drives VCTRL and `vc1` from `tap` |
+| `presetc1` | out | 1 | buffer samples `tap` on the rising edge, then drives `vc1` alone from the sample |
+| `icp` | out | 5 | pump code |
+| `cp_en` | out | 1 | pump and its bias on; low in standby and off |
+| `pfd_rst`, `div_rst` | out | 1, 1 | PFD and divider reset |
+| `ratio` | out | 4 | divide ratio N |
+| `cmp_clk` | out | 1 | comparator clock, high for one reference cycle to evaluate |
+| `cmp_swap` | out | 1 | comparator input swap |
+| `cmp_out` | in | 1 | comparator `outp`, read at the rising edge that ends the evaluation cycle |
+| `reg_en`, `ring_en` | out | 1, 1 | regulator and ring on |
+| `locked` | out | 1 | the tile may use `clkout` |
+
+Every output to the analog side is a register. The control bits follow the sequencer's state by one register stage, so codes change one cycle before the controls that use them.
+
+## Registers
+
+| address | register | bits | reset | access |
+|---|---|---|---|---|
+| 0x00 | CTRL | [0] enable, [1] standby request, [7:4] ratio, [8] start calibration, [9] manual override | enable 1, ratio 12 | read and write; [8] reads 0; every write is a request |
+| 0x04 | STATUS | [3:0] state, [4] locked, [5] loss of lock, [6] drift, [7] calibration failed, [8] calibration needed, [15:9] valid of N = 6 to 12 | 0 | read only; writing one clears a sticky flag ([5] to [8]) |
+| 0x08 | LOCKCFG | [7:0] window length in reference cycles, [11:8] windows to declare lock | 32, 4 | read and write; a length under 8 is taken as 8 and 0 windows as 1 |
+| 0x10 + 4 (N − 6) | TABLE[N] | [0] valid, [1] stale, [6:4] band, [13:8] DAC code, [20:16] pump code | 0 | read and write by software, written by calibration and capture |
+
+| state code | meaning |
+|---|---|
+| 0 | off (enable low) |
+| 1 | start-up |
+| 2 | calibrating, including the calibration's own locks |
+| 3 | request or preset |
+| 4 | released, waiting for lock |
+| 5 | locked |
+| 6 | idle: loop held in reset after a refused request, a calibration failure or the watchdog |
+| 7 | standby |
+
+A write to TABLE lands after the sequencer's own table update of the same cycle. Under manual override the calibration after reset is skipped and software writes the table; a start-calibration command runs calibration whatever the override.
+
+## Sequences
+
+### Start-up and calibration
+
+With enable high the sequencer turns on `reg_en`, `ring_en`, `cp_en` and `dac_en` and waits 16 reference cycles with the PFD and divider in reset. It then calibrates every ratio in turn, after reset unless software has set manual override, and on every start-calibration command. `locked` stays low throughout.
+
+The loop gain is read once. The buffer presets VCTRL and `vc1` to DAC code 4 for 15 cycles, `presetc1` rises while `preset` is still high, and `preset` then falls, so the buffer holds `vc1` and the string is free. The PFD leaves reset while the divider stays in reset, so UP stays on at pump code 12 and VCTRL settles at `vc1` plus Icp·R1. After 8 cycles the SAR converts VCTRL. Its sum less 8 is the rise in half LSBs. A sum of 124 or more (the top of the string) or of 8 or less fails calibration.
+
+For each ratio from 6 to 12 the buffer presets code 32 (mid-window) for 15 cycles with both resets high, and the divider is then released while the PFD stays in reset and the buffer holds VCTRL. A binary search over the band bits tries band 4, then two and one codes either way. Each trial settles 4 cycles and counts divided edges over 32 reference cycles. A trial whose count reaches 32 runs at or above the target at mid-window and keeps its bit, so the search ends at the slowest band that still reaches the target there. That band and its slower neighbour are counted at codes 13 and 51 for 256 cycles each, after 15 cycles of preset at each code. A window of fewer than 8 counts is a stopped clock, which fails calibration at once, marks every entry invalid and leaves the loop held in reset.
+
+For each of the two bands whose counts c13 and c51 bracket 256, the interpolated code is 13 + round((256 − c13) · 38 / (c51 − c13)). A band fits if that code lies in the aim window, codes 14 to 49, and the fitting band nearest code 32 is kept (the faster on a tie). A ratio with no fitting band is marked invalid and the next ratio is calibrated.
+
+The pump code is the loop model's crossover rule, code = round(2π · 7.5 MHz · N / (Kvco · Icp·R1 per code)), held to 1 to 31. With Kvco from the two counts (Δc over 38 LSB and 256 cycles at N · 250 MHz) and Icp·R1 from the loop-gain reading (Δg half LSBs at pump code 12), the LSB and N cancel, and the logic computes code = round(K / (Δc · Δg)) with K = 2π · 7.5 MHz · 256 · 38 · 12 · 2 / 250 MHz = 44008.4, held as 256 K = 11266159 and divided by 256 Δc Δg for the rounding. The entry (valid, band, interpolated code, pump code) is written, the loop is preset to it and released, and after lock the SAR writes the captured code into the entry. The calibration's own captures are not carried to other entries, because there the difference is interpolation error. A calibration lock that the watchdog ends marks its entry stale.
+
+After the last ratio the sequencer serves the ratio in CTRL.
+
+### Requests, presets and releases
+
+A request loads the entry of CTRL.ratio. A ratio outside 6 to 12 or an invalid entry sets calibration failed, and a stale entry sets calibration needed; from idle the loop stays held, and from a lock the loop stays locked at its ratio. Otherwise the band, DAC and pump codes and the ratio are set, `preset` is high for 15 cycles (60 ns) with `pfd_rst` and `div_rst` high, and both resets fall on one reference edge. A hop from a lock first captures VCTRL (24 cycles) and carries the drift, then loads the new entry.
+
+### Lock and loss of lock
+
+From each release the detector counts divided edges in back-to-back windows of the LOCKCFG length (32 cycles). The locked feedback edge sits on the rising reference edge and the counter is sampled on the falling one, so a locked loop reads the window length exactly. Lock is declared after four exact windows in a row and `locked` rises one cycle later. So `locked` is low for at least 128 cycles (512 ns) after every release. Detection is masked until then, and a watchdog ends the mask: lock not declared within 500 cycles of a release sets loss of lock, marks the entry stale and leaves the loop held in reset. While locked, the first window that is not exact sets loss of lock, drops `locked` and restarts the wait for lock with the watchdog.
+
+### Drift, capture and propagation
+
+While locked the SAR captures VCTRL every 64 cycles, at every hop request before the new entry loads, and at standby entry. The captured code is (sum + 1) / 2 of the two conversions, rounded down. A captured code under 6 or over 58 sets the sticky drift flag, and the flag changes nothing else: no code that drives the loop changes and the loop stays closed. The capture replaces the entry's DAC code, and its difference from the stored code is added to the DAC code of every other valid entry. An entry whose corrected code leaves codes 6 to 58 is marked stale (its code is held to 0 to 63), and a request for it returns calibration needed instead of releasing the loop.
+
+### Standby, wake and disable
+
+Standby entry captures VCTRL if the loop is locked, then in consecutive cycles turns off the pump (`cp_en`) with `pfd_rst` high, raises `div_rst`, and turns off `ring_en`, `reg_en` and `dac_en`. Every code is kept. On wake the sequencer loads the entry of CTRL.ratio, which holds the captured code if the ratio is unchanged and the requested ratio's own entry if software wrote a new ratio during standby, and runs the start-up and the preset together for 16 cycles before the release. Enable low stops the blocks in the order of standby entry and then holds everything off.
+
+## Testbench
+
+The cocotb bench (`tests/logic/cases.py`, `tests/logic/harness.py`) runs the RTL in Icarus and closes its loops around `coctile/plant.py` every reference cycle. After each rising reference edge it reads every output, asks the plant for the cycle and drives `divided_clock` with the plant's edges at their times (300 ps pulses) and `cmp_out` 500 ps after the edge. The plant wraps `coctile.loopmodel.Loop` for the filter, regulator, ring and released loop, and keeps the preset buffer, its hold capacitor, the DAC taps (`dac_zero + k · dac_lsb`), the comparator with its offset, the divider's count while it runs open loop, and the loop states (held, preset, counting, loop gain, released). Every cycle the bench fails on an unknown output, on `locked` high while the loop is held, during calibration or less than 128 cycles after a release, on the PFD and divider leaving reset on different edges, and on a standby or disable order other than pump and PFD, then divider, then ring.
+
+Block parameters come from `tests/cases/logic/ring-table-{tt,ss,ff}.json`. These are taken from the ring bench's table at tt in the ring's design record (schematic), fitted by a quadratic per band and scaled by 3.0/3.57 for ss at 125 °C and by 3.0/2.33 for ff at −40 °C to that corner's 3.0 GHz point, with the pump, filter, DAC and detector values of the block records (`python3 -m tests.logic.ring_table` writes them). They stand in until the model's own parameter cases exist. The case inputs are in `tests/cases/logic/cases.toml`.
+
+| case | inputs | passes when |
+|---|---|---|
+| `calibration_tt`, `_ss`, `_ff` | each corner's parameters, from reset | every ratio valid with the band of `coctile.loopmodel.calibrate`, the pump code of the model's rule with the Kvco count as read or one either way, the DAC code within one, and lock at N = 12 within 0.1% |
+| `unreachable_ratio` | tt curves times 0.70 | N = 12 alone invalid, its request refused with calibration failed and the loop held; N = 11 then locks |
+| `dead_ring` | divided clock stopped from reset | calibration failed within 160 cycles, idle, no entry valid, loop held |
+| `every_hop` | tt, table written by software under manual override | all 42 ordered hops in one walk, each locked at its band and within 0.1% |
+| `drift_while_locked` | the band curves moved 55 mV up over 4000 cycles at N = 12 | drift set, the loop never opened, band, pump code and ratio unchanged, every other entry moved by the captured difference and stale exactly where it left codes 6 to 58 |
+| `loss_of_lock` | divided clock forced to ±0.2, ±1 and ±3% after lock | `locked` falls and loss of lock is set within 16 windows |
+| `feedback_edge_sweep` | feedback edge fixed at −100 to +100 ps from the reference edge | one count in every cycle, lock held |
+| `watchdog` | dead pump, preset 14 codes low at N = 9 | loss of lock at the 500th cycle after the release, entry stale, loop held; a new request returns calibration needed |
+| `ratio_written_in_standby` | standby at N = 12, then N = 8 written during standby | same ratio wakes from the captured code; the new ratio wakes with N = 8's band, code and pump code and locks |
+| `registers` | words of `cases.toml` | every register written and read back, STATUS unchanged by a write but for a flag cleared by a one, unmapped reads zero |
+| `fast_clock_at_random_phase` | 700 MHz divided clock, each edge moved by up to ±200 ps, seed 7 | the running count within one of the edges driven in every cycle |
+| `rule_matches_the_model` | `pump_rule` alone, 630 points of Δc 20 to 400 and Δg 10 to 110 | every code equal to `coctile.loopmodel.pump_code` |
+
+The reset test (`tests/logic/reset_test.sv`, Icarus alone) holds the divided clock at zero, asserts reset, runs 1500 cycles and reads every register, and fails on any unknown output from the first cycle in reset on, or if the loop is not held at the end.
+
+## Results
+
+`python3 -m benches.logic` (`make logic-bench`) runs the Verilator lint (`--lint-only -Wall`), the reset test and both cocotb benches and prints `failures = N`, the number of lint warnings plus failed tests. Every figure below is from the RTL in Icarus with the plant around the loop model and the ring-table parameters, one run of that command.
+
+| figure | value |
+|---|---|
+| failures | 0 (lint 0, reset test 0, cocotb 0 of 14 tests) |
+| CPU time of the whole bench | 76 s |
+| calibration from reset to lock at N = 12 | 10739 cycles at tt, 10703 at ss, 10175 at ff (43, 43 and 41 µs) |
+| dead ring to calibration failed | 67 cycles after reset |
+| longest hop from the request to `locked` | 178 cycles (712 ns), of which 24 capture, 15 preset and at least 128 lock windows |
+| loss of lock after the offset starts | 269 cycles at ±0.2%, 77 at ±1%, 45 at ±3% (16 windows are 512) |
+| watchdog | 499 cycles after the release |
+| wake request to `locked` | 181 cycles, unchanged ratio and new ratio alike |
+| drift case | captured code from 35 to 60 with VCTRL at 0.454 V, drift set, loop closed throughout |
+
+The calibration wrote the same bands as the model's `calibrate` at every ratio and corner.
+
+| N | tt band, DAC, pump | ss band, DAC, pump | ff band, DAC, pump |
+|---|---|---|---|
+| 6 | 5, 29, 7 | 4, 33, 6 | 7, 26, 8 |
+| 7 | 4, 31, 7 | 3, 33, 6 | 6, 30, 8 |
+| 8 | 3, 30, 7 | 2, 31, 6 | 5, 32, 8 |
+| 9 | 2, 26, 7 | 1, 25, 6 | 4, 31, 9 |
+| 10 | 2, 36, 8 | 1, 34, 7 | 3, 28, 8 |
+| 11 | 1, 27, 7 | 0, 23, 7 | 3, 36, 9 |
+| 12 | 1, 35, 8 | 0, 32, 8 | 2, 29, 9 |
+
+At N = 11, tt, the model's rule gives 8 from a Kvco count of 108 and the logic 7 from the count it read, because a 256-cycle window that opens at an arbitrary divided-clock phase reads the floor or one more. The exact code there is 7.55 and moves to 7.48 with one more count. The case accepts the code of either count.
+
+## Fault
+
+`tests/faults/logic_lock_slack.patch` makes the detector accept a window one count above or below its length, a slack a designer could add against the edge near the sampling instant. `make logic-fault` applies it to a copy under `build/` and runs the bench, and in the sign-off's fault check the patched bench printed `failures = 1`: no offset from ±0.2% to ±3% was reported as loss of lock.
+
+## Not covered
+
+The bench has no case with a ring of 15% band overlap and a target midway between two bands. The parameters are the ring-table stand-ins, not block runs at the corner. The logic has not been through the OpenROAD flow in this record. The reset test starts reset with an edge (see the note on the reset edge). The hop capture adds 24 cycles (96 ns) ahead of every hop's preset, and the relock figures of the model must count it.
