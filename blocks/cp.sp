@@ -34,9 +34,9 @@ Nei enb en vss vss nmos_lvt nfin=1 $ enable inverter
 Nep enb en vdd vdd pmos_lvt nfin=1 $ enable inverter
 
 * bias input; the 10 uA enters at ibias and leaves through the vbn diode
-Nbs ibias en vbn vss nmos_slvt nfin=2 $ passes ibias to the diode while en is high
-Nbsp ibias enb vbn vdd pmos_slvt nfin=2 $ pmos half of the enable gate
+Rbin ibias vbn {2k*rscale} $ bias line to the diode, with cvbn a 80 MHz low-pass on the pin's noise and kicks
 Nbd vbn vbn vss vss nmos_lvt nfin=2 l=42n $ vbn interface diode, 10 uA, 5 uA a fin, vgs 0.37 V (tables/gmid_tt.csv)
+Cvbn vbn vss {250f*cscale} $ bias-line decoupling, a gate capacitor of 0.25 pF; with the diode's 6 kohm it holds vbn through pump and ring edges
 Nbo ibias enb vss vss nmos_lvt nfin=2 $ standby: takes ibias to vss
 Nbf vbn enb vss vss nmos_lvt nfin=1 $ standby: removes vbn
 

@@ -23,7 +23,7 @@ With `up` and `dn` both low the source and sink both run into the dump node, whi
 
 ### Bias
 
-The `ibias` current passes a transmission gate (`Nbs`, `Nbsp`) into the `vbn` diode `Nbd`, so `vbn` is the diode that carries the input current itself (5 µA a fin, VGS 0.37 V at tt, tables/gmid_tt.csv). The regulator mirrors `vbn` with nmos_lvt l=42n devices of 2k fins for k × 10 µA. Inside the pump, `Nrm` copies 10 µA into a PMOS diode `Nrp`, and `Nrc` copies it, with one extra fin, into the NMOS pump diode `Nnd` (nmos_rvt, 11 fins). That diode sets `vbnp`, which biases every sink, the replica sink, the trim tail, the follower tail and the follower's output sink at 1 µA a fin.
+The `ibias` current runs through a 2 kΩ line resistor into the `vbn` diode `Nbd`, so `vbn` is the diode that carries the input current itself (5 µA a fin, VGS 0.37 V at tt, tables/gmid_tt.csv). `vbn` carries 0.25 pF of decoupling, which with the diode's 6 kΩ filters the pin above about 80 MHz. The regulator mirrors `vbn` with nmos_lvt l=42n devices of 2k fins for k × 10 µA. Inside the pump, `Nrm` copies 10 µA into a PMOS diode `Nrp`, and `Nrc` copies it, with one extra fin, into the NMOS pump diode `Nnd` (nmos_rvt, 11 fins). That diode sets `vbnp`, which biases every sink, the replica sink, the trim tail, the follower tail and the follower's output sink at 1 µA a fin.
 
 ### Cells
 
@@ -39,7 +39,7 @@ The follower is a two-stage Miller amplifier in unity gain. The first stage is a
 
 ### Standby
 
-With `en` low the enable gate opens, `ibias` and `vbn` are pulled to `vss`, `vbpr` and `vbp` are pulled to `vdd`, `vbnp` to `vss`, the follower's first-stage output to `vdd` and the replica node to `vss`. The dump node is tied to VCTRL by a small transmission gate. Holding the dump node low instead lengthened the wake-up of the smallest codes beyond 50 ns, and leaving it to float let it drift towards the supply, so that the off VCTRL switches leaked up to 0.57 µA from VCTRL at ss. Holding the tail nodes low was also tried and removed, because with the input gates floating it drew about 70 µA in standby.
+With `en` low `ibias` and `vbn` are pulled to `vss`, `vbpr` and `vbp` are pulled to `vdd`, `vbnp` to `vss`, the follower's first-stage output to `vdd` and the replica node to `vss`. The dump node is tied to VCTRL by a small transmission gate. Holding the dump node low instead lengthened the wake-up of the smallest codes beyond 50 ns, and leaving it to float let it drift towards the supply, so that the off VCTRL switches leaked up to 0.57 µA from VCTRL at ss. Holding the tail nodes low was also tried and removed, because with the input gates floating it drew about 70 µA in standby.
 
 ## Sizing summary
 
