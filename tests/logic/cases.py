@@ -110,12 +110,17 @@ async def calibration_ff(dut):
     await calibration_case(dut, "ff")
 
 
-@cocotb.test()
-async def unreachable_ratio(dut):
-    case = CASES["unreachable"]
-    base = corner_parameters(case["corner"])
-    chosen = replace(base, bands=[[value * case["scale"] for value in band] for band in base.bands])
-    bench = await begin(dut, chosen)
+async def refused_case(dut, chosen, case):
+    """Calibration marks the case's ratios invalid alone, refuses the request for one and locks at the fallback."""
+    for ratio in range(6, 13):
+        try:
+            calibrate(chosen, ratio)
+            reachable = True
+        except ValueError:
+            reachable = False
+        assert reachable == (ratio not in case["invalid"]), f"the model itself gives N = {ratio} {reachable}"
+    bench = await begin(dut, chosen, ratio=case["invalid"][0])
+    await bench.write(CTRL, ctrl(ratio=case["invalid"][0]))
     finished = await bench.until(lambda b: int(b.dut.control.calibrating.value) == 0
                                  and int(b.dut.control.calibration_pending.value) == 0, case["cycles"])
     assert finished is not None, "calibration did not finish"
@@ -131,6 +136,27 @@ async def unreachable_ratio(dut):
     await lock(bench, 600)
     assert abs(divided_rate(bench) - 1) < 1e-3
     bench.check()
+
+
+@cocotb.test()
+async def unreachable_ratio(dut):
+    case = CASES["unreachable"]
+    base = corner_parameters(case["corner"])
+    chosen = replace(base, bands=[[value * case["scale"] for value in band] for band in base.bands])
+    await refused_case(dut, chosen, case)
+
+
+@cocotb.test()
+async def midway_target(dut):
+    case = CASES["midway"]
+    slope = case["slope_hz_per_v"]
+    centres = [value * 1e9 for value in case["centres_ghz"]]
+    window = 0.46 - 0.32
+    chosen = replace(corner_parameters(case["corner"]),
+                     bands=[[slope, centre - slope * 0.39] for centre in centres])
+    overlap = (centres[2] + slope * window / 2 - (centres[1] - slope * window / 2)) / (slope * window)
+    assert abs(overlap - case["overlap"]) < 0.005, f"bands 1 and 2 overlap {overlap:.1%}"
+    await refused_case(dut, chosen, case)
 
 
 @cocotb.test()

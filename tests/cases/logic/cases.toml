@@ -18,6 +18,17 @@ invalid = [12]
 cycles = 16000
 fallback = 11
 
+# bands 1 and 2 overlap by 15% of their span and 2.5 GHz lies midway between their centres, outside the aim
+# window of both; the other targets lie well inside a band
+[midway]
+corner = "tt"
+slope_hz_per_v = 10e9
+centres_ghz = [3.6, 3.095, 1.905, 1.5, 1.2, 1.0, 0.9, 0.8]
+overlap = 0.15
+invalid = [10]
+cycles = 16000
+fallback = 9
+
 # start-up, the loop-gain measurement, one preset and one search window, with slack
 [dead_ring]
 corner = "tt"

@@ -105,6 +105,7 @@ Block parameters come from `tests/cases/logic/ring-table-{tt,ss,ff}.json`. These
 |---|---|---|
 | `calibration_tt`, `_ss`, `_ff` | each corner's parameters, from reset | every ratio valid with the band of `coctile.loopmodel.calibrate`, the pump code of the model's rule with the Kvco count as read or one either way, the DAC code within one, and lock at N = 12 within 0.1% |
 | `unreachable_ratio` | tt curves times 0.70 | N = 12 alone invalid, its request refused with calibration failed and the loop held; N = 11 then locks |
+| `midway_target` | linear bands of 10 GHz/V, bands 1 and 2 overlapping by 15% of their span, 2.5 GHz midway between their centres | N = 10 alone invalid, as in the model, its request refused; N = 9 then locks |
 | `dead_ring` | divided clock stopped from reset | calibration failed within 160 cycles, idle, no entry valid, loop held |
 | `every_hop` | tt, table written by software under manual override | all 42 ordered hops in one walk, each locked at its band and within 0.1% |
 | `drift_while_locked` | the band curves moved 55 mV up over 4000 cycles at N = 12 | drift set, the loop never opened, band, pump code and ratio unchanged, every other entry moved by the captured difference and stale exactly where it left codes 6 to 58 |
@@ -124,7 +125,7 @@ The reset test (`tests/logic/reset_test.sv`, Icarus alone) holds the divided clo
 
 | figure | value |
 |---|---|
-| failures | 0 (lint 0, reset test 0, cocotb 0 of 14 tests) |
+| failures | 0 (lint 0, reset test 0, cocotb 0 of 15 tests) |
 | CPU time of the whole bench | 76 s |
 | calibration from reset to lock at N = 12 | 10739 cycles at tt, 10703 at ss, 10175 at ff (43, 43 and 41 µs) |
 | dead ring to calibration failed | 67 cycles after reset |
@@ -154,4 +155,4 @@ At N = 11, tt, the model's rule gives 8 from a Kvco count of 108 and the logic 7
 
 ## Not covered
 
-The bench has no case with a ring of 15% band overlap and a target midway between two bands. The parameters are the ring-table stand-ins, not block runs at the corner. The logic has not been through the OpenROAD flow in this record. The reset test starts reset with an edge (see the note on the reset edge). The hop capture adds 24 cycles (96 ns) ahead of every hop's preset, and the relock figures of the model must count it.
+The parameters are the ring-table stand-ins, not block runs at the corner. The logic has not been through the OpenROAD flow in this record. The reset test starts reset with an edge (see the note on the reset edge). The hop capture adds 24 cycles (96 ns) ahead of every hop's preset, and the relock figures of the model must count it.
