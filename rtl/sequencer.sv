@@ -154,6 +154,14 @@ module sequencer (
     assign distance0 = level[0] >= MID_CODE ? 7'(level[0] - MID_CODE) : 7'(MID_CODE - level[0]);
     assign distance1 = level[1] >= MID_CODE ? 7'(level[1] - MID_CODE) : 7'(MID_CODE - level[1]);
 
+    // a trial that counts the window length or more runs at or above the target
+    logic [2:0]  decided;
+    logic [6:0]  interpolated;
+    logic        second;
+    assign decided = window_count >= 11'(SEARCH_WINDOW) ? trial : kept;
+    assign interpolated = 7'(quotient) + 7'(LOW_CODE);
+    assign second = fits == 2'b10 || (fits == 2'b11 && distance1 < distance0);
+
     // events shared by the state register and the table
     logic stopped;
     logic gain_failed;
@@ -349,8 +357,6 @@ module sequencer (
                             calibrating <= 1'b0;
                             state <= IDLE;
                         end else begin
-                            logic [2:0] decided;
-                            decided = window_count >= 11'(SEARCH_WINDOW) ? trial : kept;
                             kept <= decided;
                             timer <= '0;
                             if (step != 3'b001) begin
@@ -421,10 +427,8 @@ module sequencer (
                         end
                     end
                     INTERPOLATE_WAIT: if (divide_done) begin
-                        logic [6:0] code;
-                        code = 7'(quotient) + 7'(LOW_CODE);
-                        level[candidate] <= code[5:0];
-                        fits[candidate] <= code >= 7'(AIM_LOW) && code <= 7'(AIM_HIGH);
+                        level[candidate] <= interpolated[5:0];
+                        fits[candidate] <= interpolated >= 7'(AIM_LOW) && interpolated <= 7'(AIM_HIGH);
                         if (!candidate) begin
                             candidate <= 1'b1;
                             state <= INTERPOLATE;
@@ -436,8 +440,6 @@ module sequencer (
                         if (fits == 2'b00) begin
                             state <= CALIBRATION_NEXT;
                         end else begin
-                            logic second;
-                            second = fits == 2'b10 || (fits == 2'b11 && distance1 < distance0);
                             chosen_band <= base + {2'b00, second};
                             chosen_code <= level[second];
                             kvco_counts <= high_count[second] - low_count[second];

@@ -75,7 +75,24 @@ def pump_codes(chosen, entry):
 async def calibration_case(dut, name):
     chosen = corner_parameters(name)
     bench = await begin(dut, chosen)
+    touched = []
+    last = {}
+
+    # calibration writes only the entry of the ratio in hand; its own captures reach no other entry
+    def watch(b):
+        codes = str(b.dut.registers.dac.value)
+        if last and int(str(b.dut.control.calibrating.value) == "1"):
+            index = int(b.dut.control.index.value)
+            for entry in range(7):
+                field = slice(36 - 6 * entry, 42 - 6 * entry)
+                if entry != index and codes[field] != last["codes"][field]:
+                    touched.append((b.cycle, entry + 6, index + 6))
+        last["codes"] = codes
+
+    bench.hooks.append(watch)
     spent = await lock(bench, CASES["calibration"]["cycles"])
+    bench.hooks.clear()
+    assert not touched, f"calibration changed other entries (cycle, entry, ratio in hand): {touched[:5]}"
     dut._log.info(f"calibration at {name}: {spent} cycles from reset to lock at N = 12")
     found = await bench.table()
     expected = {ratio: calibrate(chosen, ratio) for ratio in range(6, 13)}
