@@ -103,7 +103,7 @@ Block parameters come from `tests/cases/logic/ring-table-{tt,ss,ff}.json`. These
 
 | case | inputs | passes when |
 |---|---|---|
-| `calibration_tt`, `_ss`, `_ff` | each corner's parameters, from reset | every ratio valid with the band of `coctile.loopmodel.calibrate`, the pump code of the model's rule with the Kvco count as read or one either way, the DAC code within one, and lock at N = 12 within 0.1% |
+| `calibration_tt`, `_ss`, `_ff` | each corner's parameters, from reset | no entry but the one in hand changed while calibrating, every ratio valid with the band of `coctile.loopmodel.calibrate`, the pump code of the model's rule with the Kvco count as read or one either way, the DAC code within one, and lock at N = 12 within 0.1% |
 | `unreachable_ratio` | tt curves times 0.70 | N = 12 alone invalid, its request refused with calibration failed and the loop held; N = 11 then locks |
 | `midway_target` | linear bands of 10 GHz/V, bands 1 and 2 overlapping by 15% of their span, 2.5 GHz midway between their centres | N = 10 alone invalid, as in the model, its request refused; N = 9 then locks |
 | `dead_ring` | divided clock stopped from reset | calibration failed within 160 cycles, idle, no entry valid, loop held |
@@ -126,7 +126,7 @@ The reset test (`tests/logic/reset_test.sv`, Icarus alone) holds the divided clo
 | figure | value |
 |---|---|
 | failures | 0 (lint 0, reset test 0, cocotb 0 of 15 tests) |
-| CPU time of the whole bench | 76 s |
+| CPU time of the whole bench | 89 s on one core |
 | calibration from reset to lock at N = 12 | 10739 cycles at tt, 10703 at ss, 10175 at ff (43, 43 and 41 µs) |
 | dead ring to calibration failed | 67 cycles after reset |
 | longest hop from the request to `locked` | 178 cycles (712 ns), of which 24 capture, 15 preset and at least 128 lock windows |
