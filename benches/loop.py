@@ -8,12 +8,15 @@ from pathlib import Path
 
 import numpy as np
 
-from coctile import loopcalc, measure, ngspice
+from coctile import loopmodel, measure, ngspice
 from coctile.corners import ROOT, corner
 from benches.timeline import Timeline, distinct_times, lock_figures, pwl_clock, pwl_step
 
 BLOCKS = ["pfd", "cp", "lf", "reg", "ring", "buf", "div", "dac", "cmp"]
-BENCH_CELLS = ["BUFx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"]
+BENCH_CELLS = ["BUFx12f_ASAP7_75t_R"]
+DRIVERS = Path(__file__).resolve().parent / "loop_drivers.sp"
+# clock-to-output delay of a flip-flop clocked by the reference, an estimate; the release source falls this late
+RELEASE_DELAY = 30e-12
 N = 12
 TARGET = 3.0e9
 R1 = 2.5e3
@@ -21,14 +24,15 @@ C1 = 44e-12
 C2 = 1.1e-12
 IBIAS = 10e-6
 FIRST_BAND = 1
-KVCO_CODES = (13, 51)
 WINDOW = (0.32, 0.46)
 MIDDLE = 0.39
 STEPS_PER_CYCLE = 50
-LONGEST_STEP = 4e-12
-# the ring-gain run at tt stopped at 4 ps with a time step too small at ibias
+# the step deck of the regulator, which the model bench uses, stopped at 4 ps with a time step too small at ibias
 BLOCK_STEP = 2e-12
 REG_STEP = 10e-3
+LONGEST_STEP = 4e-12
+# the pfd bench's reset pulse at tt, the model's width of the overlap of UP and DN
+PFD_RESET = 54e-12
 
 
 def tap(code, vdd):
@@ -177,6 +181,11 @@ class Simulations:
         self.times.append((name, clock.perf_counter() - wall, cpu))
         print(f"sim_{name}_wall_s = {self.times[-1][1]:.1f}", flush=True)
         print(f"sim_{name}_cpu_s = {cpu:.1f}", flush=True)
+        # a run's own analysis time, which stays its own while two runs share the process's children
+        for label, key in (("analysis_s", "Transient analysis time"), ("points", "Transient timepoints")):
+            found = re.search(rf"(?m)^{key} = (\S+)$", log)
+            if found:
+                print(f"sim_{name}_{label} = {found[1]}", flush=True)
         return log
 
 
@@ -242,50 +251,6 @@ def header(point, title):
             + ngspice.kit_cells(kit_cells_used()))
 
 
-KVCO_SETTLE = 25e-9
-KVCO_MEASURE = 10e-9
-
-
-def kvco_deck(point, band, levels, code):
-    edges = []
-    for index, level in enumerate(levels):
-        start = index * (KVCO_SETTLE + KVCO_MEASURE)
-        edges += [f"{start:.6e} {level:.6f}" if index == 0 else f"{start + 20e-12:.6e} {level:.6f}",
-                  f"{start + KVCO_SETTLE + KVCO_MEASURE:.6e} {level:.6f}"]
-    stop = len(levels) * (KVCO_SETTLE + KVCO_MEASURE)
-    step = max_step(longest=BLOCK_STEP)
-    return header(point, f"ring gain, band {band}") + bias_lines(code) + f"""Vctrl vctrl 0 pwl({' '.join(edges)})
-{oscillator_lines(band, levels[0])}
-.save v(clkout)
-.options method=trap
-.tran {step:.4e} {stop:.6e} 0 {step:.4e}
-.control
-run
-wrdata kvco_band{band}.txt v(clkout)
-echo coctile_run_complete
-.endc
-.end
-"""
-
-
-def measure_bands(point, simulations, code, start=FIRST_BAND):
-    """Walk the bands from start until two measured bands bracket the middle of the window."""
-    levels = [tap(c, point.vdd) for c in KVCO_CODES]
-    points = {}
-    band = start
-    while band is not None:
-        simulations.run(kvco_deck(point, band, levels, code), f"kvco_band{band}")
-        columns = ngspice.read_columns(simulations.folder / f"kvco_band{band}.txt", ["clkout"])
-        points[band] = []
-        for index, level in enumerate(levels):
-            stop = (index + 1) * (KVCO_SETTLE + KVCO_MEASURE)
-            hertz = window_frequency(columns["time"], columns["clkout"], point.vdd / 2, stop - KVCO_MEASURE, stop)
-            points[band].append((level, hertz))
-            print(f"band{band}_f_{KVCO_CODES[index]}_ghz = {hertz / 1e9:.4f}")
-        band = next_band(points)
-    return points
-
-
 def pump_deck(point, code, level):
     icp = " ".join(bits(code, 5))
     return header(point, "pump current") + f"""Vdd vdd 0 {{vdd}}
@@ -301,8 +266,10 @@ Vdn out_dn 0 {level:.6f}
 op
 let icp_up = i(vup)
 let icp_dn = -i(vdn)
+let bias = v(vbn_up)
 echo "icp_up = $&icp_up"
 echo "icp_dn = $&icp_dn"
+echo "vbn = $&bias"
 echo coctile_run_complete
 .endc
 .end
@@ -310,13 +277,19 @@ echo coctile_run_complete
 
 
 def measure_pump(point, simulations, code, level):
+    """(UP, DN) currents in A at a code with the output held at level."""
+    return pump_point(point, simulations, code, level)[:2]
+
+
+def pump_point(point, simulations, code, level):
+    """(UP, DN, vbn) of the pump at a code with the output held at level."""
     values = ngspice.values(simulations.run(pump_deck(point, code, level), f"pump_code{code}"))
-    if "icp_up" not in values or "icp_dn" not in values:
-        raise ngspice.SimulationError("the pump run printed no current")
+    if not {"icp_up", "icp_dn", "vbn"} <= set(values):
+        raise ngspice.SimulationError("the pump run printed no current or no vbn")
     up, down = values["icp_up"], values["icp_dn"]
     if up <= 0 or down <= 0:
         raise ngspice.SimulationError(f"pump code {code} gives UP {up * 1e6:.2f} uA and DN {down * 1e6:.2f} uA")
-    return up, down
+    return up, down, values["vbn"]
 
 
 REG_SETTLE = 25e-9
@@ -347,26 +320,99 @@ def measure_regulator(point, simulations, band, level, code):
     return regulator_f3db(columns["time"], columns["vreg"], REG_SETTLE, 1 / TARGET, REG_STEP)
 
 
+REGULATOR_DECK = Path(__file__).resolve().parent / "loop_regulator.sp"
+# the poles are fitted where the response keeps 90% of its low-frequency value, about twenty times the loop's
+# bandwidth at tt; the rail capacitor's series resistance puts a zero higher up that real poles do not follow
+POLE_FIT_FLOOR = 0.9
+
+
+def regulator_ac_deck(point, level, ring_current):
+    """The regulator's ac deck with the ring's fitted rail current (a parabola, highest power first) as its load."""
+    text = REGULATOR_DECK.read_text()
+    coefficients = list(ring_current)
+    if len(coefficients) not in (2, 3):
+        raise ValueError(f"the ring current needs two or three coefficients, not {coefficients}")
+    coefficients = [0.0] * (3 - len(coefficients)) + coefficients
+    values = {"level": level, "ring2": coefficients[0], "ring1": coefficients[1], "ring0": coefficients[2]}
+    for name, value in values.items():
+        text, found = re.subn(rf"(?m)^(\.param .*?\b{name}=)\S+", lambda match: f"{match[1]}{value:.9e}", text)
+        if found != 1:
+            raise ngspice.SimulationError(f"{REGULATOR_DECK} sets {name} on {found} .param lines, not one")
+    title, _, body = text.partition("\n")
+    return title + "\n" + ngspice.header(point) + ngspice.netlist(BLOCKS) + body
+
+
+def regulator_poles(frequency, response):
+    """Real poles in Hz, lowest first, of a unity-gain low-pass fitted to a response down to POLE_FIT_FLOOR of
+    its low-frequency value: one or two, whichever follows the response more closely, within 5%.
+
+    (1 + s a + s^2 b) H = g is solved for a, b and g by least squares, which is linear; a complex pair is taken
+    as two coincident poles at its natural frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape or len(frequency) < 8:
+        raise ValueError("frequency and response must be one-dimensional, of one length and at least 8 points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency or response is not finite and increasing")
+    low = response[0]
+    if not 0.9 < abs(low) < 1.1:
+        raise ValueError(f"the response starts at {abs(low):.3f}, not near unity gain")
+    inside = np.abs(response / low) >= POLE_FIT_FLOOR
+    if np.all(inside) or np.count_nonzero(inside) < 8:
+        raise ValueError(f"the response does not fall to {POLE_FIT_FLOOR} of its low-frequency value in the sweep")
+    stop = np.flatnonzero(~inside)[0]
+    # frequency in units of the last fitted point, which keeps the columns of one size
+    scale = frequency[stop - 1]
+    s, h = 1j * frequency[:stop] / scale, response[:stop]
+
+    fits = []
+    for order in (1, 2):
+        columns = np.stack([s ** power * h for power in range(1, order + 1)] + [-np.ones_like(h)], axis=1)
+        matrix = np.concatenate([columns.real, columns.imag])
+        solution, *_ = np.linalg.lstsq(matrix, np.concatenate([-h.real, -h.imag]), rcond=None)
+        *terms, gain = solution
+        if any(term <= 0 for term in terms):
+            continue
+        if order == 1:
+            poles = [1 / terms[0]]
+        else:
+            a, b = terms
+            discriminant = a * a - 4 * b
+            poles = sorted(2 / (a + sign * discriminant ** 0.5) for sign in (1, -1)) if discriminant >= 0 \
+                else [b ** -0.5] * 2
+        model = gain / np.prod([1 + s / pole for pole in poles], axis=0)
+        fits.append((float(np.max(np.abs(model - h) / abs(gain))), poles))
+    if not fits or min(fits)[0] > 0.05:
+        raise ValueError("neither one nor two real poles follow the regulator's response within 5%")
+    return [float(pole * scale) for pole in min(fits)[1]]
+
+
+def measure_hreg(point, simulations, level, ring_current):
+    """The regulator's closed-loop poles from its ac run loaded by the ring's fitted current."""
+    simulations.run(regulator_ac_deck(point, level, ring_current), "regulator_ac")
+    columns = ngspice.read_columns(simulations.folder / "regulator_ac.txt", ["real", "imag"])
+    return regulator_poles(columns["time"], columns["real"] + 1j * columns["imag"])
+
+
 def loop_front(point, dac_code, pump_code, timeline):
     """Supplies, bias, reference, synchronous release, preset, and the blocks ahead of the regulator."""
     vdd = point.vdd
     reference = pwl_clock(timeline.reference_edges(), timeline.period, timeline.stop, vdd)
     preset = pwl_step(timeline.preset_end, vdd, 0.0, timeline.stop)
-    request = pwl_step(timeline.request, 0.0, vdd, timeline.stop)
+    release = pwl_step(timeline.release + RELEASE_DELAY, vdd, 0.0, timeline.stop)
     # the whole loop has no operating point that ngspice finds, so it powers up from zero with the
     # supplies ramped over the first 0.5 ns and the filter and rail started at the preset level
     return f"""Vdd vdd 0 pwl(0 0 0.5n {{vdd}})
 Vaux aux 0 pwl(0 0 0.5n {{vdd}})
 Ibias vdd ibias {IBIAS}
 Cibias ibias 0 2f
+.include {DRIVERS}
 
 * reference and synchronous release
 Vreference reference_source 0 pwl({reference})
-Xreference_first 0 aux reference_source reference_mid BUFx2_ASAP7_75t_R
-Xreference_second 0 aux reference_mid ref BUFx2_ASAP7_75t_R
-Vrequest request_source 0 pwl({request})
-Rrequest request_source request 1k
-Xrelease 0 aux ref request rst DFFHQNx1_ASAP7_75t_R
+Xreference reference_source ref aux 0 driver
+Vrelease release_source 0 pwl({release})
+Xrelease release_source rst aux 0 driver
 
 * preset
 Vpreset preset_source 0 pwl({preset})
@@ -393,6 +439,7 @@ def loop_deck(point, band, dac_code, pump_code, timeline, probes=("ref", "fb", "
 .control
 run
 wrdata loop.txt {saved} i(vdd)
+rusage trantime tranpoints
 echo coctile_run_complete
 .endc
 .end
@@ -400,23 +447,30 @@ echo coctile_run_complete
 
 
 def block_measurements(point, simulations):
-    """Band, preset code and pump code from Kvco, Icp and Hreg measured at the corner."""
-    first_code = 14
-    points = measure_bands(point, simulations, first_code)
-    band, level, kvco = band_choice(points)
+    """Band, preset code, pump code and the loop values measured at the corner: the ring bench's curves for the
+    band walk and Kvco, the ring on a held rail for its current, Icp at the lock level and the regulator's poles
+    with the ring's load."""
+    from benches import settling
+
+    ring = settling.ring_walk(point, simulations)
+    band, level, kvco = ring["band"], ring["level"], ring["kvco"]
     dac_code = preset_code(level, point.vdd)
     r1 = R1 * point.rscale
-    code = loopcalc.pump_code(kvco, r1, N)
-    up, down = measure_pump(point, simulations, code, level)
-    # the measured unit current replaces the nominal one, as the loop-gain calibration would see it
-    unit = (up + down) / 2 / code
-    measured_code = loopcalc.pump_code(kvco, r1, N, unit=unit)
-    if measured_code != code:
-        code = measured_code
-        up, down = measure_pump(point, simulations, code, level)
+
+    # unit current at a mid code first, then the code that the calibration's rule picks from it
+    trial = 8
+    up, down, vbn = pump_point(point, simulations, trial, level)
+    unit = (up + down) / 2 / trial
+    code = loopmodel.pump_code(kvco, unit * r1, N)
+    if code != trial:
+        up, down, vbn = pump_point(point, simulations, code, level)
     icp = (up + down) / 2
-    reg_f3db = measure_regulator(point, simulations, band, level, code)
-    loop = loopcalc.Loop(icp, r1, C1 * point.cscale, C2 * point.cscale, kvco, N, reg_f3db=reg_f3db)
+    poles = measure_hreg(point, simulations, level, settling.fit_curve(ring["current"], "ring current"))
+
+    values = {"band": band, "level": level, "kvco": kvco, "dac_code": dac_code, "pump_code": code, "icp": icp,
+              "icp_mismatch": (up - down) / icp, "hreg_poles": poles, "r1": r1, "ring": ring, "vbn": vbn}
+    parameters = model_parameters(point, values)
+    bandwidth, margin = loopmodel.crossover(parameters, N, band, code)
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"band = {band}")
     print(f"preset_level_v = {level:.4f}")
@@ -424,10 +478,27 @@ def block_measurements(point, simulations):
     print(f"pump_code = {code}")
     print(f"icp_ua = {icp * 1e6:.3f}")
     print(f"icp_mismatch_pct = {(up - down) / icp * 100:.2f}")
-    print(f"reg_f3db_mhz = {reg_f3db / 1e6:.1f}")
-    print(f"bandwidth_mhz = {loopcalc.unity_gain_frequency(loop) / 1e6:.3f}")
-    print(f"phase_margin_deg = {loopcalc.phase_margin(loop):.2f}")
-    return band, dac_code, code
+    print(f"vbn_v = {vbn:.4f}")
+    for index, pole in enumerate(poles):
+        print(f"hreg_pole_{index + 1}_mhz = {pole / 1e6:.1f}")
+    print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
+    print(f"phase_margin_deg = {margin:.2f}")
+    values["parameters"] = parameters
+    return values
+
+
+def model_parameters(point, values, release_delay=0.0, pfd_reset=PFD_RESET):
+    """The phase-domain model's parameters from this bench's own block runs; only the locked band has a curve."""
+    from benches import settling
+
+    bands = [None] * 8
+    bands[values["band"]] = settling.fit_curve(values["ring"]["curve"], "VCO frequency")
+    zero = tap(0, point.vdd)
+    return loopmodel.Parameters(
+        corner=point.name, temp=float(point.temp), fref=1 / Timeline().period, bands=bands,
+        icp_unit=values["icp"] / values["pump_code"], icp_mismatch=values["icp_mismatch"], r1=values["r1"],
+        c1=C1 * point.cscale, c2=C2 * point.cscale, hreg_poles_hz=list(values["hreg_poles"]), dac_zero=zero,
+        dac_lsb=tap(1, point.vdd) - zero, comparator_offset=0.0, release_delay=release_delay, pfd_reset=pfd_reset)
 
 
 def read_loop(folder, names):
@@ -507,7 +578,8 @@ def main(argv=None):
         print(f"dac_code = {dac_code}")
         print(f"pump_code = {code}")
     else:
-        band, dac_code, code = block_measurements(point, simulations)
+        values = block_measurements(point, simulations)
+        band, dac_code, code = values["band"], values["dac_code"], values["pump_code"]
 
     if args.release:
         release_check(point, simulations, band, dac_code, code)
@@ -533,9 +605,15 @@ def main(argv=None):
     print(f"static_phase_error_ps = {abs(figures['static_phase_error']) * 1e12:.3f}")
     print(f"static_phase_error_signed_ps = {figures['static_phase_error'] * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    found = np.isfinite(figures["errors"])
+    if not args.codes:
+        from benches import settling
+        preset = tap(dac_code, point.vdd)
+        gap, _ = settling.model_gap("transistors", values["parameters"], band, code, preset, preset,
+                                    figures["errors"][:np.flatnonzero(found)[-1] + 1])
+        print(f"model_error_pct = {gap * 100:.2f}")
     if args.plot:
         from coctile import plots
-        found = np.isfinite(figures["errors"])
         plots.lock_transient(figures["edges"][found], figures["errors"][found], columns["time"],
                              columns["vctrl"], args.plot,
                              f"closed loop on transistors (schematic), {point.name}, {point.temp:g} C, N = {N}")

@@ -1,30 +1,40 @@
 import argparse
+import dataclasses
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from coctile import measure, ngspice
+from coctile import loopmodel, measure, ngspice
 from coctile.corners import corner
 from benches import loop as bench
 from benches.timeline import Timeline, lock_figures
 
-FIT_OFFSETS = (-0.03, 0.0, 0.03)
-FIT_SETTLE = 4e-9
-FIT_MEASURE = 6e-9
+# levels of the band walk and the held-rail fit, 30 mV either side of the middle of the window
+FIT_LEVELS = (0.36, 0.42)
+FIT_SETTLE = 3e-9
+FIT_MEASURE = 4e-9
+# a 4 ps step stopped at the ring's nodes at the lower rail level (see the design note on the ring fit)
 FIT_STEP = 2e-12
 RAIL_CAPACITANCE = "{145p*cscale}"
 # a 10 ps step stops at the pump's bias node at the release, as the ring and regulator benches found above 5 ps
 SETTLING_STEP = 4e-12
-# the kit buffer and the 10 ps RC that drive fb from the behavioural divider, taken off its delay
+# the 10 ps RC and the bench driver that carry fb from the behavioural divider, taken off its delay
 FB_DRIVE_DELAY = 25e-12
 CYCLES = 10
-CYCLES_ERROR = 30e-12
-# the regulator's bias comes up through its 10 ns low-pass after a start from zero and VREG sags meanwhile,
-# so the release waits 32 ns
-CYCLES_TIMELINE = dict(first_edge=1e-9, preset_end=29e-9, request=30e-9, release=33e-9)
+# a reference step at the release large enough for the model comparison to read
+CYCLES_ERROR = 200e-12
+# the pump's bias and the regulator's tail bias start at their operating level by initial condition, so the
+# release waits only for the supply ramp and the ring's start
+START_TIMELINE = dict(first_edge=1e-9, preset_end=11e-9, request=12e-9, release=13e-9)
+CYCLES_TIMELINE = START_TIMELINE
 SIGN_THRESHOLD = 5e-12
+FINAL_CYCLES = 40
+# cycles that the settling run goes on past the model's lock time and the final stretch
+MARGIN_CYCLES = 15
+MODEL_CYCLES = 200
 
 
 def fit_curve(points, name="curve"):
@@ -63,15 +73,6 @@ def expression(coefficients, node):
         order = power - index
         terms.append(f"{value:.9e}" + "".join(f"*v({node})" for _ in range(order)))
     return "(" + "+".join(terms) + ")"
-
-
-def lock_level(coefficients, target=bench.TARGET, window=bench.WINDOW):
-    """The rail voltage inside the window at which the fitted curve reaches the target."""
-    roots = np.roots(np.polyadd(coefficients, [-target]))
-    found = sorted(float(r.real) for r in roots if abs(r.imag) < 1e-12 and window[0] <= r.real <= window[1])
-    if len(found) != 1:
-        raise ValueError(f"the fitted curve reaches {target / 1e9:g} GHz {len(found)} times inside {window} V")
-    return found[0]
 
 
 def cycle_counts(clock_edges, fb_edges):
@@ -129,20 +130,23 @@ def fit_deck(point, band, level, name="fit"):
     """Ring, buffer and divider with their loads on a held rail, the divider running at N = 12."""
     stop = FIT_SETTLE + FIT_MEASURE
     oscillator = re.sub(r"(?m)^Xreg .*\n", "", bench.oscillator_lines(band, level))
+    oscillator = oscillator.replace(".ic ", f".ic v(vreg)={level:.6f} ")
     # the rail is held through 1 ohm on the regulator's rail capacitance, so that its source reads the ring's
-    # own current; with a stepped rail or a 4 ps step the run stopped with a time step too small
-    return bench.header(point, f"ring fit, band {band}") + f"""Vdd vdd 0 {{vdd}}
-Vaux aux 0 {{vdd}}
+    # own current; with a stepped rail or a 4 ps step the run stopped with a time step too small.
+    # The divider has no operating point at ff, -40 C, so the run starts from zero with the supplies ramped.
+    return bench.header(point, f"ring fit, band {band}") + f"""Vdd vdd 0 pwl(0 0 0.5n {{vdd}})
+Vaux aux 0 pwl(0 0 0.5n {{vdd}})
 Vring rail_source 0 {level:.6f}
 Rring rail_source vreg 1
 Cring vreg 0 {RAIL_CAPACITANCE}
 {oscillator}
 .save v(clkdiv) v(fb) v(vreg) i(vring)
 .options method=trap
-.tran {FIT_STEP:.4e} {stop:.6e} 0 {FIT_STEP:.4e}
+.tran {FIT_STEP:.4e} {stop:.6e} 0 {FIT_STEP:.4e} uic
 .control
 run
 wrdata {name}.txt v(clkdiv) v(fb) v(vreg) i(vring)
+rusage trantime tranpoints
 echo coctile_run_complete
 .endc
 .end
@@ -165,23 +169,42 @@ def clock_to_fb_delay(time, clock, fb, level, start, stop):
     return float(np.mean(delays))
 
 
-def measure_oscillator(point, simulations, band, level):
-    """The ring's frequency and rail current at three levels around the lock level, and the divider delay."""
-    frequency, current, delays = [], [], []
-    for index, offset in enumerate(FIT_OFFSETS):
-        name = f"fit{index}"
-        simulations.run(fit_deck(point, band, level + offset * point.vdd / 0.70, name), name)
-        columns = ngspice.read_columns(simulations.folder / f"{name}.txt", ["clkdiv", "fb", "vreg", "supply"])
-        vreg, hertz, amperes, delay = oscillator_point(columns, point.vdd)
-        frequency.append((vreg, hertz))
-        current.append((vreg, amperes))
-        delays.append(delay)
-        print(f"fit_vreg_{index}_v = {vreg:.4f}")
-        print(f"fit_frequency_{index}_ghz = {hertz / 1e9:.4f}")
-        print(f"fit_ring_current_{index}_ua = {amperes * 1e6:.2f}")
-    delay = float(np.mean(delays))
+def oscillator_run(point, simulations, band, level):
+    """One held-rail run: (vreg, frequency, rail current, divider delay)."""
+    name = f"fit_band{band}_{round(level * 1e4):04d}"
+    simulations.run(fit_deck(point, band, level, name), name)
+    columns = ngspice.read_columns(simulations.folder / f"{name}.txt", ["clkdiv", "fb", "vreg", "supply"])
+    found = oscillator_point(columns, point.vdd)
+    print(f"fit_band{band}_{found[0]:.4f}v_ghz = {found[1] / 1e9:.4f}")
+    print(f"fit_band{band}_{found[0]:.4f}v_ring_current_ua = {found[2] * 1e6:.2f}")
+    return found
+
+
+def ring_walk(point, simulations, start=bench.FIRST_BAND):
+    """The band from the ring bench's curves, walked from start at the two fit levels until two bands bracket the
+    middle of the window, then the chosen band on a held rail at the same levels for the behavioural fit.
+
+    Returns the band, its 3.0 GHz level of VCTRL and Kvco there, its (vctrl, hz) points, the held-rail
+    (vreg, hz) and (vreg, A) points and the mean divider delay."""
+    from benches import ring
+
+    curves = {}
+    band = start
+    before = os.times()
+    while band is not None:
+        curves.update(ring.curves(point, [band], FIT_LEVELS))
+        for vctrl, hertz in curves[band]:
+            print(f"band{band}_{vctrl:.3f}v_ghz = {hertz / 1e9:.4f}")
+        band = bench.next_band(curves)
+    after = os.times()
+    print(f"sim_ring_curves_cpu_s = {after.children_user - before.children_user:.1f}", flush=True)
+    band, level, kvco = bench.band_choice(curves)
+    held = sorted(oscillator_run(point, simulations, band, vreg) for vreg in FIT_LEVELS)
+    delay = float(np.mean([found[3] for found in held]))
     print(f"divider_delay_ps = {delay * 1e12:.2f}")
-    return frequency, current, delay
+    return {"band": band, "level": level, "kvco": kvco, "curve": sorted(curves[band]),
+            "frequency": [(vreg, hertz) for vreg, hertz, _, _ in held],
+            "current": [(vreg, amperes) for vreg, _, amperes, _ in held], "delay": delay}
 
 
 def oscillator_point(columns, vdd):
@@ -216,40 +239,52 @@ Cphase phase 0 1
 Bfb fb_source 0 V={{vdd}}/2*(1+tanh(60*sin(2*pi*v(phase))))*u(v(phase)-0.75)
 Rfb fb_source fb_smooth 1k
 Cfb fb_smooth 0 10f
-Xfb 0 aux fb_smooth fb BUFx2_ASAP7_75t_R
+Xfb fb_smooth fb aux 0 driver
 .ic v(phase)={-lead:.6f}
 """
 
 
 def settling_deck(point, band, dac_code, pump_code, frequency_points, current_points, divider_delay, timeline,
-                  step=SETTLING_STEP, clock_phase=0.5):
+                  vbn, step=SETTLING_STEP, clock_phase=0.5):
+    """The loop deck's front blocks with the behavioural oscillator, started at the preset level.
+
+    The DAC and the comparator are idle once the preset ends, so they are left out and VCTRL, vc1 and VREG start
+    at the tap of the preset code by initial condition; the DAC's preset is its own bench's."""
     vdd = point.vdd
     level = bench.tap(dac_code, vdd)
     oscillator = behavioural_oscillator(frequency_points, current_points, divider_delay, level, timeline.request,
                                         clock_phase)
+    front = bench.loop_front(point, dac_code, pump_code, timeline)
+    front, found = re.subn(r"(?m)^(\* preset\n[VR]preset .*\n[VR]preset .*\n\n|X(dac|cmp) .*\n)", "", front)
+    if found != 3:
+        raise ValueError("the loop deck's preset, DAC and comparator lines were not all found")
     saved = "v(ref) v(fb) v(rst) v(vctrl) v(vreg)"
-    return bench.header(point, "settling, behavioural oscillator and divider") + bench.loop_front(
-        point, dac_code, pump_code, timeline) + f"""\
+    return bench.header(point, "settling, behavioural oscillator and divider") + front + f"""\
 Xreg vctrl vreg vbn vdd vdd 0 reg
-{oscillator}.ic v(vctrl)={level:.4f} v(vc1)={level:.4f} v(vreg)={level:.4f}
+{oscillator}.ic v(vctrl)={level:.4f} v(vc1)={level:.4f} v(vreg)={level:.4f} {bias_start(vbn)}
 .save {saved}
 .options method=trap
 .tran {step:.4e} {timeline.stop:.6e} 0 {step:.4e} uic
 .control
 run
 wrdata settling.txt {saved}
+rusage trantime tranpoints
 echo coctile_run_complete
 .endc
 .end
 """
 
 
+def bias_start(vbn):
+    """Initial conditions of the pump's bias output and the regulator's tail bias at their operating level."""
+    return f"v(vbn)={vbn:.5f} v(xreg.bias)={vbn:.5f}"
+
+
 def settling_run(point, simulations, band, dac_code, pump_code, frequency_points, current_points, divider_delay,
-                 timeline=None, step=SETTLING_STEP, clock_phase=0.5):
-    """The 800 ns phase-step run with the oscillator and divider behavioural; prints and returns its figures."""
-    timeline = timeline or Timeline()
+                 timeline, vbn, step=SETTLING_STEP, clock_phase=0.5):
+    """The phase-step run with the oscillator and divider behavioural; prints and returns its figures."""
     simulations.run(settling_deck(point, band, dac_code, pump_code, frequency_points, current_points,
-                                  divider_delay, timeline, step, clock_phase), "settling")
+                                  divider_delay, timeline, vbn, step, clock_phase), "settling")
     columns = ngspice.read_columns(simulations.folder / "settling.txt", ["ref", "fb", "rst", "vctrl", "vreg"])
     return settling_figures(point, columns, timeline)
 
@@ -268,6 +303,9 @@ def settling_figures(point, columns, timeline):
     for name, value in result.items():
         print(f"settling_{name} = {value:.3f}")
     found = np.isfinite(figures["errors"])
+    if not np.all(found[:np.flatnonzero(found)[-1] + 1]):
+        raise ValueError("a reference edge of the settling run has no feedback edge within half a period")
+    result["errors"] = figures["errors"][found]
     result["transient"] = (figures["edges"][found], figures["errors"][found], columns["time"], columns["vctrl"])
     return result
 
@@ -283,7 +321,7 @@ def cycles_timeline(error=CYCLES_ERROR, cycles=CYCLES):
 CYCLES_PROBES = ["ref", "fb", "rst", "clkdiv", "vctrl", "vc1", "vreg"]
 
 
-def cycles_deck(point, band, dac_code, pump_code, level, timeline):
+def cycles_deck(point, band, dac_code, pump_code, level, timeline, vbn):
     """The whole transistor loop with VCTRL, vc1 and VREG started at the lock level and the DAC's buffer off.
 
     A short preset through the buffer pulled VCTRL and vc1 about 40 mV down while the buffer started with the
@@ -293,20 +331,19 @@ def cycles_deck(point, band, dac_code, pump_code, level, timeline):
     if found != 1:
         raise ValueError("the loop deck has no preset source to turn off")
     deck, found = re.subn(r"(?m)^\.ic v\(vctrl\)=\S+ v\(vc1\)=\S+ v\(vreg\)=\S+ ",
-                          f".ic v(vctrl)={level:.5f} v(vc1)={level:.5f} v(vreg)={level:.5f} ", deck)
+                          f".ic v(vctrl)={level:.5f} v(vc1)={level:.5f} v(vreg)={level:.5f} {bias_start(vbn)} ",
+                          deck)
     if found != 1:
         raise ValueError("the loop deck has no initial condition of the filter")
     return deck
 
 
-def lock_cycles(point, simulations, band, dac_code, pump_code, level=None, error=CYCLES_ERROR, cycles=CYCLES):
+def lock_cycles(point, simulations, band, dac_code, pump_code, level, vbn, error=CYCLES_ERROR, cycles=CYCLES):
     """Every block on transistors from the lock level, released with a known phase error; prints the count of
     each feedback cycle, the phase error and filter charge of each reference cycle, the sign check and the power.
-
-    level is the interpolated lock level of VCTRL; without it the tap of the DAC code is taken."""
+    level is the fitted lock level of the rail, where VCTRL, vc1 and VREG start."""
     timeline = cycles_timeline(error, cycles)
-    level = bench.tap(dac_code, point.vdd) if level is None else level
-    simulations.run(cycles_deck(point, band, dac_code, pump_code, level, timeline), "cycles")
+    simulations.run(cycles_deck(point, band, dac_code, pump_code, level, timeline, vbn), "cycles")
     columns = ngspice.read_columns(simulations.folder / "loop.txt", CYCLES_PROBES + ["supply"])
     return cycles_figures(point, columns, timeline, cycles)
 
@@ -362,10 +399,15 @@ def cycles_figures(point, columns, timeline, cycles=CYCLES):
     print(f"cycles_ring_frequency_ghz = {ring / 1e9:.5f}")
     print(f"cycles_vreg_v = {vreg:.5f}")
     print(f"cycles_first_fb_after_release_ps = {(fb_edges[0] - release) * 1e12:.2f}")
+    # the first feedback edge's place: N output cycles and the divider delay after the release edge at the pfd
+    ref_all = measure.crossings(time, columns["ref"], half)
+    release_edge = float(ref_all[np.argmin(np.abs(ref_all - release))])
+    print(f"cycles_first_fb_from_release_edge_cycles = {(fb_edges[0] - release_edge) * ring:.3f}")
     print(f"cycles_clock_phase = {(edge_zero - rst_fall) * ring:.3f}")
     return {"counts": counts, "errors": errors, "charges": charges, "count_ok": count_ok(counts, bench.N),
             "correction_sign_ok": sign, "power": power, "ring_frequency": ring, "vreg": vreg,
-            "first_fb": float(fb_edges[0]), "rst_fall": rst_fall, "edge_zero": edge_zero}
+            "first_fb": float(fb_edges[0]), "rst_fall": rst_fall, "edge_zero": edge_zero,
+            "release_edge": release_edge}
 
 
 def fit_check(frequency_points, divider_delay, cycles):
@@ -383,40 +425,91 @@ def fit_check(frequency_points, divider_delay, cycles):
     return gap, edge_gap
 
 
+# comparison with the phase-domain model
+
+def model_errors(parameters, band, pump_code, vctrl, vc1, cycles, first_error):
+    """The model's phase error in each reference cycle after a release, its release delay set so that its first
+    comparison sees the transistors' first error. The reference edge of the release is not compared (cycle 0)."""
+
+    def trajectory(delay):
+        model = loopmodel.Loop(dataclasses.replace(parameters, release_delay=delay), bench.N, band, vctrl, vc1)
+        model.step(pump_code, released=False)
+        return np.array([model.step(pump_code).phase_error for _ in range(cycles + 1)])[1:]
+
+    delay = first_error
+    for _ in range(3):
+        errors = trajectory(delay)
+        delay += first_error - errors[0]
+    if abs(errors[0] - first_error) > 1e-13:
+        raise ValueError(f"the model's first error, {errors[0] * 1e12:.2f} ps, does not follow its release delay")
+    return errors
+
+
+def predicted_lock(parameters, band, pump_code, vctrl, first_error, cycles=MODEL_CYCLES):
+    """Lock time in s from the release that the model gives from the same start, by the architecture's rule."""
+    errors = model_errors(parameters, band, pump_code, vctrl, vctrl, cycles, first_error)
+    period = 1 / parameters.fref
+    reference = period * np.arange(1, cycles + 1)
+    return measure.lock_time(reference, reference + errors, period, 0.0)
+
+
+def settling_stop(timeline, predicted):
+    """End of the settling run: the model's lock time, the 40 cycles that set the final mean, and a margin."""
+    stop = timeline.release + predicted + (FINAL_CYCLES + MARGIN_CYCLES) * timeline.period
+    least = timeline.release + (FINAL_CYCLES + MARGIN_CYCLES) * timeline.period
+    return min(max(stop, least), Timeline().stop)
+
+
+def model_gap(name, parameters, band, pump_code, vctrl, vc1, transistors):
+    """model_error share of one run: the largest gap of the model's trajectory to the transistors' one."""
+    transistors = np.asarray(transistors, dtype=float)
+    errors = model_errors(parameters, band, pump_code, vctrl, vc1, len(transistors), float(transistors[0]))
+    gap = measure.trajectory_gap(errors, transistors)
+    worst = int(np.argmax(np.abs(errors - transistors)))
+    print(f"model_{name}_gap_pct = {gap * 100:.2f}")
+    print(f"model_{name}_worst_cycle = {worst + 1}")
+    for index in range(min(len(errors), 12)):
+        print(f"model_{name}_error_{index + 1}_ps = {errors[index] * 1e12:.2f}")
+    return gap, errors
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.settling")
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--codes", type=int, nargs=3, metavar=("BAND", "DAC", "PUMP"), default=None,
-                        help="design runs only: skip the loop bench's block measurements and use these codes")
-    parser.add_argument("--level", type=float, default=None,
-                        help="VCTRL start of the ten-cycle run in volts; by default the fitted 3.0 GHz rail level")
     parser.add_argument("--step", type=float, default=SETTLING_STEP * 1e12, help="largest step of the settling run, ps")
     parser.add_argument("--plot", default=None, help="PNG of the settling run's lock transient")
     args = parser.parse_args(argv)
 
     point = corner(args.corner)
     folder = ngspice.runs("settling") / point.name
-    if args.codes:
-        band, dac_code, pump_code = args.codes
-        print(f"band = {band}")
-        print(f"dac_code = {dac_code}")
-        print(f"pump_code = {pump_code}")
-    else:
-        band, dac_code, pump_code = bench.block_measurements(point, bench.Simulations(folder / "blocks"))
-
-    frequency_points, current_points, delay = measure_oscillator(point, bench.Simulations(folder / "fit"), band,
-                                                                 bench.tap(dac_code, point.vdd))
-    level = args.level if args.level is not None else lock_level(fit_curve(frequency_points, "VCO frequency"))
+    values = bench.block_measurements(point, bench.Simulations(folder / "blocks"))
+    band, dac_code, pump_code = values["band"], values["dac_code"], values["pump_code"]
+    ring, parameters = values["ring"], values["parameters"]
+    level = ring["level"]
     print(f"cycles_start_level_v = {level:.4f}")
+
+    # the settling run ends a stated number of cycles after the lock time that the model predicts
+    timeline = Timeline(**START_TIMELINE)
+    preset = bench.tap(dac_code, point.vdd)
+    frequency = float(evaluate(fit_curve(ring["frequency"], "VCO frequency"), preset))
+    expected = (bench.RELEASE_DELAY + 0.5 / frequency + ring["delay"]) - timeline.step
+    predicted = predicted_lock(parameters, band, pump_code, preset, expected)
+    timeline = dataclasses.replace(timeline, stop=settling_stop(timeline, predicted))
+    print(f"model_predicted_lock_ns = {predicted * 1e9:.2f}")
+    print(f"settling_stop_ns = {timeline.stop * 1e9:.2f}")
 
     # the two runs are independent, so they run side by side
     with ThreadPoolExecutor(max_workers=2) as pool:
         cycled = pool.submit(lock_cycles, point, bench.Simulations(folder / "cycles"), band, dac_code, pump_code,
-                             level)
+                             level, values["vbn"])
         settled = pool.submit(settling_run, point, bench.Simulations(folder / "settling"), band, dac_code,
-                              pump_code, frequency_points, current_points, delay, None, args.step * 1e-12)
+                              pump_code, ring["frequency"], ring["current"], ring["delay"], timeline, values["vbn"],
+                              args.step * 1e-12)
         cycles, settling = cycled.result(), settled.result()
-    fit_check(frequency_points, delay, cycles)
+    fit_check(ring["frequency"], ring["delay"], cycles)
+
+    settled_gap, _ = model_gap("settling", parameters, band, pump_code, preset, preset, settling["errors"])
+    cycles_gap, _ = model_gap("cycles", parameters, band, pump_code, level, level, cycles["errors"])
 
     print(f"lock_time_ns = {settling['lock_time_ns']:.2f}")
     print(f"static_phase_error_ps = {settling['static_phase_error_ps']:.3f}")
@@ -424,6 +517,7 @@ def main(argv=None):
     print(f"count_ok = {int(cycles['count_ok'])}")
     print(f"correction_sign_ok = {int(cycles['correction_sign_ok'])}")
     print(f"power_mw = {cycles['power'] * 1e3:.4f}")
+    print(f"model_error_pct = {max(settled_gap, cycles_gap) * 100:.2f}")
     if args.plot:
         from coctile import plots
         edges, errors, time, vctrl = settling["transient"]

@@ -220,3 +220,19 @@ def power(time, current, vdd, start, stop):
     if average < 0:
         raise ValueError(f"mean supply current is {average} A; it must be drawn from the supply (positive)")
     return vdd * average
+
+
+def trajectory_gap(model, transistors, initial=None):
+    """Largest gap between two phase-error trajectories, cycle by cycle, as a share of the initial error
+    (the transistors' first error unless given)."""
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if model.ndim != 1 or model.shape != transistors.shape or len(model) < 2:
+        raise ValueError(f"the trajectories must be one-dimensional, of one length and at least 2 cycles, "
+                         f"not {model.shape} and {transistors.shape}")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise ValueError("a trajectory holds a phase error that is not a finite number")
+    initial = transistors[0] if initial is None else _finite(initial, "initial error")
+    if initial == 0:
+        raise ValueError("the initial error is zero, so no share of it can be given")
+    return float(np.max(np.abs(model - transistors)) / abs(initial))

@@ -99,6 +99,45 @@ def test_regulator_wrong_sign_or_missing_raises():
         bench.regulator_f3db(time, vreg, step_time, period, size)
 
 
+def two_pole_response(first, second, stop=10e9):
+    frequency = np.logspace(6, math.log10(stop), 161)
+    return frequency, 1 / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+@pytest.mark.parametrize("first, second", [(80e6, 300e6), (300e6, 80e6), (150e6, 150e6)])
+def test_regulator_poles_of_a_known_response(first, second):
+    poles = bench.regulator_poles(*two_pole_response(first, second))
+    assert poles == pytest.approx(sorted((first, second)), rel=0.02)
+
+
+def test_one_pole_response_gives_one_pole():
+    frequency = np.logspace(6, 10, 161)
+    poles = bench.regulator_poles(frequency, 0.99 / (1 + 1j * frequency / 450e6))
+    assert poles == pytest.approx([450e6], rel=0.02)
+
+
+def test_one_pole_is_not_taken_for_a_doubled_one():
+    poles = bench.regulator_poles(*two_pole_response(100e6, 200e6))
+    assert poles[0] == pytest.approx(100e6, rel=0.02)
+    assert not poles[0] == pytest.approx(50e6, rel=0.2)
+
+
+def test_regulator_poles_refuses_bad_responses():
+    frequency, response = two_pole_response(100e6, 300e6)
+    with pytest.raises(ValueError):
+        bench.regulator_poles(frequency, 2 * response)
+    with pytest.raises(ValueError):
+        bench.regulator_poles(*two_pole_response(100e6, 300e6, stop=20e6))
+    with pytest.raises(ValueError):
+        bench.regulator_poles(frequency[:5], response[:5])
+    garbled = response.copy()
+    garbled[40] = np.nan
+    with pytest.raises(ValueError):
+        bench.regulator_poles(frequency, garbled)
+    with pytest.raises(ValueError):
+        bench.regulator_poles(frequency, response / (1 + 1j * frequency / 20e6) ** 3 * (1 + 1j * frequency / 5e6) ** 3)
+
+
 def test_window_frequency_reads_only_its_window():
     time = np.arange(0, 40e-9, 1e-12)
     phase = np.where(time < 20e-9, 2.5e9 * time, 2.5e9 * 20e-9 + 3.0e9 * (time - 20e-9))

@@ -390,3 +390,37 @@ def test_lock_time_refuses_bad_options(options):
     ref, fb, start = decaying_edges()
     with pytest.raises(ValueError):
         measure.lock_time(ref, fb, PERIOD, start, **options)
+
+
+def test_trajectory_gap_of_a_known_pair():
+    transistors = np.array([-300e-12, -200e-12, -100e-12, -50e-12])
+    model = np.array([-300e-12, -230e-12, -100e-12, -50e-12])
+    assert measure.trajectory_gap(model, transistors) == pytest.approx(0.1)
+    assert measure.trajectory_gap(transistors, model) == pytest.approx(0.1)
+    assert measure.trajectory_gap(model, transistors, initial=150e-12) == pytest.approx(0.2)
+
+
+def test_trajectory_gap_takes_the_largest_in_either_place():
+    transistors = np.array([400e-12, 100e-12, 0.0])
+    early = np.array([400e-12, 140e-12, 0.0])
+    late = np.array([400e-12, 100e-12, -20e-12])
+    assert measure.trajectory_gap(early, transistors) == pytest.approx(0.1)
+    assert measure.trajectory_gap(late, transistors) == pytest.approx(0.05)
+    assert measure.trajectory_gap(early + late - transistors, transistors) == pytest.approx(0.1)
+
+
+def test_trajectory_gap_sees_a_swapped_sign():
+    transistors = np.array([-300e-12, -150e-12, -50e-12])
+    assert measure.trajectory_gap(-transistors, transistors, initial=-300e-12) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("model, transistors", [
+    ([1e-12, 2e-12], [1e-12]),
+    ([1e-12], [1e-12]),
+    ([1e-12, float("nan")], [1e-12, 2e-12]),
+    ([[1e-12, 2e-12]], [[1e-12, 2e-12]]),
+    ([1e-12, 2e-12], [0.0, 2e-12]),
+])
+def test_trajectory_gap_refuses_bad_input(model, transistors):
+    with pytest.raises(ValueError):
+        measure.trajectory_gap(model, transistors)

@@ -143,18 +143,6 @@ def test_divider_delay_from_the_clock_edge_before():
         settling.clock_to_fb_delay(time, clock, np.zeros_like(time), 0.5, 0, 20e-9)
 
 
-def test_lock_level_on_line_and_parabola():
-    line = settling.fit_curve([(0.38, 2.8e9), (0.42, 3.2e9)])
-    assert settling.lock_level(line) == pytest.approx(0.40, abs=1e-9)
-    parabola = settling.fit_curve([(0.37, 2.7e9), (0.40, 3.0e9), (0.43, 3.4e9)])
-    assert settling.lock_level(parabola) == pytest.approx(0.40, abs=1e-9)
-
-
-def test_lock_level_outside_the_window_raises():
-    with pytest.raises(ValueError):
-        settling.lock_level(settling.fit_curve([(0.38, 3.8e9), (0.42, 4.2e9)]))
-
-
 def test_repeated_times_are_dropped_and_backward_time_raises():
     columns = {"time": np.array([0.0, 1.0, 1.0, 2.0]), "fb": np.array([0.0, 0.1, 0.2, 0.3])}
     kept = settling.increasing(columns)
@@ -162,3 +150,37 @@ def test_repeated_times_are_dropped_and_backward_time_raises():
     assert list(kept["fb"]) == [0.0, 0.1, 0.3]
     with pytest.raises(ValueError):
         settling.increasing({"time": np.array([0.0, 2.0, 1.0]), "fb": np.zeros(3)})
+
+
+def model_parameters(kvco=14e9, level=0.40):
+    from coctile import loopmodel
+
+    bands = [None] * 8
+    bands[1] = [kvco, 3.0e9 - kvco * level]
+    return loopmodel.Parameters(corner="tt", temp=25.0, fref=250e6, bands=bands, icp_unit=2e-6, icp_mismatch=0.0,
+                                r1=2.5e3, c1=44e-12, c2=1.1e-12, hreg_poles_hz=[150e6, 300e6], dac_zero=0.32,
+                                dac_lsb=0.14 / 63, comparator_offset=0.0, release_delay=0.0, pfd_reset=54e-12)
+
+
+def test_model_errors_start_at_the_given_error_and_decay():
+    errors = settling.model_errors(model_parameters(), 1, 8, 0.40, 0.40, 60, -250e-12)
+    assert errors[0] == pytest.approx(-250e-12, abs=1e-15)
+    assert abs(errors[-1]) < 25e-12
+    late = settling.model_errors(model_parameters(), 1, 8, 0.40, 0.40, 60, 250e-12)
+    assert late[0] == pytest.approx(250e-12, abs=1e-15)
+    assert late[5] == pytest.approx(-errors[5], rel=0.05)
+
+
+def test_predicted_lock_grows_with_a_weaker_loop():
+    strong = settling.predicted_lock(model_parameters(), 1, 8, 0.40, -300e-12)
+    weak = settling.predicted_lock(model_parameters(), 1, 2, 0.40, -300e-12)
+    assert 40e-9 < strong < 400e-9
+    assert weak > 1.5 * strong
+
+
+def test_settling_stop_follows_the_prediction_and_is_bounded():
+    timeline = settling.Timeline()
+    tail = (settling.FINAL_CYCLES + settling.MARGIN_CYCLES) * timeline.period
+    assert settling.settling_stop(timeline, 100e-9) == pytest.approx(timeline.release + 100e-9 + tail)
+    assert settling.settling_stop(timeline, 0.0) == pytest.approx(timeline.release + tail)
+    assert settling.settling_stop(timeline, 2e-6) == pytest.approx(timeline.stop)

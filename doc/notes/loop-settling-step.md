@@ -1,0 +1,19 @@
+# Settling: steps over 4 ps stop at the detector's events
+
+The settling run keeps a 4 ps largest step, because every longer step that was tried stopped with a time step too small at a detector event, and ngspice named the pump's bias input `ibias` each time. The runs were the settling deck at tt with band 1, DAC code 36 and pump code 8, the kit cells of the reference, release and feedback paths already replaced by the bench's own two-inverter drivers.
+
+| largest step | change tried | stop |
+|---|---|---|
+| 20 ps | kit cells in the reference, release and feedback paths | 3.0 ns, the first falling reference edge |
+| 20 ps | the bench's drivers in their place | 65.06 ns, when `rst` falls |
+| 50 ps | the drivers | 0.21 ns, in the supply ramp |
+| 20 ps | 200 fF, or a 1 kΩ and 100 fF line, on the bias input | 1.03 ns and 65.06 ns |
+| 20 ps | the bias from a transistor mirror, or through 33 kΩ from the supply | 65.06 ns, 69.21 ns |
+| 20 ps | `rst` falling 300 ps after the reference edge | 65.32 ns, when `rst` falls |
+| 20 ps | the behavioural divider's count started from the release source instead of `rst` | 65.06 ns |
+| 20 ps | steps held at 4 ps from 64.8 to 66.5 ns by a paced source | 69.21 ns, the first feedback edge |
+| 10 ps | the drivers | 67.02 ns, the first falling reference edge after the release |
+| 20 ps and 10 ps | gear integration, or `rshunt` of 1 TΩ on every node | 65.04 to 69.21 ns |
+| 20 ps and 10 ps | the pump with its bias pass gate replaced by 2 kΩ and 1 pF on `vbn` | 69.21 ns and 65.05 ns |
+
+The stop follows the detector's events, whatever drives or loads the bias input, so the named node is only where Newton's iteration failed last. The cause was not found. The drivers alone did not change the cost at 4 ps (2.74 CPU seconds a simulated nanosecond over 120 ns, against 2.6 with the kit cells), because the step, not the drivers' edges, sets the number of time points. The run is shortened instead by its start and its stop rule (see the design record of the two-run form).
