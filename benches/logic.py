@@ -79,7 +79,16 @@ def cocotb_benches(folder, only=None):
             count, messages = len(wanted), [f"{module}: {type(error).__name__}: {error}"]
         failures += count
         misses += messages
+        misses += figures(folder / top / "test.log", top)
     return failures, misses
+
+
+def figures(log, top):
+    """The cases' own figure lines from a cocotb log, as notes."""
+    if not log.exists():
+        return []
+    pattern = re.compile(rf"INFO\s+cocotb\.{re.escape(top)}\s+(.*)$")
+    return [f"note: {match[1].strip()}" for line in log.read_text().splitlines() if (match := pattern.search(line))]
 
 
 def main():
@@ -101,7 +110,9 @@ def main():
         print(f"{part}: {len(found)} failed" + "".join(f"\n  {line}" for line in found))
     count, misses = cocotb_benches(folder, arguments.only)
     failures += count
-    print(f"cocotb bench: {count} failed" + "".join(f"\n  {line}" for line in misses))
+    failed = [line for line in misses if not line.startswith("note: ")]
+    notes = [line for line in misses if line.startswith("note: ")]
+    print(f"cocotb bench: {count} failed" + "".join(f"\n  {line}" for line in failed + notes))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     children = used.ru_utime + used.ru_stime
     print(f"cpu: {time.process_time() - start + children:.1f} s")
