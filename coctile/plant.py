@@ -1,9 +1,3 @@
-"""The analog side of the PLL as the control logic sees it, one reference cycle at a time.
-
-Each cycle takes the logic's outputs as they stand after a rising reference edge and returns the rising edges of
-the divided clock inside the cycle and the comparator's output. The filter, regulator and ring come from
-coctile.loopmodel.Loop; the preset buffer, its hold capacitor, the DAC tap and the divider's state are kept here."""
-
 import math
 from dataclasses import dataclass, replace
 

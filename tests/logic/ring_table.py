@@ -1,6 +1,3 @@
-"""Writes tests/cases/logic/ring-table-{tt,ss,ff}.json, the logic bench's block parameters taken from the ring
-bench's table at tt in the ring's design record, scaled to each corner's 3.0 GHz point."""
-
 import numpy as np
 
 from coctile.corners import ROOT, corner
@@ -24,6 +21,7 @@ PFD_RESET = {"tt": 54.0e-12, "ss": 73.6e-12, "ff": 41.5e-12}
 
 
 def parameters(name):
+    """The ring-table stand-in for the model's parameters at a corner, written to tests/cases/logic/."""
     chosen = corner(name)
     bands = [list(np.polyfit(LEVELS, np.array(row) * 1e9 * SCALE[name], 2)) for row in TABLE]
     return Parameters(corner=name, temp=chosen.temp, fref=250e6, bands=bands, icp_unit=2e-6, icp_mismatch=0.024,

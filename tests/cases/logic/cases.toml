@@ -1,5 +1,4 @@
-# Inputs of the logic bench's cases. Block parameters are files under tests/cases/; the ring-table files are
-# taken from the ring bench's table until the model's own parameter cases are written.
+# block parameters under tests/cases/; the ring-table files stand in until the model's own cases exist
 
 [corners]
 tt = "logic/ring-table-tt.json"
