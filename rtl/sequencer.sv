@@ -133,9 +133,6 @@ module sequencer (
     assign needed = ratio_legal && valid[requested] && stale[requested];
 
     // capture arithmetic
-    logic [8:0]  unused_quotient;
-    assign unused_quotient = quotient[15:7];
-
     logic [5:0]  captured;
     logic signed [7:0] drift_step;
     assign captured = 6'((sar_sum + 7'd1) >> 1);
@@ -160,6 +157,10 @@ module sequencer (
     logic        second;
     assign decided = window_count >= 11'(SEARCH_WINDOW) ? trial : kept;
     assign interpolated = 7'(quotient) + 7'(LOW_CODE);
+
+    // the interpolation's quotient never exceeds 38
+    logic [8:0]  unused_quotient;
+    assign unused_quotient = quotient[15:7];
     assign second = fits == 2'b10 || (fits == 2'b11 && distance1 < distance0);
 
     // events shared by the state register and the table
