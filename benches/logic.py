@@ -60,9 +60,12 @@ def names(module):
 
 
 def cocotb_benches(folder, only=None):
-    from tests.logic.runner import run
-
     misses, failures = [], 0
+    try:
+        from tests.logic.runner import run
+    except ImportError as error:
+        wanted = [name for module, _ in BENCHES for name in names(module)]
+        return len(wanted), [f"cocotb cannot run: {error}"]
     for module, top in BENCHES:
         wanted = names(module)
         if not wanted:
