@@ -75,7 +75,7 @@ For each ratio from 6 to 12 the buffer presets code 32 (mid-window) for 15 cycle
 
 For each of the two bands whose counts c13 and c51 bracket 256, the interpolated code is 13 + round((256 − c13) · 38 / (c51 − c13)). A band fits if that code lies in the aim window, codes 14 to 49, and the fitting band nearest code 32 is kept (the faster on a tie). A ratio with no fitting band is marked invalid and the next ratio is calibrated.
 
-The pump code is the loop model's crossover rule, code = round(2π · 7.5 MHz · N / (Kvco · Icp·R1 per code)), held to 1 to 31. With Kvco from the two counts (Δc over 38 LSB and 256 cycles at N · 250 MHz) and Icp·R1 from the loop-gain reading (Δg half LSBs at pump code 12), the LSB and N cancel, and the logic computes code = round(K / (Δc · Δg)) with K = 2π · 7.5 MHz · 256 · 38 · 12 · 2 / 250 MHz = 44008.4, held as 256 K = 11266159 and divided by 256 Δc Δg for the rounding. The entry (valid, band, interpolated code, pump code) is written, the loop is preset to it and released, and after lock the SAR writes the captured code into the entry. The calibration's own captures are not carried to other entries, because there the difference is interpolation error. A calibration lock that the watchdog ends marks its entry stale.
+The pump code is the loop model's crossover rule, code = round(2π · 7.5 MHz · N / (Kvco · Icp·R1 per code)), held to 1 to 31. With Kvco from the two counts (a rise of Δc edges over 38 LSB in 256 cycles at N · 250 MHz) and Icp·R1 from the loop-gain reading (Δg half LSBs at pump code 12), the LSB and N cancel, and the logic computes code = round(K / (Δc · Δg)) with K = 2π · 7.5 MHz · 256 · 38 · 12 · 2 / 250 MHz = 44008.4, held as 256 K = 11266159 and divided by 256 Δc Δg for the rounding. The entry (valid, band, interpolated code, pump code) is written, the loop is preset to it and released, and after lock the SAR writes the captured code into the entry. The calibration's own captures are not carried to other entries, because there the difference is interpolation error. A calibration lock that the watchdog ends marks its entry stale.
 
 After the last ratio the sequencer serves the ratio in CTRL.
 
@@ -85,7 +85,7 @@ A request loads the entry of CTRL.ratio. A ratio outside 6 to 12 or an invalid e
 
 ### Lock and loss of lock
 
-From each release the detector counts divided edges in back-to-back windows of the LOCKCFG length (32 cycles). The locked feedback edge sits on the rising reference edge and the counter is sampled on the falling one, so a locked loop reads the window length exactly. Lock is declared after four exact windows in a row and `locked` rises one cycle later. So `locked` is low for at least 128 cycles (512 ns) after every release. Detection is masked until then, and a watchdog ends the mask: lock not declared within 500 cycles of a release sets loss of lock, marks the entry stale and leaves the loop held in reset. While locked, the first window that is not exact sets loss of lock, drops `locked` and restarts the wait for lock with the watchdog.
+From each release the detector counts divided edges in back-to-back windows of the LOCKCFG length (32 cycles). The locked feedback edge sits on the rising reference edge and the counter is sampled on the falling one, so a locked loop reads the window length exactly. Lock is declared after four exact windows in a row and `locked` rises one cycle later, so `locked` is low for at least 128 cycles (512 ns) after every release. Detection is masked until then, and a watchdog ends the mask: lock not declared within 500 cycles of a release sets loss of lock, marks the entry stale and leaves the loop held in reset. While locked, the first window that is not exact sets loss of lock, drops `locked` and restarts the wait for lock with the watchdog.
 
 ### Drift, capture and propagation
 
@@ -121,7 +121,7 @@ The reset test (`tests/logic/reset_test.sv`, Icarus alone) holds the divided clo
 
 ## Results
 
-`python3 -m benches.logic` (`make logic-bench`) runs the Verilator lint (`--lint-only -Wall`), the reset test and both cocotb benches and prints `failures = N`, the number of lint warnings plus failed tests. Every figure below is from the RTL in Icarus with the plant around the loop model and the ring-table parameters, one run of that command.
+`python3 -m benches.logic` (`make logic-bench`) runs the Verilator lint (`--lint-only -Wall`), the reset test and both cocotb benches and prints `failures = N`, the number of lint warnings and failed tests, with one for a failed reset test. Every figure below comes from one run of that command, the RTL in Icarus with the plant around the loop model and the ring-table parameters, so they are model figures, not schematic ones.
 
 | figure | value |
 |---|---|
