@@ -471,3 +471,32 @@ async def fast_clock_at_random_phase(dut):
             misses.append(f"cycle {cycle}: counted {total}, driven {sampled}")
     assert len(driven) > case["cycles"] * 2, "the fast clock did not run"
     assert not misses, "; ".join(misses[:5])
+
+
+@cocotb.test()
+async def hop_after_drift(dut):
+    case = CASES["hop_after_drift"]
+    chosen = corner_parameters(case["corner"])
+    table = model_table(chosen)
+    bench = await begin(dut, chosen, table, case["ratio"])
+    await lock(bench, 600)
+    step = case["shift_volts"] / case["cycles"] * case["every"]
+    bench.hooks.append(lambda b: b.plant.shift(step) if b.cycle % case["every"] == 0 else None)
+    await bench.cycles(case["cycles"])
+    bench.hooks.clear()
+    await bench.cycles(130)
+    found = await bench.table()
+    assert not any(entry["stale"] for entry in found.values()), f"an entry went stale: {found}"
+    await bench.write(CTRL, ctrl(ratio=case["target"], override=True))
+    preset = await bench.until(lambda b: int(b.dut.preset.value) == 1, 60)
+    assert preset is not None
+    code = int(dut.dac.value)
+    moved = bench.plant.loop.parameters
+    level = lock_level(moved, table[case["target"]][0], case["target"] * moved.fref)
+    dut._log.info(f"hop after drift: preset code {code} (calibrated {table[case['target']][1]}), "
+                  f"level {level:.4f} V, error {(moved.tap(code) - level) * 1e3:.1f} mV")
+    assert code != table[case["target"]][1], "the hop preset from the calibrated code"
+    assert abs(moved.tap(code) - level) <= case["error_lsb"] * moved.dac_lsb, "the corrected code missed the level"
+    await lock(bench, 450)
+    assert abs(divided_rate(bench) - 1) < 1e-3
+    bench.check()

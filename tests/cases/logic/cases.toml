@@ -87,3 +87,13 @@ frequency_hz = 700e6
 jitter_ps = 200
 cycles = 1500
 seed = 7
+
+# a temperature move of 20 mV while locked at N = 12, then a hop: the preset comes from the corrected code
+[hop_after_drift]
+corner = "tt"
+ratio = 12
+target = 8
+shift_volts = 0.02
+cycles = 1600
+every = 40
+error_lsb = 3

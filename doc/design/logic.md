@@ -109,6 +109,7 @@ Block parameters come from `tests/cases/logic/ring-table-{tt,ss,ff}.json`. These
 | `dead_ring` | divided clock stopped from reset | calibration failed within 160 cycles, idle, no entry valid, loop held |
 | `every_hop` | tt, table written by software under manual override | all 42 ordered hops in one walk, each locked at its band and within 0.1% |
 | `drift_while_locked` | the band curves moved 55 mV up over 4000 cycles at N = 12 | drift set, the loop never opened, band, pump code and ratio unchanged, every other entry moved by the captured difference and stale exactly where it left codes 6 to 58 |
+| `hop_after_drift` | band curves moved 20 mV up while locked at N = 12, then a hop to N = 8 | no entry stale, the hop presets N = 8 from its corrected code (39 against 30 calibrated), 0.6 mV from the moved lock level, and locks |
 | `loss_of_lock` | divided clock forced to ±0.2, ±1 and ±3% after lock | `locked` falls and loss of lock is set within 16 windows |
 | `feedback_edge_sweep` | feedback edge fixed at −100 to +100 ps from the reference edge | one count in every cycle, lock held |
 | `watchdog` | dead pump, preset 14 codes low at N = 9 | loss of lock at the 500th cycle after the release, entry stale, loop held; a new request returns calibration needed |
@@ -125,7 +126,7 @@ The reset test (`tests/logic/reset_test.sv`, Icarus alone) holds the divided clo
 
 | figure | value |
 |---|---|
-| failures | 0 (lint 0, reset test 0, cocotb 0 of 15 tests) |
+| failures | 0 (lint 0, reset test 0, cocotb 0 of 16 tests) |
 | CPU time of the whole bench | 89 s on one core |
 | calibration from reset to lock at N = 12 | 10739 cycles at tt, 10703 at ss, 10175 at ff (43, 43 and 41 µs) |
 | dead ring to calibration failed | 67 cycles after reset |
