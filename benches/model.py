@@ -86,18 +86,16 @@ class Blocks:
             rows.append([level, up / code, down / code])
         return rows
 
-    def regulator(self, load, level, band, code):
+    def regulator(self, load, level):
         from benches import reg
         if hasattr(reg, "hreg"):
             poles = self.timed("regulator", reg.hreg, self.point, load, level)
         else:
             from benches import loop
-            self.note("benches.reg has no hreg; the regulator is measured by benches.loop.measure_regulator, a "
-                      "10 mV step with the ring running, as two coincident poles")
+            self.note("benches.reg has no hreg; the regulator's poles come from benches.loop.measure_hreg, its ac "
+                      "run with a resistive load drawing the light load at the level")
             runs = loop.Simulations(RUNS / label(self.point) / "regulator")
-            corner = self.timed("regulator", loop.measure_regulator, self.point, runs, band, level, code)
-            # two coincident real poles are 3 dB down at 0.6436 of their frequency
-            poles = [corner / 0.6436] * 2
+            poles = self.timed("regulator", loop.measure_hreg, self.point, runs, level, [load / level, 0.0])
         poles = [float(pole) for pole in poles]
         if not poles or any(not np.isfinite(pole) or pole <= 0 for pole in poles):
             raise ngspice.SimulationError(f"the regulator gave poles {poles}")
@@ -140,7 +138,7 @@ def measure(point, all_bands=False):
     bands = [None] * model.BANDS
     bands[first] = blocks.curve(first, levels)
     # the regulator's light load, the slowest band in use near 1.5 GHz, has its lowest poles
-    poles = blocks.regulator(LIGHT_LOAD_A, model.MIDDLE, first, model.GAIN_PUMP_CODE)
+    poles = blocks.regulator(LIGHT_LOAD_A, model.MIDDLE)
     parameters = model.Parameters(
         corner=point.name, temp=float(point.temp), fref=model.REFERENCE_HZ, bands=bands, icp_unit=unit,
         icp_mismatch=(middle[1] - middle[2]) / unit, r1=model.R1_NOMINAL * point.rscale,
@@ -156,7 +154,8 @@ def measure(point, all_bands=False):
     return parameters
 
 
-LIGHT_LOAD_A = 0.15e-3
+# the ring's lowest rail current over the window at any corner, from the regulator's design record
+LIGHT_LOAD_A = 0.19e-3
 
 
 def fill(parameters, band):
