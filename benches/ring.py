@@ -19,16 +19,19 @@ MIDDLE = 0.39
 CODE_WINDOW = (6, 58)
 TEMPERATURE_ENDS = (-40, 125)
 POWER_AT_GHZ = 3.0
+# pump code of the unit-current reading, and the ratio at which the code is chosen for 3.0 GHz
+PUMP_PROBE = (16,)
+PUMP_RATIO = 12
 STEPS_PER_CYCLE = 50
 # the buffer's full-supply edges into the divider last about 15 ps; at 10 ps steps they are crossed in one or two,
 # the divider's dynamic nodes overshoot the rails and the run stops with a time step too small
 LONGEST_STEP = 5e-12
-SETTLE_CYCLES = 1.5
-MEASURED_CYCLES = 4
+SETTLE_CYCLES = 1
+MEASURED_CYCLES = 3
 # the two halves of the measured stretch must agree this closely, or the rail has not settled
 SETTLED = 0.01
 # a run is sized from a guessed frequency and accepted if the measured one lies within this factor of it
-SPREAD = 1.1
+SPREAD = 1.07
 FIRST_SPREAD = 1.35
 KIT = ["BUFx12f_ASAP7_75t_R"]
 BLOCKS = ["lf", "reg", "ring", "buf", "div"]
@@ -146,73 +149,152 @@ def run(corner, band, level, guess, spread, start_guess=()):
         found = read(corner, folder, start)
         within = guess / spread <= found["f_hz"] <= guess * spread
         if found["settled"] and within and found["steps_per_cycle"] >= STEPS_PER_CYCLE * 0.999:
-            return found
+            return {**found, "repeated": attempt}
         guess, spread = found["f_hz"], SPREAD
     raise ngspice.SimulationError(f"band {band} at {level:g} V in {folder} ran at {found['f_hz'] / 1e9:.4g} GHz, "
                                   f"outside the run sized for it, twice: {found.get('problem', 'too few steps a cycle')}")
 
 
-def sweep(corner, bands, levels):
-    """{band: [run at each level, in the order of levels]}; each run sized from the runs before it."""
-    ratios = {}
-    found = {}
-    start_guess = starting_guess(corner, min(bands), max(levels))
-    for band in sorted(bands):
-        results = {}
-        for level in sorted(levels, reverse=True):
-            if level in ratios:
-                ratio, spread = ratios[level], SPREAD
-            elif ratios:
-                ratio, spread = ratios[min(ratios, key=lambda known: abs(known - level))], FIRST_SPREAD
-            else:
-                ratio, spread = 1.0, FIRST_SPREAD
-            results[level] = run(corner, band, level, typical(band, level) * ratio, spread, start_guess)
-            ratios[level] = results[level]["f_hz"] / typical(band, level)
-        found[band] = [results[level] for level in levels]
-    return found
+class Sweep:
+    """Runs at one corner and temperature, each sized from the runs before it, all from one starting guess."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.start_guess = None
+        self.found = {}
+        self.repeats = 0
+
+    def guess(self, band, level):
+        """(frequency, spread) to size a run: each band code adds the same bank capacitance, so the period is close
+        to linear in the code, and two bands run at the level give the next one to a few percent."""
+        known = sorted(other for other, at in self.found if at == level)
+        if len(known) >= 2:
+            first, second = sorted(known, key=lambda other: abs(other - band))[:2]
+            periods = [1 / self.found[other, level]["f_hz"] for other in (first, second)]
+            period = periods[0] + (periods[1] - periods[0]) * (band - first) / (second - first)
+            if period > 0:
+                return 1 / period, SPREAD
+        if known:
+            nearest = min(known, key=lambda other: abs(other - band))
+            ratio = self.found[nearest, level]["f_hz"] / typical(nearest, level)
+        else:
+            nearest = min(self.found, key=lambda key: (key[0] != band, abs(key[1] - level)), default=None)
+            ratio = 1.0 if nearest is None else self.found[nearest]["f_hz"] / typical(*nearest)
+        return typical(band, level) * ratio, FIRST_SPREAD
+
+    def run(self, bands, levels):
+        """{band: [run at each level, in the order of levels]}; a band and level already run is not run again."""
+        if self.start_guess is None:
+            self.start_guess = starting_guess(self.corner, min(bands), max(levels))
+        for band in sorted(bands):
+            for level in sorted(levels, reverse=True):
+                if (band, level) not in self.found:
+                    found = run(self.corner, band, level, *self.guess(band, level), self.start_guess)
+                    self.repeats += found.pop("repeated")
+                    self.found[band, level] = found
+        return {band: [self.found[band, level] for level in levels] for band in bands}
+
+    def found_at(self, band, levels):
+        return [self.found[band, level] for level in levels]
+
+    def table(self, levels):
+        """Every band run at all of levels."""
+        bands = {band for band, _ in self.found}
+        return {band: [self.found[band, level] for level in levels] for band in sorted(bands)
+                if all((band, level) in self.found for level in levels)}
+
+
+# one sweep for each corner and temperature in this process, so that calls band by band share the starting guess
+SWEEPS = {}
+
+
+def sweep_at(corner):
+    if corner not in SWEEPS:
+        SWEEPS[corner] = Sweep(corner)
+    return SWEEPS[corner]
 
 
 def curves(corner, bands, levels):
     """{band: [(vctrl_v, frequency_hz), ...]} at corner.temp for the given bands and levels."""
     levels = [float(level) for level in levels]
+    bands = [int(band) for band in bands]
     if not levels or len(set(levels)) != len(levels):
         raise ValueError(f"levels {levels} must be distinct and at least one")
-    table = sweep(corner, bands, levels)
+    if not bands or not set(bands) <= set(BANDS):
+        raise ValueError(f"bands {bands} must be codes 0 to {BANDS[-1]}")
+    table = sweep_at(corner).run(bands, levels)
     return {band: [(level, entry["f_hz"]) for level, entry in zip(levels, table[band])] for band in table}
 
 
 def samples(table):
-    """[(vctrl, frequency in GHz)] of every band in code order, for ringmeasure."""
-    return [(np.array(LEVELS), np.array([entry["f_hz"] / 1e9 for entry in table[band]])) for band in BANDS]
+    """[(vctrl, frequency in GHz)] of every band in code order, None for a band not run, for ringmeasure."""
+    return [(np.array(LEVELS), np.array([entry["f_hz"] / 1e9 for entry in table[band]])) if band in table else None
+            for band in BANDS]
 
 
-def figures(corner, own, other, other_temp):
+def complete(sweep, needed):
+    """Run needed bands at every level, then any band that the choice of a band for a target still leaves open."""
+    while needed - set(sweep.table(LEVELS)):
+        sweep.run(needed - set(sweep.table(LEVELS)), LEVELS)
+        for target in TARGETS_GHZ:
+            needed |= ringmeasure.needed_bands(samples(sweep.table(LEVELS)), target, MIDDLE)
+    return sweep.table(LEVELS)
+
+
+def neighbourhood(bands):
+    return {near for band in bands for near in (band - 1, band, band + 1) if near in BANDS}
+
+
+def own_end(corner):
+    """Every band at the window ends, for range and overlap, and the middle level where the aim rule needs it:
+    the bands that a line through the window ends puts nearest mid-window for a target, and their neighbours."""
+    sweep = sweep_at(corner)
+    ends = (LEVELS[0], LEVELS[-1])
+    sweep.run(BANDS, ends)
+    lines = [(np.array(ends), np.array([entry["f_hz"] / 1e9 for entry in sweep.found_at(band, ends)])) for band in BANDS]
+    nearest = set()
+    for target in TARGETS_GHZ:
+        chosen = ringmeasure.choose_band(lines, target, MIDDLE)
+        if chosen is not None:
+            nearest.add(chosen[0])
+    complete(sweep, neighbourhood(nearest))
+    return sweep
+
+
+def other_end(corner, chosen):
+    """The runs at the opposite temperature end that the aim rule needs: the bands chosen at this end and their
+    neighbours, then any band that the choice at that end still leaves open."""
+    return complete(sweep_at(corner), neighbourhood(chosen))
+
+
+def figures(corner, own_sweep, other, other_temp):
+    ends = (LEVELS[0], LEVELS[-1])
+    spans = [tuple(entry["f_hz"] / 1e9 for entry in own_sweep.found_at(band, ends)) for band in BANDS]
+    own = own_sweep.table(LEVELS)
     cold, hot = (own, other) if corner.temp < other_temp else (other, own)
     own_curves, other_curves = samples(own), samples(other)
-    found = ringmeasure.tuning_figures(own_curves, TARGETS_GHZ, AIM)
     window = code_window()
     lines = {
-        "f_min_ghz": found["f_min"],
-        "f_max_ghz": found["f_max"],
-        "overlap_min_pct": found["overlap_pct"],
+        "f_min_ghz": min(low for low, _ in spans),
+        "f_max_ghz": max(high for _, high in spans),
+        "overlap_min_pct": measure.overlap_pct(spans),
         "aim_margin_mv": ringmeasure.temperature_margin_mv(samples(cold), samples(hot), TARGETS_GHZ, AIM, window, MIDDLE),
         "aim_margin_cold_chosen_mv": ringmeasure.carried_margin_mv(samples(cold), samples(hot), TARGETS_GHZ, AIM,
                                                                    window, MIDDLE),
         "aim_margin_hot_chosen_mv": ringmeasure.carried_margin_mv(samples(hot), samples(cold), TARGETS_GHZ, AIM,
                                                                   window, MIDDLE),
-        "aim_window_margin_mv": found["aim_margin_mv"],
         "other_temp_c": other_temp,
     }
     for band in BANDS:
-        for level, entry in zip(LEVELS, own[band]):
-            lines[f"band{band}_f{round(level * 1e3):03d}mv_ghz"] = entry["f_hz"] / 1e9
-        for level, entry in zip(LEVELS, other[band]):
+        for level in LEVELS:
+            if (band, level) in own_sweep.found:
+                lines[f"band{band}_f{round(level * 1e3):03d}mv_ghz"] = own_sweep.found[band, level]["f_hz"] / 1e9
+        for level, entry in zip(LEVELS, other.get(band, ())):
             lines[f"band{band}_f{round(level * 1e3):03d}mv_other_ghz"] = entry["f_hz"] / 1e9
-    entries = [entry for band in BANDS for entry in own[band]]
+    entries = list(own_sweep.found.values())
     lines["duty_min_pct"] = min(entry["duty_pct"] for entry in entries)
     lines["duty_max_pct"] = max(entry["duty_pct"] for entry in entries)
-    lines["vreg_error_max_mv"] = max(abs(entry["vreg"] - level) * 1e3
-                                     for band in BANDS for entry, level in zip(own[band], LEVELS))
+    lines["vreg_error_max_mv"] = max(abs(entry["vreg"] - level) * 1e3 for (_, level), entry in own_sweep.found.items())
 
     # gain and power at 3.0 GHz in the band chosen at this end, and that band's gain at the other end
     chosen = ringmeasure.choose_band(own_curves, POWER_AT_GHZ, MIDDLE)
@@ -234,17 +316,53 @@ def figures(corner, own, other, other_temp):
     for name in ("ring_mw", "buffer_mw", "divider_mw"):
         power = np.polyfit(LEVELS, [entry[name] for entry in own[band]], 2)
         lines[f"{name.split('_')[0]}_power_at_3ghz_mw"] = float(np.polyval(power, level))
+    if "other" in gains:
+        lines.update(pump_gain(corner, other_temp, level, carried, gains["own"], gains["other"]))
     return lines
 
 
-def plot(corner, table, path):
+def chosen_bands(table):
+    curves = samples(table)
+    found = (ringmeasure.choose_band(curves, target, MIDDLE) for target in TARGETS_GHZ)
+    return {chosen[0] for chosen in found if chosen is not None}
+
+
+def pump_gain(corner, other_temp, level, carried, gain, carried_gain):
+    """Icp Kvco at both ends with the pump code chosen at this end for the bandwidth target at N = 12."""
+    from benches import cp
+    from coctile import loopmodel
+
+    if not hasattr(cp, "pump_currents"):
+        print("# benches.cp has no pump_currents yet, so Icp Kvco is not printed", file=sys.stderr)
+        return {}
+    ends = {"own": (corner, level, gain), "other": (corner.at(temp=other_temp), carried, carried_gain)}
+    currents = {}
+    for end, (point, at, _) in ends.items():
+        found = cp.pump_currents(point, list(PUMP_PROBE), at)
+        currents[end] = {code: (up + down) / 2 for code, (up, down) in found.items()}
+    unit = currents["own"][PUMP_PROBE[-1]] / PUMP_PROBE[-1]
+    code = loopmodel.pump_code(gain * 1e9, unit * loopmodel.R1_NOMINAL * corner.rscale, PUMP_RATIO)
+    for end, (point, at, _) in ends.items():
+        if code not in currents[end]:
+            found = cp.pump_currents(point, [code], at)
+            currents[end][code] = sum(found[code]) / 2
+    products = {end: currents[end][code] * ends[end][2] * 1e6 for end in ends}
+    cold, hot = (products["own"], products["other"]) if corner.temp < other_temp else (products["other"], products["own"])
+    return {"pump_code_at_3ghz": code, "icp_at_3ghz_ua": currents["own"][code] * 1e6,
+            "icp_at_3ghz_other_ua": currents["other"][code] * 1e6,
+            "icp_kvco_cold_ua_ghz_per_v": cold, "icp_kvco_hot_ua_ghz_per_v": hot, "icp_kvco_cold_to_hot": cold / hot}
+
+
+def plot(corner, sweep, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=110)
     levels = np.linspace(LEVELS[0], LEVELS[-1], 57)
-    for band, (vctrl, freq) in enumerate(samples(table)):
+    for band in BANDS:
+        vctrl = np.array([level for level in LEVELS if (band, level) in sweep.found])
+        freq = np.array([sweep.found[band, level]["f_hz"] / 1e9 for level in vctrl])
         coefficients, _ = ringmeasure.fit(vctrl, freq)
         line, = axes.plot(levels, np.polyval(coefficients, levels), linewidth=1, label=f"band {band}")
         axes.plot(vctrl, freq, linestyle="none", marker="o", markersize=3, color=line.get_color())
@@ -255,8 +373,8 @@ def plot(corner, table, path):
         axes.axhline(target, color="0.75", linewidth=0.5, zorder=0)
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("clkout frequency (GHz)")
-    axes.set_title(f"ring tuning, {corner.name} {corner.vdd:g} V {corner.temp:g} C (schematic, quadratic through "
-                   f"the runs)", fontsize=8)
+    axes.set_title(f"ring tuning, {corner.name} {corner.vdd:g} V {corner.temp:g} C (schematic; lines through the runs, "
+                   f"dotted at DAC codes 6 and 58)", fontsize=7)
     axes.legend(fontsize=6, ncol=3)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -274,11 +392,14 @@ def main():
     corner = find_corner(arguments.corner, arguments.temp)
     other_temp = opposite(corner.temp)
     print(f"# {corner.name} {corner.vdd:g} V {corner.temp:g} C and {other_temp:g} C, schematic")
-    own = sweep(corner, BANDS, LEVELS)
-    other = sweep(corner.at(temp=other_temp), BANDS, LEVELS)
+    own = own_end(corner)
+    other = other_end(corner.at(temp=other_temp), chosen_bands(own.table(LEVELS)))
+    complete(own, chosen_bands(other))
     lines = figures(corner, own, other, other_temp)
     spent = os.times()
     lines["ngspice_cpu_minutes"] = (spent.children_user + spent.children_system) / 60
+    lines["runs"] = sum(len(sweep.found) for sweep in SWEEPS.values())
+    lines["repeated_runs"] = sum(sweep.repeats for sweep in SWEEPS.values())
     for name, value in lines.items():
         print(f"{name} = {value:.6g}")
     if arguments.plot:

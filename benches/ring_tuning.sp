@@ -44,12 +44,14 @@ Ctile tile 0 20f
 
 * divider at N = 12 held in reset, as in the loop-gain calibration, with every clocked gate on clkdiv; counting,
 * its dynamic nodes stop trap integration at steps above 4 ps, and the clock load is the same
+* the static pins sit on the divider's own supply, since a pin held high at the operating point while the divider
+* is unpowered leaks into it through the gates and no solution is found at ss -40 C
 Xdivider clkdiv reset ratio0 ratio1 ratio2 ratio3 fb vdd_divider 0 div
-Rreset reset vdd 1k
+Rreset reset vdd_divider 1k
 Rratio0 ratio0 0 1k
 Rratio1 ratio1 0 1k
-Rratio2 ratio2 vdd 1k
-Rratio3 ratio3 vdd 1k
+Rratio2 ratio2 vdd_divider 1k
+Rratio3 ratio3 vdd_divider 1k
 * fb goes to the detector's edge cell, about a 2-fin gate and its wire
 Cfb fb 0 {1f*cscale}
 

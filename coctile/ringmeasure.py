@@ -84,8 +84,8 @@ def duty_cycle(time, signal, level, start=0.0):
 
 def steady_frequency(time, signal, level, start, tolerance, least=7):
     """Frequency from the rising crossings after start; raises if its two halves differ by more than tolerance."""
-    if least < 5:
-        raise ValueError(f"{least} rising crossings cannot show two halves of at least two cycles each")
+    if least < 4:
+        raise ValueError(f"{least} rising crossings cannot show two halves of a cycle or more each")
     edges = measure.crossings(time, signal, level, rising=True)
     edges = edges[edges >= start]
     if len(edges) < least:
@@ -139,13 +139,32 @@ def gain_at(vctrl, freq, level):
 
 
 def choose_band(curves, target, middle):
-    """(band, level) of the band whose fitted level for target lies nearest middle, or None if none reaches it."""
+    """(band, level) of the band whose fitted level for target lies nearest middle, or None if none reaches it.
+
+    A band left out (None) may be skipped only where the bands either side of it show that it cannot be nearest,
+    because every band is slower than the one before it; otherwise this raises."""
+    reached = [None if curve is None else level_at(*curve, target) for curve in curves]
     best = None
-    for band, (vctrl, freq) in enumerate(curves):
-        level = level_at(vctrl, freq, target)
+    for band, level in enumerate(reached):
         if level is not None and (best is None or abs(level - middle) < abs(best[1] - middle)):
             best = (band, level)
+    needed = needed_bands(curves, target, middle, best)
+    if needed:
+        raise ValueError(f"bands {sorted(needed)} are needed to choose the band for {target}")
     return best
+
+
+def needed_bands(curves, target, middle, best=None):
+    """Bands left out (None) that could still be nearest middle for target."""
+    if best is None:
+        reached = [None if curve is None else level_at(*curve, target) for curve in curves]
+        found = [(abs(level - middle), band, level) for band, level in enumerate(reached) if level is not None]
+        best = min(found)[1:] if found else None
+    if best is None:
+        return {band for band, curve in enumerate(curves) if curve is None}
+    band = best[0]
+    return {neighbour for neighbour in (band - 1, band + 1)
+            if 0 <= neighbour < len(curves) and curves[neighbour] is None}
 
 
 def carried_margin_mv(chooser, checker, targets, aim, window, middle):
@@ -162,6 +181,8 @@ def carried_margin_mv(chooser, checker, targets, aim, window, middle):
         if chosen is None:
             return -math.inf
         band, level = chosen
+        if checker[band] is None:
+            raise ValueError(f"band {band}, chosen for {target}, was not run at the other end")
         carried = level_at(*checker[band], target)
         if carried is None:
             return -math.inf

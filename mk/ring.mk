@@ -1,7 +1,6 @@
 .PHONY: ring-bench tuning-plot test-ring
 
 ring-bench:
-	$(PYTHON) -m benches.ring --corner tt
 	$(PYTHON) -m benches.ring --corner tt --temp -40
 	$(PYTHON) -m benches.ring --corner tt --temp 125
 	$(PYTHON) -m benches.ring --corner ss --temp -40

@@ -1,3 +1,7 @@
-# Ring bench: time step too small above 5 ps
+# Ring bench: time step and run length
 
-The ring bench first set its largest time step to 1/50 of a cycle at a generous frequency ceiling, which is about 11 ps for the slowest band at 0.32 V. Those runs aborted in the transient with "Timestep too small", naming the bias node `vbn` of the regulator, while the same deck ran to its end at 2 ps and 5 ps and failed again at 7 ps. The exact cause was not isolated. The failure follows the step size alone, and the node it names carries only the ideal 10 µA source, the diode and the regulator's bias switches, so it has almost no capacitance. The bench now caps the step at 4 ps and takes 1/50 of the ceiling's cycle only where that is shorter, and it checks after every run that the measured frequency stays under the ceiling, so that every cycle keeps at least 50 steps.
+The ring bench first capped its largest time step at 4 ps, because runs at 5 to 7 ps stopped with a time step too small, naming the regulator's bias node `vbn`. Since the regulator feeds `vbn` to its tail through a 20 kΩ and 0.5 pF low-pass, that bench, still with its copy of the divider's clock gates, ran to its end at 10.7 ps (tt, band 7, 0.32 V). The bench's bias diode now also carries the 1 pF of decoupling that the pump puts on `vbn`. With the divider on `clkdiv` the step is held at 5 ps by the divider's own edges (see the note on the divider as the buffer's load). Where a ring cycle is shorter than 250 ps, the step is 1/50 of the cycle of a clock 10% above the one the run expects.
+
+Each run started from an operating point found by gmin stepping, about 600 Newton iterations, which cost as much as 150 time steps. The first run at each corner and temperature now writes its operating point with the ring kicked, and every later run starts from those voltages as `.nodeset` lines, which brings the operating point to about 5 iterations.
+
+A run measured ten cycles from 4 ns, sized for the slowest corner at a fifth of a loose frequency ceiling, so most runs were two to five times longer than they needed. Started from its operating point with one stage kicked, the ring holds its frequency within 0.15% from its second cycle (tt, band 0, 0.39 V; VREG moves by 0.1 mV), so each run now measures four cycles from one and a half. Its length comes from a guess of its frequency: the typical curve, scaled by what the run of the band before it found at the same level. A run whose clock lies more than 10% from its guess, or whose two halves differ by more than 1%, is repeated once, sized from what it found, and fails if it misses again.
