@@ -12,8 +12,8 @@ ring impulse sensitivity by charge kicks, stage 2 outputs and the rail
 .param settle=5n
 .param spacing=4
 .param count=32
-.param count_n=16
-.param count_double=8
+.param count_n=32
+.param count_pairs=8
 .param kick_rail=30m
 .param spacing_rail=10
 .param count_rail=6
@@ -30,12 +30,12 @@ ring impulse sensitivity by charge kicks, stage 2 outputs and the rail
 .param bit2={floor(band/4)}
 .param pitch_p={(spacing + 1/count)*period}
 .param pitch_n={(spacing + 1/count_n)*period}
-.param pitch_double={(spacing + 1/count_double)*period}
+.param pitch_pairs={(2*spacing + 1/count_pairs)*period}
 .param pitch_rail={(spacing_rail + 1/count_rail)*period}
 .param start_p={settle}
 .param start_n={start_p + count*pitch_p}
-.param start_double={start_n + count_n*pitch_n}
-.param start_rail={start_double + count_double*pitch_double}
+.param start_pairs={start_n + count_n*pitch_n}
+.param start_rail={start_pairs + count_pairs*pitch_pairs}
 .param start_step={start_rail + count_rail*pitch_rail}
 .param stop={start_step + step_settle + step_measure}
 
@@ -86,10 +86,12 @@ Cload2_charge clkdiv_charge2 0 1f
 Cload2_foot clkdiv_foot2 0 1f
 Cload2_tail clkdiv_tail2 0 1f
 
-* kick sweeps, one after another: p2, n2, p2 at twice the charge, then the rail
+* kick sweeps, one after another: p2, n2, pairs on p2 of one kick and, spacing cycles later at nearly
+* the same phase, a kick of twice the charge, then the rail
 Ikick_p 0 xring.p2 pulse(0 {kick} {start_p} {kick_rise} {kick_rise} {kick_width} {pitch_p} {count})
 Ikick_n 0 xring.n2 pulse(0 {kick} {start_n} {kick_rise} {kick_rise} {kick_width} {pitch_n} {count_n})
-Ikick_double 0 xring.p2 pulse(0 {2*kick} {start_double} {kick_rise} {kick_rise} {kick_width} {pitch_double} {count_double})
+Ikick_single 0 xring.p2 pulse(0 {kick} {start_pairs} {kick_rise} {kick_rise} {kick_width} {pitch_pairs} {count_pairs})
+Ikick_double 0 xring.p2 pulse(0 {2*kick} {start_pairs + spacing*period} {kick_rise} {kick_rise} {kick_width} {pitch_pairs} {count_pairs})
 Ikick_rail 0 vreg pulse(0 {kick_rail} {start_rail} {kick_rise} {kick_rise} {kick_width} {pitch_rail} {count_rail})
 
 * start from the ring's mid level with one stage kicked; the initial conditions hold only for the operating point
@@ -99,9 +101,9 @@ Ikick_rail 0 vreg pulse(0 {kick_rail} {start_rail} {kick_rise} {kick_rise} {kick
 .tran 1.65p {stop} 0 1.65p
 
 .control
-save v(outp) v(outn) v(xring.p1) v(xring.n1) v(xring.p2) v(xring.n2) v(xring.p3) v(xring.n3) v(vreg) v(xbuf.amp_p) @n.xreg.npass[ids] @n.xreg.nbleed[ids] @ikick_p[current] @ikick_n[current] @ikick_double[current] @ikick_rail[current] v(control_source)
+save v(outp) v(outn) v(xring.p1) v(xring.n1) v(xring.p2) v(xring.n2) v(xring.p3) v(xring.n3) v(vreg) v(xbuf.amp_p) @n.xreg.npass[ids] @n.xreg.nbleed[ids] @ikick_p[current] @ikick_n[current] @ikick_single[current] @ikick_double[current] @ikick_rail[current] v(control_source)
 run
-wrdata isf.txt v(outp) v(outn) v(xring.p1) v(xring.n1) v(xring.p2) v(xring.n2) v(xring.p3) v(xring.n3) v(vreg) v(xbuf.amp_p) @n.xreg.npass[ids] @n.xreg.nbleed[ids] @ikick_p[current] @ikick_n[current] @ikick_double[current] @ikick_rail[current] v(control_source)
+wrdata isf.txt v(outp) v(outn) v(xring.p1) v(xring.n1) v(xring.p2) v(xring.n2) v(xring.p3) v(xring.n3) v(vreg) v(xbuf.amp_p) @n.xreg.npass[ids] @n.xreg.nbleed[ids] @ikick_p[current] @ikick_n[current] @ikick_single[current] @ikick_double[current] @ikick_rail[current] v(control_source)
 echo coctile_run_complete
 .endc
 .end

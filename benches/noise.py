@@ -20,12 +20,18 @@ PHASES = 16
 # a run further than this from 3.0 GHz no longer stands for the locked ring
 CARRIER_TOLERANCE = 0.1
 
-# lock point at 3.0 GHz: band and level from the ring bench, pump code from the loop bench, reset pulse from
-# the pfd bench and static offset from the settling run, each at the corner's own temperature
+# lock point at 3.0 GHz by corner and temperature: band, level and Kvco from the ring bench; the pump code from the
+# loop bench at tt and ss at their own temperatures, elsewhere from the pump rule for 7.5 MHz with that Kvco; the
+# reset pulse from the pfd bench at the corner's own temperature; the static offset from the settling run
+# (none is recorded at ff or away from the corners' own temperatures, so it is left out there)
 OPERATING = {
-    "ss": {"band": 0, "level": 0.392, "period": 333.65e-12, "code": 9, "reset": 73.6e-12, "offset": 14.6e-12},
-    "tt": {"band": 1, "level": 0.399, "period": 333.33e-12, "code": 8, "reset": 54.0e-12, "offset": 5.3e-12},
-    "ff": {"band": 2, "level": 0.385, "period": 333.33e-12, "code": 8, "reset": 41.5e-12, "offset": 0.0},
+    ("ss", 125): {"band": 0, "level": 0.392, "period": 333.65e-12, "code": 9, "reset": 73.6e-12, "offset": 14.6e-12},
+    ("ss", -40): {"band": 0, "level": 0.366, "period": 333.33e-12, "code": 5, "reset": 73.6e-12, "offset": 0.0},
+    ("tt", 25): {"band": 1, "level": 0.399, "period": 333.33e-12, "code": 8, "reset": 54.0e-12, "offset": 5.3e-12},
+    ("tt", -40): {"band": 1, "level": 0.386, "period": 333.33e-12, "code": 6, "reset": 54.0e-12, "offset": 0.0},
+    ("tt", 125): {"band": 0, "level": 0.364, "period": 333.33e-12, "code": 11, "reset": 54.0e-12, "offset": 0.0},
+    ("ff", -40): {"band": 2, "level": 0.385, "period": 333.33e-12, "code": 8, "reset": 41.5e-12, "offset": 0.0},
+    ("ff", 125): {"band": 1, "level": 0.382, "period": 333.33e-12, "code": 14, "reset": 41.5e-12, "offset": 0.0},
 }
 
 # the SoC's reference clock, a stated input: -140 dBc/Hz at 10 kHz falling at 10 dB a decade to a -155 dBc/Hz floor
@@ -33,16 +39,13 @@ REFERENCE_CORNER_DBC = -140.0
 REFERENCE_FLOOR_DBC = -155.0
 
 ISF_SIGNALS = ("outp", "outn", "p1", "n1", "p2", "n2", "p3", "n3", "vreg", "amp_p", "pass", "bleed",
-               "kick_p", "kick_n", "kick_double", "kick_rail", "control")
+               "kick_p", "kick_n", "kick_single", "kick_double", "kick_rail", "control")
 NODE_SIGNALS = {"p1": "p1", "n1": "n1", "p2": "p2", "n2": "n2", "p3": "p3", "n3": "n3", "p4": "outp", "n4": "outn"}
 DEVICES = {"main_n": "nmain_n2", "main_p": "nmain_p2", "latch_n": "nlatch_n2", "latch_p": "nlatch_p2"}
 NODE_KICKS = {"p": "kick_p", "n": "kick_n"}
 AFFECTED, CLEAN = 2, 2
 RAIL_AFFECTED, RAIL_CLEAN = 8, 2
-# kick pulses are 1 ps rise, 1 ps top and 1 ps fall; the node is read at the end of the pulse
-KICK_LENGTH = 3e-12
 DIVIDER_STAGES = 3
-LINEARITY_SHARE = 0.5
 
 
 def deck(path, corner, blocks, kit=(), parameters=None):
@@ -68,9 +71,10 @@ def children_cpu():
 
 
 def operating(corner):
-    if corner.name not in OPERATING:
-        raise ngspice.SimulationError(f"no lock point is recorded for corner {corner.name}")
-    return OPERATING[corner.name]
+    key = (corner.name, round(corner.temp))
+    if key not in OPERATING:
+        raise ngspice.SimulationError(f"no lock point is recorded for corner {corner.name} at {corner.temp:g} C")
+    return OPERATING[key]
 
 
 # impulse run
@@ -104,14 +108,6 @@ def pulses(time, current):
         charges.append(np.trapezoid(current[first:last + 1], time[first:last + 1]))
     # a source from ground into the node reports its pulse as positive, and its charge raises the node
     return np.array(starts), np.array(charges)
-
-
-def node_capacitance(time, wave, starts, charges, period):
-    """Node capacitance from the jump a kick leaves, against the same point one period earlier."""
-    jumps = np.interp(starts + KICK_LENGTH, time, wave) - np.interp(starts + KICK_LENGTH - period, time, wave)
-    if np.any(jumps * charges <= 0):
-        raise ngspice.SimulationError("a kick moved its node against its charge")
-    return float(np.median(charges / jumps))
 
 
 def rail_gain(time, vreg, edges, starts):
@@ -164,7 +160,8 @@ def impulse(columns):
     if len(edges) < 20:
         raise ngspice.SimulationError(f"the ring gave {len(edges)} edges in the impulse run")
 
-    kicks = {name: pulses(time, columns[name]) for name in ("kick_p", "kick_n", "kick_double", "kick_rail")}
+    kicks = {name: pulses(time, columns[name]) for name in ("kick_p", "kick_n", "kick_single", "kick_double",
+                                                             "kick_rail")}
     first = kicks["kick_p"][0][0]
     steady = edges[edges < first]
     if len(steady) < 4:
@@ -179,25 +176,23 @@ def impulse(columns):
         sensitivity = noise.phase_shift(shifts, period) / charges
         node = "p2" if kind == "p" else "n2"
         cycle = (time >= steady[-2]) & (time <= steady[-1])
-        swing = float(np.ptp(columns[node][cycle]))
-        capacitance = node_capacitance(time, columns[node], starts, charges, period)
         results[f"isf_{kind}"] = {"phase": phases.tolist(), "sensitivity": sensitivity.tolist(),
-                                  "charge": float(np.mean(charges)), "capacitance": capacitance, "swing": swing,
-                                  "qmax": capacitance * swing}
+                                  "charge": float(np.mean(charges)), "swing": float(np.ptp(columns[node][cycle]))}
 
-    # twice the charge at the same phases of node p2
-    starts, charges = kicks["kick_double"]
-    phases, shifts = noise.kick_shifts(edges, starts, AFFECTED, CLEAN)
+    # pairs on node p2: one kick, then twice the charge at nearly the same phase
+    singles, doubles = kicks["kick_single"], kicks["kick_double"]
+    if len(singles[0]) != len(doubles[0]) or np.any(doubles[0] <= singles[0]):
+        raise ngspice.SimulationError("the linearity kicks do not come in pairs")
+    order = np.argsort(np.concatenate([singles[0], doubles[0]]))
+    phases, shifts = noise.kick_shifts(edges, np.concatenate([singles[0], doubles[0]])[order], AFFECTED, CLEAN)
+    phases, shifts = phases[np.argsort(order)], noise.phase_shift(shifts[np.argsort(order)], period)
+    count = len(singles[0])
+    pairs = list(zip(phases[:count], shifts[:count], phases[count:], shifts[count:]))
     single = results["isf_p"]
-    grid, curve = noise.resample(single["phase"], np.array(single["sensitivity"]) * single["charge"])
-    expected = np.interp(phases % 1.0, grid, curve, period=1.0)
-    doubled = noise.phase_shift(shifts, period)
-    strong = np.abs(expected) >= LINEARITY_SHARE * np.max(np.abs(curve))
-    if not np.any(strong):
-        raise ngspice.SimulationError("no doubled kick fell where the ISF is strong")
-    ratios = doubled[strong] / expected[strong]
-    results["linearity"] = {"ratios": ratios.tolist(), "mean": float(np.mean(ratios)),
-                            "charge_ratio": float(np.mean(charges) / single["charge"])}
+    curve = noise.resample(single["phase"], np.array(single["sensitivity"]) * np.mean(singles[1]))
+    charge_ratio = float(np.mean(doubles[1]) / np.mean(singles[1]))
+    ratios = noise.linearity(pairs, curve) / charge_ratio
+    results["linearity"] = {"ratios": ratios.tolist(), "mean": float(np.mean(ratios)), "charge_ratio": charge_ratio}
 
     # rail: gain per kick and from the control step
     rail_phases, gains = rail_gain(time, columns["vreg"], edges, kicks["kick_rail"][0])
@@ -223,14 +218,16 @@ def impulse(columns):
 # noise runs
 
 def ring_noise(corner, point, bias, folder):
-    """Current densities of the devices on nodes p2 and n2 at each phase of the cycle."""
-    found = {}
+    """Current densities of the devices on nodes p2 and n2 at each phase of the cycle, and the nodes' capacitance."""
+    found, capacitance = {}, {"p2": [], "n2": []}
     for index in range(PHASES):
         parameters = {"band": point["band"], "rail": bias["rail"]}
         parameters.update({node: bias[node][index] for node in NODE_SIGNALS})
         log = ngspice.run(deck(BENCHES / "noise_ring.sp", corner, ["ring"], (), parameters), folder, f"phase{index:02d}")
         found[index] = noise.device_spectra(log, ("p2", "n2"), [f"{device}{side}" for device in DEVICES.values()
                                                                 for side in "pn"])
+        for node, value in noise.node_capacitances(log, ("p2", "n2")).items():
+            capacitance[node].append(value)
     table = {}
     for side, node in (("p", "p2"), ("n", "n2")):
         for kind, device in DEVICES.items():
@@ -241,7 +238,7 @@ def ring_noise(corner, point, bias, folder):
                 coefficient.append(float(flicker[0] * frequency[0]))
                 exponent.append(float(-np.polyfit(np.log10(frequency), np.log10(np.maximum(flicker, 1e-300)), 1)[0]))
             table[f"{side}:{kind}"] = {"white": white, "flicker": coefficient, "exponent": float(np.median(exponent))}
-    return table
+    return table, capacitance
 
 
 def regulator_noise(corner, point, rail, folder):
@@ -288,7 +285,12 @@ def measure(corner):
         raise ngspice.SimulationError(f"the ring ran at {results['frequency'] / 1e9:.3f} GHz, not near 3.0 GHz, "
                                       f"at band {point['band']} and {point['level']} V")
     results["isf_cpu_s"] = children_cpu() - spent
-    results["devices"] = ring_noise(corner, point, results["bias"], folder / "ring")
+    results["devices"], capacitance = ring_noise(corner, point, results["bias"], folder / "ring")
+    for kind, node in (("p", "p2"), ("n", "n2")):
+        entry = results[f"isf_{kind}"]
+        entry["capacitance"] = float(np.mean(capacitance[node]))
+        entry["capacitance_range"] = [min(capacitance[node]), max(capacitance[node])]
+        entry["qmax"] = entry["capacitance"] * entry["swing"]
     results["regulator"] = regulator_noise(corner, point, results["rail"], folder / "regulator")
     results["pump"] = pump_noise(corner, point, folder / "pump")
     results["buffer"] = buffer_noise(corner, point, wave, folder / "buffer")
@@ -307,6 +309,8 @@ def figures(results):
         lines[f"isf_{kind}_dc"] = noise.dc(isf)
         lines[f"isf_{kind}_peak"] = float(np.max(np.abs(isf)))
         lines[f"node_{kind}_capacitance_ff"] = node["capacitance"] * 1e15
+        lines[f"node_{kind}_capacitance_min_ff"] = node["capacitance_range"][0] * 1e15
+        lines[f"node_{kind}_capacitance_max_ff"] = node["capacitance_range"][1] * 1e15
         lines[f"node_{kind}_qmax_fc"] = node["qmax"] * 1e15
         lines[f"kick_{kind}_charge_ac"] = node["charge"] * 1e18
         for device, entry in results["devices"].items():
@@ -319,13 +323,43 @@ def figures(results):
             effective_flicker = noise.effective(isf, flicker)[0]
             lines[f"isf_eff_{name}_rms"] = noise.rms(effective_white)
             lines[f"isf_eff_{name}_dc"] = noise.dc(effective_flicker)
-    lines["kick_linearity_ratio"] = results["linearity"]["mean"] / results["linearity"]["charge_ratio"]
-    lines["kick_linearity_worst_pct"] = 100 * max(abs(r / results["linearity"]["charge_ratio"] - 1)
-                                                  for r in results["linearity"]["ratios"])
+    lines["kick_doubled_charge_ratio"] = results["linearity"]["charge_ratio"]
+    lines["kick_phase_ratio"] = results["linearity"]["mean"] * results["linearity"]["charge_ratio"]
+    lines["kick_linearity_ratio"] = results["linearity"]["mean"]
+    lines["kick_linearity_worst_pct"] = 100 * max(abs(ratio - 1) for ratio in results["linearity"]["ratios"])
     lines["rail_gain_ghz_per_v"] = results["rail"]["gain"] / 1e9
     lines["rail_kick_gain_mean_ghz_per_v"] = float(np.mean(results["rail"]["kick_gain"])) / 1e9
     lines["rail_kick_gain_spread_pct"] = 100 * float(np.ptp(results["rail"]["kick_gain"]) / np.mean(results["rail"]["kick_gain"]))
     return lines
+
+
+def plot(results, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(2, 1, figsize=(5.5, 5.0), dpi=100, sharex=True)
+    for kind, colour in (("p", "C0"), ("n", "C1")):
+        node = results[f"isf_{kind}"]
+        order = np.argsort(node["phase"])
+        isf = np.array(node["sensitivity"])[order] * node["qmax"]
+        axes[0].plot(np.array(node["phase"])[order], isf, marker="o", markersize=3, color=colour,
+                     label=f"node {kind}2")
+        for device, style in (("main_n", "-"), ("main_p", "--")):
+            entry = results["devices"][f"{kind}:{device}"]
+            axes[1].plot(results["bias"]["phase"], noise.modulation(entry["white"]), style, color=colour,
+                         label=f"{kind}2 {device.replace('_', ' ')}")
+    axes[0].set_ylabel("ISF")
+    axes[0].axhline(0, color="0.6", linewidth=0.5)
+    axes[0].legend(fontsize=7)
+    axes[1].set_ylabel("NMF, white")
+    axes[1].set_xlabel("phase from the rising edge of outp (cycles)")
+    axes[1].legend(fontsize=7, ncol=2)
+    axes[0].set_title(f"ring at {results['frequency'] / 1e9:.3f} GHz, {results['corner']} {results['temp']:g} C "
+                      "(schematic, impulse and .noise runs)", fontsize=8)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
 
 
 def main():
@@ -333,6 +367,7 @@ def main():
     parser.add_argument("--corner")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--json", help="write the results to this file")
+    parser.add_argument("--plot", help="write the ISF and NMF to this PNG")
     arguments = parser.parse_args()
     corner = find_corner(arguments.corner, arguments.temp)
     print(f"# {corner.name} {corner.vdd:g} V {corner.temp:g} C, schematic; phase noise and jitter are estimates")
@@ -340,7 +375,9 @@ def main():
     for name, value in figures(results).items():
         print(f"{name} = {value:.6g}")
     if arguments.json:
-        Path(arguments.json).write_text(json.dumps(results, indent=1))
+        Path(arguments.json).write_text(json.dumps(results, indent=1, default=float))
+    if arguments.plot:
+        plot(results, arguments.plot)
     return 0
 
 

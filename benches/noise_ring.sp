@@ -42,6 +42,16 @@ Hsense_n2 sense_n2 0 Vhold_n2 1
 
 .control
 op
+* node capacitance at this phase: the held node's ac current with every other node held, as a kick sees it
+alter vrail acmag = 0
+foreach node p2 n2
+  alter vhold_$node acmag = 1
+  ac lin 1 10g 10g
+  let capacitance = abs(imag(i(vhold_$node))) / (2 * pi * 10e9)
+  echo "node_capacitance $node = $&capacitance"
+  alter vhold_$node acmag = 0
+end
+alter vrail acmag = 1
 * onoise is in A/sqrt(Hz) through the unit transresistance; a device's total and its flicker part are printed
 foreach node p2 n2
   noise v(sense_$node) vrail dec 2 1k 10g 1

@@ -313,3 +313,47 @@ def sources(results):
     found["divider"] = Source("divider", frequency.tolist(), np.full_like(frequency, divider).tolist(),
                               "divider stages at the PFD input, each bounded by the buffer's input stage")
     return found
+
+
+def linearity(pairs, curve, share=0.5):
+    """Ratios of the phase shift of a kick of twice the charge to that of the single kick before it.
+
+    pairs holds (single phase, single shift, double phase, double shift) in cycles and radians, and curve the
+    (grid, shift) of the single-kick sweep, whose slope moves each single shift onto its double's phase.
+    Only pairs where the curve reaches share of its peak count."""
+    grid, values = curve
+    grid, values = _array(grid, "grid", 3), _array(values, "curve", 3)
+    peak = np.max(np.abs(values))
+    ratios = []
+    for single_phase, single, double_phase, double in pairs:
+        moved = single + (np.interp(double_phase % 1.0, grid, values, period=1.0)
+                          - np.interp(single_phase % 1.0, grid, values, period=1.0))
+        if abs(moved) >= share * peak:
+            ratios.append(double / moved)
+    if not ratios:
+        raise ValueError("no kick pair fell where the ISF reaches half its peak")
+    return np.array(ratios)
+
+
+CAPACITANCE_LINE = re.compile(rf"^node_capacitance (\w+) = ({NUMBER})\s*$")
+
+
+def node_capacitances(log, nodes):
+    """{node: farads} from the 'node_capacitance' lines of a ring noise run; every node must be printed once."""
+    found = {}
+    for line in log.splitlines():
+        text = line.strip()
+        if not text.startswith("node_capacitance"):
+            continue
+        match = CAPACITANCE_LINE.match(text)
+        if not match:
+            raise ValueError(f"a node_capacitance line could not be read: {text!r}")
+        if match[1] in found:
+            raise ValueError(f"node {match[1]} has two capacitances")
+        found[match[1]] = float(match[2])
+    for node in nodes:
+        if node not in found:
+            raise ValueError(f"the run printed no capacitance of node {node}")
+        if not found[node] > 0:
+            raise ValueError(f"node {node} has a capacitance of {found[node]}")
+    return {node: found[node] for node in nodes}

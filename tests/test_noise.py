@@ -203,3 +203,30 @@ def test_noise_output_missing_a_device_fails():
 def test_garbled_device_line_fails():
     with pytest.raises(ValueError, match="could not be read"):
         noise.device_spectra("device_noise p2 nmain_n2p 1000 =\n", ("p2",), ["nmain_n2p"])
+
+
+# linearity
+
+def sine_curve():
+    grid = np.arange(noise.GRID) / noise.GRID
+    return grid, 0.01 * np.sin(2 * math.pi * grid)
+
+
+def test_linearity_of_pairs_that_double():
+    grid, values = sine_curve()
+    pairs = [(0.24, 0.01 * math.sin(2 * math.pi * 0.24), 0.25, 0.02), (0.74, -0.01 * math.sin(2 * math.pi * 0.26), 0.75, -0.02)]
+    assert noise.linearity(pairs, (grid, values)) == pytest.approx([2.0, 2.0], rel=0.01)
+
+
+def test_linearity_moves_the_single_shift_onto_the_double_phase():
+    grid, values = sine_curve()
+    # the single kick sits where the curve is 0.0095 and its double where it is 0.01
+    pairs = [(0.2, 0.01 * math.sin(2 * math.pi * 0.2), 0.25, 0.02)]
+    assert noise.linearity(pairs, (grid, values))[0] == pytest.approx(2.0, rel=0.005)
+
+
+def test_linearity_skips_weak_pairs_and_refuses_none():
+    grid, values = sine_curve()
+    pairs = [(0.49, 0.0006, 0.5, 0.0)]
+    with pytest.raises(ValueError, match="half its peak"):
+        noise.linearity(pairs, (grid, values))
