@@ -36,6 +36,7 @@ FIRST_SPREAD = 1.35
 KIT = ["BUFx12f_ASAP7_75t_R"]
 BLOCKS = ["lf", "reg", "ring", "buf", "div"]
 RUNS = ngspice.runs("ring")
+POINT = "curves"
 SIGNALS = ("clkout", "vreg", "pass", "buffer", "divider")
 POWERUP = 0.2e-9
 
@@ -98,9 +99,14 @@ def deck(corner, band, level, guess, spread, start_guess=(), prepare=False):
     return compose(corner, parameters, start_guess), start
 
 
+def folder_of(corner, name):
+    """A run's folder; a point run by hand keeps its own, since its two ends are the other point's two ends."""
+    return RUNS / POINT / corner.name / f"{corner.temp:g}C" / name
+
+
 def starting_guess(corner, band, level):
     """.nodeset lines from the kicked operating point of one run, which spare the later runs the gmin stepping."""
-    folder = RUNS / corner.name / f"{corner.temp:g}C" / "start"
+    folder = folder_of(corner, "start")
     ngspice.run(deck(corner, band, level, typical(band, level), FIRST_SPREAD, prepare=True)[0], folder, "ring")
     lines = []
     for line in (folder / "start.txt").read_text().splitlines():
@@ -142,7 +148,7 @@ def read(corner, folder, start):
 
 def run(corner, band, level, guess, spread, start_guess=()):
     """One band at one level; a run whose clock fell outside its guess is repeated once, sized from what it found."""
-    folder = RUNS / corner.name / f"{corner.temp:g}C" / f"band{band}_{round(level * 1e3):03d}mv"
+    folder = folder_of(corner, f"band{band}_{round(level * 1e3):03d}mv")
     for attempt in range(2):
         text, start = deck(corner, band, level, guess, spread, start_guess)
         ngspice.run(text, folder, "ring")
@@ -391,6 +397,8 @@ def main():
     arguments = parser.parse_args()
     corner = find_corner(arguments.corner, arguments.temp)
     other_temp = opposite(corner.temp)
+    global POINT
+    POINT = f"{corner.name}_{corner.temp:g}C"
     print(f"# {corner.name} {corner.vdd:g} V {corner.temp:g} C and {other_temp:g} C, schematic")
     own = own_end(corner)
     other = other_end(corner.at(temp=other_temp), chosen_bands(own.table(LEVELS)))

@@ -1,6 +1,6 @@
 # Ring bench: time step and run length
 
-The ring bench first capped its largest time step at 4 ps, because runs at 5 to 7 ps stopped with a time step too small, naming the regulator's bias node `vbn`. Since the regulator feeds `vbn` to its tail through a 20 kΩ and 0.5 pF low-pass, that bench, still with its copy of the divider's clock gates, ran to its end at 10.7 ps (tt, band 7, 0.32 V). The bench's bias diode now also carries the 1 pF of decoupling that the pump puts on `vbn`. With the divider on `clkdiv` the step is held at 5 ps by the divider's own edges (see the note on the divider as the buffer's load). Where a ring cycle is shorter than 250 ps, the step is 1/50 of the cycle of a clock 10% above the one the run expects.
+The ring bench first capped its largest time step at 4 ps, because runs at 5 to 7 ps stopped with a time step too small, naming the regulator's bias node `vbn`. Since the regulator feeds `vbn` to its tail through a 20 kΩ and 0.5 pF low-pass, that bench, still with its copy of the divider's clock gates, ran to its end at 10.7 ps (tt, band 7, 0.32 V). The bench's bias diode now also carries the pump's 2 kΩ bias line and 0.25 pF of decoupling on `vbn`. With the divider on `clkdiv` the step is held at 5 ps by the divider's own edges (see the note on the divider as the buffer's load). Where a ring cycle is shorter than 250 ps, the step is 1/50 of the cycle of a clock 10% above the one the run expects.
 
 Each run started from an operating point found by gmin stepping, about 600 Newton iterations, which cost as much as 150 time steps. The first run at each corner and temperature now writes its operating point with the ring kicked, and every later run starts from those voltages as `.nodeset` lines, which brings the operating point to about 5 iterations.
 
