@@ -126,8 +126,10 @@ def opposite(temp):
     return hot if temp == cold else cold
 
 
-def measure(point, all_bands=False):
-    """Parameters of the point from its own block runs, with the band curves that the calibration visits."""
+def measure(point, all_bands=False, borrowed=None):
+    """Parameters of the point from its own block runs, with the band curves that the calibration visits. The
+    other end's parameters serve only its calibration and the temperature move, where no release happens, so
+    they borrow the release delay and reset pulse of borrowed instead of running the divider and the PFD."""
     blocks = Blocks(point)
     zero, lsb = blocks.taps()
     levels = [zero + code * lsb for code in LEVEL_CODES]
@@ -143,8 +145,9 @@ def measure(point, all_bands=False):
         corner=point.name, temp=float(point.temp), fref=model.REFERENCE_HZ, bands=bands, icp_unit=unit,
         icp_mismatch=(middle[1] - middle[2]) / unit, r1=model.R1_NOMINAL * point.rscale,
         c1=model.C1_NOMINAL * point.cscale, c2=model.C2_NOMINAL * point.cscale, hreg_poles_hz=poles,
-        dac_zero=zero, dac_lsb=lsb, comparator_offset=0.0, release_delay=blocks.release(12),
-        pfd_reset=blocks.reset_pulse(), pump_curve=rows)
+        dac_zero=zero, dac_lsb=lsb, comparator_offset=0.0,
+        release_delay=blocks.release(12) if borrowed is None else borrowed.release_delay,
+        pfd_reset=blocks.reset_pulse() if borrowed is None else borrowed.pfd_reset, pump_curve=rows)
     parameters.blocks = blocks
     parameters.levels = levels
     for band in range(model.BANDS) if all_bands else ():
@@ -513,7 +516,7 @@ def main(argv=None):
             print_cpu(here, None, started)
             return 0
         away = opposite(float(point.temp))
-        other = measure(point.at(temp=away)) if away is not None else None
+        other = measure(point.at(temp=away), borrowed=here) if away is not None else None
         if other is not None:
             other.to_json(folder / "parameters_other.json")
     print(f"# model {here.corner} {here.temp:g} C" + (f", other end {other.temp:g} C" if other else ""), flush=True)
