@@ -191,8 +191,9 @@ def impulse(columns):
     single = results["isf_p"]
     curve = noise.resample(single["phase"], np.array(single["sensitivity"]) * np.mean(singles[1]))
     charge_ratio = float(np.mean(doubles[1]) / np.mean(singles[1]))
-    ratios = noise.linearity(pairs, curve) / charge_ratio
-    results["linearity"] = {"ratios": ratios.tolist(), "mean": float(np.mean(ratios)), "charge_ratio": charge_ratio}
+    fitted, ratios = noise.linearity(pairs, curve)
+    results["linearity"] = {"ratios": (ratios / charge_ratio).tolist(), "mean": fitted / charge_ratio,
+                            "charge_ratio": charge_ratio}
 
     # rail: gain per kick and from the control step
     rail_phases, gains = rail_gain(time, columns["vreg"], edges, kicks["kick_rail"][0])
@@ -274,6 +275,13 @@ def buffer_noise(corner, point, wave, folder):
 
 def measure(corner):
     """Impulse sensitivity and device noise of the 3.0 GHz lock point at the corner, as plain numbers."""
+    try:
+        return measured(corner)
+    except ValueError as problem:
+        raise ngspice.SimulationError(f"the noise runs at {corner.name} {corner.temp:g} C: {problem}") from None
+
+
+def measured(corner):
     point = operating(corner)
     folder = RUNS / corner.name / f"{corner.temp:g}C"
     spent = children_cpu()

@@ -315,24 +315,25 @@ def sources(results):
     return found
 
 
-def linearity(pairs, curve, share=0.5):
-    """Ratios of the phase shift of a kick of twice the charge to that of the single kick before it.
+def linearity(pairs, curve, share=0.25):
+    """Least-squares ratio of the phase shift of a kick of twice the charge to that of the single kick before
+    it, and the ratio of each pair where the ISF reaches share of its peak.
 
     pairs holds (single phase, single shift, double phase, double shift) in cycles and radians, and curve the
-    (grid, shift) of the single-kick sweep, whose slope moves each single shift onto its double's phase.
-    Only pairs where the curve reaches share of its peak count."""
+    (grid, shift) of the single-kick sweep, whose slope moves each single shift onto its double's phase."""
     grid, values = curve
     grid, values = _array(grid, "grid", 3), _array(values, "curve", 3)
     peak = np.max(np.abs(values))
-    ratios = []
+    moved, doubled = [], []
     for single_phase, single, double_phase, double in pairs:
-        moved = single + (np.interp(double_phase % 1.0, grid, values, period=1.0)
-                          - np.interp(single_phase % 1.0, grid, values, period=1.0))
-        if abs(moved) >= share * peak:
-            ratios.append(double / moved)
-    if not ratios:
-        raise ValueError("no kick pair fell where the ISF reaches half its peak")
-    return np.array(ratios)
+        moved.append(single + np.interp(double_phase % 1.0, grid, values, period=1.0)
+                     - np.interp(single_phase % 1.0, grid, values, period=1.0))
+        doubled.append(double)
+    moved, doubled = np.array(moved), np.array(doubled)
+    strong = np.abs(moved) >= share * peak
+    if not np.any(strong):
+        raise ValueError(f"no kick pair fell where the ISF reaches {share:.0%} of its peak")
+    return float(np.sum(doubled * moved) / np.sum(moved ** 2)), doubled[strong] / moved[strong]
 
 
 CAPACITANCE_LINE = re.compile(rf"^node_capacitance (\w+) = ({NUMBER})\s*$")

@@ -215,7 +215,9 @@ def sine_curve():
 def test_linearity_of_pairs_that_double():
     grid, values = sine_curve()
     pairs = [(0.24, 0.01 * math.sin(2 * math.pi * 0.24), 0.25, 0.02), (0.74, -0.01 * math.sin(2 * math.pi * 0.26), 0.75, -0.02)]
-    assert noise.linearity(pairs, (grid, values)) == pytest.approx([2.0, 2.0], rel=0.01)
+    fitted, ratios = noise.linearity(pairs, (grid, values))
+    assert fitted == pytest.approx(2.0, rel=0.01)
+    assert ratios == pytest.approx([2.0, 2.0], rel=0.01)
 
 
 def test_linearity_moves_the_single_shift_onto_the_double_phase():
@@ -225,8 +227,17 @@ def test_linearity_moves_the_single_shift_onto_the_double_phase():
     assert noise.linearity(pairs, (grid, values))[0] == pytest.approx(2.0, rel=0.005)
 
 
+def test_linearity_weighs_strong_pairs_above_weak_ones():
+    grid, values = sine_curve()
+    # a weak pair that did not double barely moves the fitted ratio
+    pairs = [(0.25, 0.01, 0.25, 0.02), (0.02, 0.01 * math.sin(2 * math.pi * 0.02), 0.02, 0.0)]
+    fitted, ratios = noise.linearity(pairs, (grid, values))
+    assert fitted == pytest.approx(2.0, rel=0.02)
+    assert list(ratios) == pytest.approx([2.0])
+
+
 def test_linearity_skips_weak_pairs_and_refuses_none():
     grid, values = sine_curve()
     pairs = [(0.49, 0.0006, 0.5, 0.0)]
-    with pytest.raises(ValueError, match="half its peak"):
+    with pytest.raises(ValueError, match="of its peak"):
         noise.linearity(pairs, (grid, values))
