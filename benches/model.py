@@ -92,10 +92,14 @@ class Blocks:
             poles = self.timed("regulator", reg.hreg, self.point, load, level)
         else:
             from benches import loop
-            self.note("benches.reg has no hreg; the regulator's poles come from benches.loop.measure_hreg, its ac "
-                      "run with a resistive load drawing the light load at the level")
+            self.note("benches.reg has no hreg; the regulator's response comes from the loop bench's ac deck with a "
+                      "resistive load drawing the light load at the level, as the real pole of its phase up to "
+                      f"{PHASE_FIT_HZ / 1e6:g} MHz")
             runs = loop.Simulations(RUNS / label(self.point) / "regulator")
-            poles = self.timed("regulator", loop.measure_hreg, self.point, runs, level, [load / level, 0.0])
+            self.timed("regulator", runs.run, loop.regulator_ac_deck(self.point, level, [load / level, 0.0]),
+                       "regulator_ac")
+            columns = ngspice.read_columns(runs.folder / "regulator_ac.txt", ["real", "imag"])
+            poles = phase_pole(columns["time"], columns["real"] + 1j * columns["imag"])
         poles = [float(pole) for pole in poles]
         if not poles or any(not np.isfinite(pole) or pole <= 0 for pole in poles):
             raise ngspice.SimulationError(f"the regulator gave poles {poles}")
@@ -113,6 +117,33 @@ class Blocks:
         columns = ngspice.read_columns(folder / "waves.txt", pfd.OUTPUTS)
         found = pfd.measure(columns, cycles, self.point.vdd)
         return (found["reset_pulse_up_ps"] + found["reset_pulse_dn_ps"]) / 2 * 1e-12
+
+
+def phase_pole(frequency, response, top=None):
+    """The real pole whose phase follows the response's up to top, in Hz. The rail capacitor's series resistor
+    puts a zero near the regulator's pole, which no set of poles alone follows in magnitude, while the loop's
+    margin needs only the phase well below the pole."""
+    from scipy.optimize import minimize_scalar
+    top = PHASE_FIT_HZ if top is None else top
+    frequency, response = np.asarray(frequency, dtype=float), np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency and response must be one-dimensional, of one length and rising")
+    inside = frequency <= top
+    if inside.sum() < 5 or not np.all(np.isfinite(response[inside])):
+        raise ValueError(f"the response has too few finite points below {top / 1e6:g} MHz")
+    if not 0.9 < abs(response[0]) < 1.1:
+        raise ValueError(f"the response starts at {abs(response[0]):.3f}, not near unity gain")
+    lag = -np.unwrap(np.angle(response[inside]))
+    if lag[-1] <= 0:
+        raise ValueError("the response has no phase lag")
+    f = frequency[inside]
+    fit = minimize_scalar(lambda x: float(np.sum((np.arctan(f / 10**x) - lag) ** 2)), bounds=(6, 12),
+                          method="bounded", options={"xatol": 1e-6})
+    pole = 10 ** fit.x
+    worst = float(np.max(np.abs(np.arctan(f / pole) - lag)))
+    if worst > np.radians(1.0):
+        raise ValueError(f"one real pole misses the phase by {np.degrees(worst):.2f} deg below {top / 1e6:g} MHz")
+    return [pole]
 
 
 def label(point):
@@ -159,6 +190,8 @@ def measure(point, all_bands=False, borrowed=None):
 
 # the ring's lowest rail current over the window at any corner, from the regulator's design record
 LIGHT_LOAD_A = 0.19e-3
+# the regulator's phase is fitted up to about seven times the loop's bandwidth
+PHASE_FIT_HZ = 50e6
 
 
 def fill(parameters, band):

@@ -378,3 +378,17 @@ def test_parameters_between_two_ends():
     assert middle.temp == pytest.approx(42.5)
     assert middle.icp_unit == pytest.approx(2.0e-6)
     assert bench.between(cold, hot, 0.0) == cold
+
+
+def test_phase_pole_of_a_known_response():
+    from benches import model as bench
+    f = np.logspace(5, 9, 200)
+    s = 2j * np.pi * f
+    assert bench.phase_pole(f, 1 / (1 + s / (2 * np.pi * 300e6)))[0] == pytest.approx(300e6, rel=1e-3)
+    # a pole at 80 MHz with a zero at 160 MHz lags like a lone pole at 160 MHz well below them
+    doublet = (1 + s / (2 * np.pi * 160e6)) / (1 + s / (2 * np.pi * 80e6))
+    assert bench.phase_pole(f, doublet, top=5e6)[0] == pytest.approx(160e6, rel=0.02)
+    with pytest.raises(ValueError):
+        bench.phase_pole(f, 2 / (1 + s / (2 * np.pi * 300e6)))
+    with pytest.raises(ValueError):
+        bench.phase_pole(f[::-1], 1 / (1 + s / (2 * np.pi * 300e6)))
