@@ -190,8 +190,8 @@ def measure(point, all_bands=False, borrowed=None):
 
 # the ring's lowest rail current over the window at any corner, from the regulator's design record
 LIGHT_LOAD_A = 0.19e-3
-# the regulator's phase is fitted up to about seven times the loop's bandwidth
-PHASE_FIT_HZ = 50e6
+# the regulator's phase is fitted up to about twice the highest bandwidth the loop may have
+PHASE_FIT_HZ = 25e6
 
 
 def fill(parameters, band):
