@@ -6,7 +6,8 @@ import numpy as np
 
 from coctile import cpmeasure
 from coctile.corners import ROOT, corner
-from coctile.ngspice import header, kit_cells, netlist, read_columns, run, values
+from benches.dac import compose
+from coctile.ngspice import SimulationError, header, kit_cells, netlist, read_columns, run, runs, values
 
 WINDOW = [0.32, 0.35, 0.39, 0.43, 0.46]
 MIDDLE = 0.39
@@ -23,7 +24,10 @@ PHASE_ERROR = 500e-12
 CYCLES = 24
 SETTLED = 12
 EDGE = 15e-12
-IBIAS_WIRE = "2f"
+IBIAS_SOURCE = ("Ibias vdd ibias 10u\n"
+                "Rbias_source vdd ibias 10meg\n"
+                "Cibias ibias 0 {100f*cscale}\n")
+CURRENT_DECK = ROOT / "benches" / "cp_current.sp"
 ENABLE = 1e-9
 STARTUP_CURRENT = 0.01
 STARTUP_DUMP = 5e-3
@@ -31,6 +35,14 @@ INVERTER = "INVx2_ASAP7_75t_R"
 DRIVER = "INVx4_ASAP7_75t_R"
 C1 = 44e-12
 C2 = 1.1e-12
+TEMPERATURE_ENDS = (-40, 125)
+GAIN_AT = 3.0e9
+GAIN_RATIO = 12
+GAIN_LEVELS = (0.32, 0.39, 0.46)
+UNIT_CODE = 16
+# the band that reaches 3.0 GHz nearest mid-window at either temperature end, from the ring bench's table
+BANDS_AT_3GHZ = {"tt": (0, 1), "ss": (0,), "ff": (1, 2)}
+GAIN_TOLERANCE_PCT = 10.0
 
 
 def code_pins(code, high, low):
@@ -83,9 +95,8 @@ def window_deck(chosen, code, direction):
     deck = (f"* cp window bench, corner {chosen.name}, code {code}, {direction} held on\n"
             + header(chosen) + netlist(["cp"]) + kit_cells([INVERTER]) + static_drive(chosen, WINDOW[0])
             + "Vsupply vdd 0 {vdd}\n"
-            "Ibias vdd ibias 10u\n"
-            f"Cibias ibias 0 {IBIAS_WIRE}\n"
-            f"Vhold vctrl 0 PWL({pwl})\n"
+            + IBIAS_SOURCE
+            + f"Vhold vctrl 0 PWL({pwl})\n"
             f"Xcp {up} {upb} {dn} {dnb} vctrl ibias {code_pins(code, high, low)} enable vbn vdd 0 cp\n"
             + vbn_load("")
             # trap integration rings from one step to the next on the held source's current
@@ -130,7 +141,7 @@ def window_case(chosen, folder, code, direction):
 
 def window(chosen, folder, codes):
     cases = [(code, direction) for code in codes for direction in ("up", "dn")]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=1) as pool:
         results = list(pool.map(lambda case: window_case(chosen, folder, *case), cases))
     current = {}
     offset = {}
@@ -208,9 +219,8 @@ def pulse_deck(chosen, tag, up_width):
             + pulse_source("dn", "dn", dn_edges, stop, invert=True)
             + pulse_source("dnb", "dnb", dn_edges, stop, invert=False)
             + "Vsupply vdd 0 {vdd}\n"
-            "Ibias vdd ibias 10u\n"
-            f"Cibias ibias 0 {IBIAS_WIRE}\n"
-            f"Xcp up upb dn dnb vctrl ibias {code_pins(CODE_IN_USE, 'logic_high', 'logic_low')} enable vbn vdd 0 cp\n"
+            + IBIAS_SOURCE
+            + f"Xcp up upb dn dnb vctrl ibias {code_pins(CODE_IN_USE, 'logic_high', 'logic_low')} enable vbn vdd 0 cp\n"
             "Xlf vctrl vc1 0 lf\n"
             + vbn_load("")
             + f".ic v(vctrl)={MIDDLE} v(vc1)={MIDDLE}\n"
@@ -255,7 +265,7 @@ def pulse_case(chosen, folder, tag, up_width):
 
 def pulse(chosen, folder):
     cases = [("locked", RESET_PULSE), ("error", RESET_PULSE + PHASE_ERROR)]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=1) as pool:
         results = list(pool.map(lambda case: pulse_case(chosen, folder, *case), cases))
     for (tag, _), found in zip(cases, results):
         for name, value in found.items():
@@ -268,9 +278,8 @@ def standby(chosen, folder):
     deck = (f"* cp standby bench, corner {chosen.name}\n"
             + header(chosen) + netlist(["cp"]) + kit_cells([INVERTER]) + static_drive(chosen, MIDDLE)
             + "Vsupply vdd 0 {vdd}\n"
-            "Ibias vdd ibias 10u\n"
-            f"Cibias ibias 0 {IBIAS_WIRE}\n"
-            f"Vhold vctrl 0 {MIDDLE}\n"
+            + IBIAS_SOURCE
+            + f"Vhold vctrl 0 {MIDDLE}\n"
             f"Xcp {low} {high} {low} {high} vctrl ibias {code_pins(CODE_IN_USE, high, low)} {low} vbn vdd 0 cp\n"
             + vbn_load("")
             + ".options method=gear\n"
@@ -293,19 +302,126 @@ def standby(chosen, folder):
         print(f"{name} = {found[name]:.4f}")
 
 
+def pump_currents(corner, codes, level):
+    """{code: (up_a, down_a)} with the output held at level, from an operating point at corner.temp."""
+    found = {}
+    for code in codes:
+        if not 1 <= int(code) <= 31 or int(code) != code:
+            raise ValueError(f"pump code {code} is not a whole number from 1 to 31")
+        parameters = {"level": f"{level:.6g}", **{f"c{bit}": (int(code) >> bit) & 1 for bit in range(5)}}
+        folder = runs("cp") / "currents" / f"{corner.name}_{corner.temp:g}C" / f"code{int(code)}_{round(level * 1e3)}mv"
+        printed = values(run(compose(CURRENT_DECK, corner, ["cp"], (), parameters), folder, "current"))
+        if not {"icp_up", "icp_dn"} <= set(printed):
+            raise SimulationError(f"the pump current run printed no current; see {folder}")
+        up, down = printed["icp_up"], printed["icp_dn"]
+        if not (up > 0 and down > 0):
+            raise SimulationError(f"pump code {code} at {level} V gives UP {up} A and DN {down} A; see {folder}")
+        found[int(code)] = (up, down)
+    return found
+
+
+def currents(name, codes):
+    """Held UP and DN currents over the window at both temperature ends, from operating points: the unit current at
+    mid-window, and the worst deviation from mid-window and UP/DN mismatch over the codes and levels."""
+    for temp in TEMPERATURE_ENDS:
+        point = corner(name).at(temp=temp)
+        tag = "cold" if temp == TEMPERATURE_ENDS[0] else "hot"
+        found = {level: pump_currents(point, codes, level) for level in WINDOW}
+        deviation = {}
+        mismatch = {}
+        for code in codes:
+            for index, direction in enumerate(("up", "dn")):
+                reference = found[MIDDLE][code][index]
+                for level in WINDOW:
+                    deviation[code, direction, level] = cpmeasure.deviation_pct(found[level][code][index], reference)
+            for level in WINDOW:
+                up, down = found[level][code]
+                mismatch[code, level] = cpmeasure.mismatch_pct(up, -down)
+        print(f"# {name} {temp:g} C, operating points")
+        for code in codes:
+            up, down = found[MIDDLE][code]
+            print(f"icp_up_ua_code{code}_{tag} = {up * 1e6:.4f}")
+            print(f"icp_dn_ua_code{code}_{tag} = {down * 1e6:.4f}")
+        unit = sum(found[MIDDLE][codes[-1]]) / 2 / codes[-1]
+        print(f"unit_ua_{tag} = {unit * 1e6:.4f}")
+        key, value = cpmeasure.worst(deviation)
+        print(f"# worst deviation at code {key[0]}, {key[1]}, vctrl {key[2]} V")
+        print(f"deviation_pct_{tag} = {value:.3f}")
+        key, value = cpmeasure.worst(mismatch)
+        print(f"# worst mismatch at code {key[0]}, vctrl {key[1]} V")
+        print(f"mismatch_pct_{tag} = {value:.3f}")
+
+
+def gain(name, bands=None):
+    """Icp and Kvco at 3.0 GHz at both temperature ends, in each band, with the pump code chosen for the bandwidth
+    target at N = 12 at either end; prints the products and how far the hot one lies from the cold one."""
+    from benches import ring
+    from coctile import loopmodel
+
+    bands = tuple(bands or BANDS_AT_3GHZ[name])
+    points = {temp: corner(name).at(temp=temp) for temp in TEMPERATURE_ENDS}
+    curves = {temp: ring.curves(points[temp], list(bands), list(GAIN_LEVELS)) for temp in TEMPERATURE_ENDS}
+    changes = {}
+    for band in bands:
+        found = {}
+        for temp in TEMPERATURE_ENDS:
+            try:
+                level, kvco = cpmeasure.gain_at(curves[temp][band], GAIN_AT)
+            except cpmeasure.MeasurementError as problem:
+                print(f"# {name} band {band} at {temp:g} C: {problem}")
+                break
+            (unit_up, unit_dn), = pump_currents(points[temp], [UNIT_CODE], level).values()
+            found[temp] = (level, kvco, (unit_up + unit_dn) / 2 / UNIT_CODE)
+            print(f"# {name} {temp:g} C band {band}: 3.0 GHz at {level:.4f} V, Kvco {kvco / 1e9:.2f} GHz/V, "
+                  f"unit {found[temp][2] * 1e6:.3f} uA")
+        if len(found) < len(TEMPERATURE_ENDS):
+            continue
+        codes = []
+        for chosen in TEMPERATURE_ENDS:
+            level, kvco, unit = found[chosen]
+            code = loopmodel.pump_code(kvco, unit * loopmodel.R1_NOMINAL * points[chosen].rscale, GAIN_RATIO)
+            print(f"pump_code_band{band}_{'cold' if chosen == TEMPERATURE_ENDS[0] else 'hot'} = {code}")
+            if code in codes:
+                continue
+            codes.append(code)
+            product = {}
+            for temp in TEMPERATURE_ENDS:
+                (up, down), = pump_currents(points[temp], [code], found[temp][0]).values()
+                icp = (up + down) / 2
+                product[temp] = icp * found[temp][1]
+                tag = f"band{band}_code{code}_{'cold' if temp == TEMPERATURE_ENDS[0] else 'hot'}"
+                print(f"icp_ua_{tag} = {icp * 1e6:.3f}")
+                print(f"kvco_ghz_per_v_{tag} = {found[temp][1] / 1e9:.3f}")
+                print(f"icp_kvco_ua_ghz_per_v_{tag} = {icp * found[temp][1] * 1e6 / 1e9:.2f}")
+            change = cpmeasure.ratio_pct(product[TEMPERATURE_ENDS[0]], product[TEMPERATURE_ENDS[1]])
+            print(f"icp_kvco_hot_to_cold_band{band}_code{code} = {1 + change / 100:.4f}")
+            changes[band, code] = change
+    if not changes:
+        raise SimulationError(f"no band of {bands} reaches 3.0 GHz inside the window at both ends at {name}")
+    (band, code), worst = cpmeasure.worst(changes)
+    print(f"# largest change in band {band} at code {code}")
+    print(f"icp_kvco_change_pct = {worst:.2f}")
+    return worst
+
+
 def main():
     parser = argparse.ArgumentParser(description="charge pump benches")
     parser.add_argument("--corner", action="append", help="corner name, may repeat; default tt")
+    parser.add_argument("--temp", type=float, default=None, help="temperature of the window, pulse and standby runs")
     parser.add_argument("--window", action="store_true", help="held-vctrl currents over the control window")
     parser.add_argument("--pulse", action="store_true", help="locked reset pulses and a phase error on the real filter")
     parser.add_argument("--standby", action="store_true", help="en low: supply power, vbn and VCTRL leakage")
+    parser.add_argument("--gain", action="store_true", help="Icp Kvco at 3.0 GHz at both temperature ends")
+    parser.add_argument("--currents", action="store_true", help="held currents over the window at both ends")
+    parser.add_argument("--bands", type=int, nargs="+", default=None, help="bands of the gain run")
     parser.add_argument("--codes", type=int, nargs="+", default=CODES, help="pump codes of the window run")
     arguments = parser.parse_args()
-    if not (arguments.window or arguments.pulse or arguments.standby):
-        parser.error("choose at least one of --window, --pulse, --standby")
+    if not (arguments.window or arguments.pulse or arguments.standby or arguments.gain
+            or arguments.currents):
+        parser.error("choose at least one of --window, --pulse, --standby, --gain, --currents")
     for name in arguments.corner or ["tt"]:
-        chosen = corner(name)
-        base = ROOT / "build" / "runs" / "cp" / name
+        chosen = corner(name, arguments.temp)
+        base = runs("cp") / f"{name}_{chosen.temp:g}C"
         print(f"# corner {chosen.name}, {chosen.vdd} V, {chosen.temp} C, schematic")
         if arguments.window:
             window(chosen, base / "window", arguments.codes)
@@ -313,6 +429,10 @@ def main():
             pulse(chosen, base / "pulse")
         if arguments.standby:
             standby(chosen, base / "standby")
+        if arguments.currents:
+            currents(chosen.name, arguments.codes)
+        if arguments.gain:
+            gain(chosen.name, arguments.bands)
         sys.stdout.flush()
 
 

@@ -22,6 +22,11 @@ RUNS = ROOT / "build" / "runs" / "reg"
 WORKERS = 2
 LONGEST_STEP = 2e-12
 WAKE_AT, WAKE_END, WAKE_TOLERANCE = 5e-9, 150e-9, 1e-3
+AC_DECK = ROOT / "benches" / "reg_ac.sp"
+# the ring's current rises about as the cube of vreg (0.19 to 0.56 mA from 0.32 to 0.46 V at ss 125 C)
+HREG_EXPONENT = 3
+# the rail capacitor's series resistor adds a zero past the 3 dB point, so two real poles fit only above it
+HREG_FLOOR = 0.7
 
 
 def kit_cells_of(blocks):
@@ -342,6 +347,26 @@ def review(corner):
         print_points(corner, f"ring in band {band} for {target / 1e9:g} GHz ({name})", name, table, headroom=True)
 
 
+def hreg(corner, load_current_a, level):
+    """Poles in Hz (lower first) of VREG/VCTRL, fitted as two real poles to an ac run at corner.temp with the rail
+    capacitor and a ring stand-in that draws load_current_a at level."""
+    from benches.dac import compose
+
+    if not load_current_a > 0 or not 0.2 < level < 0.6:
+        raise ValueError(f"a load of {load_current_a} A at {level} V is outside what the regulator serves")
+    folder = ngspice.runs("reg") / "hreg" / f"{corner.name}_{corner.temp:g}C_{load_current_a * 1e6:.0f}ua_{level * 1e3:.0f}mv"
+    parameters = {"level": f"{level:.6g}", "load": f"{load_current_a:.6g}"}
+    log = ngspice.run(compose(AC_DECK, corner, ["reg"], (), parameters), folder, "hreg")
+    dc = ngspice.values(log).get("vreg_dc")
+    if dc is None or abs(dc - level) > 0.02:
+        raise ngspice.SimulationError(f"the regulator's operating point puts vreg at {dc} V for {level} V; see {folder}")
+    record = ngspice.read_columns(folder / "regulator_ac.txt", ["real", "imag"])
+    try:
+        return regmeasure.two_poles(record["time"], record["real"] + 1j * record["imag"], HREG_FLOOR)
+    except regmeasure.MeasurementError as problem:
+        raise ngspice.SimulationError(f"regulator response in {folder}: {problem}") from None
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
@@ -350,9 +375,20 @@ def main():
     parser.add_argument("--step", action="store_true")
     parser.add_argument("--review", action="store_true")
     parser.add_argument("--standby", action="store_true")
+    parser.add_argument("--hreg", action="store_true", help="closed-loop poles at both loads over the window")
     options = parser.parse_args()
-    if not (options.track or options.step or options.review or options.standby):
-        parser.error("choose --track, --step, --review or --standby")
+    if not (options.track or options.step or options.review or options.standby or options.hreg):
+        parser.error("choose --track, --step, --review, --standby or --hreg")
+
+    if options.hreg:
+        corner = find_corner(options.corner, options.temp)
+        for load, current in LOAD_CURRENT.items():
+            for level in WINDOW:
+                poles = hreg(corner, current * (level / 0.4) ** HREG_EXPONENT, level)
+                print(f"# {corner.name} {corner.temp:g} C, {load} load at {level:.2f} V: poles "
+                      + ", ".join(f"{pole / 1e6:.1f}" for pole in poles) + " MHz")
+                print(f"hreg_{load}_{round(level * 1e3)}mv_pole1_mhz = {poles[0] / 1e6:.2f}")
+                print(f"hreg_{load}_{round(level * 1e3)}mv_pole2_mhz = {poles[1] / 1e6:.2f}")
 
     if options.standby:
         standby(find_corner(options.corner, options.temp))

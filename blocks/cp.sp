@@ -1,4 +1,4 @@
-* charge pump with replica-matched bias and dump follower
+* charge pump with a temperature-following bias, replica-matched sources and a dump follower
 
 .subckt cp_bit up upb dn dnb vctrl dump code vbp vbnp vdd vss weight=1
 Nci codeb code vss vss nmos_lvt nfin=1 $ code inverter
@@ -40,12 +40,30 @@ Cvbn vbn vss {250f*cscale} $ bias-line decoupling, a gate capacitor of 0.25 pF; 
 Nbo ibias enb vss vss nmos_lvt nfin=2 $ standby: takes ibias to vss
 Nbf vbn enb vss vss nmos_lvt nfin=1 $ standby: removes vbn
 
-* fixed pmos reference and nmos pump bias
+* pmos copy of ibias
 Nrm vbpr vbn vss vss nmos_lvt nfin=2 l=42n $ 10 uA copy of vbn
 Nrp vbpr vbpr vdd vdd pmos_lvt nfin=20 l=42n $ 0.5 uA a fin
-Nrc vbnp vbpr vdd vdd pmos_lvt nfin=21 l=42n $ 10.5 uA into the nmos pump diode; the extra fin trims the unit to 2 uA
-Nnd vbnp vbnp vss vss nmos_rvt nfin=11 l=42n $ 1 uA a fin
 Nrpu vbpr en vdd vdd pmos_lvt nfin=1 $ standby: pmos reference off
+
+* temperature-following current: a beta-multiplier core in weak inversion gives n ut ln(8) / r, which rises
+* 1.72 times from -40 to 125 c at every corner; 2.5 times it less 2 uA of ibias rises 1.9 to 2 times, as the
+* ring's gain falls
+Nkp core_a core_a vdd vdd pmos_lvt nfin=20 l=42n $ core mirror diode, 0.25 uA a fin at tt 25 c
+Nkq core_b core_a vdd vdd pmos_lvt nfin=20 l=42n $ core mirror
+Nkn core_b core_b vss vss nmos_lvt nfin=20 l=42n $ core diode, 0.25 uA a fin, weak inversion (tables/gmid_tt.csv)
+Nkw core_a core_b core_s vss nmos_lvt nfin=160 l=42n $ eight times the diode, so 64 mV of vgs difference at 25 c
+Rcore core_s vss {12.8k*rscale} $ 64 mV over 5 uA; icp goes nearly as 1/r, so icp r1 spreads little with rscale
+Nks core_b vbpr vdd vdd pmos_lvt nfin=1 l=42n $ start-up, 0.5 uA of ibias keeps the core off its zero-current state
+Nkpu core_a en vdd vdd pmos_lvt nfin=1 $ standby: core off
+Nknd core_b enb vss vss nmos_lvt nfin=1 $ standby: core off
+
+* nmos pump bias: 2.5 times the core less a fixed share of ibias
+Nrc vbnp core_a vdd vdd pmos_lvt nfin=50 l=42n $ 12.4 uA at tt 25 c; the fin count sets the unit to 2 uA
+Nshare vsub vbpr vdd vdd pmos_lvt nfin=4 l=42n $ 2 uA of ibias; its size sets how steeply icp rises with temperature
+Nshare_diode vsub vsub vss vss nmos_rvt nfin=4 l=42n $ share diode, 0.5 uA a fin
+Nshare_sink vbnp vsub vss vss nmos_rvt nfin=4 l=42n $ takes the share from the pump diode
+Nshare_off vsub enb vss vss nmos_lvt nfin=1 $ standby: share off
+Nnd vbnp vbnp vss vss nmos_rvt nfin=11 l=42n $ 10.4 uA at tt 25 c, 1 uA a fin, 0.6 to 1.9 times that over temperature and corner
 Nndo vbnp enb vss vss nmos_lvt nfin=1 $ standby: nmos pump bias off
 
 * pmos pump bias, trimmed by the replica loop
@@ -90,6 +108,10 @@ Xb4 up upb dn dnb vctrl dump icp4 vbp vbnp vdd vss cp_bit weight=16
 
 Cw_enb enb vss {cwire}
 Cw_vbpr vbpr vss {cwire}
+Cw_core_a core_a vss {cwire}
+Cw_core_b core_b vss {cwire}
+Cw_core_s core_s vss {cwire}
+Cw_vsub vsub vss {cwire}
 Cw_vbnp vbnp vss {cwire}
 Cw_vbp vbp vss {cwire}
 Cw_corr corr vss {cwire}

@@ -117,3 +117,36 @@ def settle_time(time, error, tolerance, start, stop):
         return 0.0
     last = np.nonzero(outside)[0][-1]
     return float(times[last + 1] - start)
+
+
+def gain_at(points, target):
+    """(vctrl, df/dvctrl) where a tuning curve of (vctrl, frequency) points reaches target, from the polynomial
+    through them (a line through two points, a parabola through three or more)."""
+    try:
+        points = sorted((float(v), float(f)) for v, f in points)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"tuning points {points!r} are not (vctrl, frequency) pairs") from None
+    if len(points) < 2:
+        raise MeasurementError("a tuning curve needs at least two points")
+    volts = _finite("vctrl", [v for v, _ in points])
+    hertz = _finite("frequency", [f for _, f in points])
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(hertz) <= 0):
+        raise MeasurementError("the tuning curve must rise with vctrl, one point a level")
+    if not hertz[0] <= target <= hertz[-1]:
+        raise MeasurementError(f"the curve spans {hertz[0]:.4g} to {hertz[-1]:.4g} Hz and misses {target:.4g} Hz")
+    coefficients = np.polyfit(volts, hertz, min(len(points) - 1, 2))
+    derivative = np.polyder(coefficients)
+    level = float(np.interp(target, hertz, volts))
+    for _ in range(50):
+        level -= (np.polyval(coefficients, level) - target) / np.polyval(derivative, level)
+    gain = float(np.polyval(derivative, level))
+    if not (volts[0] <= level <= volts[-1]) or gain <= 0:
+        raise MeasurementError(f"the fitted curve turns over before it reaches {target:.4g} Hz")
+    return level, gain
+
+
+def ratio_pct(cold, hot):
+    """How far the hot value lies from the cold one, in percent of the cold one."""
+    if not (math.isfinite(cold) and math.isfinite(hot)) or cold <= 0 or hot <= 0:
+        raise MeasurementError(f"products {cold} and {hot} must be positive numbers")
+    return 100.0 * (hot / cold - 1.0)

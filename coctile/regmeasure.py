@@ -177,3 +177,42 @@ def settling_time(time, signal, target, tolerance, start):
     if not np.any(time >= start):
         raise MeasurementError("no samples after the start")
     return (time[outside[-1] + 1] if outside.size else time[time >= start][0]) - start
+
+
+def two_poles(frequency, transfer, floor=0.3):
+    """Real poles (Hz, lower first) of H0 / ((1 + s/p1)(1 + s/p2)) fitted to a complex closed-loop response,
+    over the points where it is still above floor times its lowest-frequency value. A pole fitted above the
+    highest frequency of the record is not seen in it and is left out, so one or two poles come back."""
+    from scipy.optimize import least_squares
+
+    frequency, real, imaginary = _finite(frequency, np.real(transfer), np.imag(transfer), least=8)
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasurementError("frequencies must be positive and rising")
+    response = real + 1j * imaginary
+    if abs(response[0]) == 0:
+        raise MeasurementError("zero gain at the lowest frequency")
+    relative = response / abs(response[0])
+    inside = np.nonzero(np.abs(relative) < floor)[0]
+    if inside.size == 0:
+        raise MeasurementError(f"the response does not fall to {floor:g} of its low-frequency value")
+    used = slice(0, inside[0])
+    if inside[0] < 6:
+        raise MeasurementError("fewer than six points above the fitting floor")
+    f, h = frequency[used], relative[used]
+    corner = _first_fall(frequency, np.abs(relative))
+
+    def residual(logs):
+        model = np.exp(logs[2]) / ((1 + 1j * f / (corner * np.exp(logs[0]))) * (1 + 1j * f / (corner * np.exp(logs[1]))))
+        error = (model - h) / np.abs(h)
+        return np.concatenate([error.real, error.imag])
+
+    best = None
+    # one start near a single pole, one near two equal poles, so that neither basin is missed
+    for start in ((0.0, 3.0, 0.0), (0.44, 0.44, 0.0)):
+        found = least_squares(residual, start, bounds=([-3, -3, -1], [12, 12, 1]), xtol=1e-12, ftol=1e-12, gtol=1e-12)
+        if best is None or found.cost < best.cost:
+            best = found
+    poles = sorted(float(corner * np.exp(value)) for value in best.x[:2])
+    if max(np.abs(residual(best.x))) > 0.1:
+        raise MeasurementError(f"two real poles do not fit the response within 10% (poles {poles} Hz)")
+    return [pole for pole in poles if pole <= frequency[-1]]

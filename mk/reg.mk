@@ -14,3 +14,8 @@ standby-reg:
 	$(PYTHON) -m benches.reg --standby --corner tt
 	$(PYTHON) -m benches.reg --standby --corner ss
 	$(PYTHON) -m benches.reg --standby --corner ff
+.PHONY: hreg-reg
+hreg-reg:
+	$(PYTHON) -m benches.reg --hreg --corner tt
+	$(PYTHON) -m benches.reg --hreg --corner ss
+	$(PYTHON) -m benches.reg --hreg --corner ff

@@ -120,3 +120,56 @@ def test_settle_time_refuses_an_unsettled_run():
         cpmeasure.settle_time(time, np.zeros(101), 0.0, 0, 10e-9)
     with pytest.raises(cpmeasure.MeasurementError):
         cpmeasure.settle_time(time, np.zeros(100), 5e-3, 0, 10e-9)
+
+
+# ring gain and the product with the pump current
+
+def test_gain_of_a_known_parabola():
+    def frequency(volts):
+        return 3.0e9 + 15e9 * (volts - 0.40) - 20e9 * (volts - 0.40) ** 2
+
+    points = [(v, frequency(v)) for v in (0.32, 0.39, 0.46)]
+    level, gain = cpmeasure.gain_at(points, 3.0e9)
+    assert level == pytest.approx(0.40, abs=1e-6)
+    assert gain == pytest.approx(15e9, rel=1e-6)
+    level, gain = cpmeasure.gain_at(list(reversed(points)), frequency(0.35))
+    assert level == pytest.approx(0.35, abs=1e-6)
+    assert gain == pytest.approx(15e9 + 2 * 20e9 * 0.05, rel=1e-6)
+
+
+def test_gain_of_a_line_through_two_points():
+    level, gain = cpmeasure.gain_at([(0.32, 2.0e9), (0.46, 4.1e9)], 3.0e9)
+    assert gain == pytest.approx(15e9)
+    assert level == pytest.approx(0.32 + 1.0e9 / 15e9)
+
+
+def test_gain_refuses_a_target_outside_or_a_garbled_curve():
+    points = [(0.32, 2.0e9), (0.39, 2.6e9), (0.46, 2.9e9)]
+    with pytest.raises(cpmeasure.MeasurementError):
+        cpmeasure.gain_at(points, 3.0e9)
+    with pytest.raises(cpmeasure.MeasurementError):
+        cpmeasure.gain_at([(0.32, 3.5e9), (0.39, 3.0e9), (0.46, 2.5e9)], 3.0e9)
+    with pytest.raises(cpmeasure.MeasurementError):
+        cpmeasure.gain_at([(0.32, 2.0e9), (0.39, float("nan")), (0.46, 4.0e9)], 3.0e9)
+    with pytest.raises(cpmeasure.MeasurementError):
+        cpmeasure.gain_at([(0.39, 3.0e9)], 3.0e9)
+    with pytest.raises(cpmeasure.MeasurementError):
+        cpmeasure.gain_at([("low", 2.0e9), (0.46, 4.0e9)], 3.0e9)
+
+
+def test_ratio_sign_and_size_in_both_orders():
+    assert cpmeasure.ratio_pct(200.0, 220.0) == pytest.approx(10.0)
+    assert cpmeasure.ratio_pct(220.0, 200.0) == pytest.approx(-9.0909, rel=1e-4)
+    assert cpmeasure.ratio_pct(100.0, 200.0) == pytest.approx(100.0)
+    with pytest.raises(cpmeasure.MeasurementError):
+        cpmeasure.ratio_pct(0.0, 200.0)
+    with pytest.raises(cpmeasure.MeasurementError):
+        cpmeasure.ratio_pct(200.0, float("nan"))
+
+
+def test_pump_currents_refuse_a_code_outside_the_pump():
+    from benches import cp
+    from coctile.corners import corner
+    for code in (0, 32, 2.5):
+        with pytest.raises(ValueError):
+            cp.pump_currents(corner("tt"), [code], 0.39)

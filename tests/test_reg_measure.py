@@ -216,3 +216,51 @@ def test_settling_time_refuses_an_unsettled_record():
         regmeasure.settling_time(time, np.full(time.size, 0.39), 0.39, 0.0, 0.0)
     with pytest.raises(MeasurementError):
         regmeasure.settling_time(time, np.full(time.size, 0.39), 0.39, 1e-3, 1.0)
+
+
+# closed-loop poles
+
+def two_pole_response(first, second, gain=0.99, points=40):
+    frequency = np.logspace(6, np.log10(20e9), points * 4 + 1)
+    return frequency, gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def test_two_poles_of_a_known_response():
+    frequency, response = two_pole_response(120e6, 900e6)
+    assert regmeasure.two_poles(frequency, response) == pytest.approx([120e6, 900e6], rel=0.01)
+
+
+def test_two_poles_of_coincident_and_single_poles():
+    frequency, response = two_pole_response(300e6, 300e6)
+    assert regmeasure.two_poles(frequency, response) == pytest.approx([300e6, 300e6], rel=0.02)
+    frequency, response = two_pole_response(80e6, 1e12)
+    assert regmeasure.two_poles(frequency, response) == pytest.approx([80e6], rel=0.01)
+
+
+def test_two_poles_come_out_lower_first_and_at_their_own_frequency():
+    frequency, response = two_pole_response(2e9, 150e6)
+    assert regmeasure.two_poles(frequency, response) == pytest.approx([150e6, 2e9], rel=0.01)
+    frequency, doubled = two_pole_response(300e6, 4e9)
+    assert regmeasure.two_poles(frequency, doubled)[0] == pytest.approx(2 * 150e6, rel=0.01)
+
+
+def test_two_poles_refuse_a_response_they_cannot_fit():
+    frequency, response = two_pole_response(100e6, 1e9)
+    with pytest.raises(MeasurementError):
+        regmeasure.two_poles(frequency, response * (1 + 1j * frequency / 50e6))
+    with pytest.raises(MeasurementError):
+        regmeasure.two_poles(frequency[:20], response[:20])
+    garbled = response.copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasurementError):
+        regmeasure.two_poles(frequency, garbled)
+    with pytest.raises(MeasurementError):
+        regmeasure.two_poles(frequency[::-1], response[::-1])
+
+
+def test_hreg_refuses_a_load_it_cannot_serve():
+    from coctile.corners import corner
+    with pytest.raises(ValueError):
+        bench.hreg(corner("tt"), 0.0, 0.39)
+    with pytest.raises(ValueError):
+        bench.hreg(corner("tt"), 0.5e-3, 0.9)

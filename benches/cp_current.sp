@@ -1,0 +1,53 @@
+pump current bench, UP and DN held on at one output level
+* benches/cp.py puts the corner's header and the blocks after this title and sets the parameters below
+
+.param level=0.39
+.param c0=0
+.param c1=0
+.param c2=0
+.param c3=0
+.param c4=0
+
+* supply and two bias inputs, each a 10 uA source with 10 Mohm of output resistance and 100 fF of pin and route
+Vdd vdd 0 {vdd}
+Iup_bias vdd ibias_up 10u
+Rup_bias vdd ibias_up 10meg
+Cup_bias ibias_up 0 {100f*cscale}
+Idn_bias vdd ibias_dn 10u
+Rdn_bias vdd ibias_dn 10meg
+Cdn_bias ibias_dn 0 {100f*cscale}
+
+* static logic levels through 1 kohm
+Vhigh high_source 0 {vdd}
+Rhigh high_source high 1k
+Rlow low 0 1k
+Vcode0 code0_source 0 {c0*vdd}
+Rcode0_pin code0_source icp0 1k
+Vcode1 code1_source 0 {c1*vdd}
+Rcode1_pin code1_source icp1 1k
+Vcode2 code2_source 0 {c2*vdd}
+Rcode2_pin code2_source icp2 1k
+Vcode3 code3_source 0 {c3*vdd}
+Rcode3_pin code3_source icp3 1k
+Vcode4 code4_source 0 {c4*vdd}
+Rcode4_pin code4_source icp4 1k
+
+* one pump sources into its held output, the other sinks from its own
+Xup high low low high out_up ibias_up icp0 icp1 icp2 icp3 icp4 high vbn_up vdd 0 cp
+Xdn low high high low out_dn ibias_dn icp0 icp1 icp2 icp3 icp4 high vbn_dn vdd 0 cp
+Vup out_up 0 {level}
+Vdn out_dn 0 {level}
+* vbn carries a regulator tail copy
+Nload_up load vbn_up 0 0 nmos_lvt nfin=24 l=42n
+Nload_dn load vbn_dn 0 0 nmos_lvt nfin=24 l=42n
+Vload load 0 0.2
+
+.control
+op
+let icp_up = i(vup)
+let icp_dn = -i(vdn)
+let vbn = v(vbn_up)
+print icp_up icp_dn vbn
+echo coctile_run_complete
+.endc
+.end

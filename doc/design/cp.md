@@ -23,7 +23,19 @@ With `up` and `dn` both low the source and sink both run into the dump node, whi
 
 ### Bias
 
-The `ibias` current runs through a 2 kΩ line resistor into the `vbn` diode `Nbd`, so `vbn` is the diode that carries the input current itself (5 µA a fin, VGS 0.37 V at tt, tables/gmid_tt.csv). `vbn` carries 0.25 pF of decoupling, which with the diode's 6 kΩ filters the pin above about 80 MHz. The regulator mirrors `vbn` with nmos_lvt l=42n devices of 2k fins for k × 10 µA. Inside the pump, `Nrm` copies 10 µA into a PMOS diode `Nrp`, and `Nrc` copies it, with one extra fin, into the NMOS pump diode `Nnd` (nmos_rvt, 11 fins). That diode sets `vbnp`, which biases every sink, the replica sink, the trim tail, the follower tail and the follower's output sink at 1 µA a fin.
+The `ibias` current runs through a 2 kΩ line resistor into the `vbn` diode `Nbd`, so `vbn` is the diode that carries the input current itself (5 µA a fin, VGS 0.37 V at tt, tables/gmid_tt.csv). `vbn` carries 0.25 pF of decoupling, which with the diode's 6 kΩ filters the pin above about 80 MHz. The regulator mirrors `vbn` with nmos_lvt l=42n devices of 2k fins for k × 10 µA, and its bias does not follow temperature. Inside the pump, `Nrm` copies 10 µA into a PMOS diode `Nrp` (`vbpr`, 0.5 µA a fin), which feeds the core's start-up and the fixed share below.
+
+The NMOS pump diode `Nnd` (nmos_rvt, 11 fins) sets `vbnp`, which biases every sink, the replica sink, the trim tail, the follower tail and the follower's output sink at 1 µA a fin. Its current follows the ring's gain over temperature. The ring's rail sits near the zero-temperature-coefficient point of its devices, so its frequency holds over temperature while its gain follows mobility, and Kvco at 3.0 GHz in one band is 1.9 to 2.0 times higher at −40 °C than at 125 °C. Since the loop's bandwidth goes with Icp·Kvco, the pump current must rise by the same factor.
+
+The current comes from a beta-multiplier core (`Nkp`, `Nkq`, `Nkn`, `Nkw`, `Rcore`) in weak inversion. Its diode and the eight-times device differ in VGS by n·UT·ln 8, about 64 mV at 25 °C, across the 12.8 kΩ resistor, so the core carries about 5 µA in proportion to absolute temperature. This rises by 1.72 from −40 to 125 °C at tt, ss and ff alike, a little short of the ring's factor, and a constant-gm core in stronger inversion did not rise faster in these models (the note on a pump current that follows the ring's gain). `Nrc` therefore sources 2.5 times the core's current into the pump diode while `Nshare_sink` takes a fixed 2 µA of `ibias` from it, and the difference rises by 1.90 to 1.98. The share's size sets the slope and `Nrc`'s fin count the scale, 2 µA a code at mid-window at tt 25 °C. A 0.5 µA copy of `ibias` into the core's diode (`Nks`) keeps the core off its zero-current state, so the operating point and the wake from standby need no start-up circuit of their own. Because the core's current goes nearly as one over its resistor, Icp·R1 spreads little with `rscale`.
+
+| corner | core, −40 / 125 °C | unit current a code, −40 / 25 / 125 °C | Icp rise | Kvco fall, band at 3.0 GHz |
+|---|---|---|---|---|
+| tt | 1.73 | 1.47 / 1.98 / 2.86 µA | 1.95 | 1.93 (band 1), 1.99 (band 0) |
+| ss | 1.72 | 1.15 / 1.56 / 2.28 µA | 1.98 | 1.96 (band 0) |
+| ff | 1.73 | 1.97 / 2.62 / 3.74 µA | 1.90 | 1.98 (band 1), 1.94 (band 2) |
+
+The core's column is from a deck of the core alone with a 0.3 µA start current (an operating point at each end), and the unit current is code 14 or 16 held at VCTRL = 0.39 V from operating points (`python3 -m benches.cp --currents`, and the gain run below), from the schematic.
 
 ### Cells
 
