@@ -220,7 +220,7 @@ def test_choose_band_needs_the_neighbours_of_the_nearest():
 
 
 def test_margin_with_no_temperature_move():
-    # every target sits at mid-window on its band: 40 mV inside the aim window, 45.6 mV inside the code window
+    # every target sits at mid-window on its band: 40 mV inside the aim window, more inside codes 6 to 58
     bands = ladder()
     margin = ringmeasure.temperature_margin_mv(bands, bands, TARGETS, AIM, CODES, 0.39)
     assert margin == pytest.approx(40.0)
