@@ -24,16 +24,17 @@ SETTLING_STEP = 4e-12
 # the 10 ps RC and the bench driver that carry fb from the behavioural divider, taken off its delay
 FB_DRIVE_DELAY = 25e-12
 CYCLES = 10
-# a reference step at the release large enough for the model comparison to read
-CYCLES_ERROR = 200e-12
+# the reference 200 ps early at the release, so that the first error, late feedback, is large enough for the
+# model comparison to read
+CYCLES_ERROR = -200e-12
 # the pump's bias and the regulator's tail bias start at their operating level by initial condition, so the
-# release waits only for the supply ramp and the ring's start
-START_TIMELINE = dict(first_edge=1e-9, preset_end=11e-9, request=12e-9, release=13e-9)
-CYCLES_TIMELINE = START_TIMELINE
+# ten-cycle run's release waits only for the supply ramp and the ring's start
+CYCLES_TIMELINE = dict(first_edge=1e-9, preset_end=7e-9, request=8e-9, release=9e-9)
 SIGN_THRESHOLD = 5e-12
-FINAL_CYCLES = 40
+# reference cycles whose mean is the settling run's final mean and static phase error
+FINAL_CYCLES = 20
 # cycles that the settling run goes on past the model's lock time and the final stretch
-MARGIN_CYCLES = 15
+MARGIN_CYCLES = 10
 MODEL_CYCLES = 200
 
 
@@ -108,20 +109,23 @@ def cycle_charges(time, vctrl, vc1, ref_edges, c1, c2, period):
     return np.interp(after, time, charge) - np.interp(before, time, charge)
 
 
-def correction_sign_ok(errors, charges, threshold=SIGN_THRESHOLD):
-    """True when every cycle whose phase error exceeds the threshold adds charge of the error's sign.
+def correction_sign_ok(errors, charges, lock_error=0.0, threshold=SIGN_THRESHOLD):
+    """True when every cycle whose phase error lies the threshold or more from the lock point adds charge of the
+    sign of that distance.
 
-    The error is fb minus reference, so a late feedback edge must add charge (VCTRL up, ring faster)."""
+    The error is fb minus reference, so feedback later than in lock must add charge (VCTRL up, ring faster). The
+    lock point is the static phase error, where the pump's charge balances the filter's leakage."""
     errors = np.asarray(errors, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if errors.ndim != 1 or errors.shape != charges.shape or len(errors) == 0:
         raise ValueError("errors and charges must be one-dimensional and of one non-zero length")
-    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
-        raise ValueError("an error or a charge is not finite")
-    judged = np.abs(errors) >= threshold
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))) or not np.isfinite(lock_error):
+        raise ValueError("an error, a charge or the lock point is not finite")
+    distance = errors - lock_error
+    judged = np.abs(distance) >= threshold
     if not np.any(judged):
-        raise ValueError(f"no cycle has a phase error of {threshold * 1e12:.1f} ps or more to judge the sign by")
-    return bool(np.all(np.sign(charges[judged]) == np.sign(errors[judged])))
+        raise ValueError(f"no cycle lies {threshold * 1e12:.1f} ps or more from the lock point to judge the sign by")
+    return bool(np.all(np.sign(charges[judged]) == np.sign(distance[judged])))
 
 
 # oscillator fit
@@ -246,20 +250,14 @@ Xfb fb_smooth fb aux 0 driver
 
 def settling_deck(point, band, dac_code, pump_code, frequency_points, current_points, divider_delay, timeline,
                   vbn, step=SETTLING_STEP, clock_phase=0.5):
-    """The loop deck's front blocks with the behavioural oscillator, started at the preset level.
-
-    The DAC and the comparator are idle once the preset ends, so they are left out and VCTRL, vc1 and VREG start
-    at the tap of the preset code by initial condition; the DAC's preset is its own bench's."""
+    """The loop deck's front blocks, with its preset through the DAC's buffer, and the behavioural oscillator."""
     vdd = point.vdd
     level = bench.tap(dac_code, vdd)
     oscillator = behavioural_oscillator(frequency_points, current_points, divider_delay, level, timeline.request,
                                         clock_phase)
-    front = bench.loop_front(point, dac_code, pump_code, timeline)
-    front, found = re.subn(r"(?m)^(\* preset\n[VR]preset .*\n[VR]preset .*\n\n|X(dac|cmp) .*\n)", "", front)
-    if found != 3:
-        raise ValueError("the loop deck's preset, DAC and comparator lines were not all found")
     saved = "v(ref) v(fb) v(rst) v(vctrl) v(vreg)"
-    return bench.header(point, "settling, behavioural oscillator and divider") + front + f"""\
+    return bench.header(point, "settling, behavioural oscillator and divider") + bench.loop_front(
+        point, dac_code, pump_code, timeline) + f"""\
 Xreg vctrl vreg vbn vdd vdd 0 reg
 {oscillator}.ic v(vctrl)={level:.4f} v(vc1)={level:.4f} v(vreg)={level:.4f} {bias_start(vbn)}
 .save {saved}
@@ -289,9 +287,19 @@ def settling_run(point, simulations, band, dac_code, pump_code, frequency_points
     return settling_figures(point, columns, timeline)
 
 
+def final_drift(errors, cycles=FINAL_CYCLES):
+    """Slope of the phase error over the final stretch, in s a reference cycle (a line fitted to it)."""
+    errors = np.asarray(errors, dtype=float)
+    errors = errors[np.isfinite(errors)]
+    if len(errors) < cycles:
+        raise ValueError(f"{len(errors)} phase errors; at least {cycles} are needed")
+    return float(np.polyfit(np.arange(cycles), errors[-cycles:], 1)[0])
+
+
 def settling_figures(point, columns, timeline):
     columns = increasing(columns)
-    figures = lock_figures(columns["time"], columns["ref"], columns["fb"], point.vdd, timeline)
+    figures = lock_figures(columns["time"], columns["ref"], columns["fb"], point.vdd, timeline,
+                           final_cycles=FINAL_CYCLES)
     fb_edges = measure.crossings(columns["time"], columns["fb"], point.vdd / 2)
     first = float(fb_edges[fb_edges > timeline.release][0])
     result = {"lock_time_ns": figures["lock_time"] * 1e9,
@@ -299,7 +307,8 @@ def settling_figures(point, columns, timeline):
               "static_phase_error_signed_ps": figures["static_phase_error"] * 1e12,
               "first_fb_after_release_ps": (first - timeline.release) * 1e12,
               "first_error_ps": float(figures["errors"][0]) * 1e12,
-              "largest_error_ps": float(np.nanmax(np.abs(figures["errors"]))) * 1e12}
+              "largest_error_ps": float(np.nanmax(np.abs(figures["errors"]))) * 1e12,
+              "final_drift_ps_per_cycle": final_drift(figures["errors"]) * 1e12}
     for name, value in result.items():
         print(f"settling_{name} = {value:.3f}")
     found = np.isfinite(figures["errors"])
@@ -378,7 +387,6 @@ def cycles_figures(point, columns, timeline, cycles=CYCLES):
         raise ValueError("a reference edge has no feedback edge within half a period")
     charges = cycle_charges(time, columns["vctrl"], columns["vc1"], ref_edges, bench.C1 * point.cscale,
                             bench.C2 * point.cscale, timeline.period)
-    sign = correction_sign_ok(errors, charges)
     power = measure.power(time, -columns["supply"], point.vdd, release, release + cycles * timeline.period)
 
     rst_fall = measure.crossings(time, columns["rst"], half, rising=False)
@@ -394,7 +402,6 @@ def cycles_figures(point, columns, timeline, cycles=CYCLES):
         print(f"cycles_phase_error_{index + 1}_ps = {phase * 1e12:.2f}")
         print(f"cycles_charge_{index + 1}_fc = {charge * 1e15:.4f}")
     print(f"cycles_count_ok = {int(count_ok(counts, bench.N))}")
-    print(f"correction_sign_ok = {int(sign)}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"cycles_ring_frequency_ghz = {ring / 1e9:.5f}")
     print(f"cycles_vreg_v = {vreg:.5f}")
@@ -405,7 +412,7 @@ def cycles_figures(point, columns, timeline, cycles=CYCLES):
     print(f"cycles_first_fb_from_release_edge_cycles = {(fb_edges[0] - release_edge) * ring:.3f}")
     print(f"cycles_clock_phase = {(edge_zero - rst_fall) * ring:.3f}")
     return {"counts": counts, "errors": errors, "charges": charges, "count_ok": count_ok(counts, bench.N),
-            "correction_sign_ok": sign, "power": power, "ring_frequency": ring, "vreg": vreg,
+            "power": power, "ring_frequency": ring, "vreg": vreg,
             "first_fb": float(fb_edges[0]), "rst_fall": rst_fall, "edge_zero": edge_zero,
             "release_edge": release_edge}
 
@@ -460,16 +467,24 @@ def settling_stop(timeline, predicted):
     return min(max(stop, least), Timeline().stop)
 
 
-def model_gap(name, parameters, band, pump_code, vctrl, vc1, transistors):
-    """model_error share of one run: the largest gap of the model's trajectory to the transistors' one."""
-    transistors = np.asarray(transistors, dtype=float)
-    errors = model_errors(parameters, band, pump_code, vctrl, vc1, len(transistors), float(transistors[0]))
+def model_gap(name, parameters, band, pump_code, vctrl, vc1, transistors, transistor_final):
+    """model_error share of one run: the largest gap between the model's and the transistors' responses, each
+    taken from its own lock point (the transistors' is the settling run's static phase error), as a share of the
+    transistors' first deviation. The model starts from the same first deviation."""
+    transistors = np.asarray(transistors, dtype=float) - transistor_final
+    cycles = max(len(transistors), MODEL_CYCLES)
+    settled = model_errors(parameters, band, pump_code, vctrl, vc1, cycles, float(transistors[0]))
+    model_final = float(np.mean(settled[-FINAL_CYCLES:]))
+    errors = model_errors(parameters, band, pump_code, vctrl, vc1, cycles, float(transistors[0]) + model_final)
+    errors = errors[:len(transistors)] - model_final
     gap = measure.trajectory_gap(errors, transistors)
     worst = int(np.argmax(np.abs(errors - transistors)))
+    print(f"model_{name}_final_ps = {model_final * 1e12:.2f}")
     print(f"model_{name}_gap_pct = {gap * 100:.2f}")
     print(f"model_{name}_worst_cycle = {worst + 1}")
     for index in range(min(len(errors), 12)):
-        print(f"model_{name}_error_{index + 1}_ps = {errors[index] * 1e12:.2f}")
+        print(f"model_{name}_deviation_{index + 1}_ps = {errors[index] * 1e12:.2f}")
+        print(f"transistor_{name}_deviation_{index + 1}_ps = {transistors[index] * 1e12:.2f}")
     return gap, errors
 
 
@@ -489,7 +504,7 @@ def main(argv=None):
     print(f"cycles_start_level_v = {level:.4f}")
 
     # the settling run ends a stated number of cycles after the lock time that the model predicts
-    timeline = Timeline(**START_TIMELINE)
+    timeline = Timeline()
     preset = bench.tap(dac_code, point.vdd)
     frequency = float(evaluate(fit_curve(ring["frequency"], "VCO frequency"), preset))
     expected = (bench.RELEASE_DELAY + 0.5 / frequency + ring["delay"]) - timeline.step
@@ -508,14 +523,16 @@ def main(argv=None):
         cycles, settling = cycled.result(), settled.result()
     fit_check(ring["frequency"], ring["delay"], cycles)
 
-    settled_gap, _ = model_gap("settling", parameters, band, pump_code, preset, preset, settling["errors"])
-    cycles_gap, _ = model_gap("cycles", parameters, band, pump_code, level, level, cycles["errors"])
+    static = settling["static_phase_error_signed_ps"] * 1e-12
+    sign = correction_sign_ok(cycles["errors"], cycles["charges"], static)
+    settled_gap, _ = model_gap("settling", parameters, band, pump_code, preset, preset, settling["errors"], static)
+    cycles_gap, _ = model_gap("cycles", parameters, band, pump_code, level, level, cycles["errors"], static)
 
     print(f"lock_time_ns = {settling['lock_time_ns']:.2f}")
     print(f"static_phase_error_ps = {settling['static_phase_error_ps']:.3f}")
     print(f"static_phase_error_signed_ps = {settling['static_phase_error_signed_ps']:.3f}")
     print(f"count_ok = {int(cycles['count_ok'])}")
-    print(f"correction_sign_ok = {int(cycles['correction_sign_ok'])}")
+    print(f"correction_sign_ok = {int(sign)}")
     print(f"power_mw = {cycles['power'] * 1e3:.4f}")
     print(f"model_error_pct = {max(settled_gap, cycles_gap) * 100:.2f}")
     if args.plot:
@@ -523,7 +540,7 @@ def main(argv=None):
         edges, errors, time, vctrl = settling["transient"]
         plots.lock_transient(edges, errors, time, vctrl, args.plot,
                              f"settling run (behavioural ring and divider), {point.name}, {point.temp:g} C, N = {bench.N}")
-    return 0 if cycles["count_ok"] and cycles["correction_sign_ok"] else 1
+    return 0 if cycles["count_ok"] and sign else 1
 
 
 if __name__ == "__main__":

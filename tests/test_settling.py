@@ -98,6 +98,14 @@ def test_correction_of_the_wrong_sign_fails():
     assert not settling.correction_sign_ok(errors, -np.array([-0.5e-15, -0.4e-15, -0.3e-15]))
 
 
+def test_correction_is_judged_from_the_lock_point():
+    errors = np.array([40e-12, -6e-12, -20e-12])
+    charges = np.array([0.8e-15, 0.1e-15, -0.1e-15])
+    assert settling.correction_sign_ok(errors, charges, lock_error=-14e-12)
+    assert not settling.correction_sign_ok(errors, charges)
+    assert not settling.correction_sign_ok(errors, charges, lock_error=14e-12)
+
+
 def test_correction_needs_a_cycle_to_judge():
     with pytest.raises(ValueError):
         settling.correction_sign_ok(np.array([1e-12, -2e-12]), np.array([1e-15, -1e-15]))
@@ -105,6 +113,10 @@ def test_correction_needs_a_cycle_to_judge():
         settling.correction_sign_ok(np.array([30e-12]), np.array([1e-15, 2e-15]))
     with pytest.raises(ValueError):
         settling.correction_sign_ok(np.array([30e-12]), np.array([np.nan]))
+    with pytest.raises(ValueError):
+        settling.correction_sign_ok(np.array([30e-12]), np.array([1e-15]), lock_error=float("nan"))
+    with pytest.raises(ValueError):
+        settling.correction_sign_ok(np.array([-12e-12, -16e-12]), np.array([1e-15, -1e-15]), lock_error=-14e-12)
 
 
 def test_charge_across_each_edge():
@@ -184,3 +196,12 @@ def test_settling_stop_follows_the_prediction_and_is_bounded():
     assert settling.settling_stop(timeline, 100e-9) == pytest.approx(timeline.release + 100e-9 + tail)
     assert settling.settling_stop(timeline, 0.0) == pytest.approx(timeline.release + tail)
     assert settling.settling_stop(timeline, 2e-6) == pytest.approx(timeline.stop)
+
+
+def test_final_drift_of_a_ramp_and_a_flat_end():
+    ramp = np.concatenate([np.full(10, np.nan), -0.2e-12 * np.arange(30)])
+    assert settling.final_drift(ramp) == pytest.approx(-0.2e-12)
+    assert settling.final_drift(-ramp[::-1][:-10]) == pytest.approx(-0.2e-12)
+    assert settling.final_drift(np.full(25, -5e-12)) == pytest.approx(0.0, abs=1e-18)
+    with pytest.raises(ValueError):
+        settling.final_drift(np.zeros(5))

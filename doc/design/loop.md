@@ -54,18 +54,19 @@ The PFD stage drives the PFD's `fb` input from a behavioural source (tanh edges 
 
 ## Closed-loop bench
 
-`python3 -m benches.loop --corner C` first measures the blocks that the comparison needs, through the same header and netlist as the loop run, and then runs the whole loop.
+`python3 -m benches.loop --corner C` first measures the blocks that the comparison with the model needs, and then runs the whole loop. The signed-off two-run form (`benches/settling.py`) makes the same block measurements.
 
 | step | run | result |
 |---|---|---|
-| ring gain | regulator, ring and buffer with the divider running at N = 12 and the tile-clock load, VCTRL at the taps of DAC codes 13 and 51, 25 ns settling and 10 ns of counting at each | frequency of each candidate band at both codes |
-| band and preset | the line through each band's two points | the band whose 3.0 GHz level lies nearest 0.39 V inside 0.32 to 0.46 V, its Kvco, and the nearest DAC code |
-| pump current | operating point of the pump at the code in use with VCTRL held at the lock level, UP on and DN on | Icp as the mean of both, and their mismatch |
-| pump code | the rule above with R1 at the corner's `rscale` and the measured unit current | the code for 7.5 MHz |
-| regulator | a 10 mV VCTRL step on the regulator loaded by the running ring | f−3dB from the 10 to 90% rise of VREG averaged over one output cycle (0.344 / t_rise for two coincident poles) |
-| loop | every block on transistors for 800 ns | lock time, static phase error, power |
+| band walk | the ring bench's `curves()` at VCTRL = 0.36 and 0.42 V, from band 1 until two bands bracket 0.39 V | the band whose 3.0 GHz level lies nearest 0.39 V inside 0.32 to 0.46 V, that level, Kvco there, and the nearest DAC code |
+| ring on a held rail | ring, buffer and running divider at N = 12 with the tile-clock load, the rail held at 0.36 and 0.42 V through 1 Ω on 145 pF × `cscale`, 3 ns settling and 4 ns of counting, no operating point | frequency, rail current and clk-to-fb delay of the chosen band |
+| pump current | operating point of the pump at code 8 and then at the chosen code with its output held at the lock level, UP on and DN on | unit current, Icp, mismatch and `vbn` |
+| pump code | `coctile.loopmodel.pump_code` with Kvco, the measured unit current and R1 at the corner's `rscale` | the code for the model's target bandwidth |
+| regulator | ac run of the regulator with the pump's `vbn` (`benches/loop_regulator.sp`), its load the ring's rail current fitted against VREG, whose slope is the ring's conductance | one or two real poles fitted where the response keeps 90% of its low-frequency value |
 
-The pump code from measured Kvco and Icp stands in for the loop-gain calibration until the control logic exists. The logic measures Icp·R1 through the SAR, while the bench takes R1 at its nominal value times `rscale`.
+The pump code from measured Kvco and Icp stands in for the loop-gain calibration, which measures Icp·R1 through the SAR, while the bench takes R1 at its nominal value times `rscale`. The band walk and the held-rail runs start without an operating point, because the divider has none at ff, −40 °C (see the design note on the operating point at ff).
+
+The rail capacitor's 5 Ω series resistance puts a zero in the regulator's response near 220 MHz, so no set of two real poles follows the whole response. The poles are fitted below the frequency where the response falls to 90%, which is about 150 MHz at tt, twenty times the loop's bandwidth, and every fit must follow the response within 5% there. At tt this gives one pole at 468 MHz, where the step measurement of the first bench gave 502 MHz as a lower bound.
 
 ### Loop deck
 
@@ -73,36 +74,18 @@ Every block is its transistor subcircuit, and nothing ideal stands in or between
 
 | item | bench element |
 |---|---|
-| supply | `{vdd}` for the nine blocks, ramped from zero over the first 0.5 ns; the kit cells of the bench on their own supply, so that the IP's power is read alone |
-| reference | PWL source with 20 ps edges through two kit `BUFx2_ASAP7_75t_R`, rising edges from 1 ns every 4 ns |
-| release | kit `DFFHQNx1_ASAP7_75t_R` clocked by the buffered reference; its QN drives `rst` of the PFD and the divider together, and its D rises at 62 ns through 1 kΩ, so both are released on the reference edge at 65 ns |
-| phase step | every reference edge after the release edge is 500 ps late, so the first comparison sees −500 ps |
-| preset | DAC `en` and `preset` high through 1 kΩ until 61 ns, DAC code from the band step, `presetc1` low; the DAC is off after the preset |
+| supply | `{vdd}` for the nine blocks, ramped from zero over the first 0.5 ns; the bench's drivers and the tile-clock load on their own supply, so that the IP's power is read alone |
+| reference | PWL source with 20 ps edges through a two-inverter driver (`benches/loop_drivers.sp`, LVT inverters of 2 and 4 fins), rising edges from 1 ns every 4 ns |
+| release | a PWL source that falls 30 ps after the reference edge of the release, an estimate of a flip-flop's clock-to-output delay, through the same driver onto `rst` of the PFD and the divider |
+| phase step | every reference edge after the release edge is moved by the step (500 ps late in the lock runs) |
+| preset | DAC `en` and `preset` high through 1 kΩ until 61 ns, DAC code from the band walk, `presetc1` low; the DAC is off after the preset |
 | static codes | band, pump code, ratio (N = 12), pump and regulator `en` tied to the rails |
 | comparator | inputs `tap` and VCTRL, clock and swap low |
 | bias | 10 µA from `vdd` into `ibias` with 2 fF of wire, the IP's only ideal source |
 | tile clock load | kit `BUFx12f_ASAP7_75t_R` input and 10 fF × `cscale` of wire on `clkout` |
-| integration | trap, largest step 4 ps (at least 83 steps a 3.0 GHz cycle); the regulator's bias node stops runs above about 5 ps |
+| integration | trap, largest step 4 ps (at least 83 steps a 3.0 GHz cycle) |
 
-The run has no operating point (see the design note on the loop's operating point). Lock time follows the architecture's definition from the release edge, measured at the PFD's `ref` and `fb` pins by `coctile.measure.lock_time`. The static phase error is the signed mean of the last 40 reference cycles (`static_phase_error_ps` prints its magnitude, `static_phase_error_signed_ps` the sign, positive when the feedback edge is late). Power is the mean supply current from `vdd`, including the 10 µA bias, times `vdd` over the last 100 ns.
-
-### Block measurements
-
-The bench's own block runs, from the schematic (`python3 -m benches.loop --corner C --cycles 120`, which runs the block measurements and then ten reference cycles of the loop):
-
-| figure | tt, 25 °C | ss, 125 °C |
-|---|---|---|
-| band 1 at DAC codes 13 and 51 (GHz) | 2.301, 3.476 | 1.795, 2.531 |
-| band 0 at DAC codes 13 and 51 (GHz) | 2.918, 4.182 | 2.383, 3.185 |
-| chosen band | 1 | 0 |
-| Kvco of the chosen band (GHz/V) | 13.91 | 10.00 |
-| 3.0 GHz level (V) and DAC preset code | 0.3992, 36 | 0.3932, 42 |
-| pump code and Icp (µA) | 8, 15.98 | 9, 18.10 |
-| UP−DN mismatch of Icp | −0.63% | −0.82% |
-| regulator f−3dB (MHz) | 502 (see below) | 127.6 |
-| model bandwidth and phase margin with these values | 7.28 MHz, 65.5° | 6.99 MHz, 63.1° |
-
-Both corners walked from band 1 and stopped once two bands bracketed 0.39 V. At tt the bench's own codes (band 1, DAC code 36, pump code 8) are the codes that the release and lock runs used. The tt run stopped in the regulator step, whose 10 to 90% crossings fell before the step time that the measurement then looked after: VREG at tt moves within one output cycle, so its cycle average starts to rise half a window early. The window was corrected and the figure above comes from that run's saved VREG with the corrected measurement. A rise that fast lies inside the one-cycle averaging window, so 502 MHz is a lower bound of the response rather than a measurement of it. The ten-cycle loop part of the tt run was not reached.
+The kit buffers and flip-flop that first drove the reference and the release carried extracted parasitic networks, which cut the time step at every edge; the bench's own drivers replace them, and a release does not need a flip-flop in a bench whose release time is fixed. Steps over 4 ps stop at the detector's events whatever drives the bias input (see the design note on the settling run's step). The run has no operating point (see the design note on the loop's operating point). Lock time follows the architecture's definition from the release edge, measured at the PFD's `ref` and `fb` pins by `coctile.measure.lock_time`. The static phase error is the signed mean of the last 40 reference cycles (`static_phase_error_ps` prints its magnitude, `static_phase_error_signed_ps` the sign, positive when the feedback edge is late). Power is the mean supply current from `vdd`, including the 10 µA bias, times `vdd` over the last 100 ns. With the block measurements, the run also prints `model_error_pct`, the comparison of its phase-error trajectory with the model's from the same start (see the design record of the two-run form); `make model-transistors` runs it for 500 ns at tt.
 
 ## Run time
 
