@@ -1,0 +1,111 @@
+# Phase-domain model
+
+The model (`coctile/loopmodel.py`) is the loop in the phase domain, in NumPy and SciPy, with every parameter taken from block simulations at the corner in hand. It has three parts: the open loop G(s), from which the bandwidth and phase margin follow; a cycle-by-cycle time-domain loop, which the hop figures, the logic's bench and the loop bench's comparison run; and the noise transfers, which weight the noise part's sources into jitter. The `model` bench (`benches/model.py`) makes the block runs, builds the parameters and prints the specification's model rows.
+
+## Parameters
+
+`Parameters` holds one corner at one temperature in SI units. `to_json` and `from_json` write and read it. A file with a missing, unknown or garbled field is refused.
+
+| field | meaning | taken from |
+|---|---|---|
+| `corner`, `temp` | corner name, °C | the point |
+| `fref` | 250 MHz | |
+| `bands` | for each band code 0 to 7, the coefficients (highest power first) of the output frequency against VCTRL, or null for a band not measured | `benches.ring.curves` at the taps of DAC codes 13, 32 and 51, a quadratic through the three |
+| `icp_unit`, `icp_mismatch` | pump current per code and (Iup − Idn)/I at 0.39 V | `benches.cp.pump_currents` at code 12 |
+| `pump_curve` | rows of VCTRL, UP and DN current per code at 0.32, 0.39 and 0.46 V, interpolated between | the same |
+| `r1`, `c1`, `c2` | filter values at the corner's `rscale` and `cscale` | the `lf` block |
+| `hreg_poles_hz` | the regulator's closed-loop real poles, unity gain at dc | `benches.reg.hreg` at 0.19 mA of load and 0.39 V |
+| `dac_zero`, `dac_lsb` | tap of code k is `dac_zero + k · dac_lsb` | `benches.dac.tap` |
+| `comparator_offset` | offset of the comparator, which the SAR's swapped conversions cancel | 0 (see Not run) |
+| `release_delay` | first feedback edge after a release, less N output cycles | `benches.div.release_delay` at N = 12 |
+| `pfd_reset` | width of the PFD's reset pulse, both outputs on | the PFD bench's deck at the corner |
+
+The load of 0.19 mA is the ring's lowest rail current over the window at any corner (regulator design record), where the regulator's poles are lowest.
+
+## Open loop
+
+G(s) = (Icp / 2π) · Z(s) · Hreg(s) · (2π Kvco / s) · (1 / N) · e^(−s Tref / 2)
+
+with Z(s) the impedance of R1 in series with C1, shunted by C2, and Hreg(s) the product of the regulator's measured poles. Kvco is the local slope of the band's curve at the level where the band runs at N × 250 MHz, and Icp the mean of UP and DN at that level. The bandwidth is the first unity crossing of |G| and the phase margin is 180° plus the phase there, summed term by term so that it never wraps.
+
+The loop is set by the calibration, which the model follows step by step as the logic makes it (`calibrate`):
+
+| step | in the logic | in the model |
+|---|---|---|
+| loop gain | vc1 held at DAC code 4, divider in reset, pump code 12 with UP on, VCTRL read by the SAR twice with the comparator's inputs swapped | the SAR's sum in half LSBs of VCTRL = tap(4) + Iup · R1 |
+| band search | binary search over the band bits, counting divided edges over 256 reference cycles at code 32 | the floor of the edges over the window |
+| neighbour | the band found and its slower neighbour counted at codes 13 and 51 | the same counts |
+| level | the code interpolated between the two counts, kept if it lies in codes 14 to 49 | the same integer arithmetic |
+| band | the candidate nearer code 32, the first on a tie | the same |
+| pump code | round(2π · target · N / (Kvco · Icp R1 per code)), held to 1 to 31 | `pump_code`, rounding half up |
+| table code | the SAR's capture after lock, (sum + 1) / 2 | `captured` at the lock level |
+
+Because the calibration measures Kvco and Icp·R1, only the capacitors and the calibration's own error move the loop. The bench's `bw_min_mhz`, `bw_max_mhz` and `pm_min_deg` are the extremes over:
+
+- the seven ratios N = 6 to 12;
+- R and C each at 0.8, 1.0 and 1.2 of nominal, which covers every corner's `rscale` and `cscale` and the ±20% box that the calibration does not absorb (the calibration is rerun at each R, so its code follows R);
+- the calibrated gain at 0.9, 1.0 and 1.1 (the calibration's tolerance) on top of the code's rounding to whole codes;
+- at a temperature end, the band and pump code that the calibration chose at the other end, run with this end's Kvco and Icp.
+
+## Cycle-by-cycle loop
+
+`Loop(parameters, ratio, band, vctrl, vc1=None)` runs one reference cycle per `step(pump_code, released=True)`, from one rising reference edge to the next. Between PFD events the pump current is constant, so the filter's two capacitors and the regulator's poles are solved exactly through the eigenvalues of their linear system. The ring's phase is integrated over the same pieces with the band curve linearised at the start of each piece of at most a quarter period, and the divider's edges are found on that phase by Newton's method. The tri-state PFD sets UP on a reference edge and DN on a feedback edge, holds both for `pfd_reset` once both are set, and ignores an edge while its own output is set. The pump's UP and DN currents follow `pump_curve` at the present VCTRL.
+
+| `Cycle` field | meaning |
+|---|---|
+| `vctrl`, `vc1`, `vreg` | at the end of the cycle (V) |
+| `frequency` | mean output frequency over the cycle (Hz) |
+| `phase_error` | the PFD's net UP-minus-DN time over the half periods either side of the cycle's opening reference edge (s), which is t_fb − t_ref for an ordinary pair, positive when the feedback is late |
+| `fb_edges` | the ring's cycles over the cycle divided by N, what a running divider counts |
+| `time` | end of the cycle (s) |
+
+With `released=False` the PFD and the divider are held in reset, so the filter holds while the counts run. The step that follows a reset releases on its opening edge. The PFD does not see that edge, and the divider counts from `release_delay` after it. `preset(vctrl, vc1)` sets the filter as the DAC's buffer leaves it, and the regulator follows through its poles. `hold_up(pump_code, vc1)` is one cycle of the loop-gain reading, and `compare(code, swapped)` the comparator's decision against a tap. `parameters`, `ratio` and `band` may be assigned between steps, which is how a hop or a temperature move is run. A hop of 400 reference cycles costs about 0.3 CPU seconds.
+
+## Hops
+
+A hop is timed from its request to the last reference cycle whose mean frequency lies outside ±0.1% of the target, after which it stays inside (`relock`). A hop from lock first waits 27 reference cycles at the old ratio while the SAR captures VCTRL (its start, two conversions of six bits at two cycles a bit, its done, and the load of the entry). The entry's code is then preset for 60 ns with the PFD and divider in reset, the regulator following from the old level, and the loop is released. The run stops once 40 cycles in a row lie within a quarter of the tolerance, and a run that has not settled by 1.5 µs counts as 1.5 µs.
+
+| scenario | hops | what moves |
+|---|---|---|
+| table calibrated here | the 42 ordered pairs, each with the divider's restart at `release_delay` and one output cycle later | the SAR's truncation of the stored code, the release phase, the pump's nonlinearity |
+| table calibrated at the other temperature end | the 42 ordered pairs | the stored band, pump code and DAC code of the other end; the source ratio's level at this end is captured and its difference from its stored code added to the target's code (the logic's drift correction); a corrected code outside 6 to 58 is stale and the hop is refused |
+| level at the edge of the drift window | each target, with its band's curve moved in frequency so that its level sits at the tap of code 6 or 58, preset at the SAR's capture of that level | the pump, the gain and the regulator at the window's edges |
+| temperature move | the worst pair of the previous scenario, locked at its source ratio with the other end's table while the parameters move to this end's over 2500 reference cycles, then captured and hopped | the loop's own VCTRL at the capture, not its static level |
+
+`hop_relock_ns` is the worst of these. Presetting each target at code 6 or 58 wherever its level lies, up to 27 codes away, is printed apart as `hop_edge_preset_ns`, because no valid entry holds such a code (see the note on the edge preset).
+
+## Noise and jitter
+
+The noise part's sources (`coctile.noise.sources`) are weighted by the s-domain transfers of Section 4.2 of "Low Noise Oscillator in ADPLL toward Direct-to-RF All-digital Polar Transmitter", carried over from its type-I digital loop to this charge-pump loop:
+
+| source | kind | transfer to the output phase |
+|---|---|---|
+| ring devices, regulator, buffer | S_φ of the free-running ring | 1 / (1 + G), high-pass |
+| reference clock, divider | S_φ at the PFD input | N · G / (1 + G), low-pass |
+| pump | current density at the pump output | Z · Hreg · (2π Kvco / s) / (1 + G) |
+| R1 | 4kT·R1 in series with R1 | C1 / (C1 + C2 + s R1 C1 C2) · Hreg · (2π Kvco / s) / (1 + G) |
+
+The model adds R1's noise itself. The jitter is the square root of the integral of the output's single-sided S_φ from 10 kHz to 100 MHz, over 2π times the output frequency, integrated on a logarithmic grid of 801 points. ngspice's devices are silent in transient, so every jitter figure here is an estimate from simulated sensitivities and device noise.
+
+## Bandwidth target
+
+The calibration's target is set by margin, not at the jitter minimum. The sweep (`--sweep`) reruns the loop figures over the whole spread for targets of 5 to 14 MHz in 0.5 MHz steps and takes the highest target whose lowest margin holds 50° with 3° to spare and whose bandwidth stays within 5 to 12 MHz.
+
+## Overshoot of the transistor loop
+
+The transistor loop at tt settled from its first phase error of −257.9 ps without overshoot, while the behavioural deck with the architecture's values overshot by 15%. The model reproduces both, and the difference is the preset, not the loop's gain or damping. In the transistor run the DAC preset code 36 put VCTRL at 0.400 V, about 1 mV above the level at which band 1 runs at 3.0 GHz, so the ring started about 0.4% fast. That frequency error drives the feedback edge earlier every cycle, the same sign as the initial phase error, and the sum of the responses to the phase step and to the frequency step has no overshoot and a slow tail. The behavioural deck started exactly at its lock level and saw the phase step alone.
+
+## Model bench
+
+`python3 -m benches.model` runs at the point that signoff gives (`SIGNOFF_CORNER`, `SIGNOFF_TEMP`), or at `--corner` and `--temp`. It measures the parameters of the point and, at a temperature end, of the other end, writes them as `parameters.json` and `parameters_other.json` in its run folder, and prints the figures. At ss 125 °C it also runs `benches.noise.measure` and prints `jitter_rms_ps` with a line for each source. `--from FILE` (with `--other FILE`) runs the model from saved parameters without block runs, and `--step BAND PUMP DAC FIRST_PS` prints the phase-step cases of the overshoot comparison.
+
+| figure | meaning |
+|---|---|
+| `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg` | extremes of the open loop over the spread above |
+| `hop_relock_ns` | worst relock of every hop scenario |
+| `hop_edge_preset_ns` | worst relock from a preset at code 6 or 58 wherever the level lies |
+| `hops_stale` | hops refused because the corrected code left 6 to 58 |
+| `jitter_rms_ps`, `jitter_NAME_ps` | estimate at N = 12, 3.0 GHz, 10 kHz to 100 MHz, total and by source (ss 125 °C) |
+| `cpu_simulation_s`, `cpu_model_s` | CPU seconds of the block runs and of the model itself |
+
+The parameter files in `tests/cases/model/` are generated by `make model-parameters`, which runs the bench with `--all-bands --write` at tt, ss and ff at their own temperatures.
