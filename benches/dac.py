@@ -1,4 +1,6 @@
 import argparse
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -6,10 +8,17 @@ from coctile import dacmeasure, ngspice
 from coctile.corners import ROOT, corner as find_corner
 
 KIT = ["INVx2_ASAP7_75t_R"]
-RUNS = ROOT / "build" / "runs" / "dac"
+RUNS = ngspice.runs("dac")
+SUPPLY_DECK = ROOT / "benches" / "dac_supply.sp"
 CODES = 64
 WINDOW = (0.32, 0.46)
+VREF = 0.5
+# the soc's reference reaches the pin through its buffer and wiring, with a local decoupling capacitor
+REFERENCE_LINES = ["Vreference vref_source 0 0.5", "Rreference vref_source vref 100", "Creference vref 0 2p",
+                   "Cw_vref vref 0 {cwire}"]
 NOMINAL_VDD = 0.70
+SUPPLIES = (0.665, 0.70, 0.735)
+SUPPLY_LIMIT_LSB = 0.25
 EDGE = 20e-12
 # the default tolerances stop the tran at the first steps with a timestep too small inside a kit inverter
 TRAN_OPTIONS = "option method=trap xmu=0.45 abstol=1e-13 vntol=1e-7 gmin=1e-14"
@@ -20,9 +29,31 @@ CLOCK_PERIOD = 4e-9
 LOGIC = ("d0", "d1", "d2", "d3", "d4", "d5", "en", "preset", "presetc1")
 
 
-def lsb(corner):
-    """Code step at the corner's supply; the string is ratiometric to vdd."""
-    return (WINDOW[1] - WINDOW[0]) / (CODES - 1) * corner.vdd / NOMINAL_VDD
+def lsb(corner=None):
+    """Code step; the string hangs from vref, so it is one value at every corner and supply."""
+    return (WINDOW[1] - WINDOW[0]) / (CODES - 1)
+
+
+def tap(code):
+    """Tap voltage of a code with vref at its nominal value."""
+    if not 0 <= code < CODES or int(code) != code:
+        raise ValueError(f"DAC code {code} is not a whole number from 0 to {CODES - 1}")
+    return WINDOW[0] + int(code) * lsb()
+
+
+def compose(path, corner, blocks, kit=(), parameters=None):
+    """A bench deck with the corner's header, the blocks and the kit cells placed after its title line,
+    and the given values in place of its own .param lines."""
+    text = Path(path).read_text()
+    for name, value in (parameters or {}).items():
+        text, found = re.subn(rf"(?m)^\.param {re.escape(name)}=.*$", f".param {name}={value}", text)
+        if found != 1:
+            raise ngspice.SimulationError(f"{path} has {found} .param lines for {name}, not one")
+    title, _, body = text.partition("\n")
+    if not title.strip() or title.startswith((".", "*")):
+        raise ngspice.SimulationError(f"{path} does not begin with a title line")
+    parts = [title, ngspice.header(corner).rstrip(), ngspice.netlist(blocks).rstrip(), ngspice.kit_cells(kit).rstrip()]
+    return "\n".join(part for part in parts if part) + "\n" + body
 
 
 def bits(code):
@@ -56,12 +87,12 @@ def deck(corner, title, timelines, control, clock=False, stop=0.0):
     lines = [title, ngspice.header(corner).rstrip(), ngspice.netlist(["dac", "lf", "cmp"]).rstrip(),
              ngspice.kit_cells(KIT).rstrip(),
              "Vsupply vdd 0 {vdd}",
-             "Vdac vdd_dac 0 {vdd}"]
+             "Vdac vdd_dac 0 {vdd}"] + REFERENCE_LINES
     for name in LOGIC:
         lines += logic_source(name, timelines[name], corner.vdd)
     lines += logic_source("swap", [(0.0, 0)], corner.vdd)
     lines += clock_source("clk", CLOCK_PERIOD, stop, corner.vdd, clock)
-    lines += ["Xdac d0 d1 d2 d3 d4 d5 en preset presetc1 vctrl vc1 tap vdd_dac 0 dac",
+    lines += ["Xdac d0 d1 d2 d3 d4 d5 en preset presetc1 vctrl vc1 tap vref vdd_dac 0 dac",
               "Xlf vctrl vc1 0 lf",
               "Xcmp vctrl tap clk swap cmp_outp cmp_outn vdd 0 cmp"]
     lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("tap", "vctrl", "vc1", "cmp_outp", "cmp_outn")]
@@ -74,52 +105,58 @@ def code_timeline(events):
     return {name: [(time, bits(code)[name]) for time, code in events] for name in bits(0)}
 
 
-def linearity(corner):
-    # preset stays high through the code sweep so that vctrl and vc1 have a dc path and every op converges
-    folder = RUNS / corner.name / "linearity"
-    timelines = code_timeline([(0.0, 0)])
-    timelines.update(en=[(0.0, 1)], preset=[(0.0, 1)], presetc1=[(0.0, 0)])
-    control = []
-    for code in range(CODES):
-        for name, value in bits(code).items():
-            control.append(f"alter v{name} dc = {(1 - value) * corner.vdd:.4f}")
-        control += ["op", f"let tap_{code} = v(tap)", f"let vc1_{code} = v(vc1)", f"print tap_{code} vc1_{code}"]
-    control += ["let preset_supply = -i(vdac)", "print preset_supply"]
-    log = ngspice.run(deck(corner, "dac linearity", timelines, control), folder, "linearity")
-    found = ngspice.values(log)
-    levels = np.array([found[f"tap_{code}"] for code in range(CODES)])
-    buffered = np.array([found[f"vc1_{code}"] for code in range(CODES)])
-    step, inl, dnl = dacmeasure.inl_dnl(levels)
-    print(f"tap_code0_v = {levels[0]:.5f}")
-    print(f"tap_code63_v = {levels[-1]:.5f}")
+def supply_sweep(corner):
+    """Every code at 0.665, 0.70 and 0.735 V from the operating point; each tap must hold within a quarter LSB."""
+    folder = RUNS / corner.name / "supply"
+    log = ngspice.run(compose(SUPPLY_DECK, corner, ["dac", "lf", "cmp"], KIT), folder, "supply")
+    taps = dacmeasure.read_sweep(log, "tap", CODES)
+    buffered = dacmeasure.read_sweep(log, "vc1", CODES)
+    if sorted(taps) != sorted(SUPPLIES):
+        raise ngspice.SimulationError(f"the sweep ran at {sorted(taps)} V, not {list(SUPPLIES)} V")
+    spread, supply, code = dacmeasure.supply_spread(taps, NOMINAL_VDD, lsb())
+    held, held_supply, held_code = dacmeasure.supply_spread(buffered, NOMINAL_VDD, lsb())
+    nominal = taps[NOMINAL_VDD]
+    ideal = np.array([tap(k) for k in range(CODES)])
+    step, inl, dnl = dacmeasure.inl_dnl(nominal)
+    print(f"tap_code0_v = {nominal[0]:.6f}")
+    print(f"tap_code63_v = {nominal[-1]:.6f}")
     print(f"lsb_mv = {step * 1e3:.4f}")
-    print(f"formula_lsb_mv = {lsb(corner) * 1e3:.4f}")
     print(f"inl_max_lsb = {np.max(np.abs(inl)):.4f}")
     print(f"dnl_max_lsb = {np.max(np.abs(dnl)):.4f}")
-    print(f"buffer_error_max_mv = {np.max(np.abs(buffered - levels)) * 1e3:.3f}")
-    print(f"buffer_error_code0_mv = {(buffered[0] - levels[0]) * 1e3:.3f}")
-    print(f"buffer_error_code63_mv = {(buffered[-1] - levels[-1]) * 1e3:.3f}")
-    print(f"preset_supply_ua = {found['preset_supply'] * 1e6:.2f}")
-    string, standby = supplies(corner)
-    print(f"string_current_ua = {string * 1e6:.3f}")
-    print(f"standby_current_na = {standby * 1e9:.4f}")
-    return levels
+    print(f"tap_error_max_lsb = {np.max(np.abs(nominal - ideal)) / lsb():.4f}")
+    print(f"buffer_error_max_mv = {np.max(np.abs(buffered[NOMINAL_VDD] - nominal)) * 1e3:.3f}")
+    print(f"# worst tap move at {supply} V, code {code}; worst vc1 move at {held_supply} V, code {held_code}")
+    print(f"tap_supply_error_max_lsb = {spread:.4f}")
+    print(f"vc1_supply_error_max_lsb = {held:.4f}")
+    return spread
 
 
 def supplies(corner):
+    """String current from vref with the buffer idle, and the block's standby currents from vdd and vref."""
     # a transient, because with preset low vctrl and vc1 have no dc path and the op does not converge
     ns = 1e-9
     timelines = code_timeline([(0.0, 32)])
     timelines.update(en=[(0.0, 1), (40 * ns, 0)], preset=[(0.0, 1), (5 * ns, 0)], presetc1=[(0.0, 0)])
     control = [TRAN_OPTIONS, "tran 1p 80n 0 10p",
-               "meas tran string_supply avg i(vdac) from=30n to=38n",
+               "meas tran string_supply avg i(vreference) from=30n to=38n",
                "meas tran standby_supply avg i(vdac) from=70n to=80n",
-               "print string_supply standby_supply"]
+               "meas tran standby_reference avg i(vreference) from=70n to=80n",
+               "print string_supply standby_supply standby_reference"]
     folder = RUNS / corner.name / "supplies"
     found = ngspice.values(ngspice.run(deck(corner, "dac supply currents", timelines, control), folder, "supplies"))
-    if "string_supply" not in found or "standby_supply" not in found:
+    names = ("string_supply", "standby_supply", "standby_reference")
+    if any(name not in found for name in names):
         raise ngspice.SimulationError("the supply measures did not run")
-    return -found["string_supply"], -found["standby_supply"]
+    return tuple(-found[name] for name in names)
+
+
+def linearity(corner):
+    spread = supply_sweep(corner)
+    string, standby, reference = supplies(corner)
+    print(f"string_current_ua = {string * 1e6:.3f}")
+    print(f"standby_current_na = {standby * 1e9:.4f}")
+    print(f"standby_reference_na = {reference * 1e9:.4f}")
+    return spread
 
 
 def review(corner):
@@ -189,7 +226,8 @@ def presetc1(corner):
 def main():
     parser = argparse.ArgumentParser(description="preset dac: string, switch tree and preset buffer")
     parser.add_argument("--corner", default=None, help="corner name from the limits file (default tt)")
-    parser.add_argument("--linearity", action="store_true", help="tap at every code, string and standby current")
+    parser.add_argument("--linearity", action="store_true",
+                        help="tap at every code and three supplies, string and standby currents")
     parser.add_argument("--review", action="store_true", help="preset into the loop filter at tt, ss and ff")
     parser.add_argument("--presetc1", action="store_true", help="vc1 held while tap moves")
     arguments = parser.parse_args()
@@ -200,8 +238,8 @@ def main():
     for name in names:
         corner = find_corner(name)
         print(f"corner = {corner.name} ({corner.vdd} V, {corner.temp} C)")
-        if arguments.linearity:
-            linearity(corner)
+        if arguments.linearity and linearity(corner) > SUPPLY_LIMIT_LSB:
+            failed.append(f"{name} supply")
         if arguments.review:
             errors, half = review(corner)
             failed += [f"{name} {d}" for d, e in errors.items() if abs(e) > half]
@@ -209,7 +247,7 @@ def main():
             if presetc1(corner) > 0.5 * lsb(corner):
                 failed.append(f"{name} hold")
     if failed:
-        raise SystemExit("over half an LSB: " + ", ".join(failed))
+        raise SystemExit("over the limit: " + ", ".join(failed))
 
 
 if __name__ == "__main__":

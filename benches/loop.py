@@ -35,11 +35,11 @@ LONGEST_STEP = 4e-12
 PFD_RESET = 54e-12
 
 
-def tap(code, vdd):
-    """DAC tap voltage of a code; the string is ratiometric to the supply."""
+def tap(code, vdd=None):
+    """DAC tap voltage of a code; the string hangs from vref, so the supply does not enter."""
     if not 0 <= code <= 63 or int(code) != code:
         raise ValueError(f"DAC code {code} is not a whole number from 0 to 63")
-    return (0.32 + code * 0.14 / 63) * vdd / 0.70
+    return 0.32 + code * 0.14 / 63
 
 
 def bits(code, width):
@@ -95,9 +95,9 @@ def next_band(points, target=TARGET, middle=MIDDLE, bands=8):
     return candidate if 0 <= candidate < bands and candidate not in points else None
 
 
-def preset_code(level, vdd):
+def preset_code(level, vdd=None):
     """Nearest DAC code to a VCTRL level."""
-    code = round((level * 0.70 / vdd - 0.32) / (0.14 / 63))
+    code = round((level - 0.32) / (0.14 / 63))
     if not 0 <= code <= 63:
         raise ValueError(f"VCTRL {level:.4f} V lies outside the DAC's string")
     return code
@@ -422,7 +422,10 @@ Rpreset preset_source preset 1k
 Xpfd ref fb rst up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb vctrl ibias {' '.join(bits(pump_code, 5))} vdd vbn vdd 0 cp
 Xlf vctrl vc1 0 lf
-Xdac {' '.join(bits(dac_code, 6))} preset preset 0 vctrl vc1 tap vdd 0 dac
+Vreference vref_source 0 0.5
+Rreference vref_source vref 100
+Creference vref 0 2p
+Xdac {' '.join(bits(dac_code, 6))} preset preset 0 vctrl vc1 tap vref vdd 0 dac
 Xcmp tap vctrl 0 0 decision decisionb vdd 0 cmp
 """
 

@@ -1,4 +1,4 @@
-.subckt dac d0 d1 d2 d3 d4 d5 en preset presetc1 vctrl vc1 tap vdd vss
+.subckt dac d0 d1 d2 d3 d4 d5 en preset presetc1 vctrl vc1 tap vref vdd vss
 
 * control inverters
 Ninv_d0_n d0b d0 vss vss nmos_lvt nfin=2 $ d0b is d0 inverted, drives the 'one' side of tree level 1
@@ -30,74 +30,73 @@ Nrun_p_presetc1 runb presetc1 run_high vdd pmos_lvt nfin=2 $ and presetc1 are bo
 Ninv_run_n run runb vss vss nmos_lvt nfin=2 $ run is runb inverted
 Ninv_run_p run runb vdd vdd pmos_lvt nfin=2 $ run is runb inverted
 
-* resistor string, ratiometric to vdd
-Nstring_top top enb vdd vdd pmos_lvt nfin=16 $ string top off while en is low; about 0.45 kohm on at tt, trimmed out of rtop
-Nstring_bottom bottom en vss vss nmos_lvt nfin=16 $ string bottom off while en is low; about 0.33 kohm on at tt, trimmed out of rbottom
-Rtop top string63 {21.15k*rscale}
-Rstring0 string0 string1 {200*rscale}
-Rstring1 string1 string2 {200*rscale}
-Rstring2 string2 string3 {200*rscale}
-Rstring3 string3 string4 {200*rscale}
-Rstring4 string4 string5 {200*rscale}
-Rstring5 string5 string6 {200*rscale}
-Rstring6 string6 string7 {200*rscale}
-Rstring7 string7 string8 {200*rscale}
-Rstring8 string8 string9 {200*rscale}
-Rstring9 string9 string10 {200*rscale}
-Rstring10 string10 string11 {200*rscale}
-Rstring11 string11 string12 {200*rscale}
-Rstring12 string12 string13 {200*rscale}
-Rstring13 string13 string14 {200*rscale}
-Rstring14 string14 string15 {200*rscale}
-Rstring15 string15 string16 {200*rscale}
-Rstring16 string16 string17 {200*rscale}
-Rstring17 string17 string18 {200*rscale}
-Rstring18 string18 string19 {200*rscale}
-Rstring19 string19 string20 {200*rscale}
-Rstring20 string20 string21 {200*rscale}
-Rstring21 string21 string22 {200*rscale}
-Rstring22 string22 string23 {200*rscale}
-Rstring23 string23 string24 {200*rscale}
-Rstring24 string24 string25 {200*rscale}
-Rstring25 string25 string26 {200*rscale}
-Rstring26 string26 string27 {200*rscale}
-Rstring27 string27 string28 {200*rscale}
-Rstring28 string28 string29 {200*rscale}
-Rstring29 string29 string30 {200*rscale}
-Rstring30 string30 string31 {200*rscale}
-Rstring31 string31 string32 {200*rscale}
-Rstring32 string32 string33 {200*rscale}
-Rstring33 string33 string34 {200*rscale}
-Rstring34 string34 string35 {200*rscale}
-Rstring35 string35 string36 {200*rscale}
-Rstring36 string36 string37 {200*rscale}
-Rstring37 string37 string38 {200*rscale}
-Rstring38 string38 string39 {200*rscale}
-Rstring39 string39 string40 {200*rscale}
-Rstring40 string40 string41 {200*rscale}
-Rstring41 string41 string42 {200*rscale}
-Rstring42 string42 string43 {200*rscale}
-Rstring43 string43 string44 {200*rscale}
-Rstring44 string44 string45 {200*rscale}
-Rstring45 string45 string46 {200*rscale}
-Rstring46 string46 string47 {200*rscale}
-Rstring47 string47 string48 {200*rscale}
-Rstring48 string48 string49 {200*rscale}
-Rstring49 string49 string50 {200*rscale}
-Rstring50 string50 string51 {200*rscale}
-Rstring51 string51 string52 {200*rscale}
-Rstring52 string52 string53 {200*rscale}
-Rstring53 string53 string54 {200*rscale}
-Rstring54 string54 string55 {200*rscale}
-Rstring55 string55 string56 {200*rscale}
-Rstring56 string56 string57 {200*rscale}
-Rstring57 string57 string58 {200*rscale}
-Rstring58 string58 string59 {200*rscale}
-Rstring59 string59 string60 {200*rscale}
-Rstring60 string60 string61 {200*rscale}
-Rstring61 string61 string62 {200*rscale}
-Rstring62 string62 string63 {200*rscale}
-Rbottom string0 bottom {28.47k*rscale}
+* resistor string from vref, 5.56 uA
+Nstring_top top enb vref vref pmos_slvt nfin=32 $ cuts the string while en is low; body at vref and gate at vss, so its resistance does not follow vdd; about 0.3 kohm at tt, trimmed out of rtop
+Rtop top string63 {6.92k*rscale}
+Rstring0 string0 string1 {400*rscale}
+Rstring1 string1 string2 {400*rscale}
+Rstring2 string2 string3 {400*rscale}
+Rstring3 string3 string4 {400*rscale}
+Rstring4 string4 string5 {400*rscale}
+Rstring5 string5 string6 {400*rscale}
+Rstring6 string6 string7 {400*rscale}
+Rstring7 string7 string8 {400*rscale}
+Rstring8 string8 string9 {400*rscale}
+Rstring9 string9 string10 {400*rscale}
+Rstring10 string10 string11 {400*rscale}
+Rstring11 string11 string12 {400*rscale}
+Rstring12 string12 string13 {400*rscale}
+Rstring13 string13 string14 {400*rscale}
+Rstring14 string14 string15 {400*rscale}
+Rstring15 string15 string16 {400*rscale}
+Rstring16 string16 string17 {400*rscale}
+Rstring17 string17 string18 {400*rscale}
+Rstring18 string18 string19 {400*rscale}
+Rstring19 string19 string20 {400*rscale}
+Rstring20 string20 string21 {400*rscale}
+Rstring21 string21 string22 {400*rscale}
+Rstring22 string22 string23 {400*rscale}
+Rstring23 string23 string24 {400*rscale}
+Rstring24 string24 string25 {400*rscale}
+Rstring25 string25 string26 {400*rscale}
+Rstring26 string26 string27 {400*rscale}
+Rstring27 string27 string28 {400*rscale}
+Rstring28 string28 string29 {400*rscale}
+Rstring29 string29 string30 {400*rscale}
+Rstring30 string30 string31 {400*rscale}
+Rstring31 string31 string32 {400*rscale}
+Rstring32 string32 string33 {400*rscale}
+Rstring33 string33 string34 {400*rscale}
+Rstring34 string34 string35 {400*rscale}
+Rstring35 string35 string36 {400*rscale}
+Rstring36 string36 string37 {400*rscale}
+Rstring37 string37 string38 {400*rscale}
+Rstring38 string38 string39 {400*rscale}
+Rstring39 string39 string40 {400*rscale}
+Rstring40 string40 string41 {400*rscale}
+Rstring41 string41 string42 {400*rscale}
+Rstring42 string42 string43 {400*rscale}
+Rstring43 string43 string44 {400*rscale}
+Rstring44 string44 string45 {400*rscale}
+Rstring45 string45 string46 {400*rscale}
+Rstring46 string46 string47 {400*rscale}
+Rstring47 string47 string48 {400*rscale}
+Rstring48 string48 string49 {400*rscale}
+Rstring49 string49 string50 {400*rscale}
+Rstring50 string50 string51 {400*rscale}
+Rstring51 string51 string52 {400*rscale}
+Rstring52 string52 string53 {400*rscale}
+Rstring53 string53 string54 {400*rscale}
+Rstring54 string54 string55 {400*rscale}
+Rstring55 string55 string56 {400*rscale}
+Rstring56 string56 string57 {400*rscale}
+Rstring57 string57 string58 {400*rscale}
+Rstring58 string58 string59 {400*rscale}
+Rstring59 string59 string60 {400*rscale}
+Rstring60 string60 string61 {400*rscale}
+Rstring61 string61 string62 {400*rscale}
+Rstring62 string62 string63 {400*rscale}
+Rbottom string0 vss {57.6k*rscale}
 
 * switch tree, slvt pmos: vsg is 0.32 to 0.46 v, an nmos would see 0.2 v at ss
 Ntree1_0 tree1_0 d0 string0 vdd pmos_slvt nfin=2 $ level 1, on for d0 low
@@ -280,7 +279,6 @@ Cw_run run vss {cwire}
 Cw_run_low run_low vss {cwire}
 Cw_run_high run_high vss {cwire}
 Cw_top top vss {cwire}
-Cw_bottom bottom vss {cwire}
 Cw_string0 string0 vss {cwire}
 Cw_string1 string1 vss {cwire}
 Cw_string2 string2 vss {cwire}

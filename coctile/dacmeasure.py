@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 
@@ -129,3 +131,54 @@ def _crossings(time, signal, level, direction):
         index = np.flatnonzero(above[:-1] & ~above[1:])
     fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+SWEEP_LINE = re.compile(r"^\s*(\w+)\s+(\S+)\s+(\S+)\s*=\s*(\S+)\s*$")
+
+
+def read_sweep(log, name, codes):
+    """{supply: levels in volts at codes 0 .. codes - 1} from the lines 'name_mv SUPPLY CODE = MILLIVOLTS'."""
+    found = {}
+    for line in log.splitlines():
+        match = SWEEP_LINE.match(line)
+        if not match or match[1] != f"{name}_mv":
+            continue
+        try:
+            supply, code, value = float(match[2]), float(match[3]), float(match[4])
+        except ValueError:
+            raise ValueError(f"unreadable sweep line: {line.strip()}") from None
+        if not (np.isfinite(value) and code == int(code) and 0 <= code < codes):
+            raise ValueError(f"unreadable sweep line: {line.strip()}")
+        levels = found.setdefault(supply, {})
+        if int(code) in levels:
+            raise ValueError(f"code {int(code)} at {supply} V appears twice")
+        levels[int(code)] = value * 1e-3
+    if not found:
+        raise ValueError(f"the log holds no {name}_mv lines")
+    table = {}
+    for supply, levels in found.items():
+        if sorted(levels) != list(range(codes)):
+            raise ValueError(f"{name} at {supply} V has {len(levels)} of {codes} codes")
+        table[supply] = np.array([levels[code] for code in range(codes)])
+    return table
+
+
+def supply_spread(table, reference, step):
+    """Largest |level - level at the reference supply| in units of step, with its supply and code."""
+    if reference not in table or len(table) < 2:
+        raise ValueError(f"the sweep needs the reference supply {reference} V and at least one other")
+    if not step > 0:
+        raise ValueError(f"the step must be positive, not {step}")
+    worst = None
+    base = np.asarray(table[reference], float)
+    for supply, levels in sorted(table.items()):
+        if supply == reference:
+            continue
+        levels = np.asarray(levels, float)
+        if levels.shape != base.shape:
+            raise ValueError(f"{levels.size} levels at {supply} V against {base.size} at {reference} V")
+        gaps = np.abs(levels - base) / step
+        code = int(np.argmax(gaps))
+        if worst is None or gaps[code] > worst[0]:
+            worst = (float(gaps[code]), supply, code)
+    return worst

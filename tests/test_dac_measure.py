@@ -168,3 +168,65 @@ def test_clock_to_output_without_a_clock_edge_raises():
     time = np.linspace(0, 1e-9, 11)
     with pytest.raises(ValueError):
         dacmeasure.clock_to_output(time, np.zeros(11), np.zeros(11), VDD, 0.0)
+
+
+# supply sweep
+
+def sweep_log(levels, name="tap"):
+    lines = ["Doing analysis at TEMP = 25.000000"]
+    for supply, values in levels.items():
+        lines += [f"{name}_mv {supply} {code} = {value * 1e3:.6g}" for code, value in enumerate(values)]
+    return "\n".join(lines) + "\n"
+
+
+def test_read_sweep_gives_every_code_at_every_supply():
+    ramp = 0.32 + 0.14 / 63 * np.arange(64)
+    log = sweep_log({"0.70": ramp, "0.665": ramp - 1e-4}) + "vc1_mv 0.70 0 = 1.0\n"
+    table = dacmeasure.read_sweep(log, "tap", 64)
+    assert sorted(table) == [0.665, 0.70]
+    assert table[0.70] == pytest.approx(ramp, abs=1e-6)
+    assert table[0.665][10] == pytest.approx(ramp[10] - 1e-4, abs=1e-6)
+
+
+def test_read_sweep_rejects_a_missing_or_repeated_code():
+    ramp = 0.32 + 0.14 / 63 * np.arange(64)
+    log = sweep_log({"0.70": ramp})
+    with pytest.raises(ValueError):
+        dacmeasure.read_sweep(log.replace("tap_mv 0.70 17 ", "tap_mv 0.70 18 "), "tap", 64)
+    with pytest.raises(ValueError):
+        dacmeasure.read_sweep("\n".join(log.splitlines()[:-1]), "tap", 64)
+
+
+def test_read_sweep_rejects_garbled_or_absent_lines():
+    ramp = 0.32 + 0.14 / 63 * np.arange(64)
+    log = sweep_log({"0.70": ramp})
+    with pytest.raises(ValueError):
+        dacmeasure.read_sweep(log.replace("tap_mv 0.70 5 = ", "tap_mv 0.70 5 = x"), "tap", 64)
+    with pytest.raises(ValueError):
+        dacmeasure.read_sweep(log.replace("tap_mv 0.70 5 = ", "tap_mv 0.70 5.5 = "), "tap", 64)
+    with pytest.raises(ValueError):
+        dacmeasure.read_sweep(log, "vc1", 64)
+
+
+def test_supply_spread_finds_the_worst_code_and_supply_in_either_order():
+    step = 0.14 / 63
+    base = 0.32 + step * np.arange(64)
+    low, high = base.copy(), base.copy()
+    low[5] += 0.2 * step
+    high[40] -= 0.3 * step
+    assert dacmeasure.supply_spread({0.665: low, 0.70: base, 0.735: high}, 0.70, step) == \
+        pytest.approx((0.3, 0.735, 40))
+    low[5], high[40] = base[5] + 0.3 * step, base[40] - 0.2 * step
+    assert dacmeasure.supply_spread({0.735: high, 0.70: base, 0.665: low}, 0.70, step) == \
+        pytest.approx((0.3, 0.665, 5))
+    assert dacmeasure.supply_spread({0.665: low, 0.70: base}, 0.70, step / 2)[0] == pytest.approx(0.6)
+
+
+def test_supply_spread_needs_the_reference_and_another_supply():
+    base = np.linspace(0.32, 0.46, 64)
+    with pytest.raises(ValueError):
+        dacmeasure.supply_spread({0.665: base, 0.735: base}, 0.70, 1e-3)
+    with pytest.raises(ValueError):
+        dacmeasure.supply_spread({0.70: base}, 0.70, 1e-3)
+    with pytest.raises(ValueError):
+        dacmeasure.supply_spread({0.70: base, 0.665: base[:10]}, 0.70, 1e-3)

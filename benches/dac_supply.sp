@@ -1,0 +1,74 @@
+dac taps at every code and three supplies
+* the corner's models, the dac, lf and cmp subcircuits and the kit inverter are included after this title line
+
+.param vref=0.5
+.param reference_resistance=100
+.param reference_decoupling=2p
+
+* supply and reference
+Vsupply vdd 0 {vdd}
+Vreference vref_source 0 {vref}
+Rreference vref_source vref {reference_resistance}
+Creference vref 0 {reference_decoupling}
+
+* code and control bits through kit inverters, each source the complement of its pin
+Vd0 d0_source 0 {vdd}
+Vd1 d1_source 0 {vdd}
+Vd2 d2_source 0 {vdd}
+Vd3 d3_source 0 {vdd}
+Vd4 d4_source 0 {vdd}
+Vd5 d5_source 0 {vdd}
+Ven en_source 0 0
+Vpreset preset_source 0 0
+Vpresetc1 presetc1_source 0 {vdd}
+Vswap swap_source 0 {vdd}
+Vclk clk_source 0 {vdd}
+Xdrive_d0 0 vdd d0_source d0 INVx2_ASAP7_75t_R
+Xdrive_d1 0 vdd d1_source d1 INVx2_ASAP7_75t_R
+Xdrive_d2 0 vdd d2_source d2 INVx2_ASAP7_75t_R
+Xdrive_d3 0 vdd d3_source d3 INVx2_ASAP7_75t_R
+Xdrive_d4 0 vdd d4_source d4 INVx2_ASAP7_75t_R
+Xdrive_d5 0 vdd d5_source d5 INVx2_ASAP7_75t_R
+Xdrive_en 0 vdd en_source en INVx2_ASAP7_75t_R
+Xdrive_preset 0 vdd preset_source preset INVx2_ASAP7_75t_R
+Xdrive_presetc1 0 vdd presetc1_source presetc1 INVx2_ASAP7_75t_R
+Xdrive_swap 0 vdd swap_source swap INVx2_ASAP7_75t_R
+Xdrive_clk 0 vdd clk_source clk INVx2_ASAP7_75t_R
+
+* preset stays high so that vctrl and vc1 have a dc path; the comparator idles in reset
+Xdac d0 d1 d2 d3 d4 d5 en preset presetc1 vctrl vc1 tap vref vdd 0 dac
+Xlf vctrl vc1 0 lf
+Xcmp vctrl tap clk swap cmp_outp cmp_outn vdd 0 cmp
+Cw_tap tap 0 {cwire}
+Cw_vctrl vctrl 0 {cwire}
+Cw_vc1 vc1 0 {cwire}
+Cw_vref vref 0 {cwire}
+
+.control
+foreach supply 0.70 0.665 0.735
+  alterparam vdd = $supply
+  reset
+  let code = 0
+  while code < 64
+    let rest = code
+    let bit = 0
+    while bit < 6
+      let one = rest - 2 * floor(rest / 2)
+      let level = (1 - one) * $supply
+      alter vd$&bit dc = $&level
+      let rest = floor(rest / 2)
+      let bit = bit + 1
+    end
+    op
+    let tap_mv = v(tap) * 1000
+    let vc1_mv = v(vc1) * 1000
+    let reference_mv = v(vref) * 1000
+    echo "tap_mv $supply $&code = $&tap_mv"
+    echo "vc1_mv $supply $&code = $&vc1_mv"
+    echo "vref_mv $supply $&code = $&reference_mv"
+    let code = code + 1
+  end
+end
+echo coctile_run_complete
+.endc
+.end
