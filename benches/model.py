@@ -12,6 +12,7 @@ from coctile import ngspice
 from coctile.corners import corner as find_corner
 
 RUNS = ngspice.runs("model")
+PFD_DECK = Path(__file__).resolve().parent / "model_pfd.sp"
 TEMPERATURE_ENDS = (-40.0, 125.0)
 # the band curves are quadratics through the taps of these codes: the calibration's two and mid-window
 LEVEL_CODES = (13, 32, 51)
@@ -89,7 +90,17 @@ class Blocks:
     def regulator(self, load, level):
         from benches import reg
         if hasattr(reg, "hreg"):
-            poles = self.timed("regulator", reg.hreg, self.point, load, level)
+            try:
+                poles = self.timed("regulator", reg.hreg, self.point, load, level)
+            except ngspice.SimulationError as problem:
+                self.note(f"benches.reg.hreg failed ({problem}); its ac deck is fitted by the real pole of its "
+                          f"phase up to {PHASE_FIT_HZ / 1e6:g} MHz")
+                from benches.dac import compose
+                folder = RUNS / label(self.point) / "regulator"
+                deck = compose(reg.AC_DECK, self.point, ["reg"], (), {"level": f"{level:.6g}", "load": f"{load:.6g}"})
+                self.timed("regulator", ngspice.run, deck, folder, "hreg")
+                columns = ngspice.read_columns(folder / "regulator_ac.txt", ["real", "imag"])
+                poles = phase_pole(columns["time"], columns["real"] + 1j * columns["imag"])
         else:
             from benches import loop
             self.note("benches.reg has no hreg; the regulator's response comes from the loop bench's ac deck with a "
@@ -110,13 +121,15 @@ class Blocks:
         return float(self.timed("divider", div.release_delay, self.point, ratio))
 
     def reset_pulse(self):
-        from benches import pfd
-        folder = RUNS / label(self.point) / "pfd"
-        text, cycles = pfd.deck(self.point)
-        self.timed("pfd", ngspice.run, text, folder, "pfd")
-        columns = ngspice.read_columns(folder / "waves.txt", pfd.OUTPUTS)
-        found = pfd.measure(columns, cycles, self.point.vdd)
-        return (found["reset_pulse_up_ps"] + found["reset_pulse_dn_ps"]) / 2 * 1e-12
+        """Mean width of UP and DN at a coincident pair of edges, the PFD's reset pulse."""
+        title, _, body = PFD_DECK.read_text().partition("\n")
+        text = "\n".join([title, ngspice.header(self.point), ngspice.netlist(["pfd"]), body])
+        log = self.timed("pfd", ngspice.run, text, RUNS / label(self.point) / "pfd", "pfd")
+        found = ngspice.values(log)
+        widths = [found.get(name) for name in ("up_width", "dn_width")]
+        if any(width is None or not 0 < width < 1e-9 for width in widths):
+            raise ngspice.SimulationError(f"the PFD run gave reset pulses of {widths} s")
+        return sum(widths) / 2
 
 
 def phase_pole(frequency, response, top=None):
