@@ -35,7 +35,10 @@ SIGN_THRESHOLD = 5e-12
 FINAL_CYCLES = 20
 # cycles that the settling run goes on past the model's lock time and the final stretch
 MARGIN_CYCLES = 10
-MODEL_CYCLES = 200
+MODEL_CYCLES = 400
+# the settling run goes on until the model's error stays this close to its final value, so that the final mean
+# is not read on the slow tail of the filter's pole-zero pair
+STATIC_TOLERANCE = 2e-12
 
 
 def fit_curve(points, name="curve"):
@@ -452,17 +455,25 @@ def model_errors(parameters, band, pump_code, vctrl, vc1, cycles, first_error):
     return errors
 
 
-def predicted_lock(parameters, band, pump_code, vctrl, first_error, cycles=MODEL_CYCLES):
-    """Lock time in s from the release that the model gives from the same start, by the architecture's rule."""
+def predicted_times(parameters, band, pump_code, vctrl, first_error, cycles=MODEL_CYCLES):
+    """(lock time, settled time) in s from the release that the model gives from the same start: lock by the
+    architecture's rule, and the first cycle from which the error stays within STATIC_TOLERANCE of its final
+    value, which the filter's slow pole-zero pair sets."""
     errors = model_errors(parameters, band, pump_code, vctrl, vctrl, cycles, first_error)
     period = 1 / parameters.fref
     reference = period * np.arange(1, cycles + 1)
-    return measure.lock_time(reference, reference + errors, period, 0.0)
+    lock = measure.lock_time(reference, reference + errors, period, 0.0)
+    final = float(np.mean(errors[-FINAL_CYCLES:]))
+    outside = np.flatnonzero(np.abs(errors - final) > STATIC_TOLERANCE)
+    if len(outside) and outside[-1] >= cycles - FINAL_CYCLES:
+        raise ValueError(f"the model does not settle within {STATIC_TOLERANCE * 1e12:g} ps in {cycles} cycles")
+    settled = float(reference[outside[-1] + 1]) if len(outside) else float(reference[0])
+    return lock, settled
 
 
-def settling_stop(timeline, predicted):
-    """End of the settling run: the model's lock time, the 40 cycles that set the final mean, and a margin."""
-    stop = timeline.release + predicted + (FINAL_CYCLES + MARGIN_CYCLES) * timeline.period
+def settling_stop(timeline, settled):
+    """End of the settling run: the model's time to settle, the cycles that set the final mean, and a margin."""
+    stop = timeline.release + settled + (FINAL_CYCLES + MARGIN_CYCLES) * timeline.period
     least = timeline.release + (FINAL_CYCLES + MARGIN_CYCLES) * timeline.period
     return min(max(stop, least), Timeline().stop)
 
@@ -508,9 +519,10 @@ def main(argv=None):
     preset = bench.tap(dac_code, point.vdd)
     frequency = float(evaluate(fit_curve(ring["frequency"], "VCO frequency"), preset))
     expected = (bench.RELEASE_DELAY + 0.5 / frequency + ring["delay"]) - timeline.step
-    predicted = predicted_lock(parameters, band, pump_code, preset, expected)
-    timeline = dataclasses.replace(timeline, stop=settling_stop(timeline, predicted))
+    predicted, settled = predicted_times(parameters, band, pump_code, preset, expected)
+    timeline = dataclasses.replace(timeline, stop=settling_stop(timeline, settled))
     print(f"model_predicted_lock_ns = {predicted * 1e9:.2f}")
+    print(f"model_predicted_settled_ns = {settled * 1e9:.2f}")
     print(f"settling_stop_ns = {timeline.stop * 1e9:.2f}")
 
     # the two runs are independent, so they run side by side

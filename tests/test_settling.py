@@ -183,11 +183,17 @@ def test_model_errors_start_at_the_given_error_and_decay():
     assert late[5] == pytest.approx(-errors[5], rel=0.05)
 
 
-def test_predicted_lock_grows_with_a_weaker_loop():
-    strong = settling.predicted_lock(model_parameters(), 1, 8, 0.40, -300e-12)
-    weak = settling.predicted_lock(model_parameters(), 1, 2, 0.40, -300e-12)
-    assert 40e-9 < strong < 400e-9
+def test_predicted_times_grow_with_a_weaker_loop():
+    strong, strong_settled = settling.predicted_times(model_parameters(), 1, 8, 0.40, -300e-12)
+    weak, weak_settled = settling.predicted_times(model_parameters(), 1, 2, 0.40, -300e-12)
+    assert 40e-9 < strong < strong_settled < 800e-9
     assert weak > 1.5 * strong
+    assert weak_settled > strong_settled
+
+
+def test_predicted_times_refuse_a_loop_that_does_not_settle():
+    with pytest.raises(ValueError):
+        settling.predicted_times(model_parameters(), 1, 8, 0.40, -300e-12, cycles=60)
 
 
 def test_settling_stop_follows_the_prediction_and_is_bounded():
