@@ -26,6 +26,8 @@ STEPS_PER_CYCLE = 50
 # the buffer's full-supply edges into the divider last about 15 ps; at 10 ps steps they are crossed in one or two,
 # the divider's dynamic nodes overshoot the rails and the run stops with a time step too small
 LONGEST_STEP = 5e-12
+# ff -40 C stopped once at 5 ps just after the divider's supply came up; such a run is repeated once at 4 ps
+RETRY_STEP = 4e-12
 SETTLE_CYCLES = 1
 MEASURED_CYCLES = 3
 # the two halves of the measured stretch must agree this closely, or the rail has not settled
@@ -87,10 +89,10 @@ def compose(corner, parameters, start=()):
     return "\n".join(part.rstrip() for part in parts if part.strip()) + "\n" + body
 
 
-def deck(corner, band, level, guess, spread, start_guess=(), prepare=False):
+def deck(corner, band, level, guess, spread, start_guess=(), prepare=False, longest=LONGEST_STEP):
     """The run of one band at one level, sized so that a clock up to guess * spread gets STEPS_PER_CYCLE steps
     a cycle and one down to guess / spread shows SETTLE_CYCLES and then MEASURED_CYCLES + 1 rising edges."""
-    step = min(1 / (STEPS_PER_CYCLE * guess * spread), LONGEST_STEP)
+    step = min(1 / (STEPS_PER_CYCLE * guess * spread), longest)
     start = max(SETTLE_CYCLES, 1 + POWERUP * guess / spread) * spread / guess
     stop = start + (MEASURED_CYCLES + 1) * spread / guess
     bits = {f"bit{bit}": (band >> bit) & 1 for bit in range(3)}
@@ -147,11 +149,20 @@ def read(corner, folder, start):
 
 
 def run(corner, band, level, guess, spread, start_guess=()):
-    """One band at one level; a run whose clock fell outside its guess is repeated once, sized from what it found."""
+    """One band at one level; a run whose clock fell outside its guess is repeated once, sized from what it found,
+    and one that stopped with a time step too small is repeated once at RETRY_STEP."""
     folder = folder_of(corner, f"band{band}_{round(level * 1e3):03d}mv")
+    longest = LONGEST_STEP
     for attempt in range(2):
-        text, start = deck(corner, band, level, guess, spread, start_guess)
-        ngspice.run(text, folder, "ring")
+        text, start = deck(corner, band, level, guess, spread, start_guess, longest=longest)
+        try:
+            ngspice.run(text, folder, "ring")
+        except ngspice.SimulationError:
+            log = (folder / "ring.log").read_text() if (folder / "ring.log").exists() else ""
+            if attempt or longest == RETRY_STEP or "timestep too small" not in log.lower():
+                raise
+            longest = RETRY_STEP
+            continue
         found = read(corner, folder, start)
         within = guess / spread <= found["f_hz"] <= guess * spread
         if found["settled"] and within and found["steps_per_cycle"] >= STEPS_PER_CYCLE * 0.999:
