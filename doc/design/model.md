@@ -14,13 +14,13 @@ The model (`coctile/loopmodel.py`) is the loop in the phase domain, in NumPy and
 | `icp_unit`, `icp_mismatch` | pump current per code and (Iup − Idn)/I at 0.39 V | `benches.cp.pump_currents` at code 12 |
 | `pump_curve` | rows of VCTRL, UP and DN current per code at 0.32, 0.39 and 0.46 V, interpolated between | the same |
 | `r1`, `c1`, `c2` | filter values at the corner's `rscale` and `cscale` | the `lf` block |
-| `hreg_poles_hz` | the regulator's closed-loop real poles, unity gain at dc | `benches.reg.hreg` at 0.19 mA of load and 0.39 V |
+| `hreg_poles_hz` | the regulator's closed-loop real poles, unity gain at dc | `benches.reg.hreg` at 0.19 mA of load and 0.39 V; where its two-pole fit fails, the real pole that follows the phase of the same ac deck up to 25 MHz |
 | `dac_zero`, `dac_lsb` | tap of code k is `dac_zero + k · dac_lsb` | `benches.dac.tap` |
 | `comparator_offset` | offset of the comparator, which the SAR's swapped conversions cancel | 0 (see Not run) |
 | `release_delay` | first feedback edge after a release, less N output cycles | `benches.div.release_delay` at N = 12 |
-| `pfd_reset` | width of the PFD's reset pulse, both outputs on | the PFD bench's deck at the corner |
+| `pfd_reset` | width of the PFD's reset pulse, both outputs on | `benches/model_pfd.sp`, the mean UP and DN width at a coincident pair of edges |
 
-The load of 0.19 mA is the ring's lowest rail current over the window at any corner (regulator design record), where the regulator's poles are lowest.
+The load of 0.19 mA is the ring's lowest rail current over the window at any corner (regulator design record), where the regulator's poles are lowest. The rail capacitor's series resistor puts a zero near the regulator's pole, so no set of real poles follows the response in magnitude at every corner, while the loop's margin needs only its phase up to about twice the highest bandwidth. The other temperature end's parameters serve only its calibration and the temperature move, in which no release happens, so they borrow this end's `release_delay` and `pfd_reset`.
 
 ## Open loop
 
