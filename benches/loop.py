@@ -409,8 +409,8 @@ Cibias ibias 0 2f
 .include {DRIVERS}
 
 * reference and synchronous release
-Vreference reference_source 0 pwl({reference})
-Xreference reference_source ref aux 0 driver
+Vclock clock_source 0 pwl({reference})
+Xclock clock_source ref aux 0 driver
 Vrelease release_source 0 pwl({release})
 Xrelease release_source rst aux 0 driver
 
