@@ -25,6 +25,8 @@ LOCK_CYCLES = 150
 JITTER_POINT = ("ss", 125.0)
 MARGIN_DEG = 50.0
 SPARE_DEG = 3.0
+# the sweep runs at one corner, so the bandwidth keeps a little room for the others
+SPARE_SHARE = 0.03
 BANDWIDTH_HZ = (5e6, 12e6)
 SWEEP_HZ = tuple(float(f) for f in np.arange(5e6, 14.01e6, 0.5e6))
 
@@ -428,10 +430,11 @@ def sweep(here, other, targets, sources=None):
     return rows
 
 
-def choose(rows, spare=SPARE_DEG):
-    """The highest target whose whole spread holds the margin with spare degrees and 5 to 12 MHz."""
-    fitting = [row for row in rows if row["pm_min"] >= MARGIN_DEG + spare and row["bw_min"] >= BANDWIDTH_HZ[0]
-               and row["bw_max"] <= BANDWIDTH_HZ[1]]
+def choose(rows, spare=SPARE_DEG, share=SPARE_SHARE):
+    """The highest target whose whole spread holds the margin with spare degrees, and the bandwidth inside 5 to
+    12 MHz with a share of each end to spare."""
+    fitting = [row for row in rows if row["pm_min"] >= MARGIN_DEG + spare
+               and row["bw_min"] >= BANDWIDTH_HZ[0] * (1 + share) and row["bw_max"] <= BANDWIDTH_HZ[1] * (1 - share)]
     if not fitting:
         raise ValueError("no bandwidth target holds the margin and the bandwidth window over the spread")
     return max(fitting, key=lambda row: row["target"])

@@ -7,7 +7,8 @@ import numpy as np
 from scipy.integrate import trapezoid
 from scipy.linalg import expm
 
-TARGET_BANDWIDTH_HZ = 7.5e6
+# chosen by margin from the jitter-against-bandwidth sweep at ss 125 C (make model-sweep)
+TARGET_BANDWIDTH_HZ = 8.5e6
 REFERENCE_HZ = 250e6
 RATIOS = tuple(range(6, 13))
 BANDS = 8

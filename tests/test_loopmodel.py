@@ -340,9 +340,10 @@ def rows(*values):
 def test_target_choice_takes_the_highest_that_holds_in_both_orders():
     from benches import model as bench
     table = rows((7.5e6, 6e6, 9e6, 58.0), (10e6, 8e6, 11.5e6, 54.0), (11e6, 9e6, 12.5e6, 55.0),
-                 (9e6, 7e6, 10.5e6, 52.9))
+                 (9e6, 7e6, 10.5e6, 52.9), (10.5e6, 8.5e6, 11.9e6, 54.0))
     assert bench.choose(table)["target"] == 10e6
     assert bench.choose(table[::-1])["target"] == 10e6
+    assert bench.choose(table, share=0.0)["target"] == 10.5e6
     with pytest.raises(ValueError):
         bench.choose(rows((5e6, 4.9e6, 7e6, 60.0), (12e6, 9e6, 14e6, 60.0)))
 
