@@ -24,60 +24,137 @@ Bit k high connects 2^k unit capacitors (8 fF each, scaled by `cscale`) on every
 
 The device count was scaled so that the ring draws about 0.6 mA at 3 GHz (0.26 mW at tt). That is well inside the 1.0 mW budget, and the extra current lowers thermal phase noise, since width scales current and capacitance together and leaves the frequency unchanged.
 
+## Bench
+
+The ring bench (`python3 -m benches.ring --corner C --temp T`, deck `benches/ring_tuning.sp`) runs the blocks that set the ring's frequency, each with its real neighbours, one band at one VCTRL level a run.
+
+| net | source or load in the bench |
+|---|---|
+| `vctrl` | the level through 100 Ω × `rscale`, as the preset buffer holds it, with the loop filter `lf` on it |
+| `vbn` | the 10 µA `ibias` input through the pump's 2 kΩ line into a copy of the pump's bias diode, with its 0.25 pF of decoupling |
+| `band0` to `band2` | static logic levels (0 or vdd) through 1 kΩ |
+| `clkout` | the input of a kit `BUFx12f_ASAP7_75t_R` and 10 fF of wire |
+| `clkdiv` | the divider `div` at N = 12, held in reset, with its static pins through 1 kΩ from its own supply and 1 fF on `fb` |
+
+The divider is held in reset, as in the loop-gain calibration, because a counting divider stops trap integration at steps above 4 ps. Its clock gates load `clkdiv` the same either way: at tt 25 °C, band 0, 0.39 V the ring ran at 3.54946 GHz held and 3.54949 GHz counting (see the note on the divider as the buffer's load). Its supply rises over the first 0.2 ns, after the operating point.
+
+Each run starts from its operating point with one ring stage kicked, the first run at a corner and temperature giving the later ones their starting guess, and measures the frequency at `clkout` over three cycles from one cycle after the start, with trap integration. The largest step is 1/50 of the cycle and at most 5 ps, which the buffer's full-supply edges into the divider need (see the note on the bench's time step). A run whose two halves differ by more than 1%, or whose clock lies outside the frequency that sized it, is repeated once and fails if it misses again.
+
+At each point the bench runs the point's own temperature and the opposite end of the range:
+
+| runs | for |
+|---|---|
+| every band at 0.32 and 0.46 V, own temperature | f_min, f_max and overlap |
+| 0.39 V, own temperature, for the bands that a line through the window ends puts nearest mid-window for a target, their neighbours and any band that the choice still leaves open | aim rule |
+| 0.32, 0.39 and 0.46 V at the opposite end, for the bands chosen at the own end, their neighbours and any band that the choice at that end leaves open | aim rule |
+
+Between the levels each curve is the quadratic through its three runs. Against the earlier five-level run at tt 25 °C, the quadratic through 0.32, 0.39 and 0.46 V meets the 0.35 and 0.43 V points within 1.1 mV, up to 0.7 mV of which is the rounding of that table.
+
+| figure | definition |
+|---|---|
+| `f_min_ghz` | lowest frequency of any band at 0.32 V, own temperature |
+| `f_max_ghz` | highest frequency of any band at 0.46 V, own temperature |
+| `overlap_min_pct` | smallest overlap of adjacent bands over the control window, as a share of the wider band's span, own temperature |
+| `aim_margin_mv` | for each target of 1.50 to 3.00 GHz in 250 MHz steps and each temperature end, the band whose level for the target lies nearest 0.39 V is chosen at that end; the figure is the worst over targets and both ends of the smaller of the level's distance inside the aim window (0.35 to 0.43 V) there and the same band's level's distance inside DAC codes 6 to 58 (0.3333 to 0.4489 V, the DAC's taps) at the other end |
+| `aim_margin_cold_chosen_mv`, `aim_margin_hot_chosen_mv` | the same with the band chosen at −40 °C, or at 125 °C, alone |
+| `kvco_at_3ghz_ghz_per_v`, `kvco_at_3ghz_other_ghz_per_v` | slope at 3.0 GHz of the band chosen for 3.0 GHz at the own temperature, at the own end and at the other |
+| `kvco_at_3ghz_cold_to_hot` | the ratio of those two, the −40 °C slope over the 125 °C one |
+
+The code window is that of the DAC's taps, 0.32 V + k · 0.14 V / 63, so code 58 is 0.4489 V.
+
 ## Results
 
-Every figure below is from the schematic (transistor simulation in ngspice) with the real regulator `reg` feeding VREG from VCTRL, the real buffer `buf` loaded by a kit `BUFx12f_ASAP7_75t_R` input and 10 fF of wire on `clkout`, and a transistor copy of the divider's clock input on `clkdiv`. Frequency is measured at `clkout` from 4 ns after the start, with trap integration and at least 50 time steps a cycle.
+Every figure below is from the schematic, that is transistor simulation in ngspice. Each line is one run of `python3 -m benches.ring --corner C --temp T` (`make ring-bench` runs all six), which also runs the opposite temperature end.
 
-Frequency at `clkout` in GHz against VCTRL and Kvco in GHz/V, tt, 0.70 V, 25 °C (`python3 -m benches.ring --corner tt`):
+| corner | supply | temperature | f_min (GHz) | f_max (GHz) | overlap_min (%) | aim_margin (mV) | chosen at −40 °C (mV) | chosen at 125 °C (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.70 V | -40 °C | 0.681 | 5.163 | 69.8 | 6.1 | 6.1 | 13.7 |
+| tt | 0.70 V | 125 °C | 0.877 | 3.970 | 59.2 | 6.1 | 6.1 | 13.7 |
+| ss | 0.665 V | -40 °C | 0.467 | 4.706 | 63.6 | 10.6 | 10.6 | 17.1 |
+| ss | 0.665 V | 125 °C | 0.621 | 3.638 | 51.0 | 10.6 | 10.6 | 17.1 |
+| ff | 0.735 V | -40 °C | 0.988 | 5.545 | 77.3 | 10.7 | 13.1 | 10.7 |
+| ff | 0.735 V | 125 °C | 1.219 | 4.234 | 69.0 | 10.7 | 13.1 | 10.7 |
 
-| band | 0.32 V | 0.35 V | 0.39 V | 0.43 V | 0.46 V | Kvco at 0.39 V |
-|---|---|---|---|---|---|---|
-| 0 | 2.47 | 2.94 | 3.55 | 4.13 | 4.54 | 14.9 |
-| 1 | 1.90 | 2.32 | 2.88 | 3.43 | 3.82 | 13.9 |
-| 2 | 1.52 | 1.88 | 2.38 | 2.88 | 3.24 | 12.4 |
-| 3 | 1.27 | 1.59 | 2.03 | 2.47 | 2.79 | 11.0 |
-| 4 | 1.09 | 1.36 | 1.75 | 2.14 | 2.43 | 9.7 |
-| 5 | 0.95 | 1.20 | 1.54 | 1.90 | 2.16 | 8.8 |
-| 6 | 0.84 | 1.07 | 1.38 | 1.70 | 1.94 | 7.9 |
-| 7 | 0.76 | 0.96 | 1.25 | 1.54 | 1.76 | 7.2 |
+The specification's rows ask for f_min at most 1.5 GHz, f_max at least 3.0 GHz and an overlap of at least 10%, at every corner and both temperature ends, and every point meets them. The project also asks for a positive aim margin under the two-temperature rule, and every corner has one. The two points of a corner print the same margin, since each runs both ends and the runs that the rule uses are the same decks. The tightest is 6.1 mV at tt: 2.75 GHz, chosen at −40 °C in band 2 at 0.405 V, needs 0.443 V at 125 °C, 6.1 mV below code 58. At ss the same rule leaves 10.6 mV (2.25 GHz, band 2, 0.409 V cold and 0.438 V hot), and at ff 10.7 mV (1.50 GHz in band 7, 0.361 V at 125 °C and 0.363 V at −40 °C).
 
-Kvco is the slope at mid-window (0.39 V). At 3.0 GHz, in each band that reaches it, the same run gives:
+Gain at 3.0 GHz, in the band chosen for 3.0 GHz at the point's own temperature, at both ends (the same runs):
 
-| band | VCTRL at 3.0 GHz | Kvco at 3.0 GHz (GHz/V) |
-|---|---|---|
-| 0 | 0.354 V | 15.5 |
-| 1 | 0.399 V | 13.8 |
-| 2 | 0.440 V (outside the aim window) | 12.2 |
+| corner | temperature | band at 3.0 GHz | VCTRL here (V) | VCTRL at the other end (V) | Kvco here (GHz/V) | Kvco at the other end (GHz/V) | −40 °C over 125 °C |
+|---|---|---|---|---|---|---|---|
+| tt | -40 °C | 1 | 0.386 | 0.419 | 18.2 | 9.5 | 1.92 |
+| tt | 125 °C | 0 | 0.364 | 0.349 | 10.6 | 21.1 | 1.99 |
+| ss | -40 °C | 0 | 0.366 | 0.392 | 19.2 | 9.8 | 1.96 |
+| ss | 125 °C | 0 | 0.392 | 0.366 | 9.8 | 19.2 | 1.96 |
+| ff | -40 °C | 2 | 0.384 | 0.419 | 18.0 | 9.3 | 1.93 |
+| ff | 125 °C | 1 | 0.381 | 0.360 | 10.2 | 20.2 | 1.98 |
 
-The tuning curves are in the plot `doc/plots/tuning_tt.png`, made by `make tuning-plot` (`python3 -m benches.ring --corner tt --plot doc/plots/tuning_tt.png`), from the schematic at tt, 25 °C.
+Kvco at 3.0 GHz is 1.9 to 2.0 times higher at −40 °C than at 125 °C for the same band, while the level of a chosen band for a target moves by −2 to +38 mV from −40 °C to 125 °C. Icp·Kvco with the pump code chosen at one end and carried to the other is not printed yet, because the pump bench does not yet provide `benches.cp.pump_currents`; the bench prints it, with the code, the pump current at both ends and the cold-to-hot ratio, as soon as it does.
 
-Range at every corner and temperature end (`make ring-bench`, each line `python3 -m benches.ring --corner C --temp T`):
+Frequency at `clkout` in GHz, tt, 0.70 V, −40 °C (`python3 -m benches.ring --corner tt --temp -40`, the point's own runs):
 
-| corner | supply | temperature | f_min (GHz) | f_max (GHz) | overlap_min (%) | aim_margin (mV) | band at 3.0 GHz | VCTRL at 3.0 GHz (V) | Kvco at 3.0 GHz (GHz/V) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.70 V | 25 °C | 0.76 | 4.54 | 65 | 29.4 | 1 | 0.399 | 13.8 |
-| tt | 0.70 V | -40 °C | 0.68 | 5.16 | 70 | 25.3 | 1 | 0.386 | 18.4 |
-| tt | 0.70 V | 125 °C | 0.88 | 3.97 | 59 | 14.2 | 0 | 0.364 | 10.6 |
-| ss | 0.665 V | -40 °C | 0.47 | 4.70 | 64 | 16.4 | 0 | 0.366 | 19.2 |
-| ss | 0.665 V | 125 °C | 0.62 | 3.64 | 51 | 17.5 | 0 | 0.392 | 9.8 |
-| ff | 0.735 V | -40 °C | 0.99 | 5.54 | 77 | 13.7 | 2 | 0.385 | 18.3 |
-| ff | 0.735 V | 125 °C | 1.22 | 4.23 | 69 | 11.2 | 1 | 0.382 | 10.3 |
+| band | 0.32 V | 0.39 V | 0.46 V |
+|---|---|---|---|
+| 0 | 2.385 | 3.849 | 5.163 |
+| 1 | 1.782 | 3.073 | 4.325 |
+| 2 | 1.407 | 2.516 | 3.638 |
+| 3 | 1.164 | 2.124 | 3.124 |
+| 4 | 0.986 | 1.824 | 2.709 |
+| 5 | 0.859 | 1.604 | 2.401 |
+| 6 | 0.759 | 1.429 | 2.147 |
+| 7 | 0.681 | 1.290 | 1.946 |
 
-The specification's rows ask for f_min at most 1.5 GHz, f_max at least 3.0 GHz and an overlap of at least 10%. The project also asks for a positive aim margin, the worst distance by which a target of 1.50 to 3.00 GHz (250 MHz steps) lies inside the aim window of 0.35 to 0.43 V in its best band. Every point run meets all four. The tightest aim margin is 11.2 mV at ff 125 °C, where band 7 reaches 1.50 GHz at 0.361 V.
+The same at 125 °C (`python3 -m benches.ring --corner tt --temp 125`; band 7 at 0.39 V is not needed by that point and was run only as the opposite end of the −40 °C point, at 1.248 GHz):
 
-Power at 3.0 GHz, tt, in the band that reaches 3.0 GHz nearest mid-window (band 1, VCTRL = 0.399 V), interpolated between the bench's points: the ring draws 0.26 mW from VREG. The regulator's dropout and the buffer are not included in that figure.
+| band | 0.32 V | 0.39 V | 0.46 V |
+|---|---|---|---|
+| 0 | 2.527 | 3.275 | 3.970 |
+| 1 | 2.027 | 2.720 | 3.382 |
+| 2 | 1.672 | 2.292 | 2.898 |
+| 3 | 1.422 | 1.974 | 2.525 |
+| 4 | 1.228 | 1.721 | 2.216 |
+| 5 | 1.085 | 1.530 | 1.981 |
+| 6 | 0.969 | 1.374 | 1.785 |
+| 7 | 0.877 | not run | 1.626 |
+
+The tuning curves at tt 25 °C are in `doc/plots/tuning_tt.png` (`make tuning-plot`, schematic), with DAC codes 6 and 58 dotted.
+
+Power at 3.0 GHz in the band chosen for it, interpolated between the runs (pass-device current times VREG, which includes the regulator's standing load):
+
+| corner | temperature | ring (mW) | buffer (mW) | divider, held in reset (mW) | duty cycle at clkout (%) |
+|---|---|---|---|---|---|
+| tt | -40 °C | 0.224 | 0.034 | 0.0025 | 47.9 to 49.6 |
+| tt | 125 °C | 0.194 | 0.038 | 0.0033 | 48.0 to 49.2 |
+| ss | -40 °C | 0.153 | 0.031 | 0.0021 | 47.9 to 49.6 |
+| ss | 125 °C | 0.202 | 0.033 | 0.0026 | 47.8 to 49.2 |
+| ff | -40 °C | 0.268 | 0.038 | 0.0031 | 48.0 to 49.6 |
+| ff | 125 °C | 0.273 | 0.046 | 0.0042 | 48.2 to 49.3 |
+
+## Run time
+
+The bench's ngspice CPU time at each point, as it prints it (`ngspice_cpu_minutes`), from the runs above, two points at a time on an 8-core machine that was running five to seven other simulations:
+
+| corner | temperature | runs | repeated | ngspice CPU minutes |
+|---|---|---|---|---|
+| tt | -40 °C | 48 | 0 | 11.2 |
+| tt | 125 °C | 47 | 0 | 10.9 |
+| ss | -40 °C | 37 | 0 | 8.9 |
+| ss | 125 °C | 36 | 0 | 8.1 |
+| ff | -40 °C | 47 | 7 | 9.9 |
+| ff | 125 °C | 48 | 6 | 10.0 |
+
+The repeated runs at ff are runs at −40 °C that stopped at 5 ps and were repeated at 4 ps. Every point takes 8 to 11 CPU minutes, against the 5 minutes that the architecture's CPU table gives the ring bench. The divider is the cause. It adds 252 transistors to the 148 of the regulator, ring, buffer and tile load, and each Newton iteration, which costs about 5.5 ms here, rose about 3.3 times against the same deck with the copy of the divider's clock gates (1.65 ms, measured on the same machine under the same load). It also caps the step at 5 ps, so below about 4 GHz a run takes more than 50 steps a cycle, up to 430 at 0.47 GHz, and the 0.32 V runs take over 40% of the time. Without the divider the same runs would take an estimated 3 CPU minutes a point. The run count is already at what the figures need: a point runs 36 to 48 of the 48 band and level runs that both ends could take, and each run is about five cycles from its operating point.
 
 ## Interface
 
 | item | value |
 |---|---|
-| ring current from VREG | 0.19 to 1.20 mA over every band, VCTRL point and corner run |
-| VREG error against VCTRL in this bench | within 4.8 mV at every point run |
-| Kvco near 3.0 GHz, tt | 15.5 GHz/V (band 0), 13.8 GHz/V (band 1) |
-| start-up | each bench run starts with stage 1's `p1` kicked to 0 V; during design, a start with both outputs of stage 1 at 0 V (no differential kick) oscillated in band 0 at tt 25 °C and at ss and ff at both temperature ends |
+| current through the pass device (ring and the regulator's standing load) | 0.32 to 1.19 mA over every run of the six points |
+| VREG error against VCTRL in this bench | within 4.8 mV at every run |
+| Kvco at 3.0 GHz | 9.3 to 21.1 GHz/V over the six points and both ends (see above) |
+| start-up | each run starts with stage 1's `p1` kicked to 0 V; during design, a start with both outputs of stage 1 at 0 V (no differential kick) oscillated in band 0 at tt 25 °C and at ss and ff at both temperature ends |
 
-The loop budget started from 8 GHz/V. The measured gain at 3.0 GHz, in the band that reaches it nearest mid-window, is 9.8 to 19.2 GHz/V over the seven points run, up to 2.4 times that figure, which the loop-gain calibration must absorb through the pump code.
+The loop budget started from 8 GHz/V, and the measured gain at 3.0 GHz is up to 2.6 times that, which the loop-gain calibration must absorb through the pump code.
 
 ## Not run
 
-No phase-noise or jitter estimate, mismatch run or doubled-wire-load run has been made for the ring yet. The bench loads `clkdiv` with a transistor copy of the divider's clock input rather than the divider itself, because with the divider in the deck the operating point did not converge (the AC-coupled buffer holds `clkdiv` near mid-supply at dc).
+No phase-noise or jitter estimate, mismatch run or doubled-wire-load run has been made for the ring in this bench. The bench runs the divider held in reset, not counting, for the reason above. Icp·Kvco is not printed until the pump bench provides its pump currents.
