@@ -28,20 +28,19 @@ A cross-coupled level shifter would need its NMOS inputs, driven to only 0.32 V 
 
 ## Results
 
-Every figure is from the schematic (transistor simulation in ngspice), from the ring bench (`python3 -m benches.ring --corner C --temp T`, `make ring-bench`), which runs the real regulator, ring and buffer with a kit `BUFx12f_ASAP7_75t_R` input and 10 fF of wire on `clkout` and a transistor copy of the divider's clock input on `clkdiv`. The duty cycle is measured at `clkout` over every band and every VCTRL point (0.32 to 0.46 V) of the run. The points at VCTRL = 0.32 V are the lowest ring swing, including the slow hot and fast cold corners.
+Every figure is from the schematic (transistor simulation in ngspice), from the ring bench (`python3 -m benches.ring --corner C --temp T`, `make ring-bench`), which runs the real filter, regulator, ring and buffer with a kit `BUFx12f_ASAP7_75t_R` input and 10 fF of wire on `clkout` and the divider `div` on `clkdiv`, held in reset at N = 12 (the ring's design record gives the bench and the reason). The duty cycle is measured at `clkout` over every run at the point's own temperature, three cycles from one cycle after the start. The runs at VCTRL = 0.32 V are the lowest ring swing, including the slow hot and fast cold corners.
 
 | corner | supply | temperature | duty cycle at clkout (%) | buffer power at 3.0 GHz (mW) |
 |---|---|---|---|---|
-| tt | 0.70 V | 25 °C | 48.8 to 49.6 | 0.034 |
-| tt | 0.70 V | -40 °C | 48.8 to 49.7 | 0.033 |
-| tt | 0.70 V | 125 °C | 48.8 to 49.5 | 0.038 |
-| ss | 0.665 V | -40 °C | 48.8 to 49.7 | 0.031 |
-| ss | 0.665 V | 125 °C | 48.5 to 49.4 | 0.033 |
-| ff | 0.735 V | -40 °C | 48.6 to 49.7 | 0.038 |
-| ff | 0.735 V | 125 °C | 48.9 to 49.4 | 0.046 |
+| tt | 0.70 V | -40 °C | 47.9 to 49.6 | 0.034 |
+| tt | 0.70 V | 125 °C | 48.0 to 49.2 | 0.038 |
+| ss | 0.665 V | -40 °C | 47.9 to 49.6 | 0.031 |
+| ss | 0.665 V | 125 °C | 47.8 to 49.2 | 0.033 |
+| ff | 0.735 V | -40 °C | 48.0 to 49.6 | 0.038 |
+| ff | 0.735 V | 125 °C | 48.2 to 49.3 | 0.046 |
 
-Buffer supply power at 3.0 GHz, tt (band 1, VCTRL = 0.399 V): 0.034 mW against the 0.4 mW budget.
+The duty cycle reads up to about 1% lower than it did from 4 ns on in the earlier, longer runs (48.5 to 49.7%), because the coupling capacitors are still settling over the first nanoseconds (see the note on the duty-cycle settling); the figures above are therefore the low side. The buffer's supply power is 0.031 to 0.046 mW against the 0.4 mW budget. With the divider counting rather than held in reset, the ring's frequency moved by 9 ppm (tt 25 °C, band 0, 0.39 V), so the clock load on `clkdiv` is the same in both states.
 
 ## Not run
 
-The divider itself was not used as the `clkdiv` load, because the bench's operating point did not converge with it (the coupled inputs hold `clkdiv` near mid-supply at dc, where the divider's state is undefined). No mismatch run of the duty cycle has been made yet.
+No mismatch run of the duty cycle has been made yet, and the duty cycle has not been measured with the divider counting at every corner.
