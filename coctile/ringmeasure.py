@@ -19,53 +19,6 @@ def _curve(vctrl, freq):
     return vctrl, freq
 
 
-def slope(vctrl, freq, at):
-    """Frequency per volt at vctrl = at, from the second-order gradient of the sampled curve."""
-    vctrl, freq = _curve(vctrl, freq)
-    at = float(at)
-    if not vctrl[0] <= at <= vctrl[-1]:
-        raise ValueError(f"{at} V lies outside the curve, {vctrl[0]} to {vctrl[-1]} V")
-    return float(np.interp(at, vctrl, np.gradient(freq, vctrl)))
-
-
-def vctrl_at(vctrl, freq, target):
-    """The control voltage at which a rising tuning curve reaches target, or None if it never does."""
-    vctrl, freq = _curve(vctrl, freq)
-    if np.any(np.diff(freq) <= 0):
-        raise ValueError("frequency must rise with vctrl")
-    if not freq[0] <= target <= freq[-1]:
-        return None
-    return float(np.interp(target, freq, vctrl))
-
-
-def nearest_band(curves, target, middle):
-    """Index of the band whose vctrl for target lies nearest middle, and that vctrl; raises if no band reaches it."""
-    best = None
-    for band, (vctrl, freq) in enumerate(curves):
-        level = vctrl_at(vctrl, freq, target)
-        if level is not None and (best is None or abs(level - middle) < abs(best[1] - middle)):
-            best = (band, level)
-    if best is None:
-        raise ValueError(f"no band reaches {target}")
-    return best
-
-
-def tuning_figures(curves, targets, window):
-    """f_min, f_max, smallest adjacent overlap (% of the wider span) and aim margin (mV) of a band set.
-
-    The aim margin is minus infinity when some target lies outside every band."""
-    if len(curves) < 2:
-        raise ValueError(f"{len(curves)} bands; at least 2 are needed")
-    checked = [_curve(vctrl, freq) for vctrl, freq in curves]
-    spans = [(float(freq.min()), float(freq.max())) for _, freq in checked]
-    return {
-        "f_min": min(low for low, _ in spans),
-        "f_max": max(high for _, high in spans),
-        "overlap_pct": measure.overlap_pct(spans),
-        "aim_margin_mv": measure.aim_margin_mv(checked, targets, window),
-    }
-
-
 def duty_cycle(time, signal, level, start=0.0):
     """Mean share of each whole cycle after start that signal spends above level."""
     rises = measure.crossings(time, signal, level, rising=True)
