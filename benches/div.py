@@ -6,14 +6,18 @@ from coctile import digitalmeasure as dm
 from coctile import ngspice
 from coctile.corners import ROOT, corner as find_corner
 from coctile.measure import power
+from benches.dac import compose
 
 EDGE = 20e-12
 RATIOS = [6, 7, 8, 9, 10, 11, 12, 6]
 CYCLES_EACH = 2
-RELEASE_PHASES = (0.25, 0.5, 0.75)
+RELEASE_STEPS = 5
+RELEASE_DECK = ROOT / "benches" / "div_release.sp"
+REFERENCE = 250e6
+RATIO_RANGE = (6, 12)
 TOGGLE_GHZ = (3.6, 4.2, 4.8, 5.4, 6.0)
 SETTLED = 3
-RUNS = ROOT / "build" / "runs" / "div"
+RUNS = ngspice.runs("div")
 SAVED = ["clk", "rst", "fb"]
 DRIVER = """.subckt driver in out vdd vss
 Np1 mid in vdd vdd pmos_lvt nfin=2
@@ -118,27 +122,46 @@ def ratio_run(corner, frequency):
             "ratios_seen": len(seen), "cycles": len(counts)}, counts
 
 
-def release_run(corner, frequency, ratio=12):
-    """Releases at several clk phases; every one must give its first fb edge N edges after edge 0."""
-    period = 1 / frequency
-    rst, t = [(0.0, 1)], 5.5 * period
-    for phase in RELEASE_PHASES:
-        t = (np.floor(t / period) + 0.5 + phase) * period
-        rst.append((t, 0))
-        t += (2 * ratio + 3.3) * period
-        rst.append((t, 1))
-        t += 4 * period
-    stop = t
-    folder = RUNS / corner.name / f"release_{frequency / 1e9:.2f}ghz"
-    run = simulate(corner, folder, period, stop, rst, [(0.0, ratio)])
-    found = [release_count(run, r) for r in run["release"]]
-    if len(found) != len(RELEASE_PHASES):
-        raise ValueError(f"{len(found)} releases seen, {len(RELEASE_PHASES)} made")
-    # power over whole output cycles of the second release
-    second = run["fb"][run["fb"] > run["release"][1]][:2]
-    watts = power(run["time"], run["supply"], corner.vdd, second[0], second[1])
-    return {"release_counts": [c for c, _ in found], "fb_delay_ps": [d * 1e12 for _, d in found],
-            "power_mw": watts * 1e3}
+def release_sweep(corner, ratio=12, releases=RELEASE_STEPS, first_phase=0.0, name="release", low_cycles=None):
+    """Releases stepped across one clk cycle at N times the reference; each first fb edge, less the release
+    and N clk periods, in clk periods."""
+    period = 1 / (ratio * REFERENCE)
+    folder = RUNS / corner.name / f"{name}_n{ratio}"
+    parameters = {"ratio": ratio, "period": f"{period:.6e}", "releases": releases, "first_phase": first_phase}
+    if low_cycles is not None:
+        parameters["low_cycles"] = low_cycles
+    ngspice.run(compose(RELEASE_DECK, corner, ["div", "pfd"], parameters=parameters), folder, "release")
+    columns = ngspice.read_columns(folder / "release.txt", SAVED + ["supply"])
+    time = columns["time"]
+    clk = dm.edges(time, columns["clk"], corner.vdd)
+    fb = dm.edges(time, columns["fb"], corner.vdd)
+    falls = dm.edges(time, columns["rst"], corner.vdd, rising=False)
+    rises = dm.edges(time, columns["rst"], corner.vdd)
+    if len(falls) != releases:
+        raise ngspice.SimulationError(f"{len(falls)} releases seen, {releases} made")
+    # the run starts from zero, so fb may cross once before rst has settled the flops
+    windows = [(fall, next((rise for rise in rises if rise > fall), time[-1])) for fall in falls]
+    held = [edge for edge in fb[fb > SETTLED * period] if not any(fall < edge <= rise for fall, rise in windows)]
+    if held:
+        raise ngspice.SimulationError(f"fb rose at {held[0]:.4e} s while rst was high")
+    found = []
+    for fall in falls:
+        place = dm.release_place(fb, fall, period, ratio)
+        after = fb[fb > fall][:2]
+        count = dm.counts(clk, after)[0] if len(after) == 2 else None
+        if count != ratio and low_cycles is None:
+            raise ngspice.SimulationError(f"the output cycle after the release at {fall:.4e} s counts {count}, not {ratio}")
+        found.append({"phase": dm.phase_after(clk, fall, period), "place": place, "edges": dm.cycles_between(clk, fall, after[0])})
+    last = fb[fb > falls[-1]][:2]
+    watts = power(time, -columns["supply"], corner.vdd, last[0], last[1]) if len(last) == 2 else None
+    return found, watts
+
+
+def release_delay(corner, ratio):
+    """Seconds from a release at a rising clk edge to the first fb edge, less N clk periods, clk at N times
+    the reference."""
+    found, _ = release_sweep(corner, ratio, releases=1, first_phase=0.0, name="delay", low_cycles=ratio + 2)
+    return found[0]["place"] / (ratio * REFERENCE)
 
 
 def toggle_run(corner, frequency, ratio=7):
@@ -169,12 +192,19 @@ def main():
             for name, value in result.items():
                 print(f"{name}_{tag}ghz = {value:.6g}")
     if "release" in args.parts:
-        found = release_run(corner, 3.0e9)
-        print(f"# release counts at clk phases {RELEASE_PHASES}: {found['release_counts']}")
-        print(f"release_count_min = {min(found['release_counts'])}")
-        print(f"release_count_max = {max(found['release_counts'])}")
-        print(f"release_delay_ps = {max(found['fb_delay_ps']):.6g}")
-        print(f"power_mw = {found['power_mw']:.6g}")
+        found, watts = release_sweep(corner)
+        for release in found:
+            print(f"# release {release['phase']:.3f} of a cycle after a clk edge: first fb {release['edges']} clk edges "
+                  f"later, {release['place']:+.3f} cycles from its place")
+        places = [release["place"] for release in found]
+        print(f"release_place_min_cycles = {min(places):.4f}")
+        print(f"release_place_max_cycles = {max(places):.4f}")
+        print(f"release_spread_cycles = {dm.spread(places):.4f}")
+        print(f"power_mw = {watts * 1e3:.6g}")
+        for ratio in RATIO_RANGE:
+            print(f"release_delay_n{ratio}_ps = {release_delay(corner, ratio) * 1e12:.2f}")
+        if max(abs(place) for place in places) >= 1:
+            raise SystemExit("a first fb edge lies a cycle or more from its place")
     if "toggle" in args.parts:
         highest = 0.0
         for ghz in TOGGLE_GHZ:

@@ -21,33 +21,6 @@ Cw_foot foot vss {cwire}
 Cw_tail tail vss {cwire}
 .ends div_tspc
 
-.subckt div_tspcset a b clk rst rstb qb vdd vss
-Nin_pa pull a vdd vdd pmos_lvt nfin=2 $ input pull-up, parallel pair of the nand
-Nin_pb pull b vdd vdd pmos_lvt nfin=2 $ input pull-up, parallel pair of the nand
-Nin_pc gate clk pull vdd pmos_lvt nfin=2 $ first stage follows the inputs while clk is low
-Nin_pr first rst gate vdd pmos_lvt nfin=2 $ breaks the first-stage pull-up in reset
-Nin_na first a stack vss nmos_lvt nfin=2 $ nand pull-down
-Nin_nb stack b vss vss nmos_lvt nfin=2 $ nand pull-down
-Nin_reset first rst vss vss nmos_lvt nfin=1 $ first node low in reset, so the middle node cannot fall if clk is high at release
-Nmid_pc middle clk vdd vdd pmos_lvt nfin=2 $ precharge of the middle node while clk is low
-Nmid_set middle rstb vdd vdd pmos_lvt nfin=1 $ holds the middle node high in reset
-Nmid_n middle first foot vss nmos_lvt nfin=2 $ evaluates on the rising clk
-Nmid_nc foot clk guard vss nmos_lvt nfin=2 $ clocked foot
-Nmid_ng guard rstb vss vss nmos_lvt nfin=2 $ breaks the evaluation in reset
-Nout_p qb middle vdd vdd pmos_lvt nfin=2 $ output stage
-Nout_nc qb clk tail vss nmos_lvt nfin=2 $ output stage, clocked
-Nout_n tail middle vss vss nmos_lvt nfin=2 $ output stage
-Nout_set qb rst vss vss nmos_lvt nfin=1 $ holds qb low (q high) in reset
-Cw_pull pull vss {cwire}
-Cw_gate gate vss {cwire}
-Cw_first first vss {cwire}
-Cw_stack stack vss {cwire}
-Cw_middle middle vss {cwire}
-Cw_foot foot vss {cwire}
-Cw_guard guard vss {cwire}
-Cw_tail tail vss {cwire}
-.ends div_tspcset
-
 .subckt div_inv a y vdd vss
 Np y a vdd vdd pmos_lvt nfin=1 $ static logic at the prescaled rate, minimum size
 Nn y a vss vss nmos_lvt nfin=1 $ static logic, minimum size
@@ -110,11 +83,42 @@ Cw_hold_p hold_p vss {cwire}
 Cw_hold_n hold_n vss {cwire}
 .ends div_latch
 
+.subckt div_latchset d open shut set q vdd vss
+Npass_n store open d vss nmos_lvt nfin=1 $ input pass gate, on while open is high
+Npass_p store shut d vdd pmos_lvt nfin=1 $ input pass gate
+Nnor_pa nor_stack store vdd vdd pmos_lvt nfin=2 $ qb is nor(store, set), series pull-up at twice the width
+Nnor_pb qb set nor_stack vdd pmos_lvt nfin=2 $ nor series pull-up
+Nnor_na qb store vss vss nmos_lvt nfin=1 $ nor pull-down
+Nnor_nb qb set vss vss nmos_lvt nfin=1 $ set pulls qb low, so q is high at once whatever the clock does
+Nout_p q qb vdd vdd pmos_lvt nfin=1 $ output inverter
+Nout_n q qb vss vss nmos_lvt nfin=1 $ output inverter
+Nhold_p hold_p qb vdd vdd pmos_lvt nfin=1 $ clocked feedback inverter holds store while shut
+Nhold_pc store open hold_p vdd pmos_lvt nfin=1 $ feedback off while open
+Nhold_nc store shut hold_n vss nmos_lvt nfin=1 $ feedback off while open
+Nhold_n hold_n qb vss vss nmos_lvt nfin=1 $ clocked feedback inverter
+Cw_store store vss {cwire}
+Cw_nor_stack nor_stack vss {cwire}
+Cw_qb qb vss {cwire}
+Cw_hold_p hold_p vss {cwire}
+Cw_hold_n hold_n vss {cwire}
+.ends div_latchset
+
 .subckt div clk rst r0 r1 r2 r3 fb vdd vss
 
+* reset synchroniser: rst sets it at once, and its release reaches the flops just after the second falling
+* clk edge, half a cycle before the rising edge that starts the count
+Nclkb_p clkb clk vdd vdd pmos_lvt nfin=1 $ local clock for the synchroniser, so clk carries one small gate
+Nclkb_n clkb clk vss vss nmos_lvt nfin=1 $ local clock for the synchroniser
+Nclkd_p clkd clkb vdd vdd pmos_lvt nfin=2 $ drives eight one-fin gates
+Nclkd_n clkd clkb vss vss nmos_lvt nfin=2 $ drives eight one-fin gates
+Xsync_first_master vss clkd clkb rst sync_first_held vdd vss div_latchset
+Xsync_first_slave sync_first_held clkb clkd rst sync_first vdd vss div_latchset
+Xsync_master sync_first clkd clkb rst sync_held vdd vss div_latchset
+Xsync_slave sync_held clkb clkd rst sync vdd vss div_latchset
+
 * reset buffers
-Nrstb_p rstb rst vdd vdd pmos_lvt nfin=2 $ rstb drives the set devices of three counter flops
-Nrstb_n rstb rst vss vss nmos_lvt nfin=2 $ rstb drives the set devices of three counter flops
+Nrstb_p rstb sync vdd vdd pmos_lvt nfin=2 $ rstb opens the ratio latches in reset
+Nrstb_n rstb sync vss vss nmos_lvt nfin=2 $ rstb opens the ratio latches in reset
 Nrsti_p rsti rstb vdd vdd pmos_lvt nfin=4 $ rsti drives the reset devices of all seven flops
 Nrsti_n rsti rstb vss vss nmos_lvt nfin=4 $ rsti drives the reset devices of all seven flops
 
@@ -126,10 +130,11 @@ Nq1_n q1 q1b vss vss nmos_lvt nfin=2 $ q1 for the second prescaler flop
 Nout_p prescaled q1b vdd vdd pmos_lvt nfin=4 $ prescaled clock drives the clk pins of five flops
 Nout_n prescaled q1b vss vss nmos_lvt nfin=3 $ prescaled clock drives the clk pins of five flops
 
-* counter on the prescaled clock: c <= terminal ? 0 : c + 1, reset to 7
-Xcount0 count0b terminalb prescaled rsti rstb count0b vdd vss div_tspcset
-Xcount1 next1 terminalb prescaled rsti rstb count1b vdd vss div_tspcset
-Xcount2 next2 terminalb prescaled rsti rstb count2b vdd vss div_tspcset
+* counter on the prescaled clock: c <= terminal ? 0 : c + 1, reset to 0, so the first output cycle is one
+* prescaled cycle short and makes up the synchroniser's two clk cycles
+Xcount0 count0b terminalb prescaled rsti rstb count0b vdd vss div_tspc
+Xcount1 next1 terminalb prescaled rsti rstb count1b vdd vss div_tspc
+Xcount2 next2 terminalb prescaled rsti rstb count2b vdd vss div_tspc
 Xcount0_inv count0b count0 vdd vss div_inv
 Xcount1_inv count1b count1 vdd vss div_inv
 Xcount2_inv count2b count2 vdd vss div_inv
@@ -160,6 +165,12 @@ Xlatch2 r2 open p1 vdd vss div_latch
 Xlatch3 r3 open p2 vdd vss div_latch
 
 * wire load
+Cw_clkb clkb vss {cwire}
+Cw_clkd clkd vss {cwire}
+Cw_sync_first_held sync_first_held vss {cwire}
+Cw_sync_first sync_first vss {cwire}
+Cw_sync_held sync_held vss {cwire}
+Cw_sync sync vss {cwire}
 Cw_rstb rstb vss {cwire}
 Cw_rsti rsti vss {cwire}
 Cw_q1b q1b vss {cwire}

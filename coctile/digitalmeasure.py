@@ -100,3 +100,29 @@ def unexpected_cycles(output_edges, cycle_counts, changes):
 
     return sum(count not in (ratio_at(a), ratio_at(b))
                for a, b, count in zip(output_edges, output_edges[1:], cycle_counts))
+
+
+def release_place(output_edges, release, period, ratio):
+    """First output edge after a release, less the release and ratio clock periods, in clock periods."""
+    output_edges = np.asarray(output_edges, dtype=float)
+    if not (period > 0 and np.isfinite(period)):
+        raise ValueError(f"the clock period must be a positive number, not {period}")
+    if int(ratio) != ratio or ratio < 1:
+        raise ValueError(f"the ratio must be a positive whole number, not {ratio}")
+    later = output_edges[output_edges > release]
+    if not len(later):
+        raise ValueError(f"no output edge after the release at {release} s")
+    return float((later[0] - release) / period - ratio)
+
+
+def phase_after(clock_edges, event, period):
+    """Where an event falls after the last clock edge at or before it, as a share of the period."""
+    return delay_to(clock_edges, event) / period
+
+
+def spread(values):
+    """Largest minus smallest of at least two finite values."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("a spread needs at least two finite values")
+    return float(np.max(values) - np.min(values))

@@ -120,3 +120,36 @@ def test_unexpected_cycles_reject_garbled_input():
         dm.unexpected_cycles([1.0, 7.0], [6, 6], [(0.0, 6)])
     with pytest.raises(ValueError):
         dm.unexpected_cycles([1.0, 7.0], [6], [(2.0, 6)])
+
+
+def test_release_place_late_and_early():
+    # release at 2.2, output edge 12.4 periods later, or 11.6
+    assert dm.release_place([1.0, 14.6, 26.6], 2.2, 1.0, 12) == pytest.approx(0.4)
+    assert dm.release_place([13.8, 25.8], 2.2, 1.0, 12) == pytest.approx(-0.4)
+    assert dm.release_place([7.5e-9], 1.0e-9, 0.5e-9, 12) == pytest.approx(1.0)
+
+
+def test_release_place_rejects_bad_input():
+    with pytest.raises(ValueError):
+        dm.release_place([1.0, 2.0], 2.2, 1.0, 12)
+    with pytest.raises(ValueError):
+        dm.release_place([14.6], 2.2, 0.0, 12)
+    with pytest.raises(ValueError):
+        dm.release_place([14.6], 2.2, 1.0, 6.5)
+
+
+def test_phase_after_the_last_clock_edge():
+    clock = np.arange(10) * 1e-9
+    assert dm.phase_after(clock, 3.25e-9, 1e-9) == pytest.approx(0.25)
+    assert dm.phase_after(clock, 3.5e-9, 1e-9) == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        dm.phase_after(clock, -0.5e-9, 1e-9)
+
+
+def test_spread_in_either_order():
+    assert dm.spread([0.1, -0.3, 0.4]) == pytest.approx(0.7)
+    assert dm.spread([0.4, 0.1, -0.3]) == pytest.approx(0.7)
+    with pytest.raises(ValueError):
+        dm.spread([0.2])
+    with pytest.raises(ValueError):
+        dm.spread([0.2, float("nan")])

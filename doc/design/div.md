@@ -7,7 +7,7 @@ The feedback divider is a TSPC 2/3 prescaler at the full clk rate followed by a 
 | port | direction | function |
 |---|---|---|
 | clk | in | output clock from the buffer's divider driver, full swing, 1.5 to 3.0 GHz |
-| rst | in | high holds the divider in its start state with fb low |
+| rst | in | high holds the divider in its start state with fb low at once; its release is taken on the second falling clk edge |
 | r0 to r3 | in | ratio N in binary, r0 the LSB, N = 6 to 12 |
 | fb | out | divided clock for the PFD, rising edge once every N clk cycles |
 | vdd, vss | supply | full supply |
@@ -16,7 +16,7 @@ The feedback divider is a TSPC 2/3 prescaler at the full clk rate followed by a 
 
 The prescaler holds two TSPC flip-flops clocked by clk, `q1 <= nor(q1, q2)` and `q2 <= q1 and swallow`. With `swallow` low it divides by 2, and with `swallow` high for one prescaled cycle it stretches that cycle to 3 clk periods. Each flip-flop is a nine-transistor TSPC cell with a two-input nand merged into its first stage (`div_tspc`), so the prescaler loop has no separate gate.
 
-The counter flip-flops (`div_tspcset`, reset to 1) hold c, with `c <= terminal ? 0 : c + 1`. A fourth flip-flop computes `terminal <= (c + 2 == P)`, so `terminal` is high during the last prescaled cycle of an output cycle, and `swallow = terminal and S`. The output flip-flop registers `terminal` once more, so fb rises on the prescaled edge that starts a new output cycle and stays high for one prescaled cycle (two clk periods). The increment and compare logic are static LVT gates of one and two fins.
+The counter flip-flops (`div_tspc`, reset to 0) hold c, with `c <= terminal ? 0 : c + 1`. A fourth flip-flop computes `terminal <= (c + 2 == P)`, so `terminal` is high during the last prescaled cycle of an output cycle, and `swallow = terminal and S`. The output flip-flop registers `terminal` once more, so fb rises on the prescaled edge that starts a new output cycle and stays high for one prescaled cycle (two clk periods). The increment and compare logic are static LVT gates of one and two fins.
 
 P and S come from four static latches that are open while fb or rst is high. The first prescaled cycle of every output cycle never reaches the terminal count (P is at least 3), so a ratio that changes while the latches are open only affects the cycle that has just begun, and a ratio that changes while they are shut waits for the next cycle. Every output cycle therefore counts exactly the old or the new N.
 
@@ -24,9 +24,11 @@ All flip-flops are sized at two fins. The prescaled clock and fb drivers are fou
 
 ## Reset and release
 
-While rst is high the prescaler is held at q1 = q2 = 0, the counter at c = 7, terminal and fb at 0, and the ratio latches are open. Each TSPC cell holds its middle node so that the flip-flop cannot change on a clk edge that follows the release by less than a full clk cycle.
+rst enters a reset synchroniser inside `div` before it reaches the flip-flops. The synchroniser is two master-slave flip-flops of static set-reset latches (`div_latchset`) clocked on the falling clk edge, with their data input tied low and rst on every set input. rst high sets both at once, so the divider is held in reset at once whether clk runs or not. After rst falls, the synchronised reset falls just after the second falling clk edge, and the internal reset buffers release the TSPC cells about half a clk cycle before the next rising edge, which is edge 0. The synchroniser runs from a local two-inverter clock buffer, so clk carries one extra one-fin inverter.
 
-After rst falls, the first rising clk edge is edge 0. It makes the prescaler's first rising edge, which moves the counter from 7 to 0 without a terminal count. fb then rises on clk edge N, one clk-to-fb delay later, and every N edges after that. This is the same timing as if an fb edge had occurred at edge 0, so the loop released on a reference edge sees its first fb edge one reference period later, offset only by the clk phase at the release and the divider delay. The release bench releases rst at 0.25, 0.5 and 0.75 of a clk period after a clk edge and gets N at each. A release closer to a clk edge than the reset recovery time of the TSPC cells may make edge 0 the next clk edge instead, which moves the first fb edge by one clk period. This was not characterised.
+While reset, the prescaler is held at q1 = q2 = 0, the counter at c = 0, terminal and fb at 0, and the ratio latches are open. Edge 0 makes the prescaler's first rising edge and moves the counter from 0 to 1, so the first output cycle is one prescaled cycle (two clk cycles) short and makes up the two cycles of the synchroniser. For a release that falls in the clk cycle that runs from one falling edge to the next, with its rising edge at t0, the first fb edge comes at t0 + N clk periods plus the clk-to-fb delay. The first edge therefore lands within half a clk cycle of N clk cycles after the release, plus the delay. A release at a falling clk edge may fall on either side of it, and moves the first edge by one whole clk cycle. In lock the release falls just after a rising clk edge (the reference edge coincides with the feedback edge), half a cycle away from that point.
+
+`benches.div.release_delay(corner, ratio)` returns the first fb edge after a release at a rising clk edge, less N clk periods, with clk at N × 250 MHz. That is the centre of the window, and a release φ cycles later (−0.5 < φ < 0.5) gives the same first edge, so its delay is φ clk periods less.
 
 ## Results
 
