@@ -144,6 +144,26 @@ The bench's ngspice CPU time at each point, as it prints it (`ngspice_cpu_minute
 
 The repeated runs at ff are runs at −40 °C that stopped at 5 ps and were repeated at 4 ps. Every point takes 8 to 11 CPU minutes, against the 5 minutes that the architecture's CPU table gives the ring bench. The divider is the cause. It adds 252 transistors to the 148 of the regulator, ring, buffer and tile load, and each Newton iteration, which costs about 5.5 ms here, rose about 3.3 times against the same deck with the copy of the divider's clock gates (1.65 ms, measured on the same machine under the same load). It also caps the step at 5 ps, so below about 4 GHz a run takes more than 50 steps a cycle, up to 430 at 0.47 GHz, and the 0.32 V runs take over 40% of the time. Without the divider the same runs would take an estimated 3 CPU minutes a point. The run count is already at what the figures need: a point runs 36 to 48 of the 48 band and level runs that both ends could take, and each run is about five cycles from its operating point.
 
+## Tests
+
+`make test-ring` runs `tests/test_ring_measure.py`, which runs no simulation.
+
+| check | known answer |
+|---|---|
+| quadratic fit, level and slope on a parabola | the parabola's root and slope to 1e-9 |
+| falling, folded, garbled or one-sample curve | raises |
+| band choice, the nearer band first and last | the band whose level is nearer 0.39 V |
+| a band left out beside the nearest one | raises, and names that band as needed |
+| no temperature move | 40 mV, set by the aim window |
+| fast band chosen at 125 °C at 0.365 V, needing 0.34 V at −40 °C | 6.7 mV above code 6, in either order of the ends |
+| the same at 0.33 V | −3.3 mV, a negative margin, while each end alone passes |
+| one band moved 20 mV, targets in both orders | the same worst target either way |
+| a target beyond every band, or the chosen band missing at the other end | minus infinity, or raises |
+| unequal band counts, an empty window, no targets, a NaN | raises |
+| four edges with a first cycle 6% long | raises as not settled |
+
+Each of nine one-line faults planted in a copy of `coctile/ringmeasure.py` (the aim window's edge for the code window's, the best of the two ends for the worst, the farthest band for the nearest, a factor of 10 in millivolts, the choosing end's distance left out, the chosen band read back at its own end, one neighbour checked, a line for the quadratic, a shifted first half) made at least one test fail. That check is not kept in the tree.
+
 ## Interface
 
 | item | value |
