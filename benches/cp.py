@@ -13,7 +13,8 @@ WINDOW = [0.32, 0.35, 0.39, 0.43, 0.46]
 MIDDLE = 0.39
 CODES = [1, 2, 4, 8, 14, 16, 31]
 CODE_IN_USE = 14
-FIRST_HOLD = 60e-9
+CURRENT_CODES = (1, 16, 31)
+FIRST_HOLD = 100e-9
 HOLD = 40e-9
 RAMP = 2e-9
 AVERAGE = 5e-9
@@ -28,6 +29,8 @@ IBIAS_SOURCE = ("Ibias vdd ibias 10u\n"
                 "Rbias_source vdd ibias 10meg\n"
                 "Cibias ibias 0 {100f*cscale}\n")
 CURRENT_DECK = ROOT / "benches" / "cp_current.sp"
+# the two 5 ns means before the end of a current run must agree this closely
+CURRENT_SETTLED = 2e-3
 ENABLE = 1e-9
 STARTUP_CURRENT = 0.01
 STARTUP_DUMP = 5e-3
@@ -134,8 +137,8 @@ def window_case(chosen, folder, code, direction):
     error = (columns["i(vhold)"] - first) / abs(first)
     gap = columns["v(xcp.dump)"] - columns["v(vctrl)"] - 1e-3 * offset[WINDOW[0]]
     end = spans[0][2]
-    startup = max(cpmeasure.settle_time(time, error, STARTUP_CURRENT, ENABLE, end),
-                  cpmeasure.settle_time(time, gap, STARTUP_DUMP, ENABLE, end))
+    startup = (cpmeasure.settle_time(time, error, STARTUP_CURRENT, ENABLE, end),
+               cpmeasure.settle_time(time, gap, STARTUP_DUMP, ENABLE, end))
     return current, offset, power, startup
 
 
@@ -180,7 +183,11 @@ def window(chosen, folder, codes):
     key, value = cpmeasure.worst(offset)
     print(f"# worst dump offset at code {key[0]}, {key[1]}, vctrl {key[2]} V")
     print(f"dump_offset_mv = {value:.3f}")
-    key, value = cpmeasure.worst(startup)
+    for index, part in enumerate(("current", "dump")):
+        key, value = cpmeasure.worst({case: times[index] for case, times in startup.items()})
+        print(f"# slowest {part} start-up at code {key[0]}, {key[1]}, vctrl {WINDOW[0]} V")
+        print(f"startup_{part}_ns = {1e9 * value:.3f}")
+    key, value = cpmeasure.worst({case: max(times) for case, times in startup.items()})
     print(f"# slowest start-up at code {key[0]}, {key[1]}, vctrl {WINDOW[0]} V")
     print(f"startup_ns = {1e9 * value:.3f}")
     for code in codes:
@@ -303,7 +310,8 @@ def standby(chosen, folder):
 
 
 def pump_currents(corner, codes, level):
-    """{code: (up_a, down_a)} with the output held at level, from an operating point at corner.temp."""
+    """{code: (up_a, down_a)} with the output held at level, 150 ns after a wake from standby at corner.temp;
+    about 20 CPU seconds a code."""
     found = {}
     for code in codes:
         if not 1 <= int(code) <= 31 or int(code) != code:
@@ -311,44 +319,36 @@ def pump_currents(corner, codes, level):
         parameters = {"level": f"{level:.6g}", **{f"c{bit}": (int(code) >> bit) & 1 for bit in range(5)}}
         folder = runs("cp") / "currents" / f"{corner.name}_{corner.temp:g}C" / f"code{int(code)}_{round(level * 1e3)}mv"
         printed = values(run(compose(CURRENT_DECK, corner, ["cp"], (), parameters), folder, "current"))
-        if not {"icp_up", "icp_dn"} <= set(printed):
+        if not {"icp_up", "icp_dn", "icp_up_early", "icp_dn_early"} <= set(printed):
             raise SimulationError(f"the pump current run printed no current; see {folder}")
         up, down = printed["icp_up"], printed["icp_dn"]
         if not (up > 0 and down > 0):
             raise SimulationError(f"pump code {code} at {level} V gives UP {up} A and DN {down} A; see {folder}")
+        for name, late in (("up", up), ("dn", down)):
+            if abs(printed[f"icp_{name}_early"] / late - 1) > CURRENT_SETTLED:
+                raise SimulationError(f"the {name} current of code {code} at {level} V still moves over the last "
+                                      f"10 ns of its run; see {folder}")
         found[int(code)] = (up, down)
     return found
 
 
 def currents(name, codes):
-    """Held UP and DN currents over the window at both temperature ends, from operating points: the unit current at
-    mid-window, and the worst deviation from mid-window and UP/DN mismatch over the codes and levels."""
+    """UP and DN held at mid-window at both temperature ends, each after a wake: the unit current and the mismatch.
+    The window bench gives the deviation and mismatch over the window at either end."""
     for temp in TEMPERATURE_ENDS:
         point = corner(name).at(temp=temp)
         tag = "cold" if temp == TEMPERATURE_ENDS[0] else "hot"
-        found = {level: pump_currents(point, codes, level) for level in WINDOW}
-        deviation = {}
+        found = pump_currents(point, codes, MIDDLE)
+        print(f"# {name} {temp:g} C, held at {MIDDLE} V after a wake")
         mismatch = {}
         for code in codes:
-            for index, direction in enumerate(("up", "dn")):
-                reference = found[MIDDLE][code][index]
-                for level in WINDOW:
-                    deviation[code, direction, level] = cpmeasure.deviation_pct(found[level][code][index], reference)
-            for level in WINDOW:
-                up, down = found[level][code]
-                mismatch[code, level] = cpmeasure.mismatch_pct(up, -down)
-        print(f"# {name} {temp:g} C, operating points")
-        for code in codes:
-            up, down = found[MIDDLE][code]
+            up, down = found[code]
+            mismatch[code] = cpmeasure.mismatch_pct(up, -down)
             print(f"icp_up_ua_code{code}_{tag} = {up * 1e6:.4f}")
             print(f"icp_dn_ua_code{code}_{tag} = {down * 1e6:.4f}")
-        unit = sum(found[MIDDLE][codes[-1]]) / 2 / codes[-1]
-        print(f"unit_ua_{tag} = {unit * 1e6:.4f}")
-        key, value = cpmeasure.worst(deviation)
-        print(f"# worst deviation at code {key[0]}, {key[1]}, vctrl {key[2]} V")
-        print(f"deviation_pct_{tag} = {value:.3f}")
-        key, value = cpmeasure.worst(mismatch)
-        print(f"# worst mismatch at code {key[0]}, vctrl {key[1]} V")
+        print(f"unit_ua_{tag} = {sum(found[codes[-1]]) / 2 / codes[-1] * 1e6:.4f}")
+        code, value = cpmeasure.worst(mismatch)
+        print(f"# worst mismatch at code {code}")
         print(f"mismatch_pct_{tag} = {value:.3f}")
 
 
@@ -430,7 +430,7 @@ def main():
         if arguments.standby:
             standby(chosen, base / "standby")
         if arguments.currents:
-            currents(chosen.name, arguments.codes)
+            currents(chosen.name, CURRENT_CODES)
         if arguments.gain:
             gain(chosen.name, arguments.bands)
         sys.stdout.flush()

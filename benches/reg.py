@@ -23,10 +23,11 @@ WORKERS = 2
 LONGEST_STEP = 2e-12
 WAKE_AT, WAKE_END, WAKE_TOLERANCE = 5e-9, 150e-9, 1e-3
 AC_DECK = ROOT / "benches" / "reg_ac.sp"
-# the ring's current rises about as the cube of vreg (0.19 to 0.56 mA from 0.32 to 0.46 V at ss 125 C)
-HREG_EXPONENT = 3
-# the rail capacitor's series resistor adds a zero past the 3 dB point, so two real poles fit only above it
-HREG_FLOOR = 0.7
+# the ring's current at the window's levels in the review runs, lightest at ss 125 C and heaviest at ff -40 C
+RING_CURRENT = {"min": (0.19e-3, 0.25e-3, 0.35e-3, 0.46e-3, 0.56e-3), "max": (0.21e-3, 0.33e-3, 0.53e-3, 0.77e-3, 0.99e-3)}
+# the rail capacitor's series resistor puts a zero near the 3 dB point at light load, which no pair of real poles
+# follows, so the poles are fitted where the loop's phase margin is set, up to a few times its bandwidth
+HREG_LIMIT = 25e6
 
 
 def kit_cells_of(blocks):
@@ -48,11 +49,14 @@ def surroundings(corner, control, blocks=("reg",), enable="{vdd}"):
         "* supplies, the regulator on its own so that its current can be read",
         "Vsupply vdd 0 {vdd}",
         "Vregulator vdd_reg 0 {vdd}",
-        "* bias and enable as the pump and the logic give them",
-        "Iibias vdd vbn 10u",
+        "* bias as the pump makes it: 10 uA from a source with 10 Mohm and 100 fF, through the 2 kohm line into",
+        "* its diode with 0.1 pF of decoupling, and the enable as the logic gives it",
+        "Iibias vdd ibias 10u",
+        "Rbias_source vdd ibias 10meg",
+        "Cibias ibias 0 {100f*cscale}",
+        "Rbias_line ibias vbn {2k*rscale}",
         "Nbias_diode vbn vbn 0 0 nmos_lvt nfin=2 l=42n",
-        "* vbn's route from the pump, with the pump's own gates on it",
-        "Cw_vbn vbn 0 {1f*cscale}",
+        "Cbias vbn 0 {100f*cscale}",
         f"Venable enable_source 0 {enable}",
         "Renable enable_source en 1k",
         "* control voltage through a source resistance",
@@ -348,8 +352,13 @@ def review(corner):
 
 
 def hreg(corner, load_current_a, level):
-    """Poles in Hz (lower first) of VREG/VCTRL, fitted as two real poles to an ac run at corner.temp with the rail
-    capacitor and a ring stand-in that draws load_current_a at level."""
+    """Poles in Hz (lower first) of VREG/VCTRL, fitted as real poles up to HREG_LIMIT to an ac run at corner.temp
+    with the rail capacitor and a ring stand-in that draws load_current_a at level."""
+    return response(corner, load_current_a, level)[0]
+
+
+def response(corner, load_current_a, level):
+    """(poles, f-3dB in Hz) of the closed loop at one load and level."""
     from benches.dac import compose
 
     if not load_current_a > 0 or not 0.2 < level < 0.6:
@@ -361,8 +370,10 @@ def hreg(corner, load_current_a, level):
     if dc is None or abs(dc - level) > 0.02:
         raise ngspice.SimulationError(f"the regulator's operating point puts vreg at {dc} V for {level} V; see {folder}")
     record = ngspice.read_columns(folder / "regulator_ac.txt", ["real", "imag"])
+    transfer = record["real"] + 1j * record["imag"]
     try:
-        return regmeasure.two_poles(record["time"], record["real"] + 1j * record["imag"], HREG_FLOOR)
+        return (regmeasure.two_poles(record["time"], transfer, limit=HREG_LIMIT),
+                regmeasure.f3db(record["time"], transfer))
     except regmeasure.MeasurementError as problem:
         raise ngspice.SimulationError(f"regulator response in {folder}: {problem}") from None
 
@@ -382,13 +393,14 @@ def main():
 
     if options.hreg:
         corner = find_corner(options.corner, options.temp)
-        for load, current in LOAD_CURRENT.items():
-            for level in WINDOW:
-                poles = hreg(corner, current * (level / 0.4) ** HREG_EXPONENT, level)
+        for load, currents in RING_CURRENT.items():
+            for level, current in zip(WINDOW, currents):
+                poles, corner_hz = response(corner, current, level)
+                tag = f"{load}_{round(level * 1e3)}mv"
                 print(f"# {corner.name} {corner.temp:g} C, {load} load at {level:.2f} V: poles "
                       + ", ".join(f"{pole / 1e6:.1f}" for pole in poles) + " MHz")
-                print(f"hreg_{load}_{round(level * 1e3)}mv_pole1_mhz = {poles[0] / 1e6:.2f}")
-                print(f"hreg_{load}_{round(level * 1e3)}mv_pole2_mhz = {poles[1] / 1e6:.2f}")
+                print(f"hreg_pole_{tag}_mhz = {poles[0] / 1e6:.2f}")
+                print(f"f3db_{tag}_mhz = {corner_hz / 1e6:.2f}")
 
     if options.standby:
         standby(find_corner(options.corner, options.temp))

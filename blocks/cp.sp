@@ -34,9 +34,9 @@ Nei enb en vss vss nmos_lvt nfin=1 $ enable inverter
 Nep enb en vdd vdd pmos_lvt nfin=1 $ enable inverter
 
 * bias input; the 10 uA enters at ibias and leaves through the vbn diode
-Rbin ibias vbn {2k*rscale} $ bias line to the diode, with cvbn a 80 MHz low-pass on the pin's noise and kicks
+Rbin ibias vbn {2k*rscale} $ bias line from the pin to the diode, in place of an enable gate at zero drain-source voltage
 Nbd vbn vbn vss vss nmos_lvt nfin=2 l=42n $ vbn interface diode, 10 uA, 5 uA a fin, vgs 0.37 V (tables/gmid_tt.csv)
-Cvbn vbn vss {250f*cscale} $ bias-line decoupling, a gate capacitor of 0.25 pF; with the diode's 6 kohm it holds vbn through pump and ring edges
+Cvbn vbn vss {100f*cscale} $ bias-line decoupling, a gate capacitor of 0.1 pF; more slows the wake, since ibias alone charges it
 Nbo ibias enb vss vss nmos_lvt nfin=2 $ standby: takes ibias to vss
 Nbf vbn enb vss vss nmos_lvt nfin=1 $ standby: removes vbn
 
@@ -83,7 +83,10 @@ Crep rep vss {40f*cscale} $ dominant pole of the trim loop
 Nrd rep enb vss vss nmos_lvt nfin=1 $ standby: replica node held low
 
 * dump follower, first stage
-Nft ftail vbnp vss vss nmos_rvt nfin=10 l=42n $ 10 uA tail
+Nfr vbnf vbpr vdd vdd pmos_lvt nfin=20 l=42n $ 10 uA of ibias for a tail that does not follow temperature
+Nfd vbnf vbnf vss vss nmos_rvt nfin=10 l=42n $ fixed tail diode, 1 uA a fin like vbnp at tt 25 c
+Nfdo vbnf enb vss vss nmos_lvt nfin=1 $ standby: fixed tail off
+Nft ftail vbnf vss vss nmos_rvt nfin=10 l=42n $ 10 uA tail, fixed, so that the follower wakes as fast when cold
 Nfa fmirror dump ftail vss nmos_slvt nfin=8 l=42n $ feedback input, 0.6 uA a fin, vgs 0.21 V at ff leaves the tail its headroom at 0.32 V (tables/gmid_ff.csv)
 Nfb fout vctrl ftail vss nmos_slvt nfin=8 l=42n $ vctrl input, gm/id 28 (tables/gmid_tt.csv)
 Nfla fmirror fmirror vdd vdd pmos_lvt nfin=8 l=42n $ mirror load, 0.63 uA a fin like the output stage
@@ -119,6 +122,7 @@ Cw_rsum rsum vss {cwire}
 Cw_rep rep vss {cwire}
 Cw_rnsum rnsum vss {cwire}
 Cw_ftail ftail vss {cwire}
+Cw_vbnf vbnf vss {cwire}
 Cw_fmirror fmirror vss {cwire}
 Cw_fout fout vss {cwire}
 Cw_fzero fzero vss {cwire}

@@ -179,10 +179,12 @@ def settling_time(time, signal, target, tolerance, start):
     return (time[outside[-1] + 1] if outside.size else time[time >= start][0]) - start
 
 
-def two_poles(frequency, transfer, floor=0.3):
-    """Real poles (Hz, lower first) of H0 / ((1 + s/p1)(1 + s/p2)) fitted to a complex closed-loop response,
-    over the points where it is still above floor times its lowest-frequency value. A pole fitted above the
-    highest frequency of the record is not seen in it and is left out, so one or two poles come back."""
+def two_poles(frequency, transfer, floor=0.3, limit=None, tolerance=0.05):
+    """Real poles (Hz, lower first) of a low-pass H0 / ((1 + s/p1)(1 + s/p2)) fitted to a complex closed-loop
+    response, over the points still above floor times its lowest-frequency value and not above limit (Hz).
+
+    One pole comes back where a second does not follow the record better, or would lie more than ten times above
+    the highest point fitted, where the record cannot place it. The fit must follow every point within tolerance."""
     from scipy.optimize import least_squares
 
     frequency, real, imaginary = _finite(frequency, np.real(transfer), np.imag(transfer), least=8)
@@ -192,27 +194,39 @@ def two_poles(frequency, transfer, floor=0.3):
     if abs(response[0]) == 0:
         raise MeasurementError("zero gain at the lowest frequency")
     relative = response / abs(response[0])
-    inside = np.nonzero(np.abs(relative) < floor)[0]
-    if inside.size == 0:
-        raise MeasurementError(f"the response does not fall to {floor:g} of its low-frequency value")
-    used = slice(0, inside[0])
-    if inside[0] < 6:
-        raise MeasurementError("fewer than six points above the fitting floor")
-    f, h = frequency[used], relative[used]
-    corner = _first_fall(frequency, np.abs(relative))
+    used = np.abs(relative) >= floor
+    if limit is not None:
+        used &= frequency <= limit
+    below = np.nonzero(~used)[0]
+    count = below[0] if below.size else frequency.size
+    if count < 6:
+        raise MeasurementError("fewer than six points to fit")
+    f, h = frequency[:count], relative[:count]
+    # the scale of the first pole, from the phase at the last fitted point
+    scale = f[-1] / max(np.tan(min(-np.angle(h[-1]), 1.5)), 1e-3)
+
+    def model(logs):
+        shape = np.exp(logs[0])
+        for log in logs[1:]:
+            shape = shape / (1 + 1j * f / (scale * np.exp(log)))
+        return shape
 
     def residual(logs):
-        model = np.exp(logs[2]) / ((1 + 1j * f / (corner * np.exp(logs[0]))) * (1 + 1j * f / (corner * np.exp(logs[1]))))
-        error = (model - h) / np.abs(h)
+        error = (model(logs) - h) / np.abs(h)
         return np.concatenate([error.real, error.imag])
 
-    best = None
-    # one start near a single pole, one near two equal poles, so that neither basin is missed
-    for start in ((0.0, 3.0, 0.0), (0.44, 0.44, 0.0)):
-        found = least_squares(residual, start, bounds=([-3, -3, -1], [12, 12, 1]), xtol=1e-12, ftol=1e-12, gtol=1e-12)
-        if best is None or found.cost < best.cost:
-            best = found
-    poles = sorted(float(corner * np.exp(value)) for value in best.x[:2])
-    if max(np.abs(residual(best.x))) > 0.1:
-        raise MeasurementError(f"two real poles do not fit the response within 10% (poles {poles} Hz)")
-    return [pole for pole in poles if pole <= frequency[-1]]
+    fits = []
+    for start in ((0.0, 0.0), (0.0, -0.7, -0.7), (0.0, 0.0, 3.0)):
+        bounds = ([-1] + [-8] * (len(start) - 1), [1] + [14] * (len(start) - 1))
+        found = least_squares(residual, start, bounds=bounds, xtol=1e-12, ftol=1e-12, gtol=1e-12)
+        poles = sorted(float(scale * np.exp(log)) for log in found.x[1:])
+        fits.append((float(np.max(np.abs(residual(found.x)))), poles))
+    single = fits[0]
+    double = min(fits[1:])
+    chosen = single
+    if double[1][1] <= 10 * f[-1] and double[0] < 0.5 * single[0]:
+        chosen = double
+    if chosen[0] > tolerance:
+        raise MeasurementError(f"real poles {chosen[1]} Hz follow the response only within "
+                               f"{100 * chosen[0]:.1f}%, not {100 * tolerance:g}%")
+    return chosen[1]

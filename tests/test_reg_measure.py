@@ -244,12 +244,22 @@ def test_two_poles_come_out_lower_first_and_at_their_own_frequency():
     assert regmeasure.two_poles(frequency, doubled)[0] == pytest.approx(2 * 150e6, rel=0.01)
 
 
+def test_two_poles_below_a_limit_give_the_equivalent_pole():
+    frequency, response = two_pole_response(120e6, 900e6)
+    found = regmeasure.two_poles(frequency, response, limit=25e6)
+    assert found == pytest.approx([1 / (1 / 120e6 + 1 / 900e6)], rel=0.01)
+    frequency, response = two_pole_response(40e6, 80e6)
+    assert regmeasure.two_poles(frequency, response, limit=25e6) == pytest.approx([40e6, 80e6], rel=0.01)
+
+
 def test_two_poles_refuse_a_response_they_cannot_fit():
     frequency, response = two_pole_response(100e6, 1e9)
     with pytest.raises(MeasurementError):
         regmeasure.two_poles(frequency, response * (1 + 1j * frequency / 50e6))
     with pytest.raises(MeasurementError):
-        regmeasure.two_poles(frequency[:20], response[:20])
+        regmeasure.two_poles(frequency[:5], response[:5])
+    with pytest.raises(MeasurementError):
+        regmeasure.two_poles(frequency, response, limit=1.1e6)
     garbled = response.copy()
     garbled[10] = np.nan
     with pytest.raises(MeasurementError):

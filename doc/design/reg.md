@@ -33,7 +33,7 @@ With `en` low an inverter drives `standby` high, an NMOS grounds the tail gate (
 
 ## Loads
 
-The ring (`blocks/ring.sp`) draws 0.18 to 0.99 mA from VREG over the window at ff −40 °C and ss 125 °C, nearly the same in every band. The first estimate of 0.5 to 3 mA was replaced by this measurement. The `--track` and `--step` runs load VREG with a fixed resistor for 0.2 mA (min) or 1 mA (max) at 0.4 V, which at 0.46 V draws 0.23 or 1.15 mA and so brackets the ring's current at every corner. The `--review` runs load VREG with the ring itself, followed by the buffer (`blocks/buf.sp`), the tile clock load (a BUFx12f input and 10 fF) and a transistor copy of the divider's clock input.
+The ring (`blocks/ring.sp`) draws 0.18 to 0.99 mA from VREG over the window at ff −40 °C and ss 125 °C, nearly the same in every band. The first estimate of 0.5 to 3 mA was replaced by this measurement. The `--track` and `--step` runs load VREG with a fixed resistor for 0.2 mA (min) or 1 mA (max) at 0.4 V, which at 0.46 V draws 0.23 or 1.15 mA and so brackets the ring's current at every corner. The `--review` runs load VREG with the ring itself, followed by the buffer (`blocks/buf.sp`), the tile clock load (a BUFx12f input and 10 fF) and a transistor copy of the divider's clock input. The `--hreg` runs and `benches.reg.hreg` load VREG with a stand-in for the ring, a current that draws the ring's current at the level and rises as the cube of VREG, so that its small-signal conductance is three times its current over VREG, as the ring's own currents give over the window. Every bench makes `vbn` as the pump does, from a 10 µA source with 10 MΩ of output resistance and 100 fF, through a 2 kΩ line into the diode with 0.1 pF of decoupling.
 
 ## Results
 
@@ -65,6 +65,21 @@ The amplifier and standing load draw 0.32 mA, 0.22 mW at 0.70 V, against the 0.3
 | ff −40 °C | max | 1504 MHz | 1592 MHz | 0.23 ns | 0% | 48.7 dB | 1199 MHz | 81° |
 
 The requirement of f−3dB ≥ 70 MHz and phase margin ≥ 60° is met at both loads and every corner. The aim of 100 MHz is missed only at ss 125 °C with the light load (84 MHz). The step figures come from a small step because the weak-inversion pass device is far from linear for larger ones, so the `.ac` values are the ones for the loop model's two-pole Hreg.
+
+### Closed-loop poles for the loop model
+
+`benches.reg.hreg(corner, load_current_a, level)` runs `.ac` of VREG/VCTRL with VCTRL at the level through 100 Ω, at the corner's temperature, and fits the response with real poles from 1 to 25 MHz, where the loop's phase margin is set. The fit must follow every point within 5%, and a second pole that lies more than ten times above 25 MHz cannot be placed from those points, so one equivalent pole comes back where the response is that of a pole well above the band. A fit over the whole response was tried first and left out, because at light load the rail capacitor's 5 Ω series resistor puts a zero near the 3 dB point, which no pair of real poles follows within 10%. A call takes about a CPU second. `make hreg-reg` (`python3 -m benches.reg --hreg --corner CORNER`) runs it over the window with the ring's current at ss 125 °C (min: 0.19, 0.25, 0.35, 0.46 and 0.56 mA) and at ff −40 °C (max: 0.21, 0.33, 0.53, 0.77 and 0.99 mA), and prints the pole and the f−3dB of the same response.
+
+| corner | ring current | pole at 0.32 / 0.35 / 0.39 / 0.43 / 0.46 V (MHz) | f−3dB at the same levels (MHz) |
+|---|---|---|---|
+| tt 25 °C | min | 312 / 344 / 388 / 418 / 428 | 358 / 420 / 519 / 600 / 638 |
+| tt 25 °C | max | 324 / 388 / 468 / 518 / 515 | 380 / 510 / 700 / 857 / 907 |
+| ss 125 °C | min | 108 / 125 / 146 / 153 / 138 | 88 / 102 / 122 / 128 / 111 |
+| ss 125 °C | max | 115 / 148 / 184 / 180 / 121 | 94 / 125 / 168 / 157 / 94 |
+| ff −40 °C | min | 592 / 653 / 740 / 816 / 867 | 666 / 761 / 898 / 1026 / 1124 |
+| ff −40 °C | max | 613 / 730 / 886 / 1023 / 1105 | 692 / 860 / 1096 / 1324 / 1488 |
+
+Every response is fitted by a single pole from 1 to 25 MHz, so the regulator adds its phase to the loop as one pole of 108 to 1105 MHz. The lowest f−3dB is 88 MHz at ss 125 °C with the light load at 0.32 V, against the 70 MHz that the architecture asks. With the heavy current at ss the pole falls again at 0.46 V (121 MHz), which is where the pass device has the least headroom.
 
 ### Review of headroom with the ring (design review finding 4)
 
@@ -108,5 +123,8 @@ The tail keeps 105 mV at ff −40 °C with VCTRL at 0.32 V, and the pass device 
 Most of the wake time is the bias filter's 10 ns time constant (14 ns at ss) followed by the rail's charge through the pass device.
 
 ## What was not run
+
+The `--track` and `--step` runs were repeated at ss 125 °C and ff −40 °C after the bench's bias was given the pump's source impedance, line resistor and decoupling, and gave the figures of the tables above within 0.01 mV of tracking error, 0.5% of f−3dB and unity-gain frequency, and 1° of phase margin. The `--review`, `--standby` and tt runs were not repeated. `hreg` stands the ring in by a current law, not by the running ring, which has no small-signal operating point.
+
 
 Mismatch (random offset of the pair and mirror) was not simulated. The tracking runs and the loop-gain runs were made at each corner's own temperature only. The regulator's output noise, its supply rejection and the VREG ripple at the reference frequency were not simulated here. The loop-gain and step runs use the resistive loads, because a running ring has no small-signal operating point.

@@ -13,4 +13,4 @@ ngspice names the first node of the netlist that fails its convergence test, and
 
 The pump itself runs with long steps. Its pulse bench on the real filter (code 14, 24 reference cycles of 60 ps reset pulses, trap) reaches its end at tt with a 20 ps largest step, in 25 CPU seconds before the change below and 22 after, against 81 at 5 ps. The ring bench's deck with the regulator reaches its end with a 10.7 ps step at tt, ss and ff.
 
-The bias input now carries the decoupling that a real bias line has. The enable gate between `ibias` and the `vbn` diode, whose devices sat at nearly zero drain-source voltage, is replaced by a 2 kΩ line resistor, and `vbn` carries 0.25 pF. With the diode's 6 kΩ that filters the pin's noise and the pump's and ring's kicks above about 80 MHz. In standby `Nbo` still takes `ibias` to `vss` and `Nbf` pulls `vbn` down through the line. A 1 pF capacitor was tried first and slowed the start-up from `en` past the 60 ns plateau, because the 10 µA input charges it at only 10 mV/ns. With 0.25 pF the start-up at tt is 51.4 ns (48.8 ns before).
+The bias input now carries the decoupling that a real bias line has. The enable gate between `ibias` and the `vbn` diode, whose devices sat at nearly zero drain-source voltage, is replaced by a 2 kΩ line resistor, and `vbn` carries 0.1 pF. In standby `Nbo` still takes `ibias` to `vss` and `Nbf` pulls `vbn` down through the line. Larger capacitors slow the wake, because the 10 µA input alone charges `vbn` to its 0.37 V. With 1 pF the held current at tt had not settled within the 60 ns first plateau of the window bench, with 0.25 pF it settled in 51.4 ns (48.8 ns before the change), and at ss −40 °C the held current first appeared about 20 ns after `en` rose with 0.25 pF, against about 12 ns with 0.1 pF.
