@@ -15,11 +15,11 @@ Vbuffer vdd_buffer 0 {vdd}
 * solution was found with it powered
 Vdivider vdd_divider 0 pwl(0 0 {powerup} {vdd})
 
-* vbn as the pump makes it: the 10 uA ibias input through its 2 kohm line into its diode, with its 0.25 pF of decoupling
+* vbn as the pump makes it: the 10 uA ibias input through its 2 kohm line into its diode, with its 0.1 pF of decoupling
 Iibias vdd ibias 10u
 Rbias_line ibias vbn {2k*rscale}
 Nbias_diode vbn vbn 0 0 nmos_lvt nfin=2 l=42n
-Cbias vbn 0 {250f*cscale}
+Cbias vbn 0 {100f*cscale}
 
 * control voltage held as the preset buffer holds it, on the loop filter
 Vcontrol control_source 0 {level}
