@@ -88,7 +88,18 @@ Gain at 3.0 GHz, in the band chosen for 3.0 GHz at the point's own temperature, 
 | ff | -40 °C | 2 | 0.384 | 0.419 | 18.0 | 9.3 | 1.93 |
 | ff | 125 °C | 1 | 0.381 | 0.360 | 10.2 | 20.2 | 1.98 |
 
-Kvco at 3.0 GHz is 1.9 to 2.0 times higher at −40 °C than at 125 °C for the same band, while the level of a chosen band for a target moves by −2 to +38 mV from −40 °C to 125 °C. Icp·Kvco with the pump code chosen at one end and carried to the other is not printed yet, because the pump bench does not yet provide `benches.cp.pump_currents`; the bench prints it, with the code, the pump current at both ends and the cold-to-hot ratio, as soon as it does.
+Kvco at 3.0 GHz is 1.9 to 2.0 times higher at −40 °C than at 125 °C for the same band, while the level of a chosen band for a target moves by −2 to +38 mV from −40 °C to 125 °C. The bench then takes the pump code that the loop-gain calibration would choose at the point's own temperature for 7.5 MHz at N = 12 (`coctile.loopmodel.pump_code`, from this Kvco, the pump's unit current at code 16 and R1 = 2.5 kΩ × `rscale`), reads the pump's UP and DN currents at that code at both ends from the pump bench (`benches.cp.pump_currents`, at the band's level for 3.0 GHz at each end, the mean of UP and DN), and prints Icp·Kvco at both ends with the code carried:
+
+| corner | temperature | pump code | Icp here (µA) | Icp at the other end (µA) | Icp·Kvco at −40 °C (µA·GHz/V) | Icp·Kvco at 125 °C (µA·GHz/V) | −40 °C over 125 °C |
+|---|---|---|---|---|---|---|---|
+| tt | -40 °C | 8 | 11.79 | 23.05 | 215 | 219 | 0.981 |
+| tt | 125 °C | 7 | 20.00 | 10.22 | 216 | 212 | 1.018 |
+| ss | -40 °C | 9 | 10.31 | 20.55 | 198 | 201 | 0.984 |
+| ss | 125 °C | 8 | 18.26 | 9.16 | 176 | 178 | 0.985 |
+| ff | -40 °C | 8 | 15.76 | 30.08 | 284 | 281 | 1.013 |
+| ff | 125 °C | 7 | 26.19 | 13.71 | 277 | 268 | 1.035 |
+
+The −40 °C product is 0.98 to 1.035 times the 125 °C one at every corner, inside the calibration's ±10%, because the pump's bias current rises with temperature as the ring's gain falls. The pump currents come from the pump bench as its files stood when each run reached them, read through its interface. The pump's follower and the decoupling of its `vbn` have changed since, and the six points were not run again after that, except the tt −40 °C point under the sign-off command below.
 
 Frequency at `clkout` in GHz, tt, 0.70 V, −40 °C (`python3 -m benches.ring --corner tt --temp -40`, the point's own runs):
 
@@ -131,7 +142,7 @@ Power at 3.0 GHz in the band chosen for it, interpolated between the runs (pass-
 
 ## Run time
 
-The bench's ngspice CPU time at each point, as it prints it (`ngspice_cpu_minutes`), from the runs above, two points at a time on an 8-core machine that was running five to seven other simulations:
+The bench's ngspice CPU time at each point, as it prints it (`ngspice_cpu_minutes`, which includes the pump bench's current runs), from the runs above, two points at a time on an 8-core machine that was running five to seven other simulations:
 
 | corner | temperature | runs | repeated | ngspice CPU minutes |
 |---|---|---|---|---|
@@ -177,4 +188,4 @@ The loop budget started from 8 GHz/V, and the measured gain at 3.0 GHz is up to 
 
 ## Not run
 
-No phase-noise or jitter estimate, mismatch run or doubled-wire-load run has been made for the ring in this bench. The bench runs the divider held in reset, not counting, for the reason above. Icp·Kvco is not printed until the pump bench provides its pump currents.
+No phase-noise or jitter estimate, mismatch run or doubled-wire-load run has been made for the ring in this bench. The bench runs the divider held in reset, not counting, for the reason above.
