@@ -127,7 +127,7 @@ The same at 125 °C (`python3 -m benches.ring --corner tt --temp 125`; band 7 at
 | 6 | 0.969 | 1.374 | 1.785 |
 | 7 | 0.877 | not run | 1.626 |
 
-The tuning curves at tt 25 °C are in `doc/plots/tuning_tt.png` (`make tuning-plot`, schematic), with DAC codes 6 and 58 dotted.
+The tuning curves at tt 25 °C are in `doc/plots/tuning_tt.png` (`make tuning-plot`, that is `python3 -m benches.ring --corner tt --plot doc/plots/tuning_tt.png`, schematic), with DAC codes 6 and 58 dotted. The same run gives 0.760 GHz, 4.544 GHz and 65.6% at 25 °C, where the bench with a copy of the divider's clock gates and no filter on VCTRL gave 0.76 GHz, 4.54 GHz and 65%, and band 0 runs at 2.462, 3.551 and 4.544 GHz at 0.32, 0.39 and 0.46 V against 2.47, 3.55 and 4.54 GHz then. Band 7 was run at the window ends alone there, so its line is straight.
 
 Power at 3.0 GHz in the band chosen for it, interpolated between the runs (pass-device current times VREG, which includes the regulator's standing load):
 
