@@ -88,7 +88,7 @@ Gain at 3.0 GHz, in the band chosen for 3.0 GHz at the point's own temperature, 
 | ff | -40 °C | 2 | 0.384 | 0.419 | 18.0 | 9.3 | 1.93 |
 | ff | 125 °C | 1 | 0.381 | 0.360 | 10.2 | 20.2 | 1.98 |
 
-Kvco at 3.0 GHz is 1.9 to 2.0 times higher at −40 °C than at 125 °C for the same band, while the level of a chosen band for a target moves by −2 to +38 mV from −40 °C to 125 °C. The bench then takes the pump code that the loop-gain calibration would choose at the point's own temperature for 7.5 MHz at N = 12 (`coctile.loopmodel.pump_code`, from this Kvco, the pump's unit current at code 16 and R1 = 2.5 kΩ × `rscale`), reads the pump's UP and DN currents at that code at both ends from the pump bench (`benches.cp.pump_currents`, at the band's level for 3.0 GHz at each end, the mean of UP and DN), and prints Icp·Kvco at both ends with the code carried:
+Kvco at 3.0 GHz is 1.9 to 2.0 times higher at −40 °C than at 125 °C for the same band, while the level of a chosen band for a target moves by −2 to +38 mV from −40 °C to 125 °C. The bench then takes the pump code that the loop-gain calibration would choose at the point's own temperature for its bandwidth target at N = 12 (`coctile.loopmodel.pump_code` and `TARGET_BANDWIDTH_HZ`, which was 7.5 MHz for the six runs below and is 8.5 MHz since; the codes below are those for 7.5 MHz, from this Kvco, the pump's unit current at code 16 and R1 = 2.5 kΩ × `rscale`), reads the pump's UP and DN currents at that code at both ends from the pump bench (`benches.cp.pump_currents`, at the band's level for 3.0 GHz at each end, the mean of UP and DN), and prints Icp·Kvco at both ends with the code carried:
 
 | corner | temperature | pump code | Icp here (µA) | Icp at the other end (µA) | Icp·Kvco at −40 °C (µA·GHz/V) | Icp·Kvco at 125 °C (µA·GHz/V) | −40 °C over 125 °C |
 |---|---|---|---|---|---|---|---|
