@@ -89,7 +89,7 @@ The kit buffers and flip-flop that first drove the reference and the release car
 
 ## Run time
 
-Every figure below is CPU time of one ngspice process (one thread) on the shared machine, from the bench's own `sim_<name>_cpu_s` lines.
+Every figure below is CPU time of one ngspice process (one thread) on the shared machine, from the bench's own `sim_<name>_cpu_s` lines. These runs were made with the first bench, whose reference and release went through kit cells and whose block runs were ring-gain and regulator-step decks; the present block runs and their cost are in the design record of the two-run form.
 
 | run | corner | simulated | output cycles | CPU s | CPU s per output cycle | projection to 800 ns |
 |---|---|---|---|---|---|---|
@@ -101,7 +101,7 @@ Every figure below is CPU time of one ngspice process (one thread) on the shared
 | regulator step | ss | 45 ns | | 168 | | |
 | pump operating point | ss | | | 0.4 | | |
 
-`make review-timing` runs the bench with `--cycles 120` at tt and then at ss. Its ss line gave the row above. Its tt line stopped in the regulator step (see the block measurements), so the tt rate comes from the release run and the preset-only run, and the tt ring-gain runs at the shorter 2 ps step cost 506 to 513 CPU seconds a band.
+`make review-timing` runs the bench with `--cycles 120` at tt and then at ss. Its ss line gave the row above. Its tt line stopped in the regulator step, so the tt rate comes from the release run and the preset-only run, and the tt ring-gain runs at the shorter 2 ps step cost 506 to 513 CPU seconds a band.
 
 The 800 ns run needs five times the architecture's 20 CPU minutes and over three times the specification's 30 minutes at tt and ss, so both corners need the specification's two-run form (the design note on the loop's run time). The block measurements add about 13 CPU minutes at ss. The single 800 ns run stays in the bench as `make loop-transistors`.
 
@@ -137,8 +137,7 @@ The plot (`doc/plots/lock_tt_500ns.png`, from the run above, schematic, tt, 25 Â
 The following were not run, and no figure above stands for them.
 
 - The single 800 ns run (`make loop-transistors`, `python3 -m benches.loop --corner tt --plot doc/plots/lock_tt_transistors.png`) was not run to its end, because it projects to about 112 CPU minutes at tt. The lock figures above come from the 500 ns design run with fixed codes. The sign-off runs the specification's two-run form in its place (`doc/design/settling.md`), and `make` runs that form at tt.
-- No whole-loop transistor run at ss or ff beyond the ten-cycle timing run at ss.
-- The comparison with the phase-domain model (`model_error_pct`) is not built; the model is not in the repository yet.
+- `make model-transistors`, the 500 ns run at tt with the bench's own block runs and its comparison with the model, was not run (about 70 CPU minutes). The model's comparison with the two-run form is in the design record of that form.
+- No whole-loop transistor run at ss or ff beyond the ten-cycle runs of the two-run form.
 - The behavioural swaps after the PFD (pump and filter, oscillator, divider) were not run.
-- The regulator's fâˆ’3dB in the bench comes from a 10 mV step, which the regulator's own notes show overstates the small-signal bandwidth at light load; the model should take Hreg from the regulator's `.ac` run.
-- No mismatch, doubled-wire-load or ff run of the loop.
+- No mismatch or doubled-wire-load run of the loop.

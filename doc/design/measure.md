@@ -14,6 +14,7 @@
 | `lock_time(ref_edges, fb_edges, period, start, window=25e-12, tolerance=1e-3, final_cycles=40)` | s | From `start` to the first reference edge at or after it from which every phase error lies within ±`window` of the final mean (the mean of the last `final_cycles` errors) and every feedback period, measured between consecutive feedback edges and ending on the matched edge, lies within ±`tolerance` of `period`. | fewer than `final_cycles` + 1 reference edges after `start`, a NaN among the final errors, a run that is not settled at its last edge or settles later than the first of its final cycles |
 | `static_phase_error(ref_edges, fb_edges, period, final_cycles=40)` | s, signed | Mean of the last `final_cycles` phase errors; the row takes its magnitude. | fewer than `final_cycles` reference edges, a NaN among them |
 | `power(time, current, vdd, start, stop)` | W | vdd × the trapezoidal time average of the supply current over [start, stop], the ends interpolated. Current is positive when drawn from the supply; ngspice reports the current of a supply source as negative, so a bench negates it. | a window outside the data or empty, a negative mean current, vdd ≤ 0, and all sample faults |
+| `trajectory_gap(model, transistors, initial=None)` | share | Largest \|model − transistors\| over the cycles of two phase-error trajectories of one length, divided by \|initial\|, the transistors' first error unless given; the loop bench prints it × 100 as `model_error_pct`. | unequal or one-cycle trajectories, a non-finite error, an initial error of zero |
 
 ## Notes on the definitions
 
@@ -51,5 +52,7 @@ Each writes an 800 × 500 pixel PNG at 100 dpi with the Agg backend, creates the
 | limit cycle, lost feedback, lock only in the final cycles, too few cycles | raise | pass |
 | ramp current with a window between samples | exact trapezoidal mean | pass |
 | supply current of ngspice's sign (negative) | raise | pass |
+| two trajectories 30 ps apart at one cycle of a −300 ps start, in both orders; the gap early and late; a trajectory of the opposite sign | 0.1; the larger of 0.1 and 0.05; 2.0 | pass |
+| trajectories of unequal length, one cycle, a NaN, a zero first error | raise | pass |
 
 Beyond these, each of 18 one-line faults planted by hand in a copy of `measure.py` (rising for falling, count for count − 1, narrower span, largest overlap, volts for millivolts, worst band, last target for worst target, swapped sign, whole-period search, no period condition, zero final mean, first cycles for last, no vdd, no end interpolation, no final-stretch check, no sign check, absolute time, always the later edge) made at least one test fail. That check is not kept in the tree.

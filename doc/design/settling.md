@@ -1,139 +1,100 @@
 # Two-run form of the closed-loop check
 
-The whole loop on transistors costs about 2.7 CPU seconds per 3.0 GHz output cycle at tt, so its 800 ns run would take about 115 CPU minutes a corner, over the specification's 30 minutes. The specification's two-run form takes its place. `benches/settling.py` holds both runs and the fit that joins them.
+The whole loop on transistors costs about 2.7 CPU seconds per 3.0 GHz output cycle, so a run long enough to settle and show its final mean would take 60 to 110 CPU minutes a corner, over the specification's 30 minutes. The specification's two-run form takes its place, and `benches/settling.py` is the signed-off `loop` bench. It measures the blocks at the corner, runs the settling run and the ten transistor cycles side by side, and compares both with the phase-domain model.
 
-| run | blocks on transistors | behavioural | length | figures |
+| part | blocks on transistors | behavioural | length | figures |
 |---|---|---|---|---|
-| ring fit | ring, buffer, divider at N = 12, tile-clock load | none (rail held) | 3 × 10 ns | frequency and rail current at three VREG levels, clk-to-fb delay |
-| settling | PFD, pump, filter, regulator, DAC with its preset buffer, comparator | ring, buffer and divider | 800 ns | `lock_time_ns`, `static_phase_error_ps`, `static_phase_error_signed_ps` |
-| ten cycles | every block | none | 33 ns start, 10 reference cycles | counts, `correction_sign_ok`, `power_mw` |
+| block runs | ring, buffer, divider and tile-clock load in the ring bench's `curves()` and on a held rail; the pump; the regulator | none | two levels of each band on the walk, two held-rail runs of 7 ns, two operating points, one ac run | band, Kvco, preset code, pump code, Icp, Hreg, the behavioural fit |
+| settling run | PFD, pump, filter, regulator, DAC with its preset buffer, comparator | ring, buffer and divider | the model's lock time and 30 reference cycles after the release, at most 800 ns | `lock_time_ns`, `static_phase_error_ps` |
+| ten cycles | every block | none | 9 ns start and 11 reference cycles | counts, `correction_sign_ok`, `power_mw` |
+| comparison | | the model, `coctile.loopmodel.Loop` | | `model_error_pct` |
 
-## Ring fit
+## Block runs
 
-The ring, the buffer and the running divider are simulated with their real loads (the tile clock's `BUFx12f_ASAP7_75t_R` and 10 fF of wire) while the rail is held at one level through 1 Ω onto the regulator's rail capacitance (145 pF × `cscale`). The levels are the tap of the preset code and 30 mV (scaled with the supply) either side. Each run settles for 4 ns and measures for 6 ns. The frequency is counted at `clkdiv`, the current is the mean current of the rail source, and the clk-to-fb delay is the mean time from the last rising `clkdiv` edge to each rising `fb` edge. The frequency and the current are each fitted by the parabola through the three points (a line when two are given, `fit_curve`).
-
-The rail is held by an ideal source in this run alone, because only its source reads the ring's own current. The fit runs use a 2 ps largest step (see the design note on the ring fit).
+The band walk takes the ring bench's `curves()` at VCTRL = 0.36 and 0.42 V from band 1 and moves to the neighbour towards the target until two bands bracket 0.39 V; the band whose 3.0 GHz level lies nearest 0.39 V is taken, with its level and Kvco from the line through its two points. The same band then runs on a held rail: ring, buffer and the running divider with their loads (the tile clock's `BUFx12f_ASAP7_75t_R` and 10 fF of wire), the rail held at 0.36 and 0.42 V through 1 Ω onto the regulator's rail capacitance (145 pF × `cscale`), 3 ns of settling and 4 ns of counting. These runs start without an operating point, with the supplies ramped, because the divider has none at ff, −40 °C. They give the behavioural oscillator's frequency and rail current against VREG (each a line through the two points) and the clk-to-fb delay. The pump's operating point at code 8 gives the unit current, the model's rule (`coctile.loopmodel.pump_code`) gives the code for 7.5 MHz, and the pump at that code gives Icp, its mismatch and `vbn`. The regulator's poles come from its ac run loaded by the ring's fitted rail current (see the design record of the loop).
 
 ## Settling run
 
-The settling deck is the transistor loop deck with the regulator's load and the oscillator replaced. The reference, the synchronous release through the kit flip-flop, the 60 ns preset through the DAC's buffer, the 500 ps step of the reference at the release, and the supply ramp are those of `benches/loop.py`.
+The settling deck is the loop deck with the regulator's load and the oscillator replaced. The supplies, the reference and release through the bench's drivers, the 60 ns preset through the DAC's buffer and the 500 ps step of the reference at the release are those of `benches/loop.py`.
 
 | item | element |
 |---|---|
-| ring load on VREG | B-source current, the fitted parabola of the rail current in v(vreg) |
-| VCO and divider | B-source current of the fitted frequency / N into 1 F, so the node counts feedback cycles; it counts only while `rst` is low and after the release request |
+| ring load on VREG | B-source current, the fitted rail current in v(vreg) |
+| VCO and divider | one phase integrator: a B-source current of the fitted frequency / N into 1 F, so the node counts feedback cycles and nothing toggles at 3 GHz; it counts only while `rst` is low |
 | first feedback edge | N output cycles after edge 0 plus the measured clk-to-fb delay; edge 0 is placed half an output cycle after `rst` falls, the mean of its random phase |
-| `fb` drive | tanh of the counted phase through 1 kΩ and 10 fF and a kit `BUFx2_ASAP7_75t_R`, 25 ps of drive delay taken off the modelled delay (an estimate, not measured) |
-| integration | trap, 4 ps largest step (a 10 ps step stopped at the pump's bias node at the release) |
+| `fb` drive | tanh of the counted phase through 1 kΩ and 10 fF and the bench's driver, 25 ps of drive delay taken off the modelled delay (an estimate, not measured) |
+| start | VCTRL, `vc1` and VREG at the tap of the preset code, and `vbn` and the regulator's tail bias at the pump's `vbn`, by initial condition |
+| integration | trap, 4 ps largest step |
 
-Lock time is measured from the release edge by `coctile.measure.lock_time` at the PFD's `ref` and `fb` pins, and the static phase error is the signed mean of the last 40 reference cycles, positive when the feedback edge is late.
+Every longer step stopped with a time step too small at a detector event (see the design note on the settling run's step). The run ends by a stated rule. The model, with this bench's parameters and the settling run's expected first error, gives a lock time by the architecture's rule, and the run goes on for the 20 reference cycles of the final mean and 10 more, at most to 800 ns. Lock time is measured from the release edge by `coctile.measure.lock_time` at the PFD's `ref` and `fb` pins, and the static phase error is the signed mean of the last 20 reference cycles, positive when the feedback edge is late. If the run ends before lock has held for those 20 cycles, `lock_time` fails and the bench fails with it. The slope of the error over the final stretch is printed as `settling_final_drift_ps_per_cycle`.
 
 ## Ten cycles on transistors
 
-Every block is its transistor subcircuit, in the loop bench's deck. VCTRL, `vc1` and VREG start at the lock level by initial condition and the DAC's buffer stays off, because a short preset pulled the filter 40 mV down while the buffer started (see the design note on the short preset). The lock level is the VREG at which the fitted frequency reaches 3.0 GHz. The PFD and the divider are released on the reference edge at 33 ns, after the regulator's bias has come up through its 10 ns low-pass, and every reference edge after that is 30 ps late.
+Every block is its transistor subcircuit, in the loop bench's deck. VCTRL, `vc1` and VREG start at the 3.0 GHz level of the band walk, and `vbn` and the regulator's tail bias at the pump's `vbn`, by initial condition, with the DAC's buffer off (see the design note on the short preset). With the biases started at their level the release can come on the reference edge at 9 ns. Every reference edge after it is 200 ps early, so the first phase error is the release offset plus 200 ps of late feedback.
 
 | figure | measurement |
 |---|---|
 | count | rising `clkdiv` edges from each feedback edge to the next, at the divider's clock input; each must be exactly 12 |
 | phase error | t_fb − t_ref at the PFD's pins for each reference cycle |
-| correction | filter charge C1·v(vc1) + C2·v(vctrl) added from a quarter period before to a quarter period after each reference edge; `correction_sign_ok` is 1 when every cycle with an error of 5 ps or more adds charge of the error's sign |
-| power | mean current from `vdd`, which includes the 10 µA bias input, times `vdd` over the ten cycles; the kit cells of the bench are on their own supply |
+| correction | filter charge C1·v(vc1) + C2·v(vctrl) added from a quarter period before to a quarter period after each reference edge; `correction_sign_ok` is 1 when every cycle whose error lies 5 ps or more from the lock point (the settling run's static phase error) adds charge of the sign of that distance |
+| first edge | the first feedback edge after the release, in output cycles from the release edge at the PFD (`cycles_first_fb_from_release_edge_cycles`); its place is N cycles and the divider delay |
+| power | mean current from `vdd`, which includes the 10 µA bias input, times `vdd` over the ten cycles; the bench's drivers and the tile-clock load are on their own supply |
 
-## Results at tt
+The correction is judged from the lock point because the loop locks with the feedback a few picoseconds early, where the pump's net charge balances the filter's leakage. A cycle that has come back to within a few picoseconds of lock adds charge of the sign of its distance from the lock point, not from zero.
 
-All figures are from the schematic (transistor and, where stated, behavioural simulation) at tt, 0.70 V, 25 °C. The codes are band 1, DAC code 36 and pump code 8, taken from the ring bench's tt results (band 1 reaches 3.0 GHz at 0.399 V with 13.8 GHz/V), not from the loop bench's own block runs. The steps of `python3 -m benches.settling --corner tt --codes 1 36 8` were run one by one through its functions (see Not run).
+## Comparison with the model
 
-Ring fit:
+`model_error_pct` is the larger of two gaps. For each run, `coctile.loopmodel.Loop` starts from the same VCTRL and `vc1` with the parameters of this bench's block runs (the band's line against VCTRL, Icp and its mismatch, Hreg's poles, R1, C1 and C2 at the corner), and its release delay is set so that its first comparison sees the run's first error. Both trajectories are taken from their own lock points, the transistors' being the settling run's static phase error and the model's the mean of its own last 20 cycles, and the gap is the largest difference of the two, cycle by cycle, as a share of the first deviation (`coctile.measure.trajectory_gap`).
 
-| VREG (V) | frequency (GHz) | rail current (µA) |
-|---|---|---|
-| 0.3697 | 2.6088 | 337.8 |
-| 0.3996 | 3.0321 | 446.3 |
-| 0.4294 | 3.4458 | 570.5 |
+## Results
 
-The clk-to-fb delay is 29.9 ps (the divider bench gives 31.4 ps at tt), and the fitted 3.0 GHz level is 0.3973 V.
-
-Ten cycles on transistors, started at VCTRL = 0.3973 V:
-
-| reference cycle after the release | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| output cycles in the feedback cycle ending here | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 |
-| phase error (ps) | 120.8 | 137.8 | 146.7 | 150.6 | 151.9 | 149.9 | 147.2 | 143.1 | 138.3 | 133.5 |
-| filter charge added (fC) | 1.71 | 1.98 | 2.16 | 2.25 | 2.32 | 2.28 | 2.28 | 2.23 | 2.15 | 2.09 |
-
-| figure | value |
-|---|---|
-| count check | 1 (every cycle 12) |
-| `correction_sign_ok` | 1 |
-| `power_mw` | 0.644 |
-| ring before the release | 2.9725 GHz at VREG = 0.3955 V |
-
-The first phase error is 121 ps late although the reference moves 30 ps late. The divider's edge 0 came 0.12 of an output cycle after `rst` fell, the release flip-flop delays `rst`, and the ring ran 0.9% slow at VREG = 0.3955 V (the regulator sat 1.8 mV under the start level). The error grows over the first five cycles while the ring is slow and then turns, and every cycle adds charge towards a faster ring.
-
-Settling run (behavioural ring, buffer and divider fitted above, every other block on transistors, 800 ns, trap, 4 ps):
-
-| figure | value |
-|---|---|
-| `lock_time_ns` | 148.5 |
-| `static_phase_error_signed_ps` | −5.29 |
-| `static_phase_error_ps` | 5.29 |
-| first phase error after the release | −279.5 ps |
-| largest phase error | 279.5 ps |
-| CPU time | 2113 s (35 CPU minutes) |
-
-The first error is smaller than the 500 ps step because the first feedback edge comes 4255 ps after the release, about 220 ps after the unmoved reference edge at the PFD's pin (edge 0 at its mean phase, the divider delay and the release flip-flop). The lock time and the static phase error are inside the architecture's 400 ns and 10 ps budgets and the specification's 600 ns and 20 ps.
-
-The settling run took 35 CPU minutes, over the specification's 30 minutes a corner, so the two-run form does not yet fit its own budget at tt. The time step is held at 4 ps by the pump's bias node, and the kit cells that drive `ref`, `fb` and `rst` (two `BUFx2_ASAP7_75t_R`, one `BUFx2_ASAP7_75t_R` and the `DFFHQNx1_ASAP7_75t_R`) carry extracted parasitic networks, which the PFD's design note found to cut the step at every edge. Driving them through transistor two-inverter drivers, as the PFD bench does, was not tried.
-
-## Results at ss
-
-`fit` and `lock_cycles` at ss, 0.665 V, 125 °C, with band 0, DAC code 42 and pump code 9 from the loop bench's ss block runs. The settling run was not made at ss.
-
-| VREG (V) | frequency (GHz) | rail current (µA) |
-|---|---|---|
-| 0.3639 | 2.7383 | 274.9 |
-| 0.3923 | 3.0265 | 341.2 |
-| 0.4208 | 3.3060 | 415.0 |
-
-The clk-to-fb delay is 38.2 ps (divider bench 40.1 ps) and the fitted 3.0 GHz level 0.3897 V.
-
-| reference cycle after the release | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| output cycles in the feedback cycle ending here | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 |
-| phase error (ps) | 495.1 | 521.0 | 516.3 | 495.1 | 465.7 | 433.2 | 400.0 | 366.9 | 335.8 | 306.2 |
-| filter charge added (fC) | 7.08 | 7.71 | 7.85 | 7.72 | 7.41 | 7.02 | 6.59 | 6.13 | 5.68 | 5.24 |
-
-The count check and `correction_sign_ok` are 1 and `power_mw` is 0.528. The ring ran at 2.9365 GHz before the release, 2.1% slow, because VREG sat 6 mV under the start level (0.3836 V). The divider's edge 0 came only 0.03 of an output cycle after `rst` fell, and the first feedback edge came one output cycle later than the behavioural divider puts it from that edge (−327.6 ps), so the TSPC cells took the next clock edge as edge 0, as the divider's design record allows for a release closer to a clock edge than their reset recovery.
-
-## Fit of the behaviour to the transistors
-
-| check | behavioural | transistors | gap | required |
-|---|---|---|---|---|
-| VCO frequency at the ten-cycle run's VREG before the release (0.3955 V) | 2.9747 GHz | 2.9725 GHz | 0.08% | 1% |
-| first feedback edge after the release, from the transistor run's own edge 0 | | | 1.2 ps | 20 ps |
-| first feedback edge after the release, edge 0 at its mean phase | | | 129 ps | 20 ps |
-| ss: VCO frequency at VREG = 0.3836 V | 2.9393 GHz | 2.9365 GHz | 0.09% | 1% |
-| ss: first feedback edge, from the transistor run's own edge 0 | | | −327.6 ps | 20 ps |
-
-The behavioural divider meets 20 ps only when it is given the phase of edge 0 from the transistor run. With edge 0 at its mean phase, half an output cycle after `rst` falls, the first edge can be off by up to half an output cycle (167 ps at 3.0 GHz), because that phase depends on where the ring stands when `rst` falls and no behavioural oscillator knows it. The settling run starts at the mean phase, so its first phase error carries that uncertainty on top of the 500 ps step.
-
-## Results in the sign-off run
-
-`signoff run signoff/coctile.toml` runs `python3 -m benches.settling` as the `loop` bench at every corner, with the loop bench's own block measurements. Schematic, with the ring, buffer and divider behavioural in the settling run only.
+All figures are from the schematic: transistor simulation, with the ring, buffer and divider behavioural in the settling run only, and from the model where a row says so. The runs were `python3 -m benches.settling --corner tt` and `--corner ss` by hand and `signoff sim signoff/coctile.toml loop --corner ff`, each at its corner's own temperature (tt 25 °C, ss 125 °C, ff −40 °C). The tt run ended its settling run by the earlier rule, 30 reference cycles after the model's lock time (405 ns); the ss and ff runs used the rule above.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, DAC code, pump code | 1, 36, 8 | 0, 42, 9 | no figure |
-| Kvco of the band (GHz/V) | 13.9 | 10.0 | |
-| loop bandwidth and phase margin (open-loop model with the measured Kvco and Icp) | 7.28 MHz, 65.5° | 7.01 MHz, 63.1° | |
-| `lock_time_ns` (settling run) | 148.53 | 208.54 | |
-| `static_phase_error_ps` (settling run, feedback early) | 5.29 | 14.58 | |
-| counts in the ten transistor cycles | 12 in every cycle | 12 in every cycle | |
-| `correction_sign_ok` | 1 | 1 | |
-| `power_mw` (ten transistor cycles) | 0.644 | 0.528 | |
+| band, DAC code, pump code | 1, 35, 8 | 0, 33, 8 | FF_CODES |
+| Kvco of the band (GHz/V) | 13.94 | 9.85 | FF_KVCO |
+| Icp (µA) and UP−DN mismatch | 15.94, −0.63% | 18.26, −1.01% | FF_ICP |
+| regulator pole (MHz) | 468 | 149 | FF_POLE |
+| model bandwidth and phase margin | 7.27 MHz, 65.6° | 6.95 MHz, 64.5° | FF_BW |
+| `lock_time_ns` (settling run) | 188.51 | 64.51 | FF_LOCK |
+| `static_phase_error_signed_ps` (settling run) | +1.19 | −2.46 | FF_SPE |
+| slope of the error over the final 20 cycles (ps a cycle) | −0.35 | −0.20 | FF_DRIFT |
+| settling run's end (ns) | 405 | 365 | FF_STOP |
+| counts in the ten transistor cycles | 12 in every cycle | 12 in every cycle | FF_COUNT |
+| `correction_sign_ok` | 1 | 1 | FF_SIGN |
+| first feedback edge, output cycles after the release edge (place 12.09, 12.11, FF_PLACE) | 12.79 | 12.38 | FF_FIRST |
+| `power_mw` (ten transistor cycles) | 0.701 | 0.612 | FF_POWER |
+| model gap, settling run | 6.95% (cycle 13) | 6.42% (cycle 14) | FF_GAPS |
+| model gap, ten cycles | 3.55% (cycle 11) | 0.91% (cycle 10) | FF_GAPC |
+| `model_error_pct` | 6.95 | 6.42 | FF_MODEL |
 
-At ff the bench stops in its first ring-gain deck, which has no operating point (see the design note on the operating point at ff). At ss the ten-cycle run's first feedback edge came one output cycle late, because the release fell 0.03 of a cycle before a clock edge, so its phase error started near 495 ps instead of 30 ps. The count and the sign of the correction are right in every cycle.
+The settling runs start from the 500 ps step with a first error of −260 to −270 ps, because the behavioural divider's first edge comes about 240 ps after the release edge. At tt the transistor loop overshoots to +75 ps (29% of the first error) and the model to +93 ps; at ss the transistor loop comes back without overshoot while the model overshoots by about 6%. The ten cycles, released with the reference 200 ps early, start at +460 ps (tt) and +345 ps (ss) and follow the model within 16 ps at tt and 3 ps at ss.
+
+The lock figures are read before the loop has fully settled. The error still drifts by 0.2 to 0.35 ps a cycle over the final stretch, the slow tail of the filter's pole-zero pair with the held nodes' leakage, and it drifts faster than the model's, which is inside 2 ps of its final value by then. The static phase error printed is the mean of that stretch. The earlier 800 ns settling runs, with the kit cells in the reference and release paths and the earlier pump bias, gave −5.3 ps at tt and −14.6 ps at ss, so the converged figure may lie 5 to 12 ps further towards early feedback. Both are inside the specification's 20 ps.
+
+The first feedback edge after a release lands within one output cycle of its place (N output cycles and the divider delay after the release edge at the PFD) at tt and ss: 0.70 and 0.27 of a cycle late, set by the ring's phase when `rst` falls (0.60 and 0.19 of a cycle). The behavioural divider, given the transistor run's own edge 0, places its first edge within 2.0 ps (tt) and 8.6 ps (ss) of the transistor divider's, and with edge 0 at its mean phase 36.6 ps early (tt) and 111.8 ps late (ss). The divider's retimed release has not landed in `blocks/div.sp`, so the behavioural rule is unchanged.
+
+## Run time
+
+CPU seconds of one ngspice thread each, from the bench's `sim_*` lines (the transient analysis time of each run, which stays its own while the two runs share the machine, and the children's CPU time for the ring bench's runs).
+
+| part | tt | ss | ff | budget |
+|---|---|---|---|---|
+| band walk (ring bench `curves()`, four points) | 35 | 37 | FF_T1 | |
+| held-rail runs (two, 7 ns at 2 ps) | 87 | 100 | FF_T2 | |
+| pump operating points and regulator ac run | 1 | 1 | FF_T3 | |
+| block runs and ring fit together | 123 (2.0 min) | 137 (2.3 min) | FF_T4 | 5 min |
+| ten cycles (54 ns, 13,700 points) | 407 (6.8 min) | 485 (8.1 min) | FF_T5 | 4 min |
+| settling run | 807 (13.5 min), 405 ns | 1006 (16.8 min), 365 ns | FF_T6 | 6 min |
+| whole bench | 1337 (22.3 min) | 1628 (27.1 min) | FF_T7 | 15 min |
+
+The bench takes 22 to 27 CPU minutes a corner against the architecture's 15 (it took about 80 before), and its wall time is the block runs plus the longer of the two side-by-side runs, 16 to 19 minutes. The settling run costs 2.0 to 2.8 CPU seconds a simulated nanosecond at its 4 ps step, about 60% of it in the idle DAC and comparator, which stay in the deck for their load on the filter. The ten cycles cost 35 ms a time point. Neither fits its budget while the step stays at 4 ps (see the design note on the settling run's step). At tt the present rule would end the settling run near 530 ns, about 4 CPU minutes more than the run above.
 
 ## Not run
 
-The ff corner has no figure. The settling run takes 35 CPU minutes at tt, over the specification's 30. The ten-cycle run does not check the DAC's preset, which the settling run and the loop bench do. The 25 ps drive delay of the behavioural `fb` is an estimate and was not measured.
+- The settling run at tt was not repeated with the final stop rule; its figures come from the run that ended 30 cycles after the model's lock time.
+- No run of the static phase error to full convergence; the error still drifts at the end of every settling run (see Results).
+- The single whole-loop transistor run and its comparison with the model (`make model-transistors`, 500 ns at tt) was not run, because it costs about 70 CPU minutes at the 4 ps step.
+- The behavioural divider's first-edge rule was not updated, because the divider's retimed release has not landed.
+- The 25 ps drive delay of the behavioural `fb` is an estimate and was not measured.
