@@ -9,9 +9,9 @@ module pump_rule (
 );
     // code = round(2 pi f_target 256 38 c_gain / (f_ref dcount dgain)), the crossover rule of the loop
     // model, with dcount the divided edges gained over 256 cycles from DAC code 13 to 51, dgain
-    // the SAR's rise in half LSBs at pump code c_gain = 12, f_target = 7.5 MHz and f_ref = 250 MHz;
-    // the constant is 2 pi 7.5e6 256 38 12 / 250e6, times 2 for half LSBs and 256 for rounding precision
-    localparam logic [31:0] SCALED_TARGET = 32'd11266159;
+    // the SAR's rise in half LSBs at pump code c_gain = 12, f_target = 8.5 MHz and f_ref = 250 MHz;
+    // the constant is 2 pi 8.5e6 256 38 12 / 250e6, times 2 for half LSBs and 256 for rounding precision
+    localparam logic [31:0] SCALED_TARGET = 32'd12768314;
 
     logic [31:0] product;
     logic [31:0] quotient;

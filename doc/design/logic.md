@@ -75,7 +75,7 @@ For each ratio from 6 to 12 the buffer presets code 32 (mid-window) for 15 cycle
 
 For each of the two bands whose counts c13 and c51 bracket 256, the interpolated code is 13 + round((256 − c13) · 38 / (c51 − c13)). A band fits if that code lies in the aim window, codes 14 to 49, and the fitting band nearest code 32 is kept (the faster on a tie). A ratio with no fitting band is marked invalid and the next ratio is calibrated.
 
-The pump code is the loop model's crossover rule, code = round(2π · 7.5 MHz · N / (Kvco · Icp·R1 per code)), held to 1 to 31. With Kvco from the two counts (a rise of Δc edges over 38 LSB in 256 cycles at N · 250 MHz) and Icp·R1 from the loop-gain reading (Δg half LSBs at pump code 12), the LSB and N cancel, and the logic computes code = round(K / (Δc · Δg)) with K = 2π · 7.5 MHz · 256 · 38 · 12 · 2 / 250 MHz = 44008.4, held as 256 K = 11266159 and divided by 256 Δc Δg for the rounding. The entry (valid, band, interpolated code, pump code) is written, the loop is preset to it and released, and after lock the SAR writes the captured code into the entry. The calibration's own captures are not carried to other entries, because there the difference is interpolation error. A calibration lock that the watchdog ends marks its entry stale.
+The pump code is the loop model's crossover rule, code = round(2π · 8.5 MHz · N / (Kvco · Icp·R1 per code)), held to 1 to 31. With Kvco from the two counts (a rise of Δc edges over 38 LSB in 256 cycles at N · 250 MHz) and Icp·R1 from the loop-gain reading (Δg half LSBs at pump code 12), the LSB and N cancel, and the logic computes code = round(K / (Δc · Δg)) with K = 2π · 8.5 MHz · 256 · 38 · 12 · 2 / 250 MHz = 49876.2, held as 256 K = 12768314 and divided by 256 Δc Δg for the rounding. The entry (valid, band, interpolated code, pump code) is written, the loop is preset to it and released, and after lock the SAR writes the captured code into the entry. The calibration's own captures are not carried to other entries, because there the difference is interpolation error. A calibration lock that the watchdog ends marks its entry stale.
 
 After the last ratio the sequencer serves the ratio in CTRL.
 
@@ -140,15 +140,15 @@ The calibration wrote the same bands as the model's `calibrate` at every ratio a
 
 | N | tt band, DAC, pump | ss band, DAC, pump | ff band, DAC, pump |
 |---|---|---|---|
-| 6 | 5, 29, 7 | 4, 33, 6 | 7, 26, 8 |
-| 7 | 4, 31, 7 | 3, 33, 6 | 6, 30, 8 |
-| 8 | 3, 30, 7 | 2, 31, 6 | 5, 32, 8 |
-| 9 | 2, 26, 7 | 1, 25, 6 | 4, 31, 9 |
-| 10 | 2, 36, 8 | 1, 34, 7 | 3, 28, 8 |
-| 11 | 1, 27, 7 | 0, 23, 7 | 3, 36, 9 |
-| 12 | 1, 35, 8 | 0, 32, 8 | 2, 29, 9 |
+| 6 | 5, 29, 7 | 4, 33, 7 | 7, 26, 9 |
+| 7 | 4, 31, 8 | 3, 33, 7 | 6, 30, 9 |
+| 8 | 3, 30, 8 | 2, 31, 7 | 5, 32, 10 |
+| 9 | 2, 26, 8 | 1, 25, 7 | 4, 31, 10 |
+| 10 | 2, 36, 9 | 1, 34, 8 | 3, 28, 10 |
+| 11 | 1, 27, 8 | 0, 23, 8 | 3, 36, 10 |
+| 12 | 1, 35, 9 | 0, 32, 9 | 2, 29, 10 |
 
-At N = 11, tt, the model's rule gives 8 from a Kvco count of 108 and the logic 7 from the count it read, because a 256-cycle window that opens at an arbitrary divided-clock phase reads the floor or one more. The exact code there is 7.55 and moves to 7.48 with one more count. The case accepts the code of either count.
+At N = 11 the logic wrote one pump code below the model's at tt (8 against 9) and at ff (10 against 11). The model takes each 256-cycle count as the floor of the edges in the window, while a window that opens at an arbitrary divided-clock phase reads the floor or one more. The rule's exact value is 8.55 with the model's Kvco count of 108 at tt and 8.47 with 109, and 10.55 with 110 at ff and 10.45 with 111, on either side of the rounding point. The case accepts the code of the count as the model reads it or one either way.
 
 ## Fault
 
