@@ -127,7 +127,7 @@ The reset test (`tests/logic/reset_test.sv`, Icarus alone) holds the divided clo
 | figure | value |
 |---|---|
 | failures | 0 (lint 0, reset test 0, cocotb 0 of 16 tests) |
-| CPU time of the whole bench | 93 s on one core |
+| CPU time of the whole bench | 92 s on one core |
 | calibration from reset to lock at N = 12 | 10739 cycles at tt, 10703 at ss, 10175 at ff (43, 43 and 41 µs) |
 | dead ring to calibration failed | 67 cycles after reset |
 | longest hop from the request to `locked` | 178 cycles (712 ns), of which 24 capture, 15 preset and at least 128 lock windows |
