@@ -143,17 +143,19 @@ The product holds within −3.3 to +1.8% between the ends at every corner, well 
 
 ### Reset pulses on the filter
 
-The figures below were taken with the bias before the temperature-following change and have not been rerun with it. Run by `make pulse-cp` (`python3 -m benches.cp --pulse --corner tt --corner ss --corner ff`). The pump at code 14 drives the real `lf` from VCTRL = `vc1` = 0.39 V. In the locked case UP and DN both pulse for 60 ps every 4 ns, and in the error case UP starts 500 ps earlier. The net charge is taken from the change of C1 and C2 over cycles 12 to 24, and the ripple is the peak-to-peak of VCTRL over the last cycle.
+Run by `make pulse-cp` (`python3 -m benches.cp --pulse --corner tt --corner ss --corner ff`). The pump at code 14 drives the real `lf` from VCTRL = `vc1` = 0.39 V. In the locked case UP and DN both pulse for 60 ps every 4 ns, and in the error case UP starts 500 ps earlier. The net charge is taken from the change of C1 and C2 over cycles 12 to 24, and the ripple is the peak-to-peak of VCTRL over the last cycle.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| net charge a cycle, locked (fC) | −0.028 | −0.074 | −0.013 |
-| VCTRL ripple, locked (mV peak to peak) | 0.175 | 0.197 | 0.187 |
-| dump − VCTRL, locked, mean and peak (mV) | −2.1, −8.0 | −6.3, −17.2 | −0.3, −1.7 |
-| supply power, locked (mW) | 0.112 | 0.107 | 0.119 |
-| net charge a cycle, 500 ps error (fC) | 13.46 | 13.51 | 13.64 |
-| VCTRL ripple, 500 ps error (mV peak to peak) | 10.9 | 9.2 | 13.6 |
-| dump − VCTRL, 500 ps error, mean and peak (mV) | −2.9, −23.5 | −7.8, −35.6 | −0.8, −17.2 |
+| figure | tt | tt, earlier bias | ss, earlier bias | ff, earlier bias |
+|---|---|---|---|---|
+| net charge a cycle, locked (fC) | −0.039 | −0.028 | −0.074 | −0.013 |
+| VCTRL ripple, locked (mV peak to peak) | 0.175 | 0.175 | 0.197 | 0.187 |
+| dump − VCTRL, locked, mean and peak (mV) | −3.4, −13.6 | −2.1, −8.0 | −6.3, −17.2 | −0.3, −1.7 |
+| supply power, locked (mW) | 0.130 | 0.112 | 0.107 | 0.119 |
+| net charge a cycle, 500 ps error (fC) | 13.42 | 13.46 | 13.51 | 13.64 |
+| VCTRL ripple, 500 ps error (mV peak to peak) | 10.9 | 10.9 | 9.2 | 13.6 |
+| dump − VCTRL, 500 ps error, mean and peak (mV) | −4.3, −28.6 | −2.9, −23.5 | −7.8, −35.6 | −0.8, −17.2 |
+
+The tt column is from the present circuit (`python3 -m benches.cp --pulse --corner tt`, 7.3 CPU minutes). The other columns were taken with the bias before the temperature-following change, a fixed 10 µA copy and a follower tail on `vbnp`, and ss and ff have not been rerun with the present one. The larger dump offsets at tt come from the follower's longer wake tail, since the measured cycles start 47 ns after `en` rose.
 
 In lock the net charge is below 0.1 fC a cycle at every corner, which is the charge of Icp = 28 µA for less than 3 ps. With a 500 ps phase error the pump delivers 13.5 to 13.6 fC a cycle against 14.0 fC for 28 µA over 500 ps. The measured cycles start 47 ns after `en` rose, so at ss the mean dump offset still holds part of the follower's wake-up tail. During the 500 ps of UP alone the follower must supply the whole DN current, and the dump node sags by up to 36 mV (ss) before the follower catches it. The 500 ps figures lie 3 to 4% below Icp times 500 ps, which includes the finite pulse edges and the charge shared through this sag.
 
