@@ -31,6 +31,7 @@ IBIAS_SOURCE = ("Ibias vdd ibias 10u\n"
 CURRENT_DECK = ROOT / "benches" / "cp_current.sp"
 # the two 5 ns means before the end of a current run must agree this closely
 CURRENT_SETTLED = 2e-3
+CURRENT_SETTLE = (80e-9, 160e-9)
 ENABLE = 1e-9
 STARTUP_CURRENT = 0.01
 STARTUP_DUMP = 5e-3
@@ -310,24 +311,30 @@ def standby(chosen, folder):
 
 
 def pump_currents(corner, codes, level):
-    """{code: (up_a, down_a)} with the output held at level, 150 ns after a wake from standby at corner.temp;
-    about 20 CPU seconds a code."""
+    """{code: (up_a, down_a)} with the output held at level after a wake from standby at corner.temp, 80 ns after
+    the wake or, where the currents still move then, 160 ns; about 12 CPU seconds a code, three times that where the
+    longer run is needed (ss -40 C)."""
     found = {}
     for code in codes:
         if not 1 <= int(code) <= 31 or int(code) != code:
             raise ValueError(f"pump code {code} is not a whole number from 1 to 31")
-        parameters = {"level": f"{level:.6g}", **{f"c{bit}": (int(code) >> bit) & 1 for bit in range(5)}}
         folder = runs("cp") / "currents" / f"{corner.name}_{corner.temp:g}C" / f"code{int(code)}_{round(level * 1e3)}mv"
-        printed = values(run(compose(CURRENT_DECK, corner, ["cp"], (), parameters), folder, "current"))
-        if not {"icp_up", "icp_dn", "icp_up_early", "icp_dn_early"} <= set(printed):
-            raise SimulationError(f"the pump current run printed no current; see {folder}")
-        up, down = printed["icp_up"], printed["icp_dn"]
-        if not (up > 0 and down > 0):
-            raise SimulationError(f"pump code {code} at {level} V gives UP {up} A and DN {down} A; see {folder}")
-        for name, late in (("up", up), ("dn", down)):
-            if abs(printed[f"icp_{name}_early"] / late - 1) > CURRENT_SETTLED:
-                raise SimulationError(f"the {name} current of code {code} at {level} V still moves over the last "
-                                      f"10 ns of its run; see {folder}")
+        for settle in CURRENT_SETTLE:
+            parameters = {"level": f"{level:.6g}", "settle": f"{settle:.4g}",
+                          **{f"c{bit}": (int(code) >> bit) & 1 for bit in range(5)}}
+            printed = values(run(compose(CURRENT_DECK, corner, ["cp"], (), parameters), folder, "current"))
+            if not {"icp_up", "icp_dn", "icp_up_early", "icp_dn_early"} <= set(printed):
+                raise SimulationError(f"the pump current run printed no current; see {folder}")
+            up, down = printed["icp_up"], printed["icp_dn"]
+            if not (up > 0 and down > 0):
+                raise SimulationError(f"pump code {code} at {level} V gives UP {up} A and DN {down} A; see {folder}")
+            moving = [name for name, late in (("up", up), ("dn", down))
+                      if abs(printed[f"icp_{name}_early"] / late - 1) > CURRENT_SETTLED]
+            if not moving:
+                break
+        else:
+            raise SimulationError(f"the {' and '.join(moving)} current of code {code} at {level} V still moves over "
+                                  f"the last 10 ns of its run; see {folder}")
         found[int(code)] = (up, down)
     return found
 

@@ -113,7 +113,7 @@ At ss −40 °C the held currents and the dump do not settle within the first pl
 
 ### Currents at both temperature ends
 
-Run by `make currents-cp` (`python3 -m benches.cp --currents --corner tt --corner ss --corner ff`). Each point is a wake from standby with UP or DN held on at one VCTRL level for 150 ns, the last 5 ns averaged (`benches.cp.pump_currents`, which the model and loop benches call), for the codes 1, 16 and 31 at the five levels and both temperature ends.
+Run by `make currents-cp` (`python3 -m benches.cp --currents --corner tt --corner ss --corner ff`). Each point is a wake from standby with UP and DN held on in two pumps at VCTRL = 0.39 V, the last 5 ns averaged, for the codes 1, 16 and 31 at both temperature ends. `benches.cp.pump_currents`, which the ring, model and loop benches call, runs the same deck for 80 ns after the wake and again for 160 ns where the two 5 ns means before the end differ by more than 0.2%, which happens at ss −40 °C. The table was run with 150 ns at every point.
 
 | corner | temperature | code 1, UP / DN (µA) | code 16, UP / DN (µA) | code 31, UP / DN (µA) | worst mismatch (%) |
 |---|---|---|---|---|---|
@@ -124,7 +124,7 @@ Run by `make currents-cp` (`python3 -m benches.cp --currents --corner tt --corne
 | ff | −40 °C | 1.968 / 1.977 | 31.49 / 31.63 | 61.00 / 61.29 | −0.47 |
 | ff | 125 °C | 3.797 / 3.756 | 59.69 / 59.87 | 116.06 / 116.40 | +1.09 |
 
-These are at VCTRL = 0.39 V. The deviation over the window and the mismatch at its ends at the opposite temperature ends come from the window runs above (ff 125 °C) and the waveforms of the stopped ss −40 °C run, which are not tabulated. At ff 125 °C code 31 reaches 116 µA against 62 µA at tt 25 °C. The output sink of the follower scales with it, and the window run there holds its mismatch within 1.5%. The run took about 6 CPU minutes, about 20 CPU seconds a point.
+These are at VCTRL = 0.39 V. The deviation over the window and the mismatch at its ends at the opposite temperature ends come from the window runs above (ff 125 °C) and the waveforms of the stopped ss −40 °C run, which are not tabulated. At ff 125 °C code 31 reaches 116 µA against 62 µA at tt 25 °C. The output sink of the follower scales with it, and the window run there holds its mismatch within 1.5%. That run took about 6 CPU minutes, about 20 CPU seconds a point. With the shorter first run a point takes about 12 CPU seconds, and about 36 at ss −40 °C (`benches.cp.pump_currents` at code 16, tt 25 °C and ss −40 °C, 48 CPU seconds for the two).
 
 ### Gain over temperature
 
