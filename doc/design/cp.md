@@ -11,13 +11,13 @@ The charge pump is a current-steering pump of 31 binary-weighted cells of 2 µA 
 | `dn` | in | full-supply logic, high sinks the pump current from VCTRL |
 | `dnb` | in | complement of `dn`, low while `dn` is high |
 | `vctrl` | in/out | pump output, on the loop filter |
-| `ibias` | in | 10 µA pushed into the pin from the IP's edge; it flows through the enable gate into the `vbn` diode and to `vss` |
-| `icp0`..`icp4` | in | pump code, `icp0` the LSB, high selects a cell group; Icp = 2 µA × code |
+| `ibias` | in | 10 µA pushed into the pin from the IP's edge; it flows through a 2 kΩ line into the `vbn` diode and to `vss`, and sets the scale of the pump current |
+| `icp0`..`icp4` | in | pump code, `icp0` the LSB, high selects a cell group; Icp = 2 µA × code at tt 25 °C, rising with temperature as below |
 | `en` | in | high on; low only in standby, which turns off the pump, its bias, the follower and `vbn` |
 | `vbn` | out | gate voltage of the diode `Nbd` (nmos_lvt, nfin=2, l=42n) that carries exactly the `ibias` current; gate loads only |
 | `vdd`, `vss` | supply | 0.70 V ±5% and ground |
 
-With `up` and `dn` both low the source and sink both run into the dump node, which is the state in standby, in reset and between PFD pulses. Code 0 gives no current. The `ibias` pin sits near 0.40 V at tt with the source connected. In standby `ibias` is taken to `vss` by `Nbo`, and `vbn` is pulled to `vss` by `Nbf`.
+With `up` and `dn` both low the source and sink both run into the dump node, which is the state in standby, in reset and between PFD pulses. Code 0 gives no current. The `ibias` pin sits about 20 mV above `vbn` (0.37 V at tt) with the source connected. In standby `ibias` is taken to `vss` by `Nbo`, and `vbn` is pulled to `vss` by `Nbf`.
 
 ## Circuit
 
