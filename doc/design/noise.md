@@ -57,13 +57,13 @@ Every figure in this section is from the schematic at ss, 0.665 V, 125 °C, run 
 
 The ISF is negative through the falling edge of the node and positive through its rising edge, and the two polarities agree to within 1% in rms and peak, as the ring's symmetry asks. Its small dc value keeps the flicker up-conversion low.
 
-Twice the charge gave 1.977 times the phase shift (ratio 0.989 to twice the single shift, worst pair 1.5%), over the three of eight pairs where the ISF exceeds half its peak. The single kick's shift is moved onto its double's phase along the measured ISF.
+Twice the charge gave 1.986 times the phase shift: the least-squares ratio of the doubled kicks' shifts to twice the single shifts is 0.993 over the eight pairs, and the four pairs where the ISF exceeds a quarter of its peak lie within 1.5% of it. The single kick's shift is moved onto its double's phase along the measured ISF.
 
 The rail's gain from the 4 mV control step is 10.01 GHz/V, and the six rail kicks give 10.06 GHz/V on average, spread by 6.8% with no trend over their phase, because the rail capacitor averages the kick over many cycles. The step's figure converts the regulator's noise.
 
 ### Device noise and effective ISF
 
-Each device's white density is its total less its flicker part at 10 GHz, and its flicker density is `K / f` (the fitted exponent is 1.00 for every device at every phase). The NMF is the rms current at each phase over its largest, and the table gives Γeff = Γ · NMF with the white NMF for the rms and the flicker NMF for the dc, at node `p2` (node `n2` agrees within 4%).
+Each device's white density is its total less its flicker part at 10 GHz, and its flicker density is `K / f` (the fitted exponent is 1.00 for every device at every phase). The NMF is the rms current at each phase over its largest, and the table gives Γeff = Γ · NMF with the white NMF for the rms and the flicker NMF for the dc, at node `p2` (node `n2` agrees within 3% in rms and 10% in dc).
 
 | device kind | white density, mean over the cycle | largest | Γeff rms | Γeff dc |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ The NMF of each device is near one while it conducts and falls to a few percent 
 | ring devices | Σ over the eight outputs and four devices of Γeff rms² · i² / (qmax² · (2π f)²), plus Γeff dc² with the flicker density | −85.5 dBc/Hz (flicker alone −103.6) | `vco` |
 | regulator | VREG density from `.noise`, 2.75e-17 V²/Hz at 1 MHz and 7.4e-16 V²/Hz at 1 kHz, times (10.01 GHz/V)² / f² | −88.6 dBc/Hz | `vco` |
 | buffer | noise at the first stage's trip point (7.6 mV rms from 1 MHz to 100 GHz) over its edge slope (29.7 mV/ps), 0.256 ps on each rising edge | −141.1 dBc/Hz, flat | `vco` |
-| pump | output density with up and dn on (6.2e-23 A²/Hz at 1 MHz) times the on-time, (73.6 + 14.6) ps / 4 ns | 1.38e-24 A²/Hz | `pump` |
+| pump | output density with up and dn on (7.1e-23 A²/Hz at 1 MHz) times the on-time, (73.6 + 14.6) ps / 4 ns | 1.57e-24 A²/Hz | `pump` |
 | divider | three stages each bounded by the buffer's first stage, 0.443 ps on each 250 MHz edge | −147.1 dBc/Hz at the PFD input | `divider` |
 | reference | stated input: −140 dBc/Hz at 10 kHz, falling 10 dB a decade onto a −155 dBc/Hz floor | −153.8 dBc/Hz at the PFD input | `reference` |
 
@@ -89,45 +89,48 @@ The ring's 1/f² noise gives a figure of merit of 164 dB at 0.128 mW from the ra
 
 ### Jitter by source
 
-`coctile.loopmodel.jitter` at N = 12, band 0 and pump code 8, with the loop parameters of the logic's ss case (`tests/cases/logic/ring-table-ss.json`) and the sources above, from 10 kHz to 100 MHz at 3.0 GHz (model estimate). The model bench prints the signed-off figure from its own block runs.
+`coctile.loopmodel.jitter` at N = 12, band 0 and pump code 9, with the loop parameters of the logic's ss case (`tests/cases/logic/ring-table-ss.json`) and the sources above, from 10 kHz to 100 MHz at 3.0 GHz (model estimate). The model bench prints the signed-off figure from its own block runs.
 
 | source | rms jitter |
 |---|---|
-| filter resistor R1 (the model's own) | 2.67 ps |
-| ring devices | 2.20 ps (white 2.19, flicker 0.11) |
-| regulator | 1.48 ps |
-| pump | 1.19 ps |
-| divider | 0.16 ps |
+| filter resistor R1 (the model's own) | 2.55 ps |
+| ring devices | 2.12 ps (white 2.11, flicker 0.10) |
+| regulator | 1.43 ps |
+| pump | 1.21 ps |
+| divider | 0.18 ps |
+| reference | 0.08 ps |
 | buffer | 0.07 ps |
-| reference | 0.07 ps |
-| total | 3.95 ps |
+| total | 3.81 ps |
 
-The total lies under the specification's 5 ps and just under the 4 ps stretch row. The pump's share is above the architecture's 0.5 ps line, because its on-time includes the 14.6 ps static offset and the reset pulse is near the top of its range at ss.
+The total lies under the specification's 5 ps and the 4 ps stretch row. The pump's share is above the architecture's 0.5 ps line, because its on-time includes the 14.6 ps static offset and the reset pulse is near the top of its range at ss.
 
 ## Run time
 
 | run | CPU time at ss, 125 °C |
 |---|---|
-| impulse transient, 141 ns | 6.9 minutes (about 3 s of CPU a simulated ns) |
-| 16 ring noise points, regulator, pump and buffer noise | 13 s |
+| impulse transient, 141 ns | 7.2 minutes (about 3 s of CPU a simulated ns) |
+| 16 ring noise points, regulator, pump and buffer noise | 15 s |
+| whole bench | 7.4 minutes |
 
-The bench is held at ss alone in the sign-off, where the `model` bench calls it within its 15 CPU minutes. `make noise-corners` runs tt, ss and ff at their own temperatures.
+The figures are from the bench's own run on the shared machine. The bench is held at ss alone in the sign-off, where the `model` bench calls it; there the patched run's noise part took 397 s of the model bench's 960 s of simulation. `make noise-corners` runs tt, ss and ff at their own temperatures.
 
 ## Fault aimed at the jitter row
 
-`tests/faults/jitter_regulator_tail.patch` types the regulator's tail with 2 fins instead of 24. The amplifier then runs on 10 µA instead of 120 µA, its transconductance in weak inversion falls with its current, and its noise at the rail rises about twelvefold in power, while the rail still follows VCTRL closely enough for the ring to run near 3.0 GHz. The slips first considered did not reach the row. The ring's main devices at the minimum length raise only the flicker part, which is 0.11 ps here, and they move the ring far off 3.0 GHz at the recorded level. A rail capacitor of 15 pF instead of 150 pF moves the regulator's closed-loop poles, but its output noise is flat well beyond 100 MHz with either capacitor, so the integrated jitter barely moves (by analysis, not run).
+`tests/faults/jitter_regulator_tail.patch` types the regulator's tail with 2 fins instead of 24, a dropped digit. The amplifier then runs on 10 µA instead of 120 µA, its transconductance in weak inversion falls with its current, and the rail noise of its input pair and mirror, which set the regulator's output noise, rises about fourteenfold in power. The rail still follows VCTRL closely enough for the ring to run near 3.0 GHz. Smaller slips of the tail either stayed under 5 ps or stopped the model bench in its regulator fit (see the note on that fault).
 
-The patch was applied to a copy of the tree, and `python3 -m benches.noise --corner ss` and `coctile.loopmodel.jitter` were run there as above (schematic runs, model estimate).
+The slips first considered did not reach the row. The ring's main devices at the minimum length raise only the flicker part, which is 0.11 ps here, and they move the ring far off 3.0 GHz at the recorded level. A rail capacitor of 15 pF instead of 150 pF moves the regulator's closed-loop poles, but its output noise is flat well beyond 100 MHz with either capacitor, so the integrated jitter barely moves (by analysis, not run).
+
+The patch was applied to a copy of the tree. The noise bench and `coctile.loopmodel.jitter` with the logic's ss case were run there as above, and so was the whole model bench, `python3 -m benches.model --corner ss` (schematic block runs, model estimate).
 
 | figure at ss, 125 °C | clean | with the patch |
 |---|---|---|
 | ring frequency at the recorded level | 2.997 GHz | 2.855 GHz |
 | rail gain | 10.01 GHz/V | 10.14 GHz/V |
-| regulator jitter | 1.48 ps | 5.79 ps |
-| ring jitter | 2.20 ps | 2.34 ps |
-| total jitter | 3.95 ps | 6.90 ps |
+| regulator jitter, logic's ss case | 1.48 ps | 5.79 ps |
+| total jitter, logic's ss case | 3.95 ps | 6.90 ps |
+| `model.jitter_rms_ps`, model bench | MODEL_CLEAN | 6.614 ps (regulator 5.755 ps) |
 
-The total moves above the specification's 5 ps, so the sign-off's `[[fault]]` entry holds it with `fails = "spec:jitter"`. In the patched run the kick pairs land away from the ISF's peak, because the ring runs 5% slow against the kicks' spacing, and the linearity ratio reads 0.91; it is a figure of the method, not of a row.
+The two rows from the logic's ss case were run before that case took pump code 9 and before the pump's present bias, both for the clean and the patched tree, so they differ from the table of jitter by source above. The total moves above the specification's 5 ps in both, so the sign-off's `[[fault]]` entry holds it with `fails = "spec:jitter"`. In the patched run the kick pairs land away from the ISF's peak, because the ring runs 5% slow against the kicks' spacing, and the linearity ratio reads 0.91. It is a figure of the method, not of a row.
 
 ## Not run
 
