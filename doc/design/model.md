@@ -89,7 +89,29 @@ The model adds R1's noise itself. The jitter is the square root of the integral 
 
 ## Bandwidth target
 
-The calibration's target is set by margin, not at the jitter minimum. The sweep (`--sweep`) reruns the loop figures over the whole spread for targets of 5 to 14 MHz in 0.5 MHz steps and takes the highest target whose lowest margin holds 50° with 3° to spare and whose bandwidth stays within 5 to 12 MHz.
+The calibration's target is set by margin, not at the jitter minimum. The sweep (`make model-sweep`, `python3 -m benches.model --corner ss --temp 125 --sweep --plots doc/plots`) reruns the loop figures over the whole spread above for targets of 5 to 14 MHz in 0.5 MHz steps and takes the highest target whose lowest margin holds 50° with 3° to spare and whose bandwidth stays inside 5 to 12 MHz with 3% of each end to spare, because the sweep runs at one corner. The figures below are from that run, model estimates from block runs of the schematic at ss, 125 °C, with the table carried from −40 °C.
+
+| target (MHz) | bandwidth over the spread (MHz) | lowest margin (°) | jitter at N = 12 (ps rms, estimate) |
+|---|---|---|---|
+| 5.0 | 4.37 to 7.20 | 55.6 | 4.08 |
+| 6.0 | 5.19 to 8.12 | 57.4 | 3.82 |
+| 7.0 | 5.85 to 9.64 | 58.6 | 3.62 |
+| 7.5 | 6.42 to 10.28 | 57.8 | 3.46 |
+| 8.0 | 6.77 to 10.84 | 57.6 | 3.46 |
+| 8.5 | 7.29 to 11.57 | 55.7 | 3.33 |
+| 9.0 | 7.69 to 11.94 | 55.1 | 3.33 |
+| 9.5 | 8.35 to 12.42 | 53.6 | 3.22 |
+| 10.0 | 8.41 to 13.24 | 52.7 | 3.22 |
+| 11.0 | 9.29 to 14.51 | 49.3 | 3.05 |
+| 12.0 | 10.15 to 15.86 | 47.2 | 2.98 |
+
+The target is 8.5 MHz (`TARGET_BANDWIDTH_HZ`). At 9.0 MHz the spread reaches 11.94 MHz, 0.5% under the specification's 12 MHz, which leaves the other corners no room, and the rounding of the pump code gives N = 12 the same code, and so the same jitter, at both targets. The margin is 55.7°, 5.7° over the specification's 50°. The upper end of the spread, not the margin, binds, and it is set by the pump code carried from −40 °C (11.57 MHz at N = 7, against 10.9 MHz for the codes calibrated at 125 °C). Jitter falls only slowly with the target, from 3.46 ps at 7.5 MHz to 3.33 ps, because R1 and the ring dominate near the crossover.
+
+![jitter against the bandwidth target](../plots/jitter_bandwidth.png)
+
+The plot (`doc/plots/jitter_bandwidth.png`, the run above) gives the jitter by source and the lowest margin against the target. The closed-loop phase noise by source at the chosen target (`doc/plots/phase_noise_ss.png`, the same run) shows the pump's flicker in band, R1 and the ring around the crossover and the ring above it.
+
+![closed-loop phase noise at ss](../plots/phase_noise_ss.png)
 
 ## Overshoot of the transistor loop
 
