@@ -117,6 +117,31 @@ The plot (`doc/plots/jitter_bandwidth.png`, the run above) gives the jitter by s
 
 The transistor loop at tt settled from its first phase error of −257.9 ps without overshoot, while the behavioural deck with the architecture's values overshot by 15%. The model reproduces both, and the difference is the preset, not the loop's gain or damping. In the transistor run the DAC preset code 36 put VCTRL at 0.400 V, about 1 mV above the level at which band 1 runs at 3.0 GHz, so the ring started about 0.4% fast. That frequency error drives the feedback edge earlier every cycle, the same sign as the initial phase error, and the sum of the responses to the phase step and to the frequency step has no overshoot and a slow tail. The behavioural deck started exactly at its lock level and saw the phase step alone.
 
+## Results
+
+Model figures from block runs of the schematic, at the 8.5 MHz target. The ss 125 °C point was run as the bench runs under signoff (`python3 -m benches.model --corner ss --temp 125 --sweep --plots ...`, with the other end at −40 °C and the noise runs).
+
+| figure | ss, 125 °C | specification |
+|---|---|---|
+| `bw_min_mhz` | 7.29 (N = 9, R × 1.0, C × 1.2, gain × 0.9) | ≥ 5 |
+| `bw_max_mhz` | 11.57 (N = 7, code carried from −40 °C, R and C × 0.8, gain × 1.1) | ≤ 12 |
+| `pm_min_deg` | 55.7 (N = 7, code carried from −40 °C, R and C × 1.2, gain × 1.1) | ≥ 50 |
+| `hop_relock_ns` | 588 (table from −40 °C, N = 11 to N = 6) | ≤ 600 |
+| hops from this end's table | 236 (N = 6 to N = 7) | |
+| hops with the level at code 6 or 58 | 192 | |
+| hop after the temperature move from −40 °C | 588, drift 15 codes at N = 11 | |
+| `hop_edge_preset_ns` | 820 (code 58 to N = 7) | not a row |
+| `hops_stale` | 0 | |
+| `jitter_rms_ps`, estimate | 3.33 | ≤ 5 (stretch ≤ 4) |
+
+Jitter by source at ss 125 °C, N = 12, 3.0 GHz, 10 kHz to 100 MHz, an estimate from simulated sensitivities and device noise:
+
+| ring | R1 | regulator | pump | divider | reference | buffer | total |
+|---|---|---|---|---|---|---|---|
+| 2.08 ps | 1.97 ps | 1.40 ps | 0.94 ps | 0.17 ps | 0.07 ps | 0.07 ps | 3.33 ps |
+
+CPU time of that run on one thread: 903 s of block runs (ring curves 198 s at 125 °C and 205 s at −40 °C, the noise runs 448 s, the divider's release 41 s, the PFD 7 s, pump and regulator 4 s) and 139 s of the model, of which the sweep takes about 100 s. Without the sweep the point costs about 16 CPU minutes, against 15 in the architecture's budget.
+
 ## Model bench
 
 `python3 -m benches.model` runs at the point that signoff gives (`SIGNOFF_CORNER`, `SIGNOFF_TEMP`), or at `--corner` and `--temp`. It measures the parameters of the point and, at a temperature end, of the other end, writes them as `parameters.json` and `parameters_other.json` in its run folder, and prints the figures. At ss 125 °C it also runs `benches.noise.measure` and prints `jitter_rms_ps` with a line for each source. `--from FILE` (with `--other FILE`) runs the model from saved parameters without block runs, and `--step BAND PUMP DAC FIRST_PS` prints the phase-step cases of the overshoot comparison.
