@@ -581,7 +581,10 @@ def main(argv=None):
             print(f"# temperature move from {other.temp:g} C while locked at N = {source}: drift {drift} codes")
             moved = ((source, target, 0.0), seconds)
     noise, sources = None, None
-    if args.jitter or args.sweep or (here.corner, here.temp) == JITTER_POINT:
+    at_jitter_point = (here.corner, here.temp) == JITTER_POINT and not args.saved
+    if args.saved and not (args.jitter or args.sweep):
+        print("# note: a parameters file has no noise runs, so no jitter is printed")
+    if args.jitter or args.sweep or at_jitter_point:
         sources = noise_sources(here)
         noise = jitter(here, sources)
     report(here, other, cases, relocks, far, moved, noise)
