@@ -140,7 +140,7 @@ Jitter by source at ss 125 °C, N = 12, 3.0 GHz, 10 kHz to 100 MHz, an estimate 
 |---|---|---|---|---|---|---|---|
 | 2.08 ps | 1.97 ps | 1.40 ps | 0.94 ps | 0.17 ps | 0.07 ps | 0.07 ps | 3.33 ps |
 
-CPU time of that run on one thread: 903 s of block runs (ring curves 198 s at 125 °C and 205 s at −40 °C, the noise runs 448 s, the divider's release 41 s, the PFD 7 s, pump and regulator 4 s) and 139 s of the model, of which the sweep takes about 100 s. Without the sweep the point costs about 16 CPU minutes, against 15 in the architecture's budget.
+CPU time of that run on one thread: 903 s of block runs (ring curves 198 s at 125 °C and 205 s at −40 °C, the noise runs 448 s, the divider's release 41 s, the PFD 7 s, pump and regulator 4 s) and 139 s of the model, of which the sweep takes about 123 s (the model alone from the same parameters files costs 16 s). Without the sweep the point costs about 15.3 CPU minutes, against 15 in the architecture's budget.
 
 ## Model bench
 
