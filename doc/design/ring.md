@@ -140,6 +140,10 @@ Power at 3.0 GHz in the band chosen for it, interpolated between the runs (pass-
 | ff | -40 °C | 0.268 | 0.038 | 0.0031 | 48.0 to 49.6 |
 | ff | 125 °C | 0.273 | 0.046 | 0.0042 | 48.2 to 49.3 |
 
+## Under the sign-off command
+
+In a copy of the tree whose `signoff/coctile.toml` gives the ring bench the cells `lf`, `reg`, `ring`, `buf`, `div`, `cp` and `BUFx12f_ASAP7_75t_R`, `signoff sim signoff/coctile.toml ring --corner tt --at temp=-40` ran the bench at tt −40 °C with the deck as it is now (0.1 pF on `vbn`). It printed the same f_min (0.680762 GHz), f_max (5.16252 GHz), overlap (69.8435%), aim margin (6.1397 mV) and Kvco (18.193 and 9.491 GHz/V) as the run by hand, and held all three rows as met on the schematic. With the pump bench as it is now and the 8.5 MHz target, it chose pump code 10 and printed Icp·Kvco of 268 and 274 µA·GHz/V at −40 °C and 125 °C (0.980). It took 11.7 ngspice CPU minutes. The pump bench runs `cp` inside the ring bench's command, so the ring bench's cell list must hold `cp`; without it the pump's deck found no `cp` subcircuit and the bench stopped.
+
 ## Run time
 
 The bench's ngspice CPU time at each point, as it prints it (`ngspice_cpu_minutes`, which includes the pump bench's current runs), from the runs above, two points at a time on an 8-core machine that was running five to seven other simulations:
