@@ -1,8 +1,8 @@
 import argparse
 import math
+import os
 import re
 import sys
-import os
 
 import numpy as np
 
@@ -26,7 +26,7 @@ STEPS_PER_CYCLE = 50
 # the buffer's full-supply edges into the divider last about 15 ps; at 10 ps steps they are crossed in one or two,
 # the divider's dynamic nodes overshoot the rails and the run stops with a time step too small
 LONGEST_STEP = 5e-12
-# ff -40 C stopped once at 5 ps just after the divider's supply came up; such a run is repeated once at 4 ps
+# at ff -40 C some runs stop at 5 ps just after the divider's supply comes up; such a run is repeated once at 4 ps
 RETRY_STEP = 4e-12
 SETTLE_CYCLES = 1
 MEASURED_CYCLES = 3
@@ -114,6 +114,8 @@ def starting_guess(corner, band, level):
     for line in (folder / "start.txt").read_text().splitlines():
         match = re.match(r"^\.ic v\(([^)#]+)\) = (\S+)$", line)
         if match:
+            if not math.isfinite(float(match[2])):
+                raise ngspice.SimulationError(f"{folder / 'start.txt'} gives {match[1]} as {match[2]}")
             lines.append(f".nodeset v({match[1]})={match[2]}")
     if len(lines) < 100:
         raise ngspice.SimulationError(f"{folder / 'start.txt'} holds {len(lines)} node voltages")
