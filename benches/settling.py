@@ -199,7 +199,9 @@ def ring_walk(point, simulations, start=bench.FIRST_BAND):
     band = start
     before = os.times()
     while band is not None:
-        curves.update(ring.curves(point, [band], FIT_LEVELS))
+        # one level a call: at ff, -40 C a call with both levels of band 2 stopped in its second run, whose divider
+        # had not started, while each level alone ran through
+        curves[band] = [ring.curves(point, [band], [level])[band][0] for level in FIT_LEVELS]
         for vctrl, hertz in curves[band]:
             print(f"band{band}_{vctrl:.3f}v_ghz = {hertz / 1e9:.4f}")
         band = bench.next_band(curves)
