@@ -115,7 +115,20 @@ The plot (`doc/plots/jitter_bandwidth.png`, the run above) gives the jitter by s
 
 ## Overshoot of the transistor loop
 
-The transistor loop at tt settled from its first phase error of −257.9 ps without overshoot, while the behavioural deck with the architecture's values overshot by 15%. The model reproduces both, and the difference is the preset, not the loop's gain or damping. In the transistor run the DAC preset code 36 put VCTRL at 0.400 V, about 1 mV above the level at which band 1 runs at 3.0 GHz, so the ring started about 0.4% fast. That frequency error drives the feedback edge earlier every cycle, the same sign as the initial phase error, and the sum of the responses to the phase step and to the frequency step has no overshoot and a slow tail. The behavioural deck started exactly at its lock level and saw the phase step alone.
+The transistor loop at tt settled from its first phase error of −257.9 ps without overshoot (`python3 -m benches.loop --corner tt --codes 1 36 8 --stop 500`, schematic), while the behavioural deck with the architecture's values overshot by 15%. The model reproduces both, and the difference is the preset, not the loop's gain or damping. The transistor run preset VCTRL to DAC code 36, 0.400 V, while band 1 runs at 3.0 GHz at 0.3985 V in the tt parameters, so the ring started 0.68% fast (3.020 GHz). That frequency error drives each feedback edge earlier than the last, the same sign as the initial phase error, and the sum of the responses to the phase step and to the frequency step has no overshoot and a slow tail. The behavioural deck started exactly at its lock level and saw the phase step alone.
+
+`make model-step` (`python3 -m benches.model --from tests/cases/model/tt.json --step 1 8 36 -257.9`) runs the transistor run's case in the model (band 1, pump code 8, 7.21 MHz and 65.2° at N = 12) and moves one candidate at a time. Model figures, tt parameters from block runs of the schematic.
+
+| case | overshoot | cycles to within 25 ps of the end | phase error every 5th cycle from the first (ps) |
+|---|---|---|---|
+| preset at the lock level | 13.2% | 33 | −258, −84, −2, 27, 34, 32, 28 |
+| preset at DAC code 36, as on transistors | 0.1% | 39 | −258, −182, −124, −88, −65, −49, −38 |
+| code 36, Kvco as the mid-window secant instead of the local slope | 0.1% | 39 | −258, −182, −123, −88, −65, −49, −38 |
+| code 36, no PFD reset pulse | 0.0% | 39 | −258, −182, −124, −89, −66, −50, −38 |
+| code 36, regulator as two poles 3 dB down at 100 MHz | 0.1% | 38 | −258, −189, −123, −86, −63, −47, −36 |
+| lock level, regulator at 100 MHz | 14.0% | 33 | −258, −87, 2, 31, 36, 33, 28 |
+
+The transistor run went from −258 ps to −25 ps in about 35 reference cycles, close to the preset-at-code-36 case. The local gain against the mid-window figure, the PFD's reset pulse (54 ps, with 0.6% pump mismatch) and the regulator's response each move the trajectory by a few picoseconds, and none of them removes the overshoot of the case preset at its level. The pump's dump follower is not in the model, and the agreement above bounds its effect on this response. The loop bench's comparison with the model (`model_error_pct`) must therefore start the model from the transistor run's own preset and first error.
 
 ## Results
 
