@@ -132,20 +132,20 @@ The transistor run went from −258 ps to −25 ps in about 35 reference cycles,
 
 ## Results
 
-Model figures from block runs of the schematic, at the 8.5 MHz target. The ss 125 °C point was run as the bench runs under signoff (`python3 -m benches.model --corner ss --temp 125 --sweep --plots ...`, with the other end at −40 °C and the noise runs).
+Model figures from block runs of the schematic, at the 8.5 MHz target. The ss 125 °C point was run as the bench runs under signoff (`python3 -m benches.model --corner ss --temp 125 --sweep --plots ...`, with the other end at −40 °C and the noise runs). The tt 25 °C point was run from its parameter file (`python3 -m benches.model --from tests/cases/model/tt.json`), which holds the same block runs as the bench makes at that point and every band. At 25 °C there is no other temperature end, so no code is carried and no table of the other end is run.
 
-| figure | ss, 125 °C | specification |
-|---|---|---|
-| `bw_min_mhz` | 7.29 (N = 9, R × 1.0, C × 1.2, gain × 0.9) | ≥ 5 |
-| `bw_max_mhz` | 11.57 (N = 7, code carried from −40 °C, R and C × 0.8, gain × 1.1) | ≤ 12 |
-| `pm_min_deg` | 55.7 (N = 7, code carried from −40 °C, R and C × 1.2, gain × 1.1) | ≥ 50 |
-| `hop_relock_ns` | 588 (table from −40 °C, N = 11 to N = 6) | ≤ 600 |
-| hops from this end's table | 236 (N = 6 to N = 7) | |
-| hops with the level at code 6 or 58 | 192 | |
-| hop after the temperature move from −40 °C | 588, drift 15 codes at N = 11 | |
-| `hop_edge_preset_ns` | 820 (code 58 to N = 7) | not a row |
-| `hops_stale` | 0 | |
-| `jitter_rms_ps`, estimate | 3.33 | ≤ 5 (stretch ≤ 4) |
+| figure | tt, 25 °C | ss, 125 °C | specification |
+|---|---|---|---|
+| `bw_min_mhz` | 6.93 (N = 7, R and C × 1.2, gain × 0.9) | 7.29 (N = 9, R × 1.0, C × 1.2, gain × 0.9) | ≥ 5 |
+| `bw_max_mhz` | 9.94 (N = 6, C × 0.8, gain × 1.1) | 11.57 (N = 7, code carried from −40 °C, R and C × 0.8, gain × 1.1) | ≤ 12 |
+| `pm_min_deg` | 61.8 (N = 6, R and C × 0.8, gain × 0.9) | 55.7 (N = 7, code carried from −40 °C, R and C × 1.2, gain × 1.1) | ≥ 50 |
+| `hop_relock_ns` | 292 (level at code 6, to N = 7) | 588 (table from −40 °C, N = 11 to N = 6) | ≤ 600 |
+| hops from this end's table | 244 (N = 6 to N = 9) | 236 (N = 6 to N = 7) | |
+| hops with the level at code 6 or 58 | 292 | 192 | |
+| hop after the temperature move from −40 °C | not run | 588, drift 15 codes at N = 11 | |
+| `hop_edge_preset_ns` | 680 (code 58 to N = 9) | 820 (code 58 to N = 7) | not a row |
+| `hops_stale` | 0 | 0 | |
+| `jitter_rms_ps`, estimate | not run | 3.33 | ≤ 5 (stretch ≤ 4) |
 
 Jitter by source at ss 125 °C, N = 12, 3.0 GHz, 10 kHz to 100 MHz, an estimate from simulated sensitivities and device noise:
 
