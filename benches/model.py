@@ -61,8 +61,13 @@ class Blocks:
 
     def curve(self, band, levels):
         from benches import ring
-        found = self.timed("ring", ring.curves, self.point, [band], list(levels))
-        samples = sorted(found[band])
+        try:
+            samples = self.timed("ring", ring.curves, self.point, [band], list(levels))[band]
+        except ngspice.SimulationError as problem:
+            # the ring bench sizes each run from the one before it, which has stopped a run at ff
+            self.note(f"band {band} in one call stopped ({problem}); each level is run in a call of its own")
+            samples = [self.timed("ring", ring.curves, self.point, [band], [level])[band][0] for level in levels]
+        samples = sorted(samples)
         if len(samples) != len(levels):
             raise ngspice.SimulationError(f"band {band} gave {len(samples)} points for {len(levels)} levels")
         volts = np.array([v for v, _ in samples])
