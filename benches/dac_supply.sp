@@ -1,4 +1,4 @@
-dac taps at every code and three supplies
+dac taps at every code, swept over the supply range
 * the corner's models, the dac, lf and cmp subcircuits and the kit inverter are included after this title line
 
 .param vref=0.5
@@ -45,29 +45,36 @@ Cw_vc1 vc1 0 {cwire}
 Cw_vref vref 0 {cwire}
 
 .control
-foreach supply 0.70 0.665 0.735
-  alterparam vdd = $supply
-  reset
-  let code = 0
-  while code < 64
-    let rest = code
-    let bit = 0
-    while bit < 6
-      let one = rest - 2 * floor(rest / 2)
-      let level = (1 - one) * $supply
-      alter vd$&bit dc = $&level
-      let rest = floor(rest / 2)
-      let bit = bit + 1
-    end
-    op
-    let tap_mv = v(tap) * 1000
-    let vc1_mv = v(vc1) * 1000
-    let reference_mv = v(vref) * 1000
-    echo "tap_mv $supply $&code = $&tap_mv"
-    echo "vc1_mv $supply $&code = $&vc1_mv"
-    echo "vref_mv $supply $&code = $&reference_mv"
-    let code = code + 1
+* one dc sweep of the supply for each code; the bit drivers run from the swept supply, and their
+* inputs at 0.70 V are a valid high over the whole sweep
+let code = 0
+while code < 64
+  let rest = code
+  let bit = 0
+  while bit < 6
+    let one = rest - 2 * floor(rest / 2)
+    let level = (1 - one) * 0.7
+    alter vd$&bit dc = $&level
+    let rest = floor(rest / 2)
+    let bit = bit + 1
   end
+  dc vsupply 0.665 0.7351 0.035
+  let supply = v(vdd)
+  let tap_mv = v(tap) * 1000
+  let vc1_mv = v(vc1) * 1000
+  let reference_mv = v(vref) * 1000
+  let point = 0
+  while point < length(supply)
+    let at = supply[point]
+    let tap_at = tap_mv[point]
+    let vc1_at = vc1_mv[point]
+    let reference_at = reference_mv[point]
+    echo "tap_mv $&at $&code = $&tap_at"
+    echo "vc1_mv $&at $&code = $&vc1_at"
+    echo "vref_mv $&at $&code = $&reference_at"
+    let point = point + 1
+  end
+  let code = code + 1
 end
 echo coctile_run_complete
 .endc

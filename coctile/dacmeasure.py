@@ -144,7 +144,7 @@ def read_sweep(log, name, codes):
         if not match or match[1] != f"{name}_mv":
             continue
         try:
-            supply, code, value = float(match[2]), float(match[3]), float(match[4])
+            supply, code, value = round(float(match[2]), 4), float(match[3]), float(match[4])
         except ValueError:
             raise ValueError(f"unreadable sweep line: {line.strip()}") from None
         if not (np.isfinite(value) and code == int(code) and 0 <= code < codes):
