@@ -51,9 +51,10 @@ class Plant:
         self.shift_volts = 0.0
         self.pump_dead = False
         self.forced_offset = None
-        self.forced_phase = 0.0
+        self.forced_next = None
         self.fixed_edge = None
         self.cycles = 0
+        self.last_edge = None
 
     # stimuli that the bench applies between cycles
 
@@ -70,9 +71,9 @@ class Plant:
         self.loop.parameters = replace(self.parameters, bands=bands)
 
     def force_offset(self, share):
-        """From now on the divided clock runs free at (1 + share) times the reference, from its present phase."""
+        """From now on the divided clock runs free at (1 + share) times the reference, from its last edge."""
         self.forced_offset = share
-        self.forced_phase = 0.0
+        self.forced_next = None
 
     def force_edge(self, offset):
         """From now on one divided edge lands offset seconds after every reference edge (negative: before)."""
@@ -152,24 +153,45 @@ class Plant:
         before_phase = float(loop.state[-1])
         cycle = loop.step(0 if self.pump_dead else c.icp, released=True)
         after_phase = float(loop.state[-1])
+        start = (self.cycles - 1) * self.period
         if self.fixed_edge is not None:
-            offset = self.fixed_edge if self.fixed_edge >= 0 else self.period + self.fixed_edge
-            return [offset], cycle.frequency
-        if self.forced_offset is not None:
-            turns = 1 + self.forced_offset
-            start = self.forced_phase
-            self.forced_phase += turns
+            edges = self._fixed(start)
+        elif self.forced_offset is not None:
+            edges = self._free(start)
+        else:
+            count = loop.edges - before_edges
             edges = []
-            k = math.floor(start) + 1
-            while k <= self.forced_phase:
-                edges.append((k - start) / turns * self.period)
-                k += 1
-            return edges, cycle.frequency
-        count = loop.edges - before_edges
-        if count <= 0:
-            return [], cycle.frequency
-        if loop.divider_origin is None or after_phase <= before_phase:
-            raise RuntimeError("the loop model counted divider edges without a running divider")
-        thresholds = [loop.divider_origin + loop.ratio * (before_edges + j + 1) for j in range(count)]
-        times = [(threshold - before_phase) / (after_phase - before_phase) * self.period for threshold in thresholds]
-        return [min(max(t, 0.0), self.period * (1 - 1e-6)) for t in times], cycle.frequency
+            if count > 0:
+                if loop.divider_origin is None or after_phase <= before_phase:
+                    raise RuntimeError("the loop model counted divider edges without a running divider")
+                thresholds = [loop.divider_origin + loop.ratio * (before_edges + j + 1) for j in range(count)]
+                edges = [min(max((threshold - before_phase) / (after_phase - before_phase) * self.period, 0.0),
+                             self.period * (1 - 1e-6)) for threshold in thresholds]
+        if edges:
+            self.last_edge = start + edges[-1]
+        return edges, cycle.frequency
+
+    def _free(self, start):
+        period = self.period / (1 + self.forced_offset)
+        if self.forced_next is None:
+            self.forced_next = start + period if self.last_edge is None else self.last_edge + period
+        edges = []
+        while self.forced_next < start + self.period:
+            edges.append(max(self.forced_next - start, 1e-12))
+            self.forced_next += period
+        return edges
+
+    def _fixed(self, start):
+        # each reference edge owns the divided edge nearest it; one that the switch to a fixed offset would skip
+        # comes at the opening of the cycle, so no edge is lost or counted twice
+        here = round(start / self.period)
+        last = here - 1 if self.last_edge is None else round(self.last_edge / self.period)
+        edges = []
+        for owner in (here, here + 1):
+            moment = owner * self.period + self.fixed_edge
+            if owner <= last or not start <= moment < start + self.period:
+                continue
+            edges += [1e-12 * (j + 1) for j in range(owner - last - 1)]
+            edges.append(moment - start)
+            last = owner
+        return edges

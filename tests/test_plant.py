@@ -113,10 +113,17 @@ def test_forced_offset_and_fixed_edge(parameters):
     plant.force_offset(-0.01)
     assert abs(count(plant, 100, pfd_rst=False, div_rst=False) - 99) <= 1
     plant.force_edge(-100e-12)
+    assert abs(count(plant, 2, pfd_rst=False, div_rst=False) - 2) <= 1
     edges = plant.cycle(controls(pfd_rst=False, div_rst=False)).edges
     assert edges == (pytest.approx(PERIOD - 100e-12),)
+    # from early to late: the edge of the next reference edge has come already, so none in this cycle
     plant.force_edge(100e-12)
+    assert plant.cycle(controls(pfd_rst=False, div_rst=False)).edges == ()
     assert plant.cycle(controls(pfd_rst=False, div_rst=False)).edges == (pytest.approx(100e-12),)
+    # from late to early: the cycle carries the edge of its own reference edge at once, then the next one early
+    plant.force_edge(-50e-12)
+    edges = plant.cycle(controls(pfd_rst=False, div_rst=False)).edges
+    assert len(edges) == 2 and edges[0] < 10e-12 and edges[1] == pytest.approx(PERIOD - 50e-12)
     # a reset ends every forced stimulus
     plant.cycle(controls())
     assert plant.fixed_edge is None and plant.forced_offset is None

@@ -1,7 +1,7 @@
-# block parameters under tests/cases/; the ring-table files stand in until the model's own cases exist
+# block parameters under tests/cases/; the ring-table files stand in where the model has no case of its own yet
 
 [corners]
-tt = "logic/ring-table-tt.json"
+tt = "model/tt.json"
 ss = "logic/ring-table-ss.json"
 ff = "logic/ring-table-ff.json"
 
