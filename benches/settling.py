@@ -133,7 +133,7 @@ def correction_sign_ok(errors, charges, lock_error=0.0, threshold=SIGN_THRESHOLD
 
 # oscillator fit
 
-def fit_deck(point, band, level, name="fit"):
+def fit_deck(point, band, level, name="fit", method="trap"):
     """Ring, buffer and divider with their loads on a held rail, the divider running at N = 12."""
     stop = FIT_SETTLE + FIT_MEASURE
     oscillator = re.sub(r"(?m)^Xreg .*\n", "", bench.oscillator_lines(band, level))
@@ -148,7 +148,7 @@ Rring rail_source vreg 1
 Cring vreg 0 {RAIL_CAPACITANCE}
 {oscillator}
 .save v(clkdiv) v(fb) v(vreg) i(vring)
-.options method=trap
+.options method={method}
 .tran {FIT_STEP:.4e} {stop:.6e} 0 {FIT_STEP:.4e} uic
 .control
 run
@@ -179,7 +179,16 @@ def clock_to_fb_delay(time, clock, fb, level, start, stop):
 def oscillator_run(point, simulations, band, level):
     """One held-rail run: (vreg, frequency, rail current, divider delay)."""
     name = f"fit_band{band}_{round(level * 1e4):04d}"
-    simulations.run(fit_deck(point, band, level, name), name)
+    try:
+        simulations.run(fit_deck(point, band, level, name), name)
+    except ngspice.SimulationError:
+        log = simulations.folder / f"{name}.log"
+        if not log.exists() or "timestep too small" not in log.read_text().lower():
+            raise
+        # band 2 at ff, -40 C stopped at 6.5 ns with a time step too small at xring.p1; the run is repeated once
+        # with gear integration, whose 130 steps a cycle keep the frequency within the trap run's accuracy
+        print(f"fit_band{band}_{level:.4f}v_repeated_with_gear = 1")
+        simulations.run(fit_deck(point, band, level, name, method="gear"), name)
     columns = ngspice.read_columns(simulations.folder / f"{name}.txt", ["clkdiv", "fb", "vreg", "supply"])
     found = oscillator_point(columns, point.vdd)
     print(f"fit_band{band}_{found[0]:.4f}v_ghz = {found[1] / 1e9:.4f}")
