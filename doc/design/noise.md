@@ -89,7 +89,7 @@ The ring's 1/f² noise gives a figure of merit of 164 dB at 0.128 mW from the ra
 
 ### Jitter by source
 
-`coctile.loopmodel.jitter` at N = 12, band 0 and pump code 9, with the loop parameters of the logic's ss case (`tests/cases/logic/ring-table-ss.json`) and the sources above, from 10 kHz to 100 MHz at 3.0 GHz (model estimate). The model bench prints the signed-off figure from its own block runs.
+`coctile.loopmodel.jitter` at N = 12, band 0 and pump code 9, with the loop parameters of the logic's ss case (`tests/cases/logic/ring-table-ss.json`) and the sources above, from 10 kHz to 100 MHz at 3.0 GHz (model estimate). The model bench prints the signed-off figure from its own block runs. Its clean run at ss, 125 °C (`python3 -m benches.model --corner ss`, on a copy of the tree) gave `jitter_rms_ps = 3.328`, with R1 1.970, ring 2.079, regulator 1.400, pump 0.936, divider 0.172, reference 0.074 and buffer 0.072 ps.
 
 | source | rms jitter |
 |---|---|
@@ -112,7 +112,7 @@ The total lies under the specification's 5 ps and the 4 ps stretch row. The pump
 | 16 ring noise points, regulator, pump and buffer noise | 15 s |
 | whole bench | 7.4 minutes |
 
-The figures are from the bench's own run on the shared machine. The bench is held at ss alone in the sign-off, where the `model` bench calls it; there the patched run's noise part took 397 s of the model bench's 960 s of simulation. `make noise-corners` runs tt, ss and ff at their own temperatures.
+The figures are from the bench's own run on the shared machine. The bench is held at ss alone in the sign-off, where the `model` bench calls it; there its noise part took 308 s of the clean model bench's 810 s of simulation, and 397 s of 960 s in the patched run, both over the point's 15 CPU minutes once the model's own 22 to 29 s are added in the patched case. `make noise-corners` runs tt, ss and ff at their own temperatures.
 
 ## Fault aimed at the jitter row
 
@@ -128,9 +128,9 @@ The patch was applied to a copy of the tree. The noise bench and `coctile.loopmo
 | rail gain | 10.01 GHz/V | 10.14 GHz/V |
 | regulator jitter, logic's ss case | 1.48 ps | 5.79 ps |
 | total jitter, logic's ss case | 3.95 ps | 6.90 ps |
-| `model.jitter_rms_ps`, model bench | MODEL_CLEAN | 6.614 ps (regulator 5.755 ps) |
+| `model.jitter_rms_ps`, model bench | 3.328 ps (regulator 1.400 ps) | 6.614 ps (regulator 5.755 ps) |
 
-The two rows from the logic's ss case were run before that case took pump code 9 and before the pump's present bias, both for the clean and the patched tree, so they differ from the table of jitter by source above. The total moves above the specification's 5 ps in both, so the sign-off's `[[fault]]` entry holds it with `fails = "spec:jitter"`. In the patched run the kick pairs land away from the ISF's peak, because the ring runs 5% slow against the kicks' spacing, and the linearity ratio reads 0.91. It is a figure of the method, not of a row.
+The two model bench runs were made on copies of the tree taken 25 minutes apart. The two rows from the logic's ss case were run before that case took pump code 9 and before the pump's present bias, both for the clean and the patched tree, so they differ from the table of jitter by source above. The total moves above the specification's 5 ps in both, so the sign-off's `[[fault]]` entry holds it with `fails = "spec:jitter"`. In the patched run the kick pairs land away from the ISF's peak, because the ring runs 5% slow against the kicks' spacing, and the linearity ratio reads 0.91. It is a figure of the method, not of a row.
 
 ## Not run
 
