@@ -112,7 +112,7 @@ The total lies under the specification's 5 ps and the 4 ps stretch row. The pump
 | 16 ring noise points, regulator, pump and buffer noise | 15 s |
 | whole bench | 7.4 minutes |
 
-The figures are from the bench's own run on the shared machine. The bench is held at ss alone in the sign-off, where the `model` bench calls it; there its noise part took 308 s of the clean model bench's 810 s of simulation, and 397 s of 960 s in the patched run, both over the point's 15 CPU minutes once the model's own 22 to 29 s are added in the patched case. `make noise-corners` runs tt, ss and ff at their own temperatures.
+The figures are from the bench's own run on the shared machine. The bench is held at ss alone in the sign-off, where the `model` bench calls it; there its noise part took 308 s of the clean model bench's 810 s of simulation and 397 s of 960 s in the patched run. With the model's own 22 and 29 s, the clean point came to 13.9 CPU minutes, inside its 15, and the patched one to 16.5. `make noise-corners` runs tt, ss and ff at their own temperatures.
 
 ## Fault aimed at the jitter row
 
