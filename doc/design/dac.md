@@ -1,10 +1,16 @@
 # Preset DAC
 
-The DAC is a 64-tap resistor string with a binary switch tree to `tap`, and a two-stage unity-gain buffer that presets the loop filter. The string hangs from the supply through a PMOS switch and an end resistor at the top and an end resistor and an NMOS switch at the bottom, so every tap is a fixed fraction of vdd and the DAC is ratiometric to the supply. At the nominal 0.70 V, code 0 gives 0.32 V and code 63 gives 0.46 V.
+The DAC is a 64-tap resistor string with a binary switch tree to `tap`, and a two-stage unity-gain buffer that presets the loop filter. The string hangs from the reference input `vref` through one PMOS switch and a top resistor, and its bottom resistor goes to ground. No part of the string's path depends on vdd, so every code is the same voltage at every supply. With `vref` at 0.500 V, code 0 gives 0.32 V and code 63 gives 0.46 V.
 
-tap(code) = vdd × (0.32 V + code × 0.14 V / 63) / 0.70 V
+tap(code) = 0.32 V + code × 0.14 V / 63
 
-One LSB is 2.222 mV at 0.70 V, 2.111 mV at 0.665 V (ss) and 2.333 mV at 0.735 V (ff).
+One LSB is 2.222 mV at every corner and supply. `benches.dac.tap(code)` gives this value.
+
+## Reference input
+
+`vref` is 0.500 V from the SoC's reference (a bandgap at that value, or a divided and buffered one), chosen because it is a round value that such a reference gives from a 0.665 V supply while leaving 40 mV above the top tap for the switch and the top resistor. The string draws 5.56 µA from it at tt (4.63 µA at ss and 6.94 µA at ff, where the resistors spread by ±20%). Every tap scales with `vref`, so an error ε in `vref` moves code k by ε × tap(k).
+
+The aim margin sets the accuracy. The ring bench's worst aim margin is 11.2 mV (ff, 125 °C, `make ring-bench`, schematic), which is the distance by which the worst target stays inside the window of DAC codes 6 to 58 under the two-temperature rule. Code 58 is 0.449 V, so `vref` must stay within ±2.5% of 0.500 V for that margin to stay positive. The DAC asks for ±2% (±10 mV) over supply, temperature and load, which moves code 58 by at most 9.0 mV and code 6 by at most 6.7 mV. The source resistance counts against that. The benches drive `vref` from 0.500 V through 100 Ω with 2 pF of decoupling at the pin, which drops 0.56 mV (0.11%) at the string's current and moves code 63 down by 0.51 mV.
 
 | port | direction | function |
 |---|---|---|
@@ -15,6 +21,7 @@ One LSB is 2.222 mV at 0.70 V, 2.111 mV at 0.665 V (ss) and 2.333 mV at 0.735 V 
 | `vctrl` | inout | loop filter node, driven only while `preset` is high |
 | `vc1` | inout | C1 node of the loop filter, driven while `preset` or `presetc1` is high |
 | `tap` | out | string tap selected by the code, to the comparator |
+| `vref` | in | 0.500 V ±2% reference, 5.56 µA at tt while `en` is high |
 | `vdd`, `vss` | supply | 0.70 V ±5%, ground |
 
 With `preset` and `presetc1` both low the output switches are off and the buffer draws no current, and the string still gives `tap`. The buffer runs only while `en` is high and `preset` or `presetc1` is high. `preset` and `presetc1` may be high together; VCTRL is then driven too.
@@ -25,8 +32,8 @@ Sizes come from the gm/ID tables swept from the kit's models (tables/gmid_tt.csv
 
 | part | devices | reason |
 |---|---|---|
-| string | 63 × 200 Ω between taps, 21.15 kΩ top, 28.47 kΩ bottom, all `{...*rscale}` | 11.1 µA; the end resistors are trimmed for the 0.45 kΩ and 0.33 kΩ of the switches |
-| string switches | `pmos_lvt` 16 fins to vdd, `nmos_lvt` 16 fins to vss | open both ends while `en` is low |
+| string | 63 × 400 Ω between taps, 6.92 kΩ top, 57.6 kΩ bottom, all `{...*rscale}` | 5.56 µA from 0.500 V; the top resistor is trimmed for the 0.28 kΩ of the switch at tt |
+| string switch | `pmos_slvt` 32 fins from `vref`, gate on `en` inverted, body at `vref` | cuts the string's current while `en` is low; with its gate at vss and its body at `vref`, its resistance depends on `vref` and not on vdd, and at 32 fins its spread over corners (about ±0.1 kΩ) moves the top tap by about 0.5 mV |
 | switch tree | 126 × `pmos_slvt` 2 fins, six levels, gates from `dk` and its inverse | the taps sit at 0.32 to 0.46 V, so a PMOS with its gate at vss has 0.32 to 0.46 V of source-gate voltage, while an NMOS with its gate at vdd has 0.2 V at ss and 0.24 V at tt at the top tap |
 | bias | 20 kΩ from vdd through a PMOS switch into an `nmos_lvt` 4-fin diode, l = 42 nm | about 15 µA at tt (estimate), on only while the buffer runs |
 | input stage | `nmos_slvt` pair 2 × 4 fins, `pmos_lvt` mirror 2 × 2 fins, all l = 42 nm, tail half the bias | SLVT pair: 0.6 to 1.0 µA a fin at 0.20 to 0.22 V VGS (gm/ID 24 to 28, tables/gmid_tt.csv), so at 0.32 V input the tail keeps about 0.1 V |
@@ -46,31 +53,34 @@ Every figure below comes from the schematic (transistor simulation in ngspice). 
 
 ### Preset into the loop filter (design review finding 1)
 
-`make review-dac` (`python3 -m benches.dac --review`) runs one transient a corner. The buffer first holds the filter at code 3 (the operating point with `preset` high), `preset` falls at 5 ns, the code changes to 60 at 10 ns, and `preset` rises at 20 ns and stays high until 305 ns. The code then returns to 3 and `preset` rises again at 330 ns. The error is `vc1` 60 ns after the `preset` edge at the block pin, less `vc1` at the end of the long window (280 ns after the edge). Codes 3 and 60 are 57 LSB apart, which is at least 0.12 V at every corner (the string scales with vdd).
+`make review-dac` (`python3 -m benches.dac --review`) runs one transient a corner. The buffer first holds the filter at code 3 (the operating point with `preset` high), `preset` falls at 5 ns, the code changes to 60 at 10 ns, and `preset` rises at 20 ns and stays high until 305 ns. The code then returns to 3 and `preset` rises again at 330 ns. The error is `vc1` 60 ns after the `preset` edge at the block pin, less `vc1` at the end of the long window (280 ns after the edge). Codes 3 and 60 are 57 LSB apart, 126.7 mV at every corner.
 
 | corner | step up (mV) | `vc1` error up (mV) | step down (mV) | `vc1` error down (mV) | half LSB (mV) | settled to half an LSB after | supply peak (µA) |
 |---|---|---|---|---|---|---|---|
 | tt 0.70 V 25 °C | 126.3 | 0.0001 | −126.4 | −0.0024 | 1.111 | 30 ns | 342 |
-| ss 0.665 V 125 °C | 119.1 | −0.051 | −119.2 | −0.0002 | 1.056 | 47 ns | 243 |
+| ss 0.665 V 125 °C | 125.1 | −0.310 | −125.1 | 0.0009 | 1.111 | | 232 |
 | ff 0.735 V −40 °C | 132.9 | 0.0003 | −133.0 | −0.0000 | 1.167 | 17 ns | 483 |
 
-At tt the step is 0.4 mV short of 57 LSB, which matches the buffer's static error at the top code (−0.37 mV, below). At ss the step is 119.1 mV, 1.2 mV short of 57 LSB and so 0.9 mV short of 0.12 V; that shortfall was not traced. VCTRL settles with `vc1` (0.026 mV at ss). The buffer is slew-limited for most of the step and then settles linearly. The supply peak is the block's whole supply current during the first 60 ns of the upward step.
+The ss row comes from the string hung from `vref` (`python3 -m benches.dac --review --corner ss`, 6.3 CPU minutes). The tt and ff rows come from the earlier string, which hung from vdd, and were not rerun; with it the step was 57 LSB of a supply-scaled LSB (126.3 mV at tt, 132.9 mV at ff), so the settling figures there are for steps of about the size the present string gives. At ss the step is 125.1 mV, 1.6 mV short of 57 LSB (126.7 mV). The 100 Ω source drop accounts for 0.14 mV of that, and the rest, like the 1.2 mV shortfall of the earlier string at ss, was not traced. The time to half an LSB was not read from the new ss run. VCTRL settles with `vc1` (0.026 mV at ss). The buffer is slew-limited for most of the step and then settles linearly. The supply peak is the block's whole supply current during the first 60 ns of the upward step.
 
-### Linearity and currents (tt)
+### Taps over the supply (design review finding 12)
 
-`make dac-linearity` (`python3 -m benches.dac --linearity --corner tt`) sets each code in turn with `preset` high and reads `tap` and `vc1` from the operating point. The string and standby currents come from a short transient (the supply current of the block alone, averaged over 8 ns with the buffer idle and over 10 ns with `en` low).
+`make dac-supply` runs `python3 -m benches.dac --linearity --corner C` at tt, ss and ff, and `make dac-linearity` runs it at tt alone. The deck `benches/dac_supply.sp` sets each code in turn with `preset` high and sweeps the supply through 0.665, 0.70 and 0.735 V in one DC sweep a code, reading `tap` and `vc1` at each point. The code bits come through kit inverters (`INVx2_ASAP7_75t_R`) that run from the swept supply, `vref` comes from 0.500 V through 100 Ω with 2 pF, and the real filter and comparator load the DAC. The figure is the largest difference of a tap from its value at 0.70 V over all 64 codes at 0.665 and 0.735 V, against a quarter LSB. The string and standby currents come from a short transient (averaged over 8 ns with the buffer idle and over 10 ns with `en` low).
 
-| figure | value |
-|---|---|
-| `tap` at code 0 | 0.32001 V |
-| `tap` at code 63 | 0.46001 V |
-| LSB, end-point fit | 2.2221 mV (formula 2.2222 mV) |
-| INL, largest | 0.0001 LSB |
-| DNL, largest | 0.0000 LSB |
-| buffer static error `vc1` − `tap`, largest over the codes | −0.372 mV (code 63); 0.019 mV at code 0 |
-| block supply current with `preset` high | 189 µA |
-| string current, `en` high, buffer idle | 11.12 µA |
-| block supply current with `en` low | 7.5 nA (leakage) |
+| figure | tt 0.70 V 25 °C | required |
+|---|---|---|
+| largest tap difference from 0.70 V, at 0.665 and 0.735 V | 0.0005 LSB (1 µV, code 43 at 0.665 V) | 0.25 LSB |
+| largest `vc1` difference from 0.70 V through the buffer | 0.132 LSB (code 63 at 0.665 V) | |
+| `tap` at code 0 and code 63, at 0.70 V | 0.319648 V, 0.459496 V | |
+| largest tap error from tap(code) | 0.227 LSB (code 63), nearly all of it the 0.56 mV drop across the 100 Ω source | |
+| LSB, end-point fit | 2.2198 mV (formula 2.2222 mV, 0.11% low from the source drop) | |
+| INL and DNL, largest | 0.0004 LSB and 0.0004 LSB | |
+| buffer static error `vc1` − `tap`, largest over the codes | 0.369 mV | |
+| string current from `vref`, `en` high, buffer idle | 5.55 µA | |
+| block supply current from vdd with `en` low | 7.3 nA (leakage) | |
+| current from `vref` with `en` low | 0.02 nA | |
+
+The run took 2.5 CPU minutes at tt. The buffered `vc1` moves more with the supply than the tap because the buffer's finite gain and its output stage's headroom depend on vdd, but 0.13 LSB is still within a quarter LSB.
 
 ### vc1 hold with presetc1
 
@@ -84,13 +94,13 @@ At tt the step is 0.4 mV short of 57 LSB, which matches the buffer's static erro
 
 ## What was not run
 
-The linearity and hold runs were made at tt only. The ss and ff review figures were made with the bench's earlier transient options (without `gmin=1e-14`); the tt figures with the options as they stand. The DAC was not run with mismatch; the string is made of ideal resistors, so its INL and DNL are those of the resistor ratios and the tree leakage alone. The held-node leakage for the standby model was not measured here; with `en` low the preset buffer is off and its output floats, and the switches to VCTRL and `vc1` have 0.2 V or more of reverse gate drive at every tap.
+The hold run was made at tt only, with the earlier string. The ss and ff review figures were made with the bench's earlier transient options (without `gmin=1e-14`); the tt figures with the options as they stand. The DAC was not run with mismatch; the string is made of ideal resistors, so its INL and DNL are those of the resistor ratios and the tree leakage alone. The held-node leakage for the standby model was not measured here; with `en` low the preset buffer is off and its output floats, and the switches to VCTRL and `vc1` have 0.2 V or more of reverse gate drive at every tap.
 
 ## Interface notes
 
 | item | value |
 |---|---|
-| code to voltage | tap = vdd × (0.32 V + code × 2.222 mV) / 0.70 V, code = d5..d0 |
+| code to voltage | tap = 0.32 V + code × 2.222 mV with `vref` at 0.500 V, code = d5..d0 |
 | preset | high for 60 ns settles VCTRL and `vc1` to half an LSB; the buffer runs only while `preset` or `presetc1` is high, so it starts from off at each rising edge |
 | presetc1 | `tap` is sampled on the rising edge; while `presetc1` is low the 40 fF hold capacitor loads `tap` through its switch |
 | en | low: string ends open, buffer bias off, all output switches off |

@@ -32,19 +32,32 @@ While reset, the prescaler is held at q1 = q2 = 0, the counter at c = 0, termina
 
 ## Results
 
-Schematic (transistor) simulation with `make bench-div` (`python3 -m benches.div --corner C`). clk and the ratio bits come through two-inverter transistor drivers from 20 ps source edges, and fb drives the `pfd` block's fb input. The ratio run releases the divider at N = 6, then steps N through 7, 8, 9, 10, 11, 12 and back to 6, each change about 0.4 of an output cycle into a cycle, for two cycles of each ratio.
+Schematic (transistor) simulation. clk and the ratio bits come through two-inverter transistor drivers from 20 ps source edges, rst through the same driver, and fb drives the `pfd` block's fb input. Both benches start the transient from zero with rst high (see the note on the operating point at −40 °C).
+
+### Release
+
+`make div-release` runs `python3 -m benches.div --corner C --parts release` at tt, ss and ff with the deck `benches/div_release.sp`. At N = 12 and clk at 3.0 GHz, rst falls five times, 0, 0.2, 0.4, 0.6 and 0.8 of a clk cycle after a rising clk edge, and is set again after 27 clk cycles. The place of each first fb edge is its time after the release, less 12 clk periods, in clk periods. The bench also checks that fb stays low while rst is high and that the cycle after each first edge counts 12, and it fails if any first edge lies a cycle or more from its place.
 
 | figure | tt 0.70 V 25 °C | ss 0.665 V 125 °C | ff 0.735 V −40 °C | required |
 |---|---|---|---|---|
-| output cycles at 3.0 GHz, N = 6 to 12 and back to 6, counting neither old nor new N | 0 of 18 | | | 0 |
-| the same at 3.6 GHz | 0 of 18 | 0 of 18 | 0 of 18 | 0 |
-| fb edges while rst is high (after the first three clk cycles) | 0 | 0 | 0 | 0 |
-| clk edges from edge 0 to the first fb edge after release at N = 6 | 6 | 6 | 6 | 6 |
-| clk edges from edge 0 to the first fb edge, N = 12, releases at 0.25, 0.5, 0.75 of a clk period | 12, 12, 12 | 12, 12, 12 | | 12 |
-| clk-to-fb delay (ps) | 31.4 | 40.1 | 25.5 | |
-| highest clk tested with exact N = 7 counts (GHz) | | ≥ 6.0 | | ≥ 3.6 at ss |
-| supply power at 3.0 GHz, N = 12 (mW) | 0.013 | 0.012 | | ≤ 0.4 |
+| place of the first fb edge at release phases 0, 0.2, 0.4, 0.6, 0.8 (cycles) | +0.093, −0.107, −0.307, +0.493, +0.293 | +0.119, −0.081, −0.281, +0.519, +0.319 | +0.075, −0.125, −0.325, +0.475, +0.275 | within ±1 |
+| clk edges from the release to the first fb edge | 12, 12, 12, 13, 13 | 12, 12, 12, 13, 13 | 12, 12, 12, 13, 13 | |
+| spread of the place over the five releases (cycles) | 0.800 | 0.800 | 0.800 | below 1 |
+| `release_delay` at N = 6, clk 1.5 GHz (ps) | 31.02 | 39.52 | 25.03 | |
+| `release_delay` at N = 12, clk 3.0 GHz (ps) | 31.04 | 39.63 | 25.06 | |
+| supply power at 3.0 GHz, N = 12 (mW) | 0.0150 | 0.0134 | 0.0180 | ≤ 0.4 |
+| CPU time of the sweep and both delays (minutes) | 7.4 | 7.1 | 7.7 | |
 
-The toggle figure is the highest frequency of the sweep 3.6, 4.2, 4.8, 5.4 and 6.0 GHz at which the whole divider still counts 7 exactly (`python3 -m benches.div --corner ss --parts toggle`), so the limit of the 2/3 cell at ss lies at 6.0 GHz or above. The power is the mean current of the divider's own supply over one output cycle at 3.0 GHz and N = 12 (`--parts release`, tt and ss). It does not include the clk input's gate charge, which the buffer's divider driver supplies.
+The place falls by 0.2 cycles with every step of the release until the release passes the falling clk edge, where it rises by one whole cycle, so the spread is the 0.8 cycle of the steps and no release lands more than 0.52 cycle from its place. At phase 0 the place is the clk-to-fb delay alone, which is also `release_delay`. One `release_delay` call (one release, N + 2 clk cycles) took 35 CPU seconds at ss and N = 12. The power is the mean current of the divider's own supply over the output cycle after the last release, and does not include the clk input's gate charge, which the buffer's divider driver supplies.
 
-The tt 3.0 GHz, ss and toggle runs were made before the bench started its transient from zero (`uic`, see the note on the ff operating point), and the ff and tt 3.6 GHz runs after it; the deck is otherwise the same. Started from zero, fb crosses mid-supply once in the first clk cycle before rst has settled the flops, so the bench counts fb edges only after the release and checks separately that fb stays low from the third clk cycle to the release. The figures of the ratio runs in the table were taken with that measurement from the runs' waveforms. The release and power runs were not made at ff, and the ratio run was not made at 3.0 GHz at ss and ff.
+### Ratios
+
+The ratio run releases the divider at N = 6, then steps N through 7, 8, 9, 10, 11, 12 and back to 6, each change about 0.4 of an output cycle into a cycle, for two cycles of each ratio (`python3 -m benches.div --corner C --parts ratios`).
+
+| figure | tt 0.70 V 25 °C | ss 0.665 V 125 °C | ff 0.735 V −40 °C | required |
+|---|---|---|---|---|
+| output cycles at 3.6 GHz, N = 6 to 12 and back to 6, counting neither old nor new N | | 0 of 18 | | 0 |
+| fb edges while rst is high (after the first three clk cycles) | | 0 | | 0 |
+| clk edges from the first clk edge after the release to the first fb edge, N = 6 | | 6 | | 6 |
+
+With the synchroniser only the ss ratio run was made (`python3 -m benches.div --corner ss --parts ratios --ghz 3.6`, 8.7 CPU minutes). Its counts were 6 7 7 7 8 8 9 9 9 10 10 11 11 11 12 12 6 6, so every ratio from 6 to 12 was counted, and its clk-to-fb delay was 40.5 ps. Before it, the same run gave no wrong cycle at 3.6 GHz at tt, ss and ff, and none at 3.0 GHz at tt. The toggle run, which found exact N = 7 counts up to 6.0 GHz at ss (`python3 -m benches.div --corner ss --parts toggle`), was made before the synchroniser and was not repeated. The synchroniser's release must reach the TSPC cells within half a clk cycle of the falling clk edge, and the release runs above show that it does at 3.0 GHz at every corner. It was not run at 3.6 GHz.
