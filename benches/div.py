@@ -1,7 +1,5 @@
 import argparse
 
-import numpy as np
-
 from coctile import digitalmeasure as dm
 from coctile import ngspice
 from coctile.corners import ROOT, corner as find_corner
