@@ -26,7 +26,7 @@ The load of 0.19 mA is the ring's lowest rail current over the window at any cor
 
 G(s) = (Icp / 2π) · Z(s) · Hreg(s) · (2π Kvco / s) · (1 / N) · e^(−s Tref / 2)
 
-with Z(s) the impedance of R1 in series with C1, shunted by C2, and Hreg(s) the product of the regulator's measured poles. Kvco is the local slope of the band's curve at the level where the band runs at N × 250 MHz, and Icp the mean of UP and DN at that level. The bandwidth is the first unity crossing of |G| and the phase margin is 180° plus the phase there, summed term by term so that it never wraps.
+with Z(s) the impedance of R1 in series with C1, shunted by C2, and Hreg(s) the product of the regulator's measured poles. `coctile/loopcalc.py` keeps the architecture's first open-loop check with a two-pole regulator, which the behavioural deck uses. Kvco is the local slope of the band's curve at the level where the band runs at N × 250 MHz, and Icp the mean of UP and DN at that level. The bandwidth is the first unity crossing of |G| and the phase margin is 180° plus the phase there, summed term by term so that it never wraps.
 
 The loop is set by the calibration, which the model follows step by step as the logic makes it (`calibrate`):
 
@@ -40,7 +40,7 @@ The loop is set by the calibration, which the model follows step by step as the 
 | pump code | round(2π · target · N / (Kvco · Icp R1 per code)), held to 1 to 31 | `pump_code`, rounding half up |
 | table code | the SAR's capture after lock, (sum + 1) / 2 | `captured` at the lock level |
 
-Because the calibration measures Kvco and Icp·R1, only the capacitors and the calibration's own error move the loop. The bench's `bw_min_mhz`, `bw_max_mhz` and `pm_min_deg` are the extremes over:
+The SAR keeps the highest code whose tap lies below VCTRL in both of its conversions, so a stored code lies up to one LSB (2.2 mV) below its level, up to about 1% of the frequency at 14 GHz/V, and every hop in the model starts from such a code. Because the calibration measures Kvco and Icp·R1, only the capacitors and the calibration's own error move the loop. The bench's `bw_min_mhz`, `bw_max_mhz` and `pm_min_deg` are the extremes over:
 
 - the seven ratios N = 6 to 12;
 - R and C each at 0.8, 1.0 and 1.2 of nominal, which covers every corner's `rscale` and `cscale` and the ±20% box that the calibration does not absorb (the calibration is rerun at each R, so its code follows R);
