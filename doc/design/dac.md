@@ -67,20 +67,21 @@ The ss row comes from the string hung from `vref` (`python3 -m benches.dac --rev
 
 `make dac-supply` runs `python3 -m benches.dac --linearity --corner C` at tt, ss and ff, and `make dac-linearity` runs it at tt alone. The deck `benches/dac_supply.sp` sets each code in turn with `preset` high and sweeps the supply through 0.665, 0.70 and 0.735 V in one DC sweep a code, reading `tap` and `vc1` at each point. The code bits come through kit inverters (`INVx2_ASAP7_75t_R`) that run from the swept supply, `vref` comes from 0.500 V through 100 Ω with 2 pF, and the real filter and comparator load the DAC. The figure is the largest difference of a tap from its value at 0.70 V over all 64 codes at 0.665 and 0.735 V, against a quarter LSB. The string and standby currents come from a short transient (averaged over 8 ns with the buffer idle and over 10 ns with `en` low).
 
-| figure | tt 0.70 V 25 °C | required |
-|---|---|---|
-| largest tap difference from 0.70 V, at 0.665 and 0.735 V | 0.0005 LSB (1 µV, code 43 at 0.665 V) | 0.25 LSB |
-| largest `vc1` difference from 0.70 V through the buffer | 0.132 LSB (code 63 at 0.665 V) | |
-| `tap` at code 0 and code 63, at 0.70 V | 0.319648 V, 0.459496 V | |
-| largest tap error from tap(code) | 0.227 LSB (code 63), nearly all of it the 0.56 mV drop across the 100 Ω source | |
-| LSB, end-point fit | 2.2198 mV (formula 2.2222 mV, 0.11% low from the source drop) | |
-| INL and DNL, largest | 0.0004 LSB and 0.0004 LSB | |
-| buffer static error `vc1` − `tap`, largest over the codes | 0.369 mV | |
-| string current from `vref`, `en` high, buffer idle | 5.55 µA | |
-| block supply current from vdd with `en` low | 7.3 nA (leakage) | |
-| current from `vref` with `en` low | 0.02 nA | |
+| figure | tt 0.70 V 25 °C | ss 0.665 V 125 °C | ff 0.735 V −40 °C | required |
+|---|---|---|---|---|
+| largest tap difference from 0.70 V, at 0.665 and 0.735 V | 0.0005 LSB (code 43) | 0.0027 LSB (code 61) | 0.0005 LSB (code 4) | 0.25 LSB |
+| largest `vc1` difference from 0.70 V through the buffer | 0.132 LSB | 0.312 LSB | 0.075 LSB | |
+| `tap` at code 0 and code 63, at 0.70 V | 0.319648 V, 0.459496 V | 0.319470 V, 0.459237 V | 0.319679 V, 0.459538 V | |
+| largest tap error from tap(code) | 0.227 LSB | 0.343 LSB | 0.208 LSB | |
+| LSB, end-point fit | 2.2198 mV | 2.2185 mV | 2.2200 mV | 2.2222 mV |
+| INL and DNL, largest | 0.0004 and 0.0004 LSB | 0.0017 and 0.0007 LSB | 0.0004 and 0.0004 LSB | |
+| buffer static error `vc1` − `tap`, largest over the codes | 0.369 mV | 0.940 mV | 0.207 mV | |
+| string current from `vref`, `en` high, buffer idle | 5.55 µA | 4.62 µA | 6.94 µA | |
+| block supply current from vdd with `en` low | 7.3 nA | 170.9 nA | 2.7 nA | |
+| current from `vref` with `en` low | 0.02 nA | 8.7 nA | 0.00 nA | |
+| CPU time | 2.5 min | 2.4 min | 4.1 min | |
 
-The run took 2.5 CPU minutes at tt. The buffered `vc1` moves more with the supply than the tap because the buffer's finite gain and its output stage's headroom depend on vdd, but 0.13 LSB is still within a quarter LSB.
+Every worst tap difference came at 0.665 V. The largest tap error from tap(code) is at code 63 at every corner and is nearly all the drop across the 100 Ω source (0.23 LSB at tt) and, at ss, the higher resistance of the string switch. The buffered `vc1` moves more with the supply than the tap, and most at code 63 at every corner, where the buffer's output has the least headroom. At ss it moves 0.31 LSB (0.69 mV at code 63), which is within the preset's half LSB but more than a quarter. A code captured and preset at different supplies therefore differs by at most that amount at ss.
 
 ### vc1 hold with presetc1
 
