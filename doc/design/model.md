@@ -132,17 +132,17 @@ The transistor run went from −258 ps to −25 ps in about 35 reference cycles,
 
 ## Results
 
-Model figures from block runs of the schematic, at the 8.5 MHz target. The ss 125 °C point was run as the bench runs under signoff (`python3 -m benches.model --corner ss --temp 125 --sweep --plots ...`, with the other end at −40 °C and the noise runs). The tt 25 °C and ff −40 °C columns were run from their parameter files (`python3 -m benches.model --from tests/cases/model/tt.json`, and `ff.json`), which hold the same block runs as the bench makes at those points and every band. At 25 °C there is no other temperature end. The ff −40 °C column lacks the other end, so it has no carried code and no table from 125 °C, which the bench at that point adds.
+Model figures from block runs of the schematic, at the 8.5 MHz target. The ss 125 °C point was run as the bench runs under signoff (`python3 -m benches.model --corner ss --temp 125 --sweep --plots ...`, with the other end at −40 °C and the noise runs). The ff −40 °C point was run the same way without the sweep (`python3 -m benches.model --corner ff --temp -40`, other end 125 °C). The tt 25 °C column was run from its parameter file (`python3 -m benches.model --from tests/cases/model/tt.json`), which holds the same block runs as the bench makes at that point and every band; at 25 °C there is no other temperature end.
 
-| figure | tt, 25 °C | ss, 125 °C | ff, −40 °C, own end only | specification |
+| figure | tt, 25 °C | ss, 125 °C | ff, −40 °C | specification |
 |---|---|---|---|---|
-| `bw_min_mhz` | 6.93 (N = 7, R and C × 1.2, gain × 0.9) | 7.29 (N = 9, R × 1.0, C × 1.2, gain × 0.9) | 7.00 (N = 6, C × 1.2, gain × 0.9) | ≥ 5 |
-| `bw_max_mhz` | 9.94 (N = 6, C × 0.8, gain × 1.1) | 11.57 (N = 7, code carried from −40 °C, R and C × 0.8, gain × 1.1) | 10.19 (N = 6, R × 1.2, C × 0.8, gain × 1.1) | ≤ 12 |
-| `pm_min_deg` | 61.8 (N = 6, R and C × 0.8, gain × 0.9) | 55.7 (N = 7, code carried from −40 °C, R and C × 1.2, gain × 1.1) | 62.5 (N = 6, R and C × 1.2, gain × 1.1) | ≥ 50 |
-| `hop_relock_ns` | 292 (level at code 6, to N = 7) | 588 (table from −40 °C, N = 11 to N = 6) | 308 (level at code 6, to N = 6) | ≤ 600 |
-| hops from this end's table | 244 (N = 6 to N = 9) | 236 (N = 6 to N = 7) | 296 (N = 6 to N = 8) | |
+| `bw_min_mhz` | 6.93 (N = 7, R and C × 1.2, gain × 0.9) | 7.29 (N = 9, R × 1.0, C × 1.2, gain × 0.9) | 6.68 (N = 6, code carried from 125 °C, R and C × 1.2, gain × 0.9) | ≥ 5 |
+| `bw_max_mhz` | 9.94 (N = 6, C × 0.8, gain × 1.1) | 11.57 (N = 7, code carried from −40 °C, R and C × 0.8, gain × 1.1) | 10.47 (N = 12, code carried from 125 °C, R and C × 0.8, gain × 1.1) | ≤ 12 |
+| `pm_min_deg` | 61.8 (N = 6, R and C × 0.8, gain × 0.9) | 55.7 (N = 7, code carried from −40 °C, R and C × 1.2, gain × 1.1) | 62.1 (N = 6, code carried from 125 °C, R and C × 0.8, gain × 0.9) | ≥ 50 |
+| `hop_relock_ns` | 292 (level at code 6, to N = 7) | 588 (table from −40 °C, N = 11 to N = 6) | 416 (table from 125 °C, N = 11 to N = 6) | ≤ 600 |
+| hops from this end's table | 244 (N = 6 to N = 9) | 236 (N = 6 to N = 7) | 300 (N = 6 to N = 8) | |
 | hops with the level at code 6 or 58 | 292 | 192 | 308 | |
-| hop after the temperature move from the other end | not run | 588, drift 15 codes at N = 11 | not run | |
+| hop after the temperature move from the other end | not run | 588, drift 15 codes at N = 11 | 416, drift −10 codes at N = 11 | |
 | `hop_edge_preset_ns` | 680 (code 58 to N = 9) | 820 (code 58 to N = 7) | 648 (code 58 to N = 6) | not a row |
 | `hops_stale` | 0 | 0 | 0 | |
 | `jitter_rms_ps`, estimate | not run | 3.33 | not run | ≤ 5 (stretch ≤ 4) |
@@ -153,7 +153,7 @@ Jitter by source at ss 125 °C, N = 12, 3.0 GHz, 10 kHz to 100 MHz, an estimate 
 |---|---|---|---|---|---|---|---|
 | 2.08 ps | 1.97 ps | 1.40 ps | 0.94 ps | 0.17 ps | 0.07 ps | 0.07 ps | 3.33 ps |
 
-The parameter files' block runs took 280 CPU seconds at tt 25 °C (every band) and 418 at ff −40 °C, where the ring bench's call for a band's three levels stopped at band 4 and each level was run alone. CPU time of the ss 125 °C run on one thread: 903 s of block runs (ring curves 198 s at 125 °C and 205 s at −40 °C, the noise runs 448 s, the divider's release 41 s, the PFD 7 s, pump and regulator 4 s) and 139 s of the model, of which the sweep takes about 123 s (the model alone from the same parameters files costs 16 s). Without the sweep the point costs about 15.3 CPU minutes, against 15 in the architecture's budget.
+The ff −40 °C point took 644 CPU seconds of block runs (ring curves 291 s at −40 °C and 222 s at 125 °C, where the ring bench's call for a band's three levels stopped at band 4 and each level was run alone) and 26 s of the model, 11.2 CPU minutes against the budget's 5. The tt parameter file's block runs took 280 CPU seconds with every band. CPU time of the ss 125 °C run on one thread: 903 s of block runs (ring curves 198 s at 125 °C and 205 s at −40 °C, the noise runs 448 s, the divider's release 41 s, the PFD 7 s, pump and regulator 4 s) and 139 s of the model, of which the sweep takes about 123 s (the model alone from the same parameters files costs 16 s). Without the sweep the point costs about 15.3 CPU minutes, against 15 in the architecture's budget.
 
 ## Model bench
 
@@ -174,7 +174,7 @@ The parameter files in `tests/cases/model/` are generated by `make model-paramet
 
 The following were not run or are not in the model, and no figure above stands for them.
 
-- The bench was not run under `signoff`; the points above were run by hand with the same command and environment variables unset. Of the bench's seven points only ss 125 °C ran in full; tt 25 °C ran from its parameter file, ff −40 °C from its file without its other end, and tt −40 and 125 °C, ss −40 °C and ff 125 °C were not run.
+- The bench was not run under `signoff`; the points above were run by hand with the same command and environment variables unset. Of the bench's seven points ss 125 °C and ff −40 °C ran in full and tt 25 °C from its parameter file; tt −40 and 125 °C, ss −40 °C and ff 125 °C were not run.
 - `wake_relock_ns` is not printed, because standby and the held-node leakage bench are not built.
 - The comparator's offset is taken as zero, because the SAR's two conversions with swapped inputs cancel it; the residual after cancellation is not modelled.
 - The pump's dump follower and any dead band of the PFD are not modelled; the PFD's reset pulse and the pump's UP/DN currents over the window are.
