@@ -48,26 +48,26 @@ The correction is judged from the lock point because the loop locks with the fee
 
 ## Results
 
-All figures are from the schematic: transistor simulation, with the ring, buffer and divider behavioural in the settling run only, and from the model where a row says so. The runs were `python3 -m benches.settling --corner tt` and `--corner ss` by hand and `signoff sim signoff/coctile.toml loop --corner ff`, each at its corner's own temperature (tt 25 °C, ss 125 °C, ff −40 °C). The tt run ended its settling run by the earlier rule, 30 reference cycles after the model's lock time (405 ns); the ss and ff runs used the rule above.
+All figures are from the schematic: transistor simulation, with the ring, buffer and divider behavioural in the settling run only, and from the model where a row says so. The runs were `python3 -m benches.settling --corner tt` and `--corner ss` by hand and `signoff sim signoff/coctile.toml loop --corner ff`, each at its corner's own temperature (tt 25 °C, ss 125 °C, ff −40 °C). The tt run ended its settling run by the earlier rule, 30 reference cycles after the model's lock time (405 ns), and took the band walk's curves two levels a call; the ss and ff runs used the rule above. At ff the ten-cycle run stopped 1.1 ns after its release with a time step too small (see the design note on the ten cycles at ff), so the bench failed there and signoff has no ff figure; the ff column gives what the settling run printed.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, DAC code, pump code | 1, 35, 8 | 0, 33, 8 | FF_CODES |
-| Kvco of the band (GHz/V) | 13.94 | 9.85 | FF_KVCO |
-| Icp (µA) and UP−DN mismatch | 15.94, −0.63% | 18.26, −1.01% | FF_ICP |
-| regulator pole (MHz) | 468 | 149 | FF_POLE |
-| model bandwidth and phase margin | 7.27 MHz, 65.6° | 6.95 MHz, 64.5° | FF_BW |
-| `lock_time_ns` (settling run) | 188.51 | 64.51 | FF_LOCK |
-| `static_phase_error_signed_ps` (settling run) | +1.19 | −2.46 | FF_SPE |
-| slope of the error over the final 20 cycles (ps a cycle) | −0.35 | −0.20 | FF_DRIFT |
-| settling run's end (ns) | 405 | 365 | FF_STOP |
-| counts in the ten transistor cycles | 12 in every cycle | 12 in every cycle | FF_COUNT |
-| `correction_sign_ok` | 1 | 1 | FF_SIGN |
-| first feedback edge, output cycles after the release edge (place 12.09, 12.11, FF_PLACE) | 12.79 | 12.38 | FF_FIRST |
-| `power_mw` (ten transistor cycles) | 0.701 | 0.612 | FF_POWER |
-| model gap, settling run | 6.95% (cycle 13) | 6.42% (cycle 14) | FF_GAPS |
-| model gap, ten cycles | 3.55% (cycle 11) | 0.91% (cycle 10) | FF_GAPC |
-| `model_error_pct` | 6.95 | 6.42 | FF_MODEL |
+| band, DAC code, pump code | 1, 35, 8 | 0, 33, 8 | 2, 29, 9 |
+| Kvco of the band (GHz/V) | 13.94 | 9.85 | 18.28 |
+| Icp (µA) and UP−DN mismatch | 15.94, −0.63% | 18.26, −1.01% | 17.74, −0.43% |
+| regulator pole (MHz) | 468 | 149 | 913 |
+| model bandwidth and phase margin | 7.27 MHz, 65.6° | 6.95 MHz, 64.5° | 8.64 MHz, 63.3° |
+| `lock_time_ns` (settling run) | 188.51 | 64.51 | 148.51 |
+| `static_phase_error_signed_ps` (settling run) | +1.19 | −2.46 | −5.57 |
+| slope of the error over the final 20 cycles (ps a cycle) | −0.35 | −0.20 | −0.15 |
+| settling run's end (ns) | 405 | 365 | 437 |
+| counts in the ten transistor cycles | 12 in every cycle | 12 in every cycle | stopped at 10.13 ns |
+| `correction_sign_ok` | 1 | 1 | none |
+| first feedback edge, output cycles after the release edge (place 12.09, 12.11, none) | 12.79 | 12.38 | none |
+| `power_mw` (ten transistor cycles) | 0.701 | 0.612 | none |
+| model gap, settling run | 6.95% (cycle 13) | 6.42% (cycle 14) | none |
+| model gap, ten cycles | 3.55% (cycle 11) | 0.91% (cycle 10) | none |
+| `model_error_pct` | 6.95 | 6.42 | none (the bench failed) |
 
 The settling runs start from the 500 ps step with a first error of −260 to −270 ps, because the behavioural divider's first edge comes about 240 ps after the release edge. At tt the transistor loop overshoots to +75 ps (29% of the first error) and the model to +93 ps; at ss the transistor loop comes back without overshoot while the model overshoots by about 6%. The ten cycles, released with the reference 200 ps early, start at +460 ps (tt) and +345 ps (ss) and follow the model within 16 ps at tt and 3 ps at ss.
 
@@ -81,18 +81,19 @@ CPU seconds of one ngspice thread each, from the bench's `sim_*` lines (the tran
 
 | part | tt | ss | ff | budget |
 |---|---|---|---|---|
-| band walk (ring bench `curves()`, four points) | 35 | 37 | FF_T1 | |
-| held-rail runs (two, 7 ns at 2 ps) | 87 | 100 | FF_T2 | |
-| pump operating points and regulator ac run | 1 | 1 | FF_T3 | |
-| block runs and ring fit together | 123 (2.0 min) | 137 (2.3 min) | FF_T4 | 5 min |
-| ten cycles (54 ns, 13,700 points) | 407 (6.8 min) | 485 (8.1 min) | FF_T5 | 4 min |
-| settling run | 807 (13.5 min), 405 ns | 1006 (16.8 min), 365 ns | FF_T6 | 6 min |
-| whole bench | 1337 (22.3 min) | 1628 (27.1 min) | FF_T7 | 15 min |
+| band walk (ring bench `curves()`, four points) | 35 | 37 | 80 | |
+| held-rail runs (two, 7 ns at 2 ps) | 87 | 100 | 237, of which 121 in a trap run that stopped | |
+| pump operating points and regulator ac run | 1 | 1 | 2 | |
+| block runs and ring fit together | 123 (2.0 min) | 137 (2.3 min) | 319 (5.3 min) | 5 min |
+| ten cycles (54 ns, 13,700 points) | 407 (6.8 min) | 485 (8.1 min) | 192 until it stopped | 4 min |
+| settling run | 807 (13.5 min), 405 ns | 1006 (16.8 min), 365 ns | 1054 (17.6 min), 437 ns | 6 min |
+| whole bench | 1337 (22.3 min) | 1628 (27.1 min) | 1565 (26.1 min) until the stop | 15 min |
 
 The bench takes 22 to 27 CPU minutes a corner against the architecture's 15 (it took about 80 before), and its wall time is the block runs plus the longer of the two side-by-side runs, 16 to 19 minutes. The settling run costs 2.0 to 2.8 CPU seconds a simulated nanosecond at its 4 ps step, about 60% of it in the idle DAC and comparator, which stay in the deck for their load on the filter. The ten cycles cost 35 ms a time point. Neither fits its budget while the step stays at 4 ps (see the design note on the settling run's step). At tt the present rule would end the settling run near 530 ns, about 4 CPU minutes more than the run above.
 
 ## Not run
 
+- The ten cycles at ff did not reach their end, so ff has no count, sign, power or model figure.
 - The settling run at tt was not repeated with the final stop rule; its figures come from the run that ended 30 cycles after the model's lock time.
 - No run of the static phase error to full convergence; the error still drifts at the end of every settling run (see Results).
 - The single whole-loop transistor run and its comparison with the model (`make model-transistors`, 500 ns at tt) was not run, because it costs about 70 CPU minutes at the 4 ps step.
