@@ -81,7 +81,7 @@ CPU seconds of one ngspice thread each, from the bench's `sim_*` lines (the tran
 
 | part | tt | ss | ff | budget |
 |---|---|---|---|---|
-| band walk (ring bench `curves()`, four points) | 35 | 37 | 80 | |
+| band walk (ring bench `curves()`, four points, six at ff) | 35 | 37 | 80 | |
 | held-rail runs (two, 7 ns at 2 ps) | 87 | 100 | 237, of which 121 in a trap run that stopped | |
 | pump operating points and regulator ac run | 1 | 1 | 2 | |
 | block runs and ring fit together | 123 (2.0 min) | 137 (2.3 min) | 319 (5.3 min) | 5 min |
