@@ -1,9 +1,9 @@
-# block parameters under tests/cases/; the ring-table files stand in where the model has no case of its own yet
+# block parameters under tests/cases/, written by make model-parameters
 
 [corners]
 tt = "model/tt.json"
-ss = "logic/ring-table-ss.json"
-ff = "logic/ring-table-ff.json"
+ss = "model/ss.json"
+ff = "model/ff.json"
 
 [calibration]
 corners = ["tt", "ss", "ff"]
