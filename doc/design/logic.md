@@ -99,7 +99,7 @@ Standby entry captures VCTRL if the loop is locked, then in consecutive cycles t
 
 The cocotb bench (`tests/logic/cases.py`, `tests/logic/harness.py`) runs the RTL in Icarus and closes its loops around `coctile/plant.py` every reference cycle. After each rising reference edge it reads every output, asks the plant for the cycle and drives `divided_clock` with the plant's edges at their times (300 ps pulses) and `cmp_out` 500 ps after the edge. The plant wraps `coctile.loopmodel.Loop` for the filter, regulator, ring and released loop, and keeps the preset buffer, its hold capacitor, the DAC taps (`dac_zero + k · dac_lsb`), the comparator with its offset, the divider's count while it runs open loop, and the loop states (held, preset, counting, loop gain, released). Every cycle the bench fails on an unknown output, on `locked` high while the loop is held, during calibration or less than 128 cycles after a release, on the PFD and divider leaving reset on different edges, and on a standby or disable order other than pump and PFD, then divider, then ring.
 
-Block parameters at tt come from the model's own case, `tests/cases/model/tt.json`. At ss and ff the model has no case yet, and `tests/cases/logic/ring-table-ss.json` and `ring-table-ff.json` stand in. These are taken from the ring bench's table at tt in the ring's design record (schematic), fitted by a quadratic per band and scaled by 3.0/3.57 for ss at 125 °C and by 3.0/2.33 for ff at −40 °C to that corner's 3.0 GHz point, with the pump, filter, DAC and detector values of the block records (`python3 -m tests.logic.ring_table` writes them, with a tt file that is no longer used). The case inputs are in `tests/cases/logic/cases.toml`.
+Block parameters at tt, ss and ff come from the model's own cases, `tests/cases/model/tt.json`, `ss.json` and `ff.json`, which `make model-parameters` writes from block runs of the schematic at each corner's own temperature. The ring-table files in `tests/cases/logic/` (`python3 -m tests.logic.ring_table`, fitted to the ring bench's tt table and scaled to each corner's 3.0 GHz point) stood in before those cases existed, and the plant's tests still use the tt one. The case inputs are in `tests/cases/logic/cases.toml`.
 
 | case | inputs | passes when |
 |---|---|---|
@@ -122,13 +122,13 @@ The reset test (`tests/logic/reset_test.sv`, Icarus alone) holds the divided clo
 
 ## Results
 
-`python3 -m benches.logic` (`make logic-bench`) runs the Verilator lint (`--lint-only -Wall`), the reset test and both cocotb benches and prints `failures = N`, the number of lint warnings and failed tests, with one for a failed reset test. Every figure below comes from one run of that command, the RTL in Icarus with the plant around the loop model, the model's parameters at tt and the ring-table ones at ss and ff, so they are model figures, not schematic ones.
+`python3 -m benches.logic` (`make logic-bench`) runs the Verilator lint (`--lint-only -Wall`), the reset test and both cocotb benches and prints `failures = N`, the number of lint warnings and failed tests, with one for a failed reset test. Every figure below comes from one run of that command, the RTL in Icarus with the plant around the loop model, with the model's parameters of tt, ss and ff, so they are model figures, not schematic ones.
 
 | figure | value |
 |---|---|
 | failures | 0 (lint 0, reset test 0, cocotb 0 of 16 tests) |
-| CPU time of the whole bench | 89 s on one core |
-| calibration from reset to lock at N = 12 | 10739 cycles at tt, 10703 at ss, 10175 at ff (43, 43 and 41 µs) |
+| CPU time of the whole bench | 94.5 s on one core |
+| calibration from reset to lock at N = 12 | 10739 cycles at tt, 10667 at ss, 9611 at ff (43, 43 and 38 µs) |
 | dead ring to calibration failed | 67 cycles after reset |
 | longest hop from the request to `locked` | 178 cycles (712 ns), of which 24 capture, 15 preset and at least 128 lock windows |
 | loss of lock after the offset starts | 269 cycles at ±0.2%, 77 at ±1%, 45 at ±3% (16 windows are 512) |
@@ -140,13 +140,13 @@ The calibration wrote the same bands as the model's `calibrate` at every ratio a
 
 | N | tt band, DAC, pump | ss band, DAC, pump | ff band, DAC, pump |
 |---|---|---|---|
-| 6 | 5, 29, 8 | 4, 33, 7 | 7, 26, 9 |
-| 7 | 4, 31, 8 | 3, 33, 7 | 6, 30, 9 |
-| 8 | 3, 30, 8 | 2, 31, 7 | 5, 32, 10 |
-| 9 | 2, 26, 8 | 1, 25, 7 | 4, 31, 10 |
-| 10 | 2, 35, 9 | 1, 34, 8 | 3, 28, 10 |
-| 11 | 1, 27, 9 | 0, 23, 8 | 3, 36, 10 |
-| 12 | 1, 35, 9 | 0, 32, 9 | 2, 29, 10 |
+| 6 | 5, 29, 8 | 3, 28, 7 | 7, 19, 7 |
+| 7 | 4, 31, 8 | 2, 24, 7 | 7, 28, 8 |
+| 8 | 3, 30, 8 | 2, 38, 8 | 6, 31, 8 |
+| 9 | 2, 26, 8 | 1, 27, 8 | 5, 33, 9 |
+| 10 | 2, 35, 9 | 1, 39, 9 | 4, 33, 9 |
+| 11 | 1, 27, 9 | 0, 21, 9 | 3, 31, 9 |
+| 12 | 1, 35, 9 | 0, 32, 10 | 2, 28, 9 |
 
 The logic wrote every DAC code of the model's `calibrate` and every pump code but two, each one below the model's: N = 12 at tt (9 against 10) and N = 11 at ff (10 against 11). The model takes each 256-cycle count as the floor of the edges in the window, while a window that opens at an arbitrary divided-clock phase reads the floor or one more. At N = 12, tt, the rule's exact value is 9.59 with the model's Kvco count of 100 and 9.50 with 101, and at N = 11, ff, 10.55 with 110 and 10.45 with 111, on either side of the rounding point. The case accepts the code of the count as the model reads it or one either way.
 
@@ -156,4 +156,4 @@ The logic wrote every DAC code of the model's `calibrate` and every pump code bu
 
 ## Not covered
 
-The parameters are the ring-table stand-ins, not block runs at the corner. The logic has not been through the OpenROAD flow in this record. The reset test starts reset with an edge (see the note on the reset edge). The hop capture adds 24 cycles (96 ns) ahead of every hop's preset, and the relock figures of the model must count it.
+The logic has not been through the OpenROAD flow in this record. The reset test starts reset with an edge (see the note on the reset edge). The hop capture adds 24 cycles (96 ns) ahead of every hop's preset, and the relock figures of the model must count it.
