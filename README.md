@@ -15,41 +15,68 @@ Coctile is a per-tile clock PLL for a many-core accelerator. It multiplies a 250
   └────────┴──────────────────── div (TSPC 2/3 and counter) ◄─────┘
 ```
 
-The phase-frequency detector drives a current-steering pump into a series R-C filter with a shunt ripple capacitor. A five-transistor amplifier and a PMOS pass device copy VCTRL onto the ring rail VREG. The four-stage pseudo-differential ring has an eight-band capacitor bank, the buffer shifts its swing to the full supply, and the divider closes the loop. A resistor-string DAC presets the filter through its own buffer, and a StrongARM comparator compares VCTRL with the DAC's tap for the successive-approximation capture.
+The phase-frequency detector drives a current-steering pump into a series R-C filter with a shunt ripple capacitor. A five-transistor amplifier and a PMOS pass device copy VCTRL onto the ring rail VREG. The four-stage pseudo-differential ring has an eight-band capacitor bank, the buffer shifts its swing to the full supply, and the divider closes the loop. A resistor-string DAC, hung from the 0.5 V reference input `vref` so that its codes do not move with the supply, presets the filter through its own buffer, and a StrongARM comparator compares VCTRL with the DAC's tap for the successive-approximation capture. The pump's bias is a weak-inversion core whose current rises with temperature as the ring's gain falls, so one pump code keeps the loop gain across the temperature range. The control logic in `rtl/` calibrates band, DAC code and pump code for each ratio by cycle counting, detects lock and loss of lock, flags drift, and runs hops and standby from its per-ratio table.
 
 ## Results
 
-Every figure below is from the schematic, that is transistor simulation in ngspice of the blocks in `blocks/`, unless it says otherwise. The phase-domain model is not built yet, so no figure comes from it. The rows of the specification that are not met or not built yet stand in `signoff/pending`.
+Every figure below is from the schematic, that is transistor simulation in ngspice of the blocks in `blocks/`, or from the phase-domain model (`coctile/loopmodel.py`) fed by block runs of the schematic at the same corner, as its source column says. Jitter and phase noise are estimates from simulated impulse sensitivities and `.noise` densities, because ngspice devices are silent in transient. The rows of the specification that are not met or not built yet stand in `signoff/pending`.
 
-| figure | value | specification | run |
+| figure | value | specification | source | run |
+|---|---|---|---|---|
+| lowest frequency of the slowest band, worst point | 1.22 GHz (ff, 125 °C) | ≤ 1.5 GHz | schematic | ring bench at tt, ss and ff, −40 and 125 °C (`make ring-bench`) |
+| highest frequency of the fastest band, worst point | 3.64 GHz (ss, 125 °C) | ≥ 3.0 GHz | schematic | the same |
+| smallest overlap of adjacent bands, of the wider span | 51.0% (ss, 125 °C) | ≥ 10% | schematic | the same |
+| worst aim margin, the band chosen at either temperature end held between DAC codes 6 and 58 at the other | 6.1 mV (tt, 2.75 GHz) | > 0 | schematic | the same |
+| Icp·Kvco at 3.0 GHz, 125 °C against −40 °C with one pump code, worst corner | −3.3% (ff, band 1, code 7) | within ±10%, the calibration's tolerance | schematic | `make gain-cp` |
+| pump UP/DN mismatch over the window, worst corner | 2.8% (ss, 125 °C) | ≤ 5% | schematic | `make bench-cp` |
+| regulator f−3dB with the ring's current, worst corner | 88 MHz (ss, 125 °C, 0.32 V) | ≥ 70 MHz | schematic | `make hreg-reg` |
+| DAC tap move with the supply at 0.665 and 0.735 V, 64 codes | 0.0027 LSB (ss), 0.0005 (tt, ff) | ≤ ¼ LSB | schematic | `make dac-supply` |
+| first feedback edge after a release, farthest from its place over five release phases | 0.52 output cycle (ss), 0.49 (tt), 0.48 (ff) | within one output cycle | schematic | `make div-release` |
+| loop bandwidth over the seven ratios, passive box, calibration tolerance and carried pump code | 7.29 to 11.56 MHz (ss 125 °C), 6.68 to 10.47 (ff −40 °C), 6.93 to 9.95 (tt 25 °C) | 5 to 12 MHz | model | model bench in the sign-off (`python3 -m benches.model`) |
+| lowest phase margin, same spread | 55.7° (ss 125 °C), 62.1° (ff −40 °C), 61.8° (tt 25 °C) | ≥ 50° | model | the same |
+| worst relock after a hop, 42 ordered pairs, tables from both temperature ends | 588 ns (ss 125 °C, table from −40 °C, N = 11 to 6), 416 ns (ff −40 °C), 292 ns (tt 25 °C) | ≤ 600 ns | model | the same; 12 ns of margin at ss (`doc/notes/model-drift-correction.md`) |
+| random jitter 10 kHz to 100 MHz at 3.0 GHz, ss 125 °C, estimate | 3.33 ps rms (ring 2.08, R1 1.97, regulator 1.40, pump 0.94, divider 0.17, reference 0.07, buffer 0.07) | ≤ 5 ps (stretch 4 ps) | model | the same, at ss |
+| bandwidth target of the loop-gain calibration | 8.5 MHz, the highest that holds 50° with 5.7° to spare at ss | | model | `make model-sweep` |
+| ring ISF rms / dc at a stage output, ss 125 °C | 0.226 / 0.019 (p side), 0.228 / 0.016 (n side); twice the kick gives 0.993 of twice the shift | linear within 5% | schematic | `make noise-bench` |
+| lock time from a phase error, tt (ss) | 212.5 ns (56.5 ns); ff has no figure | ≤ 600 ns | schematic, settling run with behavioural ring, buffer and divider | loop bench in the sign-off (`python3 -m benches.settling`) |
+| static phase error, tt (ss) | 4.4 ps, feedback early (4.9 ps, late) | ≤ 20 ps | schematic, the same settling runs | the same |
+| power at 3.0 GHz in lock, tt (ss) | 0.704 mW (0.623 mW) | ≤ 14 mW | schematic, ten reference cycles with every block on transistors | the same bench |
+| counts and correction in lock, tt and ss | 12 output cycles in every reference cycle, correction of the right sign | | schematic, the same ten cycles | the same bench |
+| largest gap between model and transistors after a phase step, tt (ss) | 9.46% (3.14%), of the initial error | ≤ 20% | model against schematic | the same bench |
+| logic bench failures | 0 (Verilator lint, Icarus reset test with the divided clock stopped, 16 cocotb cases around the loop model at tt, ss and ff) | 0 | model | logic bench in the sign-off (`make logic-bench`) |
+| loss of lock after a ±0.2 / ±1 / ±3% offset | 269 / 77 / 45 reference cycles | within 16 windows (512 cycles) | model | the same |
+| planted faults caught | 2 of 2: `logic-lock-slack` (`logic.failures` = 1), `jitter-regulator-tail` (`jitter_rms_ps` = 6.38 at ss) | | model | the sign-off's fault check |
+
+The loop bench gives no figure at ff, because its ten-cycle transistor run stops 1.1 ns after its release with a time step too small (its settling run locked in 148.5 ns with 5.6 ps of static error). The model rows are held at each corner's own temperature, where the sign-off's figures are those in the table. Every figure of a sign-off run is in `build/signoff/coctile/spec/values.csv` after `make test`.
+
+The committed plots are the tuning curves at tt (`doc/plots/tuning_tt.png`, `make tuning-plot`, schematic), the lock transient of the 500 ns run with every block on transistors (`doc/plots/lock_tt_500ns.png`, schematic, made before the pump's bias and the divider's release were changed), the ring's ISF at ss (`doc/plots/isf_ss.png`, schematic), and the closed-loop phase noise by source and the jitter against the bandwidth target at ss (`doc/plots/phase_noise_ss.png` and `doc/plots/jitter_bandwidth.png`, `make model-sweep`, model estimates). `make` writes the settling run's lock transient to `doc/plots/lock_tt.png`, which is not committed.
+
+## Run time
+
+The sign-off runs one point per core. CPU minutes a point, from the benches' own timing lines in the sign-off's logs, against the architecture's CPU table:
+
+| bench | points | CPU minutes a point in the sign-off | architecture's line |
 |---|---|---|---|
-| lowest frequency of the slowest band, worst corner | 1.22 GHz (ff, 125 °C) | ≤ 1.5 GHz | ring bench, `signoff sim signoff/coctile.toml ring` at tt, ss and ff, −40 and 125 °C |
-| highest frequency of the fastest band, worst corner | 3.64 GHz (ss, 125 °C) | ≥ 3.0 GHz | the same |
-| smallest overlap of adjacent bands, of the wider span | 51% (ss, 125 °C) | ≥ 10% | the same |
-| worst aim margin of the seven targets | 11.2 mV (ff, 125 °C) | > 0 | `make ring-bench` |
-| lock time from a 500 ps phase error, tt (ss) | 148.5 ns (208.5 ns) | ≤ 600 ns | settling run of the two-run form (behavioural ring, buffer and divider fitted at the corner), `signoff run signoff/coctile.toml`; ff has no figure yet |
-| static phase error, tt (ss) | 5.3 ps (14.6 ps), feedback early | ≤ 20 ps | the same settling run |
-| power at 3.0 GHz in lock, tt | 0.644 mW | ≤ 14 mW | ten reference cycles with every block on transistors, `make` |
-| counts and correction in lock, tt and ss | 12 output cycles in every reference cycle, correction of the right sign | | the same ten-cycle run |
-| lock time on transistors alone, tt | 128.5 ns, static phase error 7.0 ps, 0.679 mW | | whole loop on transistors for 500 ns, `python3 -m benches.loop --corner tt --codes 1 36 8 --stop 500` |
-| PFD reset pulse, tt / ss / ff | 54.0 / 73.6 / 41.5 ps | 40 to 80 ps | `make bench-pfd` |
-| pump UP/DN mismatch over the window, worst corner | 2.4% (ss) | ≤ 5% | `make bench-cp` |
-| regulator tracking error with the ring, worst corner | 4.6 mV (ss) | ≤ 10 mV | `make review-reg` |
-| DAC preset error of `vc1` at 60 ns, 0.12 V step | under 0.06 mV at tt, ss and ff | half an LSB, 1.1 mV | `make review-dac` |
-| divider count at 3.6 GHz, N = 6 to 12 and back | no wrong cycle at tt, ss or ff | | `make bench-div` |
+| `loop` | tt, ss, ff | 41.6 (tt), 26.6 (ss), 22.2 (ff, until its ten-cycle run stopped) | 15 |
+| `model` | nine: each corner at its own temperature and at −40 and 125 °C | 5.8 to 10.7; 14.8 and 15.8 at ss 125 °C with the impulse and noise runs | 5; 15 at ss 125 °C |
+| `ring` | each corner at −40 and 125 °C | 9.8 to 10.9 | 5 |
+| `logic` | one | 1.5 | 3 |
+| faults | `logic-lock-slack` (logic bench), `jitter-regulator-tail` (model bench at ss) | 12.8 minutes of wall time for both | about 40 in all |
 
-`make` writes the settling run's lock transient to `doc/plots/lock_tt.png`, which is not committed. The committed lock transient, `doc/plots/lock_tt_500ns.png`, is that of the 500 ns run with every block on transistors, and the tuning curves at tt are `doc/plots/tuning_tt.png` (`make tuning-plot`). The whole 800 ns loop on transistors costs about 112 CPU minutes a corner, over the specification's 30 minutes, so the sign-off runs the specification's two-run form in its place (`doc/design/settling.md`); `make loop-transistors` runs the single 800 ns run. The whole `.ci/run` took 89 minutes on an 8-core machine, most of it in the loop bench at ss (block measurements, then the settling run); on 2 cores it is expected to come close to CI's 120 minutes.
+The CPU minutes are those the benches print from their own ngspice runs (`ngspice_cpu_minutes`, `cpu_simulation_s` and `cpu_model_s`, the `sim_*_cpu_s` lines, `cpu:`) in `build/signoff/coctile/spec/`. `.ci/run` on a clean clone of the commit that added the model and logic benches, with this configuration, took 52 minutes on 8 cores (tests 1 minute, sign-off points 38.8, faults 12.8) and 251 CPU minutes, and ended `SIGNOFF OPEN` with both faults caught. That is over the aim of 30 minutes and 200 CPU minutes, and on 2 cores it would take about 126 minutes, over CI's 120. The loop bench's points start only after the ring's, so its 42 CPU minutes at tt set the tail of the run. The excess stands in `signoff/pending` (`signoff-time`, `loop-budget`, `ring-budget`, `model-budget`).
+
+`make`, the loop bench at tt, takes about 42 CPU minutes, about 35 minutes of wall time with its two runs side by side, over the quarter of an hour that it aims at, because the loop bench's largest time step stays at 4 ps (`doc/notes/loop-settling-step.md`).
 
 ## Running it
 
-The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with NumPy, SciPy, matplotlib and pytest (`requirements.txt`), GNU make, and the sign-off command `signoff`. `signoff` is the project's sign-off: `signoff run signoff/coctile.toml` runs every bench at the corners of the locked limits file and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13 and Verilator 5, Python 3.11 with NumPy, SciPy, matplotlib, pytest and cocotb (`requirements.txt`), GNU make, and the sign-off command `signoff`. `signoff` is the project's sign-off: `signoff run signoff/coctile.toml` runs every bench at the corners of the locked limits file and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages, runs the closed loop at the typical corner, prints its figures and writes `doc/plots/lock_tt.png` |
+| `make` | installs the Python packages, runs the loop bench at the typical corner, prints its figures and writes `doc/plots/lock_tt.png` |
 | `make test` | runs the project's own tests, prints `signoff/pending`, then `signoff run signoff/coctile.toml` whole |
 
-`.ci/run` installs what it uses and calls `make test`. Longer sweeps and the design-review runs are make targets whose results are recorded in the design records: `make ring-bench`, `make bench-cp`, `make bench-pfd`, `make bench-div`, `make review-dac`, `make review-reg`, `make review-release`, `make review-timing`, `make tables`.
+`.ci/run` installs what it uses and calls `make test`. Longer sweeps and the design-review runs are make targets whose results are recorded in the design records: `make ring-bench`, `make bench-cp`, `make bench-pfd`, `make bench-div`, `make review-dac`, `make review-reg`, `make review-release`, `make review-timing`, `make tables`, `make gain-cp`, `make hreg-reg`, `make dac-supply`, `make div-release`, `make noise-bench`, `make model-sweep`, `make model-parameters`, `make logic-bench`, `make logic-fault`, `make noise-fault`.
 
 ## Repository
 
@@ -57,9 +84,10 @@ The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `
 |---|---|
 | `blocks/` | the nine blocks, one subcircuit a file: `pfd`, `cp`, `lf`, `reg`, `ring`, `buf`, `div`, `dac`, `cmp` |
 | `tables/` | gm/ID and inverter-delay tables swept from the kit's models, with their generator |
-| `benches/` | ngspice benches written by Python scripts, including the signed-off `ring` and `loop` benches |
-| `coctile/` | the ngspice runner, corners, measurements and plots |
-| `tests/` | tests of every measurement, with their inputs in `tests/cases/` |
+| `benches/` | ngspice decks and the scripts that run them, including the signed-off `ring`, `loop`, `model` and `logic` benches |
+| `coctile/` | the ngspice runner, corners, measurements, plots, the phase-domain model (`loopmodel.py`), the noise analysis (`noise.py`) and the logic bench's plant (`plant.py`) |
+| `rtl/` | the control logic in SystemVerilog, top `coctile_logic` |
+| `tests/` | tests of every measurement and of the model, the logic's cocotb bench (`tests/logic/`), the planted faults (`tests/faults/`), with their inputs in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `doc/design/` | a design record for each block and for the loop |
 | `doc/design_review.rst` | the findings of the design review and the run that covers each |
