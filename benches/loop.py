@@ -394,11 +394,10 @@ def measure_hreg(point, simulations, level, ring_current):
     return regulator_poles(columns["time"], columns["real"] + 1j * columns["imag"])
 
 
-def loop_front(point, dac_code, pump_code, timeline):
-    """Supplies, bias, reference, synchronous release, preset, and the blocks ahead of the regulator."""
+def loop_sources(point, timeline):
+    """Supplies, bias, reference and synchronous release."""
     vdd = point.vdd
     reference = pwl_clock(timeline.reference_edges(), timeline.period, timeline.stop, vdd)
-    preset = pwl_step(timeline.preset_end, vdd, 0.0, timeline.stop)
     release = pwl_step(timeline.release + RELEASE_DELAY, vdd, 0.0, timeline.stop)
     # the whole loop has no operating point that ngspice finds, so it powers up from zero with the
     # supplies ramped over the first 0.5 ns and the filter and rail started at the preset level
@@ -413,16 +412,26 @@ Vclock clock_source 0 pwl({reference})
 Xclock clock_source ref aux 0 driver
 Vrelease release_source 0 pwl({release})
 Xrelease release_source rst aux 0 driver
+"""
 
+
+def loop_blocks(pump_code):
+    return f"""Xpfd ref fb rst up upb dn dnb vdd 0 pfd
+Xcp up upb dn dnb vctrl ibias {' '.join(bits(pump_code, 5))} vdd vbn vdd 0 cp
+Xlf vctrl vc1 0 lf
+"""
+
+
+def loop_front(point, dac_code, pump_code, timeline):
+    """Sources, preset, and the blocks ahead of the regulator."""
+    preset = pwl_step(timeline.preset_end, point.vdd, 0.0, timeline.stop)
+    return loop_sources(point, timeline) + f"""
 * preset
 Vpreset preset_source 0 pwl({preset})
 Rpreset preset_source preset 1k
 
 * loop
-Xpfd ref fb rst up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb vctrl ibias {' '.join(bits(pump_code, 5))} vdd vbn vdd 0 cp
-Xlf vctrl vc1 0 lf
-Vreference vref_source 0 0.5
+{loop_blocks(pump_code)}Vreference vref_source 0 0.5
 Rreference vref_source vref 100
 Creference vref 0 2p
 Xdac {' '.join(bits(dac_code, 6))} preset preset 0 vctrl vc1 tap vref vdd 0 dac

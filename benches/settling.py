@@ -28,8 +28,9 @@ CYCLES = 10
 # model comparison to read
 CYCLES_ERROR = -200e-12
 # the pump's bias and the regulator's tail bias start at their operating level by initial condition, so the
-# ten-cycle run's release waits only for the supply ramp and the ring's start
+# release of both runs waits only for the supply ramp and, in the ten-cycle run, the ring's start
 CYCLES_TIMELINE = dict(first_edge=1e-9, preset_end=7e-9, request=8e-9, release=9e-9)
+SETTLING_TIMELINE = CYCLES_TIMELINE
 SIGN_THRESHOLD = 5e-12
 # reference cycles whose mean is the settling run's final mean and static phase error
 FINAL_CYCLES = 20
@@ -264,15 +265,18 @@ Xfb fb_smooth fb aux 0 driver
 
 def settling_deck(point, band, dac_code, pump_code, frequency_points, current_points, divider_delay, timeline,
                   vbn, step=SETTLING_STEP, clock_phase=0.5):
-    """The loop deck's front blocks, with its preset through the DAC's buffer, and the behavioural oscillator."""
-    vdd = point.vdd
-    level = bench.tap(dac_code, vdd)
+    """The loop's detector, pump, filter and regulator on transistors, started at the preset code's tap, with the
+    behavioural oscillator."""
+    level = bench.tap(dac_code, point.vdd)
     oscillator = behavioural_oscillator(frequency_points, current_points, divider_delay, level, timeline.request,
                                         clock_phase)
     saved = "v(ref) v(fb) v(rst) v(vctrl) v(vreg)"
-    return bench.header(point, "settling, behavioural oscillator and divider") + bench.loop_front(
-        point, dac_code, pump_code, timeline) + f"""\
-Xreg vctrl vreg vbn vdd vdd 0 reg
+    # the DAC and the comparator are left out: after the preset their part in the loop is their load on VCTRL,
+    # which the ten-cycle run carries, and they took 58% of this run's time
+    return bench.header(point, "settling, behavioural oscillator and divider") + bench.loop_sources(
+        point, timeline) + f"""
+* loop
+{bench.loop_blocks(pump_code)}Xreg vctrl vreg vbn vdd vdd 0 reg
 {oscillator}.ic v(vctrl)={level:.4f} v(vc1)={level:.4f} v(vreg)={level:.4f} {bias_start(vbn)}
 .save {saved}
 .options method=trap
@@ -526,7 +530,7 @@ def main(argv=None):
     print(f"cycles_start_level_v = {level:.4f}")
 
     # the settling run ends a stated number of cycles after the lock time that the model predicts
-    timeline = Timeline()
+    timeline = Timeline(**SETTLING_TIMELINE)
     preset = bench.tap(dac_code, point.vdd)
     frequency = float(evaluate(fit_curve(ring["frequency"], "VCO frequency"), preset))
     expected = (bench.RELEASE_DELAY + 0.5 / frequency + ring["delay"]) - timeline.step

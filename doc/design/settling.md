@@ -5,7 +5,7 @@ The whole loop on transistors costs about 2.7 CPU seconds per 3.0 GHz output cyc
 | part | blocks on transistors | behavioural | length | figures |
 |---|---|---|---|---|
 | block runs | ring, buffer, divider and tile-clock load in the ring bench's `curves()` and on a held rail; the pump; the regulator | none | two levels of each band on the walk, two held-rail runs of 7 ns, two operating points, one ac run | band, Kvco, preset code, pump code, Icp, Hreg, the behavioural fit |
-| settling run | PFD, pump, filter, regulator, DAC with its preset buffer, comparator | ring, buffer and divider | the model's lock time and 30 reference cycles after the release, at most 800 ns | `lock_time_ns`, `static_phase_error_ps` |
+| settling run | PFD, pump, filter, regulator | ring, buffer and divider | 9 ns start, then the model's settling time and 30 reference cycles after the release, at most 800 ns | `lock_time_ns`, `static_phase_error_ps` |
 | ten cycles | every block | none | 9 ns start and 11 reference cycles | counts, `correction_sign_ok`, `power_mw` |
 | comparison | | the model, `coctile.loopmodel.Loop` | | `model_error_pct` |
 
@@ -15,7 +15,7 @@ The band walk takes the ring bench's `curves()` at VCTRL = 0.36 and 0.42 V from 
 
 ## Settling run
 
-The settling deck is the loop deck with the regulator's load and the oscillator replaced. The supplies, the reference and release through the bench's drivers, the 60 ns preset through the DAC's buffer and the 500 ps step of the reference at the release are those of `benches/loop.py`.
+The settling deck is the loop deck without the DAC and the comparator, with the regulator's load and the oscillator replaced. The supplies, the reference and release through the bench's drivers and the 500 ps step of the reference at the release are those of `benches/loop.py`. The filter starts at the preset code's tap by initial condition, as in the ten cycles, so the release comes on the reference edge at 9 ns instead of after a 60 ns preset through the DAC's buffer. After the preset the DAC and the comparator take part in the loop only as a load on VCTRL, which the ten cycles carry; in the deck they took 58% of the run's time (224 CPU seconds for the first 100 ns with them, 93 without, tt, 4 ps).
 
 | item | element |
 |---|---|
@@ -26,7 +26,7 @@ The settling deck is the loop deck with the regulator's load and the oscillator 
 | start | VCTRL, `vc1` and VREG at the tap of the preset code, and `vbn` and the regulator's tail bias at the pump's `vbn`, by initial condition |
 | integration | trap, 4 ps largest step |
 
-Every longer step stopped with a time step too small at a detector event (see the design note on the settling run's step). The run ends by a stated rule. The model, with this bench's parameters and the settling run's expected first error, gives a lock time by the architecture's rule, and the run goes on for the 20 reference cycles of the final mean and 10 more, at most to 800 ns. Lock time is measured from the release edge by `coctile.measure.lock_time` at the PFD's `ref` and `fb` pins, and the static phase error is the signed mean of the last 20 reference cycles, positive when the feedback edge is late. If the run ends before lock has held for those 20 cycles, `lock_time` fails and the bench fails with it. The slope of the error over the final stretch is printed as `settling_final_drift_ps_per_cycle`.
+Every longer step stopped with a time step too small at a detector event (see the design note on the settling run's step). The run ends by a stated rule. The model, with this bench's parameters and the settling run's expected first error, gives the time after which its error stays within 2 ps of its final value, and the run goes on from there for the 20 reference cycles of the final mean and 10 more, at most to 800 ns. Lock time is measured from the release edge by `coctile.measure.lock_time` at the PFD's `ref` and `fb` pins, and the static phase error is the signed mean of the last 20 reference cycles, positive when the feedback edge is late. If the run ends before lock has held for those 20 cycles, `lock_time` fails and the bench fails with it. The slope of the error over the final stretch is printed as `settling_final_drift_ps_per_cycle`.
 
 ## Ten cycles on transistors
 

@@ -1,3 +1,19 @@
 # Ten cycles: the transistor run at ff stops after the release
 
 Under `signoff sim signoff/coctile.toml loop --corner ff` the ten-cycle run stopped at 10.13 ns, 1.1 ns after its release at 9 ns, with a time step too small at `ibias` and the 4 ps largest step (2599 time points, 192 CPU seconds). The settling run of the same bench at ff reached its end. The stop comes at the first detector events after the release, as the settling run's stops over 4 ps did (see the design note on the settling run's step), and the named node is again the pump's bias input. The same deck ran through at tt and ss. The cause was not found, so ff has no count, sign, power or model figure of the ten cycles, and the bench fails at ff.
+
+The ff deck of the sign-off was then run by hand to 14 ns with one change at a time (seven runs side by side, so the CPU times are only comparable with each other).
+
+| change to the ff ten-cycle deck | result |
+|---|---|
+| as built, 4 ps largest step | stops at 10.13 ns, `ibias` |
+| 3 ps largest step | reaches 14 ns |
+| 2 ps largest step | reaches 14 ns |
+| `reltol=1e-4` | reaches 14 ns |
+| `chgtol=1e-18` | reaches 14 ns, at 2.3 times the CPU time of the 3 ps run |
+| gear integration | stops at 10.13 ns |
+| `xmu=0.4` | stops at 10.75 ns, `xclock.mid` |
+| `rshunt=1e10` | stops at 10.13 ns |
+| a one-fin PMOS from every band-bank node of the ring to `vreg`, gated by its band bit | stops at 10.83 ns |
+
+At the stop nothing in the loop is special: the ring runs at 3.0 GHz, `rst` has been low for 1.1 ns, and the nodes that move in the last steps are the buffer's, on an ordinary ring edge. Two kinds of node leave the rails in every cycle: the bank nodes of the bands that are off float down to −0.13 V through their coupling capacitors, and the dynamic nodes of the divider's count cells rise to 0.81 V, 74 mV over the supply. Holding the bank nodes at `vreg` moved the stop by 0.7 ns and no more, so it was not kept. A smaller step or a tighter tolerance lets the run through, but that is a smaller step alone, not a cause, so the bench keeps 4 ps and ff keeps no ten-cycle figures.

@@ -17,3 +17,17 @@ The settling run keeps a 4 ps largest step, because every longer step that was t
 | 20 ps and 10 ps | the pump with its bias pass gate replaced by 2 kΩ and 1 pF on `vbn` | 69.21 ns and 65.05 ns |
 
 The stop follows the detector's events, whatever drives or loads the bias input, so the named node is only where Newton's iteration failed last. The cause was not found. The drivers alone did not change the cost at 4 ps (2.74 CPU seconds a simulated nanosecond over 120 ns, against 2.6 with the kit cells), because the step, not the drivers' edges, sets the number of time points. The run is shortened instead by its start and its stop rule (see the design record of the two-run form).
+
+The settling deck of the sign-off at tt was later cut down by hand, with a 20 ps largest step, to find the smallest deck that still stops.
+
+| deck, tt, 20 ps | stop |
+|---|---|
+| as built | 0.30 ns, in the supply ramp |
+| without the DAC and comparator, the regulator or the pump | 65.06 ns, at the release |
+| the detector alone with the bench's drivers and sources | 65.06 ns |
+| the detector's `rstb` inverter and `clear` NAND alone, `delay2` held high | 65.05 ns |
+| the same without the reference driver, or without the bias input's source and load | runs through |
+| the same with `reltol=1e-4`, `chgtol=1e-18`, `trtol=1` or `xmu=0.4` | runs through |
+| the same with `itl4=100`, `vntol=1e-7` or `gmin=1e-15` | 65.05 ns |
+
+Two gates on their own stop when `rst` falls, and run through when an unrelated source is taken out of the deck, so the stop is not in one circuit. A step that crosses one of the detector's edges in one piece fails Newton's iteration, and every shorter step that follows fails as well, down to 2.5e-23 s; `itl4=100` does not help, so it is not a matter of iteration count. Tightening the truncation control lets the two gates run, but the whole deck then stops in the supply ramp or at the first feedback edge, so none of these settings was kept.
