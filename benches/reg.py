@@ -365,7 +365,7 @@ def response(corner, load_current_a, level):
         raise ValueError(f"a load of {load_current_a} A at {level} V is outside what the regulator serves")
     folder = ngspice.runs("reg") / "hreg" / f"{corner.name}_{corner.temp:g}C_{load_current_a * 1e6:.0f}ua_{level * 1e3:.0f}mv"
     parameters = {"level": f"{level:.6g}", "load": f"{load_current_a:.6g}"}
-    log = ngspice.run(compose(AC_DECK, corner, ["reg"], (), parameters), folder, "hreg")
+    log = ngspice.run(compose(AC_DECK, corner, ["reg", "cp"], (), parameters), folder, "hreg")
     dc = ngspice.values(log).get("vreg_dc")
     if dc is None or abs(dc - level) > 0.02:
         raise ngspice.SimulationError(f"the regulator's operating point puts vreg at {dc} V for {level} V; see {folder}")

@@ -11,14 +11,11 @@ Vregulator vdd_reg 0 {vdd}
 Venable enable_source 0 {vdd}
 Renable enable_source en 1k
 
-* vbn as the pump makes it: 10 uA from a source with 10 Mohm and 100 fF, through the 2 kohm line into its diode
-* with 0.1 pF of decoupling
+* the pump makes vbn from its 10 uA bias input, from a source with 10 Mohm and 100 fF; its switches are off
 Ibias vdd ibias 10u
 Rbias_source vdd ibias 10meg
 Cibias ibias 0 {100f*cscale}
-Rbias_line ibias vbn {2k*rscale}
-Nbias_diode vbn vbn 0 0 nmos_lvt nfin=2 l=42n
-Cbias vbn 0 {100f*cscale}
+Xcp 0 vdd 0 vdd vctrl ibias 0 0 0 0 0 vdd vbn vdd 0 cp
 
 * control voltage through the filter's source resistance, with a unit ac drive
 Vcontrol control_source 0 dc {level} ac 1
