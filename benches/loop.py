@@ -622,7 +622,8 @@ def main(argv=None):
         from benches import settling
         preset = tap(dac_code, point.vdd)
         gap, _ = settling.model_gap("transistors", values["parameters"], band, code, preset, preset,
-                                    figures["errors"][:np.flatnonzero(found)[-1] + 1])
+                                    figures["errors"][:np.flatnonzero(found)[-1] + 1],
+                                    figures["static_phase_error"])
         print(f"model_error_pct = {gap * 100:.2f}")
     if args.plot:
         from coctile import plots
