@@ -28,18 +28,23 @@ STEPS_PER_CYCLE = 50
 LONGEST_STEP = 5e-12
 # at ff -40 C some runs stop at 5 ps just after the divider's supply comes up; such a run is repeated once at 4 ps
 RETRY_STEP = 4e-12
-SETTLE_CYCLES = 1
-MEASURED_CYCLES = 3
-# the two halves of the measured stretch must agree this closely, or the rail has not settled
-SETTLED = 0.01
-# a run is sized from a guessed frequency and accepted if the measured one lies within this factor of it
+MEASURED_CYCLES = 2
+# the two measured cycles must agree this closely, or the rail has not settled
+SETTLED = 0.005
+# a run is sized from a guessed frequency and accepted if the measured one lies within this factor of it: two bands
+# run at the level, one band run at the level, or neither
 SPREAD = 1.07
+NEIGHBOUR_SPREAD = 1.15
 FIRST_SPREAD = 1.35
+# the kicked start puts the ring's first crossing 20 to 30 ps into the run and its k-th about k cycles later;
+# clkout follows the ring's crossing by 5 to 40 ps, and its last measured cycle must end inside the run
+FIRST_EDGE = 50e-12
+CLOCK_LAG = 60e-12
 KIT = ["BUFx12f_ASAP7_75t_R"]
 BLOCKS = ["lf", "reg", "ring", "buf", "div"]
 RUNS = ngspice.runs("ring")
 POINT = "curves"
-SIGNALS = ("clkout", "vreg", "pass", "buffer", "divider")
+SIGNALS = ("outp", "outn", "clkout", "vreg", "pass", "buffer", "divider")
 POWERUP = 0.2e-9
 
 # tt 25 C tuning of the ring bench in GHz (levels 0.32, 0.35, 0.39, 0.43, 0.46 V), used only to size each run
@@ -91,10 +96,16 @@ def compose(corner, parameters, start=()):
 
 def deck(corner, band, level, guess, spread, start_guess=(), prepare=False, longest=LONGEST_STEP):
     """The run of one band at one level, sized so that a clock up to guess * spread gets STEPS_PER_CYCLE steps
-    a cycle and one down to guess / spread shows SETTLE_CYCLES and then MEASURED_CYCLES + 1 rising edges."""
+    a cycle and one down to guess / spread shows MEASURED_CYCLES + 1 rising edges of the ring after start.
+
+    The measured edges are the ring's first ones that a fast clock puts a quarter of its cycle after the
+    divider's supply has come up, and start lies half a cycle before the first of them, past the kicked first
+    cycle."""
     step = min(1 / (STEPS_PER_CYCLE * guess * spread), longest)
-    start = max(SETTLE_CYCLES, 1 + POWERUP * guess / spread) * spread / guess
-    stop = start + (MEASURED_CYCLES + 1) * spread / guess
+    fast, slow = 1 / (guess * spread), spread / guess
+    first = max(1, math.ceil(POWERUP / fast + 0.25))
+    start = (first - 0.5) / guess
+    stop = (first + MEASURED_CYCLES) * slow + FIRST_EDGE + CLOCK_LAG
     bits = {f"bit{bit}": (band >> bit) & 1 for bit in range(3)}
     parameters = {"level": level, **bits, "tstep": step, "tstop": stop, "tstart": start, "powerup": POWERUP,
                   "prepare": int(prepare)}
@@ -123,18 +134,28 @@ def starting_guess(corner, band, level):
 
 
 def read(corner, folder, start):
+    """Frequency from the ring's differential crossings, and clkout must rise once in each measured cycle.
+
+    A ring edge spans a quarter of its cycle and many steps, so its crossing is read to a fraction of a picosecond;
+    clkout's edges last about 4 ps and cross in one or two steps, and the buffer's self-bias is still settling."""
     columns = ngspice.read_columns(folder / "point.txt", SIGNALS)
     time = columns["time"]
     threshold = corner.vdd / 2
+    difference = columns["outp"] - columns["outn"]
     try:
-        frequency, first, last = ringmeasure.steady_frequency(time, columns["clkout"], threshold, start, SETTLED,
+        frequency, first, last = ringmeasure.steady_frequency(time, difference, 0.0, start, SETTLED,
                                                                    MEASURED_CYCLES + 1)
     except ValueError as problem:
         try:
-            rough = measure.frequency(time, columns["clkout"], threshold)
+            rough = measure.frequency(time, difference, 0.0)
         except ValueError:
-            raise ngspice.SimulationError(f"clkout in {folder}: {problem}") from None
+            raise ngspice.SimulationError(f"outp - outn in {folder}: {problem}") from None
         return {"f_hz": rough, "settled": False, "problem": str(problem)}
+    clock = measure.crossings(time, columns["clkout"], threshold, rising=True)
+    cycles = round((last - first) * frequency)
+    passed = int(np.count_nonzero((clock > first) & (clock <= last)))
+    if passed != cycles:
+        raise ngspice.SimulationError(f"clkout in {folder} rose {passed} times in {cycles} ring cycles")
     inside = (time >= first) & (time <= last)
     longest = float(np.max(np.diff(time[inside])))
     vreg = float(np.mean(columns["vreg"][inside]))
@@ -142,7 +163,7 @@ def read(corner, folder, start):
         "f_hz": frequency,
         "settled": True,
         "steps_per_cycle": 1 / (longest * frequency),
-        "duty_pct": ringmeasure.duty_cycle(time, columns["clkout"], threshold, start=start) * 100,
+        "duty_pct": ringmeasure.duty_cycle(time, columns["clkout"], threshold, start=first) * 100,
         "vreg": vreg,
         "ring_mw": vreg * measure.power(time, np.abs(columns["pass"]), 1.0, first, last) * 1e3,
         "buffer_mw": measure.power(time, -columns["buffer"], corner.vdd, first, last) * 1e3,
@@ -185,7 +206,8 @@ class Sweep:
 
     def guess(self, band, level):
         """(frequency, spread) to size a run: each band code adds the same bank capacitance, so the period is close
-        to linear in the code, and two bands run at the level give the next one to a few percent."""
+        to linear in the code, and two bands run at the level give the next one to a few percent; one band run at
+        the level scales the typical curve to within several percent."""
         known = sorted(other for other, at in self.found if at == level)
         if len(known) >= 2:
             first, second = sorted(known, key=lambda other: abs(other - band))[:2]
@@ -196,9 +218,9 @@ class Sweep:
         if known:
             nearest = min(known, key=lambda other: abs(other - band))
             ratio = self.found[nearest, level]["f_hz"] / typical(nearest, level)
-        else:
-            nearest = min(self.found, key=lambda key: (key[0] != band, abs(key[1] - level)), default=None)
-            ratio = 1.0 if nearest is None else self.found[nearest]["f_hz"] / typical(*nearest)
+            return typical(band, level) * ratio, NEIGHBOUR_SPREAD
+        nearest = min(self.found, key=lambda key: (key[0] != band, abs(key[1] - level)), default=None)
+        ratio = 1.0 if nearest is None else self.found[nearest]["f_hz"] / typical(*nearest)
         return typical(band, level) * ratio, FIRST_SPREAD
 
     def run(self, bands, levels):
@@ -260,13 +282,10 @@ def complete(sweep, needed):
     return sweep.table(LEVELS)
 
 
-def neighbourhood(bands):
-    return {near for band in bands for near in (band - 1, band, band + 1) if near in BANDS}
-
-
 def own_end(corner):
     """Every band at the window ends, for range and overlap, and the middle level where the aim rule needs it:
-    the bands that a line through the window ends puts nearest mid-window for a target, and their neighbours."""
+    the bands that a line through the window ends puts nearest mid-window for a target, then any band that the
+    choice still leaves open."""
     sweep = sweep_at(corner)
     ends = (LEVELS[0], LEVELS[-1])
     sweep.run(BANDS, ends)
@@ -276,14 +295,14 @@ def own_end(corner):
         chosen = ringmeasure.choose_band(lines, target, MIDDLE)
         if chosen is not None:
             nearest.add(chosen[0])
-    complete(sweep, neighbourhood(nearest))
+    complete(sweep, nearest)
     return sweep
 
 
 def other_end(corner, chosen):
-    """The runs at the opposite temperature end that the aim rule needs: the bands chosen at this end and their
-    neighbours, then any band that the choice at that end still leaves open."""
-    return complete(sweep_at(corner), neighbourhood(chosen))
+    """The runs at the opposite temperature end that the aim rule needs: the bands chosen at this end, then any
+    band that the choice at that end still leaves open."""
+    return complete(sweep_at(corner), set(chosen))
 
 
 def figures(corner, own_sweep, other, other_temp):

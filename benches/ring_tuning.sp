@@ -62,14 +62,14 @@ Cfb fb 0 {1f*cscale}
 .option method=trap
 
 .control
-save v(clkout) v(vreg) @n.xreg.npass[ids] i(vbuffer) i(vdivider)
+save v(outp) v(outn) v(clkout) v(vreg) @n.xreg.npass[ids] i(vbuffer) i(vdivider)
 if prepare > 0
   * the kicked operating point alone, which the script gives the later runs as their starting guess
   tran 1e-15 1e-15
   wrnodev start.txt
 else
   tran $&tstep $&tstop $&tstart $&tstep
-  wrdata point.txt v(clkout) v(vreg) @n.xreg.npass[ids] i(vbuffer) i(vdivider)
+  wrdata point.txt v(outp) v(outn) v(clkout) v(vreg) @n.xreg.npass[ids] i(vbuffer) i(vdivider)
 end
 rusage totiter traniter tranpoints
 echo coctile_run_complete

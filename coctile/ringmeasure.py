@@ -36,16 +36,17 @@ def duty_cycle(time, signal, level, start=0.0):
 
 
 def steady_frequency(time, signal, level, start, tolerance, least=7):
-    """Frequency from the rising crossings after start; raises if its two halves differ by more than tolerance."""
-    if least < 4:
-        raise ValueError(f"{least} rising crossings cannot show two halves of a cycle or more each")
+    """Frequency from the rising crossings after start; raises if the first and last halves of its cycles differ
+    by more than tolerance."""
+    if least < 3:
+        raise ValueError(f"{least} rising crossings cannot show two cycles")
     edges = measure.crossings(time, signal, level, rising=True)
     edges = edges[edges >= start]
     if len(edges) < least:
         raise ValueError(f"{len(edges)} rising crossings after {start} s; at least {least} are needed")
-    half = len(edges) // 2
-    early = (half - 1) / (edges[half - 1] - edges[0])
-    late = (len(edges) - half - 1) / (edges[-1] - edges[half])
+    half = (len(edges) - 1) // 2
+    early = half / (edges[half] - edges[0])
+    late = half / (edges[-1] - edges[-1 - half])
     if abs(late - early) > tolerance * late:
         raise ValueError(f"frequency moves from {early:.6g} to {late:.6g} Hz after {start} s")
     return (len(edges) - 1) / (edges[-1] - edges[0]), edges[0], edges[-1]
@@ -94,8 +95,9 @@ def gain_at(vctrl, freq, level):
 def choose_band(curves, target, middle):
     """(band, level) of the band whose fitted level for target lies nearest middle, or None if none reaches it.
 
-    A band left out (None) may be skipped only where the bands either side of it show that it cannot be nearest,
-    because every band is slower than the one before it; otherwise this raises."""
+    Every band is slower than the one before it, so a band's level for a target lies above that of every faster
+    band. A band left out (None) may therefore be skipped unless it is the neighbour of the nearest band on the side
+    of middle; otherwise this raises."""
     reached = [None if curve is None else level_at(*curve, target) for curve in curves]
     best = None
     for band, level in enumerate(reached):
@@ -108,16 +110,18 @@ def choose_band(curves, target, middle):
 
 
 def needed_bands(curves, target, middle, best=None):
-    """Bands left out (None) that could still be nearest middle for target."""
+    """Bands left out (None) that could still be nearest middle for target: the neighbour of the nearest band run
+    on the side of middle, or every band left out when no band run reaches the target."""
     if best is None:
         reached = [None if curve is None else level_at(*curve, target) for curve in curves]
         found = [(abs(level - middle), band, level) for band, level in enumerate(reached) if level is not None]
         best = min(found)[1:] if found else None
     if best is None:
         return {band for band, curve in enumerate(curves) if curve is None}
-    band = best[0]
-    return {neighbour for neighbour in (band - 1, band + 1)
-            if 0 <= neighbour < len(curves) and curves[neighbour] is None}
+    band, level = best
+    # the neighbour away from middle reaches the target farther from it
+    neighbour = band + 1 if level <= middle else band - 1
+    return {neighbour} if 0 <= neighbour < len(curves) and curves[neighbour] is None else set()
 
 
 def carried_margin_mv(chooser, checker, targets, aim, window, middle):

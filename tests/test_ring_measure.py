@@ -121,6 +121,29 @@ def test_choose_band_needs_the_neighbours_of_the_nearest():
     assert ringmeasure.needed_bands(bands, 3.0, 0.39) == set()
 
 
+def test_choose_band_needs_only_the_neighbour_on_the_side_of_middle():
+    # 2.3 GHz lies at 0.37, 0.395 and 0.42 V on bands 2, 3 and 4: band 3 is nearest, above 0.39 V, so band 2 below
+    # it is needed and band 4, which can only reach the target higher still, is not
+    bands = ladder()
+    assert ringmeasure.choose_band(bands, 2.3, 0.39) == (3, pytest.approx(0.395))
+    for left, needed in ((4, set()), (2, {2})):
+        partial = list(bands)
+        partial[left] = None
+        assert ringmeasure.needed_bands(partial, 2.3, 0.39) == needed
+    partial = list(bands)
+    partial[4] = None
+    assert ringmeasure.choose_band(partial, 2.3, 0.39) == (3, pytest.approx(0.395))
+    partial = list(bands)
+    partial[2] = None
+    with pytest.raises(ValueError):
+        ringmeasure.choose_band(partial, 2.3, 0.39)
+    # below middle the other way round: 2.2 GHz lies at 0.385 V on band 3
+    for left, needed in ((2, set()), (4, {4})):
+        partial = list(bands)
+        partial[left] = None
+        assert ringmeasure.needed_bands(partial, 2.2, 0.39) == needed
+
+
 def test_margin_with_no_temperature_move():
     # every target sits at mid-window on its band: 40 mV inside the aim window, more inside codes 6 to 58
     bands = ladder()
@@ -196,11 +219,27 @@ def test_garbled_aim_rule_inputs_raise():
         ringmeasure.temperature_margin_mv(bands, garbled, TARGETS, AIM, CODES, 0.39)
 
 
-def test_steady_frequency_needs_two_halves():
+def test_steady_frequency_needs_two_cycles():
     time, signal = square(1 / 2.5e9, 0.5, cycles=20)
     with pytest.raises(ValueError):
-        ringmeasure.steady_frequency(time, signal, 0.35, 1e-9, 0.01, least=3)
-    assert ringmeasure.steady_frequency(time, signal, 0.35, 1e-9, 0.01, least=4)[0] == pytest.approx(2.5e9, rel=1e-3)
+        ringmeasure.steady_frequency(time, signal, 0.35, 1e-9, 0.01, least=2)
+    assert ringmeasure.steady_frequency(time, signal, 0.35, 1e-9, 0.01, least=3)[0] == pytest.approx(2.5e9, rel=1e-3)
+
+
+def test_steady_frequency_of_three_edges_catches_a_long_first_cycle():
+    # three edges, the first cycle 1% longer than the second: caught at 0.5%, passed at 2%, in either order
+    period = 1 / 2.5e9
+    for first, second in ((1.01 * period, period), (period, 1.01 * period)):
+        edges = [0.0, first, first + second]
+        time = np.linspace(-0.2 * period, 2.6 * period, 8001)
+        signal = np.zeros_like(time)
+        for edge in edges:
+            signal[(time >= edge) & (time < edge + period / 2)] = 0.7
+        with pytest.raises(ValueError):
+            ringmeasure.steady_frequency(time, signal, 0.35, -1e-10, 0.005, least=3)
+        frequency, start, stop = ringmeasure.steady_frequency(time, signal, 0.35, -1e-10, 0.02, least=3)
+        assert frequency == pytest.approx(2 / (first + second), rel=1e-3)
+        assert stop - start == pytest.approx(first + second, rel=1e-3)
 
 
 def test_steady_frequency_of_four_edges_catches_a_slow_first_cycle():
