@@ -17,6 +17,11 @@ TEMPERATURE_ENDS = (-40.0, 125.0)
 # the band curves are quadratics through the taps of these codes: the calibration's two and mid-window
 LEVEL_CODES = (13, 32, 51)
 PUMP_LEVELS = (0.32, 0.39, 0.46)
+# the first ring run is sized from the kit's typical tuning; band 2 at code 32 lies inside its spread at every corner
+# and temperature end, while band 4 at code 51 lies outside it at ff -40 C and ss 125 C
+FIRST_RUN = (2, 32)
+# the loop-gain reading's level may move this far from its value with the current held at mid-window
+READING_SPARE_V = 2e-3
 BOX = (0.8, 1.0, 1.2)
 GAIN_ERROR = (0.9, 1.0, 1.1)
 MOVE_CYCLES = 2500
@@ -38,6 +43,7 @@ class Blocks:
         self.point = point
         self.cpu = {}
         self.notes = []
+        self.runs = {"ring": set(), "pump": set()}
 
     def timed(self, name, function, *arguments):
         before = os.times()
@@ -61,6 +67,7 @@ class Blocks:
 
     def curve(self, band, levels):
         from benches import ring
+        self.runs["ring"].update((band, round(level, 6)) for level in levels)
         try:
             samples = self.timed("ring", ring.curves, self.point, [band], list(levels))[band]
         except ngspice.SimulationError as problem:
@@ -76,11 +83,12 @@ class Blocks:
             raise ngspice.SimulationError(f"band {band} does not rise with VCTRL: {hertz}")
         return [float(c) for c in np.polyfit(volts, hertz, len(levels) - 1)]
 
-    def pump(self, code):
-        """Rows of (vctrl, up A per code, down A per code) at the pump levels."""
+    def pump(self, code, levels=PUMP_LEVELS):
+        """Rows of (vctrl, up A per code, down A per code) at the levels."""
         from benches import cp
         rows = []
-        for level in PUMP_LEVELS:
+        for level in sorted(levels):
+            self.runs["pump"].add(level)
             if hasattr(cp, "pump_currents"):
                 found = self.timed("pump", cp.pump_currents, self.point, [code], level)
                 up, down = found[code]
@@ -177,19 +185,41 @@ def opposite(temp):
     return hot if temp == cold else cold
 
 
+def reading_sides(row, tap, rscales=BOX):
+    """The pump levels either side of mid-window that the loop-gain reading reaches at each R of the box, with the
+    current at mid-window; the reading interpolates between mid-window and these."""
+    if not row[1] > 0:
+        raise ValueError(f"the pump row {row} has no UP current")
+    held = tap(model.GAIN_C1_CODE)
+    reached = [held + model.GAIN_PUMP_CODE * row[1] * model.R1_NOMINAL * rscale for rscale in rscales]
+    sides = set()
+    if min(reached) - READING_SPARE_V < model.MIDDLE:
+        sides.add(PUMP_LEVELS[0])
+    if max(reached) + READING_SPARE_V > model.MIDDLE:
+        sides.add(PUMP_LEVELS[-1])
+    return sides
+
+
 def measure(point, all_bands=False, borrowed=None):
     """Parameters of the point from its own block runs, with the band curves that the calibration visits. The
     other end's parameters serve only its calibration and the temperature move, where no release happens, so
-    they borrow the release delay and reset pulse of borrowed instead of running the divider and the PFD."""
+    they borrow the release delay and reset pulse of borrowed instead of running the divider and the PFD, and its
+    pump is measured only where the loop-gain reading lies, mid-window and the window end on that side."""
     blocks = Blocks(point)
     zero, lsb = blocks.taps()
     levels = [zero + code * lsb for code in LEVEL_CODES]
-    rows = blocks.pump(model.GAIN_PUMP_CODE)
-    middle = rows[1]
+    if borrowed is None:
+        rows = blocks.pump(model.GAIN_PUMP_CODE)
+    else:
+        middle = blocks.pump(model.GAIN_PUMP_CODE, [model.MIDDLE])[0]
+        sides = reading_sides(middle, lambda code: zero + code * lsb)
+        rows = sorted(blocks.pump(model.GAIN_PUMP_CODE, sides) + [middle])
+    middle = next(row for row in rows if row[0] == model.MIDDLE)
     unit = (middle[1] + middle[2]) / 2
-    first = 4
+    band, code = FIRST_RUN
     bands = [None] * model.BANDS
-    bands[first] = blocks.curve(first, levels)
+    blocks.curve(band, [zero + code * lsb])
+    bands[band] = blocks.curve(band, levels)
     # the regulator's light load, the slowest band in use near 1.5 GHz, has its lowest poles
     poles = blocks.regulator(LIGHT_LOAD_A, model.MIDDLE)
     parameters = model.Parameters(
@@ -333,8 +363,15 @@ def between(first, second, share):
     data["bands"] = [None if a is None or b is None else
                      list((1 - share) * np.array(a) + share * np.array(b)) for a, b in zip(data["bands"],
                                                                                            other["bands"])]
-    data["pump_curve"] = [[a[0], (1 - share) * a[1] + share * b[1], (1 - share) * a[2] + share * b[2]]
-                          for a, b in zip(data["pump_curve"], other["pump_curve"])]
+    # the other end's pump holds fewer levels, so both curves are taken at every level of either
+    if data["pump_curve"] and other["pump_curve"]:
+        tables = np.array(data["pump_curve"]), np.array(other["pump_curve"])
+        levels = sorted(set(tables[0][:, 0]) | set(tables[1][:, 0]))
+        mixed = [(1 - share) * np.interp(levels, tables[0][:, 0], tables[0][:, column])
+                 + share * np.interp(levels, tables[1][:, 0], tables[1][:, column]) for column in (1, 2)]
+        data["pump_curve"] = [[float(level), float(up), float(down)] for level, up, down in zip(levels, *mixed)]
+    else:
+        data["pump_curve"] = []
     poles = sorted(data["hreg_poles_hz"]), sorted(other["hreg_poles_hz"])
     if len(poles[0]) == len(poles[1]):
         data["hreg_poles_hz"] = [(1 - share) * a + share * b for a, b in zip(*poles)]
@@ -585,6 +622,11 @@ def main(argv=None):
             seconds, drift = with_bands(lambda: temperature_move(here, other, source, target))
             print(f"# temperature move from {other.temp:g} C while locked at N = {source}: drift {drift} codes")
             moved = ((source, target, 0.0), seconds)
+    if not args.saved:
+        # again, now with every band that the model asked for on the way
+        here.to_json(folder / "parameters.json")
+        if other is not None:
+            other.to_json(folder / "parameters_other.json")
     noise, sources = None, None
     at_jitter_point = (here.corner, here.temp) == JITTER_POINT and not args.saved
     if args.saved and not (args.jitter or args.sweep):
@@ -617,6 +659,8 @@ def print_cpu(here, other, started):
         if parameters is not None and hasattr(parameters, "blocks"):
             for name, seconds in parameters.blocks.cpu.items():
                 print(f"# cpu {parameters.temp:g} C {name}: {seconds:.1f} s")
+            runs = parameters.blocks.runs
+            print(f"# runs {parameters.temp:g} C: ring {len(runs['ring'])} band levels, pump {len(runs['pump'])} levels")
     children = now.children_user - started.children_user + now.children_system - started.children_system
     own = now.user - started.user + now.system - started.system
     print(f"cpu_simulation_s = {children:.1f}")

@@ -13,9 +13,9 @@ Cw_mid mid vss {cwire}
 
 Vsupply vdd 0 {vdd}
 
-* ref and fb rise together at 1 ns and 3 ns through two-inverter drivers; rst falls at 0.3 ns
-Vref ref_source 0 pwl(0 0 0.99n 0 1.01n {vdd} 1.59n {vdd} 1.61n 0 2.99n 0 3.01n {vdd} 3.59n {vdd} 3.61n 0)
-Vfb fb_source 0 pwl(0 0 0.99n 0 1.01n {vdd} 1.59n {vdd} 1.61n 0 2.99n 0 3.01n {vdd} 3.59n {vdd} 3.61n 0)
+* ref and fb rise together at 1 ns through two-inverter drivers; rst falls at 0.3 ns
+Vref ref_source 0 pwl(0 0 0.99n 0 1.01n {vdd} 1.59n {vdd} 1.61n 0)
+Vfb fb_source 0 pwl(0 0 0.99n 0 1.01n {vdd} 1.59n {vdd} 1.61n 0)
 Vrst rst_source 0 pwl(0 {vdd} 0.29n {vdd} 0.31n 0)
 Xref_driver ref_source ref vdd 0 driver
 Xfb_driver fb_source fb vdd 0 driver
@@ -34,9 +34,9 @@ Nload_dnb_2 0 dnb 0 0 nmos_lvt nfin=2
 
 .control
 save v(up) v(dn)
-tran 1p 4.2n 0 1p
-meas tran up_width trig v(up) val=$&half rise=2 targ v(up) val=$&half fall=2
-meas tran dn_width trig v(dn) val=$&half rise=2 targ v(dn) val=$&half fall=2
+tran 1p 2.2n 0 1p
+meas tran up_width trig v(up) val=$&half rise=1 targ v(up) val=$&half fall=1
+meas tran dn_width trig v(dn) val=$&half rise=1 targ v(dn) val=$&half fall=1
 echo "up_width = $&up_width"
 echo "dn_width = $&dn_width"
 echo coctile_run_complete
