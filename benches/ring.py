@@ -28,18 +28,17 @@ STEPS_PER_CYCLE = 50
 LONGEST_STEP = 5e-12
 # at ff -40 C some runs stop at 5 ps just after the divider's supply comes up; such a run is repeated once at 4 ps
 RETRY_STEP = 4e-12
-MEASURED_CYCLES = 2
-# the two measured cycles must agree this closely, or the rail has not settled
+# four crossings of the ring's differential output, up, down, up and down, give two periods in a cycle and a half
+CROSSINGS = 4
+# the two periods must agree this closely, or the rail has not settled
 SETTLED = 0.005
 # a run is sized from a guessed frequency and accepted if the measured one lies within this factor of it: two bands
 # run at the level, one band run at the level, or neither
 SPREAD = 1.07
 NEIGHBOUR_SPREAD = 1.15
 FIRST_SPREAD = 1.35
-# the kicked start puts the ring's first crossing 20 to 30 ps into the run and its k-th about k cycles later;
-# clkout follows the ring's crossing by 5 to 40 ps, and its last measured cycle must end inside the run
-FIRST_EDGE = 50e-12
-CLOCK_LAG = 60e-12
+# the kicked start puts the ring's first rising crossing 20 to 30 ps into the run and its k-th about k cycles later
+FIRST_EDGE = 40e-12
 KIT = ["BUFx12f_ASAP7_75t_R"]
 BLOCKS = ["lf", "reg", "ring", "buf", "div"]
 RUNS = ngspice.runs("ring")
@@ -96,16 +95,16 @@ def compose(corner, parameters, start=()):
 
 def deck(corner, band, level, guess, spread, start_guess=(), prepare=False, longest=LONGEST_STEP):
     """The run of one band at one level, sized so that a clock up to guess * spread gets STEPS_PER_CYCLE steps
-    a cycle and one down to guess / spread shows MEASURED_CYCLES + 1 rising edges of the ring after start.
+    a cycle and one down to guess / spread shows CROSSINGS crossings of the ring's output after start.
 
-    The measured edges are the ring's first ones that a fast clock puts a quarter of its cycle after the
-    divider's supply has come up, and start lies half a cycle before the first of them, past the kicked first
-    cycle."""
+    The measured crossings start at the ring's first rising one that a fast clock puts after the divider's
+    supply has come up, and start lies a quarter of a cycle before it, past the kicked first cycle. clkout's rise
+    in the measured whole cycle follows its last ring crossing by 5 to 40 ps, well inside the half cycle left."""
     step = min(1 / (STEPS_PER_CYCLE * guess * spread), longest)
     fast, slow = 1 / (guess * spread), spread / guess
-    first = max(1, math.ceil(POWERUP / fast + 0.25))
-    start = (first - 0.5) / guess
-    stop = (first + MEASURED_CYCLES) * slow + FIRST_EDGE + CLOCK_LAG
+    first = max(1, math.ceil(POWERUP / fast))
+    start = (first - 0.25) / guess
+    stop = (first + (CROSSINGS - 1) / 2) * slow + FIRST_EDGE
     bits = {f"bit{bit}": (band >> bit) & 1 for bit in range(3)}
     parameters = {"level": level, **bits, "tstep": step, "tstop": stop, "tstart": start, "powerup": POWERUP,
                   "prepare": int(prepare)}
@@ -134,7 +133,7 @@ def starting_guess(corner, band, level):
 
 
 def read(corner, folder, start):
-    """Frequency from the ring's differential crossings, and clkout must rise once in each measured cycle.
+    """Frequency from the ring's differential crossings, and clkout must rise once in each whole measured cycle.
 
     A ring edge spans a quarter of its cycle and many steps, so its crossing is read to a fraction of a picosecond;
     clkout's edges last about 4 ps and cross in one or two steps, and the buffer's self-bias is still settling."""
@@ -143,14 +142,15 @@ def read(corner, folder, start):
     threshold = corner.vdd / 2
     difference = columns["outp"] - columns["outn"]
     try:
-        frequency, first, last = ringmeasure.steady_frequency(time, difference, 0.0, start, SETTLED,
-                                                                   MEASURED_CYCLES + 1)
+        frequency, first, last = ringmeasure.symmetric_frequency(time, difference, 0.0, start, SETTLED, CROSSINGS)
     except ValueError as problem:
-        try:
-            rough = measure.frequency(time, difference, 0.0)
-        except ValueError:
+        # a rough frequency from every crossing after the kick, to size the repeat
+        edges = np.sort(np.concatenate([measure.crossings(time, difference, 0.0, rising=rising)
+                                        for rising in (True, False)]))
+        edges = edges[edges > FIRST_EDGE]
+        if len(edges) < 3:
             raise ngspice.SimulationError(f"outp - outn in {folder}: {problem}") from None
-        return {"f_hz": rough, "settled": False, "problem": str(problem)}
+        return {"f_hz": 1 / (2 * float(np.mean(np.diff(edges)))), "settled": False, "problem": str(problem)}
     clock = measure.crossings(time, columns["clkout"], threshold, rising=True)
     cycles = round((last - first) * frequency)
     passed = int(np.count_nonzero((clock > first) & (clock <= last)))
@@ -163,7 +163,7 @@ def read(corner, folder, start):
         "f_hz": frequency,
         "settled": True,
         "steps_per_cycle": 1 / (longest * frequency),
-        "duty_pct": ringmeasure.duty_cycle(time, columns["clkout"], threshold, start=first) * 100,
+        "duty_pct": ringmeasure.duty_cycle(time, columns["clkout"], threshold, first, least=2) * 100,
         "vreg": vreg,
         "ring_mw": vreg * measure.power(time, np.abs(columns["pass"]), 1.0, first, last) * 1e3,
         "buffer_mw": measure.power(time, -columns["buffer"], corner.vdd, first, last) * 1e3,
@@ -374,10 +374,9 @@ def pump_gain(corner, other_temp, level, carried, gain, carried_gain):
         print("# benches.cp has no pump_currents yet, so Icp Kvco is not printed", file=sys.stderr)
         return {}
     ends = {"own": (corner, level, gain), "other": (corner.at(temp=other_temp), carried, carried_gain)}
-    currents = {}
-    for end, (point, at, _) in ends.items():
-        found = cp.pump_currents(point, list(PUMP_PROBE), at)
-        currents[end] = {code: (up + down) / 2 for code, (up, down) in found.items()}
+    # the unit current is read at this end alone, where the code is chosen
+    found = cp.pump_currents(corner, list(PUMP_PROBE), level)
+    currents = {"own": {code: (up + down) / 2 for code, (up, down) in found.items()}, "other": {}}
     unit = currents["own"][PUMP_PROBE[-1]] / PUMP_PROBE[-1]
     code = loopmodel.pump_code(gain * 1e9, unit * loopmodel.R1_NOMINAL * corner.rscale, PUMP_RATIO)
     for end, (point, at, _) in ends.items():

@@ -19,13 +19,15 @@ def _curve(vctrl, freq):
     return vctrl, freq
 
 
-def duty_cycle(time, signal, level, start=0.0):
-    """Mean share of each whole cycle after start that signal spends above level."""
+def duty_cycle(time, signal, level, start=0.0, least=3):
+    """Mean share of each whole cycle after start that signal spends above level, over least - 1 cycles or more."""
+    if least < 2:
+        raise ValueError(f"{least} rising crossings hold no whole cycle")
     rises = measure.crossings(time, signal, level, rising=True)
     falls = measure.crossings(time, signal, level, rising=False)
     rises = rises[rises >= start]
-    if len(rises) < 3:
-        raise ValueError(f"{len(rises)} rising crossings after {start} s; at least 3 are needed")
+    if len(rises) < least:
+        raise ValueError(f"{len(rises)} rising crossings after {start} s; at least {least} are needed")
     shares = []
     for first, second in zip(rises, rises[1:]):
         inside = falls[(falls > first) & (falls < second)]
@@ -35,21 +37,29 @@ def duty_cycle(time, signal, level, start=0.0):
     return float(np.mean(shares))
 
 
-def steady_frequency(time, signal, level, start, tolerance, least=7):
-    """Frequency from the rising crossings after start; raises if the first and last halves of its cycles differ
-    by more than tolerance."""
-    if least < 3:
-        raise ValueError(f"{least} rising crossings cannot show two cycles")
-    edges = measure.crossings(time, signal, level, rising=True)
-    edges = edges[edges >= start]
+def symmetric_frequency(time, signal, level, start, tolerance, least=4):
+    """Frequency from the crossings of level in both directions after start, each period from one crossing to
+    the next in the same direction; raises if the first and last periods differ by more than tolerance.
+
+    Returns the frequency and the first and last crossing of the whole cycles among them, in the direction of
+    the first."""
+    if least < 4:
+        raise ValueError(f"{least} crossings cannot show two periods")
+    rises = measure.crossings(time, signal, level, rising=True)
+    falls = measure.crossings(time, signal, level, rising=False)
+    rises, falls = rises[rises >= start], falls[falls >= start]
+    edges = np.concatenate([rises, falls])
+    order = np.argsort(edges)
+    edges, upward = edges[order], np.concatenate([np.ones(len(rises), bool), np.zeros(len(falls), bool)])[order]
     if len(edges) < least:
-        raise ValueError(f"{len(edges)} rising crossings after {start} s; at least {least} are needed")
-    half = (len(edges) - 1) // 2
-    early = half / (edges[half] - edges[0])
-    late = half / (edges[-1] - edges[-1 - half])
-    if abs(late - early) > tolerance * late:
-        raise ValueError(f"frequency moves from {early:.6g} to {late:.6g} Hz after {start} s")
-    return (len(edges) - 1) / (edges[-1] - edges[0]), edges[0], edges[-1]
+        raise ValueError(f"{len(edges)} crossings after {start} s; at least {least} are needed")
+    if np.any(upward[1:] == upward[:-1]):
+        raise ValueError(f"crossings after {start} s do not alternate in direction")
+    periods = edges[2:] - edges[:-2]
+    if abs(periods[-1] - periods[0]) > tolerance * periods[-1]:
+        raise ValueError(f"period moves from {periods[0]:.6g} to {periods[-1]:.6g} s after {start} s")
+    whole = 2 * ((len(edges) - 1) // 2)
+    return float(1 / np.mean(periods)), edges[0], edges[whole]
 
 
 def fit(vctrl, freq):

@@ -33,26 +33,77 @@ def test_duty_cycle_without_edges_raises():
         ringmeasure.duty_cycle(time, np.zeros_like(time), 0.35)
 
 
-def test_steady_frequency_of_a_clean_clock():
-    time, signal = square(1 / 2.5e9, 0.5, cycles=20)
-    frequency, first, last = ringmeasure.steady_frequency(time, signal, 0.35, 1e-9, 0.01)
+def clock(edges, period, stop):
+    """0.7 V for the first half of each period that starts at edges, 0 V between, sampled finely to stop."""
+    time = np.linspace(-0.2 * period, stop, 20001)
+    signal = np.zeros_like(time)
+    for edge in edges:
+        signal[(time >= edge) & (time < edge + period / 2)] = 0.7
+    return time, signal
+
+
+def test_symmetric_frequency_of_a_clean_clock_and_its_inverse():
+    period = 1 / 2.5e9
+    time, signal = square(period, 0.5, cycles=3)
+    for shown in (signal, 0.7 - signal):
+        frequency, first, last = ringmeasure.symmetric_frequency(time, shown, 0.35, 0.1 * period, 0.005)
+        assert frequency == pytest.approx(2.5e9, rel=1e-3)
+        assert last - first == pytest.approx(2 * period, rel=1e-3)
+
+
+def test_symmetric_frequency_of_a_cycle_and_a_half():
+    period = 1 / 2.5e9
+    time, signal = square(period, 0.5, cycles=2)
+    frequency, first, last = ringmeasure.symmetric_frequency(time, signal, 0.35, 0.1 * period, 0.005)
     assert frequency == pytest.approx(2.5e9, rel=1e-3)
-    assert first >= 1e-9 and last > first
+    assert last - first == pytest.approx(period, rel=1e-3)
 
 
-def test_steady_frequency_of_a_drifting_clock_raises():
+def test_symmetric_frequency_catches_a_long_first_period_in_either_order():
+    # rises at 0, first and first + second, falls half a period after each: the periods from rise to rise and
+    # from fall to fall differ by 1%, caught at 0.5% and passed at 2% with their mean
+    period = 1 / 2.5e9
+    for first, second in ((1.01 * period, period), (period, 1.01 * period)):
+        time, signal = clock([0.0, first, first + second], period, first + second + 0.25 * period)
+        with pytest.raises(ValueError):
+            ringmeasure.symmetric_frequency(time, signal, 0.35, 0.25 * period, 0.005)
+        frequency, _, _ = ringmeasure.symmetric_frequency(time, signal, 0.35, 0.25 * period, 0.02)
+        assert frequency == pytest.approx(2 / (first + second), rel=1e-3)
+
+
+def test_symmetric_frequency_of_a_drifting_clock_raises():
     time = np.linspace(0, 10e-9, 20001)
-    # 2 GHz sweeping to 2.4 GHz: the two halves differ by far more than 1%
+    # 2 GHz sweeping to 2.4 GHz: the first and last periods differ by far more than 0.5%
     phase = 2e9 * time + 0.5 * 0.4e9 / 10e-9 * time ** 2
     signal = np.where(phase % 1.0 < 0.5, 0.7, 0.0)
     with pytest.raises(ValueError):
-        ringmeasure.steady_frequency(time, signal, 0.35, 0.0, 0.01)
+        ringmeasure.symmetric_frequency(time, signal, 0.35, 0.0, 0.005)
 
 
-def test_steady_frequency_with_too_few_edges_raises():
-    time, signal = square(1e-9, 0.5, cycles=4)
+def test_symmetric_frequency_with_too_few_or_garbled_crossings_raises():
+    period = 1 / 2.5e9
+    time, signal = square(period, 0.5, cycles=2)
     with pytest.raises(ValueError):
-        ringmeasure.steady_frequency(time, signal, 0.35, 0.0, 0.01)
+        ringmeasure.symmetric_frequency(time, signal, 0.35, 0.1 * period, 0.005, least=3)
+    with pytest.raises(ValueError):
+        ringmeasure.symmetric_frequency(time, signal, 0.35, 1.2 * period, 0.005)
+    # a touch of the level from below counts as a fall with no rise before it
+    touched = signal.copy()
+    touched[np.argmin(np.abs(time - 0.75 * period))] = 0.35
+    assert len(measure.crossings(time, touched, 0.35, rising=False)) == 3
+    with pytest.raises(ValueError):
+        ringmeasure.symmetric_frequency(time, touched, 0.35, 0.1 * period, 0.005)
+    with pytest.raises(ValueError):
+        ringmeasure.symmetric_frequency(time, np.full_like(time, np.nan), 0.35, 0.0, 0.005)
+
+
+def test_duty_cycle_over_one_cycle():
+    time, signal = square(0.5e-9, 0.3, cycles=2)
+    assert ringmeasure.duty_cycle(time, signal, 0.35, 0.1e-9, least=2) == pytest.approx(0.3, abs=0.005)
+    with pytest.raises(ValueError):
+        ringmeasure.duty_cycle(time, signal, 0.35, 0.1e-9, least=1)
+    with pytest.raises(ValueError):
+        ringmeasure.duty_cycle(time, signal, 0.35, 0.1e-9)
 
 
 # quadratic fit, level and gain
@@ -217,39 +268,3 @@ def test_garbled_aim_rule_inputs_raise():
     garbled[4] = (LEVELS, np.array([2.0, float("nan"), 2.4]))
     with pytest.raises(ValueError):
         ringmeasure.temperature_margin_mv(bands, garbled, TARGETS, AIM, CODES, 0.39)
-
-
-def test_steady_frequency_needs_two_cycles():
-    time, signal = square(1 / 2.5e9, 0.5, cycles=20)
-    with pytest.raises(ValueError):
-        ringmeasure.steady_frequency(time, signal, 0.35, 1e-9, 0.01, least=2)
-    assert ringmeasure.steady_frequency(time, signal, 0.35, 1e-9, 0.01, least=3)[0] == pytest.approx(2.5e9, rel=1e-3)
-
-
-def test_steady_frequency_of_three_edges_catches_a_long_first_cycle():
-    # three edges, the first cycle 1% longer than the second: caught at 0.5%, passed at 2%, in either order
-    period = 1 / 2.5e9
-    for first, second in ((1.01 * period, period), (period, 1.01 * period)):
-        edges = [0.0, first, first + second]
-        time = np.linspace(-0.2 * period, 2.6 * period, 8001)
-        signal = np.zeros_like(time)
-        for edge in edges:
-            signal[(time >= edge) & (time < edge + period / 2)] = 0.7
-        with pytest.raises(ValueError):
-            ringmeasure.steady_frequency(time, signal, 0.35, -1e-10, 0.005, least=3)
-        frequency, start, stop = ringmeasure.steady_frequency(time, signal, 0.35, -1e-10, 0.02, least=3)
-        assert frequency == pytest.approx(2 / (first + second), rel=1e-3)
-        assert stop - start == pytest.approx(first + second, rel=1e-3)
-
-
-def test_steady_frequency_of_four_edges_catches_a_slow_first_cycle():
-    # first cycle 6% long, as the ring's first cycle after its kick, then steady at 2.5 GHz
-    period = 1 / 2.5e9
-    edges = [0.0, 1.06 * period, 2.06 * period, 3.06 * period]
-    time = np.linspace(-0.2 * period, 3.5 * period, 4001)
-    signal = np.zeros_like(time)
-    for edge in edges:
-        signal[(time >= edge) & (time < edge + period / 2)] = 0.7
-    assert len(measure.crossings(time, signal, 0.35)) == 4
-    with pytest.raises(ValueError):
-        ringmeasure.steady_frequency(time, signal, 0.35, -1e-10, 0.01, least=4)
