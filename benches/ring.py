@@ -39,6 +39,9 @@ NEIGHBOUR_SPREAD = 1.15
 FIRST_SPREAD = 1.35
 # the kicked start puts the ring's first rising crossing 20 to 30 ps into the run and its k-th about k cycles later
 FIRST_EDGE = 40e-12
+# the rail settles from the kick for about 0.4 ns: at tt -40 C, band 0, 0.39 V, the period starting 0.27 ns in is
+# 0.25% long and those starting after 0.5 ns agree within 0.05%
+SETTLE_TIME = 0.4e-9
 KIT = ["BUFx12f_ASAP7_75t_R"]
 BLOCKS = ["lf", "reg", "ring", "buf", "div"]
 RUNS = ngspice.runs("ring")
@@ -97,12 +100,13 @@ def deck(corner, band, level, guess, spread, start_guess=(), prepare=False, long
     """The run of one band at one level, sized so that a clock up to guess * spread gets STEPS_PER_CYCLE steps
     a cycle and one down to guess / spread shows CROSSINGS crossings of the ring's output after start.
 
-    The measured crossings start at the ring's first rising one that a fast clock puts after the divider's
-    supply has come up, and start lies a quarter of a cycle before it, past the kicked first cycle. clkout's rise
-    in the measured whole cycle follows its last ring crossing by 5 to 40 ps, well inside the half cycle left."""
+    The measured crossings start at the ring's first rising one that a fast clock puts SETTLE_TIME into the
+    run, after the divider's supply has come up, and start lies a quarter of a cycle before it, past the kicked
+    first cycle. clkout's rise in the measured whole cycle follows its last ring crossing by 5 to 40 ps, well
+    inside the half cycle left."""
     step = min(1 / (STEPS_PER_CYCLE * guess * spread), longest)
     fast, slow = 1 / (guess * spread), spread / guess
-    first = max(1, math.ceil(POWERUP / fast))
+    first = max(1, math.ceil(SETTLE_TIME / fast))
     start = (first - 0.25) / guess
     stop = (first + (CROSSINGS - 1) / 2) * slow + FIRST_EDGE
     bits = {f"bit{bit}": (band >> bit) & 1 for bit in range(3)}

@@ -87,10 +87,13 @@ def test_symmetric_frequency_with_too_few_or_garbled_crossings_raises():
         ringmeasure.symmetric_frequency(time, signal, 0.35, 0.1 * period, 0.005, least=3)
     with pytest.raises(ValueError):
         ringmeasure.symmetric_frequency(time, signal, 0.35, 1.2 * period, 0.005)
-    # a touch of the level from below counts as a fall with no rise before it
+    # a touch of the level from below, mid-run, counts as a fall with no rise before it, while the first and
+    # last periods stay whole
+    time, signal = square(period, 0.5, cycles=4)
     touched = signal.copy()
-    touched[np.argmin(np.abs(time - 0.75 * period))] = 0.35
-    assert len(measure.crossings(time, touched, 0.35, rising=False)) == 3
+    touched[np.argmin(np.abs(time - 1.75 * period))] = 0.35
+    assert len(measure.crossings(time, touched, 0.35, rising=False)) == len(measure.crossings(time, signal, 0.35,
+                                                                                               rising=False)) + 1
     with pytest.raises(ValueError):
         ringmeasure.symmetric_frequency(time, touched, 0.35, 0.1 * period, 0.005)
     with pytest.raises(ValueError):

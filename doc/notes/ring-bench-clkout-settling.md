@@ -11,4 +11,4 @@ The ring bench read each run's frequency from three cycles of `clkout`, starting
 
 The buffer's input inverters are biased through 200 kΩ on their 10 fF coupling capacitors, so the trip point, and with it the buffer's delay, moves for several nanoseconds after the start; while the delay shrinks, `clkout`'s cycles are shorter than the ring's, by up to 1% in band 7 at 0.32 V. `clkout`'s edges also last about 4 ps and are crossed in one or two 5 ps steps, so each edge's interpolated time carries about a picosecond of error, 0.2% of a 470 ps cycle. The old reading was therefore 0.1 to 0.25% above the ring's frequency, which is the frequency that `clkout` settles to.
 
-The bench now reads the frequency from the crossings of the ring's own differential output, `outp - outn`, whose edges span a quarter of a cycle and many steps. From its second cycle the ring holds its period within 0.05% (0.12% in band 0 at 0.46 V, whose second cycle ends just after the divider's supply has come up). `clkout` is still checked to rise once in every measured ring cycle, and the duty cycle is still read at `clkout`.
+The bench now reads the frequency from the crossings of the ring's own differential output, `outp - outn`, whose edges span a quarter of a cycle and many steps. In the slow bands the ring holds its period within 0.05% from its second cycle, and in the fast ones once the rail has settled from the kick, about 0.4 ns into the run (see the note on the bench's time step and run length). `clkout` is still checked to rise once in every measured ring cycle, and the duty cycle is still read at `clkout`.
