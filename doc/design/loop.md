@@ -117,27 +117,27 @@ The first UP pulse is 292.5 ps and the first DN pulse 55.5 ps, so the first PFD 
 
 ## Results at tt
 
-The whole loop on transistors locks at tt. The run was the bench's loop deck for 500 ns instead of 800 ns, with the codes given (`python3 -m benches.loop --corner tt --codes 1 36 8 --stop 500`), from the schematic at tt, 0.70 V, 25 °C. These are the codes that the bench's own block runs choose at tt. The bench stopped after the lock figures, in the power window, whose end lay one rounding error past the last sample; that was corrected, and the power and plot below were taken from the same run's saved vectors by the corrected code.
+The whole loop on transistors locks at tt. The run was `make model-transistors` (`python3 -m benches.loop --corner tt --stop 500 --plot doc/plots/lock_tt_500ns.png`): the bench's own block runs, then the loop deck for 500 ns instead of 800 ns, from the schematic at tt, 0.70 V, 25 °C. The block runs chose band 1, DAC code 35 (0.3988 V) and pump code 9 (Icp 17.9 µA), the codes of the sign-off's tt point.
 
 | figure | value | specification |
 |---|---|---|
-| first phase error after the release (the 500 ps step less the release offset) | −257.9 ps | |
-| lock time from the release edge | 128.5 ns | ≤ 600 ns |
-| static phase error, signed mean of the last 40 reference cycles | −6.98 ps (feedback early) | magnitude ≤ 20 ps |
-| supply power from `vdd` with the 10 µA bias, last 100 ns | 0.679 mW | ≤ 14 mW |
-| output frequency over the last 100 ns (12 × feedback) | 2.99992 GHz | |
-| CPU time of the 500 ns run | 4189 s (2.79 s per output cycle) | |
+| first phase error after the release (the 500 ps step less the release offset) | −323.4 ps | |
+| lock time from the release edge | 212.5 ns | ≤ 600 ns |
+| static phase error, signed mean of the last 40 reference cycles | +0.64 ps (feedback late) | magnitude ≤ 20 ps |
+| supply power from `vdd` with the 10 µA bias, last 100 ns | 0.701 mW | ≤ 14 mW |
+| output frequency over the last 100 ns (12 × feedback) | 3.00011 GHz | |
+| largest gap between the model and this run, of the first error | 7.19% (cycle 13) | ≤ 20% |
+| CPU time of the 500 ns run | 3941 s (2.63 s per output cycle) | |
 
 ![lock transient](../plots/lock_tt_500ns.png)
 
-The plot (`doc/plots/lock_tt_500ns.png`, from the run above, schematic, tt, 25 °C) shows the phase error at every reference edge and VCTRL. VCTRL dips to 0.35 V while the supplies ramp and the preset buffer brings it back to 0.400 V within 20 ns, long before the release at 65 ns. After the release the error decays without overshoot, from −258 ps to −25 ps in about 35 reference cycles and then slowly towards −7 ps. The behavioural loop with the architecture's values overshoots by 15% instead, so the transistor loop is more damped than the model values predict. The gap has not been traced (candidates are the pump's follower, the regulator's response and the gain of band 1 away from its two measured points). The power lies far under the architecture's 2.7 mW budget, and the DAC is off in this state.
+The plot (`doc/plots/lock_tt_500ns.png`, from the run above, schematic, tt, 25 °C) shows the phase error at every reference edge and VCTRL. VCTRL dips to 0.35 V while the supplies ramp and the preset buffer brings it back to 0.399 V within 20 ns, long before the release at 65 ns. After the release the error overshoots to +130 ps, 40% of the first error, and decays to within a few picoseconds of its final mean by about 350 ns. The model (`coctile.loopmodel.Loop`, with this run's block parameters) follows the same trajectory within 7.2% of the first error, largest at cycle 13 near the overshoot's peak. The first design's run, with the earlier pump bias, pump code 8 and the divider's release not yet retimed, settled without overshoot where the behavioural loop of the architecture's values overshot by 15%; with the present blocks and the model fed by their own block runs, the transistors and the model overshoot alike. The settling run of the sign-off at tt, with the ring, buffer and divider behavioural and its filter started at the tap by initial condition, gave 184.5 ns and −4.6 ps (`doc/design/settling.md`): its first error is smaller (−262 ps against −323 ps), because its behavioural divider places the first feedback edge at the mean phase of the release rather than at the ring's own, and its static error lies 5 ps from this run's. The power lies far under the architecture's 2.7 mW budget, and the DAC is off in this state.
 
 ## Not run
 
 The following were not run, and no figure above stands for them.
 
-- The single 800 ns run (`make loop-transistors`, `python3 -m benches.loop --corner tt --plot doc/plots/lock_tt_transistors.png`) was not run to its end, because it projects to about 112 CPU minutes at tt. The lock figures above come from the 500 ns design run with fixed codes. The sign-off runs the specification's two-run form in its place (`doc/design/settling.md`), and `make` runs that form at tt.
-- `make model-transistors`, the 500 ns run at tt with the bench's own block runs and its comparison with the model, was not run (about 70 CPU minutes). The model's comparison with the two-run form is in the design record of that form.
+- The single 800 ns run (`make loop-transistors`, `python3 -m benches.loop --corner tt --plot doc/plots/lock_tt_transistors.png`) was not run to its end, because it projects to about 112 CPU minutes at tt. The lock figures above come from the 500 ns run. The sign-off runs the specification's two-run form in its place (`doc/design/settling.md`), and `make` runs that form at tt.
 - No whole-loop transistor run at ss or ff beyond the ten-cycle runs of the two-run form.
 - The behavioural swaps after the PFD (pump and filter, oscillator, divider) were not run.
 - No mismatch or doubled-wire-load run of the loop.

@@ -96,6 +96,5 @@ The bench takes 22 to 27 CPU minutes a corner against the architecture's 15 (it 
 - The ten cycles at ff did not reach their end, so ff has no count, sign, power or model figure.
 - The settling run at tt was not repeated with the final stop rule; its figures come from the run that ended 30 cycles after the model's lock time.
 - No run of the static phase error to full convergence; the error still drifts at the end of every settling run (see Results).
-- The single whole-loop transistor run and its comparison with the model (`make model-transistors`, 500 ns at tt) was not run, because it costs about 70 CPU minutes at the 4 ps step.
 - The behavioural divider's first-edge rule was not updated, because the divider's retimed release has not landed.
 - The 25 ps drive delay of the behavioural `fb` is an estimate and was not measured.
