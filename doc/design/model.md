@@ -153,7 +153,7 @@ Jitter by source at ss 125 °C, N = 12, 3.0 GHz, 10 kHz to 100 MHz, an estimate 
 |---|---|---|---|---|---|---|---|
 | 2.08 ps | 1.97 ps | 1.40 ps | 0.94 ps | 0.17 ps | 0.07 ps | 0.07 ps | 3.33 ps |
 
-Each end runs the ring at the taps of codes 13, 32 and 51 for every band that its calibration touches and every band that the other end chose (15 runs at ss, 18 to 21 at tt and ff), starting at band 2 at code 32, and the pump at code 12 at 0.32, 0.39 and 0.46 V. The other end runs the pump at 0.39 V and at the window end on each side that its loop-gain reading reaches over the passive box (one end for the other end of tt −40 and 125 °C, ss 125 °C and ff −40 °C, both for that of ss −40 °C and ff 125 °C), and borrows the divider's release and the PFD's reset pulse. By hand (`python3 -m benches.model --corner C --temp T`, one thread, schematic block runs and the model) the ss 125 °C point took 731.6 CPU seconds of block runs (noise runs 326.0 s, ring curves 155.6 s at 125 °C and 141.5 s at −40 °C, pump 25.7 and 52.3 s, divider 26.9 s, PFD 2.2 s) and 20.3 s of the model, 12.5 CPU minutes against 15, and with the ring bench's two-cycle runs (its commit 0ca8c56) 10.6 minutes. With those runs the points at a temperature end took 4.9 to 6.3 CPU minutes (tt −40 °C 4.9, tt 125 °C 5.7, ss −40 °C 5.7, ff −40 °C 6.3, ff 125 °C 4.9), against 5, and tt 25 °C 3.6 with the same ring runs before that commit. The runs, the cuts weighed and what each saved are in the note on the bench's CPU time. The sweep adds about 123 s of the model at ss 125 °C; the model alone from the same parameters files costs 16 s.
+Each end runs the ring at the taps of codes 13, 32 and 51 for every band that its calibration touches and every band that the other end chose (15 runs at ss, 18 to 21 at tt and ff), starting at band 2 at code 32, and the pump at code 12 at 0.32, 0.39 and 0.46 V. The other end runs the pump at 0.39 V and at the window end on each side that its loop-gain reading reaches over the passive box (one end for the other end of tt −40 and 125 °C, ss 125 °C and ff −40 °C, both for that of ss −40 °C and ff 125 °C), and borrows the divider's release and the PFD's reset pulse. By hand (`python3 -m benches.model --corner C --temp T`, one thread, schematic block runs and the model) the ss 125 °C point took 731.6 CPU seconds of block runs (noise runs 326.0 s, ring curves 155.6 s at 125 °C and 141.5 s at −40 °C, pump 25.7 and 52.3 s, divider 26.9 s, PFD 2.2 s) and 20.3 s of the model, 12.5 CPU minutes against 15, and with the ring bench's two-cycle runs (its commit 0ca8c56) 10.6 minutes. With those runs the points at a temperature end took 4.9 to 6.3 CPU minutes (tt −40 °C 4.9, tt 125 °C 5.7, ss −40 °C 5.7, ff −40 °C 6.3, ff 125 °C 4.9), against 5, and tt 25 °C 3.6 with the same ring runs before that commit; with the ring bench at 372e68b tt 25 °C took 3.1 and ff −40 °C 5.6. The runs, the cuts weighed and what each saved are in the note on the bench's CPU time. The sweep adds about 123 s of the model at ss 125 °C; the model alone from the same parameters files costs 16 s.
 
 ## Model bench
 

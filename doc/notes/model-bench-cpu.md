@@ -34,6 +34,8 @@ After the change the bench was run by hand at each point (`python3 -m benches.mo
 | ss 125 °C, with the noise runs | at 0ca8c56 | 15 and 15 | 3 and 2 | 10.6 (610.7 + 24.0 s, noise 303.1 s) | 15.8 |
 | ff −40 °C | at 0ca8c56 | 21 and 21 | 3 and 2 | 6.3 (349.0 + 26.6 s) | 10.7 |
 | ff 125 °C | at 0ca8c56 | 21 and 18 | 3 and 3 | 4.9 (274.4 + 19.1 s) | 10.6 |
+| tt 25 °C | at 372e68b | 21 | 3 | 3.1 (171.7 + 11.7 s) | 5.8 |
+| ff −40 °C | at 372e68b | 21 and 21 | 3 and 2 | 5.6 (318.1 + 20.6 s) | 10.7 |
 
 The CPU seconds of the same runs move by 10 to 15% with the machine's load (the baseline at tt 25 °C took 262 s and the same runs 295 s an hour later, and ss −40 °C 5.8 and 5.7 minutes in two runs), so each change's saving is given above in runs: the first-run order spares a repeated run at ss 125 °C and the repeats and the one-level calls at ff −40 °C (about 10 to 30 s), the other end's pump one run at four of the six points at a temperature end (8 s, and 30 to 40 s at ss 125 °C, whose other end is ss −40 °C), and the PFD about 4 s at every point. The ring bench's two-cycle runs gave the most, 40% of the ring curves. The points at a temperature end stay at 4.9 to 6.3 CPU minutes by hand, against 5: 30 to 42 ring runs at 5 to 7 s each are 2.8 to 4.6 minutes alone, beside 30 to 80 s of pump runs, 25 to 40 s of the divider's release and 20 to 27 s of the model, and the sign-off's eight points side by side took about 30% more CPU time than these runs (347 against 262 s at tt 25 °C for the same runs).
 
@@ -49,4 +51,4 @@ With the ring bench at 0ca8c56 the figures moved by that bench's own change, who
 | ff −40 °C | 6.675, 6.647 | 10.470, 10.243 | 62.06, 62.04 | 416, 412 | 648, 648 | |
 | ff 125 °C | 7.000, 6.990 | 10.895, 10.870 | 58.36, 58.40 | 408, 404 | 512, 512 | |
 
-`hop_relock_ns` at ss 125 °C is then 4 ns under its 600 ns. `hops_stale` is 0 everywhere.
+At 372e68b tt 25 °C printed the figures of its row above and ff −40 °C the same but `bw_max_mhz` 10.219. `hop_relock_ns` at ss 125 °C is then 4 ns under its 600 ns. `hops_stale` is 0 everywhere.
