@@ -26,7 +26,8 @@ STEPS_PER_CYCLE = 50
 # the buffer's full-supply edges into the divider last about 15 ps; at 10 ps steps they are crossed in one or two,
 # the divider's dynamic nodes overshoot the rails and the run stops with a time step too small
 LONGEST_STEP = 5e-12
-# at ff -40 C some runs stop at 5 ps just after the divider's supply comes up; such a run is repeated once at 4 ps
+# at ff -40 C some runs stop at 5 ps, band 5 at every level; such a run is repeated once at 4 ps, and the band's
+# later runs at that corner and temperature start at 4 ps
 RETRY_STEP = 4e-12
 # four crossings of the ring's differential output, up, down, up and down, give two periods in a cycle and a half
 CROSSINGS = 4
@@ -175,11 +176,10 @@ def read(corner, folder, start):
     }
 
 
-def run(corner, band, level, guess, spread, start_guess=()):
+def run(corner, band, level, guess, spread, start_guess=(), longest=LONGEST_STEP):
     """One band at one level; a run whose clock fell outside its guess is repeated once, sized from what it found,
     and one that stopped with a time step too small is repeated once at RETRY_STEP."""
     folder = folder_of(corner, f"band{band}_{round(level * 1e3):03d}mv")
-    longest = LONGEST_STEP
     for attempt in range(2):
         text, start = deck(corner, band, level, guess, spread, start_guess, longest=longest)
         try:
@@ -193,7 +193,7 @@ def run(corner, band, level, guess, spread, start_guess=()):
         found = read(corner, folder, start)
         within = guess / spread <= found["f_hz"] <= guess * spread
         if found["settled"] and within and found["steps_per_cycle"] >= STEPS_PER_CYCLE * 0.999:
-            return {**found, "repeated": attempt}
+            return {**found, "repeated": attempt, "longest": longest}
         guess, spread = found["f_hz"], SPREAD
     raise ngspice.SimulationError(f"band {band} at {level:g} V in {folder} ran at {found['f_hz'] / 1e9:.4g} GHz, "
                                   f"outside the run sized for it, twice: {found.get('problem', 'too few steps a cycle')}")
@@ -207,6 +207,9 @@ class Sweep:
         self.start_guess = None
         self.found = {}
         self.repeats = 0
+        # bands that stopped once at LONGEST_STEP, which stop again at their other levels
+        self.stopped = set()
+        self.at_retry_step = 0
 
     def guess(self, band, level):
         """(frequency, spread) to size a run: each band code adds the same bank capacitance, so the period is close
@@ -234,8 +237,12 @@ class Sweep:
         for band in sorted(bands):
             for level in sorted(levels, reverse=True):
                 if (band, level) not in self.found:
-                    found = run(self.corner, band, level, *self.guess(band, level), self.start_guess)
+                    longest = RETRY_STEP if band in self.stopped else LONGEST_STEP
+                    found = run(self.corner, band, level, *self.guess(band, level), self.start_guess, longest)
                     self.repeats += found.pop("repeated")
+                    if found.pop("longest") == RETRY_STEP:
+                        self.stopped.add(band)
+                        self.at_retry_step += 1
                     self.found[band, level] = found
         return {band: [self.found[band, level] for level in levels] for band in bands}
 
@@ -443,6 +450,7 @@ def main():
     lines["ngspice_cpu_minutes"] = (spent.children_user + spent.children_system) / 60
     lines["runs"] = sum(len(sweep.found) for sweep in SWEEPS.values())
     lines["repeated_runs"] = sum(sweep.repeats for sweep in SWEEPS.values())
+    lines["runs_at_retry_step"] = sum(sweep.at_retry_step for sweep in SWEEPS.values())
     for name, value in lines.items():
         print(f"{name} = {value:.6g}")
     if arguments.plot:

@@ -10,7 +10,7 @@ The step is fixed in practice: with the default truncation-error tolerance ngspi
 
 At a fixed 10 ps the same run stops at 0.675 ns, on the first full-supply edge of `clkdiv`, which lasts about 4 ps; `gear` integration, `xmu=0.3`, `itl4=60`, `gmin` up to 1e-7 and `rshunt=1e9` all stop at the same place. The step before it was accepted, and the state it left is sound: the same run with breakpoints forcing 1 ps steps from 0.675 to 0.704 ns runs on to 0.9 ns at 10 ps. The Newton iteration over a whole edge and the divider's clock gates behind it diverges, and the repeats at shorter steps never recover from the diverged iterate, down to steps of 1e-23 s; each such stop costs about 1500 iterations before ngspice gives up. The kit's models have no limiting of the Newton step, as built-in models do.
 
-At 6 ps the five 0.32 V runs of bands 3 to 7 at ss -40 °C all ran to their end, with 16% fewer iterations than at 5 ps, while four of the same five at ff -40 °C stopped, where the edges are fastest. At 5 ps the runs at ff -40 °C still stop now and then (5 of 44 runs of the point, at 0.9 and 1.7 ns for band 5 at 0.39 and 0.32 V, well after the divider's supply is up); the same two runs reach their end at 4.9 and 4.6 ps, so the stop depends on where the steps fall on an edge rather than on the step's size alone. Such a run is repeated once at 4 ps. The cause lies in the buffer's divider driver and the divider's input, which this bench does not change, so the cap stays at 5 ps. Powering the divider at the operating point, with the buffer's stages held at full-supply levels by `.ic` so that `clkdiv` is defined, did not converge (tt and ff at -40 °C, 6000 iterations, every node at NaN).
+At 6 ps the five 0.32 V runs of bands 3 to 7 at ss -40 °C all ran to their end, with 16% fewer iterations than at 5 ps, while four of the same five at ff -40 °C stopped, where the edges are fastest. At 5 ps the runs at ff -40 °C still stop now and then (5 of 44 runs of the point, at 0.9 and 1.7 ns for band 5 at 0.39 and 0.32 V, well after the divider's supply is up); the same two runs reach their end at 4.9 and 4.6 ps, so the stop depends on where the steps fall on an edge rather than on the step's size alone. Such a run is repeated once at 4 ps, and since band 5 stopped at all three levels in two runs of the point, a band that has stopped once runs its other levels at that end at 4 ps from the start; the bench prints the runs made at 4 ps as `runs_at_retry_step`. The cause lies in the buffer's divider driver and the divider's input, which this bench does not change, so the cap stays at 5 ps. Powering the divider at the operating point, with the buffer's stages held at full-supply levels by `.ic` so that `clkdiv` is defined, did not converge (tt and ff at -40 °C, 6000 iterations, every node at NaN).
 
 ## Run length
 
