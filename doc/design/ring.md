@@ -38,15 +38,18 @@ The ring bench (`python3 -m benches.ring --corner C --temp T`, deck `benches/rin
 
 The divider is held in reset, as in the loop-gain calibration, because a counting divider stops trap integration at steps above 4 ps. Its clock gates load `clkdiv` the same either way: at tt 25 °C, band 0, 0.39 V the ring ran at 3.54946 GHz held and 3.54949 GHz counting (see the note on the divider as the buffer's load). Its supply rises over the first 0.2 ns, after the operating point.
 
-Each run starts from its operating point with one ring stage kicked, the first run at a corner and temperature giving the later ones their starting guess, and measures the frequency at `clkout` over three cycles from one cycle after the start, with trap integration. The largest step is 1/50 of the cycle and at most 5 ps, which the buffer's full-supply edges into the divider need (see the note on the bench's time step). A run whose two halves differ by more than 1%, or whose clock lies outside the frequency that sized it, is repeated once and fails if it misses again.
+Each run starts from its operating point with one ring stage kicked, the first run at a corner and temperature giving the later ones their starting guess, with trap integration. It measures the frequency over a cycle and a half of the ring's differential output `outp - outn`: two periods, one between upward and one between downward zero crossings, from the first upward crossing that comes at least a cycle and 0.4 ns into the run, when the rail has settled from the kick and the divider's supply has been up for 0.2 ns. `clkout` must rise once in the measured whole cycle, and the duty cycle and the powers are read over that cycle. The ring's crossings, not `clkout`'s, set the frequency, because `clkout`'s period is still settling with the buffer's self-bias for several nanoseconds and its 4 ps edges cross in one or two steps (see the note on clkout's period during the buffer's settling). The largest step is 1/50 of the cycle and at most 5 ps, which the buffer's full-supply edges into the divider need (see the note on the bench's time step). A run whose two periods differ by more than 0.5%, or whose clock lies outside the frequency that sized it, is repeated once and fails if it misses again. A run that stops with a time step too small is repeated once at 4 ps, and the band's later runs at that end start at 4 ps (`repeated_runs` and `runs_at_retry_step`).
 
 At each point the bench runs the point's own temperature and the opposite end of the range:
 
 | runs | for |
 |---|---|
 | every band at 0.32 and 0.46 V, own temperature | f_min, f_max and overlap |
-| 0.39 V, own temperature, for the bands that a line through the window ends puts nearest mid-window for a target, their neighbours and any band that the choice still leaves open | aim rule |
-| 0.32, 0.39 and 0.46 V at the opposite end, for the bands chosen at the own end, their neighbours and any band that the choice at that end leaves open | aim rule |
+| 0.39 V, own temperature, for the bands that a line through the window ends puts nearest mid-window for a target and any band that the choice still leaves open | aim rule |
+| 0.32, 0.39 and 0.46 V at the opposite end, for the bands chosen at the own end and any band that the choice at that end leaves open | aim rule |
+| 0.39 V, own temperature, for the bands chosen at the opposite end | aim rule |
+
+A band left out is open only when it is the neighbour of the nearest band on the side of 0.39 V: every band is slower than the one before it, so the neighbour on the far side reaches the target farther from mid-window.
 
 Between the levels each curve is the quadratic through its three runs. Against the earlier five-level run at tt 25 °C, the quadratic through 0.32, 0.39 and 0.46 V meets the 0.35 and 0.43 V points within 1.1 mV, up to 0.7 mV of which is the rounding of that table.
 
@@ -64,81 +67,85 @@ The code window is that of the DAC's taps, 0.32 V + k · 0.14 V / 63, so code 58
 
 ## Results
 
-Every figure below is from the schematic, that is transistor simulation in ngspice. Each line is one run of `python3 -m benches.ring --corner C --temp T` (`make ring-bench` runs all six), which also runs the opposite temperature end.
+Every figure below is from the schematic, that is transistor simulation in ngspice. Each line is one run of `python3 -m benches.ring --corner C --temp T` (`make ring-bench` runs all six), which also runs the opposite temperature end, with the frequency read from the ring's crossings over a cycle and a half as described above, and the pump bench as it stood on the same tree.
 
 | corner | supply | temperature | f_min (GHz) | f_max (GHz) | overlap_min (%) | aim_margin (mV) | chosen at −40 °C (mV) | chosen at 125 °C (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.70 V | -40 °C | 0.681 | 5.163 | 69.8 | 6.1 | 6.1 | 13.7 |
-| tt | 0.70 V | 125 °C | 0.877 | 3.970 | 59.2 | 6.1 | 6.1 | 13.7 |
-| ss | 0.665 V | -40 °C | 0.467 | 4.706 | 63.6 | 10.6 | 10.6 | 17.1 |
-| ss | 0.665 V | 125 °C | 0.621 | 3.638 | 51.0 | 10.6 | 10.6 | 17.1 |
-| ff | 0.735 V | -40 °C | 0.988 | 5.545 | 77.3 | 10.7 | 13.1 | 10.7 |
-| ff | 0.735 V | 125 °C | 1.219 | 4.234 | 69.0 | 10.7 | 13.1 | 10.7 |
+| tt | 0.70 V | -40 °C | 0.680 | 5.160 | 69.8 | 5.8 | 5.8 | 13.8 |
+| tt | 0.70 V | 125 °C | 0.876 | 3.967 | 59.2 | 5.8 | 5.8 | 13.9 |
+| ss | 0.665 V | -40 °C | 0.467 | 4.703 | 63.5 | 10.5 | 10.5 | 17.2 |
+| ss | 0.665 V | 125 °C | 0.620 | 3.638 | 50.9 | 10.5 | 10.5 | 17.2 |
+| ff | 0.735 V | -40 °C | 0.987 | 5.542 | 77.2 | 11.0 | 13.3 | 11.0 |
+| ff | 0.735 V | 125 °C | 1.218 | 4.230 | 68.9 | 11.0 | 13.3 | 11.0 |
 
-The specification's rows ask for f_min at most 1.5 GHz, f_max at least 3.0 GHz and an overlap of at least 10%, at every corner and both temperature ends, and every point meets them. The project also asks for a positive aim margin under the two-temperature rule, and every corner has one. The two points of a corner print the same margin, since each runs both ends and the runs that the rule uses are the same decks. The tightest is 6.1 mV at tt: 2.75 GHz, chosen at −40 °C in band 2 at 0.405 V, needs 0.443 V at 125 °C, 6.1 mV below code 58. At ss the same rule leaves 10.6 mV (2.25 GHz, band 2, 0.409 V cold and 0.438 V hot), and at ff 10.7 mV (1.50 GHz in band 7, 0.361 V at 125 °C and 0.363 V at −40 °C).
+The specification's rows ask for f_min at most 1.5 GHz, f_max at least 3.0 GHz and an overlap of at least 10%, at every corner and both temperature ends, and every point meets them. The project also asks for a positive aim margin under the two-temperature rule, and every corner has one. The two points of a corner print nearly the same margin, since each runs both ends with the same decks; the runs are sized from each point's own guesses, so a band and level run at both points can differ by up to 0.1% (band 0 at 0.39 V, tt −40 °C: 3.842 GHz at the −40 °C point, 3.846 GHz at the 125 °C point), and the margins by up to 0.05 mV. The tightest is 5.8 mV at tt: 2.75 GHz, chosen at −40 °C in band 2 at 0.405 V, needs 0.443 V at 125 °C, 5.8 mV below code 58. At ss the same rule leaves 10.5 mV (2.25 GHz, band 2, 0.409 V cold and 0.438 V hot), and at ff 11.0 mV (1.50 GHz in band 7, 0.361 V at 125 °C and 0.363 V at −40 °C).
+
+Against the six points' runs before the frequency was read from the ring's crossings (three cycles of `clkout`), every band and level runs 0.02 to 0.25% slower, and the margins move by −0.35 mV (tt), −0.18 mV (ss) and +0.29 mV (ff). The old reading was fast by about that much, while the buffer's delay was still settling; at tt −40 °C the new figures lie within 0.1% of the ring's frequency over ten or more cycles (band 7 at 0.32 V: 0.679967 GHz against 0.679944; band 3 at 0.39 V: 2.11970 against 2.11977; band 0 at 0.39 V: 3.842 against 3.845), where the old ones were 0.08 to 0.20% above it (see the note on clkout's period during the buffer's settling).
 
 Gain at 3.0 GHz, in the band chosen for 3.0 GHz at the point's own temperature, at both ends (the same runs):
 
 | corner | temperature | band at 3.0 GHz | VCTRL here (V) | VCTRL at the other end (V) | Kvco here (GHz/V) | Kvco at the other end (GHz/V) | −40 °C over 125 °C |
 |---|---|---|---|---|---|---|---|
-| tt | -40 °C | 1 | 0.386 | 0.419 | 18.2 | 9.5 | 1.92 |
-| tt | 125 °C | 0 | 0.364 | 0.349 | 10.6 | 21.1 | 1.99 |
+| tt | -40 °C | 1 | 0.386 | 0.419 | 18.2 | 9.5 | 1.91 |
+| tt | 125 °C | 0 | 0.364 | 0.349 | 10.6 | 21.1 | 2.00 |
 | ss | -40 °C | 0 | 0.366 | 0.392 | 19.2 | 9.8 | 1.96 |
 | ss | 125 °C | 0 | 0.392 | 0.366 | 9.8 | 19.2 | 1.96 |
-| ff | -40 °C | 2 | 0.384 | 0.419 | 18.0 | 9.3 | 1.93 |
-| ff | 125 °C | 1 | 0.381 | 0.360 | 10.2 | 20.2 | 1.98 |
+| ff | -40 °C | 2 | 0.385 | 0.419 | 18.0 | 9.3 | 1.93 |
+| ff | 125 °C | 1 | 0.382 | 0.361 | 10.2 | 20.2 | 1.98 |
 
-Kvco at 3.0 GHz is 1.9 to 2.0 times higher at −40 °C than at 125 °C for the same band, while the level of a chosen band for a target moves by −2 to +38 mV from −40 °C to 125 °C. The bench then takes the pump code that the loop-gain calibration would choose at the point's own temperature for its bandwidth target at N = 12 (`coctile.loopmodel.pump_code` and `TARGET_BANDWIDTH_HZ`, which was 7.5 MHz for the six runs below and is 8.5 MHz since; the codes below are those for 7.5 MHz, from this Kvco, the pump's unit current at code 16 and R1 = 2.5 kΩ × `rscale`), reads the pump's UP and DN currents at that code at both ends from the pump bench (`benches.cp.pump_currents`, at the band's level for 3.0 GHz at each end, the mean of UP and DN), and prints Icp·Kvco at both ends with the code carried:
+Kvco at 3.0 GHz is 1.9 to 2.0 times higher at −40 °C than at 125 °C for the same band, while the level of a chosen band for a target moves by −2 to +38 mV from −40 °C to 125 °C. The bench then takes the pump code that the loop-gain calibration would choose at the point's own temperature for its bandwidth target at N = 12 (`coctile.loopmodel.pump_code` and `TARGET_BANDWIDTH_HZ`, 8.5 MHz, from this Kvco, the pump's unit current at code 16 read at the own end and R1 = 2.5 kΩ × `rscale`), reads the pump's UP and DN currents at that code at both ends from the pump bench (`benches.cp.pump_currents`, at the band's level for 3.0 GHz at each end, the mean of UP and DN), and prints Icp·Kvco at both ends with the code carried:
 
 | corner | temperature | pump code | Icp here (µA) | Icp at the other end (µA) | Icp·Kvco at −40 °C (µA·GHz/V) | Icp·Kvco at 125 °C (µA·GHz/V) | −40 °C over 125 °C |
 |---|---|---|---|---|---|---|---|
-| tt | -40 °C | 8 | 11.79 | 23.05 | 215 | 219 | 0.981 |
-| tt | 125 °C | 7 | 20.00 | 10.22 | 216 | 212 | 1.018 |
-| ss | -40 °C | 9 | 10.31 | 20.55 | 198 | 201 | 0.984 |
-| ss | 125 °C | 8 | 18.26 | 9.16 | 176 | 178 | 0.985 |
-| ff | -40 °C | 8 | 15.76 | 30.08 | 284 | 281 | 1.013 |
-| ff | 125 °C | 7 | 26.19 | 13.71 | 277 | 268 | 1.035 |
+| tt | -40 °C | 10 | 14.75 | 28.82 | 268 | 274 | 0.979 |
+| tt | 125 °C | 9 | 25.68 | 13.15 | 278 | 272 | 1.022 |
+| ss | -40 °C | 10 | 11.45 | 22.83 | 220 | 223 | 0.985 |
+| ss | 125 °C | 10 | 22.83 | 11.45 | 220 | 223 | 0.985 |
+| ff | -40 °C | 9 | 17.73 | 33.86 | 320 | 316 | 1.012 |
+| ff | 125 °C | 8 | 29.86 | 15.67 | 317 | 305 | 1.039 |
 
-The −40 °C product is 0.98 to 1.035 times the 125 °C one at every corner, inside the calibration's ±10%, because the pump's bias current rises with temperature as the ring's gain falls. The pump currents come from the pump bench as its files stood when each run reached them, read through its interface. The pump's follower and the decoupling of its `vbn` have changed since, and the six points were not run again after that, except the tt −40 °C point under the sign-off command below.
+The −40 °C product is 0.979 to 1.039 times the 125 °C one at every corner, inside the calibration's ±10%, because the pump's bias current rises with temperature as the ring's gain falls. At tt 125 °C the exact code for the target lies at 8.49 to 8.50, so the 0.14% lower Kvco of the new reading rounds it to 9 where the sign-off's run chose 8, and both products are 12.6% higher than there; their ratio moves from 1.021 to 1.022.
 
-Frequency at `clkout` in GHz, tt, 0.70 V, −40 °C (`python3 -m benches.ring --corner tt --temp -40`, the point's own runs):
-
-| band | 0.32 V | 0.39 V | 0.46 V |
-|---|---|---|---|
-| 0 | 2.385 | 3.849 | 5.163 |
-| 1 | 1.782 | 3.073 | 4.325 |
-| 2 | 1.407 | 2.516 | 3.638 |
-| 3 | 1.164 | 2.124 | 3.124 |
-| 4 | 0.986 | 1.824 | 2.709 |
-| 5 | 0.859 | 1.604 | 2.401 |
-| 6 | 0.759 | 1.429 | 2.147 |
-| 7 | 0.681 | 1.290 | 1.946 |
-
-The same at 125 °C (`python3 -m benches.ring --corner tt --temp 125`; band 7 at 0.39 V is not needed by that point and was run only as the opposite end of the −40 °C point, at 1.248 GHz):
+Frequency in GHz, tt, 0.70 V, −40 °C (`python3 -m benches.ring --corner tt --temp -40`, the point's own runs; band 7 at 0.39 V is not needed by the aim rule there):
 
 | band | 0.32 V | 0.39 V | 0.46 V |
 |---|---|---|---|
-| 0 | 2.527 | 3.275 | 3.970 |
-| 1 | 2.027 | 2.720 | 3.382 |
-| 2 | 1.672 | 2.292 | 2.898 |
-| 3 | 1.422 | 1.974 | 2.525 |
-| 4 | 1.228 | 1.721 | 2.216 |
-| 5 | 1.085 | 1.530 | 1.981 |
-| 6 | 0.969 | 1.374 | 1.785 |
-| 7 | 0.877 | not run | 1.626 |
+| 0 | 2.381 | 3.842 | 5.160 |
+| 1 | 1.779 | 3.071 | 4.320 |
+| 2 | 1.404 | 2.511 | 3.635 |
+| 3 | 1.162 | 2.120 | 3.120 |
+| 4 | 0.984 | 1.821 | 2.707 |
+| 5 | 0.857 | 1.602 | 2.398 |
+| 6 | 0.758 | 1.426 | 2.145 |
+| 7 | 0.680 | not run | 1.944 |
 
-The tuning curves at tt 25 °C are in `doc/plots/tuning_tt.png` (`make tuning-plot`, that is `python3 -m benches.ring --corner tt --plot doc/plots/tuning_tt.png`, schematic), with DAC codes 6 and 58 dotted. The same run gives 0.760 GHz, 4.544 GHz and 65.6% at 25 °C, where the bench with a copy of the divider's clock gates and no filter on VCTRL gave 0.76 GHz, 4.54 GHz and 65%, and band 0 runs at 2.462, 3.551 and 4.544 GHz at 0.32, 0.39 and 0.46 V against 2.47, 3.55 and 4.54 GHz then. Band 7 was run at the window ends alone there, so its line is straight.
+The same at 125 °C (`python3 -m benches.ring --corner tt --temp 125`):
 
-Power at 3.0 GHz in the band chosen for it, interpolated between the runs (pass-device current times VREG, which includes the regulator's standing load):
+| band | 0.32 V | 0.39 V | 0.46 V |
+|---|---|---|---|
+| 0 | 2.525 | 3.273 | 3.967 |
+| 1 | 2.026 | 2.718 | 3.379 |
+| 2 | 1.670 | 2.289 | 2.896 |
+| 3 | 1.420 | 1.972 | 2.522 |
+| 4 | 1.227 | 1.719 | 2.214 |
+| 5 | 1.084 | 1.528 | 1.978 |
+| 6 | 0.968 | 1.372 | 1.782 |
+| 7 | 0.876 | not run | 1.623 |
+
+The tuning curves at tt 25 °C are in `doc/plots/tuning_tt.png` (`make tuning-plot`, that is `python3 -m benches.ring --corner tt --plot doc/plots/tuning_tt.png`, schematic), with DAC codes 6 and 58 dotted; the plot was made with the three-cycle `clkout` reading and was not made again. That run gave 0.760 GHz, 4.544 GHz and 65.6% at 25 °C, where the bench with a copy of the divider's clock gates and no filter on VCTRL gave 0.76 GHz, 4.54 GHz and 65%, and band 0 ran at 2.462, 3.551 and 4.544 GHz at 0.32, 0.39 and 0.46 V against 2.47, 3.55 and 4.54 GHz then. Band 7 was run at the window ends alone there, so its line is straight.
+
+Power at 3.0 GHz in the band chosen for it, interpolated between the runs (pass-device current times VREG, which includes the regulator's standing load), and the duty cycle at `clkout` over the measured cycle of every run of the point's own end:
 
 | corner | temperature | ring (mW) | buffer (mW) | divider, held in reset (mW) | duty cycle at clkout (%) |
 |---|---|---|---|---|---|
-| tt | -40 °C | 0.224 | 0.034 | 0.0025 | 47.9 to 49.6 |
-| tt | 125 °C | 0.194 | 0.038 | 0.0033 | 48.0 to 49.2 |
-| ss | -40 °C | 0.153 | 0.031 | 0.0021 | 47.9 to 49.6 |
-| ss | 125 °C | 0.202 | 0.033 | 0.0026 | 47.8 to 49.2 |
-| ff | -40 °C | 0.268 | 0.038 | 0.0031 | 48.0 to 49.6 |
-| ff | 125 °C | 0.273 | 0.046 | 0.0042 | 48.2 to 49.3 |
+| tt | -40 °C | 0.222 | 0.034 | 0.0025 | 47.4 to 48.4 |
+| tt | 125 °C | 0.193 | 0.038 | 0.0033 | 47.5 to 48.4 |
+| ss | -40 °C | 0.152 | 0.031 | 0.0021 | 47.7 to 48.5 |
+| ss | 125 °C | 0.201 | 0.033 | 0.0026 | 47.6 to 48.4 |
+| ff | -40 °C | 0.268 | 0.038 | 0.0032 | 47.4 to 48.5 |
+| ff | 125 °C | 0.272 | 0.046 | 0.0042 | 47.6 to 48.6 |
+
+Against the runs over three cycles of `clkout`, the powers move by −0.6 to +0.1% (ring), −0.1 to +0.7% (buffer) and −0.9 to +1.7% (the divider's, a few µW), and the duty cycle's range by −0.2 to −1.2 points: one measured cycle earlier in the buffer's settling reads the duty cycle a little further below 50%.
 
 ## Under the sign-off command
 
@@ -146,22 +153,32 @@ In a copy of the tree whose `signoff/coctile.toml` gives the ring bench the cell
 
 ## Run time
 
-The bench's ngspice CPU time at each point, as it prints it (`ngspice_cpu_minutes`, which includes the pump bench's current runs), from the runs above, two points at a time on an 8-core machine that was running five to seven other simulations:
+The bench's ngspice CPU time at each point, as it prints it (`ngspice_cpu_minutes`, which includes the pump bench's current runs, three of about 7 CPU seconds each), from the runs above, two points at a time on an 8-core machine that was running two to four other simulations, against the sign-off's run before the changes below:
 
-| corner | temperature | runs | repeated | ngspice CPU minutes |
-|---|---|---|---|---|
-| tt | -40 °C | 48 | 0 | 11.2 |
-| tt | 125 °C | 47 | 0 | 10.9 |
-| ss | -40 °C | 37 | 0 | 8.9 |
-| ss | 125 °C | 36 | 0 | 8.1 |
-| ff | -40 °C | 47 | 7 | 9.9 |
-| ff | 125 °C | 48 | 6 | 10.0 |
+| corner | temperature | runs | repeated | ngspice CPU minutes | in the sign-off before |
+|---|---|---|---|---|---|
+| tt | -40 °C | 44 | 0 | 3.95 | 10.93 (48 runs) |
+| tt | 125 °C | 44 | 0 | 3.97 | 10.85 (47 runs) |
+| ss | -40 °C | 36 | 0 | 4.06 | 10.48 (37 runs) |
+| ss | 125 °C | 36 | 0 | 4.22 | 9.80 (36 runs) |
+| ff | -40 °C | 44 | 3 | 4.69 | 10.94 (47 runs, 7 repeated) |
+| ff | 125 °C | 44 | 2 | 4.30 | 10.51 (48 runs, 6 repeated) |
 
-The repeated runs at ff are runs at −40 °C that stopped at 5 ps and were repeated at 4 ps. Every point takes 8 to 11 CPU minutes, against the 5 minutes that the architecture's CPU table gives the ring bench. The divider is the cause. It adds 252 transistors to the 148 of the regulator, ring, buffer and tile load, and each Newton iteration, which costs about 5.5 ms here, rose about 3.3 times against the same deck with the copy of the divider's clock gates (1.65 ms, measured on the same machine under the same load). It also caps the step at 5 ps, so below about 4 GHz a run takes more than 50 steps a cycle, up to 430 at 0.47 GHz, and the 0.32 V runs take over 40% of the time. Without the divider the same runs would take an estimated 3 CPU minutes a point. The run count is already at what the figures need: a point runs 36 to 48 of the 48 band and level runs that both ends could take, and each run is about five cycles from its operating point.
+The repeated runs are runs at ff −40 °C that stopped at 5 ps and were repeated at 4 ps; each costs its part run, about 1500 iterations of shrinking steps before ngspice stops, and the whole run again at 4 ps, so the two ff points are the slowest. At each ff point seven runs of the −40 °C end ran at 4 ps, three of them (two at the 125 °C point) after a stop and the others because their band had stopped before; without that rule the ff points repeated five and four runs and printed the same figures but band 4 at 0.32 and 0.39 V, −40 °C, which moved by 0.007 and 0.03%. The same work took a point 10 to 20% more or less CPU time from one run to the next: ff −40 °C took 4.27 and 5.17 minutes on the same code before that rule, ff 125 °C 4.80 and 5.12, and the ff −40 °C point with the code as it stands, 4.69 minutes beside the ff 125 °C point, took 5.26 minutes when it was timed alone on a quiet machine at the end (44 runs, 3 repeated, 7 at 4 ps, the same figures). The slowest point therefore lies at the architecture's 5 minutes, not inside it with a margin.
+
+| change | what it saves, from the runs at tt, ss and ff −40 °C while it was made |
+|---|---|
+| frequency from two cycles of the ring's upward crossings, each run ended after them, in place of three cycles of `clkout` from one cycle after the divider's supply was up | 10.9 to 6.2 CPU minutes at tt and 6.3 at ff; Newton iterations at tt from 120 000 to 73 000 |
+| only the neighbour band on the side of mid-window, where the choice of a band leaves one open, and no neighbours run before they are asked for | 48 to 44 runs at tt and 47 to 44 at ff (in that step above) |
+| a cycle and a half of crossings in both directions in place of two cycles, the measured crossings placed from the kick's phase, and no margin for `clkout`'s lag | 6.2 to 4.1 at tt and 6.3 to 4.5 at ff; 5.2 to 4.5 at ss over the last of these steps |
+| the pump's unit current read at the own end alone | one pump run, about 7 CPU seconds |
+| the measured crossings no earlier than 0.4 ns into the run | adds one or two cycles to the runs above 2.5 GHz; 58 000 iterations at tt −40 °C in all, within the load's spread above in CPU time |
+
+What still sets the time is the 5 ps step and the divider. Below 4 GHz the cap puts more than 50 steps into a cycle, up to 430 at 0.47 GHz, and the runs at 0.32 V take half of a point's iterations. The divider adds 252 transistors to the 148 of the regulator, ring, buffer and tile load, and each Newton iteration costs about 4.5 ms. The run count is what the figures need: a point runs 36 to 44 of the 48 band and level runs that both ends could take, and each run lasts 2.7 to 7.1 cycles from its operating point, half of them 2.8 cycles or less (tt −40 °C): the fast runs wait out the rail's 0.4 ns, and a first run at a level is sized for a clock 35% either side of its guess.
 
 ## Tests
 
-`make test-ring` runs `tests/test_ring_measure.py`, which runs no simulation.
+`make test-ring` runs `tests/test_ring_measure.py` and `tests/test_ring_bench.py`, which run no simulation.
 
 | check | known answer |
 |---|---|
@@ -169,21 +186,27 @@ The repeated runs at ff are runs at −40 °C that stopped at 5 ps and were repe
 | falling, folded, garbled or one-sample curve | raises |
 | band choice, the nearer band first and last | the band whose level is nearer 0.39 V |
 | a band left out beside the nearest one | raises, and names that band as needed |
+| a band left out on the far side of the nearest one from 0.39 V, above and below it | may be left out; the one on the near side may not |
 | no temperature move | 40 mV, set by the aim window |
 | fast band chosen at 125 °C at 0.365 V, needing 0.34 V at −40 °C | 6.7 mV above code 6, in either order of the ends |
 | the same at 0.33 V | −3.3 mV, a negative margin, while each end alone passes |
 | one band moved 20 mV, targets in both orders | the same worst target either way |
 | a target beyond every band, or the chosen band missing at the other end | minus infinity, or raises |
 | unequal band counts, an empty window, no targets, a NaN | raises |
-| four edges with a first cycle 6% long | raises as not settled |
+| a clean clock and its inverse, over a cycle and a half and over three cycles, from both directions of crossing | its frequency to 0.1%, and whole cycles between the first and last crossing returned |
+| periods from rise to rise and from fall to fall 1% apart, in both orders | raises at 0.5%, the mean of the two at 2% |
+| a sweeping clock, too few crossings, a touch of the level mid-run, NaN | raises |
+| duty cycle over one whole cycle, or asked for none | 30% for a 30% square; raises |
+| a run's length, for guesses of 0.5, 2 and 5 GHz sized 7% and 35% either side, against clocks at both ends of the spread and at the guess | four crossings inside the run after its start, and the run no longer than the settling time and a slow clock's two and a half cycles |
+| a band that stops at 5 ps in a sweep of three bands (the runs recorded, not simulated) | its other levels start at 4 ps, the other bands' at 5 ps, one repeat counted |
 
-Each of nine one-line faults planted in a copy of `coctile/ringmeasure.py` (the aim window's edge for the code window's, the best of the two ends for the worst, the farthest band for the nearest, a factor of 10 in millivolts, the choosing end's distance left out, the chosen band read back at its own end, one neighbour checked, a line for the quadratic, a shifted first half) made at least one test fail. That check is not kept in the tree.
+Each of nine one-line faults planted in a copy of `coctile/ringmeasure.py` (the aim window's edge for the code window's, the best of the two ends for the worst, the farthest band for the nearest, a factor of 10 in millivolts, the choosing end's distance left out, the chosen band read back at its own end, one neighbour checked, a line for the quadratic, a shifted first half) made at least one test fail, with the module as it was before the frequency was read from the ring's crossings. Against the present module, each of seven more (the far neighbour checked in place of the near one, the first period compared with itself, half the frequency, the whole cycles one crossing short, no check that crossings alternate, the duty cycle's count of cycles ignored, rising crossings alone) made at least one test fail. Neither check is kept in the tree.
 
 ## Interface
 
 | item | value |
 |---|---|
-| current through the pass device (ring and the regulator's standing load) | 0.32 to 1.19 mA over every run of the six points |
+| current through the pass device (ring and the regulator's standing load) | 0.32 to 1.19 mA over every run of the six points, with the three-cycle `clkout` reading |
 | VREG error against VCTRL in this bench | within 4.8 mV at every run |
 | Kvco at 3.0 GHz | 9.3 to 21.1 GHz/V over the six points and both ends (see above) |
 | start-up | each run starts with stage 1's `p1` kicked to 0 V; during design, a start with both outputs of stage 1 at 0 V (no differential kick) oscillated in band 0 at tt 25 °C and at ss and ff at both temperature ends |
