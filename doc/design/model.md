@@ -12,7 +12,7 @@ The model (`coctile/loopmodel.py`) is the loop in the phase domain, in NumPy and
 | `fref` | 250 MHz | |
 | `bands` | for each band code 0 to 7, the coefficients (highest power first) of the output frequency against VCTRL, or null for a band not measured | `benches.ring.curves` at the taps of DAC codes 13, 32 and 51, a quadratic through the three |
 | `icp_unit`, `icp_mismatch` | pump current per code and (Iup − Idn)/I at 0.39 V | `benches.cp.pump_currents` at code 12 |
-| `pump_curve` | rows of VCTRL, UP and DN current per code at 0.32, 0.39 and 0.46 V, interpolated between | the same |
+| `pump_curve` | rows of VCTRL, UP and DN current per code at 0.32, 0.39 and 0.46 V, interpolated between; at the opposite temperature end 0.39 V and the window end or ends that its loop-gain reading reaches | the same |
 | `r1`, `c1`, `c2` | filter values at the corner's `rscale` and `cscale` | the `lf` block |
 | `hreg_poles_hz` | the regulator's closed-loop real poles, unity gain at dc | `benches.reg.hreg` at 0.19 mA of load and 0.39 V; where its two-pole fit fails, the real pole that follows the phase of the same ac deck up to 25 MHz |
 | `dac_zero`, `dac_lsb` | tap of code k is `dac_zero + k · dac_lsb` | `benches.dac.tap` |
