@@ -11,9 +11,9 @@ ring impulse sensitivity by charge kicks, stage 2 outputs and the rail
 .param kick=150u
 .param settle=5n
 .param spacing=4
-.param count=32
-.param count_n=32
-.param count_pairs=8
+.param count=20
+.param count_n=20
+.param count_pairs=4
 .param kick_rail=30m
 .param spacing_rail=10
 .param count_rail=6

@@ -37,7 +37,7 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | worst relock after a hop, 42 ordered pairs, tables from both temperature ends | 588 ns (ss 125 °C, table from −40 °C, N = 11 to 6), 416 ns (ff −40 °C), 292 ns (tt 25 °C) | ≤ 600 ns | model | the same; 12 ns of margin at ss (`doc/notes/model-drift-correction.md`) |
 | random jitter 10 kHz to 100 MHz at 3.0 GHz, ss 125 °C, estimate | 3.33 ps rms (ring 2.08, R1 1.97, regulator 1.40, pump 0.94, divider 0.17, reference 0.07, buffer 0.07) | ≤ 5 ps (stretch 4 ps) | model | the same, at ss |
 | bandwidth target of the loop-gain calibration | 8.5 MHz, the highest that holds 50° with 5.7° to spare at ss | | model | `make model-sweep` |
-| ring ISF rms / dc at a stage output, ss 125 °C | 0.226 / 0.019 (p side), 0.228 / 0.016 (n side); twice the kick gives 0.993 of twice the shift | linear within 5% | schematic | `make noise-bench` |
+| ring ISF rms / dc at a stage output, ss 125 °C | 0.223 / 0.018 (p side), 0.223 / 0.017 (n side); twice the kick gives 1.010 of twice the shift | linear within 5% | schematic | `python3 -m benches.noise --corner ss` |
 | lock time from a phase error, tt (ss) | 212.5 ns (56.5 ns); ff has no figure | ≤ 600 ns | schematic, settling run with behavioural ring, buffer and divider | loop bench in the sign-off (`python3 -m benches.settling`) |
 | static phase error, tt (ss) | 4.4 ps, feedback early (4.9 ps, late) | ≤ 20 ps | schematic, the same settling runs | the same |
 | power at 3.0 GHz in lock, tt (ss) | 0.704 mW (0.623 mW) | ≤ 14 mW | schematic, ten reference cycles with every block on transistors | the same bench |

@@ -34,9 +34,9 @@ After 5 ns of settling the transient carries four sweeps of current pulses, each
 
 | sweep | node | kicks | charge | spacing | read from |
 |---|---|---|---|---|---|
-| ISF, p side | `p2` | 32 | 300 aC (about 3% of qmax) | 4 cycles | 2 periods after each kick against 2 clean periods either side |
-| ISF, n side | `n2` | 32 | 300 aC | 4 cycles | the same |
-| linearity | `p2` | 8 pairs: 300 aC, then 600 aC four cycles later | | 8 cycles a pair | the same |
+| ISF, p side | `p2` | 20 | 300 aC (about 3% of qmax) | 4 cycles | 2 periods after each kick against 2 clean periods either side |
+| ISF, n side | `n2` | 20 | 300 aC | 4 cycles | the same |
+| linearity | `p2` | 4 pairs: 300 aC, then 600 aC four cycles later | | 8 cycles a pair | the same |
 | rail | VREG | 6 | 60 fC | 10 cycles | 8 periods after each kick |
 | rail gain | VCTRL | one 4 mV step | | | frequency and VREG 4 ns after the step against the 3 cycles before it |
 
@@ -52,14 +52,14 @@ Every figure in this section is from the schematic at ss, 0.665 V, 125 °C, run 
 
 | node kind | ISF rms | ISF dc | ISF peak | capacitance (mean, range) | swing | qmax |
 |---|---|---|---|---|---|---|
-| stage output, p side (`p2`) | 0.226 | 0.019 | 0.503 | 21.8 fF (17.7 to 23.7) | 0.411 V | 8.96 fC |
-| stage output, n side (`n2`) | 0.228 | 0.016 | 0.507 | 21.8 fF (17.7 to 23.7) | 0.411 V | 8.97 fC |
+| stage output, p side (`p2`) | 0.223 | 0.018 | 0.499 | 21.8 fF (17.7 to 23.7) | 0.411 V | 8.96 fC |
+| stage output, n side (`n2`) | 0.223 | 0.017 | 0.502 | 21.8 fF (17.7 to 23.7) | 0.411 V | 8.97 fC |
 
 The ISF is negative through the falling edge of the node and positive through its rising edge, and the two polarities agree to within 1% in rms and peak, as the ring's symmetry asks. Its small dc value keeps the flicker up-conversion low.
 
-Twice the charge gave 1.986 times the phase shift: the least-squares ratio of the doubled kicks' shifts to twice the single shifts is 0.993 over the eight pairs, and the four pairs where the ISF exceeds a quarter of its peak lie within 1.5% of it. The single kick's shift is moved onto its double's phase along the measured ISF.
+Twice the charge gave 2.020 times the phase shift: the least-squares ratio of the doubled kicks' shifts to twice the single shifts is 1.010 over the four pairs, and the pairs where the ISF exceeds a quarter of its peak lie within 1.5% of it. The single kick's shift is moved onto its double's phase along the measured ISF.
 
-The rail's gain from the 4 mV control step is 10.01 GHz/V, and the six rail kicks give 10.06 GHz/V on average, spread by 6.8% with no trend over their phase, because the rail capacitor averages the kick over many cycles. The step's figure converts the regulator's noise.
+The rail's gain from the 4 mV control step is 10.01 GHz/V, and the six rail kicks give 10.07 GHz/V on average, spread by 7.0% with no trend over their phase, because the rail capacitor averages the kick over many cycles. The step's figure converts the regulator's noise.
 
 ### Device noise and effective ISF
 
@@ -68,9 +68,9 @@ Each device's white density is its total less its flicker part at 10 GHz, and it
 | device kind | white density, mean over the cycle | largest | Γeff rms | Γeff dc |
 |---|---|---|---|---|
 | main inverter, nmos | 2.38e-23 A²/Hz | 6.43e-23 A²/Hz | 0.091 | −0.043 |
-| main inverter, pmos | 1.34e-23 A²/Hz | 3.21e-23 A²/Hz | 0.158 | 0.064 |
-| latch, nmos | 1.57e-23 A²/Hz | 4.05e-23 A²/Hz | 0.107 | 0.027 |
-| latch, pmos | 8.83e-24 A²/Hz | 2.06e-23 A²/Hz | 0.144 | 0.021 |
+| main inverter, pmos | 1.34e-23 A²/Hz | 3.21e-23 A²/Hz | 0.156 | 0.063 |
+| latch, nmos | 1.57e-23 A²/Hz | 4.05e-23 A²/Hz | 0.105 | 0.026 |
+| latch, pmos | 8.83e-24 A²/Hz | 2.06e-23 A²/Hz | 0.142 | 0.020 |
 
 The NMF of each device is near one while it conducts and falls to a few percent while it is off, so the effective ISF keeps the half of the ISF where the device is on. The main pmos conducts through the node's rising edge, where the ISF peaks, and it has the largest Γeff.
 
@@ -108,11 +108,11 @@ The total lies under the specification's 5 ps and the 4 ps stretch row. The pump
 
 | run | CPU time at ss, 125 °C |
 |---|---|
-| impulse transient, 141 ns | 7.2 minutes (about 3 s of CPU a simulated ns) |
+| whole bench, 32 kicks a side and 8 pairs | 7.4 minutes, of which the 141 ns impulse transient 7.2 (about 3 s of CPU a simulated ns) |
+| whole bench, 20 kicks a side and 4 pairs | 5.3 minutes, with a 98 ns impulse transient |
 | 16 ring noise points, regulator, pump and buffer noise | 15 s |
-| whole bench | 7.4 minutes |
 
-The figures are from the bench's own run on the shared machine. The bench is held at ss alone in the sign-off, where the `model` bench calls it; there its noise part took 308 s of the clean model bench's 810 s of simulation and 397 s of 960 s in the patched run. With the model's own 22 and 29 s, the clean point came to 13.9 CPU minutes, inside its 15, and the patched one to 16.5. `make noise-corners` runs tt, ss and ff at their own temperatures.
+Both rows are the bench's own runs (`python3 -m benches.noise --corner ss`), side by side on the shared machine. The sweeps first took 32 kicks a side and 8 pairs. With 20 and 4, the counts now in `benches/isf_ring.sp`, the ISF rms moves by 1.2% (p side) and 2.0% (n side), its dc by 0.001, every Γeff by 2% at most and the linearity by 1.7%, and the transient is 30% shorter; the figures above are from the shorter run. The bench is held at ss alone in the sign-off, where the `model` bench calls it at ss and at ss_temp_125, and again in the jitter fault's run; in the sign-off before the cut its noise part took 357 to 370 s of those points' 680 s of simulation, and 414 s of the fault's 782 s. `make noise-corners` runs tt, ss and ff at their own temperatures.
 
 ## Fault aimed at the jitter row
 
