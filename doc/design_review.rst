@@ -189,8 +189,9 @@ of the first design. Cases 11 to 15 were also raised on the first reading of the
      - Budgets restated with faults, impulse and noise runs only at ss, faults aimed at rows held at one
        corner, and work cut rather than checks.
      - CPU minutes per bench point from the sign-off's own logs are recorded in the README with the wall
-       time of ``.ci/run``. The loop, ring and model benches are still over their lines and stand in
-       ``signoff/pending`` (``loop-budget``, ``ring-budget``, ``model-budget``).
+       time of ``.ci/run``: 172 CPU minutes and 35 minutes on 8 cores with both faults. The loop, ring and
+       model benches are still over their lines and the wall time over 30 minutes; they stand in
+       ``signoff/pending`` (``signoff-time``, ``loop-budget``, ``ring-budget``, ``model-budget``).
    * - 19
      - A bandwidth target at the jitter minimum, near 35 MHz, left 45 to 48° at the box corners.
      - medium

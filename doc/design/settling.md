@@ -48,53 +48,51 @@ The correction is judged from the lock point because the loop locks with the fee
 
 ## Results
 
-All figures are from the schematic: transistor simulation, with the ring, buffer and divider behavioural in the settling run only, and from the model where a row says so. The runs were `python3 -m benches.settling --corner tt` and `--corner ss` by hand and `signoff sim signoff/coctile.toml loop --corner ff`, each at its corner's own temperature (tt 25 °C, ss 125 °C, ff −40 °C). The tt run ended its settling run by the earlier rule, 30 reference cycles after the model's lock time (405 ns), and took the band walk's curves two levels a call; the ss and ff runs used the rule above. At ff the ten-cycle run stopped 1.1 ns after its release with a time step too small (see the design note on the ten cycles at ff), so the bench failed there and signoff has no ff figure; the ff column gives what the settling run printed.
+All figures are from the schematic: transistor simulation, with the ring, buffer and divider behavioural in the settling run only, and from the model where a row says so. The runs are the sign-off's (`signoff run signoff/coctile.toml` in `.ci/run` on a clean clone), each at its corner's own temperature (tt 25 °C, ss 125 °C, ff −40 °C). At ff the ten-cycle run stopped at 10.45 ns, 1.45 ns after its release, with a time step too small (see the design note on the ten cycles at ff), so the bench failed there and signoff has no ff figure; the ff column gives what the block runs and the settling run printed.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, DAC code, pump code | 1, 35, 8 | 0, 33, 8 | 2, 29, 9 |
-| Kvco of the band (GHz/V) | 13.94 | 9.85 | 18.28 |
-| Icp (µA) and UP−DN mismatch | 15.94, −0.63% | 18.26, −1.01% | 17.74, −0.43% |
-| regulator pole (MHz) | 468 | 149 | 913 |
-| model bandwidth and phase margin | 7.27 MHz, 65.6° | 6.95 MHz, 64.5° | 8.64 MHz, 63.3° |
-| `lock_time_ns` (settling run) | 188.51 | 64.51 | 148.51 |
-| `static_phase_error_signed_ps` (settling run) | +1.19 | −2.46 | −5.57 |
-| slope of the error over the final 20 cycles (ps a cycle) | −0.35 | −0.20 | −0.15 |
-| settling run's end (ns) | 405 | 365 | 437 |
-| counts in the ten transistor cycles | 12 in every cycle | 12 in every cycle | stopped at 10.13 ns |
+| band, DAC code, pump code | 1, 36, 9 | 0, 33, 10 | 2, 29, 9 |
+| Kvco of the band (GHz/V) | 13.94 | 9.82 | 18.29 |
+| Icp (µA) and UP−DN mismatch | 17.93, −0.63% | 22.84, −1.05% | 17.74, −0.43% |
+| regulator pole (MHz) | 468 | 149 | 914 |
+| model bandwidth and phase margin | 8.14 MHz, 65.3° | 8.57 MHz, 62.1° | 8.64 MHz, 63.3° |
+| model's lock time and settling time from the settling run's start (ns) | 84, 280 | 56, 288 | 148, 256 |
+| settling run's end (ns) | 409 | 417 | 385 |
+| first error of the settling run (ps) | −304.6 | −271.4 | −273.6 |
+| `lock_time_ns` (settling run) | 120.51 | 60.51 | 144.51 |
+| `static_phase_error_signed_ps` (settling run) | −7.65 | −5.31 | −7.86 |
+| slope of the error over the final 20 cycles (ps a cycle) | +0.030 | +0.072 | 0.000 |
+| counts in the ten transistor cycles | 12 in every cycle | 12 in every cycle | stopped at 10.45 ns |
 | `correction_sign_ok` | 1 | 1 | none |
-| first feedback edge, output cycles after the release edge (place 12.09, 12.11, none) | 12.79 | 12.38 | none |
-| `power_mw` (ten transistor cycles) | 0.701 | 0.612 | none |
-| model gap, settling run | 6.95% (cycle 13) | 6.42% (cycle 14) | none |
-| model gap, ten cycles | 3.55% (cycle 11) | 0.91% (cycle 10) | none |
-| `model_error_pct` | 6.95 | 6.42 | none (the bench failed) |
+| first feedback edge, output cycles after the release edge | 11.78 | 12.36 | none |
+| `power_mw` (ten transistor cycles) | 0.703 | 0.623 | none |
+| model gap, settling run | 10.69% (cycle 9) | 12.04% (cycle 8) | none |
+| model gap, ten cycles | 16.01% (cycle 9) | 2.22% (cycle 11) | none |
+| `model_error_pct` | 16.01 | 12.04 | none (the bench failed) |
 
-The settling runs start from the 500 ps step with a first error of −260 to −270 ps, because the behavioural divider's first edge comes about 240 ps after the release edge. At tt the transistor loop overshoots to +75 ps (29% of the first error) and the model to +93 ps; at ss the transistor loop comes back without overshoot while the model overshoots by about 6%. The ten cycles, released with the reference 200 ps early, start at +460 ps (tt) and +345 ps (ss) and follow the model within 16 ps at tt and 3 ps at ss.
+With the filter started at its tap, the settling runs now end near their final mean: the error moves by less than 0.1 ps a cycle over the last 20 cycles, where the earlier runs, stopped 30 cycles after the model's lock time, still drifted by 0.2 to 0.35 ps a cycle. The 500 ns run with every block on transistors at tt gave +0.64 ps (`doc/design/loop.md`), 8 ps from this settling run's −7.65 ps, with DAC code 35 where the sign-off's block runs now choose 36. At tt the transistors settle more slowly than the model from the settling run's start, without overshoot (−88 ps against the model's −58 ps at cycle 12), and in the ten cycles they cross the lock point about three cycles before the model. Both gaps stay inside the specification's 20%, with the largest at tt.
 
-The lock figures are read before the loop has fully settled. The error still drifts by 0.2 to 0.35 ps a cycle over the final stretch, the slow tail of the filter's pole-zero pair with the held nodes' leakage, and it drifts faster than the model's, which is inside 2 ps of its final value by then. The static phase error printed is the mean of that stretch. The earlier 800 ns settling runs, with the kit cells in the reference and release paths and the earlier pump bias, gave −5.3 ps at tt and −14.6 ps at ss, so the converged figure may lie 5 to 12 ps further towards early feedback. Both are inside the specification's 20 ps.
-
-The first feedback edge after a release lands within one output cycle of its place (N output cycles and the divider delay after the release edge at the PFD) at tt and ss: 0.70 and 0.27 of a cycle late, set by the ring's phase when `rst` falls (0.60 and 0.19 of a cycle). The behavioural divider, given the transistor run's own edge 0, places its first edge within 2.0 ps (tt) and 8.6 ps (ss) of the transistor divider's, and with edge 0 at its mean phase 36.6 ps early (tt) and 111.8 ps late (ss). The divider's retimed release has not landed in `blocks/div.sp`, so the behavioural rule is unchanged.
+The first feedback edge after a release lands within one output cycle of its place (N output cycles and the divider delay after the release) at tt and ss, set by the ring's phase when `rst` falls (0.58 and 0.17 of a cycle). The behavioural divider places its first edge N output cycles after edge 0, which it puts half an output cycle after `rst` falls. Given the ten-cycle run's own edge 0, that rule places the first edge 331 ps late at tt and 8 ps late at ss, and at the mean phase 303 and 119 ps late: with the retimed release the transistor divider's first edge lies within half a cycle of N cycles after the release itself, so the rule is about one output cycle late when the release falls late in a cycle. The rule was not refitted to the retimed divider; the settling run's first error carries that offset, and the model starts from the same first error.
 
 ## Run time
 
-CPU seconds of one ngspice thread each, from the bench's `sim_*` lines (the transient analysis time of each run, which stays its own while the two runs share the machine, and the children's CPU time for the ring bench's runs).
+CPU seconds of one ngspice thread each in the same sign-off, from the bench's `sim_*` lines (the transient analysis time of each run, which stays its own while the two runs share the machine, and the children's CPU time for the ring bench's runs), with eight points side by side on the machine.
 
 | part | tt | ss | ff | budget |
 |---|---|---|---|---|
-| band walk (ring bench `curves()`, four points, six at ff) | 35 | 37 | 80 | |
-| held-rail runs (two, 7 ns at 2 ps) | 87 | 100 | 237, of which 121 in a trap run that stopped | |
+| band walk (ring bench `curves()`) | 30 | 30 | 58 | 3 min |
+| held-rail runs (two, 7 ns at 2 ps) | 122 | 118 | 154 | 2 min |
 | pump operating points and regulator ac run | 1 | 1 | 2 | |
-| block runs and ring fit together | 123 (2.0 min) | 137 (2.3 min) | 319 (5.3 min) | 5 min |
-| ten cycles (54 ns, 13,700 points) | 407 (6.8 min) | 485 (8.1 min) | 192 until it stopped | 4 min |
-| settling run | 807 (13.5 min), 405 ns | 1006 (16.8 min), 365 ns | 1054 (17.6 min), 437 ns | 6 min |
-| whole bench | 1337 (22.3 min) | 1628 (27.1 min) | 1565 (26.1 min) until the stop | 15 min |
+| ten cycles (54 ns, 13,700 points) | 612 (10.2 min) | 607 (10.1 min) | 319 until it stopped | 4 min |
+| settling run (4 ps largest step) | 610 (10.2 min), 409 ns, 103,500 points | 605 (10.1 min), 417 ns | 537 (8.9 min), 385 ns | 6 min |
+| whole bench | 1375 (22.9 min) | 1361 (22.7 min) | 1070 (17.8 min) until the stop | 15 min |
 
-The bench takes 22 to 27 CPU minutes a corner against the architecture's 15 (it took about 80 before), and its wall time is the block runs plus the longer of the two side-by-side runs, 16 to 19 minutes. The settling run costs 2.0 to 2.8 CPU seconds a simulated nanosecond at its 4 ps step, about 60% of it in the idle DAC and comparator, which stay in the deck for their load on the filter. The ten cycles cost 35 ms a time point. Neither fits its budget while the step stays at 4 ps (see the design note on the settling run's step). At tt the present rule would end the settling run near 530 ns, about 4 CPU minutes more than the run above.
+Leaving the DAC and comparator out and starting at the tap took the settling run from 26 CPU minutes at tt to 10, and the bench from 42 to 23. Run alone at tt the same bench took 18.7 CPU minutes (ten cycles 448 s, settling run 543 s), so the sign-off's load adds about 20%. Its wall time is the block runs plus the longer of the two side-by-side runs, about 12 minutes. The ten cycles cost 45 ms a time point and the settling run 6 ms; neither fits its budget while the step stays at 4 ps (see the design note on the settling run's step).
 
 ## Not run
 
 - The ten cycles at ff did not reach their end, so ff has no count, sign, power or model figure.
-- The settling run at tt was not repeated with the final stop rule; its figures come from the run that ended 30 cycles after the model's lock time.
-- No run of the static phase error to full convergence; the error still drifts at the end of every settling run (see Results).
-- The behavioural divider's first-edge rule was not updated, because the divider's retimed release has not landed.
+- No run of the static phase error to full convergence beyond the stop rule; the 500 ns whole-loop run at tt is the only longer run.
+- The behavioural divider's first-edge rule was not refitted to the divider's retimed release.
 - The 25 ps drive delay of the behavioural `fb` is an estimate and was not measured.
