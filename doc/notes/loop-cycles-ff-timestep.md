@@ -17,3 +17,5 @@ The ff deck of the sign-off was then run by hand to 14 ns with one change at a t
 | a one-fin PMOS from every band-bank node of the ring to `vreg`, gated by its band bit | stops at 10.83 ns |
 
 At the stop nothing in the loop is special: the ring runs at 3.0 GHz, `rst` has been low for 1.1 ns, and the nodes that move in the last steps are the buffer's, on an ordinary ring edge. Two kinds of node leave the rails in every cycle: the bank nodes of the bands that are off float down to −0.13 V through their coupling capacitors, and the dynamic nodes of the divider's count cells rise to 0.81 V, 74 mV over the supply. Holding the bank nodes at `vreg` moved the stop by 0.7 ns and no more, so it was not kept. A smaller step or a tighter tolerance lets the run through, but that is a smaller step alone, not a cause, so the bench keeps 4 ps and ff keeps no ten-cycle figures.
+
+After the ring bench's frequencies were read from the ring's own crossings (0.02 to 0.25% lower), the band walk's level at ff moved slightly, and in the sign-off the same run stopped at 10.45 ns, naming `xclock.mid`, with 319 CPU seconds spent. The stop moves with any change of the time points and has not gone away.
