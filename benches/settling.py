@@ -529,7 +529,7 @@ def main(argv=None):
     level = ring["level"]
     print(f"cycles_start_level_v = {level:.4f}")
 
-    # the settling run ends a stated number of cycles after the lock time that the model predicts
+    # the settling run ends a stated number of cycles after the time the model takes to settle
     timeline = Timeline(**SETTLING_TIMELINE)
     preset = bench.tap(dac_code, point.vdd)
     frequency = float(evaluate(fit_curve(ring["frequency"], "VCO frequency"), preset))
