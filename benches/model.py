@@ -2,6 +2,7 @@ import argparse
 import os
 import sys
 import time as clock
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, replace
 from pathlib import Path
 
@@ -443,13 +444,19 @@ def step_cases(parameters, band, code, dac_code, first_error, ratio=12):
     return found
 
 
-def noise_sources(here):
-    """The noise part's sources from its impulse and .noise runs at the point."""
+def noise_start(point, pool):
+    """The impulse and .noise runs at the point, in a process of their own beside the block runs."""
     from benches import noise as noise_bench
+    return pool.submit(noise_bench.measure, point)
+
+
+def noise_sources(here, started):
+    """The noise part's sources from its impulse and .noise runs at the point."""
     from coctile import noise
     if not hasattr(here, "blocks"):
         raise ngspice.SimulationError("the noise runs need the block runs of the point, not a parameters file")
-    results = here.blocks.timed("noise", noise_bench.measure, here.blocks.point)
+    results = started.result()
+    here.blocks.cpu["noise"] = here.blocks.cpu.get("noise", 0.0) + results["cpu_s"]
     return noise.sources(results)
 
 
@@ -592,11 +599,15 @@ def main(argv=None):
                   f"every fifth cycle (ps) {shown}")
         return 0
 
+    pool, noise_runs = None, None
     if args.saved:
         here = model.Parameters.from_json(args.saved)
         other = model.Parameters.from_json(args.other) if args.other else None
     else:
         point = find_corner(args.corner, args.temp)
+        if not args.write and (args.jitter or args.sweep or (point.name, float(point.temp)) == JITTER_POINT):
+            pool = ProcessPoolExecutor(max_workers=1)
+            noise_runs = noise_start(point, pool)
         folder = RUNS / label(point)
         folder.mkdir(parents=True, exist_ok=True)
         here = measure(point, args.all_bands)
@@ -632,7 +643,8 @@ def main(argv=None):
     if args.saved and not (args.jitter or args.sweep):
         print("# note: a parameters file has no noise runs, so no jitter is printed")
     if args.jitter or args.sweep or at_jitter_point:
-        sources = noise_sources(here)
+        sources = noise_sources(here, noise_runs)
+        pool.shutdown()
         noise = jitter(here, sources)
     report(here, other, cases, relocks, far, moved, noise)
     if args.sweep:
