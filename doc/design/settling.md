@@ -90,6 +90,10 @@ CPU seconds of one ngspice thread each in the same sign-off, from the bench's `s
 
 Leaving the DAC and comparator out and starting at the tap took the settling run from 26 CPU minutes at tt to 10, and the bench from 42 to 23. Run alone at tt the same bench took 18.7 CPU minutes (ten cycles 448 s, settling run 543 s), so the sign-off's load adds about 20%. Its wall time is the block runs plus the longer of the two side-by-side runs, about 12 minutes. The ten cycles cost 45 ms a time point and the settling run 6 ms; neither fits its budget while the step stays at 4 ps (see the design note on the settling run's step).
 
+## Fault aimed at lock_typical
+
+`tests/faults/lock_pump_steering.patch` swaps the gates of the pump's UP steering pair in `cp_bit`, a polarity slip between `up` and `upb`. Each unit's source then flows into the dump node while UP is high and into VCTRL while it is low, so the loop would pump VCTRL to the top of its range between detector pulses. The loop bench meets it at its first pump operating point, before either loop run: with UP held high and DN low the patched pump gives −0.00 µA into VCTRL, and with DN held high the sink and the leaking source leave 0.10 µA, so the bench stops with `pump code 8 gives UP -0.00 uA and DN 0.10 uA` and prints no lock time. `make lock-fault` applies the patch to a copy under `build/` and runs the bench at tt, which stopped so after 2.0 CPU minutes (ring walk and fit runs, schematic). The sign-off runs it as the fault `lock-pump-steering` against `lock_typical`.
+
 ## Not run
 
 - The ten cycles at ff did not reach their end, so ff has no count, sign, power or model figure.
