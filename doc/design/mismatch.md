@@ -1,0 +1,100 @@
+# Fixed-seed mismatch run
+
+The specification's mismatch is a threshold offset of 15 mV sigma on a one-fin device, scaled by 1/√nfin. ASAP7 rows cannot take signoff's `samples`, so the `mismatch` command bench (`python3 -m benches.mismatch`, `make mismatch-bench`) loops over six fixed seeds inside its own decks at tt. For each seed it writes a copy of the blocks' netlist with `delvtrand` on every device of `pfd`, `cp`, `reg` and `cmp`, runs four short decks on that copy, and prints three rows, each 3σ about the mean over the seeds.
+
+## The draw
+
+| item | choice |
+|---|---|
+| sigma | 15 mV / √nfin on every device, whatever its length or flavour (`coctile.mismatch.sigma`) |
+| generator | `numpy.random.default_rng(seed)`, one for each seed |
+| seeds | 1, 2, 3, 4, 5 and 6, fixed in `benches/mismatch.py`; the CPU budget sets their count |
+| order of the draws | the cells in the order `pfd`, `cp`, `reg`, `cmp`, each cell's devices in netlist order, a nested subcircuit's devices where its instance stands |
+| nested subcircuits | each instance gets its own renamed copy (`cp_bit__cp_xb0` to `cp_bit__cp_xb4`), with nfin evaluated from the instance's `weight`; a `delvtrand` on the shared definition would give all five pump cells the same offsets |
+| netlist | signoff's `$SIGNOFF_NETLIST` under the sign-off, else `blocks/*.sp` of the four cells; the copy and its draws go into each seed's run folder |
+| nominal | the decks' own drivers, bias sources and loads; the kit cells are not used |
+
+`delvtrand` is a BSIM-CMG instance parameter in volts. With the kit's cards, +50 mV on a one-fin `nmos_lvt` or `pmos_lvt` gives exactly the current of the same device with 50 mV more gate drive (6.39 to 10.87 µA for the NMOS at 0.35 V on its gate, 4.80 to 8.27 µA for the PMOS), so a positive value lowers the threshold's magnitude for both types. The bench runs that check (`benches/mismatch_delvtrand.sp`) before its seeds and stops if the sign or the unit differs.
+
+## Decks
+
+| deck | circuit | analysis | figure |
+|---|---|---|---|
+| `mismatch_pump.sp` | two copies of the seeded pump, one with UP on and one with DN on, output held at 0.399 V, code 9, 10 µA bias | op | UP and DN currents |
+| `mismatch_pfd.sp` | the seeded PFD, `ref` and `fb` rising together through the two-inverter drivers of the model bench, every output loaded by two two-fin gates | 2.2 ns transient, 1 ps step | width of each output pulse at vdd/2 |
+| `mismatch_reg.sp` | two seeded regulators, VCTRL through 100 Ω, the pump's bias path as in `benches/reg.py`, loads of 2 kΩ and 400 Ω (0.2 and 1 mA at 0.4 V) | op at 0.32, 0.35, 0.39, 0.43 and 0.46 V | VREG − VCTRL |
+| `mismatch_cmp.sp` | two seeded comparators, one with swap low and one with swap high, `inp` through 2.5 kΩ and 1.1 pF, `inn` through 80 kΩ and 40 fF, common mode 0.39 V, clock through a two-inverter driver | a ten-step bisection of inp − inn over ±40 mV inside the deck, each step a two-cycle transient read 0.2 ns before the second falling clock edge | both thresholds, 0.078 mV resolution |
+
+The lock point is the loop bench's at tt (band 1, DAC code 36, pump code 9, VCTRL 0.399 V, `doc/design/settling.md`). The comparator deck's drivers replace the kit inverters of `benches/cmp.py`, which doubled the run time, and its latches start from `.ic` (see the note on the comparator deck).
+
+## Rows
+
+A seed whose run fails, or whose measurement cannot be read, is printed as `miss: seed N` and the bench exits non-zero, so each row fails with it; the figures printed are those of the other seeds. Each row is 3σ about the mean over the seeds (|mean| + 3 × the sample sigma), because every figure spreads over the parts; the worst seed is printed beside it (`*_worst_*`), and the worst of six draws lies on average about 1.6σ from the mean.
+
+| row | figure | limit | value, 3σ | mean, sigma | worst seed | nominal |
+|---|---|---|---|---|---|---|
+| `mismatch_static_phase_error` | `static_phase_error_ps` | 20 ps (architecture 10 ps) | 40.10 ps, missed | −0.74, 13.12 ps | 17.02 ps (seed 1, feedback early) | +0.28 ps |
+| `mismatch_comparator_offset` | `cancelled_offset_mv` | 1 mV (architecture) | 1.75 mV, missed | +0.25, 0.50 mV | 0.70 mV (seed 4) | −0.12 mV |
+| `mismatch_regulator_tracking` | `tracking_error_mv` | 10 mV (architecture) | 7.12 mV, met | −2.92, 1.40 mV | 4.46 mV (seed 6, 1 mA, 0.46 V) | −2.99 mV |
+
+The figures are from the schematic, `signoff sim signoff/coctile.toml mismatch --corner tt` (tt, 25 °C, six seeds), and the same bench run by hand gave the same figures for every seed. The tracking row takes 3σ over the seeds at each of the ten load and level points and holds the largest, which lies at the 1 mA load and 0.46 V.
+
+| seed | UP / DN (µA) | UP−DN mismatch | UP / DN width (ps) | static error (ps) | thresholds, straight / swapped (mV) | cancelled (mV) | worst tracking (mV) |
+|---|---|---|---|---|---|---|---|
+| nominal | 17.88 / 17.99 | −0.63% | 53.22 / 53.16 | +0.28 | −0.12 / −0.12 | −0.12 | −2.99 |
+| 1 | 24.31 / 18.39 | +27.72% | 53.33 / 53.47 | −17.02 | −32.15 / +31.06 | −0.55 | +1.32 |
+| 2 | 16.08 / 18.05 | −11.51% | 53.21 / 54.04 | +7.43 | −0.27 / +1.60 | +0.66 | −3.58 |
+| 3 | 16.49 / 21.14 | −24.68% | 53.00 / 53.86 | +16.02 | −4.18 / +3.87 | −0.16 | −4.03 |
+| 4 | 14.88 / 13.39 | +10.57% | 54.51 / 54.06 | −6.54 | +0.04 / +1.37 | +0.70 | −3.01 |
+| 5 | 17.76 / 14.37 | +21.14% | 54.01 / 54.35 | −12.42 | +16.37 / −15.43 | +0.47 | +1.36 |
+| 6 | 17.14 / 19.79 | −14.35% | 52.97 / 52.88 | +8.09 | −3.56 / +4.34 | +0.39 | −4.46 |
+
+Both misses are findings in the circuit, each with its note: the pump's UP/DN spread comes from its two-unit replica (`doc/notes/mismatch-pump-replica.md`), and the comparator's residual from its swap gates (`doc/notes/mismatch-comparator-swap-gates.md`). The detector adds little: its pulse widths move by at most 0.86 ps between UP and DN.
+
+## Static phase error
+
+Neither `coctile/loopmodel.py` nor `coctile/loopcalc.py` holds a closed form for the lock point; it is implied by the model's detector (`coctile.loopmodel.Loop`), whose two pulses start at their own input edges and both end a reset pulse after the later one. In lock the UP and DN charges are equal, so
+
+- feedback late by t: I_up (W_up + t) = I_dn W_dn,
+- feedback early by t: I_up W_up = I_dn (W_dn + t),
+
+with W_up and W_dn the pulse widths for coincident inputs, so that a detector skew enters as their difference. `coctile.mismatch.static_phase_error` solves this, and a test holds it to the model's own locked loop at ±5% pump mismatch (−2.564 ps and +2.564 ps over a 50 ps reset pulse). The bench takes each width as the mean of the true and complement outputs' widths, which drive the pump's two switches of each side.
+
+### Check against a seeded settling run
+
+`make mismatch-settling` (`python3 -m benches.mismatch --settling`, not part of the sign-off) runs the loop bench's block runs and settling run (`benches/settling.py`, ring, buffer and divider behavioural, without the ten transistor cycles) on seed 1, the bench's seed of the largest static error, and on the nominal blocks, side by side. Each copy also runs the bench's pump and PFD decks at the pump code and level that its block runs chose, and the equation gives its lock point from them. Schematic, tt, run once:
+
+| copy | pump code, level | Icp mismatch | equation (ps) | settling run (ps) | final drift (ps a cycle) | lock time (ns) |
+|---|---|---|---|---|---|---|
+| nominal | 9, 0.399 V | −0.63% | +0.28 | −7.65 | +0.03 | 120.5 |
+| seed 1 | 8, 0.397 V | +25.32% | −15.32 | −18.73 | +0.05 | 84.5 |
+| shift, seed 1 − nominal | | | −15.59 | −11.07 | | |
+
+The equation predicts the direction and the size of the mismatch's shift within 4.5 ps (41% of the run's shift): it overstates it, so the row's spread is high by about that share. A likely reason is that the pump's switches conduct for less than the detector's vdd/2 pulse width; no run has checked it. The equation does not carry the settling run's nominal offset of about −8 ps, which the mismatch shift adds to: the seeded settling run locks 18.7 ps early, inside the 20 ps limit but with 1.3 ps to spare. The check took 21.6 CPU minutes for both copies (12.1 minutes of wall time).
+
+## Run time
+
+CPU minutes from the bench's `cpu_minutes` line (the ngspice children's user and system time by `getrusage`, and the script's own), with the nominal copy and six seeds, two runs side by side:
+
+| run | CPU minutes | wall minutes |
+|---|---|---|
+| `signoff sim signoff/coctile.toml mismatch --corner tt` | 4.28 | 3.8 |
+| the same bench by hand | 4.45 | 3.9 |
+
+A copy costs about 36 CPU seconds, 33 of them in the comparator's ten two-cycle runs; the pump and regulator operating points and the PFD transient take the rest. Six seeds and the nominal copy keep the point inside about 5 CPU minutes; the architecture's CPU table has no line for this bench. Under the whole sign-off, with eight points side by side, the bench would cost about 20 to 30% more, as the others do.
+
+## Studies for the notes
+
+| make target | run | CPU minutes |
+|---|---|---|
+| `mismatch-pump-shares` | the pump at code 9 and 0.399 V with one device at a time at +1σ | 1.15 |
+| `mismatch-equal-sources` | the six seeds' comparators with `inn` through inp's 2.5 kΩ and 1.1 pF | 3.33 |
+| `mismatch-cmp-swap` | the six seeds' comparators with the swap gates and the swap inverter without offset | 2.67 |
+
+## Not run
+
+- Only tt; the rows are held at tt alone, and the ss and ff spreads are not known.
+- Six seeds: the sample sigma of six values is itself uncertain by about 30%, so the 3σ figures are estimates, not a yield.
+- The divider, ring, buffer, DAC and filter carry no mismatch; the DAC's buffer offset and the ring's stage mismatch are not in any row.
+- The pump's current is an operating point; its switching charge under mismatch is seen only through the one seeded settling run.
+- The comparator's offset is read at one common mode, 0.39 V.
