@@ -1,6 +1,6 @@
-* charge pump with a temperature-following bias, replica-matched sources and a dump follower
+* charge pump with a temperature-following bias, degenerated replica-matched sources and sinks, and a dump follower
 
-.subckt cp_bit up upb dn dnb vctrl dump code vbp vbnp vdd vss weight=1
+.subckt cp_bit up upb dn dnb vctrl dump code vbp vbns vdd vss weight=1
 Nci codeb code vss vss nmos_lvt nfin=1 $ code inverter
 Ncp codeb code vdd vdd pmos_lvt nfin=1 $ code inverter
 
@@ -8,13 +8,15 @@ Ncp codeb code vdd vdd pmos_lvt nfin=1 $ code inverter
 Ngpn vbp code gate_p vss nmos_slvt nfin=1 $ passes vbp, static, no current
 Ngpp vbp codeb gate_p vdd pmos_slvt nfin=1 $ passes vbp, static, no current
 Ngpu gate_p code vdd vdd pmos_lvt nfin=1 $ holds an unused source off
-Ngnn vbnp code gate_n vss nmos_slvt nfin=1 $ passes vbnp, static, no current
-Ngnp vbnp codeb gate_n vdd pmos_slvt nfin=1 $ passes vbnp, static, no current
+Ngnn vbns code gate_n vss nmos_slvt nfin=1 $ passes vbns, static, no current
+Ngnp vbns codeb gate_n vdd pmos_slvt nfin=1 $ passes vbns, static, no current
 Ngnd gate_n codeb vss vss nmos_lvt nfin=1 $ holds an unused sink off
 
 * source and sink, 2 uA a unit
-Nsrc psum gate_p vdd vdd pmos_rvt nfin={4*weight} l=42n $ 0.5 uA a fin, 4 fins a unit, gds/id 0.65 /V at 0.2 V vsd, ss (tables/gmid_ss.csv); rvt for low off-cell leakage
-Nsnk nsum gate_n vss vss nmos_rvt nfin={2*weight} l=42n $ 1 uA a fin, 2 fins a unit, gds/id 0.27 /V at 0.35 V vds (tables/gmid_tt.csv); rvt for low off-cell leakage
+Nsrc psum gate_p psrc vdd pmos_rvt nfin={4*weight} l=42n $ 0.5 uA a fin, 4 fins a unit, gds/id 0.65 /V at 0.2 V vsd, ss (tables/gmid_ss.csv); rvt for low off-cell leakage
+Rsrc vdd psrc {25k/weight*rscale} $ 50 mV of degeneration, gm r 1.1 at gm/id 22.6 (tables/gmid_tt.csv), halves the current's threshold sensitivity
+Nsnk nsum gate_n nsnk vss nmos_rvt nfin={2*weight} l=42n $ 1 uA a fin, 2 fins a unit, gds/id 0.27 /V at 0.35 V vds (tables/gmid_tt.csv); rvt for low off-cell leakage
+Rsnk nsnk vss {50k/weight*rscale} $ 100 mV of degeneration, gm r 2.4 at gm/id 23.7 (tables/gmid_tt.csv), cuts the threshold sensitivity by 3.4
 
 * steering
 Nupo vctrl upb psum vdd pmos_slvt nfin={2*weight} $ up on: source into vctrl
@@ -26,7 +28,9 @@ Cw_codeb codeb vss {cwire}
 Cw_gate_p gate_p vss {cwire}
 Cw_gate_n gate_n vss {cwire}
 Cw_psum psum vss {cwire}
+Cw_psrc psrc vss {cwire}
 Cw_nsum nsum vss {cwire}
+Cw_nsnk nsnk vss {cwire}
 .ends cp_bit
 
 .subckt cp up upb dn dnb vctrl ibias icp0 icp1 icp2 icp3 icp4 en vbn vdd vss
@@ -57,28 +61,39 @@ Nks core_b vbpr vdd vdd pmos_lvt nfin=1 l=42n $ start-up, 0.5 uA of ibias keeps 
 Nkpu core_a en vdd vdd pmos_lvt nfin=1 $ standby: core off
 Nknd core_b enb vss vss nmos_lvt nfin=1 $ standby: core off
 
-* nmos pump bias: 2.5 times the core less a fixed share of ibias
-Nrc vbnp core_a vdd vdd pmos_lvt nfin=50 l=42n $ 12.4 uA at tt 25 c; the fin count sets the unit to 2 uA
+* nmos bias: 2.5 times the core less a fixed share of ibias
+Nrc vbnp core_a vdd vdd pmos_lvt nfin=50 l=42n $ 12.4 uA at tt 25 c
 Nshare vsub vbpr vdd vdd pmos_lvt nfin=4 l=42n $ 2 uA of ibias; its size sets how steeply icp rises with temperature
-Nshare_diode vsub vsub vss vss nmos_rvt nfin=4 l=42n $ share diode, 0.5 uA a fin
-Nshare_sink vbnp vsub vss vss nmos_rvt nfin=4 l=42n $ takes the share from the pump diode
+Nshare_diode vsub vsub vss vss nmos_rvt nfin=8 l=42n $ share diode, 0.25 uA a fin so that the sink line can take a share of 5 fins
+Nshare_sink vbnp vsub vss vss nmos_rvt nfin=8 l=42n $ takes the share from the vbnp diode
 Nshare_off vsub enb vss vss nmos_lvt nfin=1 $ standby: share off
-Nnd vbnp vbnp vss vss nmos_rvt nfin=11 l=42n $ 10.4 uA at tt 25 c, 1 uA a fin, 0.6 to 1.9 times that over temperature and corner
+Nnd vbnp vbnp vss vss nmos_rvt nfin=11 l=42n $ 10.4 uA at tt 25 c, 1 uA a fin, 0.6 to 1.9 times that over temperature and corner; trim tail, npf and follower sink
 Nndo vbnp enb vss vss nmos_lvt nfin=1 $ standby: nmos pump bias off
 
+* sink bias, degenerated like the sinks; the trim tail has no headroom for that, so it stays on vbnp
+Nrcs vbns core_a vdd vdd pmos_lvt nfin=25 l=42n $ half of nrc, 6.2 uA at tt 25 c; the fin count sets the unit to 1.96 uA
+Nshare_sink_half vbns vsub vss vss nmos_rvt nfin=5 l=42n $ 1.25 uA, a fifth of nrcs; a sixth, as on vbnp, rose 3% less from -40 to 125 c
+Nnds vbns vbns nds vss nmos_rvt nfin=5 l=42n $ 4.95 uA at tt 25 c, 1 uA a fin like the sinks
+Rnds nds vss {20k*rscale} $ 100 mV, the sinks' degeneration
+Nndso vbns enb vss vss nmos_lvt nfin=1 $ standby: sink bias off
+
 * pmos pump bias, trimmed by the replica loop
-Npd vbp vbp vdd vdd pmos_rvt nfin=28 l=42n $ 14 uA nominal, 0.5 uA a fin like the sources
-Npf vbp vbnp vss vss nmos_rvt nfin=10 l=42n $ fixed 10 uA of the diode current
+Npd vbp vbp pds vdd pmos_rvt nfin=28 l=42n $ 14.5 uA nominal, 0.5 uA a fin like the sources
+Rpd vdd pds {3.57k*rscale} $ 50 mV, the sources' degeneration
+Npf vbp vbnp vss vss nmos_rvt nfin=11 l=42n $ fixed 11 uA of the diode current; with 10 fins the degenerated diode left the trim pair at the end of its range
 Ncn vbp dump corr vss nmos_slvt nfin=4 l=42n $ trim pair, takes the rest of the diode current; slvt for headroom at 0.32 V
 Ncr vdd rep corr vss nmos_slvt nfin=4 l=42n $ trim pair, replica side
 Nct corr vbnp vss vss nmos_rvt nfin=8 l=42n $ 8 uA trim tail, +-4 uA range
 Npu vbp en vdd vdd pmos_lvt nfin=1 $ standby: pmos pump bias off
 
-* replica of two units, both switches on
-Nrs rsum vbp vdd vdd pmos_rvt nfin=8 l=42n $ replica source, two units
-Nrsw rep vss rsum vdd pmos_slvt nfin=4 $ replica of the up switch, on
-Nrnw rep vdd rnsum vss nmos_slvt nfin=4 $ replica of the dn switch, on
-Nrn rnsum vbnp vss vss nmos_rvt nfin=4 l=42n $ replica sink, two units
+* replica of eight units, both switches on; its offsets move every code's up current against its dn current, and
+* eight units' fins halve their share against two
+Nrs rsum vbp rps vdd pmos_rvt nfin=32 l=42n $ replica source, eight units
+Rrs vdd rps {3.125k*rscale} $ the sources' degeneration, 100k over the fins
+Nrsw rep vss rsum vdd pmos_slvt nfin=16 $ replica of the up switch, on
+Nrnw rep vdd rnsum vss nmos_slvt nfin=16 $ replica of the dn switch, on
+Nrn rnsum vbns rns vss nmos_rvt nfin=16 l=42n $ replica sink, eight units
+Rrn rns vss {6.25k*rscale} $ the sinks' degeneration, 100k over the fins
 Crep rep vss {40f*cscale} $ dominant pole of the trim loop
 Nrd rep enb vss vss nmos_lvt nfin=1 $ standby: replica node held low
 
@@ -103,11 +118,11 @@ Nsn vctrl enb dump vss nmos_lvt nfin=1 $ standby: dump tied to vctrl, so the off
 Nsp vctrl en dump vdd pmos_lvt nfin=1 $ standby: pmos half of the tie
 
 * binary-weighted cells
-Xb0 up upb dn dnb vctrl dump icp0 vbp vbnp vdd vss cp_bit weight=1
-Xb1 up upb dn dnb vctrl dump icp1 vbp vbnp vdd vss cp_bit weight=2
-Xb2 up upb dn dnb vctrl dump icp2 vbp vbnp vdd vss cp_bit weight=4
-Xb3 up upb dn dnb vctrl dump icp3 vbp vbnp vdd vss cp_bit weight=8
-Xb4 up upb dn dnb vctrl dump icp4 vbp vbnp vdd vss cp_bit weight=16
+Xb0 up upb dn dnb vctrl dump icp0 vbp vbns vdd vss cp_bit weight=1
+Xb1 up upb dn dnb vctrl dump icp1 vbp vbns vdd vss cp_bit weight=2
+Xb2 up upb dn dnb vctrl dump icp2 vbp vbns vdd vss cp_bit weight=4
+Xb3 up upb dn dnb vctrl dump icp3 vbp vbns vdd vss cp_bit weight=8
+Xb4 up upb dn dnb vctrl dump icp4 vbp vbns vdd vss cp_bit weight=16
 
 Cw_enb enb vss {cwire}
 Cw_vbpr vbpr vss {cwire}
@@ -116,6 +131,11 @@ Cw_core_b core_b vss {cwire}
 Cw_core_s core_s vss {cwire}
 Cw_vsub vsub vss {cwire}
 Cw_vbnp vbnp vss {cwire}
+Cw_vbns vbns vss {cwire}
+Cw_nds nds vss {cwire}
+Cw_pds pds vss {cwire}
+Cw_rps rps vss {cwire}
+Cw_rns rns vss {cwire}
 Cw_vbp vbp vss {cwire}
 Cw_corr corr vss {cwire}
 Cw_rsum rsum vss {cwire}
