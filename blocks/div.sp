@@ -6,12 +6,12 @@ Nin_na first a stack vss nmos_lvt nfin=2 $ nand pull-down
 Nin_nb stack b vss vss nmos_lvt nfin=2 $ nand pull-down
 Nmid_pc charge clk vdd vdd pmos_lvt nfin=2 $ precharge of the middle node while clk is low
 Nmid_pr middle rst charge vdd pmos_lvt nfin=2 $ breaks the precharge in reset
-Nmid_n middle first foot vss nmos_lvt nfin=2 $ evaluates on the rising clk
-Nmid_nc foot clk vss vss nmos_lvt nfin=2 $ clocked foot
+Nmid_n middle first foot vss nmos_lvt nfin=4 $ evaluates on the rising clk, twice the output stack's drive so that middle falls before qb can follow clk down
+Nmid_nc foot clk vss vss nmos_lvt nfin=4 $ clocked foot, as nmid_n
 Nmid_reset middle rst vss vss nmos_lvt nfin=1 $ holds the middle node low in reset, so qb is high and stays high until a full clk cycle after release
 Nout_p qb middle vdd vdd pmos_lvt nfin=2 $ output stage
-Nout_nc qb clk tail vss nmos_lvt nfin=2 $ output stage, clocked
-Nout_n tail middle vss vss nmos_lvt nfin=2 $ output stage
+Nout_nc qb clk tail vss nmos_lvt nfin=1 $ output stage, clocked; one fin keeps the dip of a high qb at each rising clk above vdd/2 with twice the wire load
+Nout_n tail middle vss vss nmos_lvt nfin=1 $ output stage, as nout_nc
 Cw_pull pull vss {cwire}
 Cw_first first vss {cwire}
 Cw_stack stack vss {cwire}

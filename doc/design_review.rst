@@ -46,7 +46,7 @@ Where a run exists, its result is recorded in the block's design record under ``
        the first PFD pulse is 292.5 ps, under one output cycle of 333.3 ps (schematic).
        ``make bench-div``: the first feedback edge follows exactly N clock edges after the release.
        ``make div-release``: with the release retimed on the divider's own clock, the first edge lies
-       within 0.52 output cycle of its place at tt, ss and ff. The logic bench checks the single-edge
+       within 0.59 output cycle of its place at tt, ss and ff. The logic bench checks the single-edge
        release and the standby order; the wake row waits for standby.
    * - 4
      - With a 0.30 to 0.50 V window the regulator's tail left saturation at ff, −40 °C, and the pass

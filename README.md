@@ -31,7 +31,7 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | pump UP/DN mismatch over the window, worst corner | 2.8% (ss, 125 °C) | ≤ 5% | schematic | `make bench-cp` |
 | regulator f−3dB with the ring's current, worst corner | 88 MHz (ss, 125 °C, 0.32 V) | ≥ 70 MHz | schematic | `make hreg-reg` |
 | DAC tap move with the supply at 0.665 and 0.735 V, 64 codes | 0.0027 LSB (ss), 0.0005 (tt, ff) | ≤ ¼ LSB | schematic | `make dac-supply` |
-| first feedback edge after a release, farthest from its place over five release phases | 0.52 output cycle (ss), 0.49 (tt), 0.48 (ff) | within one output cycle | schematic | `make div-release` |
+| first feedback edge after a release, farthest from its place over five release phases | 0.59 output cycle (ss), 0.55 (tt), 0.52 (ff) | within one output cycle | schematic | `python3 -m benches.div --corner C` (release part, `make div-release`) |
 | loop bandwidth over the seven ratios, passive box, calibration tolerance and carried pump code | 7.16 to 11.45 MHz (ss 125 °C), 6.65 to 10.22 (ff −40 °C), 6.93 to 9.93 (tt 25 °C) | 5 to 12 MHz | model | model bench in the sign-off (`python3 -m benches.model`) |
 | lowest phase margin, same spread | 55.7° (ss 125 °C), 62.0° (ff −40 °C), 61.8° (tt 25 °C) | ≥ 50° | model | the same |
 | worst relock after a hop, 42 ordered pairs, tables from both temperature ends | 600 ns (ss 125 °C, table from −40 °C, N = 11 to 6), 412 ns (ff −40 °C), 292 ns (tt 25 °C); at ss −40 °C, where the row is not held, 684 ns (table from 125 °C, N = 12 to 7) | ≤ 600 ns | model | the same; no margin at ss 125 °C and missed at ss −40 °C (`hop-cold-table` in `signoff/pending`, `doc/notes/model-drift-correction.md`) |

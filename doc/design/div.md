@@ -20,7 +20,7 @@ The counter flip-flops (`div_tspc`, reset to 0) hold c, with `c <= terminal ? 0 
 
 P and S come from four static latches that are open while fb or rst is high. The first prescaled cycle of every output cycle never reaches the terminal count (P is at least 3), so a ratio that changes while the latches are open only affects the cycle that has just begun, and a ratio that changes while they are shut waits for the next cycle. Every output cycle therefore counts exactly the old or the new N.
 
-All flip-flops are sized at two fins. The prescaled clock and fb drivers are four-fin PMOS and three-fin NMOS. No gm/ID table sets a size in this block, because every device is a switch.
+Each flip-flop's input and precharge devices have two fins, its evaluating stack four and its clocked output stack one, so that the precharged middle node falls before qb can follow a rising clk down; with two fins in both stacks a qb that should stay high dipped at every clk edge, and with twice the wire load the counter miscounted at ss (see the note on the flip-flop's output dip). The prescaled clock and fb drivers are four-fin PMOS and three-fin NMOS. No gm/ID table sets a size in this block, because every device is a switch.
 
 ## Reset and release
 
@@ -36,19 +36,19 @@ Schematic (transistor) simulation. clk and the ratio bits come through two-inver
 
 ### Release
 
-`make div-release` runs `python3 -m benches.div --corner C --parts release` at tt, ss and ff with the deck `benches/div_release.sp`. At N = 12 and clk at 3.0 GHz, rst falls five times, 0, 0.2, 0.4, 0.6 and 0.8 of a clk cycle after a rising clk edge, and is set again after 27 clk cycles. The place of each first fb edge is its time after the release, less 12 clk periods, in clk periods. The bench also checks that fb stays low while rst is high and that the cycle after each first edge counts 12, and it fails if any first edge lies a cycle or more from its place.
+`make div-release` runs `python3 -m benches.div --corner C --parts release` at tt, ss and ff with the deck `benches/div_release.sp`. At N = 12 and clk at 3.0 GHz, rst falls five times, 0, 0.2, 0.4, 0.6 and 0.8 of a clk cycle after a rising clk edge, and is set again after 27 clk cycles. The place of each first fb edge is its time after the release, less 12 clk periods, in clk periods. The table is from `python3 -m benches.div --corner C` with the flip-flop sizes of the note on the output dip. The bench also checks that fb stays low while rst is high and that the cycle after each first edge counts 12, and it fails if any first edge lies a cycle or more from its place.
 
 | figure | tt 0.70 V 25 °C | ss 0.665 V 125 °C | ff 0.735 V −40 °C | required |
 |---|---|---|---|---|
-| place of the first fb edge at release phases 0, 0.2, 0.4, 0.6, 0.8 (cycles) | +0.093, −0.107, −0.307, +0.493, +0.293 | +0.119, −0.081, −0.281, +0.519, +0.319 | +0.075, −0.125, −0.325, +0.475, +0.275 | within ±1 |
+| place of the first fb edge at release phases 0, 0.2, 0.4, 0.6, 0.8 (cycles) | +0.150, −0.050, −0.250, +0.550, +0.350 | +0.191, −0.009, −0.209, +0.591, +0.391 | +0.122, −0.078, −0.278, +0.522, +0.322 | within ±1 |
 | clk edges from the release to the first fb edge | 12, 12, 12, 13, 13 | 12, 12, 12, 13, 13 | 12, 12, 12, 13, 13 | |
 | spread of the place over the five releases (cycles) | 0.800 | 0.800 | 0.800 | below 1 |
-| `release_delay` at N = 6, clk 1.5 GHz (ps) | 31.02 | 39.52 | 25.03 | |
-| `release_delay` at N = 12, clk 3.0 GHz (ps) | 31.04 | 39.63 | 25.06 | |
-| supply power at 3.0 GHz, N = 12 (mW) | 0.0150 | 0.0134 | 0.0180 | ≤ 0.4 |
-| CPU time of the sweep and both delays (minutes) | 7.4 | 7.1 | 7.7 | |
+| `release_delay` at N = 6, clk 1.5 GHz (ps) | 50.03 | 63.52 | 40.68 | |
+| `release_delay` at N = 12, clk 3.0 GHz (ps) | 50.02 | 63.66 | 40.68 | |
+| supply power at 3.0 GHz, N = 12 (mW) | 0.0141 | 0.0127 | 0.0169 | ≤ 0.4 |
+| CPU time of the whole bench, ratios at 3.0 and 3.6 GHz and the release sweep (minutes, machine loaded) | 27.8 | 27.9 | 27.4 | |
 
-The place falls by 0.2 cycles with every step of the release until the release passes the falling clk edge, where it rises by one whole cycle, so the spread is the 0.8 cycle of the steps and no release lands more than 0.52 cycle from its place. At phase 0 the place is the clk-to-fb delay alone, which is also `release_delay`. One `release_delay` call (one release, N + 2 clk cycles) took 35 CPU seconds at ss and N = 12. The power is the mean current of the divider's own supply over the output cycle after the last release, and does not include the clk input's gate charge, which the buffer's divider driver supplies.
+The place falls by 0.2 cycles with every step of the release until the release passes the falling clk edge, where it rises by one whole cycle, so the spread is the 0.8 cycle of the steps and no release lands more than 0.59 cycle from its place. At phase 0 the place is the clk-to-fb delay alone, which is also `release_delay`. One `release_delay` call (one release, N + 2 clk cycles) took 35 CPU seconds at ss and N = 12. The power is the mean current of the divider's own supply over the output cycle after the last release, and does not include the clk input's gate charge, which the buffer's divider driver supplies.
 
 ### Ratios
 
