@@ -96,18 +96,18 @@ All figures below come from the schematic (transistor simulation in ngspice 45 w
 
 Run by `make bench-cp` (`python3 -m benches.cp --window --corner tt --corner ss --corner ff`) at tt 25 °C, ss 125 °C and ff −40 °C, and by `python3 -m benches.cp --window --corner ss --temp -40` and `--corner ff --temp 125` at the other ends. For each code and for UP or DN held on, VCTRL is held by a source at 0.32 V for 100 ns, then at 0.35, 0.39, 0.43 and 0.46 V for 40 ns each, and the current into that source is averaged over the last 5 ns of each level. Deviation is taken against the same direction at 0.39 V, mismatch is (|UP| − |DN|) over their mean at each level, and the worst of either is the largest magnitude over the codes 1, 2, 4, 8, 14, 16 and 31 and the five levels.
 
-| figure | tt 25 °C | ss 125 °C | ff −40 °C | budget |
-|---|---|---|---|---|
-| Icp, code 14, UP at 0.39 V (µA) | 27.52 | 30.90 | 27.39 | 28 at tt 25 °C |
-| Icp, code 14, DN at 0.39 V (µA) | 27.47 | 30.79 | 27.35 | 28 at tt 25 °C |
-| worst deviation from mid-window (%) | −0.79 | −1.29 | −0.73 | within ±10 |
-| worst UP/DN mismatch over the window (%) | +0.25 | +2.40 | +0.19 | within ±5 |
-| worst dump − VCTRL, plateau mean (mV) | −2.1 | −8.4 | 1.2 | a few mV |
-| start-up from `en` rising (ns) | 64.1 | 77.4 | 47.3 | |
-| supply power, code 14, UP or DN held (mW) | 0.162 | 0.171 | 0.169 | about 0.15 |
-| supply power, code 31, UP or DN held (mW) | 0.209 | 0.221 | 0.218 | |
+| figure | tt 25 °C | ss 125 °C | ff −40 °C | ff 125 °C | budget |
+|---|---|---|---|---|---|
+| Icp, code 14, UP at 0.39 V (µA) | 27.52 | 30.90 | 27.39 | 51.83 | 28 at tt 25 °C |
+| Icp, code 14, DN at 0.39 V (µA) | 27.47 | 30.79 | 27.35 | 51.58 | 28 at tt 25 °C |
+| worst deviation from mid-window (%) | −0.79 | −1.29 | −0.73 | −1.40 | within ±10 |
+| worst UP/DN mismatch over the window (%) | +0.25 | +2.40 | +0.19 | +2.26 | within ±5 |
+| worst dump − VCTRL, plateau mean (mV) | −2.1 | −8.4 | 1.2 | −4.3 | a few mV |
+| start-up from `en` rising (ns) | 64.1 | 77.4 | 47.3 | 47.4 | |
+| supply power, code 14, UP or DN held (mW) | 0.162 | 0.171 | 0.169 | 0.291 | about 0.15 |
+| supply power, code 31, UP or DN held (mW) | 0.209 | 0.221 | 0.218 | 0.384 | |
 
-`make bench-cp` took 12.3 CPU minutes for the three corners. Before the degeneration and the eight-unit replica the same run gave a worst deviation of −1.83, −1.80 and −1.98%, a worst mismatch of −1.09, −2.81 and −0.85%, and 0.149, 0.159 and 0.156 mW at code 14. The supply power rises by 13 µW, of which 12 µA go to the larger replica and 5 µA to the sink line's diode. The ff 125 °C and ss −40 °C runs were not made again with the present circuit (before it, ff 125 °C gave 52.36 / 52.48 µA at code 14, −1.87% and +1.52%).
+`make bench-cp` took 12.3 CPU minutes for the three corners and the ff 125 °C run 3.4. Before the degeneration and the eight-unit replica the same run gave a worst deviation of −1.83, −1.80 and −1.98%, a worst mismatch of −1.09, −2.81 and −0.85%, and 0.149, 0.159 and 0.156 mW at code 14, and at ff 125 °C 52.36 / 52.48 µA at code 14, −1.87% and +1.52%. The supply power rises by 13 µW, of which 12 µA go to the larger replica and 5 µA to the sink line's diode. The ss −40 °C run was not made again with the present circuit.
 
 The worst deviation is at code 1 or 31 with VCTRL at 0.32 or 0.46 V, and the worst mismatch at code 1 with VCTRL at 0.32 V, where at ss 125 °C the off cells' leakage adds to the UP current. The supply power includes the 10 µA taken from the supply by the `ibias` source and the follower's extra output current while one direction is held on. The current a unit is the same within 0.3% over the codes, so the codes not run lie on the line of the table below.
 
@@ -212,4 +212,4 @@ The before column uses the pump deck's run on the circuit before the change with
 
 ## What was not run
 
-The mismatch run covers the pump at tt alone, at code 9 and one level. The core's and the share's mismatch move the unit current by −30 to +40% between seeds (12.3 to 24.9 µA at code 9), and its rise with temperature under mismatch was not simulated. The ff 125 °C and ss −40 °C window runs, `make currents-cp`, the pulse runs at ss and ff and the reference-spur bench were not run again with the degeneration. The supply's effect on the core (its mirror's drain voltages differ by about 0.2 V) was not run apart from the corners' own supplies. The follower's stability was checked only in the time domain (steady held currents at every code, direction and corner, and the pulse runs), not by an AC loop-gain analysis. The pump was driven by kit inverters, not by the PFD block, and the wire-load study with doubled `cwire` was not run.
+The mismatch run covers the pump at tt alone, at code 9 and one level. The core's and the share's mismatch move the unit current by −30 to +40% between seeds (12.3 to 24.9 µA at code 9), and its rise with temperature under mismatch was not simulated. The ss −40 °C window run, `make currents-cp` and the pulse runs at ss and ff were not run again with the degeneration. The reference-spur bench at tt (`python3 -m benches.spur --corner tt`, 3.4 CPU minutes) gave −76.26 dBc with it, against −76.53 dBc in its design record. The supply's effect on the core (its mirror's drain voltages differ by about 0.2 V) was not run apart from the corners' own supplies. The follower's stability was checked only in the time domain (steady held currents at every code, direction and corner, and the pulse runs), not by an AC loop-gain analysis. The pump was driven by kit inverters, not by the PFD block, and the wire-load study with doubled `cwire` was not run.
