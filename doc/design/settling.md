@@ -92,7 +92,7 @@ Leaving the DAC and comparator out and starting at the tap took the settling run
 
 ## Fault aimed at lock_typical
 
-`tests/faults/lock_pump_steering.patch` swaps the gates of the pump's UP steering pair in `cp_bit`, a polarity slip between `up` and `upb`. Each unit's source then flows into the dump node while UP is high and into VCTRL while it is low, so the loop would pump VCTRL to the top of its range between detector pulses. The loop bench meets it at its first pump operating point, before either loop run: with UP held high and DN low the patched pump gives −0.00 µA into VCTRL, and with DN held high the sink and the leaking source leave 0.10 µA, so the bench stops with `pump code 8 gives UP -0.00 uA and DN 0.10 uA` and prints no lock time. `make lock-fault` applies the patch to a copy under `build/` and runs the bench at tt, which stopped so after 2.0 CPU minutes (ring walk and fit runs, schematic). The sign-off runs it as the fault `lock-pump-steering` against `lock_typical`.
+`tests/faults/lock_pump_steering.patch` swaps the gates of the pump's UP steering pair in `cp_bit`, a polarity slip between `up` and `upb`. Each unit's source then flows into the dump node while UP is high and into VCTRL while it is low, so the loop would pump VCTRL to the top of its range between detector pulses. The loop bench meets it at its first pump operating point, before either loop run: with UP held high and DN low the patched pump gives −0.00 µA into VCTRL, and with DN held high the sink and the source that now flows into VCTRL leave −0.03 µA, so the bench stops with `pump code 8 gives UP -0.00 uA and DN -0.03 uA` and prints no lock time. `make lock-fault` applies the patch to a copy under `build/` and runs the bench at tt, which stopped so after 2.7 CPU minutes (ring walk and fit runs, schematic, with the degenerated pump). The sign-off runs it as the fault `lock-pump-steering` against `lock_typical`.
 
 ## Not run
 
