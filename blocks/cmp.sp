@@ -3,19 +3,28 @@
 * input swap: plus is inp while swap is low, inn while swap is high
 Ninv_swap_n swapb swap vss vss nmos_lvt nfin=2 $ swapb is swap inverted
 Ninv_swap_p swapb swap vdd vdd pmos_lvt nfin=2 $ swapb is swap inverted
-Nswap_pp_n plus swapb inp vss nmos_slvt nfin=2 $ inp to plus, swap low; slvt gate pair for low resistance at 0.46 v
-Nswap_pp_p plus swap inp vdd pmos_slvt nfin=2 $ inp to plus, swap low
-Nswap_pn_n plus swap inn vss nmos_slvt nfin=2 $ inn to plus, swap high
-Nswap_pn_p plus swapb inn vdd pmos_slvt nfin=2 $ inn to plus, swap high
-Nswap_mn_n minus swapb inn vss nmos_slvt nfin=2 $ inn to minus, swap low
-Nswap_mn_p minus swap inn vdd pmos_slvt nfin=2 $ inn to minus, swap low
-Nswap_mp_n minus swap inp vss nmos_slvt nfin=2 $ inp to minus, swap high
-Nswap_mp_p minus swapb inp vdd pmos_slvt nfin=2 $ inp to minus, swap high
+Nswap_pp_n plus swapb inp vss nmos_slvt nfin=8 $ inp to plus, swap low; slvt for low resistance at 0.46 v; the gates' mismatch does not change sign with swap, so eight fins halve its sigma and give about 1 kohm a gate against 4 k for two (tables/gmid_tt.csv, 0.39 v)
+Nswap_pp_p plus swap inp vdd pmos_slvt nfin=8 $ inp to plus, swap low
+Nswap_pn_n plus swap inn vss nmos_slvt nfin=8 $ inn to plus, swap high
+Nswap_pn_p plus swapb inn vdd pmos_slvt nfin=8 $ inn to plus, swap high
+Nswap_mn_n minus swapb inn vss nmos_slvt nfin=8 $ inn to minus, swap low
+Nswap_mn_p minus swap inn vdd pmos_slvt nfin=8 $ inn to minus, swap low
+Nswap_mp_n minus swap inp vss nmos_slvt nfin=8 $ inp to minus, swap high
+Nswap_mp_p minus swapb inp vdd pmos_slvt nfin=8 $ inp to minus, swap high
+
+* preamplifier: the latch kicks its outputs, not the swap gates, and it holds the latch's common mode
+Rbias vdd bias {150k*rscale} $ 2.9 ua at tt, (vdd - 0.27 v) over 150k; the block has no bias pin
+Nbias bias bias vss vss nmos_lvt nfin=2 $ diode of the tail mirror, 0.27 v at 1.4 ua a fin
+Npre_tail pre_tail bias vss vss nmos_lvt nfin=2 $ copies the reference 1:1; 0.15 v across it at 0.32 v input, ff cold
+Npre_plus pre_minus plus pre_tail vss nmos_slvt nfin=8 $ 0.18 ua a fin, gm/id 34 (tables/gmid_tt.csv): weak inversion, so its offset is the threshold mismatch at any common mode; eight fins for 7.5 mv across the pair
+Npre_minus pre_plus minus pre_tail vss nmos_slvt nfin=8 $ matches npre_plus
+Npre_load_plus pre_plus pre_plus vdd vdd pmos_lvt nfin=1 l=42n $ diode at 0.34 v vsg and gm/id 14, a gain near 2.4; outputs at 0.38 to 0.40 v at every corner
+Npre_load_minus pre_minus pre_minus vdd vdd pmos_lvt nfin=1 l=42n $ matches npre_load_plus
 
 * strongarm latch: clk high evaluates, clk low resets every node to vdd
 Ntail tail clk vss vss nmos_lvt nfin=4 $ evaluation switch, sized with the pair
-Ninput_plus drain_plus plus tail vss nmos_slvt nfin=4 $ slvt nmos pair, 8.5 uA a fin at 0.32 v vgs against 2.0 uA for a pmos slvt at its best 0.24 v vsg (tables/gmid_tt.csv); four fins keep the kickback small
-Ninput_minus drain_minus minus tail vss nmos_slvt nfin=4 $ matches ninput_plus
+Ninput_plus drain_plus pre_plus tail vss nmos_slvt nfin=4 $ slvt nmos pair, 14 ua a fin at the preamplifier's 0.39 v (tables/gmid_tt.csv); four fins keep the kickback small
+Ninput_minus drain_minus pre_minus tail vss nmos_slvt nfin=4 $ matches ninput_plus
 Nlatch_n_low low high drain_plus vss nmos_lvt nfin=4 $ regenerative nmos pair
 Nlatch_n_high high low drain_minus vss nmos_lvt nfin=4 $ regenerative nmos pair
 Nlatch_p_low low high vdd vdd pmos_lvt nfin=4 $ regenerative pmos pair
@@ -46,6 +55,10 @@ Cw_swapb swapb vss {cwire}
 Cw_plus plus vss {cwire}
 Cw_minus minus vss {cwire}
 Cw_tail tail vss {cwire}
+Cw_bias bias vss {cwire}
+Cw_pre_tail pre_tail vss {cwire}
+Cw_pre_plus pre_plus vss {cwire}
+Cw_pre_minus pre_minus vss {cwire}
 Cw_drain_plus drain_plus vss {cwire}
 Cw_drain_minus drain_minus vss {cwire}
 Cw_low low vss {cwire}

@@ -1,6 +1,6 @@
 # Comparator
 
-The comparator is a StrongARM latch with an NMOS SLVT input pair, followed by an SR latch of two NOR gates. Four transmission gates in front of the pair exchange the inputs when `swap` is high, so the SAR can convert twice and average the two results to cancel the offset. Clock high evaluates and clock low resets every latch node to the supply. The SR latch holds the decision through the reset phase until the next evaluation.
+The comparator is a StrongARM latch with an NMOS SLVT input pair, driven by a static preamplifier and followed by an SR latch of two NOR gates. Four transmission gates in front of the preamplifier exchange the inputs when `swap` is high, so the SAR can convert twice and average the two results to cancel the offset. Clock high evaluates and clock low resets every latch node to the supply. The SR latch holds the decision through the reset phase until the next evaluation. The preamplifier takes the latch's kickback off the swap gates and the DAC tap, and holds the latch's inputs at one common mode whatever the inputs are.
 
 | port | direction | function |
 |---|---|---|
@@ -18,37 +18,44 @@ Sizes come from the gm/ID tables swept from the kit's models (tables/gmid_tt.csv
 
 | part | devices | reason |
 |---|---|---|
-| input pair | `nmos_slvt` 2 × 4 fins | at the lowest input, 0.32 V, an SLVT NMOS with its source at the grounded tail carries 8.5 µA a fin (gm/ID 10.1) at tt, against 2.0 µA a fin for an SLVT PMOS at its best source-gate voltage of 0.24 V (0.46 V input, 0.70 V supply), and 1.4 µA at ff −40 °C |
+| swap gates | `slvt` transmission gates, 8 fins each | their mismatch does not change sign with swap, and what the kickback sends through them stays after cancellation; eight fins halve its sigma and give about 1 kΩ a gate against 4 kΩ for two (0.1 V across at 0.39 V) |
+| preamplifier pair | `nmos_slvt` 2 × 8 fins | 0.18 µA a fin, gm/ID 34 at tt: weak inversion, so its offset is the threshold mismatch at any input level; 7.5 mV of sigma across the pair |
+| preamplifier loads | `pmos_lvt` diodes, 1 fin, l = 42 nm | 0.34 V source-gate voltage and gm/ID 14 at 1.4 µA, for a gain near 2.4 and outputs at 0.38 to 0.40 V at every corner |
+| preamplifier bias | 150 kΩ `{rscale}` into an `nmos_lvt` diode of 2 fins, mirrored 1:1 into the tail | 2.9 µA at tt, (vdd − 0.27 V) over 150 kΩ; the block has no bias pin; 0.15 V across the tail at 0.32 V input, ff −40 °C |
+| latch input pair | `nmos_slvt` 2 × 4 fins, on the preamplifier's outputs | 14 µA a fin at 0.39 V on the gate at tt; four fins keep the kickback on the preamplifier small |
 | tail | `nmos_lvt` 4 fins, gate on `clk` | evaluation switch |
 | regenerative pairs | `nmos_lvt` and `pmos_lvt`, 4 fins each | |
 | reset | `pmos_lvt` 2 fins on both latch nodes and both pair drains | clearing the pair drains removes memory between decisions |
 | latch node inverters | `lvt` 2 fins | each latch node sees the same gate load whatever the SR latch holds |
 | SR latch | two NOR gates, PMOS 4 fins in series, NMOS 2 fins | |
-| swap gates | `slvt` transmission gates, 2 fins each | |
 
-A raw input-pair offset of 15 mV / √4 per device, about 10.6 mV for the pair, is accepted because the two swapped conversions remove it.
+The currents, voltages and gm/ID above are from the tables at tt; the preamplifier's output and tail voltages at the three corners are from an operating point of the block alone at inputs of 0.32, 0.39 and 0.46 V (not kept as a bench). The raw offset before cancellation, ±4 to ±31 mV over the mismatch bench's seeds, is accepted because the two swapped conversions remove it; by the sizes most of it should come from the one-fin loads' 21 mV of sigma across the pair and the latch's own offset, each over the preamplifier's gain, but no run has split it.
+
+The swap gates were two fins until the mismatch bench showed that their offset survives the swap (`doc/notes/mismatch-comparator-swap-gates.md`, `doc/notes/cmp-swap-kickback.md`). Eight-fin gates alone brought the six seeds to 0.50 mV at 3σ in the bench's comparator deck but added a wrong decision at tt; the preamplifier brought it lower and removed the wrong decisions.
 
 The first version drove the SR latch (two NAND gates) directly from the latch nodes. The NAND input that was held in strong inversion by the latch's previous state loaded its latch node more than the other, which gave a hysteresis of more than 1 mV toward the previous decision. The latch nodes now drive inverters, and the SR latch is built of NOR gates.
 
 ## Results
 
-Every figure below comes from the schematic (transistor simulation in ngspice). `inp` is driven through 2.5 kΩ with 1.1 pF (the filter's VCTRL node) and `inn` through 80 kΩ with 40 fF (the DAC tap with its hold capacitor). Clock and swap come through kit inverters (`INVx2_ASAP7_75t_R`), and each output drives a kit inverter (`INVx1_ASAP7_75t_R`).
+Every figure below comes from the schematic (transistor simulation in ngspice). `inp` is driven through 2.5 kΩ with 1.1 pF (the filter's VCTRL node) and `inn` through 80 kΩ with 40 fF (the DAC tap with its hold capacitor). Clock and swap come through kit inverters (`INVx2_ASAP7_75t_R`), and each output drives a kit inverter (`INVx1_ASAP7_75t_R`). CPU minutes are the run's user and system time.
 
 ### Decisions, delay and power
 
-`make cmp-decisions` (`python3 -m benches.cmp`) runs four cycles at 250 MHz for each common mode (0.32, 0.39 and 0.46 V) with inputs of +0.5, −0.5, +1 and −1 mV, and toggles `swap` in every reset phase, so cycles 0 and 2 convert straight and cycles 1 and 3 swapped. A decision is read 0.2 ns before each falling clock edge, and one that has not resolved to within 20% of the rails fails the run. Delay is from the clock's rising crossing of vdd/2 to the crossing of vdd/2 by `outp`, on every cycle where the decision changed. Power is the block's own supply current times vdd, the worst of the three common modes; the clock and swap drivers are outside the block.
+`make cmp-decisions` (`python3 -m benches.cmp`) runs four cycles at 250 MHz for each common mode (0.32, 0.39 and 0.46 V) with inputs of +0.5, −0.5, +1 and −1 mV, and toggles `swap` in every reset phase, so cycles 0 and 2 convert straight and cycles 1 and 3 swapped. A decision is read 0.2 ns before each falling clock edge, and one that has not resolved to within 20% of the rails fails the run. Delay is from the clock's rising crossing of vdd/2 to the crossing of vdd/2 by `outp`, on every cycle where the decision changed. Power is the block's own supply current times vdd, the worst of the three common modes; the clock and swap drivers are outside the block. Each corner was run on its own (`python3 -m benches.cmp --corner C`).
 
-| corner | decisions right | wrong | delay (ps) | power (µW) | limit (µW) |
-|---|---|---|---|---|---|
-| tt 0.70 V 25 °C | 46 of 48 | −0.5 mV with `swap` low, at 0.32 and 0.39 V | 33 to 57 | 0.55 | 50 |
-| ss 0.665 V 125 °C | 48 of 48 | none | 47 to 76 | 0.57 | 50 |
-| ff 0.735 V −40 °C | run failed (timestep too small at the first clock edge) | | | | 50 |
+| corner | decisions right | delay (ps) | supply (µA) | power (µW) | limit (µW) | CPU minutes |
+|---|---|---|---|---|---|---|
+| tt 0.70 V 25 °C | 48 of 48 | 40.5 to 54.1 | 6.58 | 4.60 | 50 | 2.42 |
+| ss 0.665 V 125 °C | 48 of 48 | 53.7 to 76.8 | 5.63 | 3.75 | 50 | 1.42 |
+| ff 0.735 V −40 °C | run failed: time step too small at `inp` of the first comparator, 2.06 ns | | | | 50 | 0.22 |
 
-Every decision resolved within 76 ps of the clock edge (ss), far inside the 2 ns evaluation half of a 4 ns reference cycle.
+Most of the power is the preamplifier's static current, which flows whether or not the clock runs, also in standby. Every decision resolved within 77 ps of the clock edge (ss), far inside the 2 ns evaluation half of a 4 ns reference cycle. With the block as it was before the preamplifier (two-fin swap gates), the same run at tt gave 46 of 48, both misses the −0.5 mV input with `swap` low in the first cycle at 0.32 and 0.39 V, 33.2 to 57.1 ps and 0.55 µW (3.25 CPU minutes), and the ff run stopped at the same time and node.
 
 ### Offset and its cancellation (tt)
 
 `make cmp-offset` (`python3 -m benches.cmp --corner tt --offset`) finds the input threshold (inp − inn at 0.39 V) of the nominal comparator and of three seeded copies, with `swap` low and high. Each seed sets `delvtrand` on every device from a normal draw with sigma 15 mV / √nfin (NumPy's default generator, seeds 11, 12 and 13, in the order of the netlist). The threshold comes from an 11-step bisection between −40 and +40 mV, one short run (an operating point and two clock cycles, read in the second) for each step, so the resolution is 0.039 mV. The cancelled offset is the mean of the two thresholds, which is what the two swapped conversions of the SAR give.
+
+The figures below are of the block before the preamplifier (two-fin swap gates), made before `gmin=1e-14` was added to the bench's transient options; the run has not yet been repeated with the block as drawn.
 
 | copy | threshold, swap low (mV) | threshold, swap high (mV) | after cancellation (mV) |
 |---|---|---|---|
@@ -57,8 +64,17 @@ Every decision resolved within 76 ps of the clock edge (ss), far inside the 2 ns
 | seed 12 | −20.762 | 20.332 | −0.215 |
 | seed 13 | 1.426 | −0.723 | 0.352 |
 
-The worst offset after cancellation is 0.35 mV against the 1 mV limit. The nominal threshold is the same in both swap states, so it is not an asymmetry of the comparator itself, which swapping would cancel. The likely cause is the kickback of the input pair into the two unequal source impedances (the 40 fF tap against the 1.1 pF VCTRL node), which moves `inn` at the decision in both states. No separate run has confirmed this.
+### Mismatch bench
+
+The fixed-seed mismatch bench (`make mismatch-bench`, six seeds at tt, `doc/design/mismatch.md`) holds the row `mismatch_comparator_offset`.
+
+| block | cancelled offset over the seeds (mV) | mean, sigma (mV) | 3σ about the mean (mV) | limit (mV) | nominal (mV) | CPU minutes |
+|---|---|---|---|---|---|---|
+| two-fin swap gates, no preamplifier | −0.55 to +0.70 | +0.25, 0.50 | 1.75, missed | 1 | −0.12 | 4.24 |
+| as drawn | −0.12 to +0.20 | +0.01, 0.11 | 0.33, met | 1 | −0.04 | 4.44 |
+
+Both are the whole bench run by hand (`python3 -m benches.mismatch --corner tt`, one worker in place of two), and its other two rows came out the same in both. The seeds' raw thresholds after the change run from ±4 to ±31 mV, inside the bench's ±40 mV search.
 
 ## What was not run
 
-The ff decision run stopped at the first clock edge with a timestep too small, so the 0.5 mV resolution at ff is not shown. The ss run used the bench as it stands. The tt decision and offset figures above were made before `gmin=1e-14` was added to the transient options of the bench (see the note on the dac transient options), and have not been repeated since. The offset and mismatch runs were made at tt only, with three seeds. Noise was not simulated (ngspice transient devices are noiseless), so the 0.5 mV decisions show the static behaviour only. The two wrong decisions at tt were not traced further. The static threshold measured with a DC input is −0.10 mV, which gives the right sign at −0.5 mV, so the misses come from the cycle history of the toggling `swap` (the swap gates switch into the 80 kΩ source of `inn` every cycle), which the SAR does not do within one conversion. This is an explanation that no run has checked yet.
+The ff decision run stops with a time step too small at the first rising clock edge, with this block and with the one before it (`doc/notes/cmp-ff-timestep.md`); its cause has not been found, so the 0.5 mV resolution at ff is not shown. Copies of the 0.32 V deck with Gear integration, without `gmin` or with an initial condition on the SR latches, and the same deck at 0.39 V, stopped at the operating point or at 55 ps; none ran through. The offset and mismatch runs were made at tt only, and at one common mode, 0.39 V. Noise was not simulated (ngspice transient devices are noiseless), so the 0.5 mV decisions show the static behaviour only. The loop bench, which loads VCTRL and the tap with this block with its clock low, was not run again; the block's static current there is about 6.6 µA at tt. The preamplifier's gain and the kickback left on the tap were not measured.

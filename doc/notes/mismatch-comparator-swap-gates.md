@@ -13,3 +13,7 @@ The residual does not follow the raw offset: seed 1 has −32.1 and +31.1 mV bef
 The unequal source impedances are not the cause. With swap low the inputs reach the pair through one set of transmission gates and with swap high through the other, so the gates' own mismatch does not change sign with swap and the average keeps it. The gates are two-fin SLVT devices, 10.6 mV of sigma each, and during evaluation the pair's kickback flows through their on-resistance. That the kickback through the gates' unequal resistances is the path is an explanation that no run has checked yet.
 
 The proposed change to `blocks/cmp.sp`, not made yet: widen the eight swap gates, for example to eight fins each, which halves their sigma and quarters their resistance, and run `make mismatch-bench` again. The gates' capacitance then loads the DAC tap's 80 kΩ source, so the decision run's settling (`make cmp-decisions`) must be checked with it.
+
+## What was done
+
+A run with 1 pF from `plus` and from `minus` to ground, the gates still seeded, took seeds 2 and 4 to 0.00 mV, which confirms the kickback path (`doc/notes/cmp-swap-kickback.md`). Eight-fin gates alone brought the six seeds to −0.23 to +0.08 mV, 3σ 0.50 mV, in the bench's comparator deck, but added a wrong decision at tt in `make cmp-decisions`. The block now has the eight-fin gates and a static preamplifier between them and the latch, which the latch kicks in place of the gates and the tap. The figures of the bench after the change are in `doc/design/mismatch.md` and `doc/design/cmp.md`.
