@@ -33,23 +33,25 @@ A seed whose run fails, or whose measurement cannot be read, is printed as `miss
 
 | row | figure | limit | value, 3σ | mean, sigma | worst seed | nominal |
 |---|---|---|---|---|---|---|
-| `mismatch_static_phase_error` | `static_phase_error_ps` | 20 ps (architecture 10 ps) | 40.10 ps, missed | −0.74, 13.12 ps | 17.02 ps (seed 1, feedback early) | +0.28 ps |
+| `mismatch_static_phase_error` | `static_phase_error_ps` | 20 ps (architecture 10 ps) | 8.99 ps, met | −0.23, 2.92 ps | 4.23 ps (seed 5, feedback late) | −0.15 ps |
 | `mismatch_comparator_offset` | `cancelled_offset_mv` | 1 mV (architecture) | 0.33 mV, met | +0.01, 0.11 mV | 0.20 mV (seed 2) | −0.04 mV |
 | `mismatch_regulator_tracking` | `tracking_error_mv` | 10 mV (architecture) | 7.12 mV, met | −2.92, 1.40 mV | 4.46 mV (seed 6, 1 mA, 0.46 V) | −2.99 mV |
 
-The figures are from the schematic, `signoff sim signoff/coctile.toml mismatch --corner tt` (tt, 25 °C, six seeds), and the same bench run by hand gave the same figures for every seed. The comparator's row and columns are from the bench run by hand after the comparator got its preamplifier (`python3 -m benches.mismatch --corner tt`, one worker in place of two, 4.44 CPU minutes), which gave the other rows' figures unchanged; the sign-off has not run it since. The tracking row takes 3σ over the seeds at each of the ten load and level points and holds the largest, which lies at the 1 mA load and 0.46 V.
+The figures are from the schematic, `signoff sim signoff/coctile.toml mismatch --corner tt` (tt, 25 °C, six seeds), and the same bench run by hand gave the same figures for every seed. The tracking row takes 3σ over the seeds at each of the ten load and level points and holds the largest, which lies at the 1 mA load and 0.46 V.
 
 | seed | UP / DN (µA) | UP−DN mismatch | UP / DN width (ps) | static error (ps) | thresholds, straight / swapped (mV) | cancelled (mV) | worst tracking (mV) |
 |---|---|---|---|---|---|---|---|
-| nominal | 17.88 / 17.99 | −0.63% | 53.22 / 53.16 | +0.28 | −0.04 / −0.04 | −0.04 | −2.99 |
-| 1 | 24.31 / 18.39 | +27.72% | 53.33 / 53.47 | −17.02 | +31.06 / −31.29 | −0.12 | +1.32 |
-| 2 | 16.08 / 18.05 | −11.51% | 53.21 / 54.04 | +7.43 | −30.20 / +30.59 | +0.20 | −3.58 |
-| 3 | 16.49 / 21.14 | −24.68% | 53.00 / 53.86 | +16.02 | +16.91 / −16.84 | +0.04 | −4.03 |
-| 4 | 14.88 / 13.39 | +10.57% | 54.51 / 54.06 | −6.54 | +15.12 / −15.12 | +0.00 | −3.01 |
-| 5 | 17.76 / 14.37 | +21.14% | 54.01 / 54.35 | −12.42 | −10.74 / +10.66 | −0.04 | +1.36 |
-| 6 | 17.14 / 19.79 | −14.35% | 52.97 / 52.88 | +8.09 | −4.18 / +4.10 | −0.04 | −4.46 |
+| nominal | 17.71 / 17.68 | +0.16% | 53.22 / 53.16 | −0.15 | −0.04 / −0.04 | −0.04 | −2.99 |
+| 1 | 19.75 / 20.18 | −2.15% | 53.33 / 53.47 | +1.31 | +31.06 / −31.29 | −0.12 | +1.32 |
+| 2 | 14.14 / 13.39 | +5.44% | 53.21 / 54.04 | −2.14 | −30.20 / +30.59 | +0.20 | −3.58 |
+| 3 | 23.61 / 24.89 | −5.31% | 53.00 / 53.86 | +3.80 | +16.91 / −16.84 | +0.04 | −4.03 |
+| 4 | 12.34 / 12.76 | −3.37% | 54.51 / 54.06 | +1.40 | +15.12 / −15.12 | +0.00 | −3.01 |
+| 5 | 17.65 / 16.27 | +8.13% | 54.01 / 54.35 | −4.23 | −10.74 / +10.66 | −0.04 | +1.36 |
+| 6 | 18.90 / 18.40 | +2.68% | 52.97 / 52.88 | −1.53 | −4.18 / +4.10 | −0.04 | −4.46 |
 
-The pump's UP/DN spread is a finding in the circuit, with its note: it comes from the pump's two-unit replica (`doc/notes/mismatch-pump-replica.md`). The comparator's residual, 1.75 mV at 3σ before, came from its swap gates (`doc/notes/mismatch-comparator-swap-gates.md`); eight-fin gates and a static preamplifier that takes the latch's kickback off them brought it to 0.33 mV (`doc/notes/cmp-swap-kickback.md`). The detector adds little: its pulse widths move by at most 0.86 ps between UP and DN.
+The pump's columns and its row are from `python3 -m benches.mismatch --corner tt` after the pump's sources and sinks were degenerated and its replica grew to eight units (`doc/notes/cp-unit-matching.md`, 2.85 CPU minutes). Before that the row read 40.10 ps, missed, with −0.74 and 13.12 ps for the mean and sigma. The pump's new devices come earlier in the draw than the regulator's and the comparator's, so that run gave those cells other offsets. It read 1.93 mV for the cancelled offset and 4.56 mV for the tracking, and the tracking's column and row above are from the run before it. The comparator's row and columns are from the same bench run by hand with the pump as it was before its degeneration and the comparator with its preamplifier and eight-fin swap gates (`doc/notes/cmp-swap-kickback.md`; one worker in place of two, 4.44 CPU minutes), where the comparator row read 1.75 mV, missed, with +0.25 and 0.50 mV for the mean and sigma, before the comparator's change.
+
+Both misses were findings in the circuit, each with its note: the pump's UP/DN spread came from its two-unit replica and undegenerated units (`doc/notes/mismatch-pump-replica.md`, fixed as in `doc/notes/cp-unit-matching.md`), and the comparator's residual from its swap gates (`doc/notes/mismatch-comparator-swap-gates.md`, fixed as in `doc/notes/cmp-swap-kickback.md`). The detector adds little: its pulse widths move by at most 0.86 ps between UP and DN.
 
 ## Static phase error
 
@@ -70,7 +72,7 @@ with W_up and W_dn the pulse widths for coincident inputs, so that a detector sk
 | seed 1 | 8, 0.397 V | +25.32% | −15.32 | −18.73 | +0.05 | 84.5 |
 | shift, seed 1 − nominal | | | −15.59 | −11.07 | | |
 
-The equation predicts the direction and the size of the mismatch's shift within 4.5 ps (41% of the run's shift): it overstates it, so the row's spread is high by about that share. A likely reason is that the pump's switches conduct for less than the detector's vdd/2 pulse width; no run has checked it. The equation does not carry the settling run's nominal offset of about −8 ps, which the mismatch shift adds to: the seeded settling run locks 18.7 ps early, inside the 20 ps limit but with 1.3 ps to spare. The check took 21.6 CPU minutes for both copies (12.1 minutes of wall time).
+The equation predicts the direction and the size of the mismatch's shift within 4.5 ps (41% of the run's shift): it overstates it, so the row's spread is high by about that share. A likely reason is that the pump's switches conduct for less than the detector's vdd/2 pulse width; no run has checked it. The equation does not carry the settling run's nominal offset of about −8 ps, which the mismatch shift adds to: the seeded settling run locks 18.7 ps early, inside the 20 ps limit but with 1.3 ps to spare. The check took 21.6 CPU minutes for both copies (12.1 minutes of wall time). It was taken with the pump before its degeneration and has not been run with the present one, whose seed 1 has −2.15% of pump mismatch.
 
 ## Run time
 
@@ -80,7 +82,6 @@ CPU minutes from the bench's `cpu_minutes` line (the ngspice children's user and
 |---|---|---|
 | `signoff sim signoff/coctile.toml mismatch --corner tt` | 4.28 | 3.8 |
 | the same bench by hand | 4.45 | 3.9 |
-| by hand with the comparator's preamplifier, one worker, beside about nine other processes | 4.44 | 5.1 |
 
 A copy costs about 36 CPU seconds, 33 of them in the comparator's ten two-cycle runs; the pump and regulator operating points and the PFD transient take the rest. Six seeds and the nominal copy keep the point inside about 5 CPU minutes; the architecture's CPU table has no line for this bench. Under the whole sign-off, with eight points side by side, the bench would cost about 20 to 30% more, as the others do.
 
