@@ -20,7 +20,7 @@ The counter flip-flops (`div_tspc`, reset to 0) hold c, with `c <= terminal ? 0 
 
 P and S come from four static latches that are open while fb or rst is high. The first prescaled cycle of every output cycle never reaches the terminal count (P is at least 3), so a ratio that changes while the latches are open only affects the cycle that has just begun, and a ratio that changes while they are shut waits for the next cycle. Every output cycle therefore counts exactly the old or the new N.
 
-Each flip-flop's input and precharge devices have two fins, its evaluating stack four and its clocked output stack one, so that the precharged middle node falls before qb can follow a rising clk down; with two fins in both stacks a qb that should stay high dipped at every clk edge, and with twice the wire load the counter miscounted at ss (see the note on the flip-flop's output dip). The prescaled clock and fb drivers are four-fin PMOS and three-fin NMOS. No gm/ID table sets a size in this block, because every device is a switch.
+Each flip-flop's input and precharge devices have two fins, its evaluating stack four and its clocked output stack one, so that the precharged middle node falls before qb can follow a rising clk down; with two fins in both stacks a qb that should stay high dipped at every clk edge, and with twice the wire load the counter miscounted at ss (see the note on the false feedback edges). The prescaled clock and fb drivers are four-fin PMOS and three-fin NMOS. No gm/ID table sets a size in this block, because every device is a switch.
 
 ## Reset and release
 

@@ -1,4 +1,4 @@
-# Divider: miscounts at ss with twice the wire load
+# Divider: false feedback edges at ss with twice the wire load
 
 With every `cwire` of `div`, `ring` and `pfd` doubled, the ten-cycle transistor run at ss 125 °C gave feedback edges 2, 4 or 6 clk cycles apart instead of 12, and the loop bench stopped with "a reference edge has no feedback edge within half a period" (wire-load study, `python3 -m benches.settling --corner ss` in the study's 2× copy). The divider alone shows it: `python3 -m benches.div --corner ss --parts ratios --ghz 3.0` with only `div`'s wire load doubled counted 59 of 59 output cycles wrong (schematic).
 
