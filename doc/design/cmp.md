@@ -31,7 +31,7 @@ Sizes come from the gm/ID tables swept from the kit's models (tables/gmid_tt.csv
 
 The currents, voltages and gm/ID above are from the tables at tt; the preamplifier's output and tail voltages at the three corners are from an operating point of the block alone at inputs of 0.32, 0.39 and 0.46 V (not kept as a bench). The raw offset before cancellation, ±4 to ±31 mV over the mismatch bench's seeds, is accepted because the two swapped conversions remove it; by the sizes most of it should come from the one-fin loads' 21 mV of sigma across the pair and the latch's own offset, each over the preamplifier's gain, but no run has split it.
 
-The swap gates were two fins until the mismatch bench showed that their offset survives the swap (`doc/notes/mismatch-comparator-swap-gates.md`, `doc/notes/cmp-swap-kickback.md`). Eight-fin gates alone brought the six seeds to 0.50 mV at 3σ in the bench's comparator deck but added a wrong decision at tt; the preamplifier brought it lower and removed the wrong decisions.
+The swap gates were two fins until the mismatch bench showed that their offset survives the swap (`doc/notes/mismatch-comparator-swap-gates.md`, `doc/notes/cmp-swap-kickback.md`). Eight-fin gates alone brought the six seeds to 0.50 mV at 3σ in the bench's comparator deck but added a wrong decision at tt; the preamplifier removed the wrong decisions, but the mismatch bench's row is still missed with the present pump's draws (below).
 
 The first version drove the SR latch (two NAND gates) directly from the latch nodes. The NAND input that was held in strong inversion by the latch's previous state loaded its latch node more than the other, which gave a hysteresis of more than 1 mV toward the previous decision. The latch nodes now drive inverters, and the SR latch is built of NOR gates.
 
@@ -55,25 +55,28 @@ Most of the power is the preamplifier's static current, which flows whether or n
 
 `make cmp-offset` (`python3 -m benches.cmp --corner tt --offset`) finds the input threshold (inp − inn at 0.39 V) of the nominal comparator and of three seeded copies, with `swap` low and high. Each seed sets `delvtrand` on every device from a normal draw with sigma 15 mV / √nfin (NumPy's default generator, seeds 11, 12 and 13, in the order of the netlist). The threshold comes from an 11-step bisection between −40 and +40 mV, one short run (an operating point and two clock cycles, read in the second) for each step, so the resolution is 0.039 mV. The cancelled offset is the mean of the two thresholds, which is what the two swapped conversions of the SAR give.
 
-The figures below are of the block before the preamplifier (two-fin swap gates), made before `gmin=1e-14` was added to the bench's transient options; the run has not yet been repeated with the block as drawn.
+The run took 24.4 CPU minutes with its decisions at tt, beside about nine other processes. The block before the preamplifier (two-fin swap gates, before `gmin=1e-14` was added to the bench's options) is in the last column; its seeds drew other offsets, because the block had fewer devices.
 
-| copy | threshold, swap low (mV) | threshold, swap high (mV) | after cancellation (mV) |
-|---|---|---|---|
-| nominal | −0.098 | −0.098 | −0.098 |
-| seed 11 | 5.059 | −5.527 | −0.234 |
-| seed 12 | −20.762 | 20.332 | −0.215 |
-| seed 13 | 1.426 | −0.723 | 0.352 |
+| copy | threshold, swap low (mV) | threshold, swap high (mV) | after cancellation (mV) | before the preamplifier (mV) |
+|---|---|---|---|---|
+| nominal | −0.020 | −0.020 | −0.020 | −0.098 |
+| seed 11 | 0.410 | −0.449 | −0.020 | −0.234 |
+| seed 12 | 29.707 | −29.824 | −0.059 | −0.215 |
+| seed 13 | 12.793 | −12.598 | 0.098 | 0.352 |
+
+The worst offset after cancellation is 0.10 mV against the 1 mV limit, at the search's 0.039 mV resolution.
 
 ### Mismatch bench
 
 The fixed-seed mismatch bench (`make mismatch-bench`, six seeds at tt, `doc/design/mismatch.md`) holds the row `mismatch_comparator_offset`.
 
-| block | cancelled offset over the seeds (mV) | mean, sigma (mV) | 3σ about the mean (mV) | limit (mV) | nominal (mV) | CPU minutes |
+| block, pump | cancelled offset over the seeds (mV) | mean, sigma (mV) | 3σ about the mean (mV) | limit (mV) | nominal (mV) | CPU minutes |
 |---|---|---|---|---|---|---|
-| two-fin swap gates, no preamplifier | −0.55 to +0.70 | +0.25, 0.50 | 1.75, missed | 1 | −0.12 | 4.24 |
-| as drawn | −0.12 to +0.20 | +0.01, 0.11 | 0.33, met | 1 | −0.04 | 4.44 |
+| two-fin swap gates, no preamplifier; pump before its degeneration | −0.55 to +0.70 | +0.25, 0.50 | 1.75, missed | 1 | −0.12 | 4.24 |
+| as drawn; pump before its degeneration | −0.12 to +0.20 | +0.01, 0.11 | 0.33, met | 1 | −0.04 | 4.44 |
+| as drawn; pump as it stands | −0.16 to +1.33 | +0.24, 0.57 | 1.94, missed | 1 | −0.04 | 4.48 |
 
-Both are the whole bench run by hand (`python3 -m benches.mismatch --corner tt`, one worker in place of two), and its other two rows came out the same in both. The seeds' raw thresholds after the change run from ±4 to ±31 mV, inside the bench's ±40 mV search.
+Each is the whole bench run by hand (`python3 -m benches.mismatch --corner tt`, one worker in place of two). The pump's devices come before the comparator's in the draw, so the pump's change gave the comparator other offsets. With the pump as it stands, seed 4 (thresholds −29.65 and +32.31 mV) keeps +1.33 mV and seed 1 (+29.81 and −29.02 mV) +0.39 mV; the other four keep −0.16 to −0.04 mV. Seed 4 kept +1.41 mV with 1 pF on `plus` and `minus` and +1.25 mV with the tail mirror at l = 42 nm, so its residual is neither the kickback through the swap gates nor the tail's output resistance. The row is missed, and the cause of that seed's residual is open (`doc/notes/cmp-swap-kickback.md`).
 
 ## What was not run
 

@@ -34,7 +34,7 @@ A seed whose run fails, or whose measurement cannot be read, is printed as `miss
 | row | figure | limit | value, 3σ | mean, sigma | worst seed | nominal |
 |---|---|---|---|---|---|---|
 | `mismatch_static_phase_error` | `static_phase_error_ps` | 20 ps (architecture 10 ps) | 8.99 ps, met | −0.23, 2.92 ps | 4.23 ps (seed 5, feedback late) | −0.15 ps |
-| `mismatch_comparator_offset` | `cancelled_offset_mv` | 1 mV (architecture) | 0.33 mV, met | +0.01, 0.11 mV | 0.20 mV (seed 2) | −0.04 mV |
+| `mismatch_comparator_offset` | `cancelled_offset_mv` | 1 mV (architecture) | 1.94 mV, missed | +0.24, 0.57 mV | 1.33 mV (seed 4) | −0.04 mV |
 | `mismatch_regulator_tracking` | `tracking_error_mv` | 10 mV (architecture) | 7.12 mV, met | −2.92, 1.40 mV | 4.46 mV (seed 6, 1 mA, 0.46 V) | −2.99 mV |
 
 The figures are from the schematic, `signoff sim signoff/coctile.toml mismatch --corner tt` (tt, 25 °C, six seeds), and the same bench run by hand gave the same figures for every seed. The tracking row takes 3σ over the seeds at each of the ten load and level points and holds the largest, which lies at the 1 mA load and 0.46 V.
@@ -42,16 +42,16 @@ The figures are from the schematic, `signoff sim signoff/coctile.toml mismatch -
 | seed | UP / DN (µA) | UP−DN mismatch | UP / DN width (ps) | static error (ps) | thresholds, straight / swapped (mV) | cancelled (mV) | worst tracking (mV) |
 |---|---|---|---|---|---|---|---|
 | nominal | 17.71 / 17.68 | +0.16% | 53.22 / 53.16 | −0.15 | −0.04 / −0.04 | −0.04 | −2.99 |
-| 1 | 19.75 / 20.18 | −2.15% | 53.33 / 53.47 | +1.31 | +31.06 / −31.29 | −0.12 | +1.32 |
-| 2 | 14.14 / 13.39 | +5.44% | 53.21 / 54.04 | −2.14 | −30.20 / +30.59 | +0.20 | −3.58 |
-| 3 | 23.61 / 24.89 | −5.31% | 53.00 / 53.86 | +3.80 | +16.91 / −16.84 | +0.04 | −4.03 |
-| 4 | 12.34 / 12.76 | −3.37% | 54.51 / 54.06 | +1.40 | +15.12 / −15.12 | +0.00 | −3.01 |
-| 5 | 17.65 / 16.27 | +8.13% | 54.01 / 54.35 | −4.23 | −10.74 / +10.66 | −0.04 | +1.36 |
-| 6 | 18.90 / 18.40 | +2.68% | 52.97 / 52.88 | −1.53 | −4.18 / +4.10 | −0.04 | −4.46 |
+| 1 | 19.75 / 20.18 | −2.15% | 53.33 / 53.47 | +1.31 | +29.81 / −29.02 | +0.39 | +1.32 |
+| 2 | 14.14 / 13.39 | +5.44% | 53.21 / 54.04 | −2.14 | +27.23 / −27.54 | −0.16 | −3.58 |
+| 3 | 23.61 / 24.89 | −5.31% | 53.00 / 53.86 | +3.80 | +3.01 / −3.09 | −0.04 | −4.03 |
+| 4 | 12.34 / 12.76 | −3.37% | 54.51 / 54.06 | +1.40 | −29.65 / +32.31 | +1.33 | −3.01 |
+| 5 | 17.65 / 16.27 | +8.13% | 54.01 / 54.35 | −4.23 | −20.35 / +20.27 | −0.04 | +1.36 |
+| 6 | 18.90 / 18.40 | +2.68% | 52.97 / 52.88 | −1.53 | −2.07 / +1.99 | −0.04 | −4.46 |
 
-The pump's columns and its row are from `python3 -m benches.mismatch --corner tt` after the pump's sources and sinks were degenerated and its replica grew to eight units (`doc/notes/cp-unit-matching.md`, 2.85 CPU minutes). Before that the row read 40.10 ps, missed, with −0.74 and 13.12 ps for the mean and sigma. The pump's new devices come earlier in the draw than the regulator's and the comparator's, so that run gave those cells other offsets. It read 1.93 mV for the cancelled offset and 4.56 mV for the tracking, and the tracking's column and row above are from the run before it. The comparator's row and columns are from the same bench run by hand with the pump as it was before its degeneration and the comparator with its preamplifier and eight-fin swap gates (`doc/notes/cmp-swap-kickback.md`; one worker in place of two, 4.44 CPU minutes), where the comparator row read 1.75 mV, missed, with +0.25 and 0.50 mV for the mean and sigma, before the comparator's change.
+The pump's columns and its row are from `python3 -m benches.mismatch --corner tt` after the pump's sources and sinks were degenerated and its replica grew to eight units (`doc/notes/cp-unit-matching.md`, 2.85 CPU minutes). Before that the row read 40.10 ps, missed, with −0.74 and 13.12 ps for the mean and sigma. The pump's new devices come earlier in the draw than the regulator's and the comparator's, so that run gave those cells other offsets. It read 1.93 mV for the cancelled offset and 4.56 mV for the tracking, and the tracking's column and row above are from the run before it. The comparator's row and columns are from the same bench run by hand with the present pump and the comparator with its preamplifier and eight-fin swap gates (`doc/notes/cmp-swap-kickback.md`; one worker in place of two, 4.48 CPU minutes), which gave the pump's figures above again and 4.56 mV for the tracking. With the pump as it was before its degeneration, and so other offsets in the comparator, the same comparator read 0.33 mV (+0.01 and 0.11 mV), and the comparator before its change 1.75 mV (+0.25 and 0.50 mV).
 
-Both misses were findings in the circuit, each with its note: the pump's UP/DN spread came from its two-unit replica and undegenerated units (`doc/notes/mismatch-pump-replica.md`, fixed as in `doc/notes/cp-unit-matching.md`), and the comparator's residual from its swap gates (`doc/notes/mismatch-comparator-swap-gates.md`, fixed as in `doc/notes/cmp-swap-kickback.md`). The detector adds little: its pulse widths move by at most 0.86 ps between UP and DN.
+Both misses were findings in the circuit, each with its note: the pump's UP/DN spread came from its two-unit replica and undegenerated units (`doc/notes/mismatch-pump-replica.md`, fixed as in `doc/notes/cp-unit-matching.md`), and the comparator's residual from its swap gates (`doc/notes/mismatch-comparator-swap-gates.md`); with the gates' part removed, the comparator's row is still missed, by one seed whose residual is neither the gates' nor the kickback's (`doc/notes/cmp-swap-kickback.md`). The detector adds little: its pulse widths move by at most 0.86 ps between UP and DN.
 
 ## Static phase error
 

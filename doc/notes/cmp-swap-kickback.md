@@ -23,11 +23,17 @@ A static preamplifier now stands between the swap gates and the latch: an NMOS S
 
 | run (tt unless named, schematic) | before | after | CPU minutes, after |
 |---|---|---|---|
-| the whole mismatch bench by hand (one worker), comparator row, 3σ | 1.75 mV (mean +0.25, σ 0.50), missed | 0.33 mV (mean +0.01, σ 0.11), met | 4.44 |
+| the whole mismatch bench by hand (one worker), comparator row, 3σ, pump before its degeneration | 1.75 mV (mean +0.25, σ 0.50), missed | 0.33 mV (mean +0.01, σ 0.11), met | 4.44 |
 | the same run, spread over the seeds | −0.55 to +0.70 mV | −0.12 to +0.20 mV | |
-| the same run, nominal threshold after cancellation | −0.12 mV | −0.04 mV | |
+| the same, with the pump as it stands | | 1.94 mV (mean +0.24, σ 0.57), missed; −0.16 to +1.33 mV | 4.48 |
+| nominal threshold after cancellation | −0.12 mV | −0.04 mV | |
 | `python3 -m benches.cmp --corner tt`, decisions | 46 of 48 | 48 of 48 | 2.42 |
 | the same at ss | | 48 of 48 | 1.42 |
 | the same at ff | stops at 2.06 ns | stops at 2.06 ns | 0.22 |
 
 The mismatch run's other two rows came out unchanged. Raw offsets stay large, ±4 to ±31 mV over the seeds; by the sizes the preamplifier's gain is near 2.4 and its one-fin loads carry 21 mV of sigma across the pair, and swapping removes them. The ff decision run stops with a time step too small at `inp` of the first comparator at 2.06 ns, at the same time and node with the block as it was (`doc/notes/cmp-ff-timestep.md`); its cause is still open.
+
+## Still open
+
+The pump's later change put new devices before the comparator's in the draw, so the same six seeds gave the comparator other offsets, and the row read 1.94 mV, missed. Seed 4 keeps +1.33 mV (thresholds −29.65 and +32.31 mV) and seed 1 +0.39 mV (+29.81 and −29.02 mV); the other four keep −0.16 to −0.04 mV. Two runs of seed 4 alone, each on a copy of the block, rule out two causes: with 1 pF on `plus` and `minus` it keeps +1.41 mV, so the residual is not the kickback through the gates, and with the tail mirror at l = 42 nm it keeps +1.25 mV, so it is not the tail's output resistance (0.6 CPU minutes each). Both seeds that keep a residual have raw offsets near 30 mV, and the input's common mode then differs by that much between the two conversions; that the preamplifier's or the latch's offset moves with it is an explanation that no run has checked. Smaller raw offsets, from wider preamplifier loads and a wider latch pair, are the next thing to try, with the decision runs again.
+
