@@ -19,19 +19,24 @@ REFERENCE = 250e6
 PHASES = 16
 # a run further than this from 3.0 GHz no longer stands for the locked ring
 CARRIER_TOLERANCE = 0.1
+# the probe runs end just before the impulse run's first kick; a recorded level further than CARRIER_MATCH from
+# 3.0 GHz is moved there by a secant over LEVEL_PROBE
+SETTLE = 5e-9
+LEVEL_PROBE = 4e-3
+CARRIER_MATCH = 2e-3
 
 # lock point at 3.0 GHz by corner and temperature: band, level and Kvco from the ring bench; the pump code from the
 # loop bench at tt and ss at their own temperatures, elsewhere from the pump rule for 7.5 MHz with that Kvco; the
 # reset pulse from the pfd bench at the corner's own temperature; the static offset from the settling run
 # (none is recorded at ff or away from the corners' own temperatures, so it is left out there)
 OPERATING = {
-    ("ss", 125): {"band": 0, "level": 0.392, "period": 333.65e-12, "code": 9, "reset": 73.6e-12, "offset": 14.6e-12},
-    ("ss", -40): {"band": 0, "level": 0.366, "period": 333.33e-12, "code": 5, "reset": 73.6e-12, "offset": 0.0},
-    ("tt", 25): {"band": 1, "level": 0.399, "period": 333.33e-12, "code": 8, "reset": 54.0e-12, "offset": 5.3e-12},
-    ("tt", -40): {"band": 1, "level": 0.386, "period": 333.33e-12, "code": 6, "reset": 54.0e-12, "offset": 0.0},
-    ("tt", 125): {"band": 0, "level": 0.364, "period": 333.33e-12, "code": 11, "reset": 54.0e-12, "offset": 0.0},
-    ("ff", -40): {"band": 2, "level": 0.385, "period": 333.33e-12, "code": 8, "reset": 41.5e-12, "offset": 0.0},
-    ("ff", 125): {"band": 1, "level": 0.382, "period": 333.33e-12, "code": 14, "reset": 41.5e-12, "offset": 0.0},
+    ("ss", 125): {"band": 0, "level": 0.392, "code": 9, "reset": 73.6e-12, "offset": 14.6e-12},
+    ("ss", -40): {"band": 0, "level": 0.366, "code": 5, "reset": 73.6e-12, "offset": 0.0},
+    ("tt", 25): {"band": 1, "level": 0.399, "code": 8, "reset": 54.0e-12, "offset": 5.3e-12},
+    ("tt", -40): {"band": 1, "level": 0.386, "code": 6, "reset": 54.0e-12, "offset": 0.0},
+    ("tt", 125): {"band": 0, "level": 0.364, "code": 11, "reset": 54.0e-12, "offset": 0.0},
+    ("ff", -40): {"band": 2, "level": 0.385, "code": 8, "reset": 41.5e-12, "offset": 0.0},
+    ("ff", 125): {"band": 1, "level": 0.382, "code": 14, "reset": 41.5e-12, "offset": 0.0},
 }
 
 # the SoC's reference clock, a stated input: -140 dBc/Hz at 10 kHz falling at 10 dB a decade to a -155 dBc/Hz floor
@@ -78,6 +83,32 @@ def operating(corner):
 
 
 # impulse run
+
+def ring_period(corner, band, level, folder):
+    """Period of the ring at a band and level, from the impulse deck stopped before its first kick."""
+    parameters = {"band": band, "level": level, "settle": SETTLE, "stop": 0.98 * SETTLE}
+    ngspice.run(deck(BENCHES / "isf_ring.sp", corner, ["reg", "ring", "buf"], KIT, parameters), folder, "probe")
+    columns = ngspice.read_columns(folder / "isf.txt", ISF_SIGNALS)
+    time = columns["time"]
+    late = time > SETTLE / 2
+    edges = edges_of.crossings(time, columns["outp"], 0.5 * float(np.mean(columns["vreg"][late])))
+    edges = edges[edges > SETTLE / 2]
+    if len(edges) < 4:
+        raise ngspice.SimulationError(f"the ring gave {len(edges)} edges in its probe run at {level:.4f} V")
+    return float(np.mean(np.diff(edges[-4:])))
+
+
+def lock_point(corner, point, folder):
+    """The recorded lock point, its level moved to 3.0 GHz where the ring has moved, with the period measured."""
+    level = point["level"]
+    period = ring_period(corner, point["band"], level, folder / "probe_0")
+    if abs(period * CARRIER - 1) > CARRIER_MATCH:
+        other = ring_period(corner, point["band"], level + LEVEL_PROBE, folder / "probe_1")
+        slope = (1 / other - 1 / period) / LEVEL_PROBE
+        level += (CARRIER - 1 / period) / slope
+        period = ring_period(corner, point["band"], level, folder / "probe_2")
+    return dict(point, level=level, period=period)
+
 
 def isf_run(corner, point, folder):
     parameters = {"band": point["band"], "level": point["level"], "period": point["period"]}
@@ -282,9 +313,9 @@ def measure(corner):
 
 
 def measured(corner):
-    point = operating(corner)
     folder = RUNS / corner.name / f"{corner.temp:g}C"
     spent = children_cpu()
+    point = lock_point(corner, operating(corner), folder)
     results = {"corner": corner.name, "temp": corner.temp, "carrier": CARRIER, "reference": REFERENCE,
                "operating": point}
     found, wave = impulse(isf_run(corner, point, folder / "isf"))

@@ -6,7 +6,7 @@ ngspice devices are silent in transient and ngspice has no periodic noise analys
 
 ## Benches
 
-`benches.noise.measure(corner)` runs the decks below at the 3.0 GHz lock point of the corner and returns plain numbers, and `coctile.noise.sources(results)` turns them into the model's sources. `python3 -m benches.noise --corner ss` prints the figures (make target `noise-bench`, which also writes `doc/plots/isf_ss.png`). Each deck is a plain ngspice file with its own title line and default parameters, and the script places the corner's header and the block subcircuits after the title and sets the lock point through the deck's `.param` lines.
+`benches.noise.measure(corner)` runs the decks below at the 3.0 GHz lock point of the corner and returns plain numbers, and `coctile.noise.sources(results)` turns them into the model's sources. `python3 -m benches.noise --corner ss` prints the figures (make target `noise-bench`, which also writes `doc/plots/isf_ss.png`). Each deck is a plain ngspice file with its own title line and default parameters, and the script places the corner's header and the block subcircuits after the title and sets the lock point through the deck's `.param` lines. The band and level of the lock point are recorded in `benches/noise.py` for each corner and temperature; before the impulse run the bench runs the impulse deck alone up to its first kick and measures the ring's period there, and where that lies more than 0.2% from 3.0 GHz it moves the level by a secant over 4 mV and measures again, so the kicks step through the cycle of the ring as it is (see the wire-load study's note on the noise runs' lock point). At ss 125 °C the recorded level gave 2.9974 GHz and was kept; with twice the wire load in the ring, divider and detector the level moved to 3.0 GHz took two more probe runs (2.99987 GHz, `python3 -m benches.noise --corner ss` in a copy with those loads doubled, schematic).
 
 | deck | circuit | analysis |
 |---|---|---|
