@@ -4,4 +4,4 @@ With `cwire` doubled in the ring, divider and detector, the model bench at ss 12
 
 The check did its work; the cause is the recorded lock point, which holds for one ring only. The fix belongs to the noise bench: take the band, level and period of 3.0 GHz from the point's own ring runs (the model bench has them before its noise part) and size the kick pitch from the measured period. Until then the model bench has no jitter for any ring other than the signed-off one. The study's ss 2× dynamics and hops were taken from the parameters the bench wrote before its noise part (`--from`), which at 1× gives exactly the bench's own figures.
 
-The noise bench now measures the period before its impulse run and moves the level to 3.0 GHz where the ring has moved (`benches/noise.py` `lock_point`). With the wire load doubled its impulse run at ss 125 °C ran at 2.99987 GHz and passed its checks; the jitter fault's copy still gives 6.24 ps at ss, and the unchanged design 3.25 ps, within 2% of its figures before the change.
+The noise bench now measures the period before its impulse run and moves the level to 3.0 GHz where the ring has moved (`benches/noise.py` `lock_point`). With the wire load doubled its impulse run at ss 125 °C ran at 2.99987 GHz and passed its checks; the jitter fault's copy still gives 6.24 ps at ss (model bench at ss, schematic block runs), and the design without the fault 3.25 ps, where the pump's share fell from 0.94 to 0.45 ps with the degenerated pump.
