@@ -14,7 +14,7 @@ from coctile.corners import ROOT, corner as find_corner
 
 # fixed seeds; their count is set by the bench's CPU budget of about 5 minutes at tt
 SEEDS = (1, 2, 3, 4, 5, 6)
-# seeded cells in the order of the draw; the decks' own drivers and loads stay nominal
+# seeded cells, each with its own generator (coctile.mismatch.generator); the decks' own drivers and loads stay nominal
 CELLS = ("pfd", "cp", "reg", "cmp")
 DECKS = {name: ROOT / "benches" / f"mismatch_{name}.sp" for name in ("delvtrand", "pump", "pfd", "reg", "cmp")}
 # the locked point at 3.0 GHz of the loop bench at tt (doc/design/settling.md): band 1, DAC code 36, pump code 9
@@ -23,7 +23,7 @@ PUMP_CODE = 9
 WINDOW = (0.32, 0.35, 0.39, 0.43, 0.46)
 WORKERS = 2
 # the seed of the settling check: of the bench's seeds, the one whose pump and detector move the lock point most
-SETTLING_SEED = 1
+SETTLING_SEED = 2
 
 
 def source_netlist():

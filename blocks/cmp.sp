@@ -18,12 +18,12 @@ Nbias bias bias vss vss nmos_lvt nfin=2 $ diode of the tail mirror, 0.27 v at 1.
 Npre_tail pre_tail bias vss vss nmos_lvt nfin=2 $ copies the reference 1:1; 0.15 v across it at 0.32 v input, ff cold
 Npre_plus pre_minus plus pre_tail vss nmos_slvt nfin=8 $ 0.18 ua a fin, gm/id 34 (tables/gmid_tt.csv): weak inversion, so its offset is the threshold mismatch at any common mode; eight fins for 7.5 mv across the pair
 Npre_minus pre_plus minus pre_tail vss nmos_slvt nfin=8 $ matches npre_plus
-Npre_load_plus pre_plus pre_plus vdd vdd pmos_lvt nfin=1 l=42n $ diode at 0.34 v vsg and gm/id 14, a gain near 2.4; outputs at 0.38 to 0.40 v at every corner
-Npre_load_minus pre_minus pre_minus vdd vdd pmos_lvt nfin=1 l=42n $ matches npre_load_plus
+Npre_load_plus pre_plus pre_plus vdd vdd pmos_slvt nfin=1 l=42n $ diode at 0.26 v vsg and gm/id 16 to 17 at 1.45 ua (tables/gmid_tt.csv), a gain near 2.0; slvt puts the outputs at 0.45 v at tt, so the pair keeps 0.2 v across it and its gain does not move with the input level
+Npre_load_minus pre_minus pre_minus vdd vdd pmos_slvt nfin=1 l=42n $ matches npre_load_plus
 
 * strongarm latch: clk high evaluates, clk low resets every node to vdd
 Ntail tail clk vss vss nmos_lvt nfin=4 $ evaluation switch, sized with the pair
-Ninput_plus drain_plus pre_plus tail vss nmos_slvt nfin=4 $ slvt nmos pair, 14 ua a fin at the preamplifier's 0.39 v (tables/gmid_tt.csv); four fins keep the kickback small
+Ninput_plus drain_plus pre_plus tail vss nmos_slvt nfin=4 $ slvt nmos pair, 20 ua a fin at the preamplifier's 0.45 v (tables/gmid_tt.csv); four fins keep the kickback small
 Ninput_minus drain_minus pre_minus tail vss nmos_slvt nfin=4 $ matches ninput_plus
 Nlatch_n_low low high drain_plus vss nmos_lvt nfin=4 $ regenerative nmos pair
 Nlatch_n_high high low drain_minus vss nmos_lvt nfin=4 $ regenerative nmos pair

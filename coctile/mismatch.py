@@ -2,6 +2,7 @@ import ast
 import math
 import operator
 import re
+import zlib
 
 import numpy as np
 
@@ -26,13 +27,21 @@ def sigma(fins):
     return SIGMA_ONE_FIN / math.sqrt(fins)
 
 
-def draw(seed, fins):
-    """One normal threshold draw per device, in the order given, from NumPy's generator with the seed."""
+def generator(seed, cell):
+    """The generator of one cell: NumPy's default_rng seeded with [seed, CRC-32 of the cell's lower-case name], so
+    that a cell's draws do not depend on the other cells or on their device counts."""
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
         raise MismatchError(f"a seed must be a whole number of zero or more, not {seed!r}")
+    if not isinstance(cell, str) or not cell.strip():
+        raise MismatchError(f"a cell must have a name, not {cell!r}")
+    return np.random.default_rng([seed, zlib.crc32(cell.strip().lower().encode())])
+
+
+def draw(seed, cell, fins):
+    """One normal threshold draw per device of the cell, in the order given, from the cell's generator."""
     sigmas = [sigma(count) for count in fins]
-    generator = np.random.default_rng(seed)
-    return [float(generator.normal(0.0, value)) for value in sigmas]
+    source = generator(seed, cell)
+    return [float(source.normal(0.0, value)) for value in sigmas]
 
 
 def set_parameter(line, name, value):
@@ -125,9 +134,9 @@ def mismatched(text, cells, seed, shifts=None):
     (device path, fins, delvtrand); with shifts, a function of the list of (path, fins) gives the offsets
     in place of the draw.
 
-    One generator serves the seed, the cells taken in the order given and the devices in the order of their
-    subcircuits. A subcircuit that a cell instantiates gets its own copy for each instance, so that each copy
-    draws its own devices; delvtrand set on a shared definition would give every instance the same offset."""
+    Each cell draws from its own generator (generator(seed, cell)), its devices in the order of its subcircuits. A
+    subcircuit that a cell instantiates gets its own copy for each instance, so that each copy draws its own devices;
+    delvtrand set on a shared definition would give every instance the same offset."""
     found = subcircuits(text)
     missing = [cell for cell in cells if cell.lower() not in found]
     if missing:
@@ -159,7 +168,11 @@ def mismatched(text, cells, seed, shifts=None):
         out.append(f".ends {rename or name}")
         return "\n".join(out)
 
-    written = {cell.lower(): emit(cell.lower(), cell.lower(), {}) for cell in cells}
+    written, spans = {}, []
+    for cell in cells:
+        first = len(plan)
+        written[cell.lower()] = emit(cell.lower(), cell.lower(), {})
+        spans.append((cell.lower(), first, len(plan)))
     result, inside = [], False
     for line in _joined(text):
         match = SUBCKT.match(line.strip())
@@ -170,7 +183,11 @@ def mismatched(text, cells, seed, shifts=None):
             inside = not ENDS.match(line.strip())
         else:
             result.append(line)
-    shifts = draw(seed, [count for _, count in plan]) if shifts is None else list(shifts(plan))
+    if shifts is None:
+        shifts = [shift for cell, first, last in spans
+                  for shift in draw(seed, cell, [count for _, count in plan[first:last]])]
+    else:
+        shifts = list(shifts(plan))
     if len(shifts) != len(plan):
         raise MismatchError(f"{len(shifts)} offsets for {len(plan)} devices")
     seeded = re.sub(r"@(\d+)@", lambda m: f"{shifts[int(m[1])]:.6e}", "\n".join(result + copies) + "\n")

@@ -1,5 +1,6 @@
 import math
 import re
+import zlib
 
 import numpy as np
 import pytest
@@ -24,16 +25,19 @@ def shifts(text):
 
 # draw
 
-def test_draw_repeats_the_generator_with_its_seed():
-    expected = np.random.default_rng(7).normal(0.0, 1.0, 3) * np.array([15e-3, 15e-3 / 2, 15e-3 / 3])
-    assert mismatch.draw(7, [1, 4, 9]) == pytest.approx(expected.tolist(), rel=1e-12)
-    assert mismatch.draw(7, [1, 4, 9]) == mismatch.draw(7, [1, 4, 9])
-    assert mismatch.draw(8, [1, 4, 9]) != mismatch.draw(7, [1, 4, 9])
+def test_draw_repeats_the_generator_of_the_seed_and_the_cell():
+    # crc32(b"cmp") is stated here so that a change of the hash shows
+    assert zlib.crc32(b"cmp") == 0x3586C8BD
+    expected = np.random.default_rng([7, 0x3586C8BD]).normal(0.0, 1.0, 3) * np.array([15e-3, 15e-3 / 2, 15e-3 / 3])
+    assert mismatch.draw(7, "cmp", [1, 4, 9]) == pytest.approx(expected.tolist(), rel=1e-12)
+    assert mismatch.draw(7, "cmp", [1, 4, 9]) == mismatch.draw(7, "CMP", [1, 4, 9])
+    assert mismatch.draw(8, "cmp", [1, 4, 9]) != mismatch.draw(7, "cmp", [1, 4, 9])
+    assert mismatch.draw(7, "cp", [1, 4, 9]) != mismatch.draw(7, "cmp", [1, 4, 9])
 
 
 @pytest.mark.parametrize("fins, sigma", [(1, 15e-3), (2, 15e-3 / math.sqrt(2)), (4, 7.5e-3), (16, 3.75e-3)])
 def test_draw_sigma_falls_as_the_root_of_the_fins(fins, sigma):
-    values = np.array(mismatch.draw(3, [fins] * 20000))
+    values = np.array(mismatch.draw(3, "cmp", [fins] * 20000))
     # the sample's sigma lies within 0.5% of the true one at one standard error, so 3% catches a factor of root 2
     assert np.std(values) == pytest.approx(sigma, rel=0.03)
     assert abs(np.mean(values)) < 4 * sigma / math.sqrt(len(values))
@@ -42,13 +46,19 @@ def test_draw_sigma_falls_as_the_root_of_the_fins(fins, sigma):
 @pytest.mark.parametrize("fins", [0, -2, 1.5, float("nan"), "4", True])
 def test_draw_refuses_a_garbled_fin_count(fins):
     with pytest.raises(mismatch.MismatchError):
-        mismatch.draw(1, [fins])
+        mismatch.draw(1, "cmp", [fins])
 
 
 @pytest.mark.parametrize("seed", [-1, 1.0, "1", None])
 def test_draw_refuses_a_garbled_seed(seed):
     with pytest.raises(mismatch.MismatchError):
-        mismatch.draw(seed, [1])
+        mismatch.draw(seed, "cmp", [1])
+
+
+@pytest.mark.parametrize("cell", ["", "  ", None, 3])
+def test_draw_refuses_a_cell_without_a_name(cell):
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.draw(1, cell, [1])
 
 
 # netlist lines
@@ -85,11 +95,12 @@ def test_each_instance_of_a_subcircuit_draws_its_own_devices():
     found = shifts(seeded)
     one, two = found[("unit__pair_xone", "Nsource")], found[("unit__pair_xtwo", "Nsource")]
     assert one != two
-    # the draws follow the cells in the order given, nested subcircuits where they are instantiated
+    # each cell draws from its own generator, nested subcircuits where they are instantiated
     assert [path for path, _, _ in devices] == ["pair.nleft", "pair.xone.nsource", "pair.xone.nswitch",
                                                 "pair.xtwo.nsource", "pair.xtwo.nswitch", "plain.nup", "plain.ndown"]
     assert [fins for _, fins, _ in devices] == [4, 4, 1, 16, 1, 2, 2]
-    assert [shift for _, _, shift in devices] == pytest.approx(mismatch.draw(5, [4, 4, 1, 16, 1, 2, 2]), rel=1e-6)
+    expected = mismatch.draw(5, "pair", [4, 4, 1, 16, 1]) + mismatch.draw(5, "plain", [2, 2])
+    assert [shift for _, _, shift in devices] == pytest.approx(expected, rel=1e-6)
     assert one == pytest.approx(devices[1][2], rel=1e-6)
     # the existing offset of the switch is replaced by the draw
     assert found[("unit__pair_xone", "Nswitch")] == pytest.approx(devices[2][2], rel=1e-6)
@@ -111,6 +122,33 @@ def test_seed_changes_every_draw_and_repeats():
     assert mismatch.mismatched(text, ["pair", "plain"], 1) == first
     second = mismatch.mismatched(text, ["pair", "plain"], 2)[1]
     assert all(a[2] != b[2] for a, b in zip(first[1], second))
+
+
+def test_cells_given_in_either_order_keep_their_draws():
+    text = (CASES / "nested.sp").read_text()
+    forward = dict((path, shift) for path, _, shift in mismatch.mismatched(text, ["pair", "plain"], 3)[1])
+    backward = dict((path, shift) for path, _, shift in mismatch.mismatched(text, ["plain", "pair"], 3)[1])
+    alone = dict((path, shift) for path, _, shift in mismatch.mismatched(text, ["plain"], 3)[1])
+    assert forward == backward
+    assert alone == {path: shift for path, shift in forward.items() if path.startswith("plain.")}
+
+
+def test_comparator_draws_stay_when_the_pump_gains_a_device():
+    cells = ["pfd", "cp", "reg", "cmp"]
+    text = "".join((ROOT / "blocks" / f"{name}.sp").read_text() + "\n" for name in cells)
+    grown = re.sub(r"(?im)^(\.subckt cp\b.*)$", r"\1\nNadded vdd vdd vdd vdd pmos_lvt nfin=3", text, count=1)
+    before = mismatch.mismatched(text, cells, 4)[1]
+    after = mismatch.mismatched(grown, cells, 4)[1]
+    assert len(after) == len(before) + 1
+    assert "cp.nadded" in [path for path, _, _ in after]
+
+    def of(devices, cell):
+        return [(path, shift) for path, _, shift in devices if path.startswith(cell + ".")]
+
+    assert len(of(before, "cmp")) > 20
+    assert of(after, "cmp") == of(before, "cmp")
+    assert of(after, "reg") == of(before, "reg")
+    assert of(after, "pfd") == of(before, "pfd")
 
 
 def test_given_offsets_replace_the_draw():

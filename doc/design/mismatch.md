@@ -7,9 +7,9 @@ The specification's mismatch is a threshold offset of 15 mV sigma on a one-fin d
 | item | choice |
 |---|---|
 | sigma | 15 mV / √nfin on every device, whatever its length or flavour (`coctile.mismatch.sigma`) |
-| generator | `numpy.random.default_rng(seed)`, one for each seed |
+| generator | `numpy.random.default_rng([seed, zlib.crc32(name)])`, one for each seed and cell, `name` the cell's lower-case name in ASCII (`coctile.mismatch.generator`) |
 | seeds | 1, 2, 3, 4, 5 and 6, fixed in `benches/mismatch.py`; the CPU budget sets their count |
-| order of the draws | the cells in the order `pfd`, `cp`, `reg`, `cmp`, each cell's devices in netlist order, a nested subcircuit's devices where its instance stands |
+| order of the draws | each cell from its own generator, its devices in netlist order, a nested subcircuit's devices where its instance stands; a cell's draws do not depend on the other cells, their order or their device counts (`tests/test_mismatch.py`) |
 | nested subcircuits | each instance gets its own renamed copy (`cp_bit__cp_xb0` to `cp_bit__cp_xb4`), with nfin evaluated from the instance's `weight`; a `delvtrand` on the shared definition would give all five pump cells the same offsets |
 | netlist | signoff's `$SIGNOFF_NETLIST` under the sign-off, else `blocks/*.sp` of the four cells; the copy and its draws go into each seed's run folder |
 | nominal | the decks' own drivers, bias sources and loads; the kit cells are not used |
@@ -31,27 +31,29 @@ The lock point is the loop bench's at tt (band 1, DAC code 36, pump code 9, VCTR
 
 A seed whose run fails, or whose measurement cannot be read, is printed as `miss: seed N` and the bench exits non-zero, so each row fails with it; the figures printed are those of the other seeds. Each row is 3σ about the mean over the seeds (|mean| + 3 × the sample sigma), because every figure spreads over the parts; the worst seed is printed beside it (`*_worst_*`), and the worst of six draws lies on average about 1.6σ from the mean.
 
-| row | figure | limit | value, 3σ | mean, sigma | worst seed | nominal |
-|---|---|---|---|---|---|---|
-| `mismatch_static_phase_error` | `static_phase_error_ps` | 20 ps (architecture 10 ps) | 8.99 ps, met | −0.23, 2.92 ps | 4.23 ps (seed 5, feedback late) | −0.15 ps |
-| `mismatch_comparator_offset` | `cancelled_offset_mv` | 1 mV (architecture) | 1.94 mV, missed | +0.24, 0.57 mV | 1.33 mV (seed 4) | −0.04 mV |
-| `mismatch_regulator_tracking` | `tracking_error_mv` | 10 mV (architecture) | 7.12 mV, met | −2.92, 1.40 mV | 4.46 mV (seed 6, 1 mA, 0.46 V) | −2.99 mV |
+| row | figure | limit | value, 3σ | mean, sigma | worst seed | nominal | old draws, 3σ |
+|---|---|---|---|---|---|---|---|
+| `mismatch_static_phase_error` | `static_phase_error_ps` | 20 ps (architecture 10 ps) | 13.24 ps, met (over the architecture's 10 ps) | +0.54, 4.23 ps | 6.60 ps (seed 2, feedback late) | −0.15 ps | 8.99 ps |
+| `mismatch_comparator_offset` | `cancelled_offset_mv` | 1 mV (architecture) | 0.074 mV, met | −0.013, 0.020 mV | 0.039 mV (seed 5) | −0.039 mV | 1.94 mV, missed |
+| `mismatch_regulator_tracking` | `tracking_error_mv` | 10 mV (architecture) | 7.49 mV, met | −2.97, 1.51 mV | 4.66 mV (seed 1, 1 mA, 0.46 V) | −2.99 mV | 4.56 mV |
 
-The figures are from the schematic, `signoff sim signoff/coctile.toml mismatch --corner tt` (tt, 25 °C, six seeds), and the same bench run by hand gave the same figures for every seed. The tracking row takes 3σ over the seeds at each of the ten load and level points and holds the largest, which lies at the 1 mA load and 0.46 V.
+The figures are from the schematic, `signoff sim signoff/coctile.toml mismatch --corner tt` (tt, 25 °C, six seeds, 3.95 CPU minutes), with each cell drawing from its own generator and the comparator's preamplifier loads in SLVT (`doc/notes/cmp-preamplifier-headroom.md`); the same bench run by hand gave the same figures for every seed. The tracking row takes 3σ over the seeds at each of the ten load and level points and holds the largest, which lies at the 1 mA load and 0.46 V.
+
+The new generators are a change to the bench, not to the circuit: the same six seeds now give every cell other offsets, so all three rows moved. Before it one generator a seed drew every device of `pfd`, `cp`, `reg` and `cmp` in that order, so the pump's degeneration, which added devices to `cp`, gave the regulator and the comparator other offsets with no change in them (0.33 mV of comparator offset became 1.94 mV). The last column holds the old draws with the blocks as they were before the comparator's change (the runs of this record before it; the tracking figure is that of the run with the present pump). With the new draws and the comparator before its change (LVT preamplifier loads) the bench gave the same pump and regulator figures and 0.087 mV for the comparator (mean −0.026, sigma 0.020 mV, worst 0.039 mV at seed 2; 3.80 CPU minutes). The static phase error's 13.24 ps, inside the row's 20 ps, is over the architecture's 10 ps; its largest seeds are 2 and 6, with −10.8% and −9.9% of UP/DN mismatch. The pump was not changed here.
 
 | seed | UP / DN (µA) | UP−DN mismatch | UP / DN width (ps) | static error (ps) | thresholds, straight / swapped (mV) | cancelled (mV) | worst tracking (mV) |
 |---|---|---|---|---|---|---|---|
 | nominal | 17.71 / 17.68 | +0.16% | 53.22 / 53.16 | −0.15 | −0.04 / −0.04 | −0.04 | −2.99 |
-| 1 | 19.75 / 20.18 | −2.15% | 53.33 / 53.47 | +1.31 | +29.81 / −29.02 | +0.39 | +1.32 |
-| 2 | 14.14 / 13.39 | +5.44% | 53.21 / 54.04 | −2.14 | +27.23 / −27.54 | −0.16 | −3.58 |
-| 3 | 23.61 / 24.89 | −5.31% | 53.00 / 53.86 | +3.80 | +3.01 / −3.09 | −0.04 | −4.03 |
-| 4 | 12.34 / 12.76 | −3.37% | 54.51 / 54.06 | +1.40 | −29.65 / +32.31 | +1.33 | −3.01 |
-| 5 | 17.65 / 16.27 | +8.13% | 54.01 / 54.35 | −4.23 | −20.35 / +20.27 | −0.04 | +1.36 |
-| 6 | 18.90 / 18.40 | +2.68% | 52.97 / 52.88 | −1.53 | −2.07 / +1.99 | −0.04 | −4.46 |
+| 1 | 17.15 / 16.21 | +5.59% | 52.95 / 53.23 | −2.76 | −5.20 / +5.20 | 0.00 | −4.66 |
+| 2 | 17.90 / 19.95 | −10.82% | 53.26 / 53.71 | +6.60 | +11.06 / −11.06 | 0.00 | −2.32 |
+| 3 | 19.82 / 19.13 | +3.57% | 52.14 / 52.99 | −1.05 | +2.15 / −2.23 | −0.04 | −3.98 |
+| 4 | 12.11 / 12.49 | −3.11% | 54.29 / 53.00 | +0.39 | −5.82 / +5.82 | 0.00 | +2.15 |
+| 5 | 12.52 / 11.58 | +7.78% | 52.42 / 52.29 | −4.37 | −1.13 / +1.06 | −0.04 | −2.91 |
+| 6 | 19.16 / 21.15 | −9.87% | 54.35 / 53.27 | +4.45 | −7.54 / +7.54 | 0.00 | −3.58 |
 
-The pump's columns and its row are from `python3 -m benches.mismatch --corner tt` after the pump's sources and sinks were degenerated and its replica grew to eight units (`doc/notes/cp-unit-matching.md`, 2.85 CPU minutes). Before that the row read 40.10 ps, missed, with −0.74 and 13.12 ps for the mean and sigma. The pump's new devices come earlier in the draw than the regulator's and the comparator's, so that run gave those cells other offsets. It read 1.93 mV for the cancelled offset and 4.56 mV for the tracking, and the tracking's column and row above are from the run before it. The comparator's row and columns are from the same bench run by hand with the present pump and the comparator with its preamplifier and eight-fin swap gates (`doc/notes/cmp-swap-kickback.md`; one worker in place of two, 4.48 CPU minutes), which gave the pump's figures above again and 4.56 mV for the tracking. With the pump as it was before its degeneration, and so other offsets in the comparator, the same comparator read 0.33 mV (+0.01 and 0.11 mV), and the comparator before its change 1.75 mV (+0.25 and 0.50 mV).
+The new draws give the comparator raw offsets of ±1 to ±11 mV, against ±2 to ±32 mV with the old ones, so they are a milder set for it. The old draws stay as a study of large raw offsets: the bench's comparator deck on the six old copies, given the old offsets by a study script not kept, read −0.04 to +0.12 mV with the SLVT loads, 3σ 0.18 mV (mean +0.007, sigma 0.057 mV; seed 4 +0.12 mV at −30.20 / +30.43 mV; 2.21 CPU minutes), against 1.94 mV with the LVT loads. No seed of either set sits near the 1 mV limit. With the old draws the pump's degeneration and its eight-unit replica (`doc/notes/cp-unit-matching.md`, 2.85 CPU minutes) took the static row from 40.10 ps, missed (mean −0.74, sigma 13.12 ps), to 8.99 ps.
 
-Both misses were findings in the circuit, each with its note: the pump's UP/DN spread came from its two-unit replica and undegenerated units (`doc/notes/mismatch-pump-replica.md`, fixed as in `doc/notes/cp-unit-matching.md`), and the comparator's residual from its swap gates (`doc/notes/mismatch-comparator-swap-gates.md`); with the gates' part removed, the comparator's row is still missed, by one seed whose residual is neither the gates' nor the kickback's (`doc/notes/cmp-swap-kickback.md`). The detector adds little: its pulse widths move by at most 0.86 ps between UP and DN.
+Both misses were findings in the circuit, each with its note: the pump's UP/DN spread came from its two-unit replica and undegenerated units (`doc/notes/mismatch-pump-replica.md`, fixed as in `doc/notes/cp-unit-matching.md`), and the comparator's residual from its swap gates (`doc/notes/mismatch-comparator-swap-gates.md`); with the gates' part removed, the old draws' seed 4 still kept +1.33 mV, neither the gates' nor the kickback's (`doc/notes/cmp-swap-kickback.md`). That residual came from the preamplifier's input pair, which had too little voltage across it, so that the latch's offset referred to the input moved with the common mode; SLVT loads fixed it (`doc/notes/cmp-preamplifier-headroom.md`). The detector adds little: its pulse widths move by at most 1.29 ps between UP and DN.
 
 ## Static phase error
 
@@ -64,7 +66,7 @@ with W_up and W_dn the pulse widths for coincident inputs, so that a detector sk
 
 ### Check against a seeded settling run
 
-`make mismatch-settling` (`python3 -m benches.mismatch --settling`, not part of the sign-off) runs the loop bench's block runs and settling run (`benches/settling.py`, ring, buffer and divider behavioural, without the ten transistor cycles) on seed 1, the bench's seed of the largest static error, and on the nominal blocks, side by side. Each copy also runs the bench's pump and PFD decks at the pump code and level that its block runs chose, and the equation gives its lock point from them. Schematic, tt, run once:
+`make mismatch-settling` (`python3 -m benches.mismatch --settling`, not part of the sign-off) runs the loop bench's block runs and settling run (`benches/settling.py`, ring, buffer and divider behavioural, without the ten transistor cycles) on the bench's seed of the largest static error, now seed 2, and on the nominal blocks, side by side. Each copy also runs the bench's pump and PFD decks at the pump code and level that its block runs chose, and the equation gives its lock point from them. Schematic, tt, run once:
 
 | copy | pump code, level | Icp mismatch | equation (ps) | settling run (ps) | final drift (ps a cycle) | lock time (ns) |
 |---|---|---|---|---|---|---|
@@ -72,7 +74,7 @@ with W_up and W_dn the pulse widths for coincident inputs, so that a detector sk
 | seed 1 | 8, 0.397 V | +25.32% | −15.32 | −18.73 | +0.05 | 84.5 |
 | shift, seed 1 − nominal | | | −15.59 | −11.07 | | |
 
-The equation predicts the direction and the size of the mismatch's shift within 4.5 ps (41% of the run's shift): it overstates it, so the row's spread is high by about that share. A likely reason is that the pump's switches conduct for less than the detector's vdd/2 pulse width; no run has checked it. The equation does not carry the settling run's nominal offset of about −8 ps, which the mismatch shift adds to: the seeded settling run locks 18.7 ps early, inside the 20 ps limit but with 1.3 ps to spare. The check took 21.6 CPU minutes for both copies (12.1 minutes of wall time). It was taken with the pump before its degeneration and has not been run with the present one, whose seed 1 has −2.15% of pump mismatch.
+The equation predicts the direction and the size of the mismatch's shift within 4.5 ps (41% of the run's shift): it overstates it, so the row's spread is high by about that share. A likely reason is that the pump's switches conduct for less than the detector's vdd/2 pulse width; no run has checked it. The equation does not carry the settling run's nominal offset of about −8 ps, which the mismatch shift adds to: the seeded settling run locks 18.7 ps early, inside the 20 ps limit but with 1.3 ps to spare. The check took 21.6 CPU minutes for both copies (12.1 minutes of wall time). It was taken with the old draws, on their seed 1, and with the pump before its degeneration; it has not been run with the present pump or the new draws, whose seed 2 has −10.82% of pump mismatch and +6.60 ps of static error.
 
 ## Run time
 
@@ -80,8 +82,11 @@ CPU minutes from the bench's `cpu_minutes` line (the ngspice children's user and
 
 | run | CPU minutes | wall minutes |
 |---|---|---|
-| `signoff sim signoff/coctile.toml mismatch --corner tt` | 4.28 | 3.8 |
-| the same bench by hand | 4.45 | 3.9 |
+| `signoff sim signoff/coctile.toml mismatch --corner tt`, old draws | 4.28 | 3.8 |
+| the same bench by hand, old draws | 4.45 | 3.9 |
+| `signoff sim signoff/coctile.toml mismatch --corner tt`, new draws, SLVT preamplifier loads | 3.95 | 3.5 |
+| the same bench by hand, new draws, LVT preamplifier loads | 3.80 | 3.3 |
+| the same bench by hand, new draws, SLVT preamplifier loads | 2.96 | under 3.7 |
 
 A copy costs about 36 CPU seconds, 33 of them in the comparator's ten two-cycle runs; the pump and regulator operating points and the PFD transient take the rest. Six seeds and the nominal copy keep the point inside about 5 CPU minutes; the architecture's CPU table has no line for this bench. Under the whole sign-off, with eight points side by side, the bench would cost about 20 to 30% more, as the others do.
 

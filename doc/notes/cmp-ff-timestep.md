@@ -3,3 +3,5 @@
 `python3 -m benches.cmp --corner ff` stopped at 2.06 ns, the first rising clock edge, with "Timestep too small" at `inp` of the first comparator (0.32 V common mode), with the transient options of the dac benches. The cause has not been found and the ff decisions are not yet available. The kit inverters that drive the clock and the swap carry their extracted parasitic networks, which are known to force very small steps in the PFD and loop benches, and replacing them with transistor drivers is the first thing to try.
 
 With the preamplifier (`doc/notes/cmp-swap-kickback.md`) the run stops at the same time and node, 2.06 ns at `inp_c0d0`, and with the block as it was it still does. Copies of the 0.32 V deck with Gear integration, without `gmin`, or with an initial condition that starts each SR latch on one side, and the same deck at 0.39 V, stopped at the operating point or at 55 ps (at the latch node inverter's output `highb`); none ran through. The transistor drivers of the mismatch bench's comparator deck, which runs at tt, have not been tried in this bench.
+
+With the preamplifier's SLVT loads (`doc/notes/cmp-preamplifier-headroom.md`) it stops at 2.03 ns at the same node.

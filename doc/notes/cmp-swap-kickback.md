@@ -33,7 +33,6 @@ A static preamplifier now stands between the swap gates and the latch: an NMOS S
 
 The mismatch run's other two rows came out unchanged. Raw offsets stay large, ±4 to ±31 mV over the seeds; by the sizes the preamplifier's gain is near 2.4 and its one-fin loads carry 21 mV of sigma across the pair, and swapping removes them. The ff decision run stops with a time step too small at `inp` of the first comparator at 2.06 ns, at the same time and node with the block as it was (`doc/notes/cmp-ff-timestep.md`); its cause is still open.
 
-## Still open
+## What followed
 
-The pump's later change put new devices before the comparator's in the draw, so the same six seeds gave the comparator other offsets, and the row read 1.94 mV, missed. Seed 4 keeps +1.33 mV (thresholds −29.65 and +32.31 mV) and seed 1 +0.39 mV (+29.81 and −29.02 mV); the other four keep −0.16 to −0.04 mV. Two runs of seed 4 alone, each on a copy of the block, rule out two causes: with 1 pF on `plus` and `minus` it keeps +1.41 mV, so the residual is not the kickback through the gates, and with the tail mirror at l = 42 nm it keeps +1.25 mV, so it is not the tail's output resistance (0.6 CPU minutes each). Both seeds that keep a residual have raw offsets near 30 mV, and the input's common mode then differs by that much between the two conversions; that the preamplifier's or the latch's offset moves with it is an explanation that no run has checked. Smaller raw offsets, from wider preamplifier loads and a wider latch pair, are the next thing to try, with the decision runs again.
-
+The pump's later change put new devices before the comparator's in the draw, so the same six seeds gave the comparator other offsets, and the row read 1.94 mV, missed. Seed 4 kept +1.33 mV (thresholds −29.65 and +32.31 mV) and seed 1 +0.39 mV (+29.81 and −29.02 mV); the other four kept −0.16 to −0.04 mV. Two runs of seed 4 alone, each on a copy of the block, ruled out two causes: with 1 pF on `plus` and `minus` it kept +1.41 mV, so the residual was not the kickback through the gates, and with the tail mirror at l = 42 nm it kept +1.25 mV, so it was not the tail's output resistance (0.6 CPU minutes each). The residual came from the common mode, which differs by the raw offset between the two conversions: the preamplifier's LVT loads left its input pair 0.14 V, and the latch's offset referred to the input moved with the input level. The loads are now SLVT, and the seed keeps +0.12 mV (`doc/notes/cmp-preamplifier-headroom.md`). Each cell of the mismatch bench now also draws from its own generator, so a change in the pump no longer moves the comparator's offsets (`doc/design/mismatch.md`).

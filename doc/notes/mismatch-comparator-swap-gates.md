@@ -16,4 +16,4 @@ The proposed change to `blocks/cmp.sp`, not made yet: widen the eight swap gates
 
 ## What was done
 
-A run with 1 pF from `plus` and from `minus` to ground, the gates still seeded, took seeds 2 and 4 to 0.00 mV, which confirms the kickback path (`doc/notes/cmp-swap-kickback.md`). Eight-fin gates alone brought the six seeds to −0.23 to +0.08 mV, 3σ 0.50 mV, in the bench's comparator deck, but added a wrong decision at tt in `make cmp-decisions`. The block now has the eight-fin gates and a static preamplifier between them and the latch, which the latch kicks in place of the gates and the tap. With the pump before its degeneration the row then read 0.33 mV; with the pump as it stands, whose devices come first in the draw, it reads 1.94 mV, missed, from one seed whose residual is not the gates' (`doc/notes/cmp-swap-kickback.md`, `doc/design/mismatch.md`).
+A run with 1 pF from `plus` and from `minus` to ground, the gates still seeded, took seeds 2 and 4 to 0.00 mV, which confirms the kickback path (`doc/notes/cmp-swap-kickback.md`). Eight-fin gates alone brought the six seeds to −0.23 to +0.08 mV, 3σ 0.50 mV, in the bench's comparator deck, but added a wrong decision at tt in `make cmp-decisions`. The block now has the eight-fin gates and a static preamplifier between them and the latch, which the latch kicks in place of the gates and the tap. With the pump before its degeneration the row then read 0.33 mV; with the pump as it stands, whose devices then came first in the draw, it read 1.94 mV, missed, from one seed whose residual was not the gates' but the preamplifier's lack of headroom, fixed with SLVT loads (`doc/notes/cmp-preamplifier-headroom.md`). With each cell drawing from its own generator the row reads 0.074 mV (`doc/design/mismatch.md`).
