@@ -26,9 +26,9 @@ GAIN_C1_CODE = 4
 GAIN_PUMP_CODE = 12
 DRIFT_CODES = (6, 58)
 PRESET_CYCLES = 15
-# reference cycles from a hop request in lock to the first preset cycle: the SAR's start, its two conversions
-# of six bits at two cycles a bit, its done, and the load of the entry
-CAPTURE_CYCLES = 27
+# reference cycles from the end of a hop request's register write to the first preset cycle, as the logic bench's
+# hop cases read them; the drift comes from the last slot's capture, which a hop ends
+REQUEST_CYCLES = 4
 RELOCK_TOLERANCE = 1e-3
 # a hop run stops once this many cycles in a row lie within a quarter of the tolerance
 SETTLED_CYCLES = 40
@@ -595,9 +595,9 @@ class Propagator:
 # relock after a hop
 
 def relock(parameters, entry, preset_code, pump_code=None, horizon=1.5e-6, phase=0.0, start=None,
-           latency=CAPTURE_CYCLES):
+           latency=REQUEST_CYCLES):
     """Time from the hop request to within 0.1% of the target for good, in s: latency reference cycles at the old
-    ratio while the SAR captures VCTRL, 60 ns of preset at preset_code with the PFD and divider in reset, then
+    ratio from the request to the preset, 60 ns of preset at preset_code with the PFD and divider in reset, then
     release. phase adds to the release delay (the divider's restart), start is VCTRL before the request (the old
     ratio's level), from which the regulator follows the preset. Returns (seconds, cycles from the preset on),
     with the horizon when the loop has not settled by then."""

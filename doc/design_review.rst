@@ -170,11 +170,15 @@ of the first design. Cases 11 to 15 were also raised on the first reading of the
      - Drift was propagated only at lock, so the first hop after a temperature move preset from an old
        code and needed about 230 ns of pull-in.
      - high
-     - VCTRL is captured in the comparator's 64-cycle slot, at every hop request and at standby entry;
-       the calibration pass's own locks are not propagated.
-     - The model bench runs hops with the temperature moved during the run and the SAR's capture at each hop
-       request; the logic bench's hop after a temperature move presets from the corrected code (39 against
-       30 calibrated, 0.8 mV from the level, model).
+     - VCTRL is captured in the comparator's 64-cycle slot and at standby entry, and every capture is
+       propagated; the calibration pass's own locks are not. A capture at each hop request was dropped
+       later: it added 27 reference cycles to every hop, and with it the hop from a table of the other
+       temperature end reached 604 ns at ss 125 °C. A hop now uses the last slot's capture and ends one
+       under way.
+     - The model bench runs hops with the temperature moved during the run and the drift of the last
+       capture; the logic bench's hop after a temperature move presets from the corrected code (39 against
+       30 calibrated, 1.1 mV from the level, 4 cycles after the request), and its hop during a slot's
+       capture stops the SAR and presets the target's entry within 4 cycles (model).
    * - 17
      - A pump code chosen at one temperature end was kept at the other, where the ring's gain differs by a
        factor of 1.8 to 2, so the bandwidth left 5 to 12 MHz.

@@ -66,6 +66,7 @@ module coctile_logic (
     logic            lost;
 
     logic            sar_start;
+    logic            sar_stop;
     logic            sar_busy;
     logic            sar_done;
     logic [6:0]      sar_sum;
@@ -114,7 +115,7 @@ module coctile_logic (
     );
 
     sar converter (
-        .clock(ref_clock), .reset_n(reset_n), .start(sar_start), .cmp_out(cmp_out),
+        .clock(ref_clock), .reset_n(reset_n), .start(sar_start), .stop(sar_stop), .cmp_out(cmp_out),
         .code(sar_code), .cmp_clk(cmp_clk), .cmp_swap(cmp_swap), .busy(sar_busy), .done(sar_done),
         .sum(sar_sum)
     );
@@ -138,7 +139,7 @@ module coctile_logic (
         .next_band(next_band), .next_dac(next_dac), .next_pump(next_pump),
         .window_start(window_start), .window_length(window_length), .window_done(window_done),
         .window_count(window_count), .lock_run(lock_run), .lock(lock), .lost(lost),
-        .sar_start(sar_start), .sar_done(sar_done), .sar_sum(sar_sum),
+        .sar_start(sar_start), .sar_stop(sar_stop), .sar_done(sar_done), .sar_sum(sar_sum),
         .divide_start(divide_start), .dividend(dividend), .divisor(divisor),
         .divide_done(divide_done), .quotient(quotient),
         .rule_start(rule_start), .kvco_counts(kvco_counts), .gain_half_lsb(gain_half_lsb),

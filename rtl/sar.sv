@@ -2,6 +2,7 @@ module sar (
     input  logic       clock,
     input  logic       reset_n,
     input  logic       start,
+    input  logic       stop,
     input  logic       cmp_out,
     output logic [5:0] code,
     output logic       cmp_clk,
@@ -32,7 +33,12 @@ module sar (
             sum <= '0;
         end else begin
             done <= 1'b0;
-            if (start && !busy) begin
+            if (stop) begin
+                busy <= 1'b0;
+                cmp_clk <= 1'b0;
+                cmp_swap <= 1'b0;
+                code <= '0;
+            end else if (start && !busy) begin
                 busy <= 1'b1;
                 cmp_swap <= 1'b0;
                 kept <= '0;

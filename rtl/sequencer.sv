@@ -29,6 +29,7 @@ module sequencer (
     input  logic            lock,
     input  logic            lost,
     output logic            sar_start,
+    output logic            sar_stop,
     input  logic            sar_done,
     input  logic [6:0]      sar_sum,
     output logic            divide_start,
@@ -261,6 +262,7 @@ module sequencer (
             window_start <= 1'b0;
             window_length <= '0;
             sar_start <= 1'b0;
+            sar_stop <= 1'b0;
             divide_start <= 1'b0;
             dividend <= '0;
             divisor <= '0;
@@ -274,6 +276,7 @@ module sequencer (
         end else begin
             window_start <= 1'b0;
             sar_start <= 1'b0;
+            sar_stop <= 1'b0;
             divide_start <= 1'b0;
             rule_start <= 1'b0;
             set_loss_of_lock <= 1'b0;
@@ -544,9 +547,12 @@ module sequencer (
                             set_calibration_failed <= 1'b1;
                         end else if (hop && needed) begin
                             set_calibration_needed <= 1'b1;
-                        end else if (standby || hop || slot == 6'(SLOT_CYCLES - 1)) begin
+                        end else if (hop) begin
+                            // the table holds the drift of the last slot's capture, so a hop waits for none
+                            state <= REQUEST;
+                            reason <= HOP;
+                        end else if (standby || slot == 6'(SLOT_CYCLES - 1)) begin
                             if (standby) reason <= SLEEP;
-                            else if (hop) reason <= HOP;
                             else reason <= SLOT;
                             capture_lost <= 1'b0;
                             sar_start <= 1'b1;
@@ -555,21 +561,27 @@ module sequencer (
                     end
                     CAPTURE: begin
                         slot <= slot + 1'b1;
-                        if (lost) begin
-                            capture_lost <= 1'b1;
-                            set_loss_of_lock <= 1'b1;
-                        end
-                        if (sar_done) begin
-                            if (stored && !calibrating
-                                && (captured < EDGE_LOW || captured > EDGE_HIGH))
-                                set_drift <= 1'b1;
-                            if (calibrating) state <= CALIBRATION_NEXT;
-                            else if (reason == HOP) state <= REQUEST;
-                            else if (reason == SLEEP) state <= STANDBY_PUMP;
-                            else if (capture_lost || lost) begin
-                                state <= LOCKING;
-                                watchdog <= '0;
-                            end else state <= LOCKED;
+                        if (hop && !refused && !needed && reason == SLOT && !calibrating) begin
+                            // a slot's capture only refreshes the table, so a hop ends it
+                            sar_stop <= 1'b1;
+                            state <= REQUEST;
+                            reason <= HOP;
+                        end else begin
+                            if (lost) begin
+                                capture_lost <= 1'b1;
+                                set_loss_of_lock <= 1'b1;
+                            end
+                            if (sar_done) begin
+                                if (stored && !calibrating
+                                    && (captured < EDGE_LOW || captured > EDGE_HIGH))
+                                    set_drift <= 1'b1;
+                                if (calibrating) state <= CALIBRATION_NEXT;
+                                else if (reason == SLEEP) state <= STANDBY_PUMP;
+                                else if (capture_lost || lost) begin
+                                    state <= LOCKING;
+                                    watchdog <= '0;
+                                end else state <= LOCKED;
+                            end
                         end
                     end
 

@@ -255,7 +255,7 @@ def test_preset_at_the_level_relocks_at_the_release():
     seconds, _ = model.relock(p, entry, 31, latency=0)
     assert seconds <= (model.PRESET_CYCLES + 5) / 250e6
     waited, _ = model.relock(p, entry, 31)
-    assert waited == pytest.approx(seconds + model.CAPTURE_CYCLES * 4e-9, rel=1e-9)
+    assert waited == pytest.approx(seconds + model.REQUEST_CYCLES * 4e-9, rel=1e-9)
     far, cycles = model.relock(p, entry, 58, latency=0)
     # code 58 is 60 mV or 28% fast, so the loop slips cycles before it pulls in
     assert cycles[model.PRESET_CYCLES].frequency == pytest.approx(3e9 + KVCO * 27 * lsb, rel=1e-3)

@@ -494,9 +494,37 @@ async def hop_after_drift(dut):
     moved = bench.plant.loop.parameters
     level = lock_level(moved, table[case["target"]][0], case["target"] * moved.fref)
     dut._log.info(f"hop after drift: preset code {code} (calibrated {table[case['target']][1]}), "
-                  f"level {level:.4f} V, error {(moved.tap(code) - level) * 1e3:.1f} mV")
+                  f"level {level:.4f} V, error {(moved.tap(code) - level) * 1e3:.1f} mV, "
+                  f"preset {preset} cycles after the write")
     assert code != table[case["target"]][1], "the hop preset from the calibrated code"
     assert abs(moved.tap(code) - level) <= case["error_lsb"] * moved.dac_lsb, "the corrected code missed the level"
     await lock(bench, 450)
     assert abs(divided_rate(bench) - 1) < 1e-3
+    bench.check()
+
+
+@cocotb.test()
+async def hop_in_capture(dut):
+    case = CASES["hop_in_capture"]
+    chosen = corner_parameters(case["corner"])
+    table = model_table(chosen)
+    bench = await begin(dut, chosen, table, case["ratio"])
+    await lock(bench, case["lock_cycles"])
+    # a slot's capture runs the SAR, which drives the DAC while it is busy
+    capturing = await bench.until(lambda b: int(b.dut.sar_busy.value) == 1, 200)
+    assert capturing is not None, "no slot capture within 200 cycles of lock"
+    await bench.cycles(5)
+    await bench.write(CTRL, ctrl(ratio=case["target"], override=True))
+    preset = await bench.until(lambda b: int(b.dut.preset.value) == 1, 40)
+    assert preset is not None and preset <= case["request_cycles"], f"the preset began {preset} cycles after the write"
+    assert int(dut.sar_busy.value) == 0, "the SAR still ran into the preset"
+    found = await bench.table()
+    assert int(dut.dac.value) == found[case["target"]]["dac"], "the preset code is not the target's entry"
+    await lock(bench, case["lock_cycles"])
+    assert int(dut.ratio.value) == case["target"]
+    assert abs(divided_rate(bench) - 1) < 1e-3, "locked off frequency after the ended capture"
+    # the next slot's capture still runs to its end and stores the code
+    done = await bench.until(lambda b: int(b.dut.sar_done.value) == 1, 200)
+    assert done is not None, "no capture completed after the hop"
+    dut._log.info(f"hop in a capture: preset {preset} cycles after the write, next capture done {done} cycles later")
     bench.check()

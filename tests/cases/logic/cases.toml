@@ -97,3 +97,11 @@ shift_volts = 0.02
 cycles = 1600
 every = 40
 error_lsb = 3
+
+[hop_in_capture]
+corner = "tt"
+ratio = 12
+target = 9
+# the preset must start within this many cycles of the write, as the model's REQUEST_CYCLES
+request_cycles = 4
+lock_cycles = 450

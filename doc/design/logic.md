@@ -81,7 +81,7 @@ After the last ratio the sequencer serves the ratio in CTRL.
 
 ### Requests, presets and releases
 
-A request loads the entry of CTRL.ratio. A ratio outside 6 to 12 or an invalid entry sets calibration failed, and a stale entry sets calibration needed; from idle the loop stays held, and from a lock the loop stays locked at its ratio. Otherwise the band, DAC and pump codes and the ratio are set, `preset` is high for 15 cycles (60 ns) with `pfd_rst` and `div_rst` high, and both resets fall on one reference edge. A hop from a lock first captures VCTRL (24 cycles) and carries the drift, then loads the new entry.
+A request loads the entry of CTRL.ratio. A ratio outside 6 to 12 or an invalid entry sets calibration failed, and a stale entry sets calibration needed; from idle the loop stays held, and from a lock the loop stays locked at its ratio. Otherwise the band, DAC and pump codes and the ratio are set, `preset` is high for 15 cycles (60 ns) with `pfd_rst` and `div_rst` high, and both resets fall on one reference edge. A hop from a lock loads the new entry at once: the table already holds the drift of the last slot's capture, and a slot's capture under way is ended by the SAR's `stop`, so the preset starts 4 cycles after the register write.
 
 ### Lock and loss of lock
 
@@ -89,7 +89,7 @@ From each release the detector counts divided edges in back-to-back windows of t
 
 ### Drift, capture and propagation
 
-While locked the SAR captures VCTRL every 64 cycles, at every hop request before the new entry loads, and at standby entry. The captured code is (sum + 1) / 2 of the two conversions, rounded down. A captured code under 6 or over 58 sets the sticky drift flag, and the flag changes nothing else: no code that drives the loop changes and the loop stays closed. The capture replaces the entry's DAC code, and its difference from the stored code is added to the DAC code of every other valid entry. An entry whose corrected code leaves codes 6 to 58 is marked stale (its code is held to 0 to 63), and a request for it returns calibration needed instead of releasing the loop.
+While locked the SAR captures VCTRL every 64 cycles and at standby entry. A hop request waits for no capture, since its drift is that of the last slot's, at most 91 cycles old, and temperature does not move in that time; a capture at the request cost 27 cycles (108 ns) of every hop and put the hop from a table of the other temperature end at ss 125 °C 4 ns over the specification's 600 ns (model bench at ss 125 °C, 604 ns). The captured code is (sum + 1) / 2 of the two conversions, rounded down. A captured code under 6 or over 58 sets the sticky drift flag, and the flag changes nothing else: no code that drives the loop changes and the loop stays closed. The capture replaces the entry's DAC code, and its difference from the stored code is added to the DAC code of every other valid entry. An entry whose corrected code leaves codes 6 to 58 is marked stale (its code is held to 0 to 63), and a request for it returns calibration needed instead of releasing the loop.
 
 ### Standby, wake and disable
 
@@ -110,6 +110,7 @@ Block parameters at tt, ss and ff come from the model's own cases, `tests/cases/
 | `every_hop` | tt, table written by software under manual override | all 42 ordered hops in one walk, each locked at its band and within 0.1% |
 | `drift_while_locked` | the band curves moved 55 mV up over 4000 cycles at N = 12 | drift set, the loop never opened, band, pump code and ratio unchanged, every other entry moved by the captured difference and stale exactly where it left codes 6 to 58 |
 | `hop_after_drift` | band curves moved 20 mV up while locked at N = 12, then a hop to N = 8 | no entry stale, the hop presets N = 8 from its corrected code (39 against 30 calibrated), 0.8 mV from the moved lock level, and locks |
+| `hop_in_capture` | a hop from N = 12 to N = 9 written five cycles into a slot's capture | the SAR stops, the preset starts within 4 cycles of the write with the target's entry on the DAC, the loop locks within 0.1%, and the next slot's capture runs to its end |
 | `loss_of_lock` | divided clock forced to ±0.2, ±1 and ±3% after lock | `locked` falls and loss of lock is set within 16 windows |
 | `feedback_edge_sweep` | feedback edge fixed at −100 to +100 ps from the reference edge | one count in every cycle, lock held |
 | `watchdog` | dead pump, preset 14 codes low at N = 9 | loss of lock at the 500th cycle after the release, entry stale, loop held; a new request returns calibration needed |
@@ -126,11 +127,11 @@ The reset test (`tests/logic/reset_test.sv`, Icarus alone) holds the divided clo
 
 | figure | value |
 |---|---|
-| failures | 0 (lint 0, reset test 0, cocotb 0 of 16 tests) |
-| CPU time of the whole bench | 94.5 s on one core |
+| failures | 0 (lint 0, reset test 0, cocotb 0 of 17 tests) |
+| CPU time of the whole bench | 75.3 s on one core |
 | calibration from reset to lock at N = 12 | 10739 cycles at tt, 10667 at ss, 9611 at ff (43, 43 and 38 µs) |
 | dead ring to calibration failed | 67 cycles after reset |
-| longest hop from the request to `locked` | 178 cycles (712 ns), of which 24 capture, 15 preset and at least 128 lock windows |
+| longest hop from the loop's hold to `locked` | 178 cycles (712 ns), of which 15 preset and at least 128 lock windows; the hold starts 4 cycles after the write (`hop_after_drift`, `hop_in_capture`) |
 | loss of lock after the offset starts | 269 cycles at ±0.2%, 77 at ±1%, 45 at ±3% (16 windows are 512) |
 | watchdog | 499 cycles after the release |
 | wake request to `locked` | 181 cycles, unchanged ratio and new ratio alike |
@@ -156,4 +157,4 @@ The logic wrote every DAC code of the model's `calibrate` and every pump code bu
 
 ## Not covered
 
-The logic has not been through the OpenROAD flow in this record. The reset test starts reset with an edge (see the note on the reset edge). The hop capture adds 24 cycles (96 ns) ahead of every hop's preset, and the relock figures of the model must count it.
+The logic has not been through the OpenROAD flow in this record. The reset test starts reset with an edge (see the note on the reset edge). The model's hop counts the 4 cycles from the request to the preset (`coctile.loopmodel.REQUEST_CYCLES`).

@@ -63,7 +63,7 @@ With `released=False` the PFD and the divider are held in reset, so the filter h
 
 ## Hops
 
-A hop is timed from its request to the last reference cycle whose mean frequency lies outside ±0.1% of the target, after which it stays inside (`relock`). A hop from lock first waits 27 reference cycles at the old ratio while the SAR captures VCTRL (its start, two conversions of six bits at two cycles a bit, its done, and the load of the entry). The entry's code is then preset for 60 ns with the PFD and divider in reset, the regulator following from the old level, and the loop is released. The run stops once 40 cycles in a row lie within a quarter of the tolerance, and a run that has not settled by 1.5 µs counts as 1.5 µs.
+A hop is timed from its request to the last reference cycle whose mean frequency lies outside ±0.1% of the target, after which it stays inside (`relock`). A hop from lock first waits 4 reference cycles at the old ratio from its register write to the preset, as the logic bench reads them; the drift correction is that of the last slot's capture. The entry's code is then preset for 60 ns with the PFD and divider in reset, the regulator following from the old level, and the loop is released. The run stops once 40 cycles in a row lie within a quarter of the tolerance, and a run that has not settled by 1.5 µs counts as 1.5 µs.
 
 | scenario | hops | what moves |
 |---|---|---|
