@@ -184,7 +184,7 @@ of the first design. Cases 11 to 15 were also raised on the first reading of the
        factor of 1.8 to 2, so the bandwidth left 5 to 12 MHz.
      - high
      - The pump current follows the ring's gain over temperature by design.
-     - ``make gain-cp``: with one pump code, Icp·Kvco at 125 °C lies within −3.3 to +1.8% of its value at
+     - ``make gain-cp``: with one pump code, Icp·Kvco at 125 °C lies within −4.6 to +1.3% of its value at
        −40 °C at tt, ss and ff (schematic, ``doc/design/cp.md``). The ring bench prints the product at both
        ends at each point, and the model bench's bandwidth and margin carry the pump code from the other end.
    * - 18

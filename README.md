@@ -27,8 +27,8 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | highest frequency of the fastest band, worst point | 3.638 GHz (ss, 125 °C) | ≥ 3.0 GHz | schematic | the same |
 | smallest overlap of adjacent bands, of the wider span | 50.9% (ss, 125 °C) | ≥ 10% | schematic | the same |
 | worst aim margin, the band chosen at either temperature end held between DAC codes 6 and 58 at the other | 5.8 mV (tt) | > 0 | schematic | the same |
-| Icp·Kvco at 3.0 GHz, 125 °C against −40 °C with one pump code, worst corner | −3.3% (ff, band 1, code 7) | within ±10%, the calibration's tolerance | schematic | `make gain-cp` |
-| pump UP/DN mismatch over the window, worst corner | 2.8% (ss, 125 °C) | ≤ 5% | schematic | `make bench-cp` |
+| Icp·Kvco at 3.0 GHz, 125 °C against −40 °C with one pump code, worst corner | −4.6% (ff, band 1, code 8) | within ±10%, the calibration's tolerance | schematic | `make gain-cp` |
+| pump UP/DN mismatch over the window, worst corner | 2.4% (ss, 125 °C) | ≤ 5% | schematic | `make bench-cp` |
 | regulator f−3dB with the ring's current, worst corner | 88 MHz (ss, 125 °C, 0.32 V) | ≥ 70 MHz | schematic | `make hreg-reg` |
 | DAC tap move with the supply at 0.665 and 0.735 V, 64 codes | 0.0027 LSB (ss), 0.0005 (tt, ff) | ≤ ¼ LSB | schematic | `make dac-supply` |
 | first feedback edge after a release, farthest from its place over five release phases | 0.59 output cycle (ss), 0.55 (tt), 0.52 (ff) | within one output cycle | schematic | `python3 -m benches.div --corner C` (release part, `make div-release`) |
