@@ -49,6 +49,10 @@ RUNS = ngspice.runs("ring")
 POINT = "curves"
 SIGNALS = ("outp", "outn", "clkout", "vreg", "pass", "buffer", "divider")
 POWERUP = 0.2e-9
+# a run that stops inside the divider's power-up is repeated with the supply rising over SLOW_POWERUP, still
+# inside SETTLE_TIME: at ff -40 C, band 1, 0.46 V, the 0.2 ns ramp stopped at 0.121 ns and 0.3 ns ran through
+SLOW_POWERUP = 0.3e-9
+STOP = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
 
 # tt 25 C tuning of the ring bench in GHz (levels 0.32, 0.35, 0.39, 0.43, 0.46 V), used only to size each run
 TYPICAL_LEVELS = (0.32, 0.35, 0.39, 0.43, 0.46)
@@ -97,7 +101,7 @@ def compose(corner, parameters, start=()):
     return "\n".join(part.rstrip() for part in parts if part.strip()) + "\n" + body
 
 
-def deck(corner, band, level, guess, spread, start_guess=(), prepare=False, longest=LONGEST_STEP):
+def deck(corner, band, level, guess, spread, start_guess=(), prepare=False, longest=LONGEST_STEP, powerup=POWERUP):
     """The run of one band at one level, sized so that a clock up to guess * spread gets STEPS_PER_CYCLE steps
     a cycle and one down to guess / spread shows CROSSINGS crossings of the ring's output after start.
 
@@ -111,7 +115,7 @@ def deck(corner, band, level, guess, spread, start_guess=(), prepare=False, long
     start = (first - 0.25) / guess
     stop = (first + (CROSSINGS - 1) / 2) * slow + FIRST_EDGE
     bits = {f"bit{bit}": (band >> bit) & 1 for bit in range(3)}
-    parameters = {"level": level, **bits, "tstep": step, "tstop": stop, "tstart": start, "powerup": POWERUP,
+    parameters = {"level": level, **bits, "tstep": step, "tstop": stop, "tstart": start, "powerup": powerup,
                   "prepare": int(prepare)}
     return compose(corner, parameters, start_guess), start
 
@@ -176,19 +180,33 @@ def read(corner, folder, start):
     }
 
 
+def stop_time(log):
+    """Time at which a run stopped with a time step too small, or None."""
+    found = STOP.search(log)
+    return float(found[1]) if found else None
+
+
 def run(corner, band, level, guess, spread, start_guess=(), longest=LONGEST_STEP):
     """One band at one level; a run whose clock fell outside its guess is repeated once, sized from what it found,
-    and one that stopped with a time step too small is repeated once at RETRY_STEP."""
+    and one that stopped with a time step too small is repeated once, with the slower power-up where it stopped
+    inside the divider's power-up and at RETRY_STEP elsewhere."""
     folder = folder_of(corner, f"band{band}_{round(level * 1e3):03d}mv")
+    powerup = POWERUP
     for attempt in range(2):
-        text, start = deck(corner, band, level, guess, spread, start_guess, longest=longest)
+        text, start = deck(corner, band, level, guess, spread, start_guess, longest=longest, powerup=powerup)
         try:
             ngspice.run(text, folder, "ring")
         except ngspice.SimulationError:
             log = (folder / "ring.log").read_text() if (folder / "ring.log").exists() else ""
-            if attempt or longest == RETRY_STEP or "timestep too small" not in log.lower():
+            stopped = stop_time(log)
+            if attempt or stopped is None:
                 raise
-            longest = RETRY_STEP
+            if stopped <= POWERUP:
+                powerup = SLOW_POWERUP
+            elif longest == RETRY_STEP:
+                raise
+            else:
+                longest = RETRY_STEP
             continue
         found = read(corner, folder, start)
         within = guess / spread <= found["f_hz"] <= guess * spread

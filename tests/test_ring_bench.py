@@ -48,3 +48,51 @@ def test_a_run_holds_the_measured_crossings_of_any_clock_within_its_spread():
             # no longer than the settling time and the crossings of the slowest clock need
             assert stop <= ring.SETTLE_TIME * spread ** 2 + 2.5 * spread / guess + ring.FIRST_EDGE
             assert start >= ring.SETTLE_TIME - 0.25 / guess
+
+
+def test_the_stop_time_is_read_from_the_log():
+    log = 'doAnalyses: TRAN:  Timestep too small; time = 1.21311e-10, timestep = 4.84778e-24: trouble with node "band0"'
+    assert ring.stop_time(log) == pytest.approx(1.21311e-10)
+    assert ring.stop_time("Error: no such vector v(outp)") is None
+    assert ring.stop_time("timestep too small; time = garbled") is None
+
+
+@pytest.mark.parametrize("stopped, powerup, longest", [
+    (1.21e-10, ring.SLOW_POWERUP, ring.LONGEST_STEP),
+    (0.9e-9, ring.POWERUP, ring.RETRY_STEP),
+])
+def test_a_stop_is_repeated_with_the_slower_power_up_only_inside_it(monkeypatch, tmp_path, stopped, powerup, longest):
+    decks = []
+
+    def fake_deck(point, band, level, guess, spread, start_guess=(), prepare=False, longest=ring.LONGEST_STEP,
+                  powerup=ring.POWERUP):
+        decks.append((powerup, longest))
+        return "deck", 1e-9
+
+    def fake_run(text, folder, name):
+        folder.mkdir(parents=True, exist_ok=True)
+        if len(decks) == 1:
+            (folder / "ring.log").write_text(f"Timestep too small; time = {stopped:.5e}, timestep = 1e-24")
+            raise ring.ngspice.SimulationError("ngspice exited with 1")
+
+    monkeypatch.setattr(ring, "deck", fake_deck)
+    monkeypatch.setattr(ring.ngspice, "run", fake_run)
+    monkeypatch.setattr(ring, "folder_of", lambda point, name: tmp_path / name)
+    monkeypatch.setattr(ring, "read", lambda point, folder, start: {"f_hz": 2e9, "settled": True,
+                                                                   "steps_per_cycle": ring.STEPS_PER_CYCLE})
+    found = ring.run(corner("ff", -40), 1, 0.46, 2e9, ring.SPREAD)
+    assert decks == [(ring.POWERUP, ring.LONGEST_STEP), (powerup, longest)]
+    assert found["repeated"] == 1 and found["longest"] == longest
+
+
+def test_a_second_stop_fails(monkeypatch, tmp_path):
+    def fake_run(text, folder, name):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "ring.log").write_text("Timestep too small; time = 1.2e-10, timestep = 1e-24")
+        raise ring.ngspice.SimulationError("ngspice exited with 1")
+
+    monkeypatch.setattr(ring, "deck", lambda *arguments, **options: ("deck", 1e-9))
+    monkeypatch.setattr(ring.ngspice, "run", fake_run)
+    monkeypatch.setattr(ring, "folder_of", lambda point, name: tmp_path / name)
+    with pytest.raises(ring.ngspice.SimulationError):
+        ring.run(corner("ff", -40), 1, 0.46, 2e9, ring.SPREAD)

@@ -19,3 +19,7 @@ A run measured ten cycles from 4 ns, and then three cycles of `clkout` from one 
 A better kick was tried: all eight ring nodes set by `.ic` to the phases of a running ring at full swing. The first crossing then came 0.36 of a cycle into the run, but the first period still differed by up to 0.67% from the settled one (tt and ss -40 °C, band 0, 0.46 V), and the second by up to 0.16%, so the measured crossings would start only an eighth of a cycle earlier; the bench keeps the kick of one node.
 
 Its length comes from a guess of its frequency. Each band code adds the same bank capacitance, so the period is close to linear in the code (at ss -40 °C, 0.32 V, it steps by 0.223 to 0.246 ns from band to band), and two bands run at a level give the next one to 3% (within 1% from band 3 on, tt -40 °C); one band run at a level gives the next to 3%, and a first run at a level is scaled from another level of the same band, which misses by up to 18%. A run whose clock lies more than 7%, 15% or 35% from its guess, or whose two periods differ by more than 0.5%, is repeated once, sized from what it found, and fails if it misses again.
+
+## Stops in the divider's power-up
+
+With the divider's flip-flops resized (see the note on the divider's false feedback edges), the ff 125 °C point's run of band 1 at 0.46 V at −40 °C stopped at 0.121 ns, inside the divider's 0.2 ns power-up, at 5 ps and again at 4 ps, so the point failed (wire-load study at 1×, `python3 -m benches.ring --corner ff --temp 125`). The same deck ran through with the supply rising over 0.3 or 0.4 ns and stopped at the same 0.121 ns with 0.1 ns, and a 1 fF capacitor on each band line, the node that ngspice named, changed nothing. The power-up is the bench's own start, not a state the divider meets in use, so a run that stops inside it is now repeated once with the supply rising over 0.3 ns at the same step, still inside the 0.4 ns that the measured crossings wait for; a stop later in the run is repeated at 4 ps as before, and a second stop fails the point.
