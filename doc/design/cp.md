@@ -212,4 +212,4 @@ The before column uses the pump deck's run on the circuit before the change with
 
 ## What was not run
 
-The mismatch run covers the pump at tt alone, at code 9 and one level. The core's and the share's mismatch move the unit current by −30 to +40% between seeds (12.3 to 24.9 µA at code 9), and its rise with temperature under mismatch was not simulated. The ss −40 °C window run, `make currents-cp` and the pulse runs at ss and ff were not run again with the degeneration. The reference-spur bench at tt (`python3 -m benches.spur --corner tt`, 3.4 CPU minutes) gave −76.26 dBc with it, against −76.53 dBc in its design record. The supply's effect on the core (its mirror's drain voltages differ by about 0.2 V) was not run apart from the corners' own supplies. The follower's stability was checked only in the time domain (steady held currents at every code, direction and corner, and the pulse runs), not by an AC loop-gain analysis. The pump was driven by kit inverters, not by the PFD block, and the wire-load study with doubled `cwire` was not run.
+The mismatch run covers the pump at tt alone, at code 9 and one level. The core's and the share's mismatch move the unit current by −30 to +40% between seeds (12.3 to 24.9 µA at code 9), and its rise with temperature under mismatch was not simulated. The ss −40 °C window run, `make currents-cp` and the pulse runs at ss and ff were not run again with the degeneration. The reference-spur bench at tt (`python3 -m benches.spur --corner tt`, 3.4 CPU minutes) gave −76.26 dBc with it, against −76.53 dBc in its design record. The supply's effect on the core (its mirror's drain voltages differ by about 0.2 V) was not run apart from the corners' own supplies. The follower's stability was checked only in the time domain (steady held currents at every code, direction and corner, and the pulse runs), not by an AC loop-gain analysis. The pump was driven by kit inverters, not by the PFD block, and the wire-load study (`doc/design/wire-load.md`) doubles the wire of the ring, divider and detector, not the pump's.

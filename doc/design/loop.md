@@ -140,4 +140,4 @@ The following were not run, and no figure above stands for them.
 - The single 800 ns run (`make loop-transistors`, `python3 -m benches.loop --corner tt --plot doc/plots/lock_tt_transistors.png`) was not run to its end, because it projects to about 112 CPU minutes at tt. The lock figures above come from the 500 ns run. The sign-off runs the specification's two-run form in its place (`doc/design/settling.md`), and `make` runs that form at tt.
 - No whole-loop transistor run at ss or ff beyond the ten-cycle runs of the two-run form.
 - The behavioural swaps after the PFD (pump and filter, oscillator, divider) were not run.
-- No mismatch or doubled-wire-load run of the loop.
+- No mismatch run of the loop; the loop bench with the wire of the ring, divider and detector doubled is in `doc/design/wire-load.md`.

@@ -134,4 +134,4 @@ The two model bench runs were made on copies of the tree taken 25 minutes apart.
 
 ## Not run
 
-The noise bench was not run at tt or ff, nor at the other temperature ends. The reference clock is a stated input, not a measurement. Mismatch, the doubled wire load and the ring's bank switches (off in band 0) were not included. The pump's noise is taken with up and dn both on through the whole on-time, which overstates the part of the static offset where only one of them conducts.
+The noise bench was not run at tt or ff, nor at the other temperature ends. The reference clock is a stated input, not a measurement. Mismatch and the ring's bank switches (off in band 0) were not included; the jitter with the ring's, divider's and detector's wire doubled is in `doc/design/wire-load.md` (3.195 ps at ss, model estimate). The pump's noise is taken with up and dn both on through the whole on-time, which overstates the part of the static offset where only one of them conducts.

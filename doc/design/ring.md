@@ -215,4 +215,4 @@ The loop budget started from 8 GHz/V, and the measured gain at 3.0 GHz is up to 
 
 ## Not run
 
-No phase-noise or jitter estimate, mismatch run or doubled-wire-load run has been made for the ring in this bench. The bench runs the divider held in reset, not counting, for the reason above.
+No phase-noise or jitter estimate or mismatch run has been made for the ring in this bench; the bench with the ring's, divider's and detector's wire doubled is in `doc/design/wire-load.md`. The bench runs the divider held in reset, not counting, for the reason above.
