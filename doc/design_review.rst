@@ -35,7 +35,10 @@ Where a run exists, its result is recorded in the block's design record under ``
        measured 13.8 GHz/V at tt the pump code 8 gives 7.22 MHz and 61.2° (model of the open loop).
        ``make bench-cp`` gives Icp at every code and corner (schematic). The ``model`` bench, with the
        logic's rounding rule and the 8.5 MHz target, gives 6.68 to 11.57 MHz and at least 55.7° at the
-       points run (model).
+       points run (model). The ``spur`` bench, the pump, detector, filter and regulator loaded by the ring
+       at the locked offset, gives the ripple that C2 leaves at the reference: a sideband of −76.3 dBc at
+       tt, −79.0 at ss and −75.8 at ff against −32 dBc, VREG ripple under 5 µV against the 0.5 mV
+       budget (schematic, ``doc/design/spur.md``).
    * - 3
      - With no reset on the PFD and divider, a wake or hop released the loop at an arbitrary phase and
        needed 212 to 310 ns to come within 0.1%; holding the pump by ``cp en`` also stopped the ring.
@@ -46,7 +49,10 @@ Where a run exists, its result is recorded in the block's design record under ``
        the first PFD pulse is 292.5 ps, under one output cycle of 333.3 ps (schematic).
        ``make bench-div``: the first feedback edge follows exactly N clock edges after the release.
        ``make div-release``: with the release retimed on the divider's own clock, the first edge lies
-       within 0.59 output cycle of its place at tt, ss and ff. The logic bench checks the single-edge
+       within 0.59 output cycle of its place at tt, ss and ff. With the wire of the ring, divider and
+       detector doubled, the divider's flip-flops first gave false feedback edges at ss; they were resized
+       and the loop bench at ss then ran through at 2× (``doc/design/wire-load.md``,
+       ``doc/notes/div-tspc-output-dip.md``). The logic bench checks the single-edge
        release and the standby order; the wake row waits for standby.
    * - 4
      - With a 0.30 to 0.50 V window the regulator's tail left saturation at ff, −40 °C, and the pass
@@ -55,7 +61,9 @@ Where a run exists, its result is recorded in the block's design record under ``
      - Window 0.32 to 0.46 V, aim window 0.35 to 0.43 V, LVT pair and tail, SLVT mirror and pass device.
      - ``make review-reg``: the window sweep at ff −40 °C and ss 125 °C with the N = 6 and N = 12 ring
        loads. The tail keeps 105 mV at ff −40 °C with VCTRL at 0.32 V, the pass device needs at most
-       224 mV of source-gate voltage at ss 125 °C, and VREG tracks within 4.6 mV (schematic).
+       224 mV of source-gate voltage at ss 125 °C, and VREG tracks within 4.6 mV (schematic). The
+       fixed-seed mismatch run at tt (six seeds, 15 mV/√nfin) gives a tracking error of 7.49 mV at 3σ
+       against 10 mV (schematic, ``doc/design/mismatch.md``).
        ``make bench-cp``: every pump current stays within 2% of its mid-window value at every corner.
    * - 5
      - The random-jitter allocation did not close: R1's noise alone gave 2.07 ps at ss.
@@ -91,7 +99,10 @@ Where a run exists, its result is recorded in the block's design record under ``
      - The ring bench prints ``aim_margin_mv`` at both temperature ends of every corner; the worst is
        now 6.1 mV at tt under the two-temperature rule (schematic, ``make ring-bench``). The logic bench
        holds a midway target between bands that overlap 15%, and a ratio beyond the fastest band that is
-       marked invalid alone and refused (model).
+       marked invalid alone and refused (model). ``make wire-study`` runs the ring bench with the wire of
+       the ring, divider and detector doubled: overlap rises by 0.9 to 1.7 points, the aim margin moves
+       from 5.8 to 18.7 mV at tt (a band-choice boundary), 10.5 to 9.1 at ss and 11.0 to 11.3 at ff, and
+       range_high keeps at least 0.57 GHz (schematic, ``doc/design/wire-load.md``).
    * - 9
      - The 800 ns closed loop at 3.0 GHz is at least 120,000 time points with no measurement of its
        CPU time, and the loop bench repeated every block run of the model.
@@ -178,7 +189,10 @@ of the first design. Cases 11 to 15 were also raised on the first reading of the
      - The model bench runs hops with the temperature moved during the run and the drift of the last
        capture; the logic bench's hop after a temperature move presets from the corrected code (39 against
        30 calibrated, 1.1 mV from the level, 4 cycles after the request), and its hop during a slot's
-       capture stops the SAR and presets the target's entry within 4 cycles (model).
+       capture stops the SAR and presets the target's entry within 4 cycles (model). The fixed-seed
+       mismatch run at tt leaves the comparator 0.074 mV of offset after the two swapped conversions at
+       3σ, against 1 mV, once the preamplifier's loads kept its pair's headroom (schematic,
+       ``doc/design/mismatch.md``).
    * - 17
      - A pump code chosen at one temperature end was kept at the other, where the ring's gain differs by a
        factor of 1.8 to 2, so the bandwidth left 5 to 12 MHz.
