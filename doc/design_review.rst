@@ -118,6 +118,11 @@ Where a run exists, its result is recorded in the block's design record under ``
      - Overlap is reported against the wider band's span.
      - ``tests/test_measure.py``: unequal bands in both orders, including the finding's case.
 
+The fixed-seed mismatch run also gives the static phase error that pump and detector mismatch leave,
+which no finding asked for: 13.2 ps at 3σ over six seeds at tt against the specification's 20 ps and
+the architecture's 10 ps budget, after the pump's sources and sinks were degenerated (40.1 ps before,
+``doc/notes/mismatch-pump-replica.md``; schematic block runs through the model's lock equation).
+
 Second review
 -------------
 
@@ -207,9 +212,11 @@ of the first design. Cases 11 to 15 were also raised on the first reading of the
      - Budgets restated with faults, impulse and noise runs only at ss, faults aimed at rows held at one
        corner, and work cut rather than checks.
      - CPU minutes per bench point from the sign-off's own logs are recorded in the README with the wall
-       time of ``.ci/run``: 172 CPU minutes and 35 minutes on 8 cores with both faults. The loop, ring and
-       model benches are still over their lines and the wall time over 30 minutes; they stand in
-       ``signoff/pending`` (``signoff-time``, ``loop-budget``, ``ring-budget``, ``model-budget``).
+       time of ``.ci/run``: 170 CPU minutes and 27.1 minutes on 8 cores with three faults, the spur and
+       mismatch benches. The third fault, ``lock-pump-steering``, aims at ``lock_typical`` (tt alone) and
+       stops the loop bench at its pump check; the fault check counts that as an error rather than a
+       caught fault, and it stands in ``signoff/pending``. The loop, ring and model benches are still over
+       their lines at some points (``loop-budget``, ``ring-budget``, ``model-budget``).
    * - 19
      - A bandwidth target at the jitter minimum, near 35 MHz, left 45 to 48° at the box corners.
      - medium

@@ -32,23 +32,28 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | regulator f−3dB with the ring's current, worst corner | 88 MHz (ss, 125 °C, 0.32 V) | ≥ 70 MHz | schematic | `make hreg-reg` |
 | DAC tap move with the supply at 0.665 and 0.735 V, 64 codes | 0.0027 LSB (ss), 0.0005 (tt, ff) | ≤ ¼ LSB | schematic | `make dac-supply` |
 | first feedback edge after a release, farthest from its place over five release phases | 0.59 output cycle (ss), 0.55 (tt), 0.52 (ff) | within one output cycle | schematic | `python3 -m benches.div --corner C` (release part, `make div-release`) |
-| loop bandwidth over the seven ratios, passive box, calibration tolerance and carried pump code | 7.16 to 11.45 MHz (ss 125 °C), 6.65 to 10.22 (ff −40 °C), 6.93 to 9.93 (tt 25 °C) | 5 to 12 MHz | model | model bench in the sign-off (`python3 -m benches.model`) |
-| lowest phase margin, same spread | 55.7° (ss 125 °C), 62.0° (ff −40 °C), 61.8° (tt 25 °C) | ≥ 50° | model | the same |
-| worst relock after a hop, 42 ordered pairs, tables from both temperature ends | 600 ns (ss 125 °C, table from −40 °C, N = 11 to 6), 412 ns (ff −40 °C), 292 ns (tt 25 °C); at ss −40 °C, where the row is not held, 684 ns (table from 125 °C, N = 12 to 7) | ≤ 600 ns | model | the same; no margin at ss 125 °C and missed at ss −40 °C (`hop-cold-table` in `signoff/pending`, `doc/notes/model-drift-correction.md`) |
-| random jitter 10 kHz to 100 MHz at 3.0 GHz, ss 125 °C, estimate | 3.31 ps rms (ring 2.05, R1 1.97, regulator 1.40, pump 0.94, divider 0.17, reference 0.07, buffer 0.07) | ≤ 5 ps (stretch 4 ps) | model | the same, at ss |
+| loop bandwidth over the seven ratios, passive box, calibration tolerance and carried pump code | 7.19 to 11.84 MHz (ss 125 °C), 6.62 to 10.38 (ff −40 °C), 7.14 to 9.94 (tt 25 °C) | 5 to 12 MHz | model | model bench in the sign-off (`python3 -m benches.model`) |
+| lowest phase margin, same spread | 56.5° (ss 125 °C), 62.0° (ff −40 °C), 61.8° (tt 25 °C) | ≥ 50° | model | the same |
+| worst relock after a hop, 42 ordered pairs, tables from both temperature ends | 512 ns (ss 125 °C, table from −40 °C, N = 11 to 6), 320 ns (ff −40 °C), 200 ns (tt 25 °C); at ss −40 °C, where the row is not held, 592 ns | ≤ 600 ns | model | the same; a hop waits for no capture since the logic's hop change (`doc/design/logic.md`), and the drift correction's error stays (`hop-cold-table` in `signoff/pending`, `doc/notes/model-drift-correction.md`) |
+| random jitter 10 kHz to 100 MHz at 3.0 GHz, ss 125 °C, estimate | 3.25 ps rms (ring 2.08, R1 2.00, regulator 1.42, pump 0.45, divider 0.17, reference 0.07, buffer 0.07) | ≤ 5 ps (stretch 4 ps) | model | the same, at ss |
 | bandwidth target of the loop-gain calibration | 8.5 MHz, the highest that holds 50° with 5.7° to spare at ss | | model | `make model-sweep` |
-| ring ISF rms / dc at a stage output, ss 125 °C | 0.223 / 0.018 (p side), 0.223 / 0.017 (n side); twice the kick gives 1.010 of twice the shift | linear within 5% | schematic | `python3 -m benches.noise --corner ss` |
-| lock time from a phase error, tt (ss) | 120.5 ns (60.5 ns); ff has no figure | ≤ 600 ns | schematic, settling run with behavioural ring, buffer and divider | loop bench in the sign-off (`python3 -m benches.settling`) |
-| static phase error, tt (ss) | 7.7 ps, feedback early (5.3 ps, early) | ≤ 20 ps | schematic, the same settling runs | the same |
-| power at 3.0 GHz in lock, tt (ss) | 0.703 mW (0.623 mW) | ≤ 14 mW | schematic, ten reference cycles with every block on transistors | the same bench |
+| ring ISF rms / dc at a stage output, ss 125 °C | 0.224 / 0.018 (p side), 0.225 / 0.018 (n side); twice the kick gives 1.018 of twice the shift | linear within 5% | schematic | `python3 -m benches.noise --corner ss` |
+| lock time from a phase error, tt (ss) | 128.5 ns (64.5 ns); ff has no figure | ≤ 600 ns | schematic, settling run with behavioural ring, buffer and divider | loop bench in the sign-off (`python3 -m benches.settling`) |
+| static phase error, tt (ss) | 8.2 ps, feedback early (8.4 ps, early) | ≤ 20 ps | schematic, the same settling runs | the same |
+| power at 3.0 GHz in lock, tt (ss) | 0.720 mW (0.640 mW) | ≤ 14 mW | schematic, ten reference cycles with every block on transistors | the same bench |
 | counts and correction in lock, tt and ss | 12 output cycles in every reference cycle, correction of the right sign | | schematic, the same ten cycles | the same bench |
-| largest gap between model and transistors after a phase step, tt (ss) | 16.0% (12.0%), of the initial error | ≤ 20% | model against schematic | the same bench |
+| largest gap between model and transistors after a phase step, tt (ss) | 13.3% (12.9%), of the initial error | ≤ 20% | model against schematic | the same bench |
 | whole loop on transistors for 500 ns, tt: lock time, static phase error, gap to the model | 212.5 ns, 0.6 ps feedback late, 7.2% | ≤ 600 ns, ≤ 20 ps, ≤ 20% | schematic, and model against schematic | `make model-transistors`, not part of the sign-off |
-| logic bench failures | 0 (Verilator lint, Icarus reset test with the divided clock stopped, 16 cocotb cases around the loop model at tt, ss and ff) | 0 | model | logic bench in the sign-off (`make logic-bench`) |
+| logic bench failures | 0 (Verilator lint, Icarus reset test with the divided clock stopped, 17 cocotb cases around the loop model at tt, ss and ff) | 0 | model | logic bench in the sign-off (`make logic-bench`) |
 | loss of lock after a ±0.2 / ±1 / ±3% offset | 269 / 77 / 45 reference cycles | within 16 windows (512 cycles) | model | the same |
-| planted faults caught | 2 of 2: `logic-lock-slack` (`logic.failures` = 1), `jitter-regulator-tail` (`jitter_rms_ps` = 6.31 at ss) | | model | the sign-off's fault check |
+| reference spur, narrowband-FM sideband from the VREG ripple and Kvco, tt (ss, ff) | −76.3 dBc (−79.0, −75.8) | ≤ −32 dBc | schematic, pump, detector, filter and regulator loaded by the ring at the locked offset | spur bench in the sign-off (`python3 -m benches.spur`) |
+| static phase error from pump and detector mismatch, 3σ over six fixed seeds, tt | 13.2 ps | ≤ 20 ps | schematic block runs through the model's lock equation | mismatch bench in the sign-off (`python3 -m benches.mismatch`) |
+| comparator offset after the swapped conversions, 3σ, tt | 0.074 mV | ≤ 1 mV (architecture) | schematic | the same |
+| regulator tracking, VREG − VCTRL, 3σ, tt | 7.49 mV | ≤ 10 mV (architecture) | schematic | the same |
+| every row with the wire of the ring, divider and detector doubled | met wherever the bench gives a figure at 1×; aim margin 5.8 to 18.7 mV at tt, range_high down by at most 98 MHz, hop 508 ns at ss | the rows' limits | schematic and model | `make wire-study` (`doc/design/wire-load.md`) |
+| planted faults caught | 2 of 3: `logic-lock-slack` (`logic.failures` = 1), `jitter-regulator-tail` (`jitter_rms_ps` = 6.24 at ss); `lock-pump-steering` stops the loop bench at its pump check, which the fault check counts as an error, not a caught fault (listed in `signoff/pending`) | | model and schematic | the sign-off's fault check |
 
-The loop bench gives no figure at ff, because its ten-cycle transistor run stops 1.45 ns after its release with a time step too small (its settling run locked in 144.5 ns with 7.9 ps of static error). The model rows are held at each corner's own temperature, where the sign-off's figures are those in the table. Every figure of a sign-off run is in `build/signoff/coctile/spec/values.csv` after `make test`.
+The loop bench gives no figure at ff, because its ten-cycle transistor run stops shortly after its release with a time step too small. The model rows are held at each corner's own temperature, where the sign-off's figures are those in the table. Every figure of a sign-off run is in `build/signoff/coctile/spec/values.csv` after `make test`.
 
 The committed plots are the tuning curves at tt (`doc/plots/tuning_tt.png`, `make tuning-plot`, schematic), the lock transient of the 500 ns run with every block on transistors (`doc/plots/lock_tt_500ns.png`, `make model-transistors`, schematic), the ring's ISF at ss (`doc/plots/isf_ss.png`, schematic), and the closed-loop phase noise by source and the jitter against the bandwidth target at ss (`doc/plots/phase_noise_ss.png` and `doc/plots/jitter_bandwidth.png`, `make model-sweep`, model estimates). `make` writes the settling run's lock transient to `doc/plots/lock_tt.png`, which is not committed.
 
@@ -58,13 +63,15 @@ The sign-off runs one point per core. CPU minutes a point, from the benches' own
 
 | bench | points | CPU minutes a point in the sign-off | architecture's line |
 |---|---|---|---|
-| `loop` | tt, ss, ff | 22.9 (tt), 22.7 (ss), 17.8 (ff, until its ten-cycle run stopped) | 15 |
-| `model` | nine: each corner at its own temperature and at −40 and 125 °C | 4.0 at tt 25 °C; 6.5 to 7.4 at a temperature end; 10.6 and 11.5 at ss 125 °C (run twice) with the impulse and noise runs | 5; 15 at ss 125 °C |
-| `ring` | each corner at −40 and 125 °C | 5.9 to 6.5 | 5 |
-| `logic` | one | 1.4 | 3 |
-| faults | `logic-lock-slack` (logic bench), `jitter-regulator-tail` (model bench at ss) | 10.8 minutes of wall time for both, the model bench at ss taking 10.8 CPU minutes | about 40 in all |
+| `loop` | tt, ss, ff | 23.2 (tt), 22.7 (ss), 12.5 (ff, until its ten-cycle run stopped) | 15 |
+| `model` | nine: each corner at its own temperature and at −40 and 125 °C | 3.6 at tt 25 °C; 4.7 to 6.5 at a temperature end; 9.7 and 9.2 at ss 125 °C (run twice) with the impulse and noise runs, which run in a process of their own beside the block runs | 5; 15 at ss 125 °C |
+| `ring` | each corner at −40 and 125 °C | 4.8 to 5.7 | 5 |
+| `spur` | tt, ss, ff | 3.7 (tt), 3.6 (ss), 4.8 (ff) | 5 |
+| `mismatch` | tt, six seeds | 4.3 | no line |
+| `logic` | one | 1.5 | 3 |
+| faults | `logic-lock-slack` (logic bench), `jitter-regulator-tail` (model bench at ss), `lock-pump-steering` (loop bench at tt, which stops at its pump check) | 5.4 minutes of wall time for all three | about 40 in all |
 
-The CPU minutes are those the benches print from their own ngspice runs (`ngspice_cpu_minutes`, `cpu_simulation_s` and `cpu_model_s`, the `sim_*` lines, `cpu:`) in `build/signoff/coctile/spec/`. The points run eight side by side, which costs each about 20 to 30% more than the same bench run alone (the loop bench at tt takes 18.7 alone, the ring bench 3.9 to 4.7). `.ci/run` took 35 minutes on 8 cores (tests 0.5 minutes, sign-off points 23.6, faults 10.8) and 172 CPU minutes, and ended `SIGNOFF OPEN` with both faults caught. That is inside 200 CPU minutes, and on 2 cores it would take about 90 minutes, inside CI's 120, but over the aim of 30 minutes on 8 cores. Its tail is the model bench at ss 125 °C, which the sign-off runs twice because ss's own temperature is 125 °C, and which the jitter fault runs a third time. The previous sign-offs took 90 minutes and then 52 (251 CPU minutes); since then the settling run starts at the preset tap without the idle DAC and comparator, the ring bench reads the ring's own crossings over a cycle and a half, the model bench starts its ring runs nearer every corner's frequencies and runs the opposite end's pump only where it is read, and the impulse run takes 20 kicks a side. The excess stands in `signoff/pending` (`signoff-time`, `loop-budget`, `ring-budget`, `model-budget`, `model-duplicate-points`).
+The CPU minutes are those the benches print from their own ngspice runs (`ngspice_cpu_minutes`, `cpu_simulation_s` and `cpu_model_s`, the `sim_*` lines with the analysis time of the loop bench's two side-by-side runs, `cpu_minutes`, `cpu:`) in `build/signoff/coctile/spec/`. The points run eight side by side, which costs each about 20% more than the same bench run alone. `.ci/run` took 27.1 minutes on 8 cores (sign-off points 21.2, faults 5.4) and 170 CPU minutes, and ended `SIGNOFF OPEN`. That is inside 30 minutes on 8 cores and inside 200 CPU minutes; on 2 cores it would take about 90 minutes, inside CI's 120. The loop bench is still over its line at tt and ss, the ring bench at two points and the model bench at one temperature end; they stand in `signoff/pending` (`loop-budget`, `ring-budget`, `model-budget`, `model-duplicate-points`). The previous sign-off took 35 minutes; since then the model bench's noise runs go beside its block runs, which took its ss 125 °C point and the jitter fault from about 11 to about 6 minutes of wall time.
 
 `make`, the loop bench at tt, takes about 19 CPU minutes and about 12 minutes of wall time with its two runs side by side.
 
