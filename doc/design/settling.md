@@ -48,32 +48,33 @@ The correction is judged from the lock point because the loop locks with the fee
 
 ## Results
 
-All figures are from the schematic: transistor simulation, with the ring, buffer and divider behavioural in the settling run only, and from the model where a row says so. The runs are the sign-off's (`signoff run signoff/coctile.toml` in `.ci/run` on a clean clone), each at its corner's own temperature (tt 25 °C, ss 125 °C, ff −40 °C). At ff the ten-cycle run stopped at 10.45 ns, 1.45 ns after its release, with a time step too small (see the design note on the ten cycles at ff), so the bench failed there and signoff has no ff figure; the ff column gives what the block runs and the settling run printed.
+All figures are from the schematic: transistor simulation, with the ring, buffer and divider behavioural in the settling run only, and from the model where a row says so. The runs are the sign-off's (`signoff run signoff/coctile.toml` in `.ci/run` on a clean clone), each at its corner's own temperature (tt 25 °C, ss 125 °C, ff −40 °C). At ff the ten-cycle run stopped shortly after its release with a time step too small (see the design note on the ten cycles at ff), so the bench failed there and signoff has no ff figure; the ff column gives what the block runs and the settling run printed.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | band, DAC code, pump code | 1, 36, 9 | 0, 33, 10 | 2, 29, 9 |
 | Kvco of the band (GHz/V) | 13.94 | 9.82 | 18.29 |
-| Icp (µA) and UP−DN mismatch | 17.93, −0.63% | 22.84, −1.05% | 17.74, −0.43% |
+| Icp (µA) and UP−DN mismatch | 17.70, +0.16% | 22.04, +0.49% | 17.60, +0.15% |
 | regulator pole (MHz) | 468 | 149 | 914 |
-| model bandwidth and phase margin | 8.14 MHz, 65.3° | 8.57 MHz, 62.1° | 8.64 MHz, 63.3° |
-| model's lock time and settling time from the settling run's start (ns) | 84, 280 | 56, 288 | 148, 256 |
-| settling run's end (ns) | 409 | 417 | 385 |
-| first error of the settling run (ps) | −304.6 | −271.4 | −273.6 |
-| `lock_time_ns` (settling run) | 120.51 | 60.51 | 144.51 |
-| `static_phase_error_signed_ps` (settling run) | −7.65 | −5.31 | −7.86 |
-| slope of the error over the final 20 cycles (ps a cycle) | +0.030 | +0.072 | 0.000 |
-| counts in the ten transistor cycles | 12 in every cycle | 12 in every cycle | stopped at 10.45 ns |
+| model bandwidth and phase margin | 8.03 MHz, 65.3° | 8.28 MHz, 62.6° | 8.58 MHz, 63.2° |
+| model's lock time and settling time from the settling run's start (ns) | 92, 292 | 56, 252 | 148, 256 |
+| settling run's end (ns) | 421 | 381 | 385 |
+| first error of the settling run (ps) | −286.4 | −247.9 | −258.1 |
+| `lock_time_ns` (settling run) | 128.51 | 64.51 | 144.51 |
+| `static_phase_error_signed_ps` (settling run) | −8.19 | −8.41 | not printed |
+| slope of the error over the final 20 cycles (ps a cycle) | +0.045 | +0.080 | −0.016 |
+| counts in the ten transistor cycles | 12 in every cycle | 12 in every cycle | stopped at 11.77 ns |
 | `correction_sign_ok` | 1 | 1 | none |
-| first feedback edge, output cycles after the release edge | 11.78 | 12.36 | none |
-| `power_mw` (ten transistor cycles) | 0.703 | 0.623 | none |
-| model gap, settling run | 10.69% (cycle 9) | 12.04% (cycle 8) | none |
-| model gap, ten cycles | 16.01% (cycle 9) | 2.22% (cycle 11) | none |
-| `model_error_pct` | 16.01 | 12.04 | none (the bench failed) |
+| `power_mw` (ten transistor cycles) | 0.720 | 0.640 | none |
+| model gap, settling run | 11.58% (cycle 10) | 12.86% (cycle 8) | none |
+| model gap, ten cycles | 13.27% (cycle 10) | 1.53% (cycle 4) | none |
+| `model_error_pct` | 13.27 | 12.86 | none (the bench failed) |
 
-With the filter started at its tap, the settling runs now end near their final mean: the error moves by less than 0.1 ps a cycle over the last 20 cycles, where the earlier runs, stopped 30 cycles after the model's lock time, still drifted by 0.2 to 0.35 ps a cycle. The 500 ns run with every block on transistors at tt gave +0.64 ps (`doc/design/loop.md`), 8 ps from this settling run's −7.65 ps, with DAC code 35 where the sign-off's block runs now choose 36. At tt the transistors settle more slowly than the model from the settling run's start, without overshoot (−88 ps against the model's −58 ps at cycle 12), and in the ten cycles they cross the lock point about three cycles before the model. Both gaps stay inside the specification's 20%, with the largest at tt.
+The table is from the sign-off of `.ci/run` on a clean clone of commit 3a1eede, with the degenerated pump, the resized divider flip-flops and the comparator's preamplifier; the figures of the sign-off before those changes were a lock time of 120.51 and 60.51 ns, static phase errors of −7.65 and −5.31 ps, 0.703 and 0.623 mW and model gaps of 16.01 and 12.04% at tt and ss.
 
-The first feedback edge after a release lands within one output cycle of its place (N output cycles and the divider delay after the release) at tt and ss, set by the ring's phase when `rst` falls (0.58 and 0.17 of a cycle). The behavioural divider places its first edge N output cycles after edge 0, which it puts half an output cycle after `rst` falls. Given the ten-cycle run's own edge 0, that rule places the first edge 331 ps late at tt and 8 ps late at ss, and at the mean phase 303 and 119 ps late: with the retimed release the transistor divider's first edge lies within half a cycle of N cycles after the release itself, so the rule is about one output cycle late when the release falls late in a cycle. The rule was not refitted to the retimed divider; the settling run's first error carries that offset, and the model starts from the same first error.
+With the filter started at its tap, the settling runs now end near their final mean: the error moves by less than 0.1 ps a cycle over the last 20 cycles, where the earlier runs, stopped 30 cycles after the model's lock time, still drifted by 0.2 to 0.35 ps a cycle. The 500 ns run with every block on transistors at tt gave +0.64 ps (`doc/design/loop.md`), 9 ps from this settling run's −8.19 ps, with DAC code 35 where the sign-off's block runs now choose 36. In the sign-off before those changes, at tt the transistors settled more slowly than the model from the settling run's start, without overshoot (−88 ps against the model's −58 ps at cycle 12), and in the ten cycles they cross the lock point about three cycles before the model. Both gaps stay inside the specification's 20%, with the largest at tt.
+
+In the sign-off before those changes, the first feedback edge after a release landed within one output cycle of its place (N output cycles and the divider delay after the release) at tt and ss, set by the ring's phase when `rst` falls (0.58 and 0.17 of a cycle). The behavioural divider places its first edge N output cycles after edge 0, which it puts half an output cycle after `rst` falls. Given the ten-cycle run's own edge 0, that rule places the first edge 331 ps late at tt and 8 ps late at ss, and at the mean phase 303 and 119 ps late: with the retimed release the transistor divider's first edge lies within half a cycle of N cycles after the release itself, so the rule is about one output cycle late when the release falls late in a cycle. The rule was not refitted to the retimed divider; the settling run's first error carries that offset, and the model starts from the same first error.
 
 ## Run time
 
