@@ -147,7 +147,7 @@ Model figures from block runs of the schematic, at the 8.5 MHz target. The ss 12
 | `hops_stale` | 0 | 0 | 0 | |
 | `jitter_rms_ps`, estimate | not run | 3.33 | not run | ≤ 5 (stretch ≤ 4) |
 
-The sign-off's runs (`.ci/run` on a clean clone), with the ring bench's present runs, whose frequencies read 0.02 to 0.25% lower, and the impulse run's 20 kicks a side, moved these figures: `bw_min_mhz` 6.93, 7.16 and 6.65 MHz, `bw_max_mhz` 9.93, 11.45 and 10.22 MHz, `pm_min_deg` 61.8, 55.7 and 62.0°, `hop_relock_ns` 292, 600 and 412 ns, and `jitter_rms_ps` 3.31 ps (ring 2.05 ps), at tt 25 °C, ss 125 °C and ff −40 °C. The hop at ss 125 °C meets its 600 ns with no margin. At ss −40 °C, where signoff does not hold the row, the hop from the table calibrated at 125 °C takes 684 ns (N = 12 to 7), over the specification's 600 ns; the cause is the drift correction's one drift for every entry (see the note on the drift correction), and it stands in `signoff/pending`.
+The sign-off's runs (`.ci/run` on a clean clone of commit 3a1eede), with the degenerated pump, the resized divider flip-flops, the noise runs' measured lock point and a hop that waits for no capture, gave `bw_min_mhz` 7.14, 7.19 and 6.62 MHz, `bw_max_mhz` 9.94, 11.84 and 10.38 MHz, `pm_min_deg` 61.8, 56.5 and 62.0°, `hop_relock_ns` 200, 512 and 320 ns, and `jitter_rms_ps` 3.25 ps (ring 2.08, R1 2.00, regulator 1.42, pump 0.45 ps), at tt 25 °C, ss 125 °C and ff −40 °C. Before the hop change a hop waited 27 cycles for a capture, and the same sign-off's figures at ss 125 °C gave 604 ns, over the 600 ns (model bench at ss by hand). At ss −40 °C, where signoff does not hold the row, the hop from the table calibrated at 125 °C takes 592 ns; the drift correction's one drift for every entry still presets up to 15 codes off (see the note on the drift correction), and it stands in `signoff/pending`.
 
 Jitter by source at ss 125 °C, N = 12, 3.0 GHz, 10 kHz to 100 MHz, an estimate from simulated sensitivities and device noise:
 
