@@ -281,15 +281,20 @@ def measure_pump(point, simulations, code, level):
     return pump_point(point, simulations, code, level)[:2]
 
 
-def pump_point(point, simulations, code, level):
-    """(UP, DN, vbn) of the pump at a code with the output held at level."""
+def pump_reading(point, simulations, code, level):
+    """(UP, DN, vbn) of the pump at a code with the output held at level, of whatever sign."""
     values = ngspice.values(simulations.run(pump_deck(point, code, level), f"pump_code{code}"))
     if not {"icp_up", "icp_dn", "vbn"} <= set(values):
         raise ngspice.SimulationError("the pump run printed no current or no vbn")
-    up, down = values["icp_up"], values["icp_dn"]
+    return values["icp_up"], values["icp_dn"], values["vbn"]
+
+
+def pump_point(point, simulations, code, level):
+    """(UP, DN, vbn) of the pump at a code with the output held at level; both currents must flow."""
+    up, down, vbn = pump_reading(point, simulations, code, level)
     if up <= 0 or down <= 0:
         raise ngspice.SimulationError(f"pump code {code} gives UP {up * 1e6:.2f} uA and DN {down * 1e6:.2f} uA")
-    return up, down, values["vbn"]
+    return up, down, vbn
 
 
 REG_SETTLE = 25e-9
@@ -471,32 +476,46 @@ def block_measurements(point, simulations):
 
     # unit current at a mid code first, then the code that the calibration's rule picks from it
     trial = 8
-    up, down, vbn = pump_point(point, simulations, trial, level)
-    unit = (up + down) / 2 / trial
-    code = loopmodel.pump_code(kvco, unit * r1, N)
-    if code != trial:
-        up, down, vbn = pump_point(point, simulations, code, level)
-    icp = (up + down) / 2
+    up, down, vbn = pump_reading(point, simulations, trial, level)
+    code = trial
+    if up > 0 and down > 0:
+        code = loopmodel.pump_code(kvco, (up + down) / 2 / trial * r1, N)
+        if code != trial:
+            up, down, vbn = pump_reading(point, simulations, code, level)
+    # a pump side that gives no current leaves the rule nothing to pick a code from, so the loop is released at
+    # the trial code, and the model, which needs both currents, is not built
+    live = up > 0 and down > 0
     poles = measure_hreg(point, simulations, level, settling.fit_curve(ring["current"], "ring current"))
 
-    values = {"band": band, "level": level, "kvco": kvco, "dac_code": dac_code, "pump_code": code, "icp": icp,
-              "icp_mismatch": (up - down) / icp, "hreg_poles": poles, "r1": r1, "ring": ring, "vbn": vbn}
-    parameters = model_parameters(point, values)
-    bandwidth, margin = loopmodel.crossover(parameters, N, band, code)
+    values = {"band": band, "level": level, "kvco": kvco, "dac_code": dac_code, "pump_code": code, "icp": (up + down) / 2,
+              "hreg_poles": poles, "r1": r1, "ring": ring, "vbn": vbn, "parameters": None}
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"band = {band}")
     print(f"preset_level_v = {level:.4f}")
     print(f"dac_code = {dac_code}")
     print(f"pump_code = {code}")
-    print(f"icp_ua = {icp * 1e6:.3f}")
-    print(f"icp_mismatch_pct = {(up - down) / icp * 100:.2f}")
+    print(f"pump_up_ua = {up * 1e6:.3f}")
+    print(f"pump_dn_ua = {down * 1e6:.3f}")
+    print(f"pump_live = {int(live)}")
     print(f"vbn_v = {vbn:.4f}")
     for index, pole in enumerate(poles):
         print(f"hreg_pole_{index + 1}_mhz = {pole / 1e6:.1f}")
-    print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
-    print(f"phase_margin_deg = {margin:.2f}")
-    values["parameters"] = parameters
+    if live:
+        values["icp_mismatch"] = (up - down) / values["icp"]
+        print(f"icp_ua = {values['icp'] * 1e6:.3f}")
+        print(f"icp_mismatch_pct = {values['icp_mismatch'] * 100:.2f}")
+        values["parameters"] = model_parameters(point, values)
+        bandwidth, margin = loopmodel.crossover(values["parameters"], N, band, code)
+        print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
+        print(f"phase_margin_deg = {margin:.2f}")
     return values
+
+
+def parameters_of(values):
+    """The model's parameters from the block runs; a pump side without current gives none."""
+    if values["parameters"] is None:
+        raise ValueError("a side of the pump gives no current, so the model has no parameters")
+    return values["parameters"]
 
 
 def model_parameters(point, values, release_delay=0.0, pfd_reset=PFD_RESET):
@@ -621,7 +640,7 @@ def main(argv=None):
     if not args.codes:
         from benches import settling
         preset = tap(dac_code, point.vdd)
-        gap, _ = settling.model_gap("transistors", values["parameters"], band, code, preset, preset,
+        gap, _ = settling.model_gap("transistors", parameters_of(values), band, code, preset, preset,
                                     figures["errors"][:np.flatnonzero(found)[-1] + 1],
                                     figures["static_phase_error"])
         print(f"model_error_pct = {gap * 100:.2f}")

@@ -40,6 +40,12 @@ MODEL_CYCLES = 400
 # the settling run goes on until the model's error stays this close to its final value, so that the final mean
 # is not read on the slow tail of the filter's pole-zero pair
 STATIC_TOLERANCE = 2e-12
+# the lock rows' limit, from the release
+LOCK_LIMIT = 600e-9
+# the end of a settling run that the model cannot plan or that has not shown lock by its planned end: the limit
+# after the release, then the final stretch and the margin, so that a loop that has not shown lock by then is
+# held to have a lock time of at least 640 ns, the opening of its final stretch
+FIXED_STOP = SETTLING_TIMELINE["release"] + LOCK_LIMIT + (FINAL_CYCLES + MARGIN_CYCLES) * Timeline().period
 
 
 def fit_curve(points, name="curve"):
@@ -315,26 +321,43 @@ def final_drift(errors, cycles=FINAL_CYCLES):
 
 
 def settling_figures(point, columns, timeline):
+    """The settling run's figures; a run that does not hold lock gives the lower bound of its lock time and no
+    static phase error or drift."""
     columns = increasing(columns)
     figures = lock_figures(columns["time"], columns["ref"], columns["fb"], point.vdd, timeline,
-                           final_cycles=FINAL_CYCLES)
+                           final_cycles=FINAL_CYCLES, bound=True)
     fb_edges = measure.crossings(columns["time"], columns["fb"], point.vdd / 2)
     first = float(fb_edges[fb_edges > timeline.release][0])
-    result = {"lock_time_ns": figures["lock_time"] * 1e9,
-              "static_phase_error_ps": abs(figures["static_phase_error"]) * 1e12,
-              "static_phase_error_signed_ps": figures["static_phase_error"] * 1e12,
-              "first_fb_after_release_ps": (first - timeline.release) * 1e12,
-              "first_error_ps": float(figures["errors"][0]) * 1e12,
-              "largest_error_ps": float(np.nanmax(np.abs(figures["errors"]))) * 1e12,
-              "final_drift_ps_per_cycle": final_drift(figures["errors"]) * 1e12}
-    for name, value in result.items():
-        print(f"settling_{name} = {value:.3f}")
     found = np.isfinite(figures["errors"])
-    if not np.all(found[:np.flatnonzero(found)[-1] + 1]):
-        raise ValueError("a reference edge of the settling run has no feedback edge within half a period")
+    if not np.any(found):
+        raise ValueError("no reference edge of the settling run has a feedback edge within half a period")
+    result = {"locked": int(figures["locked"]), "lock_time_ns": figures["lock_time"] * 1e9,
+              "first_fb_after_release_ps": (first - timeline.release) * 1e12,
+              "first_error_ps": float(figures["errors"][found][0]) * 1e12,
+              "largest_error_ps": float(np.max(np.abs(figures["errors"][found]))) * 1e12,
+              "unmatched_cycles": int(np.count_nonzero(~found))}
+    if figures["locked"]:
+        if not np.all(found[:np.flatnonzero(found)[-1] + 1]):
+            raise ValueError("a reference edge of the settling run has no feedback edge within half a period")
+        result.update({"static_phase_error_ps": abs(figures["static_phase_error"]) * 1e12,
+                       "static_phase_error_signed_ps": figures["static_phase_error"] * 1e12,
+                       "final_drift_ps_per_cycle": final_drift(figures["errors"]) * 1e12})
+    for name, value in result.items():
+        print(f"settling_{name} = {value}" if isinstance(value, int) else f"settling_{name} = {value:.3f}")
     result["errors"] = figures["errors"][found]
     result["transient"] = (figures["edges"][found], figures["errors"][found], columns["time"], columns["vctrl"])
     return result
+
+
+def settle(point, simulations, band, dac_code, pump_code, ring, timeline, vbn, step=SETTLING_STEP):
+    """The settling run to its planned end, and once more to the fixed end where it has not shown lock by then."""
+    result = settling_run(point, simulations, band, dac_code, pump_code, ring["frequency"], ring["current"],
+                          ring["delay"], timeline, vbn, step)
+    if result["locked"] or timeline.stop >= FIXED_STOP:
+        return result
+    print(f"settling_repeated_to_ns = {FIXED_STOP * 1e9:.2f}", flush=True)
+    return settling_run(point, simulations, band, dac_code, pump_code, ring["frequency"], ring["current"],
+                        ring["delay"], dataclasses.replace(timeline, stop=FIXED_STOP), vbn, step)
 
 
 # ten reference cycles on transistors
@@ -400,9 +423,8 @@ def cycles_figures(point, columns, timeline, cycles=CYCLES):
     ref_edges = ref_edges[:cycles + 1]
 
     counts = cycle_counts(clock_edges, fb_edges)
+    # a reference edge without a feedback edge within half a period has no error, and fails the sign check
     _, errors = measure.phase_errors(ref_edges, fb_edges, timeline.period)
-    if not np.all(np.isfinite(errors)):
-        raise ValueError("a reference edge has no feedback edge within half a period")
     charges = cycle_charges(time, columns["vctrl"], columns["vc1"], ref_edges, bench.C1 * point.cscale,
                             bench.C2 * point.cscale, timeline.period)
     power = measure.power(time, -columns["supply"], point.vdd, release, release + cycles * timeline.period)
@@ -417,8 +439,10 @@ def cycles_figures(point, columns, timeline, cycles=CYCLES):
     for index, count in enumerate(counts):
         print(f"cycles_count_{index + 1} = {count}")
     for index, (phase, charge) in enumerate(zip(errors, charges)):
-        print(f"cycles_phase_error_{index + 1}_ps = {phase * 1e12:.2f}")
+        if np.isfinite(phase):
+            print(f"cycles_phase_error_{index + 1}_ps = {phase * 1e12:.2f}")
         print(f"cycles_charge_{index + 1}_fc = {charge * 1e15:.4f}")
+    print(f"cycles_unmatched = {np.count_nonzero(~np.isfinite(errors))}")
     print(f"cycles_count_ok = {int(count_ok(counts, bench.N))}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"cycles_ring_frequency_ghz = {ring / 1e9:.5f}")
@@ -487,10 +511,11 @@ def predicted_times(parameters, band, pump_code, vctrl, first_error, cycles=MODE
 
 
 def settling_stop(timeline, settled):
-    """End of the settling run: the model's time to settle, the cycles that set the final mean, and a margin."""
+    """End of the settling run: the model's time to settle, the cycles that set the final mean, and a margin, at
+    most the fixed end."""
     stop = timeline.release + settled + (FINAL_CYCLES + MARGIN_CYCLES) * timeline.period
     least = timeline.release + (FINAL_CYCLES + MARGIN_CYCLES) * timeline.period
-    return min(max(stop, least), Timeline().stop)
+    return min(max(stop, least), FIXED_STOP)
 
 
 def model_gap(name, parameters, band, pump_code, vctrl, vc1, transistors, transistor_final):
@@ -529,45 +554,55 @@ def main(argv=None):
     level = ring["level"]
     print(f"cycles_start_level_v = {level:.4f}")
 
-    # the settling run ends a stated number of cycles after the time the model takes to settle
+    # the settling run ends a stated number of cycles after the time the model takes to settle, or without a model
+    # at the fixed end
     timeline = Timeline(**SETTLING_TIMELINE)
     preset = bench.tap(dac_code, point.vdd)
-    frequency = float(evaluate(fit_curve(ring["frequency"], "VCO frequency"), preset))
-    expected = (bench.RELEASE_DELAY + 0.5 / frequency + ring["delay"]) - timeline.step
-    predicted, settled = predicted_times(parameters, band, pump_code, preset, expected)
-    timeline = dataclasses.replace(timeline, stop=settling_stop(timeline, settled))
-    print(f"model_predicted_lock_ns = {predicted * 1e9:.2f}")
-    print(f"model_predicted_settled_ns = {settled * 1e9:.2f}")
+    if parameters is None:
+        timeline = dataclasses.replace(timeline, stop=FIXED_STOP)
+    else:
+        frequency = float(evaluate(fit_curve(ring["frequency"], "VCO frequency"), preset))
+        expected = (bench.RELEASE_DELAY + 0.5 / frequency + ring["delay"]) - timeline.step
+        predicted, settled = predicted_times(parameters, band, pump_code, preset, expected)
+        timeline = dataclasses.replace(timeline, stop=settling_stop(timeline, settled))
+        print(f"model_predicted_lock_ns = {predicted * 1e9:.2f}")
+        print(f"model_predicted_settled_ns = {settled * 1e9:.2f}")
     print(f"settling_stop_ns = {timeline.stop * 1e9:.2f}")
 
     # the two runs are independent, so they run side by side
     with ThreadPoolExecutor(max_workers=2) as pool:
         cycled = pool.submit(lock_cycles, point, bench.Simulations(folder / "cycles"), band, dac_code, pump_code,
                              level, values["vbn"])
-        settled = pool.submit(settling_run, point, bench.Simulations(folder / "settling"), band, dac_code,
-                              pump_code, ring["frequency"], ring["current"], ring["delay"], timeline, values["vbn"],
-                              args.step * 1e-12)
+        settled = pool.submit(settle, point, bench.Simulations(folder / "settling"), band, dac_code, pump_code, ring,
+                              timeline, values["vbn"], args.step * 1e-12)
         cycles, settling = cycled.result(), settled.result()
     fit_check(ring["frequency"], ring["delay"], cycles)
 
-    static = settling["static_phase_error_signed_ps"] * 1e-12
-    sign = correction_sign_ok(cycles["errors"], cycles["charges"], static)
-    settled_gap, _ = model_gap("settling", parameters, band, pump_code, preset, preset, settling["errors"], static)
-    cycles_gap, _ = model_gap("cycles", parameters, band, pump_code, level, level, cycles["errors"], static)
+    # a loop that has not shown lock prints the lower bound of its lock time and no static phase error, its
+    # correction is judged from zero, and the model, whose lock point is the settling run's, is not compared
+    locked = bool(settling["locked"])
+    static = settling["static_phase_error_signed_ps"] * 1e-12 if locked else 0.0
+    matched = bool(np.all(np.isfinite(cycles["errors"])))
+    sign = matched and correction_sign_ok(cycles["errors"], cycles["charges"], static)
 
     print(f"lock_time_ns = {settling['lock_time_ns']:.2f}")
-    print(f"static_phase_error_ps = {settling['static_phase_error_ps']:.3f}")
-    print(f"static_phase_error_signed_ps = {settling['static_phase_error_signed_ps']:.3f}")
+    if locked:
+        print(f"static_phase_error_ps = {settling['static_phase_error_ps']:.3f}")
+        print(f"static_phase_error_signed_ps = {settling['static_phase_error_signed_ps']:.3f}")
     print(f"count_ok = {int(cycles['count_ok'])}")
     print(f"correction_sign_ok = {int(sign)}")
     print(f"power_mw = {cycles['power'] * 1e3:.4f}")
-    print(f"model_error_pct = {max(settled_gap, cycles_gap) * 100:.2f}")
+    if locked and matched and parameters is not None:
+        settled_gap, _ = model_gap("settling", parameters, band, pump_code, preset, preset, settling["errors"],
+                                   static)
+        cycles_gap, _ = model_gap("cycles", parameters, band, pump_code, level, level, cycles["errors"], static)
+        print(f"model_error_pct = {max(settled_gap, cycles_gap) * 100:.2f}")
     if args.plot:
         from coctile import plots
         edges, errors, time, vctrl = settling["transient"]
         plots.lock_transient(edges, errors, time, vctrl, args.plot,
                              f"settling run (behavioural ring and divider), {point.name}, {point.temp:g} C, N = {bench.N}")
-    return 0 if cycles["count_ok"] and sign else 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -71,8 +71,11 @@ def distinct_times(time, *signals):
     return (time[keep],) + tuple(np.asarray(signal, dtype=float)[keep] for signal in signals)
 
 
-def lock_figures(time, ref, fb, vdd, timeline, final_cycles=40):
-    """Phase errors per reference edge, lock time and signed static phase error from the PFD's two inputs."""
+def lock_figures(time, ref, fb, vdd, timeline, final_cycles=40, bound=False):
+    """Phase errors per reference edge, lock time and signed static phase error from the PFD's two inputs.
+
+    A run that does not hold lock over its final stretch raises, or with bound gives the lower bound of
+    measure.lock_bound as its lock time, locked False and no static phase error."""
     time, ref, fb = distinct_times(time, ref, fb)
     ref_edges = measure.crossings(time, ref, vdd / 2)
     fb_edges = measure.crossings(time, fb, vdd / 2)
@@ -81,6 +84,12 @@ def lock_figures(time, ref, fb, vdd, timeline, final_cycles=40):
     if len(fb_edges) == 0:
         raise ValueError("the divider gave no feedback edge after the release")
     edges, errors = measure.phase_errors(ref_edges, fb_edges, timeline.period)
-    lock = measure.lock_time(ref_edges, fb_edges, timeline.period, timeline.release, final_cycles=final_cycles)
-    static = measure.static_phase_error(ref_edges, fb_edges, timeline.period, final_cycles=final_cycles)
-    return {"edges": edges, "errors": errors, "lock_time": lock, "static_phase_error": static}
+    if bound:
+        lock, locked = measure.lock_bound(ref_edges, fb_edges, timeline.period, timeline.release,
+                                          final_cycles=final_cycles)
+    else:
+        lock, locked = measure.lock_time(ref_edges, fb_edges, timeline.period, timeline.release,
+                                         final_cycles=final_cycles), True
+    static = measure.static_phase_error(ref_edges, fb_edges, timeline.period, final_cycles=final_cycles) \
+        if locked else None
+    return {"edges": edges, "errors": errors, "lock_time": lock, "locked": locked, "static_phase_error": static}

@@ -159,9 +159,9 @@ def _feedback_periods(ref_edges, fb_edges, period):
     return ref, errors, periods
 
 
-def lock_time(ref_edges, fb_edges, period, start, window=25e-12, tolerance=1e-3, final_cycles=40):
-    """Seconds from start to the first reference edge from which every phase error stays within
-    ±window of the final mean and every feedback period within ±tolerance of the reference period."""
+def _lock_start(ref_edges, fb_edges, period, start, window, tolerance, final_cycles):
+    """Reference edges after start, and the index of the first from which lock holds to the end, or the reason why
+    the run does not hold lock over its final stretch."""
     period = _period(period)
     start = _finite(start, "start")
     window = _finite(window, "window")
@@ -176,7 +176,7 @@ def lock_time(ref_edges, fb_edges, period, start, window=25e-12, tolerance=1e-3,
         raise ValueError(f"{len(ref)} reference cycles after {start} s; at least {final_cycles + 1} are needed")
     final = errors[-final_cycles:]
     if not np.all(np.isfinite(final)):
-        raise ValueError(f"a reference edge among the last {final_cycles} has no feedback edge within half a period")
+        return ref, None, f"a reference edge among the last {final_cycles} has no feedback edge within half a period"
     mean = float(np.mean(final))
     with np.errstate(invalid="ignore"):
         settled = (np.abs(errors - mean) <= window) & (np.abs(periods - period) <= tolerance * period)
@@ -184,9 +184,27 @@ def lock_time(ref_edges, fb_edges, period, start, window=25e-12, tolerance=1e-3,
     first = unsettled[-1] + 1 if len(unsettled) else 0
     # lock must hold over the whole final stretch that sets the mean, or it is not shown
     if first > len(ref) - final_cycles:
-        raise ValueError(f"the run holds lock for its last {len(ref) - first} cycles, "
-                         f"fewer than the {final_cycles} that set the final mean")
+        return ref, None, (f"the run holds lock for its last {len(ref) - first} cycles, "
+                           f"fewer than the {final_cycles} that set the final mean")
+    return ref, first, None
+
+
+def lock_time(ref_edges, fb_edges, period, start, window=25e-12, tolerance=1e-3, final_cycles=40):
+    """Seconds from start to the first reference edge from which every phase error stays within
+    ±window of the final mean and every feedback period within ±tolerance of the reference period."""
+    ref, first, reason = _lock_start(ref_edges, fb_edges, period, start, window, tolerance, final_cycles)
+    if first is None:
+        raise ValueError(reason)
     return float(ref[first] - start)
+
+
+def lock_bound(ref_edges, fb_edges, period, start, window=25e-12, tolerance=1e-3, final_cycles=40):
+    """(seconds, shown): lock_time and True where the run holds lock over its final stretch; else the time from start
+    to the reference edge that opens that stretch, the latest lock time that the run could have shown, and False."""
+    ref, first, _ = _lock_start(ref_edges, fb_edges, period, start, window, tolerance, final_cycles)
+    if first is None:
+        return float(ref[-final_cycles] - start), False
+    return float(ref[first] - start), True
 
 
 def static_phase_error(ref_edges, fb_edges, period, final_cycles=40):

@@ -219,6 +219,34 @@ def test_lock_figures_of_a_decaying_error():
     assert figures["lock_time"] == pytest.approx(expected, abs=4.1e-9)
 
 
+def test_lock_figures_with_a_bound_of_a_locked_run():
+    time, ref, fb, timeline = synthetic_lock()
+    plain = lock_figures(time, ref, fb, 0.7, timeline)
+    bounded = lock_figures(time, ref, fb, 0.7, timeline, bound=True)
+    assert bounded["locked"] and bounded["lock_time"] == plain["lock_time"]
+    assert bounded["static_phase_error"] == plain["static_phase_error"]
+
+
+def test_lock_figures_of_a_run_that_does_not_lock():
+    timeline = Timeline()
+    ref_edges = timeline.reference_edges()
+    after = ref_edges[ref_edges > timeline.release + timeline.period / 4]
+    # the feedback 0.5% fast: it slips a whole reference period every 200 cycles
+    fb_edges = after[0] + np.arange(len(after) + 1) * timeline.period * 0.995
+    time = np.arange(0, timeline.stop, 2e-12)
+
+    def clock(edges):
+        before = np.searchsorted(edges, time, side="right") - 1
+        return 0.7 * ((before >= 0) & (time - edges[np.clip(before, 0, None)] < 1e-9))
+
+    with pytest.raises(ValueError):
+        lock_figures(time, clock(ref_edges), clock(fb_edges), 0.7, timeline)
+    figures = lock_figures(time, clock(ref_edges), clock(fb_edges), 0.7, timeline, bound=True)
+    assert not figures["locked"] and figures["static_phase_error"] is None
+    # the opening of the last 40 reference cycles, counted from the release
+    assert figures["lock_time"] == pytest.approx(after[-40] - timeline.release, abs=5e-12)
+
+
 def test_lock_figures_without_feedback_raise():
     time, ref, _, timeline = synthetic_lock()
     with pytest.raises(ValueError):

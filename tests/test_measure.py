@@ -323,6 +323,39 @@ def test_lock_time_refuses_too_few_cycles_after_start():
         measure.lock_time([], [], PERIOD, 0.0)
 
 
+def test_lock_bound_of_a_locked_run_is_its_lock_time():
+    ref, fb, start = decaying_edges()
+    assert measure.lock_bound(ref, fb, PERIOD, start) == (measure.lock_time(ref, fb, PERIOD, start), True)
+
+
+def test_lock_bound_of_a_limit_cycle_opens_the_final_stretch():
+    ref = np.arange(250) * PERIOD
+    fb = ref + 100e-12 * np.sin(2 * np.pi * np.arange(250) / 20)
+    assert measure.lock_bound(ref, fb, PERIOD, ref[10]) == (pytest.approx(ref[-40] - ref[10]), False)
+    assert measure.lock_bound(ref, fb, PERIOD, ref[10], final_cycles=20) == (pytest.approx(ref[-20] - ref[10]), False)
+
+
+def test_lock_bound_of_a_feedback_that_runs_fast():
+    ref = np.arange(250) * PERIOD
+    # 1% fast: the feedback slips a whole period every 100 cycles and leaves reference edges unmatched
+    fb = np.arange(260) * PERIOD * 0.99
+    bound, shown = measure.lock_bound(ref, fb, PERIOD, 0.0)
+    assert not shown and bound == pytest.approx(ref[-40])
+    # a run that locks late in its final stretch is not shown either
+    late = ref + np.where(np.arange(250) < 230, 500e-12, 0.0)
+    assert measure.lock_bound(ref, late, PERIOD, 0.0) == (pytest.approx(ref[-40]), False)
+
+
+def test_lock_bound_refuses_what_lock_time_refuses():
+    ref = np.arange(100) * PERIOD
+    with pytest.raises(ValueError):
+        measure.lock_bound(ref, ref, PERIOD, ref[60])
+    with pytest.raises(ValueError):
+        measure.lock_bound(ref, ref[::-1], PERIOD, 0.0)
+    with pytest.raises(ValueError):
+        measure.lock_bound(ref, ref, PERIOD, 0.0, window=0.0)
+
+
 # static phase error
 
 @pytest.mark.parametrize("lag", [12e-12, -12e-12])

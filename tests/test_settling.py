@@ -201,7 +201,7 @@ def test_settling_stop_follows_the_prediction_and_is_bounded():
     tail = (settling.FINAL_CYCLES + settling.MARGIN_CYCLES) * timeline.period
     assert settling.settling_stop(timeline, 100e-9) == pytest.approx(timeline.release + 100e-9 + tail)
     assert settling.settling_stop(timeline, 0.0) == pytest.approx(timeline.release + tail)
-    assert settling.settling_stop(timeline, 2e-6) == pytest.approx(timeline.stop)
+    assert settling.settling_stop(timeline, 2e-6) == pytest.approx(settling.FIXED_STOP)
 
 
 def test_final_drift_of_a_ramp_and_a_flat_end():
@@ -211,3 +211,64 @@ def test_final_drift_of_a_ramp_and_a_flat_end():
     assert settling.final_drift(np.full(25, -5e-12)) == pytest.approx(0.0, abs=1e-18)
     with pytest.raises(ValueError):
         settling.final_drift(np.zeros(5))
+
+
+def pfd_columns(fb_edges, timeline, step=2e-12):
+    """Reference and feedback pins of a settling run, 1 ns pulses at their edges."""
+    time = np.arange(0, timeline.stop, step)
+
+    def clock(edges):
+        before = np.searchsorted(edges, time, side="right") - 1
+        return 0.7 * ((before >= 0) & (time - edges[np.clip(before, 0, None)] < 1e-9))
+
+    return {"time": time, "ref": clock(timeline.reference_edges()), "fb": clock(np.asarray(fb_edges)),
+            "vctrl": np.full(len(time), 0.39)}
+
+
+def released_edges(timeline):
+    edges = timeline.reference_edges()
+    return edges[edges > timeline.release + timeline.period / 4]
+
+
+def test_settling_figures_of_a_run_that_locks():
+    timeline = settling.Timeline(**{**settling.SETTLING_TIMELINE, "stop": 300e-9})
+    ref = released_edges(timeline)
+    fb = ref - 8e-12 - 250e-12 * np.exp(-(ref - ref[0]) / 30e-9)
+    # sampled finely enough that the edges' places do not move the period rule
+    figures = settling.settling_figures(settling.corner("tt"), pfd_columns(fb, timeline, 0.25e-12), timeline)
+    assert figures["locked"] == 1
+    assert figures["static_phase_error_signed_ps"] == pytest.approx(-8.0, abs=0.5)
+    assert figures["static_phase_error_ps"] == pytest.approx(8.0, abs=0.5)
+    # |error - final| falls to 25 ps after ln(250 / 25) time constants
+    assert figures["lock_time_ns"] == pytest.approx(30 * np.log(10) + 4.5, abs=4.1)
+
+
+def test_settling_figures_of_a_run_that_does_not_lock():
+    timeline = settling.Timeline(**{**settling.SETTLING_TIMELINE, "stop": settling.FIXED_STOP})
+    ref = released_edges(timeline)
+    fb = ref[0] + np.arange(len(ref) + 1) * timeline.period * 0.995
+    figures = settling.settling_figures(settling.corner("tt"), pfd_columns(fb, timeline), timeline)
+    assert figures["locked"] == 0
+    assert "static_phase_error_ps" not in figures and "final_drift_ps_per_cycle" not in figures
+    assert figures["largest_error_ps"] > 1900
+    # the opening of the final 20 cycles, past the 600 ns that the row allows
+    assert figures["lock_time_ns"] == pytest.approx((ref[-settling.FINAL_CYCLES] - timeline.release) * 1e9, abs=0.01)
+    assert figures["lock_time_ns"] > settling.LOCK_LIMIT * 1e9
+
+
+@pytest.mark.parametrize("locked, stop, runs", [
+    (True, 400e-9, [400e-9]), (False, 400e-9, [400e-9, settling.FIXED_STOP]),
+    (False, settling.FIXED_STOP, [settling.FIXED_STOP]),
+])
+def test_settle_repeats_to_the_fixed_end_only_without_lock(monkeypatch, locked, stop, runs):
+    stops = []
+
+    def run(point, simulations, band, dac_code, pump_code, frequency, current, delay, timeline, vbn, step):
+        stops.append(timeline.stop)
+        return {"locked": locked, "stop": timeline.stop}
+
+    monkeypatch.setattr(settling, "settling_run", run)
+    ring = {"frequency": [], "current": [], "delay": 0.0}
+    timeline = settling.Timeline(**{**settling.SETTLING_TIMELINE, "stop": stop})
+    result = settling.settle(None, None, 1, 36, 9, ring, timeline, 0.37)
+    assert stops == runs and result["stop"] == runs[-1]

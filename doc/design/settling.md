@@ -5,8 +5,8 @@ The whole loop on transistors costs about 2.7 CPU seconds per 3.0 GHz output cyc
 | part | blocks on transistors | behavioural | length | figures |
 |---|---|---|---|---|
 | block runs | ring, buffer, divider and tile-clock load in the ring bench's `curves()` and on a held rail; the pump; the regulator | none | two levels of each band on the walk, two held-rail runs of 7 ns, two operating points, one ac run | band, Kvco, preset code, pump code, Icp, Hreg, the behavioural fit |
-| settling run | PFD, pump, filter, regulator | ring, buffer and divider | 9 ns start, then the model's settling time and 30 reference cycles after the release, at most 800 ns | `lock_time_ns`, `static_phase_error_ps` |
-| ten cycles | every block | none | 9 ns start and 11 reference cycles | counts, `correction_sign_ok`, `power_mw` |
+| settling run | PFD, pump, filter, regulator | ring, buffer and divider | 9 ns start, then the model's settling time and 30 reference cycles after the release, at most the fixed end of 729 ns | `lock_time_ns`, `static_phase_error_ps` |
+| ten cycles | every block | none | 9 ns start and 11 reference cycles | `count_ok`, `correction_sign_ok`, `power_mw` |
 | comparison | | the model, `coctile.loopmodel.Loop` | | `model_error_pct` |
 
 ## Block runs
@@ -26,7 +26,18 @@ The settling deck is the loop deck without the DAC and the comparator, with the 
 | start | VCTRL, `vc1` and VREG at the tap of the preset code, and `vbn` and the regulator's tail bias at the pump's `vbn`, by initial condition |
 | integration | trap, 4 ps largest step |
 
-Every longer step stopped with a time step too small at a detector event (see the design note on the settling run's step). The run ends by a stated rule. The model, with this bench's parameters and the settling run's expected first error, gives the time after which its error stays within 2 ps of its final value, and the run goes on from there for the 20 reference cycles of the final mean and 10 more, at most to 800 ns. Lock time is measured from the release edge by `coctile.measure.lock_time` at the PFD's `ref` and `fb` pins, and the static phase error is the signed mean of the last 20 reference cycles, positive when the feedback edge is late. If the run ends before lock has held for those 20 cycles, `lock_time` fails and the bench fails with it. The slope of the error over the final stretch is printed as `settling_final_drift_ps_per_cycle`.
+Every longer step stopped with a time step too small at a detector event (see the design note on the settling run's step). The run ends by a stated rule. The model, with this bench's parameters and the settling run's expected first error, gives the time after which its error stays within 2 ps of its final value, and the run goes on from there for the 20 reference cycles of the final mean and 10 more, at most to the fixed end. The fixed end is 600 ns after the release, the lock rows' limit, and the same 30 cycles after that, 729 ns in all. Lock time is measured from the release edge by `coctile.measure.lock_bound` at the PFD's `ref` and `fb` pins, and the static phase error is the signed mean of the last 20 reference cycles, positive when the feedback edge is late. The slope of the error over the final stretch is printed as `settling_final_drift_ps_per_cycle`.
+
+A loop that does not lock gives failing figures rather than stopping the bench:
+
+| case | what the bench does |
+|---|---|
+| the run has not held lock over its final 20 cycles at its planned end | it runs again to the fixed end (`settling_repeated_to_ns`) |
+| it has not held lock by the fixed end | `settling_locked = 0`; `lock_time_ns` is the time from the release to the first of the final 20 cycles, 640.5 ns at the fixed end, the earliest lock time that the run leaves open, which fails the 600 ns rows; no static phase error, drift or model gap is printed, so those rows have no figure |
+| a side of the pump gives no current in the block runs (`pump_live = 0`) | the calibration's rule has nothing to pick a code from, so the loop is released at the trial code 8; the model, which needs both currents, is not built, and the settling run goes straight to the fixed end |
+| a reference edge of the ten cycles has no feedback edge within half a period | it has no phase error (`cycles_unmatched` counts them) and `correction_sign_ok` is 0 |
+
+The bench exits non-zero only when a simulation fails or its data cannot be read. The ten cycles' count and sign are held by the configuration's own rows `cycles_count` (`count_ok` ≥ 1) and `cycles_correction` (`correction_sign_ok` ≥ 1) at every corner, since the bench no longer fails on them.
 
 ## Ten cycles on transistors
 
@@ -36,7 +47,7 @@ Every block is its transistor subcircuit, in the loop bench's deck. VCTRL, `vc1`
 |---|---|
 | count | rising `clkdiv` edges from each feedback edge to the next, at the divider's clock input; each must be exactly 12 |
 | phase error | t_fb − t_ref at the PFD's pins for each reference cycle |
-| correction | filter charge C1·v(vc1) + C2·v(vctrl) added from a quarter period before to a quarter period after each reference edge; `correction_sign_ok` is 1 when every cycle whose error lies 5 ps or more from the lock point (the settling run's static phase error) adds charge of the sign of that distance |
+| correction | filter charge C1·v(vc1) + C2·v(vctrl) added from a quarter period before to a quarter period after each reference edge; `correction_sign_ok` is 1 when every cycle has its feedback edge within half a period and every cycle whose error lies 5 ps or more from the lock point (the settling run's static phase error, or zero where the settling run has not locked) adds charge of the sign of that distance |
 | first edge | the first feedback edge after the release, in output cycles from the release edge at the PFD (`cycles_first_fb_from_release_edge_cycles`); its place is N cycles and the divider delay |
 | power | mean current from `vdd`, which includes the 10 µA bias input, times `vdd` over the ten cycles; the bench's drivers and the tile-clock load are on their own supply |
 
@@ -93,7 +104,7 @@ Leaving the DAC and comparator out and starting at the tap took the settling run
 
 ## Fault aimed at lock_typical
 
-`tests/faults/lock_pump_steering.patch` swaps the gates of the pump's UP steering pair in `cp_bit`, a polarity slip between `up` and `upb`. Each unit's source then flows into the dump node while UP is high and into VCTRL while it is low, so the loop would pump VCTRL to the top of its range between detector pulses. The loop bench meets it at its first pump operating point, before either loop run: with UP held high and DN low the patched pump gives −0.00 µA into VCTRL, and with DN held high the sink and the source that now flows into VCTRL leave −0.03 µA, so the bench stops with `pump code 8 gives UP -0.00 uA and DN -0.03 uA` and prints no lock time. `make lock-fault` applies the patch to a copy under `build/` and runs the bench at tt, which stopped so after 2.7 CPU minutes (ring walk and fit runs, schematic, with the degenerated pump). The sign-off runs it as the fault `lock-pump-steering` against `lock_typical`.
+`tests/faults/lock_pump_steering.patch` swaps the gates of the pump's UP steering pair in `cp_bit`, a polarity slip between `up` and `upb`. Each unit's source then flows into the dump node while UP is high and into VCTRL while it is low, so the loop pumps VCTRL up between detector pulses. The bench meets it at its first pump operating point: with UP held high and DN low the patched pump gives −0.00 µA into VCTRL, and with DN held high the sink and the source that now flows into VCTRL leave −0.03 µA, so `pump_live` is 0, the loop is released at the trial code 8 and the settling run goes to the fixed end. It does not lock: its feedback runs fast and slips cycles, so `lock_time_ns` is 640.51 (`settling_locked = 0`), which misses `lock_typical`. The ten cycles count 12 output cycles in each feedback cycle, but their phase error runs from −321 ps to −1491 ps and wraps, one reference edge has no feedback edge within half a period, and `correction_sign_ok` is 0. No static phase error or model gap is printed. These are the figures of `signoff sim signoff/coctile.toml loop --corner tt` on a patched copy of this configuration (schematic): 1.5 CPU minutes of block runs, 7.1 for the ten cycles and 10.1 for the settling run to 729 ns (184,479 points), side by side, about 12 minutes of wall time. `make lock-fault` runs the same bench on a patched copy under `build/`. The sign-off runs it as the fault `lock-pump-steering` against `lock_typical`.
 
 ## Not run
 
