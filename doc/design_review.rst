@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. The table keeps each finding with its failing case, severity, the fix taken
 into the architecture, and the test or run that covers it, or the part that the check still waits for.
-Where a run exists, its result is recorded in the block's design record under ``doc/design/``.
+Where a run exists, its result is recorded in the block's design record under ``doc/design/``. Case 35
+is from the review of the landed loop, logic and model, whose cases 21 to 34 and 36 to 41 are not in this
+table yet.
 
 .. list-table::
    :header-rows: 1
@@ -212,11 +214,12 @@ of the first design. Cases 11 to 15 were also raised on the first reading of the
      - Budgets restated with faults, impulse and noise runs only at ss, faults aimed at rows held at one
        corner, and work cut rather than checks.
      - CPU minutes per bench point from the sign-off's own logs are recorded in the README with the wall
-       time of ``.ci/run``: 170 CPU minutes and 27.1 minutes on 8 cores with three faults, the spur and
-       mismatch benches. The third fault, ``lock-pump-steering``, aims at ``lock_typical`` (tt alone) and
-       stops the loop bench at its pump check; the fault check counts that as an error rather than a
-       caught fault, and it stands in ``signoff/pending``. The loop, ring and model benches are still over
-       their lines at some points (``loop-budget``, ``ring-budget``, ``model-budget``).
+       time of ``.ci/run``: 170 CPU minutes and 32.2 minutes on 8 cores with three faults caught, the spur
+       and mismatch benches. The third fault, ``lock-pump-steering``, aims at ``lock_typical`` (tt alone);
+       its loop bench runs its settling run to the fixed end after the points, 12.7 minutes of wall time
+       for the faults, which takes the sign-off 2.2 minutes over 30 (``signoff-time``). The loop, ring and
+       model benches are still over their lines at some points (``loop-budget``, ``ring-budget``,
+       ``model-budget``).
    * - 19
      - A bandwidth target at the jitter minimum, near 35 MHz, left 45 to 48° at the box corners.
      - medium
@@ -232,3 +235,15 @@ of the first design. Cases 11 to 15 were also raised on the first reading of the
        The model bench's hops include every target with its level moved to those taps (192 ns at ss
        125 °C); a preset at code 6 or 58 far from the level, which no valid entry holds, is printed apart
        as ``hop_edge_preset_ns`` (820 ns at ss, model, ``doc/notes/model-edge-preset.md``).
+   * - 35
+     - The pump-steering fault stopped the loop bench at its pump check, and the sign-off counts a fault
+       as caught only when a row's figure goes from pass to fail, so the fault was an error, not a catch.
+     - high
+     - A loop that does not lock prints a failing lock time instead of stopping: a settling run that has
+       not held lock runs to a fixed end, 600 ns after the release and 30 cycles, and prints the opening
+       of its final stretch (640.5 ns). A pump side without current releases the loop without the model,
+       and the ten cycles' count and sign are held by rows of their own (``cycles_count``,
+       ``cycles_correction``).
+     - The sign-off's fault check, ``lock-pump-steering`` against ``lock_typical`` at tt
+       (``doc/design/settling.md``, ``doc/notes/loop-fault-no-lock.md``); tests of ``lock_bound``,
+       ``lock_figures`` and the settling run's figures and fixed end in ``tests/``.

@@ -41,7 +41,7 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | lock time from a phase error, tt (ss) | 128.5 ns (64.5 ns); ff has no figure | ≤ 600 ns | schematic, settling run with behavioural ring, buffer and divider | loop bench in the sign-off (`python3 -m benches.settling`) |
 | static phase error, tt (ss) | 8.2 ps, feedback early (8.4 ps, early) | ≤ 20 ps | schematic, the same settling runs | the same |
 | power at 3.0 GHz in lock, tt (ss) | 0.720 mW (0.640 mW) | ≤ 14 mW | schematic, ten reference cycles with every block on transistors | the same bench |
-| counts and correction in lock, tt and ss | 12 output cycles in every reference cycle, correction of the right sign | | schematic, the same ten cycles | the same bench |
+| counts and correction in lock, tt and ss | 12 output cycles in every reference cycle, correction of the right sign | `count_ok` and `correction_sign_ok` of 1 (the configuration's rows `cycles_count` and `cycles_correction`) | schematic, the same ten cycles | the same bench |
 | largest gap between model and transistors after a phase step, tt (ss) | 13.3% (12.9%), of the initial error | ≤ 20% | model against schematic | the same bench |
 | whole loop on transistors for 500 ns, tt: lock time, static phase error, gap to the model | 212.5 ns, 0.6 ps feedback late, 7.2% | ≤ 600 ns, ≤ 20 ps, ≤ 20% | schematic, and model against schematic | `make model-transistors`, not part of the sign-off |
 | logic bench failures | 0 (Verilator lint, Icarus reset test with the divided clock stopped, 17 cocotb cases around the loop model at tt, ss and ff) | 0 | model | logic bench in the sign-off (`make logic-bench`) |
@@ -51,7 +51,7 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | comparator offset after the swapped conversions, 3σ, tt | 0.074 mV | ≤ 1 mV (architecture) | schematic | the same |
 | regulator tracking, VREG − VCTRL, 3σ, tt | 7.49 mV | ≤ 10 mV (architecture) | schematic | the same |
 | every row with the wire of the ring, divider and detector doubled | met wherever the bench gives a figure at 1×; aim margin 5.8 to 18.7 mV at tt, range_high down by at most 98 MHz, hop 508 ns at ss | the rows' limits | schematic and model | `make wire-study` (`doc/design/wire-load.md`) |
-| planted faults caught | 2 of 3: `logic-lock-slack` (`logic.failures` = 1), `jitter-regulator-tail` (`jitter_rms_ps` = 6.24 at ss); `lock-pump-steering` stops the loop bench at its pump check, which the fault check counts as an error, not a caught fault (listed in `signoff/pending`) | | model and schematic | the sign-off's fault check |
+| planted faults caught | 3 of 3: `logic-lock-slack` (`logic.failures` = 1), `jitter-regulator-tail` (`jitter_rms_ps` = 6.24 at ss), `lock-pump-steering` (`lock_time_ns` = 640.51 at tt: the loop does not lock, and the settling run to its fixed end of 729 ns prints the opening of its final stretch) | | model and schematic | the sign-off's fault check |
 
 The loop bench gives no figure at ff, because its ten-cycle transistor run stops shortly after its release with a time step too small. The model rows are held at each corner's own temperature, where the sign-off's figures are those in the table. Every figure of a sign-off run is in `build/signoff/coctile/spec/values.csv` after `make test`.
 
@@ -63,17 +63,17 @@ The sign-off runs one point per core. CPU minutes a point, from the benches' own
 
 | bench | points | CPU minutes a point in the sign-off | architecture's line |
 |---|---|---|---|
-| `loop` | tt, ss, ff | 23.2 (tt), 22.7 (ss), 12.5 (ff, until its ten-cycle run stopped) | 15 |
-| `model` | nine: each corner at its own temperature and at −40 and 125 °C | 3.6 at tt 25 °C; 4.7 to 6.5 at a temperature end; 9.7 and 9.2 at ss 125 °C (run twice) with the impulse and noise runs, which run in a process of their own beside the block runs | 5; 15 at ss 125 °C |
-| `ring` | each corner at −40 and 125 °C | 4.8 to 5.7 | 5 |
-| `spur` | tt, ss, ff | 3.7 (tt), 3.6 (ss), 4.8 (ff) | 5 |
-| `mismatch` | tt, six seeds | 4.3 | no line |
-| `logic` | one | 1.5 | 3 |
-| faults | `logic-lock-slack` (logic bench), `jitter-regulator-tail` (model bench at ss), `lock-pump-steering` (loop bench at tt, which stops at its pump check) | 5.4 minutes of wall time for all three | about 40 in all |
+| `loop` | tt, ss, ff | 21.6 (tt), 20.1 (ss), 16.7 (ff, until its ten-cycle run stopped) | 15 |
+| `model` | nine: each corner at its own temperature and at −40 and 125 °C | 3.4 at tt 25 °C; 4.7 to 5.9 at a temperature end; 8.9 and 8.7 at ss 125 °C (run twice) with the impulse and noise runs, which run in a process of their own beside the block runs | 5; 15 at ss 125 °C |
+| `ring` | each corner at −40 and 125 °C | 4.5 to 5.3 | 5 |
+| `spur` | tt, ss, ff | 3.2 (tt), 2.9 (ss), 4.2 (ff) | 5 |
+| `mismatch` | tt, six seeds | 3.4 | no line |
+| `logic` | one | 1.3 | 3 |
+| faults | `logic-lock-slack` (logic bench, 1.4), `jitter-regulator-tail` (model bench at ss, 8.1), `lock-pump-steering` (loop bench at tt, 19.5: block runs 1.9, ten cycles 6.9 and the settling run to its fixed end 10.7, side by side) | 12.7 minutes of wall time for all three | about 40 in all |
 
-The CPU minutes are those the benches print from their own ngspice runs (`ngspice_cpu_minutes`, `cpu_simulation_s` and `cpu_model_s`, the `sim_*` lines with the analysis time of the loop bench's two side-by-side runs, `cpu_minutes`, `cpu:`) in `build/signoff/coctile/spec/`. The points run eight side by side, which costs each about 20% more than the same bench run alone. `.ci/run` took 27.1 minutes on 8 cores (sign-off points 21.2, faults 5.4) and 170 CPU minutes, and ended `SIGNOFF OPEN`. That is inside 30 minutes on 8 cores and inside 200 CPU minutes; on 2 cores it would take about 90 minutes, inside CI's 120. The loop bench is still over its line at tt and ss, the ring bench at two points and the model bench at one temperature end; they stand in `signoff/pending` (`loop-budget`, `ring-budget`, `model-budget`, `model-duplicate-points`). The previous sign-off took 35 minutes; since then the model bench's noise runs go beside its block runs, which took its ss 125 °C point and the jitter fault from about 11 to about 6 minutes of wall time.
+The CPU minutes are those the benches print from their own ngspice runs (`ngspice_cpu_minutes`, `cpu_simulation_s` and `cpu_model_s`, the `sim_*` lines with the analysis time of the loop bench's two side-by-side runs, `bench_cpu_min`, `cpu_minutes`, `cpu:`) in `build/signoff/coctile/spec/` and `build/signoff/coctile/faults/`. The points run eight side by side, with more ngspice processes than cores at times, which costs each 20 to 50% more than the same bench run alone (the loop bench at tt: 21.6 CPU minutes in the sign-off, 14.1 by `signoff sim` beside one other loop bench). `.ci/run` on a clean clone of commit c258225 took 32.2 minutes on 8 cores (sign-off points 19.1, faults 12.7) and 170 CPU minutes, and ended `SIGNOFF OPEN`. That is inside 200 CPU minutes and, on 2 cores, about 95 minutes, inside CI's 120, but 2.2 minutes over the 30 minutes on 8 cores: the faults run after the points, and the pump fault's settling run now goes on to its fixed end, 10.7 minutes of one process, where the bench used to stop at its pump check after 2 minutes (`signoff-time` in `signoff/pending`). The loop bench is still over its line at every point, the ring bench at ff 125 °C and the model bench at its temperature ends; they stand in `signoff/pending` (`loop-budget`, `ring-budget`, `model-budget`, `model-duplicate-points`).
 
-`make`, the loop bench at tt, takes about 19 CPU minutes and about 12 minutes of wall time with its two runs side by side.
+`make`, the loop bench at tt, takes about 14 CPU minutes and about 8 minutes of wall time with its two runs side by side (the same bench by `signoff sim` at tt beside one other loop bench).
 
 ## Running it
 

@@ -81,7 +81,7 @@ All figures are from the schematic: transistor simulation, with the ring, buffer
 | model gap, ten cycles | 13.27% (cycle 10) | 1.53% (cycle 4) | none |
 | `model_error_pct` | 13.27 | 12.86 | none (the bench failed) |
 
-The table is from the sign-off of `.ci/run` on a clean clone of commit 3a1eede, with the degenerated pump, the resized divider flip-flops and the comparator's preamplifier; the figures of the sign-off before those changes were a lock time of 120.51 and 60.51 ns, static phase errors of −7.65 and −5.31 ps, 0.703 and 0.623 mW and model gaps of 16.01 and 12.04% at tt and ss.
+The sign-off of commit c258225, with the bench's rules for a loop that does not lock, gave the same figures at every corner. The table is from the sign-off of `.ci/run` on a clean clone of commit 3a1eede, with the degenerated pump, the resized divider flip-flops and the comparator's preamplifier; the figures of the sign-off before those changes were a lock time of 120.51 and 60.51 ns, static phase errors of −7.65 and −5.31 ps, 0.703 and 0.623 mW and model gaps of 16.01 and 12.04% at tt and ss.
 
 With the filter started at its tap, the settling runs now end near their final mean: the error moves by less than 0.1 ps a cycle over the last 20 cycles, where the earlier runs, stopped 30 cycles after the model's lock time, still drifted by 0.2 to 0.35 ps a cycle. The 500 ns run with every block on transistors at tt gave +0.64 ps (`doc/design/loop.md`), 9 ps from this settling run's −8.19 ps, with DAC code 35 where the sign-off's block runs now choose 36. In the sign-off before those changes, at tt the transistors settled more slowly than the model from the settling run's start, without overshoot (−88 ps against the model's −58 ps at cycle 12), and in the ten cycles they cross the lock point about three cycles before the model. Both gaps stay inside the specification's 20%, with the largest at tt.
 
@@ -89,18 +89,18 @@ In the sign-off before those changes, the first feedback edge after a release la
 
 ## Run time
 
-CPU seconds of one ngspice thread each in the same sign-off, from the bench's `sim_*` lines (the transient analysis time of each run, which stays its own while the two runs share the machine, and the children's CPU time for the ring bench's runs), with eight points side by side on the machine.
+CPU seconds of one ngspice thread each in the sign-off of `.ci/run` on a clean clone of commit c258225, whose loop figures are those of the results table, from the bench's `sim_*` lines (the transient analysis time of each run, which stays its own while the two runs share the machine, and the children's CPU time for the ring bench's runs), with eight points side by side on the machine.
 
 | part | tt | ss | ff | budget |
 |---|---|---|---|---|
-| band walk (ring bench `curves()`) | 30 | 30 | 58 | 3 min |
-| held-rail runs (two, 7 ns at 2 ps) | 122 | 118 | 154 | 2 min |
+| band walk (ring bench `curves()`) | 23 | 20 | 62 | 3 min |
+| held-rail runs (two, 7 ns at 2 ps) | 83 | 88 | 95 | 2 min |
 | pump operating points and regulator ac run | 1 | 1 | 2 | |
-| ten cycles (54 ns, 13,700 points) | 612 (10.2 min) | 607 (10.1 min) | 319 until it stopped | 4 min |
-| settling run (4 ps largest step) | 610 (10.2 min), 409 ns, 103,500 points | 605 (10.1 min), 417 ns | 537 (8.9 min), 385 ns | 6 min |
-| whole bench | 1375 (22.9 min) | 1361 (22.7 min) | 1070 (17.8 min) until the stop | 15 min |
+| ten cycles (54 ns, 13,700 points) | 603 (10.0 min) | 582 (9.7 min) | 325 until it stopped | 4 min |
+| settling run (4 ps largest step) | 589 (9.8 min), 421 ns, 106,555 points | 515 (8.6 min), 381 ns | 520 (8.7 min), 385 ns | 6 min |
+| whole bench | 1298 (21.6 min) | 1207 (20.1 min) | 1003 (16.7 min) until the stop | 15 min |
 
-Leaving the DAC and comparator out and starting at the tap took the settling run from 26 CPU minutes at tt to 10, and the bench from 42 to 23. Run alone at tt the same bench took 18.7 CPU minutes (ten cycles 448 s, settling run 543 s), so the sign-off's load adds about 20%. Its wall time is the block runs plus the longer of the two side-by-side runs, about 12 minutes. The ten cycles cost 45 ms a time point and the settling run 6 ms; neither fits its budget while the step stays at 4 ps (see the design note on the settling run's step).
+Leaving the DAC and comparator out and starting at the tap took the settling run from 26 CPU minutes at tt to 10, and the bench from 42 to 23. Run at tt by `signoff sim` beside one other loop bench, the same bench took 14.1 CPU minutes (ten cycles 398 s, settling run 359 s), so the sign-off's load, with more ngspice processes than cores at times, adds about 50%. Its wall time is the block runs plus the longer of the two side-by-side runs, about 12 minutes. The ten cycles cost 45 ms a time point and the settling run 6 ms; neither fits its budget while the step stays at 4 ps (see the design note on the settling run's step).
 
 ## Fault aimed at lock_typical
 
