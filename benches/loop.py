@@ -487,8 +487,8 @@ def block_measurements(point, simulations):
     live = up > 0 and down > 0
     poles = measure_hreg(point, simulations, level, settling.fit_curve(ring["current"], "ring current"))
 
-    values = {"band": band, "level": level, "kvco": kvco, "dac_code": dac_code, "pump_code": code, "icp": (up + down) / 2,
-              "hreg_poles": poles, "r1": r1, "ring": ring, "vbn": vbn, "parameters": None}
+    values = {"band": band, "level": level, "kvco": kvco, "dac_code": dac_code, "pump_code": code,
+              "icp": (up + down) / 2, "hreg_poles": poles, "r1": r1, "ring": ring, "vbn": vbn, "parameters": None}
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"band = {band}")
     print(f"preset_level_v = {level:.4f}")
