@@ -2,11 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
-requirements and the plan. The table keeps each finding with its failing case, severity, the fix taken
+requirements and the plan. Each table keeps every finding with its failing case, severity, the fix taken
 into the architecture, and the test or run that covers it, or the part that the check still waits for.
-Where a run exists, its result is recorded in the block's design record under ``doc/design/``. Case 35
-is from the review of the landed loop, logic and model, whose cases 21 to 34 and 36 to 41 are not in this
-table yet.
+Where a run exists, its result is recorded in the block's design record under ``doc/design/``. Cases 21
+to 41 are from the third review, of the landed loop, logic and model, and stand in the last table.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +24,9 @@ table yet.
        for 60 ns to half an LSB. String and buffer draw nothing with ``en`` low.
      - ``make review-dac``: the preset into the real ``lf``, a 57-LSB step up and down, at tt, ss and ff.
        ``vc1`` lies within 0.06 mV of its final value at 60 ns at every corner against a half LSB of
-       1.06 to 1.17 mV (schematic, ``doc/design/dac.md``). The model bench runs the 42 ordered hops
-       with the DAC's quantisation, worst 588 ns at ss 125 °C (model).
+       1.06 to 1.17 mV (schematic, ``doc/design/dac.md``). The model bench in the sign-off runs the 42
+       ordered hops with the DAC's quantisation, worst 512 ns at ss 125 °C from a table calibrated at
+       −40 °C (model).
    * - 2
      - At the passive-spread corners the phase margin fell to 46 to 49° and the bandwidth to 4.8 MHz,
        since the pump code absorbed Kvco but not R1's spread.
@@ -35,12 +35,12 @@ table yet.
        7.5 MHz target.
      - ``coctile/loopcalc.py`` and its tests compute the margin on the open loop: with the ring's
        measured 13.8 GHz/V at tt the pump code 8 gives 7.22 MHz and 61.2° (model of the open loop).
-       ``make bench-cp`` gives Icp at every code and corner (schematic). The ``model`` bench, with the
-       logic's rounding rule and the 8.5 MHz target, gives 6.68 to 11.57 MHz and at least 55.7° at the
-       points run (model). The ``spur`` bench, the pump, detector, filter and regulator loaded by the ring
-       at the locked offset, gives the ripple that C2 leaves at the reference: a sideband of −76.3 dBc at
-       tt, −79.0 at ss and −75.8 at ff against −32 dBc, VREG ripple under 5 µV against the 0.5 mV
-       budget (schematic, ``doc/design/spur.md``).
+       ``make bench-cp`` gives Icp at every code and corner (schematic). In the sign-off the ``model``
+       bench, with the logic's rounding rule and the 8.5 MHz target, gives 6.62 to 11.84 MHz and at
+       least 56.5° over tt 25 °C, ss 125 °C and ff −40 °C (model). The ``spur`` bench, the pump,
+       detector, filter and regulator loaded by the ring at the locked offset, gives the ripple that C2
+       leaves at the reference: a sideband of −76.3 dBc at tt, −79.0 at ss and −75.8 at ff against
+       −32 dBc, VREG ripple under 5 µV against the 0.5 mV budget (schematic, ``doc/design/spur.md``).
    * - 3
      - With no reset on the PFD and divider, a wake or hop released the loop at an arbitrary phase and
        needed 212 to 310 ns to come within 0.1%; holding the pump by ``cp en`` also stopped the ring.
@@ -71,9 +71,9 @@ table yet.
      - The random-jitter allocation did not close: R1's noise alone gave 2.07 ps at ss.
      - medium
      - R1 of 2.5 kΩ with a 1.8 ps line, regulator raised to 0.3 mW with 2.1 ps, thermal total 3.2 ps.
-     - The model bench at ss 125 °C prints jitter by source from the ISF and ``.noise`` runs: R1 1.97 ps,
-       ring 2.08, regulator 1.40, pump 0.94, total 3.33 ps (estimate). ``tests/test_loopmodel.py`` holds
-       R1 as the only source against a hand-computed answer.
+     - In the sign-off the model bench at ss 125 °C prints jitter by source from the ISF and ``.noise``
+       runs: ring 2.08 ps, R1 2.00, regulator 1.42, pump 0.45, total 3.25 ps (model estimate).
+       ``tests/test_loopmodel.py`` holds R1 as the only source against a hand-computed answer.
    * - 6
      - Loss of lock needed two slips in a 32-cycle window and a one-count threshold false-triggered;
        nothing watched VCTRL drift.
@@ -99,7 +99,7 @@ table yet.
      - Every target inside some band's aim window at every corner and temperature end; neighbour band
        tried; a failed ratio is marked invalid alone.
      - The ring bench prints ``aim_margin_mv`` at both temperature ends of every corner; the worst is
-       now 6.1 mV at tt under the two-temperature rule (schematic, ``make ring-bench``). The logic bench
+       now 5.8 mV at tt under the two-temperature rule (schematic, ``make ring-bench``). The logic bench
        holds a midway target between bands that overlap 15%, and a ratio beyond the fastest band that is
        marked invalid alone and refused (model). ``make wire-study`` runs the ring bench with the wire of
        the ring, divider and detector doubled: overlap rises by 0.9 to 1.7 points, the aim margin moves
@@ -166,9 +166,10 @@ of the first design. Cases 11 to 15 were also raised on the first reading of the
        Drift is propagated to every entry, a watchdog ends the mask after 500 reference cycles, and an
        entry outside codes 6 to 58 is stale.
      - The ring bench prints ``aim_margin_mv`` under the two-temperature rule at all six points, worst
-       6.1 mV at tt (schematic). The model bench's hops from tables calibrated at the other end, with the
-       logic's drift correction, give 588 ns at ss 125 °C (model). The logic bench's watchdog case sets
-       loss of lock 499 cycles after a release that never locks and marks the entry stale.
+       5.8 mV at tt (schematic). The model bench's hops from tables calibrated at the other end, with the
+       logic's drift correction, give 512 ns at ss 125 °C in the sign-off (model). The logic bench's
+       watchdog case sets loss of lock 499 cycles after a release that never locks and marks the entry
+       stale.
    * - 14
      - The wake figure left 40 ns for the bias, regulator, rail and ring to start from a dead state, and no
        bench started the ring from a dead rail.
@@ -224,8 +225,10 @@ of the first design. Cases 11 to 15 were also raised on the first reading of the
      - A bandwidth target at the jitter minimum, near 35 MHz, left 45 to 48° at the box corners.
      - medium
      - The margin sets the target: the highest bandwidth that holds 50° with a few degrees to spare.
-     - ``make model-sweep`` at ss 125 °C: the target is 8.5 MHz, which gives 7.29 to 11.57 MHz and at least
-       55.7° over the spread (model, ``doc/plots/jitter_bandwidth.png``, ``doc/design/model.md``).
+     - ``make model-sweep`` at ss 125 °C, the run recorded at commit 5b47fb9: the target is 8.5 MHz, which
+       gave 7.29 to 11.57 MHz and at least 55.7° over the spread (model, ``doc/plots/jitter_bandwidth.png``,
+       ``doc/design/model.md``). At that target the sign-off's model bench gives 7.19 to 11.84 MHz and
+       56.5° at ss 125 °C (model).
    * - 20
      - Three different windows served the stale mark, the ring rule and the drift flag, so an ordinary
        temperature swing made lockable entries stale.
@@ -233,8 +236,186 @@ of the first design. Cases 11 to 15 were also raised on the first reading of the
      - One window, DAC codes 6 to 58, for all three.
      - The logic's drift flag and stale mark and the ring bench's rule all use the taps of codes 6 and 58.
        The model bench's hops include every target with its level moved to those taps (192 ns at ss
-       125 °C); a preset at code 6 or 58 far from the level, which no valid entry holds, is printed apart
-       as ``hop_edge_preset_ns`` (820 ns at ss, model, ``doc/notes/model-edge-preset.md``).
+       125 °C in the model record's run by hand, ``doc/design/model.md``); a preset at code 6 or 58 far
+       from the level, which no valid entry holds, is printed apart as ``hop_edge_preset_ns`` (820 ns at
+       ss in the same run, model, ``doc/notes/model-edge-preset.md``).
+
+Third review
+------------
+
+Once the logic, the model, every corner, the spur bench, the wire-load study and the mismatch run had
+landed, the block netlists and their sign-off benches, the logic's sequences, the model's equations
+against its committed parameter files and the records against the runs they cite were read again. One
+more reviewer then read the change to lock detection and drift correction that cases 28 to 30 called for;
+the architecture already takes that reviewer's cases 36 to 40.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 21
+     - The pump's steering switches load each of ``up``, ``upb``, ``dn`` and ``dnb`` with 62 fins of gate
+       at every code, while the detector's bench, the model's reset-pulse deck and the mismatch run's
+       detector deck load each output with two two-fin gates, about a fifteenth of it, so every detector
+       figure was taken on that light load.
+     - high
+     - The detector's benches carry the pump's own switch array, the detector's drivers are sized for it,
+       and every detector figure and the model's reset pulse are taken on that load.
+     - Not built: ``make bench-pfd``, ``benches/model_pfd.sp`` and ``benches/mismatch_pfd.sp`` still load
+       each output with two two-fin gates, on which the reset pulse is 54.0, 73.6 and 41.5 ps at tt, ss
+       and ff (schematic, ``doc/design/pfd.md``), and the drivers are still four-fin PMOS and three-fin
+       NMOS. The settling run, the ten cycles and the spur bench drive the real pump from the detector
+       but read none of its pulse figures.
+   * - 22
+     - The mismatch row is 3σ about the mean of lock-equation values whose nominal is −0.15 ps, while the
+       loop itself locks at −8.2 ps at tt. With each seed's shift added to the loop's own offset the row
+       reads 16.7 to 20.2 ps against 20 ps, not 13.2.
+     - high
+     - Each seed's shift is added to the settled loop's offset at the same corner, and the row is the
+       worst seed, or the mean's magnitude plus 3σ, of those sums.
+     - Not done: the row is still 3σ about the mean of the seeds' lock-equation values, 13.2 ps at tt in
+       the sign-off with a nominal of −0.15 ps (schematic block runs through the model's lock equation,
+       ``doc/design/mismatch.md``), without the settling run's 8.2 ps, feedback early, at tt. The one
+       seeded settling run (``make mismatch-settling``, schematic, tt) locked 18.7 ps early, on the old
+       draws' seed 1 with the pump before its degeneration; it was not run with the present pump or
+       draws.
+   * - 23
+     - The static phase error comes from a feedback edge made by a tanh source through 1 kΩ and 10 fF,
+       with the DAC and comparator off VCTRL and a stop whose final drift is printed but not judged. The
+       whole loop on transistors at tt read +0.64 ps against the settling run's −8.2 ps, and with doubled
+       wire the settling run stopped while still closing by 0.24 ps a cycle.
+     - high
+     - The settling run's feedback edge comes from a copy of the divider's output stage clocked from the
+       behavioural phase, the DAC and comparator stay on VCTRL, and the run ends when its drift over the
+       filter's remaining tail is under 1 ps, or at its fixed end. The loop's own offset is traced and
+       removed where it arises.
+     - Not built: the settling run still makes ``fb`` from a tanh of the counted phase, leaves the DAC
+       and comparator out, and ends 30 cycles after the model's settling time or at its fixed end of
+       729 ns, printing its final drift unjudged (``doc/design/settling.md``, ``settling-end-drift`` in
+       ``signoff/pending``). ``make model-transistors``, every block on transistors for 500 ns at tt,
+       gave +0.64 ps at DAC code 35 against the sign-off settling run's −8.19 ps at code 36, about 9 ps
+       apart (schematic, ``doc/design/loop.md``, ``doc/design/settling.md``). At tt with doubled wire
+       the settling run ended while closing by 0.24 ps a cycle (``doc/notes/wire-settling-end.md``).
+   * - 24
+     - Where the regulator's response cannot be fitted within 5%, the model bench prints a note and takes
+       a pole fitted to the phase, so a peaking regulator passes the bandwidth and margin rows, and the
+       jitter fault is caught only through that path.
+     - high
+     - The regulator's fit, two poles and the rail capacitor's zero, is held to the measured response
+       within 0.5 dB and 3° up to three times the crossover, serves every part of the model and fails the
+       bench when it misses. Its peaking is printed.
+     - Not built: where ``benches.reg.hreg`` misses 5% from 1 to 25 MHz, the model bench still takes the
+       real pole that follows the phase of the same ac deck up to 25 MHz, and no peaking is printed
+       (``doc/design/model.md``). The sign-off catches ``jitter-regulator-tail`` (``jitter_rms_ps`` =
+       6.24 at ss, model) only through that pole (``doc/notes/noise-fault-regulator-fit.md``).
+   * - 25
+     - The settling and ten-cycle decks start the pump's dump node, replica node and bias core at 0 V and
+       release at 9 ns, while the pump itself takes 47 to 77 ns to start, so the release sees neither a
+       hop's settled pump nor a wake.
+     - medium
+     - Both runs start from the pump's settled operating point, written by the same bench, and show the
+       dump node within 5 mV of VCTRL at the release.
+     - Not built: both runs still set only VCTRL, ``vc1``, VREG, ``vbn`` and the regulator's tail bias by
+       initial condition and release on the reference edge at 9 ns (``doc/design/settling.md``). The
+       pump's start-up from ``en`` is 64.1 ns at tt, 77.4 at ss 125 °C and 47.3 at ff −40 °C (``make
+       bench-cp``, schematic, ``doc/design/cp.md``), and no run shows the dump node at the release.
+   * - 26
+     - The loop and spur decks feed ``ibias`` from an ideal 10 µA source with 2 fF, where the
+       specification asks for a real source impedance and the pump and regulator benches use 10 MΩ and
+       100 fF.
+     - low
+     - Every deck drives ``ibias`` through the same source impedance.
+     - Not done: the loop bench's decks, with the settling run, and the spur decks (``benches/spur.sp``,
+       ``benches/spur_offset.sp``) still have 10 µA with 2 fF (``doc/design/loop.md``,
+       ``doc/design/spur.md``); the pump's and regulator's benches have 10 MΩ and 100 fF
+       (``doc/design/cp.md``, ``doc/design/reg.md``).
+   * - 27
+     - At ss −40 °C the pump current is lowest (11.45 µA, 35% under tt) and a charge-type offset grows as
+       its inverse, yet that point has no pump window run with the present pump and no loop run, and the
+       pump's wake there overruns the 60 ns preset.
+     - medium
+     - The pump window and the loop bench at ss −40 °C become make targets, and their results are
+       recorded.
+     - Not built: no make target runs either at ss −40 °C. The window run there (``python3 -m benches.cp
+       --window --corner ss --temp -40``) stopped without its figures before the pump's degeneration and
+       was not made again; from its waveforms the UP currents settle 78 to 81 ns after ``en`` and the
+       dump node at code 31 with DN held is still 19 mV low at 100 ns (schematic, ``doc/design/cp.md``,
+       ``pump-cold-wake`` in ``signoff/pending``). The ring bench reads 11.45 µA at pump code 10 there
+       (schematic, ``doc/design/ring.md``).
+   * - 28
+     - Lock needs four exact 32-cycle count windows, so ``locked`` stays low for at least 512 ns after
+       every release; the logic bench's hop and wake reach ``locked`` after 712 and 724 ns, over the 600
+       and 300 ns relock rows, while the tile runs on ``clkout`` only while ``locked`` is high. A count
+       also confirms the frequency only to one edge a window.
+     - high
+     - The ``lockdet`` block declares lock from the phase, after n samples in a row with the feedback
+       edge within ±W of the reference edge; the count windows keep loss of lock.
+     - Not built: the ``lockdet`` block and its bench are not designed yet; the logic still declares lock
+       after four exact windows, and the logic bench reads 178 cycles (712 ns) from a hop's hold, which
+       starts 4 cycles after the request, and 181 cycles (724 ns) from a wake request to ``locked``
+       (model, ``doc/design/logic.md``). The model prints no time to ``locked``.
+   * - 29
+     - With the default four windows a LOCKCFG length of 125 or more meets the 500-cycle watchdog first,
+       so every release expires and a calibration marks all seven entries stale; a length written while
+       locked makes the running window inexact and drops lock.
+     - medium
+     - LOCKCFG is latched at each release and clamped so that lock can be declared inside the watchdog.
+     - Not built: LOCKCFG is read as written, with a length under 8 taken as 8 and 0 windows as 1
+       (``doc/design/logic.md``), and the logic bench has no case for either.
+   * - 30
+     - Locked at N = 12 with code 35, software restores a saved TABLE[12] with code 20; the next slot
+       capture reads 15 codes of drift and moves every other entry up by 15, marking those above 58
+       stale, and a read-modify-write across a capture adds that drift twice.
+     - high
+     - The logic keeps the drift in registers of its own against bases latched at each release and never
+       reads it back from the writable table.
+     - Not built: a capture's drift is still its difference from the entry's code in TABLE
+       (``doc/design/logic.md``), and no logic case writes TABLE while locked.
+   * - 31
+     - The dead-ring case turns the whole plant off, so the loop-gain reading fails first, and the
+       stopped-clock path of the count windows, which a ring that fails to start under a working pump
+       would take, is run by no case.
+     - medium
+     - In the plant only the divided edges depend on the ring; the dead-ring case must fail after the
+       first count window, and a ring that dies during a later ratio's count is added.
+     - Not built: the plant's dead ring still stops the whole plant (``coctile/plant.py``), and
+       ``dead_ring`` fails calibration 67 cycles after reset, at the loop-gain reading before any count
+       window (model, ``doc/design/logic.md``); no case stops the ring during a later ratio.
+   * - 32
+     - The model's bandwidth is the open loop's unity-gain frequency, as the limits define it, while the
+       closed loop's −3 dB bandwidth at ss is 12.2 MHz at N = 7 and 17.3 MHz at N = 8 with 1.6 dB of
+       peaking, so a reader who takes the usual jitter-transfer bandwidth reads the row as failed.
+     - medium
+     - The limits keep the crossover, the convention of the common PLL design tools; the datasheet states
+       it and gives the closed-loop −3 dB bandwidth and peaking beside it.
+     - Not built: the model bench prints the crossover alone (``bw_min_mhz``, ``bw_max_mhz``), with no
+       closed-loop bandwidth or peaking, and the datasheet is not written (``datasheet`` in
+       ``signoff/pending``).
+   * - 33
+     - The pump's whole noise density is weighted by its on-time share of 0.022, so its flicker, which
+       goes with the square of that share, is overstated about 45 times in band.
+     - low
+     - White noise weighted by the share, flicker by its square.
+     - Not done: ``coctile.noise.sources`` still weights the pump's whole density by its on-time share
+       (``doc/design/noise.md``), and ``tests/test_loopmodel.py`` has no case with a known share. The
+       pump gives 0.45 ps of the sign-off's 3.25 ps at ss (model estimate).
+   * - 34
+     - This table and the model record quoted an older model run (588 ns, 6.68 to 11.57 MHz, 55.7°,
+       3.33 ps) beside the sign-off's 512 ns, 6.62 to 11.84 MHz, 56.5° and 3.25 ps, and the README gives
+       both 55.7° and 56.5° at ss.
+     - medium
+     - Every figure is restated from the present sign-off or labelled with the run and commit that made
+       it.
+     - Rows 1, 2, 5, 8, 13, 19 and 20 of this review now give the sign-off's figures or name the run that
+       made theirs. ``doc/design/model.md`` still tabulates its runs by hand (588 ns, 7.29 to 11.57 MHz
+       and 55.7° at ss 125 °C, 3.33 ps) above the sign-off's figures, and the README's bandwidth-target
+       row gives the sweep's 5.7° to spare at ss (``make model-sweep``, recorded at commit 5b47fb9)
+       beside the sign-off's 56.5°.
    * - 35
      - The pump-steering fault stopped the loop bench at its pump check, and the sign-off counts a fault
        as caught only when a row's figure goes from pass to fail, so the fault was an error, not a catch.
@@ -244,6 +425,66 @@ of the first design. Cases 11 to 15 were also raised on the first reading of the
        of its final stretch (640.5 ns). A pump side without current releases the loop without the model,
        and the ten cycles' count and sign are held by rows of their own (``cycles_count``,
        ``cycles_correction``).
-     - The sign-off's fault check, ``lock-pump-steering`` against ``lock_typical`` at tt
-       (``doc/design/settling.md``, ``doc/notes/loop-fault-no-lock.md``); tests of ``lock_bound``,
-       ``lock_figures`` and the settling run's figures and fixed end in ``tests/``.
+     - The sign-off's fault check, ``lock-pump-steering`` against ``lock_typical`` at tt, which reads a
+       failing ``lock_time_ns`` of 640.51 (schematic, ``doc/design/settling.md``,
+       ``doc/notes/loop-fault-no-lock.md``); tests of ``lock_bound``, ``lock_figures`` and the settling
+       run's figures and fixed end in ``tests/``.
+   * - 36
+     - W spreads 2 to 1 over corners: at 70 ps, 32 samples bound the frequency error only to 0.11%, and
+       at 35 ps the static phase error limit plus six times the rms phase error (39.5 ps) is refused.
+     - high
+     - W is 40 ps at its smallest, setup and delay mismatch included, and 80 ps at its largest, with
+       n = 41 samples, which bounds the frequency error to 2W / ((n − 1) Tref), 0.1% at 80 ps.
+     - Not built: the ``lockdet`` block, its bench (``window_min_ps``, ``window_max_ps``) and the logic's
+       count of samples inside wait for the block's design; the logic still declares lock from count
+       windows (``doc/design/logic.md``).
+   * - 37
+     - At ss a hop from N = 6 to 7 is within 0.1% 96 ns after the request, but its phase error decays
+       with a tail of about 120 ns, so ``locked`` comes 296 ns after the 0.1% point, not within 130 ns.
+     - high
+     - The time to ``locked`` is taken from the phase, and the model prints it for every hop and the wake
+       at both ends of W.
+     - Not built: the model prints no time to ``locked``; ``hop_relock_ns`` is timed to the 0.1% point
+       alone, worst 512 ns at ss 125 °C in the sign-off (model), and the wake waits for standby
+       (``bench-standby``).
+   * - 38
+     - One drift share per band cannot serve band 3 at ss, which holds N = 6 (1 code of move between the
+       temperature ends) and N = 7 (8 codes), and a share applied to each slot's ±1-code capture rounds
+       into the table at every slot, so dither adds up and shares under one half never move.
+     - high
+     - Each entry has its own share by band and code, applied once to the cumulative drift from the bases
+       latched at the release; an entry that moves too little to resolve the others is not used as the
+       source.
+     - Not built: the logic still adds the running entry's captured difference unchanged to every other
+       entry at each slot (``doc/design/logic.md``). From a table of the other temperature end the
+       sign-off's hop takes 512 ns at ss 125 °C and 592 ns at ss −40 °C, where the row is not held, with
+       presets up to 15 codes off (model, ``hop-cold-table`` in ``signoff/pending``,
+       ``doc/notes/model-drift-correction.md``).
+   * - 39
+     - With a private register of the last capture, the first capture after a hop into another ratio
+       reads the whole code difference of the two entries as drift, or counts a temperature move twice.
+     - high
+     - Bases are latched at every release, and the first capture after a release is not propagated.
+     - Not built: the logic latches no bases and propagates every slot capture after a release, the first
+       among them (``doc/design/logic.md``); the logic bench's ``hop_after_drift`` hops after a
+       temperature move under the present rule (model).
+   * - 40
+     - A sampled complex regulator response has no state, so the hop runs, the logic bench's plant and
+       the model comparison would have stayed on a fitted pole while the loop gain used the measured
+       response.
+     - medium
+     - One fit, held to the measurement, serves every part of the model.
+     - The model's real poles already serve the open loop, the noise transfers and the cycle-by-cycle
+       loop that the hops, the logic bench's plant and the loop bench's comparison run
+       (``doc/design/model.md``); a fit held to the measured response waits for case 24.
+   * - 41
+     - The ten-cycle transistor run at ff stops with a time step too small shortly after its release, a
+       Newton failure that moves with the time points and has no circuit node as its cause, so ff has no
+       count, sign, power or model figure.
+     - high
+     - Such a stop may be cured by a solver setting on the runs that need it, recorded in the bench's
+       note with its reason and CPU cost.
+     - Not built: the ten cycles keep the 4 ps step with no solver setting and stop after the release at
+       ff (11.77 ns in the sign-off, ``doc/design/settling.md``); by hand to 14 ns, a 3 or 2 ps largest
+       step, ``reltol=1e-4`` or ``chgtol=1e-18`` each ran through (``doc/notes/loop-cycles-ff-timestep.md``).
+       The ff loop rows stand in ``signoff/pending`` (``lock_every_corner``, ``cycles_count``).
