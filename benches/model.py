@@ -548,6 +548,15 @@ def report(here, other, cases, relocks, far, moved, noise):
     print(f"bw_min_mhz = {worst_bw_low['bandwidth'] / 1e6:.3f}")
     print(f"bw_max_mhz = {worst_bw_high['bandwidth'] / 1e6:.3f}")
     print(f"pm_min_deg = {worst_pm['margin']:.2f}")
+    # the rows' bandwidth is the open loop's crossover; the closed loop's -3 dB point and peaking stand beside it
+    closed = {}
+    for name, case in (("low", worst_bw_low), ("high", worst_bw_high), ("margin", worst_pm)):
+        box = boxed(here, case["rscale"], case["cscale"])
+        closed[name] = model.closed_loop(box, case["ratio"], case["band"], case["code"],
+                                         icp=case["icp"] * case["error"])
+    print(f"closed_bw_min_mhz = {closed['low'][0] / 1e6:.3f}")
+    print(f"closed_bw_max_mhz = {closed['high'][0] / 1e6:.3f}")
+    print(f"closed_peaking_db = {max(peaking for _, peaking in closed.values()):.2f}")
     settled = {key: value for key, value in relocks.items() if key[0] != "stale"}
     if moved is not None:
         settled[("temperature move",) + moved[0]] = moved[1]

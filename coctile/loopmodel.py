@@ -29,6 +29,10 @@ PRESET_CYCLES = 15
 # reference cycles from the end of a hop request's register write to the first preset cycle, as the logic bench's
 # hop cases read them; the drift comes from the last slot's capture, which a hop ends
 REQUEST_CYCLES = 4
+# a wake holds the start-up and the preset together for this many reference cycles before the release; its first
+# cycle follows the end of the wake request's register write by WAKE_REQUEST_CYCLES, as the logic bench reads it
+WAKE_CYCLES = 16
+WAKE_REQUEST_CYCLES = 3
 RELOCK_TOLERANCE = 1e-3
 # a hop run stops once this many cycles in a row lie within a quarter of the tolerance
 SETTLED_CYCLES = 40
@@ -338,6 +342,34 @@ def crossover(parameters, ratio, band, pump_code, **values):
     return crossing, 180 + _phase(parameters, crossing, **shape)
 
 
+def closed_loop(parameters, ratio, band, pump_code, **values):
+    """(-3 dB bandwidth Hz, peaking dB) of the closed loop G / (1 + G) from the reference to the output, over N."""
+    grid = np.logspace(3, 10, 2801)
+    return transfer_figures(grid, open_loop(parameters, ratio, band, pump_code, grid, **values))
+
+
+def transfer_figures(f, g):
+    """(-3 dB frequency, peaking dB) of G / (1 + G) sampled at rising f: the first frequency where the magnitude
+    falls below 1 / sqrt(2) of its low-frequency value, interpolated in log f, and the peak over that value."""
+    f, g = np.asarray(f, dtype=float), np.asarray(g, dtype=complex)
+    if f.ndim != 1 or f.shape != g.shape or f.size < 3 or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise ValueError("the closed loop needs rising positive frequencies and one response a frequency")
+    if not np.all(np.isfinite(g)):
+        raise ValueError("the open loop holds a value that is not finite")
+    magnitude = np.abs(g / (1 + g))
+    start = magnitude[0]
+    if not 0.99 < start < 1.01:
+        raise ValueError(f"the closed loop is {start:.3f}, not 1, at {f[0]:.3g} Hz")
+    below = np.nonzero(magnitude < start / math.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("the closed loop does not fall 3 dB inside the grid")
+    index = below[0]
+    level = start / math.sqrt(2)
+    share = (magnitude[index - 1] - level) / (magnitude[index - 1] - magnitude[index])
+    corner = math.exp(math.log(f[index - 1]) + share * (math.log(f[index]) - math.log(f[index - 1])))
+    return corner, 20 * math.log10(float(np.max(magnitude[:index + 1])) / start)
+
+
 def _phase(parameters, f, r1=None, c1=None, c2=None, delay=None):
     """Open-loop phase in degrees, summed term by term so that it never wraps."""
     r1 = parameters.r1 if r1 is None else r1
@@ -602,7 +634,6 @@ def relock(parameters, entry, preset_code, pump_code=None, horizon=1.5e-6, phase
     ratio's level), from which the regulator follows the preset. Returns (seconds, cycles from the preset on),
     with the horizon when the loop has not settled by then."""
     code = entry.pump_code if pump_code is None else pump_code
-    target = entry.ratio * parameters.fref
     if phase:
         parameters = _with(parameters, release_delay=parameters.release_delay + phase)
     level = parameters.tap(preset_code)
@@ -611,17 +642,64 @@ def relock(parameters, entry, preset_code, pump_code=None, horizon=1.5e-6, phase
     cycles = []
     for _ in range(PRESET_CYCLES):
         cycles.append(loop.step(code, released=False))
+    return _settle(loop, entry, code, cycles, latency / parameters.fref, horizon)
+
+
+def _settle(loop, entry, code, cycles, waited, horizon):
+    """Steps the released loop until SETTLED_CYCLES in a row lie within a quarter of the tolerance, and returns
+    waited plus the end of the last cycle outside the tolerance, or waited plus the horizon."""
+    target = entry.ratio * loop.parameters.fref
     settled = 0
     while loop.time < horizon - 1e-15 and settled < SETTLED_CYCLES:
         cycles.append(loop.step(code, released=True))
         inside = abs(cycles[-1].frequency - target) <= RELOCK_TOLERANCE * target / 4
         settled = settled + 1 if inside else 0
-    waited = latency / parameters.fref
     outside = [index for index, cycle in enumerate(cycles)
                if abs(cycle.frequency - target) > RELOCK_TOLERANCE * target]
     if settled < SETTLED_CYCLES:
         return waited + horizon, cycles
     return waited + (cycles[outside[-1]].time if outside else 0.0), cycles
+
+
+# relock after standby
+
+@dataclass(frozen=True)
+class Release:
+    """The loop at the release that ends a wake, as the transistor wake run leaves it: VCTRL and vc1 less the
+    preset code's tap, in V, and the ring's frequency over its settled frequency at that code."""
+    vctrl: float = 0.0
+    vc1: float = 0.0
+    ring: float = 1.0
+
+    def __post_init__(self):
+        for name in ("vctrl", "vc1"):
+            _number(f"release {name}", getattr(self, name))
+        _number("release ring share", self.ring, positive=True)
+
+
+def wake(parameters, entry, preset_code, release=Release(), pump_code=None, horizon=1.5e-6,
+         latency=WAKE_REQUEST_CYCLES):
+    """Time from the wake request to within 0.1% of the target for good, in s: latency reference cycles to the
+    wake's first cycle, WAKE_CYCLES of start-up and preset with the PFD and divider in reset, which the transistor
+    wake run covers, then release from the state that run leaves at preset_code. The rail's state is the level at
+    which the band runs at the release's share of its frequency at the tap. Returns (seconds, cycles from the
+    release on), with the horizon when the loop has not settled by then."""
+    code = entry.pump_code if pump_code is None else pump_code
+    level = parameters.tap(preset_code)
+    loop = Loop(parameters, entry.ratio, entry.band, level)
+    loop.preset(level + release.vctrl, level + release.vc1)
+    running = parameters.frequency(entry.band, level)
+    loop.state[2:-1] = level + (release.ring - 1) * running / parameters.kvco(entry.band, level)
+    waited = (latency + WAKE_CYCLES) / parameters.fref
+    return _settle(loop, entry, code, [], waited, horizon)
+
+
+def supplied(parameters, share):
+    """The parameters with every band's frequency moved by share, as a supply move shifts the ring at one
+    VCTRL."""
+    _number("supply share", share, low=-0.5)
+    bands = [None if c is None else [value * (1 + share) for value in c] for c in parameters.bands]
+    return _with(parameters, bands=bands)
 
 
 def _with(parameters, **changes):

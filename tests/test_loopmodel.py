@@ -264,6 +264,87 @@ def test_preset_at_the_level_relocks_at_the_release():
     assert seconds < late < far
 
 
+def test_wake_from_a_settled_release_counts_the_request_and_the_wake_cycles():
+    lsb = 0.14 / 63
+    p = parameters(release_delay=0.0, dac_zero=0.39 - 31 * lsb)
+    entry = model.calibrate(p, 12)
+    seconds, cycles = model.wake(p, entry, 31)
+    fixed = (model.WAKE_REQUEST_CYCLES + model.WAKE_CYCLES) / 250e6
+    assert fixed == pytest.approx(76e-9)
+    assert fixed <= seconds <= fixed + 5 / 250e6
+    assert cycles[0].frequency == pytest.approx(3e9, rel=2e-4)
+
+
+def test_wake_release_state_moves_the_first_cycle_and_slows_the_lock():
+    lsb = 0.14 / 63
+    p = parameters(release_delay=0.0, dac_zero=0.39 - 31 * lsb)
+    entry = model.calibrate(p, 12)
+    settled, _ = model.wake(p, entry, 31)
+    # the rail follows VCTRL through the poles at 150 and 400 MHz, so the first cycle keeps their lag of a step
+    lag = (1 / (2 * math.pi * 150e6) + 1 / (2 * math.pi * 400e6)) / 4e-9
+    slow, cycles = model.wake(p, entry, 31, model.Release(ring=0.95))
+    assert cycles[0].frequency == pytest.approx(3e9 - 0.05 * 3e9 * lag, rel=2e-3)
+    assert slow > settled + 20e-9
+    # VCTRL and vc1 left 10 mV high by the preset, with the rail still at the tap
+    high, cycles = model.wake(p, entry, 31, model.Release(vctrl=10e-3, vc1=10e-3))
+    assert cycles[0].frequency == pytest.approx(3e9 + KVCO * 10e-3 * (1 - lag), rel=2e-3)
+    assert high > settled + 200e-9
+    low, cycles = model.wake(p, entry, 31, model.Release(vctrl=-10e-3, vc1=-10e-3))
+    assert cycles[0].frequency == pytest.approx(3e9 - KVCO * 10e-3 * (1 - lag), rel=2e-3)
+    twice, _ = model.wake(p, entry, 31, model.Release(vctrl=20e-3, vc1=20e-3))
+    assert twice > high
+
+
+def test_wake_release_refuses_a_garbled_state():
+    for state in (dict(vctrl=float("nan")), dict(ring=0.0), dict(ring=-1.0), dict(vc1="1m")):
+        with pytest.raises(ValueError):
+            model.Release(**state)
+
+
+def test_supply_share_moves_every_band():
+    p = parameters()
+    moved = model.supplied(p, 0.01)
+    for band in range(8):
+        assert moved.frequency(band, 0.39) == pytest.approx(1.01 * p.frequency(band, 0.39), rel=1e-12)
+    assert model.supplied(p, -0.01).frequency(0, 0.39) == pytest.approx(0.99 * 3e9, rel=1e-12)
+    with pytest.raises(ValueError):
+        model.supplied(p, float("nan"))
+
+
+def test_first_order_loop_closes_at_its_gain_without_peaking():
+    f = np.logspace(3, 10, 2801)
+    for gain in (5e6, 10e6):
+        corner, peaking = model.transfer_figures(f, gain / (1j * f))
+        assert corner == pytest.approx(gain, rel=1e-3)
+        assert peaking == pytest.approx(0.0, abs=1e-6)
+
+
+def test_second_order_loop_peaks_as_its_damping_says():
+    # G = wn^2 / (s (s + 2 zeta wn)) closes to wn^2 / (s^2 + 2 zeta wn s + wn^2), which peaks by
+    # 1 / (2 zeta sqrt(1 - zeta^2)) for zeta below 1 / sqrt(2) and falls 3 dB at wn sqrt(1 - 2 zeta^2 + sqrt(...))
+    f = np.logspace(3, 10, 2801)
+    wn = 2 * math.pi * 10e6
+    for zeta in (0.3, 0.5):
+        s = 2j * math.pi * f
+        corner, peaking = model.transfer_figures(f, wn**2 / (s * (s + 2 * zeta * wn)))
+        hand = 20 * math.log10(1 / (2 * zeta * math.sqrt(1 - zeta**2)))
+        bandwidth = 10e6 * math.sqrt(1 - 2 * zeta**2 + math.sqrt(4 * zeta**4 - 4 * zeta**2 + 2))
+        assert peaking == pytest.approx(hand, abs=0.02)
+        assert corner == pytest.approx(bandwidth, rel=2e-3)
+
+
+@pytest.mark.parametrize("f, g", [
+    (np.logspace(3, 10, 50)[::-1], 1e6 / (1j * np.logspace(3, 10, 50)[::-1])),
+    (np.logspace(3, 10, 50), np.full(50, np.nan)),
+    (np.logspace(3, 10, 50), 1e6 / (1j * np.logspace(3, 10, 49))[:1].repeat(50)),
+    (np.logspace(3, 5, 50), 1e9 / (1j * np.logspace(3, 5, 50))),
+    (np.logspace(3, 10, 50), np.ones(50)),
+])
+def test_closed_loop_refuses_garbled_input(f, g):
+    with pytest.raises(ValueError):
+        model.transfer_figures(f, g)
+
+
 def test_worst_is_found_in_both_orders():
     assert model.worst({(6, 7): 300e-9, (7, 6): 200e-9}) == ((6, 7), 300e-9)
     assert model.worst({(6, 7): 200e-9, (7, 6): 300e-9}) == ((7, 6), 300e-9)

@@ -368,7 +368,8 @@ async def ratio_written_in_standby(dut):
     assert preset is not None
     assert int(dut.dac.value) == captured["dac"] and int(dut.band.value) == captured["band"]
     spent = await lock(bench, case["lock_cycles"])
-    dut._log.info(f"wake at the same ratio: lock {spent + preset} cycles after the wake request")
+    dut._log.info(f"wake at the same ratio: preset {preset} cycles after the write, lock {spent + preset} cycles "
+                  f"after the wake request")
 
     # a new ratio written during standby: the wake preset is that ratio's entry
     await bench.write(CTRL, ctrl(ratio=case["ratio"], standby=True, override=True))
@@ -383,7 +384,8 @@ async def ratio_written_in_standby(dut):
     assert (int(dut.ratio.value), int(dut.band.value), int(dut.dac.value), int(dut.icp.value)) == \
         (case["written"], wanted["band"], wanted["dac"], wanted["pump"])
     spent = await lock(bench, case["lock_cycles"])
-    dut._log.info(f"wake at a ratio written in standby: lock {spent + preset} cycles after the wake request")
+    dut._log.info(f"wake at a ratio written in standby: preset {preset} cycles after the write, lock "
+                  f"{spent + preset} cycles after the wake request")
     assert abs(divided_rate(bench) - 1) < 1e-3
     bench.check()
 
