@@ -1,0 +1,70 @@
+# Standby
+
+Standby keeps every code, captures VCTRL by successive approximation and turns the analog blocks off in an order that never releases a pump pulse into an unbiased pump or stops the ring before the divider is held. While locked, a standby request starts a SAR capture of VCTRL: two six-bit conversions, the second with the comparator's inputs swapped, whose sum in half LSBs gives the code (sum + 1) / 2 rounded down. In the following reference cycles the pump goes off (`cp_en` low) with `pfd_rst` high, then `div_rst` rises, then `reg_en`, `ring_en` and `dac_en` fall. The reference keeps running into the detector, which stays in reset, and the control logic keeps running on it.
+
+The ring has no enable pin, so `ring_en` drives nothing on the analog side. The ring stops when the regulator's `en` turns the pass device off and the rail discharges through it.
+
+## Sequence
+
+`make standby-sequence` (`python3 -m tests.logic.standby_sequence`) runs the RTL in Icarus inside the logic bench's cocotb harness, around `coctile/plant.py` with the model's tt parameters. Software writes the model's table under manual override and asks for N = 12, the loop locks, and the standby request is written between two slot captures, so that the standby capture is the only one in the record. The case checks the logic bench's order rules every cycle, and that the code in the table equals the code that the SAR's rule gives from the recorded decisions. It writes `tests/cases/standby_sequence.txt`, one line a reference cycle from four cycles before the request to four after the ring stops.
+
+| column | contents |
+|---|---|
+| `cycle`, `time_ns` | reference cycle and its rising edge from the first line |
+| `band`, `dac`, `icp` | codes as bits, most significant first; `dac` is the SAR's trial code while it converts |
+| `dac_en` to `cmp_swap` | the logic's outputs as registered at that edge |
+| `standby` | the CTRL request as the sequencer sees it |
+| `cmp_out` | the comparator's output that the logic samples at the edge that ends the cycle |
+| `vctrl_v` | the plant's VCTRL over the cycle |
+
+The replay in ngspice keeps the transistor decks plain and the sequence readable, and it is exact as long as every transistor decision equals the recorded one, which the bench checks. Running the RTL inside ngspice through `d_cosim` would close the SAR's loop on the transistor comparator, at the cost of a mixed deck that a designer cannot read or run without Icarus, its port ordering and its bridge delays.
+
+In the committed sequence the loop is locked at band 1, pump code 10 and VCTRL = 0.398808 V. The request reaches the sequencer at cycle 7, the conversions run from cycle 9 to cycle 32, both give code 35 (0.39778 V, 1.03 mV below VCTRL), the pump goes off at cycle 35, the divider is reset at cycle 36 and the regulator, ring and DAC go off at cycle 37.
+
+## Entry on transistors
+
+`benches/standby_entry.sp` holds the detector, pump, filter and regulator at the lock point, with the DAC and the comparator on VCTRL. The reference and the feedback come through the loop bench's drivers, the feedback at the locked offset that `benches.spur.locked_offset` finds for the sequence's pump code and level (−6.52 ps at tt) and stopped from the cycle in which `div_rst` rises. Every other output of the logic comes from a PWL source through a kit `INVx2_ASAP7_75t_R`, changing 30 ps after its reference edge. The ring is its rail current, 0.6 mA at the level rising as the cube of VREG. `ibias` enters through 10 MΩ and 100 fF, and `vref` through 100 Ω with 2 pF. The run starts from an operating point with the filter and rail at the sequence's level and goes from two cycles before the request to three after the regulator's turn-off (35 cycles).
+
+The comparator's decision is read on `outp` and `outn` at the reference edge that ends each evaluation cycle. The order takes the pump as off when `vbn` has fallen to half its locked value, the detector's and divider's resets and the regulator's turn-off at their pins crossing half the supply, and the rail's fall when VREG is 10 mV below its value at the regulator's turn-off. VCTRL and `vc1` may move by a quarter LSB (0.56 mV), both at the comparator's clock edges during the capture and from the cycle before the request to the last cycle of the run.
+
+| figure | value at tt | check |
+|---|---|---|
+| decisions equal to the sequence's | 12 of 12 | `decisions_ok` = 1 |
+| captured code from the transistor decisions | 35, as the sequence | `capture_ok` = 1 |
+| detector reset, pump off (`vbn` at half) | 120.05 ns, 120.54 ns | |
+| last UP or DN pulse | 120.08 ns | before the pump is off |
+| divider reset, regulator turn-off, rail 10 mV down | 124.05 ns, 128.05 ns, 129.79 ns | `order_ok` = 1 |
+| VCTRL and `vc1` at the capture's clock edges, largest departure | +0.17 mV, −0.03 mV | within 0.56 mV, `capture_undisturbed_ok` = 1 |
+| VCTRL and `vc1`, last cycle against the cycle before the request | +17.3 mV, +2.4 mV | not judged, see below |
+| VREG at the divider's reset, above its locked level | 10.6 mV | |
+
+Times count from the first reference edge of the run (sequence cycle 5). The capture itself leaves VCTRL undisturbed. The turn-off does not: as `en` falls, the first-stage output of the pump's dump follower rises by about 0.27 V, and its 1 pF Miller capacitor pushes that charge through the 5 kΩ zero resistor into the dump node, which the standby tie joins to VCTRL, while the 112-fin output PMOS still conducts below its threshold. C2 takes the charge first, so VCTRL is 17 mV high at the run's end and falls back as C1 shares it through R1 (`doc/notes/standby-pump-turn-off.md`). The move is not judged, because the level held in standby is used only as the starting point of the wake's preset from the captured code, and the held-node leakage moves the filter further over 100 µs of standby (`doc/design/wake.md`).
+
+## Power
+
+`benches/standby_power.sp` holds every block on transistors in the sequence's last cycle: the detector in reset with the reference running, the pump with `en` low and its code, the filter at the captured level, the regulator off with the ring and band code on its rail, the buffer with its real loads (the tile clock's `BUFx12f_ASAP7_75t_R` and 10 fF, the divider's clock input), the divider in reset at N = 12, the DAC with `en` low and its code, and the comparator with its clock low and the logic's input on its output. Each block has a supply source of its own, and the bench's drivers and loads run from another. The figure is the supply power averaged over three reference cycles from the standby operating point, with 10 ps largest step.
+
+The `ibias` input is a 10 µA source from the supply through 10 MΩ, which the pump takes to ground in standby, so its power is counted as the supply's 10 µA at 0.70 V plus the source resistance's current. The `vref` input is counted at 0.5 V.
+
+| share | power at tt (µW) |
+|---|---|
+| buf | 53.88 |
+| ibias input | 7.05 |
+| cmp | 3.95 |
+| reg, with the ring on its rail | 0.40 |
+| cp | 0.014 |
+| div | 0.012 |
+| pfd | 0.004 |
+| dac | 0.004 |
+| vref input | 0.000 |
+| total, `power_uw` | 65.31 |
+
+The buffer takes 83% of the figure. It has no enable, and with the ring stopped its inputs sit at the rail's leakage level (VREG 75 mV), where its level shifter draws 77 µA. The comparator's 3.95 µW is its ungated preamplifier (`cmp-standby-gate`). `vbn` sits at 12.9 mV and VCTRL moved by 2 µV over the three cycles.
+
+The figure does not contain the control logic, which is digital, runs on the reference in standby and is not a transistor block here. Generic synthesis by Yosys gives it 631 flip-flops and 5058 cells, all clocked in standby, but no cell-level power estimate was made, so none is printed.
+
+## Running
+
+`python3 -m benches.standby --corner tt` (`make standby-bench`) reads the sequence, runs the locked-offset deck, the entry and the power, and prints `name = number` lines, among them `power_uw`, `decisions_ok`, `capture_ok`, `order_ok`, `capture_undisturbed_ok` and `cpu_minutes`. A run that fails or a sequence that cannot be read exits non-zero, and a check that fails prints 0. Every figure above is from the schematic, in one run of that command at tt, 4.62 CPU minutes (locked offset 0.19, entry 3.42 beside one other ngspice process, power 0.99). The measurements are tested in `tests/test_standby.py`.
+
+The held-node leakage and the wake from settled standby are not part of this bench. The entry and the power were run at tt only.
