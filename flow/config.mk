@@ -1,0 +1,29 @@
+ROOT_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+export PLATFORM = asap7
+export DESIGN_NAME = coctile_logic
+
+export VERILOG_FILES = $(sort $(wildcard $(ROOT_DIR)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(ROOT_DIR)/flow/constraints.sdc
+export ABC_CLOCK_PERIOD_IN_PS = 1080
+
+# synthesis at the slow corner, repair at both
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.55
+
+# repair aims 20 ps above zero, since sign-off times one corner at a time
+export HOLD_SLACK_MARGIN = 20
+export SETUP_SLACK_MARGIN = 20
+
+# timing repair after the tree comes from flow/post_cts.tcl, with port budgets on the built tree
+export SKIP_CTS_REPAIR_TIMING = 1
+export COCTILE_SDC = $(ROOT_DIR)/flow/constraints.sdc
+export POST_CTS_TCL = $(ROOT_DIR)/flow/post_cts.tcl

@@ -1,0 +1,97 @@
+# Logic layout flow
+
+The control logic (`rtl/`, top `coctile_logic`, see `doc/design/logic.md`) goes through the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` on the asap7 platform, with RVT cells, from the flow's own Makefile: synthesis by Yosys with its slang front end, floorplan, placement, clock tree, global and detailed routing and the final GDS. The project keeps only the flow's inputs: `flow/config.mk`, the constraints `flow/constraints.sdc` and the post-tree hook `flow/post_cts.tcl`. The flow runs in a work folder under `build/` and nothing of it is copied into the repository. `benches/flow.py` runs it and times the routed design again, one corner at a time, with `flow/timing.tcl`.
+
+## Flow settings
+
+| setting | value | reason |
+|---|---|---|
+| `SYNTH_HDL_FRONTEND` | slang | reads the SystemVerilog as written; no RTL change was needed |
+| `CORNER` | WC | synthesis maps against the slow Liberty |
+| `CORNERS`, `SLOW_LIB_FILES`, `FAST_LIB_FILES` | slow fast, the kit's WC and BC NLDM lists | the stock flow otherwise repairs the fast corner alone |
+| `HOLD_SLACK_MARGIN`, `SETUP_SLACK_MARGIN` | 20 ps | repair aims above zero, since the bench times one corner at a time on extracted parasitics |
+| `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | after the tree the hook sets `::clock_tree_built`, reads the SDC again so that the port budgets count from the registers' mean clock arrival, estimates the parasitics again for the SDC's loads, repairs setup and hold and legalises |
+| `ABC_CLOCK_PERIOD_IN_PS` | 1080 | the faster of the two clocks |
+| `CORE_UTILIZATION`, `CORE_ASPECT_RATIO`, `CORE_MARGIN` | 40%, 1, 2 µm | a square die of 45.2 µm with a core of 41.1 × 40.8 µm (1675 µm²); the global router's demand is 27% on M2 and 21% on M3, with no overflow |
+| `PLACE_DENSITY` | 0.55 | |
+| `NUM_CORES` | 1 | the sign-off runs other points beside it |
+
+The flow's default asap7 power grid, tracks, pin layers (M4, M5), routing layers (M2 to M7) and cells not to use are kept.
+
+## Constraints
+
+The SDC is in ps and fF, as the asap7 Liberty is.
+
+| clock | port | period | source of the figure |
+|---|---|---|---|
+| `ref_clock` | `ref_clock` | 4000 ps | the 250 MHz reference |
+| `divided_clock` | `divided_clock` | 1080 ps | the divided clock at its fastest, during band search: band 0 at DAC code 63 (0.46 V) at N = 6. The ring bench's highest frequency there is 5.542 GHz at ff −40 °C (`f_max_ghz`, `doc/design/ring.md` and the README), so 923.7 MHz or 1082.6 ps, held at 1080 ps. |
+
+Every input is driven by a `BUFx2_ASAP7_75t_R` and every output carries 4 fF. The APB inputs, `cmp_out` and `reset_n` arrive 0 to 1600 ps after the reference, and every output is due 0 to 1600 ps before the next one, both counted from the mean clock arrival at the reference-domain registers (`at_mean_arrival` of `/opt/signoff/sdc.tcl`), so 40% of the period lies outside on either side. The clocks are propagated once the tree is built. A 5% derate, early 0.95 and late 1.05, on cells and nets is part of the SDC, so the flow repairs against the derated timing that the bench reads.
+
+### The crossing
+
+The two clocks are asynchronous. The Gray counter (`edge_counter`) runs on `divided_clock`, and `edge_sampler` takes its eight bits on the falling reference edge into `sampler.first`, then `sampler.second`. These eight paths are the only data that crosses, and the asynchronous reset of the counter is the only path the other way.
+
+| paths | constraint | reason |
+|---|---|---|
+| `divided_clock` to `sampler.first*` | `set_max_delay 540 -ignore_clock_latency`, `set_false_path -hold` | half the fastest divided period from the counter's clock pin to the first stage: the bus's skew stays under one count, so the sampler sees at most one bit in flight, and the locked feedback edge, which sits on the rising reference edge, has settled long before the falling edge that samples it |
+| `reset_n` to `divided_clock` registers | `set_max_delay 2600 -ignore_clock_latency`, `set_false_path -hold` | the counter's reset is released while `div_rst`, high from reset, holds the divider, so no divided edge meets the release; the bound is the 1600 ps outside budget and 1000 ps for the reset tree |
+
+No clock group is declared. In OpenSTA a `set_clock_groups -asynchronous` between the two clocks removes the `set_max_delay` paths with the rest (checked on the synthesised netlist: with the group added, `report_checks` from `divided_clock` to `sampler.first*` finds no path), so the bus would keep no bound. The max delay with no hold check on each crossing leaves every path between the domains either bounded or, for hold, out of the timing, which is what the group would say.
+
+## Timing of the routed design
+
+`benches/flow.py` reads the routed `6_final.odb` in a fresh `openroad` session for each corner with that corner's Liberty alone (the kit's SS list, 0.63 V and 100 °C, or its FF list, 0.77 V and 0 °C, as their Liberty states), extracts the parasitics afresh with the platform's OpenRCX rules, reads the committed SDC with the tree built, reads the parasitics again after the SDC's loads, sets the 5% derate itself and prints the worst endpoint of every path group for setup (with recovery and the max delays) and for hold (with removal). Each figure is the worst of those groups. The kit has Liberty at these two points alone: they span ±10% of the supply where the project's corners span ±5%, at 100 and 0 °C where its corners reach 125 and −40 °C. The route's violation count is the detailed router's last count in `5_2_route.log`, from a run that ended with `Complete detail routing`. A missing report, section or count, a line that is neither a header nor an endpoint, a flow that stops or a timing session that stops fails the bench with a non-zero exit. The parsing is tested in `tests/test_flow.py` on the texts in `tests/cases/flow_*`.
+
+## Results
+
+Each figure below is from the routed layout of the stock flow, timed by OpenSTA on the kit's Liberty, that is from the flow and not from transistor simulation. The flow was the bench's own command (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=build/runs/flow NUM_CORES=1 finish`) run by hand, and the timing `python3 -m benches.flow --routed` on its result.
+
+| figure | slow | fast | limit |
+|---|---|---|---|
+| worst setup slack, 5% derate | 228.05 ps (`prdata[11]`, output budget) | 354.44 ps (`sampler.second[0]` reset recovery) | ≥ 0 |
+| worst hold slack, 5% derate | 43.59 ps (`registers.dac[35]`) | 18.29 ps (`registers.dac[35]`) | ≥ 0 |
+| Gray bus against its 540 ps bound | 135.80 ps, slack 372.03 ps | 61.95 ps, slack 464.53 ps | |
+| `divided_clock` setup slack at 1080 ps | 558.70 ps | 828.35 ps | |
+| detailed-route violations | 0 | | 0 |
+
+The fast corner's hold slack, 18.3 ps, lies 1.7 ps under the 20 ps that the flow aimed at: the flow repaired hold on placement and global-route estimates of the wire, where the bench times the extracted route.
+
+| layout | value |
+|---|---|
+| cells after synthesis | 5263, 678.6 µm², of which 631 flip-flops (`DFFASRHQNx1`, 239.2 µm²) |
+| cells placed and routed | 6272 standard cells, 729.2 µm² (44% of the core): 3438 logic, 832 inverters, 631 flip-flops, 644 tie cells, 378 tap cells, 257 repair buffers, 53 clock buffers and 39 clock inverters; 8547 fill cells besides |
+| die, core | 2042 µm², 1675 µm² |
+| routed wire | 19291 µm (M2 6.9 mm, M3 9.1 mm, M4 2.9 mm), 52228 vias |
+| hold buffers | 38 after the tree, none after global routing |
+
+The routed layout is drawn in `doc/plots/logic_layout.png` (`make flow-plot`, `flow/layout_plot.py` in the klayout module on the flow's GDS, the routing metals M2 to M7 alone), which is made from the flow's results and committed with its generator.
+
+## Power in standby
+
+In standby the reference still clocks the logic, while the divider is held in reset and no register or input moves. The bench reads the routed layout at the kit's typical Liberty (`flow/power.tcl`, the flow's own final constraints with the divided clock deleted, every activity but the reference's at zero) and prints `standby_power_uw`: 280.82 µW, of which 132.0 µW is the flip-flops' internal clock power and 148.6 µW the clock tree (`python3 -m benches.flow --routed` on the flow run above, flow and OpenSTA, not transistor simulation). The logic's clock is not gated in standby, so nearly all of it is the 631 flip-flops and their tree at 250 MHz. The standby bench's `power_uw` holds the analog blocks alone, so the IP's standby power is their 65.3 µW and this 280.8 µW, 346 µW at tt, inside the specification's 500 µW and over the architecture's 300 µW.
+
+## Run time
+
+The whole flow took 58.7 CPU minutes and 59.4 minutes of wall time on one core (the flow's step logs), and the two timing sessions 0.4 CPU minutes, against the architecture's 10 CPU minutes. The detailed router took 49.6 of them and the global router's pin access 3.0. The bench run whole on the fault's copy took 57.8 CPU minutes (see the fault below), so the sign-off must give the bench `minutes` above its hour, against its default of 30.
+
+| step | CPU minutes |
+|---|---|
+| synthesis | 0.5 |
+| floorplan, power grid | 0.8 |
+| placement | 1.8 |
+| clock tree and repair | 0.8 |
+| global route (pin access 3.0) | 3.8 |
+| detailed route (pin access 3.3; iterations of 10.8, 12.1, 6.8, 2.6, 0.4 and 13.0) | 49.6 |
+| fill, GDS and final report | 1.2 |
+
+The router's violations went 1297, 147, 95, 6, 6 and 0 over its six iterations; the last six took a stubborn-tile iteration of 13 minutes and 6 GB. See `doc/notes/flow-route-time.md`.
+
+## Fault
+
+`tests/faults/flow_divided_clock_units.patch` declares the divided clock with its period in ns, `-period 1.08`, as a designer used to another kit might, where the asap7 constraints are in ps. `make flow-fault` applies it to a copy under `build/` and runs the bench there. That run, the whole bench from the flow to the two timing sessions, printed `setup_slack_slow_ps = -494.73` and `setup_slack_fast_ps = -238.68` (the counter's `counter.binary[7]` against a 1.08 ps period), so `logic_setup_slow` and `logic_setup_fast` fail, with hold slacks of 48.50 and 20.13 ps and no route violation. It took 57.80 CPU minutes and 57.95 minutes of wall time, 57.39 of them in the flow, beside one other flow run.
+
+## Sign-off
+
+The bench is not in the sign-off. With its hour of one core and its fault's second hour, the sign-off would take well over 30 minutes on 8 cores and over CI's 120 minutes on 2, so its five rows and the layout fault stand in `signoff/pending` with the figures above, until the route time is cut.
