@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 import time as clock
 from concurrent.futures import ProcessPoolExecutor
@@ -35,6 +36,10 @@ SPARE_DEG = 3.0
 SPARE_SHARE = 0.03
 BANDWIDTH_HZ = (5e6, 12e6)
 SWEEP_HZ = tuple(float(f) for f in np.arange(5e6, 14.01e6, 0.5e6))
+# the wake runs on transistors at the N = 12 entry, with the largest rail current, at the supply of the capture and
+# moved 5% either way before the wake
+WAKE_RATIO = 12
+SUPPLIES = (1.0, 0.95, 1.05)
 
 
 class Blocks:
@@ -400,6 +405,114 @@ def temperature_move(here, other, source, target):
     return seconds, drift
 
 
+def wake_runs(point, here):
+    """The held nodes over 100 us of standby from the captured code's tap and the wake from there on transistors,
+    at the model's own N = 12 entry, at each supply: {supply: the wake run's figures}."""
+    from benches import wake
+    entry = model.calibrate(here, WAKE_RATIO)
+    codes = (entry.band, entry.dac_code, entry.pump_code)
+    runs = {}
+    for supply in SUPPLIES:
+        held = here.blocks.timed("held nodes", wake.held_nodes, point, here.tap(entry.dac_code), supply, codes)
+        runs[supply] = here.blocks.timed("wake", wake.wake, point, entry.band, entry.dac_code, supply, held,
+                                         entry.pump_code)
+    return runs
+
+
+WAKE_KEYS = ("vctrl_release", "vc1_release", "tap_final", "f_release_ghz", "f_final_ghz", "startup_ns", "bias_ns",
+             "rail_ns", "ring_ns", "preset_vctrl_ns", "preset_vc1_ns", "dump_ns", "vctrl_error_release_lsb",
+             "vc1_error_release_lsb", "f_release_error_pct", "vctrl_start", "vc1_start")
+
+
+def saved_wake(path):
+    """A wake run's figures as `python3 -m benches.wake` prints them, a supply's tag taken off the names."""
+    found = {re.sub(r"_\d{4}$", "", name): value for name, value in ngspice.values(Path(path).read_text()).items()}
+    if "latched" not in found:
+        raise ValueError(f"{path} holds no wake run")
+    missing = [] if found["latched"] else [name for name in WAKE_KEYS if name not in found]
+    if missing:
+        raise ValueError(f"{path} lacks {', '.join(missing)}")
+    found["latched"] = bool(found["latched"])
+    return found
+
+
+def releases(runs):
+    """{supply: (release state, the ring's settled frequency against the nominal supply's less 1)} from the wake
+    runs, the preset's errors taken against the level that the preset settles to; None for a ring that latched."""
+    found = {}
+    nominal = runs[1.0]
+    for supply, run in runs.items():
+        if run["latched"] or nominal["latched"]:
+            found[supply] = None
+            continue
+        settled = run["tap_final"]
+        release = model.Release(vctrl=run["vctrl_release"] - settled, vc1=run["vc1_release"] - settled,
+                                ring=run["f_release_ghz"] / run["f_final_ghz"])
+        found[supply] = (release, run["f_final_ghz"] / nominal["f_final_ghz"] - 1)
+    return found
+
+
+def wakes(here, other, found):
+    """Relock from the wake request, {(scenario, supply, from, to): seconds}: every ratio woken at its own captured
+    code, and with other, every target written during standby after its source ran from the other end's table here,
+    its code corrected by the drift of the capture at standby entry; each at every supply of the wake runs, whose
+    release state and frequency move serve every entry. A ring that latched gives the horizon."""
+    results = {}
+    horizon = 1.5e-6
+    latched = (model.WAKE_REQUEST_CYCLES + model.WAKE_CYCLES) / here.fref + horizon
+    entries = {ratio: model.calibrate(here, ratio) for ratio in model.RATIOS}
+    table = {ratio: model.calibrate(other, ratio) for ratio in model.RATIOS} if other is not None else None
+    for supply, state in found.items():
+        if state is None:
+            results[("latched", supply, WAKE_RATIO, WAKE_RATIO)] = latched
+            continue
+        release, share = state
+        moved = model.supplied(here, share)
+        for ratio, entry in entries.items():
+            results[("same ratio", supply, ratio, ratio)] = model.wake(moved, entry, entry.dac_code, release,
+                                                                       horizon=horizon)[0]
+        if table is None:
+            continue
+        for source in model.RATIOS:
+            kept = table[source]
+            drift = model.captured(here, model.lock_level(here, kept.band, source * here.fref)) - kept.dac_code
+            for target in model.RATIOS:
+                code = table[target].dac_code + drift
+                if source == target:
+                    continue
+                if not model.DRIFT_CODES[0] <= code <= model.DRIFT_CODES[1]:
+                    results[("stale", supply, source, target)] = float("nan")
+                    continue
+                results[(f"written after the table of {other.temp:g} C", supply, source, target)] = model.wake(
+                    moved, table[target], code, release, horizon=horizon)[0]
+    return results
+
+
+def report_wake(runs, results):
+    for supply, run in runs.items():
+        if run["latched"]:
+            print(f"# wake at {supply:g} of the supply: the ring latched")
+            continue
+        print(f"# wake at {supply:g} of the supply: bias {run['bias_ns']:.1f} ns, rail {run['rail_ns']:.1f} ns, "
+              f"ring {run['ring_ns']:.1f} ns, preset {run['preset_vctrl_ns']:.1f} / {run['preset_vc1_ns']:.1f} ns, "
+              f"dump {run['dump_ns']:.1f} ns; at the release {run['vctrl_error_release_lsb']:+.2f} / "
+              f"{run['vc1_error_release_lsb']:+.2f} LSB, ring {run['f_release_error_pct']:+.2f}%, settled "
+              f"{run['f_final_ghz']:.4f} GHz; held nodes from {run['vctrl_start']:.4f} / {run['vc1_start']:.4f} V")
+    moving = [run for run in runs.values() if not run["latched"]]
+    print(f"wake_latched = {len(runs) - len(moving)}")
+    if moving:
+        print(f"wake_startup_ns = {max(run['startup_ns'] for run in moving):.1f}")
+    settled = {key: value for key, value in results.items() if key[0] != "stale"}
+    for scenario in sorted({key[0] for key in settled}):
+        (_, supply, source, target), seconds = model.worst({k: v for k, v in settled.items() if k[0] == scenario})
+        print(f"# wake {scenario}: worst {seconds * 1e9:.1f} ns, N = {source} to N = {target} at {supply:g} of the "
+              f"supply")
+    stale = sorted({(key[2], key[3]) for key in results if key[0] == "stale"})
+    if stale:
+        print(f"# stale after the drift correction (no wake): {stale}")
+    print(f"wake_relock_ns = {model.worst(settled)[1] * 1e9:.1f}")
+
+
 def step_response(parameters, ratio, band, code, preset, first_error, cycles=150):
     """Phase error of every reference cycle after a release from preset (VCTRL and vc1) whose first comparison
     sees first_error, as in the transistor loop run: [seconds, ...] from the first comparison on."""
@@ -590,6 +703,11 @@ def main(argv=None):
     parser.add_argument("--from", dest="saved", type=Path, help="parameters file in place of the block runs")
     parser.add_argument("--other", type=Path, help="the other temperature end's parameters file, with --from")
     parser.add_argument("--jitter", action="store_true", help="the noise runs and jitter at any point")
+    parser.add_argument("--wake", action="store_true",
+                        help="the held-node and wake runs on transistors at a temperature end, 13 to 18 CPU minutes a "
+                             "supply, and the wake relock from them")
+    parser.add_argument("--wake-run", nargs=2, action="append", metavar=("SUPPLY", "FILE"),
+                        help="a wake run's printed figures at a share of the supply, in place of the runs")
     parser.add_argument("--sweep", action="store_true", help="jitter and margin against the bandwidth target")
     parser.add_argument("--plots", type=Path, help="folder for the sweep's plots")
     parser.add_argument("--step", nargs=4, type=float, metavar=("BAND", "PUMP", "DAC", "FIRST_PS"),
@@ -642,6 +760,18 @@ def main(argv=None):
             seconds, drift = with_bands(lambda: temperature_move(here, other, source, target))
             print(f"# temperature move from {other.temp:g} C while locked at N = {source}: drift {drift} codes")
             moved = ((source, target, 0.0), seconds)
+    wake_figures = None
+    if args.wake_run:
+        runs = {float(supply): saved_wake(path) for supply, path in args.wake_run}
+        if 1.0 not in runs:
+            parser.error("--wake-run needs a run at the nominal supply, 1")
+        wake_figures = runs, with_bands(lambda: wakes(here, other, releases(runs)))
+    elif args.wake and not args.saved and here.temp in TEMPERATURE_ENDS:
+        runs = wake_runs(point, here)
+        wake_figures = runs, with_bands(lambda: wakes(here, other, releases(runs)))
+    else:
+        # the wake from settled standby on transistors takes 13 to 18 CPU minutes a supply (doc/design/wake.md)
+        print("# note: no wake runs, so no wake relock is printed; --wake runs them at a temperature end")
     if not args.saved:
         # again, now with every band that the model asked for on the way
         here.to_json(folder / "parameters.json")
@@ -656,6 +786,8 @@ def main(argv=None):
         pool.shutdown()
         noise = jitter(here, sources)
     report(here, other, cases, relocks, far, moved, noise)
+    if wake_figures is not None:
+        report_wake(*wake_figures)
     if args.sweep:
         rows = sweep(here, other, SWEEP_HZ, sources)
         chosen = choose(rows)
