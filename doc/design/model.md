@@ -74,6 +74,19 @@ A hop is timed from its request to the last reference cycle whose mean frequency
 
 `hop_relock_ns` is the worst of these. Presetting each target at code 6 or 58 wherever its level lies, up to 27 codes away, is printed apart as `hop_edge_preset_ns`, because no valid entry holds such a code (see the note on the edge preset).
 
+## Wake
+
+`loopmodel.wake` counts from the wake request: the three reference cycles from the end of the register write to the first wake cycle (the logic bench's `ratio_written_in_standby` case reads the preset three cycles after the write), the sixteen wake cycles in which the logic starts the bias, the regulator and the ring and presets the filter, then the release. The transistor wake run covers the sixteen cycles (`doc/design/wake.md`), so the model starts at the release from the state that run leaves: VCTRL and `vc1` less the level that the preset settles to, and the ring's frequency over its settled frequency, which sets the rail state at the level where the band runs at that share. The held-node leakage over 100 µs sets where the wake run starts, and the supply moved 5% either way between the capture and the wake moves every band by the share that the wake run at that supply settles to against the nominal one. The pump's current is taken at its settled value from the release on, although at ss −40 °C its bias is within 1% only 74 ns after the enables and the dump node 97 ns.
+
+The bench runs two cases at every supply: every ratio woken at its own captured code, and every target written during standby after its source ran from the other end's table here, the target's code corrected by the drift of the capture at standby entry, as the logic does (cases 15 and 16 of the second review). It prints each case's worst, `wake_startup_ns` (the latest of the bias, rail, ring and preset times), `wake_latched` and `wake_relock_ns`. With `--wake` it runs the held-node and wake runs on transistors at its point, about 13 to 18 CPU minutes a supply, and with `--wake-run SUPPLY FILE` it reads the figures that `python3 -m benches.wake` printed. The sign-off's points run neither, so the row stands in `signoff/pending`.
+
+| point | case | worst | source |
+|---|---|---|---|
+| ss −40 °C | every ratio from its captured code | 192 ns (N = 7, nominal supply) | model from the transistor wake runs at 0.95, 1 and 1.05 of the supply |
+| ss −40 °C | a ratio written in standby after a table of 125 °C | 592 ns (N = 12 to 7) | the same |
+
+Both are from `python3 -m benches.model --from` the parameters of a model bench run at ss −40 °C (its block runs under `signoff sim`, with the other end at 125 °C) and `--wake-run` the three wake runs of `python3 -m benches.wake --corner ss --temp -40` (band 0, code 20, pump code 10). At the release the preset is within 0.02 LSB and the ring within 0.04% of their settled values at every supply, so the same-ratio case is the hop's loop time plus the 76 ns of request and wake cycles. The written-ratio case fails the 300 ns: the drift correction adds one ratio's drift to every entry, so the table of 125 °C presets N = 7 far from its level, as in the hops from a table of the other end (`hop-cold-table` in `signoff/pending`). The other points were not run through the model.
+
 ## Noise and jitter
 
 The noise part's sources (`coctile.noise.sources`) are weighted by the s-domain transfers of Section 4.2 of "Low Noise Oscillator in ADPLL toward Direct-to-RF All-digital Polar Transmitter", carried over from its type-I digital loop to this charge-pump loop:
@@ -149,6 +162,8 @@ Model figures from block runs of the schematic, at the 8.5 MHz target. The ss 12
 
 The sign-off's runs (`.ci/run` on a clean clone of commit 3a1eede), with the degenerated pump, the resized divider flip-flops, the noise runs' measured lock point and a hop that waits for no capture, gave `bw_min_mhz` 7.14, 7.19 and 6.62 MHz, `bw_max_mhz` 9.94, 11.84 and 10.38 MHz, `pm_min_deg` 61.8, 56.5 and 62.0°, `hop_relock_ns` 200, 512 and 320 ns, and `jitter_rms_ps` 3.25 ps (ring 2.08, R1 2.00, regulator 1.42, pump 0.45 ps), at tt 25 °C, ss 125 °C and ff −40 °C. Before the hop change a hop waited 27 cycles for a capture, and the same sign-off's figures at ss 125 °C gave 604 ns, over the 600 ns (model bench at ss by hand). At ss −40 °C, where signoff does not hold the row, the hop from the table calibrated at 125 °C takes 592 ns; the drift correction's one drift for every entry still presets up to 15 codes off (see the note on the drift correction), and it stands in `signoff/pending`.
 
+The rows' bandwidth is the open loop's unity-gain crossover. The bench also prints the closed loop's −3 dB bandwidth from the reference to the output and its peaking, `closed_bw_min_mhz` and `closed_bw_max_mhz` at the cases of the lowest and highest crossover and `closed_peaking_db`, the largest over those two and the case of the lowest margin (`loopmodel.closed_loop`). From the committed parameters of ss 125 °C (`python3 -m benches.model --from tests/cases/model/ss.json`, model) the lowest crossover of 7.19 MHz at N = 7 closes at 12.2 MHz, the highest of 9.83 MHz at N = 8 at 17.3 MHz, with 1.59 dB of peaking; the sign-off's figures are in the README.
+
 Jitter by source at ss 125 °C, N = 12, 3.0 GHz, 10 kHz to 100 MHz, an estimate from simulated sensitivities and device noise:
 
 | ring | R1 | regulator | pump | divider | reference | buffer | total |
@@ -177,7 +192,7 @@ The parameter files in `tests/cases/model/` are generated by `make model-paramet
 The following were not run or are not in the model, and no figure above stands for them.
 
 - The bench was not run under `signoff`; the points above were run by hand with the same command and environment variables unset. Of the bench's seven points ss 125 °C and ff −40 °C ran in full and tt 25 °C from its parameter file; tt −40 and 125 °C, ss −40 °C and ff 125 °C were not run.
-- `wake_relock_ns` is not printed, because standby and the held-node leakage bench are not built.
+- The sign-off's points print no `wake_relock_ns`, because they do not run the wake on transistors (see Wake).
 - The comparator's offset is taken as zero, because the SAR's two conversions with swapped inputs cancel it; the residual after cancellation is not modelled.
 - The pump's dump follower and any dead band of the PFD are not modelled; the PFD's reset pulse and the pump's UP/DN currents over the window are.
 - The regulator is one real pole that follows its phase in the loop's band, not its magnitude near the rail capacitor's zero.
