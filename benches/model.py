@@ -419,9 +419,10 @@ def wake_runs(point, here):
     return runs
 
 
-WAKE_KEYS = ("vctrl_release", "vc1_release", "tap_final", "f_release_ghz", "f_final_ghz", "startup_ns", "bias_ns",
-             "rail_ns", "ring_ns", "preset_vctrl_ns", "preset_vc1_ns", "dump_ns", "vctrl_error_release_lsb",
+# the release state that the model needs; a start-up time that missed its band is printed as missing
+WAKE_KEYS = ("vctrl_release", "vc1_release", "tap_final", "f_release_ghz", "f_final_ghz", "vctrl_error_release_lsb",
              "vc1_error_release_lsb", "f_release_error_pct", "vctrl_start", "vc1_start")
+WAKE_TIMES = ("bias_ns", "rail_ns", "ring_ns", "preset_vctrl_ns", "preset_vc1_ns", "dump_ns")
 
 
 def saved_wake(path):
@@ -489,19 +490,25 @@ def wakes(here, other, found):
 
 
 def report_wake(runs, results):
+    def shown(run, name):
+        value = run.get(name)
+        return "missed" if value is None else f"{value:.1f} ns"
+
     for supply, run in runs.items():
         if run["latched"]:
             print(f"# wake at {supply:g} of the supply: the ring latched")
             continue
-        print(f"# wake at {supply:g} of the supply: bias {run['bias_ns']:.1f} ns, rail {run['rail_ns']:.1f} ns, "
-              f"ring {run['ring_ns']:.1f} ns, preset {run['preset_vctrl_ns']:.1f} / {run['preset_vc1_ns']:.1f} ns, "
-              f"dump {run['dump_ns']:.1f} ns; at the release {run['vctrl_error_release_lsb']:+.2f} / "
+        print(f"# wake at {supply:g} of the supply: bias {shown(run, 'bias_ns')}, rail {shown(run, 'rail_ns')}, "
+              f"ring {shown(run, 'ring_ns')}, preset {shown(run, 'preset_vctrl_ns')} / {shown(run, 'preset_vc1_ns')}, "
+              f"dump {shown(run, 'dump_ns')}; at the release {run['vctrl_error_release_lsb']:+.2f} / "
               f"{run['vc1_error_release_lsb']:+.2f} LSB, ring {run['f_release_error_pct']:+.2f}%, settled "
               f"{run['f_final_ghz']:.4f} GHz; held nodes from {run['vctrl_start']:.4f} / {run['vc1_start']:.4f} V")
     moving = [run for run in runs.values() if not run["latched"]]
     print(f"wake_latched = {len(runs) - len(moving)}")
-    if moving:
-        print(f"wake_startup_ns = {max(run['startup_ns'] for run in moving):.1f}")
+    if moving and all(run.get(name) is not None for run in moving for name in WAKE_TIMES):
+        print(f"wake_startup_ns = {max(run[name] for run in moving for name in WAKE_TIMES if name != 'dump_ns'):.1f}")
+    elif moving:
+        print("# a start-up of the wake runs missed its band by the end of the record, so no wake_startup_ns")
     settled = {key: value for key, value in results.items() if key[0] != "stale"}
     for scenario in sorted({key[0] for key in settled}):
         (_, supply, source, target), seconds = model.worst({k: v for k, v in settled.items() if k[0] == scenario})

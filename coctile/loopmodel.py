@@ -31,7 +31,7 @@ PRESET_CYCLES = 15
 REQUEST_CYCLES = 4
 # a wake holds the start-up and the preset together for this many reference cycles before the release; its first
 # cycle follows the end of the wake request's register write by WAKE_REQUEST_CYCLES, as the logic bench reads it
-WAKE_CYCLES = 16
+WAKE_CYCLES = 32
 WAKE_REQUEST_CYCLES = 3
 RELOCK_TOLERANCE = 1e-3
 # a hop run stops once this many cycles in a row lie within a quarter of the tolerance

@@ -65,6 +65,9 @@ module sequencer (
 );
     localparam int PRESET_CYCLES = 15;
     localparam int STARTUP_CYCLES = 16;
+    // a wake presets from wherever 100 us of standby left the filter, up to 0.63 V at ss 125 c, and the pump's
+    // bias and dump node settle 74 to 98 ns after the enables at ss
+    localparam int WAKE_CYCLES = 32;
     localparam int SETTLE_CYCLES = 4;
     localparam int GAIN_SETTLE_CYCLES = 8;
     localparam int WATCHDOG_CYCLES = 500;
@@ -610,7 +613,7 @@ module sequencer (
                             state <= REQUEST;
                         end
                     end
-                    WAKE: if (timer == 9'(STARTUP_CYCLES - 1)) begin
+                    WAKE: if (timer == 9'(WAKE_CYCLES - 1)) begin
                         state <= LOCKING;
                         watchdog <= '0;
                         reason <= SLOT;

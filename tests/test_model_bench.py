@@ -157,3 +157,12 @@ def test_saved_wake_refuses_a_short_or_missing_run(tmp_path):
         bench.saved_wake(tmp_path / "none.out")
     path.write_text("latched = 1\n")
     assert bench.saved_wake(path)["latched"] is True
+
+
+def test_wake_report_with_a_missed_start_up(capsys):
+    here = parameters(release_delay=0.0)
+    late = dict(wake_run(), preset_vctrl_ns=None)
+    runs = {1.0: late}
+    bench.report_wake(runs, bench.wakes(here, None, bench.releases(runs)))
+    printed = capsys.readouterr().out
+    assert "preset missed" in printed and "wake_startup_ns =" not in printed and "wake_relock_ns = " in printed

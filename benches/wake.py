@@ -1,0 +1,301 @@
+import argparse
+import re
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from benches import dac
+from coctile import measure as waveform, ngspice, wakemeasure
+from coctile.corners import ROOT, corner as find_corner
+
+HELD_DECK = ROOT / "benches" / "held_nodes.sp"
+WAKE_DECK = ROOT / "benches" / "wake.sp"
+DRIVERS = ROOT / "benches" / "loop_drivers.sp"
+HELD_BLOCKS = ["cp", "lf", "dac", "reg", "ring", "cmp"]
+WAKE_BLOCKS = ["cp", "lf", "dac", "reg", "ring", "buf", "div", "cmp"]
+KIT = ["BUFx12f_ASAP7_75t_R"]
+RUNS = ngspice.runs("wake")
+HOLD = 100e-6
+REFERENCE_PERIOD = 4e-9
+# the logic's wake holds the preset for 32 reference cycles before the release (rtl/sequencer.sv)
+RELEASE = 32 * REFERENCE_PERIOD
+EDGE = 0.5e-9
+# the run ends 12 ns after the release: the last three stretches of 2 ns give the final values, the last eight ring
+# periods the final frequency, and the last 3 ns the latch check
+WINDOW = RELEASE + 12e-9
+STRETCH = 2e-9
+LAST = 3e-9
+# the divider's edges in reset hold the step at 5 ps, as in the ring bench (doc/notes/ring-bench-timestep.md); a run
+# that stops with a time step too small, a newton failure that moves with the time points (ff -40 c at 19.9 ns,
+# at node high), is repeated once at 4 ps (doc/notes/wake-standby-operating-point.md)
+STEP = 5e-12
+RETRY_STEP = 4e-12
+SIGNALS = ("cp_en", "vbn", "vreg", "vctrl", "vc1", "tap", "outp", "outn", "clkout", "dump")
+BIAS_SHARE = 0.01
+RAIL_BAND = 2e-3
+PERIOD_SHARE = 0.01
+FINAL_PERIODS = 8
+# the pump's start-up rule of its window bench: the dump node within 5 mV of vctrl
+DUMP_BAND = 5e-3
+# a differential swing counts from below -1/4 to above +1/4 of the rail, so noise about a latched or common-mode
+# state makes none
+SWING_SHARE = 0.25
+LEAST_SWINGS = 8
+CURRENTS = ("pump", "reg", "cmp", "dac", "dac_c1")
+# the standby operating point converges or not with the point, supply and codes, not with any one node
+# (doc/notes/wake-standby-operating-point.md), so a run whose operating point fails is repeated with the next
+# resistance to ground on every node; they move the held levels after 100 us by at most 0.1 mV
+SHUNTS = (1e12, 1e13, 1e11)
+# the wake deck's own operating point, with the divider, takes 10 gohm and where that fails 1 gohm, 0.4 na on vctrl,
+# under 1 uv over the run
+WAKE_SHUNTS = (1e10, 1e9)
+NO_OPERATING_POINT = "operating point could not be simulated"
+
+# N = 12 entry at each point (band, DAC code, pump code): from the ring bench's levels for 3.0 GHz at the
+# temperature ends (doc/design/ring.md) as the SAR captures them, and from the model's calibration of
+# tests/cases/model/tt.json at tt 25 C
+ENTRIES = {
+    ("tt", -40): (1, 29, 10), ("tt", 25): (1, 35, 10), ("tt", 125): (0, 19, 9),
+    ("ss", -40): (0, 20, 10), ("ss", 125): (0, 32, 10),
+    ("ff", -40): (2, 29, 9), ("ff", 125): (1, 27, 8),
+}
+
+
+def entry(point):
+    """(band, DAC code, pump code) of the N = 12 entry at the point."""
+    key = (point.name, round(point.temp))
+    if key not in ENTRIES:
+        raise ValueError(f"no N = 12 entry recorded at {point.name} {point.temp:g} C")
+    return ENTRIES[key]
+
+
+def bits(prefix, value, count):
+    return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(count)}
+
+
+def compose(path, point, blocks, parameters, kit=(), drivers=False):
+    """A deck with the point's header, the blocks, the kit cells and the bench drivers after its title line, and
+    the given values in place of its own .param entries."""
+    text = Path(path).read_text()
+    for name, value in parameters.items():
+        text, found = re.subn(rf"(?m)^(\.param .*?\b{re.escape(name)}=)\S+", lambda match: f"{match[1]}{value}", text)
+        if found != 1:
+            raise ngspice.SimulationError(f"{path} sets {name} on {found} .param lines, not one")
+    title, _, body = text.partition("\n")
+    parts = [title, ngspice.header(point), ngspice.netlist(blocks), ngspice.kit_cells(kit)]
+    if drivers:
+        parts.append(DRIVERS.read_text())
+    return "\n".join(part.rstrip() for part in parts if part.strip()) + "\n" + body
+
+
+def folder_of(point, name, supply):
+    return RUNS / point.name / f"{point.temp:g}C" / f"{name}_{round(supply * 1000):04d}"
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def read_values(log, names, folder):
+    found = ngspice.values(log)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ngspice.SimulationError(f"the run in {folder} printed no {', '.join(missing)}")
+    return found
+
+
+def held_nodes(point, level, supply=1.0, codes=None):
+    """Held-node levels after 100 us of standby from the captured level on both, and the currents that the
+    blocks take from vctrl and vc1 at its start and end, in nA; codes is (band, DAC code, pump code), by default
+    the point's N = 12 entry."""
+    band, code, pump = entry(point) if codes is None else codes
+    parameters = {"level": f"{level:.6f}", "supply": f"{supply:.6f}", "hold": f"{HOLD:.6e}",
+                  **bits("band", band, 3), **bits("icp", pump, 5), **bits("d", code, 6)}
+    folder = folder_of(point, "held", supply)
+    before = cpu_seconds()
+    text = compose(HELD_DECK, point, HELD_BLOCKS, parameters)
+    for attempt, shunt in enumerate(SHUNTS):
+        shunted, found = re.subn(r"(?m)^(\.options .*rshunt=)\S+", rf"\g<1>{shunt:.0e}", text)
+        if found != 1:
+            raise ngspice.SimulationError(f"{HELD_DECK} sets rshunt on {found} .options lines, not one")
+        try:
+            log = ngspice.run(shunted, folder, "held")
+            break
+        except ngspice.SimulationError:
+            written = folder / "held.log"
+            if attempt == len(SHUNTS) - 1 or NO_OPERATING_POINT not in (written.read_text() if written.exists() else ""):
+                raise
+    names = ["vctrl_start", "vc1_start", "vctrl_end", "vc1_end", "vreg_standby", "vbn_standby"]
+    names += [f"{block}_{moment}" for block in CURRENTS for moment in ("start", "end")]
+    found = read_values(log, names, folder)
+    if abs(found["vctrl_start"] - level) > 1e-4 or abs(found["vc1_start"] - level) > 1e-4:
+        raise ngspice.SimulationError(f"the run in {folder} held {found['vctrl_start']:.4f} and "
+                                      f"{found['vc1_start']:.4f} V, not the level {level:.4f} V")
+    result = {"level": level, "supply": supply, "vctrl": found["vctrl_end"], "vc1": found["vc1_end"],
+              "vctrl_move_mv": (found["vctrl_end"] - level) * 1e3, "vc1_move_mv": (found["vc1_end"] - level) * 1e3,
+              "vreg_standby": found["vreg_standby"], "shunt_ohm": shunt, "cpu_s": cpu_seconds() - before}
+    # the meters read the current from the held node into the block; the table gives what flows into the node
+    for block in CURRENTS:
+        for moment in ("start", "end"):
+            result[f"{block}_{moment}_na"] = -found[f"{block}_{moment}"] * 1e9
+    for moment in ("start", "end"):
+        result[f"total_{moment}_na"] = sum(result[f"{block}_{moment}_na"] for block in CURRENTS)
+    return result
+
+
+def read_record(path):
+    """The wake run's waveforms; a missing, short or garbled file is a failed run."""
+    path = Path(path)
+    if not path.is_file():
+        raise ngspice.SimulationError(f"the wake run wrote no {path}")
+    try:
+        columns = ngspice.read_columns(path, SIGNALS)
+    except ValueError as problem:
+        raise ngspice.SimulationError(f"{path} is not a table of numbers: {problem}") from None
+    if len(columns["time"]) < 100 or np.any(np.diff(columns["time"]) <= 0):
+        raise ngspice.SimulationError(f"{path} holds {len(columns['time'])} samples out of time order or too few")
+    return columns
+
+
+def measure(columns, supply_v, code, stop):
+    """Start-up times from the enables' edge, the state at the release and the frequencies."""
+    time = columns["time"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise ngspice.SimulationError(f"the record ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    edges = waveform.crossings(time, columns["cp_en"], supply_v / 2, rising=True)
+    if len(edges) != 1:
+        raise ngspice.SimulationError(f"cp_en rose {len(edges)} times, not once")
+    start = float(edges[0])
+    release = start + RELEASE
+    if release >= time[-1] - 3 * STRETCH:
+        raise ngspice.SimulationError("the record ends before its final stretches follow the release")
+    bias = wakemeasure.final_value(time, columns["vbn"], STRETCH, BIAS_SHARE * columns["vbn"][-1])
+    rail = wakemeasure.final_value(time, columns["vreg"], STRETCH, RAIL_BAND)
+    tap = wakemeasure.final_value(time, columns["tap"], STRETCH, dac.lsb() / 2)
+
+    def settling(name, signal, final, band):
+        # a signal still outside its band at the end of the record has no start-up time, and the release state says
+        # where it was
+        try:
+            return wakemeasure.settling_time(time, signal, final, band, start) * 1e9
+        except ValueError as problem:
+            if "ends" not in str(problem):
+                raise
+            result[f"{name}_missed"] = 1
+            return None
+
+    result = {"vbn_final": bias, "vreg_final": rail, "tap_final": tap, "tap_ideal": dac.tap(code)}
+    result["bias_ns"] = settling("bias", columns["vbn"], bias, BIAS_SHARE * bias)
+    result["rail_ns"] = settling("rail", columns["vreg"], rail, RAIL_BAND)
+    result["preset_vctrl_ns"] = settling("preset_vctrl", columns["vctrl"], tap, dac.lsb() / 2)
+    result["preset_vc1_ns"] = settling("preset_vc1", columns["vc1"], tap, dac.lsb() / 2)
+    result["dump_ns"] = settling("dump", columns["dump"] - columns["vctrl"], 0.0, DUMP_BAND)
+    for name in ("vctrl", "vc1", "vreg", "vbn"):
+        result[f"{name}_release"] = float(np.interp(release, time, columns[name]))
+    result["dump_offset_release_mv"] = float(np.interp(release, time, columns["dump"] - columns["vctrl"])) * 1e3
+    for name in ("vctrl", "vc1"):
+        result[f"{name}_error_release_lsb"] = (result[f"{name}_release"] - tap) / dac.lsb()
+    difference = columns["outp"] - columns["outn"]
+    threshold = SWING_SHARE * rail
+    swings = wakemeasure.swings(time, difference, threshold, start)
+    result["latched"] = not wakemeasure.oscillating(time, difference, threshold, time[-1] - LAST, LEAST_SWINGS)
+    if result["latched"]:
+        return result
+    ring, period = wakemeasure.ring_start(swings, PERIOD_SHARE, FINAL_PERIODS)
+    tail = time >= swings[-FINAL_PERIODS - 1]
+    result.update({
+        "ring_first_ns": float(swings[0] - start) * 1e9,
+        "ring_ns": (ring - start) * 1e9,
+        "f_release_ghz": 1 / wakemeasure.period_at(swings, release) / 1e9,
+        "f_final_ghz": 1 / period / 1e9,
+        "swing_mv": float(np.max(difference[tail]) - np.min(difference[tail])) / 2 * 1e3,
+        "common_mode_mv": float(np.max(np.abs(columns["outp"][tail] + columns["outn"][tail] - rail))) / 2 * 1e3,
+    })
+    result["f_release_error_pct"] = (result["f_release_ghz"] / result["f_final_ghz"] - 1) * 100
+    times = [result[name] for name in ("bias_ns", "rail_ns", "preset_vctrl_ns", "preset_vc1_ns", "ring_ns")]
+    result["startup_ns"] = None if None in times else max(times)
+    result["inside_release"] = int(result["startup_ns"] is not None and result["startup_ns"] <= RELEASE * 1e9)
+    return result
+
+
+def wake(point, band, code, supply=1.0, start=None, pump=None):
+    """Wake from settled standby: the standby operating point with vctrl and vc1 where start leaves them (a
+    held_nodes result; by default one run from the code's tap at this supply), then the wake enables together.
+    Times in ns from the enables' edge, the state at the release 64 ns after it, and the ring's frequencies."""
+    pump = entry(point)[2] if pump is None else pump
+    before = cpu_seconds()
+    if start is None:
+        start = held_nodes(point, dac.tap(code), supply, (band, code, pump))
+    stop = EDGE + WINDOW
+    parameters = {"supply": f"{supply:.6f}", "vctrl_start": f"{start['vctrl']:.6f}", "vc1_start": f"{start['vc1']:.6f}",
+                  "edge": f"{EDGE:.4e}", "tstop": f"{stop:.6e}",
+                  **bits("band", band, 3), **bits("icp", pump, 5), **bits("d", code, 6)}
+    folder = folder_of(point, f"wake_band{band}_code{code}", supply)
+    trials = [(STEP, WAKE_SHUNTS[0])]
+    while trials:
+        step, shunt = trials.pop(0)
+        parameters["tstep"] = f"{step:.3e}"
+        text = compose(WAKE_DECK, point, WAKE_BLOCKS, parameters, KIT, drivers=True)
+        deck, found = re.subn(r"(?m)^(\.options .*rshunt=)\S+", rf"\g<1>{shunt:.0e}", text)
+        if found != 1:
+            raise ngspice.SimulationError(f"{WAKE_DECK} sets rshunt on {found} .options lines, not one")
+        try:
+            ngspice.run(deck, folder, "wake")
+            break
+        except ngspice.SimulationError:
+            written = folder / "wake.log"
+            log = written.read_text().lower() if written.exists() else ""
+            if NO_OPERATING_POINT in log and shunt != WAKE_SHUNTS[-1]:
+                trials.append((step, WAKE_SHUNTS[WAKE_SHUNTS.index(shunt) + 1]))
+            elif "timestep too small" in log and NO_OPERATING_POINT not in log and step != RETRY_STEP:
+                trials.append((RETRY_STEP, shunt))
+            else:
+                raise
+    columns = read_record(folder / "wake.txt")
+    try:
+        result = measure(columns, point.vdd * supply, code, stop)
+    except ValueError as problem:
+        raise ngspice.SimulationError(f"{folder / 'wake.txt'}: {problem}") from None
+    result.update({"band": band, "code": code, "pump": pump, "supply": supply, "vctrl_start": start["vctrl"],
+                   "vc1_start": start["vc1"], "step_ps": step * 1e12, "wake_shunt_ohm": shunt,
+                   "cpu_s": cpu_seconds() - before})
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description="held-node leakage over 100 us of standby and the wake from it")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--temp", type=float, default=None)
+    parser.add_argument("--band", type=int, default=None)
+    parser.add_argument("--code", type=int, default=None)
+    parser.add_argument("--supply", type=float, action="append", default=None,
+                        help="supply as a share of the point's, repeatable (default 1)")
+    parser.add_argument("--held", action="store_true", help="the held-node run alone")
+    arguments = parser.parse_args()
+    point = find_corner(arguments.corner, arguments.temp)
+    band, code, pump = entry(point)
+    band = band if arguments.band is None else arguments.band
+    code = code if arguments.code is None else arguments.code
+    before = cpu_seconds()
+    print(f"# {point.name} {point.temp:g} C, band {band}, code {code} ({dac.tap(code):.4f} V), pump code {pump}")
+    for supply in arguments.supply or [1.0]:
+        tag = f"_{round(supply * 1000):04d}" if supply != 1.0 else ""
+        held = held_nodes(point, dac.tap(code), supply, (band, code, pump))
+        for name in ("vctrl", "vc1", "vctrl_move_mv", "vc1_move_mv", "total_start_na", "total_end_na", "shunt_ohm",
+                     *(f"{block}_start_na" for block in CURRENTS)):
+            print(f"held_{name}{tag} = {held[name]:.6g}")
+        if arguments.held:
+            continue
+        result = wake(point, band, code, supply, start=held, pump=pump)
+        print(f"latched{tag} = {int(result['latched'])}")
+        for name, value in result.items():
+            if name in ("latched", "band", "code", "pump", "supply", "cpu_s") or value is None:
+                continue
+            print(f"{name}{tag} = {value:.6g}")
+    print(f"cpu_minutes = {(cpu_seconds() - before) / 60:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,202 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import wake as bench
+from coctile import ngspice, wakemeasure
+
+CASES = Path(__file__).parent / "cases"
+
+
+def exponential(tau, final=0.37, start=1e-9, stop=200e-9, step=50e-12, initial=0.0):
+    time = np.arange(0, stop, step)
+    signal = np.where(time < start, initial, final + (initial - final) * np.exp(-(time - start) / tau))
+    return time, signal
+
+
+def ring(frequency, begin, stop=40e-9, step=2e-12, amplitude=0.4, growth=1e-9):
+    """A differential ring output that starts growing at begin and runs at frequency from there."""
+    time = np.arange(0, stop, step)
+    envelope = np.where(time < begin, 0.0, amplitude * (1 - np.exp(-(time - begin) / growth)))
+    return time, envelope * np.sin(2 * np.pi * frequency * (time - begin))
+
+
+# settling to a band
+
+def test_settling_time_of_an_exponential_is_tau_ln_of_the_band():
+    tau = 12e-9
+    time, signal = exponential(tau)
+    found = wakemeasure.settling_time(time, signal, 0.37, 0.01 * 0.37, 1e-9)
+    assert found == pytest.approx(tau * math.log(100), rel=0.002)
+    # twice tau would read twice the time
+    assert wakemeasure.settling_time(*exponential(2 * tau), 0.37, 0.01 * 0.37, 1e-9) == pytest.approx(2 * found, rel=0.005)
+
+
+def test_settling_time_counts_the_last_exit_of_an_overshoot():
+    time = np.arange(0, 100e-9, 10e-12)
+    signal = np.where(time < 10e-9, 0.0, 0.39 + 0.05 * np.exp(-(time - 10e-9) / 5e-9) * np.cos(2 * np.pi * (time - 10e-9) / 8e-9))
+    found = wakemeasure.settling_time(time, signal, 0.39, 1e-3, 10e-9)
+    after = time >= 10e-9 + found + 20e-12
+    assert np.all(np.abs(signal[after] - 0.39) <= 1e-3)
+    assert np.abs(signal[np.searchsorted(time, 10e-9 + found) - 2] - 0.39) > 1e-3 * 0.99
+    assert 15e-9 < found < 5e-9 * math.log(50) + 4e-9
+
+
+def test_settling_time_fails_outside_the_band_at_the_end():
+    time, signal = exponential(60e-9, stop=100e-9)
+    with pytest.raises(ValueError):
+        wakemeasure.settling_time(time, signal, 0.37, 0.001, 1e-9)
+
+
+# final value
+
+def test_final_value_of_a_settled_record_is_its_last_mean():
+    time, signal = exponential(2e-9, stop=60e-9)
+    assert wakemeasure.final_value(time, signal, 1e-9, 3.7e-3) == pytest.approx(0.37, abs=1e-6)
+
+
+def test_final_value_extrapolates_a_decaying_tail():
+    time, signal = exponential(15e-9, stop=100e-9)
+    found = wakemeasure.final_value(time, signal, 1e-9, 3.7e-3)
+    assert found == pytest.approx(0.37, abs=1e-5)
+    assert abs(signal[-1] - 0.37) > 4e-4
+
+
+def test_final_value_refuses_a_ramp_and_a_tail_far_from_its_limit():
+    time = np.arange(0, 50e-9, 10e-12)
+    with pytest.raises(ValueError):
+        wakemeasure.final_value(time, 0.3 + 1e6 * time, 1e-9, 3e-3)
+    with pytest.raises(ValueError):
+        wakemeasure.final_value(*exponential(40e-9, stop=50e-9), 1e-9, 3.7e-3)
+
+
+# oscillation, latch and period
+
+def test_swings_find_every_cycle_of_a_ring_at_its_frequency():
+    time, difference = ring(3e9, 10e-9)
+    found = wakemeasure.swings(time, difference, 0.1)
+    assert np.diff(found)[-10:] == pytest.approx(1 / 3e9, rel=1e-4)
+    assert found[0] > 10e-9
+
+
+def test_a_latched_ring_reads_latched():
+    time = np.arange(0, 40e-9, 2e-12)
+    # one side high and the other low, with a little numerical noise about it
+    latched = 0.39 + 1e-4 * np.sin(2 * np.pi * 7e9 * time)
+    assert not wakemeasure.oscillating(time, latched, 0.1, 30e-9, 8)
+    # a common-mode state leaves the difference near zero; noise through zero is no swing
+    common = 1e-3 * np.sin(2 * np.pi * 3e9 * time)
+    assert len(wakemeasure.swings(time, common, 0.1)) == 0
+    assert not wakemeasure.oscillating(time, common, 0.1, 30e-9, 8)
+    assert wakemeasure.oscillating(*ring(3e9, 10e-9), 0.1, 30e-9, 8)
+
+
+def test_a_ring_that_starts_late_starts_late():
+    early = wakemeasure.ring_start(wakemeasure.swings(*ring(3e9, 5e-9, growth=0.2e-9), 0.1), 0.01, 8)
+    late = wakemeasure.ring_start(wakemeasure.swings(*ring(3e9, 20e-9, growth=0.2e-9), 0.1), 0.01, 8)
+    assert late[0] - early[0] == pytest.approx(15e-9, abs=0.4e-9)
+    assert late[1] == pytest.approx(1 / 3e9, rel=1e-4)
+
+
+def test_ring_start_waits_for_the_period_to_settle():
+    # a period that falls from 20% long to its final value with a 3 ns time constant
+    edges = [0.0]
+    while edges[-1] < 40e-9:
+        edges.append(edges[-1] + 333e-12 * (1 + 0.2 * math.exp(-edges[-1] / 3e-9)))
+    start, period = wakemeasure.ring_start(edges, 0.01, 8)
+    assert start == pytest.approx(3e-9 * math.log(20), abs=0.4e-9)
+    assert period == pytest.approx(333e-12, rel=1e-3)
+    with pytest.raises(ValueError):
+        wakemeasure.ring_start(edges[:9], 0.01, 8)
+
+
+def test_period_at_picks_the_period_around_the_moment_in_both_orders():
+    edges = [0.0, 1.0, 3.0, 3.5]
+    assert wakemeasure.period_at(edges, 2.0) == 2.0
+    assert wakemeasure.period_at(edges, 3.2) == 0.5
+    assert wakemeasure.period_at(edges, 0.5) == 1.0
+    with pytest.raises(ValueError):
+        wakemeasure.period_at(edges, 4.0)
+
+
+def test_measures_refuse_garbled_samples():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    with pytest.raises(ValueError):
+        wakemeasure.settling_time(time, np.array([0.0, math.nan, 0.3, 0.3]), 0.3, 1e-3, 0.0)
+    with pytest.raises(ValueError):
+        wakemeasure.swings(time[::-1], np.zeros(4), 0.1)
+    with pytest.raises(ValueError):
+        wakemeasure.ring_start([0.0, 1.0, 1.0, 2.0], 0.01, 1)
+
+
+# the bench's reading of its run
+
+def test_a_missing_or_garbled_record_fails():
+    with pytest.raises(ngspice.SimulationError):
+        bench.read_record(CASES / "wake_missing.txt")
+    for name in ("wake_garbled.txt", "wake_short.txt"):
+        with pytest.raises(ngspice.SimulationError):
+            bench.read_record(CASES / name)
+
+
+def synthetic_record(ring_begin=20e-9, stop=bench.EDGE + bench.WINDOW, latched=False):
+    step = 2e-12
+    time = np.arange(0, stop + step, step)
+    on = time >= bench.EDGE
+    rise = lambda tau, final: np.where(on, final * (1 - np.exp(-(time - bench.EDGE) / tau)), 0.0)
+    vreg = 0.05 + rise(4e-9, 0.345)
+    if latched:
+        outp, outn = vreg * 1.0, 0 * vreg
+    else:
+        begin = bench.EDGE + ring_begin
+        envelope = np.where(time < begin, 0.0, 1 - np.exp(-(time - begin) / 0.3e-9))
+        phase = np.sin(2 * np.pi * 3e9 * (time - begin))
+        outp, outn = vreg / 2 * (1 + envelope * phase), vreg / 2 * (1 - envelope * phase)
+    columns = {"time": time, "cp_en": np.where(on, 0.7, 0.0), "vbn": 0.012 + rise(8e-9, 0.36),
+               "vreg": vreg, "vctrl": np.full_like(time, 0.3978), "vc1": np.full_like(time, 0.3978),
+               "tap": np.full_like(time, 0.3978), "outp": outp, "outn": outn, "clkout": np.zeros_like(time),
+               "dump": np.where(on, 0.3978 - 0.2 * np.exp(-(time - bench.EDGE) / 10e-9), 0.3978)}
+    return columns, stop
+
+
+def test_the_bench_reads_start_up_times_from_a_known_record():
+    columns, stop = synthetic_record()
+    result = bench.measure(columns, 0.7, 35, stop)
+    assert result["bias_ns"] == pytest.approx(8 * math.log(0.372 / 0.00372 * 0.36 / 0.372), rel=0.02)
+    assert result["rail_ns"] == pytest.approx(4 * math.log(345 / 2), rel=0.02)
+    assert result["dump_ns"] == pytest.approx(10 * math.log(200 / 5), rel=0.01)
+    assert result["ring_ns"] == pytest.approx(20, abs=1.5)
+    assert result["f_final_ghz"] == pytest.approx(3.0, rel=1e-3)
+    assert result["f_release_ghz"] == pytest.approx(3.0, rel=1e-3)
+    assert not result["latched"]
+    assert result["inside_release"] == 1
+    late = bench.measure(synthetic_record(ring_begin=50e-9)[0], 0.7, 35, stop)
+    assert late["ring_ns"] - result["ring_ns"] == pytest.approx(30, abs=1.5)
+
+
+def test_the_bench_reads_a_latched_ring_as_latched():
+    columns, stop = synthetic_record(latched=True)
+    result = bench.measure(columns, 0.7, 35, stop)
+    assert result["latched"]
+    assert "f_final_ghz" not in result
+
+
+def test_the_bench_refuses_a_record_that_stops_early():
+    columns, stop = synthetic_record()
+    cut = columns["time"] < stop - 10e-9
+    with pytest.raises(ngspice.SimulationError):
+        bench.measure({name: value[cut] for name, value in columns.items()}, 0.7, 35, stop)
+
+
+def test_a_preset_that_misses_the_record_has_no_time_and_fails_the_release():
+    columns, stop = synthetic_record()
+    slow = columns["time"] >= bench.EDGE
+    columns["vctrl"] = np.where(slow, 0.3978 + 0.24 * np.exp(-(columns["time"] - bench.EDGE) / 40e-9), 0.6378)
+    result = bench.measure(columns, 0.7, 35, stop)
+    assert result["preset_vctrl_missed"] == 1
+    assert result["preset_vctrl_ns"] is None
+    assert result["startup_ns"] is None and result["inside_release"] == 0
+    assert result["vctrl_error_release_lsb"] == pytest.approx(0.24 * math.exp(-bench.RELEASE / 40e-9) / (0.14 / 63),
+                                                              rel=0.01)

@@ -93,7 +93,7 @@ While locked the SAR captures VCTRL every 64 cycles and at standby entry. A hop 
 
 ### Standby, wake and disable
 
-Standby entry captures VCTRL if the loop is locked, then in consecutive cycles turns off the pump (`cp_en`) with `pfd_rst` high, raises `div_rst`, and turns off `ring_en`, `reg_en` and `dac_en`. Every code is kept. On wake the sequencer loads the entry of CTRL.ratio, which holds the captured code if the ratio is unchanged and the requested ratio's own entry if software wrote a new ratio during standby, and runs the start-up and the preset together for 16 cycles before the release. Enable low stops the blocks in the order of standby entry and then holds everything off.
+Standby entry captures VCTRL if the loop is locked, then in consecutive cycles turns off the pump (`cp_en`) with `pfd_rst` high, raises `div_rst`, and turns off `ring_en`, `reg_en` and `dac_en`. Every code is kept. On wake the sequencer loads the entry of CTRL.ratio, which holds the captured code if the ratio is unchanged and the requested ratio's own entry if software wrote a new ratio during standby, and runs the start-up and the preset together for 32 cycles before the release, because the filter may have leaked to 0.63 V over a hot standby and the pump's bias settles only 74 to 98 ns after the enables at ss (`doc/design/wake.md`). Enable low stops the blocks in the order of standby entry and then holds everything off.
 
 ## Testbench
 
@@ -134,7 +134,7 @@ The reset test (`tests/logic/reset_test.sv`, Icarus alone) holds the divided clo
 | longest hop from the loop's hold to `locked` | 178 cycles (712 ns), of which 15 preset and at least 128 lock windows; the hold starts 4 cycles after the write (`hop_after_drift`, `hop_in_capture`) |
 | loss of lock after the offset starts | 269 cycles at ±0.2%, 77 at ±1%, 45 at ±3% (16 windows are 512) |
 | watchdog | 499 cycles after the release |
-| wake request to `locked` | 181 cycles, unchanged ratio and new ratio alike |
+| wake request to `locked` | 197 cycles, unchanged ratio and new ratio alike |
 | drift case | captured code from 35 to 60 with VCTRL at 0.4535 V, drift set, loop closed throughout |
 
 The calibration wrote the same bands as the model's `calibrate` at every ratio and corner.
