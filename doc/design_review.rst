@@ -183,7 +183,7 @@ of the first design. Cases 11 to 15 were also raised on the first reading of the
      - medium
      - Wake uses the captured code only when the ratio is unchanged, and the requested entry otherwise.
      - The logic bench's standby case writes a new ratio during standby and wakes from that ratio's entry,
-       locked 181 cycles after the wake request (model). The wake model waits for standby
+       locked 197 cycles after the wake request (model). The wake model waits for standby
        (``bench-standby``).
    * - 16
      - Drift was propagated only at lock, so the first hop after a temperature move preset from an old
@@ -357,7 +357,7 @@ the architecture already takes that reviewer's cases 36 to 40.
        edge within ±W of the reference edge; the count windows keep loss of lock.
      - Not built: the ``lockdet`` block and its bench are not designed yet; the logic still declares lock
        after four exact windows, and the logic bench reads 178 cycles (712 ns) from a hop's hold, which
-       starts 4 cycles after the request, and 181 cycles (724 ns) from a wake request to ``locked``
+       starts 4 cycles after the request, and 197 cycles (788 ns) from a wake request to ``locked``
        (model, ``doc/design/logic.md``). The model prints no time to ``locked``.
    * - 29
      - With the default four windows a LOCKCFG length of 125 or more meets the 500-cycle watchdog first,
