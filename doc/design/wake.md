@@ -1,0 +1,95 @@
+# Held nodes in standby and the wake from it
+
+In standby the logic keeps every code, turns the pump off with the detector in reset, holds the divider in reset, and turns off the regulator (which stops the ring, since its pass device is the ring's supply) and the DAC. VCTRL and `vc1` are then held only by the filter's capacitors, C2 and C1, against the leakage of everything that hangs on them: the pump's output switches and its dump node, which a standby tie holds at VCTRL, the DAC's preset switches and sense switch, the regulator's input device and the comparator's input switches. On wake the logic raises `cp_en`, `reg_en`, `dac_en` and `preset` on one reference edge, with the detector and divider still in reset, holds that for 16 reference cycles (64 ns) while the DAC's buffer presets VCTRL and `vc1` to the captured code, and releases the detector and divider on the next edge. Two benches measure this on transistors, and `benches/wake.py` runs both.
+
+## Benches
+
+| bench | deck | circuit | run |
+|---|---|---|---|
+| held nodes | `benches/held_nodes.sp` | `cp` (en low, up and dn low and their complements high, as the detector holds them in reset, codes kept), `lf`, `dac` (en, preset and presetc1 low, code kept), `reg` (en low) with the `ring` on its rail, `cmp` (clock and swap low); `ibias` 10 µA with 10 MΩ and 100 fF, `vref` 0.5 V through 100 Ω with 2 pF; a zero-volt meter on each block's pin of VCTRL and `vc1` | standby operating point with both nodes held at the captured level, then 100 µs of transient with them free, gear integration, 1 µs largest step |
+| wake | `benches/wake.sp` | every block but the detector, which holds static levels in reset: `cp`, `lf`, `dac` presetting from the code, `cmp`, `reg` with its rail capacitor, `ring` in the entry's band, `buf` loaded by a `BUFx12f_ASAP7_75t_R` input and 10 fF at `clkout` and by the `div` in reset at N = 12 at `clkdiv`; the four enables from one edge through the bench drivers (`benches/loop_drivers.sp`); the same `ibias` and `vref` sources | standby operating point with VCTRL and `vc1` where the held-node run left them, then 100 ns from the enables' edge at 5 ps largest step, gear integration |
+
+The held-node move is taken from a long transient, not from operating-point currents integrated, because the leakage depends strongly on the held level: at 125 °C the current into the nodes falls from 268 to 0.4 nA (ss) as they rise, and they settle where it balances well inside the 100 µs, which a current taken at the captured level would overstate two to three times. The transient also lets the floating nodes inside the blocks (the DAC's output node, the tap tree, the rail) follow. The operating-point currents at the start and the end of the hold are printed beside it. The supply is the point's supply times the `supply` argument, so 0.95 and 1.05 move it 5% either way during standby and wake; the DAC hangs from `vref`, so the code's voltage stays.
+
+The wake run starts from the standby operating point with the held nodes at the held-node bench's levels after 100 µs at the same supply, so every other node is at its standby level, and the ring starts from that operating point with no kick. Its only asymmetry is the one the circuit has, the buffer's two different loads (the tile's `BUFx12f` on one phase, the divider on the other); it has started at every point run. Each measure is taken from the enables' edge (the crossing of `cp_en` through half the supply):
+
+| figure | rule |
+|---|---|
+| `bias_ns` | `vbn` within 1% of its final value |
+| `rail_ns` | VREG within 2 mV of its final value |
+| `preset_vctrl_ns`, `preset_vc1_ns` | VCTRL and `vc1` within half an LSB (1.11 mV) of the code's tap, the final value of the DAC's `tap` node |
+| `dump_ns` | the pump's dump node within 5 mV of VCTRL, the pump window bench's start-up rule |
+| `ring_first_ns` | the first differential swing of the ring, `outp − outn` from below −¼ to above +¼ of the final VREG |
+| `ring_ns` | the start of the run of periods, to the end, within 1% of the final period (the mean of the last eight) |
+| `latched` | fewer than eight differential swings in the last 3 ns, which a ring latched on one side or in its common mode gives |
+| release state | VCTRL, `vc1`, VREG, `vbn`, dump − VCTRL 64 ns after the edge; the ring's frequency from the period around that moment, and its final frequency |
+
+A final value is the limit of the last three 2 ns means of the record, extrapolated where they still decay; a run whose signal ends outside its band has no time for it (`*_missed = 1`), and its release state says where it stood. The measures are in `coctile/wakemeasure.py` with tests in `tests/test_wake.py`. `python3 -m benches.wake --corner C --temp T [--band B --code K] [--supply S ...] [--held]` prints every figure as `name = number`, by default for the N = 12 entry of the point: the band that the ring bench's records give for 3.0 GHz at that end and the code the SAR captures there (`ENTRIES` in the script), which has the highest rail current. The model bench calls `held_nodes(point, level, supply)` and `wake(point, band, code, supply, start)`.
+
+## Held-node leakage over 100 µs
+
+Held-node bench, schematic (`python3 -m benches.wake --corner C --temp T --held --supply 1 --supply 0.95 --supply 1.05`), from the N = 12 entry's tap. Currents are into the held nodes at the start of the hold, at the point's supply; positive raises them.
+
+| corner | temperature | code (tap, V) | VCTRL after 100 µs at 0.95 × supply (move, mV) | at 1.00 × | at 1.05 × | pump (nA) | DAC, both nodes (nA) | comparator (nA) | regulator (nA) | all at start (nA) | all at end (nA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 °C | 29 (0.3844) | 0.3838 (−0.7) | 0.3838 (−0.7) | 0.3838 (−0.7) | −0.155 | −0.078 | −0.085 | +0.008 | −0.309 | −0.296 |
+| tt | 25 °C | 35 (0.3978) | 0.4033 (+5.5) | 0.4035 (+5.7) | 0.4037 (+5.9) | +4.70 | −0.090 | −1.96 | +0.016 | +2.66 | +2.55 |
+| tt | 125 °C | 19 (0.3622) | 0.6254 (+263.1) | 0.6596 (+297.4) | 0.6939 (+331.7) | +324 | +36.9 | −39.9 | +0.043 | +321 | +0.012 |
+| ss | −40 °C | 20 (0.3644) | 0.3642 (−0.3) | 0.3641 (−0.3) | 0.3636 (−0.9) | −0.096 | −0.044 | −0.057 | +0.007 | −0.190 | −0.186 |
+| ss | 125 °C | 32 (0.3911) | 0.5956 (+204.5) | 0.6282 (+237.1) | 0.6608 (+269.7) | +259 | +37.6 | −28.5 | +0.029 | +268 | +0.378 |
+| ff | −40 °C | 29 (0.3844) | 0.3832 (−1.2) | 0.3833 (−1.2) | 0.3833 (−1.2) | −0.216 | −0.119 | −0.117 | +0.011 | −0.442 | −0.422 |
+| ff | 125 °C | 27 (0.3800) | 0.6550 (+275.0) | 0.6909 (+310.9) | 0.7267 (+346.7) | +391 | +33.6 | −53.2 | +0.049 | +371 | +0.003 |
+
+`vc1` ends within 0.04 mV of VCTRL at every point, since R1 joins them. Cold, the nodes move by about a millivolt or less. At 25 °C they rise by 6 mV. At 125 °C the pump's leakage into its dump node, which the standby tie passes to VCTRL, carries them up to where the comparator's input switches take as much out, 0.60 to 0.73 V, 35 to 45 mV under the supply, and they settle there well inside the 100 µs, so a longer standby ends at the same level. At ss −40 °C the operating points at 0.95 and 1.05 of the supply converged only with the second and third resistance to ground of the bench’s list, 10 TΩ and 100 GΩ, against 1 TΩ elsewhere (`doc/notes/wake-standby-operating-point.md`).
+
+## Wake from settled standby
+
+Wake bench, schematic (`python3 -m benches.wake --corner C --temp T`, nominal supply unless stated), from the held-node levels of the table above. Times are from the enables' edge; the release is at 64 ns.
+
+| point | VCTRL at the edge (V) | `bias_ns` | `rail_ns` | `preset_vctrl_ns` | `preset_vc1_ns` | `dump_ns` | `ring_first_ns` | `ring_ns` | latched | VCTRL / `vc1` − tap at the release (LSB) | dump − VCTRL at the release (mV) | `vbn` at the release, from final (%) | ring at the release / final (GHz) | inside 64 ns |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt −40 °C | 0.384 | 54.1 | 28.3 | 16.6 | 18.2 | 74.9 | 25.7 | 28.5 | no | −0.02 / −0.02 | −14.1 | −0.49 | 2.9489 / 2.9492 | yes |
+| tt 25 °C | 0.403 | 57.1 | 26.5 | 16.3 | 18.1 | 74.3 | 21.9 | 25.5 | no | −0.04 / −0.04 | −11.9 | −0.62 | 2.9339 / 2.9347 | yes |
+| tt 125 °C | 0.660 | 61.4 | 64.0 | 65.1 | 63.6 | 84.8 | 4.2 | 63.6 | no | −0.99 / +0.33 | +27.3 | −0.85 | 2.9715 / 2.9539 | no |
+| ss −40 °C | 0.364 | 73.8 | 35.8 | 27.1 | 29.9 | 96.9 | 31.9 | 36.1 | no | −0.01 / −0.01 | −49.3 | −1.65 | 2.9357 / 2.9369 | no |
+| ss −40 °C, 0.95 × 0.665 V | 0.364 | 73.8 | 35.9 | 28.7 | 31.0 | 97.9 | 32.6 | 36.0 | no | −0.02 / −0.01 | −51.4 | −1.65 | 2.9353 / 2.9365 | no |
+| ss −40 °C, 1.05 × 0.665 V | 0.364 | 73.8 | 35.7 | 26.1 | 29.2 | 96.2 | 31.7 | 36.0 | no | −0.01 / −0.01 | −47.7 | −1.65 | 2.9405 / 2.9416 | no |
+| ss 125 °C | 0.628 | 83.7 | 97.4 | missed | missed | missed | 21.4 | 94.9 | no | +27.87 / +33.38 | +12.9 | −2.50 | 3.5626 / 2.9476 | no |
+| ff −40 °C | 0.383 | 37.8 | 21.5 | 10.6 | 11.8 | 56.6 | 19.1 | 21.4 | no | −0.01 / −0.01 | −1.9 | −0.06 | 2.9752 / 2.9753 | yes |
+| ff 125 °C | 0.691 | 43.1 | 37.3 | 37.4 | 36.4 | 53.3 | 4.5 | 36.9 | no | −0.07 / −0.07 | +0.9 | −0.13 | 2.9582 / 2.9586 | yes |
+
+The ss 125 °C run reached its 100 ns end, but the bench's first version stopped in its measure on the preset's miss; its figures are the present `benches.wake.measure` on that run's record. There VCTRL is still 2 mV from the tap at the end of the record, so its rail and ring times and its final frequency are those of the record's end, not of a settled wake. Where `inside 64 ns` is yes, every time but the dump node's lies inside the 64 ns; the dump node is not counted in it, since it matters to the pump's first pulses after the release rather than to the preset, and is given for the pump's open item (`pump-cold-wake` in `signoff/pending`).
+
+The ring starts from its standby operating point without a kick at every point run and never latches: the first differential swing comes when VREG passes about 0.2 V, 19 to 33 ns after the edge where VCTRL was held (cold and 25 °C), and 4 ns after it at 125 °C, where the rail starts from the leaked level. Its differential swing is 0.37 to 0.40 V, the whole rail, and the outputs' common mode stays within 33 to 54 mV of half the rail.
+
+The start-up fits inside the 64 ns at tt −40 °C, tt 25 °C, ff −40 °C and ff 125 °C. Elsewhere the release sees three shortfalls:
+
+| finding | where | what the release sees | cause | record |
+|---|---|---|---|---|
+| the bias | ss −40 °C (74 ns), ss 125 °C (84 ns) | `vbn` 1.7% and 2.5% under its final value; VREG is already within 0.1 mV of its own (ss −40 °C), so the regulator's tail current only sets its bandwidth for the first cycles | the 10 µA input alone charges `vbn`'s decoupling, the regulator's bias filter (0.5 pF through 20 kΩ) and the mirrors' gates | `doc/design/cp.md` (bias) |
+| the pump’s dump node | every point but the ff ones; 49 mV under VCTRL at ss −40 °C, 12 to 14 mV at tt −40 and 25 °C, 27 mV over it at tt 125 °C | the first UP and DN pulses after the release steer a current whose trim and dump are still settling | the dump follower’s wake (`doc/notes/cp-cold-wake.md`), 75 to 98 ns here (53 and 57 ns at ff) against 64 ns | `pump-cold-wake` |
+| the preset from the leaked level | tt 125 °C (65 ns, VCTRL 1.0 LSB under the tap at the release) and ss 125 °C (VCTRL 28 LSB and `vc1` 33 LSB over it, the ring 21% fast) | the loop releases far from the code at ss 125 °C, so the wake's pull-in starts from a 62 mV error | the held nodes rise to 0.60 to 0.73 V in standby at 125 °C and the preset buffer slews C1 at 2.5 mV/ns at ss | `doc/notes/wake-hot-preset.md` |
+
+The preset also starts in the wrong direction at every point: the string is cut in standby, its taps sit at 0.03 to 0.13 V at the edge, and the buffer follows the tap up, so at ss −40 °C VCTRL first falls from 0.364 to 0.319 V over 15 ns (`doc/notes/wake-preset-tap.md`). It costs time inside the 64 ns and pulls the rail and the ring's first cycles low.
+
+No block was changed. The fixes lie in the sequence and the pump, as the notes say: hold VCTRL and `vc1` through standby with the preset buffer or stop the pump's standby leak (the hot preset), raise `dac_en` a cycle or two before `preset` (the dip), and the pump's dump follower, which stands open.
+
+The supply moved 5% either way at ss −40 °C moves every time by at most 1.6 ns and the final frequency by 0.16%, because VCTRL moves by under 1 mV over the cold standby and the DAC's tap does not move with the supply. At 125 °C the supply moves the level that standby leaves by ±33 to ±36 mV (the held-node table), and so the preset's step.
+
+## Run time
+
+CPU minutes from the bench's own `cpu_minutes` line, each run alone beside one other bench of the same size:
+
+| run | CPU minutes |
+|---|---|
+| held nodes, one supply | 0.1 to 0.2; 0.7 where the operating point is repeated with the next resistance (ss −40 °C at 0.95 and 1.05) |
+| wake whose operating point failed at 10 GΩ and ran at 1 GΩ | 14.3 (tt 25 °C) |
+| wake, 100 ns at 5 ps, with its held-node run | 12.7 (ss −40 °C), 13.8 (ff 125 °C), 14.2 (tt 125 °C) |
+| wake that stopped at 5 ps and ran again at 4 ps | 15.4 (ss −40 °C at 1.05), 17.6 (tt −40 °C), 19.2 (ff −40 °C) |
+| held nodes and three wakes at ss −40 °C (0.95, 1.00 and 1.05 of the supply) | 41.4 |
+
+A wake run is about 20,000 time points of the whole IP at 35 to 40 ms each. The step is held at 5 ps from the start, since a larger step stopped at the wake edge, and the ring runs at about 3 GHz from its first swing to the end; the 100 ns window is set by the bias, whose 1% point comes at 74 ns at ss −40 °C and 84 ns at ss 125 °C. Three wakes at one point therefore take about twenty times the two CPU minutes that the model bench can add at each of its nine points. The shortest runs that would still show every figure split the work at the ring: the pump, its bias, the filter, the DAC and the comparator do not depend on the ring (the regulator's input and `vbn` carry only gates), so they can run to 100 ns at a large step, and the regulator, ring, buffer and divider need the 5 ps step only from the edge to a few periods past the release. That is about 13,000 points at the rate of the ring bench's deck (16 ms), still 3 to 4 CPU minutes a wake. Even one wake at the nominal supply takes six times the two minutes. The supply moves the cold wake by under 2 ns and the hot one through the level that standby leaves, which the held-node bench gives at every supply for a few seconds, so the wakes at 0.95 and 1.05 add the least information; which runs the model bench keeps is a matter of its budget and is not settled here.
+
+## What was not run
+
+The wakes at 0.95 and 1.05 of the supply were run at ss −40 °C alone, the slowest cold point; at 125 °C the supply's effect on the level that standby leaves is in the held-node table, but the preset from those levels was not run. tt 25 °C and ff −40 °C wake at the nominal supply only. The detector is static levels in reset, not the block, in both decks. The comparator stays clocked low through the wake, as the logic leaves it until the first capture. No mismatch was run, so the ring's start relies on the asymmetry of its loads; a drawn ring has device mismatch as well, which only makes the start surer. The wake with a ratio written during standby, from another entry's code, was not run; its preset step is that entry's distance from the held level.
