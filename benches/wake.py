@@ -18,8 +18,10 @@ KIT = ["BUFx12f_ASAP7_75t_R"]
 RUNS = ngspice.runs("wake")
 HOLD = 100e-6
 REFERENCE_PERIOD = 4e-9
-# the logic's wake holds the preset for 32 reference cycles before the release (rtl/sequencer.sv)
-RELEASE = 32 * REFERENCE_PERIOD
+# the logic's request cycle raises the enables and its 32 wake cycles hold the preset before the release
+# (rtl/sequencer.sv), so the release follows the enables by 33 reference cycles
+LEAD = REFERENCE_PERIOD
+RELEASE = LEAD + 32 * REFERENCE_PERIOD
 EDGE = 0.5e-9
 # the run ends 12 ns after the release: the last three stretches of 2 ns give the final values, the last eight ring
 # periods the final frequency, and the last 3 ns the latch check
@@ -222,15 +224,16 @@ def measure(columns, supply_v, code, stop):
 
 def wake(point, band, code, supply=1.0, start=None, pump=None):
     """Wake from settled standby: the standby operating point with vctrl and vc1 where start leaves them (a
-    held_nodes result; by default one run from the code's tap at this supply), then the wake enables together.
-    Times in ns from the enables' edge, the state at the release 64 ns after it, and the ring's frequencies."""
+    held_nodes result; by default one run from the code's tap at this supply), then the wake enables and, a
+    reference cycle later, the preset. Times in ns from the enables' edge, the state at the release RELEASE after it,
+    and the ring's frequencies."""
     pump = entry(point)[2] if pump is None else pump
     before = cpu_seconds()
     if start is None:
         start = held_nodes(point, dac.tap(code), supply, (band, code, pump))
     stop = EDGE + WINDOW
     parameters = {"supply": f"{supply:.6f}", "vctrl_start": f"{start['vctrl']:.6f}", "vc1_start": f"{start['vc1']:.6f}",
-                  "edge": f"{EDGE:.4e}", "tstop": f"{stop:.6e}",
+                  "edge": f"{EDGE:.4e}", "lead": f"{LEAD:.4e}", "tstop": f"{stop:.6e}",
                   **bits("band", band, 3), **bits("icp", pump, 5), **bits("d", code, 6)}
     folder = folder_of(point, f"wake_band{band}_code{code}", supply)
     trials = [(STEP, WAKE_SHUNTS[0])]

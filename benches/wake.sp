@@ -1,4 +1,4 @@
-wake from settled standby, the pump, regulator, ring, buffer and preset started together as the logic starts them
+wake from settled standby, the pump, regulator, ring, buffer and preset started as the logic starts them
 * benches/wake.py puts the corner's header, the blocks, the kit cell and the bench drivers after this title and
 * sets the parameters below
 
@@ -7,7 +7,7 @@ wake from settled standby, the pump, regulator, ring, buffer and preset started 
 .param band0=0 band1=0 band2=0
 .param icp0=0 icp1=0 icp2=0 icp3=0 icp4=0
 .param d0=0 d1=0 d2=0 d3=0 d4=0 d5=0
-.param edge=0.5n
+.param edge=0.5n lead=4n
 .param tstop=100n tstep=5p
 .csparam tstop={tstop}
 .csparam tstep={tstep}
@@ -55,12 +55,14 @@ Rd4 d4_source d4 1k
 Vd5 d5_source 0 {d5*vdd*supply}
 Rd5 d5_source d5 1k
 
-* the wake: cp_en, reg_en, dac_en and preset rise together, each from its own gate
+* the wake: the logic's request cycle raises cp_en, reg_en and dac_en, and its wake cycles raise preset one
+* reference cycle later, each from its own gate
 Vwake wake 0 pwl(0 0 {edge} 0 {edge+20p} {vdd*supply})
+Vpreset_wake preset_wake 0 pwl(0 0 {edge+lead} 0 {edge+lead+20p} {vdd*supply})
 Xdrive_cp wake cp_en vdd 0 driver
 Xdrive_reg wake reg_en vdd 0 driver
 Xdrive_dac wake dac_en vdd 0 driver
-Xdrive_preset wake preset vdd 0 driver
+Xdrive_preset preset_wake preset vdd 0 driver
 
 * the detector stays in reset through the wake and holds up and dn low and their complements high
 Xcp low high low high vctrl ibias icp0 icp1 icp2 icp3 icp4 cp_en vbn vdd 0 cp
