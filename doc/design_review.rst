@@ -156,8 +156,11 @@ of the first design. Cases 11 to 15 were also raised on the first reading of the
      - high
      - ``dac`` takes the supply-independent input ``vref`` and hangs its string from it.
      - ``make dac-supply``: every one of the 64 taps lies within 0.0027 LSB of its value at 0.70 V at 0.665
-       and 0.735 V (ss; 0.0005 LSB at tt and ff, schematic). The wake model with the supply moved waits for
-       standby (``bench-standby``).
+       and 0.735 V (ss; 0.0005 LSB at tt and ff, schematic). The held-node and wake benches run with the
+       supply moved 5% either way (``make wake-bench``, schematic, ``doc/design/wake.md``): the cold wake
+       moves by under 2 ns, and the level that standby leaves at 125 °C by ±33 to ±36 mV. The model bench
+       takes those runs into the wake relock at every supply (``--wake-run``, model); the sign-off's points
+       do not run them (``wake-budget``).
    * - 13
      - A hop to an entry calibrated at the other temperature end landed outside the window and, with
        detection masked, was never recovered.
@@ -176,15 +179,22 @@ of the first design. Cases 11 to 15 were also raised on the first reading of the
      - medium
      - The wake time counts from the wake request and includes the start-up measured on transistors from
        settled standby.
-     - Not built yet: standby, its wake bench and ``wake_relock_ns`` stand in ``signoff/pending``
-       (``bench-standby``, ``coctile:spec:wake_relock``).
+     - ``make wake-bench`` at every corner and both temperature ends, by hand (schematic,
+       ``doc/design/wake.md``): from the standby operating point, with the held nodes where 100 µs left
+       them, the ring starts without a kick and never latches. With a 16-cycle wake the start-up fitted
+       at four of the seven points, and at ss 125 °C the preset from the leaked 0.63 V left VCTRL 28 LSB
+       high at the release; the logic's wake now holds 32 cycles. ``wake_relock_ns`` from those runs
+       (model) and the sign-off's missing wake runs stand in ``signoff/pending``
+       (``coctile:spec:wake_relock``, ``wake-budget``, ``pump-cold-wake``).
    * - 15
      - A ratio written during standby woke with the old ratio's captured code or band.
      - medium
      - Wake uses the captured code only when the ratio is unchanged, and the requested entry otherwise.
      - The logic bench's standby case writes a new ratio during standby and wakes from that ratio's entry,
-       locked 197 cycles after the wake request (model). The wake model waits for standby
-       (``bench-standby``).
+       locked 197 cycles after the wake request (model). The wake model runs every target written in
+       standby after its source ran from a table of the other temperature end, its code corrected by the
+       standby capture's drift; at ss −40 °C it takes 656 ns against 300 (model, ``doc/design/model.md``),
+       because the drift correction adds one ratio's drift to every entry (``hop-cold-table``).
    * - 16
      - Drift was propagated only at lock, so the first hop after a temperature move preset from an old
        code and needed about 230 ns of pull-in.
@@ -393,9 +403,12 @@ the architecture already takes that reviewer's cases 36 to 40.
      - medium
      - The limits keep the crossover, the convention of the common PLL design tools; the datasheet states
        it and gives the closed-loop −3 dB bandwidth and peaking beside it.
-     - Not built: the model bench prints the crossover alone (``bw_min_mhz``, ``bw_max_mhz``), with no
-       closed-loop bandwidth or peaking, and the datasheet is not written (``datasheet`` in
-       ``signoff/pending``).
+     - The model bench in the sign-off prints the closed loop's −3 dB bandwidth and peaking beside the
+       crossover (``closed_bw_min_mhz``, ``closed_bw_max_mhz``, ``closed_peaking_db``): 12.20 to 22.32 MHz
+       with 1.43 dB at ss 125 °C, 10.16 to 16.75 MHz with 1.87 dB at ff −40 °C, 11.35 to 16.74 MHz with
+       1.80 dB at tt 25 °C (model), tested on first- and second-order loops of known answer in
+       ``tests/test_loopmodel.py``. ``doc/datasheet.md`` states that the rows hold the crossover and gives
+       both.
    * - 33
      - The pump's whole noise density is weighted by its on-time share of 0.022, so its flicker, which
        goes with the square of that share, is overstated about 45 times in band.

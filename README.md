@@ -19,7 +19,7 @@ The phase-frequency detector drives a current-steering pump into a series R-C fi
 
 ## Results
 
-Every figure below is from the schematic, that is transistor simulation in ngspice of the blocks in `blocks/`, or from the phase-domain model (`coctile/loopmodel.py`) fed by block runs of the schematic at the same corner, as its source column says. Jitter and phase noise are estimates from simulated impulse sensitivities and `.noise` densities, because ngspice devices are silent in transient. The rows of the specification that are not met or not built yet stand in `signoff/pending`.
+Every figure below is from the schematic, that is transistor simulation in ngspice of the blocks in `blocks/`, or from the phase-domain model (`coctile/loopmodel.py`) fed by block runs of the schematic at the same corner, as its source column says. Jitter and phase noise are estimates from simulated impulse sensitivities and `.noise` densities, because ngspice devices are silent in transient. The rows of the specification that are not met or not built yet stand in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives these figures by row and corner, with the pins, the operating conditions, the registers and the programming sequences.
 
 | figure | value | specification | source | run |
 |---|---|---|---|---|
@@ -33,6 +33,7 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | DAC tap move with the supply at 0.665 and 0.735 V, 64 codes | 0.0027 LSB (ss), 0.0005 (tt, ff) | ≤ ¼ LSB | schematic | `make dac-supply` |
 | first feedback edge after a release, farthest from its place over five release phases | 0.59 output cycle (ss), 0.55 (tt), 0.52 (ff) | within one output cycle | schematic | `python3 -m benches.div --corner C` (release part, `make div-release`) |
 | loop bandwidth over the seven ratios, passive box, calibration tolerance and carried pump code | 7.19 to 11.84 MHz (ss 125 °C), 6.62 to 10.38 (ff −40 °C), 7.14 to 9.94 (tt 25 °C) | 5 to 12 MHz | model | model bench in the sign-off (`python3 -m benches.model`) |
+| closed loop's −3 dB bandwidth from the reference and its peaking, at the cases of the lowest and highest crossover and the lowest margin | 12.20 to 22.32 MHz, 1.43 dB (ss 125 °C); 10.16 to 16.75 MHz, 1.87 dB (ff −40 °C); 11.35 to 16.74 MHz, 1.80 dB (tt 25 °C) | given beside the crossover, which the rows' bandwidth is | model | model bench in the sign-off (`closed_bw_min_mhz`, `closed_bw_max_mhz`, `closed_peaking_db`) |
 | lowest phase margin, same spread | 56.5° (ss 125 °C), 62.0° (ff −40 °C), 61.8° (tt 25 °C) | ≥ 50° | model | the same |
 | worst relock after a hop, 42 ordered pairs, tables from both temperature ends | 512 ns (ss 125 °C, table from −40 °C, N = 11 to 6), 320 ns (ff −40 °C), 200 ns (tt 25 °C); at ss −40 °C, where the row is not held, 592 ns | ≤ 600 ns | model | the same; a hop waits for no capture since the logic's hop change (`doc/design/logic.md`), and the drift correction's error stays (`hop-cold-table` in `signoff/pending`, `doc/notes/model-drift-correction.md`) |
 | random jitter 10 kHz to 100 MHz at 3.0 GHz, ss 125 °C, estimate | 3.25 ps rms (ring 2.08, R1 2.00, regulator 1.42, pump 0.45, divider 0.17, reference 0.07, buffer 0.07) | ≤ 5 ps (stretch 4 ps) | model | the same, at ss |
@@ -50,12 +51,20 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | static phase error from pump and detector mismatch, 3σ over six fixed seeds, tt | 13.2 ps | ≤ 20 ps | schematic block runs through the model's lock equation | mismatch bench in the sign-off (`python3 -m benches.mismatch`) |
 | comparator offset after the swapped conversions, 3σ, tt | 0.074 mV | ≤ 1 mV (architecture) | schematic | the same |
 | regulator tracking, VREG − VCTRL, 3σ, tt | 7.49 mV | ≤ 10 mV (architecture) | schematic | the same |
+| standby power, tt, codes held, reference running, analog blocks | 65.3 µW (buffer 53.9, `ibias` input 7.0, comparator 3.9, the rest 0.4); the logic is not in it | ≤ 0.5 mW (stretch) | schematic | standby bench in the sign-off (`make standby-bench`, `doc/design/standby.md`) |
+| standby entry on transistors from the logic bench's own sequence, tt | 12 of 12 comparator decisions as the RTL's, captured code 35 as the RTL's; detector reset and pump off before the divider's reset, the regulator off after it | `decisions_ok` and `order_ok` of 1 (the configuration's rows `standby_capture` and `standby_order`) | schematic, with the DAC, comparator, pump, filter and regulator on transistors | standby bench in the sign-off (`make standby-bench`, `doc/design/standby.md`) |
+| held nodes over 100 µs of standby from the N = 12 entry's tap | within 1.2 mV at −40 °C, +6 mV at tt 25 °C; at 125 °C up to 0.628 (ss), 0.660 (tt) and 0.691 V (ff), ±33 to ±36 mV with the supply moved 5% | | schematic | `make wake-bench` at each corner and temperature end, by hand (`doc/design/wake.md`) |
+| wake from settled standby on transistors, start-up from the enables | the ring starts without a kick and never latches at any point; bias 38 to 84 ns, rail 22 to 97 ns, pump dump node 53 to 98 ns | inside the wake's 32 reference cycles (128 ns) | schematic | the same |
+| relock from the wake request, 100 µs of standby, supply at 0.95, 1 and 1.05 of the point's | same ratio 256 ns (ss −40 °C) and 172 ns (ss 125 °C); a ratio written in standby after a table of the other end 656 ns and 576 ns; the other points not run through the model | ≤ 300 ns | model, from the transistor wake runs | `python3 -m benches.model --from ... --wake-run ...` by hand (`doc/design/model.md`); the sign-off's points run no wake (`wake-budget`) |
+| routed logic's standby power, typical Liberty | 280.8 µW, the clock of 631 flip-flops and its tree, not gated in standby | with the analog 65.3 µW, 346 µW against 0.5 mW (stretch) | flow (OpenSTA on the routed layout) | `python3 -m benches.flow`, by hand (`doc/design/flow.md`) |
+| logic through the stock OpenROAD flow on asap7, 5% derate | setup 228.05 / 354.44 ps, hold 43.59 / 18.29 ps (slow / fast Liberty), 0 route violations; 6272 cells, 729 µm² | ≥ 0 ps, 0 violations | flow (OpenSTA on the kit's Liberty) | `make flow-bench`, by hand; not in the sign-off, whose time it would double (`logic_*` rows in `signoff/pending`) |
+| layout fault `flow-divided-clock-units` | `setup_slack_slow_ps` = −494.73, `setup_slack_fast_ps` = −238.68 | a flow row fails | flow | `make flow-fault`, by hand |
 | every row with the wire of the ring, divider and detector doubled | met wherever the bench gives a figure at 1×; aim margin 5.8 to 18.7 mV at tt, range_high down by at most 98 MHz, hop 508 ns at ss | the rows' limits | schematic and model | `make wire-study` (`doc/design/wire-load.md`) |
 | planted faults caught | 3 of 3: `logic-lock-slack` (`logic.failures` = 1), `jitter-regulator-tail` (`jitter_rms_ps` = 6.24 at ss), `lock-pump-steering` (`lock_time_ns` = 640.51 at tt: the loop does not lock, and the settling run to its fixed end of 729 ns prints the opening of its final stretch) | | model and schematic | the sign-off's fault check |
 
 The loop bench gives no figure at ff, because its ten-cycle transistor run stops shortly after its release with a time step too small. The model rows are held at each corner's own temperature, where the sign-off's figures are those in the table. Every figure of a sign-off run is in `build/signoff/coctile/spec/values.csv` after `make test`.
 
-The committed plots are the tuning curves at tt (`doc/plots/tuning_tt.png`, `make tuning-plot`, schematic), the lock transient of the 500 ns run with every block on transistors (`doc/plots/lock_tt_500ns.png`, `make model-transistors`, schematic), the ring's ISF at ss (`doc/plots/isf_ss.png`, schematic), and the closed-loop phase noise by source and the jitter against the bandwidth target at ss (`doc/plots/phase_noise_ss.png` and `doc/plots/jitter_bandwidth.png`, `make model-sweep`, model estimates). `make` writes the settling run's lock transient to `doc/plots/lock_tt.png`, which is not committed.
+The committed plots are the tuning curves at tt (`doc/plots/tuning_tt.png`, `make tuning-plot`, schematic), the lock transient of the 500 ns run with every block on transistors (`doc/plots/lock_tt_500ns.png`, `make model-transistors`, schematic), the ring's ISF at ss (`doc/plots/isf_ss.png`, schematic), the routed logic (`doc/plots/logic_layout.png`, `make flow-plot`, from the flow's GDS), and the closed-loop phase noise by source and the jitter against the bandwidth target at ss (`doc/plots/phase_noise_ss.png` and `doc/plots/jitter_bandwidth.png`, `make model-sweep`, model estimates). `make` writes the settling run's lock transient to `doc/plots/lock_tt.png`, which is not committed.
 
 ## Run time
 
@@ -77,14 +86,14 @@ The CPU minutes are those the benches print from their own ngspice runs (`ngspic
 
 ## Running it
 
-The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13 and Verilator 5, Python 3.11 with NumPy, SciPy, matplotlib, pytest and cocotb (`requirements.txt`), GNU make, and the sign-off command `signoff`. `signoff` is the project's sign-off: `signoff run signoff/coctile.toml` runs every bench at the corners of the locked limits file and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13 and Verilator 5, OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD and Yosys for the logic's flow, Python 3.11 with NumPy, SciPy, matplotlib, pytest and cocotb (`requirements.txt`), GNU make, and the sign-off command `signoff`. `signoff` is the project's sign-off: `signoff run signoff/coctile.toml` runs every bench at the corners of the locked limits file and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages, runs the loop bench at the typical corner, prints its figures and writes `doc/plots/lock_tt.png` |
 | `make test` | runs the project's own tests, prints `signoff/pending`, then `signoff run signoff/coctile.toml` whole |
 
-`.ci/run` installs what it uses and calls `make test`. Longer sweeps and the design-review runs are make targets whose results are recorded in the design records: `make ring-bench`, `make bench-cp`, `make bench-pfd`, `make bench-div`, `make review-dac`, `make review-reg`, `make review-release`, `make review-timing`, `make tables`, `make gain-cp`, `make hreg-reg`, `make dac-supply`, `make div-release`, `make noise-bench`, `make model-sweep`, `make model-parameters`, `make logic-bench`, `make logic-fault`, `make noise-fault`, `make lock-fault`, `make spur-bench`, `make mismatch-bench`, `make mismatch-settling`, `make mismatch-pump-shares`, `make wire-study`. `make wire-study` runs the ring, model, loop and spur benches at every point where a row is held, once as signed off and once with the wire load of the ring, divider and detector doubled, about 100 CPU minutes a scale, and writes the table of `doc/design/wire-load.md` and `doc/plots/tuning_tt_wire2x.png`.
+`.ci/run` installs what it uses and calls `make test`. Longer sweeps and the design-review runs are make targets whose results are recorded in the design records: `make ring-bench`, `make bench-cp`, `make bench-pfd`, `make bench-div`, `make review-dac`, `make review-reg`, `make review-release`, `make review-timing`, `make tables`, `make gain-cp`, `make hreg-reg`, `make dac-supply`, `make div-release`, `make noise-bench`, `make model-sweep`, `make model-parameters`, `make logic-bench`, `make logic-fault`, `make noise-fault`, `make lock-fault`, `make spur-bench`, `make mismatch-bench`, `make mismatch-settling`, `make mismatch-pump-shares`, `make wire-study`, `make standby-sequence`, `make standby-bench`, `make wake-bench` (`WAKE_CORNER` and `WAKE_TEMP` name the point), `make flow-bench`, `make flow-plot`, `make flow-fault`. `make wire-study` runs the ring, model, loop and spur benches at every point where a row is held, once as signed off and once with the wire load of the ring, divider and detector doubled, about 100 CPU minutes a scale, and writes the table of `doc/design/wire-load.md` and `doc/plots/tuning_tt_wire2x.png`.
 
 ## Repository
 
@@ -92,11 +101,13 @@ The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `
 |---|---|
 | `blocks/` | the nine blocks, one subcircuit a file: `pfd`, `cp`, `lf`, `reg`, `ring`, `buf`, `div`, `dac`, `cmp` |
 | `tables/` | gm/ID and inverter-delay tables swept from the kit's models, with their generator |
-| `benches/` | ngspice decks and the scripts that run them, including the signed-off `ring`, `loop`, `model`, `spur`, `mismatch` and `logic` benches and the wire-load study (`benches/wire.py`) |
+| `benches/` | ngspice decks and the scripts that run them, including the signed-off `ring`, `loop`, `model`, `spur`, `mismatch`, `standby` and `logic` benches, the held-node and wake benches (`benches/wake.py`), the flow bench (`benches/flow.py`) and the wire-load study (`benches/wire.py`) |
 | `coctile/` | the ngspice runner, corners, measurements, plots, the phase-domain model (`loopmodel.py`), the noise analysis (`noise.py`) and the logic bench's plant (`plant.py`) |
 | `rtl/` | the control logic in SystemVerilog, top `coctile_logic` |
 | `tests/` | tests of every measurement and of the model, the logic's cocotb bench (`tests/logic/`), the planted faults (`tests/faults/`), with their inputs in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the open items |
+| `flow/` | the logic's design configuration, constraints and Tcl hooks for the kit's stock OpenROAD flow, and the layout plot's script |
+| `doc/datasheet.md` | the datasheet: pins, operating conditions, registers, programming sequences, every row by corner, and the plots |
 | `doc/design/` | a design record for each block and for the loop |
 | `doc/design_review.rst` | the findings of the design review and the run that covers each |
 | `doc/notes/` | one note for each design failure met, with its cause and fix |

@@ -76,16 +76,18 @@ A hop is timed from its request to the last reference cycle whose mean frequency
 
 ## Wake
 
-`loopmodel.wake` counts from the wake request: the three reference cycles from the end of the register write to the first wake cycle (the logic bench's `ratio_written_in_standby` case reads the preset three cycles after the write), the sixteen wake cycles in which the logic starts the bias, the regulator and the ring and presets the filter, then the release. The transistor wake run covers the sixteen cycles (`doc/design/wake.md`), so the model starts at the release from the state that run leaves: VCTRL and `vc1` less the level that the preset settles to, and the ring's frequency over its settled frequency, which sets the rail state at the level where the band runs at that share. The held-node leakage over 100 µs sets where the wake run starts, and the supply moved 5% either way between the capture and the wake moves every band by the share that the wake run at that supply settles to against the nominal one. The pump's current is taken at its settled value from the release on, although at ss −40 °C its bias is within 1% only 74 ns after the enables and the dump node 97 ns.
+`loopmodel.wake` counts from the wake request: the three reference cycles from the end of the register write to the first wake cycle (the logic bench's `ratio_written_in_standby` case reads the preset three cycles after the write, the enables a cycle before it), the 32 wake cycles in which the bias, the regulator and the ring start and the DAC presets the filter, then the release. The transistor wake run covers the enables' cycle and the 32 wake cycles (`doc/design/wake.md`), so the model starts at the release from the state that run leaves: VCTRL and `vc1` less the level that the preset settles to, and the ring's frequency over its settled frequency, which sets the rail state at the level where the band runs at that share. The held-node leakage over 100 µs sets where the wake run starts, and the supply moved 5% either way between the capture and the wake moves every band by the share that the wake run at that supply settles to against the nominal one. The pump's current is taken at its settled value from the release on; the wake run shows its bias and dump node settled by then.
 
-The bench runs two cases at every supply: every ratio woken at its own captured code, and every target written during standby after its source ran from the other end's table here, the target's code corrected by the drift of the capture at standby entry, as the logic does (cases 15 and 16 of the second review). It prints each case's worst, `wake_startup_ns` (the latest of the bias, rail, ring and preset times), `wake_latched` and `wake_relock_ns`. With `--wake` it runs the held-node and wake runs on transistors at its point, about 13 to 18 CPU minutes a supply, and with `--wake-run SUPPLY FILE` it reads the figures that `python3 -m benches.wake` printed. The sign-off's points run neither, so the row stands in `signoff/pending`.
+The bench runs two cases at every supply: every ratio woken at its own captured code, and every target written during standby after its source ran from the other end's table here, the target's code corrected by the drift of the capture at standby entry, as the logic does (cases 15 and 16 of the second review). It prints each case's worst, `wake_startup_ns` (the latest of the bias, rail, ring and preset times), `wake_latched` and `wake_relock_ns`. With `--wake` it runs the held-node and wake runs on transistors at its point, about 13 to 19 CPU minutes a supply, and with `--wake-run SUPPLY FILE` it reads the figures that `python3 -m benches.wake` printed. The sign-off's points run neither, so the row stands in `signoff/pending`.
 
-| point | case | worst | source |
+| point | case | worst | wake runs |
 |---|---|---|---|
-| ss −40 °C | every ratio from its captured code | 192 ns (N = 7, nominal supply) | model from the transistor wake runs at 0.95, 1 and 1.05 of the supply |
-| ss −40 °C | a ratio written in standby after a table of 125 °C | 592 ns (N = 12 to 7) | the same |
+| ss −40 °C | every ratio from its captured code | 256 ns (N = 7, nominal supply) | 0.95, 1 and 1.05 of the supply, the enables and the preset together, release state read at 64 ns |
+| ss −40 °C | a ratio written in standby after a table of 125 °C | 656 ns (N = 12 to 7) | the same |
+| ss 125 °C | every ratio from its captured code | 172 ns (N = 8) | nominal supply, the preset a cycle after the enables, release at 132 ns |
+| ss 125 °C | a ratio written in standby after a table of −40 °C | 576 ns (N = 11 to 6) | the same |
 
-Both are from `python3 -m benches.model --from` the parameters of a model bench run at ss −40 °C (its block runs under `signoff sim`, with the other end at 125 °C) and `--wake-run` the three wake runs of `python3 -m benches.wake --corner ss --temp -40` (band 0, code 20, pump code 10). At the release the preset is within 0.02 LSB and the ring within 0.04% of their settled values at every supply, so the same-ratio case is the hop's loop time plus the 76 ns of request and wake cycles. The written-ratio case fails the 300 ns: the drift correction adds one ratio's drift to every entry, so the table of 125 °C presets N = 7 far from its level, as in the hops from a table of the other end (`hop-cold-table` in `signoff/pending`). The other points were not run through the model.
+Each figure is from `python3 -m benches.model --from` a parameters file and `--wake-run` the wake runs of `python3 -m benches.wake` at the point (model, from schematic runs). At ss −40 °C the parameters are a model bench run's block runs under `signoff sim` at this design, with the other end at 125 °C; its wake runs were made before the wake grew to 32 cycles and the preset was delayed by a cycle, so their release state is read at 64 ns, where the preset was already within 0.02 LSB and the ring within 0.04% at every supply. At ss 125 °C the parameters are `tests/cases/model/ss.json` (commit c214ad6) with the other end from the ss −40 °C run, and the wake run is of commit 614b9ef, whose preset settles at 108.5 ns and whose release leaves VCTRL 0.13 LSB low. With the 16-cycle wake the same ss 125 °C standby released the loop with VCTRL 28 LSB high and the ring 21% fast, and the same-ratio wake took 752 ns (`doc/notes/wake-hot-preset.md`). The written-ratio case fails the 300 ns at both ends: the drift correction adds one ratio's drift to every entry, so a table of the other end presets the target far from its level, as in the hops from a table of the other end (`hop-cold-table` in `signoff/pending`). The other points were not run through the model.
 
 ## Noise and jitter
 

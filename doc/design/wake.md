@@ -1,6 +1,6 @@
 # Held nodes in standby and the wake from it
 
-In standby the logic keeps every code, turns the pump off with the detector in reset, holds the divider in reset, and turns off the regulator (which stops the ring, since its pass device is the ring's supply) and the DAC. VCTRL and `vc1` are then held only by the filter's capacitors, C2 and C1, against the leakage of everything that hangs on them: the pump's output switches and its dump node, which a standby tie holds at VCTRL, the DAC's preset switches and sense switch, the regulator's input device and the comparator's input switches. On wake the logic raises `cp_en`, `reg_en`, `dac_en` and `preset` on one reference edge, with the detector and divider still in reset, holds that for 16 reference cycles (64 ns) while the DAC's buffer presets VCTRL and `vc1` to the captured code, and releases the detector and divider on the next edge. Two benches measure this on transistors, and `benches/wake.py` runs both.
+In standby the logic keeps every code, turns the pump off with the detector in reset, holds the divider in reset, and turns off the regulator (which stops the ring, since its pass device is the ring's supply) and the DAC. VCTRL and `vc1` are then held only by the filter's capacitors, C2 and C1, against the leakage of everything that hangs on them: the pump's output switches and its dump node, which a standby tie holds at VCTRL, the DAC's preset switches and sense switch, the regulator's input device and the comparator's input switches. On wake the logic's request cycle raises `cp_en`, `reg_en` and `dac_en`, with the detector and divider still in reset, its wake cycles raise `preset` one reference cycle later and hold it for 32 reference cycles while the DAC's buffer presets VCTRL and `vc1` to the captured code, and the detector and divider are released on the next edge, 33 cycles (132 ns) after the enables. Two benches measure this on transistors, and `benches/wake.py` runs both.
 
 ## Benches
 
@@ -22,7 +22,7 @@ The wake run starts from the standby operating point with the held nodes at the 
 | `ring_first_ns` | the first differential swing of the ring, `outp − outn` from below −¼ to above +¼ of the final VREG |
 | `ring_ns` | the start of the run of periods, to the end, within 1% of the final period (the mean of the last eight) |
 | `latched` | fewer than eight differential swings in the last 3 ns, which a ring latched on one side or in its common mode gives |
-| release state | VCTRL, `vc1`, VREG, `vbn`, dump − VCTRL 64 ns after the edge; the ring's frequency from the period around that moment, and its final frequency |
+| release state | VCTRL, `vc1`, VREG, `vbn`, dump − VCTRL at the release; the ring's frequency from the period around that moment, and its final frequency |
 
 A final value is the limit of the last three 2 ns means of the record, extrapolated where they still decay; a run whose signal ends outside its band has no time for it (`*_missed = 1`), and its release state says where it stood. The measures are in `coctile/wakemeasure.py` with tests in `tests/test_wake.py`. `python3 -m benches.wake --corner C --temp T [--band B --code K] [--supply S ...] [--held]` prints every figure as `name = number`, by default for the N = 12 entry of the point: the band that the ring bench's records give for 3.0 GHz at that end and the code the SAR captures there (`ENTRIES` in the script), which has the highest rail current. The model bench calls `held_nodes(point, level, supply)` and `wake(point, band, code, supply, start)`.
 
@@ -44,7 +44,7 @@ Held-node bench, schematic (`python3 -m benches.wake --corner C --temp T --held 
 
 ## Wake from settled standby
 
-Wake bench, schematic (`python3 -m benches.wake --corner C --temp T`, nominal supply unless stated), from the held-node levels of the table above. Times are from the enables' edge; the release is at 64 ns.
+Wake bench, schematic (`python3 -m benches.wake --corner C --temp T`, nominal supply unless stated), from the held-node levels of the table above, run when the logic's wake held 16 cycles and the bench raised the preset with the enables, so the release was 64 ns after them. Times are from the enables' edge. The 32-cycle wake that these runs led to is below them.
 
 | point | VCTRL at the edge (V) | `bias_ns` | `rail_ns` | `preset_vctrl_ns` | `preset_vc1_ns` | `dump_ns` | `ring_first_ns` | `ring_ns` | latched | VCTRL / `vc1` − tap at the release (LSB) | dump − VCTRL at the release (mV) | `vbn` at the release, from final (%) | ring at the release / final (GHz) | inside 64 ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -75,6 +75,16 @@ The preset also starts in the wrong direction at every point: the string is cut 
 No block was changed. The fixes lie in the sequence and the pump, as the notes say: hold VCTRL and `vc1` through standby with the preset buffer or stop the pump's standby leak (the hot preset), raise `dac_en` a cycle or two before `preset` (the dip), and the pump's dump follower, which stands open.
 
 The supply moved 5% either way at ss −40 °C moves every time by at most 1.6 ns and the final frequency by 0.16%, because VCTRL moves by under 1 mV over the cold standby and the DAC's tap does not move with the supply. At 125 °C the supply moves the level that standby leaves by ±33 to ±36 mV (the held-node table), and so the preset's step.
+
+## The 32-cycle wake
+
+With 16 cycles the start-up fitted at four of the seven points, and at ss 125 °C the loop was released 28 LSB from the code with the ring 21% fast, which the model turns into a 752 ns wake (`doc/notes/wake-hot-preset.md`). The logic's wake now holds the preset for 32 cycles, and the bench raises the preset a reference cycle after the enables, as the request cycle does, so the release comes 132 ns after them. At the point that needed it most:
+
+| point | `bias_ns` | `rail_ns` | `preset_vctrl_ns` | `preset_vc1_ns` | `dump_ns` | `ring_ns` | latched | VCTRL / `vc1` − tap at the release (LSB) | dump − VCTRL at the release (mV) | ring at the release / final (GHz) | inside 132 ns |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss 125 °C | 83.6 | 100.0 | 108.5 | 106.2 | 125.5 | 99.4 | no | −0.13 / −0.13 | +3.4 | 2.9570 / 2.9569 | yes |
+
+Run by `python3 -m benches.wake --corner ss --temp 125` at commit 614b9ef (schematic, 19.0 CPU minutes, beside the sign-off). Every other point of the table above already had every time under 98 ns, inside the 132 ns, but was not run again with the new sequence.
 
 ## Run time
 

@@ -1,0 +1,265 @@
+# Coctile datasheet
+
+Coctile is a clock PLL for one tile of a many-core accelerator. It multiplies a 250 MHz reference by N = 6 to 12, so the tile clock `clkout` runs at 1.5 to 3.0 GHz in 250 MHz steps, and it hops between these ratios as the tile scales its voltage and frequency. The loop is an integer-N, supply-regulated ring PLL on the ASAP7 predictive FinFET models at 0.70 V ±5% from −40 to 125 °C. It is a pre-layout design. Every analog block is a hand-written SPICE subcircuit simulated in ngspice, and every figure below comes either from that simulation (schematic) or from the phase-domain model fed by block runs of the schematic (model), as its row says.
+
+A tri-state detector drives a current-steering pump into a series R-C filter with a shunt ripple capacitor. A five-transistor amplifier and a PMOS pass device copy the filter voltage VCTRL onto the ring rail VREG, which a 150 pF capacitor holds. The four-stage pseudo-differential ring has an eight-band capacitor bank, the buffer brings its swing to the full supply for the tile and the divider, and a TSPC divider closes the loop. A resistor-string DAC hung from the reference input `vref` presets the filter through its own buffer, and a StrongARM comparator compares VCTRL with the DAC's tap, so the logic can capture VCTRL by successive approximation. The pump's bias current rises with temperature as the ring's gain falls, so one pump code keeps the loop gain across the temperature range.
+
+The control logic runs on the reference. After reset it calibrates the band, DAC code and pump code of every ratio with the loop open, by counting divided edges and by reading the loop gain through the SAR, and keeps them in a per-ratio table. A ratio change presets the filter from the table for 60 ns and releases the detector and divider on one reference edge. While locked the logic captures VCTRL every 64 reference cycles, flags drift toward the edge of the DAC window and carries the captured change to the other entries. Standby keeps every code and turns the blocks off, and wake presets from the captured code. The `locked` output tells the tile when `clkout` may be used. Software reaches the logic through an APB register block.
+
+```
+                      ibias
+                        │
+ ref ──►┌─────┐ up/dn ┌─▼──┐        ┌─────┐ VREG ┌──────┐        ┌─────┐
+        │ pfd ├──────►│ cp ├─VCTRL─►│ reg ├─────►│ ring ├───────►│ buf ├──► clkout (1.5 to 3.0 GHz)
+ fb ───►└──▲──┘       └──▲─┘   │    └─────┘  │   └──▲───┘        └──┬──┘
+  ▲        │ rst      icp[4:0] │            Cdec  band[2:0]         │ clkdiv
+  │        │                   │ lf: R1, vc1, C1, C2                │
+  │        │         ┌─────────┴────────┐  tap  ┌─────┐             │
+  │        │ vref ──►│ dac: string and  ├──────►│ cmp │             │
+  │        │         │ preset buffer    │       └──┬──┘             │
+  │        │         └─────────▲────────┘          │ decision       │
+  │   ┌────┴───────────────────┴───────────────────▼──┐             │
+  │   │ logic: sequencer, calibration, lock and       │◄── APB      │
+  │   │ drift detection, SAR, per-ratio table         ├──► locked   │
+  │   └────┬──────────────────────────────────────────┘◄── reset_n  │
+  │        │ ratio[3:0], rst                                        │
+  └────────┴──────────────────── div (TSPC 2/3 and counter) ◄───────┘
+```
+
+The block records under `doc/design/` hold each block's circuit, sizing and results, and `doc/design/logic.md` the logic.
+
+## Pins
+
+The analog top that joins the blocks and the logic has no netlist of its own yet. The pins below are those of the blocks' subcircuits (`blocks/`) and of the logic's top `coctile_logic` (`rtl/`) that face the tile, with the block that drives or takes each one.
+
+| pin | direction | level | load or drive | function | inside the IP |
+|---|---|---|---|---|---|
+| `ref` | in | full-supply clock, 250 MHz | the detector's `ref` input and the logic's clock, with no input capacitance extracted yet | reference, whose rising edge the detector compares, and clock of the logic, which samples the divided-clock counter on the falling edge | `pfd` `ref`, `coctile_logic` `ref_clock` |
+| `vref` | in | 0.500 V, within ±1.2% (see Operating conditions) | the DAC string, 5.55 µA at tt, 4.62 µA at ss and 6.94 µA at ff while the DAC is enabled, 0.02 nA at tt and 8.7 nA at ss in standby (`make dac-supply`, schematic) | reference of every DAC code | `dac` `vref` |
+| `ibias` | in | 10 µA pushed into the pin | the current flows through a 2 kΩ line into the pump's bias diode `vbn` (0.37 V at tt from the gm/ID table, `doc/design/cp.md`), and the pin sits about 20 mV above it. In standby the pump takes the pin to `vss` while the source keeps flowing, and `vbn` sits at 14.4 mV at tt, 21.1 at ss and 10.7 at ff (`make standby-cp`, schematic) | bias of the pump, the regulator and the pump's dump follower | `cp` `ibias`, whose `vbn` biases `reg` |
+| `clkout` | out | full-supply clock, N × 250 MHz | driven by the buffer's tile driver (LVT, 14 and 12 fins), sized for a kit `BUFx12f_ASAP7_75t_R` input and 10 fF of wire, with a duty cycle of 47.4 to 48.6% against the architecture's 45 to 55% (`make ring-bench`, schematic) | tile clock, to be used only while `locked` is high | `buf` `clkout` |
+| `locked` | out | full-supply logic, a register on the rising `ref` edge | a standard-cell flip-flop of the logic | high while the tile may use `clkout`, low from every release until lock is declared, through every calibration and in standby | `coctile_logic` `locked` |
+| `reset_n` | in | full-supply logic, active low | the logic's asynchronous resets | resets the logic and the registers, asserted asynchronously and released on a reference edge | `coctile_logic` `reset_n` |
+| `psel`, `penable`, `pwrite` | in | APB, full-supply logic | logic inputs, sampled on the rising `ref` edge | APB control | `coctile_logic` |
+| `paddr[7:0]`, `pwdata[31:0]` | in | APB | logic inputs, sampled on the rising `ref` edge | address and write data | `coctile_logic` |
+| `prdata[31:0]` | out | APB | logic outputs, driven while `psel` is high and `pwrite` low | read data | `coctile_logic` |
+| `pready`, `pslverr` | out | APB | tied high and low | no wait states and no error response | `coctile_logic` |
+| `vdd` | supply | 0.70 V ±5% | 0.720 mW at 3.0 GHz in lock at tt, with the 10 µA bias (see Results) | supply of every block | every block |
+| `vss` | supply | ground | | ground of every block | every block |
+
+Inside the IP the logic drives the blocks' control pins and reads the divider and the comparator.
+
+| logic port | block pin |
+|---|---|
+| `band[2:0]` | `ring` `band0` to `band2` |
+| `dac[5:0]`, `dac_en`, `preset`, `presetc1` | `dac` `d0` to `d5`, `en`, `preset`, `presetc1` |
+| `icp[4:0]`, `cp_en` | `cp` `icp0` to `icp4`, `en` |
+| `reg_en` | `reg` `en` |
+| `pfd_rst` | `pfd` `rst` |
+| `div_rst`, `ratio[3:0]` | `div` `rst`, `r0` to `r3` |
+| `cmp_clk`, `cmp_swap` | `cmp` `clk`, `swap` (the comparator's `inp` is VCTRL and its `inn` the DAC's `tap`) |
+| `cmp_out` | `cmp` `outp` |
+| `divided_clock` | `div` `fb`, which also drives `pfd` `fb` |
+| `ring_en` | no block pin, because the ring has no enable and stops when `reg_en` turns the pass device off |
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply `vdd` | 0.70 V ±5% (0.665 to 0.735 V) |
+| temperature | −40 to 125 °C |
+| sign-off corners | tt at 0.70 V and 25 °C, ss at 0.665 V and 125 °C, ff at 0.735 V and −40 °C, with resistors and capacitors at 1.0, 1.2 and 0.8 of nominal and 0.15 fF of wire on every local net, every corner also at −40 and 125 °C for the rows held at both temperature ends |
+| reference `ref` | 250 MHz, which the logic's pump rule takes as a constant (no other frequency was run) |
+| reference phase noise assumed by the jitter figure | −140 dBc/Hz at 10 kHz, falling 10 dB a decade onto a floor of −155 dBc/Hz (−153.8 dBc/Hz at 1 MHz) |
+| `vref` | 0.500 V within ±1.2% at the pin, over supply, temperature and load, the source's own drop included (derived below) |
+| `ibias` | 10 µA, changing by no more than ±12% between calibration and use (derived below) |
+| `clkout` load | a kit `BUFx12f_ASAP7_75t_R` input and 10 fF of wire |
+
+The accuracy of `vref` is derived from the records, not simulated. Every DAC tap scales with `vref`, tap(k) = 0.32 V + k × 2.222 mV at 0.500 V, so an error ε moves code k by ε × tap(k). The ring bench's worst aim margin is 5.8 mV at tt (`make ring-bench`, schematic), where 2.75 GHz, chosen at −40 °C in band 2, needs 0.443 V at 125 °C against code 58 at 0.4489 V, so the margin stays positive while 0.4489 V × |ε| < 5.8 mV, that is for |ε| < 1.29%, and ±1.2% is asked. Every lower code moves less, so code 58 sets the bound. At ±1.2% codes 6 and 58 lie at 0.329 to 0.337 V and 0.443 to 0.454 V, inside the 0.32 to 0.46 V control window over which the pump and the regulator are specified. The benches drive `vref` from 0.500 V through 100 Ω with 2 pF at the pin, which drops 0.11% at the string's current (`doc/design/dac.md`).
+
+The accuracy of `ibias` is derived from the records, not simulated. The pump's current is its bias core's current less a fixed share of `ibias`, 1.25 µA of the 4.95 µA sink line at tt 25 °C (`doc/design/cp.md`), and the core's current goes nearly as one over its own resistor. A static error of `ibias` is measured out by the loop-gain calibration, which reads Icp·R1 on chip, so what counts is its change between calibration and use, because a table is not recalibrated while a tile runs. One pump code holds Icp·Kvco within −4.6% between the temperature ends (ff, band 1, code 8, `make gain-cp`, schematic), which leaves 5.4% of the calibration's ±10% tolerance. At ss −40 °C the pump gives 11.45 µA at code 10 (`make ring-bench`, schematic), 1.145 µA a code against 1.965 µA at tt 25 °C (`make bench-cp`, schematic), so its sink line carries about 2.9 µA there, the share is 0.43 of it, and an `ibias` change x moves Icp by −0.43 x. `ibias` must therefore hold within 5.4% / 0.43 = 12.6% of its value at calibration, and ±12% is asked. The regulator's tail and standing load and the follower's tail are fixed copies of `ibias`, and every bench ran them at 10 µA, so no absolute accuracy of `ibias` has been run. The pump bench drives `ibias` through 10 MΩ with 100 fF, the loop and spur benches from an ideal 10 µA source with 2 fF.
+
+The jitter estimate takes the reference as a stated input (`benches/noise.py`), not a measurement, and at that level the reference gives 0.07 ps of the 3.25 ps at ss (model bench in the sign-off, model estimate). A noisier reference is not covered by the jitter row.
+
+## Registers
+
+The registers sit on the APB port, clocked by `ref`. Each is 32 bits wide. Bits not listed read zero and ignore writes, unmapped addresses read zero, `pready` is always high and `pslverr` always low.
+
+| address | register | reset value |
+|---|---|---|
+| 0x00 | CTRL | 0x0000_00C1 |
+| 0x04 | STATUS | 0x0000_0000 |
+| 0x08 | LOCKCFG | 0x0000_0420 |
+| 0x10 + 4 (N − 6), 0x10 to 0x28 | TABLE[N], N = 6 to 12 | 0x0000_0000 |
+
+CTRL holds the request. Every write is taken as a request with all its fields, so software writes enable, ratio and override as it wants them in every word.
+
+| bits | field | access | reset | function |
+|---|---|---|---|---|
+| 0 | enable | read and write | 1 | high runs the PLL, low stops the blocks in the order of standby entry and holds them off |
+| 1 | standby | read and write | 0 | high requests standby, low wakes |
+| 7:4 | ratio | read and write | 12 | N, 6 to 12, and a write with a new ratio is a hop |
+| 8 | start calibration | write, reads 0 | 0 | a one calibrates every ratio |
+| 9 | override | read and write | 0 | manual override: the calibration after reset is skipped |
+
+STATUS reports the sequencer. The four flags are sticky. The logic sets them, and writing a one to a flag clears it. A flag set in the same cycle as its clear stays set.
+
+| bits | field | access | reset | function |
+|---|---|---|---|---|
+| 3:0 | state | read | 0 | sequencer state, table below |
+| 4 | locked | read | 0 | the `locked` pin |
+| 5 | loss of lock | read, write one to clear | 0 | a locked window was not exact, or the watchdog ended a release |
+| 6 | drift | read, write one to clear | 0 | a capture fell below DAC code 6 or above 58 |
+| 7 | calibration failed | read, write one to clear | 0 | calibration failed, or a request named an invalid ratio or one outside 6 to 12 |
+| 8 | calibration needed | read, write one to clear | 0 | a request named a stale entry |
+| 15:9 | valid | read | 0 | bit 9 + (N − 6) is TABLE[N].valid |
+
+| state | meaning |
+|---|---|
+| 0 | off (enable low) |
+| 1 | start-up |
+| 2 | calibrating, the calibration's own locks included |
+| 3 | request or preset |
+| 4 | released, waiting for lock |
+| 5 | locked |
+| 6 | idle, loop held in reset after a refused request, a calibration failure or the watchdog |
+| 7 | standby |
+
+LOCKCFG sets lock detection. The detector counts divided edges in back-to-back windows from each release, declares lock after the set number of exact windows in a row and reports loss of lock on the first window that is not exact.
+
+| bits | field | access | reset | function |
+|---|---|---|---|---|
+| 7:0 | window length | read and write | 32 | reference cycles a window, a length under 8 taken as 8 |
+| 11:8 | windows | read and write | 4 | exact windows in a row that declare lock, 0 taken as 1 |
+
+TABLE[N] holds the codes of ratio N. Calibration and every capture write it, and software may write it. A software write lands after the logic's own table write of the same cycle.
+
+| bits | field | access | reset | function |
+|---|---|---|---|---|
+| 0 | valid | read and write | 0 | the entry may be requested |
+| 1 | stale | read and write | 0 | a drift correction moved the entry's code out of DAC codes 6 to 58, or its lock timed out, and a request for it returns calibration needed |
+| 6:4 | band | read and write | 0 | ring band, 0 the fastest and 7 the slowest |
+| 13:8 | DAC code | read and write | 0 | preset level, tap = 0.32 V + code × 2.222 mV |
+| 20:16 | pump code | read and write | 0 | 1.965 µA a code at tt 25 °C (`make bench-cp`, schematic), rising with temperature |
+
+The architecture names two LOCKCFG fields that the RTL does not have yet, the loss-of-lock window and the number of reference cycles inside the phase window that declare lock, both latched at each release and clamped so that lock can be declared inside the watchdog. The phase-window block `lockdet` is not built, so lock is declared from exact count windows, the second field counts windows, and both fields act at once when written and are clamped only from below. CTRL, STATUS and TABLE hold every field that the architecture names.
+
+Three rules follow from the RTL as it stands. The window length times the windows must stay under the watchdog's 500 reference cycles, or every release ends in loss of lock and a stale entry. With four windows that holds for lengths up to 124. LOCKCFG is written only while the loop is not locked, because a new length makes the running window inexact and drops lock. The running entry's TABLE word is not written while locked, because the next capture takes the difference from the written code as drift and moves every other entry by it.
+
+## Programming
+
+The tile uses `clkout` only while `locked` is high, and `locked` falls at every release, through every calibration and in standby, so software gates the tile clock before it writes any request that releases the loop. The logic never recalibrates by itself.
+
+### Calibration
+
+1. Start `ref` and settle `vref` and `ibias`, then release `reset_n` on a reference edge. CTRL comes out of reset with enable set and ratio 12, so the sequencer at once turns on the pump and its bias, the regulator and with it the ring, and the DAC, waits 16 reference cycles and calibrates every ratio from 6 to 12 with the loop open. STATUS.state reads 2 meanwhile.
+2. Poll STATUS until the state leaves 2. The sequencer then serves CTRL.ratio and reads 5 once locked. In the logic bench (`make logic-bench`, model) this took 10739 reference cycles (43 µs) from reset to lock at N = 12 at tt, 10667 at ss and 9611 at ff.
+3. Read STATUS.valid and calibration failed. A ratio that no band brings into the aim window (DAC codes 14 to 49) is marked invalid alone and its requests are refused. A stopped divided clock (a count window under 8 edges) or a loop-gain reading at either end of the string fails calibration at once, marks every entry invalid and holds the loop in reset (state 6). In the logic bench's dead-ring case this came 67 cycles after reset.
+4. Clear the sticky flags by writing ones to STATUS bits 5 to 8.
+
+To calibrate again, for example after drift or calibration needed, gate the tile clock and write CTRL with start calibration, enable and the ratio to be served afterwards. To load a table instead, write CTRL with override before the 16 start-up cycles after reset end, write each TABLE[N] with valid, band, DAC code and pump code, and then write CTRL with the ratio. A start-calibration command runs calibration whatever the override.
+
+### Hop
+
+1. Gate the tile clock and write CTRL with the new ratio, enable set and standby clear. A write with the running ratio is no hop.
+2. The sequencer loads TABLE[N], ends a slot's capture that is under way, presets the filter for 15 reference cycles (60 ns) with the detector and divider in reset, starting 4 cycles after the write, and releases both on one reference edge.
+3. Wait for `locked` (STATUS.state 5). The frequency is within ±0.1% at most 200 ns after the request at tt, 512 ns at ss and 320 ns at ff (model bench in the sign-off, model). With LOCKCFG at its reset value `locked` rises after four exact windows, at least 128 reference cycles (512 ns) after the release, and in the logic bench at most 178 cycles (712 ns) after the preset began (`make logic-bench`, model).
+4. A ratio outside 6 to 12 or an invalid entry sets calibration failed, and a stale entry sets calibration needed. A loop that was locked stays locked at its old ratio, and one that was idle stays held. Lock not declared within 500 reference cycles of the release sets loss of lock, marks the entry stale and holds the loop in reset (state 6), and a new request or a calibration is then needed.
+
+### Drift and loss of lock
+
+While locked the SAR captures VCTRL every 64 reference cycles, converting twice with the comparator's inputs swapped and averaging, so the comparator's offset cancels. The captured code replaces the running entry's DAC code, and its difference from the stored code is added to the DAC code of every other valid entry. An entry whose corrected code leaves codes 6 to 58 is marked stale. A captured code under 6 or over 58 sets STATUS.drift and changes nothing else. The loop stays closed and locked, and no code that drives it changes.
+
+1. On drift, let the tile run. The loop stays locked, but its level stands at the edge of the DAC window, and entries moved out of it are stale.
+2. At a time when the tile can gate its clock, calibrate again by start calibration, and clear drift by writing a one to bit 6.
+3. A request that returns calibration needed names a stale entry. Calibrate again before requesting it.
+
+The drift correction adds the running ratio's drift unchanged to every entry, while the bands' levels move by 1 to 16 codes between the temperature ends, so a hop from a table calibrated at the other end can preset up to 15 codes off. The worst hop of the results, 512 ns at ss 125 °C, is such a hop. The architecture's drift registers, with bases latched at each release and a share for each entry, are not in the RTL yet (`hop-cold-table` in `signoff/pending`, `doc/notes/model-drift-correction.md`).
+
+A window that is not exact while locked sets STATUS.loss of lock, drops `locked` and restarts the wait for lock under the watchdog. In the logic bench a ±0.2, ±1 and ±3% offset was reported after 269, 77 and 45 reference cycles (`make logic-bench`, model). Software gates the tile clock until `locked` returns and clears the flag by writing a one to bit 5.
+
+### Standby and wake
+
+1. Gate the tile clock and write CTRL with standby, enable and the running ratio. If the loop is locked the SAR captures VCTRL into the entry first. Then, in consecutive reference cycles, the pump turns off with the detector in reset, the divider goes into reset, and the ring, regulator and DAC turn off. Every code is kept, and STATUS.state reads 7.
+2. To wake at another ratio, write CTRL during standby with standby still set and the new ratio.
+3. Write CTRL with standby clear. The sequencer loads the entry of CTRL.ratio, which holds the captured code if the ratio is unchanged, runs the start-up and the preset together for 32 reference cycles (128 ns), and releases the loop. In the logic bench `locked` rose 197 cycles (788 ns) after the wake request, for the unchanged and the new ratio alike (`make logic-bench`, model, whose plant has no start-up of the bias, regulator, rail or ring).
+
+In standby the analog blocks draw 65.3 µW at tt (standby bench in the sign-off, schematic), most of it the buffer with its inputs at the stopped rail's level, and the logic, whose clock still runs, 280.8 µW at the typical Liberty (flow bench by hand, `doc/design/flow.md`). Over 100 µs of standby VCTRL holds within 1.2 mV when cold, and at 125 °C it leaks up to 0.63 to 0.69 V, from where the wake's 32 cycles preset it back (`doc/design/wake.md`). From the wake request the loop is within 0.1% after 256 ns at ss −40 °C and 172 ns at ss 125 °C at an unchanged ratio (model from transistor wake runs, by hand).
+
+Enable low stops the blocks in the order of standby entry and holds them off (state 0). Enable high again runs the start-up and serves CTRL.ratio from the table without calibrating, unless start calibration is written.
+
+## Results
+
+Every figure is the README's record of the last sign-off or of the run its row names. The ring bench's figures at each point come from the runs of `doc/design/ring.md`, whose worst figures the README gives. Rows held at both temperature ends give −40 °C / 125 °C. Jitter and phase noise are estimates from simulated impulse sensitivities and `.noise` densities, because ngspice devices are silent in transient.
+
+| row | limit | tt | ss | ff | source | run |
+|---|---|---|---|---|---|---|
+| range_low, lowest frequency of the slowest band | ≤ 1.5 GHz | 0.680 / 0.876 GHz | 0.467 / 0.620 GHz | 0.987 / 1.218 GHz | schematic | ring bench, `make ring-bench` |
+| range_high, highest frequency of the fastest band | ≥ 3.0 GHz | 5.160 / 3.967 GHz | 4.703 / 3.638 GHz | 5.542 / 4.230 GHz | schematic | the same |
+| band_overlap, smallest, of the wider band's span | ≥ 10% | 69.8 / 59.2% | 63.5 / 50.9% | 77.2 / 68.9% | schematic | the same |
+| aim margin, the project's rule, band chosen at either end held between DAC codes 6 and 58 at the other | > 0 | 5.8 mV | 10.5 mV | 11.0 mV | schematic | the same |
+| bandwidth_min, open-loop crossover over N = 6 to 12, the passive spread, the calibration's tolerance and the pump code carried from the other end | ≥ 5 MHz | 7.14 MHz | 7.19 MHz | 6.62 MHz | model | model bench in the sign-off, `python3 -m benches.model` |
+| bandwidth_max, the same | ≤ 12 MHz | 9.94 MHz | 11.84 MHz | 10.38 MHz | model | the same |
+| phase_margin, lowest, the same | ≥ 50° | 61.8° | 56.5° | 62.0° | model | the same |
+| jitter, 10 kHz to 100 MHz at 3.0 GHz, estimate | ≤ 5 ps (stretch 4 ps) | not held | 3.25 ps (ring 2.08, R1 2.00, regulator 1.42, pump 0.45, divider 0.17, reference 0.07, buffer 0.07) | not held | model | the same, at ss |
+| reference_spur | ≤ −32 dBc | −76.3 dBc | −79.0 dBc | −75.8 dBc | schematic | spur bench in the sign-off, `python3 -m benches.spur` |
+| lock_typical, lock from preset codes with a phase error | ≤ 600 ns | 128.5 ns | not held | not held | schematic, settling run with the ring, buffer and divider behavioural | loop bench in the sign-off, `python3 -m benches.settling` |
+| lock_every_corner | ≤ 600 ns | 128.5 ns | 64.5 ns | no figure | schematic, the same | the same |
+| static_phase_error, before trim | ≤ 20 ps | 8.2 ps, feedback early | 8.4 ps, feedback early | no figure | schematic, the same | the same |
+| power at 3.0 GHz in lock | ≤ 14 mW | 0.720 mW | not held (0.640 mW) | not held | schematic, ten reference cycles with every block on transistors | the same |
+| cycles_count and cycles_correction, the ten cycles on transistors | ≥ 1 | 12 output cycles in every reference cycle, correction of the right sign | the same | no figure | schematic | the same |
+| model_agreement, after a phase step | ≤ 20% | 13.3% | 12.9% | no figure | model against schematic | the same |
+| hop_relock, 42 ordered pairs, tables from both temperature ends | ≤ 600 ns | 200 ns | 512 ns (table from −40 °C, N = 11 to 6) | 320 ns | model | model bench in the sign-off |
+| wake_relock, from the wake request after 100 µs of standby, supply at 0.95 to 1.05 of the point's | ≤ 300 ns | not run | same ratio 256 / 172 ns, a ratio written in standby after a table of the other end 656 / 576 ns | not run | model, from the transistor wake runs | `python3 -m benches.model --from ... --wake-run ...` by hand (`doc/design/model.md`), not in the sign-off |
+| standby_power, stretch, codes held, reference running | ≤ 0.5 mW | 65.3 µW, the analog blocks; with the routed logic's 280.8 µW (flow, by hand) 346 µW | not held | not held | schematic | standby bench in the sign-off, `make standby-bench` |
+| logic_bench failures | 0 | 0 | not held | not held | model | logic bench in the sign-off, `make logic-bench` |
+| logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, 5% derate | ≥ 0 ps | setup 228.05 / 354.44 ps, hold 43.59 / 18.29 ps at the kit's slow / fast Liberty | not held | not held | flow, OpenSTA on the routed layout | `make flow-bench` by hand, not in the sign-off |
+| logic_route violations | 0 | 0 | not held | not held | flow, the detailed router | the same |
+| mismatch_static_phase_error, 3σ over six seeds | ≤ 20 ps | 13.2 ps | not held | not held | schematic block runs through the model's lock equation | mismatch bench in the sign-off, `python3 -m benches.mismatch` |
+| mismatch_comparator_offset after the swapped conversions, 3σ | ≤ 1 mV | 0.074 mV | not held | not held | schematic | the same |
+| mismatch_regulator_tracking, VREG − VCTRL, 3σ | ≤ 10 mV | 7.49 mV | not held | not held | schematic | the same |
+
+The bandwidth rows give the open-loop unity-gain frequency, as the specification's limits define it and as the common PLL design tools take it. The closed loop's −3 dB bandwidth from the reference to the output is wider: at the cases of the lowest and highest crossover it is 12.20 and 22.32 MHz at ss 125 °C, 10.16 and 16.75 MHz at ff −40 °C and 11.35 and 16.74 MHz at tt 25 °C, with a peaking of 1.43, 1.87 and 1.80 dB at most (model bench in the sign-off, model). The model rows are held at each corner's own temperature. At ss −40 °C, where no row holds it, the worst hop takes 592 ns from a table calibrated at 125 °C. The whole loop on transistors for 500 ns at tt, outside the sign-off (`make model-transistors`, schematic), reached lock in 212.5 ns with a static phase error of 0.6 ps, feedback late, and followed the model within 7.2% of its first error. The relock rows count to ±0.1% of frequency, and the tile gets `locked` later, after the count windows of Programming.
+
+The rows that are not met or not built yet stand in `signoff/pending`.
+
+| row | state | reason |
+|---|---|---|
+| lock_every_corner, static_phase_error, model_agreement, cycles_count, cycles_correction at ff | no figure | the ten-cycle transistor run at ff stops shortly after its release with a time step too small, so the loop bench exits without its ff figures (`doc/notes/loop-cycles-ff-timestep.md`, `doc/notes/loop-settling-step.md`) |
+| wake_relock | not met, not signed off | a wake run on transistors takes 13 to 19 CPU minutes a supply, so the sign-off's model points run none; by hand, a wake at the same ratio takes 256 ns at ss −40 °C and 172 ns at ss 125 °C, and a ratio written in standby after a table of the other end 656 and 576 ns, because the drift correction presets it up to 15 codes off |
+| standby_power | met on the analog blocks | the row's figure holds the analog blocks alone; the routed logic's 280.8 µW brings the IP to 346 µW, inside the 0.5 mW and over the architecture's 0.3 mW budget, since the logic's clock is not gated in standby |
+| logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, logic_route | met by hand, not signed off | the stock flow takes 58.7 CPU minutes of one core, 49.6 in the detailed router, so its bench and its layout fault are not in the sign-off, whose time they would more than double (`doc/design/flow.md`, `doc/notes/flow-route-time.md`) |
+
+Open items that bear on integration also stand in `signoff/pending`.
+
+| item | what is open |
+|---|---|
+| `pump-cold-wake` | the pump's bias settles 74 to 84 ns and its dump node 53 to 98 ns after the wake's enables at ss, over the architecture's 60 ns of start-up; the wake's 32 cycles cover both (`doc/design/wake.md`) |
+| `wake-preset-tap` | on a cold wake the preset buffer first follows the DAC string's tap as it comes up from standby, and VCTRL dips by up to 49 mV before it turns (`doc/notes/wake-preset-tap.md`) |
+| `cmp-standby-gate` | the comparator has no enable, so its preamplifier draws 4 to 6 µW in standby (`doc/design/cmp.md`) |
+| `cmp-ff-decisions` | the comparator's decision run at ff stops with a time step too small, so its 0.5 mV resolution is not shown at ff (`doc/notes/cmp-ff-timestep.md`) |
+| `hop-cold-table` | the drift correction adds one ratio's drift to every entry (see Drift and loss of lock) |
+| `mismatch-static-budget` | the mismatch run's 13.2 ps is inside the specification's 20 ps and over the architecture's 10 ps budget (`doc/design/mismatch.md`) |
+| `pfd-reset-wire` | with twice the wire load the detector's reset pulse at ss is 90.8 ps against the architecture's 40 to 80 ps, and no row fails (`doc/design/wire-load.md`) |
+
+## Plots
+
+The tuning curves at tt 25 °C (`doc/plots/tuning_tt.png`, `make tuning-plot`, schematic) give every band against VCTRL with the aim window shaded and DAC codes 6 and 58 dotted. The plot was made with the ring bench's earlier three-cycle reading of `clkout`, which read 0.02 to 0.25% fast (`doc/design/ring.md`).
+
+![tuning curves at tt](plots/tuning_tt.png)
+
+The lock transient (`doc/plots/lock_tt_500ns.png`, `make model-transistors`, schematic) is the 500 ns run with every block on transistors at tt. It gives the phase error at every reference edge after the release, and VCTRL through the supply ramp, the preset and the lock.
+
+![lock transient at tt](plots/lock_tt_500ns.png)
+
+The closed-loop phase noise by source at ss 125 °C (`doc/plots/phase_noise_ss.png`) and the jitter by source and the lowest phase margin against the calibration's bandwidth target (`doc/plots/jitter_bandwidth.png`) come from `make model-sweep` (model estimates from block runs of the schematic). That run gives 3.33 ps at the 8.5 MHz target, against the sign-off's 3.25 ps, because it was made before the pump's degeneration and the noise runs' measured lock point (`doc/design/model.md`).
+
+![phase noise by source at ss](plots/phase_noise_ss.png)
+
+![jitter against the bandwidth target at ss](plots/jitter_bandwidth.png)
+
+The wire-load study (`doc/design/wire-load.md`, `make wire-study`, schematic and model) reruns the ring, model, loop and spur benches with the wire of the ring, divider and detector doubled. Every row that gives a figure at 1× is met at 2×. The aim margin at tt goes from 5.8 to 18.7 mV, range_high falls by at most 98 MHz and the worst hop is 508 ns at ss. `doc/plots/tuning_tt_wire2x.png` gives the tuning curves at tt 125 °C with the doubled wire.
+
+![tuning curves at tt 125 °C with twice the wire](plots/tuning_tt_wire2x.png)
+
+The routed logic from the kit's stock OpenROAD flow is in `doc/plots/logic_layout.png` (`make flow-plot`).
