@@ -335,20 +335,29 @@ def hops(here, other=None):
             far[(code, target)] = run(entries[target], code, levels[target])
     if other is not None:
         table = {ratio: model.calibrate(other, ratio) for ratio in model.RATIOS}
-        for source in model.RATIOS:
-            kept = table[source]
-            level = model.lock_level(here, kept.band, source * here.fref)
-            drift = model.captured(here, level) - kept.dac_code
-            for target in model.RATIOS:
-                if source == target:
-                    continue
-                entry = table[target]
-                moved = entry.dac_code + drift
-                if not model.DRIFT_CODES[0] <= moved <= model.DRIFT_CODES[1]:
-                    found[("stale", source, target, 0.0)] = float("nan")
-                    continue
-                found[(f"table from {other.temp:g} C", source, target, 0.0)] = run(entry, moved, level)
+        for (source, target), (level, moved) in corrected(here, table).items():
+            if moved is None:
+                found[("stale", source, target, 0.0)] = float("nan")
+                continue
+            found[(f"table from {other.temp:g} C", source, target, 0.0)] = run(table[target], moved, level)
     return found, far
+
+
+def corrected(here, table):
+    """The logic's drift correction of a table from the other temperature end while its source runs here:
+    {(source, target): (the source's level here, the target's corrected code, or None where it leaves the drift
+    window and is stale)} for every ordered pair."""
+    codes = {}
+    for source in model.RATIOS:
+        kept = table[source]
+        level = model.lock_level(here, kept.band, source * here.fref)
+        drift = model.captured(here, level) - kept.dac_code
+        for target in model.RATIOS:
+            if source == target:
+                continue
+            moved = table[target].dac_code + drift
+            codes[(source, target)] = (level, moved if model.DRIFT_CODES[0] <= moved <= model.DRIFT_CODES[1] else None)
+    return codes
 
 
 def at_code(parameters, entry, code):
@@ -463,6 +472,7 @@ def wakes(here, other, found):
     latched = (model.WAKE_REQUEST_CYCLES + model.WAKE_CYCLES) / here.fref + horizon
     entries = {ratio: model.calibrate(here, ratio) for ratio in model.RATIOS}
     table = {ratio: model.calibrate(other, ratio) for ratio in model.RATIOS} if other is not None else None
+    codes = corrected(here, table) if table is not None else {}
     for supply, state in found.items():
         if state is None:
             results[("latched", supply, WAKE_RATIO, WAKE_RATIO)] = latched
@@ -472,20 +482,12 @@ def wakes(here, other, found):
         for ratio, entry in entries.items():
             results[("same ratio", supply, ratio, ratio)] = model.wake(moved, entry, entry.dac_code, release,
                                                                        horizon=horizon)[0]
-        if table is None:
-            continue
-        for source in model.RATIOS:
-            kept = table[source]
-            drift = model.captured(here, model.lock_level(here, kept.band, source * here.fref)) - kept.dac_code
-            for target in model.RATIOS:
-                code = table[target].dac_code + drift
-                if source == target:
-                    continue
-                if not model.DRIFT_CODES[0] <= code <= model.DRIFT_CODES[1]:
-                    results[("stale", supply, source, target)] = float("nan")
-                    continue
-                results[(f"written after the table of {other.temp:g} C", supply, source, target)] = model.wake(
-                    moved, table[target], code, release, horizon=horizon)[0]
+        for (source, target), (_, code) in codes.items():
+            if code is None:
+                results[("stale", supply, source, target)] = float("nan")
+                continue
+            results[(f"written after the table of {other.temp:g} C", supply, source, target)] = model.wake(
+                moved, table[target], code, release, horizon=horizon)[0]
     return results
 
 
@@ -711,7 +713,7 @@ def main(argv=None):
     parser.add_argument("--other", type=Path, help="the other temperature end's parameters file, with --from")
     parser.add_argument("--jitter", action="store_true", help="the noise runs and jitter at any point")
     parser.add_argument("--wake", action="store_true",
-                        help="the held-node and wake runs on transistors at a temperature end, 13 to 18 CPU minutes a "
+                        help="the held-node and wake runs on transistors at a temperature end, 13 to 19 CPU minutes a "
                              "supply, and the wake relock from them")
     parser.add_argument("--wake-run", nargs=2, action="append", metavar=("SUPPLY", "FILE"),
                         help="a wake run's printed figures at a share of the supply, in place of the runs")
@@ -777,7 +779,7 @@ def main(argv=None):
         runs = wake_runs(point, here)
         wake_figures = runs, with_bands(lambda: wakes(here, other, releases(runs)))
     else:
-        # the wake from settled standby on transistors takes 13 to 18 CPU minutes a supply (doc/design/wake.md)
+        # the wake from settled standby on transistors takes 13 to 19 CPU minutes a supply (doc/design/wake.md)
         print("# note: no wake runs, so no wake relock is printed; --wake runs them at a temperature end")
     if not args.saved:
         # again, now with every band that the model asked for on the way
