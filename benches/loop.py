@@ -31,8 +31,6 @@ STEPS_PER_CYCLE = 50
 BLOCK_STEP = 2e-12
 REG_STEP = 10e-3
 LONGEST_STEP = 4e-12
-# the pfd bench's reset pulse at tt, the model's width of the overlap of UP and DN
-PFD_RESET = 54e-12
 
 
 def tap(code, vdd=None):
@@ -502,6 +500,7 @@ def block_measurements(point, simulations):
         print(f"hreg_pole_{index + 1}_mhz = {pole / 1e6:.1f}")
     if live:
         values["icp_mismatch"] = (up - down) / values["icp"]
+        values["pfd_reset"] = reset_pulse(point, simulations)
         print(f"icp_ua = {values['icp'] * 1e6:.3f}")
         print(f"icp_mismatch_pct = {values['icp_mismatch'] * 100:.2f}")
         values["parameters"] = model_parameters(point, values)
@@ -518,7 +517,16 @@ def parameters_of(values):
     return values["parameters"]
 
 
-def model_parameters(point, values, release_delay=0.0, pfd_reset=PFD_RESET):
+def reset_pulse(point, simulations):
+    """The model's reset pulse from the detector's coincident-edge deck on the pump's switches."""
+    from benches import pfd
+    widths = pfd.coincident_widths(simulations.run(pfd.coincident_deck(point), "pfd"), simulations.folder)
+    pulse = pfd.reset_pulse(widths)
+    print(f"pfd_reset_ps = {pulse * 1e12:.2f}")
+    return pulse
+
+
+def model_parameters(point, values, release_delay=0.0):
     """The phase-domain model's parameters from this bench's own block runs; only the locked band has a curve."""
     from benches import settling
 
@@ -529,7 +537,8 @@ def model_parameters(point, values, release_delay=0.0, pfd_reset=PFD_RESET):
         corner=point.name, temp=float(point.temp), fref=1 / Timeline().period, bands=bands,
         icp_unit=values["icp"] / values["pump_code"], icp_mismatch=values["icp_mismatch"], r1=values["r1"],
         c1=C1 * point.cscale, c2=C2 * point.cscale, hreg_poles_hz=list(values["hreg_poles"]), dac_zero=zero,
-        dac_lsb=tap(1, point.vdd) - zero, comparator_offset=0.0, release_delay=release_delay, pfd_reset=pfd_reset)
+        dac_lsb=tap(1, point.vdd) - zero, comparator_offset=0.0, release_delay=release_delay,
+        pfd_reset=values["pfd_reset"])
 
 
 def read_loop(folder, names):

@@ -9,14 +9,18 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import pfd
 from coctile import dacmeasure, mismatch, ngspice
 from coctile.corners import ROOT, corner as find_corner
 
 # fixed seeds; their count is set by the bench's CPU budget of about 5 minutes at tt
 SEEDS = (1, 2, 3, 4, 5, 6)
-# seeded cells, each with its own generator (coctile.mismatch.generator); the decks' own drivers and loads stay nominal
+# seeded cells, each with its own generator (coctile.mismatch.generator); the decks' own drivers and loads stay
+# nominal, but the detector's load is the seeded pump
 CELLS = ("pfd", "cp", "reg", "cmp")
-DECKS = {name: ROOT / "benches" / f"mismatch_{name}.sp" for name in ("delvtrand", "pump", "pfd", "reg", "cmp")}
+# the detector's deck is the model bench's, with the seeded pump on its outputs
+DECKS = {name: ROOT / "benches" / f"mismatch_{name}.sp" for name in ("delvtrand", "pump", "reg", "cmp")}
+DECKS["pfd"] = pfd.COINCIDENT
 # the locked point at 3.0 GHz of the loop bench at tt (doc/design/settling.md): band 1, DAC code 36, pump code 9
 LOCK_LEVEL = 0.399
 PUMP_CODE = 9
@@ -80,12 +84,8 @@ def pump(corner, netlist, folder, level=LOCK_LEVEL, code=PUMP_CODE):
 
 def detector(corner, netlist, folder):
     """On-times of the UP and DN switches with coincident inputs, each the mean of its output pair's widths."""
-    log = ngspice.run(compose(DECKS["pfd"], corner, netlist), folder, "pfd")
-    found = printed(log, ("up_width", "upb_width", "dn_width", "dnb_width"), folder)
-    widths = [found[name] for name in ("up_width", "upb_width", "dn_width", "dnb_width")]
-    if not all(0 < width < 0.5e-9 for width in widths):
-        raise ngspice.SimulationError(f"a detector pulse is {widths} s wide; see {folder}")
-    return (found["up_width"] + found["upb_width"]) / 2, (found["dn_width"] + found["dnb_width"]) / 2
+    widths = pfd.coincident_widths(ngspice.run(compose(DECKS["pfd"], corner, netlist), folder, "pfd"), folder)
+    return (widths["up_width"] + widths["upb_width"]) / 2, (widths["dn_width"] + widths["dnb_width"]) / 2
 
 
 def regulator(corner, netlist, folder):

@@ -14,7 +14,6 @@ from coctile import ngspice
 from coctile.corners import corner as find_corner
 
 RUNS = ngspice.runs("model")
-PFD_DECK = Path(__file__).resolve().parent / "model_pfd.sp"
 TEMPERATURE_ENDS = (-40.0, 125.0)
 # the band curves are quadratics through the taps of these codes: the calibration's two and mid-window
 LEVEL_CODES = (13, 32, 51)
@@ -142,15 +141,11 @@ class Blocks:
         return float(self.timed("divider", div.release_delay, self.point, ratio))
 
     def reset_pulse(self):
-        """Mean width of UP and DN at a coincident pair of edges, the PFD's reset pulse."""
-        title, _, body = PFD_DECK.read_text().partition("\n")
-        text = "\n".join([title, ngspice.header(self.point), ngspice.netlist(["pfd"]), body])
-        log = self.timed("pfd", ngspice.run, text, RUNS / label(self.point) / "pfd", "pfd")
-        found = ngspice.values(log)
-        widths = [found.get(name) for name in ("up_width", "dn_width")]
-        if any(width is None or not 0 < width < 1e-9 for width in widths):
-            raise ngspice.SimulationError(f"the PFD run gave reset pulses of {widths} s")
-        return sum(widths) / 2
+        """Mean width of UP and DN at a coincident pair of edges on the pump's switches, the PFD's reset pulse."""
+        from benches import pfd
+        folder = RUNS / label(self.point) / "pfd"
+        log = self.timed("pfd", ngspice.run, pfd.coincident_deck(self.point), folder, "pfd")
+        return pfd.reset_pulse(pfd.coincident_widths(log, folder))
 
 
 def phase_pole(frequency, response, top=None):

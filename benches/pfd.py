@@ -1,26 +1,28 @@
 import argparse
+import os
+import re
+from pathlib import Path
 
 import numpy as np
 
 from coctile import digitalmeasure as dm
 from coctile import ngspice
-from coctile.corners import ROOT, corner as find_corner
+from coctile.corners import corner as find_corner
 
+DECK = Path(__file__).resolve().parent / "pfd.sp"
+# ref and fb rising together once: the reset pulse of the model and the loop bench, the mismatch run's pulse widths
+COINCIDENT = Path(__file__).resolve().parent / "pfd_coincident.sp"
+WIDTHS = ("up_width", "upb_width", "dn_width", "dnb_width")
+BLOCKS = ["pfd", "cp"]
 PERIOD = 2e-9
 EDGE = 20e-12
 HIGH = 0.6e-9
 CLEAR_AT = 0.3e-9
 OFFSETS = np.arange(-20, 21, 4) * 1e-12
-DRIVER = """.subckt driver in out vdd vss
-Np1 mid in vdd vdd pmos_lvt nfin=2
-Nn1 mid in vss vss nmos_lvt nfin=2
-Np2 out mid vdd vdd pmos_lvt nfin=3
-Nn2 out mid vss vss nmos_lvt nfin=3
-Cw_mid mid vss {cwire}
-.ends driver
-"""
-RUNS = ROOT / "build" / "runs" / "pfd"
+RUNS = ngspice.runs("pfd")
 OUTPUTS = ["ref", "fb", "rst", "up", "upb", "dn", "dnb"]
+# every cell on loads the detector a little more than the loop's lock codes of 9 and 10
+PUMP_CODE = 31
 
 
 def schedule():
@@ -51,59 +53,62 @@ def schedule():
     return ref, fb, rst, cycles
 
 
-def pwl(points):
-    return " ".join(f"{t:.6e} {v}" for t, v in points)
-
-
-def clock_points(rising, high_time, stop):
-    points = [(0.0, 0)]
-    for t in rising:
-        points += [(t - EDGE / 2, 0), (t + EDGE / 2, 1), (t + high_time - EDGE / 2, 1), (t + high_time + EDGE / 2, 0)]
-    points.append((stop, 0))
-    return [(t, f"{{vdd*{v}}}") for t, v in points]
-
-
-def level_points(changes, stop):
-    points, value = [], changes[0][1]
-    points.append((0.0, value))
-    for t, v in changes[1:]:
-        points += [(t - EDGE / 2, value), (t + EDGE / 2, v)]
-        value = v
-    points.append((stop, value))
-    return [(t, f"{{vdd*{v}}}") for t, v in points]
-
-
-def deck(corner):
+def parameters():
+    """The deck's timing parameters for the schedule: edges, fb offsets and rst changes."""
     ref, fb, rst, cycles = schedule()
-    stop = cycles[-1][0] + PERIOD
-    lines = [
-        "pfd bench",
-        ngspice.header(corner),
-        ngspice.netlist(["pfd"]),
-        DRIVER,
-        "Vsupply vdd 0 {vdd}",
-        "* inputs through two-inverter drivers",
-        f"Vref ref_source 0 pwl({pwl(clock_points(ref, HIGH, stop))})",
-        f"Vfb fb_source 0 pwl({pwl(clock_points(fb, HIGH, stop))})",
-        f"Vrst rst_source 0 pwl({pwl(level_points(rst, stop))})",
-        "Xref_driver ref_source ref vdd 0 driver",
-        "Xfb_driver fb_source fb vdd 0 driver",
-        "Xrst_driver rst_source rst vdd 0 driver",
-        "Xpfd ref fb rst up upb dn dnb vdd 0 pfd",
-        "* pump switch gates, two nmos_lvt nfin=2 on every output",
-    ]
-    for net in ("up", "upb", "dn", "dnb"):
-        lines += [f"Nload_{net}_{k} 0 {net} 0 0 nmos_lvt nfin=2" for k in (1, 2)]
-    lines += [
-        ".control",
-        f"save {' '.join(f'v({n})' for n in OUTPUTS)}",
-        f"tran 1p {stop:.6e} 0 1p",
-        f"wrdata waves.txt {' '.join(f'v({n})' for n in OUTPUTS)}",
-        "echo coctile_run_complete",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", cycles
+    start = cycles[0][0]
+    if any(abs(t - (start + k * PERIOD)) > 1e-15 for k, t in enumerate(ref)):
+        raise ValueError("the reference edges are not one period apart")
+    values = {"start": start, "period": PERIOD, "edge": EDGE, "high": HIGH, "cycles": len(cycles)}
+    values.update({f"fb{k}": offset for k, (_, offset, _) in enumerate(cycles)})
+    if [level for _, level in rst] != [1, 0, 1, 0]:
+        raise ValueError(f"rst changes {rst} are not high, release, clear, release")
+    values.update(zip(("release", "clear", "unclear"), (t for t, _ in rst[1:])))
+    return values, cycles
+
+
+def compose(path, point, values):
+    """A deck with the point's header and the blocks after its title and each of its .param lines set once."""
+    text = Path(path).read_text()
+    for name, value in values.items():
+        text, found = re.subn(rf"(?m)^\.param {re.escape(name)}=.*$", f".param {name}={value:.6g}", text)
+        if found != 1:
+            raise ngspice.SimulationError(f"{path} has {found} .param lines for {name}, not one")
+    title, _, body = text.partition("\n")
+    return "\n".join([title, ngspice.header(point).rstrip(), ngspice.netlist(BLOCKS).rstrip()]) + "\n" + body
+
+
+def coincident_widths(log, folder):
+    """{name: width} of the four outputs' pulses at one coincident pair of edges, each between 0 and 0.5 ns."""
+    found = ngspice.values(log)
+    missing = [name for name in WIDTHS if name not in found]
+    if missing:
+        raise ngspice.SimulationError(f"the detector run printed no {', '.join(missing)}; see {folder}")
+    widths = {name: found[name] for name in WIDTHS}
+    if not all(0 < width < 0.5e-9 for width in widths.values()):
+        raise ngspice.SimulationError(f"a detector pulse is {list(widths.values())} s wide; see {folder}")
+    return widths
+
+
+def reset_pulse(widths):
+    """The model's reset pulse: the mean width of UP and DN at coincident edges."""
+    return (widths["up_width"] + widths["dn_width"]) / 2
+
+
+def coincident_deck(point):
+    """The coincident-edge deck at the point, with the pump's switch array on the detector's outputs."""
+    return compose(COINCIDENT, point, {})
+
+
+def power(log, vdd, folder):
+    """Mean supply power of the detector over the run, from its supply's mean current, in W."""
+    found = ngspice.values(log)
+    if "detector_current" not in found:
+        raise ngspice.SimulationError(f"the run printed no detector_current; see {folder}")
+    watts = -found["detector_current"] * vdd
+    if not watts > 0:
+        raise ngspice.SimulationError(f"the detector draws {watts} W from its supply; see {folder}")
+    return watts
 
 
 def measure(columns, cycles, vdd):
@@ -158,10 +163,13 @@ def measure(columns, cycles, vdd):
     fb_t = fb_edges[(fb_edges >= lo) & (fb_edges < hi)][0]
     result["input_skew_ps"] = (fb_t - ref_t) * 1e12
     result["up_dn_skew_ps"] = abs((up_rise - ref_t) - (dn_rise - fb_t)) * 1e12
+    result["up_dn_fall_skew_ps"] = abs((up_rise + up_width - ref_t) - (dn_rise + dn_width - fb_t)) * 1e12
     result["clk_to_up_ps"] = (up_rise - ref_t) * 1e12
 
     result["up_pair_skew_ps"] = dm.crossing_skew(time, columns["up"], columns["upb"], vdd) * 1e12
     result["dn_pair_skew_ps"] = dm.crossing_skew(time, columns["dn"], columns["dnb"], vdd) * 1e12
+    result["slowest_edge_ps"] = max(float(np.max(dm.transitions(time, columns[name], vdd, rising)))
+                                    for name in ("up", "upb", "dn", "dnb") for rising in (True, False)) * 1e12
 
     t = [c for c in cycles if c[2] == "cleared"][0][0]
     cleared = [begin + width for begin, width in found["up"] if t <= begin < t + CLEAR_AT]
@@ -174,23 +182,39 @@ def measure(columns, cycles, vdd):
     return result
 
 
-def run(corner_name):
-    corner = find_corner(corner_name)
-    folder = RUNS / corner.name
-    text, cycles = deck(corner)
-    ngspice.run(text, folder, "pfd")
+def pump_bits(code):
+    """{c0..c4: level} of a pump code, c0 the least significant bit."""
+    if not (0 <= code <= 31 and int(code) == code):
+        raise ValueError(f"pump code {code} is not a whole number from 0 to 31")
+    return {f"c{bit}": (int(code) >> bit) & 1 for bit in range(5)}
+
+
+def run(point, code=PUMP_CODE):
+    bits = pump_bits(code)
+    folder = RUNS / (f"{point.name}_{point.temp:g}C" + ("" if code == PUMP_CODE else f"_code{code}"))
+    values, cycles = parameters()
+    values.update(bits)
+    log = ngspice.run(compose(DECK, point, values), folder, "pfd")
     columns = ngspice.read_columns(folder / "waves.txt", OUTPUTS)
-    return corner, measure(columns, cycles, corner.vdd)
+    result = measure(columns, cycles, point.vdd)
+    result["power_uw"] = power(log, point.vdd, folder) * 1e6
+    return result
 
 
 def main():
-    parser = argparse.ArgumentParser(description="PFD reset pulse, skew, dead zone and rst behaviour")
+    parser = argparse.ArgumentParser(description="PFD reset pulse, skew, dead zone and rst on the pump's switches")
     parser.add_argument("--corner", default=None, help="tt, ss or ff (default: the signoff corner, else tt)")
+    parser.add_argument("--temp", type=float, default=None, help="temperature in C (default: the corner's own)")
+    parser.add_argument("--code", type=int, default=PUMP_CODE, help=f"pump code on the outputs (default {PUMP_CODE})")
     args = parser.parse_args()
-    corner, result = run(args.corner)
-    print(f"# pfd {corner.name} {corner.temp:g} C {corner.vdd:g} V")
+    point = find_corner(args.corner, args.temp)
+    before = os.times()
+    result = run(point, args.code)
+    after = os.times()
+    print(f"# pfd {point.name} {point.temp:g} C {point.vdd:g} V, pump code {args.code}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {after.children_user - before.children_user + after.children_system - before.children_system:.1f}")
 
 
 if __name__ == "__main__":

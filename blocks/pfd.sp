@@ -9,20 +9,28 @@ Nup_set_p up_b up_a vdd vdd pmos_lvt nfin=3 $ b high while a is low (reset)
 Nup_eval_x up_b ref up_foot vss nmos_lvt nfin=3 $ b falls on the rising ref edge
 Nup_eval_a up_foot up_a vss vss nmos_lvt nfin=3 $ b falls only while a is high
 Nup_keep_b up_b up_state vdd vdd pmos_lvt nfin=1 l=42n $ weak keeper on b while ref is low
-Nup_q_p up_state up_b vdd vdd pmos_lvt nfin=3 $ active-high state for the reset nand and the upb driver
-Nup_q_n up_state up_b vss vss nmos_lvt nfin=3 $ active-high state
+Nup_q_p up_state up_b vdd vdd pmos_lvt nfin=4 $ active-high state for the reset nand and the upb chain; with three fins and the two-fin pass gate upb crossed 1 to 2 ps after up
+Nup_q_n up_state up_b vss vss nmos_lvt nfin=4 $ active-high state
 
-* up pair: up through a pass gate and one inverter, upb through the state inverter and one more
-Nup_tg_n up_pass vdd up_b vss nmos_lvt nfin=1 $ always-on pass gate, matches the delay of the state inverter
-Nup_tg_p up_pass vss up_b vdd pmos_lvt nfin=1 $ always-on pass gate
-Nup_drv_p up up_pass vdd vdd pmos_lvt nfin=4 $ up driver, two pump switch gates of nfin=2
-Nup_drv_n up up_pass vss vss nmos_lvt nfin=3 $ up driver
-Nup_drvb_p upb up_state vdd vdd pmos_lvt nfin=4 $ upb driver, same as the up driver
-Nup_drvb_n upb up_state vss vss nmos_lvt nfin=3 $ upb driver
-Nup_tie1_p upb up vdd vdd pmos_lvt nfin=1 l=42n $ weak cross-coupled pair pulls the crossing of the pair together
-Nup_tie1_n upb up vss vss nmos_lvt nfin=1 l=42n $ weak cross-coupled pair
-Nup_tie2_p up upb vdd vdd pmos_lvt nfin=1 l=42n $ weak cross-coupled pair
-Nup_tie2_n up upb vss vss nmos_lvt nfin=1 l=42n $ weak cross-coupled pair
+* up pair: up through a pass gate and three inverters, upb through the state inverter and three more
+Nup_tg_n up_pass vdd up_b vss nmos_lvt nfin=2 $ always-on pass gate; with one fin up crossed 1 to 2 ps after upb
+Nup_tg_p up_pass vss up_b vdd pmos_lvt nfin=2 $ always-on pass gate
+Nup_stage1_p up_stage1 up_pass vdd vdd pmos_lvt nfin=4 $ first stage, the former driver's size, so the pass gate's load is as before
+Nup_stage1_n up_stage1 up_pass vss vss nmos_lvt nfin=3 $ first stage
+Nup_stage2_p up_stage2 up_stage1 vdd vdd pmos_lvt nfin=8 $ second stage, a fan-out of two
+Nup_stage2_n up_stage2 up_stage1 vss vss nmos_lvt nfin=6 $ second stage
+Nup_drv_p up up_stage2 vdd vdd pmos_lvt nfin=16 $ up driver, 62 fins of pump switch gate, 20 to 80% in 2.5 to 5 ps
+Nup_drv_n up up_stage2 vss vss nmos_lvt nfin=12 $ up driver
+Nup_stage1b_p upb_stage1 up_state vdd vdd pmos_lvt nfin=4 $ upb chain, the same as up's
+Nup_stage1b_n upb_stage1 up_state vss vss nmos_lvt nfin=3 $ upb chain
+Nup_stage2b_p upb_stage2 upb_stage1 vdd vdd pmos_lvt nfin=8 $ upb chain
+Nup_stage2b_n upb_stage2 upb_stage1 vss vss nmos_lvt nfin=6 $ upb chain
+Nup_drvb_p upb upb_stage2 vdd vdd pmos_lvt nfin=16 $ upb driver, the same as the up driver
+Nup_drvb_n upb upb_stage2 vss vss nmos_lvt nfin=12 $ upb driver
+Nup_tie1_p upb_stage2 up_stage2 vdd vdd pmos_lvt nfin=2 l=42n $ weak cross-coupled pair pulls the crossings together where the drivers do not override it
+Nup_tie1_n upb_stage2 up_stage2 vss vss nmos_lvt nfin=2 l=42n $ weak cross-coupled pair
+Nup_tie2_p up_stage2 upb_stage2 vdd vdd pmos_lvt nfin=2 l=42n $ weak cross-coupled pair
+Nup_tie2_n up_stage2 upb_stage2 vss vss nmos_lvt nfin=2 l=42n $ weak cross-coupled pair
 
 * dn edge cell: a precharged at idle, b falls on the fb edge, dn_state = not b
 Ndn_pre_r dn_top clear vdd vdd pmos_lvt nfin=2 $ precharge of a, off while clear is high
@@ -33,20 +41,28 @@ Ndn_set_p dn_b dn_a vdd vdd pmos_lvt nfin=3 $ b high while a is low (reset)
 Ndn_eval_x dn_b fb dn_foot vss nmos_lvt nfin=3 $ b falls on the rising fb edge
 Ndn_eval_a dn_foot dn_a vss vss nmos_lvt nfin=3 $ b falls only while a is high
 Ndn_keep_b dn_b dn_state vdd vdd pmos_lvt nfin=1 l=42n $ weak keeper on b while fb is low
-Ndn_q_p dn_state dn_b vdd vdd pmos_lvt nfin=3 $ active-high state for the reset nand and the dnb driver
-Ndn_q_n dn_state dn_b vss vss nmos_lvt nfin=3 $ active-high state
+Ndn_q_p dn_state dn_b vdd vdd pmos_lvt nfin=4 $ active-high state for the reset nand and the dnb chain; with three fins and the two-fin pass gate dnb crossed 1 to 2 ps after dn
+Ndn_q_n dn_state dn_b vss vss nmos_lvt nfin=4 $ active-high state
 
-* dn pair: dn through a pass gate and one inverter, dnb through the state inverter and one more
-Ndn_tg_n dn_pass vdd dn_b vss nmos_lvt nfin=1 $ always-on pass gate, matches the delay of the state inverter
-Ndn_tg_p dn_pass vss dn_b vdd pmos_lvt nfin=1 $ always-on pass gate
-Ndn_drv_p dn dn_pass vdd vdd pmos_lvt nfin=4 $ dn driver, two pump switch gates of nfin=2
-Ndn_drv_n dn dn_pass vss vss nmos_lvt nfin=3 $ dn driver
-Ndn_drvb_p dnb dn_state vdd vdd pmos_lvt nfin=4 $ dnb driver, same as the dn driver
-Ndn_drvb_n dnb dn_state vss vss nmos_lvt nfin=3 $ dnb driver
-Ndn_tie1_p dnb dn vdd vdd pmos_lvt nfin=1 l=42n $ weak cross-coupled pair pulls the crossing of the pair together
-Ndn_tie1_n dnb dn vss vss nmos_lvt nfin=1 l=42n $ weak cross-coupled pair
-Ndn_tie2_p dn dnb vdd vdd pmos_lvt nfin=1 l=42n $ weak cross-coupled pair
-Ndn_tie2_n dn dnb vss vss nmos_lvt nfin=1 l=42n $ weak cross-coupled pair
+* dn pair: dn through a pass gate and three inverters, dnb through the state inverter and three more
+Ndn_tg_n dn_pass vdd dn_b vss nmos_lvt nfin=2 $ always-on pass gate; with one fin dn crossed 1 to 2 ps after dnb
+Ndn_tg_p dn_pass vss dn_b vdd pmos_lvt nfin=2 $ always-on pass gate
+Ndn_stage1_p dn_stage1 dn_pass vdd vdd pmos_lvt nfin=4 $ first stage, the former driver's size, so the pass gate's load is as before
+Ndn_stage1_n dn_stage1 dn_pass vss vss nmos_lvt nfin=3 $ first stage
+Ndn_stage2_p dn_stage2 dn_stage1 vdd vdd pmos_lvt nfin=8 $ second stage, a fan-out of two
+Ndn_stage2_n dn_stage2 dn_stage1 vss vss nmos_lvt nfin=6 $ second stage
+Ndn_drv_p dn dn_stage2 vdd vdd pmos_lvt nfin=16 $ dn driver, 62 fins of pump switch gate, 20 to 80% in 2.5 to 5 ps
+Ndn_drv_n dn dn_stage2 vss vss nmos_lvt nfin=16 $ dn driver; dn's nmos switch gates slow its falling edge, so 16 fins pull down, 12 on up
+Ndn_stage1b_p dnb_stage1 dn_state vdd vdd pmos_lvt nfin=4 $ dnb chain, the same as dn's
+Ndn_stage1b_n dnb_stage1 dn_state vss vss nmos_lvt nfin=3 $ dnb chain
+Ndn_stage2b_p dnb_stage2 dnb_stage1 vdd vdd pmos_lvt nfin=8 $ dnb chain
+Ndn_stage2b_n dnb_stage2 dnb_stage1 vss vss nmos_lvt nfin=6 $ dnb chain
+Ndn_drvb_p dnb dnb_stage2 vdd vdd pmos_lvt nfin=16 $ dnb driver, the same as the dn driver
+Ndn_drvb_n dnb dnb_stage2 vss vss nmos_lvt nfin=16 $ dnb driver
+Ndn_tie1_p dnb_stage2 dn_stage2 vdd vdd pmos_lvt nfin=2 l=42n $ weak cross-coupled pair pulls the crossings together where the drivers do not override it
+Ndn_tie1_n dnb_stage2 dn_stage2 vss vss nmos_lvt nfin=2 l=42n $ weak cross-coupled pair
+Ndn_tie2_p dn_stage2 dnb_stage2 vdd vdd pmos_lvt nfin=2 l=42n $ weak cross-coupled pair
+Ndn_tie2_n dn_stage2 dnb_stage2 vss vss nmos_lvt nfin=2 l=42n $ weak cross-coupled pair
 
 * both high, delayed
 Nboth_pa both_n up_state vdd vdd pmos_lvt nfin=1 $ nand of the two states
@@ -55,8 +71,8 @@ Nboth_na both_n up_state both_mid vss nmos_lvt nfin=2 $ nand pull-down
 Nboth_nb both_mid dn_state vss vss nmos_lvt nfin=2 $ nand pull-down
 Ndelay1_p delay1 both_n vdd vdd pmos_lvt nfin=1 l=48n $ reset delay, sets the pulse width with the nand and the edge cells
 Ndelay1_n delay1 both_n vss vss nmos_lvt nfin=1 l=48n $ reset delay
-Ndelay2_p delay2 delay1 vdd vdd pmos_lvt nfin=4 l=48n $ reset delay
-Ndelay2_n delay2 delay1 vss vss nmos_lvt nfin=4 l=48n $ reset delay
+Ndelay2_p delay2 delay1 vdd vdd pmos_lvt nfin=5 l=48n $ reset delay; five fins load the first stage to centre the pulse in 40 to 80 ps
+Ndelay2_n delay2 delay1 vss vss nmos_lvt nfin=5 l=48n $ reset delay
 
 * clear = delayed both-high or rst
 Nrstb_p rstb rst vdd vdd pmos_lvt nfin=1 $ rst inverted
@@ -73,12 +89,20 @@ Cw_up_b up_b vss {cwire}
 Cw_up_foot up_foot vss {cwire}
 Cw_up_state up_state vss {cwire}
 Cw_up_pass up_pass vss {cwire}
+Cw_up_stage1 up_stage1 vss {cwire}
+Cw_up_stage2 up_stage2 vss {cwire}
+Cw_upb_stage1 upb_stage1 vss {cwire}
+Cw_upb_stage2 upb_stage2 vss {cwire}
 Cw_dn_top dn_top vss {cwire}
 Cw_dn_a dn_a vss {cwire}
 Cw_dn_b dn_b vss {cwire}
 Cw_dn_foot dn_foot vss {cwire}
 Cw_dn_state dn_state vss {cwire}
 Cw_dn_pass dn_pass vss {cwire}
+Cw_dn_stage1 dn_stage1 vss {cwire}
+Cw_dn_stage2 dn_stage2 vss {cwire}
+Cw_dnb_stage1 dnb_stage1 vss {cwire}
+Cw_dnb_stage2 dnb_stage2 vss {cwire}
 Cw_both_n both_n vss {cwire}
 Cw_both_mid both_mid vss {cwire}
 Cw_delay1 delay1 vss {cwire}

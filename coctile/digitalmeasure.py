@@ -59,6 +59,22 @@ def delay_to(clock_edges, event):
     return float(event - before[-1])
 
 
+def transitions(time, signal, high, rising=True, share=0.2):
+    """Seconds from share to 1 - share of the supply (1 - share to share on a falling edge) through every
+    mid-supply crossing in one direction."""
+    if not 0 < share < 0.5:
+        raise ValueError(f"the share of the supply must lie between 0 and 0.5, not {share}")
+    start = crossings(time, signal, _level(high, share if rising else 1 - share), rising=rising)
+    stop = crossings(time, signal, _level(high, 1 - share if rising else share), rising=rising)
+    found = []
+    for middle in edges(time, signal, high, rising=rising):
+        before, after = start[start <= middle], stop[stop >= middle]
+        if not len(before) or not len(after):
+            raise ValueError(f"the edge through mid-supply at {middle} s has no start or no end")
+        found.append(float(after[0] - before[-1]))
+    return np.array(found)
+
+
 def crossing_skew(time, true_signal, complement, high):
     """Largest |t_true - t_complement| over matched opposite-going mid-supply crossings of a complementary pair."""
     worst = None

@@ -276,11 +276,13 @@ the architecture already takes that reviewer's cases 36 to 40.
      - high
      - The detector's benches carry the pump's own switch array, the detector's drivers are sized for it,
        and every detector figure and the model's reset pulse are taken on that load.
-     - Not built: ``make bench-pfd``, ``benches/model_pfd.sp`` and ``benches/mismatch_pfd.sp`` still load
-       each output with two two-fin gates, on which the reset pulse is 54.0, 73.6 and 41.5 ps at tt, ss
-       and ff (schematic, ``doc/design/pfd.md``), and the drivers are still four-fin PMOS and three-fin
-       NMOS. The settling run, the ten cycles and the spur bench drive the real pump from the detector
-       but read none of its pulse figures.
+     - ``make bench-pfd`` runs the detector on the pump itself (``blocks/cp.sp`` at code 31, the
+       heavier load, biased as in the loop decks) at tt 25 °C and at every corner at −40 and 125 °C, and
+       the model, loop and mismatch benches read one coincident-edge deck, ``benches/pfd_coincident.sp``,
+       with the same load. The outputs now taper through three inverters to 16-fin drivers. On that load
+       the reset pulse is 42.7 to 76.5 ps, the UP/DN skew at most 0.76 ps and the pair skews at most
+       1.11 ps (schematic, ``doc/design/pfd.md``); the first design's drivers gave 4.4 ps of up/upb skew
+       there at tt. The loop, model, spur and mismatch benches were not run with the new detector.
    * - 22
      - The mismatch row is 3σ about the mean of lock-equation values whose nominal is −0.15 ps, while the
        loop itself locks at −8.2 ps at tt. With each seed's shift added to the loop's own offset the row

@@ -74,6 +74,34 @@ def test_delay_to_last_clock_edge():
         dm.delay_to(clock, -1e-9)
 
 
+def test_transitions_from_20_to_80_percent():
+    time, signal = square([100e-12, 400e-12], 60e-12, 600e-12, edge=10e-12)
+    assert dm.transitions(time, signal, VDD) == pytest.approx([6e-12, 6e-12], abs=0.01e-12)
+    assert dm.transitions(time, signal, VDD, rising=False) == pytest.approx([6e-12, 6e-12], abs=0.01e-12)
+    assert dm.transitions(time, signal, VDD, share=0.1) == pytest.approx([8e-12, 8e-12], abs=0.01e-12)
+
+
+def test_transitions_of_unequal_edges_in_their_direction():
+    time = np.arange(0, 400e-12, 0.5e-12)
+    rise = np.clip((time - 100e-12) / 10e-12 + 0.5, 0, 1)
+    fall = np.clip((time - 250e-12) / 30e-12 + 0.5, 0, 1)
+    signal = VDD * (rise - fall)
+    assert dm.transitions(time, signal, VDD) == pytest.approx([6e-12], abs=0.01e-12)
+    assert dm.transitions(time, signal, VDD, rising=False) == pytest.approx([18e-12], abs=0.01e-12)
+
+
+def test_transitions_refuse_a_cut_edge_or_a_bad_share():
+    time, signal = square([0.0], 60e-12, 200e-12, edge=10e-12)
+    # the first samples sit at mid-supply, so the rising edge has no start
+    signal = np.where(time < 2e-12, VDD * 0.45, signal)
+    with pytest.raises(ValueError):
+        dm.transitions(time, signal, VDD)
+    time, signal = square([100e-12], 60e-12, 300e-12)
+    for share in (0.0, 0.5, float("nan")):
+        with pytest.raises(ValueError):
+            dm.transitions(time, signal, VDD, share=share)
+
+
 def test_crossing_skew_picks_worst_direction():
     time, true_signal = square([100e-12], 200e-12, 500e-12)
     # complement late by 3 ps on one edge and 1 ps on the other, then the other way round

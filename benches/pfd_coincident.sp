@@ -1,9 +1,16 @@
-mismatch bench, PFD pulse widths with coincident inputs
-* benches/mismatch.py puts the corner's header and the seeded blocks after this title
+pfd bench, pulse widths with coincident inputs on the pump's switch array
+* benches/model.py, benches/loop.py and benches/mismatch.py put the corner's header and the blocks after this title
 
+* the pump at the heavier of its codes for the detector, its output held at the lock level
+.param level=0.399
+.param c0=1
+.param c1=1
+.param c2=1
+.param c3=1
+.param c4=1
 .csparam half={vdd/2}
 
-* the drivers are the bench's, so they stay nominal
+* the drivers are the bench's, so they stay nominal in the mismatch run
 .subckt driver in out vdd vss
 Np1 mid in vdd vdd pmos_lvt nfin=2
 Nn1 mid in vss vss nmos_lvt nfin=2
@@ -23,15 +30,17 @@ Xfb_driver fb_source fb vdd 0 driver
 Xrst_driver rst_source rst vdd 0 driver
 Xpfd ref fb rst up upb dn dnb vdd 0 pfd
 
-* pump switch gates, two nmos_lvt nfin=2 on every output
-Nload_up_1 0 up 0 0 nmos_lvt nfin=2
-Nload_up_2 0 up 0 0 nmos_lvt nfin=2
-Nload_upb_1 0 upb 0 0 nmos_lvt nfin=2
-Nload_upb_2 0 upb 0 0 nmos_lvt nfin=2
-Nload_dn_1 0 dn 0 0 nmos_lvt nfin=2
-Nload_dn_2 0 dn 0 0 nmos_lvt nfin=2
-Nload_dnb_1 0 dnb 0 0 nmos_lvt nfin=2
-Nload_dnb_2 0 dnb 0 0 nmos_lvt nfin=2
+* the pump as the loop decks bias it, from a 10 uA source with 10 Mohm and 100 fF of pin and route
+Ibias vdd ibias 10u
+Rbias vdd ibias 10meg
+Cbias ibias 0 {100f*cscale}
+Vcode0 icp0 0 {c0*vdd}
+Vcode1 icp1 0 {c1*vdd}
+Vcode2 icp2 0 {c2*vdd}
+Vcode3 icp3 0 {c3*vdd}
+Vcode4 icp4 0 {c4*vdd}
+Xcp up upb dn dnb vctrl ibias icp0 icp1 icp2 icp3 icp4 vdd vbn vdd 0 cp
+Vlevel vctrl 0 {level}
 
 .control
 save v(up) v(upb) v(dn) v(dnb)

@@ -12,7 +12,7 @@ The specification's mismatch is a threshold offset of 15 mV sigma on a one-fin d
 | order of the draws | each cell from its own generator, its devices in netlist order, a nested subcircuit's devices where its instance stands; a cell's draws do not depend on the other cells, their order or their device counts (`tests/test_mismatch.py`) |
 | nested subcircuits | each instance gets its own renamed copy (`cp_bit__cp_xb0` to `cp_bit__cp_xb4`), with nfin evaluated from the instance's `weight`; a `delvtrand` on the shared definition would give all five pump cells the same offsets |
 | netlist | signoff's `$SIGNOFF_NETLIST` under the sign-off, else `blocks/*.sp` of the four cells; the copy and its draws go into each seed's run folder |
-| nominal | the decks' own drivers, bias sources and loads; the kit cells are not used |
+| nominal | the decks' own drivers, bias sources and loads, but for the detector deck's load, which is the seeded pump; the kit cells are not used |
 
 `delvtrand` is a BSIM-CMG instance parameter in volts. With the kit's cards, +50 mV on a one-fin `nmos_lvt` or `pmos_lvt` gives exactly the current of the same device with 50 mV more gate drive (6.39 to 10.87 µA for the NMOS at 0.35 V on its gate, 4.80 to 8.27 µA for the PMOS), so a positive value lowers the threshold's magnitude for both types. The bench runs that check (`benches/mismatch_delvtrand.sp`) before its seeds and stops if the sign or the unit differs.
 
@@ -21,7 +21,7 @@ The specification's mismatch is a threshold offset of 15 mV sigma on a one-fin d
 | deck | circuit | analysis | figure |
 |---|---|---|---|
 | `mismatch_pump.sp` | two copies of the seeded pump, one with UP on and one with DN on, output held at 0.399 V, code 9, 10 µA bias | op | UP and DN currents |
-| `mismatch_pfd.sp` | the seeded PFD, `ref` and `fb` rising together through the two-inverter drivers of the model bench, every output loaded by two two-fin gates | 2.2 ns transient, 1 ps step | width of each output pulse at vdd/2 |
+| `pfd_coincident.sp` | the model bench's detector deck: the seeded PFD, `ref` and `fb` rising together through two-inverter drivers, its outputs on the seeded pump's switch array (code 31, 10 µA bias, output held at 0.399 V) | 2.2 ns transient, 1 ps step | width of each output pulse at vdd/2 |
 | `mismatch_reg.sp` | two seeded regulators, VCTRL through 100 Ω, the pump's bias path as in `benches/reg.py`, loads of 2 kΩ and 400 Ω (0.2 and 1 mA at 0.4 V) | op at 0.32, 0.35, 0.39, 0.43 and 0.46 V | VREG − VCTRL |
 | `mismatch_cmp.sp` | two seeded comparators, one with swap low and one with swap high, `inp` through 2.5 kΩ and 1.1 pF, `inn` through 80 kΩ and 40 fF, common mode 0.39 V, clock through a two-inverter driver | a ten-step bisection of inp − inn over ±40 mV inside the deck, each step a two-cycle transient read 0.2 ns before the second falling clock edge | both thresholds, 0.078 mV resolution |
 

@@ -18,7 +18,7 @@ The model (`coctile/loopmodel.py`) is the loop in the phase domain, in NumPy and
 | `dac_zero`, `dac_lsb` | tap of code k is `dac_zero + k · dac_lsb` | `benches.dac.tap` |
 | `comparator_offset` | offset of the comparator, which the SAR's swapped conversions cancel | 0 (see Not run) |
 | `release_delay` | first feedback edge after a release, less N output cycles | `benches.div.release_delay` at N = 12 |
-| `pfd_reset` | width of the PFD's reset pulse, both outputs on | `benches/model_pfd.sp`, the mean UP and DN width at a coincident pair of edges |
+| `pfd_reset` | width of the PFD's reset pulse, both outputs on | `benches/pfd_coincident.sp`, the mean UP and DN width at a coincident pair of edges, the outputs on the pump's switch array at code 31 |
 
 The load of 0.19 mA is the ring's lowest rail current over the window at any corner (regulator design record), where the regulator's poles are lowest. The rail capacitor's series resistor puts a zero near the regulator's pole, so no set of real poles follows the response in magnitude at every corner, while the loop's margin needs only its phase up to about twice the highest bandwidth. The other temperature end's parameters serve only its calibration and the temperature move, in which no release happens, so they borrow this end's `release_delay` and `pfd_reset`.
 
