@@ -27,16 +27,16 @@ CARRIER_MATCH = 2e-3
 
 # lock point at 3.0 GHz by corner and temperature: band, level and Kvco from the ring bench; the pump code from the
 # loop bench at tt and ss at their own temperatures, elsewhere from the pump rule for 7.5 MHz with that Kvco; the
-# reset pulse from the pfd bench at the corner's own temperature; the static offset from the settling run
+# reset pulse from the pfd bench at the point, on the pump's switches; the static offset from the settling run
 # (none is recorded at ff or away from the corners' own temperatures, so it is left out there)
 OPERATING = {
-    ("ss", 125): {"band": 0, "level": 0.392, "code": 9, "reset": 73.6e-12, "offset": 14.6e-12},
-    ("ss", -40): {"band": 0, "level": 0.366, "code": 5, "reset": 73.6e-12, "offset": 0.0},
-    ("tt", 25): {"band": 1, "level": 0.399, "code": 8, "reset": 54.0e-12, "offset": 5.3e-12},
-    ("tt", -40): {"band": 1, "level": 0.386, "code": 6, "reset": 54.0e-12, "offset": 0.0},
-    ("tt", 125): {"band": 0, "level": 0.364, "code": 11, "reset": 54.0e-12, "offset": 0.0},
-    ("ff", -40): {"band": 2, "level": 0.385, "code": 8, "reset": 41.5e-12, "offset": 0.0},
-    ("ff", 125): {"band": 1, "level": 0.382, "code": 14, "reset": 41.5e-12, "offset": 0.0},
+    ("ss", 125): {"band": 0, "level": 0.392, "code": 9, "reset": 76.3e-12, "offset": 14.6e-12},
+    ("ss", -40): {"band": 0, "level": 0.366, "code": 5, "reset": 61.3e-12, "offset": 0.0},
+    ("tt", 25): {"band": 1, "level": 0.399, "code": 8, "reset": 55.9e-12, "offset": 5.3e-12},
+    ("tt", -40): {"band": 1, "level": 0.386, "code": 6, "reset": 50.3e-12, "offset": 0.0},
+    ("tt", 125): {"band": 0, "level": 0.364, "code": 11, "reset": 62.6e-12, "offset": 0.0},
+    ("ff", -40): {"band": 2, "level": 0.385, "code": 8, "reset": 42.9e-12, "offset": 0.0},
+    ("ff", 125): {"band": 1, "level": 0.382, "code": 14, "reset": 53.2e-12, "offset": 0.0},
 }
 
 # the SoC's reference clock, a stated input: -140 dBc/Hz at 10 kHz falling at 10 dB a decade to a -155 dBc/Hz floor

@@ -22,11 +22,11 @@ The noise decks keep ngspice's default sparse solver, because KLU breaks `.noise
 
 | corner | temperature | band | VCTRL | pump code | reset pulse | static offset |
 |---|---|---|---|---|---|---|
-| ss | 125 °C | 0 | 0.392 V | 9 | 73.6 ps | 14.6 ps |
-| tt | 25 °C | 1 | 0.399 V | 8 | 54.0 ps | 5.3 ps |
-| ff | −40 °C | 2 | 0.385 V | 8 | 41.5 ps | not recorded |
+| ss | 125 °C | 0 | 0.392 V | 9 | 76.3 ps | 14.6 ps |
+| tt | 25 °C | 1 | 0.399 V | 8 | 55.9 ps | 5.3 ps |
+| ff | −40 °C | 2 | 0.385 V | 8 | 42.9 ps | not recorded |
 
-Band and level are the ring bench's 3.0 GHz points, the ss and tt pump codes the loop bench's, and the reset pulses the pfd bench's. The static offsets are those of the settling run. `benches/noise.py` also holds the other temperature ends, with pump codes from the pump rule for 7.5 MHz and the ring bench's Kvco. A run that lands more than 10% from 3.0 GHz stops the bench, because the recorded lock point then no longer stands for the locked ring. Within that tolerance the ring's phase noise is scaled to 3.0 GHz by the square of the frequency ratio.
+Band and level are the ring bench's 3.0 GHz points, the ss and tt pump codes the loop bench's, and the reset pulses the pfd bench's on the pump's switches (`doc/design/pfd.md`). The spectra and the jitter below were taken with the pulses of the detector's first design on its stand-in load, 73.6, 54.0 and 41.5 ps, and were not run again; at ss the new pulse raises the pump's density by the on-time's ratio, (76.3 + 14.6) / (73.6 + 14.6), 3%. The static offsets are those of the settling run. `benches/noise.py` also holds the other temperature ends, with pump codes from the pump rule for 7.5 MHz and the ring bench's Kvco. A run that lands more than 10% from 3.0 GHz stops the bench, because the recorded lock point then no longer stands for the locked ring. Within that tolerance the ring's phase noise is scaled to 3.0 GHz by the square of the frequency ratio.
 
 ### Kicks
 
