@@ -1,7 +1,8 @@
 pfd bench, reset pulse, skew, dead zone and rst on the pump's switch array
 * benches/pfd.py puts the corner's header and the pfd and cp blocks after this title and sets the parameters below
 
-* ref rises every period from start; fb_k is the offset of fb's edge in cycle k from ref's
+* ref rises every period from start; fbk is the offset of fb's edge in cycle k from ref's: two cycles held in
+* reset, the first edges after the release, the dead-zone sweep, zero, the cycle that rst clears and the one after
 .param start=1n
 .param period=2n
 .param edge=20p
@@ -37,7 +38,6 @@ pfd bench, reset pulse, skew, dead zone and rst on the pump's switch array
 .param c3=1
 .param c4=1
 .csparam stop={start+cycles*period}
-.csparam half={vdd/2}
 
 .subckt driver in out vdd vss
 Np1 mid in vdd vdd pmos_lvt nfin=2

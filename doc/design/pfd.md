@@ -78,4 +78,4 @@ The model bench's reset pulse, the loop bench's (for its comparison with the mod
 | ff −40 °C | 43.11 | 9.1 |
 | ff 125 °C | 53.21 | 8.3 |
 
-These are the model bench's `Blocks.reset_pulse` called by hand at each point (schematic); the loop bench's `reset_pulse` gives the same 56.04 ps at tt. The first pair after the release gives a pulse 0.0 to 0.4 ps wider than the zero-error cycle of the bench above. The run took about 2.2 CPU seconds on the stand-in load; the pump adds about 6 s to each point of the model bench that runs it, to the loop bench's block runs and to each of the mismatch bench's seven copies. The mismatch deck with the nominal netlist gives 56.06 ps on the up pair and 55.99 ps on the dn pair at tt (9.0 CPU seconds). On the six seeded copies at tt (`benches.mismatch.detector` called by hand for seeds 1 to 6, 48 CPU seconds) the UP and DN widths are 55.17 / 55.02, 55.95 / 56.77, 55.59 / 56.58, 55.62 / 55.09, 54.81 / 55.61 and 56.64 / 55.30 ps, so mismatch moves them apart by −0.99 to +1.34 ps, against −0.85 to +1.29 ps for the first design on the stand-in load (`doc/design/mismatch.md`). The pump is unchanged and draws as before, so with the pump currents of the mismatch record the lock equation (`coctile.mismatch.static_phase_error`) gives −3.35, +7.32, −1.02, +1.20, −3.65 and +4.40 ps, 13.96 ps at 3σ about the mean against the record's 13.24 ps; this is an estimate from those two parts, not the mismatch bench's run. The model bench, the loop bench and the mismatch bench were not run whole with this detector.
+These are the model bench's `Blocks.reset_pulse` called by hand at each point (schematic); the loop bench's `reset_pulse` gives the same 56.04 ps at tt. The first pair after the release gives a pulse 0.0 to 0.4 ps wider than the zero-error cycle of the bench above. The run took about 2.2 CPU seconds on the stand-in load; the pump adds about 6 s to each point of the model bench that runs it, to the loop bench's block runs and to each of the mismatch bench's seven copies. The mismatch deck with the nominal netlist gives 56.06 ps on the up pair and 55.99 ps on the dn pair at tt (9.0 CPU seconds). On the six seeded copies at tt (`benches.mismatch.detector` called by hand for seeds 1 to 6, 48 CPU seconds) the UP and DN widths are 55.17 / 55.02, 55.95 / 56.77, 55.59 / 56.58, 55.62 / 55.09, 54.81 / 55.61 and 56.64 / 55.30 ps, so mismatch moves them apart by −0.99 to +1.34 ps, against −0.85 to +1.29 ps for the first design on the stand-in load (`doc/design/mismatch.md`). The pump is unchanged and draws as before, so with the pump currents of the mismatch record the lock equation (`coctile.mismatch.static_phase_error`) gives −3.35, +7.32, −1.02, +1.20, −3.65 and +4.40 ps, 13.96 ps at 3σ about the mean against the record's 13.24 ps; this is an estimate from those two parts, not the mismatch bench's run. With `cwire` doubled on every net of the deck, the pump's included, the pulse is 93.1 ps at ss 125 °C, 67.3 ps at tt 25 °C and 50.6 ps at ff −40 °C (`Blocks.reset_pulse` by hand at each corner's own temperature, 7 to 8 CPU seconds each), so the open item on the doubled wire (`pfd-reset-wire` in `signoff/pending`) stands: the pulse at ss with doubled wire is 2.2 times that at ff as signed off, over the window's ratio of 2. The model bench, the loop bench and the mismatch bench were not run whole with this detector.
