@@ -122,8 +122,9 @@ def comparator(corner, netlist, folder, source=None):
     return straight, swapped, dacmeasure.cancelled_offset(straight, swapped), found["resolution"]
 
 
-def copy(corner, text, seed, folder):
-    """Every figure of one copy of the blocks: seeded when seed is a number, nominal when it is None."""
+def seeded_netlist(text, seed, folder):
+    """The netlist of one copy of the blocks, seeded when seed is a number, nominal when it is None, and its device
+    count."""
     folder.mkdir(parents=True, exist_ok=True)
     if seed is None:
         seeded, devices = text, []
@@ -131,26 +132,80 @@ def copy(corner, text, seed, folder):
         seeded, devices = mismatch.mismatched(text, CELLS, seed)
     path = folder / "netlist.sp"
     path.write_text(seeded)
+    return path, len(devices)
+
+
+def copy(corner, text, seed, folder):
+    """The comparator's and the regulator's figures of one copy of the blocks."""
+    path, devices = seeded_netlist(text, seed, folder)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         parts = {name: pool.submit(function, corner, path, folder / name)
-                 for name, function in (("cmp", comparator), ("pump", pump), ("pfd", detector), ("reg", regulator))}
+                 for name, function in (("cmp", comparator), ("reg", regulator))}
         results = {name: part.result() for name, part in parts.items()}
-    up, down = results["pump"]
-    up_width, down_width = results["pfd"]
-    return {"devices": len(devices), "up": up, "down": down, "up_width": up_width, "down_width": down_width,
-            "static": mismatch.static_phase_error(up, down, up_width, down_width), "tracking": results["reg"],
-            "cmp": results["cmp"]}
+    return {"devices": devices, "tracking": results["reg"], "cmp": results["cmp"]}
 
 
 def report(label, figures):
     straight, swapped, cancelled, _ = figures["cmp"]
     load, level = max(figures["tracking"], key=lambda key: abs(figures["tracking"][key]))
-    print(f"{label}: devices {figures['devices']}, UP {figures['up'] * 1e6:.3f} uA, DN {figures['down'] * 1e6:.3f} uA,"
-          f" mismatch {(figures['up'] - figures['down']) / (figures['up'] + figures['down']) * 200:+.2f}%,"
-          f" UP width {figures['up_width'] * 1e12:.2f} ps, DN width {figures['down_width'] * 1e12:.2f} ps,"
-          f" static error {figures['static'] * 1e12:+.3f} ps; comparator {straight * 1e3:+.3f} / {swapped * 1e3:+.3f}"
-          f" mV, cancelled {cancelled * 1e3:+.3f} mV; tracking worst {figures['tracking'][(load, level)] * 1e3:+.3f} mV"
+    print(f"{label}: devices {figures['devices']}, comparator {straight * 1e3:+.3f} / {swapped * 1e3:+.3f} mV,"
+          f" cancelled {cancelled * 1e3:+.3f} mV; tracking worst {figures['tracking'][(load, level)] * 1e3:+.3f} mV"
           f" ({load} load, {level:.2f} V)")
+
+
+def lock_copy(corner, text, seed, folder, level, code):
+    """UP and DN currents and pulse widths of one copy of the pump and detector at the loop's lock level and pump
+    code, and the lock equation's offset."""
+    path, devices = seeded_netlist(text, seed, folder)
+    up, down = pump(corner, path, folder / "pump", level, code)
+    up_width, down_width = detector(corner, path, folder / "pfd")
+    return {"devices": devices, "up": up, "down": down, "up_width": up_width, "down_width": down_width,
+            "static": mismatch.static_phase_error(up, down, up_width, down_width)}
+
+
+def lock_copies(corner, level, code, folder):
+    """The nominal and every seeded copy of the pump and detector, one after the other; {None or seed: figures}, a
+    seed that fails as its error text."""
+    text = source_netlist()
+    found = {None: lock_copy(corner, text, None, folder / "nominal", level, code)}
+    for seed in SEEDS:
+        try:
+            found[seed] = lock_copy(corner, text, seed, folder / f"seed{seed}", level, code)
+        except (ngspice.SimulationError, mismatch.MismatchError, ValueError) as error:
+            found[seed] = str(error)
+    return found
+
+
+def static_row(offset, copies):
+    """The static phase error row: each seed's shift of the lock equation from the nominal copy, added to the
+    settled loop's own signed offset; |mean| + 3 sigma over the seeds, the worst seed beside it. False where a
+    seed missed."""
+    nominal = copies[None]
+    for seed, figures in copies.items():
+        label = "nominal" if seed is None else f"seed {seed}"
+        if isinstance(figures, str):
+            print(f"miss: seed {seed}: {figures}")
+            continue
+        print(f"{label}: devices {figures['devices']}, UP {figures['up'] * 1e6:.3f} uA, DN {figures['down'] * 1e6:.3f}"
+              f" uA, mismatch {(figures['up'] - figures['down']) / (figures['up'] + figures['down']) * 200:+.2f}%,"
+              f" UP width {figures['up_width'] * 1e12:.2f} ps, DN width {figures['down_width'] * 1e12:.2f} ps,"
+              f" equation {figures['static'] * 1e12:+.3f} ps")
+    seeded = {seed: figures["static"] for seed, figures in copies.items()
+              if seed is not None and not isinstance(figures, str)}
+    moved = mismatch.with_offset(offset, seeded, nominal["static"])
+    print(f"mismatch_nominal_equation_ps = {nominal['static'] * 1e12:.3f}")
+    print(f"mismatch_loop_offset_ps = {offset * 1e12:.3f}")
+    seed, value = mismatch.worst(moved)
+    print(f"mismatch_static_phase_error_worst_seed = {seed}")
+    print(f"mismatch_static_phase_error_worst_signed_ps = {value * 1e12:.3f}")
+    missed = len(SEEDS) - len(moved)
+    print(f"mismatch_seeds_missed = {missed}")
+    if missed or len(moved) < 3:
+        return False
+    print(f"mismatch_static_phase_error_mean_ps = {np.mean(list(moved.values())) * 1e12:.3f}")
+    print(f"mismatch_static_phase_error_sigma_ps = {np.std(list(moved.values()), ddof=1) * 1e12:.3f}")
+    print(f"mismatch_static_phase_error_ps = {mismatch.three_sigma(moved.values()) * 1e12:.3f}")
+    return True
 
 
 def children_cpu():
@@ -332,20 +387,17 @@ def main(argv=None):
 
     # the rows are 3 sigma about the mean over the seeds: each figure spreads over the parts, and the worst of a
     # few seeds lies near one sigma of it
-    static = {seed: values["static"] for seed, values in figures.items()}
     cancelled = {seed: values["cmp"][2] for seed, values in figures.items()}
     points = sorted(nominal["tracking"])
     tracking = {point: {seed: values["tracking"][point] for seed, values in figures.items()} for point in points}
-    for name, scale, unit, spread in (("static_phase_error", 1e12, "ps", static),
-                                      ("cancelled_offset", 1e3, "mv", cancelled)):
-        seed, value = mismatch.worst(spread)
-        print(f"{name}_worst_seed = {seed}")
-        print(f"{name}_worst_{unit} = {abs(value) * scale:.3f}")
-        print(f"{name}_worst_signed_{unit} = {value * scale:.3f}")
-        if len(spread) >= 3:
-            print(f"{name}_mean_{unit} = {np.mean(list(spread.values())) * scale:.3f}")
-            print(f"{name}_sigma_{unit} = {np.std(list(spread.values()), ddof=1) * scale:.3f}")
-            print(f"{name}_{unit} = {mismatch.three_sigma(spread.values()) * scale:.3f}")
+    seed, value = mismatch.worst(cancelled)
+    print(f"cancelled_offset_worst_seed = {seed}")
+    print(f"cancelled_offset_worst_mv = {abs(value) * 1e3:.3f}")
+    print(f"cancelled_offset_worst_signed_mv = {value * 1e3:.3f}")
+    if len(cancelled) >= 3:
+        print(f"cancelled_offset_mean_mv = {np.mean(list(cancelled.values())) * 1e3:.3f}")
+        print(f"cancelled_offset_sigma_mv = {np.std(list(cancelled.values()), ddof=1) * 1e3:.3f}")
+        print(f"cancelled_offset_mv = {mismatch.three_sigma(cancelled.values()) * 1e3:.3f}")
     seed_point, value = mismatch.worst({(seed, *point): tracking[point][seed] for point in points for seed in figures})
     print(f"tracking_error_worst_seed = {seed_point[0]}")
     print(f"tracking_error_worst_mv = {abs(value) * 1e3:.3f}")
@@ -357,7 +409,6 @@ def main(argv=None):
               f" {np.mean(list(tracking[(load, level)].values())) * 1e3:+.3f} mV, sigma"
               f" {np.std(list(tracking[(load, level)].values()), ddof=1) * 1e3:.3f} mV")
         print(f"tracking_error_mv = {spread[(load, level)] * 1e3:.3f}")
-    print(f"nominal_static_phase_error_ps = {nominal['static'] * 1e12:.3f}")
     print(f"nominal_cancelled_offset_mv = {nominal['cmp'][2] * 1e3:.3f}")
     print(f"nominal_tracking_error_mv = {mismatch.worst(nominal['tracking'])[1] * 1e3:.3f}")
     print(f"comparator_resolution_mv = {nominal['cmp'][3] * 1e3:.4f}")

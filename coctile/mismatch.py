@@ -226,3 +226,14 @@ def static_phase_error(up, down, up_width, down_width):
             raise MismatchError(f"{name} must be a positive finite number, not {value!r}")
     excess = up * up_width - down * down_width
     return -excess / up if excess < 0 else -excess / down
+
+
+def with_offset(offset, copies, nominal):
+    """Each seeded copy's lock offset moved onto the loop's own: offset + (copy - nominal), {seed: value}."""
+    for name, value in (("offset", offset), ("nominal", nominal), *((f"seed {seed}", value)
+                                                                     for seed, value in copies.items())):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MismatchError(f"{name} has the value {value!r}, not a finite number")
+    if not copies:
+        raise MismatchError("no seeded copy to move onto the loop's offset")
+    return {seed: offset + value - nominal for seed, value in copies.items()}

@@ -241,3 +241,60 @@ def test_equation_is_the_lock_point_of_the_model(mismatch_share):
 def test_garbled_pump_or_detector_fails(arguments):
     with pytest.raises(mismatch.MismatchError):
         mismatch.static_phase_error(*arguments)
+
+
+# the loop's own offset with each seed's shift
+
+def test_each_seed_shift_lands_on_the_loop_offset():
+    moved = mismatch.with_offset(-8e-12, {1: 2e-12, 2: -3e-12}, 0.5e-12)
+    assert moved[1] == pytest.approx(-6.5e-12, rel=1e-12)
+    assert moved[2] == pytest.approx(-11.5e-12, rel=1e-12)
+
+
+def test_shift_sign_follows_the_copy_not_the_nominal():
+    # a nominal and a copy swapped give the opposite shift
+    assert mismatch.with_offset(0.0, {1: 3e-12}, 1e-12)[1] == pytest.approx(2e-12, rel=1e-12)
+    assert mismatch.with_offset(0.0, {1: 1e-12}, 3e-12)[1] == pytest.approx(-2e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("offset, copies, nominal", [
+    (float("nan"), {1: 1e-12}, 0.0), (0.0, {1: None}, 0.0), (0.0, {}, 0.0), (0.0, {1: 1e-12}, float("inf")),
+    (True, {1: 1e-12}, 0.0)])
+def test_missing_or_garbled_offsets_fail(offset, copies, nominal):
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.with_offset(offset, copies, nominal)
+
+
+def lock_figures(static):
+    return {"devices": 1, "up": 18e-6, "down": 18e-6, "up_width": 54e-12, "down_width": 54e-12, "static": static}
+
+
+def printed_values(text):
+    from coctile import ngspice
+    return ngspice.values(text)
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3, 4, 5, 6), (6, 5, 4, 3, 2, 1)])
+def test_static_row_is_three_sigma_of_the_moved_seeds_in_either_order(capsys, order):
+    from benches import mismatch as bench
+    shifts = {1: 1e-12, 2: -2e-12, 3: 3e-12, 4: 0.0, 5: -1e-12, 6: 5e-12}
+    copies = {None: lock_figures(0.5e-12), **{seed: lock_figures(0.5e-12 + shifts[seed]) for seed in order}}
+    assert bench.static_row(-8e-12, copies)
+    found = printed_values(capsys.readouterr().out)
+    moved = np.array([-8e-12 + shifts[seed] for seed in range(1, 7)])
+    assert found["mismatch_static_phase_error_ps"] == pytest.approx(
+        (abs(moved.mean()) + 3 * moved.std(ddof=1)) * 1e12, abs=2e-3)
+    assert found["mismatch_static_phase_error_worst_seed"] == 2
+    assert found["mismatch_static_phase_error_worst_signed_ps"] == pytest.approx(-10.0, abs=2e-3)
+    assert found["mismatch_loop_offset_ps"] == pytest.approx(-8.0, abs=2e-3)
+
+
+def test_a_missed_seed_leaves_the_row_unprinted(capsys):
+    from benches import mismatch as bench
+    copies = {None: lock_figures(0.0), **{seed: lock_figures(1e-12 * seed) for seed in range(1, 6)},
+              6: "ngspice reported 'timestep too small'"}
+    assert not bench.static_row(0.0, copies)
+    out = capsys.readouterr().out
+    assert "miss: seed 6" in out
+    assert "mismatch_static_phase_error_ps" not in printed_values(out)
+    assert printed_values(out)["mismatch_seeds_missed"] == 1
