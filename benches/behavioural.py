@@ -49,8 +49,7 @@ Xlf vctrl vc1 0 lf
 
 
 def transistor_pump(code):
-    return f"""Ibias vdd ibias {bench.IBIAS}
-Cibias ibias 0 2f
+    return f"""Xbias ibias vdd 0 bias_source
 Xcp up upb dn dnb vctrl ibias {' '.join(bench.bits(code, 5))} vdd vbn vdd 0 cp
 Xlf vctrl vc1 0 lf
 """
@@ -95,7 +94,7 @@ def deck(point, stage, kvco, level, code, reg_f3db, timeline, band):
     vdd = point.vdd
     used = blocks(stage)
     lines = [f"coctile behavioural loop, {stage}\n", ngspice.header(point), ngspice.netlist(used + ([] if "lf" in used else ["lf"])),
-             ngspice.kit_cells(bench.kit_cells_used(used))]
+             ngspice.kit_cells(bench.kit_cells_used(used)), ngspice.bias_source()]
     reference = pwl_clock(timeline.reference_edges(), timeline.period, timeline.stop, vdd)
     hold = pwl_step(timeline.release + 40e-12, vdd, 0.0, timeline.stop)
     lines.append(f"""Vdd vdd 0 {{vdd}}

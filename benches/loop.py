@@ -22,7 +22,6 @@ TARGET = 3.0e9
 R1 = 2.5e3
 C1 = 44e-12
 C2 = 1.1e-12
-IBIAS = 10e-6
 FIRST_BAND = 1
 WINDOW = (0.32, 0.46)
 MIDDLE = 0.39
@@ -194,8 +193,7 @@ def bias_lines(code):
     icp = " ".join(bits(code, 5))
     return f"""Vdd vdd 0 {{vdd}}
 Vaux aux 0 {{vdd}}
-Ibias vdd ibias {IBIAS}
-Cibias ibias 0 2f
+Xbias ibias vdd 0 bias_source
 Xcp 0 vdd 0 vdd vctrl ibias {icp} vdd vbn vdd 0 cp
 """
 
@@ -248,16 +246,14 @@ def kit_cells_used(blocks=BLOCKS):
 
 def header(point, title):
     return (f"coctile {title}\n" + ngspice.header(point) + ngspice.netlist(BLOCKS)
-            + ngspice.kit_cells(kit_cells_used()))
+            + ngspice.kit_cells(kit_cells_used()) + ngspice.bias_source())
 
 
 def pump_deck(point, code, level):
     icp = " ".join(bits(code, 5))
     return header(point, "pump current") + f"""Vdd vdd 0 {{vdd}}
-Iup_bias vdd ibias_up {IBIAS}
-Idn_bias vdd ibias_dn {IBIAS}
-Cup_bias ibias_up 0 2f
-Cdn_bias ibias_dn 0 2f
+Xup_bias ibias_up vdd 0 bias_source
+Xdn_bias ibias_dn vdd 0 bias_source
 Xup vdd 0 0 vdd out_up ibias_up {icp} vdd vbn_up vdd 0 cp
 Xdn 0 vdd vdd 0 out_dn ibias_dn {icp} vdd vbn_dn vdd 0 cp
 Vup out_up 0 {level:.6f}
@@ -295,6 +291,43 @@ def pump_point(point, simulations, code, level):
     if up <= 0 or down <= 0:
         raise ngspice.SimulationError(f"pump code {code} gives UP {up * 1e6:.2f} uA and DN {down * 1e6:.2f} uA")
     return up, down, vbn
+
+
+PUMP_START_DECK = Path(__file__).resolve().parent / "loop_pump_start.sp"
+PUMP_NODE = re.compile(r"(?m)^(xcp\.[a-z0-9_.]+|vbn|ibias) = (\S+)$")
+
+
+def pump_start_deck(point, code, level):
+    """The pump's operating-point deck at a code with vctrl held at level."""
+    text = PUMP_START_DECK.read_text()
+    values = {"level": f"{level:.6f}", **{f"code{bit}": str((int(code) >> bit) & 1) for bit in range(5)}}
+    for name, value in values.items():
+        text, found = re.subn(rf"(?m)^(\.param .*?\b{name}=)\S+", lambda match: f"{match[1]}{value}", text)
+        if found != 1:
+            raise ngspice.SimulationError(f"{PUMP_START_DECK} sets {name} on {found} .param lines, not one")
+    title, _, body = text.partition("\n")
+    return title + "\n" + ngspice.header(point) + ngspice.netlist(BLOCKS) + ngspice.bias_source() + body
+
+
+def pump_start(point, simulations, code, level, name):
+    """{node: volts} of the pump's own nodes, vbn and ibias in the operating point with the detector in reset and
+    vctrl held at level, the state from which the loop decks start the pump."""
+    log = simulations.run(pump_start_deck(point, code, level), name)
+    found = {}
+    for match in PUMP_NODE.finditer(log):
+        try:
+            found[match[1]] = float(match[2])
+        except ValueError:
+            raise ngspice.SimulationError(f"the pump's operating point gives {match[1]} = {match[2]}") from None
+    if not {"xcp.dump", "xcp.rep", "xcp.core_a", "vbn", "ibias"} <= set(found):
+        raise ngspice.SimulationError(f"the pump's operating point at {level:.4f} V printed no dump, replica, core, "
+                                      "vbn or ibias node")
+    if not all(math.isfinite(volts) for volts in found.values()):
+        raise ngspice.SimulationError(f"the pump's operating point at {level:.4f} V has a node that is not finite")
+    print(f"{name}_nodes = {len(found)}")
+    print(f"{name}_dump_offset_mv = {(found['xcp.dump'] - level) * 1e3:.3f}")
+    print(f"{name}_vbn_v = {found['vbn']:.5f}")
+    return found
 
 
 REG_SETTLE = 25e-9
@@ -344,7 +377,7 @@ def regulator_ac_deck(point, level, ring_current):
         if found != 1:
             raise ngspice.SimulationError(f"{REGULATOR_DECK} sets {name} on {found} .param lines, not one")
     title, _, body = text.partition("\n")
-    return title + "\n" + ngspice.header(point) + ngspice.netlist(BLOCKS) + body
+    return title + "\n" + ngspice.header(point) + ngspice.netlist(BLOCKS) + ngspice.bias_source() + body
 
 
 def regulator_poles(frequency, response):
@@ -408,8 +441,7 @@ def loop_sources(point, timeline):
     # supplies ramped over the first 0.5 ns and the filter and rail started at the preset level
     return f"""Vdd vdd 0 pwl(0 0 0.5n {{vdd}})
 Vaux aux 0 pwl(0 0 0.5n {{vdd}})
-Ibias vdd ibias {IBIAS}
-Cibias ibias 0 2f
+Xbias ibias vdd 0 bias_source
 .include {DRIVERS}
 
 * reference and synchronous release
@@ -444,9 +476,9 @@ Xcmp tap vctrl 0 0 decision decisionb vdd 0 cmp
 """
 
 
-def loop_deck(point, band, dac_code, pump_code, timeline, probes=("ref", "fb", "vctrl")):
+def loop_deck(point, band, dac_code, pump_code, timeline, probes=("ref", "fb", "vctrl"), step=None):
     """Every block on transistors, started from the preset codes, released on one reference edge."""
-    step = max_step()
+    step = max_step() if step is None else step
     saved = " ".join(f"v({name})" for name in probes)
     return header(point, "closed loop") + loop_front(point, dac_code, pump_code, timeline) + f"""\
 {loop_oscillator(band, tap(dac_code, point.vdd))}

@@ -1,12 +1,12 @@
 loop bench, regulator response with the ring's load
-* benches/loop.py puts the corner's header and the blocks after this title and sets the parameters below
+* benches/loop.py puts the corner's header, the blocks and the bias source after this title and sets the parameters
+* below
 
 .param level=0.39 ring2=0 ring1=0 ring0=300u
 
 * supply and the pump's bias input, which makes vbn as in the loop; the pump's switches are off
 Vdd vdd 0 {vdd}
-Ibias vdd ibias 10u
-Cibias ibias 0 2f
+Xbias ibias vdd 0 bias_source
 Xcp 0 vdd 0 vdd vctrl ibias 0 0 0 0 0 vdd vbn vdd 0 cp
 
 * control voltage from the filter's level with a unit ac drive

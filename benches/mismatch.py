@@ -41,7 +41,8 @@ def compose(path, corner, netlist, parameters=None):
         if found != 1:
             raise ngspice.SimulationError(f"{path} has {found} .param lines for {name}, not one")
     title, _, body = text.partition("\n")
-    return "\n".join([title, ngspice.header(corner).rstrip(), f".include {Path(netlist).resolve()}"]) + "\n" + body
+    return "\n".join([title, ngspice.header(corner).rstrip(), f".include {Path(netlist).resolve()}",
+                      ngspice.bias_source().rstrip()]) + "\n" + body
 
 
 def printed(log, names, folder):
@@ -240,8 +241,9 @@ def settling_copy(corner, seed, folder):
     expected = (loop.RELEASE_DELAY + 0.5 / frequency + ring["delay"]) - timeline.step
     _, settled = settling.predicted_times(loop.parameters_of(values), band, pump_code, preset, expected)
     timeline = dataclasses.replace(timeline, stop=settling.settling_stop(timeline, settled))
+    start = loop.pump_start(corner, loop.Simulations(folder / "pump_start"), pump_code, preset, "settling_pump")
     settling.settling_run(corner, loop.Simulations(folder / "settling"), band, dac_code, pump_code, ring["frequency"],
-                          ring["current"], ring["delay"], timeline, values["vbn"])
+                          ring["current"], ring["delay"], timeline, start)
     return 0
 
 

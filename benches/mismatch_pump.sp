@@ -1,5 +1,6 @@
 mismatch bench, pump UP and DN currents at the locked level
-* benches/mismatch.py puts the corner's header and the seeded blocks after this title and sets the parameters below
+* benches/mismatch.py puts the corner's header, the seeded blocks and the bias source after this title and sets the
+* parameters below
 
 .param level=0.399
 .param c0=1
@@ -10,10 +11,8 @@ mismatch bench, pump UP and DN currents at the locked level
 
 * one copy sources with UP on, the other sinks with DN on; both are the same seeded pump
 Vdd vdd 0 {vdd}
-Iup_bias vdd ibias_up 10u
-Idn_bias vdd ibias_dn 10u
-Cup_bias ibias_up 0 2f
-Cdn_bias ibias_dn 0 2f
+Xup_bias ibias_up vdd 0 bias_source
+Xdn_bias ibias_dn vdd 0 bias_source
 Vcode0 icp0 0 {c0*vdd}
 Vcode1 icp1 0 {c1*vdd}
 Vcode2 icp2 0 {c2*vdd}

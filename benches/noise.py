@@ -64,7 +64,8 @@ def deck(path, corner, blocks, kit=(), parameters=None):
         body, count = re.subn(rf"(?m)^\.param {re.escape(name)}=.*$", f".param {name}={value:.8g}", body)
         if count != 1:
             raise ngspice.SimulationError(f"{path} has {count} lines '.param {name}=', not one")
-    parts = [title, ngspice.header(corner).rstrip(), ngspice.netlist(list(blocks)).rstrip()]
+    parts = [title, ngspice.header(corner).rstrip(), ngspice.netlist(list(blocks)).rstrip(),
+             ngspice.bias_source().rstrip()]
     if kit:
         parts.append(ngspice.kit_cells(list(kit)).rstrip())
     return "\n".join(parts + [body])

@@ -1,5 +1,5 @@
 pump output current noise with up and dn both on, as in the detector's reset pulse
-* the corner's models and the cp subcircuit are included after this title line
+* the corner's models, the cp subcircuit and the bias source are included after this title line
 
 * lock level and pump code, from the loop bench at ss 125 C
 .param level=0.392
@@ -12,8 +12,7 @@ pump output current noise with up and dn both on, as in the detector's reset pul
 .param bit4={floor(code/16)}
 
 Vsupply vdd 0 {vdd}
-Iibias vdd ibias 10u
-Cibias ibias 0 2f
+Xbias ibias vdd 0 bias_source
 
 * static levels through a source resistance: up and dn on, pump enabled
 Vup up_source 0 {vdd}

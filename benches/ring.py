@@ -97,7 +97,8 @@ def compose(corner, parameters, start=()):
         if found != 1:
             raise ngspice.SimulationError(f"{DECK} sets {name} on {found} .param lines, not one")
     title, _, body = text.partition("\n")
-    parts = [title, ngspice.header(corner), ngspice.netlist(BLOCKS), ngspice.kit_cells(KIT), "\n".join(start)]
+    parts = [title, ngspice.header(corner), ngspice.netlist(BLOCKS), ngspice.kit_cells(KIT), ngspice.bias_source(),
+             "\n".join(start)]
     return "\n".join(part.rstrip() for part in parts if part.strip()) + "\n" + body
 
 

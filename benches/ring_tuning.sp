@@ -1,5 +1,6 @@
 ring bench, one band at one control level
-* benches/ring.py puts the corner's header, the blocks and the kit cells after this title and sets the parameters below
+* benches/ring.py puts the corner's header, the blocks, the kit cells and the bias source after this title and sets
+* the parameters below
 
 .param level=0.39 bit0=0 bit1=0 bit2=0
 .param tstep=4p tstop=10n tstart=2n powerup=0.2n prepare=0
@@ -15,8 +16,8 @@ Vbuffer vdd_buffer 0 {vdd}
 * solution was found with it powered
 Vdivider vdd_divider 0 pwl(0 0 {powerup} {vdd})
 
-* vbn as the pump makes it: the 10 uA ibias input through its 2 kohm line into its diode, with its 0.1 pF of decoupling
-Iibias vdd ibias 10u
+* vbn as the pump makes it: the ibias input through its 2 kohm line into its diode, with its 0.1 pF of decoupling
+Xbias ibias vdd 0 bias_source
 Rbias_line ibias vbn {2k*rscale}
 Nbias_diode vbn vbn 0 0 nmos_lvt nfin=2 l=42n
 Cbias vbn 0 {100f*cscale}

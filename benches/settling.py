@@ -24,6 +24,10 @@ SETTLING_STEP = 4e-12
 # the 10 ps RC and the bench driver that carry fb from the behavioural divider, taken off its delay
 FB_DRIVE_DELAY = 25e-12
 CYCLES = 10
+# at ff the ten-cycle run stopped after its release with a time step too small at 4 ps, a failure of Newton's
+# iteration that moves with the time points and has no circuit node as its cause (see the design note on the ten
+# cycles at ff); a 3 ps largest step runs it to its end
+CYCLES_STEP = {"ff": 3e-12}
 # the reference 200 ps early at the release, so that the first error, late feedback, is large enough for the
 # model comparison to read
 CYCLES_ERROR = -200e-12
@@ -32,6 +36,8 @@ CYCLES_ERROR = -200e-12
 CYCLES_TIMELINE = dict(first_edge=1e-9, preset_end=7e-9, request=8e-9, release=9e-9)
 SETTLING_TIMELINE = CYCLES_TIMELINE
 SIGN_THRESHOLD = 5e-12
+# the dump node within this of VCTRL at the release shows the pump settled, as the pump bench's start-up rule has it
+DUMP_TOLERANCE = 5e-3
 # reference cycles whose mean is the settling run's final mean and static phase error
 FINAL_CYCLES = 20
 # cycles that the settling run goes on past the model's lock time and the final stretch
@@ -270,20 +276,20 @@ Xfb fb_smooth fb aux 0 driver
 
 
 def settling_deck(point, band, dac_code, pump_code, frequency_points, current_points, divider_delay, timeline,
-                  vbn, step=SETTLING_STEP, clock_phase=0.5):
-    """The loop's detector, pump, filter and regulator on transistors, started at the preset code's tap, with the
-    behavioural oscillator."""
+                  pump, step=SETTLING_STEP, clock_phase=0.5):
+    """The loop's detector, pump, filter and regulator on transistors, started at the preset code's tap and the
+    pump's operating point there, with the behavioural oscillator."""
     level = bench.tap(dac_code, point.vdd)
     oscillator = behavioural_oscillator(frequency_points, current_points, divider_delay, level, timeline.request,
                                         clock_phase)
-    saved = "v(ref) v(fb) v(rst) v(vctrl) v(vreg)"
+    saved = "v(ref) v(fb) v(rst) v(vctrl) v(vreg) v(xcp.dump)"
     # the DAC and the comparator are left out: after the preset their part in the loop is their load on VCTRL,
     # which the ten-cycle run carries, and they took 58% of this run's time
     return bench.header(point, "settling, behavioural oscillator and divider") + bench.loop_sources(
         point, timeline) + f"""
 * loop
 {bench.loop_blocks(pump_code)}Xreg vctrl vreg vbn vdd vdd 0 reg
-{oscillator}.ic v(vctrl)={level:.4f} v(vc1)={level:.4f} v(vreg)={level:.4f} {bias_start(vbn)}
+{oscillator}.ic v(vctrl)={level:.4f} v(vc1)={level:.4f} v(vreg)={level:.4f} {bias_start(pump)}
 .save {saved}
 .options method=trap
 .tran {step:.4e} {timeline.stop:.6e} 0 {step:.4e} uic
@@ -297,17 +303,33 @@ echo coctile_run_complete
 """
 
 
-def bias_start(vbn):
-    """Initial conditions of the pump's bias output and the regulator's tail bias at their operating level."""
-    return f"v(vbn)={vbn:.5f} v(xreg.bias)={vbn:.5f}"
+def bias_start(pump):
+    """Initial conditions of the pump's nodes, its bias input and vbn at the pump's operating point, and of the
+    regulator's tail bias at vbn, as the continuation of an .ic line."""
+    if "vbn" not in pump:
+        raise ValueError("the pump's operating point has no vbn")
+    values = [f"v({node})={volts:.6f}" for node, volts in sorted(pump.items())] + [f"v(xreg.bias)={pump['vbn']:.6f}"]
+    return "\n+ ".join(" ".join(values[index:index + 5]) for index in range(0, len(values), 5))
+
+
+def release_offset(columns, release, name):
+    """The dump node less VCTRL at the release, printed; a run whose pump has not settled there fails."""
+    offset = float(np.interp(release, columns["time"], columns["xcp.dump"] - columns["vctrl"]))
+    print(f"{name}_dump_offset_at_release_mv = {offset * 1e3:.3f}")
+    if not abs(offset) <= DUMP_TOLERANCE:
+        raise ValueError(f"the {name} run's dump node lies {offset * 1e3:.2f} mV from VCTRL at the release, over "
+                         f"{DUMP_TOLERANCE * 1e3:g} mV, so its pump has not settled")
+    return offset
 
 
 def settling_run(point, simulations, band, dac_code, pump_code, frequency_points, current_points, divider_delay,
-                 timeline, vbn, step=SETTLING_STEP, clock_phase=0.5):
+                 timeline, pump, step=SETTLING_STEP, clock_phase=0.5):
     """The phase-step run with the oscillator and divider behavioural; prints and returns its figures."""
     simulations.run(settling_deck(point, band, dac_code, pump_code, frequency_points, current_points,
-                                  divider_delay, timeline, vbn, step, clock_phase), "settling")
-    columns = ngspice.read_columns(simulations.folder / "settling.txt", ["ref", "fb", "rst", "vctrl", "vreg"])
+                                  divider_delay, timeline, pump, step, clock_phase), "settling")
+    columns = ngspice.read_columns(simulations.folder / "settling.txt",
+                                   ["ref", "fb", "rst", "vctrl", "vreg", "xcp.dump"])
+    release_offset(increasing(columns), timeline.release, "settling")
     return settling_figures(point, columns, timeline)
 
 
@@ -349,15 +371,15 @@ def settling_figures(point, columns, timeline):
     return result
 
 
-def settle(point, simulations, band, dac_code, pump_code, ring, timeline, vbn, step=SETTLING_STEP):
+def settle(point, simulations, band, dac_code, pump_code, ring, timeline, pump, step=SETTLING_STEP):
     """The settling run to its planned end, and once more to the fixed end where it has not shown lock by then."""
     result = settling_run(point, simulations, band, dac_code, pump_code, ring["frequency"], ring["current"],
-                          ring["delay"], timeline, vbn, step)
+                          ring["delay"], timeline, pump, step)
     if result["locked"] or timeline.stop >= FIXED_STOP:
         return result
     print(f"settling_repeated_to_ns = {FIXED_STOP * 1e9:.2f}", flush=True)
     return settling_run(point, simulations, band, dac_code, pump_code, ring["frequency"], ring["current"],
-                        ring["delay"], dataclasses.replace(timeline, stop=FIXED_STOP), vbn, step)
+                        ring["delay"], dataclasses.replace(timeline, stop=FIXED_STOP), pump, step)
 
 
 # ten reference cycles on transistors
@@ -368,33 +390,36 @@ def cycles_timeline(error=CYCLES_ERROR, cycles=CYCLES):
     return Timeline(step=error, stop=release + (cycles + 1) * 4e-9 + 1e-9, **CYCLES_TIMELINE)
 
 
-CYCLES_PROBES = ["ref", "fb", "rst", "clkdiv", "vctrl", "vc1", "vreg"]
+CYCLES_PROBES = ["ref", "fb", "rst", "clkdiv", "vctrl", "vc1", "vreg", "xcp.dump"]
 
 
-def cycles_deck(point, band, dac_code, pump_code, level, timeline, vbn):
+def cycles_deck(point, band, dac_code, pump_code, level, timeline, pump):
     """The whole transistor loop with VCTRL, vc1 and VREG started at the lock level and the DAC's buffer off.
 
     A short preset through the buffer pulled VCTRL and vc1 about 40 mV down while the buffer started with the
     supply, so the filter starts at the level by initial condition instead."""
-    deck = bench.loop_deck(point, band, dac_code, pump_code, timeline, probes=CYCLES_PROBES)
+    step = CYCLES_STEP.get(point.name, bench.max_step())
+    print(f"cycles_largest_step_ps = {step * 1e12:g}")
+    deck = bench.loop_deck(point, band, dac_code, pump_code, timeline, probes=CYCLES_PROBES, step=step)
     deck, found = re.subn(r"(?m)^Vpreset preset_source 0 pwl\(.*\)$", "Vpreset preset_source 0 0", deck)
     if found != 1:
         raise ValueError("the loop deck has no preset source to turn off")
     deck, found = re.subn(r"(?m)^\.ic v\(vctrl\)=\S+ v\(vc1\)=\S+ v\(vreg\)=\S+ ",
-                          f".ic v(vctrl)={level:.5f} v(vc1)={level:.5f} v(vreg)={level:.5f} {bias_start(vbn)} ",
+                          f".ic v(vctrl)={level:.5f} v(vc1)={level:.5f} v(vreg)={level:.5f} {bias_start(pump)} ",
                           deck)
     if found != 1:
         raise ValueError("the loop deck has no initial condition of the filter")
     return deck
 
 
-def lock_cycles(point, simulations, band, dac_code, pump_code, level, vbn, error=CYCLES_ERROR, cycles=CYCLES):
+def lock_cycles(point, simulations, band, dac_code, pump_code, level, pump, error=CYCLES_ERROR, cycles=CYCLES):
     """Every block on transistors from the lock level, released with a known phase error; prints the count of
     each feedback cycle, the phase error and filter charge of each reference cycle, the sign check and the power.
     level is the fitted lock level of the rail, where VCTRL, vc1 and VREG start."""
     timeline = cycles_timeline(error, cycles)
-    simulations.run(cycles_deck(point, band, dac_code, pump_code, level, timeline, vbn), "cycles")
+    simulations.run(cycles_deck(point, band, dac_code, pump_code, level, timeline, pump), "cycles")
     columns = ngspice.read_columns(simulations.folder / "loop.txt", CYCLES_PROBES + ["supply"])
+    release_offset(increasing(columns), timeline.release, "cycles")
     return cycles_figures(point, columns, timeline, cycles)
 
 
@@ -542,12 +567,13 @@ def model_gap(name, parameters, band, pump_code, vctrl, vc1, transistors, transi
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.settling")
     parser.add_argument("--corner", default=None)
+    parser.add_argument("--temp", type=float, default=None, help="temperature, if not the corner's own")
     parser.add_argument("--step", type=float, default=SETTLING_STEP * 1e12, help="largest step of the settling run, ps")
     parser.add_argument("--plot", default=None, help="PNG of the settling run's lock transient")
     args = parser.parse_args(argv)
 
-    point = corner(args.corner)
-    folder = ngspice.runs("settling") / point.name
+    point = corner(args.corner, args.temp)
+    folder = ngspice.runs("settling") / f"{point.name}_{point.temp:g}C"
     values = bench.block_measurements(point, bench.Simulations(folder / "blocks"))
     band, dac_code, pump_code = values["band"], values["dac_code"], values["pump_code"]
     ring, parameters = values["ring"], values["parameters"]
@@ -569,12 +595,18 @@ def main(argv=None):
         print(f"model_predicted_settled_ns = {settled * 1e9:.2f}")
     print(f"settling_stop_ns = {timeline.stop * 1e9:.2f}")
 
+    # both runs start the pump from its operating point at their own start level, so that the release sees a
+    # settled pump rather than its wake
+    starts = bench.Simulations(folder / "pump_start")
+    settling_pump = bench.pump_start(point, starts, pump_code, preset, "settling_pump")
+    cycles_pump = bench.pump_start(point, starts, pump_code, level, "cycles_pump")
+
     # the two runs are independent, so they run side by side
     with ThreadPoolExecutor(max_workers=2) as pool:
         cycled = pool.submit(lock_cycles, point, bench.Simulations(folder / "cycles"), band, dac_code, pump_code,
-                             level, values["vbn"])
+                             level, cycles_pump)
         settled = pool.submit(settle, point, bench.Simulations(folder / "settling"), band, dac_code, pump_code, ring,
-                              timeline, values["vbn"], args.step * 1e-12)
+                              timeline, settling_pump, args.step * 1e-12)
         cycles, settling = cycled.result(), settled.result()
     fit_check(ring["frequency"], ring["delay"], cycles)
 

@@ -46,7 +46,8 @@ def compose(deck, point, parameters, blocks, kit=()):
             raise ngspice.SimulationError(f"{deck} sets {name} on {found} .param lines, not one")
     title, _, body = text.partition("\n")
     return "\n".join([title, ngspice.header(point).rstrip(), ngspice.netlist(blocks).rstrip(),
-                      ngspice.kit_cells(list(kit)).rstrip(), f".include {bench.DRIVERS}", body])
+                      ngspice.kit_cells(list(kit)).rstrip(), f".include {bench.DRIVERS}",
+                      ngspice.bias_source().rstrip(), body])
 
 
 def code_parameters(code):

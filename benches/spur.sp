@@ -1,6 +1,6 @@
 spur bench, detector, pump, filter and regulator loaded by the running ring at the locked offset
-* benches/spur.py puts the corner's header, the blocks, the kit cells and the bench drivers after this title and
-* sets the parameters below
+* benches/spur.py puts the corner's header, the blocks, the kit cells, the bench drivers and the bias source after
+* this title and sets the parameters below
 
 .param level=0.39 offset=0
 .param bit0=1 bit1=0 bit2=0
@@ -13,8 +13,7 @@ spur bench, detector, pump, filter and regulator loaded by the running ring at t
 Vdd vdd 0 {vdd}
 Vaux aux 0 {vdd}
 Vdivider vdd_divider 0 pwl(0 0 {powerup} {vdd})
-Ibias vdd ibias 10u
-Cibias ibias 0 2f
+Xbias ibias vdd 0 bias_source
 
 * reference, and feedback at the locked offset, with 20 ps edges through the bench's drivers
 Vclock clock_source 0 pulse(0 {vdd} {first-10p} 20p 20p {period/2-20p} {period})

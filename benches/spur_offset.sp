@@ -1,6 +1,6 @@
 spur bench, net pump charge into the filter at two reference-to-feedback offsets
-* benches/spur.py puts the corner's header, the blocks and the bench drivers after this title and sets the
-* parameters below
+* benches/spur.py puts the corner's header, the blocks, the bench drivers and the bias source after this title and
+* sets the parameters below
 
 .param level=0.39 early=-20p late=10p
 .param code0=0 code1=0 code2=0 code3=1 code4=0
@@ -8,13 +8,11 @@ spur bench, net pump charge into the filter at two reference-to-feedback offsets
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 
-* supplies and the two pumps' 10 uA bias inputs
+* supplies and the two pumps' bias inputs
 Vdd vdd 0 {vdd}
 Vaux aux 0 {vdd}
-Ibias_early vdd ibias_early 10u
-Cibias_early ibias_early 0 2f
-Ibias_late vdd ibias_late 10u
-Cibias_late ibias_late 0 2f
+Xbias_early ibias_early vdd 0 bias_source
+Xbias_late ibias_late vdd 0 bias_source
 
 * reference, and feedback at each offset, with 20 ps edges through the bench's drivers
 * each detector has a reference driver of its own, so that its edge sees the load of the ripple run

@@ -11,6 +11,7 @@ MODELS = PDK_ROOT / "asap7" / "models" / "ngspice"
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 KIT_CELLS = PDK_ROOT / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
 BLOCKS = ROOT / "blocks"
+BIAS_SOURCE = ROOT / "benches" / "bias_source.sp"
 DONE = "coctile_run_complete"
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|unable to open|"
@@ -53,6 +54,11 @@ def netlist(blocks):
     if under_signoff():
         return f".include {os.environ['SIGNOFF_NETLIST']}\n"
     return "".join(f".include {BLOCKS / (name + '.sp')}\n" for name in blocks)
+
+
+def bias_source():
+    """The subcircuit of the 10 uA bias input as the product feeds it, for every deck that feeds ibias."""
+    return f".include {BIAS_SOURCE}\n"
 
 
 def kit_cells(names):
