@@ -314,7 +314,14 @@ def bias_start(pump):
 
 def release_offset(columns, release, name):
     """The dump node less VCTRL at the release, printed; a run whose pump has not settled there fails."""
-    offset = float(np.interp(release, columns["time"], columns["xcp.dump"] - columns["vctrl"]))
+    missing = [key for key in ("time", "xcp.dump", "vctrl") if key not in columns]
+    if missing:
+        raise ValueError(f"the {name} run's data has no {', '.join(missing)}")
+    time, dump = measure._samples(columns["time"], columns["xcp.dump"], ("time", "dump"))
+    _, vctrl = measure._samples(time, columns["vctrl"], ("time", "vctrl"))
+    if not time[0] <= release <= time[-1]:
+        raise ValueError(f"the {name} run's data does not reach its release")
+    offset = float(np.interp(release, time, dump - vctrl))
     print(f"{name}_dump_offset_at_release_mv = {offset * 1e3:.3f}")
     if not abs(offset) <= DUMP_TOLERANCE:
         raise ValueError(f"the {name} run's dump node lies {offset * 1e3:.2f} mV from VCTRL at the release, over "

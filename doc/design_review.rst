@@ -330,20 +330,25 @@ the architecture already takes that reviewer's cases 36 to 40.
      - medium
      - Both runs start from the pump's settled operating point, written by the same bench, and show the
        dump node within 5 mV of VCTRL at the release.
-     - Not built: both runs still set only VCTRL, ``vc1``, VREG, ``vbn`` and the regulator's tail bias by
-       initial condition and release on the reference edge at 9 ns (``doc/design/settling.md``). The
-       pump's start-up from ``en`` is 64.1 ns at tt, 77.4 at ss 125 °C and 47.3 at ff −40 °C (``make
-       bench-cp``, schematic, ``doc/design/cp.md``), and no run shows the dump node at the release.
+     - Done: the loop bench writes an ``.op`` of the pump at each run's start level in its own run folder
+       (``benches/loop_pump_start.sp``) and starts every node of the pump, ``ibias`` and ``vbn`` from it;
+       each run prints the dump node less VCTRL at the release and fails the bench over 5 mV. Under
+       ``signoff sim`` it read +0.032 / +0.057 mV at ss and +0.429 / +0.406 mV at ff (settling run / ten
+       cycles), and by hand +0.399 / +0.337 mV at tt and +0.362 / +0.367 mV at ss −40 °C, where the
+       committed bench stops in its regulator fit (schematic, ``doc/notes/loop-pump-start.md``,
+       ``doc/design/settling.md``). The former start left the dump node 9.1 mV high at the release at tt.
    * - 26
      - The loop and spur decks feed ``ibias`` from an ideal 10 µA source with 2 fF, where the
        specification asks for a real source impedance and the pump and regulator benches use 10 MΩ and
        100 fF.
      - low
      - Every deck drives ``ibias`` through the same source impedance.
-     - Not done: the loop bench's decks, with the settling run, and the spur decks (``benches/spur.sp``,
-       ``benches/spur_offset.sp``) still have 10 µA with 2 fF (``doc/design/loop.md``,
-       ``doc/design/spur.md``); the pump's and regulator's benches have 10 MΩ and 100 fF
-       (``doc/design/cp.md``, ``doc/design/reg.md``).
+     - Done in the decks: every deck that lacked it (the loop bench's, ``loop_regulator.sp``, the spur,
+       ring, noise, mismatch and behavioural decks) includes ``benches/bias_source.sp``, 10 µA through
+       10 MΩ with 100 fF, which the pump, regulator, standby and wake decks already had. With it the loop
+       bench's one-pole regulator fit at tt misses its 5% by 0.011% (5.011%), so the bench stops there
+       (``doc/notes/loop-regulator-fit-margin.md``; case 24). The spur, ring, noise and mismatch benches
+       were not run again with the source.
    * - 27
      - At ss −40 °C the pump current is lowest (11.45 µA, 35% under tt) and a charge-type offset grows as
        its inverse, yet that point has no pump window run with the present pump and no loop run, and the
@@ -351,12 +356,13 @@ the architecture already takes that reviewer's cases 36 to 40.
      - medium
      - The pump window and the loop bench at ss −40 °C become make targets, and their results are
        recorded.
-     - Not built: no make target runs either at ss −40 °C. The window run there (``python3 -m benches.cp
-       --window --corner ss --temp -40``) stopped without its figures before the pump's degeneration and
-       was not made again; from its waveforms the UP currents settle 78 to 81 ns after ``en`` and the
-       dump node at code 31 with DN held is still 19 mV low at 100 ns (schematic, ``doc/design/cp.md``,
-       ``pump-cold-wake`` in ``signoff/pending``). The ring bench reads 11.45 µA at pump code 10 there
-       (schematic, ``doc/design/ring.md``).
+     - Partly done: ``make window-cp-cold`` runs the pump window there: worst deviation −0.73%, mismatch
+       +0.23%, dump −2.5 mV, start-up 78.6 ns, 1.114 µA a code (schematic, 2.9 CPU minutes,
+       ``doc/design/cp.md``). ``make settling-cold`` runs the loop bench there, which stops in its
+       regulator fit (one pole within 6.54% against 5%, with either bias source). By hand with the fit
+       taken within 10% it gave 116.51 ns, −11.26 ps, Icp 11.10 µA, count and correction met and a model
+       gap of 27.25% on that pole (schematic, ``doc/design/settling.md``); the model figure waits for
+       case 24.
    * - 28
      - Lock needs four exact 32-cycle count windows, so ``locked`` stays low for at least 512 ns after
        every release; the logic bench's hop and wake reach ``locked`` after 712 and 724 ns, over the 600
@@ -497,7 +503,9 @@ the architecture already takes that reviewer's cases 36 to 40.
      - high
      - Such a stop may be cured by a solver setting on the runs that need it, recorded in the bench's
        note with its reason and CPU cost.
-     - Not built: the ten cycles keep the 4 ps step with no solver setting and stop after the release at
-       ff (11.77 ns in the sign-off, ``doc/design/settling.md``); by hand to 14 ns, a 3 or 2 ps largest
-       step, ``reltol=1e-4`` or ``chgtol=1e-18`` each ran through (``doc/notes/loop-cycles-ff-timestep.md``).
-       The ff loop rows stand in ``signoff/pending`` (``lock_every_corner``, ``cycles_count``).
+     - Done: the ff ten-cycle run alone takes a 3 ps largest step (``CYCLES_STEP`` in
+       ``benches/settling.py``), recorded with its reason and cost in
+       ``doc/notes/loop-cycles-ff-timestep.md``. Under ``signoff sim`` the ff point reached its end:
+       ``lock_time_ns`` 144.51, ``static_phase_error_ps`` 7.915, ``count_ok`` 1, ``correction_sign_ok`` 1,
+       ``model_error_pct`` 12.88 (schematic); its ten cycles took 555 CPU seconds, about 2.3 minutes more
+       than at 4 ps.

@@ -1,7 +1,9 @@
-.PHONY: settling settling-corners lock-fault
+.PHONY: settling settling-corners settling-cold lock-fault
 
 settling: ; $(PYTHON) -m benches.settling --corner tt
 settling-corners: ; $(PYTHON) -m benches.settling --corner ss && $(PYTHON) -m benches.settling --corner ff
+# the loop bench at ss -40 C, where the pump current is lowest
+settling-cold: ; $(PYTHON) -m benches.settling --corner ss --temp -40
 
 # the pump fault on a copy: the loop bench at tt prints the lock time that the sign-off's fault check holds to
 # lock_typical

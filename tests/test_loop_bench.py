@@ -284,3 +284,51 @@ def test_regulator_f3db_with_repeated_time_points():
     time = np.insert(time, 5000, time[5000])
     vreg = np.insert(vreg, 5000, vreg[5000])
     assert bench.regulator_f3db(time, vreg, step_time, period, size) == pytest.approx(100e6, rel=0.03)
+
+
+class Logged:
+    """Simulations that return a fixed log in place of a run."""
+
+    def __init__(self, log):
+        self.log, self.decks = log, []
+
+    def run(self, deck, name):
+        self.decks.append(deck)
+        return self.log
+
+
+PUMP_LOG = """No. of Data Rows : 1
+ibias = 3.918199e-01
+vbn = 3.717587e-01
+vctrl = 3.988000e-01
+xcp.core_a = 4.618201e-01
+xcp.dump = 3.987920e-01
+xcp.rep = 4.055915e-01
+xcp.xb0.psum = 4.101882e-01
+n.xcp.nbd#di = 1.003054e-08
+vctrl#branch = -1.2e-09
+coctile_run_complete
+"""
+
+
+def test_pump_start_reads_the_pump_nodes_alone():
+    point = bench.corner("tt")
+    simulations = Logged(PUMP_LOG)
+    found = bench.pump_start(point, simulations, 9, 0.3988, "cycles_pump")
+    assert found == {"ibias": 0.3918199, "vbn": 0.3717587, "xcp.core_a": 0.4618201, "xcp.dump": 0.398792,
+                     "xcp.rep": 0.4055915, "xcp.xb0.psum": 0.4101882}
+    deck = simulations.decks[0]
+    assert ".param level=0.398800" in deck
+    # code 9 sets the units of weight 1 and 8
+    assert ".param code0=1 code1=0 code2=0 code3=1 code4=0" in deck
+    assert "bias_source.sp" in deck
+
+
+@pytest.mark.parametrize("log", [
+    PUMP_LOG.replace("xcp.dump = 3.987920e-01\n", ""),
+    PUMP_LOG.replace("vbn = 3.717587e-01\n", ""),
+    PUMP_LOG.replace("xcp.rep = 4.055915e-01", "xcp.rep = nan"),
+])
+def test_pump_start_refuses_a_missing_or_garbled_node(log):
+    with pytest.raises(bench.ngspice.SimulationError):
+        bench.pump_start(bench.corner("tt"), Logged(log), 9, 0.3988, "cycles_pump")

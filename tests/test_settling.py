@@ -272,3 +272,60 @@ def test_settle_repeats_to_the_fixed_end_only_without_lock(monkeypatch, locked, 
     timeline = settling.Timeline(**{**settling.SETTLING_TIMELINE, "stop": stop})
     result = settling.settle(None, None, 1, 36, 9, ring, timeline, 0.37)
     assert stops == runs and result["stop"] == runs[-1]
+
+
+def dump_columns(offset_before, offset_after, release=9e-9):
+    time = np.linspace(0.0, 12e-9, 121)
+    vctrl = np.full_like(time, 0.39)
+    dump = vctrl + np.where(time < release, offset_before, offset_after)
+    return {"time": time, "vctrl": vctrl, "xcp.dump": dump}
+
+
+@pytest.mark.parametrize("offset", [3e-3, -3e-3])
+def test_dump_offset_at_the_release_within_the_tolerance(offset):
+    assert settling.release_offset(dump_columns(offset, offset), 9.05e-9, "cycles") == pytest.approx(offset)
+
+
+@pytest.mark.parametrize("offset", [6e-3, -6e-3])
+def test_dump_offset_over_the_tolerance_fails(offset):
+    with pytest.raises(ValueError, match="dump node"):
+        settling.release_offset(dump_columns(offset, offset), 9.05e-9, "settling")
+
+
+def test_dump_offset_is_read_at_the_release():
+    # 10 mV off until the release and settled after it, in either order
+    assert settling.release_offset(dump_columns(10e-3, 1e-3), 9.5e-9, "cycles") == pytest.approx(1e-3)
+    with pytest.raises(ValueError):
+        settling.release_offset(dump_columns(1e-3, 10e-3), 9.5e-9, "cycles")
+
+
+def test_dump_offset_needs_its_data():
+    columns = dump_columns(1e-3, 1e-3)
+    with pytest.raises(ValueError, match="xcp.dump"):
+        settling.release_offset({key: columns[key] for key in ("time", "vctrl")}, 9.05e-9, "cycles")
+    with pytest.raises(ValueError, match="does not reach"):
+        settling.release_offset(columns, 20e-9, "cycles")
+    columns["xcp.dump"][50] = np.nan
+    with pytest.raises(ValueError):
+        settling.release_offset(columns, 9.05e-9, "cycles")
+
+
+def test_bias_start_sets_every_pump_node_and_the_regulator_tail():
+    pump = {"vbn": 0.372, "ibias": 0.392, "xcp.dump": 0.3988, "xcp.rep": 0.4056, "xcp.core_a": 0.4618,
+            "xcp.xb0.psum": 0.4102}
+    text = settling.bias_start(pump)
+    lines = text.split("\n")
+    assert all(line.startswith("+ ") for line in lines[1:])
+    for node, volts in pump.items():
+        assert f"v({node})={volts:.6f}" in text
+    assert "v(xreg.bias)=0.372000" in text
+    with pytest.raises(ValueError):
+        settling.bias_start({"xcp.dump": 0.39})
+
+
+@pytest.mark.parametrize("name, step", [("ff", "3.0000e-12"), ("tt", "4.0000e-12"), ("ss", "4.0000e-12")])
+def test_only_the_ten_cycles_at_ff_get_the_smaller_step(name, step):
+    pump = {"vbn": 0.372, "xcp.dump": 0.3988}
+    deck = settling.cycles_deck(settling.corner(name), 1, 36, 9, 0.3988, settling.cycles_timeline(), pump)
+    assert f".tran {step} " in deck and f" 0 {step} uic" in deck
+    assert "v(xcp.dump)=0.398800" in deck and "v(xreg.bias)=0.372000" in deck

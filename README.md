@@ -39,7 +39,7 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | random jitter 10 kHz to 100 MHz at 3.0 GHz, ss 125 °C, estimate | 3.25 ps rms (ring 2.08, R1 2.00, regulator 1.42, pump 0.45, divider 0.17, reference 0.07, buffer 0.07) | ≤ 5 ps (stretch 4 ps) | model | the same, at ss |
 | bandwidth target of the loop-gain calibration | 8.5 MHz, the highest that holds 50° with 5.7° to spare at ss | | model | `make model-sweep` |
 | ring ISF rms / dc at a stage output, ss 125 °C | 0.224 / 0.018 (p side), 0.225 / 0.018 (n side); twice the kick gives 1.018 of twice the shift | linear within 5% | schematic | `python3 -m benches.noise --corner ss` |
-| lock time from a phase error, tt (ss) | 128.5 ns (64.5 ns); ff has no figure | ≤ 600 ns | schematic, settling run with behavioural ring, buffer and divider | loop bench in the sign-off (`python3 -m benches.settling`) |
+| lock time from a phase error, tt (ss) | 128.5 ns (64.5 ns); ff had no figure (see below the table) | ≤ 600 ns | schematic, settling run with behavioural ring, buffer and divider | loop bench in the sign-off (`python3 -m benches.settling`) |
 | static phase error, tt (ss) | 8.2 ps, feedback early (8.4 ps, early) | ≤ 20 ps | schematic, the same settling runs | the same |
 | power at 3.0 GHz in lock, tt (ss) | 0.720 mW (0.640 mW) | ≤ 14 mW | schematic, ten reference cycles with every block on transistors | the same bench |
 | counts and correction in lock, tt and ss | 12 output cycles in every reference cycle, correction of the right sign | `count_ok` and `correction_sign_ok` of 1 (the configuration's rows `cycles_count` and `cycles_correction`) | schematic, the same ten cycles | the same bench |
@@ -62,7 +62,7 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | every row with the wire of the ring, divider and detector doubled | met wherever the bench gives a figure at 1×; aim margin 5.8 to 18.7 mV at tt, range_high down by at most 98 MHz, hop 508 ns at ss | the rows' limits | schematic and model | `make wire-study` (`doc/design/wire-load.md`) |
 | planted faults caught | 3 of 3: `logic-lock-slack` (`logic.failures` = 1), `jitter-regulator-tail` (`jitter_rms_ps` = 6.24 at ss), `lock-pump-steering` (`lock_time_ns` = 640.51 at tt: the loop does not lock, and the settling run to its fixed end of 729 ns prints the opening of its final stretch); the layout fault `flow-divided-clock-units` is caught by hand (row above) and is not in the sign-off | | model and schematic | the sign-off's fault check (`.ci/run` on a clean clone of commit fd038be) |
 
-The loop bench gives no figure at ff, because its ten-cycle transistor run stops shortly after its release with a time step too small. The model rows are held at each corner's own temperature, where the sign-off's figures are those in the table. Every figure of a sign-off run is in `build/signoff/coctile/spec/values.csv` after `make test`.
+After that sign-off the loop bench's runs start the pump from its operating point, every deck that feeds `ibias` drives it through 10 MΩ and 100 fF, and the ten cycles at ff take a 3 ps largest step. Under `signoff sim signoff/coctile.toml loop` the bench then reaches its end at ss (76.51 ns, −9.59 ps, `model_error_pct` 15.79) and at ff (144.51 ns, −7.92 ps, count and correction met, 12.88), and at tt it stops in its regulator fit, whose one pole follows the response within 5.011% against the bench's 5% (`doc/notes/loop-regulator-fit-margin.md`); the same bench by hand with the former ideal source in the regulator's ac deck gave 132.51 ns, −8.27 ps and 15.40 at tt (`doc/design/settling.md`, schematic). The sign-off was not run again. The model rows are held at each corner's own temperature, where the sign-off's figures are those in the table. Every figure of a sign-off run is in `build/signoff/coctile/spec/values.csv` after `make test`.
 
 The committed plots are the tuning curves at tt (`doc/plots/tuning_tt.png`, `make tuning-plot`, schematic), the lock transient of the 500 ns run with every block on transistors (`doc/plots/lock_tt_500ns.png`, `make model-transistors`, schematic), the ring's ISF at ss (`doc/plots/isf_ss.png`, schematic), the routed logic (`doc/plots/logic_layout.png`, `make flow-plot`, from the flow's GDS), and the closed-loop phase noise by source and the jitter against the bandwidth target at ss (`doc/plots/phase_noise_ss.png` and `doc/plots/jitter_bandwidth.png`, `make model-sweep`, model estimates). `make` writes the settling run's lock transient to `doc/plots/lock_tt.png`, which is not committed.
 
@@ -72,7 +72,7 @@ The sign-off runs one point per core. CPU minutes a point, from the benches' own
 
 | bench | points | CPU minutes a point in the sign-off | architecture's line |
 |---|---|---|---|
-| `loop` | tt, ss, ff | 27.6 (tt), 26.0 (ss), 13.2 (ff, until its ten-cycle run stopped); the ten cycles 16.7 and 15.9 and the settling run 8.3, 7.6 and 9.8, side by side | 15 |
+| `loop` | tt, ss, ff | 27.6 (tt), 26.0 (ss), 13.2 (ff, until its ten-cycle run stopped); the ten cycles 16.7 and 15.9 and the settling run 8.3, 7.6 and 9.8, side by side; under `signoff sim` after the pump's start, one or two points side by side, 13.8 at ss and 16.5 at ff, whose ten cycles at 3 ps took 9.3 | 15 |
 | `model` | nine: each corner at its own temperature and at −40 and 125 °C | 3.9 at tt 25 °C; 5.4 to 7.1 at a temperature end; 10.9 and 10.3 at ss 125 °C (run twice) with the impulse and noise runs, which run in a process of their own beside the block runs | 5; 15 at ss 125 °C |
 | `ring` | each corner at −40 and 125 °C | 5.5 to 6.5 | 5 |
 | `spur` | tt, ss, ff | 4.2 (tt), 4.1 (ss), 5.2 (ff) | 5 |

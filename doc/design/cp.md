@@ -94,20 +94,20 @@ All figures below come from the schematic (transistor simulation in ngspice 45 w
 
 ### Control window
 
-Run by `make bench-cp` (`python3 -m benches.cp --window --corner tt --corner ss --corner ff`) at tt 25 °C, ss 125 °C and ff −40 °C, and by `python3 -m benches.cp --window --corner ss --temp -40` and `--corner ff --temp 125` at the other ends. For each code and for UP or DN held on, VCTRL is held by a source at 0.32 V for 100 ns, then at 0.35, 0.39, 0.43 and 0.46 V for 40 ns each, and the current into that source is averaged over the last 5 ns of each level. Deviation is taken against the same direction at 0.39 V, mismatch is (|UP| − |DN|) over their mean at each level, and the worst of either is the largest magnitude over the codes 1, 2, 4, 8, 14, 16 and 31 and the five levels.
+Run by `make bench-cp` (`python3 -m benches.cp --window --corner tt --corner ss --corner ff`) at tt 25 °C, ss 125 °C and ff −40 °C, by `make window-cp-cold` (`python3 -m benches.cp --window --corner ss --temp -40`) at ss −40 °C, where the pump current is lowest, and by `python3 -m benches.cp --window --corner ff --temp 125`. For each code and for UP or DN held on, VCTRL is held by a source at 0.32 V for 100 ns, then at 0.35, 0.39, 0.43 and 0.46 V for 40 ns each, and the current into that source is averaged over the last 5 ns of each level. Deviation is taken against the same direction at 0.39 V, mismatch is (|UP| − |DN|) over their mean at each level, and the worst of either is the largest magnitude over the codes 1, 2, 4, 8, 14, 16 and 31 and the five levels.
 
-| figure | tt 25 °C | ss 125 °C | ff −40 °C | ff 125 °C | budget |
-|---|---|---|---|---|---|
-| Icp, code 14, UP at 0.39 V (µA) | 27.52 | 30.90 | 27.39 | 51.83 | 28 at tt 25 °C |
-| Icp, code 14, DN at 0.39 V (µA) | 27.47 | 30.79 | 27.35 | 51.58 | 28 at tt 25 °C |
-| worst deviation from mid-window (%) | −0.79 | −1.29 | −0.73 | −1.40 | within ±10 |
-| worst UP/DN mismatch over the window (%) | +0.25 | +2.40 | +0.19 | +2.26 | within ±5 |
-| worst dump − VCTRL, plateau mean (mV) | −2.1 | −8.4 | 1.2 | −4.3 | a few mV |
-| start-up from `en` rising (ns) | 64.1 | 77.4 | 47.3 | 47.4 | |
-| supply power, code 14, UP or DN held (mW) | 0.162 | 0.171 | 0.169 | 0.291 | about 0.15 |
-| supply power, code 31, UP or DN held (mW) | 0.209 | 0.221 | 0.218 | 0.384 | |
+| figure | tt 25 °C | ss 125 °C | ff −40 °C | ss −40 °C | ff 125 °C | budget |
+|---|---|---|---|---|---|---|
+| Icp, code 14, UP at 0.39 V (µA) | 27.52 | 30.90 | 27.39 | 15.59 | 51.83 | 28 at tt 25 °C |
+| Icp, code 14, DN at 0.39 V (µA) | 27.47 | 30.79 | 27.35 | 15.56 | 51.58 | 28 at tt 25 °C |
+| worst deviation from mid-window (%) | −0.79 | −1.29 | −0.73 | −0.73 | −1.40 | within ±10 |
+| worst UP/DN mismatch over the window (%) | +0.25 | +2.40 | +0.19 | +0.23 | +2.26 | within ±5 |
+| worst dump − VCTRL, plateau mean (mV) | −2.1 | −8.4 | 1.2 | −2.5 | −4.3 | a few mV |
+| start-up from `en` rising (ns) | 64.1 | 77.4 | 47.3 | 78.6 | 47.4 | |
+| supply power, code 14, UP or DN held (mW) | 0.162 | 0.171 | 0.169 | 0.101 | 0.291 | about 0.15 |
+| supply power, code 31, UP or DN held (mW) | 0.209 | 0.221 | 0.218 | 0.126 | 0.384 | |
 
-`make bench-cp` took 12.3 CPU minutes for the three corners and the ff 125 °C run 3.4. Before the degeneration and the eight-unit replica the same run gave a worst deviation of −1.83, −1.80 and −1.98%, a worst mismatch of −1.09, −2.81 and −0.85%, and 0.149, 0.159 and 0.156 mW at code 14, and at ff 125 °C 52.36 / 52.48 µA at code 14, −1.87% and +1.52%. The supply power rises by 13 µW, of which 12 µA go to the larger replica and 5 µA to the sink line's diode. The ss −40 °C run was not made again with the present circuit.
+`make bench-cp` took 12.3 CPU minutes for the three corners and the ff 125 °C run 3.4. Before the degeneration and the eight-unit replica the same run gave a worst deviation of −1.83, −1.80 and −1.98%, a worst mismatch of −1.09, −2.81 and −0.85%, and 0.149, 0.159 and 0.156 mW at code 14, and at ff 125 °C 52.36 / 52.48 µA at code 14, −1.87% and +1.52%. The supply power rises by 13 µW, of which 12 µA go to the larger replica and 5 µA to the sink line's diode. `make window-cp-cold` took 2.9 CPU minutes (the shell's user time of the one process; the bench prints no timing line of its own).
 
 The worst deviation is at code 1 or 31 with VCTRL at 0.32 or 0.46 V, and the worst mismatch at code 1 with VCTRL at 0.32 V, where at ss 125 °C the off cells' leakage adds to the UP current. The supply power includes the 10 µA taken from the supply by the `ibias` source and the follower's extra output current while one direction is held on. The current a unit is the same within 0.3% over the codes, so the codes not run lie on the line of the table below.
 
@@ -121,7 +121,7 @@ Icp at tt, VCTRL = 0.39 V, from the same run:
 
 The start-up time is measured from `en` rising until the held current stays within 1% and the dump node within 5 mV of their values at the end of the first plateau. It is set by the follower. On wake its first-stage output starts at the supply, so the output sink pulls the dump node some 100 to 200 mV below VCTRL before the 10 µA tail has slewed the 1 pF Miller capacitor, and the dump then returns with a time constant of about 10 ns at tt and 15 ns at ss. At tt the held current is within 1% at 51 ns and the dump within 5 mV at 64 ns. The earlier figures of 41 to 51 ns were taken against the end of a 60 ns first plateau, where the dump was still 11 to 18 mV from its settled value, and so read short.
 
-At ss −40 °C the held currents and the dump do not settle within the first plateau, so that run stops without its figures. From its waveforms, the DN currents are within 1% 13 ns after `en`, the UP currents only at 78 to 81 ns (the trim loop follows the dump node), and the dump node is within 5 mV at 74 to 79 ns for every code but 31 with DN held, where it is still 19 mV below VCTRL at 100 ns. The design before the temperature-following bias also missed the 60 ns plateau there. The pump's wake at the cold slow corner is therefore longer than the preset, which the wake budget has to carry, and it stands open.
+At ss −40 °C the present pump settles within the 100 ns first plateau: the held currents are within 1% 54.1 ns after `en` and the dump node within 5 mV at 78.6 ns, both worst at code 31 with UP held at 0.32 V. Before the degeneration and the eight-unit replica the same run stopped without its figures, with the dump node at code 31 with DN held still 19 mV below VCTRL at 100 ns. Code 14 gives 1.114 µA a code there against 1.965 µA at tt 25 °C, 43% less, and the window's deviation and mismatch are no larger than at tt. The wake at the cold slow corner, 78.6 ns, is still longer than the 60 ns preset, which the wake's 32 cycles carry (`pump-cold-wake`); the loop bench no longer depends on it, since its runs start the pump from its operating point (`doc/design/settling.md`).
 
 ### Currents at both temperature ends
 
@@ -136,7 +136,7 @@ Run by `make currents-cp` (`python3 -m benches.cp --currents --corner tt --corne
 | ff | −40 °C | 1.968 / 1.977 | 31.49 / 31.63 | 61.00 / 61.29 | −0.47 |
 | ff | 125 °C | 3.797 / 3.756 | 59.69 / 59.87 | 116.06 / 116.40 | +1.09 |
 
-These are at VCTRL = 0.39 V. The deviation over the window and the mismatch at its ends at the opposite temperature ends come from the window runs above (ff 125 °C) and the waveforms of the stopped ss −40 °C run, which are not tabulated. At ff 125 °C code 31 reaches 116 µA against 62 µA at tt 25 °C. The output sink of the follower scales with it, and the window run there holds its mismatch within 1.5%. That run took about 6 CPU minutes, about 20 CPU seconds a point. With the shorter first run a point takes about 12 CPU seconds, and about 36 at ss −40 °C (`benches.cp.pump_currents` at code 16, tt 25 °C and ss −40 °C, 48 CPU seconds for the two).
+These are at VCTRL = 0.39 V. The deviation over the window and the mismatch at its ends at the opposite temperature ends come from the window runs above (ff 125 °C and ss −40 °C). At ff 125 °C code 31 reaches 116 µA against 62 µA at tt 25 °C. The output sink of the follower scales with it, and the window run there holds its mismatch within 1.5%. That run took about 6 CPU minutes, about 20 CPU seconds a point. With the shorter first run a point takes about 12 CPU seconds, and about 36 at ss −40 °C (`benches.cp.pump_currents` at code 16, tt 25 °C and ss −40 °C, 48 CPU seconds for the two).
 
 ### Gain over temperature
 
@@ -212,4 +212,4 @@ The before column uses the pump deck's run on the circuit before the change with
 
 ## What was not run
 
-The mismatch run covers the pump at tt alone, at code 9 and one level. The core's and the share's mismatch move the unit current by −30 to +40% between seeds (12.3 to 24.9 µA at code 9), and its rise with temperature under mismatch was not simulated. The ss −40 °C window run, `make currents-cp` and the pulse runs at ss and ff were not run again with the degeneration. The reference-spur bench at tt (`python3 -m benches.spur --corner tt`, 3.4 CPU minutes) gave −76.26 dBc with it, against −76.53 dBc in its design record. The supply's effect on the core (its mirror's drain voltages differ by about 0.2 V) was not run apart from the corners' own supplies. The follower's stability was checked only in the time domain (steady held currents at every code, direction and corner, and the pulse runs), not by an AC loop-gain analysis. The pump was driven by kit inverters, not by the PFD block, and the wire-load study (`doc/design/wire-load.md`) doubles the wire of the ring, divider and detector, not the pump's.
+The mismatch run covers the pump at tt alone, at code 9 and one level. The core's and the share's mismatch move the unit current by −30 to +40% between seeds (12.3 to 24.9 µA at code 9), and its rise with temperature under mismatch was not simulated. `make currents-cp` and the pulse runs at ss and ff were not run again with the degeneration. The reference-spur bench at tt (`python3 -m benches.spur --corner tt`, 3.4 CPU minutes) gave −76.26 dBc with it, against −76.53 dBc in its design record. The supply's effect on the core (its mirror's drain voltages differ by about 0.2 V) was not run apart from the corners' own supplies. The follower's stability was checked only in the time domain (steady held currents at every code, direction and corner, and the pulse runs), not by an AC loop-gain analysis. The pump was driven by kit inverters, not by the PFD block, and the wire-load study (`doc/design/wire-load.md`) doubles the wire of the ring, divider and detector, not the pump's.

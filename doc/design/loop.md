@@ -81,7 +81,7 @@ Every block is its transistor subcircuit, and nothing ideal stands in or between
 | preset | DAC `en` and `preset` high through 1 kΩ until 61 ns, DAC code from the band walk, `presetc1` low; the DAC is off after the preset |
 | static codes | band, pump code, ratio (N = 12), pump and regulator `en` tied to the rails |
 | comparator | inputs `tap` and VCTRL, clock and swap low |
-| bias | 10 µA from `vdd` into `ibias` with 2 fF of wire, the IP's only ideal source |
+| bias | 10 µA from `vdd` into `ibias` through 10 MΩ with 100 fF of pin and route, the subcircuit of `benches/bias_source.sp` that every deck feeding `ibias` includes; the IP's only ideal source |
 | tile clock load | kit `BUFx12f_ASAP7_75t_R` input and 10 fF × `cscale` of wire on `clkout` |
 | integration | trap, largest step 4 ps (at least 83 steps a 3.0 GHz cycle) |
 

@@ -31,7 +31,7 @@ The ring bench (`python3 -m benches.ring --corner C --temp T`, deck `benches/rin
 | net | source or load in the bench |
 |---|---|
 | `vctrl` | the level through 100 Ω × `rscale`, as the preset buffer holds it, with the loop filter `lf` on it |
-| `vbn` | the 10 µA `ibias` input through the pump's 2 kΩ line into a copy of the pump's bias diode, with its 0.1 pF of decoupling (0.25 pF in the six points' runs below, as the pump had it then; the run at tt −40 °C under the sign-off command, with 0.1 pF, printed the same figures) |
+| `vbn` | the `ibias` input, 10 µA through 10 MΩ with 100 fF (`benches/bias_source.sp`), through the pump's 2 kΩ line into a copy of the pump's bias diode, with its 0.1 pF of decoupling (0.25 pF and an ideal 10 µA source in the six points' runs below, as the pump and the bench had them then; the run at tt −40 °C under the sign-off command, with 0.1 pF, printed the same figures) |
 | `band0` to `band2` | static logic levels (0 or vdd) through 1 kΩ |
 | `clkout` | the input of a kit `BUFx12f_ASAP7_75t_R` and 10 fF of wire |
 | `clkdiv` | the divider `div` at N = 12, held in reset, with its static pins through 1 kΩ from its own supply and 1 fF on `fb` |
