@@ -36,7 +36,8 @@ CYCLES_ERROR = -200e-12
 CYCLES_TIMELINE = dict(first_edge=1e-9, preset_end=7e-9, request=8e-9, release=9e-9)
 SETTLING_TIMELINE = CYCLES_TIMELINE
 SIGN_THRESHOLD = 5e-12
-# the dump node within this of VCTRL at the release shows the pump settled, as the pump bench's start-up rule has it
+# the dump node within this of VCTRL at the release shows the pump settled, as the pump bench's start-up rule has
+# it; the configuration's row pump_start holds the bench's figure to the same
 DUMP_TOLERANCE = 5e-3
 # reference cycles whose mean is the settling run's final mean and static phase error
 FINAL_CYCLES = 20
@@ -313,7 +314,7 @@ def bias_start(pump):
 
 
 def release_offset(columns, release, name):
-    """The dump node less VCTRL at the release, printed; a run whose pump has not settled there fails."""
+    """The dump node less VCTRL at the release, printed."""
     missing = [key for key in ("time", "xcp.dump", "vctrl") if key not in columns]
     if missing:
         raise ValueError(f"the {name} run's data has no {', '.join(missing)}")
@@ -323,10 +324,16 @@ def release_offset(columns, release, name):
         raise ValueError(f"the {name} run's data does not reach its release")
     offset = float(np.interp(release, time, dump - vctrl))
     print(f"{name}_dump_offset_at_release_mv = {offset * 1e3:.3f}")
-    if not abs(offset) <= DUMP_TOLERANCE:
-        raise ValueError(f"the {name} run's dump node lies {offset * 1e3:.2f} mV from VCTRL at the release, over "
-                         f"{DUMP_TOLERANCE * 1e3:g} mV, so its pump has not settled")
     return offset
+
+
+def worst_release_offset(offsets):
+    """(run, offset) of the run whose dump node lies farthest from VCTRL at the release."""
+    offsets = dict(offsets)
+    if not offsets or not all(np.isfinite(value) for value in offsets.values()):
+        raise ValueError(f"the dump offsets at the release are missing or not finite: {offsets}")
+    name = max(offsets, key=lambda run: abs(offsets[run]))
+    return name, offsets[name]
 
 
 def settling_run(point, simulations, band, dac_code, pump_code, frequency_points, current_points, divider_delay,
@@ -336,8 +343,8 @@ def settling_run(point, simulations, band, dac_code, pump_code, frequency_points
                                   divider_delay, timeline, pump, step, clock_phase), "settling")
     columns = ngspice.read_columns(simulations.folder / "settling.txt",
                                    ["ref", "fb", "rst", "vctrl", "vreg", "xcp.dump"])
-    release_offset(increasing(columns), timeline.release, "settling")
-    return settling_figures(point, columns, timeline)
+    offset = release_offset(increasing(columns), timeline.release, "settling")
+    return {**settling_figures(point, columns, timeline), "dump_offset": offset}
 
 
 def final_drift(errors, cycles=FINAL_CYCLES):
@@ -426,8 +433,8 @@ def lock_cycles(point, simulations, band, dac_code, pump_code, level, pump, erro
     timeline = cycles_timeline(error, cycles)
     simulations.run(cycles_deck(point, band, dac_code, pump_code, level, timeline, pump), "cycles")
     columns = ngspice.read_columns(simulations.folder / "loop.txt", CYCLES_PROBES + ["supply"])
-    release_offset(increasing(columns), timeline.release, "cycles")
-    return cycles_figures(point, columns, timeline, cycles)
+    offset = release_offset(increasing(columns), timeline.release, "cycles")
+    return {**cycles_figures(point, columns, timeline, cycles), "dump_offset": offset}
 
 
 def increasing(columns):
@@ -624,6 +631,13 @@ def main(argv=None):
     matched = bool(np.all(np.isfinite(cycles["errors"])))
     sign = matched and correction_sign_ok(cycles["errors"], cycles["charges"], static)
 
+    # a pump that has not settled at the release fails the configuration's row on this figure, and the bench
+    # still prints the loop's figures, so that a pump fault fails the lock rows as well
+    run, offset = worst_release_offset({"settling": settling["dump_offset"], "cycles": cycles["dump_offset"]})
+    print(f"dump_offset_at_release_mv = {abs(offset) * 1e3:.3f}")
+    if abs(offset) > DUMP_TOLERANCE:
+        print(f"the {run} run's dump node lies {offset * 1e3:.2f} mV from VCTRL at the release, over "
+              f"{DUMP_TOLERANCE * 1e3:g} mV, so its pump has not settled", file=sys.stderr)
     print(f"lock_time_ns = {settling['lock_time_ns']:.2f}")
     if locked:
         print(f"static_phase_error_ps = {settling['static_phase_error_ps']:.3f}")

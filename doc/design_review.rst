@@ -332,11 +332,12 @@ the architecture already takes that reviewer's cases 36 to 40.
        dump node within 5 mV of VCTRL at the release.
      - Done: the loop bench writes an ``.op`` of the pump at each run's start level in its own run folder
        (``benches/loop_pump_start.sp``) and starts every node of the pump, ``ibias`` and ``vbn`` from it;
-       each run prints the dump node less VCTRL at the release and fails the bench over 5 mV. Under
-       ``signoff sim`` it read +0.032 / +0.057 mV at ss and +0.429 / +0.406 mV at ff (settling run / ten
-       cycles), and by hand +0.399 / +0.337 mV at tt and +0.362 / +0.367 mV at ss −40 °C, where the
-       committed bench stops in its regulator fit (schematic, ``doc/notes/loop-pump-start.md``,
-       ``doc/design/settling.md``). The former start left the dump node 9.1 mV high at the release at tt.
+       each run prints the dump node less VCTRL at the release, and the row ``pump_start`` holds the
+       larger to 5 mV. Under ``signoff sim`` it read +0.032 / +0.057 mV at ss and +0.429 / +0.406 mV at
+       ff (settling run / ten cycles), and by hand +0.399 / +0.337 mV at tt and +0.362 / +0.367 mV at
+       ss −40 °C, where the committed bench stops in its regulator fit (schematic,
+       ``doc/notes/loop-pump-start.md``, ``doc/design/settling.md``). The former start left the dump node
+       9.1 mV high at the release at tt.
    * - 26
      - The loop and spur decks feed ``ibias`` from an ideal 10 µA source with 2 fF, where the
        specification asks for a real source impedance and the pump and regulator benches use 10 MΩ and
@@ -347,8 +348,8 @@ the architecture already takes that reviewer's cases 36 to 40.
        ring, noise, mismatch and behavioural decks) includes ``benches/bias_source.sp``, 10 µA through
        10 MΩ with 100 fF, which the pump, regulator, standby and wake decks already had. With it the loop
        bench's one-pole regulator fit at tt misses its 5% by 0.011% (5.011%), so the bench stops there
-       (``doc/notes/loop-regulator-fit-margin.md``; case 24). The spur, ring, noise and mismatch benches
-       were not run again with the source.
+       (``doc/notes/loop-regulator-fit-margin.md``; case 24). Of the spur, ring, noise and mismatch
+       benches only the spur bench at tt was run again, −76.26 dBc as before (2.8 CPU minutes).
    * - 27
      - At ss −40 °C the pump current is lowest (11.45 µA, 35% under tt) and a charge-type offset grows as
        its inverse, yet that point has no pump window run with the present pump and no loop run, and the

@@ -281,22 +281,30 @@ def dump_columns(offset_before, offset_after, release=9e-9):
     return {"time": time, "vctrl": vctrl, "xcp.dump": dump}
 
 
-@pytest.mark.parametrize("offset", [3e-3, -3e-3])
-def test_dump_offset_at_the_release_within_the_tolerance(offset):
+@pytest.mark.parametrize("offset", [3e-3, -6e-3])
+def test_dump_offset_at_the_release(offset):
     assert settling.release_offset(dump_columns(offset, offset), 9.05e-9, "cycles") == pytest.approx(offset)
 
 
-@pytest.mark.parametrize("offset", [6e-3, -6e-3])
-def test_dump_offset_over_the_tolerance_fails(offset):
-    with pytest.raises(ValueError, match="dump node"):
-        settling.release_offset(dump_columns(offset, offset), 9.05e-9, "settling")
-
-
 def test_dump_offset_is_read_at_the_release():
-    # 10 mV off until the release and settled after it, in either order
+    # 10 mV off until the release and settled after it, and the other way round
     assert settling.release_offset(dump_columns(10e-3, 1e-3), 9.5e-9, "cycles") == pytest.approx(1e-3)
+    assert settling.release_offset(dump_columns(1e-3, 10e-3), 9.5e-9, "cycles") == pytest.approx(10e-3)
+
+
+@pytest.mark.parametrize("offsets, worst", [
+    ({"settling": 0.4e-3, "cycles": -6e-3}, ("cycles", -6e-3)),
+    ({"settling": -6e-3, "cycles": 0.4e-3}, ("settling", -6e-3)),
+    ({"cycles": 2e-3, "settling": -1e-3}, ("cycles", 2e-3)),
+])
+def test_worst_dump_offset_in_either_order(offsets, worst):
+    assert settling.worst_release_offset(offsets) == worst
+
+
+@pytest.mark.parametrize("offsets", [{}, {"settling": np.nan, "cycles": 1e-3}])
+def test_worst_dump_offset_needs_both_runs(offsets):
     with pytest.raises(ValueError):
-        settling.release_offset(dump_columns(1e-3, 10e-3), 9.5e-9, "cycles")
+        settling.worst_release_offset(offsets)
 
 
 def test_dump_offset_needs_its_data():

@@ -62,7 +62,7 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | every row with the wire of the ring, divider and detector doubled | met wherever the bench gives a figure at 1×; aim margin 5.8 to 18.7 mV at tt, range_high down by at most 98 MHz, hop 508 ns at ss | the rows' limits | schematic and model | `make wire-study` (`doc/design/wire-load.md`) |
 | planted faults caught | 3 of 3: `logic-lock-slack` (`logic.failures` = 1), `jitter-regulator-tail` (`jitter_rms_ps` = 6.24 at ss), `lock-pump-steering` (`lock_time_ns` = 640.51 at tt: the loop does not lock, and the settling run to its fixed end of 729 ns prints the opening of its final stretch); the layout fault `flow-divided-clock-units` is caught by hand (row above) and is not in the sign-off | | model and schematic | the sign-off's fault check (`.ci/run` on a clean clone of commit fd038be) |
 
-After that sign-off the loop bench's runs start the pump from its operating point, every deck that feeds `ibias` drives it through 10 MΩ and 100 fF, and the ten cycles at ff take a 3 ps largest step. Under `signoff sim signoff/coctile.toml loop` the bench then reaches its end at ss (76.51 ns, −9.59 ps, `model_error_pct` 15.79) and at ff (144.51 ns, −7.92 ps, count and correction met, 12.88), and at tt it stops in its regulator fit, whose one pole follows the response within 5.011% against the bench's 5% (`doc/notes/loop-regulator-fit-margin.md`); the same bench by hand with the former ideal source in the regulator's ac deck gave 132.51 ns, −8.27 ps and 15.40 at tt (`doc/design/settling.md`, schematic). The sign-off was not run again. The model rows are held at each corner's own temperature, where the sign-off's figures are those in the table. Every figure of a sign-off run is in `build/signoff/coctile/spec/values.csv` after `make test`.
+After that sign-off the loop bench's runs start the pump from its operating point, every deck that feeds `ibias` drives it through 10 MΩ and 100 fF, and the ten cycles at ff take a 3 ps largest step; the row `pump_start` holds the dump node within 5 mV of VCTRL at the release of both runs. Under `signoff sim signoff/coctile.toml loop` the bench then reaches its end at ss (76.51 ns, −9.59 ps, `model_error_pct` 15.79) and at ff (144.51 ns, −7.92 ps, count and correction met, 12.88), and at tt it stops in its regulator fit, whose one pole follows the response within 5.011% against the bench's 5% (`doc/notes/loop-regulator-fit-margin.md`); the same bench by hand with the former ideal source in the regulator's ac deck gave 132.51 ns, −8.27 ps and 15.40 at tt (`doc/design/settling.md`, schematic). The sign-off was not run again. The model rows are held at each corner's own temperature, where the sign-off's figures are those in the table. Every figure of a sign-off run is in `build/signoff/coctile/spec/values.csv` after `make test`.
 
 The committed plots are the tuning curves at tt (`doc/plots/tuning_tt.png`, `make tuning-plot`, schematic), the lock transient of the 500 ns run with every block on transistors (`doc/plots/lock_tt_500ns.png`, `make model-transistors`, schematic), the ring's ISF at ss (`doc/plots/isf_ss.png`, schematic), the routed logic (`doc/plots/logic_layout.png`, `make flow-plot`, from the flow's GDS), and the closed-loop phase noise by source and the jitter against the bandwidth target at ss (`doc/plots/phase_noise_ss.png` and `doc/plots/jitter_bandwidth.png`, `make model-sweep`, model estimates). `make` writes the settling run's lock transient to `doc/plots/lock_tt.png`, which is not committed.
 

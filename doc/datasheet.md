@@ -77,7 +77,7 @@ Inside the IP the logic drives the blocks' control pins and reads the divider an
 
 The accuracy of `vref` is derived from the records, not simulated. Every DAC tap scales with `vref`, tap(k) = 0.32 V + k × 2.222 mV at 0.500 V, so an error ε moves code k by ε × tap(k). The ring bench's worst aim margin is 5.8 mV at tt (`make ring-bench`, schematic), where 2.75 GHz, chosen at −40 °C in band 2, needs 0.443 V at 125 °C against code 58 at 0.4489 V, so the margin stays positive while 0.4489 V × |ε| < 5.8 mV, that is for |ε| < 1.29%, and ±1.2% is asked. Every lower code moves less, so code 58 sets the bound. At ±1.2% codes 6 and 58 lie at 0.329 to 0.337 V and 0.443 to 0.454 V, inside the 0.32 to 0.46 V control window over which the pump and the regulator are specified. The benches drive `vref` from 0.500 V through 100 Ω with 2 pF at the pin, which drops 0.11% at the string's current (`doc/design/dac.md`).
 
-The accuracy of `ibias` is derived from the records, not simulated. The pump's current is its bias core's current less a fixed share of `ibias`, 1.25 µA of the 4.95 µA sink line at tt 25 °C (`doc/design/cp.md`), and the core's current goes nearly as one over its own resistor. A static error of `ibias` is measured out by the loop-gain calibration, which reads Icp·R1 on chip, so what counts is its change between calibration and use, because a table is not recalibrated while a tile runs. One pump code holds Icp·Kvco within −4.6% between the temperature ends (ff, band 1, code 8, `make gain-cp`, schematic), which leaves 5.4% of the calibration's ±10% tolerance. At ss −40 °C the pump gives 11.45 µA at code 10 (`make ring-bench`, schematic), 1.145 µA a code against 1.965 µA at tt 25 °C (`make bench-cp`, schematic), so its sink line carries about 2.9 µA there, the share is 0.43 of it, and an `ibias` change x moves Icp by −0.43 x. `ibias` must therefore hold within 5.4% / 0.43 = 12.6% of its value at calibration, and ±12% is asked. The regulator's tail and standing load and the follower's tail are fixed copies of `ibias`, and every bench ran them at 10 µA, so no absolute accuracy of `ibias` has been run. Every bench that feeds `ibias` drives it with 10 µA through 10 MΩ with 100 fF, the loop, spur, ring, noise and mismatch benches through the shared `benches/bias_source.sp`; the spur, ring, noise and mismatch figures above were taken with an ideal 10 µA source and 2 fF on their decks and were not run again.
+The accuracy of `ibias` is derived from the records, not simulated. The pump's current is its bias core's current less a fixed share of `ibias`, 1.25 µA of the 4.95 µA sink line at tt 25 °C (`doc/design/cp.md`), and the core's current goes nearly as one over its own resistor. A static error of `ibias` is measured out by the loop-gain calibration, which reads Icp·R1 on chip, so what counts is its change between calibration and use, because a table is not recalibrated while a tile runs. One pump code holds Icp·Kvco within −4.6% between the temperature ends (ff, band 1, code 8, `make gain-cp`, schematic), which leaves 5.4% of the calibration's ±10% tolerance. At ss −40 °C the pump gives 11.45 µA at code 10 (`make ring-bench`, schematic), 1.145 µA a code against 1.965 µA at tt 25 °C (`make bench-cp`, schematic), so its sink line carries about 2.9 µA there, the share is 0.43 of it, and an `ibias` change x moves Icp by −0.43 x. `ibias` must therefore hold within 5.4% / 0.43 = 12.6% of its value at calibration, and ±12% is asked. The regulator's tail and standing load and the follower's tail are fixed copies of `ibias`, and every bench ran them at 10 µA, so no absolute accuracy of `ibias` has been run. Every bench that feeds `ibias` drives it with 10 µA through 10 MΩ with 100 fF, the loop, spur, ring, noise and mismatch benches through the shared `benches/bias_source.sp`; the spur, ring, noise and mismatch figures above were taken with an ideal 10 µA source and 2 fF on their decks, and of those benches only the spur bench at tt was run again with the real source, which gave the same −76.26 dBc (`doc/design/spur.md`).
 
 The jitter estimate takes the reference as a stated input (`benches/noise.py`), not a measurement, and at that level the reference gives 0.07 ps of the 3.25 ps at ss (model bench in the sign-off, model estimate). A noisier reference is not covered by the jitter row.
 

@@ -41,9 +41,9 @@ A loop that does not lock gives failing figures rather than stopping the bench:
 
 ## Pump start
 
-Both runs start the pump from its operating point rather than from 0 V, so that the release sees a settled pump, as after a hop (see the design note on the pump's start). Before the two runs the bench writes an `.op` of the pump alone (`benches/loop_pump_start.sp`) at the bench's pump code, its switches at the detector's reset levels and VCTRL held at the run's start level, in the run folder `pump_start/`, and the run's deck sets every circuit node of the pump, `ibias` and `vbn` from it. Each run prints the dump node less VCTRL at the release (`settling_dump_offset_at_release_mv`, `cycles_dump_offset_at_release_mv`); a run whose dump node lies more than 5 mV from VCTRL there has not settled, and the bench fails with that figure.
+Both runs start the pump from its operating point rather than from 0 V, so that the release sees a settled pump, as after a hop (see the design note on the pump's start). Before the two runs the bench writes an `.op` of the pump alone (`benches/loop_pump_start.sp`) at the bench's pump code, its switches at the detector's reset levels and VCTRL held at the run's start level, in the run folder `pump_start/`, and the run's deck sets every circuit node of the pump, `ibias` and `vbn` from it. Each run prints the dump node less VCTRL at the release (`settling_dump_offset_at_release_mv`, `cycles_dump_offset_at_release_mv`), and the bench prints the larger magnitude of the two as `dump_offset_at_release_mv`, which the configuration's row `pump_start` holds to 5 mV; a run that misses is named with its figure. As with the count and the sign, a miss fails the row while the bench goes on to print the loop's figures, so that a pump fault still fails the lock rows.
 
-The bench exits non-zero only when a simulation fails, its data cannot be read or a run's pump has not settled at the release. The ten cycles' count and sign are held by the configuration's own rows `cycles_count` (`count_ok` ≥ 1) and `cycles_correction` (`correction_sign_ok` ≥ 1) at every corner, since the bench no longer fails on them.
+The bench exits non-zero only when a simulation fails or its data cannot be read. The ten cycles' count and sign are held by the configuration's own rows `cycles_count` (`count_ok` ≥ 1) and `cycles_correction` (`correction_sign_ok` ≥ 1) at every corner, since the bench no longer fails on them.
 
 ## Ten cycles on transistors
 
@@ -125,6 +125,8 @@ The ff point's 3 ps step costs its ten cycles a third more time points than 4 ps
 ## Fault aimed at lock_typical
 
 `tests/faults/lock_pump_steering.patch` swaps the gates of the pump's UP steering pair in `cp_bit`, a polarity slip between `up` and `upb`. Each unit's source then flows into the dump node while UP is high and into VCTRL while it is low, so the loop pumps VCTRL up between detector pulses. The bench meets it at its first pump operating point: with UP held high and DN low the patched pump gives −0.00 µA into VCTRL, and with DN held high the sink and the source that now flows into VCTRL leave −0.03 µA, so `pump_live` is 0, the loop is released at the trial code 8 and the settling run goes to the fixed end. It does not lock: its feedback runs fast and slips cycles, so `lock_time_ns` is 640.51 (`settling_locked = 0`), which misses `lock_typical`. The ten cycles count 12 output cycles in each feedback cycle, but their phase error runs from −321 ps to −1491 ps and wraps, one reference edge has no feedback edge within half a period, and `correction_sign_ok` is 0. No static phase error or model gap is printed. These are the figures of `signoff sim signoff/coctile.toml loop --corner tt` on a patched copy of this configuration (schematic): 1.5 CPU minutes of block runs, 7.1 for the ten cycles and 10.1 for the settling run to 729 ns (184,479 points), side by side, about 12 minutes of wall time. `make lock-fault` runs the same bench on a patched copy under `build/`. The sign-off runs it as the fault `lock-pump-steering` against `lock_typical`.
+
+With the pump started from its operating point the patched pump sources into VCTRL from the start, while the detector is in reset, so VCTRL rises through R1 and C2 faster than the dump follower follows it: at the release the dump node lies 14.96 mV under VCTRL in the settling run and 15.02 mV in the ten cycles, and `dump_offset_at_release_mv` = 15.023 fails `pump_start` besides `lock_time_ns` = 640.51, which fails `lock_typical`; `correction_sign_ok` is 0 and `count_ok` 1. These are the figures of `python3 -m benches.settling --corner tt` on a patched copy whose regulator ac deck keeps the former ideal 10 µA with 2 fF (schematic, 18.8 CPU minutes: ten cycles 393 s, settling run to 729 ns 636 s), since the committed bench stops at tt in its regulator fit before its loop runs. While it does, the sign-off cannot see the fault fail `lock_typical`.
 
 ## Not run
 

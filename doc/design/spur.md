@@ -18,7 +18,7 @@ The band, level and pump code are those of the loop bench's `block_measurements`
 | reference and feedback | pulse sources with 20 ps edges through the loop bench's two-inverter drivers (`benches/loop_drivers.sp`), rising every 4 ns from 1 ns, the feedback offset by the locked offset |
 | `rst` | held low through the same driver |
 | codes | band bits and pump code as static full-supply sources |
-| bias | 10 µA from `vdd` into `ibias` through 10 MΩ with 100 fF of pin and route (`benches/bias_source.sp`), as in the loop bench; the figures below were taken with an ideal 10 µA source and 2 fF of wire, and the bench was not run again with the real source |
+| bias | 10 µA from `vdd` into `ibias` through 10 MΩ with 100 fF of pin and route (`benches/bias_source.sp`), as in the loop bench; the figures below were taken with an ideal 10 µA source and 2 fF of wire. With the real source, `signoff sim signoff/coctile.toml spur --corner tt` gave `ref_spur_dbc` = −76.26 and a locked offset of −7.35 ps (schematic, 2.8 CPU minutes), the figures of the pump's record with the ideal source; ss and ff were not run again |
 | ring's load | the buffer, its `clkdiv` output into the divider held in reset on its own supply (the ring bench's clock load), `clkout` into a kit `BUFx12f_ASAP7_75t_R` input and 10 fF × `cscale` of wire |
 | settled state | the operating point, with VCTRL and `vc1` at the 3.0 GHz level, the detector idle (`up_a`, `up_b`, `dn_a`, `dn_b` at the supply, without which no operating point was found at ff; see the note on it) and one ring stage kicked by initial condition; the rail, `vbn` and the regulator's and pump's inner nodes come from the operating point |
 | integration | trap, 2 ps largest step in both runs |

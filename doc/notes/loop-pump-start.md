@@ -4,7 +4,7 @@ The settling and ten-cycle decks set VCTRL, `vc1`, VREG, `vbn` and the regulator
 
 Both runs now start the pump from its operating point at their own start level: the settling run at the preset code's tap, the ten cycles at the band walk's 3.0 GHz level. The bench writes it before the two runs, in its own run folder (`pump_start/`), from an `.op` of the pump alone (`benches/loop_pump_start.sp`) at the bench's pump code, with the detector's reset levels on the switches, VCTRL held at the level and the same `ibias` source as the loop decks. Every circuit node of the pump (60 with its five cells), `ibias` and `vbn` start there by initial condition, and the regulator's tail bias at `vbn` as before; the devices' internal nodes are left to the first time points. The supply ramp still pulls the dump node about 40 mV below VCTRL at 0.5 ns, through the output sink while the output PMOS has no supply, but the node is back within 4 mV by 1 ns and within 0.2 mV by 2 ns (the same deck by hand at tt, ss and ff).
 
-Each run prints the dump node less VCTRL at the release (`settling_dump_offset_at_release_mv`, `cycles_dump_offset_at_release_mv`), and a run that misses 5 mV fails the bench with the figure. From `signoff sim signoff/coctile.toml loop` at ss and ff, and at tt and ss −40 °C from the copies run by hand that `doc/design/settling.md` names, since the bench stops in its regulator fit there (schematic):
+Each run prints the dump node less VCTRL at the release (`settling_dump_offset_at_release_mv`, `cycles_dump_offset_at_release_mv`), and the larger of the two is `dump_offset_at_release_mv`, which the configuration's row `pump_start` holds to 5 mV. A miss fails that row and not the whole bench, so that the pump-steering fault, whose pump pumps VCTRL up while the detector is in reset and leaves the dump node about 15 mV behind it at the release, still reaches the lock time that fails `lock_typical`. From `signoff sim signoff/coctile.toml loop` at ss and ff, and at tt and ss −40 °C from the copies run by hand that `doc/design/settling.md` names, since the bench stops in its regulator fit there (schematic):
 
 | point | settling run (mV) | ten cycles (mV) |
 |---|---|---|
