@@ -120,7 +120,7 @@ The runs of the results table, one or two points side by side, gave these CPU se
 | settling run | 346, 421 ns, 106,555 points | 339, 381 ns, 96,439 points | 335, 385 ns, 97,447 points | 474, 545 ns, 137,927 points |
 | whole bench | 12.4 min | 13.8 min | 16.5 min | 15.4 min |
 
-The ff point's 3 ps step costs its ten cycles a third more time points than 4 ps, about 2.3 CPU minutes at the 31 ms a point of the ss run. The committed bench stopped in its regulator fit after 1.3 CPU minutes at tt and 1.7 at ss −40 °C.
+Run again after the row `pump_start` was added (commit 1950161 at ff, 40735be at ss, which only reads the figure as printed), the same command gave the same figures at ss and ff and met `pump_start` with 0.057 and 0.429 mV, with the ten cycles at 329 s at ss and 521 s at ff and the whole bench at 11.5 and 16.8 CPU minutes. The ff point's 3 ps step costs its ten cycles a third more time points than 4 ps, about 2.3 CPU minutes at the 31 ms a point of the ss run. The committed bench stopped in its regulator fit after 1.3 CPU minutes at tt and 1.7 at ss −40 °C.
 
 ## Fault aimed at lock_typical
 
