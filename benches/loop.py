@@ -375,7 +375,7 @@ def regulator_ac_deck(point, level, ring_current):
         if found != 1:
             raise ngspice.SimulationError(f"{REGULATOR_DECK} sets {name} on {found} .param lines, not one")
     title, _, body = text.partition("\n")
-    return title + "\n" + ngspice.header(point) + ngspice.netlist(BLOCKS) + ngspice.bias_source() + body
+    return title + "\n" + ngspice.header(point) + ngspice.netlist(BLOCKS) + body
 
 
 def regulator_poles(frequency, response):

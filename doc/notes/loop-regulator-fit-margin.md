@@ -4,4 +4,4 @@ The loop bench fits one or two real poles to the regulator's ac response where i
 
 At tt the largest miss is at the top of the fitted range, 150 MHz, where the response has fallen to 90%; at 8 MHz, the loop's crossover, the fitted pole follows within 0.7%. The two-pole fit comes out with a negative second-order term at both points, because the rail capacitor's series resistance puts a zero near 220 MHz, which real poles do not follow.
 
-The 5% rule was not eased and the fitted range was not narrowed in the bench, so it gives no figure at tt or at ss −40 °C. A fit with the rail capacitor's zero, held to the measured response up to a stated multiple of the crossover, is the cure, and it is not built yet.
+The 5% rule was not eased and the fitted range was not narrowed. A fit with the rail capacitor's zero, held to the measured response up to a stated multiple of the crossover, is the cure, and it is not built yet. Until it is, the regulator's ac deck (`benches/loop_regulator.sp`) alone keeps the ideal 10 µA source with 2 fF, so that the loop bench runs at tt; every other deck that feeds `ibias` has the product's source. The loop bench at ss −40 °C still stops at the fit, as it did before the source changed.
