@@ -10,6 +10,13 @@ from coctile.corners import ROOT, corner as find_corner
 KIT = ["INVx2_ASAP7_75t_R"]
 RUNS = ngspice.runs("dac")
 SUPPLY_DECK = ROOT / "benches" / "dac_supply.sp"
+IDLE_DECK = ROOT / "benches" / "dac_idle.sp"
+# codes at both ends and the middle of the window the calibration uses
+IDLE_CODES = (6, 32, 58)
+REFERENCE_PERIOD = 4e-9
+# under the loop's lowest pump current, 11.45 uA at ss -40 C (pump code 10), so the shift is an upper bound
+IDLE_PUMP_CURRENT = 11e-6
+IDLE_SHIFT_LIMIT = 0.5e-12
 CODES = 64
 WINDOW = (0.32, 0.46)
 VREF = 0.5
@@ -223,6 +230,27 @@ def presetc1(corner):
     return excursion
 
 
+def idle(corner):
+    """Current into VCTRL and vc1 from the DAC and the comparator in lock, the string on and the buffer idle, with
+    the filter held at the tap, at the ends and the middle of the window; the largest shift of the static phase
+    error that it gives through the pump."""
+    currents = []
+    for code in IDLE_CODES:
+        parameters = {"level": f"{tap(code):.6f}", **{name: str(value) for name, value in bits(code).items()}}
+        folder = RUNS / f"{corner.name}_{corner.temp:g}" / "idle"
+        log = ngspice.run(compose(IDLE_DECK, corner, ["dac", "cmp"], parameters=parameters), folder, f"code{code}")
+        values = ngspice.values(log)
+        into = dacmeasure.idle_current(values)
+        currents.append(into)
+        print(f"idle_code{code}_current_na = {into * 1e9:.4f}")
+        if "tap_level" not in values:
+            raise ngspice.SimulationError("the idle run printed no tap level")
+        print(f"idle_code{code}_tap_error_mv = {(values['tap_level'] - tap(code)) * 1e3:.4f}")
+    shift = dacmeasure.phase_shift(currents, REFERENCE_PERIOD, IDLE_PUMP_CURRENT)
+    print(f"idle_phase_shift_ps = {shift * 1e12:.4f}")
+    return shift
+
+
 def main():
     parser = argparse.ArgumentParser(description="preset dac: string, switch tree and preset buffer")
     parser.add_argument("--corner", default=None, help="corner name from the limits file (default tt)")
@@ -230,13 +258,15 @@ def main():
                         help="tap at every code and three supplies, string and standby currents")
     parser.add_argument("--review", action="store_true", help="preset into the loop filter at tt, ss and ff")
     parser.add_argument("--presetc1", action="store_true", help="vc1 held while tap moves")
+    parser.add_argument("--idle", action="store_true", help="current into the filter with the buffer idle")
+    parser.add_argument("--temp", type=float, default=None, help="temperature in C (default the corner's own)")
     arguments = parser.parse_args()
-    if not (arguments.linearity or arguments.review or arguments.presetc1):
-        parser.error("choose --linearity, --review or --presetc1")
+    if not (arguments.linearity or arguments.review or arguments.presetc1 or arguments.idle):
+        parser.error("choose --linearity, --review, --presetc1 or --idle")
     names = [arguments.corner] if arguments.corner else (["tt", "ss", "ff"] if arguments.review else ["tt"])
     failed = []
     for name in names:
-        corner = find_corner(name)
+        corner = find_corner(name, arguments.temp)
         print(f"corner = {corner.name} ({corner.vdd} V, {corner.temp} C)")
         if arguments.linearity and linearity(corner) > SUPPLY_LIMIT_LSB:
             failed.append(f"{name} supply")
@@ -246,6 +276,8 @@ def main():
         if arguments.presetc1:
             if presetc1(corner) > 0.5 * lsb(corner):
                 failed.append(f"{name} hold")
+        if arguments.idle and abs(idle(corner)) >= IDLE_SHIFT_LIMIT:
+            failed.append(f"{name} idle")
     if failed:
         raise SystemExit("over the limit: " + ", ".join(failed))
 

@@ -253,6 +253,18 @@ Nclamp_source source_p run vdd vdd pmos_lvt nfin=1 $ output pmos off while idle
 Nclamp_sink sink_p run vdd vdd pmos_lvt nfin=1 $ copy pmos off while idle
 Nclamp_n sink_n runb vss vss nmos_lvt nfin=1 $ output nmos off while idle
 
+* idle park: while en is high and the buffer idle, out is held at the middle of the string, so that the output
+* switches have next to no voltage across them; left floating, out leaks up to 0.6 v at 125 c, and the switches
+* then pass 30 to 37 na into vc1 and vctrl
+Npark_pa parkb en vdd vdd pmos_lvt nfin=1 $ parkb is nand(en, runb)
+Npark_pb parkb runb vdd vdd pmos_lvt nfin=1 $ parkb is nand(en, runb)
+Npark_na parkb en park_low vss nmos_lvt nfin=2 $ series pull-down at twice the width
+Npark_nb park_low runb vss vss nmos_lvt nfin=2 $ series pull-down at twice the width
+Npark_inv_p park parkb vdd vdd pmos_lvt nfin=1 $ park is parkb inverted
+Npark_inv_n park parkb vss vss nmos_lvt nfin=1 $ park is parkb inverted
+Npark_n out park string31 vss nmos_lvt nfin=1 l=42n $ carries out's leakage, tens of na at 125 c, into the string with a millivolt across it
+Npark_p out parkb string31 vdd pmos_lvt nfin=1 l=42n $ complementary half of the park switch
+
 * sample, sense and output switches
 Nsample_n hold presetc1b tap vss nmos_lvt nfin=2 l=42n $ tracks tap while presetc1 is low; long and lvt for low leakage while held
 Nsample_p hold presetc1 tap vdd pmos_lvt nfin=2 l=42n $ complementary half cancels the injected charge
@@ -417,5 +429,8 @@ Cw_source_p source_p vss {cwire}
 Cw_sink_p sink_p vss {cwire}
 Cw_sink_n sink_n vss {cwire}
 Cw_out out vss {cwire}
+Cw_parkb parkb vss {cwire}
+Cw_park park vss {cwire}
+Cw_park_low park_low vss {cwire}
 
 .ends dac

@@ -182,3 +182,29 @@ def supply_spread(table, reference, step):
         if worst is None or gaps[code] > worst[0]:
             worst = (float(gaps[code]), supply, code)
     return worst
+
+
+def idle_current(values):
+    """Current that the idle DAC and the comparator put into the filter, VCTRL and vc1 together, from the idle
+    deck's printed values; each source reads positive for current into its node."""
+    names = ("vctrl_current", "vc1_current")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"the idle run printed no {', '.join(missing)}")
+    total = sum(float(values[name]) for name in names)
+    if not np.isfinite(total):
+        raise ValueError("an idle current is not a number")
+    return total
+
+
+def phase_shift(currents, period, pump_current):
+    """The largest move of the static phase error, in s, that a steady current into the filter gives: the pump
+    must take out current times period in each cycle, so the feedback edge leads by that over the pump current;
+    current into the filter moves it early (negative)."""
+    currents = np.asarray(currents, float)
+    if currents.ndim != 1 or currents.size == 0 or not np.all(np.isfinite(currents)):
+        raise ValueError("the currents must be a non-empty list of numbers")
+    if not (period > 0 and pump_current > 0):
+        raise ValueError("the period and the pump current must be positive")
+    worst = currents[np.argmax(np.abs(currents))]
+    return float(-worst * period / pump_current)

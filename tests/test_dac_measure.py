@@ -230,3 +230,38 @@ def test_supply_spread_needs_the_reference_and_another_supply():
         dacmeasure.supply_spread({0.70: base}, 0.70, 1e-3)
     with pytest.raises(ValueError):
         dacmeasure.supply_spread({0.70: base, 0.665: base[:10]}, 0.70, 1e-3)
+
+
+# idle current
+
+def test_idle_current_adds_both_nodes():
+    assert dacmeasure.idle_current({"vctrl_current": 5e-9, "vc1_current": 31e-9}) == pytest.approx(36e-9)
+    assert dacmeasure.idle_current({"vctrl_current": -1e-9, "vc1_current": 0.25e-9}) == pytest.approx(-0.75e-9)
+
+
+def test_idle_current_needs_both_readings():
+    with pytest.raises(ValueError):
+        dacmeasure.idle_current({"vctrl_current": 5e-9})
+    with pytest.raises(ValueError):
+        dacmeasure.idle_current({"vctrl_current": float("nan"), "vc1_current": 0.0})
+
+
+def test_phase_shift_of_a_known_current():
+    # 36 nA for 4 ns is 144 aC, which 18 uA takes out in 8 ps of extra down pulse: feedback early
+    assert dacmeasure.phase_shift([36e-9], 4e-9, 18e-6) == pytest.approx(-8e-12)
+    assert dacmeasure.phase_shift([-9e-9], 4e-9, 18e-6) == pytest.approx(2e-12)
+
+
+def test_phase_shift_takes_the_largest_current_in_either_order():
+    assert dacmeasure.phase_shift([1e-9, -3e-9, 2e-9], 4e-9, 10e-6) == pytest.approx(1.2e-12)
+    assert dacmeasure.phase_shift([2e-9, -3e-9, 1e-9][::-1], 4e-9, 10e-6) == pytest.approx(1.2e-12)
+    assert dacmeasure.phase_shift([-1e-9, 3e-9], 4e-9, 10e-6) == pytest.approx(-1.2e-12)
+
+
+def test_phase_shift_refuses_missing_or_bad_input():
+    with pytest.raises(ValueError):
+        dacmeasure.phase_shift([], 4e-9, 10e-6)
+    with pytest.raises(ValueError):
+        dacmeasure.phase_shift([1e-9, float("nan")], 4e-9, 10e-6)
+    with pytest.raises(ValueError):
+        dacmeasure.phase_shift([1e-9], 4e-9, 0.0)

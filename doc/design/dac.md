@@ -40,8 +40,9 @@ Sizes come from the gm/ID tables swept from the kit's models (tables/gmid_tt.csv
 | output stage | current-mirror stage, `nmos_slvt` pair 2 × 4 fins, tail twice the bias, diodes 4 fins, output `pmos_lvt` and `nmos_lvt` 40 fins each, l = 42 nm | mirror ratio 10, so the output sources and sinks up to about 10 times half the tail over its standing current |
 | hold capacitor | 40 fF `{...*cscale}`, sampled by an `lvt` transmission gate, 2 fins, l = 42 nm | long, low-leakage switch; the complementary pair cancels most of the injected charge |
 | sense switch | `lvt` transmission gate, 2 fins, `vc1` to the buffer's minus input | feedback is taken at `vc1`, so the vc1 switch and C1 sit inside the loop and the loop is a single integrator on C1 |
-| vc1 switch | `lvt` transmission gate, 96 fins each | about 0.16 kΩ, about 1 nA off-state leakage at ss 125 °C |
+| vc1 switch | `lvt` transmission gate, 96 fins each | about 0.16 kΩ; off, with `out` parked, at most 0.85 nA into the filter together with the vctrl switch (see the idle current below) |
 | vctrl switch | `lvt` transmission gate, 16 fins each | drives C2 |
+| idle park | `lvt` transmission gate, 1 fin each, l = 42 nm, from `out` to `string31` (0.389 V), on while `en` is high and the buffer idle, from a nand of `en` and `runb` | holds `out` near the filter's level so that the output switches have no voltage to leak with; a floating `out` rose to 0.6 V at 125 °C and let 34 to 38 nA into the filter (see the note on the idle leakage) |
 
 Every tree switch is a single device, so the tree has 126 devices instead of 252 for transmission gates. The worst PMOS has 0.32 V of source-gate voltage, where a slvt fin is about 17 kΩ at tt and 23 kΩ at ss. A transmission gate would be about half that, but doubles the gates and the wiring on every level.
 
@@ -82,6 +83,22 @@ The ss row comes from the string hung from `vref` (`python3 -m benches.dac --rev
 | CPU time | 2.5 min | 2.4 min | 4.1 min | |
 
 Every worst tap difference came at 0.665 V. The largest tap error from tap(code) is at code 63 at every corner and is nearly all the drop across the 100 Ω source (0.23 LSB at tt) and, at ss, the higher resistance of the string switch. The buffered `vc1` moves more with the supply than the tap, and most at code 63 at every corner, where the buffer's output has the least headroom. At ss it moves 0.31 LSB (0.69 mV at code 63), which is within the preset's half LSB but more than a quarter. A code captured and preset at different supplies therefore differs by at most that amount at ss.
+
+### Idle current into the filter
+
+`make dac-idle` runs `python3 -m benches.dac --idle --corner C --temp T` at tt, ss and ff at −40 and 125 °C. The deck `benches/dac_idle.sp` holds VCTRL and `vc1` at the tap of codes 6, 32 and 58 by voltage sources, with `en` high and the buffer idle, the state of the DAC while the loop is locked, and reads the current that the DAC and the comparator put into both nodes after 3 µs of transient, since the idle nodes settle on leakage alone. The shift is that current times the 4 ns reference period over 11 µA, under the loop's lowest pump current, so it is an upper bound; current into the filter moves the lock point early. The bench fails above 0.5 ps. Schematic; about 5 CPU seconds a point.
+
+| point | current into the filter, codes 6, 32, 58 (nA) | tap error, codes 6, 32, 58 (mV) | shift of the static phase error, bound (ps) |
+|---|---|---|---|
+| tt −40 °C | −0.05, −0.09, −0.16 | −0.24, −0.28, −0.32 | +0.06 |
+| tt 25 °C | −0.06, −0.10, −0.17 | −0.37, −0.43, −0.49 | +0.06 |
+| tt 125 °C | −0.00, −0.13, −0.52 | +0.17, +0.18, −0.34 | +0.19 |
+| ss −40 °C | −0.04, −0.07, −0.12 | −0.21, −0.25, −0.28 | +0.04 |
+| ss 125 °C | +0.08, −0.10, −0.85 | +0.26, +0.28, −0.30 | +0.31 |
+| ff −40 °C | −0.07, −0.14, −0.22 | −0.34, −0.40, −0.45 | +0.08 |
+| ff 125 °C | −0.05, −0.16, −0.41 | −0.03, −0.05, −0.51 | +0.15 |
+
+Before the park, the same bench gave 37.1, 36.8 and 36.3 nA at tt 125 °C, 37.9, 37.6 and 37.1 nA at ss 125 °C and 33.9, 33.5 and 33.1 nA at ff 125 °C, a bound of −12.3 to −13.8 ps, and −0.55 to −0.83 mV of tap error there; at 25 °C it gave the same currents as with the park within 0.08 nA (the DAC of commit fbde7be). The park's current into the string moves the taps at 125 °C by +0.3 to +0.9 mV against the unparked DAC, and with the park no tap lies more than 0.51 mV (0.23 LSB) from tap(code) at any point, against 0.83 mV without it. The preset runs of the results above were made before the park, which is off while the buffer runs; with it, `python3 -m benches.dac --review --corner ss` gave the figures stated below the table.
 
 ### vc1 hold with presetc1
 
