@@ -436,10 +436,18 @@ Vpreset preset_source 0 pwl({preset})
 Rpreset preset_source preset 1k
 
 * loop
-{loop_blocks(pump_code)}Vreference vref_source 0 0.5
+{loop_blocks(pump_code)}{dac_lines(dac_code, "preset")}"""
+
+
+def dac_lines(dac_code, preset):
+    """The DAC on VCTRL and vc1 with its reference, and the comparator on VCTRL and the tap.
+
+    dac_en is high from the start-up to standby, as the logic drives it, so the string holds the tap while the loop
+    runs; with the string cut the comparator's off swap gates leak VCTRL into the tap's path to ground."""
+    return f"""Vreference vref_source 0 0.5
 Rreference vref_source vref 100
 Creference vref 0 2p
-Xdac {' '.join(bits(dac_code, 6))} preset preset 0 vctrl vc1 tap vref vdd 0 dac
+Xdac {' '.join(bits(dac_code, 6))} vdd {preset} 0 vctrl vc1 tap vref vdd 0 dac
 Xcmp tap vctrl 0 0 decision decisionb vdd 0 cmp
 """
 
