@@ -236,12 +236,11 @@ def settling_copy(corner, seed, folder):
 
     timeline = Timeline(**settling.SETTLING_TIMELINE)
     preset = loop.tap(dac_code, corner.vdd)
-    frequency = float(settling.evaluate(settling.fit_curve(ring["frequency"], "VCO frequency"), preset))
-    expected = (loop.RELEASE_DELAY + 0.5 / frequency + ring["delay"]) - timeline.step
-    _, settled = settling.predicted_times(loop.parameters_of(values), band, pump_code, preset, expected)
+    _, settled = settling.predicted_times(loop.parameters_of(values), band, pump_code, preset,
+                                          settling.expected_first_error(ring, timeline))
     timeline = dataclasses.replace(timeline, stop=settling.settling_stop(timeline, settled))
     settling.settling_run(corner, loop.Simulations(folder / "settling"), band, dac_code, pump_code, ring["frequency"],
-                          ring["current"], ring["delay"], timeline, values["vbn"])
+                          ring["current"], ring["prescaled_delay"], timeline, values["vbn"])
     return 0
 
 

@@ -21,8 +21,10 @@ FIT_STEP = 2e-12
 RAIL_CAPACITANCE = "{145p*cscale}"
 # a 10 ps step stops at the pump's bias node at the release, as the ring and regulator benches found above 5 ps
 SETTLING_STEP = 4e-12
-# the 10 ps RC and the bench driver that carry fb from the behavioural divider, taken off its delay
-FB_DRIVE_DELAY = 25e-12
+# edges of the behavioural prescaled clock and terminal count, 20 to 80% in about 18 ps, as the prescaled clock's
+# in the held-rail runs at tt
+PRESCALED_SLOPE = 8
+TERMINAL_SLOPE = 100
 CYCLES = 10
 # the reference 200 ps early at the release, so that the first error, late feedback, is large enough for the
 # model comparison to read
@@ -37,9 +39,11 @@ FINAL_CYCLES = 20
 # cycles that the settling run goes on past the model's lock time and the final stretch
 MARGIN_CYCLES = 10
 MODEL_CYCLES = 400
-# the settling run goes on until the model's error stays this close to its final value, so that the final mean
-# is not read on the slow tail of the filter's pole-zero pair
-STATIC_TOLERANCE = 2e-12
+# the settled rule: the drift of the final stretch times the filter's R1 C1, what is left of its slow tail, must
+# stay under this; the run is planned from the model to a quarter of it, because the transistors' tail is slower
+# than the model's (0.039 ps a cycle at tt where the model planned 0.018)
+END_REMAINING = 1e-12
+PLANNED_REMAINING = 0.25e-12
 # the lock rows' limit, from the release
 LOCK_LIMIT = 600e-9
 # the end of a settling run that the model cannot plan or that has not shown lock by its planned end: the limit
@@ -154,12 +158,12 @@ Vring rail_source 0 {level:.6f}
 Rring rail_source vreg 1
 Cring vreg 0 {RAIL_CAPACITANCE}
 {oscillator}
-.save v(clkdiv) v(fb) v(vreg) i(vring)
+.save v(clkdiv) v(fb) v(vreg) i(vring) v(xdiv.prescaled)
 .options method={method}
 .tran {FIT_STEP:.4e} {stop:.6e} 0 {FIT_STEP:.4e} uic
 .control
 run
-wrdata {name}.txt v(clkdiv) v(fb) v(vreg) i(vring)
+wrdata {name}.txt v(clkdiv) v(fb) v(vreg) i(vring) v(xdiv.prescaled)
 rusage trantime tranpoints
 echo coctile_run_complete
 .endc
@@ -184,7 +188,7 @@ def clock_to_fb_delay(time, clock, fb, level, start, stop):
 
 
 def oscillator_run(point, simulations, band, level):
-    """One held-rail run: (vreg, frequency, rail current, divider delay)."""
+    """One held-rail run: (vreg, frequency, rail current, divider delay, delay of the output stage)."""
     name = f"fit_band{band}_{round(level * 1e4):04d}"
     try:
         simulations.run(fit_deck(point, band, level, name), name)
@@ -196,7 +200,8 @@ def oscillator_run(point, simulations, band, level):
         # with gear integration, whose 130 steps a cycle keep the frequency within the trap run's accuracy
         print(f"fit_band{band}_{level:.4f}v_repeated_with_gear = 1")
         simulations.run(fit_deck(point, band, level, name, method="gear"), name)
-    columns = ngspice.read_columns(simulations.folder / f"{name}.txt", ["clkdiv", "fb", "vreg", "supply"])
+    columns = ngspice.read_columns(simulations.folder / f"{name}.txt", ["clkdiv", "fb", "vreg", "supply",
+                                                                         "prescaled"])
     found = oscillator_point(columns, point.vdd)
     print(f"fit_band{band}_{found[0]:.4f}v_ghz = {found[1] / 1e9:.4f}")
     print(f"fit_band{band}_{found[0]:.4f}v_ring_current_ua = {found[2] * 1e6:.2f}")
@@ -226,14 +231,18 @@ def ring_walk(point, simulations, start=bench.FIRST_BAND):
     band, level, kvco = bench.band_choice(curves)
     held = sorted(oscillator_run(point, simulations, band, vreg) for vreg in FIT_LEVELS)
     delay = float(np.mean([found[3] for found in held]))
+    stage = float(np.mean([found[4] for found in held]))
     print(f"divider_delay_ps = {delay * 1e12:.2f}")
+    print(f"divider_output_stage_delay_ps = {stage * 1e12:.2f}")
     return {"band": band, "level": level, "kvco": kvco, "curve": sorted(curves[band]),
-            "frequency": [(vreg, hertz) for vreg, hertz, _, _ in held],
-            "current": [(vreg, amperes) for vreg, _, amperes, _ in held], "delay": delay}
+            "frequency": [(vreg, hertz) for vreg, hertz, *_ in held],
+            "current": [(vreg, amperes) for vreg, _, amperes, *_ in held], "delay": delay,
+            "prescaled_delay": delay - stage, "stage_delay": stage}
 
 
 def oscillator_point(columns, vdd):
-    """Mean rail, clock frequency, rail current and divider delay over the fit run's measuring window."""
+    """Mean rail, clock frequency, rail current, divider delay and the delay of the divider's output stage, from
+    the prescaled clock to fb, over the fit run's measuring window."""
     time = columns["time"]
     start, stop = FIT_SETTLE, FIT_SETTLE + FIT_MEASURE
     if time[-1] < stop * (1 - 1e-9):
@@ -242,43 +251,61 @@ def oscillator_point(columns, vdd):
     hertz = bench.window_frequency(time, columns["clkdiv"], vdd / 2, start, stop)
     amperes = measure.power(time, -columns["supply"], 1.0, start, time[-1])
     delay = clock_to_fb_delay(time, columns["clkdiv"], columns["fb"], vdd / 2, start, stop)
-    return vreg, hertz, amperes, delay
+    stage = clock_to_fb_delay(time, columns["prescaled"], columns["fb"], vdd / 2, start, stop)
+    return vreg, hertz, amperes, delay, stage
 
 
 # settling run
 
-def behavioural_oscillator(frequency_points, current_points, divider_delay, level, start, clock_phase=0.5):
-    """VCO phase counted from the release of rst, divider edges from that phase, the ring's rail current.
+def behavioural_oscillator(frequency_points, current_points, prescaled_delay, level, start):
+    """VCO phase counted from the release of rst, the divider's prescaled clock and terminal count from that phase,
+    the divider's own output stage on them, and the ring's rail current.
 
-    The phase is in feedback cycles on a 1 F node. It starts behind by the divider delay and by the mean
-    phase of the first clock edge after the release, so that the first feedback edge comes N output cycles
-    after edge 0 plus the delay. It is held until start as well, because rst is low while the supply ramps."""
+    The phase is in feedback cycles on a 1 F node, and the prescaled clock rises at every sixth of a cycle. It
+    starts behind by the delay from the clock to the prescaled clock, so that the first feedback edge comes N
+    output cycles after rst falls plus the divider's delay, the mean over the ring's phase at the release, since
+    the divider counts from the rising clock edge nearest the release. It is held until start as well, because
+    rst is low while the supply ramps."""
     frequency = fit_curve(frequency_points, "VCO frequency")
     current = fit_curve(current_points, "ring current")
     centre = float(evaluate(frequency, level))
-    lead = (clock_phase / centre + divider_delay - FB_DRIVE_DELAY) * centre / bench.N
+    lead = prescaled_delay * centre / bench.N
+    half = bench.N // 2
+    if bench.N % 2 or not 0 <= lead < 1 / (2 * half):
+        raise ValueError("the behavioural divider needs an even N and a lead under half a prescaled cycle")
+    # terminal is high for the prescaled cycle before each whole count and changes a quarter cycle after the
+    # prescaled edges, where the divider's own terminal flop has long settled
+    centre_terminal = 1 - 1 / (4 * half)
     return f"""* behavioural ring, buffer and divider fitted at the corner
 Bring vreg 0 I=max({expression(current, 'vreg')}, 0)
 Bphase 0 phase I={expression(frequency, 'vreg')}/{bench.N}*0.5*(1-tanh(40*(v(rst)/{{vdd}}-0.5)))*u(time-{start:.6e})
 Cphase phase 0 1
-Bfb fb_source 0 V={{vdd}}/2*(1+tanh(60*sin(2*pi*v(phase))))*u(v(phase)-0.75)
-Rfb fb_source fb_smooth 1k
-Cfb fb_smooth 0 10f
-Xfb fb_smooth fb aux 0 driver
 .ic v(phase)={-lead:.6f}
+
+* the divider's output stage on the counted phase
+Bprescaled prescaled 0 V={{vdd}}/2*(1+tanh({PRESCALED_SLOPE}*sin(2*pi*{half}*v(phase))))*u(v(phase)+{1 / (2 * half):.6f})
+Bterminal terminal 0 V={{vdd}}/2*(1+tanh({TERMINAL_SLOPE}*(cos(2*pi*(v(phase)-{centre_terminal:.6f}))-cos(pi/{half}))))*u(v(phase)-0.5)
+Xfb_rstb rst fb_rstb vdd 0 div_inv
+Xfb_rsti fb_rstb fb_rsti vdd 0 div_inv
+Xfb_output terminal prescaled fb_rsti fb_rstb fbb fb vdd 0 div_output
+Xfb_open fbb fb_rstb fb_open vdd 0 div_nand
+Cw_fbb fbb 0 {{cwire}}
+Cw_fb_open fb_open 0 {{cwire}}
+Cw_fb_rstb fb_rstb 0 {{cwire}}
+Cw_fb_rsti fb_rsti 0 {{cwire}}
 """
 
 
-def settling_deck(point, band, dac_code, pump_code, frequency_points, current_points, divider_delay, timeline,
-                  vbn, step=SETTLING_STEP, clock_phase=0.5):
+def settling_deck(point, band, dac_code, pump_code, frequency_points, current_points, prescaled_delay, timeline,
+                  vbn, step=SETTLING_STEP):
     """The loop's detector, pump, filter and regulator on transistors, started at the preset code's tap, with the
-    behavioural oscillator."""
+    behavioural oscillator and the divider's output stage."""
     level = bench.tap(dac_code, point.vdd)
-    oscillator = behavioural_oscillator(frequency_points, current_points, divider_delay, level, timeline.request,
-                                        clock_phase)
-    saved = "v(ref) v(fb) v(rst) v(vctrl) v(vreg)"
-    # the DAC and the comparator are left out: after the preset their part in the loop is their load on VCTRL,
-    # which the ten-cycle run carries, and they took 58% of this run's time
+    oscillator = behavioural_oscillator(frequency_points, current_points, prescaled_delay, level, timeline.request)
+    saved = "v(ref) v(fb) v(rst) v(vctrl) v(vreg) v(prescaled)"
+    # the DAC and the comparator are left out: with the buffer idle they put at most 0.9 nA into the filter at every
+    # corner and both temperature ends, under 0.5 ps of static phase error (make dac-idle), and in the deck they
+    # took 64% of this run's time
     return bench.header(point, "settling, behavioural oscillator and divider") + bench.loop_sources(
         point, timeline) + f"""
 * loop
@@ -302,12 +329,17 @@ def bias_start(vbn):
     return f"v(vbn)={vbn:.5f} v(xreg.bias)={vbn:.5f}"
 
 
-def settling_run(point, simulations, band, dac_code, pump_code, frequency_points, current_points, divider_delay,
-                 timeline, vbn, step=SETTLING_STEP, clock_phase=0.5):
+def settling_run(point, simulations, band, dac_code, pump_code, frequency_points, current_points, prescaled_delay,
+                 timeline, vbn, step=SETTLING_STEP):
     """The phase-step run with the oscillator and divider behavioural; prints and returns its figures."""
     simulations.run(settling_deck(point, band, dac_code, pump_code, frequency_points, current_points,
-                                  divider_delay, timeline, vbn, step, clock_phase), "settling")
-    columns = ngspice.read_columns(simulations.folder / "settling.txt", ["ref", "fb", "rst", "vctrl", "vreg"])
+                                  prescaled_delay, timeline, vbn, step), "settling")
+    columns = ngspice.read_columns(simulations.folder / "settling.txt",
+                                   ["ref", "fb", "rst", "vctrl", "vreg", "prescaled"])
+    columns = increasing(columns)
+    stage = clock_to_fb_delay(columns["time"], columns["prescaled"], columns["fb"], point.vdd / 2, timeline.release,
+                              columns["time"][-1])
+    print(f"settling_output_stage_delay_ps = {stage * 1e12:.2f}")
     return settling_figures(point, columns, timeline)
 
 
@@ -320,9 +352,16 @@ def final_drift(errors, cycles=FINAL_CYCLES):
     return float(np.polyfit(np.arange(cycles), errors[-cycles:], 1)[0])
 
 
+def remaining_tail(drift, point, period):
+    """What the drift of the final stretch, in s a reference cycle, leaves to come over the filter's R1 C1 at the
+    corner, as an exponential tail of that time constant would."""
+    return abs(drift) * bench.R1 * point.rscale * bench.C1 * point.cscale / period
+
+
 def settling_figures(point, columns, timeline):
     """The settling run's figures; a run that does not hold lock gives the lower bound of its lock time and no
-    static phase error or drift."""
+    static phase error or drift, and one that holds lock but still drifts by more than the settled rule allows
+    gives no static phase error."""
     columns = increasing(columns)
     figures = lock_figures(columns["time"], columns["ref"], columns["fb"], point.vdd, timeline,
                            final_cycles=FINAL_CYCLES, bound=True)
@@ -336,28 +375,38 @@ def settling_figures(point, columns, timeline):
               "first_error_ps": float(figures["errors"][found][0]) * 1e12,
               "largest_error_ps": float(np.max(np.abs(figures["errors"][found]))) * 1e12,
               "unmatched_cycles": int(np.count_nonzero(~found))}
+    result["settled"] = 0
     if figures["locked"]:
         if not np.all(found[:np.flatnonzero(found)[-1] + 1]):
             raise ValueError("a reference edge of the settling run has no feedback edge within half a period")
-        result.update({"static_phase_error_ps": abs(figures["static_phase_error"]) * 1e12,
-                       "static_phase_error_signed_ps": figures["static_phase_error"] * 1e12,
-                       "final_drift_ps_per_cycle": final_drift(figures["errors"]) * 1e12})
+        drift = final_drift(figures["errors"])
+        remaining = remaining_tail(drift, point, timeline.period)
+        result.update({"final_mean_ps": figures["static_phase_error"] * 1e12,
+                       "final_drift_ps_per_cycle": drift * 1e12, "remaining_tail_ps": remaining * 1e12,
+                       "settled": int(remaining < END_REMAINING)})
+        if result["settled"]:
+            result.update({"static_phase_error_ps": abs(figures["static_phase_error"]) * 1e12,
+                           "static_phase_error_signed_ps": figures["static_phase_error"] * 1e12})
     for name, value in result.items():
         print(f"settling_{name} = {value}" if isinstance(value, int) else f"settling_{name} = {value:.3f}")
+    if figures["locked"] and not result["settled"]:
+        print(f"the settling run ended still drifting by {result['final_drift_ps_per_cycle']:.3f} ps a cycle, "
+              f"{result['remaining_tail_ps']:.2f} ps over the filter's R1 C1, more than "
+              f"{END_REMAINING * 1e12:g} ps, so it gives no static phase error")
     result["errors"] = figures["errors"][found]
     result["transient"] = (figures["edges"][found], figures["errors"][found], columns["time"], columns["vctrl"])
     return result
 
 
 def settle(point, simulations, band, dac_code, pump_code, ring, timeline, vbn, step=SETTLING_STEP):
-    """The settling run to its planned end, and once more to the fixed end where it has not shown lock by then."""
+    """The settling run to its planned end, and once more to the fixed end where it has not settled by then."""
     result = settling_run(point, simulations, band, dac_code, pump_code, ring["frequency"], ring["current"],
-                          ring["delay"], timeline, vbn, step)
-    if result["locked"] or timeline.stop >= FIXED_STOP:
+                          ring["prescaled_delay"], timeline, vbn, step)
+    if result["settled"] or timeline.stop >= FIXED_STOP:
         return result
     print(f"settling_repeated_to_ns = {FIXED_STOP * 1e9:.2f}", flush=True)
     return settling_run(point, simulations, band, dac_code, pump_code, ring["frequency"], ring["current"],
-                        ring["delay"], dataclasses.replace(timeline, stop=FIXED_STOP), vbn, step)
+                        ring["prescaled_delay"], dataclasses.replace(timeline, stop=FIXED_STOP), vbn, step)
 
 
 # ten reference cycles on transistors
@@ -460,18 +509,25 @@ def cycles_figures(point, columns, timeline, cycles=CYCLES):
 
 
 def fit_check(frequency_points, divider_delay, cycles):
-    """Behavioural against transistor oscillator and divider in the ten-cycle deck; prints both gaps."""
+    """Behavioural against transistor oscillator and divider in the ten-cycle deck; prints both gaps.
+
+    The behavioural divider's first edge comes N output cycles and the divider delay after rst falls; the
+    transistor divider's lies within half an output cycle of that, as the ring's phase at the release falls."""
     behavioural = float(evaluate(fit_curve(frequency_points, "VCO frequency"), cycles["vreg"]))
     gap = (behavioural - cycles["ring_frequency"]) / cycles["ring_frequency"] * 100
     period = 1 / cycles["ring_frequency"]
-    # the behavioural divider's first edge from the same rst fall and the same edge 0
-    predicted = cycles["edge_zero"] + bench.N * period + divider_delay
+    predicted = cycles["rst_fall"] + bench.N * period + divider_delay
     edge_gap = (predicted - cycles["first_fb"]) * 1e12
-    mean_phase = cycles["rst_fall"] + 0.5 * period + bench.N * period + divider_delay
     print(f"fit_vco_frequency_gap_pct = {gap:.3f}")
     print(f"fit_first_fb_gap_ps = {edge_gap:.2f}")
-    print(f"fit_first_fb_gap_mean_phase_ps = {(mean_phase - cycles['first_fb']) * 1e12:.2f}")
+    print(f"fit_first_fb_gap_cycles = {edge_gap * 1e-12 / period:.3f}")
     return gap, edge_gap
+
+
+def expected_first_error(ring, timeline):
+    """The settling run's first phase error: the release delay and the divider's after the release edge, the
+    reference then moved by the step."""
+    return bench.RELEASE_DELAY + ring["delay"] - timeline.step
 
 
 # comparison with the phase-domain model
@@ -496,16 +552,19 @@ def model_errors(parameters, band, pump_code, vctrl, vc1, cycles, first_error):
 
 def predicted_times(parameters, band, pump_code, vctrl, first_error, cycles=MODEL_CYCLES):
     """(lock time, settled time) in s from the release that the model gives from the same start: lock by the
-    architecture's rule, and the first cycle from which the error stays within STATIC_TOLERANCE of its final
-    value, which the filter's slow pole-zero pair sets."""
+    architecture's rule, and the opening of the first final stretch from which on every stretch of FINAL_CYCLES
+    passes the settled rule at PLANNED_REMAINING, its drift times R1 C1 the rest of the filter's slow tail."""
     errors = model_errors(parameters, band, pump_code, vctrl, vctrl, cycles, first_error)
     period = 1 / parameters.fref
     reference = period * np.arange(1, cycles + 1)
     lock = measure.lock_time(reference, reference + errors, period, 0.0)
-    final = float(np.mean(errors[-FINAL_CYCLES:]))
-    outside = np.flatnonzero(np.abs(errors - final) > STATIC_TOLERANCE)
-    if len(outside) and outside[-1] >= cycles - FINAL_CYCLES:
-        raise ValueError(f"the model does not settle within {STATIC_TOLERANCE * 1e12:g} ps in {cycles} cycles")
+    stretches = np.lib.stride_tricks.sliding_window_view(errors, FINAL_CYCLES)
+    steps = np.arange(FINAL_CYCLES) - (FINAL_CYCLES - 1) / 2
+    drifts = stretches @ steps / np.sum(steps ** 2)
+    outside = np.flatnonzero(np.abs(drifts) * parameters.r1 * parameters.c1 / period >= PLANNED_REMAINING)
+    if len(outside) and outside[-1] == len(drifts) - 1:
+        raise ValueError(f"the model does not settle to {PLANNED_REMAINING * 1e12:g} ps of remaining tail in "
+                         f"{cycles} cycles")
     settled = float(reference[outside[-1] + 1]) if len(outside) else float(reference[0])
     return lock, settled
 
@@ -554,16 +613,15 @@ def main(argv=None):
     level = ring["level"]
     print(f"cycles_start_level_v = {level:.4f}")
 
-    # the settling run ends a stated number of cycles after the time the model takes to settle, or without a model
-    # at the fixed end
+    # the settling run ends a stated number of cycles after the time the model takes to pass the settled rule, or
+    # without a model at the fixed end
     timeline = Timeline(**SETTLING_TIMELINE)
     preset = bench.tap(dac_code, point.vdd)
     if parameters is None:
         timeline = dataclasses.replace(timeline, stop=FIXED_STOP)
     else:
-        frequency = float(evaluate(fit_curve(ring["frequency"], "VCO frequency"), preset))
-        expected = (bench.RELEASE_DELAY + 0.5 / frequency + ring["delay"]) - timeline.step
-        predicted, settled = predicted_times(parameters, band, pump_code, preset, expected)
+        predicted, settled = predicted_times(parameters, band, pump_code, preset,
+                                             expected_first_error(ring, timeline))
         timeline = dataclasses.replace(timeline, stop=settling_stop(timeline, settled))
         print(f"model_predicted_lock_ns = {predicted * 1e9:.2f}")
         print(f"model_predicted_settled_ns = {settled * 1e9:.2f}")
@@ -578,21 +636,22 @@ def main(argv=None):
         cycles, settling = cycled.result(), settled.result()
     fit_check(ring["frequency"], ring["delay"], cycles)
 
-    # a loop that has not shown lock prints the lower bound of its lock time and no static phase error, its
-    # correction is judged from zero, and the model, whose lock point is the settling run's, is not compared
-    locked = bool(settling["locked"])
-    static = settling["static_phase_error_signed_ps"] * 1e-12 if locked else 0.0
+    # a loop that has not shown lock prints the lower bound of its lock time and no static phase error, and its
+    # correction is judged from zero; one that has not settled prints no static phase error, and its correction is
+    # judged from its final mean; the model, whose lock point is the settled run's, is compared only after both
+    locked, settled = bool(settling["locked"]), bool(settling["settled"])
+    static = settling["final_mean_ps"] * 1e-12 if locked else 0.0
     matched = bool(np.all(np.isfinite(cycles["errors"])))
     sign = matched and correction_sign_ok(cycles["errors"], cycles["charges"], static)
 
     print(f"lock_time_ns = {settling['lock_time_ns']:.2f}")
-    if locked:
+    if settled:
         print(f"static_phase_error_ps = {settling['static_phase_error_ps']:.3f}")
         print(f"static_phase_error_signed_ps = {settling['static_phase_error_signed_ps']:.3f}")
     print(f"count_ok = {int(cycles['count_ok'])}")
     print(f"correction_sign_ok = {int(sign)}")
     print(f"power_mw = {cycles['power'] * 1e3:.4f}")
-    if locked and matched and parameters is not None:
+    if settled and matched and parameters is not None:
         settled_gap, _ = model_gap("settling", parameters, band, pump_code, preset, preset, settling["errors"],
                                    static)
         cycles_gap, _ = model_gap("cycles", parameters, band, pump_code, level, level, cycles["errors"], static)

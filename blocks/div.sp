@@ -103,6 +103,12 @@ Cw_hold_p hold_p vss {cwire}
 Cw_hold_n hold_n vss {cwire}
 .ends div_latchset
 
+.subckt div_output terminal prescaled rsti rstb fbb fb vdd vss
+Xflop terminal vdd prescaled rsti rstb fbb vdd vss div_tspc
+Nfb_p fb fbb vdd vdd pmos_lvt nfin=4 $ fb driver, the pfd's edge cell and its wire
+Nfb_n fb fbb vss vss nmos_lvt nfin=3 $ fb driver
+.ends div_output
+
 .subckt div clk rst r0 r1 r2 r3 fb vdd vss
 
 * reset synchroniser: rst sets it at once, and its release reaches the flops just after the second falling
@@ -153,9 +159,7 @@ Xterminal_inv terminalb terminal vdd vss div_inv
 Xswallow odd terminal swallow vdd vss div_and
 
 * output flop: fb is high for the prescaled cycle that follows the terminal one
-Xoutput terminal vdd prescaled rsti rstb fbb vdd vss div_tspc
-Nfb_p fb fbb vdd vdd pmos_lvt nfin=4 $ fb driver, the pfd's edge cell and its wire
-Nfb_n fb fbb vss vss nmos_lvt nfin=3 $ fb driver
+Xoutput terminal prescaled rsti rstb fbb fb vdd vss div_output
 
 * ratio latches, open while fb or rst is high, so a new ratio starts with a whole cycle
 Xopen fbb rstb open vdd vss div_nand

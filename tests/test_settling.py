@@ -239,6 +239,7 @@ def test_settling_figures_of_a_run_that_locks():
     assert figures["locked"] == 1
     assert figures["static_phase_error_signed_ps"] == pytest.approx(-8.0, abs=0.5)
     assert figures["static_phase_error_ps"] == pytest.approx(8.0, abs=0.5)
+    assert figures["settled"] == 1
     # |error - final| falls to 25 ps after ln(250 / 25) time constants
     assert figures["lock_time_ns"] == pytest.approx(30 * np.log(10) + 4.5, abs=4.1)
 
@@ -256,19 +257,51 @@ def test_settling_figures_of_a_run_that_does_not_lock():
     assert figures["lock_time_ns"] > settling.LOCK_LIMIT * 1e9
 
 
-@pytest.mark.parametrize("locked, stop, runs", [
+def test_settling_figures_of_a_run_that_still_drifts():
+    timeline = settling.Timeline(**{**settling.SETTLING_TIMELINE, "stop": 300e-9})
+    ref = released_edges(timeline)
+    # 0.1 ps a cycle at the end leaves 0.1 ps times R1 C1 over the period, 2.75 ps at tt, over the rule's 1 ps
+    fb = ref - 8e-12 - 0.1e-12 * (ref - ref[-1]) / timeline.period
+    figures = settling.settling_figures(settling.corner("tt"), pfd_columns(fb, timeline, 0.25e-12), timeline)
+    assert figures["locked"] == 1 and figures["settled"] == 0
+    assert figures["final_drift_ps_per_cycle"] == pytest.approx(-0.1, abs=0.01)
+    assert figures["remaining_tail_ps"] == pytest.approx(2.75, abs=0.3)
+    assert "static_phase_error_ps" not in figures and "static_phase_error_signed_ps" not in figures
+
+
+def test_remaining_tail_of_a_known_drift():
+    # R1 C1 is 110 ns at tt, 27.5 reference cycles
+    assert settling.remaining_tail(0.04e-12, settling.corner("tt"), 4e-9) == pytest.approx(1.1e-12)
+    assert settling.remaining_tail(-0.04e-12, settling.corner("tt"), 4e-9) == pytest.approx(1.1e-12)
+    ss = settling.corner("ss")
+    assert settling.remaining_tail(0.04e-12, ss, 4e-9) == pytest.approx(1.1e-12 * ss.rscale * ss.cscale)
+
+
+def test_behavioural_divider_leads_by_the_prescaled_delay():
+    frequency = [(0.36, 2.5e9), (0.42, 3.3e9)]
+    current = [(0.36, 300e-6), (0.42, 520e-6)]
+    level = 0.36 + 0.06 * 0.5 / 0.8
+    text = settling.behavioural_oscillator(frequency, current, 30e-12, level, 8e-9)
+    # 30 ps at 3.0 GHz is 0.09 output cycles, 0.0075 of a feedback cycle at N = 12
+    assert ".ic v(phase)=-0.007500" in text
+    assert "div_output" in text and "sin(2*pi*6*v(phase))" in text
+    with pytest.raises(ValueError):
+        settling.behavioural_oscillator(frequency, current, 400e-12, level, 8e-9)
+
+
+@pytest.mark.parametrize("settled, stop, runs", [
     (True, 400e-9, [400e-9]), (False, 400e-9, [400e-9, settling.FIXED_STOP]),
     (False, settling.FIXED_STOP, [settling.FIXED_STOP]),
 ])
-def test_settle_repeats_to_the_fixed_end_only_without_lock(monkeypatch, locked, stop, runs):
+def test_settle_repeats_to_the_fixed_end_only_unsettled(monkeypatch, settled, stop, runs):
     stops = []
 
     def run(point, simulations, band, dac_code, pump_code, frequency, current, delay, timeline, vbn, step):
         stops.append(timeline.stop)
-        return {"locked": locked, "stop": timeline.stop}
+        return {"locked": True, "settled": settled, "stop": timeline.stop}
 
     monkeypatch.setattr(settling, "settling_run", run)
-    ring = {"frequency": [], "current": [], "delay": 0.0}
+    ring = {"frequency": [], "current": [], "delay": 0.0, "prescaled_delay": 0.0}
     timeline = settling.Timeline(**{**settling.SETTLING_TIMELINE, "stop": stop})
     result = settling.settle(None, None, 1, 36, 9, ring, timeline, 0.37)
     assert stops == runs and result["stop"] == runs[-1]
