@@ -21,6 +21,8 @@ FIT_STEP = 2e-12
 RAIL_CAPACITANCE = "{145p*cscale}"
 # a 10 ps step stops at the pump's bias node at the release, as the ring and regulator benches found above 5 ps
 SETTLING_STEP = 4e-12
+# a run that stops at 4 ps with a time step too small is repeated once at this step (see the design note on the step)
+REPEAT_STEP = 3e-12
 # edges of the behavioural prescaled clock and terminal count, 20 to 80% in about 18 ps, as the prescaled clock's
 # in the held-rail runs at tt
 PRESCALED_SLOPE = 8
@@ -332,8 +334,18 @@ def bias_start(vbn):
 def settling_run(point, simulations, band, dac_code, pump_code, frequency_points, current_points, prescaled_delay,
                  timeline, vbn, step=SETTLING_STEP):
     """The phase-step run with the oscillator and divider behavioural; prints and returns its figures."""
-    simulations.run(settling_deck(point, band, dac_code, pump_code, frequency_points, current_points,
-                                  prescaled_delay, timeline, vbn, step), "settling")
+    try:
+        simulations.run(settling_deck(point, band, dac_code, pump_code, frequency_points, current_points,
+                                      prescaled_delay, timeline, vbn, step), "settling")
+    except ngspice.SimulationError:
+        log = simulations.folder / "settling.log"
+        if step <= REPEAT_STEP or not log.exists() or "timestep too small" not in log.read_text().lower():
+            raise
+        # at ff, -40 C the run with the output stage stopped 15 ps after rst fell, at ibias, a Newton failure that
+        # moves with the time points
+        print(f"settling_repeated_with_step_ps = {REPEAT_STEP * 1e12:g}", flush=True)
+        simulations.run(settling_deck(point, band, dac_code, pump_code, frequency_points, current_points,
+                                      prescaled_delay, timeline, vbn, REPEAT_STEP), "settling")
     columns = ngspice.read_columns(simulations.folder / "settling.txt",
                                    ["ref", "fb", "rst", "vctrl", "vreg", "prescaled"])
     columns = increasing(columns)

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -305,3 +307,41 @@ def test_settle_repeats_to_the_fixed_end_only_unsettled(monkeypatch, settled, st
     timeline = settling.Timeline(**{**settling.SETTLING_TIMELINE, "stop": stop})
     result = settling.settle(None, None, 1, 36, 9, ring, timeline, 0.37)
     assert stops == runs and result["stop"] == runs[-1]
+
+
+class Sentinel(Exception):
+    pass
+
+
+@pytest.mark.parametrize("message, steps", [
+    ("doAnalyses: TRAN:  Timestep too small; trouble with node \"ibias\"", ["4.0000e-12", "3.0000e-12"]),
+    ("Error: unknown subckt", ["4.0000e-12"]),
+])
+def test_settling_run_repeats_a_time_step_stop_once_at_the_shorter_step(tmp_path, monkeypatch, message, steps):
+    from benches import loop
+
+    decks = []
+
+    class Simulations:
+        folder = tmp_path
+
+        def run(self, deck, name):
+            decks.append(deck)
+            if len(decks) == 1:
+                (tmp_path / f"{name}.log").write_text(message)
+                raise settling.ngspice.SimulationError("stopped")
+            return ""
+
+    def columns(path, names):
+        raise Sentinel
+
+    monkeypatch.setattr(settling.ngspice, "read_columns", columns)
+    monkeypatch.setattr(loop, "header", lambda point, title: f"* {title}\n")
+    frequency = [(0.36, 2.5e9), (0.42, 3.3e9)]
+    current = [(0.36, 300e-6), (0.42, 520e-6)]
+    timeline = settling.Timeline(**{**settling.SETTLING_TIMELINE, "stop": 100e-9})
+    expected = Sentinel if len(steps) == 2 else settling.ngspice.SimulationError
+    with pytest.raises(expected):
+        settling.settling_run(settling.corner("ff"), Simulations(), 2, 29, 9, frequency, current, 25e-12, timeline,
+                              0.36)
+    assert [re.search(r"(?m)^\.tran (\S+)", deck)[1] for deck in decks] == steps
