@@ -10,3 +10,10 @@ lock-fault:
 	rsync -a --exclude build ./ build/fault-lock/
 	cd build/fault-lock && patch -p1 < tests/faults/lock_pump_steering.patch
 	cd build/fault-lock && $(PYTHON) -m benches.settling --corner tt
+
+# the detector and pump's own lock point at the codes and levels of the sign-off's block runs
+.PHONY: lock-point
+lock-point:
+	$(PYTHON) -m benches.lock_point --corner tt --level 0.399 --code 9
+	$(PYTHON) -m benches.lock_point --corner ss --level 0.393 --code 10
+	$(PYTHON) -m benches.lock_point --corner ff --level 0.3851 --code 9

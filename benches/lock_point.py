@@ -1,0 +1,118 @@
+import argparse
+import re
+import sys
+
+import numpy as np
+
+from coctile import measure, ngspice
+from coctile.corners import ROOT, corner as find_corner
+from benches import loop
+
+DECK = ROOT / "benches" / "lock_point.sp"
+BLOCKS = ["pfd", "cp", "div"]
+# reference delays that put the phase error near -12 and +3 ps at tt, either side of the lock point
+DELAYS = (1.0837e-9, 1.0687e-9)
+PERIOD = 4e-9
+# the cycles after the release whose charges are averaged; the first ones carry the release's long pulse
+FIRST_CYCLE = 2
+
+
+def deck(point, level, code, delay, lead):
+    """The lock-point deck with the corner's header and blocks and its parameters set."""
+    text = DECK.read_text()
+    values = {"level": f"{level:.6f}", "delay": f"{delay:.6e}", "lead": f"{lead:.6f}"}
+    values.update({f"c{k}": str((code >> k) & 1) for k in range(5)})
+    for name, value in values.items():
+        text, found = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value}", text)
+        if found != 1:
+            raise ngspice.SimulationError(f"{DECK} has {found} .param lines for {name}, not one")
+    title, _, body = text.partition("\n")
+    return (title + "\n" + ngspice.header(point) + ngspice.netlist(BLOCKS) + f".include {loop.DRIVERS}\n" + body)
+
+
+def cycle_charges(time, ref, fb, current, vdd, period=PERIOD, first=FIRST_CYCLE):
+    """(phase error, charge) of each whole reference cycle from the first-th after the first feedback edge: the
+    error fb - ref at the pins, the charge the pump put into VCTRL from half a period before each reference edge to
+    half a period after."""
+    time, current = measure._samples(time, current, ("time", "current"))
+    ref_edges = measure.crossings(time, ref, vdd / 2)
+    fb_edges = measure.crossings(time, fb, vdd / 2)
+    if len(fb_edges) == 0:
+        raise ValueError("no feedback edge")
+    ref_edges = ref_edges[ref_edges > fb_edges[0] - period / 2]
+    ref_edges = ref_edges[first:]
+    ref_edges = ref_edges[ref_edges + period / 2 < time[-1]]
+    if len(ref_edges) < 2:
+        raise ValueError(f"{len(ref_edges)} whole reference cycles after the first feedback edges; two are needed")
+    _, errors = measure.phase_errors(ref_edges, fb_edges, period)
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("a reference edge has no feedback edge within half a period")
+    charges = []
+    for edge in ref_edges:
+        inside = (time >= edge - period / 2) & (time <= edge + period / 2)
+        charges.append(np.trapezoid(current[inside], time[inside]))
+    return errors, np.array(charges)
+
+
+def lock_point(errors, charges):
+    """The phase error at which the pump's net charge a cycle is zero, by a line through (error, charge) points at
+    two or more errors; it is the static phase error of a loop whose filter takes no other current."""
+    errors, charges = np.asarray(errors, float), np.asarray(charges, float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 2:
+        raise ValueError("errors and charges must be one-dimensional, of one length and at least two")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise ValueError("an error or a charge is not a number")
+    if np.ptp(errors) < 1e-12:
+        raise ValueError("the errors must spread over at least 1 ps")
+    slope, offset = np.polyfit(errors, charges, 1)
+    if not slope > 0:
+        raise ValueError("the pump's charge does not rise with the phase error")
+    return float(-offset / slope), float(slope)
+
+
+def run(point, level, code, lead):
+    folder = ngspice.runs("lock_point") / f"{point.name}_{point.temp:g}"
+    errors, charges = [], []
+    for index, delay in enumerate(DELAYS):
+        name = f"delay{index}"
+        log = ngspice.run(deck(point, level, code, delay, lead), folder, name)
+        found = re.search(r"(?m)^Transient analysis time = (\S+)$", log)
+        if found:
+            print(f"sim_{name}_analysis_s = {found[1]}")
+        columns = ngspice.read_columns(folder / "lock_point.txt", ["ref", "fb", "current"])
+        keep = np.concatenate(([True], np.diff(columns["time"]) > 0))
+        run_errors, run_charges = cycle_charges(columns["time"][keep], columns["ref"][keep], columns["fb"][keep],
+                                                columns["current"][keep], point.vdd)
+        errors.append(float(np.mean(run_errors)))
+        charges.append(float(np.mean(run_charges)))
+        print(f"lock_point_error_{index}_ps = {errors[-1] * 1e12:.3f}")
+        print(f"lock_point_charge_{index}_fc = {charges[-1] * 1e15:.4f}")
+    point_error, slope = lock_point(errors, charges)
+    print(f"lock_point_pump_current_ua = {slope * 1e6:.3f}")
+    print(f"lock_point_ps = {point_error * 1e12:.3f}")
+    return point_error
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.lock_point")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--temp", type=float, default=None)
+    parser.add_argument("--level", type=float, required=True, help="VCTRL in lock, V")
+    parser.add_argument("--code", type=int, required=True, help="pump code")
+    parser.add_argument("--prescaled-delay", type=float, default=30.0,
+                        help="clock to prescaled clock delay of the divider, ps (the phase's lead)")
+    args = parser.parse_args(argv)
+    point = find_corner(args.corner, args.temp)
+    if not 0 < args.code < 32:
+        raise ValueError(f"pump code {args.code} is not 1 to 31")
+    lead = args.prescaled_delay * 1e-12 * loop.TARGET / loop.N
+    run(point, args.level, args.code, lead)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ValueError, ngspice.SimulationError) as error:
+        print(f"lock point bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

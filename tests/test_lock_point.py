@@ -1,0 +1,58 @@
+import numpy as np
+import pytest
+
+from benches import lock_point
+
+
+def test_lock_point_of_a_known_line_in_both_orders():
+    errors = np.array([-12e-12, 3e-12])
+    charges = 17.5e-6 * (errors + 7e-12)
+    found, slope = lock_point.lock_point(errors, charges)
+    assert found == pytest.approx(-7e-12, abs=1e-16)
+    assert slope == pytest.approx(17.5e-6)
+    assert lock_point.lock_point(errors[::-1], charges[::-1])[0] == pytest.approx(-7e-12, abs=1e-16)
+    # a lock point late by the same amount has the other sign
+    assert lock_point.lock_point(errors, 17.5e-6 * (errors - 7e-12))[0] == pytest.approx(7e-12, abs=1e-16)
+
+
+def test_lock_point_refuses_bad_input():
+    with pytest.raises(ValueError):
+        lock_point.lock_point([1e-12], [1e-17])
+    with pytest.raises(ValueError):
+        lock_point.lock_point([1e-12, 1.5e-12], [1e-17, 2e-17])
+    with pytest.raises(ValueError):
+        lock_point.lock_point([-10e-12, 5e-12], [0.2e-15, -0.1e-15])
+    with pytest.raises(ValueError):
+        lock_point.lock_point([-10e-12, np.nan], [0.1e-15, 0.2e-15])
+
+
+def pins_and_current(error, charge, period=4e-9, cycles=8, step=0.5e-12):
+    """Reference and feedback pins with rising edges every period, fb later by error, and a 50 ps current pulse
+    of the given charge at each reference edge."""
+    time = np.arange(0.0, (cycles + 1) * period, step)
+    ref_edges = 1e-9 + period * np.arange(cycles)
+    phase = (time - 1e-9) % period
+    ref = 0.7 * (phase < period / 2) * (time >= 1e-9)
+    fb_phase = (time - 1e-9 - error) % period
+    fb = 0.7 * (fb_phase < 0.6e-9) * (time >= 1e-9 + error)
+    current = np.zeros_like(time)
+    for edge in ref_edges:
+        current[(time >= edge) & (time < edge + 50e-12)] = charge / 50e-12
+    return time, ref, fb, current
+
+
+def test_cycle_charges_reads_each_cycle():
+    time, ref, fb, current = pins_and_current(-7e-12, 0.3e-15)
+    errors, charges = lock_point.cycle_charges(time, ref, fb, current, 0.7)
+    assert len(errors) >= 4
+    assert errors == pytest.approx(np.full(len(errors), -7e-12), abs=0.6e-12)
+    assert charges == pytest.approx(np.full(len(charges), 0.3e-15), rel=0.02)
+
+
+def test_cycle_charges_needs_feedback_and_whole_cycles():
+    time, ref, fb, current = pins_and_current(-7e-12, 0.3e-15)
+    with pytest.raises(ValueError):
+        lock_point.cycle_charges(time, ref, np.zeros_like(fb), current, 0.7)
+    short = time < 10e-9
+    with pytest.raises(ValueError):
+        lock_point.cycle_charges(time[short], ref[short], fb[short], current[short], 0.7)
