@@ -98,7 +98,7 @@ Every worst tap difference came at 0.665 V. The largest tap error from tap(code)
 | ff −40 °C | −0.07, −0.14, −0.22 | −0.34, −0.40, −0.45 | +0.08 |
 | ff 125 °C | −0.05, −0.16, −0.41 | −0.03, −0.05, −0.51 | +0.15 |
 
-Before the park, the same bench gave 37.1, 36.8 and 36.3 nA at tt 125 °C, 37.9, 37.6 and 37.1 nA at ss 125 °C and 33.9, 33.5 and 33.1 nA at ff 125 °C, a bound of −12.3 to −13.8 ps, and −0.55 to −0.83 mV of tap error there; at 25 °C it gave the same currents as with the park within 0.08 nA (the DAC of commit fbde7be). The park's current into the string moves the taps at 125 °C by +0.3 to +0.9 mV against the unparked DAC, and with the park no tap lies more than 0.51 mV (0.23 LSB) from tap(code) at any point, against 0.83 mV without it. The preset runs of the results above were made before the park, which is off while the buffer runs; with it, `python3 -m benches.dac --review --corner ss` gave the figures stated below the table.
+Before the park, the same bench gave 37.1, 36.8 and 36.3 nA at tt 125 °C, 37.9, 37.6 and 37.1 nA at ss 125 °C and 33.9, 33.5 and 33.1 nA at ff 125 °C, a bound of −12.3 to −13.8 ps, and −0.55 to −0.83 mV of tap error there; at 25 °C it gave the same currents as with the park within 0.08 nA (the DAC of commit fbde7be). The park's current into the string moves the taps at 125 °C by +0.3 to +0.9 mV against the unparked DAC, and with the park no tap lies more than 0.51 mV (0.23 LSB) from tap(code) at any point, against 0.83 mV without it. The park is off while the buffer runs. With it, `python3 -m benches.dac --review --corner ss` gave the ss row of the preset table again (step up 125.07 mV, `vc1` error up −0.3105 mV, step down −125.12 mV, error down +0.0006 mV, supply peak 232.4 µA; 6.8 minutes of wall time, one process); tt and ff were not rerun.
 
 ### vc1 hold with presetc1
 
@@ -113,6 +113,8 @@ Before the park, the same bench gave 37.1, 36.8 and 36.3 nA at tt 125 °C, 37.9,
 ## What was not run
 
 The hold run was made at tt only, with the earlier string. The ss and ff review figures were made with the bench's earlier transient options (without `gmin=1e-14`); the tt figures with the options as they stand. The DAC was not run with mismatch; the string is made of ideal resistors, so its INL and DNL are those of the resistor ratios and the tree leakage alone. The held-node leakage for the standby model was not measured here; with `en` low the preset buffer is off and its output floats, and the switches to VCTRL and `vc1` have 0.2 V or more of reverse gate drive at every tap.
+
+With the idle park only the ss preset run and the idle runs were made. The linearity sweep, which holds `preset` high, and the hold run, in which the buffer runs, have the park off; they were not repeated. With `en` low the park is off too, so the standby and wake benches see the DAC as before; they were not rerun.
 
 ## Interface notes
 

@@ -5,7 +5,7 @@ The whole loop on transistors costs about 2.7 CPU seconds per 3.0 GHz output cyc
 | part | blocks on transistors | behavioural | length | figures |
 |---|---|---|---|---|
 | block runs | ring, buffer, divider and tile-clock load in the ring bench's `curves()` and on a held rail; the pump; the regulator | none | two levels of each band on the walk, two held-rail runs of 7 ns, two operating points, one ac run | band, Kvco, preset code, pump code, Icp, Hreg, the behavioural fit |
-| settling run | PFD, pump, filter, regulator | ring, buffer and divider | 9 ns start, then the model's settling time and 30 reference cycles after the release, at most the fixed end of 729 ns | `lock_time_ns`, `static_phase_error_ps` |
+| settling run | PFD, pump, filter, regulator, and the divider's output flip-flop and `fb` driver | ring, buffer and the divider's count | 9 ns start, then until the model passes the settled rule and 30 reference cycles more, at most the fixed end of 729 ns; to the fixed end if the run has not settled by then | `lock_time_ns`, `static_phase_error_ps` |
 | ten cycles | every block | none | 9 ns start and 11 reference cycles | `count_ok`, `correction_sign_ok`, `power_mw` |
 | comparison | | the model, `coctile.loopmodel.Loop` | | `model_error_pct` |
 
@@ -15,24 +15,28 @@ The band walk takes the ring bench's `curves()` at VCTRL = 0.36 and 0.42 V from 
 
 ## Settling run
 
-The settling deck is the loop deck without the DAC and the comparator, with the regulator's load and the oscillator replaced. The supplies, the reference and release through the bench's drivers and the 500 ps step of the reference at the release are those of `benches/loop.py`. The filter starts at the preset code's tap by initial condition, as in the ten cycles, so the release comes on the reference edge at 9 ns instead of after a 60 ns preset through the DAC's buffer. After the preset the DAC and the comparator take part in the loop only as a load on VCTRL, which the ten cycles carry; in the deck they took 58% of the run's time (224 CPU seconds for the first 100 ns with them, 93 without, tt, 4 ps).
+The settling deck is the loop deck without the DAC and the comparator, with the regulator's load and the oscillator replaced. The supplies, the reference and release through the bench's drivers and the 500 ps step of the reference at the release are those of `benches/loop.py`. The filter starts at the preset code's tap by initial condition, as in the ten cycles, so the release comes on the reference edge at 9 ns instead of after a 60 ns preset through the DAC's buffer. After the preset the DAC and the comparator take part in the loop only through the current that they put into VCTRL and `vc1` with the buffer idle and the string on. That current is at most 0.85 nA at every corner and both temperature ends, which moves the static phase error by at most 0.31 ps at 11 µA, under the loop's lowest pump current (`make dac-idle`, `doc/design/dac.md`), so the run leaves them out; a trial run of the deck with them took 2.7 times as long (94.7 against 34.5 CPU seconds for the first 40 ns at tt, 4 ps). The ten cycles carry them.
 
 | item | element |
 |---|---|
 | ring load on VREG | B-source current, the fitted rail current in v(vreg) |
-| VCO and divider | one phase integrator: a B-source current of the fitted frequency / N into 1 F, so the node counts feedback cycles and nothing toggles at 3 GHz; it counts only while `rst` is low |
-| first feedback edge | N output cycles after edge 0 plus the measured clk-to-fb delay; edge 0 is placed half an output cycle after `rst` falls, the mean of its random phase |
-| `fb` drive | tanh of the counted phase through 1 kΩ and 10 fF and the bench's driver, 25 ps of drive delay taken off the modelled delay (an estimate, not measured) |
+| VCO and divider's count | one phase integrator: a B-source current of the fitted frequency / N into 1 F, so the node counts feedback cycles and nothing toggles at 3 GHz; it counts only while `rst` is low |
+| prescaled clock and terminal count | B-sources of the counted phase: the prescaled clock rises at every sixth of a feedback cycle with a 20 to 80% edge of about 18 ps, as the divider's own in the held-rail runs, and `terminal` is high for the prescaled cycle before each whole count, changing a quarter of a prescaled cycle after its edges |
+| `fb` edge | the divider's output flip-flop and `fb` driver (`div_output` in `blocks/div.sp`) on those two, reset from `rst` through two of the divider's inverters, with the ratio latches' nand on `fbb`, into the PFD's `fb` input |
+| first feedback edge | N output cycles after `rst` falls plus the divider's delay, the mean over the ring's phase at the release (see the design note on the release phase); the phase starts behind by the clock-to-prescaled delay of the held-rail runs, and the output stage adds its own |
 | start | VCTRL, `vc1` and VREG at the tap of the preset code, and `vbn` and the regulator's tail bias at the pump's `vbn`, by initial condition |
-| integration | trap, 4 ps largest step |
+| integration | trap, 4 ps largest step; a run that stops with a time step too small is repeated once at 3 ps (`settling_repeated_with_step_ps`), which the ff run needs (see the design note on the settling run's step) |
 
-Every longer step stopped with a time step too small at a detector event (see the design note on the settling run's step). The run ends by a stated rule. The model, with this bench's parameters and the settling run's expected first error, gives the time after which its error stays within 2 ps of its final value, and the run goes on from there for the 20 reference cycles of the final mean and 10 more, at most to the fixed end. The fixed end is 600 ns after the release, the lock rows' limit, and the same 30 cycles after that, 729 ns in all. Lock time is measured from the release edge by `coctile.measure.lock_bound` at the PFD's `ref` and `fb` pins, and the static phase error is the signed mean of the last 20 reference cycles, positive when the feedback edge is late. The slope of the error over the final stretch is printed as `settling_final_drift_ps_per_cycle`.
+Every longer step stopped with a time step too small at a detector event (see the design note on the settling run's step). The held-rail runs read the delay from the clock to the divider's prescaled clock and from there to `fb` (`divider_output_stage_delay_ps`), and the settling run prints its own output stage's delay (`settling_output_stage_delay_ps`), which carries the PFD's load on `fb`: 18.9 ps in the held-rail runs and 21.0 ps in the settling run at tt.
+
+The run is judged settled when the drift of its final 20 reference cycles, the slope of a line through them, times the filter's R1·C1 at the corner over the reference period leaves less than 1 ps of the slow tail to come (`settling_remaining_tail_ps`, `settling_settled`). Its end is planned from the model, with this bench's parameters and the settling run's expected first error: the opening of the first final stretch from which every later one leaves less than 0.25 ps by the same rule, then the 20 reference cycles of the final mean and 10 more, at most to the fixed end. The plan holds a quarter of the limit, because the transistors' tail is slower than the model's: at tt, planned to 0.5 ps, the run ended with 0.039 ps a cycle, 1.08 ps of tail. The fixed end is 600 ns after the release, the lock rows' limit, and the same 30 cycles after that, 729 ns in all. Lock time is measured from the release edge by `coctile.measure.lock_bound` at the PFD's `ref` and `fb` pins, and the static phase error is the signed mean of the last 20 reference cycles of a settled run, positive when the feedback edge is late.
 
 A loop that does not lock gives failing figures rather than stopping the bench:
 
 | case | what the bench does |
 |---|---|
-| the run has not held lock over its final 20 cycles at its planned end | it runs again to the fixed end (`settling_repeated_to_ns`) |
+| the run has not held lock over its final 20 cycles, or has not settled, at its planned end | it runs again to the fixed end (`settling_repeated_to_ns`) |
+| it holds lock at the fixed end but leaves 1 ps or more of tail | `settling_settled = 0` and the reason is printed; the lock time is printed, and no static phase error or model gap, so the static row has no figure |
 | it has not held lock by the fixed end | `settling_locked = 0`; `lock_time_ns` is the time from the release to the first of the final 20 cycles, 640.5 ns at the fixed end, the earliest lock time that the run leaves open, which fails the 600 ns rows; no static phase error, drift or model gap is printed, so those rows have no figure |
 | a side of the pump gives no current in the block runs (`pump_live = 0`) | the calibration's rule has nothing to pick a code from, so the loop is released at the trial code 8; the model, which needs both currents, is not built, and the settling run goes straight to the fixed end |
 | a reference edge of the ten cycles has no feedback edge within half a period | it has no phase error (`cycles_unmatched` counts them) and `correction_sign_ok` is 0 |
@@ -41,7 +45,7 @@ The bench exits non-zero only when a simulation fails or its data cannot be read
 
 ## Ten cycles on transistors
 
-Every block is its transistor subcircuit, in the loop bench's deck. VCTRL, `vc1` and VREG start at the 3.0 GHz level of the band walk, and `vbn` and the regulator's tail bias at the pump's `vbn`, by initial condition, with the DAC's buffer off (see the design note on the short preset). With the biases started at their level the release can come on the reference edge at 9 ns. Every reference edge after it is 200 ps early, so the first phase error is the release offset plus 200 ps of late feedback.
+Every block is its transistor subcircuit, in the loop bench's deck. VCTRL, `vc1` and VREG start at the 3.0 GHz level of the band walk, and `vbn` and the regulator's tail bias at the pump's `vbn`, by initial condition, with the DAC's buffer off (see the design note on the short preset) and `dac_en` high, as the logic holds it from the start-up to standby. With the biases started at their level the release can come on the reference edge at 9 ns. Every reference edge after it is 200 ps early, so the first phase error is the release offset plus 200 ps of late feedback.
 
 | figure | measurement |
 |---|---|
@@ -51,7 +55,7 @@ Every block is its transistor subcircuit, in the loop bench's deck. VCTRL, `vc1`
 | first edge | the first feedback edge after the release, in output cycles from the release edge at the PFD (`cycles_first_fb_from_release_edge_cycles`); its place is N cycles and the divider delay |
 | power | mean current from `vdd`, which includes the 10 µA bias input, times `vdd` over the ten cycles; the bench's drivers and the tile-clock load are on their own supply |
 
-The correction is judged from the lock point because the loop locks with the feedback a few picoseconds early, where the pump's net charge balances the filter's leakage. A cycle that has come back to within a few picoseconds of lock adds charge of the sign of its distance from the lock point, not from zero.
+The correction is judged from the lock point because the loop locks with the feedback a few picoseconds early, where the pump's net charge is zero (see the design note on the lock point). A cycle that has come back to within a few picoseconds of lock adds charge of the sign of its distance from the lock point, not from zero.
 
 ## Comparison with the model
 
@@ -59,7 +63,7 @@ The correction is judged from the lock point because the loop locks with the fee
 
 ## Results
 
-All figures are from the schematic: transistor simulation, with the ring, buffer and divider behavioural in the settling run only, and from the model where a row says so. The runs are the sign-off's (`signoff run signoff/coctile.toml` in `.ci/run` on a clean clone), each at its corner's own temperature (tt 25 °C, ss 125 °C, ff −40 °C). At ff the ten-cycle run stopped shortly after its release with a time step too small (see the design note on the ten cycles at ff), so the bench failed there and signoff has no ff figure; the ff column gives what the block runs and the settling run printed.
+All figures are from the schematic: transistor simulation, with the ring, buffer and the divider's count behavioural in the settling run only, and from the model where a row says so. Each column is one run of `signoff sim signoff/coctile.toml loop --corner C --out build/C`, at its corner's own temperature (tt 25 °C, ss 125 °C, ff −40 °C), beside other runs on the machine. tt and ff are at commit 4f0b476. ss is at commit 38a309c with the end planned to 0.5 ps of the model's tail, which put it at 725 ns; the present plan, at 0.25 ps, puts it at the fixed end of 729 ns. At ff the ten-cycle run stopped shortly after its release with a time step too small, as before (see the design note on the ten cycles at ff), so the bench failed there and signoff has no ff figure; the ff column gives what the block runs and the settling run printed.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -68,39 +72,43 @@ All figures are from the schematic: transistor simulation, with the ring, buffer
 | Icp (µA) and UP−DN mismatch | 17.70, +0.16% | 22.04, +0.49% | 17.60, +0.15% |
 | regulator pole (MHz) | 468 | 149 | 914 |
 | model bandwidth and phase margin | 8.03 MHz, 65.3° | 8.28 MHz, 62.6° | 8.58 MHz, 63.2° |
-| model's lock time and settling time from the settling run's start (ns) | 92, 292 | 56, 252 | 148, 256 |
-| settling run's end (ns) | 421 | 381 | 385 |
-| first error of the settling run (ps) | −286.4 | −247.9 | −258.1 |
-| `lock_time_ns` (settling run) | 128.51 | 64.51 | 144.51 |
-| `static_phase_error_signed_ps` (settling run) | −8.19 | −8.41 | not printed |
-| slope of the error over the final 20 cycles (ps a cycle) | +0.045 | +0.080 | −0.016 |
+| divider delay and its output stage's part, held-rail runs (ps) | 48.57, 18.90 | 61.86, 23.89 | 39.86, 15.30 |
+| output stage's delay in the settling run (ps) | 21.04 | 24.62 | 18.17 |
+| model's lock time and planned settled time from the release (ns) | 72, 276 | 60, 596 | 160, 340 |
+| settling run's end (ns) | 405 | 725 | 469 |
+| first error of the settling run (ps) | −444.4 | −410.6 | −416.3 |
+| `lock_time_ns` (settling run) | 88.51 | 64.51 | 152.51 |
+| final drift (ps a cycle) and remaining tail (ps) | +0.014, 0.38 | +0.000, 0.01 | −0.003, 0.05 |
+| `static_phase_error_signed_ps` (settling run) | −8.22 | −5.85 | −4.97 (at 3 ps) |
+| the detector and pump's own lock point, `make lock-point` (ps) | −7.79 | −6.34 | −6.72 |
 | counts in the ten transistor cycles | 12 in every cycle | 12 in every cycle | stopped at 11.77 ns |
 | `correction_sign_ok` | 1 | 1 | none |
 | `power_mw` (ten transistor cycles) | 0.720 | 0.640 | none |
-| model gap, settling run | 11.58% (cycle 10) | 12.86% (cycle 8) | none |
-| model gap, ten cycles | 13.27% (cycle 10) | 1.53% (cycle 4) | none |
-| `model_error_pct` | 13.27 | 12.86 | none (the bench failed) |
+| model gap, settling run | 7.82% (cycle 8) | 8.93% (cycle 8) | none |
+| model gap, ten cycles | 13.66% (cycle 10) | 2.06% (cycle 11) | none |
+| `model_error_pct` | 13.66 | 8.93 | none (the bench failed) |
+| the first-edge rule against the ten cycles' own first edge (output cycles), at the ring's phase at the release | +0.404 at 0.590 | −0.184 at 0.214 | none |
 
-The sign-off of commit c258225, with the bench's rules for a loop that does not lock, gave the same figures at every corner. The table is from the sign-off of `.ci/run` on a clean clone of commit 3a1eede, with the degenerated pump, the resized divider flip-flops and the comparator's preamplifier; the figures of the sign-off before those changes were a lock time of 120.51 and 60.51 ns, static phase errors of −7.65 and −5.31 ps, 0.703 and 0.623 mW and model gaps of 16.01 and 12.04% at tt and ss.
+The settling run locks within 0.5 ps of the detector and pump's own lock point at tt and ss, so its static phase error is the detector's and the pump's, and neither the behavioural oscillator nor a leak into the filter adds to it (see the design note on the lock point, which traces it to the detector's output pairs under the pump's load). Against the sign-off before this change, the feedback edge from the divider's own output stage and the first-edge rule moved the static phase error from −8.19 to −8.22 ps at tt and from −8.41 to −5.85 ps at ss, and the lock time from 128.51 to 88.51 ns at tt. The first error is larger than before (−444.4 against −286.4 ps at tt), because the first feedback edge now comes N cycles and the divider's delay after the release, not half an output cycle later; the model starts from the same first error. The rule's place of the first edge lies within half an output cycle of the ten cycles' own, as the ring's phase at the release sets it (see the design note on the release phase).
 
-With the filter started at its tap, the settling runs now end near their final mean: the error moves by less than 0.1 ps a cycle over the last 20 cycles, where the earlier runs, stopped 30 cycles after the model's lock time, still drifted by 0.2 to 0.35 ps a cycle. The 500 ns run with every block on transistors at tt gave +0.64 ps (`doc/design/loop.md`), 9 ps from this settling run's −8.19 ps, with DAC code 35 where the sign-off's block runs now choose 36. In the sign-off before those changes, at tt the transistors settled more slowly than the model from the settling run's start, without overshoot (−88 ps against the model's −58 ps at cycle 12), and in the ten cycles they cross the lock point about three cycles before the model. Both gaps stay inside the specification's 20%, with the largest at tt.
+At tt the run was also made with the end planned to 0.5 ps of the model's tail, at commit 38a309c: it ended at 341 ns with 0.039 ps a cycle, 1.08 ps of tail, so it was not settled and went on to the fixed end, where it settled at −7.83 ps with 0.001 ps a cycle. That is 0.38 ps from the 405 ns run's −8.22 ps, the tail that the 405 ns run printed as left to come.
 
-In the sign-off before those changes, the first feedback edge after a release landed within one output cycle of its place (N output cycles and the divider delay after the release) at tt and ss, set by the ring's phase when `rst` falls (0.58 and 0.17 of a cycle). The behavioural divider places its first edge N output cycles after edge 0, which it puts half an output cycle after `rst` falls. Given the ten-cycle run's own edge 0, that rule places the first edge 331 ps late at tt and 8 ps late at ss, and at the mean phase 303 and 119 ps late: with the retimed release the transistor divider's first edge lies within half a cycle of N cycles after the release itself, so the rule is about one output cycle late when the release falls late in a cycle. The rule was not refitted to the retimed divider; the settling run's first error carries that offset, and the model starts from the same first error.
+TRANSISTORS_PARAGRAPH
 
 ## Run time
 
-CPU seconds of one ngspice thread each in the sign-off of `.ci/run` on a clean clone of commit c258225, whose loop figures are those of the results table, from the bench's `sim_*` lines (the transient analysis time of each run, which stays its own while the two runs share the machine, and the children's CPU time for the ring bench's runs), with eight points side by side on the machine.
+CPU seconds of one ngspice thread each, the transient analysis time that each run prints (`sim_*_analysis_s`), in the runs of the results table, with other loop benches on the machine.
 
 | part | tt | ss | ff | budget |
 |---|---|---|---|---|
-| band walk (ring bench `curves()`) | 23 | 20 | 62 | 3 min |
-| held-rail runs (two, 7 ns at 2 ps) | 83 | 88 | 95 | 2 min |
+| band walk (ring bench `curves()`) | 23 | 22 | 55 | 3 min |
+| held-rail runs (two, 7 ns at 2 ps) | 88 | 74 | 80 | 2 min |
 | pump operating points and regulator ac run | 1 | 1 | 2 | |
-| ten cycles (54 ns, 13,700 points) | 603 (10.0 min) | 582 (9.7 min) | 325 until it stopped | 4 min |
-| settling run (4 ps largest step) | 589 (9.8 min), 421 ns, 106,555 points | 515 (8.6 min), 381 ns | 520 (8.7 min), 385 ns | 6 min |
-| whole bench | 1298 (21.6 min) | 1207 (20.1 min) | 1003 (16.7 min) until the stop | 15 min |
+| ten cycles (54 ns, 13,700 points) | 404 (6.7 min) | 523 (8.7 min) | 200 until it stopped | 4 min |
+| settling run (4 ps largest step) | 489 (8.2 min), 405 ns, 102,507 points | 950 (15.8 min), 725 ns, 183,468 points | 635 (10.6 min) at 3 ps after the 4 ps run stopped at 9.05 ns, 469 ns, 157,840 points | 6 min |
+| whole bench | 1005 (16.8 min) | 1570 (26.2 min) | about 995 (16.6 min) until the stop | 15 min |
 
-Leaving the DAC and comparator out and starting at the tap took the settling run from 26 CPU minutes at tt to 10, and the bench from 42 to 23. Run at tt by `signoff sim` beside one other loop bench, the same bench took 14.1 CPU minutes (ten cycles 398 s, settling run 359 s), so the sign-off's load, with more ngspice processes than cores at times, adds about 50%. Its wall time is the block runs plus the longer of the two side-by-side runs, about 12 minutes. The ten cycles cost 45 ms a time point and the settling run 6 ms; neither fits its budget while the step stays at 4 ps (see the design note on the settling run's step).
+The judged end makes the settling run longer where the filter's tail is slow: at ss the model's tail falls under the planned 0.5 ps only 596 ns after the release, so the run goes nearly to the fixed end, and at tt a run that misses the rule at its planned end costs a second run to the fixed end (861 s more at commit 38a309c). The divider's output stage adds nothing that shows in the cost a time point, 4.8 ms at tt against 6 ms in the sign-off before, because the step stays at 4 ps.
 
 ## Fault aimed at lock_typical
 
@@ -109,6 +117,6 @@ Leaving the DAC and comparator out and starting at the tap took the settling run
 ## Not run
 
 - The ten cycles at ff did not reach their end, so ff has no count, sign, power or model figure.
-- No run of the static phase error to full convergence beyond the stop rule; the 500 ns whole-loop run at tt is the only longer run.
-- The behavioural divider's first-edge rule was not refitted to the divider's retimed release.
-- The 25 ps drive delay of the behavioural `fb` is an estimate and was not measured.
+- The pump-steering fault (`make lock-fault`) was not run again with the output stage and the judged end; its path, a pump side without current sent straight to the fixed end without lock, is unchanged and held by the bench's unit tests.
+- ss was not run with the present plan of 0.25 ps, which moves its end from 725 to 729 ns.
+- The wire-load study's 2× run and the seeded settling check (`make mismatch-settling`) were not repeated.

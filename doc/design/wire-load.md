@@ -132,7 +132,7 @@ The loop figures move for reasons besides the wire. At tt the slower ring's 3.0 
 |---|---|---|---|
 | `fb` pulsed through half the supply at every prescaled edge, and the loop bench failed its ten cycles | divider, ss 125 °C, 2×, first run | a `div_tspc` output that should stay high dipped at each rising clock, 0.18 V deep even at 1×, because the evaluating stack lost the race to the output stack; the fb driver turned the output flop's dip into a pulse of 0.35 V | evaluating stack four fins, output stack one; the dip stops at 0.45 V at ss 2×, and the loop bench at ss 2× runs through (`doc/notes/div-tspc-output-dip.md`) |
 | the model bench stopped in its noise part | model bench, ss 125 °C, 2×, first run | the impulse run placed its kicks from a recorded period, and the 2× ring runs 2% slower at the recorded level | the noise bench measures the period and moves the level to 3.0 GHz before its impulse run (`doc/notes/wire-noise-lock-point.md`) |
-| the settling run's static phase error is read on a tail | loop bench, tt, 2× | the run ends the model's settling time plus 30 cycles after the release, and the transistors settle more slowly than the model after a small preset error | not changed; listed as `settling-end-drift` in `signoff/pending` |
+| the settling run's static phase error is read on a tail | loop bench, tt, 2× | the run ends the model's settling time plus 30 cycles after the release, and the transistors settle more slowly than the model after a small preset error | the settling run now ends on a judged rule, its final drift times R1·C1 under 1 ps, or goes on to the fixed end (`doc/design/settling.md`); the 2× run was not repeated with it |
 | the reset pulse leaves the architecture's 40 to 80 ps window | detector, ss, 2× | 90.8 ps against 73.7 ps at 1×: every node of the reset path carries 0.15 fF more | not a row; with doubled wire the pulse at ss is 2.2 times that at ff as signed off, over the window's ratio of 2, so holding the window needs a reset delay that spreads less over corners; listed as `pfd-reset-wire` |
 | the loop bench at ff −40 °C stops | loop bench, ff, both scales | the known stop of the ten-cycle run (`doc/notes/loop-cycles-ff-timestep.md`) | no ff loop figure at either scale; the rows stand in `signoff/pending` |
 | a ring run stopped inside the divider's power-up | ring bench, ff 125 °C point, 1×, second run | the resized divider's power-up at ff −40 °C; the 0.2 ns ramp stopped at 0.121 ns at 5 and 4 ps | a run that stops inside the power-up is repeated once with a 0.3 ns ramp, and the point ran through (`doc/notes/ring-bench-timestep.md`) |

@@ -33,3 +33,5 @@ The settling deck of the sign-off at tt was later cut down by hand, with a 20 ps
 Two gates on their own stop when `rst` falls, and run through when an unrelated source is taken out of the deck, so the stop is not in one circuit. A step that crosses one of the detector's edges in one piece fails Newton's iteration, and every shorter step that follows fails as well, down to 2.5e-23 s; `itl4=100` does not help, so it is not a matter of iteration count. Tightening the truncation control lets the two gates run, but the whole deck then stops in the supply ramp or at the first feedback edge, so none of these settings was kept.
 
 Cut further, the stop needs only the three drivers (reference, release and feedback), the 10 µA bias source with its resistor, and the detector's `rstb` inverter and `clear` NAND; the reference driver's output drives nothing but its wire. It stops 9 ps after the release source's ramp ends, when that ramp starts 20 or 30 ps after the reference edge, and runs through when the release comes 0.5 or 1 ns later, with 1 fF more on `rst` or on `ref`, with a 50 ps release ramp, or with gear integration. The named node, the release driver's middle node, sits 6 mV over the supply at the last accepted point, and a PMOS of the same size swept across zero drain-source voltage shows no step in its current or capacitance. So the stop is a failure of Newton's iteration that any small change of the time points moves or removes, not a property of one circuit node, and it was not found in the circuits.
+
+With the divider's output stage in the settling deck, the run at ff, −40 °C stopped at 9.046 ns, 15 ps after `rst` fell, with a time step too small at `ibias`, where the run with the tanh feedback edge had run through at 4 ps. It is the same stop at a detector event, moved by the new time points. The bench repeats a run that stops this way once at a 3 ps largest step (`settling_repeated_with_step_ps`), which ran through to 469 ns at ff in 635 CPU seconds, 157,840 points, after 23 seconds for the stopped run (`signoff sim signoff/coctile.toml loop --corner ff`, commit 4f0b476). tt and ss ran through at 4 ps.

@@ -4,4 +4,4 @@ At tt with `cwire` doubled the loop bench printed a static phase error of 14.1 p
 
 Changing the kept 2× deck's `.tran` alone to 409 ns changed nothing, because the deck's reference and release sources are written out to the run's own end. With both sources carried on to 409 ns as well, the same deck settled to a drift of 0.038 ps a cycle and gave a static phase error of 10.1 ps and a lock time of 84.5 ns, so the doubled wire moves the static phase error by +2.4 ps, not +6.4.
 
-The bench prints `settling_final_drift_ps_per_cycle` but does not judge it. The run should go on until its own drift over the final cycles falls below a bound, or the bench should fail when the drift exceeds one, so that a static phase error is never read before lock. The study records the 2× figure as printed and does not count its move as a move of the circuit.
+The bench printed `settling_final_drift_ps_per_cycle` without judging it. It now judges it: a run whose final drift times the filter's R1·C1 leaves 1 ps or more of tail goes on to the fixed end, and gives no static phase error if it still does there (`doc/design/settling.md`); by that rule this run, with 0.24 ps a cycle and about 6.6 ps of tail, would not have printed its figure. The study records the 2× figure as printed and does not count its move as a move of the circuit.
