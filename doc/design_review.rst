@@ -304,13 +304,22 @@ the architecture already takes that reviewer's cases 36 to 40.
        behavioural phase, the DAC and comparator stay on VCTRL, and the run ends when its drift over the
        filter's remaining tail is under 1 ps, or at its fixed end. The loop's own offset is traced and
        removed where it arises.
-     - Not built: the settling run still makes ``fb`` from a tanh of the counted phase, leaves the DAC
-       and comparator out, and ends 30 cycles after the model's settling time or at its fixed end of
-       729 ns, printing its final drift unjudged (``doc/design/settling.md``, ``settling-end-drift`` in
-       ``signoff/pending``). ``make model-transistors``, every block on transistors for 500 ns at tt,
-       gave +0.64 ps at DAC code 35 against the sign-off settling run's −8.19 ps at code 36, about 9 ps
-       apart (schematic, ``doc/design/loop.md``, ``doc/design/settling.md``). At tt with doubled wire
-       the settling run ended while closing by 0.24 ps a cycle (``doc/notes/wire-settling-end.md``).
+     - Built, with the DAC and comparator shown off the loop instead of kept on it: the settling run's
+       ``fb`` now comes from the divider's own output flip-flop and driver (``div_output``) on a prescaled
+       clock from the counted phase, and the first-edge rule places the edge N cycles and the divider's
+       delay after the release (``doc/notes/loop-settling-release-phase.md``). With the buffer idle the DAC
+       had put 34 to 38 nA into the filter at 125 °C, −6.9 ps at ss; it now parks its output at the
+       string's middle, and ``make dac-idle`` shows at most 0.85 nA at every corner and both temperature
+       ends, under 0.31 ps (schematic, ``doc/design/dac.md``), so the settling run leaves both out. The
+       run ends when its final drift times R1·C1 leaves under 1 ps, or goes on to 729 ns and gives no
+       static figure if it still drifts there (``doc/design/settling.md``). The loop bench then gave
+       −8.22 ps at tt, −5.85 ps at ss and −4.97 ps at ff (ff from its settling run, since its ten cycles
+       still stop), within 0.5 ps at tt and ss and 1.8 ps at ff of the detector and pump's own lock point,
+       −7.79, −6.34 and −6.72 ps (``make lock-point``). That offset is the detector's output pairs under the pump's 62-fin load:
+       ``upb`` leads ``up`` by 3.7 ps and ``dnb`` leads ``dn`` by 3.6 ps, at about 2 ps of lock point a
+       picosecond (``doc/notes/loop-settling-lock-point.md``, ``detector-pair-skew`` in
+       ``signoff/pending``); it is left to the detector's drivers, which case 21 resizes for that load.
+       TRANSISTORS_STATUS
    * - 24
      - Where the regulator's response cannot be fitted within 5%, the model bench prints a note and takes
        a pole fitted to the phase, so a peaking regulator passes the bandwidth and margin rows, and the

@@ -89,7 +89,7 @@ All figures are from the schematic: transistor simulation, with the ring, buffer
 | `model_error_pct` | 13.66 | 8.93 | none (the bench failed) |
 | the first-edge rule against the ten cycles' own first edge (output cycles), at the ring's phase at the release | +0.404 at 0.590 | −0.184 at 0.214 | none |
 
-The settling run locks within 0.5 ps of the detector and pump's own lock point at tt and ss, so its static phase error is the detector's and the pump's, and neither the behavioural oscillator nor a leak into the filter adds to it (see the design note on the lock point, which traces it to the detector's output pairs under the pump's load). Against the sign-off before this change, the feedback edge from the divider's own output stage and the first-edge rule moved the static phase error from −8.19 to −8.22 ps at tt and from −8.41 to −5.85 ps at ss, and the lock time from 128.51 to 88.51 ns at tt. The first error is larger than before (−444.4 against −286.4 ps at tt), because the first feedback edge now comes N cycles and the divider's delay after the release, not half an output cycle later; the model starts from the same first error. The rule's place of the first edge lies within half an output cycle of the ten cycles' own, as the ring's phase at the release sets it (see the design note on the release phase).
+The settling run locks within 0.5 ps of the detector and pump's own lock point at tt and ss, and 1.8 ps from it at ff, so its static phase error is nearly all the detector's and the pump's, and neither the behavioural oscillator nor a leak into the filter adds to it (see the design note on the lock point, which traces it to the detector's output pairs under the pump's load). Against the sign-off before this change, the feedback edge from the divider's own output stage and the first-edge rule moved the static phase error from −8.19 to −8.22 ps at tt and from −8.41 to −5.85 ps at ss, and the lock time from 128.51 to 88.51 ns at tt. The first error is larger than before (−444.4 against −286.4 ps at tt), because the first feedback edge now comes N cycles and the divider's delay after the release, not half an output cycle later; the model starts from the same first error. The rule's place of the first edge lies within half an output cycle of the ten cycles' own, as the ring's phase at the release sets it (see the design note on the release phase).
 
 At tt the run was also made with the end planned to 0.5 ps of the model's tail, at commit 38a309c: it ended at 341 ns with 0.039 ps a cycle, 1.08 ps of tail, so it was not settled and went on to the fixed end, where it settled at −7.83 ps with 0.001 ps a cycle. That is 0.38 ps from the 405 ns run's −8.22 ps, the tail that the 405 ns run printed as left to come.
 
@@ -112,11 +112,10 @@ The judged end makes the settling run longer where the filter's tail is slow: at
 
 ## Fault aimed at lock_typical
 
-`tests/faults/lock_pump_steering.patch` swaps the gates of the pump's UP steering pair in `cp_bit`, a polarity slip between `up` and `upb`. Each unit's source then flows into the dump node while UP is high and into VCTRL while it is low, so the loop pumps VCTRL up between detector pulses. The bench meets it at its first pump operating point: with UP held high and DN low the patched pump gives −0.00 µA into VCTRL, and with DN held high the sink and the source that now flows into VCTRL leave −0.03 µA, so `pump_live` is 0, the loop is released at the trial code 8 and the settling run goes to the fixed end. It does not lock: its feedback runs fast and slips cycles, so `lock_time_ns` is 640.51 (`settling_locked = 0`), which misses `lock_typical`. The ten cycles count 12 output cycles in each feedback cycle, but their phase error runs from −321 ps to −1491 ps and wraps, one reference edge has no feedback edge within half a period, and `correction_sign_ok` is 0. No static phase error or model gap is printed. These are the figures of `signoff sim signoff/coctile.toml loop --corner tt` on a patched copy of this configuration (schematic): 1.5 CPU minutes of block runs, 7.1 for the ten cycles and 10.1 for the settling run to 729 ns (184,479 points), side by side, about 12 minutes of wall time. `make lock-fault` runs the same bench on a patched copy under `build/`. The sign-off runs it as the fault `lock-pump-steering` against `lock_typical`.
+`tests/faults/lock_pump_steering.patch` swaps the gates of the pump's UP steering pair in `cp_bit`, a polarity slip between `up` and `upb`. Each unit's source then flows into the dump node while UP is high and into VCTRL while it is low, so the loop pumps VCTRL up between detector pulses. The bench meets it at its first pump operating point: with UP held high and DN low the patched pump gives −0.00 µA into VCTRL, and with DN held high the sink and the source that now flows into VCTRL leave −0.03 µA, so `pump_live` is 0, the loop is released at the trial code 8 and the settling run goes to the fixed end. It does not lock: its feedback runs fast and slips cycles, so `lock_time_ns` is 640.51 (`settling_locked = 0`), which misses `lock_typical`. The ten cycles count 12 output cycles in each feedback cycle, but their phase error runs from −321 ps to −1491 ps and wraps, one reference edge has no feedback edge within half a period, and `correction_sign_ok` is 0. No static phase error or model gap is printed. These are the figures of `signoff sim signoff/coctile.toml loop --corner tt` on a patched copy of this configuration (schematic): 1.5 CPU minutes of block runs, 7.1 for the ten cycles and 10.1 for the settling run to 729 ns (184,479 points), side by side, about 12 minutes of wall time. `make lock-fault` runs the same bench on a patched copy under `build/`. With the divider's output stage and the judged end it ran so again (`make lock-fault`, commit 9e6606c, schematic, beside other runs): `pump_live` = 0, `settling_locked` = 0, `lock_time_ns` = 640.51, one unmatched reference edge in the ten cycles and `correction_sign_ok` = 0, in 1.5 CPU minutes of block runs, 5.8 for the ten cycles and 12.1 for the settling run to 729 ns (184,479 points). The sign-off runs it as the fault `lock-pump-steering` against `lock_typical`.
 
 ## Not run
 
 - The ten cycles at ff did not reach their end, so ff has no count, sign, power or model figure.
-- The pump-steering fault (`make lock-fault`) was not run again with the output stage and the judged end; its path, a pump side without current sent straight to the fixed end without lock, is unchanged and held by the bench's unit tests.
 - ss was not run with the present plan of 0.25 ps, which moves its end from 725 to 729 ns.
 - The wire-load study's 2× run and the seeded settling check (`make mismatch-settling`) were not repeated.
