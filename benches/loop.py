@@ -171,8 +171,16 @@ class Simulations:
         self.times = []
 
     def run(self, deck, name):
+        return self.timed(name, ngspice.run, deck, self.folder, name)
+
+    def run_paused(self, deck, name, carry_on, ending):
+        """A run that pauses and is judged (coctile.ngspice.run_paused); returns whether it went on."""
+        return self.timed(name, ngspice.run_paused, deck, self.folder, name, carry_on, ending)[1]
+
+    def timed(self, name, function, *arguments):
         wall, before = clock.perf_counter(), os.times()
-        log = ngspice.run(deck, self.folder, name)
+        result = function(*arguments)
+        log = result if isinstance(result, str) else result[0]
         after = os.times()
         cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
         self.times.append((name, clock.perf_counter() - wall, cpu))
@@ -180,10 +188,10 @@ class Simulations:
         print(f"sim_{name}_cpu_s = {cpu:.1f}", flush=True)
         # a run's own analysis time, which stays its own while two runs share the process's children
         for label, key in (("analysis_s", "Transient analysis time"), ("points", "Transient timepoints")):
-            found = re.search(rf"(?m)^{key} = (\S+)$", log)
+            found = re.findall(rf"(?m)^{key} = (\S+)$", log)
             if found:
-                print(f"sim_{name}_{label} = {found[1]}", flush=True)
-        return log
+                print(f"sim_{name}_{label} = {found[-1]}", flush=True)
+        return result
 
 
 def bias_lines(code):
@@ -466,10 +474,18 @@ Vpreset preset_source 0 pwl({preset})
 Rpreset preset_source preset 1k
 
 * loop
-{loop_blocks(pump_code)}Vreference vref_source 0 0.5
+{loop_blocks(pump_code)}{dac_lines(dac_code, "preset")}"""
+
+
+def dac_lines(dac_code, preset):
+    """The DAC on VCTRL and vc1 with its reference, and the comparator on VCTRL and the tap.
+
+    dac_en is high from the start-up to standby, as the logic drives it, so the string holds the tap while the loop
+    runs; with the string cut the comparator's off swap gates leak VCTRL into the tap's path to ground."""
+    return f"""Vreference vref_source 0 0.5
 Rreference vref_source vref 100
 Creference vref 0 2p
-Xdac {' '.join(bits(dac_code, 6))} preset preset 0 vctrl vc1 tap vref vdd 0 dac
+Xdac {' '.join(bits(dac_code, 6))} vdd {preset} 0 vctrl vc1 tap vref vdd 0 dac
 Xcmp tap vctrl 0 0 decision decisionb vdd 0 cmp
 """
 

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -239,6 +241,7 @@ def test_settling_figures_of_a_run_that_locks():
     assert figures["locked"] == 1
     assert figures["static_phase_error_signed_ps"] == pytest.approx(-8.0, abs=0.5)
     assert figures["static_phase_error_ps"] == pytest.approx(8.0, abs=0.5)
+    assert figures["settled"] == 1
     # |error - final| falls to 25 ps after ln(250 / 25) time constants
     assert figures["lock_time_ns"] == pytest.approx(30 * np.log(10) + 4.5, abs=4.1)
 
@@ -256,22 +259,87 @@ def test_settling_figures_of_a_run_that_does_not_lock():
     assert figures["lock_time_ns"] > settling.LOCK_LIMIT * 1e9
 
 
-@pytest.mark.parametrize("locked, stop, runs", [
-    (True, 400e-9, [400e-9]), (False, 400e-9, [400e-9, settling.FIXED_STOP]),
-    (False, settling.FIXED_STOP, [settling.FIXED_STOP]),
-])
-def test_settle_repeats_to_the_fixed_end_only_without_lock(monkeypatch, locked, stop, runs):
-    stops = []
+def test_settling_figures_of_a_run_that_still_drifts():
+    timeline = settling.Timeline(**{**settling.SETTLING_TIMELINE, "stop": 300e-9})
+    ref = released_edges(timeline)
+    # 0.1 ps a cycle at the end leaves 0.1 ps times R1 C1 over the period, 2.75 ps at tt, over the rule's 1 ps
+    fb = ref - 8e-12 - 0.1e-12 * (ref - ref[-1]) / timeline.period
+    figures = settling.settling_figures(settling.corner("tt"), pfd_columns(fb, timeline, 0.25e-12), timeline)
+    assert figures["locked"] == 1 and figures["settled"] == 0
+    assert figures["final_drift_ps_per_cycle"] == pytest.approx(-0.1, abs=0.01)
+    assert figures["remaining_tail_ps"] == pytest.approx(2.75, abs=0.3)
+    assert "static_phase_error_ps" not in figures and "static_phase_error_signed_ps" not in figures
 
-    def run(point, simulations, band, dac_code, pump_code, frequency, current, delay, timeline, vbn, step):
-        stops.append(timeline.stop)
-        return {"locked": locked, "stop": timeline.stop}
+
+def test_remaining_tail_of_a_known_drift():
+    # R1 C1 is 110 ns at tt, 27.5 reference cycles
+    assert settling.remaining_tail(0.04e-12, settling.corner("tt"), 4e-9) == pytest.approx(1.1e-12)
+    assert settling.remaining_tail(-0.04e-12, settling.corner("tt"), 4e-9) == pytest.approx(1.1e-12)
+    ss = settling.corner("ss")
+    assert settling.remaining_tail(0.04e-12, ss, 4e-9) == pytest.approx(1.1e-12 * ss.rscale * ss.cscale)
+
+
+def test_behavioural_divider_leads_by_the_prescaled_delay():
+    frequency = [(0.36, 2.5e9), (0.42, 3.3e9)]
+    current = [(0.36, 300e-6), (0.42, 520e-6)]
+    level = 0.36 + 0.06 * 0.5 / 0.8
+    text = settling.behavioural_oscillator(frequency, current, 30e-12, level, 8e-9)
+    # 30 ps at 3.0 GHz is 0.09 output cycles, 0.0075 of a feedback cycle at N = 12
+    assert ".ic v(phase)=-0.007500" in text
+    assert "div_output" in text and "sin(2*pi*6*v(phase))" in text
+    with pytest.raises(ValueError):
+        settling.behavioural_oscillator(frequency, current, 400e-12, level, 8e-9)
+
+
+@pytest.mark.parametrize("stop, goes_on", [(400e-9, True), (settling.FIXED_STOP, False)])
+def test_settle_goes_on_from_its_planned_end_only_before_the_fixed_end(monkeypatch, stop, goes_on):
+    calls = []
+
+    def run(point, simulations, band, dac_code, pump_code, frequency, current, delay, timeline, pump, step,
+            goes_on=False):
+        calls.append((timeline.stop, goes_on))
+        return {"locked": True, "settled": True}
 
     monkeypatch.setattr(settling, "settling_run", run)
-    ring = {"frequency": [], "current": [], "delay": 0.0}
+    ring = {"frequency": [], "current": [], "delay": 0.0, "prescaled_delay": 0.0}
     timeline = settling.Timeline(**{**settling.SETTLING_TIMELINE, "stop": stop})
-    result = settling.settle(None, None, 1, 36, 9, ring, timeline, 0.37)
-    assert stops == runs and result["stop"] == runs[-1]
+    settling.settle(None, None, 1, 36, 9, ring, timeline, {"vbn": 0.37})
+    assert calls == [(stop, goes_on)]
+
+
+@pytest.mark.parametrize("settled, went_on", [(True, False), (False, True)])
+def test_a_paused_settling_run_goes_on_to_the_fixed_end_only_unsettled(tmp_path, monkeypatch, settled, went_on):
+    from benches import loop
+
+    seen = {}
+
+    class Simulations:
+        folder = tmp_path
+
+        def run_paused(self, deck, name, carry_on, ending):
+            seen["deck"], seen["ending"] = deck, ending
+            seen["more"] = carry_on()
+            return seen["more"]
+
+    def columns(path, names):
+        raise Sentinel
+
+    monkeypatch.setattr(settling, "settling_columns", lambda simulations: {})
+    monkeypatch.setattr(settling, "settling_state", lambda point, columns, timeline: {"settled": int(settled)})
+    monkeypatch.setattr(settling.ngspice, "read_columns", columns)
+    monkeypatch.setattr(loop, "header", lambda point, title: f"* {title}\n")
+    frequency = [(0.36, 2.5e9), (0.42, 3.3e9)]
+    current = [(0.36, 300e-6), (0.42, 520e-6)]
+    timeline = settling.Timeline(**{**settling.SETTLING_TIMELINE, "stop": 400e-9})
+    with pytest.raises((Sentinel, KeyError, TypeError)):
+        settling.settling_run(settling.corner("tt"), Simulations(), 1, 36, 9, frequency, current, 25e-12, timeline,
+                              {"vbn": 0.37}, goes_on=True)
+    assert seen["more"] == went_on
+    assert "stop when time > 4.000000e-07" in seen["deck"]
+    assert re.search(r"(?m)^\.tran \S+ 7\.29", seen["deck"])
+    assert "echo coctile_run_paused" in seen["deck"] and "coctile_run_complete" not in seen["deck"]
+    assert seen["ending"][-1] == "echo coctile_run_complete"
+    assert seen["ending"][0].startswith("wrdata settling.txt ")
 
 
 def dump_columns(offset_before, offset_after, release=9e-9):
@@ -337,3 +405,41 @@ def test_only_the_ten_cycles_at_ff_get_the_smaller_step(name, step):
     deck = settling.cycles_deck(settling.corner(name), 1, 36, 9, 0.3988, settling.cycles_timeline(), pump)
     assert f".tran {step} " in deck and f" 0 {step} uic" in deck
     assert "v(xcp.dump)=0.398800" in deck and "v(xreg.bias)=0.372000" in deck
+
+
+class Sentinel(Exception):
+    pass
+
+
+@pytest.mark.parametrize("message, steps", [
+    ("doAnalyses: TRAN:  Timestep too small; trouble with node \"ibias\"", ["4.0000e-12", "3.0000e-12"]),
+    ("Error: unknown subckt", ["4.0000e-12"]),
+])
+def test_settling_run_repeats_a_time_step_stop_once_at_the_shorter_step(tmp_path, monkeypatch, message, steps):
+    from benches import loop
+
+    decks = []
+
+    class Simulations:
+        folder = tmp_path
+
+        def run(self, deck, name):
+            decks.append(deck)
+            if len(decks) == 1:
+                (tmp_path / f"{name}.log").write_text(message)
+                raise settling.ngspice.SimulationError("stopped")
+            return ""
+
+    def columns(path, names):
+        raise Sentinel
+
+    monkeypatch.setattr(settling.ngspice, "read_columns", columns)
+    monkeypatch.setattr(loop, "header", lambda point, title: f"* {title}\n")
+    frequency = [(0.36, 2.5e9), (0.42, 3.3e9)]
+    current = [(0.36, 300e-6), (0.42, 520e-6)]
+    timeline = settling.Timeline(**{**settling.SETTLING_TIMELINE, "stop": 100e-9})
+    expected = Sentinel if len(steps) == 2 else settling.ngspice.SimulationError
+    with pytest.raises(expected):
+        settling.settling_run(settling.corner("ff"), Simulations(), 2, 29, 9, frequency, current, 25e-12, timeline,
+                              {"vbn": 0.36})
+    assert [re.search(r"(?m)^\.tran (\S+)", deck)[1] for deck in decks] == steps
