@@ -319,7 +319,8 @@ the architecture already takes that reviewer's cases 36 to 40.
        ``upb`` leads ``up`` by 3.7 ps and ``dnb`` leads ``dn`` by 3.6 ps, at about 2 ps of lock point a
        picosecond (``doc/notes/loop-settling-lock-point.md``, ``detector-pair-skew`` in
        ``signoff/pending``); it is left to the detector's drivers, which case 21 resizes for that load.
-       TRANSISTORS_STATUS
+       ``make model-transistors``, every block on transistors for 500 ns at tt, now gives −7.80 ps with
+       the same codes, 0.41 ps from the settling run (schematic, ``doc/design/loop.md``).
    * - 24
      - Where the regulator's response cannot be fitted within 5%, the model bench prints a note and takes
        a pole fitted to the phase, so a peaking regulator passes the bandwidth and margin rows, and the

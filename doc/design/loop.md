@@ -117,21 +117,22 @@ The first UP pulse is 292.5 ps and the first DN pulse 55.5 ps, so the first PFD 
 
 ## Results at tt
 
-The whole loop on transistors locks at tt. The run was `make model-transistors` (`python3 -m benches.loop --corner tt --stop 500 --plot doc/plots/lock_tt_500ns.png`): the bench's own block runs, then the loop deck for 500 ns instead of 800 ns, from the schematic at tt, 0.70 V, 25 °C. The block runs chose band 1, DAC code 35 (0.3988 V) and pump code 9 (Icp 17.9 µA), the codes of the sign-off's tt point.
+The whole loop on transistors locks at tt. The run was `make model-transistors` (`python3 -m benches.loop --corner tt --stop 500 --plot doc/plots/lock_tt_500ns.png`, commit 38a309c): the bench's own block runs, then the loop deck for 500 ns instead of 800 ns, from the schematic at tt, 0.70 V, 25 °C, with `dac_en` held high and the DAC's idle park. The block runs chose band 1, DAC code 36 (0.4000 V) and pump code 9 (Icp 17.70 µA), the codes of the loop bench's tt point.
 
 | figure | value | specification |
 |---|---|---|
-| first phase error after the release (the 500 ps step less the release offset) | −323.4 ps | |
-| lock time from the release edge | 212.5 ns | ≤ 600 ns |
-| static phase error, signed mean of the last 40 reference cycles | +0.64 ps (feedback late) | magnitude ≤ 20 ps |
-| supply power from `vdd` with the 10 µA bias, last 100 ns | 0.701 mW | ≤ 14 mW |
-| output frequency over the last 100 ns (12 × feedback) | 3.00011 GHz | |
-| largest gap between the model and this run, of the first error | 7.19% (cycle 13) | ≤ 20% |
-| CPU time of the 500 ns run | 3941 s (2.63 s per output cycle) | |
+| first phase error after the release (the 500 ps step less the release offset) | −299.1 ps | |
+| lock time from the release edge | 68.5 ns | ≤ 600 ns |
+| static phase error, signed mean of the last 40 reference cycles | −7.80 ps (feedback early) | magnitude ≤ 20 ps |
+| drift of the last 20 reference cycles, and what it leaves over R1·C1 | +0.0005 ps a cycle, 0.01 ps | |
+| supply power from `vdd` with the 10 µA bias, last 100 ns | 0.717 mW | ≤ 14 mW |
+| output frequency over the last 100 ns (12 × feedback) | 3.00000 GHz | |
+| largest gap between the model and this run, of the first error | 5.71% (cycle 12) | ≤ 20% |
+| CPU time of the 500 ns run | 3356 s (2.24 s per output cycle, 126,525 points) | |
 
 ![lock transient](../plots/lock_tt_500ns.png)
 
-The plot (`doc/plots/lock_tt_500ns.png`, from the run above, schematic, tt, 25 °C) shows the phase error at every reference edge and VCTRL. VCTRL dips to 0.35 V while the supplies ramp and the preset buffer brings it back to 0.399 V within 20 ns, long before the release at 65 ns. After the release the error overshoots to +130 ps, 40% of the first error, and decays to within a few picoseconds of its final mean by about 350 ns. The model (`coctile.loopmodel.Loop`, with this run's block parameters) follows the same trajectory within 7.2% of the first error, largest at cycle 13 near the overshoot's peak. The first design's run, with the earlier pump bias, pump code 8 and the divider's release not yet retimed, settled without overshoot where the behavioural loop of the architecture's values overshot by 15%; with the present blocks and the model fed by their own block runs, the transistors and the model overshoot alike. The settling run of the sign-off at tt, with the ring, buffer and divider behavioural and its filter started at the tap by initial condition, gave 184.5 ns and −4.6 ps (`doc/design/settling.md`): its first error is smaller (−262 ps against −323 ps), because its behavioural divider places the first feedback edge at the mean phase of the release rather than at the ring's own, and its static error lies 5 ps from this run's. The power lies far under the architecture's 2.7 mW budget, and the DAC is off in this state.
+The plot (`doc/plots/lock_tt_500ns.png`, from the run above, schematic, tt, 25 °C) shows the phase error at every reference edge and VCTRL. VCTRL dips to 0.35 V while the supplies ramp and the preset buffer brings it back to 0.40 V within 20 ns, long before the release at 65 ns. After the release the error closes from −299 ps without overshoot and lies within a picosecond of its final mean by about 200 ns. The drift and its tail were read from the run's data with the settling bench's rule (`benches.settling.final_drift` and `remaining_tail`). The model (`coctile.loopmodel.Loop`, with this run's block parameters) follows the trajectory within 5.7% of the first error. The settling run of the loop bench at tt, with the ring, buffer and the divider's count behavioural, locks at −8.22 ps at its planned end and at −7.83 ps run to its fixed end, 0.4 and 0.03 ps from this run, and the detector and pump alone lock at −7.79 ps (`make lock-point`); the offset is the detector's output pairs under the pump's load (`doc/notes/loop-settling-lock-point.md`). The first run of this record, with the pump before its degeneration (Icp 17.9 µA at code 9), DAC code 35 and `dac_en` tied to the preset, gave +0.64 ps, 212.5 ns and 0.701 mW. The power lies far under the architecture's 2.7 mW budget; the DAC's buffer is idle in this state.
 
 ## Not run
 
