@@ -93,7 +93,7 @@ The settling run locks within 0.5 ps of the detector and pump's own lock point a
 
 At tt the run was also made with the end planned to 0.5 ps of the model's tail, at commit 38a309c: it ended at 341 ns with 0.039 ps a cycle, 1.08 ps of tail, so it was not settled and went on to the fixed end, where it settled at −7.83 ps with 0.001 ps a cycle. That is 0.38 ps from the 405 ns run's −8.22 ps, the tail that the 405 ns run printed as left to come.
 
-The whole loop on transistors for 500 ns at tt (`make model-transistors`, commit 38a309c, schematic, 3356 CPU seconds, `doc/design/loop.md`), with the same codes, locked at −7.80 ps (mean of its last 40 cycles, drift 0.0005 ps a cycle), 0.41 ps from this settling run's −8.22 ps and 0.03 ps from the same run taken to its fixed end, inside the 2 ps that the two-run form must hold. Its first error was −299.1 ps where the settling run's was −444.4 ps, since the ring's phase at its release put its first edge 0.4 output cycles earlier than the rule's mean, and it locked after 68.5 ns.
+The whole loop on transistors for 500 ns at tt (`make model-transistors`, commit 38a309c, schematic, 3356 CPU seconds, `doc/design/loop.md`), with the same codes, locked at −7.80 ps (mean of its last 40 cycles, drift 0.0005 ps a cycle), 0.41 ps from this settling run's −8.22 ps and 0.03 ps from the same run taken to its fixed end, inside the 2 ps that the two-run form must hold. Its first error was −299.1 ps where the settling run's was −444.4 ps, since the ring's phase at its release put its first edge 0.44 output cycles later than the rule's mean, and it locked after 68.5 ns.
 
 ## Run time
 
