@@ -63,7 +63,7 @@ The correction is judged from the lock point because the loop locks with the fee
 
 ## Results
 
-All figures are from the schematic: transistor simulation, with the ring, buffer and the divider's count behavioural in the settling run only, and from the model where a row says so. Each column is one run of `signoff sim signoff/coctile.toml loop --corner C --out build/C`, at its corner's own temperature (tt 25 °C, ss 125 °C, ff −40 °C), beside other runs on the machine. tt and ff are at commit 4f0b476. ss is at commit 38a309c with the end planned to 0.5 ps of the model's tail, which put it at 725 ns; the present plan, at 0.25 ps, puts it at the fixed end of 729 ns. At ff the ten-cycle run stopped shortly after its release with a time step too small, as before (see the design note on the ten cycles at ff), so the bench failed there and signoff has no ff figure; the ff column gives what the block runs and the settling run printed.
+All figures are from the schematic: transistor simulation, with the ring, buffer and the divider's count behavioural in the settling run only, and from the model where a row says so. Each column is one run of `signoff sim signoff/coctile.toml loop --corner C --out build/C`, at its corner's own temperature (tt 25 °C, ss 125 °C, ff −40 °C), beside other runs on the machine. tt is at commit 38a309c, and ss and ff at commit 4f0b476, which adds only the repeat at 3 ps that tt and ss do not need. An earlier ss run, with the end planned to 0.5 ps of the model's tail (596 ns after the release, so 725 ns), gave the same figures to the last digit. At ff the ten-cycle run stopped shortly after its release with a time step too small, as before (see the design note on the ten cycles at ff), so the bench failed there and signoff has no ff figure; the ff column gives what the block runs and the settling run printed.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -74,8 +74,8 @@ All figures are from the schematic: transistor simulation, with the ring, buffer
 | model bandwidth and phase margin | 8.03 MHz, 65.3° | 8.28 MHz, 62.6° | 8.58 MHz, 63.2° |
 | divider delay and its output stage's part, held-rail runs (ps) | 48.57, 18.90 | 61.86, 23.89 | 39.86, 15.30 |
 | output stage's delay in the settling run (ps) | 21.04 | 24.62 | 18.17 |
-| model's lock time and planned settled time from the release (ns) | 72, 276 | 60, 596 | 160, 340 |
-| settling run's end (ns) | 405 | 725 | 469 |
+| model's lock time and planned settled time from the release (ns) | 72, 276 | 60, 692 | 160, 340 |
+| settling run's end (ns) | 405 | 729, the fixed end | 469 |
 | first error of the settling run (ps) | −444.4 | −410.6 | −416.3 |
 | `lock_time_ns` (settling run) | 88.51 | 64.51 | 152.51 |
 | final drift (ps a cycle) and remaining tail (ps) | +0.014, 0.38 | +0.000, 0.01 | −0.003, 0.05 |
@@ -91,7 +91,7 @@ All figures are from the schematic: transistor simulation, with the ring, buffer
 
 The settling run locks within 0.5 ps of the detector and pump's own lock point at tt and ss, and 1.8 ps from it at ff, so its static phase error is nearly all the detector's and the pump's, and neither the behavioural oscillator nor a leak into the filter adds to it (see the design note on the lock point, which traces it to the detector's output pairs under the pump's load). Against the sign-off before this change, the feedback edge from the divider's own output stage and the first-edge rule moved the static phase error from −8.19 to −8.22 ps at tt and from −8.41 to −5.85 ps at ss, and the lock time from 128.51 to 88.51 ns at tt. The first error is larger than before (−444.4 against −286.4 ps at tt), because the first feedback edge now comes N cycles and the divider's delay after the release, not half an output cycle later; the model starts from the same first error. The rule's place of the first edge lies within half an output cycle of the ten cycles' own, as the ring's phase at the release sets it (see the design note on the release phase).
 
-At tt the run was also made with the end planned to 0.5 ps of the model's tail, at commit 38a309c: it ended at 341 ns with 0.039 ps a cycle, 1.08 ps of tail, so it was not settled and went on to the fixed end, where it settled at −7.83 ps with 0.001 ps a cycle. That is 0.38 ps from the 405 ns run's −8.22 ps, the tail that the 405 ns run printed as left to come.
+At tt the run was also made with the code of commit 38a309c but its end planned to 0.5 ps of the model's tail: it ended at 341 ns with 0.039 ps a cycle, 1.08 ps of tail, so it was not settled and went on to the fixed end, where it settled at −7.83 ps with 0.001 ps a cycle. That is 0.38 ps from the 405 ns run's −8.22 ps, the tail that the 405 ns run printed as left to come.
 
 The whole loop on transistors for 500 ns at tt (`make model-transistors`, commit 38a309c, schematic, 3356 CPU seconds, `doc/design/loop.md`), with the same codes, locked at −7.80 ps (mean of its last 40 cycles, drift 0.0005 ps a cycle), 0.41 ps from this settling run's −8.22 ps and 0.03 ps from the same run taken to its fixed end, inside the 2 ps that the two-run form must hold. Its first error was −299.1 ps where the settling run's was −444.4 ps, since the ring's phase at its release put its first edge 0.44 output cycles later than the rule's mean, and it locked after 68.5 ns.
 
@@ -101,14 +101,14 @@ CPU seconds of one ngspice thread each, the transient analysis time that each ru
 
 | part | tt | ss | ff | budget |
 |---|---|---|---|---|
-| band walk (ring bench `curves()`) | 23 | 22 | 55 | 3 min |
-| held-rail runs (two, 7 ns at 2 ps) | 88 | 74 | 80 | 2 min |
+| band walk (ring bench `curves()`) | 23 | 14 | 55 | 3 min |
+| held-rail runs (two, 7 ns at 2 ps) | 88 | 48 | 80 | 2 min |
 | pump operating points and regulator ac run | 1 | 1 | 2 | |
-| ten cycles (54 ns, 13,700 points) | 404 (6.7 min) | 523 (8.7 min) | 200 until it stopped | 4 min |
-| settling run (4 ps largest step) | 489 (8.2 min), 405 ns, 102,507 points | 950 (15.8 min), 725 ns, 183,468 points | 635 (10.6 min) at 3 ps after the 4 ps run stopped at 9.05 ns, 469 ns, 157,840 points | 6 min |
-| whole bench | 1005 (16.8 min) | 1570 (26.2 min) | about 995 (16.6 min) until the stop | 15 min |
+| ten cycles (54 ns, 13,700 points) | 404 (6.7 min) | 343 (5.7 min) | 200 until it stopped | 4 min |
+| settling run (4 ps largest step) | 489 (8.2 min), 405 ns, 102,507 points | 774 (12.9 min), 729 ns, 184,480 points | 635 (10.6 min) at 3 ps after the 4 ps run stopped at 9.05 ns, 469 ns, 157,840 points | 6 min |
+| whole bench | 1005 (16.8 min) | 1181 (19.7 min) | about 995 (16.6 min) until the stop | 15 min |
 
-The judged end makes the settling run longer where the filter's tail is slow: at ss the model's tail falls under the planned 0.5 ps only 596 ns after the release, so the run goes nearly to the fixed end, and at tt a run that misses the rule at its planned end costs a second run to the fixed end (861 s more at commit 38a309c). The divider's output stage adds nothing that shows in the cost a time point, 4.8 ms at tt against 6 ms in the sign-off before, because the step stays at 4 ps.
+The judged end makes the settling run longer where the filter's tail is slow: at ss the model's tail falls under the planned 0.25 ps only 692 ns after the release, so the run goes to the fixed end, and at tt a run that misses the rule at its planned end costs a second run to the fixed end (861 s more in that run). The divider's output stage adds nothing that shows in the cost a time point, 4.8 ms at tt against 6 ms in the sign-off before, because the step stays at 4 ps.
 
 ## Fault aimed at lock_typical
 
@@ -117,5 +117,4 @@ The judged end makes the settling run longer where the filter's tail is slow: at
 ## Not run
 
 - The ten cycles at ff did not reach their end, so ff has no count, sign, power or model figure.
-- ss was not run with the present plan of 0.25 ps, which moves its end from 725 to 729 ns.
 - The wire-load study's 2× run and the seeded settling check (`make mismatch-settling`) were not repeated.

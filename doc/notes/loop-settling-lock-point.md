@@ -1,6 +1,6 @@
 # Settling: the loop locks 6 to 8 ps early on the detector's output pairs
 
-In the sign-off's settling runs the loop locked at −8.19 ps at tt and −8.41 ps at ss (feedback early, `doc/design/settling.md` before this change), where the lock equation of the mismatch record gives −0.15 ps. The equation takes the detector's pulse widths at mid-supply with each output loaded by two two-fin gates, and the pump's static currents. With the settling run's feedback edge made by the divider's own output stage the run still locks at −7.83 ps at tt and −5.85 ps at ss (`signoff sim signoff/coctile.toml loop --corner C`, commit 38a309c, schematic), so the feedback path was not the cause.
+In the sign-off's settling runs the loop locked at −8.19 ps at tt and −8.41 ps at ss (feedback early, `doc/design/settling.md` before this change), where the lock equation of the mismatch record gives −0.15 ps. The equation takes the detector's pulse widths at mid-supply with each output loaded by two two-fin gates, and the pump's static currents. With the settling run's feedback edge made by the divider's own output stage the run still locks at −7.83 ps at tt, run to its fixed end, and −5.85 ps at ss (`signoff sim signoff/coctile.toml loop --corner C`, the code of commit 38a309c with its end planned to 0.5 ps of the model's tail, schematic), so the feedback path was not the cause.
 
 The detector and the pump alone give the same point. `make lock-point` (`python3 -m benches.lock_point`, deck `benches/lock_point.sp`) runs the transistor detector and pump with VCTRL held at the lock level by a source, the reference through the loop bench's driver and the feedback edge from the divider's output stage at exactly the reference rate, at two fixed phase errors, and takes the error at which the pump's net charge a cycle is zero. At the sign-off's codes and levels it gives −7.79 ps at tt, −6.34 ps at ss 125 °C and −6.72 ps at ff −40 °C (schematic, about 110 CPU seconds a corner), within 0.5 ps of the settling runs at tt and ss; the ff settling run, at −4.97 ps, lies 1.8 ps from its lock point. The loop's offset is therefore the detector and pump's own, not a leak into the filter (the DAC and the comparator put at most 0.85 nA into it, `make dac-idle`) and not the behavioural oscillator.
 
