@@ -26,8 +26,9 @@ LOCK_LEVEL = 0.399
 PUMP_CODE = 9
 WINDOW = (0.32, 0.35, 0.39, 0.43, 0.46)
 WORKERS = 2
-# the seed of the settling check: of the bench's seeds, the one whose pump and detector move the lock point most
-SETTLING_SEED = 2
+# the seed of the settling check: the static phase error row's worst seed at tt, whose shift adds to the loop's
+# own early offset
+SETTLING_SEED = 5
 
 
 def source_netlist():
@@ -297,7 +298,8 @@ def settling_copy(corner, seed, folder):
     timeline = dataclasses.replace(timeline, stop=settling.settling_stop(timeline, settled))
     start = loop.pump_start(corner, loop.Simulations(folder / "pump_start"), pump_code, preset, "settling_pump")
     settling.settling_run(corner, loop.Simulations(folder / "settling"), band, dac_code, pump_code, ring["frequency"],
-                          ring["current"], ring["prescaled_delay"], timeline, start)
+                          ring["current"], ring["prescaled_delay"], timeline, start,
+                          goes_on=timeline.stop < settling.FIXED_STOP)
     return 0
 
 
