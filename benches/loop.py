@@ -173,14 +173,9 @@ class Simulations:
     def run(self, deck, name):
         return self.timed(name, ngspice.run, deck, self.folder, name)
 
-    def run_paused(self, deck, name, carry_on, ending):
-        """A run that pauses and is judged (coctile.ngspice.run_paused); returns whether it went on."""
-        return self.timed(name, ngspice.run_paused, deck, self.folder, name, carry_on, ending)[1]
-
     def timed(self, name, function, *arguments):
         wall, before = clock.perf_counter(), os.times()
-        result = function(*arguments)
-        log = result if isinstance(result, str) else result[0]
+        log = function(*arguments)
         after = os.times()
         cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
         self.times.append((name, clock.perf_counter() - wall, cpu))
@@ -191,7 +186,7 @@ class Simulations:
             found = re.findall(rf"(?m)^{key} = (\S+)$", log)
             if found:
                 print(f"sim_{name}_{label} = {found[-1]}", flush=True)
-        return result
+        return log
 
 
 def bias_lines(code):

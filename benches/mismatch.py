@@ -297,9 +297,7 @@ def settling_copy(corner, seed, folder):
                                           settling.expected_first_error(ring, timeline))
     timeline = dataclasses.replace(timeline, stop=settling.settling_stop(timeline, settled))
     start = loop.pump_start(corner, loop.Simulations(folder / "pump_start"), pump_code, preset, "settling_pump")
-    settling.settling_run(corner, loop.Simulations(folder / "settling"), band, dac_code, pump_code, ring["frequency"],
-                          ring["current"], ring["prescaled_delay"], timeline, start,
-                          goes_on=timeline.stop < settling.FIXED_STOP)
+    settling.settle(corner, loop.Simulations(folder / "settling"), band, dac_code, pump_code, ring, timeline, start)
     return 0
 
 

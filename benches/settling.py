@@ -313,7 +313,7 @@ SETTLING_COLUMNS = ["ref", "fb", "rst", "vctrl", "vreg", "xcp.dump", "prescaled"
 
 
 def settling_deck(point, band, dac_code, pump_code, frequency_points, current_points, prescaled_delay, timeline,
-                  pump, step=SETTLING_STEP, pause=None):
+                  pump, step=SETTLING_STEP):
     """The loop's detector, pump, filter and regulator on transistors, started at the preset code's tap and the
     pump's operating point there, with the behavioural oscillator and the divider's output stage."""
     level = bench.tap(dac_code, point.vdd)
@@ -331,18 +331,13 @@ def settling_deck(point, band, dac_code, pump_code, frequency_points, current_po
 .options method=trap
 .tran {step:.4e} {timeline.stop:.6e} 0 {step:.4e} uic
 .control
-{"" if pause is None else f"stop when time > {pause:.6e}{chr(10)}"}run
+run
 wrdata settling.txt {saved}
 rusage trantime tranpoints
-echo {"coctile_run_complete" if pause is None else "coctile_run_paused"}
+echo coctile_run_complete
 .endc
 .end
 """
-
-
-def settling_ending():
-    """The commands that write a resumed settling run's data at its end."""
-    return [f"wrdata settling.txt {SETTLING_SAVED}", "rusage trantime tranpoints", "echo coctile_run_complete"]
 
 
 def bias_start(pump):
@@ -378,22 +373,11 @@ def worst_release_offset(offsets):
 
 
 def settling_run(point, simulations, band, dac_code, pump_code, frequency_points, current_points, prescaled_delay,
-                 timeline, pump, step=SETTLING_STEP, goes_on=False):
-    """The phase-step run with the oscillator and divider behavioural; prints and returns its figures. With goes_on
-    the run pauses at the timeline's stop and, where it has not settled there, goes on to the fixed end."""
-    def once(step):
-        if not goes_on:
-            simulations.run(settling_deck(point, band, dac_code, pump_code, frequency_points, current_points,
-                                          prescaled_delay, timeline, pump, step), "settling")
-            return
-        deck = settling_deck(point, band, dac_code, pump_code, frequency_points, current_points, prescaled_delay,
-                             dataclasses.replace(timeline, stop=FIXED_STOP), pump, step, pause=timeline.stop)
-        unsettled = lambda: not settling_state(point, settling_columns(simulations), timeline)["settled"]
-        if simulations.run_paused(deck, "settling", unsettled, settling_ending()):
-            print(f"settling_went_on_to_ns = {FIXED_STOP * 1e9:.2f}", flush=True)
-
+                 timeline, pump, step=SETTLING_STEP):
+    """The phase-step run with the oscillator and divider behavioural; prints and returns its figures."""
     try:
-        once(step)
+        simulations.run(settling_deck(point, band, dac_code, pump_code, frequency_points, current_points,
+                                      prescaled_delay, timeline, pump, step), "settling")
     except ngspice.SimulationError:
         log = simulations.folder / "settling.log"
         if step <= REPEAT_STEP or not log.exists() or "timestep too small" not in log.read_text().lower():
@@ -401,7 +385,8 @@ def settling_run(point, simulations, band, dac_code, pump_code, frequency_points
         # at ff, -40 C the run with the output stage stopped 15 ps after rst fell, at ibias, a Newton failure that
         # moves with the time points
         print(f"settling_repeated_with_step_ps = {REPEAT_STEP * 1e12:g}", flush=True)
-        once(REPEAT_STEP)
+        simulations.run(settling_deck(point, band, dac_code, pump_code, frequency_points, current_points,
+                                      prescaled_delay, timeline, pump, REPEAT_STEP), "settling")
     columns = settling_columns(simulations)
     stage = clock_to_fb_delay(columns["time"], columns["prescaled"], columns["fb"], point.vdd / 2, timeline.release,
                               columns["time"][-1])
@@ -478,9 +463,14 @@ def settling_figures(point, columns, timeline):
 
 
 def settle(point, simulations, band, dac_code, pump_code, ring, timeline, pump, step=SETTLING_STEP):
-    """The settling run to its planned end, going on from there to the fixed end where it has not settled."""
+    """The settling run to its planned end, and once more to the fixed end where it has not settled by then."""
+    result = settling_run(point, simulations, band, dac_code, pump_code, ring["frequency"], ring["current"],
+                          ring["prescaled_delay"], timeline, pump, step)
+    if result["settled"] or timeline.stop >= FIXED_STOP:
+        return result
+    print(f"settling_repeated_to_ns = {FIXED_STOP * 1e9:.2f}", flush=True)
     return settling_run(point, simulations, band, dac_code, pump_code, ring["frequency"], ring["current"],
-                        ring["prescaled_delay"], timeline, pump, step, goes_on=timeline.stop < FIXED_STOP)
+                        ring["prescaled_delay"], dataclasses.replace(timeline, stop=FIXED_STOP), pump, step)
 
 
 # ten reference cycles on transistors

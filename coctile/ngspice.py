@@ -13,9 +13,6 @@ KIT_CELLS = PDK_ROOT / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
 BLOCKS = ROOT / "blocks"
 BIAS_SOURCE = ROOT / "benches" / "bias_source.sp"
 DONE = "coctile_run_complete"
-PAUSED = "coctile_run_paused"
-WAITING = "coctile_run_waiting"
-QUESTION = re.compile(r"[^\n]*\by/n\b[^\n]*")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|unable to open|"
                    r"no such command|undefined parameter|too (few|many) parameters for subcircuit")
@@ -104,55 +101,6 @@ def run(deck, folder, name="run"):
     if DONE not in log:
         raise SimulationError(f"ngspice stopped before the end of the run; see {folder / (name + '.log')}")
     return log
-
-
-def run_paused(deck, folder, name, carry_on, ending):
-    """Run a deck whose .control block stops the analysis at a breakpoint and echoes PAUSED; carry_on() judges the
-    files written so far, and where it asks for more the run resumes with the ending commands, which echo DONE.
-    Returns the log text and whether the run went on."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ)
-    if not environment.get("SPICE_USERINIT_DIR"):
-        (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n")
-        environment["SPICE_USERINIT_DIR"] = str(folder)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    process = subprocess.Popen(["ngspice", "-p", path.name], cwd=folder, env=environment, stdin=subprocess.PIPE,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    # pipe mode reads its input only once the deck's .control block has ended, so this echo marks that end
-    process.stdin.write(f"echo {WAITING}\n")
-    process.stdin.flush()
-    log = ""
-    while WAITING not in log and not QUESTION.search(log):
-        chunk = os.read(process.stdout.fileno(), 65536)
-        if not chunk:
-            break
-        log += chunk.decode("latin-1")
-    more = False
-    try:
-        # a deck with errors asks whether to run anyway, and would wait for the answer
-        if found := QUESTION.search(log):
-            process.kill()
-            raise SimulationError(f"ngspice asked '{found[0].strip()}'; see {folder / (name + '.log')}")
-        if PAUSED not in log:
-            raise SimulationError(f"ngspice ended before its pause; see {folder / (name + '.log')}")
-        if found := ERROR.search(log):
-            raise SimulationError(f"ngspice reported '{found[0].strip()}'; see {folder / (name + '.log')}")
-        more = bool(carry_on())
-    finally:
-        # the breakpoint is deleted first, or the resumed analysis stops again at once
-        commands = ["delete all", "resume", *ending] if more else []
-        rest, _ = process.communicate("".join(f"{command}\n" for command in commands + ["quit"]))
-        log += rest
-        (folder / f"{name}.log").write_text(log)
-    if process.returncode != 0:
-        raise SimulationError(f"ngspice exited with {process.returncode}; see {folder / (name + '.log')}")
-    if found := ERROR.search(log):
-        raise SimulationError(f"ngspice reported '{found[0].strip()}'; see {folder / (name + '.log')}")
-    if more and DONE not in log:
-        raise SimulationError(f"ngspice stopped before the end of the run; see {folder / (name + '.log')}")
-    return log, more
 
 
 def values(log):

@@ -291,55 +291,22 @@ def test_behavioural_divider_leads_by_the_prescaled_delay():
         settling.behavioural_oscillator(frequency, current, 400e-12, level, 8e-9)
 
 
-@pytest.mark.parametrize("stop, goes_on", [(400e-9, True), (settling.FIXED_STOP, False)])
-def test_settle_goes_on_from_its_planned_end_only_before_the_fixed_end(monkeypatch, stop, goes_on):
-    calls = []
+@pytest.mark.parametrize("settled, stop, runs", [
+    (True, 400e-9, [400e-9]), (False, 400e-9, [400e-9, settling.FIXED_STOP]),
+    (False, settling.FIXED_STOP, [settling.FIXED_STOP]),
+])
+def test_settle_repeats_to_the_fixed_end_only_unsettled(monkeypatch, settled, stop, runs):
+    stops = []
 
-    def run(point, simulations, band, dac_code, pump_code, frequency, current, delay, timeline, pump, step,
-            goes_on=False):
-        calls.append((timeline.stop, goes_on))
-        return {"locked": True, "settled": True}
+    def run(point, simulations, band, dac_code, pump_code, frequency, current, delay, timeline, pump, step):
+        stops.append(timeline.stop)
+        return {"locked": True, "settled": settled, "stop": timeline.stop}
 
     monkeypatch.setattr(settling, "settling_run", run)
     ring = {"frequency": [], "current": [], "delay": 0.0, "prescaled_delay": 0.0}
     timeline = settling.Timeline(**{**settling.SETTLING_TIMELINE, "stop": stop})
-    settling.settle(None, None, 1, 36, 9, ring, timeline, {"vbn": 0.37})
-    assert calls == [(stop, goes_on)]
-
-
-@pytest.mark.parametrize("settled, went_on", [(True, False), (False, True)])
-def test_a_paused_settling_run_goes_on_to_the_fixed_end_only_unsettled(tmp_path, monkeypatch, settled, went_on):
-    from benches import loop
-
-    seen = {}
-
-    class Simulations:
-        folder = tmp_path
-
-        def run_paused(self, deck, name, carry_on, ending):
-            seen["deck"], seen["ending"] = deck, ending
-            seen["more"] = carry_on()
-            return seen["more"]
-
-    def columns(path, names):
-        raise Sentinel
-
-    monkeypatch.setattr(settling, "settling_columns", lambda simulations: {})
-    monkeypatch.setattr(settling, "settling_state", lambda point, columns, timeline: {"settled": int(settled)})
-    monkeypatch.setattr(settling.ngspice, "read_columns", columns)
-    monkeypatch.setattr(loop, "header", lambda point, title: f"* {title}\n")
-    frequency = [(0.36, 2.5e9), (0.42, 3.3e9)]
-    current = [(0.36, 300e-6), (0.42, 520e-6)]
-    timeline = settling.Timeline(**{**settling.SETTLING_TIMELINE, "stop": 400e-9})
-    with pytest.raises((Sentinel, KeyError, TypeError)):
-        settling.settling_run(settling.corner("tt"), Simulations(), 1, 36, 9, frequency, current, 25e-12, timeline,
-                              {"vbn": 0.37}, goes_on=True)
-    assert seen["more"] == went_on
-    assert "stop when time > 4.000000e-07" in seen["deck"]
-    assert re.search(r"(?m)^\.tran \S+ 7\.29", seen["deck"])
-    assert "echo coctile_run_paused" in seen["deck"] and "coctile_run_complete" not in seen["deck"]
-    assert seen["ending"][-1] == "echo coctile_run_complete"
-    assert seen["ending"][0].startswith("wrdata settling.txt ")
+    result = settling.settle(None, None, 1, 36, 9, ring, timeline, {"vbn": 0.37})
+    assert stops == runs and result["stop"] == runs[-1]
 
 
 def dump_columns(offset_before, offset_after, release=9e-9):
