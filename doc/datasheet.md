@@ -44,7 +44,7 @@ The analog top that joins the blocks and the logic has no netlist of its own yet
 | `paddr[7:0]`, `pwdata[31:0]` | in | APB | logic inputs, sampled on the rising `ref` edge | address and write data | `coctile_logic` |
 | `prdata[31:0]` | out | APB | logic outputs, driven while `psel` is high and `pwrite` low | read data | `coctile_logic` |
 | `pready`, `pslverr` | out | APB | tied high and low | no wait states and no error response | `coctile_logic` |
-| `vdd` | supply | 0.70 V ±5% | 0.720 mW at 3.0 GHz in lock at tt, with the 10 µA bias (see Results) | supply of every block | every block |
+| `vdd` | supply | 0.70 V ±5% | 0.7225 mW at 3.0 GHz in lock at tt, with the 10 µA bias (see Results) | supply of every block | every block |
 | `vss` | supply | ground | | ground of every block | every block |
 
 Inside the IP the logic drives the blocks' control pins and reads the divider and the comparator.
@@ -77,7 +77,7 @@ Inside the IP the logic drives the blocks' control pins and reads the divider an
 
 The accuracy of `vref` is derived from the records, not simulated. Every DAC tap scales with `vref`, tap(k) = 0.32 V + k × 2.222 mV at 0.500 V, so an error ε moves code k by ε × tap(k). The ring bench's worst aim margin is 5.8 mV at tt (`make ring-bench`, schematic), where 2.75 GHz, chosen at −40 °C in band 2, needs 0.443 V at 125 °C against code 58 at 0.4489 V, so the margin stays positive while 0.4489 V × |ε| < 5.8 mV, that is for |ε| < 1.29%, and ±1.2% is asked. Every lower code moves less, so code 58 sets the bound. At ±1.2% codes 6 and 58 lie at 0.329 to 0.337 V and 0.443 to 0.454 V, inside the 0.32 to 0.46 V control window over which the pump and the regulator are specified. The benches drive `vref` from 0.500 V through 100 Ω with 2 pF at the pin, which drops 0.11% at the string's current (`doc/design/dac.md`).
 
-The accuracy of `ibias` is derived from the records, not simulated. The pump's current is its bias core's current less a fixed share of `ibias`, 1.25 µA of the 4.95 µA sink line at tt 25 °C (`doc/design/cp.md`), and the core's current goes nearly as one over its own resistor. A static error of `ibias` is measured out by the loop-gain calibration, which reads Icp·R1 on chip, so what counts is its change between calibration and use, because a table is not recalibrated while a tile runs. One pump code holds Icp·Kvco within −4.6% between the temperature ends (ff, band 1, code 8, `make gain-cp`, schematic), which leaves 5.4% of the calibration's ±10% tolerance. At ss −40 °C the pump gives 11.45 µA at code 10 (`make ring-bench`, schematic), 1.145 µA a code against 1.965 µA at tt 25 °C (`make bench-cp`, schematic), so its sink line carries about 2.9 µA there, the share is 0.43 of it, and an `ibias` change x moves Icp by −0.43 x. `ibias` must therefore hold within 5.4% / 0.43 = 12.6% of its value at calibration, and ±12% is asked. The regulator's tail and standing load and the follower's tail are fixed copies of `ibias`, and every bench ran them at 10 µA, so no absolute accuracy of `ibias` has been run. Every bench that feeds `ibias` drives it with 10 µA through 10 MΩ with 100 fF, the loop, spur, ring, noise and mismatch benches through the shared `benches/bias_source.sp`; the spur, ring, noise and mismatch figures above were taken with an ideal 10 µA source and 2 fF on their decks, and of those benches only the spur bench at tt was run again with the real source, which gave the same −76.26 dBc (`doc/design/spur.md`).
+The accuracy of `ibias` is derived from the records, not simulated. The pump's current is its bias core's current less a fixed share of `ibias`, 1.25 µA of the 4.95 µA sink line at tt 25 °C (`doc/design/cp.md`), and the core's current goes nearly as one over its own resistor. A static error of `ibias` is measured out by the loop-gain calibration, which reads Icp·R1 on chip, so what counts is its change between calibration and use, because a table is not recalibrated while a tile runs. One pump code holds Icp·Kvco within −4.6% between the temperature ends (ff, band 1, code 8, `make gain-cp`, schematic), which leaves 5.4% of the calibration's ±10% tolerance. At ss −40 °C the pump gives 11.45 µA at code 10 (`make ring-bench`, schematic), 1.145 µA a code against 1.965 µA at tt 25 °C (`make bench-cp`, schematic), so its sink line carries about 2.9 µA there, the share is 0.43 of it, and an `ibias` change x moves Icp by −0.43 x. `ibias` must therefore hold within 5.4% / 0.43 = 12.6% of its value at calibration, and ±12% is asked. The regulator's tail and standing load and the follower's tail are fixed copies of `ibias`, and every bench ran them at 10 µA, so no absolute accuracy of `ibias` has been run. Every bench that feeds `ibias` drives it with 10 µA through 10 MΩ with 100 fF, the loop, spur, ring, noise and mismatch benches through the shared `benches/bias_source.sp`, except the loop bench's regulator ac deck (`benches/loop_regulator.sp`), which keeps an ideal 10 µA with 2 fF until the regulator's fit carries the rail capacitor's zero (`doc/notes/loop-regulator-fit-margin.md`); the spur, ring, noise and mismatch figures above were taken with an ideal 10 µA source and 2 fF on their decks, and of those benches only the spur bench at tt was run again with the real source, which gave the same −76.26 dBc (`doc/design/spur.md`).
 
 The jitter estimate takes the reference as a stated input (`benches/noise.py`), not a measurement, and at that level the reference gives 0.07 ps of the 3.25 ps at ss (model bench in the sign-off, model estimate). A noisier reference is not covered by the jitter row.
 
@@ -203,29 +203,29 @@ Every figure is the README's record of the last sign-off or of the run its row n
 | phase_margin, lowest, the same | ≥ 50° | 61.8° | 56.5° | 62.0° | model | the same |
 | jitter, 10 kHz to 100 MHz at 3.0 GHz, estimate | ≤ 5 ps (stretch 4 ps) | not held | 3.25 ps (ring 2.08, R1 2.00, regulator 1.42, pump 0.45, divider 0.17, reference 0.07, buffer 0.07) | not held | model | the same, at ss |
 | reference_spur | ≤ −32 dBc | −76.3 dBc | −79.0 dBc | −75.8 dBc | schematic | spur bench in the sign-off, `python3 -m benches.spur` |
-| lock_typical, lock from preset codes with a phase error | ≤ 600 ns | 128.5 ns | not held | not held | schematic, settling run with the ring, buffer and divider behavioural | loop bench in the sign-off, `python3 -m benches.settling` |
-| lock_every_corner | ≤ 600 ns | 128.5 ns | 64.5 ns | no figure | schematic, the same | the same |
-| static_phase_error, before trim | ≤ 20 ps | 8.2 ps, feedback early | 8.4 ps, feedback early | no figure | schematic, the same | the same |
-| power at 3.0 GHz in lock | ≤ 14 mW | 0.720 mW | not held (0.640 mW) | not held | schematic, ten reference cycles with every block on transistors | the same |
-| cycles_count and cycles_correction, the ten cycles on transistors | ≥ 1 | 12 output cycles in every reference cycle, correction of the right sign | the same | no figure | schematic | the same |
-| model_agreement, after a phase step | ≤ 20% | 13.3% | 12.9% | no figure | model against schematic | the same |
+| lock_typical, lock from preset codes with a phase error | ≤ 600 ns | 84.51 ns | not held | not held | schematic, settling run with the ring, buffer and the divider's count behavioural and the divider's output stage on transistors | loop bench, `signoff sim signoff/coctile.toml loop --corner C` at each corner's own temperature |
+| lock_every_corner | ≤ 600 ns | 84.51 ns | 64.51 ns | 160.51 ns | schematic, the same | the same |
+| static_phase_error, before trim | ≤ 20 ps | 1.258 ps, feedback early | 0.877 ps, feedback late | 5.866 ps, feedback late | schematic, the same | the same |
+| power at 3.0 GHz in lock | ≤ 14 mW | 0.7225 mW | not held (0.6368 mW) | not held (0.8147 mW) | schematic, ten reference cycles with every block on transistors | the same |
+| cycles_count and cycles_correction, the ten cycles on transistors | ≥ 1 | 12 output cycles in every reference cycle, correction of the right sign | the same | the same, at a 3 ps largest step | schematic | the same |
+| model_agreement, after a phase step | ≤ 20% | 14.02% | 10.52% | 13.04% | model against schematic | the same |
+| pump_start, dump node less VCTRL at the release, the larger of the settling run and the ten cycles | ≤ 5 mV | 0.418 mV | 0.029 mV | 0.437 mV | schematic | the same |
 | hop_relock, 42 ordered pairs, tables from both temperature ends | ≤ 600 ns | 200 ns | 512 ns (table from −40 °C, N = 11 to 6) | 320 ns | model | model bench in the sign-off |
 | wake_relock, from the wake request after 100 µs of standby, supply at 0.95 to 1.05 of the point's | ≤ 300 ns | not run | same ratio 256 / 172 ns, a ratio written in standby after a table of the other end 656 / 576 ns | not run | model, from the transistor wake runs | `python3 -m benches.model --from ... --wake-run ...` by hand (`doc/design/model.md`), not in the sign-off |
 | standby_power, stretch, codes held, reference running | ≤ 0.5 mW | 65.3 µW, the analog blocks; with the routed logic's 280.8 µW (flow, by hand) 346 µW | not held | not held | schematic | standby bench in the sign-off, `make standby-bench` |
 | logic_bench failures | 0 | 0 | not held | not held | model | logic bench in the sign-off, `make logic-bench` |
 | logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, 5% derate | ≥ 0 ps | setup 228.05 / 354.44 ps, hold 43.59 / 18.29 ps at the kit's slow / fast Liberty | not held | not held | flow, OpenSTA on the routed layout | `make flow-bench` by hand, not in the sign-off |
 | logic_route violations | 0 | 0 | not held | not held | flow, the detailed router | the same |
-| mismatch_static_phase_error, 3σ over six seeds | ≤ 20 ps | 13.2 ps | not held | not held | schematic block runs through the model's lock equation | mismatch bench in the sign-off, `python3 -m benches.mismatch` |
-| mismatch_comparator_offset after the swapped conversions, 3σ | ≤ 1 mV | 0.074 mV | not held | not held | schematic | the same |
-| mismatch_regulator_tracking, VREG − VCTRL, 3σ | ≤ 10 mV | 7.49 mV | not held | not held | schematic | the same |
+| mismatch_static_phase_error, the mean's magnitude plus 3σ over six seeds of the settled loop's offset plus each seed's shift of the lock equation | ≤ 20 ps | 13.41 ps (mean −0.28 ps, σ 4.38 ps), worst seed 2 at +6.22 ps, feedback late | not held | not held | schematic, the settling run's −1.258 ps and seeded pump and detector runs through the model's lock equation | the loop bench at tt, `signoff sim signoff/coctile.toml loop --corner tt` |
+| mismatch_comparator_offset after the swapped conversions, 3σ | ≤ 1 mV | 0.074 mV | not held | not held | schematic | mismatch bench, `signoff sim signoff/coctile.toml mismatch --corner tt`, 2.74 CPU minutes |
+| mismatch_regulator_tracking, VREG − VCTRL, 3σ | ≤ 10 mV | 7.486 mV | not held | not held | schematic | the same |
 
-The bandwidth rows give the open-loop unity-gain frequency, as the specification's limits define it and as the common PLL design tools take it. The closed loop's −3 dB bandwidth from the reference to the output is wider: at the cases of the lowest and highest crossover it is 12.20 and 22.32 MHz at ss 125 °C, 10.16 and 16.75 MHz at ff −40 °C and 11.35 and 16.74 MHz at tt 25 °C, with a peaking of 1.43, 1.87 and 1.80 dB at most (model bench in the sign-off, model). The model rows are held at each corner's own temperature. At ss −40 °C, where no row holds it, the worst hop takes 592 ns from a table calibrated at 125 °C. The whole loop on transistors for 500 ns at tt, outside the sign-off (`make model-transistors`, commit 38a309c, schematic), reached lock in 68.5 ns with a static phase error of 7.8 ps, feedback early, and followed the model within 5.7% of its first error. The relock rows count to ±0.1% of frequency, and the tile gets `locked` later, after the count windows of Programming.
+The bandwidth rows give the open-loop unity-gain frequency, as the specification's limits define it and as the common PLL design tools take it. The closed loop's −3 dB bandwidth from the reference to the output is wider: at the cases of the lowest and highest crossover it is 12.20 and 22.32 MHz at ss 125 °C, 10.16 and 16.75 MHz at ff −40 °C and 11.35 and 16.74 MHz at tt 25 °C, with a peaking of 1.43, 1.87 and 1.80 dB at most (model bench in the sign-off, model). The model rows are held at each corner's own temperature. At ss −40 °C, where no row holds it, the worst hop takes 592 ns from a table calibrated at 125 °C. The loop rows come from `signoff sim` of the loop bench one corner at a time, not from a run of the whole sign-off, and every one is met at each corner where it is held. The static phase error follows the detector and pump's own lock point, which `make lock-point` gives with VCTRL held at +2.10, +0.71 and +8.67 ps at tt, ss and ff (schematic), so the largest offset is at ff. On the pump's switch array the detector's reset pulse is 42.7 to 76.5 ps over every corner and both temperature ends, its UP/DN skew at most 0.76 ps and the crossing skew of each output pair at most 1.11 ps (`make bench-pfd`, schematic, `doc/design/pfd.md`). With the detector's first output drivers, whose pairs crossed 3.6 to 3.7 ps apart on that load, the loop locked 5 to 8 ps early. At ss −40 °C the loop bench stops in its regulator fit (`make settling-cold`), so that point has no loop figure. The whole loop on transistors for 500 ns at tt, outside the sign-off (`make model-transistors`, commit 38a309c, on the detector's first output drivers, schematic), reached lock in 68.5 ns with a static phase error of 7.80 ps, feedback early, 0.41 ps from the settling run of the same commit, and followed the model within 5.7% of its first error. It has not been run with the present detector. The relock rows count to ±0.1% of frequency, and the tile gets `locked` later, after the count windows of Programming.
 
 The rows that are not met or not built yet stand in `signoff/pending`.
 
 | row | state | reason |
 |---|---|---|
-| lock_every_corner, static_phase_error, model_agreement, cycles_count, cycles_correction at ff | no figure | the ten-cycle transistor run at ff stops shortly after its release with a time step too small, so the loop bench exits without its ff figures (`doc/notes/loop-cycles-ff-timestep.md`, `doc/notes/loop-settling-step.md`) |
 | wake_relock | not met, not signed off | a wake run on transistors takes 13 to 19 CPU minutes a supply, so the sign-off's model points run none; by hand, a wake at the same ratio takes 256 ns at ss −40 °C and 172 ns at ss 125 °C, and a ratio written in standby after a table of the other end 656 and 576 ns, because the drift correction presets it up to 15 codes off |
 | standby_power | met on the analog blocks | the row's figure holds the analog blocks alone; the routed logic's 280.8 µW brings the IP to 346 µW, inside the 0.5 mW and over the architecture's 0.3 mW budget, since the logic's clock is not gated in standby |
 | logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, logic_route | met by hand, not signed off | the stock flow takes 58.7 CPU minutes of one core, 49.6 in the detailed router, so its bench and its layout fault are not in the sign-off, whose time they would more than double (`doc/design/flow.md`, `doc/notes/flow-route-time.md`) |
@@ -239,8 +239,8 @@ Open items that bear on integration also stand in `signoff/pending`.
 | `cmp-standby-gate` | the comparator has no enable, so its preamplifier draws 4 to 6 µW in standby (`doc/design/cmp.md`) |
 | `cmp-ff-decisions` | the comparator's decision run at ff stops with a time step too small, so its 0.5 mV resolution is not shown at ff (`doc/notes/cmp-ff-timestep.md`) |
 | `hop-cold-table` | the drift correction adds one ratio's drift to every entry (see Drift and loss of lock) |
-| `mismatch-static-budget` | the mismatch run's 13.2 ps is inside the specification's 20 ps and over the architecture's 10 ps budget (`doc/design/mismatch.md`) |
-| `pfd-reset-wire` | with twice the wire load the detector's reset pulse at ss is 90.8 ps against the architecture's 40 to 80 ps, and no row fails (`doc/design/wire-load.md`) |
+| `mismatch-static-budget` | the static phase error with mismatch, 13.41 ps at tt in the loop bench, is inside the specification's 20 ps and over the architecture's 10 ps budget (`doc/design/settling.md`, `doc/design/mismatch.md`) |
+| `pfd-reset-wire` | with twice the wire load the detector's reset pulse at ss 125 °C is 93.1 ps on the pump's switches against the architecture's 40 to 80 ps, 76.34 ps at 1× (the coincident-edge deck by hand, `doc/design/pfd.md`), and no row fails; the wire-load study, which gave 90.8 ps with the first drivers, was not run again (`doc/design/wire-load.md`) |
 
 ## Plots
 
@@ -248,7 +248,7 @@ The tuning curves at tt 25 °C (`doc/plots/tuning_tt.png`, `make tuning-plot`, s
 
 ![tuning curves at tt](plots/tuning_tt.png)
 
-The lock transient (`doc/plots/lock_tt_500ns.png`, `make model-transistors`, schematic) is the 500 ns run with every block on transistors at tt. It gives the phase error at every reference edge after the release, and VCTRL through the supply ramp, the preset and the lock.
+The lock transient (`doc/plots/lock_tt_500ns.png`, `make model-transistors`, commit 38a309c, schematic) is the 500 ns run with every block on transistors at tt, on the detector's first output drivers. It gives the phase error at every reference edge after the release, and VCTRL through the supply ramp, the preset and the lock.
 
 ![lock transient at tt](plots/lock_tt_500ns.png)
 
@@ -258,7 +258,7 @@ The closed-loop phase noise by source at ss 125 °C (`doc/plots/phase_noise_ss.p
 
 ![jitter against the bandwidth target at ss](plots/jitter_bandwidth.png)
 
-The wire-load study (`doc/design/wire-load.md`, `make wire-study`, schematic and model) reruns the ring, model, loop and spur benches with the wire of the ring, divider and detector doubled. Every row that gives a figure at 1× is met at 2×. The aim margin at tt goes from 5.8 to 18.7 mV, range_high falls by at most 98 MHz and the worst hop is 508 ns at ss. `doc/plots/tuning_tt_wire2x.png` gives the tuning curves at tt 125 °C with the doubled wire.
+The wire-load study (`doc/design/wire-load.md`, `make wire-study`, schematic and model) reruns the ring, model, loop and spur benches with the wire of the ring, divider and detector doubled. It was run on the detector's first output drivers and not again since. Every row that gave a figure at 1× then was met at 2×. The aim margin at tt goes from 5.8 to 18.7 mV, range_high falls by at most 98 MHz and the worst hop is 508 ns at ss. `doc/plots/tuning_tt_wire2x.png` gives the tuning curves at tt 125 °C with the doubled wire.
 
 ![tuning curves at tt 125 °C with twice the wire](plots/tuning_tt_wire2x.png)
 
