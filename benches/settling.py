@@ -50,10 +50,10 @@ FINAL_CYCLES = 20
 MARGIN_CYCLES = 10
 MODEL_CYCLES = 400
 # the settled rule: the drift of the final stretch times the filter's R1 C1, what is left of its slow tail, must
-# stay under this; the run is planned from the model to a quarter of it, because the transistors' tail is slower
-# than the model's (0.039 ps a cycle at tt where the model planned 0.018)
+# stay under this; the run is planned from the model to a twentieth of it, because the transistors' tail is slower
+# than the model's (at tt planned to a quarter the run ended at 401 ns with 1.72 ps of tail left)
 END_REMAINING = 1e-12
-PLANNED_REMAINING = 0.25e-12
+PLANNED_REMAINING = 0.05e-12
 # the lock rows' limit, from the release
 LOCK_LIMIT = 600e-9
 # the end of a settling run that the model cannot plan or that has not shown lock by its planned end: the limit

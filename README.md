@@ -44,7 +44,7 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | power at 3.0 GHz in lock, tt (ss) | 0.720 mW (0.640 mW) | ≤ 14 mW | schematic, ten reference cycles with every block on transistors | the same bench |
 | counts and correction in lock, tt and ss | 12 output cycles in every reference cycle, correction of the right sign | `count_ok` and `correction_sign_ok` of 1 (the configuration's rows `cycles_count` and `cycles_correction`) | schematic, the same ten cycles | the same bench |
 | largest gap between model and transistors after a phase step, tt (ss) | 13.3% (12.9%), of the initial error | ≤ 20% | model against schematic | the same bench |
-| whole loop on transistors for 500 ns, tt: lock time, static phase error, gap to the model | 68.5 ns, 7.8 ps feedback early, 5.7% | ≤ 600 ns, ≤ 20 ps, ≤ 20% | schematic, and model against schematic | `make model-transistors` at commit 38a309c, not part of the sign-off |
+| whole loop on transistors for 500 ns, tt: lock time, static phase error, gap to the model | 72.5 ns, 7.1 ps feedback late, 2.9%; about 8 ps late of the settling run, over the 2 ps the two-run form must hold (`loop-transistor-offset`) | ≤ 600 ns, ≤ 20 ps, ≤ 20% | schematic, and model against schematic | `make model-transistors` at commit 38a309c, not part of the sign-off |
 | logic bench failures | 0 (Verilator lint, Icarus reset test with the divided clock stopped, 17 cocotb cases around the loop model at tt, ss and ff) | 0 | model | logic bench in the sign-off (`make logic-bench`) |
 | loss of lock after a ±0.2 / ±1 / ±3% offset | 269 / 77 / 45 reference cycles | within 16 windows (512 cycles) | model | the same |
 | reference spur, narrowband-FM sideband from the VREG ripple and Kvco, tt (ss, ff) | −76.3 dBc (−79.0, −75.8) | ≤ −32 dBc | schematic, pump, detector, filter and regulator loaded by the ring at the locked offset | spur bench in the sign-off (`python3 -m benches.spur`) |

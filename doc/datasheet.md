@@ -220,7 +220,7 @@ Every figure is the README's record of the last sign-off or of the run its row n
 | mismatch_comparator_offset after the swapped conversions, 3σ | ≤ 1 mV | 0.074 mV | not held | not held | schematic | mismatch bench, `signoff sim signoff/coctile.toml mismatch --corner tt`, 2.74 CPU minutes |
 | mismatch_regulator_tracking, VREG − VCTRL, 3σ | ≤ 10 mV | 7.486 mV | not held | not held | schematic | the same |
 
-The bandwidth rows give the open-loop unity-gain frequency, as the specification's limits define it and as the common PLL design tools take it. The closed loop's −3 dB bandwidth from the reference to the output is wider: at the cases of the lowest and highest crossover it is 12.20 and 22.32 MHz at ss 125 °C, 10.16 and 16.75 MHz at ff −40 °C and 11.35 and 16.74 MHz at tt 25 °C, with a peaking of 1.43, 1.87 and 1.80 dB at most (model bench in the sign-off, model). The model rows are held at each corner's own temperature. At ss −40 °C, where no row holds it, the worst hop takes 592 ns from a table calibrated at 125 °C. The loop rows come from `signoff sim` of the loop bench one corner at a time, not from a run of the whole sign-off, and every one is met at each corner where it is held. The static phase error follows the detector and pump's own lock point, which `make lock-point` gives with VCTRL held at +2.10, +0.71 and +8.67 ps at tt, ss and ff (schematic), so the largest offset is at ff. On the pump's switch array the detector's reset pulse is 42.7 to 76.5 ps over every corner and both temperature ends, its UP/DN skew at most 0.76 ps and the crossing skew of each output pair at most 1.11 ps (`make bench-pfd`, schematic, `doc/design/pfd.md`). With the detector's first output drivers, whose pairs crossed 3.6 to 3.7 ps apart on that load, the loop locked 5 to 8 ps early. At ss −40 °C the loop bench stops in its regulator fit (`make settling-cold`), so that point has no loop figure. The whole loop on transistors for 500 ns at tt, outside the sign-off (`make model-transistors`, commit 38a309c, on the detector's first output drivers, schematic), reached lock in 68.5 ns with a static phase error of 7.80 ps, feedback early, 0.41 ps from the settling run of the same commit, and followed the model within 5.7% of its first error. It has not been run with the present detector. The relock rows count to ±0.1% of frequency, and the tile gets `locked` later, after the count windows of Programming.
+The bandwidth rows give the open-loop unity-gain frequency, as the specification's limits define it and as the common PLL design tools take it. The closed loop's −3 dB bandwidth from the reference to the output is wider: at the cases of the lowest and highest crossover it is 12.20 and 22.32 MHz at ss 125 °C, 10.16 and 16.75 MHz at ff −40 °C and 11.35 and 16.74 MHz at tt 25 °C, with a peaking of 1.43, 1.87 and 1.80 dB at most (model bench in the sign-off, model). The model rows are held at each corner's own temperature. At ss −40 °C, where no row holds it, the worst hop takes 592 ns from a table calibrated at 125 °C. The loop rows come from `signoff sim` of the loop bench one corner at a time, not from a run of the whole sign-off, and every one is met at each corner where it is held. The static phase error follows the detector and pump's own lock point, which `make lock-point` gives with VCTRL held at +2.10, +0.71 and +8.67 ps at tt, ss and ff (schematic), so the largest offset is at ff. On the pump's switch array the detector's reset pulse is 42.7 to 76.5 ps over every corner and both temperature ends, its UP/DN skew at most 0.76 ps and the crossing skew of each output pair at most 1.11 ps (`make bench-pfd`, schematic, `doc/design/pfd.md`). With the detector's first output drivers, whose pairs crossed 3.6 to 3.7 ps apart on that load, the loop locked 5 to 8 ps early. At ss −40 °C the loop bench stops in its regulator fit (`make settling-cold`), so that point has no loop figure. The whole loop on transistors for 500 ns at tt, outside the sign-off (`make model-transistors`, schematic), reached lock in 72.5 ns with a static phase error of +7.07 ps, feedback late, and followed the model within 2.9% of its first error; that is about 8 ps late of the settling run's −1.26 ps, over the 2 ps that the two-run form must hold, for a cause not found (`loop-transistor-offset`). On the detector's first output drivers the two agreed within 0.41 ps (−7.80 against −8.22 ps, commit 38a309c). It has not been run with the present detector. The relock rows count to ±0.1% of frequency, and the tile gets `locked` later, after the count windows of Programming.
 
 The rows that are not met or not built yet stand in `signoff/pending`.
 
@@ -239,6 +239,7 @@ Open items that bear on integration also stand in `signoff/pending`.
 | `cmp-standby-gate` | the comparator has no enable, so its preamplifier draws 4 to 6 µW in standby (`doc/design/cmp.md`) |
 | `cmp-ff-decisions` | the comparator's decision run at ff stops with a time step too small, so its 0.5 mV resolution is not shown at ff (`doc/notes/cmp-ff-timestep.md`) |
 | `hop-cold-table` | the drift correction adds one ratio's drift to every entry (see Drift and loss of lock) |
+| `loop-transistor-offset` | the whole loop on transistors for 500 ns at tt locks at +7.07 ps, about 8 ps late of the settling run's −1.26 ps that the static phase error row holds, over the 2 ps that the two-run form must hold; the cause was not found (`doc/notes/loop-transistor-offset-gap.md`) |
 | `mismatch-static-budget` | the static phase error with mismatch, 13.41 ps at tt in the loop bench, is inside the specification's 20 ps and over the architecture's 10 ps budget (`doc/design/settling.md`, `doc/design/mismatch.md`) |
 | `pfd-reset-wire` | with twice the wire load the detector's reset pulse at ss 125 °C is 93.1 ps on the pump's switches against the architecture's 40 to 80 ps, 76.34 ps at 1× (the coincident-edge deck by hand, `doc/design/pfd.md`), and no row fails; the wire-load study, which gave 90.8 ps with the first drivers, was not run again (`doc/design/wire-load.md`) |
 
@@ -248,7 +249,7 @@ The tuning curves at tt 25 °C (`doc/plots/tuning_tt.png`, `make tuning-plot`, s
 
 ![tuning curves at tt](plots/tuning_tt.png)
 
-The lock transient (`doc/plots/lock_tt_500ns.png`, `make model-transistors`, commit 38a309c, schematic) is the 500 ns run with every block on transistors at tt, on the detector's first output drivers. It gives the phase error at every reference edge after the release, and VCTRL through the supply ramp, the preset and the lock.
+The lock transient (`doc/plots/lock_tt_500ns.png`, `make model-transistors`, schematic) is the 500 ns run with every block on transistors at tt, on the present detector. It gives the phase error at every reference edge after the release, and VCTRL through the supply ramp, the preset and the lock.
 
 ![lock transient at tt](plots/lock_tt_500ns.png)
 

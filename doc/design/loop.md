@@ -117,22 +117,22 @@ The first UP pulse is 292.5 ps and the first DN pulse 55.5 ps, so the first PFD 
 
 ## Results at tt
 
-The whole loop on transistors locks at tt. The run was `make model-transistors` (`python3 -m benches.loop --corner tt --stop 500 --plot doc/plots/lock_tt_500ns.png`, commit 38a309c): the bench's own block runs, then the loop deck for 500 ns instead of 800 ns, from the schematic at tt, 0.70 V, 25 °C, with `dac_en` held high and the DAC's idle park. The block runs chose band 1, DAC code 36 (0.4000 V) and pump code 9 (Icp 17.70 µA), the codes of the loop bench's tt point.
+The whole loop on transistors locks at tt. The run was `make model-transistors` (`python3 -m benches.loop --corner tt --stop 500 --plot doc/plots/lock_tt_500ns.png`): the bench's own block runs, then the loop deck for 500 ns instead of 800 ns, from the schematic at tt, 0.70 V, 25 °C, with `dac_en` held high, the DAC's idle park and the detector's outputs tapered to drive the pump's switches. The block runs chose band 1, DAC code 36 (0.4000 V) and pump code 9 (Icp 17.69 µA), the codes of the loop bench's tt point.
 
 | figure | value | specification |
 |---|---|---|
-| first phase error after the release (the 500 ps step less the release offset) | −299.1 ps | |
-| lock time from the release edge | 68.5 ns | ≤ 600 ns |
-| static phase error, signed mean of the last 40 reference cycles | −7.80 ps (feedback early) | magnitude ≤ 20 ps |
-| drift of the last 20 reference cycles, and what it leaves over R1·C1 | +0.0005 ps a cycle, 0.01 ps | |
-| supply power from `vdd` with the 10 µA bias, last 100 ns | 0.717 mW | ≤ 14 mW |
+| first phase error after the release (the 500 ps step less the release offset) | −415.2 ps from the lock point | |
+| lock time from the release edge | 72.5 ns | ≤ 600 ns |
+| static phase error, signed mean of the last 40 reference cycles | +7.07 ps (feedback late) | magnitude ≤ 20 ps |
+| drift of the last 20 reference cycles | −0.005 ps a cycle, +6.83 ps at 498 ns | |
+| supply power from `vdd` with the 10 µA bias, last 100 ns | 0.720 mW | ≤ 14 mW |
 | output frequency over the last 100 ns (12 × feedback) | 3.00000 GHz | |
-| largest gap between the model and this run, of the first error | 5.71% (cycle 12) | ≤ 20% |
-| CPU time of the 500 ns run | 3356 s (2.24 s per output cycle, 126,525 points) | |
+| largest gap between the model and this run, of the first error | 2.89% (cycle 12) | ≤ 20% |
+| CPU time of the 500 ns run | 3530 s (2.35 s per output cycle, 126,522 points) | |
 
 ![lock transient](../plots/lock_tt_500ns.png)
 
-The plot (`doc/plots/lock_tt_500ns.png`, from the run above, schematic, tt, 25 °C) shows the phase error at every reference edge and VCTRL. VCTRL dips to 0.35 V while the supplies ramp and the preset buffer brings it back to 0.40 V within 20 ns, long before the release at 65 ns. After the release the error closes from −299 ps without overshoot and lies within a picosecond of its final mean by about 200 ns. The drift and its tail were read from the run's data with the settling bench's rule (`benches.settling.final_drift` and `remaining_tail`). The model (`coctile.loopmodel.Loop`, with this run's block parameters) follows the trajectory within 5.7% of the first error. The settling run of the loop bench at tt, with the ring, buffer and the divider's count behavioural, locks at −8.22 ps at its planned end and at −7.83 ps run to its fixed end, 0.4 and 0.03 ps from this run, and the detector and pump alone lock at −7.79 ps (`make lock-point`); the offset is the detector's output pairs under the pump's load (`doc/notes/loop-settling-lock-point.md`). The first run of this record, with the pump before its degeneration (Icp 17.9 µA at code 9), DAC code 35 and `dac_en` tied to the preset, gave +0.64 ps, 212.5 ns and 0.701 mW. The power lies far under the architecture's 2.7 mW budget; the DAC's buffer is idle in this state.
+The plot (`doc/plots/lock_tt_500ns.png`, from the run above, schematic, tt, 25 °C) shows the phase error at every reference edge and VCTRL. Between 346 and 362 ns the error dropped from 9.4 to 5.9 ps and came back to 7.0 ps within 30 ns, the loop's response to a kick whose source was not found. The model (`coctile.loopmodel.Loop`, with this run's block parameters) follows the trajectory within 2.9% of the first error. The settling run of the loop bench at tt, with the ring, buffer and the divider's count behavioural, settles at −1.26 ps, and the detector and pump alone lock at +2.10 ps (`make lock-point`), so this run lies about 8 ps late of the settling run, over the 2 ps that the two-run form must hold; the cause was not found (`doc/notes/loop-transistor-offset-gap.md`). With the detector's first drivers the same run gave −7.80 ps, 68.5 ns and 5.71% (commit 38a309c, 3356 CPU seconds), 0.4 ps from the settling run's −8.22 ps, and the first run of this record, with the pump before its degeneration, DAC code 35 and `dac_en` tied to the preset, gave +0.64 ps, 212.5 ns and 0.701 mW. The power lies far under the architecture's 2.7 mW budget; the DAC's buffer is idle in this state.
 
 ## Not run
 

@@ -1,6 +1,6 @@
 # Fixed-seed mismatch run
 
-The specification's mismatch is a threshold offset of 15 mV sigma on a one-fin device, scaled by 1/√nfin. ASAP7 rows cannot take signoff's `samples`, so the `mismatch` command bench (`python3 -m benches.mismatch`, `make mismatch-bench`) loops over six fixed seeds inside its own decks at tt. For each seed it writes a copy of the blocks' netlist with `delvtrand` on every device of `pfd`, `cp`, `reg` and `cmp`, runs four short decks on that copy, and prints three rows, each 3σ about the mean over the seeds.
+The specification's mismatch is a threshold offset of 15 mV sigma on a one-fin device, scaled by 1/√nfin. ASAP7 rows cannot take signoff's `samples`, so the benches loop over six fixed seeds inside their own decks at tt. For each seed they write a copy of the blocks' netlist with `delvtrand` on every device of `pfd`, `cp`, `reg` and `cmp` and run short decks on that copy. The `mismatch` command bench (`python3 -m benches.mismatch`, `make mismatch-bench`) runs the comparator and regulator decks and prints their rows. The static phase error row needs the settled loop's own offset, so the loop bench runs the pump and detector decks of the same copies beside its two runs at tt, at the lock level and pump code of its own block runs, and prints that row (`benches.mismatch.lock_copies` and `static_row`, called from `benches/settling.py`). Each row is 3σ about the mean over the seeds.
 
 ## The draw
 
@@ -20,12 +20,12 @@ The specification's mismatch is a threshold offset of 15 mV sigma on a one-fin d
 
 | deck | circuit | analysis | figure |
 |---|---|---|---|
-| `mismatch_pump.sp` | two copies of the seeded pump, one with UP on and one with DN on, output held at 0.399 V, code 9, 10 µA bias | op | UP and DN currents |
+| `mismatch_pump.sp` | two copies of the seeded pump, one with UP on and one with DN on, output held at the loop's lock level, at its pump code (0.399 V and code 9 at tt), 10 µA bias | op | UP and DN currents |
 | `pfd_coincident.sp` | the model bench's detector deck: the seeded PFD, `ref` and `fb` rising together through two-inverter drivers, its outputs on the seeded pump's switch array (code 31, 10 µA bias, output held at 0.399 V) | 2.2 ns transient, 1 ps step | width of each output pulse at vdd/2 |
 | `mismatch_reg.sp` | two seeded regulators, VCTRL through 100 Ω, the pump's bias path as in `benches/reg.py`, loads of 2 kΩ and 400 Ω (0.2 and 1 mA at 0.4 V) | op at 0.32, 0.35, 0.39, 0.43 and 0.46 V | VREG − VCTRL |
 | `mismatch_cmp.sp` | two seeded comparators, one with swap low and one with swap high, `inp` through 2.5 kΩ and 1.1 pF, `inn` through 80 kΩ and 40 fF, common mode 0.39 V, clock through a two-inverter driver | a ten-step bisection of inp − inn over ±40 mV inside the deck, each step a two-cycle transient read 0.2 ns before the second falling clock edge | both thresholds, 0.078 mV resolution |
 
-The lock point is the loop bench's at tt (band 1, DAC code 36, pump code 9, VCTRL 0.399 V, `doc/design/settling.md`). The comparator deck's drivers replace the kit inverters of `benches/cmp.py`, which doubled the run time, and its latches start from `.ic` (see the note on the comparator deck).
+The pump and detector decks run in the loop bench at its own lock point (at tt band 1, DAC code 36, pump code 9, VCTRL 0.399 V, `doc/design/settling.md`). The comparator deck's drivers replace the kit inverters of `benches/cmp.py`, which doubled the run time, and its latches start from `.ic` (see the note on the comparator deck).
 
 ## Rows
 
@@ -33,27 +33,29 @@ A seed whose run fails, or whose measurement cannot be read, is printed as `miss
 
 | row | figure | limit | value, 3σ | mean, sigma | worst seed | nominal | old draws, 3σ |
 |---|---|---|---|---|---|---|---|
-| `mismatch_static_phase_error` | `static_phase_error_ps` | 20 ps (architecture 10 ps) | 13.24 ps, met (over the architecture's 10 ps) | +0.54, 4.23 ps | 6.60 ps (seed 2, feedback late) | −0.15 ps | 8.99 ps |
+| `mismatch_static_phase_error` | `loop.mismatch_static_phase_error_ps` | 20 ps (architecture 10 ps) | 13.41 ps, met (over the architecture's 10 ps) | −0.28, 4.38 ps | +6.22 ps (seed 2, feedback late) | −1.26 ps, the settled loop's | 8.99 ps |
 | `mismatch_comparator_offset` | `cancelled_offset_mv` | 1 mV (architecture) | 0.074 mV, met | −0.013, 0.020 mV | 0.039 mV (seed 5) | −0.039 mV | 1.94 mV, missed |
 | `mismatch_regulator_tracking` | `tracking_error_mv` | 10 mV (architecture) | 7.49 mV, met | −2.97, 1.51 mV | 4.66 mV (seed 1, 1 mA, 0.46 V) | −2.99 mV | 4.56 mV |
 
-The figures are from the schematic, `signoff sim signoff/coctile.toml mismatch --corner tt` (tt, 25 °C, six seeds, 3.95 CPU minutes), with each cell drawing from its own generator and the comparator's preamplifier loads in SLVT (`doc/notes/cmp-preamplifier-headroom.md`); the same bench run by hand gave the same figures for every seed. The tracking row takes 3σ over the seeds at each of the ten load and level points and holds the largest, which lies at the 1 mA load and 0.46 V.
+The static row is the loop bench's, `signoff sim signoff/coctile.toml loop --corner tt` (schematic, the seeded copies 48 CPU seconds beside the loop's two runs), with the detector on the pump's switch array. Each seed's value is the settled loop's signed offset, −1.258 ps, plus the seed's shift of the lock equation from the nominal copy's −0.156 ps; the row is |mean| + 3σ of those six values and the worst seed is printed beside it. Before the row carried the loop's offset it was 3σ about the mean of the lock-equation values alone, 13.24 ps with the first detector drivers and the two-gate load. The comparator and regulator rows are from the schematic, `signoff sim signoff/coctile.toml mismatch --corner tt` (tt, 25 °C, six seeds, 2.74 CPU minutes, the same figures as at 3.95 CPU minutes before the pump and detector decks moved out), with each cell drawing from its own generator and the comparator's preamplifier loads in SLVT (`doc/notes/cmp-preamplifier-headroom.md`); the same bench run by hand gave the same figures for every seed. The tracking row takes 3σ over the seeds at each of the ten load and level points and holds the largest, which lies at the 1 mA load and 0.46 V.
 
-The new generators are a change to the bench, not to the circuit: the same six seeds now give every cell other offsets, so all three rows moved. Before it one generator a seed drew every device of `pfd`, `cp`, `reg` and `cmp` in that order, so the pump's degeneration, which added devices to `cp`, gave the regulator and the comparator other offsets with no change in them (0.33 mV of comparator offset became 1.94 mV). The last column holds the old draws with the blocks as they were before the comparator's change (the runs of this record before it; the tracking figure is that of the run with the present pump). With the new draws and the comparator before its change (LVT preamplifier loads) the bench gave the same pump and regulator figures and 0.087 mV for the comparator (mean −0.026, sigma 0.020 mV, worst 0.039 mV at seed 2; 3.80 CPU minutes). The static phase error's 13.24 ps, inside the row's 20 ps, is over the architecture's 10 ps; its largest seeds are 2 and 6, with −10.8% and −9.9% of UP/DN mismatch. The pump was not changed here.
+The new generators are a change to the bench, not to the circuit: the same six seeds now give every cell other offsets, so all three rows moved. Before it one generator a seed drew every device of `pfd`, `cp`, `reg` and `cmp` in that order, so the pump's degeneration, which added devices to `cp`, gave the regulator and the comparator other offsets with no change in them (0.33 mV of comparator offset became 1.94 mV). The last column holds the old draws with the blocks as they were before the comparator's change (the runs of this record before it; the tracking figure is that of the run with the present pump). With the new draws and the comparator before its change (LVT preamplifier loads) the bench gave the same pump and regulator figures and 0.087 mV for the comparator (mean −0.026, sigma 0.020 mV, worst 0.039 mV at seed 2; 3.80 CPU minutes). The static phase error's 13.41 ps, inside the row's 20 ps, is over the architecture's 10 ps; its largest seeds are 2 and 6, with −10.8% and −9.9% of UP/DN mismatch.
 
-| seed | UP / DN (µA) | UP−DN mismatch | UP / DN width (ps) | static error (ps) | thresholds, straight / swapped (mV) | cancelled (mV) | worst tracking (mV) |
-|---|---|---|---|---|---|---|---|
-| nominal | 17.71 / 17.68 | +0.16% | 53.22 / 53.16 | −0.15 | −0.04 / −0.04 | −0.04 | −2.99 |
-| 1 | 17.15 / 16.21 | +5.59% | 52.95 / 53.23 | −2.76 | −5.20 / +5.20 | 0.00 | −4.66 |
-| 2 | 17.90 / 19.95 | −10.82% | 53.26 / 53.71 | +6.60 | +11.06 / −11.06 | 0.00 | −2.32 |
-| 3 | 19.82 / 19.13 | +3.57% | 52.14 / 52.99 | −1.05 | +2.15 / −2.23 | −0.04 | −3.98 |
-| 4 | 12.11 / 12.49 | −3.11% | 54.29 / 53.00 | +0.39 | −5.82 / +5.82 | 0.00 | +2.15 |
-| 5 | 12.52 / 11.58 | +7.78% | 52.42 / 52.29 | −4.37 | −1.13 / +1.06 | −0.04 | −2.91 |
-| 6 | 19.16 / 21.15 | −9.87% | 54.35 / 53.27 | +4.45 | −7.54 / +7.54 | 0.00 | −3.58 |
+| seed | UP / DN (µA) | UP−DN mismatch | UP / DN width (ps) | equation (ps) | with the loop's offset (ps) | thresholds, straight / swapped (mV) | cancelled (mV) | worst tracking (mV) |
+|---|---|---|---|---|---|---|---|---|
+| nominal | 17.70 / 17.67 | +0.17% | 56.06 / 55.99 | −0.16 | −1.26 | −0.04 / −0.04 | −0.04 | −2.99 |
+| 1 | 17.14 / 16.20 | +5.61% | 55.17 / 55.02 | −3.33 | −4.44 | −5.20 / +5.20 | 0.00 | −4.66 |
+| 2 | 17.90 / 19.94 | −10.82% | 55.95 / 56.77 | +7.32 | +6.22 | +11.06 / −11.06 | 0.00 | −2.32 |
+| 3 | 19.82 / 19.12 | +3.57% | 55.59 / 56.58 | −1.03 | −2.13 | +2.15 / −2.23 | −0.04 | −3.98 |
+| 4 | 12.09 / 12.48 | −3.11% | 55.62 / 55.09 | +1.21 | +0.11 | −5.82 / +5.82 | 0.00 | +2.15 |
+| 5 | 12.50 / 11.56 | +7.78% | 54.81 / 55.61 | −3.64 | −4.74 | −1.13 / +1.06 | −0.04 | −2.91 |
+| 6 | 19.15 / 21.14 | −9.87% | 56.64 / 55.30 | +4.40 | +3.30 | −7.54 / +7.54 | 0.00 | −3.58 |
+
+The pump currents and widths are the loop bench's seeded copies at tt (widths on the pump's switch array, `benches/pfd_coincident.sp`); the comparator and tracking columns are the mismatch bench's.
 
 The new draws give the comparator raw offsets of ±1 to ±11 mV, against ±2 to ±32 mV with the old ones, so they are a milder set for it. The old draws stay as a study of large raw offsets: the bench's comparator deck on the six old copies, given the old offsets by a study script not kept, read −0.04 to +0.12 mV with the SLVT loads, 3σ 0.18 mV (mean +0.007, sigma 0.057 mV; seed 4 +0.12 mV at −30.20 / +30.43 mV; 2.21 CPU minutes), against 1.94 mV with the LVT loads. No seed of either set sits near the 1 mV limit. With the old draws the pump's degeneration and its eight-unit replica (`doc/notes/cp-unit-matching.md`, 2.85 CPU minutes) took the static row from 40.10 ps, missed (mean −0.74, sigma 13.12 ps), to 8.99 ps.
 
-Both misses were findings in the circuit, each with its note: the pump's UP/DN spread came from its two-unit replica and undegenerated units (`doc/notes/mismatch-pump-replica.md`, fixed as in `doc/notes/cp-unit-matching.md`), and the comparator's residual from its swap gates (`doc/notes/mismatch-comparator-swap-gates.md`); with the gates' part removed, the old draws' seed 4 still kept +1.33 mV, neither the gates' nor the kickback's (`doc/notes/cmp-swap-kickback.md`). That residual came from the preamplifier's input pair, which had too little voltage across it, so that the latch's offset referred to the input moved with the common mode; SLVT loads fixed it (`doc/notes/cmp-preamplifier-headroom.md`). The detector adds little: its pulse widths move by at most 1.29 ps between UP and DN.
+Both misses were findings in the circuit, each with its note: the pump's UP/DN spread came from its two-unit replica and undegenerated units (`doc/notes/mismatch-pump-replica.md`, fixed as in `doc/notes/cp-unit-matching.md`), and the comparator's residual from its swap gates (`doc/notes/mismatch-comparator-swap-gates.md`); with the gates' part removed, the old draws' seed 4 still kept +1.33 mV, neither the gates' nor the kickback's (`doc/notes/cmp-swap-kickback.md`). That residual came from the preamplifier's input pair, which had too little voltage across it, so that the latch's offset referred to the input moved with the common mode; SLVT loads fixed it (`doc/notes/cmp-preamplifier-headroom.md`). The detector adds little: on the pump's switches its pulse widths move by at most 1.34 ps between UP and DN.
 
 ## Static phase error
 
@@ -87,8 +89,10 @@ CPU minutes from the bench's `cpu_minutes` line (the ngspice children's user and
 | `signoff sim signoff/coctile.toml mismatch --corner tt`, new draws, SLVT preamplifier loads | 3.95 | 3.5 |
 | the same bench by hand, new draws, LVT preamplifier loads | 3.80 | 3.3 |
 | the same bench by hand, new draws, SLVT preamplifier loads | 2.96 | under 3.7 |
+| `signoff sim signoff/coctile.toml mismatch --corner tt`, the comparator and regulator decks alone | 2.74 | |
+| the loop bench's seeded pump and detector copies at tt, beside its two runs | 0.80 | |
 
-A copy costs about 36 CPU seconds, 33 of them in the comparator's ten two-cycle runs; the pump and regulator operating points and the PFD transient take the rest. Six seeds and the nominal copy keep the point inside about 5 CPU minutes; the architecture's CPU table has no line for this bench. Under the whole sign-off, with eight points side by side, the bench would cost about 20 to 30% more, as the others do.
+A copy of the comparator and regulator decks costs about 24 CPU seconds, most of it in the comparator's ten two-cycle runs; a copy of the pump and detector decks about 7, most of it in the detector's transient on the pump's switches. Six seeds and the nominal copy keep the point inside about 5 CPU minutes; the architecture's CPU table has no line for this bench. Under the whole sign-off, with eight points side by side, the bench would cost about 20 to 30% more, as the others do.
 
 ## Studies for the notes
 

@@ -69,62 +69,54 @@ The correction is judged from the lock point because the loop locks with the fee
 
 ## Results
 
-All figures are from the schematic: transistor simulation, with the ring, buffer and the divider's count behavioural in the settling run only, and from the model where a row says so. Each column is one run of `signoff sim signoff/coctile.toml loop --corner C --out build/C`, at its corner's own temperature (tt 25 °C, ss 125 °C, ff −40 °C), beside other runs on the machine. tt is at commit 38a309c, and ss and ff at commit 4f0b476, which adds only the repeat at 3 ps that tt and ss do not need. An earlier ss run, with the end planned to 0.5 ps of the model's tail (596 ns after the release, so 725 ns), gave the same figures to the last digit. At ff the ten-cycle run stopped shortly after its release with a time step too small, as before (see the design note on the ten cycles at ff), so the bench failed there and signoff has no ff figure; the ff column gives what the block runs and the settling run printed.
+All figures are from the schematic: transistor simulation, with the ring, buffer and the divider's count behavioural in the settling run only, and from the model where a row says so. Each column is one run of `signoff sim signoff/coctile.toml loop --corner C --out build/final-C` at its corner's own temperature (tt 25 °C, ss 125 °C, ff −40 °C), the three side by side with other runs on the machine, with the detector sized for the pump's switch load (`doc/design/pfd.md`), the pump started from its operating point, the divider's output stage on `fb` and the ten cycles at ff at 3 ps.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | band, DAC code, pump code | 1, 36, 9 | 0, 33, 10 | 2, 29, 9 |
 | Kvco of the band (GHz/V) | 13.94 | 9.82 | 18.29 |
-| Icp (µA) and UP−DN mismatch | 17.70, +0.16% | 22.04, +0.49% | 17.60, +0.15% |
+| Icp (µA) and UP−DN mismatch | 17.69, +0.17% | 22.03, +0.50% | 17.59, +0.15% |
 | regulator pole (MHz) | 468 | 149 | 914 |
-| model bandwidth and phase margin | 8.03 MHz, 65.3° | 8.28 MHz, 62.6° | 8.58 MHz, 63.2° |
+| detector's reset pulse on the pump's switches (ps) | 56.04 | 76.34 | 43.11 |
+| model bandwidth and phase margin | 8.03 MHz, 65.3° | 8.28 MHz, 62.6° | 8.57 MHz, 63.2° |
 | divider delay and its output stage's part, held-rail runs (ps) | 48.57, 18.90 | 61.86, 23.89 | 39.86, 15.30 |
-| output stage's delay in the settling run (ps) | 21.04 | 24.62 | 18.17 |
-| model's lock time and planned settled time from the release (ns) | 72, 276 | 60, 692 | 160, 340 |
-| settling run's end (ns) | 405 | 729, the fixed end | 469 |
-| first error of the settling run (ps) | −444.4 | −410.6 | −416.3 |
-| `lock_time_ns` (settling run) | 88.51 | 64.51 | 152.51 |
-| final drift (ps a cycle) and remaining tail (ps) | +0.014, 0.38 | +0.000, 0.01 | −0.003, 0.05 |
-| `static_phase_error_signed_ps` (settling run) | −8.22 | −5.85 | −4.97 (at 3 ps) |
-| the detector and pump's own lock point, `make lock-point` (ps) | −7.79 | −6.34 | −6.72 |
-| counts in the ten transistor cycles | 12 in every cycle | 12 in every cycle | stopped at 11.77 ns |
-| `correction_sign_ok` | 1 | 1 | none |
-| `power_mw` (ten transistor cycles) | 0.720 | 0.640 | none |
-| model gap, settling run | 7.82% (cycle 8) | 8.93% (cycle 8) | none |
-| model gap, ten cycles | 13.66% (cycle 10) | 2.06% (cycle 11) | none |
-| `model_error_pct` | 13.66 | 8.93 | none (the bench failed) |
-| the first-edge rule against the ten cycles' own first edge (output cycles), at the ring's phase at the release | +0.404 at 0.590 | −0.184 at 0.214 | none |
+| output stage's delay in the settling run (ps) | 21.02 | 24.59 | 18.14 |
+| model's lock time and planned settled time from the release (ns) | 72, 272 | 60, 692 | 160, 340 |
+| settling run's end (ns) | 401, not settled (0.063 ps a cycle, 1.72 ps of tail), then 729 | 729, the fixed end | 469, at 3 ps after the 4 ps run stopped at its release |
+| first error of the settling run (ps) | −446.1 | −422.0 | −416.1 |
+| `lock_time_ns` (settling run) | 84.51 | 64.51 | 160.51 |
+| final drift (ps a cycle) and remaining tail (ps) | +0.000, 0.01 | +0.001, 0.04 | +0.000, 0.01 |
+| `static_phase_error_signed_ps` (settling run) | −1.258 | +0.877 | +5.866 |
+| the detector and pump's own lock point, `make lock-point` (ps) | +2.10 | +0.71 | +8.67 |
+| dump − VCTRL at the release, settling run and ten cycles (mV) | +0.418, +0.347 | +0.029, +0.010 | +0.437, +0.411 |
+| counts in the ten transistor cycles | 12 in every cycle | 12 in every cycle | 12 in every cycle |
+| `correction_sign_ok` | 1 | 1 | 1 |
+| `power_mw` (ten transistor cycles) | 0.7225 | 0.6368 | 0.8147 |
+| model gap, settling run and ten cycles | 7.24%, 14.02% | 10.52%, 5.19% | 3.53%, 13.04% |
+| `model_error_pct` | 14.02 | 10.52 | 13.04 |
+| `mismatch_static_phase_error_ps` (tt only) | 13.41, worst seed 2 at +6.22 | | |
 
-The settling run locks within 0.5 ps of the detector and pump's own lock point at tt and ss, and 1.8 ps from it at ff, so its static phase error is nearly all the detector's and the pump's, and neither the behavioural oscillator nor a leak into the filter adds to it (see the design note on the lock point, which traces it to the detector's output pairs under the pump's load). Against the sign-off before this change, the feedback edge from the divider's own output stage and the first-edge rule moved the static phase error from −8.19 to −8.22 ps at tt and from −8.41 to −5.85 ps at ss, and the lock time from 128.51 to 88.51 ns at tt. The first error is larger than before (−444.4 against −286.4 ps at tt), because the first feedback edge now comes N cycles and the divider's delay after the release, not half an output cycle later; the model starts from the same first error. The rule's place of the first edge lies within half an output cycle of the ten cycles' own, as the ring's phase at the release sets it (see the design note on the release phase).
+Every row that the sign-off holds is met at every corner, and ff has every figure of the ten cycles. The static phase error lies inside the architecture's 10 ps at every corner. With the detector's first output drivers it was −8.22 ps at tt, −5.85 ps at ss and −4.97 ps at ff in the same bench (commits 38a309c and 4f0b476, before the merge with the new detector), within 0.5 ps of the detector and pump's own lock point at tt and ss; that offset came from the detector's true and complement outputs crossing 3.6 to 3.7 ps apart under the pump's 62-fin load (see the design note on the lock point). With the pairs now crossing within 0.4 to 1.1 ps the lock point moved by 8 to 15 ps toward late feedback. At tt and ss the settling run lies within 3.4 and 0.2 ps of the lock point of `make lock-point`; at ff it lies 2.8 ps early of it. The ff point has the largest offset, +5.87 ps, feedback late. The lock-point figures are from `make lock-point` on the merged design, about 110 CPU seconds a corner.
 
-At tt the run was also made with the code of commit 38a309c but its end planned to 0.5 ps of the model's tail: it ended at 341 ns with 0.039 ps a cycle, 1.08 ps of tail, so it was not settled and went on to the fixed end, where it settled at −7.83 ps with 0.001 ps a cycle. That is 0.38 ps from the 405 ns run's −8.22 ps, the tail that the 405 ns run printed as left to come.
+The first error is larger than in the sign-off before these changes (−446.1 against −286.4 ps at tt), because the first feedback edge now comes N cycles and the divider's delay after the release, not half an output cycle later; the model starts from the same first error. At tt the run planned from the model to 401 ns had not settled there and was run again to the fixed end, where it settled at −1.258 ps; the transistors' tail is slower than the model's at tt, while at ss the model's own tail puts the planned end at the fixed end.
 
-The whole loop on transistors for 500 ns at tt (`make model-transistors`, commit 38a309c, schematic, 3356 CPU seconds, `doc/design/loop.md`), with the same codes, locked at −7.80 ps (mean of its last 40 cycles, drift 0.0005 ps a cycle), 0.41 ps from this settling run's −8.22 ps and 0.03 ps from the same run taken to its fixed end, inside the 2 ps that the two-run form must hold. Its first error was −299.1 ps where the settling run's was −444.4 ps, since the ring's phase at its release put its first edge 0.44 output cycles later than the rule's mean, and it locked after 68.5 ns.
+The whole loop on transistors for 500 ns at tt (`make model-transistors`, schematic, 3530 CPU seconds, `doc/design/loop.md`), with the same codes, locked at +7.07 ps, the mean of its last 40 cycles, still falling by 0.005 ps a cycle: about 8 ps late of this settling run's −1.26 ps, over the 2 ps that the two-run form must hold. With the detector's first drivers the two agreed within 0.4 ps (−7.80 against −8.22 ps, commit 38a309c). The cause of the new gap was not found (`doc/notes/loop-transistor-offset-gap.md`, `loop-transistor-offset` in `signoff/pending`).
 
 ## Run time
 
-CPU seconds of one ngspice thread each, the transient analysis time that each run prints (`sim_*_analysis_s`), in the runs of the results table, with other loop benches on the machine.
+CPU seconds of one ngspice thread each, from the bench's `sim_*_cpu_s` lines in the runs of the results table, the three points side by side with up to six other runs on the machine.
 
 | part | tt | ss | ff | budget |
 |---|---|---|---|---|
-| band walk (ring bench `curves()`) | 23 | 14 | 55 | 3 min |
-| held-rail runs (two, 7 ns at 2 ps) | 88 | 48 | 80 | 2 min |
-| pump operating points and regulator ac run | 1 | 1 | 2 | |
-| ten cycles (54 ns, 13,700 points) | 404 (6.7 min) | 343 (5.7 min) | 200 until it stopped | 4 min |
-| settling run (4 ps largest step) | 489 (8.2 min), 405 ns, 102,507 points | 774 (12.9 min), 729 ns, 184,480 points | 635 (10.6 min) at 3 ps after the 4 ps run stopped at 9.05 ns, 469 ns, 157,840 points | 6 min |
-| whole bench | 1005 (16.8 min) | 1181 (19.7 min) | about 995 (16.6 min) until the stop | 15 min |
+| band walk (ring bench `curves()`) | 16 | 22 | 58 | 3 min |
+| held-rail runs (two, 7 ns at 2 ps) | 61 | 73 | 61 | 2 min |
+| pump, regulator and detector runs | 9 | 11 | 6 | |
+| ten cycles (54 ns) | 435, 13,711 points | 344, 13,710 points | 484 at 3 ps, 18,195 points | 4 min |
+| settling run (4 ps largest step) | 852 to 401 ns (101,495 points), then 854 to 729 ns (184,479) | 1168 to 729 ns (184,483) | 1148 to 469 ns at 3 ps (157,844) | 6 min |
+| seeded pump and detector copies (tt only) | 48 | | | |
+| whole bench, about | 38 min | 27 min | 29 min | 15 min |
 
-The judged end makes the settling run longer where the filter's tail is slow: at ss the model's tail falls under the planned 0.25 ps only 692 ns after the release, so the run goes to the fixed end, and at tt a run that misses the rule at its planned end costs a second run to the fixed end (861 s more in that run). The divider's output stage adds nothing that shows in the cost a time point, 4.8 ms at tt against 6 ms in the sign-off before, because the step stays at 4 ps.
-
-The runs of the results table, one or two points side by side, gave these CPU seconds of analysis (the `sim_*_analysis_s` lines) and CPU minutes of the whole bench (the shell's user time of its process and its children). The pump's two operating points take 0.1 to 0.2 s each.
-
-| part | tt (by hand) | ss | ff | ss −40 °C (by hand) |
-|---|---|---|---|---|
-| ten cycles | 401, 13,711 points | 427, 13,710 points | 555 at 3 ps, 18,198 points | 434, 13,708 points |
-| settling run | 346, 421 ns, 106,555 points | 339, 381 ns, 96,439 points | 335, 385 ns, 97,447 points | 474, 545 ns, 137,927 points |
-| whole bench | 12.4 min | 13.8 min | 16.5 min | 15.4 min |
-
-Run again after the row `pump_start` was added (commit 1950161 at ff, 40735be at ss, which only reads the figure as printed), the same command gave the same figures at ss and ff and met `pump_start` with 0.057 and 0.429 mV, with the ten cycles at 329 s at ss and 521 s at ff and the whole bench at 11.5 and 16.8 CPU minutes. The ff point's 3 ps step costs its ten cycles a third more time points than 4 ps, about 2.3 CPU minutes at the 31 ms a point of the ss run. The committed bench stopped in its regulator fit after 1.3 CPU minutes at tt and 1.7 at ss −40 °C.
+The settling run takes most of it. Side by side with other runs the same deck's CPU time moves by up to a factor of two (the tt settling run's 401 ns took as long as its 729 ns repeat, which ran on a quieter machine). The bench stays over its budget at every point (`loop-budget` in `signoff/pending`).
 
 ## Fault aimed at lock_typical
 
@@ -134,5 +126,6 @@ With the pump started from its operating point the patched pump sources into VCT
 
 ## Not run
 
-- The ten cycles at ff did not reach their end, so ff has no count, sign, power or model figure.
-- The wire-load study's 2× run and the seeded settling check (`make mismatch-settling`) were not repeated.
+- The sign-off itself was not run with these changes before the landing's `.ci/run`; the figures are from `signoff sim` one bench at a time.
+- The loop bench at ss −40 °C (`make settling-cold`) stops in its regulator fit, with either bias source (`doc/notes/loop-regulator-fit-margin.md`), so that point has no loop figure from the present design.
+- The wire-load study's 2× run was not repeated with the new detector.
