@@ -125,7 +125,7 @@ which no finding asked for: 13.2 ps at 3σ over six seeds at tt against the spec
 the architecture's 10 ps budget, after the pump's sources and sinks were degenerated (40.1 ps before,
 ``doc/notes/mismatch-pump-replica.md``; the mismatch bench's seeded block runs through the model's lock
 equation, ``doc/design/mismatch.md``). The row now adds the settled loop's own offset and is printed by
-the loop bench, 13.41 ps at tt (case 22).
+the loop bench, 13.47 ps at tt (case 22).
 
 Second review
 -------------
@@ -298,15 +298,15 @@ the architecture already takes that reviewer's cases 36 to 40.
      - Done: the loop bench now prints the row ``mismatch_static_phase_error`` at tt. Each seed's shift of
        the lock equation from the nominal copy, from the seeded pump's UP/DN currents at the loop's lock
        level and pump code and the seeded detector's widths on the pump's switches, is added to the
-       settled loop's own −1.258 ps, and the row is the mean's magnitude plus 3σ of those sums: 13.41 ps
-       (mean −0.28 ps, σ 4.38 ps), worst seed 2 at +6.22 ps, feedback late, against 20 ps and over the
+       settled loop's own −1.314 ps, and the row is the mean's magnitude plus 3σ of those sums: 13.47 ps
+       (mean −0.34 ps, σ 4.38 ps), worst seed 2 at +6.16 ps, feedback late, against 20 ps and over the
        architecture's 10 ps (``signoff sim signoff/coctile.toml loop --corner tt``, schematic block runs
        through the model's lock equation, ``doc/design/settling.md``). The nominal copy's equation gives
        −0.16 ps. The mismatch bench keeps the comparator and regulator rows, 0.074 and 7.486 mV at 3σ
        (``signoff sim signoff/coctile.toml mismatch --corner tt``, 2.74 CPU minutes, schematic). The
-       seeded settling run of seed 2 with the present pump, detector and draws
-       (``make mismatch-settling``) has no recorded figure; the one on record, on the old draws' seed 1
-       with the pump before its degeneration, locked 18.7 ps early.
+       seeded settling run of seed 2 (``make mismatch-settling``, pump and detector seeded, schematic)
+       settles at +6.98 ps against the nominal copy's −1.26 ps, a shift of +8.24 ps where the equation
+       gives +7.48 ps (``doc/design/mismatch.md``).
    * - 23
      - The static phase error comes from a feedback edge made by a tanh source through 1 kΩ and 10 fF,
        with the DAC and comparator off VCTRL and a stop whose final drift is printed but not judged. The
@@ -324,9 +324,10 @@ the architecture already takes that reviewer's cases 36 to 40.
        output at the string's middle, and ``make dac-idle`` shows at most 0.85 nA into the filter at every
        corner and both temperature ends, under 0.31 ps (schematic, ``doc/design/dac.md``), so the settling
        run leaves both out. The run ends when its final drift times R1·C1 leaves under 1 ps, or goes on to
-       729 ns and gives no static figure if it still drifts there; at tt the run planned to 401 ns had
-       1.72 ps of tail left and went on to 729 ns (``doc/design/settling.md``). With the detector resized
-       for the pump's load (case 21) the loop bench gives −1.258 ps at tt, +0.877 ps at ss and +5.866 ps
+       729 ns and gives no static figure if it still drifts there; planned from the model to a quarter of
+       the rule the tt run had 1.72 ps of tail left at 401 ns, so the plan takes a twentieth, 541 ns at tt
+       (``doc/design/settling.md``). With the detector resized
+       for the pump's load (case 21) the loop bench gives −1.314 ps at tt, +0.877 ps at ss and +5.869 ps
        at ff, positive with feedback late, inside the architecture's 10 ps
        (``signoff sim signoff/coctile.toml loop --corner C``, schematic), and ``make lock-point`` gives
        the detector and pump's own lock point at +2.10, +0.71 and +8.67 ps, 3.4, 0.2 and 2.8 ps from the
@@ -335,9 +336,12 @@ the architecture already takes that reviewer's cases 36 to 40.
        apart under the 62-fin load (``doc/notes/loop-settling-lock-point.md``); they now cross at most
        1.11 ps apart. The offset is reduced, not removed: +5.87 ps remains at ff.
        ``make model-transistors``, every block on transistors for 500 ns at tt, gave −7.80 ps at commit
-       38a309c, on the first drivers, 0.41 ps from that commit's settling run (schematic,
-       ``doc/design/loop.md``); it has not been run with the resized detector, so the comparison with the
-       present settling run within 2 ps is not shown.
+       38a309c, on the first drivers, 0.41 ps from that commit's settling run; with the resized detector
+       it gives +7.07 ps, about 8 ps late of the settling run, over the 2 ps of the two-run form. The same
+       loop started at the lock level from the pump's operating point, as the ten cycles start, reaches
+       −3.61 ps after 30 cycles with or without the DAC and comparator, 2.3 ps from the settling run, so
+       the gap lies in the 500 ns run's own start, whose cause was not found (schematic,
+       ``doc/notes/loop-transistor-offset-gap.md``, ``loop-transistor-offset`` in ``signoff/pending``).
    * - 24
      - Where the regulator's response cannot be fitted within 5%, the model bench prints a note and takes
        a pole fitted to the phase, so a peaking regulator passes the bandwidth and margin rows, and the
@@ -546,7 +550,7 @@ the architecture already takes that reviewer's cases 36 to 40.
        ``doc/notes/loop-cycles-ff-timestep.md``: 555 CPU seconds for the ten cycles, about 2.3 minutes
        more than at 4 ps (recorded at commit 5f48eb1). Under
        ``signoff sim signoff/coctile.toml loop --corner ff`` on the resized detector the ff point reaches
-       its end with every figure: ``lock_time_ns`` 160.51, ``static_phase_error_signed_ps`` +5.866,
+       its end with every figure: ``lock_time_ns`` 160.51, ``static_phase_error_signed_ps`` +5.869,
        ``count_ok`` 1 (12 output cycles in every cycle), ``correction_sign_ok`` 1, ``power_mw`` 0.8147,
        ``model_error_pct`` 13.04 and ``dump_offset_at_release_mv`` 0.437 (schematic,
        ``doc/design/settling.md``). Its settling run stopped at the release at 4 ps and was repeated once

@@ -39,16 +39,16 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | random jitter 10 kHz to 100 MHz at 3.0 GHz, ss 125 °C, estimate | 3.25 ps rms (ring 2.08, R1 2.00, regulator 1.42, pump 0.45, divider 0.17, reference 0.07, buffer 0.07) | ≤ 5 ps (stretch 4 ps) | model | the same, at ss |
 | bandwidth target of the loop-gain calibration | 8.5 MHz, the highest that holds 50° with 5.7° to spare at ss | | model | `make model-sweep` |
 | ring ISF rms / dc at a stage output, ss 125 °C | 0.224 / 0.018 (p side), 0.225 / 0.018 (n side); twice the kick gives 1.018 of twice the shift | linear within 5% | schematic | `python3 -m benches.noise --corner ss` |
-| lock time from a phase error, tt (ss) | 128.5 ns (64.5 ns); ff had no figure (see below the table) | ≤ 600 ns | schematic, settling run with behavioural ring, buffer and divider | loop bench in the sign-off (`python3 -m benches.settling`) |
-| static phase error, tt (ss) | 8.2 ps, feedback early (8.4 ps, early) | ≤ 20 ps | schematic, the same settling runs | the same |
-| power at 3.0 GHz in lock, tt (ss) | 0.720 mW (0.640 mW) | ≤ 14 mW | schematic, ten reference cycles with every block on transistors | the same bench |
-| counts and correction in lock, tt and ss | 12 output cycles in every reference cycle, correction of the right sign | `count_ok` and `correction_sign_ok` of 1 (the configuration's rows `cycles_count` and `cycles_correction`) | schematic, the same ten cycles | the same bench |
-| largest gap between model and transistors after a phase step, tt (ss) | 13.3% (12.9%), of the initial error | ≤ 20% | model against schematic | the same bench |
+| lock time from a phase error, tt (ss, ff) | 84.5 ns (64.5, 160.5 ns) | ≤ 600 ns | schematic, settling run with behavioural ring, buffer and divider count, the divider's output stage on `fb` | loop bench (`python3 -m benches.settling`) |
+| static phase error, tt (ss, ff) | 1.31 ps, feedback early (0.88 ps late, 5.87 ps late) | ≤ 20 ps | schematic, the same settling runs | the same |
+| power at 3.0 GHz in lock, tt (ss, ff) | 0.723 mW (0.637, 0.815 mW) | ≤ 14 mW | schematic, ten reference cycles with every block on transistors | the same bench |
+| counts and correction in lock, tt, ss and ff | 12 output cycles in every reference cycle, correction of the right sign; the dump node within 0.44 mV of VCTRL at the release | `count_ok` and `correction_sign_ok` of 1, `dump_offset_at_release_mv` ≤ 5 mV (the configuration's rows `cycles_count`, `cycles_correction` and `pump_start`) | schematic, the same ten cycles and settling runs | the same bench |
+| largest gap between model and transistors after a phase step, tt (ss, ff) | 14.0% (10.5%, 13.0%), of the initial error | ≤ 20% | model against schematic | the same bench |
 | whole loop on transistors for 500 ns, tt: lock time, static phase error, gap to the model | 72.5 ns, 7.1 ps feedback late, 2.9%; about 8 ps late of the settling run, over the 2 ps the two-run form must hold (`loop-transistor-offset`) | ≤ 600 ns, ≤ 20 ps, ≤ 20% | schematic, and model against schematic | `make model-transistors` at commit 38a309c, not part of the sign-off |
 | logic bench failures | 0 (Verilator lint, Icarus reset test with the divided clock stopped, 17 cocotb cases around the loop model at tt, ss and ff) | 0 | model | logic bench in the sign-off (`make logic-bench`) |
 | loss of lock after a ±0.2 / ±1 / ±3% offset | 269 / 77 / 45 reference cycles | within 16 windows (512 cycles) | model | the same |
 | reference spur, narrowband-FM sideband from the VREG ripple and Kvco, tt (ss, ff) | −76.3 dBc (−79.0, −75.8) | ≤ −32 dBc | schematic, pump, detector, filter and regulator loaded by the ring at the locked offset | spur bench in the sign-off (`python3 -m benches.spur`) |
-| static phase error from pump and detector mismatch, 3σ over six fixed seeds, tt | 13.2 ps | ≤ 20 ps | schematic block runs through the model's lock equation | mismatch bench in the sign-off (`python3 -m benches.mismatch`) |
+| static phase error with pump and detector mismatch, 3σ over six fixed seeds, tt | 13.47 ps: the settled loop's −1.31 ps plus each seed's shift of the lock equation; worst seed 2 at +6.16 ps, whose seeded settling run settles at +6.98 ps | ≤ 20 ps | schematic block runs through the model's lock equation, and the settling run | loop bench at tt (`make mismatch-settling` for the seeded run) |
 | comparator offset after the swapped conversions, 3σ, tt | 0.074 mV | ≤ 1 mV (architecture) | schematic | the same |
 | regulator tracking, VREG − VCTRL, 3σ, tt | 7.49 mV | ≤ 10 mV (architecture) | schematic | the same |
 | standby power, tt, codes held, reference running, analog blocks | 65.3 µW (buffer 53.9, `ibias` input 7.0, comparator 3.9, the rest 0.4); the logic is not in it | ≤ 0.5 mW (stretch) | schematic | standby bench in the sign-off (`make standby-bench`, `doc/design/standby.md`) |
@@ -62,7 +62,7 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | every row with the wire of the ring, divider and detector doubled | met wherever the bench gives a figure at 1×; aim margin 5.8 to 18.7 mV at tt, range_high down by at most 98 MHz, hop 508 ns at ss | the rows' limits | schematic and model | `make wire-study` (`doc/design/wire-load.md`) |
 | planted faults caught | 3 of 3: `logic-lock-slack` (`logic.failures` = 1), `jitter-regulator-tail` (`jitter_rms_ps` = 6.24 at ss), `lock-pump-steering` (`lock_time_ns` = 640.51 at tt: the loop does not lock, and the settling run to its fixed end of 729 ns prints the opening of its final stretch); the layout fault `flow-divided-clock-units` is caught by hand (row above) and is not in the sign-off | | model and schematic | the sign-off's fault check (`.ci/run` on a clean clone of commit fd038be) |
 
-After that sign-off the loop bench's runs start the pump from its operating point, every deck that feeds `ibias` drives it through 10 MΩ and 100 fF, and the ten cycles at ff take a 3 ps largest step; the row `pump_start` holds the dump node within 5 mV of VCTRL at the release of both runs. Under `signoff sim signoff/coctile.toml loop` the bench then reaches its end at ss (76.51 ns, −9.59 ps, `model_error_pct` 15.79) and at ff (144.51 ns, −7.92 ps, count and correction met, 12.88), and at tt it stops in its regulator fit, whose one pole follows the response within 5.011% against the bench's 5% (`doc/notes/loop-regulator-fit-margin.md`); the same bench by hand with the former ideal source in the regulator's ac deck gave 132.51 ns, −8.27 ps and 15.40 at tt (`doc/design/settling.md`, schematic). The sign-off was not run again. The model rows are held at each corner's own temperature, where the sign-off's figures are those in the table. Every figure of a sign-off run is in `build/signoff/coctile/spec/values.csv` after `make test`.
+The loop rows and the mismatch row above are from `signoff sim signoff/coctile.toml loop --corner C` at each corner's own temperature, one bench at a time, with the detector's outputs sized for the pump's switch array (`doc/design/pfd.md`), the pump started from its operating point, `ibias` fed through 10 MΩ and 100 fF in every deck but the regulator's ac deck (`loop-regulator-fit`), the settling run's `fb` from the divider's own output stage and ended on a judged rule, and the ten cycles at ff at 3 ps (`doc/design/settling.md`). The whole loop on transistors for 500 ns locks about 8 ps late of the settling run at tt (`loop-transistor-offset`). The model rows are held at each corner's own temperature. Every figure of a sign-off run is in `build/signoff/coctile/spec/values.csv` after `make test`.
 
 The committed plots are the tuning curves at tt (`doc/plots/tuning_tt.png`, `make tuning-plot`, schematic), the lock transient of the 500 ns run with every block on transistors (`doc/plots/lock_tt_500ns.png`, `make model-transistors`, schematic), the ring's ISF at ss (`doc/plots/isf_ss.png`, schematic), the routed logic (`doc/plots/logic_layout.png`, `make flow-plot`, from the flow's GDS), and the closed-loop phase noise by source and the jitter against the bandwidth target at ss (`doc/plots/phase_noise_ss.png` and `doc/plots/jitter_bandwidth.png`, `make model-sweep`, model estimates). `make` writes the settling run's lock transient to `doc/plots/lock_tt.png`, which is not committed.
 

@@ -205,10 +205,10 @@ Every figure is the README's record of the last sign-off or of the run its row n
 | reference_spur | ≤ −32 dBc | −76.3 dBc | −79.0 dBc | −75.8 dBc | schematic | spur bench in the sign-off, `python3 -m benches.spur` |
 | lock_typical, lock from preset codes with a phase error | ≤ 600 ns | 84.51 ns | not held | not held | schematic, settling run with the ring, buffer and the divider's count behavioural and the divider's output stage on transistors | loop bench, `signoff sim signoff/coctile.toml loop --corner C` at each corner's own temperature |
 | lock_every_corner | ≤ 600 ns | 84.51 ns | 64.51 ns | 160.51 ns | schematic, the same | the same |
-| static_phase_error, before trim | ≤ 20 ps | 1.258 ps, feedback early | 0.877 ps, feedback late | 5.866 ps, feedback late | schematic, the same | the same |
+| static_phase_error, before trim | ≤ 20 ps | 1.314 ps, feedback early | 0.877 ps, feedback late | 5.869 ps, feedback late | schematic, the same | the same |
 | power at 3.0 GHz in lock | ≤ 14 mW | 0.7225 mW | not held (0.6368 mW) | not held (0.8147 mW) | schematic, ten reference cycles with every block on transistors | the same |
 | cycles_count and cycles_correction, the ten cycles on transistors | ≥ 1 | 12 output cycles in every reference cycle, correction of the right sign | the same | the same, at a 3 ps largest step | schematic | the same |
-| model_agreement, after a phase step | ≤ 20% | 14.02% | 10.52% | 13.04% | model against schematic | the same |
+| model_agreement, after a phase step | ≤ 20% | 13.97% | 10.52% | 13.04% | model against schematic | the same |
 | pump_start, dump node less VCTRL at the release, the larger of the settling run and the ten cycles | ≤ 5 mV | 0.418 mV | 0.029 mV | 0.437 mV | schematic | the same |
 | hop_relock, 42 ordered pairs, tables from both temperature ends | ≤ 600 ns | 200 ns | 512 ns (table from −40 °C, N = 11 to 6) | 320 ns | model | model bench in the sign-off |
 | wake_relock, from the wake request after 100 µs of standby, supply at 0.95 to 1.05 of the point's | ≤ 300 ns | not run | same ratio 256 / 172 ns, a ratio written in standby after a table of the other end 656 / 576 ns | not run | model, from the transistor wake runs | `python3 -m benches.model --from ... --wake-run ...` by hand (`doc/design/model.md`), not in the sign-off |
@@ -216,11 +216,11 @@ Every figure is the README's record of the last sign-off or of the run its row n
 | logic_bench failures | 0 | 0 | not held | not held | model | logic bench in the sign-off, `make logic-bench` |
 | logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, 5% derate | ≥ 0 ps | setup 228.05 / 354.44 ps, hold 43.59 / 18.29 ps at the kit's slow / fast Liberty | not held | not held | flow, OpenSTA on the routed layout | `make flow-bench` by hand, not in the sign-off |
 | logic_route violations | 0 | 0 | not held | not held | flow, the detailed router | the same |
-| mismatch_static_phase_error, the mean's magnitude plus 3σ over six seeds of the settled loop's offset plus each seed's shift of the lock equation | ≤ 20 ps | 13.41 ps (mean −0.28 ps, σ 4.38 ps), worst seed 2 at +6.22 ps, feedback late | not held | not held | schematic, the settling run's −1.258 ps and seeded pump and detector runs through the model's lock equation | the loop bench at tt, `signoff sim signoff/coctile.toml loop --corner tt` |
+| mismatch_static_phase_error, the mean's magnitude plus 3σ over six seeds of the settled loop's offset plus each seed's shift of the lock equation | ≤ 20 ps | 13.47 ps (mean −0.34 ps, σ 4.38 ps), worst seed 2 at +6.16 ps, feedback late | not held | not held | schematic, the settling run's −1.314 ps and seeded pump and detector runs through the model's lock equation | the loop bench at tt, `signoff sim signoff/coctile.toml loop --corner tt` |
 | mismatch_comparator_offset after the swapped conversions, 3σ | ≤ 1 mV | 0.074 mV | not held | not held | schematic | mismatch bench, `signoff sim signoff/coctile.toml mismatch --corner tt`, 2.74 CPU minutes |
 | mismatch_regulator_tracking, VREG − VCTRL, 3σ | ≤ 10 mV | 7.486 mV | not held | not held | schematic | the same |
 
-The bandwidth rows give the open-loop unity-gain frequency, as the specification's limits define it and as the common PLL design tools take it. The closed loop's −3 dB bandwidth from the reference to the output is wider: at the cases of the lowest and highest crossover it is 12.20 and 22.32 MHz at ss 125 °C, 10.16 and 16.75 MHz at ff −40 °C and 11.35 and 16.74 MHz at tt 25 °C, with a peaking of 1.43, 1.87 and 1.80 dB at most (model bench in the sign-off, model). The model rows are held at each corner's own temperature. At ss −40 °C, where no row holds it, the worst hop takes 592 ns from a table calibrated at 125 °C. The loop rows come from `signoff sim` of the loop bench one corner at a time, not from a run of the whole sign-off, and every one is met at each corner where it is held. The static phase error follows the detector and pump's own lock point, which `make lock-point` gives with VCTRL held at +2.10, +0.71 and +8.67 ps at tt, ss and ff (schematic), so the largest offset is at ff. On the pump's switch array the detector's reset pulse is 42.7 to 76.5 ps over every corner and both temperature ends, its UP/DN skew at most 0.76 ps and the crossing skew of each output pair at most 1.11 ps (`make bench-pfd`, schematic, `doc/design/pfd.md`). With the detector's first output drivers, whose pairs crossed 3.6 to 3.7 ps apart on that load, the loop locked 5 to 8 ps early. At ss −40 °C the loop bench stops in its regulator fit (`make settling-cold`), so that point has no loop figure. The whole loop on transistors for 500 ns at tt, outside the sign-off (`make model-transistors`, schematic), reached lock in 72.5 ns with a static phase error of +7.07 ps, feedback late, and followed the model within 2.9% of its first error; that is about 8 ps late of the settling run's −1.26 ps, over the 2 ps that the two-run form must hold, for a cause not found (`loop-transistor-offset`). On the detector's first output drivers the two agreed within 0.41 ps (−7.80 against −8.22 ps, commit 38a309c). It has not been run with the present detector. The relock rows count to ±0.1% of frequency, and the tile gets `locked` later, after the count windows of Programming.
+The bandwidth rows give the open-loop unity-gain frequency, as the specification's limits define it and as the common PLL design tools take it. The closed loop's −3 dB bandwidth from the reference to the output is wider: at the cases of the lowest and highest crossover it is 12.20 and 22.32 MHz at ss 125 °C, 10.16 and 16.75 MHz at ff −40 °C and 11.35 and 16.74 MHz at tt 25 °C, with a peaking of 1.43, 1.87 and 1.80 dB at most (model bench in the sign-off, model). The model rows are held at each corner's own temperature. At ss −40 °C, where no row holds it, the worst hop takes 592 ns from a table calibrated at 125 °C. The loop rows come from `signoff sim` of the loop bench one corner at a time, not from a run of the whole sign-off, and every one is met at each corner where it is held. The static phase error follows the detector and pump's own lock point, which `make lock-point` gives with VCTRL held at +2.10, +0.71 and +8.67 ps at tt, ss and ff (schematic), so the largest offset is at ff. On the pump's switch array the detector's reset pulse is 42.7 to 76.5 ps over every corner and both temperature ends, its UP/DN skew at most 0.76 ps and the crossing skew of each output pair at most 1.11 ps (`make bench-pfd`, schematic, `doc/design/pfd.md`). With the detector's first output drivers, whose pairs crossed 3.6 to 3.7 ps apart on that load, the loop locked 5 to 8 ps early. At ss −40 °C the loop bench stops in its regulator fit (`make settling-cold`), so that point has no loop figure. The whole loop on transistors for 500 ns at tt, outside the sign-off (`make model-transistors`, schematic), reached lock in 72.5 ns with a static phase error of +7.07 ps, feedback late, and followed the model within 2.9% of its first error; that is about 8 ps late of the settling run's −1.31 ps, over the 2 ps that the two-run form must hold, for a cause not found (`loop-transistor-offset`). On the detector's first output drivers the two agreed within 0.41 ps (−7.80 against −8.22 ps, commit 38a309c). It has not been run with the present detector. The relock rows count to ±0.1% of frequency, and the tile gets `locked` later, after the count windows of Programming.
 
 The rows that are not met or not built yet stand in `signoff/pending`.
 
@@ -239,8 +239,8 @@ Open items that bear on integration also stand in `signoff/pending`.
 | `cmp-standby-gate` | the comparator has no enable, so its preamplifier draws 4 to 6 µW in standby (`doc/design/cmp.md`) |
 | `cmp-ff-decisions` | the comparator's decision run at ff stops with a time step too small, so its 0.5 mV resolution is not shown at ff (`doc/notes/cmp-ff-timestep.md`) |
 | `hop-cold-table` | the drift correction adds one ratio's drift to every entry (see Drift and loss of lock) |
-| `loop-transistor-offset` | the whole loop on transistors for 500 ns at tt locks at +7.07 ps, about 8 ps late of the settling run's −1.26 ps that the static phase error row holds, over the 2 ps that the two-run form must hold; the cause was not found (`doc/notes/loop-transistor-offset-gap.md`) |
-| `mismatch-static-budget` | the static phase error with mismatch, 13.41 ps at tt in the loop bench, is inside the specification's 20 ps and over the architecture's 10 ps budget (`doc/design/settling.md`, `doc/design/mismatch.md`) |
+| `loop-transistor-offset` | the whole loop on transistors for 500 ns at tt locks at +7.07 ps, about 8 ps late of the settling run's −1.31 ps that the static phase error row holds, over the 2 ps that the two-run form must hold; the cause was not found (`doc/notes/loop-transistor-offset-gap.md`) |
+| `mismatch-static-budget` | the static phase error with mismatch, 13.47 ps at tt in the loop bench, is inside the specification's 20 ps and over the architecture's 10 ps budget (`doc/design/settling.md`, `doc/design/mismatch.md`) |
 | `pfd-reset-wire` | with twice the wire load the detector's reset pulse at ss 125 °C is 93.1 ps on the pump's switches against the architecture's 40 to 80 ps, 76.34 ps at 1× (the coincident-edge deck by hand, `doc/design/pfd.md`), and no row fails; the wire-load study, which gave 90.8 ps with the first drivers, was not run again (`doc/design/wire-load.md`) |
 
 ## Plots

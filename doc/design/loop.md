@@ -132,7 +132,7 @@ The whole loop on transistors locks at tt. The run was `make model-transistors` 
 
 ![lock transient](../plots/lock_tt_500ns.png)
 
-The plot (`doc/plots/lock_tt_500ns.png`, from the run above, schematic, tt, 25 °C) shows the phase error at every reference edge and VCTRL. Between 346 and 362 ns the error dropped from 9.4 to 5.9 ps and came back to 7.0 ps within 30 ns, the loop's response to a kick whose source was not found. The model (`coctile.loopmodel.Loop`, with this run's block parameters) follows the trajectory within 2.9% of the first error. The settling run of the loop bench at tt, with the ring, buffer and the divider's count behavioural, settles at −1.26 ps, and the detector and pump alone lock at +2.10 ps (`make lock-point`), so this run lies about 8 ps late of the settling run, over the 2 ps that the two-run form must hold; the cause was not found (`doc/notes/loop-transistor-offset-gap.md`). With the detector's first drivers the same run gave −7.80 ps, 68.5 ns and 5.71% (commit 38a309c, 3356 CPU seconds), 0.4 ps from the settling run's −8.22 ps, and the first run of this record, with the pump before its degeneration, DAC code 35 and `dac_en` tied to the preset, gave +0.64 ps, 212.5 ns and 0.701 mW. The power lies far under the architecture's 2.7 mW budget; the DAC's buffer is idle in this state.
+The plot (`doc/plots/lock_tt_500ns.png`, from the run above, schematic, tt, 25 °C) shows the phase error at every reference edge and VCTRL. Between 346 and 362 ns the error dropped from 9.4 to 5.9 ps and came back to 7.0 ps within 30 ns, the loop's response to a kick whose source was not found. The model (`coctile.loopmodel.Loop`, with this run's block parameters) follows the trajectory within 2.9% of the first error. The settling run of the loop bench at tt, with the ring, buffer and the divider's count behavioural, settles at −1.31 ps, and the detector and pump alone lock at +2.10 ps (`make lock-point`), so this run lies about 8 ps late of the settling run, over the 2 ps that the two-run form must hold; the cause was not found (`doc/notes/loop-transistor-offset-gap.md`). With the detector's first drivers the same run gave −7.80 ps, 68.5 ns and 5.71% (commit 38a309c, 3356 CPU seconds), 0.4 ps from the settling run's −8.22 ps, and the first run of this record, with the pump before its degeneration, DAC code 35 and `dac_en` tied to the preset, gave +0.64 ps, 212.5 ns and 0.701 mW. The power lies far under the architecture's 2.7 mW budget; the DAC's buffer is idle in this state.
 
 ## Not run
 

@@ -33,23 +33,23 @@ A seed whose run fails, or whose measurement cannot be read, is printed as `miss
 
 | row | figure | limit | value, 3σ | mean, sigma | worst seed | nominal | old draws, 3σ |
 |---|---|---|---|---|---|---|---|
-| `mismatch_static_phase_error` | `loop.mismatch_static_phase_error_ps` | 20 ps (architecture 10 ps) | 13.41 ps, met (over the architecture's 10 ps) | −0.28, 4.38 ps | +6.22 ps (seed 2, feedback late) | −1.26 ps, the settled loop's | 8.99 ps |
+| `mismatch_static_phase_error` | `loop.mismatch_static_phase_error_ps` | 20 ps (architecture 10 ps) | 13.47 ps, met (over the architecture's 10 ps) | −0.34, 4.38 ps | +6.16 ps (seed 2, feedback late) | −1.31 ps, the settled loop's | 8.99 ps |
 | `mismatch_comparator_offset` | `cancelled_offset_mv` | 1 mV (architecture) | 0.074 mV, met | −0.013, 0.020 mV | 0.039 mV (seed 5) | −0.039 mV | 1.94 mV, missed |
 | `mismatch_regulator_tracking` | `tracking_error_mv` | 10 mV (architecture) | 7.49 mV, met | −2.97, 1.51 mV | 4.66 mV (seed 1, 1 mA, 0.46 V) | −2.99 mV | 4.56 mV |
 
-The static row is the loop bench's, `signoff sim signoff/coctile.toml loop --corner tt` (schematic, the seeded copies 48 CPU seconds beside the loop's two runs), with the detector on the pump's switch array. Each seed's value is the settled loop's signed offset, −1.258 ps, plus the seed's shift of the lock equation from the nominal copy's −0.156 ps; the row is |mean| + 3σ of those six values and the worst seed is printed beside it. Before the row carried the loop's offset it was 3σ about the mean of the lock-equation values alone, 13.24 ps with the first detector drivers and the two-gate load. The comparator and regulator rows are from the schematic, `signoff sim signoff/coctile.toml mismatch --corner tt` (tt, 25 °C, six seeds, 2.74 CPU minutes, the same figures as at 3.95 CPU minutes before the pump and detector decks moved out), with each cell drawing from its own generator and the comparator's preamplifier loads in SLVT (`doc/notes/cmp-preamplifier-headroom.md`); the same bench run by hand gave the same figures for every seed. The tracking row takes 3σ over the seeds at each of the ten load and level points and holds the largest, which lies at the 1 mA load and 0.46 V.
+The static row is the loop bench's, `signoff sim signoff/coctile.toml loop --corner tt` (schematic, the seeded copies 48 CPU seconds beside the loop's two runs), with the detector on the pump's switch array. Each seed's value is the settled loop's signed offset, −1.314 ps, plus the seed's shift of the lock equation from the nominal copy's −0.156 ps; the row is |mean| + 3σ of those six values and the worst seed is printed beside it. Before the row carried the loop's offset it was 3σ about the mean of the lock-equation values alone, 13.24 ps with the first detector drivers and the two-gate load. The comparator and regulator rows are from the schematic, `signoff sim signoff/coctile.toml mismatch --corner tt` (tt, 25 °C, six seeds, 2.74 CPU minutes, the same figures as at 3.95 CPU minutes before the pump and detector decks moved out), with each cell drawing from its own generator and the comparator's preamplifier loads in SLVT (`doc/notes/cmp-preamplifier-headroom.md`); the same bench run by hand gave the same figures for every seed. The tracking row takes 3σ over the seeds at each of the ten load and level points and holds the largest, which lies at the 1 mA load and 0.46 V.
 
-The new generators are a change to the bench, not to the circuit: the same six seeds now give every cell other offsets, so all three rows moved. Before it one generator a seed drew every device of `pfd`, `cp`, `reg` and `cmp` in that order, so the pump's degeneration, which added devices to `cp`, gave the regulator and the comparator other offsets with no change in them (0.33 mV of comparator offset became 1.94 mV). The last column holds the old draws with the blocks as they were before the comparator's change (the runs of this record before it; the tracking figure is that of the run with the present pump). With the new draws and the comparator before its change (LVT preamplifier loads) the bench gave the same pump and regulator figures and 0.087 mV for the comparator (mean −0.026, sigma 0.020 mV, worst 0.039 mV at seed 2; 3.80 CPU minutes). The static phase error's 13.41 ps, inside the row's 20 ps, is over the architecture's 10 ps; its largest seeds are 2 and 6, with −10.8% and −9.9% of UP/DN mismatch.
+The new generators are a change to the bench, not to the circuit: the same six seeds now give every cell other offsets, so all three rows moved. Before it one generator a seed drew every device of `pfd`, `cp`, `reg` and `cmp` in that order, so the pump's degeneration, which added devices to `cp`, gave the regulator and the comparator other offsets with no change in them (0.33 mV of comparator offset became 1.94 mV). The last column holds the old draws with the blocks as they were before the comparator's change (the runs of this record before it; the tracking figure is that of the run with the present pump). With the new draws and the comparator before its change (LVT preamplifier loads) the bench gave the same pump and regulator figures and 0.087 mV for the comparator (mean −0.026, sigma 0.020 mV, worst 0.039 mV at seed 2; 3.80 CPU minutes). The static phase error's 13.47 ps, inside the row's 20 ps, is over the architecture's 10 ps; its largest seeds are 2 and 6, with −10.8% and −9.9% of UP/DN mismatch.
 
 | seed | UP / DN (µA) | UP−DN mismatch | UP / DN width (ps) | equation (ps) | with the loop's offset (ps) | thresholds, straight / swapped (mV) | cancelled (mV) | worst tracking (mV) |
 |---|---|---|---|---|---|---|---|---|
-| nominal | 17.70 / 17.67 | +0.17% | 56.06 / 55.99 | −0.16 | −1.26 | −0.04 / −0.04 | −0.04 | −2.99 |
-| 1 | 17.14 / 16.20 | +5.61% | 55.17 / 55.02 | −3.33 | −4.44 | −5.20 / +5.20 | 0.00 | −4.66 |
-| 2 | 17.90 / 19.94 | −10.82% | 55.95 / 56.77 | +7.32 | +6.22 | +11.06 / −11.06 | 0.00 | −2.32 |
-| 3 | 19.82 / 19.12 | +3.57% | 55.59 / 56.58 | −1.03 | −2.13 | +2.15 / −2.23 | −0.04 | −3.98 |
-| 4 | 12.09 / 12.48 | −3.11% | 55.62 / 55.09 | +1.21 | +0.11 | −5.82 / +5.82 | 0.00 | +2.15 |
-| 5 | 12.50 / 11.56 | +7.78% | 54.81 / 55.61 | −3.64 | −4.74 | −1.13 / +1.06 | −0.04 | −2.91 |
-| 6 | 19.15 / 21.14 | −9.87% | 56.64 / 55.30 | +4.40 | +3.30 | −7.54 / +7.54 | 0.00 | −3.58 |
+| nominal | 17.70 / 17.67 | +0.17% | 56.06 / 55.99 | −0.16 | −1.31 | −0.04 / −0.04 | −0.04 | −2.99 |
+| 1 | 17.14 / 16.20 | +5.61% | 55.17 / 55.02 | −3.33 | −4.49 | −5.20 / +5.20 | 0.00 | −4.66 |
+| 2 | 17.90 / 19.94 | −10.82% | 55.95 / 56.77 | +7.32 | +6.16 | +11.06 / −11.06 | 0.00 | −2.32 |
+| 3 | 19.82 / 19.12 | +3.57% | 55.59 / 56.58 | −1.03 | −2.19 | +2.15 / −2.23 | −0.04 | −3.98 |
+| 4 | 12.09 / 12.48 | −3.11% | 55.62 / 55.09 | +1.21 | +0.06 | −5.82 / +5.82 | 0.00 | +2.15 |
+| 5 | 12.50 / 11.56 | +7.78% | 54.81 / 55.61 | −3.64 | −4.80 | −1.13 / +1.06 | −0.04 | −2.91 |
+| 6 | 19.15 / 21.14 | −9.87% | 56.64 / 55.30 | +4.40 | +3.24 | −7.54 / +7.54 | 0.00 | −3.58 |
 
 The pump currents and widths are the loop bench's seeded copies at tt (widths on the pump's switch array, `benches/pfd_coincident.sp`); the comparator and tracking columns are the mismatch bench's.
 
@@ -68,15 +68,15 @@ with W_up and W_dn the pulse widths for coincident inputs, so that a detector sk
 
 ### Check against a seeded settling run
 
-`make mismatch-settling` (`python3 -m benches.mismatch --settling`, not part of the sign-off) runs the loop bench's block runs and settling run (`benches/settling.py`, ring, buffer and divider behavioural, without the ten transistor cycles) on the bench's seed of the largest static error, now seed 2, and on the nominal blocks, side by side. Each copy also runs the bench's pump and PFD decks at the pump code and level that its block runs chose, and the equation gives its lock point from them. Schematic, tt, run once:
+`make mismatch-settling` (`python3 -m benches.mismatch --settling`, not part of the sign-off) runs the loop bench's block runs and settling run (`benches/settling.py`, ring, buffer and the divider's count behavioural, without the ten transistor cycles) on the row's worst seed, seed 2, and on the nominal blocks, side by side. The seeded copy draws the detector's and the pump's devices, as the row's copies do; with the regulator's draw as well, the bench's one-pole regulator fit missed the seeded regulator by more than its 5% (at seed 5, `doc/notes/loop-regulator-fit-margin.md`). Each copy also runs the pump and detector decks at the pump code and level that its block runs chose, and the equation gives its lock point from them. Schematic, tt, run once, with the settling run planned to a quarter of its settled rule, so both copies ran again to the fixed end:
 
 | copy | pump code, level | Icp mismatch | equation (ps) | settling run (ps) | final drift (ps a cycle) | lock time (ns) |
 |---|---|---|---|---|---|---|
-| nominal | 9, 0.399 V | −0.63% | +0.28 | −7.65 | +0.03 | 120.5 |
-| seed 1 | 8, 0.397 V | +25.32% | −15.32 | −18.73 | +0.05 | 84.5 |
-| shift, seed 1 − nominal | | | −15.59 | −11.07 | | |
+| nominal | 9, 0.399 V | +0.17% | −0.16 | −1.26 | 0.000 | 84.5 |
+| seed 2 | 9, 0.399 V | −10.82% | +7.32 | +6.98 | +0.005 | 72.5 |
+| shift, seed 2 − nominal | | | +7.48 | +8.24 | | |
 
-The equation predicts the direction and the size of the mismatch's shift within 4.5 ps (41% of the run's shift): it overstates it, so the row's spread is high by about that share. A likely reason is that the pump's switches conduct for less than the detector's vdd/2 pulse width; no run has checked it. The equation does not carry the settling run's nominal offset of about −8 ps, which the mismatch shift adds to: the seeded settling run locks 18.7 ps early, inside the 20 ps limit but with 1.3 ps to spare. The check took 21.6 CPU minutes for both copies (12.1 minutes of wall time). It was taken with the old draws, on their seed 1, and with the pump before its degeneration; it has not been run with the present pump or the new draws, whose seed 2 has −10.82% of pump mismatch and +6.60 ps of static error.
+The equation gives the seed's shift within 0.76 ps of the settling runs', and the worst seed of the row, +6.16 ps, lies 0.8 ps from the seeded loop's own +6.98 ps, which is inside the 20 ps limit. The check took 31.2 CPU minutes for both copies. With the old draws' seed 1 and the pump before its degeneration the equation had overstated the shift by 4.5 ps (−15.59 against −11.07 ps) and the seeded loop locked 18.7 ps early.
 
 ## Run time
 

@@ -69,7 +69,7 @@ The correction is judged from the lock point because the loop locks with the fee
 
 ## Results
 
-All figures are from the schematic: transistor simulation, with the ring, buffer and the divider's count behavioural in the settling run only, and from the model where a row says so. Each column is one run of `signoff sim signoff/coctile.toml loop --corner C --out build/final-C` at its corner's own temperature (tt 25 °C, ss 125 °C, ff −40 °C), the three side by side with other runs on the machine, with the detector sized for the pump's switch load (`doc/design/pfd.md`), the pump started from its operating point, the divider's output stage on `fb` and the ten cycles at ff at 3 ps.
+All figures are from the schematic: transistor simulation, with the ring, buffer and the divider's count behavioural in the settling run only, and from the model where a row says so. Each column is one run of `signoff sim signoff/coctile.toml loop --corner C` at its corner's own temperature (tt 25 °C, ss 125 °C, ff −40 °C), side by side with other runs on the machine, with the settling run planned to a twentieth of its settled rule (tt and ff; ss, whose plan lies at the fixed end either way, from the run planned to a quarter), with the detector sized for the pump's switch load (`doc/design/pfd.md`), the pump started from its operating point, the divider's output stage on `fb` and the ten cycles at ff at 3 ps.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -81,26 +81,26 @@ All figures are from the schematic: transistor simulation, with the ring, buffer
 | model bandwidth and phase margin | 8.03 MHz, 65.3° | 8.28 MHz, 62.6° | 8.57 MHz, 63.2° |
 | divider delay and its output stage's part, held-rail runs (ps) | 48.57, 18.90 | 61.86, 23.89 | 39.86, 15.30 |
 | output stage's delay in the settling run (ps) | 21.02 | 24.59 | 18.14 |
-| model's lock time and planned settled time from the release (ns) | 72, 272 | 60, 692 | 160, 340 |
-| settling run's end (ns) | 401, not settled (0.063 ps a cycle, 1.72 ps of tail), then 729 | 729, the fixed end | 469, at 3 ps after the 4 ps run stopped at its release |
+| model's lock time and planned settled time from the release (ns) | 72, 412 | 60, 692 | 160, 400 |
+| settling run's end (ns) | 541 | 729, the fixed end | 529, at 3 ps after the 4 ps run stopped at its release |
 | first error of the settling run (ps) | −446.1 | −422.0 | −416.1 |
 | `lock_time_ns` (settling run) | 84.51 | 64.51 | 160.51 |
-| final drift (ps a cycle) and remaining tail (ps) | +0.000, 0.01 | +0.001, 0.04 | +0.000, 0.01 |
-| `static_phase_error_signed_ps` (settling run) | −1.258 | +0.877 | +5.866 |
+| final drift (ps a cycle) and remaining tail (ps) | +0.003, 0.07 | +0.001, 0.04 | +0.000, 0.00 |
+| `static_phase_error_signed_ps` (settling run) | −1.314 | +0.877 | +5.869 |
 | the detector and pump's own lock point, `make lock-point` (ps) | +2.10 | +0.71 | +8.67 |
 | dump − VCTRL at the release, settling run and ten cycles (mV) | +0.418, +0.347 | +0.029, +0.010 | +0.437, +0.411 |
 | counts in the ten transistor cycles | 12 in every cycle | 12 in every cycle | 12 in every cycle |
 | `correction_sign_ok` | 1 | 1 | 1 |
 | `power_mw` (ten transistor cycles) | 0.7225 | 0.6368 | 0.8147 |
-| model gap, settling run and ten cycles | 7.24%, 14.02% | 10.52%, 5.19% | 3.53%, 13.04% |
-| `model_error_pct` | 14.02 | 10.52 | 13.04 |
-| `mismatch_static_phase_error_ps` (tt only) | 13.41, worst seed 2 at +6.22 | | |
+| model gap, settling run and ten cycles | 7.23%, 13.97% | 10.52%, 5.19% | 3.53%, 13.04% |
+| `model_error_pct` | 13.97 | 10.52 | 13.04 |
+| `mismatch_static_phase_error_ps` (tt only) | 13.47, worst seed 2 at +6.16 | | |
 
 Every row that the sign-off holds is met at every corner, and ff has every figure of the ten cycles. The static phase error lies inside the architecture's 10 ps at every corner. With the detector's first output drivers it was −8.22 ps at tt, −5.85 ps at ss and −4.97 ps at ff in the same bench (commits 38a309c and 4f0b476, before the merge with the new detector), within 0.5 ps of the detector and pump's own lock point at tt and ss; that offset came from the detector's true and complement outputs crossing 3.6 to 3.7 ps apart under the pump's 62-fin load (see the design note on the lock point). With the pairs now crossing within 0.4 to 1.1 ps the lock point moved by 8 to 15 ps toward late feedback. At tt and ss the settling run lies within 3.4 and 0.2 ps of the lock point of `make lock-point`; at ff it lies 2.8 ps early of it. The ff point has the largest offset, +5.87 ps, feedback late. The lock-point figures are from `make lock-point` on the merged design, about 110 CPU seconds a corner.
 
-The first error is larger than in the sign-off before these changes (−446.1 against −286.4 ps at tt), because the first feedback edge now comes N cycles and the divider's delay after the release, not half an output cycle later; the model starts from the same first error. At tt the run planned from the model to 401 ns had not settled there and was run again to the fixed end, where it settled at −1.258 ps; the transistors' tail is slower than the model's at tt, while at ss the model's own tail puts the planned end at the fixed end.
+The first error is larger than in the sign-off before these changes (−446.1 against −286.4 ps at tt), because the first feedback edge now comes N cycles and the divider's delay after the release, not half an output cycle later; the model starts from the same first error. The transistors' tail is slower than the model's at tt: planned to a quarter of the rule, the run ended at 401 ns with 0.063 ps a cycle, 1.72 ps of tail, so it was run again to the fixed end and settled there at −1.258 ps; planned to a twentieth it ends at 541 ns with 0.07 ps of tail and −1.314 ps, in one run. At ss the model's own tail puts the planned end at the fixed end.
 
-The whole loop on transistors for 500 ns at tt (`make model-transistors`, schematic, 3530 CPU seconds, `doc/design/loop.md`), with the same codes, locked at +7.07 ps, the mean of its last 40 cycles, still falling by 0.005 ps a cycle: about 8 ps late of this settling run's −1.26 ps, over the 2 ps that the two-run form must hold. With the detector's first drivers the two agreed within 0.4 ps (−7.80 against −8.22 ps, commit 38a309c). The cause of the new gap was not found (`doc/notes/loop-transistor-offset-gap.md`, `loop-transistor-offset` in `signoff/pending`).
+The whole loop on transistors for 500 ns at tt (`make model-transistors`, schematic, 3530 CPU seconds, `doc/design/loop.md`), with the same codes, locked at +7.07 ps, the mean of its last 40 cycles, still falling by 0.005 ps a cycle: about 8 ps late of this settling run's −1.31 ps, over the 2 ps that the two-run form must hold. With the detector's first drivers the two agreed within 0.4 ps (−7.80 against −8.22 ps, commit 38a309c). Started instead at the lock level from the pump's operating point, as the ten cycles are, and run for 30 reference cycles with no phase step, the whole loop on transistors settles toward −3.6 ps (−3.61 ps at the 30th cycle, still rising by 0.02 ps a cycle), with the DAC and the comparator on VCTRL or taken out alike, 2.3 ps from this run; so the 500 ns run's +7 ps belongs to its own start, from the supply ramp and the preset, and the cause was not found (`doc/notes/loop-transistor-offset-gap.md`, `loop-transistor-offset` in `signoff/pending`).
 
 ## Run time
 
@@ -108,15 +108,15 @@ CPU seconds of one ngspice thread each, from the bench's `sim_*_cpu_s` lines in 
 
 | part | tt | ss | ff | budget |
 |---|---|---|---|---|
-| band walk (ring bench `curves()`) | 16 | 22 | 58 | 3 min |
-| held-rail runs (two, 7 ns at 2 ps) | 61 | 73 | 61 | 2 min |
+| band walk (ring bench `curves()`) | 20 | 22 | 53 | 3 min |
+| held-rail runs (two, 7 ns at 2 ps) | 71 | 73 | 70 | 2 min |
 | pump, regulator and detector runs | 9 | 11 | 6 | |
-| ten cycles (54 ns) | 435, 13,711 points | 344, 13,710 points | 484 at 3 ps, 18,195 points | 4 min |
-| settling run (4 ps largest step) | 852 to 401 ns (101,495 points), then 854 to 729 ns (184,479) | 1168 to 729 ns (184,483) | 1148 to 469 ns at 3 ps (157,844) | 6 min |
+| ten cycles (54 ns) | 415, 13,711 points | 344, 13,710 points | 497 at 3 ps, 18,195 points | 4 min |
+| settling run (4 ps largest step) | 1019 to 541 ns (136,915 points) | 1168 to 729 ns (184,483) | 1275 to 529 ns at 3 ps (178,033) | 6 min |
 | seeded pump and detector copies (tt only) | 48 | | | |
-| whole bench, about | 38 min | 27 min | 29 min | 15 min |
+| whole bench, about | 27 min | 27 min | 32 min | 15 min |
 
-The settling run takes most of it. Side by side with other runs the same deck's CPU time moves by up to a factor of two (the tt settling run's 401 ns took as long as its 729 ns repeat, which ran on a quieter machine). The bench stays over its budget at every point (`loop-budget` in `signoff/pending`).
+The settling run takes most of it. Side by side with other runs the same deck's CPU time moves by up to a factor of two: planned to a quarter of the rule, the tt run to 401 ns took 852 s with nine runs on the machine, and its repeat to 729 ns 854 s on a quieter one. The bench stays over its budget at every point (`loop-budget` in `signoff/pending`).
 
 ## Fault aimed at lock_typical
 

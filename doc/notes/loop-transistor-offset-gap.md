@@ -4,10 +4,12 @@ With the detector's first drivers the three measures of the loop's offset at tt 
 
 | run | offset, feedback late positive |
 |---|---|
-| settling run, `signoff sim signoff/coctile.toml loop --corner tt`, settled at 729 ns | −1.26 ps |
+| settling run, `signoff sim signoff/coctile.toml loop --corner tt`, settled at 541 ns | −1.31 ps |
 | detector and pump alone, `make lock-point` | +2.10 ps |
 | every block on transistors for 500 ns, `make model-transistors` (3530 CPU seconds) | +7.07 ps, the mean of its last 40 cycles |
 
 The 500 ns run is nearly settled: its error falls by 0.005 ps a cycle over its last 20 cycles, at +6.83 ps at 498 ns. Between 346 and 362 ns its error dropped from 9.4 to 5.9 ps and came back to 7.0 ps within 30 ns, the response of the loop to a kick whose source was not found. So the settling run and the whole loop on transistors now differ by about 8 ps at tt, where the two-run form must hold them within 2 ps, and the lock-point bench lies between the two.
 
-What the three share is the detector, the pump and the divider's output stage on `fb`. The settling run leaves out the ring, the buffer, the divider's count, the DAC and the comparator; the lock-point bench also holds VCTRL still. The DAC's idle current into VCTRL is at most 0.85 nA (0.2 ps at tt), and the comparator is not clocked in these decks. The cause was not found: the next runs are the 500 ns deck with the DAC and comparator taken off VCTRL, and the settling deck with the real ring and buffer on a held rail, each against the lock-point bench. Until then the sign-off's static phase error comes from the settling run, and the gap stands in `signoff/pending` (`loop-transistor-offset`).
+What the three share is the detector, the pump and the divider's output stage on `fb`. The settling run leaves out the ring, the buffer, the divider's count, the DAC and the comparator; the lock-point bench also holds VCTRL still. The 500 ns run starts from the supply ramp, with the pump's nodes at 0 V and a preset through the DAC's buffer, while the settling run and the ten cycles start from the pump's operating point.
+
+Two runs of the loop bench's ten-cycle deck at tt, by hand, with the same block runs and start (VCTRL, `vc1` and VREG at the lock level, the pump at its operating point there), 30 reference cycles and no phase step, one as the bench builds it and one with the `Xdac` and `Xcmp` lines taken out (about 14 CPU minutes each, side by side, not kept as a target), settled alike: from −80 and −101 ps at the release to −3.61 ps at the 30th cycle, still rising by 0.02 ps a cycle, the two within 0.05 ps of each other from the 22nd cycle on. So the DAC and the comparator do not move the lock point, and the whole loop started as the ten cycles start sits about 2.3 ps from the settling run's −1.31 ps, not 8. The 500 ns run's +7 ps, and the kick at 350 ns, belong to its own start, and their cause was not found. Until it is, the sign-off's static phase error comes from the settling run, and the gap stands in `signoff/pending` (`loop-transistor-offset`).
