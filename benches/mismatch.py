@@ -170,12 +170,13 @@ def lock_copy(corner, text, seed, folder, level, code):
 
 def lock_copies(corner, level, code, folder):
     """The nominal and every seeded copy of the pump and detector, one after the other; {None or seed: figures}, a
-    seed that fails as its error text."""
+    copy that fails as its error text, so that the loop bench goes on to print its own figures."""
     text = source_netlist()
-    found = {None: lock_copy(corner, text, None, folder / "nominal", level, code)}
-    for seed in SEEDS:
+    found = {}
+    for seed in (None, *SEEDS):
         try:
-            found[seed] = lock_copy(corner, text, seed, folder / f"seed{seed}", level, code)
+            found[seed] = lock_copy(corner, text, seed, folder / ("nominal" if seed is None else f"seed{seed}"),
+                                    level, code)
         except (ngspice.SimulationError, mismatch.MismatchError, ValueError) as error:
             found[seed] = str(error)
     return found
@@ -186,6 +187,9 @@ def static_row(offset, copies):
     settled loop's own signed offset; |mean| + 3 sigma over the seeds, the worst seed beside it. False where a
     seed missed."""
     nominal = copies[None]
+    if isinstance(nominal, str):
+        print(f"miss: the nominal copy: {nominal}")
+        return False
     for seed, figures in copies.items():
         label = "nominal" if seed is None else f"seed {seed}"
         if isinstance(figures, str):

@@ -298,3 +298,28 @@ def test_a_missed_seed_leaves_the_row_unprinted(capsys):
     assert "miss: seed 6" in out
     assert "mismatch_static_phase_error_ps" not in printed_values(out)
     assert printed_values(out)["mismatch_seeds_missed"] == 1
+
+
+def test_a_missed_nominal_copy_leaves_the_row_unprinted(capsys):
+    from benches import mismatch as bench
+    copies = {None: "the pump gives UP -3.9e-11 A and DN -2.7e-11 A",
+              **{seed: lock_figures(1e-12 * seed) for seed in range(1, 7)}}
+    assert not bench.static_row(0.0, copies)
+    out = capsys.readouterr().out
+    assert "miss: the nominal copy" in out
+    assert "mismatch_static_phase_error_ps" not in printed_values(out)
+
+
+def test_lock_copies_keep_a_failing_copy_as_its_error(monkeypatch, tmp_path):
+    from benches import mismatch as bench
+
+    def copy(corner, text, seed, folder, level, code):
+        if seed in (None, 3):
+            raise bench.ngspice.SimulationError(f"copy {seed} failed")
+        return lock_figures(1e-12)
+
+    monkeypatch.setattr(bench, "lock_copy", copy)
+    monkeypatch.setattr(bench, "source_netlist", lambda: "")
+    found = bench.lock_copies(None, 0.399, 9, tmp_path)
+    assert found[None] == "copy None failed" and found[3] == "copy 3 failed"
+    assert set(found) == {None, *bench.SEEDS}

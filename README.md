@@ -32,8 +32,8 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | regulator f−3dB with the ring's current, worst corner | 88 MHz (ss, 125 °C, 0.32 V) | ≥ 70 MHz | schematic | `make hreg-reg` |
 | DAC tap move with the supply at 0.665 and 0.735 V, 64 codes | 0.0027 LSB (ss), 0.0005 (tt, ff) | ≤ ¼ LSB | schematic | `make dac-supply` |
 | first feedback edge after a release, farthest from its place over five release phases | 0.59 output cycle (ss), 0.55 (tt), 0.52 (ff) | within one output cycle | schematic | `python3 -m benches.div --corner C` (release part, `make div-release`) |
-| loop bandwidth over the seven ratios, passive box, calibration tolerance and carried pump code | 7.19 to 11.84 MHz (ss 125 °C), 6.62 to 10.38 (ff −40 °C), 7.14 to 9.94 (tt 25 °C) | 5 to 12 MHz | model | model bench in the sign-off (`python3 -m benches.model`) |
-| closed loop's −3 dB bandwidth from the reference and its peaking, at the cases of the lowest and highest crossover and the lowest margin | 12.20 to 22.32 MHz, 1.43 dB (ss 125 °C); 10.16 to 16.75 MHz, 1.87 dB (ff −40 °C); 11.35 to 16.74 MHz, 1.80 dB (tt 25 °C) | given beside the crossover, which the rows' bandwidth is | model | model bench in the sign-off (`closed_bw_min_mhz`, `closed_bw_max_mhz`, `closed_peaking_db`) |
+| loop bandwidth over the seven ratios, passive box, calibration tolerance and carried pump code | 7.19 to 11.84 MHz (ss 125 °C), 6.62 to 10.42 (ff −40 °C), 7.14 to 9.94 (tt 25 °C) | 5 to 12 MHz | model | model bench in the sign-off (`python3 -m benches.model`) |
+| closed loop's −3 dB bandwidth from the reference and its peaking, at the cases of the lowest and highest crossover and the lowest margin | 12.20 to 22.32 MHz, 1.43 dB (ss 125 °C); 10.16 to 16.83 MHz, 1.87 dB (ff −40 °C); 11.35 to 16.74 MHz, 1.80 dB (tt 25 °C) | given beside the crossover, which the rows' bandwidth is | model | model bench in the sign-off (`closed_bw_min_mhz`, `closed_bw_max_mhz`, `closed_peaking_db`) |
 | lowest phase margin, same spread | 56.5° (ss 125 °C), 62.0° (ff −40 °C), 61.8° (tt 25 °C) | ≥ 50° | model | the same |
 | worst relock after a hop, 42 ordered pairs, tables from both temperature ends | 512 ns (ss 125 °C, table from −40 °C, N = 11 to 6), 320 ns (ff −40 °C), 200 ns (tt 25 °C); at ss −40 °C, where the row is not held, 592 ns | ≤ 600 ns | model | the same; a hop waits for no capture since the logic's hop change (`doc/design/logic.md`), and the drift correction's error stays (`hop-cold-table` in `signoff/pending`, `doc/notes/model-drift-correction.md`) |
 | random jitter 10 kHz to 100 MHz at 3.0 GHz, ss 125 °C, estimate | 3.25 ps rms (ring 2.08, R1 2.00, regulator 1.42, pump 0.45, divider 0.17, reference 0.07, buffer 0.07) | ≤ 5 ps (stretch 4 ps) | model | the same, at ss |
@@ -47,7 +47,7 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | whole loop on transistors for 500 ns, tt: lock time, static phase error, gap to the model | 72.5 ns, 7.1 ps feedback late, 2.9%; about 8 ps late of the settling run, over the 2 ps the two-run form must hold (`loop-transistor-offset`) | ≤ 600 ns, ≤ 20 ps, ≤ 20% | schematic, and model against schematic | `make model-transistors` at commit 38a309c, not part of the sign-off |
 | logic bench failures | 0 (Verilator lint, Icarus reset test with the divided clock stopped, 17 cocotb cases around the loop model at tt, ss and ff) | 0 | model | logic bench in the sign-off (`make logic-bench`) |
 | loss of lock after a ±0.2 / ±1 / ±3% offset | 269 / 77 / 45 reference cycles | within 16 windows (512 cycles) | model | the same |
-| reference spur, narrowband-FM sideband from the VREG ripple and Kvco, tt (ss, ff) | −76.3 dBc (−79.0, −75.8) | ≤ −32 dBc | schematic, pump, detector, filter and regulator loaded by the ring at the locked offset | spur bench in the sign-off (`python3 -m benches.spur`) |
+| reference spur, narrowband-FM sideband from the VREG ripple and Kvco, tt (ss, ff) | −72.9 dBc (−79.4, −71.5) | ≤ −32 dBc | schematic, pump, detector, filter and regulator loaded by the ring at the locked offset | spur bench in the sign-off (`python3 -m benches.spur`) |
 | static phase error with pump and detector mismatch, 3σ over six fixed seeds, tt | 13.47 ps: the settled loop's −1.31 ps plus each seed's shift of the lock equation; worst seed 2 at +6.16 ps, whose seeded settling run settles at +6.98 ps | ≤ 20 ps | schematic block runs through the model's lock equation, and the settling run | loop bench at tt (`make mismatch-settling` for the seeded run) |
 | comparator offset after the swapped conversions, 3σ, tt | 0.074 mV | ≤ 1 mV (architecture) | schematic | the same |
 | regulator tracking, VREG − VCTRL, 3σ, tt | 7.49 mV | ≤ 10 mV (architecture) | schematic | the same |

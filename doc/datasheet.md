@@ -199,10 +199,10 @@ Every figure is the README's record of the last sign-off or of the run its row n
 | band_overlap, smallest, of the wider band's span | ≥ 10% | 69.8 / 59.2% | 63.5 / 50.9% | 77.2 / 68.9% | schematic | the same |
 | aim margin, the project's rule, band chosen at either end held between DAC codes 6 and 58 at the other | > 0 | 5.8 mV | 10.5 mV | 11.0 mV | schematic | the same |
 | bandwidth_min, open-loop crossover over N = 6 to 12, the passive spread, the calibration's tolerance and the pump code carried from the other end | ≥ 5 MHz | 7.14 MHz | 7.19 MHz | 6.62 MHz | model | model bench in the sign-off, `python3 -m benches.model` |
-| bandwidth_max, the same | ≤ 12 MHz | 9.94 MHz | 11.84 MHz | 10.38 MHz | model | the same |
+| bandwidth_max, the same | ≤ 12 MHz | 9.94 MHz | 11.84 MHz | 10.42 MHz | model | the same |
 | phase_margin, lowest, the same | ≥ 50° | 61.8° | 56.5° | 62.0° | model | the same |
 | jitter, 10 kHz to 100 MHz at 3.0 GHz, estimate | ≤ 5 ps (stretch 4 ps) | not held | 3.25 ps (ring 2.08, R1 2.00, regulator 1.42, pump 0.45, divider 0.17, reference 0.07, buffer 0.07) | not held | model | the same, at ss |
-| reference_spur | ≤ −32 dBc | −76.3 dBc | −79.0 dBc | −75.8 dBc | schematic | spur bench in the sign-off, `python3 -m benches.spur` |
+| reference_spur | ≤ −32 dBc | −72.9 dBc | −79.4 dBc | −71.5 dBc | schematic | spur bench in the sign-off, `python3 -m benches.spur` |
 | lock_typical, lock from preset codes with a phase error | ≤ 600 ns | 84.51 ns | not held | not held | schematic, settling run with the ring, buffer and the divider's count behavioural and the divider's output stage on transistors | loop bench, `signoff sim signoff/coctile.toml loop --corner C` at each corner's own temperature |
 | lock_every_corner | ≤ 600 ns | 84.51 ns | 64.51 ns | 160.51 ns | schematic, the same | the same |
 | static_phase_error, before trim | ≤ 20 ps | 1.314 ps, feedback early | 0.877 ps, feedback late | 5.869 ps, feedback late | schematic, the same | the same |
@@ -220,7 +220,7 @@ Every figure is the README's record of the last sign-off or of the run its row n
 | mismatch_comparator_offset after the swapped conversions, 3σ | ≤ 1 mV | 0.074 mV | not held | not held | schematic | mismatch bench, `signoff sim signoff/coctile.toml mismatch --corner tt`, 2.74 CPU minutes |
 | mismatch_regulator_tracking, VREG − VCTRL, 3σ | ≤ 10 mV | 7.486 mV | not held | not held | schematic | the same |
 
-The bandwidth rows give the open-loop unity-gain frequency, as the specification's limits define it and as the common PLL design tools take it. The closed loop's −3 dB bandwidth from the reference to the output is wider: at the cases of the lowest and highest crossover it is 12.20 and 22.32 MHz at ss 125 °C, 10.16 and 16.75 MHz at ff −40 °C and 11.35 and 16.74 MHz at tt 25 °C, with a peaking of 1.43, 1.87 and 1.80 dB at most (model bench in the sign-off, model). The model rows are held at each corner's own temperature. At ss −40 °C, where no row holds it, the worst hop takes 592 ns from a table calibrated at 125 °C. The loop rows come from `signoff sim` of the loop bench one corner at a time, not from a run of the whole sign-off, and every one is met at each corner where it is held. The static phase error follows the detector and pump's own lock point, which `make lock-point` gives with VCTRL held at +2.10, +0.71 and +8.67 ps at tt, ss and ff (schematic), so the largest offset is at ff. On the pump's switch array the detector's reset pulse is 42.7 to 76.5 ps over every corner and both temperature ends, its UP/DN skew at most 0.76 ps and the crossing skew of each output pair at most 1.11 ps (`make bench-pfd`, schematic, `doc/design/pfd.md`). With the detector's first output drivers, whose pairs crossed 3.6 to 3.7 ps apart on that load, the loop locked 5 to 8 ps early. At ss −40 °C the loop bench stops in its regulator fit (`make settling-cold`), so that point has no loop figure. The whole loop on transistors for 500 ns at tt, outside the sign-off (`make model-transistors`, schematic), reached lock in 72.5 ns with a static phase error of +7.07 ps, feedback late, and followed the model within 2.9% of its first error; that is about 8 ps late of the settling run's −1.31 ps, over the 2 ps that the two-run form must hold, for a cause not found (`loop-transistor-offset`). On the detector's first output drivers the two agreed within 0.41 ps (−7.80 against −8.22 ps, commit 38a309c). It has not been run with the present detector. The relock rows count to ±0.1% of frequency, and the tile gets `locked` later, after the count windows of Programming.
+The bandwidth rows give the open-loop unity-gain frequency, as the specification's limits define it and as the common PLL design tools take it. The closed loop's −3 dB bandwidth from the reference to the output is wider: at the cases of the lowest and highest crossover it is 12.20 and 22.32 MHz at ss 125 °C, 10.16 and 16.83 MHz at ff −40 °C and 11.35 and 16.74 MHz at tt 25 °C, with a peaking of 1.43, 1.87 and 1.80 dB at most (model bench in the sign-off, model). The model rows are held at each corner's own temperature. At ss −40 °C, where no row holds it, the worst hop takes 592 ns from a table calibrated at 125 °C. The loop rows come from `signoff sim` of the loop bench one corner at a time, not from a run of the whole sign-off, and every one is met at each corner where it is held. The static phase error follows the detector and pump's own lock point, which `make lock-point` gives with VCTRL held at +2.10, +0.71 and +8.67 ps at tt, ss and ff (schematic), so the largest offset is at ff. On the pump's switch array the detector's reset pulse is 42.7 to 76.5 ps over every corner and both temperature ends, its UP/DN skew at most 0.76 ps and the crossing skew of each output pair at most 1.11 ps (`make bench-pfd`, schematic, `doc/design/pfd.md`). With the detector's first output drivers, whose pairs crossed 3.6 to 3.7 ps apart on that load, the loop locked 5 to 8 ps early. At ss −40 °C the loop bench stops in its regulator fit (`make settling-cold`), so that point has no loop figure. The whole loop on transistors for 500 ns at tt, outside the sign-off (`make model-transistors`, schematic), reached lock in 72.5 ns with a static phase error of +7.07 ps, feedback late, and followed the model within 2.9% of its first error; that is about 8 ps late of the settling run's −1.31 ps, over the 2 ps that the two-run form must hold, for a cause not found (`loop-transistor-offset`). On the detector's first output drivers the two agreed within 0.41 ps (−7.80 against −8.22 ps, commit 38a309c). It has not been run with the present detector. The relock rows count to ±0.1% of frequency, and the tile gets `locked` later, after the count windows of Programming.
 
 The rows that are not met or not built yet stand in `signoff/pending`.
 
