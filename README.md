@@ -60,7 +60,7 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | logic through the stock OpenROAD flow on asap7, 5% derate | setup 228.05 / 354.44 ps, hold 43.59 / 18.29 ps (slow / fast Liberty), 0 route violations; 6272 cells, 729 µm² | ≥ 0 ps, 0 violations | flow (OpenSTA on the kit's Liberty) | `make flow-bench`, by hand; not in the sign-off, whose time it would double (`logic_*` rows in `signoff/pending`) |
 | layout fault `flow-divided-clock-units` | `setup_slack_slow_ps` = −494.73, `setup_slack_fast_ps` = −238.68 | a flow row fails | flow | `make flow-fault`, by hand |
 | every row with the wire of the ring, divider and detector doubled | met wherever the bench gives a figure at 1×; aim margin 5.8 to 18.7 mV at tt, range_high down by at most 98 MHz, hop 508 ns at ss | the rows' limits | schematic and model | `make wire-study` (`doc/design/wire-load.md`) |
-| planted faults caught | 3 of 3: `logic-lock-slack` (`logic.failures` = 1), `jitter-regulator-tail` (`jitter_rms_ps` = 6.24 at ss), `lock-pump-steering` (`lock_time_ns` = 640.51 at tt: the loop does not lock, and the settling run to its fixed end of 729 ns prints the opening of its final stretch); the layout fault `flow-divided-clock-units` is caught by hand (row above) and is not in the sign-off | | model and schematic | the sign-off's fault check (`.ci/run` on a clean clone of commit fd038be) |
+| planted faults caught | 3 of 3: `logic-lock-slack` (`logic.failures` = 1), `jitter-regulator-tail` (`jitter_rms_ps` = 6.24 at ss), `lock-pump-steering` (`lock_time_ns` = 640.51 at tt: the loop does not lock, and the settling run to its fixed end of 729 ns prints the opening of its final stretch); the layout fault `flow-divided-clock-units` is caught by hand (row above) and is not in the sign-off | | model and schematic | the sign-off's fault check (`.ci/run` on a clean clone of commit bfe1f6c) |
 
 The loop rows and the mismatch row above are from `signoff sim signoff/coctile.toml loop --corner C` at each corner's own temperature, one bench at a time, with the detector's outputs sized for the pump's switch array (`doc/design/pfd.md`), the pump started from its operating point, `ibias` fed through 10 MΩ and 100 fF in every deck but the regulator's ac deck (`loop-regulator-fit`), the settling run's `fb` from the divider's own output stage and ended on a judged rule, and the ten cycles at ff at 3 ps (`doc/design/settling.md`). The whole loop on transistors for 500 ns locks about 8 ps late of the settling run at tt (`loop-transistor-offset`). The model rows are held at each corner's own temperature. Every figure of a sign-off run is in `build/signoff/coctile/spec/values.csv` after `make test`.
 
@@ -68,24 +68,24 @@ The committed plots are the tuning curves at tt (`doc/plots/tuning_tt.png`, `mak
 
 ## Run time
 
-The sign-off runs one point per core. CPU minutes a point, from the benches' own timing lines in the sign-off's logs (`.ci/run` on a clean clone, with this configuration), against the architecture's CPU table:
+The sign-off runs one point per core. CPU minutes a point, from the benches' own timing lines in the sign-off's logs (`.ci/run` on a clean clone of commit bfe1f6c, with this configuration), against the architecture's CPU table:
 
 | bench | points | CPU minutes a point in the sign-off | architecture's line |
 |---|---|---|---|
-| `loop` | tt, ss, ff | 27.6 (tt), 26.0 (ss), 13.2 (ff, until its ten-cycle run stopped); the ten cycles 16.7 and 15.9 and the settling run 8.3, 7.6 and 9.8, side by side; under `signoff sim` after the pump's start, one or two points side by side, 13.8 at ss and 16.5 at ff, whose ten cycles at 3 ps took 9.3 | 15 |
-| `model` | nine: each corner at its own temperature and at −40 and 125 °C | 3.9 at tt 25 °C; 5.4 to 7.1 at a temperature end; 10.9 and 10.3 at ss 125 °C (run twice) with the impulse and noise runs, which run in a process of their own beside the block runs | 5; 15 at ss 125 °C |
-| `ring` | each corner at −40 and 125 °C | 5.5 to 6.5 | 5 |
-| `spur` | tt, ss, ff | 4.2 (tt), 4.1 (ss), 5.2 (ff) | 5 |
-| `mismatch` | tt, six seeds | 4.2 | no line |
-| `standby` | tt | 5.0 (entry 3.4 with the lock offset beside it, power 1.0) | 5 |
-| `logic` | one | 1.5 | 3 |
+| `loop` | tt, ss, ff | 32.3 (tt, with the mismatch row's seeded copies), 32.9 (ss), 37.8 (ff); the ten cycles 8.7, 7.4 and 10.1 (ff at 3 ps) and the settling run 21.0, 23.6 and 25.1, side by side | 15 |
+| `model` | nine: each corner at its own temperature and at −40 and 125 °C | 2.9 at tt 25 °C; 4.5 to 5.9 at a temperature end; 7.7 and 8.2 at ss 125 °C (run twice), whose impulse and noise runs run in a process of their own | 5; 15 at ss 125 °C |
+| `ring` | each corner at −40 and 125 °C | 4.0 to 4.7 | 5 |
+| `spur` | tt, ss, ff | 3.1 (tt), 3.0 (ss), 4.1 (ff) | 5 |
+| `mismatch` | tt, six seeds, the comparator and regulator rows | 2.9 | no line |
+| `standby` | tt | 4.8 | 5 |
+| `logic` | one | 1.0 | 3 |
 | `flow` | not in the sign-off | 58.7 by hand for the flow on one core, 0.6 for its timing and power sessions | 10 |
 | held nodes and wake | not in the sign-off | 0.1 to 0.7 a held-node run; 12.7 to 19.2 a wake run, by hand | no line; the model's 5 |
-| faults | `logic-lock-slack` (logic bench, 1.4), `jitter-regulator-tail` (model bench at ss, 9.2), `lock-pump-steering` (loop bench at tt, 31.3: block runs 2.0, ten cycles 8.3 and the settling run to its fixed end 21.0, side by side) | 14.7 minutes of wall time for all three | about 40 in all |
+| faults | `logic-lock-slack` (logic bench, 0.9), `jitter-regulator-tail` (model bench at ss, 7.0), `lock-pump-steering` (loop bench at tt, 25.1: block runs 1.6, ten cycles 5.5 and the settling run to its fixed end 17.9, side by side) | 14.1 minutes of wall time for all three | about 40 in all |
 
-The CPU minutes are those the benches print from their own ngspice runs (`ngspice_cpu_minutes`, `cpu_simulation_s` and `cpu_model_s`, the `sim_*` lines of the loop bench's two side-by-side runs, `bench_cpu_min`, `cpu_minutes`, `cpu:`) in `build/signoff/coctile/spec/` and `build/signoff/coctile/faults/`. The points run eight side by side, with more ngspice processes than cores at times, which costs each 20 to 60% more than the same bench run alone (the loop bench's ten cycles at tt: 16.7 CPU minutes here, 9.7 in the sign-off of commit c258225 and about 7 by `signoff sim` beside one other loop bench). `.ci/run` on a clean clone of commit fd038be took 40.2 minutes on 8 cores (sign-off points 24.7, faults 14.7) and about 233 CPU minutes (points 191, faults 42), and ended `SIGNOFF OPEN` with 620 tests passed and the three faults caught. That is over the 30 minutes on 8 cores and over the 200 CPU minutes (`signoff-time` in `signoff/pending`); on 2 cores, where fewer processes share the machine and each costs less, it is about 100 to 115 minutes by estimate, close to CI's 120. The standby bench is the one point that this configuration adds; the rest of the rise from the 170 CPU minutes of the sign-off of commit c258225 is the same benches run slower side by side. The loop bench is over its line at every point, the ring bench, and the model bench at its temperature ends; they stand in `signoff/pending` (`loop-budget`, `ring-budget`, `model-budget`, `model-duplicate-points`). The flow bench and the wake runs are not in the sign-off, because either would take it far past its time (`flow-budget`, `wake-budget`).
+The CPU minutes are those the benches print from their own ngspice runs (`ngspice_cpu_minutes`, `cpu_simulation_s` and `cpu_model_s`, the `sim_*_cpu_s` lines of the loop bench, `bench_cpu_min`, `cpu_minutes`, `cpu:`) in `build/signoff/coctile/spec/` and `build/signoff/coctile/faults/`. The points run eight side by side, with more ngspice processes than cores at times, which costs each 20 to 60% more than the same bench run alone. `.ci/run` on a clean clone of commit bfe1f6c took 39.8 minutes on 8 cores (sign-off points 25.2, faults 14.1) and about 231 CPU minutes (points about 198, faults 33), and ended `SIGNOFF OPEN` with 697 tests passed and the three faults caught. That is over the 30 minutes on 8 cores and over the architecture's 200 CPU minutes (`signoff-time` in `signoff/pending`); on 2 cores, where fewer processes share the machine, it is about 115 minutes by estimate, close to CI's 120. The loop bench is the longest: its settling run at the 4 ps step runs to 529 to 729 ns on one thread, so each loop point takes about half an hour of wall time, and the pump-steering fault's run to the fixed end sets the time of the faults. The loop bench is over its line at every point; it stands in `signoff/pending` with the model bench's line (`loop-budget`, `model-budget`, `model-duplicate-points`), while the ring bench now fits its 5 minutes. The flow bench and the wake runs are not in the sign-off, because either would take it far past its time (`flow-budget`, `wake-budget`).
 
-`make`, the loop bench at tt, takes about 14 CPU minutes and about 8 minutes of wall time with its two runs side by side (the same bench by `signoff sim` at tt beside one other loop bench).
+`make`, the loop bench at tt, takes about 27 CPU minutes and about 20 minutes of wall time with its runs side by side (`signoff sim` at tt beside other loop benches).
 
 ## Running it
 

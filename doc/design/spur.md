@@ -61,7 +61,7 @@ All figures are from the schematic (transistor simulation), from `signoff sim si
 | the same from VCTRL (`ref_spur_vctrl_dbc`) | −74.68 | −73.61 | −73.76 |
 | specification | −32 | −32 | −32 |
 
-With the detector's outputs sized for the pump's switches and the real bias source, the sign-off of commit adf831e (`.ci/run` on a clean clone, schematic) gave `ref_spur_dbc` = −72.88, −79.38 and −71.45 dBc at tt, ss and ff (from VCTRL −71.10, −74.00 and −71.14 dBc), at locked offsets of +3.49, +1.55 and +8.00 ps and 3.1, 3.0 and 4.1 CPU minutes; the table above is from the bench before those changes. The row is met at every corner with more than 40 dB to spare, and the VREG ripple at the reference, under 5 µV, lies a hundred times under the architecture's 0.5 mV, and the sideband more than 34 dB under its −40 dBc. The VCTRL ripple is a short spike at each edge (about 0.3 mV for some 60 ps at tt), so its harmonics are nearly flat, and the regulator and the rail capacitor take the higher ones down on VREG. The loop bench's settling runs lock with the feedback 7.7 ps (tt), 5.3 ps (ss) and 7.9 ps (ff) early, near these offsets.
+With the detector's outputs sized for the pump's switches and the real bias source, the sign-off of commit bfe1f6c (`.ci/run` on a clean clone, schematic) gave `ref_spur_dbc` = −72.88, −79.38 and −71.45 dBc at tt, ss and ff (from VCTRL −71.10, −74.00 and −71.14 dBc), at locked offsets of +3.49, +1.55 and +8.00 ps and 3.1, 3.0 and 4.1 CPU minutes; the table above is from the bench before those changes. The row is met at every corner with more than 40 dB to spare, and the VREG ripple at the reference, under 5 µV, lies a hundred times under the architecture's 0.5 mV, and the sideband more than 34 dB under its −40 dBc. The VCTRL ripple is a short spike at each edge (about 0.3 mV for some 60 ps at tt), so its harmonics are nearly flat, and the regulator and the rail capacitor take the higher ones down on VREG. The loop bench's settling runs lock with the feedback 7.7 ps (tt), 5.3 ps (ss) and 7.9 ps (ff) early, near these offsets.
 
 The feedback of each ripple run stood 0.5 to 0.8 ps off its own balance, which adds a sawtooth of the leftover charge to VCTRL. Earlier forms of the bench, whose offsets lay 0.2 to 0.8 ps on the other side, gave −77.73 dBc at tt (0.21 ps off), −78.42 at ss (0.78 ps) and −85.24 at ff (0.19 ps), so at tt and ss the figure holds within about 1.2 dB, and at ff, where the balanced ripple is smallest, the leftover charge sets most of it: there the figure above is the larger, conservative one.
 
