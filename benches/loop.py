@@ -171,11 +171,8 @@ class Simulations:
         self.times = []
 
     def run(self, deck, name):
-        return self.timed(name, ngspice.run, deck, self.folder, name)
-
-    def timed(self, name, function, *arguments):
         wall, before = clock.perf_counter(), os.times()
-        log = function(*arguments)
+        log = ngspice.run(deck, self.folder, name)
         after = os.times()
         cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
         self.times.append((name, clock.perf_counter() - wall, cpu))
@@ -183,9 +180,9 @@ class Simulations:
         print(f"sim_{name}_cpu_s = {cpu:.1f}", flush=True)
         # a run's own analysis time, which stays its own while two runs share the process's children
         for label, key in (("analysis_s", "Transient analysis time"), ("points", "Transient timepoints")):
-            found = re.findall(rf"(?m)^{key} = (\S+)$", log)
+            found = re.search(rf"(?m)^{key} = (\S+)$", log)
             if found:
-                print(f"sim_{name}_{label} = {found[-1]}", flush=True)
+                print(f"sim_{name}_{label} = {found[1]}", flush=True)
         return log
 
 

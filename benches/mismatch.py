@@ -127,14 +127,14 @@ def comparator(corner, netlist, folder, source=None):
     return straight, swapped, dacmeasure.cancelled_offset(straight, swapped), found["resolution"]
 
 
-def seeded_netlist(text, seed, folder):
-    """The netlist of one copy of the blocks, seeded when seed is a number, nominal when it is None, and its device
-    count."""
+def seeded_netlist(text, seed, folder, cells=CELLS):
+    """The netlist of one copy of the blocks, its cells seeded when seed is a number, nominal when it is None, and
+    its device count."""
     folder.mkdir(parents=True, exist_ok=True)
     if seed is None:
         seeded, devices = text, []
     else:
-        seeded, devices = mismatch.mismatched(text, CELLS, seed)
+        seeded, devices = mismatch.mismatched(text, cells, seed)
     path = folder / "netlist.sp"
     path.write_text(seeded)
     return path, len(devices)
@@ -182,6 +182,18 @@ def lock_copies(corner, level, code, folder):
     return found
 
 
+def spread_figures(name, unit, scale, spread):
+    """The worst seed of a row's spread, and with three seeds or more its mean, sigma and |mean| + 3 sigma."""
+    seed, value = mismatch.worst(spread)
+    print(f"{name}_worst_seed = {seed}")
+    print(f"{name}_worst_{unit} = {abs(value) * scale:.3f}")
+    print(f"{name}_worst_signed_{unit} = {value * scale:.3f}")
+    if len(spread) >= 3:
+        print(f"{name}_mean_{unit} = {np.mean(list(spread.values())) * scale:.3f}")
+        print(f"{name}_sigma_{unit} = {np.std(list(spread.values()), ddof=1) * scale:.3f}")
+        print(f"{name}_{unit} = {mismatch.three_sigma(spread.values()) * scale:.3f}")
+
+
 def static_row(offset, copies):
     """The static phase error row: each seed's shift of the lock equation from the nominal copy, added to the
     settled loop's own signed offset; |mean| + 3 sigma over the seeds, the worst seed beside it. False where a
@@ -204,16 +216,14 @@ def static_row(offset, copies):
     moved = mismatch.with_offset(offset, seeded, nominal["static"])
     print(f"mismatch_nominal_equation_ps = {nominal['static'] * 1e12:.3f}")
     print(f"mismatch_loop_offset_ps = {offset * 1e12:.3f}")
-    seed, value = mismatch.worst(moved)
-    print(f"mismatch_static_phase_error_worst_seed = {seed}")
-    print(f"mismatch_static_phase_error_worst_signed_ps = {value * 1e12:.3f}")
     missed = len(SEEDS) - len(moved)
     print(f"mismatch_seeds_missed = {missed}")
     if missed or len(moved) < 3:
+        seed, value = mismatch.worst(moved)
+        print(f"mismatch_static_phase_error_worst_seed = {seed}")
+        print(f"mismatch_static_phase_error_worst_signed_ps = {value * 1e12:.3f}")
         return False
-    print(f"mismatch_static_phase_error_mean_ps = {np.mean(list(moved.values())) * 1e12:.3f}")
-    print(f"mismatch_static_phase_error_sigma_ps = {np.std(list(moved.values()), ddof=1) * 1e12:.3f}")
-    print(f"mismatch_static_phase_error_ps = {mismatch.three_sigma(moved.values()) * 1e12:.3f}")
+    spread_figures("mismatch_static_phase_error", "ps", 1e12, moved)
     return True
 
 
@@ -284,11 +294,8 @@ def settling_copy(corner, seed, folder):
     from benches import loop, settling
     from benches.timeline import Timeline
 
-    folder.mkdir(parents=True, exist_ok=True)
     text = "".join((ROOT / "blocks" / f"{name}.sp").read_text() + "\n" for name in loop.BLOCKS)
-    seeded = text if seed is None else mismatch.mismatched(text, SETTLING_CELLS, seed)[0]
-    path = folder / "netlist.sp"
-    path.write_text(seeded)
+    path, _ = seeded_netlist(text, seed, folder, SETTLING_CELLS)
     # every deck of the loop bench includes the copy in place of blocks/*.sp; the kit cells come as before
     ngspice.netlist = lambda blocks: f".include {path.resolve()}\n"
 
@@ -398,14 +405,7 @@ def main(argv=None):
     cancelled = {seed: values["cmp"][2] for seed, values in figures.items()}
     points = sorted(nominal["tracking"])
     tracking = {point: {seed: values["tracking"][point] for seed, values in figures.items()} for point in points}
-    seed, value = mismatch.worst(cancelled)
-    print(f"cancelled_offset_worst_seed = {seed}")
-    print(f"cancelled_offset_worst_mv = {abs(value) * 1e3:.3f}")
-    print(f"cancelled_offset_worst_signed_mv = {value * 1e3:.3f}")
-    if len(cancelled) >= 3:
-        print(f"cancelled_offset_mean_mv = {np.mean(list(cancelled.values())) * 1e3:.3f}")
-        print(f"cancelled_offset_sigma_mv = {np.std(list(cancelled.values()), ddof=1) * 1e3:.3f}")
-        print(f"cancelled_offset_mv = {mismatch.three_sigma(cancelled.values()) * 1e3:.3f}")
+    spread_figures("cancelled_offset", "mv", 1e3, cancelled)
     seed_point, value = mismatch.worst({(seed, *point): tracking[point][seed] for point in points for seed in figures})
     print(f"tracking_error_worst_seed = {seed_point[0]}")
     print(f"tracking_error_worst_mv = {abs(value) * 1e3:.3f}")
