@@ -12,7 +12,7 @@ from coctile.corners import ROOT
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "coctile_logic"
 RESET_TEST = ROOT / "tests" / "logic" / "reset_test.sv"
-BENCHES = [("tests.logic.cases", TOP), ("tests.logic.pump_rule_cases", "pump_rule")]
+BENCHES = [("tests.logic.cases", TOP), ("tests.logic.pump_rule_cases", "arithmetic")]
 WARNING = re.compile(r"^%(Warning|Error)", re.M)
 RESET_RESULT = re.compile(r"^reset failures = (\d+)\s*$", re.M)
 

@@ -1,64 +1,67 @@
 module apb_registers (
-    input  logic            clock,
-    input  logic            reset_n,
+    input  logic        clock,
+    input  logic        reset_n,
 
-    input  logic            psel,
-    input  logic            penable,
-    input  logic            pwrite,
-    input  logic [7:0]      paddr,
-    input  logic [31:0]     pwdata,
-    output logic [31:0]     prdata,
-    output logic            pready,
-    output logic            pslverr,
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [7:0]  paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr,
 
-    output logic            enable,
-    output logic            standby,
-    output logic [3:0]      ratio,
-    output logic            override,
-    output logic            request,
-    output logic            start_calibration,
-    output logic [7:0]      window_length,
-    output logic [3:0]      windows_needed,
+    output logic        enable,
+    output logic        standby,
+    output logic [3:0]  ratio,
+    output logic        override,
+    output logic        request,
+    output logic        start_calibration,
+    output logic [7:0]  window_length,
+    output logic [3:0]  windows_needed,
 
-    input  logic [3:0]      state,
-    input  logic            locked,
-    input  logic            set_loss_of_lock,
-    input  logic            set_drift,
-    input  logic            set_calibration_failed,
-    input  logic            set_calibration_needed,
+    input  logic [3:0]  state,
+    input  logic        locked,
+    input  logic        set_loss_of_lock,
+    input  logic        set_drift,
+    input  logic        set_calibration_failed,
+    input  logic        set_calibration_needed,
 
-    output logic [6:0]      valid,
-    output logic [6:0]      stale,
-    output logic [6:0][2:0] band,
-    output logic [6:0][5:0] dac,
-    output logic [6:0][4:0] pump,
-    input  logic            table_write,
-    input  logic [6:0]      next_valid,
-    input  logic [6:0]      next_stale,
-    input  logic [6:0][2:0] next_band,
-    input  logic [6:0][5:0] next_dac,
-    input  logic [6:0][4:0] next_pump
+    output logic [6:0]  valid,
+    output logic [6:0]  stale,
+    input  logic        clear_table,
+    input  logic [2:0]  entry_index,
+    output logic [13:0] entry,
+    input  logic        entry_write,
+    input  logic [15:0] entry_word
 );
     localparam logic [7:0] CTRL = 8'h00;
     localparam logic [7:0] STATUS = 8'h04;
     localparam logic [7:0] LOCKCFG = 8'h08;
     localparam logic [7:0] TABLE = 8'h10;
 
-    logic       loss_of_lock;
-    logic       drift;
-    logic       calibration_failed;
-    logic       calibration_needed;
-    logic [12:0] unused_data;
-    logic       write;
-    logic       in_table;
-    logic [2:0] entry;
+    logic            loss_of_lock;
+    logic            drift;
+    logic            calibration_failed;
+    logic            calibration_needed;
+    logic [12:0]     unused_data;
+    logic            write;
+    logic            in_table;
+    logic [2:0]      address_entry;
+
+    // band, DAC and pump codes: no reset, so an entry reads its fields only once something has written it
+    logic [6:0][2:0] band;
+    logic [6:0][5:0] dac;
+    logic [6:0][4:0] pump;
+    logic [6:0]      written;
 
     assign unused_data = {pwdata[31:21], pwdata[15:14]};
     assign pready = 1'b1;
     assign pslverr = 1'b0;
     assign write = psel && penable && pwrite;
     assign in_table = paddr >= TABLE && paddr < TABLE + 8'd28 && paddr[1:0] == 2'b00;
-    assign entry = 3'((paddr - TABLE) >> 2);
+    assign address_entry = 3'((paddr - TABLE) >> 2);
+    assign entry = {band[entry_index], dac[entry_index], pump[entry_index]};
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
@@ -76,9 +79,7 @@ module apb_registers (
             calibration_needed <= 1'b0;
             valid <= '0;
             stale <= '0;
-            band <= '0;
-            dac <= '0;
-            pump <= '0;
+            written <= '0;
         end else begin
             request <= 1'b0;
             start_calibration <= 1'b0;
@@ -104,20 +105,32 @@ module apb_registers (
                 windows_needed <= pwdata[11:8];
             end
 
-            // the sequencer's write takes the whole table, then software's entry lands on top of it
-            if (table_write) begin
-                valid <= next_valid;
-                stale <= next_stale;
-                band <= next_band;
-                dac <= next_dac;
-                pump <= next_pump;
+            // the sequencer's write lands first, software's entry on top of it
+            if (clear_table) begin
+                valid <= '0;
+                stale <= '0;
+            end
+            if (entry_write) begin
+                valid[entry_index] <= entry_word[15];
+                stale[entry_index] <= entry_word[14];
+                written[entry_index] <= 1'b1;
             end
             if (write && in_table) begin
-                valid[entry] <= pwdata[0];
-                stale[entry] <= pwdata[1];
-                band[entry] <= pwdata[6:4];
-                dac[entry] <= pwdata[13:8];
-                pump[entry] <= pwdata[20:16];
+                valid[address_entry] <= pwdata[0];
+                stale[address_entry] <= pwdata[1];
+                written[address_entry] <= 1'b1;
+            end
+        end
+    end
+
+    always_ff @(posedge clock) begin
+        for (int k = 0; k < 7; k++) begin
+            if (write && in_table && address_entry == 3'(k)) begin
+                band[k] <= pwdata[6:4];
+                dac[k] <= pwdata[13:8];
+                pump[k] <= pwdata[20:16];
+            end else if (entry_write && entry_index == 3'(k)) begin
+                {band[k], dac[k], pump[k]} <= entry_word[13:0];
             end
         end
     end
@@ -131,8 +144,11 @@ module apb_registers (
                 prdata = {16'b0, valid, calibration_needed, calibration_failed, drift, loss_of_lock, locked, state};
             end else if (paddr == LOCKCFG) begin
                 prdata = {20'b0, windows_needed, window_length};
+            end else if (in_table && written[address_entry]) begin
+                prdata = {11'b0, pump[address_entry], 2'b0, dac[address_entry], 1'b0, band[address_entry], 2'b0,
+                          stale[address_entry], valid[address_entry]};
             end else if (in_table) begin
-                prdata = {11'b0, pump[entry], 2'b0, dac[entry], 1'b0, band[entry], 2'b0, stale[entry], valid[entry]};
+                prdata = {30'b0, stale[address_entry], valid[address_entry]};
             end
         end
     end

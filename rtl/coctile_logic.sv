@@ -45,15 +45,14 @@ module coctile_logic (
 
     logic [6:0]      valid;
     logic [6:0]      stale;
-    logic [6:0][2:0] table_band;
-    logic [6:0][5:0] table_dac;
-    logic [6:0][4:0] table_pump;
-    logic            table_write;
-    logic [6:0]      next_valid;
-    logic [6:0]      next_stale;
-    logic [6:0][2:0] next_band;
-    logic [6:0][5:0] next_dac;
-    logic [6:0][4:0] next_pump;
+    logic            clear_table;
+    logic [2:0]      entry_index;
+    logic [13:0]     entry;
+    logic            entry_write;
+    logic [15:0]     entry_word;
+
+    logic            awake;
+    logic            gated_clock;
 
     logic [7:0]      gray;
     logic [7:0]      delta;
@@ -73,16 +72,13 @@ module coctile_logic (
     logic [5:0]      sar_code;
     logic [5:0]      sequencer_dac;
 
-    logic            divide_start;
-    logic [15:0]     dividend;
-    logic [15:0]     divisor;
-    logic            divide_done;
-    logic [15:0]     quotient;
-
-    logic            rule_start;
-    logic [10:0]     kvco_counts;
-    logic [7:0]      gain_half_lsb;
-    logic            rule_done;
+    logic            arithmetic_start;
+    logic            interpolate;
+    logic [10:0]     low_count;
+    logic [10:0]     high_count;
+    logic [7:0]      gain;
+    logic            arithmetic_done;
+    logic [5:0]      quotient;
     logic [4:0]      rule_code;
 
     apb_registers registers (
@@ -95,59 +91,50 @@ module coctile_logic (
         .state(status_state), .locked(locked),
         .set_loss_of_lock(set_loss_of_lock), .set_drift(set_drift),
         .set_calibration_failed(set_calibration_failed), .set_calibration_needed(set_calibration_needed),
-        .valid(valid), .stale(stale), .band(table_band), .dac(table_dac), .pump(table_pump),
-        .table_write(table_write), .next_valid(next_valid), .next_stale(next_stale),
-        .next_band(next_band), .next_dac(next_dac), .next_pump(next_pump)
+        .valid(valid), .stale(stale), .clear_table(clear_table), .entry_index(entry_index), .entry(entry),
+        .entry_write(entry_write), .entry_word(entry_word)
     );
+
+    // every flop that the wake does not need stops in standby
+    clock_gate gate (.clock(ref_clock), .enable(awake), .gated_clock(gated_clock));
 
     edge_counter counter (.divided_clock(divided_clock), .reset_n(reset_n), .gray(gray));
 
-    edge_sampler sampler (.clock(ref_clock), .reset_n(reset_n), .gray(gray), .delta(delta));
+    edge_sampler sampler (.clock(gated_clock), .reset_n(reset_n), .gray(gray), .delta(delta));
 
     window_counter window (
-        .clock(ref_clock), .reset_n(reset_n), .start(window_start), .length(window_length),
-        .delta(delta), .done(window_done), .count(window_count)
-    );
-
-    lock_detect detector (
-        .clock(ref_clock), .reset_n(reset_n), .run(lock_run), .length(lock_length),
-        .needed(lock_windows), .delta(delta), .lock(lock), .lost(lost)
+        .clock(gated_clock), .reset_n(reset_n), .start(window_start), .length(window_length), .run(lock_run),
+        .lock_length(lock_length), .needed(lock_windows), .delta(delta), .done(window_done),
+        .count(window_count), .lock(lock), .lost(lost)
     );
 
     sar converter (
-        .clock(ref_clock), .reset_n(reset_n), .start(sar_start), .stop(sar_stop), .cmp_out(cmp_out),
+        .clock(gated_clock), .reset_n(reset_n), .start(sar_start), .stop(sar_stop), .cmp_out(cmp_out),
         .code(sar_code), .cmp_clk(cmp_clk), .cmp_swap(cmp_swap), .busy(sar_busy), .done(sar_done),
         .sum(sar_sum)
     );
 
-    divider #(.WIDTH(16)) interpolation (
-        .clock(ref_clock), .reset_n(reset_n), .start(divide_start), .dividend(dividend),
-        .divisor(divisor), .done(divide_done), .quotient(quotient)
-    );
-
-    pump_rule rule (
-        .clock(ref_clock), .reset_n(reset_n), .start(rule_start), .kvco_counts(kvco_counts),
-        .gain_half_lsb(gain_half_lsb), .done(rule_done), .code(rule_code)
+    arithmetic unit (
+        .clock(gated_clock), .reset_n(reset_n), .start(arithmetic_start), .interpolate(interpolate),
+        .low(low_count), .high(high_count), .gain(gain), .done(arithmetic_done), .quotient(quotient),
+        .code(rule_code)
     );
 
     sequencer control (
-        .clock(ref_clock), .reset_n(reset_n),
+        .clock(ref_clock), .gated_clock(gated_clock), .reset_n(reset_n),
         .enable(enable), .standby(standby), .ratio_request(ratio_request), .override(override),
         .request(request), .start_calibration(start_calibration),
-        .valid(valid), .stale(stale), .band(table_band), .dac(table_dac), .pump(table_pump),
-        .table_write(table_write), .next_valid(next_valid), .next_stale(next_stale),
-        .next_band(next_band), .next_dac(next_dac), .next_pump(next_pump),
+        .valid(valid), .stale(stale), .clear_table(clear_table), .entry_index(entry_index), .entry(entry),
+        .entry_write(entry_write), .entry_word(entry_word),
         .window_start(window_start), .window_length(window_length), .window_done(window_done),
         .window_count(window_count), .lock_run(lock_run), .lock(lock), .lost(lost),
         .sar_start(sar_start), .sar_stop(sar_stop), .sar_done(sar_done), .sar_sum(sar_sum),
-        .divide_start(divide_start), .dividend(dividend), .divisor(divisor),
-        .divide_done(divide_done), .quotient(quotient),
-        .rule_start(rule_start), .kvco_counts(kvco_counts), .gain_half_lsb(gain_half_lsb),
-        .rule_done(rule_done), .rule_code(rule_code),
+        .arithmetic_start(arithmetic_start), .interpolate(interpolate), .low(low_count), .high(high_count),
+        .gain(gain), .arithmetic_done(arithmetic_done), .quotient(quotient), .rule_code(rule_code),
         .band_code(band), .dac_code(sequencer_dac), .icp(icp), .ratio(ratio),
         .dac_en(dac_en), .preset(preset), .presetc1(presetc1), .cp_en(cp_en),
         .pfd_rst(pfd_rst), .div_rst(div_rst), .reg_en(reg_en), .ring_en(ring_en), .locked(locked),
-        .status_state(status_state), .set_loss_of_lock(set_loss_of_lock), .set_drift(set_drift),
+        .awake(awake), .status_state(status_state), .set_loss_of_lock(set_loss_of_lock), .set_drift(set_drift),
         .set_calibration_failed(set_calibration_failed), .set_calibration_needed(set_calibration_needed)
     );
 

@@ -1,67 +1,63 @@
 module sequencer (
-    input  logic            clock,
-    input  logic            reset_n,
+    input  logic        clock,
+    input  logic        gated_clock,
+    input  logic        reset_n,
 
-    input  logic            enable,
-    input  logic            standby,
-    input  logic [3:0]      ratio_request,
-    input  logic            override,
-    input  logic            request,
-    input  logic            start_calibration,
+    input  logic        enable,
+    input  logic        standby,
+    input  logic [3:0]  ratio_request,
+    input  logic        override,
+    input  logic        request,
+    input  logic        start_calibration,
 
-    input  logic [6:0]      valid,
-    input  logic [6:0]      stale,
-    input  logic [6:0][2:0] band,
-    input  logic [6:0][5:0] dac,
-    input  logic [6:0][4:0] pump,
-    output logic            table_write,
-    output logic [6:0]      next_valid,
-    output logic [6:0]      next_stale,
-    output logic [6:0][2:0] next_band,
-    output logic [6:0][5:0] next_dac,
-    output logic [6:0][4:0] next_pump,
+    input  logic [6:0]  valid,
+    input  logic [6:0]  stale,
+    output logic        clear_table,
+    output logic [2:0]  entry_index,
+    input  logic [13:0] entry,
+    output logic        entry_write,
+    output logic [15:0] entry_word,
 
-    output logic            window_start,
-    output logic [8:0]      window_length,
-    input  logic            window_done,
-    input  logic [10:0]     window_count,
-    output logic            lock_run,
-    input  logic            lock,
-    input  logic            lost,
-    output logic            sar_start,
-    output logic            sar_stop,
-    input  logic            sar_done,
-    input  logic [6:0]      sar_sum,
-    output logic            divide_start,
-    output logic [15:0]     dividend,
-    output logic [15:0]     divisor,
-    input  logic            divide_done,
-    input  logic [15:0]     quotient,
-    output logic            rule_start,
-    output logic [10:0]     kvco_counts,
-    output logic [7:0]      gain_half_lsb,
-    input  logic            rule_done,
-    input  logic [4:0]      rule_code,
+    output logic        window_start,
+    output logic [8:0]  window_length,
+    input  logic        window_done,
+    input  logic [10:0] window_count,
+    output logic        lock_run,
+    input  logic        lock,
+    input  logic        lost,
+    output logic        sar_start,
+    output logic        sar_stop,
+    input  logic        sar_done,
+    input  logic [6:0]  sar_sum,
+    output logic        arithmetic_start,
+    output logic        interpolate,
+    output logic [10:0] low,
+    output logic [10:0] high,
+    output logic [7:0]  gain,
+    input  logic        arithmetic_done,
+    input  logic [5:0]  quotient,
+    input  logic [4:0]  rule_code,
 
-    output logic [2:0]      band_code,
-    output logic [5:0]      dac_code,
-    output logic [4:0]      icp,
-    output logic [3:0]      ratio,
-    output logic            dac_en,
-    output logic            preset,
-    output logic            presetc1,
-    output logic            cp_en,
-    output logic            pfd_rst,
-    output logic            div_rst,
-    output logic            reg_en,
-    output logic            ring_en,
-    output logic            locked,
+    output logic [2:0]  band_code,
+    output logic [5:0]  dac_code,
+    output logic [4:0]  icp,
+    output logic [3:0]  ratio,
+    output logic        dac_en,
+    output logic        preset,
+    output logic        presetc1,
+    output logic        cp_en,
+    output logic        pfd_rst,
+    output logic        div_rst,
+    output logic        reg_en,
+    output logic        ring_en,
+    output logic        locked,
+    output logic        awake,
 
-    output logic [3:0]      status_state,
-    output logic            set_loss_of_lock,
-    output logic            set_drift,
-    output logic            set_calibration_failed,
-    output logic            set_calibration_needed
+    output logic [3:0]  status_state,
+    output logic        set_loss_of_lock,
+    output logic        set_drift,
+    output logic        set_calibration_failed,
+    output logic        set_calibration_needed
 );
     localparam int PRESET_CYCLES = 15;
     localparam int STARTUP_CYCLES = 16;
@@ -96,16 +92,21 @@ module sequencer (
 
     typedef enum logic [1:0] {SLOT, HOP, SLEEP} reason_t;
 
+    // control: reset, on the free-running clock
     state_t      state;
     reason_t     reason;
     logic [8:0]  timer;
-    logic [8:0]  watchdog;
-    logic [5:0]  slot;
     logic        calibrating;
     logic        calibration_pending;
     logic        commanded;
     logic [2:0]  index;
     logic [2:0]  current;
+    logic        capture_lost;
+    logic        asked;
+    logic        locked_state;
+    logic [6:0]  pending;
+
+    // calibration and drift data: no reset, on the gated clock
     logic [2:0]  kept;
     logic [2:0]  trial;
     logic [2:0]  step;
@@ -118,8 +119,17 @@ module sequencer (
     logic [1:0]  fits;
     logic [2:0]  chosen_band;
     logic [5:0]  chosen_code;
-    logic [7:0]  gain;
-    logic        capture_lost;
+    logic signed [7:0] drift_step;
+
+    // the timer is the wait counter, the watchdog from a release and the capture slot while locked
+    logic [5:0]  slot;
+    assign slot = timer[5:0];
+
+    // table entry fields
+    logic [2:0]  entry_band;
+    logic [5:0]  entry_dac;
+    logic [4:0]  entry_pump;
+    assign {entry_band, entry_dac, entry_pump} = entry;
 
     // requests
     logic        ratio_legal;
@@ -127,28 +137,36 @@ module sequencer (
     assign ratio_legal = ratio_request >= 4'd6 && ratio_request <= 4'd12;
     assign requested = 3'(ratio_request - 4'd6);
 
-    // a hop is asked by a CTRL write with a new ratio; a refused one leaves the loop as it is
+    // a hop is asked by a CTRL write with a new ratio; a refused one leaves the loop as it is, and one whose
+    // target still waits for its drift update waits a cycle, since the walk takes that entry first
     logic        hop;
-    logic        asked;
     logic        refused;
     logic        needed;
-    assign hop = asked && ratio_request != ratio;
+    logic        waiting;
+    logic        leaving;
+    assign hop = asked && ratio_request != ratio && !waiting;
     assign refused = !ratio_legal || !valid[requested];
     assign needed = ratio_legal && valid[requested] && stale[requested];
+    assign waiting = ratio_legal && pending[requested];
+    assign leaving = (request || asked) && ratio_request != ratio && !refused && !needed;
 
     // capture arithmetic
     logic [5:0]  captured;
-    logic signed [7:0] drift_step;
     assign captured = 6'((sar_sum + 7'd1) >> 1);
-    assign drift_step = $signed({2'b00, captured}) - $signed({2'b00, dac[current]});
 
     // band-search candidates and their interpolated codes
+    logic        second;
+    logic        which;
     logic        brackets;
     logic [10:0] low_now;
     logic [10:0] high_now;
-    assign low_now = low_count[candidate];
-    assign high_now = high_count[candidate];
+    assign which = (state == CHOOSE || state == RULE_WAIT) ? second : candidate;
+    assign low_now = low_count[which];
+    assign high_now = high_count[which];
     assign brackets = high_now > low_now && low_now <= 11'(KVCO_WINDOW) && high_now >= 11'(KVCO_WINDOW);
+    assign low = low_now;
+    assign high = high_now;
+    assign interpolate = state != CHOOSE && state != RULE_WAIT;
 
     logic [6:0]  distance0;
     logic [6:0]  distance1;
@@ -158,14 +176,10 @@ module sequencer (
     // a trial that counts the window length or more runs at or above the target
     logic [2:0]  decided;
     logic [6:0]  interpolated;
-    logic        second;
     assign decided = window_count >= 11'(SEARCH_WINDOW) ? trial : kept;
     assign interpolated = 7'(quotient) + 7'(LOW_CODE);
-
-    // the interpolation's quotient never exceeds 38
-    logic [8:0]  unused_quotient;
-    assign unused_quotient = quotient[15:7];
     assign second = fits == 2'b10 || (fits == 2'b11 && distance1 < distance0);
+    assign window_length = state == KVCO_COUNT ? KVCO_WINDOW : SEARCH_WINDOW;
 
     // events shared by the state register and the table
     logic stopped;
@@ -176,102 +190,73 @@ module sequencer (
     logic stored;
     assign stopped = (state == SEARCH_COUNT || state == KVCO_COUNT) && window_done && window_count < STOPPED_COUNT;
     assign gain_failed = state == GAIN_SAR && sar_done && (sar_sum >= 7'd124 || sar_sum <= {GAIN_C1_CODE, 1'b0});
-    assign calibrated = state == RULE_WAIT && rule_done;
+    assign calibrated = state == RULE_WAIT && arithmetic_done;
     assign unreachable = state == CHOOSE && fits == 2'b00;
-    assign expired = state == LOCKING && !lock && watchdog == 9'(WATCHDOG_CYCLES - 1);
+    assign expired = state == LOCKING && !lock && timer == 9'(WATCHDOG_CYCLES - 1);
     assign stored = state == CAPTURE && sar_done && !capture_lost && !lost;
 
-    logic signed [7:0] moved;
+    // drift walk: one other entry a cycle through the table's port, the requested entry first
+    logic [2:0]  walked;
+    logic        walking;
+    logic        claimed;
     always_comb begin
-        moved = '0;
-        next_valid = valid;
-        next_stale = stale;
-        next_band = band;
-        next_dac = dac;
-        next_pump = pump;
-        table_write = 1'b0;
-        if (stopped || gain_failed) begin
-            table_write = 1'b1;
-            next_valid = '0;
-            next_stale = '0;
+        walked = '0;
+        for (int k = 6; k >= 0; k--) begin
+            if (pending[k]) walked = 3'(k);
         end
-        if (calibrated) begin
-            table_write = 1'b1;
-            next_valid[index] = 1'b1;
-            next_stale[index] = 1'b0;
-            next_band[index] = chosen_band;
-            next_dac[index] = chosen_code;
-            next_pump[index] = rule_code;
-        end
-        if (unreachable) begin
-            table_write = 1'b1;
-            next_valid[index] = 1'b0;
-            next_stale[index] = 1'b0;
-        end
-        if (expired) begin
-            table_write = 1'b1;
-            next_stale[current] = 1'b1;
-        end
-        if (stored) begin
-            table_write = 1'b1;
-            next_dac[current] = captured;
-            // calibration's own locks carry interpolation error, not drift, so they are not propagated
-            if (!calibrating) begin
-                for (int k = 0; k < 7; k++) begin
-                    if (k != int'(current) && valid[k]) begin
-                        moved = $signed({2'b00, dac[k]}) + drift_step;
-                        if (moved < $signed({2'b00, EDGE_LOW}) || moved > $signed({2'b00, EDGE_HIGH}))
-                            next_stale[k] = 1'b1;
-                        if (moved < 0) next_dac[k] = '0;
-                        else if (moved > 8'sd63) next_dac[k] = 6'd63;
-                        else next_dac[k] = moved[5:0];
-                    end
-                end
-            end
+        if (waiting) walked = requested;
+    end
+    assign claimed = (state == REQUEST && !waiting) || (state == CAPTURE && sar_done) || expired || calibrated
+        || unreachable;
+    assign walking = pending != '0 && !claimed;
+
+    logic signed [7:0] moved;
+    logic [5:0]  held;
+    logic        outside;
+    assign moved = $signed({2'b00, entry_dac}) + drift_step;
+    assign outside = moved < $signed({2'b00, EDGE_LOW}) || moved > $signed({2'b00, EDGE_HIGH});
+    assign held = moved < 0 ? 6'd0 : moved > 8'sd63 ? 6'd63 : moved[5:0];
+
+    always_comb begin
+        if (state == REQUEST) entry_index = requested;
+        else if ((state == CAPTURE && sar_done) || expired) entry_index = current;
+        else if (calibrated || unreachable) entry_index = index;
+        else entry_index = walked;
+
+        entry_write = 1'b1;
+        if (calibrated) entry_word = {2'b10, chosen_band, chosen_code, rule_code};
+        else if (unreachable) entry_word = '0;
+        else if (expired) entry_word = {valid[current], 1'b1, entry};
+        else if (stored) entry_word = {valid[current], stale[current], entry_band, captured, entry_pump};
+        else if (walking) entry_word = {valid[walked], stale[walked] || outside, entry_band, held, entry_pump};
+        else begin
+            entry_word = {valid[entry_index], stale[entry_index], entry};
+            entry_write = 1'b0;
         end
     end
+    assign clear_table = stopped || gain_failed;
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             state <= OFF;
             reason <= SLOT;
             timer <= '0;
-            watchdog <= '0;
-            slot <= '0;
             calibrating <= 1'b0;
             calibration_pending <= 1'b1;
             commanded <= 1'b0;
             index <= '0;
             current <= '0;
-            kept <= '0;
-            trial <= '0;
-            step <= '0;
-            base <= '0;
-            candidate <= 1'b0;
-            high_point <= 1'b0;
-            low_count <= '0;
-            high_count <= '0;
-            level <= '0;
-            fits <= '0;
-            chosen_band <= '0;
-            chosen_code <= '0;
-            gain <= '0;
             capture_lost <= 1'b0;
             asked <= 1'b0;
+            pending <= '0;
             band_code <= '0;
             dac_code <= '0;
             icp <= '0;
             ratio <= 4'd6;
             window_start <= 1'b0;
-            window_length <= '0;
             sar_start <= 1'b0;
             sar_stop <= 1'b0;
-            divide_start <= 1'b0;
-            dividend <= '0;
-            divisor <= '0;
-            rule_start <= 1'b0;
-            kvco_counts <= '0;
-            gain_half_lsb <= '0;
+            arithmetic_start <= 1'b0;
             set_loss_of_lock <= 1'b0;
             set_drift <= 1'b0;
             set_calibration_failed <= 1'b0;
@@ -280,8 +265,7 @@ module sequencer (
             window_start <= 1'b0;
             sar_start <= 1'b0;
             sar_stop <= 1'b0;
-            divide_start <= 1'b0;
-            rule_start <= 1'b0;
+            arithmetic_start <= 1'b0;
             set_loss_of_lock <= 1'b0;
             set_drift <= 1'b0;
             set_calibration_failed <= 1'b0;
@@ -289,7 +273,13 @@ module sequencer (
             timer <= timer + 1'b1;
             if (start_calibration) commanded <= 1'b1;
             if (request) asked <= 1'b1;
-            else if (state == LOCKING || state == LOCKED || state == IDLE || state == REQUEST) asked <= 1'b0;
+            else if ((state == LOCKING || state == LOCKED || state == IDLE || state == REQUEST) && !waiting)
+                asked <= 1'b0;
+
+            if (walking) pending[walked] <= 1'b0;
+            if (clear_table) pending <= '0;
+            // calibration's own locks carry interpolation error, not drift, so they are not propagated
+            if (stored && !calibrating) pending <= valid & ~(7'd1 << current);
 
             // a disable stops the blocks in the order of standby entry
             if (!enable) begin
@@ -335,12 +325,8 @@ module sequencer (
                             calibrating <= 1'b0;
                             state <= IDLE;
                         end else begin
-                            gain <= {1'b0, sar_sum} - {1'b0, GAIN_C1_CODE, 1'b0};
                             index <= '0;
                             state <= SEARCH_PRESET;
-                            kept <= '0;
-                            step <= 3'b100;
-                            trial <= 3'b100;
                             band_code <= 3'b100;
                             dac_code <= MID_CODE;
                             ratio <= 4'd6;
@@ -356,7 +342,6 @@ module sequencer (
                     SEARCH_SETTLE: if (timer == 9'(SETTLE_CYCLES - 1)) begin
                         state <= SEARCH_COUNT;
                         window_start <= 1'b1;
-                        window_length <= SEARCH_WINDOW;
                     end
                     SEARCH_COUNT: if (window_done) begin
                         if (stopped) begin
@@ -364,17 +349,11 @@ module sequencer (
                             calibrating <= 1'b0;
                             state <= IDLE;
                         end else begin
-                            kept <= decided;
                             timer <= '0;
                             if (step != 3'b001) begin
-                                step <= step >> 1;
-                                trial <= decided | (step >> 1);
                                 band_code <= decided | (step >> 1);
                                 state <= SEARCH_SETTLE;
                             end else begin
-                                base <= decided;
-                                candidate <= 1'b0;
-                                high_point <= 1'b0;
                                 band_code <= decided;
                                 dac_code <= LOW_CODE;
                                 state <= KVCO_SETTLE;
@@ -386,7 +365,6 @@ module sequencer (
                     KVCO_SETTLE: if (timer == 9'(PRESET_CYCLES - 1)) begin
                         state <= KVCO_COUNT;
                         window_start <= 1'b1;
-                        window_length <= KVCO_WINDOW;
                     end
                     KVCO_COUNT: if (window_done) begin
                         timer <= '0;
@@ -395,67 +373,39 @@ module sequencer (
                             calibrating <= 1'b0;
                             state <= IDLE;
                         end else if (!high_point) begin
-                            low_count[candidate] <= window_count;
-                            high_point <= 1'b1;
                             dac_code <= HIGH_CODE;
                             state <= KVCO_SETTLE;
+                        end else if (!candidate && base != 3'd7) begin
+                            band_code <= base + 3'd1;
+                            dac_code <= LOW_CODE;
+                            state <= KVCO_SETTLE;
                         end else begin
-                            high_count[candidate] <= window_count;
-                            if (!candidate && base != 3'd7) begin
-                                candidate <= 1'b1;
-                                high_point <= 1'b0;
-                                band_code <= base + 3'd1;
-                                dac_code <= LOW_CODE;
-                                state <= KVCO_SETTLE;
-                            end else begin
-                                if (!candidate) begin
-                                    low_count[1] <= '0;
-                                    high_count[1] <= '0;
-                                end
-                                candidate <= 1'b0;
-                                fits <= '0;
-                                dac_code <= MID_CODE;
-                                state <= INTERPOLATE;
-                            end
+                            dac_code <= MID_CODE;
+                            state <= INTERPOLATE;
                         end
                     end
 
                     INTERPOLATE: begin
                         if (brackets) begin
-                            dividend <= 16'(11'(KVCO_WINDOW) - low_now) * 16'(HIGH_CODE - LOW_CODE)
-                                + (16'(high_now - low_now) >> 1);
-                            divisor <= 16'(high_now - low_now);
-                            divide_start <= 1'b1;
+                            arithmetic_start <= 1'b1;
                             state <= INTERPOLATE_WAIT;
-                        end else if (!candidate) begin
-                            candidate <= 1'b1;
-                        end else begin
+                        end else if (candidate) begin
                             state <= CHOOSE;
                         end
                     end
-                    INTERPOLATE_WAIT: if (divide_done) begin
-                        level[candidate] <= interpolated[5:0];
-                        fits[candidate] <= interpolated >= 7'(AIM_LOW) && interpolated <= 7'(AIM_HIGH);
-                        if (!candidate) begin
-                            candidate <= 1'b1;
-                            state <= INTERPOLATE;
-                        end else begin
-                            state <= CHOOSE;
-                        end
+                    INTERPOLATE_WAIT: if (arithmetic_done) begin
+                        if (!candidate) state <= INTERPOLATE;
+                        else state <= CHOOSE;
                     end
                     CHOOSE: begin
                         if (fits == 2'b00) begin
                             state <= CALIBRATION_NEXT;
                         end else begin
-                            chosen_band <= base + {2'b00, second};
-                            chosen_code <= level[second];
-                            kvco_counts <= high_count[second] - low_count[second];
-                            gain_half_lsb <= gain;
-                            rule_start <= 1'b1;
+                            arithmetic_start <= 1'b1;
                             state <= RULE_WAIT;
                         end
                     end
-                    RULE_WAIT: if (rule_done) begin
+                    RULE_WAIT: if (arithmetic_done) begin
                         current <= index;
                         band_code <= chosen_band;
                         dac_code <= chosen_code;
@@ -468,9 +418,6 @@ module sequencer (
                         if (index != 3'd6) begin
                             index <= index + 3'd1;
                             ratio <= ratio + 4'd1;
-                            kept <= '0;
-                            step <= 3'b100;
-                            trial <= 3'b100;
                             band_code <= 3'b100;
                             dac_code <= MID_CODE;
                             state <= SEARCH_PRESET;
@@ -486,15 +433,17 @@ module sequencer (
                         if (!ratio_legal || !valid[requested]) begin
                             set_calibration_failed <= 1'b1;
                             state <= IDLE;
+                        end else if (waiting) begin
+                            state <= REQUEST;
                         end else if (stale[requested]) begin
                             set_calibration_needed <= 1'b1;
                             state <= IDLE;
                         end else begin
                             current <= requested;
                             ratio <= ratio_request;
-                            band_code <= band[requested];
-                            dac_code <= dac[requested];
-                            icp <= pump[requested];
+                            band_code <= entry_band;
+                            dac_code <= entry_dac;
+                            icp <= entry_pump;
                             if (standby) state <= STANDBY_PUMP;
                             else if (reason == SLEEP) state <= WAKE;
                             else state <= PRESET;
@@ -502,13 +451,12 @@ module sequencer (
                     end
                     PRESET: if (timer == 9'(PRESET_CYCLES - 1)) begin
                         state <= LOCKING;
-                        watchdog <= '0;
+                        timer <= '0;
                     end
 
                     LOCKING: begin
-                        watchdog <= watchdog + 1'b1;
                         if (lock) begin
-                            slot <= '0;
+                            timer <= '0;
                             if (calibrating) begin
                                 state <= CAPTURE;
                                 capture_lost <= 1'b0;
@@ -538,11 +486,10 @@ module sequencer (
                         end
                     end
                     LOCKED: begin
-                        slot <= slot + 1'b1;
                         if (lost) begin
                             set_loss_of_lock <= 1'b1;
                             state <= LOCKING;
-                            watchdog <= '0;
+                            timer <= '0;
                         end else if (commanded) begin
                             state <= STARTUP;
                             timer <= 9'(STARTUP_CYCLES - 1);
@@ -563,7 +510,6 @@ module sequencer (
                         end
                     end
                     CAPTURE: begin
-                        slot <= slot + 1'b1;
                         if (hop && !refused && !needed && reason == SLOT && !calibrating) begin
                             // a slot's capture only refreshes the table, so a hop ends it
                             sar_stop <= 1'b1;
@@ -582,7 +528,7 @@ module sequencer (
                                 else if (reason == SLEEP) state <= STANDBY_PUMP;
                                 else if (capture_lost || lost) begin
                                     state <= LOCKING;
-                                    watchdog <= '0;
+                                    timer <= '0;
                                 end else state <= LOCKED;
                             end
                         end
@@ -615,7 +561,7 @@ module sequencer (
                     end
                     WAKE: if (timer == 9'(WAKE_CYCLES - 1)) begin
                         state <= LOCKING;
-                        watchdog <= '0;
+                        timer <= '0;
                         reason <= SLOT;
                     end
 
@@ -623,6 +569,64 @@ module sequencer (
                 endcase
             end
         end
+    end
+
+    always_ff @(posedge gated_clock) begin
+        case (state)
+            GAIN_SAR: if (sar_done) begin
+                gain <= 8'({1'b0, sar_sum} - {1'b0, GAIN_C1_CODE, 1'b0});
+                kept <= '0;
+                step <= 3'b100;
+                trial <= 3'b100;
+            end
+            SEARCH_COUNT: if (window_done) begin
+                kept <= decided;
+                if (step != 3'b001) begin
+                    step <= step >> 1;
+                    trial <= decided | (step >> 1);
+                end else begin
+                    base <= decided;
+                    candidate <= 1'b0;
+                    high_point <= 1'b0;
+                end
+            end
+            KVCO_COUNT: if (window_done) begin
+                if (!high_point) begin
+                    low_count[candidate] <= window_count;
+                    high_point <= 1'b1;
+                end else begin
+                    high_count[candidate] <= window_count;
+                    if (!candidate && base != 3'd7) begin
+                        candidate <= 1'b1;
+                        high_point <= 1'b0;
+                    end else begin
+                        if (!candidate) begin
+                            low_count[1] <= '0;
+                            high_count[1] <= '0;
+                        end
+                        candidate <= 1'b0;
+                        fits <= '0;
+                    end
+                end
+            end
+            INTERPOLATE: if (!brackets && !candidate) candidate <= 1'b1;
+            INTERPOLATE_WAIT: if (arithmetic_done) begin
+                level[candidate] <= interpolated[5:0];
+                fits[candidate] <= interpolated >= 7'(AIM_LOW) && interpolated <= 7'(AIM_HIGH);
+                if (!candidate) candidate <= 1'b1;
+            end
+            CHOOSE: if (fits != 2'b00) begin
+                chosen_band <= base + {2'b00, second};
+                chosen_code <= level[second];
+            end
+            CALIBRATION_NEXT: if (index != 3'd6) begin
+                kept <= '0;
+                step <= 3'b100;
+                trial <= 3'b100;
+            end
+            CAPTURE: if (stored && !calibrating) drift_step <= $signed({2'b00, captured}) - $signed({2'b00, entry_dac});
+            default: ;
+        endcase
     end
 
     // drive of the analog side, one register stage behind the state
@@ -647,21 +651,32 @@ module sequencer (
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             {pfd_rst, div_rst, preset, presetc1, cp_en, reg_en, ring_en, dac_en, lock_run} <= 9'b1100_0000_0;
-            locked <= 1'b0;
-            status_state <= '0;
+            locked_state <= 1'b0;
+            awake <= 1'b1;
         end else begin
             {pfd_rst, div_rst, preset, presetc1, cp_en, reg_en, ring_en, dac_en, lock_run} <= drive;
-            locked <= (state == LOCKED || state == CAPTURE) && !calibrating && lock && !lost && !capture_lost;
-            case (state)
-                OFF:                                  status_state <= 4'd0;
-                STARTUP:                              status_state <= 4'd1;
-                PRESET, REQUEST, WAKE:                status_state <= 4'd3;
-                LOCKING:                              status_state <= calibrating ? 4'd2 : 4'd4;
-                LOCKED, CAPTURE:                      status_state <= calibrating ? 4'd2 : 4'd5;
-                IDLE:                                 status_state <= 4'd6;
-                STANDBY_PUMP, STANDBY_DIVIDER, STANDBY: status_state <= 4'd7;
-                default:                              status_state <= 4'd2;
-            endcase
+            locked_state <= (state == LOCKED || state == CAPTURE) && !calibrating && lock && !lost && !capture_lost;
+            // the gated flops stop one cycle into standby and start again in the cycle of the wake request
+            awake <= !(state == STANDBY && standby);
         end
+    end
+
+    // STATUS and locked follow the request from the cycle it is registered: a calibration owed after reset or
+    // by command reads calibrating, and a hop leaves the locked state at once
+    logic owed;
+    assign owed = calibrating || commanded || start_calibration || (calibration_pending && !override);
+    assign locked = locked_state && !leaving && !owed;
+
+    always_comb begin
+        case (state)
+            STANDBY_PUMP, STANDBY_DIVIDER, STANDBY: status_state = 4'd7;
+            OFF:                                   status_state = enable && owed ? 4'd2 : 4'd0;
+            STARTUP:                               status_state = owed ? 4'd2 : 4'd1;
+            PRESET, REQUEST, WAKE:                 status_state = calibrating ? 4'd2 : 4'd3;
+            LOCKING:                               status_state = owed ? 4'd2 : leaving ? 4'd3 : 4'd4;
+            LOCKED, CAPTURE:                       status_state = owed ? 4'd2 : leaving ? 4'd3 : 4'd5;
+            IDLE:                                  status_state = owed ? 4'd2 : 4'd6;
+            default:                               status_state = 4'd2;
+        endcase
     end
 endmodule

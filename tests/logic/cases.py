@@ -303,7 +303,7 @@ async def feedback_edge_sweep(dut):
         for _ in range(case["cycles"]):
             await RisingEdge(dut.ref_clock)
             deltas.append(int(dut.sampler.delta.value))
-            if not int(dut.locked.value) or int(dut.detector.lost.value):
+            if not int(dut.locked.value) or int(dut.window.lost.value):
                 misses.append(f"{offset} ps lost lock")
                 break
         if any(value != 1 for value in deltas):

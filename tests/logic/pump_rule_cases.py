@@ -25,8 +25,10 @@ async def rule_matches_the_model(dut):
     cocotb.start_soon(Clock(dut.clock, PERIOD_PS, unit="ps").start())
     dut.reset_n.value = 0
     dut.start.value = 0
-    dut.kvco_counts.value = 0
-    dut.gain_half_lsb.value = 0
+    dut.interpolate.value = 0
+    dut.low.value = 0
+    dut.high.value = 0
+    dut.gain.value = 0
     await RisingEdge(dut.clock)
     await RisingEdge(dut.clock)
     dut.reset_n.value = 1
@@ -36,8 +38,8 @@ async def rule_matches_the_model(dut):
         for gain in range(grid["gain"][0], grid["gain"][1] + 1, grid["gain"][2]):
             await RisingEdge(dut.clock)
             await Timer(1000, unit="ps")
-            dut.kvco_counts.value = counts
-            dut.gain_half_lsb.value = gain
+            dut.high.value = counts
+            dut.gain.value = gain
             dut.start.value = 1
             await RisingEdge(dut.clock)
             await Timer(1000, unit="ps")
