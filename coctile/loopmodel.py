@@ -26,9 +26,10 @@ GAIN_C1_CODE = 4
 GAIN_PUMP_CODE = 12
 DRIFT_CODES = (6, 58)
 PRESET_CYCLES = 15
-# reference cycles from the end of a hop request's register write to the first preset cycle, as the logic bench's
-# hop cases read them; the drift comes from the last slot's capture, which a hop ends
-REQUEST_CYCLES = 4
+# reference cycles from the end of a hop request's register write to the first preset cycle, the worst that the
+# logic bench reads with the request in every cycle of a slot; the drift comes from the last slot's capture, which
+# a hop ends, and a hop that meets the capture's end waits a cycle for its entry's drift
+REQUEST_CYCLES = 5
 # a wake holds the start-up and the preset together for this many reference cycles before the release; its first
 # cycle follows the end of the wake request's register write by WAKE_REQUEST_CYCLES, as the logic bench reads it
 WAKE_CYCLES = 32

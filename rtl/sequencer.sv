@@ -665,7 +665,7 @@ module sequencer (
     // by command reads calibrating, and a hop leaves the locked state at once
     logic owed;
     assign owed = calibrating || commanded || start_calibration || (calibration_pending && !override);
-    assign locked = locked_state && !leaving && !owed;
+    assign locked = locked_state && (state == LOCKED || state == CAPTURE) && !leaving && !owed;
 
     always_comb begin
         case (state)
@@ -674,7 +674,7 @@ module sequencer (
             STARTUP:                               status_state = owed ? 4'd2 : 4'd1;
             PRESET, REQUEST, WAKE:                 status_state = calibrating ? 4'd2 : 4'd3;
             LOCKING:                               status_state = owed ? 4'd2 : leaving ? 4'd3 : 4'd4;
-            LOCKED, CAPTURE:                       status_state = owed ? 4'd2 : leaving ? 4'd3 : 4'd5;
+            LOCKED, CAPTURE:                       status_state = owed ? 4'd2 : leaving ? 4'd3 : locked ? 4'd5 : 4'd4;
             IDLE:                                  status_state = owed ? 4'd2 : 4'd6;
             default:                               status_state = 4'd2;
         endcase

@@ -2,10 +2,10 @@ import random
 from dataclasses import replace
 
 import cocotb
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from coctile.loopmodel import COUNT_CYCLES, KVCO_CODES, calibrate, lock_level, pump_code
+from coctile.loopmodel import COUNT_CYCLES, KVCO_CODES, REQUEST_CYCLES, calibrate, lock_level, pump_code
 
 from .harness import CTRL, LOCKCFG, PERIOD_PS, STATUS, TABLE, Bench, cases, ctrl, parameters
 
@@ -529,4 +529,197 @@ async def hop_in_capture(dut):
     done = await bench.until(lambda b: int(b.dut.sar_done.value) == 1, 200)
     assert done is not None, "no capture completed after the hop"
     dut._log.info(f"hop in a capture: preset {preset} cycles after the write, next capture done {done} cycles later")
+    bench.check()
+
+
+async def peek_status(bench, now=False):
+    """STATUS as prdata shows it with the read held on the bus, after the next rising edge or now."""
+    dut = bench.dut
+    if not now:
+        await RisingEdge(dut.ref_clock)
+    await ReadOnly()
+    text = str(dut.prdata.value)
+    assert all(ch in "01" for ch in text), f"STATUS reads {text}"
+    word = int(text, 2)
+    return {"state": word & 15, "locked": bool(word >> 4 & 1), "valid": word >> 9 & 127}
+
+
+def hold_status_read(bench):
+    dut = bench.dut
+    dut.psel.value = 1
+    dut.penable.value = 1
+    dut.pwrite.value = 0
+    dut.paddr.value = STATUS
+
+
+def release_bus(bench):
+    dut = bench.dut
+    dut.psel.value = 0
+    dut.penable.value = 0
+
+
+async def poll_calibration(bench, every, limit):
+    """Polls STATUS every cycle (the read held on the bus) or every `every` cycles through APB reads until the
+    state leaves 2; returns the reads as (cycle, fields) and the cycles of the calibration's table writes."""
+    dut = bench.dut
+    writes = []
+
+    def watch(b):
+        if int(b.dut.control.calibrated.value):
+            writes.append((b.cycle, int(b.dut.control.index.value)))
+
+    bench.hooks.append(watch)
+    reads = []
+    if every == 1:
+        hold_status_read(bench)
+        while len(reads) < limit:
+            fields = await peek_status(bench)
+            reads.append((bench.cycle, fields))
+            if fields["state"] != 2:
+                break
+        await RisingEdge(dut.ref_clock)
+        await Timer(1000, unit="ps")
+        release_bus(bench)
+    else:
+        while len(reads) * every < limit:
+            fields = await bench.status()
+            reads.append((bench.cycle, fields))
+            if fields["state"] != 2:
+                break
+            await bench.cycles(every - 3)
+    bench.hooks.remove(watch)
+    return reads, writes
+
+
+def calibration_poll_misses(reads, writes, every):
+    misses = []
+    if reads[-1][1]["state"] == 2:
+        misses.append(f"every {every}: STATUS still read 2 after {len(reads)} reads")
+        return misses
+    early = [(cycle, fields["state"]) for cycle, fields in reads[:-1] if fields["state"] != 2]
+    if early:
+        misses.append(f"every {every}: STATUS read {early[:3]} before the calibration's end")
+    cycle, fields = reads[-1]
+    written = sorted({index for moment, index in writes if moment <= cycle})
+    if written != list(range(7)):
+        misses.append(f"every {every}: the poll ended at cycle {cycle} with entries {written} written")
+    if fields["valid"] != 127:
+        misses.append(f"every {every}: the poll ended with valid bits {fields['valid']:#x}")
+    return misses
+
+
+@cocotb.test()
+async def status_poll_from_reset(dut):
+    chosen = corner_parameters("tt")
+    misses = []
+    for every in (1, 100):
+        bench = Bench(dut, chosen)
+        if every == 1:
+            hold_status_read(bench)
+        await bench.start()
+        if every == 1:
+            hold_status_read(bench)
+        reads, writes = await poll_calibration(bench, every, CASES["calibration"]["cycles"])
+        dut._log.info(f"status poll from reset every {every}: {len(reads)} reads, state {reads[-1][1]['state']} "
+                      f"at cycle {reads[-1][0]}")
+        misses += calibration_poll_misses(reads, writes, every)
+        bench.check()
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def status_poll_from_command(dut):
+    case = CASES["hops"]
+    chosen = corner_parameters(case["corner"])
+    misses = []
+    for every in (1, 100):
+        bench = await begin(dut, chosen, model_table(chosen), 12)
+        await lock(bench, case["lock_cycles"])
+        # the command lands while a slot's capture runs, where STATUS once read the lock's 5
+        capturing = await bench.until(lambda b: int(b.dut.sar_busy.value) == 1, 200)
+        assert capturing is not None, "no slot capture within 200 cycles of lock"
+        await bench.write(CTRL, ctrl(ratio=12, start=True, override=True))
+        reads, writes = await poll_calibration(bench, every, CASES["calibration"]["cycles"])
+        dut._log.info(f"status poll from a start-calibration write every {every}: {len(reads)} reads, "
+                      f"state {reads[-1][1]['state']} at cycle {reads[-1][0]}")
+        misses += calibration_poll_misses(reads, writes, every)
+        bench.check()
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def status_after_hop_write(dut):
+    case = CASES["hops"]
+    chosen = corner_parameters(case["corner"])
+    bench = await begin(dut, chosen, model_table(chosen), 12)
+    await lock(bench, case["lock_cycles"])
+    misses = []
+    for every, target in ((1, 9), (100, 12)):
+        await bench.cycles(20)
+        await bench.write(CTRL, ctrl(ratio=target, override=True))
+        # the first read covers the cycle after the write's registering edge
+        reads = []
+        if every == 1:
+            hold_status_read(bench)
+            while len(reads) < case["lock_cycles"]:
+                fields = await peek_status(bench, now=not reads)
+                reads.append((bench.cycle, fields, locked_now(bench), int(dut.ratio.value)))
+                if fields["state"] == 5:
+                    break
+            await RisingEdge(dut.ref_clock)
+            await Timer(1000, unit="ps")
+            release_bus(bench)
+        else:
+            while len(reads) * every < case["lock_cycles"] + every:
+                fields = await bench.status()
+                reads.append((bench.cycle, fields, locked_now(bench), int(dut.ratio.value)))
+                if fields["state"] == 5:
+                    break
+                await bench.cycles(every - 3)
+        first = reads[0]
+        if first[1]["state"] == 5 or first[1]["locked"] or first[2]:
+            misses.append(f"every {every}: the first read after the hop write gave state {first[1]['state']}, "
+                          f"locked {first[1]['locked']} and the pin {first[2]}")
+        cycle, fields, pin, ratio = reads[-1]
+        if fields["state"] != 5:
+            misses.append(f"every {every}: no lock at N = {target} within {case['lock_cycles']} cycles")
+        elif ratio != target or not fields["locked"] or abs(divided_rate(bench) - 1) >= 1e-3:
+            misses.append(f"every {every}: STATUS read locked at N = {ratio}, locked bit {fields['locked']}")
+        early = [(moment, f["state"]) for moment, f, _, _ in reads[:-1] if f["state"] == 5 or f["locked"]]
+        if early:
+            misses.append(f"every {every}: locked read before the new lock at {early[:3]}")
+        dut._log.info(f"status after a hop write every {every}: {len(reads)} reads, locked at N = {ratio}")
+    assert not misses, "; ".join(misses)
+    bench.check()
+
+
+@cocotb.test()
+async def hop_in_every_slot_cycle(dut):
+    case = CASES["hop_in_every_slot_cycle"]
+    chosen = corner_parameters(case["corner"])
+    bench = await begin(dut, chosen, model_table(chosen), case["ratios"][0])
+    await lock(bench, case["lock_cycles"])
+    latencies = {}
+    misses = []
+    for offset in range(case["slot_cycles"]):
+        target = case["ratios"][(offset + 1) % 2]
+        started = await bench.until(lambda b: int(b.dut.sar_busy.value) == 1 and b.record[0]["locked"], 200)
+        assert started is not None, "no slot capture within 200 cycles of lock"
+        # the write registers three edges after it begins, so the requests cover 64 cycles from the third
+        await bench.cycles(offset)
+        await bench.write(CTRL, ctrl(ratio=target, override=True))
+        preset = await bench.until(lambda b: int(b.dut.preset.value) == 1, 60)
+        if preset is None:
+            misses.append(f"offset {offset}: no preset within 60 cycles")
+            break
+        latencies[offset] = preset
+        entry = (await bench.table())[target]
+        if int(dut.dac.value) != entry["dac"] or int(dut.band.value) != entry["band"]:
+            misses.append(f"offset {offset}: preset code {int(dut.dac.value)} against the entry's {entry['dac']}")
+        await lock(bench, case["lock_cycles"])
+    worst = max(latencies.values())
+    dut._log.info(f"hop in every cycle of a slot: worst request to preset {worst} cycles "
+                  f"(offset {max(latencies, key=latencies.get)}), best {min(latencies.values())}")
+    assert worst <= REQUEST_CYCLES, f"a preset began {worst} cycles after the write, over the model's {REQUEST_CYCLES}"
+    assert not misses, "; ".join(misses)
     bench.check()

@@ -102,6 +102,13 @@ error_lsb = 3
 corner = "tt"
 ratio = 12
 target = 9
-# the preset must start within this many cycles of the write, as the model's REQUEST_CYCLES
+# the preset must start within this many cycles of the write
 request_cycles = 4
+lock_cycles = 450
+
+# a hop written at every cycle offset from the start of a slot's capture, between two ratios in turn
+[hop_in_every_slot_cycle]
+corner = "tt"
+ratios = [12, 11]
+slot_cycles = 64
 lock_cycles = 450
