@@ -5,6 +5,8 @@ export DESIGN_NAME = coctile_logic
 
 export VERILOG_FILES = $(sort $(wildcard $(ROOT_DIR)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
+# the platform's clock-gate wrapper maps to the kit's ICG only with this define
+export VERILOG_DEFINES = -DOPENROAD_CLKGATE
 export SDC_FILE = $(ROOT_DIR)/flow/constraints.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 1080
 

@@ -2,11 +2,12 @@
 
 FLOW_RESULTS := build/runs/flow/results/asap7/coctile_logic/base
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+FLOW_THREADS ?= 1
 
-flow-bench: ; $(PYTHON) -m benches.flow
+flow-bench: ; $(PYTHON) -m benches.flow --threads $(FLOW_THREADS)
 
 $(FLOW_RESULTS)/6_final.gds: flow/config.mk flow/constraints.sdc flow/post_cts.tcl $(wildcard rtl/*.sv)
-	$(PYTHON) -m benches.flow
+	$(PYTHON) -m benches.flow --threads $(FLOW_THREADS)
 
 # the routed layout, drawn from the flow's GDS, which is never committed
 flow-plot: $(FLOW_RESULTS)/6_final.gds
@@ -16,4 +17,4 @@ flow-plot: $(FLOW_RESULTS)/6_final.gds
 flow-fault:
 	rm -rf build/flow-fault && mkdir -p build/flow-fault
 	git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t build/flow-fault
-	cd build/flow-fault && patch -p1 < ../../tests/faults/flow_divided_clock_units.patch && $(PYTHON) -m benches.flow
+	cd build/flow-fault && patch -p1 < ../../tests/faults/flow_divided_clock_units.patch && $(PYTHON) -m benches.flow --threads $(FLOW_THREADS)

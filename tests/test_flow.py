@@ -1,6 +1,7 @@
 import pytest
 
-from benches.flow import FlowError, printed, route_violations, section, total_power, worst_slack
+from benches.flow import (FlowError, clock_gates, group_slacks, printed, route_violations, section,
+                          synthesis_figures, total_power, worst_slack)
 from coctile.corners import ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -84,3 +85,69 @@ def test_garbled_power_fails(change):
     text = change((CASES / "flow_power.txt").read_text())
     with pytest.raises(FlowError):
         total_power(section(text, "power"))
+
+
+def test_register_slack_of_each_clock():
+    for name in ("flow_register_setup.txt", "flow_register_setup_swapped.txt"):
+        slacks = group_slacks(section(read(name), "register_setup"), "register_setup")
+        assert slacks == {"ref_clock": 975.70, "divided_clock": -494.21}
+        assert min(slacks, key=slacks.get) == "divided_clock"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("-494.21 (VIOLATED)", "-494.2l (VIOLATED)"), "unparsed line"),
+    (lambda text: text.replace("counter.binary[7]$_DFF_PN0_/D (DFFASRHQNx1_ASAP7_75t_R)  -33.24  460.97 -494.21 "
+                               "(VIOLATED)", "No paths found."), "unparsed line"),
+    (lambda text: text.replace("counter.binary[7]$_DFF_PN0_/D (DFFASRHQNx1_ASAP7_75t_R)  -33.24  460.97 -494.21 "
+                               "(VIOLATED)", ""), "no endpoint in group divided_clock"),
+    (lambda text: text.replace("max_delay/setup group ref_clock\n", "no register data pins on ref_clock\n"),
+     "unparsed line"),
+    (lambda text: text.replace("max_delay/setup group ref_clock\n", ""), "before any group"),
+])
+def test_garbled_register_slack_fails(change, message):
+    text = change(read("flow_register_setup.txt"))
+    with pytest.raises(FlowError, match=message):
+        group_slacks(section(text, "register_setup"), "register_setup")
+
+
+def test_missing_register_section_fails():
+    with pytest.raises(FlowError, match="no register_setup section"):
+        section(read("flow_register_setup.txt").replace("end register_setup", ""), "register_setup")
+
+
+def test_synthesis_figures():
+    figures = synthesis_figures(read("flow_synth_stat.txt"))
+    assert figures == {"cells": 5247, "flip_flops": 631, "area_um2": 676.70154}
+
+
+def test_clock_gate_is_no_flip_flop():
+    gate = "      858   37.529   INVx1_ASAP7_75t_R\n        1    0.262   ICGx1_ASAP7_75t_R\n"
+    text = read("flow_synth_stat.txt").replace("      858   37.529   INVx1_ASAP7_75t_R\n", gate)
+    text = text.replace("5247  676.702 cells", "5248  676.964 cells").replace("676.701540", "676.963980")
+    assert synthesis_figures(text) == {"cells": 5248, "flip_flops": 631, "area_um2": 676.96398}
+
+
+def test_garbled_synthesis_report_fails():
+    with pytest.raises(FlowError, match="unparsed line"):
+        synthesis_figures(read("flow_synth_stat_garbled.txt"))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("5247  676.702 cells", "5248  676.702 cells"), "do not add up"),
+    (lambda text: text.replace("   Chip area for module '\\coctile_logic': 676.701540\n", ""), "no cell count"),
+    (lambda text: text.replace("      266    23.27   AND2x2_ASAP7_75t_R", "      266    23.27   $_AND_"),
+     "unparsed line"),
+    (lambda text: text.replace("=== coctile_logic ===", "=== sequencer ===\n\n=== coctile_logic ==="), "modules"),
+    (lambda text: "", "modules"),
+])
+def test_changed_synthesis_report_fails(change, message):
+    with pytest.raises(FlowError, match=message):
+        synthesis_figures(change(read("flow_synth_stat.txt")))
+
+
+def test_clock_gates_are_stated_once():
+    assert clock_gates("[INFO] read\nclock_gates 0\nsection power\n") == 0
+    assert clock_gates("clock_gates 3\n") == 3
+    for text in ("", "clock_gates 3\nclock_gates 3\n", "clock_gates three\n"):
+        with pytest.raises(FlowError):
+            clock_gates(text)

@@ -1,12 +1,13 @@
 # Logic layout flow
 
-The control logic (`rtl/`, top `coctile_logic`, see `doc/design/logic.md`) goes through the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` on the asap7 platform, with RVT cells, from the flow's own Makefile: synthesis by Yosys with its slang front end, floorplan, placement, clock tree, global and detailed routing and the final GDS. The project keeps only the flow's inputs: `flow/config.mk`, the constraints `flow/constraints.sdc` and the post-tree hook `flow/post_cts.tcl`. The flow runs in a work folder under `build/` and nothing of it is copied into the repository. `benches/flow.py` runs it and times the routed design again, one corner at a time, with `flow/timing.tcl`.
+The control logic (`rtl/`, top `coctile_logic`, see `doc/design/logic.md`) goes through the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` on the asap7 platform, with RVT cells, from the flow's own Makefile: synthesis by Yosys with its slang front end, floorplan, placement, clock tree, global and detailed routing and the final GDS. The project keeps only the flow's inputs: `flow/config.mk`, the constraints `flow/constraints.sdc` and the post-tree hook `flow/post_cts.tcl`. The flow runs in a work folder under `build/` and nothing of it is copied into the repository. `benches/flow.py` runs it, stops after synthesis where a clock's own register paths already miss their period, and otherwise times the routed design again, one corner at a time, with `flow/timing.tcl`, and gives its power in standby and in lock with `flow/power.tcl`.
 
 ## Flow settings
 
 | setting | value | reason |
 |---|---|---|
 | `SYNTH_HDL_FRONTEND` | slang | reads the SystemVerilog as written; no RTL change was needed |
+| `VERILOG_DEFINES` | `-DOPENROAD_CLKGATE` | the platform's clock-gate wrapper `OPENROAD_CLKGATE` (its `CLKGATE_MAP_FILE`, which the flow hands to slang after the RTL) is the kit's `ICGx1_ASAP7_75t_R` only with this define, and a wire without it |
 | `CORNER` | WC | synthesis maps against the slow Liberty |
 | `CORNERS`, `SLOW_LIB_FILES`, `FAST_LIB_FILES` | slow fast, the kit's WC and BC NLDM lists | the stock flow otherwise repairs the fast corner alone |
 | `HOLD_SLACK_MARGIN`, `SETUP_SLACK_MARGIN` | 20 ps | repair aims above zero, since the bench times one corner at a time on extracted parasitics |
@@ -14,9 +15,9 @@ The control logic (`rtl/`, top `coctile_logic`, see `doc/design/logic.md`) goes 
 | `ABC_CLOCK_PERIOD_IN_PS` | 1080 | the faster of the two clocks |
 | `CORE_UTILIZATION`, `CORE_ASPECT_RATIO`, `CORE_MARGIN` | 40%, 1, 2 µm | a square die of 45.2 µm with a core of 41.1 × 40.8 µm (1675 µm²); the global router's demand is 27% on M2 and 21% on M3, with no overflow |
 | `PLACE_DENSITY` | 0.55 | |
-| `NUM_CORES` | 1 | the sign-off runs other points beside it |
+| `NUM_CORES` | the bench's `--threads`, default 1 | the sign-off runs other points beside it |
 
-The flow's default asap7 power grid, tracks, pin layers (M4, M5), routing layers (M2 to M7) and cells not to use are kept.
+The flow's default asap7 power grid, tracks, pin layers (M4, M5), routing layers (M2 to M7) and cells not to use are kept. The cells not to use hold `ICG*`, which keeps the tools from inserting a clock gate but does not remove an instantiated one: the list reaches Yosys only as exclusions of ABC and the flip-flop mapper, and OpenROAD as `set_dont_use`, which limits the cells that the resizer and the tree builder choose. A test design under `build/` with two gates through the wrapper kept both `ICGx1_ASAP7_75t_R` from synthesis to the routed `6_final.odb`, and the logic of commit 951fd8c keeps its gate through synthesis.
 
 ## Constraints
 
@@ -40,9 +41,27 @@ The two clocks are asynchronous. The Gray counter (`edge_counter`) runs on `divi
 
 No clock group is declared. In OpenSTA a `set_clock_groups -asynchronous` between the two clocks removes the `set_max_delay` paths with the rest (checked on the synthesised netlist: with the group added, `report_checks` from `divided_clock` to `sampler.first*` finds no path), so the bus would keep no bound. The max delay with no hold check on each crossing leaves every path between the domains either bounded or, for hold, out of the timing, which is what the group would say.
 
+## The bench
+
+`python3 -m benches.flow` (`make flow-bench`) empties its work folder and runs the flow's `synth` target first. It reads the synthesised netlist's cells, flip-flops (the `DFF` and `SDF` cells; a clock gate is none) and area from the flow's `synth_stat.txt`, and times `1_synth.odb` in an `openroad` session (`flow/synthesis_timing.tcl`) at the slow Liberty, against the committed SDC with ideal clocks and the 5% derate. That session prints, for each clock, the worst setup endpoint of the paths from its own registers to its own registers' data pins. It leaves out the resets, whose recovery waits for the reset tree, and the ports, the crossings and the clock gates' enables, which the routed sessions time. Where a clock's slack is negative, the bench prints it as both `setup_slack_slow_ps` and `setup_slack_fast_ps`, prints a line that it stopped before placement, and exits with status 0 without placing or routing, so that such a design fails the setup rows within minutes instead of erroring or running the route. Otherwise the bench runs the flow's `finish` target, which goes on from the synthesis already done.
+
+| figure | from |
+|---|---|
+| `cells`, `flip_flops`, `area_um2` | the synthesised netlist, on every run |
+| `setup_slack_slow_ps`, `setup_slack_fast_ps` | the routed design's timing sessions, or the worst register-to-register slack after synthesis where the bench stops there |
+| `hold_slack_slow_ps`, `hold_slack_fast_ps`, `route_violations` | the routed design |
+| `standby_power_uw`, `clock_gates` | the standby power session, and the number of clock gates it disabled |
+| `lock_power_uw` | the lock power session |
+| `flow_cpu_minutes`, `flow_wall_minutes` | the flow's own runs, every thread's CPU counted |
+| `cpu_minutes`, `wall_minutes` | the whole bench |
+
+`--threads N` passes `NUM_CORES=N` to the flow (`FLOW_THREADS` for the make targets), and `--routed` times and powers the last run's routed design again without the flow. A missing report, section or count, a line that is neither a header nor an endpoint, a synthesis report whose cells do not add up to its totals, a flow that stops or a session that stops fails the bench with a non-zero exit. The parsing is tested in `tests/test_flow.py` on the texts in `tests/cases/flow_*`.
+
+The logic of commit 951fd8c synthesises to 3954 cells, 484 flip-flops and 503.42 µm², with register-to-register setup slacks of 886.10 ps on `ref_clock` and 584.71 ps on `divided_clock` at the slow Liberty, so the bench goes on to the route; the logic before it, of commit 28cfa4c, gave 5247 cells, 631 flip-flops and 676.70 µm², with 975.70 and 584.71 ps.
+
 ## Timing of the routed design
 
-`benches/flow.py` reads the routed `6_final.odb` in a fresh `openroad` session for each corner with that corner's Liberty alone (the kit's SS list, 0.63 V and 100 °C, or its FF list, 0.77 V and 0 °C, as their Liberty states), extracts the parasitics afresh with the platform's OpenRCX rules, reads the committed SDC with the tree built, reads the parasitics again after the SDC's loads, sets the 5% derate itself and prints the worst endpoint of every path group for setup (with recovery and the max delays) and for hold (with removal). Each figure is the worst of those groups. The kit has Liberty at these two points alone: they span ±10% of the supply where the project's corners span ±5%, at 100 and 0 °C where its corners reach 125 and −40 °C. The route's violation count is the detailed router's last count in `5_2_route.log`, from a run that ended with `Complete detail routing`. A missing report, section or count, a line that is neither a header nor an endpoint, a flow that stops or a timing session that stops fails the bench with a non-zero exit. The parsing is tested in `tests/test_flow.py` on the texts in `tests/cases/flow_*`.
+`benches/flow.py` reads the routed `6_final.odb` in a fresh `openroad` session for each corner with that corner's Liberty alone (the kit's SS list, 0.63 V and 100 °C, or its FF list, 0.77 V and 0 °C, as their Liberty states), extracts the parasitics afresh with the platform's OpenRCX rules, reads the committed SDC with the tree built, reads the parasitics again after the SDC's loads, sets the 5% derate itself and prints the worst endpoint of every path group for setup (with recovery and the max delays) and for hold (with removal). Each figure is the worst of those groups. The kit has Liberty at these two points alone: they span ±10% of the supply where the project's corners span ±5%, at 100 and 0 °C where its corners reach 125 and −40 °C. The route's violation count is the detailed router's last count in `5_2_route.log`, from a run that ended with `Complete detail routing`.
 
 ## Results
 
@@ -68,13 +87,22 @@ The fast corner's hold slack, 18.3 ps, lies 1.7 ps under the 20 ps that the flow
 
 The routed layout is drawn in `doc/plots/logic_layout.png` (`make flow-plot`, `flow/layout_plot.py` in the klayout module on the flow's GDS, the routing metals M2 to M7 alone), which is made from the flow's results and committed with its generator.
 
-## Power in standby
+## Power
 
-In standby the reference still clocks the logic, while the divider is held in reset and no register or input moves. The bench reads the routed layout at the kit's typical Liberty (`flow/power.tcl`, the flow's own final constraints with the divided clock deleted, every activity but the reference's at zero) and prints `standby_power_uw`: 280.82 µW, of which 132.0 µW is the flip-flops' internal clock power and 148.6 µW the clock tree (`python3 -m benches.flow --routed` on the flow run above, flow and OpenSTA, not transistor simulation). The logic's clock is not gated in standby, so nearly all of it is the 631 flip-flops and their tree at 250 MHz. The standby bench's `power_uw` holds the analog blocks alone, so the IP's standby power is their 65.3 µW and this 280.8 µW, 346 µW at tt, inside the specification's 500 µW and over the architecture's 300 µW.
+The bench reads the routed layout in two more sessions at the kit's typical Liberty, with the flow's own final constraints and the slow session's parasitics (`flow/power.tcl`, whose `POWER_MODE` is `standby` or `lock`).
+
+| mode | clocks | activity | clock gates | figure |
+|---|---|---|---|---|
+| standby | the reference alone; the divided clock is deleted, since the divider is held in reset | zero on every register and input | the arc `CLK` to `GCLK` disabled on every `ICG*` cell | `standby_power_uw`, `clock_gates` |
+| lock at N = 12 | both at 250 MHz (4000 ps): the divided clock is 3.0 GHz / 12 | OpenSTA's default | passing | `lock_power_uw` |
+
+OpenSTA charges the flip-flops behind a gate full clock power even with its enable still, so the standby session disables each gate's clock arc, finds the gates by their cell, and states how many it disabled. On the test design of two gates, the disabled arcs left the gated flip-flops their leakage alone.
+
+On the flow run above, on the logic before its clock gate, the standby session gave `standby_power_uw` of 280.82 µW, of which 132.0 µW is the flip-flops' internal clock power and 148.6 µW the clock tree (`python3 -m benches.flow --routed`, flow and OpenSTA, not transistor simulation). That logic's clock was not gated in standby, so nearly all of it is the 631 flip-flops and their tree at 250 MHz. The standby bench's `power_uw` holds the analog blocks alone, so the IP's standby power is their 65.3 µW and this 280.8 µW, 346 µW at tt, inside the specification's 500 µW and over the architecture's 300 µW.
 
 ## Run time
 
-The whole flow took 58.7 CPU minutes and 59.4 minutes of wall time on one core (the flow's step logs), and the two timing sessions 0.4 CPU minutes, against the architecture's 10 CPU minutes. The detailed router took 49.6 of them and the global router's pin access 3.0. The bench run whole on the fault's copy took 57.8 CPU minutes (see the fault below), so the sign-off must give the bench `minutes` above its hour, against its default of 30.
+The whole flow took 58.7 CPU minutes and 59.4 minutes of wall time on one core (the flow's step logs), and the two timing sessions 0.4 CPU minutes, against the architecture's 10 CPU minutes. The detailed router took 49.6 of them and the global router's pin access 3.0. The fault's copy now stops after synthesis within a CPU minute (see the fault below), but a design that meets its register slacks still runs the whole flow, so the sign-off must give the bench `minutes` above its hour, against its default of 30.
 
 | step | CPU minutes |
 |---|---|
@@ -90,8 +118,8 @@ The router's violations went 1297, 147, 95, 6, 6 and 0 over its six iterations; 
 
 ## Fault
 
-`tests/faults/flow_divided_clock_units.patch` declares the divided clock with its period in ns, `-period 1.08`, as a designer used to another kit might, where the asap7 constraints are in ps. `make flow-fault` applies it to a copy under `build/` and runs the bench there. That run, the whole bench from the flow to the two timing sessions, printed `setup_slack_slow_ps = -494.73` and `setup_slack_fast_ps = -238.68` (the counter's `counter.binary[7]` against a 1.08 ps period), so `logic_setup_slow` and `logic_setup_fast` fail, with hold slacks of 48.50 and 20.13 ps and no route violation. It took 57.80 CPU minutes and 57.95 minutes of wall time, 57.39 of them in the flow, beside one other flow run.
+`tests/faults/flow_divided_clock_units.patch` declares the divided clock with its period in ns, `-period 1.08`, as a designer used to another kit might, where the asap7 constraints are in ps. `make flow-fault` applies it to a copy under `build/` and runs the bench there, which stops after synthesis. On the logic of commit 951fd8c it printed `setup_slack_slow_ps` and `setup_slack_fast_ps` of −494.21 (the counter's `counter.binary[7]`, a path of `divided_clock`'s own registers, against a 1.08 ps period), so `logic_setup_slow` and `logic_setup_fast` fail. It took 0.91 CPU minutes and 0.96 minutes of wall time, 0.79 CPU minutes of them in the synthesis. Before the early stop, the whole bench on the fault's copy printed −494.73 and −238.68 from the routed design, with hold slacks of 48.50 and 20.13 ps and no route violation, after 57.80 CPU minutes.
 
 ## Sign-off
 
-The bench is not in the sign-off. With its hour of one core and its fault's second hour, the sign-off would take well over 30 minutes on 8 cores and over CI's 120 minutes on 2, so its five rows and the layout fault stand in `signoff/pending` with the figures above, until the route time is cut.
+The bench is not in the sign-off. With its hour of one core, the sign-off would take well over 30 minutes on 8 cores and over CI's 120 minutes on 2, while its fault now stops after synthesis within a CPU minute, so its five rows and the layout fault stand in `signoff/pending` with the figures above, until the route time is cut.
