@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 requirements and the plan. Each table keeps every finding with its failing case, severity, the fix taken
 into the architecture, and the test or run that covers it, or the part that the check still waits for.
 Where a run exists, its result is recorded in the block's design record under ``doc/design/``. Cases 21
-to 41 are from the third review, of the landed loop, logic and model, and stand in the last table.
+to 41 are from the third review, of the landed loop, logic and model, and cases 42 to 60 from the fourth,
+of standby, the wake, the flow and the datasheet; each stands in a table of its own.
 
 .. list-table::
    :header-rows: 1
@@ -555,3 +556,168 @@ the architecture already takes that reviewer's cases 36 to 40.
        ``model_error_pct`` 13.04 and ``dump_offset_at_release_mv`` 0.437 (schematic,
        ``doc/design/settling.md``). Its settling run stopped at the release at 4 ps and was repeated once
        at 3 ps, as the bench does for such a stop (``doc/notes/loop-settling-step.md``).
+
+Fourth review
+-------------
+
+After standby, the wake, the flow, the datasheet and the detector on its real load had landed, the
+changed block netlists, the loop, standby and wake benches, the logic with a synthesis kept in hierarchy
+to count its cells by module, its flow, and the datasheet and records against the runs they cite were
+read again, and the lock-point bench was rerun with only its step changed. Cases 53 to 57 are one more
+reviewer's reading of the plan's fixes, cases 58 and 59 are from the datasheet's sequences run through an
+APB bus model from outside the project, and case 60 is from the datasheet's pin table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 42
+     - The detector's outputs switch in 2.6 to 5.2 ps while the loop decks run on a 4 ps largest step,
+       and the lock-point bench gives +5.62, +2.10 and +1.88 ps at 4, 3 and 1 ps, so the loop's lock
+       point is not converged at the decks' step.
+     - high
+     - Every figure that rests on a charge balance moves by less than 0.2 ps when its step is halved over
+       the pull-in and the settled stretch; one recorded step rule in every loop deck.
+     - Not built yet: the loop decks still run at 4 ps (3 ps for the ff ten cycles), listed as
+       ``loop-transistor-offset`` and ``loop-budget`` in ``signoff/pending``.
+   * - 43
+     - The logic synthesises to 5263 cells and 631 flip-flops, with a 32-bit restoring divider, an 11 × 8
+       multiplier, a 16-bit interpolation divider, a one-cycle drift update of all seven entries and a
+       tied reset pin on every flop, so the detailed router takes 49.6 CPU minutes and the flow stays out
+       of the sign-off.
+     - high
+     - One sequential arithmetic unit, the table behind one indexed port, one window counter, one timer,
+       no reset on datapath registers.
+     - FLOW43
+   * - 44
+     - The logic's clock runs in standby, 280.8 µW of the routed logic beside 65.3 µW of analog blocks,
+       346 µW against the plan's 300 µW.
+     - medium
+     - The kit's ICG through the platform's wrapper ahead of every flop that standby does not need, its
+       ``CLK`` to ``GCLK`` arc disabled in the standby power session.
+     - FLOW44
+   * - 45
+     - The layout fault fails every counter path in any timing run, yet its catch reruns the whole route,
+       57.8 CPU minutes.
+     - medium
+     - The flow bench times the synthesised netlist at the slow Liberty first and stops before placement
+       where a clock's own register paths already miss their period.
+     - FLOW45
+   * - 46
+     - ``PRESET`` maps STATUS to 3 whatever ``calibrating`` is, so a poll for the calibration's end leaves
+       at N = 6 and reads ratios 7 to 12 from the old table.
+     - medium
+     - STATUS stays 2 through the calibration's presets.
+     - Fixed: STATUS reads 2 from the cycle a calibration is owed until its last entry is written
+       (``rtl/sequencer.sv``). The logic bench's calibration cases poll from reset (in every cycle at tt,
+       every 100 cycles at ss and ff) and ``status_poll_from_command`` from a start-calibration write (in
+       every cycle and every 100 cycles), and pass: the first read that is not 2 comes after all seven
+       entries are written (``make logic-bench``, model, ``doc/design/logic.md``).
+   * - 47
+     - The mismatch row and the standby capture and order rows are held at tt alone, where the loop's
+       nominal offset is smallest; at ff the same seeds read 19.98 ps against 20.
+     - high
+     - The seeded copies run at every corner of the loop bench; the capture and order rows are held at
+       every corner, with the comparator's ff stop cured at its cause.
+     - Not built yet: the rows stay at tt and ``cmp-ff-decisions`` stays in ``signoff/pending``.
+   * - 48
+     - No point of the sign-off prints ``wake_relock_ns``, and no wake run reaches the release.
+     - high
+     - The model's wake at every point of the row from short benches of its own; the whole-IP wake through
+       the release as a make target at one cold and one hot point.
+     - Not built yet: ``coctile:spec:wake_relock`` and ``wake-budget`` in ``signoff/pending``.
+   * - 49
+     - The sign-off takes 40 minutes on 8 cores and about 231 CPU minutes without the flow and the wake.
+     - high
+     - The paced step of case 42 between events, and the whole sign-off with the flow and the wake inside
+       200 CPU minutes.
+     - Not built yet: ``signoff-time`` in ``signoff/pending`` holds the present run's figures.
+   * - 50
+     - The limits held the loop's dynamics at each corner's own temperature, so the hop at ss −40 °C was
+       printed and not held, and the model bench ran two points twice.
+     - medium
+     - The limits hold bandwidth, phase margin and hop relock at both temperature ends of every corner
+       and at tt 25 °C, and the jitter at ss 125 °C under the same key.
+     - Fixed in the locked limits, which the project copied: the model bench runs at seven points, none
+       twice (the sign-off's own log, README).
+   * - 51
+     - The datasheet gives the analog blocks' power alone and no pin timing, while the flow's constraints
+       assume the APB inputs within 1600 ps of ``ref`` and the logic samples on the falling edge.
+     - medium
+     - The IP's power in lock and in standby includes the routed logic's, and the datasheet has a pin
+       timing table with the reference's duty-cycle requirement.
+     - FLOW51
+   * - 52
+     - The records quote stale figures, and plan parts not yet built have no open item.
+     - medium
+     - Restate every figure from the present sign-off or label its run and commit; an open item for each
+       planned part not yet built.
+     - Partly done: ``signoff/pending`` holds ``cell-lockdet``, ``logic-phase-lock`` and
+       ``logic-drift-registers``; the records touched by the lean logic and the flow are restated from
+       their runs. The spur, standby and whole-loop records are not restated yet.
+   * - 53
+     - A hop request finds the shared arithmetic unit busy with a drift walk for up to 36 cycles, 124 to
+       268 ns before the preset.
+     - high
+     - A hop or standby request has its target entry computed first, and the model's latency is the logic
+       bench's worst.
+     - Done: the drift walk is an add through the table's port, one entry a cycle and the requested entry
+       first, and the walk's other entries go on through the preset. ``hop_in_every_slot_cycle``
+       registers a hop at each of 64 consecutive cycles of a slot: the preset starts 4 cycles after the
+       write, and 5 where the write meets the end of a capture, which the model's hop now takes
+       (``coctile.loopmodel.REQUEST_CYCLES``, ``doc/notes/logic-hop-walk-latency.md``; ``make
+       logic-bench``, model). The arithmetic unit serves no drift walk, since every entry takes the same
+       drift until the per-entry shares are built (``logic-drift-registers``).
+   * - 54
+     - PWL breakpoints cannot follow the feedback edge and cost more points than they save.
+     - high
+     - The convergence rule halves the step over the pull-in and the settled stretch alike.
+     - Not built yet, with case 42.
+   * - 55
+     - Start-up benches give the model start-up times but no release state.
+     - high
+     - One short run of the DAC, preset buffer, filter, pump and regulator input to the release gives the
+       model its release state.
+     - Not built yet, with case 48.
+   * - 56
+     - The plan's CPU table summed to 214 minutes, over its own 200.
+     - medium
+     - Lines restated to about 185 in all.
+     - In the plan; the present sign-off's figures are in the README's CPU table, and ``signoff-time``
+       stays open.
+   * - 57
+     - Holding the loop's dynamics at both temperature ends dropped the typical corner's own 25 °C.
+     - medium
+     - Typical copies of the bandwidth, margin and hop rows at tt 25 °C.
+     - Fixed in the locked limits: the model bench runs at tt 25 °C beside the six temperature-end points
+       (README).
+   * - 58
+     - After reset STATUS reads 1 for 16 edges, and after a start-calibration write 5 while a capture
+       finishes, so a poll until the state leaves 2 ends at its first read.
+     - medium
+     - STATUS reads the calibration's state from the cycle the request is registered until the table is
+       written.
+     - Fixed, with case 46: the calibration cases from reset and ``status_poll_from_command`` (the command
+       written during a slot's capture) pass at both poll intervals (``make logic-bench``, model).
+   * - 59
+     - A STATUS read in the cycle after a hop write returns state 5 with ``locked`` high, and ``locked``
+       falls three edges later.
+     - high
+     - ``locked`` and STATUS leave the locked state in the cycle the hop request is registered.
+     - Fixed: both follow the request in the same cycle (``rtl/sequencer.sv``).
+       ``status_after_hop_write`` reads STATUS and ``locked`` in every cycle from the cycle after the
+       write, and every 100 cycles, and passes; its first run found ``locked`` high for one cycle after
+       the hop was taken, fixed as ``doc/notes/logic-locked-after-hop.md`` says (``make logic-bench``,
+       model).
+   * - 60
+     - The analog top joining the blocks and the logic has no netlist, so the IP's wiring exists only
+       inside the benches.
+     - medium
+     - One top subcircuit with the IP's pins, included by the ten-cycle, whole-loop, standby and wake
+       decks.
+     - Not built yet: ``cell-top`` in ``signoff/pending``.

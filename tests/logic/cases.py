@@ -72,9 +72,15 @@ def pump_codes(chosen, entry):
             for step in (-1, 0, 1)}
 
 
-async def calibration_case(dut, name):
+async def calibration_case(dut, name, every):
+    """Calibration from reset, with STATUS polled every `every` cycles until it leaves 2."""
     chosen = corner_parameters(name)
-    bench = await begin(dut, chosen)
+    bench = Bench(dut, chosen)
+    if every == 1:
+        hold_status_read(bench)
+    await bench.start()
+    if every == 1:
+        hold_status_read(bench)
     touched = []
     last = {}
 
@@ -90,8 +96,13 @@ async def calibration_case(dut, name):
         last["codes"] = codes
 
     bench.hooks.append(watch)
-    spent = await lock(bench, CASES["calibration"]["cycles"])
+    reads, writes = await poll_calibration(bench, every, CASES["calibration"]["cycles"])
+    polled = calibration_poll_misses(reads, writes, every)
+    dut._log.info(f"status poll from reset every {every}: {len(reads)} reads, state {reads[-1][1]['state']} "
+                  f"at cycle {reads[-1][0]}")
+    spent = bench.cycle + await lock(bench, CASES["calibration"]["cycles"])
     bench.hooks.clear()
+    assert not polled, "; ".join(polled)
     assert not touched, f"calibration changed other entries (cycle, entry, ratio in hand): {touched[:5]}"
     dut._log.info(f"calibration at {name}: {spent} cycles from reset to lock at N = 12")
     found = await bench.table()
@@ -114,17 +125,17 @@ async def calibration_case(dut, name):
 
 @cocotb.test()
 async def calibration_tt(dut):
-    await calibration_case(dut, "tt")
+    await calibration_case(dut, "tt", every=1)
 
 
 @cocotb.test()
 async def calibration_ss(dut):
-    await calibration_case(dut, "ss")
+    await calibration_case(dut, "ss", every=100)
 
 
 @cocotb.test()
 async def calibration_ff(dut):
-    await calibration_case(dut, "ff")
+    await calibration_case(dut, "ff", every=100)
 
 
 async def refused_case(dut, chosen, case):
@@ -606,25 +617,6 @@ def calibration_poll_misses(reads, writes, every):
     if fields["valid"] != 127:
         misses.append(f"every {every}: the poll ended with valid bits {fields['valid']:#x}")
     return misses
-
-
-@cocotb.test()
-async def status_poll_from_reset(dut):
-    chosen = corner_parameters("tt")
-    misses = []
-    for every in (1, 100):
-        bench = Bench(dut, chosen)
-        if every == 1:
-            hold_status_read(bench)
-        await bench.start()
-        if every == 1:
-            hold_status_read(bench)
-        reads, writes = await poll_calibration(bench, every, CASES["calibration"]["cycles"])
-        dut._log.info(f"status poll from reset every {every}: {len(reads)} reads, state {reads[-1][1]['state']} "
-                      f"at cycle {reads[-1][0]}")
-        misses += calibration_poll_misses(reads, writes, every)
-        bench.check()
-    assert not misses, "; ".join(misses)
 
 
 @cocotb.test()

@@ -38,7 +38,7 @@ The analog top that joins the blocks and the logic has no netlist of its own yet
 | `vref` | in | 0.500 V, within ±1.2% (see Operating conditions) | the DAC string, 5.55 µA at tt, 4.62 µA at ss and 6.94 µA at ff while the DAC is enabled, 0.02 nA at tt and 8.7 nA at ss in standby (`make dac-supply`, schematic) | reference of every DAC code | `dac` `vref` |
 | `ibias` | in | 10 µA pushed into the pin | the current flows through a 2 kΩ line into the pump's bias diode `vbn` (0.37 V at tt from the gm/ID table, `doc/design/cp.md`), and the pin sits about 20 mV above it. In standby the pump takes the pin to `vss` while the source keeps flowing, and `vbn` sits at 14.4 mV at tt, 21.1 at ss and 10.7 at ff (`make standby-cp`, schematic) | bias of the pump, the regulator and the pump's dump follower | `cp` `ibias`, whose `vbn` biases `reg` |
 | `clkout` | out | full-supply clock, N × 250 MHz | driven by the buffer's tile driver (LVT, 14 and 12 fins), sized for a kit `BUFx12f_ASAP7_75t_R` input and 10 fF of wire, with a duty cycle of 47.4 to 48.6% against the architecture's 45 to 55% (`make ring-bench`, schematic) | tile clock, to be used only while `locked` is high | `buf` `clkout` |
-| `locked` | out | full-supply logic, a register on the rising `ref` edge | a standard-cell flip-flop of the logic | high while the tile may use `clkout`, low from every release until lock is declared, through every calibration and in standby | `coctile_logic` `locked` |
+| `locked` | out | full-supply logic, decoded from registers on the rising `ref` edge | standard cells of the logic | high while the tile may use `clkout`, low from every release until lock is declared, through every calibration and in standby | `coctile_logic` `locked` |
 | `reset_n` | in | full-supply logic, active low | the logic's asynchronous resets | resets the logic and the registers, asserted asynchronously and released on a reference edge | `coctile_logic` `reset_n` |
 | `psel`, `penable`, `pwrite` | in | APB, full-supply logic | logic inputs, sampled on the rising `ref` edge | APB control | `coctile_logic` |
 | `paddr[7:0]`, `pwdata[31:0]` | in | APB | logic inputs, sampled on the rising `ref` edge | address and write data | `coctile_logic` |
@@ -102,7 +102,7 @@ CTRL holds the request. Every write is taken as a request with all its fields, s
 | 8 | start calibration | write, reads 0 | 0 | a one calibrates every ratio |
 | 9 | override | read and write | 0 | manual override: the calibration after reset is skipped |
 
-STATUS reports the sequencer. The four flags are sticky. The logic sets them, and writing a one to a flag clears it. A flag set in the same cycle as its clear stays set.
+STATUS reports the sequencer in the cycle it is read, decoded from the logic's registers. A calibration reads 2 from the cycle its request is registered until the table is written, and a hop request leaves state 5 and `locked` in the cycle after its write. The four flags are sticky. The logic sets them, and writing a one to a flag clears it. A flag set in the same cycle as its clear stays set.
 
 | bits | field | access | reset | function |
 |---|---|---|---|---|
@@ -117,11 +117,11 @@ STATUS reports the sequencer. The four flags are sticky. The logic sets them, an
 | state | meaning |
 |---|---|
 | 0 | off (enable low) |
-| 1 | start-up |
-| 2 | calibrating, the calibration's own locks included |
-| 3 | request or preset |
+| 1 | start-up with no calibration owed (manual override set, or a request after start-up) |
+| 2 | calibrating, from the cycle after reset or after a start-calibration write until the last entry is written, the calibration's presets and own locks included |
+| 3 | request or preset, and a lock that a hop request has just left |
 | 4 | released, waiting for lock |
-| 5 | locked |
+| 5 | locked, exactly while `locked` is high |
 | 6 | idle, loop held in reset after a refused request, a calibration failure or the watchdog |
 | 7 | standby |
 
@@ -153,17 +153,17 @@ The tile uses `clkout` only while `locked` is high, and `locked` falls at every 
 ### Calibration
 
 1. Start `ref` and settle `vref` and `ibias`, then release `reset_n` on a reference edge. CTRL comes out of reset with enable set and ratio 12, so the sequencer at once turns on the pump and its bias, the regulator and with it the ring, and the DAC, waits 16 reference cycles and calibrates every ratio from 6 to 12 with the loop open. STATUS.state reads 2 meanwhile.
-2. Poll STATUS until the state leaves 2. The sequencer then serves CTRL.ratio and reads 5 once locked. In the logic bench (`make logic-bench`, model) this took 10739 reference cycles (43 µs) from reset to lock at N = 12 at tt, 10667 at ss and 9611 at ff.
+2. Poll STATUS until the state leaves 2, at any interval: it reads 2 from the first cycle after reset until every entry is written. The sequencer then serves CTRL.ratio and reads 5 once locked. In the logic bench (`make logic-bench`, model) this took 10739 reference cycles (43 µs) from reset to lock at N = 12 at tt, 10667 at ss and 9611 at ff.
 3. Read STATUS.valid and calibration failed. A ratio that no band brings into the aim window (DAC codes 14 to 49) is marked invalid alone and its requests are refused. A stopped divided clock (a count window under 8 edges) or a loop-gain reading at either end of the string fails calibration at once, marks every entry invalid and holds the loop in reset (state 6). In the logic bench's dead-ring case this came 67 cycles after reset.
 4. Clear the sticky flags by writing ones to STATUS bits 5 to 8.
 
-To calibrate again, for example after drift or calibration needed, gate the tile clock and write CTRL with start calibration, enable and the ratio to be served afterwards. To load a table instead, write CTRL with override before the 16 start-up cycles after reset end, write each TABLE[N] with valid, band, DAC code and pump code, and then write CTRL with the ratio. A start-calibration command runs calibration whatever the override.
+To calibrate again, for example after drift or calibration needed, gate the tile clock and write CTRL with start calibration, enable and the ratio to be served afterwards, then poll STATUS until the state leaves 2 as after reset: it reads 2 from the cycle after the write, with `locked` low, even where the write meets a capture under way. To load a table instead, write CTRL with override before the 16 start-up cycles after reset end, write each TABLE[N] with valid, band, DAC code and pump code, and then write CTRL with the ratio. A start-calibration command runs calibration whatever the override.
 
 ### Hop
 
 1. Gate the tile clock and write CTRL with the new ratio, enable set and standby clear. A write with the running ratio is no hop.
-2. The sequencer loads TABLE[N], ends a slot's capture that is under way, presets the filter for 15 reference cycles (60 ns) with the detector and divider in reset, starting 4 cycles after the write, and releases both on one reference edge.
-3. Wait for `locked` (STATUS.state 5). The frequency is within ±0.1% at most 200 ns after the request at tt, 512 ns at ss and 320 ns at ff (model bench in the sign-off, model). With LOCKCFG at its reset value `locked` rises after four exact windows, at least 128 reference cycles (512 ns) after the release, and in the logic bench at most 178 cycles (712 ns) after the preset began (`make logic-bench`, model).
+2. `locked` falls and STATUS reads state 3 in the cycle after the write. The sequencer loads TABLE[N], ends a slot's capture that is under way, presets the filter for 15 reference cycles (60 ns) with the detector and divider in reset, starting 4 cycles after the write and 5 where the write meets the end of a capture (`make logic-bench`, model), and releases both on one reference edge.
+3. Wait for `locked` (STATUS.state 5), polled at any interval. The frequency is within ±0.1% at most 200 ns after the request at tt, 512 ns at ss and 320 ns at ff (model bench in the sign-off, model). With LOCKCFG at its reset value `locked` rises after four exact windows, at least 128 reference cycles (512 ns) after the release, and in the logic bench at most 178 cycles (712 ns) after the preset began (`make logic-bench`, model).
 4. A ratio outside 6 to 12 or an invalid entry sets calibration failed, and a stale entry sets calibration needed. A loop that was locked stays locked at its old ratio, and one that was idle stays held. Lock not declared within 500 reference cycles of the release sets loss of lock, marks the entry stale and holds the loop in reset (state 6), and a new request or a calibration is then needed.
 
 ### Drift and loss of lock

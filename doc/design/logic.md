@@ -4,16 +4,19 @@ The control logic is synthesisable SystemVerilog in `rtl/`, one module a file, w
 
 | module | function |
 |---|---|
-| `coctile_logic` | top: instances and the SAR's ownership of the DAC code while it converts |
-| `sequencer` | start-up, calibration, requests, presets and releases, lock states, capture and propagation, standby |
-| `apb_registers` | CTRL, STATUS, LOCKCFG and TABLE[6..12], sticky flags |
+| `coctile_logic` | top: instances, the clock gate and the SAR's ownership of the DAC code while it converts |
+| `sequencer` | start-up, calibration, requests, presets and releases, lock states, capture and the drift walk, standby, STATUS and `locked` |
+| `apb_registers` | CTRL, STATUS, LOCKCFG and TABLE[6..12], sticky flags, and the sequencer's one indexed entry port into the table |
+| `arithmetic` | the one sequential arithmetic unit: shift-add multiply and restoring division for the pump rule and the interpolation |
+| `window_counter` | divided edges over one window of 32 or 256 reference cycles for band search and Kvco, and back-to-back windows of the LOCKCFG length for lock and loss of lock |
+| `sar` | two 6-bit conversions, the second with the comparator's inputs swapped, and their sum in half LSBs |
 | `edge_counter` | 8-bit Gray counter on the divided clock, asynchronous reset |
 | `edge_sampler` | two flip-flops on the falling reference edge, Gray to binary, edges gained each reference cycle |
-| `window_counter` | divided edges over a window of 32 or 256 reference cycles for band search and Kvco |
-| `lock_detect` | back-to-back windows of the LOCKCFG length, lock after the set number of exact windows, loss on the first window that is not exact |
-| `sar` | two 6-bit conversions, the second with the comparator's inputs swapped, and their sum in half LSBs |
-| `divider` | restoring divider, one quotient bit a cycle |
-| `pump_rule` | the pump code from the Kvco count and the loop-gain reading |
+| `clock_gate` | the kit's integrated clock gate through the platform's wrapper in synthesis, a latch model in Icarus and Verilator |
+
+The logic does one thing at a time, so its datapath is shared. The arithmetic unit holds a 24-bit accumulator, a 24-bit operand register, an 8-bit factor register that takes the quotient bits in turn, and a step counter, around one adder that adds in the multiply steps and subtracts in the divide steps. Each operation is eight multiply steps followed by six divide steps, 15 cycles from the start to `done`. The table sits behind one indexed entry port, through which the sequencer reads and writes one entry a cycle. One window counter serves band search, the Kvco counts and lock, which never run together, and one 9-bit timer serves the sequencer's waits, the watchdog after a release and the 64-cycle capture slot. Only the control state, the valid, stale and written bits of the table, the sticky flags, the registers that drive the analog side and the Gray crossing are reset. The table's codes, the counts, the operands and the SAR's data have no reset, so they map to the kit's flip-flop with no tied pin. A TABLE entry that nothing has written reads its codes as zero, so no unknown value reaches `prdata` or a decision.
+
+In standby every flip-flop that the wake does not need runs behind the clock gate: the arithmetic unit, the window counter, the SAR, the edge sampler and the sequencer's calibration and drift data. The gate's enable is a register of the sequencer (`awake`), low from the cycle after standby is reached until the cycle of the wake request, and the gate's latch passes only whole clock pulses. CTRL, STATUS, LOCKCFG, the table, the sequencer's state and timer and the gate's enable stay on the free-running clock, so a wake request or a TABLE write in standby is never lost.
 
 ## Ports
 
@@ -53,15 +56,15 @@ Every output to the analog side is a register. The control bits follow the seque
 | state code | meaning |
 |---|---|
 | 0 | off (enable low) |
-| 1 | start-up |
-| 2 | calibrating, including the calibration's own locks |
-| 3 | request or preset |
+| 1 | start-up with no calibration owed |
+| 2 | calibrating: from the cycle a calibration is owed (after reset unless manual override is set, or from a start-calibration write) until its last entry is written, including its presets and its own locks |
+| 3 | request or preset, and a lock that a hop request has just left |
 | 4 | released, waiting for lock |
-| 5 | locked |
+| 5 | locked, exactly while `locked` is high |
 | 6 | idle: loop held in reset after a refused request, a calibration failure or the watchdog |
 | 7 | standby |
 
-A write to TABLE lands after the sequencer's own table update of the same cycle. Under manual override the calibration after reset is skipped and software writes the table; a start-calibration command runs calibration whatever the override.
+STATUS is decoded from the sequencer's registers in the same cycle, not one cycle behind them. A calibration reads 2 from the cycle its request is registered, so a poll for the state to leave 2 ends only once the table is written, and a hop request registered while locked reads 3 with `locked` low in the cycle after its write. A write to TABLE lands after the sequencer's own table update of the same cycle. Under manual override the calibration after reset is skipped and software writes the table; a start-calibration command runs calibration whatever the override.
 
 ## Sequences
 
@@ -75,13 +78,13 @@ For each ratio from 6 to 12 the buffer presets code 32 (mid-window) for 15 cycle
 
 For each of the two bands whose counts c13 and c51 bracket 256, the interpolated code is 13 + round((256 − c13) · 38 / (c51 − c13)). A band fits if that code lies in the aim window, codes 14 to 49, and the fitting band nearest code 32 is kept (the faster on a tie). A ratio with no fitting band is marked invalid and the next ratio is calibrated.
 
-The pump code is the loop model's crossover rule, code = round(2π · 8.5 MHz · N / (Kvco · Icp·R1 per code)), held to 1 to 31. With Kvco from the two counts (a rise of Δc edges over 38 LSB in 256 cycles at N · 250 MHz) and Icp·R1 from the loop-gain reading (Δg half LSBs at pump code 12), the LSB and N cancel, and the logic computes code = round(K / (Δc · Δg)) with K = 2π · 8.5 MHz · 256 · 38 · 12 · 2 / 250 MHz = 49876.2, held as 256 K = 12768314 and divided by 256 Δc Δg for the rounding. The entry (valid, band, interpolated code, pump code) is written, the loop is preset to it and released, and after lock the SAR writes the captured code into the entry. The calibration's own captures are not carried to other entries, because there the difference is interpolation error. A calibration lock that the watchdog ends marks its entry stale.
+The interpolation runs on the arithmetic unit: the multiply steps form (256 − c13) · 38 + (c51 − c13) / 2, and the divide steps divide it by c51 − c13, whose quotient is at most 38. The pump code is the loop model's crossover rule, code = round(2π · 8.5 MHz · N / (Kvco · Icp·R1 per code)), held to 1 to 31. With Kvco from the two counts (a rise of Δc edges over 38 LSB in 256 cycles at N · 250 MHz) and Icp·R1 from the loop-gain reading (Δg half LSBs at pump code 12), the LSB and N cancel, and the logic computes code = round(K / (Δc · Δg)) with K = 2π · 8.5 MHz · 256 · 38 · 12 · 2 / 250 MHz = 49876.2. The unit multiplies Δc by Δg and divides 99752 by the product to six quotient bits q, a quotient of 64 or more reading 63, and the code is (q + 1) / 2 held to 1 to 31. That equals the rounding of 256 K = 12768314 divided by 256 Δc Δg, which the first logic computed, for every count of 0 to 2047 and every gain of 0 to 255 (checked exhaustively in Python against that form). The entry (valid, band, interpolated code, pump code) is written, the loop is preset to it and released, and after lock the SAR writes the captured code into the entry. The calibration's own captures are not carried to other entries, because there the difference is interpolation error. A calibration lock that the watchdog ends marks its entry stale.
 
 After the last ratio the sequencer serves the ratio in CTRL.
 
 ### Requests, presets and releases
 
-A request loads the entry of CTRL.ratio. A ratio outside 6 to 12 or an invalid entry sets calibration failed, and a stale entry sets calibration needed; from idle the loop stays held, and from a lock the loop stays locked at its ratio. Otherwise the band, DAC and pump codes and the ratio are set, `preset` is high for 15 cycles (60 ns) with `pfd_rst` and `div_rst` high, and both resets fall on one reference edge. A hop from a lock loads the new entry at once: the table already holds the drift of the last slot's capture, and a slot's capture under way is ended by the SAR's `stop`, so the preset starts 4 cycles after the register write.
+A request loads the entry of CTRL.ratio. A ratio outside 6 to 12 or an invalid entry sets calibration failed, and a stale entry sets calibration needed; from idle the loop stays held, and from a lock the loop stays locked at its ratio. Otherwise the band, DAC and pump codes and the ratio are set, `preset` is high for 15 cycles (60 ns) with `pfd_rst` and `div_rst` high, and both resets fall on one reference edge. A hop from a lock loads the new entry at once: the table already holds the drift of the last slot's capture, and a slot's capture under way is ended by the SAR's `stop`, so the preset starts 4 cycles after the register write. A hop whose request meets the end of a capture finds its entry still waiting for that capture's drift and waits one cycle while the walk takes that entry first, so the worst latency over every cycle of a slot is 5 cycles (`hop_in_every_slot_cycle`), which the model's hop takes (`coctile.loopmodel.REQUEST_CYCLES`). `locked` falls and STATUS reads 3 in the cycle after the hop's register write.
 
 ### Lock and loss of lock
 
@@ -89,7 +92,7 @@ From each release the detector counts divided edges in back-to-back windows of t
 
 ### Drift, capture and propagation
 
-While locked the SAR captures VCTRL every 64 cycles and at standby entry. A hop request waits for no capture, since its drift is that of the last slot's, at most 91 cycles old, and temperature does not move in that time; a capture at the request cost 27 cycles (108 ns) of every hop and put the hop from a table of the other temperature end at ss 125 °C 4 ns over the specification's 600 ns (model bench at ss 125 °C, 604 ns). The captured code is (sum + 1) / 2 of the two conversions, rounded down. A captured code under 6 or over 58 sets the sticky drift flag, and the flag changes nothing else: no code that drives the loop changes and the loop stays closed. The capture replaces the entry's DAC code, and its difference from the stored code is added to the DAC code of every other valid entry. An entry whose corrected code leaves codes 6 to 58 is marked stale (its code is held to 0 to 63), and a request for it returns calibration needed instead of releasing the loop.
+While locked the SAR captures VCTRL every 64 cycles and at standby entry. A hop request waits for no capture, since its drift is that of the last slot's, at most 91 cycles old, and temperature does not move in that time; a capture at the request cost 27 cycles (108 ns) of every hop and put the hop from a table of the other temperature end at ss 125 °C 4 ns over the specification's 600 ns (model bench at ss 125 °C, 604 ns). The captured code is (sum + 1) / 2 of the two conversions, rounded down. A captured code under 6 or over 58 sets the sticky drift flag, and the flag changes nothing else: no code that drives the loop changes and the loop stays closed. The capture replaces the entry's DAC code, and its difference from the stored code is added to the DAC code of every other valid entry. The other entries are walked one a cycle through the table's port, six cycles after a capture, and the entry of a hop or a wake request is taken first; the rest of the walk goes on through the preset, so no entry loses the drift. An entry whose corrected code leaves codes 6 to 58 is marked stale (its code is held to 0 to 63), and a request for it returns calibration needed instead of releasing the loop. The walk is an add, since every entry takes the same drift; per-entry shares would run on the arithmetic unit's multiply.
 
 ### Standby, wake and disable
 
@@ -103,7 +106,7 @@ Block parameters at tt, ss and ff come from the model's own cases, `tests/cases/
 
 | case | inputs | passes when |
 |---|---|---|
-| `calibration_tt`, `_ss`, `_ff` | each corner's parameters, from reset | no entry but the one in hand changed while calibrating, every ratio valid with the band of `coctile.loopmodel.calibrate`, the pump code of the model's rule with the Kvco count as read or one either way, the DAC code within one, and lock at N = 12 within 0.1% |
+| `calibration_tt`, `_ss`, `_ff` | each corner's parameters, from reset, with STATUS polled until it leaves 2, at tt with the read held on the bus in every cycle and at ss and ff by an APB read every 100 cycles | no entry but the one in hand changed while calibrating, every ratio valid with the band of `coctile.loopmodel.calibrate`, the pump code of the model's rule with the Kvco count as read or one either way, the DAC code within one, and lock at N = 12 within 0.1%; every poll reads 2 until all seven entries are written, and the first read that is not 2 shows every entry valid |
 | `unreachable_ratio` | tt curves times 0.70 | N = 12 alone invalid, its request refused with calibration failed and the loop held; N = 11 then locks |
 | `midway_target` | linear bands of 10 GHz/V, bands 1 and 2 overlapping by 15% of their span, 2.5 GHz midway between their centres | N = 10 alone invalid, as in the model, its request refused; N = 9 then locks |
 | `dead_ring` | divided clock stopped from reset | calibration failed within 160 cycles, idle, no entry valid, loop held |
@@ -117,7 +120,10 @@ Block parameters at tt, ss and ff come from the model's own cases, `tests/cases/
 | `ratio_written_in_standby` | standby at N = 12, then N = 8 written during standby | same ratio wakes from the captured code; the new ratio wakes with N = 8's band, code and pump code and locks |
 | `registers` | words of `cases.toml` | every register written and read back, STATUS unchanged by a write but for a flag cleared by a one, unmapped reads zero |
 | `fast_clock_at_random_phase` | 700 MHz divided clock, each edge moved by up to ±200 ps, seed 7 | the running count within one of the edges driven in every cycle |
-| `rule_matches_the_model` | `pump_rule` alone, 630 points of Δc 20 to 400 and Δg 10 to 110 | every code equal to `coctile.loopmodel.pump_code` |
+| `status_poll_from_command` | a start-calibration write during a slot's capture while locked at N = 12, then STATUS polled with the read held on the bus in every cycle, and once more by an APB read every 100 cycles | every read is 2 until the calibration has written all seven entries, and the first read that is not 2 shows every entry valid |
+| `status_after_hop_write` | a hop from N = 12 to N = 9 polled in every cycle, then back to N = 12 polled every 100 cycles | the first read after the write is not 5 with `locked` low on the bit and the pin, nothing reads locked before the new lock, and the poll ends locked at the new ratio within 0.1% |
+| `hop_in_every_slot_cycle` | a hop between N = 12 and N = 11 registered at each of 64 consecutive cycles from the start of a slot's capture | the preset starts with the target's entry on the DAC within the model's `REQUEST_CYCLES` of the write, and every hop locks |
+| `rule_matches_the_model` | `arithmetic` alone, 630 points of Δc 20 to 400 and Δg 10 to 110 | every code equal to `coctile.loopmodel.pump_code` |
 
 The reset test (`tests/logic/reset_test.sv`, Icarus alone) holds the divided clock at zero, asserts reset, runs 1500 cycles and reads every register, and fails on any unknown output from the first cycle in reset on, or if the loop is not held at the end.
 
