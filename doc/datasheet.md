@@ -62,6 +62,19 @@ Inside the IP the logic drives the blocks' control pins and reads the divider an
 | `divided_clock` | `div` `fb`, which also drives `pfd` `fb` |
 | `ring_en` | no block pin, because the ring has no enable and stops when `reg_en` turns the pass device off |
 
+### Pin timing
+
+The logic's pins are timed against the rising edge of `ref` at the mean clock arrival of the logic's reference-domain registers, with a 5% derate, as the flow's constraints state them (`flow/constraints.sdc`, `doc/design/flow.md`). The routed logic meets them at the kit's slow and fast Liberty with the slacks of the Results (flow bench in the sign-off, flow). They are the conditions of that timing, not a transistor simulation of the pins.
+
+| pin | direction | timing against the rising edge of `ref` | driver or load assumed |
+|---|---|---|---|
+| `psel`, `penable`, `pwrite`, `paddr`, `pwdata`, `reset_n` release, `cmp_out` | in | settled 1600 ps after the edge at the latest and held to 0 ps after it, so 40% of the period lies outside | a kit `BUFx2_ASAP7_75t_R` |
+| `prdata`, `pready`, `pslverr`, `locked` and the logic's control outputs to the blocks | out | valid at the latest 2400 ps after the edge, that is 1600 ps before the next one, and changing only after the edge | 4 fF |
+| `divided_clock` | in | a clock of its own, asynchronous to `ref`, at most 926 MHz (1080 ps), the divided clock at its fastest during band search | the divider's `fb` driver |
+| `ref` | in | 250 MHz, duty cycle 30 to 70% | |
+
+The duty-cycle requirement follows from the logic's use of the falling edge. The Gray count of the divided clock is sampled on the falling edge, half a period from the locked feedback edge, and its bits settle within the constraints' 540 ps of the divided edge, so the high phase must exceed that bound with margin. The sampled count reaches the rising-edge registers in the other half, where the worst of those paths has 823 ps of slack at the slow Liberty with the timed 50% (`sampler.second[7]` to `sampler.delta[7]`, routed logic of commit 951fd8c timed by hand in the flow bench's slow session), so the low phase may shrink to 1177 ps. A duty cycle of 30 to 70% keeps at least 1200 ps in either phase. No other path of the logic runs between the two edges.
+
 ## Operating conditions
 
 | condition | value |

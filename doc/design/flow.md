@@ -65,27 +65,28 @@ The logic of commit 951fd8c synthesises to 3954 cells, 484 flip-flops and 503.42
 
 ## Results
 
-Each figure below is from the routed layout of the stock flow, timed by OpenSTA on the kit's Liberty, that is from the flow and not from transistor simulation. The flow was the bench's own command (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=build/runs/flow NUM_CORES=1 finish`) run by hand, and the timing `python3 -m benches.flow --routed` on its result.
+Each figure below is from the routed layout of the stock flow, timed by OpenSTA on the kit's Liberty, that is from the flow and not from transistor simulation. They come from the logic of commit 951fd8c, the lean logic with its clock gate, through the flow's own command (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk NUM_CORES=1 finish`) run by hand, and `python3 -m benches.flow --routed` on its result. The sign-off's own figures, on the logic as committed, are in the README.
 
 | figure | slow | fast | limit |
 |---|---|---|---|
-| worst setup slack, 5% derate | 228.05 ps (`prdata[11]`, output budget) | 354.44 ps (`sampler.second[0]` reset recovery) | ≥ 0 |
-| worst hold slack, 5% derate | 43.59 ps (`registers.dac[35]`) | 18.29 ps (`registers.dac[35]`) | ≥ 0 |
-| Gray bus against its 540 ps bound | 135.80 ps, slack 372.03 ps | 61.95 ps, slack 464.53 ps | |
-| `divided_clock` setup slack at 1080 ps | 558.70 ps | 828.35 ps | |
+| worst setup slack, 5% derate | 173.39 ps (`prdata[11]`, output budget) | 339.14 ps | ≥ 0 |
+| worst hold slack, 5% derate | 42.78 ps | 20.54 ps | ≥ 0 |
+| Gray bus against its 540 ps bound | 134.41 ps, slack 373.52 ps | | |
+| `divided_clock` setup slack at 1080 ps | 556.98 ps | | |
+| falling-edge sampler to the rising-edge registers, the half-cycle paths | slack 823.00 ps (`sampler.second[7]` to `sampler.delta[7]`) | | |
 | detailed-route violations | 0 | | 0 |
-
-The fast corner's hold slack, 18.3 ps, lies 1.7 ps under the 20 ps that the flow aimed at: the flow repaired hold on placement and global-route estimates of the wire, where the bench times the extracted route.
 
 | layout | value |
 |---|---|
-| cells after synthesis | 5263, 678.6 µm², of which 631 flip-flops (`DFFASRHQNx1`, 239.2 µm²) |
-| cells placed and routed | 6272 standard cells, 729.2 µm² (44% of the core): 3438 logic, 832 inverters, 631 flip-flops, 644 tie cells, 378 tap cells, 257 repair buffers, 53 clock buffers and 39 clock inverters; 8547 fill cells besides |
-| die, core | 2042 µm², 1675 µm² |
-| routed wire | 19291 µm (M2 6.9 mm, M3 9.1 mm, M4 2.9 mm), 52228 vias |
-| hold buffers | 38 after the tree, none after global routing |
+| cells after synthesis | 3954, 503.4 µm², of which 484 flip-flops (180 `DFFASRHQNx1` with a reset, 304 `DFFHQx4` without) and one `ICGx1` |
+| cells placed and routed | 4464 standard cells, 530.6 µm² (43% of the core): 2652 logic, 513 inverters, 484 flip-flops, 194 tie cells, 326 tap cells, 208 repair buffers, 51 clock buffers, 35 clock inverters and the clock gate; 6213 fill cells besides |
+| die, core | 1558 µm² (39.5 µm square), 1241 µm² |
 
-The routed layout is drawn in `doc/plots/logic_layout.png` (`make flow-plot`, `flow/layout_plot.py` in the klayout module on the flow's GDS, the routing metals M2 to M7 alone), which is made from the flow's results and committed with its generator.
+The synthesis gives 3954 cells and 484 flip-flops against the plan's aim of about 2500 and 450. The flip-flops without a reset map to `DFFHQx4`, the kit's only flip-flop with a true output, with no tied pin, so the tie cells fell from 644 to 194. A synthesis kept in hierarchy (Yosys with the same front end and the kit's slow Liberty, by hand) counts 1335 cells in the sequencer, 912 in the register block with the table's 98 code bits and their two write paths, 609 in the arithmetic unit, 195 in the window counter, 183 in the SAR, 109 in the edge sampler and 47 in the Gray counter. A version of the arithmetic unit with a fixed multiplicand and a shifting remainder counted 590 cells against 609, so the unit's size is its muxes and comparisons rather than its registers, and it was not taken.
+
+The clock gate's subtree is balanced with the free-running one by the tree builder: at the slow Liberty the SAR's `cmp_clk` flip-flop, behind the gate, sees a clock network delay of 265.09 ps, an ungated band flip-flop 265.41 ps, and the port budgets count from the mean of 265.95 ps, so the gated outputs meet the port budgets with the rest (`cmp_clk` setup slack 2197.40 ps, hold slack 159.87 ps; by hand in the flow bench's slow session on the same route).
+
+The routed layout is drawn in `doc/plots/logic_layout.png` (`make flow-plot`, `flow/layout_plot.py` in the klayout module on the flow's GDS, the routing metals M2 to M7 alone), which is made from the flow's results of the run above and committed with its generator.
 
 ## Power
 
@@ -96,25 +97,30 @@ The bench reads the routed layout in two more sessions at the kit's typical Libe
 | standby | the reference alone; the divided clock is deleted, since the divider is held in reset | zero on every register and input | the arc `CLK` to `GCLK` disabled on every `ICG*` cell | `standby_power_uw`, `clock_gates` |
 | lock at N = 12 | both at 250 MHz (4000 ps): the divided clock is 3.0 GHz / 12 | OpenSTA's default | passing | `lock_power_uw` |
 
-OpenSTA charges the flip-flops behind a gate full clock power even with its enable still, so the standby session disables each gate's clock arc, finds the gates by their cell, and states how many it disabled. On the test design of two gates, the disabled arcs left the gated flip-flops their leakage alone.
+OpenSTA charges the flip-flops behind a gate full clock power even with its enable still, so the standby session disables each gate's clock arc, finds the gates by their cell, and states how many it disabled.
 
-On the flow run above, on the logic before its clock gate, the standby session gave `standby_power_uw` of 280.82 µW, of which 132.0 µW is the flip-flops' internal clock power and 148.6 µW the clock tree (`python3 -m benches.flow --routed`, flow and OpenSTA, not transistor simulation). That logic's clock was not gated in standby, so nearly all of it is the 631 flip-flops and their tree at 250 MHz. The standby bench's `power_uw` holds the analog blocks alone, so the IP's standby power is their 65.3 µW and this 280.8 µW, 346 µW at tt, inside the specification's 500 µW and over the architecture's 300 µW.
+| figure | first logic, clock not gated | lean logic of commit 951fd8c |
+|---|---|---|
+| `standby_power_uw` | 280.82 µW | 110.24 µW, one clock gate |
+| `lock_power_uw` | not run | 382.35 µW |
+
+The lock figure takes OpenSTA's default switching activity on the registers, not a simulated workload. The standby bench's `power_uw` holds the analog blocks alone (65.3 µW at tt, schematic), so the IP's standby power is 175.5 µW at tt, inside the plan's 300 µW and the specification's 500 µW stretch row.
 
 ## Run time
 
-The whole flow took 58.7 CPU minutes and 59.4 minutes of wall time on one core (the flow's step logs), and the two timing sessions 0.4 CPU minutes, against the architecture's 10 CPU minutes. The detailed router took 49.6 of them and the global router's pin access 3.0. The fault's copy now stops after synthesis within a CPU minute (see the fault below), but a design that meets its register slacks still runs the whole flow, so the sign-off must give the bench `minutes` above its hour, against its default of 30.
+The whole flow took 50.1 CPU minutes on one core (the flow's step logs, the run above) against the architecture's 20, and the timing and power sessions 0.8 CPU minutes.
 
 | step | CPU minutes |
 |---|---|
-| synthesis | 0.5 |
+| synthesis | 0.7 |
 | floorplan, power grid | 0.8 |
-| placement | 1.8 |
-| clock tree and repair | 0.8 |
-| global route (pin access 3.0) | 3.8 |
-| detailed route (pin access 3.3; iterations of 10.8, 12.1, 6.8, 2.6, 0.4 and 13.0) | 49.6 |
-| fill, GDS and final report | 1.2 |
+| placement | 2.2 |
+| clock tree and repair | 1.0 |
+| global route (with its pin access) | 5.0 |
+| detailed route (pin access 4.1; iterations of 9.6, 12.8, 8.2 and 3.9) | 39.3 |
+| fill, GDS and final report | 1.3 |
 
-The router's violations went 1297, 147, 95, 6, 6 and 0 over its six iterations; the last six took a stubborn-tile iteration of 13 minutes and 6 GB. See `doc/notes/flow-route-time.md`.
+The router's violations went 956, 168, 121 and 0 over its four iterations. A quarter fewer cells than the first logic made its iterations hardly shorter; the attempts at the route time are in `doc/notes/flow-route-time.md`, and the time stands as `flow-budget` in `signoff/pending`.
 
 ## Fault
 
@@ -122,4 +128,4 @@ The router's violations went 1297, 147, 95, 6, 6 and 0 over its six iterations; 
 
 ## Sign-off
 
-The bench is not in the sign-off. With its hour of one core, the sign-off would take well over 30 minutes on 8 cores and over CI's 120 minutes on 2, while its fault now stops after synthesis within a CPU minute, so its five rows and the layout fault stand in `signoff/pending` with the figures above, until the route time is cut.
+The bench runs in the sign-off as `python3 -m benches.flow --threads 2` (`no_corners`, with a time-out of 75 minutes), and the layout fault is the configuration's `flow-divided-clock-units`, aimed at `logic_setup_slow`. On two threads the flow's wall time stays under the loop points', while its CPU minutes count in full against the sign-off's total.
