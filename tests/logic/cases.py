@@ -76,11 +76,7 @@ async def calibration_case(dut, name, every):
     """Calibration from reset, with STATUS polled every `every` cycles until it leaves 2."""
     chosen = corner_parameters(name)
     bench = Bench(dut, chosen)
-    if every == 1:
-        hold_status_read(bench)
     await bench.start()
-    if every == 1:
-        hold_status_read(bench)
     touched = []
     last = {}
 
@@ -543,18 +539,6 @@ async def hop_in_capture(dut):
     bench.check()
 
 
-async def peek_status(bench, now=False):
-    """STATUS as prdata shows it with the read held on the bus, after the next rising edge or now."""
-    dut = bench.dut
-    if not now:
-        await RisingEdge(dut.ref_clock)
-    await ReadOnly()
-    text = str(dut.prdata.value)
-    assert all(ch in "01" for ch in text), f"STATUS reads {text}"
-    word = int(text, 2)
-    return {"state": word & 15, "locked": bool(word >> 4 & 1), "valid": word >> 9 & 127}
-
-
 def hold_status_read(bench):
     dut = bench.dut
     dut.psel.value = 1
@@ -563,16 +547,41 @@ def hold_status_read(bench):
     dut.paddr.value = STATUS
 
 
-def release_bus(bench):
+async def poll_status(bench, every, limit, done):
+    """STATUS polled until done(fields) or for limit cycles, as (cycle, fields) with the locked pin and the ratio:
+    in every cycle with the read held on the bus, the first read in the cycle of the call, or every `every`
+    cycles through APB reads."""
     dut = bench.dut
-    dut.psel.value = 0
-    dut.penable.value = 0
+    reads = []
+    if every == 1:
+        hold_status_read(bench)
+        while len(reads) < limit:
+            if reads:
+                await RisingEdge(dut.ref_clock)
+            await ReadOnly()
+            text = str(dut.prdata.value)
+            assert all(ch in "01" for ch in text), f"STATUS reads {text}"
+            word = int(text, 2)
+            fields = {"state": word & 15, "locked": bool(word >> 4 & 1), "valid": word >> 9 & 127}
+            reads.append((bench.cycle, dict(fields, pin=locked_now(bench), ratio=int(dut.ratio.value))))
+            if done(fields):
+                break
+        await RisingEdge(dut.ref_clock)
+        await Timer(1000, unit="ps")
+        dut.psel.value = 0
+        dut.penable.value = 0
+    else:
+        while len(reads) * every < limit:
+            fields = await bench.status()
+            reads.append((bench.cycle, dict(fields, pin=locked_now(bench), ratio=int(dut.ratio.value))))
+            if done(fields):
+                break
+            await bench.cycles(every - 3)
+    return reads
 
 
 async def poll_calibration(bench, every, limit):
-    """Polls STATUS every cycle (the read held on the bus) or every `every` cycles through APB reads until the
-    state leaves 2; returns the reads as (cycle, fields) and the cycles of the calibration's table writes."""
-    dut = bench.dut
+    """STATUS polled until it leaves 2, with the cycles and entries of the calibration's table writes."""
     writes = []
 
     def watch(b):
@@ -580,24 +589,7 @@ async def poll_calibration(bench, every, limit):
             writes.append((b.cycle, int(b.dut.control.index.value)))
 
     bench.hooks.append(watch)
-    reads = []
-    if every == 1:
-        hold_status_read(bench)
-        while len(reads) < limit:
-            fields = await peek_status(bench)
-            reads.append((bench.cycle, fields))
-            if fields["state"] != 2:
-                break
-        await RisingEdge(dut.ref_clock)
-        await Timer(1000, unit="ps")
-        release_bus(bench)
-    else:
-        while len(reads) * every < limit:
-            fields = await bench.status()
-            reads.append((bench.cycle, fields))
-            if fields["state"] != 2:
-                break
-            await bench.cycles(every - 3)
+    reads = await poll_status(bench, every, limit, lambda fields: fields["state"] != 2)
     bench.hooks.remove(watch)
     return reads, writes
 
@@ -650,34 +642,18 @@ async def status_after_hop_write(dut):
         await bench.cycles(20)
         await bench.write(CTRL, ctrl(ratio=target, override=True))
         # the first read covers the cycle after the write's registering edge
-        reads = []
-        if every == 1:
-            hold_status_read(bench)
-            while len(reads) < case["lock_cycles"]:
-                fields = await peek_status(bench, now=not reads)
-                reads.append((bench.cycle, fields, locked_now(bench), int(dut.ratio.value)))
-                if fields["state"] == 5:
-                    break
-            await RisingEdge(dut.ref_clock)
-            await Timer(1000, unit="ps")
-            release_bus(bench)
-        else:
-            while len(reads) * every < case["lock_cycles"] + every:
-                fields = await bench.status()
-                reads.append((bench.cycle, fields, locked_now(bench), int(dut.ratio.value)))
-                if fields["state"] == 5:
-                    break
-                await bench.cycles(every - 3)
-        first = reads[0]
-        if first[1]["state"] == 5 or first[1]["locked"] or first[2]:
-            misses.append(f"every {every}: the first read after the hop write gave state {first[1]['state']}, "
-                          f"locked {first[1]['locked']} and the pin {first[2]}")
-        cycle, fields, pin, ratio = reads[-1]
+        reads = await poll_status(bench, every, case["lock_cycles"] + every, lambda fields: fields["state"] == 5)
+        first = reads[0][1]
+        if first["state"] == 5 or first["locked"] or first["pin"]:
+            misses.append(f"every {every}: the first read after the hop write gave state {first['state']}, "
+                          f"locked {first['locked']} and the pin {first['pin']}")
+        fields = reads[-1][1]
+        ratio = fields["ratio"]
         if fields["state"] != 5:
             misses.append(f"every {every}: no lock at N = {target} within {case['lock_cycles']} cycles")
         elif ratio != target or not fields["locked"] or abs(divided_rate(bench) - 1) >= 1e-3:
             misses.append(f"every {every}: STATUS read locked at N = {ratio}, locked bit {fields['locked']}")
-        early = [(moment, f["state"]) for moment, f, _, _ in reads[:-1] if f["state"] == 5 or f["locked"]]
+        early = [(moment, f["state"]) for moment, f in reads[:-1] if f["state"] == 5 or f["locked"]]
         if early:
             misses.append(f"every {every}: locked read before the new lock at {early[:3]}")
         dut._log.info(f"status after a hop write every {every}: {len(reads)} reads, locked at N = {ratio}")
