@@ -593,21 +593,32 @@ APB bus model from outside the project, and case 60 is from the datasheet's pin 
      - high
      - One sequential arithmetic unit, the table behind one indexed port, one window counter, one timer,
        no reset on datapath registers.
-     - FLOW43
+     - Done: ``rtl/arithmetic.sv``, the table behind one entry port, ``rtl/window_counter.sv`` for search,
+       gain and lock, one timer, and no reset on datapath registers (``doc/design/logic.md``); every case of
+       the logic bench keeps its checks and passes. In the sign-off of commit 9fdc26b the flow bench printed
+       3938 cells, 484 flip-flops and 505.88 µm² after synthesis, above the aim of about 2500 cells for the
+       reasons in ``doc/design/flow.md``, and took 34.96 CPU minutes on two threads, over the plan's 20
+       (``flow-budget``, ``doc/notes/flow-route-time.md``); the five flow rows are met in the sign-off.
    * - 44
      - The logic's clock runs in standby, 280.8 µW of the routed logic beside 65.3 µW of analog blocks,
        346 µW against the plan's 300 µW.
      - medium
      - The kit's ICG through the platform's wrapper ahead of every flop that standby does not need, its
        ``CLK`` to ``GCLK`` arc disabled in the standby power session.
-     - FLOW44
+     - Done: ``rtl/clock_gate.sv`` through the wrapper with SE at 0 and ENA from the sequencer's
+       ``awake`` register, a latch model for Icarus and Verilator; the logic bench and the reset test pass on
+       the latch model. The flow bench's standby power is 109.20 µW with one gate (sign-off of commit
+       9fdc26b, flow), so the IP draws 174.5 µW in standby with the analog blocks' 65.3 µW. The gated
+       subtree's clock arrival lies within 1 ps of the free-running one's (``doc/design/flow.md``).
    * - 45
      - The layout fault fails every counter path in any timing run, yet its catch reruns the whole route,
        57.8 CPU minutes.
      - medium
      - The flow bench times the synthesised netlist at the slow Liberty first and stops before placement
        where a clock's own register paths already miss their period.
-     - FLOW45
+     - Done: in the sign-off's fault check the fault's copy stopped after synthesis with
+       ``setup_slack_slow_ps`` of −494.20 in 0.63 CPU minutes, and ``logic_setup_slow`` failed, so the
+       fault is caught (``.ci/run`` on a clean clone of commit 9fdc26b).
    * - 46
      - ``PRESET`` maps STATUS to 3 whatever ``calibrating`` is, so a poll for the calibration's end leaves
        at N = 6 and reads ratios 7 to 12 from the old table.
@@ -651,7 +662,10 @@ APB bus model from outside the project, and case 60 is from the datasheet's pin 
      - medium
      - The IP's power in lock and in standby includes the routed logic's, and the datasheet has a pin
        timing table with the reference's duty-cycle requirement.
-     - FLOW51
+     - Done: the datasheet gives the IP's power with the routed logic, 1.10 mW in lock at 3.0 GHz
+       (0.7225 mW of analog blocks, schematic, and 0.376 mW of logic, flow) and 174.5 µW in standby, and a
+       pin timing table with a duty cycle of 30 to 70% for ``ref`` from the falling-edge paths' 823 ps of
+       slack (``doc/datasheet.md``).
    * - 52
      - The records quote stale figures, and plan parts not yet built have no open item.
      - medium

@@ -15,7 +15,7 @@ Coctile is a per-tile clock PLL for a many-core accelerator. It multiplies a 250
   └────────┴──────────────────── div (TSPC 2/3 and counter) ◄─────┘
 ```
 
-The phase-frequency detector drives a current-steering pump into a series R-C filter with a shunt ripple capacitor. A five-transistor amplifier and a PMOS pass device copy VCTRL onto the ring rail VREG. The four-stage pseudo-differential ring has an eight-band capacitor bank, the buffer shifts its swing to the full supply, and the divider closes the loop. A resistor-string DAC, hung from the 0.5 V reference input `vref` so that its codes do not move with the supply, presets the filter through its own buffer, and a StrongARM comparator compares VCTRL with the DAC's tap for the successive-approximation capture. The pump's bias is a weak-inversion core whose current rises with temperature as the ring's gain falls, so one pump code keeps the loop gain across the temperature range. The control logic in `rtl/` calibrates band, DAC code and pump code for each ratio by cycle counting, detects lock and loss of lock, flags drift, and runs hops and standby from its per-ratio table.
+The phase-frequency detector drives a current-steering pump into a series R-C filter with a shunt ripple capacitor. A five-transistor amplifier and a PMOS pass device copy VCTRL onto the ring rail VREG. The four-stage pseudo-differential ring has an eight-band capacitor bank, the buffer shifts its swing to the full supply, and the divider closes the loop. A resistor-string DAC, hung from the 0.5 V reference input `vref` so that its codes do not move with the supply, presets the filter through its own buffer, and a StrongARM comparator compares VCTRL with the DAC's tap for the successive-approximation capture. The pump's bias is a weak-inversion core whose current rises with temperature as the ring's gain falls, so one pump code keeps the loop gain across the temperature range. The control logic in `rtl/` calibrates band, DAC code and pump code for each ratio by cycle counting on one shared arithmetic unit, detects lock and loss of lock, flags drift, and runs hops and standby from its per-ratio table, with every flip-flop that standby does not need behind the kit's clock gate.
 
 ## Results
 
@@ -32,58 +32,58 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | regulator f−3dB with the ring's current, worst corner | 88 MHz (ss, 125 °C, 0.32 V) | ≥ 70 MHz | schematic | `make hreg-reg` |
 | DAC tap move with the supply at 0.665 and 0.735 V, 64 codes | 0.0027 LSB (ss), 0.0005 (tt, ff) | ≤ ¼ LSB | schematic | `make dac-supply` |
 | first feedback edge after a release, farthest from its place over five release phases | 0.59 output cycle (ss), 0.55 (tt), 0.52 (ff) | within one output cycle | schematic | `python3 -m benches.div --corner C` (release part, `make div-release`) |
-| loop bandwidth over the seven ratios, passive box, calibration tolerance and carried pump code | 7.19 to 11.84 MHz (ss 125 °C), 6.62 to 10.42 (ff −40 °C), 7.14 to 9.94 (tt 25 °C) | 5 to 12 MHz | model | model bench in the sign-off (`python3 -m benches.model`) |
-| closed loop's −3 dB bandwidth from the reference and its peaking, at the cases of the lowest and highest crossover and the lowest margin | 12.20 to 22.32 MHz, 1.43 dB (ss 125 °C); 10.16 to 16.83 MHz, 1.87 dB (ff −40 °C); 11.35 to 16.74 MHz, 1.80 dB (tt 25 °C) | given beside the crossover, which the rows' bandwidth is | model | model bench in the sign-off (`closed_bw_min_mhz`, `closed_bw_max_mhz`, `closed_peaking_db`) |
-| lowest phase margin, same spread | 56.5° (ss 125 °C), 62.0° (ff −40 °C), 61.8° (tt 25 °C) | ≥ 50° | model | the same |
-| worst relock after a hop, 42 ordered pairs, tables from both temperature ends | 512 ns (ss 125 °C, table from −40 °C, N = 11 to 6), 320 ns (ff −40 °C), 200 ns (tt 25 °C); at ss −40 °C, where the row is not held, 592 ns | ≤ 600 ns | model | the same; a hop waits for no capture since the logic's hop change (`doc/design/logic.md`), and the drift correction's error stays (`hop-cold-table` in `signoff/pending`, `doc/notes/model-drift-correction.md`) |
+| loop bandwidth over the seven ratios, passive box, calibration tolerance and carried pump code | 6.22 to 10.56 MHz (ss −40 °C), 7.19 to 11.84 (ss 125 °C), 6.40 to 10.03 (tt −40 °C), 6.94 to 10.91 (tt 125 °C), 6.62 to 10.42 (ff −40 °C), 6.89 to 10.74 (ff 125 °C), 7.14 to 9.94 (tt 25 °C) | 5 to 12 MHz | model | model bench in the sign-off (`python3 -m benches.model`) |
+| closed loop's −3 dB bandwidth from the reference and its peaking, at the cases of the lowest and highest crossover and the lowest margin | 12.20 to 22.32 MHz, 1.43 dB (ss 125 °C); 9.48 to 17.38 MHz, 1.91 dB (ss −40 °C); 9.79 to 16.16 MHz, 1.91 dB (tt −40 °C); 11.47 to 19.94 MHz, 1.22 dB (tt 125 °C); 10.16 to 16.83 MHz, 1.87 dB (ff −40 °C); 11.21 to 19.51 MHz, 1.04 dB (ff 125 °C); 11.35 to 16.74 MHz, 1.80 dB (tt 25 °C) | given beside the crossover, which the rows' bandwidth is | model | model bench in the sign-off (`closed_bw_min_mhz`, `closed_bw_max_mhz`, `closed_peaking_db`) |
+| lowest phase margin, same spread | 56.5° (ss 125 °C), 61.5° (ss −40 °C), 61.7° (tt −40 °C), 58.7° (tt 125 °C), 62.0° (ff −40 °C), 58.6° (ff 125 °C), 61.8° (tt 25 °C) | ≥ 50° | model | the same |
+| worst relock after a hop, 42 ordered pairs, tables from both temperature ends | 596 ns (ss −40 °C, table from 125 °C, N = 12 to 7), 516 ns (ss 125 °C, table from −40 °C, N = 11 to 6), 416 and 380 ns (tt −40 and 125 °C), 324 and 316 ns (ff −40 and 125 °C), 204 ns (tt 25 °C) | ≤ 600 ns | model | the same; the hop's preset starts at worst 5 cycles after the request, as the logic bench reads it, and the drift correction's error stays (`hop-cold-table` in `signoff/pending`, `doc/notes/model-drift-correction.md`) |
 | random jitter 10 kHz to 100 MHz at 3.0 GHz, ss 125 °C, estimate | 3.25 ps rms (ring 2.08, R1 2.00, regulator 1.42, pump 0.45, divider 0.17, reference 0.07, buffer 0.07) | ≤ 5 ps (stretch 4 ps) | model | the same, at ss |
 | bandwidth target of the loop-gain calibration | 8.5 MHz, the highest that holds 50° with 5.7° to spare at ss | | model | `make model-sweep` |
 | ring ISF rms / dc at a stage output, ss 125 °C | 0.224 / 0.018 (p side), 0.225 / 0.018 (n side); twice the kick gives 1.018 of twice the shift | linear within 5% | schematic | `python3 -m benches.noise --corner ss` |
 | lock time from a phase error, tt (ss, ff) | 84.5 ns (64.5, 160.5 ns) | ≤ 600 ns | schematic, settling run with behavioural ring, buffer and divider count, the divider's output stage on `fb` | loop bench (`python3 -m benches.settling`) |
 | static phase error, tt (ss, ff) | 1.31 ps, feedback early (0.88 ps late, 5.87 ps late) | ≤ 20 ps | schematic, the same settling runs | the same |
-| power at 3.0 GHz in lock, tt (ss, ff) | 0.723 mW (0.637, 0.815 mW) | ≤ 14 mW | schematic, ten reference cycles with every block on transistors | the same bench |
+| power at 3.0 GHz in lock, tt (ss, ff) | 0.723 mW (0.637, 0.815 mW), the analog blocks; with the routed logic's 0.376 mW at tt, 1.10 mW | ≤ 14 mW | schematic, ten reference cycles with every block on transistors; the logic from the flow (OpenSTA at the typical Liberty, its default switching activity) | the same bench; flow bench in the sign-off |
 | counts and correction in lock, tt, ss and ff | 12 output cycles in every reference cycle, correction of the right sign; the dump node within 0.44 mV of VCTRL at the release | `count_ok` and `correction_sign_ok` of 1, `dump_offset_at_release_mv` ≤ 5 mV (the configuration's rows `cycles_count`, `cycles_correction` and `pump_start`) | schematic, the same ten cycles and settling runs | the same bench |
 | largest gap between model and transistors after a phase step, tt (ss, ff) | 14.0% (10.5%, 13.0%), of the initial error | ≤ 20% | model against schematic | the same bench |
 | whole loop on transistors for 500 ns, tt: lock time, static phase error, gap to the model | 72.5 ns, 7.1 ps feedback late, 2.9%; about 8 ps late of the settling run, over the 2 ps the two-run form must hold (`loop-transistor-offset`) | ≤ 600 ns, ≤ 20 ps, ≤ 20% | schematic, and model against schematic | `make model-transistors` at commit 38a309c, not part of the sign-off |
-| logic bench failures | 0 (Verilator lint, Icarus reset test with the divided clock stopped, 17 cocotb cases around the loop model at tt, ss and ff) | 0 | model | logic bench in the sign-off (`make logic-bench`) |
+| logic bench failures | 0 (Verilator lint, Icarus reset test with the divided clock stopped, 20 cocotb cases around the loop model at tt, ss and ff, STATUS polled in every cycle and every 100 cycles from reset, a start-calibration write and a hop write among them) | 0 | model | logic bench in the sign-off (`make logic-bench`) |
 | loss of lock after a ±0.2 / ±1 / ±3% offset | 269 / 77 / 45 reference cycles | within 16 windows (512 cycles) | model | the same |
 | reference spur, narrowband-FM sideband from the VREG ripple and Kvco, tt (ss, ff) | −72.9 dBc (−79.4, −71.5) | ≤ −32 dBc | schematic, pump, detector, filter and regulator loaded by the ring at the locked offset | spur bench in the sign-off (`python3 -m benches.spur`) |
 | static phase error with pump and detector mismatch, 3σ over six fixed seeds, tt | 13.47 ps: the settled loop's −1.31 ps plus each seed's shift of the lock equation; worst seed 2 at +6.16 ps, whose seeded settling run settles at +6.98 ps | ≤ 20 ps | schematic block runs through the model's lock equation, and the settling run | loop bench at tt (`make mismatch-settling` for the seeded run) |
 | comparator offset after the swapped conversions, 3σ, tt | 0.074 mV | ≤ 1 mV (architecture) | schematic | the same |
 | regulator tracking, VREG − VCTRL, 3σ, tt | 7.49 mV | ≤ 10 mV (architecture) | schematic | the same |
-| standby power, tt, codes held, reference running, analog blocks | 65.3 µW (buffer 53.9, `ibias` input 7.0, comparator 3.9, the rest 0.4); the logic is not in it | ≤ 0.5 mW (stretch) | schematic | standby bench in the sign-off (`make standby-bench`, `doc/design/standby.md`) |
+| standby power, tt, codes held, reference running, analog blocks | 65.3 µW (buffer 53.9, `ibias` input 7.0, comparator 3.9, the rest 0.4); with the routed logic's 109.2 µW, 174.5 µW for the IP | ≤ 0.5 mW (stretch) | schematic | standby bench in the sign-off (`make standby-bench`, `doc/design/standby.md`) |
 | standby entry on transistors from the logic bench's own sequence, tt | 12 of 12 comparator decisions as the RTL's, captured code 35 as the RTL's; detector reset and pump off before the divider's reset, the regulator off after it | `decisions_ok` and `order_ok` of 1 (the configuration's rows `standby_capture` and `standby_order`) | schematic, with the DAC, comparator, pump, filter and regulator on transistors | standby bench in the sign-off (`make standby-bench`, `doc/design/standby.md`) |
 | held nodes over 100 µs of standby from the N = 12 entry's tap | within 1.2 mV at −40 °C, +6 mV at tt 25 °C; at 125 °C up to 0.628 (ss), 0.660 (tt) and 0.691 V (ff), ±33 to ±36 mV with the supply moved 5% | | schematic | `make wake-bench` at each corner and temperature end, by hand (`doc/design/wake.md`) |
 | wake from settled standby on transistors, start-up from the enables | the ring starts without a kick and never latches at any point; bias 38 to 84 ns, rail 22 to 97 ns, pump dump node 53 to 98 ns | inside the wake's 32 reference cycles (128 ns) | schematic | the same |
 | relock from the wake request, 100 µs of standby, supply at 0.95, 1 and 1.05 of the point's | same ratio 256 ns (ss −40 °C) and 172 ns (ss 125 °C); a ratio written in standby after a table of the other end 656 ns and 576 ns; the other points not run through the model | ≤ 300 ns | model, from the transistor wake runs | `python3 -m benches.model --from ... --wake-run ...` by hand (`doc/design/model.md`); the sign-off's points run no wake (`wake-budget`) |
-| routed logic's standby power, typical Liberty | 280.8 µW, the clock of 631 flip-flops and its tree, not gated in standby | with the analog 65.3 µW, 346 µW against 0.5 mW (stretch) | flow (OpenSTA on the routed layout) | `python3 -m benches.flow`, by hand (`doc/design/flow.md`) |
-| logic through the stock OpenROAD flow on asap7, 5% derate | setup 228.05 / 354.44 ps, hold 43.59 / 18.29 ps (slow / fast Liberty), 0 route violations; 6272 cells, 729 µm² | ≥ 0 ps, 0 violations | flow (OpenSTA on the kit's Liberty) | `make flow-bench`, by hand; not in the sign-off, whose time it would double (`logic_*` rows in `signoff/pending`) |
-| layout fault `flow-divided-clock-units` | `setup_slack_slow_ps` = −494.73, `setup_slack_fast_ps` = −238.68 | a flow row fails | flow | `make flow-fault`, by hand |
+| routed logic's standby power, typical Liberty | 109.2 µW, with the clock gate's arc disabled in standby (280.8 µW before the gate) | with the analog 65.3 µW, 174.5 µW against the plan's 300 µW and 0.5 mW (stretch) | flow (OpenSTA on the routed layout) | flow bench in the sign-off (`python3 -m benches.flow --threads 2`, `doc/design/flow.md`) |
+| logic through the stock OpenROAD flow on asap7, 5% derate | setup 202.68 / 353.37 ps, hold 40.62 / 16.49 ps (slow / fast Liberty), 0 route violations; 3938 cells, 484 flip-flops and 505.9 µm² after synthesis (5263 cells and 631 flip-flops before the lean logic) | ≥ 0 ps, 0 violations | flow (OpenSTA on the kit's Liberty) | flow bench in the sign-off, 34.96 CPU minutes on two threads (`flow-budget`) |
+| layout fault `flow-divided-clock-units` | `setup_slack_slow_ps` = `setup_slack_fast_ps` = −494.20, the bench stopped after synthesis in 0.63 CPU minutes | a flow row fails | flow | the sign-off's fault check |
 | every row with the wire of the ring, divider and detector doubled | met wherever the bench gives a figure at 1×; aim margin 5.8 to 18.7 mV at tt, range_high down by at most 98 MHz, hop 508 ns at ss | the rows' limits | schematic and model | `make wire-study` (`doc/design/wire-load.md`) |
-| planted faults caught | 3 of 3: `logic-lock-slack` (`logic.failures` = 1), `jitter-regulator-tail` (`jitter_rms_ps` = 6.24 at ss), `lock-pump-steering` (`lock_time_ns` = 640.51 at tt: the loop does not lock, and the settling run to its fixed end of 729 ns prints the opening of its final stretch); the layout fault `flow-divided-clock-units` is caught by hand (row above) and is not in the sign-off | | model and schematic | the sign-off's fault check (`.ci/run` on a clean clone of commit bfe1f6c) |
+| planted faults caught | 4 of 4: `logic-lock-slack` (`logic.failures` = 1), `jitter-regulator-tail` (`jitter_rms_ps` = 6.24 at ss), `lock-pump-steering` (`lock_time_ns` = 640.51 at tt: the loop does not lock, and the settling run to its fixed end of 729 ns prints the opening of its final stretch), `flow-divided-clock-units` (`setup_slack_slow_ps` = −494.20) | | model, schematic and flow | the sign-off's fault check (`.ci/run` on a clean clone of commit 9fdc26b) |
 
-The loop rows and the mismatch row above are from `signoff sim signoff/coctile.toml loop --corner C` at each corner's own temperature, one bench at a time, with the detector's outputs sized for the pump's switch array (`doc/design/pfd.md`), the pump started from its operating point, `ibias` fed through 10 MΩ and 100 fF in every deck but the regulator's ac deck (`loop-regulator-fit`), the settling run's `fb` from the divider's own output stage and ended on a judged rule, and the ten cycles at ff at 3 ps (`doc/design/settling.md`). The whole loop on transistors for 500 ns locks about 8 ps late of the settling run at tt (`loop-transistor-offset`). The model rows are held at each corner's own temperature. Every figure of a sign-off run is in `build/signoff/coctile/spec/values.csv` after `make test`.
+The loop rows and the mismatch row above are from `signoff sim signoff/coctile.toml loop --corner C` at each corner's own temperature, one bench at a time, with the detector's outputs sized for the pump's switch array (`doc/design/pfd.md`), the pump started from its operating point, `ibias` fed through 10 MΩ and 100 fF in every deck but the regulator's ac deck (`loop-regulator-fit`), the settling run's `fb` from the divider's own output stage and ended on a judged rule, and the ten cycles at ff at 3 ps (`doc/design/settling.md`). The whole loop on transistors for 500 ns locks about 8 ps late of the settling run at tt (`loop-transistor-offset`). The model rows are held at both temperature ends of every corner and at tt 25 °C, seven points, and the jitter at ss 125 °C. The model, logic, flow and fault rows above are from the sign-off of commit 9fdc26b (`.ci/run` on a clean clone); the loop, spur, mismatch and standby figures of that sign-off equal the ones above. Every figure of a sign-off run is in `build/signoff/coctile/spec/values.csv` after `make test`.
 
 The committed plots are the tuning curves at tt (`doc/plots/tuning_tt.png`, `make tuning-plot`, schematic), the lock transient of the 500 ns run with every block on transistors (`doc/plots/lock_tt_500ns.png`, `make model-transistors`, schematic), the ring's ISF at ss (`doc/plots/isf_ss.png`, schematic), the routed logic (`doc/plots/logic_layout.png`, `make flow-plot`, from the flow's GDS), and the closed-loop phase noise by source and the jitter against the bandwidth target at ss (`doc/plots/phase_noise_ss.png` and `doc/plots/jitter_bandwidth.png`, `make model-sweep`, model estimates). `make` writes the settling run's lock transient to `doc/plots/lock_tt.png`, which is not committed.
 
 ## Run time
 
-The sign-off runs one point per core. CPU minutes a point, from the benches' own timing lines in the sign-off's logs (`.ci/run` on a clean clone of commit bfe1f6c, with this configuration), against the architecture's CPU table:
+The sign-off runs one point per core. CPU minutes a point, from the benches' own timing lines in the sign-off's logs (`.ci/run` on a clean clone of commit 9fdc26b, with this configuration), against the architecture's CPU table:
 
 | bench | points | CPU minutes a point in the sign-off | architecture's line |
 |---|---|---|---|
-| `loop` | tt, ss, ff | 32.3 (tt, with the mismatch row's seeded copies), 32.9 (ss), 37.8 (ff); the ten cycles 8.7, 7.4 and 10.1 (ff at 3 ps) and the settling run 21.0, 23.6 and 25.1, side by side | 15 |
-| `model` | nine: each corner at its own temperature and at −40 and 125 °C | 2.9 at tt 25 °C; 4.5 to 5.9 at a temperature end; 7.7 and 8.2 at ss 125 °C (run twice), whose impulse and noise runs run in a process of their own | 5; 15 at ss 125 °C |
-| `ring` | each corner at −40 and 125 °C | 4.0 to 4.7 | 5 |
-| `spur` | tt, ss, ff | 3.1 (tt), 3.0 (ss), 4.1 (ff) | 5 |
-| `mismatch` | tt, six seeds, the comparator and regulator rows | 2.9 | no line |
+| `loop` | tt, ss, ff | 33.1 (tt, with the mismatch row's seeded copies), 33.5 (ss), 37.7 (ff); the settling run 22.2, 24.3 and 25.0 and the ten cycles 8.8, 7.1 and 9.7 (ff at 3 ps), side by side | 18 |
+| `model` | seven: each corner at −40 and 125 °C, and tt at 25 °C | 3.1 at tt 25 °C; 4.7 to 6.1 at a temperature end; 8.6 at ss 125 °C, whose impulse and noise runs run in a process of their own | 4; 10 at ss 125 °C |
+| `ring` | each corner at −40 and 125 °C | 4.7 to 5.5 | 4.5 |
+| `spur` | tt, ss, ff | 3.3 (tt), 3.1 (ss), 4.2 (ff) | 3 |
+| `mismatch` | tt, six seeds, the comparator and regulator rows | 3.3 | 3 |
 | `standby` | tt | 4.8 | 5 |
-| `logic` | one | 1.0 | 3 |
-| `flow` | not in the sign-off | 58.7 by hand for the flow on one core, 0.6 for its timing and power sessions | 10 |
-| held nodes and wake | not in the sign-off | 0.1 to 0.7 a held-node run; 12.7 to 19.2 a wake run, by hand | no line; the model's 5 |
-| faults | `logic-lock-slack` (logic bench, 0.9), `jitter-regulator-tail` (model bench at ss, 7.0), `lock-pump-steering` (loop bench at tt, 25.1: block runs 1.6, ten cycles 5.5 and the settling run to its fixed end 17.9, side by side) | 14.1 minutes of wall time for all three | about 40 in all |
+| `logic` | one | 2.2 | 2 |
+| `flow` | one, on two threads | 35.5 (the flow 35.0: detailed route 25.5, global route 3.9), 21.7 minutes of wall time | 20 |
+| held nodes and wake | not in the sign-off | 0.1 to 0.7 a held-node run; 12.7 to 19.2 a wake run, by hand | the model's 4 |
+| faults | `logic-lock-slack` (logic bench, 1.8), `jitter-regulator-tail` (model bench at ss 125 °C, 7.9), `lock-pump-steering` (loop bench at tt, 28.7, the settling run to its fixed end), `flow-divided-clock-units` (flow bench, 0.6, stopped after synthesis) | 16.1 minutes of wall time for all four | 23 in all |
 
-The CPU minutes are those the benches print from their own ngspice runs (`ngspice_cpu_minutes`, `cpu_simulation_s` and `cpu_model_s`, the `sim_*_cpu_s` lines of the loop bench, `bench_cpu_min`, `cpu_minutes`, `cpu:`) in `build/signoff/coctile/spec/` and `build/signoff/coctile/faults/`. The points run eight side by side, with more ngspice processes than cores at times, which costs each 20 to 60% more than the same bench run alone. `.ci/run` on a clean clone of commit bfe1f6c took 39.8 minutes on 8 cores (sign-off points 25.2, faults 14.1) and about 231 CPU minutes (points about 198, faults 33), and ended `SIGNOFF OPEN` with 697 tests passed and the three faults caught. That is over the 30 minutes on 8 cores and over the architecture's 200 CPU minutes (`signoff-time` in `signoff/pending`); on 2 cores, where fewer processes share the machine, it is about 115 minutes by estimate, close to CI's 120. The loop bench is the longest: its settling run at the 4 ps step runs to 529 to 729 ns on one thread, so each loop point takes about half an hour of wall time, and the pump-steering fault's run to the fixed end sets the time of the faults. The loop bench is over its line at every point; it stands in `signoff/pending` with the model bench's line (`loop-budget`, `model-budget`, `model-duplicate-points`), while the ring bench now fits its 5 minutes. The flow bench and the wake runs are not in the sign-off, because either would take it far past its time (`flow-budget`, `wake-budget`).
+The CPU minutes are those the benches print from their own runs (`ngspice_cpu_minutes`, `cpu_simulation_s` and `cpu_model_s`, the `sim_*_cpu_s` lines of the loop bench, `bench_cpu_min`, `cpu_minutes`, `cpu:`) in `build/signoff/coctile/spec/` and `build/signoff/coctile/faults/`. The points run eight side by side, with more processes than cores at times, which costs each 20 to 60% more than the same bench run alone. `.ci/run` on a clean clone of commit 9fdc26b took 49.0 minutes on 8 cores (sign-off points 32.4, faults 16.1) and about 270 CPU minutes (points 230.7, faults 39.0), and ended `SIGNOFF OPEN` with 713 tests passed, 32 of 33 spec items met (`wake_relock` open) and the four faults caught. That is over the 30 minutes on 8 cores and over the architecture's 200 CPU minutes, so a machine of 2 cores would take about 140 minutes by estimate, over CI's 120 (`signoff-time` in `signoff/pending`). The flow now runs inside the sign-off, which adds its 35.5 CPU minutes; on two threads its wall time stays under the loop points'. The loop bench is the longest point: its settling run at the 4 ps step runs to 529 to 729 ns on one thread, so each loop point takes about half an hour of wall time, and the pump-steering fault's run to the fixed end sets the time of the faults. The loop, model, ring, spur, mismatch, logic and flow benches are over their lines (`loop-budget`, `model-budget`, `bench-budgets`, `logic-budget`, `flow-budget`), and the wake runs are not in the sign-off (`wake-budget`).
 
 `make`, the loop bench at tt, takes about 27 CPU minutes and about 20 minutes of wall time with its runs side by side (`signoff sim` at tt beside other loop benches).
 

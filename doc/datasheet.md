@@ -44,7 +44,7 @@ The analog top that joins the blocks and the logic has no netlist of its own yet
 | `paddr[7:0]`, `pwdata[31:0]` | in | APB | logic inputs, sampled on the rising `ref` edge | address and write data | `coctile_logic` |
 | `prdata[31:0]` | out | APB | logic outputs, driven while `psel` is high and `pwrite` low | read data | `coctile_logic` |
 | `pready`, `pslverr` | out | APB | tied high and low | no wait states and no error response | `coctile_logic` |
-| `vdd` | supply | 0.70 V ±5% | 0.7225 mW at 3.0 GHz in lock at tt, with the 10 µA bias (see Results) | supply of every block | every block |
+| `vdd` | supply | 0.70 V ±5% | 1.10 mW at 3.0 GHz in lock at tt (0.7225 mW of analog blocks with the 10 µA bias, schematic, and 0.376 mW of routed logic, flow) and 174.5 µW in standby (65.3 and 109.2 µW), see Results | supply of every block and of the logic | every block, `coctile_logic` |
 | `vss` | supply | ground | | ground of every block | every block |
 
 Inside the IP the logic drives the blocks' control pins and reads the divider and the comparator.
@@ -197,7 +197,7 @@ A window that is not exact while locked sets STATUS.loss of lock, drops `locked`
 2. To wake at another ratio, write CTRL during standby with standby still set and the new ratio.
 3. Write CTRL with standby clear. The sequencer loads the entry of CTRL.ratio, which holds the captured code if the ratio is unchanged, runs the start-up and the preset together for 32 reference cycles (128 ns), and releases the loop. In the logic bench `locked` rose 197 cycles (788 ns) after the wake request, for the unchanged and the new ratio alike (`make logic-bench`, model, whose plant has no start-up of the bias, regulator, rail or ring).
 
-In standby the analog blocks draw 65.3 µW at tt (standby bench in the sign-off, schematic), most of it the buffer with its inputs at the stopped rail's level, and the logic, whose clock still runs, 280.8 µW at the typical Liberty (flow bench by hand, `doc/design/flow.md`). Over 100 µs of standby VCTRL holds within 1.2 mV when cold, and at 125 °C it leaks up to 0.63 to 0.69 V, from where the wake's 32 cycles preset it back (`doc/design/wake.md`). From the wake request the loop is within 0.1% after 256 ns at ss −40 °C and 172 ns at ss 125 °C at an unchanged ratio (model from transistor wake runs, by hand).
+In standby the analog blocks draw 65.3 µW at tt (standby bench in the sign-off, schematic), most of it the buffer with its inputs at the stopped rail's level, and the routed logic, whose flip-flops that the wake does not need stand behind the clock gate, 109.2 µW at the typical Liberty (flow bench in the sign-off of commit 9fdc26b, flow, `doc/design/flow.md`), 174.5 µW in all. Over 100 µs of standby VCTRL holds within 1.2 mV when cold, and at 125 °C it leaks up to 0.63 to 0.69 V, from where the wake's 32 cycles preset it back (`doc/design/wake.md`). From the wake request the loop is within 0.1% after 256 ns at ss −40 °C and 172 ns at ss 125 °C at an unchanged ratio (model from transistor wake runs, by hand).
 
 Enable low stops the blocks in the order of standby entry and holds them off (state 0). Enable high again runs the start-up and serves CTRL.ratio from the table without calibrating, unless start calibration is written.
 
@@ -211,37 +211,35 @@ Every figure is the README's record of the last sign-off or of the run its row n
 | range_high, highest frequency of the fastest band | ≥ 3.0 GHz | 5.160 / 3.967 GHz | 4.703 / 3.638 GHz | 5.542 / 4.230 GHz | schematic | the same |
 | band_overlap, smallest, of the wider band's span | ≥ 10% | 69.8 / 59.2% | 63.5 / 50.9% | 77.2 / 68.9% | schematic | the same |
 | aim margin, the project's rule, band chosen at either end held between DAC codes 6 and 58 at the other | > 0 | 5.8 mV | 10.5 mV | 11.0 mV | schematic | the same |
-| bandwidth_min, open-loop crossover over N = 6 to 12, the passive spread, the calibration's tolerance and the pump code carried from the other end | ≥ 5 MHz | 7.14 MHz | 7.19 MHz | 6.62 MHz | model | model bench in the sign-off, `python3 -m benches.model` |
-| bandwidth_max, the same | ≤ 12 MHz | 9.94 MHz | 11.84 MHz | 10.42 MHz | model | the same |
-| phase_margin, lowest, the same | ≥ 50° | 61.8° | 56.5° | 62.0° | model | the same |
+| bandwidth_min, open-loop crossover over N = 6 to 12, the passive spread, the calibration's tolerance and the pump code carried from the other end | ≥ 5 MHz | 6.40 / 6.94 MHz, 7.14 MHz at 25 °C | 6.22 / 7.19 MHz | 6.62 / 6.89 MHz | model | model bench in the sign-off, `python3 -m benches.model` |
+| bandwidth_max, the same | ≤ 12 MHz | 10.03 / 10.91 MHz, 9.94 MHz at 25 °C | 10.56 / 11.84 MHz | 10.42 / 10.74 MHz | model | the same |
+| phase_margin, lowest, the same | ≥ 50° | 61.7° / 58.7°, 61.8° at 25 °C | 61.5° / 56.5° | 62.0° / 58.6° | model | the same |
 | jitter, 10 kHz to 100 MHz at 3.0 GHz, estimate | ≤ 5 ps (stretch 4 ps) | not held | 3.25 ps (ring 2.08, R1 2.00, regulator 1.42, pump 0.45, divider 0.17, reference 0.07, buffer 0.07) | not held | model | the same, at ss |
 | reference_spur | ≤ −32 dBc | −72.9 dBc | −79.4 dBc | −71.5 dBc | schematic | spur bench in the sign-off, `python3 -m benches.spur` |
 | lock_typical, lock from preset codes with a phase error | ≤ 600 ns | 84.51 ns | not held | not held | schematic, settling run with the ring, buffer and the divider's count behavioural and the divider's output stage on transistors | loop bench, `signoff sim signoff/coctile.toml loop --corner C` at each corner's own temperature |
 | lock_every_corner | ≤ 600 ns | 84.51 ns | 64.51 ns | 160.51 ns | schematic, the same | the same |
 | static_phase_error, before trim | ≤ 20 ps | 1.314 ps, feedback early | 0.877 ps, feedback late | 5.869 ps, feedback late | schematic, the same | the same |
-| power at 3.0 GHz in lock | ≤ 14 mW | 0.7225 mW | not held (0.6368 mW) | not held (0.8147 mW) | schematic, ten reference cycles with every block on transistors | the same |
+| power at 3.0 GHz in lock | ≤ 14 mW | 0.7225 mW, the analog blocks; 1.10 mW with the routed logic's 0.376 mW | not held (0.6368 mW) | not held (0.8147 mW) | schematic, ten reference cycles with every block on transistors; the logic from the flow, OpenSTA at the typical Liberty with its default switching activity | the same; flow bench in the sign-off |
 | cycles_count and cycles_correction, the ten cycles on transistors | ≥ 1 | 12 output cycles in every reference cycle, correction of the right sign | the same | the same, at a 3 ps largest step | schematic | the same |
 | model_agreement, after a phase step | ≤ 20% | 13.97% | 10.52% | 13.04% | model against schematic | the same |
 | pump_start, dump node less VCTRL at the release, the larger of the settling run and the ten cycles | ≤ 5 mV | 0.418 mV | 0.029 mV | 0.437 mV | schematic | the same |
-| hop_relock, 42 ordered pairs, tables from both temperature ends | ≤ 600 ns | 200 ns | 512 ns (table from −40 °C, N = 11 to 6) | 320 ns | model | model bench in the sign-off |
+| hop_relock, 42 ordered pairs, tables from both temperature ends | ≤ 600 ns | 416 / 380 ns, 204 ns at 25 °C | 596 ns (table from 125 °C, N = 12 to 7) / 516 ns (table from −40 °C, N = 11 to 6) | 324 / 316 ns | model | model bench in the sign-off |
 | wake_relock, from the wake request after 100 µs of standby, supply at 0.95 to 1.05 of the point's | ≤ 300 ns | not run | same ratio 256 / 172 ns, a ratio written in standby after a table of the other end 656 / 576 ns | not run | model, from the transistor wake runs | `python3 -m benches.model --from ... --wake-run ...` by hand (`doc/design/model.md`), not in the sign-off |
-| standby_power, stretch, codes held, reference running | ≤ 0.5 mW | 65.3 µW, the analog blocks; with the routed logic's 280.8 µW (flow, by hand) 346 µW | not held | not held | schematic | standby bench in the sign-off, `make standby-bench` |
+| standby_power, stretch, codes held, reference running | ≤ 0.5 mW | 65.3 µW, the analog blocks; 174.5 µW with the routed logic's 109.2 µW | not held | not held | schematic; the logic from the flow, OpenSTA at the typical Liberty with the clock gate's arc disabled | standby bench in the sign-off, `make standby-bench`; flow bench in the sign-off |
 | logic_bench failures | 0 | 0 | not held | not held | model | logic bench in the sign-off, `make logic-bench` |
-| logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, 5% derate | ≥ 0 ps | setup 228.05 / 354.44 ps, hold 43.59 / 18.29 ps at the kit's slow / fast Liberty | not held | not held | flow, OpenSTA on the routed layout | `make flow-bench` by hand, not in the sign-off |
+| logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, 5% derate | ≥ 0 ps | setup 202.68 / 353.37 ps, hold 40.62 / 16.49 ps at the kit's slow / fast Liberty | not held | not held | flow, OpenSTA on the routed layout | flow bench in the sign-off, `make flow-bench` |
 | logic_route violations | 0 | 0 | not held | not held | flow, the detailed router | the same |
 | mismatch_static_phase_error, the mean's magnitude plus 3σ over six seeds of the settled loop's offset plus each seed's shift of the lock equation | ≤ 20 ps | 13.47 ps (mean −0.34 ps, σ 4.38 ps), worst seed 2 at +6.16 ps, feedback late | not held | not held | schematic, the settling run's −1.314 ps and seeded pump and detector runs through the model's lock equation | the loop bench at tt, `signoff sim signoff/coctile.toml loop --corner tt` |
 | mismatch_comparator_offset after the swapped conversions, 3σ | ≤ 1 mV | 0.074 mV | not held | not held | schematic | mismatch bench, `signoff sim signoff/coctile.toml mismatch --corner tt`, 2.74 CPU minutes |
 | mismatch_regulator_tracking, VREG − VCTRL, 3σ | ≤ 10 mV | 7.486 mV | not held | not held | schematic | the same |
 
-The bandwidth rows give the open-loop unity-gain frequency, as the specification's limits define it and as the common PLL design tools take it. The closed loop's −3 dB bandwidth from the reference to the output is wider: at the cases of the lowest and highest crossover it is 12.20 and 22.32 MHz at ss 125 °C, 10.16 and 16.83 MHz at ff −40 °C and 11.35 and 16.74 MHz at tt 25 °C, with a peaking of 1.43, 1.87 and 1.80 dB at most (model bench in the sign-off, model). The model rows are held at each corner's own temperature. At ss −40 °C, where no row holds it, the worst hop takes 592 ns from a table calibrated at 125 °C. The loop rows come from `signoff sim` of the loop bench one corner at a time, not from a run of the whole sign-off, and every one is met at each corner where it is held. The static phase error follows the detector and pump's own lock point, which `make lock-point` gives with VCTRL held at +2.10, +0.71 and +8.67 ps at tt, ss and ff (schematic), so the largest offset is at ff. On the pump's switch array the detector's reset pulse is 42.7 to 76.5 ps over every corner and both temperature ends, its UP/DN skew at most 0.76 ps and the crossing skew of each output pair at most 1.11 ps (`make bench-pfd`, schematic, `doc/design/pfd.md`). With the detector's first output drivers, whose pairs crossed 3.6 to 3.7 ps apart on that load, the loop locked 5 to 8 ps early. At ss −40 °C the loop bench stops in its regulator fit (`make settling-cold`), so that point has no loop figure. The whole loop on transistors for 500 ns at tt, outside the sign-off (`make model-transistors`, schematic), reached lock in 72.5 ns with a static phase error of +7.07 ps, feedback late, and followed the model within 2.9% of its first error; that is about 8 ps late of the settling run's −1.31 ps, over the 2 ps that the two-run form must hold, for a cause not found (`loop-transistor-offset`). On the detector's first output drivers the two agreed within 0.41 ps (−7.80 against −8.22 ps, commit 38a309c). It has not been run with the present detector. The relock rows count to ±0.1% of frequency, and the tile gets `locked` later, after the count windows of Programming.
+The bandwidth rows give the open-loop unity-gain frequency, as the specification's limits define it and as the common PLL design tools take it. The closed loop's −3 dB bandwidth from the reference to the output is wider: at the cases of the lowest and highest crossover it is 12.20 and 22.32 MHz at ss 125 °C, 10.16 and 16.83 MHz at ff −40 °C and 11.35 and 16.74 MHz at tt 25 °C, with a peaking of 1.43, 1.87 and 1.80 dB at most, and over the seven points of the model rows it lies between 9.48 MHz (ss −40 °C) and 22.32 MHz (ss 125 °C) with at most 1.91 dB of peaking (model bench in the sign-off of commit 9fdc26b, model). The model rows are held at both temperature ends of every corner and at tt 25 °C. At ss −40 °C the worst hop takes 596 ns from a table calibrated at 125 °C, 4 ns inside the row. The loop rows come from the sign-off of commit 9fdc26b, and every one is met at each corner where it is held. The static phase error follows the detector and pump's own lock point, which `make lock-point` gives with VCTRL held at +2.10, +0.71 and +8.67 ps at tt, ss and ff (schematic), so the largest offset is at ff. On the pump's switch array the detector's reset pulse is 42.7 to 76.5 ps over every corner and both temperature ends, its UP/DN skew at most 0.76 ps and the crossing skew of each output pair at most 1.11 ps (`make bench-pfd`, schematic, `doc/design/pfd.md`). With the detector's first output drivers, whose pairs crossed 3.6 to 3.7 ps apart on that load, the loop locked 5 to 8 ps early. At ss −40 °C the loop bench stops in its regulator fit (`make settling-cold`), so that point has no loop figure. The whole loop on transistors for 500 ns at tt, outside the sign-off (`make model-transistors`, schematic), reached lock in 72.5 ns with a static phase error of +7.07 ps, feedback late, and followed the model within 2.9% of its first error; that is about 8 ps late of the settling run's −1.31 ps, over the 2 ps that the two-run form must hold, for a cause not found (`loop-transistor-offset`). On the detector's first output drivers the two agreed within 0.41 ps (−7.80 against −8.22 ps, commit 38a309c). It has not been run with the present detector. The relock rows count to ±0.1% of frequency, and the tile gets `locked` later, after the count windows of Programming.
 
 The rows that are not met or not built yet stand in `signoff/pending`.
 
 | row | state | reason |
 |---|---|---|
 | wake_relock | not met, not signed off | a wake run on transistors takes 13 to 19 CPU minutes a supply, so the sign-off's model points run none; by hand, a wake at the same ratio takes 256 ns at ss −40 °C and 172 ns at ss 125 °C, and a ratio written in standby after a table of the other end 656 and 576 ns, because the drift correction presets it up to 15 codes off |
-| standby_power | met on the analog blocks | the row's figure holds the analog blocks alone; the routed logic's 280.8 µW brings the IP to 346 µW, inside the 0.5 mW and over the architecture's 0.3 mW budget, since the logic's clock is not gated in standby |
-| logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, logic_route | met by hand, not signed off | the stock flow takes 58.7 CPU minutes of one core, 49.6 in the detailed router, so its bench and its layout fault are not in the sign-off, whose time they would more than double (`doc/design/flow.md`, `doc/notes/flow-route-time.md`) |
 
 Open items that bear on integration also stand in `signoff/pending`.
 

@@ -129,3 +129,17 @@ The router's violations went 956, 168, 121 and 0 over its four iterations. A qua
 ## Sign-off
 
 The bench runs in the sign-off as `python3 -m benches.flow --threads 2` (`no_corners`, with a time-out of 75 minutes), and the layout fault is the configuration's `flow-divided-clock-units`, aimed at `logic_setup_slow`. On two threads the flow's wall time stays under the loop points', while its CPU minutes count in full against the sign-off's total.
+
+In the sign-off of commit 9fdc26b (`.ci/run` on a clean clone) the bench printed the figures below, on the logic as committed, which differs from the run above by the `locked` and STATUS decode of `doc/notes/logic-locked-after-hop.md`.
+
+| figure | value |
+|---|---|
+| `cells`, `flip_flops`, `area_um2` | 3938, 484, 505.88 µm² |
+| `setup_slack_slow_ps`, `setup_slack_fast_ps` | 202.68, 353.37 ps |
+| `hold_slack_slow_ps`, `hold_slack_fast_ps` | 40.62, 16.49 ps |
+| `route_violations` | 0 |
+| `standby_power_uw`, `clock_gates` | 109.20 µW, 1 |
+| `lock_power_uw` | 375.97 µW |
+| `flow_cpu_minutes`, `flow_wall_minutes` | 34.96, 21.08 on two threads |
+
+Its detailed router took 25.5 CPU minutes: pin access 3.1, then 8.5, 9.0, 3.9 and 0.4 for four iterations (1032, 123, 33 and 0 violations). The run above took 39.3 on one core for the same four iterations, so the route's time varies by a third from one netlist to the next, and the bench's 35 CPU minutes stay over the architecture's 20 (`flow-budget`). The fast corner's hold slack, 16.5 ps, lies under the 20 ps that the flow aimed at, because the flow repaired hold on placement and global-route estimates of the wire, where the bench times the extracted route. The layout fault stopped after synthesis with −494.20 ps in 0.63 CPU minutes.

@@ -129,19 +129,22 @@ The reset test (`tests/logic/reset_test.sv`, Icarus alone) holds the divided clo
 
 ## Results
 
-`python3 -m benches.logic` (`make logic-bench`) runs the Verilator lint (`--lint-only -Wall`), the reset test and both cocotb benches and prints `failures = N`, the number of lint warnings and failed tests, with one for a failed reset test. Every figure below comes from one run of that command, the RTL in Icarus with the plant around the loop model, with the model's parameters of tt, ss and ff, so they are model figures, not schematic ones.
+`python3 -m benches.logic` (`make logic-bench`) runs the Verilator lint (`--lint-only -Wall`), the reset test and both cocotb benches and prints `failures = N`, the number of lint warnings and failed tests, with one for a failed reset test. Every figure below comes from one run of that command, the logic bench's point of the sign-off of commit 9fdc26b, the RTL in Icarus with the plant around the loop model, with the model's parameters of tt, ss and ff, so they are model figures, not schematic ones.
 
 | figure | value |
 |---|---|
-| failures | 0 (lint 0, reset test 0, cocotb 0 of 17 tests) |
-| CPU time of the whole bench | 75.3 s on one core |
-| calibration from reset to lock at N = 12 | 10739 cycles at tt, 10667 at ss, 9611 at ff (43, 43 and 38 µs) |
+| failures | 0 (lint 0, reset test 0, cocotb 0 of 20 tests) |
+| CPU time of the whole bench | 131.0 s on one core, beside the sign-off's other points |
+| calibration from reset to lock at N = 12 | 10578 cycles at tt, 10514 at ss, 9454 at ff (42, 42 and 38 µs) |
+| STATUS polled from reset | 2 in every cycle until cycle 10399 at tt, then 3 with all seven entries written; every 100 cycles at ss and ff the same |
+| STATUS polled from a start-calibration write | 2 until the table is written, in every cycle and every 100 cycles |
+| hop request to preset, a request in each of 64 cycles of a slot | 4 cycles, and 5 where the request meets the end of a capture |
 | dead ring to calibration failed | 67 cycles after reset |
 | longest hop from the loop's hold to `locked` | 178 cycles (712 ns), of which 15 preset and at least 128 lock windows; the hold starts 4 cycles after the write (`hop_after_drift`, `hop_in_capture`) |
 | loss of lock after the offset starts | 269 cycles at ±0.2%, 77 at ±1%, 45 at ±3% (16 windows are 512) |
 | watchdog | 499 cycles after the release |
 | wake request to `locked` | 197 cycles, unchanged ratio and new ratio alike |
-| drift case | captured code from 35 to 60 with VCTRL at 0.4535 V, drift set, loop closed throughout |
+| drift case | captured code from 35 to 60 with VCTRL at 0.4538 V, drift set, loop closed throughout |
 
 The calibration wrote the same bands as the model's `calibrate` at every ratio and corner.
 
@@ -149,18 +152,18 @@ The calibration wrote the same bands as the model's `calibrate` at every ratio a
 |---|---|---|---|
 | 6 | 5, 29, 8 | 3, 28, 7 | 7, 19, 7 |
 | 7 | 4, 31, 8 | 2, 24, 7 | 7, 28, 8 |
-| 8 | 3, 30, 8 | 2, 38, 8 | 6, 31, 8 |
+| 8 | 3, 30, 8 | 2, 39, 8 | 6, 32, 8 |
 | 9 | 2, 26, 8 | 1, 27, 8 | 5, 33, 9 |
 | 10 | 2, 35, 9 | 1, 39, 9 | 4, 33, 9 |
-| 11 | 1, 27, 9 | 0, 21, 9 | 3, 31, 9 |
-| 12 | 1, 35, 9 | 0, 32, 10 | 2, 28, 9 |
+| 11 | 1, 27, 9 | 0, 21, 9 | 3, 32, 9 |
+| 12 | 1, 35, 9 | 0, 32, 10 | 2, 29, 9 |
 
-The logic wrote every DAC code of the model's `calibrate` and every pump code but two, each one below the model's: N = 12 at tt (9 against 10) and N = 11 at ff (10 against 11). The model takes each 256-cycle count as the floor of the edges in the window, while a window that opens at an arbitrary divided-clock phase reads the floor or one more. At N = 12, tt, the rule's exact value is 9.59 with the model's Kvco count of 100 and 9.50 with 101, and at N = 11, ff, 10.55 with 110 and 10.45 with 111, on either side of the rounding point. The case accepts the code of the count as the model reads it or one either way.
+The calibration cases hold every DAC code within one of the model's `calibrate`. Against the first logic's run, four captured DAC codes moved by one (ss N = 8, ff N = 8, 11 and 12) and no band or pump code changed: the shared arithmetic unit takes fewer cycles than the first logic's dividers, so each calibration lock and its capture come earlier. The first logic wrote every pump code of the model's rule but two, each one below the model's: N = 12 at tt (9 against 10) and N = 11 at ff (10 against 11). The model takes each 256-cycle count as the floor of the edges in the window, while a window that opens at an arbitrary divided-clock phase reads the floor or one more. At N = 12, tt, the rule's exact value is 9.59 with the model's Kvco count of 100 and 9.50 with 101, and at N = 11, ff, 10.55 with 110 and 10.45 with 111, on either side of the rounding point. The case accepts the code of the count as the model reads it or one either way.
 
 ## Fault
 
-`tests/faults/logic_lock_slack.patch` makes the detector accept a window one count above or below its length, a slack a designer could add against the edge near the sampling instant. `make logic-fault` applies it to a copy under `build/` and runs the bench, and in the sign-off's fault check the patched bench printed `failures = 1`: no offset from ±0.2% to ±3% was reported as loss of lock.
+`tests/faults/logic_lock_slack.patch` makes the window counter accept a lock window one count above or below its length, a slack a designer could add against the edge near the sampling instant. `make logic-fault` applies it to a copy under `build/` and runs the bench, which printed `failures = 1` on the lean logic (by hand, commit 951fd8c): no offset from ±0.2% to ±3% was reported as loss of lock.
 
 ## Not covered
 
-The logic has not been through the OpenROAD flow in this record. The reset test starts reset with an edge (see the note on the reset edge). The model's hop counts the 4 cycles from the request to the preset (`coctile.loopmodel.REQUEST_CYCLES`).
+The logic's flow and its timing, cells and power are recorded in `doc/design/flow.md`. The reset test starts reset with an edge (see the note on the reset edge). The model's hop counts the 5 cycles from the request to the preset that `hop_in_every_slot_cycle` reads at worst (`coctile.loopmodel.REQUEST_CYCLES`). LOCKCFG acts at once and is clamped only from below, lock comes from count windows rather than the phase window, and the drift walk gives every entry the same drift; these stand as `logic-phase-lock`, `logic-drift-registers` and `cell-lockdet` in `signoff/pending`.
