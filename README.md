@@ -104,7 +104,7 @@ The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `
 |---|---|
 | `blocks/` | the nine blocks, one subcircuit a file: `pfd`, `cp`, `lf`, `reg`, `ring`, `buf`, `div`, `dac`, `cmp` |
 | `tables/` | gm/ID and inverter-delay tables swept from the kit's models, with their generator |
-| `benches/` | ngspice decks and the scripts that run them, including the signed-off `ring`, `loop`, `model`, `spur`, `mismatch`, `standby` and `logic` benches, the held-node and wake benches (`benches/wake.py`), the flow bench (`benches/flow.py`) and the wire-load study (`benches/wire.py`) |
+| `benches/` | ngspice decks and the scripts that run them, including the signed-off `ring`, `loop`, `model`, `spur`, `mismatch`, `standby`, `logic` and `flow` benches (`benches/flow.py` for the flow), the held-node and wake benches (`benches/wake.py`) and the wire-load study (`benches/wire.py`) |
 | `coctile/` | the ngspice runner, corners, measurements, plots, the phase-domain model (`loopmodel.py`), the noise analysis (`noise.py`) and the logic bench's plant (`plant.py`) |
 | `rtl/` | the control logic in SystemVerilog, top `coctile_logic` |
 | `tests/` | tests of every measurement and of the model, the logic's cocotb bench (`tests/logic/`), the planted faults (`tests/faults/`), with their inputs in `tests/cases/` |
