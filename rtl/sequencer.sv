@@ -656,7 +656,7 @@ module sequencer (
         end else begin
             {pfd_rst, div_rst, preset, presetc1, cp_en, reg_en, ring_en, dac_en, lock_run} <= drive;
             locked_state <= (state == LOCKED || state == CAPTURE) && !calibrating && lock && !lost && !capture_lost;
-            // the gated flops stop one cycle into standby and start again in the cycle of the wake request
+            // the gated flops stop one cycle into standby and run again from the cycle after the wake request
             awake <= !(state == STANDBY && standby);
         end
     end
