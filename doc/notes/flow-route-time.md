@@ -12,13 +12,14 @@ A third run spread the cells, with a core utilisation of 30% and a placement den
 
 The lean logic of commit 951fd8c synthesises to 3954 cells, 484 flip-flops and 503.42 µm² against the first logic's 5263 cells, 631 flip-flops and 729 µm². Its whole flow on one core (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk NUM_CORES=1 finish`, by hand) routed clean in 50.1 CPU minutes, against the architecture's 20 and the 30 that the lean logic was to reach. The detailed router took 39.3 of them: its pin access 4.1, then 9.6, 12.8, 8.2 and 3.9 CPU minutes for four iterations (956, 168, 121 and 0 violations), and the global router 5.0. A quarter fewer cells made the first iteration only 11% shorter and the second 5% longer, so the router's time does not follow the cell count either.
 
-Three more attempts were run on the same logic, by hand, and stopped before their end.
+Three more attempts were run by hand and stopped before their end, the denser core on the logic of commit 951fd8c and the other two on the logic as signed off at commit 9fdc26b (3938 cells), which differs from it by the `locked` and STATUS decode alone.
 
 | attempt | first iteration | second iteration | after it |
 |---|---|---|---|
-| as committed (40% core utilisation, density 0.55) | 9.6 CPU minutes, 956 violations left | 12.8, 168 left | 8.2 and 3.9 to 0 violations |
+| as committed (40% core utilisation, density 0.55), commit 951fd8c, one thread | 9.6 CPU minutes, 956 violations left | 12.8, 168 left | 8.2 and 3.9 to 0 violations |
+| as committed, commit 9fdc26b in the sign-off, two threads | 8.5, 1032 left | 9.0, 123 left | 3.9 and 0.4 to 0 violations |
 | a denser core, 60% and density 0.72 | pin access 4.3 CPU minutes, then no faster than the committed run at 60% of the first iteration | | stopped in the first iteration |
-| the global router's layer adjustment at 0.5 against the platform's 0.25 | 9.1, 894 left | 10.8, 83 left | 3.7 to 56 and under a minute to 6, then 1 violation that two more iterations kept, stopped in the stubborn-tile iteration |
+| the global router's layer adjustment at 0.5 against the platform's 0.25, one thread | 9.1, 894 left | 10.8, 83 left | 3.7 to 56 and under a minute to 6, then 1 violation that two more iterations kept, stopped in the stubborn-tile iteration |
 | the same with the routing layers ending at M5 | 9.1, 1135 left | 10.7, 119 left | stopped |
 
-None brings the route near the 20 to 30 CPU minutes, so the flow is kept as committed. It runs in the sign-off on two threads, which brings its wall time under the loop points' while its CPU minutes count in full, and the time stands as an open item (`flow-budget`).
+None brings the route near the 20 to 30 CPU minutes, and the same logic routed in 25.5 CPU minutes in the sign-off against 39.3 for the logic of commit 951fd8c, so the router's time varies by a third from one netlist to the next while the settings move it less. The flow is kept as committed; in the sign-off it took 35.0 CPU minutes in all. It runs in the sign-off on two threads, which brings its wall time under the loop points' while its CPU minutes count in full, and the time stands as an open item (`flow-budget`).
