@@ -16,7 +16,7 @@ The control logic is synthesisable SystemVerilog in `rtl/`, one module a file, w
 
 The logic does one thing at a time, so its datapath is shared. The arithmetic unit holds a 24-bit accumulator, a 24-bit operand register, an 8-bit factor register that takes the quotient bits in turn, and a step counter, around one adder that adds in the multiply steps and subtracts in the divide steps. Each operation is eight multiply steps followed by six divide steps, 15 cycles from the start to `done`. The table sits behind one indexed entry port, through which the sequencer reads and writes one entry a cycle. One window counter serves band search, the Kvco counts and lock, which never run together, and one 9-bit timer serves the sequencer's waits, the watchdog after a release and the 64-cycle capture slot. Only the control state, the valid, stale and written bits of the table, the sticky flags, the registers that drive the analog side and the Gray crossing are reset. The table's codes, the counts, the operands and the SAR's data have no reset, so they map to the kit's flip-flop with no tied pin. A TABLE entry that nothing has written reads its codes as zero, so no unknown value reaches `prdata` or a decision.
 
-In standby every flip-flop that the wake does not need runs behind the clock gate: the arithmetic unit, the window counter, the SAR, the edge sampler and the sequencer's calibration and drift data. The gate's enable is a register of the sequencer (`awake`), low from the cycle after standby is reached until the cycle of the wake request, and the gate's latch passes only whole clock pulses. CTRL, STATUS, LOCKCFG, the table, the sequencer's state and timer and the gate's enable stay on the free-running clock, so a wake request or a TABLE write in standby is never lost.
+In standby every flip-flop that the wake does not need runs behind the clock gate: the arithmetic unit, the window counter, the SAR, the edge sampler and the sequencer's calibration and drift data. The gate's enable is a register of the sequencer (`awake`), low from the second cycle of standby until the cycle after the wake request is registered, and the gate's latch passes only whole clock pulses. CTRL, STATUS, LOCKCFG, the table, the sequencer's state and timer and the gate's enable stay on the free-running clock, so a wake request or a TABLE write in standby is never lost.
 
 ## Ports
 
