@@ -83,7 +83,7 @@ The sign-off runs one point per core. CPU minutes a point, from the benches' own
 | held nodes and wake | not in the sign-off | 0.1 to 0.7 a held-node run; 12.7 to 19.2 a wake run, by hand | the model's 4 |
 | faults | `logic-lock-slack` (logic bench, 1.8), `jitter-regulator-tail` (model bench at ss 125 °C, 7.9), `lock-pump-steering` (loop bench at tt, 28.7, the settling run to its fixed end), `flow-divided-clock-units` (flow bench, 0.6, stopped after synthesis) | 16.1 minutes of wall time for all four | 23 in all |
 
-The CPU minutes are those the benches print from their own runs (`ngspice_cpu_minutes`, `cpu_simulation_s` and `cpu_model_s`, the `sim_*_cpu_s` lines of the loop bench, `bench_cpu_min`, `cpu_minutes`, `cpu:`) in `build/signoff/coctile/spec/` and `build/signoff/coctile/faults/`. The points run eight side by side, with more processes than cores at times, which costs each 20 to 60% more than the same bench run alone. `.ci/run` on a clean clone of commit 9fdc26b took 49.0 minutes on 8 cores (sign-off points 32.4, faults 16.1) and about 270 CPU minutes (points 230.7, faults 39.0), and ended `SIGNOFF OPEN` with 713 tests passed, 32 of 33 spec items met (`wake_relock` open) and the four faults caught. That is over the 30 minutes on 8 cores and over the architecture's 200 CPU minutes, so a machine of 2 cores would take about 140 minutes by estimate, over CI's 120 (`signoff-time` in `signoff/pending`). The flow now runs inside the sign-off, which adds its 35.5 CPU minutes; on two threads its wall time stays under the loop points'. The loop bench is the longest point: its settling run at the 4 ps step runs to 529 to 729 ns on one thread, so each loop point takes about half an hour of wall time, and the pump-steering fault's run to the fixed end sets the time of the faults. The loop, model, ring, spur, mismatch, logic and flow benches are over their lines (`loop-budget`, `model-budget`, `bench-budgets`, `logic-budget`, `flow-budget`), and the wake runs are not in the sign-off (`wake-budget`).
+The CPU minutes are those the benches print from their own runs (`ngspice_cpu_minutes`, `cpu_simulation_s` and `cpu_model_s`, the `sim_*_cpu_s` lines of the loop bench, `bench_cpu_min`, `cpu_minutes`, `cpu:`) in `build/signoff/coctile/spec/` and `build/signoff/coctile/faults/`. The points run eight side by side, with more processes than cores at times, which costs each 20 to 60% more than the same bench run alone. `.ci/run` on a clean clone of commit 9fdc26b took 49.0 minutes on 8 cores (sign-off points 32.4, faults 16.1) and about 270 CPU minutes (points 230.7, faults 39.0), and ended `SIGNOFF OPEN` with 713 tests passed, 32 of 33 spec items met (`wake_relock` open) and the four faults caught. A second `.ci/run` on a clean clone of commit 18174c3, which changes only records, an open item and a comment, gave the same verdict and figures in 57.4 minutes (points 39.2, faults 17.6) and about 316 CPU minutes (points 277.1, faults 39.2), with the flow at 42.3 CPU minutes for the same route; the points ran with more processes than cores for longer, which is the spread between the two runs. That is over the 30 minutes on 8 cores and over the architecture's 200 CPU minutes, so a machine of 2 cores would take about 140 minutes by estimate, over CI's 120 (`signoff-time` in `signoff/pending`). The flow now runs inside the sign-off, which adds its 35.5 CPU minutes; on two threads its wall time stays under the loop points'. The loop bench is the longest point: its settling run at the 4 ps step runs to 529 to 729 ns on one thread, so each loop point takes about half an hour of wall time, and the pump-steering fault's run to the fixed end sets the time of the faults. The loop, model, ring, spur, mismatch, logic and flow benches are over their lines (`loop-budget`, `model-budget`, `bench-budgets`, `logic-budget`, `flow-budget`), and the wake runs are not in the sign-off (`wake-budget`).
 
 `make`, the loop bench at tt, takes about 27 CPU minutes and about 20 minutes of wall time with its runs side by side (`signoff sim` at tt beside other loop benches).
 
