@@ -7,7 +7,7 @@ from cocotb.utils import get_sim_time
 
 from coctile.loopmodel import COUNT_CYCLES, KVCO_CODES, REQUEST_CYCLES, calibrate, lock_level, pump_code
 
-from .harness import CTRL, LOCKCFG, PERIOD_PS, STATUS, TABLE, Bench, cases, ctrl, parameters
+from .harness import CTRL, LOCKCFG, PERIOD_PS, STATUS, TABLE, Bench, cases, ctrl, entry_fields, parameters
 
 CASES = cases()
 
@@ -681,9 +681,10 @@ async def hop_in_every_slot_cycle(dut):
             misses.append(f"offset {offset}: no preset within 60 cycles")
             break
         latencies[offset] = preset
-        entry = (await bench.table())[target]
-        if int(dut.dac.value) != entry["dac"] or int(dut.band.value) != entry["band"]:
-            misses.append(f"offset {offset}: preset code {int(dut.dac.value)} against the entry's {entry['dac']}")
+        code, band = int(dut.dac.value), int(dut.band.value)
+        entry = entry_fields(await bench.read(TABLE + 4 * (target - 6)))
+        if code != entry["dac"] or band != entry["band"]:
+            misses.append(f"offset {offset}: preset code {code} against the entry's {entry['dac']}")
         await lock(bench, case["lock_cycles"])
     worst = max(latencies.values())
     dut._log.info(f"hop in every cycle of a slot: worst request to preset {worst} cycles "
