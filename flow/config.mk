@@ -16,10 +16,18 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
+# the flip-flops without a reset map to DFFHQNx1, as the plan has them, rather than the kit's only true-output
+# flip-flop DFFHQx4; the platform's own list is repeated, since it assigns the list after this file
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* DFFHQx4*
+
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.55
+# a site either side of every cell lets pin access finish in seconds rather than minutes, in the global and the
+# detailed router alike
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # repair aims 20 ps above zero, since sign-off times one corner at a time
 export HOLD_SLACK_MARGIN = 20

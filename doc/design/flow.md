@@ -15,6 +15,8 @@ The control logic (`rtl/`, top `coctile_logic`, see `doc/design/logic.md`) goes 
 | `ABC_CLOCK_PERIOD_IN_PS` | 1080 | the faster of the two clocks |
 | `CORE_UTILIZATION`, `CORE_ASPECT_RATIO`, `CORE_MARGIN` | 40%, 1, 2 µm | a square die of 45.2 µm with a core of 41.1 × 40.8 µm (1675 µm²); the global router's demand is 27% on M2 and 21% on M3, with no overflow |
 | `PLACE_DENSITY` | 0.55 | |
+| `CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`, `CELL_PAD_IN_SITES_DETAIL_PLACEMENT` | 1, 1 | with a site either side of every cell each router's pin access takes about half a CPU minute instead of 3.5 (`doc/notes/flow-route-time.md`) |
+| `DONT_USE_CELLS` | the platform's list and `DFFHQx4*` | the flip-flops without a reset map to `DFFHQNx1`, as the plan has them, with an inverter where the logic needs the true output; the file repeats the platform's list, which the platform assigns after it |
 | `NUM_CORES` | the bench's `--threads`, default 1 | the sign-off runs other points beside it |
 
 The flow's default asap7 power grid, tracks, pin layers (M4, M5), routing layers (M2 to M7) and cells not to use are kept. The cells not to use hold `ICG*`, which keeps the tools from inserting a clock gate but does not remove an instantiated one: the list reaches Yosys only as exclusions of ABC and the flip-flop mapper, and OpenROAD as `set_dont_use`, which limits the cells that the resizer and the tree builder choose. A test design under `build/` with two gates through the wrapper kept both `ICGx1_ASAP7_75t_R` from synthesis to the routed `6_final.odb`, and the logic of commit 951fd8c keeps its gate through synthesis.
@@ -121,6 +123,10 @@ The whole flow took 50.1 CPU minutes on one core (the flow's step logs, the run 
 | fill, GDS and final report | 1.3 |
 
 The router's violations went 956, 168, 121 and 0 over its four iterations. A quarter fewer cells than the first logic made its iterations hardly shorter; the attempts at the route time are in `doc/notes/flow-route-time.md`, and the time stands as `flow-budget` in `signoff/pending`.
+
+## Padding and the flip-flops without a reset
+
+With the padding and `DFFHQNx1` of `flow/config.mk` as now, on the logic as signed off at commit 9fdc26b, the flow's own command on two threads, run by hand beside other runs, gave 4087 cells, 484 flip-flops (304 `DFFHQNx1`, 180 `DFFASRHQNx1`) and 498.93 µm² after synthesis, a clean route, setup slack 147.07 and 334.93 ps and hold slack 44.97 and 20.52 ps at the slow and fast Liberty, 113.91 µW in standby and 384.81 µW in lock (`python3 -m benches.flow --routed` on that run), in 27.0 CPU minutes: pin access 0.5 and 0.6, detailed-route iterations of 7.3, 7.9, 3.6 and 0.6, global route 1.3, the other steps 5.3. The runs that led to it are in `doc/notes/flow-route-time.md`.
 
 ## Fault
 

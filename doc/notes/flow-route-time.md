@@ -23,3 +23,16 @@ Three more attempts were run by hand and stopped before their end, the denser co
 | the same with the routing layers ending at M5 | 9.1, 1135 left | 10.7, 119 left | stopped |
 
 None brings the route near the 20 to 30 CPU minutes, and the same logic routed in 25.5 CPU minutes in the sign-off against 39.3 for the logic of commit 951fd8c, so the router's time varies by a third from one netlist to the next while the settings move it less. The flow is kept as committed; in the sign-off it took 35.0 CPU minutes in all. It runs in the sign-off on two threads, which brings its wall time under the loop points' while its CPU minutes count in full, and the time stands as an open item (`flow-budget`).
+
+## Padding and the flip-flop without a true output
+
+Pin access ran twice, once in the global router's step and once in the detailed router's, 3.5 CPU minutes each on the abutted rows of the logic as signed off at commit 9fdc26b, and the flip-flops without a reset were `DFFHQx4`. Three whole flows of that logic ran by hand side by side on two threads each, with three to seven processes on the machine's eight cores:
+
+| attempt | pin access (global, detailed) | detailed-route iterations | flow in all |
+|---|---|---|---|
+| a site of padding either side in detailed placement | 0.6, 0.5 | 7.5, 9.5, 5.9, 2.7, 0.3 | 32.6 CPU minutes |
+| a site of padding either side in global and detailed placement | 0.6, 0.5 | 6.9, 9.0, 4.9, 2.5 | 30.2 |
+| `DFFHQx4` barred, so that the flops without a reset map to `DFFHQNx1` (4087 cells, 498.9 µm²) | 3.5, 2.3 | 7.8, 9.4, 5.1, 0.9 | 33.3 |
+| both, as now committed | 0.5, 0.6 | 7.3, 7.9, 3.6, 0.6 | 27.0 |
+
+Padding takes pin access from minutes to seconds, since the cells no longer abut and each has its own access points; the iterations route as before. The committed flow pads by one site in both placements and maps the flops without a reset to `DFFHQNx1`, as the plan has them; by hand it routes clean with setup slack 147.07 and 334.93 ps and hold slack 44.97 and 20.52 ps at the slow and fast Liberty, 113.91 µW in standby and 384.81 µW in lock (`python3 -m benches.flow --routed` on that run). Its 27.0 CPU minutes lie inside the 30 asked of the lean logic and over the architecture's 20, and the same route on one thread was still in its second iteration when this was written.
