@@ -15,9 +15,12 @@ DELAYS = (1.0837e-9, 1.0687e-9)
 PERIOD = 4e-9
 # the cycles after the release whose charges are averaged; the first ones carry the release's long pulse
 FIRST_CYCLE = 2
+# largest steps, each half the one before, and the most that halving may move a converged lock point
+STEPS = (4e-12, 2e-12, 1e-12)
+CONVERGED = 0.2e-12
 
 
-def deck(point, level, code, delay, lead):
+def deck(point, level, code, delay, lead, step):
     """The lock-point deck with the corner's header and blocks and its parameters set."""
     text = DECK.read_text()
     values = {"level": f"{level:.6f}", "delay": f"{delay:.6e}", "lead": f"{lead:.6f}"}
@@ -26,8 +29,12 @@ def deck(point, level, code, delay, lead):
         text, found = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value}", text)
         if found != 1:
             raise ngspice.SimulationError(f"{DECK} has {found} .param lines for {name}, not one")
+    text, found = re.subn(r"(?m)^set largest = \S+$", f"set largest = {step:.4e}", text)
+    if found != 1:
+        raise ngspice.SimulationError(f"{DECK} has {found} lines setting the largest step, not one")
     title, _, body = text.partition("\n")
-    return (title + "\n" + ngspice.header(point) + ngspice.netlist(BLOCKS) + f".include {loop.DRIVERS}\n" + body)
+    return (title + "\n" + ngspice.header(point) + ngspice.netlist(BLOCKS) + f".include {loop.DRIVERS}\n"
+            + ngspice.bias_source() + body)
 
 
 def cycle_charges(time, ref, fb, current, vdd, period=PERIOD, first=FIRST_CYCLE):
@@ -70,27 +77,49 @@ def lock_point(errors, charges):
     return float(-offset / slope), float(slope)
 
 
-def run(point, level, code, lead):
+def run(point, level, code, lead, step):
+    """The lock point at one largest step, from the two reference delays."""
     folder = ngspice.runs("lock_point") / f"{point.name}_{point.temp:g}"
+    label = f"{step * 1e12:g}ps"
     errors, charges = [], []
     for index, delay in enumerate(DELAYS):
-        name = f"delay{index}"
-        log = ngspice.run(deck(point, level, code, delay, lead), folder, name)
-        found = re.search(r"(?m)^Transient analysis time = (\S+)$", log)
-        if found:
-            print(f"sim_{name}_analysis_s = {found[1]}")
+        name = f"delay{index}_{label}"
+        log = loop.Simulations(folder).run(deck(point, level, code, delay, lead, step), name)
         columns = ngspice.read_columns(folder / "lock_point.txt", ["ref", "fb", "current"])
         keep = np.concatenate(([True], np.diff(columns["time"]) > 0))
         run_errors, run_charges = cycle_charges(columns["time"][keep], columns["ref"][keep], columns["fb"][keep],
                                                 columns["current"][keep], point.vdd)
         errors.append(float(np.mean(run_errors)))
         charges.append(float(np.mean(run_charges)))
-        print(f"lock_point_error_{index}_ps = {errors[-1] * 1e12:.3f}")
-        print(f"lock_point_charge_{index}_fc = {charges[-1] * 1e15:.4f}")
+        print(f"lock_point_{label}_error_{index}_ps = {errors[-1] * 1e12:.3f}")
+        print(f"lock_point_{label}_charge_{index}_fc = {charges[-1] * 1e15:.4f}")
     point_error, slope = lock_point(errors, charges)
-    print(f"lock_point_pump_current_ua = {slope * 1e6:.3f}")
-    print(f"lock_point_ps = {point_error * 1e12:.3f}")
+    print(f"lock_point_{label}_pump_current_ua = {slope * 1e6:.3f}")
+    print(f"lock_point_{label}_ps = {point_error * 1e12:.3f}")
     return point_error
+
+
+def halving_moves(steps, points):
+    """How far the lock point moves from each step to its half; the steps must halve one after another."""
+    steps, points = np.asarray(steps, float), np.asarray(points, float)
+    if steps.ndim != 1 or steps.shape != points.shape or steps.size < 2:
+        raise ValueError("steps and lock points must be one-dimensional, of one length and at least two")
+    if not (np.all(np.isfinite(steps)) and np.all(np.isfinite(points))):
+        raise ValueError("a step or a lock point is not a number")
+    if not np.allclose(steps[1:], steps[:-1] / 2, rtol=1e-6, atol=0):
+        raise ValueError(f"the steps {steps} do not halve one after another")
+    return np.abs(np.diff(points))
+
+
+def converged_step(steps, points, limit=CONVERGED):
+    """The largest step from which every further halving moves the lock point by less than the limit, or None."""
+    moves = halving_moves(steps, points)
+    found = None
+    for step, move in zip(list(steps[:-1])[::-1], moves[::-1]):
+        if move >= limit:
+            break
+        found = float(step)
+    return found
 
 
 def main(argv=None):
@@ -101,12 +130,19 @@ def main(argv=None):
     parser.add_argument("--code", type=int, required=True, help="pump code")
     parser.add_argument("--prescaled-delay", type=float, default=30.0,
                         help="clock to prescaled clock delay of the divider, ps (the phase's lead)")
+    parser.add_argument("--steps", type=float, nargs="+", default=[step * 1e12 for step in STEPS],
+                        help="largest steps, ps, each half the one before")
     args = parser.parse_args(argv)
     point = find_corner(args.corner, args.temp)
     if not 0 < args.code < 32:
         raise ValueError(f"pump code {args.code} is not 1 to 31")
     lead = args.prescaled_delay * 1e-12 * loop.TARGET / loop.N
-    run(point, args.level, args.code, lead)
+    steps = [step * 1e-12 for step in args.steps]
+    points = [run(point, args.level, args.code, lead, step) for step in steps]
+    for step, move in zip(steps, halving_moves(steps, points)):
+        print(f"lock_point_halving_from_{step * 1e12:g}ps_moves_ps = {move * 1e12:.3f}")
+    found = converged_step(steps, points)
+    print(f"lock_point_converged_step_ps = {found * 1e12:g}" if found else "lock_point_converged_step_ps = none")
     return 0
 
 

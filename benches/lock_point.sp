@@ -10,11 +10,10 @@ detector and pump lock point, the pump's net charge in each reference cycle at t
 .param c3=1
 .param c4=0
 
-* supply and the pump's bias input, from the operating point with the detector in reset
+* supply and the pump's bias input as the product feeds it
 Vdd vdd 0 {vdd}
 Vaux aux 0 {vdd}
-Ibias vdd ibias 10u
-Cibias ibias 0 2f
+Xbias ibias vdd 0 bias_source
 
 * reference and release through the loop bench's drivers; the reference's delay sets the phase error
 Vclock clock_source 0 pulse(0 {vdd} {delay} 20p 20p 1.98n 4n)
@@ -46,10 +45,13 @@ Cw_fb_open fb_open 0 {cwire}
 .ic v(phase)={-lead}
 
 .save v(ref) v(fb) i(vvctrl)
-.options method=trap
+* the truncation-error control paces the step through the detector's edges only with a charge tolerance far under
+* the default 10 fC, since each edge moves well under 1 fC
+.options method=trap chgtol=1e-18
 .control
-* 3 ps: the largest step that runs through the ideal source's edges at every corner tried
-tran 1p 33n 0 3p
+* the largest step, which the bench halves to show the lock point converged
+set largest = 2p
+tran 1p 33n 0 $largest
 wrdata lock_point.txt v(ref) v(fb) i(vvctrl)
 rusage trantime tranpoints
 echo coctile_run_complete

@@ -56,3 +56,27 @@ def test_cycle_charges_needs_feedback_and_whole_cycles():
     short = time < 10e-9
     with pytest.raises(ValueError):
         lock_point.cycle_charges(time[short], ref[short], fb[short], current[short], 0.7)
+
+
+def test_halving_moves_and_the_converged_step():
+    steps = [4e-12, 2e-12, 1e-12, 0.5e-12]
+    points = [5.62e-12, 2.10e-12, 1.88e-12, 1.80e-12]
+    assert lock_point.halving_moves(steps, points) == pytest.approx([3.52e-12, 0.22e-12, 0.08e-12], abs=1e-16)
+    assert lock_point.converged_step(steps, points) == pytest.approx(1e-12)
+    assert lock_point.converged_step(steps, [1.0e-12, 1.1e-12, 1.15e-12, 1.16e-12]) == pytest.approx(4e-12)
+    assert lock_point.converged_step(steps, [5e-12, 3e-12, 1e-12, -1e-12]) is None
+    # a small move at a coarse step does not count while a finer halving still moves it
+    assert lock_point.converged_step(steps, [5.0e-12, 5.1e-12, 2.0e-12, 1.99e-12]) == pytest.approx(1e-12)
+    # a move of either sign counts
+    assert lock_point.converged_step(steps[:2], [2.0e-12, 2.3e-12]) is None
+
+
+def test_halving_refuses_steps_that_do_not_halve_and_bad_input():
+    with pytest.raises(ValueError):
+        lock_point.halving_moves([4e-12, 3e-12], [1e-12, 1e-12])
+    with pytest.raises(ValueError):
+        lock_point.halving_moves([2e-12, 4e-12], [1e-12, 1e-12])
+    with pytest.raises(ValueError):
+        lock_point.halving_moves([4e-12], [1e-12])
+    with pytest.raises(ValueError):
+        lock_point.halving_moves([4e-12, 2e-12], [1e-12, np.nan])
