@@ -30,6 +30,10 @@ STEPS_PER_CYCLE = 50
 BLOCK_STEP = 2e-12
 REG_STEP = 10e-3
 LONGEST_STEP = 4e-12
+# the detector's edges move well under 1 fC each, so with ngspice's default charge tolerance of 10 fC its
+# truncation-error control never shortens the step there and the lock point moves with the largest step; at
+# 1e-18 C the control paces the step through each edge (see the design note on the lock point's step)
+LOOP_OPTIONS = ".options method=trap chgtol=1e-18"
 
 
 def tap(code, vdd=None):
@@ -482,14 +486,15 @@ Xcmp tap vctrl 0 0 decision decisionb vdd 0 cmp
 """
 
 
-def loop_deck(point, band, dac_code, pump_code, timeline, probes=("ref", "fb", "vctrl"), step=None):
+def loop_deck(point, band, dac_code, pump_code, timeline, probes=("ref", "fb", "vctrl"), step=None,
+              options=LOOP_OPTIONS):
     """Every block on transistors, started from the preset codes, released on one reference edge."""
     step = max_step() if step is None else step
     saved = " ".join(f"v({name})" for name in probes)
     return header(point, "closed loop") + loop_front(point, dac_code, pump_code, timeline) + f"""\
 {loop_oscillator(band, tap(dac_code, point.vdd))}
 .save {saved} i(vdd)
-.options method=trap
+{options}
 .tran {step:.4e} {timeline.stop:.6e} 0 {step:.4e} uic
 .control
 run

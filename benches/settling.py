@@ -20,9 +20,10 @@ FIT_MEASURE = 4e-9
 # a 4 ps step stopped at the ring's nodes at the lower rail level (see the design note on the ring fit)
 FIT_STEP = 2e-12
 RAIL_CAPACITANCE = "{145p*cscale}"
-# a 10 ps step stops at the pump's bias node at the release, as the ring and regulator benches found above 5 ps
-SETTLING_STEP = 4e-12
-# a run that stops at 4 ps with a time step too small is repeated once at this step (see the design note on the step)
+# with the loop decks' charge tolerance the step is paced through each detector edge, and 8 ps between them holds
+# the lock point within 0.05 ps of its converged value (see the design note on the lock point's step)
+SETTLING_STEP = 8e-12
+# a run that stops with a time step too small is repeated once at this step (see the design note on the step)
 REPEAT_STEP = 3e-12
 # edges of the behavioural prescaled clock and terminal count, 20 to 80% in about 18 ps, as the prescaled clock's
 # in the held-rail runs at tt
@@ -36,6 +37,10 @@ CYCLES_STEP = {"ff": 3e-12}
 # the reference 200 ps early at the release, so that the first error, late feedback, is large enough for the
 # model comparison to read
 CYCLES_ERROR = -200e-12
+# the ten cycles read counts, the power and the sign of each cycle's charge, none of them a charge balance, so they
+# keep ngspice's default charge tolerance: with the loop decks' own the run took 2.3 times as long at tt (see the
+# design note on the lock point's step)
+CYCLES_OPTIONS = ".options method=trap"
 # the pump's bias and the regulator's tail bias start at their operating level by initial condition, so the
 # release of both runs waits only for the supply ramp and, in the ten-cycle run, the ring's start
 CYCLES_TIMELINE = dict(first_edge=1e-9, preset_end=7e-9, request=8e-9, release=9e-9)
@@ -306,8 +311,6 @@ Cw_fb_rsti fb_rsti 0 {{cwire}}
 """
 
 
-# the point where the static phase error row with mismatch is held
-MISMATCH_POINT = ("tt", 25.0)
 SETTLING_SAVED = "v(ref) v(fb) v(rst) v(vctrl) v(vreg) v(xcp.dump) v(prescaled)"
 SETTLING_COLUMNS = ["ref", "fb", "rst", "vctrl", "vreg", "xcp.dump", "prescaled"]
 
@@ -328,7 +331,7 @@ def settling_deck(point, band, dac_code, pump_code, frequency_points, current_po
 {bench.loop_blocks(pump_code)}Xreg vctrl vreg vbn vdd vdd 0 reg
 {oscillator}.ic v(vctrl)={level:.4f} v(vc1)={level:.4f} v(vreg)={level:.4f} {bias_start(pump)}
 .save {saved}
-.options method=trap
+{bench.LOOP_OPTIONS}
 .tran {step:.4e} {timeline.stop:.6e} 0 {step:.4e} uic
 .control
 run
@@ -491,7 +494,8 @@ def cycles_deck(point, band, dac_code, pump_code, level, timeline, pump):
     supply, so the filter starts at the level by initial condition instead."""
     step = CYCLES_STEP.get(point.name, bench.max_step())
     print(f"cycles_largest_step_ps = {step * 1e12:g}")
-    deck = bench.loop_deck(point, band, dac_code, pump_code, timeline, probes=CYCLES_PROBES, step=step)
+    deck = bench.loop_deck(point, band, dac_code, pump_code, timeline, probes=CYCLES_PROBES, step=step,
+                           options=CYCLES_OPTIONS)
     deck, found = re.subn(r"(?m)^Vpreset preset_source 0 pwl\(.*\)$", "Vpreset preset_source 0 0", deck)
     if found != 1:
         raise ValueError("the loop deck has no preset source to turn off")
@@ -701,17 +705,15 @@ def main(argv=None):
     settling_pump = bench.pump_start(point, starts, pump_code, preset, "settling_pump")
     cycles_pump = bench.pump_start(point, starts, pump_code, level, "cycles_pump")
 
-    # the two runs are independent, so they run side by side; where the mismatch row is held, the seeded copies of
-    # the pump and detector run beside them at the lock level and pump code
-    held = (point.name, point.temp) == MISMATCH_POINT
-    with ThreadPoolExecutor(max_workers=3 if held else 2) as pool:
+    # the two runs are independent, so they run side by side, and the seeded copies of the pump and detector run
+    # beside them at the lock level and pump code
+    with ThreadPoolExecutor(max_workers=3) as pool:
         cycled = pool.submit(lock_cycles, point, bench.Simulations(folder / "cycles"), band, dac_code, pump_code,
                              level, cycles_pump)
         settled = pool.submit(settle, point, bench.Simulations(folder / "settling"), band, dac_code, pump_code, ring,
                               timeline, settling_pump, args.step * 1e-12)
-        copied = pool.submit(mismatch.lock_copies, point, level, pump_code, folder / "mismatch") if held else None
-        cycles, settling = cycled.result(), settled.result()
-        copies = copied.result() if held else None
+        copied = pool.submit(mismatch.lock_copies, point, level, pump_code, folder / "mismatch")
+        cycles, settling, copies = cycled.result(), settled.result(), copied.result()
     fit_check(ring["frequency"], ring["delay"], cycles)
 
     # a loop that has not shown lock prints the lower bound of its lock time and no static phase error, and its
@@ -733,9 +735,8 @@ def main(argv=None):
     if settled:
         print(f"static_phase_error_ps = {settling['static_phase_error_ps']:.3f}")
         print(f"static_phase_error_signed_ps = {settling['static_phase_error_signed_ps']:.3f}")
-    if held and settled:
         mismatch.static_row(settling["static_phase_error_signed_ps"] * 1e-12, copies)
-    elif held:
+    else:
         print("the mismatch row has no figure, since the settling run has not settled", file=sys.stderr)
     print(f"count_ok = {int(cycles['count_ok'])}")
     print(f"correction_sign_ok = {int(sign)}")
@@ -750,6 +751,9 @@ def main(argv=None):
         edges, errors, time, vctrl = settling["transient"]
         plots.lock_transient(edges, errors, time, vctrl, args.plot,
                              f"settling run (behavioural ring and divider), {point.name}, {point.temp:g} C, N = {bench.N}")
+    # the bench's own CPU and that of every ngspice run it waited for, the threads' runs included
+    used = os.times()
+    print(f"cpu_minutes = {(used.user + used.system + used.children_user + used.children_system) / 60:.2f}")
     return 0
 
 

@@ -379,8 +379,8 @@ class Sentinel(Exception):
 
 
 @pytest.mark.parametrize("message, steps", [
-    ("doAnalyses: TRAN:  Timestep too small; trouble with node \"ibias\"", ["4.0000e-12", "3.0000e-12"]),
-    ("Error: unknown subckt", ["4.0000e-12"]),
+    ("doAnalyses: TRAN:  Timestep too small; trouble with node \"ibias\"", ["8.0000e-12", "3.0000e-12"]),
+    ("Error: unknown subckt", ["8.0000e-12"]),
 ])
 def test_settling_run_repeats_a_time_step_stop_once_at_the_shorter_step(tmp_path, monkeypatch, message, steps):
     from benches import loop
@@ -410,3 +410,17 @@ def test_settling_run_repeats_a_time_step_stop_once_at_the_shorter_step(tmp_path
         settling.settling_run(settling.corner("ff"), Simulations(), 2, 29, 9, frequency, current, 25e-12, timeline,
                               {"vbn": 0.36})
     assert [re.search(r"(?m)^\.tran (\S+)", deck)[1] for deck in decks] == steps
+
+
+def test_the_loop_decks_charge_tolerance_is_in_the_settling_run_alone_of_the_two():
+    point = settling.corner("tt")
+    pump = {"vbn": 0.372, "xcp.dump": 0.3988}
+    timeline = settling.Timeline(**settling.SETTLING_TIMELINE)
+    deck = settling.settling_deck(point, 1, 36, 9, [(0.36, 2.47e9), (0.42, 3.31e9)], [(0.36, 3.0e-4), (0.42, 5.3e-4)],
+                                  30e-12, timeline, pump)
+    assert ".options method=trap chgtol=1e-18" in deck
+    assert ".tran 8.0000e-12 " in deck
+    cycles = settling.cycles_deck(point, 1, 36, 9, 0.3988, settling.cycles_timeline(), pump)
+    assert "chgtol" not in cycles and ".options method=trap\n" in cycles
+    whole = settling.bench.loop_deck(point, 1, 36, 9, timeline)
+    assert ".options method=trap chgtol=1e-18" in whole

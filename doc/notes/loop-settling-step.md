@@ -35,3 +35,7 @@ Two gates on their own stop when `rst` falls, and run through when an unrelated 
 Cut further, the stop needs only the three drivers (reference, release and feedback), the 10 µA bias source with its resistor, and the detector's `rstb` inverter and `clear` NAND; the reference driver's output drives nothing but its wire. It stops 9 ps after the release source's ramp ends, when that ramp starts 20 or 30 ps after the reference edge, and runs through when the release comes 0.5 or 1 ns later, with 1 fF more on `rst` or on `ref`, with a 50 ps release ramp, or with gear integration. The named node, the release driver's middle node, sits 6 mV over the supply at the last accepted point, and a PMOS of the same size swept across zero drain-source voltage shows no step in its current or capacitance. So the stop is a failure of Newton's iteration that any small change of the time points moves or removes, not a property of one circuit node, and it was not found in the circuits.
 
 With the divider's output stage in the settling deck, the run at ff, −40 °C stopped at 9.046 ns, 15 ps after `rst` fell, with a time step too small at `ibias`, where the run with the tanh feedback edge had run through at 4 ps. It is the same stop at a detector event, moved by the new time points. The bench repeats a run that stops this way once at a 3 ps largest step (`settling_repeated_with_step_ps`), which ran through to 469 ns at ff in 635 CPU seconds, 157,840 points, after 23 seconds for the stopped run (`signoff sim signoff/coctile.toml loop --corner ff`, commit 4f0b476). tt and ss ran through at 4 ps.
+
+## With the loop decks' charge tolerance
+
+At ngspice's default `chgtol` of 10 fC the truncation-error control never shortened the step at a detector edge, so every point sat on the largest step and the lock point was not converged at 4 ps (`doc/notes/loop-lock-point-step.md`). With `chgtol` = 1e-18 C, the loop decks' rule, the control paces the step through each edge and lets it grow between them. The settling run at tt then ran through at an 8 ps largest step: 133,721 points over 541 ns against 136,915 at 4 ps with the default, 786 CPU seconds of analysis beside two other runs, lock at 88.51 ns and a settled static phase error of +1.939 ps against −1.314 ps at the old step (`python3 -m benches.settling --corner tt --step 8`, by hand, schematic).
