@@ -23,8 +23,9 @@ RAIL_CAPACITANCE = "{145p*cscale}"
 # with the loop decks' charge tolerance the step is paced through each detector edge, and 8 ps between them holds
 # the lock point within 0.05 ps of its converged value (see the design note on the lock point's step)
 SETTLING_STEP = 8e-12
-# a run that stops with a time step too small is repeated once at this step (see the design note on the step)
-REPEAT_STEP = 3e-12
+# a run that stops with a time step too small is repeated once at this step, which with the loop decks' charge
+# tolerance holds the lock point as well as 8 ps (see the design notes on the step and on the lock point's step)
+REPEAT_STEP = 4e-12
 # edges of the behavioural prescaled clock and terminal count, 20 to 80% in about 18 ps, as the prescaled clock's
 # in the held-rail runs at tt
 PRESCALED_SLOPE = 8

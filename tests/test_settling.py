@@ -379,7 +379,7 @@ class Sentinel(Exception):
 
 
 @pytest.mark.parametrize("message, steps", [
-    ("doAnalyses: TRAN:  Timestep too small; trouble with node \"ibias\"", ["8.0000e-12", "3.0000e-12"]),
+    ("doAnalyses: TRAN:  Timestep too small; trouble with node \"ibias\"", ["8.0000e-12", "4.0000e-12"]),
     ("Error: unknown subckt", ["8.0000e-12"]),
 ])
 def test_settling_run_repeats_a_time_step_stop_once_at_the_shorter_step(tmp_path, monkeypatch, message, steps):
