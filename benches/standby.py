@@ -127,6 +127,8 @@ def captured_code(evaluations, replayed=False):
 # transistor runs
 
 DECKS = ROOT / "benches"
+# the corner where the specification holds the standby power; the entry's rows are held at every corner
+POWER_CORNER = "tt"
 ENTRY_DECK = DECKS / "standby_entry.sp"
 POWER_DECK = DECKS / "standby_power.sp"
 ENTRY_BLOCKS = ["pfd", "cp", "lf", "reg", "dac", "cmp"]
@@ -439,14 +441,19 @@ def main(argv=None):
         figures = entry(point, sequence, simulations)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-        shares, levels = power(point, sequence, simulations)
+        shares = None
+        if point.name == POWER_CORNER:
+            shares, levels = power(point, sequence, simulations)
     except (SequenceError, ngspice.SimulationError, ValueError, KeyError) as error:
         sys.exit(f"standby bench failed: {error}")
-    for name, value in levels.items():
-        print(f"standby_{name} = {value:.6g}")
-    for name, watts in shares.items():
-        print(f"power_{name.replace(' and ', '_').replace(' ', '_')}_uw = {watts * 1e6:.4f}")
-    print(f"power_uw = {sum(shares.values()) * 1e6:.3f}")
+    if shares is None:
+        print(f"the power run is left out: the standby power row is held at {POWER_CORNER} alone")
+    else:
+        for name, value in levels.items():
+            print(f"standby_{name} = {value:.6g}")
+        for name, watts in shares.items():
+            print(f"power_{name.replace(' and ', '_').replace(' ', '_')}_uw = {watts * 1e6:.4f}")
+        print(f"power_uw = {sum(shares.values()) * 1e6:.3f}")
     finished = os.times()
     used = (finished.user - started.user + finished.system - started.system + finished.children_user
             - started.children_user + finished.children_system - started.children_system)

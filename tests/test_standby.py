@@ -219,3 +219,23 @@ def test_power_shares():
     del currents["cmp_current"]
     with pytest.raises(KeyError):
         standby.power_shares(currents, 0.7, 0.5)
+
+
+@pytest.mark.parametrize("name, powered", [("tt", True), ("ss", False), ("ff", False)])
+def test_the_power_run_is_made_where_the_power_row_is_held(name, powered, monkeypatch, capsys, tmp_path):
+    calls = []
+    monkeypatch.setattr(standby, "read_sequence", lambda path: sequence_for())
+    monkeypatch.setattr(standby, "entry", lambda point, sequence, simulations: {"decisions_ok": 1, "order_ok": 1})
+
+    def power(point, sequence, simulations):
+        calls.append(point.name)
+        return {"buf": 50e-6, "cmp": 4e-6}, {"vreg_level": 0.07}
+
+    monkeypatch.setattr(standby, "power", power)
+    monkeypatch.setattr("coctile.ngspice.runs", lambda name: tmp_path / name)
+    standby.main(["--corner", name])
+    printed = capsys.readouterr().out
+    assert "decisions_ok = 1" in printed and "order_ok = 1" in printed
+    assert calls == ([name] if powered else [])
+    assert ("power_uw = 54.000" in printed) == powered
+    assert ("the power run is left out" in printed) == (not powered)

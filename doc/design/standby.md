@@ -23,9 +23,11 @@ In the committed sequence the loop is locked at band 1, pump code 10 and VCTRL =
 
 ## Entry on transistors
 
-`benches/standby_entry.sp` holds the detector, pump, filter and regulator at the lock point, with the DAC and the comparator on VCTRL. The reference and the feedback come through the loop bench's drivers, the feedback at the locked offset that `benches.spur.locked_offset` finds for the sequence's pump code and level (−6.52 ps at tt) and stopped from the cycle in which `div_rst` rises. Every other output of the logic comes from a PWL source through a kit `INVx2_ASAP7_75t_R`, changing 30 ps after its reference edge. The ring is its rail current, 0.6 mA at the level rising as the cube of VREG. `ibias` enters through 10 MΩ and 100 fF, and `vref` through 100 Ω with 2 pF. The run starts from an operating point with the filter and rail at the sequence's level and goes from two cycles before the request to three after the regulator's turn-off (35 cycles).
+`benches/standby_entry.sp` holds the detector, pump, filter and regulator at the lock point, with the DAC and the comparator on VCTRL. The reference and the feedback come through the loop bench's drivers, the feedback at the locked offset that `benches.spur.locked_offset` finds for the sequence's pump code and level (+3.12 ps at tt, feedback late, with the resized detector) and stopped from the cycle in which `div_rst` rises. Every other output of the logic comes from a PWL source through a kit `INVx2_ASAP7_75t_R`, changing 30 ps after its reference edge. The ring is its rail current, 0.6 mA at the level rising as the cube of VREG. `ibias` enters through 10 MΩ and 100 fF, and `vref` through 100 Ω with 2 pF. The run starts from an operating point with the filter and rail at the sequence's level and goes from two cycles before the request to three after the regulator's turn-off (35 cycles).
 
 The comparator's decision is read on `outp` and `outn` at the reference edge that ends each evaluation cycle. The order takes the pump as off when `vbn` has fallen to half its locked value, the detector's and divider's resets and the regulator's turn-off at their pins crossing half the supply, and the rail's fall when VREG is 10 mV below its value at the regulator's turn-off. VCTRL and `vc1` may move by a quarter LSB (0.56 mV), both at the comparator's clock edges during the capture and from the cycle before the request to the last cycle of the run.
+
+The figures below are from the schematic, the standby point of the sign-off of commit 18174c3 (`.ci/run` on a clean clone), with the resized detector and the DAC's idle park.
 
 | figure | value at tt | check |
 |---|---|---|
@@ -34,15 +36,24 @@ The comparator's decision is read on `outp` and `outn` at the reference edge tha
 | detector reset, pump off (`vbn` at half) | 120.05 ns, 120.54 ns | |
 | last UP or DN pulse | 120.08 ns | before the pump is off |
 | divider reset, regulator turn-off, rail 10 mV down | 124.05 ns, 128.05 ns, 129.79 ns | `order_ok` = 1 |
-| VCTRL and `vc1` at the capture's clock edges, largest departure | +0.17 mV, −0.03 mV | within 0.56 mV, `capture_undisturbed_ok` = 1 |
+| VCTRL and `vc1` at the capture's clock edges, largest departure | +0.064 mV, +0.007 mV | within 0.56 mV, `capture_undisturbed_ok` = 1 |
 | VCTRL and `vc1`, last cycle against the cycle before the request | +17.3 mV, +2.4 mV | not judged, see below |
 | VREG at the divider's reset, above its locked level | 10.6 mV | |
+
+The entry's rows `standby_capture` and `standby_order` are held at every corner, since the wake at every point starts from the capture, while the power run is made at tt alone, where the power row is held. Each corner replays the same sequence, generated from the plant at tt: the comparator decides between VCTRL at the sequence's 0.3988 V and the DAC's taps, which hang from `vref` and do not move with the corner, so the RTL's decisions are the ones each corner must give. At ff, −40 °C the entry stopped 22 ns in with a time step too small inside the kit inverter that drives `d0`, a Newton failure at an edge, and with the loop decks' charge tolerance of 1e-18 C (`benches/standby_entry.sp`) the truncation-error control paces the edges and the run goes through at every corner; at tt it costs 21,262 points and 409 CPU seconds against 12,148 and 295. With it, by hand (`python3 -m benches.standby --corner C`, schematic):
+
+| figure | tt | ss 125 °C | ff −40 °C |
+|---|---|---|---|
+| decisions equal to the sequence's, captured code | 12 of 12, 35 | 12 of 12, 35 | 12 of 12, 35 |
+| `order_ok` | 1 | 1 | 1 |
+| VCTRL and `vc1` at the capture's clock edges, largest departure (mV) | 0.035, 0.011 | 0.073, 0.003 | 0.036, 0.027 |
+| CPU minutes of the bench | 8.17, with the power run (65.316 µW, as before) | 5.96, no power run | 7.29, no power run |
 
 Times count from the first reference edge of the run (sequence cycle 5). The capture itself leaves VCTRL undisturbed. The turn-off does not: as `en` falls, the first-stage output of the pump's dump follower rises by about 0.27 V, and its 1 pF Miller capacitor pushes that charge through the 5 kΩ zero resistor into the dump node, which the standby tie joins to VCTRL, while the 112-fin output PMOS still conducts below its threshold. C2 takes the charge first, so VCTRL is 17 mV high at the run's end and falls back as C1 shares it through R1 (`doc/notes/standby-pump-turn-off.md`). The move is not judged, because the level held in standby is used only as the starting point of the wake's preset from the captured code, and the held-node leakage moves the filter further over 100 µs of standby (`doc/design/wake.md`).
 
 ## Power
 
-`benches/standby_power.sp` holds every block on transistors in the sequence's last cycle: the detector in reset with the reference running, the pump with `en` low and its code, the filter at the captured level, the regulator off with the ring and band code on its rail, the buffer with its real loads (the tile clock's `BUFx12f_ASAP7_75t_R` and 10 fF, the divider's clock input), the divider in reset at N = 12, the DAC with `en` low and its code, and the comparator with its clock low and the logic's input on its output. Each block has a supply source of its own, and the bench's drivers and loads run from another. The figure is the supply power averaged over three reference cycles from the standby operating point, with 10 ps largest step.
+`benches/standby_power.sp` holds every block on transistors in the sequence's last cycle: the detector in reset with the reference running, the pump with `en` low and its code, the filter at the captured level, the regulator off with the ring and band code on its rail, the buffer with its real loads (the tile clock's `BUFx12f_ASAP7_75t_R` and 10 fF, the divider's clock input), the divider in reset at N = 12, the DAC with `en` low and its code, and the comparator with its clock low and the logic's input on its output. Each block has a supply source of its own, and the bench's drivers and loads run from another. The figure is the supply power averaged over three reference cycles from the standby operating point, with 10 ps largest step. The shares below come from the same sign-off run.
 
 The `ibias` input is a 10 µA source from the supply through 10 MΩ, which the pump takes to ground in standby, so its power is counted as the supply's 10 µA at 0.70 V plus the source resistance's current. The `vref` input is counted at 0.5 V.
 
@@ -52,16 +63,16 @@ The `ibias` input is a 10 µA source from the supply through 10 MΩ, which the p
 | ibias input | 7.05 |
 | cmp | 3.95 |
 | reg, with the ring on its rail | 0.40 |
+| pfd | 0.014 |
 | cp | 0.014 |
 | div | 0.012 |
-| pfd | 0.004 |
 | dac | 0.004 |
 | vref input | 0.000 |
 | total, `power_uw` | 65.31 |
 
 The buffer takes 83% of the figure. It has no enable, and with the ring stopped its inputs sit at the rail's leakage level (VREG 75 mV), where its level shifter draws 77 µA. The comparator's 3.95 µW is its ungated preamplifier (`cmp-standby-gate`). `vbn` sits at 12.9 mV and VCTRL moved by 2 µV over the three cycles.
 
-The figure does not contain the control logic, which is digital, runs on the reference in standby and is not a transistor block here. Generic synthesis by Yosys gives it 631 flip-flops and 5058 cells, all clocked in standby, but no cell-level power estimate was made, so none is printed.
+The figure does not contain the control logic, which is digital and not a transistor block here. Its clock is gated in standby, and the flow bench gives the routed logic 109.2 µW in standby at the typical Liberty in the sign-off of commit 9fdc26b (`doc/design/flow.md`), so the IP draws about 175 µW in standby.
 
 ## Running
 

@@ -5,3 +5,5 @@
 With the preamplifier (`doc/notes/cmp-swap-kickback.md`) the run stops at the same time and node, 2.06 ns at `inp_c0d0`, and with the block as it was it still does. Copies of the 0.32 V deck with Gear integration, without `gmin`, or with an initial condition that starts each SR latch on one side, and the same deck at 0.39 V, stopped at the operating point or at 55 ps (at the latch node inverter's output `highb`); none ran through. The transistor drivers of the mismatch bench's comparator deck, which runs at tt, have not been tried in this bench.
 
 With the preamplifier's SLVT loads (`doc/notes/cmp-preamplifier-headroom.md`) it stops at 2.03 ns at the same node.
+
+With the loop decks' charge tolerance (`chgtol` = 1e-18 C) added to the bench's transient options, by hand in a copy, the decision decks at 0.32 and 0.39 V ran through at ff and the 0.46 V deck stopped at its first time point, with a time step too small at `vdd`. The same tolerance lets the standby bench's entry run through at ff, where it stopped 22 ns in inside the kit inverter that drives `d0` (`doc/design/standby.md`), so the standby capture at ff is shown there; the comparator bench keeps its options, since one of its three decks still stops.
