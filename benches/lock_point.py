@@ -16,7 +16,7 @@ PERIOD = 4e-9
 # the cycles after the release whose charges are averaged; the first ones carry the release's long pulse
 FIRST_CYCLE = 2
 # largest steps, each half the one before, and the most that halving may move a converged lock point
-STEPS = (4e-12, 2e-12, 1e-12)
+STEPS = (8e-12, 4e-12, 2e-12, 1e-12)
 CONVERGED = 0.2e-12
 
 

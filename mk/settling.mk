@@ -13,7 +13,8 @@ lock-fault:
 	cd build/fault-lock && patch -p1 < tests/faults/lock_pump_steering.patch
 	cd build/fault-lock && $(PYTHON) -m benches.settling --corner tt
 
-# the detector and pump's own lock point at the codes and levels of the sign-off's block runs
+# the detector and pump's own lock point at the codes and levels of the sign-off's block runs, its step halved
+# from 8 to 1 ps
 .PHONY: lock-point
 lock-point:
 	$(PYTHON) -m benches.lock_point --corner tt --level 0.399 --code 9
