@@ -583,8 +583,16 @@ APB bus model from outside the project, and case 60 is from the datasheet's pin 
      - high
      - Every figure that rests on a charge balance moves by less than 0.2 ps when its step is halved over
        the pull-in and the settled stretch; one recorded step rule in every loop deck.
-     - Not built yet: the loop decks still run at 4 ps (3 ps for the ff ten cycles), listed as
-       ``loop-transistor-offset`` and ``loop-budget`` in ``signoff/pending``.
+     - Done for the lock point: with ngspice's default charge tolerance of 10 fC the truncation-error
+       control never shortens the step at a detector edge, so every point sat on the largest step. With
+       ``chgtol`` = 1e-18 C the control paces the step through each edge, and the lock-point bench on the
+       real bias source moves by 0.023, 0.040 and 0.045 ps at tt, 0.067 and 0.045 ps at ss and 0.026 and
+       0.069 ps at ff as its step is halved from 8 to 1 ps (by hand, schematic,
+       ``doc/notes/loop-lock-point-step.md``). The settling run takes the same tolerance and an 8 ps largest
+       step, and settles at +1.94, +0.60 and +3.94 ps at tt, ss and ff (by hand, schematic), against the
+       lock-point bench's +1.83, +0.33 and +4.54 ps. The ten cycles keep the default tolerance, since they
+       read no charge balance and took 2.3 times as long with it; ``make model-transistors`` takes the
+       loop decks' rule (``loop-transistor-offset`` in ``signoff/pending``).
    * - 43
      - The logic synthesises to 5263 cells and 631 flip-flops, with a 32-bit restoring divider, an 11 × 8
        multiplier, a 16-bit interpolation divider, a one-cycle drift update of all seven entries and a
@@ -598,7 +606,10 @@ APB bus model from outside the project, and case 60 is from the datasheet's pin 
        the logic bench keeps its checks and passes. In the sign-off of commit 9fdc26b the flow bench printed
        3938 cells, 484 flip-flops and 505.88 µm² after synthesis, above the aim of about 2500 cells for the
        reasons in ``doc/design/flow.md``, and took 34.96 CPU minutes on two threads, over the plan's 20
-       (``flow-budget``, ``doc/notes/flow-route-time.md``); the five flow rows are met in the sign-off.
+       (``doc/notes/flow-route-time.md``); the five flow rows are met in the sign-off. With a site of
+       padding either side of every cell, which takes each router's pin access from 3.5 CPU minutes to
+       about half a minute, and the flops without a reset on ``DFFHQNx1``, the flow took 27.0 CPU minutes
+       by hand (4087 cells, 498.9 µm²), inside the 30 asked of the lean logic.
    * - 44
      - The logic's clock runs in standby, 280.8 µW of the routed logic beside 65.3 µW of analog blocks,
        346 µW against the plan's 300 µW.
@@ -635,7 +646,11 @@ APB bus model from outside the project, and case 60 is from the datasheet's pin 
      - high
      - The seeded copies run at every corner of the loop bench; the capture and order rows are held at
        every corner, with the comparator's ff stop cured at its cause.
-     - Not built yet: the rows stay at tt and ``cmp-ff-decisions`` stays in ``signoff/pending``.
+     - Partly done: the loop bench runs the seeded copies at every corner on that corner's settled offset,
+       and by hand gives 16.05 ps at tt, 14.33 ps at ss and 22.08 ps at ff (schematic), so the row is held at
+       tt and ss and stands open at ff (``mismatch-ff``). The capture and order rows stay at tt: the standby
+       sequence comes from the plant at tt alone, and the comparator's ff stop is not cured
+       (``standby-corners``, ``cmp-ff-decisions``).
    * - 48
      - No point of the sign-off prints ``wake_relock_ns``, and no wake run reaches the release.
      - high
@@ -673,7 +688,9 @@ APB bus model from outside the project, and case 60 is from the datasheet's pin 
        planned part not yet built.
      - Partly done: ``signoff/pending`` holds ``cell-lockdet``, ``logic-phase-lock`` and
        ``logic-drift-registers``; the records touched by the lean logic and the flow are restated from
-       their runs. The spur, standby and whole-loop records are not restated yet.
+       their runs. The spur and standby records are restated from the sign-off of commit 18174c3, the
+       loop record's DAC sentence follows the DAC's idle park, and the datasheet's open items give the
+       ``locked`` latency after a hop and a wake (``logic-phase-lock``).
    * - 53
      - A hop request finds the shared arithmetic unit busy with a drift walk for up to 36 cycles, 124 to
        268 ns before the preset.
@@ -691,7 +708,9 @@ APB bus model from outside the project, and case 60 is from the datasheet's pin 
      - PWL breakpoints cannot follow the feedback edge and cost more points than they save.
      - high
      - The convergence rule halves the step over the pull-in and the settled stretch alike.
-     - Not built yet, with case 42.
+     - Done with case 42: no breakpoints pace the step; the charge tolerance lets the truncation-error
+       control do it where the detector acts, over the pull-in and the settled stretch alike, and the
+       settling run at 8 ps takes about as many points as at 4 ps with the default tolerance.
    * - 55
      - Start-up benches give the model start-up times but no release state.
      - high

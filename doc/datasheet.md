@@ -216,20 +216,21 @@ Every figure is the README's record of the last sign-off or of the run its row n
 | phase_margin, lowest, the same | ≥ 50° | 61.7° / 58.7°, 61.8° at 25 °C | 61.5° / 56.5° | 62.0° / 58.6° | model | the same |
 | jitter, 10 kHz to 100 MHz at 3.0 GHz, estimate | ≤ 5 ps (stretch 4 ps) | not held | 3.25 ps (ring 2.08, R1 2.00, regulator 1.42, pump 0.45, divider 0.17, reference 0.07, buffer 0.07) | not held | model | the same, at ss |
 | reference_spur | ≤ −32 dBc | −72.9 dBc | −79.4 dBc | −71.5 dBc | schematic | spur bench in the sign-off, `python3 -m benches.spur` |
-| lock_typical, lock from preset codes with a phase error | ≤ 600 ns | 84.51 ns | not held | not held | schematic, settling run with the ring, buffer and the divider's count behavioural and the divider's output stage on transistors | loop bench, `signoff sim signoff/coctile.toml loop --corner C` at each corner's own temperature |
-| lock_every_corner | ≤ 600 ns | 84.51 ns | 64.51 ns | 160.51 ns | schematic, the same | the same |
-| static_phase_error, before trim | ≤ 20 ps | 1.314 ps, feedback early | 0.877 ps, feedback late | 5.869 ps, feedback late | schematic, the same | the same |
+| lock_typical, lock from preset codes with a phase error | ≤ 600 ns | 88.51 ns | not held | not held | schematic, settling run with the ring, buffer and the divider's count behavioural and the divider's output stage on transistors, on the loop decks' charge tolerance at an 8 ps largest step | loop bench, `python3 -m benches.settling --corner C` at each corner's own temperature |
+| lock_every_corner | ≤ 600 ns | 88.51 ns | 64.51 ns | 160.51 ns | schematic, the same | the same |
+| static_phase_error, before trim | ≤ 20 ps | 1.939 ps, feedback late | 0.599 ps, feedback late | 3.941 ps, feedback late | schematic, the same, converged by the halving rule (`doc/notes/loop-lock-point-step.md`) | the same |
 | power at 3.0 GHz in lock | ≤ 14 mW | 0.7225 mW, the analog blocks; 1.10 mW with the routed logic's 0.376 mW | not held (0.6368 mW) | not held (0.8147 mW) | schematic, ten reference cycles with every block on transistors; the logic from the flow, OpenSTA at the typical Liberty with its default switching activity | the same; flow bench in the sign-off |
 | cycles_count and cycles_correction, the ten cycles on transistors | ≥ 1 | 12 output cycles in every reference cycle, correction of the right sign | the same | the same, at a 3 ps largest step | schematic | the same |
-| model_agreement, after a phase step | ≤ 20% | 13.97% | 10.52% | 13.04% | model against schematic | the same |
-| pump_start, dump node less VCTRL at the release, the larger of the settling run and the ten cycles | ≤ 5 mV | 0.418 mV | 0.029 mV | 0.437 mV | schematic | the same |
+| model_agreement, after a phase step | ≤ 20% | 17.20% | 10.73% | 12.43% | model against schematic | the same |
+| pump_start, dump node less VCTRL at the release, the larger of the settling run and the ten cycles | ≤ 5 mV | 0.419 mV | 0.030 mV | 0.436 mV | schematic | the same |
 | hop_relock, 42 ordered pairs, tables from both temperature ends | ≤ 600 ns | 416 / 380 ns, 204 ns at 25 °C | 596 ns (table from 125 °C, N = 12 to 7) / 516 ns (table from −40 °C, N = 11 to 6) | 324 / 316 ns | model | model bench in the sign-off |
 | wake_relock, from the wake request after 100 µs of standby, supply at 0.95 to 1.05 of the point's | ≤ 300 ns | not run | same ratio 256 / 172 ns, a ratio written in standby after a table of the other end 656 / 576 ns | not run | model, from the transistor wake runs | `python3 -m benches.model --from ... --wake-run ...` by hand (`doc/design/model.md`), not in the sign-off |
 | standby_power, stretch, codes held, reference running | ≤ 0.5 mW | 65.3 µW, the analog blocks; 174.5 µW with the routed logic's 109.2 µW | not held | not held | schematic; the logic from the flow, OpenSTA at the typical Liberty with the clock gate's arc disabled | standby bench in the sign-off, `make standby-bench`; flow bench in the sign-off |
+| standby_capture and standby_order, the project's rows: every comparator decision of the capture as the RTL's, and the turn-off order | ≥ 1 | 12 of 12, code 35; order kept | the same | the same | schematic, the logic bench's sequence at tt replayed at each corner | standby bench, `python3 -m benches.standby --corner C` |
 | logic_bench failures | 0 | 0 | not held | not held | model | logic bench in the sign-off, `make logic-bench` |
 | logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, 5% derate | ≥ 0 ps | setup 202.68 / 353.37 ps, hold 40.62 / 16.49 ps at the kit's slow / fast Liberty | not held | not held | flow, OpenSTA on the routed layout | flow bench in the sign-off, `make flow-bench` |
 | logic_route violations | 0 | 0 | not held | not held | flow, the detailed router | the same |
-| mismatch_static_phase_error, the mean's magnitude plus 3σ over six seeds of the settled loop's offset plus each seed's shift of the lock equation | ≤ 20 ps | 13.47 ps (mean −0.34 ps, σ 4.38 ps), worst seed 2 at +6.16 ps, feedback late | not held | not held | schematic, the settling run's −1.314 ps and seeded pump and detector runs through the model's lock equation | the loop bench at tt, `signoff sim signoff/coctile.toml loop --corner tt` |
+| mismatch_static_phase_error, the mean's magnitude plus 3σ over six seeds of the settled loop's offset plus each seed's shift of the lock equation | ≤ 20 ps | 16.05 ps (mean +2.92 ps, σ 4.38 ps), worst seed 2 at +9.42 ps, feedback late | 14.33 ps (mean +1.20 ps, σ 4.38 ps), worst seed 2 at +8.54 ps | not held: 22.08 ps (mean +4.79 ps, σ 5.76 ps), worst seed 6 at +11.63 ps (`mismatch-ff`) | schematic, the settling run's offset and seeded pump and detector runs through the model's lock equation | the loop bench at each corner, `python3 -m benches.settling --corner C` |
 | mismatch_comparator_offset after the swapped conversions, 3σ | ≤ 1 mV | 0.074 mV | not held | not held | schematic | mismatch bench, `signoff sim signoff/coctile.toml mismatch --corner tt`, 2.74 CPU minutes |
 | mismatch_regulator_tracking, VREG − VCTRL, 3σ | ≤ 10 mV | 7.486 mV | not held | not held | schematic | the same |
 
@@ -250,8 +251,10 @@ Open items that bear on integration also stand in `signoff/pending`.
 | `cmp-standby-gate` | the comparator has no enable, so its preamplifier draws 4 to 6 µW in standby (`doc/design/cmp.md`) |
 | `cmp-ff-decisions` | the comparator's decision run at ff stops with a time step too small, so its 0.5 mV resolution is not shown at ff (`doc/notes/cmp-ff-timestep.md`) |
 | `hop-cold-table` | the drift correction adds one ratio's drift to every entry (see Drift and loss of lock) |
+| `logic-phase-lock` | `locked` is declared after four exact 32-cycle count windows, so it rises at least 128 reference cycles (512 ns) after every release, although the loop is within ±0.1% in 200 to 512 ns of a hop request (model): in the logic bench `locked` rose at most 178 cycles (712 ns) after a hop's preset began and 197 cycles (788 ns) after a wake request (`make logic-bench`, model), over the 600 ns of the hop row and the 300 ns of the wake row; lock declared from the phase window of the planned `lockdet` block (`cell-lockdet`) is not built |
 | `loop-transistor-offset` | the whole loop on transistors for 500 ns at tt locks at +7.07 ps, about 8 ps late of the settling run's −1.31 ps that the static phase error row holds, over the 2 ps that the two-run form must hold; the cause was not found (`doc/notes/loop-transistor-offset-gap.md`) |
-| `mismatch-static-budget` | the static phase error with mismatch, 13.47 ps at tt in the loop bench, is inside the specification's 20 ps and over the architecture's 10 ps budget (`doc/design/settling.md`, `doc/design/mismatch.md`) |
+| `mismatch-static-budget` | the static phase error with mismatch, 16.05 ps at tt and 14.33 ps at ss in the loop bench, is inside the specification's 20 ps and over the architecture's 10 ps budget (`doc/design/settling.md`, `doc/design/mismatch.md`) |
+| `mismatch-ff` | at ff −40 °C the static phase error with mismatch reads 22.08 ps against 20, from the pump's UP/DN mismatch over the seeds, so the row is held at tt and ss |
 | `pfd-reset-wire` | with twice the wire load the detector's reset pulse at ss 125 °C is 93.1 ps on the pump's switches against the architecture's 40 to 80 ps, 76.34 ps at 1× (the coincident-edge deck by hand, `doc/design/pfd.md`), and no row fails; the wire-load study, which gave 90.8 ps with the first drivers, was not run again (`doc/design/wire-load.md`) |
 
 ## Plots

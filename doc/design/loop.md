@@ -78,7 +78,7 @@ Every block is its transistor subcircuit, and nothing ideal stands in or between
 | reference | PWL source with 20 ps edges through a two-inverter driver (`benches/loop_drivers.sp`, LVT inverters of 2 and 4 fins), rising edges from 1 ns every 4 ns |
 | release | a PWL source that falls 30 ps after the reference edge of the release, an estimate of a flip-flop's clock-to-output delay, through the same driver onto `rst` of the PFD and the divider |
 | phase step | every reference edge after the release edge is moved by the step (500 ps late in the lock runs) |
-| preset | DAC `en` and `preset` high through 1 kΩ until 61 ns, DAC code from the band walk, `presetc1` low; the DAC is off after the preset |
+| preset | DAC `en` and `preset` high through 1 kΩ until 61 ns, DAC code from the band walk, `presetc1` low; after the preset `dac_en` stays high, as the logic holds it from the start-up to standby, with the string holding the tap and the buffer idle |
 | static codes | band, pump code, ratio (N = 12), pump and regulator `en` tied to the rails |
 | comparator | inputs `tap` and VCTRL, clock and swap low |
 | bias | 10 µA from `vdd` into `ibias` through 10 MΩ with 100 fF of pin and route, the subcircuit of `benches/bias_source.sp` that every deck feeding `ibias` includes; the IP's only ideal source |

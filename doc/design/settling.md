@@ -27,7 +27,7 @@ The settling deck is the loop deck without the DAC and the comparator, with the 
 | first feedback edge | N output cycles after `rst` falls plus the divider's delay, the mean over the ring's phase at the release (see the design note on the release phase); the phase starts behind by the clock-to-prescaled delay of the held-rail runs, and the output stage adds its own |
 | start | VCTRL, `vc1` and VREG at the tap of the preset code, every node of the pump, `ibias` and `vbn` at the pump's operating point there, and the regulator's tail bias at its `vbn`, by initial condition |
 | bias | 10 µA into `ibias` through 10 MΩ with 100 fF (`benches/bias_source.sp`), as in every deck of the bench |
-| integration | trap, 4 ps largest step; a run that stops with a time step too small is repeated once at 3 ps (`settling_repeated_with_step_ps`), which the ff run needs (see the design note on the settling run's step) |
+| integration | trap, 8 ps largest step, with a charge tolerance of 1e-18 C (`benches.loop.LOOP_OPTIONS`) so that the truncation-error control paces the step through each detector edge, which converges the lock point within 0.07 ps (see the design note on the lock point's step); a run that stops with a time step too small is repeated once at 3 ps (`settling_repeated_with_step_ps`), which no corner needed with the tolerance (see the design note on the settling run's step) |
 
 Every longer step stopped with a time step too small at a detector event (see the design note on the settling run's step). The held-rail runs read the delay from the clock to the divider's prescaled clock and from there to `fb` (`divider_output_stage_delay_ps`), and the settling run prints its own output stage's delay (`settling_output_stage_delay_ps`), which carries the PFD's load on `fb`: 18.9 ps in the held-rail runs and 21.0 ps in the settling run at tt.
 
@@ -51,7 +51,7 @@ The bench exits non-zero only when a simulation fails or its data cannot be read
 
 ## Ten cycles on transistors
 
-Every block is its transistor subcircuit, in the loop bench's deck. VCTRL, `vc1` and VREG start at the 3.0 GHz level of the band walk, every node of the pump, `ibias` and `vbn` at the pump's operating point at that level, and the regulator's tail bias at its `vbn`, by initial condition, with the DAC's buffer off (see the design note on the short preset) and `dac_en` high, as the logic holds it from the start-up to standby. With the pump and the biases started at their level the release can come on the reference edge at 9 ns. The largest step is 4 ps, and 3 ps at ff, where 4 ps stopped after the release on a Newton failure that moves with the time points (see the design note on the ten cycles at ff). Every reference edge after it is 200 ps early, so the first phase error is the release offset plus 200 ps of late feedback.
+Every block is its transistor subcircuit, in the loop bench's deck. VCTRL, `vc1` and VREG start at the 3.0 GHz level of the band walk, every node of the pump, `ibias` and `vbn` at the pump's operating point at that level, and the regulator's tail bias at its `vbn`, by initial condition, with the DAC's buffer off (see the design note on the short preset) and `dac_en` high, as the logic holds it from the start-up to standby. With the pump and the biases started at their level the release can come on the reference edge at 9 ns. The largest step is 4 ps, and 3 ps at ff, where 4 ps stopped after the release on a Newton failure that moves with the time points (see the design note on the ten cycles at ff). The ten cycles keep ngspice's default charge tolerance: they read counts, the power and the sign of each cycle's charge, none of them a charge balance, and with the loop decks' tolerance the run at tt took 2.3 times as long (50,167 against 13,711 points), its ring's pacing included. Every reference edge after it is 200 ps early, so the first phase error is the release offset plus 200 ps of late feedback.
 
 | figure | measurement |
 |---|---|
@@ -69,7 +69,7 @@ The correction is judged from the lock point because the loop locks with the fee
 
 ## Results
 
-All figures are from the schematic: transistor simulation, with the ring, buffer and the divider's count behavioural in the settling run only, and from the model where a row says so. Each column is one run of `signoff sim signoff/coctile.toml loop --corner C` at its corner's own temperature (tt 25 °C, ss 125 °C, ff −40 °C), side by side with other runs on the machine, with the settling run planned to a twentieth of its settled rule (tt and ff; ss, whose plan lies at the fixed end either way, from the run planned to a quarter), with the detector sized for the pump's switch load (`doc/design/pfd.md`), the pump started from its operating point, the divider's output stage on `fb` and the ten cycles at ff at 3 ps.
+All figures are from the schematic: transistor simulation, with the ring, buffer and the divider's count behavioural in the settling run only, and from the model where a row says so. Each column is one run of `python3 -m benches.settling --corner C` by hand at its corner's own temperature (tt 25 °C, ss 125 °C, ff −40 °C), side by side with other runs on the machine, with the settling run on the loop decks' charge tolerance and its 8 ps largest step, planned to a twentieth of its settled rule (tt and ff; ss, whose plan lies at the fixed end either way, from the run planned to a quarter), with the detector sized for the pump's switch load (`doc/design/pfd.md`), the pump started from its operating point, the divider's output stage on `fb` and the ten cycles at ff at 3 ps.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -80,23 +80,23 @@ All figures are from the schematic: transistor simulation, with the ring, buffer
 | detector's reset pulse on the pump's switches (ps) | 56.04 | 76.34 | 43.11 |
 | model bandwidth and phase margin | 8.03 MHz, 65.3° | 8.28 MHz, 62.6° | 8.57 MHz, 63.2° |
 | divider delay and its output stage's part, held-rail runs (ps) | 48.57, 18.90 | 61.86, 23.89 | 39.86, 15.30 |
-| output stage's delay in the settling run (ps) | 21.02 | 24.59 | 18.14 |
+| output stage's delay in the settling run (ps) | 20.86 | 24.43 | 18.08 |
 | model's lock time and planned settled time from the release (ns) | 72, 412 | 60, 692 | 160, 400 |
-| settling run's end (ns) | 541 | 729, the fixed end | 529, at 3 ps after the 4 ps run stopped at its release |
-| first error of the settling run (ps) | −446.1 | −422.0 | −416.1 |
-| `lock_time_ns` (settling run) | 84.51 | 64.51 | 160.51 |
-| final drift (ps a cycle) and remaining tail (ps) | +0.003, 0.07 | +0.001, 0.04 | +0.000, 0.00 |
-| `static_phase_error_signed_ps` (settling run) | −1.314 | +0.877 | +5.869 |
-| the detector and pump's own lock point, `make lock-point` (ps) | +2.10 | +0.71 | +8.67 |
-| dump − VCTRL at the release, settling run and ten cycles (mV) | +0.418, +0.347 | +0.029, +0.010 | +0.437, +0.411 |
+| settling run's end (ns) | 541 | 729, the fixed end | 529 |
+| first error of the settling run (ps) | −446.2 | −422.4 | −415.9 |
+| `lock_time_ns` (settling run) | 88.51 | 64.51 | 160.51 |
+| final drift (ps a cycle) and remaining tail (ps) | +0.007, 0.19 | −0.002, 0.07 | +0.001, 0.02 |
+| `static_phase_error_signed_ps` (settling run) | +1.939 | +0.599 | +3.941 |
+| the detector and pump's own lock point, `make lock-point` at 8 ps with the same tolerance (ps) | +1.83 | +0.33 | +4.54 |
+| dump − VCTRL at the release, settling run and ten cycles (mV) | +0.419, +0.347 | +0.030, +0.010 | +0.436, +0.411 |
 | counts in the ten transistor cycles | 12 in every cycle | 12 in every cycle | 12 in every cycle |
 | `correction_sign_ok` | 1 | 1 | 1 |
 | `power_mw` (ten transistor cycles) | 0.7225 | 0.6368 | 0.8147 |
-| model gap, settling run and ten cycles | 7.23%, 13.97% | 10.52%, 5.19% | 3.53%, 13.04% |
-| `model_error_pct` | 13.97 | 10.52 | 13.04 |
-| `mismatch_static_phase_error_ps` (tt only) | 13.47, worst seed 2 at +6.16 | | |
+| model gap, settling run and ten cycles | 8.17%, 17.20% | 10.73%, 5.09% | 3.88%, 12.43% |
+| `model_error_pct` | 17.20 | 10.73 | 12.43 |
+| `mismatch_static_phase_error_ps`, worst seed | 16.05, seed 2 at +9.42 | 14.33, seed 2 at +8.54 | 22.08, seed 6 at +11.63 (over 20, `mismatch-ff`) |
 
-Every row that the sign-off holds is met at every corner, and ff has every figure of the ten cycles. The static phase error lies inside the architecture's 10 ps at every corner. With the detector's first output drivers it was −8.22 ps at tt, −5.85 ps at ss and −4.97 ps at ff in the same bench (commits 38a309c and 4f0b476, before the merge with the new detector), within 0.5 ps of the detector and pump's own lock point at tt and ss; that offset came from the detector's true and complement outputs crossing 3.6 to 3.7 ps apart under the pump's 62-fin load (see the design note on the lock point). With the pairs now crossing within 0.4 to 1.1 ps the lock point moved by 8 to 15 ps toward late feedback. At tt and ss the settling run lies within 3.4 and 0.2 ps of the lock point of `make lock-point`; at ff it lies 2.8 ps early of it. The ff point has the largest offset, +5.87 ps, feedback late. The lock-point figures are from `make lock-point` on the merged design, about 110 CPU seconds a corner.
+Every row that the sign-off holds is met at every corner, and ff has every figure of the ten cycles; the mismatch row at ff reads 22.08 ps, over its 20 ps, and the sign-off holds it at tt and ss (`mismatch-ff` in `signoff/pending`). The static phase error lies inside the architecture's 10 ps at every corner. With the loop decks' charge tolerance it moved by +3.25, −0.28 and −1.93 ps at tt, ss and ff from the 4 ps runs of the sign-off of commit 18174c3 (−1.314, +0.877 and +5.869 ps), and it now lies within 0.6 ps of the detector and pump's own converged lock point at every corner. With the detector's first output drivers it was −8.22 ps at tt, −5.85 ps at ss and −4.97 ps at ff in the same bench (commits 38a309c and 4f0b476, before the merge with the new detector), within 0.5 ps of the detector and pump's own lock point at tt and ss; that offset came from the detector's true and complement outputs crossing 3.6 to 3.7 ps apart under the pump's 62-fin load (see the design note on the lock point). With the pairs now crossing within 0.4 to 1.1 ps the lock point moved by 8 to 15 ps toward late feedback. At tt and ss the settling run lies within 3.4 and 0.2 ps of the lock point of `make lock-point`; at ff it lies 2.8 ps early of it. The ff point has the largest offset, +5.87 ps, feedback late. The lock-point figures are from `make lock-point` on the merged design, about 110 CPU seconds a corner.
 
 The first error is larger than in the sign-off before these changes (−446.1 against −286.4 ps at tt), because the first feedback edge now comes N cycles and the divider's delay after the release, not half an output cycle later; the model starts from the same first error. The transistors' tail is slower than the model's at tt: planned to a quarter of the rule, the run ended at 401 ns with 0.063 ps a cycle, 1.72 ps of tail, so it was run again to the fixed end and settled there at −1.258 ps; planned to a twentieth it ends at 541 ns with 0.07 ps of tail and −1.314 ps, in one run. At ss the model's own tail puts the planned end at the fixed end.
 
@@ -104,25 +104,24 @@ The whole loop on transistors for 500 ns at tt (`make model-transistors`, schema
 
 ## Run time
 
-CPU seconds of one ngspice thread each, from the bench's `sim_*_cpu_s` lines in the runs of the results table, the three points side by side with up to six other runs on the machine.
+CPU seconds of one ngspice thread each, from the bench's `sim_*_analysis_s` and `sim_*_cpu_s` lines in the runs of the results table, with three to nine processes on the machine's eight cores; the bench now prints its whole CPU time, its threads' runs included, as `cpu_minutes`.
 
 | part | tt | ss | ff | budget |
 |---|---|---|---|---|
-| band walk (ring bench `curves()`) | 20 | 22 | 53 | 3 min |
-| held-rail runs (two, 7 ns at 2 ps) | 71 | 73 | 70 | 2 min |
-| pump, regulator and detector runs | 9 | 11 | 6 | |
-| ten cycles (54 ns) | 415, 13,711 points | 344, 13,710 points | 497 at 3 ps, 18,195 points | 4 min |
-| settling run (4 ps largest step) | 1019 to 541 ns (136,915 points) | 1168 to 729 ns (184,483) | 1275 to 529 ns at 3 ps (178,033) | 6 min |
-| seeded pump and detector copies (tt only) | 48 | | | |
-| whole bench, about | 27 min | 27 min | 32 min | 15 min |
+| band walk, held-rail runs, pump, regulator and detector runs | 123 | 124 | 172 | 5 min |
+| ten cycles (54 ns, default charge tolerance) | 494, 13,711 points | 448, 13,710 points | 598 at 3 ps, 18,195 points | 4 min |
+| settling run (8 ps largest step, charge tolerance 1e-18 C) | 958 to 541 ns (133,721 points) | 1095 to 729 ns (164,441) | 932 to 529 ns (138,193) | 6 min |
+| whole bench, with the seeded copies at every corner | 27.8 min | about 28 min | about 28 min | 15 min |
 
-The settling run takes most of it. Side by side with other runs the same deck's CPU time moves by up to a factor of two: planned to a quarter of the rule, the tt run to 401 ns took 852 s with nine runs on the machine, and its repeat to 729 ns 854 s on a quieter one. The bench stays over its budget at every point (`loop-budget` in `signoff/pending`).
+The settling run takes most of it. With the charge tolerance it takes about as many points at 8 ps as it did at 4 ps with the default, and at ff it no longer stops and repeats at 3 ps (178,033 points before). Side by side with other runs the same deck's CPU time moves by up to a factor of two. The bench stays over its budget at every point (`loop-budget` in `signoff/pending`).
 
 ## Fault aimed at lock_typical
 
 `tests/faults/lock_pump_steering.patch` swaps the gates of the pump's UP steering pair in `cp_bit`, a polarity slip between `up` and `upb`. Each unit's source then flows into the dump node while UP is high and into VCTRL while it is low, so the loop pumps VCTRL up between detector pulses. The bench meets it at its first pump operating point: with UP held high and DN low the patched pump gives −0.00 µA into VCTRL, and with DN held high the sink and the source that now flows into VCTRL leave −0.03 µA, so `pump_live` is 0, the loop is released at the trial code 8 and the settling run goes to the fixed end. It does not lock: its feedback runs fast and slips cycles, so `lock_time_ns` is 640.51 (`settling_locked = 0`), which misses `lock_typical`. The ten cycles count 12 output cycles in each feedback cycle, but their phase error runs from −321 ps to −1491 ps and wraps, one reference edge has no feedback edge within half a period, and `correction_sign_ok` is 0. No static phase error or model gap is printed. These are the figures of `signoff sim signoff/coctile.toml loop --corner tt` on a patched copy of this configuration (schematic): 1.5 CPU minutes of block runs, 7.1 for the ten cycles and 10.1 for the settling run to 729 ns (184,479 points), side by side, about 12 minutes of wall time. `make lock-fault` runs the same bench on a patched copy under `build/`. With the divider's output stage and the judged end it ran so again (`make lock-fault`, commit 9e6606c, schematic, beside other runs): `pump_live` = 0, `settling_locked` = 0, `lock_time_ns` = 640.51, one unmatched reference edge in the ten cycles and `correction_sign_ok` = 0, in 1.5 CPU minutes of block runs, 5.8 for the ten cycles and 12.1 for the settling run to 729 ns (184,479 points). The sign-off runs it as the fault `lock-pump-steering` against `lock_typical`.
 
-With the pump started from its operating point the patched pump sources into VCTRL from the start, while the detector is in reset, so VCTRL rises through R1 and C2 faster than the dump follower follows it: at the release the dump node lies 14.96 mV under VCTRL in the settling run and 15.02 mV in the ten cycles, and `dump_offset_at_release_mv` = 15.023 fails `pump_start` besides `lock_time_ns` = 640.51, which fails `lock_typical`; `correction_sign_ok` is 0 and `count_ok` 1. These are the figures of `python3 -m benches.settling --corner tt` on a patched copy whose regulator ac deck keeps the former ideal 10 µA with 2 fF (schematic, 18.8 CPU minutes: ten cycles 393 s, settling run to 729 ns 636 s), since the committed bench stops at tt in its regulator fit before its loop runs. While it does, the sign-off cannot see the fault fail `lock_typical`.
+With the pump started from its operating point the patched pump sources into VCTRL from the start, while the detector is in reset, so VCTRL rises through R1 and C2 faster than the dump follower follows it: at the release the dump node lies 14.96 mV under VCTRL in the settling run and 15.02 mV in the ten cycles, and `dump_offset_at_release_mv` = 15.023 fails `pump_start` besides `lock_time_ns` = 640.51, which fails `lock_typical`; `correction_sign_ok` is 0 and `count_ok` 1. These are the figures of `python3 -m benches.settling --corner tt` on a patched copy whose regulator ac deck keeps the former ideal 10 µA with 2 fF (schematic, 18.8 CPU minutes: ten cycles 393 s, settling run to 729 ns 636 s), at a time when the committed bench stopped at tt in its regulator fit before its loop runs; the sign-off of commit 9fdc26b caught the fault with the same 640.51 ns.
+
+With the loop decks' charge tolerance and the 8 ps settling step, `python3 -m benches.settling --corner tt` on a patched copy (by hand, schematic) gives the same verdict: `lock_time_ns` = 640.51 (`settling_locked = 0`), `dump_offset_at_release_mv` = 15.024 and `correction_sign_ok` = 0. Its settling run at 8 ps stopped about 380 ns in with a time step too small at `ibias`, as VCTRL ran away, and went again at 4 ps to the fixed end, 280,139 points in 1517 CPU seconds, so the bench took 46.3 CPU minutes against 28.7 in the sign-off of commit 9fdc26b.
 
 ## Not run
 

@@ -18,7 +18,7 @@ The band, level and pump code are those of the loop bench's `block_measurements`
 | reference and feedback | pulse sources with 20 ps edges through the loop bench's two-inverter drivers (`benches/loop_drivers.sp`), rising every 4 ns from 1 ns, the feedback offset by the locked offset |
 | `rst` | held low through the same driver |
 | codes | band bits and pump code as static full-supply sources |
-| bias | 10 µA from `vdd` into `ibias` through 10 MΩ with 100 fF of pin and route (`benches/bias_source.sp`), as in the loop bench; the figures below were taken with an ideal 10 µA source and 2 fF of wire. With the real source, `signoff sim signoff/coctile.toml spur --corner tt` gave `ref_spur_dbc` = −76.26 and a locked offset of −7.35 ps (schematic, 2.8 CPU minutes), the figures of the pump's record with the ideal source; ss and ff were not run again |
+| bias | 10 µA from `vdd` into `ibias` through 10 MΩ with 100 fF of pin and route (`benches/bias_source.sp`), as in the loop bench |
 | ring's load | the buffer, its `clkdiv` output into the divider held in reset on its own supply (the ring bench's clock load), `clkout` into a kit `BUFx12f_ASAP7_75t_R` input and 10 fF × `cscale` of wire |
 | settled state | the operating point, with VCTRL and `vc1` at the 3.0 GHz level, the detector idle (`up_a`, `up_b`, `dn_a`, `dn_b` at the supply, without which no operating point was found at ff; see the note on it) and one ring stage kicked by initial condition; the rail, `vbn` and the regulator's and pump's inner nodes come from the operating point |
 | integration | trap, 2 ps largest step in both runs |
@@ -42,32 +42,32 @@ The k-th ripple harmonic Vk moves the ring's frequency by Kvco·Vk at k·fref, a
 
 ## Results
 
-All figures are from the schematic (transistor simulation), from `signoff sim signoff/coctile.toml spur --corner C` in a copy of the tree with the deck as it stands, each corner at its own temperature (tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C), two points at a time on the shared 8-core machine.
+All figures are from the schematic (transistor simulation), from the spur points of the sign-off of commit 18174c3 (`.ci/run` on a clean clone), each corner at its own temperature (tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C), with the detector's outputs sized for the pump's switches and the real bias source.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | band, pump code (walk) | 1, 9 | 0, 10 | 2, 9 |
-| Icp (µA), UP−DN mismatch | 17.93, −0.63% | 22.84, −1.05% | 17.74, −0.43% |
+| Icp (µA), UP−DN mismatch | 17.69, +0.17% | 22.03, +0.50% | 17.59, +0.15% |
 | 3.0 GHz level of VCTRL, VREG there (V) | 0.3988, 0.3975 | 0.3925, 0.3899 | 0.3848, 0.3839 |
 | Kvco per volt of VREG, of VCTRL (GHz/V) | 14.04, 13.89 | 9.99, 9.81 | 18.59, 18.43 |
-| net charge of an edge at −20 and +10 ps (fC) | −0.251, +0.304 | −0.372, +0.325 | −0.239, +0.328 |
-| locked offset, feedback early (ps) | −6.42 | −4.00 | −7.36 |
-| ring frequency in the measured window (GHz) | 3.0029 | 3.0012 | 3.0025 |
-| charge left a cycle in the ripple run (aC), as offset error (ps) | −10.9, +0.59 | −12.6, +0.54 | −15.7, +0.83 |
-| VCTRL ripple at k = 1, 2, 3, 4 (µV) | 5.74, 5.10, 5.14, 5.14 | 9.00, 8.69, 8.71, 8.73 | 5.32, 2.77, 2.08, 1.79 |
-| VREG ripple at k = 1, 2, 3, 4 (µV) | 4.77, 3.77, 3.47, 3.03 | 4.95, 4.44, 3.77, 3.19 | 4.90, 2.41, 1.83, 1.41 |
-| sideband at k = 1 (dBc) | −77.47 | −80.09 | −74.78 |
-| `ref_spur_dbc`, k = 1 to 4 as powers | −76.53 | −78.98 | −74.44 |
-| the same from VCTRL (`ref_spur_vctrl_dbc`) | −74.68 | −73.61 | −73.76 |
+| net charge of an edge at −20 and +10 ps (fC) | −0.457, +0.127 | −0.485, +0.190 | −0.486, +0.035 |
+| locked offset, feedback late (ps) | +3.49 | +1.55 | +8.00 |
+| ring frequency in the measured window (GHz) | 3.0027 | 3.0012 | 3.0028 |
+| charge left a cycle in the ripple run (aC), as offset error (ps) | −26.9, +1.38 | −12.5, +0.56 | +18.1, −1.04 |
+| VCTRL ripple at k = 1, 2, 3, 4 (µV) | 9.14, 6.55, 6.08, 5.91 | 8.62, 8.29, 8.29, 8.30 | 6.89, 4.86, 4.36, 4.13 |
+| VREG ripple at k = 1, 2, 3, 4 (µV) | 7.54, 4.82, 4.10, 3.49 | 4.73, 4.25, 3.60, 3.03 | 6.70, 4.45, 3.56, 2.84 |
+| sideband at k = 1 (dBc) | −73.48 | −80.50 | −72.07 |
+| `ref_spur_dbc`, k = 1 to 4 as powers | −72.88 | −79.38 | −71.45 |
+| the same from VCTRL (`ref_spur_vctrl_dbc`) | −71.10 | −74.00 | −71.14 |
 | specification | −32 | −32 | −32 |
 
-With the detector's outputs sized for the pump's switches and the real bias source, the sign-off of commit bfe1f6c (`.ci/run` on a clean clone, schematic) gave `ref_spur_dbc` = −72.88, −79.38 and −71.45 dBc at tt, ss and ff (from VCTRL −71.10, −74.00 and −71.14 dBc), at locked offsets of +3.49, +1.55 and +8.00 ps and 3.1, 3.0 and 4.1 CPU minutes; the table above is from the bench before those changes. The row is met at every corner with more than 40 dB to spare, and the VREG ripple at the reference, under 5 µV, lies a hundred times under the architecture's 0.5 mV, and the sideband more than 34 dB under its −40 dBc. The VCTRL ripple is a short spike at each edge (about 0.3 mV for some 60 ps at tt), so its harmonics are nearly flat, and the regulator and the rail capacitor take the higher ones down on VREG. The loop bench's settling runs lock with the feedback 7.7 ps (tt), 5.3 ps (ss) and 7.9 ps (ff) early, near these offsets.
+The row is met at every corner with more than 39 dB to spare, and the VREG ripple at the reference, under 8 µV, lies more than sixty times under the architecture's 0.5 mV, and the sideband more than 31 dB under its −40 dBc. The VCTRL ripple is a short spike at each edge, so its harmonics are nearly flat, and the regulator and the rail capacitor take the higher ones down on VREG. The offset rests on the pump's charge balance, read on a 2 ps largest step with ngspice's default charge tolerance, which the lock-point bench shows is not converged (`doc/notes/loop-lock-point-step.md`); the spur moves little with the offset (next paragraph), and the bench was not run with the loop decks' step rule.
 
 The feedback of each ripple run stood 0.5 to 0.8 ps off its own balance, which adds a sawtooth of the leftover charge to VCTRL. Earlier forms of the bench, whose offsets lay 0.2 to 0.8 ps on the other side, gave −77.73 dBc at tt (0.21 ps off), −78.42 at ss (0.78 ps) and −85.24 at ff (0.19 ps), so at tt and ss the figure holds within about 1.2 dB, and at ff, where the balanced ripple is smallest, the leftover charge sets most of it: there the figure above is the larger, conservative one.
 
 ## Run time
 
-CPU minutes of each point (the bench's `bench_cpu_min`, the sum of its own and its ngspice processes' CPU time; the ngspice runs print their analysis time and time points through `rusage`), from the runs above:
+CPU minutes of each point (the bench's `bench_cpu_min`, the sum of its own and its ngspice processes' CPU time; the ngspice runs print their analysis time and time points through `rusage`), by part from `signoff sim` runs of the bench before the detector resize; in the sign-off of commit 18174c3 the whole points took 4.10, 3.97 and 5.47 CPU minutes at tt, ss and ff, side by side with the other points:
 
 | part | tt | ss | ff |
 |---|---|---|---|

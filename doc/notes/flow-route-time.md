@@ -35,4 +35,4 @@ Pin access ran twice, once in the global router's step and once in the detailed 
 | `DFFHQx4` barred, so that the flops without a reset map to `DFFHQNx1` (4087 cells, 498.9 µm²) | 3.5, 2.3 | 7.8, 9.4, 5.1, 0.9 | 33.3 |
 | both, as now committed | 0.5, 0.6 | 7.3, 7.9, 3.6, 0.6 | 27.0 |
 
-Padding takes pin access from minutes to seconds, since the cells no longer abut and each has its own access points; the iterations route as before. The committed flow pads by one site in both placements and maps the flops without a reset to `DFFHQNx1`, as the plan has them; by hand it routes clean with setup slack 147.07 and 334.93 ps and hold slack 44.97 and 20.52 ps at the slow and fast Liberty, 113.91 µW in standby and 384.81 µW in lock (`python3 -m benches.flow --routed` on that run). Its 27.0 CPU minutes lie inside the 30 asked of the lean logic and over the architecture's 20, and the same route on one thread was still in its second iteration when this was written.
+Padding takes pin access from minutes to seconds, since the cells no longer abut and each has its own access points; the iterations route as before. The committed flow pads by one site in both placements and maps the flops without a reset to `DFFHQNx1`, as the plan has them; by hand it routes clean with setup slack 147.07 and 334.93 ps and hold slack 44.97 and 20.52 ps at the slow and fast Liberty, 113.91 µW in standby and 384.81 µW in lock (`python3 -m benches.flow --routed` on that run). Its 27.0 CPU minutes lie inside the 30 asked of the lean logic and over the architecture's 20, and the same flow on one thread took 27.0 CPU minutes as well (27.0 minutes of wall time), so the sign-off keeps two threads.
