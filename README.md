@@ -39,51 +39,51 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | random jitter 10 kHz to 100 MHz at 3.0 GHz, ss 125 °C, estimate | 3.25 ps rms (ring 2.08, R1 2.00, regulator 1.42, pump 0.45, divider 0.17, reference 0.07, buffer 0.07) | ≤ 5 ps (stretch 4 ps) | model | the same, at ss |
 | bandwidth target of the loop-gain calibration | 8.5 MHz, the highest that holds 50° with 5.7° to spare at ss | | model | `make model-sweep` |
 | ring ISF rms / dc at a stage output, ss 125 °C | 0.224 / 0.018 (p side), 0.225 / 0.018 (n side); twice the kick gives 1.018 of twice the shift | linear within 5% | schematic | `python3 -m benches.noise --corner ss` |
-| lock time from a phase error, tt (ss, ff) | 88.5 ns (64.5, 160.5 ns) | ≤ 600 ns | schematic, settling run with behavioural ring, buffer and divider count, the divider's output stage on `fb`, on the loop decks' charge tolerance at an 8 ps largest step | loop bench (`python3 -m benches.settling --corner C`, by hand) |
-| static phase error, tt (ss, ff) | 1.94 ps, feedback late (0.60 ps, 3.94 ps late); the detector and pump alone converge to +1.83, +0.33 and +4.54 ps, moving by at most 0.07 ps as their step is halved from 8 to 1 ps | ≤ 20 ps | schematic, the same settling runs; `make lock-point` | the same |
-| power at 3.0 GHz in lock, tt (ss, ff) | 0.723 mW (0.637, 0.815 mW), the analog blocks; with the routed logic's 0.376 mW at tt, 1.10 mW | ≤ 14 mW | schematic, ten reference cycles with every block on transistors; the logic from the flow (OpenSTA at the typical Liberty, its default switching activity) | the same bench; flow bench in the sign-off |
+| lock time from a phase error, tt (ss, ff) | 88.5 ns (64.5, 160.5 ns) | ≤ 600 ns | schematic, settling run with behavioural ring, buffer and divider count, the divider's output stage on `fb`, on the loop decks' charge tolerance at an 8 ps largest step (ff at 4 ps after its 8 ps run stopped) | loop bench in the sign-off (`python3 -m benches.settling`) |
+| static phase error, tt (ss, ff) | 1.93 ps, feedback late (0.58 ps, 3.93 ps late); the detector and pump alone converge to +1.83, +0.33 and +4.54 ps, moving by at most 0.07 ps as their step is halved from 8 to 1 ps | ≤ 20 ps | schematic, the same settling runs; `make lock-point` | the same |
+| power at 3.0 GHz in lock, tt (ss, ff) | 0.723 mW (0.637, 0.815 mW), the analog blocks; with the routed logic's 0.385 mW at tt, 1.11 mW | ≤ 14 mW | schematic, ten reference cycles with every block on transistors; the logic from the flow (OpenSTA at the typical Liberty, its default switching activity) | the same bench; flow bench in the sign-off |
 | counts and correction in lock, tt, ss and ff | 12 output cycles in every reference cycle, correction of the right sign; the dump node within 0.44 mV of VCTRL at the release | `count_ok` and `correction_sign_ok` of 1, `dump_offset_at_release_mv` ≤ 5 mV (the configuration's rows `cycles_count`, `cycles_correction` and `pump_start`) | schematic, the same ten cycles and settling runs | the same bench |
-| largest gap between model and transistors after a phase step, tt (ss, ff) | 17.2% (10.7%, 12.4%), of the initial error | ≤ 20% | model against schematic | the same bench |
-| whole loop on transistors for 500 ns, tt: lock time, static phase error, gap to the model | 72.5 ns, 7.1 ps feedback late, 2.9%; about 8 ps late of the settling run, over the 2 ps the two-run form must hold (`loop-transistor-offset`) | ≤ 600 ns, ≤ 20 ps, ≤ 20% | schematic, and model against schematic | `make model-transistors` at commit 38a309c, not part of the sign-off |
+| largest gap between model and transistors after a phase step, tt (ss, ff) | 17.2% (10.7%, 12.4%), of the initial error, the ten cycles' gap at tt and ff | ≤ 20% | model against schematic | the same bench |
+| whole loop on transistors for 500 ns, tt: lock time, static phase error, gap to the model | 72.5 ns, 7.1 ps feedback late, 2.9%; at ngspice's default charge tolerance, about 8 ps late of the settling run of that time (−1.31 ps), over the 2 ps the two-run form must hold; on the loop decks' tolerance the run has no figure yet (`loop-transistor-offset`) | ≤ 600 ns, ≤ 20 ps, ≤ 20% | schematic, and model against schematic | `make model-transistors` with the resized detector, recorded in commit dc59174; not part of the sign-off |
 | logic bench failures | 0 (Verilator lint, Icarus reset test with the divided clock stopped, 20 cocotb cases around the loop model at tt, ss and ff, STATUS polled in every cycle and every 100 cycles from reset, a start-calibration write and a hop write among them) | 0 | model | logic bench in the sign-off (`make logic-bench`) |
 | loss of lock after a ±0.2 / ±1 / ±3% offset | 269 / 77 / 45 reference cycles | within 16 windows (512 cycles) | model | the same |
 | reference spur, narrowband-FM sideband from the VREG ripple and Kvco, tt (ss, ff) | −72.9 dBc (−79.4, −71.5) | ≤ −32 dBc | schematic, pump, detector, filter and regulator loaded by the ring at the locked offset | spur bench in the sign-off (`python3 -m benches.spur`) |
-| static phase error with pump and detector mismatch, 3σ over six fixed seeds, tt (ss, ff) | 16.05 ps (14.33 ps; 22.08 ps at ff, over the row, `mismatch-ff`): the settled loop's own offset plus each seed's shift of the lock equation; worst seed 2 at +9.42 ps at tt | ≤ 20 ps, held at tt and ss | schematic block runs through the model's lock equation, and the settling run | loop bench at each corner, by hand |
+| static phase error with pump and detector mismatch, 3σ over six fixed seeds, tt (ss, ff) | 16.05 ps (14.31 ps; 22.07 ps at ff, over the row, `mismatch-ff`): the settled loop's own offset plus each seed's shift of the lock equation; worst seed 2 at +9.41 ps at tt | ≤ 20 ps, held at tt and ss | schematic block runs through the model's lock equation, and the settling run | loop bench in the sign-off |
 | comparator offset after the swapped conversions, 3σ, tt | 0.074 mV | ≤ 1 mV (architecture) | schematic | the same |
 | regulator tracking, VREG − VCTRL, 3σ, tt | 7.49 mV | ≤ 10 mV (architecture) | schematic | the same |
-| standby power, tt, codes held, reference running, analog blocks | 65.3 µW (buffer 53.9, `ibias` input 7.0, comparator 3.9, the rest 0.4); with the routed logic's 109.2 µW, 174.5 µW for the IP | ≤ 0.5 mW (stretch) | schematic | standby bench in the sign-off (`make standby-bench`, `doc/design/standby.md`) |
+| standby power, tt, codes held, reference running, analog blocks | 65.3 µW (buffer 53.9, `ibias` input 7.0, comparator 3.9, the rest 0.4); with the routed logic's 113.9 µW, 179.2 µW for the IP | ≤ 0.5 mW (stretch) | schematic | standby bench in the sign-off (`make standby-bench`, `doc/design/standby.md`) |
 | standby entry on transistors from the logic bench's own sequence, tt, ss and ff | 12 of 12 comparator decisions as the RTL's, captured code 35 as the RTL's, at every corner; detector reset and pump off before the divider's reset, the regulator off after it | `decisions_ok` and `order_ok` of 1 (the configuration's rows `standby_capture` and `standby_order`) | schematic, with the DAC, comparator, pump, filter and regulator on transistors | standby bench in the sign-off (`make standby-bench`, `doc/design/standby.md`) |
 | held nodes over 100 µs of standby from the N = 12 entry's tap | within 1.2 mV at −40 °C, +6 mV at tt 25 °C; at 125 °C up to 0.628 (ss), 0.660 (tt) and 0.691 V (ff), ±33 to ±36 mV with the supply moved 5% | | schematic | `make wake-bench` at each corner and temperature end, by hand (`doc/design/wake.md`) |
 | wake from settled standby on transistors, start-up from the enables | the ring starts without a kick and never latches at any point; bias 38 to 84 ns, rail 22 to 97 ns, pump dump node 53 to 98 ns | inside the wake's 32 reference cycles (128 ns) | schematic | the same |
 | relock from the wake request, 100 µs of standby, supply at 0.95, 1 and 1.05 of the point's | same ratio 256 ns (ss −40 °C) and 172 ns (ss 125 °C); a ratio written in standby after a table of the other end 656 ns and 576 ns; the other points not run through the model | ≤ 300 ns | model, from the transistor wake runs | `python3 -m benches.model --from ... --wake-run ...` by hand (`doc/design/model.md`); the sign-off's points run no wake (`wake-budget`) |
-| routed logic's standby power, typical Liberty | 113.9 µW on the padded layout by hand (109.2 µW in the sign-off of commit 9fdc26b), with the clock gate's arc disabled in standby (280.8 µW before the gate) | with the analog 65.3 µW, 174.5 µW against the plan's 300 µW and 0.5 mW (stretch) | flow (OpenSTA on the routed layout) | flow bench in the sign-off (`python3 -m benches.flow --threads 2`, `doc/design/flow.md`) |
-| logic through the stock OpenROAD flow on asap7, 5% derate | setup 147.07 / 334.93 ps, hold 44.97 / 20.52 ps (slow / fast Liberty), 0 route violations; 4087 cells, 484 flip-flops (304 `DFFHQNx1`) and 498.9 µm² after synthesis (5263 cells and 631 flip-flops before the lean logic) | ≥ 0 ps, 0 violations | flow (OpenSTA on the kit's Liberty) | the flow's own command on two threads by hand and `python3 -m benches.flow --routed`, 27.0 CPU minutes with a site of padding either side of every cell (`doc/notes/flow-route-time.md`) |
+| routed logic's standby power, typical Liberty | 113.9 µW, with the clock gate's arc disabled in standby (280.8 µW before the gate) | with the analog 65.3 µW, 179.2 µW against the plan's 300 µW and 0.5 mW (stretch) | flow (OpenSTA on the routed layout) | flow bench in the sign-off (`python3 -m benches.flow --threads 2`, `doc/design/flow.md`) |
+| logic through the stock OpenROAD flow on asap7, 5% derate | setup 147.07 / 334.93 ps, hold 44.97 / 20.52 ps (slow / fast Liberty), 0 route violations; 4087 cells, 484 flip-flops (304 `DFFHQNx1`) and 498.9 µm² after synthesis (5263 cells and 631 flip-flops before the lean logic) | ≥ 0 ps, 0 violations | flow (OpenSTA on the kit's Liberty) | flow bench in the sign-off, 36.4 CPU minutes on two threads beside the other points; 27.0 by hand on one or two threads, with a site of padding either side of every cell (`doc/notes/flow-route-time.md`) |
 | layout fault `flow-divided-clock-units` | `setup_slack_slow_ps` = `setup_slack_fast_ps` = −494.20, the bench stopped after synthesis in 0.63 CPU minutes | a flow row fails | flow | the sign-off's fault check |
 | every row with the wire of the ring, divider and detector doubled | met wherever the bench gives a figure at 1×; aim margin 5.8 to 18.7 mV at tt, range_high down by at most 98 MHz, hop 508 ns at ss | the rows' limits | schematic and model | `make wire-study` (`doc/design/wire-load.md`) |
-| planted faults caught | 4 of 4: `logic-lock-slack` (`logic.failures` = 1), `jitter-regulator-tail` (`jitter_rms_ps` = 6.24 at ss), `lock-pump-steering` (`lock_time_ns` = 640.51 at tt: the loop does not lock, and the settling run to its fixed end of 729 ns prints the opening of its final stretch), `flow-divided-clock-units` (`setup_slack_slow_ps` = −494.20) | | model, schematic and flow | the sign-off's fault check (`.ci/run` on a clean clone of commit 9fdc26b) |
+| planted faults caught | 4 of 4: `logic-lock-slack` (`logic.failures` = 1), `jitter-regulator-tail` (`jitter_rms_ps` = 6.24 at ss), `lock-pump-steering` (`lock_time_ns` = 640.51 at tt: the loop does not lock, and the settling run to its fixed end of 729 ns prints the opening of its final stretch), `flow-divided-clock-units` (`setup_slack_slow_ps` = −494.20) | | model, schematic and flow | the sign-off's fault check (`.ci/run` on a clean clone of commit 89ee1df) |
 
-The loop rows and the mismatch row above are from `python3 -m benches.settling --corner C` by hand at each corner's own temperature, with the detector's outputs sized for the pump's switch array (`doc/design/pfd.md`), the pump started from its operating point, `ibias` fed through 10 MΩ and 100 fF in every deck but the regulator's ac deck (`loop-regulator-fit`), the settling run's `fb` from the divider's own output stage, the settling run on the loop decks' charge tolerance of 1e-18 C at an 8 ps largest step, which holds the lock point within 0.07 ps of its converged value (`doc/notes/loop-lock-point-step.md`), and ended on a judged rule, and the ten cycles at ff at 3 ps (`doc/design/settling.md`). The model rows are held at both temperature ends of every corner and at tt 25 °C, seven points, and the jitter at ss 125 °C. The model, logic, flow and fault rows above are from the sign-off of commit 9fdc26b (`.ci/run` on a clean clone) but where a row names its own run. Every figure of a sign-off run is in `build/signoff/coctile/spec/values.csv` after `make test`.
+The rows above are from the sign-off of commit 89ee1df (`.ci/run` on a clean clone) but where a row names its own run. The loop rows come from its loop points at each corner's own temperature, with the detector's outputs sized for the pump's switch array (`doc/design/pfd.md`), the pump started from its operating point, `ibias` fed through 10 MΩ and 100 fF in every deck but the regulator's ac deck (`loop-regulator-fit`), the settling run's `fb` from the divider's own output stage, the settling run on the loop decks' charge tolerance of 1e-18 C at an 8 ps largest step, which holds the lock point within 0.07 ps of its converged value (`doc/notes/loop-lock-point-step.md`; at ff the 8 ps run stopped 39 ns in and went again at 4 ps), ended on a judged rule, and the ten cycles at ff at 3 ps (`doc/design/settling.md`). The model rows are held at both temperature ends of every corner and at tt 25 °C, seven points, and the jitter at ss 125 °C; their figures equal those of the sign-off of commit 9fdc26b. Every figure of a sign-off run is in `build/signoff/coctile/spec/values.csv` after `make test`.
 
 The committed plots are the tuning curves at tt (`doc/plots/tuning_tt.png`, `make tuning-plot`, schematic), the lock transient of the 500 ns run with every block on transistors (`doc/plots/lock_tt_500ns.png`, `make model-transistors`, schematic), the ring's ISF at ss (`doc/plots/isf_ss.png`, schematic), the routed logic (`doc/plots/logic_layout.png`, `make flow-plot`, from the flow's GDS), and the closed-loop phase noise by source and the jitter against the bandwidth target at ss (`doc/plots/phase_noise_ss.png` and `doc/plots/jitter_bandwidth.png`, `make model-sweep`, model estimates). `make` writes the settling run's lock transient to `doc/plots/lock_tt.png`, which is not committed.
 
 ## Run time
 
-The sign-off runs one point per core. CPU minutes a point, from the benches' own timing lines in the sign-off's logs (`.ci/run` on a clean clone of commit 9fdc26b, with this configuration), against the architecture's CPU table:
+The sign-off runs one point per core. CPU minutes a point, from the benches' own timing lines in the sign-off's logs (`.ci/run` on a clean clone of commit 89ee1df, with this configuration), against the architecture's CPU table:
 
 | bench | points | CPU minutes a point in the sign-off | architecture's line |
 |---|---|---|---|
-| `loop` | tt, ss, ff | 33.1 (tt, with the mismatch row's seeded copies), 33.5 (ss), 37.7 (ff); the settling run 22.2, 24.3 and 25.0 and the ten cycles 8.8, 7.1 and 9.7 (ff at 3 ps), side by side | 18 |
-| `model` | seven: each corner at −40 and 125 °C, and tt at 25 °C | 3.1 at tt 25 °C; 4.7 to 6.1 at a temperature end; 8.6 at ss 125 °C, whose impulse and noise runs run in a process of their own | 4; 10 at ss 125 °C |
-| `ring` | each corner at −40 and 125 °C | 4.7 to 5.5 | 4.5 |
-| `spur` | tt, ss, ff | 3.3 (tt), 3.1 (ss), 4.2 (ff) | 3 |
-| `mismatch` | tt, six seeds, the comparator and regulator rows | 3.3 | 3 |
-| `standby` | tt | 4.8 | 5 |
-| `logic` | one | 2.2 | 2 |
-| `flow` | one, on two threads | 35.5 (the flow 35.0: detailed route 25.5, global route 3.9), 21.7 minutes of wall time | 20 |
+| `loop` | tt, ss, ff | 32.4 (tt), 35.0 (ss), 41.6 (ff), the seeded copies included at every corner; the settling run 23.2, 26.3 and 24.5 (ff at 4 ps after its 8 ps run stopped 39 ns in) and the ten cycles 14.4, 14.3 and 15.4 (ff at 3 ps), each its own analysis time, side by side | 18 |
+| `model` | seven: each corner at −40 and 125 °C, and tt at 25 °C | 3.9 at tt 25 °C; 5.9 to 7.5 at a temperature end; 10.9 at ss 125 °C, whose impulse and noise runs run in a process of their own | 4; 10 at ss 125 °C |
+| `ring` | each corner at −40 and 125 °C | 5.5 to 6.4 | 4.5 |
+| `spur` | tt, ss, ff | 4.0 (tt), 4.0 (ss), 5.3 (ff) | 3 |
+| `mismatch` | tt, six seeds, the comparator and regulator rows | 4.3 | 3 |
+| `standby` | tt, ss, ff | 9.7 (tt, with the power run), 7.0 (ss), 9.1 (ff) | 5 at tt, 3 at ss and ff |
+| `logic` | one | 2.9 | 2 |
+| `flow` | one, on two threads | 37.1 (the flow 36.4: detailed route 28.0, global route 1.8), 27.0 minutes of wall time | 20 |
 | held nodes and wake | not in the sign-off | 0.1 to 0.7 a held-node run; 12.7 to 19.2 a wake run, by hand | the model's 4 |
-| faults | `logic-lock-slack` (logic bench, 1.8), `jitter-regulator-tail` (model bench at ss 125 °C, 7.9), `lock-pump-steering` (loop bench at tt, 28.7, the settling run to its fixed end), `flow-divided-clock-units` (flow bench, 0.6, stopped after synthesis) | 16.1 minutes of wall time for all four | 23 in all |
+| faults | `logic-lock-slack` (logic bench, 2.2), `jitter-regulator-tail` (model bench at ss 125 °C, 8.5), `lock-pump-steering` (loop bench at tt, 50.4: its settling run stops at 8 ps about 380 ns in and goes again at 4 ps to its fixed end of 729 ns), `flow-divided-clock-units` (flow bench, 0.7, stopped after synthesis) | 43.6 minutes of wall time for all four | 23 in all |
 
-The CPU minutes are those the benches print from their own runs (`ngspice_cpu_minutes`, `cpu_simulation_s` and `cpu_model_s`, the `sim_*_cpu_s` lines of the loop bench, `bench_cpu_min`, `cpu_minutes`, `cpu:`) in `build/signoff/coctile/spec/` and `build/signoff/coctile/faults/`. The points run eight side by side, with more processes than cores at times, which costs each 20 to 60% more than the same bench run alone. `.ci/run` on a clean clone of commit 9fdc26b took 49.0 minutes on 8 cores (sign-off points 32.4, faults 16.1) and about 270 CPU minutes (points 230.7, faults 39.0), and ended `SIGNOFF OPEN` with 713 tests passed, 32 of 33 spec items met (`wake_relock` open) and the four faults caught. A second `.ci/run` on a clean clone of commit 18174c3, which changes only records, an open item and a comment, gave the same verdict and figures in 57.4 minutes (points 39.2, faults 17.6) and about 316 CPU minutes (points 277.1, faults 39.2), with the flow at 42.3 CPU minutes for the same route; the points ran with more processes than cores for longer, which is the spread between the two runs. That is over the 30 minutes on 8 cores and over the architecture's 200 CPU minutes, so a machine of 2 cores would take about 140 minutes by estimate, over CI's 120 (`signoff-time` in `signoff/pending`). The flow now runs inside the sign-off, which adds its 35.5 CPU minutes; on two threads its wall time stays under the loop points'. The loop bench is the longest point: its settling run at the 4 ps step runs to 529 to 729 ns on one thread, so each loop point takes about half an hour of wall time, and the pump-steering fault's run to the fixed end sets the time of the faults. The loop, model, ring, spur, mismatch, logic and flow benches are over their lines (`loop-budget`, `model-budget`, `bench-budgets`, `logic-budget`, `flow-budget`), and the wake runs are not in the sign-off (`wake-budget`).
+The CPU minutes are those the benches print from their own runs (`cpu_minutes` of the loop, flow, standby and mismatch benches, `cpu_simulation_s` and `cpu_model_s` of the model bench, `ngspice_cpu_minutes` of the ring bench, `bench_cpu_min` of the spur bench, `cpu:` of the logic bench) in `build/signoff/coctile/spec/` and `build/signoff/coctile/faults/`; the loop bench's `cpu_minutes` holds its own and every ngspice run's CPU, its threads' runs included. The points ran with more processes than cores for most of the run, which costs each bench 30 to 90% more than alone: the settling run at tt took 1394 CPU seconds of analysis there against 958 by hand, and the flow 36.4 CPU minutes against 27.0. `.ci/run` on a clean clone of commit 89ee1df took 90.9 minutes on 8 cores (sign-off points 46.5, faults 43.6), with one single-thread run of the whole loop by hand beside it, and about 340 CPU minutes (points 278.0, faults 61.7), and ended `SIGNOFF OPEN` with 719 tests passed, 32 of 33 spec items met (`wake_relock` open) and the four faults caught. That is over the 30 minutes on 8 cores and over the architecture's 200 CPU minutes, so a machine of 2 cores would take about 175 minutes by estimate, over CI's 120 (`signoff-time` in `signoff/pending`). The loop points are the longest, and the pump-steering fault's settling run, which stops at 8 ps about 380 ns in and goes again at 4 ps to its fixed end, sets the time of the faults. The loop, model, ring, spur, mismatch, standby, logic and flow benches are over their lines (`loop-budget`, `model-budget`, `bench-budgets`, `logic-budget`), and the wake runs are not in the sign-off (`wake-budget`).
 
 `make`, the loop bench at tt, takes about 27 CPU minutes and about 20 minutes of wall time with its runs side by side (`signoff sim` at tt beside other loop benches).
 

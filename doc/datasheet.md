@@ -44,7 +44,7 @@ The analog top that joins the blocks and the logic has no netlist of its own yet
 | `paddr[7:0]`, `pwdata[31:0]` | in | APB | logic inputs, sampled on the rising `ref` edge | address and write data | `coctile_logic` |
 | `prdata[31:0]` | out | APB | logic outputs, driven while `psel` is high and `pwrite` low | read data | `coctile_logic` |
 | `pready`, `pslverr` | out | APB | tied high and low | no wait states and no error response | `coctile_logic` |
-| `vdd` | supply | 0.70 V ±5% | 1.10 mW at 3.0 GHz in lock at tt (0.7225 mW of analog blocks with the 10 µA bias, schematic, and 0.376 mW of routed logic, flow) and 174.5 µW in standby (65.3 and 109.2 µW), see Results | supply of every block and of the logic | every block, `coctile_logic` |
+| `vdd` | supply | 0.70 V ±5% | 1.11 mW at 3.0 GHz in lock at tt (0.7225 mW of analog blocks with the 10 µA bias, schematic, and 0.385 mW of routed logic, flow) and 179.2 µW in standby (65.3 and 113.9 µW), see Results | supply of every block and of the logic | every block, `coctile_logic` |
 | `vss` | supply | ground | | ground of every block | every block |
 
 Inside the IP the logic drives the blocks' control pins and reads the divider and the comparator.
@@ -197,7 +197,7 @@ A window that is not exact while locked sets STATUS.loss of lock, drops `locked`
 2. To wake at another ratio, write CTRL during standby with standby still set and the new ratio.
 3. Write CTRL with standby clear. The sequencer loads the entry of CTRL.ratio, which holds the captured code if the ratio is unchanged, runs the start-up and the preset together for 32 reference cycles (128 ns), and releases the loop. In the logic bench `locked` rose 197 cycles (788 ns) after the wake request, for the unchanged and the new ratio alike (`make logic-bench`, model, whose plant has no start-up of the bias, regulator, rail or ring).
 
-In standby the analog blocks draw 65.3 µW at tt (standby bench in the sign-off, schematic), most of it the buffer with its inputs at the stopped rail's level, and the routed logic, whose flip-flops that the wake does not need stand behind the clock gate, 109.2 µW at the typical Liberty (flow bench in the sign-off of commit 9fdc26b, flow, `doc/design/flow.md`), 174.5 µW in all. Over 100 µs of standby VCTRL holds within 1.2 mV when cold, and at 125 °C it leaks up to 0.63 to 0.69 V, from where the wake's 32 cycles preset it back (`doc/design/wake.md`). From the wake request the loop is within 0.1% after 256 ns at ss −40 °C and 172 ns at ss 125 °C at an unchanged ratio (model from transistor wake runs, by hand).
+In standby the analog blocks draw 65.3 µW at tt (standby bench in the sign-off, schematic), most of it the buffer with its inputs at the stopped rail's level, and the routed logic, whose flip-flops that the wake does not need stand behind the clock gate, 113.9 µW at the typical Liberty (flow bench in the sign-off, flow, `doc/design/flow.md`), 179.2 µW in all. Over 100 µs of standby VCTRL holds within 1.2 mV when cold, and at 125 °C it leaks up to 0.63 to 0.69 V, from where the wake's 32 cycles preset it back (`doc/design/wake.md`). From the wake request the loop is within 0.1% after 256 ns at ss −40 °C and 172 ns at ss 125 °C at an unchanged ratio (model from transistor wake runs, by hand).
 
 Enable low stops the blocks in the order of standby entry and holds them off (state 0). Enable high again runs the start-up and serves CTRL.ratio from the table without calibrating, unless start calibration is written.
 
@@ -216,25 +216,25 @@ Every figure is the README's record of the last sign-off or of the run its row n
 | phase_margin, lowest, the same | ≥ 50° | 61.7° / 58.7°, 61.8° at 25 °C | 61.5° / 56.5° | 62.0° / 58.6° | model | the same |
 | jitter, 10 kHz to 100 MHz at 3.0 GHz, estimate | ≤ 5 ps (stretch 4 ps) | not held | 3.25 ps (ring 2.08, R1 2.00, regulator 1.42, pump 0.45, divider 0.17, reference 0.07, buffer 0.07) | not held | model | the same, at ss |
 | reference_spur | ≤ −32 dBc | −72.9 dBc | −79.4 dBc | −71.5 dBc | schematic | spur bench in the sign-off, `python3 -m benches.spur` |
-| lock_typical, lock from preset codes with a phase error | ≤ 600 ns | 88.51 ns | not held | not held | schematic, settling run with the ring, buffer and the divider's count behavioural and the divider's output stage on transistors, on the loop decks' charge tolerance at an 8 ps largest step | loop bench, `python3 -m benches.settling --corner C` at each corner's own temperature |
+| lock_typical, lock from preset codes with a phase error | ≤ 600 ns | 88.51 ns | not held | not held | schematic, settling run with the ring, buffer and the divider's count behavioural and the divider's output stage on transistors, on the loop decks' charge tolerance at an 8 ps largest step | loop bench in the sign-off, `python3 -m benches.settling`, at each corner's own temperature |
 | lock_every_corner | ≤ 600 ns | 88.51 ns | 64.51 ns | 160.51 ns | schematic, the same | the same |
-| static_phase_error, before trim | ≤ 20 ps | 1.939 ps, feedback late | 0.599 ps, feedback late | 3.941 ps, feedback late | schematic, the same, converged by the halving rule (`doc/notes/loop-lock-point-step.md`) | the same |
-| power at 3.0 GHz in lock | ≤ 14 mW | 0.7225 mW, the analog blocks; 1.10 mW with the routed logic's 0.376 mW | not held (0.6368 mW) | not held (0.8147 mW) | schematic, ten reference cycles with every block on transistors; the logic from the flow, OpenSTA at the typical Liberty with its default switching activity | the same; flow bench in the sign-off |
+| static_phase_error, before trim | ≤ 20 ps | 1.934 ps, feedback late | 0.579 ps, feedback late | 3.932 ps, feedback late | schematic, the same, converged by the halving rule (`doc/notes/loop-lock-point-step.md`) | the same |
+| power at 3.0 GHz in lock | ≤ 14 mW | 0.7225 mW, the analog blocks; 1.11 mW with the routed logic's 0.385 mW | not held (0.6368 mW) | not held (0.8147 mW) | schematic, ten reference cycles with every block on transistors; the logic from the flow, OpenSTA at the typical Liberty with its default switching activity | the same; flow bench in the sign-off |
 | cycles_count and cycles_correction, the ten cycles on transistors | ≥ 1 | 12 output cycles in every reference cycle, correction of the right sign | the same | the same, at a 3 ps largest step | schematic | the same |
-| model_agreement, after a phase step | ≤ 20% | 17.20% | 10.73% | 12.43% | model against schematic | the same |
+| model_agreement, after a phase step | ≤ 20% | 17.16% | 10.69% | 12.42% | model against schematic | the same |
 | pump_start, dump node less VCTRL at the release, the larger of the settling run and the ten cycles | ≤ 5 mV | 0.419 mV | 0.030 mV | 0.436 mV | schematic | the same |
 | hop_relock, 42 ordered pairs, tables from both temperature ends | ≤ 600 ns | 416 / 380 ns, 204 ns at 25 °C | 596 ns (table from 125 °C, N = 12 to 7) / 516 ns (table from −40 °C, N = 11 to 6) | 324 / 316 ns | model | model bench in the sign-off |
 | wake_relock, from the wake request after 100 µs of standby, supply at 0.95 to 1.05 of the point's | ≤ 300 ns | not run | same ratio 256 / 172 ns, a ratio written in standby after a table of the other end 656 / 576 ns | not run | model, from the transistor wake runs | `python3 -m benches.model --from ... --wake-run ...` by hand (`doc/design/model.md`), not in the sign-off |
-| standby_power, stretch, codes held, reference running | ≤ 0.5 mW | 65.3 µW, the analog blocks; 174.5 µW with the routed logic's 109.2 µW | not held | not held | schematic; the logic from the flow, OpenSTA at the typical Liberty with the clock gate's arc disabled | standby bench in the sign-off, `make standby-bench`; flow bench in the sign-off |
-| standby_capture and standby_order, the project's rows: every comparator decision of the capture as the RTL's, and the turn-off order | ≥ 1 | 12 of 12, code 35; order kept | the same | the same | schematic, the logic bench's sequence at tt replayed at each corner | standby bench, `python3 -m benches.standby --corner C` |
+| standby_power, stretch, codes held, reference running | ≤ 0.5 mW | 65.3 µW, the analog blocks; 179.2 µW with the routed logic's 113.9 µW | not held | not held | schematic; the logic from the flow, OpenSTA at the typical Liberty with the clock gate's arc disabled | standby bench in the sign-off, `make standby-bench`; flow bench in the sign-off |
+| standby_capture and standby_order, the project's rows: every comparator decision of the capture as the RTL's, and the turn-off order | ≥ 1 | 12 of 12, code 35; order kept | the same | the same | schematic, the logic bench's sequence at tt replayed at each corner | standby bench in the sign-off |
 | logic_bench failures | 0 | 0 | not held | not held | model | logic bench in the sign-off, `make logic-bench` |
-| logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, 5% derate | ≥ 0 ps | setup 202.68 / 353.37 ps, hold 40.62 / 16.49 ps at the kit's slow / fast Liberty | not held | not held | flow, OpenSTA on the routed layout | flow bench in the sign-off, `make flow-bench` |
+| logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, 5% derate | ≥ 0 ps | setup 147.07 / 334.93 ps, hold 44.97 / 20.52 ps at the kit's slow / fast Liberty | not held | not held | flow, OpenSTA on the routed layout | flow bench in the sign-off, `make flow-bench` |
 | logic_route violations | 0 | 0 | not held | not held | flow, the detailed router | the same |
-| mismatch_static_phase_error, the mean's magnitude plus 3σ over six seeds of the settled loop's offset plus each seed's shift of the lock equation | ≤ 20 ps | 16.05 ps (mean +2.92 ps, σ 4.38 ps), worst seed 2 at +9.42 ps, feedback late | 14.33 ps (mean +1.20 ps, σ 4.38 ps), worst seed 2 at +8.54 ps | not held: 22.08 ps (mean +4.79 ps, σ 5.76 ps), worst seed 6 at +11.63 ps (`mismatch-ff`) | schematic, the settling run's offset and seeded pump and detector runs through the model's lock equation | the loop bench at each corner, `python3 -m benches.settling --corner C` |
+| mismatch_static_phase_error, the mean's magnitude plus 3σ over six seeds of the settled loop's offset plus each seed's shift of the lock equation | ≤ 20 ps | 16.05 ps (mean +2.91 ps, σ 4.38 ps), worst seed 2 at +9.41 ps, feedback late | 14.31 ps (mean +1.18 ps, σ 4.38 ps), worst seed 2 at +8.52 ps | not held: 22.07 ps (mean +4.78 ps, σ 5.76 ps), worst seed 6 at +11.62 ps (`mismatch-ff`) | schematic, the settling run's offset and seeded pump and detector runs through the model's lock equation | the loop bench in the sign-off |
 | mismatch_comparator_offset after the swapped conversions, 3σ | ≤ 1 mV | 0.074 mV | not held | not held | schematic | mismatch bench, `signoff sim signoff/coctile.toml mismatch --corner tt`, 2.74 CPU minutes |
 | mismatch_regulator_tracking, VREG − VCTRL, 3σ | ≤ 10 mV | 7.486 mV | not held | not held | schematic | the same |
 
-The bandwidth rows give the open-loop unity-gain frequency, as the specification's limits define it and as the common PLL design tools take it. The closed loop's −3 dB bandwidth from the reference to the output is wider: at the cases of the lowest and highest crossover it is 12.20 and 22.32 MHz at ss 125 °C, 10.16 and 16.83 MHz at ff −40 °C and 11.35 and 16.74 MHz at tt 25 °C, with a peaking of 1.43, 1.87 and 1.80 dB at most, and over the seven points of the model rows it lies between 9.48 MHz (ss −40 °C) and 22.32 MHz (ss 125 °C) with at most 1.91 dB of peaking (model bench in the sign-off of commit 9fdc26b, model). The model rows are held at both temperature ends of every corner and at tt 25 °C. At ss −40 °C the worst hop takes 596 ns from a table calibrated at 125 °C, 4 ns inside the row. The loop rows come from the sign-off of commit 9fdc26b, and every one is met at each corner where it is held. The static phase error follows the detector and pump's own lock point, which `make lock-point` gives with VCTRL held at +2.10, +0.71 and +8.67 ps at tt, ss and ff (schematic), so the largest offset is at ff. On the pump's switch array the detector's reset pulse is 42.7 to 76.5 ps over every corner and both temperature ends, its UP/DN skew at most 0.76 ps and the crossing skew of each output pair at most 1.11 ps (`make bench-pfd`, schematic, `doc/design/pfd.md`). With the detector's first output drivers, whose pairs crossed 3.6 to 3.7 ps apart on that load, the loop locked 5 to 8 ps early. At ss −40 °C the loop bench stops in its regulator fit (`make settling-cold`), so that point has no loop figure. The whole loop on transistors for 500 ns at tt, outside the sign-off (`make model-transistors`, schematic), reached lock in 72.5 ns with a static phase error of +7.07 ps, feedback late, and followed the model within 2.9% of its first error; that is about 8 ps late of the settling run's −1.31 ps, over the 2 ps that the two-run form must hold, for a cause not found (`loop-transistor-offset`). On the detector's first output drivers the two agreed within 0.41 ps (−7.80 against −8.22 ps, commit 38a309c). It has not been run with the present detector. The relock rows count to ±0.1% of frequency, and the tile gets `locked` later, after the count windows of Programming.
+The bandwidth rows give the open-loop unity-gain frequency, as the specification's limits define it and as the common PLL design tools take it. The closed loop's −3 dB bandwidth from the reference to the output is wider: at the cases of the lowest and highest crossover it is 12.20 and 22.32 MHz at ss 125 °C, 10.16 and 16.83 MHz at ff −40 °C and 11.35 and 16.74 MHz at tt 25 °C, with a peaking of 1.43, 1.87 and 1.80 dB at most, and over the seven points of the model rows it lies between 9.48 MHz (ss −40 °C) and 22.32 MHz (ss 125 °C) with at most 1.91 dB of peaking (model bench in the sign-offs of commits 9fdc26b and 89ee1df, model). The model rows are held at both temperature ends of every corner and at tt 25 °C. At ss −40 °C the worst hop takes 596 ns from a table calibrated at 125 °C, 4 ns inside the row. The loop rows come from the sign-off of commit 89ee1df, and every one is met at each corner where it is held. The static phase error follows the detector and pump's own lock point, which `make lock-point` gives with VCTRL held at +2.10, +0.71 and +8.67 ps at tt, ss and ff (schematic), so the largest offset is at ff. On the pump's switch array the detector's reset pulse is 42.7 to 76.5 ps over every corner and both temperature ends, its UP/DN skew at most 0.76 ps and the crossing skew of each output pair at most 1.11 ps (`make bench-pfd`, schematic, `doc/design/pfd.md`). With the detector's first output drivers, whose pairs crossed 3.6 to 3.7 ps apart on that load, the loop locked 5 to 8 ps early. At ss −40 °C the loop bench stops in its regulator fit (`make settling-cold`), so that point has no loop figure. The whole loop on transistors for 500 ns at tt, outside the sign-off (`make model-transistors`, schematic), reached lock in 72.5 ns with a static phase error of +7.07 ps, feedback late, and followed the model within 2.9% of its first error; that is about 8 ps late of the settling run's −1.31 ps, over the 2 ps that the two-run form must hold, for a cause not found (`loop-transistor-offset`). On the detector's first output drivers the two agreed within 0.41 ps (−7.80 against −8.22 ps, commit 38a309c). It has not been run with the present detector. The relock rows count to ±0.1% of frequency, and the tile gets `locked` later, after the count windows of Programming.
 
 The rows that are not met or not built yet stand in `signoff/pending`.
 
@@ -252,9 +252,9 @@ Open items that bear on integration also stand in `signoff/pending`.
 | `cmp-ff-decisions` | the comparator's decision run at ff stops with a time step too small, so its 0.5 mV resolution is not shown at ff (`doc/notes/cmp-ff-timestep.md`) |
 | `hop-cold-table` | the drift correction adds one ratio's drift to every entry (see Drift and loss of lock) |
 | `logic-phase-lock` | `locked` is declared after four exact 32-cycle count windows, so it rises at least 128 reference cycles (512 ns) after every release, although the loop is within ±0.1% in 200 to 512 ns of a hop request (model): in the logic bench `locked` rose at most 178 cycles (712 ns) after a hop's preset began and 197 cycles (788 ns) after a wake request (`make logic-bench`, model), over the 600 ns of the hop row and the 300 ns of the wake row; lock declared from the phase window of the planned `lockdet` block (`cell-lockdet`) is not built |
-| `loop-transistor-offset` | the whole loop on transistors for 500 ns at tt locks at +7.07 ps, about 8 ps late of the settling run's −1.31 ps that the static phase error row holds, over the 2 ps that the two-run form must hold; the cause was not found (`doc/notes/loop-transistor-offset-gap.md`) |
-| `mismatch-static-budget` | the static phase error with mismatch, 16.05 ps at tt and 14.33 ps at ss in the loop bench, is inside the specification's 20 ps and over the architecture's 10 ps budget (`doc/design/settling.md`, `doc/design/mismatch.md`) |
-| `mismatch-ff` | at ff −40 °C the static phase error with mismatch reads 22.08 ps against 20, from the pump's UP/DN mismatch over the seeds, so the row is held at tt and ss |
+| `loop-transistor-offset` | the whole loop on transistors for 500 ns at tt locked at +7.07 ps at ngspice's default charge tolerance, about 8 ps late of that settling run; with the loop decks' tolerance the settling run settles at +1.93 ps, within 0.1 ps of the detector and pump's converged lock point, and the whole-loop run on that tolerance has no recorded figure yet, so the 2 ps agreement of the two-run form is not shown (`doc/notes/loop-transistor-offset-gap.md`) |
+| `mismatch-static-budget` | the static phase error with mismatch, 16.05 ps at tt and 14.31 ps at ss in the loop bench, is inside the specification's 20 ps and over the architecture's 10 ps budget (`doc/design/settling.md`, `doc/design/mismatch.md`) |
+| `mismatch-ff` | at ff −40 °C the static phase error with mismatch reads 22.07 ps against 20, from the pump's UP/DN mismatch over the seeds, so the row is held at tt and ss |
 | `pfd-reset-wire` | with twice the wire load the detector's reset pulse at ss 125 °C is 93.1 ps on the pump's switches against the architecture's 40 to 80 ps, 76.34 ps at 1× (the coincident-edge deck by hand, `doc/design/pfd.md`), and no row fails; the wire-load study, which gave 90.8 ps with the first drivers, was not run again (`doc/design/wire-load.md`) |
 
 ## Plots

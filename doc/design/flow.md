@@ -148,4 +148,6 @@ In the sign-off of commit 9fdc26b (`.ci/run` on a clean clone) the bench printed
 | `lock_power_uw` | 375.97 µW |
 | `flow_cpu_minutes`, `flow_wall_minutes` | 34.96, 21.08 on two threads |
 
-Its detailed router took 25.5 CPU minutes: pin access 3.1, then 8.5, 9.0, 3.9 and 0.4 for four iterations (1032, 123, 33 and 0 violations). The run above took 39.3 on one core for the same four iterations, so the route's time varies by a third from one netlist to the next, and the bench's 35 CPU minutes stay over the architecture's 20 (`flow-budget`). The fast corner's hold slack, 16.5 ps, lies under the 20 ps that the flow aimed at, because the flow repaired hold on placement and global-route estimates of the wire, where the bench times the extracted route. The layout fault stopped after synthesis with −494.20 ps in 0.63 CPU minutes.
+Its detailed router took 25.5 CPU minutes: pin access 3.1, then 8.5, 9.0, 3.9 and 0.4 for four iterations (1032, 123, 33 and 0 violations). The run above took 39.3 on one core for the same four iterations, so the route's time varies by a third from one netlist to the next. The fast corner's hold slack, 16.5 ps, lies under the 20 ps that the flow aimed at, because the flow repaired hold on placement and global-route estimates of the wire, where the bench times the extracted route. The layout fault stopped after synthesis with −494.20 ps in 0.63 CPU minutes.
+
+With a site of padding either side of every cell and the flops without a reset on `DFFHQNx1`, the sign-off of commit 89ee1df printed the same figures as the run by hand of the section above: 4087 cells, 484 flip-flops and 498.93 µm², setup slack 147.07 and 334.93 ps, hold slack 44.97 and 20.52 ps, no route violation, 113.91 µW in standby with one clock gate and 384.81 µW in lock. Its router went through the same iterations (979, 109, 50 and 0 violations) in 11.2, 10.5, 4.2 and 0.7 CPU minutes against 7.3, 7.9, 3.6 and 0.6 by hand, because the sign-off ran more processes than the machine has cores beside it, so the flow took 36.39 CPU minutes and 26.97 minutes of wall time there against 27.0 CPU minutes by hand on one core or two threads; both lie over the architecture's 20 (`bench-budgets`). The layout fault stopped after synthesis with −494.20 ps in 0.62 CPU minutes.

@@ -117,7 +117,7 @@ The first UP pulse is 292.5 ps and the first DN pulse 55.5 ps, so the first PFD 
 
 ## Results at tt
 
-The whole loop on transistors locks at tt. The run was `make model-transistors` (`python3 -m benches.loop --corner tt --stop 500 --plot doc/plots/lock_tt_500ns.png`): the bench's own block runs, then the loop deck for 500 ns instead of 800 ns, from the schematic at tt, 0.70 V, 25 °C, with `dac_en` held high, the DAC's idle park and the detector's outputs tapered to drive the pump's switches. The block runs chose band 1, DAC code 36 (0.4000 V) and pump code 9 (Icp 17.69 µA), the codes of the loop bench's tt point.
+The whole loop on transistors locks at tt. The figures below are from ngspice's default charge tolerance, recorded in commit dc59174; the loop decks' tolerance of 1e-18 C (`doc/notes/loop-lock-point-step.md`), which `make model-transistors` now takes, moved the settling run's lock point by +3.25 ps, and the whole loop on it has no recorded figure (`loop-transistor-offset`). The run was `make model-transistors` (`python3 -m benches.loop --corner tt --stop 500 --plot doc/plots/lock_tt_500ns.png`): the bench's own block runs, then the loop deck for 500 ns instead of 800 ns, from the schematic at tt, 0.70 V, 25 °C, with `dac_en` held high, the DAC's idle park and the detector's outputs tapered to drive the pump's switches. The block runs chose band 1, DAC code 36 (0.4000 V) and pump code 9 (Icp 17.69 µA), the codes of the loop bench's tt point.
 
 | figure | value | specification |
 |---|---|---|

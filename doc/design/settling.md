@@ -96,7 +96,7 @@ All figures are from the schematic: transistor simulation, with the ring, buffer
 | `model_error_pct` | 17.20 | 10.73 | 12.43 |
 | `mismatch_static_phase_error_ps`, worst seed | 16.05, seed 2 at +9.42 | 14.33, seed 2 at +8.54 | 22.08, seed 6 at +11.63 (over 20, `mismatch-ff`) |
 
-Every row that the sign-off holds is met at every corner, and ff has every figure of the ten cycles; the mismatch row at ff reads 22.08 ps, over its 20 ps, and the sign-off holds it at tt and ss (`mismatch-ff` in `signoff/pending`). The static phase error lies inside the architecture's 10 ps at every corner. With the loop decks' charge tolerance it moved by +3.25, −0.28 and −1.93 ps at tt, ss and ff from the 4 ps runs of the sign-off of commit 18174c3 (−1.314, +0.877 and +5.869 ps), and it now lies within 0.6 ps of the detector and pump's own converged lock point at every corner. With the detector's first output drivers it was −8.22 ps at tt, −5.85 ps at ss and −4.97 ps at ff in the same bench (commits 38a309c and 4f0b476, before the merge with the new detector), within 0.5 ps of the detector and pump's own lock point at tt and ss; that offset came from the detector's true and complement outputs crossing 3.6 to 3.7 ps apart under the pump's 62-fin load (see the design note on the lock point). With the pairs now crossing within 0.4 to 1.1 ps the lock point moved by 8 to 15 ps toward late feedback. At tt and ss the settling run lies within 3.4 and 0.2 ps of the lock point of `make lock-point`; at ff it lies 2.8 ps early of it. The ff point has the largest offset, +5.87 ps, feedback late. The lock-point figures are from `make lock-point` on the merged design, about 110 CPU seconds a corner.
+Every row that the sign-off holds is met at every corner, and ff has every figure of the ten cycles; the mismatch row at ff reads 22.08 ps, over its 20 ps, and the sign-off holds it at tt and ss (`mismatch-ff` in `signoff/pending`). The static phase error lies inside the architecture's 10 ps at every corner. With the loop decks' charge tolerance it moved by +3.25, −0.28 and −1.93 ps at tt, ss and ff from the 4 ps runs of the sign-off of commit 18174c3 (−1.314, +0.877 and +5.869 ps), and it now lies within 0.6 ps of the detector and pump's own converged lock point at every corner. The sign-off of commit 89ee1df (`.ci/run` on a clean clone) gave the same lock times and +1.934, +0.579 and +3.932 ps, mismatch rows of 16.05, 14.31 and 22.07 ps and model gaps of 17.16, 10.69 and 12.42%; its ff settling run stopped at 8 ps 39 ns in, with a time step too small at `ibias`, where the run by hand went through, and went again at 4 ps (197,085 points), since the sign-off gives the deck its own header and netlist (`cells.spice`) in place of `blocks/`, which moves the time points. With the detector's first output drivers it was −8.22 ps at tt, −5.85 ps at ss and −4.97 ps at ff in the same bench (commits 38a309c and 4f0b476, before the merge with the new detector), within 0.5 ps of the detector and pump's own lock point at tt and ss; that offset came from the detector's true and complement outputs crossing 3.6 to 3.7 ps apart under the pump's 62-fin load (see the design note on the lock point). With the pairs now crossing within 0.4 to 1.1 ps the lock point moved by 8 to 15 ps toward late feedback. At tt and ss the settling run lies within 3.4 and 0.2 ps of the lock point of `make lock-point`; at ff it lies 2.8 ps early of it. The ff point has the largest offset, +5.87 ps, feedback late. The lock-point figures are from `make lock-point` on the merged design, about 110 CPU seconds a corner.
 
 The first error is larger than in the sign-off before these changes (−446.1 against −286.4 ps at tt), because the first feedback edge now comes N cycles and the divider's delay after the release, not half an output cycle later; the model starts from the same first error. The transistors' tail is slower than the model's at tt: planned to a quarter of the rule, the run ended at 401 ns with 0.063 ps a cycle, 1.72 ps of tail, so it was run again to the fixed end and settled there at −1.258 ps; planned to a twentieth it ends at 541 ns with 0.07 ps of tail and −1.314 ps, in one run. At ss the model's own tail puts the planned end at the fixed end.
 
@@ -121,7 +121,7 @@ The settling run takes most of it. With the charge tolerance it takes about as m
 
 With the pump started from its operating point the patched pump sources into VCTRL from the start, while the detector is in reset, so VCTRL rises through R1 and C2 faster than the dump follower follows it: at the release the dump node lies 14.96 mV under VCTRL in the settling run and 15.02 mV in the ten cycles, and `dump_offset_at_release_mv` = 15.023 fails `pump_start` besides `lock_time_ns` = 640.51, which fails `lock_typical`; `correction_sign_ok` is 0 and `count_ok` 1. These are the figures of `python3 -m benches.settling --corner tt` on a patched copy whose regulator ac deck keeps the former ideal 10 µA with 2 fF (schematic, 18.8 CPU minutes: ten cycles 393 s, settling run to 729 ns 636 s), at a time when the committed bench stopped at tt in its regulator fit before its loop runs; the sign-off of commit 9fdc26b caught the fault with the same 640.51 ns.
 
-With the loop decks' charge tolerance and the 8 ps settling step, `python3 -m benches.settling --corner tt` on a patched copy (by hand, schematic) gives the same verdict: `lock_time_ns` = 640.51 (`settling_locked = 0`), `dump_offset_at_release_mv` = 15.024 and `correction_sign_ok` = 0. Its settling run at 8 ps stopped about 380 ns in with a time step too small at `ibias`, as VCTRL ran away, and went again at 4 ps to the fixed end, 280,139 points in 1517 CPU seconds, so the bench took 46.3 CPU minutes against 28.7 in the sign-off of commit 9fdc26b.
+With the loop decks' charge tolerance and the 8 ps settling step, `python3 -m benches.settling --corner tt` on a patched copy (by hand, schematic) gives the same verdict: `lock_time_ns` = 640.51 (`settling_locked = 0`), `dump_offset_at_release_mv` = 15.024 and `correction_sign_ok` = 0. Its settling run at 8 ps stopped about 380 ns in with a time step too small at `ibias`, as VCTRL ran away, and went again at 4 ps to the fixed end, 280,139 points in 1517 CPU seconds, so the bench took 46.3 CPU minutes against 28.7 in the sign-off of commit 9fdc26b, and 50.4 in the sign-off of commit 89ee1df, which caught the fault with the same figures.
 
 ## Not run
 
