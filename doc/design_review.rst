@@ -342,7 +342,8 @@ the architecture already takes that reviewer's cases 36 to 40.
        loop started at the lock level from the pump's operating point, as the ten cycles start, reaches
        −3.61 ps after 30 cycles with or without the DAC and comparator, 2.3 ps from the settling run, so
        the gap lies in the 500 ns run's own start, whose cause was not found (schematic,
-       ``doc/notes/loop-transistor-offset-gap.md``, ``loop-transistor-offset`` in ``signoff/pending``).
+       ``doc/notes/loop-transistor-offset-gap.md``). With the loop decks' charge tolerance of case 42 the
+       500 ns run locks 0.80 ps late of the settling run, inside the 2 ps, and the open item is closed.
    * - 24
      - Where the regulator's response cannot be fitted within 5%, the model bench prints a note and takes
        a pole fitted to the phase, so a peaking regulator passes the bandwidth and margin rows, and the
@@ -591,8 +592,9 @@ APB bus model from outside the project, and case 60 is from the datasheet's pin 
        ``doc/notes/loop-lock-point-step.md``). The settling run takes the same tolerance and an 8 ps largest
        step, and settles at +1.94, +0.60 and +3.94 ps at tt, ss and ff (by hand, schematic), against the
        lock-point bench's +1.83, +0.33 and +4.54 ps. The ten cycles keep the default tolerance, since they
-       read no charge balance and took 2.3 times as long with it; ``make model-transistors`` takes the
-       loop decks' rule (``loop-transistor-offset`` in ``signoff/pending``).
+       read no charge balance and took 2.3 times as long with it (``cycles-tolerance``). ``make
+       model-transistors`` on the rule locks at +2.739 ps, 0.80 ps late of the settling run in the
+       sign-off of commit 89ee1df, inside the two-run form's 2 ps (by hand, schematic, 12,423 CPU seconds).
    * - 43
      - The logic synthesises to 5263 cells and 631 flip-flops, with a 32-bit restoring divider, an 11 × 8
        multiplier, a 16-bit interpolation divider, a one-cycle drift update of all seven entries and a

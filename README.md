@@ -44,7 +44,7 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | power at 3.0 GHz in lock, tt (ss, ff) | 0.723 mW (0.637, 0.815 mW), the analog blocks; with the routed logic's 0.385 mW at tt, 1.11 mW | ≤ 14 mW | schematic, ten reference cycles with every block on transistors; the logic from the flow (OpenSTA at the typical Liberty, its default switching activity) | the same bench; flow bench in the sign-off |
 | counts and correction in lock, tt, ss and ff | 12 output cycles in every reference cycle, correction of the right sign; the dump node within 0.44 mV of VCTRL at the release | `count_ok` and `correction_sign_ok` of 1, `dump_offset_at_release_mv` ≤ 5 mV (the configuration's rows `cycles_count`, `cycles_correction` and `pump_start`) | schematic, the same ten cycles and settling runs | the same bench |
 | largest gap between model and transistors after a phase step, tt (ss, ff) | 17.2% (10.7%, 12.4%), of the initial error, the ten cycles' gap at tt and ff | ≤ 20% | model against schematic | the same bench |
-| whole loop on transistors for 500 ns, tt: lock time, static phase error, gap to the model | 72.5 ns, 7.1 ps feedback late, 2.9%; at ngspice's default charge tolerance, about 8 ps late of the settling run of that time (−1.31 ps), over the 2 ps the two-run form must hold; on the loop decks' tolerance the run has no figure yet (`loop-transistor-offset`) | ≤ 600 ns, ≤ 20 ps, ≤ 20% | schematic, and model against schematic | `make model-transistors` with the resized detector, recorded in commit dc59174; not part of the sign-off |
+| whole loop on transistors for 500 ns, tt: lock time, static phase error, gap to the model | 72.5 ns, 2.74 ps feedback late, 1.9%; 0.80 ps late of the settling run in the sign-off, inside the 2 ps the two-run form must hold (7.07 ps and 8 ps late at ngspice's default charge tolerance, commit dc59174) | ≤ 600 ns, ≤ 20 ps, ≤ 20% | schematic, and model against schematic | `make model-transistors` on the loop decks' charge tolerance, by hand, 12,423 CPU seconds; not part of the sign-off |
 | logic bench failures | 0 (Verilator lint, Icarus reset test with the divided clock stopped, 20 cocotb cases around the loop model at tt, ss and ff, STATUS polled in every cycle and every 100 cycles from reset, a start-calibration write and a hop write among them) | 0 | model | logic bench in the sign-off (`make logic-bench`) |
 | loss of lock after a ±0.2 / ±1 / ±3% offset | 269 / 77 / 45 reference cycles | within 16 windows (512 cycles) | model | the same |
 | reference spur, narrowband-FM sideband from the VREG ripple and Kvco, tt (ss, ff) | −72.9 dBc (−79.4, −71.5) | ≤ −32 dBc | schematic, pump, detector, filter and regulator loaded by the ring at the locked offset | spur bench in the sign-off (`python3 -m benches.spur`) |

@@ -234,7 +234,7 @@ Every figure is the README's record of the last sign-off or of the run its row n
 | mismatch_comparator_offset after the swapped conversions, 3σ | ≤ 1 mV | 0.074 mV | not held | not held | schematic | mismatch bench, `signoff sim signoff/coctile.toml mismatch --corner tt`, 2.74 CPU minutes |
 | mismatch_regulator_tracking, VREG − VCTRL, 3σ | ≤ 10 mV | 7.486 mV | not held | not held | schematic | the same |
 
-The bandwidth rows give the open-loop unity-gain frequency, as the specification's limits define it and as the common PLL design tools take it. The closed loop's −3 dB bandwidth from the reference to the output is wider: at the cases of the lowest and highest crossover it is 12.20 and 22.32 MHz at ss 125 °C, 10.16 and 16.83 MHz at ff −40 °C and 11.35 and 16.74 MHz at tt 25 °C, with a peaking of 1.43, 1.87 and 1.80 dB at most, and over the seven points of the model rows it lies between 9.48 MHz (ss −40 °C) and 22.32 MHz (ss 125 °C) with at most 1.91 dB of peaking (model bench in the sign-offs of commits 9fdc26b and 89ee1df, model). The model rows are held at both temperature ends of every corner and at tt 25 °C. At ss −40 °C the worst hop takes 596 ns from a table calibrated at 125 °C, 4 ns inside the row. The loop rows come from the sign-off of commit 89ee1df, and every one is met at each corner where it is held. The static phase error follows the detector and pump's own lock point, which `make lock-point` gives with VCTRL held at +2.10, +0.71 and +8.67 ps at tt, ss and ff (schematic), so the largest offset is at ff. On the pump's switch array the detector's reset pulse is 42.7 to 76.5 ps over every corner and both temperature ends, its UP/DN skew at most 0.76 ps and the crossing skew of each output pair at most 1.11 ps (`make bench-pfd`, schematic, `doc/design/pfd.md`). With the detector's first output drivers, whose pairs crossed 3.6 to 3.7 ps apart on that load, the loop locked 5 to 8 ps early. At ss −40 °C the loop bench stops in its regulator fit (`make settling-cold`), so that point has no loop figure. The whole loop on transistors for 500 ns at tt, outside the sign-off (`make model-transistors`, schematic), reached lock in 72.5 ns with a static phase error of +7.07 ps, feedback late, and followed the model within 2.9% of its first error; that is about 8 ps late of the settling run's −1.31 ps, over the 2 ps that the two-run form must hold, for a cause not found (`loop-transistor-offset`). On the detector's first output drivers the two agreed within 0.41 ps (−7.80 against −8.22 ps, commit 38a309c). It has not been run with the present detector. The relock rows count to ±0.1% of frequency, and the tile gets `locked` later, after the count windows of Programming.
+The bandwidth rows give the open-loop unity-gain frequency, as the specification's limits define it and as the common PLL design tools take it. The closed loop's −3 dB bandwidth from the reference to the output is wider: at the cases of the lowest and highest crossover it is 12.20 and 22.32 MHz at ss 125 °C, 10.16 and 16.83 MHz at ff −40 °C and 11.35 and 16.74 MHz at tt 25 °C, with a peaking of 1.43, 1.87 and 1.80 dB at most, and over the seven points of the model rows it lies between 9.48 MHz (ss −40 °C) and 22.32 MHz (ss 125 °C) with at most 1.91 dB of peaking (model bench in the sign-offs of commits 9fdc26b and 89ee1df, model). The model rows are held at both temperature ends of every corner and at tt 25 °C. At ss −40 °C the worst hop takes 596 ns from a table calibrated at 125 °C, 4 ns inside the row. The loop rows come from the sign-off of commit 89ee1df, and every one is met at each corner where it is held. The static phase error follows the detector and pump's own lock point, which `make lock-point` gives with VCTRL held at +2.10, +0.71 and +8.67 ps at tt, ss and ff (schematic), so the largest offset is at ff. On the pump's switch array the detector's reset pulse is 42.7 to 76.5 ps over every corner and both temperature ends, its UP/DN skew at most 0.76 ps and the crossing skew of each output pair at most 1.11 ps (`make bench-pfd`, schematic, `doc/design/pfd.md`). With the detector's first output drivers, whose pairs crossed 3.6 to 3.7 ps apart on that load, the loop locked 5 to 8 ps early. At ss −40 °C the loop bench stops in its regulator fit (`make settling-cold`), so that point has no loop figure. The whole loop on transistors for 500 ns at tt, outside the sign-off (`make model-transistors` on the loop decks' charge tolerance, by hand, schematic), reached lock in 72.5 ns with a static phase error of +2.74 ps, feedback late, and followed the model within 1.9% of its first error, 0.80 ps late of the settling run's +1.93 ps, inside the 2 ps that the two-run form must hold. On the detector's first output drivers the two agreed within 0.41 ps (−7.80 against −8.22 ps, commit 38a309c). It has not been run with the present detector. The relock rows count to ±0.1% of frequency, and the tile gets `locked` later, after the count windows of Programming.
 
 The rows that are not met or not built yet stand in `signoff/pending`.
 
@@ -252,7 +252,6 @@ Open items that bear on integration also stand in `signoff/pending`.
 | `cmp-ff-decisions` | the comparator's decision run at ff stops with a time step too small, so its 0.5 mV resolution is not shown at ff (`doc/notes/cmp-ff-timestep.md`) |
 | `hop-cold-table` | the drift correction adds one ratio's drift to every entry (see Drift and loss of lock) |
 | `logic-phase-lock` | `locked` is declared after four exact 32-cycle count windows, so it rises at least 128 reference cycles (512 ns) after every release, although the loop is within ±0.1% in 200 to 512 ns of a hop request (model): in the logic bench `locked` rose at most 178 cycles (712 ns) after a hop's preset began and 197 cycles (788 ns) after a wake request (`make logic-bench`, model), over the 600 ns of the hop row and the 300 ns of the wake row; lock declared from the phase window of the planned `lockdet` block (`cell-lockdet`) is not built |
-| `loop-transistor-offset` | the whole loop on transistors for 500 ns at tt locked at +7.07 ps at ngspice's default charge tolerance, about 8 ps late of that settling run; with the loop decks' tolerance the settling run settles at +1.93 ps, within 0.1 ps of the detector and pump's converged lock point, and the whole-loop run on that tolerance has no recorded figure yet, so the 2 ps agreement of the two-run form is not shown (`doc/notes/loop-transistor-offset-gap.md`) |
 | `mismatch-static-budget` | the static phase error with mismatch, 16.05 ps at tt and 14.31 ps at ss in the loop bench, is inside the specification's 20 ps and over the architecture's 10 ps budget (`doc/design/settling.md`, `doc/design/mismatch.md`) |
 | `mismatch-ff` | at ff −40 °C the static phase error with mismatch reads 22.07 ps against 20, from the pump's UP/DN mismatch over the seeds, so the row is held at tt and ss |
 | `pfd-reset-wire` | with twice the wire load the detector's reset pulse at ss 125 °C is 93.1 ps on the pump's switches against the architecture's 40 to 80 ps, 76.34 ps at 1× (the coincident-edge deck by hand, `doc/design/pfd.md`), and no row fails; the wire-load study, which gave 90.8 ps with the first drivers, was not run again (`doc/design/wire-load.md`) |

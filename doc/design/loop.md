@@ -117,22 +117,23 @@ The first UP pulse is 292.5 ps and the first DN pulse 55.5 ps, so the first PFD 
 
 ## Results at tt
 
-The whole loop on transistors locks at tt. The figures below are from ngspice's default charge tolerance, recorded in commit dc59174; the loop decks' tolerance of 1e-18 C (`doc/notes/loop-lock-point-step.md`), which `make model-transistors` now takes, moved the settling run's lock point by +3.25 ps, and the whole loop on it has no recorded figure (`loop-transistor-offset`). The run was `make model-transistors` (`python3 -m benches.loop --corner tt --stop 500 --plot doc/plots/lock_tt_500ns.png`): the bench's own block runs, then the loop deck for 500 ns instead of 800 ns, from the schematic at tt, 0.70 V, 25 °C, with `dac_en` held high, the DAC's idle park and the detector's outputs tapered to drive the pump's switches. The block runs chose band 1, DAC code 36 (0.4000 V) and pump code 9 (Icp 17.69 µA), the codes of the loop bench's tt point.
+The whole loop on transistors locks at tt. The run was `make model-transistors` (`python3 -m benches.loop --corner tt --stop 500 --plot doc/plots/lock_tt_500ns.png`): the bench's own block runs, then the loop deck for 500 ns instead of 800 ns, from the schematic at tt, 0.70 V, 25 °C, with `dac_en` held high, the DAC's idle park, the detector's outputs tapered to drive the pump's switches and the loop decks' charge tolerance of 1e-18 C (`doc/notes/loop-lock-point-step.md`), by hand beside other runs. The block runs chose band 1, DAC code 36 (0.4000 V) and pump code 9 (Icp 17.69 µA), the codes of the loop bench's tt point.
 
 | figure | value | specification |
 |---|---|---|
-| first phase error after the release (the 500 ps step less the release offset) | −415.2 ps from the lock point | |
-| lock time from the release edge | 72.5 ns | ≤ 600 ns |
-| static phase error, signed mean of the last 40 reference cycles | +7.07 ps (feedback late) | magnitude ≤ 20 ps |
-| drift of the last 20 reference cycles | −0.005 ps a cycle, +6.83 ps at 498 ns | |
-| supply power from `vdd` with the 10 µA bias, last 100 ns | 0.720 mW | ≤ 14 mW |
-| output frequency over the last 100 ns (12 × feedback) | 3.00000 GHz | |
-| largest gap between the model and this run, of the first error | 2.89% (cycle 12) | ≤ 20% |
-| CPU time of the 500 ns run | 3530 s (2.35 s per output cycle, 126,522 points) | |
+| first phase error after the release (the 500 ps step less the release offset) | −445.6 ps from the lock point | |
+| lock time from the release edge | 72.51 ns | ≤ 600 ns |
+| static phase error, signed mean of the last 40 reference cycles | +2.739 ps (feedback late) | magnitude ≤ 20 ps |
+| supply power from `vdd` with the 10 µA bias, last 100 ns | 0.7193 mW | ≤ 14 mW |
+| output frequency over the last 100 ns (12 × feedback) | 3.00001 GHz | |
+| largest gap between the model and this run, of the first error | 1.90% (cycle 17) | ≤ 20% |
+| CPU time of the 500 ns run | 12,423 s (8.28 s per output cycle, 467,312 points) | |
+
+At ngspice's default charge tolerance the same run locked at +7.07 ps with a gap of 2.89% in 3530 CPU seconds and 126,522 points (recorded in commit dc59174), 8 ps late of the settling run of that time. With the tolerance the settling run settles at +1.934 ps in the sign-off of commit 89ee1df, so the whole loop lies 0.80 ps late of it, inside the 2 ps that the two-run form must hold; the control paces the ring's edges too, which is why the run takes 3.5 times the points.
 
 ![lock transient](../plots/lock_tt_500ns.png)
 
-The plot (`doc/plots/lock_tt_500ns.png`, from the run above, schematic, tt, 25 °C) shows the phase error at every reference edge and VCTRL. Between 346 and 362 ns the error dropped from 9.4 to 5.9 ps and came back to 7.0 ps within 30 ns, the loop's response to a kick whose source was not found. The model (`coctile.loopmodel.Loop`, with this run's block parameters) follows the trajectory within 2.9% of the first error. The settling run of the loop bench at tt, with the ring, buffer and the divider's count behavioural, settles at −1.31 ps, and the detector and pump alone lock at +2.10 ps (`make lock-point`), so this run lies about 8 ps late of the settling run, over the 2 ps that the two-run form must hold; the cause was not found (`doc/notes/loop-transistor-offset-gap.md`). With the detector's first drivers the same run gave −7.80 ps, 68.5 ns and 5.71% (commit 38a309c, 3356 CPU seconds), 0.4 ps from the settling run's −8.22 ps, and the first run of this record, with the pump before its degeneration, DAC code 35 and `dac_en` tied to the preset, gave +0.64 ps, 212.5 ns and 0.701 mW. The power lies far under the architecture's 2.7 mW budget; the DAC's buffer is idle in this state.
+The plot (`doc/plots/lock_tt_500ns.png`, from the run above, schematic, tt, 25 °C) shows the phase error at every reference edge and VCTRL. The model (`coctile.loopmodel.Loop`, with this run's block parameters) follows the trajectory within 1.90% of the first error. With the detector's first drivers the same run gave −7.80 ps, 68.5 ns and 5.71% (commit 38a309c, 3356 CPU seconds), 0.4 ps from the settling run's −8.22 ps of that time. The power lies far under the architecture's 2.7 mW budget; the DAC's buffer is idle in this state.
 
 ## Not run
 

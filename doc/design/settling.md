@@ -100,7 +100,7 @@ Every row that the sign-off holds is met at every corner, and ff has every figur
 
 The first error is larger than in the sign-off before these changes (−446.1 against −286.4 ps at tt), because the first feedback edge now comes N cycles and the divider's delay after the release, not half an output cycle later; the model starts from the same first error. The transistors' tail is slower than the model's at tt: planned to a quarter of the rule, the run ended at 401 ns with 0.063 ps a cycle, 1.72 ps of tail, so it was run again to the fixed end and settled there at −1.258 ps; planned to a twentieth it ends at 541 ns with 0.07 ps of tail and −1.314 ps, in one run. At ss the model's own tail puts the planned end at the fixed end.
 
-The whole loop on transistors for 500 ns at tt (`make model-transistors`, schematic, 3530 CPU seconds, `doc/design/loop.md`), with the same codes, locked at +7.07 ps, the mean of its last 40 cycles, still falling by 0.005 ps a cycle: about 8 ps late of this settling run's −1.31 ps, over the 2 ps that the two-run form must hold. With the detector's first drivers the two agreed within 0.4 ps (−7.80 against −8.22 ps, commit 38a309c). Started instead at the lock level from the pump's operating point, as the ten cycles are, and run for 30 reference cycles with no phase step, the whole loop on transistors settles toward −3.6 ps (−3.61 ps at the 30th cycle, still rising by 0.02 ps a cycle), with the DAC and the comparator on VCTRL or taken out alike, 2.3 ps from this run; so the 500 ns run's +7 ps belongs to its own start, from the supply ramp and the preset, and the cause was not found (`doc/notes/loop-transistor-offset-gap.md`, `loop-transistor-offset` in `signoff/pending`).
+The whole loop on transistors for 500 ns at tt (`make model-transistors` on the loop decks' charge tolerance, by hand, schematic, 12,423 CPU seconds, `doc/design/loop.md`), with the same codes, locks at +2.739 ps, the mean of its last 40 cycles: 0.80 ps late of this settling run's +1.934 ps in the sign-off, inside the 2 ps that the two-run form must hold. At ngspice's default tolerance it locked at +7.07 ps, 8 ps late of the settling run of that time (−1.31 ps), so the step without the tolerance was the cause of that gap (`doc/notes/loop-transistor-offset-gap.md`).
 
 ## Run time
 

@@ -14,4 +14,5 @@ What the three share is the detector, the pump and the divider's output stage on
 
 Two runs of the loop bench's ten-cycle deck at tt, by hand, with the same block runs and start (VCTRL, `vc1` and VREG at the lock level, the pump at its operating point there), 30 reference cycles and no phase step, one as the bench builds it and one with the `Xdac` and `Xcmp` lines taken out (about 14 CPU minutes each, side by side, not kept as a target), settled alike: from −80 and −101 ps at the release to −3.61 ps at the 30th cycle, still rising by 0.02 ps a cycle, the two within 0.05 ps of each other from the 22nd cycle on. So the DAC and the comparator do not move the lock point, and the whole loop started as the ten cycles start sits about 2.3 ps from the settling run's −1.31 ps, not 8. The 500 ns run's +7 ps, and the kick at 350 ns, belong to its own start, and their cause was not found. Until it is, the sign-off's static phase error comes from the settling run, and the gap stands in `signoff/pending` (`loop-transistor-offset`).
 
-With the loop decks' charge tolerance of 1e-18 C the lock point converges (`doc/notes/loop-lock-point-step.md`), and the settling run settles at +1.93 ps at tt in the sign-off of commit 89ee1df, within 0.1 ps of the detector and pump's own converged point, so the 4 ps step without the tolerance was the larger part of the settling run's old −1.31 ps. `make model-transistors` on the same tolerance paces the ring's edges as the ten cycles did (2.3 times their points), and a run by hand took over 3.5 CPU hours beside other runs without reaching its 500 ns, so the whole loop's converged figure, and its agreement with the settling run within 2 ps, is not recorded.
+
+With the loop decks' charge tolerance of 1e-18 C the lock point converges (`doc/notes/loop-lock-point-step.md`), and the settling run settles at +1.934 ps at tt in the sign-off of commit 89ee1df, within 0.1 ps of the detector and pump's own converged point. `make model-transistors` on the same tolerance (by hand, schematic, 12,423 CPU seconds, 467,312 points, since the control paces the ring's edges as well) locks at +2.739 ps with a model gap of 1.90%, 0.80 ps late of the settling run, inside the 2 ps of the two-run form. The cause of the gap was the 4 ps step at the default tolerance, under which neither run's lock point was converged.
