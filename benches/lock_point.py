@@ -79,13 +79,13 @@ def lock_point(errors, charges):
 
 def run(point, level, code, lead, step):
     """The lock point at one largest step, from the two reference delays."""
-    folder = ngspice.runs("lock_point") / f"{point.name}_{point.temp:g}"
+    simulations = loop.Simulations(ngspice.runs("lock_point") / f"{point.name}_{point.temp:g}")
     label = f"{step * 1e12:g}ps"
     errors, charges = [], []
     for index, delay in enumerate(DELAYS):
         name = f"delay{index}_{label}"
-        log = loop.Simulations(folder).run(deck(point, level, code, delay, lead, step), name)
-        columns = ngspice.read_columns(folder / "lock_point.txt", ["ref", "fb", "current"])
+        simulations.run(deck(point, level, code, delay, lead, step), name)
+        columns = ngspice.read_columns(simulations.folder / "lock_point.txt", ["ref", "fb", "current"])
         keep = np.concatenate(([True], np.diff(columns["time"]) > 0))
         run_errors, run_charges = cycle_charges(columns["time"][keep], columns["ref"][keep], columns["fb"][keep],
                                                 columns["current"][keep], point.vdd)
