@@ -1,6 +1,7 @@
 import argparse
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -77,25 +78,28 @@ def lock_point(errors, charges):
     return float(-offset / slope), float(slope)
 
 
-def run(point, level, code, lead, step):
-    """The lock point at one largest step, from the two reference delays."""
-    simulations = loop.Simulations(ngspice.runs("lock_point") / f"{point.name}_{point.temp:g}")
-    label = f"{step * 1e12:g}ps"
-    errors, charges = [], []
-    for index, delay in enumerate(DELAYS):
+def balance(point, simulations, level, code, lead, step, label=None):
+    """The lock point at one largest step, from the two reference delays run side by side."""
+    label = label or f"{step * 1e12:g}ps"
+
+    def charge(index):
         name = f"delay{index}_{label}"
-        simulations.run(deck(point, level, code, delay, lead, step), name)
-        columns = ngspice.read_columns(simulations.folder / "lock_point.txt", ["ref", "fb", "current"])
+        runs = loop.Simulations(simulations.folder / name)
+        runs.run(deck(point, level, code, DELAYS[index], lead, step), name)
+        columns = ngspice.read_columns(runs.folder / "lock_point.txt", ["ref", "fb", "current"])
         keep = np.concatenate(([True], np.diff(columns["time"]) > 0))
-        run_errors, run_charges = cycle_charges(columns["time"][keep], columns["ref"][keep], columns["fb"][keep],
-                                                columns["current"][keep], point.vdd)
-        errors.append(float(np.mean(run_errors)))
-        charges.append(float(np.mean(run_charges)))
-        print(f"lock_point_{label}_error_{index}_ps = {errors[-1] * 1e12:.3f}")
-        print(f"lock_point_{label}_charge_{index}_fc = {charges[-1] * 1e15:.4f}")
-    point_error, slope = lock_point(errors, charges)
+        errors, charges = cycle_charges(columns["time"][keep], columns["ref"][keep], columns["fb"][keep],
+                                        columns["current"][keep], point.vdd)
+        return float(np.mean(errors)), float(np.mean(charges))
+
+    with ThreadPoolExecutor(max_workers=len(DELAYS)) as pool:
+        found = list(pool.map(charge, range(len(DELAYS))))
+    for index, (error, charge_a_cycle) in enumerate(found):
+        print(f"lock_point_{label}_error_{index}_ps = {error * 1e12:.3f}")
+        print(f"lock_point_{label}_charge_{index}_fc = {charge_a_cycle * 1e15:.4f}")
+    point_error, slope = lock_point([error for error, _ in found], [charge_a_cycle for _, charge_a_cycle in found])
     print(f"lock_point_{label}_pump_current_ua = {slope * 1e6:.3f}")
-    print(f"lock_point_{label}_ps = {point_error * 1e12:.3f}")
+    print(f"lock_point_{label}_ps = {point_error * 1e12:.3f}", flush=True)
     return point_error
 
 
@@ -138,7 +142,8 @@ def main(argv=None):
         raise ValueError(f"pump code {args.code} is not 1 to 31")
     lead = args.prescaled_delay * 1e-12 * loop.TARGET / loop.N
     steps = [step * 1e-12 for step in args.steps]
-    points = [run(point, args.level, args.code, lead, step) for step in steps]
+    simulations = loop.Simulations(ngspice.runs("lock_point") / f"{point.name}_{point.temp:g}")
+    points = [balance(point, simulations, args.level, args.code, lead, step) for step in steps]
     for step, move in zip(steps, halving_moves(steps, points)):
         print(f"lock_point_halving_from_{step * 1e12:g}ps_moves_ps = {move * 1e12:.3f}")
     found = converged_step(steps, points)

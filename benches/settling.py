@@ -10,7 +10,7 @@ import numpy as np
 from coctile import loopmodel, measure, ngspice
 from coctile.corners import corner
 from benches import loop as bench
-from benches import mismatch
+from benches import lock_point, mismatch
 from benches.timeline import Timeline, lock_figures
 
 # levels of the band walk and the held-rail fit, 30 mV either side of the middle of the window
@@ -55,6 +55,11 @@ FINAL_CYCLES = 20
 # cycles that the settling run goes on past the model's lock time and the final stretch
 MARGIN_CYCLES = 10
 MODEL_CYCLES = 400
+# cycles past the model's lock time and the final stretch after which the loop bench's settling run ends; the
+# transistors locked up to 16.5 ns (4 cycles) late of the model in the sign-off of commit 89ee1df
+LOCK_MARGIN_CYCLES = 15
+# the lock rule's window about the final value
+LOCK_WINDOW = 25e-12
 # the settled rule: the drift of the final stretch times the filter's R1 C1, what is left of its slow tail, must
 # stay under this; the run is planned from the model to a twentieth of it, because the transistors' tail is slower
 # than the model's (at tt planned to a quarter the run ended at 401 ns with 1.72 ps of tail left)
@@ -377,8 +382,9 @@ def worst_release_offset(offsets):
 
 
 def settling_run(point, simulations, band, dac_code, pump_code, frequency_points, current_points, prescaled_delay,
-                 timeline, pump, step=SETTLING_STEP):
-    """The phase-step run with the oscillator and divider behavioural; prints and returns its figures."""
+                 timeline, pump, step=SETTLING_STEP, settled_point=None, show=True):
+    """The phase-step run with the oscillator and divider behavioural; returns its figures, and prints them where
+    show is set."""
     try:
         simulations.run(settling_deck(point, band, dac_code, pump_code, frequency_points, current_points,
                                       prescaled_delay, timeline, pump, step), "settling")
@@ -389,14 +395,17 @@ def settling_run(point, simulations, band, dac_code, pump_code, frequency_points
         # at ff, -40 C the run with the output stage stopped 15 ps after rst fell, at ibias, a Newton failure that
         # moves with the time points
         print(f"settling_repeated_with_step_ps = {REPEAT_STEP * 1e12:g}", flush=True)
+        step = REPEAT_STEP
         simulations.run(settling_deck(point, band, dac_code, pump_code, frequency_points, current_points,
-                                      prescaled_delay, timeline, pump, REPEAT_STEP), "settling")
+                                      prescaled_delay, timeline, pump, step), "settling")
     columns = settling_columns(simulations)
+    if not show:
+        return {**settling_state(point, columns, timeline, settled_point), "step": step}
     stage = clock_to_fb_delay(columns["time"], columns["prescaled"], columns["fb"], point.vdd / 2, timeline.release,
                               columns["time"][-1])
     print(f"settling_output_stage_delay_ps = {stage * 1e12:.2f}")
     offset = release_offset(columns, timeline.release, "settling")
-    return {**settling_figures(point, columns, timeline), "dump_offset": offset}
+    return {**settling_figures(point, columns, timeline, settled_point), "dump_offset": offset, "step": step}
 
 
 def settling_columns(simulations):
@@ -418,13 +427,14 @@ def remaining_tail(drift, point, period):
     return abs(drift) * bench.R1 * point.rscale * bench.C1 * point.cscale / period
 
 
-def settling_state(point, columns, timeline):
+def settling_state(point, columns, timeline, settled_point=None):
     """The settling run's figures, unprinted; a run that does not hold lock gives the lower bound of its lock time
     and no static phase error or drift, and one that holds lock but still drifts by more than the settled rule
-    allows gives no static phase error."""
+    allows gives no static phase error. With the settled lock point the lock time is judged against it, and the run
+    holds lock for good where its final mean and the tail that its drift leaves stay inside the lock window."""
     columns = increasing(columns)
     figures = lock_figures(columns["time"], columns["ref"], columns["fb"], point.vdd, timeline,
-                           final_cycles=FINAL_CYCLES, bound=True)
+                           final_cycles=FINAL_CYCLES, bound=True, final=settled_point)
     fb_edges = measure.crossings(columns["time"], columns["fb"], point.vdd / 2)
     first = float(fb_edges[fb_edges > timeline.release][0])
     found = np.isfinite(figures["errors"])
@@ -447,19 +457,26 @@ def settling_state(point, columns, timeline):
         if result["settled"]:
             result.update({"static_phase_error_ps": abs(figures["static_phase_error"]) * 1e12,
                            "static_phase_error_signed_ps": figures["static_phase_error"] * 1e12})
+    if settled_point is not None:
+        result["lock_point_ps"] = settled_point * 1e12
+        result["held"] = 0
+        if figures["locked"]:
+            reach = abs(figures["static_phase_error"] - settled_point) + remaining
+            result["reach_from_lock_point_ps"] = reach * 1e12
+            result["held"] = int(reach <= LOCK_WINDOW)
     result["errors"] = figures["errors"][found]
     result["transient"] = (figures["edges"][found], figures["errors"][found], columns["time"], columns["vctrl"])
     return result
 
 
-def settling_figures(point, columns, timeline):
+def settling_figures(point, columns, timeline, settled_point=None):
     """The settling run's figures, printed (settling_state)."""
-    result = settling_state(point, columns, timeline)
+    result = settling_state(point, columns, timeline, settled_point)
     for name, value in result.items():
         if name in ("errors", "transient"):
             continue
         print(f"settling_{name} = {value}" if isinstance(value, int) else f"settling_{name} = {value:.3f}")
-    if result["locked"] and not result["settled"]:
+    if result["locked"] and not result["settled"] and settled_point is None:
         print(f"the settling run ended still drifting by {result['final_drift_ps_per_cycle']:.3f} ps a cycle, "
               f"{result['remaining_tail_ps']:.2f} ps over the filter's R1 C1, more than "
               f"{END_REMAINING * 1e12:g} ps, so it gives no static phase error")
@@ -475,6 +492,60 @@ def settle(point, simulations, band, dac_code, pump_code, ring, timeline, pump, 
     print(f"settling_repeated_to_ns = {FIXED_STOP * 1e9:.2f}", flush=True)
     return settling_run(point, simulations, band, dac_code, pump_code, ring["frequency"], ring["current"],
                         ring["prescaled_delay"], dataclasses.replace(timeline, stop=FIXED_STOP), pump, step)
+
+
+def final_level(result, cycles=FINAL_CYCLES):
+    """Mean VCTRL over the settling run's final stretch of reference cycles."""
+    edges, _, time, vctrl = result["transient"]
+    if len(edges) < cycles:
+        raise ValueError(f"{len(edges)} phase errors; at least {cycles} are needed")
+    time, vctrl = measure._samples(time, vctrl, ("time", "vctrl"))
+    inside = time >= edges[-cycles]
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("the settling run's record ends at its final stretch")
+    return float(np.trapezoid(vctrl[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def hold(point, simulations, band, dac_code, pump_code, ring, timeline, pump, step=SETTLING_STEP):
+    """The settling run to its planned end, and once more to the fixed end where it has not shown lock, or not held
+    it for good, by then; the detector and pump's lock point at the level that the first run to show lock reached
+    is the settled value that the lock is judged against, and the result carries it."""
+    arguments = (point, simulations, band, dac_code, pump_code, ring["frequency"], ring["current"],
+                 ring["prescaled_delay"])
+    stops = [timeline.stop] + ([FIXED_STOP] if timeline.stop < FIXED_STOP else [])
+    settled_point = None
+    for stop in stops:
+        if stop != stops[0]:
+            print(f"settling_repeated_to_ns = {stop * 1e9:.2f}", flush=True)
+        run_timeline = dataclasses.replace(timeline, stop=stop)
+        result = settling_run(*arguments, run_timeline, pump, step, settled_point, show=False)
+        step = result["step"]
+        if result["locked"] and settled_point is None:
+            level = final_level(result)
+            print(f"settling_final_level_v = {level:.5f}")
+            settled_point = lock_point.balance(point, loop_simulations(simulations, "lock_point"), level, pump_code,
+                                               ring["prescaled_delay"] * bench.TARGET / bench.N, SETTLING_STEP)
+            result = settling_state(point, settling_columns(simulations), run_timeline, settled_point)
+        if result.get("held"):
+            break
+    columns = settling_columns(simulations)
+    stage = clock_to_fb_delay(columns["time"], columns["prescaled"], columns["fb"], point.vdd / 2, timeline.release,
+                              columns["time"][-1])
+    print(f"settling_output_stage_delay_ps = {stage * 1e12:.2f}")
+    offset = release_offset(columns, timeline.release, "settling")
+    result = settling_figures(point, columns, run_timeline, settled_point)
+    return {**result, "dump_offset": offset, "settled_point": settled_point}
+
+
+def loop_simulations(simulations, name):
+    return bench.Simulations(simulations.folder.parent / name)
+
+
+def lock_stop(timeline, lock):
+    """End of the settling run: the model's lock time, the cycles that set the final mean, and a margin, at most the
+    fixed end."""
+    return min(timeline.release + max(lock, 0.0) + (FINAL_CYCLES + LOCK_MARGIN_CYCLES) * timeline.period,
+               FIXED_STOP)
 
 
 # ten reference cycles on transistors
@@ -686,8 +757,9 @@ def main(argv=None):
     level = ring["level"]
     print(f"cycles_start_level_v = {level:.4f}")
 
-    # the settling run ends a stated number of cycles after the time the model takes to pass the settled rule, or
-    # without a model at the fixed end
+    # the settling run ends a stated number of cycles after the model's lock time, or without a model at the fixed
+    # end; the settled value comes from the detector and pump's own lock point, so the run need not wait out the
+    # filter's tail
     timeline = Timeline(**SETTLING_TIMELINE)
     preset = bench.tap(dac_code, point.vdd)
     if parameters is None:
@@ -695,7 +767,7 @@ def main(argv=None):
     else:
         predicted, settled = predicted_times(parameters, band, pump_code, preset,
                                              expected_first_error(ring, timeline))
-        timeline = dataclasses.replace(timeline, stop=settling_stop(timeline, settled))
+        timeline = dataclasses.replace(timeline, stop=lock_stop(timeline, predicted))
         print(f"model_predicted_lock_ns = {predicted * 1e9:.2f}")
         print(f"model_predicted_settled_ns = {settled * 1e9:.2f}")
     print(f"settling_stop_ns = {timeline.stop * 1e9:.2f}")
@@ -711,17 +783,18 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=3) as pool:
         cycled = pool.submit(lock_cycles, point, bench.Simulations(folder / "cycles"), band, dac_code, pump_code,
                              level, cycles_pump)
-        settled = pool.submit(settle, point, bench.Simulations(folder / "settling"), band, dac_code, pump_code, ring,
+        settled = pool.submit(hold, point, bench.Simulations(folder / "settling"), band, dac_code, pump_code, ring,
                               timeline, settling_pump, args.step * 1e-12)
         copied = pool.submit(mismatch.lock_copies, point, level, pump_code, folder / "mismatch")
         cycles, settling, copies = cycled.result(), settled.result(), copied.result()
     fit_check(ring["frequency"], ring["delay"], cycles)
 
     # a loop that has not shown lock prints the lower bound of its lock time and no static phase error, and its
-    # correction is judged from zero; one that has not settled prints no static phase error, and its correction is
-    # judged from its final mean; the model, whose lock point is the settled run's, is compared only after both
-    locked, settled = bool(settling["locked"]), bool(settling["settled"])
-    static = settling["final_mean_ps"] * 1e-12 if locked else 0.0
+    # correction is judged from zero; one that has not held lock for good prints no static phase error, and its
+    # correction is judged from the lock point; the model, whose lock point is the detector and pump's, is compared
+    # only after both
+    locked, settled = bool(settling["locked"]), bool(settling.get("held"))
+    static = settling["settled_point"] if settling["settled_point"] is not None else 0.0
     matched = bool(np.all(np.isfinite(cycles["errors"])))
     sign = matched and correction_sign_ok(cycles["errors"], cycles["charges"], static)
 
@@ -734,11 +807,11 @@ def main(argv=None):
               f"{DUMP_TOLERANCE * 1e3:g} mV, so its pump has not settled", file=sys.stderr)
     print(f"lock_time_ns = {settling['lock_time_ns']:.2f}")
     if settled:
-        print(f"static_phase_error_ps = {settling['static_phase_error_ps']:.3f}")
-        print(f"static_phase_error_signed_ps = {settling['static_phase_error_signed_ps']:.3f}")
-        mismatch.static_row(settling["static_phase_error_signed_ps"] * 1e-12, copies)
+        print(f"static_phase_error_ps = {abs(static) * 1e12:.3f}")
+        print(f"static_phase_error_signed_ps = {static * 1e12:.3f}")
+        mismatch.static_row(static, copies)
     else:
-        print("the mismatch row has no figure, since the settling run has not settled", file=sys.stderr)
+        print("the static and mismatch rows have no figure, since the settling run has not held lock", file=sys.stderr)
     print(f"count_ok = {int(cycles['count_ok'])}")
     print(f"correction_sign_ok = {int(sign)}")
     print(f"power_mw = {cycles['power'] * 1e3:.4f}")

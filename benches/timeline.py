@@ -71,8 +71,9 @@ def distinct_times(time, *signals):
     return (time[keep],) + tuple(np.asarray(signal, dtype=float)[keep] for signal in signals)
 
 
-def lock_figures(time, ref, fb, vdd, timeline, final_cycles=40, bound=False):
-    """Phase errors per reference edge, lock time and signed static phase error from the PFD's two inputs.
+def lock_figures(time, ref, fb, vdd, timeline, final_cycles=40, bound=False, final=None):
+    """Phase errors per reference edge, lock time and signed static phase error from the PFD's two inputs; the
+    lock time is judged against final where it is given, else against the final stretch's mean.
 
     A run that does not hold lock over its final stretch raises, or with bound gives the lower bound of
     measure.lock_bound as its lock time, locked False and no static phase error."""
@@ -86,10 +87,10 @@ def lock_figures(time, ref, fb, vdd, timeline, final_cycles=40, bound=False):
     edges, errors = measure.phase_errors(ref_edges, fb_edges, timeline.period)
     if bound:
         lock, locked = measure.lock_bound(ref_edges, fb_edges, timeline.period, timeline.release,
-                                          final_cycles=final_cycles)
+                                          final_cycles=final_cycles, final=final)
     else:
         lock, locked = measure.lock_time(ref_edges, fb_edges, timeline.period, timeline.release,
-                                         final_cycles=final_cycles), True
+                                         final_cycles=final_cycles, final=final), True
     static = measure.static_phase_error(ref_edges, fb_edges, timeline.period, final_cycles=final_cycles) \
         if locked else None
     return {"edges": edges, "errors": errors, "lock_time": lock, "locked": locked, "static_phase_error": static}

@@ -159,9 +159,10 @@ def _feedback_periods(ref_edges, fb_edges, period):
     return ref, errors, periods
 
 
-def _lock_start(ref_edges, fb_edges, period, start, window, tolerance, final_cycles):
+def _lock_start(ref_edges, fb_edges, period, start, window, tolerance, final_cycles, final=None):
     """Reference edges after start, and the index of the first from which lock holds to the end, or the reason why
-    the run does not hold lock over its final stretch."""
+    the run does not hold lock over its final stretch. The errors are judged against final where it is given, else
+    against the mean of the final stretch."""
     period = _period(period)
     start = _finite(start, "start")
     window = _finite(window, "window")
@@ -174,10 +175,9 @@ def _lock_start(ref_edges, fb_edges, period, start, window, tolerance, final_cyc
     ref, errors, periods = ref[after], errors[after], periods[after]
     if len(ref) < final_cycles + 1:
         raise ValueError(f"{len(ref)} reference cycles after {start} s; at least {final_cycles + 1} are needed")
-    final = errors[-final_cycles:]
-    if not np.all(np.isfinite(final)):
+    if not np.all(np.isfinite(errors[-final_cycles:])):
         return ref, None, f"a reference edge among the last {final_cycles} has no feedback edge within half a period"
-    mean = float(np.mean(final))
+    mean = float(np.mean(errors[-final_cycles:])) if final is None else _finite(final, "final")
     with np.errstate(invalid="ignore"):
         settled = (np.abs(errors - mean) <= window) & (np.abs(periods - period) <= tolerance * period)
     unsettled = np.flatnonzero(~settled)
@@ -189,19 +189,20 @@ def _lock_start(ref_edges, fb_edges, period, start, window, tolerance, final_cyc
     return ref, first, None
 
 
-def lock_time(ref_edges, fb_edges, period, start, window=25e-12, tolerance=1e-3, final_cycles=40):
+def lock_time(ref_edges, fb_edges, period, start, window=25e-12, tolerance=1e-3, final_cycles=40, final=None):
     """Seconds from start to the first reference edge from which every phase error stays within
-    ±window of the final mean and every feedback period within ±tolerance of the reference period."""
-    ref, first, reason = _lock_start(ref_edges, fb_edges, period, start, window, tolerance, final_cycles)
+    ±window of the final mean, or of final where it is given, and every feedback period within ±tolerance of the
+    reference period."""
+    ref, first, reason = _lock_start(ref_edges, fb_edges, period, start, window, tolerance, final_cycles, final)
     if first is None:
         raise ValueError(reason)
     return float(ref[first] - start)
 
 
-def lock_bound(ref_edges, fb_edges, period, start, window=25e-12, tolerance=1e-3, final_cycles=40):
+def lock_bound(ref_edges, fb_edges, period, start, window=25e-12, tolerance=1e-3, final_cycles=40, final=None):
     """(seconds, shown): lock_time and True where the run holds lock over its final stretch; else the time from start
     to the reference edge that opens that stretch, the latest lock time that the run could have shown, and False."""
-    ref, first, _ = _lock_start(ref_edges, fb_edges, period, start, window, tolerance, final_cycles)
+    ref, first, _ = _lock_start(ref_edges, fb_edges, period, start, window, tolerance, final_cycles, final)
     if first is None:
         return float(ref[-final_cycles] - start), False
     return float(ref[first] - start), True

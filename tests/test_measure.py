@@ -260,6 +260,23 @@ def test_lock_time_settles_to_the_final_mean():
     assert measure.lock_time(ref, fb, PERIOD, start) == pytest.approx(expected, abs=PERIOD)
 
 
+def test_lock_time_against_a_given_final_value():
+    ref, fb, start = decaying_edges(final=12e-12)
+    own = measure.lock_time(ref, fb, PERIOD, start)
+    assert measure.lock_time(ref, fb, PERIOD, start, final=12e-12) == pytest.approx(own, abs=1e-15)
+    # judged against 30 ps the decay enters the window at 55 ps rather than 37 ps
+    assert measure.lock_time(ref, fb, PERIOD, start, final=30e-12) == pytest.approx(
+        50e-9 * math.log(500 / 43), abs=PERIOD)
+    # a final value 32 ps from where the run ends is never reached, on either side
+    with pytest.raises(ValueError):
+        measure.lock_time(ref, fb, PERIOD, start, final=-20e-12)
+    with pytest.raises(ValueError):
+        measure.lock_time(ref, fb, PERIOD, start, final=44e-12)
+    assert measure.lock_bound(ref, fb, PERIOD, start, final=-20e-12)[1] is False
+    with pytest.raises(ValueError):
+        measure.lock_time(ref, fb, PERIOD, start, final=float("nan"))
+
+
 def test_lock_time_uses_its_window():
     ref, fb, start = decaying_edges()
     expected = 50e-9 * math.log(500 / 50)

@@ -271,6 +271,84 @@ def test_settling_figures_of_a_run_that_still_drifts():
     assert "static_phase_error_ps" not in figures and "static_phase_error_signed_ps" not in figures
 
 
+def test_settling_run_held_against_its_lock_point():
+    timeline = settling.Timeline(**{**settling.SETTLING_TIMELINE, "stop": 300e-9})
+    ref = released_edges(timeline)
+    fb = ref - 8e-12 - 250e-12 * np.exp(-(ref - ref[0]) / 30e-9)
+    columns = pfd_columns(fb, timeline, 0.25e-12)
+    state = settling.settling_state(settling.corner("tt"), columns, timeline, -8e-12)
+    assert state["held"] == 1 and state["lock_point_ps"] == pytest.approx(-8.0)
+    assert state["reach_from_lock_point_ps"] == pytest.approx(0.0, abs=0.5)
+    # a lock point 30 ps away on either side is never reached
+    for settled_point in (22e-12, -38e-12):
+        state = settling.settling_state(settling.corner("tt"), columns, timeline, settled_point)
+        assert state["locked"] == 0 and state["held"] == 0
+
+
+def test_settling_run_still_drifting_is_held_only_near_its_lock_point():
+    timeline = settling.Timeline(**{**settling.SETTLING_TIMELINE, "stop": 300e-9})
+    ref = released_edges(timeline)
+    # 2.75 ps of tail left at tt, the final mean at -7.05 ps, toward a lock point 3.95 ps or 22.95 ps from it
+    fb = ref - 8e-12 - 0.1e-12 * (ref - ref[-1]) / timeline.period
+    columns = pfd_columns(fb, timeline, 0.25e-12)
+    near = settling.settling_state(settling.corner("tt"), columns, timeline, -11e-12)
+    assert near["held"] == 1 and near["reach_from_lock_point_ps"] == pytest.approx(6.7, abs=0.4)
+    far = settling.settling_state(settling.corner("tt"), columns, timeline, -30e-12)
+    assert far["locked"] == 1 and far["held"] == 0
+    assert far["reach_from_lock_point_ps"] == pytest.approx(25.7, abs=0.4)
+
+
+def test_final_level_is_the_mean_over_the_final_stretch():
+    edges = 9e-9 + 4e-9 * np.arange(1, 41)
+    time = np.linspace(0.0, 170e-9, 1701)
+    vctrl = np.where(time < edges[-settling.FINAL_CYCLES], 0.30, 0.40)
+    result = {"transient": (edges, np.zeros(len(edges)), time, vctrl)}
+    assert settling.final_level(result) == pytest.approx(0.40, abs=1e-3)
+    with pytest.raises(ValueError):
+        settling.final_level({"transient": (edges[:10], np.zeros(10), time, vctrl)})
+    with pytest.raises(ValueError):
+        settling.final_level({"transient": (edges, np.zeros(len(edges)), time, vctrl[:-1])})
+
+
+def test_lock_stop_follows_the_model_and_the_fixed_end():
+    timeline = settling.Timeline(**settling.SETTLING_TIMELINE)
+    tail = (settling.FINAL_CYCLES + settling.LOCK_MARGIN_CYCLES) * timeline.period
+    assert settling.lock_stop(timeline, 72e-9) == pytest.approx(timeline.release + 72e-9 + tail)
+    assert settling.lock_stop(timeline, 160e-9) == pytest.approx(timeline.release + 160e-9 + tail)
+    assert settling.lock_stop(timeline, 900e-9) == settling.FIXED_STOP
+
+
+@pytest.mark.parametrize("states, stop, runs, points", [
+    ([{"locked": 1}, {"locked": 1, "held": 1}], 250e-9, [250e-9], 1),
+    ([{"locked": 1}, {"locked": 1, "held": 0}, {"locked": 1, "held": 1}], 250e-9, [250e-9, settling.FIXED_STOP], 1),
+    ([{"locked": 0}, {"locked": 1}, {"locked": 1, "held": 1}], 250e-9, [250e-9, settling.FIXED_STOP], 1),
+    ([{"locked": 0}], settling.FIXED_STOP, [settling.FIXED_STOP], 0),
+])
+def test_hold_repeats_to_the_fixed_end_until_held(monkeypatch, states, stop, runs, points):
+    stops, balances, states = [], [], list(states)
+
+    def run(point, simulations, band, dac_code, pump_code, frequency, current, delay, timeline, pump, step,
+            settled_point, show):
+        stops.append(timeline.stop)
+        return {**states.pop(0), "step": step, "transient": None}
+
+    monkeypatch.setattr(settling, "settling_run", run)
+    monkeypatch.setattr(settling, "final_level", lambda result: 0.399)
+    monkeypatch.setattr(settling.lock_point, "balance", lambda *arguments: balances.append(arguments) or 2e-12)
+    monkeypatch.setattr(settling, "settling_state", lambda point, columns, timeline, settled_point: states.pop(0))
+    monkeypatch.setattr(settling, "settling_columns", lambda simulations: {"time": np.array([0.0, stop]), "prescaled": None, "fb": None})
+    monkeypatch.setattr(settling, "clock_to_fb_delay", lambda *arguments: 20e-12)
+    monkeypatch.setattr(settling, "release_offset", lambda *arguments: 1e-4)
+    monkeypatch.setattr(settling, "settling_figures", lambda point, columns, timeline, settled_point: {
+        "stop": timeline.stop, "point": settled_point})
+    monkeypatch.setattr(settling, "loop_simulations", lambda simulations, name: None)
+    ring = {"frequency": [], "current": [], "delay": 0.0, "prescaled_delay": 30e-12}
+    timeline = settling.Timeline(**{**settling.SETTLING_TIMELINE, "stop": stop})
+    result = settling.hold(settling.corner("tt"), None, 1, 36, 9, ring, timeline, {"vbn": 0.37})
+    assert stops == runs and result["stop"] == runs[-1] and len(balances) == points
+    assert result["settled_point"] == (2e-12 if points else None)
+
+
 def test_remaining_tail_of_a_known_drift():
     # R1 C1 is 110 ns at tt, 27.5 reference cycles
     assert settling.remaining_tail(0.04e-12, settling.corner("tt"), 4e-9) == pytest.approx(1.1e-12)

@@ -6,7 +6,8 @@ The whole loop on transistors costs about 2.7 CPU seconds per 3.0 GHz output cyc
 |---|---|---|---|---|
 | block runs | ring, buffer, divider and tile-clock load in the ring bench's `curves()` and on a held rail; the pump; the regulator | none | two levels of each band on the walk, two held-rail runs of 7 ns, two operating points, one ac run | band, Kvco, preset code, pump code, Icp, Hreg, the behavioural fit |
 | pump start | the pump | none | one operating point at each run's start level | the pump's state at the release |
-| settling run | PFD, pump, filter, regulator, and the divider's output flip-flop and `fb` driver | ring, buffer and the divider's count | 9 ns start, then until the model passes the settled rule and 30 reference cycles more, at most the fixed end of 729 ns; to the fixed end if the run has not settled by then | `lock_time_ns`, `static_phase_error_ps` |
+| settling run | PFD, pump, filter, regulator, and the divider's output flip-flop and `fb` driver | ring, buffer and the divider's count | 9 ns start, then the model's lock time and 35 reference cycles more, at most the fixed end of 729 ns; to the fixed end if the run has not held lock for good by then | `lock_time_ns` |
+| lock point | PFD and pump, VCTRL held at the settling run's final level, feedback from the divider's output stage at exactly the reference rate | the feedback's phase | two runs of 33 ns, the reference at two fixed delays | `static_phase_error_ps`, the settled value that the lock time is judged against |
 | ten cycles | every block | none | 9 ns start and 11 reference cycles | `count_ok`, `correction_sign_ok`, `power_mw` |
 | comparison | | the model, `coctile.loopmodel.Loop` | | `model_error_pct` |
 
@@ -31,14 +32,16 @@ The settling deck is the loop deck without the DAC and the comparator, with the 
 
 Every longer step stopped with a time step too small at a detector event (see the design note on the settling run's step). The held-rail runs read the delay from the clock to the divider's prescaled clock and from there to `fb` (`divider_output_stage_delay_ps`), and the settling run prints its own output stage's delay (`settling_output_stage_delay_ps`), which carries the PFD's load on `fb`: 18.9 ps in the held-rail runs and 21.0 ps in the settling run at tt.
 
-The run is judged settled when the drift of its final 20 reference cycles, the slope of a line through them, times the filter's R1·C1 at the corner over the reference period leaves less than 1 ps of the slow tail to come (`settling_remaining_tail_ps`, `settling_settled`). Its end is planned from the model, with this bench's parameters and the settling run's expected first error: the opening of the first final stretch from which every later one leaves less than 0.25 ps by the same rule, then the 20 reference cycles of the final mean and 10 more, at most to the fixed end. The plan holds a quarter of the limit, because the transistors' tail is slower than the model's: at tt, planned to 0.5 ps, the run ended with 0.039 ps a cycle, 1.08 ps of tail. The fixed end is 600 ns after the release, the lock rows' limit, and the same 30 cycles after that, 729 ns in all. Lock time is measured from the release edge by `coctile.measure.lock_bound` at the PFD's `ref` and `fb` pins, and the static phase error is the signed mean of the last 20 reference cycles of a settled run, positive when the feedback edge is late.
+The settled value of the loop's phase error is the detector and pump's own lock point, not the mean of a settled run: the loop's tail after the 430 ps first error decays over the filter's R1·C1 and took the settling run to 529 to 729 ns before its final stretch left less than 1 ps of it (the sign-off of commit 89ee1df), while the lock rows need only the lock time. Once the settling run shows lock, the bench runs `benches/lock_point.sp` (`benches.lock_point.balance`) at the pump code with VCTRL held at the mean level of the run's final 20 reference cycles, at the reference's two fixed delays side by side and the settling run's 8 ps step, and takes the phase error at which the pump's net charge a cycle is zero. The filter takes no other current in the settled loop, since the DAC and the comparator are out of the deck and the regulator's input draws picoamperes, so that point is the static phase error (`static_phase_error_ps`, `settling_lock_point_ps`), positive when the feedback edge is late. Halving the step from 8 ps moves it by 0.023 ps at tt, 0.067 at ss and 0.069 at ff (see the design note on the lock point's step).
+
+The run ends 35 reference cycles after the model's lock time, with this bench's parameters and the settling run's expected first error: the 20 cycles of the final stretch and 15 of margin, since the transistors locked up to 4 cycles late of the model in the sign-off of commit 89ee1df. Lock time is measured from the release edge by `coctile.measure.lock_bound` at the PFD's `ref` and `fb` pins against the lock point. The run holds lock for good (`settling_held`) when every cycle from the lock time to its end lies within ±25 ps of the lock point and the distance of its final mean from the lock point plus the tail that its final drift leaves (the drift of the final 20 cycles, the slope of a line through them, times the filter's R1·C1 at the corner over the reference period, `settling_remaining_tail_ps`) stays inside the same 25 ps (`settling_reach_from_lock_point_ps`); the tail decays toward the lock point, so later cycles stay inside too. The fixed end is 600 ns after the release, the lock rows' limit, and 30 cycles after that, 729 ns in all. The run still prints its own final mean and `settling_settled`, the old rule of less than 1 ps of tail, and the static phase error of its final stretch only where that rule passes (`make mismatch-settling` runs to it, planned from the model's settled time by `benches.settling.settle`).
 
 A loop that does not lock gives failing figures rather than stopping the bench:
 
 | case | what the bench does |
 |---|---|
-| the run has not held lock over its final 20 cycles, or has not settled, at its planned end | it runs again to the fixed end (`settling_repeated_to_ns`) |
-| it holds lock at the fixed end but leaves 1 ps or more of tail | `settling_settled = 0` and the reason is printed; the lock time is printed, and no static phase error or model gap, so the static row has no figure |
+| the run has not held lock over its final 20 cycles, or not for good, at its planned end | it runs again to the fixed end (`settling_repeated_to_ns`), judged against the lock point of the first run that showed lock |
+| it holds lock at the fixed end but not for good | `settling_held = 0`; the lock time is printed, and no static phase error or model gap, so the static and mismatch rows have no figure |
 | it has not held lock by the fixed end | `settling_locked = 0`; `lock_time_ns` is the time from the release to the first of the final 20 cycles, 640.5 ns at the fixed end, the earliest lock time that the run leaves open, which fails the 600 ns rows; no static phase error, drift or model gap is printed, so those rows have no figure |
 | a side of the pump gives no current in the block runs (`pump_live = 0`) | the calibration's rule has nothing to pick a code from, so the loop is released at the trial code 8; the model, which needs both currents, is not built, and the settling run goes straight to the fixed end |
 | a reference edge of the ten cycles has no feedback edge within half a period | it has no phase error (`cycles_unmatched` counts them) and `correction_sign_ok` is 0 |
@@ -57,7 +60,7 @@ Every block is its transistor subcircuit, in the loop bench's deck. VCTRL, `vc1`
 |---|---|
 | count | rising `clkdiv` edges from each feedback edge to the next, at the divider's clock input; each must be exactly 12 |
 | phase error | t_fb − t_ref at the PFD's pins for each reference cycle |
-| correction | filter charge C1·v(vc1) + C2·v(vctrl) added from a quarter period before to a quarter period after each reference edge; `correction_sign_ok` is 1 when every cycle has its feedback edge within half a period and every cycle whose error lies 5 ps or more from the lock point (the settling run's static phase error, or zero where the settling run has not locked) adds charge of the sign of that distance |
+| correction | filter charge C1·v(vc1) + C2·v(vctrl) added from a quarter period before to a quarter period after each reference edge; `correction_sign_ok` is 1 when every cycle has its feedback edge within half a period and every cycle whose error lies 5 ps or more from the lock point (the detector and pump's, or zero where the settling run has not locked) adds charge of the sign of that distance |
 | first edge | the first feedback edge after the release, in output cycles from the release edge at the PFD (`cycles_first_fb_from_release_edge_cycles`); its place is N cycles and the divider delay |
 | power | mean current from `vdd`, which includes the 10 µA bias input, times `vdd` over the ten cycles; the bench's drivers and the tile-clock load are on their own supply |
 
@@ -65,7 +68,7 @@ The correction is judged from the lock point because the loop locks with the fee
 
 ## Comparison with the model
 
-`model_error_pct` is the larger of two gaps. For each run, `coctile.loopmodel.Loop` starts from the same VCTRL and `vc1` with the parameters of this bench's block runs (the band's line against VCTRL, Icp and its mismatch, Hreg's poles, R1, C1 and C2 at the corner), and its release delay is set so that its first comparison sees the run's first error. Both trajectories are taken from their own lock points, the transistors' being the settling run's static phase error and the model's the mean of its own last 20 cycles, and the gap is the largest difference of the two, cycle by cycle, as a share of the first deviation (`coctile.measure.trajectory_gap`).
+`model_error_pct` is the larger of two gaps. For each run, `coctile.loopmodel.Loop` starts from the same VCTRL and `vc1` with the parameters of this bench's block runs (the band's line against VCTRL, Icp and its mismatch, Hreg's poles, R1, C1 and C2 at the corner), and its release delay is set so that its first comparison sees the run's first error. Both trajectories are taken from their own lock points, the transistors' being the detector and pump's lock point and the model's the mean of its own last 20 cycles, and the gap is the largest difference of the two, cycle by cycle, as a share of the first deviation (`coctile.measure.trajectory_gap`).
 
 ## Results
 
@@ -101,6 +104,24 @@ Every row that the sign-off holds is met at every corner, and ff has every figur
 The first error is larger than in the sign-off before these changes (−446.1 against −286.4 ps at tt), because the first feedback edge now comes N cycles and the divider's delay after the release, not half an output cycle later; the model starts from the same first error. The transistors' tail is slower than the model's at tt: planned to a quarter of the rule, the run ended at 401 ns with 0.063 ps a cycle, 1.72 ps of tail, so it was run again to the fixed end and settled there at −1.258 ps; planned to a twentieth it ends at 541 ns with 0.07 ps of tail and −1.314 ps, in one run. At ss the model's own tail puts the planned end at the fixed end.
 
 The whole loop on transistors for 500 ns at tt (`make model-transistors` on the loop decks' charge tolerance, by hand, schematic, 12,423 CPU seconds, `doc/design/loop.md`), with the same codes, locks at +2.739 ps, the mean of its last 40 cycles: 0.80 ps late of this settling run's +1.934 ps in the sign-off, inside the 2 ps that the two-run form must hold. At ngspice's default tolerance it locked at +7.07 ps, 8 ps late of the settling run of that time (−1.31 ps), so the step without the tolerance was the cause of that gap (`doc/notes/loop-transistor-offset-gap.md`).
+
+### With the lock point as the settled value
+
+The table above is from the runs that waited out the tail. With the run ended 35 cycles after the model's lock time and the lock point as the settled value, `python3 -m benches.settling --corner tt` (by hand, schematic, nothing else on the machine but two other benches) gives:
+
+| figure | tt |
+|---|---|
+| settling run's end (ns), points, analysis CPU seconds | 221, 54,498, 276 |
+| final level, final mean (ps), final drift (ps a cycle), remaining tail (ps) | 0.39863 V, −3.744, +0.340, 9.35 |
+| lock point at that level (ps), two runs of 33 ns at 8 ps | +1.850, 7975 and 7941 points, 50 and 48 CPU seconds |
+| reach from the lock point (ps), `settling_held` | 14.95, 1 |
+| `lock_time_ns` | 88.51 |
+| `static_phase_error_signed_ps` | +1.850 |
+| model gap, settling run and ten cycles | 8.15%, 17.11% |
+| `mismatch_static_phase_error_ps`, worst seed | 15.96, seed 2 at +9.33 |
+| bench CPU minutes (`cpu_minutes`) | 15.31, against 27.8 by hand with the settled run to 541 ns |
+
+The same rule applied to the sign-off's own settling records of commit 89ee1df, cut at the new ends against those runs' settled values, holds lock at both other corners with the same lock times: at ss to 209 ns (64.51 ns, reach 8.02 ps: 3.53 ps from the final mean to the lock point and 4.49 ps of tail) and at ff to 309 ns (160.51 ns, reach 7.23 ps). Those two are a reading of existing records, not new runs.
 
 ## Run time
 
