@@ -246,8 +246,8 @@ def kit_cells_used(blocks=BLOCKS):
     return found + [cell for cell in BENCH_CELLS if cell not in found]
 
 
-def header(point, title):
-    return (f"coctile {title}\n" + ngspice.header(point) + ngspice.netlist(BLOCKS)
+def header(point, title, blocks=BLOCKS):
+    return (f"coctile {title}\n" + ngspice.header(point) + ngspice.netlist(blocks)
             + ngspice.kit_cells(kit_cells_used()) + ngspice.bias_source())
 
 
@@ -461,39 +461,52 @@ Xlf vctrl vc1 0 lf
 """
 
 
-def loop_front(point, dac_code, pump_code, timeline):
-    """Sources, preset, and the blocks ahead of the regulator."""
-    preset = pwl_step(timeline.preset_end, point.vdd, 0.0, timeline.stop)
-    return loop_sources(point, timeline) + f"""
-* preset
-Vpreset preset_source 0 pwl({preset})
-Rpreset preset_source preset 1k
-
-* loop
-{loop_blocks(pump_code)}{dac_lines(dac_code, "preset")}"""
+# the analog top's instance in the loop decks, Xip, as ngspice names its inner nodes
+TOP = "xip"
 
 
-def dac_lines(dac_code, preset):
-    """The DAC on VCTRL and vc1 with its reference, and the comparator on VCTRL and the tap.
+def inside(node):
+    """A node of the analog top as the loop decks name it; the top's pins keep their own names there."""
+    return node if node in TOP_PINS else f"{TOP}.{node}"
 
-    dac_en is high from the start-up to standby, as the logic drives it, so the string holds the tap while the loop
-    runs; with the string cut the comparator's off swap gates leak VCTRL into the tap's path to ground."""
+
+# the analog top's pins as the loop decks wire them
+TOP_PINS = {"ref", "fb", "rst", "clkout", "ibias", "vref", "preset", "decision"}
+
+
+def top_lines(band, dac_code, pump_code, level):
+    """The analog top with its logic ports held as the loop runs them: the enables high, the comparator idle, the
+    detector and divider released together by rst; the tile clock's load, and the ring started with one stage
+    kicked and the filter and rail at level. dac_en is high from the start-up to standby, as the logic drives it,
+    so the string holds the tap while the loop runs."""
+    ports = " ".join(bits(band, 3) + bits(dac_code, 6) + ["vdd", "preset", "0"] + bits(pump_code, 5)
+                     + ["vdd", "vdd", "rst", "rst"] + bits(N, 4) + ["0", "0", "decision", "fb"])
+    start = {"vctrl": level, "vc1": level, "vreg": level, "outp": level / 2, "outn": level / 2, "xring.p1": 0.0}
     return f"""Vreference vref_source 0 0.5
 Rreference vref_source vref 100
 Creference vref 0 2p
-Xdac {' '.join(bits(dac_code, 6))} vdd {preset} 0 vctrl vc1 tap vref vdd 0 dac
-Xcmp tap vctrl 0 0 decision decisionb vdd 0 cmp
+Xip ref vref ibias clkout {ports} vdd 0 coctile
+Xtile 0 aux clkout tile BUFx12f_ASAP7_75t_R
+Cwire_tile clkout 0 {{10f*cscale}}
+Ctile tile 0 20f
+.ic {' '.join(f"v({inside(node)})={volts:.4f}" for node, volts in start.items())}
 """
 
 
 def loop_deck(point, band, dac_code, pump_code, timeline, probes=("ref", "fb", "vctrl"), step=None,
               options=LOOP_OPTIONS):
-    """Every block on transistors, started from the preset codes, released on one reference edge."""
+    """Every block on transistors in the analog top, started from the preset codes, released on one reference
+    edge."""
     step = max_step() if step is None else step
-    saved = " ".join(f"v({name})" for name in probes)
-    return header(point, "closed loop") + loop_front(point, dac_code, pump_code, timeline) + f"""\
-{loop_oscillator(band, tap(dac_code, point.vdd))}
-.save {saved} i(vdd)
+    saved = " ".join(f"v({inside(name)})" for name in probes)
+    preset = pwl_step(timeline.preset_end, point.vdd, 0.0, timeline.stop)
+    return header(point, "closed loop", BLOCKS + ["coctile"]) + loop_sources(point, timeline) + f"""
+* preset
+Vpreset preset_source 0 pwl({preset})
+Rpreset preset_source preset 1k
+
+* loop
+{top_lines(band, dac_code, pump_code, tap(dac_code, point.vdd))}.save {saved} i(vdd)
 {options}
 .tran {step:.4e} {timeline.stop:.6e} 0 {step:.4e} uic
 .control

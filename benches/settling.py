@@ -349,12 +349,13 @@ echo coctile_run_complete
 """
 
 
-def bias_start(pump):
+def bias_start(pump, name=lambda node: node):
     """Initial conditions of the pump's nodes, its bias input and vbn at the pump's operating point, and of the
-    regulator's tail bias at vbn, as the continuation of an .ic line."""
+    regulator's tail bias at vbn, as the continuation of an .ic line; name gives each node's name in the deck."""
     if "vbn" not in pump:
         raise ValueError("the pump's operating point has no vbn")
-    values = [f"v({node})={volts:.6f}" for node, volts in sorted(pump.items())] + [f"v(xreg.bias)={pump['vbn']:.6f}"]
+    values = [f"v({name(node)})={volts:.6f}" for node, volts in sorted(pump.items())]
+    values.append(f"v({name('xreg.bias')})={pump['vbn']:.6f}")
     return "\n+ ".join(" ".join(values[index:index + 5]) for index in range(0, len(values), 5))
 
 
@@ -571,9 +572,10 @@ def cycles_deck(point, band, dac_code, pump_code, level, timeline, pump):
     deck, found = re.subn(r"(?m)^Vpreset preset_source 0 pwl\(.*\)$", "Vpreset preset_source 0 0", deck)
     if found != 1:
         raise ValueError("the loop deck has no preset source to turn off")
-    deck, found = re.subn(r"(?m)^\.ic v\(vctrl\)=\S+ v\(vc1\)=\S+ v\(vreg\)=\S+ ",
-                          f".ic v(vctrl)={level:.5f} v(vc1)={level:.5f} v(vreg)={level:.5f} {bias_start(pump)} ",
-                          deck)
+    vctrl, vc1, vreg = (bench.inside(node) for node in ("vctrl", "vc1", "vreg"))
+    deck, found = re.subn(rf"(?m)^\.ic v\({re.escape(vctrl)}\)=\S+ v\({re.escape(vc1)}\)=\S+ v\({re.escape(vreg)}\)=\S+ ",
+                          f".ic v({vctrl})={level:.5f} v({vc1})={level:.5f} v({vreg})={level:.5f} "
+                          f"{bias_start(pump, bench.inside)} ", deck)
     if found != 1:
         raise ValueError("the loop deck has no initial condition of the filter")
     return deck

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -332,3 +333,28 @@ def test_pump_start_reads_the_pump_nodes_alone():
 def test_pump_start_refuses_a_missing_or_garbled_node(log):
     with pytest.raises(bench.ngspice.SimulationError):
         bench.pump_start(bench.corner("tt"), Logged(log), 9, 0.3988, "cycles_pump")
+
+
+def top_ports():
+    text = (bench.ngspice.BLOCKS / "coctile.sp").read_text()
+    header = re.search(r"(?ms)^\.subckt coctile (.*?)\n(?!\+)", text)[1]
+    return header.replace("\n+", " ").split()
+
+
+def test_the_loop_deck_wires_every_port_of_the_analog_top():
+    ports = top_ports()
+    line = re.search(r"(?m)^Xip (.*) coctile$", bench.top_lines(1, 36, 9, 0.399))[1].split()
+    assert len(line) == len(ports)
+    wired = dict(zip(ports, line))
+    # band 1, code 36 = 100100, pump code 9 = 01001 and N = 12 = 1100, least significant bit first
+    assert [wired[f"band{k}"] for k in range(3)] == ["vdd", "0", "0"]
+    assert [wired[f"d{k}"] for k in range(6)] == ["0", "0", "vdd", "0", "0", "vdd"]
+    assert [wired[f"icp{k}"] for k in range(5)] == ["vdd", "0", "0", "vdd", "0"]
+    assert [wired[f"r{k}"] for k in range(4)] == ["0", "0", "vdd", "vdd"]
+    assert (wired["pfd_rst"], wired["div_rst"], wired["divided_clock"], wired["ref"]) == ("rst", "rst", "fb", "ref")
+    assert (wired["vdd"], wired["vss"], wired["cmp_clk"], wired["preset"]) == ("vdd", "0", "0", "preset")
+
+
+def test_inner_nodes_of_the_top_are_named_through_its_instance():
+    assert bench.inside("vctrl") == "xip.vctrl" and bench.inside("xcp.dump") == "xip.xcp.dump"
+    assert bench.inside("fb") == "fb" and bench.inside("ibias") == "ibias"

@@ -449,7 +449,7 @@ def test_only_the_ten_cycles_at_ff_get_the_smaller_step(name, step):
     pump = {"vbn": 0.372, "xcp.dump": 0.3988}
     deck = settling.cycles_deck(settling.corner(name), 1, 36, 9, 0.3988, settling.cycles_timeline(), pump)
     assert f".tran {step} " in deck and f" 0 {step} uic" in deck
-    assert "v(xcp.dump)=0.398800" in deck and "v(xreg.bias)=0.372000" in deck
+    assert "v(xip.xcp.dump)=0.398800" in deck and "v(xip.xreg.bias)=0.372000" in deck and "v(xip.vbn)=0.372000" in deck
 
 
 class Sentinel(Exception):

@@ -1,0 +1,20 @@
+* analog top: the nine blocks joined, with the pins of the ip and the ports of the logic
+
+.subckt coctile ref vref ibias clkout band0 band1 band2 d0 d1 d2 d3 d4 d5 dac_en preset presetc1
++ icp0 icp1 icp2 icp3 icp4 cp_en reg_en pfd_rst div_rst r0 r1 r2 r3 cmp_clk cmp_swap cmp_out divided_clock vdd vss
+
+* detector and pump on the divided clock
+Xpfd ref divided_clock pfd_rst up upb dn dnb vdd vss pfd
+Xcp up upb dn dnb vctrl ibias icp0 icp1 icp2 icp3 icp4 cp_en vbn vdd vss cp
+Xlf vctrl vc1 vss lf
+
+* preset and the sar capture on vctrl
+Xdac d0 d1 d2 d3 d4 d5 dac_en preset presetc1 vctrl vc1 tap vref vdd vss dac
+Xcmp vctrl tap cmp_clk cmp_swap cmp_out cmp_outn vdd vss cmp
+
+* oscillator on the regulated rail, and the divider
+Xreg vctrl vreg vbn reg_en vdd vss reg
+Xring vreg band0 band1 band2 outp outn vss ring
+Xbuf outp outn clkout clkdiv vdd vss buf
+Xdiv clkdiv div_rst r0 r1 r2 r3 divided_clock vdd vss div
+.ends coctile

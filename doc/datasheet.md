@@ -30,7 +30,7 @@ The block records under `doc/design/` hold each block's circuit, sizing and resu
 
 ## Pins
 
-The analog top that joins the blocks and the logic has no netlist of its own yet. The pins below are those of the blocks' subcircuits (`blocks/`) and of the logic's top `coctile_logic` (`rtl/`) that face the tile, with the block that drives or takes each one.
+The analog top `coctile` (`blocks/coctile.sp`) joins the nine blocks, and its pins are the IP's analog pins and the ports that the logic drives and reads. The loop bench's ten cycles and the whole loop on transistors (`make model-transistors`) run it; the standby and wake decks still wire the blocks themselves, since they run the ring as its rail current or leave blocks out (`cell-top` in `signoff/pending`). The pins below are those of the analog top and of the logic's top `coctile_logic` (`rtl/`) that face the tile, with the block that drives or takes each one.
 
 | pin | direction | level | load or drive | function | inside the IP |
 |---|---|---|---|---|---|
@@ -47,20 +47,20 @@ The analog top that joins the blocks and the logic has no netlist of its own yet
 | `vdd` | supply | 0.70 V ±5% | 1.11 mW at 3.0 GHz in lock at tt (0.7225 mW of analog blocks with the 10 µA bias, schematic, and 0.385 mW of routed logic, flow) and 179.2 µW in standby (65.3 and 113.9 µW), see Results | supply of every block and of the logic | every block, `coctile_logic` |
 | `vss` | supply | ground | | ground of every block | every block |
 
-Inside the IP the logic drives the blocks' control pins and reads the divider and the comparator.
+Inside the IP the logic drives the analog top's control ports and reads the divider and the comparator; the top passes each to a block pin.
 
-| logic port | block pin |
-|---|---|
-| `band[2:0]` | `ring` `band0` to `band2` |
-| `dac[5:0]`, `dac_en`, `preset`, `presetc1` | `dac` `d0` to `d5`, `en`, `preset`, `presetc1` |
-| `icp[4:0]`, `cp_en` | `cp` `icp0` to `icp4`, `en` |
-| `reg_en` | `reg` `en` |
-| `pfd_rst` | `pfd` `rst` |
-| `div_rst`, `ratio[3:0]` | `div` `rst`, `r0` to `r3` |
-| `cmp_clk`, `cmp_swap` | `cmp` `clk`, `swap` (the comparator's `inp` is VCTRL and its `inn` the DAC's `tap`) |
-| `cmp_out` | `cmp` `outp` |
-| `divided_clock` | `div` `fb`, which also drives `pfd` `fb` |
-| `ring_en` | no block pin, because the ring has no enable and stops when `reg_en` turns the pass device off |
+| logic port | analog top port | block pin |
+|---|---|---|
+| `band[2:0]` | `band0` to `band2` | `ring` `band0` to `band2` |
+| `dac[5:0]`, `dac_en`, `preset`, `presetc1` | `d0` to `d5`, `dac_en`, `preset`, `presetc1` | `dac` `d0` to `d5`, `en`, `preset`, `presetc1` |
+| `icp[4:0]`, `cp_en` | `icp0` to `icp4`, `cp_en` | `cp` `icp0` to `icp4`, `en` |
+| `reg_en` | `reg_en` | `reg` `en` |
+| `pfd_rst` | `pfd_rst` | `pfd` `rst` |
+| `div_rst`, `ratio[3:0]` | `div_rst`, `r0` to `r3` | `div` `rst`, `r0` to `r3` |
+| `cmp_clk`, `cmp_swap` | `cmp_clk`, `cmp_swap` | `cmp` `clk`, `swap` (the comparator's `inp` is VCTRL and its `inn` the DAC's `tap`) |
+| `cmp_out` | `cmp_out` | `cmp` `outp` |
+| `divided_clock` | `divided_clock` | `div` `fb`, which also drives `pfd` `fb` |
+| `ring_en` | none | no block pin, because the ring has no enable and stops when `reg_en` turns the pass device off |
 
 ### Pin timing
 
