@@ -232,7 +232,7 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def pump_shares(corner):
+def pump_shares(corner, level=LOCK_LEVEL, code=PUMP_CODE):
     """Each pump device's share of the UP/DN mismatch spread: the pump run with that device alone at +1 sigma."""
     folder = ngspice.runs("mismatch") / corner.name / "pump_shares"
     text = source_netlist()
@@ -245,7 +245,7 @@ def pump_shares(corner):
         case.mkdir(parents=True, exist_ok=True)
         seeded = mismatch.mismatched(text, ["cp"], SEEDS[0], one if index is not None else lambda plan: [0.0] * len(plan))
         (case / "netlist.sp").write_text(seeded[0])
-        up, down = pump(corner, case / "netlist.sp", case)
+        up, down = pump(corner, case / "netlist.sp", case, level, code)
         return (up - down) / ((up + down) / 2), (up + down) / 2
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -358,6 +358,8 @@ def main(argv=None):
     parser.add_argument("--settling-copy", default=None, help=argparse.SUPPRESS)
     parser.add_argument("--pump-shares", action="store_true",
                         help="each pump device's share of the UP/DN mismatch spread, one device at +1 sigma a run")
+    parser.add_argument("--level", type=float, default=LOCK_LEVEL, help="VCTRL of the pump-shares run")
+    parser.add_argument("--code", type=int, default=PUMP_CODE, help="pump code of the pump-shares run")
     parser.add_argument("--equal-sources", action="store_true",
                         help="the comparator of every seed with inn driven through inp's source impedance")
     parser.add_argument("--cmp-nominal", default=None,
@@ -371,7 +373,7 @@ def main(argv=None):
     if arguments.settling:
         return settling_check(corner, SETTLING_SEED)
     if arguments.pump_shares:
-        return pump_shares(corner)
+        return pump_shares(corner, arguments.level, arguments.code)
     if arguments.equal_sources:
         return comparator_study(corner, source=("2.5k", "1.1p"))
     if arguments.cmp_nominal:
