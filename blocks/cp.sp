@@ -15,8 +15,8 @@ Ngnd gate_n codeb vss vss nmos_lvt nfin=1 $ holds an unused sink off
 * source and sink, 2 uA a unit
 Nsrc psum gate_p psrc vdd pmos_rvt nfin={4*weight} l=42n $ 0.5 uA a fin, 4 fins a unit, gds/id 0.65 /V at 0.2 V vsd, ss (tables/gmid_ss.csv); rvt for low off-cell leakage
 Rsrc vdd psrc {25k/weight*rscale} $ 50 mV of degeneration, gm r 1.1 at gm/id 22.6 (tables/gmid_tt.csv), halves the current's threshold sensitivity
-Nsnk nsum gate_n nsnk vss nmos_rvt nfin={2*weight} l=42n $ 1 uA a fin, 2 fins a unit, gds/id 0.27 /V at 0.35 V vds (tables/gmid_tt.csv); rvt for low off-cell leakage
-Rsnk nsnk vss {50k/weight*rscale} $ 100 mV of degeneration, gm r 2.4 at gm/id 23.7 (tables/gmid_tt.csv), cuts the threshold sensitivity by 3.4
+Nsnk nsum gate_n nsnk vss nmos_rvt nfin={4*weight} l=84n $ 0.5 uA a fin, 4 fins a unit at twice the length, so the 42 nm sink's w/l and vgs (1 uA a fin, gds/id 0.27 /V at 0.35 V vds, tables/gmid_tt.csv) with half its offset variance; rvt for low off-cell leakage
+Rsnk nsnk vss {50k/weight*rscale} $ 100 mV of degeneration, gm r 2.5 at gm/id 24.8 (dc sweep at 84 nm; 23.7 at 42 nm in tables/gmid_tt.csv), cuts the threshold sensitivity by 3.5
 
 * steering
 Nupo vctrl upb psum vdd pmos_slvt nfin={2*weight} $ up on: source into vctrl
@@ -73,28 +73,29 @@ Nndo vbnp enb vss vss nmos_lvt nfin=1 $ standby: nmos pump bias off
 * sink bias, degenerated like the sinks; the trim tail has no headroom for that, so it stays on vbnp
 Nrcs vbns core_a vdd vdd pmos_lvt nfin=25 l=42n $ half of nrc, 6.2 uA at tt 25 c; the fin count sets the unit to 1.96 uA
 Nshare_sink_half vbns vsub vss vss nmos_rvt nfin=5 l=42n $ 1.25 uA, a fifth of nrcs; a sixth, as on vbnp, rose 3% less from -40 to 125 c
-Nnds vbns vbns nds vss nmos_rvt nfin=5 l=42n $ 4.95 uA at tt 25 c, 1 uA a fin like the sinks
+Nnds vbns vbns nds vss nmos_rvt nfin=10 l=84n $ 4.95 uA at tt 25 c, 0.5 uA a fin at 84 nm like the sinks
 Rnds nds vss {20k*rscale} $ 100 mV, the sinks' degeneration
 Nndso vbns enb vss vss nmos_lvt nfin=1 $ standby: sink bias off
 
 * pmos pump bias, trimmed by the replica loop
 Npd vbp vbp pds vdd pmos_rvt nfin=28 l=42n $ 14.5 uA nominal, 0.5 uA a fin like the sources
 Rpd vdd pds {3.57k*rscale} $ 50 mV, the sources' degeneration
-Npf vbp vbnp vss vss nmos_rvt nfin=11 l=42n $ fixed 11 uA of the diode current; with 10 fins the degenerated diode left the trim pair at the end of its range
+Npf vbp vbns pfs vss nmos_rvt nfin=22 l=84n $ fixed 11 uA of the diode current, 0.5 uA a fin at 84 nm on the sink line so that it moves with the sinks that the replica matches; on vbnp its offsets and the line's ran the trim pair out of its range
+Rpf pfs vss {9.09k*rscale} $ the sinks' degeneration, 200k over the fins
 Ncn vbp dump corr vss nmos_slvt nfin=4 l=42n $ trim pair, takes the rest of the diode current; slvt for headroom at 0.32 V
 Ncr vdd rep corr vss nmos_slvt nfin=4 l=42n $ trim pair, replica side
 Nct corr vbnp vss vss nmos_rvt nfin=8 l=42n $ 8 uA trim tail, +-4 uA range
 Npu vbp en vdd vdd pmos_lvt nfin=1 $ standby: pmos pump bias off
 
-* replica of eight units, both switches on; its offsets move every code's up current against its dn current, and
-* eight units' fins halve their share against two
-Nrs rsum vbp rps vdd pmos_rvt nfin=32 l=42n $ replica source, eight units
-Rrs vdd rps {3.125k*rscale} $ the sources' degeneration, 100k over the fins
-Nrsw rep vss rsum vdd pmos_slvt nfin=16 $ replica of the up switch, on
-Nrnw rep vdd rnsum vss nmos_slvt nfin=16 $ replica of the dn switch, on
-Nrn rnsum vbns rns vss nmos_rvt nfin=16 l=42n $ replica sink, eight units
-Rrn rns vss {6.25k*rscale} $ the sinks' degeneration, 100k over the fins
-Crep rep vss {40f*cscale} $ dominant pole of the trim loop
+* replica of sixteen units, both switches on; its offsets move every code's up current against its dn current, and
+* sixteen units' fins halve their variance against eight
+Nrs rsum vbp rps vdd pmos_rvt nfin=64 l=42n $ replica source, sixteen units, 0.5 uA a fin like the sources
+Rrs vdd rps {1.5625k*rscale} $ the sources' degeneration, 100k over the fins
+Nrsw rep vss rsum vdd pmos_slvt nfin=32 $ replica of the up switch, on
+Nrnw rep vdd rnsum vss nmos_slvt nfin=32 $ replica of the dn switch, on
+Nrn rnsum vbns rns vss nmos_rvt nfin=64 l=84n $ replica sink, sixteen units, 0.5 uA a fin at 84 nm like the sinks
+Rrn rns vss {3.125k*rscale} $ the sinks' degeneration, 200k over the fins
+Crep rep vss {80f*cscale} $ dominant pole of the trim loop, doubled with the replica's transconductance
 Nrd rep enb vss vss nmos_lvt nfin=1 $ standby: replica node held low
 
 * dump follower, first stage
@@ -134,6 +135,7 @@ Cw_vbnp vbnp vss {cwire}
 Cw_vbns vbns vss {cwire}
 Cw_nds nds vss {cwire}
 Cw_pds pds vss {cwire}
+Cw_pfs pfs vss {cwire}
 Cw_rps rps vss {cwire}
 Cw_rns rns vss {cwire}
 Cw_vbp vbp vss {cwire}
