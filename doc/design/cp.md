@@ -43,7 +43,7 @@ A cell group of weight w has a source of 4w fins (0.5 µA a fin) and a sink of 4
 
 ### Replica trim
 
-The replica (`Nrs`, `Nrsw`, `Nrnw`, `Nrn`) is sixteen units with the VCTRL switches held on, meeting at node `rep`. Its devices' offsets move every code's UP current against its DN current, so it holds the fins of sixteen units (`Nrs` 64, `Nrn` 64 of 84 nm) at the units' density and degeneration, which halve its variance against eight units for 16 µA more supply current. The PMOS bias `vbp` is the diode `Npd` (28 fins, 50 mV of degeneration in `Rpd`), whose current is a fixed 11 µA from `Npf` plus one side of the trim pair `Ncn`/`Ncr` (8 µA tail, ±4 µA range). `Npf` has the current of 11 units of the sink line because with 10 the degenerated diode, which sits 55 mV lower, left the pair at the end of its range. It sits on the sink line with the sinks' degeneration (`Rpf`, 9.09 kΩ), so that its current moves with the replica sink that the PMOS side must match and the pair has only the difference to trim. On the undegenerated `vbnp` its own offset and those of the line's diode and feed ran the pair out of its range in half of the mismatch bench's seeds (the note on the pump's matching at the fast corner). When `rep` rises above the dump node, the pair draws less from `Npd`, `vbp` rises and the PMOS current falls. The pair compares against the dump node rather than VCTRL, so VCTRL carries only the follower's input gate. `Crep` (80 fF, twice the eight-unit replica's, as the replica's transconductance doubled) sets the dominant pole of the loop. It leaves up to 18 mV between `rep` and the dump node (operating points at code 9), and what remains of the UP/DN mismatch in the results is mostly this residue at the window ends, which the degeneration makes smaller in current.
+The replica (`Nrs`, `Nrsw`, `Nrnw`, `Nrn`) is sixteen units with the VCTRL switches held on, meeting at node `rep`. Its devices' offsets move every code's UP current against its DN current, so it holds the fins of sixteen units (`Nrs` 64, `Nrn` 64 of 84 nm) at the units' density and degeneration, which halve its variance against eight units for 16 µA more supply current. The PMOS bias `vbp` is the diode `Npd` (28 fins, 50 mV of degeneration in `Rpd`), whose current is a fixed 11 µA from `Npf` plus one side of the trim pair `Ncn`/`Ncr` (8 µA tail, ±4 µA range). `Npf` has the current of 11 units of the sink line because with 10 the degenerated diode, which sits 55 mV lower, left the pair at the end of its range. It sits on the sink line with the sinks' degeneration (`Rpf`, 9.09 kΩ), so that its current moves with the replica sink that the PMOS side must match and the pair has only the difference to trim. On the undegenerated `vbnp` its own offset and those of the line's diode and feed ran the pair out of its range in half of the mismatch bench's seeds (the note on the pump's matching at the fast corner). When `rep` rises above the dump node, the pair draws less from `Npd`, `vbp` rises and the PMOS current falls. The pair compares against the dump node rather than VCTRL, so VCTRL carries only the follower's input gate. `Crep` (80 fF, twice the eight-unit replica's, as the replica's transconductance doubled) sets the dominant pole of the loop, which crosses over at 116 to 271 MHz with 90 to 101° of phase margin at the three corners' lock points (an AC run with the loop broken at the pair's replica gate). It leaves up to 18 mV between `rep` and the dump node (operating points at code 9), and what remains of the UP/DN mismatch in the results is mostly this residue at the window ends, which the degeneration makes smaller in current.
 
 ### Dump follower
 
@@ -225,4 +225,4 @@ The before column uses the pump deck's run on the circuit before the change with
 
 ## What was not run
 
-The mismatch runs cover the pump at each corner's lock code and level alone. The noise run, the gain and currents runs and the pulse runs at ss and ff were not run again with the sixteen-unit replica, `Npf` on the sink line and the 84 nm sinks, and the trim loop was not checked by an AC run after `Crep` doubled with the replica. The core's and the share's mismatch move the unit current by −30 to +40% between seeds (12.3 to 24.9 µA at code 9), and its rise with temperature under mismatch was not simulated. `make currents-cp` and the pulse runs at ss and ff were not run again with the degeneration. The reference-spur bench at tt (`python3 -m benches.spur --corner tt`, 3.4 CPU minutes) gave −76.26 dBc with it, against −76.53 dBc in its design record. The supply's effect on the core (its mirror's drain voltages differ by about 0.2 V) was not run apart from the corners' own supplies. The follower's stability was checked only in the time domain (steady held currents at every code, direction and corner, and the pulse runs), not by an AC loop-gain analysis. The pump was driven by kit inverters, not by the PFD block, and the wire-load study (`doc/design/wire-load.md`) doubles the wire of the ring, divider and detector, not the pump's.
+The mismatch runs cover the pump at each corner's lock code and level alone. The noise run, the gain and currents runs and the pulse runs at ss and ff were not run again with the sixteen-unit replica, `Npf` on the sink line and the 84 nm sinks. The trim loop's crossover and phase margin after `Crep` doubled with the replica were checked by an AC run at the three lock points only (the note on the pump's matching at the fast corner). The core's and the share's mismatch move the unit current by −30 to +40% between seeds (12.3 to 24.9 µA at code 9), and its rise with temperature under mismatch was not simulated. `make currents-cp` and the pulse runs at ss and ff were not run again with the degeneration. The reference-spur bench at tt (`python3 -m benches.spur --corner tt`, 3.4 CPU minutes) gave −76.26 dBc with it, against −76.53 dBc in its design record. The supply's effect on the core (its mirror's drain voltages differ by about 0.2 V) was not run apart from the corners' own supplies. The follower's stability was checked only in the time domain (steady held currents at every code, direction and corner, and the pulse runs), not by an AC loop-gain analysis. The pump was driven by kit inverters, not by the PFD block, and the wire-load study (`doc/design/wire-load.md`) doubles the wire of the ring, divider and detector, not the pump's.

@@ -85,6 +85,14 @@ Reset pulses on the real filter at tt (`python3 -m benches.cp --pulse --corner t
 
 The steering switches and their drive did not change, so the switch charge that the detector sees and the locked charge stay within 0.005 fC a cycle.
 
+The trim loop, broken at the pair's replica gate by 1 H and driven there through 1 F (an AC run of the nominal pump deck at each corner's lock point, UP held, a scratch deck not kept), keeps its crossover and margin, because `Crep` doubled with the replica:
+
+| corner | crossover, before / after | phase margin, before / after | gain at 1 MHz, before / after |
+|---|---|---|---|
+| tt 25 °C | 176 / 177 MHz | 93 / 92° | 21.7 / 22.0 dB |
+| ss 125 °C | 114 / 116 MHz | 102 / 101° | 12.6 / 13.5 dB |
+| ff −40 °C | 270 / 271 MHz | 91 / 90° | 24.7 / 25.1 dB |
+
 ## Run time
 
 CPU minutes of the runs of this note, by hand, two ngspice runs side by side with one thread each:
@@ -102,4 +110,4 @@ CPU minutes of the runs of this note, by hand, two ngspice runs side by side wit
 
 ## Not run
 
-The loop bench, the whole sign-off, the pulse runs at ss and ff, the gain and currents runs, the noise run and the spur bench were not run with the change. The settled offsets in the rows are the sign-off's of commit 89ee1df with the lock-point bench's move added, not a settled loop of the new pump. The trim loop's crossover was kept by scaling `Crep` and was not checked by an AC run; the window runs' start-up figures are its only check in time.
+The loop bench, the whole sign-off, the pulse runs at ss and ff, the gain and currents runs, the noise run and the spur bench were not run with the change. The settled offsets in the rows are the sign-off's of commit 89ee1df with the lock-point bench's move added, not a settled loop of the new pump. The trim loop was checked at the lock points alone, with no mismatch and UP held.
