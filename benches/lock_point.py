@@ -18,6 +18,8 @@ PERIOD = 4e-9
 FIRST_CYCLE = 2
 # largest steps, each half the one before, and the most that halving may move a converged lock point
 STEPS = (8e-12, 4e-12, 2e-12, 1e-12)
+# how far past the lock point a third reference delay puts its error
+BEYOND = 5e-12
 CONVERGED = 0.2e-12
 
 
@@ -78,26 +80,60 @@ def lock_point(errors, charges):
     return float(-offset / slope), float(slope)
 
 
+def third_delay(delays, errors, found):
+    """The reference delay that puts the error BEYOND past the lock point found from two errors on one side of it,
+    on its far side from the nearer of them, or None where the two errors already bracket it; the error falls one
+    for one as the reference's delay grows."""
+    errors = np.asarray(errors, float)
+    if errors.min() <= found <= errors.max():
+        return None
+    nearest = int(np.argmin(np.abs(errors - found)))
+    target = found + np.sign(found - errors[nearest]) * BEYOND
+    return float(delays[nearest] - (target - errors[nearest])), nearest
+
+
 def balance(point, simulations, level, code, lead, step, label=None):
-    """The lock point at one largest step, from the two reference delays run side by side."""
+    """The lock point at one largest step, from the two reference delays run side by side, and from a third delay
+    where the two errors lie on one side of it."""
     label = label or f"{step * 1e12:g}ps"
 
-    def charge(index):
+    def charge(index, delay):
         name = f"delay{index}_{label}"
         runs = loop.Simulations(simulations.folder / name)
-        runs.run(deck(point, level, code, DELAYS[index], lead, step), name)
+        try:
+            runs.run(deck(point, level, code, delay, lead, step), name)
+        except ngspice.SimulationError:
+            log = runs.folder / f"{name}.log"
+            if not log.exists() or "timestep too small" not in log.read_text().lower():
+                raise
+            # at ff the 8 ps run stopped with a time step too small at ibias, the Newton failure at a detector
+            # event that moves with the time points; half the step holds the lock point as well
+            print(f"lock_point_{label}_delay{index}_repeated_with_step_ps = {step / 2 * 1e12:g}", flush=True)
+            runs.run(deck(point, level, code, delay, lead, step / 2), name)
         columns = ngspice.read_columns(runs.folder / "lock_point.txt", ["ref", "fb", "current"])
         keep = np.concatenate(([True], np.diff(columns["time"]) > 0))
         errors, charges = cycle_charges(columns["time"][keep], columns["ref"][keep], columns["fb"][keep],
                                         columns["current"][keep], point.vdd)
-        return float(np.mean(errors)), float(np.mean(charges))
+        error, charge_a_cycle = float(np.mean(errors)), float(np.mean(charges))
+        print(f"lock_point_{label}_error_{index}_ps = {error * 1e12:.3f}")
+        print(f"lock_point_{label}_charge_{index}_fc = {charge_a_cycle * 1e15:.4f}", flush=True)
+        return error, charge_a_cycle
 
     with ThreadPoolExecutor(max_workers=len(DELAYS)) as pool:
-        found = list(pool.map(charge, range(len(DELAYS))))
-    for index, (error, charge_a_cycle) in enumerate(found):
-        print(f"lock_point_{label}_error_{index}_ps = {error * 1e12:.3f}")
-        print(f"lock_point_{label}_charge_{index}_fc = {charge_a_cycle * 1e15:.4f}")
-    point_error, slope = lock_point([error for error, _ in found], [charge_a_cycle for _, charge_a_cycle in found])
+        found = list(pool.map(charge, range(len(DELAYS)), DELAYS))
+    errors, charges = [error for error, _ in found], [charge_a_cycle for _, charge_a_cycle in found]
+    point_error, slope = lock_point(errors, charges)
+    # two errors on one side of the lock point put it 1.5 ps off at ff, where the pump's charge bends
+    third = third_delay(DELAYS, errors, point_error)
+    if third is not None:
+        delay, nearest = third
+        print(f"lock_point_{label}_outside_ps = {point_error * 1e12:.3f}")
+        error, charge_a_cycle = charge(len(DELAYS), delay)
+        errors, charges = [errors[nearest], error], [charges[nearest], charge_a_cycle]
+        point_error, slope = lock_point(errors, charges)
+        if third_delay([0.0, 0.0], errors, point_error) is not None:
+            raise ValueError(f"the lock point, {point_error * 1e12:.3f} ps, lies outside the errors "
+                             f"{errors[0] * 1e12:.3f} and {errors[1] * 1e12:.3f} ps of its third delay")
     print(f"lock_point_{label}_pump_current_ua = {slope * 1e6:.3f}")
     print(f"lock_point_{label}_ps = {point_error * 1e12:.3f}", flush=True)
     return point_error

@@ -80,3 +80,14 @@ def test_halving_refuses_steps_that_do_not_halve_and_bad_input():
         lock_point.halving_moves([4e-12], [1e-12])
     with pytest.raises(ValueError):
         lock_point.halving_moves([4e-12, 2e-12], [1e-12, np.nan])
+
+
+def test_third_delay_lands_past_the_lock_point_on_either_side():
+    delays = (1.0837e-9, 1.0687e-9)
+    # errors of -20.6 and -5.7 ps with the lock point at +4.5 ps: the nearer is the later delay's
+    delay, nearest = lock_point.third_delay(delays, [-20.6e-12, -5.7e-12], 4.5e-12)
+    assert nearest == 1 and delay == pytest.approx(1.0687e-9 - 15.2e-12, abs=1e-16)
+    # the same the other way round, errors above the lock point
+    delay, nearest = lock_point.third_delay(delays, [12e-12, 3e-12], -1e-12)
+    assert nearest == 1 and delay == pytest.approx(1.0687e-9 + 9e-12, abs=1e-16)
+    assert lock_point.third_delay(delays, [-12e-12, 3e-12], 1.8e-12) is None
