@@ -666,8 +666,9 @@ def _settle(loop, entry, code, cycles, waited, horizon):
 
 @dataclass(frozen=True)
 class Release:
-    """The loop at the release that ends a wake, as the transistor wake run leaves it: VCTRL and vc1 less the
-    preset code's tap, in V, and the ring's frequency over its settled frequency at that code."""
+    """The loop at the release that ends a wake, as the transistor wake runs leave it: VCTRL and vc1 less the
+    level that the preset settles to, in V, and the ring's frequency over its settled frequency at the VCTRL of the
+    release."""
     vctrl: float = 0.0
     vc1: float = 0.0
     ring: float = 1.0
@@ -682,15 +683,17 @@ def wake(parameters, entry, preset_code, release=Release(), pump_code=None, hori
          latency=WAKE_REQUEST_CYCLES):
     """Time from the wake request to within 0.1% of the target for good, in s: latency reference cycles to the
     wake's first cycle, WAKE_CYCLES of start-up and preset with the PFD and divider in reset, which the transistor
-    wake run covers, then release from the state that run leaves at preset_code. The rail's state is the level at
-    which the band runs at the release's share of its frequency at the tap. Returns (seconds, cycles from the
-    release on), with the horizon when the loop has not settled by then."""
+    wake runs cover, then release from the state that they leave at preset_code. The rail has followed VCTRL
+    through the preset, so its state is the level at which the band runs at the release's share of its frequency
+    at the VCTRL of the release. Returns (seconds, cycles from the release on), with the horizon when the loop has
+    not settled by then."""
     code = entry.pump_code if pump_code is None else pump_code
     level = parameters.tap(preset_code)
     loop = Loop(parameters, entry.ratio, entry.band, level)
     loop.preset(level + release.vctrl, level + release.vc1)
-    running = parameters.frequency(entry.band, level)
-    loop.state[2:-1] = level + (release.ring - 1) * running / parameters.kvco(entry.band, level)
+    followed = level + release.vctrl
+    running = parameters.frequency(entry.band, followed)
+    loop.state[2:-1] = followed + (release.ring - 1) * running / parameters.kvco(entry.band, followed)
     waited = (latency + WAKE_CYCLES) / parameters.fref
     return _settle(loop, entry, code, [], waited, horizon)
 

@@ -285,12 +285,15 @@ def test_wake_release_state_moves_the_first_cycle_and_slows_the_lock():
     slow, cycles = model.wake(p, entry, 31, model.Release(ring=0.95))
     assert cycles[0].frequency == pytest.approx(3e9 - 0.05 * 3e9 * lag, rel=2e-3)
     assert slow > settled + 20e-9
-    # VCTRL and vc1 left 10 mV high by the preset, with the rail still at the tap
+    # VCTRL and vc1 left 10 mV high by the preset, with the rail following VCTRL
     high, cycles = model.wake(p, entry, 31, model.Release(vctrl=10e-3, vc1=10e-3))
-    assert cycles[0].frequency == pytest.approx(3e9 + KVCO * 10e-3 * (1 - lag), rel=2e-3)
+    assert cycles[0].frequency == pytest.approx(3e9 + KVCO * 10e-3, rel=2e-3)
     assert high > settled + 200e-9
     low, cycles = model.wake(p, entry, 31, model.Release(vctrl=-10e-3, vc1=-10e-3))
-    assert cycles[0].frequency == pytest.approx(3e9 - KVCO * 10e-3 * (1 - lag), rel=2e-3)
+    assert cycles[0].frequency == pytest.approx(3e9 - KVCO * 10e-3, rel=2e-3)
+    # the ring's shortfall adds to the rail that follows VCTRL
+    both, cycles = model.wake(p, entry, 31, model.Release(vctrl=10e-3, vc1=10e-3, ring=0.95))
+    assert cycles[0].frequency == pytest.approx(3e9 + KVCO * 10e-3 - 0.05 * 3e9 * lag, rel=3e-3)
     twice, _ = model.wake(p, entry, 31, model.Release(vctrl=20e-3, vc1=20e-3))
     assert twice > high
 
