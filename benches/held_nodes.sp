@@ -109,6 +109,8 @@ print vctrl_start vc1_start vctrl_end vc1_end
 print pump_start reg_start cmp_start dac_start dac_c1_start
 print pump_end reg_end cmp_end dac_end dac_c1_end
 print vreg_standby vbn_standby
+* the standby state at the end of the hold, the starting guess of the wake's preset and start-up runs
+wrnodev standby.txt
 rusage totiter traniter tranpoints
 echo coctile_run_complete
 .endc

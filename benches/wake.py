@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import resource
 from pathlib import Path
@@ -11,9 +12,13 @@ from coctile.corners import ROOT, corner as find_corner
 
 HELD_DECK = ROOT / "benches" / "held_nodes.sp"
 WAKE_DECK = ROOT / "benches" / "wake.sp"
+PRESET_DECK = ROOT / "benches" / "wake_preset.sp"
+STARTUP_DECK = ROOT / "benches" / "wake_startup.sp"
 DRIVERS = ROOT / "benches" / "loop_drivers.sp"
 HELD_BLOCKS = ["cp", "lf", "dac", "reg", "ring", "cmp"]
 WAKE_BLOCKS = ["cp", "lf", "dac", "reg", "ring", "buf", "div", "cmp"]
+PRESET_BLOCKS = ["cp", "lf", "dac", "reg"]
+STARTUP_BLOCKS = ["cp", "lf", "reg", "ring", "buf"]
 KIT = ["BUFx12f_ASAP7_75t_R"]
 RUNS = ngspice.runs("wake")
 HOLD = 100e-6
@@ -34,6 +39,19 @@ LAST = 3e-9
 STEP = 5e-12
 RETRY_STEP = 4e-12
 SIGNALS = ("cp_en", "vbn", "vreg", "vctrl", "vc1", "tap", "outp", "outn", "clkout", "dump")
+PRESET_SIGNALS = ("cp_en", "vbn", "vreg", "vctrl", "vc1", "tap", "dump", "preset")
+STARTUP_SIGNALS = ("cp_en", "vbn", "vreg", "vctrl", "outp", "outn", "dump")
+# the preset run has no ring, so it takes a 200 ps largest step on the loop decks' charge tolerance; at ss 125 c it
+# leaves the same release state as a 20 ps run with gear integration, within 0.01 mV. A run that stops with a time
+# step too small goes again at the next step (doc/notes/wake-short-runs.md)
+PRESET_STEPS = (200e-12, 100e-12, 50e-12)
+# the state at the release is read once the preset's switches have opened
+AFTER = 1e-9
+# the start-up run stops 48 ns after the enables, some 10 ns after the ring's start at ss; one that has not settled
+# by then goes again to 96 ns. Its ring holds the step at 5 ps: at 10 and 20 ps it stopped with a time step too
+# small at ibias at ss 125 c (doc/notes/wake-short-runs.md)
+STARTUP_WINDOWS = (48e-9, 96e-9)
+STARTUP_STEP = 5e-12
 BIAS_SHARE = 0.01
 RAIL_BAND = 2e-3
 PERIOD_SHARE = 0.01
@@ -137,7 +155,8 @@ def held_nodes(point, level, supply=1.0, codes=None):
                                       f"{found['vc1_start']:.4f} V, not the level {level:.4f} V")
     result = {"level": level, "supply": supply, "vctrl": found["vctrl_end"], "vc1": found["vc1_end"],
               "vctrl_move_mv": (found["vctrl_end"] - level) * 1e3, "vc1_move_mv": (found["vc1_end"] - level) * 1e3,
-              "vreg_standby": found["vreg_standby"], "shunt_ohm": shunt, "cpu_s": cpu_seconds() - before}
+              "vreg_standby": found["vreg_standby"], "shunt_ohm": shunt, "standby": str(folder / "standby.txt"),
+              "cpu_s": cpu_seconds() - before}
     # the meters read the current from the held node into the block; the table gives what flows into the node
     for block in CURRENTS:
         for moment in ("start", "end"):
@@ -147,13 +166,13 @@ def held_nodes(point, level, supply=1.0, codes=None):
     return result
 
 
-def read_record(path):
-    """The wake run's waveforms; a missing, short or garbled file is a failed run."""
+def read_record(path, signals=SIGNALS):
+    """A wake run's waveforms; a missing, short or garbled file is a failed run."""
     path = Path(path)
     if not path.is_file():
         raise ngspice.SimulationError(f"the wake run wrote no {path}")
     try:
-        columns = ngspice.read_columns(path, SIGNALS)
+        columns = ngspice.read_columns(path, signals)
     except ValueError as problem:
         raise ngspice.SimulationError(f"{path} is not a table of numbers: {problem}") from None
     if len(columns["time"]) < 100 or np.any(np.diff(columns["time"]) <= 0):
@@ -267,6 +286,235 @@ def wake(point, band, code, supply=1.0, start=None, pump=None):
     return result
 
 
+# the held-node run's standby state at the end of the hold seeds the operating point of the preset and start-up
+# runs, which otherwise take about 1,300 newton iterations of gmin stepping each; the preset run takes the blocks it
+# shares with the held-node deck, the start-up run the pump, regulator and ring
+PRESET_GUESS = ("xcp.", "xdac.", "xreg.", "vctrl", "vc1", "tap", "vbn", "vreg", "ibias")
+STARTUP_GUESS = ("xcp.", "xreg.", "xring.", "vbn", "vreg", "ibias", "outp", "outn")
+
+
+def standby_guess(path, names):
+    """.nodeset lines for the nodes of a written standby state that are names or lie inside a block named by a
+    prefix ending in a dot; a missing or garbled file, or one without those nodes, fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ngspice.SimulationError(f"the held-node run wrote no {path}")
+    lines, found = [], set()
+    for line in path.read_text().splitlines():
+        if not line.startswith(".ic"):
+            continue
+        match = re.match(r"^\.ic v\(([^)#\s]+)\) = (\S+)$", line)
+        if not match:
+            raise ngspice.SimulationError(f"{path} holds a line that is not a node voltage: {line!r}")
+        node, value = match[1], match[2]
+        try:
+            volts = float(value)
+        except ValueError:
+            raise ngspice.SimulationError(f"{path} gives {node} as {value}") from None
+        if not math.isfinite(volts):
+            raise ngspice.SimulationError(f"{path} gives {node} as {value}")
+        for name in names:
+            if (name.endswith(".") and node.startswith(name)) or node == name:
+                lines.append(f".nodeset v({node})={volts:.9g}")
+                found.add(name)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ngspice.SimulationError(f"{path} holds no {', '.join(missing)}")
+    return lines
+
+
+def with_guess(text, lines):
+    """The deck with the .nodeset lines ahead of its control block."""
+    if text.count("\n.control\n") != 1:
+        raise ngspice.SimulationError("the deck has no single .control block to put the starting guess before")
+    return text.replace("\n.control\n", "\n" + "\n".join(lines) + "\n\n.control\n")
+
+
+class NotSettled(ngspice.SimulationError):
+    pass
+
+
+class Latched(NotSettled):
+    pass
+
+
+def enables_edge(columns, supply_v):
+    edges = waveform.crossings(columns["time"], columns["cp_en"], supply_v / 2, rising=True)
+    if len(edges) != 1:
+        raise ngspice.SimulationError(f"cp_en rose {len(edges)} times, not once")
+    return float(edges[0])
+
+
+def measure_preset(columns, supply_v, stop):
+    """The preset run's times from the enables' edge, and its state AFTER the release with the preset's switches
+    open: VCTRL and vc1 against the level the tap settles to, the dump node against VCTRL, and vbn."""
+    time = columns["time"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise ngspice.SimulationError(f"the record ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    start = enables_edge(columns, supply_v)
+    falls = waveform.crossings(time, columns["preset"], supply_v / 2, rising=False)
+    if len(falls) != 1 or abs(falls[0] - start - RELEASE) > 0.2e-9:
+        raise ngspice.SimulationError(f"the preset fell at {np.asarray(falls) * 1e9} ns, not once "
+                                      f"{RELEASE * 1e9:.0f} ns after the enables")
+    release = float(falls[0])
+    moment = release + AFTER
+    if time[-1] < moment * (1 - 1e-9) or release - start < 3 * STRETCH:
+        raise ngspice.SimulationError("the record does not reach past the release")
+    held = time <= release
+    before = {name: columns[name][held] for name in columns}
+    bias = wakemeasure.final_value(before["time"], before["vbn"], STRETCH, BIAS_SHARE * before["vbn"][-1])
+    tap = wakemeasure.final_value(before["time"], before["tap"], STRETCH, dac.lsb() / 2)
+    result = {"vbn_final": bias, "tap_final": tap}
+
+    def settling(name, signal, final, band):
+        try:
+            return wakemeasure.settling_time(before["time"], signal, final, band, start) * 1e9
+        except ValueError as problem:
+            if "ends" not in str(problem):
+                raise
+            result[f"{name}_missed"] = 1
+            return None
+
+    result["bias_ns"] = settling("bias", before["vbn"], bias, BIAS_SHARE * bias)
+    result["preset_vctrl_ns"] = settling("preset_vctrl", before["vctrl"], tap, dac.lsb() / 2)
+    result["preset_vc1_ns"] = settling("preset_vc1", before["vc1"], tap, dac.lsb() / 2)
+    result["dump_ns"] = settling("dump", before["dump"] - before["vctrl"], 0.0, DUMP_BAND)
+    for name in ("vctrl", "vc1", "vbn"):
+        result[f"{name}_release"] = float(np.interp(moment, time, columns[name]))
+    result["dump_offset_release_mv"] = float(np.interp(moment, time, columns["dump"] - columns["vctrl"])) * 1e3
+    for name in ("vctrl", "vc1"):
+        result[f"{name}_error_release_lsb"] = (result[f"{name}_release"] - tap) / dac.lsb()
+    return result
+
+
+def measure_startup(columns, supply_v, stop):
+    """The start-up run's rail and ring from the enables' edge, and the ring's frequency against vbn over the
+    last three stretches; NotSettled where the rail or the ring has not settled by the end of the record."""
+    time = columns["time"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise ngspice.SimulationError(f"the record ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    start = enables_edge(columns, supply_v)
+    try:
+        rail = wakemeasure.final_value(time, columns["vreg"], STRETCH, RAIL_BAND)
+        rail_ns = wakemeasure.settling_time(time, columns["vreg"], rail, RAIL_BAND, start) * 1e9
+    except ValueError as problem:
+        raise NotSettled(f"the rail has not settled: {problem}") from None
+    difference = columns["outp"] - columns["outn"]
+    threshold = SWING_SHARE * rail
+    if not wakemeasure.oscillating(time, difference, threshold, time[-1] - LAST, LEAST_SWINGS):
+        raise Latched("the ring makes too few swings at the end of the record, latched or not yet started")
+    swings = wakemeasure.swings(time, difference, threshold, start)
+    try:
+        ring, period = wakemeasure.ring_start(swings, PERIOD_SHARE, FINAL_PERIODS)
+    except ValueError as problem:
+        raise NotSettled(f"the ring's period has not settled: {problem}") from None
+    # over the last stretches only vbn still moves the ring; before them the rail's own settling does too
+    slope, frequency = wakemeasure.frequency_against(swings, time, columns["vbn"], max(ring, time[-1] - 3 * STRETCH))
+    tail = time >= swings[-FINAL_PERIODS - 1]
+    return {
+        "vreg_final": rail, "rail_ns": rail_ns, "ring_first_ns": float(swings[0] - start) * 1e9,
+        "ring_ns": (ring - start) * 1e9, "f_final_ghz": 1 / period / 1e9, "f_end_ghz": frequency / 1e9,
+        "f_vbn_slope_ghz_per_v": slope / 1e9, "vbn_end": float(columns["vbn"][-1]),
+        "swing_mv": float(np.max(difference[tail]) - np.min(difference[tail])) / 2 * 1e3,
+        "common_mode_mv": float(np.max(np.abs(columns["outp"][tail] + columns["outn"][tail] - rail))) / 2 * 1e3,
+        "latched": False,
+    }
+
+
+def ring_share(startup, preset):
+    """The ring's frequency at the release over its settled frequency: the start-up run's ring taken along its
+    frequency against vbn from the run's end to vbn at the release and settled, as the preset run gives them."""
+    base = startup["f_end_ghz"]
+    slope = startup["f_vbn_slope_ghz_per_v"]
+    at_release = base + slope * (preset["vbn_release"] - startup["vbn_end"])
+    settled = base + slope * (preset["vbn_final"] - startup["vbn_end"])
+    if not (base > 0 and at_release > 0 and settled > 0):
+        raise ValueError(f"the ring's frequency along vbn reaches {at_release:.4g} and {settled:.4g} GHz")
+    return at_release / settled
+
+
+def preset(point, code, pump, supply=1.0, start=None):
+    """The preset from where start (a held_nodes result) leaves VCTRL and vc1 to the release, with no ring: the
+    enables, the preset a reference cycle later, its fall at the release, and the state just after it."""
+    before = cpu_seconds()
+    # the record runs on past the moment of the state, since the drivers delay the preset's fall
+    stop = EDGE + RELEASE + 2 * AFTER
+    parameters = {"supply": f"{supply:.6f}", "vctrl_start": f"{start['vctrl']:.6f}", "vc1_start": f"{start['vc1']:.6f}",
+                  "edge": f"{EDGE:.4e}", "lead": f"{LEAD:.4e}", "release": f"{RELEASE:.6e}",
+                  "after": f"{2 * AFTER:.4e}", **bits("icp", pump, 5), **bits("d", code, 6)}
+    folder = folder_of(point, f"preset_code{code}", supply)
+    guess = standby_guess(start["standby"], PRESET_GUESS)
+    for step in PRESET_STEPS:
+        parameters["tstep"] = f"{step:.3e}"
+        text = with_guess(compose(PRESET_DECK, point, PRESET_BLOCKS, parameters, drivers=True), guess)
+        try:
+            ngspice.run(text, folder, "preset")
+            break
+        except ngspice.SimulationError:
+            log = (folder / "preset.log").read_text().lower() if (folder / "preset.log").exists() else ""
+            if "timestep too small" not in log or step == PRESET_STEPS[-1]:
+                raise
+    columns = read_record(folder / "preset.txt", PRESET_SIGNALS)
+    try:
+        result = measure_preset(columns, point.vdd * supply, stop)
+    except ValueError as problem:
+        raise ngspice.SimulationError(f"{folder / 'preset.txt'}: {problem}") from None
+    result.update({"code": code, "supply": supply, "vctrl_start": start["vctrl"], "vc1_start": start["vc1"],
+                   "step_ps": step * 1e12, "cpu_s": cpu_seconds() - before})
+    return result
+
+
+def startup(point, band, pump, level, standby):
+    """The start-up of the pump's bias, the regulator, the rail and the ring from settled standby at the nominal
+    supply (standby, a held_nodes result there), VCTRL held at level, to the first of STARTUP_WINDOWS at which the
+    rail and the ring have settled."""
+    before = cpu_seconds()
+    guess = standby_guess(standby["standby"], STARTUP_GUESS)
+    for window in STARTUP_WINDOWS:
+        stop = EDGE + window
+        parameters = {"supply": "1", "level": f"{level:.6f}", "edge": f"{EDGE:.4e}", "tstop": f"{stop:.6e}",
+                      "tstep": f"{STARTUP_STEP:.3e}", **bits("band", band, 3), **bits("icp", pump, 5)}
+        folder = folder_of(point, f"startup_band{band}", 1.0)
+        text = with_guess(compose(STARTUP_DECK, point, STARTUP_BLOCKS, parameters, KIT, drivers=True), guess)
+        ngspice.run(text, folder, "startup")
+        columns = read_record(folder / "startup.txt", STARTUP_SIGNALS)
+        try:
+            result = measure_startup(columns, point.vdd, stop)
+            break
+        except NotSettled as problem:
+            if window == STARTUP_WINDOWS[-1]:
+                if isinstance(problem, Latched):
+                    result = {"latched": True}
+                    break
+                raise ngspice.SimulationError(f"{folder / 'startup.txt'}: {problem}") from None
+        except ValueError as problem:
+            raise ngspice.SimulationError(f"{folder / 'startup.txt'}: {problem}") from None
+    result.update({"band": band, "level": level, "window_ns": window * 1e9, "cpu_s": cpu_seconds() - before})
+    return result
+
+
+def short_wake(point, band, code, pump, supplies=(1.0, 0.95, 1.05), timed=None):
+    """The wake's short runs at the point: the held nodes over 100 us and the preset at each supply, and the
+    start-up at the nominal supply with VCTRL where the nominal preset leaves it. timed(name, function, *arguments)
+    runs each, by default directly."""
+    timed = timed or (lambda name, function, *arguments: function(*arguments))
+    if 1.0 not in supplies:
+        raise ValueError("the start-up runs at the nominal supply, so the supplies must hold 1")
+    held, presets = {}, {}
+    for supply in supplies:
+        held[supply] = timed("held nodes", held_nodes, point, dac.tap(code), supply, (band, code, pump))
+        presets[supply] = timed("wake preset", preset, point, code, pump, supply, held[supply])
+    started = timed("wake start-up", startup, point, band, pump, presets[1.0]["vctrl_release"], held[1.0])
+    return {"held": held, "presets": presets, "startup": started}
+
+
+def print_figures(result, tag, skip=()):
+    for name, value in result.items():
+        if name in skip or value is None or isinstance(value, str):
+            continue
+        print(f"{name}{tag} = {float(value):.6g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="held-node leakage over 100 us of standby and the wake from it")
     parser.add_argument("--corner", default=None)
@@ -274,16 +522,38 @@ def main():
     parser.add_argument("--band", type=int, default=None)
     parser.add_argument("--code", type=int, default=None)
     parser.add_argument("--supply", type=float, action="append", default=None,
-                        help="supply as a share of the point's, repeatable (default 1)")
-    parser.add_argument("--held", action="store_true", help="the held-node run alone")
+                        help="supply as a share of the point's, repeatable (default 1, 0.95 and 1.05)")
+    parser.add_argument("--held", action="store_true", help="the held-node runs alone")
+    parser.add_argument("--whole", action="store_true",
+                        help="the whole IP's wake on transistors at each supply, 13 to 19 CPU minutes a supply, in "
+                             "place of the preset and start-up runs")
     arguments = parser.parse_args()
     point = find_corner(arguments.corner, arguments.temp)
     band, code, pump = entry(point)
     band = band if arguments.band is None else arguments.band
     code = code if arguments.code is None else arguments.code
+    supplies = arguments.supply or ([1.0] if arguments.whole else [1.0, 0.95, 1.05])
     before = cpu_seconds()
     print(f"# {point.name} {point.temp:g} C, band {band}, code {code} ({dac.tap(code):.4f} V), pump code {pump}")
-    for supply in arguments.supply or [1.0]:
+    if not (arguments.held or arguments.whole):
+        found = short_wake(point, band, code, pump, supplies)
+        for supply in supplies:
+            tag = f"_{round(supply * 1000):04d}" if supply != 1.0 else ""
+            print_figures({f"held_{name}": value for name, value in found["held"][supply].items()}, tag,
+                          ("held_level", "held_supply"))
+            print_figures({f"preset_{name}": value for name, value in found["presets"][supply].items()}, tag,
+                          ("preset_code", "preset_supply"))
+        started = found["startup"]
+        print(f"latched = {int(started['latched'])}")
+        print_figures({f"startup_{name}": value for name, value in started.items()}, "",
+                      ("startup_latched", "startup_band"))
+        if not started["latched"]:
+            for supply in supplies:
+                tag = f"_{round(supply * 1000):04d}" if supply != 1.0 else ""
+                print(f"ring_release_share{tag} = {ring_share(started, found['presets'][supply]):.6g}")
+        print(f"cpu_minutes = {(cpu_seconds() - before) / 60:.3f}")
+        return
+    for supply in supplies:
         tag = f"_{round(supply * 1000):04d}" if supply != 1.0 else ""
         held = held_nodes(point, dac.tap(code), supply, (band, code, pump))
         for name in ("vctrl", "vc1", "vctrl_move_mv", "vc1_move_mv", "total_start_na", "total_end_na", "shunt_ohm",

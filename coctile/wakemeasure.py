@@ -112,3 +112,26 @@ def period_at(edges, moment):
         raise ValueError(f"{moment} s does not lie between two edges")
     index = int(np.searchsorted(edges, moment, side="right")) - 1
     return float(edges[index + 1] - edges[index])
+
+
+def frequency_against(edges, time, level, since, least_move=1e-3):
+    """(slope in Hz/V, frequency at the level's last sample) of the ring's frequency, one per period between
+    edges, against a level read at each period's middle, by least squares over the periods from since on; the
+    slope is 0 where the level moves by less than least_move over them."""
+    edges = np.asarray(edges, dtype=float)
+    time, level = _samples(time, level, ("time", "level"))
+    since, least_move = _finite(since, "since"), _finite(least_move, "least_move")
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("the edges are not finite and increasing")
+    edges = edges[edges >= since]
+    if len(edges) < 4:
+        raise ValueError(f"{len(edges)} edges from {since} s; at least 4 are needed")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise ValueError("the edges lie outside the level's record")
+    frequency = 1 / np.diff(edges)
+    middle = np.interp((edges[:-1] + edges[1:]) / 2, time, level)
+    last = float(level[-1])
+    if np.ptp(middle) < least_move:
+        return 0.0, float(np.mean(frequency))
+    slope, intercept = np.polyfit(middle, frequency, 1)
+    return float(slope), float(intercept + slope * last)

@@ -200,3 +200,156 @@ def test_a_preset_that_misses_the_record_has_no_time_and_fails_the_release():
     assert result["startup_ns"] is None and result["inside_release"] == 0
     assert result["vctrl_error_release_lsb"] == pytest.approx(0.24 * math.exp(-bench.RELEASE / 40e-9) / (0.14 / 63),
                                                               rel=0.01)
+
+
+# frequency against a level
+
+def test_frequency_against_a_level_recovers_its_slope_in_both_signs():
+    time = np.linspace(0, 50e-9, 5001)
+    level = 0.38 - 0.02 * np.exp(-time / 20e-9)
+    for slope in (3e9, -3e9):
+        frequency = 2.95e9 + slope * (level - 0.38)
+        edges = [10e-9]
+        while edges[-1] < 49e-9:
+            edges.append(edges[-1] + 1 / np.interp(edges[-1], time, frequency))
+        found, at_end = wakemeasure.frequency_against(edges[:-1], time, level, 20e-9)
+        assert found == pytest.approx(slope, rel=0.02)
+        assert at_end == pytest.approx(2.95e9 + slope * (level[-1] - 0.38), rel=2e-5)
+
+
+def test_frequency_against_a_still_level_has_no_slope_and_refuses_garbled_edges():
+    time = np.linspace(0, 10e-9, 101)
+    edges = np.arange(1e-9, 9e-9, 1 / 3e9)
+    slope, frequency = wakemeasure.frequency_against(edges, time, np.full_like(time, 0.38), 0.0)
+    assert slope == 0.0 and frequency == pytest.approx(3e9, rel=1e-9)
+    for bad in (edges[::-1], np.array([1e-9, 2e-9, 3e-9]), np.append(edges, 20e-9)):
+        with pytest.raises(ValueError):
+            wakemeasure.frequency_against(bad, time, np.full_like(time, 0.38), 0.0)
+
+
+# the preset run
+
+def preset_record(held=0.63, tap=0.3911, tau=10e-9, offset=-0.3e-3, after_fall=0.05e-3):
+    step = 100e-12
+    stop = bench.EDGE + bench.RELEASE + 2 * bench.AFTER
+    time = np.arange(0, stop + step / 2, step)
+    on = time >= bench.EDGE
+    since = np.where(on, time - bench.EDGE, 0.0)
+    fall = bench.EDGE + bench.RELEASE + 15e-12
+    vctrl = np.where(on, tap + offset + (held - tap - offset) * np.exp(-since / tau), held)
+    vctrl = vctrl + np.where(time > fall, after_fall, 0.0)
+    columns = {"time": time, "cp_en": np.where(on, 0.7, 0.0), "vbn": np.where(on, 0.386 * (1 - np.exp(-since / 20e-9)), 0),
+               "vreg": np.full_like(time, 0.5), "vctrl": vctrl, "vc1": vctrl - 1e-3 * np.exp(-since / 10e-9),
+               "tap": np.where(on, tap * (1 - np.exp(-since / 3e-9)), 0.03),
+               "dump": vctrl + np.where(on, 0.05 * np.exp(-since / 25e-9), 0.0),
+               "preset": np.where((time > bench.EDGE + bench.LEAD) & (time < fall), 0.7, 0.0)}
+    return columns, stop
+
+
+def test_the_preset_run_reads_the_release_state_and_the_times():
+    columns, stop = preset_record()
+    result = bench.measure_preset(columns, 0.7, stop)
+    lsb = bench.dac.lsb()
+    assert result["tap_final"] == pytest.approx(0.3911, abs=1e-5)
+    # the state is read after the preset's switches open, with their kick
+    assert result["vctrl_error_release_lsb"] == pytest.approx((-0.3e-3 + 0.05e-3) / lsb, abs=0.01)
+    assert result["vc1_release"] == pytest.approx(0.3911 - 0.25e-3, abs=1e-5)
+    assert result["dump_offset_release_mv"] == pytest.approx(50 * math.exp(-(bench.RELEASE + bench.AFTER) / 25e-9), abs=0.02)
+    assert result["bias_ns"] == pytest.approx(20 * math.log(100), rel=0.02)
+    # from 0.63 V the preset takes 10 ns times ln(239 mV over its band less the offset)
+    band = lsb / 2
+    assert result["preset_vctrl_ns"] == pytest.approx(10 * math.log((0.63 - 0.3911 + 0.3e-3) / (band + 0.3e-3)), rel=0.02)
+    assert result["vbn_release"] < result["vbn_final"]
+    slow = bench.measure_preset(preset_record(tau=20e-9)[0], 0.7, stop)
+    assert slow["preset_vctrl_ns"] == pytest.approx(2 * result["preset_vctrl_ns"], rel=0.03)
+    high = bench.measure_preset(preset_record(offset=+0.3e-3)[0], 0.7, stop)
+    assert high["vctrl_error_release_lsb"] > 0 > result["vctrl_error_release_lsb"]
+
+
+def test_a_preset_that_misses_or_a_record_without_the_release_fails():
+    columns, stop = preset_record(tau=80e-9)
+    result = bench.measure_preset(columns, 0.7, stop)
+    assert result["preset_vctrl_missed"] == 1 and result["preset_vctrl_ns"] is None
+    still = dict(columns, preset=np.where(columns["time"] > bench.EDGE + bench.LEAD, 0.7, 0.0))
+    with pytest.raises(ngspice.SimulationError):
+        bench.measure_preset(still, 0.7, stop)
+    cut = columns["time"] < stop - 1.5e-9
+    with pytest.raises(ngspice.SimulationError):
+        bench.measure_preset({name: value[cut] for name, value in columns.items()}, 0.7, stop)
+
+
+# the start-up run
+
+def startup_record(begin=25e-9, stop=bench.EDGE + bench.STARTUP_WINDOWS[0], latched=False, slope=3e9):
+    step = 2e-12
+    time = np.arange(0, stop + step / 2, step)
+    on = time >= bench.EDGE
+    since = np.where(on, time - bench.EDGE, 0.0)
+    vbn = np.where(on, 0.386 * (1 - np.exp(-since / 20e-9)), 0.0)
+    vreg = np.where(time < begin, 0.057, 0.364 - 0.307 * np.exp(-np.maximum(time - begin, 0) / 2e-9))
+    frequency = 2.95e9 + slope * (vbn - 0.386)
+    phase = 2 * np.pi * np.cumsum(frequency) * step
+    envelope = np.where(time < begin, 0.0, 1 - np.exp(-np.maximum(time - begin, 0) / 0.5e-9))
+    difference = 0.0 * vreg + (vreg if latched else envelope * vreg * np.sin(phase))
+    columns = {"time": time, "cp_en": np.where(on, 0.7, 0.0), "vbn": vbn, "vreg": vreg,
+               "vctrl": np.full_like(time, 0.3644), "outp": vreg / 2 + difference / 2, "outn": vreg / 2 - difference / 2,
+               "dump": np.full_like(time, 0.3644)}
+    return columns, stop
+
+
+def test_the_start_up_run_reads_the_rail_the_ring_and_its_slope_on_vbn():
+    columns, stop = startup_record()
+    result = bench.measure_startup(columns, 0.7, stop)
+    assert result["rail_ns"] == pytest.approx(24.5 + 2 * math.log(307 / 2), abs=0.3)
+    assert result["ring_first_ns"] == pytest.approx(24.5, abs=1.0)
+    assert result["f_vbn_slope_ghz_per_v"] == pytest.approx(3.0, rel=0.05)
+    assert result["f_end_ghz"] == pytest.approx(2.95 + 3.0 * (columns["vbn"][-1] - 0.386), abs=2e-4)
+    later = bench.measure_startup(startup_record(begin=35e-9)[0], 0.7, stop)
+    assert later["rail_ns"] - result["rail_ns"] == pytest.approx(10, abs=0.3)
+    falling = bench.measure_startup(startup_record(slope=-3e9)[0], 0.7, stop)
+    assert falling["f_vbn_slope_ghz_per_v"] == pytest.approx(-3.0, rel=0.05)
+
+
+def test_a_start_up_that_has_not_settled_or_latched_is_not_a_result():
+    columns, stop = startup_record(begin=44e-9)
+    with pytest.raises(bench.NotSettled):
+        bench.measure_startup(columns, 0.7, stop)
+    with pytest.raises(bench.Latched):
+        bench.measure_startup(startup_record(latched=True)[0], 0.7, stop)
+    cut = columns["time"] < stop - 2e-9
+    with pytest.raises(ngspice.SimulationError):
+        bench.measure_startup({name: value[cut] for name, value in columns.items()}, 0.7, stop)
+
+
+def test_the_ring_share_follows_vbn_from_the_run_to_the_release():
+    started = {"f_end_ghz": 2.95, "f_vbn_slope_ghz_per_v": 3.0, "vbn_end": 0.37}
+    assert bench.ring_share(started, {"vbn_release": 0.38, "vbn_final": 0.38}) == pytest.approx(1.0)
+    low = bench.ring_share(started, {"vbn_release": 0.37, "vbn_final": 0.38})
+    assert low == pytest.approx(2.95 / 2.98)
+    assert bench.ring_share(dict(started, f_vbn_slope_ghz_per_v=-3.0), {"vbn_release": 0.37, "vbn_final": 0.38}) > 1
+    with pytest.raises(ValueError):
+        bench.ring_share(dict(started, f_end_ghz=0.0), {"vbn_release": 0.37, "vbn_final": 0.38})
+
+
+# the starting guess from the held-node run
+
+def test_the_standby_guess_takes_the_named_nodes_and_blocks(tmp_path):
+    path = tmp_path / "standby.txt"
+    path.write_text("* Intermediate Transient Solution\n.ic v(vdd) = 0.665\n.ic v(vctrl) = 0.62806\n"
+                    ".ic v(xcp.dump) = 0.629627\n.ic v(xcmp.outp) = 0.1\n.ic v(vctrl_source) = 0.3\n")
+    lines = bench.standby_guess(path, ("xcp.", "vctrl"))
+    assert lines == [".nodeset v(vctrl)=0.62806", ".nodeset v(xcp.dump)=0.629627"]
+    deck = bench.with_guess("title\nR1 a 0 1\n.control\nop\n.endc\n.end\n", lines)
+    assert deck.index(".nodeset v(vctrl)") < deck.index(".control")
+
+
+def test_a_missing_garbled_or_short_standby_state_fails(tmp_path):
+    path = tmp_path / "standby.txt"
+    with pytest.raises(ngspice.SimulationError):
+        bench.standby_guess(path, ("vctrl",))
+    for text in (".ic v(vctrl) = nan\n", ".ic v(vctrl) = 0.3x\n", ".ic vctrl 0.3\n", ".ic v(vbn) = 0.3\n"):
+        path.write_text(text)
+        with pytest.raises(ngspice.SimulationError):
+            bench.standby_guess(path, ("vctrl",))
+    with pytest.raises(ngspice.SimulationError):
+        bench.with_guess("title\nR1 a 0 1\n.end\n", [".nodeset v(a)=0"])
