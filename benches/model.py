@@ -1,6 +1,5 @@
 import argparse
 import os
-import re
 import sys
 import time as clock
 from concurrent.futures import ProcessPoolExecutor
@@ -35,7 +34,7 @@ SPARE_DEG = 3.0
 SPARE_SHARE = 0.03
 BANDWIDTH_HZ = (5e6, 12e6)
 SWEEP_HZ = tuple(float(f) for f in np.arange(5e6, 14.01e6, 0.5e6))
-# the wake runs on transistors at the N = 12 entry, with the largest rail current, at the supply of the capture and
+# the wake's short runs go at the N = 12 entry, with the largest rail current, at the supply of the capture and
 # moved 5% either way before the wake
 WAKE_RATIO = 12
 SUPPLIES = (1.0, 0.95, 1.05)
@@ -410,50 +409,29 @@ def temperature_move(here, other, source, target):
 
 
 def wake_runs(point, here):
-    """The held nodes over 100 us of standby from the captured code's tap and the wake from there on transistors,
-    at the model's own N = 12 entry, at each supply: {supply: the wake run's figures}."""
+    """The wake's short runs on transistors at the model's own N = 12 entry (benches.wake.short_wake): the held
+    nodes over 100 us and the preset at each supply, and the start-up at the nominal supply."""
     from benches import wake
     entry = model.calibrate(here, WAKE_RATIO)
-    codes = (entry.band, entry.dac_code, entry.pump_code)
-    runs = {}
-    for supply in SUPPLIES:
-        held = here.blocks.timed("held nodes", wake.held_nodes, point, here.tap(entry.dac_code), supply, codes)
-        runs[supply] = here.blocks.timed("wake", wake.wake, point, entry.band, entry.dac_code, supply, held,
-                                         entry.pump_code)
-    return runs
-
-
-# the release state that the model needs; a start-up time that missed its band is printed as missing
-WAKE_KEYS = ("vctrl_release", "vc1_release", "tap_final", "f_release_ghz", "f_final_ghz", "vctrl_error_release_lsb",
-             "vc1_error_release_lsb", "f_release_error_pct", "vctrl_start", "vc1_start")
-WAKE_TIMES = ("bias_ns", "rail_ns", "ring_ns", "preset_vctrl_ns", "preset_vc1_ns", "dump_ns")
-
-
-def saved_wake(path):
-    """A wake run's figures as `python3 -m benches.wake` prints them, a supply's tag taken off the names."""
-    found = {re.sub(r"_\d{4}$", "", name): value for name, value in ngspice.values(Path(path).read_text()).items()}
-    if "latched" not in found:
-        raise ValueError(f"{path} holds no wake run")
-    missing = [] if found["latched"] else [name for name in WAKE_KEYS if name not in found]
-    if missing:
-        raise ValueError(f"{path} lacks {', '.join(missing)}")
-    found["latched"] = bool(found["latched"])
-    return found
+    return wake.short_wake(point, entry.band, entry.dac_code, entry.pump_code, SUPPLIES, here.blocks.timed)
 
 
 def releases(runs):
-    """{supply: (release state, the ring's settled frequency against the nominal supply's less 1)} from the wake
-    runs, the preset's errors taken against the level that the preset settles to; None for a ring that latched."""
+    """{supply: (release state, band share)} from the short runs: VCTRL and vc1 just after the release less the
+    level that the tap settles to, from the preset run at that supply, and the ring's share at the release from the
+    start-up run along vbn at that supply; None at every supply where the ring latched. The start-up runs at the
+    nominal supply alone, so no supply moves the bands (share 0)."""
+    from benches import wake
+    started = runs["startup"]
     found = {}
-    nominal = runs[1.0]
-    for supply, run in runs.items():
-        if run["latched"] or nominal["latched"]:
+    for supply, run in runs["presets"].items():
+        if started["latched"]:
             found[supply] = None
             continue
         settled = run["tap_final"]
         release = model.Release(vctrl=run["vctrl_release"] - settled, vc1=run["vc1_release"] - settled,
-                                ring=run["f_release_ghz"] / run["f_final_ghz"])
-        found[supply] = (release, run["f_final_ghz"] / nominal["f_final_ghz"] - 1)
+                                ring=wake.ring_share(started, run))
+        found[supply] = (release, 0.0)
     return found
 
 
@@ -486,26 +464,39 @@ def wakes(here, other, found):
     return results
 
 
-def report_wake(runs, results):
+# the start-up times that the release must follow; the dump node's matters to the pump's first pulses after it
+PRESET_TIMES = ("bias_ns", "preset_vctrl_ns", "preset_vc1_ns")
+STARTUP_TIMES = ("rail_ns", "ring_ns")
+
+
+def report_wake(runs, found, results):
     def shown(run, name):
         value = run.get(name)
         return "missed" if value is None else f"{value:.1f} ns"
 
-    for supply, run in runs.items():
-        if run["latched"]:
-            print(f"# wake at {supply:g} of the supply: the ring latched")
-            continue
-        print(f"# wake at {supply:g} of the supply: bias {shown(run, 'bias_ns')}, rail {shown(run, 'rail_ns')}, "
-              f"ring {shown(run, 'ring_ns')}, preset {shown(run, 'preset_vctrl_ns')} / {shown(run, 'preset_vc1_ns')}, "
-              f"dump {shown(run, 'dump_ns')}; at the release {run['vctrl_error_release_lsb']:+.2f} / "
-              f"{run['vc1_error_release_lsb']:+.2f} LSB, ring {run['f_release_error_pct']:+.2f}%, settled "
-              f"{run['f_final_ghz']:.4f} GHz; held nodes from {run['vctrl_start']:.4f} / {run['vc1_start']:.4f} V")
-    moving = [run for run in runs.values() if not run["latched"]]
-    print(f"wake_latched = {len(runs) - len(moving)}")
-    if moving and all(run.get(name) is not None for run in moving for name in WAKE_TIMES):
-        print(f"wake_startup_ns = {max(run[name] for run in moving for name in WAKE_TIMES if name != 'dump_ns'):.1f}")
-    elif moving:
-        print("# a start-up of the wake runs missed its band by the end of the record, so no wake_startup_ns")
+    started = runs["startup"]
+    if started["latched"]:
+        print(f"# wake start-up: the ring latched or had not started {started['window_ns']:.0f} ns after the enables")
+    else:
+        print(f"# wake start-up at the nominal supply, VCTRL held at {started['level']:.4f} V: rail "
+              f"{started['rail_ns']:.1f} ns, ring first swing {started['ring_first_ns']:.1f} ns and settled "
+              f"{started['ring_ns']:.1f} ns at {started['f_final_ghz']:.4f} GHz, {started['window_ns']:.0f} ns run")
+    for supply, run in runs["presets"].items():
+        held = runs["held"][supply]
+        state = found[supply]
+        ring = "latched" if state is None else f"ring {(state[0].ring - 1) * 100:+.3f}%"
+        print(f"# wake at {supply:g} of the supply: held nodes {held['vctrl']:.4f} / {held['vc1']:.4f} V after "
+              f"100 us, bias {shown(run, 'bias_ns')}, preset {shown(run, 'preset_vctrl_ns')} / "
+              f"{shown(run, 'preset_vc1_ns')}, dump {shown(run, 'dump_ns')}; at the release "
+              f"{run['vctrl_error_release_lsb']:+.2f} / {run['vc1_error_release_lsb']:+.2f} LSB from the tap "
+              f"{run['tap_final']:.4f} V, dump {run['dump_offset_release_mv']:+.2f} mV, {ring}")
+    print(f"wake_latched = {int(started['latched'])}")
+    times = [run.get(name) for run in runs["presets"].values() for name in PRESET_TIMES]
+    times += [started.get(name) for name in STARTUP_TIMES] if not started["latched"] else [None]
+    if all(value is not None for value in times):
+        print(f"wake_startup_ns = {max(times):.1f}")
+    else:
+        print("# a start-up of the wake runs missed its band by the end of its run, so no wake_startup_ns")
     settled = {key: value for key, value in results.items() if key[0] != "stale"}
     for scenario in sorted({key[0] for key in settled}):
         (_, supply, source, target), seconds = model.worst({k: v for k, v in settled.items() if k[0] == scenario})
@@ -707,11 +698,6 @@ def main(argv=None):
     parser.add_argument("--from", dest="saved", type=Path, help="parameters file in place of the block runs")
     parser.add_argument("--other", type=Path, help="the other temperature end's parameters file, with --from")
     parser.add_argument("--jitter", action="store_true", help="the noise runs and jitter at any point")
-    parser.add_argument("--wake", action="store_true",
-                        help="the held-node and wake runs on transistors at a temperature end, 13 to 19 CPU minutes a "
-                             "supply, and the wake relock from them")
-    parser.add_argument("--wake-run", nargs=2, action="append", metavar=("SUPPLY", "FILE"),
-                        help="a wake run's printed figures at a share of the supply, in place of the runs")
     parser.add_argument("--sweep", action="store_true", help="jitter and margin against the bandwidth target")
     parser.add_argument("--plots", type=Path, help="folder for the sweep's plots")
     parser.add_argument("--step", nargs=4, type=float, metavar=("BAND", "PUMP", "DAC", "FIRST_PS"),
@@ -765,17 +751,13 @@ def main(argv=None):
             print(f"# temperature move from {other.temp:g} C while locked at N = {source}: drift {drift} codes")
             moved = ((source, target, 0.0), seconds)
     wake_figures = None
-    if args.wake_run:
-        runs = {float(supply): saved_wake(path) for supply, path in args.wake_run}
-        if 1.0 not in runs:
-            parser.error("--wake-run needs a run at the nominal supply, 1")
-        wake_figures = runs, with_bands(lambda: wakes(here, other, releases(runs)))
-    elif args.wake and not args.saved and here.temp in TEMPERATURE_ENDS:
+    if not args.saved and here.temp in TEMPERATURE_ENDS:
         runs = wake_runs(point, here)
-        wake_figures = runs, with_bands(lambda: wakes(here, other, releases(runs)))
+        found = releases(runs)
+        wake_figures = runs, found, with_bands(lambda: wakes(here, other, found))
     else:
-        # the wake from settled standby on transistors takes 13 to 19 CPU minutes a supply (doc/design/wake.md)
-        print("# note: no wake runs, so no wake relock is printed; --wake runs them at a temperature end")
+        # the wake row is held at the temperature ends, where the short runs go with the block runs
+        print("# note: no wake runs away from a temperature end or from a parameters file, so no wake relock")
     if not args.saved:
         # again, now with every band that the model asked for on the way
         here.to_json(folder / "parameters.json")

@@ -79,29 +79,41 @@ def test_between_ends_without_pump_curves():
 
 # wake
 
-def wake_run(vctrl=0.0, vc1=0.0, ring=1.0, final=3.0, latched=False, startup=50.0):
-    return dict(latched=latched, vctrl_release=0.39 + vctrl, vc1_release=0.39 + vc1, tap_final=0.39,
-                f_release_ghz=final * ring, f_final_ghz=final, startup_ns=startup, bias_ns=10.0, rail_ns=20.0,
-                ring_ns=startup, preset_vctrl_ns=30.0, preset_vc1_ns=40.0, dump_ns=45.0, vctrl_error_release_lsb=0.0,
-                vc1_error_release_lsb=0.0, f_release_error_pct=(ring - 1) * 100, vctrl_start=0.2, vc1_start=0.2)
+def preset_run(vctrl=0.0, vc1=0.0, vbn=0.38, bias=80.0, preset=100.0):
+    return dict(vctrl_release=0.39 + vctrl, vc1_release=0.39 + vc1, tap_final=0.39, vbn_release=vbn,
+                vbn_final=0.38, bias_ns=bias, preset_vctrl_ns=preset, preset_vc1_ns=preset - 2.0, dump_ns=110.0,
+                vctrl_error_release_lsb=vctrl / 2.22e-3, vc1_error_release_lsb=vc1 / 2.22e-3,
+                dump_offset_release_mv=3.0)
 
 
-def test_release_takes_the_preset_error_and_the_supply_move():
-    found = bench.releases({1.0: wake_run(), 0.95: wake_run(vctrl=2e-3, ring=0.98, final=2.97),
-                            1.05: wake_run(vc1=-1e-3, final=3.03)})
-    assert found[1.0] == (model.Release(), 0.0)
-    release, share = found[0.95]
-    assert release.vctrl == pytest.approx(2e-3) and release.vc1 == pytest.approx(0.0)
-    assert release.ring == pytest.approx(0.98)
-    assert share == pytest.approx(-0.01)
-    release, share = found[1.05]
-    assert release.vc1 == pytest.approx(-1e-3) and share == pytest.approx(0.01)
+def startup_run(rail=35.0, ring=36.0, latched=False):
+    if latched:
+        return dict(latched=True, window_ns=96.0, level=0.39)
+    return dict(latched=False, rail_ns=rail, ring_ns=ring, ring_first_ns=30.0, f_final_ghz=2.95, f_end_ghz=2.95,
+                f_vbn_slope_ghz_per_v=3.0, vbn_end=0.37, window_ns=48.0, level=0.39)
+
+
+def short_runs(presets, started):
+    held = {supply: dict(vctrl=0.39, vc1=0.39) for supply in presets}
+    return {"held": held, "presets": presets, "startup": started}
+
+
+def test_release_takes_the_preset_error_and_the_ring_along_vbn():
+    runs = short_runs({1.0: preset_run(), 0.95: preset_run(vctrl=2e-3, vc1=-1e-3), 1.05: preset_run(vbn=0.37)},
+                      startup_run())
+    found = bench.releases(runs)
+    release, share = found[1.0]
+    assert release.vctrl == pytest.approx(0.0) and release.ring == pytest.approx(1.0) and share == 0.0
+    release, _ = found[0.95]
+    assert release.vctrl == pytest.approx(2e-3) and release.vc1 == pytest.approx(-1e-3)
+    # vbn 10 mV under its settled level at the release leaves the ring 30 MHz slow
+    release, _ = found[1.05]
+    assert release.ring == pytest.approx((2.95 - 0.0) / (2.95 + 0.03))
 
 
 def test_a_latched_ring_gives_no_release():
-    found = bench.releases({1.0: wake_run(), 0.95: wake_run(latched=True)})
-    assert found[0.95] is None and found[1.0] is not None
-    assert all(state is None for state in bench.releases({1.0: wake_run(latched=True), 0.95: wake_run()}).values())
+    found = bench.releases(short_runs({1.0: preset_run(), 0.95: preset_run()}, startup_run(latched=True)))
+    assert all(state is None for state in found.values())
 
 
 def test_wake_worst_grows_with_the_preset_error_and_a_latch_fails():
@@ -128,41 +140,31 @@ def test_wake_after_the_other_end_corrects_each_target_by_the_capture():
 
 def test_wake_report_prints_the_worst(capsys):
     here = parameters(release_delay=0.0)
-    runs = {1.0: wake_run(startup=50.0), 0.95: wake_run(startup=70.0)}
-    bench.report_wake(runs, bench.wakes(here, None, bench.releases(runs)))
-    printed = capsys.readouterr().out
-    assert "wake_latched = 0" in printed and "wake_startup_ns = 70.0" in printed
-    assert "wake_relock_ns = " in printed
-
-
-def test_saved_wake_takes_the_supply_tag_off(tmp_path):
-    run = wake_run(vctrl=1e-3, startup=60.0)
-    path = tmp_path / "wake.out"
-    path.write_text("# ss -40 C\n" + "".join(f"{name}_0950 = {float(value)}\n" for name, value in run.items())
-                    + "cpu_minutes = 13.3\n")
-    found = bench.saved_wake(path)
-    assert found["latched"] is False and found["startup_ns"] == 60.0
-    assert found["vctrl_release"] == pytest.approx(0.391)
-
-
-def test_saved_wake_refuses_a_short_or_missing_run(tmp_path):
-    path = tmp_path / "wake.out"
-    path.write_text("latched = 0\nbias_ns = 10\n")
-    with pytest.raises(ValueError):
-        bench.saved_wake(path)
-    path.write_text("cpu_minutes = 1\n")
-    with pytest.raises(ValueError):
-        bench.saved_wake(path)
-    with pytest.raises(FileNotFoundError):
-        bench.saved_wake(tmp_path / "none.out")
-    path.write_text("latched = 1\n")
-    assert bench.saved_wake(path)["latched"] is True
+    early, late = dict(bias=50.0, preset=30.0), dict(bias=70.0, preset=30.0)
+    for runs, startup in ((short_runs({1.0: preset_run(**early), 0.95: preset_run(**late)}, startup_run()), 70.0),
+                          (short_runs({1.0: preset_run(**late), 0.95: preset_run(**early)}, startup_run()), 70.0),
+                          (short_runs({1.0: preset_run(bias=20.0, preset=30.0)}, startup_run(ring=40.0)), 40.0)):
+        found = bench.releases(runs)
+        bench.report_wake(runs, found, bench.wakes(here, None, found))
+        printed = capsys.readouterr().out
+        assert "wake_latched = 0" in printed and f"wake_startup_ns = {startup:.1f}" in printed
+        assert "wake_relock_ns = " in printed
 
 
 def test_wake_report_with_a_missed_start_up(capsys):
     here = parameters(release_delay=0.0)
-    late = dict(wake_run(), preset_vctrl_ns=None)
-    runs = {1.0: late}
-    bench.report_wake(runs, bench.wakes(here, None, bench.releases(runs)))
+    runs = short_runs({1.0: dict(preset_run(), preset_vctrl_ns=None)}, startup_run())
+    found = bench.releases(runs)
+    bench.report_wake(runs, found, bench.wakes(here, None, found))
     printed = capsys.readouterr().out
     assert "preset missed" in printed and "wake_startup_ns =" not in printed and "wake_relock_ns = " in printed
+
+
+def test_wake_report_of_a_latched_ring_prints_the_horizon(capsys):
+    here = parameters(release_delay=0.0)
+    runs = short_runs({1.0: preset_run()}, startup_run(latched=True))
+    found = bench.releases(runs)
+    bench.report_wake(runs, found, bench.wakes(here, None, found))
+    printed = capsys.readouterr().out
+    assert "wake_latched = 1" in printed and "wake_startup_ns =" not in printed
+    assert float(printed.split("wake_relock_ns = ")[1].split()[0]) > 1500
