@@ -126,16 +126,18 @@ def read_values(log, names, folder):
     return found
 
 
-def held_nodes(point, level, supply=1.0, codes=None):
+def held_nodes(point, level, supply=1.0, codes=None, guess=None):
     """Held-node levels after 100 us of standby from the captured level on both, and the currents that the
     blocks take from vctrl and vc1 at its start and end, in nA; codes is (band, DAC code, pump code), by default
-    the point's N = 12 entry."""
+    the point's N = 12 entry, and guess another held-node result whose standby state seeds the operating point."""
     band, code, pump = entry(point) if codes is None else codes
     parameters = {"level": f"{level:.6f}", "supply": f"{supply:.6f}", "hold": f"{HOLD:.6e}",
                   **bits("band", band, 3), **bits("icp", pump, 5), **bits("d", code, 6)}
     folder = folder_of(point, "held", supply)
     before = cpu_seconds()
     text = compose(HELD_DECK, point, HELD_BLOCKS, parameters)
+    if guess is not None:
+        text = with_guess(text, standby_guess(guess["standby"], HELD_GUESS))
     for attempt, shunt in enumerate(SHUNTS):
         shunted, found = re.subn(r"(?m)^(\.options .*rshunt=)\S+", rf"\g<1>{shunt:.0e}", text)
         if found != 1:
@@ -291,6 +293,9 @@ def wake(point, band, code, supply=1.0, start=None, pump=None):
 # shares with the held-node deck, the start-up run the pump, regulator and ring
 PRESET_GUESS = ("xcp.", "xdac.", "xreg.", "vctrl", "vc1", "tap", "vbn", "vreg", "ibias")
 STARTUP_GUESS = ("xcp.", "xreg.", "xring.", "vbn", "vreg", "ibias", "outp", "outn")
+# a held-node run at another supply takes the blocks' standby state of the nominal one, which spares most of its gmin
+# stepping; the held nodes themselves start from their switches
+HELD_GUESS = ("xcp.", "xdac.", "xreg.", "xring.", "xcmp.", "vbn", "vreg", "tap", "outp", "outn")
 
 
 def standby_guess(path, names):
@@ -495,14 +500,15 @@ def startup(point, band, pump, level, standby):
 
 def short_wake(point, band, code, pump, supplies=(1.0, 0.95, 1.05), timed=None):
     """The wake's short runs at the point: the held nodes over 100 us and the preset at each supply, and the
-    start-up at the nominal supply with VCTRL where the nominal preset leaves it. timed(name, function, *arguments)
-    runs each, by default directly."""
+    start-up at the nominal supply with VCTRL where the nominal preset leaves it; the nominal held-node run goes
+    first and seeds the others. timed(name, function, *arguments) runs each, by default directly."""
     timed = timed or (lambda name, function, *arguments: function(*arguments))
     if 1.0 not in supplies:
         raise ValueError("the start-up runs at the nominal supply, so the supplies must hold 1")
     held, presets = {}, {}
-    for supply in supplies:
-        held[supply] = timed("held nodes", held_nodes, point, dac.tap(code), supply, (band, code, pump))
+    for supply in sorted(supplies, key=lambda share: share != 1.0):
+        guess = held.get(1.0)
+        held[supply] = timed("held nodes", held_nodes, point, dac.tap(code), supply, (band, code, pump), guess)
         presets[supply] = timed("wake preset", preset, point, code, pump, supply, held[supply])
     started = timed("wake start-up", startup, point, band, pump, presets[1.0]["vctrl_release"], held[1.0])
     return {"held": held, "presets": presets, "startup": started}

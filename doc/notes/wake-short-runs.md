@@ -5,3 +5,5 @@ The wake's preset run (`benches/wake_preset.sp`, the DAC, preset buffer, filter,
 The start-up run (`benches/wake_startup.sp`, the pump's bias, the regulator, the rail and the ring with its buffer and the tile's input, VCTRL held) ran at ss 125 °C with a 5 ps largest step on the same tolerance. With 10 ps it stopped at 53.9 ns and with 20 ps at 7.9 ns, both naming `ibias`, and 100 Newton iterations a time point (`itl4=100`) left both stops where they were. The default charge tolerance stopped at 25.9 ns with trap and 45.4 ns with gear, and 1e-16 C stopped as well. The run keeps 5 ps and 1e-18 C, and the tolerance holds the step near 3.3 ps once the ring runs, so a run of 48 ns takes about 13,000 to 14,400 time points, 84 to 124 CPU seconds.
 
 The held-node run now writes its standby state at the end of the hold (`wrnodev`), and the preset and start-up runs take it as their starting guess. The preset run's operating point then takes about 340 Newton iterations against 1,300, some 3 CPU seconds of its 9 to 11.
+
+The held-node runs spend nearly all their time in the standby operating point, 3,100 to 5,300 Newton iterations of gmin stepping against about 300 for the 100 µs that follow (ss −40 °C). The nominal supply's run goes first, and the runs at 0.95 and 1.05 of the supply take its blocks' standby state as their starting guess, with the held nodes left to their switches. At ss −40 °C and 1.05 the run then took 1,218 iterations and 4.9 CPU seconds against 11 to 25, and at ss 125 °C and 0.95 300 iterations and 1.6 seconds, with the held levels within 0.001 mV of the unseeded runs.
