@@ -438,7 +438,7 @@ def ring_share(startup, preset):
     return at_release / settled
 
 
-def preset(point, code, pump, supply=1.0, start=None):
+def preset(point, code, pump, supply, start):
     """The preset from where start (a held_nodes result) leaves VCTRL and vc1 to the release, with no ring: the
     enables, the preset a reference cycle later, its fall at the release, and the state just after it."""
     before = cpu_seconds()
