@@ -76,18 +76,27 @@ A hop is timed from its request to the last reference cycle whose mean frequency
 
 ## Wake
 
-`loopmodel.wake` counts from the wake request: the three reference cycles from the end of the register write to the first wake cycle (the logic bench's `ratio_written_in_standby` case reads the preset three cycles after the write, the enables a cycle before it), the 32 wake cycles in which the bias, the regulator and the ring start and the DAC presets the filter, then the release. The transistor wake run covers the enables' cycle and the 32 wake cycles (`doc/design/wake.md`), so the model starts at the release from the state that run leaves: VCTRL and `vc1` less the level that the preset settles to, and the ring's frequency over its settled frequency, which sets the rail state at the level where the band runs at that share. The held-node leakage over 100 µs sets where the wake run starts, and the supply moved 5% either way between the capture and the wake moves every band by the share that the wake run at that supply settles to against the nominal one. The pump's current is taken at its settled value from the release on; the wake run shows its bias and dump node settled by then.
+`loopmodel.wake` counts from the wake request: the three reference cycles from the end of the register write to the first wake cycle (the logic bench's `ratio_written_in_standby` case reads the preset three cycles after the write, the enables a cycle before it), the 32 wake cycles in which the bias, the regulator and the ring start and the DAC presets the filter, then the release. The wake's short runs on transistors cover the enables' cycle and the 32 wake cycles (`doc/design/wake.md`), so the model starts at the release from the state that they leave: VCTRL and `vc1` less the level that the preset settles to, from the preset run 1 ns after the preset falls, and the ring's frequency over its settled frequency at that VCTRL, from the start-up run carried along `vbn` to the release. The rail has followed VCTRL through the preset, so its state is the level at which the band runs at that share of its frequency at the release's VCTRL. The held-node leakage over 100 µs sets where the preset run starts, and the supply moved 5% either way between the capture and the wake enters through the held level and the preset run at that supply. The start-up runs at the nominal supply only, so the model moves no band with the supply. The pump's current is taken at its settled value from the release on; the preset run shows its bias within 1% and its dump node within 5 mV of VCTRL by then at ss.
 
-The bench runs two cases at every supply: every ratio woken at its own captured code, and every target written during standby after its source ran from the other end's table here, the target's code corrected by the drift of the capture at standby entry, as the logic does (cases 15 and 16 of the second review). It prints each case's worst, `wake_startup_ns` (the latest of the bias, rail, ring and preset times), `wake_latched` and `wake_relock_ns`. With `--wake` it runs the held-node and wake runs on transistors at its point, about 13 to 19 CPU minutes a supply, and with `--wake-run SUPPLY FILE` it reads the figures that `python3 -m benches.wake` printed. The sign-off's points run neither, so the row stands in `signoff/pending`.
+At each temperature end the bench runs the short runs at its own N = 12 entry, which has the highest rail current, and then two cases at every supply: every ratio woken at its own captured code, and every target written during standby after its source ran from the other end's table here, the target's code corrected by the drift of the capture at standby entry, as the logic does (cases 15 and 16 of the second review). It prints each case's worst, `wake_startup_ns` (the latest of the bias, preset, rail and ring times), `wake_latched` and `wake_relock_ns`, the worst of both cases. At tt 25 °C, which holds no wake row, and from a parameters file no wake is run. The whole IP's wake on transistors (`python3 -m benches.wake --whole`, 13 to 19 CPU minutes a supply) stays a check by hand of the short runs' start-up and release state.
 
-| point | case | worst | wake runs |
-|---|---|---|---|
-| ss −40 °C | every ratio from its captured code | 256 ns (N = 7, nominal supply) | 0.95, 1 and 1.05 of the supply, the enables and the preset together, release state read at 64 ns |
-| ss −40 °C | a ratio written in standby after a table of 125 °C | 656 ns (N = 12 to 7) | the same |
-| ss 125 °C | every ratio from its captured code | 172 ns (N = 8) | nominal supply, the preset a cycle after the enables, release at 132 ns |
-| ss 125 °C | a ratio written in standby after a table of −40 °C | 576 ns (N = 11 to 6) | the same |
+| block runs | ss 125 °C | ss −40 °C |
+|---|---|---|
+| held nodes, VCTRL after 100 µs at 0.95 / 1 / 1.05 of the supply (V) | 0.5954 / 0.6281 / 0.6606 | 0.3641 at each |
+| VCTRL / `vc1` − tap at the release, worst supply (LSB) | −0.20 / −0.17 (0.95) | −0.01 / −0.01 |
+| dump − VCTRL at the release, worst supply (mV) | +4.17 (0.95) | −0.15 (0.95) |
+| ring at the release against settled | −0.017% | −0.003% |
+| `wake_startup_ns` | 117.2 (preset at 0.95) | 73.8 (bias) |
+| `wake_latched` | 0 | 0 |
 
-Each figure is from `python3 -m benches.model --from` a parameters file and `--wake-run` the wake runs of `python3 -m benches.wake` at the point (model, from schematic runs). At ss −40 °C the parameters are a model bench run's block runs under `signoff sim` at this design, with the other end at 125 °C; its wake runs were made before the wake grew to 32 cycles and the preset was delayed by a cycle, so their release state is read at 64 ns, where the preset was already within 0.02 LSB and the ring within 0.04% at every supply. At ss 125 °C the parameters are `tests/cases/model/ss.json` (commit c214ad6) with the other end from the ss −40 °C run, and the wake run is of commit 614b9ef, whose preset settles at 108.5 ns and whose release leaves VCTRL 0.13 LSB low. With the 16-cycle wake the same ss 125 °C standby released the loop with VCTRL 28 LSB high and the ring 21% fast, and the same-ratio wake took 752 ns (`doc/notes/wake-hot-preset.md`). The written-ratio case fails the 300 ns at both ends: the drift correction adds one ratio's drift to every entry, so a table of the other end presets the target far from its level, as in the hops from a table of the other end (`hop-cold-table` in `signoff/pending`). The other points were not run through the model.
+| point | case | worst |
+|---|---|---|
+| ss 125 °C | every ratio from its captured code | 172 ns (N = 8, nominal supply) |
+| ss 125 °C | a ratio written in standby after a table of −40 °C | 576 ns (N = 11 to 6, nominal supply) |
+| ss −40 °C | every ratio from its captured code | 256 ns (N = 7, nominal supply) |
+| ss −40 °C | a ratio written in standby after a table of 125 °C | 656 ns (N = 12 to 7, nominal supply) |
+
+Model figures from block runs and short wake runs of the schematic (`python3 -m benches.model --corner ss --temp 125` and `--corner ss --temp -40` at commit 685d8cc). `wake_relock_ns` is 576 ns at ss 125 °C and 656 ns at ss −40 °C, over the specification's 300 ns, so the row fails at both points. Every ratio woken at its own code relocks within 256 ns. The written-ratio case fails because the drift correction adds one ratio's drift to every entry, so a table of the other end presets the target far from its level, as in the hops from a table of the other end (`hop-cold-table` and `logic-drift-registers` in `signoff/pending`). Before the short runs the same cases gave the same worsts from the whole-IP wake runs by hand (ss −40 °C from runs of the 16-cycle wake read at 64 ns, ss 125 °C from the 32-cycle run of commit 614b9ef), since the release state moves the wake by less than a reference cycle at both points. The other four temperature ends were not run by hand. With the short runs the bench took 13.0 CPU minutes at ss 125 °C (the wake 3.0, the noise runs 4.6) and 8.3 at ss −40 °C (the wake 3.1), beside other engineers' runs, against the architecture's 10 and 4 (`wake-budget`).
 
 ## Noise and jitter
 
@@ -185,6 +194,7 @@ Each end runs the ring at the taps of codes 13, 32 and 51 for every band that it
 | `hop_edge_preset_ns` | worst relock from a preset at code 6 or 58 wherever the level lies |
 | `hops_stale` | hops refused because the corrected code left 6 to 58 |
 | `jitter_rms_ps`, `jitter_NAME_ps` | estimate at N = 12, 3.0 GHz, 10 kHz to 100 MHz, total and by source (ss 125 °C) |
+| `wake_relock_ns`, `wake_startup_ns`, `wake_latched` | worst relock from the wake request over both wake cases and every supply, the latest start-up time of the short runs, and 1 where the ring latched (temperature ends) |
 | `cpu_simulation_s`, `cpu_model_s` | CPU seconds of the block runs and of the model itself |
 
 The parameter files in `tests/cases/model/` are generated by `make model-parameters`, which runs the bench with `--all-bands --write` at tt, ss and ff at their own temperatures.
@@ -194,7 +204,7 @@ The parameter files in `tests/cases/model/` are generated by `make model-paramet
 The following were not run or are not in the model, and no figure above stands for them.
 
 - The figures above were run by hand with the same command and environment variables unset, at ss 125 °C and ff −40 °C in full and at tt 25 °C from its parameter file. The sign-off of commit 9fdc26b ran the bench at all seven points, with the hop's request latency of 5 cycles; its bandwidth, margin and hop figures at every point are in the README.
-- The sign-off's points print no `wake_relock_ns`, because they do not run the wake on transistors (see Wake).
+- The wake's short runs were run through the model bench by hand at ss 125 °C and ss −40 °C alone; the sign-off was not run with them, and the other four temperature ends print no `wake_relock_ns` yet.
 - The comparator's offset is taken as zero, because the SAR's two conversions with swapped inputs cancel it; the residual after cancellation is not modelled.
 - The pump's dump follower and any dead band of the PFD are not modelled; the PFD's reset pulse and the pump's UP/DN currents over the window are.
 - The regulator is one real pole that follows its phase in the loop's band, not its magnitude near the rail capacitor's zero.

@@ -1,13 +1,15 @@
 # Held nodes in standby and the wake from it
 
-In standby the logic keeps every code, turns the pump off with the detector in reset, holds the divider in reset, and turns off the regulator (which stops the ring, since its pass device is the ring's supply) and the DAC. VCTRL and `vc1` are then held only by the filter's capacitors, C2 and C1, against the leakage of everything that hangs on them: the pump's output switches and its dump node, which a standby tie holds at VCTRL, the DAC's preset switches and sense switch, the regulator's input device and the comparator's input switches. On wake the logic's request cycle raises `cp_en`, `reg_en` and `dac_en`, with the detector and divider still in reset, its wake cycles raise `preset` one reference cycle later and hold it for 32 reference cycles while the DAC's buffer presets VCTRL and `vc1` to the captured code, and the detector and divider are released on the next edge, 33 cycles (132 ns) after the enables. Two benches measure this on transistors, and `benches/wake.py` runs both.
+In standby the logic keeps every code, turns the pump off with the detector in reset, holds the divider in reset, and turns off the regulator (which stops the ring, since its pass device is the ring's supply) and the DAC. VCTRL and `vc1` are then held only by the filter's capacitors, C2 and C1, against the leakage of everything that hangs on them: the pump's output switches and its dump node, which a standby tie holds at VCTRL, the DAC's preset switches and sense switch, the regulator's input device and the comparator's input switches. On wake the logic's request cycle raises `cp_en`, `reg_en` and `dac_en`, with the detector and divider still in reset, its wake cycles raise `preset` one reference cycle later and hold it for 32 reference cycles while the DAC's buffer presets VCTRL and `vc1` to the captured code, and the detector and divider are released on the next edge, 33 cycles (132 ns) after the enables. Four decks measure this on transistors, and `benches/wake.py` runs them: the held-node deck and two short decks, which the model bench runs at every temperature end, and the whole IP's wake, which is run by hand.
 
 ## Benches
 
 | bench | deck | circuit | run |
 |---|---|---|---|
 | held nodes | `benches/held_nodes.sp` | `cp` (en low, up and dn low and their complements high, as the detector holds them in reset, codes kept), `lf`, `dac` (en, preset and presetc1 low, code kept), `reg` (en low) with the `ring` on its rail, `cmp` (clock and swap low); `ibias` 10 µA with 10 MΩ and 100 fF, `vref` 0.5 V through 100 Ω with 2 pF; a zero-volt meter on each block's pin of VCTRL and `vc1` | standby operating point with both nodes held at the captured level, then 100 µs of transient with them free, gear integration, 1 µs largest step |
-| wake | `benches/wake.sp` | every block but the detector, which holds static levels in reset: `cp`, `lf`, `dac` presetting from the code, `cmp`, `reg` with its rail capacitor, `ring` in the entry's band, `buf` loaded by a `BUFx12f_ASAP7_75t_R` input and 10 fF at `clkout` and by the `div` in reset at N = 12 at `clkdiv`; the four enables from one edge through the bench drivers (`benches/loop_drivers.sp`); the same `ibias` and `vref` sources | standby operating point with VCTRL and `vc1` where the held-node run left them, then 100 ns from the enables' edge at 5 ps largest step, gear integration |
+| whole wake | `benches/wake.sp` | every block but the detector, which holds static levels in reset: `cp`, `lf`, `dac` presetting from the code, `cmp`, `reg` with its rail capacitor, `ring` in the entry's band, `buf` loaded by a `BUFx12f_ASAP7_75t_R` input and 10 fF at `clkout` and by the `div` in reset at N = 12 at `clkdiv`; the four enables from one edge through the bench drivers (`benches/loop_drivers.sp`); the same `ibias` and `vref` sources | standby operating point with VCTRL and `vc1` where the held-node run left them, then 100 ns from the enables' edge at 5 ps largest step, gear integration |
+| preset | `benches/wake_preset.sp` | `cp` with the detector's static levels, `lf`, `dac` presetting from the code, `reg` with its rail capacitor and standing load and no ring; no comparator; the enables, the preset a reference cycle later and its fall at the release through the bench drivers; the same `ibias` and `vref` sources | standby operating point with VCTRL and `vc1` where the held-node run left them at the same supply, the held-node run's standby state as the starting guess, then 134 ns from the enables' edge to 2 ns past the release, 200 ps largest step, trap integration on a charge tolerance of 1e-18 C |
+| start-up | `benches/wake_startup.sp` | `cp` with the detector's static levels, `reg` with its rail capacitor, `ring` in the entry's band, `buf` loaded by a `BUFx12f_ASAP7_75t_R` input and 10 fF at `clkout` and by its wire alone at `clkdiv`; VCTRL held on `lf` through 100 Ω at the level that the nominal preset run leaves at the release; `cp_en` and `reg_en` through the bench drivers | standby operating point at the nominal supply, the held-node run's standby state as the starting guess, then 48 ns from the enables' edge (96 ns where the rail or ring has not settled by then) at 5 ps largest step on the same tolerance |
 
 The held-node move is taken from a long transient, not from operating-point currents integrated, because the leakage depends strongly on the held level: at 125 °C the current into the nodes falls from 268 to 0.4 nA (ss) as they rise, and they settle where it balances well inside the 100 µs, which a current taken at the captured level would overstate two to three times. The transient also lets the floating nodes inside the blocks (the DAC's output node, the tap tree, the rail) follow. The operating-point currents at the start and the end of the hold are printed beside it. The supply is the point's supply times the `supply` argument, so 0.95 and 1.05 move it 5% either way during standby and wake; the DAC hangs from `vref`, so the code's voltage stays.
 
@@ -84,7 +86,41 @@ With 16 cycles the start-up fitted at four of the seven points, and at ss 125 °
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | ss 125 °C | 83.6 | 100.0 | 108.5 | 106.2 | 125.5 | 99.4 | no | −0.13 / −0.13 | +3.4 | 2.9570 / 2.9569 | yes |
 
-Run by `python3 -m benches.wake --corner ss --temp 125` at commit 614b9ef (schematic, 19.0 CPU minutes, beside the sign-off). Every other point of the table above already had every time under 98 ns, inside the 132 ns, but was not run again with the new sequence.
+Run by `python3 -m benches.wake --corner ss --temp 125` at commit 614b9ef, the whole wake that `--whole` now runs (schematic, 19.0 CPU minutes, beside the sign-off). Every other point of the table above already had every time under 98 ns, inside the 132 ns, but was not run again with the new sequence.
+
+## Short runs at every point
+
+The whole wake costs 13 to 19 CPU minutes a supply, so the model bench builds the wake at each temperature end from three short runs instead: the held-node run and the preset run at 0.95, 1 and 1.05 of the supply, and the start-up run at the nominal supply. The split follows the circuit. The pump, its bias, the filter and the DAC do not depend on the ring, because the regulator's input and `vbn` carry only gates, so the preset run needs no ring and takes a 200 ps step. The ring needs the 5 ps step, but only over its own start-up, which with VCTRL held at its release level ends some 37 ns after the enables at ss. The supply moves the wake through the held level and the preset, so the start-up runs at the nominal supply alone and the model moves no band with the supply. The preset run starts from the held-node run's levels at its own supply, and the start-up run holds VCTRL where the nominal preset run leaves it 1 ns after the release. Both take the held-node run's standby state as their starting guess (`doc/notes/wake-short-runs.md`).
+
+| figure | run | rule |
+|---|---|---|
+| `bias_ns` | preset | `vbn` within 1% of its final value |
+| `preset_vctrl_ns`, `preset_vc1_ns` | preset | VCTRL and `vc1` within half an LSB of the tap's final value |
+| `dump_ns` | preset | the dump node within 5 mV of VCTRL |
+| release state | preset | VCTRL and `vc1` less the tap's final value, dump − VCTRL and `vbn`, 1 ns after the preset falls at the release |
+| `rail_ns` | start-up | VREG within 2 mV of its final value |
+| `ring_first_ns`, `ring_ns`, latched | start-up | as in the whole wake; a run with fewer than eight swings in its last 3 ns of 96 ns is latched |
+| ring at the release | both | the ring's frequency against `vbn` over the start-up run's last 6 ns, where only `vbn` still moves it, taken to `vbn` at the release and to its final value from the preset run, as a share of the second |
+
+The final values of the preset run are taken over the three 2 ns stretches before the release, and those of the start-up run over its last three. The bias is still rising when the start-up run ends (1% at 74 to 84 ns at ss), which is why the ring's share is carried along `vbn` rather than read at the end of the run. Because `vbn` at the release lies within 0.4 mV of its final value, the share hardly depends on the fitted slope.
+
+Model bench, schematic (`python3 -m benches.model --corner ss --temp 125` and `--corner ss --temp -40` at commit 685d8cc, N = 12 entry of the model's own calibration: band 0, code 32 at 125 °C and code 20 at −40 °C, pump code 10). Times are from the enables' edge.
+
+| point | supply | held level (V) | `bias_ns` | `preset_vctrl_ns` | `preset_vc1_ns` | `dump_ns` | VCTRL / `vc1` − tap at the release (LSB) | dump − VCTRL at the release (mV) | ring at the release |
+|---|---|---|---|---|---|---|---|---|---|
+| ss 125 °C | 0.95 | 0.5954 | 83.5 | 117.2 | 117.0 | 130.1 | −0.20 / −0.17 | +4.17 | −0.017% |
+| ss 125 °C | 1.00 | 0.6281 | 83.5 | 107.6 | 105.4 | 124.5 | −0.12 / −0.12 | +2.99 | −0.017% |
+| ss 125 °C | 1.05 | 0.6606 | 83.6 | 99.9 | 97.6 | 121.7 | −0.09 / −0.08 | +2.51 | −0.017% |
+| ss −40 °C | 0.95 | 0.3641 | 73.8 | 30.4 | 31.5 | 98.0 | −0.01 / −0.01 | −0.15 | −0.003% |
+| ss −40 °C | 1.00 | 0.3641 | 73.8 | 27.6 | 30.4 | 97.0 | −0.01 / −0.01 | −0.13 | −0.003% |
+| ss −40 °C | 1.05 | 0.3641 | 73.8 | 25.6 | 29.7 | 96.2 | −0.01 / −0.00 | −0.11 | −0.003% |
+
+| point | VCTRL held (V) | `rail_ns` | `ring_first_ns` | `ring_ns` | latched | settled ring (GHz) | run |
+|---|---|---|---|---|---|---|---|
+| ss 125 °C | 0.3899 | 41.1 | 23.5 | 36.7 | no | 2.9530 | 48 ns |
+| ss −40 °C | 0.3639 | 34.9 | 31.9 | 36.4 | no | 2.9431 | 48 ns |
+
+Every time but the dump node's lies inside the 132 ns at both points and every supply, and the latest is the preset at 0.95 of the supply at ss 125 °C, 117.2 ns. Against the whole wake of the same sequence at ss 125 °C (the table above) the preset run gives the bias within 0.1 ns, the preset within 0.9 ns, the dump node within 1 ns and the release state within 0.01 LSB and 0.4 mV. The rail and ring times differ by design: in the whole wake the rail follows the preset down from the held level until 100 ns, while the start-up run holds VCTRL at the release level and shows the start-up alone. At ss −40 °C VCTRL still first dips while the DAC's string comes up, now by 30 to 42 mV (0.95 to 1.05 of the supply, lowest at 16 to 18 ns), against 45 to 49 mV when `dac_en` and `preset` rose together, because the tap is only at 0.09 V when the preset starts a cycle after `dac_en` (`doc/notes/wake-preset-tap.md`).
 
 ## Run time
 
@@ -97,9 +133,11 @@ CPU minutes from the bench's own `cpu_minutes` line, each run alone beside one o
 | wake, 100 ns at 5 ps, with its held-node run | 12.7 (ss −40 °C), 13.8 (ff 125 °C), 14.2 (tt 125 °C) |
 | wake that stopped at 5 ps and ran again at 4 ps | 15.4 (ss −40 °C at 1.05), 17.6 (tt −40 °C), 19.2 (ff −40 °C) |
 | held nodes and three wakes at ss −40 °C (0.95, 1.00 and 1.05 of the supply) | 41.4 |
+| short runs in the model bench, ss 125 °C: held nodes at three supplies, preset at three, start-up | 0.23, 0.56, 2.25; 3.04 in all |
+| short runs in the model bench, ss −40 °C, two preset runs repeated at 100 ps | 0.32, 1.00, 1.80; 3.12 in all |
 
-A wake run is about 20,000 time points of the whole IP at 35 to 40 ms each. The step is held at 5 ps from the start, since a larger step stopped at the wake edge, and the ring runs at about 3 GHz from its first swing to the end; the 100 ns window is set by the bias, whose 1% point comes at 74 ns at ss −40 °C and 84 ns at ss 125 °C. Three wakes at one point therefore take about twenty times the two CPU minutes that the model bench can add at each of its nine points. The shortest runs that would still show every figure split the work at the ring: the pump, its bias, the filter, the DAC and the comparator do not depend on the ring (the regulator's input and `vbn` carry only gates), so they can run to 100 ns at a large step, and the regulator, ring, buffer and divider need the 5 ps step only from the edge to a few periods past the release. That is about 13,000 points at the rate of the ring bench's deck (16 ms), still 3 to 4 CPU minutes a wake. Even one wake at the nominal supply takes six times the two minutes. The supply moves the cold wake by under 2 ns and the hot one through the level that standby leaves, which the held-node bench gives at every supply for a few seconds, so the wakes at 0.95 and 1.05 add the least information; which runs the model bench keeps is a matter of its budget and is not settled here.
+A wake run is about 20,000 time points of the whole IP at 35 to 40 ms each. The step is held at 5 ps from the start, since a larger step stopped at the wake edge, and the ring runs at about 3 GHz from its first swing to the end; the 100 ns window is set by the bias, whose 1% point comes at 74 ns at ss −40 °C and 84 ns at ss 125 °C. Three wakes at one point therefore take about twenty times the two CPU minutes that the model bench can add at each of its seven points. The short runs split the work at the ring, as above. The start-up run is most of their cost: 13,000 to 15,000 time points over 48 ns, since the charge tolerance holds the step near 3.3 ps once the ring runs, and larger steps or a looser tolerance stopped it (`doc/notes/wake-short-runs.md`). At ss they take 3.0 to 3.1 CPU minutes a point (the model bench by hand, beside other engineers' runs), over the 2 minutes that the model bench's budget leaves them. The start-up run's 46,000 Newton iterations at ss 125 °C took 84 to 135 CPU seconds in three runs as the machine's load moved.
 
 ## What was not run
 
-The wakes at 0.95 and 1.05 of the supply were run at ss −40 °C alone, the slowest cold point; at 125 °C the supply's effect on the level that standby leaves is in the held-node table, but the preset from those levels was not run. tt 25 °C and ff −40 °C wake at the nominal supply only. The detector is static levels in reset, not the block, in both decks. The comparator stays clocked low through the wake, as the logic leaves it until the first capture. No mismatch was run, so the ring's start relies on the asymmetry of its loads; a drawn ring has device mismatch as well, which only makes the start surer. The wake with a ratio written during standby, from another entry's code, was not run; its preset step is that entry's distance from the held level.
+The whole wake at 0.95 and 1.05 of the supply was run at ss −40 °C alone, and the whole wake with the 32-cycle sequence only at ss 125 °C; no whole wake goes through the release, since its deck never takes `preset` low. The short runs were run at ss 125 °C and ss −40 °C only, in the model bench by hand; the other four temperature ends were not run. The start-up runs at the nominal supply alone, so the supply's move of the ring at one VCTRL (+0.16% at 1.05 of the supply at ss −40 °C in the whole wake) is not in the model's wake. The detector is static levels in reset, not the block, in every deck. The comparator stays clocked low through the wake, as the logic leaves it until the first capture, and the preset run leaves it out. No mismatch was run, so the ring's start relies on the asymmetry of its loads; a drawn ring has device mismatch as well, which only makes the start surer. The start-up run loads `clkdiv` with its wire alone, without the divider's clock pins.

@@ -1,6 +1,6 @@
 # Wake: the short runs' time steps
 
-The wake's preset run (`benches/wake_preset.sp`, the DAC, preset buffer, filter, pump and regulator without the ring) first ran with the wake deck's gear integration. At ss 125 °C it stopped with a time step too small at 4.60 ns, 0.1 ns after the preset's edge, with a 50 ps largest step, and ran through with 20 ps (46.6 CPU seconds, 6,706 time points). On the loop decks' trap integration with a charge tolerance of 1e-18 C it ran through at 100, 200 and 400 ps, and every one of those runs left VCTRL and `vc1` at the release within 0.01 mV of the 20 ps gear run (−0.131 LSB from the tap, the dump node 3.19 mV over VCTRL). The run takes 200 ps. At ss −40 °C and 1.05 of the supply the 200 ps run, before it took the standby state as its starting guess, stopped with a time step too small at 24.2 ns, naming `ibias`. As the pump's note on that stop records, ngspice names the first node of the netlist when the whole solution fails, and nothing in the circuit moves fast at 24 ns. A run that stops so is therefore repeated at 100 ps and then 50 ps, which costs the stopped part and about twice the points of the repeat.
+The wake's preset run (`benches/wake_preset.sp`, the DAC, preset buffer, filter, pump and regulator without the ring) first ran with the wake deck's gear integration. At ss 125 °C it stopped with a time step too small at 4.60 ns, 0.1 ns after the preset's edge, with a 50 ps largest step, and ran through with 20 ps (46.6 CPU seconds, 6,706 time points). On the loop decks' trap integration with a charge tolerance of 1e-18 C it ran through at 100, 200 and 400 ps, and every one of those runs left VCTRL and `vc1` at the release within 0.01 mV of the 20 ps gear run (−0.131 LSB from the tap, the dump node 3.19 mV over VCTRL). The run takes 200 ps. At ss −40 °C and 1.05 of the supply the 200 ps run, before it took the standby state as its starting guess, stopped with a time step too small at 24.2 ns, naming `ibias`. As the pump's note on that stop records, ngspice names the first node of the netlist when the whole solution fails, and nothing in the circuit moves fast at 24 ns. A run that stops so is therefore repeated at 100 ps and then 50 ps, which costs the stopped part and about 1.7 times the points. With the starting guess, the runs at 0.95 and 1.05 of the supply at ss −40 °C still stopped at 200 ps and ran at 100 ps (1,673 time points against 997), so the preset runs there took 60 CPU seconds against 33 at ss 125 °C.
 
 The start-up run (`benches/wake_startup.sp`, the pump's bias, the regulator, the rail and the ring with its buffer and the tile's input, VCTRL held) ran at ss 125 °C with a 5 ps largest step on the same tolerance. With 10 ps it stopped at 53.9 ns and with 20 ps at 7.9 ns, both naming `ibias`, and 100 Newton iterations a time point (`itl4=100`) left both stops where they were. The default charge tolerance stopped at 25.9 ns with trap and 45.4 ns with gear, and 1e-16 C stopped as well. The run keeps 5 ps and 1e-18 C, and the tolerance holds the step near 3.3 ps once the ring runs, so a run of 48 ns takes about 13,000 to 14,400 time points, 84 to 124 CPU seconds.
 
