@@ -53,9 +53,9 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | regulator tracking, VREG − VCTRL, 3σ, tt | 7.49 mV | ≤ 10 mV (architecture) | schematic | the same |
 | standby power, tt, codes held, reference running, analog blocks | 65.3 µW (buffer 53.9, `ibias` input 7.0, comparator 3.9, the rest 0.4); with the routed logic's 113.9 µW, 179.2 µW for the IP | ≤ 0.5 mW (stretch) | schematic | standby bench in the sign-off (`make standby-bench`, `doc/design/standby.md`) |
 | standby entry on transistors from the logic bench's own sequence, tt, ss and ff | 12 of 12 comparator decisions as the RTL's, captured code 35 as the RTL's, at every corner; detector reset and pump off before the divider's reset, the regulator off after it | `decisions_ok` and `order_ok` of 1 (the configuration's rows `standby_capture` and `standby_order`) | schematic, with the DAC, comparator, pump, filter and regulator on transistors | standby bench in the sign-off (`make standby-bench`, `doc/design/standby.md`) |
-| held nodes over 100 µs of standby from the N = 12 entry's tap | within 1.2 mV at −40 °C, +6 mV at tt 25 °C; at 125 °C up to 0.628 (ss), 0.660 (tt) and 0.691 V (ff), ±33 to ±36 mV with the supply moved 5% | | schematic | `make wake-bench` at each corner and temperature end, by hand (`doc/design/wake.md`) |
+| held nodes over 100 µs of standby from the N = 12 entry's tap | within 1.2 mV at −40 °C, +6 mV at tt 25 °C; at 125 °C up to 0.628 (ss), 0.660 (tt) and 0.691 V (ff), ±33 to ±36 mV with the supply moved 5% | | schematic | the whole wake's runs by hand at each corner and temperature end (now `make wake-whole`), and the model bench's short runs at ss (`doc/design/wake.md`) |
 | wake from settled standby on transistors, start-up from the enables | the ring starts without a kick and never latches at any point; bias 38 to 84 ns, rail 22 to 97 ns, pump dump node 53 to 98 ns | inside the wake's 32 reference cycles (128 ns) | schematic | the same |
-| relock from the wake request, 100 µs of standby, supply at 0.95, 1 and 1.05 of the point's | same ratio 256 ns (ss −40 °C) and 172 ns (ss 125 °C); a ratio written in standby after a table of the other end 656 ns and 576 ns; the other points not run through the model | ≤ 300 ns | model, from the transistor wake runs | `python3 -m benches.model --from ... --wake-run ...` by hand (`doc/design/model.md`); the sign-off's points run no wake (`wake-budget`) |
+| relock from the wake request, 100 µs of standby, supply at 0.95, 1 and 1.05 of the point's | same ratio 256 ns (ss −40 °C) and 172 ns (ss 125 °C); a ratio written in standby after a table of the other end 656 ns and 576 ns; tt and ff not run through the model | ≤ 300 ns | model, from the wake's short runs on the schematic | `python3 -m benches.model --corner ss --temp -40` and `--temp 125` by hand (`doc/design/model.md`); the model bench runs them at every temperature end, over its CPU budget (`wake-budget`), and the sign-off was not run with them |
 | routed logic's standby power, typical Liberty | 113.9 µW, with the clock gate's arc disabled in standby (280.8 µW before the gate) | with the analog 65.3 µW, 179.2 µW against the plan's 300 µW and 0.5 mW (stretch) | flow (OpenSTA on the routed layout) | flow bench in the sign-off (`python3 -m benches.flow --threads 2`, `doc/design/flow.md`) |
 | logic through the stock OpenROAD flow on asap7, 5% derate | setup 147.07 / 334.93 ps, hold 44.97 / 20.52 ps (slow / fast Liberty), 0 route violations; 4087 cells, 484 flip-flops (304 `DFFHQNx1`) and 498.9 µm² after synthesis (5263 cells and 631 flip-flops before the lean logic) | ≥ 0 ps, 0 violations | flow (OpenSTA on the kit's Liberty) | flow bench in the sign-off, 36.4 CPU minutes on two threads beside the other points; 27.0 by hand on one or two threads, with a site of padding either side of every cell (`doc/notes/flow-route-time.md`) |
 | layout fault `flow-divided-clock-units` | `setup_slack_slow_ps` = `setup_slack_fast_ps` = −494.20, the bench stopped after synthesis in 0.63 CPU minutes | a flow row fails | flow | the sign-off's fault check |

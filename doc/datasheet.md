@@ -197,7 +197,7 @@ A window that is not exact while locked sets STATUS.loss of lock, drops `locked`
 2. To wake at another ratio, write CTRL during standby with standby still set and the new ratio.
 3. Write CTRL with standby clear. The sequencer loads the entry of CTRL.ratio, which holds the captured code if the ratio is unchanged, runs the start-up and the preset together for 32 reference cycles (128 ns), and releases the loop. In the logic bench `locked` rose 197 cycles (788 ns) after the wake request, for the unchanged and the new ratio alike (`make logic-bench`, model, whose plant has no start-up of the bias, regulator, rail or ring).
 
-In standby the analog blocks draw 65.3 µW at tt (standby bench in the sign-off, schematic), most of it the buffer with its inputs at the stopped rail's level, and the routed logic, whose flip-flops that the wake does not need stand behind the clock gate, 113.9 µW at the typical Liberty (flow bench in the sign-off, flow, `doc/design/flow.md`), 179.2 µW in all. Over 100 µs of standby VCTRL holds within 1.2 mV when cold, and at 125 °C it leaks up to 0.63 to 0.69 V, from where the wake's 32 cycles preset it back (`doc/design/wake.md`). From the wake request the loop is within 0.1% after 256 ns at ss −40 °C and 172 ns at ss 125 °C at an unchanged ratio (model from transistor wake runs, by hand).
+In standby the analog blocks draw 65.3 µW at tt (standby bench in the sign-off, schematic), most of it the buffer with its inputs at the stopped rail's level, and the routed logic, whose flip-flops that the wake does not need stand behind the clock gate, 113.9 µW at the typical Liberty (flow bench in the sign-off, flow, `doc/design/flow.md`), 179.2 µW in all. Over 100 µs of standby VCTRL holds within 1.2 mV when cold, and at 125 °C it leaks up to 0.63 to 0.69 V, from where the wake's 32 cycles preset it back (`doc/design/wake.md`). From the wake request the loop is within 0.1% after 256 ns at ss −40 °C and 172 ns at ss 125 °C at an unchanged ratio (model from the wake's short runs on the schematic, model bench by hand).
 
 Enable low stops the blocks in the order of standby entry and holds them off (state 0). Enable high again runs the start-up and serves CTRL.ratio from the table without calibrating, unless start calibration is written.
 
@@ -224,7 +224,7 @@ Every figure is the README's record of the last sign-off or of the run its row n
 | model_agreement, after a phase step | ≤ 20% | 17.16% | 10.69% | 12.42% | model against schematic | the same |
 | pump_start, dump node less VCTRL at the release, the larger of the settling run and the ten cycles | ≤ 5 mV | 0.419 mV | 0.030 mV | 0.436 mV | schematic | the same |
 | hop_relock, 42 ordered pairs, tables from both temperature ends | ≤ 600 ns | 416 / 380 ns, 204 ns at 25 °C | 596 ns (table from 125 °C, N = 12 to 7) / 516 ns (table from −40 °C, N = 11 to 6) | 324 / 316 ns | model | model bench in the sign-off |
-| wake_relock, from the wake request after 100 µs of standby, supply at 0.95 to 1.05 of the point's | ≤ 300 ns | not run | same ratio 256 / 172 ns, a ratio written in standby after a table of the other end 656 / 576 ns | not run | model, from the transistor wake runs | `python3 -m benches.model --from ... --wake-run ...` by hand (`doc/design/model.md`), not in the sign-off |
+| wake_relock, from the wake request after 100 µs of standby, supply at 0.95 to 1.05 of the point's | ≤ 300 ns | not run | same ratio 256 / 172 ns, a ratio written in standby after a table of the other end 656 / 576 ns | not run | model, from the wake's short runs on the schematic | `python3 -m benches.model --corner ss --temp -40` and `--temp 125` by hand (`doc/design/model.md`); the model bench prints it at every temperature end, and the sign-off was not run with it |
 | standby_power, stretch, codes held, reference running | ≤ 0.5 mW | 65.3 µW, the analog blocks; 179.2 µW with the routed logic's 113.9 µW | not held | not held | schematic; the logic from the flow, OpenSTA at the typical Liberty with the clock gate's arc disabled | standby bench in the sign-off, `make standby-bench`; flow bench in the sign-off |
 | standby_capture and standby_order, the project's rows: every comparator decision of the capture as the RTL's, and the turn-off order | ≥ 1 | 12 of 12, code 35; order kept | the same | the same | schematic, the logic bench's sequence at tt replayed at each corner | standby bench in the sign-off |
 | logic_bench failures | 0 | 0 | not held | not held | model | logic bench in the sign-off, `make logic-bench` |
@@ -240,7 +240,7 @@ The rows that are not met or not built yet stand in `signoff/pending`.
 
 | row | state | reason |
 |---|---|---|
-| wake_relock | not met, not signed off | a wake run on transistors takes 13 to 19 CPU minutes a supply, so the sign-off's model points run none; by hand, a wake at the same ratio takes 256 ns at ss −40 °C and 172 ns at ss 125 °C, and a ratio written in standby after a table of the other end 656 and 576 ns, because the drift correction presets it up to 15 codes off |
+| wake_relock | not met, not signed off | the model bench builds the wake from short runs at every temperature end; by hand at ss, a wake at the same ratio takes 256 ns at −40 °C and 172 ns at 125 °C, and a ratio written in standby after a table of the other end 656 and 576 ns, because the drift correction presets it far from its level (`hop-cold-table`) |
 
 Open items that bear on integration also stand in `signoff/pending`.
 
