@@ -78,6 +78,12 @@ A hop is timed from its request to the last reference cycle whose mean frequency
 
 `loopmodel.wake` counts from the wake request: the three reference cycles from the end of the register write to the first wake cycle (the logic bench's `ratio_written_in_standby` case reads the preset three cycles after the write, the enables a cycle before it), the 32 wake cycles in which the bias, the regulator and the ring start and the DAC presets the filter, then the release. The wake's short runs on transistors cover the enables' cycle and the 32 wake cycles (`doc/design/wake.md`), so the model starts at the release from the state that they leave: VCTRL and `vc1` less the level that the preset settles to, from the preset run 1 ns after the preset falls, and the ring's frequency over its settled frequency at that VCTRL, from the start-up run carried along `vbn` to the release. The rail has followed VCTRL through the preset, so its state is the level at which the band runs at that share of its frequency at the release's VCTRL. The held-node leakage over 100 µs sets where the preset run starts, and the supply moved 5% either way between the capture and the wake enters through the held level and the preset run at that supply. The start-up runs at the nominal supply only, so the model moves no band with the supply. The pump's current is taken at its settled value from the release on; the preset run shows its bias within 1% and its dump node within 5 mV of VCTRL by then at ss.
 
+| run | deck | circuit | run length |
+|---|---|---|---|
+| held nodes, at 0.95, 1 and 1.05 of the supply | `benches/held_nodes.sp` | everything that hangs on VCTRL and `vc1` in standby | 100 µs at 1 µs largest step |
+| preset, at each supply | `benches/wake_preset.sp` | `cp`, `lf`, `dac`, `reg` without the ring | from the held level to 2 ns past the release, 200 ps largest step |
+| start-up, at the nominal supply | `benches/wake_startup.sp` | `cp`, `reg`, `ring`, `buf` with the tile's input, VCTRL held on `lf` | 48 ns from the enables at 5 ps |
+
 At each temperature end the bench runs the short runs at its own N = 12 entry, which has the highest rail current, and then two cases at every supply: every ratio woken at its own captured code, and every target written during standby after its source ran from the other end's table here, the target's code corrected by the drift of the capture at standby entry, as the logic does (cases 15 and 16 of the second review). It prints each case's worst, `wake_startup_ns` (the latest of the bias, preset, rail and ring times), `wake_latched` and `wake_relock_ns`, the worst of both cases. At tt 25 °C, which holds no wake row, and from a parameters file no wake is run. The whole IP's wake on transistors (`python3 -m benches.wake --whole`, 13 to 19 CPU minutes a supply) stays a check by hand of the short runs' start-up and release state.
 
 | block runs | ss 125 °C | ss −40 °C |
