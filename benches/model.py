@@ -416,6 +416,18 @@ def wake_runs(point, here):
     return wake.short_wake(point, entry.band, entry.dac_code, entry.pump_code, SUPPLIES, here.blocks.timed)
 
 
+def wake_point(point, here, other):
+    """(runs, release states, relocks) of the wake at the point, or None where a short run failed; the failure is
+    printed and no wake_relock_ns follows, so the wake row fails while the point's other figures stand."""
+    try:
+        runs = wake_runs(point, here)
+        found = releases(runs)
+    except (ngspice.SimulationError, ValueError) as problem:
+        print(f"# note: the wake's short runs failed, so no wake relock is printed: {problem}", flush=True)
+        return None
+    return runs, found, with_bands(lambda: wakes(here, other, found))
+
+
 def releases(runs):
     """{supply: (release state, band share)} from the short runs: VCTRL and vc1 just after the release less the
     level that the tap settles to, from the preset run at that supply, and the ring's share at the release from the
@@ -752,9 +764,7 @@ def main(argv=None):
             moved = ((source, target, 0.0), seconds)
     wake_figures = None
     if not args.saved and here.temp in TEMPERATURE_ENDS:
-        runs = wake_runs(point, here)
-        found = releases(runs)
-        wake_figures = runs, found, with_bands(lambda: wakes(here, other, found))
+        wake_figures = wake_point(point, here, other)
     else:
         # the wake row is held at the temperature ends, where the short runs go with the block runs
         print("# note: no wake runs away from a temperature end or from a parameters file, so no wake relock")

@@ -3,6 +3,7 @@ import pytest
 
 from benches import model as bench
 from coctile import loopmodel as model
+from coctile import ngspice
 
 
 def parameters(**changes):
@@ -168,3 +169,16 @@ def test_wake_report_of_a_latched_ring_prints_the_horizon(capsys):
     printed = capsys.readouterr().out
     assert "wake_latched = 1" in printed and "wake_startup_ns =" not in printed
     assert float(printed.split("wake_relock_ns = ")[1].split()[0]) > 1500
+
+
+def test_a_failed_wake_run_prints_no_wake_relock(monkeypatch, capsys):
+    def failing(point, here):
+        raise ngspice.SimulationError("the wake run wrote no preset.txt")
+
+    monkeypatch.setattr(bench, "wake_runs", failing)
+    assert bench.wake_point(None, parameters(release_delay=0.0), None) is None
+    printed = capsys.readouterr().out
+    assert "short runs failed" in printed and "wake_relock_ns" not in printed
+    monkeypatch.setattr(bench, "wake_runs", lambda point, here: short_runs({1.0: preset_run()}, startup_run()))
+    runs, found, results = bench.wake_point(None, parameters(release_delay=0.0), None)
+    assert found[1.0][0].ring == pytest.approx(1.0) and results

@@ -84,7 +84,7 @@ A hop is timed from its request to the last reference cycle whose mean frequency
 | preset, at each supply | `benches/wake_preset.sp` | `cp`, `lf`, `dac`, `reg` without the ring | from the held level to 2 ns past the release, 200 ps largest step |
 | start-up, at the nominal supply | `benches/wake_startup.sp` | `cp`, `reg`, `ring`, `buf` with the tile's input, VCTRL held on `lf` | 48 ns from the enables at 5 ps |
 
-At each temperature end the bench runs the short runs at its own N = 12 entry, which has the highest rail current, and then two cases at every supply: every ratio woken at its own captured code, and every target written during standby after its source ran from the other end's table here, the target's code corrected by the drift of the capture at standby entry, as the logic does (cases 15 and 16 of the second review). It prints each case's worst, `wake_startup_ns` (the latest of the bias, preset, rail and ring times), `wake_latched` and `wake_relock_ns`, the worst of both cases. At tt 25 °C, which holds no wake row, and from a parameters file no wake is run. The whole IP's wake on transistors (`python3 -m benches.wake --whole`, 13 to 19 CPU minutes a supply) stays a check by hand of the short runs' start-up and release state.
+At each temperature end the bench runs the short runs at its own N = 12 entry, which has the highest rail current, and then two cases at every supply: every ratio woken at its own captured code, and every target written during standby after its source ran from the other end's table here, the target's code corrected by the drift of the capture at standby entry, as the logic does (cases 15 and 16 of the second review). It prints each case's worst, `wake_startup_ns` (the latest of the bias, preset, rail and ring times), `wake_latched` and `wake_relock_ns`, the worst of both cases. At tt 25 °C, which holds no wake row, and from a parameters file no wake is run. A short run that fails is printed as a note and leaves no `wake_relock_ns`, so the wake row fails at that point while its other figures stand. The whole IP's wake on transistors (`python3 -m benches.wake --whole`, 13 to 19 CPU minutes a supply) stays a check by hand of the short runs' start-up and release state.
 
 | block runs | ss 125 °C | ss −40 °C |
 |---|---|---|
