@@ -49,9 +49,12 @@ PRESET_STEPS = (200e-12, 100e-12, 50e-12)
 AFTER = 1e-9
 # the start-up run stops 48 ns after the enables, some 10 ns after the ring's start at ss; one that has not settled
 # by then goes again to 96 ns. Its ring holds the step at 5 ps: at 10 and 20 ps it stopped with a time step too
-# small at ibias at ss 125 c (doc/notes/wake-short-runs.md)
+# small at ibias at ss 125 c. Cold, it stopped so once the ring ran at 5, 4 and 3 ps (ff -40 c at 19 to 28 ns, tt
+# -40 c at 39.5 ns), and ran through with trap's damping xmu at 0.45, so a run that stops goes again with it
+# (doc/notes/wake-short-runs.md)
 STARTUP_WINDOWS = (48e-9, 96e-9)
 STARTUP_STEP = 5e-12
+STARTUP_DAMPING = (0.5, 0.45)
 BIAS_SHARE = 0.01
 RAIL_BAND = 2e-3
 PERIOD_SHARE = 0.01
@@ -477,11 +480,21 @@ def startup(point, band, pump, level, standby):
     guess = standby_guess(standby["standby"], STARTUP_GUESS)
     for window in STARTUP_WINDOWS:
         stop = EDGE + window
+        folder = folder_of(point, f"startup_band{band}", 1.0)
         parameters = {"supply": "1", "level": f"{level:.6f}", "edge": f"{EDGE:.4e}", "tstop": f"{stop:.6e}",
                       "tstep": f"{STARTUP_STEP:.3e}", **bits("band", band, 3), **bits("icp", pump, 5)}
-        folder = folder_of(point, f"startup_band{band}", 1.0)
         text = with_guess(compose(STARTUP_DECK, point, STARTUP_BLOCKS, parameters, KIT, drivers=True), guess)
-        ngspice.run(text, folder, "startup")
+        for damping in STARTUP_DAMPING:
+            damped, found = re.subn(r"(?m)^(\.options .*xmu=)\S+", rf"\g<1>{damping:g}", text)
+            if found != 1:
+                raise ngspice.SimulationError(f"{STARTUP_DECK} sets xmu on {found} .options lines, not one")
+            try:
+                ngspice.run(damped, folder, "startup")
+                break
+            except ngspice.SimulationError:
+                log = (folder / "startup.log").read_text().lower() if (folder / "startup.log").exists() else ""
+                if "timestep too small" not in log or damping == STARTUP_DAMPING[-1]:
+                    raise
         columns = read_record(folder / "startup.txt", STARTUP_SIGNALS)
         try:
             result = measure_startup(columns, point.vdd, stop)
@@ -494,7 +507,8 @@ def startup(point, band, pump, level, standby):
                 raise ngspice.SimulationError(f"{folder / 'startup.txt'}: {problem}") from None
         except ValueError as problem:
             raise ngspice.SimulationError(f"{folder / 'startup.txt'}: {problem}") from None
-    result.update({"band": band, "level": level, "window_ns": window * 1e9, "cpu_s": cpu_seconds() - before})
+    result.update({"band": band, "level": level, "window_ns": window * 1e9, "damping": damping,
+                   "cpu_s": cpu_seconds() - before})
     return result
 
 

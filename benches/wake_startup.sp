@@ -64,7 +64,9 @@ Cwire_tile clkout 0 {10f*cscale}
 Ctile tile 0 20f
 Cw_clkdiv clkdiv 0 {cwire}
 
-.options method=trap chgtol=1e-18 itl1=1000 rshunt=1e10
+* xmu is trap integration's damping, at its default here; a run that stops with a time step too small once the
+* ring runs goes again with a little damping (doc/notes/wake-short-runs.md)
+.options method=trap chgtol=1e-18 xmu=0.5 itl1=1000 rshunt=1e10
 .nodeset v(ibias)=0.02 v(vbn)=0.01 v(vreg)=0.08
 
 .control

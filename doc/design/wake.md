@@ -9,7 +9,7 @@ In standby the logic keeps every code, turns the pump off with the detector in r
 | held nodes | `benches/held_nodes.sp` | `cp` (en low, up and dn low and their complements high, as the detector holds them in reset, codes kept), `lf`, `dac` (en, preset and presetc1 low, code kept), `reg` (en low) with the `ring` on its rail, `cmp` (clock and swap low); `ibias` 10 µA with 10 MΩ and 100 fF, `vref` 0.5 V through 100 Ω with 2 pF; a zero-volt meter on each block's pin of VCTRL and `vc1` | standby operating point with both nodes held at the captured level, then 100 µs of transient with them free, gear integration, 1 µs largest step |
 | whole wake | `benches/wake.sp` | every block but the detector, which holds static levels in reset: `cp`, `lf`, `dac` presetting from the code, `cmp`, `reg` with its rail capacitor, `ring` in the entry's band, `buf` loaded by a `BUFx12f_ASAP7_75t_R` input and 10 fF at `clkout` and by the `div` in reset at N = 12 at `clkdiv`; the four enables from one edge through the bench drivers (`benches/loop_drivers.sp`); the same `ibias` and `vref` sources | standby operating point with VCTRL and `vc1` where the held-node run left them, then 100 ns from the enables' edge at 5 ps largest step, gear integration |
 | preset | `benches/wake_preset.sp` | `cp` with the detector's static levels, `lf`, `dac` presetting from the code, `reg` with its rail capacitor and standing load and no ring; no comparator; the enables, the preset a reference cycle later and its fall at the release through the bench drivers; the same `ibias` and `vref` sources | standby operating point with VCTRL and `vc1` where the held-node run left them at the same supply, the held-node run's standby state as the starting guess, then 134 ns from the enables' edge to 2 ns past the release, 200 ps largest step, trap integration on a charge tolerance of 1e-18 C |
-| start-up | `benches/wake_startup.sp` | `cp` with the detector's static levels, `reg` with its rail capacitor, `ring` in the entry's band, `buf` loaded by a `BUFx12f_ASAP7_75t_R` input and 10 fF at `clkout` and by its wire alone at `clkdiv`; VCTRL held on `lf` through 100 Ω at the level that the nominal preset run leaves at the release; `cp_en` and `reg_en` through the bench drivers | standby operating point at the nominal supply, the held-node run's standby state as the starting guess, then 48 ns from the enables' edge (96 ns where the rail or ring has not settled by then) at 5 ps largest step on the same tolerance |
+| start-up | `benches/wake_startup.sp` | `cp` with the detector's static levels, `reg` with its rail capacitor, `ring` in the entry's band, `buf` loaded by a `BUFx12f_ASAP7_75t_R` input and 10 fF at `clkout` and by its wire alone at `clkdiv`; VCTRL held on `lf` through 100 Ω at the level that the nominal preset run leaves at the release; `cp_en` and `reg_en` through the bench drivers | standby operating point at the nominal supply, the held-node run's standby state as the starting guess, then 48 ns from the enables' edge (96 ns where the rail or ring has not settled by then) at 5 ps largest step on the same tolerance, again with trap damping (`xmu` 0.45) where it stops with a time step too small |
 
 The held-node move is taken from a long transient, not from operating-point currents integrated, because the leakage depends strongly on the held level: at 125 °C the current into the nodes falls from 268 to 0.4 nA (ss) as they rise, and they settle where it balances well inside the 100 µs, which a current taken at the captured level would overstate two to three times. The transient also lets the floating nodes inside the blocks (the DAC's output node, the tap tree, the rail) follow. The operating-point currents at the start and the end of the hold are printed beside it. The supply is the point's supply times the `supply` argument, so 0.95 and 1.05 move it 5% either way during standby and wake; the DAC hangs from `vref`, so the code's voltage stays.
 
@@ -140,4 +140,4 @@ A wake run is about 20,000 time points of the whole IP at 35 to 40 ms each. The 
 
 ## What was not run
 
-The whole wake at 0.95 and 1.05 of the supply was run at ss −40 °C alone, and the whole wake with the 32-cycle sequence only at ss 125 °C; no whole wake goes through the release, since its deck never takes `preset` low. The short runs were run at ss 125 °C and ss −40 °C only, in the model bench by hand; the other four temperature ends were not run. The start-up runs at the nominal supply alone, so the supply's move of the ring at one VCTRL (+0.16% at 1.05 of the supply at ss −40 °C in the whole wake) is not in the model's wake. The detector is static levels in reset, not the block, in every deck. The comparator stays clocked low through the wake, as the logic leaves it until the first capture, and the preset run leaves it out. No mismatch was run, so the ring's start relies on the asymmetry of its loads; a drawn ring has device mismatch as well, which only makes the start surer. The start-up run loads `clkdiv` with its wire alone, without the divider's clock pins.
+The whole wake at 0.95 and 1.05 of the supply was run at ss −40 °C alone, and the whole wake with the 32-cycle sequence only at ss 125 °C; no whole wake goes through the release, since its deck never takes `preset` low. The short runs were run through the model at ss 125 °C and ss −40 °C only, in the model bench by hand. At tt −40 °C and ff −40 °C only their start-up run was run to its end, with trap's damping after a stop at 5 ps (rail and ring settled at 28.2 and 28.3 ns at tt −40 °C, 21.4 ns at ff −40 °C, `doc/notes/wake-short-runs.md`), and tt 125 °C and ff 125 °C were not run. The start-up runs at the nominal supply alone, so the supply's move of the ring at one VCTRL (+0.16% at 1.05 of the supply at ss −40 °C in the whole wake) is not in the model's wake. The detector is static levels in reset, not the block, in every deck. The comparator stays clocked low through the wake, as the logic leaves it until the first capture, and the preset run leaves it out. No mismatch was run, so the ring's start relies on the asymmetry of its loads; a drawn ring has device mismatch as well, which only makes the start surer. The start-up run loads `clkdiv` with its wire alone, without the divider's clock pins.
