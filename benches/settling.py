@@ -572,10 +572,11 @@ def cycles_deck(point, band, dac_code, pump_code, level, timeline, pump):
     deck, found = re.subn(r"(?m)^Vpreset preset_source 0 pwl\(.*\)$", "Vpreset preset_source 0 0", deck)
     if found != 1:
         raise ValueError("the loop deck has no preset source to turn off")
-    vctrl, vc1, vreg = (bench.inside(node) for node in ("vctrl", "vc1", "vreg"))
-    deck, found = re.subn(rf"(?m)^\.ic v\({re.escape(vctrl)}\)=\S+ v\({re.escape(vc1)}\)=\S+ v\({re.escape(vreg)}\)=\S+ ",
-                          f".ic v({vctrl})={level:.5f} v({vc1})={level:.5f} v({vreg})={level:.5f} "
-                          f"{bias_start(pump, bench.inside)} ", deck)
+    nodes = [bench.inside(node) for node in ("vctrl", "vc1", "vreg")]
+    started = " ".join(rf"v\({re.escape(node)}\)=\S+" for node in nodes)
+    deck, found = re.subn(rf"(?m)^\.ic {started} ",
+                          ".ic " + " ".join(f"v({node})={level:.5f}" for node in nodes)
+                          + f" {bias_start(pump, bench.inside)} ", deck)
     if found != 1:
         raise ValueError("the loop deck has no initial condition of the filter")
     return deck
@@ -813,7 +814,8 @@ def main(argv=None):
         print(f"static_phase_error_signed_ps = {static * 1e12:.3f}")
         mismatch.static_row(static, copies)
     else:
-        print("the static and mismatch rows have no figure, since the settling run has not held lock", file=sys.stderr)
+        print("the static and mismatch rows have no figure, since the settling run has not held lock",
+              file=sys.stderr)
     print(f"count_ok = {int(cycles['count_ok'])}")
     print(f"correction_sign_ok = {int(sign)}")
     print(f"power_mw = {cycles['power'] * 1e3:.4f}")

@@ -88,23 +88,27 @@ def evaluate(text, names):
 
 
 def subcircuits(text):
-    """{name: (header line, [body lines])} of every subcircuit, continuation lines joined."""
-    found, current = {}, None
+    """{name: (header line, [body lines])} of every subcircuit, continuation lines joined. A netlist may repeat a
+    subcircuit word for word, as the sign-off's netlist repeats the leaf cells under each cell that holds them;
+    a repeat that differs is refused."""
+    found, current, repeat = {}, None, None
     for line in _joined(text):
         match = SUBCKT.match(line.strip())
         if match:
             if current is not None:
                 raise MismatchError(f"subcircuit {current} has no .ends before {match[1]}")
             current = match[1].lower()
-            if current in found:
-                raise MismatchError(f"subcircuit {current} is defined twice")
-            found[current] = (line, [])
+            repeat = (line, []) if current in found else None
+            if repeat is None:
+                found[current] = (line, [])
         elif ENDS.match(line.strip()):
             if current is None:
                 raise MismatchError(f"{line.strip()!r} closes no subcircuit")
-            current = None
+            if repeat is not None and repeat != found[current]:
+                raise MismatchError(f"subcircuit {current} is defined twice, and differently")
+            current, repeat = None, None
         elif current is not None:
-            found[current][1].append(line)
+            (found[current] if repeat is None else repeat)[1].append(line)
     if current is not None:
         raise MismatchError(f"subcircuit {current} has no .ends")
     return found

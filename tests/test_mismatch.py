@@ -323,3 +323,17 @@ def test_lock_copies_keep_a_failing_copy_as_its_error(monkeypatch, tmp_path):
     found = bench.lock_copies(None, 0.399, 9, tmp_path)
     assert found[None] == "copy None failed" and found[3] == "copy 3 failed"
     assert set(found) == {None, *bench.SEEDS}
+
+
+def test_a_subcircuit_repeated_word_for_word_is_read_once():
+    cell = ".subckt inv a y vdd vss\nNn y a vss vss nmos_lvt nfin=2\nNp y a vdd vdd pmos_lvt nfin=2\n.ends inv\n"
+    top = ".subckt pair a y vdd vss\nX1 a m vdd vss inv\nX2 m y vdd vss inv\n.ends pair\n"
+    found = mismatch.subcircuits(cell + top + cell)
+    assert sorted(found) == ["inv", "pair"] and len(found["inv"][1]) == 2
+    # a repeat with another size, in either order, is refused
+    other = cell.replace("nfin=2\n.ends", "nfin=4\n.ends")
+    for text in (cell + other, other + cell):
+        with pytest.raises(mismatch.MismatchError):
+            mismatch.subcircuits(text)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.subcircuits(cell + cell.replace(".ends inv\n", ""))

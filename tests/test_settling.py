@@ -320,7 +320,8 @@ def test_lock_stop_follows_the_model_and_the_fixed_end():
 
 @pytest.mark.parametrize("states, stop, runs, points", [
     ([{"locked": 1}, {"locked": 1, "held": 1}], 250e-9, [250e-9], 1),
-    ([{"locked": 1}, {"locked": 1, "held": 0}, {"locked": 1, "held": 1}], 250e-9, [250e-9, settling.FIXED_STOP], 1),
+    ([{"locked": 1}, {"locked": 1, "held": 0}, {"locked": 1, "held": 1}], 250e-9,
+     [250e-9, settling.FIXED_STOP], 1),
     ([{"locked": 0}, {"locked": 1}, {"locked": 1, "held": 1}], 250e-9, [250e-9, settling.FIXED_STOP], 1),
     ([{"locked": 0}], settling.FIXED_STOP, [settling.FIXED_STOP], 0),
 ])
