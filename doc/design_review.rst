@@ -595,6 +595,9 @@ APB bus model from outside the project, and case 60 is from the datasheet's pin 
        read no charge balance and took 2.3 times as long with it (``cycles-tolerance``). ``make
        model-transistors`` on the rule locks at +2.739 ps, 0.80 ps late of the settling run in the
        sign-off of commit 89ee1df, inside the two-run form's 2 ps (by hand, schematic, 12,423 CPU seconds).
+       The loop bench now takes its static phase error from the lock-point deck itself, at the settling
+       run's final level and its 8 ps step, with the errors bracketing the point: +1.83, +0.83 and +4.64 ps
+       at tt, ss and ff in the sign-off of commit 56bdb67.
    * - 43
      - The logic synthesises to 5263 cells and 631 flip-flops, with a 32-bit restoring divider, an 11 × 8
        multiplier, a 16-bit interpolation divider, a one-cycle drift update of all seven entries and a
@@ -648,23 +651,32 @@ APB bus model from outside the project, and case 60 is from the datasheet's pin 
      - high
      - The seeded copies run at every corner of the loop bench; the capture and order rows are held at
        every corner, with the comparator's ff stop cured at its cause.
-     - Partly done: the loop bench runs the seeded copies at every corner on that corner's settled offset,
-       and by hand gives 16.05 ps at tt, 14.33 ps at ss and 22.08 ps at ff (schematic), so the row is held at
-       tt and ss and stands open at ff (``mismatch-ff``). The capture and order rows stay at tt: the standby
-       sequence comes from the plant at tt alone, and the comparator's ff stop is not cured
-       (``standby-corners``, ``cmp-ff-decisions``).
+     - Partly done: the loop bench runs the seeded copies at every corner on that corner's lock point,
+       and the row is held at every corner. At ff it read 22.08 ps because the pump's trim loop ran out of
+       its range at some seeds; with the fixed diode current on the sink line and a sixteen-unit replica
+       (``doc/notes/cp-ff-matching.md``) the sign-off of commit 56bdb67 gives 11.70, 12.26 and 14.09 ps at
+       tt, ss and ff. The capture and order rows are held at tt, ss and ff on the sequence that the plant
+       gives at tt (``standby-corners``), and the comparator's ff decision run is not cured: its 0.46 V deck
+       fails in its operating point (``cmp-ff-decisions``).
    * - 48
      - No point of the sign-off prints ``wake_relock_ns``, and no wake run reaches the release.
      - high
      - The model's wake at every point of the row from short benches of its own; the whole-IP wake through
        the release as a make target at one cold and one hot point.
-     - Not built yet: ``coctile:spec:wake_relock`` and ``wake-budget`` in ``signoff/pending``.
+     - Partly done: the model bench builds the wake at every temperature end from three short runs
+       (held nodes and preset at each supply, start-up at the nominal) and prints ``wake_relock_ns`` at all
+       six points, 376 to 656 ns in the sign-off of commit 56bdb67, set by a ratio written in standby after
+       a table of the other end (``coctile:spec:wake_relock``); the runs cost 2.8 to 6.6 CPU minutes a point
+       (``wake-budget``). The whole-IP wake through the release is not built (``wake-release``).
    * - 49
      - The sign-off takes 40 minutes on 8 cores and about 231 CPU minutes without the flow and the wake.
      - high
      - The paced step of case 42 between events, and the whole sign-off with the flow and the wake inside
        200 CPU minutes.
-     - Not built yet: ``signoff-time`` in ``signoff/pending`` holds the present run's figures.
+     - Not met: the settling run now ends 35 cycles after the model's lock time with the settled value
+       from the detector and pump's lock point, which took the loop points from 32 to 42 CPU minutes to 18
+       to 34, but the wake's short runs add about 29 CPU minutes and the pump fault's loop bench stays
+       long; ``signoff-time`` in ``signoff/pending`` holds the present run's figures.
    * - 50
      - The limits held the loop's dynamics at each corner's own temperature, so the hop at ss −40 °C was
        printed and not held, and the model bench ran two points twice.
@@ -718,7 +730,9 @@ APB bus model from outside the project, and case 60 is from the datasheet's pin 
      - high
      - One short run of the DAC, preset buffer, filter, pump and regulator input to the release gives the
        model its release state.
-     - Not built yet, with case 48.
+     - Done: ``benches/wake_preset.sp`` runs the DAC, preset buffer, filter, pump and regulator input
+       from the held level to the logic's release edge at each supply, and the model takes its release
+       state from it at every temperature end (``doc/design/wake.md``).
    * - 56
      - The plan's CPU table summed to 214 minutes, over its own 200.
      - medium
@@ -755,4 +769,7 @@ APB bus model from outside the project, and case 60 is from the datasheet's pin 
      - medium
      - One top subcircuit with the IP's pins, included by the ten-cycle, whole-loop, standby and wake
        decks.
-     - Not built yet: ``cell-top`` in ``signoff/pending``.
+     - Partly done: ``blocks/coctile.sp`` joins the nine blocks with the IP's pins and the logic's ports;
+       the ten cycles and the whole loop run it, and the datasheet's pin tables come from it. The standby
+       and wake decks still wire the blocks, since they run the ring as its rail current or leave blocks
+       out (``cell-top``).

@@ -44,7 +44,7 @@ The analog top `coctile` (`blocks/coctile.sp`) joins the nine blocks, and its pi
 | `paddr[7:0]`, `pwdata[31:0]` | in | APB | logic inputs, sampled on the rising `ref` edge | address and write data | `coctile_logic` |
 | `prdata[31:0]` | out | APB | logic outputs, driven while `psel` is high and `pwrite` low | read data | `coctile_logic` |
 | `pready`, `pslverr` | out | APB | tied high and low | no wait states and no error response | `coctile_logic` |
-| `vdd` | supply | 0.70 V ±5% | 1.11 mW at 3.0 GHz in lock at tt (0.7225 mW of analog blocks with the 10 µA bias, schematic, and 0.385 mW of routed logic, flow) and 179.2 µW in standby (65.3 and 113.9 µW), see Results | supply of every block and of the logic | every block, `coctile_logic` |
+| `vdd` | supply | 0.70 V ±5% | 1.12 mW at 3.0 GHz in lock at tt (0.7340 mW of analog blocks with the 10 µA bias, schematic, and 0.385 mW of routed logic, flow) and 179.2 µW in standby (65.3 and 113.9 µW), see Results | supply of every block and of the logic | every block, `coctile_logic` |
 | `vss` | supply | ground | | ground of every block | every block |
 
 Inside the IP the logic drives the analog top's control ports and reads the divider and the comparator; the top passes each to a block pin.
@@ -211,26 +211,26 @@ Every figure is the README's record of the last sign-off or of the run its row n
 | range_high, highest frequency of the fastest band | ≥ 3.0 GHz | 5.160 / 3.967 GHz | 4.703 / 3.638 GHz | 5.542 / 4.230 GHz | schematic | the same |
 | band_overlap, smallest, of the wider band's span | ≥ 10% | 69.8 / 59.2% | 63.5 / 50.9% | 77.2 / 68.9% | schematic | the same |
 | aim margin, the project's rule, band chosen at either end held between DAC codes 6 and 58 at the other | > 0 | 5.8 mV | 10.5 mV | 11.0 mV | schematic | the same |
-| bandwidth_min, open-loop crossover over N = 6 to 12, the passive spread, the calibration's tolerance and the pump code carried from the other end | ≥ 5 MHz | 6.40 / 6.94 MHz, 7.14 MHz at 25 °C | 6.22 / 7.19 MHz | 6.62 / 6.89 MHz | model | model bench in the sign-off, `python3 -m benches.model` |
-| bandwidth_max, the same | ≤ 12 MHz | 10.03 / 10.91 MHz, 9.94 MHz at 25 °C | 10.56 / 11.84 MHz | 10.42 / 10.74 MHz | model | the same |
-| phase_margin, lowest, the same | ≥ 50° | 61.7° / 58.7°, 61.8° at 25 °C | 61.5° / 56.5° | 62.0° / 58.6° | model | the same |
-| jitter, 10 kHz to 100 MHz at 3.0 GHz, estimate | ≤ 5 ps (stretch 4 ps) | not held | 3.25 ps (ring 2.08, R1 2.00, regulator 1.42, pump 0.45, divider 0.17, reference 0.07, buffer 0.07) | not held | model | the same, at ss |
-| reference_spur | ≤ −32 dBc | −72.9 dBc | −79.4 dBc | −71.5 dBc | schematic | spur bench in the sign-off, `python3 -m benches.spur` |
-| lock_typical, lock from preset codes with a phase error | ≤ 600 ns | 88.51 ns | not held | not held | schematic, settling run with the ring, buffer and the divider's count behavioural and the divider's output stage on transistors, on the loop decks' charge tolerance at an 8 ps largest step | loop bench in the sign-off, `python3 -m benches.settling`, at each corner's own temperature |
+| bandwidth_min, open-loop crossover over N = 6 to 12, the passive spread, the calibration's tolerance and the pump code carried from the other end | ≥ 5 MHz | 6.42 / 6.95 MHz, 7.15 MHz at 25 °C | 6.23 / 7.21 MHz | 6.64 / 6.91 MHz | model | model bench in the sign-off, `python3 -m benches.model` |
+| bandwidth_max, the same | ≤ 12 MHz | 10.05 / 10.93 MHz, 9.96 MHz at 25 °C | 9.85 / 11.05 MHz | 10.24 / 10.77 MHz | model | the same |
+| phase_margin, lowest, the same | ≥ 50° | 61.7° / 58.7°, 61.8° at 25 °C | 61.5° / 56.4° | 62.0° / 58.6° | model | the same |
+| jitter, 10 kHz to 100 MHz at 3.0 GHz, estimate | ≤ 5 ps (stretch 4 ps) | not held | 3.24 ps (ring 2.08, R1 2.00, regulator 1.42, pump 0.41, divider 0.17, reference 0.07, buffer 0.07) | not held | model | the same, at ss |
+| reference_spur | ≤ −32 dBc | −72.9 dBc | −79.5 dBc | −66.6 dBc | schematic | spur bench in the sign-off, `python3 -m benches.spur` |
+| lock_typical, lock from preset codes with a phase error | ≤ 600 ns | 88.51 ns | not held | not held | schematic, settling run with the ring, buffer and the divider's count behavioural and the divider's output stage on transistors, on the loop decks' charge tolerance at an 8 ps largest step, judged against the detector and pump's lock point | loop bench in the sign-off, `python3 -m benches.settling`, at each corner's own temperature |
 | lock_every_corner | ≤ 600 ns | 88.51 ns | 64.51 ns | 160.51 ns | schematic, the same | the same |
-| static_phase_error, before trim | ≤ 20 ps | 1.934 ps, feedback late | 0.579 ps, feedback late | 3.932 ps, feedback late | schematic, the same, converged by the halving rule (`doc/notes/loop-lock-point-step.md`) | the same |
-| power at 3.0 GHz in lock | ≤ 14 mW | 0.7225 mW, the analog blocks; 1.11 mW with the routed logic's 0.385 mW | not held (0.6368 mW) | not held (0.8147 mW) | schematic, ten reference cycles with every block on transistors; the logic from the flow, OpenSTA at the typical Liberty with its default switching activity | the same; flow bench in the sign-off |
+| static_phase_error, before trim | ≤ 20 ps | 1.829 ps, feedback late | 0.827 ps, feedback late | 4.639 ps, feedback late | schematic, the detector and pump's lock point at the settling run's final level (`benches/lock_point.sp`), converged by the halving rule (`doc/notes/loop-lock-point-step.md`) | the same |
+| power at 3.0 GHz in lock | ≤ 14 mW | 0.7340 mW, the analog blocks; 1.12 mW with the routed logic's 0.385 mW | not held (0.6489 mW) | not held (0.8266 mW) | schematic, ten reference cycles with every block on transistors in the analog top; the logic from the flow, OpenSTA at the typical Liberty with its default switching activity | the same; flow bench in the sign-off |
 | cycles_count and cycles_correction, the ten cycles on transistors | ≥ 1 | 12 output cycles in every reference cycle, correction of the right sign | the same | the same, at a 3 ps largest step | schematic | the same |
-| model_agreement, after a phase step | ≤ 20% | 17.16% | 10.69% | 12.42% | model against schematic | the same |
-| pump_start, dump node less VCTRL at the release, the larger of the settling run and the ten cycles | ≤ 5 mV | 0.419 mV | 0.030 mV | 0.436 mV | schematic | the same |
-| hop_relock, 42 ordered pairs, tables from both temperature ends | ≤ 600 ns | 416 / 380 ns, 204 ns at 25 °C | 596 ns (table from 125 °C, N = 12 to 7) / 516 ns (table from −40 °C, N = 11 to 6) | 324 / 316 ns | model | model bench in the sign-off |
-| wake_relock, from the wake request after 100 µs of standby, supply at 0.95 to 1.05 of the point's | ≤ 300 ns | not run | same ratio 256 / 172 ns, a ratio written in standby after a table of the other end 656 / 576 ns | not run | model, from the wake's short runs on the schematic | `python3 -m benches.model --corner ss --temp -40` and `--temp 125` by hand (`doc/design/model.md`); the model bench prints it at every temperature end, and the sign-off was not run with it |
+| model_agreement, after a phase step | ≤ 20% | 14.26% | 10.53% | 12.55% | model against schematic | the same |
+| pump_start, dump node less VCTRL at the release, the larger of the settling run and the ten cycles | ≤ 5 mV | 0.373 mV | 0.018 mV | 0.395 mV | schematic | the same |
+| hop_relock, 42 ordered pairs, tables from both temperature ends | ≤ 600 ns | 416 / 380 ns, 200 ns at 25 °C | 596 ns (table from 125 °C, N = 12 to 7) / 516 ns (table from −40 °C, N = 11 to 6) | 324 / 316 ns | model | model bench in the sign-off |
+| wake_relock, from the wake request after 100 µs of standby, supply at 0.95 to 1.05 of the point's | ≤ 300 ns | not met: 476 / 440 ns (same ratio 272 / 168 ns) | not met: 656 / 576 ns (same ratio 256 / 172 ns) | not met: 384 / 376 ns (same ratio 264 / 236 ns) | model, from the wake's short runs on the schematic; the worst case is a ratio written in standby after a table of the other end | model bench in the sign-off |
 | standby_power, stretch, codes held, reference running | ≤ 0.5 mW | 65.3 µW, the analog blocks; 179.2 µW with the routed logic's 113.9 µW | not held | not held | schematic; the logic from the flow, OpenSTA at the typical Liberty with the clock gate's arc disabled | standby bench in the sign-off, `make standby-bench`; flow bench in the sign-off |
 | standby_capture and standby_order, the project's rows: every comparator decision of the capture as the RTL's, and the turn-off order | ≥ 1 | 12 of 12, code 35; order kept | the same | the same | schematic, the logic bench's sequence at tt replayed at each corner | standby bench in the sign-off |
 | logic_bench failures | 0 | 0 | not held | not held | model | logic bench in the sign-off, `make logic-bench` |
 | logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, 5% derate | ≥ 0 ps | setup 147.07 / 334.93 ps, hold 44.97 / 20.52 ps at the kit's slow / fast Liberty | not held | not held | flow, OpenSTA on the routed layout | flow bench in the sign-off, `make flow-bench` |
 | logic_route violations | 0 | 0 | not held | not held | flow, the detailed router | the same |
-| mismatch_static_phase_error, the mean's magnitude plus 3σ over six seeds of the settled loop's offset plus each seed's shift of the lock equation | ≤ 20 ps | 16.05 ps (mean +2.91 ps, σ 4.38 ps), worst seed 2 at +9.41 ps, feedback late | 14.31 ps (mean +1.18 ps, σ 4.38 ps), worst seed 2 at +8.52 ps | not held: 22.07 ps (mean +4.78 ps, σ 5.76 ps), worst seed 6 at +11.62 ps (`mismatch-ff`) | schematic, the settling run's offset and seeded pump and detector runs through the model's lock equation | the loop bench in the sign-off |
+| mismatch_static_phase_error, the mean's magnitude plus 3σ over six seeds of the loop's lock point plus each seed's shift of the lock equation | ≤ 20 ps | 11.70 ps (mean +2.46 ps, σ 3.08 ps), worst seed 2 at +8.27 ps, feedback late | 12.26 ps (mean +1.58 ps, σ 3.56 ps), worst seed 2 at +8.61 ps | 14.09 ps (mean +5.06 ps, σ 3.01 ps), worst seed 2 at +10.49 ps | schematic, the loop's lock point and seeded pump and detector runs through the model's lock equation | the loop bench in the sign-off |
 | mismatch_comparator_offset after the swapped conversions, 3σ | ≤ 1 mV | 0.074 mV | not held | not held | schematic | mismatch bench, `signoff sim signoff/coctile.toml mismatch --corner tt`, 2.74 CPU minutes |
 | mismatch_regulator_tracking, VREG − VCTRL, 3σ | ≤ 10 mV | 7.486 mV | not held | not held | schematic | the same |
 
@@ -240,7 +240,7 @@ The rows that are not met or not built yet stand in `signoff/pending`.
 
 | row | state | reason |
 |---|---|---|
-| wake_relock | not met, not signed off | the model bench builds the wake from short runs at every temperature end; by hand at ss, a wake at the same ratio takes 256 ns at −40 °C and 172 ns at 125 °C, and a ratio written in standby after a table of the other end 656 and 576 ns, because the drift correction presets it far from its level (`hop-cold-table`) |
+| wake_relock | not met, not signed off | the model bench builds the wake from short runs at every temperature end; a wake at the same ratio relocks in 168 to 272 ns at every point, and a ratio written in standby after a table of the other end in 376 to 656 ns (ss −40 °C the worst), because the drift correction presets it far from its level (`hop-cold-table`); the cure is the drift registers (`logic-drift-registers`) |
 
 Open items that bear on integration also stand in `signoff/pending`.
 
@@ -252,8 +252,7 @@ Open items that bear on integration also stand in `signoff/pending`.
 | `cmp-ff-decisions` | the comparator's decision run at ff stops with a time step too small, so its 0.5 mV resolution is not shown at ff (`doc/notes/cmp-ff-timestep.md`) |
 | `hop-cold-table` | the drift correction adds one ratio's drift to every entry (see Drift and loss of lock) |
 | `logic-phase-lock` | `locked` is declared after four exact 32-cycle count windows, so it rises at least 128 reference cycles (512 ns) after every release, although the loop is within ±0.1% in 200 to 512 ns of a hop request (model): in the logic bench `locked` rose at most 178 cycles (712 ns) after a hop's preset began and 197 cycles (788 ns) after a wake request (`make logic-bench`, model), over the 600 ns of the hop row and the 300 ns of the wake row; lock declared from the phase window of the planned `lockdet` block (`cell-lockdet`) is not built |
-| `mismatch-static-budget` | the static phase error with mismatch, 16.05 ps at tt and 14.31 ps at ss in the loop bench, is inside the specification's 20 ps and over the architecture's 10 ps budget (`doc/design/settling.md`, `doc/design/mismatch.md`) |
-| `mismatch-ff` | at ff −40 °C the static phase error with mismatch reads 22.07 ps against 20, from the pump's UP/DN mismatch over the seeds, so the row is held at tt and ss |
+| `mismatch-static-budget` | the static phase error with mismatch, 11.70, 12.26 and 14.09 ps at tt, ss and ff in the loop bench, is inside the specification's 20 ps and over the architecture's 10 ps budget (`doc/design/settling.md`, `doc/design/mismatch.md`) |
 | `pfd-reset-wire` | with twice the wire load the detector's reset pulse at ss 125 °C is 93.1 ps on the pump's switches against the architecture's 40 to 80 ps, 76.34 ps at 1× (the coincident-edge deck by hand, `doc/design/pfd.md`), and no row fails; the wire-load study, which gave 90.8 ps with the first drivers, was not run again (`doc/design/wire-load.md`) |
 
 ## Plots

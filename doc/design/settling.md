@@ -97,9 +97,9 @@ All figures are from the schematic: transistor simulation, with the ring, buffer
 | `power_mw` (ten transistor cycles) | 0.7225 | 0.6368 | 0.8147 |
 | model gap, settling run and ten cycles | 8.17%, 17.20% | 10.73%, 5.09% | 3.88%, 12.43% |
 | `model_error_pct` | 17.20 | 10.73 | 12.43 |
-| `mismatch_static_phase_error_ps`, worst seed | 16.05, seed 2 at +9.42 | 14.33, seed 2 at +8.54 | 22.08, seed 6 at +11.63 (over 20, `mismatch-ff`) |
+| `mismatch_static_phase_error_ps`, worst seed | 16.05, seed 2 at +9.42 | 14.33, seed 2 at +8.54 | 22.08, seed 6 at +11.63 (over 20, the pump before its sixteen-unit replica) |
 
-Every row that the sign-off holds is met at every corner, and ff has every figure of the ten cycles; the mismatch row at ff reads 22.08 ps, over its 20 ps, and the sign-off holds it at tt and ss (`mismatch-ff` in `signoff/pending`). The static phase error lies inside the architecture's 10 ps at every corner. With the loop decks' charge tolerance it moved by +3.25, −0.28 and −1.93 ps at tt, ss and ff from the 4 ps runs of the sign-off of commit 18174c3 (−1.314, +0.877 and +5.869 ps), and it now lies within 0.6 ps of the detector and pump's own converged lock point at every corner. The sign-off of commit 89ee1df (`.ci/run` on a clean clone) gave the same lock times and +1.934, +0.579 and +3.932 ps, mismatch rows of 16.05, 14.31 and 22.07 ps and model gaps of 17.16, 10.69 and 12.42%; its ff settling run stopped at 8 ps 39 ns in, with a time step too small at `ibias`, where the run by hand went through, and went again at 4 ps (197,085 points), since the sign-off gives the deck its own header and netlist (`cells.spice`) in place of `blocks/`, which moves the time points. With the detector's first output drivers it was −8.22 ps at tt, −5.85 ps at ss and −4.97 ps at ff in the same bench (commits 38a309c and 4f0b476, before the merge with the new detector), within 0.5 ps of the detector and pump's own lock point at tt and ss; that offset came from the detector's true and complement outputs crossing 3.6 to 3.7 ps apart under the pump's 62-fin load (see the design note on the lock point). With the pairs now crossing within 0.4 to 1.1 ps the lock point moved by 8 to 15 ps toward late feedback. At tt and ss the settling run lies within 3.4 and 0.2 ps of the lock point of `make lock-point`; at ff it lies 2.8 ps early of it. The ff point has the largest offset, +5.87 ps, feedback late. The lock-point figures are from `make lock-point` on the merged design, about 110 CPU seconds a corner.
+Every row that the sign-off holds is met at every corner, and ff has every figure of the ten cycles; the mismatch row at ff read 22.08 ps, over its 20 ps, with the pump as it was then; with its sixteen-unit replica and the fixed diode current on the sink line it reads 14.09 ps and the row is held at every corner (below, `doc/notes/cp-ff-matching.md`). The static phase error lies inside the architecture's 10 ps at every corner. With the loop decks' charge tolerance it moved by +3.25, −0.28 and −1.93 ps at tt, ss and ff from the 4 ps runs of the sign-off of commit 18174c3 (−1.314, +0.877 and +5.869 ps), and it now lies within 0.6 ps of the detector and pump's own converged lock point at every corner. The sign-off of commit 89ee1df (`.ci/run` on a clean clone) gave the same lock times and +1.934, +0.579 and +3.932 ps, mismatch rows of 16.05, 14.31 and 22.07 ps and model gaps of 17.16, 10.69 and 12.42%; its ff settling run stopped at 8 ps 39 ns in, with a time step too small at `ibias`, where the run by hand went through, and went again at 4 ps (197,085 points), since the sign-off gives the deck its own header and netlist (`cells.spice`) in place of `blocks/`, which moves the time points. With the detector's first output drivers it was −8.22 ps at tt, −5.85 ps at ss and −4.97 ps at ff in the same bench (commits 38a309c and 4f0b476, before the merge with the new detector), within 0.5 ps of the detector and pump's own lock point at tt and ss; that offset came from the detector's true and complement outputs crossing 3.6 to 3.7 ps apart under the pump's 62-fin load (see the design note on the lock point). With the pairs now crossing within 0.4 to 1.1 ps the lock point moved by 8 to 15 ps toward late feedback. At tt and ss the settling run lies within 3.4 and 0.2 ps of the lock point of `make lock-point`; at ff it lies 2.8 ps early of it. The ff point has the largest offset, +5.87 ps, feedback late. The lock-point figures are from `make lock-point` on the merged design, about 110 CPU seconds a corner.
 
 The first error is larger than in the sign-off before these changes (−446.1 against −286.4 ps at tt), because the first feedback edge now comes N cycles and the divider's delay after the release, not half an output cycle later; the model starts from the same first error. The transistors' tail is slower than the model's at tt: planned to a quarter of the rule, the run ended at 401 ns with 0.063 ps a cycle, 1.72 ps of tail, so it was run again to the fixed end and settled there at −1.258 ps; planned to a twentieth it ends at 541 ns with 0.07 ps of tail and −1.314 ps, in one run. At ss the model's own tail puts the planned end at the fixed end.
 
@@ -107,21 +107,22 @@ The whole loop on transistors for 500 ns at tt (`make model-transistors` on the 
 
 ### With the lock point as the settled value
 
-The table above is from the runs that waited out the tail. With the run ended 35 cycles after the model's lock time and the lock point as the settled value, `python3 -m benches.settling --corner tt` (by hand, schematic, nothing else on the machine but two other benches) gives:
+The table above is from the runs that waited out the tail. With the run ended 35 cycles after the model's lock time and the lock point as the settled value, the sign-off of commit 56bdb67 (`.ci/run` on a clean clone, schematic, the pump with its sixteen-unit replica and the ten cycles in the analog top) gives:
 
-| figure | tt |
-|---|---|
-| settling run's end (ns), points, analysis CPU seconds | 221, 54,498, 276 |
-| final level, final mean (ps), final drift (ps a cycle), remaining tail (ps) | 0.39863 V, −3.744, +0.340, 9.35 |
-| lock point at that level (ps), two runs of 33 ns at 8 ps | +1.850, 7975 and 7941 points, 50 and 48 CPU seconds |
-| reach from the lock point (ps), `settling_held` | 14.95, 1 |
-| `lock_time_ns` | 88.51 |
-| `static_phase_error_signed_ps` | +1.850 |
-| model gap, settling run and ten cycles | 8.15%, 17.11% |
-| `mismatch_static_phase_error_ps`, worst seed | 15.96, seed 2 at +9.33 |
-| bench CPU minutes (`cpu_minutes`) | 15.31, against 27.8 by hand with the settled run to 541 ns |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| settling run's end (ns), points, analysis CPU seconds | 221, 54,441, 481 | 209, 47,089, 447 | 309, 115,411, 704 (at 4 ps after its 8 ps run stopped) |
+| final level (V) | 0.39863 | 0.39221 | 0.38500 |
+| lock point's errors at its delays (ps) | −12.23, +2.79 | −0.38, +14.81 | −20.63, −5.65, then +11.21 at the third delay |
+| `static_phase_error_signed_ps`, the lock point | +1.829 | +0.827 | +4.639 |
+| reach from the lock point (ps), `settling_held` | 13.66, 1 | 7.06, 1 | 6.39, 1 |
+| `lock_time_ns` | 88.51 | 64.51 | 160.51 |
+| model gap, settling run and ten cycles | 7.81%, 14.26% | 10.53%, 4.88% | 3.55%, 12.55% |
+| `power_mw` (ten cycles) | 0.7340 | 0.6489 | 0.8266 |
+| `mismatch_static_phase_error_ps`, worst seed | 11.70, seed 2 at +8.27 | 12.26, seed 2 at +8.61 | 14.09, seed 2 at +10.49 |
+| bench CPU minutes (`cpu_minutes`) | 19.31 | 18.10 | 33.97 |
 
-The same rule applied to the sign-off's own settling records of commit 89ee1df, cut at the new ends against those runs' settled values, holds lock at both other corners with the same lock times: at ss to 209 ns (64.51 ns, reach 8.02 ps: 3.53 ps from the final mean to the lock point and 4.49 ps of tail) and at ff to 309 ns (160.51 ns, reach 7.23 ps). Those two are a reading of existing records, not new runs.
+At ff the first two delays put both errors early of the lock point, and a line through them gave +6.004 ps; the pump's charge bends over that span, so the bench runs a third delay 5 ps past the point found and takes the line through the two errors that bracket it (`benches.lock_point.third_delay`). By hand at the same level the bracketing pair −5.80 and +9.58 ps gave +4.504 ps, so the point moves by about 0.14 ps with the choice of its bracketing pair. By hand at tt before the pump's change (`python3 -m benches.settling --corner tt`) the run gave +1.850 ps and 15.31 CPU minutes against 27.8 with the settled run to 541 ns.
 
 ## Run time
 

@@ -61,6 +61,8 @@ All figures are from the schematic (transistor simulation), from the spur points
 | the same from VCTRL (`ref_spur_vctrl_dbc`) | −71.10 | −74.00 | −71.14 |
 | specification | −32 | −32 | −32 |
 
+The sign-off of commit 56bdb67, with the pump's sixteen-unit replica and its fixed diode current on the sink line (`doc/notes/cp-ff-matching.md`), gives the locked offset, the sideband at k = 1, `ref_spur_dbc` and the same from VCTRL as +3.51 ps, −73.50, −72.90 and −71.12 dBc at tt, +1.94 ps, −80.55, −79.47 and −74.44 dBc at ss, and +7.58 ps, −66.94, −66.56 and −66.24 dBc at ff; the other rows of the table were not restated from it. At ff the sideband rose by 5 dB with the pump's change, still 34 dB under the limit.
+
 The row is met at every corner with more than 39 dB to spare, and the VREG ripple at the reference, under 8 µV, lies more than sixty times under the architecture's 0.5 mV, and the sideband more than 31 dB under its −40 dBc. The VCTRL ripple is a short spike at each edge, so its harmonics are nearly flat, and the regulator and the rail capacitor take the higher ones down on VREG. The offset rests on the pump's charge balance, read on a 2 ps largest step with ngspice's default charge tolerance, which the lock-point bench shows is not converged (`doc/notes/loop-lock-point-step.md`); the spur moves little with the offset (next paragraph), and the bench was not run with the loop decks' step rule.
 
 The feedback of each ripple run stood 0.5 to 0.8 ps off its own balance, which adds a sawtooth of the leftover charge to VCTRL. Earlier forms of the bench, whose offsets lay 0.2 to 0.8 ps on the other side, gave −77.73 dBc at tt (0.21 ps off), −78.42 at ss (0.78 ps) and −85.24 at ff (0.19 ps), so at tt and ss the figure holds within about 1.2 dB, and at ff, where the balanced ripple is smallest, the leftover charge sets most of it: there the figure above is the larger, conservative one.

@@ -138,6 +138,19 @@ CPU minutes from the bench's own `cpu_minutes` line, each run alone beside one o
 
 A wake run is about 20,000 time points of the whole IP at 35 to 40 ms each. The step is held at 5 ps from the start, since a larger step stopped at the wake edge, and the ring runs at about 3 GHz from its first swing to the end; the 100 ns window is set by the bias, whose 1% point comes at 74 ns at ss −40 °C and 84 ns at ss 125 °C. Three wakes at one point therefore take about twenty times the two CPU minutes that the model bench can add at each of its seven points. The short runs split the work at the ring, as above. The start-up run is most of their cost: 13,000 to 15,000 time points over 48 ns, since the charge tolerance holds the step near 3.3 ps once the ring runs, and larger steps or a looser tolerance stopped it (`doc/notes/wake-short-runs.md`). At ss they take 3.0 to 3.1 CPU minutes a point (the model bench by hand, beside other engineers' runs), over the 2 minutes that the model bench's budget leaves them. The start-up run's 46,000 Newton iterations at ss 125 °C took 84 to 135 CPU seconds in three runs as the machine's load moved.
 
+In the sign-off of commit 56bdb67 (`.ci/run` on a clean clone, model from schematic short runs, the pump with its sixteen-unit replica) the model bench ran the short runs at all six temperature ends. None latched, and the wake relocks as follows; `wake_relock_ns` is the worse of the two cases at each point.
+
+| point | `wake_startup_ns` | same ratio (ns) | ratio written in standby after a table of the other end (ns) | `wake_relock_ns` | short runs' CPU seconds: held nodes, preset, start-up |
+|---|---|---|---|---|---|
+| tt −40 °C | 54.1 | 272 | 476 (N = 11 to 6) | 476 | 9.8, 96.4, 287.1 |
+| tt 125 °C | 74.0 | 168 | 440 (N = 11 to 7) | 440 | 19.1, 33.7, 129.2 |
+| ss −40 °C | 73.8 | 256 | 656 (N = 12 to 7) | 656 | 59.3, 109.9, 116.8 |
+| ss 125 °C | 117.1 | 172 | 576 (N = 11 to 6) | 576 | 11.6, 39.6, 117.4 |
+| ff −40 °C | 37.9 | 264 | 384 (N = 10 to 6) | 384 | 10.1, 65.6, 309.7 |
+| ff 125 °C | 44.2 | 236 | 376 (N = 11 to 6) | 376 | 16.1, 42.5, 210.3 |
+
+A wake at the same ratio meets the 300 ns at every point. A ratio written in standby after a table of the other end misses it everywhere, because the drift correction adds one ratio's drift to every entry and presets that ratio up to 15 codes from its level (`hop-cold-table`); its cure is the drift registers, which are not built (`logic-drift-registers`).
+
 ## What was not run
 
-The whole wake at 0.95 and 1.05 of the supply was run at ss −40 °C alone, and the whole wake with the 32-cycle sequence only at ss 125 °C; no whole wake goes through the release, since its deck never takes `preset` low. The short runs were run through the model at ss 125 °C and ss −40 °C only, in the model bench by hand. At tt −40 °C and ff −40 °C only their start-up run was run to its end, with trap's damping after a stop at 5 ps (rail and ring settled at 28.2 and 28.3 ns at tt −40 °C, 21.4 ns at ff −40 °C, `doc/notes/wake-short-runs.md`), and tt 125 °C and ff 125 °C were not run. The start-up runs at the nominal supply alone, so the supply's move of the ring at one VCTRL (+0.16% at 1.05 of the supply at ss −40 °C in the whole wake) is not in the model's wake. The detector is static levels in reset, not the block, in every deck. The comparator stays clocked low through the wake, as the logic leaves it until the first capture, and the preset run leaves it out. No mismatch was run, so the ring's start relies on the asymmetry of its loads; a drawn ring has device mismatch as well, which only makes the start surer. The start-up run loads `clkdiv` with its wire alone, without the divider's clock pins.
+The whole wake at 0.95 and 1.05 of the supply was run at ss −40 °C alone, and the whole wake with the 32-cycle sequence only at ss 125 °C; no whole wake goes through the release, since its deck never takes `preset` low. The short runs were run through the model by hand at ss 125 °C and ss −40 °C, and in the sign-off at all six temperature ends (above); at tt −40 °C and ff −40 °C the start-up run stops at 5 ps and is repeated with trap's damping (`doc/notes/wake-short-runs.md`). The start-up runs at the nominal supply alone, so the supply's move of the ring at one VCTRL (+0.16% at 1.05 of the supply at ss −40 °C in the whole wake) is not in the model's wake. The detector is static levels in reset, not the block, in every deck. The comparator stays clocked low through the wake, as the logic leaves it until the first capture, and the preset run leaves it out. No mismatch was run, so the ring's start relies on the asymmetry of its loads; a drawn ring has device mismatch as well, which only makes the start surer. The start-up run loads `clkdiv` with its wire alone, without the divider's clock pins.
