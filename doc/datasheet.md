@@ -234,7 +234,7 @@ Every figure is the README's record of the last sign-off or of the run its row n
 | mismatch_comparator_offset after the swapped conversions, 3σ | ≤ 1 mV | 0.074 mV | not held | not held | schematic | mismatch bench, `signoff sim signoff/coctile.toml mismatch --corner tt`, 2.74 CPU minutes |
 | mismatch_regulator_tracking, VREG − VCTRL, 3σ | ≤ 10 mV | 7.486 mV | not held | not held | schematic | the same |
 
-The bandwidth rows give the open-loop unity-gain frequency, as the specification's limits define it and as the common PLL design tools take it. The closed loop's −3 dB bandwidth from the reference to the output is wider: at the cases of the lowest and highest crossover it is 12.20 and 22.32 MHz at ss 125 °C, 10.16 and 16.83 MHz at ff −40 °C and 11.35 and 16.74 MHz at tt 25 °C, with a peaking of 1.43, 1.87 and 1.80 dB at most, and over the seven points of the model rows it lies between 9.48 MHz (ss −40 °C) and 22.32 MHz (ss 125 °C) with at most 1.91 dB of peaking (model bench in the sign-offs of commits 9fdc26b and 89ee1df, model). The model rows are held at both temperature ends of every corner and at tt 25 °C. At ss −40 °C the worst hop takes 596 ns from a table calibrated at 125 °C, 4 ns inside the row. The loop rows come from the sign-off of commit 89ee1df, and every one is met at each corner where it is held. The static phase error follows the detector and pump's own lock point, which `make lock-point` gives with VCTRL held at +2.10, +0.71 and +8.67 ps at tt, ss and ff (schematic), so the largest offset is at ff. On the pump's switch array the detector's reset pulse is 42.7 to 76.5 ps over every corner and both temperature ends, its UP/DN skew at most 0.76 ps and the crossing skew of each output pair at most 1.11 ps (`make bench-pfd`, schematic, `doc/design/pfd.md`). With the detector's first output drivers, whose pairs crossed 3.6 to 3.7 ps apart on that load, the loop locked 5 to 8 ps early. At ss −40 °C the loop bench stops in its regulator fit (`make settling-cold`), so that point has no loop figure. The whole loop on transistors for 500 ns at tt, outside the sign-off (`make model-transistors` on the loop decks' charge tolerance, by hand, schematic), reached lock in 72.5 ns with a static phase error of +2.74 ps, feedback late, and followed the model within 1.9% of its first error, 0.80 ps late of the settling run's +1.93 ps, inside the 2 ps that the two-run form must hold. On the detector's first output drivers the two agreed within 0.41 ps (−7.80 against −8.22 ps, commit 38a309c). It has not been run with the present detector. The relock rows count to ±0.1% of frequency, and the tile gets `locked` later, after the count windows of Programming.
+The bandwidth rows give the open-loop unity-gain frequency, as the specification's limits define it and as the common PLL design tools take it. The closed loop's −3 dB bandwidth from the reference to the output is wider: at the cases of the lowest and highest crossover it is 12.24 and 20.66 MHz at ss 125 °C, 10.18 and 17.02 MHz at ff −40 °C and 11.38 and 16.79 MHz at tt 25 °C, with a peaking of 1.23, 1.87 and 1.80 dB at most, and over the seven points of the model rows it lies between 9.50 MHz (ss −40 °C) and 20.66 MHz (ss 125 °C) with at most 1.91 dB of peaking (model bench in the sign-off of commit 56bdb67, model). The model rows are held at both temperature ends of every corner and at tt 25 °C. At ss −40 °C the worst hop takes 596 ns from a table calibrated at 125 °C, 4 ns inside the row. The loop rows come from the sign-off of commit 56bdb67, and every one is met at each corner where it is held. The static phase error is the detector and pump's own lock point at the level where the settling run ends (`benches/lock_point.sp` in the loop bench), +1.83, +0.83 and +4.64 ps at tt, ss and ff, so the largest offset is at ff. On the pump's switch array the detector's reset pulse is 42.7 to 76.5 ps over every corner and both temperature ends, its UP/DN skew at most 0.76 ps and the crossing skew of each output pair at most 1.11 ps (`make bench-pfd`, schematic, `doc/design/pfd.md`). With the detector's first output drivers, whose pairs crossed 3.6 to 3.7 ps apart on that load, the loop locked 5 to 8 ps early. At ss −40 °C the loop bench stops in its regulator fit (`make settling-cold`), so that point has no loop figure. The whole loop on transistors for 500 ns at tt, outside the sign-off (`make model-transistors` on the loop decks' charge tolerance, by hand, schematic, before the analog top and the pump's sixteen-unit replica), reached lock in 72.5 ns with a static phase error of +2.74 ps, feedback late, and followed the model within 1.9% of its first error, 0.91 ps late of the present loop bench's lock point at tt, inside the 2 ps that the two-run form must hold. The relock rows count to ±0.1% of frequency, and the tile gets `locked` later, after the count windows of Programming.
 
 The rows that are not met or not built yet stand in `signoff/pending`.
 
