@@ -103,8 +103,7 @@ def balance(point, simulations, level, code, lead, step, label=None):
         try:
             runs.run(deck(point, level, code, delay, lead, step), name)
         except ngspice.SimulationError:
-            log = runs.folder / f"{name}.log"
-            if not log.exists() or "timestep too small" not in log.read_text().lower():
+            if not ngspice.stopped_on_step(runs.folder, name):
                 raise
             # at ff the 8 ps run stopped with a time step too small at ibias, the Newton failure at a detector
             # event that moves with the time points; half the step holds the lock point as well
@@ -131,7 +130,7 @@ def balance(point, simulations, level, code, lead, step, label=None):
         error, charge_a_cycle = charge(len(DELAYS), delay)
         errors, charges = [errors[nearest], error], [charges[nearest], charge_a_cycle]
         point_error, slope = lock_point(errors, charges)
-        if third_delay([0.0, 0.0], errors, point_error) is not None:
+        if not min(errors) <= point_error <= max(errors):
             raise ValueError(f"the lock point, {point_error * 1e12:.3f} ps, lies outside the errors "
                              f"{errors[0] * 1e12:.3f} and {errors[1] * 1e12:.3f} ps of its third delay")
     print(f"lock_point_{label}_pump_current_ua = {slope * 1e6:.3f}")

@@ -214,8 +214,7 @@ def oscillator_run(point, simulations, band, level):
     try:
         simulations.run(fit_deck(point, band, level, name), name)
     except ngspice.SimulationError:
-        log = simulations.folder / f"{name}.log"
-        if not log.exists() or "timestep too small" not in log.read_text().lower():
+        if not ngspice.stopped_on_step(simulations.folder, name):
             raise
         # band 2 at ff, -40 C stopped at 6.5 ns with a time step too small at xring.p1; the run is repeated once
         # with gear integration, whose 130 steps a cycle keep the frequency within the trap run's accuracy
@@ -390,8 +389,7 @@ def settling_run(point, simulations, band, dac_code, pump_code, frequency_points
         simulations.run(settling_deck(point, band, dac_code, pump_code, frequency_points, current_points,
                                       prescaled_delay, timeline, pump, step), "settling")
     except ngspice.SimulationError:
-        log = simulations.folder / "settling.log"
-        if step <= REPEAT_STEP or not log.exists() or "timestep too small" not in log.read_text().lower():
+        if step <= REPEAT_STEP or not ngspice.stopped_on_step(simulations.folder, "settling"):
             raise
         # at ff, -40 C the run with the output stage stopped 15 ps after rst fell, at ibias, a Newton failure that
         # moves with the time points
@@ -401,7 +399,7 @@ def settling_run(point, simulations, band, dac_code, pump_code, frequency_points
                                       prescaled_delay, timeline, pump, step), "settling")
     columns = settling_columns(simulations)
     if not show:
-        return {**settling_state(point, columns, timeline, settled_point), "step": step}
+        return {**settling_state(point, columns, timeline, settled_point), "step": step, "columns": columns}
     stage = clock_to_fb_delay(columns["time"], columns["prescaled"], columns["fb"], point.vdd / 2, timeline.release,
                               columns["time"][-1])
     print(f"settling_output_stage_delay_ps = {stage * 1e12:.2f}")
@@ -526,10 +524,11 @@ def hold(point, simulations, band, dac_code, pump_code, ring, timeline, pump, st
             print(f"settling_final_level_v = {level:.5f}")
             settled_point = lock_point.balance(point, loop_simulations(simulations, "lock_point"), level, pump_code,
                                                ring["prescaled_delay"] * bench.TARGET / bench.N, SETTLING_STEP)
-            result = settling_state(point, settling_columns(simulations), run_timeline, settled_point)
+            result = {**settling_state(point, result["columns"], run_timeline, settled_point),
+                      "columns": result["columns"]}
         if result.get("held"):
             break
-    columns = settling_columns(simulations)
+    columns = result["columns"]
     stage = clock_to_fb_delay(columns["time"], columns["prescaled"], columns["fb"], point.vdd / 2, timeline.release,
                               columns["time"][-1])
     print(f"settling_output_stage_delay_ps = {stage * 1e12:.2f}")

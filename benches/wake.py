@@ -459,8 +459,7 @@ def preset(point, code, pump, supply, start):
             ngspice.run(text, folder, "preset")
             break
         except ngspice.SimulationError:
-            log = (folder / "preset.log").read_text().lower() if (folder / "preset.log").exists() else ""
-            if "timestep too small" not in log or step == PRESET_STEPS[-1]:
+            if not ngspice.stopped_on_step(folder, "preset") or step == PRESET_STEPS[-1]:
                 raise
     columns = read_record(folder / "preset.txt", PRESET_SIGNALS)
     try:
@@ -492,8 +491,7 @@ def startup(point, band, pump, level, standby):
                 ngspice.run(damped, folder, "startup")
                 break
             except ngspice.SimulationError:
-                log = (folder / "startup.log").read_text().lower() if (folder / "startup.log").exists() else ""
-                if "timestep too small" not in log or damping == STARTUP_DAMPING[-1]:
+                if not ngspice.stopped_on_step(folder, "startup") or damping == STARTUP_DAMPING[-1]:
                     raise
         columns = read_record(folder / "startup.txt", STARTUP_SIGNALS)
         try:

@@ -80,6 +80,12 @@ def kit_cells(names):
     return "\n".join(found) + "\n"
 
 
+def stopped_on_step(folder, name="run"):
+    """True where the named run's log in folder shows ngspice's stop with a time step too small."""
+    log = Path(folder) / f"{name}.log"
+    return log.is_file() and "timestep too small" in log.read_text().lower()
+
+
 def run(deck, folder, name="run"):
     """Run a deck whose .control block ends by echoing DONE; return the log text, or raise on any failure."""
     folder = Path(folder)

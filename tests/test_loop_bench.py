@@ -358,3 +358,11 @@ def test_the_loop_deck_wires_every_port_of_the_analog_top():
 def test_inner_nodes_of_the_top_are_named_through_its_instance():
     assert bench.inside("vctrl") == "xip.vctrl" and bench.inside("xcp.dump") == "xip.xcp.dump"
     assert bench.inside("fb") == "fb" and bench.inside("ibias") == "ibias"
+
+
+def test_a_time_step_stop_is_read_from_the_run_log(tmp_path):
+    (tmp_path / "settling.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 3.8e-07\n")
+    (tmp_path / "cycles.log").write_text("Error: The operating point could not be simulated successfully.\n")
+    assert bench.ngspice.stopped_on_step(tmp_path, "settling")
+    assert not bench.ngspice.stopped_on_step(tmp_path, "cycles")
+    assert not bench.ngspice.stopped_on_step(tmp_path, "missing")

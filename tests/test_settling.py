@@ -331,13 +331,15 @@ def test_hold_repeats_to_the_fixed_end_until_held(monkeypatch, states, stop, run
     def run(point, simulations, band, dac_code, pump_code, frequency, current, delay, timeline, pump, step,
             settled_point, show):
         stops.append(timeline.stop)
-        return {**states.pop(0), "step": step, "transient": None}
+        columns = {"time": np.array([0.0, timeline.stop]), "prescaled": None, "fb": None}
+        return {**states.pop(0), "step": step, "transient": None, "columns": columns}
 
     monkeypatch.setattr(settling, "settling_run", run)
     monkeypatch.setattr(settling, "final_level", lambda result: 0.399)
     monkeypatch.setattr(settling.lock_point, "balance", lambda *arguments: balances.append(arguments) or 2e-12)
     monkeypatch.setattr(settling, "settling_state", lambda point, columns, timeline, settled_point: states.pop(0))
-    monkeypatch.setattr(settling, "settling_columns", lambda simulations: {"time": np.array([0.0, stop]), "prescaled": None, "fb": None})
+    # the record is read once a run, by the run itself
+    monkeypatch.setattr(settling, "settling_columns", lambda simulations: pytest.fail("the record was read again"))
     monkeypatch.setattr(settling, "clock_to_fb_delay", lambda *arguments: 20e-12)
     monkeypatch.setattr(settling, "release_offset", lambda *arguments: 1e-4)
     monkeypatch.setattr(settling, "settling_figures", lambda point, columns, timeline, settled_point: {
