@@ -83,6 +83,14 @@ def opposite(temp):
     return hot if temp - cold < hot - temp else cold
 
 
+def paired_end(temp):
+    """The other temperature end that a point runs, or None at the hot end: a corner's two points would run the
+    same two ends, so the figures that need both are made at the cold end's point alone."""
+    if temp == TEMPERATURE_ENDS[-1]:
+        return None
+    return opposite(temp)
+
+
 def code_window():
     return tuple(dac.tap(code) for code in CODE_WINDOW)
 
@@ -334,29 +342,36 @@ def other_end(corner, chosen):
     return complete(sweep_at(corner), set(chosen))
 
 
-def figures(corner, own_sweep, other, other_temp):
+def figures(corner, own_sweep, other=None, other_temp=None):
+    """The point's figures; with other, the table of the other temperature end at other_temp, also those that
+    need both ends."""
     ends = (LEVELS[0], LEVELS[-1])
     spans = [tuple(entry["f_hz"] / 1e9 for entry in own_sweep.found_at(band, ends)) for band in BANDS]
     own = own_sweep.table(LEVELS)
-    cold, hot = (own, other) if corner.temp < other_temp else (other, own)
-    own_curves, other_curves = samples(own), samples(other)
-    window = code_window()
+    own_curves = samples(own)
     lines = {
         "f_min_ghz": min(low for low, _ in spans),
         "f_max_ghz": max(high for _, high in spans),
         "overlap_min_pct": measure.overlap_pct(spans),
-        "aim_margin_mv": ringmeasure.temperature_margin_mv(samples(cold), samples(hot), TARGETS_GHZ, AIM, window, MIDDLE),
-        "aim_margin_cold_chosen_mv": ringmeasure.carried_margin_mv(samples(cold), samples(hot), TARGETS_GHZ, AIM,
-                                                                   window, MIDDLE),
-        "aim_margin_hot_chosen_mv": ringmeasure.carried_margin_mv(samples(hot), samples(cold), TARGETS_GHZ, AIM,
-                                                                  window, MIDDLE),
-        "other_temp_c": other_temp,
     }
+    if other is not None:
+        cold, hot = (own, other) if corner.temp < other_temp else (other, own)
+        other_curves = samples(other)
+        window = code_window()
+        lines.update({
+            "aim_margin_mv": ringmeasure.temperature_margin_mv(samples(cold), samples(hot), TARGETS_GHZ, AIM, window,
+                                                               MIDDLE),
+            "aim_margin_cold_chosen_mv": ringmeasure.carried_margin_mv(samples(cold), samples(hot), TARGETS_GHZ, AIM,
+                                                                       window, MIDDLE),
+            "aim_margin_hot_chosen_mv": ringmeasure.carried_margin_mv(samples(hot), samples(cold), TARGETS_GHZ, AIM,
+                                                                      window, MIDDLE),
+            "other_temp_c": other_temp,
+        })
     for band in BANDS:
         for level in LEVELS:
             if (band, level) in own_sweep.found:
                 lines[f"band{band}_f{round(level * 1e3):03d}mv_ghz"] = own_sweep.found[band, level]["f_hz"] / 1e9
-        for level, entry in zip(LEVELS, other.get(band, ())):
+        for level, entry in zip(LEVELS, (other or {}).get(band, ())):
             lines[f"band{band}_f{round(level * 1e3):03d}mv_other_ghz"] = entry["f_hz"] / 1e9
     entries = list(own_sweep.found.values())
     lines["duty_min_pct"] = min(entry["duty_pct"] for entry in entries)
@@ -371,7 +386,7 @@ def figures(corner, own_sweep, other, other_temp):
     lines["band_at_3ghz"] = band
     lines["vctrl_at_3ghz_v"] = level
     gains = {"own": ringmeasure.gain_at(*own_curves[band], level)}
-    carried = ringmeasure.level_at(*other_curves[band], POWER_AT_GHZ)
+    carried = None if other is None else ringmeasure.level_at(*other_curves[band], POWER_AT_GHZ)
     if carried is not None:
         lines["vctrl_at_3ghz_other_v"] = carried
         gains["other"] = ringmeasure.gain_at(*other_curves[band], carried)
@@ -383,8 +398,10 @@ def figures(corner, own_sweep, other, other_temp):
     for name in ("ring_mw", "buffer_mw", "divider_mw"):
         power = np.polyfit(LEVELS, [entry[name] for entry in own[band]], 2)
         lines[f"{name.split('_')[0]}_power_at_3ghz_mw"] = float(np.polyval(power, level))
-    if "other" in gains:
-        lines.update(pump_gain(corner, other_temp, level, carried, gains["own"], gains["other"]))
+    if other is None:
+        lines.update(pump_gain(corner, level, gains["own"]))
+    elif "other" in gains:
+        lines.update(pump_gain(corner, level, gains["own"], (other_temp, carried, gains["other"])))
     return lines
 
 
@@ -394,15 +411,19 @@ def chosen_bands(table):
     return {chosen[0] for chosen in found if chosen is not None}
 
 
-def pump_gain(corner, other_temp, level, carried, gain, carried_gain):
-    """Icp Kvco at both ends with the pump code chosen at this end for the bandwidth target at N = 12."""
+def pump_gain(corner, level, gain, other=None):
+    """The pump code chosen at this end for the bandwidth target at N = 12 and its current here, and with other,
+    (temperature, level, gain) at the other end, Icp Kvco at both ends with that code."""
     from benches import cp
     from coctile import loopmodel
 
     if not hasattr(cp, "pump_currents"):
         print("# benches.cp has no pump_currents yet, so Icp Kvco is not printed", file=sys.stderr)
         return {}
-    ends = {"own": (corner, level, gain), "other": (corner.at(temp=other_temp), carried, carried_gain)}
+    ends = {"own": (corner, level, gain)}
+    if other is not None:
+        other_temp, carried, carried_gain = other
+        ends["other"] = (corner.at(temp=other_temp), carried, carried_gain)
     # the unit current is read at this end alone, where the code is chosen
     found = cp.pump_currents(corner, list(PUMP_PROBE), level)
     currents = {"own": {code: (up + down) / 2 for code, (up, down) in found.items()}, "other": {}}
@@ -412,10 +433,12 @@ def pump_gain(corner, other_temp, level, carried, gain, carried_gain):
         if code not in currents[end]:
             found = cp.pump_currents(point, [code], at)
             currents[end][code] = sum(found[code]) / 2
+    lines = {"pump_code_at_3ghz": code, "icp_at_3ghz_ua": currents["own"][code] * 1e6}
+    if other is None:
+        return lines
     products = {end: currents[end][code] * ends[end][2] * 1e6 for end in ends}
     cold, hot = (products["own"], products["other"]) if corner.temp < other_temp else (products["other"], products["own"])
-    return {"pump_code_at_3ghz": code, "icp_at_3ghz_ua": currents["own"][code] * 1e6,
-            "icp_at_3ghz_other_ua": currents["other"][code] * 1e6,
+    return {**lines, "icp_at_3ghz_other_ua": currents["other"][code] * 1e6,
             "icp_kvco_cold_ua_ghz_per_v": cold, "icp_kvco_hot_ua_ghz_per_v": hot, "icp_kvco_cold_to_hot": cold / hot}
 
 
@@ -449,20 +472,28 @@ def plot(corner, sweep, path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="ring, regulator, buffer and divider tuning at one corner and "
-                                                 "the opposite temperature end")
+    parser = argparse.ArgumentParser(description="ring, regulator, buffer and divider tuning at one corner, and at "
+                                                 "the other temperature end for the figures that need both ends")
     parser.add_argument("--corner")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--plot", help="write the tuning curves at the corner's own temperature to this PNG")
     arguments = parser.parse_args()
     corner = find_corner(arguments.corner, arguments.temp)
-    other_temp = opposite(corner.temp)
+    other_temp = paired_end(corner.temp)
     global POINT
     POINT = f"{corner.name}_{corner.temp:g}C"
-    print(f"# {corner.name} {corner.vdd:g} V {corner.temp:g} C and {other_temp:g} C, schematic")
+    if other_temp is None:
+        print(f"# {corner.name} {corner.vdd:g} V {corner.temp:g} C, schematic")
+        print(f"# note: this point runs its own end alone; the aim margins, the other end's bands and the gain and "
+              f"pump lines of both ends are printed at the {TEMPERATURE_ENDS[0]:g} C point, which runs this end as "
+              f"its other end")
+    else:
+        print(f"# {corner.name} {corner.vdd:g} V {corner.temp:g} C and {other_temp:g} C, schematic")
     own = own_end(corner)
-    other = other_end(corner.at(temp=other_temp), chosen_bands(own.table(LEVELS)))
-    complete(own, chosen_bands(other))
+    other = None
+    if other_temp is not None:
+        other = other_end(corner.at(temp=other_temp), chosen_bands(own.table(LEVELS)))
+        complete(own, chosen_bands(other))
     lines = figures(corner, own, other, other_temp)
     lines["ngspice_cpu_minutes"] = ngspice.spent() / 60
     lines["runs"] = sum(len(sweep.found) for sweep in SWEEPS.values())

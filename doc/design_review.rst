@@ -101,13 +101,14 @@ in a table of its own.
      - medium
      - Every target inside some band's aim window at every corner and temperature end; neighbour band
        tried; a failed ratio is marked invalid alone.
-     - The ring bench prints ``aim_margin_mv`` at both temperature ends of every corner; the worst is
-       now 5.8 mV at tt under the two-temperature rule (schematic, ``make ring-bench``). The logic bench
-       holds a midway target between bands that overlap 15%, and a ratio beyond the fastest band that is
-       marked invalid alone and refused (model). ``make wire-study`` runs the ring bench with the wire of
-       the ring, divider and detector doubled: overlap rises by 0.9 to 1.7 points, the aim margin moves
-       from 5.8 to 18.7 mV at tt (a band-choice boundary), 10.5 to 9.1 at ss and 11.0 to 11.3 at ff, and
-       range_high keeps at least 0.57 GHz (schematic, ``doc/design/wire-load.md``).
+     - The ring bench prints ``aim_margin_mv`` at the −40 °C point of every corner, which runs both
+       temperature ends; the worst is now 5.8 mV at tt under the two-temperature rule (schematic,
+       ``make ring-bench``). The logic bench holds a midway target between bands that overlap 15%,
+       and a ratio beyond the fastest band that is marked invalid alone and refused (model).
+       ``make wire-study`` runs the ring bench with the wire of the ring, divider and detector doubled:
+       overlap rises by 0.9 to 1.7 points, the aim margin moves from 5.8 to 18.7 mV at tt (a
+       band-choice boundary), 10.5 to 9.1 at ss and 11.0 to 11.3 at ff, and range_high keeps at
+       least 0.57 GHz (schematic, ``doc/design/wire-load.md``).
    * - 9
      - The 800 ns closed loop at 3.0 GHz is at least 120,000 time points with no measurement of its
        CPU time, and the loop bench repeated every block run of the model.
@@ -173,11 +174,11 @@ of the first design. Cases 11 to 15 were also raised on the first reading of the
      - The band chosen at either end must hold its target between codes 6 and 58 at the other end.
        Drift is propagated to every entry, a watchdog ends the mask after 500 reference cycles, and an
        entry outside codes 6 to 58 is stale.
-     - The ring bench prints ``aim_margin_mv`` under the two-temperature rule at all six points, worst
-       5.8 mV at tt (schematic). The model bench's hops from tables calibrated at the other end, with the
-       logic's drift correction, give 512 ns at ss 125 °C in the sign-off (model). The logic bench's
-       watchdog case sets loss of lock 499 cycles after a release that never locks and marks the entry
-       stale.
+     - The ring bench prints ``aim_margin_mv`` under the two-temperature rule at the −40 °C point of
+       every corner, from its runs at both ends, worst 5.8 mV at tt (schematic). The model bench's hops
+       from tables calibrated at the other end, with the logic's drift correction, give 512 ns at ss
+       125 °C in the sign-off (model). The logic bench's watchdog case sets loss of lock 499 cycles
+       after a release that never locks and marks the entry stale.
    * - 14
      - The wake figure left 40 ns for the bias, regulator, rail and ring to start from a dead state, and no
        bench started the ring from a dead rail.

@@ -1,4 +1,5 @@
 import re
+import sys
 
 import pytest
 
@@ -96,3 +97,98 @@ def test_a_second_stop_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(ring, "folder_of", lambda point, name: tmp_path / name)
     with pytest.raises(ring.ngspice.SimulationError):
         ring.run(corner("ff", -40), 1, 0.46, 2e9, ring.SPREAD)
+
+
+BOTH_ENDS = re.compile(r"^(aim_margin\w*|other_temp_c|band\d_f\d+mv_other_ghz|vctrl_at_3ghz_other_v|"
+                       r"kvco_at_3ghz_other_ghz_per_v|kvco_at_3ghz_cold_to_hot|icp_at_3ghz_other_ua|icp_kvco_\w+)$")
+
+
+def tuning(band, level, temp):
+    """The typical curve, steeper at -40 C and flatter at 125 C about its mid-window frequency."""
+    slope = 1.0 - 0.3 * (temp - 25) / 100
+    middle = ring.typical(band, ring.MIDDLE)
+    return middle + slope * (ring.typical(band, level) - middle)
+
+
+@pytest.fixture
+def point(monkeypatch):
+    """main() at a point, with every ring and pump run recorded instead of simulated; returns its printed
+    figures, its note lines and the temperatures of the ring and pump runs."""
+    from benches import cp
+
+    calls = {"ring": [], "pump": []}
+
+    def fake_run(at, band, level, guess, spread, start_guess=(), longest=ring.LONGEST_STEP):
+        calls["ring"].append((at.temp, band, level))
+        return {"f_hz": tuning(band, level, at.temp), "settled": True, "duty_pct": 48.0 + 0.01 * at.temp,
+                "vreg": level + 0.002, "ring_mw": 0.2, "buffer_mw": 0.04, "divider_mw": 0.003, "repeated": 0,
+                "longest": longest}
+
+    def fake_currents(at, codes, level):
+        calls["pump"].append(at.temp)
+        unit = 2e-6 * (1 + (at.temp - 25) / 165)
+        return {code: (code * unit, code * unit) for code in codes}
+
+    monkeypatch.setattr(ring, "run", fake_run)
+    monkeypatch.setattr(ring, "starting_guess", lambda *arguments: [])
+    monkeypatch.setattr(ring, "SWEEPS", {})
+    monkeypatch.setattr(ring, "POINT", ring.POINT)
+    monkeypatch.setattr(cp, "pump_currents", fake_currents)
+
+    def at(name, temp, capsys):
+        monkeypatch.setattr(sys, "argv", ["ring", "--corner", name, "--temp", f"{temp:g}"])
+        assert ring.main() == 0
+        printed = capsys.readouterr().out.splitlines()
+        values = {}
+        for line in printed:
+            if not line.startswith("#"):
+                key, value = (part.strip() for part in line.split("="))
+                values[key] = float(value)
+        return values, [line for line in printed if line.startswith("# note:")], calls
+
+    return at
+
+
+def test_the_hot_point_runs_its_own_end_alone_and_prints_no_figure_of_both_ends(point, capsys):
+    values, notes, calls = point("tt", 125, capsys)
+    assert {temp for temp, _, _ in calls["ring"]} == {125}
+    assert set(calls["pump"]) == {125}
+    assert not [name for name in values if BOTH_ENDS.match(name)]
+    assert len(notes) == 1 and "-40 C point" in notes[0]
+    spans = [(tuning(band, 0.32, 125) / 1e9, tuning(band, 0.46, 125) / 1e9) for band in ring.BANDS]
+    assert values["f_min_ghz"] == pytest.approx(min(low for low, _ in spans), rel=1e-5)
+    assert values["f_max_ghz"] == pytest.approx(max(high for _, high in spans), rel=1e-5)
+    assert values["overlap_min_pct"] == pytest.approx(ring.measure.overlap_pct(spans), rel=1e-5)
+    assert {"band_at_3ghz", "kvco_at_3ghz_ghz_per_v", "pump_code_at_3ghz", "icp_at_3ghz_ua"} <= set(values)
+    assert values["runs"] == len(calls["ring"])
+
+
+def test_the_cold_point_runs_both_ends_and_prints_their_figures(point, capsys):
+    values, notes, calls = point("tt", -40, capsys)
+    assert {temp for temp, _, _ in calls["ring"]} == {-40, 125}
+    assert set(calls["pump"]) == {-40, 125}
+    assert not notes
+    assert values["other_temp_c"] == 125
+    for name in ("aim_margin_mv", "aim_margin_cold_chosen_mv", "aim_margin_hot_chosen_mv", "vctrl_at_3ghz_other_v",
+                 "kvco_at_3ghz_other_ghz_per_v", "icp_at_3ghz_other_ua", "icp_kvco_cold_ua_ghz_per_v",
+                 "icp_kvco_hot_ua_ghz_per_v", "icp_kvco_cold_to_hot"):
+        assert name in values
+    assert any(re.fullmatch(r"band\d_f\d+mv_other_ghz", name) for name in values)
+    # the slope is 1.3 times the typical one at -40 C and 0.7 times at 125 C, not the other way round
+    assert 1.6 < values["kvco_at_3ghz_cold_to_hot"] < 2.2
+    assert values["aim_margin_mv"] == min(values["aim_margin_cold_chosen_mv"], values["aim_margin_hot_chosen_mv"])
+
+
+def test_a_point_between_the_ends_runs_the_hot_end_as_its_other_end(point, capsys):
+    values, notes, calls = point("tt", 25, capsys)
+    assert {temp for temp, _, _ in calls["ring"]} == {25, 125}
+    assert not notes
+    assert values["other_temp_c"] == 125
+    assert "aim_margin_mv" in values and "icp_kvco_cold_to_hot" in values
+    # 25 C is the colder of the two here, with the typical slope against 0.7 of it
+    assert 1.2 < values["kvco_at_3ghz_cold_to_hot"] < 1.7
+
+
+@pytest.mark.parametrize("temp, paired", [(-40, 125), (25, 125), (125, None)])
+def test_the_hot_end_pairs_with_no_other_end_and_a_point_between_keeps_its_pairing(temp, paired):
+    assert ring.paired_end(temp) == paired

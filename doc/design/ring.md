@@ -40,14 +40,14 @@ The divider is held in reset, as in the loop-gain calibration, because a countin
 
 Each run starts from its operating point with one ring stage kicked, the first run at a corner and temperature giving the later ones their starting guess, with trap integration. It measures the frequency over a cycle and a half of the ring's differential output `outp - outn`: two periods, one between upward and one between downward zero crossings, from the first upward crossing that comes at least a cycle and 0.4 ns into the run, when the rail has settled from the kick and the divider's supply has been up for 0.2 ns. `clkout` must rise once in the measured whole cycle, and the duty cycle and the powers are read over that cycle. The ring's crossings, not `clkout`'s, set the frequency, because `clkout`'s period is still settling with the buffer's self-bias for several nanoseconds and its 4 ps edges cross in one or two steps (see the note on clkout's period during the buffer's settling). The largest step is 1/50 of the cycle and at most 5 ps, which the buffer's full-supply edges into the divider need (see the note on the bench's time step). A run whose two periods differ by more than 0.5%, or whose clock lies outside the frequency that sized it, is repeated once and fails if it misses again. A run that stops with a time step too small is repeated once at 4 ps, and the band's later runs at that end start at 4 ps (`repeated_runs` and `runs_at_retry_step`).
 
-At each point the bench runs the point's own temperature and the opposite end of the range:
+At each point the bench runs the point's own temperature. The two points of a corner would run the same two ends, so only the −40 °C point also runs the other end, 125 °C, for the figures that need both ends; the 125 °C point runs its own end alone and says so in a `# note:` line. A point between the ends, such as tt 25 °C by hand, runs the opposite of the nearer end, 125 °C, as its other end.
 
-| runs | for |
-|---|---|
-| every band at 0.32 and 0.46 V, own temperature | f_min, f_max and overlap |
-| 0.39 V, own temperature, for the bands that a line through the window ends puts nearest mid-window for a target and any band that the choice still leaves open | aim rule |
-| 0.32, 0.39 and 0.46 V at the opposite end, for the bands chosen at the own end and any band that the choice at that end leaves open | aim rule |
-| 0.39 V, own temperature, for the bands chosen at the opposite end | aim rule |
+| runs | at | for |
+|---|---|---|
+| every band at 0.32 and 0.46 V, own temperature | every point | f_min, f_max and overlap |
+| 0.39 V, own temperature, for the bands that a line through the window ends puts nearest mid-window for a target and any band that the choice still leaves open | every point | aim rule, gain and power at 3.0 GHz |
+| 0.32, 0.39 and 0.46 V at the other end, for the bands chosen at the own end and any band that the choice at that end leaves open | −40 °C, and a point between the ends | aim rule |
+| 0.39 V, own temperature, for the bands chosen at the other end | −40 °C, and a point between the ends | aim rule |
 
 A band left out is open only when it is the neighbour of the nearest band on the side of 0.39 V: every band is slower than the one before it, so the neighbour on the far side reaches the target farther from mid-window.
 
@@ -63,11 +63,13 @@ Between the levels each curve is the quadratic through its three runs. Against t
 | `kvco_at_3ghz_ghz_per_v`, `kvco_at_3ghz_other_ghz_per_v` | slope at 3.0 GHz of the band chosen for 3.0 GHz at the own temperature, at the own end and at the other |
 | `kvco_at_3ghz_cold_to_hot` | the ratio of those two, the −40 °C slope over the 125 °C one |
 
+The figures that need both ends, `aim_margin_mv`, `aim_margin_cold_chosen_mv`, `aim_margin_hot_chosen_mv`, `other_temp_c`, the `band*_other_ghz` lines, `vctrl_at_3ghz_other_v`, `kvco_at_3ghz_other_ghz_per_v`, `kvco_at_3ghz_cold_to_hot`, `icp_at_3ghz_other_ua` and the `icp_kvco_*` lines, are printed at the −40 °C point of each corner and at a point between the ends, not at 125 °C. No row of the configuration holds any of them; a row on them would be held at −40 °C alone.
+
 The code window is that of the DAC's taps, 0.32 V + k · 0.14 V / 63, so code 58 is 0.4489 V.
 
 ## Results
 
-Every figure below is from the schematic, that is transistor simulation in ngspice. Each line is one run of `python3 -m benches.ring --corner C --temp T` (`make ring-bench` runs all six), which also runs the opposite temperature end, with the frequency read from the ring's crossings over a cycle and a half as described above, and the pump bench as it stood on the same tree.
+Every figure below is from the schematic, that is transistor simulation in ngspice. Each line is one run of `python3 -m benches.ring --corner C --temp T` (`make ring-bench` runs all six), with the frequency read from the ring's crossings over a cycle and a half as described above, and the pump bench as it stood on the same tree. Those runs were made while every point also ran the opposite temperature end, so the 125 °C lines of the aim margins and of the other end's gain and pump come from runs that the bench no longer makes at 125 °C.
 
 | corner | supply | temperature | f_min (GHz) | f_max (GHz) | overlap_min (%) | aim_margin (mV) | chosen at −40 °C (mV) | chosen at 125 °C (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -78,7 +80,7 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | ff | 0.735 V | -40 °C | 0.987 | 5.542 | 77.2 | 11.0 | 13.3 | 11.0 |
 | ff | 0.735 V | 125 °C | 1.218 | 4.230 | 68.9 | 11.0 | 13.3 | 11.0 |
 
-The specification's rows ask for f_min at most 1.5 GHz, f_max at least 3.0 GHz and an overlap of at least 10%, at every corner and both temperature ends, and every point meets them. The project also asks for a positive aim margin under the two-temperature rule, and every corner has one. The two points of a corner print nearly the same margin, since each runs both ends with the same decks; the runs are sized from each point's own guesses, so a band and level run at both points can differ by up to 0.1% (band 0 at 0.39 V, tt −40 °C: 3.842 GHz at the −40 °C point, 3.846 GHz at the 125 °C point), and the margins by up to 0.05 mV. The tightest is 5.8 mV at tt: 2.75 GHz, chosen at −40 °C in band 2 at 0.405 V, needs 0.443 V at 125 °C, 5.8 mV below code 58. At ss the same rule leaves 10.5 mV (2.25 GHz, band 2, 0.409 V cold and 0.438 V hot), and at ff 11.0 mV (1.50 GHz in band 7, 0.361 V at 125 °C and 0.363 V at −40 °C).
+The specification's rows ask for f_min at most 1.5 GHz, f_max at least 3.0 GHz and an overlap of at least 10%, at every corner and both temperature ends, and every point meets them. The project also asks for a positive aim margin under the two-temperature rule, and every corner has one. The two points of a corner printed nearly the same margin, since each ran both ends with the same decks; the runs are sized from each point's own guesses, so a band and level run at both points can differ by up to 0.1% (band 0 at 0.39 V, tt −40 °C: 3.842 GHz at the −40 °C point, 3.846 GHz at the 125 °C point), and the margins by up to 0.05 mV. The tightest is 5.8 mV at tt: 2.75 GHz, chosen at −40 °C in band 2 at 0.405 V, needs 0.443 V at 125 °C, 5.8 mV below code 58. At ss the same rule leaves 10.5 mV (2.25 GHz, band 2, 0.409 V cold and 0.438 V hot), and at ff 11.0 mV (1.50 GHz in band 7, 0.361 V at 125 °C and 0.363 V at −40 °C).
 
 Against the six points' runs before the frequency was read from the ring's crossings (three cycles of `clkout`), every band and level runs 0.02 to 0.25% slower, and the margins move by −0.35 mV (tt), −0.18 mV (ss) and +0.29 mV (ff). The old reading was fast by about that much, while the buffer's delay was still settling; at tt −40 °C the new figures lie within 0.1% of the ring's frequency over ten or more cycles (band 7 at 0.32 V: 0.679967 GHz against 0.679944; band 3 at 0.39 V: 2.11970 against 2.11977; band 0 at 0.39 V: 3.842 against 3.845), where the old ones were 0.08 to 0.20% above it (see the note on clkout's period during the buffer's settling).
 
@@ -173,8 +175,9 @@ The repeated runs are runs at ff −40 °C that stopped at 5 ps and were repeate
 | a cycle and a half of crossings in both directions in place of two cycles, the measured crossings placed from the kick's phase, and no margin for `clkout`'s lag | 6.2 to 4.1 at tt and 6.3 to 4.5 at ff; 5.2 to 4.5 at ss over the last of these steps |
 | the pump's unit current read at the own end alone | one pump run, about 7 CPU seconds |
 | the measured crossings no earlier than 0.4 ns into the run | adds one or two cycles to the runs above 2.5 GHz; 58 000 iterations at tt −40 °C in all, within the load's spread above in CPU time |
+| the 125 °C point runs its own end alone, since the −40 °C point of the corner runs both | at tt 125 °C, 44 to 23 runs and 5.506 to 2.204 ngspice CPU minutes, from the two-core sign-off of commit 792cb60 to a run by hand beside other simulations (139.2 CPU seconds for the whole process), with every figure still printed the same (`doc/notes/ring-bench-hot-end.md`); ss and ff at 125 °C not run since |
 
-What still sets the time is the 5 ps step and the divider. Below 4 GHz the cap puts more than 50 steps into a cycle, up to 430 at 0.47 GHz, and the runs at 0.32 V take half of a point's iterations. The divider adds 252 transistors to the 148 of the regulator, ring, buffer and tile load, and each Newton iteration costs about 4.5 ms. The run count is what the figures need: a point runs 36 to 44 of the 48 band and level runs that both ends could take, and each run lasts 2.7 to 7.1 cycles from its operating point, half of them 2.8 cycles or less (tt −40 °C): the fast runs wait out the rail's 0.4 ns, and a first run at a level is sized for a clock 35% either side of its guess.
+What still sets the time is the 5 ps step and the divider. Below 4 GHz the cap puts more than 50 steps into a cycle, up to 430 at 0.47 GHz, and the runs at 0.32 V take half of a point's iterations. The divider adds 252 transistors to the 148 of the regulator, ring, buffer and tile load, and each Newton iteration costs about 4.5 ms. The run count is what the figures need: a −40 °C point runs 36 to 44 of the 48 band and level runs that both ends could take, and a 125 °C point its own end's share of them (23 at tt), and each run lasts 2.7 to 7.1 cycles from its operating point, half of them 2.8 cycles or less (tt −40 °C): the fast runs wait out the rail's 0.4 ns, and a first run at a level is sized for a clock 35% either side of its guess.
 
 ## Tests
 
@@ -199,6 +202,10 @@ What still sets the time is the 5 ps step and the divider. Below 4 GHz the cap p
 | duty cycle over one whole cycle, or asked for none | 30% for a 30% square; raises |
 | a run's length, for guesses of 0.5, 2 and 5 GHz sized 7% and 35% either side, against clocks at both ends of the spread and at the guess | four crossings inside the run after its start, and the run no longer than the settling time and a slow clock's two and a half cycles |
 | a band that stops at 5 ps in a sweep of three bands (the runs recorded, not simulated) | its other levels start at 4 ps, the other bands' at 5 ps, one repeat counted |
+| the whole bench at tt 125 °C, its ring and pump runs recorded, not simulated, on curves 1.3 times steeper than the typical one at −40 °C and 0.7 times at 125 °C | runs at 125 °C alone, no figure of both ends, one note line, and f_min, f_max and overlap of the recorded curves |
+| the same at tt −40 °C | runs at both ends, every figure of both ends, the aim margin the smaller of the two choosing ends', and a cold-to-hot Kvco ratio of 1.6 to 2.2 |
+| the same at tt 25 °C | runs at 25 and 125 °C, the figures of both ends, and a cold-to-hot Kvco ratio of 1.2 to 1.7 |
+| the other end of −40, 25 and 125 °C | 125 °C, 125 °C and none |
 
 Each of nine one-line faults planted in a copy of `coctile/ringmeasure.py` (the aim window's edge for the code window's, the best of the two ends for the worst, the farthest band for the nearest, a factor of 10 in millivolts, the choosing end's distance left out, the chosen band read back at its own end, one neighbour checked, a line for the quadratic, a shifted first half) made at least one test fail, with the module as it was before the frequency was read from the ring's crossings. Against the present module, each of seven more (the far neighbour checked in place of the near one, the first period compared with itself, half the frequency, the whole cycles one crossing short, no check that crossings alternate, the duty cycle's count of cycles ignored, rising crossings alone) made at least one test fail. Neither check is kept in the tree.
 
