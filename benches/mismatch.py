@@ -304,7 +304,8 @@ def settling_copy(corner, seed, folder):
                                           settling.expected_first_error(ring, timeline))
     timeline = dataclasses.replace(timeline, stop=settling.settling_stop(timeline, settled))
     start = loop.pump_start(corner, loop.Simulations(folder / "pump_start"), pump_code, preset, "settling_pump")
-    settling.settle(corner, loop.Simulations(folder / "settling"), band, dac_code, pump_code, ring, timeline, start)
+    settling.settle(corner, loop.Simulations(folder / "settling"), band, dac_code, pump_code, ring, timeline, start,
+                    settling.settling_step(corner))
     return 0
 
 

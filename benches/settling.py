@@ -22,12 +22,13 @@ RAIL_CAPACITANCE = "{145p*cscale}"
 # with the loop decks' charge tolerance the step is paced through each detector edge, and 8 ps between them holds
 # the lock point within 0.05 ps of its converged value (see the design note on the lock point's step)
 SETTLING_STEP = 8e-12
-# a run that stops with a time step too small is repeated once at this step, which with the loop decks' charge
-# tolerance holds the lock point as well as 8 ps (see the design notes on the step and on the lock point's step);
-# with the phase on 1 pF the 8 ps run went through at tt, ss and ff, but the step control still takes full steps
-# through the prescaled edges, so a stop that moves with the time points may come back (see the design note on the
-# settling run's stop at ff)
-REPEAT_STEP = 4e-12
+# at ff the 8 ps run stops where ngspice's solution turns NaN at every node from the last accepted time point, at any
+# step down to 1e-23 s: a device's evaluation at that state fails, and no circuit node causes it, so ff runs at 4 ps
+# from the start, which holds the lock time and the final level as 8 ps does (see the design note on the settling
+# run's stop at ff)
+SETTLING_STEPS = {"ff": 4e-12}
+# a run that stops with a time step too small all the same goes again once at its own step with trap's damping
+REPEAT_DAMPING = 0.45
 # edges of the behavioural prescaled clock and terminal count, 20 to 80% in about 18 ps, as the prescaled clock's
 # in the held-rail runs at tt
 PRESCALED_SLOPE = 8
@@ -323,8 +324,12 @@ SETTLING_SAVED = "v(ref) v(fb) v(rst) v(vctrl) v(vreg) v(xcp.dump) v(prescaled)"
 SETTLING_COLUMNS = ["ref", "fb", "rst", "vctrl", "vreg", "xcp.dump", "prescaled"]
 
 
+def settling_step(point):
+    return SETTLING_STEPS.get(point.name, SETTLING_STEP)
+
+
 def settling_deck(point, band, dac_code, pump_code, frequency_points, current_points, prescaled_delay, timeline,
-                  pump, step=SETTLING_STEP):
+                  pump, step=SETTLING_STEP, damping=None):
     """The loop's detector, pump, filter and regulator on transistors, started at the preset code's tap and the
     pump's operating point there, with the behavioural oscillator and the divider's output stage."""
     level = bench.tap(dac_code, point.vdd)
@@ -339,7 +344,7 @@ def settling_deck(point, band, dac_code, pump_code, frequency_points, current_po
 {bench.loop_blocks(pump_code)}Xreg vctrl vreg vbn vdd vdd 0 reg
 {oscillator}.ic v(vctrl)={level:.4f} v(vc1)={level:.4f} v(vreg)={level:.4f} {bias_start(pump)}
 .save {saved}
-{bench.LOOP_OPTIONS}
+{bench.LOOP_OPTIONS}{f" xmu={damping:g}" if damping else ""}
 .tran {step:.4e} {timeline.stop:.6e} 0 {step:.4e} uic
 .control
 run
@@ -394,18 +399,15 @@ def settling_run(point, simulations, band, dac_code, pump_code, frequency_points
         simulations.run(settling_deck(point, band, dac_code, pump_code, frequency_points, current_points,
                                       prescaled_delay, timeline, pump, step), "settling")
     except ngspice.SimulationError:
-        if step <= REPEAT_STEP or not ngspice.stopped_on_step(simulations.folder, "settling"):
+        if not ngspice.stopped_on_step(simulations.folder, "settling"):
             raise
-        # at ff, -40 C the run stopped on an edge of the behavioural prescaled clock, a Newton failure that moves with
-        # the time points and names a node that does not move
         stopped = ring.stop_time((simulations.folder / "settling.log").read_text())
         if stopped is None:
             raise ngspice.SimulationError(f"the settling run's log in {simulations.folder} gives no time of its stop")
         print(f"settling_stopped_at_ns = {stopped * 1e9:.3f}", flush=True)
-        print(f"settling_repeated_with_step_ps = {REPEAT_STEP * 1e12:g}", flush=True)
-        step = REPEAT_STEP
+        print(f"settling_repeated_with_damping = {REPEAT_DAMPING:g}", flush=True)
         simulations.run(settling_deck(point, band, dac_code, pump_code, frequency_points, current_points,
-                                      prescaled_delay, timeline, pump, step), "settling")
+                                      prescaled_delay, timeline, pump, step, REPEAT_DAMPING), "settling")
     columns = settling_columns(simulations)
     if not show:
         return {**settling_state(point, columns, timeline, settled_point), "step": step, "columns": columns}
@@ -766,7 +768,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.settling")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--temp", type=float, default=None, help="temperature, if not the corner's own")
-    parser.add_argument("--step", type=float, default=SETTLING_STEP * 1e12, help="largest step of the settling run, ps")
+    parser.add_argument("--step", type=float, default=None, help="largest step of the settling run, ps, if not the corner's own")
     parser.add_argument("--plot", default=None, help="PNG of the settling run's lock transient")
     args = parser.parse_args(argv)
 
@@ -801,11 +803,12 @@ def main(argv=None):
 
     # the two runs are independent, so they run side by side, and the seeded copies of the pump and detector run
     # beside them at the lock level and pump code
+    step = settling_step(point) if args.step is None else args.step * 1e-12
     with ThreadPoolExecutor(max_workers=3) as pool:
         cycled = pool.submit(lock_cycles, point, bench.Simulations(folder / "cycles"), band, dac_code, pump_code,
                              level, cycles_pump)
         settled = pool.submit(hold, point, bench.Simulations(folder / "settling"), band, dac_code, pump_code, ring,
-                              timeline, settling_pump, args.step * 1e-12)
+                              timeline, settling_pump, step)
         copied = pool.submit(mismatch.lock_copies, point, level, pump_code, folder / "mismatch")
         cycles, settling, copies = cycled.result(), settled.result(), copied.result()
     fit_check(ring["frequency"], ring["delay"], cycles)

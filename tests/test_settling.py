@@ -479,13 +479,21 @@ class Sentinel(Exception):
     pass
 
 
-@pytest.mark.parametrize("message, steps", [
-    ("doAnalyses: TRAN:  Timestep too small; time = 4.48639e-08, timestep = 1e-23: trouble with node \"ibias\"",
-     ["8.0000e-12", "4.0000e-12"]),
-    ("Error: unknown subckt", ["8.0000e-12"]),
+@pytest.mark.parametrize("name, step", [("ff", 4e-12), ("tt", 8e-12), ("ss", 8e-12)])
+def test_only_the_settling_run_at_ff_gets_the_smaller_step(name, step):
+    assert settling.settling_step(settling.corner(name)) == step
+
+
+STOP = "doAnalyses: TRAN:  Timestep too small; time = 4.48639e-08, timestep = 1e-23: trouble with node \"ibias\""
+
+
+@pytest.mark.parametrize("messages, damping, expected", [
+    ([STOP], [None, "0.45"], Sentinel),
+    ([STOP, STOP], [None, "0.45"], "stopped"),
+    (["Error: unknown subckt"], [None], "stopped"),
 ])
-def test_settling_run_repeats_a_time_step_stop_once_at_the_shorter_step(tmp_path, monkeypatch, capsys, message,
-                                                                        steps):
+def test_settling_run_repeats_a_time_step_stop_once_damped_at_its_own_step(tmp_path, monkeypatch, capsys, messages,
+                                                                          damping, expected):
     from benches import loop
 
     decks = []
@@ -495,8 +503,8 @@ def test_settling_run_repeats_a_time_step_stop_once_at_the_shorter_step(tmp_path
 
         def run(self, deck, name):
             decks.append(deck)
-            if len(decks) == 1:
-                (tmp_path / f"{name}.log").write_text(message)
+            if len(decks) <= len(messages):
+                (tmp_path / f"{name}.log").write_text(messages[len(decks) - 1])
                 raise settling.ngspice.SimulationError("stopped")
             return ""
 
@@ -508,13 +516,19 @@ def test_settling_run_repeats_a_time_step_stop_once_at_the_shorter_step(tmp_path
     frequency = [(0.36, 2.5e9), (0.42, 3.3e9)]
     current = [(0.36, 300e-6), (0.42, 520e-6)]
     timeline = settling.Timeline(**{**settling.SETTLING_TIMELINE, "stop": 100e-9})
-    expected = Sentinel if len(steps) == 2 else settling.ngspice.SimulationError
-    with pytest.raises(expected):
-        settling.settling_run(settling.corner("ff"), Simulations(), 2, 29, 9, frequency, current, 25e-12, timeline,
-                              {"vbn": 0.36})
-    assert [re.search(r"(?m)^\.tran (\S+)", deck)[1] for deck in decks] == steps
-    if len(steps) == 2:
-        assert "settling_stopped_at_ns = 44.864" in capsys.readouterr().out
+    if expected is Sentinel:
+        with pytest.raises(Sentinel):
+            settling.settling_run(settling.corner("ff"), Simulations(), 2, 29, 9, frequency, current, 25e-12,
+                                  timeline, {"vbn": 0.36}, 4e-12)
+    else:
+        with pytest.raises(settling.ngspice.SimulationError, match=expected):
+            settling.settling_run(settling.corner("ff"), Simulations(), 2, 29, 9, frequency, current, 25e-12,
+                                  timeline, {"vbn": 0.36}, 4e-12)
+    assert [re.search(r"(?m)^\.tran (\S+)", deck)[1] for deck in decks] == ["4.0000e-12"] * len(damping)
+    assert [(re.search(r"(?m)^\.options .* xmu=(\S+)$", deck) or [None, None])[1] for deck in decks] == damping
+    if len(damping) == 2:
+        out = capsys.readouterr().out
+        assert "settling_stopped_at_ns = 44.864" in out and "settling_repeated_with_damping = 0.45" in out
 
 
 def test_a_stop_without_its_time_in_the_log_fails_before_a_repeat(tmp_path, monkeypatch):

@@ -1,6 +1,6 @@
 # Settling: the 8 ps run at ff stops on the behavioural prescaled clock's edges
 
-At ff (0.735 V, −40 °C) the loop bench's settling run stops at its 8 ps largest step with a time step too small and goes again from zero at 4 ps (`REPEAT_STEP` in `benches/settling.py`). With the behavioural phase integrated on 1 pF instead of 1 F it ran through at 8 ps by hand at tt, ss and ff with the same lock time and final level, but in the sign-off of commit 792cb60 (`taskset -c 0,1 /usr/bin/time bash .ci/run` on a clean clone, on the sign-off's own header and netlist) the ff run stopped at 48.213 ns and went again at 4 ps (809 CPU seconds, 115,411 points), so no cure at the run's own step is found. In the sign-off of commit 20bb344 (`.ci/run` on a clean clone) that repeat took 115,411 points, and the loop point at ff 39.3 CPU minutes against the plan's 19. The stop was reproduced with the settling deck alone, built by the bench's own functions from its block runs at ff (band 2, DAC code 29, pump code 9, the run planned to 309 ns), one ngspice process at a time, its CPU from the operating system's accounting of that process (`os.wait4`), by hand, schematic, on a machine loaded with other runs.
+At ff (0.735 V, −40 °C) the loop bench's settling run stopped at its 8 ps largest step with a time step too small and went again from zero at 4 ps; it now runs at 4 ps from the start (below, "The stop is a NaN"). With the behavioural phase integrated on 1 pF instead of 1 F it ran through at 8 ps by hand at tt, ss and ff with the same lock time and final level, but in the sign-off of commit 792cb60 (`taskset -c 0,1 /usr/bin/time bash .ci/run` on a clean clone, on the sign-off's own header and netlist) the ff run stopped at 48.213 ns and went again at 4 ps (809 CPU seconds, 115,411 points), so no cure at the run's own step is found. In the sign-off of commit 20bb344 (`.ci/run` on a clean clone) that repeat took 115,411 points, and the loop point at ff 39.3 CPU minutes against the plan's 19. The stop was reproduced with the settling deck alone, built by the bench's own functions from its block runs at ff (band 2, DAC code 29, pump code 9, the run planned to 309 ns), one ngspice process at a time, its CPU from the operating system's accounting of that process (`os.wait4`), by hand, schematic, on a machine loaded with other runs.
 
 ## Where it stops
 
@@ -57,3 +57,11 @@ The final levels, read by the bench's own `final_level` from both runs' data, mo
 The bench's deck now integrates the phase on 1 pF (`behavioural_oscillator` in `benches/settling.py`), and keeps the repeat from zero at 4 ps for a run that still stops, printing where the first run stopped (`settling_stopped_at_ns`) beside `settling_repeated_with_step_ps`. By hand the ff settling run took 636.1 CPU seconds at 8 ps against 95.5 for the stopped run and 971.5 for its repeat on 1 F, 10.6 CPU minutes against 17.8 and the plan's 7. On 1 F the 8 ps runs at tt and ss went through to their planned ends in the same way: to 221 ns at tt (54,561 points, 464.2 CPU seconds) and to 209 ns at ss (47,093 points, 396.7 CPU seconds). ngspice's own `Transient analysis time` of a run that ends read its wall time, not its CPU (408.4 s at ss for 408.8 s of wall and 396.7 of CPU), and of the stopped run twice its wall (219.2 s for 109.7). The sign-off's deck is built from its own header and netlist, which moves the time points, and there the ff run on 1 pF stopped at 48.213 ns (sign-off of commit 792cb60); the ff loop point took 32.69 CPU minutes. The lock-point deck (`benches/lock_point.sp`) still integrates its phase on 1 F.
 
 Driven through transistors as the prescaler drives it, the edge stopped the run sooner, 0.4 ns after the release, so the ideal source is not the cause either; the ten cycles at ff, with the whole divider on transistors, stop at 4 ps with the same mark, a named node that does not move (see the design note on the ten cycles at ff).
+
+## The stop is a NaN
+
+The sign-off's own ff deck of commit 792cb60 (`build/signoff/coctile/spec/loop/ff/settling/ff_-40C/settling/settling.sp` of that run, its `.tran` set back to 8 ps, with the run's own header and netlist) was run by hand with `ngspice -b`, one process, and stopped at 48.2128 ns after 11,735 points and 59.1 CPU seconds, naming `ibias`, as in the sign-off. With ngspice's debug output on (`set ngdebug`) every Newton iteration after the last accepted point printed `non-convergence, node ibias is nan`, down to a step of 1e-23 s. ngspice's convergence test returns at the first node whose value is not a number without naming it, so the node in the stop message is only the first in the matrix; that is why the stops named `ibias`, `xclock.mid` and `vdd`, an ideal source, in turn. The node voltages of the last accepted points were all finite (the deck's every node written from 48.15 ns on), with the divider's output flop switching on the rising prescaled clock and its dynamic nodes `first`, `pull` and `fbb` 13 to 27 mV over the supply, and `show all` after the stop read NaN in every device.
+
+So the stop is not a node that floats or an edge without a load: a device's evaluation at the accepted state returns NaN, since from that state no step however small gives a number, and the failure moves with the time points because a slightly different state does not hit it. The kit's BSIM-CMG cards have GIDL and gate tunnelling on (`gidlmod` = 1, `igcmod` = 1) and self-heating off; which device and which term gives the NaN was not found, and the kit's cards are not the project's to change. The same run with trap's damping at 0.45 stopped at 30.069 ns (7021 points, 47.9 CPU seconds), again on NaN at `ibias`.
+
+The run at ff therefore takes a 4 ps largest step from the start (`SETTLING_STEPS` in `benches/settling.py`), the solver setting on the run that needs it. It holds the figures that the run feeds as 8 ps does: the 4 ps run and the 8 ps run on 1 pF by hand (table above) gave the same lock time, 156.51 ns, and final levels 0.18 µV apart, under the 10 µV that moves the lock point by 0.2 ps. Its cost is the 4 ps run alone, 809 CPU seconds and 115,411 points in the sign-off of commit 792cb60, against that run's 8 ps try to its stop and the repeat from zero (about 60 and 809 CPU seconds), and 636 CPU seconds for an 8 ps run where one goes through. A run that stops all the same, at any corner, goes again once at its own step with trap's damping at 0.45, and a second stop fails the bench; there is no repeat at half the step. The lock point's deck runs at 8 ps at every corner.
