@@ -23,9 +23,9 @@ RAIL_CAPACITANCE = "{145p*cscale}"
 # the lock point within 0.05 ps of its converged value (see the design note on the lock point's step)
 SETTLING_STEP = 8e-12
 # at ff the 8 ps run stops where ngspice's solution turns NaN at every node from the last accepted time point, at any
-# step down to 1e-23 s: a device's evaluation at that state fails, and no circuit node causes it, so ff runs at 4 ps
-# from the start, which holds the lock time and the final level as 8 ps does (see the design note on the settling
-# run's stop at ff)
+# step down to 1e-23 s, while each transistor alone gives numbers there; no circuit node causes it, so ff runs at
+# 4 ps from the start, which holds the lock time and the final level as 8 ps does (see the design note on the
+# settling run's stop at ff)
 SETTLING_STEPS = {"ff": 4e-12}
 # a run that stops with a time step too small all the same goes again once at its own step with trap's damping
 REPEAT_DAMPING = 0.45

@@ -28,7 +28,7 @@ The settling deck is the loop deck without the DAC and the comparator, with the 
 | first feedback edge | N output cycles after `rst` falls plus the divider's delay, the mean over the ring's phase at the release (see the design note on the release phase); the phase starts behind by the clock-to-prescaled delay of the held-rail runs, and the output stage adds its own |
 | start | VCTRL, `vc1` and VREG at the tap of the preset code, every node of the pump, `ibias` and `vbn` at the pump's operating point there, and the regulator's tail bias at its `vbn`, by initial condition |
 | bias | 10 µA into `ibias` through 10 MΩ with 100 fF (`benches/bias_source.sp`), as in every deck of the bench |
-| integration | trap, 8 ps largest step, with a charge tolerance of 1e-18 C (`benches.loop.LOOP_OPTIONS`) so that the truncation-error control paces the step through each detector edge, which converges the lock point within 0.07 ps (see the design note on the lock point's step); at ff the run takes a 4 ps largest step from the start (`SETTLING_STEPS`), since its 8 ps run stops where ngspice's solution turns NaN at every node, a device's evaluation failing at an accepted state, which trap's damping, gear integration and a load or two inverters on the prescaled edge did not cure (see the design notes on the settling run's step and on its stop at ff); a run that stops with a time step too small all the same goes again once at its own step with trap's damping at 0.45 (`settling_repeated_with_damping`, with the first run's stop in `settling_stopped_at_ns`), and a second stop fails the bench |
+| integration | trap, 8 ps largest step, with a charge tolerance of 1e-18 C (`benches.loop.LOOP_OPTIONS`) so that the truncation-error control paces the step through each detector edge, which converges the lock point within 0.07 ps (see the design note on the lock point's step); at ff the run takes a 4 ps largest step from the start (`SETTLING_STEPS`), since its 8 ps run stops where ngspice's solution turns NaN at every node from an accepted state while each transistor alone gives numbers there, which trap's damping, gear integration and a load or two inverters on the prescaled edge did not cure (see the design notes on the settling run's step and on its stop at ff); a run that stops with a time step too small all the same goes again once at its own step with trap's damping at 0.45 (`settling_repeated_with_damping`, with the first run's stop in `settling_stopped_at_ns`), and a second stop fails the bench |
 
 Every longer step stopped with a time step too small at a detector event (see the design note on the settling run's step). The held-rail runs read the delay from the clock to the divider's prescaled clock and from there to `fb` (`divider_output_stage_delay_ps`), and the settling run prints its own output stage's delay (`settling_output_stage_delay_ps`), which carries the PFD's load on `fb`: 18.9 ps in the held-rail runs and 21.0 ps in the settling run at tt.
 

@@ -62,6 +62,6 @@ Driven through transistors as the prescaler drives it, the edge stopped the run 
 
 The sign-off's own ff deck of commit 792cb60 (`build/signoff/coctile/spec/loop/ff/settling/ff_-40C/settling/settling.sp` of that run, its `.tran` set back to 8 ps, with the run's own header and netlist) was run by hand with `ngspice -b`, one process, and stopped at 48.2128 ns after 11,735 points and 59.1 CPU seconds, naming `ibias`, as in the sign-off. With ngspice's debug output on (`set ngdebug`) every Newton iteration after the last accepted point printed `non-convergence, node ibias is nan`, down to a step of 1e-23 s. ngspice's convergence test returns at the first node whose value is not a number without naming it, so the node in the stop message is only the first in the matrix; that is why the stops named `ibias`, `xclock.mid` and `vdd`, an ideal source, in turn. The node voltages of the last accepted points were all finite (the deck's every node written from 48.15 ns on), with the divider's output flop switching on the rising prescaled clock and its dynamic nodes `first`, `pull` and `fbb` 13 to 27 mV over the supply, and `show all` after the stop read NaN in every device.
 
-So the stop is not a node that floats or an edge without a load: a device's evaluation at the accepted state returns NaN, since from that state no step however small gives a number, and the failure moves with the time points because a slightly different state does not hit it. The kit's BSIM-CMG cards have GIDL and gate tunnelling on (`gidlmod` = 1, `igcmod` = 1) and self-heating off; which device and which term gives the NaN was not found, and the kit's cards are not the project's to change. The same run with trap's damping at 0.45 stopped at 30.069 ns (7021 points, 47.9 CPU seconds), again on NaN at `ibias`.
+So the stop is not a node that floats or an edge without a load: from that state no step however small gives a number. Each of the deck's 232 transistors was then evaluated alone at the last accepted point's voltages (`listing expand` of the deck, ideal sources on each device's four terminals, the kit's ff cards at −40 °C), in an operating point and in a 20 ps transient from the point before to the last one, and every one gave finite currents without a stop. The NaN therefore comes from the whole deck's Newton solve at that state, its matrix or its behavioural sources, not from one transistor's model, and which term gives it was not found; it moves with the time points because a slightly different state does not hit it. The kit's BSIM-CMG cards have GIDL and gate tunnelling on (`gidlmod` = 1, `igcmod` = 1) and self-heating off, and are not the project's to change. The same run with trap's damping at 0.45 stopped at 30.069 ns (7021 points, 47.9 CPU seconds), again on NaN at `ibias`.
 
 The run at ff therefore takes a 4 ps largest step from the start (`SETTLING_STEPS` in `benches/settling.py`), the solver setting on the run that needs it. It holds the figures that the run feeds as 8 ps does: the 4 ps run and the 8 ps run on 1 pF by hand (table above) gave the same lock time, 156.51 ns, and final levels 0.18 µV apart, under the 10 µV that moves the lock point by 0.2 ps. Its cost is the 4 ps run alone, 809 CPU seconds and 115,411 points in the sign-off of commit 792cb60, against that run's 8 ps try to its stop and the repeat from zero (about 60 and 809 CPU seconds), and 636 CPU seconds for an 8 ps run where one goes through. A run that stops all the same, at any corner, goes again once at its own step with trap's damping at 0.45, and a second stop fails the bench; there is no repeat at half the step. The lock point's deck runs at 8 ps at every corner.
