@@ -21,3 +21,5 @@ At the stop nothing in the loop is special: the ring runs at 3.0 GHz, `rst` has 
 After the ring bench's frequencies were read from the ring's own crossings (0.02 to 0.25% lower), the band walk's level at ff moved slightly, and in the sign-off the same run stopped at 10.45 ns, naming `xclock.mid`, with 319 CPU seconds spent. The stop moves with any change of the time points and has not gone away.
 
 The ff ten-cycle run now has a 3 ps largest step, and it is the only run of the bench that has it (`CYCLES_STEP` in `benches/settling.py`); the settling run and the ten cycles at tt and ss keep 4 ps. The stop is a Newton failure that moves with any change of the time points and has no circuit node as its cause: it named `ibias` and `xclock.mid` in turn, moved with a holding device on the ring's bank nodes, and stayed with 100 fF or 10 MΩ on `ibias`, so a recorded solver setting on the runs that need it is its cure. Of the settings that let the 14 ns hand runs through, the 3 ps step is the smallest change that also took the whole 54 ns deck to its end (8.1 CPU minutes by hand); `reltol=1e-4` stopped on the whole deck, and `chgtol=1e-18` cost 2.3 times as much. With the pump started from its operating point and `ibias` fed through 10 MΩ and 100 fF, the run reached its end under `signoff sim signoff/coctile.toml loop --corner ff` in 555 CPU seconds of analysis (9.3 minutes, 18,198 time points, beside the settling run). The ten cycles at ss under the same command took 427 seconds for 13,710 points at 4 ps, the same 31 ms a point, so the 3 ps step costs the ff point a third more points, about 2.3 CPU minutes. The ff point gave `lock_time_ns` = 144.51, `static_phase_error_ps` = 7.915 (feedback early), `count_ok` = 1, `correction_sign_ok` = 1 and `model_error_pct` = 12.88 (schematic).
+
+The ten-cycle deck of the sign-off of commit 792cb60 at ff (its own header and netlist, the analog top), run by hand with its step set back to 4 ps and ngspice's debug output on (`set ngdebug`), stopped at 9.738 ns, 0.74 ns after the release, after 2501 points and 85.1 CPU seconds, and every Newton iteration after its last accepted point printed `non-convergence, node ibias is nan`. It is the same failure as the settling run's at ff (see the design note on that stop): the solution turns NaN at every node at any step, and the node in the message is only the first in the matrix, which is why these stops named `ibias` and `xclock.mid` in turn. The 3 ps step stays the cure.
