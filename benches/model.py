@@ -1,7 +1,8 @@
 import argparse
 import sys
+import threading
 import time as clock
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, wait
 from dataclasses import asdict, replace
 from pathlib import Path
 
@@ -37,6 +38,10 @@ SWEEP_HZ = tuple(float(f) for f in np.arange(5e6, 14.01e6, 0.5e6))
 # moved 5% either way before the wake
 WAKE_RATIO = 12
 SUPPLIES = (1.0, 0.95, 1.05)
+# two ngspice runs at once, one thread each, so that a machine of two cores runs the bench in about half its CPU
+RUNS_AT_ONCE = 2
+# one thread each for the noise process's slot, the divider and detector, the other end and the wake's two chains
+LANES = 5
 
 
 class Blocks:
@@ -50,11 +55,16 @@ class Blocks:
         self.notes = []
         self.runs = {"ring": set(), "pump": set()}
         self.warm = {}
+        self.lock = threading.Lock()
 
     def timed(self, name, function, *arguments):
-        before = ngspice.spent()
+        """function's result, its runs' CPU added under name; the runs are those of the calling thread, so the runs
+        of the point's other threads stay out of it."""
+        before = ngspice.spent_here()
         result = function(*arguments)
-        self.cpu[name] = self.cpu.get(name, 0.0) + ngspice.spent() - before
+        seconds = ngspice.spent_here() - before
+        with self.lock:
+            self.cpu[name] = self.cpu.get(name, 0.0) + seconds
         return result
 
     def note(self, text):
@@ -150,6 +160,12 @@ class Blocks:
         log = self.timed("pfd", ngspice.run, pfd.coincident_deck(self.point), folder, "pfd")
         return pfd.reset_pulse(pfd.coincident_widths(log, folder))
 
+    def timing(self):
+        """(release delay at N = 12, reset pulse), which the other temperature end borrows, with a slot kept for
+        both runs."""
+        with ngspice.SLOTS.kept():
+            return self.release(12), self.reset_pulse()
+
 
 def phase_pole(frequency, response, top=None):
     """The real pole whose phase follows the response's up to top, in Hz. The rail capacitor's series resistor
@@ -236,39 +252,69 @@ def reading_sides(row, tap, rscales=BOX):
     return sides
 
 
-def measure(point, all_bands=False, borrowed=None):
-    """Parameters of the point from its own block runs, with the band curves that the calibration visits. The
-    other end's parameters serve only its calibration and the temperature move, where no release happens, so
-    they borrow the release delay and reset pulse of borrowed instead of running the divider and the PFD, and its
-    pump is measured only where the loop-gain reading lies, mid-window and the window end on that side."""
+def measure(point, beside, all_bands=False, other_end=True):
+    """Parameters of the point from its own block runs, with the band curves that the calibration visits, and a
+    future of the other temperature end's (None away from the ends or without other_end). Once the pump shows gain,
+    the divider and detector runs and the other end's measurement go in beside, an executor, beside this end's
+    runs, which keep a slot of their own, since every later part of the bench waits on them."""
+    blocks = Blocks(point)
+    with ngspice.SLOTS.kept():
+        rows = blocks.pump(model.GAIN_PUMP_CODE)
+        if without_gain(rows):
+            raise NoPumpGain(point, rows, blocks)
+        timing = beside.submit(blocks.timing)
+        away = opposite(float(point.temp)) if other_end else None
+        other = beside.submit(measure_other, point.at(temp=away), timing) if away is not None else None
+        levels, bands = curves(blocks)
+        # the regulator's light load, the slowest band in use near 1.5 GHz, has its lowest poles
+        poles = blocks.regulator(LIGHT_LOAD_A, model.MIDDLE)
+    release, reset = timing.result()
+    with ngspice.SLOTS.kept():
+        return calibrated(blocks, rows, levels, bands, poles, release, reset, all_bands), other
+
+
+def measure_other(point, timing):
+    """The other end's parameters from its block runs. They serve only its calibration and the temperature move,
+    where no release happens, so they borrow the release delay and reset pulse of timing, a future of this end's,
+    instead of running the divider and the PFD, and its pump is measured only where the loop-gain reading lies,
+    mid-window and the window end on that side."""
     blocks = Blocks(point)
     zero, lsb = blocks.taps()
-    levels = [zero + code * lsb for code in LEVEL_CODES]
-    if borrowed is None:
-        rows = blocks.pump(model.GAIN_PUMP_CODE)
-    else:
-        middle = blocks.pump(model.GAIN_PUMP_CODE, [model.MIDDLE])[0]
-        if without_gain([middle]):
-            raise NoPumpGain(point, [middle], blocks)
-        sides = reading_sides(middle, lambda code: zero + code * lsb)
-        rows = sorted(blocks.pump(model.GAIN_PUMP_CODE, sides) + [middle])
+    middle = blocks.pump(model.GAIN_PUMP_CODE, [model.MIDDLE])[0]
+    if without_gain([middle]):
+        raise NoPumpGain(point, [middle], blocks)
+    sides = reading_sides(middle, lambda code: zero + code * lsb)
+    rows = sorted(blocks.pump(model.GAIN_PUMP_CODE, sides) + [middle])
     if without_gain(rows):
         raise NoPumpGain(point, rows, blocks)
-    middle = next(row for row in rows if row[0] == model.MIDDLE)
-    unit = (middle[1] + middle[2]) / 2
+    levels, bands = curves(blocks)
+    poles = blocks.regulator(LIGHT_LOAD_A, model.MIDDLE)
+    release, reset = timing.result()
+    return calibrated(blocks, rows, levels, bands, poles, release, reset)
+
+
+def curves(blocks):
+    """(the levels of LEVEL_CODES, the band curves with the first run's band at them)."""
+    zero, lsb = blocks.taps()
+    levels = [zero + code * lsb for code in LEVEL_CODES]
     band, code = FIRST_RUN
     bands = [None] * model.BANDS
     blocks.curve(band, [zero + code * lsb])
     bands[band] = blocks.curve(band, levels)
-    # the regulator's light load, the slowest band in use near 1.5 GHz, has its lowest poles
-    poles = blocks.regulator(LIGHT_LOAD_A, model.MIDDLE)
+    return levels, bands
+
+
+def calibrated(blocks, rows, levels, bands, poles, release, reset, all_bands=False):
+    """The parameters of the block runs, calibrated at every ratio with each band curve that it asks for."""
+    point = blocks.point
+    zero, lsb = blocks.taps()
+    middle = next(row for row in rows if row[0] == model.MIDDLE)
+    unit = (middle[1] + middle[2]) / 2
     parameters = model.Parameters(
         corner=point.name, temp=float(point.temp), fref=model.REFERENCE_HZ, bands=bands, icp_unit=unit,
         icp_mismatch=(middle[1] - middle[2]) / unit, r1=model.R1_NOMINAL * point.rscale,
         c1=model.C1_NOMINAL * point.cscale, c2=model.C2_NOMINAL * point.cscale, hreg_poles_hz=poles,
-        dac_zero=zero, dac_lsb=lsb, comparator_offset=0.0,
-        release_delay=blocks.release(12) if borrowed is None else borrowed.release_delay,
-        pfd_reset=blocks.reset_pulse() if borrowed is None else borrowed.pfd_reset, pump_curve=rows)
+        dac_zero=zero, dac_lsb=lsb, comparator_offset=0.0, release_delay=release, pfd_reset=reset, pump_curve=rows)
     parameters.blocks = blocks
     parameters.levels = levels
     for band in range(model.BANDS) if all_bands else ():
@@ -448,19 +494,26 @@ def temperature_move(here, other, source, target):
     return seconds, drift
 
 
-def wake_runs(point, here):
-    """The wake's short runs on transistors at the model's own N = 12 entry (benches.wake.short_wake): the held
-    nodes over 100 us and the preset at each supply, and the start-up at the nominal supply."""
-    from benches import wake
+def wake_start(point, here, beside):
+    """A future of the wake's short runs on transistors at the model's own N = 12 entry (benches.wake.short_wake):
+    the held nodes over 100 us and the preset at each supply, and the start-up at the nominal supply. They need
+    the entry alone, so they go in beside, an executor, while the model runs, the other supplies' runs beside the
+    nominal chain to the start-up, the longest run of the point."""
     entry = model.calibrate(here, WAKE_RATIO)
-    return wake.short_wake(point, entry.band, entry.dac_code, entry.pump_code, SUPPLIES, here.blocks.timed)
+    return beside.submit(wake_runs, point, entry, here.blocks.timed, beside.submit)
 
 
-def wake_point(point, here, other):
-    """(runs, release states, relocks) of the wake at the point, or None where a short run failed; the failure is
-    printed and no wake_relock_ns follows, so the wake row fails while the point's other figures stand."""
+def wake_runs(point, entry, timed, beside=None):
+    from benches import wake
+    return wake.short_wake(point, entry.band, entry.dac_code, entry.pump_code, SUPPLIES, timed, beside)
+
+
+def wake_point(started, here, other):
+    """(runs, release states, relocks) of the wake from started, a future of its short runs, or None where a short
+    run failed; the failure is printed and no wake_relock_ns follows, so the wake row fails while the point's other
+    figures stand."""
     try:
-        runs = wake_runs(point, here)
+        runs = started.result()
         found = releases(runs)
     except (ngspice.SimulationError, ValueError) as problem:
         print(f"# note: the wake's short runs failed, so no wake relock is printed: {problem}", flush=True)
@@ -604,9 +657,17 @@ def step_cases(parameters, band, code, dac_code, first_error, ratio=12):
     return found
 
 
-def noise_start(point, pool):
-    """The impulse and .noise runs at the point, in a process of their own beside the block runs."""
-    return pool.submit(measure_noise, point)
+def noise_start(point, pool, beside):
+    """The impulse and .noise runs at the point, in pool's process beside the block runs, while a thread of beside
+    keeps one of the bench's slots for that process. The process starts before any thread of the bench, since a
+    process forked beside running threads can inherit a lock that one of them holds."""
+    started = pool.submit(measure_noise, point)
+
+    def kept():
+        with ngspice.SLOTS.kept():
+            return started.result()
+
+    return beside.submit(kept)
 
 
 def measure_noise(point):
@@ -779,7 +840,13 @@ def main(argv=None):
                   f"every fifth cycle (ps) {shown}")
         return 0
 
-    pool, noise_runs = None, None
+    with ngspice.side_by_side(RUNS_AT_ONCE), ThreadPoolExecutor(max_workers=LANES) as beside:
+        return run_bench(args, started, beside)
+
+
+def run_bench(args, started, beside):
+    """The bench from its parsed arguments, with beside, an executor, for the runs that go side by side."""
+    pool, noise_runs, wake_started = None, None, None
     if args.saved:
         here = model.Parameters.from_json(args.saved)
         other = model.Parameters.from_json(args.other) if args.other else None
@@ -787,23 +854,28 @@ def main(argv=None):
         point = find_corner(args.corner, args.temp)
         if not args.write and (args.jitter or args.sweep or (point.name, float(point.temp)) == JITTER_POINT):
             pool = ProcessPoolExecutor(max_workers=1)
-            noise_runs = noise_start(point, pool)
+            noise_runs = noise_start(point, pool, beside)
         folder = RUNS / label(point)
         folder.mkdir(parents=True, exist_ok=True)
         here = None
         try:
-            here = measure(point, args.all_bands)
+            here, other_runs = measure(point, beside, args.all_bands, other_end=not args.write)
             here.to_json(folder / "parameters.json")
             if args.write:
                 args.write.parent.mkdir(parents=True, exist_ok=True)
                 here.to_json(args.write)
                 print_cpu([here.blocks], started)
                 return 0
-            away = opposite(float(point.temp))
-            other = measure(point.at(temp=away), borrowed=here) if away is not None else None
+            if here.temp in TEMPERATURE_ENDS:
+                wake_started = wake_start(point, here, beside)
+            other = other_runs.result() if other_runs is not None else None
         except NoPumpGain as broken:
             if pool is not None:
                 pool.shutdown(cancel_futures=True)
+            if wake_started is not None:
+                # the wake's runs, once started, go to their end and are counted
+                wake_started.cancel()
+                wait([wake_started])
             if args.write:
                 print(f"# {broken}; no parameters are written", file=sys.stderr)
                 return 1
@@ -825,8 +897,8 @@ def main(argv=None):
             print(f"# temperature move from {other.temp:g} C while locked at N = {source}: drift {drift} codes")
             moved = ((source, target, 0.0), seconds)
     wake_figures = None
-    if not args.saved and here.temp in TEMPERATURE_ENDS:
-        wake_figures = wake_point(point, here, other)
+    if wake_started is not None:
+        wake_figures = wake_point(wake_started, here, other)
     else:
         # the wake row is held at the temperature ends, where the short runs go with the block runs
         print("# note: no wake runs away from a temperature end or from a parameters file, so no wake relock")

@@ -112,8 +112,8 @@ def folder_of(point, name, supply):
 
 
 def cpu_seconds():
-    """CPU seconds of this process's ngspice runs so far, each its own process's."""
-    return ngspice.spent()
+    """CPU seconds of this thread's ngspice runs so far, each its own process's."""
+    return ngspice.spent_here()
 
 
 def read_values(log, names, folder):
@@ -501,19 +501,28 @@ def halving(started, halved, presets):
     return moves
 
 
-def short_wake(point, band, code, pump, supplies=(1.0, 0.95, 1.05), timed=None):
+def short_wake(point, band, code, pump, supplies=(1.0, 0.95, 1.05), timed=None, beside=None):
     """The wake's short runs at the point: the held nodes over 100 us and the preset at each supply, and the
     start-up at the nominal supply with VCTRL where the nominal preset leaves it; the nominal held-node run goes
-    first and seeds the others. timed(name, function, *arguments) runs each, by default directly."""
+    first and seeds the others. timed(name, function, *arguments) runs each, by default directly; with beside (an
+    executor's submit), the other supplies' runs go beside the nominal preset and start-up."""
     timed = timed or (lambda name, function, *arguments: function(*arguments))
     if 1.0 not in supplies:
         raise ValueError("the start-up runs at the nominal supply, so the supplies must hold 1")
-    held, presets = {}, {}
-    for supply in sorted(supplies, key=lambda share: share != 1.0):
-        guess = held.get(1.0)
-        held[supply] = timed("held nodes", held_nodes, point, dac.tap(code), supply, (band, code, pump), guess)
-        presets[supply] = timed("wake preset", preset, point, code, pump, supply, held[supply])
-    started = timed("wake start-up", startup, point, band, pump, presets[1.0]["vctrl_release"], held[1.0])
+    codes = (band, code, pump)
+    seed = timed("held nodes", held_nodes, point, dac.tap(code), 1.0, codes)
+
+    def supplied(supply):
+        held = timed("held nodes", held_nodes, point, dac.tap(code), supply, codes, seed)
+        return held, timed("wake preset", preset, point, code, pump, supply, held)
+
+    others = [supply for supply in supplies if supply != 1.0]
+    away = beside(lambda: [supplied(supply) for supply in others]) if beside else None
+    nominal = timed("wake preset", preset, point, code, pump, 1.0, seed)
+    started = timed("wake start-up", startup, point, band, pump, nominal["vctrl_release"], seed)
+    found = dict(zip(others, away.result() if away else [supplied(supply) for supply in others]))
+    held = {1.0: seed, **{supply: found[supply][0] for supply in others}}
+    presets = {1.0: nominal, **{supply: found[supply][1] for supply in others}}
     return {"held": held, "presets": presets, "startup": started}
 
 

@@ -4,6 +4,7 @@ import re
 import resource
 import subprocess
 import threading
+from contextlib import contextmanager
 from pathlib import Path
 
 from .corners import ROOT
@@ -26,15 +27,16 @@ class SimulationError(RuntimeError):
 
 class Ledger:
     """The CPU seconds of every child run of this process, each from the operating system's accounting of that
-    child alone, kept safe across threads."""
+    child alone, with the thread that ran it, kept safe across threads."""
 
     def __init__(self):
         self.lock = threading.Lock()
         self.entries = []
 
-    def add(self, name, seconds):
+    def add(self, name, seconds, thread=None):
+        thread = threading.get_ident() if thread is None else thread
         with self.lock:
-            self.entries.append((str(name), float(seconds)))
+            self.entries.append((str(name), float(seconds), thread))
 
     def mark(self):
         with self.lock:
@@ -42,13 +44,55 @@ class Ledger:
 
     def since(self, mark=0):
         with self.lock:
-            return list(self.entries[mark:])
+            return [(name, seconds) for name, seconds, _ in self.entries[mark:]]
 
-    def total(self, mark=0):
-        return sum(seconds for _, seconds in self.since(mark))
+    def total(self, mark=0, thread=None):
+        """Seconds of the runs from mark on, of one thread's runs where thread is given."""
+        with self.lock:
+            return sum(seconds for _, seconds, by in self.entries[mark:] if thread is None or by == thread)
 
 
 LEDGER = Ledger()
+
+
+class Slots:
+    """How many child runs of this process go at once: no limit until side_by_side sets one. A run takes a slot for
+    itself, and a thread inside kept() holds one across every run it makes there, so that a chain of runs that the
+    others wait on never queues behind theirs between its runs."""
+
+    def __init__(self):
+        self.free = None
+        self.local = threading.local()
+
+    @contextmanager
+    def kept(self):
+        depth = getattr(self.local, "depth", 0)
+        # the limit is taken once, so that a slot is given back to the semaphore it came from
+        free = self.free if depth == 0 else None
+        if free is not None:
+            free.acquire()
+        self.local.depth = depth + 1
+        try:
+            yield
+        finally:
+            self.local.depth = depth
+            if free is not None:
+                free.release()
+
+
+SLOTS = Slots()
+
+
+@contextmanager
+def side_by_side(count):
+    """At most count child runs at once inside the block, which must end with every thread's runs done."""
+    if SLOTS.free is not None:
+        raise RuntimeError("a limit on the runs at once is already set")
+    SLOTS.free = threading.BoundedSemaphore(count)
+    try:
+        yield SLOTS
+    finally:
+        SLOTS.free = None
 
 
 def own_cpu():
@@ -61,17 +105,19 @@ def execute(command, name, **options):
     """Run a command to its end with stdout and stderr joined; return (exit code, output, CPU seconds).
 
     The CPU is the child's own user and system time, with its reaped children's, from os.wait4 on its pid, so
-    runs that end meanwhile in other threads are not in it; it goes in LEDGER under name, a failed run too."""
-    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, **options)
-    try:
-        output = process.stdout.read()
-    finally:
-        process.stdout.close()
-        # wait4 reaps the child; Popen is told its exit code so that it never waits for the pid again
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        seconds = usage.ru_utime + usage.ru_stime
-        LEDGER.add(name, seconds)
+    runs that end meanwhile in other threads are not in it; it goes in LEDGER under name, a failed run too. The run
+    takes one of SLOTS's slots while it goes."""
+    with SLOTS.kept():
+        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, **options)
+        try:
+            output = process.stdout.read()
+        finally:
+            process.stdout.close()
+            # wait4 reaps the child; Popen is told its exit code so that it never waits for the pid again
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            seconds = usage.ru_utime + usage.ru_stime
+            LEDGER.add(name, seconds)
     return process.returncode, output, seconds
 
 
@@ -79,6 +125,11 @@ def spent(mark=0):
     """CPU seconds of the runs in LEDGER from mark on; a difference across a stretch holds only that stretch's
     runs where no other thread runs meanwhile."""
     return LEDGER.total(mark)
+
+
+def spent_here(mark=0):
+    """CPU seconds of this thread's runs in LEDGER from mark on, whatever the other threads run meanwhile."""
+    return LEDGER.total(mark, threading.get_ident())
 
 
 def under_signoff():

@@ -1,3 +1,5 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
@@ -171,16 +173,16 @@ def test_wake_report_of_a_latched_ring_prints_the_horizon(capsys):
     assert float(printed.split("wake_relock_ns = ")[1].split()[0]) > 1500
 
 
-def test_a_failed_wake_run_prints_no_wake_relock(monkeypatch, capsys):
-    def failing(point, here):
+def test_a_failed_wake_run_prints_no_wake_relock(capsys):
+    def failing():
         raise ngspice.SimulationError("the wake run wrote no preset.txt")
 
-    monkeypatch.setattr(bench, "wake_runs", failing)
-    assert bench.wake_point(None, parameters(release_delay=0.0), None) is None
-    printed = capsys.readouterr().out
-    assert "short runs failed" in printed and "wake_relock_ns" not in printed
-    monkeypatch.setattr(bench, "wake_runs", lambda point, here: short_runs({1.0: preset_run()}, startup_run()))
-    runs, found, results = bench.wake_point(None, parameters(release_delay=0.0), None)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        assert bench.wake_point(pool.submit(failing), parameters(release_delay=0.0), None) is None
+        printed = capsys.readouterr().out
+        assert "short runs failed" in printed and "wake_relock_ns" not in printed
+        started = pool.submit(short_runs, {1.0: preset_run()}, startup_run())
+        runs, found, results = bench.wake_point(started, parameters(release_delay=0.0), None)
     assert found[1.0][0].ring == pytest.approx(1.0) and results
 
 

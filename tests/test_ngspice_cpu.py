@@ -149,3 +149,58 @@ def test_child_process_runs_come_back_to_the_parent(monkeypatch):
     assert 0.28 < own < 0.5
     # the parent's ledger gets them only from the bench, which adds them
     assert ngspice.LEDGER.since(mark) == []
+
+
+def test_a_thread_counts_its_own_runs_alone():
+    found = {}
+
+    def one(label, seconds):
+        before = ngspice.spent_here()
+        burn(seconds, label)
+        found[label] = ngspice.spent_here() - before
+
+    threads = [threading.Thread(target=one, args=("long", 0.8)), threading.Thread(target=one, args=("short", 0.3))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert 0.78 < found["long"] < 1.1 and 0.28 < found["short"] < 0.55
+
+
+def test_a_kept_slot_serves_every_run_of_its_thread_and_holds_off_the_others():
+    order = []
+
+    def keeper(started):
+        with ngspice.SLOTS.kept():
+            started.set()
+            # a run inside kept() takes no second slot, which would never come with a limit of one
+            for _ in range(2):
+                burn(0.2, "kept")
+                order.append("kept")
+
+    def other():
+        burn(0.05, "other")
+        order.append("other")
+
+    with ngspice.side_by_side(1):
+        started = threading.Event()
+        keeping = threading.Thread(target=keeper, args=(started,))
+        keeping.start()
+        assert started.wait(5)
+        waiting = threading.Thread(target=other)
+        waiting.start()
+        keeping.join(10)
+        waiting.join(10)
+        assert not keeping.is_alive() and not waiting.is_alive()
+    # per run, the other would come between the kept runs; with no limit, before them
+    assert order == ["kept", "kept", "other"]
+
+
+def test_a_limit_is_never_set_twice_and_goes_with_an_error():
+    with pytest.raises(ValueError):
+        with ngspice.side_by_side(2):
+            with pytest.raises(RuntimeError):
+                with ngspice.side_by_side(2):
+                    pass
+            raise ValueError("inside")
+    assert ngspice.SLOTS.free is None
