@@ -494,13 +494,25 @@ def temperature_move(here, other, source, target):
     return seconds, drift
 
 
-def wake_start(point, here, beside):
+def wake_start(point, here, beside, behind=None):
     """A future of the wake's short runs on transistors at the model's own N = 12 entry (benches.wake.short_wake):
     the held nodes over 100 us and the preset at each supply, and the start-up at the nominal supply. They need
-    the entry alone, so they go in beside, an executor, while the model runs, the other supplies' runs beside the
-    nominal chain to the start-up, the longest run of the point."""
+    the entry alone, so they go in beside, an executor, while the model runs. The other supplies' runs go beside
+    the nominal chain to the start-up, the longest run of the point, once behind (a future: the other end's
+    measurement, which the model waits on, while only the report waits on them) is done."""
     entry = model.calibrate(here, WAKE_RATIO)
-    return beside.submit(wake_runs, point, entry, here.blocks.timed, beside.submit)
+
+    def supplies(function):
+        return beside.submit(after, behind, function)
+
+    return beside.submit(wake_runs, point, entry, here.blocks.timed, supplies)
+
+
+def after(first, function):
+    """function's result once first, a future or None, is done, whatever its outcome."""
+    if first is not None:
+        wait([first])
+    return function()
 
 
 def wake_runs(point, entry, timed, beside=None):
@@ -867,7 +879,7 @@ def run_bench(args, started, beside):
                 print_cpu([here.blocks], started)
                 return 0
             if here.temp in TEMPERATURE_ENDS:
-                wake_started = wake_start(point, here, beside)
+                wake_started = wake_start(point, here, beside, other_runs)
             other = other_runs.result() if other_runs is not None else None
         except NoPumpGain as broken:
             if pool is not None:

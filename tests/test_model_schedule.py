@@ -131,6 +131,9 @@ def test_a_temperature_end_runs_two_at_once_and_each_after_what_it_needs(record,
     assert min(record.first_start("held 0.95"), record.first_start("held 1.05")) > record.last_end("held 1")
     assert record.first_start("startup") > record.last_end("preset 1")
     assert record.first_start("preset 0.95") > record.last_end("held 0.95")
+    # the other supplies, which only the report waits on, go after the other end, which the model waits on
+    other_end = max(record.last_end(name) for name in ("pump 125", "ring 125", "regulator 125"))
+    assert min(record.first_start("held 0.95"), record.first_start("held 1.05")) > other_end
     assert record.first_start("preset 1.05") > record.last_end("held 1.05")
     assert "wake_relock_ns = 400.0" in printed
     # each run's CPU in one line of its block
