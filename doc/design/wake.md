@@ -26,7 +26,7 @@ The wake run starts from the standby operating point with the held nodes at the 
 | `latched` | fewer than eight differential swings in the last 3 ns, which a ring latched on one side or in its common mode gives |
 | release state | VCTRL, `vc1`, VREG, `vbn`, dump − VCTRL at the release; the ring's frequency from the period around that moment, and its final frequency |
 
-A final value is the limit of the last three 2 ns means of the record, extrapolated where they still decay; a run whose signal ends outside its band has no time for it (`*_missed = 1`), and its release state says where it stood. The measures are in `coctile/wakemeasure.py` with tests in `tests/test_wake.py`. `python3 -m benches.wake --corner C --temp T [--band B --code K] [--supply S ...] [--held | --whole]` prints every figure as `name = number`, by default for the N = 12 entry of the point: the band that the ring bench's records give for 3.0 GHz at that end and the code the SAR captures there (`ENTRIES` in the script), which has the highest rail current. It runs the short runs below at 0.95, 1 and 1.05 of the supply, `--held` the held-node runs alone, and `--whole` the whole wake at the nominal supply or at each `--supply`. The model bench calls `short_wake(point, band, code, pump, supplies)` at its own N = 12 entry.
+A final value is the limit of the last three 2 ns means of the record, extrapolated where they still decay; a run whose signal ends outside its band has no time for it (`*_missed = 1`), and its release state says where it stood. The measures are in `coctile/wakemeasure.py` with tests in `tests/test_wake.py`. `python3 -m benches.wake --corner C --temp T [--band B --code K] [--supply S ...] [--held | --whole]` prints every figure as `name = number`, by default for the N = 12 entry of the point: the band that the ring bench's records give for 3.0 GHz at that end and the code the SAR captures there (`ENTRIES` in the script), which has the highest rail current. It runs the short runs below at 0.95, 1 and 1.05 of the supply, `--held` the held-node runs alone, and `--whole` the whole wake at the nominal supply or at each `--supply`. The model bench calls `short_wake(point, band, code, pump, supplies, timed, beside)` at its own N = 12 entry, with the other supplies' runs in a thread of their own beside the nominal preset and start-up.
 
 ## Held-node leakage over 100 µs
 

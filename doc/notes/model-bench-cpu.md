@@ -102,3 +102,34 @@ At ss 125 °C, with the impulse and noise runs, the bench with the change (`pyth
 | `hop_relock_ns` / `hop_edge_preset_ns` | 516 / 756 | 516 / 756 |
 
 The bandwidths rise by 0.10 to 0.15% and the margin falls by 0.03°, following the UP side's +0.14 to +0.19%; no band, pump code or stored DAC code of the calibration moves, checked over the seven ratios and the passive box at both ends here and at tt −40 °C. That is well inside what the rows leave (7.21 MHz against the 5 MHz floor, 11.01 against the 12 MHz ceiling, 56.5° against 50°, and the hop and wake rows, which move by whole 4 ns cycles, not at all). The whole run printed `jitter_rms_ps` 3.244, `wake_startup_ns` 117.1 and `wake_relock_ns` 576.
+
+## Runs side by side
+
+In the two-core sign-off of commit 792cb60 the bench ran its block runs, the model and the wake's short runs one after another, with only the impulse and noise runs in a process of their own beside them. The `jitter-regulator-tail` fault, which runs the bench at ss 125 °C alone at the end of the sign-off, took 711 s of wall time (from the first file of its folder to its log) for 791.9 CPU seconds of runs and 26.3 of the model, with the second core idle for most of it; the point itself took 660 s for 713.8 and 30.3 beside the other points.
+
+The bench now runs at most two ngspice runs at once (`RUNS_AT_ONCE` in `benches/model.py`), one thread each and every run in its own folder as before, and each run waits only for what it needs:
+
+| runs | wait for | go beside |
+|---|---|---|
+| this end's pump, first ring runs and regulator | nothing | the noise process, the divider and detector, the other end |
+| divider release and detector reset pulse, started once the pump shows gain | nothing | this end's first runs, the other end |
+| this end's calibration, with the band curves that it asks for | the divider and detector | the noise process, the other end |
+| the other end's pump, ring and regulator, then its calibration | this end's divider and detector, for its calibration | everything |
+| the wake's nominal held nodes, preset and start-up | this end's N = 12 entry | the other end, the model |
+| the wake's held nodes and preset at 0.95 and 1.05 of the supply | the nominal held nodes and the other end, which the model waits on while only the report waits on them | the start-up, the model |
+| the impulse and noise runs (ss 125 °C, or `--jitter`) | nothing | everything |
+| the model | both ends' parameters | the wake |
+
+The limit is a semaphore in `coctile/ngspice.py` (`side_by_side` and `Slots`) that every child run takes in `execute`. This end's runs keep one slot across all of their runs (`Slots.kept`), since every later part of the bench waits on them, and a thread keeps one for the noise process while it runs; every other run takes a slot for itself. The noise process is forked before any thread of the bench starts, since a process forked beside running threads can inherit a lock that one of them holds. Each block's CPU line counts the runs of its own thread (`ngspice.spent_here`), so the lines still add up to `cpu_simulation_s`, the sum of every run's own CPU from `os.wait4`. `tests/test_model_schedule.py` runs the bench with every block and wake run replaced by a child that sleeps: never more than two at once, the noise's child counted; each run after the ones it needs; the same runs and figures with one run at a time; and a failed block run fails the bench, while a failed wake run leaves the wake row without its figure as before.
+
+By hand at ss 125 °C (`/usr/bin/time -f '%e %U %S' python3 -m benches.model --corner ss --temp 125`, schematic block runs and the model, one ngspice thread a run, on the machine of eight cores shared with other work and not held to two of them):
+
+| bench | wall | user + system CPU | `cpu_simulation_s` | `cpu_model_s` | wall / CPU |
+|---|---|---|---|---|---|
+| one after another, commit 1b37d46 | 420.0 s | 663.5 + 5.1 s | 633.2 s | 32.5 s | 0.63 |
+| two at a time, commit 5a5a6d6 | 374.3 s | 652.4 + 4.5 s | 619.2 s | 34.8 s | 0.57 |
+| two at a time, the other supplies after the other end, commit 3633324 | 305.3 s | 544.6 + 4.1 s | 518.9 s | 26.6 s | 0.56 |
+
+The three runs ran the same 69 decks, byte for byte once the unchanged bench's copy of the tree is taken out of its include lines, and wrote the same 49 records, so every printed line but the CPU lines is the same in all three; the CPU of the same runs moved by 20% with the machine's load between them (the start-up took 81.7, 105.8 and 80.8 s). Against the sign-off's log of the point every `name = value` figure is the same (`bw_min_mhz` 7.211, `pm_min_deg` 56.52, `hop_relock_ns` 516.0, `jitter_rms_ps` 3.244, `wake_startup_ns` 117.1, `wake_relock_ns` 576.0 among them). Two comment lines of the hops differ, and the unchanged bench by hand prints them as the new one does: `# hop level at code 58` reads 156.0 ns to N = 6 against 156.0 ns to N = 7, and `# hop level at code 6` 152.0 ns to N = 6 against 156.0 ns to N = 7. The sign-off's decks take its netlist and header in place of the blocks' own files, which moves the block results by parts in 10^8 (the release delay is 63.65709965071 ps by hand against 63.65709965635 ps), enough to move that one case's relock by a reference cycle.
+
+In the last run (from each run's deck and log times, which take in its wait for a slot) the noise process kept one slot for 202 s, and this end's runs with the divider and detector kept the other for 129 s but for 10 s between them; the start-up ran from 145 to 231 s, after the nominal held nodes and preset. The other end's 19 runs, one chain since each ring run is sized from the ones before it, got a slot only in that gap and between the wake's runs until the noise ended, and then ran one after another to 268 s; the other supplies followed to 298 s beside the model's Python, and the bench ended at 305 s. Half of the run's CPU is 274 s. The other end's chain cannot go beside this end's runs and the noise before 202 s without holding off one of them. Running the noise after the other end, with the divider and detector ahead of this end's first runs, would shorten it only at ss 125 °C, and would lose the divider and detector's overlap with this end's first runs at the other points; it was not run. With the fault's start-up of 265 s, this end's runs, the nominal held nodes and preset, and the start-up come to about 415 s against the 711 s in the sign-off, an estimate from the fault's own CPU lines, not run. The other points were not run with the change: at tt 25 °C the divider and detector (36.8 CPU seconds in the sign-off) now go beside the first ring runs and the regulator (about 20 s), and at the other temperature ends the other end and the wake go beside this end's runs and the model.
