@@ -33,10 +33,9 @@ class Ledger:
         self.lock = threading.Lock()
         self.entries = []
 
-    def add(self, name, seconds, thread=None):
-        thread = threading.get_ident() if thread is None else thread
+    def add(self, name, seconds):
         with self.lock:
-            self.entries.append((str(name), float(seconds), thread))
+            self.entries.append((str(name), float(seconds), threading.get_ident()))
 
     def mark(self):
         with self.lock:

@@ -19,7 +19,7 @@ class Record:
         self.runs = []
         self.failing = None
 
-    def child(self, name, seconds=0.03):
+    def child(self, name, seconds=0.01):
         if name == self.failing:
             raise ngspice.SimulationError(f"the {name} run failed")
         code, output, _ = ngspice.execute(CHILD + [str(seconds)], name)
@@ -92,7 +92,7 @@ def record(monkeypatch, tmp_path):
         return preset_run()
 
     def startup(point, band, pump, level, standby):
-        found.child("startup", 0.15)
+        found.child("startup", 0.1)
         return startup_run()
 
     monkeypatch.setattr(cp, "pump_currents", pump)
@@ -157,7 +157,7 @@ def test_the_jitter_point_keeps_a_slot_for_the_noise_process(record, monkeypatch
     from coctile import noise
 
     def noise_runs(point):
-        code, output, _ = ngspice.execute(CHILD + ["0.5"], "noise")
+        code, output, _ = ngspice.execute(CHILD + ["0.3"], "noise")
         return {"cpu_s": 0.0, "interval": tuple(float(value) for value in output.split())}
 
     monkeypatch.setattr(noise_bench, "measure", noise_runs)
@@ -191,3 +191,30 @@ def test_a_failed_wake_run_leaves_the_wake_row_without_its_figure(record, capsys
     printed = capsys.readouterr().out
     assert f"the {failing} run failed" in printed and "wake_relock_ns" not in printed
     assert "bw_min_mhz = 7.000" in printed and "cpu_simulation_s" in printed
+
+
+def test_the_runs_that_go_side_by_side_write_in_folders_of_their_own():
+    from benches import ring
+    from coctile.corners import corner
+    here, other = corner("ss", 125.0), corner("ss", -40.0)
+    folders = [ring.folder_of(point, "band2_391mv") for point in (here, other)]
+    folders += [cp.current_folder(point, 12, 0.39) for point in (here, other)]
+    folders += [wake.folder_of(here, name, supply) for name in ("held", "preset_code32") for supply in bench.SUPPLIES]
+    folders.append(wake.folder_of(here, "startup_band0", 1.0))
+    assert len(set(folders)) == len(folders) == 11
+
+
+def test_the_other_end_without_pump_gain_prints_failing_figures(record, monkeypatch, capsys):
+    def pump(point, codes, level, any_sign=False, warm=None):
+        record.child(f"pump {point.temp:g} {level:g}")
+        return {codes[0]: (codes[0] * 1.97e-6, -1e-9 if point.temp == 125 else codes[0] * 1.96e-6)}
+
+    monkeypatch.setattr(cp, "pump_currents", pump)
+    assert bench.main(["--corner", "tt", "--temp", "-40"]) == 0
+    printed = capsys.readouterr().out
+    figures = ngspice.values(printed)
+    assert figures["bw_min_mhz"] == 0 and "wake_relock_ns" not in figures
+    # a wake that had started ran to its end before the figures, and one that had not never starts
+    names = [name for name, _, _ in record.runs]
+    assert ("held 1" in names) == ("startup" in names) == ("# cpu -40 C wake start-up" in printed)
+    assert threading.active_count() == 1
