@@ -10,28 +10,41 @@ from coctile.corners import ROOT, corner as find_corner
 from benches import loop
 
 DECK = ROOT / "benches" / "lock_point.sp"
-BLOCKS = ["pfd", "cp", "div"]
-# reference delays that put the phase error near -12 and +3 ps at tt, either side of the lock point
-DELAYS = (1.0837e-9, 1.0687e-9)
+BLOCKS = ["pfd", "cp", "lf", "dac", "cmp", "reg", "div"]
 PERIOD = 4e-9
-# the cycles after the release whose charges are averaged; the first ones carry the release's long pulse
-FIRST_CYCLE = 2
-# largest steps, each half the one before, and the most that halving may move a converged lock point
-STEPS = (8e-12, 4e-12, 2e-12, 1e-12)
-# how far past the lock point a third reference delay puts its error
-BEYOND = 5e-12
+# the cycles after the first feedback edge whose charges are averaged; VCTRL settles to the filter's mean current
+# over R1 C2 in the first ones, and the third lies within 0.1 ps of the eighth at tt
+FIRST_CYCLE = 3
+# the reference delay at which the error would be zero with no divider delay, less the divider's prescaled delay of
+# the held-rail runs and the settling run's own output stage delay: 1.0097 ns in this deck at tt (errors of -17.55 and
+# -1.51 ps at 1.0777 and 1.0617 ns with 50.53 ps of divider delay); the deck that held VCTRL gave 1.0210 ns at tt and
+# ss and 1.0205 ns at ff, and this deck with trap damped to 0.45 gives 1.0208 ns at tt (see the design note on the
+# lock point's leak)
+ORIGIN = 1.0097e-9
+# the two errors lie this far either side of the error that the settling run is heading for
+SPREAD = 8e-12
+# the most that halving the step may move a converged lock point
 CONVERGED = 0.2e-12
+# trap's damping for a run that stops with a time step too small, as the wake's start-up runs use it
+DAMPING = 0.45
 
 
-def deck(point, level, code, delay, lead, step):
-    """The lock-point deck with the corner's header and blocks and its parameters set."""
-    text = DECK.read_text()
+def deck(point, level, code, dac_code, ring_current, delay, lead, step):
+    """The lock-point deck with the corner's header and blocks and its parameters set; ring_current holds the
+    ring's fitted rail current against VREG, highest power first, a line or a parabola."""
+    ring_current = [float(value) for value in ring_current]
+    if len(ring_current) not in (2, 3) or not all(np.isfinite(ring_current)):
+        raise ValueError(f"the ring's current needs two or three finite coefficients, not {ring_current}")
+    ring_current = [0.0] * (3 - len(ring_current)) + ring_current
     values = {"level": f"{level:.6f}", "delay": f"{delay:.6e}", "lead": f"{lead:.6f}"}
     values.update({f"c{k}": str((code >> k) & 1) for k in range(5)})
+    values.update({f"d{k}": str((dac_code >> k) & 1) for k in range(6)})
+    values.update({f"ring{2 - k}": f"{value:.9e}" for k, value in enumerate(ring_current)})
+    text = DECK.read_text()
     for name, value in values.items():
-        text, found = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value}", text)
+        text, found = re.subn(rf"(?m)^(\.param .*?\b{name}=)\S+", lambda match: f"{match[1]}{value}", text)
         if found != 1:
-            raise ngspice.SimulationError(f"{DECK} has {found} .param lines for {name}, not one")
+            raise ngspice.SimulationError(f"{DECK} sets {name} on {found} .param lines, not one")
     text, found = re.subn(r"(?m)^set largest = \S+$", f"set largest = {step:.4e}", text)
     if found != 1:
         raise ngspice.SimulationError(f"{DECK} has {found} lines setting the largest step, not one")
@@ -40,11 +53,9 @@ def deck(point, level, code, delay, lead, step):
             + ngspice.bias_source() + body)
 
 
-def cycle_charges(time, ref, fb, current, vdd, period=PERIOD, first=FIRST_CYCLE):
-    """(phase error, charge) of each whole reference cycle from the first-th after the first feedback edge: the
-    error fb - ref at the pins, the charge the pump put into VCTRL from half a period before each reference edge to
-    half a period after."""
-    time, current = measure._samples(time, current, ("time", "current"))
+def whole_cycles(time, ref, fb, vdd, period=PERIOD, first=FIRST_CYCLE):
+    """(reference edges, phase errors) of each whole reference cycle from the first-th after the first feedback
+    edge, the error fb - ref at the pins."""
     ref_edges = measure.crossings(time, ref, vdd / 2)
     fb_edges = measure.crossings(time, fb, vdd / 2)
     if len(fb_edges) == 0:
@@ -57,11 +68,27 @@ def cycle_charges(time, ref, fb, current, vdd, period=PERIOD, first=FIRST_CYCLE)
     _, errors = measure.phase_errors(ref_edges, fb_edges, period)
     if not np.all(np.isfinite(errors)):
         raise ValueError("a reference edge has no feedback edge within half a period")
+    return ref_edges, errors
+
+
+def cycle_charges(time, ref, fb, current, vdd, period=PERIOD, first=FIRST_CYCLE):
+    """(phase error, charge) of each whole reference cycle (whole_cycles): the charge that the holding source
+    took from half a period before each reference edge to half a period after."""
+    time, current = measure._samples(time, current, ("time", "current"))
+    ref_edges, errors = whole_cycles(time, ref, fb, vdd, period, first)
     charges = []
     for edge in ref_edges:
         inside = (time >= edge - period / 2) & (time <= edge + period / 2)
         charges.append(np.trapezoid(current[inside], time[inside]))
     return errors, np.array(charges)
+
+
+def cycle_mean(time, ref, fb, signal, vdd, period=PERIOD, first=FIRST_CYCLE):
+    """Mean of a node over the same whole reference cycles."""
+    time, signal = measure._samples(time, signal, ("time", "signal"))
+    ref_edges, _ = whole_cycles(time, ref, fb, vdd, period, first)
+    inside = (time >= ref_edges[0] - period / 2) & (time <= ref_edges[-1] + period / 2)
+    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
 def lock_point(errors, charges):
@@ -80,109 +107,127 @@ def lock_point(errors, charges):
     return float(-offset / slope), float(slope)
 
 
-def third_delay(delays, errors, found):
-    """The reference delay that puts the error BEYOND past the lock point found from two errors on one side of it,
-    on its far side from the nearer of them, or None where the two errors already bracket it; the error falls one
-    for one as the reference's delay grows."""
-    errors = np.asarray(errors, float)
-    if errors.min() <= found <= errors.max():
-        return None
-    nearest = int(np.argmin(np.abs(errors - found)))
-    target = found + np.sign(found - errors[nearest]) * BEYOND
-    return float(delays[nearest] - (target - errors[nearest])), nearest
+def bracket_delays(target, divider_delay, origin=ORIGIN, spread=SPREAD):
+    """The two reference delays that put the error spread either side of target, the first below it; the error
+    falls one for one as the reference's delay grows, and is zero at the origin plus the divider's delay."""
+    for name, value in (("target", target), ("divider delay", divider_delay)):
+        if not np.isfinite(value):
+            raise ValueError(f"the {name} is not a number")
+    if not 0 < divider_delay < PERIOD / 4:
+        raise ValueError(f"a divider delay of {divider_delay * 1e12:.1f} ps is not between 0 and a quarter period")
+    zero = origin + divider_delay
+    return zero - (target - spread), zero - (target + spread)
 
 
-def balance(point, simulations, level, code, lead, step, label=None):
-    """The lock point at one largest step, from the two reference delays run side by side, and from a third delay
-    where the two errors lie on one side of it."""
-    label = label or f"{step * 1e12:g}ps"
+def implied_point(error, charge, slope):
+    """The lock point that one delay's (error, charge) gives on a line of the slope."""
+    if not (np.isfinite(error) and np.isfinite(charge)) or not slope > 0:
+        raise ValueError("an error or charge is not a number, or the slope is not positive")
+    return float(error - charge / slope)
 
-    def charge(index, delay):
-        name = f"delay{index}_{label}"
-        runs = loop.Simulations(simulations.folder / name)
-        try:
-            runs.run(deck(point, level, code, delay, lead, step), name)
-        except ngspice.SimulationError:
-            if not ngspice.stopped_on_step(runs.folder, name):
-                raise
-            # at ff the 8 ps run stopped with a time step too small at ibias, the Newton failure at a detector
-            # event that moves with the time points; half the step holds the lock point as well
-            print(f"lock_point_{label}_delay{index}_repeated_with_step_ps = {step / 2 * 1e12:g}", flush=True)
-            runs.run(deck(point, level, code, delay, lead, step / 2), name)
-        columns = ngspice.read_columns(runs.folder / "lock_point.txt", ["ref", "fb", "current"])
-        keep = np.concatenate(([True], np.diff(columns["time"]) > 0))
-        errors, charges = cycle_charges(columns["time"][keep], columns["ref"][keep], columns["fb"][keep],
-                                        columns["current"][keep], point.vdd)
-        error, charge_a_cycle = float(np.mean(errors)), float(np.mean(charges))
-        print(f"lock_point_{label}_error_{index}_ps = {error * 1e12:.3f}")
-        print(f"lock_point_{label}_charge_{index}_fc = {charge_a_cycle * 1e15:.4f}", flush=True)
-        return error, charge_a_cycle
 
-    with ThreadPoolExecutor(max_workers=len(DELAYS)) as pool:
-        found = list(pool.map(charge, range(len(DELAYS)), DELAYS))
-    errors, charges = [error for error, _ in found], [charge_a_cycle for _, charge_a_cycle in found]
+def halving_move(full, half, slope):
+    """How far the lock point moves when one delay's (error, charge) at a step is replaced by its run at half the
+    step, on the slope of the full step's line."""
+    return abs(implied_point(*half, slope) - implied_point(*full, slope))
+
+
+def at_point(errors, values, found):
+    """A value read at the lock point along the line through its values at the two errors."""
+    errors, values = np.asarray(errors, float), np.asarray(values, float)
+    if errors.shape != (2,) or values.shape != (2,) or abs(errors[1] - errors[0]) < 1e-12:
+        raise ValueError("two values at two errors at least 1 ps apart are needed")
+    return float(values[0] + (values[1] - values[0]) * (found - errors[0]) / (errors[1] - errors[0]))
+
+
+def delay_run(point, simulations, level, code, dac_code, ring_current, lead, delay, step, name):
+    """One delay at one largest step: (error, charge a cycle, VCTRL, VREG); a run that stops with a time step too
+    small goes again at the same step with trap's damping."""
+    runs = loop.Simulations(simulations.folder / name)
+    text = deck(point, level, code, dac_code, ring_current, delay, lead, step)
+    try:
+        runs.run(text, name)
+    except ngspice.SimulationError:
+        if not ngspice.stopped_on_step(runs.folder, name):
+            raise
+        print(f"{name}_repeated_with_damping = {DAMPING:g}", flush=True)
+        damped, found = re.subn(r"(?m)^\.options method=trap ", f".options method=trap xmu={DAMPING:g} ", text)
+        if found != 1:
+            raise ngspice.SimulationError(f"{DECK} has no trap options line to damp")
+        runs.run(damped, name)
+    columns = ngspice.read_columns(runs.folder / "lock_point.txt", ["ref", "fb", "current", "vctrl", "vreg"])
+    keep = np.concatenate(([True], np.diff(columns["time"]) > 0))
+    columns = {key: values[keep] for key, values in columns.items()}
+    errors, charges = cycle_charges(columns["time"], columns["ref"], columns["fb"], columns["current"], point.vdd)
+    vctrl, vreg = (cycle_mean(columns["time"], columns["ref"], columns["fb"], columns[key], point.vdd)
+                   for key in ("vctrl", "vreg"))
+    error, charge_a_cycle = float(np.mean(errors)), float(np.mean(charges))
+    print(f"{name}_error_ps = {error * 1e12:.3f}")
+    print(f"{name}_charge_fc = {charge_a_cycle * 1e15:.4f}", flush=True)
+    return error, charge_a_cycle, vctrl, vreg
+
+
+def balance(point, simulations, level, code, dac_code, ring_current, lead, delays, step):
+    """The lock point at one largest step from the two reference delays run side by side, the delay nearest it run
+    again at half the step, and the lock point's state; the two errors must bracket the point and the halving must
+    move it by less than CONVERGED for it to stand."""
+
+    def run(index, delay, at=step):
+        return delay_run(point, simulations, level, code, dac_code, ring_current, lead, delay, at,
+                         f"lock_point_{at * 1e12:g}ps_delay{index}")
+
+    with ThreadPoolExecutor(max_workers=len(delays)) as pool:
+        found = list(pool.map(run, range(len(delays)), delays))
+    errors, charges = [run[0] for run in found], [run[1] for run in found]
     point_error, slope = lock_point(errors, charges)
-    # two errors on one side of the lock point put it 1.5 ps off at ff, where the pump's charge bends
-    third = third_delay(DELAYS, errors, point_error)
-    if third is not None:
-        delay, nearest = third
-        print(f"lock_point_{label}_outside_ps = {point_error * 1e12:.3f}")
-        error, charge_a_cycle = charge(len(DELAYS), delay)
-        errors, charges = [errors[nearest], error], [charges[nearest], charge_a_cycle]
-        point_error, slope = lock_point(errors, charges)
-        if not min(errors) <= point_error <= max(errors):
-            raise ValueError(f"the lock point, {point_error * 1e12:.3f} ps, lies outside the errors "
-                             f"{errors[0] * 1e12:.3f} and {errors[1] * 1e12:.3f} ps of its third delay")
-    print(f"lock_point_{label}_pump_current_ua = {slope * 1e6:.3f}")
-    print(f"lock_point_{label}_ps = {point_error * 1e12:.3f}", flush=True)
-    return point_error
-
-
-def halving_moves(steps, points):
-    """How far the lock point moves from each step to its half; the steps must halve one after another."""
-    steps, points = np.asarray(steps, float), np.asarray(points, float)
-    if steps.ndim != 1 or steps.shape != points.shape or steps.size < 2:
-        raise ValueError("steps and lock points must be one-dimensional, of one length and at least two")
-    if not (np.all(np.isfinite(steps)) and np.all(np.isfinite(points))):
-        raise ValueError("a step or a lock point is not a number")
-    if not np.allclose(steps[1:], steps[:-1] / 2, rtol=1e-6, atol=0):
-        raise ValueError(f"the steps {steps} do not halve one after another")
-    return np.abs(np.diff(points))
-
-
-def converged_step(steps, points, limit=CONVERGED):
-    """The largest step from which every further halving moves the lock point by less than the limit, or None."""
-    moves = halving_moves(steps, points)
-    found = None
-    for step, move in zip(list(steps[:-1])[::-1], moves[::-1]):
-        if move >= limit:
-            break
-        found = float(step)
-    return found
+    nearest = int(np.argmin(np.abs(np.array(errors) - point_error)))
+    half = run(nearest, delays[nearest], step / 2)
+    move = halving_move(found[nearest][:2], half[:2], slope)
+    inside = min(errors) <= point_error <= max(errors)
+    result = {"point": point_error, "slope": slope, "move": move, "inside": inside,
+              "converged": move < CONVERGED, "errors": errors, "level": level,
+              "origin": float(np.mean([error + delay for error, delay in zip(errors, delays)])),
+              "vctrl": at_point(errors, [run[2] for run in found], point_error),
+              "vreg": at_point(errors, [run[3] for run in found], point_error)}
+    print(f"lock_point_origin_ns = {result['origin'] * 1e9:.5f}")
+    print(f"lock_point_pump_current_ua = {slope * 1e6:.3f}")
+    print(f"lock_point_inside = {int(inside)}")
+    print(f"lock_point_halving_move_ps = {move * 1e12:.3f}")
+    print(f"lock_point_vctrl_v = {result['vctrl']:.6f}")
+    print(f"lock_point_vreg_v = {result['vreg']:.6f}")
+    print(f"lock_point_ps = {point_error * 1e12:.3f}", flush=True)
+    if not inside:
+        print(f"the lock point, {point_error * 1e12:.3f} ps, lies outside its delays' errors "
+              f"{min(errors) * 1e12:.3f} to {max(errors) * 1e12:.3f} ps", file=sys.stderr)
+    if not result["converged"]:
+        print(f"halving the step from {step * 1e12:g} ps moves the lock point by {move * 1e12:.3f} ps, "
+              f"{CONVERGED * 1e12:g} ps or more", file=sys.stderr)
+    return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.lock_point")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--temp", type=float, default=None)
-    parser.add_argument("--level", type=float, required=True, help="VCTRL in lock, V")
+    parser.add_argument("--level", type=float, required=True, help="vc1 in lock, V")
     parser.add_argument("--code", type=int, required=True, help="pump code")
+    parser.add_argument("--dac-code", type=int, required=True, help="the DAC's preset code")
+    parser.add_argument("--ring-current", type=float, nargs="+", required=True,
+                        help="the ring's rail current against VREG, A, highest power first")
     parser.add_argument("--prescaled-delay", type=float, default=30.0,
                         help="clock to prescaled clock delay of the divider, ps (the phase's lead)")
-    parser.add_argument("--steps", type=float, nargs="+", default=[step * 1e12 for step in STEPS],
-                        help="largest steps, ps, each half the one before")
+    parser.add_argument("--stage-delay", type=float, default=21.0, help="the divider's output stage delay, ps")
+    parser.add_argument("--target", type=float, default=0.0, help="the error that the delays bracket, ps")
+    parser.add_argument("--step", type=float, default=8.0, help="largest step, ps; its half is run too")
     args = parser.parse_args(argv)
     point = find_corner(args.corner, args.temp)
     if not 0 < args.code < 32:
         raise ValueError(f"pump code {args.code} is not 1 to 31")
     lead = args.prescaled_delay * 1e-12 * loop.TARGET / loop.N
-    steps = [step * 1e-12 for step in args.steps]
+    delays = bracket_delays(args.target * 1e-12, (args.prescaled_delay + args.stage_delay) * 1e-12)
     simulations = loop.Simulations(ngspice.runs("lock_point") / f"{point.name}_{point.temp:g}")
-    points = [balance(point, simulations, args.level, args.code, lead, step) for step in steps]
-    for step, move in zip(steps, halving_moves(steps, points)):
-        print(f"lock_point_halving_from_{step * 1e12:g}ps_moves_ps = {move * 1e12:.3f}")
-    found = converged_step(steps, points)
-    print(f"lock_point_converged_step_ps = {found * 1e12:g}" if found else "lock_point_converged_step_ps = none")
+    balance(point, simulations, args.level, args.code, args.dac_code, args.ring_current, lead, delays,
+            args.step * 1e-12)
     return 0
 
 

@@ -505,14 +505,15 @@ def final_level(result, cycles=FINAL_CYCLES):
     return float(np.trapezoid(vctrl[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def hold(point, simulations, band, dac_code, pump_code, ring, timeline, pump, step=SETTLING_STEP):
+def hold(point, simulations, band, dac_code, pump_code, ring, timeline, pump, step=SETTLING_STEP, parameters=None):
     """The settling run to its planned end, and once more to the fixed end where it has not shown lock, or not held
-    it for good, by then; the detector and pump's lock point at the level that the first run to show lock reached
-    is the settled value that the lock is judged against, and the result carries it."""
+    it for good, by then; the loop's lock point at the level that the first run to show lock reached is the
+    settled value that the lock is judged against, and the result carries it. A run that holds lock for good goes
+    on to the agreement run, and the result carries the static phase error, or None where it has none."""
     arguments = (point, simulations, band, dac_code, pump_code, ring["frequency"], ring["current"],
                  ring["prescaled_delay"])
     stops = [timeline.stop] + ([FIXED_STOP] if timeline.stop < FIXED_STOP else [])
-    settled_point = None
+    settled_point, balanced = None, None
     for stop in stops:
         if stop != stops[0]:
             print(f"settling_repeated_to_ns = {stop * 1e9:.2f}", flush=True)
@@ -522,8 +523,9 @@ def hold(point, simulations, band, dac_code, pump_code, ring, timeline, pump, st
         if result["locked"] and settled_point is None:
             level = final_level(result)
             print(f"settling_final_level_v = {level:.5f}")
-            settled_point = lock_point.balance(point, loop_simulations(simulations, "lock_point"), level, pump_code,
-                                               ring["prescaled_delay"] * bench.TARGET / bench.N, SETTLING_STEP)
+            balanced = loop_lock_point(point, simulations, dac_code, pump_code, ring, run_timeline, result, level,
+                                       step)
+            settled_point = balanced["point"]
             result = {**settling_state(point, result["columns"], run_timeline, settled_point),
                       "columns": result["columns"]}
         if result.get("held"):
@@ -534,7 +536,154 @@ def hold(point, simulations, band, dac_code, pump_code, ring, timeline, pump, st
     print(f"settling_output_stage_delay_ps = {stage * 1e12:.2f}")
     offset = release_offset(columns, timeline.release, "settling")
     result = settling_figures(point, columns, run_timeline, settled_point)
-    return {**result, "dump_offset": offset, "settled_point": settled_point}
+    static = None
+    if result.get("held"):
+        start = {"first_error": result["first_error_ps"] * 1e-12, "step": run_timeline.step,
+                 "vreg": float(np.interp(run_timeline.release, columns["time"], columns["vreg"]))}
+        static = static_error(point, simulations, band, dac_code, pump_code, ring, run_timeline, balanced, step,
+                              parameters, start)
+    return {**result, "dump_offset": offset, "settled_point": settled_point, "static_point": static}
+
+
+def heading(result, point, period):
+    """The error that a locked settling run is heading for: its final mean and the tail that its final drift
+    leaves over the filter's R1 C1, with its sign."""
+    drift = result["final_drift_ps_per_cycle"] * 1e-12
+    return result["final_mean_ps"] * 1e-12 + drift * bench.R1 * point.rscale * bench.C1 * point.cscale / period
+
+
+def loop_lock_point(point, simulations, dac_code, pump_code, ring, timeline, result, level, step):
+    """The loop's lock point at the settling run's final level and step, its two delays bracketing the error that
+    the run is heading for."""
+    columns = result["columns"]
+    stage = clock_to_fb_delay(columns["time"], columns["prescaled"], columns["fb"], point.vdd / 2, timeline.release,
+                              columns["time"][-1])
+    target = heading(result, point, timeline.period)
+    delays = lock_point.bracket_delays(target, ring["prescaled_delay"] + stage)
+    print(f"lock_point_target_ps = {target * 1e12:.3f}")
+    balanced = lock_point.balance(point, loop_simulations(simulations, "lock_point"), level, pump_code, dac_code,
+                                  fit_curve(ring["current"], "ring current"),
+                                  ring["prescaled_delay"] * bench.TARGET / bench.N, delays, step)
+    balanced["brackets"] = min(balanced["errors"]) <= target <= max(balanced["errors"])
+    print(f"lock_point_brackets_target = {int(balanced['brackets'])}")
+    return balanced
+
+
+# the agreement run: the settling deck from the lock point's own state for about two of the loop's fast time
+# constants, its drift over the final stretch extrapolated with the model's slow pole
+AGREEMENT_CYCLES = 15
+AGREEMENT_FIT = 8
+# a gap between the lock point and the agreement run's settled value over this is a finding
+AGREEMENT_GAP = 2e-12
+
+
+def agreement_deck(point, band, dac_code, pump_code, ring, timeline, pump, step, state):
+    """The settling deck with the filter and the rail started at the lock point's state."""
+    deck = settling_deck(point, band, dac_code, pump_code, ring["frequency"], ring["current"],
+                         ring["prescaled_delay"], timeline, pump, step)
+    start = f"v(vctrl)={state['vctrl']:.6f} v(vc1)={state['level']:.6f} v(vreg)={state['vreg']:.6f} "
+    deck, found = re.subn(r"(?m)^\.ic v\(vctrl\)=\S+ v\(vc1\)=\S+ v\(vreg\)=\S+ ", ".ic " + start, deck)
+    if found != 1:
+        raise ValueError("the settling deck has no initial condition of the filter and the rail")
+    return deck
+
+
+def agreement_step(first_error, step, frequency_points, settling_vreg, vreg, target, lead):
+    """The reference's step that puts the agreement run's first error at target: the settling run's first error
+    falls one for one with its step, and its first feedback edge comes 1 + lead feedback cycles after the release at
+    the oscillator's frequency there, so the rail's start at the lock point's VREG moves it by that many cycles'
+    change of period."""
+    curve = fit_curve(frequency_points, "VCO frequency")
+    settling_hz, lock_hz = (float(evaluate(curve, volts)) for volts in (settling_vreg, vreg))
+    if not (np.isfinite(first_error) and np.isfinite(step) and np.isfinite(target)) or min(settling_hz, lock_hz) <= 0:
+        raise ValueError("the settling run's first error, its step, the target or a frequency is not a number")
+    moved = (1 + lead) * bench.N * (1 / lock_hz - 1 / settling_hz)
+    return float(first_error + step + moved - target)
+
+
+def agreement_errors(columns, vdd, timeline, cycles=AGREEMENT_CYCLES):
+    """The phase error of each reference cycle after the release."""
+    time = columns["time"]
+    ref = measure.crossings(time, columns["ref"], vdd / 2)
+    ref = ref[(ref > timeline.release + timeline.period / 4) & (ref < time[-1] - timeline.period / 4)]
+    fb = measure.crossings(time, columns["fb"], vdd / 2)
+    fb = fb[fb > timeline.release]
+    if len(ref) < cycles:
+        raise ValueError(f"the agreement run has {len(ref)} reference cycles after its release, not {cycles}")
+    _, errors = measure.phase_errors(ref[:cycles], fb, timeline.period)
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("a reference edge of the agreement run has no feedback edge within half a period")
+    return errors
+
+
+def agreement_value(errors, period, slow, cycles=AGREEMENT_FIT):
+    """(mean, drift a cycle, settled value) of the final stretch of errors: the drift of a line through it,
+    extrapolated from its middle with the slow time constant, as a tail of that time constant decays."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < cycles or not np.all(np.isfinite(errors)):
+        raise ValueError(f"the agreement needs at least {cycles} finite phase errors")
+    if not (np.isfinite(slow) and slow > 0 and period > 0):
+        raise ValueError("the slow time constant and the period must be positive")
+    drift, mean = np.polyfit(np.arange(cycles) - (cycles - 1) / 2, errors[-cycles:], 1)
+    return float(mean), float(drift), float(mean + drift / period * slow)
+
+
+def row_value(lock, agreed):
+    """The static phase error that the row takes: the larger of the two in magnitude, with its sign."""
+    if not (np.isfinite(lock) and np.isfinite(agreed)):
+        raise ValueError("the lock point or the agreement run's value is not a number")
+    return float(lock if abs(lock) >= abs(agreed) else agreed)
+
+
+def static_error(point, simulations, band, dac_code, pump_code, ring, timeline, balanced, step, parameters,
+                 start):
+    """The loop's static phase error from its lock point and the agreement run, or None where the lock point's
+    delays miss the settling run's error, the halving moves it too far or the model has no slow pole."""
+    if not (balanced["brackets"] and balanced["inside"] and balanced["converged"]):
+        print("the lock point gives no static phase error: its delays do not bracket the settling run's error, "
+              "the point lies outside them, or halving the step moves it too far", file=sys.stderr)
+        return None
+    if parameters is None:
+        print("the agreement run has no slow pole to extrapolate with, since the model is not built",
+              file=sys.stderr)
+        return None
+    slow = loopmodel.slow_time_constant(parameters, bench.N, band, pump_code, balanced["level"])
+    print(f"model_slow_time_constant_ns = {slow * 1e9:.2f}")
+    pump = bench.pump_start(point, loop_simulations(simulations, "pump_start"), pump_code, balanced["level"],
+                            "agreement_pump")
+    lead = ring["prescaled_delay"] * float(evaluate(fit_curve(ring["frequency"], "VCO frequency"),
+                                                    bench.tap(dac_code, point.vdd))) / bench.N
+    moved = agreement_step(start["first_error"], start["step"], ring["frequency"], start["vreg"], balanced["vreg"],
+                           balanced["point"], lead)
+    timeline = dataclasses.replace(timeline, step=moved,
+                                   stop=timeline.release + (AGREEMENT_CYCLES + 0.5) * timeline.period)
+    print(f"agreement_step_ps = {moved * 1e12:.3f}")
+    runs = loop_simulations(simulations, "agreement")
+    deck = agreement_deck(point, band, dac_code, pump_code, ring, timeline, pump, step, balanced)
+    try:
+        runs.run(deck, "agreement")
+    except ngspice.SimulationError:
+        if not ngspice.stopped_on_step(runs.folder, "agreement"):
+            raise
+        print(f"agreement_repeated_with_damping = {lock_point.DAMPING:g}", flush=True)
+        deck, found = re.subn(r"(?m)^\.options method=trap ", f".options method=trap xmu={lock_point.DAMPING:g} ",
+                              deck)
+        if found != 1:
+            raise ValueError("the settling deck has no trap options line to damp")
+        runs.run(deck, "agreement")
+    errors = agreement_errors(settling_columns(runs), point.vdd, timeline)
+    mean, drift, agreed = agreement_value(errors, timeline.period, slow)
+    static = row_value(balanced["point"], agreed)
+    gap = agreed - balanced["point"]
+    print(f"agreement_first_error_ps = {errors[0] * 1e12:.3f}")
+    print(f"agreement_final_mean_ps = {mean * 1e12:.3f}")
+    print(f"agreement_drift_ps_per_cycle = {drift * 1e12:.4f}")
+    print(f"agreement_settled_ps = {agreed * 1e12:.3f}")
+    print(f"agreement_gap_ps = {gap * 1e12:.3f}")
+    if abs(gap) > AGREEMENT_GAP:
+        print(f"finding: the agreement run settles {gap * 1e12:+.3f} ps from the lock point, more than "
+              f"{AGREEMENT_GAP * 1e12:g} ps")
+    return static
 
 
 def loop_simulations(simulations, name):
@@ -786,7 +935,7 @@ def main(argv=None):
         cycled = pool.submit(lock_cycles, point, bench.Simulations(folder / "cycles"), band, dac_code, pump_code,
                              level, cycles_pump)
         settled = pool.submit(hold, point, bench.Simulations(folder / "settling"), band, dac_code, pump_code, ring,
-                              timeline, settling_pump, args.step * 1e-12)
+                              timeline, settling_pump, args.step * 1e-12, parameters)
         copied = pool.submit(mismatch.lock_copies, point, level, pump_code, folder / "mismatch")
         cycles, settling, copies = cycled.result(), settled.result(), copied.result()
     fit_check(ring["frequency"], ring["delay"], cycles)
@@ -808,10 +957,14 @@ def main(argv=None):
         print(f"the {run} run's dump node lies {offset * 1e3:.2f} mV from VCTRL at the release, over "
               f"{DUMP_TOLERANCE * 1e3:g} mV, so its pump has not settled", file=sys.stderr)
     print(f"lock_time_ns = {settling['lock_time_ns']:.2f}")
-    if settled:
-        print(f"static_phase_error_ps = {abs(static) * 1e12:.3f}")
-        print(f"static_phase_error_signed_ps = {static * 1e12:.3f}")
-        mismatch.static_row(static, copies)
+    if settled and settling["static_point"] is not None:
+        row = settling["static_point"]
+        print(f"static_phase_error_ps = {abs(row) * 1e12:.3f}")
+        print(f"static_phase_error_signed_ps = {row * 1e12:.3f}")
+        mismatch.static_row(row, copies)
+    elif settled:
+        print("the static and mismatch rows have no figure, since the lock point and agreement run give none",
+              file=sys.stderr)
     else:
         print("the static and mismatch rows have no figure, since the settling run has not held lock",
               file=sys.stderr)

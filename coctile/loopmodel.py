@@ -324,6 +324,34 @@ def regulator(s, poles):
     return response
 
 
+def closed_loop_poles(icp, kvco, ratio, r1, c1, c2, regulator_poles_hz, delay):
+    """Poles of G / (1 + G) in rad/s, slowest first: the roots of the denominator of G plus its numerator, with the
+    delay in its first-order Pade form (1 - s d / 2) / (1 + s d / 2)."""
+    values = [icp, kvco, ratio, r1, c1, c2, delay, *regulator_poles_hz]
+    if not all(math.isfinite(value) for value in values) or min(icp, kvco, ratio, r1, c1) <= 0 or min(c2, delay) < 0:
+        raise ValueError("the loop's values must be finite, positive and C2 and the delay not negative")
+    total = c1 + c2
+    numerator = icp * kvco / ratio * np.polymul([r1 * c1, 1.0], [-delay / 2, 1.0])
+    denominator = np.polymul([r1 * c1 * c2, total, 0.0, 0.0], [delay / 2, 1.0])
+    for pole in regulator_poles_hz:
+        denominator = np.polymul(denominator, [1 / (2 * math.pi * pole), 1.0])
+    roots = np.roots(np.polyadd(denominator, numerator))
+    return roots[np.argsort(np.abs(roots))]
+
+
+def slow_time_constant(parameters, ratio, band, pump_code, vctrl=None):
+    """The time constant of the closed loop's slowest pole, the tail that the filter's zero leaves; a loop whose
+    slowest poles are a complex pair has no such tail."""
+    icp, kvco = loop_values(parameters, ratio, band, pump_code, vctrl)
+    poles = closed_loop_poles(icp, kvco, ratio, parameters.r1, parameters.c1, parameters.c2,
+                              parameters.hreg_poles_hz, _delay(parameters, None))
+    if np.any(poles.real >= 0):
+        raise ValueError(f"the closed loop is unstable: {poles}")
+    if abs(poles[0].imag) > 1e-9 * abs(poles[0]):
+        raise ValueError(f"the closed loop's slowest poles are a complex pair, {poles[0]:.4g} rad/s")
+    return float(1 / abs(poles[0].real))
+
+
 def crossover(parameters, ratio, band, pump_code, **values):
     """(bandwidth Hz, phase margin deg) at the first unity crossing of |G|."""
     grid = np.logspace(3, 10, 1401)

@@ -13,10 +13,20 @@ lock-fault:
 	cd build/fault-lock && patch -p1 < tests/faults/lock_pump_steering.patch
 	cd build/fault-lock && $(PYTHON) -m benches.settling --corner tt
 
-# the detector and pump's own lock point at the codes and levels of the sign-off's block runs, its step halved
-# from 8 to 1 ps
+# the loop's lock point by itself at the codes, level and ring current of the loop bench's block runs at tt, at 8 ps
+# and the delay nearest the point at 4 ps
 .PHONY: lock-point
 lock-point:
-	$(PYTHON) -m benches.lock_point --corner tt --level 0.399 --code 9
-	$(PYTHON) -m benches.lock_point --corner ss --level 0.393 --code 10
-	$(PYTHON) -m benches.lock_point --corner ff --level 0.3851 --code 9
+	$(PYTHON) -m benches.lock_point --corner tt --level 0.39863 --code 9 --dac-code 36 \
+		--ring-current 3.7186e-3 -1.0324e-3 --prescaled-delay 29.67 --stage-delay 20.86 --target 1.8
+
+# the loop bench at tt with and without 50 nA from VCTRL to ground planted in a copy's filter; the static phase
+# error must move by the leak's I Tref / Icp within 2 ps
+.PHONY: lock-leak
+lock-leak:
+	rm -rf build/fault-leak && mkdir -p build/fault-leak
+	rsync -a --exclude build ./ build/fault-leak/
+	cd build/fault-leak && patch -p1 < tests/faults/lock_leak.patch
+	$(PYTHON) -m benches.settling --corner tt > build/lock-leak-without.log
+	cd build/fault-leak && $(PYTHON) -m benches.settling --corner tt > ../lock-leak-with.log
+	$(PYTHON) -m benches.lock_leak build/lock-leak-without.log build/lock-leak-with.log

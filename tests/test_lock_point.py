@@ -58,36 +58,80 @@ def test_cycle_charges_needs_feedback_and_whole_cycles():
         lock_point.cycle_charges(time[short], ref[short], fb[short], current[short], 0.7)
 
 
-def test_halving_moves_and_the_converged_step():
-    steps = [4e-12, 2e-12, 1e-12, 0.5e-12]
-    points = [5.62e-12, 2.10e-12, 1.88e-12, 1.80e-12]
-    assert lock_point.halving_moves(steps, points) == pytest.approx([3.52e-12, 0.22e-12, 0.08e-12], abs=1e-16)
-    assert lock_point.converged_step(steps, points) == pytest.approx(1e-12)
-    assert lock_point.converged_step(steps, [1.0e-12, 1.1e-12, 1.15e-12, 1.16e-12]) == pytest.approx(4e-12)
-    assert lock_point.converged_step(steps, [5e-12, 3e-12, 1e-12, -1e-12]) is None
-    # a small move at a coarse step does not count while a finer halving still moves it
-    assert lock_point.converged_step(steps, [5.0e-12, 5.1e-12, 2.0e-12, 1.99e-12]) == pytest.approx(1e-12)
-    # a move of either sign counts
-    assert lock_point.converged_step(steps[:2], [2.0e-12, 2.3e-12]) is None
+def test_brackets_lie_either_side_of_the_target_and_follow_the_divider():
+    # the error is zero at the origin plus the divider's delay and falls one for one as the delay grows
+    early, late = lock_point.bracket_delays(2e-12, 50e-12, origin=1.021e-9, spread=8e-12)
+    assert early == pytest.approx(1.071e-9 + 6e-12, abs=1e-18)
+    assert late == pytest.approx(1.071e-9 - 10e-12, abs=1e-18)
+    # a later target moves both delays earlier, a longer divider delay both later
+    assert lock_point.bracket_delays(-2e-12, 50e-12)[0] > lock_point.bracket_delays(2e-12, 50e-12)[0]
+    assert lock_point.bracket_delays(2e-12, 60e-12)[1] == pytest.approx(
+        lock_point.bracket_delays(2e-12, 50e-12)[1] + 10e-12, abs=1e-18)
 
 
-def test_halving_refuses_steps_that_do_not_halve_and_bad_input():
+@pytest.mark.parametrize("target, divider", [(np.nan, 50e-12), (2e-12, np.nan), (2e-12, -5e-12), (2e-12, 2e-9)])
+def test_brackets_refuse_bad_input(target, divider):
     with pytest.raises(ValueError):
-        lock_point.halving_moves([4e-12, 3e-12], [1e-12, 1e-12])
-    with pytest.raises(ValueError):
-        lock_point.halving_moves([2e-12, 4e-12], [1e-12, 1e-12])
-    with pytest.raises(ValueError):
-        lock_point.halving_moves([4e-12], [1e-12])
-    with pytest.raises(ValueError):
-        lock_point.halving_moves([4e-12, 2e-12], [1e-12, np.nan])
+        lock_point.bracket_delays(target, divider)
 
 
-def test_third_delay_lands_past_the_lock_point_on_either_side():
-    delays = (1.0837e-9, 1.0687e-9)
-    # errors of -20.6 and -5.7 ps with the lock point at +4.5 ps: the nearer is the later delay's
-    delay, nearest = lock_point.third_delay(delays, [-20.6e-12, -5.7e-12], 4.5e-12)
-    assert nearest == 1 and delay == pytest.approx(1.0687e-9 - 15.2e-12, abs=1e-16)
-    # the same the other way round, errors above the lock point
-    delay, nearest = lock_point.third_delay(delays, [12e-12, 3e-12], -1e-12)
-    assert nearest == 1 and delay == pytest.approx(1.0687e-9 + 9e-12, abs=1e-16)
-    assert lock_point.third_delay(delays, [-12e-12, 3e-12], 1.8e-12) is None
+def test_halving_move_of_one_delay():
+    slope = 17.7e-6
+    # at the full step the delay's error of -6 ps with 0.1593 fC implies a lock point at -15 ps
+    full = (-6e-12, slope * 9e-12)
+    assert lock_point.implied_point(*full, slope) == pytest.approx(-15e-12, abs=1e-17)
+    # at half the step its charge is 0.3 ps of pump current more: the point moves 0.3 ps earlier
+    half = (-6e-12, slope * 9.3e-12)
+    assert lock_point.halving_move(full, half, slope) == pytest.approx(0.3e-12, abs=1e-17)
+    assert lock_point.halving_move(half, full, slope) == pytest.approx(0.3e-12, abs=1e-17)
+    # a move of the error alone counts as well
+    assert lock_point.halving_move(full, (-5.9e-12, full[1]), slope) == pytest.approx(0.1e-12, abs=1e-17)
+    with pytest.raises(ValueError):
+        lock_point.halving_move(full, (np.nan, 0.0), slope)
+    with pytest.raises(ValueError):
+        lock_point.implied_point(-6e-12, 1e-16, -slope)
+
+
+def test_value_at_the_lock_point_along_its_line():
+    assert lock_point.at_point([-10e-12, 6e-12], [0.398, 0.402], 2e-12) == pytest.approx(0.401)
+    assert lock_point.at_point([6e-12, -10e-12], [0.402, 0.398], 2e-12) == pytest.approx(0.401)
+    with pytest.raises(ValueError):
+        lock_point.at_point([1e-12, 1.5e-12], [0.4, 0.41], 1e-12)
+    with pytest.raises(ValueError):
+        lock_point.at_point([1e-12], [0.4], 1e-12)
+
+
+def test_deck_sets_every_parameter():
+    point = lock_point.find_corner("tt")
+    text = lock_point.deck(point, 0.39863, 9, 36, [3.9e-3, -1.1e-3], 1.0715e-9, 0.0075, 8e-12)
+    assert ".param level=0.398630\n" in text and ".param delay=1.071500e-09\n" in text
+    assert ".param c0=1 c1=0 c2=0 c3=1 c4=0\n" in text
+    # code 36 is 100100, least significant bit first
+    assert ".param d0=0 d1=0 d2=1 d3=0 d4=0 d5=1\n" in text
+    # a line through the ring's current has no square term
+    assert ".param ring0=-1.100000000e-03 ring1=3.900000000e-03 ring2=0.000000000e+00\n" in text
+    assert "set largest = 8.0000e-12\n" in text
+    for block in ("pfd", "cp", "lf", "dac", "cmp", "reg", "div"):
+        assert f"blocks/{block}.sp" in text
+    # the integrating node is held, not VCTRL
+    assert "\nVhold vc1 0 {level}\n" in text and "Vvctrl" not in text
+
+
+def test_deck_refuses_a_bad_ring_current_and_a_missing_parameter(tmp_path, monkeypatch):
+    point = lock_point.find_corner("tt")
+    for current in ([1e-3], [1e-3, np.nan], [1.0, 2.0, 3.0, 4.0]):
+        with pytest.raises(ValueError):
+            lock_point.deck(point, 0.4, 9, 36, current, 1.07e-9, 0.0075, 8e-12)
+    copy = tmp_path / "lock_point.sp"
+    copy.write_text(lock_point.DECK.read_text().replace(".param d0=0 d1=0 d2=1 d3=0 d4=0 d5=1\n", ""))
+    monkeypatch.setattr(lock_point, "DECK", copy)
+    with pytest.raises(lock_point.ngspice.SimulationError):
+        lock_point.deck(point, 0.4, 9, 36, [3.9e-3, -1.1e-3], 1.07e-9, 0.0075, 8e-12)
+
+
+def test_cycle_mean_over_the_whole_cycles():
+    time, ref, fb, current = pins_and_current(-7e-12, 0.3e-15)
+    level = np.where(time < 6e-9, 0.30, 0.40)
+    assert lock_point.cycle_mean(time, ref, fb, level, 0.7) == pytest.approx(0.40, abs=1e-4)
+    with pytest.raises(ValueError):
+        lock_point.cycle_mean(time, ref, fb, level[:-1], 0.7)

@@ -331,25 +331,31 @@ def test_hold_repeats_to_the_fixed_end_until_held(monkeypatch, states, stop, run
     def run(point, simulations, band, dac_code, pump_code, frequency, current, delay, timeline, pump, step,
             settled_point, show):
         stops.append(timeline.stop)
-        columns = {"time": np.array([0.0, timeline.stop]), "prescaled": None, "fb": None}
+        columns = {"time": np.array([0.0, timeline.stop]), "prescaled": None, "fb": None,
+                   "vreg": np.array([0.3987, 0.3987])}
         return {**states.pop(0), "step": step, "transient": None, "columns": columns}
 
     monkeypatch.setattr(settling, "settling_run", run)
     monkeypatch.setattr(settling, "final_level", lambda result: 0.399)
-    monkeypatch.setattr(settling.lock_point, "balance", lambda *arguments: balances.append(arguments) or 2e-12)
+    monkeypatch.setattr(settling, "loop_lock_point",
+                        lambda *arguments: balances.append(arguments) or {"point": 2e-12})
+    statics = []
+    monkeypatch.setattr(settling, "static_error", lambda *arguments: statics.append(arguments) or 3e-12)
     monkeypatch.setattr(settling, "settling_state", lambda point, columns, timeline, settled_point: states.pop(0))
     # the record is read once a run, by the run itself
     monkeypatch.setattr(settling, "settling_columns", lambda simulations: pytest.fail("the record was read again"))
     monkeypatch.setattr(settling, "clock_to_fb_delay", lambda *arguments: 20e-12)
     monkeypatch.setattr(settling, "release_offset", lambda *arguments: 1e-4)
     monkeypatch.setattr(settling, "settling_figures", lambda point, columns, timeline, settled_point: {
-        "stop": timeline.stop, "point": settled_point})
+        "stop": timeline.stop, "point": settled_point, "held": settled_point is not None, "first_error_ps": -446.2})
     monkeypatch.setattr(settling, "loop_simulations", lambda simulations, name: None)
     ring = {"frequency": [], "current": [], "delay": 0.0, "prescaled_delay": 30e-12}
     timeline = settling.Timeline(**{**settling.SETTLING_TIMELINE, "stop": stop})
     result = settling.hold(settling.corner("tt"), None, 1, 36, 9, ring, timeline, {"vbn": 0.37})
     assert stops == runs and result["stop"] == runs[-1] and len(balances) == points
     assert result["settled_point"] == (2e-12 if points else None)
+    # the agreement run follows only a run that holds lock, and the row's value is its result
+    assert len(statics) == points and result["static_point"] == (3e-12 if points else None)
 
 
 def test_remaining_tail_of_a_known_drift():
