@@ -16,13 +16,12 @@ PERIOD = 4e-9
 # over R1 C2 in the first ones, and the third lies within 0.1 ps of the eighth at tt
 FIRST_CYCLE = 3
 # the reference delay at which the error would be zero with no divider delay, less the divider's prescaled delay of
-# the held-rail runs and the settling run's own output stage delay: 1.0097 ns in this deck at tt (errors of -17.55 and
-# -1.51 ps at 1.0777 and 1.0617 ns with 50.53 ps of divider delay); the deck that held VCTRL gave 1.0210 ns at tt and
-# ss and 1.0205 ns at ff, and this deck with trap damped to 0.45 gives 1.0208 ns at tt (see the design note on the
-# lock point's leak)
-ORIGIN = 1.0097e-9
-# the two errors lie this far either side of the error that the settling run is heading for
-SPREAD = 8e-12
+# the held-rail runs and the settling run's own output stage delay, and the errors' distance either side of the
+# target: in runs of this deck at tt with nothing changed but the delays, the origin came out at 1.0208 ns, as in
+# the deck that held VCTRL (1.0210 ns at tt and ss, 1.0205 ns at ff), or 11 ps earlier (see the design note on the
+# lock point's leak), so the bench takes the middle and a distance that brackets the target in both cases
+ORIGIN = 1.0153e-9
+SPREAD = 16e-12
 # the most that halving the step may move a converged lock point
 CONVERGED = 0.2e-12
 # trap's damping for a run that stops with a time step too small, as the wake's start-up runs use it

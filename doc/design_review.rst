@@ -773,3 +773,64 @@ APB bus model from outside the project, and case 60 is from the datasheet's pin 
        the ten cycles and the whole loop run it, and the datasheet's pin tables come from it. The standby
        and wake decks still wire the blocks, since they run the ring as its rail current or leave blocks
        out (``cell-top``).
+
+Fifth review
+------------
+
+After the lean logic, the converged lock point, the wake's short runs and the analog top had landed, the
+whole ``.ci/run`` was timed on a clean clone, and the loop bench was run with a leak planted in a copy's
+filter. The cases below are those of the static phase error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 61
+     - The static phase error row takes the lock-point bench's balance with VCTRL on an ideal source and
+       the detector and pump alone, so a charge that enters the filter from anything else moves the loop
+       and not the figure: with 50 nA planted from VCTRL to ground, the loop bench at tt printed 1.837 ps
+       against 1.829 ps without it.
+     - high
+     - The lock-point deck holds ``vc1`` alone and carries R1, C2, the DAC, the comparator's input and
+       the regulator with its load, and balances the holding source's mean current; an agreement run of
+       the settling deck from the lock point's state stands beside it.
+     - Done in the loop bench (``benches/lock_point.sp``, ``benches.settling.hold``): at tt by hand the lock
+       point is +2.639 ps and the agreement run settles at +1.690 ps, 0.95 ps from it, and the row takes
+       +2.639 ps (schematic). With 50 nA planted from VCTRL to ground in a copy, its lock point from the
+       same settled state moves to +13.309 ps, +10.67 ps against 11.28 ps of I·Tref/Icp, and its
+       agreement run settles at +11.757 ps. ``make lock-leak`` runs it on the whole bench; it was not run
+       whole (``doc/design/settling.md``). ss and ff were not run on the new bench. Tests:
+       ``tests/test_static_phase_error.py``, ``tests/test_lock_point.py``.
+   * - 62
+     - The loop bench balances the lock point at 8 ps alone, the halving check runs only in the lock-point
+       bench's own main, and a delay whose 8 ps run stops is repeated at 4 ps, so one line joins errors
+       at two steps.
+     - medium
+     - Every delay at one step, the delay nearest the point again at half the step, the move printed, no
+       figure where it reaches 0.2 ps.
+     - Done: both delays at the settling run's step, the delay nearest the point again at half of it, the
+       move printed (``lock_point_halving_move_ps``), 0.079 ps at tt, and no figure at 0.2 ps or more; a
+       delay that stops goes again at its own step with trap's damping at 0.45. Tests:
+       ``tests/test_lock_point.py`` (the move of one delay, the bracket of the target).
+   * - 77
+     - The settling run ends with the R1·C1 tail still in it, so a 2 ps agreement of its end value with the
+       lock point cannot be had at the line's cost, and reporting the lock point lets a loop sign off up to
+       2 ps under its own offset.
+     - high
+     - An agreement run of the settling deck from the lock point's own state for about 60 ns, its drift
+       extrapolated with the model's slow pole; the row takes the larger of the two in magnitude; a 50 nA
+       leak, about 11 ps.
+     - Done: the agreement run (``benches.settling.static_error``) runs 15 reference cycles of the settling
+       deck from the lock point's VCTRL, ``vc1`` and VREG, its phase placed from the settling run's first
+       error, and extrapolates its final drift with the model's slowest closed-loop pole
+       (``coctile.loopmodel.slow_time_constant``, 85.98 ns at tt); the row takes the larger in magnitude
+       and the bench prints the gap, a gap over 2 ps as a finding. It costs about 100 CPU seconds, and the
+       lock point with it about 8 CPU minutes at tt, over the plan's 1 (``loop-budget``). The leak's
+       target is ``make lock-leak``, whose figures above come from the settled state. Tests:
+       ``tests/test_static_phase_error.py`` (the poles of a known loop, the extrapolation of a known tail,
+       the larger of two in either order, the leak's move and its missing figures).

@@ -39,8 +39,8 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | random jitter 10 kHz to 100 MHz at 3.0 GHz, ss 125 °C, estimate | 3.24 ps rms (ring 2.08, R1 2.00, regulator 1.42, pump 0.41, divider 0.17, reference 0.07, buffer 0.07) | ≤ 5 ps (stretch 4 ps) | model | the same, at ss |
 | bandwidth target of the loop-gain calibration | 8.5 MHz, the highest that holds 50° with 5.7° to spare at ss | | model | `make model-sweep` |
 | ring ISF rms / dc at a stage output, ss 125 °C | 0.224 / 0.018 (p side), 0.225 / 0.018 (n side); twice the kick gives 1.018 of twice the shift | linear within 5% | schematic | `python3 -m benches.noise --corner ss` |
-| lock time from a phase error, tt (ss, ff) | 88.5 ns (64.5, 160.5 ns), judged against the detector and pump's lock point | ≤ 600 ns | schematic, settling run with behavioural ring, buffer and divider count, the divider's output stage on `fb`, on the loop decks' charge tolerance at an 8 ps largest step (ff at 4 ps after its 8 ps run stopped), ended 35 cycles after the model's lock time | loop bench in the sign-off (`python3 -m benches.settling`) |
-| static phase error, tt (ss, ff) | 1.83 ps, feedback late (0.83 ps, 4.64 ps late): the detector and pump's lock point at the settling run's final level, the settled value of the loop; halving its step from 8 to 1 ps moves it by at most 0.07 ps | ≤ 20 ps | schematic, `benches/lock_point.sp` in the loop bench, two or three reference delays that bracket the point | the same |
+| lock time from a phase error, tt (ss, ff) | 88.5 ns (64.5, 160.5 ns), judged against the loop's lock point | ≤ 600 ns | schematic, settling run with behavioural ring, buffer and divider count, the divider's output stage on `fb`, on the loop decks' charge tolerance at an 8 ps largest step (ff at 4 ps after its 8 ps run stopped), ended 35 cycles after the model's lock time | loop bench in the sign-off (`python3 -m benches.settling`) |
+| static phase error, tt (ss, ff) | 2.64 ps, feedback late, at tt from the loop bench by hand; ss and ff not run on the present bench (0.83 ps and 4.64 ps late in the sign-off of commit 56bdb67, with VCTRL held and the detector and pump alone) | ≤ 20 ps | schematic: the larger in magnitude of the loop's lock point (`benches/lock_point.sp`, `vc1` held with R1, C2 and every block on VCTRL, two delays that bracket the settling run's own error, the nearest again at half the step, 0.079 ps of move) and an agreement run of the settling deck from its state, its drift extrapolated with the model's slow pole (+1.69 ps at tt); a 50 nA leak onto VCTRL moves the lock point by 10.67 ps against 11.28 ps of I·Tref/Icp (`doc/design/settling.md`) | `python3 -m benches.settling --corner tt` by hand |
 | power at 3.0 GHz in lock, tt (ss, ff) | 0.734 mW (0.649, 0.827 mW), the analog blocks; with the routed logic's 0.385 mW at tt, 1.12 mW | ≤ 14 mW | schematic, ten reference cycles with every block on transistors in the analog top (`blocks/coctile.sp`); the logic from the flow (OpenSTA at the typical Liberty, its default switching activity) | the same bench; flow bench in the sign-off |
 | counts and correction in lock, tt, ss and ff | 12 output cycles in every reference cycle, correction of the right sign; the dump node within 0.40 mV of VCTRL at the release | `count_ok` and `correction_sign_ok` of 1, `dump_offset_at_release_mv` ≤ 5 mV (the configuration's rows `cycles_count`, `cycles_correction` and `pump_start`) | schematic, the same ten cycles and settling runs | the same bench |
 | largest gap between model and transistors after a phase step, tt (ss, ff) | 14.3% (10.5%, 12.6%), of the initial error, the ten cycles' gap at tt and ff and the settling run's at ss | ≤ 20% | model against schematic | the same bench |
@@ -95,7 +95,7 @@ The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `
 | `make` | installs the Python packages, runs the loop bench at the typical corner, prints its figures and writes `doc/plots/lock_tt.png` |
 | `make test` | runs the project's own tests, prints `signoff/pending`, then `signoff run signoff/coctile.toml` whole |
 
-`.ci/run` installs what it uses and calls `make test`. Longer sweeps and the design-review runs are make targets whose results are recorded in the design records: `make ring-bench`, `make bench-cp`, `make bench-pfd`, `make bench-div`, `make review-dac`, `make review-reg`, `make review-release`, `make review-timing`, `make tables`, `make gain-cp`, `make hreg-reg`, `make dac-supply`, `make div-release`, `make noise-bench`, `make model-sweep`, `make model-parameters`, `make logic-bench`, `make logic-fault`, `make noise-fault`, `make lock-fault`, `make spur-bench`, `make mismatch-bench`, `make mismatch-settling`, `make mismatch-pump-shares`, `make wire-study`, `make standby-sequence`, `make standby-bench`, `make wake-bench` (`WAKE_CORNER` and `WAKE_TEMP` name the point), `make flow-bench`, `make flow-plot`, `make flow-fault`. `make wire-study` runs the ring, model, loop and spur benches at every point where a row is held, once as signed off and once with the wire load of the ring, divider and detector doubled, about 100 CPU minutes a scale, and writes the table of `doc/design/wire-load.md` and `doc/plots/tuning_tt_wire2x.png`.
+`.ci/run` installs what it uses and calls `make test`. Longer sweeps and the design-review runs are make targets whose results are recorded in the design records: `make ring-bench`, `make bench-cp`, `make bench-pfd`, `make bench-div`, `make review-dac`, `make review-reg`, `make review-release`, `make review-timing`, `make tables`, `make gain-cp`, `make hreg-reg`, `make dac-supply`, `make div-release`, `make noise-bench`, `make model-sweep`, `make model-parameters`, `make logic-bench`, `make logic-fault`, `make noise-fault`, `make lock-fault`, `make lock-point`, `make lock-leak`, `make spur-bench`, `make mismatch-bench`, `make mismatch-settling`, `make mismatch-pump-shares`, `make wire-study`, `make standby-sequence`, `make standby-bench`, `make wake-bench` (`WAKE_CORNER` and `WAKE_TEMP` name the point), `make flow-bench`, `make flow-plot`, `make flow-fault`. `make wire-study` runs the ring, model, loop and spur benches at every point where a row is held, once as signed off and once with the wire load of the ring, divider and detector doubled, about 100 CPU minutes a scale, and writes the table of `doc/design/wire-load.md` and `doc/plots/tuning_tt_wire2x.png`.
 
 ## Repository
 

@@ -7,7 +7,8 @@ The whole loop on transistors costs about 2.7 CPU seconds per 3.0 GHz output cyc
 | block runs | ring, buffer, divider and tile-clock load in the ring bench's `curves()` and on a held rail; the pump; the regulator | none | two levels of each band on the walk, two held-rail runs of 7 ns, two operating points, one ac run | band, Kvco, preset code, pump code, Icp, Hreg, the behavioural fit |
 | pump start | the pump | none | one operating point at each run's start level | the pump's state at the release |
 | settling run | PFD, pump, filter, regulator, and the divider's output flip-flop and `fb` driver | ring, buffer and the divider's count | 9 ns start, then the model's lock time and 35 reference cycles more, at most the fixed end of 729 ns; to the fixed end if the run has not held lock for good by then | `lock_time_ns` |
-| lock point | PFD and pump, VCTRL held at the settling run's final level, feedback from the divider's output stage at exactly the reference rate | the feedback's phase | two runs of 33 ns, the reference at two fixed delays | `static_phase_error_ps`, the settled value that the lock time is judged against |
+| lock point | PFD, pump, filter, the DAC with its string on and its buffer and switches off, the comparator's input, the regulator with the ring's fitted rail current; `vc1` held at the settling run's final level, feedback from the divider's output stage at exactly the reference rate | the feedback's phase, the ring's current | two runs of 25 ns at the settling run's step, the reference at two delays that bracket the settling run's own final error, and the delay nearest the point again at half the step | `lock_point_ps`, the settled value that the lock time is judged against |
+| agreement run | the settling run's blocks | the settling run's | 9 ns start and 15 reference cycles from the lock point's own state | with the lock point, `static_phase_error_ps` |
 | ten cycles | every block | none | 9 ns start and 11 reference cycles | `count_ok`, `correction_sign_ok`, `power_mw` |
 | comparison | | the model, `coctile.loopmodel.Loop` | | `model_error_pct` |
 
@@ -32,7 +33,11 @@ The settling deck is the loop deck without the DAC and the comparator, with the 
 
 Every longer step stopped with a time step too small at a detector event (see the design note on the settling run's step). The held-rail runs read the delay from the clock to the divider's prescaled clock and from there to `fb` (`divider_output_stage_delay_ps`), and the settling run prints its own output stage's delay (`settling_output_stage_delay_ps`), which carries the PFD's load on `fb`: 18.9 ps in the held-rail runs and 21.0 ps in the settling run at tt.
 
-The settled value of the loop's phase error is the detector and pump's own lock point, not the mean of a settled run: the loop's tail after the 430 ps first error decays over the filter's R1·C1 and took the settling run to 529 to 729 ns before its final stretch left less than 1 ps of it (the sign-off of commit 89ee1df), while the lock rows need only the lock time. Once the settling run shows lock, the bench runs `benches/lock_point.sp` (`benches.lock_point.balance`) at the pump code with VCTRL held at the mean level of the run's final 20 reference cycles, at the reference's two fixed delays side by side and the settling run's 8 ps step, and takes the phase error at which the pump's net charge a cycle is zero. The filter takes no other current in the settled loop, since the DAC and the comparator are out of the deck and the regulator's input draws picoamperes, so that point is the static phase error (`static_phase_error_ps`, `settling_lock_point_ps`), positive when the feedback edge is late. Halving the step from 8 ps moves it by 0.023 ps at tt, 0.067 at ss and 0.069 at ff (see the design note on the lock point's step).
+The settled value of the loop's phase error is not the mean of a settled run: the loop's tail after the 430 ps first error decays over the filter's R1·C1 and took the settling run to 529 to 729 ns before its final stretch left less than 1 ps of it (the sign-off of commit 89ee1df), while the lock rows need only the lock time. It comes from two runs that start where the settling run ends.
+
+The lock point is a charge balance of the whole filter at the settling run's final level (`benches/lock_point.sp`, `benches.lock_point.balance`). The deck holds the filter's integrating node `vc1` alone, on an ideal source at the mean VCTRL of the run's final 20 reference cycles, and carries R1 and C2 (`blocks/lf.sp`) with every block that draws on VCTRL or `vc1` in lock, wired as the analog top wires them: the detector and the pump at the loop's code, the DAC at the preset code with `dac_en` high, its string on and its buffer and switches off, the comparator with its clock low, and the regulator on with the ring's fitted rail current as its load, with the top's wire load on the nets between the blocks. C1 and C2 carry no mean current over a periodic cycle, so the holding source's mean current a reference cycle is the net charge into the filter from every block, a leak included. The reference's first edge comes one cycle after the release: an edge right after it held UP for a whole cycle and kicked VCTRL by 33 mV, whose R1·C2 tail was still 3.1 fC in the third cycle (see the design note on the lock point's leak). The charge is averaged over two whole cycles from the third after the first feedback edge, where VCTRL has settled to the filter's mean current. The bench chooses the reference's two delays so that the errors lie 16 ps either side of the error that the settling run is heading for (`lock_point_target_ps`, its final mean plus the tail that its final drift leaves over R1·C1, with its sign), from the deck's origin (`benches.lock_point.ORIGIN`, the middle of the two at which its feedback edge has come, `lock-point-origin` in `signoff/pending`) and the divider's delays, runs both at the settling run's own step side by side, and takes the error at which the line through the two charges crosses zero (`lock_point_ps`), positive when the feedback edge is late. It then runs the delay nearest the point again at half the step, and the move of the point that this delay's two runs give on the line's slope is `lock_point_halving_move_ps`. A delay whose run stops with a time step too small goes again at the same step with trap's damping at 0.45. The lock point gives no static phase error where its two errors do not bracket the settling run's error (`lock_point_brackets_target`), where the point lies outside them (`lock_point_inside`), or where halving moves it by 0.2 ps or more.
+
+The agreement run is the settling deck (`benches.settling.agreement_deck`) started from the lock point's state: VCTRL, `vc1` and VREG at the lock point's values (`lock_point_vctrl_v`, `lock_point_vreg_v`), the pump from its operating point at that level, and the reference's step set so that the first error after the release is the lock point (`benches.settling.agreement_step`: the settling run's first error falls one for one with its step, and the rail's start at the lock point's VREG moves its first feedback edge by 1 + lead feedback cycles' change of period). It runs 15 reference cycles, about two of the loop's fast time constants, at the settling run's step. A line through its last 8 errors gives their mean and drift, and the drift, extrapolated from the stretch's middle with the time constant of the closed loop's slowest pole in the model (`coctile.loopmodel.slow_time_constant`, `model_slow_time_constant_ns`), gives the loop's own settled value (`agreement_settled_ps`). The row `static_phase_error_ps` takes the larger of the lock point and that value in magnitude, with its sign in `static_phase_error_signed_ps`, so that agreement never lets a loop sign off below its own offset; the bench prints both and their gap (`agreement_gap_ps`), and a gap over 2 ps as a finding. The lock time is still judged against the lock point.
 
 The run ends 35 reference cycles after the model's lock time, with this bench's parameters and the settling run's expected first error: the 20 cycles of the final stretch and 15 of margin, since the transistors locked up to 4 cycles late of the model in the sign-off of commit 89ee1df. Lock time is measured from the release edge by `coctile.measure.lock_bound` at the PFD's `ref` and `fb` pins against the lock point. The run holds lock for good (`settling_held`) when every cycle from the lock time to its end lies within ±25 ps of the lock point and the distance of its final mean from the lock point plus the tail that its final drift leaves (the drift of the final 20 cycles, the slope of a line through them, times the filter's R1·C1 at the corner over the reference period, `settling_remaining_tail_ps`) stays inside the same 25 ps (`settling_reach_from_lock_point_ps`); the tail decays toward the lock point, so later cycles stay inside too. The fixed end is 600 ns after the release, the lock rows' limit, and 30 cycles after that, 729 ns in all. The run still prints its own final mean and `settling_settled`, the old rule of less than 1 ps of tail, and the static phase error of its final stretch only where that rule passes (`make mismatch-settling` runs to it, planned from the model's settled time by `benches.settling.settle`).
 
@@ -43,6 +48,7 @@ A loop that does not lock gives failing figures rather than stopping the bench:
 | the run has not held lock over its final 20 cycles, or not for good, at its planned end | it runs again to the fixed end (`settling_repeated_to_ns`), judged against the lock point of the first run that showed lock |
 | it holds lock at the fixed end but not for good | `settling_held = 0`; the lock time is printed, and no static phase error or model gap, so the static and mismatch rows have no figure |
 | it has not held lock by the fixed end | `settling_locked = 0`; `lock_time_ns` is the time from the release to the first of the final 20 cycles, 640.5 ns at the fixed end, the earliest lock time that the run leaves open, which fails the 600 ns rows; no static phase error, drift or model gap is printed, so those rows have no figure |
+| the lock point's two errors do not bracket the settling run's error or the point, or halving the step moves it by 0.2 ps or more | no static phase error, so the static and mismatch rows have no figure; the lock time is still judged against the lock point |
 | a side of the pump gives no current in the block runs (`pump_live = 0`) | the calibration's rule has nothing to pick a code from, so the loop is released at the trial code 8; the model, which needs both currents, is not built, and the settling run goes straight to the fixed end |
 | a reference edge of the ten cycles has no feedback edge within half a period | it has no phase error (`cycles_unmatched` counts them) and `correction_sign_ok` is 0 |
 
@@ -123,6 +129,54 @@ The table above is from the runs that waited out the tail. With the run ended 35
 | bench CPU minutes (`cpu_minutes`) | 19.31 | 18.10 | 33.97 |
 
 At ff the first two delays put both errors early of the lock point, and a line through them gave +6.004 ps; the pump's charge bends over that span, so the bench runs a third delay 5 ps past the point found and takes the line through the two errors that bracket it (`benches.lock_point.third_delay`). By hand at the same level the bracketing pair −5.80 and +9.58 ps gave +4.504 ps, so the point moves by about 0.14 ps with the choice of its bracketing pair. By hand at tt before the pump's change (`python3 -m benches.settling --corner tt`) the run gave +1.850 ps and 15.31 CPU minutes against 27.8 with the settled run to 541 ns.
+
+### With the loop's own lock point and the agreement run
+
+One run of `python3 -m benches.settling --corner tt` by hand (schematic, beside other runs on the machine), with the lock-point deck holding `vc1` and carrying every block on VCTRL, and the agreement run. Its delays were placed from an origin of 1.0208 ns and 12 ps either side of the target; the bench now takes 1.0153 ns and 16 ps (below). ss and ff were not run on this bench.
+
+| figure | tt |
+|---|---|
+| band, DAC code, pump code, Icp | 1, 36, 9, 17.73 µA |
+| settling run's end, points, own CPU seconds | 221 ns, 54,561, 552 |
+| `lock_time_ns` | 88.51 |
+| final mean, drift of the final 20 cycles, remaining tail | −3.305 ps, +0.313 ps a cycle, 8.60 ps |
+| `lock_point_target_ps`, the run's final mean and its signed tail | +5.300 |
+| final level (`vc1` of the lock point) | 0.39863 V |
+| lock point's errors at its delays, 8 ps (ps) | −6.604, +17.521 |
+| lock point (`lock_point_ps`), the line's slope | +2.639 ps, 18.53 µA |
+| nearest delay at 4 ps: error, and `lock_point_halving_move_ps` | −6.448 ps, 0.079 ps |
+| lock point's VCTRL and VREG | 0.398634, 0.397318 V |
+| reach from the lock point, `settling_held` | 14.55 ps, 1 |
+| model's slowest pole | 85.98 ns |
+| agreement run: step, first error, final mean, drift a cycle | +80.431 ps, −0.333 ps, +0.192 ps, +0.0697 ps |
+| `agreement_settled_ps`, `agreement_gap_ps` | +1.690 ps, −0.948 ps |
+| `static_phase_error_signed_ps` | +2.639 ps, the lock point |
+| `mismatch_static_phase_error_ps`, worst seed | 12.51, seed 2 at +9.08 |
+| `model_error_pct` (settling run 7.95%, ten cycles 14.99%) | 14.99 |
+| `count_ok`, `correction_sign_ok`, `power_mw`, `dump_offset_at_release_mv` | 1, 1, 0.7340, 0.373 |
+| lock point's own CPU seconds (two 8 ps runs side by side, the 4 ps run), agreement run | about 380 (by hand from the settled state: 116, 118 and 139), 98 (16,517 points) |
+| bench CPU (`cpu_minutes`; `/usr/bin/time` 1711 s user, 5.8 s system) and wall | 28.61 min, 24.7 min |
+
+The lock point moved from +1.829 ps in the sign-off of commit 56bdb67, with VCTRL held and the detector and pump alone, to +2.639 ps with the whole filter. The DAC, the comparator and the regulator's input take about 0.15 nA from the filter at tt 25 °C (the holding source's current before the first edge), 0.03 ps of it, so their leak is not what moved it; the deck differs from the old one also in VCTRL's ripple through R1 and C2 and in the reference's first edge, and the move was not split between them. In a run of the same deck whose feedback edge came 11 ps early (errors of −17.55 and −1.51 ps at a target of +1.8 ps, halving move 0.014 ps), the line gave +2.69 ps, outside its errors; see the design note on the lock point's leak.
+
+The agreement run's first error lay 2.97 ps early of the lock point at tt (and 0.31 ps early of it in the leak copy), since its step is placed from the settling run's first error and the rail's start; from there the loop went to a final mean of +0.19 ps with a drift of +0.07 ps a cycle, which the model's slow pole extrapolates to +1.69 ps, 0.95 ps early of the lock point, inside the 2 ps. The row took the lock point, the larger.
+
+The lock point and the agreement run cost about 8 CPU minutes at tt against the plan's 1 for both: each lock-point run takes 116 to 147 CPU seconds for its 5900 (8 ps) to 8600 (4 ps) points, about 20 ms a point on the detector, pump, DAC, comparator and regulator, against 5 ms a point on the detector and pump alone, and the agreement run about 100 to 118 CPU seconds for its 16,500 points. The bench took 28.6 CPU minutes at tt against 19.3 in the sign-off of commit 56bdb67 (`loop-budget`).
+
+### A leak onto VCTRL
+
+`make lock-leak` runs the loop bench at tt on the tree and on a copy with `tests/faults/lock_leak.patch`, which plants 50 nA from VCTRL to ground in the filter, and `benches.lock_leak` holds the move of `static_phase_error_signed_ps` to the leak's I·Tref/Icp within 2 ps. The make target was not run whole: the leak copy's lock point and agreement run were run by hand from the settled state of the tree's own settling run at tt (the same level, 0.39863 V, its target moved by +11.3 ps, I·Tref/Icp at the bench's 17.73 µA, as the leak's own settling run would head there; schematic, `benches.settling.loop_lock_point` and `benches.settling.static_error` on the saved record).
+
+| figure | without the leak | with 50 nA |
+|---|---|---|
+| lock point's errors at its delays, 8 ps (ps) | −6.604, +17.521 | −7.747, +16.439 (the deck's early origin) |
+| lock point | +2.639 ps | +13.309 ps |
+| halving move | 0.079 ps | 0.001 ps |
+| agreement run: first error, final mean, drift a cycle | −0.333 ps, +0.192 ps, +0.0697 ps | +12.998 ps, +11.764 ps, −0.0003 ps |
+| agreement run's settled value, gap | +1.690 ps, −0.948 ps | +11.757 ps, −1.552 ps |
+| static phase error, the larger | +2.639 ps | +13.309 ps |
+
+The lock point moves by +10.67 ps, against 11.28 ps of I·Tref/Icp at the bench's 17.73 µA and 10.74 ps at the 18.62 µA slope of the leak copy's own line, so the balance takes the leak in. The leak copy's target, +16.6 ps, lay 0.16 ps outside its errors, since its delays came out in the deck's early origin with the 12 ps distance that the run used, so that run by itself gave no figure (`lock_point_brackets_target` = 0); the agreement run was then run from its lock point by hand. That miss is why the bench now takes the middle of the two origins and 16 ps.
 
 ## Run time
 
