@@ -135,3 +135,24 @@ def test_cycle_mean_over_the_whole_cycles():
     assert lock_point.cycle_mean(time, ref, fb, level, 0.7) == pytest.approx(0.40, abs=1e-4)
     with pytest.raises(ValueError):
         lock_point.cycle_mean(time, ref, fb, level[:-1], 0.7)
+
+
+@pytest.mark.parametrize("delays, nearest", [((1.080e-9, 1.056e-9), 0), ((1.056e-9, 1.080e-9), 1)])
+def test_balance_halves_the_step_of_the_delay_nearest_the_point(monkeypatch, delays, nearest):
+    slope, found_point = 18.5e-6, 2.6e-12
+    runs = []
+
+    def delay_run(point, simulations, level, code, dac_code, current, lead, delay, step, name):
+        runs.append((delay, step))
+        error = 1.0715e-9 - delay
+        # the half step's charge is 0.05 ps of pump current more
+        charge = slope * (error - found_point + (0.05e-12 if step < 8e-12 else 0.0))
+        return error, charge, 0.3986 + error, 0.3973 + error
+
+    monkeypatch.setattr(lock_point, "delay_run", delay_run)
+    result = lock_point.balance(None, None, 0.3986, 9, 36, [3.7e-3, -1e-3], 0.0074, delays, 8e-12)
+    assert result["point"] == pytest.approx(found_point, abs=1e-17)
+    assert result["move"] == pytest.approx(0.05e-12, abs=1e-17) and result["converged"] and result["inside"]
+    # the later delay puts the error at -8.5 ps, nearer the point than the earlier one's +15.5 ps
+    assert runs[-1] == (delays[nearest], 4e-12)
+    assert result["vctrl"] == pytest.approx(0.3986 + found_point, abs=1e-15)

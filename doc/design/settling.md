@@ -37,7 +37,7 @@ The settled value of the loop's phase error is not the mean of a settled run: th
 
 The lock point is a charge balance of the whole filter at the settling run's final level (`benches/lock_point.sp`, `benches.lock_point.balance`). The deck holds the filter's integrating node `vc1` alone, on an ideal source at the mean VCTRL of the run's final 20 reference cycles, and carries R1 and C2 (`blocks/lf.sp`) with every block that draws on VCTRL or `vc1` in lock, wired as the analog top wires them: the detector and the pump at the loop's code, the DAC at the preset code with `dac_en` high, its string on and its buffer and switches off, the comparator with its clock low, and the regulator on with the ring's fitted rail current as its load, with the top's wire load on the nets between the blocks. C1 and C2 carry no mean current over a periodic cycle, so the holding source's mean current a reference cycle is the net charge into the filter from every block, a leak included. The reference's first edge comes one cycle after the release: an edge right after it held UP for a whole cycle and kicked VCTRL by 33 mV, whose R1·C2 tail was still 3.1 fC in the third cycle (see the design note on the lock point's leak). The charge is averaged over two whole cycles from the third after the first feedback edge, where VCTRL has settled to the filter's mean current. The bench chooses the reference's two delays so that the errors lie 16 ps either side of the error that the settling run is heading for (`lock_point_target_ps`, its final mean plus the tail that its final drift leaves over R1·C1, with its sign), from the deck's origin (`benches.lock_point.ORIGIN`, the middle of the two at which its feedback edge has come, `lock-point-origin` in `signoff/pending`) and the divider's delays, runs both at the settling run's own step side by side, and takes the error at which the line through the two charges crosses zero (`lock_point_ps`), positive when the feedback edge is late. It then runs the delay nearest the point again at half the step, and the move of the point that this delay's two runs give on the line's slope is `lock_point_halving_move_ps`. A delay whose run stops with a time step too small goes again at the same step with trap's damping at 0.45. The lock point gives no static phase error where its two errors do not bracket the settling run's error (`lock_point_brackets_target`), where the point lies outside them (`lock_point_inside`), or where halving moves it by 0.2 ps or more.
 
-The agreement run is the settling deck (`benches.settling.agreement_deck`) started from the lock point's state: VCTRL, `vc1` and VREG at the lock point's values (`lock_point_vctrl_v`, `lock_point_vreg_v`), the pump from its operating point at that level, and the reference's step set so that the first error after the release is the lock point (`benches.settling.agreement_step`: the settling run's first error falls one for one with its step, and the rail's start at the lock point's VREG moves its first feedback edge by 1 + lead feedback cycles' change of period). It runs 15 reference cycles, about two of the loop's fast time constants, at the settling run's step. A line through its last 8 errors gives their mean and drift, and the drift, extrapolated from the stretch's middle with the time constant of the closed loop's slowest pole in the model (`coctile.loopmodel.slow_time_constant`, `model_slow_time_constant_ns`), gives the loop's own settled value (`agreement_settled_ps`). The row `static_phase_error_ps` takes the larger of the lock point and that value in magnitude, with its sign in `static_phase_error_signed_ps`, so that agreement never lets a loop sign off below its own offset; the bench prints both and their gap (`agreement_gap_ps`), and a gap over 2 ps as a finding. The lock time is still judged against the lock point.
+The agreement run is the settling deck (`benches.settling.agreement_deck`) started from the lock point's state: VCTRL, `vc1` and VREG at the lock point's values (`lock_point_vctrl_v`, `lock_point_vreg_v`), the pump from its operating point at that level, and the reference's step set so that the first error after the release is the lock point (`benches.settling.agreement_step`: the settling run's first error falls one for one with its step, and the rail's start at the lock point's VREG moves its first feedback edge by 1 + lead feedback cycles' change of period). It runs 15 reference cycles, about two of the loop's fast time constants, at the settling run's step. A line through its last 8 errors gives their mean and drift, and the drift, extrapolated from the stretch's middle with the time constant of the closed loop's slowest pole in the model (`coctile.loopmodel.slow_time_constant`, `model_slow_time_constant_ns`), gives the loop's own settled value (`agreement_settled_ps`). The row `static_phase_error_ps` takes the larger of the lock point and that value in magnitude, with its sign in `static_phase_error_signed_ps`, so that agreement never lets a loop sign off below its own offset; the bench prints both and their gap (`agreement_gap_ps`), and a gap over 2 ps as a finding. The mismatch row adds each seed's shift to the same value. The lock time is still judged against the lock point.
 
 The run ends 35 reference cycles after the model's lock time, with this bench's parameters and the settling run's expected first error: the 20 cycles of the final stretch and 15 of margin, since the transistors locked up to 4 cycles late of the model in the sign-off of commit 89ee1df. Lock time is measured from the release edge by `coctile.measure.lock_bound` at the PFD's `ref` and `fb` pins against the lock point. The run holds lock for good (`settling_held`) when every cycle from the lock time to its end lies within ±25 ps of the lock point and the distance of its final mean from the lock point plus the tail that its final drift leaves (the drift of the final 20 cycles, the slope of a line through them, times the filter's R1·C1 at the corner over the reference period, `settling_remaining_tail_ps`) stays inside the same 25 ps (`settling_reach_from_lock_point_ps`); the tail decays toward the lock point, so later cycles stay inside too. The fixed end is 600 ns after the release, the lock rows' limit, and 30 cycles after that, 729 ns in all. The run still prints its own final mean and `settling_settled`, the old rule of less than 1 ps of tail, and the static phase error of its final stretch only where that rule passes (`make mismatch-settling` runs to it, planned from the model's settled time by `benches.settling.settle`).
 
