@@ -156,3 +156,39 @@ def test_balance_halves_the_step_of_the_delay_nearest_the_point(monkeypatch, del
     # the later delay puts the error at -8.5 ps, nearer the point than the earlier one's +15.5 ps
     assert runs[-1] == (delays[nearest], 4e-12)
     assert result["vctrl"] == pytest.approx(0.3986 + found_point, abs=1e-15)
+
+
+class Sentinel(Exception):
+    pass
+
+
+@pytest.mark.parametrize("message, repeated", [
+    ("doAnalyses: TRAN:  Timestep too small; trouble with node \"ibias\"", True), ("Error: unknown subckt", False),
+])
+def test_a_stopped_delay_goes_again_damped_at_its_own_step(tmp_path, monkeypatch, message, repeated):
+    decks = []
+
+    class Simulations:
+        def __init__(self, folder):
+            self.folder = tmp_path
+
+        def run(self, deck, name):
+            decks.append(deck)
+            if len(decks) == 1:
+                (tmp_path / f"{name}.log").write_text(message)
+                raise lock_point.ngspice.SimulationError("stopped")
+            return ""
+
+    def columns(path, names):
+        raise Sentinel
+
+    monkeypatch.setattr(lock_point.loop, "Simulations", Simulations)
+    monkeypatch.setattr(lock_point.ngspice, "read_columns", columns)
+    simulations = Simulations(tmp_path)
+    with pytest.raises(Sentinel if repeated else lock_point.ngspice.SimulationError):
+        lock_point.delay_run(lock_point.find_corner("tt"), simulations, 0.3986, 9, 36, [3.7e-3, -1e-3], 0.0074,
+                             1.07e-9, 8e-12, "delay")
+    assert len(decks) == (2 if repeated else 1)
+    if repeated:
+        assert ".options method=trap xmu=0.45 chgtol=1e-18" in decks[1]
+        assert "set largest = 8.0000e-12" in decks[1]
