@@ -804,7 +804,8 @@ filter. The cases below are those of the static phase error.
        +2.639 ps (schematic). With 50 nA planted from VCTRL to ground in a copy, its lock point from the
        same settled state moves to +13.309 ps, +10.67 ps against 11.28 ps of I·Tref/Icp, and its
        agreement run settles at +11.757 ps. ``make lock-leak`` runs it on the whole bench; it was not run
-       whole (``doc/design/settling.md``). ss and ff were not run on the new bench. Tests:
+       whole (``doc/design/settling.md``). At ss the lock point is +1.333 ps and the agreement run
+       settles at +3.161 ps, which the row takes; ff was not run on the new bench. Tests:
        ``tests/test_static_phase_error.py``, ``tests/test_lock_point.py``.
    * - 62
      - The loop bench balances the lock point at 8 ps alone, the halving check runs only in the lock-point
@@ -814,7 +815,7 @@ filter. The cases below are those of the static phase error.
      - Every delay at one step, the delay nearest the point again at half the step, the move printed, no
        figure where it reaches 0.2 ps.
      - Done: both delays at the settling run's step, the delay nearest the point again at half of it, the
-       move printed (``lock_point_halving_move_ps``), 0.079 ps at tt, and no figure at 0.2 ps or more; a
+       move printed (``lock_point_halving_move_ps``), 0.079 ps at tt and 0.053 ps at ss, and no figure at 0.2 ps or more; a
        delay that stops goes again at its own step with trap's damping at 0.45. Tests:
        ``tests/test_lock_point.py`` (the move of one delay, the bracket of the target).
    * - 77

@@ -132,36 +132,38 @@ At ff the first two delays put both errors early of the lock point, and a line t
 
 ### With the loop's own lock point and the agreement run
 
-One run of `python3 -m benches.settling --corner tt` by hand (schematic, beside other runs on the machine), with the lock-point deck holding `vc1` and carrying every block on VCTRL, and the agreement run. Its delays were placed from an origin of 1.0208 ns and 12 ps either side of the target; the bench now takes 1.0153 ns and 16 ps (below). ss and ff were not run on this bench.
+One run of `python3 -m benches.settling --corner C` by hand at tt and at ss (schematic, beside other runs on the machine), with the lock-point deck holding `vc1` and carrying every block on VCTRL, and the agreement run. The tt run placed its delays from an origin of 1.0208 ns and 12 ps either side of the target; the ss run, and the bench now, take 1.0153 ns and 16 ps (below). ff was not run on this bench.
 
-| figure | tt |
-|---|---|
-| band, DAC code, pump code, Icp | 1, 36, 9, 17.73 µA |
-| settling run's end, points, own CPU seconds | 221 ns, 54,561, 552 |
-| `lock_time_ns` | 88.51 |
-| final mean, drift of the final 20 cycles, remaining tail | −3.305 ps, +0.313 ps a cycle, 8.60 ps |
-| `lock_point_target_ps`, the run's final mean and its signed tail | +5.300 |
-| final level (`vc1` of the lock point) | 0.39863 V |
-| lock point's errors at its delays, 8 ps (ps) | −6.604, +17.521 |
-| lock point (`lock_point_ps`), the line's slope | +2.639 ps, 18.53 µA |
-| nearest delay at 4 ps: error, and `lock_point_halving_move_ps` | −6.448 ps, 0.079 ps |
-| lock point's VCTRL and VREG | 0.398634, 0.397318 V |
-| reach from the lock point, `settling_held` | 14.55 ps, 1 |
-| model's slowest pole | 85.98 ns |
-| agreement run: step, first error, final mean, drift a cycle | +80.431 ps, −0.333 ps, +0.192 ps, +0.0697 ps |
-| `agreement_settled_ps`, `agreement_gap_ps` | +1.690 ps, −0.948 ps |
-| `static_phase_error_signed_ps` | +2.639 ps, the lock point |
-| `mismatch_static_phase_error_ps`, worst seed | 12.51, seed 2 at +9.08 |
-| `model_error_pct` (settling run 7.95%, ten cycles 14.99%) | 14.99 |
-| `count_ok`, `correction_sign_ok`, `power_mw`, `dump_offset_at_release_mv` | 1, 1, 0.7340, 0.373 |
-| lock point's own CPU seconds (two 8 ps runs side by side, the 4 ps run), agreement run | about 380 (by hand from the settled state: 116, 118 and 139), 98 (16,517 points) |
-| bench CPU (`cpu_minutes`; `/usr/bin/time` 1711 s user, 5.8 s system) and wall | 28.61 min, 24.7 min |
+| figure | tt | ss |
+|---|---|---|
+| band, DAC code, pump code, Icp | 1, 36, 9, 17.73 µA | 0, 33, 10, 22.09 µA |
+| settling run's end, points, own CPU seconds | 221 ns, 54,561, 552 | 209 ns, 47,093, 491 |
+| `lock_time_ns` | 88.51 | 64.51 |
+| final mean, drift of the final 20 cycles, remaining tail | −3.305 ps, +0.313 ps a cycle, 8.60 ps | −2.316 ps, +0.097 ps a cycle, 3.83 ps |
+| `lock_point_target_ps`, the run's final mean and its signed tail | +5.300 | +1.514 |
+| final level (`vc1` of the lock point) | 0.39863 V | 0.39221 V |
+| lock point's errors at its delays, 8 ps (ps) | −6.604, +17.521 | −8.760, +23.362 |
+| lock point (`lock_point_ps`), the line's slope | +2.639 ps, 18.53 µA | +1.333 ps, 22.08 µA |
+| nearest delay at 4 ps: error, and `lock_point_halving_move_ps` | −6.448 ps, 0.079 ps | −8.750 ps, 0.053 ps |
+| lock point's VCTRL and VREG | 0.398634, 0.397318 V | 0.392211, 0.389535 V |
+| reach from the lock point, `settling_held` | 14.55 ps, 1 | 7.48 ps, 1 |
+| model's slowest pole | 85.98 ns | 137.73 ns |
+| agreement run: step, first error, final mean, drift a cycle | +80.431 ps, −0.333 ps, +0.192 ps, +0.0697 ps | +93.354 ps, −0.353 ps, +0.733 ps, +0.0705 ps |
+| `agreement_settled_ps`, `agreement_gap_ps` | +1.690 ps, −0.948 ps | +3.161 ps, +1.828 ps |
+| `static_phase_error_signed_ps` | +2.639 ps, the lock point | +3.161 ps, the agreement run |
+| `mismatch_static_phase_error_ps`, worst seed | 12.51, seed 2 at +9.08 | 14.59, seed 2 at +10.94 |
+| `model_error_pct` (settling run, ten cycles) | 14.99 (7.95%, 14.99%) | 10.62 (10.62%, 5.06%) |
+| `count_ok`, `correction_sign_ok`, `power_mw`, `dump_offset_at_release_mv` | 1, 1, 0.7340, 0.373 | 1, 1, 0.6489, 0.018 |
+| lock point's own analysis seconds (two 8 ps runs side by side, the 4 ps run), agreement run | 180, 183, 148 (about 380 CPU seconds by hand from the settled state: 116, 118 and 139), 98 (16,517 points) | 96, 100, 117, 110 (15,305 points) |
+| bench CPU (`cpu_minutes`; `/usr/bin/time` user and system) and wall | 28.61 min (1711 s, 5.8 s), 24.7 min | 27.15 min (1624 s, 5.1 s), 15.7 min |
+
+At ss the agreement run's settled value lies 1.83 ps late of the lock point, inside the 2 ps, and the row takes it, the larger.
 
 The lock point moved from +1.829 ps in the sign-off of commit 56bdb67, with VCTRL held and the detector and pump alone, to +2.639 ps with the whole filter. The DAC, the comparator and the regulator's input take about 0.15 nA from the filter at tt 25 °C (the holding source's current before the first edge), 0.03 ps of it, so their leak is not what moved it; the deck differs from the old one also in VCTRL's ripple through R1 and C2 and in the reference's first edge, and the move was not split between them. In a run of the same deck whose feedback edge came 11 ps early (errors of −17.55 and −1.51 ps at a target of +1.8 ps, halving move 0.014 ps), the line gave +2.69 ps, outside its errors; see the design note on the lock point's leak.
 
 The agreement run's first error lay 2.97 ps early of the lock point at tt (and 0.31 ps early of it in the leak copy), since its step is placed from the settling run's first error and the rail's start; from there the loop went to a final mean of +0.19 ps with a drift of +0.07 ps a cycle, which the model's slow pole extrapolates to +1.69 ps, 0.95 ps early of the lock point, inside the 2 ps. The row took the lock point, the larger.
 
-The lock point and the agreement run cost about 8 CPU minutes at tt against the plan's 1 for both: each lock-point run takes 116 to 147 CPU seconds for its 5900 (8 ps) to 8600 (4 ps) points, about 20 ms a point on the detector, pump, DAC, comparator and regulator, against 5 ms a point on the detector and pump alone, and the agreement run about 100 to 118 CPU seconds for its 16,500 points. The bench took 28.6 CPU minutes at tt against 19.3 in the sign-off of commit 56bdb67 (`loop-budget`).
+The lock point and the agreement run cost about 8 CPU minutes at tt against the plan's 1 for both: each lock-point run takes 116 to 147 CPU seconds for its 5900 (8 ps) to 8600 (4 ps) points, about 20 ms a point on the detector, pump, DAC, comparator and regulator, against 5 ms a point on the detector and pump alone, and the agreement run about 100 to 118 CPU seconds for its 16,500 points. The bench took 28.6 and 27.2 CPU minutes at tt and ss against 19.3 and 18.1 in the sign-off of commit 56bdb67 (`loop-budget`).
 
 ### A leak onto VCTRL
 
