@@ -12,9 +12,10 @@ from benches import loop
 DECK = ROOT / "benches" / "lock_point.sp"
 BLOCKS = ["pfd", "cp", "lf", "dac", "cmp", "reg", "div"]
 PERIOD = 4e-9
-# the cycles after the first feedback edge whose charges are averaged; VCTRL settles to the filter's mean current
-# over R1 C2 in the first ones, and the third lies within 0.1 ps of the eighth at tt
-FIRST_CYCLE = 3
+# the cycles after the first feedback edge whose charges are averaged; a cycle's charge takes in what C2 gained over
+# it, so the ripple that VCTRL has not yet settled over R1 C2 is not lost, and from the first whole cycle on the
+# point lies within 0.1 ps of that of the fifth and sixth at tt (without C2's share the third lay 0.18 ps short)
+FIRST_CYCLE = 1
 # the reference delay at which the error would be zero with no divider delay, less the divider's prescaled delay of
 # the held-rail runs and the settling run's own output stage delay, and the errors' distance either side of the
 # target: in runs of this deck at tt with nothing changed but the delays, the origin came out at 1.0208 ns, as in
@@ -28,9 +29,10 @@ CONVERGED = 0.2e-12
 DAMPING = 0.45
 
 
-def deck(point, level, code, dac_code, ring_current, delay, lead, step):
-    """The lock-point deck with the corner's header and blocks and its parameters set; ring_current holds the
-    ring's fitted rail current against VREG, highest power first, a line or a parabola."""
+def deck(point, level, code, dac_code, ring_current, delay, lead, step, pump):
+    """The lock-point deck with the corner's header and blocks and its parameters set, and the pump's operating
+    point at the level as the starting guess of its own; ring_current holds the ring's fitted rail current against
+    VREG, highest power first, a line or a parabola."""
     ring_current = [float(value) for value in ring_current]
     if len(ring_current) not in (2, 3) or not all(np.isfinite(ring_current)):
         raise ValueError(f"the ring's current needs two or three finite coefficients, not {ring_current}")
@@ -48,8 +50,12 @@ def deck(point, level, code, dac_code, ring_current, delay, lead, step):
     if found != 1:
         raise ngspice.SimulationError(f"{DECK} has {found} lines setting the largest step, not one")
     title, _, body = text.partition("\n")
-    return (title + "\n" + ngspice.header(point) + ngspice.netlist(BLOCKS) + f".include {loop.DRIVERS}\n"
-            + ngspice.bias_source() + body)
+    # with the latch set, the operating point at ff, -40 C failed every stepping until the pump started from its own
+    guess = [f".nodeset v({node})={volts:.9g}" for node, volts in sorted(pump.items())]
+    if not guess:
+        raise ngspice.SimulationError("the pump's operating point gives no node to start the deck from")
+    return ngspice.with_nodesets(title + "\n" + ngspice.header(point) + ngspice.netlist(BLOCKS)
+                                 + f".include {loop.DRIVERS}\n" + ngspice.bias_source() + body, guess)
 
 
 def whole_cycles(time, ref, fb, vdd, period=PERIOD, first=FIRST_CYCLE):
@@ -70,15 +76,25 @@ def whole_cycles(time, ref, fb, vdd, period=PERIOD, first=FIRST_CYCLE):
     return ref_edges, errors
 
 
-def cycle_charges(time, ref, fb, current, vdd, period=PERIOD, first=FIRST_CYCLE):
+def vctrl_capacitance(point):
+    """The filter's C2 at the corner with the wire on VCTRL."""
+    return loop.C2 * point.cscale + point.cwire
+
+
+def cycle_charges(time, ref, fb, current, vctrl, capacitance, vdd, period=PERIOD, first=FIRST_CYCLE):
     """(phase error, charge) of each whole reference cycle (whole_cycles): the charge that the holding source
-    took from half a period before each reference edge to half a period after."""
+    took from half a period before each reference edge to half a period after, and what the capacitance on VCTRL
+    gained over the same stretch."""
     time, current = measure._samples(time, current, ("time", "current"))
+    _, vctrl = measure._samples(time, vctrl, ("time", "vctrl"))
+    if not (np.isfinite(capacitance) and capacitance > 0):
+        raise ValueError(f"the capacitance on VCTRL, {capacitance}, is not positive")
     ref_edges, errors = whole_cycles(time, ref, fb, vdd, period, first)
     charges = []
     for edge in ref_edges:
         inside = (time >= edge - period / 2) & (time <= edge + period / 2)
-        charges.append(np.trapezoid(current[inside], time[inside]))
+        gained = np.interp(edge + period / 2, time, vctrl) - np.interp(edge - period / 2, time, vctrl)
+        charges.append(np.trapezoid(current[inside], time[inside]) + capacitance * gained)
     return errors, np.array(charges)
 
 
@@ -139,11 +155,11 @@ def at_point(errors, values, found):
     return float(values[0] + (values[1] - values[0]) * (found - errors[0]) / (errors[1] - errors[0]))
 
 
-def delay_run(point, simulations, level, code, dac_code, ring_current, lead, delay, step, name):
+def delay_run(point, simulations, level, code, dac_code, ring_current, lead, delay, step, pump, name):
     """One delay at one largest step: (error, charge a cycle, VCTRL, VREG); a run that stops with a time step too
     small goes again at the same step with trap's damping."""
     runs = loop.Simulations(simulations.folder / name)
-    text = deck(point, level, code, dac_code, ring_current, delay, lead, step)
+    text = deck(point, level, code, dac_code, ring_current, delay, lead, step, pump)
     try:
         runs.run(text, name)
     except ngspice.SimulationError:
@@ -157,7 +173,8 @@ def delay_run(point, simulations, level, code, dac_code, ring_current, lead, del
     columns = ngspice.read_columns(runs.folder / "lock_point.txt", ["ref", "fb", "current", "vctrl", "vreg"])
     keep = np.concatenate(([True], np.diff(columns["time"]) > 0))
     columns = {key: values[keep] for key, values in columns.items()}
-    errors, charges = cycle_charges(columns["time"], columns["ref"], columns["fb"], columns["current"], point.vdd)
+    errors, charges = cycle_charges(columns["time"], columns["ref"], columns["fb"], columns["current"],
+                                    columns["vctrl"], vctrl_capacitance(point), point.vdd)
     vctrl, vreg = (cycle_mean(columns["time"], columns["ref"], columns["fb"], columns[key], point.vdd)
                    for key in ("vctrl", "vreg"))
     error, charge_a_cycle = float(np.mean(errors)), float(np.mean(charges))
@@ -166,13 +183,13 @@ def delay_run(point, simulations, level, code, dac_code, ring_current, lead, del
     return error, charge_a_cycle, vctrl, vreg
 
 
-def balance(point, simulations, level, code, dac_code, ring_current, lead, delays, step):
+def balance(point, simulations, level, code, dac_code, ring_current, lead, delays, step, pump):
     """The lock point at one largest step from the two reference delays run side by side, the delay nearest it run
     again at half the step, and the lock point's state; the two errors must bracket the point and the halving must
     move it by less than CONVERGED for it to stand."""
 
     def run(index, delay, at=step):
-        return delay_run(point, simulations, level, code, dac_code, ring_current, lead, delay, at,
+        return delay_run(point, simulations, level, code, dac_code, ring_current, lead, delay, at, pump,
                          f"lock_point_{at * 1e12:g}ps_delay{index}")
 
     with ThreadPoolExecutor(max_workers=len(delays)) as pool:
@@ -225,8 +242,10 @@ def main(argv=None):
     lead = args.prescaled_delay * 1e-12 * loop.TARGET / loop.N
     delays = bracket_delays(args.target * 1e-12, (args.prescaled_delay + args.stage_delay) * 1e-12)
     simulations = loop.Simulations(ngspice.runs("lock_point") / f"{point.name}_{point.temp:g}")
+    pump = loop.pump_start(point, loop.Simulations(simulations.folder / "pump_start"), args.code, args.level,
+                           "lock_point_pump")
     balance(point, simulations, args.level, args.code, args.dac_code, args.ring_current, lead, delays,
-            args.step * 1e-12)
+            args.step * 1e-12, pump)
     return 0
 
 

@@ -47,6 +47,10 @@ Rreference vref_source vref 100
 Creference vref 0 2p
 Xdac dac0 dac1 dac2 dac3 dac4 dac5 vdd 0 0 vctrl vc1 tap vref vdd 0 dac
 Xcmp vctrl tap 0 0 decision decisionb vdd 0 cmp
+* the latch holds a decision in lock, so a pull on its output sets it in the operating point and lets go at once;
+* the operating point otherwise finds the latch balanced, and its fall from there stopped the run at 0.11 to 0.2 ns
+* with a time step too small, damped or not
+Idecision decision 0 pwl(0 50u 20p 0)
 Xreg vctrl vreg vbn vdd vdd 0 reg
 Bring vreg 0 I=max({ring2}*v(vreg)*v(vreg)+{ring1}*v(vreg)+{ring0}, 0)
 
@@ -61,9 +65,10 @@ Cw_tap tap 0 {cwire}
 Cw_vreg vreg 0 {cwire}
 Cw_decisionb decisionb 0 {cwire}
 
-* feedback at exactly the reference rate from the divider's output stage, as in the settling run
-Bphase 0 phase I=0.25e9*0.5*(1-tanh(40*(v(rst)/{vdd}-0.5)))
-Cphase phase 0 1
+* feedback at exactly the reference rate from the divider's output stage, as in the settling run, its phase in
+* feedback cycles on 1 pF
+Bphase 0 phase I=1e-12*0.25e9*0.5*(1-tanh(40*(v(rst)/{vdd}-0.5)))
+Cphase phase 0 1p
 Bprescaled prescaled 0 V={vdd}/2*(1+tanh(8*sin(2*pi*6*v(phase))))*u(v(phase)+1/12)
 Bterminal terminal 0 V={vdd}/2*(1+tanh(100*(cos(2*pi*(v(phase)-23/24))-cos(pi/6))))*u(v(phase)-0.5)
 Xfb_rstb rst fb_rstb vdd 0 div_inv
@@ -83,7 +88,7 @@ Cw_fb_rsti fb_rsti 0 {cwire}
 .control
 * the largest step, which the loop bench halves to show the lock point converged
 set largest = 8p
-tran 1p 25n 0 $largest
+tran 1p 16n 0 $largest
 wrdata lock_point.txt v(ref) v(fb) i(vhold) v(vctrl) v(vreg)
 rusage trantime tranpoints
 echo coctile_run_complete

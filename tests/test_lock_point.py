@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -43,19 +45,48 @@ def pins_and_current(error, charge, period=4e-9, cycles=8, step=0.5e-12):
 
 def test_cycle_charges_reads_each_cycle():
     time, ref, fb, current = pins_and_current(-7e-12, 0.3e-15)
-    errors, charges = lock_point.cycle_charges(time, ref, fb, current, 0.7)
+    flat = np.full_like(time, 0.3986)
+    errors, charges = lock_point.cycle_charges(time, ref, fb, current, flat, 1.1e-12, 0.7)
     assert len(errors) >= 4
     assert errors == pytest.approx(np.full(len(errors), -7e-12), abs=0.6e-12)
     assert charges == pytest.approx(np.full(len(charges), 0.3e-15), rel=0.02)
 
 
-def test_cycle_charges_needs_feedback_and_whole_cycles():
+@pytest.mark.parametrize("sign", [1, -1])
+def test_cycle_charges_count_what_c2_gains(sign):
+    # 0.3 fC a cycle into VCTRL, while C2 charges to 0.2 fC with 0.23 of the rest left after each cycle, as the
+    # ripple settles over R1 C2, so that the holding source sees less in the first cycles and VCTRL still moves
+    period, capacitance, pumped = 4e-9, 1.1e-12, sign * 0.3e-15
+    time, ref, fb, pulses = pins_and_current(-7e-12, pumped)
+    kept = sign * 0.2e-15 * (1 - 0.23 ** ((time - 1e-9) / period)) * (time >= 1e-9)
+    vctrl = 0.3986 + kept / capacitance
+    held = pulses - np.gradient(kept, time)
+    _, charges = lock_point.cycle_charges(time, ref, fb, held, vctrl, capacitance, 0.7)
+    assert charges == pytest.approx(np.full(len(charges), pumped), rel=0.03)
+    # without C2's share, or with its sign swapped, the first cycle read lies far from the pumped charge
+    _, alone = lock_point.cycle_charges(time, ref, fb, held, np.full_like(time, 0.3986), capacitance, 0.7)
+    _, swapped = lock_point.cycle_charges(time, ref, fb, held, 2 * 0.3986 - vctrl, capacitance, 0.7)
+    assert abs(alone[0] - pumped) > 0.05 * abs(pumped) and abs(swapped[0] - pumped) > 0.1 * abs(pumped)
+
+
+def test_cycle_charges_needs_feedback_whole_cycles_vctrl_and_a_capacitance():
     time, ref, fb, current = pins_and_current(-7e-12, 0.3e-15)
+    flat = np.full_like(time, 0.3986)
     with pytest.raises(ValueError):
-        lock_point.cycle_charges(time, ref, np.zeros_like(fb), current, 0.7)
-    short = time < 10e-9
+        lock_point.cycle_charges(time, ref, np.zeros_like(fb), current, flat, 1.1e-12, 0.7)
+    short = time < 6e-9
     with pytest.raises(ValueError):
-        lock_point.cycle_charges(time[short], ref[short], fb[short], current[short], 0.7)
+        lock_point.cycle_charges(time[short], ref[short], fb[short], current[short], flat[short], 1.1e-12, 0.7)
+    with pytest.raises(ValueError):
+        lock_point.cycle_charges(time, ref, fb, current, flat[:-1], 1.1e-12, 0.7)
+    for capacitance in (0.0, -1.1e-12, np.nan):
+        with pytest.raises(ValueError):
+            lock_point.cycle_charges(time, ref, fb, current, flat, capacitance, 0.7)
+
+
+def test_capacitance_on_vctrl_follows_the_corner():
+    point = lock_point.find_corner("tt")
+    assert lock_point.vctrl_capacitance(point) == pytest.approx(1.1e-12 * point.cscale + point.cwire)
 
 
 def test_brackets_lie_either_side_of_the_target_and_follow_the_divider():
@@ -101,9 +132,12 @@ def test_value_at_the_lock_point_along_its_line():
         lock_point.at_point([1e-12], [0.4], 1e-12)
 
 
+PUMP = {"ibias": 0.391817, "vbn": 0.371756, "xcp.dump": 0.39863}
+
+
 def test_deck_sets_every_parameter():
     point = lock_point.find_corner("tt")
-    text = lock_point.deck(point, 0.39863, 9, 36, [3.9e-3, -1.1e-3], 1.0715e-9, 0.0075, 8e-12)
+    text = lock_point.deck(point, 0.39863, 9, 36, [3.9e-3, -1.1e-3], 1.0715e-9, 0.0075, 8e-12, PUMP)
     assert ".param level=0.398630\n" in text and ".param delay=1.071500e-09\n" in text
     assert ".param c0=1 c1=0 c2=0 c3=1 c4=0\n" in text
     # code 36 is 100100, least significant bit first
@@ -115,23 +149,42 @@ def test_deck_sets_every_parameter():
         assert f"blocks/{block}.sp" in text
     # the integrating node is held, not VCTRL
     assert "\nVhold vc1 0 {level}\n" in text and "Vvctrl" not in text
+    # the pump's operating point is the starting guess, ahead of the control block
+    assert "\nIdecision decision 0 pwl(0 50u 20p 0)\n" in text
+    guess = text.index(".nodeset v(xcp.dump)=0.39863\n")
+    assert ".nodeset v(ibias)=0.391817\n" in text and guess < text.index("\n.control\n")
+
+
+def test_run_holds_the_averaged_cycles_at_the_latest_delay():
+    # the reference's first edge comes a period after the delay, and the last averaged cycle ends half a period
+    # after its own edge
+    end = float(re.search(r"(?m)^tran 1p (\S+)n ", lock_point.DECK.read_text())[1]) * 1e-9
+    latest = max(lock_point.bracket_delays(-30e-12, 60e-12))
+    last = latest + lock_point.PERIOD * (lock_point.FIRST_CYCLE + 2) + lock_point.PERIOD / 2
+    assert last < end < last + lock_point.PERIOD
+
+
+def test_deck_needs_the_pump_start():
+    with pytest.raises(lock_point.ngspice.SimulationError):
+        lock_point.deck(lock_point.find_corner("tt"), 0.39863, 9, 36, [3.9e-3, -1.1e-3], 1.0715e-9, 0.0075, 8e-12,
+                        {})
 
 
 def test_deck_refuses_a_bad_ring_current_and_a_missing_parameter(tmp_path, monkeypatch):
     point = lock_point.find_corner("tt")
     for current in ([1e-3], [1e-3, np.nan], [1.0, 2.0, 3.0, 4.0]):
         with pytest.raises(ValueError):
-            lock_point.deck(point, 0.4, 9, 36, current, 1.07e-9, 0.0075, 8e-12)
+            lock_point.deck(point, 0.4, 9, 36, current, 1.07e-9, 0.0075, 8e-12, PUMP)
     copy = tmp_path / "lock_point.sp"
     copy.write_text(lock_point.DECK.read_text().replace(".param d0=0 d1=0 d2=1 d3=0 d4=0 d5=1\n", ""))
     monkeypatch.setattr(lock_point, "DECK", copy)
     with pytest.raises(lock_point.ngspice.SimulationError):
-        lock_point.deck(point, 0.4, 9, 36, [3.9e-3, -1.1e-3], 1.07e-9, 0.0075, 8e-12)
+        lock_point.deck(point, 0.4, 9, 36, [3.9e-3, -1.1e-3], 1.07e-9, 0.0075, 8e-12, PUMP)
 
 
 def test_cycle_mean_over_the_whole_cycles():
     time, ref, fb, current = pins_and_current(-7e-12, 0.3e-15)
-    level = np.where(time < 6e-9, 0.30, 0.40)
+    level = np.where(time < 2.5e-9, 0.30, 0.40)
     assert lock_point.cycle_mean(time, ref, fb, level, 0.7) == pytest.approx(0.40, abs=1e-4)
     with pytest.raises(ValueError):
         lock_point.cycle_mean(time, ref, fb, level[:-1], 0.7)
@@ -142,7 +195,7 @@ def test_balance_halves_the_step_of_the_delay_nearest_the_point(monkeypatch, del
     slope, found_point = 18.5e-6, 2.6e-12
     runs = []
 
-    def delay_run(point, simulations, level, code, dac_code, current, lead, delay, step, name):
+    def delay_run(point, simulations, level, code, dac_code, current, lead, delay, step, pump, name):
         runs.append((delay, step))
         error = 1.0715e-9 - delay
         # the half step's charge is 0.05 ps of pump current more
@@ -150,7 +203,7 @@ def test_balance_halves_the_step_of_the_delay_nearest_the_point(monkeypatch, del
         return error, charge, 0.3986 + error, 0.3973 + error
 
     monkeypatch.setattr(lock_point, "delay_run", delay_run)
-    result = lock_point.balance(None, None, 0.3986, 9, 36, [3.7e-3, -1e-3], 0.0074, delays, 8e-12)
+    result = lock_point.balance(None, None, 0.3986, 9, 36, [3.7e-3, -1e-3], 0.0074, delays, 8e-12, PUMP)
     assert result["point"] == pytest.approx(found_point, abs=1e-17)
     assert result["move"] == pytest.approx(0.05e-12, abs=1e-17) and result["converged"] and result["inside"]
     # the later delay puts the error at -8.5 ps, nearer the point than the earlier one's +15.5 ps
@@ -187,7 +240,7 @@ def test_a_stopped_delay_goes_again_damped_at_its_own_step(tmp_path, monkeypatch
     simulations = Simulations(tmp_path)
     with pytest.raises(Sentinel if repeated else lock_point.ngspice.SimulationError):
         lock_point.delay_run(lock_point.find_corner("tt"), simulations, 0.3986, 9, 36, [3.7e-3, -1e-3], 0.0074,
-                             1.07e-9, 8e-12, "delay")
+                             1.07e-9, 8e-12, PUMP, "delay")
     assert len(decks) == (2 if repeated else 1)
     if repeated:
         assert ".options method=trap xmu=0.45 chgtol=1e-18" in decks[1]
