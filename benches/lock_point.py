@@ -29,10 +29,9 @@ CONVERGED = 0.2e-12
 DAMPING = 0.45
 
 
-def deck(point, level, code, dac_code, ring_current, delay, lead, step, pump):
-    """The lock-point deck with the corner's header and blocks and its parameters set, and the pump's operating
-    point at the level as the starting guess of its own; ring_current holds the ring's fitted rail current against
-    VREG, highest power first, a line or a parabola."""
+def deck(point, level, code, dac_code, ring_current, delay, lead, step):
+    """The lock-point deck with the corner's header and blocks and its parameters set; ring_current holds the
+    ring's fitted rail current against VREG, highest power first, a line or a parabola."""
     ring_current = [float(value) for value in ring_current]
     if len(ring_current) not in (2, 3) or not all(np.isfinite(ring_current)):
         raise ValueError(f"the ring's current needs two or three finite coefficients, not {ring_current}")
@@ -50,12 +49,8 @@ def deck(point, level, code, dac_code, ring_current, delay, lead, step, pump):
     if found != 1:
         raise ngspice.SimulationError(f"{DECK} has {found} lines setting the largest step, not one")
     title, _, body = text.partition("\n")
-    # with the latch set, the operating point at ff, -40 C failed every stepping until the pump started from its own
-    guess = [f".nodeset v({node})={volts:.9g}" for node, volts in sorted(pump.items())]
-    if not guess:
-        raise ngspice.SimulationError("the pump's operating point gives no node to start the deck from")
-    return ngspice.with_nodesets(title + "\n" + ngspice.header(point) + ngspice.netlist(BLOCKS)
-                                 + f".include {loop.DRIVERS}\n" + ngspice.bias_source() + body, guess)
+    return (title + "\n" + ngspice.header(point) + ngspice.netlist(BLOCKS) + f".include {loop.DRIVERS}\n"
+            + ngspice.bias_source() + body)
 
 
 def whole_cycles(time, ref, fb, vdd, period=PERIOD, first=FIRST_CYCLE):
@@ -155,11 +150,11 @@ def at_point(errors, values, found):
     return float(values[0] + (values[1] - values[0]) * (found - errors[0]) / (errors[1] - errors[0]))
 
 
-def delay_run(point, simulations, level, code, dac_code, ring_current, lead, delay, step, pump, name):
+def delay_run(point, simulations, level, code, dac_code, ring_current, lead, delay, step, name):
     """One delay at one largest step: (error, charge a cycle, VCTRL, VREG); a run that stops with a time step too
     small goes again at the same step with trap's damping."""
     runs = loop.Simulations(simulations.folder / name)
-    text = deck(point, level, code, dac_code, ring_current, delay, lead, step, pump)
+    text = deck(point, level, code, dac_code, ring_current, delay, lead, step)
     try:
         runs.run(text, name)
     except ngspice.SimulationError:
@@ -183,13 +178,13 @@ def delay_run(point, simulations, level, code, dac_code, ring_current, lead, del
     return error, charge_a_cycle, vctrl, vreg
 
 
-def balance(point, simulations, level, code, dac_code, ring_current, lead, delays, step, pump):
+def balance(point, simulations, level, code, dac_code, ring_current, lead, delays, step):
     """The lock point at one largest step from the two reference delays run side by side, the delay nearest it run
     again at half the step, and the lock point's state; the two errors must bracket the point and the halving must
     move it by less than CONVERGED for it to stand."""
 
     def run(index, delay, at=step):
-        return delay_run(point, simulations, level, code, dac_code, ring_current, lead, delay, at, pump,
+        return delay_run(point, simulations, level, code, dac_code, ring_current, lead, delay, at,
                          f"lock_point_{at * 1e12:g}ps_delay{index}")
 
     with ThreadPoolExecutor(max_workers=len(delays)) as pool:
@@ -242,10 +237,8 @@ def main(argv=None):
     lead = args.prescaled_delay * 1e-12 * loop.TARGET / loop.N
     delays = bracket_delays(args.target * 1e-12, (args.prescaled_delay + args.stage_delay) * 1e-12)
     simulations = loop.Simulations(ngspice.runs("lock_point") / f"{point.name}_{point.temp:g}")
-    pump = loop.pump_start(point, loop.Simulations(simulations.folder / "pump_start"), args.code, args.level,
-                           "lock_point_pump")
     balance(point, simulations, args.level, args.code, args.dac_code, args.ring_current, lead, delays,
-            args.step * 1e-12, pump)
+            args.step * 1e-12)
     return 0
 
 

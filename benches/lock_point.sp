@@ -47,10 +47,10 @@ Rreference vref_source vref 100
 Creference vref 0 2p
 Xdac dac0 dac1 dac2 dac3 dac4 dac5 vdd 0 0 vctrl vc1 tap vref vdd 0 dac
 Xcmp vctrl tap 0 0 decision decisionb vdd 0 cmp
-* the latch holds a decision in lock, so a pull on its output sets it in the operating point and lets go at once;
-* the operating point otherwise finds the latch balanced, and its fall from there stopped the run at 0.11 to 0.2 ns
-* with a time step too small, damped or not
-Idecision decision 0 pwl(0 50u 20p 0)
+* the latch holds a decision in lock; the operating point finds it balanced, and its fall from there stopped the run
+* at 0.11 to 0.2 ns with a time step too small, damped or not, so a pull of 5 ua on its output sets it just after the
+* operating point, which the pull would leave without a solution at ff, -40 c
+Idecision decision 0 pwl(0 0 5p 5u 25p 5u 30p 0)
 Xreg vctrl vreg vbn vdd vdd 0 reg
 Bring vreg 0 I=max({ring2}*v(vreg)*v(vreg)+{ring1}*v(vreg)+{ring0}, 0)
 

@@ -570,10 +570,9 @@ def loop_lock_point(point, simulations, dac_code, pump_code, ring, timeline, res
     target = heading(result, point, timeline.period)
     delays = lock_point.bracket_delays(target, ring["prescaled_delay"] + stage)
     print(f"lock_point_target_ps = {target * 1e12:.3f}")
-    pump = bench.pump_start(point, loop_simulations(simulations, "pump_start"), pump_code, level, "lock_point_pump")
     balanced = lock_point.balance(point, loop_simulations(simulations, "lock_point"), level, pump_code, dac_code,
                                   fit_curve(ring["current"], "ring current"),
-                                  ring["prescaled_delay"] * bench.TARGET / bench.N, delays, step, pump)
+                                  ring["prescaled_delay"] * bench.TARGET / bench.N, delays, step)
     balanced["brackets"] = min(balanced["errors"]) <= target <= max(balanced["errors"])
     print(f"lock_point_brackets_target = {int(balanced['brackets'])}")
     return balanced

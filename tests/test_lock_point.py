@@ -132,12 +132,9 @@ def test_value_at_the_lock_point_along_its_line():
         lock_point.at_point([1e-12], [0.4], 1e-12)
 
 
-PUMP = {"ibias": 0.391817, "vbn": 0.371756, "xcp.dump": 0.39863}
-
-
 def test_deck_sets_every_parameter():
     point = lock_point.find_corner("tt")
-    text = lock_point.deck(point, 0.39863, 9, 36, [3.9e-3, -1.1e-3], 1.0715e-9, 0.0075, 8e-12, PUMP)
+    text = lock_point.deck(point, 0.39863, 9, 36, [3.9e-3, -1.1e-3], 1.0715e-9, 0.0075, 8e-12)
     assert ".param level=0.398630\n" in text and ".param delay=1.071500e-09\n" in text
     assert ".param c0=1 c1=0 c2=0 c3=1 c4=0\n" in text
     # code 36 is 100100, least significant bit first
@@ -149,10 +146,8 @@ def test_deck_sets_every_parameter():
         assert f"blocks/{block}.sp" in text
     # the integrating node is held, not VCTRL
     assert "\nVhold vc1 0 {level}\n" in text and "Vvctrl" not in text
-    # the pump's operating point is the starting guess, ahead of the control block
-    assert "\nIdecision decision 0 pwl(0 50u 20p 0)\n" in text
-    guess = text.index(".nodeset v(xcp.dump)=0.39863\n")
-    assert ".nodeset v(ibias)=0.391817\n" in text and guess < text.index("\n.control\n")
+    # the comparator's latch is pulled to a decision after the operating point, not in it
+    assert "\nIdecision decision 0 pwl(0 0 5p 5u 25p 5u 30p 0)\n" in text
 
 
 def test_run_holds_the_averaged_cycles_at_the_latest_delay():
@@ -164,22 +159,16 @@ def test_run_holds_the_averaged_cycles_at_the_latest_delay():
     assert last < end < last + lock_point.PERIOD
 
 
-def test_deck_needs_the_pump_start():
-    with pytest.raises(lock_point.ngspice.SimulationError):
-        lock_point.deck(lock_point.find_corner("tt"), 0.39863, 9, 36, [3.9e-3, -1.1e-3], 1.0715e-9, 0.0075, 8e-12,
-                        {})
-
-
 def test_deck_refuses_a_bad_ring_current_and_a_missing_parameter(tmp_path, monkeypatch):
     point = lock_point.find_corner("tt")
     for current in ([1e-3], [1e-3, np.nan], [1.0, 2.0, 3.0, 4.0]):
         with pytest.raises(ValueError):
-            lock_point.deck(point, 0.4, 9, 36, current, 1.07e-9, 0.0075, 8e-12, PUMP)
+            lock_point.deck(point, 0.4, 9, 36, current, 1.07e-9, 0.0075, 8e-12)
     copy = tmp_path / "lock_point.sp"
     copy.write_text(lock_point.DECK.read_text().replace(".param d0=0 d1=0 d2=1 d3=0 d4=0 d5=1\n", ""))
     monkeypatch.setattr(lock_point, "DECK", copy)
     with pytest.raises(lock_point.ngspice.SimulationError):
-        lock_point.deck(point, 0.4, 9, 36, [3.9e-3, -1.1e-3], 1.07e-9, 0.0075, 8e-12, PUMP)
+        lock_point.deck(point, 0.4, 9, 36, [3.9e-3, -1.1e-3], 1.07e-9, 0.0075, 8e-12)
 
 
 def test_cycle_mean_over_the_whole_cycles():
@@ -195,7 +184,7 @@ def test_balance_halves_the_step_of_the_delay_nearest_the_point(monkeypatch, del
     slope, found_point = 18.5e-6, 2.6e-12
     runs = []
 
-    def delay_run(point, simulations, level, code, dac_code, current, lead, delay, step, pump, name):
+    def delay_run(point, simulations, level, code, dac_code, current, lead, delay, step, name):
         runs.append((delay, step))
         error = 1.0715e-9 - delay
         # the half step's charge is 0.05 ps of pump current more
@@ -203,7 +192,7 @@ def test_balance_halves_the_step_of_the_delay_nearest_the_point(monkeypatch, del
         return error, charge, 0.3986 + error, 0.3973 + error
 
     monkeypatch.setattr(lock_point, "delay_run", delay_run)
-    result = lock_point.balance(None, None, 0.3986, 9, 36, [3.7e-3, -1e-3], 0.0074, delays, 8e-12, PUMP)
+    result = lock_point.balance(None, None, 0.3986, 9, 36, [3.7e-3, -1e-3], 0.0074, delays, 8e-12)
     assert result["point"] == pytest.approx(found_point, abs=1e-17)
     assert result["move"] == pytest.approx(0.05e-12, abs=1e-17) and result["converged"] and result["inside"]
     # the later delay puts the error at -8.5 ps, nearer the point than the earlier one's +15.5 ps
@@ -240,7 +229,7 @@ def test_a_stopped_delay_goes_again_damped_at_its_own_step(tmp_path, monkeypatch
     simulations = Simulations(tmp_path)
     with pytest.raises(Sentinel if repeated else lock_point.ngspice.SimulationError):
         lock_point.delay_run(lock_point.find_corner("tt"), simulations, 0.3986, 9, 36, [3.7e-3, -1e-3], 0.0074,
-                             1.07e-9, 8e-12, PUMP, "delay")
+                             1.07e-9, 8e-12, "delay")
     assert len(decks) == (2 if repeated else 1)
     if repeated:
         assert ".options method=trap xmu=0.45 chgtol=1e-18" in decks[1]
