@@ -803,14 +803,15 @@ wire and the sign-off's run time; cases 63, 65 to 73, 78, 79 and 81, of the hop'
      - The lock-point deck holds ``vc1`` alone and carries R1, C2, the DAC, the comparator's input and
        the regulator with its load, and balances the holding source's mean current; an agreement run of
        the settling deck from the lock point's state stands beside it.
-     - Done in the loop bench (``benches/lock_point.sp``, ``benches.settling.hold``): at tt by hand the lock
-       point is +2.639 ps and the agreement run settles at +1.690 ps, 0.95 ps from it, and the row takes
-       +2.639 ps (schematic). With 50 nA planted from VCTRL to ground in a copy, its lock point from the
-       same settled state moves to +13.309 ps, +10.67 ps against 11.28 ps of I·Tref/Icp, and its
-       agreement run settles at +11.757 ps. ``make lock-leak`` runs it on the whole bench; it was not run
-       whole (``doc/design/settling.md``). At ss the lock point is +1.333 ps and the agreement run
-       settles at +3.161 ps, which the row takes; ff was not run on the new bench. Tests:
-       ``tests/test_static_phase_error.py``, ``tests/test_lock_point.py``.
+     - Done in the loop bench (``benches/lock_point.sp``, ``benches.settling.hold``), by hand, not yet in the
+       sign-off (``static-phase-loop``): at ff the lock point is +5.131 ps and the agreement run settles at
+       +0.724 ps, 4.41 ps from it, which the bench prints as a finding, and the row takes +5.131 ps; at tt
+       the lock point is +2.835 ps and the agreement run settles at +1.994 ps, 0.84 ps from it, and the row
+       takes +2.835 ps (schematic, ``doc/design/settling.md``). ss was run only on the first build of the deck
+       (+1.333 ps, the agreement run +3.161 ps, which the row took). With 50 nA planted from VCTRL to ground in
+       a copy, that first build's lock point at tt moved by +10.67 ps against 11.28 ps of I·Tref/Icp, from a
+       saved settled state; ``make lock-leak`` was not run whole. Tests: ``tests/test_static_phase_error.py``,
+       ``tests/test_lock_point.py``.
    * - 62
      - The loop bench balances the lock point at 8 ps alone, the halving check runs only in the lock-point
        bench's own main, and a delay whose 8 ps run stops is repeated at 4 ps, so one line joins errors
@@ -819,9 +820,12 @@ wire and the sign-off's run time; cases 63, 65 to 73, 78, 79 and 81, of the hop'
      - Every delay at one step, the delay nearest the point again at half the step, the move printed, no
        figure where it reaches 0.2 ps.
      - Done: both delays at the settling run's step, the delay nearest the point again at half of it, the
-       move printed (``lock_point_halving_move_ps``), 0.079 ps at tt and 0.053 ps at ss, and no figure at 0.2 ps or more; a
-       delay that stops goes again at its own step with trap's damping at 0.45. Tests:
-       ``tests/test_lock_point.py`` (the move of one delay, the bracket of the target).
+       move printed (``lock_point_halving_move_ps``), 0.032 ps at ff and 0.017 ps at tt, and no figure at
+       0.2 ps or more. The first build gave 0.358 ps at ff, because the comparator's latch started balanced and
+       its fall stopped the 4 ps run, which went again damped; the deck now sets the latch after its operating
+       point (``doc/notes/loop-lock-point-latch.md``). A delay that stops still goes again at its own step with
+       trap's damping at 0.45. Tests: ``tests/test_lock_point.py`` (the move of one delay, the bracket of the
+       target, C2's share of a cycle's charge in both signs, the run's end against the latest delay).
    * - 64
      - The analog top carries no wire load on the 14 nets between its blocks.
      - medium
@@ -868,13 +872,13 @@ wire and the sign-off's run time; cases 63, 65 to 73, 78, 79 and 81, of the hop'
      - An agreement run of the settling deck from the lock point's own state for about 60 ns, its drift
        extrapolated with the model's slow pole; the row takes the larger of the two in magnitude; a 50 nA
        leak, about 11 ps.
-     - Done: the agreement run (``benches.settling.static_error``) runs 15 reference cycles of the settling
-       deck from the lock point's VCTRL, ``vc1`` and VREG, its phase placed from the settling run's first
-       error, and extrapolates its final drift with the model's slowest closed-loop pole
-       (``coctile.loopmodel.slow_time_constant``, 85.98 ns at tt); the row takes the larger in magnitude
-       and the bench prints the gap, a gap over 2 ps as a finding. It costs about 100 CPU seconds, and the
-       lock point with it about 8 CPU minutes at tt, over the plan's 1 (``loop-budget``). The leak's
-       target is ``make lock-leak``, whose figures above come from the settled state. Tests:
+     - Done in the loop bench, by hand: the agreement run (``benches.settling.static_error``) runs 15
+       reference cycles of the settling deck from the lock point's VCTRL, ``vc1`` and VREG, its phase placed
+       from the settling run's first error, and extrapolates its final drift with the model's slowest
+       closed-loop pole (``coctile.loopmodel.slow_time_constant``, 39.82 ns at ff); the row takes the larger
+       in magnitude and the bench prints the gap, a gap over 2 ps as a finding (−4.407 ps at ff). The lock
+       point and the agreement run cost 4.3 CPU minutes at ff (178.9 and 80.8 CPU seconds) and 4.9 (207.7 and
+       85.2) at tt, over the plan's 1 (``loop-budget``). The leak's target is ``make lock-leak``, not run whole. Tests:
        ``tests/test_static_phase_error.py`` (the poles of a known loop, the extrapolation of a known tail,
        the larger of two in either order, the leak's move and its missing figures).
    * - 80

@@ -7,7 +7,7 @@ The whole loop on transistors costs about 2.7 CPU seconds per 3.0 GHz output cyc
 | block runs | ring, buffer, divider and tile-clock load in the ring bench's `curves()` and on a held rail; the pump; the regulator | none | two levels of each band on the walk, two held-rail runs of 7 ns, two operating points, one ac run | band, Kvco, preset code, pump code, Icp, Hreg, the behavioural fit |
 | pump start | the pump | none | one operating point at each run's start level | the pump's state at the release |
 | settling run | PFD, pump, filter, regulator, and the divider's output flip-flop and `fb` driver | ring, buffer and the divider's count | 9 ns start, then the model's lock time and 35 reference cycles more, at most the fixed end of 729 ns; to the fixed end if the run has not held lock for good by then | `lock_time_ns` |
-| lock point | PFD, pump, filter, the DAC with its string on and its buffer and switches off, the comparator's input, the regulator with the ring's fitted rail current; `vc1` held at the settling run's final level, feedback from the divider's output stage at exactly the reference rate | the feedback's phase, the ring's current | two runs of 25 ns at the settling run's step, the reference at two delays that bracket the settling run's own final error, and the delay nearest the point again at half the step | `lock_point_ps`, the settled value that the lock time is judged against |
+| lock point | PFD, pump, filter, the DAC with its string on and its buffer and switches off, the comparator's input, the regulator with the ring's fitted rail current; `vc1` held at the settling run's final level, feedback from the divider's output stage at exactly the reference rate | the feedback's phase, the ring's current | two runs of 16 ns at the settling run's step, the reference at two delays that bracket the settling run's own final error, and the delay nearest the point again at half the step | `lock_point_ps`, the settled value that the lock time is judged against |
 | agreement run | the settling run's blocks | the settling run's | 9 ns start and 15 reference cycles from the lock point's own state | with the lock point, `static_phase_error_ps` |
 | ten cycles | every block | none | 9 ns start and 11 reference cycles | `count_ok`, `correction_sign_ok`, `power_mw` |
 | comparison | | the model, `coctile.loopmodel.Loop` | | `model_error_pct` |
@@ -35,7 +35,7 @@ Every longer step stopped with a time step too small at a detector event (see th
 
 The settled value of the loop's phase error is not the mean of a settled run: the loop's tail after the 430 ps first error decays over the filter's R1·C1 and took the settling run to 529 to 729 ns before its final stretch left less than 1 ps of it (the sign-off of commit 89ee1df), while the lock rows need only the lock time. It comes from two runs that start where the settling run ends.
 
-The lock point is a charge balance of the whole filter at the settling run's final level (`benches/lock_point.sp`, `benches.lock_point.balance`). The deck holds the filter's integrating node `vc1` alone, on an ideal source at the mean VCTRL of the run's final 20 reference cycles, and carries R1 and C2 (`blocks/lf.sp`) with every block that draws on VCTRL or `vc1` in lock, wired as the analog top wires them: the detector and the pump at the loop's code, the DAC at the preset code with `dac_en` high, its string on and its buffer and switches off, the comparator with its clock low, and the regulator on with the ring's fitted rail current as its load, with the top's wire load on the nets between the blocks. C1 and C2 carry no mean current over a periodic cycle, so the holding source's mean current a reference cycle is the net charge into the filter from every block, a leak included. The reference's first edge comes one cycle after the release: an edge right after it held UP for a whole cycle and kicked VCTRL by 33 mV, whose R1·C2 tail was still 3.1 fC in the third cycle (see the design note on the lock point's leak). The charge is averaged over two whole cycles from the third after the first feedback edge, where VCTRL has settled to the filter's mean current. The bench chooses the reference's two delays so that the errors lie 16 ps either side of the error that the settling run is heading for (`lock_point_target_ps`, its final mean plus the tail that its final drift leaves over R1·C1, with its sign), from the deck's origin (`benches.lock_point.ORIGIN`, the middle of the two at which its feedback edge has come, `lock-point-origin` in `signoff/pending`) and the divider's delays, runs both at the settling run's own step side by side, and takes the error at which the line through the two charges crosses zero (`lock_point_ps`), positive when the feedback edge is late. It then runs the delay nearest the point again at half the step, and the move of the point that this delay's two runs give on the line's slope is `lock_point_halving_move_ps`. A delay whose run stops with a time step too small goes again at the same step with trap's damping at 0.45. The lock point gives no static phase error where its two errors do not bracket the settling run's error (`lock_point_brackets_target`), where the point lies outside them (`lock_point_inside`), or where halving moves it by 0.2 ps or more.
+The lock point is a charge balance of the whole filter at the settling run's final level (`benches/lock_point.sp`, `benches.lock_point.balance`). The deck holds the filter's integrating node `vc1` alone, on an ideal source at the mean VCTRL of the run's final 20 reference cycles, and carries R1 and C2 (`blocks/lf.sp`) with every block that draws on VCTRL or `vc1` in lock, wired as the analog top wires them: the detector and the pump at the loop's code, the DAC at the preset code with `dac_en` high, its string on and its buffer and switches off, the comparator with its clock low and its latch set to a decision, and the regulator on with the ring's fitted rail current as its load, with the top's wire load on the nets between the blocks. C1 and C2 carry no mean current over a periodic cycle, so the holding source's mean current a reference cycle is the net charge into the filter from every block, a leak included. The reference's first edge comes one cycle after the release: an edge right after it held UP for a whole cycle and kicked VCTRL by 33 mV, whose R1·C2 tail was still 3.1 fC in the third cycle (see the design note on the lock point's leak). A cycle's charge is what the holding source took from half a period before the cycle's reference edge to half a period after, plus what C2 and the wire on VCTRL gained over the same stretch, so that the ripple that VCTRL has not yet settled over R1·C2 (a factor of about 0.23 a cycle) is counted where it sits; the charge is averaged over two whole cycles from the first after the first feedback edge, and the run ends at 16 ns. The comparator's latch is set in the deck's operating point by a pull on its output that lets go within 20 ps, and the pump's own operating point at the level is the operating point's starting guess (see the design note on the lock point's latch). The bench chooses the reference's two delays so that the errors lie 16 ps either side of the error that the settling run is heading for (`lock_point_target_ps`, its final mean plus the tail that its final drift leaves over R1·C1, with its sign), from the deck's origin (`benches.lock_point.ORIGIN`, the middle of the two at which its feedback edge has come, `lock-point-origin` in `signoff/pending`) and the divider's delays, runs both at the settling run's own step side by side, and takes the error at which the line through the two charges crosses zero (`lock_point_ps`), positive when the feedback edge is late. It then runs the delay nearest the point again at half the step, and the move of the point that this delay's two runs give on the line's slope is `lock_point_halving_move_ps`. A delay whose run stops with a time step too small goes again at the same step with trap's damping at 0.45. The lock point gives no static phase error where its two errors do not bracket the settling run's error (`lock_point_brackets_target`), where the point lies outside them (`lock_point_inside`), or where halving moves it by 0.2 ps or more.
 
 The agreement run is the settling deck (`benches.settling.agreement_deck`) started from the lock point's state: VCTRL, `vc1` and VREG at the lock point's values (`lock_point_vctrl_v`, `lock_point_vreg_v`), the pump from its operating point at that level, and the reference's step set so that the first error after the release is the lock point (`benches.settling.agreement_step`: the settling run's first error falls one for one with its step, and the rail's start at the lock point's VREG moves its first feedback edge by 1 + lead feedback cycles' change of period). It runs 15 reference cycles, about two of the loop's fast time constants, at the settling run's step. A line through its last 8 errors gives their mean and drift, and the drift, extrapolated from the stretch's middle with the time constant of the closed loop's slowest pole in the model (`coctile.loopmodel.slow_time_constant`, `model_slow_time_constant_ns`), gives the loop's own settled value (`agreement_settled_ps`). The row `static_phase_error_ps` takes the larger of the lock point and that value in magnitude, with its sign in `static_phase_error_signed_ps`, so that agreement never lets a loop sign off below its own offset; the bench prints both and their gap (`agreement_gap_ps`), and a gap over 2 ps as a finding. The mismatch row adds each seed's shift to the same value. The lock time is still judged against the lock point.
 
@@ -199,6 +199,37 @@ The lock point and the agreement run cost about 8 CPU minutes at tt against the 
 
 The lock point moves by +10.67 ps, against 11.28 ps of I·Tref/Icp at the bench's 17.73 µA and 10.74 ps at the 18.62 µA slope of the leak copy's own line, so the balance takes the leak in. The leak copy's target, +16.6 ps, lay 0.16 ps outside its errors, since its delays came out in the deck's early origin with the 12 ps distance that the run used, so that run by itself gave no figure (`lock_point_brackets_target` = 0); the agreement run was then run from its lock point by hand. That miss is why the bench now takes the middle of the two origins and 16 ps.
 
+### With the comparator's latch set and C2's share counted
+
+One run of `python3 -m benches.settling --corner C` by hand at ff and at tt on this bench (schematic, beside other work on the machine), and at ff one run before the change, with the lock-point deck as it was first built. The change sets the comparator's latch in the lock-point deck, counts what C2 and the wire on VCTRL gain in each cycle's charge, averages the first and second cycles after the first feedback edge and ends the deck at 16 ns, and integrates the deck's phase on 1 pF (see the design note on the lock point's latch). ss was not run on this bench.
+
+| figure | ff, the first deck | ff | tt |
+|---|---|---|---|
+| band, DAC code, pump code, Icp | 2, 29, 9, 17.62 µA | 2, 29, 9, 17.62 µA | 1, 36, 9, 17.73 µA |
+| settling run's end, points, own CPU seconds | 309 ns, 81,180 at 8 ps, 444.9 | 309 ns, 81,180 at 8 ps, 402.6 | 221 ns, 54,407 at 8 ps, 302.5 |
+| `lock_time_ns` | 160.51 | 160.51 | 88.51 |
+| final mean, drift of the final 20 cycles, remaining tail | +6.373 ps, −0.262 ps a cycle, 4.611 ps | the same | −3.340 ps, +0.311 ps a cycle, 8.541 ps |
+| `lock_point_target_ps` | +1.761 | +1.761 | +5.201 |
+| final level (`vc1` of the lock point) | 0.38500 V | 0.38500 V | 0.39863 V |
+| lock point's errors at its delays, 8 ps (ps) | −8.782, +23.468 | −9.425, +22.822 | −5.269, +26.970 |
+| nearest delay at 4 ps: error, `lock_point_halving_move_ps` | −9.188 ps after a stop, damped at 0.45; 0.358 ps | −8.796 ps, 0.032 ps | −5.059 ps, 0.017 ps |
+| `lock_point_ps`, the line's slope | +5.204 ps, 18.452 µA | +5.131 ps, 18.467 µA | +2.835 ps, 18.256 µA |
+| `lock_point_origin_ns` (error plus delay) | 1.06351 | 1.06286 | 1.07146 |
+| reach from the lock point, `settling_held` | 5.781 ps, 1 | 5.854 ps, 1 | 14.716 ps, 1 |
+| model's slowest pole | not run | 39.82 ns | 85.96 ns |
+| agreement run: step, first error, final mean, drift a cycle | not run, since the lock point gave no figure | +68.277 ps, +2.178 ps, −1.956 ps, +0.2691 ps | +80.144 ps, −0.124 ps, +0.187 ps, +0.0841 ps |
+| `agreement_settled_ps`, `agreement_gap_ps` | | +0.724 ps, −4.407 ps, printed as a finding | +1.994 ps, −0.842 ps |
+| `static_phase_error_signed_ps` | no figure (halving move over 0.2 ps) | +5.131 ps, the lock point | +2.835 ps, the lock point |
+| `mismatch_static_phase_error_ps`, worst seed | no figure | 14.579, seed 2 at +10.983 | 12.708, seed 2 at +9.273 |
+| `model_error_pct` (settling run, ten cycles) | 3.68 (3.62%, 3.68%) | 3.70 (3.61%, 3.70%) | 7.99 (7.99%, 3.09%) |
+| `count_ok`, `correction_sign_ok`, `power_mw`, `dump_offset_at_release_mv` | 1, 1, 0.8262, 0.395 | 1, 1, 0.8262, 0.395 | 1, 1, 0.7415, 0.373 |
+| ten cycles' own CPU seconds and points | 488.0, 18,195 at 3 ps | 450.5, 18,195 at 3 ps | 393.0, 13,712 at 4 ps |
+| lock point's runs, own CPU seconds and points (two delays at 8 ps side by side, the nearest at 4 ps) | 96.2, 99.9, 104.3; 6099, 6250, 8969 | 59.2, 57.1, 62.6; 3852, 3958, 5632 | 58.7, 71.7, 77.3; 3751, 3830, 5443 |
+| agreement run's own CPU seconds and points | | 80.8, 17,204 | 85.2, 16,494 |
+| bench CPU (`cpu_minutes`; `/usr/bin/time` user and system) and wall | 24.97 min (1494.7 s, 3.8 s), 14.2 min | 22.43 min (1342.7 s, 3.6 s), 12.8 min | 20.08 min (1201.0 s, 3.8 s), 11.2 min |
+
+At ff the two delays bracket the settling run's own final error (`lock_point_brackets_target` = 1) and the point, so no third delay is run. With the first deck the nearest delay's 4 ps run stopped, went again damped, and moved the point by 0.358 ps, so the bench gave no static phase error at ff; with the latch set every run went through undamped and the move is 0.032 ps. The lock point's three runs took 178.9 CPU seconds against 300.4, 40% less, and the agreement run 80.8, so the two take 4.3 CPU minutes at ff against the plan's 1 for both. At ff the agreement run settles 4.41 ps early of the lock point, over the 2 ps, while the settling run heads for +1.76 ps. The agreement run's first error lay 2.95 ps early of the lock point, and its final drift of +0.27 ps a cycle, extrapolated with the model's 39.8 ns pole, gives +0.72 ps. The row takes the lock point, the larger; the gap was not studied further. At tt the lock point moved from +2.639 ps on the first deck to +2.835 ps, the agreement run settles 0.84 ps early of it, inside the 2 ps, and the row takes the lock point; the lock point's three runs took 207.7 CPU seconds and the agreement run 85.2, 4.9 CPU minutes together. At tt the ten cycles ran at 4 ps on ngspice's default charge tolerance, as the sign-off runs them.
+
 ## Run time
 
 CPU seconds of one ngspice thread each, from the bench's `sim_*_analysis_s` and `sim_*_cpu_s` lines in the runs of the results table, with three to nine processes on the machine's eight cores; the bench now prints its whole CPU time, its threads' runs included, as `cpu_minutes`.
@@ -222,6 +253,8 @@ With the loop decks' charge tolerance and the 8 ps settling step, `python3 -m be
 
 ## Not run
 
+- The loop bench at ss was not run with the comparator's latch set and C2's share counted; its figures are from the first build of the lock-point deck.
+- `make lock-leak` was not run whole; the leak's move is from the first build of the deck from a saved settled state at tt.
 - The sign-off itself was not run with these changes before the landing's `.ci/run`; the figures are from `signoff sim` one bench at a time.
 - The loop bench at ss −40 °C (`make settling-cold`) stops in its regulator fit, with either bias source (`doc/notes/loop-regulator-fit-margin.md`), so that point has no loop figure from the present design.
 - The wire-load study's 2× run was not repeated with the new detector.
