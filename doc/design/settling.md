@@ -35,7 +35,7 @@ Every longer step stopped with a time step too small at a detector event (see th
 
 The settled value of the loop's phase error is not the mean of a settled run: the loop's tail after the 430 ps first error decays over the filter's R1·C1 and took the settling run to 529 to 729 ns before its final stretch left less than 1 ps of it (the sign-off of commit 89ee1df), while the lock rows need only the lock time. It comes from two runs that start where the settling run ends.
 
-The lock point is a charge balance of the whole filter at the settling run's final level (`benches/lock_point.sp`, `benches.lock_point.balance`). The deck holds the filter's integrating node `vc1` alone, on an ideal source at the mean VCTRL of the run's final 20 reference cycles, and carries R1 and C2 (`blocks/lf.sp`) with every block that draws on VCTRL or `vc1` in lock, wired as the analog top wires them: the detector and the pump at the loop's code, the DAC at the preset code with `dac_en` high, its string on and its buffer and switches off, the comparator with its clock low and its latch set to a decision, and the regulator on with the ring's fitted rail current as its load, with the top's wire load on the nets between the blocks. C1 and C2 carry no mean current over a periodic cycle, so the holding source's mean current a reference cycle is the net charge into the filter from every block, a leak included. The reference's first edge comes one cycle after the release: an edge right after it held UP for a whole cycle and kicked VCTRL by 33 mV, whose R1·C2 tail was still 3.1 fC in the third cycle (see the design note on the lock point's leak). A cycle's charge is what the holding source took from half a period before the cycle's reference edge to half a period after, plus what C2 and the wire on VCTRL gained over the same stretch, so that the ripple that VCTRL has not yet settled over R1·C2 (a factor of about 0.23 a cycle) is counted where it sits; the charge is averaged over two whole cycles from the first after the first feedback edge, and the run ends at 16 ns. The comparator's latch is set in the deck's operating point by a pull on its output that lets go within 20 ps, and the pump's own operating point at the level is the operating point's starting guess (see the design note on the lock point's latch). The bench chooses the reference's two delays so that the errors lie 16 ps either side of the error that the settling run is heading for (`lock_point_target_ps`, its final mean plus the tail that its final drift leaves over R1·C1, with its sign), from the deck's origin (`benches.lock_point.ORIGIN`, the middle of the two at which its feedback edge has come, `lock-point-origin` in `signoff/pending`) and the divider's delays, runs both at the settling run's own step side by side, and takes the error at which the line through the two charges crosses zero (`lock_point_ps`), positive when the feedback edge is late. It then runs the delay nearest the point again at half the step, and the move of the point that this delay's two runs give on the line's slope is `lock_point_halving_move_ps`. A delay whose run stops with a time step too small goes again at the same step with trap's damping at 0.45. The lock point gives no static phase error where its two errors do not bracket the settling run's error (`lock_point_brackets_target`), where the point lies outside them (`lock_point_inside`), or where halving moves it by 0.2 ps or more.
+The lock point is a charge balance of the whole filter at the settling run's final level (`benches/lock_point.sp`, `benches.lock_point.balance`). The deck holds the filter's integrating node `vc1` alone, on an ideal source at the mean VCTRL of the run's final 20 reference cycles, and carries R1 and C2 (`blocks/lf.sp`) with every block that draws on VCTRL or `vc1` in lock, wired as the analog top wires them: the detector and the pump at the loop's code, the DAC at the preset code with `dac_en` high, its string on and its buffer and switches off, the comparator with its clock low and its latch set to a decision, and the regulator on with the ring's fitted rail current as its load, with the top's wire load on the nets between the blocks. C1 and C2 carry no mean current over a periodic cycle, so the holding source's mean current a reference cycle is the net charge into the filter from every block, a leak included. The reference's first edge comes one cycle after the release: an edge right after it held UP for a whole cycle and kicked VCTRL by 33 mV, whose R1·C2 tail was still 3.1 fC in the third cycle (see the design note on the lock point's leak). A cycle's charge is what the holding source took from half a period before the cycle's reference edge to half a period after, plus what C2 and the wire on VCTRL gained over the same stretch, so that the ripple that VCTRL has not yet settled over R1·C2 (a factor of about 0.23 a cycle) is counted where it sits; the charge is averaged over two whole cycles from the first after the first feedback edge, and the run ends at 16 ns. The comparator's latch, which the deck's operating point finds balanced, is set just after it by a 5 µA pull on its output from 5 to 25 ps (see the design note on the lock point's latch). The bench chooses the reference's two delays so that the errors lie 16 ps either side of the error that the settling run is heading for (`lock_point_target_ps`, its final mean plus the tail that its final drift leaves over R1·C1, with its sign), from the deck's origin (`benches.lock_point.ORIGIN`, the middle of the two at which its feedback edge has come, `lock-point-origin` in `signoff/pending`) and the divider's delays, runs both at the settling run's own step side by side, and takes the error at which the line through the two charges crosses zero (`lock_point_ps`), positive when the feedback edge is late. It then runs the delay nearest the point again at half the step, and the move of the point that this delay's two runs give on the line's slope is `lock_point_halving_move_ps`. A delay whose run stops with a time step too small goes again at the same step with trap's damping at 0.45. The lock point gives no static phase error where its two errors do not bracket the settling run's error (`lock_point_brackets_target`), where the point lies outside them (`lock_point_inside`), or where halving moves it by 0.2 ps or more.
 
 The agreement run is the settling deck (`benches.settling.agreement_deck`) started from the lock point's state: VCTRL, `vc1` and VREG at the lock point's values (`lock_point_vctrl_v`, `lock_point_vreg_v`), the pump from its operating point at that level, and the reference's step set so that the first error after the release is the lock point (`benches.settling.agreement_step`: the settling run's first error falls one for one with its step, and the rail's start at the lock point's VREG moves its first feedback edge by 1 + lead feedback cycles' change of period). It runs 15 reference cycles, about two of the loop's fast time constants, at the settling run's step. A line through its last 8 errors gives their mean and drift, and the drift, extrapolated from the stretch's middle with the time constant of the closed loop's slowest pole in the model (`coctile.loopmodel.slow_time_constant`, `model_slow_time_constant_ns`), gives the loop's own settled value (`agreement_settled_ps`). The row `static_phase_error_ps` takes the larger of the lock point and that value in magnitude, with its sign in `static_phase_error_signed_ps`, so that agreement never lets a loop sign off below its own offset; the bench prints both and their gap (`agreement_gap_ps`), and a gap over 2 ps as a finding. The mismatch row adds each seed's shift to the same value. The lock time is still judged against the lock point.
 
