@@ -807,9 +807,9 @@ wire and the sign-off's run time; cases 63, 65 to 73, 78, 79 and 81, of the hop'
        sign-off (``static-phase-loop``): at ff the lock point is +5.131 ps and the agreement run settles at
        +0.724 ps, 4.41 ps from it, which the bench prints as a finding, and the row takes +5.131 ps; at tt
        the lock point is +2.835 ps and the agreement run settles at +1.994 ps, 0.84 ps from it, and the row
-       takes +2.835 ps (schematic, ``doc/design/settling.md``). ss was run only on the first build of the deck
-       (+1.333 ps, the agreement run +3.161 ps, which the row took). With 50 nA planted from VCTRL to ground in
-       a copy, that first build's lock point at tt moved by +10.67 ps against 11.28 ps of I·Tref/Icp, from a
+       takes +2.835 ps; at ss the lock point is +1.251 ps and the agreement run settles at +2.352 ps, 1.10 ps
+       from it, which the row takes (schematic, ``doc/design/settling.md``). With 50 nA planted from VCTRL to
+       ground in a copy, the first build's lock point at tt moved by +10.67 ps against 11.28 ps of I·Tref/Icp, from a
        saved settled state; ``make lock-leak`` was not run whole. Tests: ``tests/test_static_phase_error.py``,
        ``tests/test_lock_point.py``.
    * - 62
@@ -820,7 +820,7 @@ wire and the sign-off's run time; cases 63, 65 to 73, 78, 79 and 81, of the hop'
      - Every delay at one step, the delay nearest the point again at half the step, the move printed, no
        figure where it reaches 0.2 ps.
      - Done: both delays at the settling run's step, the delay nearest the point again at half of it, the
-       move printed (``lock_point_halving_move_ps``), 0.032 ps at ff and 0.017 ps at tt, and no figure at
+       move printed (``lock_point_halving_move_ps``), 0.032, 0.017 and 0.053 ps at ff, tt and ss, and no figure at
        0.2 ps or more. The first build gave 0.358 ps at ff, because the comparator's latch started balanced and
        its fall stopped the 4 ps run, which went again damped; the deck now sets the latch after its operating
        point (``doc/notes/loop-lock-point-latch.md``). A delay that stops still goes again at its own step with
@@ -877,8 +877,8 @@ wire and the sign-off's run time; cases 63, 65 to 73, 78, 79 and 81, of the hop'
        from the settling run's first error, and extrapolates its final drift with the model's slowest
        closed-loop pole (``coctile.loopmodel.slow_time_constant``, 39.82 ns at ff); the row takes the larger
        in magnitude and the bench prints the gap, a gap over 2 ps as a finding (−4.407 ps at ff). The lock
-       point and the agreement run cost 4.3 CPU minutes at ff (178.9 and 80.8 CPU seconds) and 4.9 (207.7 and
-       85.2) at tt, over the plan's 1 (``loop-budget``). The leak's target is ``make lock-leak``, not run whole. Tests:
+       point and the agreement run cost 4.3 CPU minutes at ff (178.9 and 80.8 CPU seconds), 4.9 (207.7 and
+       85.2) at tt and 3.7 (146.6 and 74.6) at ss, over the plan's 1 (``loop-budget``). The leak's target is ``make lock-leak``, not run whole. Tests:
        ``tests/test_static_phase_error.py`` (the poles of a known loop, the extrapolation of a known tail,
        the larger of two in either order, the leak's move and its missing figures).
    * - 80

@@ -201,34 +201,34 @@ The lock point moves by +10.67 ps, against 11.28 ps of I·Tref/Icp at the bench'
 
 ### With the comparator's latch set and C2's share counted
 
-One run of `python3 -m benches.settling --corner C` by hand at ff and at tt on this bench (schematic, beside other work on the machine), and at ff one run before the change, with the lock-point deck as it was first built. The change sets the comparator's latch in the lock-point deck, counts what C2 and the wire on VCTRL gain in each cycle's charge, averages the first and second cycles after the first feedback edge and ends the deck at 16 ns, and integrates the deck's phase on 1 pF (see the design note on the lock point's latch). ss was not run on this bench.
+One run of `python3 -m benches.settling --corner C` by hand at ff, tt and ss on this bench (schematic, beside other work on the machine), and at ff one run before the change, with the lock-point deck as it was first built. The change sets the comparator's latch in the lock-point deck, counts what C2 and the wire on VCTRL gain in each cycle's charge, averages the first and second cycles after the first feedback edge and ends the deck at 16 ns, and integrates the deck's phase on 1 pF (see the design note on the lock point's latch).
 
-| figure | ff, the first deck | ff | tt |
-|---|---|---|---|
-| band, DAC code, pump code, Icp | 2, 29, 9, 17.62 µA | 2, 29, 9, 17.62 µA | 1, 36, 9, 17.73 µA |
-| settling run's end, points, own CPU seconds | 309 ns, 81,180 at 8 ps, 444.9 | 309 ns, 81,180 at 8 ps, 402.6 | 221 ns, 54,407 at 8 ps, 302.5 |
-| `lock_time_ns` | 160.51 | 160.51 | 88.51 |
-| final mean, drift of the final 20 cycles, remaining tail | +6.373 ps, −0.262 ps a cycle, 4.611 ps | the same | −3.340 ps, +0.311 ps a cycle, 8.541 ps |
-| `lock_point_target_ps` | +1.761 | +1.761 | +5.201 |
-| final level (`vc1` of the lock point) | 0.38500 V | 0.38500 V | 0.39863 V |
-| lock point's errors at its delays, 8 ps (ps) | −8.782, +23.468 | −9.425, +22.822 | −5.269, +26.970 |
-| nearest delay at 4 ps: error, `lock_point_halving_move_ps` | −9.188 ps after a stop, damped at 0.45; 0.358 ps | −8.796 ps, 0.032 ps | −5.059 ps, 0.017 ps |
-| `lock_point_ps`, the line's slope | +5.204 ps, 18.452 µA | +5.131 ps, 18.467 µA | +2.835 ps, 18.256 µA |
-| `lock_point_origin_ns` (error plus delay) | 1.06351 | 1.06286 | 1.07146 |
-| reach from the lock point, `settling_held` | 5.781 ps, 1 | 5.854 ps, 1 | 14.716 ps, 1 |
-| model's slowest pole | not run | 39.82 ns | 85.96 ns |
-| agreement run: step, first error, final mean, drift a cycle | not run, since the lock point gave no figure | +68.277 ps, +2.178 ps, −1.956 ps, +0.2691 ps | +80.144 ps, −0.124 ps, +0.187 ps, +0.0841 ps |
-| `agreement_settled_ps`, `agreement_gap_ps` | | +0.724 ps, −4.407 ps, printed as a finding | +1.994 ps, −0.842 ps |
-| `static_phase_error_signed_ps` | no figure (halving move over 0.2 ps) | +5.131 ps, the lock point | +2.835 ps, the lock point |
-| `mismatch_static_phase_error_ps`, worst seed | no figure | 14.579, seed 2 at +10.983 | 12.708, seed 2 at +9.273 |
-| `model_error_pct` (settling run, ten cycles) | 3.68 (3.62%, 3.68%) | 3.70 (3.61%, 3.70%) | 7.99 (7.99%, 3.09%) |
-| `count_ok`, `correction_sign_ok`, `power_mw`, `dump_offset_at_release_mv` | 1, 1, 0.8262, 0.395 | 1, 1, 0.8262, 0.395 | 1, 1, 0.7415, 0.373 |
-| ten cycles' own CPU seconds and points | 488.0, 18,195 at 3 ps | 450.5, 18,195 at 3 ps | 393.0, 13,712 at 4 ps |
-| lock point's runs, own CPU seconds and points (two delays at 8 ps side by side, the nearest at 4 ps) | 96.2, 99.9, 104.3; 6099, 6250, 8969 | 59.2, 57.1, 62.6; 3852, 3958, 5632 | 58.7, 71.7, 77.3; 3751, 3830, 5443 |
-| agreement run's own CPU seconds and points | | 80.8, 17,204 | 85.2, 16,494 |
-| bench CPU (`cpu_minutes`; `/usr/bin/time` user and system) and wall | 24.97 min (1494.7 s, 3.8 s), 14.2 min | 22.43 min (1342.7 s, 3.6 s), 12.8 min | 20.08 min (1201.0 s, 3.8 s), 11.2 min |
+| figure | ff, the first deck | ff | tt | ss |
+|---|---|---|---|---|
+| band, DAC code, pump code, Icp | 2, 29, 9, 17.62 µA | 2, 29, 9, 17.62 µA | 1, 36, 9, 17.73 µA | 0, 33, 10, 22.09 µA |
+| settling run's end, points, own CPU seconds | 309 ns, 81,180 at 8 ps, 444.9 | 309 ns, 81,180 at 8 ps, 402.6 | 221 ns, 54,407 at 8 ps, 302.5 | 209 ns, 47,285 at 8 ps, 230.7 |
+| `lock_time_ns` | 160.51 | 160.51 | 88.51 | 64.51 |
+| final mean, drift of the final 20 cycles, remaining tail | +6.373 ps, −0.262 ps a cycle, 4.611 ps | the same | −3.340 ps, +0.311 ps a cycle, 8.541 ps | −2.306 ps, +0.097 ps a cycle, 3.833 ps |
+| `lock_point_target_ps` | +1.761 | +1.761 | +5.201 | +1.527 |
+| final level (`vc1` of the lock point) | 0.38500 V | 0.38500 V | 0.39863 V | 0.39221 V |
+| lock point's errors at its delays, 8 ps (ps) | −8.782, +23.468 | −9.425, +22.822 | −5.269, +26.970 | −8.874, +23.245 |
+| nearest delay at 4 ps: error, `lock_point_halving_move_ps` | −9.188 ps after a stop, damped at 0.45; 0.358 ps | −8.796 ps, 0.032 ps | −5.059 ps, 0.017 ps | −8.863 ps, 0.053 ps |
+| `lock_point_ps`, the line's slope | +5.204 ps, 18.452 µA | +5.131 ps, 18.467 µA | +2.835 ps, 18.256 µA | +1.251 ps, 22.504 µA |
+| `lock_point_origin_ns` (error plus delay) | 1.06351 | 1.06286 | 1.07146 | 1.08339 |
+| reach from the lock point, `settling_held` | 5.781 ps, 1 | 5.854 ps, 1 | 14.716 ps, 1 | 7.391 ps, 1 |
+| model's slowest pole | not run | 39.82 ns | 85.96 ns | 137.73 ns |
+| agreement run: step, first error, final mean, drift a cycle | not run, since the lock point gave no figure | +68.277 ps, +2.178 ps, −1.956 ps, +0.2691 ps | +80.144 ps, −0.124 ps, +0.187 ps, +0.0841 ps | +93.318 ps, −0.559 ps, +0.751 ps, +0.0465 ps |
+| `agreement_settled_ps`, `agreement_gap_ps` | | +0.724 ps, −4.407 ps, printed as a finding | +1.994 ps, −0.842 ps | +2.352 ps, +1.101 ps |
+| `static_phase_error_signed_ps` | no figure (halving move over 0.2 ps) | +5.131 ps, the lock point | +2.835 ps, the lock point | +2.352 ps, the agreement run |
+| `mismatch_static_phase_error_ps`, worst seed | no figure | 14.579, seed 2 at +10.983 | 12.708, seed 2 at +9.273 | 13.779, seed 2 at +10.134 |
+| `model_error_pct` (settling run, ten cycles) | 3.68 (3.62%, 3.68%) | 3.70 (3.61%, 3.70%) | 7.99 (7.99%, 3.09%) | 10.57 (10.57%, 4.62%) |
+| `count_ok`, `correction_sign_ok`, `power_mw`, `dump_offset_at_release_mv` | 1, 1, 0.8262, 0.395 | 1, 1, 0.8262, 0.395 | 1, 1, 0.7415, 0.373 | 1, 1, 0.6515, 0.018 |
+| ten cycles' own CPU seconds and points | 488.0, 18,195 at 3 ps | 450.5, 18,195 at 3 ps | 393.0, 13,712 at 4 ps | 331.4, 13,710 at 4 ps |
+| lock point's runs, own CPU seconds and points (two delays at 8 ps side by side, the nearest at 4 ps) | 96.2, 99.9, 104.3; 6099, 6250, 8969 | 59.2, 57.1, 62.6; 3852, 3958, 5632 | 58.7, 71.7, 77.3; 3751, 3830, 5443 | 42.4, 41.4, 62.8; 3475, 3469, 5108 |
+| agreement run's own CPU seconds and points | | 80.8, 17,204 | 85.2, 16,494 | 74.6, 15,317 |
+| bench CPU (`cpu_minutes`; `/usr/bin/time` user and system) and wall | 24.97 min (1494.7 s, 3.8 s), 14.2 min | 22.43 min (1342.7 s, 3.6 s), 12.8 min | 20.08 min (1201.0 s, 3.8 s), 11.2 min | 15.64 min (935.7 s, 2.7 s), 8.5 min |
 
-At ff the two delays bracket the settling run's own final error (`lock_point_brackets_target` = 1) and the point, so no third delay is run. With the first deck the nearest delay's 4 ps run stopped, went again damped, and moved the point by 0.358 ps, so the bench gave no static phase error at ff; with the latch set every run went through undamped and the move is 0.032 ps. The lock point's three runs took 178.9 CPU seconds against 300.4, 40% less, and the agreement run 80.8, so the two take 4.3 CPU minutes at ff against the plan's 1 for both. At ff the agreement run settles 4.41 ps early of the lock point, over the 2 ps, while the settling run heads for +1.76 ps. The agreement run's first error lay 2.95 ps early of the lock point, and its final drift of +0.27 ps a cycle, extrapolated with the model's 39.8 ns pole, gives +0.72 ps. The row takes the lock point, the larger; the gap was not studied further. At tt the lock point moved from +2.639 ps on the first deck to +2.835 ps, the agreement run settles 0.84 ps early of it, inside the 2 ps, and the row takes the lock point; the lock point's three runs took 207.7 CPU seconds and the agreement run 85.2, 4.9 CPU minutes together. At tt the ten cycles ran at 4 ps on ngspice's default charge tolerance, as the sign-off runs them.
+At ff the two delays bracket the settling run's own final error (`lock_point_brackets_target` = 1) and the point, so no third delay is run. With the first deck the nearest delay's 4 ps run stopped, went again damped, and moved the point by 0.358 ps, so the bench gave no static phase error at ff; with the latch set every run went through undamped and the move is 0.032 ps. The lock point's three runs took 178.9 CPU seconds against 300.4, 40% less, and the agreement run 80.8, so the two take 4.3 CPU minutes at ff against the plan's 1 for both. At ff the agreement run settles 4.41 ps early of the lock point, over the 2 ps, while the settling run heads for +1.76 ps. The agreement run's first error lay 2.95 ps early of the lock point, and its final drift of +0.27 ps a cycle, extrapolated with the model's 39.8 ns pole, gives +0.72 ps. The row takes the lock point, the larger; the gap was not studied further. At tt the lock point moved from +2.639 ps on the first deck to +2.835 ps, the agreement run settles 0.84 ps early of it, inside the 2 ps, and the row takes the lock point; the lock point's three runs took 207.7 CPU seconds and the agreement run 85.2, 4.9 CPU minutes together. At ss the lock point moved from +1.333 ps on the first deck to +1.251 ps, and the agreement run settles 1.10 ps late of it, inside the 2 ps, so the row takes the agreement run's +2.352 ps, the larger; the two took 3.7 CPU minutes (146.6 and 74.6 CPU seconds). At tt and ss the ten cycles ran at 4 ps on ngspice's default charge tolerance, as the sign-off runs them.
 
 ## Run time
 
@@ -253,7 +253,6 @@ With the loop decks' charge tolerance and the 8 ps settling step, `python3 -m be
 
 ## Not run
 
-- The loop bench at ss was not run with the comparator's latch set and C2's share counted; its figures are from the first build of the lock-point deck.
 - `make lock-leak` was not run whole; the leak's move is from the first build of the deck from a saved settled state at tt.
 - The sign-off itself was not run with these changes before the landing's `.ci/run`; the figures are from `signoff sim` one bench at a time.
 - The loop bench at ss −40 °C (`make settling-cold`) stops in its regulator fit, with either bias source (`doc/notes/loop-regulator-fit-margin.md`), so that point has no loop figure from the present design.

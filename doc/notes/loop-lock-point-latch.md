@@ -19,4 +19,4 @@ The same runs showed that the charge of the third and fourth cycles after the fi
 
 Two other settings were tried on the first delay at tt at 8 ps, on the 25 ns deck with the latch set by `.ic`. With KLU the run took 5938 points and 69.9 CPU seconds against 5945 and 69.0 on Sparse, and its point moved by 0.08 ps, so the deck stays on Sparse. With the phase on 1 pF, as in the settling run, the run took 5916 points and its point moved by 0.06 ps; the deck now integrates its phase on 1 pF like the settling run. These by-hand runs shared the machine with other work, so their CPU seconds compare within about 10%.
 
-With the fix, one run of the loop bench at each corner by hand (`python3 -m benches.settling --corner ff` and `--corner tt`, schematic) ran every lock-point run through undamped. At ff the halving move is 0.032 ps and the lock point +5.131 ps, against 0.358 ps and +5.204 ps before the fix. At tt they are 0.017 ps and +2.835 ps. At ff the lock point's three runs took 178.9 CPU seconds (3852, 3958 and 5632 points) against 300.4 (6099, 6250 and 8969) before. At tt they took 207.7 (3751, 3830 and 5443 points). The figures are in the design record of the two-run form.
+With the fix, one run of the loop bench at each corner by hand (`python3 -m benches.settling --corner ff`, `--corner tt` and `--corner ss`, schematic) ran every lock-point run through undamped. At ff the halving move is 0.032 ps and the lock point +5.131 ps, against 0.358 ps and +5.204 ps before the fix. At tt they are 0.017 ps and +2.835 ps, and at ss 0.053 ps and +1.251 ps. At ff the lock point's three runs took 178.9 CPU seconds (3852, 3958 and 5632 points) against 300.4 (6099, 6250 and 8969) before. At tt they took 207.7 (3751, 3830 and 5443 points) and at ss 146.6 (3475, 3469 and 5108). The figures are in the design record of the two-run form.
