@@ -797,22 +797,36 @@ wire and the sign-off's run time; cases 63, 65 to 73, 78, 79 and 81, of the hop'
      - Test or run
    * - 61
      - The static phase error row takes the lock-point bench's balance with VCTRL on an ideal source and
-       the detector and pump alone, so a charge that enters the filter from anything else (a preset
-       switch, the comparator's input, the regulator's input, the ripple through R1) moves the loop and
-       not the figure.
+       the detector and pump alone, so a charge that enters the filter from anything else moves the loop
+       and not the figure: with 50 nA planted from VCTRL to ground, the loop bench at tt printed 1.837 ps
+       against 1.829 ps without it.
      - high
-     - The lock-point deck holds ``vc1`` alone and carries R1, C2 and every block on VCTRL, and balances
-       the holding source's mean current; an agreement run of the settling deck from the lock point's
-       state stands beside it, and a 50 nA leak must move the figure by I·Tref/Icp within 2 ps.
-     - Not built into the sign-off: the sign-off's lock point is still the detector and pump alone
-       (``static-phase-loop``).
+     - The lock-point deck holds ``vc1`` alone and carries R1, C2, the DAC, the comparator's input and
+       the regulator with its load, and balances the holding source's mean current; an agreement run of
+       the settling deck from the lock point's state stands beside it.
+     - Done in the loop bench (``benches/lock_point.sp``, ``benches.settling.hold``), by hand, not yet in the
+       sign-off (``static-phase-loop``): at ff the lock point is +5.131 ps and the agreement run settles at
+       +0.724 ps, 4.41 ps from it, which the bench prints as a finding, and the row takes +5.131 ps; at tt
+       the lock point is +2.835 ps and the agreement run settles at +1.994 ps, 0.84 ps from it, and the row
+       takes +2.835 ps; at ss the lock point is +1.251 ps and the agreement run settles at +2.352 ps, 1.10 ps
+       from it, which the row takes (schematic, ``doc/design/settling.md``). With 50 nA planted from VCTRL to
+       ground in a copy, the first build's lock point at tt moved by +10.67 ps against 11.28 ps of I·Tref/Icp, from a
+       saved settled state; ``make lock-leak`` was not run whole. Tests: ``tests/test_static_phase_error.py``,
+       ``tests/test_lock_point.py``.
    * - 62
      - The loop bench balances the lock point at 8 ps alone, the halving check runs only in the lock-point
-       bench's own main, and a delay whose 8 ps run stops is repeated at 4 ps.
+       bench's own main, and a delay whose 8 ps run stops is repeated at 4 ps, so one line joins errors
+       at two steps.
      - medium
-     - Every delay at one step, the delay nearest the point again at half of it, the move printed, no
+     - Every delay at one step, the delay nearest the point again at half the step, the move printed, no
        figure where it reaches 0.2 ps.
-     - Not built into the sign-off, with case 61 (``static-phase-loop``).
+     - Done: both delays at the settling run's step, the delay nearest the point again at half of it, the
+       move printed (``lock_point_halving_move_ps``), 0.032, 0.017 and 0.053 ps at ff, tt and ss, and no figure at
+       0.2 ps or more. The first build gave 0.358 ps at ff, because the comparator's latch started balanced and
+       its fall stopped the 4 ps run, which went again damped; the deck now sets the latch after its operating
+       point (``doc/notes/loop-lock-point-latch.md``). A delay that stops still goes again at its own step with
+       trap's damping at 0.45. Tests: ``tests/test_lock_point.py`` (the move of one delay, the bracket of the
+       target, C2's share of a cycle's charge in both signs, the run's end against the latest delay).
    * - 64
      - The analog top carries no wire load on the 14 nets between its blocks.
      - medium
@@ -852,12 +866,22 @@ wire and the sign-off's run time; cases 63, 65 to 73, 78, 79 and 81, of the hop'
        moved by 0.39 ps) and the wake's start-up (its frequency slope moved by 9%) keep Sparse
        (``doc/notes/ngspice-klu.md``, ``tests/test_klu.py``).
    * - 77
-     - The settling run ends with the R1·C1 tail still in it, and reporting the lock point lets a loop sign
-       off up to 2 ps under its own offset.
+     - The settling run ends with the R1·C1 tail still in it, so a 2 ps agreement of its end value with the
+       lock point cannot be had at the line's cost, and reporting the lock point lets a loop sign off up to
+       2 ps under its own offset.
      - high
-     - An agreement run from the lock point's state for about 60 ns, extrapolated with the model's slow
-       pole; the row takes the larger of the two.
-     - Not built into the sign-off, with case 61 (``static-phase-loop``).
+     - An agreement run of the settling deck from the lock point's own state for about 60 ns, its drift
+       extrapolated with the model's slow pole; the row takes the larger of the two in magnitude; a 50 nA
+       leak, about 11 ps.
+     - Done in the loop bench, by hand: the agreement run (``benches.settling.static_error``) runs 15
+       reference cycles of the settling deck from the lock point's VCTRL, ``vc1`` and VREG, its phase placed
+       from the settling run's first error, and extrapolates its final drift with the model's slowest
+       closed-loop pole (``coctile.loopmodel.slow_time_constant``, 39.82 ns at ff); the row takes the larger
+       in magnitude and the bench prints the gap, a gap over 2 ps as a finding (−4.407 ps at ff). The lock
+       point and the agreement run cost 4.3 CPU minutes at ff (178.9 and 80.8 CPU seconds), 4.9 (207.7 and
+       85.2) at tt and 3.7 (146.6 and 74.6) at ss, over the plan's 1 (``loop-budget``). The leak's target is ``make lock-leak``, not run whole. Tests:
+       ``tests/test_static_phase_error.py`` (the poles of a known loop, the extrapolation of a known tail,
+       the larger of two in either order, the leak's move and its missing figures).
    * - 80
      - The CPU table's lines summed to 204 against the plan's own 200, under what the runs need.
      - high
