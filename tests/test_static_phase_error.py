@@ -6,6 +6,7 @@ import pytest
 
 from benches import lock_leak, settling
 from coctile import loopmodel
+from tests.test_settling import model_parameters
 
 CASES = Path(__file__).resolve().parent / "cases" / "leak"
 
@@ -38,14 +39,6 @@ def test_closed_loop_poles_with_the_ripple_pole_regulator_and_delay():
 def test_closed_loop_poles_refuse_bad_values(values):
     with pytest.raises(ValueError):
         loopmodel.closed_loop_poles(*values)
-
-
-def model_parameters(kvco=14e9, level=0.40):
-    bands = [None] * 8
-    bands[1] = [kvco, 3.0e9 - kvco * level]
-    return loopmodel.Parameters(corner="tt", temp=25.0, fref=250e6, bands=bands, icp_unit=2e-6, icp_mismatch=0.0,
-                                r1=2.5e3, c1=44e-12, c2=1.1e-12, hreg_poles_hz=[150e6, 300e6], dac_zero=0.32,
-                                dac_lsb=0.14 / 63, comparator_offset=0.0, release_delay=0.0, pfd_reset=54e-12)
 
 
 def test_slow_time_constant_lies_inside_the_filters_zero_and_grows_with_gain():
