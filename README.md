@@ -40,7 +40,7 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | bandwidth target of the loop-gain calibration | 8.5 MHz, the highest that holds 50° with 5.7° to spare at ss | | model | `make model-sweep` |
 | ring ISF rms / dc at a stage output, ss 125 °C | 0.224 / 0.018 (p side), 0.225 / 0.018 (n side); twice the kick gives 1.018 of twice the shift | linear within 5% | schematic | `python3 -m benches.noise --corner ss` |
 | lock time from a phase error, tt (ss, ff) | 88.5 ns (64.5, 160.5 ns), judged against the loop's lock point | ≤ 600 ns | schematic, settling run with behavioural ring, buffer and divider count, the divider's output stage on `fb`, on the loop decks' charge tolerance at an 8 ps largest step (ff at 4 ps after its 8 ps run stopped), ended 35 cycles after the model's lock time | loop bench in the sign-off (`python3 -m benches.settling`) |
-| static phase error, tt (ss, ff) | 2.84 ps, feedback late (2.35 ps, 5.13 ps late), from the loop bench by hand | ≤ 20 ps | schematic: the larger in magnitude of the loop's lock point (`benches/lock_point.sp`, `vc1` held with R1, C2 and every block on VCTRL, two delays that bracket the settling run's own error, the nearest again at half the step, 0.017, 0.053 and 0.032 ps of move at tt, ss and ff) and an agreement run of the settling deck from its state, its drift extrapolated with the model's slow pole (+1.99 ps at tt, +2.35 ps at ss, which the row takes there, and +0.72 ps at ff, 4.41 ps from the lock point, printed as a finding); a 50 nA leak onto VCTRL moved the first build's lock point by 10.67 ps against 11.28 ps of I·Tref/Icp (`doc/design/settling.md`) | `python3 -m benches.settling --corner tt`, `--corner ss` and `--corner ff` by hand; not yet in a sign-off (`static-phase-loop`) |
+| static phase error, tt (ss, ff) | 2.84 ps, feedback late (2.35 ps, 5.13 ps late), from the loop bench by hand | ≤ 20 ps | schematic: the larger in magnitude of the loop's lock point (`benches/lock_point.sp`, `vc1` held with R1, C2 and every block on VCTRL, two delays that bracket the settling run's own error, the nearest again at half the step, 0.017, 0.053 and 0.032 ps of move at tt, ss and ff) and an agreement run of the settling deck from its state, its drift extrapolated with the model's slow pole (+1.99 ps at tt, +2.35 ps at ss, which the row takes there, and +0.72 ps at ff, 4.41 ps from the lock point, printed as a finding); a 50 nA leak onto VCTRL moved the row's figure at tt by +10.96 ps against 10.96 ps of I·Tref/Icp (`make lock-leak`'s two runs by hand, `doc/design/settling.md`) | `python3 -m benches.settling --corner tt`, `--corner ss` and `--corner ff` by hand; not yet in a sign-off (`static-phase-loop`) |
 | power at 3.0 GHz in lock, tt (ss, ff) | 0.742 mW (0.652, 0.826 mW), the analog blocks, with the wire load on the top's nets between blocks; with the routed logic's 0.363 mW at tt, 1.11 mW | ≤ 14 mW | schematic, ten reference cycles with every block on transistors in the analog top (`blocks/coctile.sp`); the logic from the flow (OpenSTA at the typical Liberty, its default switching activity) | the same bench; flow bench in the sign-off |
 | counts and correction in lock, tt, ss and ff | 12 output cycles in every reference cycle, correction of the right sign; the dump node within 0.40 mV of VCTRL at the release | `count_ok` and `correction_sign_ok` of 1, `dump_offset_at_release_mv` ≤ 5 mV (the configuration's rows `cycles_count`, `cycles_correction` and `pump_start`) | schematic, the same ten cycles and settling runs | the same bench |
 | largest gap between model and transistors after a phase step, tt (ss, ff) | 7.81% (10.49%, 3.88%), of the initial error, the settling run's gap at tt and ss and the ten cycles' at ff; the ten cycles' model starts from the ring's own frequency before the release (3.00223, 2.99568 and 3.00762 GHz), and their gaps are 3.18, 4.48 and 3.88%; the ten cycles run on ngspice's default charge tolerance, which the halving rule does not show converged (`cycles-tolerance`) | ≤ 20% | model against schematic | the same bench |

@@ -186,18 +186,20 @@ The lock point and the agreement run cost about 8 CPU minutes at tt against the 
 
 ### A leak onto VCTRL
 
-`make lock-leak` runs the loop bench at tt on the tree and on a copy with `tests/faults/lock_leak.patch`, which plants 50 nA from VCTRL to ground in the filter, and `benches.lock_leak` holds the move of `static_phase_error_signed_ps` to the leak's I·Tref/Icp within 2 ps. The make target was not run whole: the leak copy's lock point and agreement run were run by hand from the settled state of the tree's own settling run at tt (the same level, 0.39863 V, its target moved by +11.3 ps, I·Tref/Icp at the bench's 17.73 µA, as the leak's own settling run would head there; schematic, `benches.settling.loop_lock_point` and `benches.settling.static_error` on the saved record).
+`make lock-leak` runs the loop bench at tt on the tree and on a copy with `tests/faults/lock_leak.patch`, which plants 50 nA from VCTRL to ground in the filter, and `benches.lock_leak` holds the move of `static_phase_error_signed_ps` to the leak's I·Tref/Icp within 2 ps. Its two loop-bench runs were run by hand side by side on the tree of the merge of the loop's own lock point (the settling run at tt at 8 ps, the lock point at 8 ps with its nearest delay at 4 ps, schematic), each as the make target runs it, and `python3 -m benches.lock_leak` read their logs.
 
 | figure | without the leak | with 50 nA |
 |---|---|---|
-| lock point's errors at its delays, 8 ps (ps) | −6.604, +17.521 | −7.747, +16.439 (the deck's early origin) |
-| lock point | +2.639 ps | +13.309 ps |
-| halving move | 0.079 ps | 0.001 ps |
-| agreement run: first error, final mean, drift a cycle | −0.333 ps, +0.192 ps, +0.0697 ps | +12.998 ps, +11.764 ps, −0.0003 ps |
-| agreement run's settled value, gap | +1.690 ps, −0.948 ps | +11.757 ps, −1.552 ps |
-| static phase error, the larger | +2.639 ps | +13.309 ps |
+| settling run's final level, lock time | 0.39863 V, 88.51 ns | 0.39864 V, 88.51 ns |
+| lock point's errors at its delays, 8 ps (ps) | −5.269, +26.970 | −2.745, +29.548 |
+| lock point, the line's slope | +2.835 ps, 18.26 µA | +13.799 ps, 18.11 µA |
+| halving move | 0.017 ps | 0.002 ps |
+| agreement run: first error, final mean, drift a cycle | −0.124 ps, +0.187 ps, +0.0841 ps | +13.274 ps, +11.201 ps, −0.0178 ps |
+| agreement run's settled value, gap | +1.994 ps, −0.842 ps | +10.817 ps, −2.982 ps (printed as a finding) |
+| static phase error, the larger | +2.835 ps | +13.799 ps |
+| bench CPU (`cpu_minutes`); wall and `/usr/bin/time` user CPU | 19.03 min; 625 s, 1139.2 s | 19.72 min; 652 s, 1179.3 s |
 
-The lock point moves by +10.67 ps, against 11.28 ps of I·Tref/Icp at the bench's 17.73 µA and 10.74 ps at the 18.62 µA slope of the leak copy's own line, so the balance takes the leak in. The leak copy's target, +16.6 ps, lay 0.16 ps outside its errors, since its delays came out in the deck's early origin with the 12 ps distance that the run used, so that run by itself gave no figure (`lock_point_brackets_target` = 0); the agreement run was then run from its lock point by hand. That miss is why the bench now takes the middle of the two origins and 16 ps.
+`benches.lock_leak` printed `leak_static_phase_error_move_ps` = 10.964 against `leak_expected_move_ps` = 10.955, I·Tref/Icp at the bench's 17.73 µA, and `leak_move_ok` = 1: the row's figure takes the leak in. The agreement run with the leak settles 2.98 ps early of its lock point, over the 2 ps, since its extrapolation from a drift of −0.018 ps a cycle is short of the lock point's move; the row takes the lock point, the larger. The first build of the deck gave +10.67 ps from a saved settled state (`doc/notes/loop-lock-point-leak.md`).
 
 ### With the comparator's latch set and C2's share counted
 
