@@ -854,9 +854,11 @@ wire and the sign-off's run time; cases 63, 65 to 73, 78, 79 and 81, of the hop'
      - Done for the fault: the model bench takes the loop's gain from the pump's weaker side and prints a
        bandwidth of zero for a side without current, so ``lock-pump-steering`` is held to
        ``bandwidth_min_typical`` at tt 25 °C, caught in the sign-off of commit 792cb60 with ``bw_min_mhz`` =
-       0.000 in 1.33 CPU minutes. ``make lock-fault`` keeps the closed loop's own catch by hand. Not done
-       for the settling run at ff: damping, gear, edge loads and the phase on 1 pF did not cure its stop
-       at 8 ps on the sign-off's time points, so it still goes again from zero at 4 ps
+       0.000 in 1.33 CPU minutes. ``make lock-fault`` keeps the closed loop's own catch by hand. For the
+       settling run at ff: its 8 ps stop on the sign-off's time points is a NaN at every node from an
+       accepted state, at any step, while each transistor alone gives numbers there, and damping, gear,
+       edge loads and the phase on 1 pF did not cure it, so ff runs at 4 ps from the start and a run that
+       stops all the same goes again damped at its own step, never from zero at half of it
        (``doc/notes/loop-settling-ff-stop.md``, ``loop-budget``).
    * - 76
      - ngspice runs Sparse 1.3 unless told; KLU saved 8% on the ten cycles.

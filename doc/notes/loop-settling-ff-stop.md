@@ -54,7 +54,7 @@ The final levels, read by the bench's own `final_level` from both runs' data, mo
 
 ## What stays
 
-The bench's deck now integrates the phase on 1 pF (`behavioural_oscillator` in `benches/settling.py`), and keeps the repeat from zero at 4 ps for a run that still stops, printing where the first run stopped (`settling_stopped_at_ns`) beside `settling_repeated_with_step_ps`. By hand the ff settling run took 636.1 CPU seconds at 8 ps against 95.5 for the stopped run and 971.5 for its repeat on 1 F, 10.6 CPU minutes against 17.8 and the plan's 7. On 1 F the 8 ps runs at tt and ss went through to their planned ends in the same way: to 221 ns at tt (54,561 points, 464.2 CPU seconds) and to 209 ns at ss (47,093 points, 396.7 CPU seconds). ngspice's own `Transient analysis time` of a run that ends read its wall time, not its CPU (408.4 s at ss for 408.8 s of wall and 396.7 of CPU), and of the stopped run twice its wall (219.2 s for 109.7). The sign-off's deck is built from its own header and netlist, which moves the time points, and there the ff run on 1 pF stopped at 48.213 ns (sign-off of commit 792cb60); the ff loop point took 32.69 CPU minutes. The lock-point deck (`benches/lock_point.sp`) still integrates its phase on 1 F.
+The bench's deck now integrates the phase on 1 pF (`behavioural_oscillator` in `benches/settling.py`), and kept then the repeat from zero at 4 ps for a run that still stopped, printing where the first run stopped (`settling_stopped_at_ns`) beside `settling_repeated_with_step_ps`; the repeat is now damped at the run's own step (below). By hand the ff settling run took 636.1 CPU seconds at 8 ps against 95.5 for the stopped run and 971.5 for its repeat on 1 F, 10.6 CPU minutes against 17.8 and the plan's 7. On 1 F the 8 ps runs at tt and ss went through to their planned ends in the same way: to 221 ns at tt (54,561 points, 464.2 CPU seconds) and to 209 ns at ss (47,093 points, 396.7 CPU seconds). ngspice's own `Transient analysis time` of a run that ends read its wall time, not its CPU (408.4 s at ss for 408.8 s of wall and 396.7 of CPU), and of the stopped run twice its wall (219.2 s for 109.7). The sign-off's deck is built from its own header and netlist, which moves the time points, and there the ff run on 1 pF stopped at 48.213 ns (sign-off of commit 792cb60); the ff loop point took 32.69 CPU minutes. The lock-point deck (`benches/lock_point.sp`) still integrates its phase on 1 F.
 
 Driven through transistors as the prescaler drives it, the edge stopped the run sooner, 0.4 ns after the release, so the ideal source is not the cause either; the ten cycles at ff, with the whole divider on transistors, stop at 4 ps with the same mark, a named node that does not move (see the design note on the ten cycles at ff).
 
