@@ -804,15 +804,15 @@ wire and the sign-off's run time; cases 63, 65 to 73, 78, 79 and 81, of the hop'
      - The lock-point deck holds ``vc1`` alone and carries R1, C2, the DAC, the comparator's input and
        the regulator with its load, and balances the holding source's mean current; an agreement run of
        the settling deck from the lock point's state stands beside it.
-     - Done in the loop bench (``benches/lock_point.sp``, ``benches.settling.hold``), by hand, not yet in the
-       sign-off (``static-phase-loop``): at ff the lock point is +5.131 ps and the agreement run settles at
-       +0.724 ps, 4.41 ps from it, which the bench prints as a finding, and the row takes +5.131 ps; at tt
-       the lock point is +2.835 ps and the agreement run settles at +1.994 ps, 0.84 ps from it, and the row
-       takes +2.835 ps; at ss the lock point is +1.251 ps and the agreement run settles at +2.352 ps, 1.10 ps
-       from it, which the row takes (schematic, ``doc/design/settling.md``). With 50 nA planted from VCTRL to
-       ground in a copy, the first build's lock point at tt moved by +10.67 ps against 11.28 ps of I·Tref/Icp, from a
-       saved settled state; ``make lock-leak`` was not run whole. Tests: ``tests/test_static_phase_error.py``,
-       ``tests/test_lock_point.py``.
+     - Done in the loop bench (``benches/lock_point.sp``, ``benches.settling.hold``) and in the sign-off of
+       commit 7ab5ea4 (``taskset -c 0,1 /usr/bin/time bash .ci/run`` on a clean clone, schematic): at tt the
+       lock point is +2.833 ps and the agreement run settles at +1.917 ps, and the row takes +2.833 ps; at ss
+       the lock point is +1.299 ps and the agreement run settles at +3.326 ps, 2.03 ps from it, which the row
+       takes; at ff the lock point is +5.123 ps and the agreement run settles at +0.593 ps, 4.53 ps from it,
+       and the row takes +5.123 ps; both gaps over 2 ps are printed as findings (``static-agreement-gap``).
+       With 50 nA planted from VCTRL to ground in a copy, ``make lock-leak``'s two loop-bench runs at tt by
+       hand moved the row's figure by +10.96 ps against 10.96 ps of I·Tref/Icp (``doc/design/settling.md``).
+       Tests: ``tests/test_static_phase_error.py``, ``tests/test_lock_point.py``.
    * - 62
      - The loop bench balances the lock point at 8 ps alone, the halving check runs only in the lock-point
        bench's own main, and a delay whose 8 ps run stops is repeated at 4 ps, so one line joins errors
@@ -820,9 +820,9 @@ wire and the sign-off's run time; cases 63, 65 to 73, 78, 79 and 81, of the hop'
      - medium
      - Every delay at one step, the delay nearest the point again at half the step, the move printed, no
        figure where it reaches 0.2 ps.
-     - Done: both delays at the settling run's step, the delay nearest the point again at half of it, the
-       move printed (``lock_point_halving_move_ps``), 0.032, 0.017 and 0.053 ps at ff, tt and ss, and no figure at
-       0.2 ps or more. The first build gave 0.358 ps at ff, because the comparator's latch started balanced and
+     - Done: both delays at 8 ps, the delay nearest the point again at 4 ps, the move printed
+       (``lock_point_halving_move_ps``), 0.041, 0.022 and 0.004 ps at tt, ss and ff in the sign-off of commit
+       7ab5ea4, and no figure at 0.2 ps or more. The first build gave 0.358 ps at ff, because the comparator's latch started balanced and
        its fall stopped the 4 ps run, which went again damped; the deck now sets the latch after its operating
        point (``doc/notes/loop-lock-point-latch.md``). A delay that stops still goes again at its own step with
        trap's damping at 0.45. Tests: ``tests/test_lock_point.py`` (the move of one delay, the bracket of the
@@ -853,12 +853,13 @@ wire and the sign-off's run time; cases 63, 65 to 73, 78, 79 and 81, of the hop'
        rather than from zero at half the step.
      - Done for the fault: the model bench takes the loop's gain from the pump's weaker side and prints a
        bandwidth of zero for a side without current, so ``lock-pump-steering`` is held to
-       ``bandwidth_min_typical`` at tt 25 °C, caught in the sign-off of commit 792cb60 with ``bw_min_mhz`` =
-       0.000 in 1.33 CPU minutes. ``make lock-fault`` keeps the closed loop's own catch by hand. For the
+       ``bandwidth_min_typical`` at tt 25 °C, caught in the sign-offs of commits 792cb60 and 7ab5ea4 with
+       ``bw_min_mhz`` = 0.000 in 1.33 and 1.47 CPU minutes. ``make lock-fault`` keeps the closed loop's own catch by hand. For the
        settling run at ff: its 8 ps stop on the sign-off's time points is a NaN at every node from an
        accepted state, at any step, while each transistor alone gives numbers there, and damping, gear,
        edge loads and the phase on 1 pF did not cure it, so ff runs at 4 ps from the start and a run that
-       stops all the same goes again damped at its own step, never from zero at half of it
+       stops all the same goes again damped at its own step, never from zero at half of it; in the sign-off
+       of commit 7ab5ea4 the ff run took 694 CPU seconds at 4 ps without a stop
        (``doc/notes/loop-settling-ff-stop.md``, ``loop-budget``).
    * - 76
      - ngspice runs Sparse 1.3 unless told; KLU saved 8% on the ten cycles.
@@ -879,9 +880,11 @@ wire and the sign-off's run time; cases 63, 65 to 73, 78, 79 and 81, of the hop'
        reference cycles of the settling deck from the lock point's VCTRL, ``vc1`` and VREG, its phase placed
        from the settling run's first error, and extrapolates its final drift with the model's slowest
        closed-loop pole (``coctile.loopmodel.slow_time_constant``, 39.82 ns at ff); the row takes the larger
-       in magnitude and the bench prints the gap, a gap over 2 ps as a finding (−4.407 ps at ff). The lock
-       point and the agreement run cost 4.3 CPU minutes at ff (178.9 and 80.8 CPU seconds), 4.9 (207.7 and
-       85.2) at tt and 3.7 (146.6 and 74.6) at ss, over the plan's 1 (``loop-budget``). The leak's target is ``make lock-leak``, not run whole. Tests:
+       in magnitude and the bench prints the gap, a gap over 2 ps as a finding (+2.027 ps at ss and −4.529 ps
+       at ff in the sign-off of commit 7ab5ea4). There the lock point and the agreement run cost 5.4 CPU
+       minutes at tt (218.9 and 106.8 CPU seconds), 5.0 (192.2 and 106.8) at ss and 5.8 (211.5 and 139.4, the
+       agreement run at ff's 4 ps) at ff, over the plan's 1 (``loop-budget``). ``make lock-leak``'s two runs
+       by hand moved the row by +10.96 ps against 10.96 ps of I·Tref/Icp. Tests:
        ``tests/test_static_phase_error.py`` (the poles of a known loop, the extrapolation of a known tail,
        the larger of two in either order, the leak's move and its missing figures).
    * - 80
@@ -889,9 +892,10 @@ wire and the sign-off's run time; cases 63, 65 to 73, 78, 79 and 81, of the hop'
      - high
      - Lines restated from the runs with each cut named; the binding measure is the whole ``.ci/run`` on
        two cores of an idle machine inside 110 minutes.
-     - Not met: ``taskset -c 0,1 /usr/bin/time bash .ci/run`` on a clean clone of commit 792cb60 took
-       119.6 minutes and 229.4 CPU minutes, the points' lines 209.5 and the faults' 17.6 (README's CPU
-       table, ``signoff-time``).
+     - Not met: ``taskset -c 0,1 /usr/bin/time bash .ci/run`` on a clean clone took 119.6 minutes and
+       229.4 CPU minutes at commit 792cb60, and 116.9 minutes and 229.8 CPU minutes at commit 7ab5ea4, the
+       points' lines 208.8 and the faults' 19.0, two recorded attempts (README's CPU table,
+       ``signoff-time``).
    * - 82
      - ``model_agreement`` is met only on an unconverged run of the ten cycles, whose model starts at
        exactly 3.0 GHz while the ring in the top runs 0.26% fast.

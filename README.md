@@ -39,16 +39,16 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | random jitter 10 kHz to 100 MHz at 3.0 GHz, ss 125 °C, estimate | 3.24 ps rms (ring 2.08, R1 2.00, regulator 1.42, pump 0.41, divider 0.17, reference 0.07, buffer 0.07) | ≤ 5 ps (stretch 4 ps) | model | the same, at ss |
 | bandwidth target of the loop-gain calibration | 8.5 MHz, the highest that holds 50° with 5.7° to spare at ss | | model | `make model-sweep` |
 | ring ISF rms / dc at a stage output, ss 125 °C | 0.224 / 0.018 (p side), 0.225 / 0.018 (n side); twice the kick gives 1.018 of twice the shift | linear within 5% | schematic | `python3 -m benches.noise --corner ss` |
-| lock time from a phase error, tt (ss, ff) | 88.5 ns (64.5, 160.5 ns), judged against the loop's lock point | ≤ 600 ns | schematic, settling run with behavioural ring, buffer and divider count, the divider's output stage on `fb`, on the loop decks' charge tolerance at an 8 ps largest step (ff at 4 ps after its 8 ps run stopped), ended 35 cycles after the model's lock time | loop bench in the sign-off (`python3 -m benches.settling`) |
-| static phase error, tt (ss, ff) | 2.84 ps, feedback late (2.35 ps, 5.13 ps late), from the loop bench by hand | ≤ 20 ps | schematic: the larger in magnitude of the loop's lock point (`benches/lock_point.sp`, `vc1` held with R1, C2 and every block on VCTRL, two delays that bracket the settling run's own error, the nearest again at half the step, 0.017, 0.053 and 0.032 ps of move at tt, ss and ff) and an agreement run of the settling deck from its state, its drift extrapolated with the model's slow pole (+1.99 ps at tt, +2.35 ps at ss, which the row takes there, and +0.72 ps at ff, 4.41 ps from the lock point, printed as a finding); a 50 nA leak onto VCTRL moved the row's figure at tt by +10.96 ps against 10.96 ps of I·Tref/Icp (`make lock-leak`'s two runs by hand, `doc/design/settling.md`) | `python3 -m benches.settling --corner tt`, `--corner ss` and `--corner ff` by hand; not yet in a sign-off (`static-phase-loop`) |
+| lock time from a phase error, tt (ss, ff) | 88.5 ns (64.5, 160.5 ns), judged against the loop's lock point | ≤ 600 ns | schematic, settling run with behavioural ring, buffer and divider count, the divider's output stage on `fb`, on the loop decks' charge tolerance at an 8 ps largest step (ff at 4 ps from the start, since its 8 ps run stops on a NaN at every node), ended 35 cycles after the model's lock time | loop bench in the sign-off (`python3 -m benches.settling`) |
+| static phase error, tt (ss, ff) | 2.83 ps, feedback late (3.33 ps, 5.12 ps late) | ≤ 20 ps | schematic: the larger in magnitude of the loop's lock point (`benches/lock_point.sp`, `vc1` held with R1, C2 and every block on VCTRL, two delays at 8 ps that bracket the settling run's own error, the nearest again at 4 ps, 0.041, 0.022 and 0.004 ps of move at tt, ss and ff; +2.83, +1.30 and +5.12 ps) and an agreement run of the settling deck from its state, its drift extrapolated with the model's slow pole (+1.92 ps at tt, +3.33 ps at ss, which the row takes there, 2.03 ps late of the lock point, and +0.59 ps at ff, 4.53 ps early of it; both gaps over 2 ps are printed as findings, `static-agreement-gap`); a 50 nA leak onto VCTRL moved the row's figure at tt by +10.96 ps against 10.96 ps of I·Tref/Icp (`make lock-leak`'s two runs by hand, `doc/design/settling.md`) | loop bench in the sign-off |
 | power at 3.0 GHz in lock, tt (ss, ff) | 0.742 mW (0.652, 0.826 mW), the analog blocks, with the wire load on the top's nets between blocks; with the routed logic's 0.363 mW at tt, 1.11 mW | ≤ 14 mW | schematic, ten reference cycles with every block on transistors in the analog top (`blocks/coctile.sp`); the logic from the flow (OpenSTA at the typical Liberty, its default switching activity) | the same bench; flow bench in the sign-off |
 | counts and correction in lock, tt, ss and ff | 12 output cycles in every reference cycle, correction of the right sign; the dump node within 0.40 mV of VCTRL at the release | `count_ok` and `correction_sign_ok` of 1, `dump_offset_at_release_mv` ≤ 5 mV (the configuration's rows `cycles_count`, `cycles_correction` and `pump_start`) | schematic, the same ten cycles and settling runs | the same bench |
-| largest gap between model and transistors after a phase step, tt (ss, ff) | 7.81% (10.49%, 3.88%), of the initial error, the settling run's gap at tt and ss and the ten cycles' at ff; the ten cycles' model starts from the ring's own frequency before the release (3.00223, 2.99568 and 3.00762 GHz), and their gaps are 3.18, 4.48 and 3.88%; the ten cycles run on ngspice's default charge tolerance, which the halving rule does not show converged (`cycles-tolerance`) | ≤ 20% | model against schematic | the same bench |
+| largest gap between model and transistors after a phase step, tt (ss, ff) | 8.00% (10.57%, 3.71%), of the initial error, the settling run's gap at tt and ss and the ten cycles' at ff; the ten cycles' model starts from the ring's own frequency before the release (3.00223, 2.99568 and 3.00762 GHz), and their gaps are 3.02, 4.63 and 3.71%; the ten cycles run on ngspice's default charge tolerance, which the halving rule does not show converged (`cycles-tolerance`) | ≤ 20% | model against schematic | the same bench |
 | whole loop on transistors for 500 ns, tt: lock time, static phase error, gap to the model | 72.5 ns, 2.74 ps feedback late, 1.9%; 0.80 ps late of the settling run in the sign-off of commit 89ee1df and 0.91 ps late of the present loop bench's lock point at tt, inside the 2 ps the two-run form must hold; run before the analog top and the pump's sixteen-unit replica, and not again since (7.07 ps and 8 ps late at ngspice's default charge tolerance, commit dc59174) | ≤ 600 ns, ≤ 20 ps, ≤ 20% | schematic, and model against schematic | `make model-transistors` on the loop decks' charge tolerance, by hand, 12,423 CPU seconds; not part of the sign-off |
 | logic bench failures | 0 (Verilator lint, Icarus reset test with the divided clock stopped, 20 cocotb cases around the loop model at tt, ss and ff, STATUS polled in every cycle and every 100 cycles from reset, a start-calibration write and a hop write among them) | 0 | model | logic bench in the sign-off (`make logic-bench`) |
 | loss of lock after a ±0.2 / ±1 / ±3% offset | 269 / 77 / 45 reference cycles | within 16 windows (512 cycles) | model | the same |
 | reference spur, narrowband-FM sideband from the VREG ripple and Kvco, tt (ss, ff) | −72.9 dBc (−79.5, −66.6) | ≤ −32 dBc | schematic, pump, detector, filter and regulator loaded by the ring at the locked offset | spur bench in the sign-off (`python3 -m benches.spur`) |
-| static phase error with pump and detector mismatch, 3σ over six fixed seeds, tt (ss, ff) | 11.70 ps (12.26, 14.09 ps): the loop's lock point plus each seed's shift of the lock equation; worst seed 2 at +8.27 ps at tt, +10.49 ps at ff | ≤ 20 ps, held at every corner | schematic block runs through the model's lock equation, with the pump's sixteen-unit replica and its fixed diode current on the sink line (`doc/notes/cp-ff-matching.md`) | loop bench in the sign-off |
+| static phase error with pump and detector mismatch, 3σ over six fixed seeds, tt (ss, ff) | 12.71 ps (14.75, 14.57 ps): the loop's own static phase error plus each seed's shift of the lock equation; worst seed 2 at +9.27 ps at tt, +11.11 ps at ss and +10.98 ps at ff | ≤ 20 ps, held at every corner | schematic block runs through the model's lock equation, with the pump's sixteen-unit replica and its fixed diode current on the sink line (`doc/notes/cp-ff-matching.md`) | loop bench in the sign-off |
 | comparator offset after the swapped conversions, 3σ, tt | 0.074 mV | ≤ 1 mV (architecture) | schematic | the same |
 | regulator tracking, VREG − VCTRL, 3σ, tt | 7.49 mV | ≤ 10 mV (architecture) | schematic | the same |
 | standby power, tt, codes held, reference running, analog blocks | 65.3 µW (buffer 53.9, `ibias` input 7.0, comparator 3.9, the rest 0.4); with the routed logic's 108.6 µW, 173.9 µW for the IP | ≤ 0.5 mW (stretch) | schematic | standby bench in the sign-off (`make standby-bench`, `doc/design/standby.md`) |
@@ -60,29 +60,29 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | logic through the stock OpenROAD flow on asap7, 5% derate | setup 199.53 / 346.26 ps, hold 45.93 / 19.25 ps (slow / fast Liberty), 0 route violations; 3779 cells, 484 flip-flops (304 `DFFHQNx1`) and 461.6 µm² after synthesis with ABC's area script and Yosys's own carry tree (4087 cells and 498.9 µm² with the flow's speed script and its Kogge-Stone adders), in a core of 50% at a placement density of 0.70 | ≥ 0 ps, 0 violations | flow (OpenSTA on the kit's Liberty) | flow bench in the sign-off, 29.0 CPU minutes on two threads (the flow 28.3, 26.5 minutes of wall time); 27.0 by hand on the earlier settings, and 33.7 by hand on these at a load of 10 on the 8 cores (`doc/notes/flow-route-time.md`) |
 | layout fault `flow-divided-clock-units` | `setup_slack_slow_ps` = `setup_slack_fast_ps` = −494.51, the bench stopped after synthesis in 0.47 CPU minutes | a flow row fails | flow | the sign-off's fault check |
 | every row with the wire of the ring, divider and detector doubled | met wherever the bench gives a figure at 1×; aim margin 5.8 to 18.7 mV at tt, range_high down by at most 98 MHz, hop 508 ns at ss | the rows' limits | schematic and model | `make wire-study` (`doc/design/wire-load.md`) |
-| planted faults caught | 4 of 4: `logic-lock-slack` (`logic.failures` = 1), `jitter-regulator-tail` (`jitter_rms_ps` = 6.235 at ss 125 °C), `lock-pump-steering` (`bw_min_mhz` = 0.000 at tt 25 °C: the model bench reads the swapped UP side below zero at every pump level, so the loop has no gain; the closed loop's own catch, `lock_time_ns` = 640.51 at tt in the sign-off of commit 56bdb67, stays `make lock-fault` by hand), `flow-divided-clock-units` (`setup_slack_slow_ps` = −494.51) | | model, schematic and flow | the sign-off's fault check (`taskset -c 0,1 /usr/bin/time bash .ci/run` on a clean clone of commit 792cb60) |
+| planted faults caught | 4 of 4: `logic-lock-slack` (`logic.failures` = 1), `jitter-regulator-tail` (`jitter_rms_ps` = 6.235 at ss 125 °C), `lock-pump-steering` (`bw_min_mhz` = 0.000 at tt 25 °C: the model bench reads the swapped UP side below zero at every pump level, so the loop has no gain; the closed loop's own catch, `lock_time_ns` = 640.51 at tt in the sign-off of commit 56bdb67, stays `make lock-fault` by hand), `flow-divided-clock-units` (`setup_slack_slow_ps` = −494.51) | | model, schematic and flow | the sign-off's fault check (`taskset -c 0,1 /usr/bin/time bash .ci/run` on a clean clone of commit 7ab5ea4) |
 
-The rows above are from the sign-off of commit 792cb60 (`taskset -c 0,1 /usr/bin/time bash .ci/run` on a clean clone) but where a row names its own run. The loop rows come from its loop points at each corner's own temperature, with the detector's outputs sized for the pump's switch array (`doc/design/pfd.md`), the pump started from its operating point, `ibias` fed through 10 MΩ and 100 fF in every deck but the regulator's ac deck (`loop-regulator-fit`), the settling run's `fb` from the divider's own output stage, the settling run on the loop decks' charge tolerance of 1e-18 C at an 8 ps largest step, which holds the lock point within 0.07 ps of its converged value (`doc/notes/loop-lock-point-step.md`; at ff the 8 ps run, with the behavioural phase on 1 pF, stopped at 48.2 ns and went again at 4 ps), ended 35 cycles after the model's lock time with the detector and pump's lock point as the settled value, the ten cycles in the analog top (`blocks/coctile.sp`) with 0.15 fF on each of its 14 nets between blocks, their model started from the ring's own frequency before the release, and at ff at 3 ps (`doc/design/settling.md`), and the pump with its sixteen-unit replica and the fixed diode current on the sink line (`doc/notes/cp-ff-matching.md`). The model rows are held at both temperature ends of every corner and at tt 25 °C, seven points, and the jitter at ss 125 °C; the loop's gain is taken from the pump's weaker side, which moved the bandwidth and margin figures of the sign-off of commit 56bdb67 by at most 0.04 MHz and 0.1°. Every figure of a sign-off run is in `build/signoff/coctile/spec/values.csv` after `make test`.
+The rows above are from the sign-off of commit 7ab5ea4 (`taskset -c 0,1 /usr/bin/time bash .ci/run` on a clean clone) but where a row names its own run. The loop rows come from its loop points at each corner's own temperature, with the detector's outputs sized for the pump's switch array (`doc/design/pfd.md`), the pump started from its operating point, `ibias` fed through 10 MΩ and 100 fF in every deck but the regulator's ac deck (`loop-regulator-fit`), the settling run's `fb` from the divider's own output stage, the settling run on the loop decks' charge tolerance of 1e-18 C at an 8 ps largest step, which holds the lock point within 0.07 ps of its converged value (`doc/notes/loop-lock-point-step.md`; at ff at 4 ps from the start, since its 8 ps run stopped on a NaN at every node in the sign-off of commit 792cb60), ended 35 cycles after the model's lock time with the loop's own lock point as the settled value and the agreement run from its state, the ten cycles in the analog top (`blocks/coctile.sp`) with 0.15 fF on each of its 14 nets between blocks, their model started from the ring's own frequency before the release, and at ff at 3 ps (`doc/design/settling.md`), and the pump with its sixteen-unit replica and the fixed diode current on the sink line (`doc/notes/cp-ff-matching.md`). The model rows are held at both temperature ends of every corner and at tt 25 °C, seven points, and the jitter at ss 125 °C; the loop's gain is taken from the pump's weaker side, which moved the bandwidth and margin figures of the sign-off of commit 56bdb67 by at most 0.04 MHz and 0.1°. Every figure of a sign-off run is in `build/signoff/coctile/spec/values.csv` after `make test`.
 
 The committed plots are the tuning curves at tt (`doc/plots/tuning_tt.png`, `make tuning-plot`, schematic), the lock transient of the 500 ns run with every block on transistors (`doc/plots/lock_tt_500ns.png`, `make model-transistors`, schematic), the ring's ISF at ss (`doc/plots/isf_ss.png`, schematic), the routed logic (`doc/plots/logic_layout.png`, `make flow-plot`, from the flow's GDS), and the closed-loop phase noise by source and the jitter against the bandwidth target at ss (`doc/plots/phase_noise_ss.png` and `doc/plots/jitter_bandwidth.png`, `make model-sweep`, model estimates). `make` writes the settling run's lock transient to `doc/plots/lock_tt.png`, which is not committed.
 
 ## Run time
 
-The sign-off runs one point per core. CPU minutes a point, from the benches' own timing lines in the sign-off's logs (`taskset -c 0,1 /usr/bin/time bash .ci/run` on a clean clone of commit 792cb60, two cores of an otherwise idle machine), against the architecture's CPU table:
+The sign-off runs one point per core. CPU minutes a point, from the benches' own timing lines in the sign-off's logs (`taskset -c 0,1 /usr/bin/time bash .ci/run` on a clean clone of commit 7ab5ea4, two cores of an otherwise idle machine), against the architecture's CPU table:
 
 | bench | points | CPU minutes a point in the sign-off | architecture's line |
 |---|---|---|---|
-| `loop` | tt, ss, ff | 18.95 (tt), 18.09 (ss), 32.69 (ff), the seeded copies and the lock point included; the settling run 361 and 330 CPU seconds at tt and ss, and at ff its 8 ps run stopped at 48.2 ns and went again from zero at 4 ps (809 s, 115,411 points); the ten cycles 456, 457 and 616 (ff at 3 ps) | 19 |
-| `model` | seven: each corner at −40 and 125 °C, and tt at 25 °C | 2.7 at tt 25 °C; 6.9 to 9.4 at a temperature end with the wake's short runs; 12.4 at ss 125 °C, whose impulse and noise runs run in a process of their own | 3; 8; 10 at ss 125 °C |
-| `ring` | each corner at −40 and 125 °C | 4.3 to 5.5, the ngspice runs alone | 4 |
-| `spur` | tt, ss, ff | 2.87 (tt), 2.86 (ss), 3.77 (ff) | 3.5 |
-| `mismatch` | tt, six seeds, the comparator and regulator rows | 2.90 | 3.5 |
-| `standby` | tt, ss, ff | 4.15 (tt, with the power run), 2.69 (ss), 3.84 (ff) | 6 |
-| `logic` | one | 2.96 | 2 |
-| `flow` | one, on two threads | 29.04 (the flow 28.34), 27.3 minutes of wall time | 20 |
-| faults | `logic-lock-slack` (logic bench, 2.17), `jitter-regulator-tail` (model bench at ss 125 °C, 13.64), `lock-pump-steering` (model bench at tt 25 °C, 1.33: the pump without gain stops the bench after its pump runs with `bw_min_mhz` = 0), `flow-divided-clock-units` (flow bench, 0.47, stopped after synthesis) | logic 2, jitter 12, pump 3, layout 1 |
+| `loop` | tt, ss, ff | 23.54 (tt), 22.15 (ss), 31.40 (ff), the seeded copies, the lock point and the agreement run included; the settling run 399, 338 and 694 CPU seconds (ff at 4 ps from the start, 115,411 points); the ten cycles 490, 456 and 541 (ff at 3 ps); the lock point's three runs 219, 192 and 212 and the agreement run 107, 107 and 139 | 19 |
+| `model` | seven: each corner at −40 and 125 °C, and tt at 25 °C | 2.9 at tt 25 °C; 7.4 to 9.0 at a temperature end with the wake's short runs, its runs two at a time; 10.4 at ss 125 °C, whose impulse and noise runs run in a process of their own | 3; 8; 10 at ss 125 °C |
+| `ring` | each corner at −40 and 125 °C | 3.85, 3.74 and 4.87 at the −40 °C points, which run both temperature ends; 1.98, 2.27 and 1.97 at the 125 °C points, which run their own end; the ngspice runs alone | 4 |
+| `spur` | tt, ss, ff | 3.14 (tt), 3.21 (ss), 4.31 (ff) | 3.5 |
+| `mismatch` | tt, six seeds, the comparator and regulator rows | 3.06 | 3.5 |
+| `standby` | tt, ss, ff | 4.07 (tt, with the power run), 2.80 (ss), 4.36 (ff) | 6 |
+| `logic` | one | 1.99 | 2 |
+| `flow` | one, on two threads | 30.93 (the flow 30.34), 27.0 minutes of wall time | 20 |
+| faults | `logic-lock-slack` (logic bench, 2.31), `jitter-regulator-tail` (model bench at ss 125 °C, 14.60, 585 s of wall time with its runs two at a time), `lock-pump-steering` (model bench at tt 25 °C, 1.47: the pump without gain stops the bench after its pump runs with `bw_min_mhz` = 0), `flow-divided-clock-units` (flow bench, 0.57, stopped after synthesis) | logic 2, jitter 12, pump 3, layout 1 |
 
-The CPU minutes are those the benches print (`cpu_minutes` of the loop, flow, standby and mismatch benches, `cpu_simulation_s` and `cpu_model_s` of the model bench, `ngspice_cpu_minutes` of the ring bench, `bench_cpu_min` of the spur bench, `cpu:` of the logic bench) in `build/signoff/coctile/spec/` and `build/signoff/coctile/faults/`. Each ngspice run's CPU is its own process's, reaped by `os.wait4`, and a bench's total is its runs' sum and its own Python (`doc/notes/measure-run-cpu.md`). The points sum to 209.5 CPU minutes and the faults to 17.6. The whole run took 119.6 minutes of wall time and 229.4 CPU minutes by `/usr/bin/time` (user 13663.8 s, system 98.4 s), the sign-off's points 106.5 minutes of it; it ended `SIGNOFF OPEN` with 800 tests passed, 32 of 33 spec items met (`wake_relock` open) and the four faults caught. That is over the 110 minutes that keep a machine of two cores inside CI's 120 with a margin (`signoff-time` in `signoff/pending`). Against the review's run of commit 20bb344 (330 CPU minutes on 8 cores), the pump fault on the model bench saved about 46 CPU minutes, the wake's start-up on the default charge tolerance with the divider's clock load and the pump's later levels from a saved state about 8 on the model points, and the standby entry at a 200 ps largest step about 14; the ff loop point still repeats its settling run from zero (`loop-budget`), and the flow and the logic bench are over their lines (`bench-budgets`, `logic-budget`).
+The CPU minutes are those the benches print (`cpu_minutes` of the loop, flow, standby and mismatch benches, `cpu_simulation_s` and `cpu_model_s` of the model bench, `ngspice_cpu_minutes` of the ring bench, `bench_cpu_min` of the spur bench, `cpu:` of the logic bench) in `build/signoff/coctile/spec/` and `build/signoff/coctile/faults/`. Each ngspice run's CPU is its own process's, reaped by `os.wait4`, and a bench's total is its runs' sum and its own Python (`doc/notes/measure-run-cpu.md`). The points sum to 208.8 CPU minutes and the faults to 19.0. The whole run took 116.9 minutes of wall time and 229.8 CPU minutes by `/usr/bin/time` (user 13685.6 s, system 101.9 s), the sign-off's points 105.9 minutes of it and the faults 9.8; it ended `SIGNOFF OPEN` with 863 tests passed, 32 of 33 spec items met (`wake_relock` open) and the four faults caught. That is over the 110 minutes that keep a machine of two cores inside CI's 120 with a margin (`signoff-time` in `signoff/pending`, its second recorded attempt; the first, at commit 792cb60, took 119.6 minutes and 229.4 CPU minutes). Against that run, the ring bench's 125 °C points running their own end alone saved 11.1 CPU minutes, and the model bench's runs two at a time brought the jitter fault, which runs alone at the end, from 712 to 585 s of wall time; the loop's own lock point and agreement run added 7.4 CPU minutes to the loop points, and the flow, which started 80 minutes in, ran to the points' end (`loop-budget`, `bench-budgets`).
 
 `make`, the loop bench at tt, takes about 15 CPU minutes by hand and about 12 minutes of wall time with its runs side by side (`python3 -m benches.settling --corner tt`).
 

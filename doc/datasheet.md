@@ -210,7 +210,7 @@ Every figure is the README's record of the last sign-off or of the run its row n
 | range_low, lowest frequency of the slowest band | ≤ 1.5 GHz | 0.680 / 0.876 GHz | 0.467 / 0.620 GHz | 0.987 / 1.218 GHz | schematic | ring bench, `make ring-bench` |
 | range_high, highest frequency of the fastest band | ≥ 3.0 GHz | 5.160 / 3.967 GHz | 4.703 / 3.638 GHz | 5.542 / 4.230 GHz | schematic | the same |
 | band_overlap, smallest, of the wider band's span | ≥ 10% | 69.8 / 59.2% | 63.5 / 50.9% | 77.2 / 68.9% | schematic | the same |
-| aim margin, the project's rule, band chosen at either end held between DAC codes 6 and 58 at the other | > 0 | 5.8 mV | 10.5 mV | 11.0 mV | schematic | the same |
+| aim margin, the project's rule, band chosen at either end held between DAC codes 6 and 58 at the other | > 0 | 5.8 mV | 10.5 mV | 11.0 mV | schematic | the same, printed at each corner's −40 °C point, which runs both ends |
 | bandwidth_min, open-loop crossover over N = 6 to 12, the passive spread, the calibration's tolerance and the pump code carried from the other end | ≥ 5 MHz | 6.41 / 6.95 MHz, 7.15 MHz at 25 °C | 6.23 / 7.21 MHz | 6.63 / 6.90 MHz | model | model bench in the sign-off, `python3 -m benches.model` |
 | bandwidth_max, the same | ≤ 12 MHz | 10.05 / 10.93 MHz, 9.95 MHz at 25 °C | 9.84 / 11.01 MHz | 10.23 / 10.75 MHz | model | the same |
 | phase_margin, lowest, the same | ≥ 50° | 61.7° / 58.7°, 61.8° at 25 °C | 61.5° / 56.5° | 62.0° / 58.6° | model | the same |
@@ -218,10 +218,10 @@ Every figure is the README's record of the last sign-off or of the run its row n
 | reference_spur | ≤ −32 dBc | −72.9 dBc | −79.5 dBc | −66.6 dBc | schematic | spur bench in the sign-off, `python3 -m benches.spur` |
 | lock_typical, lock from preset codes with a phase error | ≤ 600 ns | 88.51 ns | not held | not held | schematic, settling run with the ring, buffer and the divider's count behavioural and the divider's output stage on transistors, on the loop decks' charge tolerance at an 8 ps largest step, judged against the detector and pump's lock point | loop bench in the sign-off, `python3 -m benches.settling`, at each corner's own temperature |
 | lock_every_corner | ≤ 600 ns | 88.51 ns | 64.51 ns | 160.51 ns | schematic, the same | the same |
-| static_phase_error, before trim | ≤ 20 ps | 1.829 ps, feedback late | 0.827 ps, feedback late | 4.639 ps, feedback late | schematic, the detector and pump's lock point at the settling run's final level (`benches/lock_point.sp`), converged by the halving rule (`doc/notes/loop-lock-point-step.md`) | the same |
+| static_phase_error, before trim | ≤ 20 ps | 2.833 ps, feedback late | 3.326 ps, feedback late | 5.123 ps, feedback late | schematic, the larger of the loop's own lock point, `vc1` held with R1, C2 and every block on VCTRL (`benches/lock_point.sp`, halving moves 0.041, 0.022 and 0.004 ps), and the agreement run from its state (`doc/design/settling.md`) | loop bench in the sign-off of commit 7ab5ea4 |
 | power at 3.0 GHz in lock | ≤ 14 mW | 0.7416 mW, the analog blocks; 1.11 mW with the routed logic's 0.363 mW | not held (0.6515 mW) | not held (0.8262 mW) | schematic, ten reference cycles with every block on transistors in the analog top; the logic from the flow, OpenSTA at the typical Liberty with its default switching activity | the same; flow bench in the sign-off |
 | cycles_count and cycles_correction, the ten cycles on transistors | ≥ 1 | 12 output cycles in every reference cycle, correction of the right sign | the same | the same, at a 3 ps largest step | schematic | the same |
-| model_agreement, after a phase step | ≤ 20% | 7.81% | 10.49% | 3.88% | model against schematic | the same |
+| model_agreement, after a phase step | ≤ 20% | 8.00% | 10.57% | 3.71% | model against schematic | the same |
 | pump_start, dump node less VCTRL at the release, the larger of the settling run and the ten cycles | ≤ 5 mV | 0.373 mV | 0.018 mV | 0.395 mV | schematic | the same |
 | hop_relock, 42 ordered pairs, tables from both temperature ends | ≤ 600 ns | 416 / 380 ns, 200 ns at 25 °C | 596 ns (table from 125 °C, N = 12 to 7) / 516 ns (table from −40 °C, N = 11 to 6) | 324 / 316 ns | model | model bench in the sign-off |
 | wake_relock, from the wake request after 100 µs of standby, supply at 0.95 to 1.05 of the point's | ≤ 300 ns | not met: 476 / 440 ns (same ratio 272 / 168 ns) | not met: 656 / 576 ns (same ratio 256 / 172 ns) | not met: 384 / 376 ns (same ratio 264 / 236 ns) | model, from the wake's short runs on the schematic; the worst case is a ratio written in standby after a table of the other end | model bench in the sign-off |
@@ -230,7 +230,7 @@ Every figure is the README's record of the last sign-off or of the run its row n
 | logic_bench failures | 0 | 0 | not held | not held | model | logic bench in the sign-off, `make logic-bench` |
 | logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, 5% derate | ≥ 0 ps | setup 199.53 / 346.26 ps, hold 45.93 / 19.25 ps at the kit's slow / fast Liberty | not held | not held | flow, OpenSTA on the routed layout | flow bench in the sign-off, `make flow-bench` |
 | logic_route violations | 0 | 0 | not held | not held | flow, the detailed router | the same |
-| mismatch_static_phase_error, the mean's magnitude plus 3σ over six seeds of the loop's lock point plus each seed's shift of the lock equation | ≤ 20 ps | 11.70 ps (mean +2.46 ps, σ 3.08 ps), worst seed 2 at +8.27 ps, feedback late | 12.26 ps (mean +1.58 ps, σ 3.56 ps), worst seed 2 at +8.61 ps | 14.09 ps (mean +5.06 ps, σ 3.01 ps), worst seed 2 at +10.49 ps | schematic, the loop's lock point and seeded pump and detector runs through the model's lock equation | the loop bench in the sign-off |
+| mismatch_static_phase_error, the mean's magnitude plus 3σ over six seeds of the loop's own static phase error plus each seed's shift of the lock equation | ≤ 20 ps | 12.71 ps (mean +3.47 ps, σ 3.08 ps), worst seed 2 at +9.27 ps, feedback late | 14.75 ps (mean +4.08 ps, σ 3.56 ps), worst seed 2 at +11.11 ps | 14.57 ps (mean +5.55 ps, σ 3.01 ps), worst seed 2 at +10.98 ps | schematic block runs through the model's lock equation | loop bench in the sign-off of commit 7ab5ea4 |
 | mismatch_comparator_offset after the swapped conversions, 3σ | ≤ 1 mV | 0.074 mV | not held | not held | schematic | mismatch bench, `signoff sim signoff/coctile.toml mismatch --corner tt`, 2.74 CPU minutes |
 | mismatch_regulator_tracking, VREG − VCTRL, 3σ | ≤ 10 mV | 7.486 mV | not held | not held | schematic | the same |
 
@@ -252,7 +252,8 @@ Open items that bear on integration also stand in `signoff/pending`.
 | `cmp-ff-decisions` | the comparator's decision run at ff stops with a time step too small, so its 0.5 mV resolution is not shown at ff (`doc/notes/cmp-ff-timestep.md`) |
 | `hop-cold-table` | the drift correction adds one ratio's drift to every entry (see Drift and loss of lock) |
 | `logic-phase-lock` | `locked` is declared after four exact 32-cycle count windows, so it rises at least 128 reference cycles (512 ns) after every release, although the loop is within ±0.1% in 200 to 512 ns of a hop request (model): in the logic bench `locked` rose at most 178 cycles (712 ns) after a hop's preset began and 197 cycles (788 ns) after a wake request (`make logic-bench`, model), over the 600 ns of the hop row and the 300 ns of the wake row; lock declared from the phase window of the planned `lockdet` block (`cell-lockdet`) is not built |
-| `mismatch-static-budget` | the static phase error with mismatch, 11.70, 12.26 and 14.09 ps at tt, ss and ff in the loop bench, is inside the specification's 20 ps and over the architecture's 10 ps budget (`doc/design/settling.md`, `doc/design/mismatch.md`) |
+| `mismatch-static-budget` | the static phase error with mismatch, 12.71, 14.75 and 14.57 ps at tt, ss and ff in the loop bench, is inside the specification's 20 ps and over the architecture's 10 ps budget (`doc/design/settling.md`, `doc/design/mismatch.md`) |
+| `static-agreement-gap` | the agreement run settles 2.03 ps late of the lock point at ss and 4.53 ps early of it at ff, over the 2 ps that the loop bench prints as a finding; the static phase error takes the larger of the two (`doc/design/settling.md`) |
 | `pfd-reset-wire` | with twice the wire load the detector's reset pulse at ss 125 °C is 93.1 ps on the pump's switches against the architecture's 40 to 80 ps, 76.34 ps at 1× (the coincident-edge deck by hand, `doc/design/pfd.md`), and no row fails; the wire-load study, which gave 90.8 ps with the first drivers, was not run again (`doc/design/wire-load.md`) |
 
 ## Plots

@@ -232,6 +232,26 @@ One run of `python3 -m benches.settling --corner C` by hand at ff, tt and ss on 
 
 At ff the two delays bracket the settling run's own final error (`lock_point_brackets_target` = 1) and the point, so no third delay is run. With the first deck the nearest delay's 4 ps run stopped, went again damped, and moved the point by 0.358 ps, so the bench gave no static phase error at ff; with the latch set every run went through undamped and the move is 0.032 ps. The lock point's three runs took 178.9 CPU seconds against 300.4, 40% less, and the agreement run 80.8, so the two take 4.3 CPU minutes at ff against the plan's 1 for both. At ff the agreement run settles 4.41 ps early of the lock point, over the 2 ps, while the settling run heads for +1.76 ps. The agreement run's first error lay 2.95 ps early of the lock point, and its final drift of +0.27 ps a cycle, extrapolated with the model's 39.8 ns pole, gives +0.72 ps. The row takes the lock point, the larger; the gap was not studied further. At tt the lock point moved from +2.639 ps on the first deck to +2.835 ps, the agreement run settles 0.84 ps early of it, inside the 2 ps, and the row takes the lock point; the lock point's three runs took 207.7 CPU seconds and the agreement run 85.2, 4.9 CPU minutes together. At ss the lock point moved from +1.333 ps on the first deck to +1.251 ps, and the agreement run settles 1.10 ps late of it, inside the 2 ps, so the row takes the agreement run's +2.352 ps, the larger; the two took 3.7 CPU minutes (146.6 and 74.6 CPU seconds). At tt and ss the ten cycles ran at 4 ps on ngspice's default charge tolerance, as the sign-off runs them.
 
+### In the sign-off
+
+The sign-off of commit 7ab5ea4 (`taskset -c 0,1 /usr/bin/time bash .ci/run` on a clean clone, two cores, schematic), with the settling run at ff at 4 ps from the start and the lock point at 8 ps at every corner:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| settling run: CPU seconds, points | 398.8, 54,514 | 338.2, 47,132 | 694.0, 115,411, no stop |
+| `lock_time_ns` | 88.51 | 64.51 | 160.51 |
+| lock point's errors at 8 ps, nearest at 4 ps (ps) | −5.492, +26.773; −5.290 | −8.741, +23.439; −8.700 | −9.464, +22.776; −8.875 |
+| `lock_point_ps`, `lock_point_halving_move_ps` | +2.833, 0.041 | +1.299, 0.022 | +5.123, 0.004 |
+| agreement run: first error, final mean, drift a cycle (ps) | +0.033, +0.102, +0.0845 | −0.456, +0.730, +0.0754 | +2.579, −2.011, +0.2616 |
+| `agreement_settled_ps`, `agreement_gap_ps` | +1.917, −0.916 | +3.326, +2.027 (a finding) | +0.593, −4.529 (a finding) |
+| `static_phase_error_signed_ps` | +2.833, the lock point | +3.326, the agreement run | +5.123, the lock point |
+| `mismatch_static_phase_error_ps`, worst seed | 12.705, seed 2 at +9.270 | 14.753, seed 2 at +11.109 | 14.571, seed 2 at +10.975 |
+| model gap, settling run and ten cycles; `model_error_pct` | 8.00%, 3.02%; 8.00 | 10.57%, 4.63%; 10.57 | 3.61%, 3.71%; 3.71 |
+| lock point's three runs and agreement run, CPU seconds | 218.9, 106.8 | 192.2, 106.8 | 211.5, 139.4 (4 ps) |
+| `cpu_minutes` | 23.54 | 22.15 | 31.40 |
+
+At ss and ff the agreement run settles more than 2 ps from the lock point, and the row takes the larger; at ff its final stretch still drifts by 0.26 ps a cycle, so the extrapolation rests on a stretch that has not reached the slow pole's own decay (`static-agreement-gap` in `signoff/pending`).
+
 ## Run time
 
 CPU seconds of one ngspice thread each, from the bench's `sim_*_analysis_s` and `sim_*_cpu_s` lines in the runs of the results table, with three to nine processes on the machine's eight cores; the bench now prints its whole CPU time, its threads' runs included, as `cpu_minutes`.
@@ -255,7 +275,5 @@ With the loop decks' charge tolerance and the 8 ps settling step, `python3 -m be
 
 ## Not run
 
-- `make lock-leak` was not run whole; the leak's move is from the first build of the deck from a saved settled state at tt.
-- The sign-off itself was not run with these changes before the landing's `.ci/run`; the figures are from `signoff sim` one bench at a time.
 - The loop bench at ss −40 °C (`make settling-cold`) stops in its regulator fit, with either bias source (`doc/notes/loop-regulator-fit-margin.md`), so that point has no loop figure from the present design.
 - The wire-load study's 2× run was not repeated with the new detector.

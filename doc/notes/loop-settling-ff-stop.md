@@ -65,3 +65,5 @@ The sign-off's own ff deck of commit 792cb60 (`build/signoff/coctile/spec/loop/f
 So the stop is not a node that floats or an edge without a load: from that state no step however small gives a number. Each of the deck's 232 transistors was then evaluated alone at the last accepted point's voltages (`listing expand` of the deck, ideal sources on each device's four terminals, the kit's ff cards at −40 °C), in an operating point and in a 20 ps transient from the point before to the last one, and every one gave finite currents without a stop. The NaN therefore comes from the whole deck's Newton solve at that state, its matrix or its behavioural sources, not from one transistor's model, and which term gives it was not found; it moves with the time points because a slightly different state does not hit it. The kit's BSIM-CMG cards have GIDL and gate tunnelling on (`gidlmod` = 1, `igcmod` = 1) and self-heating off, and are not the project's to change. The same run with trap's damping at 0.45 stopped at 30.069 ns (7021 points, 47.9 CPU seconds), again on NaN at `ibias`.
 
 The run at ff therefore takes a 4 ps largest step from the start (`SETTLING_STEPS` in `benches/settling.py`), the solver setting on the run that needs it. It holds the figures that the run feeds as 8 ps does: the 4 ps run and the 8 ps run on 1 pF by hand (table above) gave the same lock time, 156.51 ns, and final levels 0.18 µV apart, under the 10 µV that moves the lock point by 0.2 ps. Its cost is the 4 ps run alone, 809 CPU seconds and 115,411 points in the sign-off of commit 792cb60, against that run's 8 ps try to its stop and the repeat from zero (about 60 and 809 CPU seconds), and 636 CPU seconds for an 8 ps run where one goes through. A run that stops all the same, at any corner, goes again once at its own step with trap's damping at 0.45, and a second stop fails the bench; there is no repeat at half the step. The lock point's deck runs at 8 ps at every corner.
+
+In the sign-off of commit 7ab5ea4 (`taskset -c 0,1 /usr/bin/time bash .ci/run` on a clean clone, two cores) the ff settling run at 4 ps from the start ran through in 694.0 CPU seconds and 115,411 points, with no stop and no repeat, and the ff loop point took 31.40 CPU minutes against 32.69.

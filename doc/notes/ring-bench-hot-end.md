@@ -10,3 +10,5 @@ The 125 °C point now runs its own end alone and prints a `# note:` line that sa
 | tt 125 °C by hand, own end alone (`python3 -m benches.ring --corner tt --temp 125`, one process beside other simulations on the 8-core machine, schematic) | 23 | 2.204 | 139.2 s by `/usr/bin/time` (user 137.90 s, system 1.34 s), 138.1 s of wall time |
 
 Every figure that the run by hand prints is the sign-off's to the printed digits: f_min 0.876329 GHz, f_max 3.96726 GHz, overlap 59.1783%, each own band line, the duty cycle (47.5442 to 48.4189%), the VREG error (4.45116 mV), band 0 at 0.363873 V for 3.0 GHz with Kvco 10.5827 GHz/V, the powers, pump code 9 and 25.2 µA. The 3.3 CPU minutes saved are the 21 runs at −40 °C, their starting-guess run and the pump's run at −40 °C; the split comes from two runs under different loads, and the bench's CPU moves by 10 to 20% from one run to the next (`doc/design/ring.md`). The 125 °C points of ss and ff were not run after the change.
+
+In the sign-off of commit 7ab5ea4 (`taskset -c 0,1 /usr/bin/time bash .ci/run` on a clean clone, two cores) the 125 °C points took 1.98, 2.27 and 1.97 CPU minutes at tt, ss and ff and the −40 °C points 3.85, 3.74 and 4.87, 18.7 in all against 29.8 in that of commit 792cb60, with the same range, overlap and aim-margin figures.
