@@ -19,3 +19,15 @@ The halving rule is met on neither tolerance. From 8 to 4 ps the eleven errors m
 A shorter start does not serve. With the release at 5 ns instead of 9 the ring's frequency was still settling in the window before it: from the start it runs 3.050 GHz at 1.5 ns, 3.014 at 3 ns, 3.007 at 4.5 ns and 3.002 to 3.006 from 6 to 8.8 ns, so the window read 3.01441 GHz, 0.38% over the frequency at which the ring then ran, and the model would start from a frequency the ring leaves. The start stays at 9 ns.
 
 The ten cycles in the sign-off therefore keep ngspice's default charge tolerance at 4 ps (3 ps at ff), which no halving shows converged, and the open item `cycles-tolerance` in `signoff/pending` stands with these figures.
+
+## From 4 to 2 ps on the default tolerance
+
+`python3 -m benches.cycles --corner tt --lock-point 2.83 --step 4` and the same with `--step 2` ran side by side by hand (tt 25 °C, schematic, ngspice's default charge tolerance, the lock point of the sign-off of commit 7ab5ea4). The 4 ps run took 13,712 points and 301.2 CPU seconds, the 2 ps run 27,189 points and 527.0. Both counted 12 in every cycle with the correction of the right sign, and the dump node lay 0.30 mV from VCTRL at the release.
+
+| figure | 4 ps | 2 ps |
+|---|---|---|
+| the ring's frequency before the release | 3.00227 GHz | 3.00389 GHz |
+| errors from the lock point, cycles 1, 6 and 11 (ps) | +408.39, +114.74, −8.12 | +402.06, +104.20, −20.26 |
+| model gap of the ten cycles | 3.09% | 2.64% |
+
+Halving moves the eleven errors by −6.33, −8.38, −8.49, −9.36, −10.95, −10.54, −10.70, −10.63, −10.87, −11.55 and −12.14 ps, more than from 8 to 4 ps. The ring in the top runs 0.054% faster at 2 ps: its trap integration is not converged at 4 ps to the 0.01% that 0.5 ps over eleven reference cycles needs, so the first error moves with the ring's phase at the release and every later one with its frequency. The model gap, which starts from the run's own frequency and first error, moves by 0.45 points only. Since the frequency error of trap falls with the square of the step, meeting 0.5 ps would take a step under 1 ps, four times the points of the 2 ps run, about 35 CPU minutes a corner against the ten cycles' 8; that is out of the budget, and `cycles-tolerance` stays open with these figures.
