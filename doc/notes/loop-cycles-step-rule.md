@@ -30,4 +30,4 @@ The ten cycles in the sign-off therefore keep ngspice's default charge tolerance
 | errors from the lock point, cycles 1, 6 and 11 (ps) | +408.39, +114.74, −8.12 | +402.06, +104.20, −20.26 |
 | model gap of the ten cycles | 3.09% | 2.64% |
 
-Halving moves the eleven errors by −6.33, −8.38, −8.49, −9.36, −10.95, −10.54, −10.70, −10.63, −10.87, −11.55 and −12.14 ps, more than from 8 to 4 ps. The ring in the top runs 0.054% faster at 2 ps: its trap integration is not converged at 4 ps to the 0.01% that 0.5 ps over eleven reference cycles needs, so the first error moves with the ring's phase at the release and every later one with its frequency. The model gap, which starts from the run's own frequency and first error, moves by 0.45 points only. Since the frequency error of trap falls with the square of the step, meeting 0.5 ps would take a step under 1 ps, four times the points of the 2 ps run, about 35 CPU minutes a corner against the ten cycles' 8; that is out of the budget, and `cycles-tolerance` stays open with these figures.
+Halving moves the eleven errors by −6.33, −8.38, −8.49, −9.36, −10.95, −10.54, −10.70, −10.63, −10.87, −11.55 and −12.14 ps, more than from 8 to 4 ps. The ring in the top runs 0.054% faster at 2 ps, 2.2 ps of phase a reference cycle before the loop corrects it: its trap integration is not converged at 4 ps, so the first error moves with the ring's phase at the release and every later one with its frequency. The model gap, which starts from the run's own frequency and first error, moves by 0.45 points only. Since the frequency error of trap falls with the square of the step, meeting 0.5 ps would take a step under 1 ps, about three times the points of the 2 ps run, and its halving check at half that step, together about 70 CPU minutes a corner against the ten cycles' 8; that is out of the budget, and `cycles-tolerance` stays open with these figures.
