@@ -904,6 +904,7 @@ wire and the sign-off's run time; cases 63, 65 to 73, 78, 79 and 81, of the hop'
        that halving shows converged.
      - Partly done: the model of the ten cycles starts from the ring's own frequency before the release
        (``coctile.loopmodel.started_at``), which at tt gave gaps of 2.29 to 2.60% on 1e-17 and 1e-18 C by
-       hand; no step setting tried meets the halving rule (8 to 4 ps moved the errors by up to 6.74 ps),
-       so the sign-off keeps the default tolerance (``cycles-tolerance``,
-       ``doc/notes/loop-cycles-step-rule.md``).
+       hand; no step setting tried meets the halving rule (8 to 4 ps moved the errors by up to 6.74 ps,
+       and 4 to 2 ps on the default tolerance by up to 12.14 ps, the ring 0.054% faster at 2 ps), a
+       converged step would cost about 70 CPU minutes a corner, so the sign-off keeps the default
+       tolerance (``cycles-tolerance``, ``doc/notes/loop-cycles-step-rule.md``).
