@@ -27,8 +27,9 @@ SETTLING_STEP = 8e-12
 # 4 ps from the start, which holds the lock time and the final level as 8 ps does (see the design note on the
 # settling run's stop at ff)
 SETTLING_STEPS = {"ff": 4e-12}
-# a run that stops with a time step too small all the same goes again once at its own step with trap's damping
-REPEAT_DAMPING = 0.45
+# a run that stops with a time step too small all the same goes again once at its own step with trap's damping, as
+# the lock point's delays do
+REPEAT_DAMPING = lock_point.DAMPING
 # edges of the behavioural prescaled clock and terminal count, 20 to 80% in about 18 ps, as the prescaled clock's
 # in the held-rail runs at tt
 PRESCALED_SLOPE = 8
@@ -589,10 +590,10 @@ AGREEMENT_FIT = 8
 AGREEMENT_GAP = 2e-12
 
 
-def agreement_deck(point, band, dac_code, pump_code, ring, timeline, pump, step, state):
+def agreement_deck(point, band, dac_code, pump_code, ring, timeline, pump, step, state, damping=None):
     """The settling deck with the filter and the rail started at the lock point's state."""
     deck = settling_deck(point, band, dac_code, pump_code, ring["frequency"], ring["current"],
-                         ring["prescaled_delay"], timeline, pump, step)
+                         ring["prescaled_delay"], timeline, pump, step, damping)
     start = f"v(vctrl)={state['vctrl']:.6f} v(vc1)={state['level']:.6f} v(vreg)={state['vreg']:.6f} "
     deck, found = re.subn(r"(?m)^\.ic v\(vctrl\)=\S+ v\(vc1\)=\S+ v\(vreg\)=\S+ ", ".ic " + start, deck)
     if found != 1:
@@ -671,18 +672,14 @@ def static_error(point, simulations, band, dac_code, pump_code, ring, timeline, 
                                    stop=timeline.release + (AGREEMENT_CYCLES + 0.5) * timeline.period)
     print(f"agreement_step_ps = {moved * 1e12:.3f}")
     runs = loop_simulations(simulations, "agreement")
-    deck = agreement_deck(point, band, dac_code, pump_code, ring, timeline, pump, step, balanced)
     try:
-        runs.run(deck, "agreement")
+        runs.run(agreement_deck(point, band, dac_code, pump_code, ring, timeline, pump, step, balanced), "agreement")
     except ngspice.SimulationError:
         if not ngspice.stopped_on_step(runs.folder, "agreement"):
             raise
-        print(f"agreement_repeated_with_damping = {lock_point.DAMPING:g}", flush=True)
-        deck, found = re.subn(r"(?m)^\.options method=trap ", f".options method=trap xmu={lock_point.DAMPING:g} ",
-                              deck)
-        if found != 1:
-            raise ValueError("the settling deck has no trap options line to damp")
-        runs.run(deck, "agreement")
+        print(f"agreement_repeated_with_damping = {REPEAT_DAMPING:g}", flush=True)
+        runs.run(agreement_deck(point, band, dac_code, pump_code, ring, timeline, pump, step, balanced,
+                                REPEAT_DAMPING), "agreement")
     errors = agreement_errors(settling_columns(runs), point.vdd, timeline)
     mean, drift, agreed = agreement_value(errors, timeline.period, slow)
     static = row_value(balanced["point"], agreed)
@@ -918,7 +915,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.settling")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--temp", type=float, default=None, help="temperature, if not the corner's own")
-    parser.add_argument("--step", type=float, default=None, help="largest step of the settling run, ps, if not the corner's own")
+    parser.add_argument("--step", type=float, default=None,
+                        help="largest step of the settling run, ps, if not the corner's own")
     parser.add_argument("--plot", default=None, help="PNG of the settling run's lock transient")
     args = parser.parse_args(argv)
 

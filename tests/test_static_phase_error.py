@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -136,6 +137,11 @@ def test_agreement_deck_starts_at_the_lock_points_state():
                                    state)
     assert ".ic v(vctrl)=0.398712 v(vc1)=0.398630 v(vreg)=0.401234 " in deck
     assert ".tran 8.0000e-12 7.100000e-08 " in deck
+    assert "xmu" not in deck
+    damped = settling.agreement_deck(point, 1, 36, 9, ring, timeline, {"vbn": 0.372, "xcp.dump": 0.3988}, 8e-12,
+                                     state, settling.REPEAT_DAMPING)
+    assert re.search(r"(?m)^\.options method=trap chgtol=1e-18 xmu=0\.45$", damped)
+    assert ".ic v(vctrl)=0.398712 v(vc1)=0.398630 v(vreg)=0.401234 " in damped
 
 
 def test_agreement_step_follows_the_first_error_and_the_rail():
