@@ -171,13 +171,13 @@ def linear_errors(samples, key):
 
 def shared_drift_errors(samples):
     """Preset error of adding one running entry's captured move to every other entry, the worst source for each
-    target."""
+    target, None for a target with no other entry moved alike."""
     errors = []
     for sample in samples:
         name, ratio, band, code, reference, reading, there = sample
         sources = [s for s in samples if s[0] == name and s[4] == reference and s[5] == reading and s[1] != ratio]
         drifts = [math.floor(s[6] + 0.5) - math.floor(s[3] + 0.5) for s in sources]
-        errors.append(max((math.floor(code + 0.5) + drift - there for drift in drifts), key=abs))
+        errors.append(max((math.floor(code + 0.5) + drift - there for drift in drifts), key=abs) if drifts else None)
     return errors
 
 
@@ -192,8 +192,9 @@ def table(samples, rule):
     rows = []
     for candidate, errors in candidates.items():
         for name in ("tt", "ss", "ff"):
-            picked = [abs(e) for s, e in zip(samples, errors) if s[0] == name]
-            rows.append((candidate, name, max(picked)))
+            picked = [abs(e) for s, e in zip(samples, errors) if s[0] == name and e is not None]
+            if picked:
+                rows.append((candidate, name, max(picked)))
     return rows
 
 
