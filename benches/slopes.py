@@ -141,13 +141,20 @@ def readings(value):
     return sorted({int(math.floor(value + error + 0.5)) for error in DITHER})
 
 
+def stored(level):
+    """The code that the SAR captures for a level: the two conversions with swapped inputs each keep the code below
+    the level, so their mean truncates."""
+    return int(math.floor(level))
+
+
 def chosen_errors(rule, samples):
     """Preset error in codes, corrected code less the level there, of the chosen rule on the logic's integer
-    arithmetic, the worst over the reading's dither at the reference and now, for each sample."""
+    arithmetic from the SAR's capture of the reference, the worst over the reading's dither at the reference and
+    now, for each sample."""
     errors = []
     for _, ratio, band, code, reference, reading, there in samples:
-        stored = int(math.floor(code + 0.5))
-        worst = max((driftrule.predicted(rule[ratio], band, stored, q, r) - there
+        kept = stored(code)
+        worst = max((driftrule.predicted(rule[ratio], band, kept, q, r) - there
                      for q in readings(reference) for r in readings(reading)), key=abs)
         errors.append(worst)
     return errors
@@ -165,7 +172,7 @@ def linear_errors(samples, key):
         solution, *_ = np.linalg.lstsq(np.array(rows), np.array([s[6] - s[3] for s in group]), rcond=None)
         for s in group:
             move = solution[0] * (s[5] - s[4]) + solution[1] * s[3] * (s[5] - s[4])
-            errors.append(math.floor(s[3] + 0.5) + math.floor(move + 0.5) - s[6])
+            errors.append(stored(s[3]) + math.floor(move + 0.5) - s[6])
     return errors
 
 
@@ -176,8 +183,8 @@ def shared_drift_errors(samples):
     for sample in samples:
         name, ratio, band, code, reference, reading, there = sample
         sources = [s for s in samples if s[0] == name and s[4] == reference and s[5] == reading and s[1] != ratio]
-        drifts = [math.floor(s[6] + 0.5) - math.floor(s[3] + 0.5) for s in sources]
-        errors.append(max((math.floor(code + 0.5) + drift - there for drift in drifts), key=abs) if drifts else None)
+        drifts = [stored(s[6]) - stored(s[3]) for s in sources]
+        errors.append(max((stored(code) + drift - there for drift in drifts), key=abs) if drifts else None)
     return errors
 
 

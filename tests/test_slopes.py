@@ -63,9 +63,9 @@ def test_a_rule_fitted_to_an_even_move_presets_within_rounding(tmp_path):
     found = slopes.moves(levels, every_band=True)
     rule = slopes.chosen_rule(found)
     errors = slopes.chosen_errors(rule, found)
-    assert max(abs(e) for e in errors) <= 1.0
+    assert max(abs(e) for e in errors) <= 1.0 + 1e-9
     # the shared drift is exact when every band moves alike
-    assert max(abs(e) for e in slopes.shared_drift_errors(found)) <= 1.0
+    assert max(abs(e) for e in slopes.shared_drift_errors(found)) <= 1.0 + 1e-9
 
 
 def test_shared_drift_takes_the_worst_source_in_either_order():
