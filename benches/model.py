@@ -1,13 +1,15 @@
 import argparse
+import math
 import sys
 import threading
 import time as clock
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, wait
-from dataclasses import asdict, replace
+from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
+from coctile import driftrule
 from coctile import loopmodel as model
 from coctile import ngspice
 from coctile.corners import corner as find_corner
@@ -38,6 +40,22 @@ SWEEP_HZ = tuple(float(f) for f in np.arange(5e6, 14.01e6, 0.5e6))
 # moved 5% either way before the wake
 WAKE_RATIO = 12
 SUPPLIES = (1.0, 0.95, 1.05)
+# a wake that does not settle, or whose ring latched, counts as this long after its request's fixed cycles
+HORIZON = 1.5e-6
+# the SAR's dither on the temperature reading, in codes either way, and the sensor's reads at each step of a
+# temperature move
+READING_DITHER = 0.3
+READS_A_STEP = 2
+# at most this many reads for two that agree
+READS_TO_AGREE = 64
+# at ss the level of N = 6 barely moves with temperature, so a tile calibrated hot idles there while it cools
+IDLE_RATIO = 6
+# the chain of hops: its seed, its hop requests and the odds of each event at this end, where the wake's short
+# runs give the release, and at the other end
+CHAIN_SEED = 1
+CHAIN_HOPS = 1000
+CHAIN_ODDS = {"hop": 0.75, "standby": 0.15, "move": 0.10}
+CHAIN_ODDS_AWAY = {"hop": 0.90, "move": 0.10}
 # two ngspice runs at once, one thread each, so that a machine of two cores runs the bench in about half its CPU
 RUNS_AT_ONCE = 2
 # one thread each for the noise process's slot, the divider and detector, the other end and the wake's two chains
@@ -148,6 +166,15 @@ class Blocks:
         if not poles or any(not np.isfinite(pole) or pole <= 0 for pole in poles):
             raise ngspice.SimulationError(f"the regulator gave poles {poles}")
         return poles
+
+    def reading(self):
+        """The temperature sensor's reading at the point, a continuous DAC code."""
+        from benches import tsense
+        value = self.timed("reading", tsense.reading, self.point)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or not model.DAC_CODES[0] <= value <= model.DAC_CODES[1]:
+            raise ngspice.SimulationError(f"the temperature reading at {label(self.point)} is {value!r}")
+        return float(value)
 
     def release(self, ratio):
         from benches import div
@@ -268,9 +295,10 @@ def measure(point, beside, all_bands=False, other_end=True):
         levels, bands = curves(blocks)
         # the regulator's light load, the slowest band in use near 1.5 GHz, has its lowest poles
         poles = blocks.regulator(LIGHT_LOAD_A, model.MIDDLE)
+        reading = blocks.reading()
     release, reset = timing.result()
     with ngspice.SLOTS.kept():
-        return calibrated(blocks, rows, levels, bands, poles, release, reset, all_bands), other
+        return calibrated(blocks, rows, levels, bands, poles, release, reset, all_bands, reading), other
 
 
 def measure_other(point, timing):
@@ -289,8 +317,9 @@ def measure_other(point, timing):
         raise NoPumpGain(point, rows, blocks)
     levels, bands = curves(blocks)
     poles = blocks.regulator(LIGHT_LOAD_A, model.MIDDLE)
+    reading = blocks.reading()
     release, reset = timing.result()
-    return calibrated(blocks, rows, levels, bands, poles, release, reset)
+    return calibrated(blocks, rows, levels, bands, poles, release, reset, reading=reading)
 
 
 def curves(blocks):
@@ -304,8 +333,9 @@ def curves(blocks):
     return levels, bands
 
 
-def calibrated(blocks, rows, levels, bands, poles, release, reset, all_bands=False):
-    """The parameters of the block runs, calibrated at every ratio with each band curve that it asks for."""
+def calibrated(blocks, rows, levels, bands, poles, release, reset, all_bands=False, reading=None):
+    """The parameters of the block runs, with the temperature reading, calibrated at every ratio with each band
+    curve that it asks for."""
     point = blocks.point
     zero, lsb = blocks.taps()
     middle = next(row for row in rows if row[0] == model.MIDDLE)
@@ -314,7 +344,8 @@ def calibrated(blocks, rows, levels, bands, poles, release, reset, all_bands=Fal
         corner=point.name, temp=float(point.temp), fref=model.REFERENCE_HZ, bands=bands, icp_unit=unit,
         icp_mismatch=(middle[1] - middle[2]) / unit, r1=model.R1_NOMINAL * point.rscale,
         c1=model.C1_NOMINAL * point.cscale, c2=model.C2_NOMINAL * point.cscale, hreg_poles_hz=poles,
-        dac_zero=zero, dac_lsb=lsb, comparator_offset=0.0, release_delay=release, pfd_reset=reset, pump_curve=rows)
+        dac_zero=zero, dac_lsb=lsb, comparator_offset=0.0, release_delay=release, pfd_reset=reset, pump_curve=rows,
+        temperature_reading=reading)
     parameters.blocks = blocks
     parameters.levels = levels
     for band in range(model.BANDS) if all_bands else ():
@@ -381,9 +412,9 @@ def dynamics(here, other=None, target=None):
     return cases
 
 
-def hops(here, other=None):
-    """Relock of every ordered pair from this end's table and from the other end's table with the drift
-    correction, and of every target with its level at either edge of the drift window, as
+def hops(here, other=None, rule=None):
+    """Relock of every ordered pair from this end's table and from the other end's table corrected by the drift
+    rule, and of every target with its level at either edge of the drift window, as
     {(scenario, from, to, phase): seconds}; then, apart, each target preset at the window's edge codes
     wherever its level lies, {(code, to): seconds}."""
     found, far = {}, {}
@@ -414,30 +445,112 @@ def hops(here, other=None):
                                                                    parameters=shifted)
             far[(code, target)] = run(entries[target], code, levels[target])
     if other is not None:
+        rule = driftrule.load() if rule is None else rule
         table = {ratio: model.calibrate(other, ratio) for ratio in model.RATIOS}
-        for (source, target), (level, moved) in corrected(here, table).items():
-            if moved is None:
-                found[("stale", source, target, 0.0)] = float("nan")
-                continue
-            found[(f"table from {other.temp:g} C", source, target, 0.0)] = run(table[target], moved, level)
+        codes = corrected(here, other, table, rule)
+        for source in model.RATIOS:
+            # the source ran here with the other end's band, so the hop starts from its level here
+            level = model.lock_level(here, table[source].band, source * here.fref)
+            for target in model.RATIOS:
+                if source == target:
+                    continue
+                if stale(codes[target]):
+                    found[("stale", source, target, 0.0)] = float("nan")
+                    continue
+                found[(f"table from {other.temp:g} C", source, target, 0.0)] = run(table[target], codes[target],
+                                                                                  level)
     return found, far
 
 
-def corrected(here, table):
-    """The logic's drift correction of a table from the other temperature end while its source runs here:
-    {(source, target): (the source's level here, the target's corrected code, or None where it leaves the drift
-    window and is stale)} for every ordered pair."""
-    codes = {}
-    for source in model.RATIOS:
-        kept = table[source]
-        level = model.lock_level(here, kept.band, source * here.fref)
-        drift = model.captured(here, level) - kept.dac_code
-        for target in model.RATIOS:
-            if source == target:
-                continue
-            moved = table[target].dac_code + drift
-            codes[(source, target)] = (level, moved if model.DRIFT_CODES[0] <= moved <= model.DRIFT_CODES[1] else None)
-    return codes
+def sensed(reading):
+    """The SAR's code of a temperature reading, a continuous DAC code: the highest code whose tap lies below it."""
+    model._number("temperature reading", reading)
+    return int(min(max(math.ceil(reading) - 1, model.DAC_CODES[0]), model.DAC_CODES[1]))
+
+
+class Sensor:
+    """The logic's temperature reading: each read is the SAR's code of the reading plus a dither drawn from random
+    (none without it), and the held code moves only when two successive reads agree."""
+
+    def __init__(self, random=None, dither=READING_DITHER):
+        self.random = random
+        self.dither = dither
+        self.last = None
+        self.held = None
+
+    def read(self, reading):
+        error = self.random.uniform(-self.dither, self.dither) if self.random is not None else 0.0
+        code = sensed(reading + error)
+        if code == self.last:
+            self.held = code
+        self.last = code
+        return self.held
+
+    def settle(self, reading):
+        """The held code after reads at one reading until two in a row agree."""
+        for _ in range(READS_TO_AGREE):
+            before = self.last
+            self.read(reading)
+            if self.last == before:
+                return self.held
+        raise ValueError(f"no two of {READS_TO_AGREE} reads of {reading} agreed")
+
+
+def rule_code(rule, entry, reference, held):
+    """The entry's corrected code: its calibrated code, referred to the reading at its calibration, moved by the
+    rule to the held reading and rounded once; unclamped."""
+    return driftrule.predicted(rule[entry.ratio], entry.band, entry.dac_code, reference, held)
+
+
+def stale(code):
+    return not model.DRIFT_CODES[0] <= code <= model.DRIFT_CODES[1]
+
+
+def readings(*ends):
+    """The temperature readings of the parameters; a missing one fails, since no entry can be corrected without
+    it."""
+    for parameters in ends:
+        if parameters.temperature_reading is None:
+            raise ValueError(f"the parameters of {parameters.corner} {parameters.temp:g} C hold no temperature "
+                             f"reading")
+    return [parameters.temperature_reading for parameters in ends]
+
+
+def corrected(here, other, table, rule):
+    """The drift rule's corrected code of each entry of a table calibrated at the other temperature end, every
+    entry referred to the SAR's reading there and moved to its reading here: {ratio: code}, unclamped; a code
+    outside the drift window is stale. The code does not depend on the ratio that runs."""
+    there, now = readings(other, here)
+    return {ratio: rule_code(rule, entry, sensed(there), sensed(now)) for ratio, entry in table.items()}
+
+
+def level_code(parameters, entry):
+    """The entry's lock level at the parameters as a continuous DAC code, anywhere on the string; None where its band
+    does not reach the target there."""
+    string = (parameters.tap(model.DAC_CODES[0]), parameters.tap(model.DAC_CODES[1]))
+    try:
+        level = model.lock_level(parameters, entry.band, entry.ratio * parameters.fref, string)
+    except ValueError:
+        return None
+    return (level - parameters.dac_zero) / parameters.dac_lsb
+
+
+def rule_errors(here, other, rule, dither=READING_DITHER):
+    """The rule's preset error of each entry of the other end's table here, its corrected code less its level here in
+    codes: {ratio: (error at the two readings, worst over each reading moved by the dither either way)}, None where
+    the band has no level on the string."""
+    there, now = readings(other, here)
+    table = {ratio: model.calibrate(other, ratio) for ratio in model.RATIOS}
+    moves = (-dither, 0.0, dither)
+    found = {}
+    for ratio, entry in table.items():
+        level = level_code(here, entry)
+        if level is None:
+            found[ratio] = None
+            continue
+        errors = [rule_code(rule, entry, sensed(there + a), sensed(now + b)) - level for a in moves for b in moves]
+        found[ratio] = (rule_code(rule, entry, sensed(there), sensed(now)) - level, max(errors, key=abs))
+    return found
 
 
 def at_code(parameters, entry, code):
@@ -450,11 +563,17 @@ def at_code(parameters, entry, code):
 
 
 def between(first, second, share):
-    """Parameters a share of the way from first to second, for the bands that both hold."""
+    """Parameters a share of the way from first to second, for the bands that both hold, with the temperature
+    reading where both hold one."""
     data = asdict(first)
     other = asdict(second)
     for name in ("temp", "icp_unit", "icp_mismatch", "release_delay", "pfd_reset"):
         data[name] = (1 - share) * data[name] + share * other[name]
+    if data["temperature_reading"] is not None and other["temperature_reading"] is not None:
+        data["temperature_reading"] = ((1 - share) * data["temperature_reading"]
+                                       + share * other["temperature_reading"])
+    else:
+        data["temperature_reading"] = None
     data["bands"] = [None if a is None or b is None else
                      list((1 - share) * np.array(a) + share * np.array(b)) for a, b in zip(data["bands"],
                                                                                            other["bands"])]
@@ -473,25 +592,41 @@ def between(first, second, share):
     return model.Parameters(**data)
 
 
-def temperature_move(here, other, source, target):
-    """Locked at source with the other end's table while the temperature moves to here's, then the SAR's capture
-    at the hop request corrects the target's code; returns (relock seconds, drift in codes)."""
-    table = {ratio: model.calibrate(other, ratio) for ratio in (source, target)}
-    kept = table[source]
-    loop = model.Loop(other, source, kept.band, model.lock_level(other, kept.band, source * other.fref))
+def moved_lock(here, other, ratio, entry, sensor):
+    """A loop locked at ratio with the other end's entry while the parameters move from the other end's to here's
+    over MOVE_CYCLES, the sensor reading the temperature at every step; the loop after LOCK_CYCLES more here."""
+    loop = model.Loop(other, ratio, entry.band, model.lock_level(other, entry.band, ratio * other.fref))
     for _ in range(LOCK_CYCLES):
-        loop.step(kept.pump_code)
+        loop.step(entry.pump_code)
     for index in range(1, MOVE_STEPS + 1):
         loop.parameters = between(other, here, index / MOVE_STEPS)
+        for _ in range(READS_A_STEP):
+            sensor.read(loop.parameters.temperature_reading)
         for _ in range(MOVE_CYCLES // MOVE_STEPS):
-            loop.step(kept.pump_code)
+            loop.step(entry.pump_code)
     loop.parameters = here
     for _ in range(LOCK_CYCLES):
-        loop.step(kept.pump_code)
-    drift = model.captured(here, loop.vctrl) - kept.dac_code
+        loop.step(entry.pump_code)
+    return loop
+
+
+def temperature_move(here, other, source, target, rule=None):
+    """Locked at source with the other end's table while the parameters and the temperature reading move to here's,
+    then a hop to target from the loop's own VCTRL, preset at the rule's code at the held reading; returns (relock
+    seconds, or None where the code is stale, and the preset error in codes, the code less the level here)."""
+    rule = driftrule.load() if rule is None else rule
+    there, now = readings(other, here)
+    table = {ratio: model.calibrate(other, ratio) for ratio in (source, target)}
+    sensor = Sensor()
+    reference = sensor.settle(there)
+    loop = moved_lock(here, other, source, table[source], sensor)
     entry = table[target]
-    seconds, _ = model.relock(here, entry, entry.dac_code + drift, start=loop.vctrl)
-    return seconds, drift
+    code = rule_code(rule, entry, reference, sensor.settle(now))
+    level = level_code(here, entry)
+    error = None if level is None else code - level
+    if stale(code):
+        return None, error
+    return model.relock(here, entry, code, start=loop.vctrl)[0], error
 
 
 def wake_start(point, here, beside, behind=None):
@@ -520,7 +655,7 @@ def wake_runs(point, entry, timed, beside=None):
     return wake.short_wake(point, entry.band, entry.dac_code, entry.pump_code, SUPPLIES, timed, beside)
 
 
-def wake_point(started, here, other):
+def wake_point(started, here, other, rule=None):
     """(runs, release states, relocks) of the wake from started, a future of its short runs, or None where a short
     run failed; the failure is printed and no wake_relock_ns follows, so the wake row fails while the point's other
     figures stand."""
@@ -530,7 +665,7 @@ def wake_point(started, here, other):
     except (ngspice.SimulationError, ValueError) as problem:
         print(f"# note: the wake's short runs failed, so no wake relock is printed: {problem}", flush=True)
         return None
-    return runs, found, with_bands(lambda: wakes(here, other, found))
+    return runs, found, with_bands(lambda: wakes(here, other, found, rule))
 
 
 def releases(runs):
@@ -552,33 +687,209 @@ def releases(runs):
     return found
 
 
-def wakes(here, other, found):
+def latched_wake(parameters):
+    return (model.WAKE_REQUEST_CYCLES + model.WAKE_CYCLES) / parameters.fref + HORIZON
+
+
+def wakes(here, other, found, rule=None):
     """Relock from the wake request, {(scenario, supply, from, to): seconds}: every ratio woken at its own captured
-    code, and with other, every target written during standby after its source ran from the other end's table here,
-    its code corrected by the drift of the capture at standby entry; each at every supply of the wake runs, whose
-    release state and frequency move serve every entry. A ring that latched gives the horizon."""
+    code, and with other, every ratio of the other end's table woken at its capture here, and every target written
+    during standby with that table here, at the drift rule's corrected code, which no source moves (from None);
+    each at every supply of the wake runs, whose release state and frequency move serve every entry. A ring that
+    latched gives the horizon."""
     results = {}
-    horizon = 1.5e-6
-    latched = (model.WAKE_REQUEST_CYCLES + model.WAKE_CYCLES) / here.fref + horizon
     entries = {ratio: model.calibrate(here, ratio) for ratio in model.RATIOS}
-    table = {ratio: model.calibrate(other, ratio) for ratio in model.RATIOS} if other is not None else None
-    codes = corrected(here, table) if table is not None else {}
+    table, codes, captures = None, {}, {}
+    if other is not None:
+        rule = driftrule.load() if rule is None else rule
+        table = {ratio: model.calibrate(other, ratio) for ratio in model.RATIOS}
+        codes = corrected(here, other, table, rule)
+        # the capture at standby entry of a ratio that ran here with the other end's band
+        captures = {ratio: model.captured(here, model.lock_level(here, entry.band, ratio * here.fref))
+                    for ratio, entry in table.items()}
     for supply, state in found.items():
         if state is None:
-            results[("latched", supply, WAKE_RATIO, WAKE_RATIO)] = latched
+            results[("latched", supply, WAKE_RATIO, WAKE_RATIO)] = latched_wake(here)
             continue
         release, share = state
         moved = model.supplied(here, share)
         for ratio, entry in entries.items():
             results[("same ratio", supply, ratio, ratio)] = model.wake(moved, entry, entry.dac_code, release,
-                                                                       horizon=horizon)[0]
-        for (source, target), (_, code) in codes.items():
-            if code is None:
-                results[("stale", supply, source, target)] = float("nan")
+                                                                       horizon=HORIZON)[0]
+        for ratio, code in captures.items():
+            results[(f"same ratio after the table of {other.temp:g} C", supply, ratio, ratio)] = model.wake(
+                moved, table[ratio], code, release, horizon=HORIZON)[0]
+        for target, code in codes.items():
+            if stale(code):
+                results[("stale", supply, None, target)] = float("nan")
                 continue
-            results[(f"written after the table of {other.temp:g} C", supply, source, target)] = model.wake(
-                moved, table[target], code, release, horizon=horizon)[0]
+            results[(f"written after the table of {other.temp:g} C", supply, None, target)] = model.wake(
+                moved, table[target], code, release, horizon=HORIZON)[0]
     return results
+
+
+def cold_wake(here, other, found, rule=None):
+    """At the cold end: a table calibrated at the hot end, the tile idling at IDLE_RATIO while the parameters and the
+    temperature reading cool to here's, WAKE_RATIO written in standby and woken here at every supply of the wake
+    runs. Returns ({(scenario, supply, from, to): seconds}, the preset code, its error in codes against the level
+    here)."""
+    rule = driftrule.load() if rule is None else rule
+    there, now = readings(other, here)
+    table = {ratio: model.calibrate(other, ratio) for ratio in (IDLE_RATIO, WAKE_RATIO)}
+    sensor = Sensor()
+    reference = sensor.settle(there)
+    moved_lock(here, other, IDLE_RATIO, table[IDLE_RATIO], sensor)
+    entry = table[WAKE_RATIO]
+    code = rule_code(rule, entry, reference, sensor.settle(now))
+    level = level_code(here, entry)
+    scenario = f"idle at N = {IDLE_RATIO} while cooling from {other.temp:g} C, written in standby"
+    results = {}
+    for supply, state in found.items():
+        if state is None:
+            results[("latched", supply, IDLE_RATIO, WAKE_RATIO)] = latched_wake(here)
+        elif stale(code):
+            results[("stale", supply, IDLE_RATIO, WAKE_RATIO)] = float("nan")
+        else:
+            release, share = state
+            results[(scenario, supply, IDLE_RATIO, WAKE_RATIO)] = model.wake(model.supplied(here, share), entry,
+                                                                             code, release, horizon=HORIZON)[0]
+    return results, code, None if level is None else code - level
+
+
+@dataclass
+class Chain:
+    """What a chain of hops gave: the worst relock of each ordered pair at each end, {(temp, from, to): seconds};
+    the worst wake of each case, {(scenario, supply, from, to): seconds}; the worst preset error, (codes, event,
+    target, temp); the counts of its events and of the runs that it made; and its CPU seconds."""
+    hops: dict = field(default_factory=dict)
+    wakes: dict = field(default_factory=dict)
+    error: tuple = None
+    counts: dict = field(default_factory=dict)
+    seconds: float = 0.0
+
+
+def hop_chain(here, other, found=None, rule=None, hops=CHAIN_HOPS, seed=CHAIN_SEED):
+    """A tile's chain of events with a table calibrated at the other temperature end, drawn from seed until hops hop
+    requests: hops between random ordered ratio pairs; at this end, with found (the wake's release states), standby
+    entries, each woken at a ratio written in standby or at the same ratio, at a random supply of the wake runs;
+    and temperature moves between the two ends, along which the parameters move with between and the sensor reads
+    the temperature with its dither at every step. Every preset is the logic's, the rule's corrected code from the
+    entry's references at the held reading, or for the same ratio the capture at standby entry, and every relock
+    runs through model.relock or model.wake, cached by end, target, preset code and start level or supply. The
+    tile runs at each end at the static level of its ratio there."""
+    started = clock.process_time()
+    rule = driftrule.load() if rule is None else rule
+    there, _ = readings(other, here)
+    random = np.random.default_rng(seed)
+    ends = (here, other)
+    table = {ratio: model.calibrate(other, ratio) for ratio in model.RATIOS}
+    sensor = Sensor(random)
+    reference = sensor.settle(there)
+    at, running = 1, int(random.choice(model.RATIOS))
+    chain = Chain(counts=dict(hops=0, wakes=0, moves=0, stale=0))
+    levels, relocks, woken = {}, {}, {}
+
+    def level(ratio):
+        if (at, ratio) not in levels:
+            levels[(at, ratio)] = level_code(ends[at], table[ratio])
+            if levels[(at, ratio)] is None:
+                raise ValueError(f"band {table[ratio].band} of N = {ratio} has no level at {ends[at].temp:g} C")
+        return levels[(at, ratio)]
+
+    def preset(target, code):
+        error = code - level(target)
+        if chain.error is None or abs(error) > abs(chain.error[0]):
+            chain.error = (error, event, target, ends[at].temp)
+        return not stale(code)
+
+    def kept(results, key, seconds):
+        results[key] = max(results.get(key, 0.0), seconds)
+
+    event = 0
+    while chain.counts["hops"] < hops:
+        event += 1
+        parameters = ends[at]
+        odds = CHAIN_ODDS if at == 0 and found else CHAIN_ODDS_AWAY
+        kind = str(random.choice(list(odds), p=list(odds.values())))
+        if kind == "move":
+            for index in range(1, MOVE_STEPS + 1):
+                moving = between(parameters, ends[1 - at], index / MOVE_STEPS)
+                for _ in range(READS_A_STEP):
+                    sensor.read(moving.temperature_reading)
+            at = 1 - at
+            chain.counts["moves"] += 1
+            continue
+        start = parameters.dac_zero + level(running) * parameters.dac_lsb
+        others = [ratio for ratio in model.RATIOS if ratio != running]
+        if kind == "hop":
+            chain.counts["hops"] += 1
+            target = int(random.choice(others))
+            code = rule_code(rule, table[target], reference, sensor.held)
+            if not preset(target, code):
+                chain.counts["stale"] += 1
+                continue
+            key = (at, running, target, code)
+            if key not in relocks:
+                relocks[key] = model.relock(parameters, table[target], code, start=start)[0]
+            kept(chain.hops, (parameters.temp, running, target), relocks[key])
+            running = target
+            continue
+        chain.counts["wakes"] += 1
+        supply = float(random.choice(sorted(found)))
+        if random.random() < 0.5:
+            scenario, target = "written in standby in the chain", int(random.choice(others))
+            code = rule_code(rule, table[target], reference, sensor.held)
+        else:
+            scenario, target = "same ratio in the chain", running
+            code = model.captured(parameters, start)
+        if not preset(target, code):
+            chain.counts["stale"] += 1
+            continue
+        if found[supply] is None:
+            seconds = latched_wake(parameters)
+        else:
+            key = (supply, target, code)
+            if key not in woken:
+                release, share = found[supply]
+                woken[key] = model.wake(model.supplied(parameters, share), table[target], code, release,
+                                        horizon=HORIZON)[0]
+            seconds = woken[key]
+        kept(chain.wakes, (scenario, supply, running, target), seconds)
+        running = target
+    chain.counts.update(events=event, relocks=len(relocks), woken=len(woken))
+    chain.seconds = clock.process_time() - started
+    return chain
+
+
+def report_chain(chain, here, other):
+    counts = chain.counts
+    away = {key: value for key, value in chain.hops.items() if key[0] != here.temp}
+    print(f"# chain of {counts['hops']} hop requests from the table of {other.temp:g} C, seed {CHAIN_SEED}: "
+          f"{counts['events']} events, {counts['wakes']} wakes at {here.temp:g} C, {counts['moves']} temperature "
+          f"moves, {counts['stale']} refused as stale; {counts['relocks']} relocks and {counts['woken']} wakes run, "
+          f"the rest from the cache, in {chain.seconds:.1f} CPU seconds, "
+          f"{chain.seconds / max(counts['relocks'] + counts['woken'], 1):.3f} a run")
+    for name, part in ((f"at {here.temp:g} C", {k: v for k, v in chain.hops.items() if k[0] == here.temp}),
+                       (f"at {other.temp:g} C, the other end's, not held here", away)):
+        if part:
+            (_, source, target), seconds = model.worst(part)
+            print(f"# chain hops {name}: worst {seconds * 1e9:.1f} ns, N = {source} to N = {target}, over "
+                  f"{len(part)} ordered pairs")
+    if chain.error is not None:
+        error, event, target, temp = chain.error
+        print(f"# chain preset error: worst {error:+.2f} codes, N = {target} at {temp:g} C, event {event}")
+        print(f"chain_preset_error_codes = {abs(error):.3f}")
+    here_hops = {k: v for k, v in chain.hops.items() if k[0] == here.temp}
+    if here_hops:
+        print(f"chain_hop_relock_ns = {model.worst(here_hops)[1] * 1e9:.1f}")
+    if chain.wakes:
+        (scenario, supply, source, target), seconds = model.worst(chain.wakes)
+        print(f"# chain wakes: worst {seconds * 1e9:.1f} ns, {scenario}, N = {source} to N = {target} at {supply:g} "
+              f"of the supply")
+        print(f"chain_wake_relock_ns = {seconds * 1e9:.1f}")
+    elif not counts["wakes"]:
+        print("# note: the chain has no standby entries without the release states of the wake's short runs")
+    print(f"chain_stale = {counts['stale']}")
 
 
 # the start-up times that the release must follow; the dump node's matters to the pump's first pulses after it
@@ -617,11 +928,11 @@ def report_wake(runs, found, results):
     settled = {key: value for key, value in results.items() if key[0] != "stale"}
     for scenario in sorted({key[0] for key in settled}):
         (_, supply, source, target), seconds = model.worst({k: v for k, v in settled.items() if k[0] == scenario})
-        print(f"# wake {scenario}: worst {seconds * 1e9:.1f} ns, N = {source} to N = {target} at {supply:g} of the "
-              f"supply")
-    stale = sorted({(key[2], key[3]) for key in results if key[0] == "stale"})
+        ratios = f"N = {target}" if source is None else f"N = {source} to N = {target}"
+        print(f"# wake {scenario}: worst {seconds * 1e9:.1f} ns, {ratios} at {supply:g} of the supply")
+    stale = sorted({(key[2], key[3]) for key in results if key[0] == "stale"}, key=str)
     if stale:
-        print(f"# stale after the drift correction (no wake): {stale}")
+        print(f"# stale after the drift rule (no wake): {stale}")
     print(f"wake_relock_ns = {model.worst(settled)[1] * 1e9:.1f}")
 
 
@@ -780,7 +1091,7 @@ def plot_phase_noise(here, entry, sources, path, title):
     plt.close(figure)
 
 
-def report(here, other, cases, relocks, far, moved, noise):
+def report(here, other, cases, relocks, far, moved, noise, errors=None):
     worst_bw_low = min(cases, key=lambda case: case["bandwidth"])
     worst_bw_high = max(cases, key=lambda case: case["bandwidth"])
     worst_pm = min(cases, key=lambda case: case["margin"])
@@ -802,16 +1113,21 @@ def report(here, other, cases, relocks, far, moved, noise):
     print(f"closed_bw_max_mhz = {closed['high'][0] / 1e6:.3f}")
     print(f"closed_peaking_db = {max(peaking for _, peaking in closed.values()):.2f}")
     settled = {key: value for key, value in relocks.items() if key[0] != "stale"}
-    if moved is not None:
-        settled[("temperature move",) + moved[0]] = moved[1]
-    key, seconds = model.worst(settled)
     stale = sorted({(key[1], key[2]) for key in relocks if key[0] == "stale"})
+    if moved is not None:
+        if moved[1] is None:
+            stale.append(moved[0][:2])
+        else:
+            settled[("temperature move",) + moved[0]] = moved[1]
+    key, seconds = model.worst(settled)
     for scenario in sorted({key[0] for key in settled}):
         part = {k: v for k, v in settled.items() if k[0] == scenario}
         k, v = model.worst(part)
         print(f"# hop {scenario}: worst {v * 1e9:.1f} ns, from N = {k[1]} to N = {k[2]}")
+    if errors:
+        report_rule(errors, other)
     if stale:
-        print(f"# stale after the drift correction (no hop): {stale}")
+        print(f"# stale after the drift rule (no hop): {stale}")
     print(f"hops_stale = {len(stale)}")
     (code, target), slowest = model.worst(far)
     print(f"# preset at the window's edge code whatever the level: worst {slowest * 1e9:.1f} ns, code {code} "
@@ -823,6 +1139,24 @@ def report(here, other, cases, relocks, far, moved, noise):
             if name != "total":
                 print(f"jitter_{name}_ps = {value:.3f}")
         print(f"jitter_rms_ps = {noise['total']:.3f}")
+
+
+def shown_error(error):
+    return "none, the band has no level here" if error is None else f"{error:+.2f} codes"
+
+
+def report_rule(errors, other):
+    """The drift rule's preset error of each entry of the other end's table here, and its worst."""
+    missing = sorted(ratio for ratio, error in errors.items() if error is None)
+    if missing:
+        raise ValueError(f"the bands of the table of {other.temp:g} C have no level here at N = {missing}")
+    shown = ", ".join(f"N = {ratio} {error[0]:+.2f}" for ratio, error in sorted(errors.items()))
+    ratio, worst = max(((r, e[0]) for r, e in errors.items()), key=lambda item: abs(item[1]))
+    dithered = max((e[1] for e in errors.values()), key=abs)
+    print(f"# drift rule, table from {other.temp:g} C, corrected code less the level here: {shown} codes; worst "
+          f"{worst:+.2f} at N = {ratio}, {dithered:+.2f} with either reading moved by its dither of "
+          f"{READING_DITHER:g} code")
+    print(f"rule_preset_error_codes = {abs(worst):.3f}")
 
 
 def main(argv=None):
@@ -899,21 +1233,41 @@ def run_bench(args, started, beside):
     print(f"# model {here.corner} {here.temp:g} C" + (f", other end {other.temp:g} C" if other else ""), flush=True)
 
     cases = with_bands(lambda: dynamics(here, other))
-    relocks, far = with_bands(lambda: hops(here, other))
-    moved = None
+    rule, errors = None, None
+    if other is not None:
+        rule = driftrule.load()
+        errors = with_bands(lambda: rule_errors(here, other, rule))
+    relocks, far = with_bands(lambda: hops(here, other, rule))
+    moved, chain = None, None
     if other is not None:
         stale_free = {k: v for k, v in relocks.items() if k[0].startswith("table from")}
         if stale_free:
             (_, source, target, _), _ = model.worst(stale_free)
-            seconds, drift = with_bands(lambda: temperature_move(here, other, source, target))
-            print(f"# temperature move from {other.temp:g} C while locked at N = {source}: drift {drift} codes")
+            seconds, error = with_bands(lambda: temperature_move(here, other, source, target, rule))
+            print(f"# temperature move from {other.temp:g} C while locked at N = {source}, then the hop to N = "
+                  f"{target}: preset error {shown_error(error)}" + (", stale" if seconds is None else ""))
             moved = ((source, target, 0.0), seconds)
     wake_figures = None
     if wake_started is not None:
-        wake_figures = wake_point(wake_started, here, other)
+        wake_figures = wake_point(wake_started, here, other, rule)
     else:
         # the wake row is held at the temperature ends, where the short runs go with the block runs
         print("# note: no wake runs away from a temperature end or from a parameters file, so no wake relock")
+    if other is not None:
+        found = wake_figures[1] if wake_figures is not None else None
+        chain = with_bands(lambda: hop_chain(here, other, found, rule))
+        for (temp, source, target), seconds in chain.hops.items():
+            if temp == here.temp:
+                relocks[(f"chain at {temp:g} C", source, target, 0.0)] = seconds
+        if wake_figures is not None:
+            wake_figures[2].update(chain.wakes)
+        if wake_figures is not None and (here.temp, other.temp) == TEMPERATURE_ENDS:
+            results, code, error = with_bands(lambda: cold_wake(here, other, found, rule))
+            wake_figures[2].update(results)
+            settled = {key: value for key, value in results.items() if key[0] != "stale"}
+            shown = f"worst {model.worst(settled)[1] * 1e9:.1f} ns" if settled else "stale, no wake"
+            print(f"# cold wake: idle at N = {IDLE_RATIO} while cooling from {other.temp:g} C, N = {WAKE_RATIO} "
+                  f"written in standby, preset at code {code}, error {shown_error(error)}, {shown}")
     if not args.saved:
         # again, now with every band that the model asked for on the way
         here.to_json(folder / "parameters.json")
@@ -927,7 +1281,9 @@ def run_bench(args, started, beside):
         sources = noise_sources(here, noise_runs)
         pool.shutdown()
         noise = jitter(here, sources)
-    report(here, other, cases, relocks, far, moved, noise)
+    report(here, other, cases, relocks, far, moved, noise, errors)
+    if chain is not None:
+        report_chain(chain, here, other)
     if wake_figures is not None:
         report_wake(*wake_figures)
     if args.sweep:

@@ -73,6 +73,8 @@ class Parameters:
     pfd_reset: float
     # rows of (vctrl, up A per code, down A per code); empty means icp_unit and icp_mismatch at every level
     pump_curve: list = field(default_factory=list)
+    # the temperature sensor's reading as a continuous DAC code, or None where it was not measured
+    temperature_reading: float = None
 
     def __post_init__(self):
         self.validate()
@@ -115,6 +117,10 @@ class Parameters:
         levels = [row[0] for row in self.pump_curve]
         if levels != sorted(set(levels)):
             raise ValueError("pump_curve levels must rise")
+        if self.temperature_reading is not None:
+            _number("temperature_reading", self.temperature_reading, low=DAC_CODES[0])
+            if self.temperature_reading > DAC_CODES[1]:
+                raise ValueError(f"temperature_reading {self.temperature_reading} lies above code {DAC_CODES[1]}")
 
     def to_json(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
@@ -125,7 +131,7 @@ class Parameters:
         if not isinstance(data, dict):
             raise ValueError(f"{path} does not hold an object of parameters")
         names = {item.name for item in fields(cls)}
-        required = {item.name for item in fields(cls) if item.name != "pump_curve"}
+        required = {item.name for item in fields(cls) if item.name not in ("pump_curve", "temperature_reading")}
         missing, unknown = required - set(data), set(data) - names
         if missing or unknown:
             raise ValueError(f"{path}: missing {sorted(missing)}, unknown {sorted(unknown)}")
@@ -669,13 +675,12 @@ class Propagator:
 
 # relock after a hop
 
-def relock(parameters, entry, preset_code, pump_code=None, horizon=1.5e-6, phase=0.0, start=None,
-           latency=REQUEST_CYCLES):
+def relock(parameters, entry, preset_code, pump_code=None, horizon=1.5e-6, phase=0.0, start=None, latency=None):
     """Time from the hop request to within 0.1% of the target for good, in s: latency reference cycles at the old
-    ratio from the request to the preset, 60 ns of preset at preset_code with the PFD and divider in reset, then
-    release. phase adds to the release delay (the divider's restart), start is VCTRL before the request (the old
-    ratio's level), from which the regulator follows the preset. Returns (seconds, cycles from the preset on),
-    with the horizon when the loop has not settled by then."""
+    ratio from the request to the preset (REQUEST_CYCLES, read at the call, unless given), 60 ns of preset at
+    preset_code with the PFD and divider in reset, then release. phase adds to the release delay (the divider's
+    restart), start is VCTRL before the request (the old ratio's level), from which the regulator follows the
+    preset. Returns (seconds, cycles from the preset on), with the horizon when the loop has not settled by then."""
     code = entry.pump_code if pump_code is None else pump_code
     if phase:
         parameters = _with(parameters, release_delay=parameters.release_delay + phase)
@@ -685,6 +690,7 @@ def relock(parameters, entry, preset_code, pump_code=None, horizon=1.5e-6, phase
     cycles = []
     for _ in range(PRESET_CYCLES):
         cycles.append(loop.step(code, released=False))
+    latency = REQUEST_CYCLES if latency is None else latency
     return _settle(loop, entry, code, cycles, latency / parameters.fref, horizon)
 
 
@@ -721,14 +727,13 @@ class Release:
         _number("release ring share", self.ring, positive=True)
 
 
-def wake(parameters, entry, preset_code, release=Release(), pump_code=None, horizon=1.5e-6,
-         latency=WAKE_REQUEST_CYCLES):
+def wake(parameters, entry, preset_code, release=Release(), pump_code=None, horizon=1.5e-6, latency=None):
     """Time from the wake request to within 0.1% of the target for good, in s: latency reference cycles to the
-    wake's first cycle, WAKE_CYCLES of start-up and preset with the PFD and divider in reset, which the transistor
-    wake runs cover, then release from the state that they leave at preset_code. The rail has followed VCTRL
-    through the preset, so its state is the level at which the band runs at the release's share of its frequency
-    at the VCTRL of the release. Returns (seconds, cycles from the release on), with the horizon when the loop has
-    not settled by then."""
+    wake's first cycle (WAKE_REQUEST_CYCLES, read at the call, unless given), WAKE_CYCLES of start-up and preset
+    with the PFD and divider in reset, which the transistor wake runs cover, then release from the state that they
+    leave at preset_code. The rail has followed VCTRL through the preset, so its state is the level at which the
+    band runs at the release's share of its frequency at the VCTRL of the release. Returns (seconds, cycles from
+    the release on), with the horizon when the loop has not settled by then."""
     code = entry.pump_code if pump_code is None else pump_code
     level = parameters.tap(preset_code)
     loop = Loop(parameters, entry.ratio, entry.band, level)
@@ -736,6 +741,7 @@ def wake(parameters, entry, preset_code, release=Release(), pump_code=None, hori
     followed = level + release.vctrl
     running = parameters.frequency(entry.band, followed)
     loop.state[2:-1] = followed + (release.ring - 1) * running / parameters.kvco(entry.band, followed)
+    latency = WAKE_REQUEST_CYCLES if latency is None else latency
     waited = (latency + WAKE_CYCLES) / parameters.fref
     return _settle(loop, entry, code, [], waited, horizon)
 

@@ -131,14 +131,14 @@ def test_wake_worst_grows_with_the_preset_error_and_a_latch_fails():
     assert latched[("latched", 0.95, 12, 12)] > 1.5e-6
 
 
-def test_wake_after_the_other_end_corrects_each_target_by_the_capture():
-    here = parameters(release_delay=0.0)
-    # the other end's bands run 1% slow at every level, so its table sits higher and the capture finds drift
-    other = model.supplied(parameters(release_delay=0.0, temp=-40.0), -0.01)
+def test_wake_after_the_other_end_takes_each_target_at_the_rule():
+    here = parameters(release_delay=0.0, temperature_reading=27.625)
+    # the other end's bands run 1% slow at every level, so its table sits higher and the rule moves it
+    other = model.supplied(parameters(release_delay=0.0, temp=-40.0, temperature_reading=11.375), -0.01)
     found = bench.wakes(here, other, {1.0: (model.Release(), 0.0)})
     written = {key: value for key, value in found.items() if key[0].startswith("written")}
-    assert len(written) + sum(key[0] == "stale" for key in found) == 42
-    assert all(value > 0 for value in written.values())
+    assert len(written) + sum(key[0] == "stale" for key in found) == 7
+    assert all(key[2] is None and value > 0 for key, value in written.items())
 
 
 def test_wake_report_prints_the_worst(capsys):

@@ -1,3 +1,4 @@
+import json
 import threading
 
 import pytest
@@ -83,6 +84,10 @@ def record(monkeypatch, tmp_path):
     def reset_pulse(self):
         return self.timed("pfd", lambda: found.child("pfd") or 50e-12)
 
+    def reading(self):
+        temp = self.point.temp
+        return self.timed("reading", lambda: found.child(f"reading {temp:g}") or 11.375 + 0.25 * (temp + 40))
+
     def held_nodes(point, level, supply=1.0, codes=None, guess=None):
         found.child(f"held {supply:g}")
         return held_run(supply)
@@ -100,12 +105,16 @@ def record(monkeypatch, tmp_path):
     monkeypatch.setattr(bench.Blocks, "regulator", regulator)
     monkeypatch.setattr(div, "release_delay", release_delay)
     monkeypatch.setattr(bench.Blocks, "reset_pulse", reset_pulse)
+    monkeypatch.setattr(bench.Blocks, "reading", reading)
     monkeypatch.setattr(wake, "held_nodes", held_nodes)
     monkeypatch.setattr(wake, "preset", preset)
     monkeypatch.setattr(wake, "startup", startup)
     monkeypatch.setattr(bench, "dynamics", lambda here, other=None, target=None: [])
-    monkeypatch.setattr(bench, "hops", lambda here, other=None: ({}, {}))
-    monkeypatch.setattr(bench, "wakes", lambda here, other, found: {})
+    monkeypatch.setattr(bench, "hops", lambda here, other=None, rule=None: ({}, {}))
+    monkeypatch.setattr(bench, "wakes", lambda here, other, found, rule=None: {})
+    monkeypatch.setattr(bench, "hop_chain", lambda here, other, found=None, rule=None: bench.Chain())
+    monkeypatch.setattr(bench, "report_chain", lambda chain, here, other: None)
+    monkeypatch.setattr(bench, "cold_wake", lambda here, other, found, rule=None: ({}, 20, 0.0))
     monkeypatch.setattr(bench, "report", lambda *arguments: print("bw_min_mhz = 7.000"))
     monkeypatch.setattr(bench, "report_wake", lambda runs, found, results: print("wake_relock_ns = 400.0"))
     return found
@@ -136,6 +145,13 @@ def test_a_temperature_end_runs_two_at_once_and_each_after_what_it_needs(record,
     assert min(record.first_start("held 0.95"), record.first_start("held 1.05")) > other_end
     assert record.first_start("preset 1.05") > record.last_end("held 1.05")
     assert "wake_relock_ns = 400.0" in printed
+    # each end's temperature reading is one of its block runs and goes into its parameters
+    assert record.first_start("reading -40") >= record.last_end("regulator -40")
+    assert record.first_start("reading 125") >= record.last_end("regulator 125")
+    for name, reading in (("parameters", 11.375), ("parameters_other", 52.625)):
+        saved = json.loads((bench.RUNS / "tt_-40C" / f"{name}.json").read_text())
+        assert saved["temperature_reading"] == pytest.approx(reading)
+    assert "# cpu -40 C reading" in printed and "# cpu 125 C reading" in printed
     # each run's CPU in one line of its block
     total = ngspice.values(printed)["cpu_simulation_s"]
     assert total > 0 and sum(cpu_lines(printed)) == pytest.approx(total, abs=0.05 * len(cpu_lines(printed)))
@@ -164,7 +180,7 @@ def test_the_jitter_point_keeps_a_slot_for_the_noise_process(record, monkeypatch
     monkeypatch.setattr(noise, "sources", lambda results: results)
     monkeypatch.setattr(bench, "jitter", lambda here, sources: {"total": 3.0, "interval": sources["interval"]})
     found = {}
-    monkeypatch.setattr(bench, "report", lambda here, other, cases, relocks, far, moved, noise:
+    monkeypatch.setattr(bench, "report", lambda here, other, cases, relocks, far, moved, noise, errors:
                         found.update(noise) or print("jitter_rms_ps = 3.000"))
     assert bench.main(["--corner", "ss", "--temp", "125"]) == 0
     assert "jitter_rms_ps = 3.000" in capsys.readouterr().out
