@@ -19,6 +19,7 @@ The model (`coctile/loopmodel.py`) is the loop in the phase domain, in NumPy and
 | `comparator_offset` | offset of the comparator, which the SAR's swapped conversions cancel | 0 (see Not run) |
 | `release_delay` | first feedback edge after a release, less N output cycles | `benches.div.release_delay` at N = 12 |
 | `pfd_reset` | width of the PFD's reset pulse, both outputs on | `benches/pfd_coincident.sp`, the mean UP and DN width at a coincident pair of edges, the outputs on the pump's switch array at code 31 |
+| `temperature_reading` | the temperature sensor's voltage as a continuous DAC code, or null where it was not measured (a file without it loads so) | `benches.tsense.reading` at the corner's supply |
 
 The load of 0.19 mA is the ring's lowest rail current over the window at any corner (regulator design record), where the regulator's poles are lowest. The rail capacitor's series resistor puts a zero near the regulator's pole, so no set of real poles follows the response in magnitude at every corner, while the loop's margin needs only its phase up to about twice the highest bandwidth. The other temperature end's parameters serve only its calibration and the temperature move, in which no release happens, so they borrow this end's `release_delay` and `pfd_reset`.
 
@@ -63,16 +64,49 @@ With `released=False` the PFD and the divider are held in reset, so the filter h
 
 ## Hops
 
-A hop is timed from its request to the last reference cycle whose mean frequency lies outside ±0.1% of the target, after which it stays inside (`relock`). A hop from lock first waits 4 reference cycles at the old ratio from its register write to the preset, as the logic bench reads them; the drift correction is that of the last slot's capture. The entry's code is then preset for 60 ns with the PFD and divider in reset, the regulator following from the old level, and the loop is released. The run stops once 40 cycles in a row lie within a quarter of the tolerance, and a run that has not settled by 1.5 µs counts as 1.5 µs.
+A hop is timed from its request to the last reference cycle whose mean frequency lies outside ±0.1% of the target, after which it stays inside (`relock`). A hop from lock first waits `REQUEST_CYCLES` reference cycles, 5, at the old ratio from its register write to the preset, the worst that the logic bench reads; `relock` reads that one constant at each call, and the wake reads `WAKE_REQUEST_CYCLES` so, so a change of the logic's latency moves every hop or wake by 4 ns a cycle and nothing else. The entry's code is then preset for 60 ns with the PFD and divider in reset, the regulator following from the old level, and the loop is released. The run stops once 40 cycles in a row lie within a quarter of the tolerance, and a run that has not settled by 1.5 µs counts as 1.5 µs.
 
 | scenario | hops | what moves |
 |---|---|---|
 | table calibrated here | the 42 ordered pairs, each with the divider's restart at `release_delay` and one output cycle later | the SAR's truncation of the stored code, the release phase, the pump's nonlinearity |
-| table calibrated at the other temperature end | the 42 ordered pairs | the stored band, pump code and DAC code of the other end; the source ratio's level at this end is captured and its difference from its stored code added to the target's code (the logic's drift correction); a corrected code outside 6 to 58 is stale and the hop is refused |
+| table calibrated at the other temperature end | the 42 ordered pairs | the stored band, pump code and DAC code of the other end, each entry preset at the drift rule's corrected code, referred to the SAR's reading there and moved to its reading here (see Drift rule), which no running ratio moves; the hop starts from the source's level here in the other end's band; a corrected code outside 6 to 58 is stale and the hop is refused |
 | level at the edge of the drift window | each target, with its band's curve moved in frequency so that its level sits at the tap of code 6 or 58, preset at the SAR's capture of that level | the pump, the gain and the regulator at the window's edges |
-| temperature move | the worst pair of the previous scenario, locked at its source ratio with the other end's table while the parameters move to this end's over 2500 reference cycles, then captured and hopped | the loop's own VCTRL at the capture, not its static level |
+| temperature move | the worst pair of the previous scenario, locked at its source ratio with the other end's table while the parameters and the reading move to this end's over 2500 reference cycles in 25 steps, the sensor read twice a step, then hopped at the rule's code at the held reading | the loop's own VCTRL at the request, not its static level, and the reading through the two-reads rule |
+| chain | the chain's hops at this end (see Chain of hops) | random pairs, temperature moves and standby between them, the reading's dither |
 
 `hop_relock_ns` is the worst of these. Presetting each target at code 6 or 58 wherever its level lies, up to 27 codes away, is printed apart as `hop_edge_preset_ns`, because no valid entry holds such a code (see the note on the edge preset).
+
+## Drift rule
+
+The logic keeps each entry's calibrated code and the temperature reading at its calibration as references, and the entry's corrected code is its reference plus the drift rule (`coctile/driftrule.py`): the entry's slope and curvature from the rule's constants for its ratio, band and code at the reference reading (`slopes`), then its move to the present reading (`corrected`), rounded once. Every update computes every entry afresh from its references, so nothing accumulates over hops, standby or temperature moves. The reading is the sensor's voltage as a continuous DAC code; the logic sees it through the comparator and the SAR as the highest code whose tap lies below it (`sensed`), each read may move by the SAR's dither of about 0.3 code either way, and the held reading moves only when two successive reads agree (`Sensor`).
+
+Each end takes its reading from a block run of its own (`Blocks.reading`, which calls `benches.tsense.reading` through `Blocks.timed` like the other block runs) and keeps it in its parameters. A table of the other end refers every entry to the SAR's reading there and moves it to the SAR's reading here; the corrected code depends on no ratio that runs. The bench prints each entry's preset error, its corrected code less its level here in codes, and the worst as `rule_preset_error_codes`, beside the worst with either reading moved by its dither. A parameters file without a reading, or a rule table that is missing or garbled, fails the bench wherever a table of the other end is corrected.
+
+| N | ss −40 °C, table from 125 °C | ss 125 °C, table from −40 °C |
+|---|---|---|
+| 6 | −0.24 | −0.40 |
+| 7 | −0.86 | −0.91 |
+| 8 | −0.03 | −0.04 |
+| 9 | +0.08 | −0.18 |
+| 10 | −0.62 | −1.65 |
+| 11 | −0.10 | −1.05 |
+| 12 | +0.14 | −1.59 |
+
+Preset error in codes, model figures from block runs of the schematic (`python3 -m benches.model --corner ss --temp -40` and `--corner ss --temp 125` at commit 7f580b1, with the stand-in reading of Not run). The errors lean low because the calibrated code, which the rule moves, is the SAR's capture, up to one code below the level where it was calibrated: at ss −40 °C N = 7's entry was stored at code 24 for a level of 24.80 at 125 °C, the rule moves it by −0.67 codes against the levels' −0.94, and the rounding presets code 23 for a level of 23.86.
+
+## Chain of hops
+
+`hop_chain` runs one tile's events from a table calibrated at the other temperature end, drawn from a fixed seed (`CHAIN_SEED`, 1) until 1,000 hop requests (`CHAIN_HOPS`). The tile starts locked at a random ratio at the other end, with the reading held there as every entry's reference, and each event is drawn with these odds:
+
+| event | at this end | at the other end |
+|---|---|---|
+| hop to a random other ratio | 0.75 | 0.90 |
+| standby entry and wake at a random supply of the wake runs, at a ratio written in standby or at the same ratio, half each | 0.15 | none, since only this end has the wake's release states |
+| temperature move to the other end | 0.10 | 0.10 |
+
+A move steps the parameters with `between` in 25 steps, and the sensor reads the reading twice at each step with its dither, so the held reading follows by the two-reads rule. Every preset is the logic's: a hop or a written ratio takes the rule's corrected code from the entry's references at the held reading, and a wake at the same ratio the capture at standby entry; a corrected code outside 6 to 58 is refused as stale. Every relock runs through `model.relock` or `model.wake`, cached by end, source, target and preset code (a hop) or supply, target and code (a wake), since the same pair at one end always starts from the same level. The tile runs at the static level of its ratio at each end; the loop's own VCTRL after a move is the temperature-move scenario's. The bench prints the chain's worst hop at each end, its worst wake, its worst preset error and its counts, and holds its hops at this end in `hop_relock_ns` and its wakes in `wake_relock_ns`. Its hops at the other end are printed and not held, since they are the other point's, whose own bench runs them with its own divider and detector runs.
+
+One `model.relock` of the bench costs 0.04 to 0.05 CPU seconds. With the cache the chain ran 84 relocks and 26 to 28 wakes for its 1,214 events (1,000 hop requests, 97 wakes, 117 temperature moves), 5.2 CPU seconds at ss −40 °C and 4.5 at ss 125 °C, inside the bench's CPU lines (runs of commit 7f580b1 above).
 
 ## Wake
 
@@ -84,7 +118,7 @@ A hop is timed from its request to the last reference cycle whose mean frequency
 | preset, at each supply | `benches/wake_preset.sp` | `cp`, `lf`, `dac`, `reg` without the ring | from the held level to 2 ns past the release, 200 ps largest step |
 | start-up, at the nominal supply | `benches/wake_startup.sp` | `cp`, `reg`, `ring`, `buf` with the tile's input, VCTRL held on `lf` | 48 ns from the enables at 5 ps |
 
-At each temperature end the bench runs the short runs at its own N = 12 entry, which has the highest rail current, and then two cases at every supply: every ratio woken at its own captured code, and every target written during standby after its source ran from the other end's table here, the target's code corrected by the drift of the capture at standby entry, as the logic does (cases 15 and 16 of the second review). It prints each case's worst, `wake_startup_ns` (the latest of the bias, preset, rail and ring times), `wake_latched` and `wake_relock_ns`, the worst of both cases. At tt 25 °C, which holds no wake row, and from a parameters file no wake is run. A short run that fails is printed as a note and leaves no `wake_relock_ns`, so the wake row fails at that point while its other figures stand. The whole IP's wake on transistors (`python3 -m benches.wake --whole`, 13 to 19 CPU minutes a supply) stays a check by hand of the short runs' start-up and release state.
+At each temperature end the bench runs the short runs at its own N = 12 entry, which has the highest rail current, and then these cases at every supply: every ratio woken at its own captured code; every ratio of the other end's table, which ran here in that table's band, woken at its capture here; and every target written during standby with that table here, at the drift rule's corrected code, which depends on no source. The chain adds its wakes, and at −40 °C the bench runs the cold wake: a table calibrated at 125 °C, the tile idling at N = 6 while the parameters and the reading cool to −40 °C as in the temperature move, N = 12 written in standby and woken at the rule's code at the held reading; it prints that preset's error and relock. It prints each case's worst, `wake_startup_ns` (the latest of the bias, preset, rail and ring times), `wake_latched` and `wake_relock_ns`, the worst of every case. At tt 25 °C, which holds no wake row, and from a parameters file no wake is run. A short run that fails is printed as a note and leaves no `wake_relock_ns`, so the wake row fails at that point while its other figures stand. The whole IP's wake on transistors (`python3 -m benches.wake --whole`, 13 to 19 CPU minutes a supply) stays a check by hand of the short runs' start-up and release state.
 
 | block runs | ss 125 °C | ss −40 °C |
 |---|---|---|
@@ -98,11 +132,16 @@ At each temperature end the bench runs the short runs at its own N = 12 entry, w
 | point | case | worst |
 |---|---|---|
 | ss 125 °C | every ratio from its captured code | 172 ns (N = 8, nominal supply) |
-| ss 125 °C | a ratio written in standby after a table of −40 °C | 576 ns (N = 11 to 6, nominal supply) |
+| ss 125 °C | every ratio of the table of −40 °C from its capture here | 180 ns (N = 7, 0.95 of the supply) |
+| ss 125 °C | a ratio written in standby with the table of −40 °C, at the rule's code | 268 ns (N = 10, 0.95 of the supply, preset error −1.65 codes) |
+| ss 125 °C | the chain's 97 wakes | 268 ns (N = 6 to 10, 0.95 of the supply) |
 | ss −40 °C | every ratio from its captured code | 256 ns (N = 7, nominal supply) |
-| ss −40 °C | a ratio written in standby after a table of 125 °C | 656 ns (N = 12 to 7, nominal supply) |
+| ss −40 °C | every ratio of the table of 125 °C from its capture here | 308 ns (N = 7, nominal supply, capture 0.86 code below the level) |
+| ss −40 °C | a ratio written in standby with the table of 125 °C, at the rule's code | 308 ns (N = 7, nominal supply, preset error −0.86 codes) |
+| ss −40 °C | the chain's 97 wakes | 308 ns (N = 7, 0.95 of the supply) |
+| ss −40 °C | idle at N = 6 while cooling from 125 °C, N = 12 written, cold wake | 172 ns (code 21, preset error +0.14 codes) |
 
-Model figures from block runs and short wake runs of the schematic (`python3 -m benches.model --corner ss --temp 125` and `--corner ss --temp -40` at commit 685d8cc). `wake_relock_ns` is 576 ns at ss 125 °C and 656 ns at ss −40 °C, over the specification's 300 ns, so the row fails at both points. Every ratio woken at its own code relocks within 256 ns. The written-ratio case fails because the drift correction adds one ratio's drift to every entry, so a table of the other end presets the target far from its level, as in the hops from a table of the other end (`hop-cold-table` and `logic-drift-registers` in `signoff/pending`). Before the short runs the same cases gave the same worsts from the whole-IP wake runs by hand (ss −40 °C from runs of the 16-cycle wake read at 64 ns, ss 125 °C from the 32-cycle run of commit 614b9ef), since the release state moves the wake by less than a reference cycle at both points. The other four temperature ends were not run by hand. With the short runs the bench took 13.0 CPU minutes at ss 125 °C (the wake 3.0, the noise runs 4.6) and 8.3 at ss −40 °C (the wake 3.1), beside other engineers' runs, against the architecture's 10 and 4 (`wake-budget`).
+Model figures from block runs and short wake runs of the schematic (`python3 -m benches.model --corner ss --temp 125` and `--corner ss --temp -40` at commit 7f580b1, with the stand-in reading of Not run). `wake_relock_ns` is 268 ns at ss 125 °C, inside the specification's 300 ns, and 308 ns at ss −40 °C, over it: the preset of N = 7 in the 125 °C table's band 2 and pump code 7 lies 0.86 code below its level, from the rule and from the capture alike, and a code there costs about 130 ns (see the note on the wake's preset truncation). Before the drift rule, at commit 685d8cc, the written-ratio case took 576 ns at ss 125 °C and 656 ns at ss −40 °C, because the drift correction added one ratio's drift to every entry. Before the short runs the same cases gave the same worsts from the whole-IP wake runs by hand (ss −40 °C from runs of the 16-cycle wake read at 64 ns, ss 125 °C from the 32-cycle run of commit 614b9ef), since the release state moves the wake by less than a reference cycle at both points. The other four temperature ends were not run by hand. With the short runs the bench took 13.0 CPU minutes at ss 125 °C (the wake 3.0, the noise runs 4.6) and 8.3 at ss −40 °C (the wake 3.1), beside other engineers' runs, against the architecture's 10 and 4 (`wake-budget`).
 
 ## Noise and jitter
 
@@ -177,6 +216,28 @@ Model figures from block runs of the schematic, at the 8.5 MHz target. The ss 12
 | `hops_stale` | 0 | 0 | 0 | |
 | `jitter_rms_ps`, estimate | not run | 3.33 | not run | ≤ 5 (stretch ≤ 4) |
 
+The hop rows above predate the drift rule. With the rule (commit 7f580b1, `python3 -m benches.model --corner ss --temp -40`, `--corner ss --temp 125` and `--corner tt --temp 25` by hand, one at a time, schematic block runs and the model, with the stand-in reading of Not run):
+
+| figure | ss −40 °C | ss 125 °C | tt 25 °C | specification |
+|---|---|---|---|---|
+| `hop_relock_ns` | 244 (table from 125 °C, N = 6 to 7) | 192 (table from −40 °C, N = 6 to 10) | 200 (level at code 6 or 58) | ≤ 600; 480 keeps 20% |
+| hops from this end's table | 192 (N = 6 to 7) | 152 (N = 6 to 7) | 168 (N = 6 to 9) | |
+| hops with the level at code 6 or 58 | 236 | 156 | 200 | |
+| hops from the other end's table | 244 (N = 6 to 7) | 192 (N = 6 to 10) | no other end | |
+| hop after the temperature move | 244 (N = 6 to 7, preset error −0.86 codes) | 192 (N = 6 to 10, −1.65 codes) | no other end | |
+| chain's hops here (`chain_hop_relock_ns`) | 244 (N = 6 to 7) | 192 (N = 8 to 10) | no chain | |
+| chain's hops at the other end, not held | 112 (N = 6 to 8) | 192 (N = 8 to 7) | | |
+| `rule_preset_error_codes` | 0.863 (N = 7) | 1.649 (N = 10) | | |
+| `chain_preset_error_codes` | 0.917 (N = 9, a capture at the same ratio) | 1.649 (N = 10) | | |
+| `wake_relock_ns` | 308 (N = 7) | 268 (N = 10) | no wake row | ≤ 300 |
+| `chain_wake_relock_ns` | 308 | 268 | | |
+| `hops_stale`, `chain_stale` | 0, 0 | 0, 0 | 0 | |
+| `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg` | 6.226, 9.840, 61.52 | 7.211, 11.012, 56.52 | 7.149, 9.954, 61.77 | |
+| `jitter_rms_ps` | | 3.244 | | |
+| CPU minutes (`cpu_simulation_s` + `cpu_model_s`) | 4.55 (246.3 + 26.7 s) | 7.41 (420.4 + 23.9 s, noise 202.6 s) | 1.24 (64.4 + 9.8 s) | 8 at a temperature end, 10 at ss 125 °C, 3 at tt 25 °C |
+
+Every hop keeps the 20% margin under 600 ns at these three points. The bandwidth, margin and jitter figures are those of the sign-off of commit fc02766, since the rule moves no calibration. With `REQUEST_CYCLES` at 10 in place of 5, the model from the parameter files of the ss −40 °C run (`--from` and `--other`, model) gives `hop_relock_ns` of 264 ns, 20 ns more, as every hop moves by 4 ns a cycle; the 16 cycles that the logic may add would give 308 ns. At tt 25 °C the bench reads the sensor but has no other end, so no rule, chain or wake runs. The same point without the rule, in the baseline run by hand at commit 052cc56 at ss −40 °C, gave 596 ns (N = 12 to 7) and `wake_relock_ns` of 656 ns in 4.13 CPU minutes (218.9 + 28.7 s); the CPU of the same runs moves by 10 to 20% with the machine's load.
+
 The sign-off's runs (`.ci/run` on a clean clone of commit 3a1eede), with the degenerated pump, the resized divider flip-flops, the noise runs' measured lock point and a hop that waits for no capture, gave `bw_min_mhz` 7.14, 7.19 and 6.62 MHz, `bw_max_mhz` 9.94, 11.84 and 10.38 MHz, `pm_min_deg` 61.8, 56.5 and 62.0°, `hop_relock_ns` 200, 512 and 320 ns, and `jitter_rms_ps` 3.25 ps (ring 2.08, R1 2.00, regulator 1.42, pump 0.45 ps), at tt 25 °C, ss 125 °C and ff −40 °C. Before the hop change a hop waited 27 cycles for a capture, and the same sign-off's figures at ss 125 °C gave 604 ns, over the 600 ns (model bench at ss by hand). At ss −40 °C, where signoff does not hold the row, the hop from the table calibrated at 125 °C takes 592 ns; the drift correction's one drift for every entry still presets up to 15 codes off (see the note on the drift correction), and it stands in `signoff/pending`.
 
 The rows' bandwidth is the open loop's unity-gain crossover. The bench also prints the closed loop's −3 dB bandwidth from the reference to the output and its peaking, `closed_bw_min_mhz` and `closed_bw_max_mhz` at the cases of the lowest and highest crossover and `closed_peaking_db`, the largest over those two and the case of the lowest margin (`loopmodel.closed_loop`). From the committed parameters of ss 125 °C (`python3 -m benches.model --from tests/cases/model/ss.json`, model) the lowest crossover of 7.19 MHz at N = 7 closes at 12.2 MHz, the highest of 9.83 MHz at N = 8 at 17.3 MHz, with 1.59 dB of peaking; the sign-off's figures are in the README.
@@ -198,11 +259,14 @@ A pump whose weaker side gives no current, or current of the wrong sign, at any 
 | figure | meaning |
 |---|---|
 | `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg` | extremes of the open loop over the spread above, 0 where the pump has no gain |
-| `hop_relock_ns` | worst relock of every hop scenario |
+| `hop_relock_ns` | worst relock of every hop scenario, the chain's hops at this end among them |
 | `hop_edge_preset_ns` | worst relock from a preset at code 6 or 58 wherever the level lies |
 | `hops_stale` | hops refused because the corrected code left 6 to 58 |
+| `rule_preset_error_codes` | largest magnitude of the drift rule's preset error over the other end's table here (temperature ends) |
+| `chain_hop_relock_ns`, `chain_wake_relock_ns` | the chain's worst hop at this end and worst wake (temperature ends) |
+| `chain_preset_error_codes`, `chain_stale` | the chain's largest preset error in magnitude, and its requests refused as stale |
 | `jitter_rms_ps`, `jitter_NAME_ps` | estimate at N = 12, 3.0 GHz, 10 kHz to 100 MHz, total and by source (ss 125 °C) |
-| `wake_relock_ns`, `wake_startup_ns`, `wake_latched` | worst relock from the wake request over both wake cases and every supply, the latest start-up time of the short runs, and 1 where the ring latched (temperature ends) |
+| `wake_relock_ns`, `wake_startup_ns`, `wake_latched` | worst relock from the wake request over every wake case and every supply, the latest start-up time of the short runs, and 1 where the ring latched (temperature ends) |
 | `cpu_simulation_s`, `cpu_model_s` | CPU seconds of the block runs and of the model itself |
 
 The parameter files in `tests/cases/model/` are generated by `make model-parameters`, which runs the bench with `--all-bands --write` at tt, ss and ff at their own temperatures.
@@ -210,6 +274,9 @@ The parameter files in `tests/cases/model/` are generated by `make model-paramet
 ## Not run
 
 The following were not run or are not in the model, and no figure above stands for them.
+
+- The temperature sensor's bench (`benches.tsense`) is not built. The runs with the drift rule took each end's reading from a stand-in that is not part of the design: the reading column of the drift rule's levels table (`tables/drift_levels.csv`, 11.375 codes at −40 °C and 52.625 at 125 °C at every corner, 27.625 at tt 25 °C), interpolated linearly in temperature, with no ngspice run. Its readings lie 0.375 code from the nearest tap, so the SAR's dither of 0.3 code never moved a read across a code in those runs; the tests show the chain following the dither across a code. Every figure of the rule, the chain and the wakes must be run again with the sensor's own readings.
+- With the drift rule only ss −40 °C, ss 125 °C and tt 25 °C were run; the four other temperature ends and the sign-off were not.
 
 - The figures above were run by hand with the same command and environment variables unset, at ss 125 °C and ff −40 °C in full and at tt 25 °C from its parameter file. The sign-off of commit 9fdc26b ran the bench at all seven points, with the hop's request latency of 5 cycles; its bandwidth, margin and hop figures at every point are in the README.
 - The wake's short runs were run through the model bench by hand at ss 125 °C and ss −40 °C alone; the sign-off was not run with them, and the other four temperature ends print no `wake_relock_ns` yet.
