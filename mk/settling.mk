@@ -14,11 +14,12 @@ lock-fault:
 	cd build/fault-lock && $(PYTHON) -m benches.settling --corner tt
 
 # the loop's lock point by itself at the codes, level and ring current of the loop bench's block runs at tt, at 8 ps
-# and the delay nearest the point at 4 ps
+# and the delay nearest the point at 4 ps; argparse takes a negative number in exponent form for an option, so the
+# ring current's offset is written in plain decimals
 .PHONY: lock-point
 lock-point:
 	$(PYTHON) -m benches.lock_point --corner tt --level 0.39863 --code 9 --dac-code 36 \
-		--ring-current 3.7186e-3 -1.0324e-3 --prescaled-delay 29.67 --stage-delay 20.86 --target 1.8
+		--ring-current 0.0037186 -0.0010324 --prescaled-delay 29.67 --stage-delay 20.86 --target 1.8
 
 # the loop bench at tt with and without 50 nA from VCTRL to ground planted in a copy's filter; the static phase
 # error must move by the leak's I Tref / Icp within 2 ps
