@@ -12,67 +12,67 @@ module drift_rule (
     always_comb begin
         case (entry)
             3'd0: begin
-                slope = -20'sd18734;
-                slope_per_code = 16'sd689;
-                slope_per_band = 16'sd521;
-                slope_per_reading = -16'sd388;
-                curve = -16'sd4609;
-                curve_per_code = 16'sd56;
-                curve_per_band = 16'sd43;
+                slope = -20'sd19879;
+                slope_per_code = 16'sd725;
+                slope_per_band = 16'sd539;
+                slope_per_reading = -16'sd401;
+                curve = -16'sd4885;
+                curve_per_code = 16'sd62;
+                curve_per_band = 16'sd48;
             end
             3'd1: begin
-                slope = -20'sd16568;
-                slope_per_code = 16'sd683;
-                slope_per_band = 16'sd659;
-                slope_per_reading = -16'sd356;
-                curve = -16'sd4180;
-                curve_per_code = 16'sd55;
-                curve_per_band = 16'sd55;
+                slope = -20'sd17576;
+                slope_per_code = 16'sd718;
+                slope_per_band = 16'sd682;
+                slope_per_reading = -16'sd360;
+                curve = -16'sd4353;
+                curve_per_code = 16'sd60;
+                curve_per_band = 16'sd60;
             end
             3'd2: begin
-                slope = -20'sd13549;
-                slope_per_code = 16'sd667;
-                slope_per_band = 16'sd757;
-                slope_per_reading = -16'sd310;
-                curve = -16'sd3601;
-                curve_per_code = 16'sd54;
-                curve_per_band = 16'sd67;
-            end
-            3'd3: begin
-                slope = -20'sd11039;
-                slope_per_code = 16'sd671;
-                slope_per_band = 16'sd866;
-                slope_per_reading = -16'sd309;
-                curve = -16'sd3374;
-                curve_per_code = 16'sd52;
-                curve_per_band = 16'sd91;
-            end
-            3'd4: begin
-                slope = -20'sd7804;
-                slope_per_code = 16'sd669;
-                slope_per_band = 16'sd874;
-                slope_per_reading = -16'sd215;
-                curve = -16'sd2323;
-                curve_per_code = 16'sd52;
+                slope = -20'sd14371;
+                slope_per_code = 16'sd701;
+                slope_per_band = 16'sd784;
+                slope_per_reading = -16'sd307;
+                curve = -16'sd3692;
+                curve_per_code = 16'sd59;
                 curve_per_band = 16'sd73;
             end
+            3'd3: begin
+                slope = -20'sd11727;
+                slope_per_code = 16'sd705;
+                slope_per_band = 16'sd899;
+                slope_per_reading = -16'sd288;
+                curve = -16'sd3294;
+                curve_per_code = 16'sd57;
+                curve_per_band = 16'sd100;
+            end
+            3'd4: begin
+                slope = -20'sd8289;
+                slope_per_code = 16'sd702;
+                slope_per_band = 16'sd907;
+                slope_per_reading = -16'sd190;
+                curve = -16'sd2180;
+                curve_per_code = 16'sd57;
+                curve_per_band = 16'sd80;
+            end
             3'd5: begin
-                slope = -20'sd2714;
-                slope_per_code = 16'sd648;
-                slope_per_band = 16'sd266;
-                slope_per_reading = -16'sd209;
-                curve = -16'sd1519;
-                curve_per_code = 16'sd33;
-                curve_per_band = 16'sd122;
+                slope = -20'sd2950;
+                slope_per_code = 16'sd681;
+                slope_per_band = 16'sd272;
+                slope_per_reading = -16'sd163;
+                curve = -16'sd1149;
+                curve_per_code = 16'sd37;
+                curve_per_band = 16'sd130;
             end
             default: begin
-                slope = 20'sd547;
-                slope_per_code = 16'sd665;
-                slope_per_band = -16'sd279;
-                slope_per_reading = -16'sd155;
-                curve = -16'sd900;
-                curve_per_code = 16'sd42;
-                curve_per_band = 16'sd14;
+                slope = 20'sd482;
+                slope_per_code = 16'sd700;
+                slope_per_band = -16'sd308;
+                slope_per_reading = -16'sd103;
+                curve = -16'sd446;
+                curve_per_code = 16'sd46;
+                curve_per_band = 16'sd17;
             end
         endcase
     end
