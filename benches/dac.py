@@ -90,8 +90,9 @@ def clock_source(name, period, stop, vdd, running):
 
 
 def deck(corner, title, timelines, control, clock=False, stop=0.0):
-    """The dac with the real filter on vctrl and vc1 and the comparator on vctrl and tap."""
-    lines = [title, ngspice.header(corner).rstrip(), ngspice.netlist(["dac", "lf", "cmp"]).rstrip(),
+    """The dac with the real filter on vctrl and vc1 and the comparator on vctrl, through the temperature sensor's
+    select held low, and tap."""
+    lines = [title, ngspice.header(corner).rstrip(), ngspice.netlist(["dac", "lf", "tsense", "cmp"]).rstrip(),
              ngspice.kit_cells(KIT).rstrip(),
              "Vsupply vdd 0 {vdd}",
              "Vdac vdd_dac 0 {vdd}"] + REFERENCE_LINES
@@ -101,8 +102,9 @@ def deck(corner, title, timelines, control, clock=False, stop=0.0):
     lines += clock_source("clk", CLOCK_PERIOD, stop, corner.vdd, clock)
     lines += ["Xdac d0 d1 d2 d3 d4 d5 en preset presetc1 vctrl vc1 tap vref vdd_dac 0 dac",
               "Xlf vctrl vc1 0 lf",
-              "Xcmp vctrl tap clk swap cmp_outp cmp_outn vdd 0 cmp"]
-    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("tap", "vctrl", "vc1", "cmp_outp", "cmp_outn")]
+              "Xtsense vctrl 0 en vref cmp_inp vdd 0 tsense",
+              "Xcmp cmp_inp tap clk swap cmp_outp cmp_outn vdd 0 cmp"]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("tap", "cmp_inp", "vctrl", "vc1", "cmp_outp", "cmp_outn")]
     lines += [".control"] + control + ["echo coctile_run_complete", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -115,7 +117,7 @@ def code_timeline(events):
 def supply_sweep(corner):
     """Every code at 0.665, 0.70 and 0.735 V from the operating point; each tap must hold within a quarter LSB."""
     folder = RUNS / corner.name / "supply"
-    log = ngspice.run(compose(SUPPLY_DECK, corner, ["dac", "lf", "cmp"], KIT), folder, "supply")
+    log = ngspice.run(compose(SUPPLY_DECK, corner, ["dac", "lf", "tsense", "cmp"], KIT), folder, "supply")
     taps = dacmeasure.read_sweep(log, "tap", CODES)
     buffered = dacmeasure.read_sweep(log, "vc1", CODES)
     if sorted(taps) != sorted(SUPPLIES):

@@ -1,5 +1,5 @@
 dac taps at every code, swept over the supply range
-* the corner's models, the dac, lf and cmp subcircuits and the kit inverter are included after this title line
+* the corner's models, the dac, lf, tsense and cmp subcircuits and the kit inverter are included after this title line
 
 .param vref=0.5
 .param reference_resistance=100
@@ -38,8 +38,10 @@ Xdrive_clk 0 vdd clk_source clk INVx2_ASAP7_75t_R
 * preset stays high so that vctrl and vc1 have a dc path; the comparator idles in reset
 Xdac d0 d1 d2 d3 d4 d5 en preset presetc1 vctrl vc1 tap vref vdd 0 dac
 Xlf vctrl vc1 0 lf
-Xcmp vctrl tap clk swap cmp_outp cmp_outn vdd 0 cmp
+Xtsense vctrl 0 en vref cmp_inp vdd 0 tsense
+Xcmp cmp_inp tap clk swap cmp_outp cmp_outn vdd 0 cmp
 Cw_tap tap 0 {cwire}
+Cw_cmp_inp cmp_inp 0 {cwire}
 Cw_vctrl vctrl 0 {cwire}
 Cw_vc1 vc1 0 {cwire}
 Cw_vref vref 0 {cwire}

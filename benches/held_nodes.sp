@@ -52,7 +52,8 @@ Rd4 d4_source d4 1k
 Vd5 d5_source 0 {d5*vdd*supply}
 Rd5 d5_source d5 1k
 
-* one zero-volt source on each block's pin of the held nodes reads the current the block takes from them
+* one zero-volt source on each block's pin of the held nodes reads the current the block takes from them; the
+* comparator's reads the temperature sensor's select with it
 Vpump_meter vctrl pump_vctrl 0
 Vreg_meter vctrl reg_vctrl 0
 Vcmp_meter vctrl cmp_vctrl 0
@@ -65,10 +66,12 @@ Xlf vctrl vc1 0 lf
 Xdac d0 d1 d2 d3 d4 d5 low low low dac_vctrl dac_vc1 tap vref vdd 0 dac
 Xreg reg_vctrl vreg vbn low vdd 0 reg
 Xring vreg band0 band1 band2 outp outn 0 ring
-Xcmp cmp_vctrl tap low low cmp_outp cmp_outn vdd 0 cmp
+Xtsense cmp_vctrl low low vref cmp_inp vdd 0 tsense
+Xcmp cmp_inp tap low low cmp_outp cmp_outn vdd 0 cmp
 Cw_vctrl vctrl 0 {cwire}
 Cw_vc1 vc1 0 {cwire}
 Cw_tap tap 0 {cwire}
+Cw_cmp_inp cmp_inp 0 {cwire}
 
 * the capture leaves both held nodes at the level; a switch holds them there for the operating point and opens
 * at the start of the hold

@@ -10,7 +10,7 @@ from coctile.corners import ROOT, corner as find_corner
 from benches import loop
 
 DECK = ROOT / "benches" / "lock_point.sp"
-BLOCKS = ["pfd", "cp", "lf", "dac", "cmp", "reg", "div"]
+BLOCKS = ["pfd", "cp", "lf", "dac", "tsense", "cmp", "reg", "div"]
 PERIOD = 4e-9
 # the cycles after the first feedback edge whose charges are averaged; a cycle's charge takes in what C2 gained over
 # it, so the ripple that VCTRL has not yet settled over R1 C2 is not lost, and from the first whole cycle on the

@@ -35,7 +35,8 @@ Xlf vctrl vc1 0 lf
 Vhold vc1 0 {level}
 
 * every other block on vctrl and vc1 as the analog top wires it in lock: the DAC at the preset code with the string
-* on and its buffer and switches off, the comparator idle, the regulator on with the ring's fitted current as load
+* on and its buffer and switches off, the temperature sensor on with its select on vctrl, the comparator idle, the
+* regulator on with the ring's fitted current as load
 Vd0 dac0 0 {d0*vdd}
 Vd1 dac1 0 {d1*vdd}
 Vd2 dac2 0 {d2*vdd}
@@ -46,7 +47,8 @@ Vreference vref_source 0 0.5
 Rreference vref_source vref 100
 Creference vref 0 2p
 Xdac dac0 dac1 dac2 dac3 dac4 dac5 vdd 0 0 vctrl vc1 tap vref vdd 0 dac
-Xcmp vctrl tap 0 0 decision decisionb vdd 0 cmp
+Xtsense vctrl 0 vdd vref cmp_inp vdd 0 tsense
+Xcmp cmp_inp tap 0 0 decision decisionb vdd 0 cmp
 * the latch holds a decision in lock; the operating point finds it balanced, and its fall from there stopped the run
 * at 0.11 to 0.2 ns with a time step too small, damped or not, so a pull of 5 ua on its output sets it just after the
 * operating point, which the pull would leave without a solution at ff, -40 c
@@ -62,6 +64,7 @@ Cw_dnb dnb 0 {cwire}
 Cw_vctrl vctrl 0 {cwire}
 Cw_vbn vbn 0 {cwire}
 Cw_tap tap 0 {cwire}
+Cw_cmp_inp cmp_inp 0 {cwire}
 Cw_vreg vreg 0 {cwire}
 Cw_decisionb decisionb 0 {cwire}
 

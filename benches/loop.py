@@ -11,7 +11,7 @@ from coctile import loopmodel, measure, ngspice
 from coctile.corners import ROOT, corner
 from benches.timeline import Timeline, distinct_times, lock_figures, pwl_clock, pwl_step
 
-BLOCKS = ["pfd", "cp", "lf", "reg", "ring", "buf", "div", "dac", "cmp"]
+BLOCKS = ["pfd", "cp", "lf", "reg", "ring", "buf", "div", "dac", "tsense", "cmp"]
 BENCH_CELLS = ["BUFx12f_ASAP7_75t_R"]
 DRIVERS = Path(__file__).resolve().parent / "loop_drivers.sp"
 # clock-to-output delay of a flip-flop clocked by the reference, an estimate; the release source falls this late
@@ -475,9 +475,10 @@ def top_lines(band, dac_code, pump_code, level):
     """The analog top with its logic ports held as the loop runs them: the enables high, the comparator idle, the
     detector and divider released together by rst; the tile clock's load, and the ring started with one stage
     kicked and the filter and rail at level. dac_en is high from the start-up to standby, as the logic drives it,
-    so the string holds the tap while the loop runs."""
+    so the string holds the tap and the temperature sensor runs while the loop does; sense is low, so the
+    comparator sees vctrl."""
     ports = " ".join(bits(band, 3) + bits(dac_code, 6) + ["vdd", "preset", "0"] + bits(pump_code, 5)
-                     + ["vdd", "vdd", "rst", "rst"] + bits(N, 4) + ["0", "0", "decision", "fb"])
+                     + ["vdd", "vdd", "rst", "rst"] + bits(N, 4) + ["0", "0", "0", "decision", "fb"])
     start = {"vctrl": level, "vc1": level, "vreg": level, "outp": level / 2, "outn": level / 2, "xring.p1": 0.0}
     return f"""Vreference vref_source 0 0.5
 Rreference vref_source vref 100

@@ -131,8 +131,8 @@ DECKS = ROOT / "benches"
 POWER_CORNER = "tt"
 ENTRY_DECK = DECKS / "standby_entry.sp"
 POWER_DECK = DECKS / "standby_power.sp"
-ENTRY_BLOCKS = ["pfd", "cp", "lf", "reg", "dac", "cmp"]
-POWER_BLOCKS = ["pfd", "cp", "lf", "reg", "ring", "buf", "div", "dac", "cmp"]
+ENTRY_BLOCKS = ["pfd", "cp", "lf", "reg", "dac", "tsense", "cmp"]
+POWER_BLOCKS = ["pfd", "cp", "lf", "reg", "ring", "buf", "div", "dac", "tsense", "cmp"]
 ENTRY_KIT = ["INVx2_ASAP7_75t_R"]
 POWER_KIT = ["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"]
 FIRST_EDGE = 2e-9
@@ -162,7 +162,8 @@ LEAD = 2
 ENTRY_COLUMNS = ["ref", "fb", "up", "dn", "vctrl", "vc1", "vreg", "vbn", "tap", "cmp_outp", "cmp_outn", "cp_en",
                  "pfd_rst", "div_rst", "reg_en", "cmp_clk"]
 POWER_SOURCES = {"pfd": "pfd_current", "cp": "cp_current", "reg and ring": "reg_current", "buf": "buf_current",
-                 "div": "div_current", "dac": "dac_current", "cmp": "cmp_current", "ibias input": "bias_current",
+                 "div": "div_current", "dac": "dac_current", "cmp": "cmp_current", "tsense": "tsense_current",
+                 "ibias input": "bias_current",
                  "vref input": "reference_current"}
 
 

@@ -82,13 +82,16 @@ Xreg vctrl vreg vbn reg_en vdd 0 reg
 * the ring as its rail current, rising as the cube of vreg as the ring's own currents do over the window
 Bring vreg 0 I={ring_current}*pow(max(v(vreg), 0)/{level}, 3)
 
-* dac and comparator on vctrl, the comparator's output loaded by the logic's input
+* dac and comparator on vctrl, the comparator through the temperature sensor's select, held low, and its output
+* loaded by the logic's input
 Xdac d0 d1 d2 d3 d4 d5 dac_en preset presetc1 vctrl vc1 tap vref vdd 0 dac
-Xcmp vctrl tap cmp_clk cmp_swap cmp_outp cmp_outn vdd 0 cmp
+Xtsense vctrl 0 dac_en vref cmp_inp vdd 0 tsense
+Xcmp cmp_inp tap cmp_clk cmp_swap cmp_outp cmp_outn vdd 0 cmp
 Xlogic_input 0 aux cmp_outp logic_input INVx2_ASAP7_75t_R
 Cw_vctrl vctrl 0 {cwire}
 Cw_vc1 vc1 0 {cwire}
 Cw_tap tap 0 {cwire}
+Cw_cmp_inp cmp_inp 0 {cwire}
 Cw_vreg vreg 0 {cwire}
 Cw_cmp_outp cmp_outp 0 {cwire}
 Cw_cmp_outn cmp_outn 0 {cwire}

@@ -22,6 +22,7 @@ Vbuf vdd_buf 0 {vdd}
 Vdiv vdd_div 0 {vdd}
 Vdac vdd_dac 0 {vdd}
 Vcmp vdd_cmp 0 {vdd}
+Vtsense vdd_tsense 0 {vdd}
 Vaux aux 0 {vdd}
 
 * bias input, 10 uA from the supply through a source with 10 Mohm and 100 fF; in standby the pump takes it to ground
@@ -132,10 +133,12 @@ Xring vreg band0 band1 band2 outp outn 0 ring
 Xbuf outp outn clkout clkdiv vdd_buf 0 buf
 Xdiv clkdiv div_rst ratio0 ratio1 ratio2 ratio3 fb vdd_div 0 div
 Xdac d0 d1 d2 d3 d4 d5 dac_en preset presetc1 vctrl vc1 tap vref vdd_dac 0 dac
-Xcmp vctrl tap cmp_clk cmp_swap cmp_outp cmp_outn vdd_cmp 0 cmp
+Xtsense vctrl 0 dac_en vref cmp_inp vdd_tsense 0 tsense
+Xcmp cmp_inp tap cmp_clk cmp_swap cmp_outp cmp_outn vdd_cmp 0 cmp
 Cw_vctrl vctrl 0 {cwire}
 Cw_vc1 vc1 0 {cwire}
 Cw_tap tap 0 {cwire}
+Cw_cmp_inp cmp_inp 0 {cwire}
 Cw_fb fb 0 {cwire}
 Cw_cmp_outp cmp_outp 0 {cwire}
 Cw_cmp_outn cmp_outn 0 {cwire}
@@ -166,13 +169,14 @@ meas tran buf_current avg i(vbuf) from=$&from to=$&to
 meas tran div_current avg i(vdiv) from=$&from to=$&to
 meas tran dac_current avg i(vdac) from=$&from to=$&to
 meas tran cmp_current avg i(vcmp) from=$&from to=$&to
+meas tran tsense_current avg i(vtsense) from=$&from to=$&to
 meas tran bias_current avg i(vbias) from=$&from to=$&to
 meas tran reference_current avg i(vreference) from=$&from to=$&to
 meas tran vreg_level avg v(vreg) from=$&from to=$&to
 meas tran vbn_level avg v(vbn) from=$&from to=$&to
 meas tran vctrl_start find v(vctrl) at=$&from
 meas tran vctrl_end find v(vctrl) at=$&to
-print pfd_current cp_current reg_current buf_current div_current dac_current cmp_current bias_current reference_current vreg_level vbn_level vctrl_start vctrl_end
+print pfd_current cp_current reg_current buf_current div_current dac_current cmp_current tsense_current bias_current reference_current vreg_level vbn_level vctrl_start vctrl_end
 rusage trantime tranpoints
 echo coctile_run_complete
 .endc

@@ -68,13 +68,15 @@ Xdrive_preset preset_wake preset vdd 0 driver
 Xcp low high low high vctrl ibias icp0 icp1 icp2 icp3 icp4 cp_en vbn vdd 0 cp
 Xlf vctrl vc1 0 lf
 Xdac d0 d1 d2 d3 d4 d5 dac_en preset low vctrl vc1 tap vref vdd 0 dac
-Xcmp vctrl tap low low cmp_outp cmp_outn vdd 0 cmp
+Xtsense vctrl low dac_en vref cmp_inp vdd 0 tsense
+Xcmp cmp_inp tap low low cmp_outp cmp_outn vdd 0 cmp
 Xreg vctrl vreg vbn reg_en vdd 0 reg
 Xring vreg band0 band1 band2 outp outn 0 ring
 Xbuf outp outn clkout clkdiv vdd 0 buf
 Cw_vctrl vctrl 0 {cwire}
 Cw_vc1 vc1 0 {cwire}
 Cw_tap tap 0 {cwire}
+Cw_cmp_inp cmp_inp 0 {cwire}
 Cw_outp outp 0 {cwire}
 Cw_outn outn 0 {cwire}
 

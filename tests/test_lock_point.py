@@ -142,8 +142,10 @@ def test_deck_sets_every_parameter():
     # a line through the ring's current has no square term
     assert ".param ring0=-1.100000000e-03 ring1=3.900000000e-03 ring2=0.000000000e+00\n" in text
     assert "set largest = 8.0000e-12\n" in text
-    for block in ("pfd", "cp", "lf", "dac", "cmp", "reg", "div"):
+    for block in ("pfd", "cp", "lf", "dac", "tsense", "cmp", "reg", "div"):
         assert f"blocks/{block}.sp" in text
+    # the comparator sees vctrl through the temperature sensor's select, held low
+    assert "\nXtsense vctrl 0 vdd vref cmp_inp vdd 0 tsense\nXcmp cmp_inp tap " in text
     # the integrating node is held, not VCTRL
     assert "\nVhold vc1 0 {level}\n" in text and "Vvctrl" not in text
     # the comparator's latch is pulled to a decision after the operating point, not in it

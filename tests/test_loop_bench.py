@@ -353,6 +353,8 @@ def test_the_loop_deck_wires_every_port_of_the_analog_top():
     assert [wired[f"r{k}"] for k in range(4)] == ["0", "0", "vdd", "vdd"]
     assert (wired["pfd_rst"], wired["div_rst"], wired["divided_clock"], wired["ref"]) == ("rst", "rst", "fb", "ref")
     assert (wired["vdd"], wired["vss"], wired["cmp_clk"], wired["preset"]) == ("vdd", "0", "0", "preset")
+    # the sensor's select low, so the comparator sees vctrl, and its enable the dac's
+    assert (wired["sense"], wired["dac_en"]) == ("0", "vdd")
 
 
 def unloaded_nets(text):
@@ -371,8 +373,8 @@ def test_every_net_between_the_blocks_of_the_top_carries_wire():
     text = (bench.ngspice.BLOCKS / "coctile.sp").read_text()
     missing, between = unloaded_nets(text)
     assert missing == set()
-    assert between == {"up", "upb", "dn", "dnb", "vctrl", "vc1", "vbn", "tap", "vreg", "outp", "outn", "clkdiv",
-                       "divided_clock", "cmp_outn"}
+    assert between == {"up", "upb", "dn", "dnb", "vctrl", "vc1", "vbn", "tap", "cmp_inp", "dac_en", "vref", "vreg",
+                       "outp", "outn", "clkdiv", "divided_clock", "cmp_outn"}
     assert unloaded_nets(text.replace("Cw_vc1 vc1 vss {cwire}\n", ""))[0] == {"vc1"}
     assert unloaded_nets(text.replace("Cw_outn outn vss {cwire}", "Cw_outn outn vss 0.15f"))[0] == {"outn"}
 

@@ -232,7 +232,8 @@ def test_power_shares():
     assert shares["buf"] == pytest.approx(53.9e-6)
     assert shares["ibias input"] == pytest.approx(7.049e-6)
     assert shares["vref input"] == pytest.approx(0.5e-6)
-    assert sum(shares.values()) == pytest.approx((77 + 10.07 + 6) * 0.7e-6 + 0.5e-6)
+    assert sum(shares.values()) == pytest.approx((77 + 10.07 + 7) * 0.7e-6 + 0.5e-6)
+    assert shares["tsense"] == pytest.approx(0.7e-6)
     del currents["cmp_current"]
     with pytest.raises(KeyError):
         standby.power_shares(currents, 0.7, 0.5)
