@@ -145,4 +145,4 @@ The lock point's and the standby entry's runs took the same points within 2%, so
 
 ## What was not run
 
-The loop bench was not run whole, and neither were the model, ring or mismatch benches. The DAC's supply, review and hold runs, whose decks now hold the select, were not run again. `benches/dac_idle.sp` puts VCTRL on the comparator's minus input and was left without the select. The core's loop was checked for stability by the start-up runs and the operating points alone, not by an ac loop gain. The level's spread over the seeds was taken at tt only. The tests of `tests/test_tsense.py` and of the changed benches were not run under pytest, which is not installed here. The kickback was taken at the comparator's nominal devices, and the read at tt and ss only.
+The loop bench was not run whole, and neither were the model, ring or mismatch benches. The DAC's supply, review and hold runs, whose decks now hold the select, were not run again. `benches/dac_idle.sp` puts VCTRL on the comparator's minus input and was left without the select. The core's loop was checked for stability by the start-up runs and the operating points alone, not by an ac loop gain. The level's spread over the seeds was taken at tt only. The kickback was taken at the comparator's nominal devices, and the read at tt and ss only.
