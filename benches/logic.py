@@ -12,9 +12,11 @@ from coctile.corners import ROOT
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "coctile_logic"
 RESET_TEST = ROOT / "tests" / "logic" / "reset_test.sv"
-BENCHES = [("tests.logic.cases", TOP), ("tests.logic.pump_rule_cases", "arithmetic")]
+BENCHES = [("tests.logic.cases", TOP), ("tests.logic.arithmetic_cases", "arithmetic")]
 WARNING = re.compile(r"^%(Warning|Error)", re.M)
 RESET_RESULT = re.compile(r"^reset failures = (\d+)\s*$", re.M)
+RULE_CHECK = re.compile(r"^rule check: N = (\d+) band (\d) captured (\d+) predicted (\d+) error ([+-]\d+)"
+                        r"(?: \((off the levels|reading behind|off its level)\))?$")
 
 
 def lint():
@@ -94,6 +96,39 @@ def figures(log, top):
     return [f"note: {match[1].strip()}" for line in log.read_text().splitlines() if (match := pattern.search(line))]
 
 
+def rule_checks(text):
+    """(errors, others) of the plant's rule checks in a cocotb log: the capture less the predicted code of each
+    check on the levels' curves with the reading followed, and the count of the others; a garbled check line or an
+    error that is not the capture less the prediction fails."""
+    errors, others = [], 0
+    for line in text.splitlines():
+        start = line.find("rule check:")
+        if start < 0:
+            continue
+        match = RULE_CHECK.match(line[start:].strip())
+        if not match:
+            raise ValueError(f"unparsed rule check: {line.strip()!r}")
+        captured, predicted, error = int(match[3]), int(match[4]), int(match[5])
+        if captured - predicted != error:
+            raise ValueError(f"a rule check's error is not its capture less its prediction: {line.strip()!r}")
+        if match[6]:
+            others += 1
+        else:
+            errors.append(error)
+    return errors, others
+
+
+def rule_check_summary(log):
+    """(worst, count, others) of the rule checks in the top's log, the worst in magnitude of those on the levels
+    with the reading followed; a missing log, no such check or a garbled one is an error."""
+    if not log.exists():
+        raise ValueError(f"there is no log {log} to read the rule checks from")
+    errors, others = rule_checks(log.read_text())
+    if not errors:
+        raise ValueError(f"no rule check on the levels with the reading followed in {log} ({others} others)")
+    return max(errors, key=abs), len(errors), others
+
+
 def main():
     parser = argparse.ArgumentParser(description="Lint, cocotb bench around the loop model and reset test "
                                                  "of the control logic; prints failures = N")
@@ -116,6 +151,15 @@ def main():
     failed = [line for line in misses if not line.startswith("note: ")]
     notes = [line for line in misses if line.startswith("note: ")]
     print(f"cocotb bench: {count} failed" + "".join(f"\n  {line}" for line in failed + notes))
+    if not arguments.only:
+        try:
+            worst, count, others = rule_check_summary(folder / TOP / "test.log")
+            print(f"rule check: worst {worst:+d} codes over {count} captures on the levels with the reading followed, "
+                  f"{others} others")
+            print(f"rule_check_worst_codes = {abs(worst)}")
+        except ValueError as error:
+            failures += 1
+            print(f"rule check: 1 failed\n  {error}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     children = used.ru_utime + used.ru_stime
     print(f"cpu: {time.process_time() - start + children:.1f} s")

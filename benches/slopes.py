@@ -153,6 +153,19 @@ def chosen_errors(rule, samples):
     return errors
 
 
+def worst(errors):
+    """The largest error in magnitude; an empty list has none."""
+    if not errors:
+        raise ValueError("there are no preset errors to take the worst of")
+    return max(abs(error) for error in errors)
+
+
+def rule_worst_error(levels, rule):
+    """The rule's worst preset error in codes over the entries as calibrated at each point of a corner and moved to
+    each other point of it: rule_worst_error_codes."""
+    return worst(chosen_errors(rule, moves(levels)))
+
+
 def linear_errors(samples, key):
     """Preset error of a first-order rule, the move d (a + b c) with a and b fitted for each group of key, and
     the code rounded once."""
@@ -241,8 +254,7 @@ def main(argv=None):
     print("# the same with every band in the aim window as an entry")
     for candidate, name, worst in table(every_band, rule):
         print(f"{candidate} | {name} | {worst:.2f}")
-    errors = chosen_errors(rule, calibrated)
-    print(f"rule_worst_error_codes = {max(abs(e) for e in errors):.3f}")
+    print(f"rule_worst_error_codes = {rule_worst_error(levels, rule):.3f}")
     return 0
 
 

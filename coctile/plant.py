@@ -22,6 +22,7 @@ class Controls:
     cmp_swap: bool
     reg_en: bool
     ring_en: bool
+    sense: bool = False
 
 
 @dataclass(frozen=True)
@@ -31,16 +32,25 @@ class Response:
     mode: str
     vctrl: float
     frequency: float
+    # (code, sensed) in the cycle that a capture's second conversion ends: the SAR's (sum + 1) >> 1 of the
+    # comparator's decisions, and whether it converted the temperature sensor
+    capture: tuple = None
 
 
 class Plant:
-    """ring_alive=False is a dead ring whose divided clock never runs."""
+    """ring_alive=False is a dead ring whose divided clock never runs. The band curves are the parameters' own and
+    the temperature sensor reads the levels table's reading at the parameters' corner and temperature, until
+    temperature() puts both on a point of the levels table."""
 
-    def __init__(self, parameters, ring_alive=True):
+    def __init__(self, parameters, ring_alive=True, levels=None):
         if not isinstance(parameters, Parameters):
             raise TypeError("the plant needs coctile.loopmodel.Parameters")
         self.parameters = parameters
         self.ring_alive = ring_alive
+        self._levels = levels
+        self.bands = list(parameters.bands)
+        self.reading = None
+        self.on_levels = False
         self.loop = Loop(parameters, 6, 0, parameters.dac_zero)
         self.period = 1 / parameters.fref
         self.hold = None
@@ -55,16 +65,87 @@ class Plant:
         self.fixed_edge = None
         self.cycles = 0
         self.last_edge = None
+        self.sensed = False
+        self.conversion = None
+        self.first = None
+        self.moved_at = 0
+        self.reads = []
+        self.checks = []
+
+    @property
+    def levels(self):
+        if self._levels is None:
+            from benches.slopes import Levels
+            self._levels = Levels()
+        return self._levels
 
     # stimuli that the bench applies between cycles
 
     def shift(self, volts):
-        """Moves every band curve up in VCTRL by volts, as a temperature move does."""
+        """Moves every band curve up in VCTRL by volts, a move that the temperature sensor does not see."""
         self.shift_volts += volts
+        self._apply()
+
+    def temperature(self, point, other=None, share=0.0):
+        """Band curves and sensor at a point of the levels table, (corner, temperature), or a share of the way from
+        point to other, each curve's coefficients and the reading taken linearly between the two."""
+        levels = self.levels
+        ends = [point] if other is None else [point, other]
+        for end in ends:
+            if end not in levels.points:
+                raise ValueError(f"the levels table has no point {end}")
+        weights = [1.0] if other is None else [1.0 - share, share]
+        if not 0.0 <= share <= 1.0:
+            raise ValueError(f"a share of {share} does not lie between two points")
+        p = self.parameters
+        # a curve in DAC codes becomes one in VCTRL through code = (v - dac_zero) / dac_lsb
+        code = np.poly1d([1.0 / p.dac_lsb, -p.dac_zero / p.dac_lsb])
         bands = []
-        for coefficients in self.parameters.bands:
-            if coefficients is None:
-                bands.append(None)
+        for band in range(len(p.bands)):
+            mixed = sum(weight * levels.curves[end + (band,)] for weight, end in zip(weights, ends))
+            bands.append([float(value) for value in np.poly1d(mixed)(code).coeffs])
+        self.bands = bands
+        self.reading = float(sum(weight * levels.readings[end] for weight, end in zip(weights, ends)))
+        self.shift_volts = 0.0
+        self.on_levels = True
+        self.moved_at = self.cycles
+        self._apply()
+
+    def sensor_step(self, codes):
+        """Moves the temperature sensor's reading alone by codes, as a sensor that does not settle would."""
+        self.reading = (self.reading if self.reading is not None else self._own_reading()) + codes
+        self.moved_at = self.cycles
+
+    def _own_reading(self):
+        key = (self.parameters.corner, float(self.parameters.temp))
+        if key not in self.levels.readings:
+            raise ValueError(f"the levels table has no reading at {key}")
+        return self.levels.readings[key]
+
+    def sensor(self):
+        """The temperature sensor's voltage, the tap of its reading in DAC codes."""
+        reading = self.reading if self.reading is not None else self._own_reading()
+        return self.parameters.dac_zero + reading * self.parameters.dac_lsb
+
+    def check(self, predicted, ratio, band, code, referred=True):
+        """Prints a VCTRL capture of the running entry less its predicted code, the rule's check. It is marked off
+        the levels when the curves are not the levels table's, reading behind until two reads since the last move
+        agree, since until then the logic's reading has not followed, and off its level when the entry's reference
+        code was written away from its level (referred False)."""
+        error = code - predicted
+        on_levels = self.on_levels and self.shift_volts == 0.0
+        followed = len(self.reads) >= 2 and self.reads[-2][0] >= self.moved_at and self.reads[-1][1] == self.reads[-2][1]
+        note = "" if on_levels and followed and referred else " (off the levels)" if not on_levels else \
+            " (reading behind)" if not followed else " (off its level)"
+        self.checks.append((self.cycles, ratio, band, code, predicted, error, not note))
+        print(f"rule check: N = {ratio} band {band} captured {code} predicted {predicted} error {error:+d}{note}")
+        return error
+
+    def _apply(self):
+        bands = []
+        for coefficients in self.bands:
+            if coefficients is None or self.shift_volts == 0.0:
+                bands.append(coefficients)
                 continue
             moved = np.poly1d(coefficients)(np.poly1d([1.0, -self.shift_volts]))
             bands.append([float(value) for value in moved.coeffs])
@@ -96,12 +177,23 @@ class Plant:
             loop.ratio = c.ratio
         tap = p.tap(c.dac) if c.dac_en else None
 
-        # comparator: decides on its clock's rising edge, holds through reset
+        # comparator: decides on its clock's rising edge, holds through reset; with sense high its plus input is
+        # the temperature sensor, which must have been on it for a cycle
+        capture = None
         if c.cmp_clk and not self.clocked:
             if tap is None:
                 raise ValueError("the comparator was clocked with the DAC off")
-            self.cmp_out = (not loop.compare(c.dac, swapped=True)) if c.cmp_swap else loop.compare(c.dac)
+            if c.sense and not self.sensed:
+                raise ValueError("the comparator was clocked on the sensor in the cycle that sense rose")
+            offset = -p.comparator_offset if c.cmp_swap else p.comparator_offset
+            level = self.sensor() if c.sense else loop.vctrl
+            above = level + offset > p.tap(c.dac)
+            self.cmp_out = not above if c.cmp_swap else above
+            capture = self._convert(c, above)
+        elif c.cmp_clk and c.sense != self.sensed:
+            raise ValueError("sense changed while the comparator evaluated")
         self.clocked = c.cmp_clk
+        self.sensed = c.sense
 
         # preset buffer: presetc1 samples the tap on its rising edge and then drives vc1 from the sample
         if c.presetc1 and not self.held_presetc1 and tap is not None:
@@ -134,7 +226,33 @@ class Plant:
         if c.div_rst:
             self.forced_offset = None
             self.fixed_edge = None
-        return Response(tuple(edges), self.cmp_out, mode, loop.vctrl, float(frequency))
+        return Response(tuple(edges), self.cmp_out, mode, loop.vctrl, float(frequency), capture)
+
+    def _convert(self, c, above):
+        """Follows the SAR through its trials: each keeps the trial code when the input lies above its tap, and the
+        six-bit conversion ends on the trial of the lowest bit."""
+        trial = c.dac
+        bit = trial & -trial
+        if bit == 32:
+            self.conversion = (c.cmp_swap, c.sense, 0)
+        if self.conversion is None or self.conversion[:2] != (c.cmp_swap, c.sense) or trial == 0:
+            self.conversion = None
+            return None
+        kept = trial if above else self.conversion[2]
+        self.conversion = (c.cmp_swap, c.sense, kept)
+        if bit != 1:
+            return None
+        self.conversion = None
+        if not c.cmp_swap:
+            self.first = (c.sense, kept)
+            return None
+        first, self.first = self.first, None
+        if first is None or first[0] != c.sense:
+            return None
+        code = (first[1] + kept + 1) >> 1
+        if c.sense:
+            self.reads.append((self.cycles, code))
+        return code, c.sense
 
     def _count(self, frequency):
         turns = frequency * self.period / self.loop.ratio

@@ -29,6 +29,10 @@ module apb_registers (
 
     output logic [6:0]  valid,
     output logic [6:0]  stale,
+    output logic [6:0][2:0] band,
+    output logic [6:0][5:0] dac,
+    output logic        table_write,
+    output logic [2:0]  written_entry,
     input  logic        clear_table,
     input  logic [2:0]  entry_index,
     output logic [13:0] entry,
@@ -50,8 +54,6 @@ module apb_registers (
     logic [2:0]      address_entry;
 
     // band, DAC and pump codes: no reset, so an entry reads its fields only once something has written it
-    logic [6:0][2:0] band;
-    logic [6:0][5:0] dac;
     logic [6:0][4:0] pump;
     logic [6:0]      written;
 
@@ -61,6 +63,8 @@ module apb_registers (
     assign write = psel && penable && pwrite;
     assign in_table = paddr >= TABLE && paddr < TABLE + 8'd28 && paddr[1:0] == 2'b00;
     assign address_entry = 3'((paddr - TABLE) >> 2);
+    assign table_write = write && in_table;
+    assign written_entry = address_entry;
     assign entry = {band[entry_index], dac[entry_index], pump[entry_index]};
 
     always_ff @(posedge clock or negedge reset_n) begin

@@ -27,6 +27,7 @@ module coctile_logic (
     input  logic        cmp_out,
     output logic        reg_en,
     output logic        ring_en,
+    output logic        sense,
     output logic        locked
 );
     logic            enable;
@@ -45,6 +46,10 @@ module coctile_logic (
 
     logic [6:0]      valid;
     logic [6:0]      stale;
+    logic [6:0][2:0] bands;
+    logic [6:0][5:0] codes;
+    logic            table_write;
+    logic [2:0]      written_entry;
     logic            clear_table;
     logic [2:0]      entry_index;
     logic [13:0]     entry;
@@ -73,13 +78,34 @@ module coctile_logic (
     logic [5:0]      sequencer_dac;
 
     logic            arithmetic_start;
-    logic            interpolate;
+    logic            launch_job;
+    logic            arithmetic_abort;
+    logic [1:0]      operation;
     logic [10:0]     low_count;
     logic [10:0]     high_count;
     logic [7:0]      gain;
     logic            arithmetic_done;
+    logic            sloped;
     logic [5:0]      quotient;
     logic [4:0]      rule_code;
+
+    logic [2:0]      job_entry;
+    logic [5:0]      reference_code;
+    logic [2:0]      reference_band;
+    logic [5:0]      reference_reading;
+    logic [5:0]      reading;
+    logic signed [12:0] entry_slope;
+    logic signed [8:0]  entry_curve;
+    logic signed [12:0] slope_result;
+    logic signed [8:0]  curve_result;
+    logic signed [8:0]  corrected;
+    logic signed [19:0] slope_base;
+    logic signed [15:0] slope_per_code;
+    logic signed [15:0] slope_per_band;
+    logic signed [15:0] slope_per_reading;
+    logic signed [15:0] curve_base;
+    logic signed [15:0] curve_per_code;
+    logic signed [15:0] curve_per_band;
 
     apb_registers registers (
         .clock(ref_clock), .reset_n(reset_n),
@@ -91,7 +117,8 @@ module coctile_logic (
         .state(status_state), .locked(locked),
         .set_loss_of_lock(set_loss_of_lock), .set_drift(set_drift),
         .set_calibration_failed(set_calibration_failed), .set_calibration_needed(set_calibration_needed),
-        .valid(valid), .stale(stale), .clear_table(clear_table), .entry_index(entry_index), .entry(entry),
+        .valid(valid), .stale(stale), .band(bands), .dac(codes), .table_write(table_write),
+        .written_entry(written_entry), .clear_table(clear_table), .entry_index(entry_index), .entry(entry),
         .entry_write(entry_write), .entry_word(entry_word)
     );
 
@@ -114,26 +141,43 @@ module coctile_logic (
         .sum(sar_sum)
     );
 
+    // the drift rule's constants of the entry in the unit
+    drift_rule rule (
+        .entry(job_entry), .slope(slope_base), .slope_per_code(slope_per_code), .slope_per_band(slope_per_band),
+        .slope_per_reading(slope_per_reading), .curve(curve_base), .curve_per_code(curve_per_code),
+        .curve_per_band(curve_per_band)
+    );
+
     arithmetic unit (
-        .clock(gated_clock), .reset_n(reset_n), .start(arithmetic_start), .interpolate(interpolate),
-        .low(low_count), .high(high_count), .gain(gain), .done(arithmetic_done), .quotient(quotient),
-        .code(rule_code)
+        .clock(gated_clock), .reset_n(reset_n), .start(arithmetic_start || launch_job), .abort(arithmetic_abort),
+        .operation(operation), .low(low_count), .high(high_count), .gain(gain),
+        .slope_base(slope_base), .slope_per_code(slope_per_code), .slope_per_band(slope_per_band),
+        .slope_per_reading(slope_per_reading), .curve_base(curve_base), .curve_per_code(curve_per_code),
+        .curve_per_band(curve_per_band), .reference_code(reference_code), .reference_band(reference_band),
+        .reference_reading(reference_reading), .reading(reading), .entry_slope(entry_slope),
+        .entry_curve(entry_curve), .done(arithmetic_done), .sloped(sloped), .quotient(quotient), .code(rule_code),
+        .slope(slope_result), .curve(curve_result), .corrected(corrected)
     );
 
     sequencer control (
         .clock(ref_clock), .gated_clock(gated_clock), .reset_n(reset_n),
         .enable(enable), .standby(standby), .ratio_request(ratio_request), .override(override),
         .request(request), .start_calibration(start_calibration),
-        .valid(valid), .stale(stale), .clear_table(clear_table), .entry_index(entry_index), .entry(entry),
+        .valid(valid), .stale(stale), .bands(bands), .codes(codes), .table_write(table_write),
+        .written_entry(written_entry), .clear_table(clear_table), .entry_index(entry_index), .entry(entry),
         .entry_write(entry_write), .entry_word(entry_word),
         .window_start(window_start), .window_length(window_length), .window_done(window_done),
         .window_count(window_count), .lock_run(lock_run), .lock(lock), .lost(lost),
         .sar_start(sar_start), .sar_stop(sar_stop), .sar_done(sar_done), .sar_sum(sar_sum),
-        .arithmetic_start(arithmetic_start), .interpolate(interpolate), .low(low_count), .high(high_count),
-        .gain(gain), .arithmetic_done(arithmetic_done), .quotient(quotient), .rule_code(rule_code),
+        .arithmetic_start(arithmetic_start), .launch_job(launch_job), .arithmetic_abort(arithmetic_abort),
+        .operation(operation), .low(low_count), .high(high_count), .gain(gain), .job_entry(job_entry),
+        .reference_code(reference_code), .reference_band(reference_band), .reference_reading(reference_reading),
+        .reading(reading), .entry_slope(entry_slope), .entry_curve(entry_curve),
+        .arithmetic_done(arithmetic_done), .sloped(sloped), .quotient(quotient), .rule_code(rule_code),
+        .slope_result(slope_result), .curve_result(curve_result), .corrected(corrected),
         .band_code(band), .dac_code(sequencer_dac), .icp(icp), .ratio(ratio),
         .dac_en(dac_en), .preset(preset), .presetc1(presetc1), .cp_en(cp_en),
-        .pfd_rst(pfd_rst), .div_rst(div_rst), .reg_en(reg_en), .ring_en(ring_en), .locked(locked),
+        .pfd_rst(pfd_rst), .div_rst(div_rst), .reg_en(reg_en), .ring_en(ring_en), .sense(sense), .locked(locked),
         .awake(awake), .status_state(status_state), .set_loss_of_lock(set_loss_of_lock), .set_drift(set_drift),
         .set_calibration_failed(set_calibration_failed), .set_calibration_needed(set_calibration_needed)
     );

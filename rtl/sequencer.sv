@@ -12,6 +12,10 @@ module sequencer (
 
     input  logic [6:0]  valid,
     input  logic [6:0]  stale,
+    input  logic [6:0][2:0] bands,
+    input  logic [6:0][5:0] codes,
+    input  logic        table_write,
+    input  logic [2:0]  written_entry,
     output logic        clear_table,
     output logic [2:0]  entry_index,
     input  logic [13:0] entry,
@@ -30,13 +34,26 @@ module sequencer (
     input  logic        sar_done,
     input  logic [6:0]  sar_sum,
     output logic        arithmetic_start,
-    output logic        interpolate,
+    output logic        launch_job,
+    output logic        arithmetic_abort,
+    output logic [1:0]  operation,
     output logic [10:0] low,
     output logic [10:0] high,
     output logic [7:0]  gain,
+    output logic [2:0]  job_entry,
+    output logic [5:0]  reference_code,
+    output logic [2:0]  reference_band,
+    output logic [5:0]  reference_reading,
+    output logic [5:0]  reading,
+    output logic signed [12:0] entry_slope,
+    output logic signed [8:0]  entry_curve,
     input  logic        arithmetic_done,
+    input  logic        sloped,
     input  logic [5:0]  quotient,
     input  logic [4:0]  rule_code,
+    input  logic signed [12:0] slope_result,
+    input  logic signed [8:0]  curve_result,
+    input  logic signed [8:0]  corrected,
 
     output logic [2:0]  band_code,
     output logic [5:0]  dac_code,
@@ -50,6 +67,7 @@ module sequencer (
     output logic        div_rst,
     output logic        reg_en,
     output logic        ring_en,
+    output logic        sense,
     output logic        locked,
     output logic        awake,
 
@@ -81,16 +99,20 @@ module sequencer (
     localparam logic [8:0] KVCO_WINDOW = 9'd256;
     localparam logic [10:0] STOPPED_COUNT = 11'd8;
 
+    localparam int READS = 8;
+
     typedef enum logic [4:0] {
         OFF, STARTUP,
-        GAIN_PRESET, GAIN_SAMPLE, GAIN_SETTLE, GAIN_SAR,
+        GAIN_PRESET, GAIN_SAMPLE, GAIN_SETTLE, GAIN_SAR, SENSE,
         SEARCH_PRESET, SEARCH_SETTLE, SEARCH_COUNT, KVCO_SETTLE, KVCO_COUNT,
         INTERPOLATE, INTERPOLATE_WAIT, CHOOSE, RULE_WAIT, CALIBRATION_NEXT,
         REQUEST, PRESET, LOCKING, LOCKED, CAPTURE, IDLE,
         STANDBY_PUMP, STANDBY_DIVIDER, STANDBY, WAKE
     } state_t;
 
-    typedef enum logic [1:0] {SLOT, HOP, SLEEP} reason_t;
+    // a capture converts VCTRL in a slot or at standby entry, or the temperature sensor in the next slot
+    typedef enum logic [1:0] {SLOT, HOP, SLEEP, TEMPERATURE} reason_t;
+    typedef enum logic [1:0] {INTERPOLATION, PUMP_RULE, SLOPES, WALK} operation_t;
 
     // control: reset, on the free-running clock
     state_t      state;
@@ -104,7 +126,13 @@ module sequencer (
     logic        capture_lost;
     logic        asked;
     logic        locked_state;
+    logic        turn;
+    logic        heard;
+    logic        known;
+    logic [6:0]  unreferred;
+    logic [6:0]  unsloped;
     logic [6:0]  pending;
+    logic        running;
 
     // calibration and drift data: no reset, on the gated clock
     logic [2:0]  kept;
@@ -119,7 +147,13 @@ module sequencer (
     logic [1:0]  fits;
     logic [2:0]  chosen_band;
     logic [5:0]  chosen_code;
-    logic signed [7:0] drift_step;
+    logic [5:0]  last_read;
+    logic [6:0][5:0]  references;
+    logic [6:0][5:0]  reference_readings;
+    logic [6:0][12:0] slopes;
+    logic [6:0][8:0]  curves;
+    logic [2:0]  job;
+    logic        job_walks;
 
     // the timer is the wait counter, the watchdog from a release and the capture slot while locked
     logic [5:0]  slot;
@@ -138,7 +172,7 @@ module sequencer (
     assign requested = 3'(ratio_request - 4'd6);
 
     // a hop is asked by a CTRL write with a new ratio; a refused one leaves the loop as it is, and one whose
-    // target still waits for its drift update waits a cycle, since the walk takes that entry first
+    // target still waits for its corrected code waits, since the unit computes that entry first
     logic        hop;
     logic        refused;
     logic        needed;
@@ -160,6 +194,7 @@ module sequencer (
     logic        brackets;
     logic [10:0] low_now;
     logic [10:0] high_now;
+    logic        interpolate;
     assign which = (state == CHOOSE || state == RULE_WAIT) ? second : candidate;
     assign low_now = low_count[which];
     assign high_now = high_count[which];
@@ -181,60 +216,117 @@ module sequencer (
     assign second = fits == 2'b10 || (fits == 2'b11 && distance1 < distance0);
     assign window_length = state == KVCO_COUNT ? KVCO_WINDOW : SEARCH_WINDOW;
 
+    // a hop ends a slot's capture or a temperature read, a standby request a temperature read
+    logic        ending;
+    logic        resting;
+    assign ending = state == CAPTURE && hop && !refused && !needed && reason != SLEEP && !calibrating;
+    assign resting = state == CAPTURE && standby && reason == TEMPERATURE && !ending;
+
+    // temperature reads: the reading moves only when two successive reads agree
+    logic        sensed;
+    logic        agreed;
+    logic        moving;
+    assign sensed = sar_done && (state == SENSE || (state == CAPTURE && reason == TEMPERATURE && !ending && !resting));
+    assign agreed = sensed && heard && captured == last_read;
+    assign moving = agreed && known && captured != reading && !calibrating;
+
     // events shared by the state register and the table
     logic stopped;
     logic gain_failed;
+    logic unsettled;
     logic calibrated;
     logic unreachable;
     logic expired;
+    logic checked;
     logic stored;
+    logic spoiled;
+    logic crossed;
     assign stopped = (state == SEARCH_COUNT || state == KVCO_COUNT) && window_done && window_count < STOPPED_COUNT;
     assign gain_failed = state == GAIN_SAR && sar_done && (sar_sum >= 7'd124 || sar_sum <= {GAIN_C1_CODE, 1'b0});
+    assign unsettled = state == SENSE && sar_done && !agreed && index == 3'(READS - 1);
     assign calibrated = state == RULE_WAIT && arithmetic_done;
     assign unreachable = state == CHOOSE && fits == 2'b00;
     assign expired = state == LOCKING && !lock && timer == 9'(WATCHDOG_CYCLES - 1);
-    assign stored = state == CAPTURE && sar_done && !capture_lost && !lost;
+    assign checked = state == CAPTURE && reason != TEMPERATURE && sar_done && !capture_lost && !lost;
+    assign stored = checked && calibrating;
+    // a calibration capture that loss of lock spoils leaves the entry without a reference, so it is stale
+    assign spoiled = state == CAPTURE && sar_done && calibrating && (capture_lost || lost);
+    assign crossed = checked && !calibrating && (captured < EDGE_LOW || captured > EDGE_HIGH);
 
-    // drift walk: one other entry a cycle through the table's port, the requested entry first
-    logic [2:0]  walked;
-    logic        walking;
+    // the unit's jobs, one entry at a time: a new reference's slope and curvature, then a moved entry's code; the
+    // entry of CTRL's ratio goes first, then the lowest
+    logic [6:0]  ready;
+    logic [2:0]  lowest;
+    logic [2:0]  next_job;
+    logic        stopping;
+    logic        allowed;
+    logic        first;
+    logic        launch;
+    logic        dropped;
+    logic        aborted;
+    logic        finished;
     logic        claimed;
+    logic        landed;
+    logic [6:0]  latching;
+    assign ready = (unsloped | pending) & ~unreferred;
     always_comb begin
-        walked = '0;
+        lowest = '0;
         for (int k = 6; k >= 0; k--) begin
-            if (pending[k]) walked = 3'(k);
+            if (ready[k]) lowest = 3'(k);
         end
-        if (waiting) walked = requested;
     end
-    assign claimed = (state == REQUEST && !waiting) || (state == CAPTURE && sar_done) || expired || calibrated
+    assign next_job = waiting ? requested : lowest;
+    // a request, standby or the calibration's own arithmetic takes the unit at once; the entry that a request
+    // waits on goes first but in standby, whose gated clock stops
+    assign stopping = state == STANDBY_PUMP || state == STANDBY_DIVIDER || state == STANDBY;
+    assign allowed = !asked && !standby && !stopping && state != REQUEST && state != INTERPOLATE
+        && state != INTERPOLATE_WAIT && state != CHOOSE && state != RULE_WAIT;
+    assign first = waiting && !stopping;
+    assign launch = !running && ready[next_job] && (allowed || first);
+    // a new reference of the job's entry, from software or a calibration capture, drops its result
+    assign dropped = (table_write && written_entry == job) || unreferred[job];
+    assign finished = running && arithmetic_done;
+    assign aborted = running && !finished && (dropped || (moving && job_walks)
+        || !(allowed || (first && job == requested)));
+    assign claimed = (state == REQUEST && job != requested) || stored || spoiled || expired || calibrated
         || unreachable;
-    assign walking = pending != '0 && !claimed;
+    assign landed = finished && job_walks && pending[job] && !dropped && !moving && !claimed;
+    assign latching = unreferred & {7{known && awake}};
 
-    logic signed [7:0] moved;
+    assign job_entry = running ? job : next_job;
+    assign reference_code = references[job_entry];
+    assign reference_band = bands[job_entry];
+    assign reference_reading = reference_readings[job_entry];
+    assign entry_slope = slopes[job_entry];
+    assign entry_curve = curves[job_entry];
+    assign operation = launch ? (unsloped[next_job] ? SLOPES : WALK) : interpolate ? INTERPOLATION : PUMP_RULE;
+    assign launch_job = launch;
+    assign arithmetic_abort = aborted;
+
+    // the corrected code, held to the string, and the stale mark outside the drift window
     logic [5:0]  held;
     logic        outside;
-    assign moved = $signed({2'b00, entry_dac}) + drift_step;
-    assign outside = moved < $signed({2'b00, EDGE_LOW}) || moved > $signed({2'b00, EDGE_HIGH});
-    assign held = moved < 0 ? 6'd0 : moved > 8'sd63 ? 6'd63 : moved[5:0];
+    assign outside = corrected < $signed({3'b000, EDGE_LOW}) || corrected > $signed({3'b000, EDGE_HIGH});
+    assign held = corrected < 0 ? 6'd0 : corrected > 9'sd63 ? 6'd63 : corrected[5:0];
 
     always_comb begin
         if (state == REQUEST) entry_index = requested;
-        else if ((state == CAPTURE && sar_done) || expired) entry_index = current;
+        else if (stored || spoiled || expired) entry_index = current;
         else if (calibrated || unreachable) entry_index = index;
-        else entry_index = walked;
+        else entry_index = job;
 
         entry_write = 1'b1;
         if (calibrated) entry_word = {2'b10, chosen_band, chosen_code, rule_code};
         else if (unreachable) entry_word = '0;
-        else if (expired) entry_word = {valid[current], 1'b1, entry};
+        else if (expired || spoiled) entry_word = {valid[current], 1'b1, entry};
         else if (stored) entry_word = {valid[current], stale[current], entry_band, captured, entry_pump};
-        else if (walking) entry_word = {valid[walked], stale[walked] || outside, entry_band, held, entry_pump};
+        else if (landed) entry_word = {valid[job], stale[job] || outside, entry_band, held, entry_pump};
         else begin
             entry_word = {valid[entry_index], stale[entry_index], entry};
             entry_write = 1'b0;
         end
     end
-    assign clear_table = stopped || gain_failed;
+    assign clear_table = stopped || gain_failed || unsettled;
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
@@ -248,7 +340,13 @@ module sequencer (
             current <= '0;
             capture_lost <= 1'b0;
             asked <= 1'b0;
+            turn <= 1'b0;
+            heard <= 1'b0;
+            known <= 1'b0;
+            unreferred <= '0;
+            unsloped <= '0;
             pending <= '0;
+            running <= 1'b0;
             band_code <= '0;
             dac_code <= '0;
             icp <= '0;
@@ -276,10 +374,29 @@ module sequencer (
             else if ((state == LOCKING || state == LOCKED || state == IDLE || state == REQUEST) && !waiting)
                 asked <= 1'b0;
 
-            if (walking) pending[walked] <= 1'b0;
-            if (clear_table) pending <= '0;
-            // calibration's own locks carry interpolation error, not drift, so they are not propagated
-            if (stored && !calibrating) pending <= valid & ~(7'd1 << current);
+            // a capture's crossing sets the flag even in the cycle a hop ends the capture
+            if (crossed) set_drift <= 1'b1;
+
+            // temperature reads, and the walk that a move of the reading owes every usable entry
+            if (sensed) heard <= 1'b1;
+            if (agreed) known <= 1'b1;
+            if (moving) pending <= valid & ~stale;
+            if (launch) running <= 1'b1;
+            else if (finished || aborted) running <= 1'b0;
+            if (landed) pending[job] <= 1'b0;
+            // a reference is latched from the table in the first cycle the gated clock runs with a reading
+            unsloped <= (finished && !job_walks && !dropped ? unsloped & ~(7'd1 << job) : unsloped) | latching;
+            unreferred <= unreferred & ~latching;
+            if (stored) unreferred[current] <= 1'b1;
+            if (table_write) begin
+                unreferred[written_entry] <= 1'b1;
+                pending[written_entry] <= 1'b0;
+            end
+            if (clear_table) begin
+                unreferred <= '0;
+                unsloped <= '0;
+                pending <= '0;
+            end
 
             // a disable stops the blocks in the order of standby entry
             if (!enable) begin
@@ -299,6 +416,8 @@ module sequencer (
                         if (commanded || (calibration_pending && !override)) begin
                             state <= GAIN_PRESET;
                             calibrating <= 1'b1;
+                            // the calibration writes every entry afresh, so no walk is owed
+                            pending <= '0;
                             dac_code <= GAIN_C1_CODE;
                             icp <= GAIN_PUMP_CODE;
                             timer <= '0;
@@ -325,12 +444,29 @@ module sequencer (
                             calibrating <= 1'b0;
                             state <= IDLE;
                         end else begin
+                            state <= SENSE;
+                            sar_start <= 1'b1;
+                            index <= '0;
+                            heard <= 1'b0;
+                        end
+                    end
+
+                    // temperature: reads until two in a row agree, the references' reading
+                    SENSE: if (sar_done) begin
+                        if (agreed) begin
                             index <= '0;
                             state <= SEARCH_PRESET;
                             band_code <= 3'b100;
                             dac_code <= MID_CODE;
                             ratio <= 4'd6;
                             timer <= '0;
+                        end else if (unsettled) begin
+                            set_calibration_failed <= 1'b1;
+                            calibrating <= 1'b0;
+                            state <= IDLE;
+                        end else begin
+                            index <= index + 3'd1;
+                            sar_start <= 1'b1;
                         end
                     end
 
@@ -498,32 +634,34 @@ module sequencer (
                         end else if (hop && needed) begin
                             set_calibration_needed <= 1'b1;
                         end else if (hop) begin
-                            // the table holds the drift of the last slot's capture, so a hop waits for none
+                            // the table holds every entry's corrected code, so a hop waits for no capture
                             state <= REQUEST;
                             reason <= HOP;
                         end else if (standby || slot == 6'(SLOT_CYCLES - 1)) begin
+                            // the slots take VCTRL and the temperature in turn
                             if (standby) reason <= SLEEP;
+                            else if (turn) reason <= TEMPERATURE;
                             else reason <= SLOT;
+                            if (!standby) turn <= !turn;
                             capture_lost <= 1'b0;
                             sar_start <= 1'b1;
                             state <= CAPTURE;
                         end
                     end
                     CAPTURE: begin
-                        if (hop && !refused && !needed && reason == SLOT && !calibrating) begin
-                            // a slot's capture only refreshes the table, so a hop ends it
+                        if (ending) begin
                             sar_stop <= 1'b1;
                             state <= REQUEST;
                             reason <= HOP;
+                        end else if (resting) begin
+                            sar_stop <= 1'b1;
+                            state <= LOCKED;
                         end else begin
                             if (lost) begin
                                 capture_lost <= 1'b1;
                                 set_loss_of_lock <= 1'b1;
                             end
                             if (sar_done) begin
-                                if (stored && !calibrating
-                                    && (captured < EDGE_LOW || captured > EDGE_HIGH))
-                                    set_drift <= 1'b1;
                                 if (calibrating) state <= CALIBRATION_NEXT;
                                 else if (reason == SLEEP) state <= STANDBY_PUMP;
                                 else if (capture_lost || lost) begin
@@ -624,43 +762,59 @@ module sequencer (
                 step <= 3'b100;
                 trial <= 3'b100;
             end
-            CAPTURE: if (stored && !calibrating) drift_step <= $signed({2'b00, captured}) - $signed({2'b00, entry_dac});
             default: ;
         endcase
+
+        // the reading and the entries' references, slopes and curvatures
+        if (sensed) last_read <= captured;
+        if (agreed) reading <= captured;
+        for (int k = 0; k < 7; k++) begin
+            if (latching[k]) begin
+                references[k] <= codes[k];
+                reference_readings[k] <= reading;
+            end
+        end
+        if (launch) begin
+            job <= next_job;
+            job_walks <= !unsloped[next_job];
+        end
+        if (sloped && running) slopes[job] <= slope_result;
+        if (finished && !job_walks) curves[job] <= curve_result;
     end
 
     // drive of the analog side, one register stage behind the state
-    logic [8:0] drive;
+    logic [9:0] drive;
     always_comb begin
-        // pfd_rst div_rst preset presetc1 cp_en reg_en ring_en dac_en lock_run
+        // pfd_rst div_rst preset presetc1 cp_en reg_en ring_en dac_en lock_run sense
         case (state)
-            OFF, STANDBY:                         drive = 9'b1100_0000_0;
-            STARTUP, REQUEST, IDLE, CALIBRATION_NEXT: drive = 9'b1100_1111_0;
-            GAIN_PRESET, PRESET, WAKE, SEARCH_PRESET: drive = 9'b1110_1111_0;
-            GAIN_SAMPLE:                          drive = 9'b1111_1111_0;
-            GAIN_SETTLE, GAIN_SAR:                drive = 9'b0101_1111_0;
+            OFF, STANDBY:                         drive = 10'b1100_0000_00;
+            STARTUP, REQUEST, IDLE, CALIBRATION_NEXT: drive = 10'b1100_1111_00;
+            SENSE:                                drive = 10'b1100_1111_01;
+            GAIN_PRESET, PRESET, WAKE, SEARCH_PRESET: drive = 10'b1110_1111_00;
+            GAIN_SAMPLE:                          drive = 10'b1111_1111_00;
+            GAIN_SETTLE, GAIN_SAR:                drive = 10'b0101_1111_00;
             SEARCH_SETTLE, SEARCH_COUNT, KVCO_SETTLE, KVCO_COUNT,
-            INTERPOLATE, INTERPOLATE_WAIT, CHOOSE, RULE_WAIT: drive = 9'b1010_1111_0;
-            LOCKING, LOCKED, CAPTURE:             drive = 9'b0000_1111_1;
-            STANDBY_PUMP:                         drive = 9'b1000_0111_0;
-            STANDBY_DIVIDER:                      drive = 9'b1100_0111_0;
-            default:                              drive = 9'b1100_0000_0;
+            INTERPOLATE, INTERPOLATE_WAIT, CHOOSE, RULE_WAIT: drive = 10'b1010_1111_00;
+            LOCKING, LOCKED:                      drive = 10'b0000_1111_10;
+            CAPTURE:                              drive = {9'b0000_1111_1, reason == TEMPERATURE};
+            STANDBY_PUMP:                         drive = 10'b1000_0111_00;
+            STANDBY_DIVIDER:                      drive = 10'b1100_0111_00;
+            default:                              drive = 10'b1100_0000_00;
         endcase
     end
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
-            {pfd_rst, div_rst, preset, presetc1, cp_en, reg_en, ring_en, dac_en, lock_run} <= 9'b1100_0000_0;
+            {pfd_rst, div_rst, preset, presetc1, cp_en, reg_en, ring_en, dac_en, lock_run, sense} <= 10'b1100_0000_00;
             locked_state <= 1'b0;
             awake <= 1'b1;
         end else begin
-            {pfd_rst, div_rst, preset, presetc1, cp_en, reg_en, ring_en, dac_en, lock_run} <= drive;
+            {pfd_rst, div_rst, preset, presetc1, cp_en, reg_en, ring_en, dac_en, lock_run, sense} <= drive;
             locked_state <= (state == LOCKED || state == CAPTURE) && !calibrating && lock && !lost && !capture_lost;
             // the gated flops stop one cycle into standby and run again from the cycle after the wake request
             awake <= !(state == STANDBY && standby);
         end
     end
-
     // STATUS and locked follow the request from the cycle it is registered: a calibration owed after reset or
     // by command reads calibrating, and a hop leaves the locked state at once
     logic owed;

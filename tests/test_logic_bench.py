@@ -1,4 +1,6 @@
-from benches.logic import lint_findings, names, reset_findings
+import pytest
+
+from benches.logic import lint_findings, names, reset_findings, rule_check_summary, rule_checks
 from coctile.corners import ROOT
 from tests.logic.runner import outcome
 
@@ -44,4 +46,35 @@ def test_every_case_of_the_bench_is_found():
     assert {"calibration_tt", "calibration_ss", "calibration_ff", "unreachable_ratio", "dead_ring", "every_hop",
             "drift_while_locked", "loss_of_lock", "feedback_edge_sweep", "watchdog", "ratio_written_in_standby",
             "registers"} <= set(found)
-    assert names("tests.logic.pump_rule_cases") == ["rule_matches_the_model"]
+    assert names("tests.logic.arithmetic_cases") == ["rule_matches_the_model", "drift_rule_matches_the_reference"]
+
+
+def test_rule_checks_take_the_worst_of_the_followed_captures(tmp_path):
+    lines = ["12.0ns INFO cocotb.regression running", "rule check: N = 12 band 1 captured 35 predicted 36 error -1",
+             "rule check: N = 8 band 3 captured 30 predicted 27 error +3 (reading behind)",
+             "rule check: N = 9 band 2 captured 28 predicted 26 error +2",
+             "rule check: N = 7 band 4 captured 20 predicted 30 error -10 (off the levels)",
+             "rule check: N = 12 band 1 captured 35 predicted 20 error +15 (off its level)"]
+    assert rule_checks("\n".join(lines)) == ([-1, 2], 3)
+    log = tmp_path / "test.log"
+    # the worst in magnitude, whichever order, and with its sign
+    for order in (lines, lines[::-1]):
+        log.write_text("\n".join(order))
+        assert rule_check_summary(log) == (2, 2, 3)
+    log.write_text("rule check: N = 6 band 5 captured 29 predicted 31 error -2\n"
+                   "rule check: N = 7 band 4 captured 31 predicted 30 error +1\n")
+    assert rule_check_summary(log) == (-2, 2, 0)
+
+
+def test_rule_checks_fail_when_missing_or_garbled(tmp_path):
+    log = tmp_path / "test.log"
+    with pytest.raises(ValueError):
+        rule_check_summary(log)
+    log.write_text("rule check: N = 12 band 1 captured 35 predicted 36 error -1 (reading behind)\n")
+    with pytest.raises(ValueError):
+        rule_check_summary(log)
+    with pytest.raises(ValueError):
+        rule_checks("rule check: N = 12 band 1 captured 35 predicted\n")
+    # an error that is not the capture less the prediction, as a swapped sign would print it
+    with pytest.raises(ValueError):
+        rule_checks("rule check: N = 12 band 1 captured 35 predicted 36 error +1\n")

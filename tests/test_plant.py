@@ -152,3 +152,94 @@ def test_bad_inputs_fail(parameters, tmp_path):
     with pytest.raises(ValueError):
         Parameters.from_json(garbled)
     assert not math.isnan(plant.loop.vctrl)
+
+
+def sar(plant, sense=False):
+    """The SAR's twelve evaluations as rtl/sar.sv makes them, each trial a cycle to settle and a cycle to decide;
+    the plant's capture in the cycle of the last."""
+    found = None
+    for swap in (False, True):
+        kept, bit = 0, 32
+        while bit:
+            trial = kept | bit
+            plant.cycle(controls(dac=trial, cmp_swap=swap, sense=sense))
+            response = plant.cycle(controls(dac=trial, cmp_clk=True, cmp_swap=swap, sense=sense))
+            if response.cmp_out != swap:
+                kept = trial
+            bit >>= 1
+            found = response.capture
+    return found
+
+
+def test_capture_follows_the_sar(parameters):
+    plant = Plant(parameters)
+    for _ in range(3):
+        plant.cycle(controls(preset=True, dac=40))
+    plant.cycle(controls())
+    # VCTRL on code 40's tap with 4 mV of offset: the conversions read 41 and 38, so 79 half codes
+    assert sar(plant) == (40, False)
+    plant.cycle(controls(preset=True, dac=20))
+    plant.cycle(controls())
+    assert sar(plant) == (20, False)
+
+
+def test_temperature_follows_the_levels(parameters):
+    plant = Plant(parameters)
+    levels = plant.levels
+    plant.temperature(("tt", 125.0))
+    moved = plant.loop.parameters
+    for code in (6, 32, 58):
+        assert moved.frequency(2, parameters.tap(code)) == pytest.approx(levels.frequency(("tt", 125.0), 2, code),
+                                                                         rel=1e-9)
+    assert plant.sensor() == pytest.approx(parameters.tap(0) + levels.readings[("tt", 125.0)] * parameters.dac_lsb)
+    # a quarter of the way from -40 to 25 C: the curves and the reading a quarter of the way
+    plant.temperature(("tt", -40.0), ("tt", 25.0), 0.25)
+    cold, warm = (levels.frequency(("tt", t), 4, 30) for t in (-40.0, 25.0))
+    assert plant.loop.parameters.frequency(4, parameters.tap(30)) == pytest.approx(0.75 * cold + 0.25 * warm,
+                                                                                   rel=1e-9)
+    reading = 0.75 * levels.readings[("tt", -40.0)] + 0.25 * levels.readings[("tt", 25.0)]
+    assert plant.sensor() == pytest.approx(parameters.dac_zero + reading * parameters.dac_lsb)
+    with pytest.raises(ValueError):
+        plant.temperature(("tt", 60.0))
+    with pytest.raises(ValueError):
+        plant.temperature(("tt", -40.0), ("tt", 25.0), 1.5)
+
+
+def test_sense_reads_the_sensor(parameters):
+    plant = Plant(parameters)
+    plant.temperature(("ss", 125.0))
+    reading = plant.levels.readings[("ss", 125.0)]
+    plant.cycle(controls(preset=True, dac=5))
+    plant.cycle(controls(sense=True))
+    # the sensor, not VCTRL at code 5, lies above a tap three codes under its reading and below one three over it,
+    # outside the comparator's 4 mV
+    assert plant.cycle(controls(dac=int(reading) - 3, cmp_clk=True, sense=True)).cmp_out is True
+    plant.cycle(controls(dac=int(reading) + 3, sense=True))
+    assert plant.cycle(controls(dac=int(reading) + 3, cmp_clk=True, sense=True)).cmp_out is False
+    plant.cycle(controls(sense=True))
+    assert sar(plant, sense=True) == (int(reading), True)
+    assert plant.reads[-1][1] == int(reading)
+    # the comparator is clocked on the sensor only a cycle after sense rises
+    plant.cycle(controls(sense=False))
+    with pytest.raises(ValueError):
+        plant.cycle(controls(cmp_clk=True, sense=True))
+
+
+def test_rule_check_is_settled_once_two_reads_agree(parameters, capsys):
+    plant = Plant(parameters)
+    assert plant.check(35, 12, 1, 36) == 1
+    assert "(off the levels)" in capsys.readouterr().out
+    plant.temperature(("tt", 25.0))
+    plant.cycle(controls(sense=True))
+    sar(plant, sense=True)
+    assert plant.check(36, 12, 1, 34) == -2
+    assert "(reading behind)" in capsys.readouterr().out
+    plant.cycle(controls(sense=True))
+    sar(plant, sense=True)
+    assert plant.check(36, 12, 1, 34) == -2
+    assert capsys.readouterr().out.strip() == "rule check: N = 12 band 1 captured 34 predicted 36 error -2"
+    plant.check(36, 12, 1, 21, referred=False)
+    assert "(off its level)" in capsys.readouterr().out
+    plant.shift(0.01)
+    plant.check(36, 12, 1, 34)
+    assert "(off the levels)" in capsys.readouterr().out

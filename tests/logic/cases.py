@@ -5,11 +5,17 @@ import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from coctile.loopmodel import COUNT_CYCLES, KVCO_CODES, REQUEST_CYCLES, calibrate, lock_level, pump_code
+from benches.slopes import Levels, rule_worst_error
+from coctile import driftrule
+from coctile.loopmodel import COUNT_CYCLES, KVCO_CODES, REQUEST_CYCLES, calibrate, captured, lock_level, pump_code
 
-from .harness import CTRL, LOCKCFG, PERIOD_PS, STATUS, TABLE, Bench, cases, ctrl, entry_fields, parameters
+from .harness import CTRL, LOCKCFG, PERIOD_PS, STATUS, TABLE, Bench, cases, ctrl, entry_fields, entry_word, parameters
 
 CASES = cases()
+LEVELS = Levels()
+RULE = driftrule.load()
+# the rule's worst preset error in codes over the levels table's moves, as benches/slopes.py prints it
+WORST = rule_worst_error(LEVELS, RULE)
 
 
 def corner_parameters(name):
@@ -248,21 +254,15 @@ async def drift_while_locked(dut):
     bench.hooks.clear()
     status = await bench.status()
     after = await bench.table()
-    dut._log.info(f"drift: captured code {before[case['ratio']]['dac']} to {after[case['ratio']]['dac']}, "
+    captures = [check[3] for check in bench.plant.checks]
+    dut._log.info(f"drift: captured code {captures[0] if captures else None} to {captures[-1] if captures else None}, "
                   f"VCTRL {bench.record[1].vctrl:.4f} V")
     assert status["drift"], "no drift flag after VCTRL crossed code 58"
     assert not opened, f"the loop was opened or a code changed at cycles {opened[:5]}"
-    assert after[case["ratio"]]["band"] == before[case["ratio"]]["band"]
-    assert after[case["ratio"]]["pump"] == before[case["ratio"]]["pump"]
-    moved = after[case["ratio"]]["dac"] - before[case["ratio"]]["dac"]
-    assert moved > 15, f"the captured code moved only {moved}"
-    for ratio in range(6, 13):
-        if ratio == case["ratio"]:
-            continue
-        expected = before[ratio]["dac"] + moved
-        if 0 <= expected <= 63:
-            assert after[ratio]["dac"] == expected, f"N = {ratio}: {after[ratio]} against {expected}"
-        assert after[ratio]["stale"] == (not 6 <= expected <= 58), f"N = {ratio}: stale mark {after[ratio]}"
+    assert captures and captures[-1] > 58, f"the captures read {captures[-3:]}"
+    # a capture checks the rule and sets the flag; it writes no entry, since the sensor did not move
+    moved = [ratio for ratio in range(6, 13) if after[ratio] != before[ratio]]
+    assert not moved, f"entries {moved} changed: {[after[ratio] for ratio in moved]}"
     bench.check()
 
 
@@ -482,31 +482,99 @@ async def fast_clock_at_random_phase(dut):
     assert not misses, "; ".join(misses[:5])
 
 
+def temperature(bench, corner, temp):
+    """Moves the plant to a temperature of a corner, between the two points of the levels table around it."""
+    temps = sorted(t for name, t in LEVELS.points if name == corner)
+    for low, high in zip(temps, temps[1:]):
+        if low <= temp <= high:
+            bench.plant.temperature((corner, low), (corner, high), (temp - low) / (high - low))
+            return
+    raise ValueError(f"{temp} C lies outside the levels table at {corner}")
+
+
+def level_code(bench, band, ratio):
+    """The plant's lock level of a band at a ratio, in DAC codes."""
+    moved = bench.plant.loop.parameters
+    return (lock_level(moved, band, ratio * moved.fref) - moved.dac_zero) / moved.dac_lsb
+
+
+def read_twice(bench):
+    """Two temperature reads since the plant's last move agree, so the logic's reading follows the plant."""
+    plant = bench.plant
+    reads = plant.reads
+    return len(reads) >= 2 and reads[-2][0] >= plant.moved_at and reads[-1][1] == reads[-2][1]
+
+
+async def follow(bench, limit):
+    """Waits for the loop's lock and the logic's reading after a move."""
+    spent = await bench.until(read_twice, limit)
+    assert spent is not None, f"the reads did not agree within {limit} cycles of the move"
+    return spent
+
+
+async def begin_at(dut, corner, temp, ratio=12):
+    """Reset with the plant at a temperature of the levels table; software writes the table that the model
+    calibrates there, under manual override, and asks for ratio."""
+    bench = Bench(dut, corner_parameters(corner))
+    temperature(bench, corner, temp)
+    table = model_table(bench.plant.loop.parameters)
+    await bench.start()
+    await bench.write(CTRL, ctrl(ratio=ratio, override=True))
+    await bench.load_table(table)
+    await bench.write(CTRL, ctrl(ratio=ratio, override=True))
+    return bench, table
+
+
+class Presets:
+    """Every preset outside calibration: its code against the plant's lock level, in codes."""
+
+    def __init__(self, bench):
+        self.found = []
+        self.misses = []
+        self.high = False
+        bench.hooks.append(self)
+
+    def __call__(self, bench):
+        values = bench.record[0]
+        rising = values["preset"] and not self.high
+        self.high = bool(values["preset"])
+        if not rising or values["calibrating"]:
+            return
+        try:
+            level = level_code(bench, values["band"], values["ratio"])
+        except ValueError as error:
+            self.misses.append(f"cycle {bench.cycle}: N = {values['ratio']} has no level ({error})")
+            return
+        error = values["dac"] - level
+        self.found.append((bench.cycle, values["ratio"], values["band"], values["dac"], level, error))
+        if abs(error) > WORST:
+            self.misses.append(f"cycle {bench.cycle}: N = {values['ratio']} preset at {values['dac']}, level "
+                               f"{level:.2f}, {error:+.2f} codes")
+
+    @property
+    def worst(self):
+        return max(self.found, key=lambda found: abs(found[5]))
+
+
 @cocotb.test()
-async def hop_after_drift(dut):
-    case = CASES["hop_after_drift"]
-    chosen = corner_parameters(case["corner"])
-    table = model_table(chosen)
-    bench = await begin(dut, chosen, table, case["ratio"])
+async def hop_after_temperature_move(dut):
+    case = CASES["hop_after_temperature_move"]
+    bench, table = await begin_at(dut, case["corner"], case["from"], case["ratio"])
     await lock(bench, 600)
-    step = case["shift_volts"] / case["cycles"] * case["every"]
-    bench.hooks.append(lambda b: b.plant.shift(step) if b.cycle % case["every"] == 0 else None)
-    await bench.cycles(case["cycles"])
-    bench.hooks.clear()
-    await bench.cycles(130)
-    found = await bench.table()
-    assert not any(entry["stale"] for entry in found.values()), f"an entry went stale: {found}"
+    # the references take the reading of the first two reads that agree
+    await follow(bench, 600)
+    temperature(bench, case["corner"], case["to"])
+    await follow(bench, 800)
+    presets = Presets(bench)
     await bench.write(CTRL, ctrl(ratio=case["target"], override=True))
     preset = await bench.until(lambda b: int(b.dut.preset.value) == 1, 60)
     assert preset is not None
-    code = int(dut.dac.value)
-    moved = bench.plant.loop.parameters
-    level = lock_level(moved, table[case["target"]][0], case["target"] * moved.fref)
-    dut._log.info(f"hop after drift: preset code {code} (calibrated {table[case['target']][1]}), "
-                  f"level {level:.4f} V, error {(moved.tap(code) - level) * 1e3:.1f} mV, "
-                  f"preset {preset} cycles after the write")
-    assert code != table[case["target"]][1], "the hop preset from the calibrated code"
-    assert abs(moved.tap(code) - level) <= case["error_lsb"] * moved.dac_lsb, "the corrected code missed the level"
+    _, ratio, band, code, level, error = presets.found[0]
+    dut._log.info(f"hop after a temperature move from {case['from']} to {case['to']} C: preset code {code} "
+                  f"(written {table[case['target']][1]}), level {level:.2f} codes, error {error:+.2f} against "
+                  f"{WORST:.3f}, preset {preset} cycles after the write")
+    assert code != table[case["target"]][1], "the hop preset from the written code"
+    assert not presets.misses, "; ".join(presets.misses)
     await lock(bench, 450)
     assert abs(divided_rate(bench) - 1) < 1e-3
     bench.check()
@@ -690,5 +758,364 @@ async def hop_in_every_slot_cycle(dut):
     dut._log.info(f"hop in every cycle of a slot: worst request to preset {worst} cycles "
                   f"(offset {max(latencies, key=latencies.get)}), best {min(latencies.values())}")
     assert worst <= REQUEST_CYCLES, f"a preset began {worst} cycles after the write, over the model's {REQUEST_CYCLES}"
+    assert not misses, "; ".join(misses)
+    bench.check()
+
+
+def other_entries(before, after, ratio):
+    return [other for other in range(6, 13) if other != ratio and after[other] != before[other]]
+
+
+@cocotb.test()
+async def table_write_to_running_entry(dut):
+    case = CASES["table_write_to_running_entry"]
+    bench, table = await begin_at(dut, case["corner"], case["temp"], case["ratio"])
+    await lock(bench, 600)
+    await follow(bench, 600)
+    before = await bench.table()
+    band, _, pump = table[case["ratio"]]
+    bench.off_level.add(case["ratio"])
+    await bench.write(TABLE + 4 * (case["ratio"] - 6), entry_word(True, band, case["code"], pump))
+    # the slots that follow: VCTRL captures at the running entry's old level and temperature reads
+    await bench.cycles(case["cycles"])
+    after = await bench.table()
+    moved = other_entries(before, after, case["ratio"])
+    dut._log.info(f"table write to the running entry: code {before[case['ratio']]['dac']} to "
+                  f"{after[case['ratio']]['dac']}, {len(bench.plant.checks)} captures, entries moved {moved}")
+    assert not moved, f"entries {moved} moved"
+    assert after[case["ratio"]] == dict(before[case["ratio"]], dac=case["code"])
+    assert locked_now(bench), "the write opened the loop"
+    bench.check()
+
+
+@cocotb.test()
+async def read_modify_write_across_update(dut):
+    case = CASES["read_modify_write"]
+    bench, table = await begin_at(dut, case["corner"], case["from"], case["ratio"])
+    await lock(bench, 600)
+    await follow(bench, 600)
+    referred = bench.plant.reads[-1][1]
+    address = TABLE + 4 * (case["entry"] - 6)
+    word = await bench.read(address)
+    # an update lands between software's read and its write
+    temperature(bench, case["corner"], case["to"])
+    await follow(bench, 800)
+    written_at = bench.plant.reads[-1][1]
+    await bench.cycles(case["walk_cycles"])
+    updated = await bench.table()
+    assert updated[case["entry"]]["dac"] != entry_fields(word)["dac"], "the update did not move the entry"
+    await bench.write(address, word)
+    await bench.cycles(case["walk_cycles"])
+    after = await bench.table()
+    moved = other_entries(updated, after, case["entry"])
+    assert not moved, f"the write back moved entries {moved}"
+    assert after[case["entry"]] == entry_fields(word), f"the entry reads {after[case['entry']]}, not the word"
+    # the next update takes the written entry from its write and the others from their own references
+    temperature(bench, case["corner"], case["back"])
+    await follow(bench, 800)
+    now = bench.plant.reads[-1][1]
+    await bench.cycles(case["walk_cycles"])
+    final = await bench.table()
+    misses = []
+    for ratio in range(6, 13):
+        band, code, _ = table[ratio]
+        start, reference = (entry_fields(word)["dac"], written_at) if ratio == case["entry"] else (code, referred)
+        wanted = min(max(driftrule.predicted(RULE[ratio], band, start, reference, now), 0), 63)
+        if final[ratio]["dac"] != wanted:
+            misses.append(f"N = {ratio}: {final[ratio]['dac']} against {wanted} from code {start} at reading "
+                          f"{reference}")
+    dut._log.info(f"read-modify-write across an update: N = {case['entry']} read {entry_fields(word)['dac']}, "
+                  f"updated {updated[case['entry']]['dac']}, written back, then {final[case['entry']]['dac']} at "
+                  f"reading {now}; readings {referred}, {written_at}, {now}")
+    assert not misses, "; ".join(misses)
+    bench.check()
+
+
+@cocotb.test()
+async def hop_as_capture_ends(dut):
+    """A hop registered in the cycle that a slot's capture ends, at a level above code 58, still sets drift."""
+    case = CASES["hop_as_capture_ends"]
+    chosen = corner_parameters(case["corner"])
+    table = model_table(chosen)
+    band, ratio = case["band"], case["ratio"]
+    level = lock_level(chosen, band, ratio * chosen.fref)
+    pump = pump_code(chosen.kvco(band, level), calibrate(chosen, ratio).icp_r1_per_code, ratio)
+    table[ratio] = (band, captured(chosen, level), pump)
+    assert table[ratio][1] > 58, f"the entry's level lies at code {table[ratio][1]}"
+    bench = await begin(dut, chosen, table, ratio)
+    await lock(bench, case["lock_cycles"])
+    met = []
+
+    def watch(b):
+        control = b.dut.control
+        if int(control.ending.value) and int(b.dut.sar_done.value):
+            met.append((b.cycle, int(control.crossed.value)))
+
+    bench.hooks.append(watch)
+    found = None
+    for offset in case["offsets"]:
+        slot = await bench.until(lambda b: int(b.dut.sar_busy.value) == 1 and b.record[0]["locked"]
+                                 and int(b.dut.control.reason.value) == 0, 300)
+        assert slot is not None, "no VCTRL slot within 300 cycles"
+        await bench.cycles(offset)
+        await bench.write(CTRL, ctrl(ratio=case["target"], override=True))
+        await lock(bench, case["lock_cycles"])
+        status = await bench.status()
+        if met:
+            found = (offset, status["drift"])
+            break
+        assert not status["drift"], "drift set by a capture the hop ended before its end"
+        await bench.write(CTRL, ctrl(ratio=case["ratio"], override=True))
+        await lock(bench, case["lock_cycles"])
+    bench.hooks.clear()
+    assert found is not None, f"no offset of {case['offsets']} met the capture's end"
+    dut._log.info(f"hop as a capture ends: offset {found[0]}, crossing {met[0][1]}, drift {found[1]}")
+    assert met[0][1], "the capture that the hop met did not cross code 58"
+    assert found[1], "the hop in the capture's last cycle lost its crossing"
+    bench.check()
+
+
+@cocotb.test()
+async def hop_chain(dut):
+    """Hops asked while the loop still locks or presets, standby entries with a ratio written in standby and wakes,
+    and temperature moves, every preset held within the rule's worst error of its level."""
+    case = CASES["hop_chain"]
+    generator = random.Random(case["seed"])
+    bench, table = await begin_at(dut, case["corner"], case["temp"], case["first"])
+    await lock(bench, 600)
+    await follow(bench, 600)
+    presets = Presets(bench)
+    ratio = case["first"]
+    hops, wakes, latencies, moves = 0, 0, [], 0
+
+    async def ask(word, taken=None):
+        count = len(presets.found)
+        await bench.write(CTRL, word)
+        spent = await bench.until(lambda b: len(presets.found) > count, 80)
+        if spent is None:
+            status, found = await bench.status(), await bench.table()
+            raise AssertionError(f"no preset within 80 cycles of {word:#x}: {status}, {found}")
+        if taken is not None:
+            taken.append(spent)
+
+    def released(b):
+        return not b.record[0]["preset"]
+
+    step = 0
+    sleep = False
+    while hops < case["hops"]:
+        step += 1
+        target = generator.choice([other for other in range(6, 13) if other != ratio])
+        if step % case["every_standby"] == 0 or sleep:
+            sleep = False
+            await bench.write(CTRL, ctrl(ratio=ratio, standby=True, override=True))
+            stopped = await bench.until(lambda b: not b.record[0]["ring_en"], 60)
+            assert stopped is not None, "standby did not stop the ring"
+            await bench.write(CTRL, ctrl(ratio=target, standby=True, override=True))
+            await bench.cycles(case["standby_cycles"])
+            wake = []
+            await ask(ctrl(ratio=target, override=True), wake)
+            wakes += 1
+            latencies.append(("wake", wake[0]))
+        elif generator.random() < case["queued"] and not released(bench):
+            # written during the preset, the hop is taken in the first cycle the loop locks
+            await ask(ctrl(ratio=target, override=True))
+            hops += 1
+        else:
+            assert await bench.until(released, 40) is not None
+            taken = []
+            await ask(ctrl(ratio=target, override=True), taken)
+            hops += 1
+            latencies.append(("hop", taken[0]))
+        ratio = target
+        if step % case["every_move"] == 0:
+            # the plant moves while the loop presets; the reads follow once it locks there, and a capture then
+            # checks the rule; every other move is followed by a standby entry, which ends the walk midway
+            temperature(bench, case["corner"], generator.uniform(*case["temps"]))
+            await follow(bench, 1200)
+            checks = len(bench.plant.checks)
+            assert await bench.until(lambda b: len(b.plant.checks) > checks, 300) is not None, "no capture"
+            moves += 1
+            sleep = moves % 2 == 1
+    worst = presets.worst
+    hop_worst = max(spent for kind, spent in latencies if kind == "hop")
+    wake_worst = max(spent for kind, spent in latencies if kind == "wake")
+    dut._log.info(f"hop chain: {hops} hops, {wakes} wakes at ratios written in standby, {moves} temperature moves, "
+                  f"{len(presets.found)} presets, worst N = {worst[1]} preset {worst[3]} at level {worst[4]:.2f} "
+                  f"({worst[5]:+.2f} codes against {WORST:.3f}); request to preset at worst {hop_worst} cycles over "
+                  f"{sum(kind == 'hop' for kind, _ in latencies)} hops asked with the loop released and {wake_worst} "
+                  f"over the wakes; {len(presets.misses)} misses")
+    assert not presets.misses, "; ".join(presets.misses[:5])
+    bench.check()
+
+
+async def cold_wake_case(dut, name):
+    """Calibrated at 125 C, locked at N = 6 while the plant cools to -40 C, N = 12 written in standby, a cold wake."""
+    case = CASES["cold_wake"]
+    bench = Bench(dut, corner_parameters(name))
+    temperature(bench, name, case["hot"])
+    await bench.start()
+    finished = await bench.until(lambda b: int(b.dut.control.calibrating.value) == 0
+                                 and int(b.dut.control.calibration_pending.value) == 0, case["calibration_cycles"])
+    assert finished is not None, "calibration did not finish"
+    await lock(bench, 600)
+    calibrated = await bench.table()
+    assert all(entry["valid"] for entry in calibrated.values()), f"calibration left {calibrated}"
+    await bench.write(CTRL, ctrl(ratio=case["idle"]))
+    await lock(bench, 600)
+    for step in range(1, case["steps"] + 1):
+        temperature(bench, name, case["hot"] + (case["cold"] - case["hot"]) * step / case["steps"])
+        await follow(bench, 1200)
+    await bench.cycles(case["walk_cycles"])
+    await bench.write(CTRL, ctrl(ratio=case["idle"], standby=True))
+    stopped = await bench.until(lambda b: not b.record[0]["ring_en"], 60)
+    assert stopped is not None, "standby did not stop the ring"
+    await bench.write(CTRL, ctrl(ratio=case["wake"], standby=True))
+    await bench.cycles(case["standby_cycles"])
+    presets = Presets(bench)
+    await bench.write(CTRL, ctrl(ratio=case["wake"]))
+    preset = await bench.until(lambda b: len(presets.found) > 0, 60)
+    assert preset is not None, "the wake never preset"
+    _, ratio, band, code, level, error = presets.found[0]
+    dut._log.info(f"cold wake at {name}: N = {ratio} band {band} calibrated at {calibrated[ratio]['dac']}, preset "
+                  f"{code}, level {level:.2f} codes, error {error:+.2f} against {WORST:.3f}, preset {preset} "
+                  f"cycles after the wake request")
+    assert not presets.misses, "; ".join(presets.misses)
+    await lock(bench, case["lock_cycles"])
+    assert int(dut.ratio.value) == case["wake"] and abs(divided_rate(bench) - 1) < 1e-3
+    bench.check()
+
+
+@cocotb.test()
+async def cold_wake_tt(dut):
+    await cold_wake_case(dut, "tt")
+
+
+@cocotb.test()
+async def cold_wake_ss(dut):
+    await cold_wake_case(dut, "ss")
+
+
+@cocotb.test()
+async def cold_wake_ff(dut):
+    await cold_wake_case(dut, "ff")
+
+
+@cocotb.test()
+async def sensor_never_settles(dut):
+    """A sensor whose reading moves by a code between reads fails calibration after eight reads."""
+    case = CASES["sensor_never_settles"]
+    bench = Bench(dut, corner_parameters(case["corner"]))
+    seen = []
+
+    def swing(b):
+        if len(b.plant.reads) > len(seen):
+            seen.append(b.plant.reads[-1][1])
+            b.plant.sensor_step(1 if len(seen) % 2 else -1)
+
+    bench.hooks.append(swing)
+    await bench.start()
+    failed = await bench.until(lambda b: int(b.dut.control.set_calibration_failed.value) == 1, case["cycles"])
+    assert failed is not None, f"no calibration failure within {case['cycles']} cycles"
+    await bench.cycles(20)
+    status = await bench.status()
+    dut._log.info(f"sensor never settles: calibration failed {failed} cycles after reset, after reads {seen}")
+    assert len(seen) == case["reads"], f"{len(seen)} reads before the failure"
+    assert status["calibration_failed"] and status["state"] == 6 and status["valid"] == 0
+    assert not locked_now(bench) and int(dut.pfd_rst.value) and int(dut.div_rst.value)
+    bench.check()
+
+
+@cocotb.test()
+async def table_write_in_standby(dut):
+    """A TABLE write in standby, where the gated clock stops, sets its entry's reference at the wake."""
+    case = CASES["table_write_in_standby"]
+    bench, table = await begin_at(dut, case["corner"], case["from"], case["ratio"])
+    await lock(bench, 600)
+    await follow(bench, 600)
+    referred = bench.plant.reads[-1][1]
+    await bench.write(CTRL, ctrl(ratio=case["ratio"], standby=True, override=True))
+    stopped = await bench.until(lambda b: not b.record[0]["ring_en"], 60)
+    assert stopped is not None, "standby did not stop the ring"
+    await bench.cycles(10)
+    assert int(dut.awake.value) == 0, "the gated clock still runs in standby"
+    band, code, pump = table[case["entry"]]
+    written = code + case["offset"]
+    bench.off_level.add(case["entry"])
+    await bench.write(TABLE + 4 * (case["entry"] - 6), entry_word(True, band, written, pump))
+    await bench.write(CTRL, ctrl(ratio=case["entry"], standby=True, override=True))
+    await bench.cycles(10)
+    await bench.write(CTRL, ctrl(ratio=case["entry"], override=True))
+    preset = await bench.until(lambda b: int(b.dut.preset.value) == 1, 60)
+    assert preset is not None and int(dut.dac.value) == written, f"the wake preset {int(dut.dac.value)}"
+    await lock(bench, 600)
+    temperature(bench, case["corner"], case["to"])
+    await follow(bench, 1200)
+    now = bench.plant.reads[-1][1]
+    await bench.cycles(case["walk_cycles"])
+    found = await bench.table()
+    misses = []
+    for ratio in range(6, 13):
+        band, start, _ = table[ratio]
+        start = written if ratio == case["entry"] else start
+        wanted = min(max(driftrule.predicted(RULE[ratio], band, start, referred, now), 0), 63)
+        if found[ratio]["dac"] != wanted:
+            misses.append(f"N = {ratio}: {found[ratio]['dac']} against {wanted}")
+    dut._log.info(f"table write in standby: N = {case['entry']} written {written} in standby, woken at it, then "
+                  f"{found[case['entry']]['dac']} at reading {now} from {referred}")
+    assert not misses, "; ".join(misses)
+    bench.check()
+
+
+@cocotb.test()
+async def table_write_during_walk(dut):
+    """A TABLE write that lands while the unit computes its entry's corrected code wins over the result."""
+    case = CASES["table_write_during_walk"]
+    bench, table = await begin_at(dut, case["corner"], case["from"], case["ratio"])
+    await lock(bench, 600)
+    await follow(bench, 600)
+    referred = bench.plant.reads[-1][1]
+    entry = case["entry"] - 6
+    dropped = []
+    last = {}
+
+    # a job of the entry that stops without its done was ended, here by the write
+    def watch(b):
+        control = b.dut.control
+        running = int(control.running.value)
+        now = (running, int(control.job.value) if running else None, int(b.dut.arithmetic_done.value))
+        if last and last["now"][0] and last["now"][1] == entry and not last["now"][2] and not now[0]:
+            dropped.append(b.cycle)
+        last["now"] = now
+
+    bench.hooks.append(watch)
+    temperature(bench, case["corner"], case["to"])
+    await follow(bench, 800)
+    written_at = bench.plant.reads[-1][1]
+    walking = await bench.until(lambda b: int(b.dut.control.running.value) and int(b.dut.control.job.value) == entry
+                                and int(b.dut.control.job_walks.value), 200)
+    assert walking is not None, f"the unit never took N = {case['entry']}"
+    band, code, pump = table[case["entry"]]
+    written = code + case["offset"]
+    await bench.write(TABLE + 4 * entry, entry_word(True, band, written, pump))
+    await bench.cycles(case["walk_cycles"])
+    bench.hooks.clear()
+    after = await bench.table()
+    assert dropped, "the write did not land while the unit computed its entry"
+    assert after[case["entry"]]["dac"] == written, f"the entry reads {after[case['entry']]}, not the write"
+    temperature(bench, case["corner"], case["back"])
+    await follow(bench, 800)
+    now = bench.plant.reads[-1][1]
+    await bench.cycles(case["walk_cycles"])
+    final = await bench.table()
+    misses = []
+    for ratio in range(6, 13):
+        band, start, _ = table[ratio]
+        start, reference = (written, written_at) if ratio == case["entry"] else (start, referred)
+        wanted = min(max(driftrule.predicted(RULE[ratio], band, start, reference, now), 0), 63)
+        if final[ratio]["dac"] != wanted:
+            misses.append(f"N = {ratio}: {final[ratio]['dac']} against {wanted}")
+    dut._log.info(f"table write during the walk: N = {case['entry']} written {written} while the unit computed it, "
+                  f"then {final[case['entry']]['dac']} at reading {now} from {written_at}")
     assert not misses, "; ".join(misses)
     bench.check()

@@ -20,7 +20,7 @@ LOCKCFG = 0x08
 TABLE = 0x10
 
 OUTPUTS = ("band", "dac", "dac_en", "preset", "presetc1", "icp", "cp_en", "pfd_rst", "div_rst", "ratio", "cmp_clk",
-           "cmp_swap", "reg_en", "ring_en", "locked", "pready", "pslverr")
+           "cmp_swap", "reg_en", "ring_en", "sense", "locked", "pready", "pslverr")
 
 
 def cases():
@@ -51,6 +51,10 @@ class Bench:
     def __init__(self, dut, parameters, ring_alive=True):
         self.dut = dut
         self.plant = Plant(parameters, ring_alive)
+        self.outputs = [(name, getattr(dut, name)) for name in OUTPUTS]
+        self.driven = None
+        # ratios whose entry the case wrote away from its level, whose captures check no rule
+        self.off_level = set()
         self.cycle = 0
         self.record = None
         self.previous = None
@@ -74,7 +78,7 @@ class Bench:
         dut.pwrite.value = 0
         dut.paddr.value = 0
         dut.pwdata.value = 0
-        cocotb.start_soon(Clock(dut.ref_clock, PERIOD_PS, unit="ps").start())
+        cocotb.start_soon(Clock(dut.ref_clock, PERIOD_PS, unit="ps", impl="gpi").start())
         for _ in range(4):
             await RisingEdge(dut.ref_clock)
         await Timer(1000, unit="ps")
@@ -83,14 +87,15 @@ class Bench:
 
     async def _run(self):
         dut = self.dut
+        calibrating = dut.control.calibrating
         while True:
             await RisingEdge(dut.ref_clock)
             await ReadOnly()
             now = get_sim_time(unit="ps")
             values = {}
-            for name in OUTPUTS:
-                text = str(getattr(dut, name).value)
-                if any(ch not in "01" for ch in text):
+            for name, handle in self.outputs:
+                text = str(handle.value)
+                if text.strip("01"):
                     self.fail(f"{name} is {text}")
                     text = text.replace("X", "0").replace("Z", "0").replace("x", "0").replace("z", "0")
                 values[name] = int(text, 2)
@@ -99,10 +104,14 @@ class Bench:
                                 icp=values["icp"], cp_en=bool(values["cp_en"]), pfd_rst=bool(values["pfd_rst"]),
                                 div_rst=bool(values["div_rst"]), ratio=values["ratio"],
                                 cmp_clk=bool(values["cmp_clk"]), cmp_swap=bool(values["cmp_swap"]),
-                                reg_en=bool(values["reg_en"]), ring_en=bool(values["ring_en"]))
+                                reg_en=bool(values["reg_en"]), ring_en=bool(values["ring_en"]),
+                                sense=bool(values["sense"]))
             response = self.plant.cycle(controls)
-            values["calibrating"] = int(str(dut.control.calibrating.value) == "1")
+            values["calibrating"] = int(str(calibrating.value) == "1")
             self._check(values, response)
+            if response.capture is not None and not response.capture[1] and response.mode == "released" \
+                    and not values["calibrating"]:
+                self._rule_check(values, response.capture[0])
             self.previous = (values, response)
             self.record = (values, response)
             self.cycle += 1
@@ -110,7 +119,17 @@ class Bench:
                 hook(self)
             if response.edges:
                 cocotb.start_soon(self._edges(now, response.edges))
-            cocotb.start_soon(self._comparator(response.cmp_out))
+            # the comparator's output moves only when it decides otherwise
+            if response.cmp_out != self.driven:
+                self.driven = response.cmp_out
+                cocotb.start_soon(self._comparator(response.cmp_out))
+
+    def _rule_check(self, values, code):
+        """The plant's check of the running entry's predicted code, which the table holds, at its VCTRL capture."""
+        current = int(self.dut.control.current.value)
+        codes = str(self.dut.registers.dac.value)
+        predicted = int(codes[36 - 6 * current:42 - 6 * current], 2)
+        self.plant.check(predicted, values["ratio"], values["band"], code, values["ratio"] not in self.off_level)
 
     async def _edges(self, start, edges):
         dut = self.dut

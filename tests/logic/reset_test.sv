@@ -25,6 +25,7 @@ module reset_test;
     logic        cmp_swap;
     logic        reg_en;
     logic        ring_en;
+    logic        sense;
     logic        locked;
     int          failures = 0;
     int          checked = 0;
@@ -36,14 +37,14 @@ module reset_test;
         .prdata(prdata), .pready(pready), .pslverr(pslverr),
         .band(band), .dac(dac), .dac_en(dac_en), .preset(preset), .presetc1(presetc1), .icp(icp),
         .cp_en(cp_en), .pfd_rst(pfd_rst), .div_rst(div_rst), .ratio(ratio), .cmp_clk(cmp_clk),
-        .cmp_swap(cmp_swap), .cmp_out(1'b0), .reg_en(reg_en), .ring_en(ring_en), .locked(locked)
+        .cmp_swap(cmp_swap), .cmp_out(1'b0), .reg_en(reg_en), .ring_en(ring_en), .sense(sense), .locked(locked)
     );
 
     always #2000 ref_clock = ~ref_clock;
 
-    logic [62:0] outputs;
+    logic [63:0] outputs;
     assign outputs = {prdata, pready, pslverr, band, dac, dac_en, preset, presetc1, icp, cp_en, pfd_rst, div_rst,
-                      ratio, cmp_clk, cmp_swap, reg_en, ring_en, locked};
+                      ratio, cmp_clk, cmp_swap, reg_en, ring_en, sense, locked};
 
     // every output is checked half a cycle after each rising edge from the first edge in reset on
     always @(negedge ref_clock) begin

@@ -81,6 +81,13 @@ table = [0x001f_3f71, 0x0000_0000, 0x0015_2a53, 0x000a_1522, 0x0001_0101, 0x001e
 counts = [20, 400, 13]
 gain = [10, 110, 5]
 
+# slopes, curvatures and corrected codes of the arithmetic unit alone: random bands, codes and readings at each
+# ratio's constants, then constants drawn near the ports' limits
+[drift_rule]
+seed = 11
+points_per_ratio = 10
+limit_points = 16
+
 # a divided clock of 700 MHz, each edge moved at random, counted against the reference
 [fast_clock]
 frequency_hz = 700e6
@@ -88,15 +95,14 @@ jitter_ps = 200
 cycles = 1500
 seed = 7
 
-# a temperature move of 20 mV while locked at N = 12, then a hop: the preset comes from the corrected code
-[hop_after_drift]
+# the plant moved between temperatures of the levels table while locked at N = 12, then a hop: the preset comes
+# from the target's corrected code
+[hop_after_temperature_move]
 corner = "tt"
+from = 25.0
+to = 125.0
 ratio = 12
 target = 8
-shift_volts = 0.02
-cycles = 1600
-every = 40
-error_lsb = 3
 
 [hop_in_capture]
 corner = "tt"
@@ -112,3 +118,85 @@ corner = "tt"
 ratios = [12, 11]
 slot_cycles = 64
 lock_cycles = 450
+
+# software writes the running entry's code while locked, as a saved table restored (design review case 30)
+[table_write_to_running_entry]
+corner = "tt"
+temp = 25.0
+ratio = 12
+code = 20
+cycles = 400
+
+# software reads an entry, an update of the temperature lands, software writes the word back, then another move
+[read_modify_write]
+corner = "tt"
+from = 25.0
+to = 125.0
+back = -40.0
+ratio = 12
+entry = 8
+# a walk of every entry takes under 120 cycles
+walk_cycles = 150
+
+# N = 11 in band 3 locks at code 61; the hop to N = 12 is written at each offset from the start of a VCTRL slot's
+# capture until it is registered in the capture's last cycle
+[hop_as_capture_ends]
+corner = "tt"
+ratio = 11
+band = 3
+target = 12
+offsets = [20, 19, 21, 18, 22, 17, 23]
+lock_cycles = 450
+
+[hop_chain]
+corner = "tt"
+temp = 25.0
+first = 12
+seed = 5
+hops = 1000
+# a standby entry and a wake at a ratio written in standby every this many steps, a temperature move every this many
+every_standby = 25
+every_move = 100
+# the share of hops written while the last preset still runs
+queued = 0.8
+standby_cycles = 8
+temps = [-40.0, 125.0]
+
+[cold_wake]
+hot = 125.0
+cold = -40.0
+steps = 4
+idle = 6
+wake = 12
+calibration_cycles = 16000
+walk_cycles = 150
+standby_cycles = 100
+lock_cycles = 450
+
+# a sensor whose reading moves by one code between reads: calibration fails after eight reads
+[sensor_never_settles]
+corner = "tt"
+reads = 8
+cycles = 400
+
+# software writes an entry's code in standby and wakes at it; a move then corrects it from the reading it was
+# written at, which is also the others' reference
+[table_write_in_standby]
+corner = "tt"
+from = 25.0
+to = 125.0
+ratio = 12
+entry = 9
+offset = 3
+walk_cycles = 150
+
+# software writes an entry while the unit computes its corrected code after a move
+[table_write_during_walk]
+corner = "tt"
+from = 25.0
+to = 125.0
+back = -40.0
+ratio = 12
+entry = 10
+offset = -2
+walk_cycles = 150
