@@ -134,7 +134,8 @@ class Plant:
         code was written away from its level (referred False)."""
         error = code - predicted
         on_levels = self.on_levels and self.shift_volts == 0.0
-        followed = len(self.reads) >= 2 and self.reads[-2][0] >= self.moved_at and self.reads[-1][1] == self.reads[-2][1]
+        reads = self.reads
+        followed = len(reads) >= 2 and reads[-2][0] >= self.moved_at and reads[-1][1] == reads[-2][1]
         note = "" if on_levels and followed and referred else " (off the levels)" if not on_levels else \
             " (reading behind)" if not followed else " (off its level)"
         self.checks.append((self.cycles, ratio, band, code, predicted, error, not note))
