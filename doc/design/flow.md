@@ -161,6 +161,22 @@ Its detailed router took 25.8 CPU minutes: pin access 0.8, then 9.0, 10.0, 5.8 a
 
 The layout fault stopped after synthesis with −494.51 ps in 0.46 CPU minutes in the same sign-off.
 
+## The drift registers
+
+The logic of commit a60d1aa adds the drift registers (each entry's reference code, reference reading, slope and curvature, the reading and the unit's job, `doc/design/logic.md`), the temperature slot and the walk on the arithmetic unit. The bench by hand (`python3 -m benches.flow --threads 1`, flow and OpenSTA on the routed layout), on one core beside the logic bench on the other, gave:
+
+| figure | value | before, sign-off of commit fc02766 |
+|---|---|---|
+| `cells`, `flip_flops`, `area_um2` | 5946, 758 (201 `DFFASRHQNx1`, 557 `DFFHQNx1`), 710.94 µm² | 3779, 484, 461.62 µm² |
+| `setup_slack_slow_ps`, `setup_slack_fast_ps` | 230.46 (`prdata[10]`, output budget), 338.34 ps | 196.10, 346.59 ps |
+| `hold_slack_slow_ps`, `hold_slack_fast_ps` | 37.51, 15.72 ps (`registers.enable`) | 46.70, 19.06 ps |
+| `route_violations` | 0 | 0 |
+| `standby_power_uw`, `clock_gates` | 116.85 µW, 1 | 108.21 µW, 1 |
+| `lock_power_uw` | 819.82 µW (sequential 258, combinational 375, clock 187) | 361.80 µW |
+| `flow_cpu_minutes`, `flow_wall_minutes`; the bench's `cpu_minutes` | 28.14, 28.15 on one thread; 28.75 | 17.80, 19.67; 18.29 |
+
+The 274 flip-flops more are the 238 bits of the seven entries' references, slopes and curvatures, the reading and its last read, and the job's and the slot's control; the cells grew by 2167, most of them the write and read multiplexers of the entries' registers and the unit's wider operand choice. The placed design fills 53% of a core of 1413 µm². The detailed router took 22.4 of the 28.1 CPU minutes, with 900, 63, 29 and 0 violations over its four iterations, so the bench lies 8.75 CPU minutes over the architecture's 20 (the flow 8.14). The lock power takes OpenSTA's default switching activity on every register, where the entries' registers change only when a reference is set or the reading moves; the fast corner's hold slack lies under the 20 ps that the flow aimed at, as in the sign-off of commit 9fdc26b, since the flow repairs hold on estimates of the wire.
+
 ## Fault
 
 `tests/faults/flow_divided_clock_units.patch` declares the divided clock with its period in ns, `-period 1.08`, as a designer used to another kit might, where the asap7 constraints are in ps. `make flow-fault` applies it to a copy under `build/` and runs the bench there, which stops after synthesis. On the logic of commit 951fd8c it printed `setup_slack_slow_ps` and `setup_slack_fast_ps` of −494.21 (the counter's `counter.binary[7]`, a path of `divided_clock`'s own registers, against a 1.08 ps period), so `logic_setup_slow` and `logic_setup_fast` fail. It took 0.91 CPU minutes and 0.96 minutes of wall time, 0.79 CPU minutes of them in the synthesis. Before the early stop, the whole bench on the fault's copy printed −494.73 and −238.68 from the routed design, with hold slacks of 48.50 and 20.13 ps and no route violation, after 57.80 CPU minutes.
