@@ -164,12 +164,12 @@ The reset test (`tests/logic/reset_test.sv`, Icarus alone) holds the divided clo
 
 ## Results
 
-`python3 -m benches.logic` (`make logic-bench`) runs the Verilator lint (`--lint-only -Wall`), the reset test and both cocotb benches and prints `failures = N`, the number of lint warnings and failed tests, with one for a failed reset test and one for a missing or garbled rule check. Every figure below comes from one run of that command by hand on the logic of commit a60d1aa, the RTL in Icarus with the plant around the loop model, with the model's parameters of tt, ss and ff and, in the drift cases, the levels table's curves, so they are model figures, not schematic ones.
+`python3 -m benches.logic` (`make logic-bench`) runs the Verilator lint (`--lint-only -Wall`), the reset test and both cocotb benches and prints `failures = N`, the number of lint warnings and failed tests, with one for a failed reset test and one for a missing or garbled rule check. Every figure below comes from one run of that command by hand on the logic of commit a60d1aa (the same figures again on commit 3422560, whose plant differs by a wrapped line), the RTL in Icarus with the plant around the loop model, with the model's parameters of tt, ss and ff and, in the drift cases, the levels table's curves, so they are model figures, not schematic ones.
 
 | figure | value |
 |---|---|
 | failures | 0 (lint 0, reset test 0, cocotb 0 of 31 tests) |
-| CPU time of the whole bench | 137.3 s on one core with the flow on the other; the bench before the drift registers took 117.5 and 128.5 s on the same machine and load against the 1.60 CPU minutes of the sign-off of commit fc02766, so the bench would take about 1.8 CPU minutes there |
+| CPU time of the whole bench | 104.0 s (1.73 minutes) on an otherwise idle machine, where the bench before the drift registers took 93.4 s run just before it; 137.3 s with the flow on the other core, where the bench before took 117.5 and 128.5 s |
 | calibration from reset to lock at N = 12 | 10630 cycles at tt, 10566 at ss, 9506 at ff (43, 42 and 38 µs), two temperature reads of 26 cycles each more than before |
 | STATUS polled from reset | 2 in every cycle until cycle 10451 at tt, then 3 with all seven entries written; every 100 cycles at ss and ff the same |
 | STATUS polled from a start-calibration write | 2 until the table is written, in every cycle and every 100 cycles |
