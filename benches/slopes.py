@@ -154,10 +154,23 @@ def chosen_errors(rule, samples):
     errors = []
     for _, ratio, band, code, reference, reading, there in samples:
         kept = stored(code)
-        worst = max((driftrule.predicted(rule[ratio], band, kept, q, r) - there
+        largest = max((driftrule.predicted(rule[ratio], band, kept, q, r) - there
                      for q in readings(reference) for r in readings(reading)), key=abs)
-        errors.append(worst)
+        errors.append(largest)
     return errors
+
+
+def worst(errors):
+    """The largest error in magnitude; an empty list has none."""
+    if not errors:
+        raise ValueError("there are no preset errors to take the worst of")
+    return max(abs(error) for error in errors)
+
+
+def rule_worst_error(levels, rule):
+    """The rule's worst preset error in codes over the entries as calibrated at each point of a corner and moved to
+    each other point of it: rule_worst_error_codes."""
+    return worst(chosen_errors(rule, moves(levels)))
 
 
 def linear_errors(samples, key):
@@ -244,13 +257,12 @@ def main(argv=None):
         print(f"# reading at {point[0]} {point[1]:g} C: {levels.readings[point]:.2f} codes")
     print("# worst preset error in codes after a move between points of a corner (schematic ring and reading, "
           "entries as calibrated)")
-    for candidate, name, worst in table(calibrated, rule):
-        print(f"{candidate} | {name} | {worst:.2f}")
+    for candidate, name, figure in table(calibrated, rule):
+        print(f"{candidate} | {name} | {figure:.2f}")
     print("# the same with every band in the aim window as an entry")
-    for candidate, name, worst in table(every_band, rule):
-        print(f"{candidate} | {name} | {worst:.2f}")
-    errors = chosen_errors(rule, calibrated)
-    print(f"rule_worst_error_codes = {max(abs(e) for e in errors):.3f}")
+    for candidate, name, figure in table(every_band, rule):
+        print(f"{candidate} | {name} | {figure:.2f}")
+    print(f"rule_worst_error_codes = {rule_worst_error(levels, rule):.3f}")
     return 0
 
 

@@ -137,3 +137,25 @@ def test_committed_rule_matches_its_levels():
     assert rule == driftrule.load()
     assert slopes.module_text(rule) == slopes.RULE_MODULE.read_text()
     assert math.isfinite(max(abs(e) for e in slopes.chosen_errors(rule, slopes.moves(levels))))
+
+
+def test_worst_takes_the_largest_magnitude_in_either_order():
+    assert slopes.worst([1.2, -1.5, 0.3]) == pytest.approx(1.5)
+    assert slopes.worst([0.3, -1.5, 1.2][::-1]) == pytest.approx(1.5)
+    assert slopes.worst([-0.2, 0.7]) == pytest.approx(0.7)
+    with pytest.raises(ValueError):
+        slopes.worst([])
+
+
+def test_levels_fail_on_a_missing_or_garbled_table(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        slopes.Levels(tmp_path / "none.csv")
+    garbled = tmp_path / "garbled.csv"
+    lines = slopes.LEVELS_TABLE.read_text().splitlines()
+    garbled.write_text("\n".join(lines[:40]) + "\n")
+    with pytest.raises(ValueError):
+        slopes.Levels(garbled)
+    broken = tmp_path / "broken.csv"
+    broken.write_text("\n".join(lines[:2] + [lines[2].replace("frequency", "freq")] + lines[3:]) + "\n")
+    with pytest.raises(ValueError):
+        slopes.Levels(broken)
