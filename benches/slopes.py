@@ -155,7 +155,7 @@ def chosen_errors(rule, samples):
     for _, ratio, band, code, reference, reading, there in samples:
         kept = stored(code)
         largest = max((driftrule.predicted(rule[ratio], band, kept, q, r) - there
-                     for q in readings(reference) for r in readings(reading)), key=abs)
+                       for q in readings(reference) for r in readings(reading)), key=abs)
         errors.append(largest)
     return errors
 
