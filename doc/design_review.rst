@@ -433,8 +433,12 @@ the architecture already takes that reviewer's cases 36 to 40.
      - high
      - The logic keeps the drift in registers of its own against bases latched at each release and never
        reads it back from the writable table.
-     - Not built: a capture's drift is still its difference from the entry's code in TABLE
-       (``doc/design/logic.md``), and no logic case writes TABLE while locked.
+     - Done, on the drift referred to the calibration of case 91 in place of bases latched at releases: a
+       TABLE write sets that entry's reference alone, and a slot capture writes nothing. Logic bench in the
+       sign-off: ``table_write_to_running_entry`` (TABLE[12] written while locked at N = 12 moves no other
+       entry) and ``read_modify_write_across_update`` (a word read, an update, the word written back: the entry
+       is its written code referred to the reading at the write, the others unmoved), with
+       ``table_write_during_walk`` and ``table_write_in_standby`` (``doc/design/logic.md``).
    * - 31
      - The dead-ring case turns the whole plant off, so the loop-gain reading fails first, and the
        stopped-clock path of the count windows, which a ring that fails to start under a working pump
@@ -522,19 +526,22 @@ the architecture already takes that reviewer's cases 36 to 40.
      - Each entry has its own share by band and code, applied once to the cumulative drift from the bases
        latched at the release; an entry that moves too little to resolve the others is not used as the
        source.
-     - Not built: the logic still adds the running entry's captured difference unchanged to every other
-       entry at each slot (``doc/design/logic.md``). From a table of the other temperature end the
-       sign-off's hop takes 512 ns at ss 125 °C and 592 ns at ss −40 °C, where the row is not held, with
-       presets up to 15 codes off (model, ``hop-cold-table`` in ``signoff/pending``,
-       ``doc/notes/model-drift-correction.md``).
+     - Done in another form (case 89): every entry's move comes from the temperature reading, not from a
+       source entry, by a rule per ratio on the entry's code, band and reference reading, applied once to the
+       reading's move since the reference and rounded once, so no share of a slot's dither accumulates. The
+       rule's table at every corner (``make slope-rule``, ``doc/design/drift.md``) and the model bench's hops
+       from a table of the other temperature end in the sign-off (``hop_relock_ns``,
+       ``rule_preset_error_codes``); the logic bench's ``hop_chain`` holds every preset within the rule's worst
+       error.
    * - 39
      - With a private register of the last capture, the first capture after a hop into another ratio
        reads the whole code difference of the two entries as drift, or counts a temperature move twice.
      - high
      - Bases are latched at every release, and the first capture after a release is not propagated.
-     - Not built: the logic latches no bases and propagates every slot capture after a release, the first
-       among them (``doc/design/logic.md``); the logic bench's ``hop_after_drift`` hops after a
-       temperature move under the present rule (model).
+     - Done in another form (case 91): nothing is latched at a release and no capture feeds the drift, so
+       the first capture after a hop counts nothing. Logic bench in the sign-off:
+       ``hop_after_temperature_move`` (a table written at tt 25 °C, the plant moved to 125 °C, a hop presets
+       within the rule's worst error of the plant's level, −0.08 codes by hand).
    * - 40
      - A sampled complex regulator response has no state, so the hop runs, the logic bench's plant and
        the model comparison would have stayed on a fitted pole while the loop gain used the measured
@@ -916,3 +923,62 @@ wire and the sign-off's run time; cases 63, 65 to 73, 78, 79 and 81, of the hop'
        and 4 to 2 ps on the default tolerance by up to 12.14 ps, the ring 0.054% faster at 2 ps), a
        converged step would cost about 70 CPU minutes a corner, so the sign-off keeps the default
        tolerance (``cycles-tolerance``, ``doc/notes/loop-cycles-step-rule.md``).
+
+Sixth review
+------------
+
+After the sign-off that two cores finish, the lock-point deck, the agreement run and the top's wire had
+landed, the design was read again, and the plan's change for its drift correction by one more reviewer
+with a NumPy run of the rule. The cases below are those of the drift correction; cases 83 to 88, 90 and 93
+to 95, of the pump's no-gain figures, the leak checks, the agreement run's start, the layout fault, the
+records generated from one sign-off, the ring deck's wire and the run-time accounting, are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 89
+     - Drift shares per band and code from the ring bench at both temperature ends preset another process
+       several codes off, since the same band and code moves about 15 codes between the ends at tt and 10
+       at ss and the bands that serve each ratio differ by process.
+     - high
+     - The rule chosen from the curves of every corner, each candidate's worst preset error printed; slopes
+       that follow the process that the calibration reveals.
+     - Done: ``make slope-rule`` prints the candidates' worst preset errors at tt, ss and ff from the ring's
+       curves of every band at −40 and 125 °C (and tt 25 °C) and the sensor's readings, schematic
+       (``doc/design/drift.md``). One drift added to every entry misses by 12.3 to 16.5 codes, one slope set
+       per band and code by 2.8 to 8.1, a set per band and code for each process by 2.8 to 5.3; the chosen
+       rule, per ratio on the entry's code, its band (the process that the calibration reveals) and its
+       reference reading, second order in the reading's move, by 1.57, 1.89 and 1.90 codes, the SAR's
+       truncated capture of the reference and the rounding included. The logic (``rtl/drift_rule.sv``) and the
+       model (``coctile/driftrule.py``) use it. The largest preset error that the wake tolerates is not
+       printed yet.
+   * - 91
+     - Bases latched at every release carry each preset's error, rounding and dither into every other entry
+       and on through later hops, about 20 codes after 1,000 random hops.
+     - high
+     - Drift referred to the calibration: each entry's reference code and reading, a software write setting
+       that entry's reference, every entry computed afresh from its references, a reading that moves only
+       when two reads agree.
+     - Done: per-entry references, slope and curvature in the logic (``doc/design/logic.md``). Logic bench in
+       the sign-off: ``hop_chain``, 1,000 hops with standby entries, wakes at ratios written in standby and
+       temperature moves, every preset within the rule's worst error (worst +1.07 codes by hand), and the
+       arithmetic against ``coctile.driftrule`` bit for bit; the model bench's chain of 1,000 hops at every
+       temperature end in the sign-off (``chain_hop_relock_ns``, ``chain_preset_error_codes``,
+       ``doc/design/model.md``).
+   * - 92
+     - At ss N = 6 moves one code between the ends, so a tile calibrated hot that idles there while cooling
+       corrects nothing and presets N = 7 eight codes off.
+     - high
+     - A temperature reading of its own through the comparator and the SAR in a slot of its own, about
+       0.5 mV/K or more.
+     - Done: the sensor ``tsense`` (0.53 mV/K, 39.3 codes from −40 to 125 °C at every corner, schematic,
+       ``doc/design/tsense.md``) read in every other locked slot. Logic bench in the sign-off:
+       ``cold_wake_tt``, ``cold_wake_ss`` and ``cold_wake_ff`` (calibrated at 125 °C, idle at N = 6 while the
+       plant cools to −40 °C, N = 12 written in standby, a cold wake within the rule's worst error); the
+       model bench's cold wake at the −40 °C point of every corner in the sign-off.
