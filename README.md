@@ -15,7 +15,7 @@ Coctile is a per-tile clock PLL for a many-core accelerator. It multiplies a 250
   └────────┴──────────────────── div (TSPC 2/3 and counter) ◄─────┘
 ```
 
-The phase-frequency detector drives a current-steering pump into a series R-C filter with a shunt ripple capacitor. A five-transistor amplifier and a PMOS pass device copy VCTRL onto the ring rail VREG. The four-stage pseudo-differential ring has an eight-band capacitor bank, the buffer shifts its swing to the full supply, and the divider closes the loop. A resistor-string DAC, hung from the 0.5 V reference input `vref` so that its codes do not move with the supply, presets the filter through its own buffer, and a StrongARM comparator compares VCTRL with the DAC's tap for the successive-approximation capture. The pump's bias is a weak-inversion core whose current rises with temperature as the ring's gain falls, so one pump code keeps the loop gain across the temperature range. The control logic in `rtl/` calibrates band, DAC code and pump code for each ratio by cycle counting on one shared arithmetic unit, detects lock and loss of lock, flags drift, and runs hops and standby from its per-ratio table, with every flip-flop that standby does not need behind the kit's clock gate.
+The phase-frequency detector drives a current-steering pump into a series R-C filter with a shunt ripple capacitor. A five-transistor amplifier and a PMOS pass device copy VCTRL onto the ring rail VREG. The four-stage pseudo-differential ring has an eight-band capacitor bank, the buffer shifts its swing to the full supply, and the divider closes the loop. A resistor-string DAC, hung from the 0.5 V reference input `vref` so that its codes do not move with the supply, presets the filter through its own buffer, and a StrongARM comparator compares VCTRL with the DAC's tap for the successive-approximation capture. The pump's bias is a weak-inversion core whose current rises with temperature as the ring's gain falls, so one pump code keeps the loop gain across the temperature range. A temperature sensor, the PTAT current of a weak-inversion core into a divider from `vref`, is switched onto the comparator's input in a slot of its own, so the SAR reads the temperature as a DAC code that does not depend on the running ratio. The control logic in `rtl/` calibrates band, DAC code and pump code for each ratio by cycle counting on one shared arithmetic unit, detects lock and loss of lock, flags drift, and runs hops and standby from its per-ratio table, with every flip-flop that standby does not need behind the kit's clock gate. Each entry keeps its calibrated or written code and the temperature reading of that moment as references, and its code follows the temperature by a rule per ratio on the entry's code, band and reference reading, computed afresh from the references at every move of the reading (`doc/design/drift.md`).
 
 ## Results
 
@@ -95,14 +95,14 @@ The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `
 | `make` | installs the Python packages, runs the loop bench at the typical corner, prints its figures and writes `doc/plots/lock_tt.png` |
 | `make test` | runs the project's own tests, prints `signoff/pending`, then `signoff run signoff/coctile.toml` whole |
 
-`.ci/run` installs what it uses and calls `make test`. Longer sweeps and the design-review runs are make targets whose results are recorded in the design records: `make ring-bench`, `make bench-cp`, `make bench-pfd`, `make bench-div`, `make review-dac`, `make review-reg`, `make review-release`, `make review-timing`, `make tables`, `make gain-cp`, `make hreg-reg`, `make dac-supply`, `make div-release`, `make noise-bench`, `make model-sweep`, `make model-parameters`, `make logic-bench`, `make logic-fault`, `make noise-fault`, `make lock-fault`, `make lock-point`, `make lock-leak`, `make pump-fault`, `make spur-bench`, `make mismatch-bench`, `make mismatch-settling`, `make mismatch-pump-shares`, `make wire-study`, `make standby-sequence`, `make standby-bench`, `make wake-bench` (`WAKE_CORNER` and `WAKE_TEMP` name the point), `make flow-bench`, `make flow-plot`, `make flow-fault`. `make wire-study` runs the ring, model, loop and spur benches at every point where a row is held, once as signed off and once with the wire load of the ring, divider and detector doubled, about 100 CPU minutes a scale, and writes the table of `doc/design/wire-load.md` and `doc/plots/tuning_tt_wire2x.png`.
+`.ci/run` installs what it uses and calls `make test`. Longer sweeps and the design-review runs are make targets whose results are recorded in the design records: `make ring-bench`, `make bench-cp`, `make bench-pfd`, `make bench-div`, `make review-dac`, `make review-reg`, `make review-release`, `make review-timing`, `make tables`, `make gain-cp`, `make hreg-reg`, `make dac-supply`, `make div-release`, `make noise-bench`, `make model-sweep`, `make model-parameters`, `make logic-bench`, `make logic-fault`, `make noise-fault`, `make lock-fault`, `make lock-point`, `make lock-leak`, `make pump-fault`, `make spur-bench`, `make mismatch-bench`, `make mismatch-settling`, `make mismatch-pump-shares`, `make wire-study`, `make standby-sequence`, `make standby-bench`, `make wake-bench` (`WAKE_CORNER` and `WAKE_TEMP` name the point), `make flow-bench`, `make flow-plot`, `make flow-fault`, `make tsense-bench`, `make tsense-read`, `make slope-rule`, `make slope-levels`. `make wire-study` runs the ring, model, loop and spur benches at every point where a row is held, once as signed off and once with the wire load of the ring, divider and detector doubled, about 100 CPU minutes a scale, and writes the table of `doc/design/wire-load.md` and `doc/plots/tuning_tt_wire2x.png`.
 
 ## Repository
 
 | path | contents |
 |---|---|
-| `blocks/` | the nine blocks, one subcircuit a file: `pfd`, `cp`, `lf`, `reg`, `ring`, `buf`, `div`, `dac`, `cmp` |
-| `tables/` | gm/ID and inverter-delay tables swept from the kit's models, with their generator |
+| `blocks/` | the ten blocks, one subcircuit a file: `pfd`, `cp`, `lf`, `reg`, `ring`, `buf`, `div`, `dac`, `cmp`, `tsense`, and the analog top `coctile` |
+| `tables/` | gm/ID and inverter-delay tables swept from the kit's models, with their generator, and the drift rule's levels and constants, generated by `benches/slopes.py` |
 | `benches/` | ngspice decks and the scripts that run them, including the signed-off `ring`, `loop`, `model`, `spur`, `mismatch`, `standby`, `logic` and `flow` benches (`benches/flow.py` for the flow), the held-node and wake benches (`benches/wake.py`) and the wire-load study (`benches/wire.py`) |
 | `coctile/` | the ngspice runner, corners, measurements, plots, the phase-domain model (`loopmodel.py`), the noise analysis (`noise.py`) and the logic bench's plant (`plant.py`) |
 | `rtl/` | the control logic in SystemVerilog, top `coctile_logic` |

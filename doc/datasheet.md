@@ -4,7 +4,7 @@ Coctile is a clock PLL for one tile of a many-core accelerator. It multiplies a 
 
 A tri-state detector drives a current-steering pump into a series R-C filter with a shunt ripple capacitor. A five-transistor amplifier and a PMOS pass device copy the filter voltage VCTRL onto the ring rail VREG, which a 150 pF capacitor holds. The four-stage pseudo-differential ring has an eight-band capacitor bank, the buffer brings its swing to the full supply for the tile and the divider, and a TSPC divider closes the loop. A resistor-string DAC hung from the reference input `vref` presets the filter through its own buffer, and a StrongARM comparator compares VCTRL with the DAC's tap, so the logic can capture VCTRL by successive approximation. The pump's bias current rises with temperature as the ring's gain falls, so one pump code keeps the loop gain across the temperature range.
 
-The control logic runs on the reference. After reset it calibrates the band, DAC code and pump code of every ratio with the loop open, by counting divided edges and by reading the loop gain through the SAR, and keeps them in a per-ratio table. A ratio change presets the filter from the table for 60 ns and releases the detector and divider on one reference edge. While locked the logic captures VCTRL every 64 reference cycles, flags drift toward the edge of the DAC window and carries the captured change to the other entries. Standby keeps every code and turns the blocks off, and wake presets from the captured code. The `locked` output tells the tile when `clkout` may be used. Software reaches the logic through an APB register block.
+The control logic runs on the reference. After reset it calibrates the band, DAC code and pump code of every ratio with the loop open, by counting divided edges and by reading the loop gain through the SAR, and keeps them in a per-ratio table. A ratio change presets the filter from the table for 60 ns and releases the detector and divider on one reference edge. While locked the logic alternates two 64-cycle slots, a capture of VCTRL that flags drift toward the edge of the DAC window and a read of the temperature sensor, and every move of the temperature reading corrects each entry's DAC code afresh from the code and reading it was calibrated or written with. Standby keeps every code and turns the blocks off, and wake presets from the entry's corrected code. The `locked` output tells the tile when `clkout` may be used. Software reaches the logic through an APB register block.
 
 ```
                       ibias
@@ -30,7 +30,7 @@ The block records under `doc/design/` hold each block's circuit, sizing and resu
 
 ## Pins
 
-The analog top `coctile` (`blocks/coctile.sp`) joins the nine blocks, and its pins are the IP's analog pins and the ports that the logic drives and reads. The loop bench's ten cycles and the whole loop on transistors (`make model-transistors`) run it; the standby and wake decks still wire the blocks themselves, since they run the ring as its rail current or leave blocks out (`cell-top` in `signoff/pending`). The pins below are those of the analog top and of the logic's top `coctile_logic` (`rtl/`) that face the tile, with the block that drives or takes each one.
+The analog top `coctile` (`blocks/coctile.sp`) joins the ten blocks, the temperature sensor `tsense` among them, and its pins are the IP's analog pins and the ports that the logic drives and reads. The loop bench's ten cycles and the whole loop on transistors (`make model-transistors`) run it; the standby and wake decks still wire the blocks themselves, since they run the ring as its rail current or leave blocks out (`cell-top` in `signoff/pending`). The pins below are those of the analog top and of the logic's top `coctile_logic` (`rtl/`) that face the tile, with the block that drives or takes each one.
 
 | pin | direction | level | load or drive | function | inside the IP |
 |---|---|---|---|---|---|
@@ -145,19 +145,19 @@ LOCKCFG sets lock detection. The detector counts divided edges in back-to-back w
 | 7:0 | window length | read and write | 32 | reference cycles a window, a length under 8 taken as 8 |
 | 11:8 | windows | read and write | 4 | exact windows in a row that declare lock, 0 taken as 1 |
 
-TABLE[N] holds the codes of ratio N. Calibration and every capture write it, and software may write it. A software write lands after the logic's own table write of the same cycle.
+TABLE[N] holds the codes of ratio N. Calibration writes it, the drift walk rewrites its DAC code and stale bit at every move of the temperature reading, and software may write it. A software write lands after the logic's own table write of the same cycle and sets the entry's references, its written DAC code and band at the present reading, so the entry follows the temperature from the written code and no other entry moves.
 
 | bits | field | access | reset | function |
 |---|---|---|---|---|
 | 0 | valid | read and write | 0 | the entry may be requested |
-| 1 | stale | read and write | 0 | a drift correction moved the entry's code out of DAC codes 6 to 58, or its lock timed out, and a request for it returns calibration needed |
+| 1 | stale | read and write | 0 | the drift rule moved the entry's code out of DAC codes 6 to 58, or its lock timed out, and a request for it returns calibration needed |
 | 6:4 | band | read and write | 0 | ring band, 0 the fastest and 7 the slowest |
 | 13:8 | DAC code | read and write | 0 | preset level, tap = 0.32 V + code × 2.222 mV |
 | 20:16 | pump code | read and write | 0 | 1.965 µA a code at tt 25 °C (`make bench-cp`, schematic), rising with temperature |
 
 The architecture names two LOCKCFG fields that the RTL does not have yet, the loss-of-lock window and the number of reference cycles inside the phase window that declare lock, both latched at each release and clamped so that lock can be declared inside the watchdog. The phase-window block `lockdet` is not built, so lock is declared from exact count windows, the second field counts windows, and both fields act at once when written and are clamped only from below. CTRL, STATUS and TABLE hold every field that the architecture names.
 
-Three rules follow from the RTL as it stands. The window length times the windows must stay under the watchdog's 500 reference cycles, or every release ends in loss of lock and a stale entry. With four windows that holds for lengths up to 124. LOCKCFG is written only while the loop is not locked, because a new length makes the running window inexact and drops lock. The running entry's TABLE word is not written while locked, because the next capture takes the difference from the written code as drift and moves every other entry by it.
+Three rules follow from the RTL as it stands. The window length times the windows must stay under the watchdog's 500 reference cycles, or every release ends in loss of lock and a stale entry. With four windows that holds for lengths up to 124. LOCKCFG is written only while the loop is not locked, because a new length makes the running window inexact and drops lock. A read-modify-write of a TABLE word that straddles a move of the temperature reading writes back the code of the old reading as the reference at the new one, so the entry then lies off by that move; the reading moves at most once every 256 reference cycles, and a word read and written back within that time with no move between keeps its code.
 
 ## Programming
 
@@ -181,21 +181,21 @@ To calibrate again, for example after drift or calibration needed, gate the tile
 
 ### Drift and loss of lock
 
-While locked the SAR captures VCTRL every 64 reference cycles, converting twice with the comparator's inputs swapped and averaging, so the comparator's offset cancels. The captured code replaces the running entry's DAC code, and its difference from the stored code is added to the DAC code of every other valid entry. An entry whose corrected code leaves codes 6 to 58 is marked stale. A captured code under 6 or over 58 sets STATUS.drift and changes nothing else. The loop stays closed and locked, and no code that drives it changes.
+While locked the slots alternate. In the first the SAR captures VCTRL, converting twice with the comparator's inputs swapped and averaging, so the comparator's offset cancels; a captured code under 6 or over 58 sets STATUS.drift and changes nothing else, and the capture writes no code. In the second the logic raises `sense`, which puts the temperature sensor on the comparator's input, and converts it the same way. The reading moves only when two successive reads agree. At each move the arithmetic unit computes every valid entry afresh from its references, its calibrated or written code c and the reading q of that moment: the corrected code is c + d · (s1 + s2 · d), rounded once, with d the reading's move since q and s1 and s2 fixed by the entry's ratio, band, code and q (`doc/design/drift.md`). An entry whose corrected code leaves codes 6 to 58 is marked stale. The loop stays closed and locked, and no code that drives it changes.
 
 1. On drift, let the tile run. The loop stays locked, but its level stands at the edge of the DAC window, and entries moved out of it are stale.
 2. At a time when the tile can gate its clock, calibrate again by start calibration, and clear drift by writing a one to bit 6.
 3. A request that returns calibration needed names a stale entry. Calibrate again before requesting it.
 
-The drift correction adds the running ratio's drift unchanged to every entry, while the bands' levels move by 1 to 16 codes between the temperature ends, so a hop from a table calibrated at the other end can preset up to 15 codes off. The worst hop of the results, 512 ns at ss 125 °C, is such a hop. The architecture's drift registers, with bases latched at each release and a share for each entry, are not in the RTL yet (`hop-cold-table` in `signoff/pending`, `doc/notes/model-drift-correction.md`).
+Over every move between the temperature ends of a corner, the rule presets an entry within 1.57, 1.89 and 1.90 codes of its level at tt, ss and ff, the truncation of the SAR's capture of the reference included (`make slope-rule`, model of the logic's arithmetic on the schematic ring and sensor).
 
 A window that is not exact while locked sets STATUS.loss of lock, drops `locked` and restarts the wait for lock under the watchdog. In the logic bench a ±0.2, ±1 and ±3% offset was reported after 269, 77 and 45 reference cycles (`make logic-bench`, model). Software gates the tile clock until `locked` returns and clears the flag by writing a one to bit 5.
 
 ### Standby and wake
 
-1. Gate the tile clock and write CTRL with standby, enable and the running ratio. If the loop is locked the SAR captures VCTRL into the entry first. Then, in consecutive reference cycles, the pump turns off with the detector in reset, the divider goes into reset, and the ring, regulator and DAC turn off. Every code is kept, and STATUS.state reads 7.
+1. Gate the tile clock and write CTRL with standby, enable and the running ratio. If the loop is locked the SAR converts VCTRL first, as a check of the drift window only. Then, in consecutive reference cycles, the pump turns off with the detector in reset, the divider goes into reset, and the ring, regulator and DAC turn off. Every code is kept, and STATUS.state reads 7.
 2. To wake at another ratio, write CTRL during standby with standby still set and the new ratio.
-3. Write CTRL with standby clear. The sequencer loads the entry of CTRL.ratio, which holds the captured code if the ratio is unchanged, runs the start-up and the preset together for 32 reference cycles (128 ns), and releases the loop. In the logic bench `locked` rose 197 cycles (788 ns) after the wake request, for the unchanged and the new ratio alike (`make logic-bench`, model, whose plant has no start-up of the bias, regulator, rail or ring).
+3. Write CTRL with standby clear. The sequencer loads the entry of CTRL.ratio, which holds its corrected code, runs the start-up and the preset together for 32 reference cycles (128 ns), and releases the loop. In the logic bench `locked` rose 197 cycles (788 ns) after the wake request, for the unchanged and the new ratio alike (`make logic-bench`, model, whose plant has no start-up of the bias, regulator, rail or ring).
 
 In standby the analog blocks draw 65.3 µW at tt (standby bench in the sign-off, schematic), most of it the buffer with its inputs at the stopped rail's level, and the routed logic, whose flip-flops that the wake does not need stand behind the clock gate, 108.2 µW at the typical Liberty (flow bench in the sign-off, flow, `doc/design/flow.md`), 173.5 µW in all. Over 100 µs of standby VCTRL holds within 1.2 mV when cold, and at 125 °C it leaks up to 0.63 to 0.69 V, from where the wake's 32 cycles preset it back (`doc/design/wake.md`). From the wake request the loop is within 0.1% after 256 ns at ss −40 °C and 172 ns at ss 125 °C at an unchanged ratio (model from the wake's short runs on the schematic, model bench by hand).
 
@@ -250,7 +250,6 @@ Open items that bear on integration also stand in `signoff/pending`.
 | `wake-preset-tap` | on a cold wake the preset buffer first follows the DAC string's tap as it comes up from standby, and VCTRL dips by up to 49 mV before it turns (`doc/notes/wake-preset-tap.md`) |
 | `cmp-standby-gate` | the comparator has no enable, so its preamplifier draws 4 to 6 µW in standby (`doc/design/cmp.md`) |
 | `cmp-ff-decisions` | the comparator's decision run at ff stops with a time step too small, so its 0.5 mV resolution is not shown at ff (`doc/notes/cmp-ff-timestep.md`) |
-| `hop-cold-table` | the drift correction adds one ratio's drift to every entry (see Drift and loss of lock) |
 | `logic-phase-lock` | `locked` is declared after four exact 32-cycle count windows, so it rises at least 128 reference cycles (512 ns) after every release, although the loop is within ±0.1% in 200 to 512 ns of a hop request (model): in the logic bench `locked` rose at most 178 cycles (712 ns) after a hop's preset began and 197 cycles (788 ns) after a wake request (`make logic-bench`, model), over the 600 ns of the hop row and the 300 ns of the wake row; lock declared from the phase window of the planned `lockdet` block (`cell-lockdet`) is not built |
 | `mismatch-static-budget` | the static phase error with mismatch, 12.71, 14.75 and 14.57 ps at tt, ss and ff in the loop bench, is inside the specification's 20 ps and over the architecture's 10 ps budget (`doc/design/settling.md`, `doc/design/mismatch.md`) |
 | `static-agreement-gap` | the agreement run settles 2.03 ps late of the lock point at ss and 4.53 ps early of it at ff, over the 2 ps that the loop bench prints as a finding; the static phase error takes the larger of the two (`doc/design/settling.md`) |
