@@ -27,11 +27,12 @@ GAIN_PUMP_CODE = 12
 DRIFT_CODES = (6, 58)
 PRESET_CYCLES = 15
 # reference cycles from the end of a hop request's register write to the first preset cycle, the worst that the
-# logic bench reads with the request in every cycle of a slot; the drift comes from the last slot's capture, which
-# a hop ends, and a hop that meets the capture's end waits a cycle for its entry's drift
-REQUEST_CYCLES = 5
+# logic bench reads: a hop whose target still owes its walk after a move of the reading waits while the unit
+# computes that entry first (5 cycles at worst otherwise, in every cycle of a slot)
+REQUEST_CYCLES = 21
 # a wake holds the start-up and the preset together for this many reference cycles before the release; its first
-# cycle follows the end of the wake request's register write by WAKE_REQUEST_CYCLES, as the logic bench reads it
+# cycle follows the end of the wake request's register write by WAKE_REQUEST_CYCLES, the worst that the logic bench
+# reads, since standby entry runs every owed walk before the gated clock stops
 WAKE_CYCLES = 32
 WAKE_REQUEST_CYCLES = 3
 RELOCK_TOLERANCE = 1e-3

@@ -5,6 +5,9 @@ import numpy as np
 
 from .loopmodel import Loop, Parameters
 
+# the sensor's output rises from ground when dac_en rises, 3.6 us to within 0.1 code at ss -40 C
+SENSOR_TIME_CONSTANT = 0.45e-6
+
 
 @dataclass(frozen=True)
 class Controls:
@@ -66,6 +69,7 @@ class Plant:
         self.cycles = 0
         self.last_edge = None
         self.sensed = False
+        self.enabled_at = None
         self.conversion = None
         self.first = None
         self.moved_at = 0
@@ -123,9 +127,21 @@ class Plant:
         return self.levels.readings[key]
 
     def sensor(self):
-        """The temperature sensor's voltage, the tap of its reading in DAC codes."""
+        """The temperature sensor's settled voltage, the tap of its reading in DAC codes."""
         reading = self.reading if self.reading is not None else self._own_reading()
         return self.parameters.dac_zero + reading * self.parameters.dac_lsb
+
+    def sensor_output(self):
+        """The sensor's output in this cycle: ground with dac_en low, then v (1 - exp(-t / tau)) from the cycle
+        dac_en rose; a move of the reading while dac_en is high steps it at once."""
+        if self.enabled_at is None:
+            return 0.0
+        elapsed = (self.cycles - self.enabled_at) * self.period
+        return self.sensor() * -math.expm1(-elapsed / SENSOR_TIME_CONSTANT)
+
+    def enabled_cycles(self):
+        """Cycles since dac_en rose, None while it is low."""
+        return None if self.enabled_at is None else self.cycles - self.enabled_at
 
     def check(self, predicted, ratio, band, code, referred=True):
         """Prints a VCTRL capture of the running entry less its predicted code, the rule's check. It is marked off
@@ -177,6 +193,10 @@ class Plant:
                 raise ValueError(f"ratio {c.ratio} is not a divider setting")
             loop.ratio = c.ratio
         tap = p.tap(c.dac) if c.dac_en else None
+        if not c.dac_en:
+            self.enabled_at = None
+        elif self.enabled_at is None:
+            self.enabled_at = self.cycles
 
         # comparator: decides on its clock's rising edge, holds through reset; with sense high its plus input is
         # the temperature sensor, which must have been on it for a cycle
@@ -187,7 +207,7 @@ class Plant:
             if c.sense and not self.sensed:
                 raise ValueError("the comparator was clocked on the sensor in the cycle that sense rose")
             offset = -p.comparator_offset if c.cmp_swap else p.comparator_offset
-            level = self.sensor() if c.sense else loop.vctrl
+            level = self.sensor_output() if c.sense else loop.vctrl
             above = level + offset > p.tap(c.dac)
             self.cmp_out = not above if c.cmp_swap else above
             capture = self._convert(c, above)
@@ -252,7 +272,7 @@ class Plant:
             return None
         code = (first[1] + kept + 1) >> 1
         if c.sense:
-            self.reads.append((self.cycles, code))
+            self.reads.append((self.cycles, code, self.enabled_cycles()))
         return code, c.sense
 
     def _count(self, frequency):

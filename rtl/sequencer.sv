@@ -100,10 +100,12 @@ module sequencer (
     localparam logic [10:0] STOPPED_COUNT = 11'd8;
 
     localparam int READS = 8;
+    // the sensor settles 3.6 us after dac_en rises at the slowest corner, so a read waits 1024 cycles (4.1 us)
+    localparam int SENSOR_CYCLES = 1024;
 
     typedef enum logic [4:0] {
         OFF, STARTUP,
-        GAIN_PRESET, GAIN_SAMPLE, GAIN_SETTLE, GAIN_SAR, SENSE,
+        GAIN_PRESET, GAIN_SAMPLE, GAIN_SETTLE, GAIN_SAR, SENSOR_WAIT, SENSE,
         SEARCH_PRESET, SEARCH_SETTLE, SEARCH_COUNT, KVCO_SETTLE, KVCO_COUNT,
         INTERPOLATE, INTERPOLATE_WAIT, CHOOSE, RULE_WAIT, CALIBRATION_NEXT,
         REQUEST, PRESET, LOCKING, LOCKED, CAPTURE, IDLE,
@@ -154,6 +156,10 @@ module sequencer (
     logic [6:0][8:0]  curves;
     logic [2:0]  job;
     logic        job_walks;
+    logic [$clog2(SENSOR_CYCLES)-1:0] powered;
+
+    // the analog side's next controls
+    logic [9:0]  drive;
 
     // the timer is the wait counter, the watchdog from a release and the capture slot while locked
     logic [5:0]  slot;
@@ -222,6 +228,10 @@ module sequencer (
     assign ending = state == CAPTURE && hop && !refused && !needed && reason != SLEEP && !calibrating;
     assign resting = state == CAPTURE && standby && reason == TEMPERATURE && !ending;
 
+    // a temperature read starts only once dac_en has been high for SENSOR_CYCLES without a break
+    logic        settled;
+    assign settled = &powered;
+
     // temperature reads: the reading moves only when two successive reads agree
     logic        sensed;
     logic        agreed;
@@ -261,6 +271,7 @@ module sequencer (
     logic        stopping;
     logic        allowed;
     logic        first;
+    logic        busy;
     logic        launch;
     logic        dropped;
     logic        aborted;
@@ -276,13 +287,15 @@ module sequencer (
         end
     end
     assign next_job = waiting ? requested : lowest;
-    // a request, standby or the calibration's own arithmetic takes the unit at once; the entry that a request
-    // waits on goes first but in standby, whose gated clock stops
+    // a request, a standby capture or the calibration's own arithmetic takes the unit at once, and the entry that
+    // a request waits on goes first; standby entry runs every owed job before the gated clock stops
     assign stopping = state == STANDBY_PUMP || state == STANDBY_DIVIDER || state == STANDBY;
-    assign allowed = !asked && !standby && !stopping && state != REQUEST && state != INTERPOLATE
-        && state != INTERPOLATE_WAIT && state != CHOOSE && state != RULE_WAIT;
-    assign first = waiting && !stopping;
-    assign launch = !running && ready[next_job] && (allowed || first);
+    assign allowed = stopping || (!asked && !standby && state != REQUEST && state != INTERPOLATE
+        && state != INTERPOLATE_WAIT && state != CHOOSE && state != RULE_WAIT);
+    assign first = waiting;
+    assign busy = running || ready != '0 || latching != '0;
+    // the unit runs on the gated clock, so a job is launched only while it runs
+    assign launch = awake && !running && ready[next_job] && (allowed || first);
     // a new reference of the job's entry, from software or a calibration capture, drops its result
     assign dropped = (table_write && written_entry == job) || unreferred[job];
     assign finished = running && arithmetic_done;
@@ -444,11 +457,15 @@ module sequencer (
                             calibrating <= 1'b0;
                             state <= IDLE;
                         end else begin
-                            state <= SENSE;
-                            sar_start <= 1'b1;
+                            state <= SENSOR_WAIT;
                             index <= '0;
                             heard <= 1'b0;
                         end
+                    end
+
+                    SENSOR_WAIT: if (settled) begin
+                        state <= SENSE;
+                        sar_start <= 1'b1;
                     end
 
                     // temperature: reads until two in a row agree, the references' reading
@@ -640,7 +657,7 @@ module sequencer (
                         end else if (standby || slot == 6'(SLOT_CYCLES - 1)) begin
                             // the slots take VCTRL and the temperature in turn
                             if (standby) reason <= SLEEP;
-                            else if (turn) reason <= TEMPERATURE;
+                            else if (turn && settled) reason <= TEMPERATURE;
                             else reason <= SLOT;
                             if (!standby) turn <= !turn;
                             capture_lost <= 1'b0;
@@ -780,15 +797,18 @@ module sequencer (
         end
         if (sloped && running) slopes[job] <= slope_result;
         if (finished && !job_walks) curves[job] <= curve_result;
+
+        // cycles of dac_en high, cleared in the last gated cycle before dac_en falls
+        if (!dac_en || !drive[2]) powered <= '0;
+        else if (!settled) powered <= powered + 1'b1;
     end
 
     // drive of the analog side, one register stage behind the state
-    logic [9:0] drive;
     always_comb begin
         // pfd_rst div_rst preset presetc1 cp_en reg_en ring_en dac_en lock_run sense
         case (state)
             OFF, STANDBY:                         drive = 10'b1100_0000_00;
-            STARTUP, REQUEST, IDLE, CALIBRATION_NEXT: drive = 10'b1100_1111_00;
+            STARTUP, REQUEST, IDLE, CALIBRATION_NEXT, SENSOR_WAIT: drive = 10'b1100_1111_00;
             SENSE:                                drive = 10'b1100_1111_01;
             GAIN_PRESET, PRESET, WAKE, SEARCH_PRESET: drive = 10'b1110_1111_00;
             GAIN_SAMPLE:                          drive = 10'b1111_1111_00;
@@ -811,8 +831,9 @@ module sequencer (
         end else begin
             {pfd_rst, div_rst, preset, presetc1, cp_en, reg_en, ring_en, dac_en, lock_run, sense} <= drive;
             locked_state <= (state == LOCKED || state == CAPTURE) && !calibrating && lock && !lost && !capture_lost;
-            // the gated flops stop one cycle into standby and run again from the cycle after the wake request
-            awake <= !(state == STANDBY && standby);
+            // the gated flops stop one cycle into standby, or once the unit has no job left, and run again from the
+            // cycle after the wake request
+            awake <= !(state == STANDBY && standby && !busy);
         end
     end
     // STATUS and locked follow the request from the cycle it is registered: a calibration owed after reset or

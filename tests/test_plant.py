@@ -210,6 +210,9 @@ def test_sense_reads_the_sensor(parameters):
     plant.temperature(("ss", 125.0))
     reading = plant.levels.readings[("ss", 125.0)]
     plant.cycle(controls(preset=True, dac=5))
+    # 1100 cycles of dac_en high, 9.8 time constants, settle the sensor to 20 uV
+    for _ in range(1100):
+        plant.cycle(controls())
     plant.cycle(controls(sense=True))
     # the sensor, not VCTRL at code 5, lies above a tap three codes under its reading and below one three over it,
     # outside the comparator's 4 mV
@@ -243,3 +246,40 @@ def test_rule_check_is_settled_once_two_reads_agree(parameters, capsys):
     plant.shift(0.01)
     plant.check(36, 12, 1, 34)
     assert "(off the levels)" in capsys.readouterr().out
+
+
+def test_sensor_settles_from_ground_after_dac_en(parameters):
+    plant = Plant(parameters)
+    plant.temperature(("tt", 25.0))
+    settled = plant.sensor()
+    plant.cycle(controls(dac_en=False))
+    assert plant.sensor_output() == 0.0 and plant.enabled_cycles() is None
+    plant.cycle(controls())
+    assert plant.sensor_output() == 0.0 and plant.enabled_cycles() == 0
+    # one time constant, 0.45 us, is 112.5 cycles
+    for _ in range(112):
+        plant.cycle(controls())
+    assert plant.sensor_output() == pytest.approx(settled * (1 - math.exp(-112 * PERIOD / 0.45e-6)), rel=1e-9)
+    assert 0.62 * settled < plant.sensor_output() < 0.64 * settled
+    for _ in range(912):
+        plant.cycle(controls())
+    assert plant.enabled_cycles() == 1024
+    assert 0 < settled - plant.sensor_output() < 0.05 * parameters.dac_lsb
+    # a break of dac_en starts it from ground again
+    plant.cycle(controls(dac_en=False))
+    plant.cycle(controls())
+    assert plant.sensor_output() == 0.0 and plant.enabled_cycles() == 0
+
+
+def test_reads_before_settling_read_low(parameters):
+    plant = Plant(parameters)
+    plant.temperature(("tt", 125.0))
+    reading = plant.levels.readings[("tt", 125.0)]
+    plant.cycle(controls(sense=True))
+    early = sar(plant, sense=True)
+    assert early == (0, True), "a sensor just enabled lies below the string's first tap"
+    assert plant.reads[-1][2] < 30
+    for _ in range(1100):
+        plant.cycle(controls(sense=True))
+    assert sar(plant, sense=True) == (int(reading), True)
+    assert plant.reads[-1][2] > 1100

@@ -7,7 +7,8 @@ from cocotb.utils import get_sim_time
 
 from benches.slopes import Levels, rule_worst_error
 from coctile import driftrule
-from coctile.loopmodel import COUNT_CYCLES, KVCO_CODES, REQUEST_CYCLES, calibrate, captured, lock_level, pump_code
+from coctile.loopmodel import (COUNT_CYCLES, KVCO_CODES, REQUEST_CYCLES, WAKE_REQUEST_CYCLES, calibrate, captured,
+                               lock_level, pump_code)
 
 from .harness import CTRL, LOCKCFG, PERIOD_PS, STATUS, TABLE, Bench, cases, ctrl, entry_fields, entry_word, parameters
 
@@ -16,6 +17,9 @@ LEVELS = Levels()
 RULE = driftrule.load()
 # the rule's worst preset error in codes over the levels table's moves, as benches/slopes.py prints it
 WORST = rule_worst_error(LEVELS, RULE)
+# the logic reads the sensor once dac_en has been high for 1024 cycles, so the first reads after reset come late
+SENSOR_CYCLES = 1024
+FIRST_READ_CYCLES = 1600
 
 
 def corner_parameters(name):
@@ -562,7 +566,7 @@ async def hop_after_temperature_move(dut):
     bench, table = await begin_at(dut, case["corner"], case["from"], case["ratio"])
     await lock(bench, 600)
     # the references take the reading of the first two reads that agree
-    await follow(bench, 600)
+    await follow(bench, FIRST_READ_CYCLES)
     temperature(bench, case["corner"], case["to"])
     await follow(bench, 800)
     presets = Presets(bench)
@@ -757,7 +761,7 @@ async def hop_in_every_slot_cycle(dut):
     worst = max(latencies.values())
     dut._log.info(f"hop in every cycle of a slot: worst request to preset {worst} cycles "
                   f"(offset {max(latencies, key=latencies.get)}), best {min(latencies.values())}")
-    assert worst <= REQUEST_CYCLES, f"a preset began {worst} cycles after the write, over the model's {REQUEST_CYCLES}"
+    assert worst <= case["request_cycles"], f"a preset began {worst} cycles after the write, over {case['request_cycles']}"
     assert not misses, "; ".join(misses)
     bench.check()
 
@@ -771,7 +775,7 @@ async def table_write_to_running_entry(dut):
     case = CASES["table_write_to_running_entry"]
     bench, table = await begin_at(dut, case["corner"], case["temp"], case["ratio"])
     await lock(bench, 600)
-    await follow(bench, 600)
+    await follow(bench, FIRST_READ_CYCLES)
     before = await bench.table()
     band, _, pump = table[case["ratio"]]
     bench.off_level.add(case["ratio"])
@@ -793,7 +797,7 @@ async def read_modify_write_across_update(dut):
     case = CASES["read_modify_write"]
     bench, table = await begin_at(dut, case["corner"], case["from"], case["ratio"])
     await lock(bench, 600)
-    await follow(bench, 600)
+    await follow(bench, FIRST_READ_CYCLES)
     referred = bench.plant.reads[-1][1]
     address = TABLE + 4 * (case["entry"] - 6)
     word = await bench.read(address)
@@ -883,10 +887,10 @@ async def hop_chain(dut):
     generator = random.Random(case["seed"])
     bench, table = await begin_at(dut, case["corner"], case["temp"], case["first"])
     await lock(bench, 600)
-    await follow(bench, 600)
+    await follow(bench, FIRST_READ_CYCLES)
     presets = Presets(bench)
     ratio = case["first"]
-    hops, wakes, latencies, moves = 0, 0, [], 0
+    hops, wakes, latencies, moves, entries = 0, 0, [], 0, []
 
     async def ask(word, taken=None):
         count = len(presets.found)
@@ -912,6 +916,10 @@ async def hop_chain(dut):
             stopped = await bench.until(lambda b: not b.record[0]["ring_en"], 60)
             assert stopped is not None, "standby did not stop the ring"
             await bench.write(CTRL, ctrl(ratio=target, standby=True, override=True))
+            # standby entry ends once the unit has run every owed job and the gated clock stops
+            asleep = await bench.until(lambda b: int(b.dut.awake.value) == 0, 300)
+            assert asleep is not None, "the gated clock still ran 300 cycles into standby"
+            entries.append(stopped + asleep)
             await bench.cycles(case["standby_cycles"])
             wake = []
             await ask(ctrl(ratio=target, override=True), wake)
@@ -932,7 +940,8 @@ async def hop_chain(dut):
             # the plant moves while the loop presets; the reads follow once it locks there, and a capture then
             # checks the rule; every other move is followed by a standby entry, which ends the walk midway
             temperature(bench, case["corner"], generator.uniform(*case["temps"]))
-            await follow(bench, 1200)
+            # a move just after a wake is read once the sensor has settled
+            await follow(bench, 1200 + SENSOR_CYCLES)
             checks = len(bench.plant.checks)
             assert await bench.until(lambda b: len(b.plant.checks) > checks, 300) is not None, "no capture"
             moves += 1
@@ -944,8 +953,12 @@ async def hop_chain(dut):
                   f"{len(presets.found)} presets, worst N = {worst[1]} preset {worst[3]} at level {worst[4]:.2f} "
                   f"({worst[5]:+.2f} codes against {WORST:.3f}); request to preset at worst {hop_worst} cycles over "
                   f"{sum(kind == 'hop' for kind, _ in latencies)} hops asked with the loop released and {wake_worst} "
-                  f"over the wakes; {len(presets.misses)} misses")
+                  f"over the wakes; {len(presets.misses)} misses; standby entry from the request to the gated clock's "
+                  f"stop at worst {max(entries)} cycles")
     assert not presets.misses, "; ".join(presets.misses[:5])
+    assert hop_worst <= REQUEST_CYCLES, f"a hop preset {hop_worst} cycles after its write, over {REQUEST_CYCLES}"
+    assert wake_worst <= WAKE_REQUEST_CYCLES, f"a wake preset {wake_worst} cycles after its write, over " \
+        f"{WAKE_REQUEST_CYCLES}"
     bench.check()
 
 
@@ -1032,22 +1045,31 @@ async def table_write_in_standby(dut):
     case = CASES["table_write_in_standby"]
     bench, table = await begin_at(dut, case["corner"], case["from"], case["ratio"])
     await lock(bench, 600)
-    await follow(bench, 600)
+    await follow(bench, FIRST_READ_CYCLES)
     referred = bench.plant.reads[-1][1]
     await bench.write(CTRL, ctrl(ratio=case["ratio"], standby=True, override=True))
     stopped = await bench.until(lambda b: not b.record[0]["ring_en"], 60)
     assert stopped is not None, "standby did not stop the ring"
-    await bench.cycles(10)
-    assert int(dut.awake.value) == 0, "the gated clock still runs in standby"
+    asleep = await bench.until(lambda b: int(b.dut.awake.value) == 0, 300)
+    assert asleep is not None, "the gated clock still runs 300 cycles into standby"
     band, code, pump = table[case["entry"]]
     written = code + case["offset"]
     bench.off_level.add(case["entry"])
     await bench.write(TABLE + 4 * (case["entry"] - 6), entry_word(True, band, written, pump))
     await bench.write(CTRL, ctrl(ratio=case["entry"], standby=True, override=True))
     await bench.cycles(10)
+    control = dut.control
+    assert int(control.unreferred.value) >> (case["entry"] - 6) & 1, "the write in standby set no reference"
     await bench.write(CTRL, ctrl(ratio=case["entry"], override=True))
     preset = await bench.until(lambda b: int(b.dut.preset.value) == 1, 60)
     assert preset is not None and int(dut.dac.value) == written, f"the wake preset {int(dut.dac.value)}"
+    assert preset <= WAKE_REQUEST_CYCLES, f"the wake preset {preset} cycles after its write"
+    # the written code is its own corrected code until the reading moves, so the wake needs no walk; the
+    # entry's slope job runs after the preset has started
+    assert int(control.unsloped.value) >> (case["entry"] - 6) & 1, "the slope job ran before the preset"
+    sloped = await bench.until(lambda b: not int(b.dut.control.unsloped.value) >> (case["entry"] - 6) & 1, 200)
+    assert sloped is not None, "the written entry's slope job never ran after the wake"
+    assert int(dut.dac.value) == written, "the slope job moved the preset"
     await lock(bench, 600)
     temperature(bench, case["corner"], case["to"])
     await follow(bench, 1200)
@@ -1061,7 +1083,8 @@ async def table_write_in_standby(dut):
         wanted = min(max(driftrule.predicted(RULE[ratio], band, start, referred, now), 0), 63)
         if found[ratio]["dac"] != wanted:
             misses.append(f"N = {ratio}: {found[ratio]['dac']} against {wanted}")
-    dut._log.info(f"table write in standby: N = {case['entry']} written {written} in standby, woken at it, then "
+    dut._log.info(f"table write in standby: N = {case['entry']} written {written} in standby, woken at it, preset "
+                  f"{preset} cycles after the wake request, slope job done {preset + sloped} cycles after it, then "
                   f"{found[case['entry']]['dac']} at reading {now} from {referred}")
     assert not misses, "; ".join(misses)
     bench.check()
@@ -1073,7 +1096,7 @@ async def table_write_during_walk(dut):
     case = CASES["table_write_during_walk"]
     bench, table = await begin_at(dut, case["corner"], case["from"], case["ratio"])
     await lock(bench, 600)
-    await follow(bench, 600)
+    await follow(bench, FIRST_READ_CYCLES)
     referred = bench.plant.reads[-1][1]
     entry = case["entry"] - 6
     dropped = []
@@ -1118,4 +1141,42 @@ async def table_write_during_walk(dut):
     dut._log.info(f"table write during the walk: N = {case['entry']} written {written} while the unit computed it, "
                   f"then {final[case['entry']]['dac']} at reading {now} from {written_at}")
     assert not misses, "; ".join(misses)
+    bench.check()
+
+
+@cocotb.test()
+async def sensor_settling(dut):
+    """The sensor rises from ground each time dac_en rises: no read is taken before it has been high for 1024
+    cycles, so the calibration's reading is the settled one and a wake moves no entry."""
+    case = CASES["sensor_settling"]
+    bench = Bench(dut, corner_parameters(case["corner"]))
+    temperature(bench, case["corner"], case["temp"])
+    settled = bench.plant.reading
+    await bench.start()
+    finished = await bench.until(lambda b: int(b.dut.control.calibrating.value) == 0
+                                 and int(b.dut.control.calibration_pending.value) == 0, case["calibration_cycles"])
+    assert finished is not None, "calibration did not finish"
+    reading = int(dut.control.reading.value)
+    assert abs(reading - settled) <= 1, f"calibration took reading {reading}, the settled sensor reads {settled:.2f}"
+    await lock(bench, 600)
+    await bench.cycles(case["locked_cycles"])
+    before = await bench.table()
+    await bench.write(CTRL, ctrl(ratio=case["ratio"], standby=True))
+    assert await bench.until(lambda b: int(b.dut.awake.value) == 0, 300) is not None, "standby never stopped the clock"
+    await bench.cycles(case["standby_cycles"])
+    woken = len(bench.plant.reads)
+    await bench.write(CTRL, ctrl(ratio=case["ratio"]))
+    await lock(bench, 600)
+    await bench.cycles(case["wake_cycles"])
+    after = await bench.table()
+    reads = bench.plant.reads
+    early = [(cycle, code, age) for cycle, code, age in reads if age is None or age < SENSOR_CYCLES]
+    ages = [age for _, _, age in reads[woken:]]
+    dut._log.info(f"sensor settling: calibration reading {reading} against {settled:.2f}, {len(reads)} reads, the "
+                  f"first after the wake {min(ages) if ages else None} cycles after dac_en rose")
+    assert not early, f"reads before the sensor settled (cycle, code, cycles since dac_en rose): {early[:5]}"
+    assert len(ages) >= 2, f"{len(ages)} reads in {case['wake_cycles']} cycles after the wake's lock"
+    assert int(dut.control.reading.value) == reading, f"the wake moved the reading to {int(dut.control.reading.value)}"
+    moved = [ratio for ratio in range(6, 13) if after[ratio] != before[ratio]]
+    assert not moved, f"the wake moved N = {moved}: {[(before[r], after[r]) for r in moved]}"
     bench.check()

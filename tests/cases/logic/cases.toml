@@ -118,6 +118,8 @@ corner = "tt"
 ratios = [12, 11]
 slot_cycles = 64
 lock_cycles = 450
+# a hop whose target owes no walk presets within this many cycles of the write
+request_cycles = 5
 
 # software writes the running entry's code while locked, as a saved table restored (design review case 30)
 [table_write_to_running_entry]
@@ -177,7 +179,7 @@ lock_cycles = 450
 [sensor_never_settles]
 corner = "tt"
 reads = 8
-cycles = 400
+cycles = 1500
 
 # software writes an entry's code in standby and wakes at it; a move then corrects it from the reading it was
 # written at, which is also the others' reference
@@ -200,3 +202,14 @@ ratio = 12
 entry = 10
 offset = -2
 walk_cycles = 150
+
+# the sensor rises from ground each time dac_en rises; calibration from reset, then a standby and a wake, with
+# the reads after the wake covered
+[sensor_settling]
+corner = "tt"
+temp = 25.0
+ratio = 12
+calibration_cycles = 16000
+locked_cycles = 600
+standby_cycles = 100
+wake_cycles = 1500
