@@ -367,11 +367,12 @@ def test_the_latency_is_read_at_each_call(monkeypatch):
     here = parameters(release_delay=0.0)
     entry = model.calibrate(here, 12)
     hop, wake = model.relock(here, entry, entry.dac_code)[0], model.wake(here, entry, entry.dac_code)[0]
+    latency = model.REQUEST_CYCLES
     monkeypatch.setattr(model, "REQUEST_CYCLES", model.REQUEST_CYCLES + 5)
     monkeypatch.setattr(model, "WAKE_REQUEST_CYCLES", model.WAKE_REQUEST_CYCLES + 2)
     assert model.relock(here, entry, entry.dac_code)[0] == pytest.approx(hop + 20e-9)
     assert model.wake(here, entry, entry.dac_code)[0] == pytest.approx(wake + 8e-9)
-    assert np.isclose(model.relock(here, entry, entry.dac_code, latency=0)[0], hop - 20e-9)
+    assert np.isclose(model.relock(here, entry, entry.dac_code, latency=0)[0], hop - latency * 4e-9)
 
 
 # the bench from parameter files

@@ -15,9 +15,9 @@ The control logic is synthesisable SystemVerilog in `rtl/`, one module a file, w
 | `edge_sampler` | two flip-flops on the falling reference edge, Gray to binary, edges gained each reference cycle |
 | `clock_gate` | the kit's integrated clock gate through the platform's wrapper in synthesis, a latch model in Icarus and Verilator |
 
-The logic does one thing at a time, so its datapath is shared. The arithmetic unit holds a 24-bit accumulator, a 24-bit operand register, an 8-bit factor register that takes the quotient bits in turn, a step counter and a group counter, around one adder that adds in the multiply steps and subtracts in the divide steps and in a signed factor's sign step. Its four operations are the interpolation and the pump rule, each eight multiply steps followed by six divide steps, 15 cycles from the start to `done`; a slope job, the entry's slope and curvature from its band, reference code and reference reading, 28 cycles; and a walk, the entry's corrected code from its references and the present reading, 15 cycles. The table sits behind one indexed entry port, through which the sequencer reads and writes one entry a cycle; the sequencer also sees every entry's band and DAC fields, from which it latches references and takes a slope job's band. One window counter serves band search, the Kvco counts and lock, which never run together, and one 9-bit timer serves the sequencer's waits, the watchdog after a release and the 64-cycle capture slot. Only the control state, the valid, stale and written bits of the table, the sticky flags, the registers that drive the analog side, the Gray crossing and the drift registers' control bits (which entries owe a reference, a slope or a walk, and whether the reading holds a read) are reset. The table's codes, the counts, the operands, the SAR's data, the reading and the entries' references, slopes and curvatures have no reset, so they map to the kit's flip-flop with no tied pin. A TABLE entry that nothing has written reads its codes as zero, so no unknown value reaches `prdata` or a decision.
+The logic does one thing at a time, so its datapath is shared. The arithmetic unit holds a 24-bit accumulator, a 24-bit operand register, an 8-bit factor register that takes the quotient bits in turn, a step counter and a group counter, around one adder that adds in the multiply steps and subtracts in the divide steps and in a signed factor's sign step. Its four operations are the interpolation and the pump rule, each eight multiply steps followed by six divide steps, 15 cycles from the start to `done`; a slope job, the entry's slope and curvature from its band, reference code and reference reading, 28 cycles; and a walk, the entry's corrected code from its references and the present reading, 15 cycles. The table sits behind one indexed entry port, through which the sequencer reads and writes one entry a cycle; the sequencer also sees every entry's band and DAC fields, from which it latches references and takes a slope job's band. One window counter serves band search, the Kvco counts and lock, which never run together, one 9-bit timer serves the sequencer's waits, the watchdog after a release and the 64-cycle capture slot, and a 10-bit count of the cycles that `dac_en` has been high holds each temperature read until the sensor has settled. Only the control state, the valid, stale and written bits of the table, the sticky flags, the registers that drive the analog side, the Gray crossing and the drift registers' control bits (which entries owe a reference, a slope or a walk, and whether the reading holds a read) are reset. The table's codes, the counts, the operands, the SAR's data, the sensor's count, the reading and the entries' references, slopes and curvatures have no reset, so they map to the kit's flip-flop with no tied pin. A TABLE entry that nothing has written reads its codes as zero, so no unknown value reaches `prdata` or a decision.
 
-In standby every flip-flop that the wake does not need runs behind the clock gate: the arithmetic unit, the window counter, the SAR, the edge sampler and the sequencer's calibration and drift data. The gate's enable is a register of the sequencer (`awake`), low from the second cycle of standby until the cycle after the wake request is registered, and the gate's latch passes only whole clock pulses. CTRL, STATUS, LOCKCFG, the table, the sequencer's state and timer, the drift registers' control bits and the gate's enable stay on the free-running clock, so a wake request or a TABLE write in standby is never lost: a TABLE write marks its entry as owing a reference, which the first gated cycle latches.
+In standby every flip-flop that the wake does not need runs behind the clock gate: the arithmetic unit, the window counter, the SAR, the edge sampler and the sequencer's calibration and drift data. The gate's enable is a register of the sequencer (`awake`), low from the cycle after standby entry has run every owed job (the second cycle of standby when none is owed) until the cycle after the wake request is registered, and the gate's latch passes only whole clock pulses. CTRL, STATUS, LOCKCFG, the table, the sequencer's state and timer, the drift registers' control bits and the gate's enable stay on the free-running clock, so a wake request or a TABLE write in standby is never lost: a TABLE write marks its entry as owing a reference, which the first gated cycle latches.
 
 ## Drift registers
 
@@ -34,6 +34,7 @@ The drift rule is `coctile.driftrule`, and the logic gives exactly its results. 
 | job entry, walk or slope | 3, 1 | gated, none | the launch of a job |
 | owes a reference, a slope, a walk (`unreferred`, `unsloped`, `pending`) | 7 each | free-running, reset | a reference write; the latch of a reference; a move of the reading (every valid entry that is not stale) |
 | `known`, `heard`, `turn`, `running` | 1 each | free-running, reset | the reading holds a read; the last read holds one; the next slot reads the temperature; a job is in the unit |
+| `powered` | 10 | gated, none | cycles of `dac_en` high, held at 1023; cleared in every cycle in which `dac_en` is low or falls next |
 
 A reference is set at calibration, by the capture that ends each ratio's calibration (the captured code with the present reading), and by a software TABLE write to that entry (its written code and band with the present reading), and nowhere else: nothing is latched at releases, hops or standby. Under manual override a table written before the first temperature read owes its references until the first two reads agree, and then takes that reading. Every correction is computed afresh from the references, never from the table's present code, so nothing accumulates over hops, standby entries, aborted walks or a read-modify-write by software.
 
@@ -94,7 +95,7 @@ With enable high the sequencer turns on `reg_en`, `ring_en`, `cp_en` and `dac_en
 
 The loop gain is read once. The buffer presets VCTRL and `vc1` to DAC code 4 for 15 cycles, `presetc1` rises while `preset` is still high, and `preset` then falls, so the buffer holds `vc1` and the string is free. The PFD leaves reset while the divider stays in reset, so UP stays on at pump code 12 and VCTRL settles at `vc1` plus Icp·R1. After 8 cycles the SAR converts VCTRL. Its sum less 8 is the rise in half LSBs. A sum of 124 or more (the top of the string) or of 8 or less fails calibration.
 
-The temperature is read next, with the loop held in reset: `sense` rises, and the SAR converts the sensor until two successive reads agree, at most eight reads of 26 cycles each, which sets the reading that every reference of this calibration takes. Eight reads without two alike fail calibration, mark every entry invalid and leave the loop held in reset.
+The temperature is read next, with the loop held in reset, once `dac_en` has been high for 1024 cycles (4.1 µs) without a break, since the sensor settles 3.6 µs after its enable rises at ss −40 °C (the temperature sensor's design, section Leak, mismatch and start-up): the sequence waits about 960 cycles after reset, and none on a start-calibration command while the loop runs. `sense` then rises, and the SAR converts the sensor until two successive reads agree, at most eight reads of 26 cycles each, which sets the reading that every reference of this calibration takes. Eight reads without two alike fail calibration, mark every entry invalid and leave the loop held in reset.
 
 For each ratio from 6 to 12 the buffer presets code 32 (mid-window) for 15 cycles with both resets high, and the divider is then released while the PFD stays in reset and the buffer holds VCTRL. A binary search over the band bits tries band 4, then two and one codes either way. Each trial settles 4 cycles and counts divided edges over 32 reference cycles. A trial whose count reaches 32 runs at or above the target at mid-window and keeps its bit, so the search ends at the slowest band that still reaches the target there. That band and its slower neighbour are counted at codes 13 and 51 for 256 cycles each, after 15 cycles of preset at each code. A window of fewer than 8 counts is a stopped clock, which fails calibration at once, marks every entry invalid and leaves the loop held in reset.
 
@@ -106,7 +107,7 @@ After the last ratio the sequencer serves the ratio in CTRL.
 
 ### Requests, presets and releases
 
-A request loads the entry of CTRL.ratio. A ratio outside 6 to 12 or an invalid entry sets calibration failed, and a stale entry sets calibration needed; from idle the loop stays held, and from a lock the loop stays locked at its ratio. Otherwise the band, DAC and pump codes and the ratio are set, `preset` is high for 15 cycles (60 ns) with `pfd_rst` and `div_rst` high, and both resets fall on one reference edge. A hop from a lock loads the new entry at once: the table holds every entry's corrected code, and a slot's capture or temperature read under way is ended by the SAR's `stop`, so the preset starts 4 cycles after the register write, in every cycle of a slot (`hop_in_every_slot_cycle`). A hop whose target still owes its walk, in the cycles after the reading moves, waits in the lock while the unit computes that entry first, and is accepted or refused on its corrected code; that hop's preset starts up to 21 cycles after the write (`hop_after_temperature_move`, `hop_chain`). `locked` falls and STATUS reads 3 in the cycle after the hop's register write. The model's hop takes the worst latency from `coctile.loopmodel.REQUEST_CYCLES`, 5 cycles, which holds the first case and not the second.
+A request loads the entry of CTRL.ratio. A ratio outside 6 to 12 or an invalid entry sets calibration failed, and a stale entry sets calibration needed; from idle the loop stays held, and from a lock the loop stays locked at its ratio. Otherwise the band, DAC and pump codes and the ratio are set, `preset` is high for 15 cycles (60 ns) with `pfd_rst` and `div_rst` high, and both resets fall on one reference edge. A hop from a lock loads the new entry at once: the table holds every entry's corrected code, and a slot's capture or temperature read under way is ended by the SAR's `stop`, so the preset starts 4 cycles after the register write, in every cycle of a slot (`hop_in_every_slot_cycle`). A hop whose target still owes its walk, in the cycles after the reading moves, waits in the lock while the unit computes that entry first, and is accepted or refused on its corrected code; that hop's preset starts up to 21 cycles after the write (`hop_after_temperature_move`, `hop_chain`). `locked` falls and STATUS reads 3 in the cycle after the hop's register write. The model's hop takes the worst latency, 21 cycles, from `coctile.loopmodel.REQUEST_CYCLES`.
 
 ### Lock and loss of lock
 
@@ -114,21 +115,21 @@ From each release the detector counts divided edges in back-to-back windows of t
 
 ### Captures, temperature reads and the walk
 
-While locked, a slot starts every 64 cycles, and the slots take VCTRL and the temperature in turn (`turn`). A VCTRL capture is two conversions with the comparator's inputs swapped, and its code is (sum + 1) / 2, rounded down. It writes nothing: a captured code under 6 or over 58 sets the sticky drift flag, even in the cycle that a hop ends the capture, and no code that drives the loop changes and the loop stays closed. The capture is also the rule's check, which the bench's plant prints against the running entry's code.
+While locked, a slot starts every 64 cycles, and the slots take VCTRL and the temperature in turn (`turn`); a temperature slot before `dac_en` has been high for 1024 cycles, in the first 4.1 µs after start-up or a wake, is taken as a VCTRL capture. A VCTRL capture is two conversions with the comparator's inputs swapped, and its code is (sum + 1) / 2, rounded down. It writes nothing: a captured code under 6 or over 58 sets the sticky drift flag, even in the cycle that a hop ends the capture, and no code that drives the loop changes and the loop stays closed. The capture is also the rule's check, which the bench's plant prints against the running entry's code.
 
 A temperature read raises `sense` one register stage behind the state, in the cycle after the read's start and one cycle before the SAR's first comparison, and lowers it in the cycle after the SAR's `done`; the analog side routes the sensor to the comparator's plus input while it is high, and the SAR, its swap and its sum are those of a VCTRL capture. A read is (sum + 1) >> 1. The reading moves only when two successive reads agree, so the SAR's dither does not walk the table, and a move marks every valid entry that is not stale for the walk. A hop or standby request ends a temperature read through the SAR's `stop`; a read that ends in the cycle a hop is registered is dropped, so a move never arrives after a hop's acceptance. Reads do not depend on the running ratio, so a tile that idles at a ratio whose level barely moves still corrects the others.
 
-The unit serves one job at a time, launched in any cycle in which it and the table's port are free: a slope job for an entry with a new reference, then the walk of each moved entry, the entry of CTRL's ratio first and then the lowest. A walk writes the entry's DAC field and its stale mark through the sequencer's entry port; a job whose result meets the sequencer's own use of the port is run again. Any CTRL write (a hop, a wake, a standby request), a standby state and the calibration's own arithmetic take the unit at once and end the job in hand, and its entry keeps its owed job; the entry that a request waits on is launched first in every state but standby's, whose gated clock stops. A software TABLE write to the job's entry ends the job, so the write's code stands as the entry's reference and the unit's result for it is dropped; the entry's slope job follows. A move of the reading ends a walk in hand, since every entry is marked again. The walk of all seven entries after a move takes about 112 cycles (16 a job), and a slope job 28.
+The unit serves one job at a time, launched in any cycle in which it and the table's port are free: a slope job for an entry with a new reference, then the walk of each moved entry, the entry of CTRL's ratio first and then the lowest. A walk writes the entry's DAC field and its stale mark through the sequencer's entry port; a job whose result meets the sequencer's own use of the port is run again. Any CTRL write (a hop, a wake, a standby request), the standby capture and the calibration's own arithmetic take the unit at once and end the job in hand, and its entry keeps its owed job; the entry that a request waits on is launched first. The standby states launch every owed job, and a job is launched only while the gated clock runs. A software TABLE write to the job's entry ends the job, so the write's code stands as the entry's reference and the unit's result for it is dropped; the entry's slope job follows. A move of the reading ends a walk in hand, since every entry is marked again. The walk of all seven entries after a move takes about 112 cycles (16 a job), and a slope job 28.
 
 ### Standby, wake and disable
 
-Standby entry captures VCTRL if the loop is locked, a check that sets the drift flag on a crossing and writes nothing, then in consecutive cycles turns off the pump (`cp_en`) with `pfd_rst` high, raises `div_rst`, and turns off `ring_en`, `reg_en` and `dac_en`. Every code is kept, and a walk that the request ended keeps its owed entries. On wake the sequencer loads the entry of CTRL.ratio, its corrected code at the reading of the last read before standby, whether the ratio is unchanged or software wrote a new ratio during standby (an entry that owes its walk is computed first: up to 19 cycles from the wake request to the preset, against 3), and runs the start-up and the preset together for 32 cycles before the release, because the filter may have leaked to 0.63 V over a hot standby and the pump's bias settles only 74 to 98 ns after the enables at ss (`doc/design/wake.md`). Enable low stops the blocks in the order of standby entry and then holds everything off.
+Standby entry captures VCTRL if the loop is locked, a check that sets the drift flag on a crossing and writes nothing, then in consecutive cycles turns off the pump (`cp_en`) with `pfd_rst` high, raises `div_rst`, and turns off `ring_en`, `reg_en` and `dac_en`. Every code is kept. The unit then runs every walk and slope job still owed, with the analog side already off, and the gated clock stops once it has none: up to 213 cycles from the standby request in `hop_chain`, where a standby request follows a move of the reading. A TABLE write in standby after that marks its entry as owing a reference and clears its walk: its corrected code is its written code until the reading moves, and the reading cannot move in standby, so the wake needs no walk, and the entry's reference is latched in the wake's first gated cycle and its slope job runs during the wake's preset (`table_write_in_standby`). On wake the sequencer loads the entry of CTRL.ratio, its corrected code at the reading of the last read before standby, whether the ratio is unchanged or software wrote a new ratio during standby, 3 cycles from the wake request to the preset in every wake of the bench, and runs the start-up and the preset together for 32 cycles before the release, because the filter may have leaked to 0.63 V over a hot standby and the pump's bias settles only 74 to 98 ns after the enables at ss (`doc/design/wake.md`). Enable low stops the blocks in the order of standby entry and then holds everything off.
 
 ## Testbench
 
-The cocotb bench (`tests/logic/cases.py`, `tests/logic/harness.py`) runs the RTL in Icarus and closes its loops around `coctile/plant.py` every reference cycle. After each rising reference edge it reads every output, asks the plant for the cycle and drives `divided_clock` with the plant's edges at their times (300 ps pulses) and `cmp_out` 500 ps after the edge. The plant wraps `coctile.loopmodel.Loop` for the filter, regulator, ring and released loop, and keeps the preset buffer, its hold capacitor, the DAC taps (`dac_zero + k · dac_lsb`), the comparator with its offset, the divider's count while it runs open loop, and the loop states (held, preset, counting, loop gain, released). It has a temperature: its band curves and its sensor follow a point of `benches.slopes.Levels` (the ring's band curves at every corner at −40 and 125 °C and tt 25 °C, in DAC codes, taken to VCTRL through `dac_zero` and `dac_lsb`), or a share of the way between two points, each curve's coefficients and the reading taken linearly between them as `between` of `benches/model.py` takes the model's parameters. While `sense` is high the comparator compares the sensor's voltage, the tap of the interpolated reading, and the plant fails on a comparison in the cycle that `sense` rose. Until a case moves it, the plant keeps the parameters' own curves and its sensor reads the levels table's reading at the parameters' corner and temperature. The plant follows the SAR's trials to each capture's code, and at every VCTRL capture of the running entry outside calibration it prints the capture less the entry's code in the table, the rule's check, marked where the curves are not the levels table's, where two reads have not agreed since the last move or where the case wrote the entry away from its level; `benches/logic.py` prints the worst of the unmarked ones as `rule_check_worst_codes`, and fails on a garbled check or on none. Every cycle the bench fails on an unknown output, on `locked` high while the loop is held, during calibration or less than 128 cycles after a release, on the PFD and divider leaving reset on different edges, and on a standby or disable order other than pump and PFD, then divider, then ring.
+The cocotb bench (`tests/logic/cases.py`, `tests/logic/harness.py`) runs the RTL in Icarus and closes its loops around `coctile/plant.py` every reference cycle. After each rising reference edge it reads every output, asks the plant for the cycle and drives `divided_clock` with the plant's edges at their times (300 ps pulses) and `cmp_out` 500 ps after the edge. The plant wraps `coctile.loopmodel.Loop` for the filter, regulator, ring and released loop, and keeps the preset buffer, its hold capacitor, the DAC taps (`dac_zero + k · dac_lsb`), the comparator with its offset, the divider's count while it runs open loop, and the loop states (held, preset, counting, loop gain, released). It has a temperature: its band curves and its sensor follow a point of `benches.slopes.Levels` (the ring's band curves at every corner at −40 and 125 °C and tt 25 °C, in DAC codes, taken to VCTRL through `dac_zero` and `dac_lsb`), or a share of the way between two points, each curve's coefficients and the reading taken linearly between them as `between` of `benches/model.py` takes the model's parameters. While `sense` is high the comparator compares the sensor's output, and the plant fails on a comparison in the cycle that `sense` rose. The output is ground while `dac_en` is low and rises from the cycle `dac_en` rises as v (1 − exp(−t / 0.45 µs)) towards the sensor's voltage v, the tap of the interpolated reading, which is within 0.1 code after 3.4 µs, close to the slowest start-up of the sensor's schematic; a move of the reading while `dac_en` is high steps it at once. The plant records each read with the cycles since `dac_en` rose. Until a case moves it, the plant keeps the parameters' own curves and its sensor reads the levels table's reading at the parameters' corner and temperature. The plant follows the SAR's trials to each capture's code, and at every VCTRL capture of the running entry outside calibration it prints the capture less the entry's code in the table, the rule's check, marked where the curves are not the levels table's, where two reads have not agreed since the last move or where the case wrote the entry away from its level; `benches/logic.py` prints the worst of the unmarked ones as `rule_check_worst_codes`, and fails on a garbled check or on none. Every cycle the bench fails on an unknown output, on `locked` high while the loop is held, during calibration or less than 128 cycles after a release, on the PFD and divider leaving reset on different edges, and on a standby or disable order other than pump and PFD, then divider, then ring.
 
-Block parameters at tt, ss and ff come from the model's own cases, `tests/cases/model/tt.json`, `ss.json` and `ff.json`, which `make model-parameters` writes from block runs of the schematic at each corner's own temperature. The ring-table files in `tests/cases/logic/` (`python3 -m tests.logic.ring_table`, fitted to the ring bench's tt table and scaled to each corner's 3.0 GHz point) stood in before those cases existed, and the plant's tests still use the tt one. The case inputs are in `tests/cases/logic/cases.toml`. The rule's worst error that the drift cases hold every preset to is `rule_worst_error` of `benches/slopes.py` on `tables/drift_levels.csv` and the rule's constants, the computation behind the `rule_worst_error_codes` that it prints, 1.460 codes.
+Block parameters at tt, ss and ff come from the model's own cases, `tests/cases/model/tt.json`, `ss.json` and `ff.json`, which `make model-parameters` writes from block runs of the schematic at each corner's own temperature. The ring-table files in `tests/cases/logic/` (`python3 -m tests.logic.ring_table`, fitted to the ring bench's tt table and scaled to each corner's 3.0 GHz point) stood in before those cases existed, and the plant's tests still use the tt one. The case inputs are in `tests/cases/logic/cases.toml`. The rule's worst error that the drift cases hold every preset to is `rule_worst_error` of `benches/slopes.py` on `tables/drift_levels.csv` and the rule's constants, the computation behind the `rule_worst_error_codes` that it prints, 1.896 codes in the run of the results below.
 
 | case | inputs | passes when |
 |---|---|---|
@@ -148,14 +149,15 @@ Block parameters at tt, ss and ff come from the model's own cases, `tests/cases/
 | `fast_clock_at_random_phase` | 700 MHz divided clock, each edge moved by up to ±200 ps, seed 7 | the running count within one of the edges driven in every cycle |
 | `status_poll_from_command` | a start-calibration write during a slot's capture while locked at N = 12, then STATUS polled with the read held on the bus in every cycle, and once more by an APB read every 100 cycles | every read is 2 until the calibration has written all seven entries, and the first read that is not 2 shows every entry valid |
 | `status_after_hop_write` | a hop from N = 12 to N = 9 polled in every cycle, then back to N = 12 polled every 100 cycles | the first read after the write is not 5 with `locked` low on the bit and the pin, nothing reads locked before the new lock, and the poll ends locked at the new ratio within 0.1% |
-| `hop_in_every_slot_cycle` | a hop between N = 12 and N = 11 registered at each of 64 consecutive cycles from the start of a slot's capture | the preset starts with the target's entry on the DAC within the model's `REQUEST_CYCLES` of the write, and every hop locks |
+| `hop_in_every_slot_cycle` | a hop between N = 12 and N = 11 registered at each of 64 consecutive cycles from the start of a slot's capture | the preset starts with the target's entry on the DAC within 5 cycles of the write, and every hop locks |
 | `table_write_to_running_entry` | tt at 25 °C, locked at N = 12, software writes its code 20 (design review case 30), then 400 cycles of slots | no other entry moved, the entry reads 20, the loop stays locked |
 | `read_modify_write_across_update` | tt, software reads TABLE[8] at 25 °C, the plant moves to 125 °C and the walk lands, software writes the read word back, then the plant moves to −40 °C | the write back moves no other entry and the entry reads the word; after the second move N = 8 is its written code referred to the reading at the write, and every other entry its own reference's, as `coctile.driftrule` gives them |
 | `hop_as_capture_ends` | tt, N = 11 in band 3, locked at code 60, a hop to N = 12 written at offsets from a VCTRL slot's start until it is registered in the capture's last cycle | the crossing of that capture sets drift |
-| `hop_chain` | tt from 25 °C, 1000 hops (four in five written while the last preset still runs), a standby entry and a wake at a ratio written in standby every 25 steps, a move to a random temperature of −40 to 125 °C every 100, every other move followed by a standby entry, seed 5 | every preset within the rule's worst error of the plant's level at its band and ratio |
+| `hop_chain` | tt from 25 °C, 1000 hops (four in five written while the last preset still runs), a standby entry and a wake at a ratio written in standby every 25 steps, each wake once the gated clock has stopped, a move to a random temperature of −40 to 125 °C every 100, every other move followed by a standby entry, seed 5 | every preset within the rule's worst error of the plant's level at its band and ratio, every hop's preset within the model's `REQUEST_CYCLES` of its write and every wake's within `WAKE_REQUEST_CYCLES` |
 | `cold_wake_tt`, `_ss`, `_ff` | each corner's parameters, the plant at 125 °C, the logic's calibration from reset, locked at N = 6 while the plant cools to −40 °C in four steps, standby, N = 12 written in standby, a wake | the wake's preset within the rule's worst error of the level at −40 °C, and lock within 0.1% |
 | `sensor_never_settles` | tt, the sensor's reading moved by one code between reads | calibration failed after eight reads, no entry valid, loop held |
-| `table_write_in_standby` | tt at 25 °C, standby at N = 12, software writes TABLE[9] three codes up, a wake at N = 9, then a move to 125 °C | the wake presets the written code; after the move N = 9 follows from it and every entry matches `coctile.driftrule` |
+| `sensor_settling` | tt at 25 °C, the sensor rising from ground at each rise of `dac_en`, calibration from reset, 600 cycles locked, standby, a wake at N = 12 and 1500 cycles after its lock | the calibration's reading within one code of the settled sensor, no read less than 1024 cycles after `dac_en` rose, at least two reads after the wake, and neither the reading nor any entry moved by the wake |
+| `table_write_in_standby` | tt at 25 °C, standby at N = 12, software writes TABLE[9] three codes up once the gated clock has stopped, a wake at N = 9, then a move to 125 °C | the wake presets the written code within `WAKE_REQUEST_CYCLES` of the request, with the entry's slope job still owed at the preset and run after it; after the move N = 9 follows from it and every entry matches `coctile.driftrule` |
 | `table_write_during_walk` | tt, a move from 25 to 125 °C, software writes TABLE[10] while the unit computes it, then a move to −40 °C | the job ends without its result, the entry reads the write, and after the second move every entry matches `coctile.driftrule` |
 | `rule_matches_the_model` | `arithmetic` alone, 630 points of Δc 20 to 400 and Δg 10 to 110 | every code equal to `coctile.loopmodel.pump_code` |
 | `drift_rule_matches_the_reference` | `arithmetic` alone, 84 slope jobs at the table's constants (ten random bands, codes and readings a ratio and two corners), each walked at readings 0, 63 and a random one, 16 at constants drawn near the ports' limits, and 16 walks at the slope's and curvature's limits, each after a walk ended midway, seed 11 | every slope, curvature and corrected code equal to `coctile.driftrule`'s, the saturated ones included |
@@ -164,29 +166,31 @@ The reset test (`tests/logic/reset_test.sv`, Icarus alone) holds the divided clo
 
 ## Results
 
-`python3 -m benches.logic` (`make logic-bench`) runs the Verilator lint (`--lint-only -Wall`), the reset test and both cocotb benches and prints `failures = N`, the number of lint warnings and failed tests, with one for a failed reset test and one for a missing or garbled rule check. Every figure below comes from one run of that command by hand on the logic of commit a60d1aa (the same figures again on commit 3422560, whose plant differs by a wrapped line), the RTL in Icarus with the plant around the loop model, with the model's parameters of tt, ss and ff and, in the drift cases, the levels table's curves, so they are model figures, not schematic ones.
+`python3 -m benches.logic` (`make logic-bench`) runs the Verilator lint (`--lint-only -Wall`), the reset test and both cocotb benches and prints `failures = N`, the number of lint warnings and failed tests, with one for a failed reset test and one for a missing or garbled rule check. Every figure below comes from one run of that command by hand on the logic of commit 3786d40, the RTL in Icarus with the plant around the loop model, with the model's parameters of tt, ss and ff and, in the drift cases, the levels table's curves, so they are model figures, not schematic ones. The figures marked as before come from the same command on commit a60d1aa, and the cold wake at tt from a run of that case alone on commit f632f10, the logic before this change, which gave the same −1.15 codes.
 
 | figure | value |
 |---|---|
-| failures | 0 (lint 0, reset test 0, cocotb 0 of 31 tests) |
-| CPU time of the whole bench | 104.0 s (1.73 minutes) on an otherwise idle machine, where the bench before the drift registers took 93.4 s run just before it; 137.3 s with the flow on the other core, where the bench before took 117.5 and 128.5 s |
-| calibration from reset to lock at N = 12 | 10630 cycles at tt, 10566 at ss, 9506 at ff (43, 42 and 38 µs), two temperature reads of 26 cycles each more than before |
-| STATUS polled from reset | 2 in every cycle until cycle 10451 at tt, then 3 with all seven entries written; every 100 cycles at ss and ff the same |
+| failures | 0 (lint 0, reset test 0, cocotb 0 of 32 tests) |
+| CPU time of the whole bench | 119.5 s (1.99 minutes) with the pytest suite on the other core for most of the run; before, 104.0 s on an otherwise idle machine and 137.3 s with the flow on the other core |
+| calibration from reset to lock at N = 12 | 11589 cycles at tt, 11525 at ss, 10465 at ff (46, 46 and 42 µs), 959 more than before, the wait for the sensor |
+| STATUS polled from reset | 2 in every cycle until cycle 11410 at tt, then 3 with all seven entries written; every 100 cycles at ss and ff the same |
 | STATUS polled from a start-calibration write | 2 until the table is written, in every cycle and every 100 cycles |
 | hop request to preset, a request in each of 64 cycles of a slot | 4 cycles |
 | hop request to preset, the target owing its walk after a move of the reading | 21 cycles at worst, over 197 hops of the chain asked with the loop released and in `hop_after_temperature_move` |
-| wake request to preset | 3 cycles; 19 at worst where the target owes its walk (the chain's 46 wakes) |
+| wake request to preset | 3 cycles in every wake: the chain's 46, `ratio_written_in_standby`, the cold wakes and `table_write_in_standby`; before, 19 at worst in the chain |
+| standby request to the gated clock's stop | 213 cycles at worst in the chain, where standby entry runs the walk that a move of the reading owes |
 | dead ring to calibration failed | 67 cycles after reset |
-| sensor that never settles to calibration failed | 275 cycles after reset, after eight reads |
+| sensor that never settles to calibration failed | 1234 cycles after reset, after eight reads (275 before) |
+| calibration's reading with the sensor rising from ground | code 27 against the sensor's 27.93, no read earlier than 1024 cycles after `dac_en` rose, the first after the wake 1050 cycles after it; code 0 before, from two reads below the string's first tap |
 | longest hop from the loop's hold to `locked` | 178 cycles (712 ns), of which 15 preset and at least 128 lock windows; the hold starts 4 cycles after the write (`hop_in_capture`) |
 | loss of lock after the offset starts | 269 cycles at ±0.2%, 77 at ±1%, 45 at ±3% (16 windows are 512) |
 | watchdog | 499 cycles after the release |
 | wake request to `locked` | 197 cycles, unchanged ratio and new ratio alike |
 | drift case | captured code from 35 to 60 with VCTRL at 0.4538 V, drift set, loop closed throughout, no entry changed |
 | hop after a move from 25 to 125 °C, N = 12 to 8 | preset code 33 (30 written), level 33.08 codes, −0.08 codes |
-| hop chain | 1000 hops, 46 wakes at ratios written in standby, 10 temperature moves, 1046 presets, worst +1.07 codes (N = 12, preset 40 at a level of 38.93) against the rule's 1.460 |
-| cold wake at N = 12 after a calibration at 125 °C, preset against the level at −40 °C | tt 13 against 13.15 (−0.15 codes), ss 21 against 20.88 (+0.12), ff 18 against 18.50 (−0.50) |
-| rule check, VCTRL capture less the running entry's code | worst −1 code over 29 captures on the levels with the reading followed (140 others, off the levels, with the reading behind or the entry written off its level) |
+| hop chain | 1000 hops, 46 wakes at ratios written in standby, 10 temperature moves, 1046 presets, worst −1.01 codes (N = 9, preset 24 at a level of 25.01) against the rule's 1.896 |
+| cold wake at N = 12 after a calibration at 125 °C, preset against the level at −40 °C | tt 12 against 13.15 (−1.15 codes), ss 21 against 20.88 (+0.12), ff 18 against 18.50 (−0.50) |
+| rule check, VCTRL capture less the running entry's code | worst −1 code over 52 captures on the levels with the reading followed (359 others, off the levels, with the reading behind or the entry written off its level) |
 | arithmetic against `coctile.driftrule` | 416 slopes, curvatures and corrected codes, 14 slopes at the field's limit, no miss |
 
 The calibration wrote the same bands as the model's `calibrate` at every ratio and corner.
@@ -205,8 +209,8 @@ The calibration cases hold every DAC code within one of the model's `calibrate`.
 
 ## Fault
 
-`tests/faults/logic_lock_slack.patch` makes the window counter accept a lock window one count above or below its length, a slack a designer could add against the edge near the sampling instant. `make logic-fault` applies it to a copy under `build/` and runs the bench, which printed `failures = 1` on the lean logic (by hand, commit 951fd8c) and again on the logic with the drift registers (by hand, commit a60d1aa): no offset from ±0.2% to ±3% was reported as loss of lock.
+`tests/faults/logic_lock_slack.patch` makes the window counter accept a lock window one count above or below its length, a slack a designer could add against the edge near the sampling instant. `make logic-fault` applies it to a copy under `build/` and runs the bench, which printed `failures = 1` on the lean logic (by hand, commit 951fd8c) again on the logic with the drift registers (by hand, commit a60d1aa), and on the logic with the sensor's count (by hand, commit 3786d40, 119.4 CPU seconds): no offset from ±0.2% to ±3% was reported as loss of lock.
 
 ## Not covered
 
-The logic's flow and its timing, cells and power are recorded in `doc/design/flow.md`. The reset test starts reset with an edge (see the note on the reset edge). The model's hop counts 5 cycles from the request to the preset (`coctile.loopmodel.REQUEST_CYCLES`) and its wake 3 (`WAKE_REQUEST_CYCLES`), which the bench reads in every cycle of a slot and at a wake; a hop or a wake whose target owes its walk, in the 112 cycles after the reading moves, takes up to 21 and 19, which the model does not count. The sensor's reading is the levels table's stand-in, the same linear reading at every corner, until the sensor's own bench gives it. The rule's worst error of 1.460 codes is that of the levels table's points; between the points, where the plant takes each curve's coefficients linearly, the rule's preset from a table written at tt 25 °C reaches −1.461 codes at −34 °C (N = 9, a NumPy run of `coctile.driftrule` on the plant's curves by hand), so a chain that visits that temperature would miss by 0.001 code, and the chain of `hop_chain` did not. The capture's code is the floor of VCTRL's code, not its rounding, so a table that the logic calibrates lies up to a code below the levels, about half a code of the rule's error that `benches/slopes.py` rounds instead. LOCKCFG acts at once and is clamped only from below, and lock comes from count windows rather than the phase window; these stand as `logic-phase-lock` and `cell-lockdet` in `signoff/pending`.
+The logic's flow and its timing, cells and power are recorded in `doc/design/flow.md`. The flow was not run on the logic with the sensor's count and the standby entry's jobs, which add 10 flip-flops (the count, on the gated clock with no reset) and a few gates to the gate's enable and the job launch; standby entry keeps the gated clock running up to about 210 cycles longer after a move of the reading. The reset test starts reset with an edge (see the note on the reset edge). The model's hop counts 21 cycles from the request to the preset (`coctile.loopmodel.REQUEST_CYCLES`), the worst that the bench reads, from a hop whose target owes its walk in the 112 cycles after the reading moves, and its wake 3 (`WAKE_REQUEST_CYCLES`), the worst of every wake of the bench. A wake requested before standby entry has run its owed jobs, up to about 210 cycles after the standby request, waits for its target's walk as a hop does; no case wakes there. The sensor's reading is the levels table's stand-in, the same linear reading at every corner, until the sensor's own bench gives it, and its settling is the plant's exponential, not the schematic's start-up. The rule's worst error of 1.460 codes is that of the levels table's points; between the points, where the plant takes each curve's coefficients linearly, the rule's preset from a table written at tt 25 °C reaches −1.461 codes at −34 °C (N = 9, a NumPy run of `coctile.driftrule` on the plant's curves by hand), so a chain that visits that temperature would miss by 0.001 code, and the chain of `hop_chain` did not. The capture's code is the floor of VCTRL's code, not its rounding, so a table that the logic calibrates lies up to a code below the levels, about half a code of the rule's error that `benches/slopes.py` rounds instead. LOCKCFG acts at once and is clamped only from below, and lock comes from count windows rather than the phase window; these stand as `logic-phase-lock` and `cell-lockdet` in `signoff/pending`.

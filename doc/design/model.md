@@ -64,7 +64,7 @@ With `released=False` the PFD and the divider are held in reset, so the filter h
 
 ## Hops
 
-A hop is timed from its request to the last reference cycle whose mean frequency lies outside ±0.1% of the target, after which it stays inside (`relock`). A hop from lock first waits `REQUEST_CYCLES` reference cycles, 5, at the old ratio from its register write to the preset, the worst that the logic bench reads; `relock` reads that one constant at each call, and the wake reads `WAKE_REQUEST_CYCLES` so, so a change of the logic's latency moves every hop or wake by 4 ns a cycle and nothing else. The entry's code is then preset for 60 ns with the PFD and divider in reset, the regulator following from the old level, and the loop is released. The run stops once 40 cycles in a row lie within a quarter of the tolerance, and a run that has not settled by 1.5 µs counts as 1.5 µs.
+A hop is timed from its request to the last reference cycle whose mean frequency lies outside ±0.1% of the target, after which it stays inside (`relock`). A hop from lock first waits `REQUEST_CYCLES` reference cycles, 21, at the old ratio from its register write to the preset, the worst that the logic bench reads; `relock` reads that one constant at each call, and the wake reads `WAKE_REQUEST_CYCLES` so, so a change of the logic's latency moves every hop or wake by 4 ns a cycle and nothing else. The entry's code is then preset for 60 ns with the PFD and divider in reset, the regulator following from the old level, and the loop is released. The run stops once 40 cycles in a row lie within a quarter of the tolerance, and a run that has not settled by 1.5 µs counts as 1.5 µs.
 
 | scenario | hops | what moves |
 |---|---|---|
@@ -236,7 +236,7 @@ The hop rows above predate the drift rule. With the rule (commit 7f580b1, `pytho
 | `jitter_rms_ps` | | 3.244 | | |
 | CPU minutes (`cpu_simulation_s` + `cpu_model_s`) | 4.55 (246.3 + 26.7 s) | 7.41 (420.4 + 23.9 s, noise 202.6 s) | 1.24 (64.4 + 9.8 s) | 8 at a temperature end, 10 at ss 125 °C, 3 at tt 25 °C |
 
-Every hop keeps the 20% margin under 600 ns at these three points. The bandwidth, margin and jitter figures are those of the sign-off of commit fc02766, since the rule moves no calibration. With `REQUEST_CYCLES` at 10 in place of 5, the model from the parameter files of the ss −40 °C run (`--from` and `--other`, model) gives `hop_relock_ns` of 264 ns, 20 ns more, as every hop moves by 4 ns a cycle; the 16 cycles that the logic may add would give 308 ns. At tt 25 °C the bench reads the sensor but has no other end, so no rule, chain or wake runs. The same point without the rule, in the baseline run by hand at commit 052cc56 at ss −40 °C, gave 596 ns (N = 12 to 7) and `wake_relock_ns` of 656 ns in 4.13 CPU minutes (218.9 + 28.7 s); the CPU of the same runs moves by 10 to 20% with the machine's load.
+Every hop keeps the 20% margin under 600 ns at these three points. The bandwidth, margin and jitter figures are those of the sign-off of commit fc02766, since the rule moves no calibration. With `REQUEST_CYCLES` at 10 in place of 5, the model from the parameter files of the ss −40 °C run (`--from` and `--other`, model) gives `hop_relock_ns` of 264 ns, 20 ns more, as every hop moves by 4 ns a cycle; the 16 cycles that the logic may add would give 308 ns. The figures of this section were run with `REQUEST_CYCLES` at 5; at its present 21 every hop's figure moves by 64 ns, which was not run. At tt 25 °C the bench reads the sensor but has no other end, so no rule, chain or wake runs. The same point without the rule, in the baseline run by hand at commit 052cc56 at ss −40 °C, gave 596 ns (N = 12 to 7) and `wake_relock_ns` of 656 ns in 4.13 CPU minutes (218.9 + 28.7 s); the CPU of the same runs moves by 10 to 20% with the machine's load.
 
 The sign-off's runs (`.ci/run` on a clean clone of commit 3a1eede), with the degenerated pump, the resized divider flip-flops, the noise runs' measured lock point and a hop that waits for no capture, gave `bw_min_mhz` 7.14, 7.19 and 6.62 MHz, `bw_max_mhz` 9.94, 11.84 and 10.38 MHz, `pm_min_deg` 61.8, 56.5 and 62.0°, `hop_relock_ns` 200, 512 and 320 ns, and `jitter_rms_ps` 3.25 ps (ring 2.08, R1 2.00, regulator 1.42, pump 0.45 ps), at tt 25 °C, ss 125 °C and ff −40 °C. Before the hop change a hop waited 27 cycles for a capture, and the same sign-off's figures at ss 125 °C gave 604 ns, over the 600 ns (model bench at ss by hand). At ss −40 °C, where signoff does not hold the row, the hop from the table calibrated at 125 °C takes 592 ns; the drift correction's one drift for every entry still presets up to 15 codes off (see the note on the drift correction), and it stands in `signoff/pending`.
 
