@@ -119,17 +119,6 @@ def slope(cold, hot, span=TEMPERATURE_ENDS[1] - TEMPERATURE_ENDS[0]):
     return codes, codes * scale()[1] * 1e3, 1 / codes
 
 
-def largest(values):
-    """(key, value) of the largest magnitude; a value that is not a number fails."""
-    if not values:
-        raise ValueError("nothing to take the largest of")
-    for key, value in values.items():
-        if not (isinstance(value, (int, float)) and math.isfinite(value)):
-            raise ValueError(f"{key} has the value {value!r}, not a number")
-    key = max(values, key=lambda item: abs(values[item]))
-    return key, values[key]
-
-
 def spread(values):
     """(lowest, highest, mean, sigma) of at least two values."""
     array = np.asarray(list(values), dtype=float)
@@ -237,7 +226,7 @@ def read(point):
     print(f"read_sensor_before_code = {as_code(found['sensor_before_v']):.4f}")
     for k, error in enumerate(errors):
         print(f"read_input{k}_error_codes = {error:.4f}")
-    print(f"read_input_error_largest_codes = {largest(dict(enumerate(errors)))[1]:.4f}")
+    print(f"read_input_error_largest_codes = {mismatch.worst(dict(enumerate(errors)))[1]:.4f}")
     print(f"read_sensor_after_error_codes = {as_code(found['sensor_after_v']) - code:.4f}")
     print(f"read_vctrl_step_mv = {(found['vctrl_after_v'] - found['vctrl_before_v']) * 1e3:.4f}")
     print(f"read_decisions = {' '.join('x' if value is None else str(value) for value in decisions)}")
@@ -300,12 +289,12 @@ def main(argv=None):
     print(f"window_ok = {int(WINDOW[0] <= lowest and highest <= WINDOW[1])}")
     moves = {(name, temp): readings[(name, temp, SUPPLIES[1])] - readings[(name, temp, SUPPLIES[0])]
              for name, temp, vdd in readings if vdd is None}
-    (name, temp), move = largest(moves)
+    (name, temp), move = mismatch.worst(moves)
     print(f"# largest move with the supply at {name} {temp:g} C")
     print(f"supply_move_largest_codes = {move:.4f}")
 
     # current, the largest over the points and supplies
-    (name, temp, supply), current = largest(currents)
+    (name, temp, supply), current = mismatch.worst(currents)
     print(f"# largest current at {name} {temp:g} C, {supply:g} V")
     print(f"current_largest_ua = {current * 1e6:.3f}")
 
@@ -315,10 +304,11 @@ def main(argv=None):
             figures, seconds = operating_point(point, level=level, label=f"_leak{level * 1e3:.0f}mV")
             cpu += seconds
             leaks[(point.name, point.temp, level)] = figures["vctrl_leak_a"]
-    (name, temp, level), leak = largest(leaks)
+    (name, temp, level), leak = mismatch.worst(leaks)
     print(f"# largest leak at {name} {temp:g} C with vctrl at {level:g} V; positive into vctrl")
     print(f"vctrl_leak_largest_na = {leak * 1e9:.5f}")
-    print(f"vctrl_leak_ff_125c_na = {largest({k: v for k, v in leaks.items() if k[:2] == ('ff', 125.0)})[1] * 1e9:.5f}")
+    hot = {key: value for key, value in leaks.items() if key[:2] == ("ff", 125.0)}
+    print(f"vctrl_leak_ff_125c_na = {mismatch.worst(hot)[1] * 1e9:.5f}")
 
     # mismatch: the reading's move from -40 to 125 C over the fixed seeds at tt
     folder = ngspice.runs("tsense") / "mismatch"
@@ -349,7 +339,7 @@ def main(argv=None):
         gap = settled - readings[(point.name, point.temp, None)]
         print(f"startup_{point.name}_{point_label(point.temp)}_us = {moment * 1e6:.3f}")
         print(f"startup_{point.name}_{point_label(point.temp)}_gap_codes = {gap:.4f}")
-    (name, temp), moment = largest(times)
+    (name, temp), moment = mismatch.worst(times)
     print(f"# slowest start-up at {name} {temp:g} C")
     print(f"startup_slowest_us = {moment * 1e6:.3f}")
     print(f"ngspice_cpu_s = {cpu:.1f}")

@@ -108,16 +108,6 @@ def test_slope_resolution_and_millivolts_a_kelvin():
         bench.slope(10.0, 43.0, 0.0)
 
 
-def test_largest_takes_the_largest_magnitude_in_either_order():
-    assert bench.largest({"a": 0.1, "b": -0.3}) == ("b", -0.3)
-    assert bench.largest({"b": -0.3, "a": 0.1}) == ("b", -0.3)
-    assert bench.largest({"a": 0.3, "b": -0.1}) == ("a", 0.3)
-    with pytest.raises(ValueError):
-        bench.largest({"a": float("nan"), "b": 1.0})
-    with pytest.raises(ValueError):
-        bench.largest({})
-
-
 def test_spread_of_the_seeds():
     low, high, mean, sigma = bench.spread([40.0, 42.0, 41.0])
     assert (low, high, mean) == (40.0, 42.0, 41.0)
