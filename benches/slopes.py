@@ -138,7 +138,8 @@ def chosen_rule(samples):
 
 
 def readings(value):
-    return sorted({int(math.floor(value + error + 0.5)) for error in DITHER})
+    """The codes that the SAR may read for a reading of value under its dither; it truncates, as for VCTRL."""
+    return sorted({stored(value + error) for error in DITHER})
 
 
 def stored(level):

@@ -954,7 +954,7 @@ records generated from one sign-off, the ring deck's wire and the run-time accou
        (``doc/design/drift.md``). One drift added to every entry misses by 12.3 to 16.5 codes, one slope set
        per band and code by 2.8 to 8.1, a set per band and code for each process by 2.8 to 5.3; the chosen
        rule, per ratio on the entry's code, its band (the process that the calibration reveals) and its
-       reference reading, second order in the reading's move, by 1.57, 1.89 and 1.90 codes, the SAR's
+       reference reading, second order in the reading's move, by 1.74, 2.17 and 1.90 codes, the SAR's
        truncated capture of the reference and the rounding included. The logic (``rtl/drift_rule.sv``) and the
        model (``coctile/driftrule.py``) use it. The largest preset error that the wake tolerates is not
        printed yet.

@@ -88,9 +88,9 @@ def test_table_reports_the_worst_of_each_corner():
 
 
 def test_dither_spans_the_neighbouring_codes():
-    assert slopes.readings(20.1) == [20]
-    assert slopes.readings(20.3) == [20, 21]
-    assert slopes.readings(20.9) == [21]
+    assert slopes.readings(20.5) == [20]
+    assert slopes.readings(20.1) == [19, 20]
+    assert slopes.readings(20.8) == [20, 21]
 
 
 @pytest.mark.parametrize("edit", [

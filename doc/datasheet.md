@@ -187,7 +187,7 @@ While locked the slots alternate. In the first the SAR captures VCTRL, convertin
 2. At a time when the tile can gate its clock, calibrate again by start calibration, and clear drift by writing a one to bit 6.
 3. A request that returns calibration needed names a stale entry. Calibrate again before requesting it.
 
-Over every move between the temperature ends of a corner, the rule presets an entry within 1.57, 1.89 and 1.90 codes of its level at tt, ss and ff, the truncation of the SAR's capture of the reference included (`make slope-rule`, model of the logic's arithmetic on the schematic ring and sensor).
+Over every move between the temperature ends of a corner, the rule presets an entry within 1.74, 2.17 and 1.90 codes of its level at tt, ss and ff, the truncation of the SAR's capture of the reference included (`make slope-rule`, model of the logic's arithmetic on the schematic ring and sensor).
 
 A window that is not exact while locked sets STATUS.loss of lock, drops `locked` and restarts the wait for lock under the watchdog. In the logic bench a ±0.2, ±1 and ±3% offset was reported after 269, 77 and 45 reference cycles (`make logic-bench`, model). Software gates the tile clock until `locked` returns and clears the flag by writing a one to bit 5.
 

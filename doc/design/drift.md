@@ -31,16 +31,16 @@ An entry whose corrected code lies outside codes 6 to 58 is marked stale. The 49
 
 ## Candidates
 
-Each figure is the worst preset error, the corrected code less the level there, over every entry as the calibration takes it at one point of a corner and moved to each other point of that corner. The reference code is the SAR's capture of the level, which truncates, and both readings carry ±0.3 code of dither. Model of the logic's arithmetic on the schematic ring's curves and the schematic sensor's readings (`make slope-rule`).
+Each figure is the worst preset error, the corrected code less the level there, over every entry as the calibration takes it at one point of a corner and moved to each other point of that corner. The reference code is the SAR's capture of the level, which truncates, and both readings are the SAR's truncated codes of the sensor under ±0.3 code of dither. Model of the logic's arithmetic on the schematic ring's curves and the schematic sensor's readings (`make slope-rule`).
 
 | rule | tt | ss | ff |
 |---|---|---|---|
 | one ratio's captured drift added to every entry (the logic before) | 12.28 | 15.06 | 16.46 |
 | one slope set per band and code, d · (a + b · c), for every process | 7.46 | 8.06 | 2.83 |
 | a slope set per band and code for each process, the process known | 5.28 | 4.06 | 2.83 |
-| per ratio, on code, band and reference reading, second order in d (chosen) | 1.57 | 1.89 | 1.90 |
+| per ratio, on code, band and reference reading, second order in d (chosen) | 1.74 | 2.17 | 1.90 |
 
-With every band that holds the ratio inside the aim window standing for an entry, as a software write may, the chosen rule gives 1.65, 2.35 and 1.90 codes and the others 5 to 21. The first-order rules miss because the move is not linear in the reading: the distance of the level from cz grows by the same factor over the range, so an entry referred at the cold end moves faster per kelvin than one referred at the hot end. The fit of the chosen rule alone, on continuous codes, holds every entry within 0.6 code; the rest of the 1.9 is the capture's truncation of the reference (up to one code low), the rounding of the corrected code and the dither.
+With every band that holds the ratio inside the aim window standing for an entry, as a software write may, the chosen rule gives 2.29, 2.60 and 2.07 codes and the others 5 to 21. The first-order rules miss because the move is not linear in the reading: the distance of the level from cz grows by the same factor over the range, so an entry referred at the cold end moves faster per kelvin than one referred at the hot end. The fit of the chosen rule alone, on continuous codes, holds every entry within 0.6 code; the rest of the 2.2 is the capture's truncation of the reference (up to one code low), the rounding of the corrected code and the dither.
 
 A preset error of one code costs about 27 ns of relock at a same-ratio wake and up to 130 ns where the pump code was carried from the other end (`doc/notes/model-wake-preset-truncation.md`). The wake's tolerance in codes is not printed yet, so the rule is held to its worst error above.
 

@@ -188,7 +188,7 @@ The reset test (`tests/logic/reset_test.sv`, Icarus alone) holds the divided clo
 | wake request to `locked` | 197 cycles, unchanged ratio and new ratio alike |
 | drift case | captured code from 35 to 60 with VCTRL at 0.4538 V, drift set, loop closed throughout, no entry changed |
 | hop after a move from 25 to 125 °C, N = 12 to 8 | preset code 33 (30 written), level 33.08 codes, −0.08 codes |
-| hop chain | 1000 hops, 46 wakes at ratios written in standby, 10 temperature moves, 1046 presets, worst −1.01 codes (N = 9, preset 24 at a level of 25.01) against the rule's 1.896 |
+| hop chain | 1000 hops, 46 wakes at ratios written in standby, 10 temperature moves, 1046 presets, worst −1.01 codes (N = 9, preset 24 at a level of 25.01) against the rule's 1.896, its worst error with the reading's dither rounded; the generator now truncates the reading as the SAR does, which gives 2.171 |
 | cold wake at N = 12 after a calibration at 125 °C, preset against the level at −40 °C | tt 12 against 13.15 (−1.15 codes), ss 21 against 20.88 (+0.12), ff 18 against 18.50 (−0.50) |
 | rule check, VCTRL capture less the running entry's code | worst −1 code over 52 captures on the levels with the reading followed (359 others, off the levels, with the reading behind or the entry written off its level) |
 | arithmetic against `coctile.driftrule` | 416 slopes, curvatures and corrected codes, 14 slopes at the field's limit, no miss |
