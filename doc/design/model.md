@@ -87,12 +87,12 @@ Each end takes its reading from a block run of its own (`Blocks.reading`, which 
 | 6 | −0.24 | −0.40 |
 | 7 | −0.86 | −0.91 |
 | 8 | −0.03 | −0.04 |
-| 9 | +0.08 | −0.18 |
-| 10 | −0.62 | −1.65 |
-| 11 | −0.10 | −1.05 |
+| 9 | +0.08 | +0.82 |
+| 10 | −0.62 | −0.65 |
+| 11 | −0.10 | −0.05 |
 | 12 | +0.14 | −1.59 |
 
-Preset error in codes, model figures from block runs of the schematic (`python3 -m benches.model --corner ss --temp -40` and `--corner ss --temp 125` at commit 7f580b1, with the stand-in reading of Not run). The errors lean low because the calibrated code, which the rule moves, is the SAR's capture, up to one code below the level where it was calibrated: at ss −40 °C N = 7's entry was stored at code 24 for a level of 24.80 at 125 °C, the rule moves it by −0.67 codes against the levels' −0.94, and the rounding presets code 23 for a level of 23.86.
+Preset error in codes, model figures from block runs of the schematic and the sensor's readings (the model bench at ss −40 and 125 °C in the sign-off of commit 333c5ea on two cores). With either reading moved by its dither of 0.3 code the worst is +0.90 and −2.59 codes. The errors lean low because the calibrated code, which the rule moves, is the SAR's capture, up to one code below the level where it was calibrated: at ss −40 °C N = 7's entry was stored at code 24 for a level of 24.80 at 125 °C, the rule moves it by −0.67 codes against the levels' −0.94, and the rounding presets code 23 for a level of 23.86.
 
 ## Chain of hops
 
@@ -106,7 +106,7 @@ Preset error in codes, model figures from block runs of the schematic (`python3 
 
 A move steps the parameters with `between` in 25 steps, and the sensor reads the reading twice at each step with its dither, so the held reading follows by the two-reads rule. Every preset is the logic's: a hop or a written ratio takes the rule's corrected code from the entry's references at the held reading, and a wake at the same ratio the capture at standby entry; a corrected code outside 6 to 58 is refused as stale. Every relock runs through `model.relock` or `model.wake`, cached by end, source, target and preset code (a hop) or supply, target and code (a wake), since the same pair at one end always starts from the same level. The tile runs at the static level of its ratio at each end; the loop's own VCTRL after a move is the temperature-move scenario's. The bench prints the chain's worst hop at each end, its worst wake, its worst preset error and its counts, and holds its hops at this end in `hop_relock_ns` and its wakes in `wake_relock_ns`. Its hops at the other end are printed and not held, since they are the other point's, whose own bench runs them with its own divider and detector runs.
 
-One `model.relock` of the bench costs 0.04 to 0.05 CPU seconds. With the cache the chain ran 84 relocks and 26 to 28 wakes for its 1,214 events (1,000 hop requests, 97 wakes, 117 temperature moves), 5.2 CPU seconds at ss −40 °C and 4.5 at ss 125 °C, inside the bench's CPU lines (runs of commit 7f580b1 above).
+One `model.relock` of the bench costs 0.04 to 0.05 CPU seconds. With the cache the chain ran 107 to 136 relocks and 24 to 32 wakes for its 1,210 to 1,214 events (1,000 hop requests, 94 to 97 wakes, 116 to 117 temperature moves), 5.3 to 6.7 CPU seconds at each temperature end, inside the bench's CPU lines (the sign-off of commit 333c5ea).
 
 ## Wake
 
@@ -122,26 +122,26 @@ At each temperature end the bench runs the short runs at its own N = 12 entry, w
 
 | block runs | ss 125 °C | ss −40 °C |
 |---|---|---|
-| held nodes, VCTRL after 100 µs at 0.95 / 1 / 1.05 of the supply (V) | 0.5954 / 0.6281 / 0.6606 | 0.3641 at each |
+| held nodes, VCTRL after 100 µs at 0.95 / 1 / 1.05 of the supply (V) | 0.5969 / 0.6294 / 0.6619 | 0.3640 at each |
 | VCTRL / `vc1` − tap at the release, worst supply (LSB) | −0.20 / −0.17 (0.95) | −0.01 / −0.01 |
-| dump − VCTRL at the release, worst supply (mV) | +4.17 (0.95) | −0.15 (0.95) |
-| ring at the release against settled | −0.017% | −0.003% |
-| `wake_startup_ns` | 117.2 (preset at 0.95) | 73.8 (bias) |
+| dump − VCTRL at the release, worst supply (mV) | +4.37 (0.95) | −0.15 (0.95) |
+| ring at the release against settled | −0.017% | −0.004% |
+| `wake_startup_ns` | 117.9 (preset at 0.95) | 73.8 (bias) |
 | `wake_latched` | 0 | 0 |
 
 | point | case | worst |
 |---|---|---|
 | ss 125 °C | every ratio from its captured code | 172 ns (N = 8, nominal supply) |
 | ss 125 °C | every ratio of the table of −40 °C from its capture here | 180 ns (N = 7, 0.95 of the supply) |
-| ss 125 °C | a ratio written in standby with the table of −40 °C, at the rule's code | 268 ns (N = 10, 0.95 of the supply, preset error −1.65 codes) |
-| ss 125 °C | the chain's 97 wakes | 268 ns (N = 6 to 10, 0.95 of the supply) |
+| ss 125 °C | a ratio written in standby with the table of −40 °C, at the rule's code | 248 ns (N = 12, 0.95 of the supply) |
+| ss 125 °C | the chain's 94 wakes | 308 ns (N = 10 to 12, written in standby, 1.05 of the supply) |
 | ss −40 °C | every ratio from its captured code | 256 ns (N = 7, nominal supply) |
 | ss −40 °C | every ratio of the table of 125 °C from its capture here | 308 ns (N = 7, nominal supply, capture 0.86 code below the level) |
 | ss −40 °C | a ratio written in standby with the table of 125 °C, at the rule's code | 308 ns (N = 7, nominal supply, preset error −0.86 codes) |
 | ss −40 °C | the chain's 97 wakes | 308 ns (N = 7, 0.95 of the supply) |
 | ss −40 °C | idle at N = 6 while cooling from 125 °C, N = 12 written, cold wake | 172 ns (code 21, preset error +0.14 codes) |
 
-Model figures from block runs and short wake runs of the schematic (`python3 -m benches.model --corner ss --temp 125` and `--corner ss --temp -40` at commit 7f580b1, with the stand-in reading of Not run). `wake_relock_ns` is 268 ns at ss 125 °C, inside the specification's 300 ns, and 308 ns at ss −40 °C, over it: the preset of N = 7 in the 125 °C table's band 2 and pump code 7 lies 0.86 code below its level, from the rule and from the capture alike, and a code there costs about 130 ns (see the note on the wake's preset truncation). Before the drift rule, at commit 685d8cc, the written-ratio case took 576 ns at ss 125 °C and 656 ns at ss −40 °C, because the drift correction added one ratio's drift to every entry. Before the short runs the same cases gave the same worsts from the whole-IP wake runs by hand (ss −40 °C from runs of the 16-cycle wake read at 64 ns, ss 125 °C from the 32-cycle run of commit 614b9ef), since the release state moves the wake by less than a reference cycle at both points. The other four temperature ends were not run by hand. With the short runs the bench took 13.0 CPU minutes at ss 125 °C (the wake 3.0, the noise runs 4.6) and 8.3 at ss −40 °C (the wake 3.1), beside other engineers' runs, against the architecture's 10 and 4 (`wake-budget`).
+Model figures from block runs and short wake runs of the schematic (the model bench at ss 125 and −40 °C in the sign-off of commit 333c5ea on two cores, the hop's request latency at 21 cycles and the wake's at 3). `wake_relock_ns` is 308 ns at both points, over the specification's 300 ns. At ss −40 °C the preset of N = 7 in the 125 °C table's band 2 and pump code 7 lies 0.86 code below its level, from the rule and from the capture alike, and a code there costs about 130 ns (see the note on the wake's preset truncation). At ss 125 °C the worst is a wake of the chain at N = 12 written in standby, and the chain's worst preset error there is −2.59 codes, at N = 12. In the same sign-off tt −40 °C reads 328 ns (N = 11 written in standby after the table of 125 °C), tt 125 °C 252 ns, ff −40 °C 280 ns and ff 125 °C 264 ns. Before the drift rule, at commit 685d8cc, the written-ratio case took 576 ns at ss 125 °C and 656 ns at ss −40 °C, because the drift correction added one ratio's drift to every entry. Before the short runs the same cases gave the same worsts from the whole-IP wake runs by hand (ss −40 °C from runs of the 16-cycle wake read at 64 ns, ss 125 °C from the 32-cycle run of commit 614b9ef), since the release state moves the wake by less than a reference cycle at both points. The other four temperature ends were not run by hand. With the short runs the bench took 13.0 CPU minutes at ss 125 °C (the wake 3.0, the noise runs 4.6) and 8.3 at ss −40 °C (the wake 3.1), beside other engineers' runs, against the architecture's 10 and 4 (`wake-budget`).
 
 ## Noise and jitter
 
@@ -216,27 +216,21 @@ Model figures from block runs of the schematic, at the 8.5 MHz target. The ss 12
 | `hops_stale` | 0 | 0 | 0 | |
 | `jitter_rms_ps`, estimate | not run | 3.33 | not run | ≤ 5 (stretch ≤ 4) |
 
-The hop rows above predate the drift rule. With the rule (commit 7f580b1, `python3 -m benches.model --corner ss --temp -40`, `--corner ss --temp 125` and `--corner tt --temp 25` by hand, one at a time, schematic block runs and the model, with the stand-in reading of Not run):
+The hop rows above predate the drift rule. With the rule, in the sign-off of commit 333c5ea on two cores (schematic block runs and the sensor's readings, the model, the hop's request latency at 21 cycles):
 
-| figure | ss −40 °C | ss 125 °C | tt 25 °C | specification |
-|---|---|---|---|---|
-| `hop_relock_ns` | 244 (table from 125 °C, N = 6 to 7) | 192 (table from −40 °C, N = 6 to 10) | 200 (level at code 6 or 58) | ≤ 600; 480 keeps 20% |
-| hops from this end's table | 192 (N = 6 to 7) | 152 (N = 6 to 7) | 168 (N = 6 to 9) | |
-| hops with the level at code 6 or 58 | 236 | 156 | 200 | |
-| hops from the other end's table | 244 (N = 6 to 7) | 192 (N = 6 to 10) | no other end | |
-| hop after the temperature move | 244 (N = 6 to 7, preset error −0.86 codes) | 192 (N = 6 to 10, −1.65 codes) | no other end | |
-| chain's hops here (`chain_hop_relock_ns`) | 244 (N = 6 to 7) | 192 (N = 8 to 10) | no chain | |
-| chain's hops at the other end, not held | 112 (N = 6 to 8) | 192 (N = 8 to 7) | | |
-| `rule_preset_error_codes` | 0.863 (N = 7) | 1.649 (N = 10) | | |
-| `chain_preset_error_codes` | 0.917 (N = 9, a capture at the same ratio) | 1.649 (N = 10) | | |
-| `wake_relock_ns` | 308 (N = 7) | 268 (N = 10) | no wake row | ≤ 300 |
-| `chain_wake_relock_ns` | 308 | 268 | | |
-| `hops_stale`, `chain_stale` | 0, 0 | 0, 0 | 0 | |
-| `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg` | 6.226, 9.840, 61.52 | 7.211, 11.012, 56.52 | 7.149, 9.954, 61.77 | |
-| `jitter_rms_ps` | | 3.244 | | |
-| CPU minutes (`cpu_simulation_s` + `cpu_model_s`) | 4.55 (246.3 + 26.7 s) | 7.41 (420.4 + 23.9 s, noise 202.6 s) | 1.24 (64.4 + 9.8 s) | 8 at a temperature end, 10 at ss 125 °C, 3 at tt 25 °C |
+| figure | tt −40 °C | tt 125 °C | tt 25 °C | ss −40 °C | ss 125 °C | ff −40 °C | ff 125 °C | specification |
+|---|---|---|---|---|---|---|---|---|
+| `hop_relock_ns` | 332 | 256 | 264 | 308 | 308 | 284 | 268 | ≤ 600; 480 keeps 20% |
+| worst case | table from 125 °C, N = 6 to 11 | chain, N = 8 to 12 | level at code 6 or 58 | table from 125 °C, N = 6 to 7 | chain, N = 8 to 12 | level at code 6, to N = 6 | chain, N = 12 to 10 | |
+| hops from this end's table | 276 | 216 | 232 | 256 | 216 | 268 | 236 | |
+| hops from the other end's table | 332 | 248 | no other end | 308 | 236 | 280 | 220 | |
+| `rule_preset_error_codes` | 1.695 | 1.490 | | 0.863 | 1.593 | 1.019 | 0.916 | |
+| `chain_preset_error_codes` | 1.695 | 1.674 | | 1.593 | 2.593 | 1.696 | 1.916 | |
+| `wake_relock_ns` | 328 | 252 | no wake row | 308 | 308 | 280 | 264 | ≤ 300 |
+| cold wake at N = 12 after idling at N = 6 | 292 (−1.16 codes) | | | 172 (+0.14 codes) | | 224 (−0.47 codes) | | |
+| `hops_stale`, `chain_stale` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | |
 
-Every hop keeps the 20% margin under 600 ns at these three points. The bandwidth, margin and jitter figures are those of the sign-off of commit fc02766, since the rule moves no calibration. With `REQUEST_CYCLES` at 10 in place of 5, the model from the parameter files of the ss −40 °C run (`--from` and `--other`, model) gives `hop_relock_ns` of 264 ns, 20 ns more, as every hop moves by 4 ns a cycle; the 16 cycles that the logic may add would give 308 ns. The figures of this section were run with `REQUEST_CYCLES` at 5; at its present 21 every hop's figure moves by 64 ns, which was not run. At tt 25 °C the bench reads the sensor but has no other end, so no rule, chain or wake runs. The same point without the rule, in the baseline run by hand at commit 052cc56 at ss −40 °C, gave 596 ns (N = 12 to 7) and `wake_relock_ns` of 656 ns in 4.13 CPU minutes (218.9 + 28.7 s); the CPU of the same runs moves by 10 to 20% with the machine's load.
+Every hop keeps the 20% margin under 600 ns. The bandwidth, margin and jitter figures are those of the sign-off of commit fc02766, since the rule moves no calibration. Each cycle of the hop's request latency moves every hop by 4 ns (the model from the parameter files of ss −40 °C with `REQUEST_CYCLES` at 10 in place of 5 gave 264 ns against 244, model). At tt 25 °C the bench reads the sensor but has no other end, so no rule, chain or wake runs. Without the rule, at commit 052cc56, ss −40 °C gave 596 ns (N = 12 to 7) and `wake_relock_ns` of 656 ns (by hand).
 
 The sign-off's runs (`.ci/run` on a clean clone of commit 3a1eede), with the degenerated pump, the resized divider flip-flops, the noise runs' measured lock point and a hop that waits for no capture, gave `bw_min_mhz` 7.14, 7.19 and 6.62 MHz, `bw_max_mhz` 9.94, 11.84 and 10.38 MHz, `pm_min_deg` 61.8, 56.5 and 62.0°, `hop_relock_ns` 200, 512 and 320 ns, and `jitter_rms_ps` 3.25 ps (ring 2.08, R1 2.00, regulator 1.42, pump 0.45 ps), at tt 25 °C, ss 125 °C and ff −40 °C. Before the hop change a hop waited 27 cycles for a capture, and the same sign-off's figures at ss 125 °C gave 604 ns, over the 600 ns (model bench at ss by hand). At ss −40 °C, where signoff does not hold the row, the hop from the table calibrated at 125 °C takes 592 ns; the drift correction's one drift for every entry still presets up to 15 codes off (see the note on the drift correction), and it stands in `signoff/pending`.
 
@@ -275,8 +269,6 @@ The parameter files in `tests/cases/model/` are generated by `make model-paramet
 
 The following were not run or are not in the model, and no figure above stands for them.
 
-- The temperature sensor's bench (`benches.tsense`) is not built. The runs with the drift rule took each end's reading from a stand-in that is not part of the design: the reading column of the drift rule's levels table (`tables/drift_levels.csv`, 11.375 codes at −40 °C and 52.625 at 125 °C at every corner, 27.625 at tt 25 °C), interpolated linearly in temperature, with no ngspice run. Its readings lie 0.375 code from the nearest tap, so the SAR's dither of 0.3 code never moved a read across a code in those runs; the tests show the chain following the dither across a code. Every figure of the rule, the chain and the wakes must be run again with the sensor's own readings.
-- With the drift rule only ss −40 °C, ss 125 °C and tt 25 °C were run; the four other temperature ends and the sign-off were not.
 
 - The figures above were run by hand with the same command and environment variables unset, at ss 125 °C and ff −40 °C in full and at tt 25 °C from its parameter file. The sign-off of commit 9fdc26b ran the bench at all seven points, with the hop's request latency of 5 cycles; its bandwidth, margin and hop figures at every point are in the README.
 - The wake's short runs were run through the model bench by hand at ss 125 °C and ss −40 °C alone; the sign-off was not run with them, and the other four temperature ends print no `wake_relock_ns` yet.
