@@ -35,54 +35,54 @@ Every figure below is from the schematic, that is transistor simulation in ngspi
 | loop bandwidth over the seven ratios, passive box, calibration tolerance and carried pump code | 6.23 to 9.84 MHz (ss −40 °C), 7.21 to 11.01 (ss 125 °C), 6.41 to 10.05 (tt −40 °C), 6.95 to 10.93 (tt 125 °C), 6.63 to 10.20 (ff −40 °C), 6.90 to 10.75 (ff 125 °C), 7.15 to 9.95 (tt 25 °C), with the loop's gain from the pump's weaker side | 5 to 12 MHz | model | model bench in the sign-off (`python3 -m benches.model`) |
 | closed loop's −3 dB bandwidth from the reference and its peaking, at the cases of the lowest and highest crossover and the lowest margin | 12.25 to 20.56 MHz, 1.24 dB (ss 125 °C); 9.49 to 15.88 MHz, 1.91 dB (ss −40 °C); 9.80 to 16.19 MHz, 1.91 dB (tt −40 °C); 11.50 to 19.99 MHz, 1.22 dB (tt 125 °C); 10.17 to 16.94 MHz, 1.87 dB (ff −40 °C); 11.23 to 19.55 MHz, 1.04 dB (ff 125 °C); 11.37 to 16.78 MHz, 1.80 dB (tt 25 °C) | given beside the crossover, which the rows' bandwidth is | model | model bench in the sign-off (`closed_bw_min_mhz`, `closed_bw_max_mhz`, `closed_peaking_db`) |
 | lowest phase margin, same spread | 56.5° (ss 125 °C), 61.5° (ss −40 °C), 61.7° (tt −40 °C), 58.7° (tt 125 °C), 62.0° (ff −40 °C), 58.6° (ff 125 °C), 61.8° (tt 25 °C) | ≥ 50° | model | the same |
-| worst relock after a hop, 42 ordered pairs, tables from both temperature ends | 596 ns (ss −40 °C, table from 125 °C, N = 12 to 7), 516 ns (ss 125 °C, table from −40 °C, N = 11 to 6), 416 and 380 ns (tt −40 and 125 °C), 324 and 316 ns (ff −40 and 125 °C), 200 ns (tt 25 °C) | ≤ 600 ns | model | the same; the hop's preset starts at worst 5 cycles after the request, as the logic bench reads it, and the drift correction's error stays (`hop-cold-table` in `signoff/pending`, `doc/notes/model-drift-correction.md`) |
+| worst relock after a hop, 42 ordered pairs, tables from both temperature ends and a chain of 1,000 hops | 332 ns (tt −40 °C, table from 125 °C, N = 6 to 11), 256 ns (tt 125 °C), 308 ns (ss −40 and 125 °C), 284 and 268 ns (ff −40 and 125 °C), 264 ns (tt 25 °C) | ≤ 600 ns | model | the same; the hop's preset starts at worst 21 cycles after the request, where its target still owes its walk, as the logic bench reads it, and every preset of a table from the other end comes from the drift rule referred to the calibration, within 0.86 to 1.70 codes of its level (`rule_preset_error_codes`) and 2.59 codes over the chain's hops and wakes (`chain_preset_error_codes`, ss 125 °C) |
 | random jitter 10 kHz to 100 MHz at 3.0 GHz, ss 125 °C, estimate | 3.24 ps rms (ring 2.08, R1 2.00, regulator 1.42, pump 0.41, divider 0.17, reference 0.07, buffer 0.07) | ≤ 5 ps (stretch 4 ps) | model | the same, at ss |
 | bandwidth target of the loop-gain calibration | 8.5 MHz, the highest that holds 50° with 5.7° to spare at ss | | model | `make model-sweep` |
 | ring ISF rms / dc at a stage output, ss 125 °C | 0.224 / 0.018 (p side), 0.225 / 0.018 (n side); twice the kick gives 1.018 of twice the shift | linear within 5% | schematic | `python3 -m benches.noise --corner ss` |
 | lock time from a phase error, tt (ss, ff) | 88.5 ns (64.5, 160.5 ns), judged against the loop's lock point | ≤ 600 ns | schematic, settling run with behavioural ring, buffer and divider count, the divider's output stage on `fb`, on the loop decks' charge tolerance at an 8 ps largest step (ff at 7 ps from the start, the largest step between 4 and 8 ps that runs through and meets the halving rule, since its 8 ps run stops on a NaN at every node), ended 35 cycles after the model's lock time | loop bench in the sign-off (`python3 -m benches.settling`) |
-| static phase error, tt (ss, ff) | 2.83 ps, feedback late (3.33 ps, 5.15 ps late) | ≤ 20 ps | schematic: the larger in magnitude of the loop's lock point (`benches/lock_point.sp`, `vc1` held with R1, C2 and every block on VCTRL, two delays at 8 ps that bracket the settling run's own error, the nearest again at 4 ps, 0.041, 0.022 and 0.036 ps of move at tt, ss and ff; +2.83, +1.30 and +5.15 ps) and an agreement run of the settling deck from its state, its drift extrapolated with the model's slow pole (+1.92 ps at tt, +3.33 ps at ss, which the row takes there, 2.03 ps late of the lock point, and +0.54 ps at ff, 4.61 ps early of it; both gaps over 2 ps are printed as findings, `static-agreement-gap`); a 50 nA leak onto VCTRL moved the row's figure at tt by +10.96 ps against 10.96 ps of I·Tref/Icp (`make lock-leak`'s two runs by hand, `doc/design/settling.md`) | loop bench in the sign-off |
-| power at 3.0 GHz in lock, tt (ss, ff) | 0.742 mW (0.652, 0.826 mW), the analog blocks, with the wire load on the top's nets between blocks; with the routed logic's 0.362 mW at tt, 1.10 mW | ≤ 14 mW | schematic, ten reference cycles with every block on transistors in the analog top (`blocks/coctile.sp`); the logic from the flow (OpenSTA at the typical Liberty, its default switching activity) | the same bench; flow bench in the sign-off |
+| static phase error, tt (ss, ff) | 2.81 ps, feedback late (3.33 ps, 5.15 ps late) | ≤ 20 ps | schematic: the larger in magnitude of the loop's lock point (`benches/lock_point.sp`, `vc1` held with R1, C2 and every block on VCTRL, the temperature sensor's select among them, two delays at 8 ps that bracket the settling run's own error, the nearest again at 4 ps, 0.011, 0.001 and 0.035 ps of move at tt, ss and ff; +2.81, +1.30 and +5.15 ps) and an agreement run of the settling deck from its state, its drift extrapolated with the model's slow pole (+2.47 ps at tt, +3.33 ps at ss, which the row takes there, 2.03 ps late of the lock point, and +0.60 ps at ff, 4.55 ps early of it; both gaps over 2 ps are printed as findings, `static-agreement-gap`); a 50 nA leak onto VCTRL moved the row's figure at tt by +10.96 ps against 10.96 ps of I·Tref/Icp (`make lock-leak`'s two runs by hand before the sensor, `doc/design/settling.md`) | loop bench in the sign-off |
+| power at 3.0 GHz in lock, tt (ss, ff) | 0.741 mW (0.650, 0.826 mW), the analog blocks, with the wire load on the top's nets between blocks; with the routed logic's 0.497 mW at tt, 1.24 mW | ≤ 14 mW | schematic, ten reference cycles with every block on transistors in the analog top (`blocks/coctile.sp`); the logic from the flow (OpenSTA at the typical Liberty, its default switching activity) | the same bench; flow bench in the sign-off |
 | counts and correction in lock, tt, ss and ff | 12 output cycles in every reference cycle, correction of the right sign; the dump node within 0.40 mV of VCTRL at the release | `count_ok` and `correction_sign_ok` of 1, `dump_offset_at_release_mv` ≤ 5 mV (the configuration's rows `cycles_count`, `cycles_correction` and `pump_start`) | schematic, the same ten cycles and settling runs | the same bench |
-| largest gap between model and transistors after a phase step, tt (ss, ff) | 7.92% (10.49%, 5.38%), of the initial error, the settling run's gap at tt and ss and the ten cycles' at ff; the ten cycles' model starts from the ring's own frequency before the release (3.00232, 2.99560 and 3.00998 GHz), and their gaps are 2.94, 4.69 and 5.38%; the ten cycles run on ngspice's default charge tolerance, which the halving rule does not show converged (`cycles-tolerance`) | ≤ 20% | model against schematic | the same bench |
+| largest gap between model and transistors after a phase step, tt (ss, ff) | 7.92% (10.49%, 5.16%), of the initial error, the settling run's gap at every corner; the ten cycles' model starts from the ring's own frequency before the release, and their gaps are 3.42, 2.05 and 2.87%; the ten cycles run on ngspice's default charge tolerance, which the halving rule does not show converged (`cycles-tolerance`) | ≤ 20% | model against schematic | the same bench |
 | whole loop on transistors for 500 ns, tt: lock time, static phase error, gap to the model | 72.5 ns, 2.74 ps feedback late, 1.9%; 0.80 ps late of the settling run in the sign-off of commit 89ee1df and 0.91 ps late of the present loop bench's lock point at tt, inside the 2 ps the two-run form must hold; run before the analog top and the pump's sixteen-unit replica, and not again since (7.07 ps and 8 ps late at ngspice's default charge tolerance, commit dc59174) | ≤ 600 ns, ≤ 20 ps, ≤ 20% | schematic, and model against schematic | `make model-transistors` on the loop decks' charge tolerance, by hand, 12,423 CPU seconds; not part of the sign-off |
-| logic bench failures | 0 (Verilator lint, Icarus reset test with the divided clock stopped, 20 cocotb cases around the loop model at tt, ss and ff, STATUS polled in every cycle and every 100 cycles from reset, a start-calibration write and a hop write among them) | 0 | model | logic bench in the sign-off (`make logic-bench`) |
+| logic bench failures | 0 (Verilator lint, Icarus reset test with the divided clock stopped, 32 cocotb cases around the loop model and the ring's curves of every corner, among them STATUS polled in every cycle and every 100 cycles from reset, a TABLE write to the running entry, a read-modify-write across a move of the reading, a hop after a temperature move, a hop as a capture ends, a chain of 1,000 hops with standby entries, written-ratio wakes and temperature moves whose every preset lies within the drift rule's worst error, cold wakes after idling at N = 6 at tt, ss and ff, and the sensor's settling; the drift arithmetic bit for bit against `coctile.driftrule` at 416 points) | 0 | model | logic bench in the sign-off (`make logic-bench`) |
 | loss of lock after a ±0.2 / ±1 / ±3% offset | 269 / 77 / 45 reference cycles | within 16 windows (512 cycles) | model | the same |
 | reference spur, narrowband-FM sideband from the VREG ripple and Kvco, tt (ss, ff) | −72.9 dBc (−79.5, −66.6) | ≤ −32 dBc | schematic, pump, detector, filter and regulator loaded by the ring at the locked offset | spur bench in the sign-off (`python3 -m benches.spur`) |
-| static phase error with pump and detector mismatch, 3σ over six fixed seeds, tt (ss, ff) | 12.71 ps (14.75, 14.59 ps): the loop's own static phase error plus each seed's shift of the lock equation; worst seed 2 at +9.27 ps at tt, +11.11 ps at ss and +11.00 ps at ff | ≤ 20 ps, held at every corner | schematic block runs through the model's lock equation, with the pump's sixteen-unit replica and its fixed diode current on the sink line (`doc/notes/cp-ff-matching.md`) | loop bench in the sign-off |
+| static phase error with pump and detector mismatch, 3σ over six fixed seeds, tt (ss, ff) | 12.68 ps (14.75, 14.60 ps): the loop's own static phase error plus each seed's shift of the lock equation; worst seed 2 at +9.25 ps at tt, +11.11 ps at ss and +11.00 ps at ff | ≤ 20 ps, held at every corner | schematic block runs through the model's lock equation, with the pump's sixteen-unit replica and its fixed diode current on the sink line (`doc/notes/cp-ff-matching.md`) | loop bench in the sign-off |
 | comparator offset after the swapped conversions, 3σ, tt | 0.074 mV | ≤ 1 mV (architecture) | schematic | the same |
 | regulator tracking, VREG − VCTRL, 3σ, tt | 7.49 mV | ≤ 10 mV (architecture) | schematic | the same |
-| standby power, tt, codes held, reference running, analog blocks | 65.3 µW (buffer 53.9, `ibias` input 7.0, comparator 3.9, the rest 0.4); with the routed logic's 108.2 µW, 173.5 µW for the IP | ≤ 0.5 mW (stretch) | schematic | standby bench in the sign-off (`make standby-bench`, `doc/design/standby.md`) |
+| standby power, tt, codes held, reference running, analog blocks | 65.6 µW (buffer 53.9, `ibias` input 7.0, comparator 3.9, temperature sensor 0.24, the rest 0.4); with the routed logic's 116.2 µW, 181.8 µW for the IP | ≤ 0.5 mW (stretch) | schematic | standby bench in the sign-off (`make standby-bench`, `doc/design/standby.md`) |
 | standby entry on transistors from the logic bench's own sequence, tt, ss and ff | 12 of 12 comparator decisions as the RTL's, captured code 35 as the RTL's, at every corner; detector reset and pump off before the divider's reset, the regulator off after it | `decisions_ok` and `order_ok` of 1 (the configuration's rows `standby_capture` and `standby_order`) | schematic, with the DAC, comparator, pump, filter and regulator on transistors | standby bench in the sign-off (`make standby-bench`, `doc/design/standby.md`) |
 | held nodes over 100 µs of standby from the N = 12 entry's tap | within 1.2 mV at −40 °C, +6 mV at tt 25 °C; at 125 °C up to 0.628 (ss), 0.660 (tt) and 0.691 V (ff), ±33 to ±36 mV with the supply moved 5% | | schematic | the whole wake's runs by hand at each corner and temperature end (now `make wake-whole`), and the model bench's short runs at every temperature end in the sign-off (`doc/design/wake.md`) |
-| wake from settled standby on transistors, start-up from the enables | the ring starts without a kick and never latches at any point; bias 38 to 84 ns, rail 22 to 97 ns, pump dump node 53 to 98 ns (the whole IP by hand); the sign-off's short runs give `wake_startup_ns` of 37.9 (ff −40 °C) to 117.1 ns (ss 125 °C, the preset at 0.95 of the supply) | inside the wake's 32 reference cycles (128 ns) | schematic | the same |
-| relock from the wake request, 100 µs of standby, supply at 0.95, 1 and 1.05 of the point's | same ratio 256 / 172 ns (ss −40 / 125 °C), 272 / 168 ns (tt), 264 / 236 ns (ff); a ratio written in standby after a table of the other end 656 / 576 ns (ss), 476 / 440 ns (tt), 384 / 376 ns (ff), which sets `wake_relock_ns` at every point | ≤ 300 ns | model, from the wake's short runs on the schematic (held nodes and preset at each supply, start-up at the nominal) | model bench in the sign-off, at every temperature end; the written-ratio case waits on the drift registers (`coctile:spec:wake_relock`, `logic-drift-registers`) |
-| routed logic's standby power, typical Liberty | 108.2 µW, with the clock gate's arc disabled in standby (280.8 µW before the gate) | with the analog 65.3 µW, 173.5 µW against the plan's 300 µW and 0.5 mW (stretch) | flow (OpenSTA on the routed layout) | flow bench in the sign-off (`python3 -m benches.flow --threads 1`, `doc/design/flow.md`) |
-| logic through the stock OpenROAD flow on asap7, 5% derate | setup 196.10 / 346.59 ps, hold 46.70 / 19.06 ps (slow / fast Liberty), 0 route violations; 3779 cells, 484 flip-flops (304 `DFFHQNx1`) and 461.6 µm² after synthesis with ABC's area script and Yosys's own carry tree (4087 cells and 498.9 µm² with the flow's speed script and its Kogge-Stone adders), in a core of 50% at a placement density of 0.70 | ≥ 0 ps, 0 violations | flow (OpenSTA on the kit's Liberty) | flow bench in the sign-off, 18.29 CPU minutes on one thread (the flow 17.80, 19.7 minutes of wall time), with the global router's guides given a fifth of M2's tracks (`flow/fastroute.tcl`, `doc/notes/flow-route-time.md`) |
-| layout fault `flow-divided-clock-units` | `setup_slack_slow_ps` = `setup_slack_fast_ps` = −494.51, the bench stopped after synthesis in 0.46 CPU minutes | a flow row fails | flow | the sign-off's fault check |
+| wake from settled standby on transistors, start-up from the enables | the ring starts without a kick and never latches at any point; bias 38 to 84 ns, rail 22 to 97 ns, pump dump node 53 to 98 ns (the whole IP by hand); the sign-off's short runs give `wake_startup_ns` of 37.9 (ff −40 °C) to 117.9 ns (ss 125 °C, the preset at 0.95 of the supply) | inside the wake's 32 reference cycles (128 ns) | schematic | the same |
+| relock from the wake request, 100 µs of standby, supply at 0.95, 1 and 1.05 of the point's | worst 328 / 252 ns (tt −40 / 125 °C), 308 / 308 ns (ss), 280 / 264 ns (ff); at ss −40 °C a same-ratio wake at N = 7 after the table of 125 °C, whose capture and rule both preset 0.86 code under its level, at tt −40 °C N = 11 written in standby after the table of 125 °C, at ss 125 °C a wake of the chain at N = 12 written in standby | ≤ 300 ns | model, from the wake's short runs on the schematic (held nodes and preset at each supply, start-up at the nominal) | model bench in the sign-off, at every temperature end (`coctile:spec:wake_relock`, `doc/notes/model-wake-preset-truncation.md`) |
+| routed logic's standby power, typical Liberty | 116.2 µW, with the clock gate's arc disabled in standby (280.8 µW before the gate, on the logic before the drift registers) | with the analog 65.6 µW, 181.8 µW against the plan's 300 µW and 0.5 mW (stretch) | flow (OpenSTA on the routed layout) | flow bench in the sign-off (`python3 -m benches.flow --threads 1`, `doc/design/flow.md`) |
+| logic through the stock OpenROAD flow on asap7, 5% derate | setup 174.95 / 340.31 ps, hold 42.35 / 15.52 ps (slow / fast Liberty), 0 route violations; 6012 cells and 768 flip-flops with the drift registers (3779 and 484 before them), in a core of 50% at a placement density of 0.70 | ≥ 0 ps, 0 violations | flow (OpenSTA on the kit's Liberty) | flow bench in the sign-off, 24.28 CPU minutes on one thread (the flow 23.61, 27.4 minutes of wall time), with the global router's guides given a fifth of M2's tracks (`flow/fastroute.tcl`, `doc/notes/flow-route-time.md`), over the architecture's 20 (`flow-budget`) |
+| layout fault `flow-divided-clock-units` | `setup_slack_slow_ps` = `setup_slack_fast_ps` = −486.73, the bench stopped after synthesis in 0.45 CPU minutes | a flow row fails | flow | the sign-off's fault check |
 | every row with the wire of the ring, divider and detector doubled | met wherever the bench gives a figure at 1×; aim margin 5.8 to 18.7 mV at tt, range_high down by at most 98 MHz, hop 508 ns at ss | the rows' limits | schematic and model | `make wire-study` (`doc/design/wire-load.md`) |
-| planted faults caught | 4 of 4: `logic-lock-slack` (`logic.failures` = 1), `jitter-regulator-tail` (`jitter_rms_ps` = 6.236 at ss 125 °C), `lock-pump-steering` (`bw_min_mhz` = 0.000 at tt 25 °C: the model bench reads the swapped UP side below zero at every pump level, so the loop has no gain; the closed loop's own catch, `lock_time_ns` = 640.51 at tt in the sign-off of commit 56bdb67, stays `make lock-fault` by hand), `flow-divided-clock-units` (`setup_slack_slow_ps` = −494.51) | | model, schematic and flow | the sign-off's fault check (`taskset -c 0,1 /usr/bin/time bash .ci/run` on a clean clone of commit fc02766) |
+| planted faults caught | 4 of 4: `logic-lock-slack` (`logic.failures` = 1), `jitter-regulator-tail` (`jitter_rms_ps` = 6.236 at ss 125 °C), `lock-pump-steering` (`bw_min_mhz` = 0.000 at tt 25 °C: the model bench reads the swapped UP side below zero at every pump level, so the loop has no gain; the closed loop's own catch, `lock_time_ns` = 640.51 at tt in the sign-off of commit 56bdb67, stays `make lock-fault` by hand), `flow-divided-clock-units` (`setup_slack_slow_ps` = −486.73) | | model, schematic and flow | the sign-off's fault check (`taskset -c 0,1 /usr/bin/time bash .ci/run` on a clean clone of commit 333c5ea) |
 
-The rows above are from the sign-off of commit fc02766 (`taskset -c 0,1 /usr/bin/time bash .ci/run` on a clean clone) but where a row names its own run. The loop rows come from its loop points at each corner's own temperature, with the detector's outputs sized for the pump's switch array (`doc/design/pfd.md`), the pump started from its operating point, `ibias` fed through 10 MΩ and 100 fF in every deck but the regulator's ac deck (`loop-regulator-fit`), the settling run's `fb` from the divider's own output stage, the settling run on the loop decks' charge tolerance of 1e-18 C at an 8 ps largest step, which holds the lock point within 0.07 ps of its converged value (`doc/notes/loop-lock-point-step.md`; at ff at 7 ps from the start, since its 8 ps run stopped on a NaN at every node in the sign-off of commit 792cb60, and 7 ps is the largest step above 4 ps that runs through and meets the halving rule, `doc/notes/loop-settling-ff-stop.md`), ended 35 cycles after the model's lock time with the loop's own lock point as the settled value and the agreement run from its state, the ten cycles in the analog top (`blocks/coctile.sp`) with 0.15 fF on each of its 14 nets between blocks, their model started from the ring's own frequency before the release, and at ff at 3 ps (`doc/design/settling.md`), and the pump with its sixteen-unit replica and the fixed diode current on the sink line (`doc/notes/cp-ff-matching.md`). The model rows are held at both temperature ends of every corner and at tt 25 °C, seven points, and the jitter at ss 125 °C; the loop's gain is taken from the pump's weaker side, which moved the bandwidth and margin figures of the sign-off of commit 56bdb67 by at most 0.04 MHz and 0.1°. Every figure of a sign-off run is in `build/signoff/coctile/spec/values.csv` after `make test`.
+The rows above are from the sign-off of commit 333c5ea (`taskset -c 0,1 /usr/bin/time bash .ci/run` on a clean clone) but where a row names its own run; the ring, spur, mismatch and bandwidth rows printed the same figures there as in the sign-off of commit fc02766. The loop rows come from its loop points at each corner's own temperature, with the detector's outputs sized for the pump's switch array (`doc/design/pfd.md`), the pump started from its operating point, `ibias` fed through 10 MΩ and 100 fF in every deck but the regulator's ac deck (`loop-regulator-fit`), the settling run's `fb` from the divider's own output stage, the settling run on the loop decks' charge tolerance of 1e-18 C at an 8 ps largest step, which holds the lock point within 0.07 ps of its converged value (`doc/notes/loop-lock-point-step.md`; at ff at 7 ps from the start, since its 8 ps run stopped on a NaN at every node in the sign-off of commit 792cb60, and 7 ps is the largest step above 4 ps that runs through and meets the halving rule, `doc/notes/loop-settling-ff-stop.md`), ended 35 cycles after the model's lock time with the loop's own lock point as the settled value and the agreement run from its state, the ten cycles in the analog top (`blocks/coctile.sp`) with 0.15 fF on each of its 14 nets between blocks, their model started from the ring's own frequency before the release, and at ff at 3 ps (`doc/design/settling.md`), and the pump with its sixteen-unit replica and the fixed diode current on the sink line (`doc/notes/cp-ff-matching.md`). The model rows are held at both temperature ends of every corner and at tt 25 °C, seven points, and the jitter at ss 125 °C; the loop's gain is taken from the pump's weaker side, which moved the bandwidth and margin figures of the sign-off of commit 56bdb67 by at most 0.04 MHz and 0.1°. Every figure of a sign-off run is in `build/signoff/coctile/spec/values.csv` after `make test`.
 
 The committed plots are the tuning curves at tt (`doc/plots/tuning_tt.png`, `make tuning-plot`, schematic), the lock transient of the 500 ns run with every block on transistors (`doc/plots/lock_tt_500ns.png`, `make model-transistors`, schematic), the ring's ISF at ss (`doc/plots/isf_ss.png`, schematic), the routed logic (`doc/plots/logic_layout.png`, `make flow-plot`, from the flow's GDS), and the closed-loop phase noise by source and the jitter against the bandwidth target at ss (`doc/plots/phase_noise_ss.png` and `doc/plots/jitter_bandwidth.png`, `make model-sweep`, model estimates). `make` writes the settling run's lock transient to `doc/plots/lock_tt.png`, which is not committed.
 
 ## Run time
 
-The sign-off runs one point per core. CPU minutes a point, from the benches' own timing lines in the sign-off's logs (`taskset -c 0,1 /usr/bin/time bash .ci/run` on a clean clone of commit fc02766, two cores of an otherwise idle machine), against the architecture's CPU table:
+The sign-off runs one point per core. CPU minutes a point, from the benches' own timing lines in the sign-off's logs (`taskset -c 0,1 /usr/bin/time bash .ci/run` on a clean clone of commit 333c5ea, two cores of an otherwise idle machine), against the architecture's CPU table:
 
 | bench | points | CPU minutes a point in the sign-off | architecture's line |
 |---|---|---|---|
-| `loop` | tt, ss, ff | 20.67 (tt), 19.52 (ss), 22.17 (ff), the seeded copies, the lock point and the agreement run included; the settling run 343, 299 and 415 CPU seconds (ff at 7 ps from the start, 87,323 points); the ten cycles 439, 420 and 442 (ff at 3 ps); the lock point's three runs 193, 207 and 195 and the agreement run 83, 80 and 83 | 19 |
-| `model` | seven: each corner at −40 and 125 °C, and tt at 25 °C | 1.21 at tt 25 °C; 4.1 to 4.8 at a temperature end with the wake's short runs (2.0 to 2.5 of them), its runs two at a time; 8.07 at ss 125 °C, whose impulse and noise runs (221.7 CPU seconds) run in a process of their own | 3; 8; 10 at ss 125 °C |
-| `ring` | each corner at −40 and 125 °C | 1.34, 1.33 and 1.50 at the −40 °C points, which run both temperature ends; 0.73, 0.96 and 0.73 at the 125 °C points, which run their own end; the ngspice runs alone | 4 |
-| `spur` | tt, ss, ff | 1.21 (tt), 1.23 (ss), 1.34 (ff) | 3.5 |
-| `mismatch` | tt, six seeds, the comparator and regulator rows | 2.34 | 3.5 |
-| `standby` | tt, ss, ff | 3.55 (tt, with the power run), 2.52 (ss), 3.62 (ff) | 6 |
-| `logic` | one | 1.60 | 2 |
-| `flow` | one, on one thread | 18.29 (the flow 17.80), 19.7 minutes of wall time | 20 |
-| faults | `logic-lock-slack` (logic bench, 1.69), `jitter-regulator-tail` (model bench at ss 125 °C, 10.95, with its runs two at a time), `lock-pump-steering` (model bench at tt 25 °C, 1.19: the pump without gain stops the bench after its pump runs with `bw_min_mhz` = 0), `flow-divided-clock-units` (flow bench, 0.46, stopped after synthesis) | logic 2, jitter 12, pump 3, layout 1 |
+| `loop` | tt, ss, ff | 16.05 (tt), 14.15 (ss), 25.41 (ff), the seeded copies, the lock point and the agreement run included; the settling run 246, 205 and 471 CPU seconds (ff at 7 ps from the start, 87,323 points); the ten cycles 327, 295 and 504 (ff at 3 ps); the lock point's three runs 164, 149 and 227 and the agreement run 75, 66 and 99 | 19 |
+| `model` | seven: each corner at −40 and 125 °C, and tt at 25 °C | 1.18 at tt 25 °C; 3.8 to 5.1 at a temperature end with the wake's short runs, the sensor's readings and the chain of 1,000 hops, its runs two at a time; 7.19 at ss 125 °C, whose impulse and noise runs run in a process of their own | 3; 8; 10 at ss 125 °C |
+| `ring` | each corner at −40 and 125 °C | 1.24, 1.04 and 1.03 at the −40 °C points, which run both temperature ends; 0.73, 0.62 and 0.53 at the 125 °C points, which run their own end; the ngspice runs alone | 4 |
+| `spur` | tt, ss, ff | 1.16 (tt), 1.20 (ss), 1.25 (ff) | 3.5 |
+| `mismatch` | tt, six seeds, the comparator and regulator rows | 2.46 | 3.5 |
+| `standby` | tt, ss, ff | 3.73 (tt, with the power run), 3.51 (ss), 2.94 (ff) | 6 |
+| `logic` | one | 2.57 (`logic-budget`) | 2 |
+| `flow` | one, on one thread | 24.28 (the flow 23.61), 27.4 minutes of wall time (`flow-budget`) | 20 |
+| faults | `logic-lock-slack` (logic bench, 2.19), `jitter-regulator-tail` (model bench at ss 125 °C, 8.75, with its runs two at a time), `lock-pump-steering` (model bench at tt 25 °C, 1.04: the pump without gain stops the bench after its pump runs with `bw_min_mhz` = 0), `flow-divided-clock-units` (flow bench, 0.45, stopped after synthesis) | logic 2, jitter 12, pump 3, layout 1 |
 
-The CPU minutes are those the benches print (`cpu_minutes` of the loop, flow, standby and mismatch benches, `cpu_simulation_s` and `cpu_model_s` of the model bench, `ngspice_cpu_minutes` of the ring bench, `bench_cpu_min` of the spur bench, `cpu:` of the logic bench) in `build/signoff/coctile/spec/` and `build/signoff/coctile/faults/`. Each ngspice run's CPU is its own process's, reaped by `os.wait4`, and a bench's total is its runs' sum and its own Python (`doc/notes/measure-run-cpu.md`). The points sum to 136.0 CPU minutes and the faults to 14.3. The whole run took 78.5 minutes of wall time and 152.0 CPU minutes by `/usr/bin/time` (user 9049.9 s, system 67.4 s), the sign-off's points 70.0 minutes of it and the faults 7.6; it ended `SIGNOFF OPEN` with 872 tests passed, 32 of 33 spec items met (`wake_relock` open) and the four faults caught. That is inside the 110 minutes that keep a machine of two cores inside CI's 120 with a margin; the first two recorded attempts, at commits 792cb60 and 7ab5ea4, took 119.6 and 116.9 minutes and 229.4 and 229.8 CPU minutes. Against the second, the ring and spur decks load `clkdiv` with the charge of the divider's clock pins in place of the held divider, three quarters of each ring run's devices (`doc/notes/ring-divider-load.md`: 3.85 to 1.44 ngspice CPU minutes by hand for the ring bench at tt −40 °C, 3.14 to 1.40 for the spur bench at tt, with the same figures to 0.07%), the ff settling and agreement runs take 7 ps in place of 4 ps (`doc/notes/loop-settling-ff-stop.md`), the wake's preset repeats at its own step in place of from zero at half of it (`doc/notes/wake-short-runs.md`), and the flow gives the global router's guides a fifth of M2's tracks and runs on one thread (`doc/notes/flow-route-time.md`). The same points took up to a third more or less CPU from one run to the next on this machine (the ten cycles' 13,712 points at tt 298.1 CPU seconds in the sign-off of commit 0cccfb6, which stopped at ff in the lock point's operating point, and 438.7 in this one), so the lines near their budget, the loop points at 19.5 to 22.2 against 19, stay open (`loop-budget`).
+The CPU minutes are those the benches print (`cpu_minutes` of the loop, flow, standby and mismatch benches, `cpu_simulation_s` and `cpu_model_s` of the model bench, `ngspice_cpu_minutes` of the ring bench, `bench_cpu_min` of the spur bench, `cpu:` of the logic bench) in `build/signoff/coctile/spec/` and `build/signoff/coctile/faults/`. Each ngspice run's CPU is its own process's, reaped by `os.wait4`, and a bench's total is its runs' sum and its own Python (`doc/notes/measure-run-cpu.md`). The points sum to 133.7 CPU minutes and the faults to 12.4. The whole run took 81.1 minutes of wall time and 148.0 CPU minutes by `/usr/bin/time` (user 8804.1 s, system 75.0 s), the sign-off's points 72.5 minutes of it and the faults 7.3; it ended `SIGNOFF OPEN` with 968 tests passed, 32 of 33 spec items met (`wake_relock` open) and the four faults caught. That is inside the 110 minutes that keep a machine of two cores inside CI's 120 with a margin; the sign-off of commit fc02766 took 78.5 minutes and 152.0 CPU minutes, and since then the flow has grown by the drift registers from 18.29 to 24.28 CPU minutes and the logic bench from 1.60 to 2.57, while the loop points took 55.6 CPU minutes against 62.4. The same points took up to a third more or less CPU from one run to the next on this machine (the ten cycles' 13,712 points at tt 298.1, 438.7 and 326.9 CPU seconds in the sign-offs of commits 0cccfb6, fc02766 and 333c5ea), so the lines near their budget stay open (`loop-budget`, `flow-budget`, `logic-budget`).
 
 `make`, the loop bench at tt, takes about 15 CPU minutes by hand and about 12 minutes of wall time with its runs side by side (`python3 -m benches.settling --corner tt`).
 

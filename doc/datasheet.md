@@ -44,7 +44,7 @@ The analog top `coctile` (`blocks/coctile.sp`) joins the ten blocks, the tempera
 | `paddr[7:0]`, `pwdata[31:0]` | in | APB | logic inputs, sampled on the rising `ref` edge | address and write data | `coctile_logic` |
 | `prdata[31:0]` | out | APB | logic outputs, driven while `psel` is high and `pwrite` low | read data | `coctile_logic` |
 | `pready`, `pslverr` | out | APB | tied high and low | no wait states and no error response | `coctile_logic` |
-| `vdd` | supply | 0.70 V ±5% | 1.10 mW at 3.0 GHz in lock at tt (0.7415 mW of analog blocks with the 10 µA bias, schematic, and 0.362 mW of routed logic, flow) and 173.5 µW in standby (65.3 and 108.6 µW), see Results | supply of every block and of the logic | every block, `coctile_logic` |
+| `vdd` | supply | 0.70 V ±5% | 1.24 mW at 3.0 GHz in lock at tt (0.7411 mW of analog blocks with the 10 µA bias, schematic, and 0.497 mW of routed logic, flow) and 181.8 µW in standby (65.6 and 116.2 µW), see Results | supply of every block and of the logic | every block, `coctile_logic` |
 | `vss` | supply | ground | | ground of every block | every block |
 
 Inside the IP the logic drives the analog top's control ports and reads the divider and the comparator; the top passes each to a block pin.
@@ -175,8 +175,8 @@ To calibrate again, for example after drift or calibration needed, gate the tile
 ### Hop
 
 1. Gate the tile clock and write CTRL with the new ratio, enable set and standby clear. A write with the running ratio is no hop.
-2. `locked` falls and STATUS reads state 3 in the cycle after the write. The sequencer loads TABLE[N], ends a slot's capture that is under way, presets the filter for 15 reference cycles (60 ns) with the detector and divider in reset, starting 4 cycles after the write and 5 where the write meets the end of a capture (`make logic-bench`, model), and releases both on one reference edge.
-3. Wait for `locked` (STATUS.state 5), polled at any interval. The frequency is within ±0.1% at most 200 ns after the request at tt, 512 ns at ss and 320 ns at ff (model bench in the sign-off, model). With LOCKCFG at its reset value `locked` rises after four exact windows, at least 128 reference cycles (512 ns) after the release, and in the logic bench at most 178 cycles (712 ns) after the preset began (`make logic-bench`, model).
+2. `locked` falls and STATUS reads state 3 in the cycle after the write. The sequencer loads TABLE[N], ends a slot's capture that is under way, presets the filter for 15 reference cycles (60 ns) with the detector and divider in reset, starting 4 cycles after the write, 5 where the write meets the end of a capture and up to 21 where the entry still owes its walk after a move of the temperature reading (`make logic-bench`, model), and releases both on one reference edge.
+3. Wait for `locked` (STATUS.state 5), polled at any interval. The frequency is within ±0.1% at most 332 ns after the request at tt, 308 ns at ss and 284 ns at ff, tables of the other temperature end included (model bench in the sign-off of commit 333c5ea, model). With LOCKCFG at its reset value `locked` rises after four exact windows, at least 128 reference cycles (512 ns) after the release, and in the logic bench at most 178 cycles (712 ns) after the preset began (`make logic-bench`, model).
 4. A ratio outside 6 to 12 or an invalid entry sets calibration failed, and a stale entry sets calibration needed. A loop that was locked stays locked at its old ratio, and one that was idle stays held. Lock not declared within 500 reference cycles of the release sets loss of lock, marks the entry stale and holds the loop in reset (state 6), and a new request or a calibration is then needed.
 
 ### Drift and loss of lock
@@ -197,7 +197,7 @@ A window that is not exact while locked sets STATUS.loss of lock, drops `locked`
 2. To wake at another ratio, write CTRL during standby with standby still set and the new ratio.
 3. Write CTRL with standby clear. The sequencer loads the entry of CTRL.ratio, which holds its corrected code, runs the start-up and the preset together for 32 reference cycles (128 ns), and releases the loop. In the logic bench `locked` rose 197 cycles (788 ns) after the wake request, for the unchanged and the new ratio alike (`make logic-bench`, model, whose plant has no start-up of the bias, regulator, rail or ring).
 
-In standby the analog blocks draw 65.3 µW at tt (standby bench in the sign-off, schematic), most of it the buffer with its inputs at the stopped rail's level, and the routed logic, whose flip-flops that the wake does not need stand behind the clock gate, 108.2 µW at the typical Liberty (flow bench in the sign-off, flow, `doc/design/flow.md`), 173.5 µW in all. Over 100 µs of standby VCTRL holds within 1.2 mV when cold, and at 125 °C it leaks up to 0.63 to 0.69 V, from where the wake's 32 cycles preset it back (`doc/design/wake.md`). From the wake request the loop is within 0.1% after 256 ns at ss −40 °C and 172 ns at ss 125 °C at an unchanged ratio (model from the wake's short runs on the schematic, model bench by hand).
+In standby the analog blocks draw 65.6 µW at tt (standby bench in the sign-off, schematic), most of it the buffer with its inputs at the stopped rail's level, and the routed logic, whose flip-flops that the wake does not need stand behind the clock gate, 116.2 µW at the typical Liberty (flow bench in the sign-off, flow, `doc/design/flow.md`), 181.8 µW in all. Over 100 µs of standby VCTRL holds within 1.2 mV when cold, and at 125 °C it leaks up to 0.63 to 0.69 V, from where the wake's 32 cycles preset it back (`doc/design/wake.md`). From the wake request the loop is within 0.1% after 256 ns at ss −40 °C and 172 ns at ss 125 °C at an unchanged ratio (model from the wake's short runs on the schematic, model bench by hand).
 
 Enable low stops the blocks in the order of standby entry and holds them off (state 0). Enable high again runs the start-up and serves CTRL.ratio from the table without calibrating, unless start calibration is written.
 
@@ -218,19 +218,19 @@ Every figure is the README's record of the last sign-off or of the run its row n
 | reference_spur | ≤ −32 dBc | −72.9 dBc | −79.5 dBc | −66.6 dBc | schematic | spur bench in the sign-off, `python3 -m benches.spur` |
 | lock_typical, lock from preset codes with a phase error | ≤ 600 ns | 88.51 ns | not held | not held | schematic, settling run with the ring, buffer and the divider's count behavioural and the divider's output stage on transistors, on the loop decks' charge tolerance at an 8 ps largest step, judged against the detector and pump's lock point | loop bench in the sign-off, `python3 -m benches.settling`, at each corner's own temperature |
 | lock_every_corner | ≤ 600 ns | 88.51 ns | 64.51 ns | 160.51 ns | schematic, the same | the same |
-| static_phase_error, before trim | ≤ 20 ps | 2.833 ps, feedback late | 3.326 ps, feedback late | 5.145 ps, feedback late | schematic, the larger of the loop's own lock point, `vc1` held with R1, C2 and every block on VCTRL (`benches/lock_point.sp`, halving moves 0.041, 0.022 and 0.036 ps), and the agreement run from its state (`doc/design/settling.md`) | loop bench in the sign-off of commit fc02766 |
-| power at 3.0 GHz in lock | ≤ 14 mW | 0.7415 mW, the analog blocks; 1.10 mW with the routed logic's 0.362 mW | not held (0.6515 mW) | not held (0.8261 mW) | schematic, ten reference cycles with every block on transistors in the analog top; the logic from the flow, OpenSTA at the typical Liberty with its default switching activity | the same; flow bench in the sign-off |
+| static_phase_error, before trim | ≤ 20 ps | 2.809 ps, feedback late | 3.326 ps, feedback late | 5.152 ps, feedback late | schematic, the larger of the loop's own lock point, `vc1` held with R1, C2 and every block on VCTRL (`benches/lock_point.sp`, halving moves 0.011, 0.001 and 0.035 ps), and the agreement run from its state (`doc/design/settling.md`) | loop bench in the sign-off of commit 333c5ea |
+| power at 3.0 GHz in lock | ≤ 14 mW | 0.7411 mW, the analog blocks; 1.24 mW with the routed logic's 0.497 mW | not held (0.6504 mW) | not held (0.8262 mW) | schematic, ten reference cycles with every block on transistors in the analog top; the logic from the flow, OpenSTA at the typical Liberty with its default switching activity | the same; flow bench in the sign-off |
 | cycles_count and cycles_correction, the ten cycles on transistors | ≥ 1 | 12 output cycles in every reference cycle, correction of the right sign | the same | the same, at a 3 ps largest step | schematic | the same |
-| model_agreement, after a phase step | ≤ 20% | 7.92% | 10.49% | 5.38% | model against schematic | the same |
+| model_agreement, after a phase step | ≤ 20% | 7.92% | 10.49% | 5.16% | model against schematic | the same |
 | pump_start, dump node less VCTRL at the release, the larger of the settling run and the ten cycles | ≤ 5 mV | 0.373 mV | 0.018 mV | 0.395 mV | schematic | the same |
-| hop_relock, 42 ordered pairs, tables from both temperature ends | ≤ 600 ns | 416 / 380 ns, 200 ns at 25 °C | 596 ns (table from 125 °C, N = 12 to 7) / 516 ns (table from −40 °C, N = 11 to 6) | 324 / 316 ns | model | model bench in the sign-off |
-| wake_relock, from the wake request after 100 µs of standby, supply at 0.95 to 1.05 of the point's | ≤ 300 ns | not met: 476 / 440 ns (same ratio 272 / 168 ns) | not met: 656 / 576 ns (same ratio 256 / 172 ns) | not met: 384 / 376 ns (same ratio 264 / 236 ns) | model, from the wake's short runs on the schematic; the worst case is a ratio written in standby after a table of the other end | model bench in the sign-off |
-| standby_power, stretch, codes held, reference running | ≤ 0.5 mW | 65.3 µW, the analog blocks; 173.5 µW with the routed logic's 108.2 µW | not held | not held | schematic; the logic from the flow, OpenSTA at the typical Liberty with the clock gate's arc disabled | standby bench in the sign-off, `make standby-bench`; flow bench in the sign-off |
+| hop_relock, 42 ordered pairs, tables from both temperature ends, a chain of 1,000 hops | ≤ 600 ns | 332 / 256 ns (table from 125 °C, N = 6 to 11, at −40 °C), 264 ns at 25 °C | 308 / 308 ns (table from 125 °C, N = 6 to 7 / the chain, N = 8 to 12) | 284 / 268 ns | model | model bench in the sign-off of commit 333c5ea |
+| wake_relock, from the wake request after 100 µs of standby, supply at 0.95 to 1.05 of the point's | ≤ 300 ns | not met at −40 °C: 328 / 252 ns | not met: 308 / 308 ns | 280 / 264 ns | model, from the wake's short runs on the schematic; the worst cases are presets under their level by the SAR's truncated capture and the drift rule (`doc/notes/model-wake-preset-truncation.md`) | model bench in the sign-off of commit 333c5ea |
+| standby_power, stretch, codes held, reference running | ≤ 0.5 mW | 65.6 µW, the analog blocks; 181.8 µW with the routed logic's 116.2 µW | not held | not held | schematic; the logic from the flow, OpenSTA at the typical Liberty with the clock gate's arc disabled | standby bench in the sign-off, `make standby-bench`; flow bench in the sign-off |
 | standby_capture and standby_order, the project's rows: every comparator decision of the capture as the RTL's, and the turn-off order | ≥ 1 | 12 of 12, code 35; order kept | the same | the same | schematic, the logic bench's sequence at tt replayed at each corner | standby bench in the sign-off |
 | logic_bench failures | 0 | 0 | not held | not held | model | logic bench in the sign-off, `make logic-bench` |
-| logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, 5% derate | ≥ 0 ps | setup 196.10 / 346.59 ps, hold 46.70 / 19.06 ps at the kit's slow / fast Liberty | not held | not held | flow, OpenSTA on the routed layout | flow bench in the sign-off, `make flow-bench` |
+| logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, 5% derate | ≥ 0 ps | setup 174.95 / 340.31 ps, hold 42.35 / 15.52 ps at the kit's slow / fast Liberty | not held | not held | flow, OpenSTA on the routed layout | flow bench in the sign-off, `make flow-bench` |
 | logic_route violations | 0 | 0 | not held | not held | flow, the detailed router | the same |
-| mismatch_static_phase_error, the mean's magnitude plus 3σ over six seeds of the loop's own static phase error plus each seed's shift of the lock equation | ≤ 20 ps | 12.71 ps (mean +3.47 ps, σ 3.08 ps), worst seed 2 at +9.27 ps, feedback late | 14.75 ps (mean +4.08 ps, σ 3.56 ps), worst seed 2 at +11.11 ps | 14.59 ps (mean +5.57 ps, σ 3.01 ps), worst seed 2 at +11.00 ps | schematic block runs through the model's lock equation | loop bench in the sign-off of commit fc02766 |
+| mismatch_static_phase_error, the mean's magnitude plus 3σ over six seeds of the loop's own static phase error plus each seed's shift of the lock equation | ≤ 20 ps | 12.68 ps (mean +3.44 ps, σ 3.08 ps), worst seed 2 at +9.25 ps, feedback late | 14.75 ps, worst seed 2 at +11.11 ps | 14.60 ps, worst seed 2 at +11.00 ps | schematic block runs through the model's lock equation | loop bench in the sign-off of commit 333c5ea |
 | mismatch_comparator_offset after the swapped conversions, 3σ | ≤ 1 mV | 0.074 mV | not held | not held | schematic | mismatch bench, `signoff sim signoff/coctile.toml mismatch --corner tt`, 2.74 CPU minutes |
 | mismatch_regulator_tracking, VREG − VCTRL, 3σ | ≤ 10 mV | 7.486 mV | not held | not held | schematic | the same |
 
@@ -240,7 +240,7 @@ The rows that are not met or not built yet stand in `signoff/pending`.
 
 | row | state | reason |
 |---|---|---|
-| wake_relock | not met, not signed off | the model bench builds the wake from short runs at every temperature end; a wake at the same ratio relocks in 168 to 272 ns at every point, and a ratio written in standby after a table of the other end in 376 to 656 ns (ss −40 °C the worst), because the drift correction presets it far from its level (`hop-cold-table`); the cure is the drift registers (`logic-drift-registers`) |
+| wake_relock | not met, not signed off | the model bench builds the wake from short runs at every temperature end; with the drift rule a ratio written in standby after a table of the other end is preset within 1.7 codes of its level, and the wake reads 252 to 328 ns, over 300 ns at tt −40 °C and at both ends of ss, where the capture's truncation and the rule preset up to 1.7 codes under the level and a code costs up to 130 ns (`coctile:spec:wake_relock`, `wake-tolerance`) |
 
 Open items that bear on integration also stand in `signoff/pending`.
 
