@@ -213,4 +213,4 @@ The calibration cases hold every DAC code within one of the model's `calibrate`.
 
 ## Not covered
 
-The logic's flow and its timing, cells and power are recorded in `doc/design/flow.md`. The sensor's count and the standby entry's jobs add 10 flip-flops (the count, on the gated clock with no reset) and a few gates to the gate's enable and the job launch; with them the flow in the sign-off of commit 333c5ea gave 6012 cells, 768 flip-flops, setup slack 174.95 / 340.31 ps and hold slack 42.35 / 15.52 ps at the slow / fast Liberty and no route violation in 24.28 CPU minutes; standby entry keeps the gated clock running up to about 210 cycles longer after a move of the reading. The reset test starts reset with an edge (see the note on the reset edge). The model's hop counts 21 cycles from the request to the preset (`coctile.loopmodel.REQUEST_CYCLES`), the worst that the bench reads, from a hop whose target owes its walk in the 112 cycles after the reading moves, and its wake 3 (`WAKE_REQUEST_CYCLES`), the worst of every wake of the bench. A wake requested before standby entry has run its owed jobs, up to about 210 cycles after the standby request, waits for its target's walk as a hop does; no case wakes there. The plant's sensor follows the levels table's readings, which the sensor's bench gave at each point, and its settling is the plant's exponential, not the schematic's start-up. The rule's worst error, 2.171 codes from `benches/slopes.py` with the reading truncated as the SAR does, is that of the levels table's points; between the points, where the plant takes each curve's coefficients linearly, the rule's preset from a table written at tt 25 °C reaches −1.461 codes at −34 °C (N = 9, a NumPy run of `coctile.driftrule` on the plant's curves by hand), inside that bound, a NumPy run made on the bound of 1.460 codes that the rounded reading gave before. The capture's code is the floor of VCTRL's code, not its rounding, so a table that the logic calibrates lies up to a code below the levels, and `benches/slopes.py` takes the reference and the reading so. LOCKCFG acts at once and is clamped only from below, and lock comes from count windows rather than the phase window; these stand as `logic-phase-lock` and `cell-lockdet` in `signoff/pending`.
+The logic's flow and its timing, cells and power are recorded in `doc/design/flow.md`. The sensor's count and the standby entry's jobs add 10 flip-flops (the count, on the gated clock with no reset) and a few gates to the gate's enable and the job launch; with them the flow in the sign-off of commit 333c5ea gave 6012 cells, 768 flip-flops, setup slack 174.95 / 340.31 ps and hold slack 42.35 / 15.52 ps at the slow / fast Liberty and no route violation in 24.28 CPU minutes; standby entry keeps the gated clock running up to about 210 cycles longer after a move of the reading. The reset test starts reset with an edge (see the note on the reset edge). The model's hop counts 21 cycles from the request to the preset (`coctile.loopmodel.REQUEST_CYCLES`), the worst that the bench reads, from a hop whose target owes its walk in the 112 cycles after the reading moves, and its wake 3 (`WAKE_REQUEST_CYCLES`), the worst of every wake of the bench. A wake requested before standby entry has run its owed jobs, up to about 210 cycles after the standby request, waits for its target's walk as a hop does; no case wakes there. The plant's sensor follows the levels table's readings, which the sensor's bench gave at each point, and its settling is the plant's exponential, not the schematic's start-up. The rule's worst error, 2.171 codes from `benches/slopes.py` with the reading truncated as the SAR does, is that of the levels table's points; between the points, where the plant takes each curve's coefficients linearly, the rule's preset from a table written at tt 25 °C reaches −1.461 codes at −34 °C (N = 9, a NumPy run of `coctile.driftrule` on the plant's curves by hand, with the reading rounded), inside that bound. The capture's code is the floor of VCTRL's code, not its rounding, so a table that the logic calibrates lies up to a code below the levels, and `benches/slopes.py` takes the reference and the reading so. LOCKCFG acts at once and is clamped only from below, and lock comes from count windows rather than the phase window; these stand as `logic-phase-lock` and `cell-lockdet` in `signoff/pending`.
