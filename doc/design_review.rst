@@ -199,9 +199,9 @@ of the first design. Cases 11 to 15 were also raised on the first reading of the
      - Wake uses the captured code only when the ratio is unchanged, and the requested entry otherwise.
      - The logic bench's standby case writes a new ratio during standby and wakes from that ratio's entry,
        locked 197 cycles after the wake request (model). The wake model runs every target written in
-       standby after its source ran from a table of the other temperature end, its code corrected by the
-       standby capture's drift; at ss −40 °C it takes 656 ns against 300 (model, ``doc/design/model.md``),
-       because the drift correction adds one ratio's drift to every entry (``hop-cold-table``).
+       standby after a table of the other temperature end, at the drift rule's corrected code; in the
+       sign-off of commit 333c5ea the worst wake takes 252 to 328 ns, over 300 at tt −40 °C and at both
+       ends of ss (model, ``doc/design/model.md``, ``coctile:spec:wake_relock``).
    * - 16
      - Drift was propagated only at lock, so the first hop after a temperature move preset from an old
        code and needed about 230 ns of pull-in.
@@ -723,13 +723,13 @@ APB bus model from outside the project, and case 60 is from the datasheet's pin 
      - high
      - A hop or standby request has its target entry computed first, and the model's latency is the logic
        bench's worst.
-     - Done: the drift walk is an add through the table's port, one entry a cycle and the requested entry
-       first, and the walk's other entries go on through the preset. ``hop_in_every_slot_cycle``
-       registers a hop at each of 64 consecutive cycles of a slot: the preset starts 4 cycles after the
-       write, and 5 where the write meets the end of a capture, which the model's hop now takes
-       (``coctile.loopmodel.REQUEST_CYCLES``, ``doc/notes/logic-hop-walk-latency.md``; ``make
-       logic-bench``, model). The arithmetic unit serves no drift walk, since every entry takes the same
-       drift until the per-entry shares are built (``logic-drift-registers``).
+     - Done: the drift walk computes each moved entry afresh on the arithmetic unit, 15 cycles an entry,
+       the requested entry first. ``hop_in_every_slot_cycle`` registers a hop at each of 64 consecutive
+       cycles of a slot: the preset starts 4 cycles after the write, and 5 where the write meets the end of
+       a capture; a hop whose target still owes its walk after a move of the reading waits up to 21
+       cycles, which the model's hop takes (``coctile.loopmodel.REQUEST_CYCLES``), and standby entry
+       finishes every owed walk, so a wake presets 3 cycles after its request (``hop_chain``,
+       ``doc/notes/logic-wake-owed-walk.md``; ``make logic-bench``, model).
    * - 54
      - PWL breakpoints cannot follow the feedback edge and cost more points than they save.
      - high

@@ -149,7 +149,7 @@ In the sign-off of commit 56bdb67 (`.ci/run` on a clean clone, model from schema
 | ff −40 °C | 37.9 | 264 | 384 (N = 10 to 6) | 384 | 10.1, 65.6, 309.7 |
 | ff 125 °C | 44.2 | 236 | 376 (N = 11 to 6) | 376 | 16.1, 42.5, 210.3 |
 
-A wake at the same ratio meets the 300 ns at every point. A ratio written in standby after a table of the other end misses it everywhere, because the drift correction adds one ratio's drift to every entry and presets that ratio up to 15 codes from its level (`hop-cold-table`); its cure is the drift registers, which are not built (`logic-drift-registers`).
+A wake at the same ratio meets the 300 ns at every point. With the drift rule referred to the calibration a ratio written in standby after a table of the other end is preset within 1.7 codes of its level, and the worst wake of the sign-off of commit 333c5ea is 252 to 328 ns, over 300 ns at tt −40 °C and at both ends of ss, where the capture's truncation and the rule preset under the level (model, `doc/design/model.md`, `coctile:spec:wake_relock`).
 
 ## What was not run
 
