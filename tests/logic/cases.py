@@ -792,6 +792,20 @@ async def table_write_to_running_entry(dut):
     bench.check()
 
 
+def walked_misses(found, table, referred, now, written):
+    """Entries of found whose code is not the rule's at the reading now: each from its calibrated code at the
+    reading referred, or from written's (code, reading) for an entry that software wrote."""
+    misses = []
+    for ratio in range(6, 13):
+        band, code, _ = table[ratio]
+        start, reference = written.get(ratio, (code, referred))
+        wanted = min(max(driftrule.predicted(RULE[ratio], band, start, reference, now), 0), 63)
+        if found[ratio]["dac"] != wanted:
+            misses.append(f"N = {ratio}: {found[ratio]['dac']} against {wanted} from code {start} at reading "
+                          f"{reference}")
+    return misses
+
+
 @cocotb.test()
 async def read_modify_write_across_update(dut):
     case = CASES["read_modify_write"]
@@ -820,14 +834,7 @@ async def read_modify_write_across_update(dut):
     now = bench.plant.reads[-1][1]
     await bench.cycles(case["walk_cycles"])
     final = await bench.table()
-    misses = []
-    for ratio in range(6, 13):
-        band, code, _ = table[ratio]
-        start, reference = (entry_fields(word)["dac"], written_at) if ratio == case["entry"] else (code, referred)
-        wanted = min(max(driftrule.predicted(RULE[ratio], band, start, reference, now), 0), 63)
-        if final[ratio]["dac"] != wanted:
-            misses.append(f"N = {ratio}: {final[ratio]['dac']} against {wanted} from code {start} at reading "
-                          f"{reference}")
+    misses = walked_misses(final, table, referred, now, {case["entry"]: (entry_fields(word)["dac"], written_at)})
     dut._log.info(f"read-modify-write across an update: N = {case['entry']} read {entry_fields(word)['dac']}, "
                   f"updated {updated[case['entry']]['dac']}, written back, then {final[case['entry']]['dac']} at "
                   f"reading {now}; readings {referred}, {written_at}, {now}")
@@ -1076,13 +1083,7 @@ async def table_write_in_standby(dut):
     now = bench.plant.reads[-1][1]
     await bench.cycles(case["walk_cycles"])
     found = await bench.table()
-    misses = []
-    for ratio in range(6, 13):
-        band, start, _ = table[ratio]
-        start = written if ratio == case["entry"] else start
-        wanted = min(max(driftrule.predicted(RULE[ratio], band, start, referred, now), 0), 63)
-        if found[ratio]["dac"] != wanted:
-            misses.append(f"N = {ratio}: {found[ratio]['dac']} against {wanted}")
+    misses = walked_misses(found, table, referred, now, {case["entry"]: (written, referred)})
     dut._log.info(f"table write in standby: N = {case['entry']} written {written} in standby, woken at it, preset "
                   f"{preset} cycles after the wake request, slope job done {preset + sloped} cycles after it, then "
                   f"{found[case['entry']]['dac']} at reading {now} from {referred}")
@@ -1131,13 +1132,7 @@ async def table_write_during_walk(dut):
     now = bench.plant.reads[-1][1]
     await bench.cycles(case["walk_cycles"])
     final = await bench.table()
-    misses = []
-    for ratio in range(6, 13):
-        band, start, _ = table[ratio]
-        start, reference = (written, written_at) if ratio == case["entry"] else (start, referred)
-        wanted = min(max(driftrule.predicted(RULE[ratio], band, start, reference, now), 0), 63)
-        if final[ratio]["dac"] != wanted:
-            misses.append(f"N = {ratio}: {final[ratio]['dac']} against {wanted}")
+    misses = walked_misses(final, table, referred, now, {case["entry"]: (written, written_at)})
     dut._log.info(f"table write during the walk: N = {case['entry']} written {written} while the unit computed it, "
                   f"then {final[case['entry']]['dac']} at reading {now} from {written_at}")
     assert not misses, "; ".join(misses)
