@@ -40,11 +40,7 @@ def deck(point, level, code, dac_code, ring_current, delay, lead, step):
     values.update({f"c{k}": str((code >> k) & 1) for k in range(5)})
     values.update({f"d{k}": str((dac_code >> k) & 1) for k in range(6)})
     values.update({f"ring{2 - k}": f"{value:.9e}" for k, value in enumerate(ring_current)})
-    text = DECK.read_text()
-    for name, value in values.items():
-        text, found = re.subn(rf"(?m)^(\.param .*?\b{name}=)\S+", lambda match: f"{match[1]}{value}", text)
-        if found != 1:
-            raise ngspice.SimulationError(f"{DECK} sets {name} on {found} .param lines, not one")
+    text = ngspice.with_parameters(DECK.read_text(), values, DECK)
     text, found = re.subn(r"(?m)^set largest = \S+$", f"set largest = {step:.4e}", text)
     if found != 1:
         raise ngspice.SimulationError(f"{DECK} has {found} lines setting the largest step, not one")

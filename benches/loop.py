@@ -298,12 +298,8 @@ PUMP_NODE = re.compile(r"(?m)^(xcp\.[a-z0-9_.]+|vbn|ibias) = (\S+)$")
 
 def pump_start_deck(point, code, level):
     """The pump's operating-point deck at a code with vctrl held at level."""
-    text = PUMP_START_DECK.read_text()
     values = {"level": f"{level:.6f}", **{f"code{bit}": str((int(code) >> bit) & 1) for bit in range(5)}}
-    for name, value in values.items():
-        text, found = re.subn(rf"(?m)^(\.param .*?\b{name}=)\S+", lambda match: f"{match[1]}{value}", text)
-        if found != 1:
-            raise ngspice.SimulationError(f"{PUMP_START_DECK} sets {name} on {found} .param lines, not one")
+    text = ngspice.with_parameters(PUMP_START_DECK.read_text(), values, PUMP_START_DECK)
     title, _, body = text.partition("\n")
     return title + "\n" + ngspice.header(point) + ngspice.netlist(BLOCKS) + ngspice.bias_source() + body
 
@@ -371,10 +367,7 @@ def regulator_ac_deck(point, level, ring_current):
         raise ValueError(f"the ring current needs two or three coefficients, not {coefficients}")
     coefficients = [0.0] * (3 - len(coefficients)) + coefficients
     values = {"level": level, "ring2": coefficients[0], "ring1": coefficients[1], "ring0": coefficients[2]}
-    for name, value in values.items():
-        text, found = re.subn(rf"(?m)^(\.param .*?\b{name}=)\S+", lambda match: f"{match[1]}{value:.9e}", text)
-        if found != 1:
-            raise ngspice.SimulationError(f"{REGULATOR_DECK} sets {name} on {found} .param lines, not one")
+    text = ngspice.with_parameters(text, values, REGULATOR_DECK, ".9e")
     title, _, body = text.partition("\n")
     return title + "\n" + ngspice.header(point) + ngspice.netlist(BLOCKS) + body
 

@@ -93,11 +93,7 @@ def code_window():
 def compose(corner, parameters, start=()):
     """The tuning deck with the corner's header, the blocks, the kit cells and the starting guess after its title,
     and its parameters set."""
-    text = DECK.read_text()
-    for name, value in parameters.items():
-        text, found = re.subn(rf"(?m)^(\.param .*?\b{name}=)\S+", lambda match: f"{match[1]}{value:.6g}", text)
-        if found != 1:
-            raise ngspice.SimulationError(f"{DECK} sets {name} on {found} .param lines, not one")
+    text = ngspice.with_parameters(DECK.read_text(), parameters, DECK, ".6g")
     title, _, body = text.partition("\n")
     parts = [title, ngspice.header(corner), ngspice.netlist(BLOCKS), ngspice.kit_cells(KIT), ngspice.bias_source(),
              "\n".join(start)]

@@ -38,11 +38,7 @@ RIPPLE_STEP = 2e-12
 def compose(deck, point, parameters, blocks, kit=()):
     """A deck file with the corner's header, the blocks, the kit cells and the bench drivers after its title, and
     its parameters set."""
-    text = Path(deck).read_text()
-    for name, value in parameters.items():
-        text, found = re.subn(rf"(?m)^(\.param .*?\b{name}=)\S+", lambda match: f"{match[1]}{value:.9g}", text)
-        if found != 1:
-            raise ngspice.SimulationError(f"{deck} sets {name} on {found} .param lines, not one")
+    text = ngspice.with_parameters(Path(deck).read_text(), parameters, deck, ".9g")
     title, _, body = text.partition("\n")
     return "\n".join([title, ngspice.header(point).rstrip(), ngspice.netlist(blocks).rstrip(),
                       ngspice.kit_cells(list(kit)).rstrip(), f".include {bench.DRIVERS}",

@@ -47,18 +47,10 @@ def as_code(volts):
     return (volts - first) / step
 
 
-def set_parameters(text, parameters, path):
-    for name, value in parameters.items():
-        text, found = re.subn(rf"(?m)^(\.param .*?\b{name}=)\S+", lambda match: f"{match[1]}{value:.9g}", text)
-        if found != 1:
-            raise ngspice.SimulationError(f"{path} sets {name} on {found} .param lines, not one")
-    return text
-
-
 def compose(path, point, parameters, netlist=None):
     """A deck with the corner's header and the sensor, or a seeded netlist file, after its title, and its
     parameters set."""
-    text = set_parameters(Path(path).read_text(), parameters, path)
+    text = ngspice.with_parameters(Path(path).read_text(), parameters, path, ".9g")
     title, _, body = text.partition("\n")
     blocks = ngspice.netlist(BLOCKS) if netlist is None else f".include {Path(netlist).resolve()}\n"
     return title + "\n" + ngspice.header(point) + blocks + body
@@ -211,7 +203,7 @@ def read(point):
         raise ValueError(f"the reading, code {code:.3f}, has no tap a code either side of it")
     level = dac.WINDOW[1] if code < 31.5 else dac.WINDOW[0]
     parameters = {"level": level, "tap_low": dac.tap(below), "tap_high": dac.tap(below + 2)}
-    text = set_parameters(READ_DECK.read_text(), parameters, READ_DECK)
+    text = ngspice.with_parameters(READ_DECK.read_text(), parameters, READ_DECK, ".9g")
     title, _, body = text.partition("\n")
     text = (title + "\n" + ngspice.header(point) + ngspice.netlist(READ_BLOCKS) + body)
     folder = ngspice.runs("tsense") / f"{point.name}_{point.temp:g}C_read"

@@ -100,11 +100,7 @@ def bits(prefix, value, count):
 def compose(path, point, blocks, parameters, kit=(), drivers=False):
     """A deck with the point's header, the blocks, the kit cells and the bench drivers after its title line, and
     the given values in place of its own .param entries."""
-    text = Path(path).read_text()
-    for name, value in parameters.items():
-        text, found = re.subn(rf"(?m)^(\.param .*?\b{re.escape(name)}=)\S+", lambda match: f"{match[1]}{value}", text)
-        if found != 1:
-            raise ngspice.SimulationError(f"{path} sets {name} on {found} .param lines, not one")
+    text = ngspice.with_parameters(Path(path).read_text(), parameters, path)
     title, _, body = text.partition("\n")
     parts = [title, ngspice.header(point), ngspice.netlist(blocks), ngspice.kit_cells(kit)]
     if drivers:

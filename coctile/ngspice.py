@@ -159,6 +159,17 @@ def header(corner):
     ]) + "\n"
 
 
+def with_parameters(text, values, source, form=""):
+    """text with each of values, formatted by form, in place of its entry on the one .param line that sets it; a
+    name that source sets on no line or on several fails."""
+    for name, value in values.items():
+        text, found = re.subn(rf"(?m)^(\.param .*?\b{re.escape(name)}=)\S+",
+                              lambda match: f"{match[1]}{format(value, form)}", text)
+        if found != 1:
+            raise SimulationError(f"{source} sets {name} on {found} .param lines, not one")
+    return text
+
+
 def netlist(blocks):
     """The blocks' subcircuits: signoff's netlist when it runs the bench, else the files in blocks/."""
     if under_signoff():

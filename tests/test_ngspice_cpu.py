@@ -204,3 +204,16 @@ def test_a_limit_is_never_set_twice_and_goes_with_an_error():
                     pass
             raise ValueError("inside")
     assert ngspice.SLOTS.free is None
+
+
+def test_parameters_take_their_one_param_line_in_the_given_form():
+    from coctile.ngspice import SimulationError, with_parameters
+    deck = "* title\n.param level=0.3 code=1\n.param step=1e-12\nR1 a b 1k\n"
+    text = with_parameters(deck, {"level": 0.123456789, "step": 4e-12}, "deck", ".6g")
+    assert ".param level=0.123457 code=1\n" in text and ".param step=4e-12\n" in text
+    assert ".param level=0.45 code=1" in with_parameters(deck, {"level": "0.45"}, "deck")
+    for values in ({"missing": 1}, {"evel": 1}):
+        with pytest.raises(SimulationError):
+            with_parameters(deck, values, "deck")
+    with pytest.raises(SimulationError):
+        with_parameters(deck + ".param level=0.5\n", {"level": 1}, "deck")
