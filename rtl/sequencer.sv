@@ -270,7 +270,6 @@ module sequencer (
     logic [2:0]  next_job;
     logic        stopping;
     logic        allowed;
-    logic        first;
     logic        busy;
     logic        launch;
     logic        dropped;
@@ -292,15 +291,14 @@ module sequencer (
     assign stopping = state == STANDBY_PUMP || state == STANDBY_DIVIDER || state == STANDBY;
     assign allowed = stopping || (!asked && !standby && state != REQUEST && state != INTERPOLATE
         && state != INTERPOLATE_WAIT && state != CHOOSE && state != RULE_WAIT);
-    assign first = waiting;
     assign busy = running || ready != '0 || latching != '0;
     // the unit runs on the gated clock, so a job is launched only while it runs
-    assign launch = awake && !running && ready[next_job] && (allowed || first);
+    assign launch = awake && !running && ready[next_job] && (allowed || waiting);
     // a new reference of the job's entry, from software or a calibration capture, drops its result
     assign dropped = (table_write && written_entry == job) || unreferred[job];
     assign finished = running && arithmetic_done;
     assign aborted = running && !finished && (dropped || (moving && job_walks)
-        || !(allowed || (first && job == requested)));
+        || !(allowed || (waiting && job == requested)));
     assign claimed = (state == REQUEST && job != requested) || stored || spoiled || expired || calibrated
         || unreachable;
     assign landed = finished && job_walks && pending[job] && !dropped && !moving && !claimed;
@@ -836,6 +834,7 @@ module sequencer (
             awake <= !(state == STANDBY && standby && !busy);
         end
     end
+
     // STATUS and locked follow the request from the cycle it is registered: a calibration owed after reset or
     // by command reads calibrating, and a hop leaves the locked state at once
     logic owed;
