@@ -1,8 +1,11 @@
-held-node leakage in standby, the filter with everything that hangs on vctrl and vc1
+held nodes in standby, the filter with everything that hangs on vctrl and vc1, the pump and the dac on
 * benches/wake.py puts the corner's header and the blocks after this title and sets the parameters below
 
 .param level=0.39
 .param supply=1
+* preset low, as in standby: the dac's buffer is parked and both nodes float; high: the buffer holds them at the
+* code's tap
+.param preset=0
 .param band0=0 band1=0 band2=0
 .param icp0=0 icp1=0 icp2=0 icp3=0 icp4=0
 .param d0=0 d1=0 d2=0 d3=0 d4=0 d5=0
@@ -19,10 +22,12 @@ Rreference vref_source vref 100
 Creference vref 0 2p
 Cw_vref vref 0 {cwire}
 
-* static logic levels of standby through 1 kohm: every enable low, codes kept
+* static logic levels of standby through 1 kohm: pump and dac enabled, regulator off, codes kept
 Vhigh high_source 0 {vdd*supply}
 Rhigh high_source high_pin 1k
 Rlow low 0 1k
+Vpreset preset_source 0 {preset*vdd*supply}
+Rpreset preset_source preset_pin 1k
 Vband0 band0_source 0 {band0*vdd*supply}
 Rband0 band0_source band0 1k
 Vband1 band1_source 0 {band1*vdd*supply}
@@ -60,34 +65,31 @@ Vcmp_meter vctrl cmp_vctrl 0
 Vdac_meter vctrl dac_vctrl 0
 Vdac_c1_meter vc1 dac_vc1 0
 
-* the detector in reset holds up and dn low and their complements high
-Xcp low high_pin low high_pin pump_vctrl ibias icp0 icp1 icp2 icp3 icp4 low vbn vdd 0 cp
+* the detector in reset holds up and dn low and their complements high, so every source and sink runs into the
+* dump node, which the follower holds at vctrl
+Xcp low high_pin low high_pin pump_vctrl ibias icp0 icp1 icp2 icp3 icp4 high_pin vbn vdd 0 cp
 Xlf vctrl vc1 0 lf
-Xdac d0 d1 d2 d3 d4 d5 low low low dac_vctrl dac_vc1 tap vref vdd 0 dac
+Xdac d0 d1 d2 d3 d4 d5 high_pin preset_pin low dac_vctrl dac_vc1 tap vref vdd 0 dac
 Xreg reg_vctrl vreg vbn low vdd 0 reg
 Xring vreg band0 band1 band2 outp outn 0 ring
-Xtsense cmp_vctrl low low vref cmp_inp vdd 0 tsense
+* the sensor's enable is the dac's, as in the ip
+Xtsense cmp_vctrl low high_pin vref cmp_inp vdd 0 tsense
 Xcmp cmp_inp tap low low cmp_outp cmp_outn vdd 0 cmp
 Cw_vctrl vctrl 0 {cwire}
 Cw_vc1 vc1 0 {cwire}
 Cw_tap tap 0 {cwire}
 Cw_cmp_inp cmp_inp 0 {cwire}
 
-* the capture leaves both held nodes at the level; a switch holds them there for the operating point and opens
-* at the start of the hold
+* with the buffer parked both held nodes start at the level: a switch holds them there for the operating point
+* and opens at the start of the hold; with the buffer holding, the switches stay open and the buffer sets them
 Vlevel level 0 {level}
-Vopen open 0 pwl(0 {vdd} 0.1n 0)
+Vopen open 0 pwl(0 {vdd*(1-preset)} 0.1n 0)
 Shold_vctrl level vctrl open 0 hold
 Shold_vc1 level vc1 open 0 hold
-* the bias input is held near its standby level with them: its ideal 10 ua source has only 10 mohm beside it, and
-* no operating point was found at some points while newton's first steps left the pump's standby switch off
-Vbias_level bias_level 0 0.02
-Shold_ibias bias_level ibias open 0 hold
 .model hold sw vt=0.35 vh=0.05 ron=1 roff=1e18
 
-* in standby the rail, the tap tree, the dac's output and the band plates float but for leakage, so every node
-* gets 1 tohm to ground, 0.4 pa on vctrl, and the operating point needs more than the default 100 newton
-* iterations
+* in standby the rail and the band plates float but for leakage, so every node gets 1 tohm to ground, 0.4 pa on
+* vctrl, and the operating point needs more than the default 100 newton iterations
 .options method=gear itl1=1000 rshunt=1e12
 
 .control
@@ -108,10 +110,11 @@ meas tran dac_end find i(vdac_meter) at=$&hold
 meas tran dac_c1_end find i(vdac_c1_meter) at=$&hold
 meas tran vreg_standby find v(vreg) at=$&hold
 meas tran vbn_standby find v(vbn) at=$&hold
+meas tran dump_standby find v(xcp.dump) at=$&hold
 print vctrl_start vc1_start vctrl_end vc1_end
 print pump_start reg_start cmp_start dac_start dac_c1_start
 print pump_end reg_end cmp_end dac_end dac_c1_end
-print vreg_standby vbn_standby
+print vreg_standby vbn_standby dump_standby
 * the standby state at the end of the hold, the starting guess of the wake's preset and start-up runs
 wrnodev standby.txt
 rusage totiter traniter tranpoints

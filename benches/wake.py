@@ -21,14 +21,24 @@ KIT = ["BUFx12f_ASAP7_75t_R"]
 RUNS = ngspice.runs("wake")
 HOLD = 100e-6
 REFERENCE_PERIOD = 4e-9
-# the logic's request cycle raises the enables and its 32 wake cycles hold the preset before the release
-# (rtl/sequencer.sv), so the release follows the enables by 33 reference cycles
+# the pump and the dac stay on through standby; the logic's request cycle raises the regulator's enable and the
+# preset and loads the target code, and its 16 wake cycles hold the preset before the release (rtl/sequencer.sv),
+# so the release follows the regulator's enable by 17 reference cycles
 LEAD = REFERENCE_PERIOD
-RELEASE = LEAD + 32 * REFERENCE_PERIOD
+WAKE_CYCLES = 16
+RELEASE = LEAD + WAKE_CYCLES * REFERENCE_PERIOD
+# the ends of the window of dac codes, the farthest codes a ratio written in standby can be preset from
+FAR_CODES = (6, 58)
+# the specification's supply range, 0.70 V +-5%: capture and wake each lie at either end
+SUPPLY_RANGE = (0.665, 0.735)
 EDGE = 0.5e-9
-# the run ends 12 ns after the release: the last three stretches of 2 ns give the final values, the last eight ring
-# periods the final frequency, and the last 3 ns the latch check
-WINDOW = RELEASE + 12e-9
+# in standby the regulator's bias filter, pulled low behind its 20 kohm, takes most of the 10 uA input from vbn, so
+# vbn still rises at the release (doc/notes/wake-standby-bias.md); the preset run and the whole wake go on to
+# 128 ns after the edge, where vbn's last stretches give its settled value
+BIAS_WINDOW = 128e-9
+# the whole wake ends 12 ns after the release or there, whichever is later: the last three stretches of 2 ns give
+# the final values, the last eight ring periods the final frequency, and the last 3 ns the latch check
+WINDOW = max(RELEASE + 12e-9, BIAS_WINDOW)
 STRETCH = 2e-9
 LAST = 3e-9
 # the divider's edges in reset hold the step at 5 ps, as in the ring bench (doc/notes/ring-bench-timestep.md); a run
@@ -36,9 +46,9 @@ LAST = 3e-9
 # at node high), is repeated once at 4 ps (doc/notes/wake-standby-operating-point.md)
 STEP = 5e-12
 RETRY_STEP = 4e-12
-SIGNALS = ("cp_en", "vbn", "vreg", "vctrl", "vc1", "tap", "outp", "outn", "clkout", "dump")
-PRESET_SIGNALS = ("cp_en", "vbn", "vreg", "vctrl", "vc1", "tap", "dump", "preset")
-STARTUP_SIGNALS = ("cp_en", "vbn", "vreg", "vctrl", "outp", "outn", "dump")
+SIGNALS = ("reg_en", "vbn", "vreg", "vctrl", "vc1", "tap", "outp", "outn", "clkout", "dump")
+PRESET_SIGNALS = ("reg_en", "vbn", "vreg", "vctrl", "vc1", "tap", "dump", "preset")
+STARTUP_SIGNALS = ("reg_en", "vbn", "vreg", "vctrl", "outp", "outn", "dump")
 # the preset run has no ring, so it takes a 200 ps largest step on the loop decks' charge tolerance; at ss 125 c it
 # leaves the same release state as a 20 ps run with gear integration, within 0.01 mV
 PRESET_STEP = 200e-12
@@ -125,14 +135,16 @@ def read_values(log, names, folder):
     return found
 
 
-def held_nodes(point, level, supply=1.0, codes=None, guess=None):
-    """Held-node levels after 100 us of standby from the captured level on both, and the currents that the
-    blocks take from vctrl and vc1 at its start and end, in nA; codes is (band, DAC code, pump code), by default
-    the point's N = 12 entry, and guess another held-node result whose standby state seeds the operating point."""
+def held_nodes(point, level, supply=1.0, codes=None, guess=None, buffer=False):
+    """Held-node levels after 100 us of standby, and the currents that the blocks take from vctrl and vc1 at its
+    start and end, in nA; codes is (band, DAC code, pump code), by default the point's N = 12 entry, and guess
+    another held-node result whose standby state seeds the operating point. The DAC's buffer is parked and both
+    nodes start at level and float; with buffer it holds them at the code's tap, which must lie within an LSB of
+    level."""
     band, code, pump = entry(point) if codes is None else codes
-    parameters = {"level": f"{level:.6f}", "supply": f"{supply:.6f}", "hold": f"{HOLD:.6e}",
+    parameters = {"level": f"{level:.6f}", "supply": f"{supply:.6f}", "hold": f"{HOLD:.6e}", "preset": int(buffer),
                   **bits("band", band, 3), **bits("icp", pump, 5), **bits("d", code, 6)}
-    folder = folder_of(point, "held", supply)
+    folder = folder_of(point, "held_buffer" if buffer else "held", supply)
     before = cpu_seconds()
     text = compose(HELD_DECK, point, HELD_BLOCKS, parameters)
     if guess is not None:
@@ -149,15 +161,17 @@ def held_nodes(point, level, supply=1.0, codes=None, guess=None):
             written = folder / "held.log"
             if attempt == len(SHUNTS) - 1 or NO_OPERATING_POINT not in (written.read_text() if written.exists() else ""):
                 raise
-    names = ["vctrl_start", "vc1_start", "vctrl_end", "vc1_end", "vreg_standby", "vbn_standby"]
+    names = ["vctrl_start", "vc1_start", "vctrl_end", "vc1_end", "vreg_standby", "vbn_standby", "dump_standby"]
     names += [f"{block}_{moment}" for block in CURRENTS for moment in ("start", "end")]
     found = read_values(log, names, folder)
-    if abs(found["vctrl_start"] - level) > 1e-4 or abs(found["vc1_start"] - level) > 1e-4:
+    allowed = dac.lsb() if buffer else 1e-4
+    if abs(found["vctrl_start"] - level) > allowed or abs(found["vc1_start"] - level) > allowed:
         raise ngspice.SimulationError(f"the run in {folder} held {found['vctrl_start']:.4f} and "
                                       f"{found['vc1_start']:.4f} V, not the level {level:.4f} V")
     result = {"level": level, "supply": supply, "vctrl": found["vctrl_end"], "vc1": found["vc1_end"],
               "vctrl_move_mv": (found["vctrl_end"] - level) * 1e3, "vc1_move_mv": (found["vc1_end"] - level) * 1e3,
-              "vreg_standby": found["vreg_standby"], "shunt_ohm": shunt, "standby": str(folder / "standby.txt"),
+              "vreg_standby": found["vreg_standby"], "vbn_standby": found["vbn_standby"],
+              "dump_offset_standby_mv": (found["dump_standby"] - found["vctrl_end"]) * 1e3, "shunt_ohm": shunt, "standby": str(folder / "standby.txt"),
               "cpu_s": cpu_seconds() - before}
     # the meters read the current from the held node into the block; the table gives what flows into the node
     for block in CURRENTS:
@@ -183,14 +197,11 @@ def read_record(path, signals=SIGNALS):
 
 
 def measure(columns, supply_v, code, stop):
-    """Start-up times from the enables' edge, the state at the release and the frequencies."""
+    """Start-up times from the regulator's enable, the state at the release and the frequencies."""
     time = columns["time"]
     if time[-1] < stop * (1 - 1e-6):
         raise ngspice.SimulationError(f"the record ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
-    edges = waveform.crossings(time, columns["cp_en"], supply_v / 2, rising=True)
-    if len(edges) != 1:
-        raise ngspice.SimulationError(f"cp_en rose {len(edges)} times, not once")
-    start = float(edges[0])
+    start = enables_edge(columns, supply_v)
     release = start + RELEASE
     if release >= time[-1] - 3 * STRETCH:
         raise ngspice.SimulationError("the record ends before its final stretches follow the release")
@@ -244,17 +255,17 @@ def measure(columns, supply_v, code, stop):
 
 
 def wake(point, band, code, supply=1.0, start=None, pump=None):
-    """Wake from settled standby: the standby operating point with vctrl and vc1 where start leaves them (a
-    held_nodes result; by default one run from the code's tap at this supply), then the wake enables and, a
-    reference cycle later, the preset. Times in ns from the enables' edge, the state at the release RELEASE after it,
-    and the ring's frequencies."""
+    """Wake from settled standby: the standby operating point with the pump and the DAC on and vctrl and vc1 where
+    start leaves them (a held_nodes result; by default one run from the code's tap at this supply), then the
+    regulator's enable and the preset on the request cycle's edge. Times in ns from that edge, the state at the
+    release RELEASE after it, and the ring's frequencies."""
     pump = entry(point)[2] if pump is None else pump
     before = cpu_seconds()
     if start is None:
         start = held_nodes(point, dac.tap(code), supply, (band, code, pump))
     stop = EDGE + WINDOW
     parameters = {"supply": f"{supply:.6f}", "vctrl_start": f"{start['vctrl']:.6f}", "vc1_start": f"{start['vc1']:.6f}",
-                  "edge": f"{EDGE:.4e}", "lead": f"{LEAD:.4e}", "tstop": f"{stop:.6e}",
+                  "edge": f"{EDGE:.4e}", "tstop": f"{stop:.6e}",
                   **bits("band", band, 3), **bits("icp", pump, 5), **bits("d", code, 6)}
     folder = folder_of(point, f"wake_band{band}_code{code}", supply)
     trials = [(STEP, WAKE_SHUNTS[0])]
@@ -328,15 +339,16 @@ class Latched(NotSettled):
 
 
 def enables_edge(columns, supply_v):
-    edges = waveform.crossings(columns["time"], columns["cp_en"], supply_v / 2, rising=True)
+    edges = waveform.crossings(columns["time"], columns["reg_en"], supply_v / 2, rising=True)
     if len(edges) != 1:
-        raise ngspice.SimulationError(f"cp_en rose {len(edges)} times, not once")
+        raise ngspice.SimulationError(f"reg_en rose {len(edges)} times, not once")
     return float(edges[0])
 
 
 def measure_preset(columns, supply_v, stop):
-    """The preset run's times from the enables' edge, and its state AFTER the release with the preset's switches
-    open: VCTRL and vc1 against the level the tap settles to, the dump node against VCTRL, and vbn."""
+    """The preset run's times from the regulator's enable, and its state AFTER the release with the preset's
+    switches open: VCTRL and vc1 against the level the tap settles to before the release, the dump node against
+    VCTRL, and vbn; vbn's settled value and time come from the whole record, which runs on past the release."""
     time = columns["time"]
     if time[-1] < stop * (1 - 1e-6):
         raise ngspice.SimulationError(f"the record ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
@@ -351,23 +363,23 @@ def measure_preset(columns, supply_v, stop):
         raise ngspice.SimulationError("the record does not reach past the release")
     held = time <= release
     before = {name: columns[name][held] for name in columns}
-    bias = wakemeasure.final_value(before["time"], before["vbn"], STRETCH, BIAS_SHARE * before["vbn"][-1])
+    bias = wakemeasure.final_value(time, columns["vbn"], STRETCH, BIAS_SHARE * columns["vbn"][-1])
     tap = wakemeasure.final_value(before["time"], before["tap"], STRETCH, dac.lsb() / 2)
     result = {"vbn_final": bias, "tap_final": tap}
 
-    def settling(name, signal, final, band):
+    def settling(name, record, signal, final, band):
         try:
-            return wakemeasure.settling_time(before["time"], signal, final, band, start) * 1e9
+            return wakemeasure.settling_time(record, signal, final, band, start) * 1e9
         except ValueError as problem:
             if "ends" not in str(problem):
                 raise
             result[f"{name}_missed"] = 1
             return None
 
-    result["bias_ns"] = settling("bias", before["vbn"], bias, BIAS_SHARE * bias)
-    result["preset_vctrl_ns"] = settling("preset_vctrl", before["vctrl"], tap, dac.lsb() / 2)
-    result["preset_vc1_ns"] = settling("preset_vc1", before["vc1"], tap, dac.lsb() / 2)
-    result["dump_ns"] = settling("dump", before["dump"] - before["vctrl"], 0.0, DUMP_BAND)
+    result["bias_ns"] = settling("bias", time, columns["vbn"], bias, BIAS_SHARE * bias)
+    result["preset_vctrl_ns"] = settling("preset_vctrl", before["time"], before["vctrl"], tap, dac.lsb() / 2)
+    result["preset_vc1_ns"] = settling("preset_vc1", before["time"], before["vc1"], tap, dac.lsb() / 2)
+    result["dump_ns"] = settling("dump", before["time"], before["dump"] - before["vctrl"], 0.0, DUMP_BAND)
     for name in ("vctrl", "vc1", "vbn"):
         result[f"{name}_release"] = float(np.interp(moment, time, columns[name]))
     result["dump_offset_release_mv"] = float(np.interp(moment, time, columns["dump"] - columns["vctrl"])) * 1e3
@@ -422,18 +434,22 @@ def ring_share(startup, preset):
     return at_release / settled
 
 
-def preset(point, code, pump, supply, start):
+def preset(point, code, pump, supply, start, held_code=None):
     """The preset from where start (a held_nodes result) leaves VCTRL and vc1 to the release, with no ring: the
-    enables, the preset a reference cycle later, its fall at the release, and the state just after it. A run that
-    stops with a time step too small goes again once, damped at its own step."""
+    request cycle's edge raises the regulator's enable and the preset and puts code in place of held_code (by
+    default code itself, an unchanged ratio), the preset falls at the release, and the state is read just after it.
+    A run that stops with a time step too small goes again once, damped at its own step."""
+    held_code = code if held_code is None else held_code
     before = cpu_seconds()
-    # the record runs on past the moment of the state, since the drivers delay the preset's fall
-    stop = EDGE + RELEASE + 2 * AFTER
+    # the record runs on past the moment of the state, since the drivers delay the preset's fall, and on to vbn's
+    # settled value
+    stop = EDGE + max(RELEASE + 2 * AFTER, BIAS_WINDOW)
     parameters = {"supply": f"{supply:.6f}", "vctrl_start": f"{start['vctrl']:.6f}", "vc1_start": f"{start['vc1']:.6f}",
-                  "edge": f"{EDGE:.4e}", "lead": f"{LEAD:.4e}", "release": f"{RELEASE:.6e}",
-                  "after": f"{2 * AFTER:.4e}", "tstep": f"{PRESET_STEP:.3e}", **bits("icp", pump, 5),
+                  "edge": f"{EDGE:.4e}", "release": f"{RELEASE:.6e}", "after": f"{stop - EDGE - RELEASE:.4e}",
+                  "tstep": f"{PRESET_STEP:.3e}", **bits("icp", pump, 5), **bits("h", held_code, 6),
                   **bits("d", code, 6)}
-    folder = folder_of(point, f"preset_code{code}", supply)
+    name = f"preset_code{code}" if held_code == code else f"preset_code{held_code}_to{code}"
+    folder = folder_of(point, name, supply)
     guess = standby_guess(start["standby"], PRESET_GUESS)
     text = ngspice.with_nodesets(compose(PRESET_DECK, point, PRESET_BLOCKS, parameters, drivers=True), guess)
     stopped = None
@@ -452,7 +468,8 @@ def preset(point, code, pump, supply, start):
     except ValueError as problem:
         raise ngspice.SimulationError(f"{folder / 'preset.txt'}: {problem}") from None
     points = re.search(r"(?m)^Transient timepoints = (\d+)$", log)
-    result.update({"code": code, "supply": supply, "vctrl_start": start["vctrl"], "vc1_start": start["vc1"],
+    result.update({"code": code, "held_code": held_code, "supply": supply, "vctrl_start": start["vctrl"],
+                   "vc1_start": start["vc1"],
                    "step_ps": PRESET_STEP * 1e12, "damped": int(stopped is not None),
                    "stopped_ns": None if stopped is None else stopped * 1e9,
                    "points": int(points[1]) if points else None, "cpu_s": cpu_seconds() - before})
@@ -521,29 +538,48 @@ def halving(started, halved, presets):
     return moves
 
 
-def short_wake(point, band, code, pump, supplies=(1.0, 0.95, 1.05), timed=None, beside=None):
-    """The wake's short runs at the point: the held nodes over 100 us and the preset at each supply, and the
-    start-up at the nominal supply with VCTRL where the nominal preset leaves it; the nominal held-node run goes
-    first and seeds the others. timed(name, function, *arguments) runs each, by default directly; with beside (an
-    executor's submit), the other supplies' runs go beside the nominal preset and start-up."""
+def far_start(held, code):
+    """The start of a preset from the far held code: both held nodes at its tap, moved as the held-node run at the
+    entry's code moved them over the hold, with that run's standby state as the starting guess."""
+    return {"vctrl": dac.tap(code) + held["vctrl_move_mv"] * 1e-3, "vc1": dac.tap(code) + held["vc1_move_mv"] * 1e-3,
+            "standby": held["standby"]}
+
+
+def short_wake(point, band, code, pump, supplies, timed=None, beside=None):
+    """The wake's short runs at the point, with supplies in volts, the point's own first: the held nodes over
+    100 us and the preset at each supply, the preset at the point's supply from each of FAR_CODES held in standby
+    to code, and the start-up at the point's supply with VCTRL where its preset leaves it; the held-node run at the
+    point's supply goes first and seeds the others. Returns {"held": {volts: result}, "presets": {volts: result},
+    "far": {held code: result}, "startup": result}. timed(name, function, *arguments) runs each, by default
+    directly; with beside (an executor's submit), the other supplies' runs and the far presets go beside the
+    point's preset and start-up."""
     timed = timed or (lambda name, function, *arguments: function(*arguments))
-    if 1.0 not in supplies:
-        raise ValueError("the start-up runs at the nominal supply, so the supplies must hold 1")
+    supplies = [float(volts) for volts in supplies]
+    if not supplies or abs(supplies[0] - point.vdd) > 1e-9:
+        raise ValueError(f"the first supply must be the point's own, {point.vdd:g} V, not {supplies[:1]}")
+    if len(set(supplies)) != len(supplies):
+        raise ValueError(f"the supplies {supplies} name one twice")
+    own, others = supplies[0], supplies[1:]
     codes = (band, code, pump)
     seed = timed("held nodes", held_nodes, point, dac.tap(code), 1.0, codes)
 
-    def supplied(supply):
-        held = timed("held nodes", held_nodes, point, dac.tap(code), supply, codes, seed)
-        return held, timed("wake preset", preset, point, code, pump, supply, held)
+    def supplied(volts):
+        share = volts / point.vdd
+        held = timed("held nodes", held_nodes, point, dac.tap(code), share, codes, seed)
+        return held, timed("wake preset", preset, point, code, pump, share, held)
 
-    others = [supply for supply in supplies if supply != 1.0]
-    away = beside(lambda: [supplied(supply) for supply in others]) if beside else None
+    def away():
+        found = [supplied(volts) for volts in others]
+        far = [timed("wake preset", preset, point, code, pump, 1.0, far_start(seed, held), held) for held in FAR_CODES]
+        return found, far
+
+    waiting = beside(away) if beside else None
     nominal = timed("wake preset", preset, point, code, pump, 1.0, seed)
     started = timed("wake start-up", startup, point, band, pump, nominal["vctrl_release"], seed)
-    found = dict(zip(others, away.result() if away else [supplied(supply) for supply in others]))
-    held = {1.0: seed, **{supply: found[supply][0] for supply in others}}
-    presets = {1.0: nominal, **{supply: found[supply][1] for supply in others}}
-    return {"held": held, "presets": presets, "startup": started}
+    found, far = waiting.result() if waiting else away()
+    return {"held": {own: seed, **{volts: run[0] for volts, run in zip(others, found)}},
+            "presets": {own: nominal, **{volts: run[1] for volts, run in zip(others, found)}},
+            "far": dict(zip(FAR_CODES, far)), "startup": started}
 
 
 def print_figures(result, tag, skip=()):
@@ -553,6 +589,16 @@ def print_figures(result, tag, skip=()):
         print(f"{name}{tag} = {float(value):.6g}")
 
 
+def point_supplies(point):
+    """The point's own supply and the ends of the specification's range that differ from it, in volts."""
+    return [point.vdd, *(volts for volts in SUPPLY_RANGE if abs(volts - point.vdd) > 1e-9)]
+
+
+def tagged(volts, point):
+    """The figure names' tag of a supply: none at the point's own, else its millivolts."""
+    return "" if abs(volts - point.vdd) < 1e-9 else f"_{round(volts * 1000):04d}"
+
+
 def main():
     parser = argparse.ArgumentParser(description="held-node leakage over 100 us of standby and the wake from it")
     parser.add_argument("--corner", default=None)
@@ -560,8 +606,11 @@ def main():
     parser.add_argument("--band", type=int, default=None)
     parser.add_argument("--code", type=int, default=None)
     parser.add_argument("--supply", type=float, action="append", default=None,
-                        help="supply as a share of the point's, repeatable (default 1, 0.95 and 1.05)")
+                        help="supply in volts, repeatable (default the point's own and the specification's range "
+                             "ends)")
     parser.add_argument("--held", action="store_true", help="the held-node runs alone")
+    parser.add_argument("--buffer", action="store_true",
+                        help="with --held, the buffer holding both nodes in place of the parked buffer")
     parser.add_argument("--halving", action="store_true",
                         help="with the short runs, the start-up again at half its step and each figure's move")
     parser.add_argument("--whole", action="store_true",
@@ -572,27 +621,31 @@ def main():
     band, code, pump = entry(point)
     band = band if arguments.band is None else arguments.band
     code = code if arguments.code is None else arguments.code
-    supplies = arguments.supply or ([1.0] if arguments.whole else [1.0, 0.95, 1.05])
+    supplies = arguments.supply or ([point.vdd] if arguments.whole else point_supplies(point))
     before = cpu_seconds() + ngspice.own_cpu()
     print(f"# {point.name} {point.temp:g} C, band {band}, code {code} ({dac.tap(code):.4f} V), pump code {pump}")
     if not (arguments.held or arguments.whole):
         found = short_wake(point, band, code, pump, supplies)
-        for supply in supplies:
-            tag = f"_{round(supply * 1000):04d}" if supply != 1.0 else ""
-            print_figures({f"held_{name}": value for name, value in found["held"][supply].items()}, tag,
+        for volts in supplies:
+            tag = tagged(volts, point)
+            print_figures({f"held_{name}": value for name, value in found["held"][volts].items()}, tag,
                           ("held_level", "held_supply"))
-            print_figures({f"preset_{name}": value for name, value in found["presets"][supply].items()}, tag,
-                          ("preset_code", "preset_supply"))
+            print_figures({f"preset_{name}": value for name, value in found["presets"][volts].items()}, tag,
+                          ("preset_code", "preset_held_code", "preset_supply"))
+        for held, run in found["far"].items():
+            print_figures({f"far{held}_{name}": value for name, value in run.items()}, "",
+                          (f"far{held}_code", f"far{held}_supply"))
         started = found["startup"]
         print(f"latched = {int(started['latched'])}")
         print_figures({f"startup_{name}": value for name, value in started.items()}, "",
                       ("startup_latched", "startup_band"))
         if not started["latched"]:
-            for supply in supplies:
-                tag = f"_{round(supply * 1000):04d}" if supply != 1.0 else ""
-                print(f"ring_release_share{tag} = {ring_share(started, found['presets'][supply]):.6g}")
+            for volts in supplies:
+                print(f"ring_release_share{tagged(volts, point)} = {ring_share(started, found['presets'][volts]):.6g}")
+            for held, run in found["far"].items():
+                print(f"far{held}_ring_release_share = {ring_share(started, run):.6g}")
         if arguments.halving:
-            halved = startup(point, band, pump, started["level"], found["held"][1.0], STARTUP_STEP / 2)
+            halved = startup(point, band, pump, started["level"], found["held"][point.vdd], STARTUP_STEP / 2)
             print(f"halved_latched = {int(halved['latched'])}")
             print_figures({f"halved_{name}": value for name, value in halved.items()}, "",
                           ("halved_latched", "halved_band"))
@@ -601,15 +654,16 @@ def main():
             print(f"halving_ok = {int(moves['moved_ns'] < HALVED_MOVE_NS)}")
         print(f"cpu_minutes = {(cpu_seconds() + ngspice.own_cpu() - before) / 60:.3f}")
         return
-    for supply in supplies:
-        tag = f"_{round(supply * 1000):04d}" if supply != 1.0 else ""
-        held = held_nodes(point, dac.tap(code), supply, (band, code, pump))
+    for volts in supplies:
+        tag = tagged(volts, point)
+        held = held_nodes(point, dac.tap(code), volts / point.vdd, (band, code, pump),
+                          buffer=arguments.held and arguments.buffer)
         for name in ("vctrl", "vc1", "vctrl_move_mv", "vc1_move_mv", "total_start_na", "total_end_na", "shunt_ohm",
-                     *(f"{block}_start_na" for block in CURRENTS)):
+                     "vbn_standby", "dump_offset_standby_mv", *(f"{block}_start_na" for block in CURRENTS)):
             print(f"held_{name}{tag} = {held[name]:.6g}")
         if arguments.held:
             continue
-        result = wake(point, band, code, supply, start=held, pump=pump)
+        result = wake(point, band, code, volts / point.vdd, start=held, pump=pump)
         print(f"latched{tag} = {int(result['latched'])}")
         for name, value in result.items():
             if name in ("latched", "band", "code", "pump", "supply", "cpu_s") or value is None:

@@ -1,4 +1,4 @@
-wake from settled standby, the pump, regulator, ring, buffer and preset started as the logic starts them
+wake from settled standby, the pump and dac on, the regulator, ring, buffer and preset started as the logic starts them
 * benches/wake.py puts the corner's header, the blocks, the kit cell and the bench drivers after this title and
 * sets the parameters below
 
@@ -7,7 +7,7 @@ wake from settled standby, the pump, regulator, ring, buffer and preset started 
 .param band0=0 band1=0 band2=0
 .param icp0=0 icp1=0 icp2=0 icp3=0 icp4=0
 .param d0=0 d1=0 d2=0 d3=0 d4=0 d5=0
-.param edge=0.5n lead=4n
+.param edge=0.5n
 .param tstop=100n tstep=5p
 .csparam tstop={tstop}
 .csparam tstep={tstep}
@@ -55,20 +55,17 @@ Rd4 d4_source d4 1k
 Vd5 d5_source 0 {d5*vdd*supply}
 Rd5 d5_source d5 1k
 
-* the wake: the logic's request cycle raises cp_en, reg_en and dac_en, and its wake cycles raise preset one
-* reference cycle later, each from its own gate
+* the wake: the pump and the dac stay on through standby, and the logic's request cycle raises reg_en and preset,
+* each from its own gate
 Vwake wake 0 pwl(0 0 {edge} 0 {edge+20p} {vdd*supply})
-Vpreset_wake preset_wake 0 pwl(0 0 {edge+lead} 0 {edge+lead+20p} {vdd*supply})
-Xdrive_cp wake cp_en vdd 0 driver
 Xdrive_reg wake reg_en vdd 0 driver
-Xdrive_dac wake dac_en vdd 0 driver
-Xdrive_preset preset_wake preset vdd 0 driver
+Xdrive_preset wake preset vdd 0 driver
 
 * the detector stays in reset through the wake and holds up and dn low and their complements high
-Xcp low high low high vctrl ibias icp0 icp1 icp2 icp3 icp4 cp_en vbn vdd 0 cp
+Xcp low high low high vctrl ibias icp0 icp1 icp2 icp3 icp4 high vbn vdd 0 cp
 Xlf vctrl vc1 0 lf
-Xdac d0 d1 d2 d3 d4 d5 dac_en preset low vctrl vc1 tap vref vdd 0 dac
-Xtsense vctrl low dac_en vref cmp_inp vdd 0 tsense
+Xdac d0 d1 d2 d3 d4 d5 high preset low vctrl vc1 tap vref vdd 0 dac
+Xtsense vctrl low high vref cmp_inp vdd 0 tsense
 Xcmp cmp_inp tap low low cmp_outp cmp_outn vdd 0 cmp
 Xreg vctrl vreg vbn reg_en vdd 0 reg
 Xring vreg band0 band1 band2 outp outn 0 ring
@@ -89,8 +86,8 @@ Ctile tile 0 20f
 Xdivider clkdiv high low low high high fb vdd 0 div
 Cfb fb 0 {1f*cscale}
 
-* the held nodes where standby left them; a switch holds them there for the operating point and opens 0.4 ns
-* before the wake
+* the held nodes where standby left them, floating behind the parked buffer; a switch holds them there for the
+* operating point and opens 0.4 ns before the wake
 Vheld_vctrl held_vctrl 0 {vctrl_start}
 Vheld_vc1 held_vc1 0 {vc1_start}
 Vopen open 0 pwl(0 {vdd} 0.1n 0)
@@ -102,12 +99,12 @@ Shold_vc1 held_vc1 vc1 open 0 hold
 * the rail, and 10 gohm on every node for the divider at -40 c (doc/notes/div-ff-operating-point.md), 40 pa on
 * vctrl, under 5 uv over the run
 .options method=gear itl1=1000 rshunt=1e10
-.nodeset v(ibias)=0.02 v(vbn)=0.01 v(vreg)=0.08
+.nodeset v(ibias)=0.22 v(vbn)=0.21 v(vreg)=0.1
 
 .control
-save v(wake) v(cp_en) v(vbn) v(vreg) v(vctrl) v(vc1) v(tap) v(outp) v(outn) v(clkout) v(xcp.dump)
+save v(wake) v(reg_en) v(vbn) v(vreg) v(vctrl) v(vc1) v(tap) v(outp) v(outn) v(clkout) v(xcp.dump)
 tran $&tstep $&tstop 0 $&tstep
-wrdata wake.txt v(cp_en) v(vbn) v(vreg) v(vctrl) v(vc1) v(tap) v(outp) v(outn) v(clkout) v(xcp.dump)
+wrdata wake.txt v(reg_en) v(vbn) v(vreg) v(vctrl) v(vc1) v(tap) v(outp) v(outn) v(clkout) v(xcp.dump)
 rusage totiter traniter tranpoints
 echo coctile_run_complete
 .endc

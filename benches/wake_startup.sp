@@ -1,4 +1,4 @@
-wake start-up from settled standby, the pump's bias and dump node, the regulator, the rail and the ring
+wake start-up from settled standby, the pump on through it, the regulator, the rail and the ring
 * benches/wake.py puts the corner's header, the blocks, the kit cell and the bench drivers after this title and
 * sets the parameters below
 
@@ -38,9 +38,8 @@ Ricp3 icp3_source icp3 1k
 Vicp4 icp4_source 0 {icp4*vdd*supply}
 Ricp4 icp4_source icp4 1k
 
-* the logic's request cycle raises cp_en and reg_en; the ring runs from the rail
+* the pump stays on through standby, and the logic's request cycle raises reg_en; the ring runs from the rail
 Vwake wake 0 pwl(0 0 {edge} 0 {edge+20p} {vdd*supply})
-Xdrive_cp wake cp_en vdd 0 driver
 Xdrive_reg wake reg_en vdd 0 driver
 
 * vctrl held on the filter at the level that the preset run leaves at the release, as the preset buffer holds it
@@ -49,7 +48,7 @@ Rcontrol control_source vctrl {100*rscale}
 Xlf vctrl vc1 0 lf
 
 * the detector stays in reset through the wake and holds up and dn low and their complements high
-Xcp low high low high vctrl ibias icp0 icp1 icp2 icp3 icp4 cp_en vbn vdd 0 cp
+Xcp low high low high vctrl ibias icp0 icp1 icp2 icp3 icp4 high vbn vdd 0 cp
 Xreg vctrl vreg vbn reg_en vdd 0 reg
 Xring vreg band0 band1 band2 outp outn 0 ring
 Xbuf outp outn clkout clkdiv vdd 0 buf
@@ -71,12 +70,12 @@ Cdivider_clock clkdiv 0 0.86f
 * the start-up times are no charge balance, so the run keeps ngspice's default charge tolerance
 * (doc/notes/wake-short-runs.md)
 .options method=trap itl1=1000 rshunt=1e10
-.nodeset v(ibias)=0.02 v(vbn)=0.01 v(vreg)=0.08
+.nodeset v(ibias)=0.22 v(vbn)=0.21 v(vreg)=0.1
 
 .control
-save v(cp_en) v(vbn) v(vreg) v(vctrl) v(outp) v(outn) v(xcp.dump)
+save v(reg_en) v(vbn) v(vreg) v(vctrl) v(outp) v(outn) v(xcp.dump)
 tran $&tstep $&tstop 0 $&tstep
-wrdata startup.txt v(cp_en) v(vbn) v(vreg) v(vctrl) v(outp) v(outn) v(xcp.dump)
+wrdata startup.txt v(reg_en) v(vbn) v(vreg) v(vctrl) v(outp) v(outn) v(xcp.dump)
 rusage totiter traniter tranpoints
 echo coctile_run_complete
 .endc

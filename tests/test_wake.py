@@ -155,7 +155,7 @@ def synthetic_record(ring_begin=20e-9, stop=bench.EDGE + bench.WINDOW, latched=F
         envelope = np.where(time < begin, 0.0, 1 - np.exp(-(time - begin) / 0.3e-9))
         phase = np.sin(2 * np.pi * 3e9 * (time - begin))
         outp, outn = vreg / 2 * (1 + envelope * phase), vreg / 2 * (1 - envelope * phase)
-    columns = {"time": time, "cp_en": np.where(on, 0.7, 0.0), "vbn": 0.012 + rise(8e-9, 0.36),
+    columns = {"time": time, "reg_en": np.where(on, 0.7, 0.0), "vbn": 0.012 + rise(8e-9, 0.36),
                "vreg": vreg, "vctrl": np.full_like(time, 0.3978), "vc1": np.full_like(time, 0.3978),
                "tap": np.full_like(time, 0.3978), "outp": outp, "outn": outn, "clkout": np.zeros_like(time),
                "dump": np.where(on, 0.3978 - 0.2 * np.exp(-(time - bench.EDGE) / 10e-9), 0.3978)}
@@ -230,20 +230,20 @@ def test_frequency_against_a_still_level_has_no_slope_and_refuses_garbled_edges(
 
 # the preset run
 
-def preset_record(held=0.63, tap=0.3911, tau=10e-9, offset=-0.3e-3, after_fall=0.05e-3):
+def preset_record(held=0.63, tap=0.3911, tau=5e-9, offset=-0.3e-3, after_fall=0.05e-3):
     step = 100e-12
-    stop = bench.EDGE + bench.RELEASE + 2 * bench.AFTER
+    stop = bench.EDGE + bench.BIAS_WINDOW
     time = np.arange(0, stop + step / 2, step)
     on = time >= bench.EDGE
     since = np.where(on, time - bench.EDGE, 0.0)
     fall = bench.EDGE + bench.RELEASE + 15e-12
     vctrl = np.where(on, tap + offset + (held - tap - offset) * np.exp(-since / tau), held)
     vctrl = vctrl + np.where(time > fall, after_fall, 0.0)
-    columns = {"time": time, "cp_en": np.where(on, 0.7, 0.0), "vbn": np.where(on, 0.386 * (1 - np.exp(-since / 20e-9)), 0),
+    columns = {"time": time, "reg_en": np.where(on, 0.7, 0.0), "vbn": np.where(on, 0.386 * (1 - np.exp(-since / 20e-9)), 0),
                "vreg": np.full_like(time, 0.5), "vctrl": vctrl, "vc1": vctrl - 1e-3 * np.exp(-since / 10e-9),
                "tap": np.where(on, tap * (1 - np.exp(-since / 3e-9)), 0.03),
                "dump": vctrl + np.where(on, 0.05 * np.exp(-since / 25e-9), 0.0),
-               "preset": np.where((time > bench.EDGE + bench.LEAD) & (time < fall), 0.7, 0.0)}
+               "preset": np.where((time > bench.EDGE) & (time < fall), 0.7, 0.0)}
     return columns, stop
 
 
@@ -256,12 +256,17 @@ def test_the_preset_run_reads_the_release_state_and_the_times():
     assert result["vctrl_error_release_lsb"] == pytest.approx((-0.3e-3 + 0.05e-3) / lsb, abs=0.01)
     assert result["vc1_release"] == pytest.approx(0.3911 - 0.25e-3, abs=1e-5)
     assert result["dump_offset_release_mv"] == pytest.approx(50 * math.exp(-(bench.RELEASE + bench.AFTER) / 25e-9), abs=0.02)
+    # vbn settles after the release, and its settled value and time come from the record past it
     assert result["bias_ns"] == pytest.approx(20 * math.log(100), rel=0.02)
-    # from 0.63 V the preset takes 10 ns times ln(239 mV over its band less the offset)
+    assert result["bias_ns"] > bench.RELEASE * 1e9
+    assert result["vbn_final"] == pytest.approx(0.386, rel=2e-3)
+    assert result["vbn_release"] == pytest.approx(0.386 * (1 - math.exp(-(bench.RELEASE + bench.AFTER + 15e-12) / 20e-9)),
+                                                  rel=2e-3)
+    # from 0.63 V the preset takes 5 ns times ln(239 mV over its band less the offset)
     band = lsb / 2
-    assert result["preset_vctrl_ns"] == pytest.approx(10 * math.log((0.63 - 0.3911 + 0.3e-3) / (band + 0.3e-3)), rel=0.02)
+    assert result["preset_vctrl_ns"] == pytest.approx(5 * math.log((0.63 - 0.3911 + 0.3e-3) / (band + 0.3e-3)), rel=0.02)
     assert result["vbn_release"] < result["vbn_final"]
-    slow = bench.measure_preset(preset_record(tau=20e-9)[0], 0.7, stop)
+    slow = bench.measure_preset(preset_record(tau=10e-9)[0], 0.7, stop)
     assert slow["preset_vctrl_ns"] == pytest.approx(2 * result["preset_vctrl_ns"], rel=0.03)
     high = bench.measure_preset(preset_record(offset=+0.3e-3)[0], 0.7, stop)
     assert high["vctrl_error_release_lsb"] > 0 > result["vctrl_error_release_lsb"]
@@ -271,7 +276,7 @@ def test_a_preset_that_misses_or_a_record_without_the_release_fails():
     columns, stop = preset_record(tau=80e-9)
     result = bench.measure_preset(columns, 0.7, stop)
     assert result["preset_vctrl_missed"] == 1 and result["preset_vctrl_ns"] is None
-    still = dict(columns, preset=np.where(columns["time"] > bench.EDGE + bench.LEAD, 0.7, 0.0))
+    still = dict(columns, preset=np.where(columns["time"] > bench.EDGE, 0.7, 0.0))
     with pytest.raises(ngspice.SimulationError):
         bench.measure_preset(still, 0.7, stop)
     cut = columns["time"] < stop - 1.5e-9
@@ -378,7 +383,7 @@ def startup_record(begin=25e-9, stop=bench.EDGE + bench.STARTUP_WINDOWS[0], latc
     phase = 2 * np.pi * np.cumsum(frequency) * step
     envelope = np.where(time < begin, 0.0, 1 - np.exp(-np.maximum(time - begin, 0) / 0.5e-9))
     difference = 0.0 * vreg + (vreg if latched else envelope * vreg * np.sin(phase))
-    columns = {"time": time, "cp_en": np.where(on, 0.7, 0.0), "vbn": vbn, "vreg": vreg,
+    columns = {"time": time, "reg_en": np.where(on, 0.7, 0.0), "vbn": vbn, "vreg": vreg,
                "vctrl": np.full_like(time, 0.3644), "outp": vreg / 2 + difference / 2, "outn": vreg / 2 - difference / 2,
                "dump": np.full_like(time, 0.3644)}
     return columns, stop
@@ -551,3 +556,158 @@ def test_a_halving_with_a_missing_time_or_one_latched_run_fails():
     with pytest.raises(ValueError):
         bench.halving(started_at(41.1, 22.6, 36.5), {"latched": True}, presets)
     assert bench.halving({"latched": True}, {"latched": True}, presets)["moved_ns"] == 0.0
+
+
+# the preset from a held code, and the short runs' contract
+
+def test_the_preset_loads_the_target_code_in_place_of_the_held_one(monkeypatch, tmp_path):
+    from coctile.corners import corner
+    decks, start = preset_runs(monkeypatch, tmp_path, [])
+    result = bench.preset(corner("tt", -40), 29, 10, 1.0, start, held_code=6)
+    codes = re.search(r"(?m)^\.param h0=.*$", decks[0])[0], re.search(r"(?m)^\.param d0=.*$", decks[0])[0]
+    assert codes == (".param h0=0 h1=1 h2=1 h3=0 h4=0 h5=0", ".param d0=1 d1=0 d2=1 d3=1 d4=1 d5=0")
+    assert result["held_code"] == 6 and result["code"] == 29
+    assert (tmp_path / "runs" / "tt" / "-40C" / "preset_code6_to29_1000").is_dir()
+    same = bench.preset(corner("tt", -40), 29, 10, 1.0, start)
+    assert re.search(r"(?m)^\.param h0=.*$", decks[1])[0] == ".param h0=1 h1=0 h2=1 h3=1 h4=1 h5=0"
+    assert same["held_code"] == 29 and (tmp_path / "runs" / "tt" / "-40C" / "preset_code29_1000").is_dir()
+
+
+def test_the_preset_deck_runs_on_to_the_bias_window_past_the_release(monkeypatch, tmp_path):
+    from coctile.corners import corner
+    decks, start = preset_runs(monkeypatch, tmp_path, [])
+    bench.preset(corner("ss", 125), 32, 10, 1.0, start)
+    release = float(re.search(r"(?m)^\.param edge=\S+ release=(\S+) after=(\S+)$", decks[0])[1])
+    after = float(re.search(r"(?m)^\.param edge=\S+ release=(\S+) after=(\S+)$", decks[0])[2])
+    assert release == pytest.approx(68e-9) and release + after == pytest.approx(bench.BIAS_WINDOW)
+
+
+def test_a_bias_still_rising_at_the_end_of_the_preset_record_fails():
+    columns, stop = preset_record()
+    since = np.maximum(columns["time"] - bench.EDGE, 0.0)
+    columns["vbn"] = np.where(columns["time"] >= bench.EDGE, 0.386 * (1 - np.exp(-since / 60e-9)), 0.0)
+    with pytest.raises(ValueError):
+        bench.measure_preset(columns, 0.7, stop)
+
+
+def test_the_release_comes_seventeen_cycles_after_the_regulators_enable():
+    assert bench.RELEASE == pytest.approx(68e-9)
+    assert bench.LEAD + bench.WAKE_CYCLES * bench.REFERENCE_PERIOD == pytest.approx(bench.RELEASE)
+
+
+def held_log(level, start_offset=0.0, dump_offset=-5e-3):
+    values = {"vctrl_start": level + start_offset, "vc1_start": level + start_offset, "vctrl_end": level - 1e-4,
+              "vc1_end": level - 2e-4, "vreg_standby": 0.1, "vbn_standby": 0.23, "dump_standby": level - 1e-4 + dump_offset}
+    values.update({f"{block}_{moment}": -1e-11 for block in bench.CURRENTS for moment in ("start", "end")})
+    return "".join(f"{name} = {value:.9g}\n" for name, value in values.items()) + "coctile_run_complete\n"
+
+
+def test_held_nodes_float_behind_the_parked_buffer_or_hold_on_it(monkeypatch, tmp_path):
+    from coctile.corners import corner
+    decks = []
+    offset = {"value": 0.0}
+
+    def run(deck, folder, name):
+        decks.append((deck, folder))
+        return held_log(0.3911, offset["value"])
+
+    monkeypatch.setattr(bench, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(ngspice, "run", run)
+    point = corner("ss", 125)
+    floating = bench.held_nodes(point, 0.3911, 1.0, (0, 32, 10))
+    assert ".param preset=0" in decks[0][0] and decks[0][1].name == "held_1000"
+    assert floating["vctrl_move_mv"] == pytest.approx(-0.1) and floating["vc1_move_mv"] == pytest.approx(-0.2)
+    assert floating["dump_offset_standby_mv"] == pytest.approx(-5.0) and floating["vbn_standby"] == pytest.approx(0.23)
+    assert floating["total_start_na"] == pytest.approx(0.05)
+    held = bench.held_nodes(point, 0.3911, 1.0, (0, 32, 10), buffer=True)
+    assert ".param preset=1" in decks[1][0] and decks[1][1].name == "held_buffer_1000"
+    assert held["vctrl"] == pytest.approx(0.3910)
+    # the buffer's static error is allowed at the start of a held run, never a floating one
+    offset["value"] = 0.5e-3
+    assert bench.held_nodes(point, 0.3911, 1.0, (0, 32, 10), buffer=True)["vctrl_move_mv"] == pytest.approx(-0.1)
+    with pytest.raises(ngspice.SimulationError):
+        bench.held_nodes(point, 0.3911, 1.0, (0, 32, 10))
+    offset["value"] = 3e-3
+    with pytest.raises(ngspice.SimulationError):
+        bench.held_nodes(point, 0.3911, 1.0, (0, 32, 10), buffer=True)
+
+
+def test_held_nodes_that_print_a_figure_short_fail(monkeypatch, tmp_path):
+    from coctile.corners import corner
+    monkeypatch.setattr(bench, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, name: held_log(0.3911).replace("dump_standby", "dump"))
+    with pytest.raises(ngspice.SimulationError):
+        bench.held_nodes(corner("ss", 125), 0.3911, 1.0, (0, 32, 10))
+
+
+def test_a_far_preset_starts_at_the_far_codes_tap_moved_as_the_entrys_held_nodes():
+    held = {"vctrl_move_mv": -0.12, "vc1_move_mv": +0.04, "standby": "standby.txt"}
+    start = bench.far_start(held, 6)
+    assert start["vctrl"] == pytest.approx(bench.dac.tap(6) - 0.12e-3)
+    assert start["vc1"] == pytest.approx(bench.dac.tap(6) + 0.04e-3)
+    assert start["standby"] == "standby.txt"
+    assert bench.far_start(held, 58)["vctrl"] - start["vctrl"] == pytest.approx(52 * bench.dac.lsb())
+
+
+def short_runs(monkeypatch):
+    """held_nodes, preset and startup replaced by recorders of their calls."""
+    calls = []
+
+    def held_nodes(point, level, supply, codes, guess=None):
+        calls.append(("held", supply, guess is not None))
+        return {"supply": supply, "vctrl": level, "vc1": level, "vctrl_move_mv": -0.1, "vc1_move_mv": -0.1,
+                "standby": f"held_{supply:.4f}"}
+
+    def preset(point, code, pump, supply, start, held_code=None):
+        calls.append(("preset", supply, held_code, round(start["vctrl"], 6)))
+        return {"supply": supply, "held_code": code if held_code is None else held_code, "vctrl_release": 0.39 + supply / 100}
+
+    def startup(point, band, pump, level, standby):
+        calls.append(("startup", level, standby["standby"]))
+        return {"latched": False, "level": level}
+
+    monkeypatch.setattr(bench, "held_nodes", held_nodes)
+    monkeypatch.setattr(bench, "preset", preset)
+    monkeypatch.setattr(bench, "startup", startup)
+    return calls
+
+
+def test_the_short_runs_take_supplies_in_volts_and_give_the_far_presets(monkeypatch):
+    from coctile.corners import corner
+    calls = short_runs(monkeypatch)
+    point = corner("ss", 125)
+    found = bench.short_wake(point, 0, 32, 10, (0.665, 0.735))
+    assert set(found) == {"held", "presets", "far", "startup"}
+    assert list(found["held"]) == [0.665, 0.735] and list(found["presets"]) == [0.665, 0.735]
+    assert list(found["far"]) == [6, 58]
+    assert found["held"][0.735]["supply"] == pytest.approx(0.735 / 0.665)
+    assert found["presets"][0.665]["supply"] == 1.0 and found["far"][58]["held_code"] == 58
+    assert calls[0] == ("held", 1.0, False)
+    # the other supplies' held-node runs are seeded by the point's own
+    assert ("held", pytest.approx(0.735 / 0.665), True) in calls
+    far = [call for call in calls if call[0] == "preset" and call[2] is not None]
+    assert far == [("preset", 1.0, 6, round(bench.dac.tap(6) - 1e-4, 6)),
+                   ("preset", 1.0, 58, round(bench.dac.tap(58) - 1e-4, 6))]
+    assert found["startup"]["level"] == pytest.approx(0.40) and ("startup", 0.40, "held_1.0000") in calls
+
+
+def test_the_short_runs_go_beside_and_refuse_supplies_without_the_points_own_first(monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+    from coctile.corners import corner
+    calls = short_runs(monkeypatch)
+    point = corner("tt", 125)
+    with ThreadPoolExecutor(1) as pool:
+        found = bench.short_wake(point, 0, 19, 9, (0.70, 0.665, 0.735), beside=pool.submit)
+    assert list(found["presets"]) == [0.70, 0.665, 0.735] and list(found["far"]) == [6, 58]
+    assert len([call for call in calls if call[0] == "preset"]) == 5
+    for supplies in ((0.665, 0.70), (0.735,), (), (0.70, 0.665, 0.665)):
+        with pytest.raises(ValueError):
+            bench.short_wake(point, 0, 19, 9, supplies)
+
+
+def test_the_command_line_runs_the_points_supply_and_the_ends_of_the_range():
+    from coctile.corners import corner
+    assert bench.point_supplies(corner("tt", 25)) == [0.70, 0.665, 0.735]
+    assert bench.point_supplies(corner("ss", -40)) == [0.665, 0.735]
+    assert bench.point_supplies(corner("ff", 125)) == [0.735, 0.665]
+    assert bench.tagged(0.735, corner("ss", 125)) == "_0735" and bench.tagged(0.665, corner("ss", 125)) == ""
