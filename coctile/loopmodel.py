@@ -33,7 +33,7 @@ REQUEST_CYCLES = 21
 # a wake holds the start-up and the preset together for this many reference cycles before the release; its first
 # cycle follows the end of the wake request's register write by WAKE_REQUEST_CYCLES, the worst that the logic bench
 # reads, since standby entry runs every owed walk before the gated clock stops
-WAKE_CYCLES = 32
+WAKE_CYCLES = 16
 WAKE_REQUEST_CYCLES = 3
 RELOCK_TOLERANCE = 1e-3
 # a hop run stops once this many cycles in a row lie within a quarter of the tolerance

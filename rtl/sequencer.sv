@@ -79,9 +79,10 @@ module sequencer (
 );
     localparam int PRESET_CYCLES = 15;
     localparam int STARTUP_CYCLES = 16;
-    // a wake presets from wherever 100 us of standby left the filter, up to 0.63 V at ss 125 c, and the pump's
-    // bias and dump node settle 74 to 98 ns after the enables at ss
-    localparam int WAKE_CYCLES = 32;
+    // the pump's bias and dump follower and the dac string stay up in standby and the buffer holds the filter, so
+    // a wake waits only on the regulator, rail and ring, 28 to 41 ns after their enable in the wake's start-up runs
+    // at every temperature end
+    localparam int WAKE_CYCLES = 16;
     localparam int SETTLE_CYCLES = 4;
     localparam int GAIN_SETTLE_CYCLES = 8;
     localparam int WATCHDOG_CYCLES = 500;
@@ -109,7 +110,7 @@ module sequencer (
         SEARCH_PRESET, SEARCH_SETTLE, SEARCH_COUNT, KVCO_SETTLE, KVCO_COUNT,
         INTERPOLATE, INTERPOLATE_WAIT, CHOOSE, RULE_WAIT, CALIBRATION_NEXT,
         REQUEST, PRESET, LOCKING, LOCKED, CAPTURE, IDLE,
-        STANDBY_PUMP, STANDBY_DIVIDER, STANDBY, WAKE
+        STANDBY_HOLD, STANDBY_DIVIDER, STANDBY, WAKE
     } state_t;
 
     // a capture converts VCTRL in a slot or at standby entry, or the temperature sensor in the next slot
@@ -288,7 +289,7 @@ module sequencer (
     assign next_job = waiting ? requested : lowest;
     // a request, a standby capture or the calibration's own arithmetic takes the unit at once, and the entry that
     // a request waits on goes first; standby entry runs every owed job before the gated clock stops
-    assign stopping = state == STANDBY_PUMP || state == STANDBY_DIVIDER || state == STANDBY;
+    assign stopping = state == STANDBY_HOLD || state == STANDBY_DIVIDER || state == STANDBY;
     assign allowed = stopping || (!asked && !standby && state != REQUEST && state != INTERPOLATE
         && state != INTERPOLATE_WAIT && state != CHOOSE && state != RULE_WAIT);
     assign busy = running || ready != '0 || latching != '0;
@@ -412,13 +413,15 @@ module sequencer (
             // a disable stops the blocks in the order of standby entry
             if (!enable) begin
                 calibrating <= 1'b0;
-                if (state == STANDBY_PUMP) state <= STANDBY_DIVIDER;
+                if (state == STANDBY_HOLD) state <= STANDBY_DIVIDER;
                 else if (state == STANDBY_DIVIDER || state == STANDBY) state <= OFF;
-                else if (state != OFF) state <= STANDBY_PUMP;
+                else if (state != OFF) state <= STANDBY_HOLD;
             end else begin
                 case (state)
+                    // a request after the enable is no wake, since the pump and the dac were off
                     OFF: begin
                         state <= STARTUP;
+                        reason <= SLOT;
                         timer <= '0;
                     end
 
@@ -595,7 +598,7 @@ module sequencer (
                             band_code <= entry_band;
                             dac_code <= entry_dac;
                             icp <= entry_pump;
-                            if (standby) state <= STANDBY_PUMP;
+                            if (standby) state <= STANDBY_HOLD;
                             else if (reason == SLEEP) state <= WAKE;
                             else state <= PRESET;
                         end
@@ -625,7 +628,8 @@ module sequencer (
                                 state <= STARTUP;
                                 timer <= 9'(STARTUP_CYCLES - 1);
                             end else if (standby) begin
-                                state <= STANDBY_PUMP;
+                                state <= STANDBY_HOLD;
+                                dac_code <= codes[current];
                             end else if (hop && refused) begin
                                 set_calibration_failed <= 1'b1;
                             end else if (hop && needed) begin
@@ -678,7 +682,10 @@ module sequencer (
                             end
                             if (sar_done) begin
                                 if (calibrating) state <= CALIBRATION_NEXT;
-                                else if (reason == SLEEP) state <= STANDBY_PUMP;
+                                else if (reason == SLEEP) begin
+                                    state <= STANDBY_HOLD;
+                                    dac_code <= codes[current];
+                                end
                                 else if (capture_lost || lost) begin
                                     state <= LOCKING;
                                     timer <= '0;
@@ -693,23 +700,34 @@ module sequencer (
                             state <= STARTUP;
                             timer <= 9'(STARTUP_CYCLES - 1);
                         end else if (standby) begin
-                            state <= STANDBY_PUMP;
+                            state <= STANDBY_HOLD;
+                            dac_code <= codes[current];
                         end else if (asked) begin
                             state <= REQUEST;
                             reason <= HOP;
                         end
                     end
 
-                    // standby: pump off and detector reset first, then the divider, then the ring
-                    STANDBY_PUMP: state <= STANDBY_DIVIDER;
-                    STANDBY_DIVIDER: state <= STANDBY;
-                    STANDBY: if (!standby) begin
-                        timer <= '0;
-                        reason <= SLEEP;
-                        if (commanded) begin
-                            state <= STARTUP;
-                        end else begin
-                            state <= REQUEST;
+                    // standby: detector reset and the buffer's hold first, then the divider, then the regulator
+                    // and ring; the hold follows the running entry's code through any walk that lands meanwhile
+                    STANDBY_HOLD: begin
+                        dac_code <= codes[current];
+                        state <= STANDBY_DIVIDER;
+                    end
+                    STANDBY_DIVIDER: begin
+                        dac_code <= codes[current];
+                        state <= STANDBY;
+                    end
+                    STANDBY: begin
+                        dac_code <= codes[current];
+                        if (!standby) begin
+                            timer <= '0;
+                            reason <= SLEEP;
+                            if (commanded) begin
+                                state <= STARTUP;
+                            end else begin
+                                state <= REQUEST;
+                            end
                         end
                     end
                     WAKE: if (timer == 9'(WAKE_CYCLES - 1)) begin
@@ -805,8 +823,10 @@ module sequencer (
     always_comb begin
         // pfd_rst div_rst preset presetc1 cp_en reg_en ring_en dac_en lock_run sense
         case (state)
-            OFF, STANDBY:                         drive = 10'b1100_0000_00;
-            STARTUP, REQUEST, IDLE, CALIBRATION_NEXT, SENSOR_WAIT: drive = 10'b1100_1111_00;
+            OFF:                                  drive = 10'b1100_0000_00;
+            STARTUP, IDLE, CALIBRATION_NEXT, SENSOR_WAIT: drive = 10'b1100_1111_00;
+            // a wake's request keeps the hold of standby
+            REQUEST:                              drive = {2'b11, reason == SLEEP, 7'b0_1111_00};
             SENSE:                                drive = 10'b1100_1111_01;
             GAIN_PRESET, PRESET, WAKE, SEARCH_PRESET: drive = 10'b1110_1111_00;
             GAIN_SAMPLE:                          drive = 10'b1111_1111_00;
@@ -815,8 +835,9 @@ module sequencer (
             INTERPOLATE, INTERPOLATE_WAIT, CHOOSE, RULE_WAIT: drive = 10'b1010_1111_00;
             LOCKING, LOCKED:                      drive = 10'b0000_1111_10;
             CAPTURE:                              drive = {9'b0000_1111_1, reason == TEMPERATURE};
-            STANDBY_PUMP:                         drive = 10'b1000_0111_00;
-            STANDBY_DIVIDER:                      drive = 10'b1100_0111_00;
+            STANDBY_HOLD:                         drive = 10'b1010_1111_00;
+            STANDBY_DIVIDER:                      drive = 10'b1110_1111_00;
+            STANDBY:                              drive = 10'b1110_1001_00;
             default:                              drive = 10'b1100_0000_00;
         endcase
     end
@@ -843,7 +864,7 @@ module sequencer (
 
     always_comb begin
         case (state)
-            STANDBY_PUMP, STANDBY_DIVIDER, STANDBY: status_state = 4'd7;
+            STANDBY_HOLD, STANDBY_DIVIDER, STANDBY: status_state = 4'd7;
             OFF:                                   status_state = enable && owed ? 4'd2 : 4'd0;
             STARTUP:                               status_state = owed ? 4'd2 : 4'd1;
             PRESET, REQUEST, WAKE:                 status_state = calibrating ? 4'd2 : 4'd3;

@@ -78,3 +78,82 @@ def test_rule_checks_fail_when_missing_or_garbled(tmp_path):
     # an error that is not the capture less the prediction, as a swapped sign would print it
     with pytest.raises(ValueError):
         rule_checks("rule check: N = 12 band 1 captured 35 predicted 36 error +1\n")
+
+
+def episode(target=(8, 3, 30, 8), held=35, request_cycles=1, standby_rows=6):
+    """Rows of a standby entry from lock at N = 12 and a wake at target (ratio, band, dac, icp) as the sequencer
+    drives them, with the running entry's code at held."""
+    names = ("pfd_rst", "div_rst", "preset", "presetc1", "cp_en", "dac_en", "reg_en", "ring_en", "cmp_clk", "sense")
+
+    def row(levels, state, codes=(12, 1, held, 9), running=held):
+        found = dict(zip(names, levels))
+        found.update(zip(("ratio", "band", "dac", "icp"), codes), running=running, state=state)
+        return found
+
+    locked = (0, 0, 0, 0, 1, 1, 1, 1, 0, 0)
+    rows = [row(locked, 5), row(locked, 7)]
+    rows += [row((1, 0, 1, 0, 1, 1, 1, 1, 0, 0), 7), row((1, 1, 1, 0, 1, 1, 1, 1, 0, 0), 7)]
+    rows += [row((1, 1, 1, 0, 1, 1, 0, 0, 0, 0), 7) for _ in range(standby_rows)]
+    rows[-1]["state"] = 3
+    waking = (1, 1, 1, 0, 1, 1, 1, 1, 0, 0)
+    rows += [row(waking, 3) for _ in range(request_cycles - 1)]
+    rows += [row(waking, 3, target) for _ in range(17)]
+    rows[-1]["state"] = 4
+    rows += [row(locked, 4, target) for _ in range(3)]
+    return rows
+
+
+def test_hold_and_wake_reads_the_sequence():
+    from tests.logic.cases import hold_and_wake, wake_latencies
+
+    figures, misses = hold_and_wake(episode(), (8, 3, 30, 8))
+    assert misses == []
+    assert figures == {"hold": 2, "wake": 10, "load": 10, "release": 27}
+    assert wake_latencies(figures, 19) == {"wake_cycles": 2, "load_cycles": 2, "release_cycles": 19}
+    # a request that waits for its target's walk loads it later, and the release follows the load
+    figures, misses = hold_and_wake(episode(request_cycles=4), (8, 3, 30, 8))
+    assert misses == [] and figures["load"] - figures["wake"] == 3 and figures["release"] - figures["load"] == 17
+
+
+def test_hold_and_wake_catches_a_wrong_sequence():
+    from tests.logic.cases import hold_and_wake
+
+    target = (8, 3, 30, 8)
+
+    def broken(change):
+        rows = episode()
+        change(rows)
+        return hold_and_wake(rows, target)[1]
+
+    def swapped_steps(rows):
+        rows[2]["div_rst"], rows[3]["div_rst"] = 1, 1
+
+    def pump_off(rows):
+        rows[6]["cp_en"] = 0
+
+    def preset_drop(rows):
+        rows[7]["preset"] = 0
+
+    def late_divider(rows):
+        rows[27]["div_rst"] = 1
+
+    def stale_hold(rows):
+        for row in rows[5:10]:
+            row["running"] = 37
+
+    def short_wake(rows):
+        del rows[20]
+
+    def status_off(rows):
+        rows[6]["state"] = 0
+
+    def wrong_target(rows):
+        for row in rows[10:]:
+            row["dac"] = 31
+
+    for change in (swapped_steps, pump_off, preset_drop, late_divider, stale_hold, short_wake, status_off,
+                   wrong_target):
+        assert broken(change), change.__name__
+    # no standby entry, or none that ends in a release
+    assert hold_and_wake(episode()[:2], target)[1]
+    assert hold_and_wake(episode()[:12], target)[1]

@@ -270,7 +270,7 @@ def test_wake_from_a_settled_release_counts_the_request_and_the_wake_cycles():
     entry = model.calibrate(p, 12)
     seconds, cycles = model.wake(p, entry, 31)
     fixed = (model.WAKE_REQUEST_CYCLES + model.WAKE_CYCLES) / 250e6
-    assert fixed == pytest.approx(140e-9)
+    assert fixed == pytest.approx(76e-9)
     assert fixed <= seconds <= fixed + 5 / 250e6
     assert cycles[0].frequency == pytest.approx(3e9, rel=2e-4)
 

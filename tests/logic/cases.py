@@ -7,8 +7,8 @@ from cocotb.utils import get_sim_time
 
 from benches.slopes import Levels, rule_worst_error
 from coctile import driftrule
-from coctile.loopmodel import (COUNT_CYCLES, KVCO_CODES, REQUEST_CYCLES, WAKE_REQUEST_CYCLES, calibrate, captured,
-                               lock_level, pump_code)
+from coctile.loopmodel import (COUNT_CYCLES, KVCO_CODES, PRESET_CYCLES, REQUEST_CYCLES, WAKE_CYCLES,
+                               WAKE_REQUEST_CYCLES, calibrate, captured, lock_level, pump_code)
 
 from .harness import CTRL, LOCKCFG, PERIOD_PS, STATUS, TABLE, Bench, cases, ctrl, entry_fields, entry_word, parameters
 
@@ -356,48 +356,199 @@ async def watchdog(dut):
     bench.check()
 
 
+def running_code(bench):
+    """The table's DAC code of the entry that the sequencer runs."""
+    current = int(bench.dut.control.current.value)
+    codes = str(bench.dut.registers.dac.value)
+    return int(codes[36 - 6 * current:42 - 6 * current], 2)
+
+
+class Episode:
+    """Every cycle's outputs from its creation on, with the running entry's code in the table and STATUS's state."""
+
+    def __init__(self, bench):
+        self.rows = []
+        bench.hooks.append(self)
+
+    def __call__(self, bench):
+        row = dict(bench.record[0])
+        row["running"] = running_code(bench)
+        row["state"] = int(bench.dut.control.status_state.value)
+        self.rows.append(row)
+
+
+# the hold of standby: on, and off
+HELD = ("pfd_rst", "div_rst", "preset", "cp_en", "dac_en")
+STOPPED = ("presetc1", "reg_en", "ring_en", "cmp_clk", "sense")
+# standby entry's three steps from a released loop: pfd_rst div_rst preset cp_en dac_en reg_en ring_en
+ENTRY_STEPS = ((1, 0, 1, 1, 1, 1, 1), (1, 1, 1, 1, 1, 1, 1), (1, 1, 1, 1, 1, 0, 0))
+ENTRY_NAMES = ("pfd_rst", "div_rst", "preset", "cp_en", "dac_en", "reg_en", "ring_en")
+
+
+def hold_and_wake(rows, target):
+    """(figures, misses) of a standby entry from a released loop and its wake, from an episode's rows: the entry's
+    steps in consecutive cycles, the hold through standby at the running entry's code, STATUS 7 in standby and 3 in
+    the wake, the target's (ratio, band, dac, icp) on the outputs from the request on, and preset, pfd_rst and
+    div_rst falling on one edge WAKE_CYCLES + 1 cycles after the target's load. The figures are row indices: hold,
+    wake (the regulator's enable), load and release."""
+    misses = []
+    hold = next((k for k, row in enumerate(rows) if row["preset"] and not row["div_rst"]), None)
+    if hold is None or hold == 0 or hold + len(ENTRY_STEPS) > len(rows):
+        return {}, ["no standby entry from a released loop in the rows"]
+    if any(rows[hold - 1][name] for name in ("pfd_rst", "div_rst", "preset")):
+        misses.append("the hold did not start from a released loop")
+    for step, levels in enumerate(ENTRY_STEPS):
+        found = tuple(rows[hold + step][name] for name in ENTRY_NAMES)
+        if found != levels:
+            misses.append(f"standby entry step {step + 1} drives {dict(zip(ENTRY_NAMES, found))}")
+    start = hold + len(ENTRY_STEPS) - 1
+    wake = next((k for k in range(start + 1, len(rows)) if rows[k]["reg_en"]), None)
+    release = None if wake is None else next((k for k in range(wake, len(rows)) if not rows[k]["preset"]), None)
+    if release is None:
+        return {"hold": hold}, misses + ["no wake released the loop in the rows"]
+    for k in range(start, wake):
+        row = rows[k]
+        if not all(row[name] for name in HELD) or any(row[name] for name in STOPPED):
+            misses.append(f"row {k} of standby drives {({name: row[name] for name in HELD + STOPPED})}")
+        # the code follows the table one register stage behind it
+        if k > start and row["dac"] != rows[k - 1]["running"]:
+            misses.append(f"row {k} of standby holds code {row['dac']}, the running entry's is "
+                          f"{rows[k - 1]['running']}")
+        if k < wake - 1 and row["state"] != 7:
+            misses.append(f"row {k} of standby reads STATUS {row['state']}")
+    if any(not rows[k]["preset"] for k in range(hold, release)):
+        misses.append("the preset dropped between standby entry and the release")
+    if any(not (rows[k]["pfd_rst"] and rows[k]["div_rst"]) for k in range(hold + 1, release)):
+        misses.append("the detector or the divider left reset before the release")
+    if rows[release]["pfd_rst"] or rows[release]["div_rst"]:
+        misses.append("preset, pfd_rst and div_rst did not fall on one edge")
+    if any(rows[k]["state"] != 3 for k in range(wake, release - 1)):
+        misses.append(f"the wake reads STATUS {sorted({rows[k]['state'] for k in range(wake, release - 1)})}")
+    fields = ("ratio", "band", "dac", "icp")
+    load = next((k for k in range(wake, release) if tuple(rows[k][name] for name in fields) == tuple(target)), None)
+    if load is None:
+        return {"hold": hold, "wake": wake, "release": release}, misses + [f"the wake never drove {target}"]
+    if any(tuple(rows[k][name] for name in fields) != tuple(target) for k in range(load, release)):
+        misses.append("the target's codes moved during the wake")
+    if release - load != WAKE_CYCLES + 1:
+        misses.append(f"the release came {release - load} cycles after the target's load, not {WAKE_CYCLES + 1}")
+    return {"hold": hold, "wake": wake, "load": load, "release": release}, misses
+
+
+def wake_latencies(figures, released):
+    """Cycles from the end of the wake's write to the regulator's enable, the target's load and the release, from
+    `hold_and_wake`'s rows and the release's cycles after the write."""
+    return {f"{name}_cycles": released - (figures["release"] - figures[name]) for name in ("wake", "load", "release")
+            if name in figures and "release" in figures}
+
+
+def wake_released(bench):
+    values = bench.record[0]
+    return not (values["preset"] or values["pfd_rst"] or values["div_rst"])
+
+
+async def standby_and_wake(bench, ratio, written, standby_cycles, lock_cycles, entry=None):
+    """Standby at ratio from lock, written in standby where it differs, and the wake at it, with entry (band, code,
+    pump) written by software to the running ratio's TABLE word in standby where given; returns (figures, misses)
+    of `hold_and_wake`, with the cycles from the end of the wake's write to the regulator's enable, the target's
+    load, the release and `locked`."""
+    episode = Episode(bench)
+    await bench.write(CTRL, ctrl(ratio=ratio, standby=True, override=True))
+    stopped = await bench.until(lambda b: not b.record[0]["ring_en"], 60)
+    assert stopped is not None, "standby did not stop the ring"
+    status = await bench.status()
+    assert status["state"] == 7 and not status["locked"], f"STATUS in standby reads {status}"
+    if entry is not None:
+        bench.off_level.add(ratio)
+        await bench.write(TABLE + 4 * (ratio - 6), entry_word(True, *entry))
+    if written != ratio:
+        await bench.write(CTRL, ctrl(ratio=written, standby=True, override=True))
+    await bench.cycles(standby_cycles)
+    assert not bench.record[0]["ring_en"], "a ratio written in standby woke the loop"
+    target = (await bench.table())[written]
+    await bench.write(CTRL, ctrl(ratio=written, override=True))
+    released = await bench.until(wake_released, 80)
+    assert released is not None, "the wake did not release the loop within 80 cycles"
+    spent = await lock(bench, lock_cycles)
+    bench.hooks.remove(episode)
+    figures, misses = hold_and_wake(episode.rows, (written, target["band"], target["dac"], target["pump"]))
+    figures.update(wake_latencies(figures, released))
+    figures["locked_cycles"] = released + spent
+    figures["rows"] = episode.rows
+    return figures, misses
+
+
 @cocotb.test()
 async def ratio_written_in_standby(dut):
+    """Standby from lock and a wake at the same ratio, one at a ratio written in standby, and one at the same ratio
+    after software wrote its entry in standby: the pump, the DAC and the buffer's hold stay on through standby at
+    the running entry's code in the table, the request loads the target under the hold, and the loop is released
+    WAKE_CYCLES after the request."""
     case = CASES["standby"]
     chosen = corner_parameters(case["corner"])
     table = model_table(chosen)
     bench = await begin(dut, chosen, table, case["ratio"])
     await lock(bench, 600)
     await bench.cycles(100)
+    band, code, pump = table[case["ratio"]]
+    rewritten = (band, code + case["rewrite_offset"], pump)
+    misses = []
+    for written, entry, name in ((case["ratio"], None, "the same ratio"),
+                                 (case["written"], None, "a ratio written in standby"),
+                                 (case["ratio"], rewritten, "the same ratio with its entry written in standby")):
+        figures, found = await standby_and_wake(bench, case["ratio"], written, case["standby_cycles"],
+                                                case["lock_cycles"], entry)
+        misses += [f"{name}: {miss}" for miss in found]
+        rows = figures["rows"]
+        held = rows[figures["hold"]]["dac"]
+        level = lock_level(chosen, band, case["ratio"] * chosen.fref)
+        assert abs(chosen.tap(held) - level) < 1.5 * chosen.dac_lsb, f"the hold's code {held} missed VCTRL"
+        last = rows[figures["wake"] - 1]["dac"]
+        assert last == (code if entry is None else rewritten[1]), f"{name}: standby ended holding code {last}"
+        assert int(dut.ratio.value) == written and abs(divided_rate(bench) - 1) < 1e-3
+        dut._log.info(f"wake at {name}: held at code {held} to {last}, regulator on {figures.get('wake_cycles')} "
+                      f"cycles after the write with the target's code {figures.get('load_cycles')} cycles after it, "
+                      f"release {figures.get('release_cycles')}, locked {figures['locked_cycles']}")
+        await bench.cycles(100)
+        if written != case["ratio"]:
+            await bench.write(CTRL, ctrl(ratio=case["ratio"], override=True))
+            await lock(bench, case["lock_cycles"])
+            await bench.cycles(100)
+    assert not misses, "; ".join(misses[:5])
+    bench.check()
 
-    # unchanged ratio: the wake preset is the code captured at standby entry
+
+@cocotb.test()
+async def disable_from_standby(dut):
+    """Enable low in standby stops the pump and the DAC with the buffer's hold; enable high again runs the start-up
+    and serves the ratio through a plain preset, since the filter was not held."""
+    case = CASES["standby"]
+    chosen = corner_parameters(case["corner"])
+    bench = await begin(dut, chosen, model_table(chosen), case["ratio"])
+    await lock(bench, 600)
     await bench.write(CTRL, ctrl(ratio=case["ratio"], standby=True, override=True))
-    await bench.until(lambda b: int(b.dut.ring_en.value) == 0, 40)
+    assert await bench.until(lambda b: not b.record[0]["ring_en"], 60) is not None, "standby did not stop the ring"
+    await bench.cycles(case["standby_cycles"])
     values = bench.record[0]
-    assert not values["cp_en"] and not values["reg_en"] and not values["dac_en"]
-    captured = (await bench.table())[case["ratio"]]
-    level = lock_level(chosen, captured["band"], case["ratio"] * chosen.fref)
-    assert abs(chosen.tap(captured["dac"]) - level) < 1.5 * chosen.dac_lsb, "the standby capture missed VCTRL"
-    await bench.cycles(case["standby_cycles"])
+    assert values["cp_en"] and values["dac_en"] and values["preset"], f"standby drives {values}"
+    await bench.write(CTRL, ctrl(enable=False, ratio=case["ratio"], standby=True, override=True))
+    stopped = await bench.until(lambda b: not b.record[0]["cp_en"], 10)
+    assert stopped is not None, "the disable left the pump on"
+    values = bench.record[0]
+    on = [name for name in ("dac_en", "preset", "presetc1", "reg_en", "ring_en", "sense", "cmp_clk") if values[name]]
+    assert not on and values["pfd_rst"] and values["div_rst"], f"the disable left {on} on"
+    await bench.cycles(20)
+    status = await bench.status()
+    assert status["state"] == 0 and not status["locked"], f"STATUS after the disable reads {status}"
+    presets = Presets(bench)
     await bench.write(CTRL, ctrl(ratio=case["ratio"], override=True))
-    preset = await bench.until(lambda b: int(b.dut.preset.value) == 1, 40)
-    assert preset is not None
-    assert int(dut.dac.value) == captured["dac"] and int(dut.band.value) == captured["band"]
-    spent = await lock(bench, case["lock_cycles"])
-    dut._log.info(f"wake at the same ratio: preset {preset} cycles after the write, lock {spent + preset} cycles "
-                  f"after the wake request")
-
-    # a new ratio written during standby: the wake preset is that ratio's entry
-    await bench.write(CTRL, ctrl(ratio=case["ratio"], standby=True, override=True))
-    await bench.until(lambda b: int(b.dut.ring_en.value) == 0, 40)
-    await bench.write(CTRL, ctrl(ratio=case["written"], standby=True, override=True))
-    await bench.cycles(case["standby_cycles"])
-    assert int(dut.ring_en.value) == 0, "a ratio written in standby woke the loop"
-    wanted = (await bench.table())[case["written"]]
-    await bench.write(CTRL, ctrl(ratio=case["written"], override=True))
-    preset = await bench.until(lambda b: int(b.dut.preset.value) == 1, 40)
-    assert preset is not None
-    assert (int(dut.ratio.value), int(dut.band.value), int(dut.dac.value), int(dut.icp.value)) == \
-        (case["written"], wanted["band"], wanted["dac"], wanted["pump"])
-    spent = await lock(bench, case["lock_cycles"])
-    dut._log.info(f"wake at a ratio written in standby: preset {preset} cycles after the write, lock "
-                  f"{spent + preset} cycles after the wake request")
-    assert abs(divided_rate(bench) - 1) < 1e-3
+    spent = await lock(bench, case["lock_cycles"] + 40)
+    assert presets.found and presets.started, "the enable never preset the loop"
+    length = presets.found[0][0] - presets.started[0]
+    assert length == PRESET_CYCLES, f"the preset after the enable lasted {length} cycles, not {PRESET_CYCLES}"
+    assert not presets.misses, "; ".join(presets.misses)
+    dut._log.info(f"disable from standby: pump and DAC off {stopped} cycles after the write; locked {spent} cycles "
+                  f"after the enable, through a preset of {length} cycles")
     bench.check()
 
 
@@ -530,29 +681,36 @@ async def begin_at(dut, corner, temp, ratio=12):
 
 
 class Presets:
-    """Every preset outside calibration: its code against the plant's lock level, in codes."""
+    """Every release from a preset outside calibration, with the code of its last preset cycle against the plant's
+    lock level, in codes; and the cycle that each preset began: the preset's rise with the divider in reset (a
+    request from a running loop) or the regulator's enable under the hold of standby (a wake)."""
 
     def __init__(self, bench):
         self.found = []
+        self.started = []
         self.misses = []
-        self.high = False
+        self.last = None
         bench.hooks.append(self)
 
     def __call__(self, bench):
         values = bench.record[0]
-        rising = values["preset"] and not self.high
-        self.high = bool(values["preset"])
-        if not rising or values["calibrating"]:
+        last, self.last = self.last, values
+        if last is None or values["calibrating"]:
+            return
+        if values["preset"] and ((values["div_rst"] and not last["preset"]) or (values["reg_en"]
+                                                                                 and not last["reg_en"])):
+            self.started.append(bench.cycle)
+        if not last["preset"] or values["preset"] or values["pfd_rst"] or values["div_rst"]:
             return
         try:
-            level = level_code(bench, values["band"], values["ratio"])
+            level = level_code(bench, last["band"], last["ratio"])
         except ValueError as error:
-            self.misses.append(f"cycle {bench.cycle}: N = {values['ratio']} has no level ({error})")
+            self.misses.append(f"cycle {bench.cycle}: N = {last['ratio']} has no level ({error})")
             return
-        error = values["dac"] - level
-        self.found.append((bench.cycle, values["ratio"], values["band"], values["dac"], level, error))
+        error = last["dac"] - level
+        self.found.append((bench.cycle, last["ratio"], last["band"], last["dac"], level, error))
         if abs(error) > WORST:
-            self.misses.append(f"cycle {bench.cycle}: N = {values['ratio']} preset at {values['dac']}, level "
+            self.misses.append(f"cycle {bench.cycle}: N = {last['ratio']} preset at {last['dac']}, level "
                                f"{level:.2f}, {error:+.2f} codes")
 
     @property
@@ -573,6 +731,7 @@ async def hop_after_temperature_move(dut):
     await bench.write(CTRL, ctrl(ratio=case["target"], override=True))
     preset = await bench.until(lambda b: int(b.dut.preset.value) == 1, 60)
     assert preset is not None
+    assert await bench.until(lambda b: len(presets.found) > 0, PRESET_CYCLES + 2) is not None, "no release"
     _, ratio, band, code, level, error = presets.found[0]
     dut._log.info(f"hop after a temperature move from {case['from']} to {case['to']} C: preset code {code} "
                   f"(written {table[case['target']][1]}), level {level:.2f} codes, error {error:+.2f} against "
@@ -889,7 +1048,8 @@ async def hop_as_capture_ends(dut):
 @cocotb.test()
 async def hop_chain(dut):
     """Hops asked while the loop still locks or presets, standby entries with a ratio written in standby and wakes,
-    and temperature moves, every preset held within the rule's worst error of its level."""
+    and temperature moves, every preset held within the rule's worst error of its level and every standby entry
+    and wake as `hold_and_wake` has them."""
     case = CASES["hop_chain"]
     generator = random.Random(case["seed"])
     bench, table = await begin_at(dut, case["corner"], case["temp"], case["first"])
@@ -897,15 +1057,17 @@ async def hop_chain(dut):
     await follow(bench, FIRST_READ_CYCLES)
     presets = Presets(bench)
     ratio = case["first"]
-    hops, wakes, latencies, moves, entries = 0, 0, [], 0, []
+    hops, wakes, latencies, moves, entries, misses = 0, 0, [], 0, [], []
 
-    async def ask(word, taken=None):
-        count = len(presets.found)
+    # a hop is timed to its preset's start, a wake to its release
+    async def ask(word, taken=None, events=None):
+        events = presets.started if events is None else events
+        count = len(events)
         await bench.write(CTRL, word)
-        spent = await bench.until(lambda b: len(presets.found) > count, 80)
+        spent = await bench.until(lambda b: len(events) > count, 80)
         if spent is None:
             status, found = await bench.status(), await bench.table()
-            raise AssertionError(f"no preset within 80 cycles of {word:#x}: {status}, {found}")
+            raise AssertionError(f"nothing within 80 cycles of {word:#x}: {status}, {found}")
         if taken is not None:
             taken.append(spent)
 
@@ -919,6 +1081,7 @@ async def hop_chain(dut):
         target = generator.choice([other for other in range(6, 13) if other != ratio])
         if step % case["every_standby"] == 0 or sleep:
             sleep = False
+            episode = Episode(bench)
             await bench.write(CTRL, ctrl(ratio=ratio, standby=True, override=True))
             stopped = await bench.until(lambda b: not b.record[0]["ring_en"], 60)
             assert stopped is not None, "standby did not stop the ring"
@@ -928,10 +1091,16 @@ async def hop_chain(dut):
             assert asleep is not None, "the gated clock still ran 300 cycles into standby"
             entries.append(stopped + asleep)
             await bench.cycles(case["standby_cycles"])
+            entry = entry_fields(await bench.read(TABLE + 4 * (target - 6)))
             wake = []
-            await ask(ctrl(ratio=target, override=True), wake)
+            await ask(ctrl(ratio=target, override=True), wake, presets.found)
+            bench.hooks.remove(episode)
+            figures, found = hold_and_wake(episode.rows, (target, entry["band"], entry["dac"], entry["pump"]))
+            misses += [f"wake {wakes + 1} at N = {target}: {miss}" for miss in found]
             wakes += 1
             latencies.append(("wake", wake[0]))
+            if "wake" in figures:
+                latencies.append(("enable", wake_latencies(figures, wake[0])["wake_cycles"]))
         elif generator.random() < case["queued"] and not released(bench):
             # written during the preset, the hop is taken in the first cycle the loop locks
             await ask(ctrl(ratio=target, override=True))
@@ -956,16 +1125,19 @@ async def hop_chain(dut):
     worst = presets.worst
     hop_worst = max(spent for kind, spent in latencies if kind == "hop")
     wake_worst = max(spent for kind, spent in latencies if kind == "wake")
+    enable_worst = max(spent for kind, spent in latencies if kind == "enable")
     dut._log.info(f"hop chain: {hops} hops, {wakes} wakes at ratios written in standby, {moves} temperature moves, "
                   f"{len(presets.found)} presets, worst N = {worst[1]} preset {worst[3]} at level {worst[4]:.2f} "
                   f"({worst[5]:+.2f} codes against {WORST:.3f}); request to preset at worst {hop_worst} cycles over "
-                  f"{sum(kind == 'hop' for kind, _ in latencies)} hops asked with the loop released and {wake_worst} "
-                  f"over the wakes; {len(presets.misses)} misses; standby entry from the request to the gated clock's "
-                  f"stop at worst {max(entries)} cycles")
+                  f"{sum(kind == 'hop' for kind, _ in latencies)} hops asked with the loop released; wake request to "
+                  f"the regulator's enable at worst {enable_worst} and to the release {wake_worst}; "
+                  f"{len(presets.misses)} preset misses, {len(misses)} standby misses; standby entry from the request "
+                  f"to the gated clock's stop at worst {max(entries)} cycles")
     assert not presets.misses, "; ".join(presets.misses[:5])
+    assert not misses, "; ".join(misses[:5])
     assert hop_worst <= REQUEST_CYCLES, f"a hop preset {hop_worst} cycles after its write, over {REQUEST_CYCLES}"
-    assert wake_worst <= WAKE_REQUEST_CYCLES, f"a wake preset {wake_worst} cycles after its write, over " \
-        f"{WAKE_REQUEST_CYCLES}"
+    assert wake_worst <= WAKE_REQUEST_CYCLES + WAKE_CYCLES, f"a wake released {wake_worst} cycles after its " \
+        f"write, over {WAKE_REQUEST_CYCLES + WAKE_CYCLES}"
     bench.check()
 
 
@@ -994,13 +1166,14 @@ async def cold_wake_case(dut, name):
     await bench.cycles(case["standby_cycles"])
     presets = Presets(bench)
     await bench.write(CTRL, ctrl(ratio=case["wake"]))
-    preset = await bench.until(lambda b: len(presets.found) > 0, 60)
-    assert preset is not None, "the wake never preset"
+    released = await bench.until(lambda b: len(presets.found) > 0, 60)
+    assert released is not None, "the wake never released the loop"
     _, ratio, band, code, level, error = presets.found[0]
     dut._log.info(f"cold wake at {name}: N = {ratio} band {band} calibrated at {calibrated[ratio]['dac']}, preset "
-                  f"{code}, level {level:.2f} codes, error {error:+.2f} against {WORST:.3f}, preset {preset} "
+                  f"{code}, level {level:.2f} codes, error {error:+.2f} against {WORST:.3f}, released {released} "
                   f"cycles after the wake request")
     assert not presets.misses, "; ".join(presets.misses)
+    assert released <= WAKE_REQUEST_CYCLES + WAKE_CYCLES, f"the wake released {released} cycles after its write"
     await lock(bench, case["lock_cycles"])
     assert int(dut.ratio.value) == case["wake"] and abs(divided_rate(bench) - 1) < 1e-3
     bench.check()
@@ -1068,15 +1241,18 @@ async def table_write_in_standby(dut):
     control = dut.control
     assert int(control.unreferred.value) >> (case["entry"] - 6) & 1, "the write in standby set no reference"
     await bench.write(CTRL, ctrl(ratio=case["entry"], override=True))
-    preset = await bench.until(lambda b: int(b.dut.preset.value) == 1, 60)
-    assert preset is not None and int(dut.dac.value) == written, f"the wake preset {int(dut.dac.value)}"
-    assert preset <= WAKE_REQUEST_CYCLES, f"the wake preset {preset} cycles after its write"
+    enabled = await bench.until(lambda b: b.record[0]["reg_en"], 60)
+    assert enabled is not None and int(dut.dac.value) == written, f"the wake loaded {int(dut.dac.value)}"
     # the written code is its own corrected code until the reading moves, so the wake needs no walk; the
-    # entry's slope job runs after the preset has started
-    assert int(control.unsloped.value) >> (case["entry"] - 6) & 1, "the slope job ran before the preset"
+    # entry's slope job runs after the request has loaded it
+    assert int(control.unsloped.value) >> (case["entry"] - 6) & 1, "the slope job ran before the wake's load"
+    released = await bench.until(wake_released, 60)
+    assert released is not None, "the wake never released the loop"
+    release = enabled + released
+    assert int(dut.dac.value) == written, "the preset's code moved before the release"
+    assert release <= WAKE_REQUEST_CYCLES + WAKE_CYCLES, f"the wake released {release} cycles after its write"
     sloped = await bench.until(lambda b: not int(b.dut.control.unsloped.value) >> (case["entry"] - 6) & 1, 200)
     assert sloped is not None, "the written entry's slope job never ran after the wake"
-    assert int(dut.dac.value) == written, "the slope job moved the preset"
     await lock(bench, 600)
     temperature(bench, case["corner"], case["to"])
     await follow(bench, 1200)
@@ -1084,10 +1260,53 @@ async def table_write_in_standby(dut):
     await bench.cycles(case["walk_cycles"])
     found = await bench.table()
     misses = walked_misses(found, table, referred, now, {case["entry"]: (written, referred)})
-    dut._log.info(f"table write in standby: N = {case['entry']} written {written} in standby, woken at it, preset "
-                  f"{preset} cycles after the wake request, slope job done {preset + sloped} cycles after it, then "
+    dut._log.info(f"table write in standby: N = {case['entry']} written {written} in standby, woken at it, loaded "
+                  f"{enabled} and released {release} cycles after the wake request, slope job done "
+                  f"{release + sloped} cycles after it, then "
                   f"{found[case['entry']]['dac']} at reading {now} from {referred}")
     assert not misses, "; ".join(misses)
+    bench.check()
+
+
+@cocotb.test()
+async def wake_owing_walk(dut):
+    """A wake requested while standby entry still walks the entries after a move of the reading: the hold follows
+    the running entry's walk, the request waits under the hold for its target's walk, and the release follows the
+    target's corrected code by the wake cycles."""
+    case = CASES["wake_owing_walk"]
+    bench, table = await begin_at(dut, case["corner"], case["from"], case["ratio"])
+    await lock(bench, 600)
+    await follow(bench, FIRST_READ_CYCLES)
+    temperature(bench, case["corner"], case["to"])
+    target = case["target"] - 6
+    control = dut.control
+    moved = await bench.until(lambda b: int(b.dut.control.pending.value) >> target & 1, 800)
+    assert moved is not None, "the reading never moved"
+    episode = Episode(bench)
+    presets = Presets(bench)
+    await bench.write(CTRL, ctrl(ratio=case["ratio"], standby=True, override=True))
+    assert await bench.until(lambda b: not b.record[0]["ring_en"], 60) is not None, "standby did not stop the ring"
+    await bench.cycles(case["standby_cycles"])
+    assert int(control.pending.value) >> target & 1, "the target's walk landed before the wake"
+    assert int(dut.awake.value), "the gated clock stopped with walks owed"
+    await bench.write(CTRL, ctrl(ratio=case["target"], override=True))
+    released = await bench.until(wake_released, 80)
+    assert released is not None, "the wake did not release the loop within 80 cycles"
+    spent = await lock(bench, case["lock_cycles"])
+    bench.hooks.remove(episode)
+    entry = (await bench.table())[case["target"]]
+    figures, misses = hold_and_wake(episode.rows, (case["target"], entry["band"], entry["dac"], entry["pump"]))
+    assert not misses, "; ".join(misses[:5])
+    assert presets.found, "no release recorded"
+    _, ratio, band, code, level, error = presets.found[0]
+    assert not presets.misses, "; ".join(presets.misses)
+    found = wake_latencies(figures, released)
+    load = found["load_cycles"]
+    dut._log.info(f"wake owing its walk: held at code {episode.rows[figures['wake'] - 1]['dac']}; regulator on "
+                  f"{found['wake_cycles']} cycles after the write, N = {ratio} band {band} code {code} loaded {load} "
+                  f"after it ({figures['load'] - figures['wake'] + 1} request cycles), released {released}, level "
+                  f"{level:.2f} codes, error {error:+.2f} against {WORST:.3f}, locked {released + spent}")
+    assert load <= REQUEST_CYCLES, f"the target's walk held the wake {load} cycles, over a hop's {REQUEST_CYCLES}"
     bench.check()
 
 
@@ -1141,8 +1360,9 @@ async def table_write_during_walk(dut):
 
 @cocotb.test()
 async def sensor_settling(dut):
-    """The sensor rises from ground each time dac_en rises: no read is taken before it has been high for 1024
-    cycles, so the calibration's reading is the settled one and a wake moves no entry."""
+    """The sensor rises from ground each time dac_en rises, after reset and after a disable, and stays settled
+    through standby, where dac_en stays high: no read is taken before dac_en has been high for 1024 cycles, so the
+    calibration's reading is the settled one, and neither a wake nor an enable moves an entry."""
     case = CASES["sensor_settling"]
     bench = Bench(dut, corner_parameters(case["corner"]))
     temperature(bench, case["corner"], case["temp"])
@@ -1156,22 +1376,36 @@ async def sensor_settling(dut):
     await lock(bench, 600)
     await bench.cycles(case["locked_cycles"])
     before = await bench.table()
+    reads = bench.plant.reads
+
+    # standby keeps dac_en high, so the reads after the wake need no wait
     await bench.write(CTRL, ctrl(ratio=case["ratio"], standby=True))
     assert await bench.until(lambda b: int(b.dut.awake.value) == 0, 300) is not None, "standby never stopped the clock"
     await bench.cycles(case["standby_cycles"])
-    woken = len(bench.plant.reads)
+    assert bench.record[0]["dac_en"], "dac_en fell in standby"
+    woken, woken_at = len(reads), bench.plant.cycles
     await bench.write(CTRL, ctrl(ratio=case["ratio"]))
     await lock(bench, 600)
     await bench.cycles(case["wake_cycles"])
+    after_wake = [cycle - woken_at for cycle, _, _ in reads[woken:]]
+
+    # a disable drops dac_en, so the reads after the enable wait for the sensor again
+    await bench.write(CTRL, ctrl(enable=False, ratio=case["ratio"]))
+    await bench.cycles(20)
+    enabled = len(reads)
+    await bench.write(CTRL, ctrl(ratio=case["ratio"]))
+    await lock(bench, 600)
+    await bench.cycles(case["enable_cycles"])
+    after_enable = [age for _, _, age in reads[enabled:]]
     after = await bench.table()
-    reads = bench.plant.reads
     early = [(cycle, code, age) for cycle, code, age in reads if age is None or age < SENSOR_CYCLES]
-    ages = [age for _, _, age in reads[woken:]]
     dut._log.info(f"sensor settling: calibration reading {reading} against {settled:.2f}, {len(reads)} reads, the "
-                  f"first after the wake {min(ages) if ages else None} cycles after dac_en rose")
+                  f"first after the wake {min(after_wake) if after_wake else None} cycles after the wake request and "
+                  f"the first after the enable {min(after_enable) if after_enable else None} cycles after dac_en rose")
     assert not early, f"reads before the sensor settled (cycle, code, cycles since dac_en rose): {early[:5]}"
-    assert len(ages) >= 2, f"{len(ages)} reads in {case['wake_cycles']} cycles after the wake's lock"
-    assert int(dut.control.reading.value) == reading, f"the wake moved the reading to {int(dut.control.reading.value)}"
+    assert len(after_wake) >= 2, f"{len(after_wake)} reads in {case['wake_cycles']} cycles after the wake's lock"
+    assert len(after_enable) >= 2, f"{len(after_enable)} reads in {case['enable_cycles']} cycles after the enable"
+    assert int(dut.control.reading.value) == reading, f"the reading moved to {int(dut.control.reading.value)}"
     moved = [ratio for ratio in range(6, 13) if after[ratio] != before[ratio]]
-    assert not moved, f"the wake moved N = {moved}: {[(before[r], after[r]) for r in moved]}"
+    assert not moved, f"the wake or the enable moved N = {moved}: {[(before[r], after[r]) for r in moved]}"
     bench.check()

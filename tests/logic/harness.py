@@ -165,14 +165,20 @@ class Bench:
             self.fail(f"locked rose {self.cycle - self.released_at} cycles after a release")
         if values["locked"] and values["calibrating"]:
             self.fail("locked is high during calibration")
-        # standby entry: pump off with the detector in reset, then the divider, then the ring
+        # standby entry: the detector into reset under the buffer's hold, then the divider, then the regulator and
+        # ring; the pump and the DAC stop only with the regulator or after it
+        if values["preset"] and not before["preset"] and not values["pfd_rst"]:
+            self.fail("the preset rose with the detector out of reset")
+        if not before["div_rst"] and values["div_rst"] and values["preset"] and not before["pfd_rst"]:
+            self.fail("the divider was reset before the detector at standby entry")
+        if before["ring_en"] and not values["ring_en"] and not (before["pfd_rst"] and before["div_rst"]
+                                                                 and before["preset"]):
+            self.fail("the ring stopped before the detector and the divider were in reset under the hold")
         if before["cp_en"] and not values["cp_en"] and not values["pfd_rst"]:
             self.fail("the pump was turned off with the detector out of reset")
-        if before["ring_en"] and not values["ring_en"] and not (before["div_rst"] and before["pfd_rst"]
-                                                                 and not before["cp_en"]):
-            self.fail("the ring stopped before the pump, detector and divider")
-        if before["div_rst"] == 0 and values["div_rst"] and not values["cp_en"] and not before["pfd_rst"]:
-            self.fail("the divider was reset before the detector at standby entry")
+        if ((before["cp_en"] and not values["cp_en"]) or (before["dac_en"] and not values["dac_en"])) \
+                and values["reg_en"]:
+            self.fail("the pump or the DAC was turned off while the regulator ran")
 
     async def cycles(self, count):
         for _ in range(count):

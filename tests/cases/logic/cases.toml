@@ -69,6 +69,8 @@ watchdog_cycles = 500
 corner = "tt"
 ratio = 12
 written = 8
+# software moves the running entry's code in standby by this much, and the hold follows it
+rewrite_offset = 2
 standby_cycles = 100
 lock_cycles = 450
 
@@ -203,8 +205,8 @@ entry = 10
 offset = -2
 walk_cycles = 150
 
-# the sensor rises from ground each time dac_en rises; calibration from reset, then a standby and a wake, with
-# the reads after the wake covered
+# the sensor rises from ground each time dac_en rises; calibration from reset, then a standby and a wake, which
+# keep dac_en high, and a disable and an enable, which drop it, with the reads after each covered
 [sensor_settling]
 corner = "tt"
 temp = 25.0
@@ -212,4 +214,16 @@ ratio = 12
 calibration_cycles = 16000
 locked_cycles = 600
 standby_cycles = 100
-wake_cycles = 1500
+wake_cycles = 600
+enable_cycles = 1500
+
+# a wake requested while standby entry still walks the entries after a move of the reading, at the entry walked
+# last, once the running entry's walk has landed under the hold
+[wake_owing_walk]
+corner = "tt"
+from = 25.0
+to = 125.0
+ratio = 12
+target = 11
+standby_cycles = 8
+lock_cycles = 450
