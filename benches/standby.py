@@ -254,15 +254,27 @@ def decisions(time, outp, outn, instants, vdd):
 
 
 def entry_order(times):
-    """1 when the detector is in reset and the pump's bias is off before the divider's reset, no pump pulse comes
-    after the bias is gone, the regulator's enable falls after the divider's reset and the rail then falls; a missing
-    event is a failure."""
-    names = ("pfd_reset", "pump_off", "last_pulse", "divider_reset", "regulator_off", "rail_fall")
-    if any(times.get(name) is None for name in names):
+    """1 when the detector is in reset before the divider's reset, no pump pulse starts after the detector's reset,
+    the pump's enable never falls (pump_off None), the regulator's enable falls after the divider's reset and the
+    rail then falls; a missing event is a failure."""
+    names = ("pfd_reset", "last_pulse", "divider_reset", "regulator_off", "rail_fall")
+    if any(times.get(name) is None for name in names) or "pump_off" not in times:
         return 0
-    first = max(times["pfd_reset"], times["pump_off"])
-    return int(times["last_pulse"] < times["pump_off"] and first < times["divider_reset"] < times["regulator_off"]
+    if times["pump_off"] is not None:
+        return 0
+    return int(times["last_pulse"] < times["pfd_reset"] < times["divider_reset"] < times["regulator_off"]
                < times["rail_fall"])
+
+
+def last_pulse_start(time, up, dn, vdd):
+    """The start of the last UP or DN pulse, where either first crosses half the supply; None without a pulse."""
+    import numpy as np
+
+    high = (np.asarray(up) > vdd / 2) | (np.asarray(dn) > vdd / 2)
+    starts = np.nonzero(high[1:] & ~high[:-1])[0]
+    if not starts.size:
+        return None
+    return float(time[starts[-1] + 1])
 
 
 def mean_over(time, signal, start, stop):
@@ -361,12 +373,12 @@ def entry(point, sequence, simulations):
     before = (edge(1), edge(LEAD))
     locked_vbn = mean_over(time, columns["vbn"], *before)
     locked_vreg = mean_over(time, columns["vreg"], *before)
+    # the pump stays on through standby, so its enable must not fall
     times = {"pfd_reset": crossing(time, columns["pfd_rst"], vdd / 2, True),
-             "pump_off": crossing(time, columns["vbn"], locked_vbn / 2, False),
+             "pump_off": crossing(time, columns["cp_en"], vdd / 2, False),
              "divider_reset": crossing(time, columns["div_rst"], vdd / 2, True),
-             "regulator_off": crossing(time, columns["reg_en"], vdd / 2, False)}
-    high = (columns["up"] > vdd / 2) | (columns["dn"] > vdd / 2)
-    times["last_pulse"] = float(time[np.nonzero(high)[0][-1]]) if np.any(high) else None
+             "regulator_off": crossing(time, columns["reg_en"], vdd / 2, False),
+             "last_pulse": last_pulse_start(time, columns["up"], columns["dn"], vdd)}
     times["rail_fall"] = None
     if times["regulator_off"] is not None:
         held = value_at(time, columns["vreg"], times["regulator_off"])
@@ -375,6 +387,8 @@ def entry(point, sequence, simulations):
     for name, moment in times.items():
         figures[f"{name}_ns"] = -1 if moment is None else (moment - FIRST_EDGE) * 1e9
     figures["order_ok"] = order
+    figures["vbn_locked_v"] = locked_vbn
+    figures["vbn_end_v"] = mean_over(time, columns["vbn"], edge(len(rows) - 1), stop)
     if times["divider_reset"] is not None:
         figures["vreg_rise_at_divider_reset_mv"] = (value_at(time, columns["vreg"], times["divider_reset"])
                                                     - locked_vreg) * 1e3
@@ -396,8 +410,12 @@ def entry(point, sequence, simulations):
     return figures
 
 
-STANDBY_LEVELS = {"dac_en": 0, "preset": 0, "presetc1": 0, "cp_en": 0, "pfd_rst": 1, "div_rst": 1, "reg_en": 0,
-                  "ring_en": 0, "cmp_clk": 0, "cmp_swap": 0}
+# the pump and the dac stay on through standby, the regulator and ring are off and the detector and divider in reset
+STANDBY_LEVELS = {"dac_en": 1, "presetc1": 0, "cp_en": 1, "pfd_rst": 1, "div_rst": 1, "reg_en": 0, "ring_en": 0,
+                  "cmp_clk": 0, "cmp_swap": 0}
+# the logic's outputs that the power deck sets from the sequence's last cycle: preset, whether the buffer holds the
+# filter or is parked, comes from the sequence as it stands, and ring_en drives nothing
+POWER_PINS = ("preset",) + tuple(name for name in STANDBY_LEVELS if name != "ring_en")
 
 
 def power(point, sequence, simulations):
@@ -410,6 +428,7 @@ def power(point, sequence, simulations):
     if wrong:
         raise SequenceError(f"the sequence does not end in settled standby: {', '.join(wrong)}")
     parameters = {"level": last["vctrl"], "period": PERIOD, "tstep": POWER_STEP}
+    parameters.update({name: last[name] for name in POWER_PINS})
     parameters.update({f"band{bit}": last["band"] >> bit & 1 for bit in range(3)})
     parameters.update({f"icp{bit}": last["icp"] >> bit & 1 for bit in range(5)})
     parameters.update({f"d{bit}": last["dac"] >> bit & 1 for bit in range(BITS)})

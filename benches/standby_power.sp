@@ -1,12 +1,13 @@
 standby power, every block in settled standby with its codes held and the reference running
 * benches/standby.py puts the corner's header, the blocks, the kit cells and the bench drivers after this title and
-* sets the codes below from the last cycle of tests/cases/standby_sequence.txt
+* sets the codes and the logic's levels below from the last cycle of tests/cases/standby_sequence.txt
 
 .param level=0.39
 .param band0=1 band1=0 band2=0
 .param icp0=0 icp1=1 icp2=0 icp3=1 icp4=0
 .param d0=1 d1=1 d2=0 d3=0 d4=0 d5=1
 .param ratio0=0 ratio1=0 ratio2=1 ratio3=1
+.param dac_en=1 preset=0 presetc1=0 cp_en=1 reg_en=0 cmp_clk=0 cmp_swap=0 pfd_rst=1 div_rst=1
 .param period=4n first=1n tstep=5p tstop=8.2n
 .param vref=0.5 reference_resistance=100 reference_decoupling=2p
 .csparam period={period}
@@ -25,7 +26,7 @@ Vcmp vdd_cmp 0 {vdd}
 Vtsense vdd_tsense 0 {vdd}
 Vaux aux 0 {vdd}
 
-* bias input, 10 uA from the supply through a source with 10 Mohm and 100 fF; in standby the pump takes it to ground
+* bias input, 10 uA from the supply through a source with 10 Mohm and 100 fF, into the pump's bias diode
 Vbias vdd_bias 0 {vdd}
 Ibias vdd_bias ibias 10u
 Rbias_source vdd_bias ibias 10meg
@@ -60,15 +61,15 @@ Vratio0 ratio0_source 0 {(1-ratio0)*vdd}
 Vratio1 ratio1_source 0 {(1-ratio1)*vdd}
 Vratio2 ratio2_source 0 {(1-ratio2)*vdd}
 Vratio3 ratio3_source 0 {(1-ratio3)*vdd}
-Vdac_en dac_en_source 0 {vdd}
-Vpreset preset_source 0 {vdd}
-Vpresetc1 presetc1_source 0 {vdd}
-Vcp_en cp_en_source 0 {vdd}
-Vreg_en reg_en_source 0 {vdd}
-Vcmp_clk cmp_clk_source 0 {vdd}
-Vcmp_swap cmp_swap_source 0 {vdd}
-Vpfd_rst pfd_rst_source 0 0
-Vdiv_rst div_rst_source 0 0
+Vdac_en dac_en_source 0 {(1-dac_en)*vdd}
+Vpreset preset_source 0 {(1-preset)*vdd}
+Vpresetc1 presetc1_source 0 {(1-presetc1)*vdd}
+Vcp_en cp_en_source 0 {(1-cp_en)*vdd}
+Vreg_en reg_en_source 0 {(1-reg_en)*vdd}
+Vcmp_clk cmp_clk_source 0 {(1-cmp_clk)*vdd}
+Vcmp_swap cmp_swap_source 0 {(1-cmp_swap)*vdd}
+Vpfd_rst pfd_rst_source 0 {(1-pfd_rst)*vdd}
+Vdiv_rst div_rst_source 0 {(1-div_rst)*vdd}
 Xdrive_band0 0 aux band0_source band0 INVx2_ASAP7_75t_R
 Xdrive_band1 0 aux band1_source band1 INVx2_ASAP7_75t_R
 Xdrive_band2 0 aux band2_source band2 INVx2_ASAP7_75t_R
@@ -149,8 +150,8 @@ Cwire_tile clkout 0 {10f*cscale}
 Ctile tile 0 20f
 Xlogic_input 0 aux cmp_outp logic_input INVx2_ASAP7_75t_R
 
-* the held filter at its captured level, and the idle preset buffer's floating output and sense nodes there too;
-* none of them has a dc path in standby, and without their levels the operating point is not found
+* the held filter at its captured level, and the preset buffer's output and sense nodes there too; with the buffer
+* parked none of them has a dc path, and without their levels the operating point is not found
 .ic v(vctrl)={level} v(vc1)={level}
 .ic v(xdac.out)={level} v(xdac.sense)={level}
 .ic v(xpfd.up_a)={vdd} v(xpfd.up_b)={vdd} v(xpfd.dn_a)={vdd} v(xpfd.dn_b)={vdd}

@@ -22,9 +22,9 @@ def rows_for(level, before=3, after=4):
             if above:
                 kept = trial
     rows.append(dict(locked, standby=1, cmp_out=rows[-1]["cmp_out"]))
-    rows.append(dict(rows[-1], cp_en=0, pfd_rst=1))
+    rows.append(dict(rows[-1], pfd_rst=1))
     rows.append(dict(rows[-1], div_rst=1))
-    off = dict(rows[-1], reg_en=0, ring_en=0, dac_en=0)
+    off = dict(rows[-1], reg_en=0, ring_en=0)
     rows += [dict(off) for _ in range(after)]
     return rows
 
@@ -195,7 +195,7 @@ def test_decisions_read_the_latch():
 
 
 def times(**moved):
-    found = {"pfd_reset": 120.05e-9, "pump_off": 120.5e-9, "last_pulse": 120.08e-9, "divider_reset": 124.05e-9,
+    found = {"pfd_reset": 120.05e-9, "pump_off": None, "last_pulse": 120.01e-9, "divider_reset": 124.05e-9,
              "regulator_off": 128.05e-9, "rail_fall": 131e-9}
     found.update(moved)
     return found
@@ -203,13 +203,28 @@ def times(**moved):
 
 def test_entry_order():
     assert standby.entry_order(times()) == 1
-    # the regulator off before the divider, and the divider before the pump
+    # the regulator off before the divider, and the divider before the detector
     assert standby.entry_order(times(divider_reset=128.05e-9, regulator_off=124.05e-9)) == 0
-    assert standby.entry_order(times(pump_off=124.5e-9)) == 0
     assert standby.entry_order(times(pfd_reset=124.1e-9)) == 0
-    assert standby.entry_order(times(last_pulse=121e-9)) == 0
+    # a pulse that starts after the detector's reset, or a pump turned off
+    assert standby.entry_order(times(last_pulse=120.06e-9)) == 0
+    assert standby.entry_order(times(pump_off=120.5e-9)) == 0
     assert standby.entry_order(times(rail_fall=None)) == 0
     assert standby.entry_order(times(pfd_reset=None)) == 0
+    assert standby.entry_order(times(last_pulse=None)) == 0
+    unread = times()
+    del unread["pump_off"]
+    assert standby.entry_order(unread) == 0
+
+
+def test_the_last_pulse_is_where_the_last_one_starts():
+    time = np.arange(0, 10e-9, 10e-12)
+    up = np.where(((time > 1e-9) & (time < 1.06e-9)) | ((time > 5e-9) & (time < 5.08e-9)), 0.7, 0.0)
+    dn = np.where((time > 4.995e-9) & (time < 5.06e-9), 0.7, 0.0)
+    assert standby.last_pulse_start(time, up, dn, 0.7) == pytest.approx(5e-9, abs=1e-11)
+    assert standby.last_pulse_start(time, dn, up, 0.7) == pytest.approx(5e-9, abs=1e-11)
+    assert standby.last_pulse_start(time, up, np.zeros_like(time), 0.7) == pytest.approx(5.01e-9, abs=1e-11)
+    assert standby.last_pulse_start(time, np.zeros_like(time), np.zeros_like(time), 0.7) is None
 
 
 def test_disturbance_of_a_known_step():
@@ -257,3 +272,31 @@ def test_the_power_run_is_made_where_the_power_row_is_held(name, powered, monkey
     assert calls == ([name] if powered else [])
     assert ("power_uw = 54.000" in printed) == powered
     assert ("the power run is left out" in printed) == (not powered)
+
+
+def test_the_power_deck_takes_the_logics_levels_from_the_last_cycle(monkeypatch):
+    from coctile.corners import corner
+
+    class Recorder:
+        decks = []
+
+        def run(self, deck, name):
+            self.decks.append(deck)
+            values = {key: -1e-6 for key in standby.POWER_SOURCES.values()}
+            values.update(vreg_level=0.07, vbn_level=0.21, vctrl_start=0.3988, vctrl_end=0.3988)
+            return "".join(f"{key} = {value}\n" for key, value in values.items())
+
+    monkeypatch.setattr("coctile.ngspice.kit_cells", lambda names: "")
+    recorder = Recorder()
+    shares, levels = standby.power(corner("tt"), sequence_for(), recorder)
+    line = next(line for line in recorder.decks[0].splitlines() if line.startswith(".param dac_en="))
+    assert line == ".param dac_en=1 preset=0 presetc1=0 cp_en=1 reg_en=0 cmp_clk=0 cmp_swap=0 pfd_rst=1 div_rst=1"
+    assert levels["vbn_level"] == pytest.approx(0.21) and shares["cp"] == pytest.approx(0.7e-6)
+    sequence = sequence_for()
+    held = sequence.rows[:-1] + [dict(sequence.rows[-1], preset=1)]
+    standby.power(corner("tt"), standby.Sequence(rows=held, header=sequence.header), recorder)
+    assert ".param dac_en=1 preset=1 presetc1=0 cp_en=1" in recorder.decks[-1]
+    for name, level in (("cp_en", 0), ("dac_en", 0), ("presetc1", 1), ("reg_en", 1), ("div_rst", 0)):
+        rows = sequence.rows[:-1] + [dict(sequence.rows[-1], **{name: level})]
+        with pytest.raises(SequenceError):
+            standby.power(corner("tt"), standby.Sequence(rows=rows, header=sequence.header), recorder)
