@@ -1,156 +1,114 @@
 # Held nodes in standby and the wake from it
 
-In standby the logic keeps every code, turns the pump off with the detector in reset, holds the divider in reset, and turns off the regulator (which stops the ring, since its pass device is the ring's supply) and the DAC. VCTRL and `vc1` are then held only by the filter's capacitors, C2 and C1, against the leakage of everything that hangs on them: the pump's output switches and its dump node, which a standby tie holds at VCTRL, the DAC's preset switches and sense switch, the regulator's input device and the comparator's input switches. On wake the logic's request cycle raises `cp_en`, `reg_en` and `dac_en`, with the detector and divider still in reset, its wake cycles raise `preset` one reference cycle later and hold it for 32 reference cycles while the DAC's buffer presets VCTRL and `vc1` to the captured code, and the detector and divider are released on the next edge, 33 cycles (132 ns) after the enables. Four decks measure this on transistors, and `benches/wake.py` runs them: the held-node deck and two short decks, which the model bench runs at every temperature end, and the whole IP's wake, which is run by hand.
+In standby the pump stays on with the detector in reset, so `up` and `dn` are low and every source and sink runs into the dump node, which the follower holds at VCTRL; its bias core, trim loop and follower stay up. The DAC stays on with its string and taps up and its buffer parked (`preset` and `presetc1` low, the idle park holding the buffer's output at the string's middle), and the temperature sensor, whose enable is the DAC's, stays on with it. The regulator is off, which stops the ring, and the divider and detector are held in reset. VCTRL and `vc1` float on C1 and C2, and nothing that hangs on them leaks much: the pump's off-state current goes to the follower instead of into the filter, so 100 µs of standby move them by 0.1 to 0.3 mV at every point run. On wake the request cycle raises `reg_en` and `ring_en`, raises `preset` and loads the target entry's code into the DAC (the same code for an unchanged ratio), 16 wake cycles (64 ns) hold the preset, and `preset`, `pfd_rst` and `div_rst` fall together on the next reference edge, 17 cycles (68 ns) after the regulator's enable. Four decks measure this on transistors and `benches/wake.py` runs them: the held-node deck and two short decks, which the model bench runs at every temperature end, and the whole IP's wake, which is run by hand.
+
+## The hold in standby
+
+Standby could hold VCTRL and `vc1` with the DAC's buffer (`preset` high) or leave them floating behind the parked buffer. The design holds them with the buffer unless the floating nodes move by under 10 mV over 100 µs at both hot points, and they move by 0.1 mV, so `preset` stays low in standby.
+
+| figure | ss 125 °C, code 32 | tt 125 °C, code 19 |
+|---|---|---|
+| VCTRL, buffer parked: start, after 100 µs (move) | 0.39111, 0.39099 V (−0.12 mV) | 0.36222, 0.36212 V (−0.10 mV) |
+| VCTRL, buffer holding: start, after 100 µs (move) | 0.39015, 0.39015 V (0.00 mV) | 0.36150, 0.36150 V (+0.00 mV) |
+| `vbn` in standby | 0.235 V | 0.202 V |
+| dump − VCTRL in standby | −5.5 mV | −5.6 mV |
+
+Held-node bench at the point's own supply, schematic (`python3 -m benches.wake --corner C --temp 125 --held --supply V`, and with `--buffer` for the buffer holding). The buffer holds the nodes 0.7 to 1.0 mV under the ideal tap, its static error with the park's current off the string. At tt 25 °C the standby power deck gives 203.0 µW for the analog blocks with the buffer parked and 328.9 µW with it holding, of which the DAC takes 0.005 and 125.9 µW (`benches/standby_power.sp` with `cp_en` and `dac_en` high and `preset` low or high, from the last cycle of the sequence of `tests/cases/standby_sequence.txt` with those levels set, by hand, schematic, 35.0 and 31.4 CPU seconds). `doc/design/standby.md` gives the shares.
 
 ## Benches
 
 | bench | deck | circuit | run |
 |---|---|---|---|
-| held nodes | `benches/held_nodes.sp` | `cp` (en low, up and dn low and their complements high, as the detector holds them in reset, codes kept), `lf`, `dac` (en, preset and presetc1 low, code kept), `reg` (en low) with the `ring` on its rail, `cmp` (clock and swap low); `ibias` 10 µA with 10 MΩ and 100 fF, `vref` 0.5 V through 100 Ω with 2 pF; a zero-volt meter on each block's pin of VCTRL and `vc1` | standby operating point with both nodes held at the captured level, then 100 µs of transient with them free, gear integration, 1 µs largest step |
-| whole wake | `benches/wake.sp` | every block but the detector, which holds static levels in reset: `cp`, `lf`, `dac` presetting from the code, `cmp`, `reg` with its rail capacitor, `ring` in the entry's band, `buf` loaded by a `BUFx12f_ASAP7_75t_R` input and 10 fF at `clkout` and by the `div` in reset at N = 12 at `clkdiv`; the four enables from one edge through the bench drivers (`benches/loop_drivers.sp`); the same `ibias` and `vref` sources | standby operating point with VCTRL and `vc1` where the held-node run left them, then 100 ns from the enables' edge at 5 ps largest step, gear integration |
-| preset | `benches/wake_preset.sp` | `cp` with the detector's static levels, `lf`, `dac` presetting from the code, `reg` with its rail capacitor and standing load and no ring; no comparator; the enables, the preset a reference cycle later and its fall at the release through the bench drivers; the same `ibias` and `vref` sources | standby operating point with VCTRL and `vc1` where the held-node run left them at the same supply, the held-node run's standby state as the starting guess, then 134 ns from the enables' edge to 2 ns past the release, 200 ps largest step, trap integration on a charge tolerance of 1e-18 C |
-| start-up | `benches/wake_startup.sp` | `cp` with the detector's static levels, `reg` with its rail capacitor, `ring` in the entry's band, `buf` loaded by a `BUFx12f_ASAP7_75t_R` input and 10 fF at `clkout` and by its wire and 0.86 fF for the divider's clock pins at `clkdiv`; VCTRL held on `lf` through 100 Ω at the level that the nominal preset run leaves at the release; `cp_en` and `reg_en` through the bench drivers | standby operating point at the nominal supply, the held-node run's standby state as the starting guess, then 48 ns from the enables' edge (96 ns where the rail or ring has not settled by then) at 4 ps largest step, trap integration on ngspice's default charge tolerance |
+| held nodes | `benches/held_nodes.sp` | `cp` (en high, up and dn low and their complements high, as the detector holds them in reset, codes kept), `lf`, `dac` (en high, preset and presetc1 low, code kept; `preset` high with `--buffer`), `reg` (en low) with the `ring` on its rail, `tsense` (en high) and `cmp` (clock and swap low); `ibias` 10 µA with 10 MΩ and 100 fF, `vref` 0.5 V through 100 Ω with 2 pF; a zero-volt meter on each block's pin of VCTRL and `vc1` | standby operating point with both nodes held at the captured level, then 100 µs of transient with them free, gear integration, 1 µs largest step |
+| whole wake | `benches/wake.sp` | every block but the detector, which holds static levels in reset: `cp` and `dac` on, `lf`, `cmp`, `tsense`, `reg` with its rail capacitor, `ring` in the entry's band, `buf` loaded by a `BUFx12f_ASAP7_75t_R` input and 10 fF at `clkout` and by the `div` in reset at N = 12 at `clkdiv`; `reg_en` and `preset` from one edge through the bench drivers (`benches/loop_drivers.sp`); the same `ibias` and `vref` sources | standby operating point with VCTRL and `vc1` where the held-node run left them, then 128 ns from the edge at 5 ps largest step, gear integration; the preset stays high to the end |
+| preset | `benches/wake_preset.sp` | `cp` on with the detector's static levels, `lf`, `dac` on, `reg` with its rail capacitor and standing load and no ring; no comparator; the held code to the edge and the target code after it, `reg_en` and `preset` rising at the edge and `preset` falling at the release, through the bench drivers; the same `ibias` and `vref` sources | standby operating point with VCTRL and `vc1` where the held-node run left them at the same supply, the held-node run's standby state as the starting guess, then 128 ns from the edge, 200 ps largest step, trap integration on a charge tolerance of 1e-18 C |
+| start-up | `benches/wake_startup.sp` | `cp` on with the detector's static levels, `reg` with its rail capacitor, `ring` in the entry's band, `buf` loaded by a `BUFx12f_ASAP7_75t_R` input and 10 fF at `clkout` and by its wire and 0.86 fF for the divider's clock pins at `clkdiv`; VCTRL held on `lf` through 100 Ω at the level that the preset run at the point's supply leaves at the release; `reg_en` through the bench drivers | standby operating point at the point's supply, the held-node run's standby state as the starting guess, then 48 ns from the edge (96 ns where the rail or ring has not settled by then) at 4 ps largest step, trap integration on ngspice's default charge tolerance |
 
-The held-node move is taken from a long transient, not from operating-point currents integrated, because the leakage depends strongly on the held level: at 125 °C the current into the nodes falls from 268 to 0.4 nA (ss) as they rise, and they settle where it balances well inside the 100 µs, which a current taken at the captured level would overstate two to three times. The transient also lets the floating nodes inside the blocks (the DAC's output node, the tap tree, the rail) follow. The operating-point currents at the start and the end of the hold are printed beside it. The supply is the point's supply times the `supply` argument, so 0.95 and 1.05 move it 5% either way during standby and wake; the DAC hangs from `vref`, so the code's voltage stays.
+The held-node move is taken from a long transient, not from operating-point currents integrated, so that the floating nodes inside the blocks (the rail, the band plates) follow and a current that depends on the held level is followed as the level moves. The operating-point currents at the start and the end of the hold are printed beside it. The decks' `supply` parameter is a share of the point's supply; `benches.wake` takes supplies in volts and converts them. The DAC hangs from `vref`, so the code's voltage stays with the supply.
 
-The wake run starts from the standby operating point with the held nodes at the held-node bench's levels after 100 µs at the same supply, so every other node is at its standby level, and the ring starts from that operating point with no kick. Its only asymmetry is the one the circuit has, the buffer's two different loads (the tile's `BUFx12f` on one phase, the divider on the other); it has started at every point run. Each measure is taken from the enables' edge (the crossing of `cp_en` through half the supply):
-
-| figure | rule |
-|---|---|
-| `bias_ns` | `vbn` within 1% of its final value |
-| `rail_ns` | VREG within 2 mV of its final value |
-| `preset_vctrl_ns`, `preset_vc1_ns` | VCTRL and `vc1` within half an LSB (1.11 mV) of the code's tap, the final value of the DAC's `tap` node |
-| `dump_ns` | the pump's dump node within 5 mV of VCTRL, the pump window bench's start-up rule |
-| `ring_first_ns` | the first differential swing of the ring, `outp − outn` from below −¼ to above +¼ of the final VREG |
-| `ring_ns` | the start of the run of periods, to the end, within 1% of the final period (the mean of the last eight) |
-| `latched` | fewer than eight differential swings in the last 3 ns, which a ring latched on one side or in its common mode gives |
-| release state | VCTRL, `vc1`, VREG, `vbn`, dump − VCTRL at the release; the ring's frequency from the period around that moment, and its final frequency |
-
-A final value is the limit of the last three 2 ns means of the record, extrapolated where they still decay; a run whose signal ends outside its band has no time for it (`*_missed = 1`), and its release state says where it stood. The measures are in `coctile/wakemeasure.py` with tests in `tests/test_wake.py`. `python3 -m benches.wake --corner C --temp T [--band B --code K] [--supply S ...] [--held | --whole]` prints every figure as `name = number`, by default for the N = 12 entry of the point: the band that the ring bench's records give for 3.0 GHz at that end and the code the SAR captures there (`ENTRIES` in the script), which has the highest rail current. It runs the short runs below at 0.95, 1 and 1.05 of the supply, `--held` the held-node runs alone, and `--whole` the whole wake at the nominal supply or at each `--supply`. The model bench calls `short_wake(point, band, code, pump, supplies, timed, beside)` at its own N = 12 entry, with the other supplies' runs in a thread of their own beside the nominal preset and start-up.
-
-## Held-node leakage over 100 µs
-
-Held-node bench, schematic (`python3 -m benches.wake --corner C --temp T --held --supply 1 --supply 0.95 --supply 1.05`), from the N = 12 entry's tap. Currents are into the held nodes at the start of the hold, at the point's supply; positive raises them.
-
-| corner | temperature | code (tap, V) | VCTRL after 100 µs at 0.95 × supply (move, mV) | at 1.00 × | at 1.05 × | pump (nA) | DAC, both nodes (nA) | comparator (nA) | regulator (nA) | all at start (nA) | all at end (nA) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | −40 °C | 29 (0.3844) | 0.3838 (−0.7) | 0.3838 (−0.7) | 0.3838 (−0.7) | −0.155 | −0.078 | −0.085 | +0.008 | −0.309 | −0.296 |
-| tt | 25 °C | 35 (0.3978) | 0.4033 (+5.5) | 0.4035 (+5.7) | 0.4037 (+5.9) | +4.70 | −0.090 | −1.96 | +0.016 | +2.66 | +2.55 |
-| tt | 125 °C | 19 (0.3622) | 0.6254 (+263.1) | 0.6596 (+297.4) | 0.6939 (+331.7) | +324 | +36.9 | −39.9 | +0.043 | +321 | +0.012 |
-| ss | −40 °C | 20 (0.3644) | 0.3642 (−0.3) | 0.3641 (−0.3) | 0.3636 (−0.9) | −0.096 | −0.044 | −0.057 | +0.007 | −0.190 | −0.186 |
-| ss | 125 °C | 32 (0.3911) | 0.5956 (+204.5) | 0.6282 (+237.1) | 0.6608 (+269.7) | +259 | +37.6 | −28.5 | +0.029 | +268 | +0.378 |
-| ff | −40 °C | 29 (0.3844) | 0.3832 (−1.2) | 0.3833 (−1.2) | 0.3833 (−1.2) | −0.216 | −0.119 | −0.117 | +0.011 | −0.442 | −0.422 |
-| ff | 125 °C | 27 (0.3800) | 0.6550 (+275.0) | 0.6909 (+310.9) | 0.7267 (+346.7) | +391 | +33.6 | −53.2 | +0.049 | +371 | +0.003 |
-
-`vc1` ends within 0.04 mV of VCTRL at every point, since R1 joins them. Cold, the nodes move by about a millivolt or less. At 25 °C they rise by 6 mV. At 125 °C the pump's leakage into its dump node, which the standby tie passes to VCTRL, carries them up to where the comparator's input switches take as much out, 0.60 to 0.73 V, 35 to 45 mV under the supply, and they settle there well inside the 100 µs, so a longer standby ends at the same level. At ss −40 °C the operating points at 0.95 and 1.05 of the supply converged only with the second and third resistance to ground of the bench’s list, 10 TΩ and 100 GΩ, against 1 TΩ elsewhere (`doc/notes/wake-standby-operating-point.md`).
-
-## Wake from settled standby
-
-Wake bench, schematic (`python3 -m benches.wake --corner C --temp T`, nominal supply unless stated), from the held-node levels of the table above, run when the logic's wake held 16 cycles and the bench raised the preset with the enables, so the release was 64 ns after them. Times are from the enables' edge. The 32-cycle wake that these runs led to is below them.
-
-| point | VCTRL at the edge (V) | `bias_ns` | `rail_ns` | `preset_vctrl_ns` | `preset_vc1_ns` | `dump_ns` | `ring_first_ns` | `ring_ns` | latched | VCTRL / `vc1` − tap at the release (LSB) | dump − VCTRL at the release (mV) | `vbn` at the release, from final (%) | ring at the release / final (GHz) | inside 64 ns |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt −40 °C | 0.384 | 54.1 | 28.3 | 16.6 | 18.2 | 74.9 | 25.7 | 28.5 | no | −0.02 / −0.02 | −14.1 | −0.49 | 2.9489 / 2.9492 | yes |
-| tt 25 °C | 0.403 | 57.1 | 26.5 | 16.3 | 18.1 | 74.3 | 21.9 | 25.5 | no | −0.04 / −0.04 | −11.9 | −0.62 | 2.9339 / 2.9347 | yes |
-| tt 125 °C | 0.660 | 61.4 | 64.0 | 65.1 | 63.6 | 84.8 | 4.2 | 63.6 | no | −0.99 / +0.33 | +27.3 | −0.85 | 2.9715 / 2.9539 | no |
-| ss −40 °C | 0.364 | 73.8 | 35.8 | 27.1 | 29.9 | 96.9 | 31.9 | 36.1 | no | −0.01 / −0.01 | −49.3 | −1.65 | 2.9357 / 2.9369 | no |
-| ss −40 °C, 0.95 × 0.665 V | 0.364 | 73.8 | 35.9 | 28.7 | 31.0 | 97.9 | 32.6 | 36.0 | no | −0.02 / −0.01 | −51.4 | −1.65 | 2.9353 / 2.9365 | no |
-| ss −40 °C, 1.05 × 0.665 V | 0.364 | 73.8 | 35.7 | 26.1 | 29.2 | 96.2 | 31.7 | 36.0 | no | −0.01 / −0.01 | −47.7 | −1.65 | 2.9405 / 2.9416 | no |
-| ss 125 °C | 0.628 | 83.7 | 97.4 | missed | missed | missed | 21.4 | 94.9 | no | +27.87 / +33.38 | +12.9 | −2.50 | 3.5626 / 2.9476 | no |
-| ff −40 °C | 0.383 | 37.8 | 21.5 | 10.6 | 11.8 | 56.6 | 19.1 | 21.4 | no | −0.01 / −0.01 | −1.9 | −0.06 | 2.9752 / 2.9753 | yes |
-| ff 125 °C | 0.691 | 43.1 | 37.3 | 37.4 | 36.4 | 53.3 | 4.5 | 36.9 | no | −0.07 / −0.07 | +0.9 | −0.13 | 2.9582 / 2.9586 | yes |
-
-The ss 125 °C run reached its 100 ns end, but the bench's first version stopped in its measure on the preset's miss; its figures are the present `benches.wake.measure` on that run's record. There VCTRL is still 2 mV from the tap at the end of the record, so its rail and ring times and its final frequency are those of the record's end, not of a settled wake. Where `inside 64 ns` is yes, every time but the dump node's lies inside the 64 ns; the dump node is not counted in it, since it matters to the pump's first pulses after the release rather than to the preset, and is given for the pump's open item (`pump-cold-wake` in `signoff/pending`).
-
-The ring starts from its standby operating point without a kick at every point run and never latches: the first differential swing comes when VREG passes about 0.2 V, 19 to 33 ns after the edge where VCTRL was held (cold and 25 °C), and 4 ns after it at 125 °C, where the rail starts from the leaked level. Its differential swing is 0.37 to 0.40 V, the whole rail, and the outputs' common mode stays within 33 to 54 mV of half the rail.
-
-The start-up fits inside the 64 ns at tt −40 °C, tt 25 °C, ff −40 °C and ff 125 °C. Elsewhere the release sees three shortfalls:
-
-| finding | where | what the release sees | cause | record |
-|---|---|---|---|---|
-| the bias | ss −40 °C (74 ns), ss 125 °C (84 ns) | `vbn` 1.7% and 2.5% under its final value; VREG is already within 0.1 mV of its own (ss −40 °C), so the regulator's tail current only sets its bandwidth for the first cycles | the 10 µA input alone charges `vbn`'s decoupling, the regulator's bias filter (0.5 pF through 20 kΩ) and the mirrors' gates | `doc/design/cp.md` (bias) |
-| the pump’s dump node | every point but the ff ones; 49 mV under VCTRL at ss −40 °C, 12 to 14 mV at tt −40 and 25 °C, 27 mV over it at tt 125 °C | the first UP and DN pulses after the release steer a current whose trim and dump are still settling | the dump follower’s wake (`doc/notes/cp-cold-wake.md`), 75 to 98 ns here (53 and 57 ns at ff) against 64 ns | `pump-cold-wake` |
-| the preset from the leaked level | tt 125 °C (65 ns, VCTRL 1.0 LSB under the tap at the release) and ss 125 °C (VCTRL 28 LSB and `vc1` 33 LSB over it, the ring 21% fast) | the loop releases far from the code at ss 125 °C, so the wake's pull-in starts from a 62 mV error | the held nodes rise to 0.60 to 0.73 V in standby at 125 °C and the preset buffer slews C1 at 2.5 mV/ns at ss | `doc/notes/wake-hot-preset.md` |
-
-The preset also starts in the wrong direction at every point: the string is cut in standby, its taps sit at 0.03 to 0.13 V at the edge, and the buffer follows the tap up, so at ss −40 °C VCTRL first falls from 0.364 to 0.319 V over 15 ns (`doc/notes/wake-preset-tap.md`). It costs time inside the 64 ns and pulls the rail and the ring's first cycles low.
-
-No block was changed. The fixes lie in the sequence and the pump, as the notes say: hold VCTRL and `vc1` through standby with the preset buffer or stop the pump's standby leak (the hot preset), raise `dac_en` a cycle or two before `preset` (the dip), and the pump's dump follower, which stands open.
-
-The supply moved 5% either way at ss −40 °C moves every time by at most 1.6 ns and the final frequency by 0.16%, because VCTRL moves by under 1 mV over the cold standby and the DAC's tap does not move with the supply. At 125 °C the supply moves the level that standby leaves by ±33 to ±36 mV (the held-node table), and so the preset's step.
-
-## The 32-cycle wake
-
-With 16 cycles the start-up fitted at four of the seven points, and at ss 125 °C the loop was released 28 LSB from the code with the ring 21% fast, which the model turns into a 752 ns wake (`doc/notes/wake-hot-preset.md`). The logic's wake now holds the preset for 32 cycles, and the bench raises the preset a reference cycle after the enables, as the request cycle does, so the release comes 132 ns after them. At the point that needed it most:
-
-| point | `bias_ns` | `rail_ns` | `preset_vctrl_ns` | `preset_vc1_ns` | `dump_ns` | `ring_ns` | latched | VCTRL / `vc1` − tap at the release (LSB) | dump − VCTRL at the release (mV) | ring at the release / final (GHz) | inside 132 ns |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss 125 °C | 83.6 | 100.0 | 108.5 | 106.2 | 125.5 | 99.4 | no | −0.13 / −0.13 | +3.4 | 2.9570 / 2.9569 | yes |
-
-Run by `python3 -m benches.wake --corner ss --temp 125` at commit 614b9ef, the whole wake that `--whole` now runs (schematic, 19.0 CPU minutes, beside the sign-off). Every other point of the table above already had every time under 98 ns, inside the 132 ns, but was not run again with the new sequence.
-
-## Short runs at every point
-
-The whole wake costs 13 to 19 CPU minutes a supply, so the model bench builds the wake at each temperature end from three short runs instead: the held-node run and the preset run at 0.95, 1 and 1.05 of the supply, and the start-up run at the nominal supply. The split follows the circuit. The pump, its bias, the filter and the DAC do not depend on the ring, because the regulator's input and `vbn` carry only gates, so the preset run needs no ring and takes a 200 ps step. The ring needs the 5 ps step, but only over its own start-up, which with VCTRL held at its release level ends some 37 ns after the enables at ss. The supply moves the wake through the held level and the preset, so the start-up runs at the nominal supply alone and the model moves no band with the supply. The preset run starts from the held-node run's levels at its own supply, and the start-up run holds VCTRL where the nominal preset run leaves it 1 ns after the release. Both take the held-node run's standby state as their starting guess (`doc/notes/wake-short-runs.md`).
+Every time is taken from the regulator's enable (the crossing of `reg_en` through half the supply):
 
 | figure | run | rule |
 |---|---|---|
-| `bias_ns` | preset | `vbn` within 1% of its final value |
-| `preset_vctrl_ns`, `preset_vc1_ns` | preset | VCTRL and `vc1` within half an LSB of the tap's final value |
-| `dump_ns` | preset | the dump node within 5 mV of VCTRL |
-| release state | preset | VCTRL and `vc1` less the tap's final value, dump − VCTRL and `vbn`, 1 ns after the preset falls at the release |
-| `rail_ns` | start-up | VREG within 2 mV of its final value |
-| `ring_first_ns`, `ring_ns`, latched | start-up | as in the whole wake; a run with fewer than eight swings in its last 3 ns of 96 ns is latched |
-| ring at the release | both | the ring's frequency against `vbn` over the start-up run's last 6 ns, where only `vbn` still moves it, taken to `vbn` at the release and to its final value from the preset run, as a share of the second |
+| `bias_ns` | preset | `vbn` within 1% of its settled value, the limit of the run's last three 2 ns stretches, 128 ns after the edge |
+| `preset_vctrl_ns`, `preset_vc1_ns` | preset | VCTRL and `vc1` within half an LSB (1.11 mV) of the tap's settled value before the release |
+| `dump_ns` | preset | the pump's dump node within 5 mV of VCTRL before the release, the pump window bench's start-up rule |
+| release state | preset | VCTRL and `vc1` less the tap's settled value, dump − VCTRL and `vbn`, 1 ns after the preset falls at the release |
+| `rail_ns` | start-up, whole | VREG within 2 mV of its final value |
+| `ring_first_ns`, `ring_ns`, latched | start-up, whole | the first differential swing of the ring, `outp − outn` from below −¼ to above +¼ of the final VREG; the start of the run of periods, to the end, within 1% of the final period (the mean of the last eight); fewer than eight swings in the last 3 ns |
+| ring at the release | start-up and preset | the ring's frequency against `vbn` over the start-up run's last 6 ns, taken to `vbn` at the release and to its settled value from the preset run, as a share of the second |
 
-The final values of the preset run are taken over the three 2 ns stretches before the release, and those of the start-up run over its last three. The bias is still rising when the start-up run ends (1% at 74 to 84 ns at ss), which is why the ring's share is carried along `vbn` rather than read at the end of the run. Because `vbn` at the release lies within 0.4 mV of its final value, the share hardly depends on the fitted slope.
+A final value is the limit of the last three 2 ns means of its record, extrapolated where they still decay; a run whose signal ends outside its band has no time for it (`*_missed = 1`), and its release state says where it stood. The preset run's record runs past the release because `vbn` still rises there (below); the tap's and the preset's values are taken before the release, `vbn`'s from the end. The measures are in `coctile/wakemeasure.py` and `benches/wake.py`, with tests in `tests/test_wake.py`.
 
-Model bench, schematic (`python3 -m benches.model --corner ss --temp 125` and `--corner ss --temp -40` at commit 685d8cc, N = 12 entry of the model's own calibration: band 0, code 32 at 125 °C and code 20 at −40 °C, pump code 10). Times are from the enables' edge.
+`python3 -m benches.wake --corner C --temp T [--band B --code K] [--supply V ...] [--held [--buffer] | --whole]` prints every figure as `name = number`, by default for the N = 12 entry of the point (`ENTRIES` in the script: the band that the ring bench's records give for 3.0 GHz at that end and the code the SAR captures there, which has the highest rail current). By default it runs the short runs at the point's own supply and at the ends of the specification's range that differ from it, 0.70, 0.665 and 0.735 V at tt, 0.665 and 0.735 V at ss and 0.735 and 0.665 V at ff; a figure at another supply than the point's carries its millivolts (`_0735`). `--held` runs the held-node runs alone and `--whole` the whole wake. The model bench calls `short_wake(point, band, code, pump, supplies, timed, beside)` with the supplies in volts, the point's own first, and gets `{"held": {volts: result}, "presets": {volts: result}, "far": {held code: result}, "startup": result}`: the held-node run and the preset at each supply, two presets at the point's supply from the window's end codes 6 and 58 held in standby to the entry's code, which give the release state of a wake at a ratio written in standby from the farthest code, and the start-up. The far presets start from the far code's tap moved as the entry's held nodes moved over the hold. The other supplies' runs and the far presets go in `beside`.
 
-| point | supply | held level (V) | `bias_ns` | `preset_vctrl_ns` | `preset_vc1_ns` | `dump_ns` | VCTRL / `vc1` − tap at the release (LSB) | dump − VCTRL at the release (mV) | ring at the release |
+## Short runs
+
+By hand, schematic (`python3 -m benches.wake --corner ss --temp 125`, `--corner ss --temp -40` and `--corner tt --temp -40` at commit c773f63), N = 12 entry: ss 125 °C band 0, code 32 (0.3911 V); ss −40 °C band 0, code 20 (0.3644 V); tt −40 °C band 1, code 29 (0.3844 V); pump code 10. The release is at 68 ns.
+
+| point, supply | VCTRL move over 100 µs (mV) | `vbn` in standby (V) | `bias_ns` | `preset_vctrl_ns`, `preset_vc1_ns` | `dump_ns` | VCTRL / `vc1` − tap at the release (LSB) | dump − VCTRL at the release (mV) | `vbn` at the release, from settled (%) | ring at the release |
 |---|---|---|---|---|---|---|---|---|---|
-| ss 125 °C | 0.95 | 0.5954 | 83.5 | 117.2 | 117.0 | 130.1 | −0.20 / −0.17 | +4.17 | −0.017% |
-| ss 125 °C | 1.00 | 0.6281 | 83.5 | 107.6 | 105.4 | 124.5 | −0.12 / −0.12 | +2.99 | −0.017% |
-| ss 125 °C | 1.05 | 0.6606 | 83.6 | 99.9 | 97.6 | 121.7 | −0.09 / −0.08 | +2.51 | −0.017% |
-| ss −40 °C | 0.95 | 0.3641 | 73.8 | 30.4 | 31.5 | 98.0 | −0.01 / −0.01 | −0.15 | −0.003% |
-| ss −40 °C | 1.00 | 0.3641 | 73.8 | 27.6 | 30.4 | 97.0 | −0.01 / −0.01 | −0.13 | −0.003% |
-| ss −40 °C | 1.05 | 0.3641 | 73.8 | 25.6 | 29.7 | 96.2 | −0.01 / −0.00 | −0.11 | −0.003% |
+| ss 125 °C, 0.665 V | −0.12 | 0.235 | 77.7 | 1.1, 0.0 | 1.6 | −0.12 / −0.12 | −0.25 | −1.50 | −0.19% |
+| ss 125 °C, 0.735 V | −0.17 | 0.234 | 77.7 | 1.1, 0.9 | 0.9 | −0.06 / −0.05 | −0.05 | −1.50 | −0.19% |
+| ss −40 °C, 0.665 V | −0.14 | 0.250 | 67.5 | 4.0, 0.9 | 0.8 | −0.01 / −0.01 | +0.63 | −0.93 | −0.05% |
+| ss −40 °C, 0.735 V | −0.13 | 0.250 | 67.5 | 2.9, 0.7 | 0.6 | −0.00 / +0.00 | +0.61 | −0.93 | −0.05% |
+| tt −40 °C, 0.70 V | −0.27 | 0.212 | 49.5 | 2.5, 0.7 | 0.7 | −0.01 / −0.01 | +0.26 | −0.25 | −0.01% |
+| tt −40 °C, 0.665 V | −0.24 | 0.212 | 49.5 | 2.9, 0.8 | 0.8 | −0.02 / −0.02 | +0.27 | −0.25 | −0.01% |
+| tt −40 °C, 0.735 V | −0.26 | 0.212 | 49.5 | 2.1, 0.6 | 0.6 | −0.01 / −0.00 | +0.26 | −0.25 | −0.01% |
 
-| point | VCTRL held (V) | `rail_ns` | `ring_first_ns` | `ring_ns` | latched | settled ring (GHz) | run |
-|---|---|---|---|---|---|---|---|
-| ss 125 °C | 0.3899 | 41.1 | 23.5 | 36.7 | no | 2.9530 | 48 ns |
-| ss −40 °C | 0.3639 | 34.9 | 31.9 | 36.4 | no | 2.9431 | 48 ns |
+| point, code held in standby | `preset_vctrl_ns`, `preset_vc1_ns` | `dump_ns` | VCTRL / `vc1` − tap at the release (LSB) | dump − VCTRL at the release (mV) |
+|---|---|---|---|---|
+| ss 125 °C, 6 | 26.1, 26.8 | 56.5 | −0.12 / −0.12 | −2.69 |
+| ss 125 °C, 58 | 35.0, 32.8 | 56.4 | −0.12 / −0.12 | +2.41 |
+| ss −40 °C, 6 | 11.6, 14.4 | 32.5 | −0.01 / −0.01 | +0.07 |
+| ss −40 °C, 58 | 53.3, 50.5 | 65.7 | −0.01 / −0.01 | +4.10 |
+| tt −40 °C, 6 | 9.7, 9.7 | 33.9 | −0.01 / −0.01 | +0.04 |
+| tt −40 °C, 58 | 19.8, 18.2 | 39.9 | −0.01 / −0.01 | +0.57 |
 
-Every time but the dump node's lies inside the 132 ns at both points and every supply, and the latest is the preset at 0.95 of the supply at ss 125 °C, 117.2 ns. Against the whole wake of the same sequence at ss 125 °C (the table above) the preset run gives the bias within 0.1 ns, the preset within 0.9 ns, the dump node within 1 ns and the release state within 0.01 LSB and 0.4 mV. The rail and ring times differ by design: in the whole wake the rail follows the preset down from the held level until 100 ns, while the start-up run holds VCTRL at the release level and shows the start-up alone. At ss −40 °C VCTRL still first dips while the DAC's string comes up, now by 30 to 42 mV (0.95 to 1.05 of the supply, lowest at 16 to 18 ns), against 45 to 49 mV when `dac_en` and `preset` rose together, because the tap is only at 0.09 V when the preset starts a cycle after `dac_en` (`doc/notes/wake-preset-tap.md`).
+| point | VCTRL held (V) | `rail_ns` | `ring_first_ns` | `ring_ns` | latched | settled ring (GHz) |
+|---|---|---|---|---|---|---|
+| ss 125 °C | 0.3899 | 36.6 | 15.9 | 31.5 | no | 2.9589 |
+| ss −40 °C | 0.3639 | 28.5 | 25.9 | 29.9 | no | 2.9452 |
+| tt −40 °C | 0.3839 | 23.6 | 21.1 | 23.9 | no | 2.9540 |
+
+The preset is no longer what the wake waits on. At an unchanged ratio VCTRL is within half an LSB 1 to 4 ns after the edge, since it floats within 0.3 mV of the code's tap and the string is already up; from the window's far ends the buffer takes 10 to 53 ns, the longest from code 58 at ss −40 °C, and the release state is the same as from the entry's own code within 0.0001 LSB at every point. The dump node stays within 5 mV of VCTRL through standby at every point but the hot ones, where it sits 5.5 mV under it, and is within 5 mV 1 to 2 ns after the edge at an unchanged ratio and 33 to 66 ns after it from a far code, inside the release everywhere (4.1 mV at the release from code 58 at ss −40 °C). The ring starts without a kick at every point run and never latches.
+
+What the wake waits on is `vbn`. The regulator's standby state pulls its bias filter to ground behind 20 kΩ, which takes most of the 10 µA input from the pump's `vbn`, so `vbn` sits at 0.20 to 0.25 V in standby against 0.38 to 0.40 V settled and recovers only after the regulator's enable (`doc/notes/wake-standby-bias.md`). Its time is 49.5 ns at tt −40 °C and 67.5 ns at ss −40 °C, inside the release, and 77.7 ns at ss 125 °C, 9.7 ns after the release (13.7 ns over the 64 ns of wake cycles); there the release sees `vbn` 1.5% under its settled value and the ring 0.19% slow. Before the pump stayed on, the same time was 54.1, 73.8 and 83.7 ns at these points with the pump's own start-up, so keeping the pump on has cut it by 5 to 6 ns, not to the preset's few nanoseconds.
+
+The whole wake at ss 125 °C (`python3 -m benches.wake --corner ss --temp 125 --whole` at commit c773f63, 0.665 V, schematic, 12.4 CPU minutes) agrees with the short runs:
+
+| figure | whole wake | short runs |
+|---|---|---|
+| `bias_ns` | 77.7 | 77.7 (preset) |
+| `preset_vctrl_ns`, `preset_vc1_ns` | 1.1, 0.8 | 1.1, 0.0 (preset) |
+| `dump_ns` | 1.6 | 1.6 (preset) |
+| `rail_ns` | 38.0 | 36.6 (start-up) |
+| `ring_first_ns`, `ring_ns` | 15.9, 33.6 | 15.9, 31.5 (start-up) |
+| VCTRL / `vc1` − tap at the release (LSB) | −0.13 / −0.13 | −0.12 / −0.12 (preset) |
+| dump − VCTRL at the release (mV) | −0.23 | −0.25 (preset) |
+| ring at the release, from its settled frequency | −0.09% | −0.19% (start-up and preset) |
+| latched | no | no |
+
+The whole wake reads the ring's settled frequency 128 ns after the edge, where `vbn` has settled, and finds it 2.7 MHz above the release's; the short runs carry the start-up run's slope against `vbn` (0.97 GHz/V over its last 6 ns) to the release and read twice that. The short runs' share is the pessimistic one by 0.1%, which the model's wake starts from.
+
+The supply moved to either end of the range moves every time by at most 1.1 ns, the held level by under 0.05 mV and the release state by at most 0.07 LSB.
 
 ## Run time
 
-CPU minutes from the bench's own `cpu_minutes` line, each run alone beside one other bench of the same size:
+CPU seconds of each run's own ngspice process, the three points run two at a time on the shared machine:
 
-| run | CPU minutes |
-|---|---|
-| held nodes, one supply | 0.1 to 0.2; 0.7 where the operating point is repeated with the next resistance (ss −40 °C at 0.95 and 1.05) |
-| wake whose operating point failed at 10 GΩ and ran at 1 GΩ | 14.3 (tt 25 °C) |
-| wake, 100 ns at 5 ps, with its held-node run | 12.7 (ss −40 °C), 13.8 (ff 125 °C), 14.2 (tt 125 °C) |
-| wake that stopped at 5 ps and ran again at 4 ps | 15.4 (ss −40 °C at 1.05), 17.6 (tt −40 °C), 19.2 (ff −40 °C) |
-| held nodes and three wakes at ss −40 °C (0.95, 1.00 and 1.05 of the supply) | 41.4 |
-| short runs in the model bench, ss 125 °C: held nodes at three supplies, preset at three, start-up | 0.23, 0.56, 2.25; 3.04 in all |
-| short runs in the model bench, ss −40 °C, two preset runs repeated at 100 ps | 0.32, 1.00, 1.80; 3.12 in all |
-
-A wake run is about 20,000 time points of the whole IP at 35 to 40 ms each. The step is held at 5 ps from the start, since a larger step stopped at the wake edge, and the ring runs at about 3 GHz from its first swing to the end; the 100 ns window is set by the bias, whose 1% point comes at 74 ns at ss −40 °C and 84 ns at ss 125 °C. Three wakes at one point therefore take about twenty times the two CPU minutes that the model bench can add at each of its seven points. The short runs split the work at the ring, as above. The start-up run is most of their cost. On the loop decks' charge tolerance it took 13,000 to 15,000 time points over 48 ns, and 117 to 310 CPU seconds with the damped repeats of the cold points; on the default tolerance at a 4 ps step, with the divider's clock pins on `clkdiv`, it takes 12,139 points and 103 to 136 CPU seconds at every temperature end (`doc/notes/wake-short-runs.md`). At ss they take 3.0 to 3.1 CPU minutes a point (the model bench by hand, beside other engineers' runs), over the 2 minutes that the model bench's budget leaves them. The start-up run's 46,000 Newton iterations at ss 125 °C took 84 to 135 CPU seconds in three runs as the machine's load moved.
-
-In the sign-off of commit 56bdb67 (`.ci/run` on a clean clone, model from schematic short runs, the pump with its sixteen-unit replica) the model bench ran the short runs at all six temperature ends. None latched, and the wake relocks as follows; `wake_relock_ns` is the worse of the two cases at each point.
-
-| point | `wake_startup_ns` | same ratio (ns) | ratio written in standby after a table of the other end (ns) | `wake_relock_ns` | short runs' CPU seconds: held nodes, preset, start-up |
+| point | held nodes at the point's supply, other supplies | presets at the point's supply, other supplies | far presets, from 6 and 58 | start-up | all |
 |---|---|---|---|---|---|
-| tt −40 °C | 54.1 | 272 | 476 (N = 11 to 6) | 476 | 9.8, 96.4, 287.1 |
-| tt 125 °C | 74.0 | 168 | 440 (N = 11 to 7) | 440 | 19.1, 33.7, 129.2 |
-| ss −40 °C | 73.8 | 256 | 656 (N = 12 to 7) | 656 | 59.3, 109.9, 116.8 |
-| ss 125 °C | 117.1 | 172 | 576 (N = 11 to 6) | 576 | 11.6, 39.6, 117.4 |
-| ff −40 °C | 37.9 | 264 | 384 (N = 10 to 6) | 384 | 10.1, 65.6, 309.7 |
-| ff 125 °C | 44.2 | 236 | 376 (N = 11 to 6) | 376 | 16.1, 42.5, 210.3 |
+| ss 125 °C | 12.2; 4.4 | 18.6; 9.8 | 16.7, 16.6 | 88.6 | 167 (2.79 minutes) |
+| ss −40 °C | 6.7; 23.8 | 21.6; 8.5 | 18.0, 21.3 | 81.9 | 182 (3.04 minutes) |
+| tt −40 °C | 6.0; 53.8 (0.665 V), 4.6 (0.735 V) | 7.1; 8.0, 7.3 | 7.7, 8.0 | 76.1 | 179 (2.98 minutes) |
 
-A wake at the same ratio meets the 300 ns at every point. With the drift rule referred to the calibration a ratio written in standby after a table of the other end is preset within 1.7 codes of its level, and the worst wake of the sign-off of commit 333c5ea is 252 to 328 ns, over 300 ns at tt −40 °C and at both ends of ss, where the capture's truncation and the rule preset under the level (model, `doc/design/model.md`, `coctile:spec:wake_relock`).
+The short runs take 2.8 to 3.0 CPU minutes a point against the 2 minutes that the model bench's budget leaves them. The start-up run is 42 to 53% of it, 12,139 time points at 4 ps over 48 ns. Each preset run now takes 838 to 898 points over its 128 ns, about 300 of them past the release for `vbn`'s settled value. At tt −40 °C and 0.665 V the held-node operating point failed at 1 TΩ and converged at the second shunt, 10 TΩ, which cost 53.8 s; at ss −40 °C and 0.735 V it converged at 1 TΩ after 23.8 s. Once `vbn` settles in standby, the preset runs can stop 2 ns after the release again, about a third of their points.
+
+## Before the pump stayed on
+
+With the pump, its dump node and the DAC off in standby, the pump's off-state leakage reached VCTRL through the standby tie, and 100 µs carried the held nodes up to 0.60 to 0.73 V at 125 °C (+205 to +347 mV, the held-node bench of this record's earlier version), while cold they moved by about a millivolt. The wake then raised `cp_en`, `reg_en` and `dac_en` together, the preset a cycle later, and held it 32 cycles, so the release came 132 ns after the enables: at ss 125 °C the preset from the leaked level took 108.5 ns and the dump node 125.5 ns (whole wake at commit 614b9ef), the bias 74 to 84 ns at ss, and the relock after the release 172 to 256 ns at an unchanged ratio (model from the short runs in the sign-off of commit 56bdb67). The old decks also started the preset while the cut string came up, and VCTRL first fell by 30 to 49 mV at ss −40 °C (`doc/notes/wake-preset-tap.md`), which the string kept up in standby removes.
 
 ## What was not run
 
-The whole wake at 0.95 and 1.05 of the supply was run at ss −40 °C alone, and the whole wake with the 32-cycle sequence only at ss 125 °C; no whole wake goes through the release, since its deck never takes `preset` low. The short runs were run through the model by hand at ss 125 °C and ss −40 °C, and in the sign-off at all six temperature ends (above); the start-up run now runs undamped at every temperature end, and its times were checked by halving its step there (`doc/notes/wake-short-runs.md`). The start-up runs at the nominal supply alone, so the supply's move of the ring at one VCTRL (+0.16% at 1.05 of the supply at ss −40 °C in the whole wake) is not in the model's wake. The detector is static levels in reset, not the block, in every deck. The comparator stays clocked low through the wake, as the logic leaves it until the first capture, and the preset run leaves it out. No mismatch was run, so the ring's start relies on the asymmetry of its loads; a drawn ring has device mismatch as well, which only makes the start surer. The start-up run loads `clkdiv` with a capacitor for the divider's clock pins, 0.86 fF, their charge a swing at tt (0.73 to 1.05 fF over the corners), not with the divider itself.
+The short runs were run by hand at ss 125 °C, ss −40 °C and tt −40 °C, not at tt 125 °C, ff −40 °C or ff 125 °C, and not through the model bench. The start-up runs at the point's own supply alone, and its step was not halved with the new standby. The whole wake was run at ss 125 °C and its own supply alone, and it never goes through the release, since its deck keeps `preset` high. The buffer-holding variant was run only in the held-node deck and the power deck. The detector is static levels in reset, not the block, in every deck, the comparator stays clocked low and the preset run leaves it out, and no mismatch was run.
