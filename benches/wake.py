@@ -171,8 +171,8 @@ def held_nodes(point, level, supply=1.0, codes=None, guess=None, buffer=False):
     result = {"level": level, "supply": supply, "vctrl": found["vctrl_end"], "vc1": found["vc1_end"],
               "vctrl_move_mv": (found["vctrl_end"] - level) * 1e3, "vc1_move_mv": (found["vc1_end"] - level) * 1e3,
               "vreg_standby": found["vreg_standby"], "vbn_standby": found["vbn_standby"],
-              "dump_offset_standby_mv": (found["dump_standby"] - found["vctrl_end"]) * 1e3, "shunt_ohm": shunt, "standby": str(folder / "standby.txt"),
-              "cpu_s": cpu_seconds() - before}
+              "dump_offset_standby_mv": (found["dump_standby"] - found["vctrl_end"]) * 1e3, "shunt_ohm": shunt,
+              "standby": str(folder / "standby.txt"), "cpu_s": cpu_seconds() - before}
     # the meters read the current from the held node into the block; the table gives what flows into the node
     for block in CURRENTS:
         for moment in ("start", "end"):
