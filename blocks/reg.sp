@@ -20,10 +20,12 @@ Cbypass vreg vss {5p*cscale}
 Ninv_n standby en vss vss nmos_lvt nfin=2 $ standby is en inverted
 Ninv_p standby en vdd vdd pmos_lvt nfin=2 $ standby is en inverted
 * vbn reaches the tail gate through a 10 ns low-pass rather than a pass gate, whose devices at zero drain-source
-* voltage stopped ring runs with a time step too small; the filter also keeps vreg ripple off vbn
-Rbias vbn bias {20k*rscale}
-Cbias bias vss {0.5p*cscale}
-Nbias_off bias standby vss vss nmos_lvt nfin=4 $ tail and standing load off in standby, 20 times below the filter resistor
+* voltage stopped ring runs with a time step too small; the filter also keeps vreg ripple off vbn. The pump stays on
+* through standby, and the standby pull-down draws vbn over the resistor from the pump's 10 uA diode, so the
+* resistor is large: 2 uA at 0.39 V, where 20 kohm took 18 uA and left vbn at 0.24 V
+Rbias vbn bias {200k*rscale}
+Cbias bias vss {50f*cscale}
+Nbias_off bias standby vss vss nmos_lvt nfin=4 $ tail and standing load off in standby, 200 times below the filter resistor
 Ngate_up drive en vdd vdd pmos_lvt nfin=4 $ pass device off in standby
 
 * wire load

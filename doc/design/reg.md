@@ -23,7 +23,7 @@ Sizes come from the gm/ID tables swept from the kit's models (tables/gmid_tt.csv
 | pass device | `pmos_slvt` 360 fins, l = 21 nm | 4.2 µA a fin at 0.3 V source-gate and 0.2 V dropout at ss 125 °C, 1.5 mA in all |
 | standing load | `nmos_lvt` 40 fins, l = 42 nm | 200 µA from VREG to ground, 20 times the vbn diode |
 | rail capacitor | 145 pF in series with 5 Ω, plus 5 pF directly on VREG | 150 pF in all, `{...*cscale}` and `{...*rscale}` |
-| bias filter | 20 kΩ and 0.5 pF from vbn to the tail gate | 10 ns, no device at zero drain-source voltage on vbn |
+| bias filter | 200 kΩ and 50 fF from vbn to the tail gate | 10 ns, no device at zero drain-source voltage on vbn; in standby the pull-down of the tail gate draws 2 µA of the pump's 10 µA through it, since the pump stays on |
 
 The 5 Ω resistor in series with the rail capacitor places a zero near the loop's crossing. Without it the loop reached only 18° of margin at ff −40 °C, where the amplifier's gain is highest. The 5 pF capacitor directly on VREG carries the ring's edge currents past the resistor.
 
@@ -116,11 +116,11 @@ The tail keeps 105 mV at ff −40 °C with VCTRL at 0.32 V, and the pass device 
 
 | corner | VREG | pass gate | tail gate | supply current | wake, min load | wake, max load |
 |---|---|---|---|---|---|---|
-| tt 25 °C | 1.2 mV | 700.0 mV | 13 mV | 0.62 µA | 21.6 ns | 25.1 ns |
-| ss 125 °C | 22.4 mV | 664.9 mV | 17 mV | 11.3 µA | 43.6 ns | 47.3 ns |
-| ff −40 °C | 0.1 mV | 735.0 mV | 10 mV | 0.03 µA | 17.7 ns | 18.3 ns |
+| tt 25 °C | 1.2 mV | 700.0 mV | 2.4 mV | 0.62 µA | 16.9 ns | 17.3 ns |
+| ss 125 °C | 22.4 mV | 664.9 mV | 2.9 mV | 11.2 µA | 33.8 ns | 35.3 ns |
+| ff −40 °C | 0.1 mV | 735.0 mV | 2.1 mV | 0.03 µA | 13.2 ns | 13.0 ns |
 
-Most of the wake time is the bias filter's 10 ns time constant (14 ns at ss) followed by the rail's charge through the pass device.
+Most of the wake time is the bias filter's 10 ns time constant (14 ns at ss) followed by the rail's charge through the pass device. These are the runs with the 200 kΩ filter resistor, by hand (schematic). With the first filter, 20 kΩ and 0.5 pF, the tail gate sat at 10 to 17 mV and the wake took 17.7 to 47.3 ns (46.1 and 50.1 ns at ss 125 °C in a rerun), because the pull-down then took most of the bench's 10 µA from `vbn` and the bias came back with the pump's diode at the enable. Its ac response at ss 125 °C with the ring's heavy current is the same within 1 MHz with either filter (`--hreg`: 147.4, 183.6, 179.4 and 120.8 MHz at 0.35 to 0.46 V against 148, 184, 180 and 121), since the filter's corner is unchanged.
 
 ## What was not run
 
