@@ -32,13 +32,9 @@ FAR_CODES = (6, 58)
 # the specification's supply range, 0.70 V +-5%: capture and wake each lie at either end
 SUPPLY_RANGE = (0.665, 0.735)
 EDGE = 0.5e-9
-# in standby the regulator's bias filter, pulled low behind its 20 kohm, takes most of the 10 uA input from vbn, so
-# vbn still rises at the release (doc/notes/wake-standby-bias.md); the preset run and the whole wake go on to
-# 128 ns after the edge, where vbn's last stretches give its settled value
-BIAS_WINDOW = 128e-9
-# the whole wake ends 12 ns after the release or there, whichever is later: the last three stretches of 2 ns give
-# the final values, the last eight ring periods the final frequency, and the last 3 ns the latch check
-WINDOW = max(RELEASE + 12e-9, BIAS_WINDOW)
+# the run ends 12 ns after the release: the last three stretches of 2 ns give the final values, the last eight ring
+# periods the final frequency, and the last 3 ns the latch check
+WINDOW = RELEASE + 12e-9
 STRETCH = 2e-9
 LAST = 3e-9
 # the divider's edges in reset hold the step at 5 ps, as in the ring bench (doc/notes/ring-bench-timestep.md); a run
@@ -348,7 +344,7 @@ def enables_edge(columns, supply_v):
 def measure_preset(columns, supply_v, stop):
     """The preset run's times from the regulator's enable, and its state AFTER the release with the preset's
     switches open: VCTRL and vc1 against the level the tap settles to before the release, the dump node against
-    VCTRL, and vbn; vbn's settled value and time come from the whole record, which runs on past the release."""
+    VCTRL, and vbn; vbn's settled value and time come from the whole record, since the release does not move it."""
     time = columns["time"]
     if time[-1] < stop * (1 - 1e-6):
         raise ngspice.SimulationError(f"the record ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
@@ -441,11 +437,10 @@ def preset(point, code, pump, supply, start, held_code=None):
     A run that stops with a time step too small goes again once, damped at its own step."""
     held_code = code if held_code is None else held_code
     before = cpu_seconds()
-    # the record runs on past the moment of the state, since the drivers delay the preset's fall, and on to vbn's
-    # settled value
-    stop = EDGE + max(RELEASE + 2 * AFTER, BIAS_WINDOW)
+    # the record runs on past the moment of the state, since the drivers delay the preset's fall
+    stop = EDGE + RELEASE + 2 * AFTER
     parameters = {"supply": f"{supply:.6f}", "vctrl_start": f"{start['vctrl']:.6f}", "vc1_start": f"{start['vc1']:.6f}",
-                  "edge": f"{EDGE:.4e}", "release": f"{RELEASE:.6e}", "after": f"{stop - EDGE - RELEASE:.4e}",
+                  "edge": f"{EDGE:.4e}", "release": f"{RELEASE:.6e}", "after": f"{2 * AFTER:.4e}",
                   "tstep": f"{PRESET_STEP:.3e}", **bits("icp", pump, 5), **bits("h", held_code, 6),
                   **bits("d", code, 6)}
     name = f"preset_code{code}" if held_code == code else f"preset_code{held_code}_to{code}"

@@ -232,14 +232,14 @@ def test_frequency_against_a_still_level_has_no_slope_and_refuses_garbled_edges(
 
 def preset_record(held=0.63, tap=0.3911, tau=5e-9, offset=-0.3e-3, after_fall=0.05e-3):
     step = 100e-12
-    stop = bench.EDGE + bench.BIAS_WINDOW
+    stop = bench.EDGE + bench.RELEASE + 2 * bench.AFTER
     time = np.arange(0, stop + step / 2, step)
     on = time >= bench.EDGE
     since = np.where(on, time - bench.EDGE, 0.0)
     fall = bench.EDGE + bench.RELEASE + 15e-12
     vctrl = np.where(on, tap + offset + (held - tap - offset) * np.exp(-since / tau), held)
     vctrl = vctrl + np.where(time > fall, after_fall, 0.0)
-    columns = {"time": time, "reg_en": np.where(on, 0.7, 0.0), "vbn": np.where(on, 0.386 * (1 - np.exp(-since / 20e-9)), 0),
+    columns = {"time": time, "reg_en": np.where(on, 0.7, 0.0), "vbn": np.where(on, 0.386 * (1 - np.exp(-since / 8e-9)), 0),
                "vreg": np.full_like(time, 0.5), "vctrl": vctrl, "vc1": vctrl - 1e-3 * np.exp(-since / 10e-9),
                "tap": np.where(on, tap * (1 - np.exp(-since / 3e-9)), 0.03),
                "dump": vctrl + np.where(on, 0.05 * np.exp(-since / 25e-9), 0.0),
@@ -256,16 +256,11 @@ def test_the_preset_run_reads_the_release_state_and_the_times():
     assert result["vctrl_error_release_lsb"] == pytest.approx((-0.3e-3 + 0.05e-3) / lsb, abs=0.01)
     assert result["vc1_release"] == pytest.approx(0.3911 - 0.25e-3, abs=1e-5)
     assert result["dump_offset_release_mv"] == pytest.approx(50 * math.exp(-(bench.RELEASE + bench.AFTER) / 25e-9), abs=0.02)
-    # vbn settles after the release, and its settled value and time come from the record past it
-    assert result["bias_ns"] == pytest.approx(20 * math.log(100), rel=0.02)
-    assert result["bias_ns"] > bench.RELEASE * 1e9
-    assert result["vbn_final"] == pytest.approx(0.386, rel=2e-3)
-    assert result["vbn_release"] == pytest.approx(0.386 * (1 - math.exp(-(bench.RELEASE + bench.AFTER + 15e-12) / 20e-9)),
-                                                  rel=2e-3)
+    assert result["bias_ns"] == pytest.approx(8 * math.log(100), rel=0.02)
+    assert result["vbn_final"] == pytest.approx(0.386, rel=1e-4)
     # from 0.63 V the preset takes 5 ns times ln(239 mV over its band less the offset)
     band = lsb / 2
     assert result["preset_vctrl_ns"] == pytest.approx(5 * math.log((0.63 - 0.3911 + 0.3e-3) / (band + 0.3e-3)), rel=0.02)
-    assert result["vbn_release"] < result["vbn_final"]
     slow = bench.measure_preset(preset_record(tau=10e-9)[0], 0.7, stop)
     assert slow["preset_vctrl_ns"] == pytest.approx(2 * result["preset_vctrl_ns"], rel=0.03)
     high = bench.measure_preset(preset_record(offset=+0.3e-3)[0], 0.7, stop)
@@ -573,19 +568,18 @@ def test_the_preset_loads_the_target_code_in_place_of_the_held_one(monkeypatch, 
     assert same["held_code"] == 29 and (tmp_path / "runs" / "tt" / "-40C" / "preset_code29_1000").is_dir()
 
 
-def test_the_preset_deck_runs_on_to_the_bias_window_past_the_release(monkeypatch, tmp_path):
+def test_the_preset_deck_stops_two_nanoseconds_past_the_release(monkeypatch, tmp_path):
     from coctile.corners import corner
     decks, start = preset_runs(monkeypatch, tmp_path, [])
     bench.preset(corner("ss", 125), 32, 10, 1.0, start)
-    release = float(re.search(r"(?m)^\.param edge=\S+ release=(\S+) after=(\S+)$", decks[0])[1])
-    after = float(re.search(r"(?m)^\.param edge=\S+ release=(\S+) after=(\S+)$", decks[0])[2])
-    assert release == pytest.approx(68e-9) and release + after == pytest.approx(bench.BIAS_WINDOW)
+    found = re.search(r"(?m)^\.param edge=\S+ release=(\S+) after=(\S+)$", decks[0])
+    assert float(found[1]) == pytest.approx(68e-9) and float(found[2]) == pytest.approx(2e-9)
 
 
 def test_a_bias_still_rising_at_the_end_of_the_preset_record_fails():
     columns, stop = preset_record()
     since = np.maximum(columns["time"] - bench.EDGE, 0.0)
-    columns["vbn"] = np.where(columns["time"] >= bench.EDGE, 0.386 * (1 - np.exp(-since / 60e-9)), 0.0)
+    columns["vbn"] = np.where(columns["time"] >= bench.EDGE, 0.386 * (1 - np.exp(-since / 30e-9)), 0.0)
     with pytest.raises(ValueError):
         bench.measure_preset(columns, 0.7, stop)
 
