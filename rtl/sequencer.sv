@@ -79,9 +79,10 @@ module sequencer (
 );
     localparam int PRESET_CYCLES = 15;
     localparam int STARTUP_CYCLES = 16;
-    // the pump's bias and dump follower and the dac string stay up in standby and the buffer holds the filter, so
-    // a wake waits only on the regulator, rail and ring, 28 to 41 ns after their enable in the wake's start-up runs
-    // at every temperature end
+    // the pump's bias and dump follower and the dac string stay up in standby and vctrl floats within a fraction
+    // of a millivolt, so a wake waits on the regulator, rail and ring and on the preset from a far code: 24 to 37 ns
+    // for the start-up and 10 to 53 ns for the preset from the window's far codes in the short runs of the wake's
+    // design record
     localparam int WAKE_CYCLES = 16;
     localparam int SETTLE_CYCLES = 4;
     localparam int GAIN_SETTLE_CYCLES = 8;
@@ -110,7 +111,7 @@ module sequencer (
         SEARCH_PRESET, SEARCH_SETTLE, SEARCH_COUNT, KVCO_SETTLE, KVCO_COUNT,
         INTERPOLATE, INTERPOLATE_WAIT, CHOOSE, RULE_WAIT, CALIBRATION_NEXT,
         REQUEST, PRESET, LOCKING, LOCKED, CAPTURE, IDLE,
-        STANDBY_HOLD, STANDBY_DIVIDER, STANDBY, WAKE
+        STANDBY_DETECTOR, STANDBY_DIVIDER, STANDBY, WAKE
     } state_t;
 
     // a capture converts VCTRL in a slot or at standby entry, or the temperature sensor in the next slot
@@ -289,7 +290,7 @@ module sequencer (
     assign next_job = waiting ? requested : lowest;
     // a request, a standby capture or the calibration's own arithmetic takes the unit at once, and the entry that
     // a request waits on goes first; standby entry runs every owed job before the gated clock stops
-    assign stopping = state == STANDBY_HOLD || state == STANDBY_DIVIDER || state == STANDBY;
+    assign stopping = state == STANDBY_DETECTOR || state == STANDBY_DIVIDER || state == STANDBY;
     assign allowed = stopping || (!asked && !standby && state != REQUEST && state != INTERPOLATE
         && state != INTERPOLATE_WAIT && state != CHOOSE && state != RULE_WAIT);
     assign busy = running || ready != '0 || latching != '0;
@@ -413,9 +414,9 @@ module sequencer (
             // a disable stops the blocks in the order of standby entry
             if (!enable) begin
                 calibrating <= 1'b0;
-                if (state == STANDBY_HOLD) state <= STANDBY_DIVIDER;
+                if (state == STANDBY_DETECTOR) state <= STANDBY_DIVIDER;
                 else if (state == STANDBY_DIVIDER || state == STANDBY) state <= OFF;
-                else if (state != OFF) state <= STANDBY_HOLD;
+                else if (state != OFF) state <= STANDBY_DETECTOR;
             end else begin
                 case (state)
                     // a request after the enable is no wake, since the pump and the dac were off
@@ -598,7 +599,7 @@ module sequencer (
                             band_code <= entry_band;
                             dac_code <= entry_dac;
                             icp <= entry_pump;
-                            if (standby) state <= STANDBY_HOLD;
+                            if (standby) state <= STANDBY_DETECTOR;
                             else if (reason == SLEEP) state <= WAKE;
                             else state <= PRESET;
                         end
@@ -628,7 +629,7 @@ module sequencer (
                                 state <= STARTUP;
                                 timer <= 9'(STARTUP_CYCLES - 1);
                             end else if (standby) begin
-                                state <= STANDBY_HOLD;
+                                state <= STANDBY_DETECTOR;
                                 dac_code <= codes[current];
                             end else if (hop && refused) begin
                                 set_calibration_failed <= 1'b1;
@@ -683,7 +684,7 @@ module sequencer (
                             if (sar_done) begin
                                 if (calibrating) state <= CALIBRATION_NEXT;
                                 else if (reason == SLEEP) begin
-                                    state <= STANDBY_HOLD;
+                                    state <= STANDBY_DETECTOR;
                                     dac_code <= codes[current];
                                 end
                                 else if (capture_lost || lost) begin
@@ -700,7 +701,7 @@ module sequencer (
                             state <= STARTUP;
                             timer <= 9'(STARTUP_CYCLES - 1);
                         end else if (standby) begin
-                            state <= STANDBY_HOLD;
+                            state <= STANDBY_DETECTOR;
                             dac_code <= codes[current];
                         end else if (asked) begin
                             state <= REQUEST;
@@ -708,9 +709,9 @@ module sequencer (
                         end
                     end
 
-                    // standby: detector reset and the buffer's hold first, then the divider, then the regulator
-                    // and ring; the hold follows the running entry's code through any walk that lands meanwhile
-                    STANDBY_HOLD: begin
+                    // standby: detector reset first, then the divider, then the regulator and ring, with the
+                    // buffer parked; the string's tap follows the running entry's code through any walk of it
+                    STANDBY_DETECTOR: begin
                         dac_code <= codes[current];
                         state <= STANDBY_DIVIDER;
                     end
@@ -825,7 +826,7 @@ module sequencer (
         case (state)
             OFF:                                  drive = 10'b1100_0000_00;
             STARTUP, IDLE, CALIBRATION_NEXT, SENSOR_WAIT: drive = 10'b1100_1111_00;
-            // a wake's request keeps the hold of standby
+            // a wake's request starts the preset with the regulator
             REQUEST:                              drive = {2'b11, reason == SLEEP, 7'b0_1111_00};
             SENSE:                                drive = 10'b1100_1111_01;
             GAIN_PRESET, PRESET, WAKE, SEARCH_PRESET: drive = 10'b1110_1111_00;
@@ -835,9 +836,9 @@ module sequencer (
             INTERPOLATE, INTERPOLATE_WAIT, CHOOSE, RULE_WAIT: drive = 10'b1010_1111_00;
             LOCKING, LOCKED:                      drive = 10'b0000_1111_10;
             CAPTURE:                              drive = {9'b0000_1111_1, reason == TEMPERATURE};
-            STANDBY_HOLD:                         drive = 10'b1010_1111_00;
-            STANDBY_DIVIDER:                      drive = 10'b1110_1111_00;
-            STANDBY:                              drive = 10'b1110_1001_00;
+            STANDBY_DETECTOR:                     drive = 10'b1000_1111_00;
+            STANDBY_DIVIDER:                      drive = 10'b1100_1111_00;
+            STANDBY:                              drive = 10'b1100_1001_00;
             default:                              drive = 10'b1100_0000_00;
         endcase
     end
@@ -864,7 +865,7 @@ module sequencer (
 
     always_comb begin
         case (state)
-            STANDBY_HOLD, STANDBY_DIVIDER, STANDBY: status_state = 4'd7;
+            STANDBY_DETECTOR, STANDBY_DIVIDER, STANDBY: status_state = 4'd7;
             OFF:                                   status_state = enable && owed ? 4'd2 : 4'd0;
             STARTUP:                               status_state = owed ? 4'd2 : 4'd1;
             PRESET, REQUEST, WAKE:                 status_state = calibrating ? 4'd2 : 4'd3;

@@ -92,8 +92,8 @@ def episode(target=(8, 3, 30, 8), held=35, request_cycles=1, standby_rows=6):
 
     locked = (0, 0, 0, 0, 1, 1, 1, 1, 0, 0)
     rows = [row(locked, 5), row(locked, 7)]
-    rows += [row((1, 0, 1, 0, 1, 1, 1, 1, 0, 0), 7), row((1, 1, 1, 0, 1, 1, 1, 1, 0, 0), 7)]
-    rows += [row((1, 1, 1, 0, 1, 1, 0, 0, 0, 0), 7) for _ in range(standby_rows)]
+    rows += [row((1, 0, 0, 0, 1, 1, 1, 1, 0, 0), 7), row((1, 1, 0, 0, 1, 1, 1, 1, 0, 0), 7)]
+    rows += [row((1, 1, 0, 0, 1, 1, 0, 0, 0, 0), 7) for _ in range(standby_rows)]
     rows[-1]["state"] = 3
     waking = (1, 1, 1, 0, 1, 1, 1, 1, 0, 0)
     rows += [row(waking, 3) for _ in range(request_cycles - 1)]
@@ -103,41 +103,54 @@ def episode(target=(8, 3, 30, 8), held=35, request_cycles=1, standby_rows=6):
     return rows
 
 
-def test_hold_and_wake_reads_the_sequence():
-    from tests.logic.cases import hold_and_wake, wake_latencies
+def test_entry_and_wake_reads_the_sequence():
+    from tests.logic.cases import entry_and_wake, wake_latencies
 
-    figures, misses = hold_and_wake(episode(), (8, 3, 30, 8))
+    figures, misses = entry_and_wake(episode(), (8, 3, 30, 8))
     assert misses == []
-    assert figures == {"hold": 2, "wake": 10, "load": 10, "release": 27}
+    assert figures == {"entry": 2, "wake": 10, "load": 10, "release": 27}
     assert wake_latencies(figures, 19) == {"wake_cycles": 2, "load_cycles": 2, "release_cycles": 19}
-    # a request that waits for its target's walk loads it later, and the release follows the load
-    figures, misses = hold_and_wake(episode(request_cycles=4), (8, 3, 30, 8))
+    # a request that waits for its target's walk loads it later under the preset, and the release follows the load
+    figures, misses = entry_and_wake(episode(request_cycles=4), (8, 3, 30, 8))
     assert misses == [] and figures["load"] - figures["wake"] == 3 and figures["release"] - figures["load"] == 17
 
 
-def test_hold_and_wake_catches_a_wrong_sequence():
-    from tests.logic.cases import hold_and_wake
+def test_entry_and_wake_catches_a_wrong_sequence():
+    from tests.logic.cases import entry_and_wake
 
     target = (8, 3, 30, 8)
 
     def broken(change):
         rows = episode()
         change(rows)
-        return hold_and_wake(rows, target)[1]
+        return entry_and_wake(rows, target)[1]
 
-    def swapped_steps(rows):
-        rows[2]["div_rst"], rows[3]["div_rst"] = 1, 1
+    def divider_first(rows):
+        rows[2]["pfd_rst"], rows[2]["div_rst"] = 0, 1
+
+    def early_ring(rows):
+        rows[3]["reg_en"], rows[3]["ring_en"] = 0, 0
 
     def pump_off(rows):
         rows[6]["cp_en"] = 0
 
+    def held_filter(rows):
+        for row in rows[2:10]:
+            row["preset"] = 1
+
+    def early_preset(rows):
+        rows[9]["preset"] = 1
+
+    def late_preset(rows):
+        rows[10]["preset"] = 0
+
     def preset_drop(rows):
-        rows[7]["preset"] = 0
+        rows[15]["preset"] = 0
 
     def late_divider(rows):
         rows[27]["div_rst"] = 1
 
-    def stale_hold(rows):
+    def stale_code(rows):
         for row in rows[5:10]:
             row["running"] = 37
 
@@ -151,9 +164,9 @@ def test_hold_and_wake_catches_a_wrong_sequence():
         for row in rows[10:]:
             row["dac"] = 31
 
-    for change in (swapped_steps, pump_off, preset_drop, late_divider, stale_hold, short_wake, status_off,
-                   wrong_target):
+    for change in (divider_first, early_ring, pump_off, held_filter, early_preset, late_preset, preset_drop,
+                   late_divider, stale_code, short_wake, status_off, wrong_target):
         assert broken(change), change.__name__
     # no standby entry, or none that ends in a release
-    assert hold_and_wake(episode()[:2], target)[1]
-    assert hold_and_wake(episode()[:12], target)[1]
+    assert entry_and_wake(episode()[:2], target)[1]
+    assert entry_and_wake(episode()[:12], target)[1]

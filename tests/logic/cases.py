@@ -377,48 +377,49 @@ class Episode:
         self.rows.append(row)
 
 
-# the hold of standby: on, and off
-HELD = ("pfd_rst", "div_rst", "preset", "cp_en", "dac_en")
-STOPPED = ("presetc1", "reg_en", "ring_en", "cmp_clk", "sense")
+# standby's levels: on, and off
+HELD = ("pfd_rst", "div_rst", "cp_en", "dac_en")
+STOPPED = ("preset", "presetc1", "reg_en", "ring_en", "cmp_clk", "sense")
 # standby entry's three steps from a released loop: pfd_rst div_rst preset cp_en dac_en reg_en ring_en
-ENTRY_STEPS = ((1, 0, 1, 1, 1, 1, 1), (1, 1, 1, 1, 1, 1, 1), (1, 1, 1, 1, 1, 0, 0))
+ENTRY_STEPS = ((1, 0, 0, 1, 1, 1, 1), (1, 1, 0, 1, 1, 1, 1), (1, 1, 0, 1, 1, 0, 0))
 ENTRY_NAMES = ("pfd_rst", "div_rst", "preset", "cp_en", "dac_en", "reg_en", "ring_en")
 
 
-def hold_and_wake(rows, target):
+def entry_and_wake(rows, target):
     """(figures, misses) of a standby entry from a released loop and its wake, from an episode's rows: the entry's
-    steps in consecutive cycles, the hold through standby at the running entry's code, STATUS 7 in standby and 3 in
-    the wake, the target's (ratio, band, dac, icp) on the outputs from the request on, and preset, pfd_rst and
-    div_rst falling on one edge WAKE_CYCLES + 1 cycles after the target's load. The figures are row indices: hold,
-    wake (the regulator's enable), load and release."""
+    steps in consecutive cycles, standby's levels with the buffer parked and the DAC at the running entry's code,
+    STATUS 7 in standby and 3 in the wake, the preset rising with the regulator's enable, the target's (ratio,
+    band, dac, icp) on the outputs from the request on, and preset, pfd_rst and div_rst falling on one edge
+    WAKE_CYCLES + 1 cycles after the target's load. The figures are row indices: entry (the detector's reset), wake
+    (the regulator's enable), load and release."""
     misses = []
-    hold = next((k for k, row in enumerate(rows) if row["preset"] and not row["div_rst"]), None)
-    if hold is None or hold == 0 or hold + len(ENTRY_STEPS) > len(rows):
+    entry = next((k for k, row in enumerate(rows) if row["pfd_rst"] and not row["div_rst"]), None)
+    if entry is None or entry == 0 or entry + len(ENTRY_STEPS) > len(rows):
         return {}, ["no standby entry from a released loop in the rows"]
-    if any(rows[hold - 1][name] for name in ("pfd_rst", "div_rst", "preset")):
-        misses.append("the hold did not start from a released loop")
+    if any(rows[entry - 1][name] for name in ("pfd_rst", "div_rst", "preset")):
+        misses.append("standby entry did not start from a released loop")
     for step, levels in enumerate(ENTRY_STEPS):
-        found = tuple(rows[hold + step][name] for name in ENTRY_NAMES)
+        found = tuple(rows[entry + step][name] for name in ENTRY_NAMES)
         if found != levels:
             misses.append(f"standby entry step {step + 1} drives {dict(zip(ENTRY_NAMES, found))}")
-    start = hold + len(ENTRY_STEPS) - 1
+    start = entry + len(ENTRY_STEPS) - 1
     wake = next((k for k in range(start + 1, len(rows)) if rows[k]["reg_en"]), None)
-    release = None if wake is None else next((k for k in range(wake, len(rows)) if not rows[k]["preset"]), None)
+    release = None if wake is None else next((k for k in range(wake + 1, len(rows)) if not rows[k]["preset"]), None)
     if release is None:
-        return {"hold": hold}, misses + ["no wake released the loop in the rows"]
+        return {"entry": entry}, misses + ["no wake released the loop in the rows"]
     for k in range(start, wake):
         row = rows[k]
         if not all(row[name] for name in HELD) or any(row[name] for name in STOPPED):
             misses.append(f"row {k} of standby drives {({name: row[name] for name in HELD + STOPPED})}")
         # the code follows the table one register stage behind it
         if k > start and row["dac"] != rows[k - 1]["running"]:
-            misses.append(f"row {k} of standby holds code {row['dac']}, the running entry's is "
+            misses.append(f"row {k} of standby drives code {row['dac']}, the running entry's is "
                           f"{rows[k - 1]['running']}")
         if k < wake - 1 and row["state"] != 7:
             misses.append(f"row {k} of standby reads STATUS {row['state']}")
-    if any(not rows[k]["preset"] for k in range(hold, release)):
-        misses.append("the preset dropped between standby entry and the release")
-    if any(not (rows[k]["pfd_rst"] and rows[k]["div_rst"]) for k in range(hold + 1, release)):
+    if not rows[wake]["preset"]:
+        misses.append("the preset did not rise with the regulator's enable")
+    if any(not (rows[k]["pfd_rst"] and rows[k]["div_rst"]) for k in range(entry + 1, release)):
         misses.append("the detector or the divider left reset before the release")
     if rows[release]["pfd_rst"] or rows[release]["div_rst"]:
         misses.append("preset, pfd_rst and div_rst did not fall on one edge")
@@ -427,17 +428,17 @@ def hold_and_wake(rows, target):
     fields = ("ratio", "band", "dac", "icp")
     load = next((k for k in range(wake, release) if tuple(rows[k][name] for name in fields) == tuple(target)), None)
     if load is None:
-        return {"hold": hold, "wake": wake, "release": release}, misses + [f"the wake never drove {target}"]
+        return {"entry": entry, "wake": wake, "release": release}, misses + [f"the wake never drove {target}"]
     if any(tuple(rows[k][name] for name in fields) != tuple(target) for k in range(load, release)):
         misses.append("the target's codes moved during the wake")
     if release - load != WAKE_CYCLES + 1:
         misses.append(f"the release came {release - load} cycles after the target's load, not {WAKE_CYCLES + 1}")
-    return {"hold": hold, "wake": wake, "load": load, "release": release}, misses
+    return {"entry": entry, "wake": wake, "load": load, "release": release}, misses
 
 
 def wake_latencies(figures, released):
     """Cycles from the end of the wake's write to the regulator's enable, the target's load and the release, from
-    `hold_and_wake`'s rows and the release's cycles after the write."""
+    `entry_and_wake`'s rows and the release's cycles after the write."""
     return {f"{name}_cycles": released - (figures["release"] - figures[name]) for name in ("wake", "load", "release")
             if name in figures and "release" in figures}
 
@@ -450,7 +451,7 @@ def wake_released(bench):
 async def standby_and_wake(bench, ratio, written, standby_cycles, lock_cycles, entry=None):
     """Standby at ratio from lock, written in standby where it differs, and the wake at it, with entry (band, code,
     pump) written by software to the running ratio's TABLE word in standby where given; returns (figures, misses)
-    of `hold_and_wake`, with the cycles from the end of the wake's write to the regulator's enable, the target's
+    of `entry_and_wake`, with the cycles from the end of the wake's write to the regulator's enable, the target's
     load, the release and `locked`."""
     episode = Episode(bench)
     await bench.write(CTRL, ctrl(ratio=ratio, standby=True, override=True))
@@ -471,7 +472,7 @@ async def standby_and_wake(bench, ratio, written, standby_cycles, lock_cycles, e
     assert released is not None, "the wake did not release the loop within 80 cycles"
     spent = await lock(bench, lock_cycles)
     bench.hooks.remove(episode)
-    figures, misses = hold_and_wake(episode.rows, (written, target["band"], target["dac"], target["pump"]))
+    figures, misses = entry_and_wake(episode.rows, (written, target["band"], target["dac"], target["pump"]))
     figures.update(wake_latencies(figures, released))
     figures["locked_cycles"] = released + spent
     figures["rows"] = episode.rows
@@ -481,9 +482,9 @@ async def standby_and_wake(bench, ratio, written, standby_cycles, lock_cycles, e
 @cocotb.test()
 async def ratio_written_in_standby(dut):
     """Standby from lock and a wake at the same ratio, one at a ratio written in standby, and one at the same ratio
-    after software wrote its entry in standby: the pump, the DAC and the buffer's hold stay on through standby at
-    the running entry's code in the table, the request loads the target under the hold, and the loop is released
-    WAKE_CYCLES after the request."""
+    after software wrote its entry in standby: the pump and the DAC stay on through standby with the buffer parked
+    and the DAC at the running entry's code in the table, the request raises the preset with the regulator and
+    loads the target, and the loop is released WAKE_CYCLES after the request."""
     case = CASES["standby"]
     chosen = corner_parameters(case["corner"])
     table = model_table(chosen)
@@ -500,13 +501,11 @@ async def ratio_written_in_standby(dut):
                                                 case["lock_cycles"], entry)
         misses += [f"{name}: {miss}" for miss in found]
         rows = figures["rows"]
-        held = rows[figures["hold"]]["dac"]
-        level = lock_level(chosen, band, case["ratio"] * chosen.fref)
-        assert abs(chosen.tap(held) - level) < 1.5 * chosen.dac_lsb, f"the hold's code {held} missed VCTRL"
+        first = rows[figures["entry"]]["dac"]
         last = rows[figures["wake"] - 1]["dac"]
-        assert last == (code if entry is None else rewritten[1]), f"{name}: standby ended holding code {last}"
+        assert last == (code if entry is None else rewritten[1]), f"{name}: standby ended at code {last}"
         assert int(dut.ratio.value) == written and abs(divided_rate(bench) - 1) < 1e-3
-        dut._log.info(f"wake at {name}: held at code {held} to {last}, regulator on {figures.get('wake_cycles')} "
+        dut._log.info(f"wake at {name}: DAC at code {first} to {last}, regulator on {figures.get('wake_cycles')} "
                       f"cycles after the write with the target's code {figures.get('load_cycles')} cycles after it, "
                       f"release {figures.get('release_cycles')}, locked {figures['locked_cycles']}")
         await bench.cycles(100)
@@ -520,8 +519,8 @@ async def ratio_written_in_standby(dut):
 
 @cocotb.test()
 async def disable_from_standby(dut):
-    """Enable low in standby stops the pump and the DAC with the buffer's hold; enable high again runs the start-up
-    and serves the ratio through a plain preset, since the filter was not held."""
+    """Enable low in standby stops the pump and the DAC; enable high again runs the start-up and serves the ratio
+    through a plain preset."""
     case = CASES["standby"]
     chosen = corner_parameters(case["corner"])
     bench = await begin(dut, chosen, model_table(chosen), case["ratio"])
@@ -530,7 +529,7 @@ async def disable_from_standby(dut):
     assert await bench.until(lambda b: not b.record[0]["ring_en"], 60) is not None, "standby did not stop the ring"
     await bench.cycles(case["standby_cycles"])
     values = bench.record[0]
-    assert values["cp_en"] and values["dac_en"] and values["preset"], f"standby drives {values}"
+    assert values["cp_en"] and values["dac_en"] and not values["preset"], f"standby drives {values}"
     await bench.write(CTRL, ctrl(enable=False, ratio=case["ratio"], standby=True, override=True))
     stopped = await bench.until(lambda b: not b.record[0]["cp_en"], 10)
     assert stopped is not None, "the disable left the pump on"
@@ -682,8 +681,7 @@ async def begin_at(dut, corner, temp, ratio=12):
 
 class Presets:
     """Every release from a preset outside calibration, with the code of its last preset cycle against the plant's
-    lock level, in codes; and the cycle that each preset began: the preset's rise with the divider in reset (a
-    request from a running loop) or the regulator's enable under the hold of standby (a wake)."""
+    lock level, in codes; and the cycle that each preset began, the preset's rise with the divider in reset."""
 
     def __init__(self, bench):
         self.found = []
@@ -697,8 +695,7 @@ class Presets:
         last, self.last = self.last, values
         if last is None or values["calibrating"]:
             return
-        if values["preset"] and ((values["div_rst"] and not last["preset"]) or (values["reg_en"]
-                                                                                 and not last["reg_en"])):
+        if values["preset"] and values["div_rst"] and not last["preset"]:
             self.started.append(bench.cycle)
         if not last["preset"] or values["preset"] or values["pfd_rst"] or values["div_rst"]:
             return
@@ -1049,7 +1046,7 @@ async def hop_as_capture_ends(dut):
 async def hop_chain(dut):
     """Hops asked while the loop still locks or presets, standby entries with a ratio written in standby and wakes,
     and temperature moves, every preset held within the rule's worst error of its level and every standby entry
-    and wake as `hold_and_wake` has them."""
+    and wake as `entry_and_wake` has them."""
     case = CASES["hop_chain"]
     generator = random.Random(case["seed"])
     bench, table = await begin_at(dut, case["corner"], case["temp"], case["first"])
@@ -1095,7 +1092,7 @@ async def hop_chain(dut):
             wake = []
             await ask(ctrl(ratio=target, override=True), wake, presets.found)
             bench.hooks.remove(episode)
-            figures, found = hold_and_wake(episode.rows, (target, entry["band"], entry["dac"], entry["pump"]))
+            figures, found = entry_and_wake(episode.rows, (target, entry["band"], entry["dac"], entry["pump"]))
             misses += [f"wake {wakes + 1} at N = {target}: {miss}" for miss in found]
             wakes += 1
             latencies.append(("wake", wake[0]))
@@ -1270,9 +1267,9 @@ async def table_write_in_standby(dut):
 
 @cocotb.test()
 async def wake_owing_walk(dut):
-    """A wake requested while standby entry still walks the entries after a move of the reading: the hold follows
-    the running entry's walk, the request waits under the hold for its target's walk, and the release follows the
-    target's corrected code by the wake cycles."""
+    """A wake requested while standby entry still walks the entries after a move of the reading: the DAC follows
+    the running entry's walk, the request waits under the preset with the regulator on for its target's walk, and
+    the release follows the target's corrected code by the wake cycles."""
     case = CASES["wake_owing_walk"]
     bench, table = await begin_at(dut, case["corner"], case["from"], case["ratio"])
     await lock(bench, 600)
@@ -1295,14 +1292,14 @@ async def wake_owing_walk(dut):
     spent = await lock(bench, case["lock_cycles"])
     bench.hooks.remove(episode)
     entry = (await bench.table())[case["target"]]
-    figures, misses = hold_and_wake(episode.rows, (case["target"], entry["band"], entry["dac"], entry["pump"]))
+    figures, misses = entry_and_wake(episode.rows, (case["target"], entry["band"], entry["dac"], entry["pump"]))
     assert not misses, "; ".join(misses[:5])
     assert presets.found, "no release recorded"
     _, ratio, band, code, level, error = presets.found[0]
     assert not presets.misses, "; ".join(presets.misses)
     found = wake_latencies(figures, released)
     load = found["load_cycles"]
-    dut._log.info(f"wake owing its walk: held at code {episode.rows[figures['wake'] - 1]['dac']}; regulator on "
+    dut._log.info(f"wake owing its walk: DAC at code {episode.rows[figures['wake'] - 1]['dac']}; regulator on "
                   f"{found['wake_cycles']} cycles after the write, N = {ratio} band {band} code {code} loaded {load} "
                   f"after it ({figures['load'] - figures['wake'] + 1} request cycles), released {released}, level "
                   f"{level:.2f} codes, error {error:+.2f} against {WORST:.3f}, locked {released + spent}")

@@ -165,15 +165,16 @@ class Bench:
             self.fail(f"locked rose {self.cycle - self.released_at} cycles after a release")
         if values["locked"] and values["calibrating"]:
             self.fail("locked is high during calibration")
-        # standby entry: the detector into reset under the buffer's hold, then the divider, then the regulator and
-        # ring; the pump and the DAC stop only with the regulator or after it
+        # standby entry: the detector into reset, then the divider, then the regulator and ring; the pump and the
+        # DAC stop only with the regulator or after it, and the buffer drives the filter only with the regulator on
         if values["preset"] and not before["preset"] and not values["pfd_rst"]:
             self.fail("the preset rose with the detector out of reset")
-        if not before["div_rst"] and values["div_rst"] and values["preset"] and not before["pfd_rst"]:
-            self.fail("the divider was reset before the detector at standby entry")
-        if before["ring_en"] and not values["ring_en"] and not (before["pfd_rst"] and before["div_rst"]
-                                                                 and before["preset"]):
-            self.fail("the ring stopped before the detector and the divider were in reset under the hold")
+        if values["preset"] and not values["reg_en"]:
+            self.fail("the buffer drove the filter with the regulator off")
+        if not before["div_rst"] and values["div_rst"] and not values["pfd_rst"]:
+            self.fail("the divider was reset with the detector out of reset")
+        if before["ring_en"] and not values["ring_en"] and not (before["pfd_rst"] and before["div_rst"]):
+            self.fail("the ring stopped before the detector and the divider were in reset")
         if before["cp_en"] and not values["cp_en"] and not values["pfd_rst"]:
             self.fail("the pump was turned off with the detector out of reset")
         if ((before["cp_en"] and not values["cp_en"]) or (before["dac_en"] and not values["dac_en"])) \

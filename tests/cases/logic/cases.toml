@@ -69,7 +69,7 @@ watchdog_cycles = 500
 corner = "tt"
 ratio = 12
 written = 8
-# software moves the running entry's code in standby by this much, and the hold follows it
+# software moves the running entry's code in standby by this much, and the DAC follows it
 rewrite_offset = 2
 standby_cycles = 100
 lock_cycles = 450
@@ -218,7 +218,7 @@ wake_cycles = 600
 enable_cycles = 1500
 
 # a wake requested while standby entry still walks the entries after a move of the reading, at the entry walked
-# last, once the running entry's walk has landed under the hold
+# last, once the running entry's walk has landed
 [wake_owing_walk]
 corner = "tt"
 from = 25.0
