@@ -50,7 +50,7 @@ A reference is set at calibration, by the capture that ends each ratio's calibra
 | `band` | out | 3 | ring band code, 0 the fastest |
 | `dac` | out | 6 | DAC code; the SAR's trial code while it converts |
 | `dac_en` | out | 1 | DAC string and preset buffer on; high in standby, low only in off |
-| `preset` | out | 1 | buffer drives VCTRL and `vc1` from `tap`; high from standby entry until the wake's release |
+| `preset` | out | 1 | buffer drives VCTRL and `vc1` from `tap`; low in standby, where the buffer is parked, and high from the wake's request until its release |
 | `presetc1` | out | 1 | buffer samples `tap` on the rising edge, then drives `vc1` alone from the sample |
 | `icp` | out | 5 | pump code |
 | `cp_en` | out | 1 | pump and its bias on; high in standby, where the detector's reset steers every source and sink into the dump node, low only in off |
@@ -123,29 +123,29 @@ The unit serves one job at a time, launched in any cycle in which it and the tab
 
 ### Standby, wake and disable
 
-Standby holds the filter rather than leaving it to leak. The pump stays enabled with the detector in reset, so every source and sink is steered into the dump node that its follower holds at VCTRL, and its bias core, trim loop and follower stay settled. The DAC stays enabled, and its buffer holds VCTRL and `vc1` at the running entry's code in the table, as in a preset. The regulator and with it the ring are off, and the divider and the detector are in reset. A wake then waits only on the regulator, the rail and the ring.
+Standby parks the DAC's buffer and leaves VCTRL and `vc1` floating on the filter. The pump stays enabled with the detector in reset, so every source and sink is steered into the dump node that its follower holds at VCTRL, and its bias core, trim loop and follower stay settled. The DAC stays enabled with its string up and its buffer parked (`preset` and `presetc1` low). The regulator and with it the ring are off, and the divider and the detector are in reset. With the pump on, nothing that hangs on the floating nodes leaks much: 100 µs of standby move them by 0.1 to 0.3 mV at every point of the held-node runs, while holding them with the buffer would cost 125.9 µW more of standby power, 328.9 against 203.0 µW for the analog blocks at tt 25 °C (schematic, the held-node bench and the standby power deck by hand, in the wake's design record, section The hold in standby). A wake then waits on the regulator, the rail and the ring, and on the preset where the target's code lies far from the floating level.
 
 Standby entry captures VCTRL if the loop is locked, a check that sets the drift flag on a crossing and writes nothing, then runs three states on consecutive cycles, and a wake runs its request and 16 wake cycles before the release. Each state drives the analog side one register stage later.
 
 | state | `pfd_rst` | `div_rst` | `preset` | `presetc1` | `cp_en` | `reg_en`, `ring_en` | `dac_en` | DAC code |
 |---|---|---|---|---|---|---|---|---|
-| `STANDBY_HOLD`, the detector into reset under the hold | 1 | 0 | 1 | 0 | 1 | 1 | 1 | the running entry's, loaded as the state is entered |
-| `STANDBY_DIVIDER`, the divider into reset | 1 | 1 | 1 | 0 | 1 | 1 | 1 | the running entry's |
-| `STANDBY`, the regulator and ring off | 1 | 1 | 1 | 0 | 1 | 0 | 1 | the running entry's |
+| `STANDBY_DETECTOR`, the detector into reset | 1 | 0 | 0 | 0 | 1 | 1 | 1 | the running entry's, loaded as the state is entered |
+| `STANDBY_DIVIDER`, the divider into reset | 1 | 1 | 0 | 0 | 1 | 1 | 1 | the running entry's |
+| `STANDBY`, the regulator and ring off | 1 | 1 | 0 | 0 | 1 | 0 | 1 | the running entry's |
 | `REQUEST` of a wake, one cycle or more | 1 | 1 | 1 | 0 | 1 | 1 | 1 | the target entry's, on the outputs from the request's last cycle |
 | `WAKE`, 16 cycles | 1 | 1 | 1 | 0 | 1 | 1 | 1 | the target entry's |
 | `LOCKING`, the release | 0 | 0 | 0 | 0 | 1 | 1 | 1 | the target entry's |
 | `OFF` | 1 | 1 | 0 | 0 | 0 | 0 | 0 | kept |
 
-The hold's code is loaded in the cycle that standby entry begins, one cycle before `preset` rises, and follows the running entry's DAC field in every standby cycle, so a walk that lands on that entry in standby, or a software write to it, moves the hold, and a wake at the same ratio loads the code already held and needs no slew. In practice the walk of the running entry is done before the hold starts, since CTRL's entry goes first and a standby request does not end it. Every code is kept. The unit then runs every walk and slope job still owed, and the gated clock stops once it has none: up to 213 cycles from the standby request in `hop_chain`, where a standby request follows a move of the reading. A TABLE write in standby after that marks its entry as owing a reference and clears its walk: its corrected code is its written code until the reading moves, and the reading cannot move in standby, so the wake needs no walk, and the entry's reference is latched in the wake's first gated cycle and its slope job runs across the wake's release (`table_write_in_standby`).
+The DAC code is loaded with the running entry's code in the cycle that standby entry begins and follows that entry's DAC field in every standby cycle, so a walk that lands on it in standby, or a software write to it, moves the string's tap. The parked buffer drives nothing from the tap, so this is harmless, and a wake at the same ratio loads the code already on the string. In practice the walk of the running entry is done before standby entry, since CTRL's entry goes first and a standby request does not end it. Every code is kept. The unit then runs every walk and slope job still owed, and the gated clock stops once it has none: up to 213 cycles from the standby request in `hop_chain`, where a standby request follows a move of the reading. A TABLE write in standby after that marks its entry as owing a reference and clears its walk: its corrected code is its written code until the reading moves, and the reading cannot move in standby, so the wake needs no walk, and the entry's reference is latched in the wake's first gated cycle and its slope job runs across the wake's release (`table_write_in_standby`).
 
-On wake the sequencer loads the entry of CTRL.ratio, its corrected code at the reading of the last read before standby, whether the ratio is unchanged or software wrote a new ratio during standby. The request raises `reg_en` and `ring_en` with `preset` still high and the target's codes on the outputs, 2 cycles after the end of the wake's register write; after 16 wake cycles `preset`, `pfd_rst` and `div_rst` fall on one reference edge, 17 cycles after the regulator's enable and 19 after the write, in every wake of the bench that follows the gated clock's stop. The 16 cycles cover the start-up of the regulator, the rail and the ring, 28 to 41 ns after their enable in the wake's start-up runs on the schematic at every temperature end (recorded in the wake's design record); the plant has no start-up. A wake requested while standby entry still walks after a move of the reading waits in its request, under the hold and with the regulator already on, while the unit computes its target first: 18 request cycles, the target's codes 19 cycles after the write and the release 36 (`wake_owing_walk`). The model's wake (`coctile.loopmodel`) starts its `WAKE_CYCLES`, 16, `WAKE_REQUEST_CYCLES`, 3, after the write, so it releases 19 cycles after the write as the logic does once the gated clock has stopped.
+On wake the sequencer loads the entry of CTRL.ratio, its corrected code at the reading of the last read before standby, whether the ratio is unchanged or software wrote a new ratio during standby. The request raises `reg_en`, `ring_en` and `preset` together with the target's codes on the outputs, 2 cycles after the end of the wake's register write; after 16 wake cycles `preset`, `pfd_rst` and `div_rst` fall on one reference edge, 17 cycles after the regulator's enable and 19 after the write, in every wake of the bench that follows the gated clock's stop. The 16 cycles (64 ns) cover the start-up of the regulator, the rail and the ring, 23.6 to 36.6 ns after their enable for the rail and 23.9 to 31.5 ns for the ring's periods, and the preset from the window's far codes 6 and 58, 9.7 to 53.3 ns, with the pump's dump node within 5 mV of VCTRL 32.5 to 65.7 ns after the enable, inside the release at 68 ns (schematic, the wake's short runs by hand at ss 125 °C, ss −40 °C and tt −40 °C, in the wake's design record, section Short runs); the plant has no start-up and presets at once. A wake requested while standby entry still walks after a move of the reading waits in its request with the regulator already on and the buffer presetting the running entry's code, while the unit computes its target first: 18 request cycles, the target's codes 19 cycles after the write and the release 36 (`wake_owing_walk`). The model's wake (`coctile.loopmodel`) starts its `WAKE_CYCLES`, 16, `WAKE_REQUEST_CYCLES`, 3, after the write, so it releases 19 cycles after the write as the logic does once the gated clock has stopped.
 
-Enable low stops the blocks in the order of standby entry: from a running loop through `STANDBY_HOLD` and `STANDBY_DIVIDER` to `OFF`, whose drive turns off the regulator, the ring, the pump, the DAC and the hold on one edge, and from standby straight to `OFF`, with the pump and the DAC off 2 cycles after the write (`disable_from_standby`). The exit from `OFF` clears the wake's reason, so a request after an enable presets for 15 cycles as after reset, not as a wake from a held filter.
+Enable low stops the blocks in the order of standby entry: from a running loop through `STANDBY_DETECTOR` and `STANDBY_DIVIDER` to `OFF`, whose drive turns off the regulator, the ring, the pump and the DAC on one edge, and from standby straight to `OFF`, with the pump and the DAC off 2 cycles after the write (`disable_from_standby`). The exit from `OFF` clears the wake's reason, so a request after an enable presets for 15 cycles as after reset, not as a wake from standby.
 
 ## Testbench
 
-The cocotb bench (`tests/logic/cases.py`, `tests/logic/harness.py`) runs the RTL in Icarus and closes its loops around `coctile/plant.py` every reference cycle. After each rising reference edge it reads every output, asks the plant for the cycle and drives `divided_clock` with the plant's edges at their times (300 ps pulses) and `cmp_out` 500 ps after the edge. The plant wraps `coctile.loopmodel.Loop` for the filter, regulator, ring and released loop, and keeps the preset buffer, its hold capacitor, the DAC taps (`dac_zero + k · dac_lsb`), the comparator with its offset, the divider's count while it runs open loop, and the loop states (held, preset, counting, loop gain, released). It has a temperature: its band curves and its sensor follow a point of `benches.slopes.Levels` (the ring's band curves at every corner at −40 and 125 °C and tt 25 °C, in DAC codes, taken to VCTRL through `dac_zero` and `dac_lsb`), or a share of the way between two points, each curve's coefficients and the reading taken linearly between them as `between` of `benches/model.py` takes the model's parameters. While `sense` is high the comparator compares the sensor's output, and the plant fails on a comparison in the cycle that `sense` rose. The output is ground while `dac_en` is low and rises from the cycle `dac_en` rises as v (1 − exp(−t / 0.45 µs)) towards the sensor's voltage v, the tap of the interpolated reading, which is within 0.1 code after 3.4 µs, close to the slowest start-up of the sensor's schematic; a move of the reading while `dac_en` is high steps it at once. The plant records each read with the cycles since `dac_en` rose. Until a case moves it, the plant keeps the parameters' own curves and its sensor reads the levels table's reading at the parameters' corner and temperature. The plant follows the SAR's trials to each capture's code, and at every VCTRL capture of the running entry outside calibration it prints the capture less the entry's code in the table, the rule's check, marked where the curves are not the levels table's, where two reads have not agreed since the last move or where the case wrote the entry away from its level; `benches/logic.py` prints the worst of the unmarked ones as `rule_check_worst_codes`, and fails on a garbled check or on none. Every cycle the bench fails on an unknown output, on `locked` high while the loop is held, during calibration or less than 128 cycles after a release, on the PFD and divider leaving reset on different edges, on a preset that rises with the PFD out of reset, on a divider reset at standby entry that does not follow the PFD's, on a ring stopped before the PFD and the divider are in reset under the hold, and on the pump turned off with the PFD out of reset or the pump or the DAC turned off while the regulator runs.
+The cocotb bench (`tests/logic/cases.py`, `tests/logic/harness.py`) runs the RTL in Icarus and closes its loops around `coctile/plant.py` every reference cycle. After each rising reference edge it reads every output, asks the plant for the cycle and drives `divided_clock` with the plant's edges at their times (300 ps pulses) and `cmp_out` 500 ps after the edge. The plant wraps `coctile.loopmodel.Loop` for the filter, regulator, ring and released loop, and keeps the preset buffer, its hold capacitor, the DAC taps (`dac_zero + k · dac_lsb`), the comparator with its offset, the divider's count while it runs open loop, and the loop states (held, preset, counting, loop gain, released). It has a temperature: its band curves and its sensor follow a point of `benches.slopes.Levels` (the ring's band curves at every corner at −40 and 125 °C and tt 25 °C, in DAC codes, taken to VCTRL through `dac_zero` and `dac_lsb`), or a share of the way between two points, each curve's coefficients and the reading taken linearly between them as `between` of `benches/model.py` takes the model's parameters. While `sense` is high the comparator compares the sensor's output, and the plant fails on a comparison in the cycle that `sense` rose. The output is ground while `dac_en` is low and rises from the cycle `dac_en` rises as v (1 − exp(−t / 0.45 µs)) towards the sensor's voltage v, the tap of the interpolated reading, which is within 0.1 code after 3.4 µs, close to the slowest start-up of the sensor's schematic; a move of the reading while `dac_en` is high steps it at once. The plant records each read with the cycles since `dac_en` rose. Until a case moves it, the plant keeps the parameters' own curves and its sensor reads the levels table's reading at the parameters' corner and temperature. The plant follows the SAR's trials to each capture's code, and at every VCTRL capture of the running entry outside calibration it prints the capture less the entry's code in the table, the rule's check, marked where the curves are not the levels table's, where two reads have not agreed since the last move or where the case wrote the entry away from its level; `benches/logic.py` prints the worst of the unmarked ones as `rule_check_worst_codes`, and fails on a garbled check or on none. Every cycle the bench fails on an unknown output, on `locked` high while the loop is held, during calibration or less than 128 cycles after a release, on the PFD and divider leaving reset on different edges, on a preset that rises with the PFD out of reset or is high with the regulator off, on the divider entering reset with the PFD out of reset, on a ring stopped before the PFD and the divider are in reset, and on the pump turned off with the PFD out of reset or the pump or the DAC turned off while the regulator runs.
 
 Block parameters at tt, ss and ff come from the model's own cases, `tests/cases/model/tt.json`, `ss.json` and `ff.json`, which `make model-parameters` writes from block runs of the schematic at each corner's own temperature. The ring-table files in `tests/cases/logic/` (`python3 -m tests.logic.ring_table`, fitted to the ring bench's tt table and scaled to each corner's 3.0 GHz point) stood in before those cases existed, and the plant's tests still use the tt one. The case inputs are in `tests/cases/logic/cases.toml`. The rule's worst error that the drift cases hold every preset to is `rule_worst_error` of `benches/slopes.py` on `tables/drift_levels.csv` and the rule's constants, the computation behind the `rule_worst_error_codes` that it prints, 2.171 codes in the run of the results below.
 
@@ -162,8 +162,8 @@ Block parameters at tt, ss and ff come from the model's own cases, `tests/cases/
 | `loss_of_lock` | divided clock forced to ±0.2, ±1 and ±3% after lock | `locked` falls and loss of lock is set within 16 windows |
 | `feedback_edge_sweep` | feedback edge fixed at −100 to +100 ps from the reference edge | one count in every cycle, lock held |
 | `watchdog` | dead pump, preset 14 codes low at N = 9 | loss of lock at the 500th cycle after the release, entry stale, loop held; a new request returns calibration needed |
-| `ratio_written_in_standby` | tt, standby at N = 12 and a wake at the same ratio, then one with N = 8 written during standby, then one at N = 12 with its entry written two codes up in standby | standby entry's three steps on consecutive cycles from the released loop; in every standby cycle `pfd_rst`, `div_rst`, `preset`, `cp_en` and `dac_en` high, `presetc1`, `reg_en`, `ring_en`, `cmp_clk` and `sense` low and the DAC at the running entry's code in the table, within 1.5 LSB of the level and following the written code; STATUS 7 in standby and 3 through the wake; the target's ratio, band, DAC and pump codes on the outputs from the regulator's enable; `preset` high from standby entry to the release, and `preset`, `pfd_rst` and `div_rst` falling on one edge 17 cycles after the target's load; lock within 0.1% |
-| `disable_from_standby` | tt, standby at N = 12, then enable low, then enable high | the pump, the DAC and the hold off with the regulator and ring, STATUS 0; after the enable a preset of 15 cycles and lock |
+| `ratio_written_in_standby` | tt, standby at N = 12 and a wake at the same ratio, then one with N = 8 written during standby, then one at N = 12 with its entry written two codes up in standby | standby entry's three steps on consecutive cycles from the released loop; in every standby cycle `pfd_rst`, `div_rst`, `cp_en` and `dac_en` high, `preset`, `presetc1`, `reg_en`, `ring_en`, `cmp_clk` and `sense` low and the DAC at the running entry's code in the table, following the written code; STATUS 7 in standby and 3 through the wake; `preset` rising with the regulator's enable and the target's ratio, band, DAC and pump codes on the outputs from then on; `preset`, `pfd_rst` and `div_rst` falling on one edge 17 cycles after the target's load; lock within 0.1% |
+| `disable_from_standby` | tt, standby at N = 12, then enable low, then enable high | the pump and the DAC on and `preset` low in standby, and off with the regulator and ring after the disable, STATUS 0; after the enable a preset of 15 cycles and lock |
 | `registers` | words of `cases.toml` | every register written and read back, STATUS unchanged by a write but for a flag cleared by a one, unmapped reads zero |
 | `fast_clock_at_random_phase` | 700 MHz divided clock, each edge moved by up to ±200 ps, seed 7 | the running count within one of the edges driven in every cycle |
 | `status_poll_from_command` | a start-calibration write during a slot's capture while locked at N = 12, then STATUS polled with the read held on the bus in every cycle, and once more by an APB read every 100 cycles | every read is 2 until the calibration has written all seven entries, and the first read that is not 2 shows every entry valid |
@@ -186,19 +186,19 @@ The reset test (`tests/logic/reset_test.sv`, Icarus alone) holds the divided clo
 
 ## Results
 
-`python3 -m benches.logic` (`make logic-bench`) runs the Verilator lint (`--lint-only -Wall`), the reset test and both cocotb benches and prints `failures = N`, the number of lint warnings and failed tests, with one for a failed reset test and one for a missing or garbled rule check. Every figure below comes from one run of that command by hand on the logic of commit 3b89c7d, the RTL in Icarus with the plant around the loop model, with the model's parameters of tt, ss and ff and, in the drift cases, the levels table's curves, so they are model figures, not schematic ones. The figures marked as before come from the same command on commit a9da14c, the logic that still turned the pump and the DAC off in standby, run the same day on a copy of that commit under `build/`.
+`python3 -m benches.logic` (`make logic-bench`) runs the Verilator lint (`--lint-only -Wall`), the reset test and both cocotb benches and prints `failures = N`, the number of lint warnings and failed tests, with one for a failed reset test and one for a missing or garbled rule check. Every figure below comes from one run of that command by hand on the logic of commit f033590, the RTL in Icarus with the plant around the loop model, with the model's parameters of tt, ss and ff and, in the drift cases, the levels table's curves, so they are model figures, not schematic ones. The figures marked as before come from the same command on commit 3b89c7d, the logic that held the filter with the buffer through standby, in this record's earlier version.
 
 | figure | value |
 |---|---|
 | failures | 0 (lint 0, reset test 0, cocotb 0 of 34 tests) |
-| CPU time of the whole bench | 128.8 s (2.15 minutes) with other runs on the machine (load average 2.9 to 4.6 of 8 cores); before, 116.5 s and 155.2 s in two runs the same day under such load, so the 2.0 s that the two new cases took is inside the load's spread |
+| CPU time of the whole bench | 128.1 s (2.14 minutes) with other runs on the machine (load average 2.2 to 3.7 of 8 cores); 120.8 s in a second run of the same logic, and 128.8 s before |
 | calibration from reset to lock at N = 12 | 11589 cycles at tt, 11525 at ss, 10465 at ff (46, 46 and 42 µs), the same as before |
 | STATUS polled from reset | 2 in every cycle until cycle 11410 at tt, then 3 with all seven entries written; every 100 cycles at ss and ff the same |
 | STATUS polled from a start-calibration write | 2 until the table is written, in every cycle and every 100 cycles |
 | hop request to preset, a request in each of 64 cycles of a slot | 4 cycles |
 | hop request to preset, the target owing its walk after a move of the reading | 21 cycles at worst, over 227 hops of the chain asked with the loop released and in `hop_after_temperature_move` |
 | wake request to the regulator's enable, with the target's codes | 2 cycles in every wake: the chain's 46, `ratio_written_in_standby` (unchanged ratio, written ratio, written entry), the cold wakes and `table_write_in_standby`; 2 to the enable and 19 to the target's codes in `wake_owing_walk` |
-| wake request to the release | 19 cycles in every wake that follows the gated clock's stop, 17 after the regulator's enable; 36 in `wake_owing_walk`, 18 request cycles and 17; before, 35 (3 to the preset and 32 wake cycles) |
+| wake request to the release | 19 cycles in every wake that follows the gated clock's stop, 17 after the regulator's enable; 36 in `wake_owing_walk`, 18 request cycles and 17; the same before, and 35 (3 to the preset and 32 wake cycles) on commit a9da14c, with the pump and the DAC off in standby |
 | standby request to the gated clock's stop | 213 cycles at worst in the chain, where standby entry runs the walk that a move of the reading owes |
 | dead ring to calibration failed | 67 cycles after reset |
 | sensor that never settles to calibration failed | 1234 cycles after reset, after eight reads |
@@ -206,13 +206,13 @@ The reset test (`tests/logic/reset_test.sv`, Icarus alone) holds the divided clo
 | longest hop from the loop's hold to `locked` | 178 cycles (712 ns), of which 15 preset and at least 128 lock windows; the hold starts 4 cycles after the write (`hop_in_capture`) |
 | loss of lock after the offset starts | 269 cycles at ±0.2%, 77 at ±1%, 45 at ±3% (16 windows are 512) |
 | watchdog | 499 cycles after the release |
-| wake request to `locked` | 181 cycles (724 ns), unchanged ratio, ratio written in standby and entry written in standby alike; 198 in `wake_owing_walk`; before, 197 |
+| wake request to `locked` | 181 cycles (724 ns), unchanged ratio, ratio written in standby and entry written in standby alike; 198 in `wake_owing_walk`; the same before, and 197 on commit a9da14c |
 | disable from standby | pump and DAC off 2 cycles after the write; after the enable a preset of 15 cycles and `locked` 196 cycles after the write |
 | drift case | captured code from 35 to 60 with VCTRL at 0.4538 V, drift set, loop closed throughout, no entry changed |
 | hop after a move from 25 to 125 °C, N = 12 to 8 | preset code 33 (30 written), level 33.08 codes, −0.08 codes |
-| hop chain | 1000 hops, 46 wakes at ratios written in standby, 10 temperature moves, 1045 releases from a preset (the last hop's preset still runs at the chain's end), worst −1.01 codes (N = 9, preset 24 at a level of 25.01) against the rule's 2.171, every standby entry and wake as `hold_and_wake` of the cases has them |
+| hop chain | 1000 hops, 46 wakes at ratios written in standby, 10 temperature moves, 1045 releases from a preset (the last hop's preset still runs at the chain's end), worst −1.01 codes (N = 9, preset 24 at a level of 25.01) against the rule's 2.171, every standby entry and wake as `entry_and_wake` of the cases has them |
 | cold wake at N = 12 after a calibration at 125 °C, preset against the level at −40 °C | tt 12 against 13.15 (−1.15 codes), ss 21 against 20.88 (+0.12), ff 18 against 18.50 (−0.50), each released 19 cycles after the wake request; the same codes before |
-| wake owing its walk, N = 11 after a move from 25 to 125 °C | preset 33 against a level of 32.98 codes (+0.02), the hold at N = 12's corrected code 45 through standby |
+| wake owing its walk, N = 11 after a move from 25 to 125 °C | preset 33 against a level of 32.98 codes (+0.02), the DAC at N = 12's corrected code 45 through standby and the waiting request |
 | rule check, VCTRL capture less the running entry's code | worst −1 code over 58 captures on the levels with the reading followed (248 others, off the levels, with the reading behind or the entry written off its level) |
 | arithmetic against `coctile.driftrule` | 416 slopes, curvatures and corrected codes, 14 slopes at the field's limit, no miss |
 
@@ -236,4 +236,4 @@ The calibration cases hold every DAC code within one of the model's `calibrate`.
 
 ## Not covered
 
-The logic's flow and its timing, cells and power are recorded in `doc/design/flow.md`. The sensor's count and the standby entry's jobs add 10 flip-flops (the count, on the gated clock with no reset) and a few gates to the gate's enable and the job launch; with them the flow in the sign-off of commit 333c5ea gave 6012 cells, 768 flip-flops, setup slack 174.95 / 340.31 ps and hold slack 42.35 / 15.52 ps at the slow / fast Liberty and no route violation in 24.28 CPU minutes; standby entry keeps the gated clock running up to about 210 cycles longer after a move of the reading. The hold of standby adds no register: the standby states load the sequencer's DAC code register, which exists already, and the states are renamed, so the flip-flop count should not move; neither the flow nor a synthesis count was run on it. The reset test starts reset with an edge (see the note on the reset edge). The model's hop counts 21 cycles from the request to the preset (`coctile.loopmodel.REQUEST_CYCLES`), the worst that the bench reads, from a hop whose target owes its walk in the 112 cycles after the reading moves, and its wake 3 (`WAKE_REQUEST_CYCLES`) to the first of its 16 wake cycles, the worst of every wake of the bench that follows the gated clock's stop. A wake requested before standby entry has run its owed jobs, up to about 210 cycles after the standby request, waits for its target's walk as a hop does, and `wake_owing_walk` reads 19 cycles from the write to the target's codes and 36 to the release there, 17 cycles more than the model's wake. The plant holds VCTRL at the tap in every cycle with `preset` high and `dac_en` on and has no leakage, start-up or slew, so the hold's analog figures (VCTRL's move over standby, the standby power with the pump and the DAC on, the preset from a far held code) are the standby and wake benches' and were not run here. The plant's sensor follows the levels table's readings, which the sensor's bench gave at each point, and its settling is the plant's exponential, not the schematic's start-up. The rule's worst error, 2.171 codes from `benches/slopes.py` with the reading truncated as the SAR does, is that of the levels table's points; between the points, where the plant takes each curve's coefficients linearly, the rule's preset from a table written at tt 25 °C reaches −1.461 codes at −34 °C (N = 9, a NumPy run of `coctile.driftrule` on the plant's curves by hand, with the reading rounded), inside that bound. The capture's code is the floor of VCTRL's code, not its rounding, so a table that the logic calibrates lies up to a code below the levels, and `benches/slopes.py` takes the reference and the reading so. LOCKCFG acts at once and is clamped only from below, and lock comes from count windows rather than the phase window; these stand as `logic-phase-lock` and `cell-lockdet` in `signoff/pending`.
+The logic's flow and its timing, cells and power are recorded in `doc/design/flow.md`. The sensor's count and the standby entry's jobs add 10 flip-flops (the count, on the gated clock with no reset) and a few gates to the gate's enable and the job launch; with them the flow in the sign-off of commit 333c5ea gave 6012 cells, 768 flip-flops, setup slack 174.95 / 340.31 ps and hold slack 42.35 / 15.52 ps at the slow / fast Liberty and no route violation in 24.28 CPU minutes; standby entry keeps the gated clock running up to about 210 cycles longer after a move of the reading. The parked standby changes only the drive table's constants of the standby states and the first state's name, and the standby states load the sequencer's DAC code register, which exists already, so the flip-flop count should not move; neither the flow nor a synthesis count was run on it. The reset test starts reset with an edge (see the note on the reset edge). The model's hop counts 21 cycles from the request to the preset (`coctile.loopmodel.REQUEST_CYCLES`), the worst that the bench reads, from a hop whose target owes its walk in the 112 cycles after the reading moves, and its wake 3 (`WAKE_REQUEST_CYCLES`) to the first of its 16 wake cycles, the worst of every wake of the bench that follows the gated clock's stop. A wake requested before standby entry has run its owed jobs, up to about 210 cycles after the standby request, waits for its target's walk as a hop does, and `wake_owing_walk` reads 19 cycles from the write to the target's codes and 36 to the release there, 17 cycles more than the model's wake. The plant's filter floats in standby with no leakage, and the plant presets VCTRL to the tap at once and has no start-up or slew, so the parked standby's analog figures (VCTRL's move over standby, the standby power with the pump and the DAC on, the preset from a far code) are the standby and wake benches' and were not run here. The wake's short runs that give the 16 cycles' times were run before the regulator's bias filter was raised to 200 kΩ; they found the pump's `vbn`, which the regulator's standby pull-down then loaded, within 1% of its settled value 49.5 to 77.7 ns after the enable, the last 9.7 ns past the release at ss 125 °C, and they have not been run with the new filter. The plant's sensor follows the levels table's readings, which the sensor's bench gave at each point, and its settling is the plant's exponential, not the schematic's start-up. The rule's worst error, 2.171 codes from `benches/slopes.py` with the reading truncated as the SAR does, is that of the levels table's points; between the points, where the plant takes each curve's coefficients linearly, the rule's preset from a table written at tt 25 °C reaches −1.461 codes at −34 °C (N = 9, a NumPy run of `coctile.driftrule` on the plant's curves by hand, with the reading rounded), inside that bound. The capture's code is the floor of VCTRL's code, not its rounding, so a table that the logic calibrates lies up to a code below the levels, and `benches/slopes.py` takes the reference and the reading so. LOCKCFG acts at once and is clamped only from below, and lock comes from count windows rather than the phase window; these stand as `logic-phase-lock` and `cell-lockdet` in `signoff/pending`.
