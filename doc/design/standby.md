@@ -2,7 +2,7 @@
 
 Standby keeps every code, captures VCTRL by successive approximation and then takes the loop apart in an order that never lets a pump pulse start after the detector is in reset and never stops the ring before the divider is held. While locked, a standby request starts a SAR capture of VCTRL: two six-bit conversions, the second with the comparator's inputs swapped, whose sum in half LSBs gives the code (sum + 1) / 2 rounded down. In the reference cycles that follow the capture the detector goes into reset (`pfd_rst` high), then `div_rst` rises, then `reg_en` and `ring_en` fall. The pump stays enabled (`cp_en` high) with its detector's outputs low, so every source and sink runs into the dump node and its bias, trim loop and follower stay up, and the DAC stays enabled (`dac_en` high) with its string and taps up. The reference keeps running into the detector, which stays in reset, and the control logic keeps running on it. Disable stops every block, the pump and the DAC included, in the same order.
 
-Whether the DAC's buffer holds VCTRL and `vc1` in standby (`preset` high) or is parked with both nodes floating (`preset` low) is set by the held-node bench: floating, they move by under 0.1 mV over 100 µs at ss and tt 125 °C, under the 10 mV that would call for the hold, and the hold costs 126 µW (`doc/design/wake.md`, the hold in standby). The design therefore keeps `preset` low in standby. The committed sequence still holds it high from the detector's reset on, as the logic's drive table stands at commit 1320d44, and the bench replays `preset` as the sequence gives it, so its power figure is that of the hold until the sequence is generated again.
+Whether the DAC's buffer holds VCTRL and `vc1` in standby (`preset` high) or is parked with both nodes floating (`preset` low) is set by the held-node bench: floating, they move by under 0.1 mV over 100 µs at ss and tt 125 °C, under the 10 mV that would call for the hold, and the hold costs 126 µW (`doc/design/wake.md`, the hold in standby). The design therefore keeps `preset` low in standby, and the committed sequence does. The bench replays `preset` as the sequence gives it, so a sequence that held it high would give the hold's power.
 
 The ring has no enable pin, so `ring_en` drives nothing on the analog side. The ring stops when the regulator's `en` turns the pass device off and the rail discharges through it.
 
@@ -21,7 +21,7 @@ The ring has no enable pin, so `ring_en` drives nothing on the analog side. The 
 
 The replay in ngspice keeps the transistor decks plain and the sequence readable, and it is exact as long as every transistor decision equals the recorded one, which the bench checks. Running the RTL inside ngspice through `d_cosim` would close the SAR's loop on the transistor comparator, at the cost of a mixed deck that a designer cannot read or run without Icarus, its port ordering and its bridge delays.
 
-In the committed sequence the loop is locked at band 1, pump code 10 and VCTRL = 0.398808 V. The request reaches the sequencer at cycle 7, the conversions run from cycle 9 to cycle 32, both give code 35 (0.39778 V, 1.03 mV below VCTRL), the detector goes into reset and `preset` rises at cycle 35, the divider is reset at cycle 36 and the regulator and ring go off at cycle 37; `cp_en` and `dac_en` stay high throughout.
+In the committed sequence the loop is locked at band 1, pump code 10 and VCTRL = 0.398808 V. The request reaches the sequencer at cycle 7, the conversions run from cycle 9 to cycle 32, both give code 35 (0.39778 V, 1.03 mV below VCTRL), the detector goes into reset at cycle 35, the divider is reset at cycle 36 and the regulator and ring go off at cycle 37; `cp_en` and `dac_en` stay high and `preset` low throughout.
 
 ## Entry on transistors
 
@@ -29,7 +29,7 @@ In the committed sequence the loop is locked at band 1, pump code 10 and VCTRL =
 
 The comparator's decision is read on `outp` and `outn` at the reference edge that ends each evaluation cycle. The order (`order_ok`, the row `standby_order`) is 1 when the detector's reset crosses half the supply before the divider's, the last UP or DN pulse starts before the detector's reset, `cp_en` never falls below half the supply, the regulator's enable falls after the divider's reset, and VREG then falls 10 mV below its value at the regulator's turn-off; a missing event fails it. VCTRL and `vc1` may move by a quarter LSB (0.56 mV) at the comparator's clock edges during the capture.
 
-By hand, schematic (`python3 -m benches.standby --corner tt` at commit 4fe4410, with the regulator's 200 kΩ bias filter and the committed sequence of commit 1320d44); times count from the first reference edge of the run (sequence cycle 7):
+By hand, schematic (`python3 -m benches.standby --corner tt` at commit 49d31b2, with the regulator's 200 kΩ bias filter and the committed sequence of commit 9a16e55); times count from the first reference edge of the run (sequence cycle 7):
 
 | figure | value at tt | check |
 |---|---|---|
@@ -38,13 +38,13 @@ By hand, schematic (`python3 -m benches.standby --corner tt` at commit 4fe4410, 
 | locked offset of the feedback | +3.15 ps, feedback late | |
 | detector reset, start of the last UP or DN pulse | 112.05 ns, 112.04 ns | the pulse starts before the reset |
 | pump's enable | high throughout | |
-| divider reset, regulator turn-off, rail 10 mV down | 116.05 ns, 120.05 ns, 122.07 ns | `order_ok` = 1 |
+| divider reset, regulator turn-off, rail 10 mV down | 116.05 ns, 120.05 ns, 122.04 ns | `order_ok` = 1 |
 | VCTRL and `vc1` at the capture's clock edges, largest departure | +0.016 mV, +0.007 mV | within 0.56 mV, `capture_undisturbed_ok` = 1 |
-| VCTRL and `vc1`, last cycle against the cycle before the request | −1.57 mV, −1.58 mV | not judged |
+| VCTRL and `vc1`, last cycle against the cycle before the request | +0.13 mV, +0.05 mV | not judged |
 | `vbn`, locked and in the last cycle | 0.372 V, 0.357 V | |
-| entry points, CPU seconds | 11,724, 149.2 | |
+| entry points, CPU seconds | 11,737, 156.0 | |
 
-The capture leaves VCTRL undisturbed, and with the pump on the turn-off no longer kicks the filter: before, the pump's turn-off pushed the follower's Miller charge into the dump node and VCTRL rose by 17 mV (`doc/notes/standby-pump-turn-off.md`). The −1.6 mV is the buffer taking both nodes from the lock level to code 35's level once the sequence raises `preset`; with `preset` low they would stay at the lock level. `vbn` falls from 0.372 to 0.357 V at the regulator's turn-off, where the regulator's standby pull-down takes 2 µA of the pump's bias input through its 200 kΩ; with the earlier 20 kΩ it fell to 0.220 V (`doc/notes/wake-standby-bias.md`).
+The capture leaves VCTRL undisturbed, and with the pump on the turn-off no longer kicks the filter: VCTRL ends 0.13 mV above its locked level, where the pump's turn-off used to push the follower's Miller charge into the dump node and raise it by 17 mV (`doc/notes/standby-pump-turn-off.md`). With the sequence of commit 1320d44, which raised `preset` with the detector's reset, the buffer took both nodes to code 35's level, −1.57 and −1.58 mV, with every check as here. `vbn` falls from 0.372 to 0.357 V at the regulator's turn-off, where the regulator's standby pull-down takes 2 µA of the pump's bias input through its 200 kΩ; with the earlier 20 kΩ it fell to 0.220 V (`doc/notes/wake-standby-bias.md`).
 
 The entry's rows `standby_capture` and `standby_order` are held at every corner, since the wake at every point starts from the capture, while the power run is made at tt alone, where the power row is held. Each corner replays the same sequence, generated from the plant at tt: the comparator decides between VCTRL at the sequence's 0.3988 V and the DAC's taps, which hang from `vref` and do not move with the corner, so the RTL's decisions are the ones each corner must give. The entry with the new order was run at tt alone; ss and ff were not run.
 
@@ -54,7 +54,7 @@ The entry's rows `standby_capture` and `standby_order` are held at every corner,
 
 | share | buffer parked (µW) | buffer holding (µW) | pump and DAC off, before (µW) |
 |---|---|---|---|
-| cp | 140.15 | 140.14 | 0.014 |
+| cp | 140.17 | 140.14 | 0.014 |
 | dac | 0.005 | 125.87 | 0.004 |
 | buf | 53.88 | 53.88 | 53.88 |
 | ibias input | 7.02 | 7.02 | 7.05 |
@@ -63,15 +63,15 @@ The entry's rows `standby_capture` and `standby_order` are held at every corner,
 | tsense | 1.15 | 1.15 | not listed |
 | reg, with the ring on its rail | 0.40 | 0.40 | 0.40 |
 | pfd | 0.014 | 0.014 | 0.014 |
-| div | 0.012 | 0.013 | 0.012 |
-| total, `power_uw` | 209.53 | 335.39 | 65.31 |
+| div | 0.013 | 0.013 | 0.012 |
+| total, `power_uw` | 209.56 | 335.39 | 65.31 |
 
-Schematic at tt 25 °C. The buffer-holding column is the bench's own run above (`power_uw`, the committed sequence with `preset` high, 852 points, 25.1 CPU seconds); the parked column is the same deck with `preset` low, run by hand from the same last cycle (26.2 CPU seconds); the last column is the sign-off of commit 18174c3, before the pump and DAC stayed on. The pump now takes 140 µW, its bias core, replica, trim loop and follower and the code's sources and sinks running into the dump node, with `vbn` at 0.357 V; with the regulator's earlier 20 kΩ filter `vbn` sat at 0.210 V and the pump took 134 µW (203.0 and 328.9 µW in all). The buffer holding the filter adds 126 µW, its standing current. The ring's buffer still takes 54 µW with its inputs at the stopped rail's level, and the comparator's 3.97 µW is its ungated preamplifier, which `dac_en` can no longer gate now that the DAC stays on in standby.
+Schematic at tt 25 °C. The parked column is the bench's own run above (`power_uw`, 852 points, 34.1 CPU seconds); the buffer-holding column is the bench at commit 4fe4410 on the sequence of commit 1320d44, which held `preset` high (25.1 CPU seconds); the last column is the sign-off of commit 18174c3, before the pump and DAC stayed on. The pump now takes 140 µW, its bias core, replica, trim loop and follower and the code's sources and sinks running into the dump node, with `vbn` at 0.357 V; with the regulator's earlier 20 kΩ filter `vbn` sat at 0.210 V and the pump took 134 µW (203.0 and 328.9 µW in all). The buffer holding the filter adds 126 µW, its standing current. The ring's buffer still takes 54 µW with its inputs at the stopped rail's level, and the comparator's 3.97 µW is its ungated preamplifier, which `dac_en` can no longer gate now that the DAC stays on in standby.
 
-The figure does not contain the control logic, which is digital and not a transistor block here. The flow bench gives the routed logic 109.2 µW in standby at the typical Liberty in the sign-off of commit 9fdc26b (`doc/design/flow.md`), so the IP draws about 319 µW in standby with the buffer parked and 445 µW with it holding, against the specification's 0.5 mW and the architecture's 0.3 mW.
+The figure does not contain the control logic, which is digital and not a transistor block here. The flow bench gives the routed logic 109.2 µW in standby at the typical Liberty in the sign-off of commit 9fdc26b (`doc/design/flow.md`), so the IP draws about 319 µW in standby with the buffer parked, as it is, and 445 µW with it holding, against the specification's 0.5 mW and the architecture's 0.3 mW.
 
 ## Running
 
-`python3 -m benches.standby --corner tt` (`make standby-bench`) reads the sequence, runs the locked-offset deck, the entry and the power, and prints `name = number` lines, among them `power_uw`, `decisions_ok`, `capture_ok`, `order_ok`, `capture_undisturbed_ok` and `cpu_minutes`. A run that fails or a sequence that cannot be read exits non-zero, and a check that fails prints 0; a sequence whose last cycle is not the standby state (pump and DAC on, regulator off, detector and divider in reset, comparator idle) fails. By hand beside other runs on the machine the bench took 3.13 CPU minutes at tt (locked offset 10.8 s, entry 149.2 s, power 25.1 s). The measurements are tested in `tests/test_standby.py`.
+`python3 -m benches.standby --corner tt` (`make standby-bench`) reads the sequence, runs the locked-offset deck, the entry and the power, and prints `name = number` lines, among them `power_uw`, `decisions_ok`, `capture_ok`, `order_ok`, `capture_undisturbed_ok` and `cpu_minutes`. A run that fails or a sequence that cannot be read exits non-zero, and a check that fails prints 0; a sequence whose last cycle is not the standby state (pump and DAC on, regulator off, detector and divider in reset, comparator idle) fails. By hand beside other runs on the machine the bench took 3.37 CPU minutes at tt (locked offset 8.8 s, entry 156.0 s, power 34.1 s). The measurements are tested in `tests/test_standby.py`.
 
 The held-node leakage and the wake from settled standby are not part of this bench (`doc/design/wake.md`). The power is run at tt alone.
