@@ -40,6 +40,20 @@ def compose(point, parameters):
     return "\n".join(part.rstrip() for part in parts) + "\n" + body
 
 
+def folder_of(point, band, code, held, stop=None):
+    name = f"band{band}_held{held}_code{code}" + ("" if stop is None else f"_{stop * 1e9:g}ns")
+    return RUNS / point.name / f"{point.temp:g}C" / name
+
+
+def written(point, band, code, held):
+    """The folder and log of the last whole run at the point, which must have reached its end."""
+    folder = folder_of(point, band, code, held)
+    log = folder / "release.log"
+    if not log.is_file() or ngspice.DONE not in log.read_text():
+        raise ngspice.SimulationError(f"there is no finished run in {folder}")
+    return folder, log.read_text()
+
+
 def simulate(point, band, code, pump, held, stop=None):
     """The run at the point, the buffer holding held through standby and the request loading code; stop, in s,
     cuts it short for a timing. Returns (folder, log, CPU seconds of its runs, step)."""
@@ -47,8 +61,7 @@ def simulate(point, band, code, pump, held, stop=None):
                   **wake.bits("held", held, 6), "request": REQUEST_CYCLES, "wake": WAKE_CYCLES, "after": CYCLES + 0.5}
     if stop is not None:
         parameters["tstop"] = f"{stop:.6e}"
-    name = f"band{band}_held{held}_code{code}" + ("" if stop is None else f"_{stop * 1e9:g}ns")
-    folder = RUNS / point.name / f"{point.temp:g}C" / name
+    folder = folder_of(point, band, code, held, stop)
     spent = 0.0
     trials = [(STEP, SHUNTS[0])]
     while trials:
@@ -114,17 +127,18 @@ def settled(errors, ends, lead):
 
 def model_wake(path, band, code, pump, vctrl, vc1, count=CYCLES):
     """The model's wake on the parameters at path from the release state, VCTRL and vc1 less the code's tap in V,
-    with the ring settled on its rail: (cycles from the release, seconds from the release to within the tolerance
-    for good, or None where the horizon ends first)."""
+    with the ring settled on its rail: (count + 1 cycles from the release, the last opening on the count-th
+    reference edge after it, seconds from the release to within the tolerance for good, or None where the horizon
+    ends first, and the parameters)."""
     parameters = loopmodel.Parameters.from_json(path)
     entry = dataclasses.replace(loopmodel.calibrate(parameters, RATIO), band=band, pump_code=pump)
     release = loopmodel.Release(vctrl=vctrl, vc1=vc1)
     horizon = 1.5e-6
     seconds, cycles = loopmodel.wake(parameters, entry, code, release, horizon=horizon, latency=0)
     after = seconds - loopmodel.WAKE_CYCLES / parameters.fref
-    if len(cycles) < count:
-        raise ValueError(f"the model's wake gave {len(cycles)} cycles, not {count}")
-    return cycles[:count], (None if after >= horizon * (1 - 1e-9) else after), parameters
+    if len(cycles) < count + 1:
+        raise ValueError(f"the model's wake gave {len(cycles)} cycles, not {count + 1}")
+    return cycles[:count + 1], (None if after >= horizon * (1 - 1e-9) else after), parameters
 
 
 def percent(value):
@@ -140,6 +154,8 @@ def main():
     parser.add_argument("--parameters", type=Path, default=None,
                         help="model parameters of the point (JSON) for the model's wake beside the run")
     parser.add_argument("--stop", type=float, default=None, help="a run this many ns long, for its CPU alone")
+    parser.add_argument("--reread", action="store_true",
+                        help="measure the record of the last whole run at the point again instead of running it")
     arguments = parser.parse_args()
     point = find_corner(arguments.corner, arguments.temp)
     band, code, pump = wake.entry(point)
@@ -148,9 +164,14 @@ def main():
     print(f"# {point.name} {point.temp:g} C, band {band}, held code {held} ({dac.tap(held):.4f} V), "
           f"code {code} ({dac.tap(code):.4f} V), pump code {pump}")
     stop = None if arguments.stop is None else arguments.stop * 1e-9
-    folder, log, spent, step = simulate(point, band, code, pump, held, stop)
+    if arguments.reread:
+        folder, log = written(point, band, code, held)
+        spent = 0.0
+        print(f"# the record in {folder} measured again; cpu_minutes below leaves out its run")
+    else:
+        folder, log, spent, step = simulate(point, band, code, pump, held, stop)
+        print(f"step_ps = {step * 1e12:g}")
     points = re.search(r"(?m)^Transient timepoints = (\d+)$", log)
-    print(f"step_ps = {step * 1e12:g}")
     if points:
         print(f"points = {int(points[1])}")
     if stop is not None:
@@ -182,9 +203,11 @@ def main():
         line = (f"# {cycle.index:2d} {percent(cycle.period_error):>9} {percent(cycle.frequency_error):>9} "
                 f"{percent(ring):>9} {cycle.phase_error * 1e12:+9.2f}")
         if model:
-            modelled = model[0][cycle.index - 1]
+            # the model's cycle k ends on the k-th reference edge, and its phase error is that of the next cycle,
+            # which opens there
+            modelled, opened = model[0][cycle.index - 1], model[0][cycle.index]
             target = RATIO * model[2].fref
-            line += f" {percent(modelled.frequency / target - 1):>9} {modelled.phase_error * 1e12:+9.2f}"
+            line += f" {percent(modelled.frequency / target - 1):>9} {opened.phase_error * 1e12:+9.2f}"
         print(line)
     for cycle, ring in zip(fed, found["ring_errors"]):
         tag = f"cycle{cycle.index:02d}"
@@ -208,9 +231,10 @@ def main():
     if model:
         cycles, after, parameters = model
         target = RATIO * parameters.fref
-        for cycle in cycles:
-            print(f"model_cycle{round(cycle.time * parameters.fref):02d}_frequency_error_pct = "
-                  f"{(cycle.frequency / target - 1) * 100:.6g}")
+        for index, cycle in enumerate(cycles[:-1]):
+            print(f"model_cycle{index + 1:02d}_frequency_error_pct = {(cycle.frequency / target - 1) * 100:.6g}")
+            print(f"model_cycle{index + 1:02d}_phase_error_ps = {cycles[index + 1].phase_error * 1e12:.6g}")
+        cycles = cycles[:-1]
         errors = [cycle.frequency / target - 1 for cycle in cycles]
         rule, moment = settled(errors, [cycle.time for cycle in cycles], (REQUEST_CYCLES + WAKE_CYCLES) * PERIOD)
         print(f"model_last_outside_ns = {moment * 1e9:.4g}")

@@ -186,6 +186,6 @@ def test_model_wake_is_the_model_wake_from_the_release():
     cycles, after, _ = bench.model_wake(path, entry.band, entry.dac_code, entry.pump_code, 0.002, 0.001)
     seconds, reference = loopmodel.wake(parameters, entry, entry.dac_code, loopmodel.Release(0.002, 0.001), latency=0)
     assert after == pytest.approx(seconds - loopmodel.WAKE_CYCLES / parameters.fref)
-    assert [cycle.frequency for cycle in cycles] == [cycle.frequency for cycle in reference[:bench.CYCLES]]
+    assert [cycle.frequency for cycle in cycles] == [cycle.frequency for cycle in reference[:bench.CYCLES + 1]]
     # a release above the tap starts the loop fast
     assert cycles[0].frequency > 12 * parameters.fref

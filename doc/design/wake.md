@@ -154,3 +154,59 @@ A wake at the same ratio meets the 300 ns at every point. With the drift rule re
 ## What was not run
 
 The whole wake at 0.95 and 1.05 of the supply was run at ss −40 °C alone, and the whole wake with the 32-cycle sequence only at ss 125 °C; no whole wake goes through the release, since its deck never takes `preset` low. The short runs were run through the model by hand at ss 125 °C and ss −40 °C, and in the sign-off at all six temperature ends (above); the start-up run now runs undamped at every temperature end, and its times were checked by halving its step there (`doc/notes/wake-short-runs.md`). The start-up runs at the nominal supply alone, so the supply's move of the ring at one VCTRL (+0.16% at 1.05 of the supply at ss −40 °C in the whole wake) is not in the model's wake. The detector is static levels in reset, not the block, in every deck. The comparator stays clocked low through the wake, as the logic leaves it until the first capture, and the preset run leaves it out. No mismatch was run, so the ring's start relies on the asymmetry of its loads; a drawn ring has device mismatch as well, which only makes the start surer. The start-up run loads `clkdiv` with a capacitor for the divider's clock pins, 0.86 fF, their charge a swing at tt (0.73 to 1.05 fF over the corners), not with the divider itself.
+
+## The wake through the release
+
+In the standby that the design moves to, the pump stays enabled with the detector in reset, and the DAC stays enabled with its buffer holding VCTRL and `vc1` at the running entry's code, so only the regulator and the ring start at the wake. The whole-IP deck `benches/wake_release.sp` runs that wake on transistors through the release and 20 reference cycles past it, with the detector block in the loop, and `python3 -m benches.wake_release --corner C --temp T [--held K --code K] [--parameters FILE]` runs it, reads the divided clock's edges against the reference's and, given the model parameters of the point, runs the model's wake beside it (`make -j2 wake-through WAKE_MODEL=FOLDER` runs both points). The measure is in `coctile/releasemeasure.py` with tests in `tests/test_wake_release.py`.
+
+| bench | circuit | run |
+|---|---|---|
+| wake through the release | the analog top (`blocks/coctile.sp`, every block on transistors, the detector included) with `cp_en` and `dac_en` high, `presetc1`, the comparator's clock and swap and `sense` low, the N = 12 entry's band, code and pump code and the divider at N = 12, all through 1 kΩ; the reference at 250 MHz throughout, `reg_en` from its reference edge and `preset`, `pfd_rst` and `div_rst` from the release edge, each through its own bench driver 30 ps after the edge; the tile clock's `BUFx12f_ASAP7_75t_R` and 10 fF on `clkout`; `ibias` from the product's bias source, `vref` 0.5 V through 100 Ω with 2 pF | standby operating point with the regulator off, the pump enabled with the detector in reset and the buffer holding VCTRL and `vc1` at the held code; the request edge one reference cycle in, loading the target code (the held one for an unchanged ratio); the release 17 reference cycles (68 ns) later; 20.5 reference cycles past it; trap integration on the loop decks' charge tolerance of 1e-18 C at 4 ps largest step |
+
+Each reference cycle after the release opens on a reference edge; its feedback period runs from the feedback edge before to the one that closes it, and its frequency error is the reference period over that period, less one. The first cycle has no feedback edge before it, so it has a phase error but no period. The ring's mean frequency over each reference cycle, counted from `clkout`'s edges, is the model's own cycle frequency, and is given beside it. The model's rule of relock (within 0.1% of N × 250 MHz for good, taken as 40 cycles in a row within a quarter of it) is applied to the measured cycles; 20 cycles cannot show 40 in a row, so the runs give the end of the last cycle outside 0.1% and not a wake time. The model's wake starts from the same release state, VCTRL and `vc1` 1 ns after the preset falls less the tap's level over the 2 ns before it, with the ring settled on its rail (share 1), on the model parameters of the last sign-off's model bench at the point, with 16 wake cycles; its times are from the regulator's enable, the release 68 ns after it.
+
+Wake-through bench, schematic, N = 12 entry at its own code (held code = target code, an unchanged ratio), `python3 -m benches.wake_release --corner ss --temp T --parameters FILE` beside the model on the copies of the last sign-off's model parameters at the point; the model's columns come from `coctile.loopmodel.wake` on them. Times are from `reg_en`'s rise; the release edge is 67.97 ns after it, since `reg_en` crosses half the supply 31 ps after its reference edge.
+
+| point | band, code, pump code | VCTRL / `vc1` − tap at the release (LSB) | tap (V) | ring over the last cycle before the release | first feedback edge after its reference edge (ps), schematic / model | largest error after the release, schematic / model | error at cycle 20, schematic / model | end of the last cycle outside 0.1%, schematic (ns) | model's wake to 0.1% for good (ns) | time points | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss −40 °C | 0, 20, 10 | −0.01 / −0.01 | 0.36391 | 2.9487 GHz (−1.71%) | 228 / 107 | +0.170% / +0.116% | +0.154% / +0.115% | 148.2, cycle 20, the run's end | 172 | 124,547 | 50.9 |
+| ss 125 °C | 0, 32, 10 | −0.12 / −0.12 | 0.39016 | 2.9668 GHz (−1.11%) | 132 / 84 | +0.120% / +0.072% | +0.097% / +0.048% | 140.1, cycle 18 | 80 | 94,301 | 39.8 |
+
+Neither run shows its frequency within 0.1% for good: 20 cycles cannot hold the model's 40 in a row within a quarter of it, and at ss −40 °C the last cycle is still 0.154% fast. At ss 125 °C cycles 19 and 20 lie inside 0.1% on the loop's slow tail, which falls by about a fifth over the last eight cycles (a time constant near R1·C1, 158 ns), so the 140.1 ns is the wake to 0.1% only if that tail holds, which the run is too short to show. The model's own last cycle outside 0.1% inside the 20 is 148 ns at ss −40 °C and 80 ns at ss 125 °C.
+
+Frequency error from N × 250 MHz by reference cycle after the release (%), and the phase error (ps), the feedback edge less the reference edge that closes the cycle; the schematic's feedback column is the feedback period that ends on that edge, its ring column the ring's mean frequency over the reference cycle, which is what the model's cycle gives.
+
+| cycle | ss −40 °C feedback | ring | phase | model | model phase | ss 125 °C feedback | ring | phase | model | model phase |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | — | −1.697 | +228 | −1.252 | +107 | — | −1.067 | +132 | −0.517 | +84 |
+| 2 | −0.971 | −0.995 | +267 | −0.910 | +143 | −0.696 | −0.703 | +160 | −0.313 | +97 |
+| 3 | −0.508 | −0.524 | +288 | −0.637 | +169 | −0.384 | −0.391 | +175 | −0.126 | +102 |
+| 4 | −0.244 | −0.254 | +298 | −0.438 | +186 | −0.187 | −0.191 | +183 | −0.022 | +103 |
+| 5 | −0.089 | −0.096 | +301 | −0.291 | +198 | −0.063 | −0.066 | +185 | +0.032 | +101 |
+| 6 | +0.006 | +0.002 | +301 | −0.182 | +205 | +0.013 | +0.011 | +185 | +0.057 | +99 |
+| 7 | +0.066 | +0.062 | +298 | −0.100 | +209 | +0.061 | +0.059 | +182 | +0.069 | +96 |
+| 8 | +0.104 | +0.101 | +294 | −0.039 | +210 | +0.090 | +0.089 | +178 | +0.072 | +93 |
+| 9 | +0.127 | +0.124 | +289 | +0.006 | +210 | +0.106 | +0.105 | +174 | +0.072 | +90 |
+| 10 | +0.145 | +0.143 | +283 | +0.040 | +208 | +0.114 | +0.113 | +170 | +0.070 | +88 |
+| 11 | +0.158 | +0.156 | +277 | +0.065 | +206 | +0.119 | +0.119 | +165 | +0.067 | +85 |
+| 12 | +0.162 | +0.161 | +270 | +0.083 | +202 | +0.120 | +0.120 | +160 | +0.065 | +82 |
+| 13 | +0.170 | +0.168 | +264 | +0.095 | +198 | +0.119 | +0.119 | +155 | +0.062 | +80 |
+| 14 | +0.170 | +0.169 | +257 | +0.104 | +194 | +0.117 | +0.116 | +151 | +0.060 | +77 |
+| 15 | +0.169 | +0.167 | +250 | +0.110 | +190 | +0.114 | +0.114 | +146 | +0.057 | +75 |
+| 16 | +0.168 | +0.166 | +243 | +0.114 | +185 | +0.112 | +0.111 | +142 | +0.055 | +73 |
+| 17 | +0.168 | +0.166 | +237 | +0.115 | +181 | +0.108 | +0.108 | +137 | +0.053 | +71 |
+| 18 | +0.162 | +0.161 | +230 | +0.116 | +176 | +0.104 | +0.103 | +133 | +0.051 | +69 |
+| 19 | +0.161 | +0.160 | +224 | +0.116 | +171 | +0.100 | +0.099 | +129 | +0.050 | +67 |
+| 20 | +0.154 | +0.152 | +218 | +0.115 | +167 | +0.097 | +0.097 | +125 | +0.048 | +65 |
+
+The schematic and the model differ in three ways, all at the release:
+
+| what differs | ss −40 °C | ss 125 °C | why |
+|---|---|---|---|
+| the ring's first cycle | −1.70% against −1.25% | −1.07% against −0.52% | the model presets to its ideal tap (0.32 V plus the code's LSBs) and adds the release state to it, while the string's tap in the IP settles 0.53 and 0.95 mV under it, 0.34 and 0.31% of frequency at the model's gain; the rest, 0.11 and 0.28%, is the ring in the IP at the release's VCTRL running under the model's band curve there, which these runs do not trace further |
+| the release delay | the first feedback edge 228 ps after its reference edge, 160 ps once the ring's first cycle is taken out, against the model's 56 ps | 132 and 89 ps against 64 ps | the bench's release reaches the divider 30 ps after the edge through a driver, and the divider restarts from that; the model's release delay comes from the divider restart bench |
+| the pump's bias | `vbn` 0.250 V in standby, 0.397 V at the release, 0.400 V at the run's end | 0.235, 0.381 and 0.387 V | in standby the regulator's bias switch grounds its filter node, which takes more than the 10 µA input from `vbn` through the 20 kΩ filter resistor, so the enabled pump still starts from a collapsed bias and `vbn` recovers only after `reg_en` rises (`doc/notes/wake-standby-pump-bias.md`) |
+
+The first two start the loop 1.4 and 2.1 times as far from its frequency and its first feedback edge 121 and 48 ps later, so the phase error grows to 301 and 185 ps against the model's 210 and 103 ps, and the charge it puts on C1 lifts the overshoot to +0.170 and +0.120% against +0.116 and +0.072%, on the filter zero's slow tail. Within the error's first cycles the schematic's feedback periods and its ring's mean frequency agree within 0.03%, so the measure itself does not part them.
+
+The short run that timed the deck, 10 ns from the operating point at ss −40 °C, took 69 CPU seconds, 6.9 CPU seconds a simulated ns with the ring off and the operating point in it; the whole runs took 15.5 (ss 125 °C) and 19.9 (ss −40 °C) CPU seconds a ns over their 155 ns, each on one core beside the other. The run from another held code, a ratio written in standby (`--held K --code K`), and the other corners, the supply's ends and mismatch were not run.
