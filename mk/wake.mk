@@ -6,8 +6,8 @@ WAKE_TEMP ?= 125
 wake-bench: ; $(PYTHON) -m benches.wake --corner $(WAKE_CORNER) --temp $(WAKE_TEMP)
 # the whole IP's wake on transistors at the nominal supply, 13 to 19 CPU minutes
 wake-whole: ; $(PYTHON) -m benches.wake --corner $(WAKE_CORNER) --temp $(WAKE_TEMP) --whole
-# the whole IP's wake through the release and 20 reference cycles past it at ss -40 C and ss 125 C, 20 to 40 CPU
-# minutes each and one core each under make -j2; with WAKE_MODEL, a folder of model parameters named as
+# the whole IP's wake through the release and 20 reference cycles past it at ss -40 C and ss 125 C, 51 and 40 CPU
+# minutes and one core each under make -j2; with WAKE_MODEL, a folder of model parameters named as
 # ss_-40C.json, the model's wake beside each
 WAKE_MODEL ?=
 through = $(PYTHON) -m benches.wake_release --corner ss --temp $(1) $(if $(WAKE_MODEL),--parameters $(WAKE_MODEL)/ss_$(1)C.json)

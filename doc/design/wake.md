@@ -165,7 +165,7 @@ In the standby that the design moves to, the pump stays enabled with the detecto
 
 Each reference cycle after the release opens on a reference edge; its feedback period runs from the feedback edge before to the one that closes it, and its frequency error is the reference period over that period, less one. The first cycle has no feedback edge before it, so it has a phase error but no period. The ring's mean frequency over each reference cycle, counted from `clkout`'s edges, is the model's own cycle frequency, and is given beside it. The model's rule of relock (within 0.1% of N × 250 MHz for good, taken as 40 cycles in a row within a quarter of it) is applied to the measured cycles; 20 cycles cannot show 40 in a row, so the runs give the end of the last cycle outside 0.1% and not a wake time. The model's wake starts from the same release state, VCTRL and `vc1` 1 ns after the preset falls less the tap's level over the 2 ns before it, with the ring settled on its rail (share 1), on the model parameters of the last sign-off's model bench at the point, with 16 wake cycles; its times are from the regulator's enable, the release 68 ns after it.
 
-Wake-through bench, schematic, N = 12 entry at its own code (held code = target code, an unchanged ratio), `python3 -m benches.wake_release --corner ss --temp T --parameters FILE` beside the model on the copies of the last sign-off's model parameters at the point; the model's columns come from `coctile.loopmodel.wake` on them. Times are from `reg_en`'s rise; the release edge is 67.97 ns after it, since `reg_en` crosses half the supply 31 ps after its reference edge.
+Wake-through bench, schematic, N = 12 entry at its own code (held code = target code, an unchanged ratio), `python3 -m benches.wake_release --corner ss --temp T --parameters FILE` on the deck of commit efecf50, with the figures from the present script's `--reread` of those two records, beside the model on the copies of the last sign-off's model parameters at the point; the model's columns come from `coctile.loopmodel.wake` on them. Times are from `reg_en`'s rise; the release edge is 67.97 ns after it, since `reg_en` crosses half the supply 31 ps after its reference edge.
 
 | point | band, code, pump code | VCTRL / `vc1` − tap at the release (LSB) | tap (V) | ring over the last cycle before the release | first feedback edge after its reference edge (ps), schematic / model | largest error after the release, schematic / model | error at cycle 20, schematic / model | end of the last cycle outside 0.1%, schematic (ns) | model's wake to 0.1% for good (ns) | time points | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
