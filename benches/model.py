@@ -36,10 +36,14 @@ SPARE_DEG = 3.0
 SPARE_SHARE = 0.03
 BANDWIDTH_HZ = (5e6, 12e6)
 SWEEP_HZ = tuple(float(f) for f in np.arange(5e6, 14.01e6, 0.5e6))
-# the wake's short runs go at the N = 12 entry, with the largest rail current, at the supply of the capture and
-# moved 5% either way before the wake
+# the wake's short runs go at the N = 12 entry, with the largest rail current, at the point's own supply and at the
+# ends of the specification's range (benches.wake.SUPPLY_RANGE); a table captured at one end is woken at either end
 WAKE_RATIO = 12
-SUPPLIES = (1.0, 0.95, 1.05)
+# the wake's tolerance: the preset error, in codes either way from the level, searched by halving up to its
+# largest, to within WAKE_LIMIT of the request
+WAKE_LIMIT = 300e-9
+TOLERANCE_CODES = 4.0
+TOLERANCE_HALVINGS = 6
 # a wake that does not settle, or whose ring latched, counts as this long after its request's fixed cycles
 HORIZON = 1.5e-6
 # the SAR's dither on the temperature reading, in codes either way, and the sensor's reads at each step of a
@@ -650,9 +654,43 @@ def after(first, function):
     return function()
 
 
-def wake_runs(point, entry, timed, beside=None):
+def wake_supplies(point):
     from benches import wake
-    return wake.short_wake(point, entry.band, entry.dac_code, entry.pump_code, SUPPLIES, timed, beside)
+    return tuple(wake.point_supplies(point))
+
+
+def supply_pairs(point):
+    """(capture, wake) supplies in V: the point's own at both, and each end of the range at the capture with either
+    end at the wake."""
+    from benches import wake
+    pairs = [(point.vdd, point.vdd)]
+    for capture in wake.SUPPLY_RANGE:
+        for woken in wake.SUPPLY_RANGE:
+            if not any(math.isclose(capture, a) and math.isclose(woken, b) for a, b in pairs):
+                pairs.append((capture, woken))
+    return pairs
+
+
+def wake_runs(point, entry, timed, beside=None):
+    """The wake's short runs at each supply of wake_supplies, and the ring's frequency in the entry's band at the
+    release level of the own supply's preset run at each of them."""
+    from benches import wake
+    supplies = wake_supplies(point)
+    runs = wake.short_wake(point, entry.band, entry.dac_code, entry.pump_code, supplies, timed, beside)
+    level = runs["presets"][point.vdd]["tap_final"]
+    runs["ring"] = {volts: timed("wake ring", ring_frequency, point, entry.band, level, volts) for volts in supplies}
+    return runs
+
+
+def ring_frequency(point, band, level, volts):
+    """The ring's frequency in Hz with VCTRL held at level and the supply at volts, regulator and ring on
+    transistors (the ring bench's deck), in a sweep of its own so that it shares no run with the point's curves."""
+    from benches import ring
+    at = replace(point, vdd=volts)
+    found = ring.Sweep(at, place=f"wake_{round(volts * 1000)}mV").run([band], [level])[band][0]["f_hz"]
+    if not (isinstance(found, float) and math.isfinite(found) and found > 0):
+        raise ngspice.SimulationError(f"the ring at {volts:g} V and {level:.4f} V gave {found!r} Hz")
+    return found
 
 
 def wake_point(started, here, other, rule=None):
@@ -661,29 +699,53 @@ def wake_point(started, here, other, rule=None):
     figures stand."""
     try:
         runs = started.result()
-        found = releases(runs)
+        found = releases(runs, supply_pairs(find_corner(here.corner, here.temp)))
     except (ngspice.SimulationError, ValueError) as problem:
         print(f"# note: the wake's short runs failed, so no wake relock is printed: {problem}", flush=True)
         return None
     return runs, found, with_bands(lambda: wakes(here, other, found, rule))
 
 
-def releases(runs):
-    """{supply: (release state, band share)} from the short runs: VCTRL and vc1 just after the release less the
-    level that the tap settles to, from the preset run at that supply, and the ring's share at the release from the
-    start-up run along vbn at that supply; None at every supply where the ring latched. The start-up runs at the
-    nominal supply alone, so no supply moves the bands (share 0)."""
+@dataclass(frozen=True)
+class Woken:
+    """The wake at one pair of capture and wake supplies: the release state of an unchanged ratio, from the preset run
+    at the wake supply, those of a ratio written in standby, from the preset runs from the window's far codes, and
+    the share by which the supply move shifts every band, the ring's frequency at the release level at the wake
+    supply over that at the capture supply, less 1."""
+    release: model.Release
+    written: tuple
+    share: float
+
+    def states(self, written):
+        return (self.release, *self.written) if written else (self.release,)
+
+
+def release_state(run, started):
     from benches import wake
+    settled = run["tap_final"]
+    return model.Release(vctrl=run["vctrl_release"] - settled, vc1=run["vc1_release"] - settled,
+                         ring=wake.ring_share(started, run))
+
+
+def at_supply(runs, volts):
+    return next((run for supply, run in runs.items() if math.isclose(supply, volts)), None)
+
+
+def releases(runs, pairs):
+    """{(capture, wake): Woken} for every pair of supplies, or None at every pair where the ring latched. A supply of
+    a pair without its preset or ring run fails."""
     started = runs["startup"]
     found = {}
-    for supply, run in runs["presets"].items():
+    for capture, woken in pairs:
         if started["latched"]:
-            found[supply] = None
+            found[(capture, woken)] = None
             continue
-        settled = run["tap_final"]
-        release = model.Release(vctrl=run["vctrl_release"] - settled, vc1=run["vc1_release"] - settled,
-                                ring=wake.ring_share(started, run))
-        found[supply] = (release, 0.0)
+        preset = at_supply(runs["presets"], woken)
+        ring_woken, ring_captured = at_supply(runs["ring"], woken), at_supply(runs["ring"], capture)
+        if preset is None or ring_woken is None or ring_captured is None:
+            raise ValueError(f"the wake's short runs hold no preset or ring run at {capture:g} or {woken:g} V")
+        written = tuple(release_state(run, started) for _, run in sorted(runs["far"].items()))
+        found[(capture, woken)] = Woken(release_state(preset, started), written, ring_woken / ring_captured - 1)
     return found
 
 
@@ -691,12 +753,19 @@ def latched_wake(parameters):
     return (model.WAKE_REQUEST_CYCLES + model.WAKE_CYCLES) / parameters.fref + HORIZON
 
 
+def woken_at(parameters, entry, code, state, written):
+    """The wake's relock at code from the worst of state's release states, an unchanged ratio's or, written, also
+    those from the window's far codes, with every band moved by the supply's share."""
+    moved = model.supplied(parameters, state.share)
+    return max(model.wake(moved, entry, code, release, horizon=HORIZON)[0] for release in state.states(written))
+
+
 def wakes(here, other, found, rule=None):
-    """Relock from the wake request, {(scenario, supply, from, to): seconds}: every ratio woken at its own captured
-    code, and with other, every ratio of the other end's table woken at its capture here, and every target written
-    during standby with that table here, at the drift rule's corrected code, which no source moves (from None);
-    each at every supply of the wake runs, whose release state and frequency move serve every entry. A ring that
-    latched gives the horizon."""
+    """Relock from the wake request, {(scenario, (capture, wake), from, to): seconds}: every ratio woken at its own
+    captured code, and with other, every ratio of the other end's table woken at its capture here, and every target
+    written during standby with that table here, at the drift rule's corrected code, which no source moves (from
+    None), from the worst of the release states from the window's far codes; each at every pair of supplies of the
+    wake runs, whose release states and frequency move serve every entry. A ring that latched gives the horizon."""
     results = {}
     entries = {ratio: model.calibrate(here, ratio) for ratio in model.RATIOS}
     table, codes, captures = None, {}, {}
@@ -707,24 +776,21 @@ def wakes(here, other, found, rule=None):
         # the capture at standby entry of a ratio that ran here with the other end's band
         captures = {ratio: model.captured(here, model.lock_level(here, entry.band, ratio * here.fref))
                     for ratio, entry in table.items()}
-    for supply, state in found.items():
+    for pair, state in found.items():
         if state is None:
-            results[("latched", supply, WAKE_RATIO, WAKE_RATIO)] = latched_wake(here)
+            results[("latched", pair, WAKE_RATIO, WAKE_RATIO)] = latched_wake(here)
             continue
-        release, share = state
-        moved = model.supplied(here, share)
         for ratio, entry in entries.items():
-            results[("same ratio", supply, ratio, ratio)] = model.wake(moved, entry, entry.dac_code, release,
-                                                                       horizon=HORIZON)[0]
+            results[("same ratio", pair, ratio, ratio)] = woken_at(here, entry, entry.dac_code, state, False)
         for ratio, code in captures.items():
-            results[(f"same ratio after the table of {other.temp:g} C", supply, ratio, ratio)] = model.wake(
-                moved, table[ratio], code, release, horizon=HORIZON)[0]
+            results[(f"same ratio after the table of {other.temp:g} C", pair, ratio, ratio)] = woken_at(
+                here, table[ratio], code, state, False)
         for target, code in codes.items():
             if stale(code):
-                results[("stale", supply, None, target)] = float("nan")
+                results[("stale", pair, None, target)] = float("nan")
                 continue
-            results[(f"written after the table of {other.temp:g} C", supply, None, target)] = model.wake(
-                moved, table[target], code, release, horizon=HORIZON)[0]
+            results[(f"written after the table of {other.temp:g} C", pair, None, target)] = woken_at(
+                here, table[target], code, state, True)
     return results
 
 
@@ -744,15 +810,13 @@ def cold_wake(here, other, found, rule=None):
     level = level_code(here, entry)
     scenario = f"idle at N = {IDLE_RATIO} while cooling from {other.temp:g} C, written in standby"
     results = {}
-    for supply, state in found.items():
+    for pair, state in found.items():
         if state is None:
-            results[("latched", supply, IDLE_RATIO, WAKE_RATIO)] = latched_wake(here)
+            results[("latched", pair, IDLE_RATIO, WAKE_RATIO)] = latched_wake(here)
         elif stale(code):
-            results[("stale", supply, IDLE_RATIO, WAKE_RATIO)] = float("nan")
+            results[("stale", pair, IDLE_RATIO, WAKE_RATIO)] = float("nan")
         else:
-            release, share = state
-            results[(scenario, supply, IDLE_RATIO, WAKE_RATIO)] = model.wake(model.supplied(here, share), entry,
-                                                                             code, release, horizon=HORIZON)[0]
+            results[(scenario, pair, IDLE_RATIO, WAKE_RATIO)] = woken_at(here, entry, code, state, True)
     return results, code, None if level is None else code - level
 
 
@@ -771,11 +835,12 @@ class Chain:
 def hop_chain(here, other, found=None, rule=None, hops=CHAIN_HOPS, seed=CHAIN_SEED):
     """A tile's chain of events with a table calibrated at the other temperature end, drawn from seed until hops hop
     requests: hops between random ordered ratio pairs; at this end, with found (the wake's release states), standby
-    entries, each woken at a ratio written in standby or at the same ratio, at a random supply of the wake runs;
+    entries, each woken at a ratio written in standby or at the same ratio, at a random pair of supplies of the
+    wake runs;
     and temperature moves between the two ends, along which the parameters move with between and the sensor reads
     the temperature with its dither at every step. Every preset is the logic's, the rule's corrected code from the
-    entry's references at the held reading, or for the same ratio the capture at standby entry, and every relock
-    runs through model.relock or model.wake, cached by end, target, preset code and start level or supply. The
+    entry's references at the held reading, for the same ratio as for a ratio written in standby, and every relock
+    runs through model.relock or the wake, cached by end, target, preset code and start level or supplies. The
     tile runs at each end at the static level of its ratio there."""
     started = clock.process_time()
     rule = driftrule.load() if rule is None else rule
@@ -835,26 +900,25 @@ def hop_chain(here, other, found=None, rule=None, hops=CHAIN_HOPS, seed=CHAIN_SE
             running = target
             continue
         chain.counts["wakes"] += 1
-        supply = float(random.choice(sorted(found)))
+        pairs = sorted(found)
+        pair = pairs[int(random.integers(len(pairs)))]
         if random.random() < 0.5:
             scenario, target = "written in standby in the chain", int(random.choice(others))
-            code = rule_code(rule, table[target], reference, sensor.held)
         else:
             scenario, target = "same ratio in the chain", running
-            code = model.captured(parameters, start)
+        code = rule_code(rule, table[target], reference, sensor.held)
         if not preset(target, code):
             chain.counts["stale"] += 1
             continue
-        if found[supply] is None:
+        if found[pair] is None:
             seconds = latched_wake(parameters)
         else:
-            key = (supply, target, code)
+            written = target != running
+            key = (pair, target, code, written)
             if key not in woken:
-                release, share = found[supply]
-                woken[key] = model.wake(model.supplied(parameters, share), table[target], code, release,
-                                        horizon=HORIZON)[0]
+                woken[key] = woken_at(parameters, table[target], code, found[pair], written)
             seconds = woken[key]
-        kept(chain.wakes, (scenario, supply, running, target), seconds)
+        kept(chain.wakes, (scenario, pair, running, target), seconds)
         running = target
     chain.counts.update(events=event, relocks=len(relocks), woken=len(woken))
     chain.seconds = clock.process_time() - started
@@ -883,9 +947,9 @@ def report_chain(chain, here, other):
     if here_hops:
         print(f"chain_hop_relock_ns = {model.worst(here_hops)[1] * 1e9:.1f}")
     if chain.wakes:
-        (scenario, supply, source, target), seconds = model.worst(chain.wakes)
-        print(f"# chain wakes: worst {seconds * 1e9:.1f} ns, {scenario}, N = {source} to N = {target} at {supply:g} "
-              f"of the supply")
+        (scenario, pair, source, target), seconds = model.worst(chain.wakes)
+        print(f"# chain wakes: worst {seconds * 1e9:.1f} ns, {scenario}, N = {source} to N = {target}, "
+              f"{supplies_shown(pair)}")
         print(f"chain_wake_relock_ns = {seconds * 1e9:.1f}")
     elif not counts["wakes"]:
         print("# note: the chain has no standby entries without the release states of the wake's short runs")
@@ -897,6 +961,67 @@ PRESET_TIMES = ("bias_ns", "preset_vctrl_ns", "preset_vc1_ns")
 STARTUP_TIMES = ("rail_ns", "ring_ns")
 
 
+def supplies_shown(pair):
+    capture, woken = pair
+    return f"captured at {capture:.3f} V and woken at {woken:.3f} V"
+
+
+def tolerance(here, found, limit=WAKE_LIMIT):
+    """{(pair, ratio): (under, over)}: at each pair of supplies whose ring did not latch and each ratio of here's own
+    table, the largest preset error in codes below and above the entry's level at the wake supply that still
+    relocks within limit of the wake request from every release state of the pair, found by halving up to
+    TOLERANCE_CODES; 0 where the level itself misses it."""
+    found_here = {}
+    for pair, state in found.items():
+        if state is None:
+            continue
+        moved = model.supplied(here, state.share)
+        for ratio in model.RATIOS:
+            entry = model.calibrate(here, ratio)
+            level = model.lock_level(moved, entry.band, ratio * here.fref)
+
+            def inside(error):
+                offset = level + error * here.dac_lsb - here.tap(entry.dac_code)
+                return all(model.wake(moved, entry, entry.dac_code,
+                                      replace(release, vctrl=release.vctrl + offset, vc1=release.vc1 + offset),
+                                      horizon=HORIZON)[0] <= limit for release in state.states(True))
+
+            sides = []
+            for sign in (-1, 1):
+                low, high = 0.0, TOLERANCE_CODES
+                if not inside(0.0):
+                    sides.append(0.0)
+                    continue
+                if inside(sign * high):
+                    sides.append(high)
+                    continue
+                for _ in range(TOLERANCE_HALVINGS):
+                    middle = (low + high) / 2
+                    low, high = (middle, high) if inside(sign * middle) else (low, middle)
+                sides.append(low)
+            found_here[(pair, ratio)] = tuple(sides)
+    return found_here
+
+
+def report_tolerance(tolerances, errors):
+    """The least tolerance over the pairs and ratios, its pair and ratio, and beside it the drift rule's written-ratio
+    preset error at this point; errors is rule_errors' {ratio: (error, dithered)} or None away from a pair of ends."""
+    if not tolerances:
+        print("# note: every ring of the wake's start-up latched, so no wake tolerance is printed")
+        return
+    (pair, ratio), sides = min(tolerances.items(), key=lambda item: min(item[1]))
+    by_ratio = " ".join(f"N = {r} -{u:.2f}/+{o:.2f}" for (p, r), (u, o) in sorted(tolerances.items()) if p == pair)
+    print(f"# wake tolerance, {supplies_shown(pair)}: {by_ratio} codes")
+    print(f"wake_tolerance_codes = {min(sides):.3f}")
+    settled = {r: e for r, e in (errors or {}).items() if e is not None}
+    if settled:
+        worst = max(settled, key=lambda r: abs(settled[r][0]))
+        error, dithered = settled[worst]
+        print(f"# wake tolerance {min(sides):.2f} codes (N = {ratio}, {supplies_shown(pair)}) beside the drift rule's "
+              f"written-ratio preset error {error:+.2f} codes at N = {worst}, {dithered:+.2f} with the reading's "
+              f"dither")
+
+
 def report_wake(runs, found, results):
     def shown(run, name):
         value = run.get(name)
@@ -906,30 +1031,46 @@ def report_wake(runs, found, results):
     if started["latched"]:
         print(f"# wake start-up: the ring latched or had not started {started['window_ns']:.0f} ns after the enables")
     else:
-        print(f"# wake start-up at the nominal supply, VCTRL held at {started['level']:.4f} V: rail "
+        print(f"# wake start-up at the point's supply, VCTRL held at {started['level']:.4f} V: rail "
               f"{started['rail_ns']:.1f} ns, ring first swing {started['ring_first_ns']:.1f} ns and settled "
               f"{started['ring_ns']:.1f} ns at {started['f_final_ghz']:.4f} GHz, {started['window_ns']:.0f} ns run")
-    for supply, run in runs["presets"].items():
-        held = runs["held"][supply]
-        state = found[supply]
-        ring = "latched" if state is None else f"ring {(state[0].ring - 1) * 100:+.3f}%"
-        print(f"# wake at {supply:g} of the supply: held nodes {held['vctrl']:.4f} / {held['vc1']:.4f} V after "
-              f"100 us, bias {shown(run, 'bias_ns')}, preset {shown(run, 'preset_vctrl_ns')} / "
+    own = next(iter(runs["presets"]))
+    for volts, run in runs["presets"].items():
+        held = at_supply(runs["held"], volts)
+        print(f"# wake at {volts:.3f} V: held nodes {held['vctrl']:.4f} / {held['vc1']:.4f} V after 100 us, bias "
+              f"{shown(run, 'bias_ns')}, preset {shown(run, 'preset_vctrl_ns')} / {shown(run, 'preset_vc1_ns')}, dump "
+              f"{shown(run, 'dump_ns')}; at the release {run['vctrl_error_release_lsb']:+.2f} / "
+              f"{run['vc1_error_release_lsb']:+.2f} LSB from the tap {run['tap_final']:.4f} V, dump "
+              f"{run['dump_offset_release_mv']:+.2f} mV; ring at the release level "
+              f"{(at_supply(runs['ring'], volts) / at_supply(runs['ring'], own) - 1) * 100:+.3f}% from {own:.3f} V")
+    for code, run in sorted(runs["far"].items()):
+        print(f"# wake at {own:.3f} V from code {code} held: preset {shown(run, 'preset_vctrl_ns')} / "
               f"{shown(run, 'preset_vc1_ns')}, dump {shown(run, 'dump_ns')}; at the release "
-              f"{run['vctrl_error_release_lsb']:+.2f} / {run['vc1_error_release_lsb']:+.2f} LSB from the tap "
-              f"{run['tap_final']:.4f} V, dump {run['dump_offset_release_mv']:+.2f} mV, {ring}")
+              f"{run['vctrl_error_release_lsb']:+.2f} / {run['vc1_error_release_lsb']:+.2f} LSB from the tap, dump "
+              f"{run['dump_offset_release_mv']:+.2f} mV")
+    for pair, state in found.items():
+        if state is not None:
+            print(f"# wake {supplies_shown(pair)}: bands moved {state.share * 100:+.3f}%, ring at the release "
+                  f"{(state.release.ring - 1) * 100:+.3f}%")
     print(f"wake_latched = {int(started['latched'])}")
-    times = [run.get(name) for run in runs["presets"].values() for name in PRESET_TIMES]
+    presets = [*runs["presets"].values(), *runs["far"].values()]
+    times = [run.get(name) for run in presets for name in PRESET_TIMES]
     times += [started.get(name) for name in STARTUP_TIMES] if not started["latched"] else [None]
     if all(value is not None for value in times):
         print(f"wake_startup_ns = {max(times):.1f}")
     else:
         print("# a start-up of the wake runs missed its band by the end of its run, so no wake_startup_ns")
+    dumps = [run.get("dump_ns") for run in presets]
+    if all(value is not None for value in dumps):
+        print(f"wake_dump_ns = {max(dumps):.1f}")
+    else:
+        print("# the dump node of a preset run never came within 5 mV of VCTRL, so no wake_dump_ns")
+    print(f"wake_dump_offset_mv = {max(abs(run['dump_offset_release_mv']) for run in presets):.3f}")
     settled = {key: value for key, value in results.items() if key[0] != "stale"}
     for scenario in sorted({key[0] for key in settled}):
-        (_, supply, source, target), seconds = model.worst({k: v for k, v in settled.items() if k[0] == scenario})
+        (_, pair, source, target), seconds = model.worst({k: v for k, v in settled.items() if k[0] == scenario})
         ratios = f"N = {target}" if source is None else f"N = {source} to N = {target}"
-        print(f"# wake {scenario}: worst {seconds * 1e9:.1f} ns, {ratios} at {supply:g} of the supply")
+        print(f"# wake {scenario}: worst {seconds * 1e9:.1f} ns, {ratios}, {supplies_shown(pair)}")
     stale = sorted({(key[2], key[3]) for key in results if key[0] == "stale"}, key=str)
     if stale:
         print(f"# stale after the drift rule (no wake): {stale}")
@@ -1286,6 +1427,7 @@ def run_bench(args, started, beside):
         report_chain(chain, here, other)
     if wake_figures is not None:
         report_wake(*wake_figures)
+        report_tolerance(with_bands(lambda: tolerance(here, wake_figures[1])), errors)
     if args.sweep:
         rows = sweep(here, other, SWEEP_HZ, sources)
         chosen = choose(rows)

@@ -7,7 +7,7 @@ import numpy as np
 
 from benches import dac
 from coctile import measure, ngspice, ringmeasure
-from coctile.corners import ROOT, corner as find_corner
+from coctile.corners import ROOT, corner as find_corner, corners
 
 DECK = ROOT / "benches" / "ring_tuning.sp"
 LEVELS = (0.32, 0.39, 0.46)
@@ -118,14 +118,16 @@ def deck(corner, band, level, guess, spread, start_guess=(), prepare=False, long
     return compose(corner, parameters, start_guess), start
 
 
-def folder_of(corner, name):
-    """A run's folder; a point run by hand keeps its own, since its two ends are the other point's two ends."""
-    return RUNS / POINT / corner.name / f"{corner.temp:g}C" / name
+def folder_of(corner, name, place=POINT):
+    """A run's folder; a point run by hand keeps its own, since its two ends are the other point's two ends, and a
+    run at a supply other than the corner's own goes under its supply."""
+    supply = f"_{corner.vdd * 1000:.0f}mV" if corner.vdd != corners()[corner.name].vdd else ""
+    return RUNS / place / corner.name / f"{corner.temp:g}C{supply}" / name
 
 
-def starting_guess(corner, band, level):
+def starting_guess(corner, band, level, place=POINT):
     """.nodeset lines from the kicked operating point of one run, which spare the later runs the gmin stepping."""
-    folder = folder_of(corner, "start")
+    folder = folder_of(corner, "start", place)
     ngspice.run(deck(corner, band, level, typical(band, level), FIRST_SPREAD, prepare=True)[0], folder, "ring")
     lines = []
     for line in (folder / "start.txt").read_text().splitlines():
@@ -177,10 +179,10 @@ def read(corner, folder, start):
     }
 
 
-def run(corner, band, level, guess, spread, start_guess=(), longest=LONGEST_STEP):
+def run(corner, band, level, guess, spread, start_guess=(), longest=LONGEST_STEP, place=POINT):
     """One band at one level; a run whose clock fell outside its guess is repeated once, sized from what it found,
     and one that stopped with a time step too small is repeated once at RETRY_STEP."""
-    folder = folder_of(corner, f"band{band}_{round(level * 1e3):03d}mv")
+    folder = folder_of(corner, f"band{band}_{round(level * 1e3):03d}mv", place)
     for attempt in range(2):
         text, start = deck(corner, band, level, guess, spread, start_guess, longest=longest)
         try:
@@ -207,8 +209,9 @@ def run(corner, band, level, guess, spread, start_guess=(), longest=LONGEST_STEP
 class Sweep:
     """Runs at one corner and temperature, each sized from the runs before it, all from one starting guess."""
 
-    def __init__(self, corner):
+    def __init__(self, corner, place=POINT):
         self.corner = corner
+        self.place = place
         self.start_guess = None
         self.found = {}
         self.repeats = 0
@@ -238,12 +241,13 @@ class Sweep:
     def run(self, bands, levels):
         """{band: [run at each level, in the order of levels]}; a band and level already run is not run again."""
         if self.start_guess is None:
-            self.start_guess = starting_guess(self.corner, min(bands), max(levels))
+            self.start_guess = starting_guess(self.corner, min(bands), max(levels), self.place)
         for band in sorted(bands):
             for level in sorted(levels, reverse=True):
                 if (band, level) not in self.found:
                     longest = RETRY_STEP if band in self.stopped else LONGEST_STEP
-                    found = run(self.corner, band, level, *self.guess(band, level), self.start_guess, longest)
+                    found = run(self.corner, band, level, *self.guess(band, level), self.start_guess, longest,
+                                self.place)
                     self.repeats += found.pop("repeated")
                     if found.pop("longest") == RETRY_STEP:
                         self.stopped.add(band)

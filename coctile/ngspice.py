@@ -144,10 +144,14 @@ def runs(bench):
 
 
 def header(corner):
-    """Models, temperature and corner parameters; under signoff its own header, with the temperature of the point."""
+    """Models, temperature and corner parameters; under signoff its own header, with the temperature and supply of
+    the point."""
     if under_signoff() and os.environ.get("SIGNOFF_CORNER") == corner.name:
         text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         text = re.sub(r"(?m)^\.temp .*$", f".temp {corner.temp}", text)
+        text, found = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={corner.vdd}", text)
+        if found != 1:
+            raise SimulationError(f"the sign-off header {os.environ['SIGNOFF_HEADER']} sets vdd on {found} lines")
         return re.sub(r"(?m)^\.param cwire=.*$", f".param cwire={corner.cwire}", text)
     return "\n".join([
         f".include {MODELS / ('7nm_' + corner.process.upper() + '.pm')}",

@@ -96,81 +96,183 @@ def startup_run(rail=35.0, ring=36.0, latched=False):
                 f_vbn_slope_ghz_per_v=3.0, vbn_end=0.37, window_ns=48.0, level=0.39)
 
 
-def short_runs(presets, started):
+OWN, LOW, HIGH = 0.70, 0.665, 0.735
+PAIRS = [(OWN, OWN), (LOW, LOW), (LOW, HIGH), (HIGH, LOW), (HIGH, HIGH)]
+
+
+def short_runs(presets, started, ring=None, far=None):
     held = {supply: dict(vctrl=0.39, vc1=0.39) for supply in presets}
-    return {"held": held, "presets": presets, "startup": started}
+    ring = ring or {supply: 2.95e9 for supply in presets}
+    far = far if far is not None else {6: preset_run(), 58: preset_run()}
+    return {"held": held, "presets": presets, "far": far, "startup": started, "ring": ring}
 
 
-def test_release_takes_the_preset_error_and_the_ring_along_vbn():
-    runs = short_runs({1.0: preset_run(), 0.95: preset_run(vctrl=2e-3, vc1=-1e-3), 1.05: preset_run(vbn=0.37)},
-                      startup_run())
-    found = bench.releases(runs)
-    release, share = found[1.0]
-    assert release.vctrl == pytest.approx(0.0) and release.ring == pytest.approx(1.0) and share == 0.0
-    release, _ = found[0.95]
-    assert release.vctrl == pytest.approx(2e-3) and release.vc1 == pytest.approx(-1e-3)
+def test_the_supplies_are_the_point_s_own_and_the_range_s_ends_in_every_pair():
+    for name, own in (("tt", 0.70), ("ss", 0.665), ("ff", 0.735)):
+        point = bench.find_corner(name, -40.0)
+        supplies = bench.wake_supplies(point)
+        assert supplies[0] == own and sorted(supplies) == sorted({own, LOW, HIGH})
+        pairs = bench.supply_pairs(point)
+        assert pairs[0] == (own, own) and (LOW, HIGH) in pairs and (HIGH, LOW) in pairs
+        assert len(pairs) == len(set(pairs)) == (5 if name == "tt" else 4)
+
+
+def test_release_takes_the_preset_error_the_ring_along_vbn_and_the_supply_move_both_ways():
+    ring = {OWN: 2.95e9, LOW: 2.94e9, HIGH: 2.97e9}
+    runs = short_runs({OWN: preset_run(), LOW: preset_run(vctrl=2e-3, vc1=-1e-3), HIGH: preset_run(vbn=0.37)},
+                      startup_run(), ring, {6: preset_run(vctrl=-3e-3), 58: preset_run(vctrl=1e-3)})
+    found = bench.releases(runs, PAIRS)
+    state = found[(OWN, OWN)]
+    assert state.release.vctrl == pytest.approx(0.0) and state.release.ring == pytest.approx(1.0)
+    assert state.share == 0.0
+    assert [release.vctrl for release in state.written] == pytest.approx([-3e-3, 1e-3])
+    low = found[(LOW, LOW)].release
+    assert low.vctrl == pytest.approx(2e-3) and low.vc1 == pytest.approx(-1e-3)
+    # captured low and woken high the bands run fast, the other way slow
+    assert found[(LOW, HIGH)].share == pytest.approx(2.97 / 2.94 - 1)
+    assert found[(HIGH, LOW)].share == pytest.approx(2.94 / 2.97 - 1)
     # vbn 10 mV under its settled level at the release leaves the ring 30 MHz slow
-    release, _ = found[1.05]
-    assert release.ring == pytest.approx((2.95 - 0.0) / (2.95 + 0.03))
+    assert found[(LOW, HIGH)].release.ring == pytest.approx((2.95 - 0.0) / (2.95 + 0.03))
+    assert len(state.states(True)) == 3 and len(state.states(False)) == 1
+
+
+def test_a_pair_without_its_runs_fails():
+    runs = short_runs({OWN: preset_run(), LOW: preset_run()}, startup_run())
+    with pytest.raises(ValueError):
+        bench.releases(runs, PAIRS)
 
 
 def test_a_latched_ring_gives_no_release():
-    found = bench.releases(short_runs({1.0: preset_run(), 0.95: preset_run()}, startup_run(latched=True)))
+    found = bench.releases(short_runs({OWN: preset_run(), LOW: preset_run()}, startup_run(latched=True)),
+                           [(OWN, OWN), (LOW, LOW)])
     assert all(state is None for state in found.values())
+
+
+def woken(vctrl=0.0, share=0.0, written=()):
+    return bench.Woken(model.Release(vctrl=vctrl, vc1=vctrl), tuple(written), share)
 
 
 def test_wake_worst_grows_with_the_preset_error_and_a_latch_fails():
     here = parameters(release_delay=0.0)
-    ideal = bench.wakes(here, None, {1.0: (model.Release(), 0.0)})
+    ideal = bench.wakes(here, None, {(OWN, OWN): woken()})
     assert {key[0] for key in ideal} == {"same ratio"} and len(ideal) == len(model.RATIOS)
     fixed = (model.WAKE_REQUEST_CYCLES + model.WAKE_CYCLES) / 250e6
     assert all(fixed <= seconds < fixed + 100e-9 for seconds in ideal.values())
-    off = bench.wakes(here, None, {1.0: (model.Release(vctrl=10e-3, vc1=10e-3), 0.0)})
+    off = bench.wakes(here, None, {(OWN, OWN): woken(10e-3)})
     assert model.worst(off)[1] > model.worst(ideal)[1] + 100e-9
-    latched = bench.wakes(here, None, {1.0: (model.Release(), 0.0), 0.95: None})
-    assert latched[("latched", 0.95, 12, 12)] > 1.5e-6
+    latched = bench.wakes(here, None, {(OWN, OWN): woken(), (LOW, HIGH): None})
+    assert latched[("latched", (LOW, HIGH), 12, 12)] > 1.5e-6
+
+
+def test_a_supply_move_of_the_bands_lengthens_the_wake_either_way():
+    here = parameters(release_delay=0.0)
+    entry = model.calibrate(here, 12)
+    exact = model.lock_level(here, entry.band, 12 * here.fref) - here.tap(entry.dac_code)
+    ideal = bench.woken_at(here, entry, entry.dac_code, woken(exact), False)
+    for share in (0.004, -0.004):
+        assert bench.woken_at(here, entry, entry.dac_code, woken(exact, share), False) > ideal + 10e-9
+
+
+def test_a_written_ratio_takes_the_worst_far_release_and_an_unchanged_one_does_not():
+    here = parameters(release_delay=0.0)
+    entry = model.calibrate(here, 12)
+    far = [model.Release(vctrl=10e-3, vc1=10e-3), model.Release()]
+    for state in (woken(written=far), woken(written=far[::-1])):
+        assert bench.woken_at(here, entry, entry.dac_code, state, True) > \
+            bench.woken_at(here, entry, entry.dac_code, state, False) + 100e-9
 
 
 def test_wake_after_the_other_end_takes_each_target_at_the_rule():
     here = parameters(release_delay=0.0, temperature_reading=27.625)
     # the other end's bands run 1% slow at every level, so its table sits higher and the rule moves it
     other = model.supplied(parameters(release_delay=0.0, temp=-40.0, temperature_reading=11.375), -0.01)
-    found = bench.wakes(here, other, {1.0: (model.Release(), 0.0)})
+    found = bench.wakes(here, other, {(OWN, OWN): woken()})
     written = {key: value for key, value in found.items() if key[0].startswith("written")}
     assert len(written) + sum(key[0] == "stale" for key in found) == 7
     assert all(key[2] is None and value > 0 for key, value in written.items())
 
 
-def test_wake_report_prints_the_worst(capsys):
+def test_wake_report_prints_the_worst_and_the_dump_node(capsys):
     here = parameters(release_delay=0.0)
     early, late = dict(bias=50.0, preset=30.0), dict(bias=70.0, preset=30.0)
-    for runs, startup in ((short_runs({1.0: preset_run(**early), 0.95: preset_run(**late)}, startup_run()), 70.0),
-                          (short_runs({1.0: preset_run(**late), 0.95: preset_run(**early)}, startup_run()), 70.0),
-                          (short_runs({1.0: preset_run(bias=20.0, preset=30.0)}, startup_run(ring=40.0)), 40.0)):
-        found = bench.releases(runs)
+    far = {6: preset_run(bias=10.0, preset=20.0), 58: preset_run(bias=10.0, preset=20.0)}
+    cases = (({OWN: preset_run(**early), LOW: preset_run(**late)}, startup_run(), 70.0),
+             ({OWN: preset_run(**late), LOW: preset_run(**early)}, startup_run(), 70.0),
+             ({OWN: preset_run(bias=20.0, preset=30.0)}, startup_run(ring=40.0), 40.0))
+    for presets, started, startup in cases:
+        runs = short_runs(presets, started, far=far)
+        pairs = [(volts, volts) for volts in runs["presets"]]
+        found = bench.releases(runs, pairs)
         bench.report_wake(runs, found, bench.wakes(here, None, found))
         printed = capsys.readouterr().out
         assert "wake_latched = 0" in printed and f"wake_startup_ns = {startup:.1f}" in printed
-        assert "wake_relock_ns = " in printed
+        assert "wake_relock_ns = " in printed and "wake_dump_ns = 110.0" in printed
+
+
+def test_the_dump_offset_is_the_largest_of_every_preset_run_in_both_orders(capsys):
+    here = parameters(release_delay=0.0)
+    for own, far in ((-4.5, 1.0), (1.0, -4.5)):
+        runs = short_runs({OWN: dict(preset_run(), dump_offset_release_mv=own)}, startup_run(),
+                          far={6: dict(preset_run(), dump_offset_release_mv=far), 58: preset_run()})
+        found = bench.releases(runs, [(OWN, OWN)])
+        bench.report_wake(runs, found, bench.wakes(here, None, found))
+        assert "wake_dump_offset_mv = 4.500" in capsys.readouterr().out
 
 
 def test_wake_report_with_a_missed_start_up(capsys):
     here = parameters(release_delay=0.0)
-    runs = short_runs({1.0: dict(preset_run(), preset_vctrl_ns=None)}, startup_run())
-    found = bench.releases(runs)
+    runs = short_runs({OWN: dict(preset_run(), preset_vctrl_ns=None, dump_ns=None)}, startup_run())
+    found = bench.releases(runs, [(OWN, OWN)])
     bench.report_wake(runs, found, bench.wakes(here, None, found))
     printed = capsys.readouterr().out
     assert "preset missed" in printed and "wake_startup_ns =" not in printed and "wake_relock_ns = " in printed
+    assert "wake_dump_ns =" not in printed and "wake_dump_offset_mv = 3.000" in printed
 
 
 def test_wake_report_of_a_latched_ring_prints_the_horizon(capsys):
     here = parameters(release_delay=0.0)
-    runs = short_runs({1.0: preset_run()}, startup_run(latched=True))
-    found = bench.releases(runs)
+    runs = short_runs({OWN: preset_run()}, startup_run(latched=True))
+    found = bench.releases(runs, [(OWN, OWN)])
     bench.report_wake(runs, found, bench.wakes(here, None, found))
     printed = capsys.readouterr().out
     assert "wake_latched = 1" in printed and "wake_startup_ns =" not in printed
     assert float(printed.split("wake_relock_ns = ")[1].split()[0]) > 1500
+
+
+def test_the_tolerance_brackets_the_error_at_which_the_wake_misses_its_limit():
+    here = parameters(release_delay=0.0)
+    tolerances = bench.tolerance(here, {(OWN, OWN): woken()})
+    assert set(tolerances) == {((OWN, OWN), ratio) for ratio in model.RATIOS}
+    entry = model.calibrate(here, 12)
+    level = model.lock_level(here, entry.band, 12 * here.fref)
+    under, over = tolerances[((OWN, OWN), 12)]
+    assert 0 < under < bench.TOLERANCE_CODES and 0 < over < bench.TOLERANCE_CODES
+    step = bench.TOLERANCE_CODES / 2 ** bench.TOLERANCE_HALVINGS
+    for error, inside in ((-under, True), (-(under + 2 * step), False), (over, True), (over + 2 * step, False)):
+        offset = level + error * here.dac_lsb - here.tap(entry.dac_code)
+        seconds = model.wake(here, entry, entry.dac_code, model.Release(vctrl=offset, vc1=offset),
+                             horizon=bench.HORIZON)[0]
+        assert (seconds <= bench.WAKE_LIMIT) == inside
+
+
+def test_a_far_release_or_a_supply_move_narrows_the_tolerance_and_the_report_takes_the_least(capsys):
+    here = parameters(release_delay=0.0)
+    far = (model.Release(vctrl=1e-3, vc1=1e-3),)
+    tolerances = bench.tolerance(here, {(OWN, OWN): woken(), (LOW, HIGH): woken(written=far), (HIGH, LOW): None})
+    least = {pair: min(min(sides) for (p, _), sides in tolerances.items() if p == pair)
+             for pair in ((OWN, OWN), (LOW, HIGH))}
+    assert least[(LOW, HIGH)] < least[(OWN, OWN)]
+    bench.report_tolerance(tolerances, {6: (-0.5, -0.8), 7: (1.2, 1.5), 8: None})
+    printed = capsys.readouterr().out
+    assert f"wake_tolerance_codes = {least[(LOW, HIGH)]:.3f}" in printed
+    assert "+1.20 codes at N = 7, +1.50 with the reading's dither" in printed
+
+
+def test_a_wake_that_misses_at_its_level_has_no_tolerance():
+    here = parameters(release_delay=0.0)
+    # the request and the wake cycles alone take longer than the limit
+    limit = (model.WAKE_REQUEST_CYCLES + model.WAKE_CYCLES) / here.fref - 4e-9
+    assert all(sides == (0.0, 0.0) for sides in bench.tolerance(here, {(OWN, OWN): woken()}, limit=limit).values())
 
 
 def test_a_failed_wake_run_prints_no_wake_relock(capsys):
@@ -181,9 +283,11 @@ def test_a_failed_wake_run_prints_no_wake_relock(capsys):
         assert bench.wake_point(pool.submit(failing), parameters(release_delay=0.0), None) is None
         printed = capsys.readouterr().out
         assert "short runs failed" in printed and "wake_relock_ns" not in printed
-        started = pool.submit(short_runs, {1.0: preset_run()}, startup_run())
+        ring = {volts: 2.95e9 for volts in (OWN, LOW, HIGH)}
+        started = pool.submit(short_runs, {OWN: preset_run(), LOW: preset_run(), HIGH: preset_run()}, startup_run(),
+                              ring)
         runs, found, results = bench.wake_point(started, parameters(release_delay=0.0), None)
-    assert found[1.0][0].ring == pytest.approx(1.0) and results
+    assert found[(OWN, OWN)].release.ring == pytest.approx(1.0) and results
 
 
 # a pump side without current

@@ -216,7 +216,8 @@ def test_the_temperature_move_presets_the_rule_at_the_reading_it_reached():
 
 # wakes
 
-RELEASE = {1.0: (model.Release(), 0.0), 0.95: (model.Release(vctrl=1e-3, vc1=1e-3), 0.0)}
+OWN, MOVED, LATCHED = (0.70, 0.70), (0.665, 0.735), (0.735, 0.665)
+RELEASE = {OWN: bench.Woken(model.Release(), (), 0.0), MOVED: bench.Woken(model.Release(vctrl=1e-3, vc1=1e-3), (), 0.0)}
 
 
 def test_a_written_wake_with_an_exact_rule_wakes_as_its_own_capture():
@@ -234,13 +235,13 @@ def test_a_written_wake_with_an_exact_rule_wakes_as_its_own_capture():
 
 def test_the_cold_wake_after_idling_presets_the_rule():
     here, other = ends()
-    results, code, error = bench.cold_wake(here, other, {**RELEASE, 1.05: None}, rule())
+    results, code, error = bench.cold_wake(here, other, {**RELEASE, LATCHED: None}, rule())
     entry = model.calibrate(here, 12)
     assert code == entry.dac_code
     assert error == pytest.approx(entry.dac_code - (model.lock_level(here, 0, 3e9) - here.dac_zero) / LSB)
     scenario = "idle at N = 6 while cooling from -40 C, written in standby"
-    assert results[(scenario, 1.0, 6, 12)] == model.wake(here, entry, code, horizon=bench.HORIZON)[0]
-    assert results[("latched", 1.05, 6, 12)] > 1.5e-6
+    assert results[(scenario, OWN, 6, 12)] == model.wake(here, entry, code, horizon=bench.HORIZON)[0]
+    assert results[("latched", LATCHED, 6, 12)] > 1.5e-6
     with pytest.raises(ValueError):
         bench.cold_wake(here, replace(other, temperature_reading=None), RELEASE, rule())
 
@@ -248,8 +249,8 @@ def test_the_cold_wake_after_idling_presets_the_rule():
 def test_the_wake_report_names_a_written_target(capsys):
     here, other = ends()
     from test_model_bench import preset_run, short_runs, startup_run
-    runs = short_runs({1.0: preset_run()}, startup_run())
-    found = bench.releases(runs)
+    runs = short_runs({0.70: preset_run()}, startup_run())
+    found = bench.releases(runs, [OWN])
     bench.report_wake(runs, found, bench.wakes(here, other, found, rule()))
     assert "written after the table of -40 C: worst" in capsys.readouterr().out
 
@@ -320,9 +321,12 @@ def test_the_chain_follows_the_dither_across_a_code(monkeypatch):
 def test_the_chain_refuses_stale_entries_and_wakes_latched_at_the_horizon(monkeypatch):
     runs = Runs(monkeypatch)
     here, other = ends(here_reading=50.5)
-    chain = bench.hop_chain(here, other, {1.0: None}, rule(), hops=100, seed=1)
+    chain = bench.hop_chain(here, other, {OWN: None}, rule(), hops=100, seed=1)
     assert chain.counts["stale"] > 0 and all(temp == -40.0 for temp, _, _, _ in runs.hops)
-    latched = list(chain.wakes.values())
+    # a wake presets the running entry's corrected code too, so every entry here is refused
+    assert not chain.wakes
+    here, other = ends()
+    latched = list(bench.hop_chain(here, other, {OWN: None}, rule(), hops=100, seed=1).wakes.values())
     assert latched and all(value == pytest.approx(bench.latched_wake(here)) for value in latched)
 
 
@@ -354,8 +358,8 @@ def test_the_chain_report_holds_this_end_in_both_orders(capsys):
     counts = dict(hops=2, wakes=1, moves=1, stale=0, events=4, relocks=2, woken=1)
     for hops, held in (({(25.0, 6, 7): 300e-9, (-40.0, 7, 6): 400e-9}, 300.0),
                        ({(25.0, 6, 7): 400e-9, (-40.0, 7, 6): 300e-9}, 400.0)):
-        chain = bench.Chain(hops=hops, wakes={("same ratio in the chain", 1.0, 7, 7): 250e-9,
-                                              ("written in standby in the chain", 0.95, 7, 9): 280e-9},
+        chain = bench.Chain(hops=hops, wakes={("same ratio in the chain", OWN, 7, 7): 250e-9,
+                                              ("written in standby in the chain", MOVED, 7, 9): 280e-9},
                             error=(-0.9, 3, 7, 25.0), counts=counts)
         bench.report_chain(chain, here, other)
         figures = ngspice.values(capsys.readouterr().out)

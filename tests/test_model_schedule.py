@@ -1,5 +1,6 @@
 import json
 import threading
+from dataclasses import replace
 
 import pytest
 
@@ -55,7 +56,7 @@ def band_curve(band):
 
 
 def held_run(supply):
-    return dict(vctrl=0.39, vc1=0.39, standby="standby.txt", supply=supply)
+    return dict(vctrl=0.39, vc1=0.39, vctrl_move_mv=-0.1, vc1_move_mv=-0.1, standby="standby.txt", supply=supply)
 
 
 @pytest.fixture
@@ -92,9 +93,13 @@ def record(monkeypatch, tmp_path):
         found.child(f"held {supply:g}")
         return held_run(supply)
 
-    def preset(point, code, pump, supply, start):
-        found.child(f"preset {supply:g}")
+    def preset(point, code, pump, supply, start, held_code=None):
+        found.child(f"preset {supply:g}" if held_code is None else f"far {held_code}")
         return preset_run()
+
+    def ring_frequency(point, band, level, volts):
+        found.child(f"wake ring {volts:g}")
+        return 2.95e9
 
     def startup(point, band, pump, level, standby):
         found.child("startup", 0.1)
@@ -109,6 +114,7 @@ def record(monkeypatch, tmp_path):
     monkeypatch.setattr(wake, "held_nodes", held_nodes)
     monkeypatch.setattr(wake, "preset", preset)
     monkeypatch.setattr(wake, "startup", startup)
+    monkeypatch.setattr(bench, "ring_frequency", ring_frequency)
     monkeypatch.setattr(bench, "dynamics", lambda here, other=None, target=None: [])
     monkeypatch.setattr(bench, "hops", lambda here, other=None, rule=None: ({}, {}))
     monkeypatch.setattr(bench, "wakes", lambda here, other, found, rule=None: {})
@@ -144,6 +150,11 @@ def test_a_temperature_end_runs_two_at_once_and_each_after_what_it_needs(record,
     other_end = max(record.last_end(name) for name in ("pump 125", "ring 125", "regulator 125"))
     assert min(record.first_start("held 0.95"), record.first_start("held 1.05")) > other_end
     assert record.first_start("preset 1.05") > record.last_end("held 1.05")
+    assert min(record.first_start("far 6"), record.first_start("far 58")) > record.last_end("held 1")
+    # the ring at each supply of the wake, at the level where the point's own preset leaves the tap
+    assert {name for name, _, _ in record.runs if name.startswith("wake ring")} == \
+        {"wake ring 0.7", "wake ring 0.665", "wake ring 0.735"}
+    assert record.first_start("wake ring") > record.last_end("preset 1")
     assert "wake_relock_ns = 400.0" in printed
     # each end's temperature reading is one of its block runs and goes into its parameters
     assert record.first_start("reading -40") >= record.last_end("regulator -40")
@@ -215,9 +226,13 @@ def test_the_runs_that_go_side_by_side_write_in_folders_of_their_own():
     here, other = corner("ss", 125.0), corner("ss", -40.0)
     folders = [ring.folder_of(point, "band2_391mv") for point in (here, other)]
     folders += [cp.current_folder(point, 12, 0.39) for point in (here, other)]
-    folders += [wake.folder_of(here, name, supply) for name in ("held", "preset_code32") for supply in bench.SUPPLIES]
+    supplies = [volts / here.vdd for volts in bench.wake_supplies(here)]
+    folders += [wake.folder_of(here, name, supply) for name in ("held", "preset_code32") for supply in supplies]
+    folders += [wake.folder_of(here, f"preset_code{held}_to32", 1.0) for held in wake.FAR_CODES]
     folders.append(wake.folder_of(here, "startup_band0", 1.0))
-    assert len(set(folders)) == len(folders) == 11
+    folders += [ring.folder_of(replace(here, vdd=volts), "start", f"wake_{round(volts * 1000)}mV")
+                for volts in bench.wake_supplies(here)]
+    assert len(set(folders)) == len(folders) == 13
 
 
 def test_the_other_end_without_pump_gain_prints_failing_figures(record, monkeypatch, capsys):

@@ -5,9 +5,11 @@ import threading
 from concurrent.futures import ProcessPoolExecutor
 
 import pytest
+from dataclasses import replace
 
 from benches import model
 from coctile import ngspice
+from coctile.corners import corners
 
 # a child that burns the CPU seconds of its argument and says so
 BURN = "import sys, time\nstart = time.process_time()\nwhile time.process_time() - start < float(sys.argv[1]):\n    pass\nprint('burnt')"
@@ -217,3 +219,16 @@ def test_parameters_take_their_one_param_line_in_the_given_form():
             with_parameters(deck, values, "deck")
     with pytest.raises(SimulationError):
         with_parameters(deck + ".param level=0.5\n", {"level": 1}, "deck")
+
+
+def test_the_sign_off_header_takes_the_point_s_supply_and_one_without_a_supply_line_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 125\n.param vdd=0.665\n.param cwire=1.5e-16\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    point = replace(corners()["ss"], vdd=0.735, temp=-40.0)
+    text = ngspice.header(point)
+    assert ".param vdd=0.735" in text and "0.665" not in text and ".temp -40.0" in text
+    header.write_text(".temp 125\n.param cwire=1.5e-16\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.header(point)

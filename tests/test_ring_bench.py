@@ -1,4 +1,5 @@
 import re
+from dataclasses import replace
 import sys
 
 import pytest
@@ -12,7 +13,7 @@ def sweep(monkeypatch):
     """A sweep whose runs are recorded instead of simulated: band 5 stops at the longest step, once."""
     calls = []
 
-    def fake_run(point, band, level, guess, spread, start_guess=(), longest=ring.LONGEST_STEP):
+    def fake_run(point, band, level, guess, spread, start_guess=(), longest=ring.LONGEST_STEP, place=ring.POINT):
         calls.append((band, level, longest))
         stopped = band == 5 and longest == ring.LONGEST_STEP
         used = ring.RETRY_STEP if stopped else longest
@@ -73,7 +74,7 @@ def test_a_stop_is_repeated_once_at_the_retry_step(monkeypatch, tmp_path):
 
     monkeypatch.setattr(ring, "deck", fake_deck)
     monkeypatch.setattr(ring.ngspice, "run", fake_run)
-    monkeypatch.setattr(ring, "folder_of", lambda point, name: tmp_path / name)
+    monkeypatch.setattr(ring, "folder_of", lambda point, name, place=ring.POINT: tmp_path / name)
     monkeypatch.setattr(ring, "read", lambda point, folder, start: {"f_hz": 2e9, "settled": True,
                                                                    "steps_per_cycle": ring.STEPS_PER_CYCLE})
     found = ring.run(corner("ff", -40), 1, 0.46, 2e9, ring.SPREAD)
@@ -96,7 +97,7 @@ def test_a_failure_other_than_a_stop_or_a_second_stop_fails(monkeypatch, tmp_pat
 
     monkeypatch.setattr(ring, "deck", lambda *arguments, **options: ("deck", 1e-9))
     monkeypatch.setattr(ring.ngspice, "run", fake_run)
-    monkeypatch.setattr(ring, "folder_of", lambda point, name: tmp_path / name)
+    monkeypatch.setattr(ring, "folder_of", lambda point, name, place=ring.POINT: tmp_path / name)
     with pytest.raises(ring.ngspice.SimulationError):
         ring.run(corner("ff", -40), 1, 0.46, 2e9, ring.SPREAD)
     assert len(runs) == runs_made
@@ -121,7 +122,7 @@ def point(monkeypatch):
 
     calls = {"ring": [], "pump": []}
 
-    def fake_run(at, band, level, guess, spread, start_guess=(), longest=ring.LONGEST_STEP):
+    def fake_run(at, band, level, guess, spread, start_guess=(), longest=ring.LONGEST_STEP, place=ring.POINT):
         calls["ring"].append((at.temp, band, level))
         return {"f_hz": tuning(band, level, at.temp), "settled": True, "duty_pct": 48.0 + 0.01 * at.temp,
                 "vreg": level + 0.002, "ring_mw": 0.2, "buffer_mw": 0.04, "repeated": 0,
@@ -195,3 +196,11 @@ def test_a_point_between_the_ends_runs_the_hot_end_as_its_other_end(point, capsy
 @pytest.mark.parametrize("temp, paired", [(-40, 125), (25, 125), (125, None)])
 def test_the_hot_end_pairs_with_no_other_end_and_a_point_between_keeps_its_pairing(temp, paired):
     assert ring.paired_end(temp) == paired
+
+
+def test_a_run_at_another_supply_has_a_folder_of_its_own_and_a_place_keeps_its_runs_apart():
+    own = corner("ss", -40)
+    away = replace(own, vdd=0.735)
+    assert ring.folder_of(own, "start") != ring.folder_of(away, "start")
+    assert "735mV" in str(ring.folder_of(away, "start")) and "mV" not in str(ring.folder_of(own, "start"))
+    assert ring.folder_of(own, "start", "wake") != ring.folder_of(own, "start")
