@@ -717,7 +717,21 @@ class Woken:
     share: float
 
     def states(self, written):
-        return (self.release, *self.written) if written else (self.release,)
+        """The release states to wake from, the unchanged ratio's and, written, those of the far codes that differ
+        from every one before them by more than SAME_STATE, since the same state gives the same wake."""
+        found = [self.release]
+        for release in self.written if written else ():
+            if not any(same_state(release, kept) for kept in found):
+                found.append(release)
+        return tuple(found)
+
+
+# release states closer than this in V, and in the ring's share, wake alike
+SAME_STATE = 1e-6
+
+
+def same_state(first, second):
+    return all(abs(getattr(first, name) - getattr(second, name)) < SAME_STATE for name in ("vctrl", "vc1", "ring"))
 
 
 def release_state(run, started):
@@ -971,11 +985,19 @@ def tolerance(here, found, limit=WAKE_LIMIT):
     table, the largest preset error in codes below and above the entry's level at the wake supply that still
     relocks within limit of the wake request from every release state of the pair, found by halving up to
     TOLERANCE_CODES; 0 where the level itself misses it."""
-    found_here = {}
+    found_here, searched = {}, {}
     for pair, state in found.items():
         if state is None:
             continue
         moved = model.supplied(here, state.share)
+        # pairs of the same supply move and release states tolerate alike
+        alike = next((key for key in searched if abs(key[0] - state.share) < SAME_STATE
+                      and len(key[1]) == len(state.states(True))
+                      and all(same_state(a, b) for a, b in zip(key[1], state.states(True)))), None)
+        if alike is not None:
+            found_here.update({(pair, ratio): found_here[(searched[alike], ratio)] for ratio in model.RATIOS})
+            continue
+        searched[(state.share, state.states(True))] = pair
         for ratio in model.RATIOS:
             entry = model.calibrate(here, ratio)
             level = model.lock_level(moved, entry.band, ratio * here.fref)

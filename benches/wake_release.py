@@ -55,7 +55,7 @@ def written(point, band, code, held):
 
 
 def simulate(point, band, code, pump, held, stop=None):
-    """The run at the point, the buffer holding held through standby and the request loading code; stop, in s,
+    """The run at the point, held on the DAC through standby and the request loading code; stop, in s,
     cuts it short for a timing. Returns (folder, log, CPU seconds of its runs, step)."""
     parameters = {**wake.bits("band", band, 3), **wake.bits("icp", pump, 5), **wake.bits("d", code, 6),
                   **wake.bits("held", held, 6), "request": REQUEST_CYCLES, "wake": WAKE_CYCLES, "after": CYCLES + 0.5}

@@ -1,8 +1,8 @@
-wake through the release, the analog top from settled standby with the pump and the dac's preset held on
+wake through the release, the analog top from settled standby with the pump and the dac on and the buffer parked
 * benches/wake_release.py puts the corner's header, the blocks, the analog top, the kit cells, the bias source and
 * the bench drivers after this title and sets the parameters below
 
-* held is the code that the buffer holds through standby, d the target entry's code that the request cycle loads
+* held is the code on the dac through standby, d the target entry's code that the request cycle loads
 .param held0=0 held1=0 held2=0 held3=0 held4=0 held5=0
 .param d0=0 d1=0 d2=0 d3=0 d4=0 d5=0
 .param band0=0 band1=0 band2=0
@@ -62,12 +62,14 @@ Rd4 d4_source d4 1k
 Vd5 d5_source 0 pwl(0 {held5*vdd} {enable} {held5*vdd} {enable+20p} {d5*vdd})
 Rd5 d5_source d5 1k
 
-* the request cycle raises reg_en a clock-to-output delay after its reference edge, and the release takes preset,
-* pfd_rst and div_rst low together after the edge that ends the wake cycles, each through its own driver
+* the request cycle raises reg_en and preset a clock-to-output delay after its reference edge, and the release
+* takes preset, pfd_rst and div_rst low together after the edge that ends the wake cycles, each through its own
+* driver
 Vwake wake_source 0 pwl(0 0 {enable} 0 {enable+20p} {vdd})
 Xdrive_reg wake_source reg_en aux 0 driver
+Vpreset preset_source 0 pwl(0 0 {enable} 0 {enable+20p} {vdd} {release} {vdd} {release+20p} 0)
+Xdrive_preset preset_source preset aux 0 driver
 Vrelease release_source 0 pwl(0 {vdd} {release} {vdd} {release+20p} 0)
-Xdrive_preset release_source preset aux 0 driver
 Xdrive_pfd release_source pfd_rst aux 0 driver
 Xdrive_div release_source div_rst aux 0 driver
 

@@ -377,3 +377,19 @@ def test_a_garbled_pump_reading_fails_the_bench(monkeypatch, tmp_path):
         fake_blocks(monkeypatch, tmp_path, lambda level: reading)
         with pytest.raises(ngspice.SimulationError):
             bench.main(["--corner", "tt"])
+
+
+def test_a_far_release_equal_to_the_unchanged_one_wakes_once_and_a_different_one_stays():
+    base, other = model.Release(vctrl=1e-3, vc1=1e-3), model.Release(vctrl=3e-3, vc1=3e-3)
+    for written in ((base, other), (other, base)):
+        state = bench.Woken(base, written, 0.0)
+        assert state.states(False) == (base,)
+        assert set(state.states(True)) == {base, other} and len(state.states(True)) == 2
+
+
+def test_pairs_of_one_supply_move_and_release_share_their_tolerance():
+    here = parameters(release_delay=0.0)
+    found = {(OWN, OWN): woken(), (LOW, LOW): woken(), (LOW, HIGH): woken(share=0.01)}
+    tolerances = bench.tolerance(here, found)
+    assert all(tolerances[((LOW, LOW), r)] == tolerances[((OWN, OWN), r)] for r in model.RATIOS)
+    assert any(tolerances[((LOW, HIGH), r)] != tolerances[((OWN, OWN), r)] for r in model.RATIOS)
