@@ -253,17 +253,23 @@ def decisions(time, outp, outn, instants, vdd):
     return found
 
 
+# the reference edge that registers the detector's reset also starts the locked loop's pulse pair of that edge, which
+# the reset then ends; at ss the pair's start came 3 ps after the reset's own crossing, so a pulse that starts up to
+# half a reference period after it is that pair, and a later one a detector still pumping in reset
+LAST_PULSE_SPAN = 2e-9
+
+
 def entry_order(times):
-    """1 when the detector is in reset before the divider's reset, no pump pulse starts after the detector's reset,
-    the pump's enable never falls (pump_off None), the regulator's enable falls after the divider's reset and the
-    rail then falls; a missing event is a failure."""
+    """1 when the detector is in reset before the divider's reset, no pump pulse starts later than the reset's own
+    edge, the pump's enable never falls (pump_off None), the regulator's enable falls after the divider's reset and
+    the rail then falls; a missing event is a failure."""
     names = ("pfd_reset", "last_pulse", "divider_reset", "regulator_off", "rail_fall")
     if any(times.get(name) is None for name in names) or "pump_off" not in times:
         return 0
     if times["pump_off"] is not None:
         return 0
-    return int(times["last_pulse"] < times["pfd_reset"] < times["divider_reset"] < times["regulator_off"]
-               < times["rail_fall"])
+    return int(times["last_pulse"] < times["pfd_reset"] + LAST_PULSE_SPAN
+               and times["pfd_reset"] < times["divider_reset"] < times["regulator_off"] < times["rail_fall"])
 
 
 def last_pulse_start(time, up, dn, vdd):

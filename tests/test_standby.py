@@ -206,8 +206,11 @@ def test_entry_order():
     # the regulator off before the divider, and the divider before the detector
     assert standby.entry_order(times(divider_reset=128.05e-9, regulator_off=124.05e-9)) == 0
     assert standby.entry_order(times(pfd_reset=124.1e-9)) == 0
-    # a pulse that starts after the detector's reset, or a pump turned off
-    assert standby.entry_order(times(last_pulse=120.06e-9)) == 0
+    # the pulse pair of the reset's own edge, which starts just after its crossing, and one a cycle later
+    assert standby.entry_order(times(last_pulse=120.053e-9)) == 1
+    assert standby.entry_order(times(last_pulse=124.01e-9)) == 0
+    assert standby.entry_order(times(last_pulse=122.06e-9)) == 0
+    # a pump turned off
     assert standby.entry_order(times(pump_off=120.5e-9)) == 0
     assert standby.entry_order(times(rail_fall=None)) == 0
     assert standby.entry_order(times(pfd_reset=None)) == 0
