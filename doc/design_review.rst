@@ -792,8 +792,8 @@ Fifth review
 After the lean logic, the converged lock point, the wake's short runs, the pump's sixteen-unit replica and
 the analog top had landed, the changed circuits and benches, the logic, the records and the sign-off's CPU
 were read again. The cases below are those of the static phase error, the model's agreement, the top's
-wire and the sign-off's run time; cases 63, 65 to 73, 78, 79 and 81, of the hop's acceptance, STATUS,
-``locked``, the gated table and the wake's supply move, are not built yet.
+wire, the sign-off's run time and the wake's supply move and pump; cases 65 to 71, 73, 78 and 79, of the
+hop's acceptance, STATUS, ``locked`` and the gated table, are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -836,6 +836,21 @@ wire and the sign-off's run time; cases 63, 65 to 73, 78, 79 and 81, of the hop'
        point (``doc/notes/loop-lock-point-latch.md``). A delay that stops still goes again at its own step with
        trap's damping at 0.45. Tests: ``tests/test_lock_point.py`` (the move of one delay, the bracket of the
        target, C2's share of a cycle's charge in both signs, the run's end against the latest delay).
+   * - 63
+     - The wake's release state takes the ring's share as 0 at every supply, because the start-up runs at
+       the nominal supply alone, while the whole wake moved the ring by +0.16% at 1.05 of the supply at ss
+       −40 °C, more than the ±0.1% window.
+     - high
+     - The ring's frequency at the release VCTRL at each wake supply goes into the release state.
+     - Done in the model bench: at every temperature end the ring bench's deck (regulator, ring and buffer,
+       VCTRL held) runs at the release level at the point's supply and at 0.665 and 0.735 V, and a table
+       captured at one supply and woken at another runs with every band moved by their ratio
+       (``benches.model.ring_frequency``, ``releases``). By hand at commit d06149a (model from schematic
+       runs) the move from 0.665 to 0.735 V is −0.220% at tt −40 °C, +0.054% at tt 125 °C, +0.007% at ss
+       −40 °C, +0.059% at ss 125 °C, −0.112% at ff −40 °C and −0.033% at ff 125 °C, and the worst wake with
+       it is 272 ns at tt −40 °C (``doc/design/model.md``). At ss −40 °C the regulator and ring move by
+       0.007%, so the whole wake's +0.16% came from its held level and bias in the standby that turned the
+       pump off. Tests: ``tests/test_model_bench.py`` (the move both ways, a pair without its runs fails).
    * - 64
      - The analog top carries no wire load on the 14 nets between its blocks.
      - medium
@@ -844,6 +859,19 @@ wire and the sign-off's run time; cases 63, 65 to 73, 78, 79 and 81, of the hop'
        between blocks from ``blocks/coctile.sp`` and fails where one has no wire. The ten cycles' figures
        come from the top in the sign-off (README). The standby and wake decks still wire the blocks
        themselves (``cell-top``).
+   * - 72
+     - The 32-cycle wake at ss 125 °C brings the pump's dump node within 5 mV of VCTRL at 121.7 to
+       130.1 ns, against the release at 132 ns, and +4.17 mV at the release at 0.95 of the supply.
+     - medium
+     - The model bench prints and holds the dump node's time and offset at the release at every wake point.
+     - Done: the pump now stays on through standby with the detector in reset, its dump follower holding
+       the dump node, and the model bench prints ``wake_dump_ns`` and ``wake_dump_offset_mv`` over every
+       preset run, which the configuration's row ``wake_pump_start`` holds within 5 mV at every wake point.
+       By hand at commit d06149a (schematic short runs) the offset at the release is 0.01 to 3.08 mV, the
+       largest from a preset from code 58 at ss −40 °C, where the dump node is within 5 mV 61.1 ns after
+       the regulator's enable, against the release at 68 ns; at an unchanged ratio it never leaves its 5 mV
+       (``doc/design/wake.md``). Tests: ``tests/test_model_bench.py`` (the largest offset of every run in
+       both orders, a missed time).
    * - 74
      - A run's printed CPU is the children's usage of the bench's process, which takes in every other run
        that ends meanwhile.
@@ -911,6 +939,18 @@ wire and the sign-off's run time; cases 63, 65 to 73, 78, 79 and 81, of the hop'
        (``doc/notes/ring-divider-load.md``), ff's settling and agreement runs at 7 ps, the wake's preset
        repeated at its own step, and the flow's M2 share for the guides on one thread (README's CPU
        table). The loop points, 19.5 to 22.2 CPU minutes against 19, stay open (``loop-budget``).
+   * - 81
+     - The wake's ring run with the rail held leaves out the regulator's supply rejection, and the supply
+       moved 5% about the corner's own puts ss at 0.632 V, outside the specification, while capture at
+       0.665 V and wake at 0.735 V is run nowhere.
+     - high
+     - The regulator and the ring with VCTRL held at each wake supply; capture and wake supplies at the ends
+       of the specification's range.
+     - Done: the wake's short runs go at the point's own supply and at 0.665 and 0.735 V, and the model
+       wakes every case captured at either end and woken at either end, beside the point's own supply at
+       both, with the ring's move from the regulator and ring at each supply (case 63). The whole wake on
+       transistors through the release (``make wake-through``) runs at ss −40 °C and ss 125 °C at the
+       point's own supply; its comparison with the model is in ``doc/design/wake.md``.
    * - 82
      - ``model_agreement`` is met only on an unconverged run of the ten cycles, whose model starts at
        exactly 3.0 GHz while the ring in the top runs 0.26% fast.
@@ -956,8 +996,9 @@ records generated from one sign-off, the ring deck's wire and the run-time accou
        rule, per ratio on the entry's code, its band (the process that the calibration reveals) and its
        reference reading, second order in the reading's move, by 1.74, 2.17 and 1.90 codes, the SAR's
        truncated capture of the reference and the rounding included. The logic (``rtl/drift_rule.sv``) and the
-       model (``coctile/driftrule.py``) use it. The largest preset error that the wake tolerates is not
-       printed yet.
+       model (``coctile/driftrule.py``) use it. The model bench prints the wake's tolerance at every wake
+       point, 1.44 to 4.00 codes by hand at commit d06149a, beside the rule's written-ratio error there
+       (``doc/design/model.md``).
    * - 91
      - Bases latched at every release carry each preset's error, rounding and dither into every other entry
        and on through later hops, about 20 codes after 1,000 random hops.

@@ -4,7 +4,7 @@ Coctile is a clock PLL for one tile of a many-core accelerator. It multiplies a 
 
 A tri-state detector drives a current-steering pump into a series R-C filter with a shunt ripple capacitor. A five-transistor amplifier and a PMOS pass device copy the filter voltage VCTRL onto the ring rail VREG, which a 150 pF capacitor holds. The four-stage pseudo-differential ring has an eight-band capacitor bank, the buffer brings its swing to the full supply for the tile and the divider, and a TSPC divider closes the loop. A resistor-string DAC hung from the reference input `vref` presets the filter through its own buffer, and a StrongARM comparator compares VCTRL with the DAC's tap, so the logic can capture VCTRL by successive approximation. The pump's bias current rises with temperature as the ring's gain falls, so one pump code keeps the loop gain across the temperature range.
 
-The control logic runs on the reference. After reset it calibrates the band, DAC code and pump code of every ratio with the loop open, by counting divided edges and by reading the loop gain through the SAR, and keeps them in a per-ratio table. A ratio change presets the filter from the table for 60 ns and releases the detector and divider on one reference edge. While locked the logic alternates two 64-cycle slots, a capture of VCTRL that flags drift toward the edge of the DAC window and a read of the temperature sensor, and every move of the temperature reading corrects each entry's DAC code afresh from the code and reading it was calibrated or written with. Standby keeps every code and turns the blocks off, and wake presets from the entry's corrected code. The `locked` output tells the tile when `clkout` may be used. Software reaches the logic through an APB register block.
+The control logic runs on the reference. After reset it calibrates the band, DAC code and pump code of every ratio with the loop open, by counting divided edges and by reading the loop gain through the SAR, and keeps them in a per-ratio table. A ratio change presets the filter from the table for 60 ns and releases the detector and divider on one reference edge. While locked the logic alternates two 64-cycle slots, a capture of VCTRL that flags drift toward the edge of the DAC window and a read of the temperature sensor, and every move of the temperature reading corrects each entry's DAC code afresh from the code and reading it was calibrated or written with. Standby keeps every code, stops the regulator and the ring and holds the detector and divider in reset while the pump and the DAC stay on, and wake presets from the entry's corrected code for 16 reference cycles. The `locked` output tells the tile when `clkout` may be used. Software reaches the logic through an APB register block.
 
 ```
                       ibias
@@ -35,8 +35,8 @@ The analog top `coctile` (`blocks/coctile.sp`) joins the ten blocks, the tempera
 | pin | direction | level | load or drive | function | inside the IP |
 |---|---|---|---|---|---|
 | `ref` | in | full-supply clock, 250 MHz | the detector's `ref` input and the logic's clock, with no input capacitance extracted yet | reference, whose rising edge the detector compares, and clock of the logic, which samples the divided-clock counter on the falling edge | `pfd` `ref`, `coctile_logic` `ref_clock` |
-| `vref` | in | 0.500 V, within ±1.2% (see Operating conditions) | the DAC string, 5.55 µA at tt, 4.62 µA at ss and 6.94 µA at ff while the DAC is enabled, 0.02 nA at tt and 8.7 nA at ss in standby (`make dac-supply`, schematic) | reference of every DAC code | `dac` `vref` |
-| `ibias` | in | 10 µA pushed into the pin | the current flows through a 2 kΩ line into the pump's bias diode `vbn` (0.37 V at tt from the gm/ID table, `doc/design/cp.md`), and the pin sits about 20 mV above it. In standby the pump takes the pin to `vss` while the source keeps flowing, and `vbn` sits at 14.4 mV at tt, 21.1 at ss and 10.7 at ff (`make standby-cp`, schematic) | bias of the pump, the regulator and the pump's dump follower | `cp` `ibias`, whose `vbn` biases `reg` |
+| `vref` | in | 0.500 V, within ±1.2% (see Operating conditions) | the DAC string, 5.55 µA at tt, 4.62 µA at ss and 6.94 µA at ff while the DAC is enabled, the same in standby, since the DAC stays on (`make dac-supply`, schematic) | reference of every DAC code | `dac` `vref` |
+| `ibias` | in | 10 µA pushed into the pin | the current flows through a 2 kΩ line into the pump's bias diode `vbn` (0.37 V at tt from the gm/ID table, `doc/design/cp.md`), and the pin sits about 20 mV above it. The pump stays on in standby, so the current keeps flowing into `vbn`, of which the regulator's standby pull-down takes 2 µA through its 200 kΩ bias filter (`doc/design/reg.md`) | bias of the pump, the regulator and the pump's dump follower | `cp` `ibias`, whose `vbn` biases `reg` |
 | `clkout` | out | full-supply clock, N × 250 MHz | driven by the buffer's tile driver (LVT, 14 and 12 fins), sized for a kit `BUFx12f_ASAP7_75t_R` input and 10 fF of wire, with a duty cycle of 47.4 to 48.6% against the architecture's 45 to 55% (`make ring-bench`, schematic) | tile clock, to be used only while `locked` is high | `buf` `clkout` |
 | `locked` | out | full-supply logic, decoded from registers on the rising `ref` edge | standard cells of the logic | high while the tile may use `clkout`, low from every release until lock is declared, through every calibration and in standby | `coctile_logic` `locked` |
 | `reset_n` | in | full-supply logic, active low | the logic's asynchronous resets | resets the logic and the registers, asserted asynchronously and released on a reference edge | `coctile_logic` `reset_n` |
@@ -109,8 +109,8 @@ CTRL holds the request. Every write is taken as a request with all its fields, s
 
 | bits | field | access | reset | function |
 |---|---|---|---|---|
-| 0 | enable | read and write | 1 | high runs the PLL, low stops the blocks in the order of standby entry and holds them off |
-| 1 | standby | read and write | 0 | high requests standby, low wakes |
+| 0 | enable | read and write | 1 | high runs the PLL; low stops the blocks in the order of standby entry, turns off the regulator, ring, pump and DAC together, and holds them off |
+| 1 | standby | read and write | 0 | high requests standby (detector and divider in reset, regulator and ring off, pump and DAC on with the DAC's buffer parked); low wakes |
 | 7:4 | ratio | read and write | 12 | N, 6 to 12, and a write with a new ratio is a hop |
 | 8 | start calibration | write, reads 0 | 0 | a one calibrates every ratio |
 | 9 | override | read and write | 0 | manual override: the calibration after reset is skipped |
@@ -136,7 +136,7 @@ STATUS reports the sequencer in the cycle it is read, decoded from the logic's r
 | 4 | released, waiting for lock |
 | 5 | locked, exactly while `locked` is high |
 | 6 | idle, loop held in reset after a refused request, a calibration failure or the watchdog |
-| 7 | standby |
+| 7 | standby, from the end of the entry's capture until the wake's write is registered; the wake then reads 3 |
 
 LOCKCFG sets lock detection. The detector counts divided edges in back-to-back windows from each release, declares lock after the set number of exact windows in a row and reports loss of lock on the first window that is not exact.
 
@@ -193,13 +193,13 @@ A window that is not exact while locked sets STATUS.loss of lock, drops `locked`
 
 ### Standby and wake
 
-1. Gate the tile clock and write CTRL with standby, enable and the running ratio. If the loop is locked the SAR converts VCTRL first, as a check of the drift window only. Then, in consecutive reference cycles, the pump turns off with the detector in reset, the divider goes into reset, and the ring, regulator and DAC turn off. Every code is kept, and STATUS.state reads 7.
+1. Gate the tile clock and write CTRL with standby, enable and the running ratio. If the loop is locked the SAR converts VCTRL first, as a check of the drift window only. Then, in consecutive reference cycles, the detector goes into reset, the divider goes into reset, and the regulator and the ring turn off. The pump, with every current steered into its dump node, and the DAC stay on, and the DAC's buffer is parked, so VCTRL floats on the filter. Every code is kept, and STATUS.state reads 7.
 2. To wake at another ratio, write CTRL during standby with standby still set and the new ratio.
-3. Write CTRL with standby clear. The sequencer loads the entry of CTRL.ratio, which holds its corrected code, runs the start-up and the preset together for 32 reference cycles (128 ns), and releases the loop. In the logic bench `locked` rose 197 cycles (788 ns) after the wake request, for the unchanged and the new ratio alike (`make logic-bench`, model, whose plant has no start-up of the bias, regulator, rail or ring).
+3. Write CTRL with standby clear. The sequencer loads the entry of CTRL.ratio, which holds its corrected code, and 2 reference cycles after the write turns on the regulator and the ring and starts the preset together. It holds the preset for 16 wake cycles and releases the loop 17 cycles (68 ns) after the regulator's enable, 19 cycles (76 ns) after the write. In the logic bench `locked` rose 181 cycles (724 ns) after the wake request, for the unchanged and the new ratio alike (`make logic-bench`, model, whose plant has no start-up of the regulator, rail or ring). A wake written while standby entry still corrects the entries after a move of the temperature reading waits for its target's code: 36 cycles to the release in the logic bench (`wake-standby-entry`).
 
-In standby the analog blocks draw 65.6 µW at tt (standby bench in the sign-off, schematic), most of it the buffer with its inputs at the stopped rail's level, and the routed logic, whose flip-flops that the wake does not need stand behind the clock gate, 116.2 µW at the typical Liberty (flow bench in the sign-off, flow, `doc/design/flow.md`), 181.8 µW in all. Over 100 µs of standby VCTRL holds within 1.2 mV when cold, and at 125 °C it leaks up to 0.63 to 0.69 V, from where the wake's 32 cycles preset it back (`doc/design/wake.md`). From the wake request the loop is within 0.1% after 256 ns at ss −40 °C and 172 ns at ss 125 °C at an unchanged ratio (model from the wake's short runs on the schematic, model bench by hand).
+STANDBY_PARAGRAPH
 
-Enable low stops the blocks in the order of standby entry and holds them off (state 0). Enable high again runs the start-up and serves CTRL.ratio from the table without calibrating, unless start calibration is written.
+Enable low stops the blocks in the order of standby entry, the pump and the DAC included, and holds them off (state 0). Enable high again runs the start-up and serves CTRL.ratio from the table with a 15-cycle preset, without calibrating, unless start calibration is written.
 
 ## Results
 
@@ -246,11 +246,9 @@ Open items that bear on integration also stand in `signoff/pending`.
 
 | item | what is open |
 |---|---|
-| `pump-cold-wake` | the pump's bias settles 74 to 84 ns and its dump node 53 to 98 ns after the wake's enables at ss, over the architecture's 60 ns of start-up; the wake's 32 cycles cover both (`doc/design/wake.md`) |
-| `wake-preset-tap` | on a cold wake the preset buffer first follows the DAC string's tap as it comes up from standby, and VCTRL dips by up to 49 mV before it turns (`doc/notes/wake-preset-tap.md`) |
-| `cmp-standby-gate` | the comparator has no enable, so its preamplifier draws 4 to 6 µW in standby (`doc/design/cmp.md`) |
+| `cmp-standby-gate` | the comparator has no enable, so its preamplifier draws 4 to 6 µW in standby; `dac_en` stays high in standby, so it needs an enable of its own (`doc/design/cmp.md`) |
 | `cmp-ff-decisions` | the comparator's decision run at ff stops with a time step too small, so its 0.5 mV resolution is not shown at ff (`doc/notes/cmp-ff-timestep.md`) |
-| `logic-phase-lock` | `locked` is declared after four exact 32-cycle count windows, so it rises at least 128 reference cycles (512 ns) after every release, although the loop is within ±0.1% in 200 to 512 ns of a hop request (model): in the logic bench `locked` rose at most 178 cycles (712 ns) after a hop's preset began and 197 cycles (788 ns) after a wake request (`make logic-bench`, model), over the 600 ns of the hop row and the 300 ns of the wake row; lock declared from the phase window of the planned `lockdet` block (`cell-lockdet`) is not built |
+| `logic-phase-lock` | `locked` is declared after four exact 32-cycle count windows, so it rises at least 128 reference cycles (512 ns) after every release, although the loop is within ±0.1% in 200 to 512 ns of a hop request (model): in the logic bench `locked` rose at most 178 cycles (712 ns) after a hop's preset began and 181 cycles (724 ns) after a wake request (`make logic-bench`, model), over the 600 ns of the hop row and the 300 ns of the wake row; lock declared from the phase window of the planned `lockdet` block (`cell-lockdet`) is not built |
 | `mismatch-static-budget` | the static phase error with mismatch, 12.71, 14.75 and 14.57 ps at tt, ss and ff in the loop bench, is inside the specification's 20 ps and over the architecture's 10 ps budget (`doc/design/settling.md`, `doc/design/mismatch.md`) |
 | `static-agreement-gap` | the agreement run settles 2.03 ps late of the lock point at ss and 4.53 ps early of it at ff, over the 2 ps that the loop bench prints as a finding; the static phase error takes the larger of the two (`doc/design/settling.md`) |
 | `pfd-reset-wire` | with twice the wire load the detector's reset pulse at ss 125 °C is 93.1 ps on the pump's switches against the architecture's 40 to 80 ps, 76.34 ps at 1× (the coincident-edge deck by hand, `doc/design/pfd.md`), and no row fails; the wire-load study, which gave 90.8 ps with the first drivers, was not run again (`doc/design/wire-load.md`) |

@@ -101,47 +101,52 @@ Preset error in codes, model figures from block runs of the schematic and the se
 | event | at this end | at the other end |
 |---|---|---|
 | hop to a random other ratio | 0.75 | 0.90 |
-| standby entry and wake at a random supply of the wake runs, at a ratio written in standby or at the same ratio, half each | 0.15 | none, since only this end has the wake's release states |
+| standby entry and wake at a random pair of capture and wake supplies of the wake runs, at a ratio written in standby or at the same ratio, half each | 0.15 | none, since only this end has the wake's release states |
 | temperature move to the other end | 0.10 | 0.10 |
 
-A move steps the parameters with `between` in 25 steps, and the sensor reads the reading twice at each step with its dither, so the held reading follows by the two-reads rule. Every preset is the logic's: a hop or a written ratio takes the rule's corrected code from the entry's references at the held reading, and a wake at the same ratio the capture at standby entry; a corrected code outside 6 to 58 is refused as stale. Every relock runs through `model.relock` or `model.wake`, cached by end, source, target and preset code (a hop) or supply, target and code (a wake), since the same pair at one end always starts from the same level. The tile runs at the static level of its ratio at each end; the loop's own VCTRL after a move is the temperature-move scenario's. The bench prints the chain's worst hop at each end, its worst wake, its worst preset error and its counts, and holds its hops at this end in `hop_relock_ns` and its wakes in `wake_relock_ns`. Its hops at the other end are printed and not held, since they are the other point's, whose own bench runs them with its own divider and detector runs.
+A move steps the parameters with `between` in 25 steps, and the sensor reads the reading twice at each step with its dither, so the held reading follows by the two-reads rule. Every preset is the logic's: a hop, a written ratio and a wake at the same ratio take the rule's corrected code from the entry's references at the held reading, as the logic presets them; a corrected code outside 6 to 58 is refused as stale. Every relock runs through `model.relock` or `model.wake`, cached by end, source, target and preset code (a hop) or supplies, target, code and whether it was written (a wake), since the same pair at one end always starts from the same level. The tile runs at the static level of its ratio at each end; the loop's own VCTRL after a move is the temperature-move scenario's. The bench prints the chain's worst hop at each end, its worst wake, its worst preset error and its counts, and holds its hops at this end in `hop_relock_ns` and its wakes in `wake_relock_ns`. Its hops at the other end are printed and not held, since they are the other point's, whose own bench runs them with its own divider and detector runs.
 
 One `model.relock` of the bench costs 0.04 to 0.05 CPU seconds. With the cache the chain ran 107 to 136 relocks and 24 to 32 wakes for its 1,210 to 1,214 events (1,000 hop requests, 94 to 97 wakes, 116 to 117 temperature moves), 5.3 to 6.7 CPU seconds at each temperature end, inside the bench's CPU lines (the sign-off of commit 333c5ea).
 
 ## Wake
 
-`loopmodel.wake` counts from the wake request: the three reference cycles from the end of the register write to the first wake cycle (the logic bench's `ratio_written_in_standby` case reads the preset three cycles after the write, the enables a cycle before it), the 32 wake cycles in which the bias, the regulator and the ring start and the DAC presets the filter, then the release. The wake's short runs on transistors cover the enables' cycle and the 32 wake cycles (`doc/design/wake.md`), so the model starts at the release from the state that they leave: VCTRL and `vc1` less the level that the preset settles to, from the preset run 1 ns after the preset falls, and the ring's frequency over its settled frequency at that VCTRL, from the start-up run carried along `vbn` to the release. The rail has followed VCTRL through the preset, so its state is the level at which the band runs at that share of its frequency at the release's VCTRL. The held-node leakage over 100 µs sets where the preset run starts, and the supply moved 5% either way between the capture and the wake enters through the held level and the preset run at that supply. The start-up runs at the nominal supply only, so the model moves no band with the supply. The pump's current is taken at its settled value from the release on; the preset run shows its bias within 1% and its dump node within 5 mV of VCTRL by then at ss.
+`loopmodel.wake` counts from the wake request: the three reference cycles from the end of the register write to the wake's first cycle (the regulator and the preset rise 2 cycles after the write in the logic bench), the 16 wake cycles in which the regulator, the rail and the ring start and the DAC presets the filter, then the release. In standby the pump and the DAC stay on, so the pump's bias, its dump follower and the DAC's string are already up when the wake starts, and VCTRL floats on the filter within 0.3 mV of its captured level (`doc/design/wake.md`). The wake's short runs on transistors cover the request cycle and the 16 wake cycles, so the model starts at the release from the state that they leave: VCTRL and `vc1` less the level that the preset settles to, from the preset run 1 ns after the preset falls, and the ring's frequency over its settled frequency at that VCTRL, from the start-up run carried along `vbn` to the release. The rail has followed VCTRL through the preset, so its state is the level at which the band runs at that share of its frequency at the release's VCTRL.
+
+The supply at the capture and at the wake each lies at either end of the specification's range, 0.665 and 0.735 V, both ways, beside the point's own supply at both. A table captured at one supply and woken at another sees every band moved by the ring's frequency at the release level at the wake supply over that at the capture supply, from a short run of the regulator and the ring with VCTRL held there at each supply (the ring bench's deck, `benches.model.ring_frequency`), since the regulator's own supply rejection is part of the move. The preset and held-node runs go at the wake supply. A ratio written in standby may be preset from anywhere in the window, so its wake takes the worse of the release states of the entry's own code and of the two presets from the window's end codes 6 and 58 to the entry's code; a far state that equals the own one within 1 µV wakes once.
 
 | run | deck | circuit | run length |
 |---|---|---|---|
-| held nodes, at 0.95, 1 and 1.05 of the supply | `benches/held_nodes.sp` | everything that hangs on VCTRL and `vc1` in standby | 100 µs at 1 µs largest step |
-| preset, at each supply | `benches/wake_preset.sp` | `cp`, `lf`, `dac`, `reg` without the ring | from the held level to 2 ns past the release, 200 ps largest step |
-| start-up, at the nominal supply | `benches/wake_startup.sp` | `cp`, `reg`, `ring`, `buf` with the tile's input, VCTRL held on `lf` | 48 ns from the enables at 5 ps |
+| held nodes, at each supply | `benches/held_nodes.sp` | everything that hangs on VCTRL and `vc1` in standby, the pump and the DAC on | 100 µs at 1 µs largest step |
+| preset, at each supply, and from codes 6 and 58 at the point's own | `benches/wake_preset.sp` | `cp`, `lf`, `dac`, `reg` without the ring | from the held level to 2 ns past the release, 200 ps largest step |
+| start-up, at the point's supply | `benches/wake_startup.sp` | `cp`, `reg`, `ring`, `buf` with the tile's input, VCTRL held on `lf` | 48 ns from the regulator's enable at 4 ps |
+| ring at the release level, at each supply | `benches/ring_tuning.sp` | `lf`, `reg`, `ring`, `buf`, VCTRL held | the ring bench's run of one band at one level |
 
-At each temperature end the bench runs the short runs at its own N = 12 entry, which has the highest rail current, and then these cases at every supply: every ratio woken at its own captured code; every ratio of the other end's table, which ran here in that table's band, woken at its capture here; and every target written during standby with that table here, at the drift rule's corrected code, which depends on no source. The chain adds its wakes, and at −40 °C the bench runs the cold wake: a table calibrated at 125 °C, the tile idling at N = 6 while the parameters and the reading cool to −40 °C as in the temperature move, N = 12 written in standby and woken at the rule's code at the held reading; it prints that preset's error and relock. It prints each case's worst, `wake_startup_ns` (the latest of the bias, preset, rail and ring times), `wake_latched` and `wake_relock_ns`, the worst of every case. At tt 25 °C, which holds no wake row, and from a parameters file no wake is run. A short run that fails is printed as a note and leaves no `wake_relock_ns`, so the wake row fails at that point while its other figures stand. The whole IP's wake on transistors (`python3 -m benches.wake --whole`, 13 to 19 CPU minutes a supply) stays a check by hand of the short runs' start-up and release state.
+At each temperature end the bench runs the short runs at its own N = 12 entry, which has the highest rail current, and then these cases at every pair of supplies: every ratio woken at its own captured code; every ratio of the other end's table, which ran here in that table's band, woken at its capture here; and every target written during standby with that table here, at the drift rule's corrected code, which depends on no source. The chain adds its wakes, each at a random pair of supplies and at the running entry's corrected code, as the logic presets a wake at the same ratio and at a written one alike, and at −40 °C the bench runs the cold wake: a table calibrated at 125 °C, the tile idling at N = 6 while the parameters and the reading cool to −40 °C as in the temperature move, N = 12 written in standby and woken at the rule's code at the held reading. It prints each case's worst, `wake_startup_ns` (the latest of the bias, preset, rail and ring times), `wake_dump_ns` and `wake_dump_offset_mv` (the dump node's latest time to within 5 mV of VCTRL and its largest distance from it at the release, over every preset run), `wake_latched` and `wake_relock_ns`, the worst of every case.
 
-| block runs | ss 125 °C | ss −40 °C |
-|---|---|---|
-| held nodes, VCTRL after 100 µs at 0.95 / 1 / 1.05 of the supply (V) | 0.5969 / 0.6294 / 0.6619 | 0.3640 at each |
-| VCTRL / `vc1` − tap at the release, worst supply (LSB) | −0.20 / −0.17 (0.95) | −0.01 / −0.01 |
-| dump − VCTRL at the release, worst supply (mV) | +4.37 (0.95) | −0.15 (0.95) |
-| ring at the release against settled | −0.017% | −0.004% |
-| `wake_startup_ns` | 117.9 (preset at 0.95) | 73.8 (bias) |
-| `wake_latched` | 0 | 0 |
+It then prints the wake's tolerance: at every pair of supplies and every ratio of the point's own table, the largest preset error in codes below and above the level that still relocks within 300 ns of the request from every release state of the pair, found by halving to 1/16 code up to 4 codes, and `wake_tolerance_codes`, the least of them, beside the drift rule's written-ratio preset error at the point. At tt 25 °C, which holds no wake row, and from a parameters file no wake is run. A short run that fails is printed as a note and leaves no `wake_relock_ns`, so the wake row fails at that point while its other figures stand.
 
-| point | case | worst |
-|---|---|---|
-| ss 125 °C | every ratio from its captured code | 172 ns (N = 8, nominal supply) |
-| ss 125 °C | every ratio of the table of −40 °C from its capture here | 180 ns (N = 7, 0.95 of the supply) |
-| ss 125 °C | a ratio written in standby with the table of −40 °C, at the rule's code | 248 ns (N = 12, 0.95 of the supply) |
-| ss 125 °C | the chain's 94 wakes | 308 ns (N = 10 to 12, written in standby, 1.05 of the supply) |
-| ss −40 °C | every ratio from its captured code | 256 ns (N = 7, nominal supply) |
-| ss −40 °C | every ratio of the table of 125 °C from its capture here | 308 ns (N = 7, nominal supply, capture 0.86 code below the level) |
-| ss −40 °C | a ratio written in standby with the table of 125 °C, at the rule's code | 308 ns (N = 7, nominal supply, preset error −0.86 codes) |
-| ss −40 °C | the chain's 97 wakes | 308 ns (N = 7, 0.95 of the supply) |
-| ss −40 °C | idle at N = 6 while cooling from 125 °C, N = 12 written, cold wake | 172 ns (code 21, preset error +0.14 codes) |
+Model bench by hand at each temperature end at commit d06149a (model figures from block runs and short wake runs of the schematic, one point at a time beside one or two others):
 
-Model figures from block runs and short wake runs of the schematic (the model bench at ss 125 and −40 °C in the sign-off of commit 333c5ea on two cores, the hop's request latency at 21 cycles and the wake's at 3). `wake_relock_ns` is 308 ns at both points, over the specification's 300 ns. At ss −40 °C the preset of N = 7 in the 125 °C table's band 2 and pump code 7 lies 0.86 code below its level, from the rule and from the capture alike, and a code there costs about 130 ns (see the note on the wake's preset truncation). At ss 125 °C the worst is a wake of the chain at N = 12 written in standby, and the chain's worst preset error there is −2.59 codes, at N = 12. In the same sign-off tt −40 °C reads 328 ns (N = 11 written in standby after the table of 125 °C), tt 125 °C 252 ns, ff −40 °C 280 ns and ff 125 °C 264 ns. Before the drift rule, at commit 685d8cc, the written-ratio case took 576 ns at ss 125 °C and 656 ns at ss −40 °C, because the drift correction added one ratio's drift to every entry. Before the short runs the same cases gave the same worsts from the whole-IP wake runs by hand (ss −40 °C from runs of the 16-cycle wake read at 64 ns, ss 125 °C from the 32-cycle run of commit 614b9ef), since the release state moves the wake by less than a reference cycle at both points. The other four temperature ends were not run by hand. With the short runs the bench took 13.0 CPU minutes at ss 125 °C (the wake 3.0, the noise runs 4.6) and 8.3 at ss −40 °C (the wake 3.1), beside other engineers' runs, against the architecture's 10 and 4 (`wake-budget`).
+| point | `wake_relock_ns` | worst case | `wake_tolerance_codes` | rule's written-ratio error (with the reading's dither) | bands moved, 0.665 V capture to 0.735 V wake | `wake_startup_ns` | `wake_dump_ns`, `wake_dump_offset_mv` | CPU minutes (runs, model) |
+|---|---|---|---|---|---|---|---|---|
+| tt −40 °C | 272 | N = 11 written after the table of 125 °C, 0.665 to 0.735 V | 2.31 | −1.70 (−1.70) | −0.220% | 19.8 | 30.6, 0.32 | 5.6, 1.9 |
+| tt 125 °C | 196 | | 3.62 | −1.51 (−1.51) | +0.054% | | 41.4, 0.87 | 4.6, 1.0 |
+| ss −40 °C | 244 | N = 7 from the table of 125 °C, 0.665 V | 1.44 | −0.86 (−0.86) | +0.007% | 53.3 (from code 58) | 61.1, 3.08 | 4.1, 1.5 |
+| ss 125 °C | 252 | the chain, N = 10 to 12 written, 0.735 to 0.665 V | 2.56 | −1.60 (−2.60) | +0.059% | 35.0 (from code 58) | 49.1, 1.78 | 8.7, 1.7 |
+| ff −40 °C | 220 | N = 7 written after the table of 125 °C, 0.665 to 0.735 V | 4.00 | −1.02 (−1.02) | −0.112% | 12.6 | 20.0, 0.01 | 5.2, 0.9 |
+| ff 125 °C | 204 | | 4.00 | −0.95 (−1.95) | −0.033% | | 24.2, 1.40 | 4.7, 0.8 |
+
+Every point meets the specification's 300 ns, and every rule error lies inside the wake's tolerance but the ss 125 °C error with the reading's dither, −2.60 codes at N = 12, whose own tolerance there is −3.81 codes (the least, 2.56 codes, is N = 6's). The supply's move of the ring at one VCTRL is up to 0.22% between the range's ends (tt −40 °C); the whole wake's +0.16% at 1.05 of the supply at ss −40 °C, in the standby that turned the pump off, came from the held level and the bias, not the ring, which the regulator and ring at ss −40 °C move by 0.007%. The attempts that led here, in the sign-offs and by hand:
+
+| attempt | design | worst `wake_relock_ns` | least tolerance | run |
+|---|---|---|---|---|
+| 1 | the pump and the DAC off in standby, 32 wake cycles waiting on the pump's bias (74 ns at ss −40 °C) and dump node (97 to 130 ns), the drift rule | 328 (tt −40 °C), 308 (ss −40 and 125 °C) | 0.88 codes (ss −40 °C) | sign-off of commit 333c5ea; the tolerance by hand with `benches.model.tolerance` on its parameter files at the nominal supply, model |
+| 2 | the same with 16 wake cycles, the release state unchanged | 264 (tt −40 °C), 240 (ss −40 °C) | 1.44 codes (ss −40 °C) | the same parameter files, model, by hand; not buildable, since the bias and dump node need 74 to 130 ns |
+| 3 | the pump and the DAC on in standby with the buffer parked and the regulator's bias filter at 200 kΩ, 16 wake cycles, the supply at the range's ends | 272 (tt −40 °C) | 1.44 codes (ss −40 °C) | the table above |
+
+A preset half an LSB above the captured code's tap, which would centre the SAR's truncation (`doc/notes/model-wake-preset-truncation.md`), was weighed on the same parameter files with 16 wake cycles: the worst wake fell to 232 ns at tt −40 °C and 116 ns at ss −40 °C, model. It needs a DAC tap between two codes and is not built.
+
+The whole IP's wake on transistors through the release (`make wake-through`) stands beside the model at ss −40 °C and ss 125 °C (`doc/design/wake.md`).
 
 ## Noise and jitter
 
