@@ -197,7 +197,7 @@ A window that is not exact while locked sets STATUS.loss of lock, drops `locked`
 2. To wake at another ratio, write CTRL during standby with standby still set and the new ratio.
 3. Write CTRL with standby clear. The sequencer loads the entry of CTRL.ratio, which holds its corrected code, and 2 reference cycles after the write turns on the regulator and the ring and starts the preset together. It holds the preset for 16 wake cycles and releases the loop 17 cycles (68 ns) after the regulator's enable, 19 cycles (76 ns) after the write. In the logic bench `locked` rose 181 cycles (724 ns) after the wake request, for the unchanged and the new ratio alike (`make logic-bench`, model, whose plant has no start-up of the regulator, rail or ring). A wake written while standby entry still corrects the entries after a move of the temperature reading waits for its target's code: 36 cycles to the release in the logic bench (`wake-standby-entry`).
 
-STANDBY_PARAGRAPH
+In standby the analog blocks draw 209.6 µW at tt (standby bench by hand at commit 825ac0c, schematic), the pump, which stays on, and the buffer with its inputs at the stopped rail's level the most of it, and the routed logic, whose flip-flops that the wake does not need stand behind the clock gate, 116.2 µW at the typical Liberty (flow bench in the sign-off of commit 333c5ea, flow, `doc/design/flow.md`), about 326 µW in all against the specification's 0.5 mW. Over 100 µs of standby VCTRL floats within 0.3 mV of its captured level at every point run, at the hot points too, since the pump's off-state current goes to its dump follower rather than into the filter (`doc/design/wake.md`). From the wake request the loop is within 0.1% after at most 272 ns at tt −40 °C, 244 and 252 ns at ss −40 and 125 °C and 220 and 204 ns at ff, with the supply at capture and at wake at either end of 0.665 to 0.735 V and a ratio written in standby after a table of the other temperature end (model bench by hand at commit d06149a, model from the wake's short runs on the schematic, `doc/design/model.md`).
 
 Enable low stops the blocks in the order of standby entry, the pump and the DAC included, and holds them off (state 0). Enable high again runs the start-up and serves CTRL.ratio from the table with a 15-cycle preset, without calibrating, unless start calibration is written.
 
