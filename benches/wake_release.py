@@ -55,10 +55,12 @@ def written(point, band, code, held):
 
 
 def simulate(point, band, code, pump, held, stop=None):
-    """The run at the point, held on the DAC through standby and the request loading code; stop, in s,
+    """The run at the point, held on the DAC through standby with the held nodes at its tap, within 0.3 mV of where
+    100 us of standby leave them, and the request loading code; stop, in s,
     cuts it short for a timing. Returns (folder, log, CPU seconds of its runs, step)."""
     parameters = {**wake.bits("band", band, 3), **wake.bits("icp", pump, 5), **wake.bits("d", code, 6),
-                  **wake.bits("held", held, 6), "request": REQUEST_CYCLES, "wake": WAKE_CYCLES, "after": CYCLES + 0.5}
+                  **wake.bits("held", held, 6), "request": REQUEST_CYCLES, "wake": WAKE_CYCLES, "after": CYCLES + 0.5,
+                  "vctrl_start": f"{dac.tap(held):.6f}", "vc1_start": f"{dac.tap(held):.6f}"}
     if stop is not None:
         parameters["tstop"] = f"{stop:.6e}"
     folder = folder_of(point, band, code, held, stop)

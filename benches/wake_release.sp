@@ -7,6 +7,7 @@ wake through the release, the analog top from settled standby with the pump and 
 .param d0=0 d1=0 d2=0 d3=0 d4=0 d5=0
 .param band0=0 band1=0 band2=0
 .param icp0=0 icp1=0 icp2=0 icp3=0 icp4=0
+.param vctrl_start=0.39 vc1_start=0.39
 .param period=4n first=1n standby=1 request=1 wake=16 after=20.5 delay=30p
 .param tstep=4p
 .param enable={first+standby*period+delay}
@@ -78,6 +79,10 @@ Xip ref vref ibias clkout band0 band1 band2 d0 d1 d2 d3 d4 d5 high preset low ic
 + reg_en pfd_rst div_rst low low high high low low low cmp_out fb vdd 0 coctile
 Cw_cmp_out cmp_out 0 {cwire}
 Cw_fb fb 0 {cwire}
+
+* the held nodes where standby left them, floating behind the parked buffer: the operating point holds them there
+* and the run frees them
+.ic v(xip.vctrl)={vctrl_start} v(xip.vc1)={vc1_start}
 
 * tile clock load, a BUFx12f input and 10 fF of wire
 Xtile 0 aux clkout tile BUFx12f_ASAP7_75t_R
