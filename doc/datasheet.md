@@ -44,7 +44,7 @@ The analog top `coctile` (`blocks/coctile.sp`) joins the ten blocks, the tempera
 | `paddr[7:0]`, `pwdata[31:0]` | in | APB | logic inputs, sampled on the rising `ref` edge | address and write data | `coctile_logic` |
 | `prdata[31:0]` | out | APB | logic outputs, driven while `psel` is high and `pwrite` low | read data | `coctile_logic` |
 | `pready`, `pslverr` | out | APB | tied high and low | no wait states and no error response | `coctile_logic` |
-| `vdd` | supply | 0.70 V ±5% | 1.24 mW at 3.0 GHz in lock at tt (0.7411 mW of analog blocks with the 10 µA bias, schematic, and 0.497 mW of routed logic, flow) and 181.8 µW in standby (65.6 and 116.2 µW), see Results | supply of every block and of the logic | every block, `coctile_logic` |
+| `vdd` | supply | 0.70 V ±5% | 1.58 mW at 3.0 GHz in lock at tt (0.743 mW of analog blocks with the 10 µA bias, schematic, and 0.841 mW of routed logic, flow) and 321.9 µW in standby (209.6 and 112.3 µW), see Results | supply of every block and of the logic | every block, `coctile_logic` |
 | `vss` | supply | ground | | ground of every block | every block |
 
 Inside the IP the logic drives the analog top's control ports and reads the divider and the comparator; the top passes each to a block pin.
@@ -197,7 +197,7 @@ A window that is not exact while locked sets STATUS.loss of lock, drops `locked`
 2. To wake at another ratio, write CTRL during standby with standby still set and the new ratio.
 3. Write CTRL with standby clear. The sequencer loads the entry of CTRL.ratio, which holds its corrected code, and 2 reference cycles after the write turns on the regulator and the ring and starts the preset together. It holds the preset for 16 wake cycles and releases the loop 17 cycles (68 ns) after the regulator's enable, 19 cycles (76 ns) after the write. In the logic bench `locked` rose 181 cycles (724 ns) after the wake request, for the unchanged and the new ratio alike (`make logic-bench`, model, whose plant has no start-up of the regulator, rail or ring). A wake written while standby entry still corrects the entries after a move of the temperature reading waits for its target's code: 36 cycles to the release in the logic bench (`wake-standby-entry`).
 
-In standby the analog blocks draw 209.6 µW at tt (standby bench by hand at commit 825ac0c, schematic), the pump, which stays on, and the buffer with its inputs at the stopped rail's level the most of it, and the routed logic, whose flip-flops that the wake does not need stand behind the clock gate, 116.2 µW at the typical Liberty (flow bench in the sign-off of commit 333c5ea, flow, `doc/design/flow.md`), about 326 µW in all against the specification's 0.5 mW. Over 100 µs of standby VCTRL floats within 0.3 mV of its captured level at every point run, at the hot points too, since the pump's off-state current goes to its dump follower rather than into the filter (`doc/design/wake.md`). From the wake request the loop is within 0.1% after at most 272 ns at tt −40 °C, 244 and 252 ns at ss −40 and 125 °C and 220 and 204 ns at ff, with the supply at capture and at wake at either end of 0.665 to 0.735 V and a ratio written in standby after a table of the other temperature end (model bench by hand at commit d06149a, model from the wake's short runs on the schematic, `doc/design/model.md`).
+In standby the analog blocks draw 209.6 µW at tt (standby bench in the sign-off of commit d63e7f2, schematic), 140.2 µW of it the pump, which stays on, and 53.9 µW the buffer with its inputs at the stopped rail's level, and the routed logic, whose flip-flops that the wake does not need stand behind the clock gate, 112.3 µW at the typical Liberty (flow bench in the same sign-off, flow, `doc/design/flow.md`), 321.9 µW in all against the specification's 0.5 mW. Over 100 µs of standby VCTRL floats within 0.3 mV of its captured level at every point run, at the hot points too, since the pump's off-state current goes to its dump follower rather than into the filter (`doc/design/wake.md`). From the wake request the loop is within 0.1% after at most 272 ns at tt −40 °C, 244 and 252 ns at ss −40 and 125 °C and 220 and 204 ns at ff, with the supply at capture and at wake at either end of 0.665 to 0.735 V and a ratio written in standby after a table of the other temperature end (model bench in the sign-off of commit d63e7f2, model from the wake's short runs on the schematic, `doc/design/model.md`).
 
 Enable low stops the blocks in the order of standby entry, the pump and the DAC included, and holds them off (state 0). Enable high again runs the start-up and serves CTRL.ratio from the table with a 15-cycle preset, without calibrating, unless start calibration is written.
 
@@ -224,9 +224,9 @@ Every figure is the README's record of the last sign-off or of the run its row n
 | model_agreement, after a phase step | ≤ 20% | 7.92% | 10.49% | 5.16% | model against schematic | the same |
 | pump_start, dump node less VCTRL at the release, the larger of the settling run and the ten cycles | ≤ 5 mV | 0.373 mV | 0.018 mV | 0.395 mV | schematic | the same |
 | hop_relock, 42 ordered pairs, tables from both temperature ends, a chain of 1,000 hops | ≤ 600 ns | 332 / 256 ns (table from 125 °C, N = 6 to 11, at −40 °C), 264 ns at 25 °C | 308 / 308 ns (table from 125 °C, N = 6 to 7 / the chain, N = 8 to 12) | 284 / 268 ns | model | model bench in the sign-off of commit 333c5ea |
-| wake_relock, from the wake request after 100 µs of standby, supply at 0.95 to 1.05 of the point's | ≤ 300 ns | not met at −40 °C: 328 / 252 ns | not met: 308 / 308 ns | 280 / 264 ns | model, from the wake's short runs on the schematic; the worst cases are presets under their level by the SAR's truncated capture and the drift rule (`doc/notes/model-wake-preset-truncation.md`) | model bench in the sign-off of commit 333c5ea |
-| standby_power, stretch, codes held, reference running | ≤ 0.5 mW | 65.6 µW, the analog blocks; 181.8 µW with the routed logic's 116.2 µW | not held | not held | schematic; the logic from the flow, OpenSTA at the typical Liberty with the clock gate's arc disabled | standby bench in the sign-off, `make standby-bench`; flow bench in the sign-off |
-| standby_capture and standby_order, the project's rows: every comparator decision of the capture as the RTL's, and the turn-off order | ≥ 1 | 12 of 12, code 35; order kept | the same | the same | schematic, the logic bench's sequence at tt replayed at each corner | standby bench in the sign-off |
+| wake_relock, from the wake request after 100 µs of standby, capture and wake each at either end of 0.665 to 0.735 V and at the point's own supply | ≤ 300 ns | 272 / 196 ns (−40 / 125 °C) | 244 / 252 ns | 220 / 204 ns | model, from the wake's short runs on the schematic; the largest preset error that still relocks inside 300 ns is 1.44 codes at ss −40 °C and 2.31 to 4.00 codes elsewhere, against the drift rule's 0.86 to 1.70 (`doc/design/model.md`) | model bench in the sign-off of commit d63e7f2 |
+| standby_power, stretch, codes held, reference running | ≤ 0.5 mW | 209.6 µW, the analog blocks, 140.2 µW of it the pump that stays on; 321.9 µW with the routed logic's 112.3 µW | not held | not held | schematic; the logic from the flow, OpenSTA at the typical Liberty with the clock gate's arc disabled | standby bench in the sign-off of commit d63e7f2, `make standby-bench`; flow bench in the same sign-off |
+| standby_capture and standby_order, the project's rows: every comparator decision of the capture as the RTL's, and the entry's order with the pump kept on | ≥ 1 | 12 of 12, code 35; order kept | the same | the same | schematic, the logic bench's sequence at tt replayed at each corner | standby bench in the sign-off of commit d63e7f2 |
 | logic_bench failures | 0 | 0 | not held | not held | model | logic bench in the sign-off, `make logic-bench` |
 | logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, 5% derate | ≥ 0 ps | setup 174.95 / 340.31 ps, hold 42.35 / 15.52 ps at the kit's slow / fast Liberty | not held | not held | flow, OpenSTA on the routed layout | flow bench in the sign-off, `make flow-bench` |
 | logic_route violations | 0 | 0 | not held | not held | flow, the detailed router | the same |
@@ -236,11 +236,11 @@ Every figure is the README's record of the last sign-off or of the run its row n
 
 The bandwidth rows give the open-loop unity-gain frequency, as the specification's limits define it and as the common PLL design tools take it. The closed loop's −3 dB bandwidth from the reference to the output is wider: at the cases of the lowest and highest crossover it is 12.25 and 20.56 MHz at ss 125 °C, 10.17 and 16.94 MHz at ff −40 °C and 11.37 and 16.78 MHz at tt 25 °C, with a peaking of 1.24, 1.87 and 1.80 dB at most, and over the seven points of the model rows it lies between 9.49 MHz (ss −40 °C) and 20.56 MHz (ss 125 °C) with at most 1.91 dB of peaking (model bench in the sign-off of commit fc02766, model). The model rows are held at both temperature ends of every corner and at tt 25 °C. At ss −40 °C the worst hop takes 596 ns from a table calibrated at 125 °C, 4 ns inside the row. The loop rows come from the sign-off of commit 56bdb67, and every one is met at each corner where it is held. The static phase error is the detector and pump's own lock point at the level where the settling run ends (`benches/lock_point.sp` in the loop bench), +1.83, +0.83 and +4.64 ps at tt, ss and ff, so the largest offset is at ff. On the pump's switch array the detector's reset pulse is 42.7 to 76.5 ps over every corner and both temperature ends, its UP/DN skew at most 0.76 ps and the crossing skew of each output pair at most 1.11 ps (`make bench-pfd`, schematic, `doc/design/pfd.md`). With the detector's first output drivers, whose pairs crossed 3.6 to 3.7 ps apart on that load, the loop locked 5 to 8 ps early. At ss −40 °C the loop bench stops in its regulator fit (`make settling-cold`), so that point has no loop figure. The whole loop on transistors for 500 ns at tt, outside the sign-off (`make model-transistors` on the loop decks' charge tolerance, by hand, schematic, before the analog top and the pump's sixteen-unit replica), reached lock in 72.5 ns with a static phase error of +2.74 ps, feedback late, and followed the model within 1.9% of its first error, 0.91 ps late of the present loop bench's lock point at tt, inside the 2 ps that the two-run form must hold. The relock rows count to ±0.1% of frequency, and the tile gets `locked` later, after the count windows of Programming.
 
-The rows that are not met or not built yet stand in `signoff/pending`.
+The rows that are not met or not built yet would stand in `signoff/pending`.
 
 | row | state | reason |
 |---|---|---|
-| wake_relock | not met, not signed off | the model bench builds the wake from short runs at every temperature end; with the drift rule a ratio written in standby after a table of the other end is preset within 1.7 codes of its level, and the wake reads 252 to 328 ns, over 300 ns at tt −40 °C and at both ends of ss, where the capture's truncation and the rule preset up to 1.7 codes under the level and a code costs up to 130 ns (`coctile:spec:wake_relock`, `wake-tolerance`) |
+| none | | every row of the specification is met in the sign-off of commit d63e7f2, which ends `SIGNOFF PASS` |
 
 Open items that bear on integration also stand in `signoff/pending`.
 

@@ -235,6 +235,8 @@ The hop rows above predate the drift rule. With the rule, in the sign-off of com
 | cold wake at N = 12 after idling at N = 6 | 292 (−1.16 codes) | | | 172 (+0.14 codes) | | 224 (−0.47 codes) | | |
 | `hops_stale`, `chain_stale` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | |
 
+In the sign-off of commit d63e7f2 on two cores, with the pump and the DAC on through standby and 16 wake cycles, the hop figures above are unchanged, `wake_relock_ns` reads 272, 196, 244, 252, 220 and 204 ns at tt −40 and 125 °C, ss −40 and 125 °C and ff −40 and 125 °C, the cold wake 236 ns (−1.16 codes), 108 ns (+0.14) and 172 ns (−0.47) at tt, ss and ff −40 °C, and `chain_preset_error_codes` 2.602 at ss 125 °C, as in the table of the wake above.
+
 Every hop keeps the 20% margin under 600 ns. The bandwidth, margin and jitter figures are those of the sign-off of commit fc02766, since the rule moves no calibration. Each cycle of the hop's request latency moves every hop by 4 ns (the model from the parameter files of ss −40 °C with `REQUEST_CYCLES` at 10 in place of 5 gave 264 ns against 244, model). At tt 25 °C the bench reads the sensor but has no other end, so no rule, chain or wake runs. Without the rule, at commit 052cc56, ss −40 °C gave 596 ns (N = 12 to 7) and `wake_relock_ns` of 656 ns (by hand).
 
 The sign-off's runs (`.ci/run` on a clean clone of commit 3a1eede), with the degenerated pump, the resized divider flip-flops, the noise runs' measured lock point and a hop that waits for no capture, gave `bw_min_mhz` 7.14, 7.19 and 6.62 MHz, `bw_max_mhz` 9.94, 11.84 and 10.38 MHz, `pm_min_deg` 61.8, 56.5 and 62.0°, `hop_relock_ns` 200, 512 and 320 ns, and `jitter_rms_ps` 3.25 ps (ring 2.08, R1 2.00, regulator 1.42, pump 0.45 ps), at tt 25 °C, ss 125 °C and ff −40 °C. Before the hop change a hop waited 27 cycles for a capture, and the same sign-off's figures at ss 125 °C gave 604 ns, over the 600 ns (model bench at ss by hand). At ss −40 °C, where signoff does not hold the row, the hop from the table calibrated at 125 °C takes 592 ns; the drift correction's one drift for every entry still presets up to 15 codes off (see the note on the drift correction), and it stands in `signoff/pending`.

@@ -120,7 +120,7 @@ The tail keeps 105 mV at ff −40 °C with VCTRL at 0.32 V, and the pass device 
 | ss 125 °C | 22.4 mV | 664.9 mV | 2.9 mV | 11.2 µA | 33.8 ns | 35.3 ns |
 | ff −40 °C | 0.1 mV | 735.0 mV | 2.1 mV | 0.03 µA | 13.2 ns | 13.0 ns |
 
-Most of the wake time is the bias filter's 10 ns time constant (14 ns at ss) followed by the rail's charge through the pass device. These are the runs with the 200 kΩ filter resistor, by hand (schematic). With the first filter, 20 kΩ and 0.5 pF, the tail gate sat at 10 to 17 mV and the wake took 17.7 to 47.3 ns (46.1 and 50.1 ns at ss 125 °C in a rerun), because the pull-down then took most of the bench's 10 µA from `vbn` and the bias came back with the pump's diode at the enable. Its ac response at ss 125 °C with the ring's heavy current is the same within 1 MHz with either filter (`--hreg`: 147.4, 183.6, 179.4 and 120.8 MHz at 0.35 to 0.46 V against 148, 184, 180 and 121), since the filter's corner is unchanged.
+Most of the wake time is the bias filter's 10 ns time constant (14 ns at ss) followed by the rail's charge through the pass device. These are the runs with the 200 kΩ filter resistor, by hand (schematic). With the first filter, 20 kΩ and 0.5 pF, the tail gate sat at 10 to 17 mV and the wake took 17.7 to 47.3 ns (46.1 and 50.1 ns at ss 125 °C in a rerun), because the pull-down then took most of the bench's 10 µA from `vbn` and the bias came back with the pump's diode at the enable. Its ac response at ss 125 °C with the ring's heavy current is the same within 1 MHz with either filter (`--hreg`: 147.4, 183.6, 179.4 and 120.8 MHz at 0.35 to 0.46 V against 148, 184, 180 and 121), since the filter's corner is unchanged (`doc/notes/wake-standby-bias.md`).
 
 ## What was not run
 
