@@ -949,8 +949,11 @@ hop's acceptance, STATUS, ``locked`` and the gated table, are not built yet.
      - Done: the wake's short runs go at the point's own supply and at 0.665 and 0.735 V, and the model
        wakes every case captured at either end and woken at either end, beside the point's own supply at
        both, with the ring's move from the regulator and ring at each supply (case 63). The whole wake on
-       transistors through the release (``make wake-through``) runs at ss −40 °C and ss 125 °C at the
-       point's own supply; its comparison with the model is in ``doc/design/wake.md``.
+       transistors through the release (``make wake-through``, commit be674a4, schematic) at ss −40 °C and
+       ss 125 °C starts its first cycle −1.68 and −1.00% off against the model's −1.25 and −0.52% from the
+       same release state, and from the same first error overshoots to +0.229 and +0.160% against the
+       model's +0.155 and +0.100%, since its first feedback edge comes later; at ss −40 °C it is still
+       0.157% fast 20 cycles after the release (``wake-through-gap``, ``doc/design/wake.md``).
    * - 82
      - ``model_agreement`` is met only on an unconverged run of the ten cycles, whose model starts at
        exactly 3.0 GHz while the ring in the top runs 0.26% fast.

@@ -115,56 +115,30 @@ The short runs were run by hand at ss 125 °C, ss −40 °C and tt −40 °C, no
 
 ## The wake through the release
 
-In the standby that the design moves to, the pump stays enabled with the detector in reset, and the DAC stays enabled with its buffer holding VCTRL and `vc1` at the running entry's code, so only the regulator and the ring start at the wake. The whole-IP deck `benches/wake_release.sp` runs that wake on transistors through the release and 20 reference cycles past it, with the detector block in the loop, and `python3 -m benches.wake_release --corner C --temp T [--held K --code K] [--parameters FILE]` runs it, reads the divided clock's edges against the reference's and, given the model parameters of the point, runs the model's wake beside it (`make -j2 wake-through WAKE_MODEL=FOLDER` runs both points). The measure is in `coctile/releasemeasure.py` with tests in `tests/test_wake_release.py`.
+The whole-IP deck `benches/wake_release.sp` runs the wake of the design's standby on transistors through the release and 20 reference cycles past it, with the detector block in the loop, and `python3 -m benches.wake_release --corner C --temp T [--held K --code K] [--parameters FILE]` runs it, reads the divided clock's edges against the reference's and, given the model parameters of the point, runs the model's wake beside it (`make -j2 wake-through WAKE_MODEL=FOLDER` runs both points). The measure is in `coctile/releasemeasure.py` with tests in `tests/test_wake_release.py`.
 
 | bench | circuit | run |
 |---|---|---|
-| wake through the release | the analog top (`blocks/coctile.sp`, every block on transistors, the detector included) with `cp_en` and `dac_en` high, `presetc1`, the comparator's clock and swap and `sense` low, the N = 12 entry's band, code and pump code and the divider at N = 12, all through 1 kΩ; the reference at 250 MHz throughout, `reg_en` from its reference edge and `preset`, `pfd_rst` and `div_rst` from the release edge, each through its own bench driver 30 ps after the edge; the tile clock's `BUFx12f_ASAP7_75t_R` and 10 fF on `clkout`; `ibias` from the product's bias source, `vref` 0.5 V through 100 Ω with 2 pF | standby operating point with the regulator off, the pump enabled with the detector in reset and the buffer holding VCTRL and `vc1` at the held code; the request edge one reference cycle in, loading the target code (the held one for an unchanged ratio); the release 17 reference cycles (68 ns) later; 20.5 reference cycles past it; trap integration on the loop decks' charge tolerance of 1e-18 C at 4 ps largest step |
+| wake through the release | the analog top (`blocks/coctile.sp`, every block on transistors, the detector included) with `cp_en` and `dac_en` high, `presetc1`, the comparator's clock and swap and `sense` low, the N = 12 entry's band, code and pump code and the divider at N = 12, all through 1 kΩ; the reference at 250 MHz throughout, `reg_en` and `preset` from the request's reference edge and `preset`, `pfd_rst` and `div_rst` low from the release edge, each through its own bench driver 30 ps after the edge; the tile clock's `BUFx12f_ASAP7_75t_R` and 10 fF on `clkout`; `ibias` from the product's bias source, `vref` 0.5 V through 100 Ω with 2 pF | standby operating point with the regulator off, the pump on with the detector in reset, the buffer parked and VCTRL and `vc1` held at the held code's tap (`.ic`), within 0.3 mV of where 100 µs of standby leave them; the request edge one reference cycle in, loading the target code (the held one for an unchanged ratio); the release 17 reference cycles (68 ns) later; 20.5 reference cycles past it; trap integration on the loop decks' charge tolerance of 1e-18 C at 4 ps largest step |
 
-Each reference cycle after the release opens on a reference edge; its feedback period runs from the feedback edge before to the one that closes it, and its frequency error is the reference period over that period, less one. The first cycle has no feedback edge before it, so it has a phase error but no period. The ring's mean frequency over each reference cycle, counted from `clkout`'s edges, is the model's own cycle frequency, and is given beside it. The model's rule of relock (within 0.1% of N × 250 MHz for good, taken as 40 cycles in a row within a quarter of it) is applied to the measured cycles; 20 cycles cannot show 40 in a row, so the runs give the end of the last cycle outside 0.1% and not a wake time. The model's wake starts from the same release state, VCTRL and `vc1` 1 ns after the preset falls less the tap's level over the 2 ns before it, with the ring settled on its rail (share 1), on the model parameters of the last sign-off's model bench at the point, with 16 wake cycles; its times are from the regulator's enable, the release 68 ns after it.
+Each reference cycle after the release opens on a reference edge; its feedback period runs from the feedback edge before to the one that closes it, and its frequency error is the reference period over that period, less one. The first cycle has no feedback edge before it, so it gives the ring's mean frequency over the reference cycle, which is the model's own cycle frequency. The model's rule of relock (within 0.1% for good, taken as 40 cycles in a row within a quarter of it) cannot be shown in 20 cycles, so the runs give the end of the last cycle outside 0.1%. The model's wake is run twice beside each: from the same release state (VCTRL and `vc1` 1 ns after the preset falls less the tap's level over the 2 ns before it, the ring settled on its rail), and from the release state moved so that its first cycle has the transistor run's frequency error, on the model parameters of the sign-off of commit 333c5ea at the point, with 16 wake cycles.
 
-Wake-through bench, schematic, N = 12 entry at its own code (held code = target code, an unchanged ratio), `python3 -m benches.wake_release --corner ss --temp T --parameters FILE` on the deck of commit efecf50, with the figures from the present script's `--reread` of those two records, beside the model on the copies of the last sign-off's model parameters at the point; the model's columns come from `coctile.loopmodel.wake` on them. Times are from `reg_en`'s rise; the release edge is 67.97 ns after it, since `reg_en` crosses half the supply 31 ps after its reference edge.
+Wake-through bench, schematic, N = 12 entry at its own code (an unchanged ratio), `make -j2 wake-through` at commit be674a4, each point on one core beside the other; model from the same parameters. Times from `reg_en`'s rise; the release edge is 67.97 ns after it.
 
-| point | band, code, pump code | VCTRL / `vc1` − tap at the release (LSB) | tap (V) | ring over the last cycle before the release | first feedback edge after its reference edge (ps), schematic / model | largest error after the release, schematic / model | error at cycle 20, schematic / model | end of the last cycle outside 0.1%, schematic (ns) | model's wake to 0.1% for good (ns) | time points | CPU minutes |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss −40 °C | 0, 20, 10 | −0.01 / −0.01 | 0.36391 | 2.9487 GHz (−1.71%) | 228 / 107 | +0.170% / +0.116% | +0.154% / +0.115% | 148.2, cycle 20, the run's end | 172 | 124,547 | 50.9 |
-| ss 125 °C | 0, 32, 10 | −0.12 / −0.12 | 0.39016 | 2.9668 GHz (−1.11%) | 132 / 84 | +0.120% / +0.072% | +0.097% / +0.048% | 140.1, cycle 18 | 80 | 94,301 | 39.8 |
-
-Neither run shows its frequency within 0.1% for good: 20 cycles cannot hold the model's 40 in a row within a quarter of it, and at ss −40 °C the last cycle is still 0.154% fast. At ss 125 °C cycles 19 and 20 lie inside 0.1% on the loop's slow tail, which falls by about a fifth over the last eight cycles (a time constant near R1·C1, 158 ns), so the 140.1 ns is the wake to 0.1% only if that tail holds, which the run is too short to show. The model's own last cycle outside 0.1% inside the 20 is 148 ns at ss −40 °C and 80 ns at ss 125 °C.
-
-Frequency error from N × 250 MHz by reference cycle after the release (%), and the phase error (ps), the feedback edge less the reference edge that closes the cycle; the schematic's feedback column is the feedback period that ends on that edge, its ring column the ring's mean frequency over the reference cycle, which is what the model's cycle gives.
-
-| cycle | ss −40 °C feedback | ring | phase | model | model phase | ss 125 °C feedback | ring | phase | model | model phase |
+| point | band, code, pump code | VCTRL / `vc1` − tap at the release (LSB) | first cycle: schematic / model from the same state | phase error of the first cycle (ps), schematic / model | largest error after the release, schematic / model / model from the schematic's first error | error at cycle 20, the same three | last cycle outside 0.1%, schematic (ns) | model's wake from the same state / from the schematic's first error (ns) | time points | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | — | −1.697 | +228 | −1.252 | +107 | — | −1.067 | +132 | −0.517 | +84 |
-| 2 | −0.971 | −0.995 | +267 | −0.910 | +143 | −0.696 | −0.703 | +160 | −0.313 | +97 |
-| 3 | −0.508 | −0.524 | +288 | −0.637 | +169 | −0.384 | −0.391 | +175 | −0.126 | +102 |
-| 4 | −0.244 | −0.254 | +298 | −0.438 | +186 | −0.187 | −0.191 | +183 | −0.022 | +103 |
-| 5 | −0.089 | −0.096 | +301 | −0.291 | +198 | −0.063 | −0.066 | +185 | +0.032 | +101 |
-| 6 | +0.006 | +0.002 | +301 | −0.182 | +205 | +0.013 | +0.011 | +185 | +0.057 | +99 |
-| 7 | +0.066 | +0.062 | +298 | −0.100 | +209 | +0.061 | +0.059 | +182 | +0.069 | +96 |
-| 8 | +0.104 | +0.101 | +294 | −0.039 | +210 | +0.090 | +0.089 | +178 | +0.072 | +93 |
-| 9 | +0.127 | +0.124 | +289 | +0.006 | +210 | +0.106 | +0.105 | +174 | +0.072 | +90 |
-| 10 | +0.145 | +0.143 | +283 | +0.040 | +208 | +0.114 | +0.113 | +170 | +0.070 | +88 |
-| 11 | +0.158 | +0.156 | +277 | +0.065 | +206 | +0.119 | +0.119 | +165 | +0.067 | +85 |
-| 12 | +0.162 | +0.161 | +270 | +0.083 | +202 | +0.120 | +0.120 | +160 | +0.065 | +82 |
-| 13 | +0.170 | +0.168 | +264 | +0.095 | +198 | +0.119 | +0.119 | +155 | +0.062 | +80 |
-| 14 | +0.170 | +0.169 | +257 | +0.104 | +194 | +0.117 | +0.116 | +151 | +0.060 | +77 |
-| 15 | +0.169 | +0.167 | +250 | +0.110 | +190 | +0.114 | +0.114 | +146 | +0.057 | +75 |
-| 16 | +0.168 | +0.166 | +243 | +0.114 | +185 | +0.112 | +0.111 | +142 | +0.055 | +73 |
-| 17 | +0.168 | +0.166 | +237 | +0.115 | +181 | +0.108 | +0.108 | +137 | +0.053 | +71 |
-| 18 | +0.162 | +0.161 | +230 | +0.116 | +176 | +0.104 | +0.103 | +133 | +0.051 | +69 |
-| 19 | +0.161 | +0.160 | +224 | +0.116 | +171 | +0.100 | +0.099 | +129 | +0.050 | +67 |
-| 20 | +0.154 | +0.152 | +218 | +0.115 | +167 | +0.097 | +0.097 | +125 | +0.048 | +65 |
+| ss −40 °C | 0, 20, 10 | −0.01 / −0.01 | −1.68% / −1.25% | +299 / +107 | +0.229% / +0.116% / +0.155% | +0.157% / +0.115% / +0.154% | 148.2, cycle 20, the run's end | 172 / 224 | 128,361 | 51.5 |
+| ss 125 °C | 0, 32, 10 | −0.12 / −0.12 | −1.00% / −0.52% | +175 / +84 | +0.160% / +0.072% / +0.100% | +0.093% / +0.048% / +0.095% | 140.1, cycle 18 | 80 / 140 | 95,716 | 40.5 |
 
-The schematic and the model differ in three ways, all at the release:
+Frequency error by reference cycle after the release (%), schematic (ring's mean over the cycle) against the model from the schematic's first error:
 
-| what differs | ss −40 °C | ss 125 °C | why |
-|---|---|---|---|
-| the ring's first cycle | −1.70% against −1.25% | −1.07% against −0.52% | the model presets to its ideal tap (0.32 V plus the code's LSBs) and adds the release state to it, while the string's tap in the IP settles 0.53 and 0.95 mV under it, 0.34 and 0.31% of frequency at the model's gain; the rest, 0.11 and 0.28%, is the ring in the IP at the release's VCTRL running under the model's band curve there, which these runs do not trace further |
-| the release delay | the first feedback edge 228 ps after its reference edge, 160 ps once the ring's first cycle is taken out, against the model's 56 ps | 132 and 89 ps against 64 ps | the bench's release reaches the divider 30 ps after the edge through a driver, and the divider restarts from that; the model's release delay comes from the divider restart bench |
-| the pump's bias | `vbn` 0.250 V in standby, 0.397 V at the release, 0.400 V at the run's end | 0.235, 0.381 and 0.387 V | in standby the regulator's bias switch grounds its filter node, which takes more than the 10 µA input from `vbn` through the 20 kΩ filter resistor, so the enabled pump still starts from a collapsed bias and `vbn` recovers only after `reg_en` rises (`doc/notes/wake-standby-pump-bias.md`) |
+| cycle | 1 | 2 | 3 | 4 | 5 | 6 | 8 | 10 | 12 | 14 | 16 | 18 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss −40 °C, schematic | −1.679 | −0.780 | −0.233 | +0.030 | +0.150 | +0.204 | +0.227 | +0.218 | +0.206 | +0.193 | +0.180 | +0.167 | +0.157 |
+| ss −40 °C, model | −1.679 | −1.282 | −0.936 | −0.667 | −0.459 | −0.300 | −0.087 | +0.033 | +0.099 | +0.133 | +0.149 | +0.155 | +0.154 |
+| ss 125 °C, schematic | −1.004 | −0.542 | −0.187 | +0.005 | +0.098 | +0.141 | +0.159 | +0.147 | +0.133 | +0.119 | +0.109 | +0.100 | +0.093 |
+| ss 125 °C, model | −1.004 | −0.752 | −0.486 | −0.298 | −0.170 | −0.081 | +0.022 | +0.070 | +0.091 | +0.099 | +0.100 | +0.098 | +0.095 |
 
-The first two start the loop 1.4 and 2.1 times as far from its frequency and its first feedback edge 121 and 48 ps later, so the phase error grows to 301 and 185 ps against the model's 210 and 103 ps, and the charge it puts on C1 lifts the overshoot to +0.170 and +0.120% against +0.116 and +0.072%, on the filter zero's slow tail. Within the error's first cycles the schematic's feedback periods and its ring's mean frequency agree within 0.03%, so the measure itself does not part them.
+The schematic and the model part in two ways at the release. The first cycle starts 1.3 and 1.9 times as far from the frequency as the model's release state gives: the real tap sits under the model's ideal tap of the same code and the ring in the IP runs under the model's band curve at that VCTRL, together 0.30 LSB at ss −40 °C and 0.67 LSB at ss 125 °C of equivalent preset error. Part of that belongs to the bench, whose code comes from the ring bench's levels rather than from a capture by the IP's own SAR, which would see the same tap and ring. And the first feedback edge comes later after its reference edge than the model's release delay (the first cycle's phase error +299 and +175 ps against +107 and +84 ps), so the pump pulls the frequency in within 4 cycles against the model's 9 to 10 and overshoots to +0.229 and +0.160% against +0.155 and +0.100% from the same first error. From cycle 14 on the tails decay alike. At ss 125 °C both reach their last cycle outside 0.1% at 140 ns; at ss −40 °C the schematic is still 0.157% fast at cycle 20, where the model from its first error is at 0.154% and takes 224 ns to within 0.1% for good, against the row's 300 ns (`wake-through-gap` in `signoff/pending`).
 
-The short run that timed the deck, 10 ns from the operating point at ss −40 °C, took 69 CPU seconds, 6.9 CPU seconds a simulated ns with the ring off and the operating point in it; the whole runs took 15.5 (ss 125 °C) and 19.9 (ss −40 °C) CPU seconds a ns over their 155 ns, each on one core beside the other. The run from another held code, a ratio written in standby (`--held K --code K`), and the other corners, the supply's ends and mismatch were not run.
+With the first runs of this bench, before the standby parked the buffer and before the regulator's larger bias filter, `vbn` started from 0.24 to 0.25 V and the first cycle was −1.70 and −1.07% off (commit efecf50, by hand); VCTRL's start at the held code is now set by the deck's `.ic`, since the parked buffer no longer sets it in the operating point. The run from another held code (`--held K --code K`), the other corners, the supply's ends and mismatch were not run. The 10 ns timing run at ss −40 °C took 0.93 CPU minutes, 7.0 CPU seconds a simulated ns before the ring starts.
