@@ -734,6 +734,13 @@ def same_state(first, second):
     return all(abs(getattr(first, name) - getattr(second, name)) < SAME_STATE for name in ("vctrl", "vc1", "ring"))
 
 
+def same_wake(first, second):
+    """Two pairs' wakes are alike: the same supply move and the same release states, within SAME_STATE."""
+    states = first.states(True), second.states(True)
+    return (abs(first.share - second.share) < SAME_STATE and len(states[0]) == len(states[1])
+            and all(same_state(a, b) for a, b in zip(*states)))
+
+
 def release_state(run, started):
     from benches import wake
     settled = run["tap_final"]
@@ -749,6 +756,7 @@ def releases(runs, pairs):
     """{(capture, wake): Woken} for every pair of supplies, or None at every pair where the ring latched. A supply of
     a pair without its preset or ring run fails."""
     started = runs["startup"]
+    written = () if started["latched"] else tuple(release_state(run, started) for _, run in sorted(runs["far"].items()))
     found = {}
     for capture, woken in pairs:
         if started["latched"]:
@@ -758,7 +766,6 @@ def releases(runs, pairs):
         ring_woken, ring_captured = at_supply(runs["ring"], woken), at_supply(runs["ring"], capture)
         if preset is None or ring_woken is None or ring_captured is None:
             raise ValueError(f"the wake's short runs hold no preset or ring run at {capture:g} or {woken:g} V")
-        written = tuple(release_state(run, started) for _, run in sorted(runs["far"].items()))
         found[(capture, woken)] = Woken(release_state(preset, started), written, ring_woken / ring_captured - 1)
     return found
 
@@ -850,9 +857,8 @@ def hop_chain(here, other, found=None, rule=None, hops=CHAIN_HOPS, seed=CHAIN_SE
     """A tile's chain of events with a table calibrated at the other temperature end, drawn from seed until hops hop
     requests: hops between random ordered ratio pairs; at this end, with found (the wake's release states), standby
     entries, each woken at a ratio written in standby or at the same ratio, at a random pair of supplies of the
-    wake runs;
-    and temperature moves between the two ends, along which the parameters move with between and the sensor reads
-    the temperature with its dither at every step. Every preset is the logic's, the rule's corrected code from the
+    wake runs; and temperature moves between the two ends, along which the parameters move with between and the
+    sensor reads the temperature with its dither at every step. Every preset is the logic's, the rule's corrected code from the
     entry's references at the held reading, for the same ratio as for a ratio written in standby, and every relock
     runs through model.relock or the wake, cached by end, target, preset code and start level or supplies. The
     tile runs at each end at the static level of its ratio there."""
@@ -985,21 +991,19 @@ def tolerance(here, found, limit=WAKE_LIMIT):
     table, the largest preset error in codes below and above the entry's level at the wake supply that still
     relocks within limit of the wake request from every release state of the pair, found by halving up to
     TOLERANCE_CODES; 0 where the level itself misses it."""
-    found_here, searched = {}, {}
+    entries = {ratio: model.calibrate(here, ratio) for ratio in model.RATIOS}
+    found_here, searched = {}, []
     for pair, state in found.items():
         if state is None:
             continue
-        moved = model.supplied(here, state.share)
         # pairs of the same supply move and release states tolerate alike
-        alike = next((key for key in searched if abs(key[0] - state.share) < SAME_STATE
-                      and len(key[1]) == len(state.states(True))
-                      and all(same_state(a, b) for a, b in zip(key[1], state.states(True)))), None)
+        alike = next((done for done in searched if same_wake(found[done], state)), None)
         if alike is not None:
-            found_here.update({(pair, ratio): found_here[(searched[alike], ratio)] for ratio in model.RATIOS})
+            found_here.update({(pair, ratio): found_here[(alike, ratio)] for ratio in model.RATIOS})
             continue
-        searched[(state.share, state.states(True))] = pair
-        for ratio in model.RATIOS:
-            entry = model.calibrate(here, ratio)
+        searched.append(pair)
+        moved = model.supplied(here, state.share)
+        for ratio, entry in entries.items():
             level = model.lock_level(moved, entry.band, ratio * here.fref)
 
             def inside(error):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import dac, lock_point
-from coctile import measure as waveform, ngspice, wakemeasure
+from coctile import loopmodel, measure as waveform, ngspice, wakemeasure
 from coctile.corners import ROOT, corner as find_corner
 
 HELD_DECK = ROOT / "benches" / "held_nodes.sp"
@@ -28,7 +28,7 @@ LEAD = REFERENCE_PERIOD
 WAKE_CYCLES = 16
 RELEASE = LEAD + WAKE_CYCLES * REFERENCE_PERIOD
 # the ends of the window of dac codes, the farthest codes a ratio written in standby can be preset from
-FAR_CODES = (6, 58)
+FAR_CODES = loopmodel.DRIFT_CODES
 # the specification's supply range, 0.70 V +-5%: capture and wake each lie at either end
 SUPPLY_RANGE = (0.665, 0.735)
 EDGE = 0.5e-9
