@@ -34,7 +34,7 @@ The analog top `coctile` (`blocks/coctile.sp`) joins the ten blocks, the tempera
 
 | pin | direction | level | load or drive | function | inside the IP |
 |---|---|---|---|---|---|
-| `ref` | in | full-supply clock, 250 MHz | the detector's `ref` input and the logic's clock, with no input capacitance extracted yet | reference, whose rising edge the detector compares, and clock of the logic, which samples the divided-clock counter on the falling edge | `pfd` `ref`, `coctile_logic` `ref_clock` |
+| `ref` | in | full-supply clock, 250 MHz, rising from 10 to 90% in at most 10 ps at the pin (see Operating conditions) | the detector's `ref` input and the logic's clock, with no input capacitance extracted yet | reference, whose rising edge the detector compares, and clock of the logic, which samples the divided-clock counter on the falling edge | `pfd` `ref`, `coctile_logic` `ref_clock` |
 | `vref` | in | 0.500 V, within ±1.2% (see Operating conditions) | the DAC string, 5.55 µA at tt, 4.62 µA at ss and 6.94 µA at ff while the DAC is enabled, the same in standby, since the DAC stays on (`make dac-supply`, schematic) | reference of every DAC code | `dac` `vref` |
 | `ibias` | in | 10 µA pushed into the pin | the current flows through a 2 kΩ line into the pump's bias diode `vbn` (0.37 V at tt from the gm/ID table, `doc/design/cp.md`), and the pin sits about 20 mV above it. The pump stays on in standby, so the current keeps flowing into `vbn`, of which the regulator's standby pull-down takes 2 µA through its 200 kΩ bias filter (`doc/design/reg.md`) | bias of the pump, the regulator and the pump's dump follower | `cp` `ibias`, whose `vbn` biases `reg` |
 | `clkout` | out | full-supply clock, N × 250 MHz | driven by the buffer's tile driver (LVT, 14 and 12 fins), sized for a kit `BUFx12f_ASAP7_75t_R` input and 10 fF of wire, with a duty cycle of 47.4 to 48.6% against the architecture's 45 to 55% (`make ring-bench`, schematic) | tile clock, to be used only while `locked` is high | `buf` `clkout` |
@@ -83,10 +83,13 @@ The duty-cycle requirement follows from the logic's use of the falling edge. The
 | temperature | −40 to 125 °C |
 | sign-off corners | tt at 0.70 V and 25 °C, ss at 0.665 V and 125 °C, ff at 0.735 V and −40 °C, with resistors and capacitors at 1.0, 1.2 and 0.8 of nominal and 0.15 fF of wire on every local net, every corner also at −40 and 125 °C for the rows held at both temperature ends |
 | reference `ref` | 250 MHz, which the logic's pump rule takes as a constant (no other frequency was run) |
+| edge of `ref` at the pin | a rise from 10 to 90% in at most 10 ps, the edge of the loop benches' two-inverter driver (`benches/loop_drivers.sp`, whose output stage is sized for about 10 ps into the detector with its wire), with which the static phase error row holds |
 | reference phase noise assumed by the jitter figure | −140 dBc/Hz at 10 kHz, falling 10 dB a decade onto a floor of −155 dBc/Hz (−153.8 dBc/Hz at 1 MHz) |
 | `vref` | 0.500 V within ±1.2% at the pin, over supply, temperature and load, the source's own drop included (derived below) |
 | `ibias` | 10 µA, changing by no more than ±12% between calibration and use (derived below) |
 | `clkout` load | a kit `BUFx12f_ASAP7_75t_R` input and 10 fF of wire |
+
+The detector's reference input is a precharged edge cell that fires later the slower its input rises, while the feedback edge always comes from the divider's own output driver, so the static phase error grows with the rise time of `ref` and is not covered beyond 10 ps.
 
 The accuracy of `vref` is derived from the records, not simulated. Every DAC tap scales with `vref`, tap(k) = 0.32 V + k × 2.222 mV at 0.500 V, so an error ε moves code k by ε × tap(k). The ring bench's worst aim margin is 5.8 mV at tt (`make ring-bench`, schematic), where 2.75 GHz, chosen at −40 °C in band 2, needs 0.443 V at 125 °C against code 58 at 0.4489 V, so the margin stays positive while 0.4489 V × |ε| < 5.8 mV, that is for |ε| < 1.29%, and ±1.2% is asked. Every lower code moves less, so code 58 sets the bound. At ±1.2% codes 6 and 58 lie at 0.329 to 0.337 V and 0.443 to 0.454 V, inside the 0.32 to 0.46 V control window over which the pump and the regulator are specified. The benches drive `vref` from 0.500 V through 100 Ω with 2 pF at the pin, which drops 0.11% at the string's current (`doc/design/dac.md`).
 
@@ -176,7 +179,7 @@ To calibrate again, for example after drift or calibration needed, gate the tile
 
 1. Gate the tile clock and write CTRL with the new ratio, enable set and standby clear. A write with the running ratio is no hop.
 2. `locked` falls and STATUS reads state 3 in the cycle after the write. The sequencer loads TABLE[N], ends a slot's capture that is under way, presets the filter for 15 reference cycles (60 ns) with the detector and divider in reset, starting 4 cycles after the write, 5 where the write meets the end of a capture and up to 21 where the entry still owes its walk after a move of the temperature reading (`make logic-bench`, model), and releases both on one reference edge.
-3. Wait for `locked` (STATUS.state 5), polled at any interval. The frequency is within ±0.1% at most 332 ns after the request at tt, 308 ns at ss and 284 ns at ff, tables of the other temperature end included (model bench in the sign-off of commit 333c5ea, model). With LOCKCFG at its reset value `locked` rises after four exact windows, at least 128 reference cycles (512 ns) after the release, and in the logic bench at most 178 cycles (712 ns) after the preset began (`make logic-bench`, model).
+3. Wait for `locked` (STATUS.state 5), polled at any interval. The frequency is within ±0.1% at most 332 ns after the request at tt, 308 ns at ss and 280 ns at ff, tables of the other temperature end included (model bench in the sign-off of commit d63e7f2, model). With LOCKCFG at its reset value `locked` rises after four exact windows, at least 128 reference cycles (512 ns) after the release, and in the logic bench at most 178 cycles (712 ns) after the preset began (`make logic-bench`, model).
 4. A ratio outside 6 to 12 or an invalid entry sets calibration failed, and a stale entry sets calibration needed. A loop that was locked stays locked at its old ratio, and one that was idle stays held. Lock not declared within 500 reference cycles of the release sets loss of lock, marks the entry stale and holds the loop in reset (state 6), and a new request or a calibration is then needed.
 
 ### Drift and loss of lock
@@ -214,27 +217,27 @@ Every figure is the README's record of the last sign-off or of the run its row n
 | bandwidth_min, open-loop crossover over N = 6 to 12, the passive spread, the calibration's tolerance and the pump code carried from the other end | ≥ 5 MHz | 6.41 / 6.95 MHz, 7.15 MHz at 25 °C | 6.23 / 7.21 MHz | 6.63 / 6.90 MHz | model | model bench in the sign-off, `python3 -m benches.model` |
 | bandwidth_max, the same | ≤ 12 MHz | 10.05 / 10.93 MHz, 9.95 MHz at 25 °C | 9.84 / 11.01 MHz | 10.20 / 10.75 MHz | model | the same |
 | phase_margin, lowest, the same | ≥ 50° | 61.7° / 58.7°, 61.8° at 25 °C | 61.5° / 56.5° | 62.0° / 58.6° | model | the same |
-| jitter, 10 kHz to 100 MHz at 3.0 GHz, estimate | ≤ 5 ps (stretch 4 ps) | not held | 3.24 ps (ring 2.08, R1 2.00, regulator 1.42, pump 0.41, divider 0.17, reference 0.07, buffer 0.07) | not held | model | the same, at ss |
+| jitter, 10 kHz to 100 MHz at 3.0 GHz, estimate | ≤ 5 ps (stretch 4 ps) | not held | 3.25 ps (ring 2.07, R1 2.00, regulator 1.44, pump 0.41, divider 0.17, reference 0.07, buffer 0.07) | not held | model | the same, at ss |
 | reference_spur | ≤ −32 dBc | −72.9 dBc | −79.5 dBc | −66.6 dBc | schematic | spur bench in the sign-off, `python3 -m benches.spur` |
 | lock_typical, lock from preset codes with a phase error | ≤ 600 ns | 88.51 ns | not held | not held | schematic, settling run with the ring, buffer and the divider's count behavioural and the divider's output stage on transistors, on the loop decks' charge tolerance at an 8 ps largest step, judged against the detector and pump's lock point | loop bench in the sign-off, `python3 -m benches.settling`, at each corner's own temperature |
 | lock_every_corner | ≤ 600 ns | 88.51 ns | 64.51 ns | 160.51 ns | schematic, the same | the same |
-| static_phase_error, before trim | ≤ 20 ps | 2.809 ps, feedback late | 3.326 ps, feedback late | 5.152 ps, feedback late | schematic, the larger of the loop's own lock point, `vc1` held with R1, C2 and every block on VCTRL (`benches/lock_point.sp`, halving moves 0.011, 0.001 and 0.035 ps), and the agreement run from its state (`doc/design/settling.md`) | loop bench in the sign-off of commit 333c5ea |
-| power at 3.0 GHz in lock | ≤ 14 mW | 0.7411 mW, the analog blocks; 1.24 mW with the routed logic's 0.497 mW | not held (0.6504 mW) | not held (0.8262 mW) | schematic, ten reference cycles with every block on transistors in the analog top; the logic from the flow, OpenSTA at the typical Liberty with its default switching activity | the same; flow bench in the sign-off |
+| static_phase_error, before trim | ≤ 20 ps | 3.31 ps, feedback late, the agreement run's | 7.08 ps, feedback late, the agreement run's | 5.13 ps, feedback late, the lock point's | schematic, the larger of the loop's own lock point, `vc1` held with R1, C2 and every block on VCTRL (`benches/lock_point.sp`), and the agreement run from its state (`doc/design/settling.md`), with `ref` from the loop benches' two-inverter driver | loop bench in the sign-off |
+| power at 3.0 GHz in lock | ≤ 14 mW | 0.743 mW, the analog blocks; 1.58 mW with the routed logic's 0.841 mW | not held (0.650 mW) | not held (0.828 mW) | schematic, ten reference cycles with every block on transistors in the analog top; the logic from the flow, OpenSTA at the typical Liberty with its default switching activity | the same; flow bench in the sign-off |
 | cycles_count and cycles_correction, the ten cycles on transistors | ≥ 1 | 12 output cycles in every reference cycle, correction of the right sign | the same | the same, at a 3 ps largest step | schematic | the same |
-| model_agreement, after a phase step | ≤ 20% | 7.92% | 10.49% | 5.16% | model against schematic | the same |
-| pump_start, dump node less VCTRL at the release, the larger of the settling run and the ten cycles | ≤ 5 mV | 0.373 mV | 0.018 mV | 0.395 mV | schematic | the same |
-| hop_relock, 42 ordered pairs, tables from both temperature ends, a chain of 1,000 hops | ≤ 600 ns | 332 / 256 ns (table from 125 °C, N = 6 to 11, at −40 °C), 264 ns at 25 °C | 308 / 308 ns (table from 125 °C, N = 6 to 7 / the chain, N = 8 to 12) | 284 / 268 ns | model | model bench in the sign-off of commit 333c5ea |
+| model_agreement, after a phase step | ≤ 20% | 7.94% | 10.72% | 5.15% | model against schematic | the same |
+| pump_start, dump node less VCTRL at the release, the larger of the settling run and the ten cycles | ≤ 5 mV | within 0.39 mV at every corner | the same | the same | schematic | the same |
+| hop_relock, 42 ordered pairs, tables from both temperature ends, a chain of 1,000 hops | ≤ 600 ns | 332 / 256 ns (table from 125 °C, N = 6 to 11, at −40 °C), 264 ns at 25 °C | 308 / 308 ns (table from 125 °C, N = 6 to 7 / the chain, N = 8 to 12) | 280 / 268 ns | model | model bench in the sign-off |
 | wake_relock, from the wake request after 100 µs of standby, capture and wake each at either end of 0.665 to 0.735 V and at the point's own supply | ≤ 300 ns | 272 / 196 ns (−40 / 125 °C) | 244 / 252 ns | 220 / 204 ns | model, from the wake's short runs on the schematic; the largest preset error that still relocks inside 300 ns is 1.44 codes at ss −40 °C and 2.31 to 4.00 codes elsewhere, against the drift rule's 0.86 to 1.70 (`doc/design/model.md`) | model bench in the sign-off of commit d63e7f2 |
 | standby_power, stretch, codes held, reference running | ≤ 0.5 mW | 209.6 µW, the analog blocks, 140.2 µW of it the pump that stays on; 321.9 µW with the routed logic's 112.3 µW | not held | not held | schematic; the logic from the flow, OpenSTA at the typical Liberty with the clock gate's arc disabled | standby bench in the sign-off of commit d63e7f2, `make standby-bench`; flow bench in the same sign-off |
 | standby_capture and standby_order, the project's rows: every comparator decision of the capture as the RTL's, and the entry's order with the pump kept on | ≥ 1 | 12 of 12, code 35; order kept | the same | the same | schematic, the logic bench's sequence at tt replayed at each corner | standby bench in the sign-off of commit d63e7f2 |
 | logic_bench failures | 0 | 0 | not held | not held | model | logic bench in the sign-off, `make logic-bench` |
-| logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, 5% derate | ≥ 0 ps | setup 174.95 / 340.31 ps, hold 42.35 / 15.52 ps at the kit's slow / fast Liberty | not held | not held | flow, OpenSTA on the routed layout | flow bench in the sign-off, `make flow-bench` |
+| logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, 5% derate | ≥ 0 ps | setup 208.05 / 347.72 ps, hold 42.65 / 17.73 ps at the kit's slow / fast Liberty | not held | not held | flow, OpenSTA on the routed layout | flow bench in the sign-off, `make flow-bench` |
 | logic_route violations | 0 | 0 | not held | not held | flow, the detailed router | the same |
-| mismatch_static_phase_error, the mean's magnitude plus 3σ over six seeds of the loop's own static phase error plus each seed's shift of the lock equation | ≤ 20 ps | 12.68 ps (mean +3.44 ps, σ 3.08 ps), worst seed 2 at +9.25 ps, feedback late | 14.75 ps, worst seed 2 at +11.11 ps | 14.60 ps, worst seed 2 at +11.00 ps | schematic block runs through the model's lock equation | loop bench in the sign-off of commit 333c5ea |
+| mismatch_static_phase_error, the mean's magnitude plus 3σ over six seeds of the loop's own static phase error plus each seed's shift of the lock equation | ≤ 20 ps | 13.18 ps, worst seed 2 at +9.74 ps, feedback late | 18.51 ps, worst seed 2 at +14.86 ps | 14.58 ps, worst seed 2 at +10.98 ps | schematic block runs through the model's lock equation | loop bench in the sign-off |
 | mismatch_comparator_offset after the swapped conversions, 3σ | ≤ 1 mV | 0.074 mV | not held | not held | schematic | mismatch bench, `signoff sim signoff/coctile.toml mismatch --corner tt`, 2.74 CPU minutes |
 | mismatch_regulator_tracking, VREG − VCTRL, 3σ | ≤ 10 mV | 7.486 mV | not held | not held | schematic | the same |
 
-The bandwidth rows give the open-loop unity-gain frequency, as the specification's limits define it and as the common PLL design tools take it. The closed loop's −3 dB bandwidth from the reference to the output is wider: at the cases of the lowest and highest crossover it is 12.25 and 20.56 MHz at ss 125 °C, 10.17 and 16.94 MHz at ff −40 °C and 11.37 and 16.78 MHz at tt 25 °C, with a peaking of 1.24, 1.87 and 1.80 dB at most, and over the seven points of the model rows it lies between 9.49 MHz (ss −40 °C) and 20.56 MHz (ss 125 °C) with at most 1.91 dB of peaking (model bench in the sign-off of commit fc02766, model). The model rows are held at both temperature ends of every corner and at tt 25 °C. At ss −40 °C the worst hop takes 596 ns from a table calibrated at 125 °C, 4 ns inside the row. The loop rows come from the sign-off of commit 56bdb67, and every one is met at each corner where it is held. The static phase error is the detector and pump's own lock point at the level where the settling run ends (`benches/lock_point.sp` in the loop bench), +1.83, +0.83 and +4.64 ps at tt, ss and ff, so the largest offset is at ff. On the pump's switch array the detector's reset pulse is 42.7 to 76.5 ps over every corner and both temperature ends, its UP/DN skew at most 0.76 ps and the crossing skew of each output pair at most 1.11 ps (`make bench-pfd`, schematic, `doc/design/pfd.md`). With the detector's first output drivers, whose pairs crossed 3.6 to 3.7 ps apart on that load, the loop locked 5 to 8 ps early. At ss −40 °C the loop bench stops in its regulator fit (`make settling-cold`), so that point has no loop figure. The whole loop on transistors for 500 ns at tt, outside the sign-off (`make model-transistors` on the loop decks' charge tolerance, by hand, schematic, before the analog top and the pump's sixteen-unit replica), reached lock in 72.5 ns with a static phase error of +2.74 ps, feedback late, and followed the model within 1.9% of its first error, 0.91 ps late of the present loop bench's lock point at tt, inside the 2 ps that the two-run form must hold. The relock rows count to ±0.1% of frequency, and the tile gets `locked` later, after the count windows of Programming.
+The bandwidth rows give the open-loop unity-gain frequency, as the specification's limits define it and as the common PLL design tools take it. The closed loop's −3 dB bandwidth from the reference to the output is wider: at the cases of the lowest and highest crossover it is 12.25 and 20.56 MHz at ss 125 °C, 10.17 and 16.94 MHz at ff −40 °C and 11.37 and 16.78 MHz at tt 25 °C, with a peaking of 1.24, 1.87 and 1.80 dB at most, and over the seven points of the model rows it lies between 9.49 MHz (ss −40 °C) and 20.56 MHz (ss 125 °C) with at most 1.91 dB of peaking (model bench in the sign-off, model). The model rows are held at both temperature ends of every corner and at tt 25 °C. Every loop row is met at each corner where it is held. The static phase error is the larger of the detector and pump's own lock point at the level where the settling run ends (`benches/lock_point.sp` in the loop bench), +2.86, +1.32 and +5.13 ps at tt, ss and ff, and the agreement run from the settling run's state, +3.31, +7.08 and +0.69 ps, so the largest offset is at ss. On the pump's switch array the detector's reset pulse is 42.7 to 76.5 ps over every corner and both temperature ends, its UP/DN skew at most 0.76 ps and the crossing skew of each output pair at most 1.11 ps (`make bench-pfd`, schematic, `doc/design/pfd.md`). With the detector's first output drivers, whose pairs crossed 3.6 to 3.7 ps apart on that load, the loop locked 5 to 8 ps early. At ss −40 °C the loop bench stops in its regulator fit (`make settling-cold`), so that point has no loop figure. The whole loop on transistors for 500 ns at tt, outside the sign-off (`make model-transistors` on the loop decks' charge tolerance, by hand, schematic, before the analog top and the pump's sixteen-unit replica), reached lock in 72.5 ns with a static phase error of +2.74 ps, feedback late, and followed the model within 1.9% of its first error, 0.91 ps late of the present loop bench's lock point at tt, inside the 2 ps that the two-run form must hold. The relock rows count to ±0.1% of frequency, and the tile gets `locked` later, after the count windows of Programming.
 
 The rows that are not met or not built yet would stand in `signoff/pending`.
 
@@ -249,8 +252,8 @@ Open items that bear on integration also stand in `signoff/pending`.
 | `cmp-standby-gate` | the comparator has no enable, so its preamplifier draws 4 to 6 µW in standby; `dac_en` stays high in standby, so it needs an enable of its own (`doc/design/cmp.md`) |
 | `cmp-ff-decisions` | the comparator's decision run at ff stops with a time step too small, so its 0.5 mV resolution is not shown at ff (`doc/notes/cmp-ff-timestep.md`) |
 | `logic-phase-lock` | `locked` is declared after four exact 32-cycle count windows, so it rises at least 128 reference cycles (512 ns) after every release, although the loop is within ±0.1% in 200 to 512 ns of a hop request (model): in the logic bench `locked` rose at most 178 cycles (712 ns) after a hop's preset began and 181 cycles (724 ns) after a wake request (`make logic-bench`, model), over the 600 ns of the hop row and the 300 ns of the wake row; lock declared from the phase window of the planned `lockdet` block (`cell-lockdet`) is not built |
-| `mismatch-static-budget` | the static phase error with mismatch, 12.71, 14.75 and 14.57 ps at tt, ss and ff in the loop bench, is inside the specification's 20 ps and over the architecture's 10 ps budget (`doc/design/settling.md`, `doc/design/mismatch.md`) |
-| `static-agreement-gap` | the agreement run settles 2.03 ps late of the lock point at ss and 4.53 ps early of it at ff, over the 2 ps that the loop bench prints as a finding; the static phase error takes the larger of the two (`doc/design/settling.md`) |
+| `mismatch-static-budget` | the static phase error with mismatch, 13.18, 18.51 and 14.58 ps at tt, ss and ff in the loop bench, is inside the specification's 20 ps and over the architecture's 10 ps budget (`doc/design/settling.md`, `doc/design/mismatch.md`) |
+| `static-agreement-gap` | the agreement run settles 5.76 ps late of the lock point at ss and 4.44 ps early of it at ff, over the 2 ps that the loop bench prints as a finding; the static phase error takes the larger of the two (`doc/design/settling.md`) |
 | `pfd-reset-wire` | with twice the wire load the detector's reset pulse at ss 125 °C is 93.1 ps on the pump's switches against the architecture's 40 to 80 ps, 76.34 ps at 1× (the coincident-edge deck by hand, `doc/design/pfd.md`), and no row fails; the wire-load study, which gave 90.8 ps with the first drivers, was not run again (`doc/design/wire-load.md`) |
 
 ## Plots
