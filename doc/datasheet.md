@@ -225,7 +225,7 @@ Every figure is the README's record of the last sign-off or of the run its row n
 | power at 3.0 GHz in lock | ≤ 14 mW | 0.743 mW, the analog blocks; 1.58 mW with the routed logic's 0.841 mW | not held (0.650 mW) | not held (0.828 mW) | schematic, ten reference cycles with every block on transistors in the analog top; the logic from the flow, OpenSTA at the typical Liberty with its default switching activity | the same; flow bench in the sign-off |
 | cycles_count and cycles_correction, the ten cycles on transistors | ≥ 1 | 12 output cycles in every reference cycle, correction of the right sign | the same | the same, at a 3 ps largest step | schematic | the same |
 | model_agreement, after a phase step | ≤ 20% | 7.94% | 10.72% | 5.15% | model against schematic | the same |
-| pump_start, dump node less VCTRL at the release, the larger of the settling run and the ten cycles | ≤ 5 mV | within 0.39 mV at every corner | the same | the same | schematic | the same |
+| pump_start, dump node less VCTRL at the release, the larger of the settling run and the ten cycles | ≤ 5 mV | 0.373 mV | 0.018 mV | 0.393 mV | schematic | the same |
 | hop_relock, 42 ordered pairs, tables from both temperature ends, a chain of 1,000 hops | ≤ 600 ns | 332 / 256 ns (table from 125 °C, N = 6 to 11, at −40 °C), 264 ns at 25 °C | 308 / 308 ns (table from 125 °C, N = 6 to 7 / the chain, N = 8 to 12) | 280 / 268 ns | model | model bench in the sign-off |
 | wake_relock, from the wake request after 100 µs of standby, capture and wake each at either end of 0.665 to 0.735 V and at the point's own supply | ≤ 300 ns | 272 / 196 ns (−40 / 125 °C) | 244 / 252 ns | 220 / 204 ns | model, from the wake's short runs on the schematic; the largest preset error that still relocks inside 300 ns is 1.44 codes at ss −40 °C and 2.31 to 4.00 codes elsewhere, against the drift rule's 0.86 to 1.70 (`doc/design/model.md`) | model bench in the sign-off of commit d63e7f2 |
 | standby_power, stretch, codes held, reference running | ≤ 0.5 mW | 209.6 µW, the analog blocks, 140.2 µW of it the pump that stays on; 321.9 µW with the routed logic's 112.3 µW | not held | not held | schematic; the logic from the flow, OpenSTA at the typical Liberty with the clock gate's arc disabled | standby bench in the sign-off of commit d63e7f2, `make standby-bench`; flow bench in the same sign-off |
